@@ -1,0 +1,40 @@
+# Avrin: ties the netlists, benches, tests and plots together. `make help` lists the targets.
+SHELL := /bin/bash
+ROOT  := $(abspath .)
+BUILD := build
+CELLS := pfd charge_pump loop_filter ring_stage cap_bank varactor out_buffer div2_tspc div_counter bias_cgm
+NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
+# xschem needs a folder of its own under HOME (CI runs with an empty HOME).
+XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/cells/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists help
+all: netlists
+
+help:
+	@echo "make netlists   netlist every leaf schematic with xschem into build/netlists/ (generated)"
+
+netlists: $(NETLISTS)
+
+$(BUILD)/netlists/%.spice: cells/%.sch cells/devices/nfet.sym cells/devices/pfet.sym cells/xschemrc
+	@mkdir -p $(BUILD)/netlists $(HOME)/.xschem
+	@rm -f $@
+	$(XSCHEM) -o $(BUILD)/netlists -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -q '^?' $@ || { echo "xschem could not netlist a device of $* (a symbol it did not find?)"; exit 1; }
+
+# ---- Unit benches while designing: `make unit DECK=benches/unit/NAME.sp [CORNER=tt] [WIRE=1]` ----
+# The deck .includes build/corner.spice (models, temperature, vdd, rscale, cscale, cwire of the corner)
+# and the netlists it needs from build/netlists/ (make build/netlists/CELL.spice first). It runs in build/unit/NAME-CORNER/, one thread.
+CORNER ?= tt
+WIRE ?= 1
+.PHONY: unit
+unit:
+	@test -n "$(DECK)" || { echo "give DECK=benches/unit/NAME.sp"; exit 1; }
+	@dir=$(BUILD)/unit/$(basename $(notdir $(DECK)))-$(CORNER); mkdir -p $$dir; \
+	python3 scripts/corner_header.py $(CORNER) $(WIRE) > $$dir/corner.spice; \
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$${PDK_ROOT:-/opt/pdk}" > $$dir/.spiceinit; \
+	sed -e "s|\$$ROOT|$(ROOT)|g" $(DECK) > $$dir/deck.sp; \
+	cd $$dir && ngspice -b deck.sp > run.log 2>&1; status=$$?; \
+	grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log | grep -v '^ *[a-z]*[0-9]*\.' ; \
+	if [ $$status -ne 0 ] || grep -qE '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted' run.log; then \
+	  echo "ngspice failed: see $$dir/run.log"; exit 1; fi
