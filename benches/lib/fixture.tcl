@@ -1,0 +1,108 @@
+# The oscillator fixture shared by the benches: the vco with its bias, both out_buffers and the divider,
+# its control voltage held by a source referenced to vdd (the loop filter's rail), band and ratio pins
+# driven by kit tie cells. It serves the loop bench's band search and preset, as the logic's band search
+# serves the PLL.
+namespace eval ::avrin::fixture {}
+
+# Bits of CODE, least significant first, as a list of WIDTH 0/1 values.
+proc ::avrin::fixture::code_bits {code width} {
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $width)} { error "code $code does not fit in $width bits" }
+    set bits {}
+    for {set i 0} {$i < $width} {incr i} { lappend bits [expr {($code >> $i) & 1}] }
+    return $bits
+}
+
+proc ::avrin::fixture::tie {name bit supply} {
+    return [expr {$bit ? "x$name 0 $supply $name TIEHIx1_ASAP7_75t_R" : "x$name 0 $supply $name TIELOx1_ASAP7_75t_R"}]
+}
+
+# A deck that runs the oscillator in BAND at control VCTRL (absolute, at nominal vdd; held vdd - VCTRL
+# below vdd) and prints f_hz, the frequency at the divider's out_buffer over cycles 8 to 40 after 3 ns.
+proc ::avrin::fixture::oscillator_deck {corner band vctrl} {
+    global root
+    set lines [list "* Avrin oscillator fixture at [dict get $corner corner], band $band, vctrl $vctrl" \
+        ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
+        ".include $root/spice/vco.spice" ".include $root/spice/divider.spice" ".options method=trap" \
+        "vsup vdd 0 {vdd}" "vtie vdd_b 0 {vdd}" \
+        "* vctrl held to vdd, as the loop filter's capacitors hold it" \
+        "vctl vdd vctrl {vdd-$vctrl}" \
+        [tie en 1 vdd_b] "xbias en vbn vbp vmid vdd 0 bias_cgm"]
+    foreach name {b0 b1 b2 b3} bit [code_bits $band 4] { lappend lines [tie $name $bit vdd_b] }
+    foreach name {m0 m1 m2 m3} bit [code_bits 8 4] { lappend lines [tie $name $bit vdd_b] }
+    lappend lines "xvco vctrl b0 b1 b2 b3 vbn outp outn vdd 0 vco" \
+        "xbo outp outn clk_out vbn vdd 0 out_buffer" "xbd outp outn divclk vbn vdd 0 out_buffer" \
+        "xdiv divclk m0 m1 m2 m3 fb vdd 0 divider" \
+        "xroot 0 vdd_b clk_out root BUFx12f_ASAP7_75t_R" "croot root 0 {20f*cscale}" \
+        "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
+        "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" "cw8 fb 0 {cwire}" "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" \
+        ".ic v(outp)={vdd} v(outn)={vdd-0.3}" \
+        ".tran 1p 14n 0 2p" \
+        ".meas tran t_a when v(divclk)={vdd/2} rise=8 from=3n" \
+        ".meas tran t_b when v(divclk)={vdd/2} rise=40 from=3n" \
+        ".meas tran f_hz param='2*32/(t_b-t_a)'" ".end"
+    return [join $lines \n]
+}
+
+proc ::avrin::fixture::frequency {corner band vctrl} {
+    set dir [dict get $corner dir]
+    set name [format "osc_b%02d_%s" $band [string map {. p - m} [format %.3f $vctrl]]]
+    set deck [file join $dir $name.sp]
+    set fh [open $deck w]; puts $fh [oscillator_deck $corner $band $vctrl]; close $fh
+    set figures [::avrin::ng::run $deck [file join $dir $name.log]]
+    if {![dict exists $figures f_hz]} { error "the fixture printed no f_hz for band $band" }
+    return [dict get $figures f_hz]
+}
+
+# Binary search of the band, as the logic's band search: the frequency rises with the code. Returns
+# {band B f_hz F}: of the codes tried, the one whose frequency at VCTRL lies nearest FTARGET.
+proc ::avrin::fixture::band_search {corner ftarget vctrl} {
+    set code 8
+    set tried {}
+    for {set step 4} {$step >= 1} {set step [expr {$step / 2}]} {
+        set f [frequency $corner $code $vctrl]
+        dict set tried $code $f
+        set code [expr {$f < $ftarget ? $code + $step : $code - $step}]
+    }
+    if {![dict exists $tried $code]} { dict set tried $code [frequency $corner $code $vctrl] }
+    set best ""
+    dict for {code f} $tried {
+        if {$best eq "" || abs($f - $ftarget) < abs([dict get $tried $best] - $ftarget)} { set best $code }
+    }
+    return [dict create band $best f_hz [dict get $tried $best]]
+}
+
+# The control voltage for FTARGET in BAND, interpolated between two fixture runs 0.1 V either side of
+# mid control, and held within the control range.
+proc ::avrin::fixture::preset_vctrl {corner band ftarget} {
+    set vdd [dict get $corner vdd]
+    set va [expr {$vdd / 2 - 0.1}]
+    set vb [expr {$vdd / 2 + 0.1}]
+    set fa [frequency $corner $band $va]
+    set fb [frequency $corner $band $vb]
+    if {$fb <= $fa} { error "band $band: the frequency does not rise with vctrl ($fa Hz at $va V, $fb Hz at $vb V)" }
+    set v [expr {$va + ($ftarget - $fa) * ($vb - $va) / ($fb - $fa)}]
+    return [expr {min(max($v, 0.15), $vdd - 0.15)}]
+}
+
+# The delay from the reference source's edge to the PFD's ref input through the source resistance and
+# the two kit buffers of the loop bench, the PFD itself as the load. RSRC and EDGE are the loop bench's.
+proc ::avrin::fixture::reference_path_delay {corner} {
+    global RSRC EDGE
+    set dir [dict get $corner dir]
+    set lines [list "* Avrin reference path delay at [dict get $corner corner]" \
+        ".include [dict get $corner header]" ".include [dict get $corner netlist]" ".options method=trap" \
+        "vsup vdd 0 {vdd}" \
+        "vref ref_src 0 PWL(0 0 [expr {1e-9 - $EDGE / 1.6}] 0 [expr {1e-9 + $EDGE / 1.6}] {vdd})" \
+        "rref ref_src ref_a $RSRC" \
+        "xrefb1 0 vdd ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd ref_b ref BUFx4_ASAP7_75t_R" \
+        "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
+        [tie fb 0 vdd] "xpfd ref fb up upb dn dnb wide vdd 0 pfd" \
+        ".tran 1p 2n 0 1p" \
+        ".meas tran t_src when v(ref_src)={vdd/2} rise=1" \
+        ".meas tran t_ref when v(ref)={vdd/2} rise=1" \
+        ".meas tran path_s param='t_ref-t_src'" ".end"]
+    set deck [file join $dir refpath.sp]
+    set fh [open $deck w]; puts $fh [join $lines \n]; close $fh
+    set figures [::avrin::ng::run $deck [file join $dir refpath.log]]
+    return [dict get $figures path_s]
+}
