@@ -38,3 +38,24 @@ unit:
 	grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log | grep -v '^ *[a-z]*[0-9]*\.' ; \
 	if [ $$status -ne 0 ] || grep -qE '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted' run.log; then \
 	  echo "ngspice failed: see $$dir/run.log"; exit 1; fi
+
+# ---- Tests: the project's own measurement tests, then sign-off whole on each configuration ----
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+.PHONY: test test-unit signoff
+test: test-unit signoff
+
+test-unit:
+	tclsh tests/run_all.tcl
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# ---- The main job: the loop at typical, with its plot ----
+.PHONY: loop vco plots
+loop: netlists
+	signoff sim signoff/avrin.toml loop --corner tt
+	python3 scripts/plot_lock.py build/signoff/avrin.sim.loop/spec/loop/tt docs/plots/lock_tt.png
+
+vco: netlists
+	signoff sim signoff/avrin.toml vco --corner tt
+	python3 scripts/plot_tuning.py build/signoff/avrin.sim.vco/spec/vco/tt/vco_bands.csv docs/plots/tuning_tt.png

@@ -134,7 +134,12 @@ set ref_edges [::avrin::meas::edges $time [dict get $wave v(ref)] $half rise]
 set fb_edges  [::avrin::meas::edges $time [dict get $wave v(fb)] $half rise]
 set out_rise  [::avrin::meas::edges $time [dict get $wave v(clk_out)] $half rise]
 set out_fall  [::avrin::meas::edges $time [dict get $wave v(clk_out)] $half fall]
-set pairs [::avrin::meas::phase_errors $ref_edges $fb_edges]
+# Each reference edge with the nearest divided edge: in lock the same pairs as the strict pairing; out of
+# lock the slipping phase's sawtooth, which the lock rows then judge. in_lock says whether the strict
+# pairing (one divided edge within half a period of every reference edge) held over the last cycles.
+set pairs [::avrin::meas::phase_errors_nearest $ref_edges $fb_edges]
+set in_lock [expr {![catch {::avrin::meas::phase_errors [lrange $ref_edges end-[expr {$WINDOW + 1}] end] $fb_edges} strict]
+                   && [llength $strict] == $WINDOW + 2}]
 set errors {}
 foreach pair $pairs { lappend errors [lindex $pair 1] }
 set fh [open [file join $dir loop_phase.csv] w]
@@ -145,8 +150,12 @@ if {[llength $errors] < $WINDOW} { error "only [llength $errors] reference cycle
 set tw0 [lindex $pairs end-[expr {$WINDOW - 1}] 0]
 set tw1 [expr {$tw0 + $WINDOW * $tref}]
 if {$tw1 > [lindex $time end]} { set tw1 [lindex $time end] }
-set settled [::avrin::meas::settled_index $errors 10e-12 $WINDOW]
-puts "settle_ns = [expr {([lindex $pairs $settled 0] - $t0) * 1e9}]"
+puts "in_lock = $in_lock"
+if {![catch {::avrin::meas::settled_index $errors 10e-12 $WINDOW} settled]} {
+    puts "settle_ns = [expr {([lindex $pairs $settled 0] - $t0) * 1e9}]"
+} else {
+    puts "note: the phase error never stayed within 10 ps peak to peak for $WINDOW cycles"
+}
 puts "wander_ps = [expr {[::avrin::meas::wander $errors $WINDOW] * 1e12}]"
 puts "static_phase_ps = [expr {[::avrin::meas::static_phase $errors $WINDOW] * 1e12}]"
 puts "fout_ppm = [::avrin::meas::fout_ppm $out_rise $tw0 $tw1 $ftarget]"

@@ -1,0 +1,429 @@
+# Avrin measurement procedures, sourced by the benches:  source benches/lib/measure.tcl
+#
+# Units: times in s, frequencies in Hz, voltages in V, currents in A, unless a name says otherwise
+# (fmin_ghz, ..._pct, ..._mw). Every procedure raises an error on a missing, empty, unparsable or
+# too-short input; none returns a zero or a default in place of a figure.
+#
+# The figures follow the specification's limits (signoff/avrin.limits.toml):
+#   loop.wander_ps         = 1e12 * [wander  [phase_errors REF FB] 32]
+#   loop.static_phase_ps   = 1e12 * [static_phase [phase_errors REF FB] 32]
+#   loop.fout_ppm          = [fout_ppm OUT_RISE T0 T1 4e9]        (T0..T1: the last 32 reference cycles)
+#   loop.spur_dbc          = [spur_dbc OUT_RISE T0 T1 250e6 4e9]
+#   loop.power_mw          = [mean_power TIME I(VDD) VDD T0 T1]
+#   loop.duty_error_pct    = [duty_error_pct OUT_RISE OUT_FALL T0 T1]
+#   vco.*                  = [vco_figures BANDS]
+
+namespace eval ::avrin::meas {
+    namespace export read_wrdata edges phase_errors phase_errors_nearest wander static_phase fout_ppm spur_dbc \
+        mean_power duty_pct duty_error_pct vco_figures settled_index
+}
+
+# ---- helpers ------------------------------------------------------------------------------------
+
+# A finite number, or an error naming WHAT.
+proc ::avrin::meas::num {x what} {
+    if {![string is double -strict $x] || [string match -nocase *nan* $x]
+            || [string match -nocase *inf* $x]} {
+        error "avrin::meas: $what is not a finite number: '$x'"
+    }
+    return [expr {double($x)}]
+}
+
+# A list of at least MIN finite numbers in ascending order (edge times), or an error.
+proc ::avrin::meas::ascending {xs min what} {
+    if {[catch {llength $xs} n] || $n < $min} { error "avrin::meas: $what needs a list of at least $min values" }
+    set prev -Inf
+    foreach x $xs {
+        set x [num $x $what]
+        if {$x <= $prev} { error "avrin::meas: $what is not strictly ascending at $x" }
+        set prev $x
+    }
+}
+
+# The values of edge times XS within [T0,T1].
+proc ::avrin::meas::window {xs t0 t1} {
+    set out {}
+    foreach x $xs { if {$x >= $t0 && $x <= $t1} { lappend out $x } }
+    return $out
+}
+
+# The error of one element of an errors list: a number (s) or a {t_ref error} pair.
+proc ::avrin::meas::err_value {e} {
+    if {[llength $e] ni {1 2}} { error "avrin::meas: an error is a number or a {t_ref error} pair: '$e'" }
+    return [num [lindex $e end] error]
+}
+
+# The last N error values of ERRORS, each element an error in s or a {t_ref error} pair as
+# phase_errors returns. With pairs, the N must be on consecutive reference cycles: a gap (a spacing of
+# t_ref over 1.5 times the least spacing among them) means a cycle without a divided edge, so an error.
+proc ::avrin::meas::last_n {errors n} {
+    if {![string is integer -strict $n] || $n < 2} { error "avrin::meas: N must be an integer >= 2: '$n'" }
+    if {[catch {llength $errors} len] || $len < $n} { error "avrin::meas: fewer than $n errors" }
+    set vals {}; set ts {}
+    foreach e [lrange $errors end-[expr {$n - 1}] end] {
+        lappend vals [err_value $e]
+        if {[llength $e] == 2} { lappend ts [num [lindex $e 0] t_ref] }
+    }
+    if {[llength $ts] == $n} {
+        ascending $ts 2 t_ref
+        set d {}
+        foreach a [lrange $ts 0 end-1] b [lrange $ts 1 end] { lappend d [expr {$b - $a}] }
+        set dmin [tcl::mathfunc::min {*}$d]
+        if {[tcl::mathfunc::max {*}$d] > 1.5 * $dmin} {
+            error "avrin::meas: the last $n errors skip a reference cycle (no divided edge paired)"
+        }
+    } elseif {[llength $ts] != 0} {
+        error "avrin::meas: errors mix numbers and {t_ref error} pairs"
+    }
+    return $vals
+}
+
+# ---- reading ngspice output ---------------------------------------------------------------------
+
+# read_wrdata FILE -> dict {vector name -> list of values}
+# FILE is written by ngspice 45 `wrdata` after `set wr_singlescale` and `set wr_vecnames`: one header
+# line of vector names (the scale first, "time" in a transient), then rows of numbers separated by
+# spaces, one column per name. Refuses a missing or empty file, a header that is numbers (written
+# without wr_vecnames), a repeated name (written without wr_singlescale), a row with the wrong count
+# of fields, anything that is not a finite number, and fewer than 2 rows.
+proc ::avrin::meas::read_wrdata {file} {
+    set f [open $file r]
+    set text [string trim [read $f]]
+    close $f
+    set lines [split $text \n]
+    set names [lindex $lines 0]
+    if {[llength $names] < 2} { error "avrin::meas: $file: no header of at least 2 vector names" }
+    foreach nm $names {
+        if {[string is double -strict $nm]} { error "avrin::meas: $file: header is numbers (no wr_vecnames)" }
+        if {[info exists seen($nm)]} { error "avrin::meas: $file: vector '$nm' repeated (no wr_singlescale)" }
+        set seen($nm) 1
+    }
+    set rows [lrange $lines 1 end]
+    if {[llength $rows] < 2} { error "avrin::meas: $file: fewer than 2 rows of data" }
+    # ngspice writes numbers as [-]d.dddddddde[+-]dd: any other character (nan, inf, text) is garbled.
+    if {[regexp -nocase -indices {[^-+.0-9e \t\r\n]} [string range $text [string first \n $text] end] at]} {
+        error "avrin::meas: $file: not a number in the data, after the header, near character [lindex $at 0]"
+    }
+    set ncol [llength $names]
+    set cols [lrepeat $ncol {}]
+    set r 1
+    foreach line $rows {
+        incr r
+        if {[llength $line] != $ncol} { error "avrin::meas: $file: line $r has [llength $line] fields, not $ncol" }
+        set i 0
+        foreach v $line {
+            if {![string is double -strict $v]} { error "avrin::meas: $file: line $r: '$v' is not a number" }
+            lset cols $i end+1 $v
+            incr i
+        }
+    }
+    set out [dict create]
+    foreach nm $names col $cols { dict set out $nm $col }
+    return $out
+}
+
+# ---- edges and phase ----------------------------------------------------------------------------
+
+# edges TIMES VALUES THRESHOLD DIR -> list of crossing times (s), ascending
+# A sample is high when VALUES >= THRESHOLD, low otherwise; a rising edge is a low sample followed by
+# a high one, a falling edge the reverse. Each crossing time is linearly interpolated between the two
+# samples. DIR is rise, fall or both. An error when no crossing of that direction is found.
+proc ::avrin::meas::edges {times values threshold dir} {
+    if {$dir ni {rise fall both}} { error "avrin::meas: DIR must be rise, fall or both: '$dir'" }
+    set th [num $threshold threshold]
+    if {[catch {llength $times} n] || [catch {llength $values} nv] || $n != $nv || $n < 2} {
+        error "avrin::meas: edges needs TIMES and VALUES of equal length, at least 2"
+    }
+    set rise [expr {$dir ne "fall"}]
+    set fall [expr {$dir ne "rise"}]
+    set out {}
+    set t0 [num [lindex $times 0] time]
+    set v0 [num [lindex $values 0] value]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        # (a comparison with NaN is false, so the range test refuses NaN and Inf)
+        if {![string is double -strict $t] || ![string is double -strict $v] || !($t > $t0)
+                || !($v > -Inf && $v < Inf) || !($t < Inf)} {
+            error "avrin::meas: edges: sample '$t' '$v' is not a finite number or time does not rise"
+        }
+        if {($v0 < $th) != ($v < $th)} {
+            if {($v >= $th) ? $rise : $fall} {
+                lappend out [expr {$t0 + ($th - $v0) / ($v - $v0) * ($t - $t0)}]
+            }
+        }
+        set t0 $t; set v0 $v
+    }
+    if {[llength $out] == 0} { error "avrin::meas: no $dir crossing of $th V" }
+    return $out
+}
+
+# phase_errors REF_EDGES FB_EDGES -> list of {t_ref error} pairs, s
+# Per reference cycle: error = t_fb - t_ref, from a reference rising edge to the divided clock's
+# rising edge within half a reference period of it (positive when the divided clock lags). The
+# reference period is the median spacing of REF_EDGES. A reference edge with no divided edge within
+# half a period is left out (so the list may skip cycles; t_ref shows which). Refused: two divided
+# edges within half a period of one reference edge, one divided edge paired with two reference edges
+# (ambiguous pairing), or fewer than 2 pairs.
+proc ::avrin::meas::phase_errors {ref fb} {
+    ascending $ref 2 REF_EDGES
+    ascending $fb 2 FB_EDGES
+    set d {}
+    foreach a [lrange $ref 0 end-1] b [lrange $ref 1 end] { lappend d [expr {$b - $a}] }
+    set half [expr {[lindex [lsort -real $d] [expr {[llength $d] / 2}]] / 2.0}]
+    set out {}
+    set j 0; set nfb [llength $fb]; set used -1
+    foreach r $ref {
+        while {$j < $nfb && [lindex $fb $j] < $r - $half} { incr j }
+        set k $j
+        while {$k < $nfb && [lindex $fb $k] <= $r + $half} { incr k }
+        if {$k - $j > 1} { error "avrin::meas: ambiguous pairing: [expr {$k - $j}] divided edges within half a period of $r" }
+        if {$k - $j == 1} {
+            if {$j == $used} { error "avrin::meas: ambiguous pairing: divided edge [lindex $fb $j] near two reference edges" }
+            set used $j
+            lappend out [list $r [expr {[lindex $fb $j] - $r}]]
+        }
+    }
+    if {[llength $out] < 2} { error "avrin::meas: fewer than 2 reference edges paired with a divided edge" }
+    return $out
+}
+
+# wander ERRORS N -> s: peak to peak (max - min) of the last N errors (the lock rows: N = 32).
+# Phase error per reference cycle when the loop may be out of lock: each reference rising edge is paired
+# with the divided-clock rising edge nearest to it in time, whichever side, with no refusal of a cycle that
+# holds two divided edges or none. In lock it gives what phase_errors gives; out of lock (the divided clock
+# at another frequency) it gives the sawtooth of the slipping phase, whose peak to peak approaches a
+# reference period. Returns {t_ref error} pairs, error = t_fb - t_ref (positive when fb lags).
+proc ::avrin::meas::phase_errors_nearest {ref fb} {
+    ascending $ref 2 REF_EDGES
+    ascending $fb 1 FB_EDGES
+    set out {}
+    set j 0; set nfb [llength $fb]
+    foreach r $ref {
+        while {$j + 1 < $nfb && abs([lindex $fb [expr {$j + 1}]] - $r) <= abs([lindex $fb $j] - $r)} { incr j }
+        lappend out [list $r [expr {[lindex $fb $j] - $r}]]
+    }
+    return $out
+}
+
+proc ::avrin::meas::wander {errors n} {
+    set v [last_n $errors $n]
+    return [expr {[tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v]}]
+}
+
+# static_phase ERRORS N -> s: |mean| of the last N errors (the static phase error rows: N = 32).
+proc ::avrin::meas::static_phase {errors n} {
+    set v [last_n $errors $n]
+    return [expr {abs([tcl::mathfunc::double [::tcl::mathop::+ {*}$v]] / $n)}]
+}
+
+# settled_index ERRORS TOL N -> index (0-based) into ERRORS: the first i from which errors i..i+N-1
+# all lie within a band of TOL (s) peak to peak. Errors as for wander (numbers or pairs; gaps are not
+# checked here). An error when no such i exists.
+proc ::avrin::meas::settled_index {errors tol n} {
+    set tol [num $tol TOL]
+    if {$tol < 0} { error "avrin::meas: TOL must be >= 0: $tol" }
+    if {![string is integer -strict $n] || $n < 2} { error "avrin::meas: N must be an integer >= 2: '$n'" }
+    if {[catch {llength $errors} len] || $len < $n} { error "avrin::meas: fewer than $n errors" }
+    set v {}
+    foreach e $errors { lappend v [err_value $e] }
+    for {set i 0} {$i + $n <= $len} {incr i} {
+        set w [lrange $v $i [expr {$i + $n - 1}]]
+        if {[tcl::mathfunc::max {*}$w] - [tcl::mathfunc::min {*}$w] <= $tol} { return $i }
+    }
+    error "avrin::meas: never settled: no $n errors in a row within $tol peak to peak"
+}
+
+# ---- output clock -------------------------------------------------------------------------------
+
+# fout_ppm EDGES T0 T1 FTARGET -> ppm
+# f = (number of whole periods between the first and last rising edge in [T0,T1]) / (their time span);
+# returns |f / FTARGET - 1| * 1e6. Needs at least 2 edges in the window.
+proc ::avrin::meas::fout_ppm {edges t0 t1 ftarget} {
+    set t0 [num $t0 T0]; set t1 [num $t1 T1]; set ft [num $ftarget FTARGET]
+    if {$t1 <= $t0 || $ft <= 0} { error "avrin::meas: fout_ppm needs T1 > T0 and FTARGET > 0" }
+    ascending $edges 2 EDGES
+    set w [window $edges $t0 $t1]
+    if {[llength $w] < 2} { error "avrin::meas: fewer than 2 edges in \[$t0, $t1\]" }
+    set f [expr {([llength $w] - 1) / ([lindex $w end] - [lindex $w 0])}]
+    return [expr {abs($f / $ft - 1.0) * 1e6}]
+}
+
+# spur_dbc EDGES T0 T1 FREF FOUT -> dBc
+# The reference spur from the output's phase modulation. Of the rising EDGES in [T0,T1], those in
+# the longest span of whole reference periods from the first are kept: K >= 2 periods, sampled by
+# M = round(K / (FREF * mean edge period)) edges, at least 4 a period. Their time
+# error against an ideal clock of the same mean period is the residual of the least-squares line
+# t_k = a + b*k (k the edge index). The amplitude of its Fourier component at FREF is
+# A = (2/M) |sum_k e_k exp(-j 2 pi FREF t_k)| (M edges), the phase-modulation index is
+# beta = 2 pi FOUT A, and the narrow-band FM sideband is 20 log10(beta / 2) dBc.
+# A tiny beta returns the floor of -200 dBc, a large negative but finite number, never -inf.
+proc ::avrin::meas::spur_dbc {edges t0 t1 fref fout} {
+    set t0 [num $t0 T0]; set t1 [num $t1 T1]; set fref [num $fref FREF]; set fout [num $fout FOUT]
+    if {$t1 <= $t0 || $fref <= 0 || $fout <= 0} { error "avrin::meas: spur_dbc needs T1 > T0, FREF > 0, FOUT > 0" }
+    ascending $edges 2 EDGES
+    set w [window $edges $t0 $t1]
+    if {[llength $w] < 2} { error "avrin::meas: fewer than 2 edges in \[$t0, $t1\]" }
+    set first [lindex $w 0]
+    set span [expr {[lindex $w end] - $first}]
+    set tref [expr {1.0 / $fref}]
+    # K whole reference periods (the small tolerance keeps a last edge that lands on the K-th one),
+    # then the M edges that sample them: M = K periods / mean edge period, from the first edge.
+    set k [expr {int(floor($span / $tref + 1e-6))}]
+    if {$k < 2} { error "avrin::meas: fewer than 2 whole reference periods of edges in \[$t0, $t1\]" }
+    set m [expr {min([llength $w], int(round($k * $tref / ($span / ([llength $w] - 1)))))}]
+    if {$m < 4 * $k} { error "avrin::meas: fewer than 4 edges per reference period: the spur is not resolved" }
+    set w [lrange $w 0 [expr {$m - 1}]]
+    # Least-squares line t = a + b k through (k, t_k), k = 0..M-1: kbar = (M-1)/2.
+    set kbar [expr {($m - 1) / 2.0}]
+    set tbar [expr {([::tcl::mathop::+ {*}$w] - $m * $first) / $m}]
+    set skk 0.0; set skt 0.0
+    set i 0
+    foreach t $w {
+        set skk [expr {$skk + ($i - $kbar) ** 2}]
+        set skt [expr {$skt + ($i - $kbar) * ($t - $first - $tbar)}]
+        incr i
+    }
+    set b [expr {$skt / $skk}]
+    # Fourier component of the residual at FREF.
+    set re 0.0; set im 0.0
+    set wr [expr {2 * acos(-1) * $fref}]
+    set i 0
+    foreach t $w {
+        set e [expr {$t - $first - $tbar - $b * ($i - $kbar)}]
+        set ph [expr {$wr * ($t - $first)}]
+        set re [expr {$re + $e * cos($ph)}]
+        set im [expr {$im - $e * sin($ph)}]
+        incr i
+    }
+    set amp [expr {2.0 / $m * hypot($re, $im)}]
+    set beta [expr {2 * acos(-1) * $fout * $amp}]
+    if {$beta / 2 < 1e-10} { return -200.0 }
+    return [expr {20 * log10($beta / 2)}]
+}
+
+# duty_pct RISE FALL T0 T1 -> % : total high time / total time over the whole periods in [T0,T1].
+# A period runs from one rising edge to the next, both in the window; its high time runs from that
+# rising edge to the single falling edge inside the period. A period with no falling edge or with
+# more than one is refused (the edge lists do not belong together), as is a window with no period.
+proc ::avrin::meas::duty_pct {rise fall t0 t1} {
+    set t0 [num $t0 T0]; set t1 [num $t1 T1]
+    if {$t1 <= $t0} { error "avrin::meas: duty needs T1 > T0" }
+    ascending $rise 2 RISE
+    ascending $fall 1 FALL
+    set r [window $rise $t0 $t1]
+    if {[llength $r] < 2} { error "avrin::meas: no whole period in \[$t0, $t1\]" }
+    set high 0.0
+    set j 0; set nf [llength $fall]
+    foreach a [lrange $r 0 end-1] b [lrange $r 1 end] {
+        while {$j < $nf && [lindex $fall $j] <= $a} { incr j }
+        if {$j >= $nf || [lindex $fall $j] >= $b} { error "avrin::meas: no falling edge between rising edges $a and $b" }
+        if {$j + 1 < $nf && [lindex $fall [expr {$j + 1}]] < $b} { error "avrin::meas: two falling edges between rising edges $a and $b" }
+        set high [expr {$high + [lindex $fall $j] - $a}]
+    }
+    return [expr {100.0 * $high / ([lindex $r end] - [lindex $r 0])}]
+}
+
+# duty_error_pct RISE FALL T0 T1 -> % : |duty - 50|, duty as duty_pct.
+proc ::avrin::meas::duty_error_pct {rise fall t0 t1} {
+    return [expr {abs([duty_pct $rise $fall $t0 $t1] - 50.0)}]
+}
+
+# ---- supply power -------------------------------------------------------------------------------
+
+# mean_power TIMES CURRENTS VOLTS T0 T1 -> mW
+# Mean of VOLTS * |current drawn| over [T0,T1] by trapezoids, the ends interpolated, in mW.
+# Sign convention: CURRENTS is the supply source's current as ngspice reports it, i(Vsource), which is
+# negative when the source delivers. The current drawn is taken as its magnitude |i|, so a source
+# reported either way round (or a 0 V sense source placed either way) gives the same power, and an
+# instant of reverse flow counts as drawn (it can only raise the figure). VOLTS is one supply voltage
+# (V) or a list of the supply's voltage at each sample.
+proc ::avrin::meas::mean_power {times currents volts t0 t1} {
+    set t0 [num $t0 T0]; set t1 [num $t1 T1]
+    if {[catch {llength $times} n] || [catch {llength $currents} ni] || $n != $ni || $n < 2} {
+        error "avrin::meas: mean_power needs TIMES and CURRENTS of equal length, at least 2"
+    }
+    if {[llength $volts] == 1} {
+        set vconst [num $volts VOLTS]
+        set volts [lrepeat $n $vconst]
+    } elseif {[llength $volts] != $n} {
+        error "avrin::meas: VOLTS is a number or a list as long as TIMES"
+    }
+    if {!($t1 > $t0) || $t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "avrin::meas: window \[$t0, $t1\] not inside the samples"
+    }
+    set energy 0.0
+    set ta [num [lindex $times 0] time]
+    set pa [expr {[num [lindex $volts 0] VOLTS] * abs([num [lindex $currents 0] current])}]
+    foreach t [lrange $times 1 end] i [lrange $currents 1 end] v [lrange $volts 1 end] {
+        # (a comparison with NaN is false, so the range tests refuse NaN and Inf)
+        if {![string is double -strict $t] || ![string is double -strict $i] || ![string is double -strict $v]
+                || !($i > -Inf && $i < Inf) || !($v > -Inf && $v < Inf) || !($t > $ta && $t < Inf)} {
+            error "avrin::meas: mean_power: sample '$t' '$i' '$v' is not a finite number or time does not rise"
+        }
+        set p [expr {$v * abs($i)}]
+        if {$ta >= $t0 && $t <= $t1} {
+            set energy [expr {$energy + 0.5 * ($pa + $p) * ($t - $ta)}]
+        } elseif {$t > $t0 && $ta < $t1} {
+            # An interval across T0 or T1: the part inside, power interpolated at its ends.
+            set lo [expr {max($ta, $t0)}]; set hi [expr {min($t, $t1)}]
+            set plo [expr {$pa + ($p - $pa) * ($lo - $ta) / ($t - $ta)}]
+            set phi [expr {$pa + ($p - $pa) * ($hi - $ta) / ($t - $ta)}]
+            set energy [expr {$energy + 0.5 * ($plo + $phi) * ($hi - $lo)}]
+        }
+        set ta $t; set pa $p
+    }
+    return [expr {1e3 * $energy / ($t1 - $t0)}]
+}
+
+# ---- oscillator bench ---------------------------------------------------------------------------
+
+# vco_figures BANDS -> dict
+# BANDS: one dict per band code 0..15 with keys band, v_lo, v_hi (control ends, V), f_lo, f_hi (Hz at
+# v_lo and v_hi, nominal vdd), f_mid (Hz at mid control, nominal vdd), f_mid_vlo, f_mid_vhi (Hz at mid
+# control, vdd -1 % and +1 %). Returns:
+#   fmin_ghz    lowest of f_lo, f_mid, f_hi over all bands, GHz
+#   fmax_ghz    highest of f_lo, f_mid, f_hi over all bands, GHz
+#   overlap_pct least over the 15 pairs of codes k, k+1 of: the overlap of their ranges
+#               [min(f_lo,f_hi), max(f_lo,f_hi)] / the narrower range * 100; a gap gives its width as a
+#               negative share, so the worst still orders
+#   pushing     worst over bands of |f_mid_vhi - f_mid_vlo| / f_mid / 0.02, %/% (df/f per dV/V)
+#   kvco        the 16 gains (f_hi - f_lo) / (v_hi - v_lo), GHz/V, by code; positive when the
+#               frequency rises with the control
+# Refuses a count other than 16, codes other than 0..15 once each, a missing key, a non-positive
+# frequency, v_hi <= v_lo, or a band with no tuning range (f_hi = f_lo).
+proc ::avrin::meas::vco_figures {bands} {
+    set keys {band v_lo v_hi f_lo f_hi f_mid f_mid_vlo f_mid_vhi}
+    if {[catch {llength $bands} n] || $n != 16} { error "avrin::meas: vco_figures needs a list of 16 bands" }
+    foreach b $bands {
+        if {[catch {dict size $b}]} { error "avrin::meas: a band is not a dict: '$b'" }
+        foreach k $keys {
+            if {![dict exists $b $k]} { error "avrin::meas: band '$b' has no key $k" }
+            set x [num [dict get $b $k] $k]
+            if {[string match f_* $k] && $x <= 0} { error "avrin::meas: band [dict get $b band]: $k = $x is not positive" }
+        }
+        set c [dict get $b band]
+        if {![string is integer -strict $c] || $c < 0 || $c > 15 || [info exists by($c)]} {
+            error "avrin::meas: band code '$c' is not one of 0..15 once each"
+        }
+        if {[dict get $b v_hi] <= [dict get $b v_lo]} { error "avrin::meas: band $c: v_hi <= v_lo" }
+        if {[dict get $b f_hi] == [dict get $b f_lo]} { error "avrin::meas: band $c: no tuning range" }
+        set by($c) $b
+    }
+    set fmin Inf; set fmax -Inf; set push -Inf; set over Inf; set kvco {}
+    for {set c 0} {$c < 16} {incr c} {
+        foreach k $keys { set $k [dict get $by($c) $k] }
+        set lo($c) [expr {min($f_lo, $f_hi)}]
+        set hi($c) [expr {max($f_lo, $f_hi)}]
+        set fmin [expr {min($fmin, $lo($c), $f_mid)}]
+        set fmax [expr {max($fmax, $hi($c), $f_mid)}]
+        set push [expr {max($push, abs($f_mid_vhi - $f_mid_vlo) / $f_mid / 0.02)}]
+        lappend kvco [expr {($f_hi - $f_lo) / ($v_hi - $v_lo) / 1e9}]
+        if {$c > 0} {
+            set p [expr {$c - 1}]
+            set ov [expr {min($hi($p), $hi($c)) - max($lo($p), $lo($c))}]
+            set narrow [expr {min($hi($p) - $lo($p), $hi($c) - $lo($c))}]
+            set over [expr {min($over, 100.0 * $ov / $narrow)}]
+        }
+    }
+    return [dict create fmin_ghz [expr {$fmin / 1e9}] fmax_ghz [expr {$fmax / 1e9}] \
+                overlap_pct $over pushing $push kvco $kvco]
+}
