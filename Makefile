@@ -7,13 +7,26 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
 # xschem needs a folder of its own under HOME (CI runs with an empty HOME).
 XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/cells/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists help
-all: netlists
+MODEL_OSDI := $(BUILD)/model/bhv_vco.osdi
+
+.PHONY: all netlists model help
+all: netlists model
 
 help:
 	@echo "make netlists   netlist every leaf schematic with xschem into build/netlists/ (generated)"
+	@echo "make model      compile the model's Verilog-A with OpenVAF into build/model/"
+	@echo "make unit DECK=benches/unit/NAME.sp [CORNER=tt] [WIRE=2]   one unit bench at one corner"
+	@echo "make loop       the main job: the transistor loop at typical, and its plot"
+	@echo "make vco        the oscillator bench at typical, and the tuning-curve plot"
+	@echo "make test       the measurement tests, then signoff run on each configuration"
 
 netlists: $(NETLISTS)
+
+# The behavioural model's Verilog-A blocks, compiled with OpenVAF (generated, not committed).
+model: $(MODEL_OSDI)
+$(BUILD)/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 $(BUILD)/netlists/%.spice: cells/%.sch cells/devices/nfet.sym cells/devices/pfet.sym cells/xschemrc
 	@mkdir -p $(BUILD)/netlists $(HOME)/.xschem

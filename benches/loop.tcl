@@ -64,8 +64,7 @@ proc pll_deck {corner band vpre rising tstop {record {}}} {
     set mbits [::avrin::fixture::code_bits $M 4]
     set lines [list "* Avrin loop bench: the whole PLL at [dict get $corner corner], band $band, M = $M" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
-        ".include $root/spice/vco.spice" ".include $root/spice/divider.spice" ".include $root/spice/pll.spice" \
-        ".options method=trap" \
+        {*}[::avrin::fixture::model_includes] [::avrin::fixture::pll_text] ".options method=trap" \
         "* the PLL's own supply, measured for power; bench drivers and loads on another" \
         "vpll vdd_pll 0 {vdd}" "vbench vdd_b 0 {vdd}" \
         "* reference: an edge source, its source resistance, two kit buffers" \
@@ -90,7 +89,7 @@ proc pll_deck {corner band vpre rising tstop {record {}}} {
         [::avrin::fixture::loop_filter_ic xpll.xlf $vpre] \
         ".ic v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.3}" \
         ".tran 1p $tstop 0 $TMAX" \
-        ".control" "run"
+        ".control" {*}[::avrin::fixture::model_control] "run"
     if {$record ne ""} {
         lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
             "wrdata $record v(ref) v(fb) v(clk_out) i(vpll) v(xpll.vctrl)"

@@ -1,0 +1,14 @@
+* bhv_bias_cgm: behavioural bias, the ports of the transistor bias_cgm (constant-gm reference).
+*
+*   on   = (1 + tanh((en - vdd/2) / 0.02)) / 2
+*   vbn  = vss + on * vbn_level                  (nmos_lvt l=40n gate: 10 uA per fin)
+*   vbp  = vdd - on * vbp_level                  (pmos_lvt l=40n gate: 10 uA per fin)
+*   vmid = vss + on * (vdd - vss - vmid_drop)    (loop filter preset, the middle of the control range)
+*
+* en low: vbn -> vss, vbp -> vdd, vmid -> vss. No start-up delay. vbn_level and vbp_level are
+* placeholders until bias_cgm is simulated; the other behavioural blocks only test vbn against 0.1 V.
+.subckt bhv_bias_cgm en vbn vbp vmid vdd vss vbn_level=0.3 vbp_level=0.3 vmid_drop=0.35
+Bvbn vbn vss V = 0.5*(1 + tanh((V(en,vss) - V(vdd,vss)/2)/0.02)) * vbn_level
+Bvbp vbp vss V = V(vdd,vss) - 0.5*(1 + tanh((V(en,vss) - V(vdd,vss)/2)/0.02)) * vbp_level
+Bvmid vmid vss V = 0.5*(1 + tanh((V(en,vss) - V(vdd,vss)/2)/0.02)) * (V(vdd,vss) - vmid_drop)
+.ends bhv_bias_cgm
