@@ -71,14 +71,10 @@ proc pll_deck {corner band vpre rising tstop {record {}}} {
         "vref ref_src 0 PWL([join $pwl { }])" "rref ref_src ref_a $RSRC" \
         "xrefb1 0 vdd_b ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd_b ref_b ref BUFx4_ASAP7_75t_R" \
         "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
-        "* static inputs from kit tie cells, as the logic would hold them: en high, hold low, band, M" \
-        "xen 0 vdd_b en TIEHIx1_ASAP7_75t_R" "xhold 0 vdd_b hold TIELOx1_ASAP7_75t_R"]
-    foreach name {b0 b1 b2 b3} bit $bits {
-        lappend lines [expr {$bit ? "x$name 0 vdd_b $name TIEHIx1_ASAP7_75t_R" : "x$name 0 vdd_b $name TIELOx1_ASAP7_75t_R"}]
-    }
-    foreach name {m0 m1 m2 m3} bit $mbits {
-        lappend lines [expr {$bit ? "x$name 0 vdd_b $name TIEHIx1_ASAP7_75t_R" : "x$name 0 vdd_b $name TIELOx1_ASAP7_75t_R"}]
-    }
+        "* static inputs held at a rail through 1 kOhm, as the logic would hold them: en high, hold low, band, M" \
+        [::avrin::fixture::tie en 1 vdd_b] [::avrin::fixture::tie hold 0 vdd_b]]
+    foreach name {b0 b1 b2 b3} bit $bits { lappend lines [::avrin::fixture::tie $name $bit vdd_b] }
+    foreach name {m0 m1 m2 m3} bit $mbits { lappend lines [::avrin::fixture::tie $name $bit vdd_b] }
     lappend lines "xpll vdd_pll 0 ref en hold b0 b1 b2 b3 m0 m1 m2 m3 clk_out fb wide pll" \
         "* clk_out drives the tile's clock root through a kit clock buffer; fb and wide go to the logic" \
         "xroot 0 vdd_b clk_out root BUFx12f_ASAP7_75t_R" "croot root 0 {$CLOCK_ROOT_F*cscale}" \
@@ -87,7 +83,7 @@ proc pll_deck {corner band vpre rising tstop {record {}}} {
         "cw_fbl fb_logic 0 {cwire}" "cw_widel wide_logic 0 {cwire}" \
         "* start: the loop filter's nodes at the preset, the ring given a push so that it starts at once" \
         [::avrin::fixture::loop_filter_ic xpll.xlf $vpre] \
-        ".ic v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.3}" \
+        ".ic v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.3}" [::avrin::fixture::divider_ic xpll.xdiv $M] \
         ".tran 1p $tstop 0 $TMAX" \
         ".control" {*}[::avrin::fixture::model_control] "run"
     if {$record ne ""} {

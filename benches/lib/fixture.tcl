@@ -1,6 +1,6 @@
 # The oscillator fixture shared by the benches: the vco with its bias, both out_buffers and the divider,
 # its control voltage held by a source referenced to vdd (the loop filter's rail), band and ratio pins
-# driven by kit tie cells. It serves the loop bench's band search and preset, as the logic's band search
+# driven from the rails through resistors. It serves the loop bench's band search and preset, as the logic's band search
 # serves the PLL.
 namespace eval ::avrin::fixture {
     # Blocks that stand as their behavioural models (model/bhv_NAME.sp) in place of the transistors: the
@@ -58,8 +58,10 @@ proc ::avrin::fixture::code_bits {code width} {
     return $bits
 }
 
+# A static input held at a rail through 1 kOhm, as a logic output holds it. (Kit tie cells are latches of
+# two states, and ngspice's operating point of a deck full of them failed; see docs/failures.)
 proc ::avrin::fixture::tie {name bit supply} {
-    return [expr {$bit ? "x$name 0 $supply $name TIEHIx1_ASAP7_75t_R" : "x$name 0 $supply $name TIELOx1_ASAP7_75t_R"}]
+    return [expr {$bit ? "rtie_$name $supply $name 1k" : "rtie_$name $name 0 1k"}]
 }
 
 # A deck that runs the oscillator in BAND at control VCTRL (absolute, at nominal vdd; held vdd - VCTRL
@@ -82,7 +84,7 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl} {
         "xroot 0 vdd_b clk_out root BUFx12f_ASAP7_75t_R" "croot root 0 {20f*cscale}" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
         "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" "cw8 fb 0 {cwire}" "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" \
-        ".ic v(outp)={vdd} v(outn)={vdd-0.3}" \
+        ".ic v(outp)={vdd} v(outn)={vdd-0.3}" [divider_ic xdiv 8] \
         ".tran 1p 18n 0 2p" \
         ".meas tran t_a when v(divclk)={vdd/2} rise=4 from=3n" \
         ".meas tran t_b when v(divclk)={vdd/2} rise=20 from=3n" \
@@ -162,5 +164,20 @@ proc ::avrin::fixture::loop_filter_ic {path v} {
     set nodes [list "$above.vctrl" "$above.icp" "$path.n1"]
     set parts {}
     foreach node $nodes { lappend parts "v($node)=$v" }
+    return ".ic [join $parts { }]"
+}
+
+# Initial conditions that give the divider's counter a definite state, STATE (its four flip-flops and
+# their master latches). The TSPC stage's dynamic nodes and the counter's latches leave the operating
+# point with many solutions, and ngspice's operating point then fails; a set state gives it one (see
+# docs/failures/divider-op.md). PATH is the divider's instance, e.g. xpll.xdiv; its counter is x2.
+proc ::avrin::fixture::divider_ic {path state} {
+    if {[block divider] ne "divider"} { return "" }
+    set parts {}
+    foreach bit [code_bits $state 4] i {0 1 2 3} {
+        set hi [expr {$bit ? "{vdd}" : "0"}]
+        set lo [expr {$bit ? "0" : "{vdd}"}]
+        lappend parts "v($path.x2.c$i)=$hi" "v($path.x2.c${i}b)=$lo" "v($path.x2.f${i}_sa)=$lo"
+    }
     return ".ic [join $parts { }]"
 }

@@ -1,0 +1,255 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=en}
+C {devices/opin.sym} -400 40 0 0 {name=p2 lab=vbn}
+C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vbp}
+C {devices/opin.sym} -400 120 0 0 {name=p4 lab=vmid}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
+C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_lvt l=40n nfin=4}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=na}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=na}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
+C {nfet.sym} 300 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=16}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l5 lab=na}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l6 lab=nb}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l7 lab=rs}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l8 lab=vss}
+C {devices/res.sym} 600 400 0 0 {name=R1 value="\{10k*rscale\}" m=1}
+C {devices/lab_pin.sym} 600 370 0 0 {name=l9 lab=rs}
+C {devices/lab_pin.sym} 600 430 0 0 {name=l10 lab=vss}
+C {pfet.sym} 900 400 0 0 {name=N3 model=pmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l11 lab=pb}
+C {devices/lab_pin.sym} 920 430 0 1 {name=l12 lab=na}
+C {devices/lab_pin.sym} 920 370 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 920 400 0 1 {name=l14 lab=vdd}
+C {pfet.sym} 1200 400 0 0 {name=N4 model=pmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l15 lab=pb}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l16 lab=nb}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l18 lab=vdd}
+C {pfet.sym} 1500 400 0 0 {name=N25 model=pmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l19 lab=pb}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l20 lab=tl}
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 1520 400 0 1 {name=l22 lab=vdd}
+C {pfet.sym} 1800 400 0 0 {name=N26 model=pmos_slvt l=40n nfin=8}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l23 lab=nb}
+C {devices/lab_pin.sym} 1820 430 0 1 {name=l24 lab=da}
+C {devices/lab_pin.sym} 1820 370 0 1 {name=l25 lab=tl}
+C {devices/lab_pin.sym} 1820 400 0 1 {name=l26 lab=vdd}
+C {pfet.sym} 2100 400 0 0 {name=N27 model=pmos_slvt l=40n nfin=8}
+C {devices/lab_pin.sym} 2080 400 0 0 {name=l27 lab=na}
+C {devices/lab_pin.sym} 2120 430 0 1 {name=l28 lab=pb}
+C {devices/lab_pin.sym} 2120 370 0 1 {name=l29 lab=tl}
+C {devices/lab_pin.sym} 2120 400 0 1 {name=l30 lab=vdd}
+C {nfet.sym} 0 650 0 0 {name=N28 model=nmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} -20 650 0 0 {name=l31 lab=da}
+C {devices/lab_pin.sym} 20 620 0 1 {name=l32 lab=da}
+C {devices/lab_pin.sym} 20 680 0 1 {name=l33 lab=sl}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l34 lab=vss}
+C {nfet.sym} 300 650 0 0 {name=N29 model=nmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 280 650 0 0 {name=l35 lab=da}
+C {devices/lab_pin.sym} 320 620 0 1 {name=l36 lab=pb}
+C {devices/lab_pin.sym} 320 680 0 1 {name=l37 lab=sl}
+C {devices/lab_pin.sym} 320 650 0 1 {name=l38 lab=vss}
+C {nfet.sym} 600 650 0 0 {name=N30 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 580 650 0 0 {name=l39 lab=en}
+C {devices/lab_pin.sym} 620 620 0 1 {name=l40 lab=sl}
+C {devices/lab_pin.sym} 620 680 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 620 650 0 1 {name=l42 lab=vss}
+C {devices/capa.sym} 900 650 0 0 {name=C2 value="\{200f*cscale\}" m=1}
+C {devices/lab_pin.sym} 900 620 0 0 {name=l43 lab=pb}
+C {devices/lab_pin.sym} 900 680 0 0 {name=l44 lab=vdd}
+C {pfet.sym} 1200 650 0 0 {name=N5 model=pmos_lvt l=40n nfin=7}
+C {devices/lab_pin.sym} 1180 650 0 0 {name=l45 lab=pb}
+C {devices/lab_pin.sym} 1220 680 0 1 {name=l46 lab=y}
+C {devices/lab_pin.sym} 1220 620 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 1220 650 0 1 {name=l48 lab=vdd}
+C {nfet.sym} 1500 650 0 0 {name=N6 model=nmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 1480 650 0 0 {name=l49 lab=vbn}
+C {devices/lab_pin.sym} 1520 620 0 1 {name=l50 lab=y}
+C {devices/lab_pin.sym} 1520 680 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 1520 650 0 1 {name=l52 lab=vss}
+C {pfet.sym} 1800 650 0 0 {name=N32 model=pmos_slvt l=40n nfin=2}
+C {devices/lab_pin.sym} 1780 650 0 0 {name=l53 lab=y}
+C {devices/lab_pin.sym} 1820 680 0 1 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 1820 620 0 1 {name=l55 lab=vbn}
+C {devices/lab_pin.sym} 1820 650 0 1 {name=l56 lab=vdd}
+C {pfet.sym} 2100 650 0 0 {name=N33 model=pmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 2080 650 0 0 {name=l57 lab=pb}
+C {devices/lab_pin.sym} 2120 680 0 1 {name=l58 lab=vbn}
+C {devices/lab_pin.sym} 2120 620 0 1 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 2120 650 0 1 {name=l60 lab=vdd}
+C {devices/capa.sym} 0 900 0 0 {name=C3 value="\{100f*cscale\}" m=1}
+C {devices/lab_pin.sym} 0 870 0 0 {name=l61 lab=y}
+C {devices/lab_pin.sym} 0 930 0 0 {name=l62 lab=vss}
+C {nfet.sym} 300 900 0 0 {name=N7 model=nmos_lvt l=40n nfin=16}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l63 lab=na}
+C {devices/lab_pin.sym} 320 870 0 1 {name=l64 lab=x}
+C {devices/lab_pin.sym} 320 930 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 320 900 0 1 {name=l66 lab=vss}
+C {pfet.sym} 600 900 0 0 {name=N8 model=pmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l67 lab=vbp}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l68 lab=x}
+C {devices/lab_pin.sym} 620 870 0 1 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 620 900 0 1 {name=l70 lab=vdd}
+C {nfet.sym} 900 900 0 0 {name=N9 model=nmos_slvt l=40n nfin=2}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l71 lab=x}
+C {devices/lab_pin.sym} 920 870 0 1 {name=l72 lab=vdd}
+C {devices/lab_pin.sym} 920 930 0 1 {name=l73 lab=vbp}
+C {devices/lab_pin.sym} 920 900 0 1 {name=l74 lab=vss}
+C {nfet.sym} 1200 900 0 0 {name=N10 model=nmos_lvt l=40n nfin=4}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l75 lab=na}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l76 lab=vbp}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=l78 lab=vss}
+C {devices/capa.sym} 1500 900 0 0 {name=C1 value="\{100f*cscale\}" m=1}
+C {devices/lab_pin.sym} 1500 870 0 0 {name=l79 lab=x}
+C {devices/lab_pin.sym} 1500 930 0 0 {name=l80 lab=vss}
+C {pfet.sym} 1800 900 0 0 {name=N11 model=pmos_lvt l=40n nfin=24}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l81 lab=vmid}
+C {devices/lab_pin.sym} 1820 930 0 1 {name=l82 lab=vmid}
+C {devices/lab_pin.sym} 1820 870 0 1 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} 1820 900 0 1 {name=l84 lab=vdd}
+C {nfet.sym} 2100 900 0 0 {name=N12 model=nmos_lvt l=40n nfin=48}
+C {devices/lab_pin.sym} 2080 900 0 0 {name=l85 lab=na}
+C {devices/lab_pin.sym} 2120 870 0 1 {name=l86 lab=vmid}
+C {devices/lab_pin.sym} 2120 930 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 2120 900 0 1 {name=l88 lab=vss}
+C {pfet.sym} 0 1150 0 0 {name=N13 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -20 1150 0 0 {name=l89 lab=en}
+C {devices/lab_pin.sym} 20 1180 0 1 {name=l90 lab=enb}
+C {devices/lab_pin.sym} 20 1120 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=l92 lab=vdd}
+C {nfet.sym} 300 1150 0 0 {name=N14 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 280 1150 0 0 {name=l93 lab=en}
+C {devices/lab_pin.sym} 320 1120 0 1 {name=l94 lab=enb}
+C {devices/lab_pin.sym} 320 1180 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 320 1150 0 1 {name=l96 lab=vss}
+C {nfet.sym} 600 1150 0 0 {name=N15 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 580 1150 0 0 {name=l97 lab=enb}
+C {devices/lab_pin.sym} 620 1120 0 1 {name=l98 lab=na}
+C {devices/lab_pin.sym} 620 1180 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 620 1150 0 1 {name=l100 lab=vss}
+C {pfet.sym} 900 1150 0 0 {name=N16 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 880 1150 0 0 {name=l101 lab=en}
+C {devices/lab_pin.sym} 920 1180 0 1 {name=l102 lab=pb}
+C {devices/lab_pin.sym} 920 1120 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 920 1150 0 1 {name=l104 lab=vdd}
+C {nfet.sym} 1200 1150 0 0 {name=N17 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1180 1150 0 0 {name=l105 lab=enb}
+C {devices/lab_pin.sym} 1220 1120 0 1 {name=l106 lab=vbn}
+C {devices/lab_pin.sym} 1220 1180 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 1220 1150 0 1 {name=l108 lab=vss}
+C {pfet.sym} 1500 1150 0 0 {name=N18 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1480 1150 0 0 {name=l109 lab=en}
+C {devices/lab_pin.sym} 1520 1180 0 1 {name=l110 lab=vbp}
+C {devices/lab_pin.sym} 1520 1120 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 1520 1150 0 1 {name=l112 lab=vdd}
+C {nfet.sym} 1800 1150 0 0 {name=N19 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1780 1150 0 0 {name=l113 lab=enb}
+C {devices/lab_pin.sym} 1820 1120 0 1 {name=l114 lab=x}
+C {devices/lab_pin.sym} 1820 1180 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 1820 1150 0 1 {name=l116 lab=vss}
+C {nfet.sym} 2100 1150 0 0 {name=N31 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2080 1150 0 0 {name=l117 lab=enb}
+C {devices/lab_pin.sym} 2120 1120 0 1 {name=l118 lab=nb}
+C {devices/lab_pin.sym} 2120 1180 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 2120 1150 0 1 {name=l120 lab=vss}
+C {nfet.sym} 0 1400 0 0 {name=N34 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l121 lab=enb}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l122 lab=y}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l124 lab=vss}
+C {pfet.sym} 300 1400 0 0 {name=N20 model=pmos_rvt l=40n nfin=1}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=l125 lab=enb}
+C {devices/lab_pin.sym} 320 1430 0 1 {name=l126 lab=st}
+C {devices/lab_pin.sym} 320 1370 0 1 {name=l127 lab=sm}
+C {devices/lab_pin.sym} 320 1400 0 1 {name=l128 lab=vdd}
+C {pfet.sym} 600 1400 0 0 {name=N21 model=pmos_rvt l=40n nfin=1}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l129 lab=na}
+C {devices/lab_pin.sym} 620 1430 0 1 {name=l130 lab=sm}
+C {devices/lab_pin.sym} 620 1370 0 1 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 620 1400 0 1 {name=l132 lab=vdd}
+C {nfet.sym} 900 1400 0 0 {name=N22 model=nmos_slvt l=40n nfin=4}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=l133 lab=na}
+C {devices/lab_pin.sym} 920 1370 0 1 {name=l134 lab=st}
+C {devices/lab_pin.sym} 920 1430 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 920 1400 0 1 {name=l136 lab=vss}
+C {nfet.sym} 1200 1400 0 0 {name=N23 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l137 lab=enb}
+C {devices/lab_pin.sym} 1220 1370 0 1 {name=l138 lab=st}
+C {devices/lab_pin.sym} 1220 1430 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 1220 1400 0 1 {name=l140 lab=vss}
+C {nfet.sym} 1500 1400 0 0 {name=N24 model=nmos_lvt l=40n nfin=1}
+C {devices/lab_pin.sym} 1480 1400 0 0 {name=l141 lab=st}
+C {devices/lab_pin.sym} 1520 1370 0 1 {name=l142 lab=pb}
+C {devices/lab_pin.sym} 1520 1430 0 1 {name=l143 lab=na}
+C {devices/lab_pin.sym} 1520 1400 0 1 {name=l144 lab=vss}
+C {devices/capa.sym} 1800 1400 0 0 {name=CW1 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1800 1370 0 0 {name=l145 lab=na}
+C {devices/lab_pin.sym} 1800 1430 0 0 {name=l146 lab=vss}
+C {devices/capa.sym} 2100 1400 0 0 {name=CW2 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 2100 1370 0 0 {name=l147 lab=nb}
+C {devices/lab_pin.sym} 2100 1430 0 0 {name=l148 lab=vss}
+C {devices/capa.sym} 0 1650 0 0 {name=CW3 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 0 1620 0 0 {name=l149 lab=pb}
+C {devices/lab_pin.sym} 0 1680 0 0 {name=l150 lab=vss}
+C {devices/capa.sym} 300 1650 0 0 {name=CW4 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 300 1620 0 0 {name=l151 lab=rs}
+C {devices/lab_pin.sym} 300 1680 0 0 {name=l152 lab=vss}
+C {devices/capa.sym} 600 1650 0 0 {name=CW5 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 600 1620 0 0 {name=l153 lab=x}
+C {devices/lab_pin.sym} 600 1680 0 0 {name=l154 lab=vss}
+C {devices/capa.sym} 900 1650 0 0 {name=CW6 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 900 1620 0 0 {name=l155 lab=enb}
+C {devices/lab_pin.sym} 900 1680 0 0 {name=l156 lab=vss}
+C {devices/capa.sym} 1200 1650 0 0 {name=CW7 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1200 1620 0 0 {name=l157 lab=sm}
+C {devices/lab_pin.sym} 1200 1680 0 0 {name=l158 lab=vss}
+C {devices/capa.sym} 1500 1650 0 0 {name=CW8 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1500 1620 0 0 {name=l159 lab=st}
+C {devices/lab_pin.sym} 1500 1680 0 0 {name=l160 lab=vss}
+C {devices/capa.sym} 1800 1650 0 0 {name=CW9 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1800 1620 0 0 {name=l161 lab=tl}
+C {devices/lab_pin.sym} 1800 1680 0 0 {name=l162 lab=vss}
+C {devices/capa.sym} 2100 1650 0 0 {name=CW10 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 2100 1620 0 0 {name=l163 lab=da}
+C {devices/lab_pin.sym} 2100 1680 0 0 {name=l164 lab=vss}
+C {devices/capa.sym} 0 1900 0 0 {name=CW11 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 0 1870 0 0 {name=l165 lab=sl}
+C {devices/lab_pin.sym} 0 1930 0 0 {name=l166 lab=vss}
+C {devices/capa.sym} 300 1900 0 0 {name=CW12 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 300 1870 0 0 {name=l167 lab=y}
+C {devices/lab_pin.sym} 300 1930 0 0 {name=l168 lab=vss}
+C {pfet.sym} 900 1900 0 0 {name=N35 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 880 1900 0 0 {name=l169 lab=en}
+C {devices/lab_pin.sym} 920 1930 0 1 {name=l170 lab=vmid}
+C {devices/lab_pin.sym} 920 1870 0 1 {name=l171 lab=vdd}
+C {devices/lab_pin.sym} 920 1900 0 1 {name=l172 lab=vdd}
+C {pfet.sym} 1200 1900 0 0 {name=N36 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1180 1900 0 0 {name=l173 lab=en}
+C {devices/lab_pin.sym} 1220 1930 0 1 {name=l174 lab=sl}
+C {devices/lab_pin.sym} 1220 1870 0 1 {name=l175 lab=vdd}
+C {devices/lab_pin.sym} 1220 1900 0 1 {name=l176 lab=vdd}
+T {bias_cgm: constant-gm (beta-multiplier) bias with start-up. See bias_cgm.md for figures (bench bias).
+Core N1 (4 fins) / N2 (16 fins, K = 4) with R1 in N2's source, weak inversion, ~5 uA a branch at tt:
+the current is n*kT/q*ln(K)/R, which tracks the mobility and temperature of the mirrored devices.
+OTA N25..N29 (pmos_slvt pair, low input common mode) drives the pmos gates pb so that nb = na:
+N3/N4 and N1/N2 keep equal drain voltages whatever vdd does (supply sensitivity 0.5 -> 0.15 %/% at tt).
+vbn: replica N6 (nmos_lvt l=40n, 2 fins) fed 20 uA by N5, its gate driven by the pmos follower N32,
+so N5 keeps its headroom at ss_hot; vbp: replica N8 (pmos_lvt l=40n, 2 fins) fed 20 uA by N7,
+its gate driven by the nmos follower N9. C1, C3 compensate the two replica loops.
+vmid: pmos_lvt diode N11 (24 fins) at ~2.3 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
+pulled down by N12 (48 fins, ~55 uA): that sink sets the pull-down slew of the filter preset.
+Start-up: N21/N20 (rvt, weak; N21 on vdd, N20 the enable switch below it) raise st while na is low;
+N24 then pulls pb down and na up; N22 drops st.
+en low: N15, N16, N17, N18, N19, N31, N34 clamp the nodes, N30 opens the OTA's load, N35 ties vmid and
+N36 the OTA's load source sl to vdd: with en low no node is left on leakage alone (at -40 C that left
+ngspice's operating point undefined; see docs/failures/bias_ff_op.md).} -400 -540 0 0 0.25 0.25 {}

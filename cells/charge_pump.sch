@@ -1,0 +1,294 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=up}
+C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=upb}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=dn}
+C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=dnb}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=vbp}
+C {devices/opin.sym} -400 240 0 0 {name=p7 lab=out}
+C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vss}
+C {nfet.sym} 0 400 0 0 {name=N17 model=nmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=vbn}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=gp}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
+C {pfet.sym} 300 400 0 0 {name=N18 model=pmos_lvt l=40n nfin=16}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l5 lab=gp}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l6 lab=gp}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l8 lab=vdd}
+C {pfet.sym} 1200 400 0 0 {name=N1 model=pmos_lvt l=40n nfin=76}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l17 lab=gp}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l18 lab=ps}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l20 lab=vdd}
+C {nfet.sym} 1500 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=64}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l21 lab=gc}
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l22 lab=ns}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1520 400 0 1 {name=l24 lab=vss}
+C {pfet.sym} 1800 400 0 0 {name=N3 model=pmos_lvt l=20n nfin=16}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l25 lab=upb}
+C {devices/lab_pin.sym} 1820 430 0 1 {name=l26 lab=out}
+C {devices/lab_pin.sym} 1820 370 0 1 {name=l27 lab=ps}
+C {devices/lab_pin.sym} 1820 400 0 1 {name=l28 lab=vdd}
+C {pfet.sym} 2100 400 0 0 {name=N4 model=pmos_lvt l=20n nfin=16}
+C {devices/lab_pin.sym} 2080 400 0 0 {name=l29 lab=up}
+C {devices/lab_pin.sym} 2120 430 0 1 {name=l30 lab=dmy}
+C {devices/lab_pin.sym} 2120 370 0 1 {name=l31 lab=ps}
+C {devices/lab_pin.sym} 2120 400 0 1 {name=l32 lab=vdd}
+C {nfet.sym} 0 650 0 0 {name=N5 model=nmos_lvt l=20n nfin=10}
+C {devices/lab_pin.sym} -20 650 0 0 {name=l33 lab=dn}
+C {devices/lab_pin.sym} 20 620 0 1 {name=l34 lab=out}
+C {devices/lab_pin.sym} 20 680 0 1 {name=l35 lab=ns}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l36 lab=vss}
+C {nfet.sym} 300 650 0 0 {name=N6 model=nmos_lvt l=20n nfin=10}
+C {devices/lab_pin.sym} 280 650 0 0 {name=l37 lab=dnb}
+C {devices/lab_pin.sym} 320 620 0 1 {name=l38 lab=dmy}
+C {devices/lab_pin.sym} 320 680 0 1 {name=l39 lab=ns}
+C {devices/lab_pin.sym} 320 650 0 1 {name=l40 lab=vss}
+C {nfet.sym} 600 650 0 0 {name=N7 model=nmos_lvt l=40n nfin=4}
+C {devices/lab_pin.sym} 580 650 0 0 {name=l41 lab=vbn}
+C {devices/lab_pin.sym} 620 620 0 1 {name=l42 lab=tn}
+C {devices/lab_pin.sym} 620 680 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 620 650 0 1 {name=l44 lab=vss}
+C {nfet.sym} 900 650 0 0 {name=N8 model=nmos_slvt l=40n nfin=8}
+C {devices/lab_pin.sym} 880 650 0 0 {name=l45 lab=out}
+C {devices/lab_pin.sym} 920 620 0 1 {name=l46 lab=a1}
+C {devices/lab_pin.sym} 920 680 0 1 {name=l47 lab=tn}
+C {devices/lab_pin.sym} 920 650 0 1 {name=l48 lab=vss}
+C {nfet.sym} 1200 650 0 0 {name=N9 model=nmos_slvt l=40n nfin=8}
+C {devices/lab_pin.sym} 1180 650 0 0 {name=l49 lab=dmy}
+C {devices/lab_pin.sym} 1220 620 0 1 {name=l50 lab=dmy}
+C {devices/lab_pin.sym} 1220 680 0 1 {name=l51 lab=tn}
+C {devices/lab_pin.sym} 1220 650 0 1 {name=l52 lab=vss}
+C {pfet.sym} 1500 650 0 0 {name=N10 model=pmos_lvt l=40n nfin=4}
+C {devices/lab_pin.sym} 1480 650 0 0 {name=l53 lab=a1}
+C {devices/lab_pin.sym} 1520 680 0 1 {name=l54 lab=a1}
+C {devices/lab_pin.sym} 1520 620 0 1 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 1520 650 0 1 {name=l56 lab=vdd}
+C {pfet.sym} 1800 650 0 0 {name=N11 model=pmos_lvt l=40n nfin=4}
+C {devices/lab_pin.sym} 1780 650 0 0 {name=l57 lab=a1}
+C {devices/lab_pin.sym} 1820 680 0 1 {name=l58 lab=dmy}
+C {devices/lab_pin.sym} 1820 620 0 1 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 1820 650 0 1 {name=l60 lab=vdd}
+C {pfet.sym} 2100 650 0 0 {name=N12 model=pmos_lvt l=40n nfin=4}
+C {devices/lab_pin.sym} 2080 650 0 0 {name=l61 lab=vbp}
+C {devices/lab_pin.sym} 2120 680 0 1 {name=l62 lab=tp}
+C {devices/lab_pin.sym} 2120 620 0 1 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 2120 650 0 1 {name=l64 lab=vdd}
+C {pfet.sym} 0 900 0 0 {name=N13 model=pmos_slvt l=40n nfin=8}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l65 lab=out}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l66 lab=a2}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l67 lab=tp}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l68 lab=vdd}
+C {pfet.sym} 300 900 0 0 {name=N14 model=pmos_slvt l=40n nfin=8}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l69 lab=dmy}
+C {devices/lab_pin.sym} 320 930 0 1 {name=l70 lab=dmy}
+C {devices/lab_pin.sym} 320 870 0 1 {name=l71 lab=tp}
+C {devices/lab_pin.sym} 320 900 0 1 {name=l72 lab=vdd}
+C {nfet.sym} 600 900 0 0 {name=N15 model=nmos_lvt l=40n nfin=4}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l73 lab=a2}
+C {devices/lab_pin.sym} 620 870 0 1 {name=l74 lab=a2}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 620 900 0 1 {name=l76 lab=vss}
+C {nfet.sym} 900 900 0 0 {name=N16 model=nmos_lvt l=40n nfin=4}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l77 lab=a2}
+C {devices/lab_pin.sym} 920 870 0 1 {name=l78 lab=dmy}
+C {devices/lab_pin.sym} 920 930 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 920 900 0 1 {name=l80 lab=vss}
+C {devices/capa.sym} 1200 900 0 0 {name=C1 value="\{200f*cscale\}" m=1}
+C {devices/lab_pin.sym} 1200 870 0 0 {name=l81 lab=dmy}
+C {devices/lab_pin.sym} 1200 930 0 0 {name=l82 lab=vss}
+C {devices/capa.sym} 1500 900 0 0 {name=CW1 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1500 870 0 0 {name=l83 lab=gp}
+C {devices/lab_pin.sym} 1500 930 0 0 {name=l84 lab=vss}
+C {devices/capa.sym} 1800 900 0 0 {name=CW2 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1800 870 0 0 {name=l85 lab=gc}
+C {devices/lab_pin.sym} 1800 930 0 0 {name=l86 lab=vss}
+C {devices/capa.sym} 2100 900 0 0 {name=CW3 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 2100 870 0 0 {name=l87 lab=ps}
+C {devices/lab_pin.sym} 2100 930 0 0 {name=l88 lab=vss}
+C {devices/capa.sym} 0 1150 0 0 {name=CW4 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 0 1120 0 0 {name=l89 lab=ns}
+C {devices/lab_pin.sym} 0 1180 0 0 {name=l90 lab=vss}
+C {devices/capa.sym} 300 1150 0 0 {name=CW5 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 300 1120 0 0 {name=l91 lab=dmy}
+C {devices/lab_pin.sym} 300 1180 0 0 {name=l92 lab=vss}
+C {devices/capa.sym} 600 1150 0 0 {name=CW6 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 600 1120 0 0 {name=l93 lab=tn}
+C {devices/lab_pin.sym} 600 1180 0 0 {name=l94 lab=vss}
+C {devices/capa.sym} 900 1150 0 0 {name=CW7 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 900 1120 0 0 {name=l95 lab=a1}
+C {devices/lab_pin.sym} 900 1180 0 0 {name=l96 lab=vss}
+C {devices/capa.sym} 1200 1150 0 0 {name=CW8 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1200 1120 0 0 {name=l97 lab=tp}
+C {devices/lab_pin.sym} 1200 1180 0 0 {name=l98 lab=vss}
+C {devices/capa.sym} 1500 1150 0 0 {name=CW9 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1500 1120 0 0 {name=l99 lab=a2}
+C {devices/lab_pin.sym} 1500 1180 0 0 {name=l100 lab=vss}
+C {pfet.sym} 0 1400 0 0 {name=NR1 model=pmos_lvt l=40n nfin=38}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l201 lab=gp}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l202 lab=pr}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l204 lab=vdd}
+C {pfet.sym} 300 1400 0 0 {name=NR3 model=pmos_lvt l=20n nfin=8}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 320 1430 0 1 {name=l206 lab=rep}
+C {devices/lab_pin.sym} 320 1370 0 1 {name=l207 lab=pr}
+C {devices/lab_pin.sym} 320 1400 0 1 {name=l208 lab=vdd}
+C {nfet.sym} 600 1400 0 0 {name=NR5 model=nmos_lvt l=20n nfin=5}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 620 1370 0 1 {name=l210 lab=rep}
+C {devices/lab_pin.sym} 620 1430 0 1 {name=l211 lab=nr}
+C {devices/lab_pin.sym} 620 1400 0 1 {name=l212 lab=vss}
+C {nfet.sym} 900 1400 0 0 {name=NR2 model=nmos_lvt l=40n nfin=32}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=l213 lab=gc}
+C {devices/lab_pin.sym} 920 1370 0 1 {name=l214 lab=nr}
+C {devices/lab_pin.sym} 920 1430 0 1 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 920 1400 0 1 {name=l216 lab=vss}
+C {nfet.sym} 1200 1400 0 0 {name=NA1 model=nmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l217 lab=vbn}
+C {devices/lab_pin.sym} 1220 1370 0 1 {name=l218 lab=ta}
+C {devices/lab_pin.sym} 1220 1430 0 1 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 1220 1400 0 1 {name=l220 lab=vss}
+C {nfet.sym} 1500 1400 0 0 {name=NA2 model=nmos_slvt l=40n nfin=4}
+C {devices/lab_pin.sym} 1480 1400 0 0 {name=l221 lab=out}
+C {devices/lab_pin.sym} 1520 1370 0 1 {name=l222 lab=mc}
+C {devices/lab_pin.sym} 1520 1430 0 1 {name=l223 lab=ta}
+C {devices/lab_pin.sym} 1520 1400 0 1 {name=l224 lab=vss}
+C {nfet.sym} 1800 1400 0 0 {name=NA3 model=nmos_slvt l=40n nfin=4}
+C {devices/lab_pin.sym} 1780 1400 0 0 {name=l225 lab=rep}
+C {devices/lab_pin.sym} 1820 1370 0 1 {name=l226 lab=ma}
+C {devices/lab_pin.sym} 1820 1430 0 1 {name=l227 lab=ta}
+C {devices/lab_pin.sym} 1820 1400 0 1 {name=l228 lab=vss}
+C {pfet.sym} 2100 1400 0 0 {name=NA4 model=pmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} 2080 1400 0 0 {name=l229 lab=ma}
+C {devices/lab_pin.sym} 2120 1430 0 1 {name=l230 lab=ma}
+C {devices/lab_pin.sym} 2120 1370 0 1 {name=l231 lab=vdd}
+C {devices/lab_pin.sym} 2120 1400 0 1 {name=l232 lab=vdd}
+C {pfet.sym} 0 1650 0 0 {name=NA5 model=pmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} -20 1650 0 0 {name=l233 lab=ma}
+C {devices/lab_pin.sym} 20 1680 0 1 {name=l234 lab=gc}
+C {devices/lab_pin.sym} 20 1620 0 1 {name=l235 lab=vdd}
+C {devices/lab_pin.sym} 20 1650 0 1 {name=l236 lab=vdd}
+C {pfet.sym} 300 1650 0 0 {name=NA11 model=pmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} 280 1650 0 0 {name=l237 lab=mc}
+C {devices/lab_pin.sym} 320 1680 0 1 {name=l238 lab=mc}
+C {devices/lab_pin.sym} 320 1620 0 1 {name=l239 lab=vdd}
+C {devices/lab_pin.sym} 320 1650 0 1 {name=l240 lab=vdd}
+C {pfet.sym} 600 1650 0 0 {name=NA12 model=pmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} 580 1650 0 0 {name=l241 lab=mc}
+C {devices/lab_pin.sym} 620 1680 0 1 {name=l242 lab=md}
+C {devices/lab_pin.sym} 620 1620 0 1 {name=l243 lab=vdd}
+C {devices/lab_pin.sym} 620 1650 0 1 {name=l244 lab=vdd}
+C {nfet.sym} 900 1650 0 0 {name=NA13 model=nmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} 880 1650 0 0 {name=l245 lab=md}
+C {devices/lab_pin.sym} 920 1620 0 1 {name=l246 lab=md}
+C {devices/lab_pin.sym} 920 1680 0 1 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 920 1650 0 1 {name=l248 lab=vss}
+C {nfet.sym} 1200 1650 0 0 {name=NA14 model=nmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} 1180 1650 0 0 {name=l249 lab=md}
+C {devices/lab_pin.sym} 1220 1620 0 1 {name=l250 lab=gc}
+C {devices/lab_pin.sym} 1220 1680 0 1 {name=l251 lab=vss}
+C {devices/lab_pin.sym} 1220 1650 0 1 {name=l252 lab=vss}
+C {pfet.sym} 1500 1650 0 0 {name=NA6 model=pmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 1480 1650 0 0 {name=l253 lab=vbp}
+C {devices/lab_pin.sym} 1520 1680 0 1 {name=l254 lab=tb}
+C {devices/lab_pin.sym} 1520 1620 0 1 {name=l255 lab=vdd}
+C {devices/lab_pin.sym} 1520 1650 0 1 {name=l256 lab=vdd}
+C {pfet.sym} 1800 1650 0 0 {name=NA7 model=pmos_slvt l=40n nfin=4}
+C {devices/lab_pin.sym} 1780 1650 0 0 {name=l257 lab=out}
+C {devices/lab_pin.sym} 1820 1680 0 1 {name=l258 lab=me}
+C {devices/lab_pin.sym} 1820 1620 0 1 {name=l259 lab=tb}
+C {devices/lab_pin.sym} 1820 1650 0 1 {name=l260 lab=vdd}
+C {pfet.sym} 2100 1650 0 0 {name=NA8 model=pmos_slvt l=40n nfin=4}
+C {devices/lab_pin.sym} 2080 1650 0 0 {name=l261 lab=rep}
+C {devices/lab_pin.sym} 2120 1680 0 1 {name=l262 lab=mb}
+C {devices/lab_pin.sym} 2120 1620 0 1 {name=l263 lab=tb}
+C {devices/lab_pin.sym} 2120 1650 0 1 {name=l264 lab=vdd}
+C {nfet.sym} 0 2150 0 0 {name=NA9 model=nmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} -20 2150 0 0 {name=l265 lab=mb}
+C {devices/lab_pin.sym} 20 2120 0 1 {name=l266 lab=mb}
+C {devices/lab_pin.sym} 20 2180 0 1 {name=l267 lab=vss}
+C {devices/lab_pin.sym} 20 2150 0 1 {name=l268 lab=vss}
+C {nfet.sym} 300 2150 0 0 {name=NA10 model=nmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} 280 2150 0 0 {name=l269 lab=mb}
+C {devices/lab_pin.sym} 320 2120 0 1 {name=l270 lab=gc}
+C {devices/lab_pin.sym} 320 2180 0 1 {name=l271 lab=vss}
+C {devices/lab_pin.sym} 320 2150 0 1 {name=l272 lab=vss}
+C {nfet.sym} 600 2150 0 0 {name=NA15 model=nmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} 580 2150 0 0 {name=l273 lab=me}
+C {devices/lab_pin.sym} 620 2120 0 1 {name=l274 lab=me}
+C {devices/lab_pin.sym} 620 2180 0 1 {name=l275 lab=vss}
+C {devices/lab_pin.sym} 620 2150 0 1 {name=l276 lab=vss}
+C {nfet.sym} 900 2150 0 0 {name=NA16 model=nmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} 880 2150 0 0 {name=l277 lab=me}
+C {devices/lab_pin.sym} 920 2120 0 1 {name=l278 lab=mf}
+C {devices/lab_pin.sym} 920 2180 0 1 {name=l279 lab=vss}
+C {devices/lab_pin.sym} 920 2150 0 1 {name=l280 lab=vss}
+C {pfet.sym} 1200 2150 0 0 {name=NA17 model=pmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} 1180 2150 0 0 {name=l281 lab=mf}
+C {devices/lab_pin.sym} 1220 2180 0 1 {name=l282 lab=mf}
+C {devices/lab_pin.sym} 1220 2120 0 1 {name=l283 lab=vdd}
+C {devices/lab_pin.sym} 1220 2150 0 1 {name=l284 lab=vdd}
+C {pfet.sym} 1500 2150 0 0 {name=NA18 model=pmos_lvt l=40n nfin=6}
+C {devices/lab_pin.sym} 1480 2150 0 0 {name=l285 lab=mf}
+C {devices/lab_pin.sym} 1520 2180 0 1 {name=l286 lab=gc}
+C {devices/lab_pin.sym} 1520 2120 0 1 {name=l287 lab=vdd}
+C {devices/lab_pin.sym} 1520 2150 0 1 {name=l288 lab=vdd}
+C {devices/capa.sym} 1800 2150 0 0 {name=C2 value="\{500f*cscale\}" m=1}
+C {devices/lab_pin.sym} 1800 2120 0 0 {name=l289 lab=gc}
+C {devices/lab_pin.sym} 1800 2180 0 0 {name=l290 lab=vss}
+C {devices/capa.sym} 0 2400 0 0 {name=CW10 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l291 lab=pr}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l292 lab=vss}
+C {devices/capa.sym} 300 2400 0 0 {name=CW11 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 300 2370 0 0 {name=l293 lab=rep}
+C {devices/lab_pin.sym} 300 2430 0 0 {name=l294 lab=vss}
+C {devices/capa.sym} 600 2400 0 0 {name=CW12 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 600 2370 0 0 {name=l295 lab=nr}
+C {devices/lab_pin.sym} 600 2430 0 0 {name=l296 lab=vss}
+C {devices/capa.sym} 900 2400 0 0 {name=CW13 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 900 2370 0 0 {name=l297 lab=ta}
+C {devices/lab_pin.sym} 900 2430 0 0 {name=l298 lab=vss}
+C {devices/capa.sym} 1200 2400 0 0 {name=CW14 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l299 lab=ma}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l300 lab=vss}
+C {devices/capa.sym} 1500 2400 0 0 {name=CW15 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1500 2370 0 0 {name=l301 lab=tb}
+C {devices/lab_pin.sym} 1500 2430 0 0 {name=l302 lab=vss}
+C {devices/capa.sym} 1800 2400 0 0 {name=CW16 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1800 2370 0 0 {name=l303 lab=mb}
+C {devices/lab_pin.sym} 1800 2430 0 0 {name=l304 lab=vss}
+C {devices/capa.sym} 2100 2400 0 0 {name=CW17 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 2100 2370 0 0 {name=l305 lab=mc}
+C {devices/lab_pin.sym} 2100 2430 0 0 {name=l306 lab=vss}
+C {devices/capa.sym} 0 2650 0 0 {name=CW18 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 0 2620 0 0 {name=l307 lab=md}
+C {devices/lab_pin.sym} 0 2680 0 0 {name=l308 lab=vss}
+C {devices/capa.sym} 300 2650 0 0 {name=CW19 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 300 2620 0 0 {name=l309 lab=me}
+C {devices/lab_pin.sym} 300 2680 0 0 {name=l310 lab=vss}
+C {devices/capa.sym} 600 2650 0 0 {name=CW20 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 600 2620 0 0 {name=l311 lab=mf}
+C {devices/lab_pin.sym} 600 2680 0 0 {name=l312 lab=vss}
+T {charge_pump: current steering with a sink-matching (replica) loop. See charge_pump.md.
+Source N1 (pmos_lvt l=40n, 76 fins, ~1.3 uA a fin) from the mirror N17/N18 (20 uA from vbn into a 16-fin
+diode): Icp = 20 uA x 76/16 by the ratio, 101 uA at tt in the bench (unequal drain voltages). The low
+density keeps the source in saturation closer to vdd; N1 and NR1 change together (NR1 = N1/2).
+N3/N4 (16 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (10 fins) steer the sink N2
+(nmos_lvt l=40n, 64 fins).
+Replica: NR1 (38 fins on gp), NR3, NR5 (switches held on), NR2 (32 fins): the main path at half scale.
+The amplifier NA1..NA18 (nmos_slvt and pmos_slvt pairs in parallel, each with current-mirror outputs,
+so that gc swings nearly rail to rail at any input level from 0.15 V to vdd - 0.15 V) drives the gate
+gc of NR2 and N2 until rep = out: the sink then equals the source at the present output voltage.
+C2 (500 fF) on gc is the loop's dominant pole.
+The buffer holding dmy at out is two single-stage transconductors in parallel (nmos_slvt pair N8/N9,
+pmos_slvt pair N13/N14); C1 on dmy holds it during pulses.} -400 -560 0 0 0.25 0.25 {}

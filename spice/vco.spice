@@ -1,0 +1,41 @@
+* vco: Avrin's oscillator, a four-stage differential ring with fixed resistor loads, a constant tail
+* current, a 4-bit switched capacitor bank and a MOS varactor on every stage's outputs.
+* Hand-written level above the leaf cells ring_stage, cap_bank and varactor (cells/*.sch).
+*
+* Topology: ring_stage is non-inverting (outp follows inp), so the ring closes through one crossed
+* pair of wires: stage 1 takes (outn, outp) as (inp, inn). Four stages of 45 degrees each plus that
+* crossing give the 180 degrees a ring needs, with the loop gain above one at the four-stage frequency.
+*   outp,outn -x-> S1 -> r1p,r1n -> S2 -> r2p,r2n -> S3 -> r3p,r3n -> S4 -> outp,outn
+* Every stage output carries one cap_bank (the band, b3..b0, b3 = MSB, frequency rising with the code)
+* and one varactor (vctrl, frequency rising with vctrl), so the four delays are equal and the ring stays
+* symmetric; outp/outn, the fourth stage's outputs, also feed the out_buffers above this level.
+* Bias: every tail mirrors vbn (bias_cgm: 10 uA a fin of nmos_lvt l=40n), about 470 uA a stage at tt.
+* Outputs: CML, common mode vdd - 0.18 V, swing about 0.27 V peak to peak a side at tt.
+* The varactor's gate sits on the outputs (vdd - I R/2), its source and drain on vctrl: with vctrl held
+* to vdd by the loop filter its bias does not move with vdd, which keeps the supply pushing low.
+* Wire load: one {cwire} on each of the six ring nets local to this level (r1p .. r3n); outp and outn are
+* this level's ports and carry theirs at the level above (pll, or the oscillator bench).
+.subckt vco vctrl b0 b1 b2 b3 vbn outp outn vdd vss
+* the ring (stage 1 crossed: the odd inversion)
+XS1 outn outp r1p r1n vbn vdd vss ring_stage
+XS2 r1p r1n r2p r2n vbn vdd vss ring_stage
+XS3 r2p r2n r3p r3n vbn vdd vss ring_stage
+XS4 r3p r3n outp outn vbn vdd vss ring_stage
+* band: one capacitor bank on each stage's outputs
+XB1 r1p r1n b0 b1 b2 b3 vdd vss cap_bank
+XB2 r2p r2n b0 b1 b2 b3 vdd vss cap_bank
+XB3 r3p r3n b0 b1 b2 b3 vdd vss cap_bank
+XB4 outp outn b0 b1 b2 b3 vdd vss cap_bank
+* fine tuning: one varactor pair on each stage's outputs
+XV1 r1p r1n vctrl vdd vss varactor
+XV2 r2p r2n vctrl vdd vss varactor
+XV3 r3p r3n vctrl vdd vss varactor
+XV4 outp outn vctrl vdd vss varactor
+* wire load of the ring's local nets
+CW1 r1p vss {cwire}
+CW2 r1n vss {cwire}
+CW3 r2p vss {cwire}
+CW4 r2n vss {cwire}
+CW5 r3p vss {cwire}
+CW6 r3n vss {cwire}
+.ends vco

@@ -1,0 +1,57 @@
+# loop_filter: passive third-order loop filter with hold preset
+
+Ports: in vctrl hold vmid vdd vss.
+
+## Topology and values
+R1 in series with C1 from in to vdd, C2 from in to vdd, R3 from in to vctrl, C3 from vctrl to vdd.
+The capacitors return to vdd, so vctrl moves with vdd and the varactor (whose other side sits at
+vdd - IR/2) keeps its bias. First-cut values, each in one place at the top of the schematic's list:
+- R1 = {2.7k*rscale}: with Icp ~100 uA and the oscillator gain, sets the loop bandwidth (~8 MHz
+  aimed at tt, N = 16); the loop design revises it.
+- C1 = {60p*cscale}: sets the stabilising zero 1/(2 pi R1 C1) ~ 1 MHz, well below the bandwidth.
+- C2 = {2p*cscale}: the first parasitic pole 1/(2 pi R1 C2) ~ 30 MHz, C1/C2 = 30 (the phase margin).
+- R3 = {2k*rscale}, C3 = {0.25p*cscale}: the third pole ~ 320 MHz, against the 250 MHz reference ripple.
+- R4 = {100meg*rscale} from vctrl to vmid: the DC path of in, vctrl and n1 while the pump and the
+  hold switches are off. Without it their only path is the off switches' leakage (about 2e-11 S at
+  ff_cold, where the voltage of zero leakage current is near 0.15 V, not vmid), and ngspice's
+  operating point of decks holding the filter failed at ff_cold (docs/failures/bias_ff_op.md). A
+  first value of 1 GOhm cured that, but the idle pump's own leakage falls as its output rises (its
+  off switches follow dmy, which follows out): a negative conductance of up to about 2e-9 S at tt
+  and 2e-8 S at ss_hot (charge pump bench with both switches off, out swept; deck not kept). With
+  1 GOhm the operating point of bias, pump and filter then failed at tt; 100 MOhm converges at all
+  three corners. (At ss_hot the pump's negative conductance is still the larger one; the operating
+  point converges there all the same, but the idle DC level of vctrl is the pump's, not vmid.)
+  Cost: 2 nA at 0.2 V from vmid, which the pump restores every cycle: 2n/100u x 4 ns = 0.08 ps of
+  static phase error; its pole with C1 is near 27 Hz, far below the loop's bandwidth.
+hold: transmission gates N3/N4 (vctrl to vmid) and N5/N6 (in to vmid), 8 fins each at l=20n;
+holdb from the inverter N1/N2 inside the cell. Presetting both in and vctrl avoids a slow settle
+through R3.
+
+## Figures (benches/unit/loop_filter.sp; transistors for the switches, ideal R and C)
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| transimpedance in -> vctrl at 1 / 10 / 100 MHz (Ohm) | 3645 / 2450 / 651 | 3723 / 2691 / 560 | 3732 / 2155 / 757 |
+| phase at 10 MHz (deg) | -27.6 | -32.5 | -23.9 |
+| preset from vdd to within 5 mV of vmid, vmid from bias_cgm (ns) | 1048 | 1293 | 824 |
+| vctrl after the preset / vmid (V) | 0.3470 / 0.3470 | 0.3041 / 0.3040 | 0.3833 / 0.3833 |
+| hold low: current through R4 and both switches, vctrl at 0.15 V (pA) | -2002 | -1618 | -2765 |
+| hold low: the same, vctrl at vdd - 0.15 V (pA) | 2023 | 2216 | 2388 |
+
+The leakage rows hold vmid at vdd - 0.35 V, so R4 alone carries -2000 / +2000 pA of them at tt
+(-1435 / +1739 pA at ss_hot, -2765 / +2353 pA at ff_cold); the switches' own part is the rest, as
+before R4 was added (-2.4 / 23 pA at tt, -183 / 477 pA at ss_hot). Every figure above is from one
+run of benches/unit/loop_filter.sp at each corner with R4 = 100 MOhm and the bias as bias_cgm.md
+describes it now; the ff_cold AC run became possible with R4 and the bias's off-state clamps.
+
+Leakage effect: 2.8 nA worst (ff_cold, vctrl at 0.15 V, almost all of it R4) into the 62 pF filter
+is 45 mV/us of drift with the loop open; in lock the pump restores it every cycle: 2.8 nA x 4 ns =
+11 aC a cycle, against the pump's 100 uA, 0.11 ps of static phase error. During the band search
+hold is high and R4 is shorted by the hold switches.
+
+The preset time is set by R1 C1 (160 ns, 4.2 time constants to 5 mV from 0.35 V) and by the bias's
+vmid pull-down (55 uA into 62 pF): about 1 us from a filter charged to vdd; from a filter already
+near vmid it is shorter (not measured).
+
+## Not run / open
+- The AC run covers the filter alone (ideal R and C, switches off); the loop's own response is the
+  loop bench's. WIRE=2 was not run for this cell.

@@ -1,0 +1,34 @@
+# out_buffer: differential CML to full-swing CMOS clock
+
+Ports: `inp inn out vbn vdd vss`. `out` is high while inp > inn.
+
+## Topology
+- Two mirror-loaded NMOS pairs on the same inputs, swapped, so that one output node `y` follows inp
+  and the other `x` follows inn (a pseudo-differential pair of single-ended amplifiers). Each pair:
+  nmos_lvt nfin=3 l=20n, tail nmos_lvt nfin=5 l=40n from vbn (50 uA), pmos_lvt nfin=4 diode and mirror.
+- First inverters on x and y (n 1 fin, p 2 fins: trip point raised toward the middle of the
+  amplifiers' swing, about 0.3 V to vdd), then two weak cross-coupled inverters (1/1 fin) between
+  their outputs x1 and y1: each mirror amplifier is slower on one edge than the other, and the
+  two paths have that asymmetry on opposite edges, so the cross-coupling averages it out (duty cycle).
+- Second inverters on both paths (3/4 fins; the x path's one is a load-matching dummy), and the
+  final inverter on the y path (n 8, p 10 fins): 5 fF with 10-90 % edges of about 14 ps at tt.
+
+## Sizes and the figures they set
+- Pair nfin=3: input capacitance 0.37 fF a side at tt (0.32 ss_hot, 0.44 ff_cold; small-signal,
+  at balance, 4 GHz), under the 1 fF the ring can carry. Each input drives two gates (one per pair).
+- Tail 5 fins (50 uA each pair, 100 uA in all, from vbn = 10 uA a fin): slews the amplifier node
+  (about 0.5 fF) by 0.4 V in about 5 ps, so the first stage is not what limits 8 GHz.
+- The amplifier node swings from about 0.3 V (the pair's common source when fully steered) to vdd;
+  the first inverter's 1:2 n:p ratio puts its trip point inside that swing with margin.
+- Final inverter 8/10 fins: edges under 15 ps at tt into 5 fF (about 24 ps at ss_hot).
+
+## Simulated (benches/unit/out_buffer.sp; schematic, cwire 0.15 fF on every local net)
+Input: antiphase sines, 0.28 V peak to peak a side about vdd-0.15 V, each through 1 kohm; 5 fF load.
+| corner | delay (ps) 2 / 4 / 7 GHz | duty % at 4 GHz | 10-90 % edges (ps) | supply uA 2 / 4 / 7 GHz | Cin fF |
+|---|---|---|---|---|---|
+| tt | 54.6 / 46.7 / 42.0 | 49.9 | 14.4 / 14.0 | 114 / 129 / 153 | 0.37 |
+| ss_hot | 70.7 / 61.4 / 56.1 | 50.0 | 24.1 / 21.9 | 99 / 115 / 139 | 0.32 |
+| ff_cold | 44.1 / 37.2 / 33.2 | 49.7 | 8.9 / 9.1 | 126 / 142 / 166 | 0.44 |
+
+At every corner from 2 to 8 GHz, and with the least swing (0.2 V peak to peak a side), the duty
+cycle stayed within 49.5 to 50.2 %; the least swing adds 3 to 5 ps of delay. Not simulated: supply ripple, mismatch (delvtrand), doubled wire loads.
