@@ -31,8 +31,9 @@ set PUSH     0.01      ;# supply step for the pushing, each way, share of vdd
 set R_PIN    1k        ;# source resistance of the band, enable and ratio pins (times rscale)
 set M_RATIO  8         ;# divider ratio pins m3..m0 (N = 16)
 set T_START  0.5e-9    ;# start-up before counting: the kicked ring's first divclk edge comes at 0.45 ns
-set N_SKIP   2         ;# cycles skipped after T_START (the period settles within one, tt, band 0)
-set N_MEAS   6         ;# periods measured (even: the divide-by-2 behind the buffer alternates them)
+set N_SKIP   1         ;# cycles skipped after T_START (the period settles within one, tt, band 0)
+set N_MEAS   4         ;# periods measured (even: the divide-by-2 behind the buffer alternates them);
+                       ;# 0.1 ps of crossing error is 1e-4 of 4 periods at 4 GHz, 0.005 %/% of pushing
 set STEPS    50        ;# time steps a cycle at least: trap's frequency error is about -0.15 % there,
                        ;# the same in the vdd -1 % and +1 % runs, so the pushing does not see it
 set T_CAP    6e-12     ;# largest time step at any frequency (8 ps still ran, 10 ps aborted at tt)
@@ -166,9 +167,5 @@ foreach k [dict get $fig kvco] { puts [format "kvco_b%d = %.4f" $i $k]; incr i }
 # The vco's own supply current (four stages and their banks' inverters) at band 8, mid control.
 puts [format "ring_ma = %.4f" $ring_ma]
 
-# CPU time: this process and the ngspice runs it waited for (Linux /proc/self/stat, clock ticks).
-set fh [open /proc/self/stat]; set stat [read $fh]; close $fh
-set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
-set ticks 0
-foreach i {11 12 13 14} { incr ticks [lindex $fields $i] }
-puts [format "cpu_s = %.1f" [expr {double($ticks) / [exec getconf CLK_TCK]}]]
+# CPU time: this process and the ngspice runs it waited for.
+puts [format "cpu_s = %.1f" [::avrin::ng::cpu_s]]

@@ -10,19 +10,19 @@ C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=hold}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=vmid}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {devices/res.sym} 0 400 0 0 {name=R1 value="\{2.7k*rscale\}" m=1}
+C {devices/res.sym} 0 400 0 0 {name=R1 value="\{4.0k*rscale\}" m=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l2 lab=n1}
-C {devices/capa.sym} 300 400 0 0 {name=C1 value="\{60p*cscale\}" m=1}
+C {devices/capa.sym} 300 400 0 0 {name=C1 value="\{62p*cscale\}" m=1}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l4 lab=n1}
-C {devices/capa.sym} 600 400 0 0 {name=C2 value="\{2p*cscale\}" m=1}
+C {devices/capa.sym} 600 400 0 0 {name=C2 value="\{1.2p*cscale\}" m=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l6 lab=in}
-C {devices/res.sym} 900 400 0 0 {name=R3 value="\{2k*rscale\}" m=1}
+C {devices/res.sym} 900 400 0 0 {name=R3 value="\{4.8k*rscale\}" m=1}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l7 lab=in}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l8 lab=vctrl}
-C {devices/capa.sym} 1200 400 0 0 {name=C3 value="\{0.25p*cscale\}" m=1}
+C {devices/capa.sym} 1200 400 0 0 {name=C3 value="\{0.2p*cscale\}" m=1}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l10 lab=vctrl}
 C {pfet.sym} 1500 400 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
@@ -65,8 +65,9 @@ C {devices/res.sym} 1500 650 0 0 {name=R4 value="\{100meg*rscale\}" m=1}
 C {devices/lab_pin.sym} 1500 620 0 0 {name=l39 lab=vctrl}
 C {devices/lab_pin.sym} 1500 680 0 0 {name=l40 lab=vmid}
 T {loop_filter: R1 + C1 and C2 from in to vdd, R3 to vctrl, C3 from vctrl to vdd (capacitors return to vdd
-so vctrl moves with vdd). First-cut values at the top of the list (R1 2.7k, C1 60p, C2 2p, R3 2k,
-C3 0.25p); see loop_filter.md. hold: transmission gates N3/N4 (vctrl) and N5/N6 (in), 8 fins, l=20n,
+so vctrl moves with vdd). Values (R1 4.0k, C1 62p, C2 1.2p, R3 4.8k, C3 0.2p) from the loop design
+(model/loop_design.py) at the measured oscillator gain, 1.5 GHz/V at 4 GHz in band 11, and Icp 97 uA:
+8 MHz bandwidth at N = 16, damping 1.5, C2 = C1/50, third pole 166 MHz; see loop_filter.md. hold: transmission gates N3/N4 (vctrl) and N5/N6 (in), 8 fins, l=20n,
 to vmid; holdb from the inverter N1/N2. R4 (100M) bleeds vctrl to vmid: the DC path of in, vctrl and n1
 while the pump and the hold switches are off. Their leakage alone (pA at -40 C) left ngspice's operating
 point undefined, and the idle pump's leakage falls as its output rises (a negative conductance of up to

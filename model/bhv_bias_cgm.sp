@@ -5,9 +5,13 @@
 *   vbp  = vdd - on * vbp_level                  (pmos_lvt l=40n gate: 10 uA per fin)
 *   vmid = vss + on * (vdd - vss - vmid_drop)    (loop filter preset, the middle of the control range)
 *
-* en low: vbn -> vss, vbp -> vdd, vmid -> vss. No start-up delay. vbn_level and vbp_level are
-* placeholders until bias_cgm is simulated; the other behavioural blocks only test vbn against 0.1 V.
-.subckt bhv_bias_cgm en vbn vbp vmid vdd vss vbn_level=0.3 vbp_level=0.3 vmid_drop=0.35
+* en low: vbn -> vss, vbp -> vdd, vmid -> vss. No start-up delay. Ideal sources: the transistor
+* bias's outputs are replica loops of low but finite impedance. The other behavioural blocks only
+* test vbn against 0.1 V; the transistor blocks take their currents from vbn and vbp.
+* Defaults: the transistor bias_cgm at tt (bias_cgm.md, its DC operating point alone and with pump
+* and filter): vbn 0.447 V; vbp 0.176 V, that is vdd - 0.524 V; vmid 0.347 V, that is vdd - 0.353 V.
+* (With en low the transistor bias ties vmid to vdd; this model takes it to vss.)
+.subckt bhv_bias_cgm en vbn vbp vmid vdd vss vbn_level=0.447 vbp_level=0.524 vmid_drop=0.353
 Bvbn vbn vss V = 0.5*(1 + tanh((V(en,vss) - V(vdd,vss)/2)/0.02)) * vbn_level
 Bvbp vbp vss V = V(vdd,vss) - 0.5*(1 + tanh((V(en,vss) - V(vdd,vss)/2)/0.02)) * vbp_level
 Bvmid vmid vss V = 0.5*(1 + tanh((V(en,vss) - V(vdd,vss)/2)/0.02)) * (V(vdd,vss) - vmid_drop)

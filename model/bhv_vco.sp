@@ -1,23 +1,41 @@
 * bhv_vco: behavioural oscillator, the ports of the transistor vco (four ring_stage, cap_bank, varactor).
 *
-*   f(band, vctrl) = f0[band] + kvco[band] * xlim*tanh(x/xlim),   x = vctrl - (vdd - vmid_drop)
+*   x  = vctrl - (vdd - vmid_drop)      the control voltage referenced to vdd, as the loop filter's
+*                                       capacitors and the oscillator bench's control source hold it
+*                                       (at vdd = 0.7 V: x = vctrl - 0.35 V)
+*   xs = xlim (tanh((x - xc)/xlim) - tanh(-xc/xlim))      the varactor's tanh, centred at x = xc
+*   f(band, vctrl) = (f0[band] + kvco[band] xs) (1 + kpush (vdd/vdd_nom - 1))
 *   dphi/dt = f                      (phi in cycles; Verilog-A phase integrator bhv_vco_core)
 *   outp, outn = vdd - vcm_drop +- vswing/2 * tanh(sharp*sin(2 pi phi))/tanh(sharp)
 *   band = 8*b3 + 4*b2 + 2*b1 + b0; vbn below vbn_on stops the ring (bias off)
 *
-* f0_B (Hz, at the middle of the control range, vctrl = vdd - 0.35 V) and kv_B (Hz/V) are the band
-* table; the defaults are a first cut (f0 = 2.5 GHz * 1.04^B, kv = 3 GHz/V * f0/4 GHz, so band 12 is
-* 4.003 GHz), until the oscillator bench measures them per band at the corner. kpush is the supply
-* pushing (df/f)/(dV/V). phi0 is the starting phase in cycles.
-* Needs the compiled core: pre_osdi build/model/bhv_vco.osdi (openvaf model/bhv_vco.va -o ...).
+* f0_B is the frequency at x = 0 (vctrl = 0.35 V at vdd = 0.7 V); kv_B is the gain at x = xc, the
+* steepest point; the gain at x is kv_B / cosh^2((x - xc)/xlim).
+* Where the defaults come from (transistor vco, tt, the oscillator bench benches/vco.tcl):
+* - f0_0..f0_4: its band table at vctrl 0.35 V (1.830 / 1.922 / 2.027 / 2.139 / 2.275 GHz);
+*   f0_8, f0_10, f0_11, f0_12, f0_14: 3.00, 3.55, 3.90, 4.36, 5.56 GHz at 0.35 V; bands 5..7, 9 and 13
+*   interpolated geometrically between those; band 15 (not measured) extrapolated with the ratio of
+*   bands 12 to 14.
+* - xc = -72 mV and xlim = 0.15 V: one shape for every band, fitted through band 11's 3.31 / 3.90 /
+*   4.16 GHz at 0.15 / 0.35 / 0.55 V; it holds bands 0..4's three points (0.15 / 0.35 / 0.55 V)
+*   within 0.4 %. The curve is steeper below the middle than above it (band 11: 2.95 GHz/V from
+*   0.15 to 0.35 V, 1.3 GHz/V from 0.35 to 0.55 V), which the tanh centred below the middle gives.
+* - kv_B: fitted per band for bands 0..4 and 11 (three points each) and 14 (5.56 / 6.09 GHz at
+*   0.35 / 0.55 V); kv_B/f0_B interpolated geometrically between those bands for the others and
+*   extrapolated for band 15. Band 11: 4.05 GHz and 1.57 GHz/V at 0.42 V (the loop bench's fixture
+*   measured 3.877 / 4.093 GHz at 0.35 / 0.45 V and presets 0.417 V for 4 GHz; the loop filter was
+*   designed for 1.5 GHz/V there).
+* - kpush = 0.045: bands 0..4 at vdd +- 1 % with vctrl held vdd - 0.35 V (0.039 .. 0.051).
+* - vcm_drop 0.18 V, vswing 0.266 V: the ring's outputs (ring_stage.md, tt).
+* Needs the compiled core: pre_osdi build/model/bhv_vco.osdi (make model).
 .subckt bhv_vco vctrl b0 b1 b2 b3 vbn outp outn vdd vss
-+ f0_0=2.5000e9  f0_1=2.6000e9  f0_2=2.7040e9  f0_3=2.8122e9  f0_4=2.9246e9  f0_5=3.0416e9
-+ f0_6=3.1633e9  f0_7=3.2898e9  f0_8=3.4214e9  f0_9=3.5583e9  f0_10=3.7006e9 f0_11=3.8486e9
-+ f0_12=4.0026e9 f0_13=4.1627e9 f0_14=4.3292e9 f0_15=4.5024e9
-+ kv_0=1.8750e9  kv_1=1.9500e9  kv_2=2.0280e9  kv_3=2.1091e9  kv_4=2.1935e9  kv_5=2.2812e9
-+ kv_6=2.3725e9  kv_7=2.4674e9  kv_8=2.5661e9  kv_9=2.6687e9  kv_10=2.7755e9 kv_11=2.8865e9
-+ kv_12=3.0019e9 kv_13=3.1220e9 kv_14=3.2469e9 kv_15=3.3768e9
-+ vmid_drop=0.35 xlim=0.25 kpush=0 vdd_nom=0.7 phi0=0
++ f0_0=1.8296e9  f0_1=1.9224e9  f0_2=2.0268e9  f0_3=2.1394e9  f0_4=2.2749e9  f0_5=2.4378e9
++ f0_6=2.6124e9  f0_7=2.7995e9  f0_8=3.0000e9  f0_9=3.2634e9  f0_10=3.5500e9 f0_11=3.9000e9
++ f0_12=4.3600e9 f0_13=4.9236e9 f0_14=5.5600e9 f0_15=6.2787e9
++ kv_0=0.8107e9  kv_1=0.8947e9  kv_2=0.9948e9  kv_3=1.1020e9  kv_4=1.2378e9  kv_5=1.4220e9
++ kv_6=1.6336e9  kv_7=1.8767e9  kv_8=2.1559e9  kv_9=2.5142e9  kv_10=2.9320e9 kv_11=3.4531e9
++ kv_12=4.3491e9 kv_13=5.5332e9 kv_14=7.0396e9 kv_15=8.9560e9
++ vmid_drop=0.35 xlim=0.15 xc=-0.072 kpush=0.045 vdd_nom=0.7 vcm_drop=0.18 vswing=0.266 phi0=0
 N1 vctrl b0 b1 b2 b3 vbn outp outn vdd vss bhv_vco_m
 .model bhv_vco_m bhv_vco_core
 + f0_0={f0_0} f0_1={f0_1} f0_2={f0_2} f0_3={f0_3} f0_4={f0_4} f0_5={f0_5} f0_6={f0_6} f0_7={f0_7}
@@ -26,5 +44,6 @@ N1 vctrl b0 b1 b2 b3 vbn outp outn vdd vss bhv_vco_m
 + kv_0={kv_0} kv_1={kv_1} kv_2={kv_2} kv_3={kv_3} kv_4={kv_4} kv_5={kv_5} kv_6={kv_6} kv_7={kv_7}
 + kv_8={kv_8} kv_9={kv_9} kv_10={kv_10} kv_11={kv_11} kv_12={kv_12} kv_13={kv_13} kv_14={kv_14}
 + kv_15={kv_15}
-+ vmid_drop={vmid_drop} xlim={xlim} kpush={kpush} vdd_nom={vdd_nom} phi0={phi0}
++ vmid_drop={vmid_drop} xlim={xlim} xc={xc} kpush={kpush} vdd_nom={vdd_nom} vcm_drop={vcm_drop}
++ vswing={vswing} phi0={phi0}
 .ends bhv_vco

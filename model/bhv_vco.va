@@ -1,16 +1,19 @@
 // bhv_vco_core: the oscillator of the behavioural loop, a phase integrator (continuous time only).
 //
 //   band   = 8 b3 + 4 b2 + 2 b1 + b0          each bit is 1 when above half the supply
-//   x      = V(vctrl) - (V(vdd) - vmid_drop)  control voltage from the middle of its range; it moves
-//                                             with vdd as the loop filter's capacitors do
-//   xs     = xlim tanh(x / xlim)              soft end of the tuning range
+//   x      = V(vctrl) - (V(vdd) - vmid_drop)  control voltage from the middle of its range, referenced
+//                                             to vdd as the loop filter's capacitors and the oscillator
+//                                             bench's control source hold it (at vdd = 0.7 V, x = vctrl - 0.35 V)
+//   xs     = xlim (tanh((x - xc) / xlim) - tanh(-xc / xlim))      the varactor's tanh curve, centred at
+//                                             x = xc, shifted so that xs = 0 at x = 0
 //   on     = (1 + tanh((V(vbn,vss) - vbn_on) / vbn_w)) / 2      tail bias present
 //   f      = (f0[band] + kvco[band] xs) (1 + kpush (V(vdd,vss)/vdd_nom - 1)) on
 //   dphi/dt = f                               phi in cycles, 0 at time 0
 //   outp, outn = V(vdd) - vcm_drop +- on (vswing/2) tanh(sharp sin(2 pi (phi + phi0))) / tanh(sharp)
 //
-// The band table f0[0..15] (Hz, at the middle of the control range) and kvco[0..15] (Hz/V) are
-// parameters, to be measured per band by the oscillator bench; the defaults are a first cut.
+// f0[B] is the frequency at x = 0; kvco[B] the gain at x = xc, the steepest point; the gain at x is
+// kvco[B] / cosh^2((x - xc) / xlim). The defaults are fitted to the transistor vco at tt (benches/vco.tcl,
+// oscillator bench; see bhv_vco.sp for the table and where each number comes from).
 // No events: OpenVAF compiles cross, timer, transition, idtmod and absdelay but they are wrong in
 // ngspice, so phi is an unwrapped voltage (2000 cycles after 500 ns, still exact in double precision).
 `include "disciplines.vams"
@@ -21,30 +24,31 @@ module bhv_vco_core(vctrl, b0, b1, b2, b3, vbn, outp, outn, vdd, vss);
   electrical vctrl, b0, b1, b2, b3, vbn, outp, outn, vdd, vss;
   electrical phi;
 
-  parameter real f0_0  = 2.5000e9;  parameter real kv_0  = 1.8750e9;
-  parameter real f0_1  = 2.6000e9;  parameter real kv_1  = 1.9500e9;
-  parameter real f0_2  = 2.7040e9;  parameter real kv_2  = 2.0280e9;
-  parameter real f0_3  = 2.8122e9;  parameter real kv_3  = 2.1091e9;
-  parameter real f0_4  = 2.9246e9;  parameter real kv_4  = 2.1935e9;
-  parameter real f0_5  = 3.0416e9;  parameter real kv_5  = 2.2812e9;
-  parameter real f0_6  = 3.1633e9;  parameter real kv_6  = 2.3725e9;
-  parameter real f0_7  = 3.2898e9;  parameter real kv_7  = 2.4674e9;
-  parameter real f0_8  = 3.4214e9;  parameter real kv_8  = 2.5661e9;
-  parameter real f0_9  = 3.5583e9;  parameter real kv_9  = 2.6687e9;
-  parameter real f0_10 = 3.7006e9;  parameter real kv_10 = 2.7755e9;
-  parameter real f0_11 = 3.8486e9;  parameter real kv_11 = 2.8865e9;
-  parameter real f0_12 = 4.0026e9;  parameter real kv_12 = 3.0019e9;
-  parameter real f0_13 = 4.1627e9;  parameter real kv_13 = 3.1220e9;
-  parameter real f0_14 = 4.3292e9;  parameter real kv_14 = 3.2469e9;
-  parameter real f0_15 = 4.5024e9;  parameter real kv_15 = 3.3768e9;
+  parameter real f0_0  = 1.8296e+09;  parameter real kv_0  = 8.1070e+08;
+  parameter real f0_1  = 1.9224e+09;  parameter real kv_1  = 8.9470e+08;
+  parameter real f0_2  = 2.0268e+09;  parameter real kv_2  = 9.9480e+08;
+  parameter real f0_3  = 2.1394e+09;  parameter real kv_3  = 1.1020e+09;
+  parameter real f0_4  = 2.2749e+09;  parameter real kv_4  = 1.2378e+09;
+  parameter real f0_5  = 2.4378e+09;  parameter real kv_5  = 1.4220e+09;
+  parameter real f0_6  = 2.6124e+09;  parameter real kv_6  = 1.6336e+09;
+  parameter real f0_7  = 2.7995e+09;  parameter real kv_7  = 1.8767e+09;
+  parameter real f0_8  = 3.0000e+09;  parameter real kv_8  = 2.1559e+09;
+  parameter real f0_9  = 3.2634e+09;  parameter real kv_9  = 2.5142e+09;
+  parameter real f0_10 = 3.5500e+09;  parameter real kv_10 = 2.9320e+09;
+  parameter real f0_11 = 3.9000e+09;  parameter real kv_11 = 3.4531e+09;
+  parameter real f0_12 = 4.3600e+09;  parameter real kv_12 = 4.3491e+09;
+  parameter real f0_13 = 4.9236e+09;  parameter real kv_13 = 5.5332e+09;
+  parameter real f0_14 = 5.5600e+09;  parameter real kv_14 = 7.0396e+09;
+  parameter real f0_15 = 6.2787e+09;  parameter real kv_15 = 8.9560e+09;
   parameter real vmid_drop = 0.35;   // middle of the control range below vdd (V)
-  parameter real xlim = 0.25;        // soft limit of the control voltage around the middle (V)
-  parameter real kpush = 0.0;        // supply pushing, (df/f)/(dV/V); the oscillator bench measures it
+  parameter real xlim = 0.15;        // width of the tuning curve's tanh (V)
+  parameter real xc = -0.072;        // centre of the tuning curve's tanh, from the middle (V)
+  parameter real kpush = 0.045;      // supply pushing, (df/f)/(dV/V)
   parameter real vdd_nom = 0.7;      // supply at which f0 and kvco hold (V)
   parameter real vbn_on = 0.1;       // tail bias at which the ring is half on (V)
   parameter real vbn_w = 0.02;       // width of that turn-on (V)
-  parameter real vcm_drop = 0.15;    // output common mode below vdd (V)
-  parameter real vswing = 0.275;     // swing per side, peak to peak (V)
+  parameter real vcm_drop = 0.18;    // output common mode below vdd (V), the ring's (ring_stage.md)
+  parameter real vswing = 0.266;     // swing per side, peak to peak (V), the ring's at tt (ring_stage.md)
   parameter real sharp = 2.0;        // squareness of the output wave
   parameter real phi0 = 0.0;         // starting phase (cycles)
 
@@ -77,7 +81,7 @@ module bhv_vco_core(vctrl, b0, b1, b2, b3, vbn, outp, outn, vdd, vss);
       default: begin f0b = f0_15; kvb = kv_15; end
     endcase
     x = V(vctrl) - (V(vdd) - vmid_drop);
-    xs = xlim * tanh(x / xlim);
+    xs = xlim * (tanh((x - xc) / xlim) - tanh(-xc / xlim));
     on = 0.5 * (1 + tanh((V(vbn, vss) - vbn_on) / vbn_w));
     f = (f0b + kvb * xs) * (1 + kpush * (V(vdd, vss) / vdd_nom - 1)) * on;
     // phase integrator, scaled by 1e-9 so that its node current is of order 1; at time 0 (the

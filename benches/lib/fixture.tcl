@@ -64,15 +64,38 @@ proc ::avrin::fixture::tie {name bit supply} {
     return [expr {$bit ? "rtie_$name $supply $name 1k" : "rtie_$name $name 0 1k"}]
 }
 
+# Node shunts tried in turn for a deck's operating point, Ohm. The divider's dynamic (TSPC) and
+# latched nodes have no DC path but off transistors' leakage while the clock stands still, and the
+# operating point of decks that hold it failed without a shunt; no one value served every corner
+# (docs/failures/vco-bench-op.md, docs/failures/loop-op.md). At 1 GOhm a node carries 0.7 nA at most.
+namespace eval ::avrin::fixture { variable rshunts {1e9 1e8 1e10} }
+
+# Run the deck that the command prefix MAKE writes (MAKE is called with one more argument, the shunt in
+# Ohm, and returns the deck's text) as DIR/NAME.sp; a run whose operating point fails is run again with
+# the next shunt. Each run is judged whole by ::avrin::ng::run; returns its figures.
+proc ::avrin::fixture::run_shunted {dir name make {mayfail {}}} {
+    variable rshunts
+    set deck [file join $dir $name.sp]
+    set log  [file join $dir $name.log]
+    foreach rshunt $rshunts {
+        set fh [open $deck w]; puts $fh [{*}$make $rshunt]; close $fh
+        if {![catch {::avrin::ng::run $deck $log $mayfail} figures]} { return $figures }
+        if {![regexp {singular matrix|op failed|operating point|initial timepoint} $figures]} { error $figures }
+        puts stderr "$name: rshunt $rshunt: $figures"
+    }
+    error "$name: the operating point failed with every shunt of $rshunts: $figures"
+}
+
 # A deck that runs the oscillator in BAND at control VCTRL (absolute, at nominal vdd; held vdd - VCTRL
 # below vdd) and prints f_hz, the frequency at the divider's out_buffer over the 16 cycles from the 4th
-# rising edge after 3 ns (enough at 1.8 GHz within the 18 ns run; 0.1 ps of crossing error is 3e-5).
-proc ::avrin::fixture::oscillator_deck {corner band vctrl} {
+# rising edge after 1 ns (within the 9 ns run down to 2.2 GHz, below every band the loop can choose for
+# 4 GHz; 0.1 ps of crossing error is 3e-5). Largest step 5 ps, as the loop bench's.
+proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
     global root
     set lines [list "* Avrin oscillator fixture at [dict get $corner corner], band $band, vctrl $vctrl" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
         {*}[model_includes] \
-        ".options method=trap" "vsup vdd 0 {vdd}" "vtie vdd_b 0 {vdd}" \
+        ".options method=trap rshunt=$rshunt" "vsup vdd 0 {vdd}" "vtie vdd_b 0 {vdd}" \
         "* vctrl held to vdd, as the loop filter's capacitors hold it" \
         "vctl vdd vctrl {vdd-$vctrl}" \
         [tie en 1 vdd_b] "xbias en vbn vbp vmid vdd 0 [block bias_cgm]"]
@@ -84,20 +107,19 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl} {
         "xroot 0 vdd_b clk_out root BUFx12f_ASAP7_75t_R" "croot root 0 {20f*cscale}" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
         "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" "cw8 fb 0 {cwire}" "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" \
-        ".ic v(outp)={vdd} v(outn)={vdd-0.3}" [divider_ic xdiv 8] \
-        ".tran 1p 18n 0 2p" \
-        ".meas tran t_a when v(divclk)={vdd/2} rise=4 from=3n" \
-        ".meas tran t_b when v(divclk)={vdd/2} rise=20 from=3n" \
-        ".meas tran f_hz param='16/(t_b-t_a)'" ".control" {*}[model_control] "run" ".endc" ".end"
+        ".ic v(outp)={vdd} v(outn)={vdd-0.3}" \
+        ".tran 1p 9n 0 5p" \
+        ".meas tran t_a when v(divclk)={vdd/2} rise=4 from=1n" \
+        ".meas tran t_b when v(divclk)={vdd/2} rise=20 from=1n" \
+        ".meas tran f_hz param='16/(t_b-t_a)'"
+    if {[model_control] ne ""} { lappend lines ".control" {*}[model_control] "run" ".endc" }
+    lappend lines ".end"
     return [join $lines \n]
 }
 
 proc ::avrin::fixture::frequency {corner band vctrl} {
-    set dir [dict get $corner dir]
     set name [format "osc_b%02d_%s" $band [string map {. p - m} [format %.3f $vctrl]]]
-    set deck [file join $dir $name.sp]
-    set fh [open $deck w]; puts $fh [oscillator_deck $corner $band $vctrl]; close $fh
-    set figures [::avrin::ng::run $deck [file join $dir $name.log]]
+    set figures [run_shunted [dict get $corner dir] $name [list ::avrin::fixture::oscillator_deck $corner $band $vctrl]]
     if {![dict exists $figures f_hz]} { error "the fixture printed no f_hz for band $band" }
     return [dict get $figures f_hz]
 }
@@ -120,39 +142,88 @@ proc ::avrin::fixture::band_search {corner ftarget vctrl} {
     return [dict create band $best f_hz [dict get $tried $best]]
 }
 
-# The control voltage for FTARGET in BAND, interpolated between two fixture runs 0.1 V either side of
-# mid control, and held within the control range.
-proc ::avrin::fixture::preset_vctrl {corner band ftarget} {
+# The control voltage where the parabola through three points (V, F: lists of three, V rising) reaches
+# FTARGET, with its slope there: {v dfdv}. The tuning curve of a band is smooth and bends (the varactor
+# flattens toward high vctrl), so a chord through two points misses by tens of mV (docs/failures/
+# loop-preset.md); a parabola through three, 0.1 V apart, is within a few mV. The root taken is the one
+# on the rising part of the parabola within the points' span widened by half a span each side; none
+# there is an error.
+proc ::avrin::fixture::parabola_root {v f ftarget} {
+    if {[llength $v] != 3 || [llength $f] != 3} { error "parabola_root needs three points" }
+    foreach x [concat $v $f] { if {![string is double -strict $x]} { error "parabola_root: $x is not a number" } }
+    lassign $v v0 v1 v2
+    lassign $f f0 f1 f2
+    if {!($v0 < $v1 && $v1 < $v2)} { error "parabola_root: the voltages must rise ($v)" }
+    # Newton's divided differences: f(x) = f0 + d1 (x - v0) + d2 (x - v0)(x - v1)
+    set d01 [expr {($f1 - $f0) / ($v1 - $v0)}]
+    set d12 [expr {($f2 - $f1) / ($v2 - $v1)}]
+    set d2  [expr {($d12 - $d01) / ($v2 - $v0)}]
+    # a x^2 + b x + c = 0 in x = vctrl
+    set qa $d2
+    set qb [expr {$d01 - $d2 * ($v0 + $v1)}]
+    set qc [expr {$f0 - $d01 * $v0 + $d2 * $v0 * $v1 - $ftarget}]
+    set lo [expr {$v0 - ($v2 - $v0) / 2.0}]
+    set hi [expr {$v2 + ($v2 - $v0) / 2.0}]
+    set roots {}
+    if {abs($qa) < 1e-30 * abs($qb) || $qa == 0} {
+        if {$qb != 0} { lappend roots [expr {-$qc / $qb}] }
+    } else {
+        set disc [expr {$qb * $qb - 4 * $qa * $qc}]
+        if {$disc >= 0} {
+            lappend roots [expr {(-$qb + sqrt($disc)) / (2 * $qa)}] [expr {(-$qb - sqrt($disc)) / (2 * $qa)}]
+        }
+    }
+    foreach x $roots {
+        set slope [expr {2 * $qa * $x + $qb}]
+        if {$x >= $lo && $x <= $hi && $slope > 0} { return [list $x $slope] }
+    }
+    error "parabola_root: no rising crossing of $ftarget within $lo .. $hi V (points $v, $f)"
+}
+
+# The control voltage for FTARGET in BAND: the parabola through fixture runs at mid control (FMID, the
+# band search's run) and 0.1 V either side, then one more run there and a Newton step with the
+# parabola's slope, held within the control range. Returns {vctrl V f_check F}: F is the run at the
+# parabola's root (the step from it is the last correction).
+proc ::avrin::fixture::preset_vctrl {corner band ftarget fmid} {
     set vdd [dict get $corner vdd]
-    set va [expr {$vdd / 2 - 0.1}]
-    set vb [expr {$vdd / 2 + 0.1}]
+    set vm [expr {$vdd / 2.0}]
+    set va [expr {$vm - 0.1}]
+    set vb [expr {$vm + 0.1}]
     set fa [frequency $corner $band $va]
     set fb [frequency $corner $band $vb]
-    if {$fb <= $fa} { error "band $band: the frequency does not rise with vctrl ($fa Hz at $va V, $fb Hz at $vb V)" }
-    set v [expr {$va + ($ftarget - $fa) * ($vb - $va) / ($fb - $fa)}]
-    return [expr {min(max($v, 0.15), $vdd - 0.15)}]
+    if {!($fa < $fmid && $fmid < $fb)} { error "band $band: the frequency does not rise with vctrl ($fa, $fmid, $fb Hz at $va, $vm, $vb V)" }
+    lassign [parabola_root [list $va $vm $vb] [list $fa $fmid $fb] $ftarget] v1 slope
+    set v1 [expr {min(max($v1, 0.15), $vdd - 0.15)}]
+    set f1 [frequency $corner $band $v1]
+    set v [expr {$v1 - ($f1 - $ftarget) / $slope}]
+    return [dict create vctrl [expr {min(max($v, 0.15), $vdd - 0.15)}] f_check $f1 v_check $v1]
 }
 
 # The delay from the reference source's edge to the PFD's ref input through the source resistance and
-# the two kit buffers of the loop bench, the PFD itself as the load. RSRC and EDGE are the loop bench's.
-proc ::avrin::fixture::reference_path_delay {corner} {
-    global RSRC EDGE
-    set dir [dict get $corner dir]
+# the two kit buffers of the loop bench, the PFD itself as the load. RSRC, EDGE and TMAX are the loop bench's.
+proc ::avrin::fixture::reference_path_deck {corner rshunt} {
+    global RSRC EDGE TMAX
     set lines [list "* Avrin reference path delay at [dict get $corner corner]" \
-        ".include [dict get $corner header]" ".include [dict get $corner netlist]" ".options method=trap" \
+        ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
+        ".options method=trap rshunt=$rshunt" \
         "vsup vdd 0 {vdd}" \
         "vref ref_src 0 PWL(0 0 [expr {1e-9 - $EDGE / 1.6}] 0 [expr {1e-9 + $EDGE / 1.6}] {vdd})" \
         "rref ref_src ref_a $RSRC" \
         "xrefb1 0 vdd ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd ref_b ref BUFx4_ASAP7_75t_R" \
         "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
         {*}[model_includes] [tie fb 0 vdd] "xpfd ref fb up upb dn dnb wide vdd 0 [block pfd]" \
-        ".tran 1p 2n 0 1p" \
+        "* the loop bench's largest step, so that the delay is the one its main run sees" \
+        ".tran 1p 2n 0 $TMAX" \
         ".meas tran t_src when v(ref_src)={vdd/2} rise=1" \
         ".meas tran t_ref when v(ref)={vdd/2} rise=1" \
-        ".meas tran path_s param='t_ref-t_src'" ".control" {*}[model_control] "run" ".endc" ".end"]
-    set deck [file join $dir refpath.sp]
-    set fh [open $deck w]; puts $fh [join $lines \n]; close $fh
-    set figures [::avrin::ng::run $deck [file join $dir refpath.log]]
+        ".meas tran path_s param='t_ref-t_src'"]
+    if {[model_control] ne ""} { lappend lines ".control" {*}[model_control] "run" ".endc" }
+    lappend lines ".end"
+    return [join $lines \n]
+}
+proc ::avrin::fixture::reference_path_delay {corner} {
+    set figures [run_shunted [dict get $corner dir] refpath [list ::avrin::fixture::reference_path_deck $corner]]
+    if {![dict exists $figures path_s]} { error "the reference path deck printed no path_s" }
     return [dict get $figures path_s]
 }
 
@@ -164,20 +235,5 @@ proc ::avrin::fixture::loop_filter_ic {path v} {
     set nodes [list "$above.vctrl" "$above.icp" "$path.n1"]
     set parts {}
     foreach node $nodes { lappend parts "v($node)=$v" }
-    return ".ic [join $parts { }]"
-}
-
-# Initial conditions that give the divider's counter a definite state, STATE (its four flip-flops and
-# their master latches). The TSPC stage's dynamic nodes and the counter's latches leave the operating
-# point with many solutions, and ngspice's operating point then fails; a set state gives it one (see
-# docs/failures/divider-op.md). PATH is the divider's instance, e.g. xpll.xdiv; its counter is x2.
-proc ::avrin::fixture::divider_ic {path state} {
-    if {[block divider] ne "divider"} { return "" }
-    set parts {}
-    foreach bit [code_bits $state 4] i {0 1 2 3} {
-        set hi [expr {$bit ? "{vdd}" : "0"}]
-        set lo [expr {$bit ? "0" : "{vdd}"}]
-        lappend parts "v($path.x2.c$i)=$hi" "v($path.x2.c${i}b)=$lo" "v($path.x2.f${i}_sa)=$lo"
-    }
     return ".ic [join $parts { }]"
 }

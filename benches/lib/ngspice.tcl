@@ -59,3 +59,13 @@ proc ::avrin::ng::run {deck log {mayfail {}}} {
     if {[regexp {(?m)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)} $text -> seconds]} { dict set figures analysis_s $seconds }
     return $figures
 }
+
+# CPU seconds of this process and of the children it has waited for (ngspice runs), from Linux's
+# /proc/self/stat (utime, stime, cutime, cstime in clock ticks).
+proc ::avrin::ng::cpu_s {} {
+    set fh [open /proc/self/stat]; set stat [read $fh]; close $fh
+    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
+    set ticks 0
+    foreach i {11 12 13 14} { incr ticks [lindex $fields $i] }
+    return [expr {double($ticks) / [exec getconf CLK_TCK]}]
+}

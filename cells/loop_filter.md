@@ -5,12 +5,20 @@ Ports: in vctrl hold vmid vdd vss.
 ## Topology and values
 R1 in series with C1 from in to vdd, C2 from in to vdd, R3 from in to vctrl, C3 from vctrl to vdd.
 The capacitors return to vdd, so vctrl moves with vdd and the varactor (whose other side sits at
-vdd - IR/2) keeps its bias. First-cut values, each in one place at the top of the schematic's list:
-- R1 = {2.7k*rscale}: with Icp ~100 uA and the oscillator gain, sets the loop bandwidth (~8 MHz
-  aimed at tt, N = 16); the loop design revises it.
-- C1 = {60p*cscale}: sets the stabilising zero 1/(2 pi R1 C1) ~ 1 MHz, well below the bandwidth.
-- C2 = {2p*cscale}: the first parasitic pole 1/(2 pi R1 C2) ~ 30 MHz, C1/C2 = 30 (the phase margin).
-- R3 = {2k*rscale}, C3 = {0.25p*cscale}: the third pole ~ 320 MHz, against the 250 MHz reference ripple.
+vdd - IR/2) keeps its bias. The values come from the loop design (model/loop_design.py, small-signal,
+continuous time) at the oscillator gain measured by benches/vco.tcl at tt (band 11, the band the
+loop bench's search picks for 4 GHz: 3.31 / 3.90 / 4.16 GHz at vctrl 0.15 / 0.35 / 0.55 V, so about
+1.5 GHz/V where 4 GHz falls, near 0.43 V) and the pump's Icp of about 97 uA there (charge_pump.md):
+- R1 = {4.0k*rscale}: sets the loop bandwidth, 8 MHz (-3 dB of the closed-loop phase transfer) at
+  N = 16; damping 1.5 (the design aims: near 1.4 peaks under 1 dB).
+- C1 = {62p*cscale}: with R1, the stabilising zero at 0.64 MHz.
+- C2 = {1.2p*cscale}: C1/50, the pole 1/(2 pi R1 C2 C1/(C1+C2)) near 34 MHz.
+- R3 = {4.8k*rscale}, C3 = {0.2p*cscale}: the third pole near 166 MHz (20 times the bandwidth),
+  against the 250 MHz reference ripple.
+The design's figures at this gain (model/loop_design.py --icp 97e-6 --kvco 1.5e9 --n 16 with these
+values): bandwidth 7.95 MHz, peaking 0.76 dB, phase margin 70.7 degrees, a 300 ps step settled to
+10 ps peak to peak in about 352 ns at tt; 6.55 MHz / 1.09 dB at ff_cold's R and C, 9.71 MHz / 0.56 dB
+at ss_hot's (the model's, with the gain held at the tt value; not the transistors').
 - R4 = {100meg*rscale} from vctrl to vmid: the DC path of in, vctrl and n1 while the pump and the
   hold switches are off. Without it their only path is the off switches' leakage (about 2e-11 S at
   ff_cold, where the voltage of zero leakage current is near 0.15 V, not vmid), and ngspice's
@@ -28,6 +36,9 @@ holdb from the inverter N1/N2 inside the cell. Presetting both in and vctrl avoi
 through R3.
 
 ## Figures (benches/unit/loop_filter.sp; transistors for the switches, ideal R and C)
+These were run with the first-cut values (R1 2.7k, C1 60p, C2 2p, R3 2k, C3 0.25p) and have not been
+rerun with the present ones: the transimpedance rows are the old filter's; the leakage rows depend
+on the switches and R4, which did not change.
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | transimpedance in -> vctrl at 1 / 10 / 100 MHz (Ohm) | 3645 / 2450 / 651 | 3723 / 2691 / 560 | 3732 / 2155 / 757 |

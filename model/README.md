@@ -9,15 +9,18 @@ Every figure below is from the **model**, at tt, from the runs named; none is fr
 | subcircuit (file) | ports | equation | parameters (default) |
 |---|---|---|---|
 | `bhv_pfd` (bhv_pfd.sp) | ref fb up upb dn dnb wide vdd vss | ref rising sets up, fb rising sets dn; up and dn cleared trst + tcq after both are high; wide set when up or dn has been high twide, cleared by the next ref rising edge. XSPICE logic | trst 30p, tcq 10p, twide 150p, tedge 10p (reset pulse about 41 ps) |
-| `bhv_charge_pump` (bhv_charge_pump.sp) | up upb dn dnb vbn vbp out vdd vss | i(out) = on [icp(1+mis/2) s(up-upb) tanh((vdd-out)/vhr) - icp(1-mis/2) s(dn-dnb) tanh(out/vhr)] - ileak | icp 70u, mis 0, ileak 0, vhr 40m, vsteer 30m |
-| `bhv_loop_filter` (bhv_loop_filter.sp) | in vctrl hold vmid vdd vss | R1-C1 parallel C2 to vdd, R3 to vctrl, C3 to vdd; ideal {R*rscale}, {C*cscale}; hold pulls vctrl to vmid through ron | r1 2.8k, c1 90p, c2 1.8p, r3 3.3k, c3 0.3p, ron 500 |
-| `bhv_vco` (bhv_vco.sp, core bhv_vco.va) | vctrl b0 b1 b2 b3 vbn outp outn vdd vss | f = f0[band] + kv[band] xlim tanh(x/xlim), x = vctrl - (vdd - 0.35); dphi/dt = f; outp,n = vdd - 0.15 +- 0.1375 tanh(2 sin 2 pi phi)/tanh 2 | f0_B = 2.5 GHz x 1.04^B, kv_B = 3 GHz/V x f0_B/4 GHz (band 12: 4.003 GHz, 3.0 GHz/V), xlim 0.25, kpush 0, phi0 0 |
+| `bhv_charge_pump` (bhv_charge_pump.sp) | up upb dn dnb vbn vbp out vdd vss | i(out) = on [icp(1+mis/2) s(up-upb) tanh((vdd-out)/vhr) - icp(1-mis/2) s(dn-dnb) tanh(out/vhr)] - ileak | icp 97u (the transistor pump at tt near the lock point, charge_pump.md), mis 0, ileak 0, vhr 40m, vsteer 30m |
+| `bhv_loop_filter` (bhv_loop_filter.sp) | in vctrl hold vmid vdd vss | R1-C1 parallel C2 to vdd, R3 to vctrl, C3 to vdd, R4 vctrl to vmid; ideal {R*rscale}, {C*cscale}; hold pulls vctrl and in to vmid through ron each | the transistor filter's (cells/loop_filter.sch): r1 4.0k, c1 62p, c2 1.2p, r3 4.8k, c3 0.2p, r4 100meg; ron 500 |
+| `bhv_vco` (bhv_vco.sp, core bhv_vco.va) | vctrl b0 b1 b2 b3 vbn outp outn vdd vss | f = (f0[band] + kv[band] xlim (tanh((x-xc)/xlim) - tanh(-xc/xlim))) (1 + kpush (vdd/vdd_nom - 1)), x = vctrl - (vdd - 0.35); dphi/dt = f; outp,n = vdd - vcm_drop +- vswing/2 tanh(2 sin 2 pi phi)/tanh 2 | fitted to the transistor vco at tt (oscillator bench; bhv_vco.sp says where each number comes from): f0 at x = 0 from 1.830 GHz (band 0) to 5.56 GHz (band 14), band 11 3.90 GHz; kv the gain at x = xc (band 11: 3.45 GHz/V, 1.57 GHz/V at vctrl 0.42 V); xc -72m, xlim 0.15, kpush 0.045, vcm_drop 0.18, vswing 0.266; band 15 extrapolated |
 | `bhv_out_buffer` (bhv_out_buffer.sp) | inp inn out vbn vdd vss | out = vdd (1 + tanh((inp-inn)/vsharp))/2 | vsharp 60m (about 9 ps edges at 4 GHz) |
 | `bhv_divider` (bhv_divider.sp) | clk m0 m1 m2 m3 out vdd vss | div2, then a down-counter reloading M = m3..m0 at c <= 1; out = that terminal count retimed, one edge each N = 2M clk. XSPICE logic | tcq 15p, tg 1p, tedge 20p |
-| `bhv_bias_cgm` (bhv_bias_cgm.sp) | en vbn vbp vmid vdd vss | en high: vbn = vbn_level, vbp = vdd - vbp_level, vmid = vdd - 0.35; en low: vss, vdd, vss | vbn_level 0.3, vbp_level 0.3 (placeholders) |
+| `bhv_bias_cgm` (bhv_bias_cgm.sp) | en vbn vbp vmid vdd vss | en high: vbn = vbn_level, vbp = vdd - vbp_level, vmid = vdd - vmid_drop; en low: vss, vdd, vss | the transistor bias at tt (bias_cgm.md): vbn_level 0.447 (vbn 0.447 V), vbp_level 0.524 (vbp 0.176 V), vmid_drop 0.353 |
 
-The band table, kvco per band, pushing, icp and the bias levels are defaults until the block
-benches measure them at the corner; the model is meant to take them as parameters.
+The defaults of icp, the filter, the band table with its gain and pushing, and the bias levels are
+the transistor blocks' figures at tt (from their benches, as each file's comments say), so that a
+swap run of the loop bench (docs/swap.md) compares like with like; the model takes them as
+parameters for any other corner. `model/loop_bhv.sp` sets its own values (the loop design's
+proposal, below) on its instances.
 
 Simulator notes (each met here): the OpenVAF core is continuous time only, so the oscillator is an
 unwrapped phase integrator (`ddt`), held at 0 at the operating point through `$abstime`
