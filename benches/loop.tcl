@@ -92,6 +92,14 @@ proc pll_deck {corner band vpre rising tstop record rshunt} {
         "* start: the loop filter's nodes at the preset, the ring given a push so that it starts at once" \
         [::avrin::fixture::loop_filter_ic xpll.xlf $vpre] \
         ".ic v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.3}" \
+        "* the PFD starts with both flip-flops clear (y nodes high), as it is after a reference edge and a" \
+        "* divided edge: out of a free operating point it came up with up or dn high and ran the pump for" \
+        "* the nanoseconds until the first edge (docs/failures/loop-preset.md). 30 mV short of the rail:" \
+        "* an .ic at a device's own source rail left that device's internal nodes singular." \
+        ".ic v(xpll.xpfd.yu)={vdd-0.03} v(xpll.xpfd.yd)={vdd-0.03}" \
+        "* the reference chain starts low (the source's first value): a first guess for the operating" \
+        "* point, without which it failed at ss_hot (docs/failures/loop-op.md)" \
+        ".nodeset v(ref_a)=0 v(ref_b)=0 v(ref)=0" \
         ".tran 1p $tstop 0 $TMAX" \
         ".control" {*}[::avrin::fixture::model_control] "run"
     if {$record ne ""} {

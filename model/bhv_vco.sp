@@ -6,7 +6,7 @@
 *   xs = xlim (tanh((x - xc)/xlim) - tanh(-xc/xlim))      the varactor's tanh, centred at x = xc
 *   f(band, vctrl) = (f0[band] + kvco[band] xs) (1 + kpush (vdd/vdd_nom - 1))
 *   dphi/dt = f                      (phi in cycles; Verilog-A phase integrator bhv_vco_core)
-*   outp, outn = vdd - vcm_drop +- vswing/2 * tanh(sharp*sin(2 pi phi))/tanh(sharp)
+*   outp, outn = vdd - vcm_drop +- vswing/2 * tanh(sharp*sin(2 pi phi))/tanh(sharp), each through rout
 *   band = 8*b3 + 4*b2 + 2*b1 + b0; vbn below vbn_on stops the ring (bias off)
 *
 * f0_B is the frequency at x = 0 (vctrl = 0.35 V at vdd = 0.7 V); kv_B is the gain at x = xc, the
@@ -27,6 +27,9 @@
 *   designed for 1.5 GHz/V there).
 * - kpush = 0.045: bands 0..4 at vdd +- 1 % with vctrl held vdd - 0.35 V (0.039 .. 0.051).
 * - vcm_drop 0.18 V, vswing 0.266 V: the ring's outputs (ring_stage.md, tt).
+* - rout = 750 Ohm (x rscale): the ring stage's load resistors, the source resistance of its outputs.
+*   With ideal outputs the operating point of a deck with the transistor out_buffers on them failed
+*   at every node shunt (docs/failures/swap-vco-outputs.md).
 * Needs the compiled core: pre_osdi build/model/bhv_vco.osdi (make model).
 .subckt bhv_vco vctrl b0 b1 b2 b3 vbn outp outn vdd vss
 + f0_0=1.8296e9  f0_1=1.9224e9  f0_2=2.0268e9  f0_3=2.1394e9  f0_4=2.2749e9  f0_5=2.4378e9
@@ -36,7 +39,10 @@
 + kv_6=1.6336e9  kv_7=1.8767e9  kv_8=2.1559e9  kv_9=2.5142e9  kv_10=2.9320e9 kv_11=3.4531e9
 + kv_12=4.3491e9 kv_13=5.5332e9 kv_14=7.0396e9 kv_15=8.9560e9
 + vmid_drop=0.35 xlim=0.15 xc=-0.072 kpush=0.045 vdd_nom=0.7 vcm_drop=0.18 vswing=0.266 phi0=0
-N1 vctrl b0 b1 b2 b3 vbn outp outn vdd vss bhv_vco_m
++ rout=750
+N1 vctrl b0 b1 b2 b3 vbn outp_src outn_src vdd vss bhv_vco_m
+Routp outp_src outp {rout*rscale}
+Routn outn_src outn {rout*rscale}
 .model bhv_vco_m bhv_vco_core
 + f0_0={f0_0} f0_1={f0_1} f0_2={f0_2} f0_3={f0_3} f0_4={f0_4} f0_5={f0_5} f0_6={f0_6} f0_7={f0_7}
 + f0_8={f0_8} f0_9={f0_9} f0_10={f0_10} f0_11={f0_11} f0_12={f0_12} f0_13={f0_13} f0_14={f0_14}

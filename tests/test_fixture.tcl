@@ -2,11 +2,7 @@
 # and the parabola through three tuning points that the preset control voltage comes from.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches lib fixture.tcl]
-set passed 0; set failed 0
-proc check {name ok} {
-    upvar passed passed failed failed
-    if {$ok} { incr passed } else { incr failed; puts "FAIL $name" }
-}
+source [file join $here check.tcl]
 check "8 is m3 alone, least significant first" [expr {[::avrin::fixture::code_bits 8 4] eq {0 0 0 1}}]
 check "1 is b0 alone (not b3: the order is not swapped)" [expr {[::avrin::fixture::code_bits 1 4] eq {1 0 0 0}}]
 check "9 is m3 and m0" [expr {[::avrin::fixture::code_bits 9 4] eq {1 0 0 1}}]

@@ -1,11 +1,7 @@
 # Tests of benches/lib/ngspice.tcl: a run's figures are read, and every sign of failure is an error.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches lib ngspice.tcl]
-set passed 0; set failed 0
-proc check {name ok} {
-    upvar passed passed failed failed
-    if {$ok} { incr passed } else { incr failed; puts "FAIL $name" }
-}
+source [file join $here check.tcl]
 set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] avrin-test-ngspice-[pid]]
 file mkdir $work
 foreach name {ng_good ng_badmeas ng_garbled} { file copy -force [file join $here cases $name.sp] $work }

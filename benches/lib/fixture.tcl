@@ -66,9 +66,9 @@ proc ::avrin::fixture::tie {name bit supply} {
 
 # Node shunts tried in turn for a deck's operating point, Ohm. The divider's dynamic (TSPC) and
 # latched nodes have no DC path but off transistors' leakage while the clock stands still, and the
-# operating point of decks that hold it failed without a shunt; no one value served every corner
+# operating point of decks that hold it failed without a shunt; no one value served every corner or deck
 # (docs/failures/vco-bench-op.md, docs/failures/loop-op.md). At 1 GOhm a node carries 0.7 nA at most.
-namespace eval ::avrin::fixture { variable rshunts {1e9 1e8 1e10} }
+namespace eval ::avrin::fixture { variable rshunts {1e9 1e10 1e8 3e9 3e8} }
 
 # Run the deck that the command prefix MAKE writes (MAKE is called with one more argument, the shunt in
 # Ohm, and returns the deck's text) as DIR/NAME.sp; a run whose operating point fails is run again with
@@ -87,9 +87,10 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}}} {
 }
 
 # A deck that runs the oscillator in BAND at control VCTRL (absolute, at nominal vdd; held vdd - VCTRL
-# below vdd) and prints f_hz, the frequency at the divider's out_buffer over the 16 cycles from the 4th
-# rising edge after 1 ns (within the 9 ns run down to 2.2 GHz, below every band the loop can choose for
-# 4 GHz; 0.1 ps of crossing error is 3e-5). Largest step 5 ps, as the loop bench's.
+# below vdd) and prints f_hz, the frequency at the divider's out_buffer over the 8 cycles from the 3rd
+# rising edge after 1 ns (within the 9 ns run down to 11 cycles in 8 ns, 1.4 GHz, below every band that
+# the band search visits at any corner; 0.1 ps of crossing error is 5e-5 at 4 GHz). Largest step 5 ps,
+# as the loop bench's.
 proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
     global root
     set lines [list "* Avrin oscillator fixture at [dict get $corner corner], band $band, vctrl $vctrl" \
@@ -109,9 +110,9 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
         "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" "cw8 fb 0 {cwire}" "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" \
         ".ic v(outp)={vdd} v(outn)={vdd-0.3}" \
         ".tran 1p 9n 0 5p" \
-        ".meas tran t_a when v(divclk)={vdd/2} rise=4 from=1n" \
-        ".meas tran t_b when v(divclk)={vdd/2} rise=20 from=1n" \
-        ".meas tran f_hz param='16/(t_b-t_a)'"
+        ".meas tran t_a when v(divclk)={vdd/2} rise=3 from=1n" \
+        ".meas tran t_b when v(divclk)={vdd/2} rise=11 from=1n" \
+        ".meas tran f_hz param='8/(t_b-t_a)'"
     if {[model_control] ne ""} { lappend lines ".control" {*}[model_control] "run" ".endc" }
     lappend lines ".end"
     return [join $lines \n]

@@ -18,3 +18,19 @@ from any state, cells/div_counter.md), and a node shunt from every node to groun
 at 1 GOhm, 100 MOhm and 10 GOhm. With 1 GOhm and 100 MOhm the tt deck's operating point converged
 (by source stepping). At 1 GOhm a node carries 0.7 nA at most: 0.7 % of the smallest bias branch,
 and 0.03 ps of static phase error against the pump's 100 uA if all of it reached the filter.
+
+Seen later, at ss_hot: the loop bench's first short run of the whole PLL failed its operating point
+with each of the three shunts ("Timestep too small; initial timepoint: trouble with node
+xrefb1.n_m0_s", or ref_a: the first kit buffer of the reference chain). The same deck converged
+(source stepping) with the two reference buffers taken out, or with the three kit cells on the
+outputs taken out, or with .nodeset in place of .ic on the loop filter (but then vctrl sat at the
+idle pump's 0.065 V, not at the preset); more gmin or source steps (gminsteps, srcsteps 50 to 100,
+itl1 1000) did not help.
+
+Cause: not found beyond this: the kit cells' extracted networks make the source-stepping path of the
+whole deck fragile, and which shunt converges depends on the deck.
+
+Fix (benches/loop.tcl, benches/lib/fixture.tcl): a first guess for the reference chain
+(.nodeset of ref_a, ref_b and ref at 0 V, where the source starts), with which 1 GOhm and 10 GOhm
+converged at ss_hot and 100 MOhm still failed; the shunts tried are now 1 GOhm, 10 GOhm, 100 MOhm,
+3 GOhm and 300 MOhm, in that order.

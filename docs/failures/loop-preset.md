@@ -1,0 +1,25 @@
+# The loop started with a frequency error that took longer than the run to settle
+
+Seen: a short run of the loop bench (tt, settle time cut to 20 ns, 159 ns in all) with the reference
+stepped by 300 ps: the phase error went from +300 ps through zero to -286 ps at 46 ns and then came
+back only slowly, -160 ps at 155 ns (a time constant near 190 ns), so that 32 cycles later it had not
+settled. vctrl settled at 0.400 V; the preset was 0.417 V. In the first 12 ns of the run, before the
+first comparison, vctrl rose from 0.417 to 0.61 V: the pump was on from t = 0.
+
+Causes, two:
+- The preset was interpolated on the chord through two fixture runs at 0.25 and 0.45 V. Band 11's
+  tuning curve bends (the varactor flattens toward high vctrl: about 3 GHz/V at 0.25 V, 2 GHz/V at
+  0.45 V), so the chord put 4 GHz 17 mV too high: 0.85 % of frequency.
+- The PFD's flip-flops came out of the operating point with up high (one of the three states their
+  latches can hold with both inputs low), and the pump ran until the divided clock's first edge,
+  7 ns later: 0.68 pC, about 11 mV on C1 (0.5 %).
+A frequency error e at the start leaves a phase error of about e x 37 ns on the loop's slow real pole
+(damping 1.5: poles at 0.38 and 2.6 times wn, the slow one near 216 ns), against 17 % of the step for
+the step itself: 1.35 % of error gave the -286 ps swing.
+
+Fix (benches/lib/fixture.tcl, benches/loop.tcl): the preset is the root of the parabola through three
+fixture runs (mid control and 0.1 V either side), then one more run there and a Newton step with the
+parabola's slope. A first short run of the whole PLL shows C1's voltage at the first reference edge's
+time; a second starts the filter that much lower, so that C1 is at the preset when the first intended
+comparison begins. The bench prints what it found (preset_check_ppm, pfd_start_state,
+start_charge_mv, start_left_mv).

@@ -1,0 +1,100 @@
+# The swap series: from the behavioural loop to the transistor loop, one block at a time
+
+The design flow closes the loop on behavioural blocks first (model/bhv_NAME.sp, with the
+transistor blocks' ports), then puts each block's transistors in its place, one at a time, and
+runs the loop again after each swap. A run whose figures move at a swap points at that block.
+The loop bench (benches/loop.tcl) takes the list of blocks that stand as their models from
+AVRIN_BHV; the all-transistor run is the loop bench's own (AVRIN_BHV empty).
+
+Every figure below is from **mixed decks**: the blocks named in the second column are the model
+(model/bhv_*.sp, defaults brought to the transistor blocks' figures at tt, model/README.md), the
+others are transistors (schematic netlists with junction areas and wire loads); the bench's
+reference buffers, clock-root buffer and inverters are the kit's cells in every run. None of
+these runs is a sign-off run, and none is the transistor loop's figure.
+
+## Runs
+
+Date: 2026-12-19, tt (0.7 V, 25 C), one thread a run, the bench's defaults: N = 16, 300 ps
+phase step, AVRIN_SETTLE_NS not set (400 ns, then 32 reference cycles), largest step 5 ps.
+Each run has its own configuration, build/swapK.toml (scratch, not committed: the loop bench of
+signoff/avrin.toml with its cells, `[library]` as there, minutes = 90), and its folder
+build/signoff/swapK.sim.loop/spec/loop/tt/; the figures are those its command.log printed.
+
+    cd /work/main && AVRIN_BHV="LIST" timeout 5400 signoff sim build/swapK.toml loop --corner tt > build/swapK.out 2>&1
+
+| run | AVRIN_BHV (blocks behavioural) | swapped in at this run |
+|---|---|---|
+| 0 | pfd charge_pump loop_filter vco out_buffer divider bias_cgm | (all behavioural) |
+| 1 | pfd charge_pump vco out_buffer divider bias_cgm | loop_filter |
+| 2 | pfd vco out_buffer divider bias_cgm | charge_pump |
+| 3 | vco out_buffer divider bias_cgm | pfd |
+| 4 | vco out_buffer divider | bias_cgm |
+| 5 | vco out_buffer | divider |
+| 6 | vco | out_buffer |
+| all transistors | (empty) | vco: the loop bench's own run |
+
+The order is the one planned; no swap needed another block first.
+
+## Figures
+
+| run | blocks behavioural | band | vpre | in_lock | settle_ns | wander_ps | static_phase_ps | fout_ppm | power_mw | sim_ns | cpu_s_per_ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+ROWS
+| all transistors | none | the loop bench's run (signoff/avrin.toml, loop, tt): to be filled in from its command.log | | | | | | | | | |
+
+ROW6NOTE
+
+Reading the table:
+- **power_mw** counts only the transistor blocks: the behavioural blocks draw (almost) nothing
+  from the PLL's supply (their sources return to vss). It is not the PLL's power in any row.
+- **wander_ps, static_phase_ps, fout_ppm in runs 0 to 4** carry the model's time-step floor:
+  the behavioural divider reads its clock, and the behavioural PFD its inputs, through XSPICE
+  adc_bridges, which see a crossing at the first time point after it, up to one step (5 ps) late.
+  The phase error then sits on one of a few levels about 4.5-5 ps apart and jumps between them
+  (run 0, last 32 cycles: -7.1 ps for 24 cycles, then -2.5 ps); one jump in the 32-cycle window
+  is 4.5 ps / 128 ns = 35 ppm. These figures are not the loop's; they bound it.
+- **settle_ns** is the bench's: the first cycle from which 32 cycles stay within 10 ps peak to
+  peak, counted from the first reference edge.
+- Runs 0, 1 and 2 follow the same phase-error path to within a few ps (+300, +199, +94, +24, -7,
+  -19, -24 ps at every third cycle, then a slow return): the transistor loop filter and charge
+  pump stand for their models. With the transistor PFD (run 3) the first cycles differ (+300,
+  -27, -96, -77, -52 ps at every third cycle) and settling takes 164 ns instead of 52; the PFD
+  came out of the operating point with up high (pfd_start_state = 1), whose charge the bench
+  takes out of the preset (start_charge_mv = 1.18), while the behavioural PFD starts idle.
+- The preset (the bench's parabola through the fixture at 0.25 / 0.35 / 0.45 V and one check
+  run): vpre 0.3915 V at band 11 in runs 0 to 4, 0.3918 V in run 5, 0.3916 V in run 6; the check
+  runs came within 830-1005 ppm of 4 GHz before the bench's last correction.
+
+Other figures the runs printed (same command.logs): spur_dbc -66.4 / -65.1 / -67.8 / -68.0 /
+-67.3 dBc (runs 0 to 4); first_fb_ns 3.79 / 3.55 / 3.55 / 3.48 / 3.48 / 7.57 (runs 0 to 5);
+start_charge_mv -3.5e-5 / -4.8e-5 / -5.8e-5 / 1.18 / 1.18 / 4.45 (runs 0 to 5).
+
+## What changed while the series ran, and the runs that do not count
+
+- **Bench.** Runs 0 to 4 (started 00:38-00:54 UTC) ran the loop bench as committed in "Loop bench:
+  node shunts and 5 ps step, parabola preset, PFD power-up charge taken out", with the oscillator
+  fixture measuring over 8 cycles. Run 5 (started 00:59) ran the working copy of 00:56, which
+  adds a .nodeset of 0 V on the reference chain to the PLL decks and tries the node shunts in the
+  order 1e9, 1e10, 1e8, 3e9, 3e8 Ohm (before: 1e9, 1e8, 1e10). Run 6 (started 01:26) ran the
+  working copy of 01:09, which also starts the transistor PFD with both flip-flops clear (.ic on
+  its nodes yu and yd), where runs 3 to 5 let it come out of the operating point with up high and
+  took that charge out of the preset. That working copy can no longer run a swap with the
+  behavioural PFD (runs 0 to 2): the .ic names xpll.xpfd.yu, which the model has not, and ngspice
+  stops with ".ic syntax error" (tried on run 0's pre-run deck, build/ictest, scratch).
+- **Model.** The behavioural divider's start (counter at 8, docs/failures/swap-divider-start.md)
+  is in every run of the table. The oscillator's 750 Ohm output resistance
+  (docs/failures/swap-vco-outputs.md) came after runs 0 to 5 and is in run 6 only; with the
+  behavioural out_buffer as its load (no input current) it changes none of runs 0 to 5.
+- **A first series** (00:04-00:40 UTC, the bench before that commit: linear preset between 0.25
+  and 0.45 V, one pre-run; the divider starting at count 0) is not in the table. Its runs 0 to 3
+  locked, but in runs 0, 1 and 2 the divider's first edge at 0.29 ns set the PFD's dn before the
+  first reference edge and the loop slipped a cycle while acquiring (phase error +300 ps, +1.0 ns,
+  +1.8 ns, -2.2 ns; vctrl from 0.415 V to 0.13 V), and its preset was about 1 % above 4 GHz; run
+  3 (transistor PFD) had 24.5 ps of wander, 39.7 ps of static phase error and 193 ppm, the tail of
+  that preset error still in its last 32 cycles. Runs 4 and 5 of that series were stopped when
+  the divider's start was fixed; run 6 had not begun. Their logs are kept in build/swap_old/
+  (scratch).
+- **Failures met**: docs/failures/swap-divider-start.md (fixed in the model),
+  docs/failures/swap-vco-outputs.md (run 6's operating point; fixed in the model),
+  docs/failures/swap-pre-op.md (run 4's first pre-run needed the second node shunt; open),
+  docs/failures/swap-model-loop-stall.md (model/loop_bhv.sp stalls again at 0.8 ps; open).
