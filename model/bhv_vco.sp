@@ -22,9 +22,10 @@
 *   0.15 to 0.35 V, 1.3 GHz/V from 0.35 to 0.55 V), which the tanh centred below the middle gives.
 * - kv_B: fitted per band for bands 0..4 and 11 (three points each) and 14 (5.56 / 6.09 GHz at
 *   0.35 / 0.55 V); kv_B/f0_B interpolated geometrically between those bands for the others and
-*   extrapolated for band 15. Band 11: 4.05 GHz and 1.57 GHz/V at 0.42 V (the loop bench's fixture
-*   measured 3.877 / 4.093 GHz at 0.35 / 0.45 V and presets 0.417 V for 4 GHz; the loop filter was
-*   designed for 1.5 GHz/V there).
+*   extrapolated for band 15. Band 11 here: 4.05 GHz and 1.57 GHz/V at 0.42 V; 4.00 GHz at 0.39 V,
+*   where the gain is 2.04 GHz/V. (The loop bench's fixture, transistors, measured 3.527 / 3.877 /
+*   4.093 GHz at 0.25 / 0.35 / 0.45 V, 23 MHz under the oscillator bench's 3.90 GHz at 0.35 V, and
+*   first preset 0.417 V for 4 GHz; the loop filter was designed for 1.5 GHz/V there.)
 * - kpush = 0.045: bands 0..4 at vdd +- 1 % with vctrl held vdd - 0.35 V (0.039 .. 0.051).
 * - vcm_drop 0.18 V, vswing 0.266 V: the ring's outputs (ring_stage.md, tt).
 * - rout = 750 Ohm (x rscale): the ring stage's load resistors, the source resistance of its outputs.

@@ -39,7 +39,13 @@ The order is the one planned; no swap needed another block first.
 
 | run | blocks behavioural | band | vpre | in_lock | settle_ns | wander_ps | static_phase_ps | fout_ppm | power_mw | sim_ns | cpu_s_per_ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-ROWS
+| 0 | pfd charge_pump loop_filter vco out_buffer divider bias_cgm | 11 | 0.3915 | 1 | 52 | 9 | 6.21 | 46.1 | 0.0007939 | 535.5 | 1.67 |
+| 1 | pfd charge_pump vco out_buffer divider bias_cgm | 11 | 0.3915 | 1 | 92 | 6.76 | 6.08 | 50.8 | 0.0007991 | 535.2 | 1.44 |
+| 2 | pfd vco out_buffer divider bias_cgm | 11 | 0.3915 | 1 | 52 | 4.94 | 5.44 | 45.2 | 0.1932 | 535.2 | 1.06 |
+| 3 | vco out_buffer divider bias_cgm | 11 | 0.3915 | 1 | 164 | 3.89 | 3.99 | 32.6 | 0.1978 | 535.1 | 2.29 |
+| 4 | vco out_buffer divider | 11 | 0.3915 | 1 | 172 | 6.07 | 3.91 | 30 | 0.2871 | 535.1 | 2.33 |
+| 5 | vco out_buffer | 11 | 0.3918 | 1 | 200 | 3.85 | 4.71 | 31.2 | 0.3025 | 539.2 | 3.44 |
+| 6 | vco | 11 | 0.3917 | - | - | - | - | - | - | - | - |
 | all transistors | none | the loop bench's run (signoff/avrin.toml, loop, tt): to be filled in from its command.log | | | | | | | | | |
 
 ROW6NOTE
@@ -61,9 +67,15 @@ Reading the table:
   -27, -96, -77, -52 ps at every third cycle) and settling takes 164 ns instead of 52; the PFD
   came out of the operating point with up high (pfd_start_state = 1), whose charge the bench
   takes out of the preset (start_charge_mv = 1.18), while the behavioural PFD starts idle.
+- With the transistor divider (run 5) the divided clock first rises at 7.57 ns instead of 3.5 ns,
+  the PFD's power-up charge is larger (start_charge_mv 4.45 against 1.18), the first undershoot
+  deeper (-150 ps against -95 ps) and settling longer (200 ns). Run 5 has no XSPICE block: its
+  last 32 cycles are a smooth slow return from -6.8 to -3.0 ps (the filter zero's tail, R1 C1 =
+  248 ns), so its wander and fout_ppm there are that tail still running at the end of the
+  400 ns + 32 cycles, not the time-step floor.
 - The preset (the bench's parabola through the fixture at 0.25 / 0.35 / 0.45 V and one check
-  run): vpre 0.3915 V at band 11 in runs 0 to 4, 0.3918 V in run 5, 0.3916 V in run 6; the check
-  runs came within 830-1005 ppm of 4 GHz before the bench's last correction.
+  run): vpre 0.3915 V at band 11 in runs 0 to 4, 0.3918 V in run 5, 0.3917 V in run 6; the check
+  runs came within 825-1005 ppm of 4 GHz before the bench's last correction.
 
 Other figures the runs printed (same command.logs): spur_dbc -66.4 / -65.1 / -67.8 / -68.0 /
 -67.3 dBc (runs 0 to 4); first_fb_ns 3.79 / 3.55 / 3.55 / 3.48 / 3.48 / 7.57 (runs 0 to 5);
