@@ -19,6 +19,7 @@ help:
 	@echo "make loop       the main job: the transistor loop at typical, and its plot"
 	@echo "make vco        the oscillator bench at typical, and the tuning-curve plot"
 	@echo "make test       the measurement tests, then signoff run on each configuration"
+	@echo "make results    the README's results table, from the last signoff run (build/signoff/avrin)"
 
 netlists: $(NETLISTS)
 
@@ -72,3 +73,8 @@ loop: netlists
 vco: netlists
 	signoff sim signoff/avrin.toml vco --corner tt
 	python3 scripts/plot_tuning.py build/signoff/avrin.sim.vco/spec/vco/tt/vco_bands.csv docs/plots/tuning_tt.png
+
+# ---- The README's results table, from the last sign-off run ----
+.PHONY: results
+results:
+	python3 scripts/results_table.py build/signoff/avrin

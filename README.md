@@ -34,6 +34,20 @@ the flow, three of the four faults, the doubled-wire-load report and the datashe
 | bias_cgm | cells/bias_cgm.sch | constant-gm bias with start-up and enable; 10 µA a fin on vbn; vmid = vdd − 0.35 V |
 | pll | spice/pll.spice | the whole PLL: ports vdd vss ref en hold b0..b3 m0..m3 clk_out fb wide |
 
+Pins of the pll (spice/pll.spice):
+
+| pin | direction | what it is |
+|---|---|---|
+| vdd, vss | supply | the tile's 0.7 V digital supply (±5 %) and ground |
+| ref | in | 250 MHz reference, CMOS |
+| en | in | high: bias on; low: the PLL is off |
+| hold | in | high: vctrl and the filter held at vmid (the band search's preset) |
+| b3..b0 | in | band code, the frequency rising with the code |
+| m3..m0 | in | counter ratio M = 5..9, N = 2M = 10..18 |
+| clk_out | out | the output clock, CMOS, to the tile's clock root |
+| fb | out | the divided clock (250 MHz in lock), to the logic |
+| wide | out | high once up or dn has lasted longer than the lock window (about 150 ps), to the logic |
+
 Each cell has a note beside it (cells/NAME.md): topology, the reason for each size, what was simulated.
 The behavioural blocks with the same ports and the small-signal loop design are in [model/](model/README.md).
 
@@ -68,7 +82,18 @@ This project's verdict is SIGNOFF OPEN: it is not signed off.
 
 ## Benches and their cost
 
-BENCH_TIMES
+Times measured on this machine (8 cores), in the runs named; every ngspice run has one thread.
+
+| bench | what one corner runs | CPU | run |
+|---|---|---|---|
+| vco | 80 ngspice runs (16 bands x 5: both control ends, mid control, vdd -1 % and +1 %), 2 to 5 ns each | 738 s at tt, 724 s at ss_hot, 1014 s at ff_cold (the bench's cpu_s) | CI: `.ci/run` on a clean clone of commit 304652c, 2026-12-19 |
+| loop | about 8 fixture runs of 9 ns (band search, preset), the reference path, two 12 ns runs of the whole PLL, then the main run of 539 ns | main run 5.17 CPU s per simulated ns at tt, 5.00 at ss_hot, 6.02 at ff_cold (cpu_s_per_ns, the six bench-corner runs side by side on 8 cores); the loop bench at a corner took up to about 62 min of wall time | CI: `.ci/run` on a clean clone of commit 304652c, 2026-12-19 |
+
+The loop's main run is the cost: the whole PLL (about 600 transistors of the BSIM-CMG model, and the
+kit cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
+(docs/failures/loop-speed.md: at 1.5 ps it ran at 100 s/ns). `signoff run` runs the six bench-corner
+runs side by side and then the fault's loop run at tt, so CI takes about two loop runs end to end,
+**about 1 h 45 min, against the aim of 30 minutes**; CI_TIME
 
 ## Layout of the project
 
@@ -86,4 +111,28 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 
 ## Known issues
 
-KNOWN_ISSUES
+- **Supply pushing at ss_hot: 0.443 %/% (limit 0.25).** The ring's tail cascode runs out of headroom
+  at 0.665 V and 125 C (docs/failures/vco-ss-pushing.md); met at tt (0.121) and ff_cold (0.088).
+- **The loop does not settle within the run at ss_hot** (wander 31 ps, static phase 79 ps, 250 ppm):
+  the preset, taken from short fixture runs, is 1.3 % off because the oscillator slows over tens of ns
+  after it starts (self-heating in the kit's models is the likely cause, not yet shown); the loop's
+  slow pole then needs more than the run (docs/failures/loop-ss-hot-drift.md). tt and ff_cold settle.
+- **CI takes about 1 h 45 min**, over its 30-minute aim: see the bench times above.
+- The loop bench sets the PFD's flip-flops clear at the start (.ic on their y nodes), as the PFD has
+  no reset input; out of a free operating point they came up with up or dn high.
+- The operating point of decks holding the divider and the whole PLL needs node shunts (100 MOhm to
+  10 GOhm, tried in turn) and a first guess for the reference chain (docs/failures/loop-op.md).
+- The loop filter was designed for 1.5 GHz/V; the oscillator's gain where the loop locks at tt is
+  nearer 2 GHz/V, so the bandwidth is likely above 8 MHz. The model bench that measures it is not built.
+- The loop_filter unit bench's table (cells/loop_filter.md) is from the first-cut values, not rerun.
+- The design flow's swap runs (docs/swap.md) found, in the benches, and left open: the PFD's .ic
+  names nodes that the behavioural PFD lacks, so a swap run with the behavioural PFD now stops at
+  ".ic syntax error"; with the behavioural vco the fixture and reference-path decks run their
+  transient twice (their .meas lines and a .control run), and the second pass prints "failed"
+  measures that the runner does not flag; run_shunted keeps only the last attempt's log; nothing
+  checks that no divided edge reaches the PFD before the first reference edge. None of these is on
+  the sign-off's path (AVRIN_BHV is empty there).
+- settle_ns is the first cycle from which 32 cycles stay within 10 ps peak to peak, not the loop
+  design's "stays within to the end"; the two are not comparable.
+- Not built: the logic and its bench, the model bench (bandwidth, peaking, jitter, cold start),
+  loop_mc, the flow, three faults, the doubled-wire-load report, the datasheet (signoff/pending).

@@ -30,6 +30,7 @@ build/signoff/swapK.sim.loop/spec/loop/tt/; the figures are those its command.lo
 | 3 | vco out_buffer divider bias_cgm | pfd |
 | 4 | vco out_buffer divider | bias_cgm |
 | 5 | vco out_buffer | divider |
+| 5b | vco out_buffer | (run 5 again, on run 6's bench) |
 | 6 | vco | out_buffer |
 | all transistors | (empty) | vco: the loop bench's own run |
 
@@ -45,10 +46,20 @@ The order is the one planned; no swap needed another block first.
 | 3 | vco out_buffer divider bias_cgm | 11 | 0.3915 | 1 | 164 | 3.89 | 3.99 | 32.6 | 0.1978 | 535.1 | 2.29 |
 | 4 | vco out_buffer divider | 11 | 0.3915 | 1 | 172 | 6.07 | 3.91 | 30 | 0.2871 | 535.1 | 2.33 |
 | 5 | vco out_buffer | 11 | 0.3918 | 1 | 200 | 3.85 | 4.71 | 31.2 | 0.3025 | 539.2 | 3.44 |
-| 6 | vco | 11 | 0.3917 | - | - | - | - | - | - | - | - |
-| all transistors | none | the loop bench's run (signoff/avrin.toml, loop, tt): to be filled in from its command.log | | | | | | | | | |
+| 5b | vco out_buffer | 11 | 0.3919 | 1 | 52 | 2.18 | 2.64 | 18.6 | 0.3023 | 539.0 | 3.41 |
+| 6 | vco | 11 | 0.3917 | 1 | 52 | 2.09 | 2.6 | 17.4 | 0.4365 | 539.0 | 3.88 |
+| all transistors | none | 11 | 0.3892 | 1 | 348 | 8.34 | 16.9 | 67.9 | 1.907 | 538.9 | 5.17 |
 
-ROW6NOTE
+The all-transistor row is the loop bench's run at tt in CI (`.ci/run` on a clean clone of commit
+304652c, `signoff run signoff/avrin.toml`, 2026-12-19), transistors throughout. Its preset comes from
+the oscillator fixture's transistor runs (0.389 V) while the behavioural vco of runs 0 to 6 was fitted to
+the oscillator bench (the loop locks near 0.392 V in them); the transistor loop locks near 0.401 V, and
+the 12 mV between its preset and its lock point is the slow tail that its larger settle_ns, wander and
+static phase show (docs/failures/loop-ss-hot-drift.md: the oscillator slows for tens of ns after its
+start, which the fixture's short runs do not see).
+
+Run 5b is run 5's deck again on the bench that run 6 used (see below), so that the out_buffer's
+swap (5b to 6) compares like with like.
 
 Reading the table:
 - **power_mw** counts only the transistor blocks: the behavioural blocks draw (almost) nothing
@@ -73,13 +84,25 @@ Reading the table:
   last 32 cycles are a smooth slow return from -6.8 to -3.0 ps (the filter zero's tail, R1 C1 =
   248 ns), so its wander and fout_ppm there are that tail still running at the end of the
   400 ns + 32 cycles, not the time-step floor.
+- Run 6 (the transistor PFD started with both flip-flops clear by the bench, every block
+  transistors but the vco) follows runs 0 to 2 to within 5 ps a cycle: +300, +197, +89, +22, -8,
+  -21, -22 ps at every third cycle, and settles in 52 ns like them. Its last 32 cycles are the
+  same smooth tail (-3.7 to -1.6 ps), without the time-step floor. Run 5b (run 5's deck on run
+  6's bench) does the same (+300, +196, +88, +21, -10, -22, -23 ps; 52 ns; last 32 cycles -3.8 to
+  -1.6 ps): the spread of runs 3 to 5 (first undershoot -95 to -150 ps, 164-200 ns) came from the
+  PFD's power-up state on the earlier bench, not from the divider's or the PFD's transfer. From
+  5b to 6 (out_buffer swapped) the figures move by 0.1 ps, 0.04 ps and 1.2 ppm; power_mw rises
+  by 0.134 mW, the two transistor out_buffers.
 - The preset (the bench's parabola through the fixture at 0.25 / 0.35 / 0.45 V and one check
-  run): vpre 0.3915 V at band 11 in runs 0 to 4, 0.3918 V in run 5, 0.3917 V in run 6; the check
+  run): vpre 0.3915 V at band 11 in runs 0 to 4, 0.3918 V in run 5, 0.3919 V in run 5b, 0.3917 V
+  in run 6; the check
   runs came within 825-1005 ppm of 4 GHz before the bench's last correction.
 
 Other figures the runs printed (same command.logs): spur_dbc -66.4 / -65.1 / -67.8 / -68.0 /
--67.3 dBc (runs 0 to 4); first_fb_ns 3.79 / 3.55 / 3.55 / 3.48 / 3.48 / 7.57 (runs 0 to 5);
-start_charge_mv -3.5e-5 / -4.8e-5 / -5.8e-5 / 1.18 / 1.18 / 4.45 (runs 0 to 5).
+-67.3 / -68.1 / -70.0 / -72.6 dBc (runs 0 to 5, 5b, 6); first_fb_ns 3.79 / 3.55 / 3.55 / 3.48 /
+3.48 / 7.57 / 7.31 / 7.34; start_charge_mv -3.5e-5 / -4.8e-5 / -5.8e-5 / 1.18 / 1.18 / 4.45 /
+-3.6e-5 / -2.0e-4; pfd_start_state 0 / 0 / 0 / 1 / 1 / 1 / 0 / 0; duty_error_pct 0.012 / 0.010 /
+0.010 / 0.010 / 0.009 / 0.000006 / 0.004 / 0.071.
 
 ## What changed while the series ran, and the runs that do not count
 
@@ -93,6 +116,10 @@ start_charge_mv -3.5e-5 / -4.8e-5 / -5.8e-5 / 1.18 / 1.18 / 4.45 (runs 0 to 5).
   took that charge out of the preset. That working copy can no longer run a swap with the
   behavioural PFD (runs 0 to 2): the .ic names xpll.xpfd.yu, which the model has not, and ngspice
   stops with ".ic syntax error" (tried on run 0's pre-run deck, build/ictest, scratch).
+  Run 5b (started 01:44) ran the same working copy as run 6; its three PLL decks' operating points
+  needed the 1e10 shunt where run 5's converged at 1e9 (docs/failures/swap-pre-op.md).
+- cpu_s_per_ns is CPU time of the main run per simulated ns; the machine ran 5 to 8 other ngspice
+  runs beside these, so it is a planning figure only.
 - **Model.** The behavioural divider's start (counter at 8, docs/failures/swap-divider-start.md)
   is in every run of the table. The oscillator's 750 Ohm output resistance
   (docs/failures/swap-vco-outputs.md) came after runs 0 to 5 and is in run 6 only; with the
@@ -108,5 +135,5 @@ start_charge_mv -3.5e-5 / -4.8e-5 / -5.8e-5 / 1.18 / 1.18 / 4.45 (runs 0 to 5).
   (scratch).
 - **Failures met**: docs/failures/swap-divider-start.md (fixed in the model),
   docs/failures/swap-vco-outputs.md (run 6's operating point; fixed in the model),
-  docs/failures/swap-pre-op.md (run 4's first pre-run needed the second node shunt; open),
+  docs/failures/swap-pre-op.md (run 4's first pre-run and run 5b's decks needed another node shunt; open),
   docs/failures/swap-model-loop-stall.md (model/loop_bhv.sp stalls again at 0.8 ps; open).
