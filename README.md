@@ -53,7 +53,55 @@ The behavioural blocks with the same ports and the small-signal loop design are 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the **transistors** (schematic netlists with junction areas and wire
+loads, ideal R and C at the corner's spread) except where a row's bench is not built ("-"). Run:
+`.ci/run` on a clean clone of commit 304652c (`signoff run signoff/avrin.toml`), 2026-12-19; the
+table is written by `make results` (scripts/results_table.py) from that run's folders and report.
+Random jitter, when measured, will be an estimate; no row here is from the model.
+
+| row | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|
+| band_low | <= 2.5 GHz | 1.688 | 1.359 | 2.095 | pass |
+| band_high | >= 4.5 GHz | 7.155 | 5.727 | 9.123 | pass |
+| band_overlap | >= 15 % | 58.18 | 21.33 | 80.2 | pass |
+| supply_pushing | <= 0.25 %/% | 0.1212 | 0.443 | 0.0883 | fail, pending |
+| lock_tt | <= 10 ps | 8.34 |  |  | pass |
+| lock_corners | <= 10 ps | 8.34 | 31.1 | 2.222 | fail, pending |
+| output_frequency | <= 100 ppm | 67.94 | 250 | 9.321 | fail, pending |
+| reference_spur | <= -35 dBc | -63.68 | -54.73 | -74.41 | pass |
+| static_phase_error | <= 40 ps | 16.94 | 79.3 | 1.687 | fail, pending |
+| static_phase_error_mismatch | <= 40 ps | - |  |  | fail, pending |
+| power | <= 20 mW | 1.907 |  |  | pass |
+| model_agreement | <= 20 % | - | - | - | fail, pending |
+| bandwidth_typical | >= 7.2 and <= 8.8 MHz | - |  |  | fail, pending |
+| bandwidth_least | >= 4 MHz | - | - | - | fail, pending |
+| bandwidth_most | <= 20 MHz | - | - | - | fail, pending |
+| jitter_peaking | <= 1.5 dB | - | - | - | fail, pending |
+| random_jitter | <= 4 ps | - |  |  | fail, pending |
+| cold_start | <= 4 us | - | - | - | fail, pending |
+| logic_bench | <= 0 checks | - |  |  | fail, pending |
+| logic_cases | >= 8 cases | - |  |  | fail, pending |
+| logic_reset | <= 0 outputs | - |  |  | fail, pending |
+| flow_setup_slow | >= 0 ns | - |  |  | fail, pending |
+| flow_hold_slow | >= 0 ns | - |  |  | fail, pending |
+| flow_setup_fast | >= 0 ns | - |  |  | fail, pending |
+| flow_hold_fast | >= 0 ns | - |  |  | fail, pending |
+| flow_derate | >= 5 % | - |  |  | fail, pending |
+| flow_violations | <= 0 markers | - |  |  | fail, pending |
+| random_jitter_stretch | <= 3 ps | - |  |  | not measured (stretch) |
+| supply_ripple_jitter | <= 8 ps | - | - | - | not measured (stretch) |
+| duty_cycle | <= 5 % | 0.03132 | 0.2589 | 0.2516 | pass (stretch) |
+
+The loop at typical (docs/plots/lock_tt.png, from that run's loop_phase.csv and loop_vctrl.csv,
+scripts/plot_lock.py) and the tuning curves at typical (docs/plots/tuning_tt.png, from its
+vco_bands.csv, scripts/plot_tuning.py):
+
+![lock transient at typical](docs/plots/lock_tt.png)
+![tuning curves at typical](docs/plots/tuning_tt.png)
+
+Also at typical in that run (loop bench): band 11, preset 0.389 V, settled (10 ps peak to peak over
+32 cycles) from 348 ns after the first reference edge, duty error 0.03 %. Power is the PLL's own
+supply, 1.91 mW (the ring about 1.47 mW of it).
 
 ## How to run
 
