@@ -56,7 +56,9 @@ The behavioural blocks with the same ports and the small-signal loop design are 
 Every figure below is from the **transistors** (schematic netlists with junction areas and wire
 loads, ideal R and C at the corner's spread) except where a row's bench is not built ("-"). Run:
 `.ci/run` on a clean clone of commit 304652c (`signoff run signoff/avrin.toml`), 2026-12-19; the
-table is written by `make results` (scripts/results_table.py) from that run's folders and report.
+table holds that run's printed figures and the verdict of each row in its spec group (all failed
+rows are on signoff/pending: the group ended OPEN). `make results` (scripts/results_table.py) writes
+the same table from a finished run's folders and report.json.
 Random jitter, when measured, will be an estimate; no row here is from the model.
 
 | row | limit | tt | ss_hot | ff_cold | status |
@@ -141,7 +143,7 @@ The loop's main run is the cost: the whole PLL (about 600 transistors of the BSI
 kit cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
 (docs/failures/loop-speed.md: at 1.5 ps it ran at 100 s/ns). `signoff run` runs the six bench-corner
 runs side by side and then the fault's loop run at tt, so CI takes about two loop runs end to end,
-**about 1 h 45 min, against the aim of 30 minutes**; CI_TIME
+**about 1 h 45 min, against the aim of 30 minutes**; in the CI run of commit 304652c the spec group took 62 min (3716 s) and the fault's run of the loop at tt more than 45 min after it.
 
 ## Layout of the project
 
