@@ -5,7 +5,7 @@ Reads the locked limits (signoff/avrin.limits.toml: rows, figures, bounds, corne
 printed figures in the run's folders (build/signoff/NAME/spec/BENCH/CORNER/command.log, lines
 "name = number"), and the verdict of each row in build/signoff/NAME/report.json. Prints a Markdown
 table to standard output. A row whose bench left no figure prints "-"; a missing report or a row the
-report does not hold is an error.
+report does not hold is an error, but for a stretch row, which the report leaves out.
 Usage: python3 scripts/results_table.py [build/signoff/avrin]
 """
 import json
@@ -53,7 +53,7 @@ def main(run):
     print("|---|---|" + "---|" * len(CORNERS) + "---|")
     for row in limits["spec"]:
         name = row["name"]
-        if name not in status:
+        if name not in status and not row.get("stretch"):
             sys.exit(f"{report_path}: no item for row {name}")
         bench, figure = row["figure"].split(".", 1)
         corners = row.get("corners", list(CORNERS))
@@ -64,8 +64,9 @@ def main(run):
                 continue
             value = printed_figures(run / "spec" / bench / corner / "command.log").get(figure.lower())
             cells.append("-" if value is None else f"{value:.4g}")
-        item = status[name]
-        verdict = item["status"] + (" (stretch)" if row.get("stretch") else "")
+        # the report holds no item for a stretch row (it gates nothing): its figures are printed alone
+        item = status.get(name, {"status": "stretch, not judged"})
+        verdict = item["status"] + (" (stretch)" if row.get("stretch") and name in status else "")
         if "pending" in item:
             verdict += ", pending"
         print(f"| {name} | {bound(row)} | " + " | ".join(cells) + f" | {verdict} |")

@@ -56,9 +56,9 @@ The behavioural blocks with the same ports and the small-signal loop design are 
 Every figure below is from the **transistors** (schematic netlists with junction areas and wire
 loads, ideal R and C at the corner's spread) except where a row's bench is not built ("-"). Run:
 `.ci/run` on a clean clone of commit 304652c (`signoff run signoff/avrin.toml`), 2026-12-19; the
-table holds that run's printed figures and the verdict of each row in its spec group (all failed
-rows are on signoff/pending: the group ended OPEN). `make results` (scripts/results_table.py) writes
-the same table from a finished run's folders and report.json.
+table is written by `make results` (scripts/results_table.py) from that run's folders and its
+report.json. The run's last line: SIGNOFF OPEN (every failed row is on signoff/pending; the fault
+check passed, 1 of 1), exit 0.
 Random jitter, when measured, will be an estimate; no row here is from the model.
 
 | row | limit | tt | ss_hot | ff_cold | status |
@@ -90,9 +90,11 @@ Random jitter, when measured, will be an estimate; no row here is from the model
 | flow_hold_fast | >= 0 ns | - |  |  | fail, pending |
 | flow_derate | >= 5 % | - |  |  | fail, pending |
 | flow_violations | <= 0 markers | - |  |  | fail, pending |
-| random_jitter_stretch | <= 3 ps | - |  |  | not measured (stretch) |
-| supply_ripple_jitter | <= 8 ps | - | - | - | not measured (stretch) |
-| duty_cycle | <= 5 % | 0.03132 | 0.2589 | 0.2516 | pass (stretch) |
+| random_jitter_stretch | <= 3 ps | - |  |  | stretch, not judged |
+| supply_ripple_jitter | <= 8 ps | - | - | - | stretch, not judged |
+| duty_cycle | <= 5 % | 0.03132 | 0.2589 | 0.2516 | stretch, not judged |
+
+Verdict of the run: OPEN.
 
 The loop at typical (docs/plots/lock_tt.png, from that run's loop_phase.csv and loop_vctrl.csv,
 scripts/plot_lock.py) and the tuning curves at typical (docs/plots/tuning_tt.png, from its
@@ -143,7 +145,7 @@ The loop's main run is the cost: the whole PLL (about 600 transistors of the BSI
 kit cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
 (docs/failures/loop-speed.md: at 1.5 ps it ran at 100 s/ns). `signoff run` runs the six bench-corner
 runs side by side and then the fault's loop run at tt, so CI takes about two loop runs end to end,
-**about 1 h 45 min, against the aim of 30 minutes**; in the CI run of commit 304652c the spec group took 62 min (3716 s) and the fault's run of the loop at tt more than 45 min after it.
+**about 1 h 45 min, against the aim of 30 minutes**; in the CI run of commit 304652c the spec group took 62 min (3716 s) and the fault check, the loop at tt with the pump crossed, 60 min (3585 s) after it: 2 h in all.
 
 ## Layout of the project
 
