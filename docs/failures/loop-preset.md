@@ -23,3 +23,11 @@ parabola's slope. A first short run of the whole PLL shows C1's voltage at the f
 time; a second starts the filter that much lower, so that C1 is at the preset when the first intended
 comparison begins. The bench prints what it found (preset_check_ppm, pfd_start_state,
 start_charge_mv, start_left_mv).
+
+Later fix (benches/loop.tcl): the compensation above left the loop's start depending on which state
+the flip-flops took, and at ff_cold a start with up high ran the pump to the rail, where ngspice
+slowed to minutes a ns. The bench now starts the PFD with both flip-flops clear: .ic of their y nodes
+30 mV below vdd (an .ic at 0 V on q, a device's own source rail, left that device's internal nodes
+singular, and 30 mV on q failed the operating point). With that, the first short run finds almost no
+charge (start_charge_mv near 0 at all three corners in the CI run of commit 304652c), so the two
+short runs now do the work of one; both are kept as a check.
