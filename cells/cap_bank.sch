@@ -16,7 +16,7 @@ T {cap_bank: 4-bit binary-weighted switched capacitors on one ring stage outputs
 T {Bit k, weight w = 2^k: Cp outp-xp and Cn outn-xn, w x 7.2 fF each; switch Nsw xp-xn (6w fins) with} -600 -660 0 0 0.25 0.25 {}
 T {pull-downs Npp Npn (2w fins) to vss, all gated by gk = NOT bk from the bit inverter Nik/Npk.} -600 -630 0 0 0.25 0.25 {}
 T {bk low: switches on, both caps to the virtual ground of the differential pair (slowest); bk high: off,} -600 -600 0 0 0.25 0.25 {}
-T {xp xn float and only the off-state drain capacitance remains, so the frequency rises with the code.} -600 -570 0 0 0.25 0.25 {}
+T {xp xn are held at vss only by Rbp Rbn (200k/w) and only the off-state drain capacitance remains, so the frequency rises with the code.} -600 -570 0 0 0.25 0.25 {}
 T {Switch: 6 fins a unit with the 2 fin pull-downs give about 380 ohm a side, Q about 10 at 6 GHz for 7.2 fF.} -600 -540 0 0 0.25 0.25 {}
 T {bit 0, weight 1: 7.2 fF a side, switch 6 fins, pull-downs 2 fins} 0 -420 0 0 0.25 0.25 {}
 C {pfet.sym} 0 -300 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
@@ -182,4 +182,29 @@ C {devices/lab_pin.sym} 5900 30 0 0 {name=l118 lab=vss}
 C {devices/capa.sym} 6100 0 0 0 {name=C38 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 6100 -30 0 0 {name=l119 lab=xn3}
 C {devices/lab_pin.sym} 6100 30 0 0 {name=l120 lab=vss}
+T {Rbp Rbn, 200k/w to vss: the off bit's xp xn would float, set by leakage alone, and drift over tens of ns (1 % at ss_hot); 200k/w x 7.5w fF settles in 1.5 ns, loads the stage by 15 kohm at most (all bits off).} -600 460 0 0 0.25 0.25 {}
 T {Inverters: 2 fin lvt, static (the band code changes only during band search). Wire load on every local net gk xpk xnk.} -600 400 0 0 0.25 0.25 {}
+C {devices/res.sym} 300 330 0 0 {name=RBP0 value="\{200k*rscale\}" m=1}
+C {devices/lab_pin.sym} 300 300 0 0 {name=l201 lab=xp0}
+C {devices/lab_pin.sym} 300 360 0 0 {name=l202 lab=vss}
+C {devices/res.sym} 600 330 0 0 {name=RBN0 value="\{200k*rscale\}" m=1}
+C {devices/lab_pin.sym} 600 300 0 0 {name=l203 lab=xn0}
+C {devices/lab_pin.sym} 600 360 0 0 {name=l204 lab=vss}
+C {devices/res.sym} 1900 330 0 0 {name=RBP1 value="\{100k*rscale\}" m=1}
+C {devices/lab_pin.sym} 1900 300 0 0 {name=l205 lab=xp1}
+C {devices/lab_pin.sym} 1900 360 0 0 {name=l206 lab=vss}
+C {devices/res.sym} 2200 330 0 0 {name=RBN1 value="\{100k*rscale\}" m=1}
+C {devices/lab_pin.sym} 2200 300 0 0 {name=l207 lab=xn1}
+C {devices/lab_pin.sym} 2200 360 0 0 {name=l208 lab=vss}
+C {devices/res.sym} 3500 330 0 0 {name=RBP2 value="\{50k*rscale\}" m=1}
+C {devices/lab_pin.sym} 3500 300 0 0 {name=l209 lab=xp2}
+C {devices/lab_pin.sym} 3500 360 0 0 {name=l210 lab=vss}
+C {devices/res.sym} 3800 330 0 0 {name=RBN2 value="\{50k*rscale\}" m=1}
+C {devices/lab_pin.sym} 3800 300 0 0 {name=l211 lab=xn2}
+C {devices/lab_pin.sym} 3800 360 0 0 {name=l212 lab=vss}
+C {devices/res.sym} 5100 330 0 0 {name=RBP3 value="\{25k*rscale\}" m=1}
+C {devices/lab_pin.sym} 5100 300 0 0 {name=l213 lab=xp3}
+C {devices/lab_pin.sym} 5100 360 0 0 {name=l214 lab=vss}
+C {devices/res.sym} 5400 330 0 0 {name=RBN3 value="\{25k*rscale\}" m=1}
+C {devices/lab_pin.sym} 5400 300 0 0 {name=l215 lab=xn3}
+C {devices/lab_pin.sym} 5400 360 0 0 {name=l216 lab=vss}

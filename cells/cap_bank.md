@@ -12,12 +12,14 @@ stages' outputs (`spice/vco.spice`); the four banks take the same band code b3..
                               |                          |
                              vss                        vss
  bk --[ inverter: pmos_lvt 2 fins, nmos_lvt 2 fins ]-- gk = NOT bk
+ xp --[ Rbp 200k/w ]-- vss        xn --[ Rbn 200k/w ]-- vss
 ```
 
 bk low: gk high, the series switch Nsw and the pull-downs are on, both capacitors load the outputs
 (to the differential pair's virtual ground through Nsw, to vss through the pull-downs). bk high: all
-three are off, xp and xn float and only the switches' off-state drain capacitance is left in series
-with the capacitors. So code 0 is the slowest band and code 15 the fastest (the frequency rises with
+three are off, and only the switches' off-state drain capacitance is left in series with the
+capacitors; xp and xn are then held at vss by Rbp and Rbn alone (200 kΩ/w each), which the on state
+shorts. So code 0 is the slowest band and code 15 the fastest (the frequency rises with
 the code), as the contract asks; the inverter per bit does that with the nmos switches.
 
 The series switch between the two capacitors serves both sides: for the same resistance a side it
@@ -33,6 +35,7 @@ carry the common mode.
 | Nsw | nmos_lvt l=20n, 6w fins | 5.3 kΩ a fin at Vgs = 0.7 V (tt): 880 Ω for a unit, 440 Ω a side; with the pull-downs 380 Ω a side, Q about 10 at 6 GHz for 7.2 fF (3.7 kΩ of reactance), the same Q for every bit (binary-scaled). |
 | Npp, Npn | nmos_lvt l=20n, 2w fins | DC hold of xp, xn at vss; they add 15 % to the switch's conductance. |
 | off state | about 0.32w fF a side (8w fins of drain at 0.04 fF a fin) | 4.4 % of the bit's capacitance stays when off; the sum over the bank, about 5 fF a side, is part of the top band's load. |
+| Rbp, Rbn | 200 kΩ/w ·rscale to vss | the DC of an off bit's xp and xn. Without them these nodes floated, set only by the off devices' leakage and the ring's swing through the junctions, and crept over tens of ns after the start: at ss_hot, band 13, from 0.034 to 0.064 V in 60 ns while the ring slowed by 0.9 % (docs/failures/loop-ss-hot-drift.md). With them the node sits within 5 mV of vss and settles in about 1.5 ns (200 kΩ/w against about 7.5w fF). As a load through Cp they are about 217 kΩ/w on each output at 4 GHz: 15 kΩ with every bit off, 5 % of the stage's load conductance (its 750 Ω load resistors). |
 | inverters | 2 fins each | static (the code changes only in band search); drives 10w fins of gate. |
 | wire loads | cwire on gk, xpk, xnk | every local net. |
 

@@ -1,4 +1,4 @@
-# At ss_hot the loop had not settled by the end of the run (open)
+# At ss_hot the loop had not settled by the end of the run: the cap bank's floating nodes
 
 Seen: the loop bench at ss_hot (signoff sim build/run_ss_hot.toml loop --corner ss_hot, 536 ns; the CI run of commit 304652c gave the same figures)
 locked in frequency (every reference edge paired with one divided edge) but its phase error was still
@@ -8,18 +8,22 @@ static phase error 79.3 ps (limit 40), output frequency 250 ppm (limit 100); the
 met its limit. vctrl sat near 0.379 V; the preset was 0.343 V; C1 was still rising at the end
 (0.345 V at 20 ns, 0.371 V at 500 ns), the pump giving about 230 ps of net up pulse a cycle.
 
-Cause, in part found: the preset is 35 mV low, about 1.3 % of frequency, which the loop's slow pole
-(near 1/(R1 C1), 330 ns at ss_hot's R and C) then removes over more than the run. The oscillator
-fixture measures its frequency in the first 3 ns of a run; a 30 ns run of the same fixture deck
-(band 13, vctrl 0.345 V, ss_hot) gave 4.003 GHz over 1 to 3 ns, 3.959 GHz from 10 ns and
-3.946 GHz from 25 ns, while vbn moved by 0.15 % only. The oscillator slows by more than 1 % over
-tens of ns after its start: the kit's BSIM-CMG models carry self-heating (each device's thermal node,
-the #t of the operating-point warnings), the likely cause, not yet shown. At tt the same drift is
-about 0.5 %: in the CI run at tt (commit 304652c) the preset was 0.389 V and vctrl in lock 0.401 V,
-and the loop settled within the limit but with little margin (wander 8.3 ps against 10; an earlier
-run whose fixture counted 16 cycles from 3 ns, preset 0.393 V, gave 2.8 ps).
+Cause: the preset is 35 mV low, about 1.3 % of frequency, which the loop's slow pole (near
+1/(R1 C1), 330 ns at ss_hot's R and C) then removes over more than the run. The oscillator fixture
+measures its frequency in the first 3 ns of a run, and the oscillator slows by more than 1 % over
+tens of ns after its start. The kit's models have self-heating off (shmod = 0 in every card), so
+that was not it. Runs of the fixture deck for 40 to 80 ns (ss_hot, vctrl 0.345 V; tt, band 12,
+vctrl 0.39 V), with the nodes of the cap bank's bits written out, showed the cause: an off bit's
+xp and xn (between its capacitors and its off switches) had no DC path but leakage. They came out of
+the operating point near 0.03 V, took a kick from the ring's start, and then crept with the ring's
+swing rectified through the off devices: at ss_hot, band 13, from 0.034 to 0.064 V in 60 ns, while
+the frequency fell from 3.973 to 3.938 GHz and was still falling. Band 15 (every bit off) fell 1.1 %
+in 32 ns; band 0 (every bit on, no floating node) did not drift; vbn and the outputs' common mode
+stayed within 0.05 %.
 
-Fix: not done. The preset could be taken from a fixture run long enough for the drift, or corrected by
-one long run at the preset; the drift itself (and whether self-heating is its cause) wants its own
-bench. lock_corners, static_phase_error and output_frequency stay in signoff/pending with these
-figures.
+Fix (cells/cap_bank.sch): a resistor from each of xp and xn to vss, 200 kOhm/w (w the bit's weight),
+which holds an off bit's nodes within 5 mV of vss and settles them in about 1.5 ns, and loads the
+outputs by about 15 kOhm at most through the capacitors. The same ss_hot run, band 13, with them:
+4.0810 GHz over the first 40 cycles, 4.0789 from 12 ns and 4.0788 from 22 ns (0.05 % in all, settled
+by 10 ns), against 0.9 % and still moving without them. Band 13 ran 2.7 % faster at ss_hot with
+the nodes near vss than with them drifting; the vco bench is rerun on the new bank.
