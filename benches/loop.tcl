@@ -10,20 +10,20 @@
 #   2. Preset control voltage: fixture runs in that band at mid control and 0.1 V either side, the
 #      parabola through them solved for 4 GHz, one more run there and a Newton step (vpre; the loop
 #      filter's nodes start there, as after the logic's hold).
-#   3. Two short runs of the whole PLL with the reference held low: the first shows the charge that the
-#      PFD's power-up state puts on C1 before the first comparison (start_charge_mv), the second starts
-#      the filter that much lower (vstart) and finds the divided clock's first rising edge; the
-#      reference's first edge is then placed PHASE_STEP ahead of it at the PFD's inputs.
+#   3. A short run of the whole PLL with the reference held low finds the divided clock's first rising
+#      edge; the reference's first edge is then placed PHASE_STEP ahead of it at the PFD's inputs.
 #   4. The main run: the whole PLL, its reference from an edge source (25 ps edges) through a source
 #      resistance and two kit buffers, clk_out into a kit clock buffer and a clock-root load, on supplies
-#      of their own; run for SETTLE_NS and then 32 reference cycles more.
+#      of their own; run in steps until settled (32 cycles within SETTLE_TOL) and then 32 reference
+#      cycles more, or until a cycle slip and 32 cycles in all, or for SETTLE_NS and 32 cycles at most.
 # Figures, over the last 32 reference cycles: wander_ps (phase error peak to peak at the PFD's inputs),
 # static_phase_ps (|mean| of that error), fout_ppm (clk_out against 4 GHz), spur_dbc (reference spur from
-# clk_out's phase modulation), power_mw (the PLL's own supply), duty_error_pct (clk_out); also settle_ns,
-# band, vpre, preset_check_ppm (the fixture's run at the parabola's root against 4 GHz), pfd_start_state
-# (0: up and dn low out of the operating point, 1: up high, 2: dn high), start_charge_mv, vstart,
-# start_left_mv (C1 at the first reference edge against vpre, in the second short run), first_fb_ns,
-# in_lock, sim_ns and cpu_s_per_ns (CPU time of the main run per simulated ns, for planning CI).
+# clk_out's phase modulation), power_mw (the PLL's own supply), duty_error_pct (clk_out); also
+# run_end (1 settled, 2 lost, 0 neither by SETTLE_NS), settle_ns or lost_ns, band, vpre,
+# preset_check_ppm (the fixture's run at the parabola's root against 4 GHz), pfd_start_state (0: up and
+# dn low after the start, 1: up high, 2: dn high), start_charge_mv (C1 at the first reference edge's
+# time against vpre, in the short run), first_fb_ns, in_lock, sim_ns and cpu_s_per_ns (CPU time of the
+# main run per simulated ns, for planning CI).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib measure.tcl]
@@ -35,8 +35,10 @@ set M          8              ;# counter ratio; N = 2M = 16
 set PHASE_STEP 300e-12        ;# the reference leads the divided clock by this at the first edge, s
 set EDGE       25e-12         ;# reference source's edges (10-90 %), s
 set RSRC       100            ;# reference source resistance, Ohm
-set SETTLE_NS  [expr {[info exists ::env(AVRIN_SETTLE_NS)] ? $::env(AVRIN_SETTLE_NS) : 400}] ;# the loop design settles a 300 ps step in about 350 ns (tt)
+set SETTLE_NS  [expr {[info exists ::env(AVRIN_SETTLE_NS)] ? $::env(AVRIN_SETTLE_NS) : 400}] ;# the longest settling allowed, ns
 set WINDOW     32             ;# reference cycles judged at the end
+set SETTLE_TOL 10e-12         ;# settled: WINDOW cycles in a row within this, peak to peak, s
+set STEP_CYCLES 4             ;# the main run's steps, reference cycles (16 ns)
 set TMAX       5e-12          ;# largest time step: 50 steps per 4 GHz cycle (see docs/failures/loop-speed.md)
 set CLOCK_ROOT_F 20e-15       ;# the tile's clock root after the kit clock buffer, F
 
@@ -58,6 +60,8 @@ puts "preset_check_ppm = [expr {([dict get $preset f_check] / $ftarget - 1) * 1e
 
 # ---- the PLL deck, with the reference's edges given as a list of rising-edge times ----
 proc pll_deck {corner band vpre rising tstop record rshunt} {
+    # RECORD: the file that a batch run writes its waveforms to; "steps" for the main run, which the
+    # bench runs in steps and whose .control section then runs nothing itself.
     global root M EDGE RSRC TMAX CLOCK_ROOT_F tref
     set vdd [dict get $corner vdd]
     # Reference edges: a PWL of 25 ps ramps between 0 and vdd at each listed rising edge, falling half a
@@ -101,8 +105,9 @@ proc pll_deck {corner band vpre rising tstop record rshunt} {
         "* point, without which it failed at ss_hot (docs/failures/loop-op.md)" \
         ".nodeset v(ref_a)=0 v(ref_b)=0 v(ref)=0" \
         ".tran 1p $tstop 0 $TMAX" \
-        ".control" {*}[::avrin::fixture::model_control] "run"
-    if {$record ne ""} {
+        ".control" {*}[::avrin::fixture::model_control]
+    if {$record ne "steps"} {
+        lappend lines "run"
         lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
             "wrdata $record v(ref) v(fb) v(clk_out) i(vpll) v(xpll.vctrl) v(xpll.xlf.n1) v(xpll.up) v(xpll.dn)"
     }
@@ -111,12 +116,11 @@ proc pll_deck {corner band vpre rising tstop record rshunt} {
 }
 
 # ---- 3: where the divided clock's first edge falls with no reference edge yet ----
-# The PFD's flip-flops come out of the operating point in any of their three states: with up (or dn)
-# already high, the pump runs from t = 0 until the first fb edge (or the first reference edge), some
-# nanoseconds, and leaves that charge on C1 as a frequency error that the loop's slow pole then takes
-# hundreds of ns to remove (docs/failures/loop-preset.md). A first short run shows that charge as C1's
-# voltage at the first reference edge's time; a second starts that much lower, so that C1 sits at the
-# preset once the first comparison begins, and gives the divided clock's edges for placing the reference.
+# A short run of the whole PLL with the reference held low gives the divided clock's first edges; the
+# reference's first edge is then placed PHASE_STEP ahead of one at the PFD's inputs. The PFD starts
+# clear (.ic above), so the pump is off until the first comparison; the run also shows the charge left
+# on C1 by then (start_charge_mv: C1 at the first reference edge's time against vpre), as a check of
+# that clear start (docs/failures/loop-preset.md).
 proc sample_at {times values t} {
     set i 0
     foreach tt $times { if {$tt >= $t} break; incr i }
@@ -138,7 +142,7 @@ proc pre_run {name vstart} {
     foreach t $fb_edges { if {$t - $PHASE_STEP - $path > 4 * $EDGE} { set first $t; break } }
     if {$first eq ""} { error "$name: no divided-clock edge in the first 12 ns leaves room for the reference's first edge" }
     set t0 [expr {$first - $PHASE_STEP - $path}]
-    # the PFD's state out of the operating point, read just after the start
+    # the PFD's state just after the start
     set t_state [expr {10 * $EDGE}]
     set state 0
     if {[sample_at $time [dict get $wave v(xpll.up)] $t_state] > $vdd / 2} { incr state 1 }
@@ -146,32 +150,87 @@ proc pre_run {name vstart} {
     return [dict create first $first t0 $t0 n1_t0 [sample_at $time [dict get $wave v(xpll.xlf.n1)] $t0] state $state]
 }
 set path [::avrin::fixture::reference_path_delay $corner]
-set pre1 [pre_run pll_pre1 $vpre]
-set dv [expr {[dict get $pre1 n1_t0] - $vpre}]
-set vstart [expr {$vpre - $dv}]
-set pre2 [pre_run pll_pre2 $vstart]
-set t0 [dict get $pre2 t0]
-puts "pfd_start_state = [dict get $pre1 state]"
-puts "start_charge_mv = [expr {$dv * 1e3}]"
-puts "vstart = $vstart"
-puts "start_left_mv = [expr {([dict get $pre2 n1_t0] - $vpre) * 1e3}]"
-puts "first_fb_ns = [expr {[dict get $pre2 first] * 1e9}]"
+set pre [pre_run pll_pre $vpre]
+set t0 [dict get $pre t0]
+puts "pfd_start_state = [dict get $pre state]"
+puts "start_charge_mv = [expr {([dict get $pre n1_t0] - $vpre) * 1e3}]"
+puts "first_fb_ns = [expr {[dict get $pre first] * 1e9}]"
 
-# ---- 4: the main run ----
+# ---- 4: the main run, in steps ----
+# The deck holds the longest run: SETTLE_NS and WINDOW + 1 reference cycles more. ngspice runs it in
+# steps of STEP_CYCLES reference cycles; after each, the bench reads the reference and divided edges so
+# far and ::avrin::meas::run_end decides where the run may end:
+#   settled: WINDOW cycles in a row within SETTLE_TOL peak to peak; the run goes on WINDOW cycles more,
+#            and those last WINDOW cycles are judged;
+#   lost:    a cycle slip; the run goes on until it holds WINDOW cycles at least, and the last WINDOW,
+#            which hold the slip or follow it, are judged (from a preset within 0.1 % and a 300 ps step,
+#            a loop that slips has not held lock);
+#   neither by SETTLE_NS: the longest run, whose last WINDOW cycles are judged.
+# Stopping is all the steps change: ngspice resumes each step from the state it halted in.
 set ncycles [expr {int(ceil($SETTLE_NS * 1e-9 / $tref)) + $WINDOW + 1}]
 set rising {}
 for {set k 0} {$k < $ncycles} {incr k} { lappend rising [expr {$t0 + $k * $tref}] }
 set tstop [expr {$t0 + $ncycles * $tref}]
 set data [file join $dir pll_main.dat]
+set edges_file [file join $dir pll_main_edges.dat]
+proc first_step {t deck log mayfail} {
+    set h [::avrin::ng::start $deck $log]
+    if {[catch {::avrin::ng::advance $h $t} message]} {
+        catch {::avrin::ng::finish $h}
+        error $message
+    }
+    return $h
+}
 set cpu0 [::avrin::ng::cpu_s]
-::avrin::fixture::run_shunted $dir pll_main [list pll_deck $corner $band $vstart $rising $tstop $data]
+set t_next [expr {$t0 + $STEP_CYCLES * $tref}]
+set h [::avrin::fixture::run_shunted $dir pll_main [list pll_deck $corner $band $vpre $rising $tstop steps] {} \
+           [list first_step $t_next]]
+::avrin::ng::command $h "set wr_singlescale"
+::avrin::ng::command $h "set wr_vecnames"
+::avrin::ng::command $h "option numdgt=12"
+set verdict [dict create state settling index {} need {}]
+set t_end ""
+while {1} {
+    ::avrin::ng::command $h "wrdata $edges_file v(ref) v(fb)"
+    set wave [::avrin::meas::read_wrdata $edges_file]
+    set time [dict get $wave time]
+    set tlast [lindex $time end]
+    if {$t_end ne "" && $tlast >= $t_end} break
+    if {$t_end eq "" && ![catch {
+            ::avrin::meas::phase_errors_nearest \
+                [::avrin::meas::edges $time [dict get $wave v(ref)] [expr {$vdd / 2}] rise] \
+                [::avrin::meas::edges $time [dict get $wave v(fb)] [expr {$vdd / 2}] rise]
+        } pairs] && [llength $pairs] >= 2 && ![catch {::avrin::meas::run_end $pairs $tlast $WINDOW $SETTLE_TOL} v]} {
+        if {[dict get $v state] ne "settling"} {
+            set verdict $v
+            # a quarter period past the last needed cycle's end: that cycle's divided edge is in
+            set t_end [expr {$t0 + ([dict get $v need] + 1.25) * $tref}]
+            if {$tlast >= $t_end} break
+        }
+    }
+    if {$tlast >= $tstop - 1e-15} break
+    set t_next [expr {$t_end ne "" ? $t_end : min($tlast + $STEP_CYCLES * $tref, $tstop)}]
+    if {![::avrin::ng::advance $h $t_next]} {
+        # the deck's end reached: the longest run
+        ::avrin::ng::command $h "wrdata $edges_file v(ref) v(fb)"
+        break
+    }
+}
+::avrin::ng::command $h "wrdata $data v(ref) v(fb) v(clk_out) i(vpll) v(xpll.vctrl) v(xpll.xlf.n1) v(xpll.up) v(xpll.dn)"
+::avrin::ng::finish $h
 set cpu_s [expr {[::avrin::ng::cpu_s] - $cpu0}]
+puts "run_end = [dict get {settling 0 settled 1 lost 2} [dict get $verdict state]]"
 
 # ---- figures ----
 set wave [::avrin::meas::read_wrdata $data]
 set time [dict get $wave time]
 set half [expr {$vdd / 2}]
-set ref_edges [::avrin::meas::edges $time [dict get $wave v(ref)] $half rise]
+# reference edges within half a period of the run's end are left out, as run_end leaves them: their
+# divided edge may lie past the end
+set ref_edges {}
+foreach t [::avrin::meas::edges $time [dict get $wave v(ref)] $half rise] {
+    if {$t <= [lindex $time end] - $tref / 2} { lappend ref_edges $t }
+}
 set fb_edges  [::avrin::meas::edges $time [dict get $wave v(fb)] $half rise]
 set out_rise  [::avrin::meas::edges $time [dict get $wave v(clk_out)] $half rise]
 set out_fall  [::avrin::meas::edges $time [dict get $wave v(clk_out)] $half fall]
@@ -192,10 +251,13 @@ set tw0 [lindex $pairs end-[expr {$WINDOW - 1}] 0]
 set tw1 [expr {$tw0 + $WINDOW * $tref}]
 if {$tw1 > [lindex $time end]} { set tw1 [lindex $time end] }
 puts "in_lock = $in_lock"
-if {![catch {::avrin::meas::settled_index $errors 10e-12 $WINDOW} settled]} {
-    puts "settle_ns = [expr {([lindex $pairs $settled 0] - $t0) * 1e9}]"
+if {[dict get $verdict state] eq "settled"} {
+    puts "settle_ns = [expr {([lindex $pairs [dict get $verdict index] 0] - $t0) * 1e9}]"
+} elseif {[dict get $verdict state] eq "lost"} {
+    puts "lost_ns = [expr {([lindex $pairs [dict get $verdict index] 0] - $t0) * 1e9}]"
+    puts "note: the divided clock slipped a cycle [expr {round(([lindex $pairs [dict get $verdict index] 0] - $t0) * 1e9)}] ns after the step: the loop did not hold lock"
 } else {
-    puts "note: the phase error never stayed within 10 ps peak to peak for $WINDOW cycles"
+    puts "note: the phase error never stayed within [expr {$SETTLE_TOL * 1e12}] ps peak to peak for $WINDOW cycles in $SETTLE_NS ns"
 }
 puts "wander_ps = [expr {[::avrin::meas::wander $errors $WINDOW] * 1e12}]"
 puts "static_phase_ps = [expr {[::avrin::meas::static_phase $errors $WINDOW] * 1e12}]"
@@ -203,8 +265,8 @@ puts "fout_ppm = [::avrin::meas::fout_ppm $out_rise $tw0 $tw1 $ftarget]"
 puts "spur_dbc = [::avrin::meas::spur_dbc $out_rise $tw0 $tw1 $FREF $ftarget]"
 puts "power_mw = [::avrin::meas::mean_power $time [dict get $wave i(vpll)] $vdd $tw0 $tw1]"
 puts "duty_error_pct = [::avrin::meas::duty_error_pct $out_rise $out_fall $tw0 $tw1]"
-puts "sim_ns = [expr {$tstop * 1e9}]"
-puts "cpu_s_per_ns = [expr {$cpu_s / ($tstop * 1e9)}]"
+puts "sim_ns = [expr {[lindex $time end] * 1e9}]"
+puts "cpu_s_per_ns = [expr {$cpu_s / ([lindex $time end] * 1e9)}]"
 # The vctrl trace, thinned to one point a reference cycle, for the lock plot.
 set fh [open [file join $dir loop_vctrl.csv] w]
 puts $fh "t_s,vctrl_v"

@@ -101,7 +101,8 @@ proc deck {name code vctrl scale f_low f_step rshunt} {
 
 # One run: {frequency in Hz, the vco's supply current in A}. The operating point of decks that hold
 # the divider is fragile (docs/failures/vco-bench-op.md): a run whose op meets a singular matrix or
-# fails is run again with the next value of RSHUNTS; each run is judged whole by ::avrin::ng::run, and
+# fails, or whose transient stops at a time step too small (docs/failures/vco-bench-step.md), is run
+# again with the next value of RSHUNTS; each run is judged whole by ::avrin::ng::run, and
 # only a clean one gives a figure. A run too short for its frequency (its last counted crossing
 # missing) runs once more, twice as long. Every other failure, or all shunts failing, is an error.
 proc run_hz {name code vctrl scale f_low f_step} {
@@ -115,7 +116,7 @@ proc run_hz {name code vctrl scale f_low f_step} {
             }
         } message]
         if {!$failed} { break }
-        if {![regexp {singular matrix|op failed|operating point} $message]} { error $message }
+        if {![regexp {singular matrix|op failed|operating point|Timestep too small} $message]} { error $message }
         puts stderr "$name: rshunt $rshunt: $message"
     }
     if {$failed} { error "$name: the operating point failed with every rshunt of $RSHUNTS: $message" }

@@ -260,6 +260,39 @@ fails "settled_index never settled" { settled_index $ramp 0.5e-12 8 }
 fails "settled_index fewer than N" { settled_index [lrange $dec 0 2] 1e-12 4 }
 fails "settled_index garbled" { settled_index [lreplace $dec 3 3 q] 1e-12 4 }
 fails "settled_index element of three numbers" { settled_index [lreplace $dec 3 3 {1 2 3}] 1e-12 4 }
+
+# ---- run_end ----
+# A locked run: 4 ns cycles, errors decaying from 300 ps by half a cycle; a slipping run; the same
+# slip 4 cycles later, and the other sign.
+set cyc 4e-9
+proc mkpairs {errs} { global cyc; set out {}; set k 0; foreach e $errs { lappend out [list [expr {1e-9 + $k * $cyc}] $e]; incr k }; return $out }
+set decay {}; set e 300e-12
+for {set k 0} {$k < 40} {incr k} { lappend decay $e; set e [expr {$e / 2}] }
+set dp [mkpairs $decay]
+set tl [expr {1e-9 + 40 * $cyc}]
+# errors within 1 ps from cycle 9 (300/512 = 0.59 ps), so settled at 8 with N = 4, TOL 1.2 ps
+check "run_end: a decaying run settles where settled_index says" { expr {[dict get [run_end $dp $tl 4 1.2e-12] state] eq "settled" && [dict get [run_end $dp $tl 4 1.2e-12] index] == [settled_index $dp 1.2e-12 4]} }
+check "run_end: settled needs N cycles after the settled N" { set r [run_end $dp $tl 4 1.2e-12]; expr {[dict get $r need] == [dict get $r index] + 7} }
+check "run_end: a tighter band settles later" { expr {[dict get [run_end $dp $tl 4 0.1e-12] index] > [dict get [run_end $dp $tl 4 1.2e-12] index]} }
+check "run_end: too few cycles is still settling" { expr {[dict get [run_end [lrange $dp 0 5] $tl 8 1e-12] state] eq "settling"} }
+set slip {100e-12 300e-12 800e-12 1500e-12 1900e-12 -1800e-12 -1200e-12 -500e-12 200e-12 900e-12}
+check "run_end: a slip is found at its cycle" { set r [run_end [mkpairs $slip] $tl 4 1e-12]; expr {[dict get $r state] eq "lost" && [dict get $r index] == 5} }
+check "run_end: lost needs N cycles at least" { expr {[dict get [run_end [mkpairs $slip] $tl 8 1e-12] need] == 8} }
+check "run_end: lost late needs up to the slip" { expr {[dict get [run_end [mkpairs $slip] $tl 3 1e-12] need] == 5} }
+set neg {}; foreach e $slip { lappend neg [expr {-$e}] }
+check "run_end: a slip of the other sign" { set r [run_end [mkpairs $neg] $tl 4 1e-12]; expr {[dict get $r state] eq "lost" && [dict get $r index] == 5} }
+check "run_end: a slip later is found later" { set r [run_end [mkpairs [concat {0 0 0 0} $slip]] $tl 4 1e-12]; expr {[dict get $r index] == 9} }
+check "run_end: a slip wins over a settled stretch after it" { expr {[dict get [run_end [mkpairs [concat $slip [lrepeat 20 0.0]]] $tl 4 1e-12] state] eq "lost"} }
+check "run_end: a jump under half a period is no slip" { expr {[dict get [run_end [mkpairs {0 1.9e-9 0 0 0 0}] $tl 4 1e-12] state] ne "lost"} }
+# the last pair, within half a period of the data's end, is left out: a false jump there is no slip
+set tail [mkpairs [concat [lrepeat 10 0.0] {-3.9e-9}]]
+check "run_end: a pair near the data's end is left out" { expr {[dict get [run_end $tail [expr {[lindex $tail end 0] + 1e-9}] 4 1e-12] state] eq "settled"} }
+check "run_end: the same pair well before the end is a slip" { expr {[dict get [run_end $tail [expr {[lindex $tail end 0] + 3e-9}] 4 1e-12] state] eq "lost"} }
+fails "run_end: fewer than 2 pairs" { run_end [lrange $dp 0 0] $tl 4 1e-12 }
+fails "run_end: a garbled pair" { run_end [lreplace $dp 3 3 {x 1}] $tl 4 1e-12 }
+fails "run_end: a pair of three" { run_end [lreplace $dp 3 3 {1 2 3}] $tl 4 1e-12 }
+fails "run_end: TLAST not a number" { run_end $dp soon 4 1e-12 }
+fails "run_end: N below 2" { run_end $dp $tl 1 1e-12 }
 fails "wander element of three numbers" { wander [lreplace $ramp end end {1 2 3}] 32 }
 
 # ---- fout_ppm: rising edges of a clock 50 ppm fast, after 100 periods 1000 ppm slow ----

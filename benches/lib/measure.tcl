@@ -15,7 +15,7 @@
 
 namespace eval ::avrin::meas {
     namespace export read_wrdata edges phase_errors phase_errors_nearest wander static_phase fout_ppm spur_dbc \
-        mean_power duty_pct duty_error_pct vco_figures settled_index
+        mean_power duty_pct duty_error_pct vco_figures settled_index run_end
 }
 
 # ---- helpers ------------------------------------------------------------------------------------
@@ -230,6 +230,49 @@ proc ::avrin::meas::settled_index {errors tol n} {
         if {[tcl::mathfunc::max {*}$w] - [tcl::mathfunc::min {*}$w] <= $tol} { return $i }
     }
     error "avrin::meas: never settled: no $n errors in a row within $tol peak to peak"
+}
+
+# run_end PAIRS TLAST N TOL -> {state STATE index K need NEED}: where a loop run from a phase step may
+# end, from what it has simulated so far. PAIRS: {t_ref error} in time order, one a reference cycle from
+# the stepped edge on, as phase_errors_nearest gives; TLAST: the last simulated time. Pairs whose
+# reference edge lies within half a reference period (the median spacing of the t_ref) of TLAST are
+# left out: their divided edge may not be simulated yet.
+#   lost:     cycle K (K >= 1) is the first whose error differs from cycle K-1's by more than half a
+#             reference period: the divided clock has slipped a cycle against the reference (nearest
+#             pairing jumps by about a period there). The run needs cycles up to NEED = max(K, N), so
+#             that its last N cycles hold the slip, or at least N cycles have run.
+#   settled:  K is settled_index: errors K .. K+N-1 lie within TOL peak to peak. The run needs N cycles
+#             more: NEED = K + 2N - 1.
+#   settling: neither yet; K and NEED are empty.
+# A slip is looked for first: a run that slipped is lost even if it settles after. An error on fewer
+# than 2 pairs left, or a garbled pair.
+proc ::avrin::meas::run_end {pairs tlast n tol} {
+    set tlast [num $tlast TLAST]
+    if {![string is integer -strict $n] || $n < 2} { error "avrin::meas: N must be an integer >= 2: '$n'" }
+    if {[catch {llength $pairs} len] || $len < 2} { error "avrin::meas: fewer than 2 pairs" }
+    set tr {}
+    foreach p $pairs {
+        if {[catch {llength $p} k] || $k != 2} { error "avrin::meas: a pair is not {t_ref error}: '$p'" }
+        lappend tr [num [lindex $p 0] t_ref]
+        num [lindex $p 1] error
+    }
+    ascending $tr 2 T_REF
+    set d {}
+    foreach a [lrange $tr 0 end-1] b [lrange $tr 1 end] { lappend d [expr {$b - $a}] }
+    set half [expr {[lindex [lsort -real $d] [expr {[llength $d] / 2}]] / 2.0}]
+    set kept {}
+    foreach p $pairs { if {[lindex $p 0] <= $tlast - $half} { lappend kept $p } }
+    if {[llength $kept] < 2} { error "avrin::meas: fewer than 2 pairs more than half a period before $tlast" }
+    for {set k 1} {$k < [llength $kept]} {incr k} {
+        set e0 [lindex $kept [expr {$k - 1}] 1]; set e1 [lindex $kept $k 1]
+        if {abs($e1 - $e0) > $half} {
+            return [dict create state lost index $k need [expr {max($k, $n)}]]
+        }
+    }
+    if {[llength $kept] >= $n && ![catch {settled_index $kept $tol $n} k]} {
+        return [dict create state settled index $k need [expr {$k + 2 * $n - 1}]]
+    }
+    return [dict create state settling index {} need {}]
 }
 
 # ---- output clock -------------------------------------------------------------------------------

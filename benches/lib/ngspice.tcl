@@ -69,3 +69,100 @@ proc ::avrin::ng::cpu_s {} {
     foreach i {11 12 13 14} { incr ticks [lindex $fields $i] }
     return [expr {double($ticks) / [exec getconf CLK_TCK]}]
 }
+
+# ---- a transient run in steps: the bench stops it, reads its waveforms and resumes it ----
+# ngspice in pipe mode (-p) reads one command a line from the bench. A breakpoint (stop when time > T)
+# halts the transient at T; `resume` goes on from there with the same state, so the run in steps is
+# the same run as one in a piece. Everything ngspice prints goes to the log and is checked for the same
+# signs of failure as a batch run (its own pause messages apart), and a vector that is not available.
+#
+#   ::avrin::ng::start DECK LOG       -> a handle: ngspice loaded with DECK, nothing run yet
+#   ::avrin::ng::command H TEXT       -> what TEXT printed (an error on a sign of failure or on EOF)
+#   ::avrin::ng::advance H T          -> 1 when the transient halted at T, 0 when it reached its end first
+#   ::avrin::ng::finish H             -> quits ngspice; an error when it does not end cleanly
+namespace eval ::avrin::ng {
+    variable marker "@@avrin-command-done@@"
+    variable pause {pause requested|simulation interrupted|condition met: stop}
+    variable steps
+}
+
+proc ::avrin::ng::start {deck log} {
+    variable steps
+    if {![file readable $deck]} { error "can't read $deck" }
+    set chan [open "|ngspice -p [list $deck] 2>@1" r+]
+    fconfigure $chan -buffering line -translation lf
+    set logfh [open $log w]
+    set steps($chan,log) $logfh
+    set steps($chan,started) 0
+    set steps($chan,ended) 0
+    set steps($chan,deck) [file tail $deck]
+    # the output of loading the deck, read up to the first command's end
+    command $chan "echo loaded"
+    return $chan
+}
+
+proc ::avrin::ng::command {h text} {
+    variable steps
+    variable marker
+    variable fatal
+    variable pause
+    if {![info exists steps($h,log)]} { error "no ngspice run $h" }
+    set logfh $steps($h,log)
+    if {[catch {puts $h $text; puts $h "echo $marker"} message]} { error "ngspice has ended on $steps($h,deck): $message" }
+    # read up to the marker whatever happens, so that the next command starts in step
+    set out {}
+    set bad {}
+    set prev {}
+    while {1} {
+        if {[gets $h line] < 0} {
+            flush $logfh
+            error "ngspice ended during '$text' on $steps($h,deck)"
+        }
+        if {[string trim $line] eq $marker} break
+        puts $logfh $line
+        if {$bad eq "" && [bad_line $prev $line]} { set bad [string trim $line] }
+        if {[string trim $line] ne ""} { set prev $line }
+        append out $line \n
+    }
+    flush $logfh
+    if {$bad ne ""} { error "ngspice failed on $steps($h,deck) at '$text': $bad" }
+    return $out
+}
+
+# Whether LINE, printed in a run in steps after the non-empty line PREV, is a sign of failure: the batch
+# run's signs, and a vector that is not available. A halt at a breakpoint prints "condition met: stop ..."
+# and then a doAnalyses line: "pause requested", or the last message that the analysis kept (such as the
+# operating point's "Too many iterations without convergence", from before a gmin stepping that then
+# converged); that line is the halt's, not a failure.
+proc ::avrin::ng::bad_line {prev line} {
+    variable fatal
+    variable pause
+    if {[regexp {^\s*doAnalyses:} $line] && [regexp {condition met: stop} $prev]} { return 0 }
+    if {[regexp $pause $line]} { return 0 }
+    return [expr {[regexp $fatal $line] || [regexp {is not available} $line]}]
+}
+
+proc ::avrin::ng::advance {h t} {
+    variable steps
+    if {![string is double -strict $t]} { error "advance: time '$t' is not a number" }
+    if {$steps($h,ended)} { error "advance: the transient of $steps($h,deck) has already ended" }
+    command $h "delete all"
+    command $h "stop when time > $t"
+    set out [command $h [expr {$steps($h,started) ? "resume" : "run"}]]
+    set steps($h,started) 1
+    if {[regexp {condition met: stop} $out]} { return 1 }
+    if {[regexp {(?m)^\s*No\. of Data Rows\s*:\s*[1-9]} $out]} { set steps($h,ended) 1; return 0 }
+    error "advance: the transient of $steps($h,deck) neither halted at $t nor reached its end"
+}
+
+proc ::avrin::ng::finish {h} {
+    variable steps
+    set logfh $steps($h,log)
+    catch {puts $h "quit"; flush $h}
+    set rest [read $h]
+    puts $logfh $rest
+    close $logfh
+    set deck $steps($h,deck)
+    array unset steps $h,*
+    if {[catch {close $h} message]} { error "ngspice did not end cleanly on $deck: $message" }
+}
