@@ -121,14 +121,6 @@ proc pll_deck {corner band vpre rising tstop record rshunt} {
 # clear (.ic above), so the pump is off until the first comparison; the run also shows the charge left
 # on C1 by then (start_charge_mv: C1 at the first reference edge's time against vpre), as a check of
 # that clear start (docs/failures/loop-preset.md).
-proc sample_at {times values t} {
-    set i 0
-    foreach tt $times { if {$tt >= $t} break; incr i }
-    if {$i == 0 || $i >= [llength $times]} { error "no sample around $t s" }
-    set t0 [lindex $times [expr {$i - 1}]]; set t1 [lindex $times $i]
-    set v0 [lindex $values [expr {$i - 1}]]; set v1 [lindex $values $i]
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-}
 proc pre_run {name vstart} {
     global dir corner band vdd PHASE_STEP EDGE path
     set data [file join $dir $name.dat]
@@ -145,9 +137,9 @@ proc pre_run {name vstart} {
     # the PFD's state just after the start
     set t_state [expr {10 * $EDGE}]
     set state 0
-    if {[sample_at $time [dict get $wave v(xpll.up)] $t_state] > $vdd / 2} { incr state 1 }
-    if {[sample_at $time [dict get $wave v(xpll.dn)] $t_state] > $vdd / 2} { incr state 2 }
-    return [dict create first $first t0 $t0 n1_t0 [sample_at $time [dict get $wave v(xpll.xlf.n1)] $t0] state $state]
+    if {[::avrin::meas::sample_at $time [dict get $wave v(xpll.up)] $t_state] > $vdd / 2} { incr state 1 }
+    if {[::avrin::meas::sample_at $time [dict get $wave v(xpll.dn)] $t_state] > $vdd / 2} { incr state 2 }
+    return [dict create first $first t0 $t0 n1_t0 [::avrin::meas::sample_at $time [dict get $wave v(xpll.xlf.n1)] $t0] state $state]
 }
 set path [::avrin::fixture::reference_path_delay $corner]
 set pre [pre_run pll_pre $vpre]

@@ -261,6 +261,19 @@ fails "settled_index fewer than N" { settled_index [lrange $dec 0 2] 1e-12 4 }
 fails "settled_index garbled" { settled_index [lreplace $dec 3 3 q] 1e-12 4 }
 fails "settled_index element of three numbers" { settled_index [lreplace $dec 3 3 {1 2 3}] 1e-12 4 }
 
+# ---- sample_at ----
+set st {0 1e-9 2e-9 4e-9}
+set sv {0 0.7 0.7 0.1}
+check "sample_at interpolates within a step" { expr {abs([sample_at $st $sv 0.5e-9] - 0.35) < 1e-12} }
+check "sample_at on a falling step" { expr {abs([sample_at $st $sv 3e-9] - 0.4) < 1e-12} }
+check "sample_at at a sample" { expr {abs([sample_at $st $sv 2e-9] - 0.7) < 1e-12} }
+check "sample_at at the first and last sample" { expr {[sample_at $st $sv 0] == 0 && abs([sample_at $st $sv 4e-9] - 0.1) < 1e-12} }
+fails "sample_at before the samples" { sample_at $st $sv -1e-9 }
+fails "sample_at after the samples" { sample_at $st $sv 5e-9 }
+fails "sample_at unequal lengths" { sample_at $st [lrange $sv 0 2] 1e-9 }
+fails "sample_at garbled value" { sample_at $st {0 x 0.7 0.1} 0.5e-9 }
+fails "sample_at garbled time" { sample_at $st $sv soon }
+
 # ---- run_end ----
 # A locked run: 4 ns cycles, errors decaying from 300 ps by half a cycle; a slipping run; the same
 # slip 4 cycles later, and the other sign.

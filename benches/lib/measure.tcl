@@ -15,7 +15,7 @@
 
 namespace eval ::avrin::meas {
     namespace export read_wrdata edges phase_errors phase_errors_nearest wander static_phase fout_ppm spur_dbc \
-        mean_power duty_pct duty_error_pct vco_figures settled_index run_end
+        mean_power duty_pct duty_error_pct vco_figures settled_index run_end sample_at
 }
 
 # ---- helpers ------------------------------------------------------------------------------------
@@ -120,6 +120,21 @@ proc ::avrin::meas::read_wrdata {file} {
     set out [dict create]
     foreach nm $names col $cols { dict set out $nm $col }
     return $out
+}
+
+# sample_at TIMES VALUES T -> the waveform's value at time T, linearly interpolated between the samples
+# either side of it. TIMES ascending. An error when T lies outside the samples, on lists of unequal
+# length or fewer than 2, or on anything that is not a number.
+proc ::avrin::meas::sample_at {times values t} {
+    set t [num $t T]
+    ascending $times 2 TIMES
+    if {[llength $values] != [llength $times]} { error "avrin::meas: TIMES and VALUES differ in length" }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} { error "avrin::meas: no sample around $t s" }
+    set i 1
+    while {[lindex $times $i] < $t} { incr i }
+    set t0 [lindex $times [expr {$i - 1}]]; set t1 [lindex $times $i]
+    set v0 [num [lindex $values [expr {$i - 1}]] VALUES]; set v1 [num [lindex $values $i] VALUES]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
 # ---- edges and phase ----------------------------------------------------------------------------
