@@ -100,7 +100,8 @@ proc pll_deck {corner band vpre rising tstop record rshunt} {
         "* divided edge: out of a free operating point it came up with up or dn high and ran the pump for" \
         "* the nanoseconds until the first edge (docs/failures/loop-preset.md). 30 mV short of the rail:" \
         "* an .ic at a device's own source rail left that device's internal nodes singular." \
-        ".ic v(xpll.xpfd.yu)={vdd-0.03} v(xpll.xpfd.yd)={vdd-0.03}" \
+        [expr {"pfd" in $::avrin::fixture::bhv ? "* the behavioural PFD starts clear: its flip-flops have ic=0 (model/bhv_pfd.sp)"
+               : ".ic v(xpll.xpfd.yu)={vdd-0.03} v(xpll.xpfd.yd)={vdd-0.03}"}] \
         "* the reference chain starts low (the source's first value): a first guess for the operating" \
         "* point, without which it failed at ss_hot (docs/failures/loop-op.md)" \
         ".nodeset v(ref_a)=0 v(ref_b)=0 v(ref)=0" \

@@ -36,7 +36,7 @@ set N_MEAS   4         ;# periods measured (even: the divide-by-2 behind the buf
                        ;# 0.1 ps of crossing error is 1e-4 of 4 periods at 4 GHz, 0.005 %/% of pushing
 set STEPS    50        ;# time steps a cycle at least: trap's frequency error is about -0.15 % there,
                        ;# the same in the vdd -1 % and +1 % runs, so the pushing does not see it
-set T_CAP    6e-12     ;# largest time step at any frequency (8 ps still ran, 10 ps aborted at tt)
+set T_CAP    5e-12     ;# largest time step at any frequency (6 ps aborted once at ff_cold, docs/failures/vco-bench-step.md)
 set F_FIRST  1.0e9     ;# lowest frequency band 0's first run is planned for (below every corner's), Hz
 set C_FB     1f        ;# the divider's output load (the PFD's input; times cscale)
 set RSHUNTS  {1e8 1e9 1e10} ;# node shunts tried in turn for the operating point, Ohm
@@ -101,8 +101,7 @@ proc deck {name code vctrl scale f_low f_step rshunt} {
 
 # One run: {frequency in Hz, the vco's supply current in A}. The operating point of decks that hold
 # the divider is fragile (docs/failures/vco-bench-op.md): a run whose op meets a singular matrix or
-# fails, or whose transient stops at a time step too small (docs/failures/vco-bench-step.md), is run
-# again with the next value of RSHUNTS; each run is judged whole by ::avrin::ng::run, and
+# fails is run again with the next value of RSHUNTS; each run is judged whole by ::avrin::ng::run, and
 # only a clean one gives a figure. A run too short for its frequency (its last counted crossing
 # missing) runs once more, twice as long. Every other failure, or all shunts failing, is an error.
 proc run_hz {name code vctrl scale f_low f_step} {
@@ -116,7 +115,7 @@ proc run_hz {name code vctrl scale f_low f_step} {
             }
         } message]
         if {!$failed} { break }
-        if {![regexp {singular matrix|op failed|operating point|Timestep too small} $message]} { error $message }
+        if {![regexp {singular matrix|op failed|operating point} $message]} { error $message }
         puts stderr "$name: rshunt $rshunt: $message"
     }
     if {$failed} { error "$name: the operating point failed with every rshunt of $RSHUNTS: $message" }

@@ -71,8 +71,8 @@ proc ::avrin::fixture::tie {name bit supply} {
 namespace eval ::avrin::fixture { variable rshunts {1e9 1e10 1e8 3e9 3e8} }
 
 # Run the deck that the command prefix MAKE writes (MAKE is called with one more argument, the shunt in
-# Ohm, and returns the deck's text) as DIR/NAME.sp; a run whose operating point fails, or whose
-# transient stops at a time step too small, is run again with the next shunt. RUN, a command prefix called with the deck, its log and MAYFAIL, does the run: by
+# Ohm, and returns the deck's text) as DIR/NAME.sp; a run whose operating point fails is run again with
+# the next shunt. RUN, a command prefix called with the deck, its log and MAYFAIL, does the run: by
 # default ::avrin::ng::run, which judges a batch run whole and returns its figures; what RUN returns is
 # returned. The log of each failed try is kept as NAME.rSHUNT.log.
 proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng::run}} {
@@ -83,7 +83,7 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng:
         set fh [open $deck w]; puts $fh [{*}$make $rshunt]; close $fh
         if {![catch {{*}$run $deck $log $mayfail} figures]} { return $figures }
         catch {file copy -force $log [file join $dir $name.r$rshunt.log]}
-        if {![regexp {singular matrix|op failed|operating point|initial timepoint|Timestep too small} $figures]} { error $figures }
+        if {![regexp {singular matrix|op failed|operating point|initial timepoint} $figures]} { error $figures }
         puts stderr "$name: rshunt $rshunt: $figures"
     }
     error "$name: the operating point failed with every shunt of $rshunts: $figures"

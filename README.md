@@ -165,11 +165,7 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 
 - **Supply pushing at ss_hot: 0.443 %/% (limit 0.25).** The ring's tail cascode runs out of headroom
   at 0.665 V and 125 C (docs/failures/vco-ss-pushing.md); met at tt (0.121) and ff_cold (0.088).
-- **The loop does not settle within the run at ss_hot** (wander 31 ps, static phase 79 ps, 250 ppm):
-  the preset, taken from short fixture runs, is 1.3 % off because the oscillator slows over tens of ns
-  after it starts (self-heating in the kit's models is the likely cause, not yet shown); the loop's
-  slow pole then needs more than the run (docs/failures/loop-ss-hot-drift.md). tt and ff_cold settle.
-- **CI takes about 1 h 45 min**, over its 30-minute aim: see the bench times above.
+- **CI takes CI_TIME**, over its 30-minute aim: see the bench times above.
 - The loop bench sets the PFD's flip-flops clear at the start (.ic on their y nodes), as the PFD has
   no reset input; out of a free operating point they came up with up or dn high.
 - The operating point of decks holding the divider and the whole PLL needs node shunts (100 MOhm to
@@ -177,14 +173,17 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 - The loop filter was designed for 1.5 GHz/V; the oscillator's gain where the loop locks at tt is
   nearer 2 GHz/V, so the bandwidth is likely above 8 MHz. The model bench that measures it is not built.
 - The loop_filter unit bench's table (cells/loop_filter.md) is from the first-cut values, not rerun.
-- The design flow's swap runs (docs/swap.md) found, in the benches, and left open: the PFD's .ic
-  names nodes that the behavioural PFD lacks, so a swap run with the behavioural PFD now stops at
-  ".ic syntax error"; with the behavioural vco the fixture and reference-path decks run their
-  transient twice (their .meas lines and a .control run), and the second pass prints "failed"
-  measures that the runner does not flag; run_shunted keeps only the last attempt's log; nothing
-  checks that no divided edge reaches the PFD before the first reference edge. None of these is on
-  the sign-off's path (AVRIN_BHV is empty there).
-- settle_ns is the first cycle from which 32 cycles stay within 10 ps peak to peak, not the loop
-  design's "stays within to the end"; the two are not comparable.
+- The design flow's swap runs (docs/swap.md) found, in the benches, and left open: with the
+  behavioural vco the fixture and reference-path decks run their transient twice (their .meas lines
+  and a .control run), and the second pass prints "failed" measures that the runner does not flag;
+  nothing checks that no divided edge reaches the PFD before the first reference edge. The loop bench
+  now leaves the PFD's .ic out when the PFD is behavioural (whose nodes it named, which stopped such a
+  run at ".ic syntax error"); no swap run was made since. None of these is on the sign-off's path
+  (AVRIN_BHV is empty there).
+- benches/vco.tcl retries a failed operating point with its own list of shunts (run_hz) rather than
+  the fixture's run_shunted, in another order: the same logic written twice.
+- settle_ns is the first cycle of the first 32 in a row within 10 ps peak to peak, found as the run
+  goes (the loop bench's run_end), not the loop design's "stays within to the end"; the two are not
+  comparable.
 - Not built: the logic and its bench, the model bench (bandwidth, peaking, jitter, cold start),
   loop_mc, the flow, three faults, the doubled-wire-load report, the datasheet (signoff/pending).
