@@ -165,7 +165,7 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 
 - **Supply pushing at ss_hot: 0.443 %/% (limit 0.25).** The ring's tail cascode runs out of headroom
   at 0.665 V and 125 C (docs/failures/vco-ss-pushing.md); met at tt (0.121) and ff_cold (0.088).
-- **CI takes CI_TIME**, over its 30-minute aim: see the bench times above.
+- **CI takes about 50 minutes** (planned from the single-bench runs; the bench times above), over its 30-minute aim.
 - The loop bench sets the PFD's flip-flops clear at the start (.ic on their y nodes), as the PFD has
   no reset input; out of a free operating point they came up with up or dn high.
 - The operating point of decks holding the divider and the whole PLL needs node shunts (100 MOhm to
