@@ -9,7 +9,7 @@ The loop filter is passive (R1-C1 parallel C2, then R3-C3): **this loop has no d
 modulator**.
 
 State: pre-layout, first-cut transistors. Every analog block is a transistor schematic and the whole
-transistor loop locks at the typical corner in ngspice. The logic, the model bench, the mismatch run,
+transistor loop locks at the typical, slow-hot and fast-cold corners in ngspice. The logic, the model bench, the mismatch run,
 the flow, three of the four faults, the doubled-wire-load report and the datasheet are not built yet:
 [signoff/pending](signoff/pending) lists them with every limit not yet met.
 
@@ -55,7 +55,7 @@ The behavioural blocks with the same ports and the small-signal loop design are 
 
 Every figure below is from the **transistors** (schematic netlists with junction areas and wire
 loads, ideal R and C at the corner's spread) except where a row's bench is not built ("-"). Run:
-`.ci/run` on a clean clone of commit 304652c (`signoff run signoff/avrin.toml`), 2026-12-19; the
+`.ci/run` on a clean clone of commit b5e835c (`signoff run signoff/avrin.toml`), 2026-12-19; the
 table is written by `make results` (scripts/results_table.py) from that run's folders and its
 report.json. The run's last line: SIGNOFF OPEN (every failed row is on signoff/pending; the fault
 check passed, 1 of 1), exit 0.
@@ -63,17 +63,17 @@ Random jitter, when measured, will be an estimate; no row here is from the model
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
-| band_low | <= 2.5 GHz | 1.688 | 1.359 | 2.095 | pass |
-| band_high | >= 4.5 GHz | 7.155 | 5.727 | 9.123 | pass |
-| band_overlap | >= 15 % | 58.18 | 21.33 | 80.2 | pass |
-| supply_pushing | <= 0.25 %/% | 0.1212 | 0.443 | 0.0883 | fail, pending |
-| lock_tt | <= 10 ps | 8.34 |  |  | pass |
-| lock_corners | <= 10 ps | 8.34 | 31.1 | 2.222 | fail, pending |
-| output_frequency | <= 100 ppm | 67.94 | 250 | 9.321 | fail, pending |
-| reference_spur | <= -35 dBc | -63.68 | -54.73 | -74.41 | pass |
-| static_phase_error | <= 40 ps | 16.94 | 79.3 | 1.687 | fail, pending |
+| band_low | <= 2.5 GHz | 1.688 | 1.359 | 2.094 | pass |
+| band_high | >= 4.5 GHz | 7.285 | 5.825 | 9.309 | pass |
+| band_overlap | >= 15 % | 56.95 | 19.83 | 79.68 | pass |
+| supply_pushing | <= 0.25 %/% | 0.1173 | 0.4588 | 0.042 | fail, pending |
+| lock_tt | <= 10 ps | 0.537 |  |  | pass |
+| lock_corners | <= 10 ps | 0.537 | 3.337 | 3.843 | pass |
+| output_frequency | <= 100 ppm | 6.267 | 30.49 | 24.05 | pass |
+| reference_spur | <= -35 dBc | -76.65 | -68.25 | -65.94 | pass |
+| static_phase_error | <= 40 ps | 3.933 | 10.32 | 3.627 | pass |
 | static_phase_error_mismatch | <= 40 ps | - |  |  | fail, pending |
-| power | <= 20 mW | 1.907 |  |  | pass |
+| power | <= 20 mW | 1.91 |  |  | pass |
 | model_agreement | <= 20 % | - | - | - | fail, pending |
 | bandwidth_typical | >= 7.2 and <= 8.8 MHz | - |  |  | fail, pending |
 | bandwidth_least | >= 4 MHz | - | - | - | fail, pending |
@@ -92,7 +92,7 @@ Random jitter, when measured, will be an estimate; no row here is from the model
 | flow_violations | <= 0 markers | - |  |  | fail, pending |
 | random_jitter_stretch | <= 3 ps | - |  |  | stretch, not judged |
 | supply_ripple_jitter | <= 8 ps | - | - | - | stretch, not judged |
-| duty_cycle | <= 5 % | 0.03132 | 0.2589 | 0.2516 | stretch, not judged |
+| duty_cycle | <= 5 % | 0.04627 | 0.2732 | 0.3358 | stretch, not judged |
 
 Verdict of the run: OPEN.
 
@@ -103,9 +103,11 @@ vco_bands.csv, scripts/plot_tuning.py):
 ![lock transient at typical](docs/plots/lock_tt.png)
 ![tuning curves at typical](docs/plots/tuning_tt.png)
 
-Also at typical in that run (loop bench): band 11, preset 0.389 V, settled (10 ps peak to peak over
-32 cycles) from 348 ns after the first reference edge, duty error 0.03 %. Power is the PLL's own
-supply, 1.91 mW (the ring about 1.47 mW of it).
+Also at typical in that run (loop bench): band 11, preset 0.359 V, settled (32 cycles within 10 ps
+peak to peak) from 56 ns after the first reference edge, run 320 ns in all, duty error 0.05 %. Power
+is the PLL's own supply, 1.91 mW. At ss_hot: band 13, settled from 88 ns, 349 ns; at ff_cold: band 9,
+settled from 44 ns, 308 ns. With the crossed pump of the fault (tests/faults/pump_up_dn_crossed.patch)
+the divided clock slipped a cycle 36 ns after the step and the run ended at 140 ns, wander 4418 ps.
 
 ## How to run
 
@@ -138,14 +140,19 @@ Times measured on this machine (8 cores), in the runs named; every ngspice run h
 
 | bench | what one corner runs | CPU | run |
 |---|---|---|---|
-| vco | 80 ngspice runs (16 bands x 5: both control ends, mid control, vdd -1 % and +1 %), 2 to 5 ns each | 738 s at tt, 724 s at ss_hot, 1014 s at ff_cold (the bench's cpu_s) | CI: `.ci/run` on a clean clone of commit 304652c, 2026-12-19 |
-| loop | about 8 fixture runs of 9 ns (band search, preset), the reference path, two 12 ns runs of the whole PLL, then the main run of 539 ns | main run 5.17 CPU s per simulated ns at tt, 5.00 at ss_hot, 6.02 at ff_cold (cpu_s_per_ns, the six bench-corner runs side by side on 8 cores); the loop bench at a corner took up to about 62 min of wall time | CI: `.ci/run` on a clean clone of commit 304652c, 2026-12-19 |
+| vco | 80 ngspice runs (16 bands x 5: both control ends, mid control, vdd -1 % and +1 %), 2 to 5 ns each | 829 s at tt, 870 s at ss_hot, 1087 s at ff_cold (the bench's cpu_s) | CI: `.ci/run` on a clean clone of commit b5e835c, 2026-12-19 |
+| loop | about 8 fixture runs of 9 ns (band search, preset), the reference path, one 12 ns run of the whole PLL, then the main run in steps of 16 ns until settled and 32 cycles more: 320 ns at tt, 349 ns at ss_hot, 308 ns at ff_cold | main run 4.99 CPU s per simulated ns at tt, 4.88 at ss_hot, 5.87 at ff_cold (cpu_s_per_ns, the six bench-corner runs side by side on 8 cores); the loop bench at a corner took about 30 to 33 min of wall time | CI: `.ci/run` on a clean clone of commit b5e835c, 2026-12-19 |
 
 The loop's main run is the cost: the whole PLL (about 600 transistors of the BSIM-CMG model, and the
 kit cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
-(docs/failures/loop-speed.md: at 1.5 ps it ran at 100 s/ns). `signoff run` runs the six bench-corner
-runs side by side and then the fault's loop run at tt, so CI takes about two loop runs end to end,
-**about 1 h 45 min, against the aim of 30 minutes**; in the CI run of commit 304652c the spec group took 62 min (3716 s) and the fault check, the loop at tt with the pump crossed, 60 min (3585 s) after it: 2 h in all.
+(docs/failures/loop-speed.md: at 1.5 ps it ran at 100 s/ns). ngspice runs it in steps (pipe mode, a
+breakpoint at each step's end), and the bench ends it once the loop has settled and run 32 cycles
+more, or once the divided clock has slipped a cycle and 32 cycles have run (docs/failures/ci-time.md);
+400 ns of settling stays the longest run. `signoff run` runs the six bench-corner runs side by side
+and then the fault's loop run at tt. In the CI run of commit b5e835c the spec group took 2180 s and
+the fault check 900 s (the crossed pump's run ended at 140 ns); `.ci/run` took **3084 s (51 min) in
+all, against the aim of 30 minutes**. An earlier CI run, whose main run was a fixed 539 ns also
+under the fault, did not finish within the CI service's 7200 s.
 
 ## Layout of the project
 
@@ -163,9 +170,10 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 
 ## Known issues
 
-- **Supply pushing at ss_hot: 0.443 %/% (limit 0.25).** The ring's tail cascode runs out of headroom
-  at 0.665 V and 125 C (docs/failures/vco-ss-pushing.md); met at tt (0.121) and ff_cold (0.088).
-- **CI takes about 50 minutes** (planned from the single-bench runs; the bench times above), over its 30-minute aim.
+- **Supply pushing at ss_hot: 0.459 %/% (limit 0.25).** The ring's tail cascode runs out of headroom
+  at 0.665 V and 125 C (docs/failures/vco-ss-pushing.md); met at tt (0.117) and ff_cold (0.042).
+- **CI takes about 51 minutes** (3084 s in the CI run of commit b5e835c), over its 30-minute aim: see
+  the bench times above.
 - The loop bench sets the PFD's flip-flops clear at the start (.ic on their y nodes), as the PFD has
   no reset input; out of a free operating point they came up with up or dn high.
 - The operating point of decks holding the divider and the whole PLL needs node shunts (100 MOhm to

@@ -19,3 +19,7 @@ last 32 judged; at a cycle slip it ends once it holds 32 cycles, the last 32 (wh
 judged; 400 ns of settling and 33 cycles stay the longest run. One short run of the whole PLL remains,
 for the divided clock's first edge (it still prints start_charge_mv as a check of the PFD's clear
 start). The figures that these runs gave are in the README's table, from the CI run it names.
+
+Result (CI: `.ci/run` on a clean clone of commit b5e835c, 2026-12-19, empty HOME, 8 cores): 3084 s in
+all; the spec group 2180 s (main runs of 308 to 349 ns), the fault check 900 s (the crossed pump's run
+slipped 36 ns after the step and ended at 140 ns). Still over the 30-minute aim.
