@@ -156,7 +156,7 @@ puts "first_fb_ns = [expr {[dict get $pre first] * 1e9}]"
 #   settled: WINDOW cycles in a row within SETTLE_TOL peak to peak; the run goes on WINDOW cycles more,
 #            and those last WINDOW cycles are judged;
 #   lost:    a cycle slip; the run goes on until it holds WINDOW cycles at least, and the last WINDOW,
-#            which hold the slip or follow it, are judged (from a preset within 0.1 % and a 300 ps step,
+#            which hold the slip or follow it, are judged (from a preset a fraction of a percent off and a 300 ps step,
 #            a loop that slips has not held lock);
 #   neither by SETTLE_NS: the longest run, whose last WINDOW cycles are judged.
 # Stopping is all the steps change: ngspice resumes each step from the state it halted in.
