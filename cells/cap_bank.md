@@ -35,7 +35,7 @@ carry the common mode.
 | Nsw | nmos_lvt l=20n, 6w fins | 5.3 kΩ a fin at Vgs = 0.7 V (tt): 880 Ω for a unit, 440 Ω a side; with the pull-downs 380 Ω a side, Q about 10 at 6 GHz for 7.2 fF (3.7 kΩ of reactance), the same Q for every bit (binary-scaled). |
 | Npp, Npn | nmos_lvt l=20n, 2w fins | DC hold of xp, xn at vss; they add 15 % to the switch's conductance. |
 | off state | about 0.32w fF a side (8w fins of drain at 0.04 fF a fin) | 4.4 % of the bit's capacitance stays when off; the sum over the bank, about 5 fF a side, is part of the top band's load. |
-| Rbp, Rbn | 200 kΩ/w ·rscale to vss | the DC of an off bit's xp and xn. Without them these nodes floated, set only by the off devices' leakage and the ring's swing through the junctions, and crept over tens of ns after the start: at ss_hot, band 13, from 0.034 to 0.064 V in 60 ns while the ring slowed by 0.9 % (docs/failures/loop-ss-hot-drift.md). With them the node sits within 5 mV of vss and settles in about 1.5 ns (200 kΩ/w against about 7.5w fF). As a load through Cp they are about 217 kΩ/w on each output at 4 GHz: 15 kΩ with every bit off, 5 % of the stage's load conductance (its 750 Ω load resistors). |
+| Rbp, Rbn | 200 kΩ/w ·rscale to vss | the DC of an off bit's xp and xn. Without them these nodes floated, set only by the off devices' leakage and the ring's swing through the junctions, and crept over tens of ns after the start: at ss_hot, band 13, from 0.034 to 0.064 V in 60 ns while the ring slowed by 0.9 %; with them the node sat within 5 mV of vss (transistors: the oscillator fixture's deck run for 40 to 80 ns under `signoff sim` at ss_hot and tt, 2026-12-19, a scratch script not kept; docs/failures/loop-ss-hot-drift.md). Calculated, not simulated: they settle the node in about 1.5 ns (200 kΩ/w against about 7.5w fF), and as a load through Cp they are about 217 kΩ/w on each output at 4 GHz: 15 kΩ with every bit off, 5 % of the stage's load conductance (its 750 Ω load resistors). The bank with them is in the vco and loop benches' runs that the README names. |
 | inverters | 2 fins each | static (the code changes only in band search); drives 10w fins of gate. |
 | wire loads | cwire on gk, xpk, xnk | every local net. |
 

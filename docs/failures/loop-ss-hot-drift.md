@@ -13,7 +13,8 @@ Cause: the preset is 35 mV low, about 1.3 % of frequency, which the loop's slow 
 measures its frequency in the first 3 ns of a run, and the oscillator slows by more than 1 % over
 tens of ns after its start. The kit's models have self-heating off (shmod = 0 in every card), so
 that was not it. Runs of the fixture deck for 40 to 80 ns (ss_hot, vctrl 0.345 V; tt, band 12,
-vctrl 0.39 V), with the nodes of the cap bank's bits written out, showed the cause: an off bit's
+vctrl 0.39 V), with the nodes of the cap bank's bits written out, showed the cause (transistors;
+`signoff sim` of a scratch bench around ::avrin::fixture::oscillator_deck, 2026-12-19, not kept): an off bit's
 xp and xn (between its capacitors and its off switches) had no DC path but leakage. They came out of
 the operating point near 0.03 V, took a kick from the ring's start, and then crept with the ring's
 swing rectified through the off devices: at ss_hot, band 13, from 0.034 to 0.064 V in 60 ns, while

@@ -14,8 +14,9 @@ same in the vdd −1 % and +1 % runs of a band so that the pushing does not see 
 
 Seen again, at 6 ps: after the cap bank got its bias resistors (cells/cap_bank.md), the oscillator bench
 at ff_cold stopped at band 2, mid control, vdd −1 % ("Timestep too small; time = 2.78418e-09 ...
-trouble with node en", rshunt 1e8). The same deck ran to its end with the old cap bank, with rshunt
-1e9, or with a 5 ps step (2.6122, 2.6198 and 2.6244 GHz). A retry with the next shunt was tried
+trouble with node en", rshunt 1e8; `signoff sim signoff/avrin.toml vco --corner ff_cold` through a
+scratch configuration, 2026-12-19). The same deck, run alone with ngspice -b, ran to its end with the
+old cap bank, with rshunt 1e9, or with a 5 ps step (2.6122, 2.6198 and 2.6244 GHz; transistors). A retry with the next shunt was tried
 first and given up: the sign-off voids a bench run in which any ngspice run reported an error, retried
 or not. Fix (benches/vco.tcl): the largest step is 5 ps (T_CAP), the step of the loop bench and its
 fixture; its low bands, whose fiftieth of a cycle is over 5 ps, take more steps.
