@@ -156,8 +156,8 @@ puts "first_fb_ns = [expr {[dict get $pre first] * 1e9}]"
 #   settled: WINDOW cycles in a row within SETTLE_TOL peak to peak; the run goes on WINDOW cycles more,
 #            and those last WINDOW cycles are judged;
 #   lost:    a cycle slip; the run goes on until it holds WINDOW cycles at least, and the last WINDOW,
-#            which hold the slip or follow it, are judged (from a preset a fraction of a percent off and a 300 ps step,
-#            a loop that slips has not held lock);
+#            which hold the slip or follow it, are judged (from a preset a fraction of a percent off
+#            and a 300 ps step, a loop that slips has not held lock);
 #   neither by SETTLE_NS: the longest run, whose last WINDOW cycles are judged.
 # Stopping is all the steps change: ngspice resumes each step from the state it halted in.
 set ncycles [expr {int(ceil($SETTLE_NS * 1e-9 / $tref)) + $WINDOW + 1}]
@@ -174,6 +174,17 @@ proc first_step {t deck log mayfail} {
     }
     return $h
 }
+# Each reference rising edge with its nearest divided rising edge (phase_errors_nearest), from a
+# record of v(ref) and v(fb); reference edges within half a period of the record's end are left out,
+# as their divided edge may lie past the end.
+proc loop_pairs {time ref fb} {
+    global vdd tref
+    set ref_edges {}
+    foreach t [::avrin::meas::edges $time $ref [expr {$vdd / 2}] rise] {
+        if {$t <= [lindex $time end] - $tref / 2} { lappend ref_edges $t }
+    }
+    return [::avrin::meas::phase_errors_nearest $ref_edges [::avrin::meas::edges $time $fb [expr {$vdd / 2}] rise]]
+}
 set cpu0 [::avrin::ng::cpu_s]
 set t_next [expr {$t0 + $STEP_CYCLES * $tref}]
 set h [::avrin::fixture::run_shunted $dir pll_main [list pll_deck $corner $band $vpre $rising $tstop steps] {} \
@@ -189,11 +200,8 @@ while {1} {
     set time [dict get $wave time]
     set tlast [lindex $time end]
     if {$t_end ne "" && $tlast >= $t_end} break
-    if {$t_end eq "" && ![catch {
-            ::avrin::meas::phase_errors_nearest \
-                [::avrin::meas::edges $time [dict get $wave v(ref)] [expr {$vdd / 2}] rise] \
-                [::avrin::meas::edges $time [dict get $wave v(fb)] [expr {$vdd / 2}] rise]
-        } pairs] && [llength $pairs] >= 2 && ![catch {::avrin::meas::run_end $pairs $tlast $WINDOW $SETTLE_TOL} v]} {
+    if {$t_end eq "" && ![catch {loop_pairs $time [dict get $wave v(ref)] [dict get $wave v(fb)]} pairs]
+        && ![catch {::avrin::meas::run_end $pairs $tlast $WINDOW $SETTLE_TOL} v]} {
         if {[dict get $v state] ne "settling"} {
             set verdict $v
             # a quarter period past the last needed cycle's end: that cycle's divided edge is in
@@ -218,19 +226,15 @@ puts "run_end = [dict get {settling 0 settled 1 lost 2} [dict get $verdict state
 set wave [::avrin::meas::read_wrdata $data]
 set time [dict get $wave time]
 set half [expr {$vdd / 2}]
-# reference edges within half a period of the run's end are left out, as run_end leaves them: their
-# divided edge may lie past the end
-set ref_edges {}
-foreach t [::avrin::meas::edges $time [dict get $wave v(ref)] $half rise] {
-    if {$t <= [lindex $time end] - $tref / 2} { lappend ref_edges $t }
-}
-set fb_edges  [::avrin::meas::edges $time [dict get $wave v(fb)] $half rise]
-set out_rise  [::avrin::meas::edges $time [dict get $wave v(clk_out)] $half rise]
-set out_fall  [::avrin::meas::edges $time [dict get $wave v(clk_out)] $half fall]
 # Each reference edge with the nearest divided edge: in lock the same pairs as the strict pairing; out of
 # lock the slipping phase's sawtooth, which the lock rows then judge. in_lock says whether the strict
 # pairing (one divided edge within half a period of every reference edge) held over the last cycles.
-set pairs [::avrin::meas::phase_errors_nearest $ref_edges $fb_edges]
+set pairs [loop_pairs $time [dict get $wave v(ref)] [dict get $wave v(fb)]]
+set ref_edges {}
+foreach pair $pairs { lappend ref_edges [lindex $pair 0] }
+set fb_edges  [::avrin::meas::edges $time [dict get $wave v(fb)] $half rise]
+set out_rise  [::avrin::meas::edges $time [dict get $wave v(clk_out)] $half rise]
+set out_fall  [::avrin::meas::edges $time [dict get $wave v(clk_out)] $half fall]
 set in_lock [expr {![catch {::avrin::meas::phase_errors [lrange $ref_edges end-[expr {$WINDOW + 1}] end] $fb_edges} strict]
                    && [llength $strict] == $WINDOW + 2}]
 set errors {}

@@ -104,8 +104,6 @@ proc ::avrin::ng::start {deck log} {
 proc ::avrin::ng::command {h text} {
     variable steps
     variable marker
-    variable fatal
-    variable pause
     if {![info exists steps($h,log)]} { error "no ngspice run $h" }
     set logfh $steps($h,log)
     if {[catch {puts $h $text; puts $h "echo $marker"} message]} { error "ngspice has ended on $steps($h,deck): $message" }
