@@ -55,7 +55,7 @@ The behavioural blocks with the same ports and the small-signal loop design are 
 
 Every figure below is from the **transistors** (schematic netlists with junction areas and wire
 loads, ideal R and C at the corner's spread) except where a row's bench is not built ("-"). Run:
-`.ci/run` on a clean clone of commit b5e835c (`signoff run signoff/avrin.toml`), 2026-12-19; the
+`.ci/run` on a clean clone of commit 2211996 (`signoff run signoff/avrin.toml`), 2026-12-19; the
 table is written by `make results` (scripts/results_table.py) from that run's folders and its
 report.json. The run's last line: SIGNOFF OPEN (every failed row is on signoff/pending; the fault
 check passed, 1 of 1), exit 0.
@@ -140,8 +140,8 @@ Times measured on this machine (8 cores), in the runs named; every ngspice run h
 
 | bench | what one corner runs | CPU | run |
 |---|---|---|---|
-| vco | 80 ngspice runs (16 bands x 5: both control ends, mid control, vdd -1 % and +1 %), 2 to 5 ns each | 829 s at tt, 870 s at ss_hot, 1087 s at ff_cold (the bench's cpu_s) | CI: `.ci/run` on a clean clone of commit b5e835c, 2026-12-19 |
-| loop | about 8 fixture runs of 9 ns (band search, preset), the reference path, one 12 ns run of the whole PLL, then the main run in steps of 16 ns until settled and 32 cycles more: 320 ns at tt, 349 ns at ss_hot, 308 ns at ff_cold | main run 4.99 CPU s per simulated ns at tt, 4.88 at ss_hot, 5.87 at ff_cold (cpu_s_per_ns, the six bench-corner runs side by side on 8 cores); the loop bench at a corner took about 30 to 33 min of wall time | CI: `.ci/run` on a clean clone of commit b5e835c, 2026-12-19 |
+| vco | 80 ngspice runs (16 bands x 5: both control ends, mid control, vdd -1 % and +1 %), 2 to 5 ns each | 808 s at tt, 868 s at ss_hot, 1133 s at ff_cold (the bench's cpu_s) | CI: `.ci/run` on a clean clone of commit 2211996, 2026-12-19 |
+| loop | about 8 fixture runs of 9 ns (band search, preset), the reference path, one 12 ns run of the whole PLL, then the main run in steps of 16 ns until settled and 32 cycles more: 320 ns at tt, 349 ns at ss_hot, 308 ns at ff_cold | main run 5.16 CPU s per simulated ns at tt, 5.33 at ss_hot, 6.29 at ff_cold (cpu_s_per_ns, the six bench-corner runs side by side on 8 cores); the loop bench at a corner took about 30 to 39 min of wall time | CI: `.ci/run` on a clean clone of commit 2211996, 2026-12-19 |
 
 The loop's main run is the cost: the whole PLL (about 600 transistors of the BSIM-CMG model, and the
 kit cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
@@ -149,9 +149,10 @@ kit cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4
 breakpoint at each step's end), and the bench ends it once the loop has settled and run 32 cycles
 more, or once the divided clock has slipped a cycle and 32 cycles have run (docs/failures/ci-time.md);
 400 ns of settling stays the longest run. `signoff run` runs the six bench-corner runs side by side
-and then the fault's loop run at tt. In the CI run of commit b5e835c the spec group took 2180 s and
-the fault check 900 s (the crossed pump's run ended at 140 ns); `.ci/run` took **3084 s (51 min) in
-all, against the aim of 30 minutes**. An earlier CI run, whose main run was a fixed 539 ns also
+and then the fault's loop run at tt. In the CI run of commit 2211996 the spec group took 2360 s and
+the fault check 951 s (the crossed pump's run ended at 140 ns); `.ci/run` took **3316 s (55 min) in
+all, against the aim of 30 minutes** (the run of commit b5e835c before it, with the same figures:
+3084 s). An earlier CI run, whose main run was a fixed 539 ns also
 under the fault, did not finish within the CI service's 7200 s.
 
 ## Layout of the project
@@ -172,7 +173,7 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 
 - **Supply pushing at ss_hot: 0.459 %/% (limit 0.25).** The ring's tail cascode runs out of headroom
   at 0.665 V and 125 C (docs/failures/vco-ss-pushing.md); met at tt (0.117) and ff_cold (0.042).
-- **CI takes about 51 minutes** (3084 s in the CI run of commit b5e835c), over its 30-minute aim: see
+- **CI takes about 55 minutes** (3316 s in the CI run of commit 2211996), over its 30-minute aim: see
   the bench times above.
 - The loop bench sets the PFD's flip-flops clear at the start (.ic on their y nodes), as the PFD has
   no reset input; out of a free operating point they came up with up or dn high.

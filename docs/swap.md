@@ -61,7 +61,7 @@ start, which the fixture's short runs do not see).
 Since this series the cap bank got bias resistors on its off bits (the cause of that slowing,
 docs/failures/loop-ss-hot-drift.md) and the loop bench's main run ends once settled and 32 cycles
 more (docs/failures/ci-time.md). The transistor loop at tt then gave (CI: `.ci/run` on a clean clone
-of commit b5e835c, 2026-12-19): band 11, preset 0.359 V, settled from 56 ns, wander 0.54 ps, static
+of commit 2211996, 2026-12-19): band 11, preset 0.359 V, settled from 56 ns, wander 0.54 ps, static
 phase 3.9 ps, 6.3 ppm, 1.91 mW, in a 320 ns run. The behavioural blocks were not refitted and the
 series was not run again, so runs 0 to 6 are not comparable with that figure.
 

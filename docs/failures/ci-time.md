@@ -22,4 +22,5 @@ start). The figures that these runs gave are in the README's table, from the CI 
 
 Result (CI: `.ci/run` on a clean clone of commit b5e835c, 2026-12-19, empty HOME, 8 cores): 3084 s in
 all; the spec group 2180 s (main runs of 308 to 349 ns), the fault check 900 s (the crossed pump's run
-slipped 36 ns after the step and ended at 140 ns). Still over the 30-minute aim.
+slipped 36 ns after the step and ended at 140 ns). The run of commit 2211996 (the same figures): 3316 s,
+the spec group 2360 s, the fault check 951 s. Still over the 30-minute aim.

@@ -29,7 +29,7 @@ outputs by about 15 kOhm at most through the capacitors. The same ss_hot run, ba
 by 10 ns), against 0.9 % and still moving without them. Band 13 ran 2.7 % faster at ss_hot with
 the nodes near vss than with them drifting; the vco bench is rerun on the new bank.
 
-Result (the loop bench on the new bank; CI: `.ci/run` on a clean clone of commit b5e835c,
+Result (the loop bench on the new bank; CI: `.ci/run` on a clean clone of commit 2211996,
 2026-12-19): at ss_hot band 13, preset 0.311 V, settled from 88 ns, wander 3.34 ps, static phase
 10.3 ps, 30.5 ppm, spur -68.2 dBc: lock_corners, static_phase_error and output_frequency are met at
 every corner. At tt the wander fell from 8.34 to 0.54 ps.
