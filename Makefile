@@ -9,16 +9,26 @@ XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/cells/xschemrc --tcl 'set undo_typ
 
 MODEL_OSDI := $(BUILD)/model/bhv_vco.osdi
 
-.PHONY: all netlists model help
+.PHONY: all netlists model help setup
 all: netlists model
+
+# Set-up: what the scripts use (scripts/setup.sh: apt and pip packages, the tools' check). The main job
+# and the tests depend on it, so that each of the README's two commands does its own set-up on a fresh
+# machine; the stamp keeps it to once a build folder.
+setup: $(BUILD)/.setup
+$(BUILD)/.setup: scripts/setup.sh
+	@mkdir -p $(BUILD)
+	bash scripts/setup.sh
+	@touch $@
 
 help:
 	@echo "make netlists   netlist every leaf schematic with xschem into build/netlists/ (generated)"
 	@echo "make model      compile the model's Verilog-A with OpenVAF into build/model/"
 	@echo "make unit DECK=benches/unit/NAME.sp [CORNER=tt] [WIRE=2]   one unit bench at one corner"
-	@echo "make loop       the main job: the transistor loop at typical, and its plot"
+	@echo "make setup      install what the scripts use (the main job and the tests do it themselves)"
+	@echo "make loop       the main job: the transistor loop at typical, its plot and the rows unmet"
 	@echo "make vco        the oscillator bench at typical, and the tuning-curve plot"
-	@echo "make test       the measurement tests, then signoff run on each configuration"
+	@echo "make test       set-up and build, the measurement tests, then signoff run on each configuration"
 	@echo "make results    the README's results table, from the last signoff run (build/signoff/avrin)"
 
 netlists: $(NETLISTS)
@@ -56,7 +66,7 @@ unit:
 # ---- Tests: the project's own measurement tests, then sign-off whole on each configuration ----
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test test-unit signoff
-test: test-unit signoff
+test: setup all test-unit signoff
 
 test-unit:
 	tclsh tests/run_all.tcl
@@ -64,13 +74,14 @@ test-unit:
 signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# ---- The main job: the loop at typical, with its plot ----
+# ---- The main job: the loop at typical, with its plot and what is unmet ----
+# scripts/main_job.tcl runs `signoff sim ... loop --corner tt`, draws docs/plots/lock_tt.png and lists
+# the bench's rows not met; it fails only where the bench could not run to its figures.
 .PHONY: loop vco plots
-loop: netlists
-	signoff sim signoff/avrin.toml loop --corner tt
-	python3 scripts/plot_lock.py build/signoff/avrin.sim.loop/spec/loop/tt docs/plots/lock_tt.png
+loop: setup all
+	tclsh scripts/main_job.tcl
 
-vco: netlists
+vco: setup netlists
 	signoff sim signoff/avrin.toml vco --corner tt
 	python3 scripts/plot_tuning.py build/signoff/avrin.sim.vco/spec/vco/tt/vco_bands.csv docs/plots/tuning_tt.png
 

@@ -1,0 +1,23 @@
+// Avrin's logic: the numbers of its rules, in one place. The logic (rtl/) includes this file; the
+// loop bench's band search (benches/lib/fixture.tcl) and the logic's bench (tb/) read the same lines,
+// so that the rule and its numbers are written once. Every wait is a count of reference cycles
+// (250 MHz, 4 ns each).
+//
+// Band search (hold high: vctrl held at vmid = vdd - about 0.35 V by the loop filter's switch).
+// The divided clock's rising edges are counted over SEARCH_WINDOW reference cycles: the count C is
+// SEARCH_WINDOW x f / (N x 250 MHz), less a fraction, so a code is "slow" when C < SEARCH_WINDOW.
+// A successive-approximation search over the four bits (most significant first; a trial code is kept
+// when slow) gives k_s, the highest slow code; the candidates are k_hi = k_s + 1 (fast at vmid: the
+// loop will pull vctrl down, into the steep part of the tuning curve) and k_lo = k_s (slow: the loop
+// pulls up, into the flat part). Each candidate's error at vmid, as a share of the target, is
+// e_hi = (C_hi - W) / W and e_lo = (W - C_lo) / W; the share of the target that the pump's control
+// range reaches from vmid is at least BAND_DOWN_PCT below and BAND_UP_PCT above, in every band at
+// every corner (the oscillator bench's curves). The choice is the candidate with the larger share of
+// its range left: k_hi iff (C_hi - W) x BAND_UP_PCT <= (W - C_lo) x BAND_DOWN_PCT. Where only one
+// candidate exists (every code slow: k_lo = 15; code 0 already fast: k_hi = 0) it is that one. The
+// choice holds the target iff e_hi x 100 < BAND_DOWN_PCT (k_hi) or e_lo x 100 < BAND_UP_PCT (k_lo);
+// otherwise calibration has failed.
+localparam int SEARCH_WINDOW = 64;   // reference cycles counted a code: one count is 1/64 = 1.6 % of the target
+localparam int SEARCH_SETTLE = 8;    // reference cycles after each code change before the count starts
+localparam int BAND_DOWN_PCT = 7;    // least reach below vmid, % of the target (provisional)
+localparam int BAND_UP_PCT   = 3;    // least reach above vmid, % of the target (provisional)
