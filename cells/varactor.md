@@ -6,8 +6,9 @@ outputs (`spice/vco.spice`).
 ## Topology
 
 ```
- outp --| gate   N1 nmos_slvt l=60n 160 fins   drain -- vctrl, source -- R1 10 ohm -- vctrl, body vss
- outn --| gate   N2 nmos_slvt l=60n 160 fins   drain -- vctrl, source -- R2 10 ohm -- vctrl, body vss
+ outp --| gate   N1 nmos_slvt l=60n 160 fins   drain d1 -- R3 10 ohm -- vctrl, source s1 -- R1 10 ohm -- vctrl, body vss
+ outn --| gate   N2 nmos_slvt l=60n 160 fins   drain d2 -- R4 10 ohm -- vctrl, source s2 -- R2 10 ohm -- vctrl, body vss
+ C1..C4: cwire from s1, s2, d1, d2 to vss
 ```
 
 An inversion-mode MOS capacitor: its gate is the ring's output, its channel (drain and source) is on
@@ -24,8 +25,8 @@ whole ring with the stand-in bias, tt).
 | device | nmos_slvt | the lowest threshold: its C-V step (Vgs about 0.1 to 0.35 V) falls inside the range that vctrl sweeps, Vgs from about 0.37 V (vctrl = 0.15 V) to about 0 (vctrl = vdd − 0.15 V) at tt. |
 | l | 60n | three times the minimum length: the channel capacitance grows with l, the fixed overlap part does not; the capacitance ratio is about 6 (1.43 to 0.23 fF for 10 fins at tt). |
 | nfin | 160 a side | The tuning range must exceed one bank unit by a third (25 % overlap) at every corner. The gate capacitance differs by process: for 10 fins, 1.10 fF at SS/125 C and 1.96 fF at FF/−40 C against 1.43 fF at TT. With 100 fins the overlap was 34 % at tt but a gap (−15 %) at ss_hot; 160 fins give 28.5 % at ss_hot, 58 % at tt and 81 % at ff_cold (see docs/failures/vco-varactor-spread.md). |
-| R1, R2 | 10 Ω ·rscale | a source strap: with drain and source on one node, ngspice's operating point met singular matrices at the devices' internal nodes (docs/failures/vco-varactor-singular.md). 10 Ω against 2.6 kΩ of reactance (10 fF, 6 GHz) keeps the Q above 200. |
-| wire loads | cwire on s1, s2 | the local nets. |
+| R1..R4 | 10 Ω ·rscale each | straps of the source (R1, R2) and of the drain (R3, R4) to vctrl: with drain and source on one node, ngspice's operating point met singular matrices at the devices' internal nodes (docs/failures/vco-varactor-singular.md). Source and drain straps in parallel give 5 Ω a device, against 2.6 kΩ of reactance (10 fF, 6 GHz): the Q stays above 200. |
+| wire loads | cwire on s1, s2, d1, d2 (C1..C4) | the four local nets. |
 
 ## Gain (kvco) at tt, benches/vco.tcl with bias_cgm
 
