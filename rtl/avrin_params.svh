@@ -21,3 +21,27 @@ localparam int SEARCH_WINDOW = 64;   // reference cycles counted a code: one cou
 localparam int SEARCH_SETTLE = 8;    // reference cycles after each code change before the count starts
 localparam int BAND_DOWN_PCT = 7;    // least reach below vmid, % of the target (provisional)
 localparam int BAND_UP_PCT   = 3;    // least reach above vmid, % of the target (provisional)
+//
+// The logic's other counts (avrin_ctrl and its modules). Times from the transistor runs named.
+localparam int BIAS_WAIT     = 192;  // reference cycles in BIAS (768 ns) before the search, from en rising.
+                                     // The bias's currents settle in 9.7 ns at ss_hot (vbn within 2 %,
+                                     // cells/bias_cgm.md, transistors); the kicked ring's first divided edge
+                                     // comes 0.45 ns after its start (benches/vco.tcl); the longest part is
+                                     // vmid pulling the filter's C1 down from vdd (en low holds vmid at vdd):
+                                     // 472 ns to within 10 mV for a bare 62 pF at ss_hot (cells/bias_cgm.md,
+                                     // transistors), 543 ns scaled to ss_hot's C1 (62 pF x 1.15).
+localparam int CNT_SYNC_LAT  = 2;    // reference cycles (8 ns) by which the synchronised fb count lags the
+                                     // fb clock: the two flops per bit; the search waits SEARCH_SETTLE plus
+                                     // this after a code change, so the counted window starts SEARCH_SETTLE
+                                     // cycles (32 ns) after the band moved
+localparam int LOCK_CLEAN    = 7;    // clean reference cycles in a row (pfd_wide low) that declare lock: 28 ns
+localparam int WIDE_SYNC_LAT = 2;    // reference cycles (8 ns) of pfd_wide's two synchronising flops; on
+                                     // entering TRACK that many samples (taken while the PFD was held
+                                     // clear) are not counted as clean
+localparam int TRACK_TIMEOUT = 512;  // reference cycles (2.048 us) that TRACK waits for lock before a new
+                                     // search. The transistor loop settles a 300 ps step from its preset in
+                                     // 44 to 88 ns (README's results, CI run of commit 2211996); the loop's
+                                     // slow real pole is near 216 ns (docs/failures/loop-preset.md) and the
+                                     // loop design settles a 300 ps step to 10 ps in 352 ns at tt (model,
+                                     // cells/loop_filter.md). 2.048 us is 9.5 slow-pole time constants,
+                                     // room for the pull-in from a band's error of up to BAND_DOWN_PCT.
