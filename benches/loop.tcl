@@ -1,29 +1,38 @@
 #!/usr/bin/env tclsh
 # The loop bench: the whole transistor PLL at N = 16 (M = 8), from a preset band, ratio and control
-# voltage, with the reference stepped by a phase error, run until settled and then 32 reference cycles more.
+# voltage, with the reference stepped by a phase error, run until settled and then 32 reference cycles more,
+# or until the divided clock slips a cycle.
 #
 # It runs under the sign-off (signoff sim signoff/avrin.toml loop --corner tt), which gives the corner's
 # header (models, temperature, vdd, rscale, cscale, cwire) and the cells' netlists. The steps:
-#   1. Band: a binary search over the 16 codes, as the logic's band search does, on the oscillator
-#      fixture (vco, bias, both out_buffers, the divider) at mid control: the band whose frequency at mid
-#      control lies nearest to 16 x 250 MHz.
-#   2. Preset control voltage: fixture runs in that band at mid control and 0.1 V either side, the
-#      parabola through them solved for 4 GHz, one more run there and a Newton step (vpre; the loop
-#      filter's nodes start there, as after the logic's hold).
-#   3. A short run of the whole PLL with the reference held low finds the divided clock's first rising
-#      edge; the reference's first edge is then placed PHASE_STEP ahead of it at the PFD's inputs.
+#   1. Band: the logic's band search (its rule and numbers, rtl/avrin_params.svh; benches/lib/fixture.tcl)
+#      on the oscillator fixture (vco, bias, both out_buffers, the divider) with vctrl held at the bias's
+#      vmid, the logic's counts of divided edges computed from the fixture's frequencies. Calibration
+#      failed is an error: the bench can't run.
+#   2. Preset control voltage: fixture runs in that band at vmid and 0.1 V either side, the parabola
+#      through them solved for 4 GHz, one more run there and a Newton step (vpre; the loop filter's
+#      nodes start there).
+#   3. A short run of the whole PLL with the reference held low and hold high finds the divided clock's
+#      rising edges; the reference's first edge is then placed PHASE_STEP ahead of one at the PFD's inputs.
 #   4. The main run: the whole PLL, its reference from an edge source (25 ps edges) through a source
 #      resistance and two kit buffers, clk_out into a kit clock buffer and a clock-root load, on supplies
-#      of their own; run in steps until settled (32 cycles within SETTLE_TOL) and then 32 reference
-#      cycles more, or until a cycle slip and 32 cycles in all, or for SETTLE_NS and 32 cycles at most.
-# Figures, over the last 32 reference cycles: wander_ps (phase error peak to peak at the PFD's inputs),
-# static_phase_ps (|mean| of that error), fout_ppm (clk_out against 4 GHz), spur_dbc (reference spur from
-# clk_out's phase modulation), power_mw (the PLL's own supply), duty_error_pct (clk_out); also
-# run_end (1 settled, 2 lost, 0 neither by SETTLE_NS), settle_ns or lost_ns, band, vpre,
-# preset_check_ppm (the fixture's run at the parabola's root against 4 GHz), pfd_start_state (0: up and
-# dn low after the start, 1: up high, 2: dn high), start_charge_mv (C1 at the first reference edge's
-# time against vpre, in the short run), first_fb_ns, in_lock, sim_ns and cpu_s_per_ns (CPU time of the
-# main run per simulated ns, for planning CI).
+#      of their own. hold is high from the start, as the logic holds it through the band search: the
+#      PFD is held clear (its clr) and the filter's switch ties vctrl to vmid. It falls HOLD_LEAD before
+#      the first reference edge reaches the PFD, so the loop's first comparison is of that edge and the
+#      divided edge PHASE_STEP after it, from a clear PFD (no .ic on the PFD). The run goes in steps until
+#      settled (SETTLE_RUN cycles in a row within SETTLE_TOL) and then WINDOW reference cycles more, which
+#      are judged; or until a cycle slip, where it ends; or for SETTLE_NS and WINDOW cycles at most.
+# Figures, over the last 32 reference cycles (after a slip: over the cycles up to it, at most 32, which
+# hold the slip): wander_ps (phase error peak to peak at the PFD's inputs), static_phase_ps (|mean| of
+# that error), fout_ppm (clk_out against 4 GHz), spur_dbc (reference spur from clk_out's phase
+# modulation), power_mw (the PLL's own supply), duty_error_pct (clk_out); also run_end (1 settled,
+# 2 lost, 0 neither by SETTLE_NS), settle_ns or lost_ns, judged_cycles, band, vpre, preset_check_ppm
+# (the fixture's run at the parabola's root against 4 GHz), hold_ns (hold's fall), pfd_start_state
+# (0: up and dn stayed low from the start until the first reference edge reached the PFD; 1: up rose,
+# 2: dn rose, 3: both), start_charge_mv and start_vctrl_mv (C1 and vctrl against vpre when the first
+# reference edge reaches the PFD: what hold did to the preset), first_error_ps (the first cycle's
+# phase error, the step as the loop saw it), first_fb_ns, in_lock, sim_ns and cpu_s_per_ns (CPU time
+# of the main run per simulated ns, for planning CI).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib measure.tcl]
@@ -37,7 +46,10 @@ set EDGE       25e-12         ;# reference source's edges (10-90 %), s
 set RSRC       100            ;# reference source resistance, Ohm
 set SETTLE_NS  [expr {[info exists ::env(AVRIN_SETTLE_NS)] ? $::env(AVRIN_SETTLE_NS) : 400}] ;# the longest settling allowed, ns
 set WINDOW     32             ;# reference cycles judged at the end
-set SETTLE_TOL 10e-12         ;# settled: WINDOW cycles in a row within this, peak to peak, s
+set SETTLE_RUN 8              ;# settled: this many cycles in a row within SETTLE_TOL; WINDOW more are judged
+set SETTLE_TOL 10e-12         ;# settled: SETTLE_RUN cycles in a row within this, peak to peak, s
+set HOLD_LEAD  1e-9           ;# hold falls this long before the first reference edge reaches the PFD, s
+set HOLD_MIN   1e-9           ;# hold stays high this long at least: the operating point and the ring's start, s
 set STEP_CYCLES 4             ;# the main run's steps, reference cycles (16 ns)
 set TMAX       5e-12          ;# largest time step: 50 steps per 4 GHz cycle (see docs/failures/loop-speed.md)
 set CLOCK_ROOT_F 20e-15       ;# the tile's clock root after the kit clock buffer, F
@@ -49,19 +61,22 @@ set ftarget [expr {2 * $M * $FREF}]
 set tref [expr {1.0 / $FREF}]
 
 # ---- 1 and 2: band and preset control voltage on the oscillator fixture ----
-set vmid_ctrl [expr {$vdd / 2.0}]
-set search [::avrin::fixture::band_search $corner $ftarget $vmid_ctrl]
+set search [::avrin::fixture::band_search $corner $ftarget]
 set band [dict get $search band]
-set preset [::avrin::fixture::preset_vctrl $corner $band $ftarget [dict get $search f_hz]]
+set preset [::avrin::fixture::preset_vctrl $corner $band $ftarget [dict get $search vmid] [dict get $search f_hz]]
 set vpre [dict get $preset vctrl]
 puts "band = $band"
+puts "search_vmid = [dict get $search vmid]"
+puts "search_count = [dict get $search count]"
+puts "note: band search at vmid [format %.4f [dict get $search vmid]] V, counts over [dict get $search window] reference cycles (code count ...): [dict get $search tried]; candidates k_lo [expr {[dict get $search k_lo] eq {} ? {none} : [dict get $search k_lo]}], k_hi [expr {[dict get $search k_hi] eq {} ? {none} : [dict get $search k_hi]}]"
 puts "vpre = $vpre"
 puts "preset_check_ppm = [expr {([dict get $preset f_check] / $ftarget - 1) * 1e6}]"
 
 # ---- the PLL deck, with the reference's edges given as a list of rising-edge times ----
-proc pll_deck {corner band vpre rising tstop record rshunt} {
+proc pll_deck {corner band vpre thold rising tstop record rshunt} {
     # RECORD: the file that a batch run writes its waveforms to; "steps" for the main run, which the
-    # bench runs in steps and whose .control section then runs nothing itself.
+    # bench runs in steps and whose .control section then runs nothing itself. THOLD: the time hold
+    # falls (the middle of its edge); empty: hold high throughout.
     global root M EDGE RSRC TMAX CLOCK_ROOT_F tref
     set vdd [dict get $corner vdd]
     # Reference edges: a PWL of 25 ps ramps between 0 and vdd at each listed rising edge, falling half a
@@ -83,8 +98,13 @@ proc pll_deck {corner band vpre rising tstop record rshunt} {
         "vref ref_src 0 PWL([join $pwl { }])" "rref ref_src ref_a $RSRC" \
         "xrefb1 0 vdd_b ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd_b ref_b ref BUFx4_ASAP7_75t_R" \
         "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
-        "* static inputs held at a rail through 1 kOhm, as the logic would hold them: en high, hold low, band, M" \
-        [::avrin::fixture::tie en 1 vdd_b] [::avrin::fixture::tie hold 0 vdd_b]]
+        "* hold from the logic through 1 kOhm: high from the start (band search: vctrl tied to vmid, the PFD" \
+        "* held clear), falling with a 25 ps edge" \
+        [expr {$thold eq "" ? "vhold hold_src 0 $vdd"
+               : "vhold hold_src 0 PWL(0 $vdd [expr {$thold - $EDGE / 1.6}] $vdd [expr {$thold + $EDGE / 1.6}] 0)"}] \
+        "rtie_hold hold_src hold 1k" "cw_hold hold 0 {cwire}" \
+        "* static inputs held at a rail through 1 kOhm, as the logic would hold them: en high, band, M" \
+        [::avrin::fixture::tie en 1 vdd_b]]
     foreach name {b0 b1 b2 b3} bit $bits { lappend lines [::avrin::fixture::tie $name $bit vdd_b] }
     foreach name {m0 m1 m2 m3} bit $mbits { lappend lines [::avrin::fixture::tie $name $bit vdd_b] }
     lappend lines "xpll vdd_pll 0 ref en hold b0 b1 b2 b3 m0 m1 m2 m3 clk_out fb wide pll" \
@@ -93,15 +113,10 @@ proc pll_deck {corner band vpre rising tstop record rshunt} {
         "xfbl 0 vdd_b fb fb_logic INVx1_ASAP7_75t_R" "xwidel 0 vdd_b wide wide_logic INVx1_ASAP7_75t_R" \
         "cw_clk_out clk_out 0 {cwire}" "cw_fb fb 0 {cwire}" "cw_wide wide 0 {cwire}" "cw_root root 0 {cwire}" \
         "cw_fbl fb_logic 0 {cwire}" "cw_widel wide_logic 0 {cwire}" \
-        "* start: the loop filter's nodes at the preset, the ring given a push so that it starts at once" \
+        "* start: the loop filter's nodes at the preset, the ring given a push so that it starts at once;" \
+        "* no .ic on the PFD: hold, its clr, holds both flip-flops clear from the operating point on" \
         [::avrin::fixture::loop_filter_ic xpll.xlf $vpre] \
         ".ic v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.3}" \
-        "* the PFD starts with both flip-flops clear (y nodes high), as it is after a reference edge and a" \
-        "* divided edge: out of a free operating point it came up with up or dn high and ran the pump for" \
-        "* the nanoseconds until the first edge (docs/failures/loop-preset.md). 30 mV short of the rail:" \
-        "* an .ic at a device's own source rail left that device's internal nodes singular." \
-        [expr {"pfd" in $::avrin::fixture::bhv ? "* the behavioural PFD starts clear: its flip-flops have ic=0 (model/bhv_pfd.sp)"
-               : ".ic v(xpll.xpfd.yu)={vdd-0.03} v(xpll.xpfd.yd)={vdd-0.03}"}] \
         "* the reference chain starts low (the source's first value): a first guess for the operating" \
         "* point, without which it failed at ss_hot (docs/failures/loop-op.md)" \
         ".nodeset v(ref_a)=0 v(ref_b)=0 v(ref)=0" \
@@ -117,47 +132,44 @@ proc pll_deck {corner band vpre rising tstop record rshunt} {
 }
 
 # ---- 3: where the divided clock's first edge falls with no reference edge yet ----
-# A short run of the whole PLL with the reference held low gives the divided clock's first edges; the
-# reference's first edge is then placed PHASE_STEP ahead of one at the PFD's inputs. The PFD starts
-# clear (.ic above), so the pump is off until the first comparison; the run also shows the charge left
-# on C1 by then (start_charge_mv: C1 at the first reference edge's time against vpre), as a check of
-# that clear start (docs/failures/loop-preset.md).
+# A short run of the whole PLL with the reference held low and hold high throughout gives the divided
+# clock's first edges. The reference's first edge is placed PHASE_STEP ahead of the first of them that
+# leaves room for hold: high HOLD_MIN at least, falling HOLD_LEAD before that reference edge reaches the
+# PFD. Until hold falls the main run is this run, and HOLD_LEAD is under a divided period less the step,
+# so the divided edge before it falls within hold and is not compared.
 proc pre_run {name vstart} {
-    global dir corner band vdd PHASE_STEP EDGE path
+    global dir corner band vdd PHASE_STEP EDGE HOLD_LEAD HOLD_MIN path
     set data [file join $dir $name.dat]
-    ::avrin::fixture::run_shunted $dir $name [list pll_deck $corner $band $vstart {} 12e-9 $data]
+    ::avrin::fixture::run_shunted $dir $name [list pll_deck $corner $band $vstart {} {} 12e-9 $data]
     set wave [::avrin::meas::read_wrdata $data]
     set time [dict get $wave time]
     set fb_edges [::avrin::meas::edges $time [dict get $wave v(fb)] [expr {$vdd / 2}] rise]
     if {[llength $fb_edges] == 0} { error "$name: the divided clock gave no edge in the first 12 ns: the ring or the divider did not start" }
-    # The first fb edge that leaves room for the reference chain's delay and the edge itself.
     set first ""
-    foreach t $fb_edges { if {$t - $PHASE_STEP - $path > 4 * $EDGE} { set first $t; break } }
-    if {$first eq ""} { error "$name: no divided-clock edge in the first 12 ns leaves room for the reference's first edge" }
-    set t0 [expr {$first - $PHASE_STEP - $path}]
-    # the PFD's state just after the start
-    set t_state [expr {10 * $EDGE}]
-    set state 0
-    if {[::avrin::meas::sample_at $time [dict get $wave v(xpll.up)] $t_state] > $vdd / 2} { incr state 1 }
-    if {[::avrin::meas::sample_at $time [dict get $wave v(xpll.dn)] $t_state] > $vdd / 2} { incr state 2 }
-    return [dict create first $first t0 $t0 n1_t0 [::avrin::meas::sample_at $time [dict get $wave v(xpll.xlf.n1)] $t0] state $state]
+    foreach t $fb_edges {
+        if {$t - $PHASE_STEP - $HOLD_LEAD >= $HOLD_MIN && $t - $PHASE_STEP - $path > 4 * $EDGE} { set first $t; break }
+    }
+    if {$first eq ""} { error "$name: no divided-clock edge in the first 12 ns leaves room for hold and the reference's first edge" }
+    return [dict create first $first t0 [expr {$first - $PHASE_STEP - $path}] thold [expr {$first - $PHASE_STEP - $HOLD_LEAD}]]
 }
 set path [::avrin::fixture::reference_path_delay $corner]
 set pre [pre_run pll_pre $vpre]
 set t0 [dict get $pre t0]
-puts "pfd_start_state = [dict get $pre state]"
-puts "start_charge_mv = [expr {([dict get $pre n1_t0] - $vpre) * 1e3}]"
+set thold [dict get $pre thold]
+# the first reference edge at the PFD's input
+set t_pfd [expr {$t0 + $path}]
+puts "hold_ns = [expr {$thold * 1e9}]"
 puts "first_fb_ns = [expr {[dict get $pre first] * 1e9}]"
 
 # ---- 4: the main run, in steps ----
 # The deck holds the longest run: SETTLE_NS and WINDOW + 1 reference cycles more. ngspice runs it in
 # steps of STEP_CYCLES reference cycles; after each, the bench reads the reference and divided edges so
 # far and ::avrin::meas::run_end decides where the run may end:
-#   settled: WINDOW cycles in a row within SETTLE_TOL peak to peak; the run goes on WINDOW cycles more,
-#            and those last WINDOW cycles are judged;
-#   lost:    a cycle slip; the run goes on until it holds WINDOW cycles at least, and the last WINDOW,
-#            which hold the slip or follow it, are judged (from a preset a fraction of a percent off
-#            and a 300 ps step, a loop that slips has not held lock);
+#   settled: SETTLE_RUN cycles in a row within SETTLE_TOL peak to peak; the run goes on WINDOW cycles
+#            more, and those last WINDOW cycles are judged;
+#   lost:    a cycle slip; the run ends there, and the cycles up to the slip (the last WINDOW of them,
+#            or all if fewer), which hold it, are judged (from a preset a fraction of a percent off and
+#            a 300 ps step, a loop that slips has not held lock: its wander is about a period);
 #   neither by SETTLE_NS: the longest run, whose last WINDOW cycles are judged.
 # Stopping is all the steps change: ngspice resumes each step from the state it halted in.
 set ncycles [expr {int(ceil($SETTLE_NS * 1e-9 / $tref)) + $WINDOW + 1}]
@@ -187,7 +199,7 @@ proc loop_pairs {time ref fb} {
 }
 set cpu0 [::avrin::ng::cpu_s]
 set t_next [expr {$t0 + $STEP_CYCLES * $tref}]
-set h [::avrin::fixture::run_shunted $dir pll_main [list pll_deck $corner $band $vpre $rising $tstop steps] {} \
+set h [::avrin::fixture::run_shunted $dir pll_main [list pll_deck $corner $band $vpre $thold $rising $tstop steps] {} \
            [list first_step $t_next]]
 ::avrin::ng::command $h "set wr_singlescale"
 ::avrin::ng::command $h "set wr_vecnames"
@@ -201,7 +213,7 @@ while {1} {
     set tlast [lindex $time end]
     if {$t_end ne "" && $tlast >= $t_end} break
     if {$t_end eq "" && ![catch {loop_pairs $time [dict get $wave v(ref)] [dict get $wave v(fb)]} pairs]
-        && ![catch {::avrin::meas::run_end $pairs $tlast $WINDOW $SETTLE_TOL} v]} {
+        && ![catch {::avrin::meas::run_end $pairs $tlast $WINDOW $SETTLE_TOL $SETTLE_RUN} v]} {
         if {[dict get $v state] ne "settling"} {
             set verdict $v
             # a quarter period past the last needed cycle's end: that cycle's divided edge is in
@@ -243,21 +255,39 @@ set fh [open [file join $dir loop_phase.csv] w]
 puts $fh "t_ref_s,phase_error_s"
 foreach pair $pairs { puts $fh [join $pair ,] }
 close $fh
-if {[llength $errors] < $WINDOW} { error "only [llength $errors] reference cycles were paired; $WINDOW are judged" }
-set tw0 [lindex $pairs end-[expr {$WINDOW - 1}] 0]
-set tw1 [expr {$tw0 + $WINDOW * $tref}]
+# The cycles judged: the last WINDOW; after a slip, where the run ended, those up to it if fewer.
+set judged $WINDOW
+if {[dict get $verdict state] eq "lost" && [llength $errors] < $WINDOW} { set judged [llength $errors] }
+if {[llength $errors] < $judged || $judged < 2} { error "only [llength $errors] reference cycles were paired; $judged are judged" }
+set tw0 [lindex $pairs end-[expr {$judged - 1}] 0]
+set tw1 [expr {$tw0 + $judged * $tref}]
 if {$tw1 > [lindex $time end]} { set tw1 [lindex $time end] }
 puts "in_lock = $in_lock"
+# The start, from the main run: up and dn from just after the operating point until the first reference
+# edge reaches the PFD (both low: a clear start), and C1 and vctrl there against the preset.
+set state 0
+foreach node {v(xpll.up) v(xpll.dn)} bit {1 2} {
+    foreach t $time v [dict get $wave $node] {
+        if {$t >= $t_pfd - 2 * $EDGE} break
+        if {$t >= 10 * $EDGE && $v > $half} { incr state $bit; break }
+    }
+}
+puts "pfd_start_state = $state"
+puts "start_charge_mv = [expr {([::avrin::meas::sample_at $time [dict get $wave v(xpll.xlf.n1)] $t_pfd] - $vpre) * 1e3}]"
+puts "start_vctrl_mv = [expr {([::avrin::meas::sample_at $time [dict get $wave v(xpll.vctrl)] $t_pfd] - $vpre) * 1e3}]"
+puts "first_error_ps = [expr {[lindex $pairs 0 1] * 1e12}]"
 if {[dict get $verdict state] eq "settled"} {
     puts "settle_ns = [expr {([lindex $pairs [dict get $verdict index] 0] - $t0) * 1e9}]"
 } elseif {[dict get $verdict state] eq "lost"} {
     puts "lost_ns = [expr {([lindex $pairs [dict get $verdict index] 0] - $t0) * 1e9}]"
-    puts "note: the divided clock slipped a cycle [expr {round(([lindex $pairs [dict get $verdict index] 0] - $t0) * 1e9)}] ns after the step: the loop did not hold lock"
+    puts "note: the divided clock slipped a cycle [expr {round(([lindex $pairs [dict get $verdict index] 0] - $t0) * 1e9)}] ns after the step: the loop did not hold lock; the run ended there"
+    if {$judged < $WINDOW} { puts "note: the figures are over the $judged reference cycles up to the slip, not $WINDOW" }
 } else {
-    puts "note: the phase error never stayed within [expr {$SETTLE_TOL * 1e12}] ps peak to peak for $WINDOW cycles in $SETTLE_NS ns"
+    puts "note: the phase error never stayed within [expr {$SETTLE_TOL * 1e12}] ps peak to peak for $SETTLE_RUN cycles in $SETTLE_NS ns"
 }
-puts "wander_ps = [expr {[::avrin::meas::wander $errors $WINDOW] * 1e12}]"
-puts "static_phase_ps = [expr {[::avrin::meas::static_phase $errors $WINDOW] * 1e12}]"
+puts "judged_cycles = $judged"
+puts "wander_ps = [expr {[::avrin::meas::wander $errors $judged] * 1e12}]"
+puts "static_phase_ps = [expr {[::avrin::meas::static_phase $errors $judged] * 1e12}]"
 puts "fout_ppm = [::avrin::meas::fout_ppm $out_rise $tw0 $tw1 $ftarget]"
 puts "spur_dbc = [::avrin::meas::spur_dbc $out_rise $tw0 $tw1 $FREF $ftarget]"
 puts "power_mw = [::avrin::meas::mean_power $time [dict get $wave i(vpll)] $vdd $tw0 $tw1]"

@@ -6,6 +6,7 @@ S {}
 E {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=fb}
+C {devices/ipin.sym} -400 60 0 0 {name=p10 lab=clr}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=up}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=upb}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=dn}
@@ -196,7 +197,7 @@ C {devices/lab_pin.sym} 740 800 0 1 {name=l144 lab=vss}
 C {nfet.sym} 960 800 0 0 {name=N37 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 980 770 0 1 {name=l145 lab=rst}
 C {devices/lab_pin.sym} 940 800 0 0 {name=l146 lab=rstn}
-C {devices/lab_pin.sym} 980 830 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 980 830 0 1 {name=l147 lab=rs_n}
 C {devices/lab_pin.sym} 980 800 0 1 {name=l148 lab=vss}
 C {pfet.sym} 1200 800 0 0 {name=N38 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l149 lab=rst}
@@ -726,11 +727,37 @@ C {devices/lab_pin.sym} 1440 3880 0 0 {name=l544 lab=vss}
 C {devices/capa.sym} 1680 3850 0 0 {name=CW48 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1680 3820 0 0 {name=l545 lab=g5_p}
 C {devices/lab_pin.sym} 1680 3880 0 0 {name=l546 lab=vss}
+C {nfet.sym} 0 3990 0 0 {name=N120 model=nmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} 20 3960 0 1 {name=l547 lab=rs_n}
+C {devices/lab_pin.sym} -20 3990 0 0 {name=l548 lab=clrb}
+C {devices/lab_pin.sym} 20 4020 0 1 {name=l549 lab=vss}
+C {devices/lab_pin.sym} 20 3990 0 1 {name=l550 lab=vss}
+C {pfet.sym} 240 3990 0 0 {name=N121 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 260 4020 0 1 {name=l551 lab=rst}
+C {devices/lab_pin.sym} 220 3990 0 0 {name=l552 lab=clrb}
+C {devices/lab_pin.sym} 260 3960 0 1 {name=l553 lab=vdd}
+C {devices/lab_pin.sym} 260 3990 0 1 {name=l554 lab=vdd}
+C {nfet.sym} 480 3990 0 0 {name=N122 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 500 3960 0 1 {name=l555 lab=clrb}
+C {devices/lab_pin.sym} 460 3990 0 0 {name=l556 lab=clr}
+C {devices/lab_pin.sym} 500 4020 0 1 {name=l557 lab=vss}
+C {devices/lab_pin.sym} 500 3990 0 1 {name=l558 lab=vss}
+C {pfet.sym} 720 3990 0 0 {name=N123 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 740 4020 0 1 {name=l559 lab=clrb}
+C {devices/lab_pin.sym} 700 3990 0 0 {name=l560 lab=clr}
+C {devices/lab_pin.sym} 740 3960 0 1 {name=l561 lab=vdd}
+C {devices/lab_pin.sym} 740 3990 0 1 {name=l562 lab=vdd}
+C {devices/capa.sym} 960 3990 0 0 {name=CW49 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 960 3960 0 0 {name=l563 lab=rs_n}
+C {devices/lab_pin.sym} 960 4020 0 0 {name=l564 lab=vss}
+C {devices/capa.sym} 1200 3990 0 0 {name=CW50 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1200 3960 0 0 {name=l565 lab=clrb}
+C {devices/lab_pin.sym} 1200 4020 0 0 {name=l566 lab=vss}
 T {u flip-flop (D = 1), static: xu = !(rst | ref&xun) arms it while ref is low;} -400 4100 0 0 0.3 0.3 {}
 T {yu = !(xu & (ref | qu)) sets qu at ref rising, holds it, clears it when rst lowers xu} -400 4130 0 0 0.3 0.3 {}
 T {d flip-flop (D = 1), static: xd = !(rst | fb&xdn) arms it while fb is low;} -400 4160 0 0 0.3 0.3 {}
 T {yd = !(xd & (fb | qd)) sets qd at fb rising, holds it, clears it when rst lowers xd} -400 4190 0 0 0.3 0.3 {}
-T {reset: rst = qu & qd (NAND2 + inverter); its loop delay sets the lock pulse width} -400 4220 0 0 0.3 0.3 {}
+T {reset: rst = qu & qd | clr = NAND2(rstn = NAND2(qu, qd), clrb); its loop delay sets the lock pulse width} -400 4220 0 0 0.3 0.3 {}
 T {up = qu through two inverters; upb = not qu through an always-on pass gate and one inverter (matched delay)} -400 4250 0 0 0.3 0.3 {}
 T {dn = qd through two inverters; dnb = not qd through an always-on pass gate and one inverter (matched delay)} -400 4280 0 0 0.3 0.3 {}
 T {wide: orv = up | dn; ord = orv delayed by six capacitor-loaded inverters (about 150 ps);} -400 4310 0 0 0.3 0.3 {}
@@ -738,3 +765,11 @@ T {s = orv & ord is high only when a pulse outlasts the delay; it sets a latch (
 T {clear pulse cl = refd & !refdd, about 45 ps wide (tt), about 60 ps after the ref rising edge} -400 4370 0 0 0.3 0.3 {}
 T {dummy load on fb: one inverter, as ref carries the clear chain first inverter} -400 4400 0 0 0.3 0.3 {}
 T {latch: wb = !(s | w & cln): set by s, held while cln is high, cleared by the pulse (set wins)} -400 4430 0 0 0.3 0.3 {}
+T {clear: clr high holds rst high, so both flip-flops stay clear (up, dn low) whatever ref and fb do;} -400 4460 0 0 0.3 0.3 {}
+T {released on a low clock, a flip-flop arms at once; on a high one it arms at that clock's fall (no false edge)} -400 4490 0 0 0.3 0.3 {}
+T {N38 (pmos, 2 fins, gate rstn): the lock pulses' edge (rst rising), as the inverter it replaces} -400 4520 0 0 0.3 0.3 {}
+T {N121 (pmos, 1 fin, gate clrb): holds rst high under clr, a static job: the least fin, the least drain load on rst} -400 4550 0 0 0.3 0.3 {}
+T {N37 (nmos, 2 fins, gate rstn): as before, so rstn's load and the NAND's fall (the lock pulses' path) are unchanged} -400 4580 0 0 0.3 0.3 {}
+T {N120 (nmos, 4 fins, gate clrb, on at vss below N37): static, so its size costs no speed; twice N37's fins keep the} -400 4610 0 0 0.3 0.3 {}
+T {release (rst falling, after both q fall) at about 1.5 x the inverter's fall time, off the pulses' path} -400 4640 0 0 0.3 0.3 {}
+T {N122/N123 (1 fin each): clrb = !clr; clr moves once, at hold's fall: the least load on the pll's hold net} -400 4670 0 0 0.3 0.3 {}

@@ -1,7 +1,8 @@
 * bhv_pfd: behavioural tri-state phase-frequency detector, the ports of the transistor pfd (XSPICE logic).
 *
-*   ref rising -> up = 1;  fb rising -> dn = 1;  up & dn -> both cleared after trst + tcq
-*   (a reset pulse of about trst + tcq = 40 ps in lock: no dead zone)
+*   ref rising -> up = 1;  fb rising -> dn = 1;  up & dn -> both cleared after trst + 1 ps + tcq
+*   (a reset pulse of about trst + 1 ps + tcq = 41 ps in lock: no dead zone)
+*   clr high -> both held clear (rst = up & dn | clr, the 1 ps the OR's), as the transistor pfd's clr
 *   wide: set while up or dn has been high longer than twide (150 ps, the lock window),
 *         cleared by the next ref rising edge (a D flip-flop clocked by ref with D = 0)
 *   upb, dnb: complements, same delay.
@@ -9,8 +10,8 @@
 * Inputs are read at half the supply (adc_bridge, which is late by up to one time step: run with a
 * max step of 0.8 ps; no unknown band between in_low and in_high). Every gate and bridge has its delay given (XSPICE defaults to 1 ns). Outputs are
 * driven from vss to vdd with edges of tedge. Thresholds and levels use the corner's .param vdd.
-.subckt bhv_pfd ref fb up upb dn dnb wide vdd vss trst=30p tcq=10p twide=150p tedge=10p
-Ain [ref fb] [dref dfb] bhv_pfd_adc
+.subckt bhv_pfd ref fb clr up upb dn dnb wide vdd vss trst=30p tcq=10p twide=150p tedge=10p
+Ain [ref fb clr] [dref dfb dclr] bhv_pfd_adc
 .model bhv_pfd_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 Aone one bhv_pfd_one
 .model bhv_pfd_one d_pullup(load=0)
@@ -21,8 +22,9 @@ Aup one dref NULL rst qup qupb bhv_pfd_ff
 Adn one dfb NULL rst qdn qdnb bhv_pfd_ff
 .model bhv_pfd_ff d_dff(clk_delay={tcq} set_delay={tcq} reset_delay={tcq} rise_delay=1p
 + fall_delay=1p ic=0)
-* reset: AND of both, delayed by trst
-Arst [qup qdn] rst bhv_pfd_and_rst
+* reset: AND of both, delayed by trst, or clr
+Arst [qup qdn] rsta bhv_pfd_and_rst
+Arclr [rsta dclr] rst bhv_pfd_or
 .model bhv_pfd_and_rst d_and(rise_delay={trst} fall_delay=1e-12)
 * wide: up or dn still high twide after it rose
 Adlu qup qupd bhv_pfd_dly

@@ -11,11 +11,14 @@
 * vdd - I*R/2), so a step of vdd moves vctrl and the outputs together and leaves the varactors' bias still.
 * Two out_buffers sit on the ring: one drives clk_out (the tile's clock root), one the divider, so the
 * clock root's load does not move the divider's edges.
+* hold also clears the PFD (its clr): while the logic holds vctrl at vmid (band search) both of the
+* PFD's flip-flops are held clear and the pump is off, so when hold falls the loop starts from a clear
+* PFD, its first comparison made on the first reference and divided edges that follow.
 * Each net between the instances carries {cwire} once, here, where it is local; the ports' nets are
 * loaded by the level above.
 .subckt pll vdd vss ref en hold b0 b1 b2 b3 m0 m1 m2 m3 clk_out fb wide
 xbias en vbn vbp vmid vdd vss bias_cgm
-xpfd ref fb up upb dn dnb wide vdd vss pfd
+xpfd ref fb hold up upb dn dnb wide vdd vss pfd
 xcp up upb dn dnb vbn vbp icp vdd vss charge_pump
 xlf icp vctrl hold vmid vdd vss loop_filter
 xvco vctrl b0 b1 b2 b3 vbn outp outn vdd vss vco

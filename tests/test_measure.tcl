@@ -283,29 +283,39 @@ set decay {}; set e 300e-12
 for {set k 0} {$k < 40} {incr k} { lappend decay $e; set e [expr {$e / 2}] }
 set dp [mkpairs $decay]
 set tl [expr {1e-9 + 40 * $cyc}]
-# errors within 1 ps from cycle 9 (300/512 = 0.59 ps), so settled at 8 with N = 4, TOL 1.2 ps
-check "run_end: a decaying run settles where settled_index says" { expr {[dict get [run_end $dp $tl 4 1.2e-12] state] eq "settled" && [dict get [run_end $dp $tl 4 1.2e-12] index] == [settled_index $dp 1.2e-12 4]} }
-check "run_end: settled needs N cycles after the settled N" { set r [run_end $dp $tl 4 1.2e-12]; expr {[dict get $r need] == [dict get $r index] + 7} }
-check "run_end: a tighter band settles later" { expr {[dict get [run_end $dp $tl 4 0.1e-12] index] > [dict get [run_end $dp $tl 4 1.2e-12] index]} }
-check "run_end: too few cycles is still settling" { expr {[dict get [run_end [lrange $dp 0 5] $tl 8 1e-12] state] eq "settling"} }
+# Errors 300, 150, 75, ... ps: S cycles from i lie within e_i (1 - 2^-(S-1)) peak to peak. With TOL
+# 1.2 ps: S = 4 from cycle 8 (1.17 ps x 7/8 = 1.03), not 7 (2.34 x 7/8 = 2.05); S = 2 from cycle 7
+# (2.34 / 2 = 1.17), not 6 (4.69 / 2); S = 8 from cycle 8 (1.17 x 127/128 = 1.16).
+check "run_end: a decaying run settles at cycle 8 (S = 4, TOL 1.2 ps), as settled_index says" { set r [run_end $dp $tl 6 1.2e-12 4]; expr {[dict get $r state] eq "settled" && [dict get $r index] == 8 && [settled_index $dp 1.2e-12 4] == 8} }
+check "run_end: settled needs the S cycles and N more (8 + 4 + 6 - 1 = 17)" { expr {[dict get [run_end $dp $tl 6 1.2e-12 4] need] == 17} }
+check "run_end: N 8, S 2: settled at 7, need 7 + 2 + 8 - 1 = 16" { set r [run_end $dp $tl 8 1.2e-12 2]; expr {[dict get $r index] == 7 && [dict get $r need] == 16} }
+check "run_end: N 2, S 8 (the other order): settled at 8, need 8 + 8 + 2 - 1 = 17" { set r [run_end $dp $tl 2 1.2e-12 8]; expr {[dict get $r index] == 8 && [dict get $r need] == 17} }
+check "run_end: a band twice as wide (2.4 ps, S = 4) settles a cycle sooner, at 7" { expr {[dict get [run_end $dp $tl 6 2.4e-12 4] index] == 7} }
+check "run_end: a tighter band settles later" { expr {[dict get [run_end $dp $tl 6 0.1e-12 4] index] > [dict get [run_end $dp $tl 6 1.2e-12 4] index]} }
+check "run_end: settling is judged on S cycles, not N (14 cycles kept, N = 32, S = 4)" { expr {[dict get [run_end [lrange $dp 0 13] $tl 32 1.2e-12 4] state] eq "settled"} }
+check "run_end: fewer than S settled cycles is still settling" { expr {[dict get [run_end [lrange $dp 0 9] $tl 6 1.2e-12 4] state] eq "settling"} }
+check "run_end: too few cycles is still settling" { expr {[dict get [run_end [lrange $dp 0 5] $tl 8 1e-12 8] state] eq "settling"} }
 set slip {100e-12 300e-12 800e-12 1500e-12 1900e-12 -1800e-12 -1200e-12 -500e-12 200e-12 900e-12}
-check "run_end: a slip is found at its cycle" { set r [run_end [mkpairs $slip] $tl 4 1e-12]; expr {[dict get $r state] eq "lost" && [dict get $r index] == 5} }
-check "run_end: lost needs N cycles at least" { expr {[dict get [run_end [mkpairs $slip] $tl 8 1e-12] need] == 8} }
-check "run_end: lost late needs up to the slip" { expr {[dict get [run_end [mkpairs $slip] $tl 3 1e-12] need] == 5} }
+check "run_end: a slip is found at its cycle" { set r [run_end [mkpairs $slip] $tl 4 1e-12 4]; expr {[dict get $r state] eq "lost" && [dict get $r index] == 5} }
+check "run_end: lost ends at the slip, N = 32 or not" { expr {[dict get [run_end [mkpairs $slip] $tl 32 1e-12 8] need] == 5 && [dict get [run_end [mkpairs $slip] $tl 3 1e-12 2] need] == 5} }
 set neg {}; foreach e $slip { lappend neg [expr {-$e}] }
-check "run_end: a slip of the other sign" { set r [run_end [mkpairs $neg] $tl 4 1e-12]; expr {[dict get $r state] eq "lost" && [dict get $r index] == 5} }
-check "run_end: a slip later is found later" { set r [run_end [mkpairs [concat {0 0 0 0} $slip]] $tl 4 1e-12]; expr {[dict get $r index] == 9} }
-check "run_end: a slip wins over a settled stretch after it" { expr {[dict get [run_end [mkpairs [concat $slip [lrepeat 20 0.0]]] $tl 4 1e-12] state] eq "lost"} }
-check "run_end: a jump under half a period is no slip" { expr {[dict get [run_end [mkpairs {0 1.9e-9 0 0 0 0}] $tl 4 1e-12] state] ne "lost"} }
+check "run_end: a slip of the other sign" { set r [run_end [mkpairs $neg] $tl 4 1e-12 4]; expr {[dict get $r state] eq "lost" && [dict get $r index] == 5 && [dict get $r need] == 5} }
+check "run_end: a slip later is found later" { set r [run_end [mkpairs [concat {0 0 0 0} $slip]] $tl 4 1e-12 8]; expr {[dict get $r index] == 9 && [dict get $r need] == 9} }
+check "run_end: a slip wins over a settled stretch after it" { expr {[dict get [run_end [mkpairs [concat $slip [lrepeat 20 0.0]]] $tl 4 1e-12 4] state] eq "lost"} }
+check "run_end: a slip wins over a settled stretch before it" { set r [run_end [mkpairs [concat [lrepeat 10 0.0] $slip]] $tl 32 1e-12 8]; expr {[dict get $r state] eq "lost" && [dict get $r index] == 15} }
+check "run_end: a jump under half a period is no slip" { expr {[dict get [run_end [mkpairs {0 1.9e-9 0 0 0 0}] $tl 4 1e-12 4] state] ne "lost"} }
 # the last pair, within half a period of the data's end, is left out: a false jump there is no slip
 set tail [mkpairs [concat [lrepeat 10 0.0] {-3.9e-9}]]
-check "run_end: a pair near the data's end is left out" { expr {[dict get [run_end $tail [expr {[lindex $tail end 0] + 1e-9}] 4 1e-12] state] eq "settled"} }
-check "run_end: the same pair well before the end is a slip" { expr {[dict get [run_end $tail [expr {[lindex $tail end 0] + 3e-9}] 4 1e-12] state] eq "lost"} }
-fails "run_end: fewer than 2 pairs" { run_end [lrange $dp 0 0] $tl 4 1e-12 }
-fails "run_end: a garbled pair" { run_end [lreplace $dp 3 3 {x 1}] $tl 4 1e-12 }
-fails "run_end: a pair of three" { run_end [lreplace $dp 3 3 {1 2 3}] $tl 4 1e-12 }
-fails "run_end: TLAST not a number" { run_end $dp soon 4 1e-12 }
-fails "run_end: N below 2" { run_end $dp $tl 1 1e-12 }
+check "run_end: a pair near the data's end is left out" { expr {[dict get [run_end $tail [expr {[lindex $tail end 0] + 1e-9}] 4 1e-12 4] state] eq "settled"} }
+check "run_end: the same pair well before the end is a slip" { expr {[dict get [run_end $tail [expr {[lindex $tail end 0] + 3e-9}] 4 1e-12 4] state] eq "lost"} }
+fails "run_end: fewer than 2 pairs" { run_end [lrange $dp 0 0] $tl 4 1e-12 4 }
+fails "run_end: a garbled pair" { run_end [lreplace $dp 3 3 {x 1}] $tl 4 1e-12 4 }
+fails "run_end: a pair of three" { run_end [lreplace $dp 3 3 {1 2 3}] $tl 4 1e-12 4 }
+fails "run_end: TLAST not a number" { run_end $dp soon 4 1e-12 4 }
+fails "run_end: N below 2" { run_end $dp $tl 1 1e-12 4 }
+fails "run_end: S below 2" { run_end $dp $tl 4 1e-12 1 }
+fails "run_end: S garbled" { run_end $dp $tl 4 1e-12 eight }
+fails "run_end: S missing" { run_end $dp $tl 4 1e-12 } "wrong # args*"
 fails "wander element of three numbers" { wander [lreplace $ramp end end {1 2 3}] 32 }
 
 # ---- fout_ppm: rising edges of a clock 50 ppm fast, after 100 periods 1000 ppm slow ----

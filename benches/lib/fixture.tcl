@@ -128,22 +128,143 @@ proc ::avrin::fixture::frequency {corner band vctrl} {
     return [dict get $figures f_hz]
 }
 
-# Binary search of the band, as the logic's band search: the frequency rises with the code. Returns
-# {band B f_hz F}: of the codes tried, the one whose frequency at VCTRL lies nearest FTARGET.
-proc ::avrin::fixture::band_search {corner ftarget vctrl} {
-    set code 8
-    set tried {}
-    for {set step 4} {$step >= 1} {set step [expr {$step / 2}]} {
-        set f [frequency $corner $code $vctrl]
-        dict set tried $code $f
-        set code [expr {$f < $ftarget ? $code + $step : $code - $step}]
+# ---- The band search, by the logic's rule ----
+# The rule and its numbers are the logic's (rtl/avrin_params.svh, its `localparam int NAME = value;`
+# lines, read here, never copied): with hold high, vctrl sits at the bias's vmid; the logic counts the
+# divided clock's rising edges over SEARCH_WINDOW reference cycles, C = floor(W f / (N x 250 MHz))
+# (W = SEARCH_WINDOW, f the ring's frequency); a code is slow when C < W. A successive-approximation
+# search over the four bits, most significant first, keeps a trial code when it is slow, giving k_s, the
+# highest slow code. The candidates: k_hi = k_s + 1 (fast or equal at vmid: the loop pulls vctrl down,
+# into the steep part of the tuning curve) and k_lo = k_s (slow: the loop pulls vctrl up, into the flat
+# part). k_hi is chosen iff (C_hi - W) x BAND_UP_PCT <= (W - C_lo) x BAND_DOWN_PCT; where only one
+# exists (every code slow: k_lo = 15; code 0 already fast: k_hi = 0), that one. The choice holds the
+# target iff (C_hi - W) x 100 < BAND_DOWN_PCT x W (k_hi) or (W - C_lo) x 100 < BAND_UP_PCT x W (k_lo);
+# otherwise calibration has failed, and the loop bench can't run.
+
+# The logic's numbers from FILE: a dict NAME -> integer of its `localparam int NAME = value;` lines.
+# Refused: a missing file, a localparam line that does not parse, a name given twice, and a file without
+# SEARCH_WINDOW, BAND_DOWN_PCT or BAND_UP_PCT or with one of them not positive.
+proc ::avrin::fixture::read_params {file} {
+    if {![file readable $file]} { error "the logic's parameters $file can't be read" }
+    set fh [open $file]; set text [read $fh]; close $fh
+    set params [dict create]
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {![regexp {^\s*localparam\M} $line]} continue
+        if {![regexp {^\s*localparam\s+int\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([0-9]+)\s*;\s*(//.*)?$} $line -> name value]} {
+            error "$file: line $n is a localparam that does not parse as `localparam int NAME = value;`: [string trim $line]"
+        }
+        if {[dict exists $params $name]} { error "$file: $name is given twice" }
+        dict set params $name [scan $value %d]
     }
-    if {![dict exists $tried $code]} { dict set tried $code [frequency $corner $code $vctrl] }
-    set best ""
-    dict for {code f} $tried {
-        if {$best eq "" || abs($f - $ftarget) < abs([dict get $tried $best] - $ftarget)} { set best $code }
+    foreach name {SEARCH_WINDOW BAND_DOWN_PCT BAND_UP_PCT} {
+        if {![dict exists $params $name]} { error "$file: no localparam $name" }
+        if {[dict get $params $name] <= 0} { error "$file: $name is not positive" }
     }
-    return [dict create band $best f_hz [dict get $tried $best]]
+    return $params
+}
+
+# The logic's count of divided edges over W reference cycles, for a ring at F where the target is
+# FTARGET = N x 250 MHz: floor(W F / FTARGET).
+proc ::avrin::fixture::search_count {f ftarget w} {
+    foreach x [list $f $ftarget] { if {![string is double -strict $x] || !($x > 0 && $x < Inf)} { error "search_count: '$x' is not a positive frequency" } }
+    if {![string is integer -strict $w] || $w <= 0} { error "search_count: W '$w' is not a positive integer" }
+    return [expr {int(floor($w * double($f) / $ftarget))}]
+}
+
+# The logic's search and choice, over codes 0..15, with COUNT a command prefix called with a code that
+# returns its count. PARAMS as read_params gives. Returns {band K count C tried {code C ...} k_lo K k_hi K}
+# (tried in the order counted; k_lo or k_hi empty where that candidate does not exist); an error
+# "calibration failed" where the choice does not hold the target.
+proc ::avrin::fixture::band_choice {count params} {
+    set w [dict get $params SEARCH_WINDOW]
+    set up [dict get $params BAND_UP_PCT]
+    set down [dict get $params BAND_DOWN_PCT]
+    set tried [dict create]
+    set get [list apply {{count tried code} {
+        upvar 1 $tried t
+        if {![dict exists $t $code]} {
+            set c [{*}$count $code]
+            if {![string is integer -strict $c] || $c < 0} { error "band_choice: the count of code $code is not a count: '$c'" }
+            dict set t $code $c
+        }
+        return [dict get $t $code]
+    }} $count tried]
+    set ks 0
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$ks | (1 << $bit)}]
+        if {[{*}$get $trial] < $w} { set ks $trial }
+    }
+    # k_s = 0 was never counted by the trials: code 0 may be fast as well
+    if {$ks == 0 && [{*}$get 0] >= $w} {
+        set k_lo {}; set k_hi 0
+    } elseif {$ks == 15} {
+        set k_lo 15; set k_hi {}
+    } else {
+        set k_lo $ks; set k_hi [expr {$ks + 1}]
+        {*}$get $k_hi
+    }
+    if {$k_lo eq ""} {
+        set band $k_hi
+    } elseif {$k_hi eq ""} {
+        set band $k_lo
+    } else {
+        set c_hi [dict get $tried $k_hi]; set c_lo [dict get $tried $k_lo]
+        set band [expr {($c_hi - $w) * $up <= ($w - $c_lo) * $down ? $k_hi : $k_lo}]
+    }
+    set c [dict get $tried $band]
+    if {$band eq $k_hi} {
+        set ok [expr {($c - $w) * 100 < $down * $w}]
+    } else {
+        set ok [expr {($w - $c) * 100 < $up * $w}]
+    }
+    if {!$ok} {
+        error "calibration failed: band $band counts $c of $w at vmid, beyond the pump's reach ([expr {$band eq $k_hi ? "fast; BAND_DOWN_PCT $down" : "slow; BAND_UP_PCT $up"}] %); counts [dict get $tried]"
+    }
+    return [dict create band $band count $c tried $tried k_lo $k_lo k_hi $k_hi]
+}
+
+# The bias's vmid at this corner (the level that hold ties vctrl to): bias_cgm alone on its supply, en
+# high through 1 kOhm, from its operating point, read at the end of a 5 ns run.
+proc ::avrin::fixture::vmid_deck {corner rshunt} {
+    set lines [list "* Avrin bias vmid at [dict get $corner corner]" \
+        ".include [dict get $corner header]" ".include [dict get $corner netlist]" {*}[model_includes] \
+        ".options method=trap rshunt=$rshunt" "vsup vdd 0 {vdd}" [tie en 1 vdd] \
+        "xbias en vbn vbp vmid vdd 0 [block bias_cgm]" \
+        "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" \
+        ".tran 10p 5n" ".meas tran vmid_v find v(vmid) at=5n"]
+    if {[model_control] ne ""} { lappend lines ".control" {*}[model_control] "run" ".endc" }
+    lappend lines ".end"
+    return [join $lines \n]
+}
+proc ::avrin::fixture::bias_vmid {corner} {
+    set figures [run_shunted [dict get $corner dir] vmid [list ::avrin::fixture::vmid_deck $corner]]
+    if {![dict exists $figures vmid_v]} { error "the vmid deck printed no vmid_v" }
+    return [dict get $figures vmid_v]
+}
+
+# The loop bench's band search, by the logic's rule (above), on the oscillator fixture with vctrl held
+# at the bias's vmid, the counts computed from the fixture's frequencies. PARAMS_FILE: the logic's
+# numbers. Returns band_choice's dict with vmid V, window W and f_hz (the chosen band's frequency at vmid).
+proc ::avrin::fixture::band_search {corner ftarget {params_file ""}} {
+    global root
+    if {$params_file eq ""} { set params_file [file join $root rtl avrin_params.svh] }
+    set params [read_params $params_file]
+    set vmid [bias_vmid $corner]
+    set w [dict get $params SEARCH_WINDOW]
+    set count [list apply {{corner vmid ftarget w code} {
+        set f [::avrin::fixture::frequency $corner $code $vmid]
+        set ::avrin::fixture::search_f($code) $f
+        return [::avrin::fixture::search_count $f $ftarget $w]
+    }} $corner $vmid $ftarget $w]
+    variable search_f
+    array unset search_f
+    set result [band_choice $count $params]
+    dict set result vmid $vmid
+    dict set result window $w
+    dict set result f_hz $search_f([dict get $result band])
+    return $result
 }
 
 # The control voltage where the parabola through three points (V, F: lists of three, V rising) reaches
@@ -184,13 +305,12 @@ proc ::avrin::fixture::parabola_root {v f ftarget} {
     error "parabola_root: no rising crossing of $ftarget within $lo .. $hi V (points $v, $f)"
 }
 
-# The control voltage for FTARGET in BAND: the parabola through fixture runs at mid control (FMID, the
-# band search's run) and 0.1 V either side, then one more run there and a Newton step with the
-# parabola's slope, held within the control range. Returns {vctrl V f_check F}: F is the run at the
-# parabola's root (the step from it is the last correction).
-proc ::avrin::fixture::preset_vctrl {corner band ftarget fmid} {
+# The control voltage for FTARGET in BAND: the parabola through fixture runs at VM (the band search's
+# control, vmid, where it ran FMID) and 0.1 V either side, then one more run there and a Newton step
+# with the parabola's slope, held within the control range. Returns {vctrl V f_check F}: F is the run
+# at the parabola's root (the step from it is the last correction).
+proc ::avrin::fixture::preset_vctrl {corner band ftarget vm fmid} {
     set vdd [dict get $corner vdd]
-    set vm [expr {$vdd / 2.0}]
     set va [expr {$vm - 0.1}]
     set vb [expr {$vm + 0.1}]
     set fa [frequency $corner $band $va]
@@ -215,7 +335,7 @@ proc ::avrin::fixture::reference_path_deck {corner rshunt} {
         "rref ref_src ref_a $RSRC" \
         "xrefb1 0 vdd ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd ref_b ref BUFx4_ASAP7_75t_R" \
         "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
-        {*}[model_includes] [tie fb 0 vdd] "xpfd ref fb up upb dn dnb wide vdd 0 [block pfd]" \
+        {*}[model_includes] [tie fb 0 vdd] [tie clr 0 vdd] "xpfd ref fb clr up upb dn dnb wide vdd 0 [block pfd]" \
         "* the loop bench's largest step, so that the delay is the one its main run sees" \
         ".tran 1p 2n 0 $TMAX" \
         ".meas tran t_src when v(ref_src)={vdd/2} rise=1" \

@@ -247,23 +247,25 @@ proc ::avrin::meas::settled_index {errors tol n} {
     error "avrin::meas: never settled: no $n errors in a row within $tol peak to peak"
 }
 
-# run_end PAIRS TLAST N TOL -> {state STATE index K need NEED}: where a loop run from a phase step may
+# run_end PAIRS TLAST N TOL S -> {state STATE index K need NEED}: where a loop run from a phase step may
 # end, from what it has simulated so far. PAIRS: {t_ref error} in time order, one a reference cycle from
 # the stepped edge on, as phase_errors_nearest gives; TLAST: the last simulated time. Pairs whose
 # reference edge lies within half a reference period (the median spacing of the t_ref) of TLAST are
 # left out: their divided edge may not be simulated yet.
 #   lost:     cycle K (K >= 1) is the first whose error differs from cycle K-1's by more than half a
 #             reference period: the divided clock has slipped a cycle against the reference (nearest
-#             pairing jumps by about a period there). The run needs cycles up to NEED = max(K, N), so
-#             that its last N cycles hold the slip, or at least N cycles have run.
-#   settled:  K is settled_index: errors K .. K+N-1 lie within TOL peak to peak. The run needs N cycles
-#             more: NEED = K + 2N - 1.
+#             pairing jumps by about a period there). The run ends there: NEED = K, and the figures
+#             come from the cycles that exist (up to N of them, the slip the last), whose wander holds
+#             the slip.
+#   settled:  K is settled_index over S cycles: errors K .. K+S-1 lie within TOL peak to peak. The run
+#             needs N cycles more, which are the N judged: NEED = K + S + N - 1.
 #   settling: neither yet; K and NEED are empty.
 # A slip is looked for first: a run that slipped is lost even if it settles after. An error on fewer
-# than 2 pairs left, or a garbled pair.
-proc ::avrin::meas::run_end {pairs tlast n tol} {
+# than 2 pairs left, a garbled pair, or N or S not an integer of at least 2.
+proc ::avrin::meas::run_end {pairs tlast n tol s} {
     set tlast [num $tlast TLAST]
     if {![string is integer -strict $n] || $n < 2} { error "avrin::meas: N must be an integer >= 2: '$n'" }
+    if {![string is integer -strict $s] || $s < 2} { error "avrin::meas: S must be an integer >= 2: '$s'" }
     if {[catch {llength $pairs} len] || $len < 2} { error "avrin::meas: fewer than 2 pairs" }
     set tr {}
     foreach p $pairs {
@@ -281,11 +283,11 @@ proc ::avrin::meas::run_end {pairs tlast n tol} {
     for {set k 1} {$k < [llength $kept]} {incr k} {
         set e0 [lindex $kept [expr {$k - 1}] 1]; set e1 [lindex $kept $k 1]
         if {abs($e1 - $e0) > $half} {
-            return [dict create state lost index $k need [expr {max($k, $n)}]]
+            return [dict create state lost index $k need $k]
         }
     }
-    if {[llength $kept] >= $n && ![catch {settled_index $kept $tol $n} k]} {
-        return [dict create state settled index $k need [expr {$k + 2 * $n - 1}]]
+    if {[llength $kept] >= $s && ![catch {settled_index $kept $tol $s} k]} {
+        return [dict create state settled index $k need [expr {$k + $s + $n - 1}]]
     }
     return [dict create state settling index {} need {}]
 }
