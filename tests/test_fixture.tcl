@@ -1,5 +1,7 @@
 # Tests of the pure parts of benches/lib/fixture.tcl: the code bits that drive the band and ratio pins,
-# and the parabola through three tuning points that the preset control voltage comes from.
+# the parabola through three tuning points that the preset control voltage comes from, and the band
+# search by the logic's rule (its numbers read from the logic's file; the known answers here use
+# tests/cases/params_*.svh, numbers of the tests' own).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches lib fixture.tcl]
 source [file join $here check.tcl]
@@ -27,5 +29,61 @@ check "a target out of reach is refused" [catch {::avrin::fixture::parabola_root
 check "a garbled frequency is refused" [catch {::avrin::fixture::parabola_root $vs {3e9 x 3.2e9} 3.1e9}]
 check "two points are refused" [catch {::avrin::fixture::parabola_root {0.25 0.45} {2.8e9 3.2e9} 3.1e9}]
 check "a straight line's root (linear case)" [expr {abs([lindex [::avrin::fixture::parabola_root $vs {2.8e9 3.0e9 3.2e9} 3.1e9] 0] - 0.4) < 1e-9}]
+# ---- the logic's numbers ----
+set cases [file join $here cases]
+set p [::avrin::fixture::read_params [file join $cases params_good.svh]]
+check "read_params: the three numbers of the case file (32, 10, 4)" [expr {[dict get $p SEARCH_WINDOW] == 32 && [dict get $p BAND_DOWN_PCT] == 10 && [dict get $p BAND_UP_PCT] == 4}]
+check "read_params: a commented-out line is not read (BAND_UP_PCT not 99)" [expr {[dict get $p BAND_UP_PCT] != 99}]
+check "read_params: other names are kept" [expr {[dict get $p SEARCH_SETTLE] == 8}]
+check "read_params: a localparam that does not parse is refused" [catch {::avrin::fixture::read_params [file join $cases params_garbled.svh]}]
+check "read_params: a missing name is refused" [catch {::avrin::fixture::read_params [file join $cases params_missing.svh]}]
+check "read_params: a name given twice is refused" [catch {::avrin::fixture::read_params [file join $cases params_twice.svh]}]
+check "read_params: a window of 0 is refused" [catch {::avrin::fixture::read_params [file join $cases params_zero.svh]}]
+check "read_params: a missing file is refused" [catch {::avrin::fixture::read_params [file join $cases no_such.svh]}]
+set logic [file join $here .. rtl avrin_params.svh]
+check "read_params: the logic's own file reads, with the three numbers" [expr {![catch {::avrin::fixture::read_params $logic} lp]
+    && [dict exists $lp SEARCH_WINDOW] && [dict exists $lp BAND_DOWN_PCT] && [dict exists $lp BAND_UP_PCT]}]
+
+# ---- the logic's count ----
+check "search_count: on target, the window (64)" [expr {[::avrin::fixture::search_count 4e9 4e9 64] == 64}]
+check "search_count: a hair slow is one short (63)" [expr {[::avrin::fixture::search_count 3.999e9 4e9 64] == 63}]
+check "search_count: 5 % fast, floor(67.2) = 67" [expr {[::avrin::fixture::search_count 4.2e9 4e9 64] == 67}]
+check "search_count: twice the target, twice the window" [expr {[::avrin::fixture::search_count 8e9 4e9 64] == 128}]
+check "search_count: target and frequency not swapped (2.5 GHz against 4: 40)" [expr {[::avrin::fixture::search_count 2.5e9 4e9 64] == 40}]
+check "search_count: a garbled frequency is refused" [catch {::avrin::fixture::search_count 4x9 4e9 64}]
+check "search_count: a negative frequency is refused" [catch {::avrin::fixture::search_count -4e9 4e9 64}]
+check "search_count: a window of 0 is refused" [catch {::avrin::fixture::search_count 4e9 4e9 0}]
+
+# ---- the search and choice: counts by code from a table ----
+proc table {counts code} { lindex $counts $code }
+proc ramp {c0 step} { set out {}; for {set c 0} {$c < 16} {incr c} { lappend out [expr {$c0 + $step * $c}] }; return $out }
+proc choose {counts params} { ::avrin::fixture::band_choice [list table $counts] $params }
+# W 32, DOWN 10, UP 4 (the case file). Counts 20 + 2 code: slow up to 5 (30), code 6 equal (32).
+set r [choose [ramp 20 2] $p]
+check "band_choice: equal at vmid is fast: k_s 5, k_hi 6 chosen (no error left)" [expr {[dict get $r band] == 6 && [dict get $r k_lo] == 5 && [dict get $r k_hi] == 6 && [dict get $r count] == 32}]
+check "band_choice: most significant bit first, a slow trial kept (8 4 6 5)" [expr {[dict keys [dict get $r tried]] eq {8 4 6 5}}]
+# C_lo 31 (1 slow), C_hi 34 (2 fast): with UP 4, DOWN 10: 2 x 4 <= 1 x 10, k_hi; the numbers swapped
+# (UP 10, DOWN 4): 2 x 10 > 1 x 4, k_lo.
+set mixed [lreplace [ramp 25 1] 7 15 34 36 38 40 42 44 46 48 50]
+check "band_choice: C_lo 31, C_hi 34, UP 4, DOWN 10: k_hi (7)" [expr {[dict get [choose $mixed $p] band] == 7}]
+check "band_choice: the same with UP and DOWN swapped: k_lo (6)" [expr {[dict get [choose $mixed [dict create SEARCH_WINDOW 32 BAND_DOWN_PCT 4 BAND_UP_PCT 10]] band] == 6}]
+# A tie (1 x 10 = 1 x 10) goes to k_hi; one more fast count (2 x 10 > 1 x 10) to k_lo.
+set even [dict create SEARCH_WINDOW 64 BAND_DOWN_PCT 10 BAND_UP_PCT 10]
+check "band_choice: a tie goes to k_hi" [expr {[dict get [choose [lreplace [ramp 55 1] 9 15 65 66 67 68 69 70 71] $even] band] == 9}]
+check "band_choice: one count more fast, k_lo" [expr {[dict get [choose [lreplace [ramp 55 1] 9 15 66 67 68 69 70 71 72] $even] band] == 8}]
+# every code slow: k_lo 15 alone
+set r [choose [ramp 16 1] $p]
+check "band_choice: every code slow, 15 alone, 31 of 32 holds (1 x 100 < 4 x 32)" [expr {[dict get $r band] == 15 && [dict get $r k_hi] eq "" && [dict keys [dict get $r tried]] eq {8 12 14 15}}]
+check "band_choice: every code slow, 29 of 32 is calibration failed (3 x 100 > 4 x 32)" [expr {[catch {choose [ramp 14 1] $p} m] && [string match "calibration failed*" $m]}]
+# code 0 fast: k_hi 0 alone
+set r [choose [ramp 33 1] $p]
+check "band_choice: code 0 fast, 0 alone, 33 of 32 holds (1 x 100 < 10 x 32)" [expr {[dict get $r band] == 0 && [dict get $r k_lo] eq "" && [dict keys [dict get $r tried]] eq {8 4 2 1 0}}]
+check "band_choice: code 0 fast by 4 of 32 is calibration failed (400 > 320)" [expr {[catch {choose [ramp 36 1] $p} m] && [string match "calibration failed*" $m]}]
+check "band_choice: code 0 slow, code 1 fast: the pair 0, 1" [expr {[dict get [choose [ramp 31 2] $p] k_lo] == 0 && [dict get [choose [ramp 31 2] $p] k_hi] == 1}]
+# the chosen candidate beyond the pump's reach: C_lo 26 (6 slow), C_hi 36 (4 fast): 4 x 4 <= 6 x 10, k_hi,
+# and 4 x 100 > 10 x 32
+check "band_choice: the choice beyond reach is calibration failed" [expr {[catch {choose [lreplace [ramp 20 1] 7 15 36 37 38 39 40 41 42 43 44] $p} m] && [string match "calibration failed*" $m]}]
+check "band_choice: a garbled count is refused" [catch {choose [lreplace [ramp 20 2] 8 8 x] $p}]
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,4 @@
+// A test input of the fixture's tests: a localparam line that does not parse (must be refused).
+localparam int SEARCH_WINDOW = 3x2;
+localparam int BAND_DOWN_PCT = 10;
+localparam int BAND_UP_PCT = 4;

@@ -1,0 +1,3 @@
+// A test input of the fixture's tests: BAND_UP_PCT missing (must be refused).
+localparam int SEARCH_WINDOW = 32;
+localparam int BAND_DOWN_PCT = 10;
