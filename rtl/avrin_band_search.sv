@@ -29,7 +29,6 @@ module avrin_band_search (
     input  logic [3:0] load_code,
     input  logic [7:0] cnt,        // synchronised fb count (binary), avrin_gray_sync
     output logic [3:0] band,       // the band in use (a flop)
-    output logic       busy,       // a search runs
     output logic       done,       // one cycle: the search has ended (band holds the choice)
     output logic       failed      // with done: no code holds the target
 );
@@ -62,7 +61,6 @@ module avrin_band_search (
     assign c_now     = cnt - c_start;  // mod 256
     assign slow_now  = (c_now < 8'(W));
     assign kept_next = slow_now ? band : kept;
-    assign busy      = (phase != P_IDLE);
 
     // The choice from the stored counts (used in P_DECIDE).
     logic       have_hi, have_lo;

@@ -73,11 +73,11 @@ module avrin_ctrl (
         .band_in_use(band));
 
     // ---- band search (owns the band register) ----
-    logic srch_start, srch_abort, srch_load, srch_done, srch_failed, srch_busy;
+    logic srch_start, srch_abort, srch_load, srch_done, srch_failed;
     avrin_band_search u_search (
         .clk(ref_clk), .rst_n(rst_ref_n),
         .start(srch_start), .abort(srch_abort), .load(srch_load), .load_code(band_manual),
-        .cnt(fb_count), .band(band), .busy(srch_busy), .done(srch_done), .failed(srch_failed));
+        .cnt(fb_count), .band(band), .done(srch_done), .failed(srch_failed));
 
     // ---- lock detector ----
     logic ld_clear, ld_wide, ld_run_done;
