@@ -1,0 +1,209 @@
+# avrin_ctrl: Avrin's logic
+
+Synthesisable SystemVerilog, clocked from the 250 MHz reference (4 ns a cycle), one module a file,
+`timescale 1ns/1ps` in each. The numbers of its rules are in [avrin_params.svh](avrin_params.svh)
+(included inside each module that uses them); this note says what they are for. Every figure below
+says which run gave it.
+
+| file | module | what it is |
+|---|---|---|
+| avrin_ctrl.sv | avrin_ctrl (top) | the sequencer; instantiates the rest |
+| avrin_reset_sync.sv | avrin_reset_sync | two-flop reset synchroniser (one on ref_clk, one on fb_clk) |
+| avrin_gray_counter.sv | avrin_gray_counter | 8-bit Gray counter of fb_clk's rising edges (the fb_clk domain) |
+| avrin_gray_sync.sv | avrin_gray_sync | two flops a bit into ref_clk, then Gray to binary |
+| avrin_band_search.sv | avrin_band_search | the band register and the band search |
+| avrin_lock_detect.sv | avrin_lock_detect | pfd_wide's two flops, the run of clean cycles |
+| avrin_regs.sv | avrin_regs | CTRL, RATIO, BAND, STATUS |
+| avrin_params.svh | - | the rules' numbers, one `localparam int` each |
+
+Ports (the ports of the logic in the blocks' list): inputs ref_clk, rst_n, fb_clk, pfd_wide, reg_wr,
+reg_addr[1:0], reg_wdata[7:0]; outputs en, hold, band[3:0], m[3:0], lock, lol, reg_rdata[7:0].
+en, hold, lock and band are flops (no decoding glitch reaches the bias, the filter's switch, the
+PFD's clear or the cap bank); lol and m are register bits; reg_rdata is the combinational read.
+
+Compile: `iverilog -g2012 -I rtl ... rtl/*.sv` (Icarus needs the include folder);
+`yosys -p "read_slang rtl/*.sv; synth -top avrin_ctrl"` (slang finds the include beside the file).
+
+## Reset
+
+rst_n asserts asynchronously and releases synchronously: every flop of the ref_clk domain is reset
+by the output of a two-flop synchroniser on ref_clk, and the fb_clk domain (the Gray counter) by its
+own on fb_clk. While rst_n is low and from the first ref_clk edge after it: en 0, hold 1, band 0,
+m 8, lock 0, lol 0, reg_rdata a mux of reset registers. The sequencer leaves OFF on the third
+reference edge after rst_n rises (two for the synchroniser, one for OFF): en rose 11 ns after rst_n
+in the runs below. The fb_clk side leaves reset after two fb_clk edges, once the ring runs; the search
+uses only differences of the count, so those edges cost nothing.
+
+In simulation an asynchronous reset needs a falling edge of rst_n: a bench must start rst_n at 1 (or
+x) and then drive 0; a rst_n that is 0 from time zero resets the ref_clk side at its first clock edge
+but leaves the fb_clk side unknown until then (its clock stands still while en is low). The d_cosim
+wrapper makes that edge for ngspice (model/avrin_ctrl_cosim.sv).
+
+## Sequencer
+
+| state | en | hold | lock | leaves |
+|---|---|---|---|---|
+| OFF | 0 | 1 | 0 | to BIAS once CTRL.enable is 1 (its reset value) |
+| BIAS | 1 | 1 | 0 | after BIAS_WAIT cycles: to SEARCH, or with CTRL.manual to TRACK on BAND's code |
+| SEARCH | 1 | 1 | 0 | STATUS.searching; the band moves over the codes; to TRACK on the chosen code, or to CALFAIL |
+| TRACK | 1 | 0 | 0 | to LOCKED after LOCK_CLEAN clean cycles in a row; after TRACK_TIMEOUT cycles without lock to SEARCH (with manual: the wait starts again on the same code) |
+| LOCKED | 1 | 0 | 1 | a wide cycle: lock 0, STATUS.lol set (sticky), to TRACK |
+| CALFAIL | 1 | 1 | 0 | STATUS.cal_failed; stays until a retune or enable 0 |
+
+CTRL.enable 0 sends every state to OFF at once. A retune (a valid RATIO write, even of the same
+value; CTRL.restart; a CTRL write that changes manual; a BAND write while manual is 1) takes effect
+the cycle after the write, from SEARCH, TRACK, LOCKED or CALFAIL: SEARCH from its start, or with
+manual TRACK on BAND's code. In BIAS a retune changes nothing (BIAS ends in a search, or in TRACK on
+the manual code written by then); in OFF there is nothing to retune (enable 1 starts with BIAS).
+hold drives the PFD's clear as well as the filter's switch, so the PFD is clear in every state but
+TRACK and LOCKED.
+
+## Band search
+
+The rule is the one written in avrin_params.svh; its numbers are read from there (SEARCH_WINDOW,
+SEARCH_SETTLE, BAND_DOWN_PCT, BAND_UP_PCT), not copied here. In words: with hold high (vctrl at vmid),
+count the divided clock's rising edges over SEARCH_WINDOW reference cycles; a code is slow when its
+count C is below SEARCH_WINDOW (W). A successive approximation over the four bits, most significant
+first (trial = kept code | bit, kept when slow), gives k_s, the highest slow code. The candidates are
+k_hi = k_s + 1 (fast at vmid) and k_lo = k_s (slow); k_hi is chosen iff
+(C_hi - W) x BAND_UP_PCT <= (W - C_lo) x BAND_DOWN_PCT. Where every code is slow only k_lo = 15
+exists, where code 0 is already fast only k_hi = 0. The choice holds the target iff
+(C_hi - W) x 100 < BAND_DOWN_PCT x W (k_hi) or (W - C_lo) x 100 < BAND_UP_PCT x W (k_lo); otherwise
+the search ends in CALFAIL (hold high, lock low, the band left on the candidate).
+
+How the logic does it without measuring a code twice: it keeps two counts, that of the last kept
+trial and that of the last refused trial. At the end the last kept trial is k_s itself, and the last
+refused trial is k_s + 1 (the last refusal is at k_s's lowest zero bit, with every bit below it
+kept). So the four SAR windows already hold C_lo and C_hi, except where every trial was refused
+(k_s would be 0, never tried): then code 0 is measured in a fifth window; slow, it is k_lo with
+k_hi = 1 (the last refusal); fast, it is k_hi = 0 alone. Where every trial was kept, k_lo = 15
+alone. At most five windows. The comparisons with 100 are made as whole counts:
+e x 100 < P x W is, for whole e >= 0, e < ceil(P x W / 100).
+
+Each window: the band moves (on a reference edge), then SEARCH_SETTLE + CNT_SYNC_LAT cycles pass,
+the synchronised count is sampled, SEARCH_WINDOW cycles later it is sampled again; C is the
+difference mod 256. The synchronised count lags the fb clock by CNT_SYNC_LAT = 2 cycles (two
+flops), so the counted window starts SEARCH_SETTLE cycles after the band moved and is exactly
+SEARCH_WINDOW reference cycles long. A window and its wait take SEARCH_SETTLE + CNT_SYNC_LAT +
+SEARCH_WINDOW cycles (74 at the present numbers, 296 ns); from the search's start to TRACK takes four
+of them and 2 cycles (298 cycles, 1.192 us; measured: 789.0 to 1981.0 ns in both runs below), five
+where code 0 is measured (372 cycles, 1.488 us).
+
+Resolution. One count is 1/W of the target (1/64 = 1.6 % at W = 64). The edges of fb_clk in a window
+of W reference periods number floor or ceil of W f / (N x 250 MHz), by the phase of the edges, and a
+sample taken while a fb edge races the reference edge reads the count before or after it (the Gray
+code): so C is within one count of the true ratio. Against the bands' overlap, 19.83 % at ss_hot
+(band_overlap, transistors, CI run of commit 2211996; 57 % at tt, 80 % at ff_cold), that is 12.7
+counts of overlap: a count resolves a band's position far finer than the bands overlap. The limiting
+figure is the reach of the control range: at the present BAND_DOWN_PCT and BAND_UP_PCT the tests
+admit e_hi up to 4 counts (6.25 %, against 7 %) and e_lo up to 1 count (1.6 %, against 3 %); with C
+known within one count, a true error up to one count (1.6 %) beyond those can be admitted, so the two
+reaches need that much margin over the control range that the oscillator's curves give.
+
+The loop bench's own search (benches/lib/fixture.tcl) counts floor(W f / (N x 250 MHz)); the logic's
+count is that or one more, by the edges' phase.
+
+The search's settle wait: SEARCH_SETTLE = 8 cycles (32 ns) after a band change before the window.
+hold keeps vctrl at vmid through the change; a bank bit's switch nodes settle in about 1.5 ns
+(cells/cap_bank.md, calculated, not simulated), and the oscillator bench starts counting 0.5 ns and
+one cycle after the ring starts (benches/vco.tcl: its period settles within one cycle, tt, band 0).
+
+## Crossing
+
+fb_clk is asynchronous to ref_clk during the search. The only signals that cross from the fb_clk
+domain are the eight Gray flops of avrin_gray_counter: one bit changes on each fb_clk edge, each bit
+passes two flops on ref_clk (avrin_gray_sync; the first may go metastable and has a reference cycle,
+4 ns, to resolve), and the sample is the count before or after the racing edge. The count over a
+window is the difference of the converted samples mod 256: fb_clk reaches about 0.93 GHz in the top
+band at ff_cold (9.3 GHz / 10; band_high 9.309 GHz, CI run of commit 2211996), so 64 reference cycles
+hold at most about 238 counts, below 256. The fb_clk side (an 8-bit increment and its Gray code) is
+timed at that period, about 1.07 ns. For the layout: the two clocks are asynchronous, and the Gray
+bus from the counter's flops to the first synchroniser flops needs a datapath delay (and so a skew
+between its bits) below one fb_clk period, so that a sample never sees two bits of different counts.
+pfd_wide is an asynchronous analog input (not a crossing of the logic's own): two flops on ref_clk.
+rst_n has its own synchroniser in each domain. Nothing else crosses.
+
+## Lock detector
+
+pfd_wide is sampled at ref_clk's rising edge. The PFD sets `wide` once up or dn has lasted longer
+than the lock window (about 150 ps) and clears it with a pulse 60 to 100 ps after the next reference
+rising edge (cells/pfd.md), so a flop on that rising edge sees the whole past cycle's flag, a dn pulse
+that began before the edge (fb leading) included; the falling edge would miss a flag that the edge's
+clear removed. The flag passes two flops before use (WIDE_SYNC_LAT = 2). A cycle is clean when its
+sampled flag is 0; lock after LOCK_CLEAN = 7 clean cycles in a row, a wide one restarting the count.
+On entering TRACK on a new band the first WIDE_SYNC_LAT samples (taken while hold still held the PFD
+clear) are not counted, so LOCKED comes 9 cycles (36 ns) after hold falls at the earliest (an
+Icarus run with pfd_wide low throughout, outside the project: TRACK at 1986 ns, LOCKED at 2022 ns; in
+the runs below pfd_wide was held high to 2.4 us and lock came at 2433.0 ns). In LOCKED a wide sample drops lock 2 cycles after the edge that saw it (the two
+flops) and sets lol; TRACK then needs 7 clean cycles again (runs below: a wide cycle at the edge of
+2805 ns, lock 0 and lol 1 at 2813 ns, lock again at 2841 ns).
+
+## Registers
+
+reg_wr is sampled on ref_clk's rising edge; reg_rdata is the combinational read of reg_addr; unused
+bits read 0.
+
+| addr | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] restart, [2] manual | 1, 0, 0 | enable 0: OFF. restart: write 1 to search again (reads 0). manual 1: the band is BAND's written code, no search (bias, then track) |
+| 1 | RATIO | [3:0] M | 8 (N = 16) | m = M. A write of any byte outside 5..9 is refused: M keeps its value and STATUS.bad_ratio is set. A valid write (even of the same value) retunes |
+| 2 | BAND | [3:0] | 0 | write: the manual code; read: the band in use (the band output). A write while manual is 1 applies it at once and re-enters TRACK |
+| 3 | STATUS | [0] lock, [1] lol, [2] cal_failed, [3] bad_ratio, [4] searching | 0 | lol and bad_ratio are sticky; a write clears them where the written bit is 1; a set in the same cycle wins. lock, cal_failed, searching read the present state |
+
+## Counts and the analog times they cover
+
+Each count is a `localparam int` of avrin_params.svh, with its reason beside it there.
+
+| count | cycles | time | what it covers, and where the time comes from |
+|---|---|---|---|
+| BIAS_WAIT | 192 | 768 ns | from en rising to the search: the bias's currents settle in 9.7 ns at ss_hot (vbn within 2 %; cells/bias_cgm.md, transistors); the kicked ring's first divided edge comes 0.45 ns after its start (benches/vco.tcl); the longest part is vmid pulling the loop filter's C1 down from vdd (en low holds vmid at vdd): 472 ns to within 10 mV for a bare 62 pF at ss_hot (cells/bias_cgm.md, transistors), 543 ns scaled to ss_hot's C1 (62 pF x 1.15). Not covered: C1's tail through R1 (R1 C1 = 248 ns at tt); the first-cut filter took 824 to 1293 ns to within 5 mV (cells/loop_filter.md, transistor switches, first-cut R and C); that tail is from above vmid, in the flat part of the tuning curves, and runs on through the first windows, whose decision (the top bit) is the coarsest |
+| SEARCH_WINDOW | 64 | 256 ns | the counted window; one count 1.6 % of the target (set with the rule) |
+| SEARCH_SETTLE | 8 | 32 ns | band change to window: the cap bank's switch nodes (about 1.5 ns, cells/cap_bank.md, calculated) and the divider's next edge (one divided cycle, 4 ns) |
+| CNT_SYNC_LAT | 2 | 8 ns | the count's two synchronising flops: added to SEARCH_SETTLE so the window starts SEARCH_SETTLE after the band moved |
+| LOCK_CLEAN | 7 | 28 ns | clean cycles in a row for lock |
+| WIDE_SYNC_LAT | 2 | 8 ns | pfd_wide's two flops: samples skipped on entering TRACK |
+| TRACK_TIMEOUT | 512 | 2.048 us | TRACK without lock before a new search: the transistor loop settles a 300 ps step from its preset in 44 to 88 ns (README's results, CI run of commit 2211996); the loop's slow real pole is near 216 ns (docs/failures/loop-preset.md); the loop design settles a 300 ps step to 10 ps in 352 ns at tt (model, cells/loop_filter.md). 2.048 us is 9.5 slow-pole time constants, room for the pull-in from a band's error of up to BAND_DOWN_PCT; that pull-in is not measured here (the model bench's cold start) |
+
+The logic's part of a cold start, from rst_n's release to hold falling: 11 ns + 768 ns + 1.192 us =
+1.97 us (2.27 us where code 0 is measured); lock follows the loop's pull-in and at least 36 ns more.
+The cold-start limit (4 us) is judged on the model, which is not built yet.
+
+## What was run
+
+All on this machine, on the tree of commit 91c4f84 (rtl/, tb/reset_test.sv, model/avrin_ctrl_cosim.sv,
+benches/unit/cosim_ctrl.sp), 2026-12-19.
+
+- `iverilog -g2012 -I rtl` on rtl/*.sv: no warning. `verilator --lint-only -Wall -Wno-UNUSEDPARAM`:
+  no warning (the parameters unused are the ones of avrin_params.svh a module includes but does not use).
+- `yosys -p "read_slang rtl/*.sv; synth -top avrin_ctrl; stat"` (Yosys 0.69, generic cells, before
+  any mapping to the kit): 782 cells, 133 of them flip-flops, no warning of slang. The kit's flow
+  maps and routes it (flow/).
+- Reset test (tb/reset_test.sv, Icarus 13): `iverilog -g2012 -I rtl -o reset_test.vvp
+  tb/reset_test.sv rtl/*.sv && vvp -n reset_test.vvp`: every state reached (off, bias, search, track,
+  locked, calfail) and a reset asserted in each, and one at power-up: reset_unknowns = 0,
+  reset_samples = 2800 (7 resets x 20 instants x 20 output bits), 0.1 s. The test was also run once
+  on two broken copies of rtl/ (outside the project, not kept): with lol's reset value taken out it
+  gave reset_unknowns = 182, with hold's taken out 6.
+- d_cosim (ngspice 45, Icarus 13 through ivlng): `make unit DECK=benches/unit/cosim_ctrl.sp` (8 s)
+  and the same stimulus on avrin_ctrl in Icarus alone (a bench outside the project, not kept). Every
+  move came on the same reference edge in both; ngspice's times are 16 ps later (the bridges' 1 ps
+  and the dac_bridge's 20 ps edge measured at mid rail):
+
+  | event | Icarus (ns) | ngspice (ns) |
+  |---|---|---|
+  | en rises | 21.010 | 21.026 |
+  | search starts, band 0 -> 8 | 789.010 | 789.026 |
+  | band 8 -> 4 (count 72, fast) | 1085.010 | 1085.026 |
+  | band 4 -> 6 (count 62, slow) | 1381.010 | 1381.026 |
+  | band 6 -> 5 (count 67, fast) | 1677.010 | 1677.026 |
+  | hold falls, band 5 (count 65, fast: k_hi) | 1981.010 | 1981.026 |
+  | lock | 2433.010 | 2433.026 |
+  | lol set, lock 0 | 2813.010 | 2813.026 |
+  | lock again | 2841.010 | 2841.026 |
+
+  (The counts are Icarus's; ngspice's band sequence 8, 4, 6, 5 and final 5 are its band_w1..4 and
+  band_end.) hold is 0 in ngspice's operating point (d_cosim's outputs are not driven before the
+  transient) and high 12 ps into it.
+
+Not run: the self-checking bench around the loop model (tb/, its own runner); the layout (flow/); a
+reset with fb_clk running at its fastest; gate-level simulation.
