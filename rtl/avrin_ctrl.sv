@@ -89,10 +89,12 @@ module avrin_ctrl (
     logic [2:0]    state_next;
     logic [TW-1:0] timer, timer_next;
     logic          enter_track;   // entering TRACK on a (new) band: restart the lock detector
+    logic          tune;          // search again (manual: track on BAND's code)
 
     always_comb begin
         state_next  = state;
         timer_next  = (timer != '0) ? timer - 1'b1 : timer;
+        tune        = 1'b0;
         srch_start  = 1'b0;
         srch_abort  = 1'b0;
         srch_load   = 1'b0;
@@ -107,63 +109,44 @@ module avrin_ctrl (
                     state_next = S_BIAS;
                     timer_next = TW'(BIAS_WAIT - 1);
                 end
-                S_BIAS: begin
-                    if (timer == '0) begin
-                        if (manual) begin
-                            state_next  = S_TRACK;
-                            srch_load   = 1'b1;
-                            enter_track = 1'b1;
-                            timer_next  = TW'(TRACK_TIMEOUT - 1);
-                        end else begin
-                            state_next = S_SEARCH;
-                            srch_start = 1'b1;
-                        end
-                    end
-                end
-                default: begin  // SEARCH, TRACK, LOCKED, CALFAIL
+                S_BIAS:   tune = (timer == '0);
+                S_SEARCH: begin
                     if (retune) begin
-                        if (manual) begin
-                            state_next  = S_TRACK;
-                            srch_load   = 1'b1;
-                            enter_track = 1'b1;
-                            timer_next  = TW'(TRACK_TIMEOUT - 1);
-                        end else begin
-                            state_next = S_SEARCH;
-                            srch_start = 1'b1;
-                        end
-                    end else begin
-                        case (state)
-                            S_SEARCH: begin
-                                if (srch_done) begin
-                                    state_next  = srch_failed ? S_CALFAIL : S_TRACK;
-                                    enter_track = !srch_failed;
-                                    timer_next  = TW'(TRACK_TIMEOUT - 1);
-                                end
-                            end
-                            S_TRACK: begin
-                                if (ld_run_done) begin
-                                    state_next = S_LOCKED;
-                                end else if (timer == '0) begin
-                                    if (manual) begin
-                                        timer_next = TW'(TRACK_TIMEOUT - 1);
-                                    end else begin
-                                        state_next = S_SEARCH;
-                                        srch_start = 1'b1;
-                                    end
-                                end
-                            end
-                            S_LOCKED: begin
-                                if (ld_wide) begin
-                                    state_next = S_TRACK;
-                                    lol_set    = 1'b1;
-                                    timer_next = TW'(TRACK_TIMEOUT - 1);
-                                end
-                            end
-                            default: ;  // CALFAIL stays
-                        endcase
+                        tune = 1'b1;
+                    end else if (srch_done) begin
+                        state_next  = srch_failed ? S_CALFAIL : S_TRACK;
+                        enter_track = !srch_failed;
+                        timer_next  = TW'(TRACK_TIMEOUT - 1);
                     end
                 end
+                S_TRACK: begin
+                    if (retune || (!ld_run_done && timer == '0)) tune = 1'b1;
+                    else if (ld_run_done)                          state_next = S_LOCKED;
+                end
+                S_LOCKED: begin
+                    if (retune) begin
+                        tune = 1'b1;
+                    end else if (ld_wide) begin
+                        state_next = S_TRACK;
+                        lol_set    = 1'b1;
+                        timer_next = TW'(TRACK_TIMEOUT - 1);
+                    end
+                end
+                default: tune = retune;  // CALFAIL stays until a retune
             endcase
+            // The end of BIAS, a retune, and TRACK's time-out: a search from its start, or with
+            // manual TRACK on BAND's code (in TRACK's time-out: the wait starts again on that code).
+            if (tune) begin
+                if (manual) begin
+                    state_next  = S_TRACK;
+                    srch_load   = 1'b1;
+                    enter_track = 1'b1;
+                    timer_next  = TW'(TRACK_TIMEOUT - 1);
+                end else begin
+                    state_next = S_SEARCH;
+                    srch_start = 1'b1;
+                end
+            end
         end
         ld_clear = enter_track || !(state == S_TRACK || state == S_LOCKED);
     end
