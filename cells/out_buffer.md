@@ -3,15 +3,23 @@
 Ports: `inp inn out vbn vdd vss`. `out` is high while inp > inn.
 
 ## Topology
-- Two mirror-loaded NMOS pairs on the same inputs, swapped, so that one output node `y` follows inp
-  and the other `x` follows inn (a pseudo-differential pair of single-ended amplifiers). Each pair:
-  nmos_lvt nfin=3 l=20n, tail nmos_lvt nfin=5 l=40n from vbn (50 uA), pmos_lvt nfin=4 diode and mirror.
+- Two mirror-loaded NMOS pairs on the same inputs, swapped, so that one output node `x` follows inp
+  and the other `y` follows inn (a pseudo-differential pair of single-ended amplifiers). Amplifier A:
+  N1 (gate inp) on the diode N4, N2 (gate inn) on the mirror N5, output x: x rises with inp.
+  Amplifier B: N6 (gate inn) on the diode N9, N7 (gate inp) on the mirror N10, output y: y rises with
+  inn. Each pair: nmos_lvt nfin=3 l=20n, tail nmos_lvt nfin=5 l=40n from vbn (50 uA), pmos_lvt nfin=4
+  diode and mirror. (Transistors, a DC operating point of this cell at tt in a deck made for it and not
+  kept, vbn from a 2-fin diode fed 20 uA: with inp at vdd − 0.05 V and inn at vdd − 0.25 V, x 0.678 V,
+  y 0.144 V, out at vdd; with the inputs swapped, x 0.144 V, y 0.678 V, out at 0 V. The schematic's
+  own text labels, "amp A: x follows inn" and "amp B: y follows inp", have it the other way round.)
 - First inverters on x and y (n 1 fin, p 2 fins: trip point raised toward the middle of the
   amplifiers' swing, about 0.3 V to vdd), then two weak cross-coupled inverters (1/1 fin) between
   their outputs x1 and y1: each mirror amplifier is slower on one edge than the other, and the
   two paths have that asymmetry on opposite edges, so the cross-coupling averages it out (duty cycle).
 - Second inverters on both paths (3/4 fins; the x path's one is a load-matching dummy), and the
-  final inverter on the y path (n 8, p 10 fins): 5 fF with 10-90 % edges of about 14 ps at tt.
+  final inverter on the y path (n 8, p 10 fins): 5 fF with 10-90 % edges of about 14 ps at tt. The y
+  path inverts three times (y follows inn; y1 follows inp; y2 follows inn; out follows inp), so out is
+  high while inp > inn.
 
 ## Sizes and the figures they set
 - Pair nfin=3: input capacitance 0.37 fF a side at tt (0.32 ss_hot, 0.44 ff_cold; small-signal,
