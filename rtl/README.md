@@ -37,7 +37,7 @@ uses only differences of the count, so those edges cost nothing.
 In simulation an asynchronous reset needs a falling edge of rst_n: a bench must start rst_n at 1 (or
 x) and then drive 0; a rst_n that is 0 from time zero resets the ref_clk side at its first clock edge
 but leaves the fb_clk side unknown until then (its clock stands still while en is low). The d_cosim
-wrapper makes that edge for ngspice (model/avrin_ctrl_cosim.sv).
+wrapper makes that edge for ngspice (model/avrin_ctrl_cosim.sv; docs/failures/logic-reset-edge.md).
 
 ## Sequencer
 
@@ -46,7 +46,7 @@ wrapper makes that edge for ngspice (model/avrin_ctrl_cosim.sv).
 | OFF | 0 | 1 | 0 | to BIAS once CTRL.enable is 1 (its reset value) |
 | BIAS | 1 | 1 | 0 | after BIAS_WAIT cycles: to SEARCH, or with CTRL.manual to TRACK on BAND's code |
 | SEARCH | 1 | 1 | 0 | STATUS.searching; the band moves over the codes; to TRACK on the chosen code, or to CALFAIL |
-| TRACK | 1 | 0 | 0 | to LOCKED after LOCK_CLEAN clean cycles in a row; after TRACK_TIMEOUT cycles without lock to SEARCH (with manual: the wait starts again on the same code) |
+| TRACK | 1 | 0 | 0 | to LOCKED after LOCK_CLEAN clean cycles in a row; after TRACK_TIMEOUT cycles without lock to SEARCH (with manual: TRACK again on the same code, its wait and the lock detector started again) |
 | LOCKED | 1 | 0 | 1 | a wide cycle: lock 0, STATUS.lol set (sticky), to TRACK |
 | CALFAIL | 1 | 1 | 0 | STATUS.cal_failed; stays until a retune or enable 0 |
 
@@ -170,20 +170,21 @@ The cold-start limit (4 us) is judged on the model, which is not built yet.
 
 ## What was run
 
-All on this machine, on the tree of commit 91c4f84 (rtl/, tb/reset_test.sv, model/avrin_ctrl_cosim.sv,
+All on this machine, on the tree of commit 9731605 (rtl/, tb/reset_test.sv, model/avrin_ctrl_cosim.sv,
 benches/unit/cosim_ctrl.sp), 2026-12-19.
 
 - `iverilog -g2012 -I rtl` on rtl/*.sv: no warning. `verilator --lint-only -Wall -Wno-UNUSEDPARAM`:
   no warning (the parameters unused are the ones of avrin_params.svh a module includes but does not use).
 - `yosys -p "read_slang rtl/*.sv; synth -top avrin_ctrl; stat"` (Yosys 0.69, generic cells, before
-  any mapping to the kit): 782 cells, 133 of them flip-flops, no warning of slang. The kit's flow
+  any mapping to the kit): 757 cells, 133 of them flip-flops, no warning of slang. The kit's flow
   maps and routes it (flow/).
 - Reset test (tb/reset_test.sv, Icarus 13): `iverilog -g2012 -I rtl -o reset_test.vvp
   tb/reset_test.sv rtl/*.sv && vvp -n reset_test.vvp`: every state reached (off, bias, search, track,
   locked, calfail) and a reset asserted in each, and one at power-up: reset_unknowns = 0,
   reset_samples = 2800 (7 resets x 20 instants x 20 output bits), 0.1 s. The test was also run once
-  on two broken copies of rtl/ (outside the project, not kept): with lol's reset value taken out it
-  gave reset_unknowns = 182, with hold's taken out 6.
+  on broken copies of rtl/ (outside the project, not kept): with lol's reset value taken out it gave
+  reset_unknowns = 182, with hold's taken out 6; with the lock detector never declaring lock the
+  locked state was not reached, the test printed reset_test_error and no figures, and vvp exited 1.
 - d_cosim (ngspice 45, Icarus 13 through ivlng): `make unit DECK=benches/unit/cosim_ctrl.sp` (8 s)
   and the same stimulus on avrin_ctrl in Icarus alone (a bench outside the project, not kept). Every
   move came on the same reference edge in both; ngspice's times are 16 ps later (the bridges' 1 ps
