@@ -11,7 +11,8 @@
 *
 * f0_B is the frequency at x = 0 (vctrl = 0.35 V at vdd = 0.7 V); kv_B is the gain at x = xc, the
 * steepest point; the gain at x is kv_B / cosh^2((x - xc)/xlim).
-* Where the defaults come from (transistor vco, tt, the oscillator bench benches/vco.tcl):
+* Where the defaults come from (transistor vco, tt, the oscillator bench benches/vco.tcl, run before
+* the cap bank's off bits got their bias resistors; not refitted since, see the last lines of this list):
 * - f0_0..f0_4: its band table at vctrl 0.35 V (1.830 / 1.922 / 2.027 / 2.139 / 2.275 GHz);
 *   f0_8, f0_10, f0_11, f0_12, f0_14: 3.00, 3.55, 3.90, 4.36, 5.56 GHz at 0.35 V; bands 5..7, 9 and 13
 *   interpolated geometrically between those; band 15 (not measured) extrapolated with the ratio of
@@ -23,9 +24,17 @@
 * - kv_B: fitted per band for bands 0..4 and 11 (three points each) and 14 (5.56 / 6.09 GHz at
 *   0.35 / 0.55 V); kv_B/f0_B interpolated geometrically between those bands for the others and
 *   extrapolated for band 15. Band 11 here: 4.05 GHz and 1.57 GHz/V at 0.42 V; 4.00 GHz at 0.39 V,
-*   where the gain is 2.04 GHz/V. (The loop bench's fixture, transistors, measured 3.527 / 3.877 /
+*   where the gain is 2.04 GHz/V. (Then the loop bench's fixture, transistors, measured 3.527 / 3.877 /
 *   4.093 GHz at 0.25 / 0.35 / 0.45 V, 23 MHz under the oscillator bench's 3.90 GHz at 0.35 V, and
 *   first preset 0.417 V for 4 GHz; the loop filter was designed for 1.5 GHz/V there.)
+* - Since the cap-bank fix the transistor vco is faster and these defaults no longer match it: the loop
+*   at tt locks in band 11 from a preset of 0.359 V (CI, `.ci/run` on a clean clone of commit 2211996:
+*   band 11, preset 0.359 V). Band 11 at tt, transistors (the oscillator bench's deck form, a deck made
+*   for it and not kept, tree of commit b555894): 3.609 / 3.973 / 4.002 / 4.194 GHz at 0.25 / 0.35 /
+*   0.359 / 0.45 V, and 3.2 GHz/V at 0.359 V (over 0.339 to 0.379 V; the loop bench's parabola through
+*   0.25 / 0.35 / 0.45 V gives 2.8 there). This model's band 11 gives 3.924 GHz and 2.61 GHz/V at
+*   0.359 V, 2 % slow, and reaches 4 GHz only at 0.39 V. The gain at the lock point is about twice the
+*   1.5 GHz/V that the loop filter was designed for (cells/loop_filter.md).
 * - kpush = 0.045: bands 0..4 at vdd +- 1 % with vctrl held vdd - 0.35 V (0.039 .. 0.051).
 * - vcm_drop 0.18 V, vswing 0.266 V: the ring's outputs (ring_stage.md, tt).
 * - rout = 750 Ohm (x rscale): the ring stage's load resistors, the source resistance of its outputs.
