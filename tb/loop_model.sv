@@ -79,6 +79,10 @@ module loop_model (
   real osc_f  [0:16*OSC_MAXP-1];
   real rscale, cscale;
   real fscale;                           // the bench's multiplier on every band's frequency
+  // The model's own test (tb/model_test.sv) only: the pump's current times icp_scale, and a current
+  // i_test into the filter's node in. The logic's bench leaves them at 1 and 0.
+  real icp_scale = 1.0;
+  real i_test = 0.0;
   `include "osc_tt.svh"
   `include "osc_ss_hot.svh"
   `include "osc_ff_cold.svh"
@@ -310,11 +314,11 @@ module loop_model (
       gh = hq ? 1.0 / (RON * rscale) : 0.0;
       i = 0.0;
       if (running) begin
-        if (up === 1'b1) i = i + ICP * $tanh((vdd - x0) / VHR);
-        if (dn === 1'b1) i = i - ICP * $tanh(x0 / VHR);
+        if (up === 1'b1) i = i + icp_scale * ICP * $tanh((vdd - x0) / VHR);
+        if (dn === 1'b1) i = i - icp_scale * ICP * $tanh(x0 / VHR);
         if ((up === 1'b1) != (dn === 1'b1)) refresh_needed = 1;
       end
-      u0 = i + gh * vmid;
+      u0 = i + i_test + gh * vmid;
       u2 = (1.0 / (R4 * rscale) + gh) * vmid;
       h = hq * 9;
       xq0 = ginv[h+0] * u0 + ginv[h+2] * u2;
@@ -371,6 +375,15 @@ module loop_model (
     band_q = -1;
     update();
     target = m_q;
+    -> replan;
+  endtask
+
+  // The model's own test: the pump's scale and a test current (see icp_scale, i_test).
+  task automatic set_test(input real scale, input real itest);
+    advance($realtime);
+    icp_scale = scale;
+    i_test = itest;
+    set_input();
     -> replan;
   endtask
 

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 # The logic's bench (command bench `logic` of signoff/avrin.toml): compiles and runs, in Icarus,
+#   0. tb/model_test.sv, the loop model's own tests on known answers (model_test_failures must be 0:
+#      a model that fails them cannot judge the logic, and the bench stops there);
 #   1. tb/tb_logic.sv, the self-checking bench of avrin_ctrl around the loop model (tb/loop_model.sv
 #      and its oscillator tables tb/osc_<corner>.svh), which prints `failures = N` and `cases = N`;
 #   2. tb/reset_test.sv, the reset test, which prints `reset_unknowns = N`;
@@ -8,7 +10,7 @@
 #
 # It works in $SIGNOFF_DIR when that is set (signoff runs it from the project's root), else in
 # build/logic/ under the project's root. Each step's command line and output go to a log there
-# (tb_logic.log, reset_test.log). Exit status: 0 when every step compiled and ran and printed its
+# (model_test.log, tb_logic.log, reset_test.log). Exit status: 0 when every step compiled and ran and printed its
 # figures (whatever their values); 1 when a file is missing, a compile or a run fails (a non-zero
 # exit, a $fatal) or a figure is missing or garbled. A missing reset test is a failure, never a zero.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -52,6 +54,35 @@ if {[llength $rtl] == 0} { problem "no rtl/*.sv" }
 if {![file readable rtl/avrin_params.svh]} { problem "rtl/avrin_params.svh is missing" }
 
 set t0 [clock milliseconds]
+
+# ---- 0. the model's own tests ----
+set log [file join $dir model_test.log]
+file delete $log
+foreach f {tb/model_test.sv tb/loop_model.sv tb/osc_tt.svh tb/osc_ss_hot.svh tb/osc_ff_cold.svh} {
+    if {![file readable $f]} { problem "$f is missing" }
+}
+if {!$failed} {
+    set vvp [file join $dir model_test.vvp]
+    lassign [run $log iverilog -g2012 -I tb -s model_test -o $vvp tb/model_test.sv tb/loop_model.sv] ok out
+    if {!$ok || ![file exists $vvp]} {
+        problem "model_test did not compile (see $log):\n$out"
+    } else {
+        lassign [run $log vvp -n $vvp] ok out
+        set v [figure $out model_test_failures]
+        set n [figure $out model_test_checks]
+        if {!$ok} { problem "model_test stopped with an error (see $log)" }
+        if {$v eq "" || $n eq ""} {
+            problem "model_test printed no model_test_failures or model_test_checks (see $log)"
+        } else {
+            puts "model_test_failures = $v"
+            puts "model_test_checks = $n"
+            if {$v != 0} {
+                foreach line [split $out \n] { if {[string match "  FAIL *" $line]} { puts $line } }
+                problem "the loop model fails $v of its own $n checks: the bench cannot judge the logic"
+            }
+        }
+    }
+}
 
 # ---- 1. the cases bench ----
 set figs [dict create]
