@@ -195,6 +195,28 @@ module tb_logic;
     case_info = {case_info, $sformatf(", band %0d, vctrl %0.3f V", b, vc)};
   endtask
 
+  // The search's choice against the table: at vmid (vdd - 0.35 V, where hold holds vctrl) k_s is the
+  // highest code slower than N x 250 MHz, and the rule (rtl/avrin_params.svh) picks k_s or k_s + 1.
+  // A code within two counts of the window (2 / SEARCH_WINDOW of the target) at vmid may count on
+  // either side (the count's phase), so k_s lies between the highest code clearly slow (k_a) and the
+  // highest code not clearly fast (k_b): the choice must lie in k_a .. k_b + 1.
+  task automatic check_rule_choice(input int n);
+    real target, vm, r;
+    int b, ka, kb;
+    target = n * FREF;
+    vm = mdl.osc_vdd - mdl.VMID_DROP;
+    ka = -1; kb = -1;
+    for (b = 0; b < 16; b++) begin
+      r = mdl.table_f(b, vm) / target;
+      if (r < 1.0 - 2.0 / SEARCH_WINDOW) ka = b;
+      if (r < 1.0 + 2.0 / SEARCH_WINDOW) kb = b;
+    end
+    if (ka < 0) ka = 0;
+    check(band >= ka && band <= kb + 1,
+          $sformatf("band %0d chosen; at vmid %0.3f V the table gives k_s in %0d .. %0d (the choice in %0d .. %0d)",
+                    band, vm, ka, kb, ka, kb + 1));
+  endtask
+
   // ---- Cases ----
   string cname [0:2] = '{"tt", "ss_hot", "ff_cold"};
 
@@ -218,6 +240,7 @@ module tb_logic;
     check(bad_ctl == 0, $sformatf("en low or hold low in %0d searching cycles", bad_ctl));
     check(w > 0, $sformatf("no lock within %0d cycles (band %0d, cal_failed %b, vctrl %0.3f V)", LOCK_MAX, band, st_calfail, mdl.vctrl_now()));
     case_info = $sformatf(" (lock after %0d cycles", w);
+    check_rule_choice(n);
     if (w > 0) check_locked(n);
     else check(band_holds(band, n * FREF), $sformatf("band %0d does not hold the target", band));
     case_info = {case_info, ")"};
