@@ -10,17 +10,32 @@
 // when slow) gives k_s, the highest slow code; the candidates are k_hi = k_s + 1 (fast at vmid: the
 // loop will pull vctrl down, into the steep part of the tuning curve) and k_lo = k_s (slow: the loop
 // pulls up, into the flat part). Each candidate's error at vmid, as a share of the target, is
-// e_hi = (C_hi - W) / W and e_lo = (W - C_lo) / W; the share of the target that the pump's control
-// range reaches from vmid is at least BAND_DOWN_PCT below and BAND_UP_PCT above, in every band at
-// every corner (the oscillator bench's curves). The choice is the candidate with the larger share of
-// its range left: k_hi iff (C_hi - W) x BAND_UP_PCT <= (W - C_lo) x BAND_DOWN_PCT. Where only one
-// candidate exists (every code slow: k_lo = 15; code 0 already fast: k_hi = 0) it is that one. The
-// choice holds the target iff e_hi x 100 < BAND_DOWN_PCT (k_hi) or e_lo x 100 < BAND_UP_PCT (k_lo);
-// otherwise calibration has failed.
+// e_hi = (C_hi - W) / W and e_lo = (W - C_lo) / W. BAND_DOWN_PCT and BAND_UP_PCT are the reach of the
+// pump's control range from vmid that the rule assumes, below and above, as a share of the target.
+// The choice is the candidate with the larger share of that reach left:
+//   k_hi iff (C_hi - W) x BAND_UP_PCT <= (W - C_lo) x BAND_DOWN_PCT.
+// Where only one candidate exists (every code slow: k_lo = 15; code 0 already fast: k_hi = 0) it is
+// that one. The choice holds the target iff e_hi x 100 < BAND_DOWN_PCT (k_hi) or
+// e_lo x 100 < BAND_UP_PCT (k_lo); otherwise calibration has failed.
+//
+// Where the numbers come from: the oscillator bench's points (signoff sim signoff/avrin.toml vco at
+// tt, ss_hot and ff_cold, tree of commit b555894, 2026-12-19; transistors), f at vctrl = 0.15 V, vdd/2
+// and vdd - 0.15 V a band, interpolated to vmid = vdd - 0.35 V by the parabola through them. There the
+// reach below vmid is 2.0 to 2.7 times the reach above it in every band and corner (below: 4.3 to
+// 29.6 %, above: 2.1 to 23.3 %), and the step between adjacent bands at vmid is 4.9 to 16.5 %; the
+// least overlap of adjacent bands is 19.8 % of the narrower band's range (ss_hot). A ratio of 3 in
+// the choice leans to k_hi, whose steep side has the reach: with it, and with each count taken both
+// as floor(W f / target) and one more, the band chosen for N = 10, 12, 14, 16, 18 holds the target
+// inside the control range with at least 3.2 % of the target to spare at every corner (ss_hot,
+// N = 10, band 9); "nearest at mid control" left -0.3 % there (band 8, whose top is 2.49 GHz).
+// Calculated from those points, not simulated in a loop. One count is 1/W of the target: 1.6 % at
+// W = 64, against the 19.8 % overlap (12 counts) and the 3.2 % least margin (2 counts); at W = 32 a
+// ratio of 2 left 0.3 % (ss_hot, N = 12). The reach limits, 9 % and 3 %, refuse no choice at the five
+// targets at any corner; they refuse a band only when the table is far off (calibration impossible).
 localparam int SEARCH_WINDOW = 64;   // reference cycles counted a code: one count is 1/64 = 1.6 % of the target
 localparam int SEARCH_SETTLE = 8;    // reference cycles after each code change before the count starts
-localparam int BAND_DOWN_PCT = 7;    // least reach below vmid, % of the target (provisional)
-localparam int BAND_UP_PCT   = 3;    // least reach above vmid, % of the target (provisional)
+localparam int BAND_DOWN_PCT = 9;    // reach assumed below vmid, % of the target (see above)
+localparam int BAND_UP_PCT   = 3;    // reach assumed above vmid, % of the target (see above)
 //
 // The logic's other counts (avrin_ctrl and its modules). Times from the transistor runs named.
 localparam int BIAS_WAIT     = 192;  // reference cycles in BIAS (768 ns) before the search, from en rising.
