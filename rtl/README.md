@@ -95,10 +95,12 @@ sample taken while a fb edge races the reference edge reads the count before or 
 code): so C is within one count of the true ratio. Against the bands' overlap, 19.83 % at ss_hot
 (band_overlap, transistors, CI run of commit 2211996; 57 % at tt, 80 % at ff_cold), that is 12.7
 counts of overlap: a count resolves a band's position far finer than the bands overlap. The limiting
-figure is the reach of the control range: at the present BAND_DOWN_PCT and BAND_UP_PCT the tests
-admit e_hi up to 4 counts (6.25 %, against 7 %) and e_lo up to 1 count (1.6 %, against 3 %); with C
-known within one count, a true error up to one count (1.6 %) beyond those can be admitted, so the two
-reaches need that much margin over the control range that the oscillator's curves give.
+figure is the reach of the control range: at BAND_DOWN_PCT = 9 and BAND_UP_PCT = 3 the tests admit
+e_hi up to 5 counts (7.8 %, against 9 %) and e_lo up to 1 count (1.6 %, against 3 %); with C known
+within one count, a true error up to one count (1.6 %) beyond those can be admitted. The choice
+between the two neighbours is what makes the band hold the target: rtl/avrin_params.svh gives the
+margins calculated from the oscillator bench's points at the three corners (at least 3.2 % of the
+target at every corner and N, where "nearest at mid control" left -0.3 % at ss_hot, N = 10).
 
 The loop bench's own search (benches/lib/fixture.tcl) counts floor(W f / (N x 250 MHz)); the logic's
 count is that or one more, by the edges' phase.
