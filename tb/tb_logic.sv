@@ -12,8 +12,9 @@
 // only where it cannot run: a table that is missing or malformed, or its own overall watchdog.
 //
 // Counts (reference cycles of 4 ns):
-//   LOCK_MAX   1000 cycles (4 us) from reset's release to lock in a cold start: the specification's
-//              cold-start limit (the model bench judges that row; here it bounds the logic's part).
+//   LOCK_MAX   1000 cycles (4 us) to lock in a cold start, from the third reference edge after
+//              rst_n's release (power_up's return): the specification's cold-start limit (the model
+//              bench judges that row; here it bounds the logic's part).
 //   RELOCK_MAX 1000 cycles from a retune (ratio write, restart) to lock again.
 //   Lock quality, after lock: HOLD_CHECK cycles with lock high and lol low, the divided clock's mean
 //   period over them within 0.1 % of the reference's, vctrl inside the control range.
