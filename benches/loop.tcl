@@ -255,7 +255,8 @@ set fh [open [file join $dir loop_phase.csv] w]
 puts $fh "t_ref_s,phase_error_s"
 foreach pair $pairs { puts $fh [join $pair ,] }
 close $fh
-# The cycles judged: the last WINDOW; after a slip, where the run ended, those up to it if fewer.
+# The cycles judged: the last WINDOW; after a slip, where the run ended, all that the run holds if
+# fewer (the slip's cycle and those of the step in which it was seen, up to STEP_CYCLES after it).
 set judged $WINDOW
 if {[dict get $verdict state] eq "lost" && [llength $errors] < $WINDOW} { set judged [llength $errors] }
 if {[llength $errors] < $judged || $judged < 2} { error "only [llength $errors] reference cycles were paired; $judged are judged" }
@@ -281,7 +282,7 @@ if {[dict get $verdict state] eq "settled"} {
 } elseif {[dict get $verdict state] eq "lost"} {
     puts "lost_ns = [expr {([lindex $pairs [dict get $verdict index] 0] - $t0) * 1e9}]"
     puts "note: the divided clock slipped a cycle [expr {round(([lindex $pairs [dict get $verdict index] 0] - $t0) * 1e9)}] ns after the step: the loop did not hold lock; the run ended there"
-    if {$judged < $WINDOW} { puts "note: the figures are over the $judged reference cycles up to the slip, not $WINDOW" }
+    if {$judged < $WINDOW} { puts "note: the figures are over the $judged reference cycles that the run holds (to the slip and the step it was seen in), not $WINDOW" }
 } else {
     puts "note: the phase error never stayed within [expr {$SETTLE_TOL * 1e12}] ps peak to peak for $SETTLE_RUN cycles in $SETTLE_NS ns"
 }
