@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 # The logic's bench (command bench `logic` of signoff/avrin.toml): compiles and runs, in Icarus,
+#   first, the loop model's filter and pump numbers against cells/loop_filter.sch and
+#      model/bhv_charge_pump.sp (a difference stops the bench);
 #   0. tb/model_test.sv, the loop model's own tests on known answers (model_test_failures must be 0:
 #      a model that fails them cannot judge the logic, and the bench stops there);
 #   1. tb/tb_logic.sv, the self-checking bench of avrin_ctrl around the loop model (tb/loop_model.sv
@@ -54,6 +56,48 @@ if {[llength $rtl] == 0} { problem "no rtl/*.sv" }
 if {![file readable rtl/avrin_params.svh]} { problem "rtl/avrin_params.svh is missing" }
 
 set t0 [clock milliseconds]
+
+# ---- the model's numbers against their sources ----
+# The loop model states the filter's values and the pump's current as numbers (tb/loop_model.sv);
+# they must still be the schematic's (cells/loop_filter.sch) and the behavioural pump's
+# (model/bhv_charge_pump.sp), or the bench would judge the logic around another loop.
+proc spice_number {text} {
+    set mult {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
+    if {![regexp -nocase {^([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> num suf]} { return "" }
+    if {$suf eq ""} { return $num }
+    return [expr {$num * [dict get $mult [string tolower $suf]]}]
+}
+proc model_param {text name} {
+    set pat [format {localparam real %s\s*=\s*([0-9.eE+-]+);} $name]
+    if {[regexp $pat $text -> v]} { return $v }
+    return ""
+}
+if {[file readable tb/loop_model.sv] && [file readable cells/loop_filter.sch] && [file readable model/bhv_charge_pump.sp]} {
+    set fh [open tb/loop_model.sv]; set mtext [read $fh]; close $fh
+    set fh [open cells/loop_filter.sch]; set stext [read $fh]; close $fh
+    foreach name {R1 C1 C2 R3 C3 R4} {
+        set want ""
+        set pat [format {name=%s value="\\\{([0-9.a-zA-Z]+)\*[rc]scale\\\}"} $name]
+        if {[regexp $pat $stext -> v]} { set want [spice_number $v] }
+        set have [model_param $mtext $name]
+        if {$want eq "" || $have eq ""} {
+            problem "$name: not found in cells/loop_filter.sch or tb/loop_model.sv"
+        } elseif {abs($have - $want) > 1e-9 * abs($want)} {
+            problem "$name is $want in cells/loop_filter.sch but $have in tb/loop_model.sv"
+        }
+    }
+    set fh [open model/bhv_charge_pump.sp]; set ptext [read $fh]; close $fh
+    set want ""
+    if {[regexp -line {^\.subckt bhv_charge_pump .* icp=([0-9.a-zA-Z]+)} $ptext -> v]} { set want [spice_number $v] }
+    set have [model_param $mtext ICP]
+    if {$want eq "" || $have eq ""} {
+        problem "icp: not found in model/bhv_charge_pump.sp or tb/loop_model.sv"
+    } elseif {abs($have - $want) > 1e-9 * abs($want)} {
+        problem "icp is $want in model/bhv_charge_pump.sp but $have in tb/loop_model.sv"
+    }
+} else {
+    problem "tb/loop_model.sv, cells/loop_filter.sch or model/bhv_charge_pump.sp is missing"
+}
 
 # ---- 0. the model's own tests ----
 set log [file join $dir model_test.log]

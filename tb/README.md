@@ -10,7 +10,7 @@ the loop model failing its own tests.
 
 | file | what it is |
 |---|---|
-| `run_logic.tcl` | the runner: model test, cases bench, reset test; logs in the run folder |
+| `run_logic.tcl` | the runner: the model's filter and pump numbers against cells/loop_filter.sch and model/bhv_charge_pump.sp (a difference stops it), model test, cases bench, reset test; logs in the run folder |
 | `loop_model.sv` | real-number, event-driven model of the loop around the logic (below) |
 | `model_test.sv` | the model's own tests on known answers; the runner stops if any fails |
 | `tb_logic.sv` | the cases bench: avrin_ctrl with its loops closed around the model |
