@@ -8,8 +8,10 @@
 // wait is bounded by a count of reference cycles (a watchdog a wait, never wall time); a wait that
 // runs out is a failed check and the case goes on or ends. Each check that fails prints its case and
 // what was seen. The bench prints one line a case (`case NAME: pass` or `case NAME: FAIL (k checks)`),
-// then `failures = N` (failed checks, all cases) and `cases = N`. It stops with $fatal (non-zero exit)
-// only where it cannot run: a table that is missing or malformed, or its own overall watchdog.
+// then `failures = N` (failed checks, all cases) and `cases = N`. It cannot be built without its
+// tables (an include), and stops with $fatal (non-zero exit) only where it cannot run: a table with
+// too few or too many points in a band, a filter whose modes do not resolve, or its own overall
+// watchdog (BENCH_WATCHDOG cycles in all).
 //
 // Counts (reference cycles of 4 ns):
 //   LOCK_MAX   1000 cycles (4 us) to lock in a cold start, from the third reference edge after
