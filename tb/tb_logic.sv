@@ -131,23 +131,21 @@ module tb_logic;
     cycles(3);
   endtask
 
-  // Wait until lock is high, at most MAXC cycles; returns the cycles waited (-1 when it ran out).
-  task automatic wait_lock(input int maxc, output int waited);
+  // Wait until lock (WHICH 0) or STATUS.searching (WHICH 1) is high, at most MAXC cycles; returns the
+  // cycles waited (-1 when it ran out).
+  task automatic wait_high(input int which, input int maxc, output int waited);
     int k;
     waited = -1;
     for (k = 0; k < maxc; k++) begin
       @(posedge ref_clk); #0.5;
-      if (lock === 1'b1) begin waited = k + 1; break; end
+      if ((which == 0 ? lock : st_searching) === 1'b1) begin waited = k + 1; break; end
     end
   endtask
-
+  task automatic wait_lock(input int maxc, output int waited);
+    wait_high(0, maxc, waited);
+  endtask
   task automatic wait_searching(input int maxc, output int waited);
-    int k;
-    waited = -1;
-    for (k = 0; k < maxc; k++) begin
-      @(posedge ref_clk); #0.5;
-      if (st_searching === 1'b1) begin waited = k + 1; break; end
-    end
+    wait_high(1, maxc, waited);
   endtask
 
   // The table's reach of band B: does it hold F (Hz) between the ends of the control range?
