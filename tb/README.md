@@ -82,14 +82,14 @@ lock high, the divided clock's mean period 4 ns within 0.1 %, vctrl inside the c
 
 ## Results
 
-`signoff sim signoff/avrin.toml logic --corner tt` in a copy of the tree at commit b92bd28 (with the
-tables above): failures = 0, cases = 20, reset_unknowns = 0; model_test 0 failures of 4809 checks;
-about 9 s of CPU (Icarus), 10.7 s in all under the sign-off. Cold-start lock came 510 to 652
-reference cycles (2.0 to 2.6 us) after the count's start at the three corners and three ratios
-(model, not transistors).
+`signoff sim signoff/avrin.toml logic --corner tt` in a copy of the tree at commit 04172de:
+failures = 0, cases = 20, reset_unknowns = 0; model_test 0 failures of 4809 checks; about 9 s of
+CPU (Icarus), 11 s in all under the sign-off. Cold-start lock came 510 to 652 reference cycles (2.0
+to 2.6 us) after the count's start at the three corners and three ratios (model, not transistors).
 
 The logic fault `tests/faults/logic_lock_after_six.patch` (lock after six clean cycles) applied to a
-copy: logic_bench missed with failures = 2 (both in six_clean_then_wide).
+copy of the same tree: logic_bench missed with failures = 2 (both in six_clean_then_wide: lock rose
+after the first run of six clean cycles).
 
 Observed on the way (model): a register write in the first two reference cycles after rst_n rises
 is lost, as the reset synchroniser holds the flops for two edges (the bench waits three); with a
