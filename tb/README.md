@@ -88,8 +88,9 @@ CPU (Icarus), 11 s in all under the sign-off. Cold-start lock came 510 to 652 re
 to 2.6 us) after the count's start at the three corners and three ratios (model, not transistors).
 
 The logic fault `tests/faults/logic_lock_after_six.patch` (lock after six clean cycles) applied to a
-copy of the same tree: logic_bench missed with failures = 2 (both in six_clean_then_wide: lock rose
-after the first run of six clean cycles).
+copy of the same tree: logic_bench missed with failures = 2, one in six_clean_then_wide (lock rose
+after the first run of six clean cycles) and one in cold_tt_n18 (lock declared early, during the
+pull-in, then lost: lol set within the 256 cycles after it).
 
 Observed on the way (model): a register write in the first two reference cycles after rst_n rises
 is lost, as the reset synchroniser holds the flops for two edges (the bench waits three); with a
