@@ -29,6 +29,7 @@ help:
 	@echo "make loop       the main job: the transistor loop at typical, its plot and the rows unmet"
 	@echo "make vco        the oscillator bench at typical, and the tuning-curve plot"
 	@echo "make test       set-up and build, the measurement tests, then signoff run on each configuration"
+	@echo "make logic      the logic's bench (cases around the loop model, reset test), as signoff runs it"
 	@echo "make results    the README's results table, from the last signoff run (build/signoff/avrin)"
 
 netlists: $(NETLISTS)
@@ -84,6 +85,11 @@ loop: setup all
 vco: setup netlists
 	signoff sim signoff/avrin.toml vco --corner tt
 	python3 scripts/plot_tuning.py build/signoff/avrin.sim.vco/spec/vco/tt/vco_bands.csv docs/plots/tuning_tt.png
+
+# ---- The logic's bench: its cases around the real-number loop model and the Icarus reset test ----
+.PHONY: logic
+logic: setup
+	tclsh tb/run_logic.tcl
 
 # ---- The README's results table, from the last sign-off run ----
 .PHONY: results

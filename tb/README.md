@@ -15,7 +15,7 @@ the loop model failing its own tests.
 | `model_test.sv` | the model's own tests on known answers; the runner stops if any fails |
 | `tb_logic.sv` | the cases bench: avrin_ctrl with its loops closed around the model |
 | `osc_tt.svh`, `osc_ss_hot.svh`, `osc_ff_cold.svh` | oscillator tables, generated (below) |
-| `test_gen_osc_tables.tcl` | tests of `scripts/gen_osc_tables.tcl` ("N passed, N failed") |
+| `../tests/test_gen_osc_tables.tcl` | tests of `scripts/gen_osc_tables.tcl` ("N passed, N failed"), run with the project's other tests (`make test-unit`) |
 | `reset_test.sv` | the Icarus reset test (every output 0 or 1 after reset in each state) |
 
 ## The loop model
