@@ -143,7 +143,8 @@ flops) and sets lol; TRACK then needs 7 clean cycles again (runs below: a wide c
 ## Registers
 
 reg_wr is sampled on ref_clk's rising edge; reg_rdata is the combinational read of reg_addr; unused
-bits read 0.
+bits read 0. A write in the first two reference edges after rst_n rises is lost: the reset
+synchroniser holds the registers in reset that long (the logic's bench writes from the third edge on).
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
