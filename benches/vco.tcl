@@ -1,164 +1,254 @@
 #!/usr/bin/env tclsh
 # The oscillator bench: the vco (four ring stages, their cap banks and varactors) with its bias
 # (bias_cgm, en tied high through the bench's source resistance) and one out_buffer on the ring's
-# outputs loaded by the divider (spice/divider.spice, ratio pins tied for M = 8). The frequency is
-# measured at that buffer's CMOS output (divclk, the divider's input). The second out_buffer of the
-# PLL (clk_out) is left out: its input is a small pair (well under 1 fF a side against the ring's
-# 40 to 150 fF) and its kit clock-buffer load cost a quarter of the run time.
+# outputs loaded by the divider's input stage (div2_tspc, whose output carries the counter's clock load).
 #
 # It runs under the sign-off (signoff sim signoff/avrin.toml vco --corner tt), which gives the corner's
-# header (models, temperature, vdd, rscale, cscale, cwire) and the cells' netlists. For every band code
-# 0..15, five runs, one deck each, one ngspice at a time:
-#   f_lo, f_hi           vctrl at the ends of the range that the charge pump holds (V_END above 0 and
-#                        below vdd), nominal vdd
-#   f_mid                vctrl at the middle of that range, nominal vdd
-#   f_mid_vlo, f_mid_vhi mid control at vdd -1 % and +1 %, vctrl held to vdd (the loop filter's
-#                        capacitors return to vdd), for the supply pushing
-# vctrl is set by a source from vdd, as the loop filter holds it. Band, enable and ratio pins are driven
-# from vdd or 0 through R_PIN. Each run's frequency is .meas'd in ngspice: N_MEAS periods of divclk
-# (rising crossings of vdd/2) after N_SKIP cycles that follow T_START of start-up.
+# header (models, temperature, vdd, rscale, cscale, cwire) and the cells' netlists. One ngspice run a
+# band code 0..15, one at a time, in this order (times in the constants below, with their reasons):
+#   hold   vctrl at V_END, nominal vdd: the ring starts (kicked by .ic) and the bias settles
+#          (T_SETTLE); f_lo over N_HOLD periods
+#   ramp   vctrl up to vdd - V_END in T_RAMP, held there for T_TURN, f_hi over N_HOLD periods, then
+#          down to V_END in T_RAMP: one point a period on the way up and on the way down
+#   steps  vctrl to mid control and vdd to vdd -1 % together; after T_SETTLE, f_mid_vlo over N_PUSH
+#          periods; vdd to +1 %; after T_SETTLE, f_mid_vhi over N_PUSH periods
+# vctrl is set by a source from vdd, as the loop filter holds it, so it moves with vdd in the steps.
+# Band and enable pins are driven from vdd or 0 through R_PIN. The frequency is read from the ring's own
+# outputs (rising zero crossings of outp - outn; see the reason at F_NODE). Every hold must have settled:
+# its first and second halves of periods may differ by at most HOLD_TOL (::avrin::meas::hold_hz), or
+# the bench fails.
+# The tuning curve: each period of the ramp gives f at the vctrl of its middle; the up and down passes
+# are averaged at equal vctrl (::avrin::meas::pass_average), which cancels the ring's lag behind the
+# moving control to first order. f_lo and f_hi are the held ends of that curve; f_mid is the mean of the
+# two supply holds (mid control at nominal vdd to second order), and the curve's own value at mid
+# control is checked against it.
 # Figures (from benches/lib/measure.tcl, ::avrin::meas::vco_figures): fmin_ghz, fmax_ghz, overlap_pct,
 # pushing, kvco_b0 .. kvco_b15 (GHz/V); also ring_ma (the vco's own supply current at band 8, mid
-# control, mA) and cpu_s (the bench's CPU time with its ngspice runs). Each run's result is written to
-# $SIGNOFF_DIR/vco_bands.csv (band, vctrl, vdd, f_hz), for scripts/plot_tuning.py.
+# control, the mean of the vdd -1 % and +1 % holds, mA) and cpu_s (the bench's CPU time with its ngspice
+# runs). Files in $SIGNOFF_DIR:
+#   vco_bands.csv  (band, vctrl, vdd, f_hz) five rows a band: f_lo, f_hi, f_mid, f_mid_vlo, f_mid_vhi
+#   vco_ramp.csv   (band, vctrl, vdd, f_hz) the tuning curve a band: f_lo, the averaged ramp, f_hi
+#   vco_ramp_check.csv  a band a row: the ramp's curve at mid control against f_mid, the largest half
+#                  difference of the passes (the lag that the average took out, of f), the curve's
+#                  count of points, and each hold's drift between its halves (of f)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib measure.tcl]
+source [file join $root benches lib fixture.tcl]
 
 # ---- Stimulus and run plan (every number here, none in the decks) ----
 set V_END    0.15      ;# control range: V_END .. vdd - V_END (what the charge pump holds), V
 set PUSH     0.01      ;# supply step for the pushing, each way, share of vdd
-set R_PIN    1k        ;# source resistance of the band, enable and ratio pins (times rscale)
-set M_RATIO  8         ;# divider ratio pins m3..m0 (N = 16)
-set T_START  0.5e-9    ;# start-up before counting: the kicked ring's first divclk edge comes at 0.45 ns
-set N_SKIP   1         ;# cycles skipped after T_START (the period settles within one, tt, band 0)
-set N_MEAS   4         ;# periods measured (even: the divide-by-2 behind the buffer alternates them);
-                       ;# 0.1 ps of crossing error is 1e-4 of 4 periods at 4 GHz, 0.005 %/% of pushing
-set STEPS    50        ;# time steps a cycle at least: trap's frequency error is about -0.15 % there,
-                       ;# the same in the vdd -1 % and +1 % runs, so the pushing does not see it
-set T_CAP    5e-12     ;# largest time step at any frequency (6 ps aborted once at ff_cold, docs/failures/vco-bench-step.md)
-set F_FIRST  1.0e9     ;# lowest frequency band 0's first run is planned for (below every corner's), Hz
-set C_FB     1f        ;# the divider's output load (the PFD's input; times cscale)
-set RSHUNTS  {1e8 1e9 1e10} ;# node shunts tried in turn for the operating point, Ohm
+set R_PIN    1k        ;# source resistance of the band and enable pins (times rscale)
+# Settling. After the ring's start and after each supply step, the bias (its OTA's dominant pole, C2)
+# takes several ns to come back: in runs of band 8 held 14 ns after each event, a 4-period mean of the
+# frequency came within 1e-4 of its final value 4.2 / 6.1 / 4.4 ns after the start, 4.0 / 5.8 / 2.8
+# ns after vdd -1 % and 4.4 / 6.3 / 3.6 ns after the step to +1 % (tt / ss_hot / ff_cold; transistors;
+# docs/vco-ramp-check.md names the runs). 1e-4 of each hold is 0.005 %/% of pushing and 0.15 % of
+# overlap at ss_hot's narrowest bands; 6.5 ns holds ss_hot, the slowest, with the hold's own length on top.
+set T_SETTLE 6.5e-9
+set N_HOLD   4         ;# periods of f_lo and f_hi: a 4-period mean of the ring's own period wanders by
+                       ;# about 3e-5 (the divider's load pattern repeats every 16)
+set N_PUSH   4         ;# periods of each supply hold: the pushing, a difference of two of them, to 4e-5
+set HOLD_TOL 3e-4      ;# most drift between a hold's halves, of the frequency (2 and 4 periods a half)
+# The ramp. The ring's frequency lags a moving vctrl by about 0.15 of a period (80 ps at 1.9 GHz, band 1
+# at tt: up and down passes at 0.05 V/ns differed by 2 x 4 mV), so one pass slow enough for 1e-4 would
+# take hundreds of ns; the lag has opposite signs on the way up and down, and their average cancels it
+# to first order. What is left is the curvature term f'' (r tau)^2 / 2, 1e-5 of f at this rate
+# (0.4 V in 4 ns, r tau about 8 mV). The same rate serves the bias, whose coupling to the moving control
+# (a few tens of uV on vbn) also changes sign with the direction. No figure depends on the ramp but
+# the curve itself (vco_ramp.csv): f_lo and f_hi are its held ends, f_mid the supply holds' mean.
+set T_RAMP   4e-9      ;# each pass, V_END to vdd - V_END or back
+set T_TURN   1e-9      ;# at vdd - V_END before f_hi: the lag (0.1 ns) and the bias's coupling (1 ns) relax
+set T_EDGE   50e-12    ;# edge of the control and supply steps (the +1 % step, twice as large, 2 x)
+set STEPS    50        ;# time steps a cycle at least at the band's top (trap: about -0.15 % at 50)
+set T_CAP    5e-12     ;# largest time step at any frequency (docs/failures/vco-bench-step.md)
+set F_FIRST  1.2e9     ;# frequency band 0's holds are planned for (its f_lo is 1.36 GHz at ss_hot, the lowest), Hz
+set F_TOP0   4.0e9     ;# band 0's step is planned for this top (its top is 2.6 GHz at most): T_CAP
+set F_UP     1.2       ;# a band's top is planned as the band below's f_hi times this (at most 1.17 seen)
+set C_CNT    0.4f      ;# the divider's counter at div2_tspc's output: its clock inverter (3/4 fins,
+                       ;# cells/div_counter.md), times cscale
+# The counter itself is left out: two stages behind the buffer, it moved the ring's period by less than
+# 1e-7 (band 8 at tt, 10 ns from the same start, with and without it: the same periods to 7 digits,
+# docs/vco-ramp-check.md) and cost more than half of each run's time (166 of the deck's 343 devices).
+# F_NODE: the ring's outputs, not divclk. The buffer's delay follows the divider's state (div2_tspc's
+# clock load differs between its two phases), so divclk's single periods wander by 1e-3 (ff_cold) where
+# the ring's own wander by 3e-5; the mean frequency is the same at either node.
 
 set corner [::avrin::ng::env]
 set dir    [dict get $corner dir]
 set vdd    [dict get $corner vdd]
 file mkdir $dir
-if {![file readable [file join $root spice divider.spice]]} { error "spice/divider.spice is missing" }
 
-# A deck for band CODE, control voltage VCTRL (absolute at nominal vdd; the source holds vdd - VCTRL
-# across vdd and vctrl), supply SCALE x vdd. Its length holds the counted cycles at F_LOW (the lowest
-# frequency the run may have); its step is planned for F_STEP (the frequency it is expected to have).
-proc deck {name code vctrl scale f_low f_step rshunt} {
-    global root corner dir vdd R_PIN M_RATIO T_START N_SKIP N_MEAS STEPS T_CAP C_FB
-    set tstop [expr {$T_START + ($N_SKIP + $N_MEAS + 1.5) / $f_low}]
-    set tmax  [expr {min($T_CAP, 1.0 / ($STEPS * $f_step))}]
-    set lines [list "* Avrin oscillator bench, [dict get $corner corner]: band $code, vctrl $vctrl (held to vdd), vdd x $scale" \
+# The run plan of one band: event times (s) and the largest time step, from the planned frequencies:
+# FLO, FHI, FMID at or below the band's own (a hold is long enough for N whole periods at them), FTOP at
+# or above its highest (the step is a fiftieth of its period).
+proc plan {flo fhi fmid ftop} {
+    global T_SETTLE N_HOLD N_PUSH T_RAMP T_TURN T_EDGE STEPS T_CAP
+    # a window of (N + 1.5) periods holds N whole periods between its first and last edge at any phase
+    set p [dict create tmax [expr {min($T_CAP, 1.0 / ($STEPS * $ftop))}]]
+    dict set p lo0  $T_SETTLE
+    dict set p lo1  [expr {$T_SETTLE + ($N_HOLD + 1.5) / $flo}]
+    dict set p up1  [expr {[dict get $p lo1] + $T_RAMP}]
+    dict set p hi0  [expr {[dict get $p up1] + $T_TURN}]
+    dict set p hi1  [expr {[dict get $p hi0] + ($N_HOLD + 1.5) / $fhi}]
+    dict set p dn1  [expr {[dict get $p hi1] + $T_RAMP}]
+    dict set p vlo0 [expr {[dict get $p dn1] + $T_SETTLE}]
+    dict set p vlo1 [expr {[dict get $p vlo0] + ($N_PUSH + 1.5) / $fmid}]
+    dict set p vhi0 [expr {[dict get $p vlo1] + $T_SETTLE}]
+    dict set p vhi1 [expr {[dict get $p vhi0] + ($N_PUSH + 1.5) / $fmid}]
+    return $p
+}
+
+# The deck of band CODE on plan P, with node shunts of RSHUNT Ohm (run_shunted's argument); it writes
+# its waveforms to DATA. vctrl is held VCTL = vdd - vctrl below vdd, a PWL through the run.
+proc deck {code p data rshunt} {
+    global root corner vdd V_END PUSH R_PIN T_EDGE C_CNT
+    set v_lo $V_END
+    set v_hi [expr {$vdd - $V_END}]
+    set v_mid [expr {($v_lo + $v_hi) / 2}]
+    foreach k {lo1 up1 hi1 dn1 vlo1} { set $k [dict get $p $k] }
+    set e2 [expr {2 * $T_EDGE}]
+    set vctl [list 0 [expr {$vdd - $v_lo}] $lo1 [expr {$vdd - $v_lo}] $up1 [expr {$vdd - $v_hi}] \
+        $hi1 [expr {$vdd - $v_hi}] $dn1 [expr {$vdd - $v_lo}] [expr {$dn1 + $T_EDGE}] [expr {$vdd - $v_mid}]]
+    set vsup [list 0 $vdd $dn1 $vdd [expr {$dn1 + $T_EDGE}] [expr {$vdd * (1 - $PUSH)}] \
+        $vlo1 [expr {$vdd * (1 - $PUSH)}] [expr {$vlo1 + $e2}] [expr {$vdd * (1 + $PUSH)}]]
+    set pwl {}
+    foreach {name list} [list vctl $vctl vsup $vsup] {
+        set pts {}
+        foreach {t v} $list { lappend pts [format "%.6g %.6g" $t $v] }
+        dict set pwl $name "PWL([join $pts { }])"
+    }
+    set lines [list "* Avrin oscillator bench, [dict get $corner corner]: band $code, vctrl ramped up and down, then vdd -1 % and +1 % at mid control" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
-        ".include $root/spice/vco.spice" ".include $root/spice/divider.spice" \
-        "* rshunt: $rshunt Ohm from every node to ground, so that the divider's dynamic and latched" \
-        "* nodes have an operating point (without it the op failed at every corner). At 100 MOhm, 7 nA" \
-        "* at most a node: 0.1 % of the bias's smallest branch, nothing against the ring's loads." \
+        ".include $root/spice/vco.spice" \
+        "* rshunt: $rshunt Ohm from every node to ground, so that the divider stage's dynamic nodes have" \
+        "* an operating point (docs/failures/vco-bench-op.md); nA at most a node." \
         ".options method=trap rshunt=$rshunt" \
-        ".param vsup={vdd*$scale}" \
-        "vsup vdd 0 {vsup}" \
+        "vsup vdd 0 [dict get $pwl vsup]" \
         "* vctrl held to vdd, as the loop filter's capacitors hold it" \
-        "vctl vdd vctrl {vdd-$vctrl}" \
+        "vctl vdd vctrl [dict get $pwl vctl]" \
         "* static pins from vdd or 0 through the source resistance" \
-        "ven en_s 0 {vsup}" "ren en_s en {$R_PIN*rscale}" "cwen en 0 {cwire}"]
-    foreach i {0 1 2 3} {
-        set bit [expr {($code >> $i) & 1}]
-        lappend lines "vb$i b${i}_s 0 [expr {$bit ? "{vsup}" : 0}]" "rb$i b${i}_s b$i {$R_PIN*rscale}" "cwb$i b$i 0 {cwire}"
-        set bit [expr {($M_RATIO >> $i) & 1}]
-        lappend lines "vm$i m${i}_s 0 [expr {$bit ? "{vsup}" : 0}]" "rm$i m${i}_s m$i {$R_PIN*rscale}" "cwm$i m$i 0 {cwire}"
+        "ren vdd en {$R_PIN*rscale}" "cwen en 0 {cwire}"]
+    foreach i {0 1 2 3} bit [::avrin::fixture::code_bits $code 4] {
+        lappend lines [expr {$bit ? "rb$i vdd b$i {$R_PIN*rscale}" : "rb$i b$i 0 {$R_PIN*rscale}"}] "cwb$i b$i 0 {cwire}"
     }
     lappend lines \
         "xbias en vbn vbp vmid vdd 0 bias_cgm" \
         "* the vco on a supply of its own (the same voltage), so that its current can be read" \
-        "vring vring 0 {vsup}" \
+        "vring vdd vring 0" \
         "xvco vctrl b0 b1 b2 b3 vbn outp outn vring 0 vco" \
-        "* the divider's buffer, measured at its CMOS output" \
+        "* the divider's buffer and the divider's input stage; its output carries the counter's clock load" \
         "xbd outp outn divclk vbn vdd 0 out_buffer" \
-        "xdiv divclk m0 m1 m2 m3 fb vdd 0 divider" \
-        "cfb fb 0 {$C_FB*cscale}" \
+        "xd2 divclk q2 q2b vdd 0 div2_tspc" \
+        "ccnt q2 0 {$C_CNT*cscale}" \
         "* wire loads of the nets local to this bench" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
-        "cw6 divclk 0 {cwire}" "cw7 fb 0 {cwire}" "cw8 vctrl 0 {cwire}" \
+        "cw6 divclk 0 {cwire}" "cw7 q2 0 {cwire}" "cw8 q2b 0 {cwire}" "cw9 vctrl 0 {cwire}" \
         "* the ring's outputs held apart during the operating point, released at the start: the kick" \
         "* that starts the ring (its balanced operating point, a high-gain one, also made the op fail)" \
-        ".ic v(outp)={vsup} v(outn)={vsup-0.3}" \
-        [format ".tran %g %g 0 %g" $tmax $tstop $tmax] \
-        [format ".meas tran t_a when v(divclk)={vsup/2} rise=%d from=%g" [expr {$N_SKIP + 1}] $T_START] \
-        [format ".meas tran t_b when v(divclk)={vsup/2} rise=%d from=%g" [expr {$N_SKIP + 1 + $N_MEAS}] $T_START] \
-        ".meas tran f_hz param='$N_MEAS/(t_b-t_a)'" \
-        [format ".meas tran ivco avg i(vring) from=%g to=%g" $T_START $tstop] \
-        ".end"
-    set file [file join $dir $name.sp]
-    set fh [open $file w]; puts $fh [join $lines \n]; close $fh
-    return $file
+        ".ic v(outp)=$vdd v(outn)=[expr {$vdd - 0.3}]" \
+        [format ".tran %g %g 0 %g" [dict get $p tmax] [dict get $p vhi1] [dict get $p tmax]] \
+        ".control" "set wr_singlescale" "set wr_vecnames" "run" \
+        "wrdata $data v(outp) v(outn) v(vctrl) v(vdd) i(vring)" ".endc" ".end"
+    return [join $lines \n]
 }
 
-# One run: {frequency in Hz, the vco's supply current in A}. The operating point of decks that hold
-# the divider is fragile (docs/failures/vco-bench-op.md): a run whose op meets a singular matrix or
-# fails is run again with the next value of RSHUNTS; each run is judged whole by ::avrin::ng::run, and
-# only a clean one gives a figure. A run too short for its frequency (its last counted crossing
-# missing) runs once more, twice as long. Every other failure, or all shunts failing, is an error.
-proc run_hz {name code vctrl scale f_low f_step} {
-    global dir RSHUNTS
-    set log [file join $dir $name.log]
-    foreach rshunt $RSHUNTS {
-        set failed [catch {
-            set figures [::avrin::ng::run [deck $name $code $vctrl $scale $f_low $f_step $rshunt] $log {t_b f_hz ivco}]
-            if {![dict exists $figures f_hz]} {
-                set figures [::avrin::ng::run [deck $name $code $vctrl $scale [expr {$f_low / 2}] $f_step $rshunt] $log]
-            }
-        } message]
-        if {!$failed} { break }
-        if {![regexp {singular matrix|op failed|operating point} $message]} { error $message }
-        puts stderr "$name: rshunt $rshunt: $message"
+# One band: run it (run_shunted retries a failed operating point with the fixture's next shunt) and
+# measure it. Returns a dict: the band dict of vco_figures (band v_lo v_hi f_lo f_hi f_mid f_mid_vlo
+# f_mid_vhi), curve (the averaged ramp, {c f d} a point), ivco (A), and the checks.
+proc run_band {code p} {
+    global dir vdd V_END N_HOLD N_PUSH HOLD_TOL
+    set name [format "vco_b%02d" $code]
+    set data [file join $dir $name.txt]
+    file delete -force $data
+    ::avrin::fixture::run_shunted $dir $name [list deck $code $p $data]
+    if {![file readable $data]} { error "$name wrote no waveforms ($data)" }
+    set w [::avrin::meas::read_wrdata $data]
+    foreach key {time v(outp) v(outn) v(vctrl) v(vdd) i(vring)} {
+        if {![dict exists $w $key]} { error "$name: $data has no column $key" }
     }
-    if {$failed} { error "$name: the operating point failed with every rshunt of $RSHUNTS: $message" }
-    foreach key {f_hz ivco} { if {![dict exists $figures $key]} { error "$name printed no $key" } }
-    set f [dict get $figures f_hz]
-    if {$f <= 0} { error "$name: f_hz = $f" }
-    return [list $f [dict get $figures ivco]]
+    set t [dict get $w time]
+    if {[lindex $t end] < 0.999 * [dict get $p vhi1]} { error "$name: the run stopped at [lindex $t end] s, before [dict get $p vhi1] s" }
+    set diff {}
+    foreach a [dict get $w v(outp)] b [dict get $w v(outn)] { lappend diff [expr {$a - $b}] }
+    set edges [::avrin::meas::edges $t $diff 0 rise]
+    set b [dict create band $code v_lo $V_END v_hi [expr {$vdd - $V_END}]]
+    set checks {}
+    foreach {key t0 t1 n} [list f_lo lo0 lo1 $N_HOLD f_hi hi0 hi1 $N_HOLD f_mid_vlo vlo0 vlo1 $N_PUSH f_mid_vhi vhi0 vhi1 $N_PUSH] {
+        set t0 [dict get $p $t0]; set t1 [dict get $p $t1]
+        if {[catch {::avrin::meas::hold_hz $edges $t0 $t1 $n $HOLD_TOL} f]} { error "$name, $key: $f" }
+        dict set b $key $f
+        dict set checks drift_$key [::avrin::meas::hold_drift $edges $t0 $t1]
+    }
+    # the ramp's passes: the periods wholly within each
+    set pts [::avrin::meas::period_points $edges $t [dict get $w v(vctrl)]]
+    set up {}; set down {}
+    foreach a [lrange $edges 0 end-1] e [lrange $edges 1 end] q $pts {
+        if {$a >= [dict get $p lo1] && $e <= [dict get $p up1]} { lappend up $q }
+        if {$a >= [dict get $p hi1] && $e <= [dict get $p dn1]} { lappend down $q }
+    }
+    set curve [::avrin::meas::pass_average $up $down]
+    # f_mid: the mean of the two supply holds, whose vctrl (held to vdd) and vdd lie 1 % either side of
+    # mid control at nominal vdd, so their mean is that point's frequency to second order (6e-5 in a
+    # run of band 8 at tt that also held nominal vdd). The ramp's own value there is the check.
+    dict set b f_mid [expr {([dict get $b f_mid_vlo] + [dict get $b f_mid_vhi]) / 2}]
+    dict set checks f_mid_ramp [::avrin::meas::curve_hz $curve [expr {$vdd / 2.0}]]
+    set lag 0.0
+    foreach q $curve { set lag [expr {max($lag, abs([lindex $q 2]) / [lindex $q 1])}] }
+    dict set checks lag $lag
+    dict set checks points [llength $curve]
+    # the vco's own supply current, the mean over the two supply holds (their mean is mid control at
+    # nominal vdd to second order), A
+    set i [dict get $w i(vring)]
+    set ia [::avrin::meas::mean_power $t $i 1.0 [dict get $p vlo0] [dict get $p vlo1]]
+    # (the last sample is the run's end, which wrdata may print a hair before vhi1)
+    set ib [::avrin::meas::mean_power $t $i 1.0 [dict get $p vhi0] [expr {min([dict get $p vhi1], [lindex $t end])}]]
+    return [dict create band $b curve $curve ivco [expr {($ia + $ib) / 2e3}] checks $checks]
 }
 
-set v_lo  $V_END
-set v_hi  [expr {$vdd - $V_END}]
-set v_mid [expr {($v_lo + $v_hi) / 2}]
-set csv [open [file join $dir vco_bands.csv] w]
-puts $csv "band,vctrl,vdd,f_hz"
+set csv   [open [file join $dir vco_bands.csv] w]
+set rcsv  [open [file join $dir vco_ramp.csv] w]
+set ccsv  [open [file join $dir vco_ramp_check.csv] w]
+puts $csv  "band,vctrl,vdd,f_hz"
+puts $rcsv "band,vctrl,vdd,f_hz"
+puts $ccsv "band,f_mid_ramp_hz,f_mid_static_hz,ramp_vs_static,lag_max,points,drift_f_lo,drift_f_hi,drift_f_mid_vlo,drift_f_mid_vhi"
 set bands {}
 set ring_ma {}
-# Plan: a band's f_lo run is planned from the band below it (its f_lo less 10 %; band 0 from F_FIRST),
-# its f_hi run from its own f_lo (the step for 1.3 x f_lo), the three mid runs from f_lo (the step for
-# the middle of f_lo and f_hi, the same step in all three).
-set f_prev [expr {$F_FIRST / 0.9}]
+set prev {}
 for {set code 0} {$code < 16} {incr code} {
-    set b [dict create band $code v_lo $v_lo v_hi $v_hi]
-    set name [format "vco_b%02d" $code]
-    set f_low [expr {0.9 * $f_prev}]
-    lassign [run_hz ${name}_f_lo $code $v_lo 1 $f_low $f_low] f_lo ivco
-    lassign [run_hz ${name}_f_hi $code $v_hi 1 $f_lo [expr {1.3 * $f_lo}]] f_hi ivco
-    set f_step [expr {($f_lo + $f_hi) / 2}]
-    set f_low  [expr {0.9 * min($f_lo, $f_hi)}]
-    lassign [run_hz ${name}_f_mid $code $v_mid 1 $f_low $f_step] f_mid ivco
-    if {$code == 8} { set ring_ma [expr {-1e3 * $ivco}] }
-    lassign [run_hz ${name}_f_mid_vlo $code $v_mid [expr {1 - $PUSH}] $f_low $f_step] f_mid_vlo ivco
-    lassign [run_hz ${name}_f_mid_vhi $code $v_mid [expr {1 + $PUSH}] $f_low $f_step] f_mid_vhi ivco
+    # Plan: the holds from the band below's frequencies (each band lies above the one below it),
+    # band 0 from F_FIRST; the step from the band below's f_hi times F_UP (band 0: F_TOP0).
+    if {$code == 0} {
+        set p [plan $F_FIRST $F_FIRST $F_FIRST $F_TOP0]
+    } else {
+        set p [plan [dict get $prev f_lo] [dict get $prev f_hi] [dict get $prev f_mid] [expr {$F_UP * [dict get $prev f_hi]}]]
+    }
+    set r [run_band $code $p]
+    set b [dict get $r band]
+    if {$code == 8} { set ring_ma [expr {1e3 * [dict get $r ivco]}] }
+    set v_lo [dict get $b v_lo]; set v_hi [dict get $b v_hi]; set v_mid [expr {($v_lo + $v_hi) / 2}]
     foreach {key vc scale} [list f_lo $v_lo 1 f_hi $v_hi 1 f_mid $v_mid 1 \
                                 f_mid_vlo $v_mid [expr {1 - $PUSH}] f_mid_vhi $v_mid [expr {1 + $PUSH}]] {
-        dict set b $key [set $key]
         # vctrl as it sits in the run: vdd - vc below the (scaled) supply
-        puts $csv [format "%d,%.4f,%.4f,%.6e" $code [expr {$vdd * $scale - ($vdd - $vc)}] [expr {$vdd * $scale}] [set $key]]
+        puts $csv [format "%d,%.4f,%.4f,%.6e" $code [expr {$vdd * $scale - ($vdd - $vc)}] [expr {$vdd * $scale}] [dict get $b $key]]
     }
-    flush $csv
+    puts $rcsv [format "%d,%.4f,%.4f,%.6e" $code $v_lo $vdd [dict get $b f_lo]]
+    foreach q [dict get $r curve] {
+        lassign $q c f
+        # the holds are the curve's ends; a ramp point at a held control would repeat it
+        if {$c > $v_lo && $c < $v_hi} { puts $rcsv [format "%d,%.4f,%.4f,%.6e" $code $c $vdd $f] }
+    }
+    puts $rcsv [format "%d,%.4f,%.4f,%.6e" $code $v_hi $vdd [dict get $b f_hi]]
+    set c [dict get $r checks]
+    puts $ccsv [format "%d,%.6e,%.6e,%.2e,%.2e,%d,%.2e,%.2e,%.2e,%.2e" $code [dict get $c f_mid_ramp] [dict get $b f_mid] \
+        [expr {[dict get $c f_mid_ramp] / [dict get $b f_mid] - 1}] [dict get $c lag] [dict get $c points] \
+        [dict get $c drift_f_lo] [dict get $c drift_f_hi] [dict get $c drift_f_mid_vlo] [dict get $c drift_f_mid_vhi]]
+    foreach ch [list $csv $rcsv $ccsv] { flush $ch }
     lappend bands $b
-    set f_prev [expr {min($f_lo, $f_hi)}]
+    set prev $b
 }
-close $csv
+foreach ch [list $csv $rcsv $ccsv] { close $ch }
 
 set fig [::avrin::meas::vco_figures $bands]
 foreach key {fmin_ghz fmax_ghz overlap_pct pushing} { puts [format "%s = %.4f" $key [dict get $fig $key]] }

@@ -1,10 +1,11 @@
 """Plot the oscillator's tuning curves: frequency against vctrl for the 16 bands, from vco_bands.csv.
 
 Reads the vco_bands.csv that benches/vco.tcl writes into its run folder (columns band, vctrl, vdd, f_hz;
-transistor runs of the whole oscillator: vco, bias_cgm, out_buffer, divider) and writes
-docs/plots/tuning_tt.png, a small PNG. Only the runs at the nominal supply of the file are drawn (the
-vdd -1 % and +1 % runs are the pushing's); the file's corner is the caller's to name (typical for
-tuning_tt.png).
+transistor runs of the oscillator: vco, bias_cgm, out_buffer, the divider's input stage) and writes
+docs/plots/tuning_tt.png, a small PNG. Only the points at the nominal supply of the file are drawn (the
+vdd -1 % and +1 % holds are the pushing's), as markers. When the same folder holds vco_ramp.csv (the
+bench's tuning curve a band: the held ends and the averaged control ramp, same columns), each band's
+curve is drawn from it as a line. The file's corner is the caller's to name (typical for tuning_tt.png).
 Usage: python3 scripts/plot_tuning.py PATH/vco_bands.csv [OUT.png]
 """
 import csv
@@ -45,11 +46,18 @@ def main():
     src = sys.argv[1]
     out = sys.argv[2] if len(sys.argv) > 2 else os.path.join(os.path.dirname(__file__), "..", "docs", "plots", "tuning_tt.png")
     vnom, bands = read_bands(src)
+    ramp_file = os.path.join(os.path.dirname(os.path.abspath(src)), "vco_ramp.csv")
+    curves = read_bands(ramp_file)[1] if os.path.exists(ramp_file) else None
     fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=100)
     cmap = plt.get_cmap("viridis")
     for b, points in sorted(bands.items()):
         v, f = zip(*points)
-        ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=2.5, linewidth=1, color=cmap(b / 15), label=str(b))
+        if curves is None:
+            ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=2.5, linewidth=1, color=cmap(b / 15), label=str(b))
+        else:
+            cv, cf = zip(*curves[b])
+            ax.plot(cv, [x / 1e9 for x in cf], linewidth=1, color=cmap(b / 15), label=str(b))
+            ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=2.5, linestyle="none", color=cmap(b / 15))
     for f_edge in (2.5, 4.5):
         ax.axhline(f_edge, color="grey", linestyle="--", linewidth=0.7)
     ax.set_xlabel("vctrl (V)")

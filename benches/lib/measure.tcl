@@ -487,3 +487,142 @@ proc ::avrin::meas::vco_figures {bands} {
     return [dict create fmin_ghz [expr {$fmin / 1e9}] fmax_ghz [expr {$fmax / 1e9}] \
                 overlap_pct $over pushing $push kvco $kvco]
 }
+
+# ---- oscillator bench in one run a band: a control ramp, holds and supply steps ----------------
+# The oscillator bench (benches/vco.tcl) runs each band once: vctrl held at the low end, ramped up to
+# the high end, held, ramped down again, then at mid control the supply stepped to vdd -1 % and +1 %.
+# These procedures turn the run's rising crossings into the figures' inputs:
+#   period_points  one point a period: its middle, its frequency, the control voltage there
+#   hold_hz        the mean frequency over the whole periods of a hold, refused when not yet settled
+#   hold_drift     how far the hold's second half lies from its first (the settling check)
+#   pass_average   the up and down passes of the ramp averaged at equal control voltage (their
+#                  lag, equal and opposite, cancels)
+#   curve_hz       a curve's frequency at one control voltage, interpolated
+namespace eval ::avrin::meas { namespace export period_points hold_hz hold_drift pass_average curve_hz }
+
+# period_points EDGES TIMES CTRL -> list of {t f c}, one per period between consecutive EDGES
+# (ascending rising crossings, s): t = the period's middle, f = 1 / the period (Hz), c = the waveform
+# CTRL (sampled at TIMES, ascending) at t, linearly interpolated. Refused: fewer than 2 edges, edges not
+# ascending, TIMES and CTRL of unequal length, a middle outside TIMES, anything not a number.
+proc ::avrin::meas::period_points {edges times ctrl} {
+    ascending $edges 2 EDGES
+    ascending $times 2 TIMES
+    if {[llength $ctrl] != [llength $times]} { error "avrin::meas: TIMES and CTRL differ in length" }
+    foreach c $ctrl { num $c CTRL }
+    set n [llength $times]
+    set out {}
+    set i 1
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        set t [expr {($a + $b) / 2.0}]
+        if {$t < [lindex $times 0] || $t > [lindex $times end]} { error "avrin::meas: no sample around $t s" }
+        # one walk through the samples: the middles rise, so i only moves forward
+        while {$i < $n - 1 && [lindex $times $i] < $t} { incr i }
+        set t0 [lindex $times [expr {$i - 1}]]; set t1 [lindex $times $i]
+        set c0 [num [lindex $ctrl [expr {$i - 1}]] CTRL]; set c1 [num [lindex $ctrl $i] CTRL]
+        lappend out [list $t [expr {1.0 / ($b - $a)}] [expr {$c0 + ($c1 - $c0) * ($t - $t0) / ($t1 - $t0)}]]
+    }
+    return $out
+}
+
+# hold_hz EDGES T0 T1 NMIN TOL -> Hz: the mean frequency of a hold, from the rising EDGES within
+# [T0, T1]: the number of whole periods between the first and the last of them over their span. At
+# least NMIN periods (an even integer >= 2) must lie in the window, and the hold must have settled:
+# |hold_drift| at most TOL (the drift left from the step before the hold). Refused otherwise, and on a
+# missing or garbled input.
+proc ::avrin::meas::hold_hz {edges t0 t1 nmin tol} {
+    set tol [num $tol TOL]
+    if {![string is integer -strict $nmin] || $nmin < 2 || $nmin % 2} { error "avrin::meas: NMIN must be an even integer >= 2: '$nmin'" }
+    if {!($tol >= 0)} { error "avrin::meas: TOL must be >= 0: $tol" }
+    lassign [hold_halves $edges $t0 $t1] f fa fb np
+    if {$np < $nmin} { error "avrin::meas: $np whole periods in \[$t0, $t1\], fewer than $nmin" }
+    if {abs($fb - $fa) > $tol * $f} {
+        error [format "avrin::meas: not settled in \[%g, %g\]: the halves differ by %.2e of the frequency (at most %.2e)" \
+                   $t0 $t1 [expr {($fb - $fa) / $f}] $tol]
+    }
+    return $f
+}
+
+# hold_drift EDGES T0 T1 -> (f2 - f1) / f: the hold's periods within [T0, T1] split into a first and a
+# second half of equal count (the middle period left out when the count is odd); f1 and f2 are the
+# halves' mean frequencies, f the whole window's (as hold_hz). Positive when the frequency rises
+# through the hold. At least 2 whole periods; refused otherwise.
+proc ::avrin::meas::hold_drift {edges t0 t1} {
+    lassign [hold_halves $edges $t0 $t1] f fa fb np
+    return [expr {($fb - $fa) / $f}]
+}
+
+# The window's mean frequency, its halves' and its count of whole periods: {f f1 f2 n}.
+proc ::avrin::meas::hold_halves {edges t0 t1} {
+    set t0 [num $t0 T0]; set t1 [num $t1 T1]
+    if {!($t1 > $t0)} { error "avrin::meas: a hold needs T1 > T0" }
+    ascending $edges 2 EDGES
+    set w [window $edges $t0 $t1]
+    set np [expr {[llength $w] - 1}]
+    if {$np < 2} { error "avrin::meas: fewer than 2 whole periods in \[$t0, $t1\]" }
+    set h [expr {$np / 2}]
+    set f  [expr {$np / ([lindex $w end] - [lindex $w 0])}]
+    set fa [expr {$h / ([lindex $w $h] - [lindex $w 0])}]
+    set fb [expr {$h / ([lindex $w end] - [lindex $w end-$h])}]
+    return [list $f $fa $fb $np]
+}
+
+# pass_average UP DOWN -> list of {c f d}: the ramp's up and down passes averaged at equal control.
+# UP and DOWN are lists of {t f c} (period_points of each pass). For each point of UP whose control c
+# lies within the range of DOWN's controls, f is the mean of UP's frequency and DOWN's frequency at c
+# (linear between DOWN's two points either side of c, DOWN taken in order of c), and d is their half
+# difference (f_up - f_down) / 2, Hz: a lag of the oscillator behind the control shows in each pass
+# with opposite signs, so f is free of it to first order and d measures it. Points are returned in
+# order of c. Refused: fewer than 2 points in either pass, a pass whose controls repeat, no point of
+# UP within DOWN's range, a garbled point.
+proc ::avrin::meas::pass_average {up down} {
+    foreach {name pass} [list UP $up DOWN $down] {
+        if {[catch {llength $pass} n] || $n < 2} { error "avrin::meas: pass_average: $name needs at least 2 points" }
+        foreach p $pass {
+            if {[catch {llength $p} k] || $k != 3} { error "avrin::meas: pass_average: a point of $name is not {t f c}: '$p'" }
+            foreach x $p { num $x "a point of $name" }
+        }
+    }
+    set dn [lsort -real -index 2 $down]
+    set dc {}
+    foreach p $dn { lappend dc [lindex $p 2] }
+    ascending $dc 2 "DOWN's controls"
+    set lo [lindex $dc 0]; set hi [lindex $dc end]
+    set out {}
+    foreach p [lsort -real -index 2 $up] {
+        lassign $p t fu c
+        if {$c < $lo || $c > $hi} { continue }
+        set j 1
+        while {[lindex $dc $j] < $c} { incr j }
+        set c0 [lindex $dc [expr {$j - 1}]]; set c1 [lindex $dc $j]
+        set f0 [lindex $dn [expr {$j - 1}] 1]; set f1 [lindex $dn $j 1]
+        set fd [expr {$f0 + ($f1 - $f0) * ($c - $c0) / ($c1 - $c0)}]
+        lappend out [list $c [expr {($fu + $fd) / 2.0}] [expr {($fu - $fd) / 2.0}]]
+    }
+    if {[llength $out] == 0} { error "avrin::meas: pass_average: no point of UP lies within DOWN's controls \[$lo, $hi\]" }
+    set uc {}
+    foreach p $out { lappend uc [lindex $p 0] }
+    ascending $uc 1 "UP's controls"
+    return $out
+}
+
+# curve_hz POINTS V -> Hz: the frequency of a curve at control V, linear between its two points either
+# side of V. POINTS: {c f ...} (control first, frequency second, more fields ignored), taken in order of
+# c. Refused: V outside the points' controls, fewer than 2 points, repeated controls, a garbled point.
+proc ::avrin::meas::curve_hz {points v} {
+    set v [num $v V]
+    if {[catch {llength $points} n] || $n < 2} { error "avrin::meas: curve_hz needs at least 2 points" }
+    foreach p $points {
+        if {[catch {llength $p} k] || $k < 2} { error "avrin::meas: curve_hz: a point is not {c f ...}: '$p'" }
+        num [lindex $p 0] control; num [lindex $p 1] frequency
+    }
+    set s [lsort -real -index 0 $points]
+    set cs {}
+    foreach p $s { lappend cs [lindex $p 0] }
+    ascending $cs 2 "the curve's controls"
+    if {$v < [lindex $cs 0] || $v > [lindex $cs end]} { error "avrin::meas: curve_hz: $v V lies outside the curve ([lindex $cs 0] .. [lindex $cs end] V)" }
+    set j 1
+    while {[lindex $cs $j] < $v} { incr j }
+    set c0 [lindex $cs [expr {$j - 1}]]; set c1 [lindex $cs $j]
+    set f0 [lindex $s [expr {$j - 1}] 1]; set f1 [lindex $s $j 1]
+    return [expr {$f0 + ($f1 - $f0) * ($v - $c0) / ($c1 - $c0)}]
+}
