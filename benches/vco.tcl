@@ -8,8 +8,8 @@
 # band code 0..15, one at a time, in this order (times in the constants below, with their reasons):
 #   hold   vctrl at V_END, nominal vdd: the ring starts (kicked by .ic) and the bias settles
 #          (T_SETTLE); f_lo over N_HOLD periods
-#   ramp   vctrl up to vdd - V_END in T_RAMP, held there for T_TURN, f_hi over N_HOLD periods, then
-#          down to V_END in T_RAMP: one point a period on the way up and on the way down
+#   ramp   vctrl up to vdd - V_END (N_RAMP periods, T_RAMP at least), held there for T_TURN, f_hi over
+#          N_HOLD periods, then down to V_END as fast: one point a period on the way up and down
 #   steps  vctrl to mid control and vdd to vdd -1 % together; after T_SETTLE, f_mid_vlo over N_PUSH
 #          periods; vdd to +1 %; after T_SETTLE, f_mid_vhi over N_PUSH periods
 # vctrl is set by a source from vdd, as the loop filter holds it, so it moves with vdd in the steps.
@@ -44,21 +44,26 @@ set R_PIN    1k        ;# source resistance of the band and enable pins (times r
 # takes several ns to come back: in runs of band 8 held 14 ns after each event, a 4-period mean of the
 # frequency came within 1e-4 of its final value 4.2 / 6.1 / 4.4 ns after the start, 4.0 / 5.8 / 2.8
 # ns after vdd -1 % and 4.4 / 6.3 / 3.6 ns after the step to +1 % (tt / ss_hot / ff_cold; transistors;
-# docs/vco-ramp-check.md names the runs). 1e-4 of each hold is 0.005 %/% of pushing and 0.15 % of
+# docs/vco-ramp-check.md names the runs). 1e-4 of each hold is 0.005 %/% of pushing and 0.15 of a point of
 # overlap at ss_hot's narrowest bands; 6.5 ns holds ss_hot, the slowest, with the hold's own length on top.
 set T_SETTLE 6.5e-9
 set N_HOLD   4         ;# periods of f_lo and f_hi: a 4-period mean of the ring's own period wanders by
                        ;# about 3e-5 (the divider's load pattern repeats every 16)
 set N_PUSH   4         ;# periods of each supply hold: the pushing, a difference of two of them, to 4e-5
-set HOLD_TOL 3e-4      ;# most drift between a hold's halves, of the frequency (2 and 4 periods a half)
+set HOLD_TOL 3e-4      ;# most drift between a hold's halves (2 periods each), of the frequency
 # The ramp. The ring's frequency lags a moving vctrl by about 0.15 of a period (80 ps at 1.9 GHz, band 1
 # at tt: up and down passes at 0.05 V/ns differed by 2 x 4 mV), so one pass slow enough for 1e-4 would
 # take hundreds of ns; the lag has opposite signs on the way up and down, and their average cancels it
-# to first order. What is left is the curvature term f'' (r tau)^2 / 2, 1e-5 of f at this rate
-# (0.4 V in 4 ns, r tau about 8 mV). The same rate serves the bias, whose coupling to the moving control
-# (a few tens of uV on vbn) also changes sign with the direction. No figure depends on the ramp but
-# the curve itself (vco_ramp.csv): f_lo and f_hi are its held ends, f_mid the supply holds' mean.
-set T_RAMP   4e-9      ;# each pass, V_END to vdd - V_END or back
+# to first order; the bias's coupling to the moving control (a few tens of uV on vbn) also changes sign
+# with the direction. What is left at mid control, in band 0's runs at 0.1 V/ns, was 8e-4 to 1.2e-3 of
+# f below the held value (vco_ramp_check.csv has it for every band). No figure depends on the ramp's
+# points: f_lo and f_hi are the curve's held ends, f_mid the supply holds' mean; the points are the
+# curve between them (vco_ramp.csv).
+# Each pass takes N_RAMP periods at the band's low end, and T_RAMP at least: the lag's error of a pass is
+# about (f_hi - f_lo) / f x 0.15 / (periods in the pass), the same in every band when counted in periods
+# (12: 1e-3 to 7e-3 a pass, before the average); the top bands, 12 periods in under 2 ns, get T_RAMP.
+set N_RAMP   12
+set T_RAMP   4e-9
 set T_TURN   1e-9      ;# at vdd - V_END before f_hi: the lag (0.1 ns) and the bias's coupling (1 ns) relax
 set T_EDGE   50e-12    ;# edge of the control and supply steps (the +1 % step, twice as large, 2 x)
 set STEPS    50        ;# time steps a cycle at least at the band's top (trap: about -0.15 % at 50)
@@ -71,9 +76,9 @@ set C_CNT    0.4f      ;# the divider's counter at div2_tspc's output: its clock
 # The counter itself is left out: two stages behind the buffer, it moved the ring's period by less than
 # 1e-7 (band 8 at tt, 10 ns from the same start, with and without it: the same periods to 7 digits,
 # docs/vco-ramp-check.md) and cost more than half of each run's time (166 of the deck's 343 devices).
-# F_NODE: the ring's outputs, not divclk. The buffer's delay follows the divider's state (div2_tspc's
-# clock load differs between its two phases), so divclk's single periods wander by 1e-3 (ff_cold) where
-# the ring's own wander by 3e-5; the mean frequency is the same at either node.
+# The frequency is read at the ring's outputs, not at divclk: the buffer's delay follows the divider's
+# state (div2_tspc's clock load differs between its two phases), so divclk's single periods wander by
+# 1e-3 (ff_cold) where the ring's own wander by 3e-5; the mean frequency is the same at either node.
 
 set corner [::avrin::ng::env]
 set dir    [dict get $corner dir]
@@ -84,15 +89,16 @@ file mkdir $dir
 # FLO, FHI, FMID at or below the band's own (a hold is long enough for N whole periods at them), FTOP at
 # or above its highest (the step is a fiftieth of its period).
 proc plan {flo fhi fmid ftop} {
-    global T_SETTLE N_HOLD N_PUSH T_RAMP T_TURN T_EDGE STEPS T_CAP
+    global T_SETTLE N_HOLD N_PUSH N_RAMP T_RAMP T_TURN T_EDGE STEPS T_CAP
     # a window of (N + 1.5) periods holds N whole periods between its first and last edge at any phase
     set p [dict create tmax [expr {min($T_CAP, 1.0 / ($STEPS * $ftop))}]]
+    set ramp [expr {max($T_RAMP, $N_RAMP / $flo)}]
     dict set p lo0  $T_SETTLE
     dict set p lo1  [expr {$T_SETTLE + ($N_HOLD + 1.5) / $flo}]
-    dict set p up1  [expr {[dict get $p lo1] + $T_RAMP}]
+    dict set p up1  [expr {[dict get $p lo1] + $ramp}]
     dict set p hi0  [expr {[dict get $p up1] + $T_TURN}]
     dict set p hi1  [expr {[dict get $p hi0] + ($N_HOLD + 1.5) / $fhi}]
-    dict set p dn1  [expr {[dict get $p hi1] + $T_RAMP}]
+    dict set p dn1  [expr {[dict get $p hi1] + $ramp}]
     dict set p vlo0 [expr {[dict get $p dn1] + $T_SETTLE}]
     dict set p vlo1 [expr {[dict get $p vlo0] + ($N_PUSH + 1.5) / $fmid}]
     dict set p vhi0 [expr {[dict get $p vlo1] + $T_SETTLE}]
@@ -188,7 +194,14 @@ proc run_band {code p} {
         if {$a >= [dict get $p lo1] && $e <= [dict get $p up1]} { lappend up $q }
         if {$a >= [dict get $p hi1] && $e <= [dict get $p dn1]} { lappend down $q }
     }
+    # the average at every point of either pass: the up pass's controls with the down pass between its
+    # points, and the down pass's with the up pass's (its half difference turned to up - down)
     set curve [::avrin::meas::pass_average $up $down]
+    foreach q [::avrin::meas::pass_average $down $up] {
+        lassign $q c f d
+        lappend curve [list $c $f [expr {-$d}]]
+    }
+    set curve [lsort -real -unique -index 0 $curve]
     # f_mid: the mean of the two supply holds, whose vctrl (held to vdd) and vdd lie 1 % either side of
     # mid control at nominal vdd, so their mean is that point's frequency to second order (6e-5 in a
     # run of band 8 at tt that also held nominal vdd). The ramp's own value there is the check.
