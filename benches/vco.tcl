@@ -153,9 +153,9 @@ proc deck {code p data rshunt} {
         "cw6 divclk 0 {cwire}" "cw7 q2 0 {cwire}" "cw8 q2b 0 {cwire}" "cw9 vctrl 0 {cwire}" \
         "* the ring's outputs held apart during the operating point, released at the start: the kick" \
         "* that starts the ring (its balanced operating point, a high-gain one, also made the op fail)" \
-        ".ic v(outp)=$vdd v(outn)=[expr {$vdd - 0.3}]" \
+        [format ".ic v(outp)=%g v(outn)=%g" $vdd [expr {$vdd - 0.3}]] \
         [format ".tran %g %g 0 %g" [dict get $p tmax] [dict get $p vhi1] [dict get $p tmax]] \
-        ".control" "set wr_singlescale" "set wr_vecnames" "run" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15" "run" \
         "wrdata $data v(outp) v(outn) v(vctrl) v(vdd) i(vring)" ".endc" ".end"
     return [join $lines \n]
 }
@@ -170,7 +170,7 @@ proc run_band {code p} {
     file delete -force $data
     ::avrin::fixture::run_shunted $dir $name [list deck $code $p $data]
     if {![file readable $data]} { error "$name wrote no waveforms ($data)" }
-    set w [::avrin::meas::read_wrdata $data]
+    set w [::avrin::meas::rising_rows [::avrin::meas::read_wrdata $data]]
     foreach key {time v(outp) v(outn) v(vctrl) v(vdd) i(vring)} {
         if {![dict exists $w $key]} { error "$name: $data has no column $key" }
     }

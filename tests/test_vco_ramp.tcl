@@ -1,5 +1,5 @@
-# Tests of the oscillator bench's one-run measurements in benches/lib/measure.tcl (period_points,
-# hold_hz, hold_drift, pass_average, curve_hz): each on a signal with a known answer, tight enough to
+# Tests of the oscillator bench's one-run measurements in benches/lib/measure.tcl (rising_rows,
+# period_points, hold_hz, hold_drift, pass_average, curve_hz): each on a signal with a known answer, tight enough to
 # catch a factor of 2, a swapped edge or a swapped sign; missing and garbled inputs, which must fail.
 # None of them picks a worst.
 # Run: tclsh tests/test_vco_ramp.tcl   (last line: "N passed, N failed"; exit 1 if any failed)
@@ -58,6 +58,25 @@ proc steady_edges {f t0 n} {
 expr {srand(11)}
 
 if {[catch {
+
+# ---- rising_rows: a repeated time (a breakpoint's row) left out in every column ----
+set rr [rising_rows [dict create time {0 1e-12 1e-12 2e-12 3e-12} v(a) {0.1 0.2 0.25 0.3 0.4} i(b) {1 2 3 4 5}]]
+check "rising_rows: the second row of a repeated time left out" { expr {[dict get $rr time] eq {0 1e-12 2e-12 3e-12}} }
+check "rising_rows: every column shortened in step, the first row of the pair kept" {
+    expr {[dict get $rr v(a)] eq {0.1 0.2 0.3 0.4} && [dict get $rr i(b)] eq {1 2 4 5}}
+}
+check "rising_rows: a time that falls back is left out too" {
+    expr {[dict get [rising_rows [dict create time {0 2 1 3} x {a b c d}]] x] eq {a b d}}
+}
+check "rising_rows: rising times unchanged" {
+    set d [dict create time {0 1 2} x {5 6 7}]
+    expr {[rising_rows $d] eq $d}
+}
+fails "rising_rows: no time column" { rising_rows [dict create t {0 1} x {1 2}] }
+fails "rising_rows: columns of unequal length" { rising_rows [dict create time {0 1 2} x {1 2}] }
+fails "rising_rows: a garbled time" { rising_rows [dict create time {0 1x 2} x {1 2 3}] }
+fails "rising_rows: one row left" { rising_rows [dict create time {1 1 1} x {1 2 3}] }
+fails "rising_rows: not a dict" { rising_rows {time} }
 
 # ---- period_points: a chirp 2 GHz + 0.1 GHz/ns, the control a ramp sampled unevenly ----
 # The control c(t) = 0.15 + 0.1 V/ns * t, sampled every 1 to 6 ps over 0 .. 3 ns: linear, so

@@ -492,13 +492,44 @@ proc ::avrin::meas::vco_figures {bands} {
 # The oscillator bench (benches/vco.tcl) runs each band once: vctrl held at the low end, ramped up to
 # the high end, held, ramped down again, then at mid control the supply stepped to vdd -1 % and +1 %.
 # These procedures turn the run's rising crossings into the figures' inputs:
+#   rising_rows    the waveforms with the rows whose time does not rise left out
 #   period_points  one point a period: its middle, its frequency, the control voltage there
 #   hold_hz        the mean frequency over the whole periods of a hold, refused when not yet settled
 #   hold_drift     how far the hold's second half lies from its first (the settling check)
 #   pass_average   the up and down passes of the ramp averaged at equal control voltage (their
 #                  lag, equal and opposite, cancels)
 #   curve_hz       a curve's frequency at one control voltage, interpolated
-namespace eval ::avrin::meas { namespace export period_points hold_hz hold_drift pass_average curve_hz }
+namespace eval ::avrin::meas { namespace export rising_rows period_points hold_hz hold_drift pass_average curve_hz }
+
+# rising_rows DATA -> DATA with every row whose time does not exceed the last row kept left out, in
+# every column. DATA is a dict of columns as read_wrdata returns it, with a column "time". At a
+# breakpoint of a source ngspice takes steps far below the digits that wrdata prints (10 here), and two
+# rows then print the same time; the first of them is kept. Refused: no time column, columns of unequal
+# length, a time that is not a number, fewer than 2 rows left.
+proc ::avrin::meas::rising_rows {data} {
+    if {[catch {dict exists $data time} has] || !$has} { error "avrin::meas: rising_rows: no time column" }
+    set times [dict get $data time]
+    set n [llength $times]
+    dict for {name col} $data {
+        if {[llength $col] != $n} { error "avrin::meas: rising_rows: column $name has [llength $col] rows, time $n" }
+    }
+    set keep {}
+    set last -Inf
+    set i 0
+    foreach t $times {
+        set t [num $t time]
+        if {$t > $last} { lappend keep $i; set last $t }
+        incr i
+    }
+    if {[llength $keep] < 2} { error "avrin::meas: rising_rows: fewer than 2 rows with rising time" }
+    set out [dict create]
+    dict for {name col} $data {
+        set kept {}
+        foreach i $keep { lappend kept [lindex $col $i] }
+        dict set out $name $kept
+    }
+    return $out
+}
 
 # period_points EDGES TIMES CTRL -> list of {t f c}, one per period between consecutive EDGES
 # (ascending rising crossings, s): t = the period's middle, f = 1 / the period (Hz), c = the waveform
