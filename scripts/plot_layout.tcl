@@ -4,7 +4,7 @@
 #     openroad -no_init -exit scripts/plot_layout.tcl
 # It shows the cells and the signal routing (the supply grid hidden, so the wires show), fitted to the
 # die, WIDTH pixels wide. Generated file: the PNG is committed beside this script.
-set WIDTH 900
+set WIDTH 480
 
 foreach name {AVRIN_ODB AVRIN_PNG} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { puts stderr "plot_layout: $name is not set"; exit 1 }
@@ -26,7 +26,13 @@ proc ::avrin_draw {png width} {
     gui::set_display_controls "Shape Types/*" visible true
     gui::set_display_controls "Misc/Instances/Pins" visible true
     gui::set_display_controls "Misc/Scale bar" visible true
-    save_image -width $width $png
+    # The die and a micron around it (the pins' labels), in microns.
+    set die [[ord::get_db_block] getDieArea]
+    set area {}
+    foreach {value side} [list [$die xMin] -1 [$die yMin] -1 [$die xMax] 1 [$die yMax] 1] {
+        lappend area [expr {[ord::dbu_to_microns $value] + $side}]
+    }
+    save_image -area $area -width $width $png
 }
 
 # Qt draws without a display on its offscreen platform.
