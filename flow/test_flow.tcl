@@ -5,7 +5,7 @@
 # wrote them on this machine (a route of the flow's database stopped after two iterations).
 # Run: tclsh flow/test_flow.tcl   (last line: "N passed, N failed"; exit 1 if any failed)
 set here [file dirname [file normalize [info script]]]
-source [file join $here measure.tcl]
+source [file join $here .. flow measure.tcl]
 
 set passed 0
 set failed 0
