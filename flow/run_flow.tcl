@@ -16,17 +16,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set start [clock seconds]
 source [file join $root flow measure.tcl]
+# ::avrin::ng::cpu_s: CPU seconds of this process and of the children it waited for.
+source [file join $root benches lib ngspice.tcl]
 
 proc fail {message} { puts stderr "run_flow: $message"; exit 1 }
-
-proc cpu_s {} {
-    # CPU seconds of this process and the children it waited for (/proc/self/stat, clock ticks).
-    set fh [open /proc/self/stat]; set stat [read $fh]; close $fh
-    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
-    set ticks 0
-    foreach i {11 12 13 14} { incr ticks [lindex $fields $i] }
-    return [expr {double($ticks) / [exec getconf CLK_TCK]}]
-}
 
 if {![info exists ::env(FLOW_HOME)] || ![file readable [file join $::env(FLOW_HOME) Makefile]]} {
     fail "FLOW_HOME does not name an OpenROAD-flow-scripts flow folder"
@@ -96,4 +89,4 @@ puts [format "derate_pct = %.3f" [expr {min([dict get $figures slow derate_pct],
 puts "route_violations = $markers"
 foreach name {core_area_um2 die_area_um2 cell_area_um2 cells} { puts "$name = [dict get $figures slow $name]" }
 puts "flow_wall_s = [expr {[clock seconds] - $start}]"
-puts [format "cpu_s = %.1f" [cpu_s]]
+puts [format "cpu_s = %.1f" [::avrin::ng::cpu_s]]
