@@ -9,7 +9,9 @@
 * Every stage output carries one cap_bank (the band, b3..b0, b3 = MSB, frequency rising with the code)
 * and one varactor (vctrl, frequency rising with vctrl), so the four delays are equal and the ring stays
 * symmetric; outp/outn, the fourth stage's outputs, also feed the out_buffers above this level.
-* Bias: every tail mirrors vbn (bias_cgm: 10 uA a fin of nmos_lvt l=40n), about 470 uA a stage at tt.
+* Bias: every tail (56 fins of nmos_lvt l=40n) mirrors vbn (bias_cgm's replica, 9.1 uA a fin at tt):
+* about 527 uA a stage at tt, 9.4 uA a fin at its 0.18 V of drain (transistors: 526.8 uA in each of the
+* four tails at band 11, vctrl 0.359 V, with bias_cgm; cells/ring_stage.md names the run).
 * Outputs: CML, common mode vdd - 0.18 V, swing about 0.27 V peak to peak a side at tt.
 * The varactor's gate sits on the outputs (vdd - I R/2), its source and drain on vctrl: with vctrl held
 * to vdd by the loop filter its bias does not move with vdd, which keeps the supply pushing low.

@@ -28,7 +28,7 @@ the flow, three of the four faults, the doubled-wire-load report and the datashe
 | pfd | cells/pfd.sch | tri-state PFD of two static resettable flip-flops, AND reset with delay (44 ps pulses at tt); `wide` flags pulses longer than about 150 ps |
 | charge_pump | cells/charge_pump.sch | current steering, about 100 µA, a replica loop matching sink to source, dummy node held by a buffer |
 | loop_filter | cells/loop_filter.sch | R1 4.0k, C1 62p, C2 1.2p, R3 4.8k, C3 0.2p, capacitors to vdd; `hold` presets to vmid |
-| ring_stage, cap_bank, varactor | cells/*.sch, level spice/vco.spice | four resistor-loaded stages (750 Ω, about 470 µA each), 4-bit binary cap bank, varactor pair on every stage |
+| ring_stage, cap_bank, varactor | cells/*.sch, level spice/vco.spice | four resistor-loaded stages (750 Ω, about 527 µA each at tt, transistors: cells/ring_stage.md), 4-bit binary cap bank, varactor pair on every stage |
 | out_buffer | cells/out_buffer.sch | CML to CMOS; one drives clk_out, one the divider |
 | div2_tspc, div_counter | cells/*.sch, level spice/divider.spice | TSPC divide-by-2, then a self-starting counter by M = 5..9, output retimed |
 | bias_cgm | cells/bias_cgm.sch | constant-gm bias with start-up and enable; 10 µA a fin on vbn; vmid = vdd − 0.35 V |
