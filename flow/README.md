@@ -68,9 +68,10 @@ The closing traps that do not apply here: no macro, no clock mux or generated cl
 ## Figures of the last run
 
 Run: `signoff sim signoff/avrin.toml flow --corner tt -j 1`, on 2026-12-19, in a copy of the tree at
-commit 1d74992 (rtl/, flow/ and signoff/avrin.toml as committed there). Extracted layout: OpenSTA on
-the routed database with OpenRCX parasitics and the kit's NLDM Liberty (slow: SS, 0.63 V, 100 C; fast:
-FF, 0.77 V, 0 C, the Liberty files' own conditions), each corner alone.
+commit 8b973d0 (rtl/, flow/ and signoff/avrin.toml as committed there); the picture is from the same
+run's database. Extracted layout: OpenSTA on the routed database with OpenRCX parasitics and the
+kit's NLDM Liberty (slow: SS, 0.63 V, 100 C; fast: FF, 0.77 V, 0 C, the Liberty files' own
+conditions), each corner alone.
 
 | figure | value | row |
 |---|---|---|
@@ -85,14 +86,17 @@ FF, 0.77 V, 0 C, the Liberty files' own conditions), each corner alone.
 | logic cells | 1041 cells, 128.16 um2 (828 from synthesis, 114.41 um2) | |
 
 The 1041 cells include 133 flip-flops, 138 tie cells (the kit's flip-flop has both a set and a reset
-pin, and the unused one is tied), 30 port buffers, 39 hold buffers and the clock trees. The flow ran
-in 661 s of wall time and 657 s of CPU (the script's flow_wall_s and cpu_s; detailed routing is 5
-minutes of it), on one core. An earlier run of `tclsh flow/run_flow.tcl` on the same flow files, without sign-off,
-gave the same slacks, areas and cell count.
+pin, and the unused one is tied), 30 port buffers, 39 hold buffers and the clock trees. The script ran
+578 s of wall time and 571 s of CPU (its flow_wall_s and cpu_s; `signoff sim` in all: 580 s wall,
+574 s CPU; detailed routing is about 5 minutes of it), on one core, with one other flow run beside
+it. Two earlier runs with the same config and SDC (commit 1d74992 under `signoff sim`, and
+`tclsh flow/run_flow.tcl` alone on the working tree of 12:57 that day) gave the same slacks, areas
+and cell count, in 661 and 692 s.
 
 The fault `flow_early_derate_left_out` (tests/faults/flow_early_derate_left_out.patch: the SDC's
-early derate left out) was run once the same way in a patched copy of that tree: derate_pct = 0, row
-flow_derate missed (0 %, at least 5), the other five rows met.
+early derate left out) was run the same way in a patched copy of that tree, and of commit 1d74992
+before: derate_pct = 0, row flow_derate missed (0 %, at least 5), the other five rows met (setup
+0.456 and 0.727 ns, hold 0.053 and 0.021 ns, 0 violations), in 581 s.
 
 ## Not checked here
 
