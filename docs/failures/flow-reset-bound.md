@@ -14,7 +14,8 @@ bound was shorter than the budget it contains, so no layout could meet it.
 
 **Fix.** rst_n into the fb_clk domain is bounded as into the ref_clk domain's synchroniser: budget and
 wire within one reference cycle (`set_max_delay -ignore_clock_latency $ref_period` from ref_clk to
-fb_clk, with no hold check). The next run (same tree, fixed SDC) met every flow row: setup 0.454 ns
-slow and 0.726 ns fast, hold 0.054 ns and 0.020 ns (flow/README.md has the run behind the figures
-the README quotes). The bound of the fb_clk to ref_clk crossing (the Gray code) stays one fb_clk
+fb_clk, with no hold check). The next run (`tclsh flow/run_flow.tcl` on the working tree of 12:57
+that day, the SDC fixed; extracted layout, each corner alone) met every flow row: setup 0.454 ns slow
+and 0.726 ns fast, hold 0.054 ns and 0.020 ns, derate 5 %, 0 violations, as did the run of commit
+8b973d0 that flow/README.md names. The bound of the fb_clk to ref_clk crossing (the Gray code) stays one fb_clk
 period.
