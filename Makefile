@@ -30,6 +30,7 @@ help:
 	@echo "make vco        the oscillator bench at typical, and the tuning-curve plot"
 	@echo "make test       set-up and build, the measurement tests, then signoff run on each configuration"
 	@echo "make logic      the logic's bench (cases around the loop model, reset test), as signoff runs it"
+	@echo "make flow       the routed logic: the stock OpenROAD asap7 flow, its six rows, docs/plots/logic_layout.png"
 	@echo "make results    the README's results table, from the last signoff run (build/signoff/avrin)"
 
 netlists: $(NETLISTS)
@@ -90,6 +91,14 @@ vco: setup netlists
 .PHONY: logic
 logic: setup
 	tclsh tb/run_logic.tcl
+
+# ---- The routed layout: the stock OpenROAD flow on the logic, its six rows and its picture ----
+# signoff sim runs the bench (no corners) in build/signoff/avrin.sim.flow/spec/flow/tt/.
+FLOW_ODB := build/signoff/avrin.sim.flow/spec/flow/tt/orfs/results/asap7/avrin_ctrl/base/6_final.odb
+.PHONY: flow
+flow: setup
+	signoff sim signoff/avrin.toml flow --corner tt -j 1
+	AVRIN_ODB=$(FLOW_ODB) AVRIN_PNG=docs/plots/logic_layout.png openroad -no_init -exit scripts/plot_layout.tcl
 
 # ---- The README's results table, from the last sign-off run ----
 .PHONY: results

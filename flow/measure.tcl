@@ -1,5 +1,5 @@
 # The flow's measurements from the text of the tools' reports, for flow/run_flow.tcl and
-# flow/time_routed.tcl (tests: flow/test_flow.tcl). Each procedure raises an error, never returns a
+# flow/time_routed.tcl (tests: tests/test_flow.tcl). Each procedure raises an error, never returns a
 # zero, when its input is missing or is not what it reads.
 namespace eval ::avrin::flow {}
 

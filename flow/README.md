@@ -23,7 +23,7 @@ report is never a zero.
 | post_cts.tcl | after the clock tree: the SDC read again, setup and hold repaired, cells legalised |
 | time_routed.tcl | one corner's timing of the routed block (openroad), its areas and cell count |
 | measure.tcl | the derate, the route violations and the printed figures, read from the tools' text |
-| test_flow.tcl | tests of measure.tcl (`tclsh flow/test_flow.tcl`) |
+| ../tests/test_flow.tcl | tests of measure.tcl (`tclsh tests/test_flow.tcl`, run with the project's other tests) |
 
 The picture, [docs/plots/logic_layout.png](../docs/plots/logic_layout.png), is drawn by
 `scripts/plot_layout.tcl` (OpenROAD's viewer, offscreen) from the flow's `6_final.odb`: cells and
