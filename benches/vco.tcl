@@ -41,12 +41,13 @@ set V_END    0.15      ;# control range: V_END .. vdd - V_END (what the charge p
 set PUSH     0.01      ;# supply step for the pushing, each way, share of vdd
 set R_PIN    1k        ;# source resistance of the band and enable pins (times rscale)
 # Settling. After the ring's start and after each supply step, the bias (its OTA's dominant pole, C2)
-# takes several ns to come back: in runs of band 8 held 14 ns after each event, a 4-period mean of the
-# frequency came within 1e-4 of its final value 4.2 / 6.1 / 4.4 ns after the start, 4.0 / 5.8 / 2.8
-# ns after vdd -1 % and 4.4 / 6.3 / 3.6 ns after the step to +1 % (tt / ss_hot / ff_cold; transistors;
-# docs/vco-ramp-check.md names the runs). 1e-4 of each hold is 0.005 %/% of pushing and 0.15 of a point of
-# overlap at ss_hot's narrowest bands; 6.5 ns holds ss_hot, the slowest, with the hold's own length on top.
-set T_SETTLE 6.5e-9
+# takes several ns to come back (docs/failures/vco-bench-settling.md). In runs of band 8 held 14 ns
+# after each event (docs/vco-ramp-check.md names them), the first 4-period mean from T_SETTLE = 5.5 ns on
+# lay within 3e-5 / 3e-5 / 4e-5 of the final value after the start, 2e-5 / 5e-5 / 3e-6 after vdd -1 %
+# and 5e-5 / 1e-4 / 3e-6 after the step to +1 % (tt / ss_hot / ff_cold; transistors): an error of
+# 0.003 %/% of pushing at tt and 0.007 at ss_hot, the slowest, and 0.06 of a point of overlap there.
+# At 4.5 ns ss_hot's were 2.4e-4 / 1e-4 / 1.9e-4; each ns more costs 3 ns a band.
+set T_SETTLE 5.5e-9
 set N_HOLD   4         ;# periods of f_lo and f_hi: a 4-period mean of the ring's own period wanders by
                        ;# about 3e-5 (the divider's load pattern repeats every 16)
 set N_PUSH   4         ;# periods of each supply hold: the pushing, a difference of two of them, to 4e-5
@@ -55,16 +56,16 @@ set HOLD_TOL 3e-4      ;# most drift between a hold's halves (2 periods each), o
 # at tt: up and down passes at 0.05 V/ns differed by 2 x 4 mV), so one pass slow enough for 1e-4 would
 # take hundreds of ns; the lag has opposite signs on the way up and down, and their average cancels it
 # to first order; the bias's coupling to the moving control (a few tens of uV on vbn) also changes sign
-# with the direction. What is left at mid control, in band 0's runs at 0.1 V/ns, was 8e-4 to 1.2e-3 of
-# f below the held value (vco_ramp_check.csv has it for every band). No figure depends on the ramp's
-# points: f_lo and f_hi are the curve's held ends, f_mid the supply holds' mean; the points are the
-# curve between them (vco_ramp.csv).
+# with the direction. What was left at mid control, in runs with 4 ns and 12 periods a pass, was 5e-4
+# of f at most, below the held value (vco_ramp_check.csv has it for every band). No figure depends on
+# the ramp's points: f_lo and f_hi are the curve's held ends, f_mid the supply holds' mean; the points
+# are the curve between them (vco_ramp.csv).
 # Each pass takes N_RAMP periods at the band's low end, and T_RAMP at least: the lag's error of a pass is
 # about (f_hi - f_lo) / f x 0.15 / (periods in the pass), the same in every band when counted in periods
-# (12: 1e-3 to 7e-3 a pass, before the average); the top bands, 12 periods in under 2 ns, get T_RAMP.
-set N_RAMP   12
-set T_RAMP   4e-9
-set T_TURN   1e-9      ;# at vdd - V_END before f_hi: the lag (0.1 ns) and the bias's coupling (1 ns) relax
+# (10: 1e-3 to 8e-3 a pass, before the average); the top bands, 10 periods in under 2 ns, get T_RAMP.
+set N_RAMP   10
+set T_RAMP   3e-9
+set T_TURN   0.5e-9    ;# at vdd - V_END before f_hi: the lag (0.1 ns) relaxes; the curve is flat there
 set T_EDGE   50e-12    ;# edge of the control and supply steps (the +1 % step, twice as large, 2 x)
 set STEPS    50        ;# time steps a cycle at least at the band's top (trap: about -0.15 % at 50)
 set T_CAP    5e-12     ;# largest time step at any frequency (docs/failures/vco-bench-step.md)
