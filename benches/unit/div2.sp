@@ -1,4 +1,7 @@
-* div2_tspc unit bench: divide by 2 at input clocks from 1.8 to 10 GHz
+* div2_tspc unit bench: divide by 2 at input clocks from 1.8 to 12 GHz
+* Clocks: 1.8, 4, 6, 8, 9 GHz, fring_top (9.3 GHz: the top band's frequency at ff_cold, the highest
+* that the ring gives at any corner, band_high 9.309 GHz in the vco bench of the CI run of commit
+* 2211996), 10 and 12 GHz (margin).
 * Clock: a 0-to-vdd pulse with 15 ps edges (an out_buffer's edges) through 300 ohm (its output
 * resistance, about). Load: q carries 1.5 fF (the counter's clock input and wire), qb 0.5 fF.
 * Prints, per input frequency: the period of q over the last 4 output cycles divided by the input
@@ -7,6 +10,8 @@
 .include $ROOT/build/netlists/div2_tspc.spice
 .options method=trap
 .param fin=4e9 tedge=15p rs=300
+.param fring_top=9.3e9
+.csparam ftop={fring_top}
 Vdd vdd 0 {vdd}
 Vck cks 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 Rck cks clk {rs*rscale}
@@ -14,7 +19,7 @@ X1 clk q qb vdd 0 div2_tspc
 Cq q 0 {1.5f*cscale}
 Cqb qb 0 {0.5f*cscale}
 .control
-foreach f 1.8e9 4e9 6e9 8e9 9e9 10e9 12e9
+foreach f 1.8e9 4e9 6e9 8e9 9e9 $&ftop 10e9 12e9
   alterparam fin = $f
   reset
   let tstep = 1/$f/100

@@ -1,8 +1,11 @@
 * div_counter unit bench: divide by M = 5..9 at a 2.5 GHz clock, and start-up from set states
 * Clock: a 0-to-vdd pulse with 20 ps edges through 500 ohm (a div2_tspc output's edges and
 * resistance, about). m3..m0 from static sources. Load: 1 fF on out (a PFD input and wire).
-* Part 1: for M = 5..9 from the all-low state, at 2.5 and 3.5 GHz, prints ratio = (out period)/(clk period) measured
-* between the 3rd and 5th rising edges of out; it must equal M.
+* Part 1: for M = 5..9 from the all-low state, at 2.5 and 3.5 GHz, and at half of fring_top and of
+* fring_margin (4.65 and 5 GHz: the div2_tspc's output when the ring runs at 9.3 GHz, the top band's
+* frequency at ff_cold, band_high 9.309 GHz in the vco bench of the CI run of commit 2211996, and at
+* 10 GHz for margin), prints ratio = (out period)/(clk period) measured between the 3rd and 5th rising
+* edges of out; it must equal M.
 * Part 2: start-up. The four state flip-flops' nodes are set by .ic to a state s (3 values a ratio,
 * drawn by a fixed-seed generator and typed here) for M = 5, 8, 9; prints the time of out's first
 * rising edge and the ratio over out's 2nd to 4th rising edges.
@@ -10,6 +13,9 @@
 .include $ROOT/build/netlists/div_counter.spice
 .options method=trap
 .param fclk=2.5e9 tedge=20p rs=500
+.param fring_top=9.3e9 fring_margin=10e9
+.csparam fctop={fring_top/2}
+.csparam fcmar={fring_margin/2}
 .param b0=0 b1=0 b2=1 b3=0
 .param s0=0 s1=0 s2=0 s3=0 useic=0
 Vdd vdd 0 {vdd}
@@ -26,8 +32,8 @@ Cl out 0 {1f*cscale}
 .ic v(x1.c2)={s2*vdd} v(x1.c2b)={(1-s2)*vdd} v(x1.f2_sa)={(1-s2)*vdd}
 .ic v(x1.c3)={s3*vdd} v(x1.c3b)={(1-s3)*vdd} v(x1.f3_sa)={(1-s3)*vdd}
 .control
-* part 1: ratios, at 2.5 GHz (the highest input clock: 5 GHz / 2) and at 3.5 GHz (margin)
-foreach fc 2.5e9 3.5e9
+* part 1: ratios, at 2.5 GHz (5 GHz / 2), 3.5 GHz, and the counter's clock at the ring's top and margin
+foreach fc 2.5e9 3.5e9 $&fctop $&fcmar
 alterparam fclk = $fc
 foreach mm 5 6 7 8 9
   let mv = $mm

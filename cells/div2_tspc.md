@@ -24,6 +24,14 @@ Clock: 0-to-vdd pulses with 15 ps edges through 300 ohm; q loaded by 1.5 fF, qb 
 Divide ratio 2.000 at 1.8, 4, 6, 8, 9, 10 and 12 GHz at tt, ss_hot and ff_cold. q's duty cycle:
 51 % (1.8 GHz) to 55 % (10 GHz) at tt, up to 59 % at 12 GHz ss_hot. Supply current at 8 GHz:
 16 uA (tt). qb lags q's edge by 6.8 ps (tt), 10.6 (ss_hot), 4.4 (ff_cold).
+
+At the ring's top frequency: the vco bench gives 9.309 GHz in band 15 at ff_cold (band_high, CI run
+of commit 2211996), the highest of any corner. The bench now also runs fring_top = 9.3 GHz; at
+ff_cold (`make unit DECK=benches/unit/div2.sp CORNER=ff_cold`, tree of commit b555894 with that
+case added, 2026-12-19; transistors) it divides by 2.000 at 9.3 GHz, and again at 9, 10 and 12 GHz
+(2.000 at every clock of the list); at 9.3 GHz q's duty cycle is 53.1 %, qb lags q by 4.4 ps and
+the supply current is 18.5 uA (19.9 uA at 10 GHz, 23.9 uA at 12 GHz). The 9.3 GHz case was not run
+at tt or ss_hot, where the ring tops at 7.29 and 5.83 GHz (same CI run).
 Not simulated: mismatch, doubled wire loads, supply ripple.
 The DC operating point with clk held high does not converge (floating dynamic nodes); see
 docs/failures/divider-op.md. A deck that starts with clk high sets a start state by .ic.

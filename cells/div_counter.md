@@ -28,6 +28,17 @@ after a clk rising edge.
 Clock: 0-to-vdd pulses with 20 ps edges through 500 ohm; 1 fF on out.
 - Ratio = M exactly for M = 5, 6, 7, 8, 9 at 2.5 GHz and 3.5 GHz at tt, ss_hot and ff_cold; out
   high for one clock period (401 ps at 2.5 GHz).
+- At the ring's top frequency: the vco bench gives 9.309 GHz in band 15 at ff_cold (band_high, CI
+  run of commit 2211996), the highest of any corner, so the counter's clock (the div2_tspc's q)
+  reaches 4.65 GHz there, above the 3.5 GHz of the sizes above. The bench now also clocks it at
+  fring_top / 2 = 4.65 GHz and fring_margin / 2 = 5 GHz. At ff_cold (`make unit
+  DECK=benches/unit/div_counter.sp CORNER=ff_cold`, tree of commit b555894 with those cases added,
+  2026-12-19; transistors) the ratio is M to six digits for every M = 5..9 at 4.65 and at 5 GHz,
+  out high for one clock period (215.7 ps at 4.65 GHz, 200.6 ps at 5 GHz), and again at 2.5 and
+  3.5 GHz. Not run at 4.65 GHz at tt or ss_hot, where the ring tops at 7.29 and 5.83 GHz (the
+  counter at 3.65 and 2.92 GHz, inside the 3.5 GHz cases there at ss_hot, 0.15 GHz above them at
+  tt). In the same run's start-up part the six cases whose operating point converges divided by
+  M again, and the three known cases failed at the operating point again (below).
 - Start-up: states set by .ic (13, 2, 6 for M = 5; 0, 15, 11 for M = 8; 14, 7, 10 for M = 9):
   every case divides by M from its first output edge, at tt and ss_hot; at ff_cold the same for
   the six cases whose operating point converged (see docs/failures/divider-op.md).
