@@ -11,17 +11,22 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   mirror load; it drives the pmos gates pb so that nb = na. N3/N4 then see equal drain voltages
   whatever vdd does: this cut the current's supply sensitivity from about 0.5 %/% to 0.15-0.2 %/%
   at tt. C2 (200 fF, pb to vdd) is its dominant pole.
-- vbn: replica N6 (nmos_lvt l=40n, 2 fins) fed 20 uA by N5 (7 fins on pb); its gate is driven by the
-  pmos_slvt follower N32 (biased by N33), so N6's drain (y) sits at about vbn - 0.25 V, the drain
-  range of the blocks that use vbn, and N5 keeps its headroom at ss_hot. C3 (100 fF) on y
+- vbn: replica N6 (nmos_lvt l=40n, 2 fins) fed by N5 (7 fins on pb): 7/2 of the core's 5.04 uA
+  branch is 17.6 uA, and the DC operating point (under supply current, below) gives 18.2 uA: N5 has
+  more drain-source voltage than N3 and N4 (y at 0.164 V, their drains near 0.29 V), so it carries a
+  little more. That is 9.1 uA a fin in N6. Its gate is driven by the pmos_slvt follower
+  N32 (biased by N33, 4.8 uA), so N6's drain (y) sits at about vbn - 0.28 V at tt, the
+  drain range of the blocks that use vbn, and N5 keeps its headroom at ss_hot. C3 (100 fF) on y
   compensates that loop.
-- vbp: replica N8 (pmos_lvt l=40n, 2 fins) fed 20 uA by N7 (16 fins on na); its gate driven by the
+- vbp: replica N8 (pmos_lvt l=40n, 2 fins) fed by N7 (16 fins on na: 16/4 of the branch, 20.2 uA;
+  21.0 uA at the operating point below); its gate driven by the
   nmos_slvt follower N9 (sink N10). A diode could not be used: at ss_hot vbp is 0.05 V, where no
   nmos sink would stay in saturation. C1 (100 fF) on x compensates that loop.
-- vmid: pmos_lvt diode N11 (24 fins) from vdd at about 2.3 uA a fin, where its |Vgs| is close to
-  0.35 V at all three corners (a near zero-temperature-coefficient point), sunk by N12 (48 fins,
-  ~55 uA). vmid follows vdd (0.95-0.98 V/V). Its drive: pull-up is the diode (output resistance
-  about 1 kOhm, strong), pull-down is the 55 uA sink: a 62 pF load preset from vdd comes within
+- vmid: pmos_lvt diode N11 (24 fins) from vdd at about 2.6 uA a fin, where its |Vgs| is close to
+  0.35 V at all three corners (a near zero-temperature-coefficient point), sunk by N12 (48 fins:
+  48/4 of the branch, 60.5 uA; 61.5 uA at the operating point below). vmid follows vdd (0.95-0.98
+  V/V). Its drive: pull-up is the diode (output resistance about 1 kOhm, strong), pull-down is the
+  62 uA sink: a 62 pF load preset from vdd comes within
   10 mV of vmid in about 450 ns (bench figure below; ideal 62 pF, no hold switch).
 - Start-up: N21 (pmos_rvt, weak, gate na) from vdd and the enable switch N20 (pmos_rvt, gate enb)
   below it raise st while na is low; N24 then pulls pb down and na up; once the core runs N22
@@ -35,7 +40,11 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   at ff_cold in a deck with an off copy (docs/failures/bias_ff_op.md). Both pull toward vdd,
   where no path to vss is on: the off current is 3.8 / 90 / 0.67 nA (tt / ss_hot / ff_cold), against
   3.7 / 90 / 0.55 nA before. enb from the inverter N13/N14.
-- Supply current at tt: 127 uA (core 10, OTA 5, vbn 25, vbp 25, vmid 55, start-up ~3).
+- Supply current at tt: 127.3 uA (core 10.1, OTA 4.7, vbn 22.9 (N5 18.2, N33 4.8), vbp 25.7 (N7
+  21.0, N9 4.8), vmid 61.5, start-up N21 2.3). The branch figures are device currents at the DC
+  operating point of one copy with benches/unit/bias.sp's X5 loads (200 fins of gate on vbn, 40 on
+  vbp), transistors, in a deck made for it and not kept (bias.sp itself does not print them); the
+  total is bias.sp's supply current at tt.
 - With en low vmid now sits at vdd (at ff_cold it sat 68 mV below vdd, on leakage, before).
 
 ## Figures (bench benches/unit/bias.sp, transistors, schematic with wire loads; run at each corner)
