@@ -43,8 +43,9 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
 - Supply current at tt: 127.3 uA (core 10.1, OTA 4.7, vbn 22.9 (N5 18.2, N33 4.8), vbp 25.7 (N7
   21.0, N9 4.8), vmid 61.5, start-up N21 2.3). The branch figures are device currents at the DC
   operating point of one copy with benches/unit/bias.sp's X5 loads (200 fins of gate on vbn, 40 on
-  vbp), transistors, in a deck made for it and not kept (bias.sp itself does not print them); the
-  total is bias.sp's supply current at tt.
+  vbp), transistors, in a deck made for it and not kept, run on the tree of commit b555894,
+  2026-12-19 (bias.sp itself does not print them); its total, 127.3 uA, is bias.sp's supply current
+  at tt in the table below.
 - With en low vmid now sits at vdd (at ff_cold it sat 68 mV below vdd, on leakage, before).
 
 ## Figures (bench benches/unit/bias.sp, transistors, schematic with wire loads; run at each corner)

@@ -36,7 +36,9 @@ times f). Near 4 GHz (bands 11 and 12) it is 2.1 to 2.6 GHz/V. It is positive in
 frequency at mid control lies between the two ends in every band, but the gain is not constant over
 the range: the C-V step sits in the lower half of vctrl's range, so the gain from 0.15 V to vdd/2 is
 about 2.5 times that from vdd/2 to vdd − 0.15 V (band 12: 3.7 and 1.6 GHz/V). Only the two ends and
-the middle were simulated per band.
+the middle were simulated per band. These figures are from before the cap bank's off bits got their
+bias resistors; at the present tt lock point (band 11, vctrl 0.359 V) the local gain is 3.2 GHz/V
+(transistor runs around that point, cells/loop_filter.md).
 
 ## What was simulated
 
