@@ -14,9 +14,9 @@
 #          periods; vdd to +1 %; after T_SETTLE, f_mid_vhi over N_PUSH periods
 # vctrl is set by a source from vdd, as the loop filter holds it, so it moves with vdd in the steps.
 # Band and enable pins are driven from vdd or 0 through R_PIN. The frequency is read from the ring's own
-# outputs (rising zero crossings of outp - outn; see the reason at F_NODE). Every hold must have settled:
-# its first and second halves of periods may differ by at most HOLD_TOL (::avrin::meas::hold_hz), or
-# the bench fails.
+# outputs (rising zero crossings of outp - outn; the reason is below the constants). Every hold must
+# have settled: its first and second halves of periods may differ by at most HOLD_TOL
+# (::avrin::meas::hold_hz), or the bench fails.
 # The tuning curve: each period of the ramp gives f at the vctrl of its middle; the up and down passes
 # are averaged at equal vctrl (::avrin::meas::pass_average), which cancels the ring's lag behind the
 # moving control to first order. f_lo and f_hi are the held ends of that curve; f_mid is the mean of the
@@ -42,11 +42,11 @@ set PUSH     0.01      ;# supply step for the pushing, each way, share of vdd
 set R_PIN    1k        ;# source resistance of the band and enable pins (times rscale)
 # Settling. After the ring's start and after each supply step, the bias (its OTA's dominant pole, C2)
 # takes several ns to come back (docs/failures/vco-bench-settling.md). In runs of band 8 held 14 ns
-# after each event (docs/vco-ramp-check.md names them), the first 4-period mean from T_SETTLE = 5.5 ns on
-# lay within 3e-5 / 3e-5 / 4e-5 of the final value after the start, 2e-5 / 5e-5 / 3e-6 after vdd -1 %
-# and 5e-5 / 1e-4 / 3e-6 after the step to +1 % (tt / ss_hot / ff_cold; transistors): an error of
-# 0.003 %/% of pushing at tt and 0.007 at ss_hot, the slowest, and 0.06 of a point of overlap there.
-# At 4.5 ns ss_hot's were 2.4e-4 / 1e-4 / 1.9e-4; each ns more costs 3 ns a band.
+# after each event, the first 4-period mean from 5.5 ns on lay within 3e-5 / 3e-5 / 4e-5 of the final
+# value after the start, 2e-5 / 5e-5 / 3e-6 after vdd -1 % and 5e-5 / 1e-4 / 3e-6 after the step to
+# +1 % (tt / ss_hot / ff_cold; transistors; at 4.5 ns ss_hot's were 2.4e-4 / 1e-4 / 1.9e-4). Against
+# this bench with 6.5 ns, all bands, f_lo, f_hi and f_mid moved by 1.1e-4 at most and the pushing by
+# 0.005 / 0.008 / 0.002 %/% at most (docs/vco-ramp-check.md names the runs); each ns costs 3 ns a band.
 set T_SETTLE 5.5e-9
 set N_HOLD   4         ;# periods of f_lo and f_hi: a 4-period mean of the ring's own period wanders by
                        ;# about 3e-5 (the divider's load pattern repeats every 16)
