@@ -67,7 +67,8 @@ Time steps at the 5 ps cap (or the band's fiftieth of a period): 124k / 126k / 1
 55k / 63k / 50k in 80 runs: the settling (three times 5.5 ns a band) is most of it. Each step costs
 0.46 of the old (no counter), and 16 operating points replace 80. CPU: 0.72 / 0.69 / 0.63 of the old
 bench's, both measured on the shared machine (the same one-run bench at ff_cold took 1144.5 and
-993.8 CPU s in two runs of equal figures: the load moves it by 15 %).
+993.8 CPU s in two runs of equal figures: the load moves it by 15 %). The CI run of commit 2211996 gave
+the 80-run bench 808 / 868 / 1133 s; against those the one-run bench's are 0.87 / 0.80 / 0.77.
 
 The ramp's settings are kept: the differences against the 80-run bench are its own settling error,
 shown above, and none is large against a row's margin.
