@@ -6,10 +6,13 @@
 // edge's clear removed. pfd_wide is an asynchronous analog output: it passes two flops on ref_clk before
 // use (WIDE_SYNC_LAT = 2 cycles of latency). A cycle is clean when its sampled flag is 0.
 //
-// clear (high while the sequencer is outside TRACK and LOCKED) empties the run of clean cycles and
-// arms a skip of WIDE_SYNC_LAT samples, the ones taken while hold still held the PFD clear; after the
-// skip, run_done is high in the cycle whose sample is the LOCK_CLEAN-th clean one in a row. A wide
-// sample restarts the run. wide is the synchronised flag (the sequencer's loss-of-lock event in LOCKED).
+// clear (high while the sequencer is outside TRACK and LOCKED, and on entering TRACK on a new band)
+// empties the run of clean cycles and arms a skip of WIDE_SYNC_LAT + PULL_IN_WAIT samples: the ones
+// taken while hold still held the PFD clear, then the loop's pull-in from vmid, during which the phase
+// error can pass through the lock window for a few cycles while the frequency is still off (a false
+// lock, followed by a loss of lock). After the skip, run_done is high in the cycle whose sample is the
+// LOCK_CLEAN-th clean one in a row. A relock by tracking (LOCKED to TRACK on a wide cycle) has no
+// clear and no skip. A wide sample restarts the run. wide is the synchronised flag (the sequencer's loss-of-lock event in LOCKED).
 module avrin_lock_detect (
     input  logic clk,       // ref_clk
     input  logic rst_n,     // ref_clk-domain reset
@@ -22,26 +25,28 @@ module avrin_lock_detect (
 
     logic       s1;
     logic       s2;
-    logic [1:0] skip;
+    localparam int SKIP = WIDE_SYNC_LAT + PULL_IN_WAIT;
+    localparam int SW   = $clog2(SKIP + 1);
+    logic [SW-1:0] skip;
     logic [3:0] run;   // clean cycles in a row so far, 0 .. LOCK_CLEAN - 1
 
-    assign wide     = s2 && (skip == 2'd0);
-    assign run_done = !s2 && (skip == 2'd0) && (run == 4'(LOCK_CLEAN - 1));
+    assign wide     = s2 && (skip == '0);
+    assign run_done = !s2 && (skip == '0) && (run == 4'(LOCK_CLEAN - 1));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             s1   <= 1'b0;
             s2   <= 1'b0;
-            skip <= 2'(WIDE_SYNC_LAT);
+            skip <= SW'(SKIP);
             run  <= '0;
         end else begin
             s1 <= pfd_wide;
             s2 <= s1;
             if (clear) begin
-                skip <= 2'(WIDE_SYNC_LAT);
+                skip <= SW'(SKIP);
                 run  <= '0;
-            end else if (skip != 2'd0) begin
-                skip <= skip - 2'd1;
+            end else if (skip != '0) begin
+                skip <= skip - 1'b1;
             end else if (s2) begin
                 run <= '0;
             end else if (run != 4'(LOCK_CLEAN - 1)) begin

@@ -19,19 +19,20 @@
 // e_lo x 100 < BAND_UP_PCT (k_lo); otherwise calibration has failed.
 //
 // Where the numbers come from: the oscillator bench's points (signoff sim signoff/avrin.toml vco at
-// tt, ss_hot and ff_cold, tree of commit b555894, 2026-12-19; transistors), f at vctrl = 0.15 V, vdd/2
-// and vdd - 0.15 V a band, interpolated to vmid = vdd - 0.35 V by the parabola through them. There the
-// reach below vmid is 2.0 to 2.7 times the reach above it in every band and corner (below: 4.3 to
-// 29.6 %, above: 2.1 to 23.3 %), and the step between adjacent bands at vmid is 4.9 to 16.5 %; the
-// least overlap of adjacent bands is 19.8 % of the narrower band's range (ss_hot). A ratio of 3 in
-// the choice leans to k_hi, whose steep side has the reach: with it, and with each count taken both
-// as floor(W f / target) and one more, the band chosen for N = 10, 12, 14, 16, 18 holds the target
-// inside the control range with at least 3.2 % of the target to spare at every corner (ss_hot,
-// N = 10, band 9); "nearest at mid control" left -0.3 % there (band 8, whose top is 2.49 GHz).
-// Calculated from those points, not simulated in a loop. One count is 1/W of the target: 1.6 % at
-// W = 64, against the 19.8 % overlap (12 counts) and the 3.2 % least margin (2 counts); at W = 32 a
-// ratio of 2 left 0.3 % (ss_hot, N = 12). The reach limits, 9 % and 3 %, refuse no choice at the five
-// targets at any corner; they refuse a band only when the table is far off (calibration impossible).
+// tt, ss_hot and ff_cold, tree of commit 675e1c8, 2026-12-19; transistors), f held at vctrl = 0.15 V
+// and vdd - 0.15 V and at mid control a band, interpolated to vmid = vdd - 0.35 V by the parabola
+// through them. There the reach below vmid is 1.3 to 2.7 times the reach above it (2.0 to 2.7 at tt
+// and ss_hot; below: 4.3 to 29.5 %, above: 2.1 to 23.5 %), and the step between adjacent bands at
+// vmid is 4.9 to 15.9 %; the least overlap of adjacent bands is 20.1 % of the narrower band's range
+// (ss_hot). A ratio of 3 in the choice leans to k_hi, whose steep side has the reach: with it, and
+// with each count taken both as floor(W f / target) and one more, the band chosen for N = 10, 12, 14,
+// 16, 18 holds the target inside the control range with at least 3.5 % of the target to spare at
+// every corner (ss_hot, N = 10, band 9); "nearest at mid control" left -0.6 % there (band 8, whose
+// top is 2.48 GHz), and a ratio of 2 or 2.5 left 1.3 % (tt, N = 10, band 5). Calculated from those
+// points, not simulated in a loop. One count is 1/W of the target: 1.6 % at W = 64, against the
+// 20.1 % overlap (12 counts) and the 3.5 % least margin (2 counts). The reach limits, 9 % and 3 %,
+// refuse no choice at the five targets at any corner; they refuse a band only when the table is far
+// off (calibration impossible).
 localparam int SEARCH_WINDOW = 64;   // reference cycles counted a code: one count is 1/64 = 1.6 % of the target
 localparam int SEARCH_SETTLE = 8;    // reference cycles after each code change before the count starts
 localparam int BAND_DOWN_PCT = 9;    // reach assumed below vmid, % of the target (see above)
@@ -53,6 +54,15 @@ localparam int LOCK_CLEAN    = 7;    // clean reference cycles in a row (pfd_wid
 localparam int WIDE_SYNC_LAT = 2;    // reference cycles (8 ns) of pfd_wide's two synchronising flops; on
                                      // entering TRACK that many samples (taken while the PFD was held
                                      // clear) are not counted as clean
+localparam int PULL_IN_WAIT  = 64;   // reference cycles (256 ns) after hold falls on a new band before the lock
+                                     // detector counts clean cycles: the loop's pull-in from vmid. The band's
+                                     // error at vmid is up to BAND_DOWN_PCT, and while it is pulled in the
+                                     // phase error sweeps through the 150 ps window: at 1 % of frequency error
+                                     // it drifts 40 ps a cycle, so seven cycles in the window happen before
+                                     // the frequency is in. The logic's bench saw that false lock, then a loss
+                                     // of lock (ss_hot, N = 14 and 18, the loop model on the oscillator
+                                     // bench's ramp tables: docs/failures/logic-false-lock.md); the model locked
+                                     // there 16 to 40 cycles after hold fell. Not used on a relock by tracking.
 localparam int TRACK_TIMEOUT = 512;  // reference cycles (2.048 us) that TRACK waits for lock before a new
                                      // search. The transistor loop settles a 300 ps step from its preset in
                                      // 44 to 88 ns (README's results, CI run of commit 2211996); the loop's

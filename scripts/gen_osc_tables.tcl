@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Writes the oscillator table of one corner for the logic's bench (tb/osc_<corner>.svh) from the
-# oscillator bench's output, vco_bands.csv (header band,vctrl,vdd,f_hz; one row a run).
+# oscillator bench's output: vco_bands.csv (one row a held point) or vco_ramp.csv (the ramp's dense
+# curve), both with the header band,vctrl,vdd,f_hz.
 #
 # Usage:
 #   tclsh scripts/gen_osc_tables.tcl --csv FILE --corner NAME --out FILE \
@@ -103,8 +104,9 @@ for {set b 0} {$b < 16} {incr b} {
 set out [dict get $opts out]
 set o [open $out.tmp w]
 puts $o "// Oscillator table of corner $corner for the logic's bench: GENERATED, do not edit by hand."
-puts $o "// Generator: scripts/gen_osc_tables.tcl --corner $corner --csv <the run's vco_bands.csv>"
-puts $o "// Source: the oscillator bench's vco_bands.csv (transistors, schematic with wire loads) of the run"
+set csv_name [file tail [dict get $opts csv]]
+puts $o "// Generator: scripts/gen_osc_tables.tcl --corner $corner --csv <the run's $csv_name>"
+puts $o "// Source: the oscillator bench's $csv_name (transistors, schematic with wire loads) of the run"
 puts $o "//   `[dict get $opts run]`"
 puts $o "//   on the tree of commit [dict get $opts commit], started [dict get $opts date]."
 puts $o "// Rows used: those at the nominal vdd $vnom V ([llength [dict get $table 0]] control points in band 0);"

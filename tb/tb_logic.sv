@@ -377,7 +377,8 @@ module tb_logic;
       if (hold === 1'b0) begin w = k; break; end
     end
     check(w >= 0, "TRACK (hold low) not reached");
-    cycles(10);
+    // past the detector's pull-in wait (PULL_IN_WAIT), so that the pattern is what it counts
+    cycles(10 + PULL_IN_WAIT);
     check(lock === 1'b0, "lock with pfd_wide held high");
     // pattern, one value a cycle: 6 clean, wide, 6 clean, wide, then clean
     for (k = 0; k < 32; k++) pat[k] = 1'b0;

@@ -92,15 +92,15 @@ where code 0 is measured (372 cycles, 1.488 us).
 Resolution. One count is 1/W of the target (1/64 = 1.6 % at W = 64). The edges of fb_clk in a window
 of W reference periods number floor or ceil of W f / (N x 250 MHz), by the phase of the edges, and a
 sample taken while a fb edge races the reference edge reads the count before or after it (the Gray
-code): so C is within one count of the true ratio. Against the bands' overlap, 19.83 % at ss_hot
-(band_overlap, transistors, CI run of commit 2211996; 57 % at tt, 80 % at ff_cold), that is 12.7
-counts of overlap: a count resolves a band's position far finer than the bands overlap. The limiting
+code): so C is within one count of the true ratio. Against the bands' overlap, 20.1 % at ss_hot
+(band_overlap, transistors, the oscillator bench's run on commit 675e1c8; 57 % at tt, 80 % at
+ff_cold), that is 12.8 counts of overlap: a count resolves a band's position far finer than the bands overlap. The limiting
 figure is the reach of the control range: at BAND_DOWN_PCT = 9 and BAND_UP_PCT = 3 the tests admit
 e_hi up to 5 counts (7.8 %, against 9 %) and e_lo up to 1 count (1.6 %, against 3 %); with C known
 within one count, a true error up to one count (1.6 %) beyond those can be admitted. The choice
 between the two neighbours is what makes the band hold the target: rtl/avrin_params.svh gives the
-margins calculated from the oscillator bench's points at the three corners (at least 3.2 % of the
-target at every corner and N, where "nearest at mid control" left -0.3 % at ss_hot, N = 10).
+margins calculated from the oscillator bench's points at the three corners (at least 3.5 % of the
+target at every corner and N, where "nearest at mid control" left -0.6 % at ss_hot, N = 10).
 
 The loop bench's own search (benches/lib/fixture.tcl) counts floor(W f / (N x 250 MHz)); the logic's
 count is that or one more, by the edges' phase.
@@ -133,10 +133,14 @@ rising edge (cells/pfd.md), so a flop on that rising edge sees the whole past cy
 that began before the edge (fb leading) included; the falling edge would miss a flag that the edge's
 clear removed. The flag passes two flops before use (WIDE_SYNC_LAT = 2). A cycle is clean when its
 sampled flag is 0; lock after LOCK_CLEAN = 7 clean cycles in a row, a wide one restarting the count.
-On entering TRACK on a new band the first WIDE_SYNC_LAT samples (taken while hold still held the PFD
-clear) are not counted, so LOCKED comes 9 cycles (36 ns) after hold falls at the earliest (an
-Icarus run with pfd_wide low throughout, outside the project: TRACK at 1986 ns, LOCKED at 2022 ns; in
-the runs below pfd_wide was held high to 2.4 us and lock came at 2433.0 ns). In LOCKED a wide sample drops lock 2 cycles after the edge that saw it (the two
+On entering TRACK on a new band the first WIDE_SYNC_LAT + PULL_IN_WAIT samples (the two taken while
+hold still held the PFD clear, then 64 cycles of the loop's pull-in from vmid) are not counted, so
+LOCKED comes 73 cycles (292 ns) after hold falls at the earliest. Without the pull-in wait the
+logic's bench saw a false lock at ss_hot (the phase error sweeping through the window for seven
+cycles while the frequency was still being pulled in), then a loss of lock
+(docs/failures/logic-false-lock.md). (Before the pull-in wait: an Icarus run with pfd_wide low
+throughout, outside the project, gave TRACK at 1986 ns and LOCKED at 2022 ns; in the runs below
+pfd_wide was held high to 2.4 us and lock came at 2433.0 ns.) In LOCKED a wide sample drops lock 2 cycles after the edge that saw it (the two
 flops) and sets lol; TRACK then needs 7 clean cycles again (runs below: a wide cycle at the edge of
 2805 ns, lock 0 and lol 1 at 2813 ns, lock again at 2841 ns).
 
@@ -165,10 +169,13 @@ Each count is a `localparam int` of avrin_params.svh, with its reason beside it 
 | CNT_SYNC_LAT | 2 | 8 ns | the count's two synchronising flops: added to SEARCH_SETTLE so the window starts SEARCH_SETTLE after the band moved |
 | LOCK_CLEAN | 7 | 28 ns | clean cycles in a row for lock |
 | WIDE_SYNC_LAT | 2 | 8 ns | pfd_wide's two flops: samples skipped on entering TRACK |
+| PULL_IN_WAIT | 64 | 256 ns | after hold falls on a new band, before the lock detector counts: the loop's pull-in from vmid (the loop model locked 16 to 40 cycles after hold fell where the 7-cycle count had declared a false lock; docs/failures/logic-false-lock.md); not on a relock by tracking |
 | TRACK_TIMEOUT | 512 | 2.048 us | TRACK without lock before a new search: the transistor loop settles a 300 ps step from its preset in 44 to 88 ns (README's results, CI run of commit 2211996); the loop's slow real pole is near 216 ns (docs/failures/loop-preset.md); the loop design settles a 300 ps step to 10 ps in 352 ns at tt (model, cells/loop_filter.md). 2.048 us is 9.5 slow-pole time constants, room for the pull-in from a band's error of up to BAND_DOWN_PCT; that pull-in is not measured here (the model bench's cold start) |
 
 The logic's part of a cold start, from rst_n's release to hold falling: 11 ns + 768 ns + 1.192 us =
-1.97 us (2.27 us where code 0 is measured); lock follows the loop's pull-in and at least 36 ns more.
+1.97 us (2.27 us where code 0 is measured); lock follows at least 292 ns later (the pull-in wait
+and seven clean cycles). The logic's bench saw lock 562 to 636 reference cycles (2.25 to 2.54 us)
+after the count's start, on the loop model (tb/README.md).
 The cold-start limit (4 us) is judged on the model, which is not built yet.
 
 ## What was run
