@@ -216,5 +216,10 @@ benches/unit/cosim_ctrl.sp), 2026-12-19.
   band_end.) hold is 0 in ngspice's operating point (d_cosim's outputs are not driven before the
   transient) and high 12 ps into it.
 
-Not run: the self-checking bench around the loop model (tb/, its own runner); the layout (flow/); a
+After the lock detector's pull-in wait was added (tree of commit 345dc92): `make unit
+DECK=benches/unit/cosim_ctrl.sp` again gave the ngspice times of the table above (its pfd_wide is
+held high until 2.4 us, after the wait has ended); the reset test gave reset_unknowns = 0 (through
+tb/run_logic.tcl); Yosys: 751 generic cells.
+
+Not run here: the self-checking bench around the loop model (tb/, its own runner: tb/README.md); the layout (flow/); a
 reset with fb_clk running at its fastest; gate-level simulation.

@@ -45,14 +45,15 @@ corner (0.304 V at ss_hot against vdd - 0.35 = 0.315 V here), supply and tempera
 
 ## Oscillator tables
 
-`scripts/gen_osc_tables.tcl` writes `osc_<corner>.svh` from the oscillator bench's `vco_bands.csv`
-(band, vctrl, vdd, f_hz), keeping the rows at the nominal supply (any number of control points a
-band). The committed tables come from `signoff sim signoff/avrin.toml vco --corner C` for tt, ss_hot
-and ff_cold, on the tree of commit b555894, started 2026-12-19 12:28 UTC (transistors, schematic
-with wire loads; three control points a band: 0.15 V, vdd / 2, vdd - 0.15 V). Each file's header
-says so. To remake one from a later run:
+`scripts/gen_osc_tables.tcl` writes `osc_<corner>.svh` from the oscillator bench's `vco_ramp.csv`
+or `vco_bands.csv` (band, vctrl, vdd, f_hz), keeping the rows at the nominal supply (any number of
+control points a band). The committed tables come from the `vco_ramp.csv` of `signoff sim
+signoff/avrin.toml vco --corner C` for tt, ss_hot and ff_cold, on the tree of commit 675e1c8, started
+2026-12-19 13:36 UTC (tt, ss_hot) and 13:44 UTC (ff_cold) (transistors, schematic with wire loads;
+the ramp's curve, its up and down passes averaged, and the held ends: 17 to 40 points a band). Each
+file's header says so. To remake one from a later run:
 
-    tclsh scripts/gen_osc_tables.tcl --csv RUN/build/signoff/avrin.sim.vco/spec/vco/C/vco_bands.csv \
+    tclsh scripts/gen_osc_tables.tcl --csv RUN/build/signoff/avrin.sim.vco/spec/vco/C/vco_ramp.csv \
         --corner C --out tb/osc_C.svh --run "signoff sim signoff/avrin.toml vco --corner C" \
         --commit HASH --date "YYYY-MM-DD HH:MM UTC"
 
@@ -82,15 +83,19 @@ lock high, the divided clock's mean period 4 ns within 0.1 %, vctrl inside the c
 
 ## Results
 
-`signoff sim signoff/avrin.toml logic --corner tt` in a copy of the tree at commit 04172de:
-failures = 0, cases = 20, reset_unknowns = 0; model_test 0 failures of 4809 checks; about 9 s of
-CPU (Icarus), 11 s in all under the sign-off. Cold-start lock came 510 to 652 reference cycles (2.0
-to 2.6 us) after the count's start at the three corners and three ratios (model, not transistors).
+`tclsh tb/run_logic.tcl` (as `make logic`) on the tree of commit 345dc92, with the tables from the
+oscillator bench's ramp curves (commit 675e1c8) and the lock detector's pull-in wait: failures = 0,
+cases = 20, reset_unknowns = 0; about 10 s of CPU (Icarus). Cold-start lock came 562 to 636 reference
+cycles (2.25 to 2.54 us) after the count's start at the three corners and three ratios (model, not
+transistors). Before the pull-in wait, on the same tables, cold_ss_hot_n14 and cold_ss_hot_n18
+failed: a false lock during the pull-in, then lol (docs/failures/logic-false-lock.md). (An earlier
+run, `signoff sim signoff/avrin.toml logic --corner tt` on commit 04172de with the tables from the
+80-run oscillator bench, gave failures = 0, cases = 20, reset_unknowns = 0.)
 
 The logic fault `tests/faults/logic_lock_after_six.patch` (lock after six clean cycles) applied to a
-copy of the same tree: logic_bench missed with failures = 2, one in six_clean_then_wide (lock rose
-after the first run of six clean cycles) and one in cold_tt_n18 (lock declared early, during the
-pull-in, then lost: lol set within the 256 cycles after it).
+copy of the tree of commit 345dc92: failures = 1, in six_clean_then_wide (lock rose 8 values into the
+pattern, before its seventh clean cycle in a row). On commit 04172de, before the pull-in wait, it
+gave failures = 2 (six_clean_then_wide and cold_tt_n18, a lock declared during the pull-in).
 
 Observed on the way (model): a register write in the first two reference cycles after rst_n rises
 is lost, as the reset synchroniser holds the flops for two edges (the bench waits three); with a
