@@ -1,6 +1,8 @@
 # Avrin: ties the netlists, benches, tests and plots together. `make help` lists the targets.
 SHELL := /bin/bash
 ROOT  := $(abspath .)
+# The kit's OpenROAD flow, where this kind of machine keeps it, unless the environment names another.
+export FLOW_HOME ?= /opt/orfs/flow
 BUILD := build
 CELLS := pfd charge_pump loop_filter ring_stage cap_bank varactor out_buffer div2_tspc div_counter bias_cgm
 NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)

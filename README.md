@@ -17,10 +17,16 @@ the flow, three of the four faults, the doubled-wire-load report and the datashe
 
 ```
  ref ──► pfd ──up,dn──► charge_pump ──icp──► loop_filter ──vctrl──► vco ──outp,outn──┬─► out_buffer ──► clk_out
- (250 MHz) ▲                 ▲ vbn,vbp         ▲ vmid, hold          ▲ band b3..b0    │
-           │            bias_cgm ──────────────┴─────── vbn ─────────┘ (and buffers)  └─► out_buffer ──► divider ──┐
-           │                 ▲ en                                                        (div2_tspc, div_counter) │
-           └──────────────── fb (250 MHz at N = 2M) ◄──────────────────────────────────────────────────────────────┘
+ (250 MHz) ▲  │ wide          ▲ vbn,vbp         ▲ vmid, hold          ▲ band b3..b0    │
+  ▲        │  │ clr ◄ hold  bias_cgm ───────────┴─────── vbn ─────────┘ (and buffers)  └─► out_buffer ──► divider ──┐
+  │        │  │              ▲ en                                                         (div2_tspc, div_counter) │
+  │        └──┼────────────── fb (250 MHz at N = 2M) ◄───────────────────────────────────────────────┬──────────────┘
+  │           ▼                                                                                       │ m3..m0
+  │   ┌───────────────────────────────────────────────────────────────────────────────────────┐      │
+  └───┤ avrin_ctrl (rtl/, SystemVerilog, clocked by ref): sequencer, band search (fb counted   │◄─────┘ fb_clk
+      │ against ref), lock detector (7 clean cycles), loss of lock, registers CTRL RATIO BAND  │
+      │ STATUS; drives en, hold, b3..b0, m3..m0                                                │
+      └───────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
 | block | file | what it is |
@@ -32,7 +38,8 @@ the flow, three of the four faults, the doubled-wire-load report and the datashe
 | out_buffer | cells/out_buffer.sch | CML to CMOS; one drives clk_out, one the divider |
 | div2_tspc, div_counter | cells/*.sch, level spice/divider.spice | TSPC divide-by-2, then a self-starting counter by M = 5..9, output retimed |
 | bias_cgm | cells/bias_cgm.sch | constant-gm bias with start-up and enable; 10 µA a fin on vbn; vmid = vdd − 0.35 V |
-| pll | spice/pll.spice | the whole PLL: ports vdd vss ref en hold b0..b3 m0..m3 clk_out fb wide |
+| pll | spice/pll.spice | the whole PLL: ports vdd vss ref en hold b0..b3 m0..m3 clk_out fb wide; the PFD's clr from hold |
+| avrin_ctrl | rtl/*.sv, rules' numbers rtl/avrin_params.svh | the logic: start-up sequencer, band search, lock and loss of lock, registers ([rtl/README.md](rtl/README.md)); its bench in tb/ ([tb/README.md](tb/README.md)), its routed layout by the kit's stock OpenROAD flow in flow/ ([flow/README.md](flow/README.md)) |
 
 Pins of the pll (spice/pll.spice):
 
@@ -41,12 +48,26 @@ Pins of the pll (spice/pll.spice):
 | vdd, vss | supply | the tile's 0.7 V digital supply (±5 %) and ground |
 | ref | in | 250 MHz reference, CMOS |
 | en | in | high: bias on; low: the PLL is off |
-| hold | in | high: vctrl and the filter held at vmid (the band search's preset) |
+| hold | in | high: vctrl and the filter held at vmid (the band search's preset), and the PFD held clear (up and dn low) |
 | b3..b0 | in | band code, the frequency rising with the code |
 | m3..m0 | in | counter ratio M = 5..9, N = 2M = 10..18 |
 | clk_out | out | the output clock, CMOS, to the tile's clock root |
 | fb | out | the divided clock (250 MHz in lock), to the logic |
 | wide | out | high once up or dn has lasted longer than the lock window (about 150 ps), to the logic |
+
+Pins of the logic, avrin_ctrl (rtl/avrin_ctrl.sv; the rules, counts and registers in
+[rtl/README.md](rtl/README.md)):
+
+| pin | direction | what it is |
+|---|---|---|
+| ref_clk | in | the 250 MHz reference: the logic's clock |
+| rst_n | in | reset, low active: asserts at once, releases on ref_clk |
+| fb_clk | in | the pll's fb: counted against ref_clk in the band search (an 8-bit Gray count crossing by two flops a bit) |
+| pfd_wide | in | the pll's wide, sampled on ref_clk's rising edge (two flops): a clean cycle is one with it low |
+| reg_wr, reg_addr[1:0], reg_wdata[7:0] | in | register write, on ref_clk: 0 CTRL (enable, restart, manual), 1 RATIO (M = 5..9; another value is refused and flagged), 2 BAND (manual band; reads the band in use), 3 STATUS (write one to clear) |
+| en, hold, band[3:0], m[3:0] | out | to the pll's en, hold, b3..b0, m3..m0 |
+| lock, lol | out | lock (seven clean cycles in a row, counted from 64 cycles after hold falls), sticky loss of lock |
+| reg_rdata[7:0] | out | the register at reg_addr; STATUS: lock, lol, cal_failed, bad_ratio, searching |
 
 Each cell has a note beside it (cells/NAME.md): topology, the reason for each size, what was simulated.
 The behavioural blocks with the same ports and the small-signal loop design are in [model/](model/README.md).
@@ -111,12 +132,14 @@ the divided clock slipped a cycle 36 ns after the step and the run ended at 140 
 
 ## How to run
 
-Set-up (two commands), from the project's root with the ASAP7 kit under `PDK_ROOT` (default /opt/pdk):
+From the project's root, with the ASAP7 kit under `PDK_ROOT` (default /opt/pdk) and the kit's
+OpenROAD flow under `FLOW_HOME` (/opt/orfs/flow on this kind of machine). Each of the two commands
+does its own set-up first (`make setup`: scripts/setup.sh installs what the scripts use, apt: tcl,
+make, patch, rsync, python3; pip: matplotlib; and checks the tools), then builds what it needs
+(`make all`: every schematic netlisted with xschem, the model's Verilog-A compiled with OpenVAF).
 
-    bash scripts/setup.sh        # installs what the scripts use (apt: tcl, make, patch, rsync; pip: matplotlib)
-    make all                     # netlists every schematic with xschem, compiles the model's Verilog-A
-
-The main job, the whole transistor loop at typical and its plot (docs/plots/lock_tt.png):
+The main job, the whole transistor loop at typical, its plot (docs/plots/lock_tt.png) and a list of
+the loop bench's rows not met at typical; it fails only where the bench could not run to its figures:
 
     make loop
 
@@ -124,9 +147,12 @@ The tests: the measurement code's own tests, then `signoff run` whole on each co
 
     make test
 
-`make vco` runs the oscillator bench at typical and draws docs/plots/tuning_tt.png; `make unit
+`make vco` runs the oscillator bench at typical and draws docs/plots/tuning_tt.png; `make logic` runs
+the logic's bench (its cases around the loop model and the reset test); `make flow` routes the logic
+with the kit's stock OpenROAD flow and draws docs/plots/logic_layout.png; `make unit
 DECK=benches/unit/NAME.sp CORNER=tt` runs one block's unit bench. `.ci/run` does set-up, build, prints
-signoff/pending and runs `make test`, from a clean clone with an empty HOME.
+signoff/pending, runs `make test` and prints its wall and CPU time, from a clean clone with an empty
+HOME.
 
 **Sign-off.** The project needs `signoff` (on PATH on this kind of machine; `signoff help`). It judges
 what the project builds against the locked limits (signoff/avrin.limits.toml, a copy of the locked
@@ -160,9 +186,14 @@ under the fault, did not finish within the CI service's 7200 s.
 ```
 cells/      leaf xschem schematics (ASAP7 devices from cells/devices/), a note per cell
 spice/      vco.spice, divider.spice, pll.spice: hand-written levels above the leaves
+rtl/        the logic avrin_ctrl (SystemVerilog, one module a file), the rules' numbers (avrin_params.svh)
+tb/         the logic's bench: the real-number loop model, its cases, the reset test, the runner,
+            the oscillator tables (generated by scripts/gen_osc_tables.tcl)
+flow/       the one script that runs the kit's stock OpenROAD flow on the logic, its config and SDC
 benches/    vco.tcl and loop.tcl (the sign-off's benches), lib/ (ngspice runner, measurements,
             oscillator fixture), unit/ (one ngspice deck per block, `make unit`)
-model/      behavioural blocks, a closed behavioural loop, the loop design (Python)
+model/      behavioural blocks, a closed behavioural loop, the loop design (Python), the logic's
+            d_cosim wrapper
 signoff/    avrin.toml, avrin.limits.toml (locked copy), pending
 tests/      tests of the measurement code and runner; cases/ (own inputs), faults/ (planted bugs)
 docs/       plots/ (PNG, each from a committed script), failures/ (one note per design failure), swap.md
