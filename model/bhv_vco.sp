@@ -36,7 +36,8 @@
 *   0.359 V, 2 % slow, and reaches 4 GHz only at 0.39 V. The gain at the lock point is about twice the
 *   1.5 GHz/V that the loop filter was designed for (cells/loop_filter.md).
 * - kpush = 0.045: bands 0..4 at vdd +- 1 % with vctrl held vdd - 0.35 V (0.039 .. 0.051).
-* - vcm_drop 0.18 V, vswing 0.266 V: the ring's outputs (ring_stage.md, tt).
+* - vcm_drop 0.18 V, vswing 0.266 V: the ring's outputs (ring_stage.md, tt, with the stand-in bias; with
+*   bias_cgm at band 11, 0.359 V, they are 0.198 V and 0.277 V, not refitted).
 * - rout = 750 Ohm (x rscale): the ring stage's load resistors, the source resistance of its outputs.
 *   With ideal outputs the operating point of a deck with the transistor out_buffers on them failed
 *   at every node shunt (docs/failures/swap-vco-outputs.md).

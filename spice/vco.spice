@@ -12,7 +12,8 @@
 * Bias: every tail (56 fins of nmos_lvt l=40n) mirrors vbn (bias_cgm's replica, 9.1 uA a fin at tt):
 * about 527 uA a stage at tt, 9.4 uA a fin at its 0.18 V of drain (transistors: 526.8 uA in each of the
 * four tails at band 11, vctrl 0.359 V, with bias_cgm; cells/ring_stage.md names the run).
-* Outputs: CML, common mode vdd - 0.18 V, swing about 0.27 V peak to peak a side at tt.
+* Outputs: CML, common mode vdd - 0.20 V, swing about 0.28 V peak to peak a side at tt with bias_cgm
+* (vdd - 0.18 V and 0.26 V with the stand-in bias of benches/unit/vco_band.sp; cells/ring_stage.md).
 * The varactor's gate sits on the outputs (vdd - I R/2), its source and drain on vctrl: with vctrl held
 * to vdd by the loop filter its bias does not move with vdd, which keeps the supply pushing low.
 * Wire load: one {cwire} on each of the six ring nets local to this level (r1p .. r3n); outp and outn are

@@ -35,7 +35,7 @@ The stage is non-inverting (outp follows inp); the ring's odd inversion is a cro
 | N4 tail | nmos_lvt, l=40n, 56 fins | vbn is set by a replica nmos_lvt l=40n at about 10 µA a fin (the stand-in bias: a diode fed 10 µA a fin; bias_cgm: 9.1 µA a fin at its replica's 0.16 V of drain, tt): 56 fins give 482 µA with the stand-in bias and 527 µA with bias_cgm at tt (9.4 µA a fin at the tail's 0.18 V of drain; runs below). Twice the minimum length against flicker noise. |
 | N3 cascode | nmos_slvt, l=20n, 160 fins, gate on vbn | Without it the tail's drain sat on the pair's common source, which follows vdd: channel-length modulation moved the current 0.47 %/% with vdd and the supply pushing of band 15 was 0.24 %/%. The cascode's low Vgs (slvt, 3 µA a fin) leaves N4 about 0.18 V of drain (tt, with bias_cgm) and holds it there: pushing 0.03 %/% with the stand-in bias (see docs/failures/vco-tail-clm.md). |
 | N1, N2 pair | nmos_slvt, l=20n, 60 fins | 4 µA a fin: a low Vgs puts the pair's source t at about 0.28 V (tt, stand-in bias; 0.26 V with bias_cgm's larger current), headroom for the cascode; with lvt and 40 fins t was 0.22 V and the swing 0.23 V. The pair does not switch fully: the swing is set by I·R and the pair's gm. |
-| R1, R2 | 750 Ω ·rscale | swing about 0.27 V peak to peak a side at tt (0.25 to 0.3 V is the aim), common mode vdd − 0.18 V. |
+| R1, R2 | 750 Ω ·rscale | swing 0.26 V peak to peak a side at tt with the stand-in bias, 0.28 V with bias_cgm (0.25 to 0.3 V is the aim); common mode vdd − 0.18 V and vdd − 0.20 V (runs below). |
 | C1, C2 | 24 fF ·cscale | fixed part of the load: puts the fastest band (code 15, vctrl high) at about 7 GHz at tt, so that 4.5 GHz holds at ss_hot (R and C 15 % up, slow devices) with margin; a large linear share of the load also keeps the delay free of bias-dependent parasitics. |
 | Cw1, Cw2 | cwire | wire load of the local nets t and m. |
 
@@ -55,6 +55,8 @@ vctrl 0.359 V, where the loop locks at tt; a deck made for it and not kept, tree
 2026-12-19; 4.002 GHz):
 - the tail's drain current, averaged over 8 cycles: 526.8 µA in each of the four stages (526.8 to
   526.9); the vco's supply current 2.108 mA, 1.48 mW.
+- outputs: common mode 502 mV (vdd − 198 mV), swing 277 mV peak to peak a side (outp, over the same
+  8 cycles).
 - vbn 0.447 V; pair source t: 262 mV; tail drain m: 180 mV (drain ≥ 0.15 V, as vbn's promise needs).
 
 ## Must meet, and what was simulated
