@@ -8,9 +8,10 @@
 * Speed: the ring reaches 9.309 GHz in band 15 at ff_cold (band_high, vco bench, CI run of commit
 * 2211996), 7.29 GHz at tt, 5.83 GHz at ss_hot, and the band search runs the divider in every band.
 * benches/unit/divider.sp (out_buffer then this divider; transistors; tree of commit b555894 with the
-* cases added, 2026-12-19) at ff_cold: ratio 2M to six digits for every M = 5..9 at 9.3 GHz and at
-* 10 GHz in, as at 2.5 to 5.5 GHz; the divider's supply current 51 to 54 uA at 9.3 GHz. The leaves'
-* own benches at ff_cold: div2_tspc divides by 2 up to 12 GHz, div_counter by M at 4.65 and 5 GHz.
+* cases added, 2026-12-19) at ff_cold, ss_hot and tt: ratio 2M to six digits for every M = 5..9 at
+* 9.3 GHz and at 10 GHz in, as at 2.5 to 5.5 GHz; the divider's supply current at 9.3 GHz 51 to 54 uA
+* (ff_cold), 46 to 49 (ss_hot), 47 to 50 (tt). The leaves' own benches at ff_cold: div2_tspc divides
+* by 2 up to 12 GHz, div_counter by M at 4.65 and 5 GHz.
 .subckt divider clk m0 m1 m2 m3 out vdd vss
 X1 clk q2 q2b vdd vss div2_tspc
 X2 q2 m0 m1 m2 m3 out vdd vss div_counter

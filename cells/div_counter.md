@@ -35,9 +35,10 @@ Clock: 0-to-vdd pulses with 20 ps edges through 500 ohm; 1 fF on out.
   DECK=benches/unit/div_counter.sp CORNER=ff_cold`, tree of commit b555894 with those cases added,
   2026-12-19; transistors) the ratio is M to six digits for every M = 5..9 at 4.65 and at 5 GHz,
   out high for one clock period (215.7 ps at 4.65 GHz, 200.6 ps at 5 GHz), and again at 2.5 and
-  3.5 GHz. Not run at 4.65 GHz at tt or ss_hot, where the ring tops at 7.29 and 5.83 GHz (the
-  counter at 3.65 and 2.92 GHz, inside the 3.5 GHz cases there at ss_hot, 0.15 GHz above them at
-  tt). In the same run's start-up part the six cases whose operating point converges divided by
+  3.5 GHz. This bench was not run at 4.65 GHz at tt or ss_hot (the ring tops there at 7.29 and
+  5.83 GHz, the counter at 3.65 and 2.92 GHz); there benches/unit/divider.sp, the whole divider
+  behind an out_buffer, divides by 2M at every M = 5..9 with 9.3 and 10 GHz in (the counter at 4.65
+  and 5 GHz), at all three corners (spice/divider.spice gives the run). In the same run's start-up part the six cases whose operating point converges divided by
   M again, and the three known cases failed at the operating point again (below).
 - Start-up: states set by .ic (13, 2, 6 for M = 5; 0, 15, 11 for M = 8; 14, 7, 10 for M = 9):
   every case divides by M from its first output edge, at tt and ss_hot; at ff_cold the same for
