@@ -1,4 +1,4 @@
-* divider unit bench: out_buffer -> divider, 4 GHz in, M = 8 -> 250 MHz out (and three more cases)
+* divider unit bench: out_buffer -> divider, 4 GHz in, M = 8 -> 250 MHz out (and thirteen more cases)
 * The divider is fed as in the loop: two antiphase sines of 0.28 V peak to peak about vdd-0.15 V
 * through 1 kohm each (the ring's outputs) into an out_buffer, whose CMOS output is clk.
 * vbn from a diode-connected nmos_lvt l=40n fed 20 uA. out carries 1 fF (a PFD input and wire).
