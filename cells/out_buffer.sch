@@ -160,8 +160,8 @@ C {devices/lab_pin.sym} 0 880 0 0 {name=l114 lab=vss}
 C {devices/capa.sym} 240 850 0 0 {name=CW10 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 240 820 0 0 {name=l115 lab=x2}
 C {devices/lab_pin.sym} 240 880 0 0 {name=l116 lab=vss}
-T {amp A: x follows inn (x high when inn > inp)} -400 1100 0 0 0.3 0.3 {}
-T {amp B: y follows inp} -400 1130 0 0 0.3 0.3 {}
+T {amp A: x follows inp (x high when inp > inn)} -400 1100 0 0 0.3 0.3 {}
+T {amp B: y follows inn} -400 1130 0 0 0.3 0.3 {}
 T {first inverters (trip raised: p stronger)} -400 1160 0 0 0.3 0.3 {}
 T {cross-coupled weak inverters x1<->y1} -400 1190 0 0 0.3 0.3 {}
 T {second inverters} -400 1220 0 0 0.3 0.3 {}

@@ -11,3 +11,7 @@ benches/unit/divider.sp); that made the operating point converge at tt. The thre
 cases stay failed in benches/unit/div_counter.sp; a run of the same nine cases with uic (no
 operating point) at ff_cold divided by M from every case, but at tt that form lost the set state,
 so it is not the bench's form. Open: not solved in the circuit.
+
+Later (tree of commit b555894, 2026-12-19): benches/unit/divider.sp's operating point also failed at
+ff_cold in every case; with `.options rshunt=1e9` (as the loop and oscillator benches have) it
+converges there, and the divider gives 2M for every M at 9.3 and 10 GHz (cells/div_counter.md).
