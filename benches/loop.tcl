@@ -46,9 +46,12 @@ set EDGE       25e-12         ;# reference source's edges (10-90 %), s
 set RSRC       100            ;# reference source resistance, Ohm
 set SETTLE_NS  [expr {[info exists ::env(AVRIN_SETTLE_NS)] ? $::env(AVRIN_SETTLE_NS) : 400}] ;# the longest settling allowed, ns
 set WINDOW     32             ;# reference cycles judged at the end
-set SETTLE_RUN 8              ;# settled: this many cycles in a row within SETTLE_TOL; WINDOW more are judged
+set SETTLE_RUN 16             ;# settled: this many cycles in a row within SETTLE_TOL; WINDOW more are judged
+                              ;# (8 judged ff_cold's slow tail: wander 9.7 to 10.1 ps, docs/failures/loop-settle-short.md)
 set SETTLE_TOL 10e-12         ;# settled: SETTLE_RUN cycles in a row within this, peak to peak, s
-set HOLD_LEAD  1e-9           ;# hold falls this long before the first reference edge reaches the PFD, s
+set HOLD_LEAD  2e-9           ;# hold falls this long before the first reference edge reaches the PFD, s
+                              ;# (about half a reference period, as the logic drops hold after a reference
+                              ;# edge; at 1 ns ff_cold stopped at a time step too small, docs/failures/loop-ff-cold-step.md)
 set HOLD_MIN   1e-9           ;# hold stays high this long at least: the operating point and the ring's start, s
 set STEP_CYCLES 4             ;# the main run's steps, reference cycles (16 ns)
 set TMAX       5e-12          ;# largest time step: 50 steps per 4 GHz cycle (see docs/failures/loop-speed.md)

@@ -24,3 +24,12 @@ Result (CI: `.ci/run` on a clean clone of commit b5e835c, 2026-12-19, empty HOME
 all; the spec group 2180 s (main runs of 308 to 349 ns), the fault check 900 s (the crossed pump's run
 slipped 36 ns after the step and ended at 140 ns). The run of commit 2211996 (the same figures): 3316 s,
 the spec group 2360 s, the fault check 951 s. Still over the 30-minute aim.
+
+Later (benches/loop.tcl, benches/lib/measure.tcl run_end): a run ends at the cycle slip itself, its
+figures from the cycles it holds (judged_cycles, the slip among them, with a note line), and a run
+counts as settled once 16 cycles in a row lie within 10 ps (8 were tried: docs/failures/
+loop-settle-short.md), then runs the 32 judged cycles. Runs (transistors, `signoff sim ... loop`,
+this machine shared with other runs): the crossed pump's run at tt slipped 36 ns after the step and
+ended at 54 ns of simulated time (140 ns before), its bench 881 s of wall time in all; main runs
+under the 8-cycle rule 223 ns (tt), 229 ns (ss_hot), 204 to 208 ns (ff_cold), and under the 16-cycle
+rule, from the records of the 32-cycle runs, 255, 277 and 240 ns (320, 349 and 308 ns before).

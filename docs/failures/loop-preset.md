@@ -31,3 +31,23 @@ slowed to minutes a ns. The bench now starts the PFD with both flip-flops clear:
 singular, and 30 mV on q failed the operating point). With that, the first short run finds almost no
 charge (start_charge_mv near 0 at all three corners in the CI run of commit 304652c), so the two
 short runs now do the work of one; both are kept as a check.
+
+Final fix (cells/pfd.sch, spice/pll.spice, benches/loop.tcl): the PFD has a clear input, clr, driven by
+hold in the pll (rst = qu & qd | clr, cells/pfd.md). The loop bench no longer sets any PFD node: hold is
+high from the start of the main run, as the logic holds it through the band search, so the operating
+point and the first nanoseconds have both flip-flops held clear; it falls 2 ns before the first
+reference edge reaches the PFD (1 ns at first: docs/failures/loop-ff-cold-step.md). In every loop run
+made with it (transistors: tt, ss_hot, ff_cold, the pump fault at tt) pfd_start_state was 0: up and
+dn stayed low from the start to the first reference edge. What hold does to the preset: for those
+nanoseconds it also ties vctrl and the pump's node (C3, C2) to the bias's vmid through the filter's
+switches, and C1 keeps nearly its preset; after hold falls, C2's charge is shared with C1. At the first
+reference edge (start_vctrl_mv, start_charge_mv, against vpre; first_error_ps, the step the loop saw):
+- tt (vmid 0.347 V, vpre 0.359 V; hold 4.0 ns; run_loop_tt_f): vctrl -6.9 mV, C1 -0.14 mV, 298.1 ps;
+- ff_cold (vmid 0.383 V, vpre 0.356 V; hold 4.8 ns; run_loop_ff_cold_v2): vctrl +15.8 mV, C1 +0.50 mV,
+  309.5 ps. The ring runs fast while vctrl recovers, which speeds the first cycles' phase (the error
+  reached -74 ps at 20 ns), and C1's +0.5 mV (about 0.04 % of
+  frequency at 3 GHz/V) is left for the slow tail to remove (not told apart from the step's own tail
+  in these runs);
+- ss_hot with hold at 1 ns (vmid 0.304 V, vpre 0.311 V; hold 2.7 ns): vctrl -4.2 mV, C1 -0.03 mV, 300.1 ps.
+The chip itself leaves hold with C1 at vmid (the logic holds it for microseconds); the bench's preset
+at vpre stands for a loop that starts near its lock point, as the specification's loop run asks.
