@@ -48,6 +48,6 @@ reference edge (start_vctrl_mv, start_charge_mv, against vpre; first_error_ps, t
   reached -74 ps at 20 ns), and C1's +0.5 mV (about 0.04 % of
   frequency at 3 GHz/V) is left for the slow tail to remove (not told apart from the step's own tail
   in these runs);
-- ss_hot with hold at 1 ns (vmid 0.304 V, vpre 0.311 V; hold 2.7 ns): vctrl -4.2 mV, C1 -0.03 mV, 300.1 ps.
+- ss_hot (vmid 0.304 V, vpre 0.311 V; hold 1.7 ns; run_loop_ss_hot_f): vctrl -3.6 mV, C1 -0.03 mV, 299.5 ps.
 The chip itself leaves hold with C1 at vmid (the logic holds it for microseconds); the bench's preset
 at vpre stands for a loop that starts near its lock point, as the specification's loop run asks.

@@ -21,11 +21,11 @@ the bench's own procedures (benches/lib/measure.tcl run_end and the figures) fro
 runs with SETTLE_RUN = 32 and hold 2 ns before the first edge (the runs' folders run_loop_*_f,
 transistors), not printed by a run with 16:
 
-| SETTLE_RUN | tt wander / static / end | ss_hot | ff_cold |
+| SETTLE_RUN | tt: wander / static / fout / end | ss_hot | ff_cold |
 |---|---|---|---|
-| 8 | 3.05 / 5.07 ps, 223 ns | 6.59 / 15.77 ps, 229 ns | 9.67 / 8.92 ps, 208 ns |
-| 16 | 1.19 / 4.65 ps, 255 ns | 4.98 / 13.85 ps, 277 ns | 6.63 / 7.06 ps, 240 ns |
-| 32 (printed by the runs) | 0.85 / 4.16 ps, 319 ns | see the bench runs | see the bench runs |
+| 8 | 3.05 ps / 5.07 ps / 20.3 ppm / 223 ns | 6.59 / 15.77 / 55.5 / 229 | 9.67 / 8.92 / 57.0 / 208 |
+| 16 | 1.19 / 4.65 / 8.8 / 255 | 4.98 / 13.85 / 41.9 / 277 | 6.63 / 7.06 / 34.6 / 240 |
+| 32 (as the runs printed) | 0.85 / 4.16 / 8.2 / 319 | 3.81 / 11.18 / 33.8 / 353 | 3.71 / 4.63 / 26.7 / 304 |
 
 A run's record also differs a little with where it halts (ngspice resumes each step from where it
 stopped, but its time steps after a halt are not those of a run that went on): ff_cold with hold at
