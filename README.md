@@ -202,28 +202,39 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 
 ## Known issues
 
-- **Supply pushing at ss_hot: 0.459 %/% (limit 0.25).** The ring's tail cascode runs out of headroom
-  at 0.665 V and 125 C (docs/failures/vco-ss-pushing.md); met at tt (0.117) and ff_cold (0.042).
-- **CI takes about 55 minutes** (3316 s in the CI run of commit 2211996), over its 30-minute aim: see
-  the bench times above.
-- The loop bench sets the PFD's flip-flops clear at the start (.ic on their y nodes), as the PFD has
-  no reset input; out of a free operating point they came up with up or dn high.
+- **Supply pushing at ss_hot: 0.416 %/% (limit 0.25)** in the one-run oscillator bench (0.459 in the
+  80-run bench before it, whose counts began before the bias had settled: docs/vco-ramp-check.md). The
+  ring's tail current follows vdd at 0.665 V and 125 C (docs/failures/vco-ss-pushing.md); met at tt
+  and ff_cold.
+- **The loop gain is about twice its design value.** The loop filter was designed for 1.5 GHz/V; the
+  oscillator's gain where the loop locks at tt is 3.2 GHz/V (band 11, 0.359 V; cells/loop_filter.md,
+  transistors), where the loop design gives about 18.6 MHz of bandwidth (model/loop_design.py, small
+  signal), outside the specification's 7.2 to 8.8 MHz. The model bench that measures it is not built.
+- **CI is over its 30-minute aim**: see the bench times above. The loop bench's main runs at the three
+  corners are the cost.
 - The operating point of decks holding the divider and the whole PLL needs node shunts (100 MOhm to
   10 GOhm, tried in turn) and a first guess for the reference chain (docs/failures/loop-op.md).
-- The loop filter was designed for 1.5 GHz/V; the oscillator's gain where the loop locks at tt is
-  nearer 2 GHz/V, so the bandwidth is likely above 8 MHz. The model bench that measures it is not built.
-- The loop_filter unit bench's table (cells/loop_filter.md) is from the first-cut values, not rerun.
+- The oscillator bench loads the divider's out_buffer with the divider's input stage (div2_tspc) and
+  a capacitor for the counter's clock input, not the whole divider (docs/vco-ramp-check.md: the same
+  periods to 7 digits at band 8, tt, with the counter, at 0.46 of the CPU time).
+- The logic's bench closes its loops around a real-number model whose filter and pump numbers are
+  written in tb/loop_model.sv; tb/run_logic.tcl stops when they differ from cells/loop_filter.sch and
+  model/bhv_charge_pump.sp, so a change of the filter or the pump must update them in the same commit.
+  Its model keeps the PFD's tt times at every corner, and vmid at vdd - 0.35 V (tb/README.md).
+- The logic's lock detector counts its seven clean cycles from 64 cycles after hold falls
+  (PULL_IN_WAIT): without that wait the logic's bench saw a false lock during the pull-in at ss_hot
+  (docs/failures/logic-false-lock.md). A register write in the first two reference edges after reset
+  is lost (rtl/README.md).
+- The flow's route figure is the detailed router's own marker count; the kit's DRC deck and LVS were
+  not run on the logic's GDS (flow/README.md). Hold at the fast corner is met by about the flow's
+  20 ps hold margin.
 - The design flow's swap runs (docs/swap.md) found, in the benches, and left open: with the
   behavioural vco the fixture and reference-path decks run their transient twice (their .meas lines
   and a .control run), and the second pass prints "failed" measures that the runner does not flag;
-  nothing checks that no divided edge reaches the PFD before the first reference edge. The loop bench
-  now leaves the PFD's .ic out when the PFD is behavioural (whose nodes it named, which stopped such a
-  run at ".ic syntax error"); no swap run was made since. None of these is on the sign-off's path
-  (AVRIN_BHV is empty there).
-- benches/vco.tcl retries a failed operating point with its own list of shunts (run_hz) rather than
-  the fixture's run_shunted, in another order: the same logic written twice.
-- settle_ns is the first cycle of the first 32 in a row within 10 ps peak to peak, found as the run
+  nothing checks that no divided edge reaches the PFD before the first reference edge. None of these
+  is on the sign-off's path (AVRIN_BHV is empty there).
+- settle_ns is the first cycle of the first 16 in a row within 10 ps peak to peak, found as the run
   goes (the loop bench's run_end), not the loop design's "stays within to the end"; the two are not
   comparable.
-- Not built: the logic and its bench, the model bench (bandwidth, peaking, jitter, cold start),
-  loop_mc, the flow, three faults, the doubled-wire-load report, the datasheet (signoff/pending).
+- Not built: the model bench (bandwidth, peaking, jitter, cold start), loop_mc, the fault that moves a
+  model row, the doubled-wire-load report, the datasheet (signoff/pending).
