@@ -9,9 +9,13 @@ The loop filter is passive (R1-C1 parallel C2, then R3-C3): **this loop has no d
 modulator**.
 
 State: pre-layout, first-cut transistors. Every analog block is a transistor schematic and the whole
-transistor loop locks at the typical, slow-hot and fast-cold corners in ngspice. The logic, the model bench, the mismatch run,
-the flow, three of the four faults, the doubled-wire-load report and the datasheet are not built yet:
-[signoff/pending](signoff/pending) lists them with every limit not yet met.
+transistor loop locks at the typical, slow-hot and fast-cold corners in ngspice, its PFD cleared by
+hold. The logic (rtl/) starts the PLL itself: bias, band search, tracking, lock and loss of lock; its
+self-checking bench around a real-number loop model and its Icarus reset test pass, and it routes
+with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
+corners. The model bench, the mismatch run, the fault that moves a model row, the doubled-wire-load
+report and the datasheet are not built yet: [signoff/pending](signoff/pending) lists them with every
+limit not yet met.
 
 ## Block diagram
 
@@ -75,24 +79,25 @@ The behavioural blocks with the same ports and the small-signal loop design are 
 ## Results
 
 Every figure below is from the **transistors** (schematic netlists with junction areas and wire
-loads, ideal R and C at the corner's spread) except where a row's bench is not built ("-"). Run:
-`.ci/run` on a clean clone of commit 2211996 (`signoff run signoff/avrin.toml`), 2026-12-19; the
-table is written by `make results` (scripts/results_table.py) from that run's folders and its
-report.json. The run's last line: SIGNOFF OPEN (every failed row is on signoff/pending; the fault
-check passed, 1 of 1), exit 0.
+loads, ideal R and C at the corner's spread), except the logic's rows (RTL in Icarus, its loops closed
+around a real-number model of the loop) and the flow's (the routed logic, OpenSTA on the extracted
+layout), and where a row's bench is not built ("-"). Run: `.ci/run` on a clean clone of commit
+6086f23 (`signoff run signoff/avrin.toml`), 2026-12-19, with an empty HOME; the table is written by
+`make results` (scripts/results_table.py) from that run's folders and its report.json. The run's last
+line: SIGNOFF OPEN (every failed row is on signoff/pending; the fault check passed, 3 of 3), exit 0.
 Random jitter, when measured, will be an estimate; no row here is from the model.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
-| band_low | <= 2.5 GHz | 1.688 | 1.359 | 2.094 | pass |
-| band_high | >= 4.5 GHz | 7.285 | 5.825 | 9.309 | pass |
-| band_overlap | >= 15 % | 56.95 | 19.83 | 79.68 | pass |
-| supply_pushing | <= 0.25 %/% | 0.1173 | 0.4588 | 0.042 | fail, pending |
-| lock_tt | <= 10 ps | 0.537 |  |  | pass |
-| lock_corners | <= 10 ps | 0.537 | 3.337 | 3.843 | pass |
-| output_frequency | <= 100 ppm | 6.267 | 30.49 | 24.05 | pass |
-| reference_spur | <= -35 dBc | -76.65 | -68.25 | -65.94 | pass |
-| static_phase_error | <= 40 ps | 3.933 | 10.32 | 3.627 | pass |
+| band_low | <= 2.5 GHz | 1.687 | 1.358 | 2.093 | pass |
+| band_high | >= 4.5 GHz | 7.217 | 5.75 | 9.294 | pass |
+| band_overlap | >= 15 % | 57.01 | 20.07 | 79.72 | pass |
+| supply_pushing | <= 0.25 %/% | 0.1106 | 0.4156 | 0.0211 | fail, pending |
+| lock_tt | <= 10 ps | 1.194 |  |  | pass |
+| lock_corners | <= 10 ps | 1.194 | 4.977 | 6.618 | pass |
+| output_frequency | <= 100 ppm | 8.864 | 41.88 | 34.05 | pass |
+| reference_spur | <= -35 dBc | -75.23 | -65.1 | -58.18 | pass |
+| static_phase_error | <= 40 ps | 4.654 | 13.85 | 7.076 | pass |
 | static_phase_error_mismatch | <= 40 ps | - |  |  | fail, pending |
 | power | <= 20 mW | 1.91 |  |  | pass |
 | model_agreement | <= 20 % | - | - | - | fail, pending |
@@ -102,33 +107,47 @@ Random jitter, when measured, will be an estimate; no row here is from the model
 | jitter_peaking | <= 1.5 dB | - | - | - | fail, pending |
 | random_jitter | <= 4 ps | - |  |  | fail, pending |
 | cold_start | <= 4 us | - | - | - | fail, pending |
-| logic_bench | <= 0 checks | - |  |  | fail, pending |
-| logic_cases | >= 8 cases | - |  |  | fail, pending |
-| logic_reset | <= 0 outputs | - |  |  | fail, pending |
-| flow_setup_slow | >= 0 ns | - |  |  | fail, pending |
-| flow_hold_slow | >= 0 ns | - |  |  | fail, pending |
-| flow_setup_fast | >= 0 ns | - |  |  | fail, pending |
-| flow_hold_fast | >= 0 ns | - |  |  | fail, pending |
-| flow_derate | >= 5 % | - |  |  | fail, pending |
-| flow_violations | <= 0 markers | - |  |  | fail, pending |
+| logic_bench | <= 0 checks | 0 |  |  | pass |
+| logic_cases | >= 8 cases | 20 |  |  | pass |
+| logic_reset | <= 0 outputs | 0 |  |  | pass |
+| flow_setup_slow | >= 0 ns | 0.4543 |  |  | pass |
+| flow_hold_slow | >= 0 ns | 0.0542 |  |  | pass |
+| flow_setup_fast | >= 0 ns | 0.7263 |  |  | pass |
+| flow_hold_fast | >= 0 ns | 0.0196 |  |  | pass |
+| flow_derate | >= 5 % | 5 |  |  | pass |
+| flow_violations | <= 0 markers | 0 |  |  | pass |
 | random_jitter_stretch | <= 3 ps | - |  |  | stretch, not judged |
 | supply_ripple_jitter | <= 8 ps | - | - | - | stretch, not judged |
-| duty_cycle | <= 5 % | 0.04627 | 0.2732 | 0.3358 | stretch, not judged |
+| duty_cycle | <= 5 % | 0.06802 | 0.2584 | 0.3784 | stretch, not judged |
 
 Verdict of the run: OPEN.
 
 The loop at typical (docs/plots/lock_tt.png, from that run's loop_phase.csv and loop_vctrl.csv,
-scripts/plot_lock.py) and the tuning curves at typical (docs/plots/tuning_tt.png, from its
-vco_bands.csv, scripts/plot_tuning.py):
+scripts/plot_lock.py), the tuning curves at typical (docs/plots/tuning_tt.png, from its vco_bands.csv
+and vco_ramp.csv, scripts/plot_tuning.py) and the routed logic (docs/plots/logic_layout.png, from its
+flow run's database, scripts/plot_layout.tcl):
 
 ![lock transient at typical](docs/plots/lock_tt.png)
 ![tuning curves at typical](docs/plots/tuning_tt.png)
+![the routed logic](docs/plots/logic_layout.png)
 
-Also at typical in that run (loop bench): band 11, preset 0.359 V, settled (32 cycles within 10 ps
-peak to peak) from 56 ns after the first reference edge, run 320 ns in all, duty error 0.05 %. Power
-is the PLL's own supply, 1.91 mW. At ss_hot: band 13, settled from 88 ns, 349 ns; at ff_cold: band 9,
-settled from 44 ns, 308 ns. With the crossed pump of the fault (tests/faults/pump_up_dn_crossed.patch)
-the divided clock slipped a cycle 36 ns after the step and the run ended at 140 ns, wander 4418 ps.
+Also in that run:
+- Loop bench at typical: band 11 (chosen by the logic's rule on the oscillator fixture; count 63 of
+  64 at vmid), preset 0.359 V; hold high for the first 4.0 ns, clearing the PFD, then low before the
+  first reference edge; settled (16 cycles within 10 ps peak to peak) from 56 ns after the first
+  reference edge, then 32 judged cycles, 255 ns in all. Power is the PLL's own supply, 1.91 mW. At
+  ss_hot: band 13, settled from 80 ns, 277 ns; at ff_cold: band 9, settled from 40 ns, 240 ns.
+- With the crossed pump of the fault (tests/faults/pump_up_dn_crossed.patch) the divided clock slipped
+  a cycle 36 ns after the step and the run ended there (wander 4000 ps over the 12 cycles it held).
+  The logic fault (tests/faults/logic_lock_after_six.patch) gave 1 failed check; the layout fault
+  (tests/faults/flow_early_derate_left_out.patch) a derate read back of 0 %.
+- The logic: 20 cases, 0 failed checks, 0 unknown outputs after reset (4806 checks of the loop model's
+  own test passed first). Cold start on the loop model: lock 562 to 636 reference cycles (2.25 to
+  2.54 us) after the count's start (tb/README.md; model, not transistors; the cold_start row is the
+  model bench's, not built yet).
+- The routed logic: 1078 cells, 133.1 um² of cells in a core of 293.0 um² (die 453.7 um²); worst
+  slack setup 0.454 ns and hold 0.054 ns at the slow corner, setup 0.726 ns and hold 0.020 ns at the
+  fast one; derate 5 % read back from the timer; 0 detailed-route violations.
 
 ## How to run
 
@@ -162,24 +181,31 @@ This project's verdict is SIGNOFF OPEN: it is not signed off.
 
 ## Benches and their cost
 
-Times measured on this machine (8 cores), in the runs named; every ngspice run has one thread.
+Times measured on this machine (8 cores), in the CI run of commit 6086f23; every ngspice run has one
+thread, the flow one core.
 
-| bench | what one corner runs | CPU | run |
-|---|---|---|---|
-| vco | 80 ngspice runs (16 bands x 5: both control ends, mid control, vdd -1 % and +1 %), 2 to 5 ns each | 808 s at tt, 868 s at ss_hot, 1133 s at ff_cold (the bench's cpu_s) | CI: `.ci/run` on a clean clone of commit 2211996, 2026-12-19 |
-| loop | about 8 fixture runs of 9 ns (band search, preset), the reference path, one 12 ns run of the whole PLL, then the main run in steps of 16 ns until settled and 32 cycles more: 320 ns at tt, 349 ns at ss_hot, 308 ns at ff_cold | main run 5.16 CPU s per simulated ns at tt, 5.33 at ss_hot, 6.29 at ff_cold (cpu_s_per_ns, the six bench-corner runs side by side on 8 cores); the loop bench at a corner took about 30 to 39 min of wall time | CI: `.ci/run` on a clean clone of commit 2211996, 2026-12-19 |
+| bench | what one corner runs | CPU |
+|---|---|---|
+| vco | 16 ngspice runs, one a band: control held at the range's ends, ramped up and down, then mid control at vdd -1 % and +1 % (docs/vco-ramp-check.md) | 817 s at tt, 816 s at ss_hot, 930 s at ff_cold (the bench's cpu_s) |
+| loop | about 8 fixture runs of 9 ns (band search, preset), the bias's vmid, the reference path, one 12 ns run of the whole PLL, then the main run in steps of 16 ns until settled and 32 cycles more: 255 ns at tt, 277 ns at ss_hot, 240 ns at ff_cold | main run 4.88 CPU s per simulated ns at tt, 4.54 at ss_hot, 5.71 at ff_cold (cpu_s_per_ns): about 1240, 1260 and 1370 s; the bench's other runs are not timed apart |
+| logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 13 s (no corners) |
+| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 684 s, 687 s of wall time (no corners) |
+
+`signoff run` ran the eight bench-corner runs side by side (the spec group: 1840 s of wall time, the
+loop bench at ff_cold the longest), then the three faults side by side (455 s: the pump fault's loop
+run at tt, which now ends at the slip, the flow with the derate left out, the logic bench).
+**`.ci/run` took 2300 s (38 min) of wall time and 9428 s (2.6 h) of CPU** (its own print: user and
+system time of the script and its children), against the aims of 30 minutes and 2 CPU-hours. Before
+this, the CI run of commit 2211996 took 3316 s with the 80-run oscillator bench, the loop's main runs
+settled on 32 cycles and the fault's run going on 32 cycles past its slip, and no logic or flow.
 
 The loop's main run is the cost: the whole PLL (about 600 transistors of the BSIM-CMG model, and the
 kit cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
 (docs/failures/loop-speed.md: at 1.5 ps it ran at 100 s/ns). ngspice runs it in steps (pipe mode, a
-breakpoint at each step's end), and the bench ends it once the loop has settled and run 32 cycles
-more, or once the divided clock has slipped a cycle and 32 cycles have run (docs/failures/ci-time.md);
-400 ns of settling stays the longest run. `signoff run` runs the six bench-corner runs side by side
-and then the fault's loop run at tt. In the CI run of commit 2211996 the spec group took 2360 s and
-the fault check 951 s (the crossed pump's run ended at 140 ns); `.ci/run` took **3316 s (55 min) in
-all, against the aim of 30 minutes** (the run of commit b5e835c before it, with the same figures:
-3084 s). An earlier CI run, whose main run was a fixed 539 ns also
-under the fault, did not finish within the CI service's 7200 s.
+breakpoint at each step's end), and the bench ends it once the loop has run 16 cycles in a row within
+10 ps and 32 cycles more, or at a cycle slip (docs/failures/ci-time.md, docs/failures/loop-settle-short.md:
+8 cycles in a row let ff_cold's judged window hold the slow tail, 10.0 to 10.1 ps against 10); 400 ns
+of settling stays the longest run.
 
 ## Layout of the project
 
@@ -210,8 +236,9 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   oscillator's gain where the loop locks at tt is 3.2 GHz/V (band 11, 0.359 V; cells/loop_filter.md,
   transistors), where the loop design gives about 18.6 MHz of bandwidth (model/loop_design.py, small
   signal), outside the specification's 7.2 to 8.8 MHz. The model bench that measures it is not built.
-- **CI is over its 30-minute aim**: see the bench times above. The loop bench's main runs at the three
-  corners are the cost.
+- **CI is over its aims**: 38 minutes of wall time and 2.6 CPU-hours in the CI run of commit 6086f23,
+  against 30 minutes and 2 CPU-hours (see the bench times above). The loop bench's main runs at the
+  three corners are the largest part, then the oscillator bench and the flow with its fault.
 - The operating point of decks holding the divider and the whole PLL needs node shunts (100 MOhm to
   10 GOhm, tried in turn) and a first guess for the reference chain (docs/failures/loop-op.md).
 - The oscillator bench loads the divider's out_buffer with the divider's input stage (div2_tspc) and
