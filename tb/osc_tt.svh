@@ -1,8 +1,8 @@
 // Oscillator table of corner tt for the logic's bench: GENERATED, do not edit by hand.
 // Generator: scripts/gen_osc_tables.tcl --corner tt --csv <the run's vco_ramp.csv>
 // Source: the oscillator bench's vco_ramp.csv (transistors, schematic with wire loads) of the run
-//   `signoff sim signoff/avrin.toml vco --corner tt`
-//   on the tree of commit 675e1c8, started 2026-12-19 13:36 UTC.
+//   `.ci/run, signoff run signoff/avrin.toml (the CI run; its vco_ramp.csv equals, byte for byte, that of signoff sim signoff/avrin.toml vco --corner tt on commit 675e1c8)`
+//   on the tree of commit 6086f23, started 2026-12-19 14:59 UTC.
 // Rows used: those at the nominal vdd 0.7000 V (29 control points in band 0);
 // the bench's vdd -1 % and +1 % rows are left out. The model interpolates linearly in vctrl.
 task osc_table_tt;

@@ -47,11 +47,12 @@ corner (0.304 V at ss_hot against vdd - 0.35 = 0.315 V here), supply and tempera
 
 `scripts/gen_osc_tables.tcl` writes `osc_<corner>.svh` from the oscillator bench's `vco_ramp.csv`
 or `vco_bands.csv` (band, vctrl, vdd, f_hz), keeping the rows at the nominal supply (any number of
-control points a band). The committed tables come from the `vco_ramp.csv` of `signoff sim
-signoff/avrin.toml vco --corner C` for tt, ss_hot and ff_cold, on the tree of commit 675e1c8, started
-2026-12-19 13:36 UTC (tt, ss_hot) and 13:44 UTC (ff_cold) (transistors, schematic with wire loads;
-the ramp's curve, its up and down passes averaged, and the held ends: 17 to 40 points a band). Each
-file's header says so. To remake one from a later run:
+control points a band). The committed tables come from the `vco_ramp.csv` of the CI run of commit
+6086f23 (`.ci/run`, `signoff run signoff/avrin.toml`, started 2026-12-19 14:59 UTC; transistors,
+schematic with wire loads; the ramp's curve, its up and down passes averaged, and the held ends: 17 to
+40 points a band). Those files equal, byte for byte, the ones of `signoff sim signoff/avrin.toml vco
+--corner C` on the tree of commit 675e1c8 (13:36 and 13:44 UTC), from which the tables were first
+made and the logic's runs above were made. Each file's header says so. To remake one from a later run:
 
     tclsh scripts/gen_osc_tables.tcl --csv RUN/build/signoff/avrin.sim.vco/spec/vco/C/vco_ramp.csv \
         --corner C --out tb/osc_C.svh --run "signoff sim signoff/avrin.toml vco --corner C" \
