@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
 # xschem needs a folder of its own under HOME (CI runs with an empty HOME).
 XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/cells/xschemrc --tcl 'set undo_type memory'
 
-MODEL_OSDI := $(BUILD)/model/bhv_vco.osdi
+MODEL_OSDI := $(BUILD)/model/bhv_vco.osdi $(BUILD)/model/bhv_osc.osdi
 
 .PHONY: all netlists model help setup
 all: netlists model

@@ -1,0 +1,160 @@
+# Tests of the fast behavioural loop's reading and measurements (benches/lib/bhv_loop.tcl): the
+# parameter folder (tests/cases/bhv_params, a copy of the development example, and broken copies made
+# here), the PFD timing, the reset-to-lock time, the phase record, the worst gap between two responses,
+# and the oscillator's unwrapped phase against known edges in ngspice (needs build/model/bhv_osc.osdi:
+# make model).
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here check.tcl]
+source [file join $root benches lib ngspice.tcl]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib bhv_loop.tcl]
+
+proc fails {script} { expr {[catch {uplevel 1 $script}] == 1} }
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+
+# ---- the folder ----
+set good [file join $here cases bhv_params]
+set p [::avrin::bhv::read_folder $good]
+check folder_vdd [near [dict get $p blocks vdd] 0.7 1e-12]
+check folder_corner [expr {[dict get $p blocks corner] eq "tt"}]
+check folder_bands [expr {[llength [dict keys [dict get $p curves]]] == 16}]
+check folder_band11_first [near [lindex [dict get $p curves 11 f] 0] 3.365942e9 1]
+check folder_pump_rows [expr {[llength [dict get $p pump v]] == 9}]
+check folder_pump_up [near [lindex [dict get $p pump iup] 4] 1.0110e-4 1e-12]
+
+# broken copies: each must fail
+set tmp [file join [pwd] [format bhv_test_%d [pid]]]
+proc broken {name file edit} {
+    global good tmp
+    set dir [file join $tmp $name]
+    file mkdir $dir
+    foreach f {blocks.txt osc_curves.csv pump_dc.csv} { file copy -force [file join $good $f] $dir }
+    set fh [open [file join $dir $file]]; set text [read $fh]; close $fh
+    set fh [open [file join $dir $file] w]; puts -nonewline $fh [{*}$edit $text]; close $fh
+    return $dir
+}
+check folder_missing_key [fails { ::avrin::bhv::read_folder [broken nokey blocks.txt {regsub -line {^t_div.*$}}] }]
+check folder_garbled_number [fails { ::avrin::bhv::read_folder [broken garbled blocks.txt {string map {"r1 = 4000" "r1 = 4k0"}}] }]
+check folder_twice [fails { ::avrin::bhv::read_folder [broken twice blocks.txt {apply {{t} {return "$t\nvmid = 0.3\n"}}}] }]
+check folder_bad_header [fails { ::avrin::bhv::read_folder [broken header osc_curves.csv {string map {band,vctrl,f_hz,cvar_f band,vctrl,f,cvar_f}}] }]
+check folder_not_ascending [fails { ::avrin::bhv::read_folder [broken order osc_curves.csv {string map {"11,0.1752," "11,0.1400,"}}] }]
+check folder_nan [fails { ::avrin::bhv::read_folder [broken nan pump_dc.csv {string map {1.0110e-04 nan}}] }]
+check folder_pump_short [fails { ::avrin::bhv::read_folder [broken short pump_dc.csv {regsub -line {^0\.550,.*$}}] }]
+set missing [file join $tmp nofile]
+file mkdir $missing
+file copy -force [file join $good blocks.txt] [file join $good osc_curves.csv] $missing
+check folder_missing_file [fails { ::avrin::bhv::read_folder $missing }]
+
+# a band left out takes the nearest band's curve times the neighbours' ratio to the power of the distance
+set q $p
+dict unset q curves 15
+set all [::avrin::bhv::all_bands $q]
+set f14 [lindex [dict get $p curves 14 f] 0]; set f13 [::avrin::bhv::interp [dict get $p curves 13 v] [dict get $p curves 13 f] [lindex [dict get $p curves 14 v] 0]]
+check band_extrapolated [near [lindex [dict get $all 15 f] 0] [expr {$f14 * $f14 / $f13}] 1]
+check band_measured_kept [near [lindex [dict get $all 3 f] 2] [lindex [dict get $p curves 3 f] 2] 0]
+
+# ---- the PFD's timing from the folder: t_pfd_dly 30 ps, t_pfd_rst 41 ps (bridge 1 ps, edge 10 ps) ----
+lassign [::avrin::bhv::pfd_timing [dict get $p blocks]] tcq trst twide
+check pfd_tcq [near $tcq 24e-12 1e-16]
+check pfd_trst [near $trst 16e-12 1e-16]
+check pfd_twide [near $twide 150e-12 1e-16]
+check pfd_too_short [fails { ::avrin::bhv::pfd_timing [dict merge [dict get $p blocks] {t_pfd_rst 20e-12}] }]
+
+# ---- reset to lock ----
+# rst_n rises at 10 ns (crossing 0.35 V half way through 9.5 .. 10.5 ns), lock at 2.0 us
+set t {0 9.5e-9 10.5e-9 1.0e-6 1.9995e-6 2.0005e-6 2.1e-6}
+set rst {0 0 0.7 0.7 0.7 0.7 0.7}
+set lock {0 0 0 0 0 0.7 0.7}
+set zero {0 0 0 0 0 0 0}
+set r [::avrin::bhv::reset_to_lock $t $rst $lock $zero 0.35]
+check lock_state [expr {[dict get $r state] eq "locked"}]
+check lock_time [near [dict get $r us] 1.99 1e-9]
+# calibration failed before any lock
+set r [::avrin::bhv::reset_to_lock $t $rst $zero {0 0 0 0 0.7 0.7 0.7} 0.35]
+check calfail_state [expr {[dict get $r state] eq "calfail"}]
+# neither
+set r [::avrin::bhv::reset_to_lock $t $rst $zero $zero 0.35]
+check none_state [expr {[dict get $r state] eq "none"}]
+# lock first, then the flag of calibration failed (a later retune): locked, at lock's time
+set r [::avrin::bhv::reset_to_lock $t $rst {0 0 0 0.7 0.7 0.7 0.7} {0 0 0 0 0 0.7 0.7} 0.35]
+check lock_before_calfail [expr {[dict get $r state] eq "locked" && [near [dict get $r us] [expr {(10.5e-9 + 0.5 * (1.0e-6 - 10.5e-9) - 10e-9) * 1e6}] 1e-9]}]
+check lock_no_reset [fails { ::avrin::bhv::reset_to_lock $t $zero $lock $zero 0.35 }]
+check lock_garbled [fails { ::avrin::bhv::reset_to_lock $t $rst {0 0 0 0 x 0.7 0.7} $zero 0.35 }]
+
+# ---- phase record: a reference at 4 ns from 1 ns, fb 300 ps late then 100 ps early ----
+set times {}; set ref {}; set fb {}
+for {set i 0} {$i <= 2000} {incr i} {
+    set tt [expr {$i * 10e-12}]
+    lappend times $tt
+    lappend ref [expr {fmod($tt - 1e-9 + 8e-9, 4e-9) < 2e-9 && $tt >= 0.999e-9 ? 0.7 : 0}]
+    set d [expr {$tt < 8e-9 ? 0.3e-9 : -0.1e-9}]
+    lappend fb [expr {fmod($tt - 1e-9 - $d + 8e-9, 4e-9) < 2e-9 && $tt >= 1e-9 + $d - 1e-15 ? 0.7 : 0}]
+}
+set pr [::avrin::bhv::phase_record $times $ref $fb 0.35 4e-9]
+check record_count [expr {[llength $pr] == 5}]
+check record_first [near [lindex $pr 0 1] 0.3e-9 11e-12]
+check record_sign_late_then_early [expr {[lindex $pr 3 1] < -0.09e-9 && [lindex $pr 3 1] > -0.11e-9}]
+check record_no_fb [fails { ::avrin::bhv::phase_record $times $ref [lrepeat [llength $times] 0] 0.35 4e-9 }]
+
+# ---- worst gap ----
+set tr {{1e-9 300e-12} {5e-9 200e-12} {9e-9 100e-12} {13e-9 50e-12}}
+set mo {{1e-9 300e-12} {5e-9 170e-12} {9e-9 110e-12} {13e-9 45e-12}}
+set g [::avrin::bhv::response_gap $tr $mo 300e-12 4e-9]
+check gap_value [near [dict get $g gap_s] 30e-12 1e-18]
+check gap_pct [near [dict get $g pct] 10.0 1e-9]
+check gap_at [near [dict get $g at_s] 5e-9 1e-18]
+# both orders: the largest gap last, then first
+set mo2 {{1e-9 300e-12} {5e-9 195e-12} {9e-9 110e-12} {13e-9 10e-12}}
+set g [::avrin::bhv::response_gap $tr $mo2 300e-12 4e-9]
+check gap_last [expr {[near [dict get $g gap_s] 40e-12 1e-18] && [near [dict get $g at_s] 13e-9 1e-18]}]
+set mo3 {{1e-9 240e-12} {5e-9 195e-12} {9e-9 110e-12} {13e-9 45e-12}}
+set g [::avrin::bhv::response_gap $tr $mo3 300e-12 4e-9]
+check gap_first [expr {[near [dict get $g gap_s] 60e-12 1e-18] && [near [dict get $g at_s] 1e-9 1e-18]}]
+# the sign of the step does not change the share; a gap of either sign counts
+set g [::avrin::bhv::response_gap $tr $mo3 -300e-12 4e-9]
+check gap_negative_step [near [dict get $g pct] 20.0 1e-9]
+set g [::avrin::bhv::response_gap $mo3 $tr 300e-12 4e-9]
+check gap_swapped [near [dict get $g gap_s] 60e-12 1e-18]
+# the model's edges a little off the transistor's (jitter of the reference chain) still pair
+set g [::avrin::bhv::response_gap $tr {{1.01e-9 300e-12} {5.02e-9 170e-12} {9e-9 110e-12} {12.99e-9 45e-12}} 300e-12 4e-9]
+check gap_jitter [near [dict get $g gap_s] 30e-12 1e-18]
+check gap_model_short [fails { ::avrin::bhv::response_gap $tr [lrange $mo 0 2] 300e-12 4e-9 }]
+check gap_empty [fails { ::avrin::bhv::response_gap {} $mo 300e-12 4e-9 }]
+check gap_garbled [fails { ::avrin::bhv::response_gap {{1e-9 300e-12} {5e-9 abc}} $mo 300e-12 4e-9 }]
+check gap_zero_step [fails { ::avrin::bhv::response_gap $tr $mo 0 4e-9 }]
+check gap_not_rising [fails { ::avrin::bhv::response_gap {{5e-9 1e-12} {1e-9 2e-12}} $mo 300e-12 4e-9 }]
+
+# ---- the oscillator's unwrapped phase in ngspice: fb's edges within 0.5 ps of the known ones over 4 us ----
+set osdi [file join $root build model bhv_osc.osdi]
+check osc_osdi_built [file exists $osdi]
+file mkdir [file join $tmp osc]
+set fh [open [file join $tmp osc .spiceinit] w]; puts $fh "set num_threads=1"; close $fh
+foreach {name v0 v1} {constant 0.2 0.2 ramp 0.2 0.5} {
+    set rec [file join $tmp osc $name.dat]
+    set deck [file join $tmp osc $name.sp]
+    set fh [open $deck w]; puts $fh [::avrin::bhv::osc_check_deck $v0 $v1 4e-6 60e-12 0.3 $rec]; close $fh
+    set ok 0
+    if {![catch {
+        set here0 [pwd]; cd [file join $tmp osc]
+        ::avrin::ng::run $deck [file join $tmp osc $name.log]
+        cd $here0
+        set w [::avrin::meas::read_wrdata $rec]
+        set e [::avrin::meas::edges [dict get $w time] [dict get $w v(fb)] 0.35 rise]
+        set x [::avrin::bhv::osc_check_edges $v0 $v1 4e-6 60e-12 0.3]
+        set worst 0
+        if {[llength $e] == [llength $x]} {
+            foreach a $e b $x { set worst [expr {max($worst, abs($a - $b))}] }
+            set ok [expr {$worst < 0.5e-12}]
+        }
+        puts "osc $name: [llength $e] edges ([llength $x] expected), worst [format %.3g [expr {$worst * 1e12}]] ps"
+    } msg]} {} else { puts "osc $name: $msg" }
+    check osc_$name $ok
+}
+# the known edges themselves: constant 4.0 GHz / 16, phi0 0.3, t_div 60 ps: t_k = (k - 0.3) 4 ns + 60 ps
+set x [::avrin::bhv::osc_check_edges 0.2 0.2 4e-6 60e-12 0.3]
+check osc_known_first [near [lindex $x 0] [expr {0.7 * 4e-9 + 60e-12}] 1e-18]
+check osc_known_tenth [near [lindex $x 9] [expr {9.7 * 4e-9 + 60e-12}] 1e-17]
+
+file delete -force $tmp
+puts "$passed passed, $failed failed"
