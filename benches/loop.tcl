@@ -33,10 +33,21 @@
 # reference edge reaches the PFD: what hold did to the preset), first_error_ps (the first cycle's
 # phase error, the step as the loop saw it), first_fb_ns, in_lock, sim_ns and cpu_s_per_ns (CPU time
 # of the main run per simulated ns, for planning CI).
+#   5. The model beside the transistors: the blocks measured at this corner into a parameter folder
+#      (benches/lib/model_blocks.tcl), then the behavioural loop without the logic (benches/lib/bhv_loop.tcl)
+#      on the same step from the same start: the same band and ratio, the filter's nodes at the same
+#      vpre, hold falling at the same time, the reference's first edge at the PFD at the same time and
+#      the divided clock's first compared edge at the same offset from it (first_error_ps). It prints
+#      model_error_pct: the largest gap, over every reference cycle of the transistor run's record,
+#      between the two phase-error responses, as a share of PHASE_STEP (%), with the cycle where it
+#      falls (model_error_at_ns, from the first reference edge at the PFD) and the model's own first
+#      error and CPU time; loop_phase_model.csv and loop_vctrl_model.csv hold the model's response for
+#      the lock plot.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib fixture.tcl]
+source [file join $root benches lib bhv_loop.tcl]
 
 # ---- Stimulus (every number here, none in the decks) ----
 set FREF       250e6          ;# reference, Hz
@@ -306,3 +317,72 @@ foreach t $time v [dict get $wave v(xpll.vctrl)] {
     if {$t >= $next} { puts $fh "$t,$v"; set next [expr {$t + $tref / 4}] }
 }
 close $fh
+
+# ---- 5: the model beside the transistors, on the same step from the same start ----
+# The parameter folder: the blocks measured at this corner by benches/lib/model_blocks.tcl. While
+# designing, AVRIN_MODEL_PARAMS may name a folder to use instead (never in a sign-off run, which leaves
+# it empty); the bench then says so.
+proc model_params {corner pdir} {
+    global root
+    file mkdir $pdir
+    if {[info exists ::env(AVRIN_MODEL_PARAMS)] && $::env(AVRIN_MODEL_PARAMS) ne ""} {
+        foreach f {blocks.txt osc_curves.csv pump_dc.csv} { file copy -force [file join $::env(AVRIN_MODEL_PARAMS) $f] $pdir }
+        puts "note: the model's parameters are the folder AVRIN_MODEL_PARAMS names ($::env(AVRIN_MODEL_PARAMS)), not measured at this corner"
+        return
+    }
+    set lib [file join $root benches lib model_blocks.tcl]
+    if {![file exists $lib]} { error "benches/lib/model_blocks.tcl is not there: the blocks are not measured, so the model can't run" }
+    if {[file exists [file join $root benches lib vco_ramp.tcl]]} { source [file join $root benches lib vco_ramp.tcl] }
+    source $lib
+    # the block runs in a folder of their own beside the bench's runs
+    set mcorner [dict replace $corner dir [file join [dict get $corner dir] model_blocks]]
+    file mkdir [dict get $mcorner dir]
+    if {[llength [info procs ::avrin::mblocks::loop_params]]} {
+        # the loop's subset: the band in use, the pump, the PFD, the divider, the filter, vmid
+        ::avrin::mblocks::loop_params $root $mcorner $pdir
+    } else {
+        ::avrin::mblocks::measure_all $root $mcorner $pdir
+    }
+}
+set model_failed ""
+set cpu_m0 [::avrin::ng::cpu_s]
+if {[catch {
+    set pdir [file join $dir model_params]
+    model_params $corner $pdir
+    puts "model_blocks_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_m0}]"
+    set mp [::avrin::bhv::read_folder $pdir]
+    set mb [dict get $mp blocks]
+    puts "note: model parameters ([dict get $mb corner]): [join [lmap k {vmid t_pfd_dly t_pfd_rst t_wide q_rst t_div r1 c1 c2 r3 c3 r_hold} {string cat $k " " [dict get $mb $k]}] {, }]; tuning curves of bands [lsort -integer [dict keys [dict get $mp curves]]]; pump up [format %.4g [::avrin::bhv::interp [dict get $mp pump v] [dict get $mp pump iup] $vpre]] A at vpre"
+    set mrun [::avrin::bhv::step_run $mp [file join $dir model] [dict create band $band m $M vpre $vpre thold $thold \
+        t_ref0 [lindex $pairs 0 0] e0 [lindex $pairs 0 1] tstop [expr {[lindex $time end] + $tref}]]]
+    set gap [::avrin::bhv::response_gap $pairs [dict get $mrun pairs] $PHASE_STEP $tref]
+    set fh [open [file join $dir loop_phase_model.csv] w]
+    puts $fh "t_ref_s,phase_error_s"
+    foreach pair [dict get $mrun pairs] { if {[lindex $pair 0] <= [lindex $pairs end 0] + $tref / 4} { puts $fh [join $pair ,] } }
+    close $fh
+    set mw [::avrin::meas::read_wrdata [dict get $mrun record]]
+    set fh [open [file join $dir loop_vctrl_model.csv] w]
+    puts $fh "t_s,vctrl_v"
+    set next 0.0
+    foreach t [dict get $mw time] v [dict get $mw v(vctrl)] {
+        if {$t > [lindex $time end]} break
+        if {$t >= $next} { puts $fh "$t,$v"; set next [expr {$t + $tref / 4}] }
+    }
+    close $fh
+    puts "model_error_pct = [dict get $gap pct]"
+    puts "model_error_at_ns = [expr {([dict get $gap at_s] - $t_pfd) * 1e9}]"
+    puts "model_compared_cycles = [dict get $gap cycles]"
+    puts "model_first_error_ps = [expr {[dict get $mrun first_error_s] * 1e12}]"
+    puts "model_phi0 = [dict get $mrun phi0]"
+    puts "model_runs = [dict get $mrun runs]"
+    puts "model_run_cpu_s = [dict get $mrun cpu_s]"
+} message]} {
+    set model_failed $message
+}
+puts "model_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_m0}]"
+if {$model_failed ne ""} {
+    puts "note: the model beside the transistors did not run: [string map {\n { }} $model_failed]"
+    # without the folder's procedures model_error_pct is not printed (its row fails); a model run that
+    # failed is a simulation that failed
+    if {![string match "*model_blocks.tcl is not there*" $model_failed]} { exit 1 }
+}

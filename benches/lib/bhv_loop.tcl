@@ -39,9 +39,13 @@ namespace eval ::avrin::bhv {
     # XSPICE: input bridges 1 ps, output edges 10 ps (bhv_pfd's tedge), gates 1 ps
     variable tedge 10e-12
     variable tbridge 1e-12
-    # largest time step (s): the filter and the pump pulses; the oscillator and the reference bound the
-    # step near their edges themselves (0.25 ps at least)
-    variable tmax 20e-12
+    # largest time step (s), for the filter and the pump's pulses; the oscillator and the reference bound
+    # the step near their edges themselves (to 0.25 ps). On the phase step (example folder, tt, N = 16,
+    # 260 ns) the settled phase error at 20 ps and 100 ps moved 1.4 to 1.9 ps from 5 ps, and 5 ps lay
+    # within 0.9 ps of 1 ps (CPU 1.7 / 3.1 / 8 / 38 s at 100 / 20 / 5 / 1 ps): the comparison with the
+    # transistors runs at 5 ps, the cold start (a lock flag on a 150 ps window) at 100 ps.
+    variable tmax 5e-12
+    variable tmax_cold 100e-12
 }
 
 # ---- reading the folder -----------------------------------------------------------------------------
@@ -312,6 +316,7 @@ proc ::avrin::bhv::loop_deck {p opts} {
         set v [dict get $opts vpre]
         lappend L ".ic v(vctrl)=$v v(in)=$v v(n1)=$v"
     }
+    if {[dict exists $opts tmax]} { set tmax [dict get $opts tmax] }
     lappend L ".tran 1n [dict get $opts tstop] 0 $tmax" ".control" "pre_osdi $root/build/model/bhv_osc.osdi"
     if {$mode eq "coldstart"} {
         # halt at lock or calibration failed, then run 20 ns more (the 1 ns record then holds the flag's
@@ -410,6 +415,7 @@ proc ::avrin::bhv::check_log {log rc} {
 # calibration failed; its message lists every N's result.
 proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
     variable cold
+    variable tmax_cold
     set p [read_folder $pdir]
     set vdd [dict get $p blocks vdd]
     file mkdir $rundir
@@ -422,7 +428,7 @@ proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
         file mkdir $dir
         set fh [open [file join $dir .spiceinit] w]; puts $fh "set num_threads=1"; close $fh
         file delete -force [file join $dir rc] [file join $dir cold.dat]
-        set opts [dict merge $cold [dict create mode coldstart m $m vvp $vvp record [file join $dir cold.dat]]]
+        set opts [dict merge $cold [dict create mode coldstart m $m vvp $vvp record [file join $dir cold.dat] tmax $tmax_cold]]
         set fh [open [file join $dir cold.sp] w]; puts $fh [loop_deck $p $opts]; close $fh
         # one ngspice a run, under a time-out (the XSPICE logic has stalled at one time point before:
         # docs/failures/model-xspice-stall.md); its CPU time from the shell's times
@@ -470,12 +476,14 @@ proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
 
 # ---- the oscillator's phase check (tests/test_bhv_loop.tcl) -----------------------------------------
 
-# A deck of the oscillator alone, with the loop's time-step settings: N = 16, en high, f (GHz) =
+# A deck of the oscillator alone, with the cold start's time-step settings: N = 16, en high, f (GHz) =
 # 3.8 + vctrl / V through a B-source pwl() as the loop's, vctrl from V0 to V1 linearly over TSTOP
 # (V0 = V1: constant), t_div TDIV, phi0 PHI0. Writes fb to RECORD.
 proc ::avrin::bhv::osc_check_deck {v0 v1 tstop tdiv phi0 record} {
     variable root
-    variable tmax
+    # the larger of the loop's two largest steps (the cold start's): the phase integrator's longest steps
+    variable tmax_cold
+    set tmax $tmax_cold
     return [join [list "* bhv_osc_core phase check: N = 16, f = (3.8 + vctrl) GHz, vctrl $v0 to $v1 V over $tstop s" \
         "vsup vdd 0 0.7" "ven en 0 0.7" "vm3 m3 0 0.7" "vm2 m2 0 0" "vm1 m1 0 0" "vm0 m0 0 0" \
         "vctl vctrl 0 pwl(0 $v0 $tstop $v1)" "vc csel 0 0" \
@@ -584,7 +592,7 @@ proc ::avrin::bhv::step_run {p rundir opts} {
             if {$i >= 8} { error "avrin::bhv: the divided clock's first edge did not come within 0.1 ps of [format %.6g $target] s in 8 runs" }
             set rec [file join $rundir pre.dat]
             set fh [open pre.sp w]
-            puts $fh [loop_deck $p [dict merge $base [dict create tstop [expr {$target + 1e-9}] phi0 $phi0 record $rec]]]
+            puts $fh [loop_deck $p [dict merge $base [dict create tstop [expr {$target + 6e-9}] phi0 $phi0 record $rec]]]
             close $fh
             set fig [::avrin::ng::run pre.sp pre.log]
             incr runs
@@ -592,10 +600,12 @@ proc ::avrin::bhv::step_run {p rundir opts} {
             set e [::avrin::meas::edges [dict get $w time] [dict get $w v(fb)] $hv rise]
             set k 0
             foreach t $e { if {abs($t - $target) < abs([lindex $e $k] - $target)} { set k [lsearch -exact $e $t] } }
-            if {$k < 1} { error "avrin::bhv: no divided edge before the first compared one in the short run" }
+            if {[llength $e] < 2} { error "avrin::bhv: fewer than 2 divided edges in the short run" }
             set te [lindex $e $k]
             if {abs($te - $target) < 0.1e-12} break
-            set phi0 [expr {$phi0 + ($te - $target) / ($te - [lindex $e [expr {$k - 1}]])}]
+            # the local period from the neighbouring edge
+            set period [expr {$k > 0 ? $te - [lindex $e [expr {$k - 1}]] : [lindex $e 1] - $te}]
+            set phi0 [expr {$phi0 + ($te - $target) / $period}]
         }
         set rec [file join $rundir step.dat]
         set fh [open step.sp w]
