@@ -82,6 +82,19 @@ check lock_before_calfail [expr {[dict get $r state] eq "locked" && [near [dict 
 check lock_no_reset [fails { ::avrin::bhv::reset_to_lock $t $zero $lock $zero 0.35 }]
 check lock_garbled [fails { ::avrin::bhv::reset_to_lock $t $rst {0 0 0 0 x 0.7 0.7} $zero 0.35 }]
 
+# ---- the worst cold start, in both orders; a run not locked fails ----
+set runs [dict create 10 {state locked us 2.5} 12 {state locked us 3.1} 14 {state locked us 2.0}]
+check worst_middle [expr {[::avrin::bhv::worst_lock $runs] eq {3.1 12}}]
+set runs [dict create 10 {state locked us 3.1} 12 {state locked us 2.5} 14 {state locked us 2.0}]
+check worst_first [expr {[::avrin::bhv::worst_lock $runs] eq {3.1 10}}]
+set runs [dict create 10 {state locked us 2.0} 12 {state locked us 2.5} 14 {state locked us 3.1}]
+check worst_last [expr {[::avrin::bhv::worst_lock $runs] eq {3.1 14}}]
+check worst_calfail [fails { ::avrin::bhv::worst_lock [dict create 10 {state locked us 2.0} 12 {state calfail t_lock 1e-6}] }]
+check worst_none [fails { ::avrin::bhv::worst_lock [dict create 10 {state none} 12 {state locked us 2.5}] }]
+check worst_error [fails { ::avrin::bhv::worst_lock [dict create 10 {state error message x}] }]
+check worst_empty [fails { ::avrin::bhv::worst_lock {} }]
+check worst_garbled [fails { ::avrin::bhv::worst_lock [dict create 10 {state locked us abc}] }]
+
 # ---- phase record: a reference at 4 ns from 1 ns, fb 300 ps late then 100 ps early ----
 set times {}; set ref {}; set fb {}
 for {set i 0} {$i <= 2000} {incr i} {

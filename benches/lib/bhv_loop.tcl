@@ -441,7 +441,6 @@ proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
         after 100
     }
     set out [dict create]
-    set worst ""; set worst_n ""; set bad {}
     foreach {n dir} $jobs {
         set fh [open [file join $dir rc]]; set rc [string trim [read $fh]]; close $fh
         set cpu ""
@@ -460,18 +459,30 @@ proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
         }
         dict set r cpu_s $cpu
         dict set out $n $r
-        if {[dict get $r state] ne "locked"} {
-            lappend bad "N = $n: [dict get $r state][expr {[dict exists $r message] ? ": [dict get $r message]" : ""}]"
-        } elseif {$worst eq "" || [dict get $r us] > $worst} {
-            set worst [dict get $r us]; set worst_n $n
+    }
+    lassign [worst_lock $out] worst worst_n
+    return [dict create coldstart_us $worst worst_n $worst_n runs $out]
+}
+
+# worst_lock RUNS -> {us n}: the longest reset-to-lock time of RUNS (N -> dict with state and us) and its
+# N. An error, listing every run, when any run's state is not locked, or RUNS is empty.
+proc ::avrin::bhv::worst_lock {runs} {
+    if {[dict size $runs] == 0} { error "avrin::bhv: no cold-start runs" }
+    set worst ""; set worst_n ""; set bad {}
+    dict for {n r} $runs {
+        if {![dict exists $r state] || [dict get $r state] ne "locked"} {
+            lappend bad "N = $n: [expr {[dict exists $r state] ? [dict get $r state] : {no state}}][expr {[dict exists $r message] ? ": [dict get $r message]" : ""}]"
+        } else {
+            set us [num [expr {[dict exists $r us] ? [dict get $r us] : ""}] "N = $n's time"]
+            if {$worst eq "" || $us > $worst} { set worst $us; set worst_n $n }
         }
     }
     if {[llength $bad]} {
         set lines {}
-        dict for {n r} $out { lappend lines "N = $n: $r" }
+        dict for {n r} $runs { lappend lines "N = $n: $r" }
         error "avrin::bhv: cold start failed: [join $bad {; }]\n[join $lines \n]"
     }
-    return [dict create coldstart_us $worst worst_n $worst_n runs $out]
+    return [list $worst $worst_n]
 }
 
 # ---- the oscillator's phase check (tests/test_bhv_loop.tcl) -----------------------------------------
