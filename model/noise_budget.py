@@ -432,7 +432,7 @@ def budget(pdir, ndir, plot=None, note=""):
     # pump
     fp, sp = read_spectrum(os.path.join(ndir, "pump.txt"))
     d = blocks["t_pfd_rst"] * FREF
-    sp_w = float(loglog_at(fp, sp, 1e9))
+    sp_w = float(loglog_at(fp, sp, 1e8))     # its white part, read where it is flat (10 to 100 MHz)
     sp_f = np.maximum(loglog_at(fp, sp, f) - sp_w, 0)
     S["pump"] = (sp_w * d + sp_f * d ** 2) * (2 * np.pi * N_DIV / icp) ** 2 * np.abs(h) ** 2
     # filter resistors
@@ -464,6 +464,18 @@ def budget(pdir, ndir, plot=None, note=""):
           f"C1 {blocks['c1']:.4g}, C2 {blocks['c2']:.4g}, R3 {blocks['r3']:.4g}, C3 {blocks['c3']:.4g} + "
           f"cvar {lp['cvar']:.4g} F, bandwidth {bw/1e6:.2f} MHz; ring f0 {f0/1e9:.4f} GHz, P {meta['p_ring_w']*1e3:.3f} mW, "
           f"q_max {qmax*1e15:.2f} fC, kvbn {meta['kvbn_hz_per_v']/1e9:.3f} GHz/V, pushing {blocks['pushing_pct']} %/%")
+    # the kicked node's ISF, normalised: Gamma = h q_max (its fit in isf.csv, where the run wrote one)
+    isf_path = os.path.join(ndir, "isf.csv")
+    if os.path.isfile(isf_path):
+        coef = None
+        with open(isf_path) as fh:
+            for line in fh:
+                if line.startswith("# fit coefficients (rad/C):"):
+                    coef = np.array([float(x) for x in line.split(":", 1)[1].split()])
+        if coef is None or len(coef) % 2 != 1:
+            raise BudgetError(f"{isf_path}: no fit coefficients")
+        print(f"isf_gamma_rms = {qmax * math.sqrt(coef[0] ** 2 + np.sum(coef[1:] ** 2) / 2):.4f}")
+        print(f"isf_gamma_dc = {qmax * coef[0]:.4f}")
     i1 = int(np.argmin(np.abs(f - 1e6)))
     print(f"ring_l1mhz_dbc = {10*math.log10(L_ring[i1]):.2f}")
     print(f"ring_bound_l1mhz_dbc = {10*math.log10(bound[i1]):.2f}")
@@ -484,10 +496,12 @@ def draw(path, f, S, total, L_ring, bound, rj, corner, note=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=80)
+    import textwrap
+    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=80)
+    # the total first, wide and pale, so that a source that makes it up stays visible on it
+    ax.semilogx(f, 10 * np.log10(total / 2), color="0.6", lw=4, label=f"total (rj {rj*1e12:.2f} ps, estimate)")
     for k, s in S.items():
         ax.semilogx(f, 10 * np.log10(np.maximum(s / 2, 1e-30)), label=k, lw=1)
-    ax.semilogx(f, 10 * np.log10(total / 2), "k", lw=2, label=f"total (rj {rj*1e12:.2f} ps, estimate)")
     ax.semilogx(f, 10 * np.log10(L_ring), "k:", lw=1, label="ring, free running")
     ax.semilogx(f, 10 * np.log10(bound), "r--", lw=1, label="ring bound 7.33 kT/P")
     ax.axvspan(F_LO, F_HI, color="0.93", zorder=0)
@@ -495,7 +509,7 @@ def draw(path, f, S, total, L_ring, bound, rj, corner, note=""):
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("L (dBc/Hz)")
     ax.set_title(f"Avrin phase noise by source at 4 GHz, N = 16, {corner} (model, estimate)"
-                 + (f"\n{note}" if note else ""), fontsize=8)
+                 + ("\n" + "\n".join(textwrap.wrap(note, 95)) if note else ""), fontsize=7)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()

@@ -27,13 +27,17 @@ namespace eval ::avrin::noise {
     variable STEPS    200      ;# time steps a cycle, fixed (trap; known-here: 200 a cycle for jitter)
     variable N_KICK   20       ;# kicks of DQ, at phases k / N_KICK (k = 0 .. N_KICK - 1) after a cycle's start
     variable DOUBLE   {0.25 0.75} ;# phases of the two kicks of 2 DQ, after the N_KICK: the linearity check
-    variable DQ       0.5e-15  ;# kick charge, C: 1.5 % of the node's q_max = C V_swing (about 34 fC at tt:
-                               ;# 120 fF, 0.28 V), so the response is linear (checked by the 2 DQ kicks)
+    variable DQ       0.5e-15  ;# kick charge, C: 2.7 % of the node's q_max = C V_swing (18.8 fC at tt: 68 fF
+                               ;# from the AC runs at the bias points, 0.277 V); twice it read 0.94 and 1.04
+                               ;# times twice the phase shift (tt), a small quadratic part
     variable T_KICK   1e-12    ;# kick pulse: rise, flat top and fall each this long (charge = 2 T_KICK I)
     variable SEG      5        ;# cycles from one kick to the next: 3 to settle, 2 to fit (in a run at tt
                                ;# the period was back within 0.002 ps of its own 3 cycles after a kick)
     variable SETTLE   3        ;# cycles after a kick before its phase is read
-    variable T_START  2.5e-9   ;# the ring's start (from the .ic kick) before the first kick, s
+    variable T_START  6e-9     ;# the ring's start (from the .ic kick) before the first kick, s: its period
+                               ;# crept 0.35 ps from 1.9 to 3.6 ns (the cap banks' inner nodes settle through
+                               ;# their bias resistors, 200 kOhm x 7.2 fF = 1.4 ns); at 2.5 ns the first kick
+                               ;# read 0.1 to 0.4 ps of drift (tt)
     variable DVBN     2e-3     ;# the vbn step after the kicks, V (the frequency sensitivity to vbn)
     variable VBN_CYC  {3 4}    ;# after the vbn step: cycles to settle, cycles averaged
     variable R_PIN    1k       ;# band and enable pins from the rails through this (times rscale)
@@ -45,8 +49,11 @@ namespace eval ::avrin::noise {
     variable NODES    {outn r1p r2p r3p outp r1n r2n r3n}  ;# the ring's nodes, in the order of their delay
     variable KICKED   r2p
     variable F_NOISE  {1e3 1e10 10}  ;# .noise sweep: from, to (Hz), points a decade
-    # ---- the reference path and the divider: a stated bound (see below) ----
-    variable EDGE_BOUND 0.05e-12  ;# s rms a CMOS stage's edge (bound used where no .noise run is made)
+    # ---- the reference path and the divider: a STATED BOUND, no .noise run of theirs is made ----
+    # A CMOS stage's thermal edge jitter is about sqrt(kT/C) / slew: 2 mV at 1 fF and 25 C over 0.7 V in
+    # 10 ps (7e10 V/s) is 29 fs; 50 fs a stage allows a noise factor near 3 and slower edges. Stages add in
+    # power. Through N H their share is small (0.02 % in the development run), so the bound is not refined.
+    variable EDGE_BOUND 0.05e-12  ;# s rms a stage's edge
     variable REF_STAGES 4         ;# the two kit buffers of the reference path: two inverters each
     variable DIV_STAGES 11        ;# out_buffer (5 stages to out), div2_tspc (3), the counter's retiming
                                   ;# flip-flop (2) and its output inverter (1)
@@ -338,7 +345,7 @@ proc ::avrin::noise::rj {corner pdir rundir} {
     set fig [figures $out]
     set res [dict create]
     foreach k [dict keys $fig] {
-        if {$k in {rj_ps dj_ps ring_l1mhz_dbc ring_bound_l1mhz_dbc ring_over_bound_db} || [string match share_*_pct $k]} { dict set res $k [dict get $fig $k] }
+        if {$k in {rj_ps dj_ps ring_l1mhz_dbc ring_bound_l1mhz_dbc ring_over_bound_db isf_gamma_rms isf_gamma_dc} || [string match share_*_pct $k]} { dict set res $k [dict get $fig $k] }
     }
     # the ISF's own figures: kicks read, scatter about its fit, the 2 DQ kicks against the fit (linearity)
     foreach k [dict keys $isf] { if {[string match isf_* $k]} { dict set res $k [dict get $isf $k] } }

@@ -1,13 +1,13 @@
 # Random jitter: bias_cgm's noise on vbn sets it (model, estimate)
 
 ## Seen
-The first whole run of the noise estimate (benches/lib/noise.tcl through a development command bench at
-tt; loop parameters from a development parameter folder, kvco 3.2 GHz/V at band 11, vctrl 0.360 V, icp
+The whole run of the noise estimate (benches/lib/noise.tcl through a development command bench at
+tt, `signoff sim` on the tree of this note's commit, 2026-12-19; loop parameters from a development parameter folder, kvco 3.2 GHz/V at band 11, vctrl 0.360 V, icp
 101 uA, bandwidth 19.5 MHz) gave rj_ps = 13.0 (an estimate) against the specification's 4 ps: 98 % of the
-variance from the bias, 1.5 % from the ring, 0.2 % from the filter, 0.04 % from the pump. Its parts
+variance from the bias, 1.6 % from the ring, 0.2 % from the filter, 0.02 % from the pump. Its parts
 (transistors, same run): vbn's noise from bias_cgm's .noise is 80 nV/sqrt(Hz) white from 1 to 100 MHz
-(1 uV/sqrt(Hz) at 1 kHz); the ring moves 9.15 GHz/V with vbn (a 2 mV step of vbn in the ISF run, 4.007 GHz);
-the free-running ring alone is -82.3 dBc/Hz at 1 MHz (white part -83.9), 10.9 dB above the ring bound
+(1 uV/sqrt(Hz) at 1 kHz); the ring moves 9.15 GHz/V with vbn (a 2 mV step of vbn in the ISF run, 4.004 GHz);
+the free-running ring alone is -82.2 dBc/Hz at 1 MHz (white part -83.8), 11.0 dB above the ring bound
 7.33 kT/P at its 1.47 mW.
 
 ## Cause
@@ -21,5 +21,7 @@ common mode, vdd - I R/2, is the varactors' bias, and the pair's gm moves the de
 Filter vbn where it enters the ring: a series resistor and a capacitor to vss at the tails' gates (the
 tails draw no DC gate current), with its pole far below the loop's bandwidth, e.g. 200 kOhm and 5 pF
 (160 kHz): the white part above the pole falls by 20 dB a decade, about 34 dB at 8 MHz, which brings the
-bias's share under the ring's. Its flicker below the pole stays, and the loop removes it. The noise run is
+bias's share under the ring's: the same budget with vbn's spectrum put through a 160 kHz first-order
+pole (the same runs, a what-if of the model, not a circuit that was simulated) gives rj_ps = 1.84, the ring
+78 %, the filter 11 %, the bias 10 %. Its flicker below the pole stays, and the loop removes it. The noise run is
 then repeated at tt (the same proc) and the README's figure taken from it.
