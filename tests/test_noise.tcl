@@ -47,6 +47,10 @@ check "and weights each node's current once ($chain)" [expr {$chain == 8}]
 check "the weight of r3n is its own (128)" [regexp -line {^hw8 w8 w7 vh_r3n 1.280000e\+02$} $deck]
 check "the noise is read at the chain's end, with the Sparse solver" [expr {[regexp {noise v\(w8\)} $deck] && [regexp {\.options sparse} $deck]}]
 
+# the proc refuses a parameter folder that lacks a file, before any run
+set st [catch {::avrin::noise::rj $corner [file join $root tests cases noise_nofolder] [file join $root build test_noise]} msg]
+check "rj fails on a missing parameter folder ($msg)" [expr {$st && [regexp {has no blocks.txt} $msg]}]
+
 # the budget on the case folders
 proc budget {pdir ndir} {
     global py
