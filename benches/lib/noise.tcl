@@ -12,7 +12,7 @@
 #      circuit pushes into those sources: each device's noise current as the phase sees it;
 #   3. the other sources at their operating points: the pump's output noise current (both switches on,
 #      out at mid range), bias_cgm's noise on vbn, and the reference path's and the divider's edge jitter
-#      (stated bound, below); the loop filter's resistors are 4kTR in the budget itself;
+#      (a bound from one kit inverter's .noise at its switching point, below); the loop filter's resistors are 4kTR in the budget itself;
 #   4. model/noise_budget.py combines them through the closed loop (model/loop_design.py's G(s)) and
 #      prints rj_ps (an estimate), dj_ps and each source's share.
 #
@@ -49,11 +49,14 @@ namespace eval ::avrin::noise {
     variable NODES    {outn r1p r2p r3p outp r1n r2n r3n}  ;# the ring's nodes, in the order of their delay
     variable KICKED   r2p
     variable F_NOISE  {1e3 1e10 10}  ;# .noise sweep: from, to (Hz), points a decade
-    # ---- the reference path and the divider: a STATED BOUND, no .noise run of theirs is made ----
-    # A CMOS stage's thermal edge jitter is about sqrt(kT/C) / slew: 2 mV at 1 fF and 25 C over 0.7 V in
-    # 10 ps (7e10 V/s) is 29 fs; 50 fs a stage allows a noise factor near 3 and slower edges. Stages add in
-    # power. Through N H their share is small (0.02 % in the development run), so the bound is not refined.
-    variable EDGE_BOUND 0.05e-12  ;# s rms a stage's edge
+    # ---- the reference path and the divider: a BOUND from one kit inverter ----
+    # A multi-stage buffer frozen at its switching point has no usable .noise (its gain rails the output:
+    # tried on the reference path's two kit buffers, tt); one kit INVx1_ASAP7_75t_R into C_EDGE is frozen at
+    # its own switching point instead, and its output noise (integrated over F_EDGE) over its slew at vdd/2
+    # is taken as a bound on every stage's edge jitter (the frozen node stays near its threshold for
+    # longer than a passing edge does, and the stages of the paths are that size or larger). Stages add in power.
+    variable C_EDGE     1f        ;# the stage's load (a kit inverter's input and its wire), F
+    variable F_EDGE     {1e3 1e12 20}
     variable REF_STAGES 4         ;# the two kit buffers of the reference path: two inverters each
     variable DIV_STAGES 11        ;# out_buffer (5 stages to out), div2_tspc (3), the counter's retiming
                                   ;# flip-flop (2) and its output inverter (1)
@@ -210,6 +213,41 @@ proc ::avrin::noise::pump_deck {corner vbn vbp vout data} {
         ".endc" ".end"] \n]
 }
 
+# One kit inverter (INVx1_ASAP7_75t_R) into C_EDGE. The noise deck holds its input at the switching point
+# (a bisection of the input until the output is at vdd/2) and integrates its output noise over F_EDGE
+# (edge_sigma_v, V rms). The edge deck drives it behind a like inverter from a 25 ps edge through 100 Ohm
+# (the loop bench's reference source): its output's 40 % and 60 % crossings give the slew at vdd/2.
+# (In one deck with both, the noise analysis did not run after the edge copy's operating point needed
+# gmin stepping: ngspice 45, tt.)
+proc ::avrin::noise::edge_noise_deck {corner} {
+    variable C_EDGE
+    variable F_EDGE
+    lassign $F_EDGE f1 f2 nd
+    set vdd [dict get $corner vdd]
+    set h [expr {$vdd / 2.0}]
+    return [join [list "* Avrin noise: a kit inverter at its switching point, [dict get $corner corner]" \
+        ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
+        ".options sparse rshunt=1e9" "vsup vdd 0 {vdd}" \
+        "vin a 0 dc $h ac 1" "xa 0 vdd a y INVx1_ASAP7_75t_R" "cla y 0 {$C_EDGE*cscale}" \
+        ".control" "let lo = 0" "let hi = $vdd" "let k = 0" "while k < 30" "let mid = (lo + hi) / 2" \
+        "alter vin dc = \$&mid" "op" "let vy = v(y)" "if vy < $h" "let hi = mid" "else" "let lo = mid" "end" \
+        "let k = k + 1" "end" "echo edge_trip_v = \$&mid" "echo edge_out_v = \$&vy" \
+        "noise v(y) vin dec $nd $f1 $f2" "let sv = onoise_total" "echo edge_sigma_v = \$&sv" \
+        ".endc" ".end"] \n]
+}
+proc ::avrin::noise::edge_tran_deck {corner} {
+    variable C_EDGE
+    set vdd [dict get $corner vdd]
+    return [join [list "* Avrin noise: a kit inverter's edge, [dict get $corner corner]" \
+        ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
+        ".options method=trap" "vsup vdd 0 {vdd}" \
+        [format "vb b0 0 PWL(0 0 100p 0 125p %g)" $vdd] "rb b0 b1 100" \
+        "xb1 0 vdd b1 b2 INVx1_ASAP7_75t_R" "cb2 b2 0 {$C_EDGE*cscale}" \
+        "xb2 0 vdd b2 yb INVx1_ASAP7_75t_R" "clb yb 0 {$C_EDGE*cscale}" \
+        ".tran 0.1p 300p" [format ".meas tran edge_t40 when v(yb)=%g rise=1" [expr {0.4 * $vdd}]] \
+        [format ".meas tran edge_t60 when v(yb)=%g rise=1" [expr {0.6 * $vdd}]] ".end"] \n]
+}
+
 # The kicks' plan from the expected period T0: each kick (of DQ, then the 2 DQ ones) SEG cycles after the
 # last, at its phase within the cycle; then the vbn step. Returns a dict (tmax tstop tv kicks) and the
 # plan file's text (one kick a line: t_s dq_c phase_planned), for model/noise_budget.py --isf.
@@ -275,7 +313,6 @@ proc ::avrin::noise::rj {corner pdir rundir} {
     variable SETTLE
     variable DVBN
     variable VBN_CYC
-    variable EDGE_BOUND
     variable REF_STAGES
     variable DIV_STAGES
     variable root
@@ -330,13 +367,26 @@ proc ::avrin::noise::rj {corner pdir rundir} {
     set deck [file join $rundir noise_pump.sp]
     write_file $deck [pump_deck $corner $vbn $vbp $vmid [file join $ndir pump.txt]]
     ::avrin::ng::run $deck [file join $rundir noise_pump.log]
+    # the edges of the reference path and the divider: one kit inverter's bound, stages in power
+    set e [dict create]
+    foreach kind {noise tran} {
+        set deck [file join $rundir noise_edge_$kind.sp]
+        write_file $deck [edge_${kind}_deck $corner]
+        set e [dict merge $e [::avrin::ng::run $deck [file join $rundir noise_edge_$kind.log]]]
+    }
+    set vdd [dict get $corner vdd]
+    set out_v [need $e edge_out_v "the edge run"]
+    if {abs($out_v - $vdd / 2) > 0.02 * $vdd} { error "the edge run's inverter did not settle at vdd/2 ($out_v V)" }
+    set sr [expr {0.2 * $vdd / ([need $e edge_t60 "the edge run"] - [need $e edge_t40 "the edge run"])}]
+    set edge_s [expr {[need $e edge_sigma_v "the edge run"] / $sr}]
     # the rest of the noise folder
     set cn 0.0
     foreach c $cnodes { set cn [expr {$cn + $c / [llength $cnodes]}] }
     set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : 25}]
     set meta [list "# the noise folder's figures (written by benches/lib/noise.tcl at [dict get $corner corner])" \
         "temp_c = $temp" "f0_hz = $f0" "band = $band" "vctrl = $vctrl" "vbn = $vbn" "c_node_f = $cn" \
-        "ref_edge_s = [expr {$EDGE_BOUND * sqrt($REF_STAGES)}]" "div_edge_s = [expr {$EDGE_BOUND * sqrt($DIV_STAGES)}]"]
+        "edge_stage_s = $edge_s" "edge_slew_v_per_s = $sr" \
+        "ref_edge_s = [expr {$edge_s * sqrt($REF_STAGES)}]" "div_edge_s = [expr {$edge_s * sqrt($DIV_STAGES)}]"]
     foreach k {p_ring_w kvbn_hz_per_v v_swing} { lappend meta "$k = [need $isf $k {the ISF reading}]" }
     write_file [file join $ndir meta.txt] [join $meta \n]
     # 4. the budget
