@@ -12,7 +12,8 @@
 #      circuit pushes into those sources: each device's noise current as the phase sees it;
 #   3. the other sources at their operating points: the pump's output noise current (both switches on,
 #      out at mid range), bias_cgm's noise on vbn, and the reference path's and the divider's edge jitter
-#      (a bound from one kit inverter's .noise at its switching point, below); the loop filter's resistors are 4kTR in the budget itself;
+#      (a bound from one kit inverter's .noise at its switching point, below); the loop filter's
+#      resistors are 4kTR in the budget itself;
 #   4. model/noise_budget.py combines them through the closed loop (model/loop_design.py's G(s)) and
 #      prints rj_ps (an estimate), dj_ps and each source's share.
 #
@@ -31,8 +32,9 @@ namespace eval ::avrin::noise {
                                ;# from the AC runs at the bias points, 0.277 V); twice it read 0.94 and 1.04
                                ;# times twice the phase shift (tt), a small quadratic part
     variable T_KICK   1e-12    ;# kick pulse: rise, flat top and fall each this long (charge = 2 T_KICK I)
-    variable SEG      5        ;# cycles from one kick to the next: 3 to settle, 2 to fit (in a run at tt
-                               ;# the period was back within 0.002 ps of its own 3 cycles after a kick)
+    variable SEG      5        ;# cycles from one kick to the next: 3 to settle, 2 to fit (tt: a kick's shift
+                               ;# read at the rising crossings after it moved by 6 fs at most from the
+                               ;# second crossing on, against shifts of 0.4 to 0.85 ps)
     variable SETTLE   3        ;# cycles after a kick before its phase is read
     variable T_START  6e-9     ;# the ring's start (from the .ic kick) before the first kick, s: its period
                                ;# crept 0.35 ps from 1.9 to 3.6 ns (the cap banks' inner nodes settle through
@@ -53,13 +55,15 @@ namespace eval ::avrin::noise {
     # A multi-stage buffer frozen at its switching point has no usable .noise (its gain rails the output:
     # tried on the reference path's two kit buffers, tt); one kit INVx1_ASAP7_75t_R into C_EDGE is frozen at
     # its own switching point instead, and its output noise (integrated over F_EDGE) over its slew at vdd/2
-    # is taken as a bound on every stage's edge jitter (the frozen node stays near its threshold for
-    # longer than a passing edge does, and the stages of the paths are that size or larger). Stages add in power.
+    # is taken as each stage's edge jitter: a bound where the stage is that size or larger (the frozen
+    # node stays near its threshold for longer than a passing edge does); the counter's flip-flops have
+    # 1-fin devices, where it is not sure to bound. Stages add in power.
     variable C_EDGE     1f        ;# the stage's load (a kit inverter's input and its wire), F
     variable F_EDGE     {1e3 1e12 20}
     variable REF_STAGES 4         ;# the two kit buffers of the reference path: two inverters each
-    variable DIV_STAGES 11        ;# out_buffer (5 stages to out), div2_tspc (3), the counter's retiming
-                                  ;# flip-flop (2) and its output inverter (1)
+    variable DIV_STAGES 11        ;# out_buffer (4: its amplifier and three inverters to out), div2_tspc (4:
+                                  ;# three stages and q's inverter), the counter's retiming flip-flop (2)
+                                  ;# and its output inverter (1)
 }
 
 proc ::avrin::noise::write_file {path text} {
