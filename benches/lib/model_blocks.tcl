@@ -1,0 +1,1300 @@
+# The model's block runs: the blocks measured at this corner through the sign-off's header and netlist
+# ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, as ::avrin::ng::env gives them), each run short, and the parameter
+# folder written from them (blocks.txt, osc_curves.csv, pump_dc.csv; the format: write_params below).
+# Sourced by the model bench (benches/model.tcl):
+#
+#   ::avrin::mblocks::measure_all ROOT CORNER FOLDER  -> runs every block, two ngspice runs at a time,
+#                                                       writes FOLDER, returns the blocks.txt dict
+#
+# The runs (decks and settings below; all transistors, the schematic with its wire loads):
+#   osc      each band that can hold N x 250 MHz (N = 10, 12, 14, 16, 18, the ratios of the divider,
+#            N = 2M): the oscillator bench's fixture and run (benches/lib/vco_ramp.tcl) without its
+#            supply steps, recording i(vctl), the control source's current: the tuning curve (both
+#            passes of the ramp averaged) and the capacitance that the vco presents on vctrl (each
+#            period's charge over its change of vctrl). Two short probes (bands 7 and 8) plan the first
+#            runs; then one stream of runs goes down (7, 6, ...) until a band's top lies below
+#            10 x 250 MHz, one up (8, 9, ...) until a band's bottom lies above 18 x 250 MHz.
+#   steps    the band that the logic's search picks at N = 16 (fixture.tcl's band_choice on the curves
+#            at vmid): vctrl at mid control, vdd -1 % then +1 %: the pushing.
+#   vmid     bias_cgm's vmid (fixture.tcl's bias_vmid).
+#   pump_dc  the charge pump with bias_cgm, up held in one copy, dn in another, out swept (DC).
+#   pfd      PFD and pump with bias_cgm, ref and fb aligned at 250 MHz, out held at vmid: the PFD's
+#            delay, its reset pulse and the net charge of one reset pulse.
+#   wide     PFD and pump, ref leading fb by offsets growing cycle by cycle (a coarse run, then a fine
+#            one over the coarse step where wide first sets): the wide flag's threshold.
+#   divider  out_buffer and divider (M = 8) on a 4 GHz pair of sines: its delay.
+#   filter   the loop filter's values parsed from the netlist, times rscale and cscale; one AC run of the
+#            cell (its transimpedance must agree within 1 %) and an operating point with hold high (the
+#            switch's on resistance).
+# The measurement arithmetic is in procedures with tests (tests/test_model_blocks.tcl).
+namespace eval ::avrin::mblocks {
+    variable FREF   250e6          ;# reference, Hz
+    variable RATIOS {10 12 14 16 18} ;# N = 2M, M = 5..9: the targets N x FREF
+    # Osc: the oscillator bench's settings (benches/lib/vco_ramp.tcl), its hold and ramp only.
+    # The two first bands are planned from probes: the hold at v_lo, a fast step to v_hi and a hold there
+    # (PROBE_HOLD each, from the ring's start, the bias not yet settled: its error is up to 1.6 % in the
+    # first 3 ns, docs/failures/vco-bench-settling.md), so they are planned with PROBE_MARGIN to spare.
+    variable PROBE_BANDS  {7 8}
+    variable PROBE_HOLD   1.6e-9   ;# 2 whole periods at 1.25 GHz, below every band's low end seen (1.36 GHz)
+    variable PROBE_MARGIN 0.1      ;# planned holds 10 % below the probe, the top 10 % above it
+    variable PROBE_SKIP   0.03     ;# a probed band is not run when it misses every target by 3 % (its error 1.6 %)
+    variable F_UP    1.2           ;# a band's top within 1.2 times the band below's (1.17 seen, benches/vco.tcl)
+    variable F_DOWN  1.2           ;# a band's holds planned 1.2 times below the band above's (the same bound)
+    variable STEP_REPLAN 0.9       ;# a band whose top gave under 0.9 x STEPS time steps a period is run again
+    # Pump (as benches/unit/cp_dc.sp): out swept from V_SWEEP0 to vdd - V_SWEEP0 in V_STEP.
+    variable V_SWEEP0 0.10         ;# beyond the control range (0.15 .. vdd - 0.15) by 50 mV each side
+    variable V_STEP   0.01         ;# 10 mV: the currents move by 1 % in 50 mV at most (charge_pump.md)
+    # PFD: ref and fb edges as benches/unit/pfd.sp drives them (a CMOS gate's output resistance).
+    variable R_SRC    500          ;# source resistance of ref and fb, Ohm, times rscale
+    variable T_EDGE   20e-12       ;# 10-90 % edges of ref and fb
+    variable C_WIDE   1f           ;# wide's load: the logic's input and wire, times cscale
+    variable PFD_TMAX 2e-12        ;# largest time step: 20 in the 45 ps reset pulse (against 1 ps: the widths
+                                   ;# within 0.2 ps, q_rst within 0.4 %, tt)
+    variable PFD_CYCLES 2          ;# aligned cycles; the last is measured (the first clears the start)
+    # Wide: ref leading fb by offsets from 0 to WIDE_MAX in WIDE_COARSE, one a cycle, then the coarse step
+    # where wide first set in WIDE_FINE (a second run). A cycle lasts the run's longest offset and WIDE_GAP
+    # more (the reset pulse, 45 to 61 ps, and wide's clear 60 to 100 ps after the next ref edge, pfd.md,
+    # fit in it), so the flag is cleared after each ref edge and every pulse ends before the next. A cycle
+    # sets wide when wide stands above vdd/2 WIDE_SAMPLE before the next ref edge (the logic samples it on
+    # that edge, before its clear).
+    variable WIDE_MAX    440e-12   ;# the threshold spread 100 to 260 ps over corners (pfd.md)
+    variable WIDE_COARSE 40e-12
+    variable WIDE_FINE   4e-12     ;# the threshold to 2 ps, 1 to 2 % of it
+    variable WIDE_GAP    350e-12
+    variable WIDE_SAMPLE 20e-12
+    variable WIDE_TMAX   2e-12     ;# largest time step: the widths are read by interpolation at vdd/2
+    # Divider (as benches/unit/divider.sp): the ring's outputs as two antiphase sines through R_RING,
+    # common mode vdd - DIV_DROP, amplitude DIV_AMP (the ring at tt: vdd - 0.198 V, 277 mV peak to peak a
+    # side with bias_cgm, ring_stage.md); t_div is from the buffer's output, which the sines only shape.
+    variable F_DIV    4e9
+    variable M_DIV    8
+    variable R_RING   750          ;# the ring's load resistors, Ohm, times rscale
+    variable DIV_DROP 0.2
+    variable DIV_AMP  0.14
+    variable C_FB     1f           ;# the divided output's load: a PFD input and wire, times cscale
+    variable DIV_T0   2.5e-9       ;# divided edges after this are measured: the counter, started in state M,
+                                   ;# gives its first after M - 1 of q2's periods at least (3.5 ns; at tt 3.8 ns)
+    variable DIV_SPAN 1.5          ;# the run lasts this many divided periods after DIV_T0: two edges in it
+    variable DIV_STEPS 50          ;# time steps in a clock period (as the oscillator's runs)
+    # Filter: the AC run from AC_F0 to AC_F1 (the loop's range: 4 to 20 MHz bandwidth, the third pole
+    # near 100 to 170 MHz with the varactors); within AC_TOL of the values' transimpedance.
+    variable AC_F0  1e5
+    variable AC_F1  3e8
+    variable AC_TOL 0.01
+    variable V_HOLD 1e-3           ;# vctrl and in held this far above vmid with hold high: the switch's resistance
+    variable SLOTS  2              ;# ngspice runs side by side
+}
+
+# ---- helpers ------------------------------------------------------------------------------------
+
+# A finite number, or an error naming WHAT.
+proc ::avrin::mblocks::num {x what} {
+    if {![string is double -strict $x] || !($x > -Inf && $x < Inf)} { error "avrin::mblocks: $what is not a finite number: '$x'" }
+    return [expr {double($x)}]
+}
+
+# A list of at least MIN numbers, strictly ascending, or an error.
+proc ::avrin::mblocks::ascending {xs min what} {
+    if {[catch {llength $xs} n] || $n < $min} { error "avrin::mblocks: $what needs at least $min values" }
+    set prev -Inf
+    foreach x $xs {
+        set x [num $x $what]
+        if {$x <= $prev} { error "avrin::mblocks: $what is not strictly ascending at $x" }
+        set prev $x
+    }
+}
+
+# The value of the waveform VALUES (at ascending TIMES) at T, linear between samples; J is the name of a
+# variable holding a sample index at or before T, moved forward (so that a walk of rising T is one
+# pass). An error when T lies outside the samples.
+proc ::avrin::mblocks::walk_at {times values t jvar} {
+    upvar 1 $jvar j
+    set n [llength $times]
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} { error "avrin::mblocks: no sample around $t s" }
+    if {$j < 0} { set j 0 }
+    while {$j < $n - 2 && [lindex $times [expr {$j + 1}]] < $t} { incr j }
+    set t0 [lindex $times $j]; set t1 [lindex $times [expr {$j + 1}]]
+    set v0 [lindex $values $j]; set v1 [lindex $values [expr {$j + 1}]]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Check a waveform: TIMES strictly ascending, VALUES as many finite numbers.
+proc ::avrin::mblocks::waveform {times values what} {
+    ascending $times 2 "$what's times"
+    if {[catch {llength $values} n] || $n != [llength $times]} { error "avrin::mblocks: $what: times and values differ in length" }
+    foreach v $values { num $v $what }
+}
+
+# cumulative TIMES VALUES -> the trapezoid integral of VALUES from the first sample to each sample.
+proc ::avrin::mblocks::cumulative {times values} {
+    set out {0.0}
+    set q 0.0
+    foreach ta [lrange $times 0 end-1] tb [lrange $times 1 end] va [lrange $values 0 end-1] vb [lrange $values 1 end] {
+        set q [expr {$q + 0.5 * ($va + $vb) * ($tb - $ta)}]
+        lappend out $q
+    }
+    return $out
+}
+
+# integral TIMES VALUES T0 T1 -> the integral of the waveform (linear between samples) from T0 to T1.
+# Refused: T1 <= T0, a window outside the samples, a garbled waveform.
+proc ::avrin::mblocks::integral {times values t0 t1} {
+    waveform $times $values integral
+    set t0 [num $t0 T0]; set t1 [num $t1 T1]
+    if {!($t1 > $t0)} { error "avrin::mblocks: integral needs T1 > T0" }
+    set cum [cumulative $times $values]
+    set j 0
+    set a [cum_at $times $values $cum $t0 j]
+    set b [cum_at $times $values $cum $t1 j]
+    return [expr {$b - $a}]
+}
+
+# The cumulative integral at T (between samples: the trapezoid up to T), the walk's index in JVAR.
+proc ::avrin::mblocks::cum_at {times values cum t jvar} {
+    upvar 1 $jvar j
+    set v [walk_at $times $values $t j]
+    set tj [lindex $times $j]
+    return [expr {[lindex $cum $j] + 0.5 * ([lindex $values $j] + $v) * ($t - $tj)}]
+}
+
+# ---- oscillator: tuning curve and the capacitance on vctrl --------------------------------------
+
+# period_charge EDGES TIMES VCTRL ICTL -> one {q dv} a period between consecutive EDGES: q the integral
+# of the control source's current ICTL over the period (C), dv the change of VCTRL across it (V). The
+# capacitance that the vco presents on vctrl is q / dv over a period of the ramp (its current's
+# oscillation averages out over whole periods). Refused: fewer than 2 edges, garbled waveforms, an edge
+# outside the samples.
+proc ::avrin::mblocks::period_charge {edges times vctrl ictl} {
+    ascending $edges 2 EDGES
+    waveform $times $vctrl VCTRL
+    waveform $times $ictl ICTL
+    set cum [cumulative $times $ictl]
+    set out {}
+    set j 0; set k 0
+    set qa [cum_at $times $ictl $cum [lindex $edges 0] j]
+    set va [walk_at $times $vctrl [lindex $edges 0] k]
+    foreach e [lrange $edges 1 end] {
+        set qb [cum_at $times $ictl $cum $e j]
+        set vb [walk_at $times $vctrl $e k]
+        lappend out [list [expr {$qb - $qa}] [expr {$vb - $va}]]
+        set qa $qb; set va $vb
+    }
+    return $out
+}
+
+# cap_points PERIODS CHARGES -> {t C c} a period: PERIODS the {t f c} points of period_points, CHARGES
+# their {q dv} (period_charge), C = q / dv. Only for periods of the ramp: a period with |dv| under 1e-4 V
+# is refused (a hold, where q / dv means nothing), as are lists of unequal length.
+proc ::avrin::mblocks::cap_points {periods charges} {
+    if {[catch {llength $periods} n] || [catch {llength $charges} m] || $n != $m || $n < 1} {
+        error "avrin::mblocks: cap_points needs as many charges as periods, at least one"
+    }
+    set out {}
+    foreach p $periods qd $charges {
+        lassign $p t f c
+        lassign $qd q dv
+        num $q charge; num $dv dv
+        if {abs($dv) < 1e-4} { error "avrin::mblocks: cap_points: a period at $t s moves vctrl by $dv V only (not the ramp)" }
+        lappend out [list $t [expr {$q / $dv}] $c]
+    }
+    return $out
+}
+
+# osc_rows BAND FCURVE CCURVE -> the band's rows {vctrl f cvar} for osc_curves.csv, ascending from v_lo to
+# v_hi: f_lo at v_lo, the ramp's points strictly between, f_hi at v_hi. BAND: the band dict of run_band
+# (v_lo v_hi f_lo f_hi). FCURVE: the averaged ramp {c f d}; CCURVE: the averaged capacitance {c C d} at
+# the same controls. At the held ends the capacitance is the nearest ramp point's. Refused: curves of
+# other controls, no point strictly inside, a capacitance that is not positive (the current's sign, which
+# the up and down passes both show: their average is positive only when each pass is).
+proc ::avrin::mblocks::osc_rows {band fcurve ccurve} {
+    foreach k {v_lo v_hi f_lo f_hi} {
+        if {![dict exists $band $k]} { error "avrin::mblocks: osc_rows: the band has no $k" }
+        num [dict get $band $k] $k
+    }
+    set v_lo [dict get $band v_lo]; set v_hi [dict get $band v_hi]
+    if {[llength $fcurve] != [llength $ccurve]} { error "avrin::mblocks: osc_rows: the frequency and capacitance curves differ in length" }
+    set inner {}
+    foreach a $fcurve b $ccurve {
+        lassign $a c f; lassign $b cc cap
+        num $c vctrl; num $f frequency; num $cap capacitance
+        if {$c != $cc} { error "avrin::mblocks: osc_rows: the curves' controls differ ($c, $cc)" }
+        if {!($cap > 0)} { error "avrin::mblocks: osc_rows: the capacitance on vctrl at $c V is $cap F, not positive: the control current's sign or the passes are wrong" }
+        if {!($f > 0)} { error "avrin::mblocks: osc_rows: frequency $f at $c V is not positive" }
+        if {$c > $v_lo && $c < $v_hi} { lappend inner [list $c $f $cap] }
+    }
+    if {[llength $inner] == 0} { error "avrin::mblocks: osc_rows: no point of the ramp lies inside $v_lo .. $v_hi V" }
+    set inner [lsort -real -index 0 $inner]
+    return [list [list $v_lo [dict get $band f_lo] [lindex $inner 0 2]] {*}$inner \
+                [list $v_hi [dict get $band f_hi] [lindex $inner end 2]]]
+}
+
+# osc_measure CFG P W EDGES -> {fcurve ccurve}: the averaged ramp of frequency and of capacitance from a
+# run's waveforms W (with v(vctrl) and i(vctl)) and ring edges, plan P.
+proc ::avrin::mblocks::osc_measure {p w edges} {
+    set t [dict get $w time]
+    set periods [::avrin::meas::period_points $edges $t [dict get $w v(vctrl)]]
+    set charges [period_charge $edges $t [dict get $w v(vctrl)] [dict get $w i(vctl)]]
+    lassign [::avrin::vcoramp::passes $p $edges $periods] fup fdown
+    lassign [::avrin::vcoramp::passes $p $edges $charges] qup qdown
+    # the same periods: each charge beside its period's point
+    set cup [cap_points $fup $qup]
+    set cdown [cap_points $fdown $qdown]
+    return [list [::avrin::vcoramp::both_ways $fup $fdown] [::avrin::vcoramp::both_ways $cup $cdown]]
+}
+
+# The targets N x FREF.
+proc ::avrin::mblocks::targets {} {
+    variable FREF
+    variable RATIOS
+    set out {}
+    foreach n $RATIOS { lappend out [expr {$n * $FREF}] }
+    return $out
+}
+
+# holds_any FMIN FMAX ?MARGIN? -> 1 when some target N x FREF lies within [FMIN (1 - MARGIN), FMAX (1 +
+# MARGIN)]: a band with that range can hold it.
+proc ::avrin::mblocks::holds_any {fmin fmax {margin 0}} {
+    set fmin [num $fmin FMIN]; set fmax [num $fmax FMAX]
+    foreach ft [targets] {
+        if {$ft >= $fmin * (1 - $margin) && $ft <= $fmax * (1 + $margin)} { return 1 }
+    }
+    return 0
+}
+
+# next_band DIRECTION CODE FMIN FMAX -> the next band code of a stream after band CODE measured over
+# [FMIN, FMAX], or "" where the stream ends: down ends below code 0 or once a band's top lies below the
+# lowest target (every band below is lower still); up ends above code 15 or once a band's bottom lies
+# above the highest target.
+proc ::avrin::mblocks::next_band {direction code fmin fmax} {
+    set ts [targets]
+    set lo [tcl::mathfunc::min {*}$ts]; set hi [tcl::mathfunc::max {*}$ts]
+    num $fmin FMIN; num $fmax FMAX
+    switch -- $direction {
+        down { return [expr {$code <= 0 || $fmax < $lo ? "" : $code - 1}] }
+        up   { return [expr {$code >= 15 || $fmin > $hi ? "" : $code + 1}] }
+        default { error "avrin::mblocks: next_band: direction '$direction' is not down or up" }
+    }
+}
+
+# ---- the logic's band search on the measured curves ----------------------------------------------
+
+# curve_f CURVE V -> the frequency of a band's rows {vctrl f cvar} at V (linear between rows).
+proc ::avrin::mblocks::curve_f {rows v} { return [::avrin::meas::curve_hz $rows $v] }
+
+# search_band CURVES VMID FTARGET PARAMS -> band_choice's dict (fixture.tcl: the logic's rule and numbers
+# PARAMS) with the counts from the curves at VMID. CURVES: a dict band -> rows. A code that was not
+# measured lies below the lowest measured band or above the highest (the bands are in order of
+# frequency); its count stands in as that band's, which is right for the search's test (slow or not)
+# when that band is itself slow (below) or fast (above); otherwise, or when the pick or a candidate is
+# not measured, an error.
+proc ::avrin::mblocks::search_band {curves vmid ftarget params} {
+    if {[dict size $curves] == 0} { error "avrin::mblocks: search_band: no band measured" }
+    set codes [lsort -integer [dict keys $curves]]
+    set w [dict get $params SEARCH_WINDOW]
+    set count [list apply {{curves codes vmid ftarget w code} {
+        set lo [lindex $codes 0]; set hi [lindex $codes end]
+        if {[dict exists $curves $code]} {
+            return [::avrin::fixture::search_count [::avrin::mblocks::curve_f [dict get $curves $code] $vmid] $ftarget $w]
+        }
+        if {$code > $lo && $code < $hi} { error "avrin::mblocks: search_band: band $code lies between measured bands but was not measured" }
+        set edge [expr {$code < $lo ? $lo : $hi}]
+        set c [::avrin::fixture::search_count [::avrin::mblocks::curve_f [dict get $curves $edge] $vmid] $ftarget $w]
+        if {($code < $lo && $c >= $w) || ($code > $hi && $c < $w)} {
+            error "avrin::mblocks: search_band: band $code was not measured and band $edge does not bound it (count $c of $w)"
+        }
+        return $c
+    }} $curves $codes $vmid $ftarget $w]
+    set r [::avrin::fixture::band_choice $count $params]
+    foreach k {band k_lo k_hi} {
+        set b [dict get $r $k]
+        if {$b ne "" && ![dict exists $curves $b]} { error "avrin::mblocks: search_band: the search's $k, band $b, was not measured" }
+    }
+    return $r
+}
+
+# ---- pump, PFD, divider --------------------------------------------------------------------------
+
+# pump_rows WAVES VLO VHI ?SUFFIX? -> rows {vout i_up i_dn} of the DC sweep (WAVES: read_wrdata of the
+# sweep v-sweep and the ammeters i(vauSUFFIX), i(vadSUFFIX), placed as benches/unit/cp_dc.sp places
+# them: i_up = -i(vau), i_dn = -i(vad)), ascending, covering VLO..VHI. Refused: a missing column, a
+# current that is not positive, a sweep that does not cover the range.
+proc ::avrin::mblocks::pump_rows {waves vlo vhi {suffix ""}} {
+    set au "i(vau$suffix)"; set ad "i(vad$suffix)"
+    foreach k [list v-sweep $au $ad] {
+        if {![dict exists $waves $k]} { error "avrin::mblocks: pump_rows: no column $k" }
+    }
+    set vs [dict get $waves v-sweep]
+    ascending $vs 2 "the pump's sweep"
+    set rows {}
+    foreach v $vs a [dict get $waves $au] b [dict get $waves $ad] {
+        set iu [expr {-[num $a i(vau)]}]; set id [expr {-[num $b i(vad)]}]
+        if {!($iu > 0) || !($id > 0)} { error "avrin::mblocks: pump_rows: at $v V the up or dn current is not positive ($iu, $id A)" }
+        lappend rows [list $v $iu $id]
+    }
+    if {[lindex $vs 0] > $vlo + 1e-9 || [lindex $vs end] < $vhi - 1e-9} { error "avrin::mblocks: pump_rows: the sweep [lindex $vs 0] .. [lindex $vs end] V does not cover $vlo .. $vhi V" }
+    return $rows
+}
+
+# first_after EDGES T -> the first of EDGES at or after T, or an error.
+proc ::avrin::mblocks::first_after {edges t} {
+    foreach e $edges { if {$e >= $t} { return $e } }
+    error "avrin::mblocks: no edge after $t s"
+}
+
+# last_before EDGES T -> the last of EDGES before T, or an error.
+proc ::avrin::mblocks::last_before {edges t} {
+    set out ""
+    foreach e $edges { if {$e < $t} { set out $e } else break }
+    if {$out eq ""} { error "avrin::mblocks: no edge before $t s" }
+    return $out
+}
+
+# pulse EDGES_RISE EDGES_FALL T0 T1 -> {rise fall}: the first rising edge within [T0, T1] and the falling
+# edge after it (which must come before T1). Refused otherwise.
+proc ::avrin::mblocks::pulse {rise fall t0 t1} {
+    set r [first_after $rise $t0]
+    if {$r > $t1} { error "avrin::mblocks: no rising edge in \[$t0, $t1\]" }
+    set f [first_after $fall $r]
+    if {$f > $t1} { error "avrin::mblocks: the pulse from $r s has not fallen by $t1 s" }
+    return [list $r $f]
+}
+
+# pfd_timing REF_RISE UP_RISE UP_FALL DN_RISE DN_FALL T0 T1 -> dict t_pfd_dly (ref's rising edge to up's)
+# t_pfd_rst (up's width) t_pfd_rst_dn (dn's width), from the pulse of the aligned cycle in [T0, T1].
+proc ::avrin::mblocks::pfd_timing {ref_rise up_rise up_fall dn_rise dn_fall t0 t1} {
+    set r [first_after $ref_rise $t0]
+    lassign [pulse $up_rise $up_fall $r $t1] ur uf
+    lassign [pulse $dn_rise $dn_fall $r $t1] dr df
+    return [dict create t_pfd_dly [expr {$ur - $r}] t_pfd_rst [expr {$uf - $ur}] t_pfd_rst_dn [expr {$df - $dr}]]
+}
+
+# wide_cycles REF_RISE UP_RISE UP_FALL TIMES WIDE VTH SAMPLE -> one {width set} a reference cycle but the
+# last: up's width in the cycle (its first rising edge after the cycle's ref edge and the fall after it,
+# before the next ref edge), and whether wide stands above VTH SAMPLE before the next ref edge.
+proc ::avrin::mblocks::wide_cycles {ref_rise up_rise up_fall times wide vth sample} {
+    ascending $ref_rise 2 "the reference edges"
+    waveform $times $wide WIDE
+    set out {}
+    set j 0
+    foreach a [lrange $ref_rise 0 end-1] b [lrange $ref_rise 1 end] {
+        lassign [pulse $up_rise $up_fall $a $b] ur uf
+        set v [walk_at $times $wide [expr {$b - $sample}] j]
+        lappend out [list [expr {$uf - $ur}] [expr {$v > $vth}]]
+    }
+    return $out
+}
+
+# wide_threshold CYCLES -> {threshold below above}: the wide flag's threshold from {width set} pairs, the
+# mean of the longest width that did not set it (below) and the shortest that did (above). Refused: no
+# width on either side, or a width that set it below one that did not (no single threshold).
+proc ::avrin::mblocks::wide_threshold {cycles} {
+    set below -Inf; set above Inf
+    if {[catch {llength $cycles} n] || $n < 2} { error "avrin::mblocks: wide_threshold needs at least 2 cycles" }
+    foreach c $cycles {
+        if {[llength $c] != 2} { error "avrin::mblocks: wide_threshold: a cycle is not {width set}: '$c'" }
+        lassign $c w s
+        set w [num $w width]
+        if {$s ni {0 1}} { error "avrin::mblocks: wide_threshold: set is not 0 or 1: '$s'" }
+        if {$s} { set above [expr {min($above, $w)}] } else { set below [expr {max($below, $w)}] }
+    }
+    if {$below == -Inf} { error "avrin::mblocks: wide_threshold: every pulse set wide: the threshold is below the shortest" }
+    if {$above == Inf} { error "avrin::mblocks: wide_threshold: no pulse set wide: the threshold is above the longest" }
+    if {$above <= $below} { error "avrin::mblocks: wide_threshold: a pulse of $above s set wide and one of $below s did not: no single threshold" }
+    return [list [expr {($below + $above) / 2}] $below $above]
+}
+
+# div_delay CLK_RISE Q2_RISE OUT_RISE T0 -> {t_div spread}: for each divided rising edge after T0, the time
+# from the clock's rising edge that set the divide-by-2's output (the last clock edge before q2's last
+# rising edge before the divided edge) to the divided edge; their mean, and the largest minus the least.
+# At least 2 divided edges; refused otherwise.
+proc ::avrin::mblocks::div_delay {clk q2 out t0} {
+    foreach {name e} [list CLK $clk Q2 $q2 OUT $out] { ascending $e 2 $name }
+    set ds {}
+    foreach o $out {
+        if {$o < $t0} continue
+        set q [last_before $q2 $o]
+        set c [last_before $clk $q]
+        lappend ds [expr {$o - $c}]
+    }
+    if {[llength $ds] < 2} { error "avrin::mblocks: div_delay: fewer than 2 divided edges after $t0 s" }
+    set mean [expr {[tcl::mathop::+ {*}$ds] / [llength $ds]}]
+    return [list $mean [expr {[tcl::mathfunc::max {*}$ds] - [tcl::mathfunc::min {*}$ds]}]]
+}
+
+# ---- loop filter ---------------------------------------------------------------------------------
+
+# spice_number TEXT -> the value of a SPICE number with its scale suffix (f p n u m k meg g t; mil is
+# not used here), e.g. 4.0k -> 4000, 62p -> 6.2e-11, 100meg -> 1e8. Refused: anything else.
+proc ::avrin::mblocks::spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> x s]} {
+        error "avrin::mblocks: '$text' is not a SPICE number"
+    }
+    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $s]]
+    return [expr {double($x) * $scale}]
+}
+
+# filter_values NETLIST RSCALE CSCALE -> dict r1 c1 c2 r3 c3 r4 (Ohm, F), the loop filter as built: the
+# subcircuit loop_filter in the file NETLIST, its elements found by their nodes (names may be changed):
+# R1 from in to n, C1 from n to vdd (n a node of its own); C2 from in to vdd; R3 from in to vctrl; C3
+# from vctrl to vdd; R4 from vctrl to vmid; wire loads ({cwire}) left out. Every value is written
+# {VALUE*rscale} or {VALUE*cscale}, which is multiplied out. Refused: a missing file or subcircuit, an
+# element missing or found twice, a value of another form.
+proc ::avrin::mblocks::filter_values {netlist rscale cscale} {
+    if {![file readable $netlist]} { error "avrin::mblocks: the netlist $netlist can't be read" }
+    set rscale [num $rscale RSCALE]; set cscale [num $cscale CSCALE]
+    set fh [open $netlist]; set text [read $fh]; close $fh
+    if {![regexp -nocase -line {^\s*\.subckt\s+loop_filter\s+(.*)$} $text -> ports]} { error "avrin::mblocks: $netlist has no subcircuit loop_filter" }
+    set ports [string tolower [string trim $ports]]
+    if {[llength $ports] != 6} { error "avrin::mblocks: loop_filter's ports are not in vctrl hold vmid vdd vss: $ports" }
+    lassign $ports p_in p_vctrl p_hold p_vmid p_vdd p_vss
+    set body [lindex [regexp -inline -nocase {\.subckt\s+loop_filter[^\n]*\n(.*?)\n\s*\.ends} $text] 1]
+    set rs {}; set cs {}
+    foreach line [split $body \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set kind [string tolower [string index $line 0]]
+        if {$kind ni {r c}} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] < 4} { error "avrin::mblocks: loop_filter: an element that does not parse: $line" }
+        lassign $f name a b value
+        set a [string tolower $a]; set b [string tolower $b]
+        if {[string match -nocase {*cwire*} $value]} continue
+        set unit [expr {$kind eq "r" ? "rscale" : "cscale"}]
+        if {![regexp -nocase "^\\{\\s*(\[^*\\s\]+)\\s*\\*\\s*$unit\\s*\\}\$" $value -> v]} {
+            error "avrin::mblocks: loop_filter: $name is not written {VALUE*$unit}: $value"
+        }
+        set v [expr {[spice_number $v] * ($kind eq "r" ? $rscale : $cscale)}]
+        lappend [expr {$kind eq "r" ? "rs" : "cs"}] [list $name [lsort [list $a $b]] $v]
+    }
+    set found [dict create]
+    set pick [list apply {{list nodes what found} {
+        upvar 1 $found f
+        set hit {}
+        foreach e $list { if {[lindex $e 1] eq [lsort $nodes]} { lappend hit $e } }
+        if {[llength $hit] != 1} { error "avrin::mblocks: loop_filter: [llength $hit] elements for $what between [join $nodes { and }], one expected" }
+        dict set f $what [lindex $hit 0 2]
+        return [lindex $hit 0]
+    }}]
+    {*}$pick $cs [list $p_in $p_vdd] c2 found
+    {*}$pick $rs [list $p_in $p_vctrl] r3 found
+    {*}$pick $cs [list $p_vctrl $p_vdd] c3 found
+    {*}$pick $rs [list $p_vctrl $p_vmid] r4 found
+    # R1 from in to a node of its own, C1 from there to vdd
+    set r1 {}
+    foreach e $rs {
+        set nodes [lindex $e 1]
+        if {$p_in ni $nodes} continue
+        set other [lindex $nodes [expr {[lindex $nodes 0] eq $p_in}]]
+        if {$other in $ports} continue
+        lappend r1 [list $e $other]
+    }
+    if {[llength $r1] != 1} { error "avrin::mblocks: loop_filter: [llength $r1] resistors from in to an inner node (R1), one expected" }
+    dict set found r1 [lindex $r1 0 0 2]
+    {*}$pick $cs [list [lindex $r1 0 1] $p_vdd] c1 found
+    return [dict create r1 [dict get $found r1] c1 [dict get $found c1] c2 [dict get $found c2] \
+                r3 [dict get $found r3] c3 [dict get $found c3] r4 [dict get $found r4]]
+}
+
+# Complex numbers as {re im}.
+proc ::avrin::mblocks::cadd {a b} { return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]] }
+proc ::avrin::mblocks::cmul {a b} {
+    lassign $a ar ai; lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+proc ::avrin::mblocks::cdiv {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+# filter_z VALUES F -> {re im}: the transimpedance from in to vctrl (Ohm) at F (Hz) of the filter VALUES
+# (r1 c1 c2 r3 c3): Z = 1 / (Y (1 + s R3 C3)), Y = s C2 + s C1 / (1 + s R1 C1) + s C3 / (1 + s R3 C3)
+# (model/loop_design.py's Z(s), in its other form).
+proc ::avrin::mblocks::filter_z {vals f} {
+    foreach k {r1 c1 c2 r3 c3} { set $k [num [dict get $vals $k] $k] }
+    set w [expr {2 * acos(-1) * [num $f F]}]
+    set s [list 0.0 $w]
+    set one {1.0 0.0}
+    set a [cadd $one [cmul $s [list [expr {$r1 * $c1}] 0.0]]]
+    set b [cadd $one [cmul $s [list [expr {$r3 * $c3}] 0.0]]]
+    set y [cmul $s [list $c2 0.0]]
+    set y [cadd $y [cdiv [cmul $s [list $c1 0.0]] $a]]
+    set y [cadd $y [cdiv [cmul $s [list $c3 0.0]] $b]]
+    return [cdiv $one [cmul $y $b]]
+}
+
+# ac_error VALUES ROWS -> the largest |Z_run - Z_values| / |Z_values| over ROWS {f re im} of an AC run.
+# Refused: no rows, a garbled row.
+proc ::avrin::mblocks::ac_error {vals rows} {
+    if {[catch {llength $rows} n] || $n < 1} { error "avrin::mblocks: ac_error needs at least one row" }
+    set worst 0.0
+    foreach r $rows {
+        if {[llength $r] != 3} { error "avrin::mblocks: ac_error: a row is not {f re im}: '$r'" }
+        lassign $r f re im
+        lassign [filter_z $vals $f] zr zi
+        set e [expr {hypot([num $re re] - $zr, [num $im im] - $zi) / hypot($zr, $zi)}]
+        set worst [expr {max($worst, $e)}]
+    }
+    return $worst
+}
+
+# ---- the parameter folder ------------------------------------------------------------------------
+# The interface between the block runs and the model's users (the small-signal figures, the behavioural
+# loop, the noise budget): three files, SI units, '#' starting a comment line.
+#   blocks.txt      `key = value` lines, one number each (corner is a name): corner, vdd; vmid (bias_cgm's,
+#                   where hold presets vctrl); v_lo, v_hi (the pump's control range, 0.15 and vdd - 0.15);
+#                   t_pfd_dly (ref's rising edge to up's, at vdd/2); t_pfd_rst (up's width with ref and fb
+#                   aligned); t_wide (the least up width that sets wide); q_rst (the net charge into the
+#                   pump's output over one aligned cycle, out held at vmid; positive into the filter);
+#                   t_div (the divider's clock edge at its out_buffer's output to the divided rising edge);
+#                   r1 c1 c2 r3 c3 (the filter as built: the netlist's values times rscale, cscale);
+#                   r_hold (the hold switch's on resistance); pushing_pct (the push band's df/f over
+#                   dvdd/vdd at mid control, %/%); push_band. More keys may follow (readers fail on a key
+#                   they need that is missing and ignore others); the model bench adds search_band, the
+#                   band that the logic's search picks at N = 16.
+#   osc_curves.csv  `band,vctrl,f_hz,cvar_f`: for each band measured, rows in ascending vctrl from v_lo to
+#                   v_hi: the ring's frequency at nominal vdd and the capacitance that the vco presents on
+#                   vctrl (all four varactors and vctrl's wire).
+#   pump_dc.csv     `vout,i_up,i_dn`: ascending vout over v_lo..v_hi at least; the up current (sourced into
+#                   out) and the dn current (sunk from out), both positive; at M = 8 (N = 16).
+#   pump_dc_m.csv   `m,vout,i_up,i_dn`: the same at every ratio M = 5..9 (the pump's current follows the
+#                   divider's ratio pins), M ascending, then vout.
+namespace eval ::avrin::mblocks {
+    # The keys of blocks.txt that every reader needs, in the order written (corner is a name).
+    variable KEYS {corner vdd vmid v_lo v_hi t_pfd_dly t_pfd_rst t_wide q_rst t_div r1 c1 c2 r3 c3 r_hold
+                   pushing_pct push_band}
+}
+
+# write_params FOLDER BLOCKS CURVES PUMP ?COMMENTS? -> writes FOLDER/blocks.txt (BLOCKS: a dict with every
+# key of KEYS, and any more, written after them), FOLDER/osc_curves.csv (CURVES: a dict band -> rows
+# {vctrl f cvar}), FOLDER/pump_dc.csv and pump_dc_m.csv (PUMP: a dict M -> rows {vout i_up i_dn}, M = 8
+# among them). COMMENTS: lines for the head of blocks.txt. Refused: a missing key, a value that is not a
+# number (corner aside), rows that are not ascending or not finite, a non-positive frequency,
+# capacitance or current, no M = 8.
+proc ::avrin::mblocks::write_params {folder blocks curves pump {comments {}}} {
+    variable KEYS
+    variable M_DIV
+    foreach k $KEYS {
+        if {![dict exists $blocks $k]} { error "avrin::mblocks: write_params: blocks has no $k" }
+    }
+    dict for {k v} $blocks {
+        if {$k ne "corner"} { num $v $k }
+        if {![regexp {^[a-z_][a-z0-9_]*$} $k]} { error "avrin::mblocks: write_params: key '$k' is not a name" }
+    }
+    if {[dict size $curves] == 0} { error "avrin::mblocks: write_params: no band's curve" }
+    dict for {band rows} $curves {
+        set vs {}
+        foreach r $rows {
+            lassign $r v f c
+            lappend vs $v
+            if {!([num $f f_hz] > 0) || !([num $c cvar_f] > 0)} { error "avrin::mblocks: write_params: band $band: f or cvar not positive at $v V" }
+        }
+        ascending $vs 2 "band $band's vctrl"
+    }
+    if {[catch {dict exists $pump $M_DIV} has] || !$has} { error "avrin::mblocks: write_params: no pump rows at M = $M_DIV" }
+    dict for {m rows} $pump {
+        if {![string is integer -strict $m]} { error "avrin::mblocks: write_params: pump ratio '$m' is not an integer" }
+        set vs {}
+        foreach r $rows {
+            lassign $r v a b
+            lappend vs $v
+            if {!([num $a i_up] > 0) || !([num $b i_dn] > 0)} { error "avrin::mblocks: write_params: pump current not positive at $v V, M = $m" }
+        }
+        ascending $vs 2 "the pump's vout at M = $m"
+    }
+    file mkdir $folder
+    set fh [open [file join $folder blocks.txt] w]
+    foreach line $comments { puts $fh "# $line" }
+    foreach k [concat $KEYS [dict keys $blocks]] {
+        if {[info exists done($k)]} continue
+        set done($k) 1
+        set v [dict get $blocks $k]
+        puts $fh "$k = [expr {$k eq "corner" ? $v : [format %.10g $v]}]"
+    }
+    close $fh
+    set fh [open [file join $folder osc_curves.csv] w]
+    puts $fh "band,vctrl,f_hz,cvar_f"
+    foreach band [lsort -integer [dict keys $curves]] {
+        foreach r [dict get $curves $band] { puts $fh [format "%d,%.5f,%.7e,%.5e" $band {*}$r] }
+    }
+    close $fh
+    set fh [open [file join $folder pump_dc.csv] w]
+    puts $fh "vout,i_up,i_dn"
+    foreach r [dict get $pump $M_DIV] { puts $fh [format "%.4f,%.6e,%.6e" {*}$r] }
+    close $fh
+    set fh [open [file join $folder pump_dc_m.csv] w]
+    puts $fh "m,vout,i_up,i_dn"
+    foreach m [lsort -integer [dict keys $pump]] {
+        foreach r [dict get $pump $m] { puts $fh [format "%d,%.4f,%.6e,%.6e" $m {*}$r] }
+    }
+    close $fh
+}
+
+# ---- decks ---------------------------------------------------------------------------------------
+# Each deck DECK_* returns the text of one ngspice run at CORNER (::avrin::ng::env's dict), with node
+# shunts of RSHUNT Ohm (fixture.tcl's run_shunted supplies it), writing its waveforms to DATA.
+
+# The head of every deck: title, the corner's header and netlist, the options.
+proc ::avrin::mblocks::head {corner title rshunt {more {}}} {
+    return [list "* Avrin model bench, [dict get $corner corner]: $title" \
+        ".include [dict get $corner header]" ".include [dict get $corner netlist]" {*}$more \
+        ".options method=trap rshunt=$rshunt"]
+}
+
+# A PWL of 0-to-vdd pulses: each rising edge at a time of RISE (its middle), falling HIGH later; edges
+# of T_EDGE (10-90 %, so the ramp is T_EDGE / 0.8 long).
+proc ::avrin::mblocks::pulses_pwl {rise high vdd} {
+    variable T_EDGE
+    set h [expr {$T_EDGE / 1.6}]
+    set pts [list 0 0]
+    foreach t $rise {
+        set tf [expr {$t + $high}]
+        lappend pts [expr {$t - $h}] 0 [expr {$t + $h}] $vdd [expr {$tf - $h}] $vdd [expr {$tf + $h}] 0
+    }
+    set out {}
+    foreach {t v} $pts { lappend out [format "%.6g %.6g" $t $v] }
+    return "PWL([join $out { }])"
+}
+
+# The pump's DC sweep (as benches/unit/cp_dc.sp), at every ratio M of RATIOS / 2 (the pump's current
+# follows the divider's ratio pins m3..m0): for each M a copy XU_M with up held and XD_M with dn held, its
+# ratio pins tied to M, both outputs on the swept source Vo through 0 V ammeters VAU_M, VAD_M; vbn, vbp
+# from one bias_cgm (en high), which only their gates load.
+proc ::avrin::mblocks::deck_pump {corner data rshunt} {
+    variable V_SWEEP0
+    variable V_STEP
+    set vdd [dict get $corner vdd]
+    set lines [head $corner "charge pump DC: up or dn held, out swept, at every ratio M" $rshunt]
+    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vdd 0 bias_cgm" \
+        "vhi hi 0 {vdd}" "vlo lo 0 0" "vo o 0 0.35" \
+        "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" \
+        "* up held: up=1 upb=0 dn=0 dnb=1; dn held: up=0 upb=1 dn=1 dnb=0"
+    set meters {}
+    foreach m [ratios_m] {
+        set pins {}
+        foreach i {0 1 2 3} bit [::avrin::fixture::code_bits $m 4] {
+            lappend lines [::avrin::fixture::tie m${i}_$m $bit vdd]
+            lappend pins m${i}_$m
+        }
+        lappend lines "xu_$m hi lo lo hi vbn vbp ou_$m [join $pins { }] vdd 0 charge_pump" \
+            "xd_$m lo hi hi lo vbn vbp od_$m [join $pins { }] vdd 0 charge_pump" \
+            "vau_$m o ou_$m 0" "vad_$m od_$m o 0"
+        lappend meters "i(vau_$m)" "i(vad_$m)"
+    }
+    lappend lines [format ".dc vo %.4f %.4f %.4f" $V_SWEEP0 [expr {$vdd - $V_SWEEP0 + $V_STEP / 2}] $V_STEP] \
+        ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "run" \
+        "wrdata $data [join $meters { }]" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The counter ratios M = N / 2 of RATIOS.
+proc ::avrin::mblocks::ratios_m {} {
+    variable RATIOS
+    set out {}
+    foreach n $RATIOS { lappend out [expr {$n / 2}] }
+    return $out
+}
+
+# PFD and pump: ref and fb edges at the times REF and FB (lists of rising edges, each high HIGH), the
+# PFD's clr low, the pump's ratio pins at M_DIV (N = 16, 4 GHz), its out held at VOUT by a source (its
+# current, i(vout), positive into the source: the charge that the filter would take). vbn, vbp from a
+# bias_cgm (en high).
+proc ::avrin::mblocks::deck_pfd {corner ref fb high vout tstop tmax data rshunt} {
+    variable R_SRC
+    variable C_WIDE
+    set vdd [dict get $corner vdd]
+    set lines [head $corner "PFD and pump, out held at [format %.4f $vout] V" $rshunt]
+    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vdd 0 bias_cgm" \
+        "* ref and fb: edge sources through a gate's output resistance" \
+        "vref refs 0 [pulses_pwl $ref $high $vdd]" "rref refs ref {$R_SRC*rscale}" \
+        "vfb fbs 0 [pulses_pwl $fb $high $vdd]" "rfb fbs fb {$R_SRC*rscale}" \
+        "rclr clr 0 {1k*rscale}" \
+        "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd"
+    variable M_DIV
+    foreach name {m0 m1 m2 m3} bit [::avrin::fixture::code_bits $M_DIV 4] { lappend lines [::avrin::fixture::tie $name $bit vdd] }
+    lappend lines "xcp up upb dn dnb vbn vbp out m0 m1 m2 m3 vdd 0 charge_pump" \
+        [format "vout out 0 %.6g" $vout] \
+        "cwide wide 0 {$C_WIDE*cscale}" \
+        "cw1 ref 0 {cwire}" "cw2 fb 0 {cwire}" "cw3 clr 0 {cwire}" "cw4 up 0 {cwire}" "cw5 upb 0 {cwire}" \
+        "cw6 dn 0 {cwire}" "cw7 dnb 0 {cwire}" "cw8 wide 0 {cwire}" "cw9 vbn 0 {cwire}" "cw10 vbp 0 {cwire}" \
+        "cw11 vmid 0 {cwire}" \
+        [format ".tran %g %g 0 %g" $tmax $tstop $tmax] \
+        ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "run" \
+        "wrdata $data v(ref) v(fb) v(up) v(dn) v(wide) i(vout)" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The divider behind its out_buffer, M = M_DIV, on two antiphase sines at F_DIV (the ring's outputs),
+# vbn from a bias_cgm; the counter starts in state M_DIV (.ic, as benches/unit/divider.sp).
+proc ::avrin::mblocks::deck_div {corner data rshunt} {
+    variable root
+    variable F_DIV
+    variable M_DIV
+    variable R_RING
+    variable DIV_DROP
+    variable DIV_AMP
+    variable C_FB
+    variable DIV_T0
+    variable DIV_SPAN
+    variable DIV_STEPS
+    set vdd [dict get $corner vdd]
+    set vcm [expr {$vdd - $DIV_DROP}]
+    set tstop [expr {$DIV_T0 + $DIV_SPAN * 2 * $M_DIV / $F_DIV}]
+    set tmax [expr {1.0 / ($DIV_STEPS * $F_DIV)}]
+    set lines [head $corner "out_buffer and divider, M = $M_DIV, [expr {$F_DIV / 1e9}] GHz" $rshunt \
+        [list ".include $root/spice/divider.spice"]]
+    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vdd 0 bias_cgm" \
+        [format "vsp sp 0 sin(%.6g %.6g %.6g 0 0 90)" $vcm $DIV_AMP $F_DIV] \
+        [format "vsn sn 0 sin(%.6g %.6g %.6g 0 0 270)" $vcm $DIV_AMP $F_DIV] \
+        "rp sp inp {$R_RING*rscale}" "rn sn inn {$R_RING*rscale}" \
+        "xbd inp inn clk vbn vdd 0 out_buffer"
+    foreach name {m0 m1 m2 m3} bit [::avrin::fixture::code_bits $M_DIV 4] { lappend lines [::avrin::fixture::tie $name $bit vdd] }
+    set c [::avrin::fixture::code_bits $M_DIV 4]
+    set ic {}
+    foreach i {0 1 2 3} bit $c {
+        lappend ic "v(xdiv.x2.c$i)=[expr {$bit ? {{vdd}} : 0}]" "v(xdiv.x2.c${i}b)=[expr {$bit ? 0 : {{vdd}}}]"
+    }
+    lappend lines "xdiv clk m0 m1 m2 m3 out vdd 0 divider" "cfb out 0 {$C_FB*cscale}" \
+        "cw1 inp 0 {cwire}" "cw2 inn 0 {cwire}" "cw3 clk 0 {cwire}" "cw4 out 0 {cwire}" "cw5 vbn 0 {cwire}" \
+        "cw6 vbp 0 {cwire}" "cw7 vmid 0 {cwire}" \
+        "* the counter's start state (the operating point cannot settle its flip-flops alone)" \
+        ".ic [join $ic { }]" \
+        [format ".tran %g %g 0 %g" $tmax $tstop $tmax] \
+        ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "run" \
+        "wrdata $data v(clk) v(xdiv.q2) v(out)" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The loop filter: copy XA with hold low and a 1 A AC current into in (its transimpedance is v(va));
+# copy XH with hold high, vmid at VMID and both in and vctrl held V_HOLD above it by sources (the current
+# of vctrl's source, less R4's, through the switch).
+proc ::avrin::mblocks::deck_filter {corner vmid data rshunt} {
+    variable AC_F0
+    variable AC_F1
+    variable V_HOLD
+    set lines [head $corner "loop filter: AC transimpedance, hold switch" $rshunt]
+    lappend lines "vsup vdd 0 {vdd}" [format "vm vm 0 %.6g" $vmid] \
+        "xa ia va 0 vm vdd 0 loop_filter" "ia vdd ia dc 0 ac 1" "rdc ia vm 1e12" \
+        "xh ih vh vdd vm vdd 0 loop_filter" \
+        [format "vhv vh 0 %.6g" [expr {$vmid + $V_HOLD}]] [format "vhi ih 0 %.6g" [expr {$vmid + $V_HOLD}]] \
+        ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "op" \
+        "let i_hold = -i(vhv)" "echo \"i_hold_a = \$&i_hold\"" \
+        [format "ac dec 10 %g %g" $AC_F0 $AC_F1] \
+        "let zr = real(v(va))" "let zi = imag(v(va))" "wrdata $data zr zi" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# ---- the runs, each a job (run in a child tclsh by the pool below; each returns a dict) ------------
+
+# Run the deck that MAKE (a command prefix, called with the data file and the shunt) writes as
+# DIR/NAME.sp, and return its waveforms (read_wrdata; a transient's through rising_rows) and its printed
+# figures.
+proc ::avrin::mblocks::simulate {corner name make} {
+    set dir [dict get $corner dir]
+    set data [file join $dir $name.txt]
+    file delete -force $data
+    set figures [::avrin::fixture::run_shunted $dir $name [list apply {{make data rshunt} { {*}$make $data $rshunt }} $make $data]]
+    if {![file readable $data]} { error "$name wrote no waveforms ($data)" }
+    set w [::avrin::meas::read_wrdata $data]
+    # a transient's rows whose time does not rise (a breakpoint's) left out
+    if {[dict exists $w time]} { set w [::avrin::meas::rising_rows $w] }
+    return [list $w $figures]
+}
+
+# The oscillator's settings at CORNER (benches/lib/vco_ramp.tcl).
+proc ::avrin::mblocks::osc_cfg {corner} {
+    variable root
+    return [::avrin::vcoramp::settings $root [dict get $corner dir] $corner]
+}
+
+# A probe of band CODE: {f_lo f_hi}, the mean frequency over PROBE_HOLD at v_lo from the ring's start
+# and over PROBE_HOLD at v_hi after a fast step (not settled: for planning only).
+proc ::avrin::mblocks::job_probe {corner code} {
+    variable PROBE_HOLD
+    set cfg [osc_cfg $corner]
+    set p [dict create tmax [dict get $cfg T_CAP] lo0 0.4e-9]
+    dict set p lo1 [expr {0.4e-9 + $PROBE_HOLD}]
+    dict set p up1 [expr {[dict get $p lo1] + 0.2e-9}]
+    dict set p hi0 [expr {[dict get $p up1] + 0.2e-9}]
+    dict set p hi1 [expr {[dict get $p hi0] + $PROBE_HOLD}]
+    dict set p dn1 [expr {[dict get $p hi1] + 0.1e-9}]
+    dict set p end [dict get $p dn1]
+    set w [::avrin::vcoramp::simulate $cfg $code $p [format "m_probe_b%02d" $code] "probe: v_lo, then v_hi (planning)"]
+    set e [::avrin::vcoramp::ring_edges $w]
+    set out [dict create]
+    foreach {key t0 t1} {f_lo lo0 lo1 f_hi hi0 hi1} {
+        if {[catch {::avrin::meas::hold_hz $e [dict get $p $t0] [dict get $p $t1] 2 1.0} f]} { error "probe of band $code, $key: $f" }
+        dict set out $key $f
+    }
+    return $out
+}
+
+# One band's tuning curve and capacitance: the oscillator bench's hold and ramp (no supply steps) on the
+# plan from FLO FHI FTOP, recording i(vctl). Returns dict band (run_band's band dict), rows (osc_rows),
+# checks (run_band's, with steps_per_period at the band's top and the runs made). A hold with too few
+# periods (the band lower than planned) is run again planned 1.5 times lower; a band whose top got under
+# STEP_REPLAN x STEPS time steps a period is run again planned for its top.
+proc ::avrin::mblocks::job_osc {corner code flo fhi ftop} {
+    variable STEP_REPLAN
+    set cfg [osc_cfg $corner]
+    set name [format "m_osc_b%02d" $code]
+    set tries 0
+    while {1} {
+        incr tries
+        if {$tries > 3} { error "band $code: no plan served in 3 runs" }
+        set p [::avrin::vcoramp::plan $cfg $flo $fhi $fhi $ftop 0]
+        if {[catch {::avrin::vcoramp::run_band $cfg $code $p $name "hold and ramp, recording the control current" {i(vctl)}} r]} {
+            if {[regexp {whole periods in .*, fewer than} $r]} {
+                set flo [expr {$flo / 1.5}]; set fhi [expr {$fhi / 1.5}]
+                continue
+            }
+            error $r
+        }
+        set b [dict get $r band]
+        set top [expr {max([dict get $b f_lo], [dict get $b f_hi])}]
+        set steps [expr {1.0 / ([dict get $p tmax] * $top)}]
+        if {$steps < $STEP_REPLAN * [dict get $cfg STEPS]} {
+            set ftop [expr {1.05 * $top}]
+            continue
+        }
+        break
+    }
+    lassign [osc_measure $p [dict get $r waves] [dict get $r edges]] fcurve ccurve
+    set checks [dict get $r checks]
+    dict set checks steps_per_period $steps
+    dict set checks runs $tries
+    return [dict create band $b rows [osc_rows $b $fcurve $ccurve] checks $checks]
+}
+
+# The supply steps alone in band CODE at mid control: f_mid_vlo, f_mid_vhi (vdd -1 %, +1 %), f_mid (their
+# mean) and pushing_pct, (f_mid_vhi - f_mid_vlo) / f_mid / (2 PUSH): df/f over dvdd/vdd.
+proc ::avrin::mblocks::job_steps {corner code fmid ftop} {
+    set cfg [osc_cfg $corner]
+    set p [::avrin::vcoramp::plan_steps $cfg $fmid $ftop]
+    set r [::avrin::vcoramp::run_band $cfg $code $p [format "m_steps_b%02d" $code] "mid control, vdd -1 % then +1 %"]
+    set b [dict get $r band]
+    return [dict create f_mid_vlo [dict get $b f_mid_vlo] f_mid_vhi [dict get $b f_mid_vhi] f_mid [dict get $b f_mid] \
+        pushing_pct [expr {([dict get $b f_mid_vhi] - [dict get $b f_mid_vlo]) / [dict get $b f_mid] / (2 * [dict get $cfg PUSH])}] \
+        checks [dict get $r checks]]
+}
+
+proc ::avrin::mblocks::job_vmid {corner} {
+    return [dict create vmid [::avrin::fixture::bias_vmid $corner]]
+}
+
+proc ::avrin::mblocks::job_pump {corner} {
+    set vdd [dict get $corner vdd]
+    set cfg [osc_cfg $corner]
+    lassign [simulate $corner m_pump_dc [list ::avrin::mblocks::deck_pump $corner]] w
+    set v_lo [dict get $cfg V_END]
+    set out [dict create]
+    foreach m [ratios_m] { dict set out $m [pump_rows $w $v_lo [expr {$vdd - $v_lo}] _$m] }
+    return [dict create rows $out]
+}
+
+# The aligned cycles: t_pfd_dly, t_pfd_rst, t_pfd_rst_dn from the last cycle, and q_rst, the charge into
+# out over that cycle's whole period (from a quarter period before its edge).
+proc ::avrin::mblocks::job_pfd {corner vmid} {
+    variable FREF
+    variable PFD_CYCLES
+    variable PFD_TMAX
+    set vdd [dict get $corner vdd]
+    set tref [expr {1.0 / $FREF}]
+    set edges {}
+    for {set k 0} {$k < $PFD_CYCLES} {incr k} { lappend edges [expr {1e-9 + $k * $tref}] }
+    set t0 [expr {[lindex $edges end] - $tref / 4}]
+    set t1 [expr {$t0 + $tref}]
+    lassign [simulate $corner m_pfd [list ::avrin::mblocks::deck_pfd $corner $edges $edges [expr {$tref / 2}] $vmid $t1 $PFD_TMAX]] w
+    set t [dict get $w time]
+    set h [expr {$vdd / 2}]
+    set tim [pfd_timing [::avrin::meas::edges $t [dict get $w v(ref)] $h rise] \
+        [::avrin::meas::edges $t [dict get $w v(up)] $h rise] [::avrin::meas::edges $t [dict get $w v(up)] $h fall] \
+        [::avrin::meas::edges $t [dict get $w v(dn)] $h rise] [::avrin::meas::edges $t [dict get $w v(dn)] $h fall] $t0 $t1]
+    dict set tim q_rst [integral $t [dict get $w i(vout)] $t0 [expr {min($t1, [lindex $t end])}]]
+    return $tim
+}
+
+# Ref leading fb by OFFSETS, one a cycle of the longest offset and WIDE_GAP, after an aligned cycle that
+# clears the PFD's state from the operating point (not judged) and with one cycle more (whose ref edge
+# ends the last): the {width set} pairs of OFFSETS.
+proc ::avrin::mblocks::job_wide {corner vmid name offsets} {
+    variable WIDE_GAP
+    variable WIDE_SAMPLE
+    variable WIDE_TMAX
+    set vdd [dict get $corner vdd]
+    set period [expr {[tcl::mathfunc::max {*}$offsets] + $WIDE_GAP}]
+    set ref {}; set fb {}
+    set k 0
+    foreach off [concat 0 $offsets 0] {
+        set t [expr {0.5e-9 + $k * $period}]
+        lappend ref $t; lappend fb [expr {$t + $off}]
+        incr k
+    }
+    set tstop [expr {[lindex $ref end] + $period / 2}]
+    lassign [simulate $corner $name [list ::avrin::mblocks::deck_pfd $corner $ref $fb [expr {$period / 4}] $vmid $tstop $WIDE_TMAX]] w
+    set t [dict get $w time]
+    set h [expr {$vdd / 2}]
+    set cycles [wide_cycles [::avrin::meas::edges $t [dict get $w v(ref)] $h rise] \
+        [::avrin::meas::edges $t [dict get $w v(up)] $h rise] [::avrin::meas::edges $t [dict get $w v(up)] $h fall] \
+        $t [dict get $w v(wide)] $h $WIDE_SAMPLE]
+    if {[llength $cycles] != [llength $offsets] + 1} { error "$name: [llength $cycles] cycles measured, [expr {[llength $offsets] + 1}] run" }
+    return [dict create cycles [lrange $cycles 1 end] offsets $offsets]
+}
+
+proc ::avrin::mblocks::job_div {corner} {
+    variable DIV_T0
+    set vdd [dict get $corner vdd]
+    lassign [simulate $corner m_div [list ::avrin::mblocks::deck_div $corner]] w
+    set t [dict get $w time]
+    set h [expr {$vdd / 2}]
+    lassign [div_delay [::avrin::meas::edges $t [dict get $w v(clk)] $h rise] \
+        [::avrin::meas::edges $t [dict get $w v(xdiv.q2)] $h rise] [::avrin::meas::edges $t [dict get $w v(out)] $h rise] $DIV_T0] d spread
+    return [dict create t_div $d t_div_spread $spread]
+}
+
+# The filter as built (the netlist's values) and its check: the AC run's transimpedance within AC_TOL of
+# the values', or an error; r_hold from the operating point with hold high.
+proc ::avrin::mblocks::job_filter {corner vmid rscale cscale} {
+    variable AC_TOL
+    variable V_HOLD
+    set vals [filter_values [dict get $corner netlist] $rscale $cscale]
+    lassign [simulate $corner m_filter [list ::avrin::mblocks::deck_filter $corner $vmid]] w fig
+    if {![dict exists $fig i_hold_a]} { error "the filter run printed no i_hold_a" }
+    foreach k {frequency zr zi} { if {![dict exists $w $k]} { error "the filter run wrote no column $k" } }
+    set rows {}
+    foreach f [dict get $w frequency] a [dict get $w zr] b [dict get $w zi] { lappend rows [list $f $a $b] }
+    set err [ac_error $vals $rows]
+    if {$err > $AC_TOL} {
+        error [format "the loop filter's AC run differs from its parsed values by %.2f %% (at most %.0f %%): the values read from the netlist are not the circuit's" [expr {100 * $err}] [expr {100 * $AC_TOL}]]
+    }
+    # the current through the switch: the source's, less R4's (vctrl to vmid, in parallel with it)
+    set i [expr {[dict get $fig i_hold_a] - $V_HOLD / [dict get $vals r4]}]
+    if {!($i > 0)} { error "the hold switch carries no current from vctrl to vmid ($i A)" }
+    return [dict create values $vals ac_error $err r_hold [expr {$V_HOLD / $i}]]
+}
+
+# ---- the pool: jobs in child tclsh processes, SLOTS at a time --------------------------------------
+# A job is a script evaluated in a child (`tclsh model_blocks.tcl job RESULT ROOT SCRIPT`), which sources
+# the benches' libraries, runs it (its ngspice runs one at a time) and writes its result to RESULT. The
+# parent waits on the children's pipes; what a child prints (its ngspice runs' complaints) is kept for
+# its error. CPU time: each child is reaped by the parent, so its own and its ngspice runs' CPU count in
+# the parent's children's time (::avrin::ng::cpu_s).
+namespace eval ::avrin::mblocks {
+    variable self [file normalize [info script]]
+    variable running [dict create]
+    variable results [dict create]
+    variable failures {}
+    variable wake 0
+}
+
+proc ::avrin::mblocks::start_job {name script} {
+    variable self
+    variable root
+    variable running
+    variable dir
+    set result [file join $dir $name.result]
+    file delete -force $result
+    set chan [open |[list tclsh $self job $result $root $script 2>@1] r]
+    fconfigure $chan -blocking 0
+    dict set running $name [dict create chan $chan result $result output ""]
+    fileevent $chan readable [list ::avrin::mblocks::job_event $name]
+}
+
+proc ::avrin::mblocks::job_event {name} {
+    variable running
+    variable failures
+    variable wake
+    # any error here is the job's failure (an error in an event handler would leave the pool waiting)
+    if {[catch {job_read $name} message]} {
+        catch {close [dict get $running $name chan]}
+        lappend failures "$name: $message"
+        dict unset running $name
+        set wake 1
+    }
+}
+
+proc ::avrin::mblocks::job_read {name} {
+    variable running
+    variable results
+    variable failures
+    variable wake
+    set job [dict get $running $name]
+    set chan [dict get $job chan]
+    dict append job output [read $chan]
+    dict set running $name $job
+    if {![eof $chan]} return
+    fconfigure $chan -blocking 1
+    set failed [catch {close $chan} message]
+    set output [string trim [dict get $job output]]
+    set result [dict get $job result]
+    if {!$failed && [file readable $result]} {
+        set fh [open $result]; dict set results $name [read $fh]; close $fh
+    } else {
+        lappend failures "$name: [expr {$output ne {} ? $output : $message}]"
+    }
+    dict unset running $name
+    set wake 1
+}
+
+# Run jobs until NEXT (a command prefix returning {name script} for a job that can start now, or "" for
+# none) has nothing more and none is running. A failed job: the others running are waited for, then an
+# error naming every failure.
+proc ::avrin::mblocks::pool {next} {
+    variable SLOTS
+    variable running
+    variable failures
+    while {1} {
+        while {[llength $failures] == 0 && [dict size $running] < $SLOTS} {
+            if {[catch {{*}$next} job]} {
+                lappend failures "the plan of the runs: $job"
+                break
+            }
+            if {$job eq ""} break
+            start_job {*}$job
+        }
+        if {[dict size $running] == 0} break
+        vwait ::avrin::mblocks::wake
+    }
+    if {[llength $failures]} { error "model block runs failed:\n[join $failures \n]" }
+}
+
+# ---- the plan of the block runs --------------------------------------------------------------------
+# The state: started (names), results (name -> dict), and one stream of oscillator runs each way.
+
+proc ::avrin::mblocks::result {name} {
+    variable results
+    return [dict get $results $name]
+}
+proc ::avrin::mblocks::have {name} {
+    variable results
+    return [dict exists $results $name]
+}
+
+# The next job of the oscillator stream DIRECTION (down or up), or "".
+proc ::avrin::mblocks::stream_next {direction} {
+    variable streams
+    variable started
+    variable corner
+    variable PROBE_MARGIN
+    variable PROBE_SKIP
+    variable F_UP
+    variable F_DOWN
+    set s [dict get $streams $direction]
+    set code [dict get $s code]
+    if {$code eq "" || [dict get $s busy] ne ""} {
+        # ended, or waiting for its job
+        if {$code eq "" || ![have [dict get $s busy]]} { return "" }
+        # its job is done: the band (or its probe) decides what follows
+        set done [dict get $s busy]
+        set r [result $done]
+        dict set s busy ""
+        if {[string match m_probe_* $done]} {
+            set lo [dict get $r f_lo]; set hi [dict get $r f_hi]
+            set fmin [expr {min($lo, $hi)}]; set fmax [expr {max($lo, $hi)}]
+            if {[holds_any $fmin $fmax $PROBE_SKIP]} {
+                # run this band, planned from its probe
+                dict set s plan [list [expr {(1 - $PROBE_MARGIN) * $lo}] [expr {(1 - $PROBE_MARGIN) * $hi}] [expr {(1 + $PROBE_MARGIN) * $fmax}]]
+                dict set streams $direction $s
+                return [stream_next $direction]
+            }
+            # the probed band holds no target: go on from it (or end)
+            set b [dict create f_lo $lo f_hi $hi]
+        } else {
+            set b [dict get $r band]
+        }
+        set fmin [expr {min([dict get $b f_lo], [dict get $b f_hi])}]
+        set fmax [expr {max([dict get $b f_lo], [dict get $b f_hi])}]
+        set code [next_band $direction $code $fmin $fmax]
+        dict set s code $code
+        dict set s probe 0
+        if {$code ne ""} {
+            dict set s plan [expr {$direction eq "up"
+                ? [list [dict get $b f_lo] [dict get $b f_hi] [expr {$F_UP * $fmax}]]
+                : [list [expr {[dict get $b f_lo] / $F_DOWN}] [expr {[dict get $b f_hi] / $F_DOWN}] $fmax]}]
+        }
+        dict set streams $direction $s
+        if {$code eq ""} { return "" }
+    }
+    # the stream's next job: its band's probe, or its band
+    if {[dict get $s probe]} {
+        set name [format "m_probe_b%02d" $code]
+        set script [list ::avrin::mblocks::job_probe $corner $code]
+        dict set s probe 0
+    } else {
+        set name [format "m_osc_b%02d" $code]
+        set script [list ::avrin::mblocks::job_osc $corner $code {*}[dict get $s plan]]
+        dict set s plan {}
+    }
+    dict set s busy $name
+    dict set streams $direction $s
+    lappend started $name
+    return [list $name $script]
+}
+
+# The next job of the whole plan, or "".
+proc ::avrin::mblocks::next_job {} {
+    variable started
+    variable corner
+    variable streams
+    variable rscale
+    variable cscale
+    variable WIDE_MAX
+    variable WIDE_COARSE
+    variable WIDE_FINE
+    variable FREF
+    variable params
+    # the oscillator streams first: they are most of the time, and the steps wait for them
+    foreach d {down up} {
+        set job [stream_next $d]
+        if {$job ne ""} { return $job }
+    }
+    set vm [expr {[have m_vmid] ? [dict get [result m_vmid] vmid] : ""}]
+    set jobs [list m_vmid [list ::avrin::mblocks::job_vmid $corner] \
+        m_pump [list ::avrin::mblocks::job_pump $corner] \
+        m_div [list ::avrin::mblocks::job_div $corner]]
+    if {$vm ne ""} {
+        set coarse {}
+        for {set o 0.0} {$o <= $WIDE_MAX + 1e-15} {set o [expr {$o + $WIDE_COARSE}]} { lappend coarse $o }
+        lappend jobs m_pfd [list ::avrin::mblocks::job_pfd $corner $vm] \
+            m_filter [list ::avrin::mblocks::job_filter $corner $vm $rscale $cscale] \
+            m_wide_coarse [list ::avrin::mblocks::job_wide $corner $vm m_wide_coarse $coarse]
+    }
+    if {[have m_wide_coarse]} {
+        # the fine run over the coarse offsets either side of the first that set wide
+        set r [result m_wide_coarse]
+        set lo ""; set hi ""
+        foreach o [dict get $r offsets] c [dict get $r cycles] {
+            if {[lindex $c 1]} { if {$hi eq ""} { set hi $o } } elseif {$hi eq ""} { set lo $o }
+        }
+        if {$lo eq "" || $hi eq ""} { error "the wide flag's coarse run did not bracket its threshold (offsets [dict get $r offsets], cycles [dict get $r cycles])" }
+        set fine {}
+        for {set o $lo} {$o <= $hi + 1e-15} {set o [expr {$o + $WIDE_FINE}]} { lappend fine $o }
+        lappend jobs m_wide_fine [list ::avrin::mblocks::job_wide $corner $vm m_wide_fine $fine]
+    }
+    foreach {name script} $jobs {
+        if {$name ni $started} { lappend started $name; return [list $name $script] }
+    }
+    # the supply steps: in the band that the search picks at N = 16, once every band is measured
+    if {"m_steps" ni $started && $vm ne "" && [dict get $streams down code] eq "" && [dict get $streams up code] eq ""
+            && [dict get $streams down busy] eq "" && [dict get $streams up busy] eq ""} {
+        set pick [search_band [curves] $vm [expr {16 * $FREF}] $params]
+        set band [dict get $pick band]
+        set rows [dict get [curves] $band]
+        set fs {}
+        foreach r $rows { lappend fs [lindex $r 1] }
+        set vdd [dict get $corner vdd]
+        set fmid [curve_f $rows [expr {$vdd / 2.0}]]
+        lappend started m_steps
+        variable search $pick
+        return [list m_steps [list ::avrin::mblocks::job_steps $corner $band [expr {0.97 * $fmid}] [expr {1.05 * [tcl::mathfunc::max {*}$fs]}]]]
+    }
+    return ""
+}
+
+# The measured bands' rows: a dict band -> rows.
+proc ::avrin::mblocks::curves {} {
+    variable results
+    set out [dict create]
+    foreach name [lsort [dict keys $results m_osc_b*]] {
+        set r [dict get $results $name]
+        dict set out [dict get $r band band] [dict get $r rows]
+    }
+    return $out
+}
+
+# ---- everything: the runs, then the folder ------------------------------------------------------
+# measure_all ROOT CORNER FOLDER -> the blocks.txt dict; FOLDER gets the three files. CORNER: the dict
+# of ::avrin::ng::env; the runs' files go to its dir. The logic's numbers: ROOT/rtl/avrin_params.svh.
+proc ::avrin::mblocks::measure_all {root_ corner_ folder} {
+    variable root $root_
+    variable corner $corner_
+    variable dir [dict get $corner_ dir]
+    variable rscale
+    variable cscale
+    variable streams
+    variable started {}
+    variable results [dict create]
+    variable failures {}
+    variable params [::avrin::fixture::read_params [file join $root_ rtl avrin_params.svh]]
+    variable PROBE_BANDS
+    variable FREF
+    foreach {v name} {rscale SIGNOFF_RSCALE cscale SIGNOFF_CSCALE} {
+        if {![info exists ::env($name)]} { error "$name is not set: run this bench through the sign-off" }
+        set $v [num $::env($name) $name]
+    }
+    file mkdir $dir
+    lassign $PROBE_BANDS bd bu
+    set streams [dict create down [dict create code $bd probe 1 busy "" plan {}] up [dict create code $bu probe 1 busy "" plan {}]]
+    pool ::avrin::mblocks::next_job
+    foreach name {m_vmid m_pump m_pfd m_wide_fine m_div m_filter m_steps} {
+        if {![have $name]} { error "the block run $name was not made" }
+    }
+    set cfg [osc_cfg $corner]
+    set vdd [dict get $corner vdd]
+    set curves [curves]
+    set vmid [dict get [result m_vmid] vmid]
+    variable search
+    set pfd [result m_pfd]
+    set wide [wide_threshold [concat [dict get [result m_wide_coarse] cycles] [dict get [result m_wide_fine] cycles]]]
+    set filt [result m_filter]
+    set steps [result m_steps]
+    set blocks [dict create corner [dict get $corner corner] vdd $vdd vmid $vmid \
+        v_lo [dict get $cfg V_END] v_hi [expr {$vdd - [dict get $cfg V_END]}] \
+        t_pfd_dly [dict get $pfd t_pfd_dly] t_pfd_rst [dict get $pfd t_pfd_rst] t_wide [lindex $wide 0] \
+        q_rst [dict get $pfd q_rst] t_div [dict get [result m_div] t_div]]
+    dict for {k v} [dict get $filt values] { if {$k ne "r4"} { dict set blocks $k $v } }
+    dict set blocks r_hold [dict get $filt r_hold]
+    dict set blocks pushing_pct [dict get $steps pushing_pct]
+    dict set blocks push_band [dict get $search band]
+    # more keys (readers ignore those they do not need)
+    dict set blocks search_band [dict get $search band]
+    dict set blocks search_count [dict get $search count]
+    dict set blocks search_window [dict get $params SEARCH_WINDOW]
+    dict set blocks rscale $rscale
+    dict set blocks cscale $cscale
+    dict set blocks r4 [dict get $filt values r4]
+    dict set blocks t_pfd_rst_dn [dict get $pfd t_pfd_rst_dn]
+    dict set blocks t_wide_below [lindex $wide 1]
+    dict set blocks t_wide_above [lindex $wide 2]
+    dict set blocks filter_ac_error [dict get $filt ac_error]
+    dict set blocks f_push_mid [dict get $steps f_mid]
+    set comments [list "Model parameters measured at [dict get $corner corner] by the model bench's block runs (benches/lib/model_blocks.tcl;" \
+        "transistors, the schematic with its wire loads). SI units. Keys after push_band are extra:" \
+        "  search_band: the band that the logic's search picks at N = 16, vctrl at vmid (fixture.tcl's band_choice" \
+        "  on osc_curves.csv, counts over search_window reference cycles); search_count its count" \
+        "  r4: the filter's bleed, vctrl to vmid; t_pfd_rst_dn: dn's width; t_wide_below/above: the longest" \
+        "  up pulse that did not set wide and the shortest that did; filter_ac_error: the AC run against the" \
+        "  values; f_push_mid: the push band at mid control, nominal vdd (the steps' mean)" \
+        "search counts (code count ...): [dict get $search tried]; candidates k_lo [dict get $search k_lo], k_hi [dict get $search k_hi]"]
+    write_params $folder $blocks $curves [dict get [result m_pump] rows] $comments
+    # the runs' checks, beside the folder
+    set fh [open [file join $folder checks.txt] w]
+    puts $fh "# checks of the block runs (not read by the model)"
+    foreach name [lsort [dict keys $results m_osc_b*]] { puts $fh "$name [dict get [result $name] checks]" }
+    puts $fh "m_steps [dict get $steps checks]"
+    puts $fh "m_div t_div_spread [dict get [result m_div] t_div_spread]"
+    foreach name [lsort [dict keys $results m_probe_b*]] { puts $fh "$name [result $name]" }
+    close $fh
+    # CPU seconds by kind of run: the oscillator's curves (probes and bands), the rest
+    variable cpu [dict create]
+    dict for {name r} $results {
+        set kind [expr {[regexp {^m_(osc|probe)_} $name] ? "curves" : [string range $name 2 end]}]
+        set before [expr {[dict exists $cpu $kind] ? [dict get $cpu $kind] : 0.0}]
+        dict set cpu $kind [expr {$before + [dict get $r cpu_s]}]
+    }
+    variable runs [dict size $results]
+    return $blocks
+}
+
+# ---- a job in a child process: tclsh model_blocks.tcl job RESULT ROOT SCRIPT ------------------------
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]] && [lindex $::argv 0] eq "job"} {
+    lassign $::argv - result root script
+    set ::avrin::mblocks::root $root
+    foreach lib {ngspice measure fixture vco_ramp} { source [file join $root benches lib $lib.tcl] }
+    set out [eval $script]
+    # the job's CPU time with its ngspice runs
+    dict set out cpu_s [::avrin::ng::cpu_s]
+    set fh [open $result.part w]; puts -nonewline $fh $out; close $fh
+    file rename -force $result.part $result
+    exit 0
+}

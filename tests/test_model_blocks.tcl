@@ -1,0 +1,274 @@
+# Tests of the model bench's block measurements (benches/lib/model_blocks.tcl): each procedure on an input
+# with a known answer, tight enough to catch a factor of 2, a swapped edge or a swapped sign; both orders
+# where a worst or a bound is picked; missing and garbled inputs, which must fail. Then the small-signal
+# model's own selftest (model/small_signal.py --selftest) and a folder written here read back by it.
+# Inputs: tests/cases/model_* (typed for the tests) and signals made here.
+# Run: tclsh tests/test_model_blocks.tcl   (last line: "N passed, N failed"; exit 1 if any failed)
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+foreach lib {ngspice measure fixture vco_ramp model_blocks} { source [file join $root benches lib $lib.tcl] }
+source [file join $here check.tcl]
+set cases [file join $here cases]
+
+proc ok {script} {
+    if {[catch {uplevel #0 $script} r]} { puts "  error: $r"; return 0 }
+    return $r
+}
+proc refused {script {pattern "*"}} {
+    if {![catch {uplevel #0 $script} r]} { puts "  no error, returned '$r'"; return 0 }
+    if {![string match $pattern $r]} { puts "  wrong error: $r"; return 0 }
+    return 1
+}
+proc near {a b tol} {
+    if {abs($a - $b) <= $tol} { return 1 }
+    puts "  $a, expected $b +- $tol"
+    return 0
+}
+proc rel {a b tol} { return [near [expr {$a / $b}] 1.0 $tol] }
+
+if {[catch {
+
+# ---- integral: linear pieces exact, the window's ends interpolated ----
+set t {0 1 2 3}; set v {0 2 2 0}
+check "integral of a trapezoid over its whole span is 4" [ok { near [::avrin::mblocks::integral $t $v 0 3] 4.0 1e-12 }]
+check "integral over 0.5 .. 2.5 (ends interpolated) is 3.5" [ok { near [::avrin::mblocks::integral $t $v 0.5 2.5] 3.5 1e-12 }]
+check "integral of a negative current is negative" [ok { near [::avrin::mblocks::integral $t {0 -2 -2 0} 0 3] -4.0 1e-12 }]
+check "integral: T1 <= T0 refused" [refused { ::avrin::mblocks::integral $t $v 2 1 }]
+check "integral: a window outside the samples refused" [refused { ::avrin::mblocks::integral $t $v 1 4 } "*no sample*"]
+check "integral: a garbled value refused" [refused { ::avrin::mblocks::integral $t {0 2 x 0} 0 3 }]
+check "integral: times that do not rise refused" [refused { ::avrin::mblocks::integral {0 1 1 3} $v 0 3 }]
+
+# ---- the capacitance on vctrl: q / dv a period, the ring's own current averaged out ----
+# vctrl ramps up at S from 0.15 V and down again; the control current is C(v) dv/dt, C falling
+# linearly from 200 fF at 0.15 V by 250 fF/V, plus the ring's current at the ring frequency (1 uA
+# peak, whole periods between the edges). Over one period q / dv is C's mean over the period's span
+# of vctrl, which for a linear C is C at the middle.
+set f 3e9; set s 0.02e9
+proc cap_of {v} { return [expr {200e-15 - 250e-15 * ($v - 0.15)}] }
+set times {}; set vc {}; set ic {}
+set tr [expr {0.4 / $s}]
+for {set k 0} {$k <= 40000} {incr k} {
+    set tt [expr {$k * 2 * $tr / 40000}]
+    if {$tt <= $tr} { set v [expr {0.15 + $s * $tt}]; set dv $s } else { set v [expr {0.55 - $s * ($tt - $tr)}]; set dv [expr {-$s}] }
+    lappend times $tt; lappend vc $v
+    lappend ic [expr {[cap_of $v] * $dv + 1e-6 * sin(2 * acos(-1) * $f * $tt)}]
+}
+set edges {}
+for {set k 0} {$k / $f <= 2 * $tr} {incr k} { lappend edges [expr {$k / $f}] }
+set pts [::avrin::meas::period_points $edges $times $vc]
+set qs [::avrin::mblocks::period_charge $edges $times $vc $ic]
+set worst 0.0; set nup 0; set ndn 0
+foreach p $pts q $qs {
+    lassign $p tm fq c
+    lassign $q qq dv
+    # (the period across the turn, partly up and partly down, is no period of either pass)
+    if {abs($tm - $tr) < 1.0 / $f} continue
+    if {$dv > 0} { incr nup } else { incr ndn }
+    set e [expr {abs($qq / $dv / [cap_of $c] - 1)}]
+    if {$e > $worst} { set worst $e; set at $tm }
+}
+check "period_charge: q / dv is C at the period's middle within 1e-3, up and down ($nup, $ndn periods)" [expr {$worst < 1e-3 && $nup > 50 && $ndn > 50}]
+if {$worst >= 1e-3} { puts "  worst $worst at $at" }
+set cp [::avrin::mblocks::cap_points [lrange $pts 10 12] [lrange $qs 10 12]]
+check "cap_points: positive on the way up" [ok { expr {[lindex $cp 0 1] > 150e-15 && [lindex $cp 0 1] < 250e-15} }]
+set k [expr {[llength $pts] - 20}]
+set cpd [::avrin::mblocks::cap_points [lrange $pts $k $k] [lrange $qs $k $k]]
+check "cap_points: positive on the way down (the current's sign and dv's cancel)" [ok { expr {[lindex $cpd 0 1] > 150e-15} }]
+check "cap_points: a hold (no change of vctrl) refused" [refused { ::avrin::mblocks::cap_points {{1 3e9 0.15}} {{1e-15 0.0}} } "*not the ramp*"]
+check "cap_points: unequal lists refused" [refused { ::avrin::mblocks::cap_points {{1 3e9 0.15} {2 3e9 0.2}} {{1e-15 0.01}} }]
+check "period_charge: a garbled current refused" [refused { ::avrin::mblocks::period_charge {0 1e-10} {0 1e-10 2e-10} {0.1 0.2 0.3} {1 nan 2} }]
+
+# ---- osc_measure on a whole run: holds and passes from a plan, the capacitance both ways ----
+set cfg [dict create V_END 0.15 vdd 0.7]
+set p [dict create lo0 0.2e-9 lo1 1e-9 up1 5e-9 hi0 5.2e-9 hi1 6e-9 dn1 10e-9 end 10e-9]
+set times {}; set vc {}; set ic {}
+set s [expr {0.4 / 4e-9}]
+for {set k 0} {$k <= 20000} {incr k} {
+    set tt [expr {$k * 10e-9 / 20000}]
+    if {$tt < 1e-9} { set v 0.15; set dv 0 } elseif {$tt < 5e-9} { set v [expr {0.15 + $s * ($tt - 1e-9)}]; set dv $s } \
+        elseif {$tt < 6e-9} { set v 0.55; set dv 0 } else { set v [expr {0.55 - $s * ($tt - 6e-9)}]; set dv [expr {-$s}] }
+    lappend times $tt; lappend vc $v; lappend ic [expr {[cap_of $v] * $dv}]
+}
+set edges {}
+for {set k 0} {$k / $f <= 10e-9} {incr k} { lappend edges [expr {$k / $f}] }
+set w [dict create time $times v(vctrl) $vc i(vctl) $ic]
+lassign [::avrin::mblocks::osc_measure $p $w $edges] fcurve ccurve
+set worst 0.0
+foreach q $ccurve {
+    set e [expr {abs([lindex $q 1] / [cap_of [lindex $q 0]] - 1)}]
+    if {$e > $worst} { set worst $e; set at [lindex $q 0] }
+}
+check "osc_measure: the averaged capacitance is C(v) within 2e-3 at [llength $ccurve] points" [expr {$worst < 2e-3 && [llength $ccurve] > 15}]
+if {$worst >= 2e-3} { puts "  worst $worst at $at V" }
+check "osc_measure: the frequency curve holds the ring's constant 3 GHz" [ok { near [lindex $fcurve 5 1] 3e9 1.0 }]
+set rows [::avrin::mblocks::osc_rows [dict create v_lo 0.15 v_hi 0.55 f_lo 2.9e9 f_hi 3.1e9] $fcurve $ccurve]
+check "osc_rows: from v_lo with f_lo to v_hi with f_hi, ascending" [ok {
+    expr {[lindex $rows 0 0] == 0.15 && [lindex $rows 0 1] == 2.9e9 && [lindex $rows end 0] == 0.55 && [lindex $rows end 1] == 3.1e9
+          && [lindex $rows 0 2] == [lindex $rows 1 2] && [lindex $rows end 2] == [lindex $rows end-1 2]}
+}]
+set neg {}
+foreach q $ccurve { lappend neg [list [lindex $q 0] [expr {-[lindex $q 1]}] 0] }
+check "osc_rows: a negative capacitance (the current's sign) refused" [refused { ::avrin::mblocks::osc_rows [dict create v_lo 0.15 v_hi 0.55 f_lo 2.9e9 f_hi 3.1e9] $fcurve $neg } "*not positive*"]
+check "osc_rows: curves of other controls refused" [refused { ::avrin::mblocks::osc_rows [dict create v_lo 0.15 v_hi 0.55 f_lo 2.9e9 f_hi 3.1e9] $fcurve [lrange $ccurve 1 end] }]
+check "osc_rows: a band without f_hi refused" [refused { ::avrin::mblocks::osc_rows [dict create v_lo 0.15 v_hi 0.55 f_lo 2.9e9] $fcurve $ccurve }]
+
+# ---- which bands: the targets and the streams' ends ----
+check "holds_any: 2.3 .. 2.6 GHz holds 2.5 GHz" [ok { ::avrin::mblocks::holds_any 2.3e9 2.6e9 }]
+check "holds_any: 3.05 .. 3.45 GHz holds none (3.0 and 3.5 GHz outside)" [ok { expr {![::avrin::mblocks::holds_any 3.05e9 3.45e9]} }]
+check "holds_any: with a 3 % margin 2.56 .. 2.9 GHz may hold 2.5 GHz" [ok { ::avrin::mblocks::holds_any 2.56e9 2.9e9 0.03 }]
+check "next_band down: a band reaching 2.6 GHz goes on to the band below" [ok { expr {[::avrin::mblocks::next_band down 5 2.2e9 2.6e9] == 4} }]
+check "next_band down: a band topping at 2.4 GHz ends the stream" [ok { expr {[::avrin::mblocks::next_band down 4 2.0e9 2.4e9] eq ""} }]
+check "next_band down: band 0 ends it" [ok { expr {[::avrin::mblocks::next_band down 0 3.0e9 3.6e9] eq ""} }]
+check "next_band up: a band from 4.4 GHz goes on" [ok { expr {[::avrin::mblocks::next_band up 13 4.4e9 5.4e9] == 14} }]
+check "next_band up: a band from 4.6 GHz ends the stream" [ok { expr {[::avrin::mblocks::next_band up 14 4.6e9 5.9e9] eq ""} }]
+check "next_band up: band 15 ends it" [ok { expr {[::avrin::mblocks::next_band up 15 3.0e9 3.6e9] eq ""} }]
+check "next_band: another direction refused" [refused { ::avrin::mblocks::next_band sideways 5 2e9 3e9 }]
+
+# ---- the logic's search on measured curves, against band_choice on every band ----
+set params [::avrin::fixture::read_params [file join $root rtl avrin_params.svh]]
+set vmid 0.35
+set all [dict create]
+for {set b 0} {$b < 16} {incr b} {
+    # a straight curve a band, 8 % apart at vmid, 1.5 GHz/V
+    set f0 [expr {2.0e9 * pow(1.08, $b)}]
+    dict set all $b [list [list 0.15 [expr {$f0 - 0.3e9}] 1e-13] [list 0.35 $f0 1e-13] [list 0.55 [expr {$f0 + 0.3e9}] 1e-13]]
+}
+set direct [::avrin::fixture::band_choice [list apply {{all vmid code} {
+    ::avrin::fixture::search_count [::avrin::mblocks::curve_f [dict get $all $code] $vmid] 4e9 64 }} $all $vmid] $params]
+set got [::avrin::mblocks::search_band $all $vmid 4e9 $params]
+check "search_band on every band: band_choice's pick ([dict get $direct band])" [expr {[dict get $got band] == [dict get $direct band]}]
+set some [dict create]
+foreach b {5 6 7 8 9 10 11 12} { dict set some $b [dict get $all $b] }
+set got2 [::avrin::mblocks::search_band $some $vmid 4e9 $params]
+check "search_band on bands 5..12 only: the same pick, the codes outside stand in" [expr {[dict get $got2 band] == [dict get $direct band]}]
+set high [dict create]
+foreach b {10 11 12} { dict set high $b [dict get $all $b] }
+check "search_band: a lowest measured band already fast cannot stand in for the codes below" [refused { ::avrin::mblocks::search_band $high $vmid 4e9 $params } "*does not bound*"]
+set low [dict create]
+foreach b {2 3 4 5} { dict set low $b [dict get $all $b] }
+check "search_band: a pick among unmeasured codes refused" [refused { ::avrin::mblocks::search_band $low $vmid 4e9 $params } "*"]
+set gap [dict remove $some 8]
+check "search_band: a code between measured bands, unmeasured, refused" [refused { ::avrin::mblocks::search_band $gap $vmid 4e9 $params } "*between measured bands*"]
+
+# ---- the pump's DC rows ----
+set pw [::avrin::meas::read_wrdata [file join $cases model_pump_dc.txt]]
+set pr [::avrin::mblocks::pump_rows $pw 0.15 0.55]
+check "pump_rows: the ammeters' currents turned positive (up 103.2 uA at 0.15 V)" [ok { rel [lindex $pr 1 1] 103.23e-6 1e-3 }]
+check "pump_rows: dn 86.33 uA at 0.55 V" [ok { rel [lindex $pr 3 2] 86.335e-6 1e-3 }]
+check "pump_rows: a sweep short of the range refused" [refused { ::avrin::mblocks::pump_rows $pw 0.05 0.55 } "*does not cover*"]
+dict set pw i(vad) [lreplace [dict get $pw i(vad)] 2 2 1e-6]
+check "pump_rows: a current of the wrong sign refused" [refused { ::avrin::mblocks::pump_rows $pw 0.15 0.55 } "*not positive*"]
+check "pump_rows: a missing column refused" [refused { ::avrin::mblocks::pump_rows [dict remove $pw i(vau)] 0.15 0.55 } "*no column*"]
+check "pump_rows: the columns of another ratio's copies (suffix _5) refused here" [refused { ::avrin::mblocks::pump_rows $pw 0.15 0.55 _5 } "*no column i(vau_5)*"]
+
+# ---- PFD timing and the wide threshold ----
+set tim [::avrin::mblocks::pfd_timing {1e-9 5e-9} {1.04e-9 5.043e-9} {1.085e-9 5.088e-9} {1.041e-9 5.044e-9} {1.087e-9 5.090e-9} 4.5e-9 8.5e-9]
+check "pfd_timing: delay 43 ps, up 45 ps, dn 46 ps (the second cycle's)" [ok {
+    expr {[near [dict get $tim t_pfd_dly] 43e-12 1e-15] && [near [dict get $tim t_pfd_rst] 45e-12 1e-15] && [near [dict get $tim t_pfd_rst_dn] 46e-12 1e-15]}
+}]
+check "pfd_timing: no up pulse in the window refused" [refused { ::avrin::mblocks::pfd_timing {1e-9 5e-9} {1.04e-9} {1.085e-9} {1.041e-9} {1.087e-9} 4.5e-9 8.5e-9 }]
+set wc {{45e-12 0} {85e-12 0} {125e-12 0} {165e-12 1} {205e-12 1}}
+check "wide_threshold: between 125 and 165 ps: 145 ps" [ok { near [lindex [::avrin::mblocks::wide_threshold $wc] 0] 145e-12 1e-16 }]
+check "wide_threshold: the same in the other order" [ok { near [lindex [::avrin::mblocks::wide_threshold [lreverse $wc]] 0] 145e-12 1e-16 }]
+check "wide_threshold: a coarse and a fine run together: 137 ps" [ok { near [lindex [::avrin::mblocks::wide_threshold [concat $wc {{133e-12 0} {141e-12 1}}]] 0] 137e-12 1e-16 }]
+check "wide_threshold: a set pulse below an unset one refused" [refused { ::avrin::mblocks::wide_threshold {{45e-12 0} {125e-12 1} {165e-12 0}} } "*no single threshold*"]
+check "wide_threshold: none set refused" [refused { ::avrin::mblocks::wide_threshold {{45e-12 0} {85e-12 0}} } "*no pulse set*"]
+check "wide_threshold: all set refused" [refused { ::avrin::mblocks::wide_threshold {{45e-12 1} {85e-12 1}} } "*every pulse*"]
+check "wide_threshold: a garbled cycle refused" [refused { ::avrin::mblocks::wide_threshold {{45e-12 0} {85e-12 maybe}} }]
+# wide_cycles: two cycles, the second's 200 ps pulse sets wide, which is high 20 ps before the third ref edge
+set wt {0 1.5e-9 1.6e-9 2.9e-9 3e-9}; set wv {0 0 0.7 0.7 0.7}
+set cyc [::avrin::mblocks::wide_cycles {0.5e-9 1.5e-9 3e-9} {0.54e-9 1.54e-9} {0.59e-9 1.74e-9} $wt $wv 0.35 20e-12]
+check "wide_cycles: {50 ps, not set} then {200 ps, set}" [ok {
+    expr {[near [lindex $cyc 0 0] 50e-12 1e-16] && [lindex $cyc 0 1] == 0 && [near [lindex $cyc 1 0] 200e-12 1e-16] && [lindex $cyc 1 1] == 1}
+}]
+
+# ---- the divider's delay ----
+set clk {}; set q2 {}; set out {}
+for {set k 0} {$k < 80} {incr k} {
+    set t [expr {$k * 250e-12}]
+    lappend clk $t
+    if {$k % 2 == 0} { lappend q2 [expr {$t + 14e-12}] }
+    if {$k % 16 == 6} { lappend out [expr {$t + 14e-12 + 42e-12}] }
+}
+check "div_delay: 14 ps of the divide-by-2 and 42 ps of the counter: 56 ps" [ok { near [lindex [::avrin::mblocks::div_delay $clk $q2 $out 1e-9] 0] 56e-12 1e-16 }]
+check "div_delay: fewer than 2 divided edges refused" [refused { ::avrin::mblocks::div_delay $clk $q2 $out 15e-9 } "*fewer than 2*"]
+
+# ---- the loop filter: the netlist's values, its transimpedance ----
+check "spice_number: 4.0k, 62p, 100meg, 1.2e-12" [ok {
+    expr {[::avrin::mblocks::spice_number 4.0k] == 4000 && [rel [::avrin::mblocks::spice_number 62p] 62e-12 1e-12]
+          && [::avrin::mblocks::spice_number 100MEG] == 1e8 && [::avrin::mblocks::spice_number 1.2e-12] == 1.2e-12}
+}]
+check "spice_number: 4k0 refused" [refused { ::avrin::mblocks::spice_number 4k0 }]
+set fv [::avrin::mblocks::filter_values [file join $cases model_lf_good.spice] 1.15 0.85]
+check "filter_values: found by their nodes, times rscale 1.15 and cscale 0.85" [ok {
+    expr {[rel [dict get $fv r1] 4600 1e-9] && [rel [dict get $fv c1] 52.7e-12 1e-9] && [rel [dict get $fv c2] 1.02e-12 1e-9]
+          && [rel [dict get $fv r3] 5520 1e-9] && [rel [dict get $fv c3] 170e-15 1e-9] && [rel [dict get $fv r4] 115e6 1e-9]}
+}]
+foreach {name pattern} {model_lf_no_r3 "*0 elements for r3*" model_lf_noscale "*not written*" model_lf_twice "*2 elements for c2*" model_lf_nosubckt "*no subcircuit*"} {
+    check "filter_values: $name refused" [refused [list ::avrin::mblocks::filter_values [file join $cases $name.spice] 1 1] $pattern]
+}
+check "filter_values: a missing netlist refused" [refused { ::avrin::mblocks::filter_values [file join $cases none_such.spice] 1 1 } "*can't be read*"]
+# C1 alone (R1, C2, R3, C3 at nothing): Z = 1 / (j w C1)
+set z [::avrin::mblocks::filter_z [dict create r1 1e-6 c1 62e-12 c2 1e-24 r3 1e-6 c3 1e-24] 1e6]
+check "filter_z: C1 alone is 1 / (j w C1), -j 2567 Ohm at 1 MHz" [ok { expr {[near [lindex $z 0] 0 1e-3] && [rel [lindex $z 1] [expr {-1.0 / (2 * acos(-1) * 1e6 * 62e-12)}] 1e-9]} }]
+# the present filter against its transistor AC run (cells/loop_filter.md: 4644 / 3690 / 949 Ohm at 1 / 10 / 100 MHz, tt)
+set lf [dict create r1 4000 c1 62e-12 c2 1.2e-12 r3 4800 c3 0.2e-12]
+foreach {f zm} {1e6 4644 10e6 3690 100e6 949} {
+    lassign [::avrin::mblocks::filter_z $lf $f] a b
+    check "filter_z: |Z| at [expr {$f / 1e6}] MHz within 1 % of the cell's AC run ($zm Ohm)" [rel [expr {hypot($a, $b)}] $zm 0.01]
+}
+lassign [::avrin::mblocks::filter_z $lf 10e6] a b
+check "ac_error: the values' own transimpedance gives 0" [ok { near [::avrin::mblocks::ac_error $lf [list [list 10e6 $a $b]]] 0 1e-12 }]
+check "ac_error: 2 % off gives 0.02" [ok { near [::avrin::mblocks::ac_error $lf [list [list 10e6 [expr {1.02 * $a}] [expr {1.02 * $b}]]]] 0.02 1e-9 }]
+check "ac_error: no rows refused" [refused { ::avrin::mblocks::ac_error $lf {} }]
+
+# ---- the folder: written, then read by the small-signal model ----
+set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] avrin_test_model_blocks_[pid]]
+file delete -force $tmp
+set blocks [dict create corner tt vdd 0.7 vmid 0.347 v_lo 0.15 v_hi 0.55 t_pfd_dly 43e-12 t_pfd_rst 45e-12 t_wide 145e-12 \
+    q_rst -2.8e-16 t_div 57e-12 r1 4000 c1 62e-12 c2 1.2e-12 r3 4800 c3 0.2e-12 r_hold 985 pushing_pct 0.11 push_band 6 \
+    search_band 6 rscale 1.0 cscale 1.0]
+set curves [dict create]
+foreach {b f0 k} {5 3.5e9 2.0e9 6 4.0e9 2.5e9 7 4.5e9 3.0e9} {
+    set rows {}
+    for {set i 0} {$i <= 20} {incr i} { set v [expr {0.15 + 0.02 * $i}]; lappend rows [list $v [expr {$f0 + $k * ($v - 0.35)}] 1e-13] }
+    dict set curves $b $rows
+}
+# the pump: at M = 8, 110 .. 90 uA up and 108 .. 92 uA dn over 0.1 .. 0.6 V (100 uA at 0.35 V); 8 / M that
+set pump [dict create]
+foreach m {5 6 7 8 9} {
+    set rows {}
+    for {set i 0} {$i <= 10} {incr i} {
+        set v [expr {0.1 + 0.05 * $i}]
+        lappend rows [list $v [expr {(110e-6 - 40e-6 * ($v - 0.1)) * 8.0 / $m}] [expr {(108e-6 - 32e-6 * ($v - 0.1)) * 8.0 / $m}]]
+    }
+    dict set pump $m $rows
+}
+::avrin::mblocks::write_params $tmp $blocks $curves $pump {"written by tests/test_model_blocks.tcl"}
+set fh [open [file join $tmp blocks.txt]]; set text [read $fh]; close $fh
+check "write_params: blocks.txt holds the keys in order, the extra ones after" [regexp {corner = tt\nvdd = 0.7\n.*push_band = 6\nsearch_band = 6} $text]
+set ss [exec python3 [file join $root model small_signal.py] $tmp]
+regexp {bw_mhz = (\S+)} $ss -> bw
+check "the written folder read by small_signal.py: bw_mhz 15.05 MHz (model_params_good's answer)" [ok { near $bw 15.0543 0.001 }]
+check "write_params: a missing key refused" [refused { ::avrin::mblocks::write_params $tmp [dict remove $blocks t_wide] $curves $pump } "*no t_wide*"]
+check "write_params: a value that is not a number refused" [refused { ::avrin::mblocks::write_params $tmp [dict replace $blocks r1 4k] $curves $pump } "*not a finite*"]
+check "write_params: a band's rows out of order refused" [refused { ::avrin::mblocks::write_params $tmp $blocks [dict replace $curves 6 [lreverse [dict get $curves 6]]] $pump } "*ascending*"]
+check "write_params: a pump without M = 8 refused" [refused { ::avrin::mblocks::write_params $tmp $blocks $curves [dict remove $pump 8] } "*M = 8*"]
+check "write_params: pump_dc.csv holds M = 8's rows" [ok {
+    set fh [open [file join $tmp pump_dc.csv]]; set t [read $fh]; close $fh
+    regexp {\n0.3500,1.000000e-04,1.000000e-04\n} $t
+}]
+check "write_params: a capacitance of 0 refused" [refused { ::avrin::mblocks::write_params $tmp $blocks [dict replace $curves 5 {{0.15 3e9 0} {0.55 4e9 1e-13}}] $pump } "*not positive*"]
+file delete -force $tmp
+
+# ---- the small-signal model's own selftest ----
+set st [catch {exec python3 [file join $root model small_signal.py] --selftest} out]
+check "model/small_signal.py --selftest passes" [expr {$st == 0 && [regexp {selftest_failures = 0} $out]}]
+if {$st} { puts $out }
+
+} message]} {
+    check "the tests ran to their end: $message" 0
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
