@@ -46,6 +46,18 @@ file mkdir $missing
 file copy -force [file join $good blocks.txt] [file join $good osc_curves.csv] $missing
 check folder_missing_file [fails { ::avrin::bhv::read_folder $missing }]
 
+# pump_dc_m.csv: the pump at the run's M where the folder has it (M = 5 at twice the current here)
+set pm [broken pump_m pump_dc.csv {apply {{t} {return $t}}}]
+set fh [open [file join $pm pump_dc_m.csv] w]
+puts $fh "m,vout,i_up,i_dn\n5,0.10,2.0e-4,2.0e-4\n5,0.60,2.0e-4,2.0e-4\n8,0.10,1.0e-4,1.0e-4\n8,0.60,1.0e-4,1.0e-4"
+close $fh
+set pmp [::avrin::bhv::read_folder $pm]
+check pump_m_5 [near [lindex [dict get [::avrin::bhv::pump_at $pmp 5] iup] 0] 2.0e-4 1e-12]
+check pump_m_7_falls_back [near [lindex [dict get [::avrin::bhv::pump_at $pmp 7] iup] 4] 1.0110e-4 1e-12]
+check pump_m_deck [string match "*pwl(v(in), 0.1,0.0002,0.6,0.0002,0.7,0)*" [::avrin::bhv::loop_deck $pmp {mode step t0 1e-9 tstop 1e-9 band 0 m 5 thold 1e-9 vpre 0.3 record x.dat}]]
+set fh [open [file join $pm pump_dc_m.csv] w]; puts $fh "m,vout,i_up,i_dn\n4,0.10,2.0e-4,2.0e-4\n4,0.60,2.0e-4,2.0e-4"; close $fh
+check pump_m_bad_ratio [fails { ::avrin::bhv::read_folder $pm }]
+
 # a band left out takes the nearest band's curve times the neighbours' ratio to the power of the distance
 set q $p
 dict unset q curves 15
@@ -137,6 +149,42 @@ check gap_empty [fails { ::avrin::bhv::response_gap {} $mo 300e-12 4e-9 }]
 check gap_garbled [fails { ::avrin::bhv::response_gap {{1e-9 300e-12} {5e-9 abc}} $mo 300e-12 4e-9 }]
 check gap_zero_step [fails { ::avrin::bhv::response_gap $tr $mo 0 4e-9 }]
 check gap_not_rising [fails { ::avrin::bhv::response_gap {{5e-9 1e-12} {1e-9 2e-12}} $mo 300e-12 4e-9 }]
+
+# ---- the deck's tuning curves in ngspice: the band pins select the band's pwl() of f and C ----
+# The loop deck's band, f and C lines alone, at band 11 (1011) and 4 (0100), three control voltages each.
+set deck [::avrin::bhv::loop_deck $p {mode step t0 1e-9 tstop 1e-9 band 0 m 8 thold 1e-9 vpre 0.3 record x.dat}]
+set lines {}; set keep 0
+foreach line [split $deck \n] {
+    if {[regexp {^(bband|bf|bc) } $line]} { set keep 1 } elseif {![string match "+*" $line]} { set keep 0 }
+    if {$keep} { lappend lines $line }
+}
+set ctl {}
+set want {}
+foreach band {11 4} {
+    foreach v {0.2 0.3471 0.5} {
+        foreach i {0 1 2 3} { lappend ctl "alter vb$i dc=[expr {(($band >> $i) & 1) ? 0.7 : 0}]" }
+        lappend ctl "alter vctl dc=$v" "op" "print v(fsel) v(csel)"
+        lappend want [::avrin::bhv::interp [dict get $p curves $band v] [dict get $p curves $band f] $v] \
+            [::avrin::bhv::interp [dict get $p curves $band v] [dict get $p curves $band c] $v]
+    }
+}
+file mkdir [file join $tmp curves]
+set fh [open [file join $tmp curves curves.sp] w]
+puts $fh [join [list "* tuning-curve lines of the loop deck" "vctl vctrl 0 0.3" "vb0 b0 0 0" "vb1 b1 0 0" "vb2 b2 0 0" "vb3 b3 0 0" \
+    {*}$lines ".control" {*}$ctl ".endc" ".end"] \n]
+close $fh
+set got {}
+if {![catch {exec ngspice -b [file join $tmp curves curves.sp] 2>@1} log]} {
+    foreach {- f} [regexp -all -inline {v\(fsel\) = (\S+)} $log] {- c} [regexp -all -inline {v\(csel\) = (\S+)} $log] {
+        lappend got [expr {$f * 1e9}] [expr {$c * 1e-15}]
+    }
+}
+check curves_count [expr {[llength $got] == [llength $want]}]
+set ok [expr {[llength $got] == [llength $want]}]
+foreach g $got w $want { if {$g eq "" || abs($g - $w) > 1e-6 * abs($w)} { set ok 0 } }
+check curves_values $ok
+# the bands differ (a swapped bit order would give another band's numbers)
+check curves_bands_differ [expr {abs([lindex $want 0] - [lindex $want 6]) > 0.5e9}]
 
 # ---- the oscillator's unwrapped phase in ngspice: fb's edges within 0.5 ps of the known ones over 4 us ----
 set osdi [file join $root build model bhv_osc.osdi]

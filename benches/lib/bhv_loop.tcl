@@ -16,7 +16,8 @@
 #              - tedge / 2 (its output edge to vdd/2); reset tcq + 1 ps + trst = t_pfd_rst; wide after
 #              t_wide of up or dn; clr from hold
 #   pump       i(out) = on(en) [ s(up) i_up(out) - s(dn) i_dn(out) + s(up) s(dn) q_x / t_pfd_rst ],
-#              i_up, i_dn: pwl() of pump_dc.csv against out, falling to 0 at the rail beyond the table
+#              i_up, i_dn: pwl() of pump_dc.csv against out (of pump_dc_m.csv at the run's M where the
+#              folder has that file: a pump whose current follows the ratio), falling to 0 at the rail beyond the table
 #              (i_up at vdd, i_dn at 0) where the table stops short of it; s(x) = (1 + tanh((x - vdd/2)
 #              / 20 mV)) / 2; q_x = q_rst - (i_up - i_dn)(vmid) t_pfd_rst: the part of the reset pulse's
 #              charge that the DC currents do not give (switching charge), put in while both are on
@@ -144,11 +145,40 @@ proc ::avrin::bhv::read_folder {pdir} {
         if {$u < 0 || $d < 0} { error "avrin::bhv: pump_dc.csv: a negative current at $v V (both are positive)" }
         lappend vs $v; lappend ups $u; lappend dns $d
     }
-    check_ascending $vs "pump_dc.csv vout"
-    if {[lindex $vs 0] > [dict get $blocks v_lo] + 1e-9 || [lindex $vs end] < [dict get $blocks v_hi] - 1e-9} {
-        error "avrin::bhv: pump_dc.csv covers [lindex $vs 0] .. [lindex $vs end] V, not v_lo .. v_hi"
+    set pumps [dict create 0 [pump_table $vs $ups $dns $blocks pump_dc.csv]]
+    # pump_dc_m.csv (optional): the pump at each counter ratio M, where the pump's current follows it
+    set file_m [file join $pdir pump_dc_m.csv]
+    if {[file exists $file_m]} {
+        set rows [dict create]
+        foreach row [read_csv $file_m {m vout i_up i_dn}] {
+            lassign $row m v u d
+            if {$m != round($m) || $m < 5 || $m > 9} { error "avrin::bhv: pump_dc_m.csv: M = $m is not 5..9" }
+            if {$u < 0 || $d < 0} { error "avrin::bhv: pump_dc_m.csv: a negative current at M = $m, $v V (both are positive)" }
+            dict lappend rows [expr {int(round($m))}] [list $v $u $d]
+        }
+        dict for {m rs} $rows {
+            set vs {}; set ups {}; set dns {}
+            foreach r $rs { lassign $r v u d; lappend vs $v; lappend ups $u; lappend dns $d }
+            dict set pumps $m [pump_table $vs $ups $dns $blocks "pump_dc_m.csv M = $m"]
+        }
     }
-    return [dict create blocks $blocks curves $out pump [dict create v $vs iup $ups idn $dns]]
+    return [dict create blocks $blocks curves $out pump [dict get $pumps 0] pumps $pumps]
+}
+
+# One pump table {v iup idn}, its vout ascending and covering v_lo .. v_hi, or an error naming WHAT.
+proc ::avrin::bhv::pump_table {vs ups dns blocks what} {
+    if {[llength $vs] < 2} { error "avrin::bhv: $what has fewer than 2 rows" }
+    check_ascending $vs "$what vout"
+    if {[lindex $vs 0] > [dict get $blocks v_lo] + 1e-9 || [lindex $vs end] < [dict get $blocks v_hi] - 1e-9} {
+        error "avrin::bhv: $what covers [lindex $vs 0] .. [lindex $vs end] V, not v_lo .. v_hi"
+    }
+    return [dict create v $vs iup $ups idn $dns]
+}
+
+# The pump at counter ratio M: pump_dc_m.csv's where the folder has it for M, else pump_dc.csv's.
+proc ::avrin::bhv::pump_at {p m} {
+    if {[dict exists $p pumps $m]} { return [dict get $p pumps $m] }
+    return [dict get $p pump]
 }
 
 # Linear interpolation in ascending XS (flat beyond the ends), as ngspice's pwl() gives it.
@@ -224,7 +254,7 @@ proc ::avrin::bhv::loop_deck {p opts} {
     set hv [expr {$vdd / 2}]
     set mode [dict get $opts mode]
     lassign [pfd_timing $blk] tcq trst twide
-    set pump [dict get $p pump]
+    set pump [pump_at $p [dict get $opts m]]
     set pv [dict get $pump v]; set pu [dict get $pump iup]; set pd [dict get $pump idn]
     set vmid [dict get $blk vmid]
     set qx [expr {[dict get $blk q_rst] - ([interp $pv $pu $vmid] - [interp $pv $pd $vmid]) * [dict get $blk t_pfd_rst]}]
