@@ -29,7 +29,9 @@ Only numpy.
 import argparse
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import numpy as np
 
@@ -496,14 +498,28 @@ def selftest(root):
               and abs(t["icp"] / 100e-6 - 1) < 1e-6 and abs(t["bw"] / want[0] - 1) < 1e-6)
     except (ParamError, OSError) as e:
         check(f"good folder reads: {e}", False)
-    for name in sorted(os.listdir(cases)):
-        if not name.startswith("model_params_bad_"):
-            continue
-        try:
-            figures(read_folder(os.path.join(cases, name)))
-            check(f"{name} fails", False)
-        except ParamError as e:
-            check(f"{name} fails ({e})", True)
+    # each bad case: the good folder with the case's files in place of its own, and the files that
+    # missing.txt lists left out
+    with tempfile.TemporaryDirectory() as tmp:
+        for name in sorted(os.listdir(cases)):
+            if not name.startswith("model_params_bad_"):
+                continue
+            folder = os.path.join(tmp, name)
+            shutil.copytree(good, folder)
+            src = os.path.join(cases, name)
+            for fn in os.listdir(src):
+                if fn == "missing.txt":
+                    with open(os.path.join(src, fn)) as fh:
+                        for ln in fh:
+                            if ln.strip() and not ln.startswith("#"):
+                                os.remove(os.path.join(folder, ln.strip()))
+                else:
+                    shutil.copy(os.path.join(src, fn), os.path.join(folder, fn))
+            try:
+                figures(read_folder(folder))
+                check(f"{name} fails", False)
+            except ParamError as e:
+                check(f"{name} fails ({str(e).replace(tmp, '')})", True)
     # the design search on three corners whose one band holds every target, the pump's current the same
     # at every ratio (the gain spread 1.8, the ratios'):
     # its best filter meets every limit, with the typical bandwidth near 8 MHz

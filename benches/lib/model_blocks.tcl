@@ -72,9 +72,11 @@ namespace eval ::avrin::mblocks {
     variable DIV_DROP 0.2
     variable DIV_AMP  0.14
     variable C_FB     1f           ;# the divided output's load: a PFD input and wire, times cscale
-    variable DIV_T0   2.5e-9       ;# divided edges after this are measured: the counter, started in state M,
-                                   ;# gives its first after M - 1 of q2's periods at least (3.5 ns; at tt 3.8 ns)
-    variable DIV_SPAN 1.5          ;# the run lasts this many divided periods after DIV_T0: two edges in it
+    # The counter's state is only a hint to the operating point (.nodeset; an .ic of it made the operating
+    # point's gmin stepping pass singular points at ss_hot, which fails a run: docs/failures/model-divider-op.md);
+    # it starts itself from any state (div_counter.md), its first terminal count within 15 of q2's periods.
+    variable DIV_T0   2.5e-9       ;# divided edges after this are measured (each from its own clock edge)
+    variable DIV_SPAN 17           ;# the run lasts DIV_T0 and this many q2 periods more than M: two edges in it
     variable DIV_STEPS 50          ;# time steps in a clock period (as the oscillator's runs)
     # Filter: the AC run from AC_F0 to AC_F1 (the loop's range: 4 to 20 MHz bandwidth, the third pole
     # near 100 to 170 MHz with the varactors); within AC_TOL of the values' transimpedance.
@@ -725,7 +727,7 @@ proc ::avrin::mblocks::deck_pfd {corner ref fb high vout tstop tmax data rshunt}
 }
 
 # The divider behind its out_buffer, M = M_DIV, on two antiphase sines at F_DIV (the ring's outputs),
-# vbn from a bias_cgm; the counter starts in state M_DIV (.ic, as benches/unit/divider.sp).
+# vbn from a bias_cgm; state M_DIV as the counter's hint (.nodeset).
 proc ::avrin::mblocks::deck_div {corner data rshunt} {
     variable root
     variable F_DIV
@@ -739,7 +741,7 @@ proc ::avrin::mblocks::deck_div {corner data rshunt} {
     variable DIV_STEPS
     set vdd [dict get $corner vdd]
     set vcm [expr {$vdd - $DIV_DROP}]
-    set tstop [expr {$DIV_T0 + $DIV_SPAN * 2 * $M_DIV / $F_DIV}]
+    set tstop [expr {$DIV_T0 + ($DIV_SPAN + $M_DIV) * 2 / $F_DIV}]
     set tmax [expr {1.0 / ($DIV_STEPS * $F_DIV)}]
     set lines [head $corner "out_buffer and divider, M = $M_DIV, [expr {$F_DIV / 1e9}] GHz" $rshunt \
         [list ".include $root/spice/divider.spice"]]
@@ -757,8 +759,8 @@ proc ::avrin::mblocks::deck_div {corner data rshunt} {
     lappend lines "xdiv clk m0 m1 m2 m3 out vdd 0 divider" "cfb out 0 {$C_FB*cscale}" \
         "cw1 inp 0 {cwire}" "cw2 inn 0 {cwire}" "cw3 clk 0 {cwire}" "cw4 out 0 {cwire}" "cw5 vbn 0 {cwire}" \
         "cw6 vbp 0 {cwire}" "cw7 vmid 0 {cwire}" \
-        "* the counter's start state (the operating point cannot settle its flip-flops alone)" \
-        ".ic [join $ic { }]" \
+        "* a start state for the counter's flip-flops, a hint to the operating point" \
+        ".nodeset [join $ic { }]" \
         [format ".tran %g %g 0 %g" $tmax $tstop $tmax] \
         ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "run" \
         "wrdata $data v(clk) v(xdiv.q2) v(out)" ".endc" ".end"
