@@ -323,7 +323,7 @@ close $fh
 # designing, AVRIN_MODEL_PARAMS may name a folder to use instead (never in a sign-off run, which leaves
 # it empty); the bench then says so.
 proc model_params {corner pdir} {
-    global root
+    global root band
     file mkdir $pdir
     if {[info exists ::env(AVRIN_MODEL_PARAMS)] && $::env(AVRIN_MODEL_PARAMS) ne ""} {
         foreach f {blocks.txt osc_curves.csv pump_dc.csv} { file copy -force [file join $::env(AVRIN_MODEL_PARAMS) $f] $pdir }
@@ -338,8 +338,8 @@ proc model_params {corner pdir} {
     set mcorner [dict replace $corner dir [file join [dict get $corner dir] model_blocks]]
     file mkdir [dict get $mcorner dir]
     if {[llength [info procs ::avrin::mblocks::loop_params]]} {
-        # the loop's subset: the band in use, the pump, the PFD, the divider, the filter, vmid
-        ::avrin::mblocks::loop_params $root $mcorner $pdir
+        # the loop's subset: the curve of the band in use, the pump, the PFD, the divider, the filter, vmid
+        ::avrin::mblocks::loop_params $root $mcorner $pdir $band
     } else {
         ::avrin::mblocks::measure_all $root $mcorner $pdir
     }

@@ -10,7 +10,8 @@ source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib bhv_loop.tcl]
 
-proc fails {script} { expr {[catch {uplevel 1 $script}] == 1} }
+# SCRIPT raises an error (whose message matches PATTERN, when given)
+proc fails {script {pattern *}} { expr {[catch {uplevel 1 $script} m] == 1 && [string match $pattern $m]} }
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
 # ---- the folder ----
@@ -34,17 +35,21 @@ proc broken {name file edit} {
     set fh [open [file join $dir $file] w]; puts -nonewline $fh [{*}$edit $text]; close $fh
     return $dir
 }
-check folder_missing_key [fails { ::avrin::bhv::read_folder [broken nokey blocks.txt {regsub -line {^t_div.*$}}] }]
-check folder_garbled_number [fails { ::avrin::bhv::read_folder [broken garbled blocks.txt {string map {"r1 = 4000" "r1 = 4k0"}}] }]
-check folder_twice [fails { ::avrin::bhv::read_folder [broken twice blocks.txt {apply {{t} {return "$t\nvmid = 0.3\n"}}}] }]
-check folder_bad_header [fails { ::avrin::bhv::read_folder [broken header osc_curves.csv {string map {band,vctrl,f_hz,cvar_f band,vctrl,f,cvar_f}}] }]
-check folder_not_ascending [fails { ::avrin::bhv::read_folder [broken order osc_curves.csv {string map {"11,0.1752," "11,0.1400,"}}] }]
-check folder_nan [fails { ::avrin::bhv::read_folder [broken nan pump_dc.csv {string map {1.0110e-04 nan}}] }]
-check folder_pump_short [fails { ::avrin::bhv::read_folder [broken short pump_dc.csv {regsub -line {^0\.550,.*$}}] }]
+# t_wide: only the cold start needs it
+set nowide [::avrin::bhv::read_folder [broken nowide blocks.txt {apply {{t} {regsub -line {^t_wide.*$} $t {}}}}]]
+check folder_no_t_wide_step [expr {![catch {::avrin::bhv::loop_deck $nowide {mode step t0 1e-9 tstop 1e-9 band 0 m 8 thold 1e-9 vpre 0.3 record x.dat}}]}]
+check folder_no_t_wide_cold [fails { ::avrin::bhv::loop_deck $nowide {mode coldstart t0 1e-9 tstop 1e-9 m 8 vvp x.vvp t_rst 1e-8 t_wr 3e-8 record x.dat} }]
+check folder_missing_key [fails { ::avrin::bhv::read_folder [broken nokey blocks.txt {apply {{t} {regsub -line {^t_div.*$} $t {}}}}]} {*has no t_div*}]
+check folder_garbled_number [fails { ::avrin::bhv::read_folder [broken garbled blocks.txt {string map {"r1 = 4000" "r1 = 4k0"}}]} {*r1 is not a finite number*}]
+check folder_twice [fails { ::avrin::bhv::read_folder [broken twice blocks.txt {apply {{t} {return "$t\nvmid = 0.3\n"}}}]} {*vmid is given twice*}]
+check folder_bad_header [fails { ::avrin::bhv::read_folder [broken header osc_curves.csv {string map {band,vctrl,f_hz,cvar_f band,vctrl,f,cvar_f}}]} {*header*}]
+check folder_not_ascending [fails { ::avrin::bhv::read_folder [broken order osc_curves.csv {string map {"11,0.1752," "11,0.1400,"}}]} {*band 11 vctrl is not strictly ascending*}]
+check folder_nan [fails { ::avrin::bhv::read_folder [broken nan pump_dc.csv {string map {1.0110e-04 nan}}]} {*not a finite number*}]
+check folder_pump_short [fails { ::avrin::bhv::read_folder [broken short pump_dc.csv {apply {{t} {regsub -line {^0\.550,.*$} $t {}}}}]} {*covers*}]
 set missing [file join $tmp nofile]
 file mkdir $missing
 file copy -force [file join $good blocks.txt] [file join $good osc_curves.csv] $missing
-check folder_missing_file [fails { ::avrin::bhv::read_folder $missing }]
+check folder_missing_file [fails { ::avrin::bhv::read_folder $missing} {*can't read*pump_dc.csv*}]
 
 # pump_dc_m.csv: the pump at the run's M where the folder has it (M = 5 at twice the current here)
 set pm [broken pump_m pump_dc.csv {apply {{t} {return $t}}}]

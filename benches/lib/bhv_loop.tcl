@@ -34,8 +34,8 @@
 # search only needs it slow or fast, and the loop never settles in it.
 namespace eval ::avrin::bhv {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    # blocks.txt keys the loop needs
-    variable need {corner vdd vmid v_lo v_hi t_pfd_dly t_pfd_rst t_wide q_rst t_div r1 c1 c2 r3 c3 r_hold}
+    # blocks.txt keys the loop needs (t_wide too where the logic reads the wide flag: the cold start)
+    variable need {corner vdd vmid v_lo v_hi t_pfd_dly t_pfd_rst q_rst t_div r1 c1 c2 r3 c3 r_hold}
     variable fref 250e6
     # XSPICE: input bridges 1 ps, output edges 10 ps (bhv_pfd's tedge), gates 1 ps
     variable tedge 10e-12
@@ -80,7 +80,7 @@ proc ::avrin::bhv::read_blocks {file} {
         if {![dict exists $out $key]} { error "avrin::bhv: $file has no $key" }
     }
     foreach key {vdd t_pfd_dly t_pfd_rst t_wide r1 c1 c2 r3 c3 r_hold} {
-        if {[dict get $out $key] <= 0} { error "avrin::bhv: $file: $key must be positive" }
+        if {[dict exists $out $key] && [dict get $out $key] <= 0} { error "avrin::bhv: $file: $key must be positive" }
     }
     return $out
 }
@@ -231,7 +231,7 @@ proc ::avrin::bhv::pfd_timing {blocks} {
     set trst [expr {[dict get $blocks t_pfd_rst] - $tbridge - $tcq}]
     if {$tcq < 1e-12} { error "avrin::bhv: t_pfd_dly [dict get $blocks t_pfd_dly] s is below the model's least (bridge and edge)" }
     if {$trst < 1e-12} { error "avrin::bhv: t_pfd_rst [dict get $blocks t_pfd_rst] s is below the model's least (t_pfd_dly and a gate)" }
-    return [list $tcq $trst [dict get $blocks t_wide]]
+    return [list $tcq $trst [expr {[dict exists $blocks t_wide] ? [dict get $blocks t_wide] : ""}]]
 }
 
 # The loop's deck. OPTS (a dict):
@@ -254,6 +254,11 @@ proc ::avrin::bhv::loop_deck {p opts} {
     set hv [expr {$vdd / 2}]
     set mode [dict get $opts mode]
     lassign [pfd_timing $blk] tcq trst twide
+    if {$twide eq ""} {
+        # the wide flag is read by the logic only: the loop without it runs with any threshold
+        if {$mode eq "coldstart"} { error "avrin::bhv: blocks.txt has no t_wide, which the cold start's logic reads" }
+        set twide 1e-9
+    }
     set pump [pump_at $p [dict get $opts m]]
     set pv [dict get $pump v]; set pu [dict get $pump iup]; set pd [dict get $pump idn]
     set vmid [dict get $blk vmid]
