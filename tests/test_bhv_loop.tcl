@@ -25,7 +25,8 @@ check folder_pump_rows [expr {[llength [dict get $p pump v]] == 9}]
 check folder_pump_up [near [lindex [dict get $p pump iup] 4] 1.0110e-4 1e-12]
 
 # broken copies: each must fail
-set tmp [file join [pwd] [format bhv_test_%d [pid]]]
+set tmp [file join $root build tests [format bhv_test_%d [pid]]]
+file mkdir $tmp
 proc broken {name file edit} {
     global good tmp
     set dir [file join $tmp $name]
