@@ -6,16 +6,19 @@
 * pair of wires: stage 1 takes (outn, outp) as (inp, inn). Four stages of 45 degrees each plus that
 * crossing give the 180 degrees a ring needs, with the loop gain above one at the four-stage frequency.
 *   outp,outn -x-> S1 -> r1p,r1n -> S2 -> r2p,r2n -> S3 -> r3p,r3n -> S4 -> outp,outn
-* Every stage output carries one cap_bank (the band, b3..b0, b3 = MSB, frequency rising with the code)
-* and one varactor (vctrl, frequency rising with vctrl), so the four delays are equal and the ring stays
-* symmetric; outp/outn, the fourth stage's outputs, also feed the out_buffers above this level.
+* Every stage output carries one cap_bank (the band, b3..b0, b3 = MSB, frequency rising with the code,
+* and varactor slices switched with its bits) and one varactor (the fixed slices; vctrl, frequency rising
+* with vctrl), so the four delays are equal and the ring stays symmetric; outp/outn, the fourth stage's
+* outputs, also feed the out_buffers above this level. Both take vctrl: the bank's slices tune only while
+* their bit's capacitor is on, so the tuning capacitance follows the band's (cells/cap_bank.md).
 * Bias: every tail (56 fins of nmos_lvt l=40n) mirrors vbn (bias_cgm's replica, 9.1 uA a fin at tt):
 * about 527 uA a stage at tt, 9.4 uA a fin at its 0.18 V of drain (transistors: 526.8 uA in each of the
 * four tails at band 11, vctrl 0.359 V, with bias_cgm; cells/ring_stage.md names the run).
 * Outputs: CML, common mode vdd - 0.20 V, swing about 0.28 V peak to peak a side at tt with bias_cgm
 * (vdd - 0.18 V and 0.26 V with the stand-in bias of benches/unit/vco_band.sp; cells/ring_stage.md).
-* The varactor's gate sits on the outputs (vdd - I R/2), its source and drain on vctrl: with vctrl held
-* to vdd by the loop filter its bias does not move with vdd, which keeps the supply pushing low.
+* The varactor slices' gates are coupled to the outputs and biased from vdd or from the outputs' common
+* mode (vdd - I R/2), their source and drain on vctrl: with vctrl held to vdd by the loop filter their
+* bias does not move with vdd, which keeps the supply pushing low (cells/varactor.md).
 * Wire load: one {cwire} on each of the six ring nets local to this level (r1p .. r3n); outp and outn are
 * this level's ports and carry theirs at the level above (pll, or the oscillator bench).
 .subckt vco vctrl b0 b1 b2 b3 vbn outp outn vdd vss
@@ -24,12 +27,12 @@ XS1 outn outp r1p r1n vbn vdd vss ring_stage
 XS2 r1p r1n r2p r2n vbn vdd vss ring_stage
 XS3 r2p r2n r3p r3n vbn vdd vss ring_stage
 XS4 r3p r3n outp outn vbn vdd vss ring_stage
-* band: one capacitor bank on each stage's outputs
-XB1 r1p r1n b0 b1 b2 b3 vdd vss cap_bank
-XB2 r2p r2n b0 b1 b2 b3 vdd vss cap_bank
-XB3 r3p r3n b0 b1 b2 b3 vdd vss cap_bank
-XB4 outp outn b0 b1 b2 b3 vdd vss cap_bank
-* fine tuning: one varactor pair on each stage's outputs
+* band: one capacitor bank, with its switched varactor slices, on each stage's outputs
+XB1 r1p r1n b0 b1 b2 b3 vctrl vdd vss cap_bank
+XB2 r2p r2n b0 b1 b2 b3 vctrl vdd vss cap_bank
+XB3 r3p r3n b0 b1 b2 b3 vctrl vdd vss cap_bank
+XB4 outp outn b0 b1 b2 b3 vctrl vdd vss cap_bank
+* fine tuning: the fixed varactor slices on each stage's outputs
 XV1 r1p r1n vctrl vdd vss varactor
 XV2 r2p r2n vctrl vdd vss varactor
 XV3 r3p r3n vctrl vdd vss varactor

@@ -1,19 +1,33 @@
-# cap_bank: 4-bit binary-weighted switched capacitors on one stage's outputs
+# cap_bank: 4-bit binary-weighted switched capacitors on one stage's outputs, with varactor slices switched with the bits
 
-Ports: `outp outn b0 b1 b2 b3 vdd vss` (blocks.md's order). One bank sits on each of the four ring
+Ports: `outp outn b0 b1 b2 b3 vctrl vdd vss` (blocks.md's order, with vctrl for the switched varactor
+slices; spice/vco.spice is the one place the cell is used). One bank sits on each of the four ring
 stages' outputs (`spice/vco.spice`); the four banks take the same band code b3..b0 (b3 = MSB).
 
 ## Topology (bit k, weight w = 2^k)
 
 ```
- outp --| Cp = w x 7.2 fF |-- xp --[ Nsw: 6w fins ]-- xn --| Cn = w x 7.2 fF |-- outn
+ outp --| Cp = w x 6.0 fF |-- xp --[ Nsw: 6w fins ]-- xn --| Cn = w x 6.0 fF |-- outn
                               |     gate gk              |
                            Npp 2w fins                 Npn 2w fins       (gates gk, sources vss)
                               |                          |
                              vss                        vss
  bk --[ inverter: pmos_lvt 2 fins, nmos_lvt 2 fins ]-- gk = NOT bk
  xp --[ Rbp 200k/w ]-- vss        xn --[ Rbn 200k/w ]-- vss
+ varactor slices of bit k, each side (outp shown):
+ outp --| 0.15 fF x nfin |-- v --[ 1.1 Mohm / nfin ]-- gk     v: gate of nmos_slvt l=60n 7w fins
+ outp --| 0.15 fF x nfin |-- v --[ 1.1 Mohm / nfin ]-- gk     v: gate of nmos_sram l=60n 8w fins
+ each slice's drain and source on vctrl through 10 ohm straps of its own, body vss
 ```
+
+The slices: while bit k's capacitors load the outputs (bk low, gk = vdd), its slices' gates are biased
+at vdd and tune as the vdd-biased slices of the varactor cell (steps at vdd − vctrl = 0.21 V, slvt, and
+0.39 V, sram, tt; cells/varactor.md). While the bit is off (gk = 0) their gates sit at vss, Vgs = −vctrl
+≤ −0.15 V: parked at their least capacitance, which does not move with vctrl. So the tuning capacitance
+grows with the bank's capacitance, in proportion to each bit's weight, and Kvco/f rises less with the
+band code: with one varactor for every band the capacitance step was the same in every band while the
+bank's capacitance fell, and Kvco/f at one vctrl rose 2.8 times from band 0 to band 15 (transistor ramp
+of the CI run of commit 6086f23). The gate bias gk is the bit inverter's output: static, no current.
 
 bk low: gk high, the series switch Nsw and the pull-downs are on, both capacitors load the outputs
 (to the differential pair's virtual ground through Nsw, to vss through the pull-downs). bk high: all
@@ -31,19 +45,23 @@ carry the common mode.
 
 | item | size | reason |
 |---|---|---|
-| unit capacitor | 7.2 fF ·cscale a side | the 15 units must span the ring's load from about 40 fF (code 15) to about 150 fF (code 0): 1.7 to 7 GHz at tt, so that 2.5 GHz holds at ff_cold (R, C 15 % down: +40 %) and 4.5 GHz at ss_hot (−25 %). A unit moves the frequency by 3 % (code 0) to 13 % (code 15). |
-| Nsw | nmos_lvt l=20n, 6w fins | 5.3 kΩ a fin at Vgs = 0.7 V (tt): 880 Ω for a unit, 440 Ω a side; with the pull-downs 380 Ω a side, Q about 10 at 6 GHz for 7.2 fF (3.7 kΩ of reactance), the same Q for every bit (binary-scaled). |
+| unit capacitor | 6.0 fF ·cscale a side | the 15 units must span the ring's load so that 2.5 GHz holds at ff_cold (R, C 15 % down) and 4.5 GHz at ss_hot (slow devices, R and C 15 % up). 7.2 fF before the switched slices, which add their own capacitance to each bit's; 6.0 fF keeps the coverage (fmin, fmax in the runs below) with the larger varactor load. |
+| slices | slvt 7w and sram 8w fins a side, l=60n | with the varactor cell's fixed slices, fitted for the least spread of Kvco/f where the bands hold N × 250 MHz (cells/varactor.md); two flavours whose steps sit in the upper and the middle part of the range. |
+| slice Cc, R | 0.15 fF ·cscale and 1.1 MΩ ·rscale over nfin | as in the varactor cell: Cc about the device's largest capacitance, the gate's time constant 0.33 ns at most. |
+| slice straps | 10 Ω ·rscale, a drain and a source strap a device | as in the varactor cell (docs/failures/vco-varactor-op-singular.md). |
+| Nsw | nmos_lvt l=20n, 6w fins | 5.3 kΩ a fin at Vgs = 0.7 V (tt): 880 Ω for a unit, 440 Ω a side; with the pull-downs 380 Ω a side, Q about 12 at 6 GHz for 6.0 fF (4.4 kΩ of reactance; calculated), the same Q for every bit (binary-scaled). |
 | Npp, Npn | nmos_lvt l=20n, 2w fins | DC hold of xp, xn at vss; they add 15 % to the switch's conductance. |
-| off state | about 0.32w fF a side (8w fins of drain at 0.04 fF a fin) | 4.4 % of the bit's capacitance stays when off; the sum over the bank, about 5 fF a side, is part of the top band's load. |
+| off state | about 0.32w fF a side (8w fins of drain at 0.04 fF a fin) | 5.3 % of the bit's capacitance (6.0w fF) stays when off; the sum over the bank, about 5 fF a side, is part of the top band's load. |
 | Rbp, Rbn | 200 kΩ/w ·rscale to vss | the DC of an off bit's xp and xn. Without them these nodes floated, set only by the off devices' leakage and the ring's swing through the junctions, and crept over tens of ns after the start: at ss_hot, band 13, from 0.034 to 0.064 V in 60 ns while the ring slowed by 0.9 %; with them the node sat within 5 mV of vss (transistors: the oscillator fixture's deck run for 40 to 80 ns under `signoff sim` at ss_hot and tt, 2026-12-19, a scratch script not kept; docs/failures/loop-ss-hot-drift.md). Calculated, not simulated: they settle the node in about 1.5 ns (200 kΩ/w against about 7.5w fF), and as a load through Cp they are about 217 kΩ/w on each output at 4 GHz: 15 kΩ with every bit off, 5 % of the stage's load conductance (its 750 Ω load resistors). The bank with them is in the vco and loop benches' runs that the README names. |
-| inverters | 2 fins each | static (the code changes only in band search); drives 10w fins of gate. |
-| wire loads | cwire on gk, xpk, xnk | every local net. |
+| inverters | 2 fins each | static (the code changes only in band search); drives 10w fins of gate and, through the slices' bias resistors, their gates (no DC current). |
+| wire loads | cwire on gk, xpk, xnk, the slices' gates and straps | every local net. |
 
 ## What was simulated
 
-- In the ring (spice/vco.spice) with the stand-in bias: all 16 codes at vctrl 0.15 V and vdd − 0.15 V at
-  tt, ss_hot and ff_cold (band tables), and in benches/vco.tcl with bias_cgm, out_buffer and a divider.
-- Adjacent-band overlap is least at the MSB step (code 7 to 8): 28.5 % at ss_hot with the stand-in bias;
-  the bank's off-state capacitance makes the 8-unit step slightly smaller than 8 units steps.
+- Before the switched slices (unit 7.2 fF): in the ring with the stand-in bias, all 16 codes at the ends
+  of the control range at tt, ss_hot and ff_cold, and in benches/vco.tcl with bias_cgm, out_buffer and a
+  divider (the CI run of commit 6086f23).
+- With the slices: the unit ramp bench (benches/unit/vco_ramp.sp) at the three corners and the
+  oscillator bench at the three corners; figures in cells/varactor.md and the runs named in tb/osc_*.svh.
 - Not simulated alone: the bank's Q was computed from the switch's on-resistance (a DC figure at
-  Vds = 10 mV, tt), not measured at 6 GHz.
+  Vds = 10 mV, tt), not measured at 6 GHz; the slices' Q is calculated (cells/varactor.md).

@@ -1,47 +1,89 @@
-# varactor: MOS varactor pair, the fine tuning inside a band
+# varactor: the fixed part of the fine tuning, AC-coupled MOS varactor slices
 
-Ports: `outp outn vctrl vdd vss` (blocks.md's order). One pair sits on each of the four ring stages'
-outputs (`spice/vco.spice`).
+Ports: `outp outn vctrl vdd vss` (blocks.md's order). One cell sits on each of the four ring stages'
+outputs (`spice/vco.spice`). The other part of the fine tuning, the slices switched with the band bits,
+is in `cap_bank` (cells/cap_bank.md); the two are sized together.
 
-## Topology
+## Topology (one side; outn's side is the same with N7..N12)
 
 ```
- outp --| gate   N1 nmos_slvt l=60n 160 fins   drain d1 -- R3 10 ohm -- vctrl, source s1 -- R1 10 ohm -- vctrl, body vss
- outn --| gate   N2 nmos_slvt l=60n 160 fins   drain d2 -- R4 10 ohm -- vctrl, source s2 -- R2 10 ohm -- vctrl, body vss
- C1..C4: cwire from s1, s2, d1, d2 to vss
+ outp --| Cc = 0.15 fF x nfin |-- g --[ R = 1.1 Mohm / nfin ]-- bias (vdd, or cm)
+                                  |
+                          gate of Nk (nmos l=60n), drain dk -- 10 ohm -- vctrl, source sk -- 10 ohm -- vctrl, body vss
+ slices:  N1 slvt 56 fins, N2 lvt 32, N3 rvt 64, N4 sram 24     bias vdd
+          N5 rvt 68 fins,  N6 sram 58                           bias cm
+ cm: Rcm 200 kohm from outp and from outn (the outputs' common mode, vdd - I R/2)
+ cwire on every gate, every strap net and cm
 ```
 
-An inversion-mode MOS capacitor: its gate is the ring's output, its channel (drain and source) is on
-vctrl. Vgs = Vout − vctrl = (vdd − I·R/2) − vctrl. At low vctrl the channel is inverted and the
-capacitance is large (slowest); at high vctrl it is depleted and small (fastest): the gain is positive,
-as the contract asks. The outputs' common mode is vdd − I·R/2 and vctrl is held to vdd by the loop
-filter, so Vgs does not move with vdd: the varactor adds no supply pushing of its own (0.03 %/% for the
-whole ring with the stand-in bias, tt).
+An inversion-mode MOS capacitor whose channel (drain and source) is on vctrl and whose gate is coupled
+to the ring's output. Its DC is Vgs = Vbias − vctrl: low vctrl inverts the channel (large
+capacitance, slow), high vctrl depletes it (small, fast): the gain is positive. Each slice's C-V step is
+a tanh about 0.1 V wide at its threshold; the slices put their steps at different points of the control
+range, so that their sum rises evenly from 0.15 V to vdd − 0.15 V:
+
+- bias vdd, Vgs = vdd − vctrl: steps (small-signal C-V at tt, l=60n, half the capacitance step) at
+  vdd − vctrl = 0.21 V (slvt), 0.25 (lvt), 0.31 (rvt), 0.39 V (sram), the upper part of the range;
+- bias cm, Vgs = vdd − I·R/2 − vctrl, 0.2 V later: 0.51 V (rvt) and 0.59 V (sram), the lower part.
+
+Neither bias moves against vctrl when vdd moves: vctrl is held to vdd by the loop filter, the bias vdd is
+vdd, and cm is vdd − I·R/2 with a constant tail current and fixed loads. The supply pushing is the ring's.
+
+A gate coupled through Cc cannot take its DC from the output, which sits 0.2 V below vdd at every
+threshold flavour's reach: with DC-coupled gates (the first design, one slvt pair of 160 fins) every
+step falls in the lower half of the range and the top quarter was dead (2 to 5 %/V at tt, transistor
+ramp of the CI run of commit 6086f23).
 
 ## Sizes and why
 
 | item | size | reason |
 |---|---|---|
-| device | nmos_slvt | the lowest threshold: its C-V step (Vgs about 0.1 to 0.35 V) falls inside the range that vctrl sweeps, Vgs from about 0.37 V (vctrl = 0.15 V) to about 0 (vctrl = vdd − 0.15 V) at tt. |
-| l | 60n | three times the minimum length: the channel capacitance grows with l, the fixed overlap part does not; the capacitance ratio is about 6 (1.43 to 0.23 fF for 10 fins at tt). |
-| nfin | 160 a side | The tuning range must exceed one bank unit by a third (25 % overlap) at every corner. The gate capacitance differs by process: for 10 fins, 1.10 fF at SS/125 C and 1.96 fF at FF/−40 C against 1.43 fF at TT. With 100 fins the overlap was 34 % at tt but a gap (−15 %) at ss_hot; 160 fins give 28.5 % at ss_hot, 58 % at tt and 81 % at ff_cold (see docs/failures/vco-varactor-spread.md). |
-| R1..R4 | 10 Ω ·rscale each | straps of the source (R1, R2) and of the drain (R3, R4) to vctrl: with drain and source on one node, ngspice's operating point met singular matrices at the devices' internal nodes (docs/failures/vco-varactor-singular.md). Source and drain straps in parallel give 5 Ω a device, against 2.6 kΩ of reactance (10 fF, 6 GHz): the Q stays above 200. |
-| wire loads | cwire on s1, s2, d1, d2 (C1..C4) | the four local nets. |
+| l | 60n | three times the minimum: the channel's capacitance outweighs the fixed overlap (ratio about 6.5 at tt, 0.23 to 1.5 fF for 10 fins). |
+| flavours and fins | table above | chosen with a fitted model of the ring (the ramp tables of the CI run of commit 6086f23 give each band's fixed capacitance and delay constant; the slices' small-signal C-V at each corner, averaged over the gate's swing) for the least spread of Kvco/f at the points where the bands hold N × 250 MHz at tt, ss_hot and ff_cold, with 25 % band overlap and the coverage kept; then simulated (below). |
+| Cc | 0.15 fF ·cscale a fin | about the slice's largest capacitance at tt. The series pair's capacitance saturates at Cc, an ideal capacitor that follows cscale like the ring's other loads, while the gate capacitance spreads much more over the corners (1.10 fF at ss_hot, 1.96 fF at ff_cold, against 1.43 fF at tt for 10 fins inverted): a Cc near the device's capacitance halves the corners' effect on Kvco/f (model: ss_hot to ff_cold 2.4 times with Cc large, 1.35 with Cc equal). |
+| R | 1.1 MΩ / nfin ·rscale | the gate's time constant R·(Cc + Cgate) is 0.33 ns at most, so the gates follow a moving vctrl within the oscillator bench's 0.5 ns holds (with 3.3 MΩ / nfin, 1 ns, the bench's f_hi hold drifted 6e-4: docs/failures/vco-varactor-lag.md). R·Cgate sets the slice's Q, about 3 at 1.7 GHz and 8 at 5 GHz (calculated). For the loop the gates' lag is a pole-zero pair near 0.5 to 1 GHz. R's noise reaches the frequency through the slices' gain (not simulated; the model's budget should carry it). |
+| Rcm | 200 kΩ ·rscale from each output | the cm bias carries no DC current (gates only); its load on each output is 0.4 % of the stage's 750 Ω load conductance. |
+| straps | 10 Ω ·rscale, a drain and a source strap a device | with all devices on one drain and one source net, the bench's operating point met singular matrices in 7 of 16 bands at tt; a strap pair a device gave none (docs/failures/vco-varactor-op-singular.md). 5 Ω a device against kilohms of reactance. |
+| wire loads | cwire on every gate, strap net and cm | the local nets. |
 
-## Gain (kvco) at tt, benches/vco.tcl with bias_cgm
+## Gain
 
-From end to end of the control range, 0.49 GHz/V (band 0) to 5.3 GHz/V (band 15): the varactor's
-capacitance step is the same in every band, so the frequency step grows with f² (its share of the load
-times f). Near 4 GHz (bands 11 and 12) it is 2.1 to 2.6 GHz/V. It is positive in every band, and the
-frequency at mid control lies between the two ends in every band, but the gain is not constant over
-the range: the C-V step sits in the lower half of vctrl's range, so the gain from 0.15 V to vdd/2 is
-about 2.5 times that from vdd/2 to vdd − 0.15 V (band 12: 3.7 and 1.6 GHz/V). Only the two ends and
-the middle were simulated per band. These figures are from before the cap bank's off bits got their
-bias resistors; at the present tt lock point (band 11, vctrl 0.359 V) the local gain is 3.2 GHz/V
-(transistor runs around that point, cells/loop_filter.md).
+Kvco/f (%/V) over the control range, each of 8 equal slices from 0.15 V up, from the oscillator
+bench's tuning curves (vco_ramp.csv of `signoff sim signoff/avrin.toml vco --corner tt`, `ss_hot`,
+`ff_cold`, run folder of this design, 2026-12-19; transistors, schematic with wire loads):
+
+| corner | band | f (GHz), vctrl 0.15 V to vdd − 0.15 V | Kvco/f (%/V), 8 slices from 0.15 V up |
+|---|---|---|---|
+| tt | 0 | 1.796 to 2.163 | 39 38 47 53 52 48 49 47 |
+| tt | 5 | 2.324 to 2.847 | 47 40 49 56 56 54 53 51 |
+| tt | 10 | 3.263 to 4.067 | 56 46 51 57 61 60 57 53 |
+| tt | 15 | 5.166 to 6.622 | 73 54 53 58 67 71 66 55 |
+| ss_hot | 0 | 1.450 to 1.649 | 30 30 35 39 39 38 37 35 |
+| ss_hot | 5 | 1.899 to 2.192 | 37 33 38 42 43 42 41 39 |
+| ss_hot | 10 | 2.711 to 3.176 | 43 37 40 44 47 47 45 43 |
+| ss_hot | 15 | 4.410 to 5.277 | 54 43 43 46 52 55 52 47 |
+| ff_cold | 0 | 2.258 to 2.926 | 43 43 60 76 68 58 65 64 |
+| ff_cold | 5 | 2.880 to 3.809 | 54 45 62 77 75 66 67 68 |
+| ff_cold | 10 | 3.957 to 5.352 | 64 52 64 80 81 75 71 68 |
+| ff_cold | 15 | 6.029 to 8.456 | 82 64 72 81 89 90 80 65 |
+
+At the points where a band holds N × 250 MHz (N = 10, 12, ..., 18; 45 points over the three corners),
+Kvco/f is 40.6 to 80.6 %/V: within ±33 % of 60.6 %/V (the slope over ±25 mV of the curve). With the
+single DC-coupled pair it was 2.4 to 161 %/V at those points (the CI run of commit 6086f23's curves), the
+top quarter of every band dead. At tt the logic's search (rtl/avrin_band_search.sv's rule) picks band 11
+for 4 GHz, which holds it at vctrl 0.382 V with Kvco/f 62 %/V, 2.49 GHz/V (3.16 GHz/V at 0.360 V before).
+The ramp's curve lies below the held points by up to 7.3e-3 of f at mid control at ff_cold (1.6e-3 tt,
+9.6e-4 ss_hot; vco_ramp_check.csv): the gates' lag behind the fast ramp, left over by the averaging of
+the up and down passes.
+
+The capacitance on vctrl (the channels' to the gates, held by their bias resistors at low frequency):
+340 to 755 fF at tt (small-signal at 10 MHz, balanced operating point, bands 0, 8 and 15, vctrl 0.15 to
+0.55 V, a scratch deck of the oscillator bench's circuit; the single pair's gave 93 to 229 fF). It sits on
+vctrl beside the loop filter's C3.
 
 ## What was simulated
 
-- Small-signal C-V of single devices (slvt and lvt, l = 20n, 60n, 100n) at tt, ss_hot and ff_cold.
-- In the ring: the band tables at the three corners with the stand-in bias; benches/vco.tcl.
-- Not simulated: the varactor's noise (vctrl noise to frequency is kvco times it) and its Q alone.
+- Small-signal C-V of single devices (slvt, lvt, rvt, sram; l = 60n; gate at vdd) at tt, ss_hot, ff_cold.
+- The ring with these slices and the bank's: the unit ramp bench above at the three corners, and the
+  oscillator bench (benches/vco.tcl) at the three corners.
+- Not simulated: the slices' noise and Q alone (Q calculated), mismatch.
