@@ -42,7 +42,7 @@ FREF = 250e6
 RATIOS = (10, 12, 14, 16, 18)
 N_SEARCH = 16          # bw_mhz: the specification's typical ratio (4 GHz)
 KV_HALF = 0.03         # V: the rows within 30 mV of the lock point give its slope (the curves' rows are
-                       # 10 to 20 mV apart, the varactor's tanh about 0.12 V wide)
+                       # 10 to 35 mV apart, the two passes' interleaved; the varactor's tanh about 0.12 V wide)
 KV_MIN = 4             # rows at least in that fit (the nearest, where fewer lie within KV_HALF)
 BLOCK_KEYS = ("vdd", "v_lo", "v_hi", "r1", "c1", "c2", "r3", "c3", "search_band")
 # (and the pump's table at every ratio M = N / 2 that a case needs, pump_dc_m.csv)

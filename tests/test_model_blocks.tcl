@@ -123,6 +123,11 @@ check "next_band down: band 0 ends it" [ok { expr {[::avrin::mblocks::next_band 
 check "next_band up: a band from 4.4 GHz goes on" [ok { expr {[::avrin::mblocks::next_band up 13 4.4e9 5.4e9] == 14} }]
 check "next_band up: a band from 4.6 GHz ends the stream" [ok { expr {[::avrin::mblocks::next_band up 14 4.6e9 5.9e9] eq ""} }]
 check "next_band up: band 15 ends it" [ok { expr {[::avrin::mblocks::next_band up 15 3.0e9 3.6e9] eq ""} }]
+check "predict_miss up: bottoms 4.118, 4.450 GHz predict 4.81 GHz, above 4.5 GHz by over 3 %" [ok { ::avrin::mblocks::predict_miss up {f_lo 4.450e9 f_hi 7.0e9} {f_lo 4.118e9 f_hi 6.3e9} }]
+check "predict_miss up: bottoms 3.697, 4.070 GHz predict 4.48 GHz, no miss" [ok { expr {![::avrin::mblocks::predict_miss up {f_lo 4.070e9 f_hi 5.4e9} {f_lo 3.697e9 f_hi 4.8e9}]} }]
+check "predict_miss down: tops 2.718, 2.532 GHz predict 2.36 GHz, below 2.5 GHz by over 3 %" [ok { ::avrin::mblocks::predict_miss down {f_lo 2.19e9 f_hi 2.532e9} {f_lo 2.33e9 f_hi 2.718e9} }]
+check "predict_miss down: the same tops the other way round predict no miss" [ok { expr {![::avrin::mblocks::predict_miss down {f_lo 2.33e9 f_hi 2.718e9} {f_lo 2.19e9 f_hi 2.532e9}]} }]
+check "predict_miss: no band before, no prediction" [ok { expr {![::avrin::mblocks::predict_miss up {f_lo 4.45e9 f_hi 7e9} {}]} }]
 check "next_band: another direction refused" [refused { ::avrin::mblocks::next_band sideways 5 2e9 3e9 }]
 
 # ---- the logic's search on measured curves, against band_choice on every band ----

@@ -30,7 +30,15 @@
 namespace eval ::avrin::mblocks {
     variable FREF   250e6          ;# reference, Hz
     variable RATIOS {10 12 14 16 18} ;# N = 2M, M = 5..9: the targets N x FREF
-    # Osc: the oscillator bench's settings (benches/lib/vco_ramp.tcl), its hold and ramp only.
+    # Osc: the oscillator bench's settings (benches/lib/vco_ramp.tcl), its hold and ramp only, shorter by
+    # OSC_SHORT so that every band of a corner fits in 400 CPU-s (ff_cold's 15 bands took 550 s with the
+    # bench's own: signoff sim, 2026-12-19): the bias's settling 4.5 ns (its first 4-period mean then
+    # within 2.4e-4 at ss_hot, the slowest, under HOLD_TOL: vco_ramp.tcl's T_SETTLE); holds of 2 periods
+    # (f_lo and f_hi, the curve's ends, to about 1e-4); passes of 8 periods, 2.4 ns at least (the lag that
+    # the two passes' average cancels grows as 1 / periods; about 14 to 20 points a band). A 2-period hold's
+    # halves are single periods: their drift check is held to 1e-3 (ff_cold's f_hi holds drifted up to
+    # 2.5e-4 between halves, the turn's relaxation; the curve's ends need no more).
+    variable OSC_SHORT {T_SETTLE 4.5e-9 N_HOLD 2 N_RAMP 8 T_RAMP 2.4e-9 HOLD_TOL 1e-3}
     # The two first bands are planned from probes: the hold at v_lo, a fast step to v_hi and a hold there
     # (PROBE_HOLD each, from the ring's start, the bias not yet settled: its error is up to 1.6 % in the
     # first 3 ns, docs/failures/vco-bench-settling.md), so they are planned with PROBE_MARGIN to spare.
@@ -89,22 +97,10 @@ namespace eval ::avrin::mblocks {
 
 # ---- helpers ------------------------------------------------------------------------------------
 
-# A finite number, or an error naming WHAT.
-proc ::avrin::mblocks::num {x what} {
-    if {![string is double -strict $x] || !($x > -Inf && $x < Inf)} { error "avrin::mblocks: $what is not a finite number: '$x'" }
-    return [expr {double($x)}]
-}
-
-# A list of at least MIN numbers, strictly ascending, or an error.
-proc ::avrin::mblocks::ascending {xs min what} {
-    if {[catch {llength $xs} n] || $n < $min} { error "avrin::mblocks: $what needs at least $min values" }
-    set prev -Inf
-    foreach x $xs {
-        set x [num $x $what]
-        if {$x <= $prev} { error "avrin::mblocks: $what is not strictly ascending at $x" }
-        set prev $x
-    }
-}
+# A finite number, or an error naming WHAT; a list of at least MIN numbers, strictly ascending, or an
+# error: benches/lib/measure.tcl's.
+interp alias {} ::avrin::mblocks::num {} ::avrin::meas::num
+interp alias {} ::avrin::mblocks::ascending {} ::avrin::meas::ascending
 
 # The value of the waveform VALUES (at ascending TIMES) at T, linear between samples; J is the name of a
 # variable holding a sample index at or before T, moved forward (so that a walk of rising T is one
@@ -803,10 +799,11 @@ proc ::avrin::mblocks::simulate {corner name make} {
     return [list $w $figures]
 }
 
-# The oscillator's settings at CORNER (benches/lib/vco_ramp.tcl).
+# The oscillator's settings at CORNER (benches/lib/vco_ramp.tcl's, with OSC_SHORT).
 proc ::avrin::mblocks::osc_cfg {corner} {
     variable root
-    return [::avrin::vcoramp::settings $root [dict get $corner dir] $corner]
+    variable OSC_SHORT
+    return [dict merge [::avrin::vcoramp::settings $root [dict get $corner dir] $corner] $OSC_SHORT]
 }
 
 # A probe of band CODE: {f_lo f_hi}, the mean frequency over PROBE_HOLD at v_lo from the ring's start
@@ -1072,6 +1069,21 @@ proc ::avrin::mblocks::have {name} {
     return [dict exists $results $name]
 }
 
+# predict_miss DIRECTION BAND LAST -> 1 when the next band of the stream (below BAND going down, above it
+# going up) is predicted to miss every target by more than PROBE_SKIP: its edge (top going down, bottom
+# going up) extrapolated by the ratio of BAND's to LAST's (the band before BAND in the stream; "" for
+# none: no prediction, 0). BAND and LAST: dicts with f_lo and f_hi.
+proc ::avrin::mblocks::predict_miss {direction band last} {
+    variable PROBE_SKIP
+    if {$last eq ""} { return 0 }
+    set ts [targets]
+    set key [expr {$direction eq "down" ? "f_hi" : "f_lo"}]
+    set a [num [dict get $band $key] $key]; set b [num [dict get $last $key] $key]
+    set next [expr {$a * $a / $b}]
+    if {$direction eq "down"} { return [expr {$next < [tcl::mathfunc::min {*}$ts] * (1 - $PROBE_SKIP)}] }
+    return [expr {$next > [tcl::mathfunc::max {*}$ts] * (1 + $PROBE_SKIP)}]
+}
+
 # The next job of the oscillator stream DIRECTION (down or up), or "".
 proc ::avrin::mblocks::stream_next {direction} {
     variable streams
@@ -1108,7 +1120,10 @@ proc ::avrin::mblocks::stream_next {direction} {
         set fmax [expr {max([dict get $b f_lo], [dict get $b f_hi])}]
         set code [next_band $direction $code $fmin $fmax]
         dict set s code $code
-        dict set s probe 0
+        # a band that the last two predict to miss every target is probed first (its run is then
+        # left out when the probe agrees)
+        dict set s probe [expr {$code ne "" && [predict_miss $direction $b [dict get $s last]]}]
+        dict set s last $b
         if {$code ne ""} {
             dict set s plan [expr {$direction eq "up"
                 ? [list [dict get $b f_lo] [dict get $b f_hi] [expr {$F_UP * $fmax}]]
@@ -1226,7 +1241,7 @@ proc ::avrin::mblocks::measure_all {root_ corner_ folder} {
     }
     file mkdir $dir
     lassign $PROBE_BANDS bd bu
-    set streams [dict create down [dict create code $bd probe 1 busy "" plan {}] up [dict create code $bu probe 1 busy "" plan {}]]
+    set streams [dict create down [dict create code $bd probe 1 busy "" plan {} last ""] up [dict create code $bu probe 1 busy "" plan {} last ""]]
     pool ::avrin::mblocks::next_job
     foreach name {m_vmid m_pump m_pfd m_wide_fine m_div m_filter m_steps} {
         if {![have $name]} { error "the block run $name was not made" }
