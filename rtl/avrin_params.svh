@@ -18,25 +18,23 @@
 // that one. The choice holds the target iff e_hi x 100 < BAND_DOWN_PCT (k_hi) or
 // e_lo x 100 < BAND_UP_PCT (k_lo); otherwise calibration has failed.
 //
-// Where the numbers come from: the oscillator bench's points (signoff sim signoff/avrin.toml vco at
-// tt, ss_hot and ff_cold, tree of commit 675e1c8, 2026-12-19; transistors), f held at vctrl = 0.15 V
-// and vdd - 0.15 V and at mid control a band, interpolated to vmid = vdd - 0.35 V by the parabola
-// through them. There the reach below vmid is 1.3 to 2.7 times the reach above it (2.0 to 2.7 at tt
-// and ss_hot; below: 4.3 to 29.5 %, above: 2.1 to 23.5 %), and the step between adjacent bands at
-// vmid is 4.9 to 15.9 %; the least overlap of adjacent bands is 20.1 % of the narrower band's range
-// (ss_hot). A ratio of 3 in the choice leans to k_hi, whose steep side has the reach: with it, and
-// with each count taken both as floor(W f / target) and one more, the band chosen for N = 10, 12, 14,
-// 16, 18 holds the target inside the control range with at least 3.5 % of the target to spare at
-// every corner (ss_hot, N = 10, band 9); "nearest at mid control" left -0.6 % there (band 8, whose
-// top is 2.48 GHz), and a ratio of 2 or 2.5 left 1.3 % (tt, N = 10, band 5). Calculated from those
-// points, not simulated in a loop. One count is 1/W of the target: 1.6 % at W = 64, against the
-// 20.1 % overlap (12 counts) and the 3.5 % least margin (2 counts). The reach limits, 9 % and 3 %,
-// refuse no choice at the five targets at any corner; they refuse a band only when the table is far
-// off (calibration impossible).
+// Where the numbers come from: the oscillator bench's ramp curves (signoff sim signoff/avrin.toml vco
+// at tt, ss_hot and ff_cold on the staggered, band-switched varactor of commit 7c70b63, 2026-12-19;
+// transistors), f against vctrl over 0.15 V .. vdd - 0.15 V a band, read at vmid = vdd - 0.35 V. There
+// the reach below vmid is 6.1 to 7.4 % of f at ss_hot and 9 to 15 % at tt and ff_cold, and above it
+// 9 to 16 %: the flatter curve gives reach on both sides, so the reach limits are 6 % below (ss_hot's
+// least, rounded down) and 9 % above. With them, and each count taken as floor(W f / target), the band
+// chosen for N = 10, 12, 14, 16, 18 holds the target inside the control range with at least 4.5 % of
+// the target to spare at every corner (ss_hot, N = 18, band 14, 4.5 % below its top); the numbers of
+// the curve before (9 and 3) left 1.2 % (ss_hot, N = 16, band 14, above its bottom), and 6 and 6 or 7
+// and 7 left 2.0 % (ss_hot, N = 12, band 11). Calculated from those curves (the bench's vco_ramp.csv),
+// not simulated in a loop. One count is 1/W of the target: 1.6 % at W = 64, against the least margin
+// of 4.5 % (2.8 counts). The reach limits refuse no choice at the five targets at any corner; they
+// refuse a band only when the table is far off (calibration impossible).
 localparam int SEARCH_WINDOW = 64;   // reference cycles counted a code: one count is 1/64 = 1.6 % of the target
 localparam int SEARCH_SETTLE = 8;    // reference cycles after each code change before the count starts
-localparam int BAND_DOWN_PCT = 9;    // reach assumed below vmid, % of the target (see above)
-localparam int BAND_UP_PCT   = 3;    // reach assumed above vmid, % of the target (see above)
+localparam int BAND_DOWN_PCT = 6;    // reach assumed below vmid, % of the target (see above)
+localparam int BAND_UP_PCT   = 9;    // reach assumed above vmid, % of the target (see above)
 //
 // The logic's other counts (avrin_ctrl and its modules). Times from the transistor runs named.
 localparam int BIAS_WAIT     = 192;  // reference cycles in BIAS (768 ns) before the search, from en rising.

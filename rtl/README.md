@@ -92,15 +92,16 @@ where code 0 is measured (372 cycles, 1.488 us).
 Resolution. One count is 1/W of the target (1/64 = 1.6 % at W = 64). The edges of fb_clk in a window
 of W reference periods number floor or ceil of W f / (N x 250 MHz), by the phase of the edges, and a
 sample taken while a fb edge races the reference edge reads the count before or after it (the Gray
-code): so C is within one count of the true ratio. Against the bands' overlap, 20.1 % at ss_hot
-(band_overlap, transistors, the oscillator bench's run on commit 675e1c8; 57 % at tt, 80 % at
-ff_cold), that is 12.8 counts of overlap: a count resolves a band's position far finer than the bands overlap. The limiting
-figure is the reach of the control range: at BAND_DOWN_PCT = 9 and BAND_UP_PCT = 3 the tests admit
-e_hi up to 5 counts (7.8 %, against 9 %) and e_lo up to 1 count (1.6 %, against 3 %); with C known
-within one count, a true error up to one count (1.6 %) beyond those can be admitted. The choice
-between the two neighbours is what makes the band hold the target: rtl/avrin_params.svh gives the
-margins calculated from the oscillator bench's points at the three corners (at least 3.5 % of the
-target at every corner and N, where "nearest at mid control" left -0.6 % at ss_hot, N = 10).
+code): so C is within one count of the true ratio. Against the bands' overlap, 39.1 % at ss_hot
+(band_overlap, transistors, the oscillator bench's runs on the varactor of commit 7c70b63; 60.2 % at
+tt, 74.7 % at ff_cold), that is 25 counts of overlap: a count resolves a band's position far finer
+than the bands overlap. The limiting figure is the reach of the control range: at BAND_DOWN_PCT = 6
+and BAND_UP_PCT = 9 the tests admit e_hi up to 3 counts (4.7 %, against 6 %) and e_lo up to 5 counts
+(7.8 %, against 9 %); with C known within one count, a true error up to one count (1.6 %) beyond those
+can be admitted. The choice between the two neighbours is what makes the band hold the target:
+rtl/avrin_params.svh gives the margins calculated from the oscillator bench's curves at the three
+corners (at least 4.5 % of the target at every corner and N, where the numbers of the curve before,
+9 and 3, left 1.2 % at ss_hot, N = 16).
 
 The loop bench's own search (benches/lib/fixture.tcl) counts floor(W f / (N x 250 MHz)); the logic's
 count is that or one more, by the edges' phase.
