@@ -11,10 +11,6 @@ C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=dnb}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=vbn}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=vbp}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=out}
-C {devices/ipin.sym} -700 160 0 0 {name=p10 lab=m0}
-C {devices/ipin.sym} -700 200 0 0 {name=p11 lab=m1}
-C {devices/ipin.sym} -700 240 0 0 {name=p12 lab=m2}
-C {devices/ipin.sym} -700 280 0 0 {name=p13 lab=m3}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vss}
 C {nfet.sym} 0 400 0 0 {name=N17 model=nmos_lvt l=40n nfin=2}
@@ -22,32 +18,37 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=vbn}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=gp}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
-C {pfet.sym} 1200 400 0 0 {name=N1 model=pmos_lvt l=40n nfin=144}
+C {pfet.sym} 300 400 0 0 {name=N18 model=pmos_lvt l=40n nfin=16}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l5 lab=gp}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l6 lab=gp}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l8 lab=vdd}
+C {pfet.sym} 1200 400 0 0 {name=N1 model=pmos_lvt l=40n nfin=76}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l18 lab=ps}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l20 lab=vdd}
-C {nfet.sym} 1500 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=128}
+C {nfet.sym} 1500 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=64}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l21 lab=gc}
 C {devices/lab_pin.sym} 1520 370 0 1 {name=l22 lab=ns}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l24 lab=vss}
-C {pfet.sym} 1800 400 0 0 {name=N3 model=pmos_lvt l=20n nfin=30}
+C {pfet.sym} 1800 400 0 0 {name=N3 model=pmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l25 lab=upb}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l26 lab=out}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l27 lab=ps}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l28 lab=vdd}
-C {pfet.sym} 2100 400 0 0 {name=N4 model=pmos_lvt l=20n nfin=30}
+C {pfet.sym} 2100 400 0 0 {name=N4 model=pmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 2080 400 0 0 {name=l29 lab=up}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l30 lab=dmy}
 C {devices/lab_pin.sym} 2120 370 0 1 {name=l31 lab=ps}
 C {devices/lab_pin.sym} 2120 400 0 1 {name=l32 lab=vdd}
-C {nfet.sym} 0 650 0 0 {name=N5 model=nmos_lvt l=20n nfin=20}
+C {nfet.sym} 0 650 0 0 {name=N5 model=nmos_lvt l=20n nfin=10}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l33 lab=dn}
 C {devices/lab_pin.sym} 20 620 0 1 {name=l34 lab=out}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l35 lab=ns}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l36 lab=vss}
-C {nfet.sym} 300 650 0 0 {name=N6 model=nmos_lvt l=20n nfin=20}
+C {nfet.sym} 300 650 0 0 {name=N6 model=nmos_lvt l=20n nfin=10}
 C {devices/lab_pin.sym} 280 650 0 0 {name=l37 lab=dnb}
 C {devices/lab_pin.sym} 320 620 0 1 {name=l38 lab=dmy}
 C {devices/lab_pin.sym} 320 680 0 1 {name=l39 lab=ns}
@@ -132,22 +133,22 @@ C {devices/lab_pin.sym} 1200 1180 0 0 {name=l98 lab=vss}
 C {devices/capa.sym} 1500 1150 0 0 {name=CW9 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1500 1120 0 0 {name=l99 lab=a2}
 C {devices/lab_pin.sym} 1500 1180 0 0 {name=l100 lab=vss}
-C {pfet.sym} 0 1400 0 0 {name=NR1 model=pmos_lvt l=40n nfin=72}
+C {pfet.sym} 0 1400 0 0 {name=NR1 model=pmos_lvt l=40n nfin=38}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l201 lab=gp}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l202 lab=pr}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l203 lab=vdd}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l204 lab=vdd}
-C {pfet.sym} 300 1400 0 0 {name=NR3 model=pmos_lvt l=20n nfin=15}
+C {pfet.sym} 300 1400 0 0 {name=NR3 model=pmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l206 lab=rep}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l207 lab=pr}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l208 lab=vdd}
-C {nfet.sym} 600 1400 0 0 {name=NR5 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 600 1400 0 0 {name=NR5 model=nmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 620 1370 0 1 {name=l210 lab=rep}
 C {devices/lab_pin.sym} 620 1430 0 1 {name=l211 lab=nr}
 C {devices/lab_pin.sym} 620 1400 0 1 {name=l212 lab=vss}
-C {nfet.sym} 900 1400 0 0 {name=NR2 model=nmos_lvt l=40n nfin=64}
+C {nfet.sym} 900 1400 0 0 {name=NR2 model=nmos_lvt l=40n nfin=32}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l213 lab=gc}
 C {devices/lab_pin.sym} 920 1370 0 1 {name=l214 lab=nr}
 C {devices/lab_pin.sym} 920 1430 0 1 {name=l215 lab=vss}
@@ -278,124 +279,13 @@ C {devices/lab_pin.sym} 300 2680 0 0 {name=l310 lab=vss}
 C {devices/capa.sym} 600 2650 0 0 {name=CW20 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 600 2620 0 0 {name=l311 lab=mf}
 C {devices/lab_pin.sym} 600 2680 0 0 {name=l312 lab=vss}
-C {pfet.sym} 0 2900 0 0 {name=ND0 model=pmos_lvt l=40n nfin=4}
-C {devices/lab_pin.sym} -20 2900 0 0 {name=l401 lab=gp}
-C {devices/lab_pin.sym} 20 2930 0 1 {name=l402 lab=d0}
-C {devices/lab_pin.sym} 20 2870 0 1 {name=l403 lab=vdd}
-C {devices/lab_pin.sym} 20 2900 0 1 {name=l404 lab=vdd}
-C {pfet.sym} 300 2900 0 0 {name=NS0 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 280 2900 0 0 {name=l405 lab=m0b}
-C {devices/lab_pin.sym} 320 2930 0 1 {name=l406 lab=gp}
-C {devices/lab_pin.sym} 320 2870 0 1 {name=l407 lab=d0}
-C {devices/lab_pin.sym} 320 2900 0 1 {name=l408 lab=vdd}
-C {pfet.sym} 0 3150 0 0 {name=NIP0 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} -20 3150 0 0 {name=l409 lab=m0}
-C {devices/lab_pin.sym} 20 3180 0 1 {name=l410 lab=m0b}
-C {devices/lab_pin.sym} 20 3120 0 1 {name=l411 lab=vdd}
-C {devices/lab_pin.sym} 20 3150 0 1 {name=l412 lab=vdd}
-C {nfet.sym} 300 3150 0 0 {name=NIN0 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 280 3150 0 0 {name=l413 lab=m0}
-C {devices/lab_pin.sym} 320 3120 0 1 {name=l414 lab=m0b}
-C {devices/lab_pin.sym} 320 3180 0 1 {name=l415 lab=vss}
-C {devices/lab_pin.sym} 320 3150 0 1 {name=l416 lab=vss}
-C {pfet.sym} 600 2900 0 0 {name=ND1 model=pmos_lvt l=40n nfin=8}
-C {devices/lab_pin.sym} 580 2900 0 0 {name=l417 lab=gp}
-C {devices/lab_pin.sym} 620 2930 0 1 {name=l418 lab=d1}
-C {devices/lab_pin.sym} 620 2870 0 1 {name=l419 lab=vdd}
-C {devices/lab_pin.sym} 620 2900 0 1 {name=l420 lab=vdd}
-C {pfet.sym} 900 2900 0 0 {name=NS1 model=pmos_lvt l=40n nfin=2}
-C {devices/lab_pin.sym} 880 2900 0 0 {name=l421 lab=m1b}
-C {devices/lab_pin.sym} 920 2930 0 1 {name=l422 lab=gp}
-C {devices/lab_pin.sym} 920 2870 0 1 {name=l423 lab=d1}
-C {devices/lab_pin.sym} 920 2900 0 1 {name=l424 lab=vdd}
-C {pfet.sym} 600 3150 0 0 {name=NIP1 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 580 3150 0 0 {name=l425 lab=m1}
-C {devices/lab_pin.sym} 620 3180 0 1 {name=l426 lab=m1b}
-C {devices/lab_pin.sym} 620 3120 0 1 {name=l427 lab=vdd}
-C {devices/lab_pin.sym} 620 3150 0 1 {name=l428 lab=vdd}
-C {nfet.sym} 900 3150 0 0 {name=NIN1 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 880 3150 0 0 {name=l429 lab=m1}
-C {devices/lab_pin.sym} 920 3120 0 1 {name=l430 lab=m1b}
-C {devices/lab_pin.sym} 920 3180 0 1 {name=l431 lab=vss}
-C {devices/lab_pin.sym} 920 3150 0 1 {name=l432 lab=vss}
-C {pfet.sym} 1200 2900 0 0 {name=ND2 model=pmos_lvt l=40n nfin=16}
-C {devices/lab_pin.sym} 1180 2900 0 0 {name=l433 lab=gp}
-C {devices/lab_pin.sym} 1220 2930 0 1 {name=l434 lab=d2}
-C {devices/lab_pin.sym} 1220 2870 0 1 {name=l435 lab=vdd}
-C {devices/lab_pin.sym} 1220 2900 0 1 {name=l436 lab=vdd}
-C {pfet.sym} 1500 2900 0 0 {name=NS2 model=pmos_lvt l=40n nfin=4}
-C {devices/lab_pin.sym} 1480 2900 0 0 {name=l437 lab=m2b}
-C {devices/lab_pin.sym} 1520 2930 0 1 {name=l438 lab=gp}
-C {devices/lab_pin.sym} 1520 2870 0 1 {name=l439 lab=d2}
-C {devices/lab_pin.sym} 1520 2900 0 1 {name=l440 lab=vdd}
-C {pfet.sym} 1200 3150 0 0 {name=NIP2 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1180 3150 0 0 {name=l441 lab=m2}
-C {devices/lab_pin.sym} 1220 3180 0 1 {name=l442 lab=m2b}
-C {devices/lab_pin.sym} 1220 3120 0 1 {name=l443 lab=vdd}
-C {devices/lab_pin.sym} 1220 3150 0 1 {name=l444 lab=vdd}
-C {nfet.sym} 1500 3150 0 0 {name=NIN2 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1480 3150 0 0 {name=l445 lab=m2}
-C {devices/lab_pin.sym} 1520 3120 0 1 {name=l446 lab=m2b}
-C {devices/lab_pin.sym} 1520 3180 0 1 {name=l447 lab=vss}
-C {devices/lab_pin.sym} 1520 3150 0 1 {name=l448 lab=vss}
-C {pfet.sym} 1800 2900 0 0 {name=ND3 model=pmos_lvt l=40n nfin=32}
-C {devices/lab_pin.sym} 1780 2900 0 0 {name=l449 lab=gp}
-C {devices/lab_pin.sym} 1820 2930 0 1 {name=l450 lab=d3}
-C {devices/lab_pin.sym} 1820 2870 0 1 {name=l451 lab=vdd}
-C {devices/lab_pin.sym} 1820 2900 0 1 {name=l452 lab=vdd}
-C {pfet.sym} 2100 2900 0 0 {name=NS3 model=pmos_lvt l=40n nfin=8}
-C {devices/lab_pin.sym} 2080 2900 0 0 {name=l453 lab=m3b}
-C {devices/lab_pin.sym} 2120 2930 0 1 {name=l454 lab=gp}
-C {devices/lab_pin.sym} 2120 2870 0 1 {name=l455 lab=d3}
-C {devices/lab_pin.sym} 2120 2900 0 1 {name=l456 lab=vdd}
-C {pfet.sym} 1800 3150 0 0 {name=NIP3 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1780 3150 0 0 {name=l457 lab=m3}
-C {devices/lab_pin.sym} 1820 3180 0 1 {name=l458 lab=m3b}
-C {devices/lab_pin.sym} 1820 3120 0 1 {name=l459 lab=vdd}
-C {devices/lab_pin.sym} 1820 3150 0 1 {name=l460 lab=vdd}
-C {nfet.sym} 2100 3150 0 0 {name=NIN3 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2080 3150 0 0 {name=l461 lab=m3}
-C {devices/lab_pin.sym} 2120 3120 0 1 {name=l462 lab=m3b}
-C {devices/lab_pin.sym} 2120 3180 0 1 {name=l463 lab=vss}
-C {devices/lab_pin.sym} 2120 3150 0 1 {name=l464 lab=vss}
-C {devices/capa.sym} 0 3400 0 0 {name=CW21 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 0 3370 0 0 {name=l465 lab=d0}
-C {devices/lab_pin.sym} 0 3430 0 0 {name=l466 lab=vss}
-C {devices/capa.sym} 300 3400 0 0 {name=CW22 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 300 3370 0 0 {name=l467 lab=m0b}
-C {devices/lab_pin.sym} 300 3430 0 0 {name=l468 lab=vss}
-C {devices/capa.sym} 600 3400 0 0 {name=CW23 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 600 3370 0 0 {name=l469 lab=d1}
-C {devices/lab_pin.sym} 600 3430 0 0 {name=l470 lab=vss}
-C {devices/capa.sym} 900 3400 0 0 {name=CW24 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 900 3370 0 0 {name=l471 lab=m1b}
-C {devices/lab_pin.sym} 900 3430 0 0 {name=l472 lab=vss}
-C {devices/capa.sym} 1200 3400 0 0 {name=CW25 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 1200 3370 0 0 {name=l473 lab=d2}
-C {devices/lab_pin.sym} 1200 3430 0 0 {name=l474 lab=vss}
-C {devices/capa.sym} 1500 3400 0 0 {name=CW26 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 1500 3370 0 0 {name=l475 lab=m2b}
-C {devices/lab_pin.sym} 1500 3430 0 0 {name=l476 lab=vss}
-C {devices/capa.sym} 1800 3400 0 0 {name=CW27 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 1800 3370 0 0 {name=l477 lab=d3}
-C {devices/lab_pin.sym} 1800 3430 0 0 {name=l478 lab=vss}
-C {devices/capa.sym} 2100 3400 0 0 {name=CW28 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 2100 3370 0 0 {name=l479 lab=m3b}
-C {devices/lab_pin.sym} 2100 3430 0 0 {name=l480 lab=vss}
-T {charge_pump: current steering with a sink-matching (replica) loop; its current falls as 1/M with the
-ratio pins m3..m0 (M = N/2 = 5..9), so that Icp Kvco / N holds. See charge_pump.md.
-Reference: N17 (2 fins on vbn, about 20 uA) into a pmos diode switched by the ratio: segments ND0..ND3
-(pmos_lvt l=40n, 4, 8, 16, 32 fins) each through a pmos switch NS0..NS3 (l=40n, 1, 2, 4, 8 fins)
-that conducts when m_k is high (inverters NIP/NIN k drive the switches' gates with not m_k).
-The diode is 4 M fins, so Icp = I(N17) x 144 / (4 M): 90 uA x 8 / M by the ratio at 20 uA; 101 uA at
-M = 8, tt, in the bench (N17 and N1 do not sit at their diodes' drain voltages). The switches sit in the reference only (DC): their drop, a quarter of the segment's fins at
-l=40n, lowers the diode's drain voltage as its density rises with small M, against the mirror's fall
-of ratio with density (Icp x M within 1 % of M = 8 at every corner, cp_dc.sp).
-Source N1 (pmos_lvt l=40n, 144 fins): at M = 5 (160 uA) 1.1 uA a fin, below the 1.3 uA a fin of the
-first 76-fin source at 100 uA, so its headroom near vdd is no worse at the largest current; N1 and NR1 change together
-(NR1 = N1/2). N3/N4 (30 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (20 fins) steer
-the sink N2 (nmos_lvt l=40n, 128 fins: at 0.15 V it must carry 190 uA at ss_hot, M = 5).
-Replica: NR1 (72 fins on gp), NR3 (15), NR5 (10, switches held on), NR2 (64): the main path at half scale.
+T {charge_pump: current steering with a sink-matching (replica) loop. See charge_pump.md.
+Source N1 (pmos_lvt l=40n, 76 fins, ~1.3 uA a fin) from the mirror N17/N18 (20 uA from vbn into a 16-fin
+diode): Icp = 20 uA x 76/16 by the ratio, 101 uA at tt in the bench (unequal drain voltages). The low
+density keeps the source in saturation closer to vdd; N1 and NR1 change together (NR1 = N1/2).
+N3/N4 (16 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (10 fins) steer the sink N2
+(nmos_lvt l=40n, 64 fins).
+Replica: NR1 (38 fins on gp), NR3, NR5 (switches held on), NR2 (32 fins): the main path at half scale.
 The amplifier NA1..NA18 (nmos_slvt and pmos_slvt pairs in parallel, each with current-mirror outputs,
 so that gc swings nearly rail to rail at any input level from 0.15 V to vdd - 0.15 V) drives the gate
 gc of NR2 and N2 until rep = out: the sink then equals the source at the present output voltage.

@@ -1,6 +1,6 @@
 """Avrin small-signal loop figures from a model parameter folder (model, from block runs on transistors).
 
-The folder (blocks.txt, osc_curves.csv, pump_dc.csv, pump_dc_m.csv) is what the model bench's block
+The folder (blocks.txt, osc_curves.csv, pump_dc.csv; pump_dc_m.csv where a pump follows the ratio) is what the model bench's block
 runs write (benches/lib/model_blocks.tcl, whose write_params gives the format). The loop is model/loop_design.py's: G = icp kvco Z / (N s) with kvco in
 Hz/V (G = icp Kv Z / (2 pi N s) with Kv in rad/s/V), Z the filter as built (r1, c1, c2, r3, c3 of
 blocks.txt) with the capacitance that the vco presents on vctrl (cvar_f at the lock point) beside C3;
@@ -11,7 +11,8 @@ A case is a ratio N (10, 12, 14, 16, 18: N = 2M) and a band whose curve holds N 
 v_lo..v_hi. Its lock point is the lowest control voltage where the curve rises through the target
 (linear between rows); there kvco is the curve's local slope (a least-squares parabola through the rows
 within KV_HALF of it, KV_MIN rows at least), icp the mean of the pump's up and dn currents at the ratio
-M = N / 2 (pump_dc_m.csv: the pump's current follows the divider's ratio pins) and cvar the capacitance
+M = N / 2 (pump_dc_m.csv where the folder has it; otherwise pump_dc.csv's at every M: the pump has no
+ratio input) and cvar the capacitance
 on vctrl (both linear between rows).
   bw_mhz      N = 16 in the band that the logic's search picks (blocks.txt's search_band: the model bench
               runs benches/lib/fixture.tcl's band_choice, the logic's rule and numbers of
@@ -45,7 +46,7 @@ KV_HALF = 0.03         # V: the rows within 30 mV of the lock point give its slo
                        # 10 to 35 mV apart, the two passes' interleaved; the varactor's tanh about 0.12 V wide)
 KV_MIN = 4             # rows at least in that fit (the nearest, where fewer lie within KV_HALF)
 BLOCK_KEYS = ("vdd", "v_lo", "v_hi", "r1", "c1", "c2", "r3", "c3", "search_band")
-# (and the pump's table at every ratio M = N / 2 that a case needs, pump_dc_m.csv)
+# (and the pump's table: pump_dc_m.csv's at the case's M = N / 2 where the folder has that file)
 # Limits the design search aims at (the specification's, signoff/avrin.limits.toml)
 BW_TYP = (7.2e6, 8.8e6)        # bandwidth_typical, tt, N = 16 in the searched band
 BW_LEAST, BW_MOST, PEAK_MAX = 4e6, 20e6, 1.5
@@ -135,8 +136,13 @@ def read_folder(folder):
             raise ParamError(f"{folder}/osc_curves.csv: band {int(band)}: a frequency not positive or a capacitance negative")
         curves[int(band)] = (v, f, c)
     pump8 = check_pump(read_csv(os.path.join(folder, "pump_dc.csv"), ("vout", "i_up", "i_dn")), blocks, f"{folder}/pump_dc.csv")
-    pm = read_csv(os.path.join(folder, "pump_dc_m.csv"), ("m", "vout", "i_up", "i_dn"))
     pump = {}
+    mfile = os.path.join(folder, "pump_dc_m.csv")
+    if not os.path.exists(mfile):
+        # the pump has no ratio input: the same table at every ratio
+        return {"folder": folder, "blocks": blocks, "curves": curves, "pump": {m: pump8 for m in range(5, 10)},
+                "pump8": pump8}
+    pm = read_csv(mfile, ("m", "vout", "i_up", "i_dn"))
     for m in np.unique(pm[:, 0]):
         if m != int(m) or not 5 <= m <= 9:
             raise ParamError(f"{folder}/pump_dc_m.csv: ratio {m} is not one of 5..9")
@@ -498,6 +504,18 @@ def selftest(root):
               and abs(t["icp"] / 100e-6 - 1) < 1e-6 and abs(t["bw"] / want[0] - 1) < 1e-6)
     except (ParamError, OSError) as e:
         check(f"good folder reads: {e}", False)
+    # without pump_dc_m.csv (a pump with no ratio input): pump_dc.csv's table at every M, and where the
+    # good folder's pump_dc_m.csv differs from it at some M, the figures there differ
+    with tempfile.TemporaryDirectory() as tmp:
+        folder = os.path.join(tmp, "no_m")
+        shutil.copytree(good, folder)
+        os.remove(os.path.join(folder, "pump_dc_m.csv"))
+        try:
+            pn = read_folder(folder)
+            same = all(np.array_equal(pn["pump"][m][1], pn["pump8"][1]) for m in range(5, 10))
+            check("no pump_dc_m.csv: pump_dc.csv's up current at every M = 5..9", same and sorted(pn["pump"]) == [5, 6, 7, 8, 9])
+        except (ParamError, OSError) as e:
+            check(f"no pump_dc_m.csv reads: {e}", False)
     # each bad case: the good folder with the case's files in place of its own, and the files that
     # missing.txt lists left out
     with tempfile.TemporaryDirectory() as tmp:

@@ -19,9 +19,7 @@
 .subckt pll vdd vss ref en hold b0 b1 b2 b3 m0 m1 m2 m3 clk_out fb wide
 xbias en vbn vbp vmid vdd vss bias_cgm
 xpfd ref fb hold up upb dn dnb wide vdd vss pfd
-* The pump takes the ratio pins m0..m3 (M = N/2, as the divider has them): its current falls as 1/M,
-* which holds the loop gain Icp Kvco / N while the oscillator's gain grows with f = N x 250 MHz.
-xcp up upb dn dnb vbn vbp icp m0 m1 m2 m3 vdd vss charge_pump
+xcp up upb dn dnb vbn vbp icp vdd vss charge_pump
 xlf icp vctrl hold vmid vdd vss loop_filter
 xvco vctrl b0 b1 b2 b3 vbn outp outn vdd vss vco
 xbuf_out outp outn clk_out vbn vdd vss out_buffer

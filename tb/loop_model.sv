@@ -30,10 +30,8 @@
 //   is set when up or dn is still high T_WIDE after it rose (s = orv & orv delayed, as the cell's
 //   delay line), and cleared T_CLR after each ref_clk rising edge unless s is high then (set wins).
 //   clr = hold (the pll drives the pfd's clr from hold): while hold is high up and dn stay low.
-// - Charge pump (model/bhv_charge_pump.sp): i(in) = ICP (M_REF / M) [up tanh((vdd - v_in)/VHR)
-//   - dn tanh(v_in/VHR)] while the bias is on (en high, after T_RING), M the logic's ratio m (the
-//   pump's current falls as 1/M, as the transistor pump's does: its mirror's diode is switched by the
-//   ratio pins); the headroom factors and the ratio are refreshed at each update.
+// - Charge pump (model/bhv_charge_pump.sp): i(in) = ICP [up tanh((vdd - v_in)/VHR) - dn tanh(v_in/VHR)]
+//   while the bias is on (en high, after T_RING); the headroom factors are refreshed at each update.
 //   The charge of a pulse is the current times its width.
 // - Loop filter (cells/loop_filter.sch): node in (the pump's output) with C2 to vdd, R1 in series
 //   with C1 from in to vdd (node n1), R3 from in to vctrl, C3 from vctrl to vdd, R4 from vctrl to
@@ -55,8 +53,7 @@ module loop_model (
 );
   // ---- Parameters and where each comes from ----
   localparam int  OSC_MAXP  = 512;       // control points a band (scripts/gen_osc_tables.tcl's bound)
-  localparam real ICP       = 100e-6;    // A: model/bhv_charge_pump.sp's icp, the current at M = M_REF (the transistor pump at tt near lock, charge_pump.md)
-  localparam real M_REF     = 8.0;       // the ratio at which the pump gives ICP: model/bhv_charge_pump.sp's mref
+  localparam real ICP       = 97e-6;     // A: model/bhv_charge_pump.sp's icp (the transistor pump at tt near lock, charge_pump.md)
   localparam real VHR       = 0.04;      // V: the pump's headroom width, model/bhv_charge_pump.sp
   localparam real R1        = 4.0e3;     // Ohm: cells/loop_filter.sch
   localparam real C1        = 62e-12;    // F:   cells/loop_filter.sch
@@ -298,7 +295,7 @@ module loop_model (
 
   // Take the present inputs (pump, hold, vmid) from now on; call after advance($realtime).
   task set_input();
-    real x0, x1, u0, u2, gh, i, vdd, icp_m;
+    real x0, x1, u0, u2, gh, i, vdd;
     int h;
     begin
       vdd = osc_vdd;
@@ -317,9 +314,8 @@ module loop_model (
       gh = hq ? 1.0 / (RON * rscale) : 0.0;
       i = 0.0;
       if (running) begin
-        icp_m = icp_scale * ICP * M_REF / ((m_q < 1) ? 1 : m_q);   // the pump's current at this ratio
-        if (up === 1'b1) i = i + icp_m * $tanh((vdd - x0) / VHR);
-        if (dn === 1'b1) i = i - icp_m * $tanh(x0 / VHR);
+        if (up === 1'b1) i = i + icp_scale * ICP * $tanh((vdd - x0) / VHR);
+        if (dn === 1'b1) i = i - icp_scale * ICP * $tanh(x0 / VHR);
         if ((up === 1'b1) != (dn === 1'b1)) refresh_needed = 1;
       end
       u0 = i + i_test + gh * vmid;

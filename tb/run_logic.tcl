@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # The logic's bench (command bench `logic` of signoff/avrin.toml): compiles and runs, in Icarus,
 #   first, the loop model's filter and pump numbers against cells/loop_filter.sch and
-#      model/bhv_charge_pump.sp, the pump's current at its reference ratio and its law icp x mref / M
-#      (a difference stops the bench);
+#      model/bhv_charge_pump.sp (a difference stops the bench);
 #   0. tb/model_test.sv, the loop model's own tests on known answers (model_test_failures must be 0:
 #      a model that fails them cannot judge the logic, and the bench stops there);
 #   1. tb/tb_logic.sv, the self-checking bench of avrin_ctrl around the loop model (tb/loop_model.sv
@@ -87,27 +86,15 @@ if {[file readable tb/loop_model.sv] && [file readable cells/loop_filter.sch] &&
             problem "$name is $want in cells/loop_filter.sch but $have in tb/loop_model.sv"
         }
     }
-    # The pump: its current icp at the ratio mref, and the law icp x mref / M with M from the ratio
-    # pins m0..m3 (model/bhv_charge_pump.sp's two sources, Bup and Bdn) or the logic's m (the loop
-    # model's set_input), each written once in each file.
     set fh [open model/bhv_charge_pump.sp]; set ptext [read $fh]; close $fh
-    foreach {pname mname} {icp ICP mref M_REF} {
-        set want ""
-        if {[regexp -line "^\\.subckt bhv_charge_pump .* ${pname}=(\\S+)" $ptext -> v]} { set want [spice_number $v] }
-        set have [model_param $mtext $mname]
-        if {$want eq "" || $have eq ""} {
-            problem "$pname: not found in model/bhv_charge_pump.sp, or $mname in tb/loop_model.sv"
-        } elseif {abs($have - $want) > 1e-9 * abs($want)} {
-            problem "$pname is $want in model/bhv_charge_pump.sp but $mname is $have in tb/loop_model.sv"
-        }
+    set want ""
+    if {[regexp -line {^\.subckt bhv_charge_pump .* icp=([0-9.a-zA-Z]+)} $ptext -> v]} { set want [spice_number $v] }
+    set have [model_param $mtext ICP]
+    if {$want eq "" || $have eq ""} {
+        problem "icp: not found in model/bhv_charge_pump.sp or tb/loop_model.sv"
+    } elseif {abs($have - $want) > 1e-9 * abs($want)} {
+        problem "icp is $want in model/bhv_charge_pump.sp but $have in tb/loop_model.sv"
     }
-    if {![regexp -line {^\.subckt bhv_charge_pump up upb dn dnb vbn vbp out m0 m1 m2 m3 vdd vss } $ptext]} {
-        problem "model/bhv_charge_pump.sp: the subcircuit's ports are not up upb dn dnb vbn vbp out m0 m1 m2 m3 vdd vss"
-    }
-    set n [regexp -all {\* mref / max\(1, 0\.5\*\(1 \+ tanh\(\(V\(m0,vss\)} $ptext]
-    if {$n != 2} { problem "model/bhv_charge_pump.sp states the law icp x mref / M in $n of its two sources" }
-    set n [regexp -all {ICP \* M_REF / \(\(m_q < 1\) \? 1 : m_q\)} $mtext]
-    if {$n != 1} { problem "tb/loop_model.sv states the pump's law ICP x M_REF / M $n times, not once" }
 } else {
     problem "tb/loop_model.sv, cells/loop_filter.sch or model/bhv_charge_pump.sp is missing"
 }

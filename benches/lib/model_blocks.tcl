@@ -554,9 +554,8 @@ proc ::avrin::mblocks::ac_error {vals rows} {
 #                   v_hi: the ring's frequency at nominal vdd and the capacitance that the vco presents on
 #                   vctrl (all four varactors and vctrl's wire).
 #   pump_dc.csv     `vout,i_up,i_dn`: ascending vout over v_lo..v_hi at least; the up current (sourced into
-#                   out) and the dn current (sunk from out), both positive; at M = 8 (N = 16).
-#   pump_dc_m.csv   `m,vout,i_up,i_dn`: the same at every ratio M = 5..9 (the pump's current follows the
-#                   divider's ratio pins), M ascending, then vout.
+#                   out) and the dn current (sunk from out), both positive. The pump has no ratio input: its
+#                   current is the same at every N (the oscillator's gain over f holds the loop gain).
 namespace eval ::avrin::mblocks {
     # The keys of blocks.txt that every reader needs, in the order written (corner is a name).
     variable KEYS {corner vdd vmid v_lo v_hi t_pfd_dly t_pfd_rst t_wide q_rst t_div r1 c1 c2 r3 c3 r_hold
@@ -565,8 +564,8 @@ namespace eval ::avrin::mblocks {
 
 # write_params FOLDER BLOCKS CURVES PUMP ?COMMENTS? -> writes FOLDER/blocks.txt (BLOCKS: a dict with every
 # key of KEYS, and any more, written after them), FOLDER/osc_curves.csv (CURVES: a dict band -> rows
-# {vctrl f cvar}), FOLDER/pump_dc.csv and pump_dc_m.csv (PUMP: a dict M -> rows {vout i_up i_dn}, M = 8
-# among them). COMMENTS: lines for the head of blocks.txt. Refused: a missing key, a value that is not a
+# {vctrl f cvar}), FOLDER/pump_dc.csv (PUMP: a dict M -> rows {vout i_up i_dn}, M = 8 among them; M = 8's
+# rows are written). COMMENTS: lines for the head of blocks.txt. Refused: a missing key, a value that is not a
 # number (corner aside), rows that are not ascending or not finite, a non-positive frequency,
 # capacitance or current, no M = 8.
 proc ::avrin::mblocks::write_params {folder blocks curves pump {comments {}}} {
@@ -620,12 +619,6 @@ proc ::avrin::mblocks::write_params {folder blocks curves pump {comments {}}} {
     puts $fh "vout,i_up,i_dn"
     foreach r [dict get $pump $M_DIV] { puts $fh [format "%.4f,%.6e,%.6e" {*}$r] }
     close $fh
-    set fh [open [file join $folder pump_dc_m.csv] w]
-    puts $fh "m,vout,i_up,i_dn"
-    foreach m [lsort -integer [dict keys $pump]] {
-        foreach r [dict get $pump $m] { puts $fh [format "%d,%.4f,%.6e,%.6e" $m {*}$r] }
-    }
-    close $fh
 }
 
 # ---- decks ---------------------------------------------------------------------------------------
@@ -654,34 +647,24 @@ proc ::avrin::mblocks::pulses_pwl {rise high vdd} {
     return "PWL([join $out { }])"
 }
 
-# The pump's DC sweep (as benches/unit/cp_dc.sp), at every ratio M of RATIOS / 2 (the pump's current
-# follows the divider's ratio pins m3..m0): for each M a copy XU_M with up held and XD_M with dn held, its
-# ratio pins tied to M, both outputs on the swept source Vo through 0 V ammeters VAU_M, VAD_M; vbn, vbp
-# from one bias_cgm (en high), which only their gates load.
+# The pump's DC sweep (as benches/unit/cp_dc.sp): a copy XU with up held and XD with dn held, both outputs
+# on the swept source Vo through 0 V ammeters VAU, VAD; vbn, vbp from one bias_cgm (en high), which only
+# their gates load.
 proc ::avrin::mblocks::deck_pump {corner data rshunt} {
     variable V_SWEEP0
     variable V_STEP
     set vdd [dict get $corner vdd]
-    set lines [head $corner "charge pump DC: up or dn held, out swept, at every ratio M" $rshunt]
+    set lines [head $corner "charge pump DC: up or dn held, out swept" $rshunt]
     lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vdd 0 bias_cgm" \
         "vhi hi 0 {vdd}" "vlo lo 0 0" "vo o 0 0.35" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" \
-        "* up held: up=1 upb=0 dn=0 dnb=1; dn held: up=0 upb=1 dn=1 dnb=0"
-    set meters {}
-    foreach m [ratios_m] {
-        set pins {}
-        foreach i {0 1 2 3} bit [::avrin::fixture::code_bits $m 4] {
-            lappend lines [::avrin::fixture::tie m${i}_$m $bit vdd]
-            lappend pins m${i}_$m
-        }
-        lappend lines "xu_$m hi lo lo hi vbn vbp ou_$m [join $pins { }] vdd 0 charge_pump" \
-            "xd_$m lo hi hi lo vbn vbp od_$m [join $pins { }] vdd 0 charge_pump" \
-            "vau_$m o ou_$m 0" "vad_$m od_$m o 0"
-        lappend meters "i(vau_$m)" "i(vad_$m)"
-    }
+        "* up held: up=1 upb=0 dn=0 dnb=1; dn held: up=0 upb=1 dn=1 dnb=0" \
+        "xu hi lo lo hi vbn vbp ou vdd 0 charge_pump" \
+        "xd lo hi hi lo vbn vbp od vdd 0 charge_pump" \
+        "vau o ou 0" "vad od o 0"
     lappend lines [format ".dc vo %.4f %.4f %.4f" $V_SWEEP0 [expr {$vdd - $V_SWEEP0 + $V_STEP / 2}] $V_STEP] \
         ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "run" \
-        "wrdata $data [join $meters { }]" ".endc" ".end"
+        "wrdata $data i(vau) i(vad)" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -694,7 +677,7 @@ proc ::avrin::mblocks::ratios_m {} {
 }
 
 # PFD and pump: ref and fb edges at the times REF and FB (lists of rising edges, each high HIGH), the
-# PFD's clr low, the pump's ratio pins at M_DIV (N = 16, 4 GHz), its out held at VOUT by a source (its
+# PFD's clr low, its out held at VOUT by a source (its
 # current, i(vout), positive into the source: the charge that the filter would take). vbn, vbp from a
 # bias_cgm (en high).
 proc ::avrin::mblocks::deck_pfd {corner ref fb high vout tstop tmax data rshunt} {
@@ -708,9 +691,7 @@ proc ::avrin::mblocks::deck_pfd {corner ref fb high vout tstop tmax data rshunt}
         "vfb fbs 0 [pulses_pwl $fb $high $vdd]" "rfb fbs fb {$R_SRC*rscale}" \
         "rclr clr 0 {1k*rscale}" \
         "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd"
-    variable M_DIV
-    foreach name {m0 m1 m2 m3} bit [::avrin::fixture::code_bits $M_DIV 4] { lappend lines [::avrin::fixture::tie $name $bit vdd] }
-    lappend lines "xcp up upb dn dnb vbn vbp out m0 m1 m2 m3 vdd 0 charge_pump" \
+    lappend lines "xcp up upb dn dnb vbn vbp out vdd 0 charge_pump" \
         [format "vout out 0 %.6g" $vout] \
         "cwide wide 0 {$C_WIDE*cscale}" \
         "cw1 ref 0 {cwire}" "cw2 fb 0 {cwire}" "cw3 clr 0 {cwire}" "cw4 up 0 {cwire}" "cw5 upb 0 {cwire}" \
@@ -886,9 +867,8 @@ proc ::avrin::mblocks::job_pump {corner} {
     set cfg [osc_cfg $corner]
     lassign [simulate $corner m_pump_dc [list ::avrin::mblocks::deck_pump $corner]] w
     set v_lo [dict get $cfg V_END]
-    set out [dict create]
-    foreach m [ratios_m] { dict set out $m [pump_rows $w $v_lo [expr {$vdd - $v_lo}] _$m] }
-    return [dict create rows $out]
+    variable M_DIV
+    return [dict create rows [dict create $M_DIV [pump_rows $w $v_lo [expr {$vdd - $v_lo}]]]]
 }
 
 # The aligned cycles: t_pfd_dly, t_pfd_rst, t_pfd_rst_dn from the last cycle, and q_rst, the charge into

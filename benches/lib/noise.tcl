@@ -209,8 +209,7 @@ proc ::avrin::noise::pump_deck {corner vbn vbp vout data} {
         [format "vbnh vbn 0 %.6f" $vbn] [format "vbph vbp 0 %.6f" $vbp] \
         "* up and dn high (up sources, dn sinks): the state of the reset pulse" \
         "rup vdd up 200" "rupb upb 0 200" "rdn vdd dn 200" "rdnb dnb 0 200" \
-        "* ratio pins m3..m0 = 1000: M = 8 (N = 16), the ratio the estimate is for" \
-        "xcp up upb dn dnb vbn vbp out 0 0 0 vdd vdd 0 charge_pump" \
+        "xcp up upb dn dnb vbn vbp out vdd 0 charge_pump" \
         [format "vho out 0 dc %.6f" $vout] "hs s 0 vho 1" "rs s 0 1e12" \
         ".control" "op" "let icp_net_a = i(vho)" "echo icp_net_a = \$&icp_net_a" \
         "noise v(s) vsup dec $nd $f1 $f2" "setplot noise1" \

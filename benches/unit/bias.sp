@@ -49,8 +49,7 @@ NL9 ld vbn5 0 0 nmos_lvt l=40n nfin=200
 NL10 lp vbp5 sp sp pmos_lvt l=40n nfin=40
 V6 vdd6 0 {vdd}
 X6 vdd6 vbn6 vbp6 vmid6 vdd6 0 bias_cgm
-* the pump's ratio pins at M = 8 (m3 m2 m1 m0 = 1000), the logic's reset ratio
-XCP6 0 vdd6 0 vdd6 vbn6 vbp6 icp6 0 0 0 vdd6 vdd6 0 charge_pump
+XCP6 0 vdd6 0 vdd6 vbn6 vbp6 icp6 vdd6 0 charge_pump
 XLF6 icp6 vctrl6 0 vmid6 vdd6 0 loop_filter
 NL11 ld vbn6 0 0 nmos_lvt l=40n nfin=200
 Cw61 vbn6 0 {cwire}

@@ -7,19 +7,12 @@
 * The same at out = 0.15 V (XP2, Icp from XI2) and out = vdd - 0.15 V (XP3, XI3), the ends of the control range.
 * vbn, vbp from a bias_cgm at this corner. The run starts from the DC operating point, out held at its
 * level by .ic (the pump's sink-matching loop is settled at t = 0; from zero node voltages it needs ~10 ns).
-* The ratio pins of every copy come from Vm0..Vm3: the run is made at M = 8, then again at M = 5 (the
-* largest pump current); each figure carries the suffix _m8 or _m5.
 .include corner.spice
 .include $ROOT/build/netlists/bias_cgm.spice
 .include $ROOT/build/netlists/charge_pump.spice
 .options method=trap reltol=1e-4
 .param tp=4n tw=40p tr=10p
 Vdd vdd 0 {vdd}
-* ratio pins, M = 8 to start (m3 m2 m1 m0 = 1000)
-Vm0 m0 0 0
-Vm1 m1 0 0
-Vm2 m2 0 0
-Vm3 m3 0 {vdd}
 XB vdd vbn vbp vmid vdd 0 bias_cgm
 Vup ups 0 pulse(0 {vdd} 2n {tr} {tr} {tw} {tp})
 Vupb upbs 0 pulse({vdd} 0 2n {tr} {tr} {tw} {tp})
@@ -29,48 +22,40 @@ R1 ups up 200
 R2 upbs upb 200
 R3 dns dn 200
 R4 dnbs dnb 200
-XP up upb dn dnb vbn vbp out m0 m1 m2 m3 vdd 0 charge_pump
+XP up upb dn dnb vbn vbp out vdd 0 charge_pump
 Cout out 0 100p
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-XI hi lo lo hi vbn vbp oi m0 m1 m2 m3 vdd 0 charge_pump
+XI hi lo lo hi vbn vbp oi vdd 0 charge_pump
 Vi oi 0 {vdd/2}
-XP2 up upb dn dnb vbn vbp out2 m0 m1 m2 m3 vdd 0 charge_pump
+XP2 up upb dn dnb vbn vbp out2 vdd 0 charge_pump
 Cout2 out2 0 100p
-XI2 hi lo lo hi vbn vbp oi2 m0 m1 m2 m3 vdd 0 charge_pump
+XI2 hi lo lo hi vbn vbp oi2 vdd 0 charge_pump
 Vi2 oi2 0 0.15
-XP3 up upb dn dnb vbn vbp out3 m0 m1 m2 m3 vdd 0 charge_pump
+XP3 up upb dn dnb vbn vbp out3 vdd 0 charge_pump
 Cout3 out3 0 100p
-XI3 hi lo lo hi vbn vbp oi3 m0 m1 m2 m3 vdd 0 charge_pump
+XI3 hi lo lo hi vbn vbp oi3 vdd 0 charge_pump
 Vi3 oi3 0 {vdd-0.15}
 .ic v(out)={vdd/2} v(out2)=0.15 v(out3)={vdd-0.15}
+.tran 1p 22n 0 1p
 .control
-op
-let vddv = v(vdd)
-set vddt = "$&vddv"
-foreach mm 8 5
-if $mm = 5
-  alter vm0 dc = $vddt
-  alter vm2 dc = $vddt
-  alter vm3 dc = 0
-end
-tran 1p 22n 0 1p
-meas tran v1 avg v(out) from=5.5n to=5.9n > /dev/null
-meas tran v5 avg v(out) from=21.5n to=21.9n > /dev/null
-meas tran icp find i(vi) at=21n > /dev/null
+run
+meas tran v1 avg v(out) from=5.5n to=5.9n
+meas tran v5 avg v(out) from=21.5n to=21.9n
+meas tran icp find i(vi) at=21n
 let q = 100e-12*(v5 - v1)/4
 let qfc = q*1e15
 let icpu = icp*1e6
 let spe = q/icp*1e12
-echo "icp_mid_ua_m$mm = $&icpu"
-echo "net_charge_per_cycle_fc_m$mm = $&qfc"
-echo "static_phase_error_ps_m$mm = $&spe"
-meas tran v1b avg v(out2) from=5.5n to=5.9n > /dev/null
-meas tran v5b avg v(out2) from=21.5n to=21.9n > /dev/null
-meas tran icp2 find i(vi2) at=21n > /dev/null
-meas tran v1c avg v(out3) from=5.5n to=5.9n > /dev/null
-meas tran v5c avg v(out3) from=21.5n to=21.9n > /dev/null
-meas tran icp3 find i(vi3) at=21n > /dev/null
+echo "icp_mid_ua = $&icpu"
+echo "net_charge_per_cycle_fc = $&qfc"
+echo "static_phase_error_ps = $&spe"
+meas tran v1b avg v(out2) from=5.5n to=5.9n
+meas tran v5b avg v(out2) from=21.5n to=21.9n
+meas tran icp2 find i(vi2) at=21n
+meas tran v1c avg v(out3) from=5.5n to=5.9n
+meas tran v5c avg v(out3) from=21.5n to=21.9n
+meas tran icp3 find i(vi3) at=21n
 let q2 = 100e-12*(v5b - v1b)/4
 let q3 = 100e-12*(v5c - v1c)/4
 let icpu2 = icp2*1e6
@@ -79,12 +64,11 @@ let spe2 = q2/icp2*1e12
 let spe3 = q3/icp3*1e12
 let q2fc = q2*1e15
 let q3fc = q3*1e15
-echo "icp_015_ua_m$mm = $&icpu2"
-echo "net_charge_per_cycle_015_fc_m$mm = $&q2fc"
-echo "static_phase_error_015_ps_m$mm = $&spe2"
-echo "icp_vddm015_ua_m$mm = $&icpu3"
-echo "net_charge_per_cycle_vddm015_fc_m$mm = $&q3fc"
-echo "static_phase_error_vddm015_ps_m$mm = $&spe3"
-end
+echo "icp_015_ua = $&icpu2"
+echo "net_charge_per_cycle_015_fc = $&q2fc"
+echo "static_phase_error_015_ps = $&spe2"
+echo "icp_vddm015_ua = $&icpu3"
+echo "net_charge_per_cycle_vddm015_fc = $&q3fc"
+echo "static_phase_error_vddm015_ps = $&spe3"
 .endc
 .end
