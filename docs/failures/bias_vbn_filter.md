@@ -1,0 +1,37 @@
+# bias_cgm's vbn filter: the follower's bias, the start's slew and an off copy's operating point
+
+Seen (transistors; decks of the cell with the filter, vbn loaded by 60 fF or by its real users, run on
+2026-12-19 in the design's run folder, not kept):
+- Widening only the follower's current source N33 from 2 to 3 fins, to slew the filter's 2 pF faster,
+  moved vbn from 0.4472 to 0.4571 V at tt (+9.9 mV; +11.5 mV at ss_hot, +6.7 mV at ff_cold).
+- With N32 and N33 at 2 fins (4.8 uA) the port took 158 to 255 ns to come within 2 mV after en rose
+  (vbn loaded by 60 fF), the slew of 2 pF at 4.8 uA; at ff_cold the bypass then opened (232 ns after
+  en) only 1.5 times after that.
+- The start bench's DC operating point failed with one copy off (en low at the start): its users'
+  inner nodes (the ring tails' drains with vbn at 0) are held by leakage alone. rshunt = 1e9 made it
+  converge but drew 0.45 nA from vbn, 0.67 mV across the filter's 500 kOhm at tt in the copy that was
+  on and none in the copy whose bypass was still closed: a 0.5 mV error at 600 ns that is not in the
+  circuit (rshunt 1e10 to 1e12 did not converge).
+- The timer's inverters N40..N43 made of sram devices, to cut the off current at ss_hot (+2.8 nA over
+  the cell before the filter, against +11 nA with lvt ones): bias.sp's DC operating point then failed
+  at ff_cold ("trouble with node x1.na", the copy whose supply starts at 0 V) and bias_start.sp's at
+  tt; with lvt inverters both converge at all three corners.
+
+Cause:
+- vbn is the gate of N6 at the current that N5 gives it, at N6's drain y; y sits a follower's
+  gate-source voltage below vc, and l=40n devices have gds/Id of about 0.3 /V. More current in the
+  same follower raises its gate-source voltage, lowers y, and N6 then needs more gate voltage.
+- The follower sources only N33's current into CF.
+- The sram inverters: not found. Their leakage at -40 C is far below the other devices', and decks of
+  this cell at ff_cold have failed before where a node was held by leakage alone
+  (docs/failures/bias_ff_op.md); no node was pinned down here.
+
+Fix:
+- N32 and N33 both at 3 fins: the same current density, so y, and vbn, stay within 4 uV of where they
+  were (7.2 uA, +2.4 uA of supply current); the port now settles in 105 to 190 ns, and the bypass
+  opens 2.5 to 2.8 times later (cells/bias_cgm.md).
+- The inverters are lvt (the off current: 4.2 / 101 / 0.69 nA at tt / ss_hot / ff_cold, against 3.8 /
+  90 / 0.67 before the filter).
+- benches/unit/bias_start.sp starts both copies on (en high at the operating point, no rshunt) and
+  drops one copy's en at 50 ns and raises it at 400 ns: the start is read from a real off state of the
+  bias (vbn clamped, the bypass closed, the timer reset).
