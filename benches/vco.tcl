@@ -4,16 +4,19 @@
 # outputs loaded by the divider's input stage (div2_tspc, whose output carries the counter's clock load).
 #
 # It runs under the sign-off (signoff sim signoff/avrin.toml vco --corner tt), which gives the corner's
-# header (models, temperature, vdd, rscale, cscale, cwire) and the cells' netlists. One ngspice run a
-# band code 0..15, one at a time, in this order (the run, its deck and its measurement in
+# header (models, temperature, vdd, rscale, cscale, cwire) and the cells' netlists. Three ngspice runs a
+# band code 0..15, one at a time, in this order (the runs, their decks and their measurement in
 # benches/lib/vco_ramp.tcl, the times in its settings with their reasons):
 #   hold   vctrl at V_END, nominal vdd: the ring starts (kicked by .ic) and the bias settles
 #          (T_SETTLE); f_lo over N_HOLD periods
 #   ramp   vctrl up to vdd - V_END (N_RAMP periods, T_RAMP at least), held there for T_TURN, f_hi over
 #          N_HOLD periods, then down to V_END as fast: one point a period on the way up and down
-#   steps  vctrl to mid control and vdd to vdd -1 % together; after T_SETTLE, f_mid_vlo over N_PUSH
-#          periods; vdd to +1 %; after T_SETTLE, f_mid_vhi over N_PUSH periods
-# vctrl is set by a source from vdd, as the loop filter holds it, so it moves with vdd in the steps.
+#   supply two runs of their own, vctrl at mid control and vdd at -1 % and at +1 % from the start, each
+#          from its own operating point: bias_cgm's vbn leaves through a filter of about 1 us
+#          (cells/bias_cgm.md), so a supply step inside a run would reach the tails only microseconds
+#          later and the pushing would read low; after T_SETTLE, f_mid_vlo or f_mid_vhi over N_PUSH periods
+# vctrl is set by a source from vdd, as the loop filter holds it, so it sits at mid control below each
+# supply.
 # Band and enable pins are driven from vdd or 0 through R_PIN. The frequency is read from the ring's own
 # outputs (rising zero crossings of outp - outn; the reason is below the constants). Every hold must
 # have settled: its first and second halves of periods may differ by at most HOLD_TOL
@@ -52,10 +55,24 @@ file mkdir $dir
 # The run plan, the deck and the measurement of one band: benches/lib/vco_ramp.tcl, with its settings.
 set cfg [::avrin::vcoramp::settings $root $dir $corner]
 set PUSH [dict get $cfg PUSH]
-proc plan {flo fhi fmid ftop} { return [::avrin::vcoramp::plan $::cfg $flo $fhi $fmid $ftop] }
+# The plan: FLO, FHI for the hold and ramp run, FMID for the supply runs, FTOP for the time step.
+proc plan {flo fhi fmid ftop} { return [dict create ramp [::avrin::vcoramp::plan $::cfg $flo $fhi $fmid $ftop 0] fmid $fmid ftop $ftop] }
 # One band: a dict of the band dict of vco_figures (band v_lo v_hi f_lo f_hi f_mid f_mid_vlo
-# f_mid_vhi), curve (the averaged ramp, {c f d} a point), ivco (A), and the checks.
-proc run_band {code p} { return [::avrin::vcoramp::run_band $::cfg $code $p [format "vco_b%02d" $code]] }
+# f_mid_vhi), curve (the averaged ramp, {c f d} a point), ivco (A), and the checks (each hold's drift,
+# the ramp's lag and points, and f_mid_ramp: the curve's own value at mid control, the check of f_mid).
+proc run_band {code p} {
+    set name [format "vco_b%02d" $code]
+    set r [::avrin::vcoramp::run_band $::cfg $code [dict get $p ramp] $name "vctrl ramped up and down"]
+    set s [::avrin::vcoramp::run_push $::cfg $code [dict get $p fmid] [dict get $p ftop] $name]
+    set b [dict get $r band]
+    foreach k {f_mid_vlo f_mid_vhi f_mid} { dict set b $k [dict get $s $k] }
+    dict set r band $b
+    dict set r ivco [dict get $s ivco]
+    set c [dict merge [dict get $r checks] [dict get $s checks]]
+    dict set c f_mid_ramp [::avrin::meas::curve_hz [dict get $r curve] [expr {$::vdd / 2.0}]]
+    dict set r checks $c
+    return $r
+}
 
 set csv   [open [file join $dir vco_bands.csv] w]
 set rcsv  [open [file join $dir vco_ramp.csv] w]

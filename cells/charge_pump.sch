@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=vbn}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=gp}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
-C {pfet.sym} 300 400 0 0 {name=N18 model=pmos_lvt l=40n nfin=16}
+C {pfet.sym} 300 400 0 0 {name=N18 model=pmos_lvt l=40n nfin=32}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l5 lab=gp}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l6 lab=gp}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l7 lab=vdd}
@@ -280,9 +280,10 @@ C {devices/capa.sym} 600 2650 0 0 {name=CW20 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 600 2620 0 0 {name=l311 lab=mf}
 C {devices/lab_pin.sym} 600 2680 0 0 {name=l312 lab=vss}
 T {charge_pump: current steering with a sink-matching (replica) loop. See charge_pump.md.
-Source N1 (pmos_lvt l=40n, 76 fins, ~1.3 uA a fin) from the mirror N17/N18 (20 uA from vbn into a 16-fin
-diode): Icp = 20 uA x 76/16 by the ratio, 101 uA at tt in the bench (unequal drain voltages). The low
-density keeps the source in saturation closer to vdd; N1 and NR1 change together (NR1 = N1/2).
+Source N1 (pmos_lvt l=40n, 76 fins, ~0.65 uA a fin) from the mirror N17/N18 (20 uA from vbn into a
+32-fin diode): Icp = 20 uA x 76/32 = 48 uA by the ratio, set by the loop design (model/small_signal.py
+--design on the model bench's folders: 50 uA lets C1 be 80 pF). The low density keeps the source in
+saturation closer to vdd; N1 and NR1 change together (NR1 = N1/2).
 N3/N4 (16 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (10 fins) steer the sink N2
 (nmos_lvt l=40n, 64 fins).
 Replica: NR1 (38 fins on gp), NR3, NR5 (switches held on), NR2 (32 fins): the main path at half scale.

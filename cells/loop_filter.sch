@@ -10,16 +10,16 @@ C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=hold}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=vmid}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {devices/res.sym} 0 400 0 0 {name=R1 value="\{4.0k*rscale\}" m=1}
+C {devices/res.sym} 0 400 0 0 {name=R1 value="\{4.2k*rscale\}" m=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l2 lab=n1}
-C {devices/capa.sym} 300 400 0 0 {name=C1 value="\{62p*cscale\}" m=1}
+C {devices/capa.sym} 300 400 0 0 {name=C1 value="\{87p*cscale\}" m=1}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l4 lab=n1}
-C {devices/capa.sym} 600 400 0 0 {name=C2 value="\{1.2p*cscale\}" m=1}
+C {devices/capa.sym} 600 400 0 0 {name=C2 value="\{3.5p*cscale\}" m=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l6 lab=in}
-C {devices/res.sym} 900 400 0 0 {name=R3 value="\{4.8k*rscale\}" m=1}
+C {devices/res.sym} 900 400 0 0 {name=R3 value="\{1.0k*rscale\}" m=1}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l7 lab=in}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l8 lab=vctrl}
 C {devices/capa.sym} 1200 400 0 0 {name=C3 value="\{0.2p*cscale\}" m=1}

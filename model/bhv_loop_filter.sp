@@ -7,12 +7,11 @@
 *
 * The capacitors return to vdd, so vctrl moves with vdd as the varactor's bias does. R and C are ideal
 * and spread with the corner (rscale, cscale). Defaults: the transistor loop_filter's values
-* (cells/loop_filter.sch, loop_filter.md): R1 4.0k, C1 62p, C2 1.2p, R3 4.8k, C3 0.2p, R4 100 MOhm,
-* from the loop design (model/loop_design.py) at Icp 97 uA, 1.5 GHz/V, N = 16: 7.95 MHz, 0.76 dB,
-* 70.7 deg. That gain predates the cap-bank fix: at the tt lock point (band 11, 0.359 V) the
-* oscillator's gain is 3.2 GHz/V (cells/loop_filter.md), where the same design gives about 18.6 MHz
-* (model, loop_design.py). ron 500 Ohm stands for its 8-fin hold transmission gates (not measured).
-.subckt bhv_loop_filter in vctrl hold vmid vdd vss r1=4.0k c1=62p c2=1.2p r3=4.8k c3=0.2p r4=100meg
+* (cells/loop_filter.sch, loop_filter.md): R1 4.2k, C1 87p, C2 3.5p, R3 1.0k, C3 0.2p, R4 100 MOhm,
+* from the model bench's --design search (model/small_signal.py) over the three corners' block runs
+* at Icp about 50 uA, the oscillator's capacitance on vctrl beside C3 (model, small_signal.py).
+* ron 500 Ohm stands for its 8-fin hold transmission gates (not measured).
+.subckt bhv_loop_filter in vctrl hold vmid vdd vss r1=4.2k c1=87p c2=3.5p r3=1.0k c3=0.2p r4=100meg
 + ron=500
 R1 in n1 {r1*rscale}
 C1 n1 vdd {c1*cscale}

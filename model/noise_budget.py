@@ -26,6 +26,7 @@ Deterministic jitter: A = 10 mV of 100 MHz on vdd moves f by pushing f0 A / vdd 
 phase amplitude dF / fm |1 - H(fm)|; peak to peak 2 x that / (2 pi f_out).
 
 Usage: python3 model/noise_budget.py PDIR NDIR [--plot PNG [--note TEXT]]   (the budget: rj_ps, dj_ps, shares)
+       python3 model/noise_budget.py --dj PDIR   (dj_ps alone, from the parameter folder)
        python3 model/noise_budget.py --lockpoint PDIR            (band and vctrl that give 4 GHz)
        python3 model/noise_budget.py --isf WAVE KICKS NDIR ...    (reads the ISF transient; see isf())
        python3 model/noise_budget.py --selftest
@@ -399,6 +400,29 @@ def jitter_s(sphi_total, f, fout=F_OUT):
     return math.sqrt(integrate(f, sphi_total)) / (2 * np.pi * fout)
 
 
+def dj_s(blocks, lp, icp, f0):
+    """Deterministic jitter, peak to peak (s): RIPPLE_V of RIPPLE_F on vdd through the measured pushing
+    (df/f over dvdd/vdd) is a frequency modulation of amplitude dfm; the loop passes 1 - H of the phase it
+    makes (dfm / RIPPLE_F rad), read at F_OUT."""
+    hr = closed_loop(blocks, lp, icp, np.array([RIPPLE_F]))[0]
+    dfm = blocks["pushing_pct"] * f0 * RIPPLE_V / blocks["vdd"]
+    theta = dfm / RIPPLE_F * abs(1 - hr)
+    return 2 * theta / (2 * np.pi * F_OUT)
+
+
+def dj_only(pdir):
+    """dj_ps from a parameter folder alone (every corner; the random-jitter runs are tt's only)."""
+    blocks, osc, pump = read_params(pdir)
+    lp = lock_point(blocks, osc)
+    icp = icp_at(pump, lp["vctrl"])
+    dj = dj_s(blocks, lp, icp, F_OUT)
+    print(f"note: deterministic jitter (model): {RIPPLE_V*1e3:g} mV of {RIPPLE_F/1e6:g} MHz on vdd through the "
+          f"pushing {blocks['pushing_pct']} %/% (band {blocks.get('push_band', '?')}) and 1 - H of the loop at band "
+          f"{lp['band']}, vctrl {lp['vctrl']:.4f} V, kvco {lp['kvco']/1e9:.3f} GHz/V, icp {icp*1e6:.2f} uA")
+    print(f"dj_ps = {dj*1e12:.4f}")
+    return dj
+
+
 def budget(pdir, ndir, plot=None, note=""):
     blocks, osc, pump = read_params(pdir)
     meta = read_keyvals(os.path.join(ndir, "meta.txt"),
@@ -449,11 +473,7 @@ def budget(pdir, ndir, plot=None, note=""):
     var = {k: integrate(f, v) for k, v in S.items()}
     vt = sum(var.values())
     rj = math.sqrt(vt) / (2 * np.pi * F_OUT)
-    # deterministic jitter
-    hr = closed_loop(blocks, lp, icp, np.array([RIPPLE_F]))[0]
-    dfm = blocks["pushing_pct"] * f0 * RIPPLE_V / blocks["vdd"]
-    theta = dfm / RIPPLE_F * abs(1 - hr)
-    dj = 2 * theta / (2 * np.pi * F_OUT)
+    dj = dj_s(blocks, lp, icp, f0)
     bw = loop_design.figures(icp, lp["kvco"], N_DIV, blocks["r1"], blocks["c1"], blocks["c2"], blocks["r3"],
                              blocks["c3"] + lp["cvar"])[0]
     qmax = meta["c_node_f"] * meta["v_swing"]
@@ -538,6 +558,15 @@ def selftest():
     check("flat phase noise of known rms gives 1.000 ps", abs(jitter_s(sflat, f) / sig - 1) < 1e-3)
     check("twice the phase noise gives sqrt(2) times the jitter",
           abs(jitter_s(2 * sflat, f) / jitter_s(sflat, f) - math.sqrt(2)) < 1e-6)
+    # deterministic jitter: a loop far narrower than the ripple (1 - H = 1 at 100 MHz): pushing 0.11 %/%,
+    # 10 mV on 0.7 V at 4 GHz: dfm = 0.11 x 4 GHz x 0.01 / 0.7 = 6.286 MHz, theta = dfm / 100 MHz, peak to
+    # peak 2 theta / (2 pi 4 GHz) = 5.002 ps; twice the pushing twice the jitter
+    blk = {"pushing_pct": 0.11, "vdd": 0.7, "r1": 4e3, "c1": 1e-9, "c2": 1e-11, "r3": 1e3, "c3": 1e-13}
+    lpx = {"kvco": 1e6, "cvar": 0.0}
+    d1 = dj_s(blk, lpx, 1e-6, F_OUT)
+    check(f"dj of a known ripple through a narrow loop is 5.002 ps ({d1*1e12:.4f})", abs(d1 * 1e12 - 5.002) < 0.005)
+    blk2 = dict(blk, pushing_pct=0.22)
+    check("twice the pushing gives twice the dj", abs(dj_s(blk2, lpx, 1e-6, F_OUT) / d1 - 2) < 1e-9)
     # the ISF reader on a synthetic ring: a sine at f0 whose phase steps by g(x) dq / (2 pi) at each kick
     t0 = 250e-12
     gfun = lambda x: 1e13 * np.sin(2 * np.pi * x) + 2e12         # rad/C
@@ -650,6 +679,7 @@ def main():
     ap.add_argument("--plot")
     ap.add_argument("--note", default="", help="a line under the plot's title: the runs it comes from")
     ap.add_argument("--lockpoint")
+    ap.add_argument("--dj", metavar="PDIR", help="dj_ps alone from a parameter folder")
     ap.add_argument("--isf", nargs=3, metavar=("WAVE", "KICKS", "NDIR"))
     ap.add_argument("--seg", type=int, default=5)
     ap.add_argument("--settle", type=int, default=3)
@@ -671,6 +701,9 @@ def main():
             print(f"f_hz = {F_OUT:.6e}")
             print(f"vmid = {blocks['vmid']}")
             print(f"kvco_hz_per_v = {lp['kvco']:.5e}")
+            return
+        if a.dj:
+            dj_only(a.dj)
             return
         if a.isf:
             if a.tv is None or a.dvbn is None or a.vdd is None:

@@ -37,13 +37,15 @@ localparam int BAND_DOWN_PCT = 6;    // reach assumed below vmid, % of the targe
 localparam int BAND_UP_PCT   = 9;    // reach assumed above vmid, % of the target (see above)
 //
 // The logic's other counts (avrin_ctrl and its modules). Times from the transistor runs named.
-localparam int BIAS_WAIT     = 192;  // reference cycles in BIAS (768 ns) before the search, from en rising.
-                                     // The bias's currents settle in 9.7 ns at ss_hot (vbn within 2 %,
-                                     // cells/bias_cgm.md, transistors); the kicked ring's first divided edge
-                                     // comes 0.45 ns after its start (benches/vco.tcl); the longest part is
+localparam int BIAS_WAIT     = 256;  // reference cycles in BIAS (1.024 us) before the search, from en rising.
+                                     // The bias's vbn, through its filter, is within 2 mV 188 ns after en at
+                                     // ss_hot (cells/bias_cgm.md, transistors); the kicked ring's first divided
+                                     // edge comes 0.45 ns after its start (benches/vco.tcl); the longest part is
                                      // vmid pulling the filter's C1 down from vdd (en low holds vmid at vdd):
                                      // 472 ns to within 10 mV for a bare 62 pF at ss_hot (cells/bias_cgm.md,
-                                     // transistors), 543 ns scaled to ss_hot's C1 (62 pF x 1.15).
+                                     // transistors), 762 ns scaled to ss_hot's C1 of 87 pF x 1.15 (calculated
+                                     // from that run, not simulated): 1.024 us leaves 262 ns (192 cycles,
+                                     // 768 ns, would leave 6 ns).
 localparam int CNT_SYNC_LAT  = 2;    // reference cycles (8 ns) by which the synchronised fb count lags the
                                      // fb clock: the two flops per bit; the search waits SEARCH_SETTLE plus
                                      // this after a code change, so the counted window starts SEARCH_SETTLE

@@ -152,7 +152,7 @@ module model_test;
     #1;
     mdl.load_corner(0);
     en = 1'b1;
-    #1500;
+    #3000;   // hold presets the filter: (R1 + the switch) C1 about 0.4 us, 8 of them to 0.1 mV
     // 1.
     osc_case(11, 8);
     osc_case(3, 5);
@@ -167,15 +167,15 @@ module model_test;
     mdl.set_test(0.0, 2e-6);
     // explicit Euler, 2 ps steps, of C dx/dt = -G x + u (x: in, n1, vctrl; cells/loop_filter.sch)
     vx[0] = v0; vx[1] = v0; vx[2] = v0;
-    g1 = 1.0 / 4.0e3; g3 = 1.0 / 4.8e3; g4 = 1.0 / 100e6;
+    g1 = 1.0 / mdl.R1; g3 = 1.0 / mdl.R3; g4 = 1.0 / mdl.R4;
     for (int k = 0; k < 50000; k++) begin
       real i0, i1, i2;
       i0 = 2e-6 - g1 * (vx[0] - vx[1]) - g3 * (vx[0] - vx[2]);
       i1 = g1 * (vx[0] - vx[1]);
       i2 = g3 * (vx[0] - vx[2]) - g4 * (vx[2] - v0);
-      vx[0] = vx[0] + 2e-12 * i0 / 1.2e-12;
-      vx[1] = vx[1] + 2e-12 * i1 / 62e-12;
-      vx[2] = vx[2] + 2e-12 * i2 / 0.2e-12;
+      vx[0] = vx[0] + 2e-12 * i0 / mdl.C2;
+      vx[1] = vx[1] + 2e-12 * i1 / mdl.C1;
+      vx[2] = vx[2] + 2e-12 * i2 / mdl.C3;
     end
     #100;
     vin_m = mdl.vin_now(); vct_m = mdl.vctrl_now();
@@ -186,7 +186,7 @@ module model_test;
     mdl.set_test(0.0, 0.0);
     #4000;
     q = 2e-6 * 100e-9;
-    ctot = 62e-12 + 1.2e-12 + 0.2e-12;
+    ctot = mdl.C1 + mdl.C2 + mdl.C3;
     dv = mdl.vctrl_now() - v0;
     check(dv > 0.99 * q / ctot && dv < 1.01 * q / ctot,
           $sformatf("vctrl %0.4f mV above its start 4 us after 200 fC, %0.4f mV = Q / Ctot expected", dv * 1e3, q / ctot * 1e3));

@@ -846,16 +846,16 @@ proc ::avrin::mblocks::job_osc {corner code flo fhi ftop} {
     return [dict create band $b rows [osc_rows $b $fcurve $ccurve] checks $checks]
 }
 
-# The supply steps alone in band CODE at mid control: f_mid_vlo, f_mid_vhi (vdd -1 %, +1 %), f_mid (their
-# mean) and pushing_pct, (f_mid_vhi - f_mid_vlo) / f_mid / (2 PUSH): df/f over dvdd/vdd.
+# The supply holds alone in band CODE at mid control, each in a run of its own from its own operating
+# point (vco_ramp.tcl's run_push: bias_cgm's vbn filter would hide the bias's share of a step inside a
+# run): f_mid_vlo, f_mid_vhi (vdd -1 %, +1 %), f_mid (their mean) and pushing_pct, (f_mid_vhi -
+# f_mid_vlo) / f_mid / (2 PUSH): df/f over dvdd/vdd.
 proc ::avrin::mblocks::job_steps {corner code fmid ftop} {
     set cfg [osc_cfg $corner]
-    set p [::avrin::vcoramp::plan_steps $cfg $fmid $ftop]
-    set r [::avrin::vcoramp::run_band $cfg $code $p [format "m_steps_b%02d" $code] "mid control, vdd -1 % then +1 %"]
-    set b [dict get $r band]
+    set b [::avrin::vcoramp::run_push $cfg $code $fmid $ftop [format "m_steps_b%02d" $code]]
     return [dict create f_mid_vlo [dict get $b f_mid_vlo] f_mid_vhi [dict get $b f_mid_vhi] f_mid [dict get $b f_mid] \
         pushing_pct [expr {([dict get $b f_mid_vhi] - [dict get $b f_mid_vlo]) / [dict get $b f_mid] / (2 * [dict get $cfg PUSH])}] \
-        checks [dict get $r checks]]
+        checks [dict get $b checks]]
 }
 
 proc ::avrin::mblocks::job_vmid {corner} {

@@ -4,17 +4,20 @@
 # out_buffer on the ring's outputs loaded by the divider's input stage (div2_tspc, whose output carries
 # the counter's clock load), vctrl set by a source from vdd as the loop filter holds it.
 #
-# A run's plan is a dict of event times (s) and its largest time step, made by `plan` from the planned
+# A run's plan is a dict of event times (s) and its largest time step, made from the planned
 # frequencies; which parts it has decides the run:
 #   hold   vctrl at v_lo, nominal vdd: the ring starts (kicked by .ic) and the bias settles
 #          (T_SETTLE); f_lo over N_HOLD periods                                     (keys lo0 lo1)
 #   ramp   vctrl up to v_hi, held there T_TURN, f_hi over N_HOLD periods, then down to v_lo as fast:
 #          one point a period on the way up and down                               (up1 hi0 hi1 dn1)
-#   steps  vctrl to mid control and vdd to vdd -1 % together; after T_SETTLE, f_mid_vlo over N_PUSH
-#          periods; vdd to +1 %; after T_SETTLE, f_mid_vhi over N_PUSH periods  (vlo0 vlo1 vhi0 vhi1)
-# The oscillator bench runs all three a band; the model bench runs hold and ramp in every band and,
-# in the band used at 4 GHz, a run of the steps alone (`plan_steps`: vctrl at mid control and vdd at
-# -1 % from the start).
+#          (`plan`: hold and ramp in one run)
+#   supply vctrl at mid control and vdd at -1 % (or +1 %) from the start, in a run of its own from its
+#          own operating point; after T_SETTLE, f_mid_vlo (f_mid_vhi) over N_PUSH periods (`plan_level`;
+#          `run_push` makes both runs). Not a step inside a run: bias_cgm's vbn leaves through a filter
+#          of about 1 us (cells/bias_cgm.md), so a step would reach the ring's tails only microseconds
+#          later and the pushing would read low by the bias's share. (vlo0 vlo1, or vhi0 vhi1)
+# The oscillator bench runs all three a band; the model bench runs hold and ramp in every band and the
+# supply runs in the band used at 4 GHz.
 # CFG is the dict of the settings below (`settings`), which a caller may change: root dir corner vdd
 # V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_EDGE STEPS T_CAP C_CNT.
 # ---- The settings: every number of the stimulus and the run plan (none in the decks) ----
@@ -47,7 +50,9 @@ namespace eval ::avrin::vcoramp {
     # (10: 1e-3 to 8e-3 a pass, before the average); the top bands, 10 periods in under 2 ns, get T_RAMP.
     variable N_RAMP   10
     variable T_RAMP   3e-9
-    variable T_TURN   0.5e-9    ;# at vdd - V_END before f_hi: the lag (0.1 ns) relaxes; the curve is flat there
+    variable T_TURN   1.0e-9    ;# at vdd - V_END before f_hi: the lag relaxes (the ring 0.1 ns; the staggered
+                                ;# varactor's AC-coupled gates up to 0.33 ns: at 0.5 ns f_hi's halves drifted
+                                ;# 2.95e-4 at ss_hot against HOLD_TOL, docs/failures/vco-varactor-lag.md)
     variable T_EDGE   50e-12    ;# edge of the control and supply steps (the +1 % step, twice as large, 2 x)
     variable STEPS    50        ;# time steps a cycle at least at the band's top (trap: about -0.15 % at 50)
     variable T_CAP    5e-12     ;# largest time step at any frequency (docs/failures/vco-bench-step.md)
@@ -72,12 +77,13 @@ proc ::avrin::vcoramp::settings {root dir corner} {
     return $cfg
 }
 
-# The plan of one band: event times (s) and the largest time step, from the planned frequencies: FLO,
-# FHI, FMID at or below the band's own (a hold is long enough for N whole periods at them), FTOP at or
-# above its highest (the step is a STEPS-th of its period). STEPS 0 leaves the supply steps out: the
-# run ends when the ramp is back at v_lo. `end` is the run's last time.
-proc ::avrin::vcoramp::plan {cfg flo fhi fmid ftop {steps 1}} {
+# The plan of one band's hold and ramp run: event times (s) and the largest time step, from the planned
+# frequencies: FLO, FHI at or below the band's own (a hold is long enough for N whole periods at them),
+# FTOP at or above its highest (the step is a STEPS-th of its period). The run ends when the ramp is back
+# at v_lo (`end`, its last time). (FMID is not used: the supply runs have plans of their own.)
+proc ::avrin::vcoramp::plan {cfg flo fhi fmid ftop {steps 0}} {
     dict with cfg {}
+    if {$steps} { error "plan: the supply steps are runs of their own now (plan_level, run_push)" }
     # a window of (N + 1.5) periods holds N whole periods between its first and last edge at any phase
     set p [dict create tmax [expr {min($T_CAP, 1.0 / ($STEPS * $ftop))}]]
     set ramp [expr {max($T_RAMP, $N_RAMP / $flo)}]
@@ -87,30 +93,22 @@ proc ::avrin::vcoramp::plan {cfg flo fhi fmid ftop {steps 1}} {
     dict set p hi0  [expr {[dict get $p up1] + $T_TURN}]
     dict set p hi1  [expr {[dict get $p hi0] + ($N_HOLD + 1.5) / $fhi}]
     dict set p dn1  [expr {[dict get $p hi1] + $ramp}]
-    if {!$steps} {
-        dict set p end [dict get $p dn1]
-        return $p
-    }
-    dict set p vlo0 [expr {[dict get $p dn1] + $T_SETTLE}]
-    dict set p vlo1 [expr {[dict get $p vlo0] + ($N_PUSH + 1.5) / $fmid}]
-    dict set p vhi0 [expr {[dict get $p vlo1] + $T_SETTLE}]
-    dict set p vhi1 [expr {[dict get $p vhi0] + ($N_PUSH + 1.5) / $fmid}]
-    dict set p end  [dict get $p vhi1]
+    dict set p end  [dict get $p dn1]
     return $p
 }
 
-# The plan of a run of the supply steps alone: vctrl at mid control and vdd at -1 % from the start (the
-# ring's start and the bias's settling take T_SETTLE, as after a step), f_mid_vlo over N_PUSH periods;
-# vdd to +1 %; after T_SETTLE, f_mid_vhi over N_PUSH periods. FMID at or below the band's frequency at
-# mid control, FTOP at or above it.
-proc ::avrin::vcoramp::plan_steps {cfg fmid ftop} {
+# The plan of a run at one supply level alone: vctrl at mid control and vdd at -1 % (LEVEL lo) or +1 %
+# (hi) from the start, so that the operating point has every slow node of the bias settled at that
+# supply (bias_cgm's vbn leaves through a filter of about 1 us: a step of vdd inside a run reaches it
+# only after microseconds, cells/bias_cgm.md); after T_SETTLE (the ring's start), f_mid_vlo or f_mid_vhi
+# over N_PUSH periods. FMID at or below the band's frequency at mid control, FTOP at or above it.
+proc ::avrin::vcoramp::plan_level {cfg fmid ftop level} {
     dict with cfg {}
-    set p [dict create tmax [expr {min($T_CAP, 1.0 / ($STEPS * $ftop))}]]
-    dict set p vlo0 $T_SETTLE
-    dict set p vlo1 [expr {$T_SETTLE + ($N_PUSH + 1.5) / $fmid}]
-    dict set p vhi0 [expr {[dict get $p vlo1] + $T_SETTLE}]
-    dict set p vhi1 [expr {[dict get $p vhi0] + ($N_PUSH + 1.5) / $fmid}]
-    dict set p end  [dict get $p vhi1]
+    if {$level ni {lo hi}} { error "plan_level: level '$level' is not lo or hi" }
+    set p [dict create tmax [expr {min($T_CAP, 1.0 / ($STEPS * $ftop))}] level $level]
+    dict set p v${level}0 $T_SETTLE
+    dict set p v${level}1 [expr {$T_SETTLE + ($N_PUSH + 1.5) / $fmid}]
+    dict set p end [dict get $p v${level}1]
     return $p
 }
 
@@ -120,25 +118,18 @@ proc ::avrin::vcoramp::sources {cfg p} {
     set v_lo $V_END
     set v_hi [expr {$vdd - $V_END}]
     set v_mid [expr {($v_lo + $v_hi) / 2}]
-    set e2 [expr {2 * $T_EDGE}]
     if {[dict exists $p lo1]} {
         foreach k {lo1 up1 hi1 dn1} { set $k [dict get $p $k] }
         set vctl [list 0 [expr {$vdd - $v_lo}] $lo1 [expr {$vdd - $v_lo}] $up1 [expr {$vdd - $v_hi}] \
             $hi1 [expr {$vdd - $v_hi}] $dn1 [expr {$vdd - $v_lo}]]
-        if {[dict exists $p vlo1]} {
-            set vlo1 [dict get $p vlo1]
-            lappend vctl [expr {$dn1 + $T_EDGE}] [expr {$vdd - $v_mid}]
-            set vsup [list 0 $vdd $dn1 $vdd [expr {$dn1 + $T_EDGE}] [expr {$vdd * (1 - $PUSH)}] \
-                $vlo1 [expr {$vdd * (1 - $PUSH)}] [expr {$vlo1 + $e2}] [expr {$vdd * (1 + $PUSH)}]]
-        } else {
-            set vsup [list 0 $vdd $dn1 $vdd]
-        }
-    } else {
-        # the steps alone
-        set vlo1 [dict get $p vlo1]
+        set vsup [list 0 $vdd $dn1 $vdd]
+    } elseif {[dict exists $p level]} {
+        # one supply level alone, from the start
         set vctl [list 0 [expr {$vdd - $v_mid}] [dict get $p end] [expr {$vdd - $v_mid}]]
-        set vsup [list 0 [expr {$vdd * (1 - $PUSH)}] $vlo1 [expr {$vdd * (1 - $PUSH)}] \
-            [expr {$vlo1 + $e2}] [expr {$vdd * (1 + $PUSH)}]]
+        set k [expr {[dict get $p level] eq "lo" ? (1 - $PUSH) : (1 + $PUSH)}]
+        set vsup [list 0 [expr {$vdd * $k}] [dict get $p end] [expr {$vdd * $k}]]
+    } else {
+        error "sources: a plan with neither the ramp nor a supply level"
     }
     return [list $vctl $vsup]
 }
@@ -148,7 +139,7 @@ proc ::avrin::vcoramp::sources {cfg p} {
 # vectors of EXTRA after them (the model bench adds i(vctl), the control source's current). TITLE is
 # the deck's first line after "* Avrin oscillator bench, CORNER: band CODE, " (default: the oscillator
 # bench's).
-namespace eval ::avrin::vcoramp { variable title0 "vctrl ramped up and down, then vdd -1 % and +1 % at mid control" }
+namespace eval ::avrin::vcoramp { variable title0 "vctrl ramped up and down" }
 proc ::avrin::vcoramp::deck {cfg code p data rshunt {title ""} {extra {}}} {
     variable title0
     if {$title eq ""} { set title $title0 }
@@ -246,11 +237,10 @@ proc ::avrin::vcoramp::both_ways {up down} {
     return [lsort -real -unique -index 0 $curve]
 }
 
-# One band: run it and measure it. Returns a dict: band (band v_lo v_hi, and f_lo f_hi where the plan
-# has the ramp, f_mid f_mid_vlo f_mid_vhi where it has the supply steps: the band dict of vco_figures),
-# curve (the averaged ramp, {c f d} a point), ivco (A, with the steps) and checks (each hold's drift;
-# with the ramp and the steps, f_mid_ramp, lag and points). NAME names the run's files; TITLE and
-# EXTRA as for deck (EXTRA's columns are returned in `waves` and `edges`, for the caller's own figures).
+# One run of band CODE on plan P, measured. Returns a dict: band (band v_lo v_hi, and f_lo f_hi where the
+# plan has the ramp, f_mid_vlo or f_mid_vhi where it is a supply level), curve (the averaged ramp, {c f d}
+# a point), checks (each hold's drift; with the ramp, its lag and points), waves and edges. NAME names
+# the run's files; TITLE and EXTRA as for deck (EXTRA's columns are in `waves`, for the caller's figures).
 proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}}} {
     dict with cfg {}
     set w [simulate $cfg $code $p $name $title $extra]
@@ -260,7 +250,8 @@ proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}}} {
     set checks {}
     set holds {}
     if {[dict exists $p lo1]} { lappend holds f_lo lo0 lo1 $N_HOLD f_hi hi0 hi1 $N_HOLD }
-    if {[dict exists $p vlo1]} { lappend holds f_mid_vlo vlo0 vlo1 $N_PUSH f_mid_vhi vhi0 vhi1 $N_PUSH }
+    if {[dict exists $p vlo1]} { lappend holds f_mid_vlo vlo0 vlo1 $N_PUSH }
+    if {[dict exists $p vhi1]} { lappend holds f_mid_vhi vhi0 vhi1 $N_PUSH }
     foreach {key t0 t1 n} $holds {
         set t0 [dict get $p $t0]; set t1 [dict get $p $t1]
         if {[catch {::avrin::meas::hold_hz $edges $t0 $t1 $n $HOLD_TOL} f]} { error "$name, $key: $f" }
@@ -272,23 +263,9 @@ proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}}} {
         set pts [::avrin::meas::period_points $edges $t [dict get $w v(vctrl)]]
         dict set r curve [both_ways {*}[passes $p $edges $pts]]
     }
-    if {[dict exists $p vlo1]} {
-        # f_mid: the mean of the two supply holds, whose vctrl (held to vdd) and vdd lie 1 % either side of
-        # mid control at nominal vdd, so their mean is that point's frequency to second order (6e-5 in a
-        # run of band 8 at tt that also held nominal vdd).
-        dict set b f_mid [expr {([dict get $b f_mid_vlo] + [dict get $b f_mid_vhi]) / 2}]
-        # the vco's own supply current, the mean over the two supply holds (their mean is mid control at
-        # nominal vdd to second order), A
-        set i [dict get $w i(vring)]
-        set ia [::avrin::meas::mean_power $t $i 1.0 [dict get $p vlo0] [dict get $p vlo1]]
-        # (the last sample is the run's end, which wrdata may print a hair before vhi1)
-        set ib [::avrin::meas::mean_power $t $i 1.0 [dict get $p vhi0] [expr {min([dict get $p vhi1], [lindex $t end])}]]
-        dict set r ivco [expr {($ia + $ib) / 2e3}]
-    }
-    if {[dict exists $r curve] && [dict exists $b f_mid]} {
-        # The ramp's own value at mid control is the check of f_mid.
+    if {[dict exists $r curve]} {
+        # the ramp's lag (the passes' half difference, of f) and its count of points
         set curve [dict get $r curve]
-        dict set checks f_mid_ramp [::avrin::meas::curve_hz $curve [expr {$vdd / 2.0}]]
         set lag 0.0
         foreach q $curve { set lag [expr {max($lag, abs([lindex $q 2]) / [lindex $q 1])}] }
         dict set checks lag $lag
@@ -297,4 +274,27 @@ proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}}} {
     dict set r band $b
     dict set r checks $checks
     return $r
+}
+
+# The supply holds of band CODE, each in a run of its own at its own level (plan_level): f_mid_vlo,
+# f_mid_vhi, f_mid (their mean: mid control at nominal vdd to second order), ivco (the vco's own supply
+# current, the mean of the two holds', A) and checks (each hold's drift). NAME names the runs' files
+# (NAME_vlo, NAME_vhi); TITLE is added to their first lines.
+proc ::avrin::vcoramp::run_push {cfg code fmid ftop name {title "mid control"}} {
+    set out [dict create checks {}]
+    set amps {}
+    foreach level {lo hi} pct {-1 +1} {
+        set p [plan_level $cfg $fmid $ftop $level]
+        set r [run_band $cfg $code $p ${name}_v$level "$title, vdd $pct % from the start"]
+        set b [dict get $r band]
+        dict set out f_mid_v$level [dict get $b f_mid_v$level]
+        dict set out checks drift_f_mid_v$level [dict get $r checks drift_f_mid_v$level]
+        set w [dict get $r waves]
+        set t [dict get $w time]
+        lappend amps [::avrin::meas::mean_power $t [dict get $w i(vring)] 1.0 [dict get $p v${level}0] \
+            [expr {min([dict get $p v${level}1], [lindex $t end])}]]
+    }
+    dict set out f_mid [expr {([dict get $out f_mid_vlo] + [dict get $out f_mid_vhi]) / 2}]
+    dict set out ivco [expr {([lindex $amps 0] + [lindex $amps 1]) / 2e3}]
+    return $out
 }

@@ -164,7 +164,7 @@ Each count is a `localparam int` of avrin_params.svh, with its reason beside it 
 
 | count | cycles | time | what it covers, and where the time comes from |
 |---|---|---|---|
-| BIAS_WAIT | 192 | 768 ns | from en rising to the search: the bias's currents settle in 9.7 ns at ss_hot (vbn within 2 %; cells/bias_cgm.md, transistors); the kicked ring's first divided edge comes 0.45 ns after its start (benches/vco.tcl); the longest part is vmid pulling the loop filter's C1 down from vdd (en low holds vmid at vdd): 472 ns to within 10 mV for a bare 62 pF at ss_hot (cells/bias_cgm.md, transistors), 543 ns scaled to ss_hot's C1 (62 pF x 1.15). Not covered: C1's tail through R1 (R1 C1 = 248 ns at tt); the first-cut filter took 824 to 1293 ns to within 5 mV (cells/loop_filter.md, transistor switches, first-cut R and C); that tail is from above vmid, in the flat part of the tuning curves, and runs on through the first windows, whose decision (the top bit) is the coarsest |
+| BIAS_WAIT | 256 | 1.024 us | from en rising to the search: the bias's vbn, through its filter, is within 2 mV 188 ns after en at ss_hot (cells/bias_cgm.md, transistors); the kicked ring's first divided edge comes 0.45 ns after its start (benches/vco.tcl); the longest part is vmid pulling the loop filter's C1 down from vdd (en low holds vmid at vdd): 472 ns to within 10 mV for a bare 62 pF at ss_hot (cells/bias_cgm.md, transistors), 762 ns scaled to ss_hot's C1 of 87 pF x 1.15 (calculated, not simulated). Not covered: C1's tail through R1 (R1 C1 = 365 ns at tt); that tail is from above vmid, in the flat part of the tuning curves, and runs on through the first windows, whose decision (the top bit) is the coarsest |
 | SEARCH_WINDOW | 64 | 256 ns | the counted window; one count 1.6 % of the target (set with the rule) |
 | SEARCH_SETTLE | 8 | 32 ns | band change to window: the cap bank's switch nodes (about 1.5 ns, cells/cap_bank.md, calculated) and the divider's next edge (one divided cycle, 4 ns) |
 | CNT_SYNC_LAT | 2 | 8 ns | the count's two synchronising flops: added to SEARCH_SETTLE so the window starts SEARCH_SETTLE after the band moved |
@@ -173,11 +173,10 @@ Each count is a `localparam int` of avrin_params.svh, with its reason beside it 
 | PULL_IN_WAIT | 64 | 256 ns | after hold falls on a new band, before the lock detector counts: the loop's pull-in from vmid (the loop model locked 16 to 40 cycles after hold fell where the 7-cycle count had declared a false lock; docs/failures/logic-false-lock.md); not on a relock by tracking |
 | TRACK_TIMEOUT | 512 | 2.048 us | TRACK without lock before a new search: the transistor loop settles a 300 ps step from its preset in 44 to 88 ns (README's results, CI run of commit 2211996); the loop's slow real pole is near 216 ns (docs/failures/loop-preset.md); the loop design settles a 300 ps step to 10 ps in 352 ns at tt (model, cells/loop_filter.md). 2.048 us is 9.5 slow-pole time constants, room for the pull-in from a band's error of up to BAND_DOWN_PCT; that pull-in is not measured here (the model bench's cold start) |
 
-The logic's part of a cold start, from rst_n's release to hold falling: 11 ns + 768 ns + 1.192 us =
-1.97 us (2.27 us where code 0 is measured); lock follows at least 292 ns later (the pull-in wait
-and seven clean cycles). The logic's bench saw lock 562 to 636 reference cycles (2.25 to 2.54 us)
-after the count's start, on the loop model (tb/README.md).
-The cold-start limit (4 us) is judged on the model, which is not built yet.
+The logic's part of a cold start, from rst_n's release to hold falling: 11 ns + 1.024 us + 1.192 us =
+2.23 us (2.52 us where code 0 is measured); lock follows at least 292 ns later (the pull-in wait
+and seven clean cycles). The cold-start limit (4 us) is judged on the model bench's behavioural loop with this logic in d_cosim
+(benches/model.tcl); the logic's bench's own cold starts are in tb/README.md.
 
 ## What was run
 
