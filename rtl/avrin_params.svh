@@ -43,9 +43,11 @@ localparam int BIAS_WAIT     = 256;  // reference cycles in BIAS (1.024 us) befo
                                      // edge comes 0.45 ns after its start (benches/vco.tcl); the longest part is
                                      // vmid pulling the filter's C1 down from vdd (en low holds vmid at vdd):
                                      // 472 ns to within 10 mV for a bare 62 pF at ss_hot (cells/bias_cgm.md,
-                                     // transistors), 762 ns scaled to ss_hot's C1 of 87 pF x 1.15 (calculated
-                                     // from that run, not simulated): 1.024 us leaves 262 ns (192 cycles,
-                                     // 768 ns, would leave 6 ns).
+                                     // transistors), 762 ns scaled to ss_hot's C1 of 87 pF x 1.15; the whole
+                                     // first-cut filter took 0.7 to 1.2 us to within 5 mV (cells/loop_filter.md),
+                                     // 1.0 to 1.7 us scaled to 87 pF (both calculated from those runs, not
+                                     // simulated). 1.024 us covers the first; the tail runs into the first
+                                     // windows, whose decision (the top bit) is the coarsest.
 localparam int CNT_SYNC_LAT  = 2;    // reference cycles (8 ns) by which the synchronised fb count lags the
                                      // fb clock: the two flops per bit; the search waits SEARCH_SETTLE plus
                                      // this after a code change, so the counted window starts SEARCH_SETTLE

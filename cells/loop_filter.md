@@ -4,23 +4,28 @@ Ports: in vctrl hold vmid vdd vss.
 
 ## Topology and values
 R1 in series with C1 from in to vdd, C2 from in to vdd, R3 from in to vctrl, C3 from vctrl to vdd.
-The capacitors return to vdd, so vctrl moves with vdd and the varactor (whose other side sits at
-vdd - IR/2) keeps its bias. The values come from the loop design (model/loop_design.py, small-signal,
-continuous time) at the oscillator gain that benches/vco.tcl measured at tt before the cap bank's off
-bits got their bias resistors (docs/failures/loop-ss-hot-drift.md): band 11, then 3.31 / 3.90 / 4.16
-GHz at vctrl 0.15 / 0.35 / 0.55 V, so about 1.5 GHz/V where 4 GHz fell, near 0.43 V; and the pump's
-Icp of about 97 uA (charge_pump.md). **The filter was designed for 1.5 GHz/V**, and that is no longer
-the gain where the loop locks (see "The gain at the present lock point" below).
-- R1 = {4.0k*rscale}: sets the loop bandwidth, 8 MHz (-3 dB of the closed-loop phase transfer) at
-  N = 16 and 1.5 GHz/V; damping 1.5 (the design aims: near 1.4 peaks under 1 dB).
-- C1 = {62p*cscale}: with R1, the stabilising zero at 0.64 MHz.
-- C2 = {1.2p*cscale}: C1/50, the pole 1/(2 pi R1 C2 C1/(C1+C2)) near 34 MHz.
-- R3 = {4.8k*rscale}, C3 = {0.2p*cscale}: the third pole near 166 MHz (20 times the bandwidth),
-  against the 250 MHz reference ripple.
-The design's figures at the gain it was designed for (model/loop_design.py --icp 97e-6 --kvco 1.5e9
---n 16 with these values): bandwidth 7.95 MHz, peaking 0.76 dB, phase margin 70.7 degrees, a 300 ps
-step settled to 10 ps peak to peak in about 352 ns at tt; 6.55 MHz / 1.09 dB at ff_cold's R and C,
-9.71 MHz / 0.56 dB at ss_hot's (the model's, with the gain held at the tt value; not the transistors').
+The capacitors return to vdd, so vctrl moves with vdd and the varactor (its gates biased from vdd)
+keeps its bias. The values come from the model bench's design search (model/small_signal.py --design,
+small signal, continuous time) over the three corners' parameter folders: the block runs of the
+model bench (`signoff sim signoff/avrin.toml model --corner C` on the tree of commit cc0d10d, the
+staggered, band-switched varactor and the first cut's 101 uA pump), every ratio N = 10..18 and every
+band that holds N x 250 MHz, each case at its own gain, with the oscillator's capacitance on vctrl
+(340 to 760 fF) beside C3, and the pump's currents scaled to the 32-fin diode's (52.5 / 57.2 / 50.6
+uA at tt / ss_hot / ff_cold, cp_dc.sp): the search's least margin over bandwidth_typical (7.2 to 8.8
+MHz), bandwidth_least (4 MHz), bandwidth_most (20 MHz) and jitter_peaking (1.5 dB) was 0.149 (bandwidth
+at tt 7.66 MHz, least 4.70 MHz, most 8.36 MHz, peaking 1.28 dB: model, a calculation on those runs with
+the pump scaled, not a run of this filter). The model bench's own figures on this filter are the
+README's.
+- R1 = {4.2k*rscale}: with icp and the gain, the loop bandwidth (8 MHz at tt, N = 16).
+- C1 = {87p*cscale}: with R1, the stabilising zero near 0.44 MHz; the damping that keeps the peaking
+  under 1.5 dB where the gain is least (the top of a band's range, ss_hot).
+- C2 = {3.5p*cscale}: C1/25, the pole 1/(2 pi R1 C2 C1/(C1+C2)) near 11 MHz.
+- R3 = {1.0k*rscale}, C3 = {0.2p*cscale}: with the oscillator's own capacitance on vctrl (0.34 to
+  0.76 pF, the varactor slices' channels; the model bench measures it) the third pole is near 170 to
+  330 MHz. At 4.8 kOhm (the first cut) that capacitance put the pole near 40 to 90 MHz, whose phase
+  lag took the peaking over 1.5 dB at the low-gain cases unless C1 grew to about 180 pF.
+- The first cut (R1 4.0k, C1 62p, C2 1.2p, R3 4.8k at 101 uA) was designed for 1.5 GHz/V at tt and
+  gave 15.0 MHz at tt, N = 16, on the staggered varactor (the model bench at tt, tree of cc0d10d).
 - R4 = {100meg*rscale} from vctrl to vmid: the DC path of in, vctrl and n1 while the pump and the
   hold switches are off. Without it their only path is the off switches' leakage (about 2e-11 S at
   ff_cold, where the voltage of zero leakage current is near 0.15 V, not vmid), and ngspice's
@@ -37,25 +42,12 @@ hold: transmission gates N3/N4 (vctrl to vmid) and N5/N6 (in to vmid), 8 fins ea
 holdb from the inverter N1/N2 inside the cell. Presetting both in and vctrl avoids a slow settle
 through R3.
 
-## The gain at the present lock point
-Since the cap-bank fix the transistor loop at tt locks in band 11 from a preset of 0.359 V (the loop
-bench in CI, `.ci/run` on a clean clone of commit 2211996, 2026-12-19: band 11, preset 0.359 V), on
-the steep lower part of the band's curve. Band 11 at tt, transistors (the oscillator bench's deck
-form: vco, bias_cgm, the divider's out_buffer and the divider at M = 8, vctrl held to vdd; one deck
-made for it and not kept, run on the tree of commit b555894): 3.609 / 3.934 / 3.973 / 4.002 / 4.063 /
-4.194 GHz at vctrl 0.25 / 0.339 / 0.35 / 0.359 / 0.379 / 0.45 V. The gain at 0.359 V is **3.2 GHz/V**
-(the difference over 0.339 to 0.379 V). The loop bench's preset uses the parabola through three points
-0.1 V apart (0.25 / 0.35 / 0.45 V); through these runs' points it reaches 4 GHz at 0.3595 V, with a
-slope of 2.8 GHz/V there, less than the local gain because the curve bends within 0.1 V. Either way the
-loop's gain at the lock point is about twice the 1.5 GHz/V that the filter was designed for. With
-these values and 97 uA, model/loop_design.py (model, small-signal; --kvco 3.2e9, N = 16) gives a
-bandwidth of 18.6 MHz, peaking 0.46 dB and a phase margin of 61.8 degrees at tt (16.1 MHz, 0.49 dB,
-64.0 degrees at 2.8 GHz/V), against 7.95 MHz at 1.5 GHz/V: at the present lock point this filter does
-not give the specification's 8 MHz at typical. The filter has not been redesigned for it.
-
 ## Figures (benches/unit/loop_filter.sp; transistors for the switches, ideal R and C)
 Run: `make unit DECK=benches/unit/loop_filter.sp CORNER=C` at each corner on the tree of commit
-b555894 (the present values, R1 4.0k, C1 62p, C2 1.2p, R3 4.8k, C3 0.2p, R4 100M), 2026-12-19.
+b555894 (the first cut's values, R1 4.0k, C1 62p, C2 1.2p, R3 4.8k, C3 0.2p, R4 100M), 2026-12-19.
+**Not rerun at the present values**: the transimpedance and preset rows are the first cut's; the
+leakage rows depend on the switches, R4 and the bias only. The model bench checks the present
+values by an AC run of the cell at every corner (filter_ac_error in its parameter folder).
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | transimpedance in -> vctrl at 1 / 10 / 100 MHz (Ohm) | 4644 / 3690 / 949 | 4994 / 4069 / 781 | 4445 / 3231 / 1136 |
@@ -75,14 +67,16 @@ The leakage rows hold vmid at vdd - 0.35 V, so R4 alone carries -2000 / +2000 pA
 before R4 was added (-2.4 / 23 pA at tt, -183 / 477 pA at ss_hot; from the earlier runs, not
 separated in these). The ff_cold AC run became possible with R4 and the bias's off-state clamps.
 
-Leakage effect: 2.8 nA worst (ff_cold, vctrl at 0.15 V, almost all of it R4) into the 62 pF filter
-is 45 mV/us of drift with the loop open; in lock the pump restores it every cycle: 2.8 nA x 4 ns =
-11 aC a cycle, against the pump's 100 uA, 0.11 ps of static phase error. During the band search
+Leakage effect: 2.8 nA worst (ff_cold, vctrl at 0.15 V, almost all of it R4) into the 87 pF filter
+is 32 mV/us of drift with the loop open; in lock the pump restores it every cycle: 2.8 nA x 4 ns =
+11 aC a cycle, against the pump's 50 uA, 0.22 ps of static phase error. During the band search
 hold is high and R4 is shorted by the hold switches.
 
-The preset time is set by R1 C1 (248 ns) and by the bias's vmid pull-down (about 62 uA into 62 pF):
-0.7 to 1.2 us from a filter charged to vdd (table); from a filter already near vmid it is shorter
-(not measured).
+The preset time is set by R1 C1 (248 ns for the first cut, 365 ns now) and by the bias's vmid
+pull-down (about 62 uA): 0.7 to 1.2 us from a filter charged to vdd for the first cut's 62 pF
+(table); scaled to 87 pF, 1.0 to 1.7 us (calculated, not simulated). The logic waits 1.024 us
+(BIAS_WAIT) before the search; the rest of the preset runs into the first search windows, whose
+decision (the top bit) is the coarsest (rtl/README.md).
 
 ## Not run / open
 - The AC run covers the filter alone (ideal R and C, switches off); the loop's own response is the
