@@ -330,19 +330,13 @@ proc model_params {corner pdir} {
         puts "note: the model's parameters are the folder AVRIN_MODEL_PARAMS names ($::env(AVRIN_MODEL_PARAMS)), not measured at this corner"
         return
     }
-    set lib [file join $root benches lib model_blocks.tcl]
-    if {![file exists $lib]} { error "benches/lib/model_blocks.tcl is not there: the blocks are not measured, so the model can't run" }
-    if {[file exists [file join $root benches lib vco_ramp.tcl]]} { source [file join $root benches lib vco_ramp.tcl] }
-    source $lib
+    source [file join $root benches lib vco_ramp.tcl]
+    source [file join $root benches lib model_blocks.tcl]
     # the block runs in a folder of their own beside the bench's runs
     set mcorner [dict replace $corner dir [file join [dict get $corner dir] model_blocks]]
     file mkdir [dict get $mcorner dir]
-    if {[llength [info procs ::avrin::mblocks::loop_params]]} {
-        # the loop's subset: the curve of the band in use, the pump, the PFD, the divider, the filter, vmid
-        ::avrin::mblocks::loop_params $root $mcorner $pdir $band
-    } else {
-        ::avrin::mblocks::measure_all $root $mcorner $pdir
-    }
+    # the loop's subset: the curve of the band in use, the pump, the PFD, the divider, the filter, vmid
+    ::avrin::mblocks::loop_params $root $mcorner $pdir $band
 }
 set model_failed ""
 set cpu_m0 [::avrin::ng::cpu_s]
@@ -352,7 +346,7 @@ if {[catch {
     puts "model_blocks_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_m0}]"
     set mp [::avrin::bhv::read_folder $pdir]
     set mb [dict get $mp blocks]
-    puts "note: model parameters ([dict get $mb corner]): [join [lmap k {vmid t_pfd_dly t_pfd_rst t_wide q_rst t_div r1 c1 c2 r3 c3 r_hold} {string cat $k " " [dict get $mb $k]}] {, }]; tuning curves of bands [lsort -integer [dict keys [dict get $mp curves]]]; pump up [format %.4g [::avrin::bhv::interp [dict get $mp pump v] [dict get $mp pump iup] $vpre]] A at vpre"
+    puts "note: model parameters ([dict get $mb corner]): [join [lmap k {vmid t_pfd_dly t_pfd_rst q_rst t_div r1 c1 c2 r3 c3 r_hold} {string cat $k " " [dict get $mb $k]}] {, }]; tuning curves of bands [lsort -integer [dict keys [dict get $mp curves]]]; pump up [format %.4g [::avrin::bhv::interp [dict get $mp pump v] [dict get $mp pump iup] $vpre]] A at vpre"
     set mrun [::avrin::bhv::step_run $mp [file join $dir model] [dict create band $band m $M vpre $vpre thold $thold \
         t_ref0 [lindex $pairs 0 0] e0 [lindex $pairs 0 1] tstop [expr {[lindex $time end] + $tref}]]]
     set gap [::avrin::bhv::response_gap $pairs [dict get $mrun pairs] $PHASE_STEP $tref]
@@ -382,7 +376,6 @@ if {[catch {
 puts "model_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_m0}]"
 if {$model_failed ne ""} {
     puts "note: the model beside the transistors did not run: [string map {\n { }} $model_failed]"
-    # without the folder's procedures model_error_pct is not printed (its row fails); a model run that
-    # failed is a simulation that failed
-    if {![string match "*model_blocks.tcl is not there*" $model_failed]} { exit 1 }
+    # a model run that failed is a simulation that failed
+    exit 1
 }

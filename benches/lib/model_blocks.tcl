@@ -562,16 +562,17 @@ namespace eval ::avrin::mblocks {
                    pushing_pct push_band}
 }
 
-# write_params FOLDER BLOCKS CURVES PUMP ?COMMENTS? -> writes FOLDER/blocks.txt (BLOCKS: a dict with every
-# key of KEYS, and any more, written after them), FOLDER/osc_curves.csv (CURVES: a dict band -> rows
+# write_params FOLDER BLOCKS CURVES PUMP ?COMMENTS? ?KEYS? -> writes FOLDER/blocks.txt (BLOCKS: a dict with
+# every key of KEYS, or of the list KEYS where given, and any more, written after them), FOLDER/osc_curves.csv (CURVES: a dict band -> rows
 # {vctrl f cvar}), FOLDER/pump_dc.csv (PUMP: a dict M -> rows {vout i_up i_dn}, M = 8 among them; M = 8's
 # rows are written). COMMENTS: lines for the head of blocks.txt. Refused: a missing key, a value that is not a
 # number (corner aside), rows that are not ascending or not finite, a non-positive frequency,
 # capacitance or current, no M = 8.
-proc ::avrin::mblocks::write_params {folder blocks curves pump {comments {}}} {
+proc ::avrin::mblocks::write_params {folder blocks curves pump {comments {}} {keys ""}} {
     variable KEYS
     variable M_DIV
-    foreach k $KEYS {
+    if {$keys eq ""} { set keys $KEYS }
+    foreach k $keys {
         if {![dict exists $blocks $k]} { error "avrin::mblocks: write_params: blocks has no $k" }
     }
     dict for {k v} $blocks {
@@ -602,7 +603,7 @@ proc ::avrin::mblocks::write_params {folder blocks curves pump {comments {}}} {
     file mkdir $folder
     set fh [open [file join $folder blocks.txt] w]
     foreach line $comments { puts $fh "# $line" }
-    foreach k [concat $KEYS [dict keys $blocks]] {
+    foreach k [concat $keys [dict keys $blocks]] {
         if {[info exists done($k)]} continue
         set done($k) 1
         set v [dict get $blocks $k]
@@ -1294,4 +1295,53 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     set fh [open $result.part w]; puts -nonewline $fh $out; close $fh
     file rename -force $result.part $result
     exit 0
+}
+
+# ---- The loop bench's subset ---------------------------------------------------------------------
+# loop_params ROOT CORNER FOLDER BAND: the blocks that the model needs beside the transistor loop (a
+# phase step at N = 16 in BAND, no logic), measured at CORNER one run at a time: the oscillator's curve
+# and capacitance on vctrl in BAND alone (a probe of its ends plans it, as the model bench's streams do),
+# the pump's DC currents, the PFD's delay, reset pulse and charge, the divider's delay, vmid and the
+# filter as built (its AC check and the hold switch). Not measured, as the step run does not use them:
+# the wide flag's threshold (the logic's input) and the pushing (vdd is held). It writes FOLDER with
+# blocks.txt's keys less t_wide, pushing_pct and push_band. Returns the blocks dict.
+proc ::avrin::mblocks::loop_params {root_ corner_ folder band} {
+    variable root $root_
+    variable corner $corner_
+    variable dir [dict get $corner_ dir]
+    variable KEYS
+    variable PROBE_MARGIN
+    foreach {v name} {rscale SIGNOFF_RSCALE cscale SIGNOFF_CSCALE} {
+        if {![info exists ::env($name)]} { error "$name is not set: run this bench through the sign-off" }
+        set $v [num $::env($name) $name]
+    }
+    if {![string is integer -strict $band] || $band < 0 || $band > 15} { error "avrin::mblocks: loop_params: band '$band' is not a code 0..15" }
+    file mkdir $dir
+    set cfg [osc_cfg $corner_]
+    set vdd [dict get $corner_ vdd]
+    set vmid [dict get [job_vmid $corner_] vmid]
+    set pr [job_probe $corner_ $band]
+    set lo [dict get $pr f_lo]; set hi [dict get $pr f_hi]
+    set osc [job_osc $corner_ $band [expr {(1 - $PROBE_MARGIN) * $lo}] [expr {(1 - $PROBE_MARGIN) * $hi}] \
+        [expr {(1 + $PROBE_MARGIN) * max($lo, $hi)}]]
+    set pump [job_pump $corner_]
+    set pfd [job_pfd $corner_ $vmid]
+    set div [job_div $corner_]
+    set filt [job_filter $corner_ $vmid $rscale $cscale]
+    set blocks [dict create corner [dict get $corner_ corner] vdd $vdd vmid $vmid \
+        v_lo [dict get $cfg V_END] v_hi [expr {$vdd - [dict get $cfg V_END]}] \
+        t_pfd_dly [dict get $pfd t_pfd_dly] t_pfd_rst [dict get $pfd t_pfd_rst] \
+        q_rst [dict get $pfd q_rst] t_div [dict get $div t_div]]
+    dict for {k v} [dict get $filt values] { if {$k ne "r4"} { dict set blocks $k $v } }
+    dict set blocks r_hold [dict get $filt r_hold]
+    dict set blocks rscale $rscale
+    dict set blocks cscale $cscale
+    dict set blocks r4 [dict get $filt values r4]
+    dict set blocks filter_ac_error [dict get $filt ac_error]
+    set keys [lsearch -all -inline -not -regexp $KEYS {^(t_wide|pushing_pct|push_band)$}]
+    set comments [list "Model parameters measured at [dict get $corner_ corner] for the loop bench's model run (benches/lib/model_blocks.tcl," \
+        "loop_params; transistors, the schematic with its wire loads): band $band's curve alone; no wide threshold," \
+        "no pushing (the step run uses neither). SI units."]
+    write_params $folder $blocks [dict create $band [dict get $osc rows]] [dict get $pump rows] $comments $keys
+    return $blocks
 }

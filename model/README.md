@@ -9,8 +9,8 @@ Every figure below is from the **model**, at tt, from the runs named; none is fr
 | subcircuit (file) | ports | equation | parameters (default) |
 |---|---|---|---|
 | `bhv_pfd` (bhv_pfd.sp) | ref fb clr up upb dn dnb wide vdd vss | ref rising sets up, fb rising sets dn; clr high holds both clear; up and dn cleared trst + tcq after both are high; wide set when up or dn has been high twide, cleared by the next ref rising edge. XSPICE logic | trst 30p, tcq 10p, twide 150p, tedge 10p (reset pulse about 41 ps) |
-| `bhv_charge_pump` (bhv_charge_pump.sp) | up upb dn dnb vbn vbp out vdd vss | i(out) = on [icp(1+mis/2) s(up-upb) tanh((vdd-out)/vhr) - icp(1-mis/2) s(dn-dnb) tanh(out/vhr)] - ileak | icp 97u (the transistor pump at tt near the lock point, charge_pump.md), mis 0, ileak 0, vhr 40m, vsteer 30m |
-| `bhv_loop_filter` (bhv_loop_filter.sp) | in vctrl hold vmid vdd vss | R1-C1 parallel C2 to vdd, R3 to vctrl, C3 to vdd, R4 vctrl to vmid; ideal {R*rscale}, {C*cscale}; hold pulls vctrl and in to vmid through ron each | the transistor filter's (cells/loop_filter.sch): r1 4.0k, c1 62p, c2 1.2p, r3 4.8k, c3 0.2p, r4 100meg; ron 500 |
+| `bhv_charge_pump` (bhv_charge_pump.sp) | up upb dn dnb vbn vbp out vdd vss | i(out) = on [icp(1+mis/2) s(up-upb) tanh((vdd-out)/vhr) - icp(1-mis/2) s(dn-dnb) tanh(out/vhr)] - ileak | icp 52.5u (the transistor pump at tt, mid rail, charge_pump.md), mis 0, ileak 0, vhr 40m, vsteer 30m |
+| `bhv_loop_filter` (bhv_loop_filter.sp) | in vctrl hold vmid vdd vss | R1-C1 parallel C2 to vdd, R3 to vctrl, C3 to vdd, R4 vctrl to vmid; ideal {R*rscale}, {C*cscale}; hold pulls vctrl and in to vmid through ron each | the transistor filter's (cells/loop_filter.sch): r1 4.2k, c1 87p, c2 3.5p, r3 1.0k, c3 0.2p, r4 100meg; ron 500 |
 | `bhv_vco` (bhv_vco.sp, core bhv_vco.va) | vctrl b0 b1 b2 b3 vbn outp outn vdd vss | f = (f0[band] + kv[band] xlim (tanh((x-xc)/xlim) - tanh(-xc/xlim))) (1 + kpush (vdd/vdd_nom - 1)), x = vctrl - (vdd - 0.35); dphi/dt = f; outp,n = vdd - vcm_drop +- vswing/2 tanh(2 sin 2 pi phi)/tanh 2, each through rout | fitted to the transistor vco at tt (oscillator bench; bhv_vco.sp says where each number comes from): f0 at x = 0 from 1.830 GHz (band 0) to 5.56 GHz (band 14), band 11 3.90 GHz; kv the gain at x = xc (band 11: 3.45 GHz/V, 1.57 GHz/V at vctrl 0.42 V); xc -72m, xlim 0.15, kpush 0.045, vcm_drop 0.18, vswing 0.266, outputs through rout 750 (the ring's load resistors); band 15 extrapolated. These defaults predate the cap-bank fix: they give 3.924 GHz at vctrl 0.359 V in band 11, 2 % below the transistor vco there (model/bhv_vco.sp's comments) |
 | `bhv_out_buffer` (bhv_out_buffer.sp) | inp inn out vbn vdd vss | out = vdd (1 + tanh((inp-inn)/vsharp))/2 | vsharp 60m (about 9 ps edges at 4 GHz) |
 | `bhv_divider` (bhv_divider.sp) | clk m0 m1 m2 m3 out vdd vss | div2, then a down-counter reloading M = m3..m0 at c <= 1; out = that terminal count retimed, one edge each N = 2M clk. XSPICE logic | tcq 15p, tg 1p, tedge 20p |
@@ -107,4 +107,93 @@ zeta 0.8 / 1.0 / 1.2 / 1.4 / 1.6 settle in 220 / 256 / 300 / 336 / 364 ns and pe
 224 ns). Over the loop-gain spread of the proposal: 0.55x gain 520 ns, 1.8x gain 184 ns. Higher
 damping lowers the peaking but lengthens the slow tail set by the filter zero.
 
-Not done: corners other than tt in the behavioural loop, the logic in d_cosim, cold start, noise.
+The closed loop above (loop_bhv.sp) and its table are the first cut's (its own filter and icp, the
+oscillator table of before the staggered varactor); the model that the sign-off judges is the model
+bench's, below.
+
+## The model bench (benches/model.tcl): the model's figures at each corner
+
+Every figure of the rows bandwidth_typical, bandwidth_least, bandwidth_most, jitter_peaking,
+cold_start, random_jitter and supply_ripple_jitter comes from here, from a parameter folder that the
+bench measures at its own corner on the transistors (benches share no results):
+
+1. Block runs (benches/lib/model_blocks.tcl, two ngspice runs at a time): the oscillator (vco, bias_cgm,
+   the divider's out_buffer loaded as in the oscillator bench) in one ramp run a band, in every band
+   that can hold N x 250 MHz, its frequency and the capacitance it presents on vctrl (the control
+   source's charge a period over its change of vctrl); the pushing of the band that the logic's search
+   picks at 4 GHz (a run at each supply level, from its own operating point: bias_cgm's vbn filter
+   would hide the bias's share of a step inside a run); the pump's DC currents over the control range;
+   the PFD's delay, reset pulse and reset charge with ref and fb aligned, and its wide threshold; the
+   divider's delay at 4 GHz; vmid; the loop filter as built (its netlist's values times rscale and
+   cscale, checked by an AC run of the cell within 1 %) and the hold switch's resistance. They write
+   the folder: blocks.txt (`key = value`), osc_curves.csv (`band,vctrl,f_hz,cvar_f`), pump_dc.csv
+   (`vout,i_up,i_dn`; pump_dc_m.csv, `m,vout,i_up,i_dn`, is read where a pump follows the ratio).
+2. model/small_signal.py: by loop_design.py's G = icp kvco Z / (2 pi N s), Z the filter as built with
+   the oscillator's capacitance on vctrl beside C3: bw_mhz at N = 16 in the band that the logic's rule
+   (benches/lib/fixture.tcl's band_choice, rtl/avrin_params.svh's numbers) picks on the measured curves
+   at vmid; bw_min_mhz, bw_max_mhz and peaking_db over N = 10..18 and every band whose curve holds
+   N x 250 MHz inside 0.15 .. vdd - 0.15 V, each at the gain (the curve's local slope) and the pump's
+   current where that band holds it. It prints the worst cases (N, band, vctrl, kvco, icp, cvar) and a
+   table of every case. `--design FOLDERS` searches R1, C1, C2 for the largest least margin over the
+   four rows at all corners (the filter of cells/loop_filter.sch came from it). `--selftest`.
+3. Cold start (benches/lib/bhv_loop.tcl): the fast behavioural loop below, with avrin_ctrl in d_cosim,
+   from reset to the lock flag at N = 10, 12, 14, 16, 18, five ngspice runs side by side; coldstart_us
+   is the worst.
+4. Jitter: at tt, the random-jitter estimate (benches/lib/noise.tcl and model/noise_budget.py, below);
+   at every corner, dj_ps from the folder alone (`noise_budget.py --dj`).
+
+## The fast behavioural loop (benches/lib/bhv_loop.tcl, model/bhv_osc.va)
+
+Every number comes from a parameter folder. `::avrin::bhv::loop_deck` writes the deck:
+- reference: `bhv_clk_core` (model/bhv_osc.va), rising through vdd/2 at t0 + k / 250 MHz exactly.
+- PFD: `bhv_pfd` (XSPICE) with tcq = t_pfd_dly - 1 ps - tedge/2, trst = t_pfd_rst - 1 ps - tcq, twide =
+  t_wide, clr = hold; every bridge and gate has its delay (1 ps; 10 ps output edges).
+- pump: i = on(en) [s(up) i_up(out) - s(dn) i_dn(out) + s(up) s(dn) q_x / t_pfd_rst], i_up and i_dn the
+  pwl() of pump_dc.csv, q_x = q_rst - (i_up - i_dn)(vmid) t_pfd_rst.
+- filter: r1 c1 c2 r3 c3 as built, capacitors to vdd; hold ties in and vctrl to vmid through r_hold;
+  vmid is the folder's while en is high and vdd while low, an ideal source (the transistor bias's vmid
+  is slower to pull the filter down: rtl/avrin_params.svh's BIAS_WAIT); the 100 MOhm bleed is left out.
+- varactors: C(vctrl, band), the pwl() of cvar_f, on vctrl beside C3, as I = C(v) dv/dt.
+- oscillator and divider: `bhv_osc_core` integrates f(vctrl, band) / N (f the band's pwl() of f_hz,
+  chosen by the band pins; N = 2M from the m pins) into the divided clock's phase, unwrapped, and gives
+  fb late by t_div. It bounds the time step near fb's edges (0.25 ps at the edge), so that the bridges
+  read them within 0.25 ps. A band missing from the folder: the nearest band's curve times the two
+  nearest bands' ratio to the power of the distance.
+- Phase check (tests/test_bhv_loop.tcl, ngspice): fb's edges over 4 us (1000 edges) at constant control
+  and on a control ramp of known integral lie within 0.0001 ps of the known times (limit 0.5 ps).
+- Largest time step: 5 ps on the phase step (20 and 100 ps moved the settled error by 1.4 to 1.9 ps),
+  100 ps in the cold start.
+Cold start: `::avrin::bhv::coldstart_all PDIR NS RUNDIR` compiles avrin_ctrl with Icarus for d_cosim
+(model/avrin_ctrl_cosim.sv) and runs one deck an N side by side: the reference from 1 ns, rst_n rising
+at 10.5 ns, RATIO written with N/2 at the reference edge at 33 ns; the logic drives en, hold (the
+filter's preset and the PFD's clr), band and m; fb and pfd_wide go back. Each run halts at lock or at
+calibration failed; a run that fails, does not lock by 8 us or ends in calibration failed is an error.
+Beside the transistors (benches/loop.tcl, step 5): `::avrin::bhv::step_run` runs the loop without the
+logic from the transistor run's start (band, M, vpre on the filter's nodes, hold's fall, the reference's
+first edge at the PFD, the first divided edge's offset to within 0.1 ps), and `response_gap` gives
+model_error_pct, the largest |e_transistors - e_model| over every reference cycle of the transistor
+record as a share of the 300 ps step. The loop bench measures its own folder (the band in use, the
+pump, the PFD, the divider, the filter, vmid: ::avrin::mblocks::loop_params).
+
+## Random jitter: an estimate (benches/lib/noise.tcl, model/noise_budget.py)
+
+ngspice has no periodic noise analysis, so rj_ps is an estimate from simulated sensitivities and
+device noise, never the jitter of a noiseless run:
+- the ring's impulse sensitivity function: 20 charge kicks of 0.5 fC into one ring node in one trap
+  transient at 200 steps a cycle, and two of 1 fC that check linearity; the transistor vco with
+  bias_cgm's vbn held at its operating point and its loads as capacitances, in the band and at the
+  vctrl where it gives 4 GHz nearest vmid; the other seven nodes take the kicked node's ISF shifted by
+  their measured delays;
+- .noise (Sparse solver) of the ring frozen at 16 bias points of its cycle, of the pump with both
+  switches on, and of bias_cgm's vbn; the filter's resistors as 4kTR; the reference path's and the
+  divider's edges bounded by one kit inverter's .noise at its switching point over its slew, times the
+  stages counted;
+- model/noise_budget.py combines them through the closed loop (loop_design.py's G at N = 16 with the
+  folder's icp, kvco, filter and cvar), integrates 10 kHz to 125 MHz, prints rj_ps and each source's
+  share, draws docs/plots/phase_noise_tt.png, and fails where the ring's white phase noise is below
+  the ring bound 7.33 kT / P (an estimate below it is wrong). The ring's flicker part is an upper bound
+  (.noise gives each device's noise without its sign over the cycle).
+- dj_ps: 10 mV of 100 MHz on vdd through the measured pushing (a frequency modulation) and 1 - H of
+  the loop at 100 MHz, peak to peak at 4 GHz.
+`noise_budget.py PDIR NDIR [--plot PNG --note TEXT]`, `--dj PDIR`, `--lockpoint PDIR`, `--isf ...`
+(the kick transient's reader), `--selftest`.
