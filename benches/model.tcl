@@ -61,13 +61,13 @@ if {[catch {::avrin::bhv::coldstart_all $folder {10 12 14 16 18} [file join $dir
 puts [format "coldstart_us = %.4f" [dict get $cs coldstart_us]]
 set parts {}
 foreach n {10 12 14 16 18} {
-    set r [dict get $cs $n]
+    set r [dict get $cs runs $n]
     lappend parts [format "N %d: %.3f us, band %s" $n [dict get $r us] [dict get $r band]]
     if {[string is double -strict [dict get $r cpu_s]]} { set extra_cpu [expr {$extra_cpu + [dict get $r cpu_s]}] }
 }
 puts "note: cold start (model: the behavioural loop on this folder with the logic in d_cosim), reset to lock: [join $parts {; }]; worst N [dict get $cs worst_n]"
-set search_band [dict get [::avrin::bhv::read_folder $folder] blocks search_band]
-set cold_band [dict get $cs 16 band]
+set search_band [expr {int([dict get [::avrin::bhv::read_folder $folder] blocks search_band])}]
+set cold_band [dict get $cs runs 16 band]
 puts "note: at N = 16 the logic in the cold start locked in band $cold_band; bw_mhz is taken in band $search_band, the band the logic's rule picks on the measured curves at vmid (benches/lib/fixture.tcl)[expr {$cold_band == $search_band ? {: the same} : {: NOT the same}}]"
 
 # ---- 4. jitter: random (rj_ps, an estimate, tt only) and deterministic (dj_ps, every corner) ----
