@@ -36,12 +36,12 @@ limit not yet met.
 | block | file | what it is |
 |---|---|---|
 | pfd | cells/pfd.sch | tri-state PFD of two static resettable flip-flops, AND reset with delay (44 ps pulses at tt); `wide` flags pulses longer than about 150 ps |
-| charge_pump | cells/charge_pump.sch | current steering, about 100 µA, a replica loop matching sink to source, dummy node held by a buffer |
-| loop_filter | cells/loop_filter.sch | R1 4.0k, C1 62p, C2 1.2p, R3 4.8k, C3 0.2p, capacitors to vdd; `hold` presets to vmid |
-| ring_stage, cap_bank, varactor | cells/*.sch, level spice/vco.spice | four resistor-loaded stages (750 Ω, about 527 µA each at tt, transistors: cells/ring_stage.md), 4-bit binary cap bank, varactor pair on every stage |
+| charge_pump | cells/charge_pump.sch | current steering, about 52 µA at tt (50.6 to 57.2 µA over the corners), a replica loop matching sink to source, dummy node held by a buffer |
+| loop_filter | cells/loop_filter.sch | R1 4.2k, C1 87p, C2 3.5p, R3 1.0k, C3 0.2p (from the model bench's design search over the three corners), capacitors to vdd; `hold` presets to vmid |
+| ring_stage, cap_bank, varactor | cells/*.sch, level spice/vco.spice | four resistor-loaded stages (750 Ω, about 527 µA each at tt, transistors: cells/ring_stage.md), 4-bit binary cap bank, on every stage a varactor of AC-coupled slices of four threshold flavours whose C-V steps are staggered over the control range, and slices switched with the bank's bits, so that Kvco/f holds over the control range and from band to band (cells/varactor.md) |
 | out_buffer | cells/out_buffer.sch | CML to CMOS; one drives clk_out, one the divider |
 | div2_tspc, div_counter | cells/*.sch, level spice/divider.spice | TSPC divide-by-2, then a self-starting counter by M = 5..9, output retimed |
-| bias_cgm | cells/bias_cgm.sch | constant-gm bias with start-up and enable; 10 µA a fin on vbn; vmid = vdd − 0.35 V |
+| bias_cgm | cells/bias_cgm.sch | constant-gm bias with start-up and enable; 10 µA a fin on vbn; vbn leaves through a 500 kΩ / 2 pF filter (159 kHz) with a start-up bypass timed from en, which keeps the bias's noise out of the ring; vmid = vdd − 0.35 V |
 | pll | spice/pll.spice | the whole PLL: ports vdd vss ref en hold b0..b3 m0..m3 clk_out fb wide; the PFD's clr from hold |
 | avrin_ctrl | rtl/*.sv, rules' numbers rtl/avrin_params.svh | the logic: start-up sequencer, band search, lock and loss of lock, registers ([rtl/README.md](rtl/README.md)); its bench in tb/ ([tb/README.md](tb/README.md)), its routed layout by the kit's stock OpenROAD flow in flow/ ([flow/README.md](flow/README.md)) |
 
@@ -74,7 +74,7 @@ Pins of the logic, avrin_ctrl (rtl/avrin_ctrl.sv; the rules, counts and register
 | reg_rdata[7:0] | out | the register at reg_addr; STATUS: lock, lol, cal_failed, bad_ratio, searching |
 
 Each cell has a note beside it (cells/NAME.md): topology, the reason for each size, what was simulated.
-The behavioural blocks with the same ports and the small-signal loop design are in [model/](model/README.md).
+The behavioural blocks with the same ports, the model bench's fast behavioural loop, its small-signal figures and the noise estimate are in [model/](model/README.md).
 
 ## Results
 
