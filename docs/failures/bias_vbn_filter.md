@@ -35,3 +35,25 @@ Fix:
 - benches/unit/bias_start.sp starts both copies on (en high at the operating point, no rshunt) and
   drops one copy's en at 50 ns and raises it at 400 ns: the start is read from a real off state of the
   bias (vbn clamped, the bypass closed, the timer reset).
+
+## Withdrawn: the filter's DC drop moved vbn with its users' leakage
+The loop bench on the retuned loop with this filter (`signoff sim signoff/avrin.toml loop --corner C`
+on the tree of commit 29a3980, 2026-12-19, transistors) settled slowly from its preset: static phase
+error 10.0 / 39.2 / 1.5 ps and wander 1.43 / 10.14 / 8.38 ps at tt / ss_hot / ff_cold, the ss_hot
+wander over the specification's 10 ps (it was met before). The phase error after the step held a
+slow tail of the sign and size that a start about 0.03 % (tt) to 0.12 % (ss_hot) off in frequency
+gives (model/loop_design.py's error response of the ss_hot loop with a frequency offset added;
+calculated, not simulated), in the order of the gate leakage with temperature (none at ff_cold).
+Cause, in part measured: vbn leaves the cell through 500 kOhm, and its users' gates draw a DC gate
+current; in the oscillator bench's deck at ss_hot (band 13, vctrl 0.405 V, a 60 ns run) vbn sat
+1.16 mV below the core's node vc, that is about 2 nA through the resistor. The loop bench's oscillator
+fixture, from which the preset is found, loads vbn with the ring and the buffers only, the pll also
+with the pump's gates: the two vbn levels differ, and the preset with them. The same drop makes the
+level that the ring's tails see depend on leakage, that is on temperature and on every user's size,
+and after en the drop builds up with the filter's 1 us time constant, into the band search and the
+lock. Not measured: the pll's own vbn (the operating point of a stand-alone copy of its deck did not
+converge without the bench's shunts).
+Fix: the filter is withdrawn (the cell is as before it); random jitter is again set by the bias's
+vbn noise and stands unmet (signoff/pending). A filter whose DC level holds (the filtered node inside
+the bias's own loop, or a far smaller resistor with a far larger capacitor, and a start-up that
+settles it before the logic counts) is the next attempt.
