@@ -12,9 +12,9 @@
 #   ramp   vctrl up to vdd - V_END (N_RAMP periods, T_RAMP at least), held there for T_TURN, f_hi over
 #          N_HOLD periods, then down to V_END as fast: one point a period on the way up and down
 #   supply two runs of their own, vctrl at mid control and vdd at -1 % and at +1 % from the start, each
-#          from its own operating point: bias_cgm's vbn leaves through a filter of about 1 us
-#          (cells/bias_cgm.md), so a supply step inside a run would reach the tails only microseconds
-#          later and the pushing would read low; after T_SETTLE, f_mid_vlo or f_mid_vhi over N_PUSH periods
+#          from its own operating point, where every slow node of the bias is settled at that supply (a
+#          step inside a run reaches a slow node only later, and the pushing would read low by its share:
+#          docs/failures/vco-push-bias-filter.md); after T_SETTLE, f_mid_vlo or f_mid_vhi over N_PUSH periods
 # vctrl is set by a source from vdd, as the loop filter holds it, so it sits at mid control below each
 # supply.
 # Band and enable pins are driven from vdd or 0 through R_PIN. The frequency is read from the ring's own

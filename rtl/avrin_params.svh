@@ -38,8 +38,8 @@ localparam int BAND_UP_PCT   = 9;    // reach assumed above vmid, % of the targe
 //
 // The logic's other counts (avrin_ctrl and its modules). Times from the transistor runs named.
 localparam int BIAS_WAIT     = 256;  // reference cycles in BIAS (1.024 us) before the search, from en rising.
-                                     // The bias's vbn, through its filter, is within 2 mV 188 ns after en at
-                                     // ss_hot (cells/bias_cgm.md, transistors); the kicked ring's first divided
+                                     // The bias's currents settle in 9.7 ns at ss_hot (vbn within 2 %,
+                                     // cells/bias_cgm.md, transistors); the kicked ring's first divided
                                      // edge comes 0.45 ns after its start (benches/vco.tcl); the longest part is
                                      // vmid pulling the filter's C1 down from vdd (en low holds vmid at vdd):
                                      // 472 ns to within 10 mV for a bare 62 pF at ss_hot (cells/bias_cgm.md,

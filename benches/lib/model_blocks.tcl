@@ -848,8 +848,8 @@ proc ::avrin::mblocks::job_osc {corner code flo fhi ftop} {
 }
 
 # The supply holds alone in band CODE at mid control, each in a run of its own from its own operating
-# point (vco_ramp.tcl's run_push: bias_cgm's vbn filter would hide the bias's share of a step inside a
-# run): f_mid_vlo, f_mid_vhi (vdd -1 %, +1 %), f_mid (their mean) and pushing_pct, (f_mid_vhi -
+# point (vco_ramp.tcl's run_push: a step inside a run reaches the bias's slow nodes only later):
+# f_mid_vlo, f_mid_vhi (vdd -1 %, +1 %), f_mid (their mean) and pushing_pct, (f_mid_vhi -
 # f_mid_vlo) / f_mid / (2 PUSH): df/f over dvdd/vdd.
 proc ::avrin::mblocks::job_steps {corner code fmid ftop} {
     set cfg [osc_cfg $corner]

@@ -13,9 +13,9 @@
 #          (`plan`: hold and ramp in one run)
 #   supply vctrl at mid control and vdd at -1 % (or +1 %) from the start, in a run of its own from its
 #          own operating point; after T_SETTLE, f_mid_vlo (f_mid_vhi) over N_PUSH periods (`plan_level`;
-#          `run_push` makes both runs). Not a step inside a run: bias_cgm's vbn leaves through a filter
-#          of about 1 us (cells/bias_cgm.md), so a step would reach the ring's tails only microseconds
-#          later and the pushing would read low by the bias's share. (vlo0 vlo1, or vhi0 vhi1)
+#          `run_push` makes both runs). Not a step inside a run: a run's operating point has every slow
+#          node of the bias settled at its supply, where a step reaches a slow node only later and the
+#          pushing would read low by its share (docs/failures/vco-push-bias-filter.md). (vlo0 vlo1, or vhi0 vhi1)
 # The oscillator bench runs all three a band; the model bench runs hold and ramp in every band and the
 # supply runs in the band used at 4 GHz.
 # CFG is the dict of the settings below (`settings`), which a caller may change: root dir corner vdd
@@ -99,8 +99,8 @@ proc ::avrin::vcoramp::plan {cfg flo fhi fmid ftop {steps 0}} {
 
 # The plan of a run at one supply level alone: vctrl at mid control and vdd at -1 % (LEVEL lo) or +1 %
 # (hi) from the start, so that the operating point has every slow node of the bias settled at that
-# supply (bias_cgm's vbn leaves through a filter of about 1 us: a step of vdd inside a run reaches it
-# only after microseconds, cells/bias_cgm.md); after T_SETTLE (the ring's start), f_mid_vlo or f_mid_vhi
+# supply (a step of vdd inside a run reaches a slow node only later: docs/failures/vco-push-bias-filter.md);
+# after T_SETTLE (the ring's start), f_mid_vlo or f_mid_vhi
 # over N_PUSH periods. FMID at or below the band's frequency at mid control, FTOP at or above it.
 proc ::avrin::vcoramp::plan_level {cfg fmid ftop level} {
     dict with cfg {}

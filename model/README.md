@@ -121,8 +121,8 @@ bench measures at its own corner on the transistors (benches share no results):
    the divider's out_buffer loaded as in the oscillator bench) in one ramp run a band, in every band
    that can hold N x 250 MHz, its frequency and the capacitance it presents on vctrl (the control
    source's charge a period over its change of vctrl); the pushing of the band that the logic's search
-   picks at 4 GHz (a run at each supply level, from its own operating point: bias_cgm's vbn filter
-   would hide the bias's share of a step inside a run); the pump's DC currents over the control range;
+   picks at 4 GHz (a run at each supply level, from its own operating point, where the bias's slow nodes
+   are settled at that supply); the pump's DC currents over the control range;
    the PFD's delay, reset pulse and reset charge with ref and fb aligned, and its wide threshold; the
    divider's delay at 4 GHz; vmid; the loop filter as built (its netlist's values times rscale and
    cscale, checked by an AC run of the cell within 1 %) and the hold switch's resistance. They write

@@ -25,3 +25,9 @@ bias's share under the ring's: the same budget with vbn's spectrum put through a
 pole (the same runs, a what-if of the model, not a circuit that was simulated) gives rj_ps = 1.84, the ring
 78 %, the filter 11 %, the bias 10 %. Its flicker below the pole stays, and the loop removes it. The noise run is
 then repeated at tt (the same proc) and the README's figure taken from it.
+
+## Later
+The filter of this fix was built (500 kOhm and 2 pF with a start-up bypass, commit 935a74a; the
+estimate with it, a development parameter folder: 1.93 ps) and withdrawn: its DC drop from the vbn
+users' gate leakage moved the ring's bias with temperature and with the load, and the loop bench's
+start at ss_hot with it (docs/failures/bias_vbn_filter.md). The bias's noise sets random jitter again.

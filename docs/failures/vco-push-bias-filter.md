@@ -15,3 +15,7 @@ filter, microseconds later.
 Each supply level is a run of its own, vctrl at mid control and vdd at -1 % (or +1 %) from the start,
 from its own operating point (benches/lib/vco_ramp.tcl's plan_level and run_push), in the oscillator
 bench and in the model bench's pushing run; the hold and ramp stay in one run at nominal vdd.
+
+## Later
+The filter was withdrawn (docs/failures/bias_vbn_filter.md); the supply runs stay runs of their own,
+which holds for any slow node of the bias (its OTA's pole took several ns: docs/failures/vco-bench-settling.md).
