@@ -210,6 +210,11 @@ check "filter_values: found by their nodes, times rscale 1.15 and cscale 0.85" [
     expr {[rel [dict get $fv r1] 4600 1e-9] && [rel [dict get $fv c1] 52.7e-12 1e-9] && [rel [dict get $fv c2] 1.02e-12 1e-9]
           && [rel [dict get $fv r3] 5520 1e-9] && [rel [dict get $fv c3] 170e-15 1e-9] && [rel [dict get $fv r4] 115e6 1e-9]}
 }]
+set fk [::avrin::mblocks::filter_values [file join $cases model_lf_kit_after.spice] 1.15 0.85]
+check "filter_values: a kit cell after the filter does not reach its body (the same values as the good case)" [ok {
+    expr {[rel [dict get $fk r1] 4600 1e-9] && [rel [dict get $fk c1] 52.7e-12 1e-9] && [rel [dict get $fk c2] 1.02e-12 1e-9]
+          && [rel [dict get $fk r3] 5520 1e-9] && [rel [dict get $fk c3] 170e-15 1e-9] && [rel [dict get $fk r4] 115e6 1e-9]}
+}]
 foreach {name pattern} {model_lf_no_r3 "*0 elements for r3*" model_lf_noscale "*not written*" model_lf_twice "*2 elements for c2*" model_lf_nosubckt "*no subcircuit*"} {
     check "filter_values: $name refused" [refused [list ::avrin::mblocks::filter_values [file join $cases $name.spice] 1 1] $pattern]
 }

@@ -445,9 +445,22 @@ proc ::avrin::mblocks::filter_values {netlist rscale cscale} {
     set ports [string tolower [string trim $ports]]
     if {[llength $ports] != 6} { error "avrin::mblocks: loop_filter's ports are not in vctrl hold vmid vdd vss: $ports" }
     lassign $ports p_in p_vctrl p_hold p_vmid p_vdd p_vss
-    set body [lindex [regexp -inline -nocase {\.subckt\s+loop_filter[^\n]*\n(.*?)\n\s*\.ends} $text] 1]
+    # the body: the lines after `.subckt loop_filter` up to the first `.ends` (a regexp here would be greedy
+    # as a whole, in Tcl, and reach the last `.ends` of the netlist: a kit cell's capacitors after it)
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase {^\.subckt\s+loop_filter\s} $t]} { set inside 1 }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $t]} { set inside 2; break }
+        lappend body $t
+    }
+    if {$inside != 2} { error "avrin::mblocks: $netlist: loop_filter's subcircuit has no .ends" }
     set rs {}; set cs {}
-    foreach line [split $body \n] {
+    foreach line $body {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} continue
         set kind [string tolower [string index $line 0]]
