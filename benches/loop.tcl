@@ -57,8 +57,9 @@ set EDGE       25e-12         ;# reference source's edges (10-90 %), s
 set RSRC       100            ;# reference source resistance, Ohm
 set SETTLE_NS  [expr {[info exists ::env(AVRIN_SETTLE_NS)] ? $::env(AVRIN_SETTLE_NS) : 400}] ;# the longest settling allowed, ns
 set WINDOW     32             ;# reference cycles judged at the end
-set SETTLE_RUN 16             ;# settled: this many cycles in a row within SETTLE_TOL; WINDOW more are judged
-                              ;# (8 judged ff_cold's slow tail: wander 9.7 to 10.1 ps, docs/failures/loop-settle-short.md)
+set SETTLE_RUN 32             ;# settled: this many cycles in a row within SETTLE_TOL; WINDOW more are judged
+                              ;# (8 judged ff_cold's slow tail, docs/failures/loop-settle-short.md; 16 judged
+                              ;# the retuned loop's tail at ff_cold, wander 16.5 ps: docs/failures/loop-settle-tail.md)
 set SETTLE_TOL 10e-12         ;# settled: SETTLE_RUN cycles in a row within this, peak to peak, s
 set HOLD_LEAD  2e-9           ;# hold falls this long before the first reference edge reaches the PFD, s
                               ;# (about half a reference period, as the logic drops hold after a reference
