@@ -44,9 +44,11 @@ namespace eval ::avrin::bhv {
     # the step near their edges themselves (to 0.25 ps). On the phase step (example folder, tt, N = 16,
     # 260 ns) the settled phase error at 20 ps and 100 ps moved 1.4 to 1.9 ps from 5 ps, and 5 ps lay
     # within 0.9 ps of 1 ps (CPU 1.7 / 3.1 / 8 / 38 s at 100 / 20 / 5 / 1 ps): the comparison with the
-    # transistors runs at 5 ps, the cold start (a lock flag on a 150 ps window) at 100 ps.
+    # transistors runs at 5 ps, the cold start (a lock flag on a 150 ps window) at 50 ps: at 100 ps the
+    # oscillator's phase integrator stopped at "Timestep too small" near the start at ff_cold (model
+    # bench on commit 5227483, every N; docs/failures/bhv-coldstart-step.md), where 50 ps ran N = 16 to lock.
     variable tmax 5e-12
-    variable tmax_cold 100e-12
+    variable tmax_cold 50e-12
 }
 
 # ---- reading the folder -----------------------------------------------------------------------------
@@ -444,6 +446,30 @@ proc ::avrin::bhv::check_log {log rc} {
     return $text
 }
 
+# One cold-start run of ratio N in DIR at a largest step TMAX, started in the background (one ngspice,
+# under a time-out: the XSPICE logic has stalled at one time point before, docs/failures/model-xspice-stall.md;
+# its CPU time from the shell's times, its exit code in DIR/rc).
+proc ::avrin::bhv::cold_launch {p cold vvp n dir tmax} {
+    file delete -force [file join $dir rc] [file join $dir cold.dat]
+    set opts [dict merge $cold [dict create mode coldstart m [expr {$n / 2}] vvp $vvp record [file join $dir cold.dat] tmax $tmax]]
+    set fh [open [file join $dir cold.sp] w]; puts $fh [loop_deck $p $opts]; close $fh
+    exec bash -c {cd "$1" && { time -p timeout 900 ngspice -b cold.sp > cold.log 2>&1 ; } 2> time.txt; echo $? > rc} bash $dir &
+}
+# Wait until every run of JOBS ({n dir ...}) has written its rc.
+proc ::avrin::bhv::cold_wait {jobs} {
+    foreach {n dir} $jobs {
+        while {![file exists [file join $dir rc]]} { after 200 }
+        after 100
+    }
+}
+# The CPU seconds (user + sys) of DIR's last run, or DEFAULT where its times are missing.
+proc ::avrin::bhv::cold_cpu {dir default} {
+    if {![file exists [file join $dir time.txt]]} { return $default }
+    set fh [open [file join $dir time.txt]]; set tt [read $fh]; close $fh
+    if {[regexp {user\s+(\S+)} $tt -> u] && [regexp {sys\s+(\S+)} $tt -> s]} { return [expr {$u + $s}] }
+    return $default
+}
+
 # Cold starts at each N of NS (even, 10..18), side by side (one ngspice process each), in RUNDIR.
 # Returns a dict: coldstart_us (the worst reset-to-lock time), worst_n, and per N a dict with band,
 # us, state, cpu_s. An error (after all have run) when any run fails, does not reach lock, or ends in
@@ -458,31 +484,36 @@ proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
     set jobs {}
     foreach n $ns {
         if {![string is integer -strict $n] || $n % 2 || $n < 10 || $n > 18} { error "avrin::bhv: N = $n is not one of 10, 12, .., 18" }
-        set m [expr {$n / 2}]
         set dir [file join $rundir cold_n$n]
         file mkdir $dir
         set fh [open [file join $dir .spiceinit] w]; puts $fh "set num_threads=1"; close $fh
-        file delete -force [file join $dir rc] [file join $dir cold.dat]
-        set opts [dict merge $cold [dict create mode coldstart m $m vvp $vvp record [file join $dir cold.dat] tmax $tmax_cold]]
-        set fh [open [file join $dir cold.sp] w]; puts $fh [loop_deck $p $opts]; close $fh
-        # one ngspice a run, under a time-out (the XSPICE logic has stalled at one time point before:
-        # docs/failures/model-xspice-stall.md); its CPU time from the shell's times
-        exec bash -c {cd "$1" && { time -p timeout 900 ngspice -b cold.sp > cold.log 2>&1 ; } 2> time.txt; echo $? > rc} bash $dir &
+        set tstep($n) $tmax_cold
+        set cpu_before($n) 0.0
+        cold_launch $p $cold $vvp $n $dir $tstep($n)
         lappend jobs $n $dir
     }
-    # wait for every run
-    foreach {n dir} $jobs {
-        while {![file exists [file join $dir rc]]} { after 200 }
-        after 100
+    cold_wait $jobs
+    # A run that stopped at "Timestep too small" (the oscillator's phase integrator, at ff_cold: docs/
+    # failures/bhv-coldstart-step.md) is run again with a largest step 0.4 times as large, twice at most;
+    # the step each N ran at is in its result.
+    for {set retry 0} {$retry < 2} {incr retry} {
+        set again {}
+        foreach {n dir} $jobs {
+            set fh [open [file join $dir cold.log]]; set text [read $fh]; close $fh
+            if {![string match "*Timestep too small*" $text]} continue
+            set cpu_before($n) [expr {$cpu_before($n) + [cold_cpu $dir 0.0]}]
+            set tstep($n) [expr {0.4 * $tstep($n)}]
+            cold_launch $p $cold $vvp $n $dir $tstep($n)
+            lappend again $n $dir
+        }
+        if {![llength $again]} break
+        cold_wait $again
     }
     set out [dict create]
     foreach {n dir} $jobs {
         set fh [open [file join $dir rc]]; set rc [string trim [read $fh]]; close $fh
-        set cpu ""
-        if {[file exists [file join $dir time.txt]]} {
-            set fh [open [file join $dir time.txt]]; set tt [read $fh]; close $fh
-            if {[regexp {user\s+(\S+)} $tt -> u] && [regexp {sys\s+(\S+)} $tt -> s]} { set cpu [expr {$u + $s}] }
-        }
+        set cpu [cold_cpu $dir ""]
+        if {$cpu ne ""} { set cpu [expr {$cpu + $cpu_before($n)}] }
         if {[catch {
             regexp {sim_end_s = (\S+)} [check_log [file join $dir cold.log] $rc] -> tend
             set w [until [::avrin::meas::read_wrdata [file join $dir cold.dat]] [num $tend sim_end_s]]
@@ -493,6 +524,7 @@ proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
             set r [dict create state error message $r]
         }
         dict set r cpu_s $cpu
+        dict set r tmax $tstep($n)
         dict set out $n $r
     }
     lassign [worst_lock $out] worst worst_n
