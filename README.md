@@ -8,14 +8,19 @@ bands by a switched capacitor bank and finely by a MOS varactor, which keeps the
 The loop filter is passive (R1-C1 parallel C2, then R3-C3): **this loop has no digital filter or
 modulator**.
 
-State: pre-layout, first-cut transistors. Every analog block is a transistor schematic and the whole
+State: pre-layout, transistors. Every analog block is a transistor schematic and the whole
 transistor loop locks at the typical, slow-hot and fast-cold corners in ngspice, its PFD cleared by
-hold. The logic (rtl/) starts the PLL itself: bias, band search, tracking, lock and loss of lock; its
-self-checking bench around a real-number loop model and its Icarus reset test pass, and it routes
+hold. The oscillator's fine tuning holds its gain: AC-coupled varactor slices staggered over the
+control range and slices switched with the bank keep Kvco/f within about +-33 % of 61 %/V wherever a
+band holds a target, at every corner (it spanned 2.4 to 161 %/V before), and the loop filter and pump
+are retuned to it. The model bench measures the blocks at each corner and gives the loop's bandwidth,
+peaking, cold start (the real logic in d_cosim) and jitter from them; the loop bench runs the model
+beside the transistors on the same step. The logic (rtl/) starts the PLL itself: bias, band search,
+tracking, lock and loss of lock; its self-checking bench and its Icarus reset test pass, and it routes
 with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
-corners. The model bench, the mismatch run, the fault that moves a model row, the doubled-wire-load
-report and the datasheet are not built yet: [signoff/pending](signoff/pending) lists them with every
-limit not yet met.
+corners. Random jitter is not met (the bias's noise on vbn sets it); the mismatch run, the
+doubled-wire-load report and the datasheet are not built yet: [signoff/pending](signoff/pending)
+lists them with every limit not yet met.
 
 ## Block diagram
 
@@ -78,76 +83,58 @@ The behavioural blocks with the same ports, the model bench's fast behavioural l
 
 ## Results
 
-Every figure below is from the **transistors** (schematic netlists with junction areas and wire
-loads, ideal R and C at the corner's spread), except the logic's rows (RTL in Icarus, its loops closed
-around a real-number model of the loop) and the flow's (the routed logic, OpenSTA on the extracted
-layout), and where a row's bench is not built ("-"). Run: `.ci/run` on a clean clone of commit
-6086f23 (`signoff run signoff/avrin.toml`), 2026-12-19, with an empty HOME; the table is written by
-`make results` (scripts/results_table.py) from that run's folders and its report.json. The run's last
-line: SIGNOFF OPEN (every failed row is on signoff/pending; the fault check passed, 3 of 3), exit 0.
-Random jitter, when measured, will be an estimate; no row here is from the model.
+No whole CI run passed on the present tree. `.ci/run` on a clean clone of commit a47fd8a (2026-12-19,
+empty HOME) ran the tests (519 passed, 0 failed) and the spec group's benches; its model bench failed
+at every corner in its block runs (the loop filter's netlist parse, fixed in commit 5227483:
+docs/failures/model-filter-parse-kit.md), and its loop bench at ff_cold judged the loop's slow tail
+(fixed in commit 1a4d4b9: docs/failures/loop-settle-tail.md); it was stopped before its faults. The
+figures below name the run each comes from. **Transistors**: the schematic netlists with junction
+areas and wire loads, ideal R and C at the corner's spread. **Model**: the model bench's behavioural
+loop and small-signal figures, from block runs on the transistors at the same corner; random jitter is
+an estimate.
 
-| row | limit | tt | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|
-| band_low | <= 2.5 GHz | 1.687 | 1.358 | 2.093 | pass |
-| band_high | >= 4.5 GHz | 7.217 | 5.75 | 9.294 | pass |
-| band_overlap | >= 15 % | 57.01 | 20.07 | 79.72 | pass |
-| supply_pushing | <= 0.25 %/% | 0.1106 | 0.4156 | 0.0211 | fail, pending |
-| lock_tt | <= 10 ps | 1.194 |  |  | pass |
-| lock_corners | <= 10 ps | 1.194 | 4.977 | 6.618 | pass |
-| output_frequency | <= 100 ppm | 8.864 | 41.88 | 34.05 | pass |
-| reference_spur | <= -35 dBc | -75.23 | -65.1 | -58.18 | pass |
-| static_phase_error | <= 40 ps | 4.654 | 13.85 | 7.076 | pass |
-| static_phase_error_mismatch | <= 40 ps | - |  |  | fail, pending |
-| power | <= 20 mW | 1.91 |  |  | pass |
-| model_agreement | <= 20 % | - | - | - | fail, pending |
-| bandwidth_typical | >= 7.2 and <= 8.8 MHz | - |  |  | fail, pending |
-| bandwidth_least | >= 4 MHz | - | - | - | fail, pending |
-| bandwidth_most | <= 20 MHz | - | - | - | fail, pending |
-| jitter_peaking | <= 1.5 dB | - | - | - | fail, pending |
-| random_jitter | <= 4 ps | - |  |  | fail, pending |
-| cold_start | <= 4 us | - | - | - | fail, pending |
-| logic_bench | <= 0 checks | 0 |  |  | pass |
-| logic_cases | >= 8 cases | 20 |  |  | pass |
-| logic_reset | <= 0 outputs | 0 |  |  | pass |
-| flow_setup_slow | >= 0 ns | 0.4543 |  |  | pass |
-| flow_hold_slow | >= 0 ns | 0.0542 |  |  | pass |
-| flow_setup_fast | >= 0 ns | 0.7263 |  |  | pass |
-| flow_hold_fast | >= 0 ns | 0.0196 |  |  | pass |
-| flow_derate | >= 5 % | 5 |  |  | pass |
-| flow_violations | <= 0 markers | 0 |  |  | pass |
-| random_jitter_stretch | <= 3 ps | - |  |  | stretch, not judged |
-| supply_ripple_jitter | <= 8 ps | - | - | - | stretch, not judged |
-| duty_cycle | <= 5 % | 0.06802 | 0.2584 | 0.3784 | stretch, not judged |
+| row | limit | tt | ss_hot | ff_cold | from | status |
+|---|---|---|---|---|---|---|
+| band_low | <= 2.5 GHz | 1.796 | 1.450 | 2.258 | transistors, CI run of a47fd8a | met |
+| band_high | >= 4.5 GHz | 6.623 | 5.277 | 8.456 | transistors, CI run of a47fd8a | met |
+| band_overlap | >= 15 % | 60.17 | 39.15 | 74.65 | transistors, CI run of a47fd8a | met |
+| supply_pushing | <= 0.25 %/% | 0.0540 | 0.2295 | 0.0048 | transistors, CI run of a47fd8a | met |
+| bandwidth_typical | 7.2 to 8.8 MHz | 7.644 | | | model, signoff sim on 5227483 | met |
+| bandwidth_least | >= 4 MHz | 5.934 | 5.966 | 4.690 | model, signoff sim on 5227483 | met |
+| bandwidth_most | <= 20 MHz | 7.740 | 8.218 | 8.332 | model, signoff sim on 5227483 | met |
+| jitter_peaking | <= 1.5 dB | 0.878 | 1.456 | 1.275 | model, signoff sim on 5227483 | met |
+| cold_start | <= 4 us | 3.303 | 3.503 | none: the behavioural run stops (docs/failures/bhv-coldstart-step.md) | model (the logic in d_cosim), signoff sim on 5227483 | pending |
+| random_jitter | <= 4 ps | 11.50 | | | model, an estimate, signoff sim on 5227483 | not met, pending |
+| supply_ripple_jitter (stretch) | <= 8 ps | 2.14 | 10.49 | none (the bench stops at the cold start) | model, signoff sim on 5227483 | stretch |
+| logic_bench, logic_cases, logic_reset | 0, >= 8, 0 | 0 failures, 20 cases, 0 unknowns | | | RTL, CI run of a47fd8a | met |
+| flow rows | slack >= 0, derate >= 5 %, 0 violations | setup 0.457 / 0.728 ns, hold 0.051 / 0.020 ns (slow / fast), derate 5 %, 0 violations, 1131 cells | | | routed layout, CI run of a47fd8a | met |
 
-Verdict of the run: OPEN.
+The loop rows (lock, static phase, output frequency, spur, power, duty, model_agreement) on the
+present tree were **not run to their end** this session. The CI run of a47fd8a (settled on 16
+cycles) gave at ff_cold wander 16.5 ps and fout 124 ppm, both failing (docs/failures/loop-settle-tail.md;
+its tt and ss_hot runs were stopped with the CI run); the bench now settles on 32 cycles, not yet run
+to its end. On the tree of commit 29a3980 (the same loop, with the bias's vbn filter that was then
+withdrawn; transistors, `signoff sim ... loop --corner C`): wander 1.43 / 10.14 / 8.38 ps, static phase
+10.0 / 39.2 / 1.5 ps, fout 4.6 / 79.5 / 56.6 ppm, spur -75.6 / -68.0 / -78.2 dBc, power 1.85 mW at tt
+(tt / ss_hot / ff_cold). model_error_pct has no figure on the present tree (its earlier run, 4.18 % at
+tt, was on the first loop's tree).
 
-The loop at typical (docs/plots/lock_tt.png, from that run's loop_phase.csv and loop_vctrl.csv,
-scripts/plot_lock.py), the tuning curves at typical (docs/plots/tuning_tt.png, from its vco_bands.csv
-and vco_ramp.csv, scripts/plot_tuning.py) and the routed logic (docs/plots/logic_layout.png, from its
-flow run's database, scripts/plot_layout.tcl):
+Over every corner, ratio and band that holds N x 250 MHz, the loop gain icp kvco / N spans a ratio of
+1.38 at tt (model bench at tt, commit cc0d10d, before the retune: its worst-case table), and the
+bandwidth spans 4.69 to 8.33 MHz over the three corners (it spanned about 1.2 to 35 MHz in the review's
+numbers on the first varactor, and 9.1 to 16.4 MHz on the new varactor before the retune).
 
-![lock transient at typical](docs/plots/lock_tt.png)
+Plots, each from a committed script: the tuning curves at typical (docs/plots/tuning_tt.png, the CI
+run of a47fd8a's vco_bands.csv, scripts/plot_tuning.py); the phase noise by source at typical
+(docs/plots/phase_noise_tt.png, the model bench's noise runs at tt on 5227483, model/noise_budget.py;
+an estimate); the routed logic (docs/plots/logic_layout.png, the CI run of a47fd8a's flow database,
+scripts/plot_layout.tcl); the lock transient at typical (docs/plots/lock_tt.png) is still the CI run of 6086f23's, the first
+loop's: no loop run on the present tree reached its end this session.
+
 ![tuning curves at typical](docs/plots/tuning_tt.png)
+![phase noise by source at typical](docs/plots/phase_noise_tt.png)
+![lock transient at typical](docs/plots/lock_tt.png)
 ![the routed logic](docs/plots/logic_layout.png)
-
-Also in that run:
-- Loop bench at typical: band 11 (chosen by the logic's rule on the oscillator fixture; count 63 of
-  64 at vmid), preset 0.359 V; hold high for the first 4.0 ns, clearing the PFD, then low before the
-  first reference edge; settled (16 cycles within 10 ps peak to peak) from 56 ns after the first
-  reference edge, then 32 judged cycles, 255 ns in all. Power is the PLL's own supply, 1.91 mW. At
-  ss_hot: band 13, settled from 80 ns, 277 ns; at ff_cold: band 9, settled from 40 ns, 240 ns.
-- With the crossed pump of the fault (tests/faults/pump_up_dn_crossed.patch) the divided clock slipped
-  a cycle 36 ns after the step and the run ended there (wander 4000 ps over the 12 cycles it held).
-  The logic fault (tests/faults/logic_lock_after_six.patch) gave 1 failed check; the layout fault
-  (tests/faults/flow_early_derate_left_out.patch) a derate read back of 0 %.
-- The logic: 20 cases, 0 failed checks, 0 unknown outputs after reset (4806 checks of the loop model's
-  own test passed first). Cold start on the loop model: lock 562 to 636 reference cycles (2.25 to
-  2.54 us) after the count's start (tb/README.md; model, not transistors; the cold_start row is the
-  model bench's, not built yet).
-- The routed logic: 1078 cells, 133.1 um² of cells in a core of 293.0 um² (die 453.7 um²); worst
-  slack setup 0.454 ns and hold 0.054 ns at the slow corner, setup 0.726 ns and hold 0.020 ns at the
-  fast one; derate 5 % read back from the timer; 0 detailed-route violations.
 
 ## How to run
 
@@ -181,31 +168,32 @@ This project's verdict is SIGNOFF OPEN: it is not signed off.
 
 ## Benches and their cost
 
-Times measured on this machine (8 cores), in the CI run of commit 6086f23; every ngspice run has one
-thread, the flow one core.
+Times measured on this machine (8 cores); every ngspice run has one thread, the flow one core.
 
 | bench | what one corner runs | CPU |
 |---|---|---|
-| vco | 16 ngspice runs, one a band: control held at the range's ends, ramped up and down, then mid control at vdd -1 % and +1 % (docs/vco-ramp-check.md) | 817 s at tt, 816 s at ss_hot, 930 s at ff_cold (the bench's cpu_s) |
-| loop | about 8 fixture runs of 9 ns (band search, preset), the bias's vmid, the reference path, one 12 ns run of the whole PLL, then the main run in steps of 16 ns until settled and 32 cycles more: 255 ns at tt, 277 ns at ss_hot, 240 ns at ff_cold | main run 4.88 CPU s per simulated ns at tt, 4.54 at ss_hot, 5.71 at ff_cold (cpu_s_per_ns): about 1240, 1260 and 1370 s; the bench's other runs are not timed apart |
-| logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 13 s (no corners) |
-| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 684 s, 687 s of wall time (no corners) |
+| vco | 16 bands, three ngspice runs a band: control held at the range's ends and ramped up and down, then mid control at vdd -1 % and at +1 %, each from its own operating point (docs/vco-ramp-check.md) | 1844 s at tt, 1637 s at ss_hot, 1861 s at ff_cold (the bench's cpu_s, CI run of a47fd8a): about 2.5 times the first varactor's, for the staggered varactor's devices |
+| loop | the fixture runs (band search, preset), the bias's vmid, the reference path, a short run of the whole PLL, the main run in steps of 16 ns until settled (32 cycles within 10 ps) and 32 cycles more; then the model's block runs at its band (about 130 CPU-s at tt) and the model's run on the same step | main run about 8 CPU-s per simulated ns with the whole machine loaded (cpu_s_per_ns at ff_cold, CI run of a47fd8a: 8.3); the main runs at the present settle criterion were not timed |
+| model | the block runs (the oscillator's curves in every band that can hold a target, about 600 CPU-s; the pump, PFD, divider, filter, vmid, the pushing), the small-signal figures, five cold starts side by side, and at tt the noise runs | 1290 s at tt, 830 s at ss_hot, no figure at ff_cold (the bench stops at the cold start) (signoff sim on 5227483; the cold starts' own CPU added) |
+| logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 9 s (no corners) |
+| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 706 CPU-s, 739 s of wall time (no corners) |
 
-`signoff run` ran the eight bench-corner runs side by side (the spec group: 1840 s of wall time, the
-loop bench at ff_cold the longest), then the three faults side by side (455 s: the pump fault's loop
-run at tt, which now ends at the slip, the flow with the derate left out, the logic bench).
-**`.ci/run` took 2300 s (38 min) of wall time and 9428 s (2.6 h) of CPU** (its own print: user and
-system time of the script and its children), against the aims of 30 minutes and 2 CPU-hours. Before
-this, the CI run of commit 2211996 took 3316 s with the 80-run oscillator bench, the loop's main runs
-settled on 32 cycles and the fault's run going on 32 cycles past its slip, and no logic or flow.
+The faults rerun their rows' benches: the crossed pump the loop bench at tt (its run ends at the slip),
+the pump's halved diode the model bench at tt, the logic fault the logic bench, the flow fault the flow.
+**No whole `.ci/run` was timed on the present tree.** From the parts above, its CPU total would be
+about 19000 s (5.3 h: the three oscillator benches 5300 s, the three loop benches about 7500 s, the
+model benches about 3000 s, the flow 700 s, the faults about 2500 s; an estimate from these runs, not
+a CI run), against the aims of 30 minutes and 2 CPU-hours (the CI run of commit 6086f23 took 2300 s
+and 9428 CPU-s). On this 8-core machine the spec group runs its twelve bench-corner runs side by side
+(the CI run of a47fd8a had its oscillator and model benches and the loop's main runs done about 50
+minutes after it started); on a 2-core machine the CPU total would take longer than CI's 120 minutes
+(an estimate). The oscillator bench's growth with the varactor and the model bench's own oscillator
+runs are the first to cut.
 
-The loop's main run is the cost: the whole PLL (about 600 transistors of the BSIM-CMG model, and the
-kit cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
-(docs/failures/loop-speed.md: at 1.5 ps it ran at 100 s/ns). ngspice runs it in steps (pipe mode, a
-breakpoint at each step's end), and the bench ends it once the loop has run 16 cycles in a row within
-10 ps and 32 cycles more, or at a cycle slip (docs/failures/ci-time.md, docs/failures/loop-settle-short.md:
-8 cycles in a row let ff_cold's judged window hold the slow tail, 10.0 to 10.1 ps against 10); 400 ns
-of settling stays the longest run.
+The loop's main run is the largest single cost: the whole PLL (the BSIM-CMG transistors, and the kit
+cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
+(docs/failures/loop-speed.md), run in steps (pipe mode) until settled and 32 cycles more, or to a
+cycle slip; 400 ns of settling stays the longest run.
 
 ## Layout of the project
 
@@ -216,10 +204,11 @@ rtl/        the logic avrin_ctrl (SystemVerilog, one module a file), the rules' 
 tb/         the logic's bench: the real-number loop model, its cases, the reset test, the runner,
             the oscillator tables (generated by scripts/gen_osc_tables.tcl)
 flow/       the one script that runs the kit's stock OpenROAD flow on the logic, its config and SDC
-benches/    vco.tcl and loop.tcl (the sign-off's benches), lib/ (ngspice runner, measurements,
-            oscillator fixture), unit/ (one ngspice deck per block, `make unit`)
-model/      behavioural blocks, a closed behavioural loop, the loop design (Python), the logic's
-            d_cosim wrapper
+benches/    vco.tcl, loop.tcl and model.tcl (the sign-off's analog benches), lib/ (ngspice runner,
+            measurements, oscillator fixture, the oscillator's ramp runs, the model's block runs, the
+            fast behavioural loop, the noise runs), unit/ (one ngspice deck per block, `make unit`)
+model/      behavioural blocks, the fast loop's Verilog-A oscillator, the loop design, the small-signal
+            figures and the noise budget (Python), the logic's d_cosim wrapper
 signoff/    avrin.toml, avrin.limits.toml (locked copy), pending
 tests/      tests of the measurement code and runner; cases/ (own inputs), faults/ (planted bugs)
 docs/       plots/ (PNG, each from a committed script), failures/ (one note per design failure), swap.md
@@ -228,22 +217,29 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 
 ## Known issues
 
-- **Supply pushing at ss_hot: 0.416 %/% (limit 0.25)** in the one-run oscillator bench (0.459 in the
-  80-run bench before it, whose counts began before the bias had settled: docs/vco-ramp-check.md). The
-  ring's tail current follows vdd at 0.665 V and 125 C (docs/failures/vco-ss-pushing.md); met at tt
-  and ff_cold.
-- **The loop gain is about twice its design value.** The loop filter was designed for 1.5 GHz/V; the
-  oscillator's gain where the loop locks at tt is 3.2 GHz/V (band 11, 0.359 V; cells/loop_filter.md,
-  transistors), where the loop design gives about 18.6 MHz of bandwidth (model/loop_design.py, small
-  signal), outside the specification's 7.2 to 8.8 MHz. The model bench that measures it is not built.
-- **CI is over its aims**: 38 minutes of wall time and 2.6 CPU-hours in the CI run of commit 6086f23,
-  against 30 minutes and 2 CPU-hours (see the bench times above). The loop bench's main runs at the
-  three corners are the largest part, then the oscillator bench and the flow with its fault.
+- **Random jitter is not met.** The estimate (model: the ring's ISF and .noise on the transistors,
+  combined through the model's closed loop) is set by bias_cgm's noise on vbn, 80 nV/sqrt(Hz) white to
+  100 MHz, which the ring turns into frequency noise at about 5 to 9 GHz/V. A 500 kOhm / 2 pF filter on
+  vbn with a start-up bypass brought the estimate to 3.29 ps at tt, but its DC drop from the gate
+  leakage of vbn's users moved the ring's bias with temperature and with the load, and the loop bench
+  at ss_hot then settled from a preset about 0.1 % off (wander 10.14 ps against 10): it was withdrawn
+  (docs/failures/bias_vbn_filter.md). A filter whose DC level holds is the next attempt.
+- **The loop settles with a slow tail.** The retuned loop's zero is near 0.4 MHz (R1 C1 = 365 ns at
+  tt): a frequency error at the start, or the step itself, leaves a tail that the loop bench's 32
+  judged cycles still see in the static phase figure (model/loop_design.py gives 11.5 ps of it at
+  ss_hot for the 300 ps step alone, small signal). Peaking at ss_hot (1.43 dB in the pre-CI run) is
+  the limit that keeps the zero low.
+- **CI is over its aims** (see the costs above): the oscillator bench's runs grew about 2.5 times with
+  the staggered varactor's devices, and the model bench adds its own oscillator runs, the cold starts,
+  the noise runs and its fault's rerun at tt. On a 2-core machine the CPU total would take longer than
+  CI's 120 minutes (an estimate from the CPU total, not run there).
+- **The cold start's model** presets the filter from an ideal vmid source; the transistor bias's vmid
+  pulls the larger C1 down more slowly (1.0 to 1.7 us to 5 mV scaled from the first cut's runs), so the
+  model's cold start is optimistic by up to the part of that which outlasts BIAS_WAIT (rtl/avrin_params.svh).
 - The operating point of decks holding the divider and the whole PLL needs node shunts (100 MOhm to
   10 GOhm, tried in turn) and a first guess for the reference chain (docs/failures/loop-op.md).
 - The oscillator bench loads the divider's out_buffer with the divider's input stage (div2_tspc) and
-  a capacitor for the counter's clock input, not the whole divider (docs/vco-ramp-check.md: the same
-  periods to 7 digits at band 8, tt, with the counter, at 0.46 of the CPU time).
+  a capacitor for the counter's clock input, not the whole divider (docs/vco-ramp-check.md).
 - The logic's bench closes its loops around a real-number model whose filter and pump numbers are
   written in tb/loop_model.sv; tb/run_logic.tcl stops when they differ from cells/loop_filter.sch and
   model/bhv_charge_pump.sp, so a change of the filter or the pump must update them in the same commit.
@@ -255,6 +251,9 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 - The flow's route figure is the detailed router's own marker count; the kit's DRC deck and LVS were
   not run on the logic's GDS (flow/README.md). Hold at the fast corner is met by about the flow's
   20 ps hold margin.
+- The pump's pulse bench (cp_pulse.sp) and the filter's unit bench were not rerun at the retuned
+  values (cells/charge_pump.md, cells/loop_filter.md); the loop bench's and the model bench's runs
+  are of the present cells.
 - The design flow's swap runs (docs/swap.md) found, in the benches, and left open: with the
   behavioural vco the fixture and reference-path decks run their transient twice (their .meas lines
   and a .control run), and the second pass prints "failed" measures that the runner does not flag;
@@ -263,5 +262,4 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 - settle_ns is the first cycle of the first 16 in a row within 10 ps peak to peak, found as the run
   goes (the loop bench's run_end), not the loop design's "stays within to the end"; the two are not
   comparable.
-- Not built: the model bench (bandwidth, peaking, jitter, cold start), loop_mc, the fault that moves a
-  model row, the doubled-wire-load report, the datasheet (signoff/pending).
+- Not built: loop_mc, the doubled-wire-load report, the datasheet (signoff/pending).
