@@ -4,15 +4,21 @@
 The model bench at ff_cold (`signoff sim signoff/avrin.toml model --corner ff_cold` on the tree of
 commit 5227483, 2026-12-19): every one of the five cold starts stopped with "Timestep too small ...
 trouble with node nosc#implicit_equation_0", at 11 ps or at 1 ns, at a largest step of 100 ps. The same
-folder's numbers had run to lock on the tree of 29a3980 (parameters within 0.1 %). At 50 ps N = 12 to
-18 ran to lock; N = 10 stopped the same way at 2.2 us.
+folder's numbers had run to lock on the tree of 29a3980 (parameters within 0.1 %). At 50 ps (benches/
+unit/bhv_coldstart.tcl on that folder) N = 14, 16 and 18 ran to lock; N = 10 stopped the same way at
+2.20 us, and N = 12 stalled at 2.2156 us (its time no longer advancing). N = 10 at 20 ps stopped at
+2.15 us, N = 12 at 8 ps at 2.21 us: a smaller step does not cure it.
 
 ## Cause
 Not found. The oscillator's phase integrator (model/bhv_osc.va) with its step bound near fb's edges
 meets a step that ngspice's truncation control cannot take; which runs meet it moves with tiny changes
 of the parameters.
 
-## Fix (a retry, not a cure)
+## Not fixed
 The cold start runs at a largest step of 50 ps, and a run that stops at "Timestep too small" is run
-again with 0.4 times the step, twice at most (benches/lib/bhv_loop.tcl); each N's result says the step
-it ran at.
+again with 0.4 times the step, twice at most (benches/lib/bhv_loop.tcl; each N's result says the step
+it ran at); at ff_cold that does not bring N = 10 or 12 to lock, so the model bench stops there and
+its rows have no ff_cold figure (signoff/pending). The stop falls near the end of the band search
+(BIAS_WAIT and the search take about 2.2 us), when hold falls and the loop starts to pull in; not yet
+examined: the control voltage there against the tuning curves' table (0.15 V .. vdd - 0.15 V) and the
+bands the folder leaves out at ff_cold (the model extrapolates them).
