@@ -116,8 +116,11 @@ its tt and ss_hot runs were stopped with the CI run); the bench now settles on 3
 to its end. On the tree of commit 29a3980 (the same loop, with the bias's vbn filter that was then
 withdrawn; transistors, `signoff sim ... loop --corner C`): wander 1.43 / 10.14 / 8.38 ps, static phase
 10.0 / 39.2 / 1.5 ps, fout 4.6 / 79.5 / 56.6 ppm, spur -75.6 / -68.0 / -78.2 dBc, power 1.85 mW at tt
-(tt / ss_hot / ff_cold). model_error_pct has no figure on the present tree (its earlier run, 4.18 % at
-tt, was on the first loop's tree).
+(tt / ss_hot / ff_cold). model_error_pct has no bench figure on the present tree (its earlier run, 4.18 % at
+tt, was on the first loop's tree). A run of the behavioural loop made apart from the bench, on the
+model bench's ff_cold folder and from the start of the CI run of a47fd8a's ff_cold loop record, fell
+from 302 to 30 ps over 70 cycles where the transistors crossed zero by cycle 16: a largest gap of 30 %
+of the step, against 20 % (signoff/pending; cause not found).
 
 Over every corner, ratio and band that holds N x 250 MHz, the loop gain icp kvco / N spans a ratio of
 1.38 at tt (model bench at tt, commit cc0d10d, before the retune: its worst-case table), and the
@@ -224,6 +227,9 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   leakage of vbn's users moved the ring's bias with temperature and with the load, and the loop bench
   at ss_hot then settled from a preset about 0.1 % off (wander 10.14 ps against 10): it was withdrawn
   (docs/failures/bias_vbn_filter.md). A filter whose DC level holds is the next attempt.
+- **The model does not agree with the transistors at ff_cold** (a run apart from the bench: 30 % of
+  the step against 20 %), and its cold start stops there (docs/failures/bhv-coldstart-step.md): the
+  model bench has no ff_cold figures, and model_agreement is unmet (signoff/pending).
 - **The loop settles with a slow tail.** The retuned loop's zero is near 0.4 MHz (R1 C1 = 365 ns at
   tt): a frequency error at the start, or the step itself, leaves a tail that the loop bench's 32
   judged cycles still see in the static phase figure (model/loop_design.py gives 11.5 ps of it at
