@@ -5,3 +5,16 @@ proc check {name ok} {
     global passed failed
     if {$ok} { incr passed } else { incr failed; puts "FAIL $name" }
 }
+
+# ok SCRIPT: SCRIPT's result (run at top level), or 0 with the error printed.
+proc ok {script} {
+    if {[catch {uplevel #0 $script} r]} { puts "  error: $r"; return 0 }
+    return $r
+}
+
+# near A B TOL: |A - B| <= TOL, printing both when not (a test file may define its own).
+proc near {a b tol} {
+    if {abs($a - $b) <= $tol} { return 1 }
+    puts "  $a, expected $b +- $tol"
+    return 0
+}

@@ -10,24 +10,11 @@ namespace import ::avrin::meas::*
 
 source [file join $here check.tcl]
 
-# ok SCRIPT: SCRIPT's result (run at top level), or 0 with the error printed.
-proc ok {script} {
-    if {[catch {uplevel #0 $script} r]} { puts "  error: $r"; return 0 }
-    return $r
-}
-
 # refused SCRIPT ?PATTERN?: 1 when SCRIPT raises an error whose message matches PATTERN.
 proc refused {script {pattern "avrin::meas:*"}} {
     if {![catch {uplevel #0 $script} r]} { puts "  no error, returned '$r'"; return 0 }
     if {![string match $pattern $r]} { puts "  wrong error: $r"; return 0 }
     return 1
-}
-
-# near A B TOL: |A - B| <= TOL, printing both when not.
-proc near {a b tol} {
-    if {abs($a - $b) <= $tol} { return 1 }
-    puts "  $a, expected $b +- $tol"
-    return 0
 }
 
 # The rising edges of a clock whose frequency rises linearly, f(t) = F0 + A t, from phase 0 at t = 0:
