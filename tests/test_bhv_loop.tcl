@@ -72,6 +72,15 @@ set f14 [lindex [dict get $p curves 14 f] 0]; set f13 [::avrin::bhv::interp [dic
 check band_extrapolated [near [lindex [dict get $all 15 f] 0] [expr {$f14 * $f14 / $f13}] 1]
 check band_measured_kept [near [lindex [dict get $all 3 f] 2] [lindex [dict get $p curves 3 f] 2] 0]
 
+# one band measured (the loop bench's subset): a step run in it has that band's curve alone; a step run in
+# another band and the cold start (whose search needs every band) fail
+set one $p
+dict set one curves [dict create 11 [dict get $p curves 11]]
+set deck11 [::avrin::bhv::loop_deck $one {mode step t0 1e-9 tstop 1e-9 band 11 m 8 thold 1e-9 vpre 0.3 record x.dat}]
+check one_band_step [expr {[regexp -all {u\(0\.5-abs\(v\(bandv\)-} $deck11] == 2 && [string match "*v(bandv)-11)*" $deck11]}]
+check one_band_other [fails { ::avrin::bhv::loop_deck $one {mode step t0 1e-9 tstop 1e-9 band 3 m 8 thold 1e-9 vpre 0.3 record x.dat} } {*band 3 has no measured curve*}]
+check one_band_cold [fails { ::avrin::bhv::loop_deck $one {mode coldstart t0 1e-9 tstop 1e-9 m 8 vvp x.vvp t_rst 1e-8 t_wr 3e-8 record x.dat} } {*2 at least*}]
+
 # ---- the PFD's timing from the folder: t_pfd_dly 30 ps, t_pfd_rst 41 ps (bridge 1 ps, edge 10 ps) ----
 lassign [::avrin::bhv::pfd_timing [dict get $p blocks]] tcq trst twide
 check pfd_tcq [near $tcq 24e-12 1e-16]
@@ -157,8 +166,9 @@ check gap_zero_step [fails { ::avrin::bhv::response_gap $tr $mo 0 4e-9 }]
 check gap_not_rising [fails { ::avrin::bhv::response_gap {{5e-9 1e-12} {1e-9 2e-12}} $mo 300e-12 4e-9 }]
 
 # ---- the deck's tuning curves in ngspice: the band pins select the band's pwl() of f and C ----
-# The loop deck's band, f and C lines alone, at band 11 (1011) and 4 (0100), three control voltages each.
-set deck [::avrin::bhv::loop_deck $p {mode step t0 1e-9 tstop 1e-9 band 0 m 8 thold 1e-9 vpre 0.3 record x.dat}]
+# The cold start deck's band, f and C lines alone (it holds every band), at band 11 (1011) and 4 (0100),
+# three control voltages each.
+set deck [::avrin::bhv::loop_deck $p {mode coldstart t0 1e-9 tstop 1e-9 m 8 vvp x.vvp t_rst 1e-8 t_wr 3e-8 record x.dat}]
 set lines {}; set keep 0
 foreach line [split $deck \n] {
     if {[regexp {^(bband|bf|bc) } $line]} { set keep 1 } elseif {![string match "+*" $line]} { set keep 0 }
