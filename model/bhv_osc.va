@@ -9,9 +9,11 @@
 //   dphi/dt = on f / N                  phi: the divided clock's phase in cycles, unwrapped, phi0 at time 0
 //   p      = phi - on f t_div / N       the divider's delay t_div as a phase lag (f moves little in t_div)
 //   fb     = vdd (1 + tanh(sharp sin(2 pi p))) / 2            rising through vdd/2 where p is whole
-//   I(vctrl -> vdd) = V(csel, vss) * 1e-15 * d V(vctrl, vdd)/dt   the varactors' capacitance on vctrl
-//                                       (csel in fF, the measured cvar_f of the band at this vctrl: the
-//                                       incremental capacitance, as the ramp measured it)
+//   I(vctrl -> vdd) = 1e-15 * d V(qsel, vss)/dt       the varactors' charge on vctrl: qsel (fC) is the
+//                                       band's measured cvar_f (the incremental capacitance, as the ramp
+//                                       measured it) integrated over vctrl from vmid, a B-source pwl()
+//                                       outside; as a charge it needs no derivative unknown (C(v) dv/dt as
+//                                       a product made one, which trap could not hold at ff_cold)
 // Integrating f / N directly keeps the phase continuous when N changes (as a counter does), and keeps the
 // unwrapped phase 16 times smaller than the ring's. The phase integrator is linear in phi; it holds
 // picoseconds over the run with the loop's tolerances (tests/test_bhv_loop.tcl runs the check).
@@ -23,9 +25,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module bhv_osc_core(vctrl, fsel, csel, m0, m1, m2, m3, en, fb, vdd, vss);
-  inout vctrl, fsel, csel, m0, m1, m2, m3, en, fb, vdd, vss;
-  electrical vctrl, fsel, csel, m0, m1, m2, m3, en, fb, vdd, vss;
+module bhv_osc_core(vctrl, fsel, qsel, m0, m1, m2, m3, en, fb, vdd, vss);
+  inout vctrl, fsel, qsel, m0, m1, m2, m3, en, fb, vdd, vss;
+  electrical vctrl, fsel, qsel, m0, m1, m2, m3, en, fb, vdd, vss;
   electrical phi;
 
   parameter real t_div = 60e-12;     // divider delay (s), from the parameter folder
@@ -55,8 +57,8 @@ module bhv_osc_core(vctrl, fsel, csel, m0, m1, m2, m3, en, fb, vdd, vss);
     I(phi) <+ (1 - run) * (V(phi) - phi0);
     p = V(phi) - rate * t_div;
     V(fb, vss) <+ V(vdd, vss) * 0.5 * (1 + tanh(sharp * sin(`M_TWO_PI * p)));
-    // varactor capacitance on vctrl
-    I(vctrl, vdd) <+ V(csel, vss) * 1e-15 * ddt(V(vctrl, vdd));
+    // varactor charge on vctrl
+    I(vctrl, vdd) <+ 1e-15 * ddt(V(qsel, vss));
     // time step near fb's edges (rising at whole p, falling at half)
     if (rate > 1e3) begin
       fr = p - floor(p);

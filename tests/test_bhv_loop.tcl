@@ -165,13 +165,29 @@ check gap_garbled [fails { ::avrin::bhv::response_gap {{1e-9 300e-12} {5e-9 abc}
 check gap_zero_step [fails { ::avrin::bhv::response_gap $tr $mo 0 4e-9 }]
 check gap_not_rising [fails { ::avrin::bhv::response_gap {{5e-9 1e-12} {1e-9 2e-12}} $mo 300e-12 4e-9 }]
 
+# ---- the varactors' charge table: C integrated from vref, the end values going on beyond ----
+# 100 fF constant over 0.1 .. 0.6 V from 0.3 V: -20 fC at 0.1, +30 fC at 0.6, -100 fC at -0.7, +110 fC at 1.4
+lassign [::avrin::bhv::charge_table {0.1 0.35 0.6} {100e-15 100e-15 100e-15} 0.3 -0.7 1.4] qv qq
+check charge_points [expr {$qv eq {-0.7 0.1 0.35 0.6 1.4}}]
+check charge_const [expr {[near [lindex $qq 1] -20e-15 1e-20] && [near [lindex $qq 3] 30e-15 1e-20]
+                          && [near [lindex $qq 0] -100e-15 1e-20] && [near [lindex $qq 4] 110e-15 1e-20]}]
+# C rising 100 to 200 fF from 0.1 to 0.6 V, from 0.1 V: 75 fC at 0.6 (a sign or a factor of 2 shows)
+lassign [::avrin::bhv::charge_table {0.1 0.6} {100e-15 200e-15} 0.1 -0.7 1.4] qv qq
+check charge_linear [expr {[near [lindex $qq 1] 0 1e-21] && [near [lindex $qq 2] 75e-15 1e-20]}]
+# the same table falling 200 to 100 fF: 75 fC too, and 200 fF on below the table (-0.8 V * 200 fF)
+lassign [::avrin::bhv::charge_table {0.1 0.6} {200e-15 100e-15} 0.1 -0.7 1.4] qv qq
+check charge_linear_falling [expr {[near [lindex $qq 2] 75e-15 1e-20] && [near [lindex $qq 0] -160e-15 1e-20]}]
+check charge_descending [fails { ::avrin::bhv::charge_table {0.6 0.1} {1e-13 1e-13} 0.3 -0.7 1.4 }]
+check charge_lengths [fails { ::avrin::bhv::charge_table {0.1 0.6} {1e-13} 0.3 -0.7 1.4 }]
+check charge_not_beyond [fails { ::avrin::bhv::charge_table {0.1 0.6} {1e-13 1e-13} 0.3 0.2 1.4 }]
+
 # ---- the deck's tuning curves in ngspice: the band pins select the band's pwl() of f and C ----
-# The cold start deck's band, f and C lines alone (it holds every band), at band 11 (1011) and 4 (0100),
+# The cold start deck's band, f and charge lines alone (it holds every band), at band 11 (1011) and 4 (0100),
 # three control voltages each.
 set deck [::avrin::bhv::loop_deck $p {mode coldstart t0 1e-9 tstop 1e-9 m 8 vvp x.vvp t_rst 1e-8 t_wr 3e-8 record x.dat}]
 set lines {}; set keep 0
 foreach line [split $deck \n] {
-    if {[regexp {^(bband|bf|bc) } $line]} { set keep 1 } elseif {![string match "+*" $line]} { set keep 0 }
+    if {[regexp {^(bband|bf|bq) } $line]} { set keep 1 } elseif {![string match "+*" $line]} { set keep 0 }
     if {$keep} { lappend lines $line }
 }
 set ctl {}
@@ -179,9 +195,11 @@ set want {}
 foreach band {11 4} {
     foreach v {0.2 0.3471 0.5} {
         foreach i {0 1 2 3} { lappend ctl "alter vb$i dc=[expr {(($band >> $i) & 1) ? 0.7 : 0}]" }
-        lappend ctl "alter vctl dc=$v" "op" "print v(fsel) v(csel)"
+        lappend ctl "alter vctl dc=$v" "op" "print v(fsel) v(qsel)"
+        lassign [::avrin::bhv::charge_table [dict get $p curves $band v] [dict get $p curves $band c] \
+            [dict get $p blocks vmid] -0.7 1.4] qv qq
         lappend want [::avrin::bhv::interp [dict get $p curves $band v] [dict get $p curves $band f] $v] \
-            [::avrin::bhv::interp [dict get $p curves $band v] [dict get $p curves $band c] $v]
+            [::avrin::bhv::interp $qv $qq $v]
     }
 }
 file mkdir [file join $tmp curves]
@@ -191,13 +209,14 @@ puts $fh [join [list "* tuning-curve lines of the loop deck" "vctl vctrl 0 0.3" 
 close $fh
 set got {}
 if {![catch {exec ngspice -b [file join $tmp curves curves.sp] 2>@1} log]} {
-    foreach {- f} [regexp -all -inline {v\(fsel\) = (\S+)} $log] {- c} [regexp -all -inline {v\(csel\) = (\S+)} $log] {
+    foreach {- f} [regexp -all -inline {v\(fsel\) = (\S+)} $log] {- c} [regexp -all -inline {v\(qsel\) = (\S+)} $log] {
         lappend got [expr {$f * 1e9}] [expr {$c * 1e-15}]
     }
 }
 check curves_count [expr {[llength $got] == [llength $want]}]
 set ok [expr {[llength $got] == [llength $want]}]
-foreach g $got w $want { if {$g eq "" || abs($g - $w) > 1e-6 * abs($w)} { set ok 0 } }
+foreach g $got w $want { if {$g eq "" || abs($g - $w) > 1e-5 * abs($w) + 1e-21} { set ok 0 } }
+if {!$ok} { puts "curves: got $got; wanted $want" }
 check curves_values $ok
 # the bands differ (a swapped bit order would give another band's numbers)
 check curves_bands_differ [expr {abs([lindex $want 0] - [lindex $want 6]) > 0.5e9}]

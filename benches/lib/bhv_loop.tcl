@@ -25,8 +25,10 @@
 #              r1 c1 c2 r3 c3 as built); hold ties in and vctrl to vmid through r_hold each; vmid = the
 #              folder's vmid while en is high, vdd while low (bias_cgm ties it to vdd when off). The
 #              transistor filter's 100 MOhm bleed (0.04 % of R1's current at 1 mV) is left out.
-#   varactor   C(vctrl, band) = the band's cvar_f, pwl() against vctrl, on vctrl beside C3, as the
-#              incremental capacitance I = C(v) dv/dt (bhv_osc_core): it varies with vctrl and band
+#   varactor   Q(vctrl, band) = the band's cvar_f integrated over vctrl from vmid (charge_table), pwl()
+#              against vctrl, on vctrl beside C3 as a charge, I = dQ/dt (bhv_osc_core): its capacitance
+#              dQ/dv is the measured one, varying with vctrl and band; every band's Q is 0 at vmid, where
+#              hold ties vctrl while the band changes
 #   oscillator f(vctrl, band) = the band's f_hz, pwl() against vctrl (flat beyond the curve's ends),
 #   + divider  selected by the band pins; bhv_osc_core integrates f / N and gives fb directly, late by t_div
 # A band that the folder leaves out (it holds no N x 250 MHz) takes the nearest measured band's curve
@@ -219,6 +221,27 @@ proc ::avrin::bhv::all_bands {p} {
 
 # ---- the deck ------------------------------------------------------------------------------------
 
+# The varactors' charge against vctrl from a capacitance table VS, CS (F, VS ascending): the trapezoid
+# integral of C from VREF, at each of VS and at two points beyond, VLO below the first and VHI above the
+# last, where the end capacitance goes on (pwl() is flat beyond its ends: C would fall to 0 there), less
+# its value at VREF as pwl() gives it. Returns {vlist qlist}, q in coulombs.
+proc ::avrin::bhv::charge_table {vs cs vref vlo vhi} {
+    if {[llength $vs] < 2 || [llength $vs] != [llength $cs]} { error "avrin::bhv: charge_table: [llength $vs] voltages and [llength $cs] capacitances" }
+    check_ascending $vs "charge_table vctrl"
+    if {$vlo >= [lindex $vs 0] || $vhi <= [lindex $vs end]} { error "avrin::bhv: charge_table: $vlo .. $vhi does not lie beyond the table's ends" }
+    set qs [list 0.0]
+    for {set i 1} {$i < [llength $vs]} {incr i} {
+        set dv [expr {[lindex $vs $i] - [lindex $vs $i-1]}]
+        lappend qs [expr {[lindex $qs end] + 0.5 * ([lindex $cs $i] + [lindex $cs $i-1]) * $dv}]
+    }
+    set vout [list $vlo {*}$vs $vhi]
+    set qout [list [expr {[lindex $qs 0] - [lindex $cs 0] * ([lindex $vs 0] - $vlo)}] {*}$qs \
+                   [expr {[lindex $qs end] + [lindex $cs end] * ($vhi - [lindex $vs end])}]]
+    # Q at vref as the deck's pwl() gives it (linear between points), then taken off: Q(vref) = 0
+    set qref [interp $vout $qout $vref]
+    return [list $vout [lmap q $qout { expr {$q - $qref} }]]
+}
+
 proc ::avrin::bhv::pwl_args {xs ys scale} {
     set parts {}
     foreach x $xs y $ys { lappend parts [format %.6g $x] [format %.8g [expr {$y * $scale}]] }
@@ -348,13 +371,15 @@ proc ::avrin::bhv::loop_deck {p opts} {
     dict for {b c} $bands {
         set sel "u(0.5-abs(v(bandv)-$b))"
         lappend fterms "$sel*pwl(v(vctrl), [pwl_args [dict get $c v] [dict get $c f] 1e-9])"
-        lappend cterms "$sel*pwl(v(vctrl), [pwl_args [dict get $c v] [dict get $c c] 1e15])"
+        lassign [charge_table [dict get $c v] [dict get $c c] $vmid [expr {-$vdd}] [expr {2 * $vdd}]] qv qq
+        lappend cterms "$sel*pwl(v(vctrl), [pwl_args $qv $qq 1e15])"
     }
-    lappend L "* oscillator and divider: f (GHz) and the varactors' C (fF) of the selected band against vctrl" \
+    lappend L "* oscillator and divider: f (GHz) and the varactors' charge (fC, 0 at vmid) of the selected band" \
+        "* against vctrl" \
         "bband bandv 0 V = 8*u(v(b3)-$hv) + 4*u(v(b2)-$hv) + 2*u(v(b1)-$hv) + u(v(b0)-$hv)" \
         "bf fsel 0 V = [join $fterms " +\n+ "]" \
-        "bc csel 0 V = [join $cterms " +\n+ "]" \
-        "nosc vctrl fsel csel m0 m1 m2 m3 en fb vdd 0 bhv_osc_m" \
+        "bq qsel 0 V = [join $cterms " +\n+ "]" \
+        "nosc vctrl fsel qsel m0 m1 m2 m3 en fb vdd 0 bhv_osc_m" \
         ".model bhv_osc_m bhv_osc_core t_div=[dict get $blk t_div] phi0=[expr {[dict exists $opts phi0] ? [dict get $opts phi0] : 0}]" \
         ".options method=trap"
     if {$mode eq "step"} {
@@ -572,9 +597,9 @@ proc ::avrin::bhv::osc_check_deck {v0 v1 tstop tdiv phi0 record} {
     set tmax $tmax_cold
     return [join [list "* bhv_osc_core phase check: N = 16, f = (3.8 + vctrl) GHz, vctrl $v0 to $v1 V over $tstop s" \
         "vsup vdd 0 0.7" "ven en 0 0.7" "vm3 m3 0 0.7" "vm2 m2 0 0" "vm1 m1 0 0" "vm0 m0 0 0" \
-        "vctl vctrl 0 pwl(0 $v0 $tstop $v1)" "vc csel 0 0" \
+        "vctl vctrl 0 pwl(0 $v0 $tstop $v1)" "vq qsel 0 0" \
         "bf fsel 0 V = pwl(v(vctrl), 0, 3.8, 0.7, 4.5)" \
-        "nosc vctrl fsel csel m0 m1 m2 m3 en fb vdd 0 bhv_osc_m" \
+        "nosc vctrl fsel qsel m0 m1 m2 m3 en fb vdd 0 bhv_osc_m" \
         ".model bhv_osc_m bhv_osc_core t_div=$tdiv phi0=$phi0" \
         ".options method=trap" ".tran 1n $tstop 0 $tmax" \
         ".control" "pre_osdi $root/build/model/bhv_osc.osdi" "run" \

@@ -14,7 +14,7 @@ Not found. The oscillator's phase integrator (model/bhv_osc.va) with its step bo
 meets a step that ngspice's truncation control cannot take; which runs meet it moves with tiny changes
 of the parameters.
 
-## Not fixed
+## Fixed (later)
 The cold start runs at a largest step of 50 ps, and a run that stops at "Timestep too small" is run
 again with 0.4 times the step, twice at most (benches/lib/bhv_loop.tcl; each N's result says the step
 it ran at); at ff_cold that does not bring N = 10 or 12 to lock, so the model bench stops there and
@@ -22,3 +22,13 @@ its rows have no ff_cold figure (signoff/pending). The stop falls near the end o
 (BIAS_WAIT and the search take about 2.2 us), when hold falls and the loop starts to pull in; not yet
 examined: the control voltage there against the tuning curves' table (0.15 V .. vdd - 0.15 V) and the
 bands the folder leaves out at ff_cold (the model extrapolates them).
+
+The cause was the varactor term. `I = V(csel) * 1e-15 * ddt(V(vctrl, vdd))`, a capacitance times a
+derivative, made OpenVAF add a derivative unknown (the trouble node, implicit_equation_0), and the
+trapezoidal rule could not hold it when the loop started to pull in after the search. The
+varactors are now a charge, `I = 1e-15 * ddt(V(qsel))`, where qsel is the band's measured capacitance
+integrated over vctrl from vmid (benches/lib/bhv_loop.tcl, charge_table). This adds no unknown. On the
+same ff_cold folder (commit 5227483's model bench), `tclsh benches/unit/bhv_coldstart.tcl` ran
+N = 10 to lock at 3.267 us in 35 CPU-s (band 0) and N = 12 at 2.851 us in 32 CPU-s (band 3). The
+same N = 10 run with the product term was still stalled at 2.2208 us after 12 CPU-minutes, with trap
+and with gear.
