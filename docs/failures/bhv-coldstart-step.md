@@ -30,5 +30,5 @@ varactors are now a charge, `I = 1e-15 * ddt(V(qsel))`, where qsel is the band's
 integrated over vctrl from vmid (benches/lib/bhv_loop.tcl, charge_table). This adds no unknown. On the
 same ff_cold folder (commit 5227483's model bench), `tclsh benches/unit/bhv_coldstart.tcl` ran
 N = 10 to lock at 3.267 us in 35 CPU-s (band 0) and N = 12 at 2.851 us in 32 CPU-s (band 3). The
-same N = 10 run with the product term was still stalled at 2.2208 us after 12 CPU-minutes, with trap
-and with gear.
+same N = 10 run with the product term stalled at 2.2208 us under trap (stopped after 12 CPU-minutes); a
+copy of its deck under gear had not ended after 7 CPU-minutes when it was stopped.
