@@ -52,7 +52,7 @@ RIPPLE_V, RIPPLE_F = 10e-3, 100e6
 NODES = ["outn", "r1p", "r2p", "r3p", "outp", "r1n", "r2n", "r3n"]   # in the order of their delay
 KICKED = "r2p"
 N_HARM = 6                     # Fourier terms of the ISF fit (20 kicks hold up to 9)
-BLOCK_KEYS = ["corner", "vdd", "vmid", "v_lo", "v_hi", "t_pfd_rst", "r1", "c1", "c2", "r3", "c3", "pushing_pct"]
+BLOCK_KEYS = ["corner", "vdd", "vmid", "v_lo", "v_hi", "t_pfd_rst", "r1", "c1", "c2", "r3", "c3", "pushing_pct", "push_band"]
 
 
 class BudgetError(Exception):
@@ -417,7 +417,7 @@ def dj_only(pdir):
     icp = icp_at(pump, lp["vctrl"])
     dj = dj_s(blocks, lp, icp, F_OUT)
     print(f"note: deterministic jitter (model): {RIPPLE_V*1e3:g} mV of {RIPPLE_F/1e6:g} MHz on vdd through the "
-          f"pushing {blocks['pushing_pct']} %/% (band {blocks.get('push_band', '?')}) and 1 - H of the loop at band "
+          f"pushing {blocks['pushing_pct']} %/% (band {int(blocks['push_band'])}) and 1 - H of the loop at band "
           f"{lp['band']}, vctrl {lp['vctrl']:.4f} V, kvco {lp['kvco']/1e9:.3f} GHz/V, icp {icp*1e6:.2f} uA")
     print(f"dj_ps = {dj*1e12:.4f}")
     return dj

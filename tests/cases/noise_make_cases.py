@@ -50,7 +50,7 @@ os.makedirs(p)
 with open(os.path.join(p, "blocks.txt"), "w") as fh:
     fh.write("# synthetic parameter folder for tests/test_noise.tcl (tests/cases/noise_make_cases.py)\n"
              "corner = tt\nvdd = 0.7\nvmid = 0.35\nv_lo = 0.15\nv_hi = 0.55\nt_pfd_rst = 4e-11\n"
-             "r1 = 4000\nc1 = 6.2e-11\nc2 = 1.2e-12\nr3 = 4800\nc3 = 2e-13\npushing_pct = 0.1\n")
+             "r1 = 4000\nc1 = 6.2e-11\nc2 = 1.2e-12\nr3 = 4800\nc3 = 2e-13\npushing_pct = 0.1\npush_band = 11\n")
 with open(os.path.join(p, "osc_curves.csv"), "w") as fh:
     fh.write("band,vctrl,f_hz,cvar_f\n")
     for v in np.linspace(0.15, 0.55, 9):
