@@ -55,6 +55,10 @@ set M          8              ;# counter ratio; N = 2M = 16
 set PHASE_STEP 300e-12        ;# the reference leads the divided clock by this at the first edge, s
 set EDGE       25e-12         ;# reference source's edges (10-90 %), s
 set RSRC       100            ;# reference source resistance, Ohm
+set CSRC       20e-15         ;# the reference's wire at the source, F (times cscale): with RSRC a 2 ps time
+                              ;# constant, near the largest step, which damps the trapezoidal rule's ringing
+                              ;# on that node (behind 100 Ohm it had a few attofarads of the kit buffer's input:
+                              ;# ff_cold's main run stopped there at 231 ns, docs/failures/loop-ff-cold-step.md)
 set SETTLE_NS  [expr {[info exists ::env(AVRIN_SETTLE_NS)] ? $::env(AVRIN_SETTLE_NS) : 400}] ;# the longest settling allowed, ns
 set WINDOW     32             ;# reference cycles judged at the end
 set SETTLE_RUN 32             ;# settled: this many cycles in a row within SETTLE_TOL; WINDOW more are judged
@@ -92,7 +96,7 @@ proc pll_deck {corner band vpre thold rising tstop record rshunt} {
     # RECORD: the file that a batch run writes its waveforms to; "steps" for the main run, which the
     # bench runs in steps and whose .control section then runs nothing itself. THOLD: the time hold
     # falls (the middle of its edge); empty: hold high throughout.
-    global root M EDGE RSRC TMAX CLOCK_ROOT_F tref
+    global root M EDGE RSRC CSRC TMAX CLOCK_ROOT_F tref
     set vdd [dict get $corner vdd]
     # Reference edges: a PWL of 25 ps ramps between 0 and vdd at each listed rising edge, falling half a
     # period later.
@@ -109,8 +113,8 @@ proc pll_deck {corner band vpre thold rising tstop record rshunt} {
         {*}[::avrin::fixture::model_includes] [::avrin::fixture::pll_text] ".options method=trap rshunt=$rshunt" \
         "* the PLL's own supply, measured for power; bench drivers and loads on another" \
         "vpll vdd_pll 0 {vdd}" "vbench vdd_b 0 {vdd}" \
-        "* reference: an edge source, its source resistance, two kit buffers" \
-        "vref ref_src 0 PWL([join $pwl { }])" "rref ref_src ref_a $RSRC" \
+        "* reference: an edge source, its source resistance and wire, two kit buffers" \
+        "vref ref_src 0 PWL([join $pwl { }])" "rref ref_src ref_a $RSRC" "csrc ref_a 0 {$CSRC*cscale}" \
         "xrefb1 0 vdd_b ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd_b ref_b ref BUFx4_ASAP7_75t_R" \
         "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
         "* hold from the logic through 1 kOhm: high from the start (band search: vctrl tied to vmid, the PFD" \

@@ -324,15 +324,15 @@ proc ::avrin::fixture::preset_vctrl {corner band ftarget vm fmid} {
 }
 
 # The delay from the reference source's edge to the PFD's ref input through the source resistance and
-# the two kit buffers of the loop bench, the PFD itself as the load. RSRC, EDGE and TMAX are the loop bench's.
+# the two kit buffers of the loop bench, the PFD itself as the load. RSRC, CSRC, EDGE and TMAX are the loop bench's.
 proc ::avrin::fixture::reference_path_deck {corner rshunt} {
-    global RSRC EDGE TMAX
+    global RSRC CSRC EDGE TMAX
     set lines [list "* Avrin reference path delay at [dict get $corner corner]" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
         ".options method=trap rshunt=$rshunt" \
         "vsup vdd 0 {vdd}" \
         "vref ref_src 0 PWL(0 0 [expr {1e-9 - $EDGE / 1.6}] 0 [expr {1e-9 + $EDGE / 1.6}] {vdd})" \
-        "rref ref_src ref_a $RSRC" \
+        "rref ref_src ref_a $RSRC" "csrc ref_a 0 {$CSRC*cscale}" \
         "xrefb1 0 vdd ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd ref_b ref BUFx4_ASAP7_75t_R" \
         "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
         {*}[model_includes] [tie fb 0 vdd] [tie clr 0 vdd] "xpfd ref fb clr up upb dn dnb wide vdd 0 [block pfd]" \

@@ -25,3 +25,16 @@ about half a reference period, nearer the logic's own timing (it drops hold afte
 This is a change of timing that avoided the failure in the runs made, not a cure of the ringing; a
 run at another corner or a later deck may meet it again. Not tried: a gear method (the project keeps
 trap, known here), a finer largest step (the loop run's cost).
+
+## Met again, at 231 ns
+Seen: `signoff sim signoff/avrin.toml loop --corner ff_cold` on the tree of commit c009426 (settling on
+32 cycles, so the run is longer) stopped in the main run at 230.95 ns, at a reference edge: "Timestep
+too small; time = 2.30953e-07, timestep = 6.25e-24: trouble with node "ref_a"".
+Cause: as above. ref_a is behind 100 Ohm with only the kit buffer's input and the corner's wire, a few
+attofarads. Its time constant is thousands of times under the 5 ps step, so trap leaves its ringing
+almost undamped (a factor near -1 a step).
+Fix (benches/loop.tcl, and the reference path deck in benches/lib/fixture.tcl, which must see the same
+source): the reference's wire at the source, CSRC = 20 fF times cscale on ref_a. With the 100 Ohm that is
+a 2 ps time constant, near the step, where trap damps a node's error to about a tenth a step. The
+reference edge at the buffer keeps its 25 ps ramp. The run that checks it is the next ff_cold loop
+bench; its result is in the README's table.
