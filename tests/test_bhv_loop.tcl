@@ -221,6 +221,14 @@ check curves_values $ok
 # the bands differ (a swapped bit order would give another band's numbers)
 check curves_bands_differ [expr {abs([lindex $want 0] - [lindex $want 6]) > 0.5e9}]
 
+# ---- the cold start's limit by count: a run that reaches it fails, saying so ----
+# (N = 16 on the test folder with the limit at 3000 time points, about 60 ns of the 3 us to lock)
+set keep_points $::avrin::bhv::cold_points
+set ::avrin::bhv::cold_points 3000
+set lim [catch {::avrin::bhv::coldstart_all $good {16} [file join $tmp cold_limit]} limmsg]
+set ::avrin::bhv::cold_points $keep_points
+check cold_points_limit [expr {$lim == 1 && [string match "*limit of 3000 time points*" $limmsg]}]
+
 # ---- the oscillator's unwrapped phase in ngspice: fb's edges within 0.5 ps of the known ones over 4 us ----
 set osdi [file join $root build model bhv_osc.osdi]
 check osc_osdi_built [file exists $osdi]

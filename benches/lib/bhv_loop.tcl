@@ -51,6 +51,12 @@ namespace eval ::avrin::bhv {
     # bench on commit 5227483, every N; docs/failures/bhv-coldstart-step.md), where 50 ps ran N = 16 to lock.
     variable tmax 5e-12
     variable tmax_cold 50e-12
+    # The cold start's limit, by count: a run halts after this many time points. A cold start to lock
+    # took 150922 points (N = 10 at ff_cold, 3.3 us: benches/unit/bhv_coldstart.tcl on the ff_cold folder of
+    # commit 5227483's model bench); 8 us, the deck's end, would take about 370000 at that rate. A run
+    # stalled at one time point (docs/failures/model-xspice-stall.md, bhv-coldstart-step.md) goes on
+    # accepting points without advancing, and stops here: a failed run.
+    variable cold_points 2000000
 }
 
 # ---- reading the folder -----------------------------------------------------------------------------
@@ -277,6 +283,7 @@ proc ::avrin::bhv::loop_deck {p opts} {
     set blk [dict get $p blocks]
     set vdd [dict get $blk vdd]
     set hv [expr {$vdd / 2}]
+    variable cold_points
     set mode [dict get $opts mode]
     lassign [pfd_timing $blk] tcq trst twide
     if {$twide eq ""} {
@@ -391,8 +398,10 @@ proc ::avrin::bhv::loop_deck {p opts} {
     if {$mode eq "coldstart"} {
         # halt at lock or calibration failed, then run 20 ns more (the 1 ns record then holds the flag's
         # edge); linearize fills its grid to tstop past the run's end: the reader drops those rows
-        lappend L "stop when v(lock) > $hv" "stop when v(calf) > $hv" "run" \
+        # (or at the count of time points: then halt_points says so, and the reader fails the run)
+        lappend L "stop after $cold_points" "stop when v(lock) > $hv" "stop when v(calf) > $hv" "run" \
             "let tflag = time\[length(time) - 1\]" "echo flag_halt_s = \$&tflag" \
+            "let nhalt = length(time)" "echo halt_points = \$&nhalt" \
             "let tcont = tflag + 20e-9" "delete all" "stop when time > \$&tcont" "resume" \
             "let tend = time\[length(time) - 1\]" "echo sim_end_s = \$&tend" \
             "linearize v(rsta) v(lock) v(calf) v(hold) v(en) v(b3) v(b2) v(b1) v(b0) v(vctrl)" \
@@ -480,13 +489,13 @@ proc ::avrin::bhv::check_log {log rc} {
 }
 
 # One cold-start run of ratio N in DIR at a largest step TMAX, started in the background (one ngspice,
-# under a time-out: the XSPICE logic has stalled at one time point before, docs/failures/model-xspice-stall.md;
-# its CPU time from the shell's times, its exit code in DIR/rc).
+# its deck limited by a count of time points, cold_points; its CPU time from the shell's times, its exit
+# code in DIR/rc).
 proc ::avrin::bhv::cold_launch {p cold vvp n dir tmax} {
     file delete -force [file join $dir rc] [file join $dir cold.dat]
     set opts [dict merge $cold [dict create mode coldstart m [expr {$n / 2}] vvp $vvp record [file join $dir cold.dat] tmax $tmax]]
     set fh [open [file join $dir cold.sp] w]; puts $fh [loop_deck $p $opts]; close $fh
-    exec bash -c {cd "$1" && { time -p timeout 900 ngspice -b cold.sp > cold.log 2>&1 ; } 2> time.txt; echo $? > rc} bash $dir &
+    exec bash -c {cd "$1" && { time -p ngspice -b cold.sp > cold.log 2>&1 ; } 2> time.txt; echo $? > rc} bash $dir &
 }
 # Wait until every run of JOBS ({n dir ...}) has written its rc.
 proc ::avrin::bhv::cold_wait {jobs} {
@@ -510,6 +519,7 @@ proc ::avrin::bhv::cold_cpu {dir default} {
 proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
     variable cold
     variable tmax_cold
+    variable cold_points
     set p [read_folder $pdir]
     set vdd [dict get $p blocks vdd]
     file mkdir $rundir
@@ -520,35 +530,21 @@ proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
         set dir [file join $rundir cold_n$n]
         file mkdir $dir
         set fh [open [file join $dir .spiceinit] w]; puts $fh "set num_threads=1"; close $fh
-        set tstep($n) $tmax_cold
-        set cpu_before($n) 0.0
-        cold_launch $p $cold $vvp $n $dir $tstep($n)
+        cold_launch $p $cold $vvp $n $dir $tmax_cold
         lappend jobs $n $dir
     }
     cold_wait $jobs
-    # A run that stopped at "Timestep too small" (the oscillator's phase integrator, at ff_cold: docs/
-    # failures/bhv-coldstart-step.md) is run again with a largest step 0.4 times as large, twice at most;
-    # the step each N ran at is in its result.
-    for {set retry 0} {$retry < 2} {incr retry} {
-        set again {}
-        foreach {n dir} $jobs {
-            set fh [open [file join $dir cold.log]]; set text [read $fh]; close $fh
-            if {![string match "*Timestep too small*" $text]} continue
-            set cpu_before($n) [expr {$cpu_before($n) + [cold_cpu $dir 0.0]}]
-            set tstep($n) [expr {0.4 * $tstep($n)}]
-            cold_launch $p $cold $vvp $n $dir $tstep($n)
-            lappend again $n $dir
-        }
-        if {![llength $again]} break
-        cold_wait $again
-    }
     set out [dict create]
     foreach {n dir} $jobs {
         set fh [open [file join $dir rc]]; set rc [string trim [read $fh]]; close $fh
         set cpu [cold_cpu $dir ""]
-        if {$cpu ne ""} { set cpu [expr {$cpu + $cpu_before($n)}] }
         if {[catch {
-            regexp {sim_end_s = (\S+)} [check_log [file join $dir cold.log] $rc] -> tend
+            set text [check_log [file join $dir cold.log] $rc]
+            if {![regexp {halt_points = (\S+)} $text -> np]} { error "avrin::bhv: the run printed no halt_points (see [file join $dir cold.log])" }
+            if {[num $np halt_points] >= $cold_points} {
+                error "avrin::bhv: the run halted at its limit of $cold_points time points, before lock or calibration failed (see [file join $dir cold.log])"
+            }
+            regexp {sim_end_s = (\S+)} $text -> tend
             set w [until [::avrin::meas::read_wrdata [file join $dir cold.dat]] [num $tend sim_end_s]]
             set r [reset_to_lock [dict get $w time] [dict get $w v(rsta)] [dict get $w v(lock)] [dict get $w v(calf)] [expr {$vdd / 2}]]
             dict set r band [band_at $w [lindex [dict get $w time] end] [expr {$vdd / 2}]]
@@ -557,7 +553,7 @@ proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
             set r [dict create state error message $r]
         }
         dict set r cpu_s $cpu
-        dict set r tmax $tstep($n)
+        dict set r tmax $tmax_cold
         dict set out $n $r
     }
     lassign [worst_lock $out] worst worst_n
