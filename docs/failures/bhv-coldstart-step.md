@@ -32,3 +32,7 @@ same ff_cold folder (commit 5227483's model bench), `tclsh benches/unit/bhv_cold
 N = 10 to lock at 3.267 us in 35 CPU-s (band 0) and N = 12 at 2.851 us in 32 CPU-s (band 3). The
 same N = 10 run with the product term stalled at 2.2208 us under trap (stopped after 12 CPU-minutes); a
 copy of its deck under gear had not ended after 7 CPU-minutes when it was stopped.
+
+With the charge in place, the retry at 0.4 times the step (described under "Fixed (later)" above) was
+taken out (commit 99ed243). The runs are now limited by a count of time points (`stop after`, 2,000,000;
+a cold start to lock took about 150,000) in place of a 900 s time-out.
