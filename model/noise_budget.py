@@ -41,6 +41,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_design  # noqa: E402  (its G(s): polys())
+import small_signal  # noqa: E402  (its CSV reader)
 
 K_B = 1.380649e-23
 FREF = 250e6
@@ -92,27 +93,15 @@ def read_keyvals(path, need):
 
 
 def read_csv(path, header):
-    if not os.path.isfile(path):
-        raise BudgetError(f"{path} is missing")
-    rows = []
-    with open(path) as fh:
-        lines = [l.strip() for l in fh if l.strip() and not l.startswith("#")]
-    if not lines or lines[0].replace(" ", "") != ",".join(header):
-        raise BudgetError(f"{path}: header is not {','.join(header)}")
-    for n, l in enumerate(lines[1:], 2):
-        parts = l.split(",")
-        if len(parts) != len(header):
-            raise BudgetError(f"{path}: row {n} has {len(parts)} fields")
-        try:
-            vals = [float(x) for x in parts]
-        except ValueError:
-            raise BudgetError(f"{path}: row {n} is not numbers: {l}") from None
-        if not all(math.isfinite(v) for v in vals):
-            raise BudgetError(f"{path}: row {n} is not finite")
-        rows.append(vals)
+    """small_signal.py's reader (rows of finite numbers under the exact header), two rows at least;
+    its errors raised as BudgetError."""
+    try:
+        rows = small_signal.read_csv(path, header)
+    except small_signal.ParamError as e:
+        raise BudgetError(str(e)) from None
     if len(rows) < 2:
         raise BudgetError(f"{path}: fewer than 2 rows")
-    return np.array(rows)
+    return rows
 
 
 def read_params(pdir):
