@@ -72,18 +72,18 @@ C {devices/lab_pin.sym} 1220 680 0 1 {name=l46 lab=y}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l48 lab=vdd}
 C {nfet.sym} 1500 650 0 0 {name=N6 model=nmos_lvt l=40n nfin=2}
-C {devices/lab_pin.sym} 1480 650 0 0 {name=l49 lab=vbn}
+C {devices/lab_pin.sym} 1480 650 0 0 {name=l49 lab=vc}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l50 lab=y}
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1520 650 0 1 {name=l52 lab=vss}
-C {pfet.sym} 1800 650 0 0 {name=N32 model=pmos_slvt l=40n nfin=2}
+C {pfet.sym} 1800 650 0 0 {name=N32 model=pmos_slvt l=40n nfin=12}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l53 lab=y}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l54 lab=vss}
-C {devices/lab_pin.sym} 1820 620 0 1 {name=l55 lab=vbn}
+C {devices/lab_pin.sym} 1820 620 0 1 {name=l55 lab=vc}
 C {devices/lab_pin.sym} 1820 650 0 1 {name=l56 lab=vdd}
-C {pfet.sym} 2100 650 0 0 {name=N33 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 2100 650 0 0 {name=N33 model=pmos_lvt l=40n nfin=12}
 C {devices/lab_pin.sym} 2080 650 0 0 {name=l57 lab=pb}
-C {devices/lab_pin.sym} 2120 680 0 1 {name=l58 lab=vbn}
+C {devices/lab_pin.sym} 2120 680 0 1 {name=l58 lab=vc}
 C {devices/lab_pin.sym} 2120 620 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 2120 650 0 1 {name=l60 lab=vdd}
 C {devices/capa.sym} 0 900 0 0 {name=C3 value="\{100f*cscale\}" m=1}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 920 1120 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 920 1150 0 1 {name=l104 lab=vdd}
 C {nfet.sym} 1200 1150 0 0 {name=N17 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1180 1150 0 0 {name=l105 lab=enb}
-C {devices/lab_pin.sym} 1220 1120 0 1 {name=l106 lab=vbn}
+C {devices/lab_pin.sym} 1220 1120 0 1 {name=l106 lab=vc}
 C {devices/lab_pin.sym} 1220 1180 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1220 1150 0 1 {name=l108 lab=vss}
 C {pfet.sym} 1500 1150 0 0 {name=N18 model=pmos_lvt l=20n nfin=2}
@@ -238,13 +238,81 @@ C {devices/lab_pin.sym} 1180 1900 0 0 {name=l173 lab=en}
 C {devices/lab_pin.sym} 1220 1930 0 1 {name=l174 lab=sl}
 C {devices/lab_pin.sym} 1220 1870 0 1 {name=l175 lab=vdd}
 C {devices/lab_pin.sym} 1220 1900 0 1 {name=l176 lab=vdd}
+C {devices/res.sym} 300 2150 0 0 {name=RF value="\{50k*rscale\}" m=1}
+C {devices/lab_pin.sym} 300 2120 0 0 {name=l177 lab=vc}
+C {devices/lab_pin.sym} 300 2180 0 0 {name=l178 lab=vbn}
+C {devices/capa.sym} 600 2150 0 0 {name=CF value="\{10p*cscale\}" m=1}
+C {devices/lab_pin.sym} 600 2120 0 0 {name=l179 lab=vbn}
+C {devices/lab_pin.sym} 600 2180 0 0 {name=l180 lab=vss}
+C {nfet.sym} 900 2150 0 0 {name=N37 model=nmos_slvt l=20n nfin=8}
+C {devices/lab_pin.sym} 880 2150 0 0 {name=l181 lab=sn}
+C {devices/lab_pin.sym} 920 2120 0 1 {name=l182 lab=vc}
+C {devices/lab_pin.sym} 920 2180 0 1 {name=l183 lab=vbn}
+C {devices/lab_pin.sym} 920 2150 0 1 {name=l184 lab=vss}
+C {pfet.sym} 1200 2150 0 0 {name=N38 model=pmos_slvt l=20n nfin=8}
+C {devices/lab_pin.sym} 1180 2150 0 0 {name=l185 lab=sp}
+C {devices/lab_pin.sym} 1220 2120 0 1 {name=l186 lab=vc}
+C {devices/lab_pin.sym} 1220 2180 0 1 {name=l187 lab=vbn}
+C {devices/lab_pin.sym} 1220 2150 0 1 {name=l188 lab=vdd}
+C {devices/res.sym} 1500 2150 0 0 {name=RT value="\{1.5meg*rscale\}" m=1}
+C {devices/lab_pin.sym} 1500 2120 0 0 {name=l189 lab=en}
+C {devices/lab_pin.sym} 1500 2180 0 0 {name=l190 lab=tm}
+C {devices/capa.sym} 1800 2150 0 0 {name=CT value="\{330f*cscale\}" m=1}
+C {devices/lab_pin.sym} 1800 2120 0 0 {name=l191 lab=tm}
+C {devices/lab_pin.sym} 1800 2180 0 0 {name=l192 lab=vss}
+C {nfet.sym} 2100 2150 0 0 {name=N39 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2080 2150 0 0 {name=l193 lab=enb}
+C {devices/lab_pin.sym} 2120 2120 0 1 {name=l194 lab=tm}
+C {devices/lab_pin.sym} 2120 2180 0 1 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 2120 2150 0 1 {name=l196 lab=vss}
+C {pfet.sym} 0 2400 0 0 {name=N40 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l197 lab=tm}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l198 lab=vdd}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l199 lab=sn}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l200 lab=vdd}
+C {nfet.sym} 300 2400 0 0 {name=N41 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=l201 lab=tm}
+C {devices/lab_pin.sym} 320 2370 0 1 {name=l202 lab=sn}
+C {devices/lab_pin.sym} 320 2430 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 320 2400 0 1 {name=l204 lab=vss}
+C {pfet.sym} 600 2400 0 0 {name=N42 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=l205 lab=sn}
+C {devices/lab_pin.sym} 620 2370 0 1 {name=l206 lab=vdd}
+C {devices/lab_pin.sym} 620 2430 0 1 {name=l207 lab=sp}
+C {devices/lab_pin.sym} 620 2400 0 1 {name=l208 lab=vdd}
+C {nfet.sym} 900 2400 0 0 {name=N43 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=l209 lab=sn}
+C {devices/lab_pin.sym} 920 2370 0 1 {name=l210 lab=sp}
+C {devices/lab_pin.sym} 920 2430 0 1 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 920 2400 0 1 {name=l212 lab=vss}
+C {devices/capa.sym} 1200 2400 0 0 {name=CW13 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l213 lab=vc}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l214 lab=vss}
+C {devices/capa.sym} 1500 2400 0 0 {name=CW14 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1500 2370 0 0 {name=l215 lab=tm}
+C {devices/lab_pin.sym} 1500 2430 0 0 {name=l216 lab=vss}
+C {devices/capa.sym} 1800 2400 0 0 {name=CW15 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1800 2370 0 0 {name=l217 lab=sn}
+C {devices/lab_pin.sym} 1800 2430 0 0 {name=l218 lab=vss}
+C {devices/capa.sym} 2100 2400 0 0 {name=CW16 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 2100 2370 0 0 {name=l219 lab=sp}
+C {devices/lab_pin.sym} 2100 2430 0 0 {name=l220 lab=vss}
 T {bias_cgm: constant-gm (beta-multiplier) bias with start-up. See bias_cgm.md for figures (bench bias).
 Core N1 (4 fins) / N2 (16 fins, K = 4) with R1 in N2's source, weak inversion, ~5 uA a branch at tt:
 the current is n*kT/q*ln(K)/R, which tracks the mobility and temperature of the mirrored devices.
 OTA N25..N29 (pmos_slvt pair, low input common mode) drives the pmos gates pb so that nb = na:
 N3/N4 and N1/N2 keep equal drain voltages whatever vdd does (supply sensitivity 0.5 -> 0.15 %/% at tt).
-vbn: replica N6 (nmos_lvt l=40n, 2 fins) fed 20 uA by N5, its gate driven by the pmos follower N32,
-so N5 keeps its headroom at ss_hot; vbp: replica N8 (pmos_lvt l=40n, 2 fins) fed 20 uA by N7,
+vbn: replica N6 (nmos_lvt l=40n, 2 fins) fed 20 uA by N5, its gate vc driven by the pmos follower N32
+(12 fins, biased 28.8 uA by N33, 12 fins: the same density as 2 and 2, so y and vc stay put; 12 so that
+it slews CF's 10 pF in about 160 ns), so N5 keeps its headroom at ss_hot. vc leaves through a filter:
+RF 50k from vc to the port vbn, CF 10 pF from vbn to vss, a pole at 318 kHz (tt), 24 times below the
+loop's 7.6 MHz; RF small so that the users' gate current (about 2 nA at most with the ring running)
+drops only about 0.1 mV across it: vbn then holds its level whatever loads it and at every temperature.
+Start-up bypass: transmission gate N37/N38 (slvt, 8 fins) across RF, closed while en is low
+(vbn then follows the clamp N17 to vss) and until sn falls, 326 ns after en rises at tt (231 to 444 ns
+over the corners), timed by RT 1.5M and CT 330 fF from en through the inverters N40..N43 (N39
+resets CT while en is low); vbn is within 2 mV from 129 to 232 ns. Open, the gate has no voltage across it.
+vbp: replica N8 (pmos_lvt l=40n, 2 fins) fed 20 uA by N7,
 its gate driven by the nmos follower N9. C1, C3 compensate the two replica loops.
 vmid: pmos_lvt diode N11 (24 fins) at ~2.3 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
 pulled down by N12 (48 fins, ~55 uA): that sink sets the pull-down slew of the filter preset.

@@ -193,9 +193,9 @@ let sat_n5 = abs(v(x1.y)[last]-v(vdd1)[last]) - @n.x1.n5[vdssat]
 echo "sat_margin_n5_v = $&sat_n5"
 let sat_n6 = abs(v(x1.y)[last]-0) - @n.x1.n6[vdssat]
 echo "sat_margin_n6_v = $&sat_n6"
-let sat_n32 = abs(0-v(vbn1)[last]) - @n.x1.n32[vdssat]
+let sat_n32 = abs(0-v(x1.vc)[last]) - @n.x1.n32[vdssat]
 echo "sat_margin_n32_v = $&sat_n32"
-let sat_n33 = abs(v(vbn1)[last]-v(vdd1)[last]) - @n.x1.n33[vdssat]
+let sat_n33 = abs(v(x1.vc)[last]-v(vdd1)[last]) - @n.x1.n33[vdssat]
 echo "sat_margin_n33_v = $&sat_n33"
 let sat_n7 = abs(v(x1.x)[last]-0) - @n.x1.n7[vdssat]
 echo "sat_margin_n7_v = $&sat_n7"

@@ -14,10 +14,46 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
 - vbn: replica N6 (nmos_lvt l=40n, 2 fins) fed by N5 (7 fins on pb): 7/2 of the core's 5.04 uA
   branch is 17.6 uA, and the DC operating point (under supply current, below) gives 18.2 uA: N5 has
   more drain-source voltage than N3 and N4 (y at 0.164 V, their drains near 0.29 V), so it carries a
-  little more. That is 9.1 uA a fin in N6. Its gate is driven by the pmos_slvt follower
-  N32 (biased by N33, 4.8 uA), so N6's drain (y) sits at about vbn - 0.28 V at tt, the
-  drain range of the blocks that use vbn, and N5 keeps its headroom at ss_hot. C3 (100 fF) on y
-  compensates that loop.
+  little more. That is 9.1 uA a fin in N6. Its gate, the core's output vc, is driven by the pmos_slvt
+  follower N32 (12 fins, biased by N33, 12 fins, 28.8 uA), so N6's drain (y) sits at about vc - 0.28 V
+  at tt, the drain range of the blocks that use vbn, and N5 keeps its headroom at ss_hot. C3 (100 fF) on
+  y compensates that loop. N32 and N33 were 2 fins each (4.8 uA); both grew together (to 3, then to 12)
+  so that the follower slews the filter's capacitor faster at the same current density, hence the same
+  gate-source voltage, the same y and the same vbn (N33 alone at 3 fins moved vbn by 10 mV: see
+  docs/failures/bias_vbn_filter.md). 12 fins: CF is 10 pF, and 10 pF x 0.45 V / 28.8 uA = 156 ns at tt,
+  the start that the 2 pF filter had with 3 fins.
+- vbn filter: vc reaches the port vbn through RF = {50k*rscale}, with CF = {10p*cscale} from the port
+  to vss: one pole at 318 kHz at tt (241 kHz at ss_hot, 441 kHz at ff_cold, with rscale and cscale),
+  24 times below the loop's 7.6 MHz: the core's white 78 nV/sqrt(Hz) at vc becomes 3.3 nV/sqrt(Hz) at
+  the port at 8 MHz (tt, bias_noise.sp, below). R and C: RF sets the DC drop that the users' gate
+  current makes across it, which moves vbn with temperature and with who loads it; the pole sets the
+  noise above it; CF is what the follower must charge at start. A first cut of 500 kOhm and 2 pF
+  (159 kHz, 2.3 nV/sqrt(Hz) at 8 MHz) dropped 1.16 mV in the oscillator bench's deck at ss_hot (about
+  2 nA: the oscillating ring's gates and the deck's rshunt) and the loop's preset moved with it
+  (docs/failures/bias_vbn_filter.md); RF is ten times smaller here, so that drop is ten times smaller
+  (about 0.1 mV at 2 nA), and CF five times larger keeps the pole at twice the first cut's. RF's own
+  4kTR (29 nV/sqrt(Hz) at tt) adds to the core's below the pole, where the loop suppresses it. A still
+  larger CF would cut the noise further but needs a larger follower to start in time; a larger RF
+  brings the drop back. The users' gates in bias_noise.sp's deck (held, not oscillating) draw 2.1 /
+  11.3 / 0.8 uV across RF at tt / ss_hot / ff_cold (42 / 196 / 18 pA). In the oscillator bench's
+  deck at ss_hot (band 13, vctrl 0.405 V, its rshunt of 1e9 from every node, a copy of the vco bench's
+  deck run for 30 ns from its operating point, 2026-12-19, not kept) vc - vbn is 0.098 mV at the
+  operating point, 0.138 mV once the ring has started (its first ns), and 0.137 mV at 30 ns, slowly
+  falling: against 1.16 mV with the first cut in the same deck.
+- Start-up bypass: a transmission gate N37 (nmos_slvt, 8 fins, gate sn) and N38 (pmos_slvt, 8 fins,
+  gate sp) across RF (8 fins: its on-resistance into 10 pF stays well under the follower's slew; the
+  nmos has only vdd - vc, 0.25 V, of gate drive). sn is high while en is low (vbn then follows vc, which N17 clamps to vss) and
+  stays high after en rises until the timer RT = {1.5meg*rscale} into CT = {330f*cscale} (from en; N39,
+  gate enb, resets CT while en is low) crosses the threshold of the inverter N40/N41 (lvt, 1 fin);
+  N42/N43 give sp. The bypass opens 326 ns after en rises at tt (444 at ss_hot, 231 at ff_cold: the RC
+  moves with rscale x cscale), 1.8 to 1.9 times after vbn has come within 2 mV through it
+  (bias_start.sp, below), and before 600 ns at every corner. Once open it has no voltage across it
+  (vc = vbn), so it neither leaks between them nor adds noise; its junctions' leakage to the rails is
+  part of the drop above. The inverters' slow input (CT's ramp) costs a few uA for some tens of ns
+  once, after en rises, and nothing in steady state (tm at en, sn at vss, sp at vdd). With en low they
+  and the bypass add 0.9 nA (tt) to 33 nA (ss_hot) of leakage with the 12-fin follower and the 8-fin
+  bypass (0.4 to 11 nA with 3 and 2 fins); sram inverters cut the inverters' part, but the operating point of bias.sp's deck then failed at ff_cold and that of bias_start.sp
+  at tt (docs/failures/bias_vbn_filter.md).
 - vbp: replica N8 (pmos_lvt l=40n, 2 fins) fed by N7 (16 fins on na: 16/4 of the branch, 20.2 uA;
   21.0 uA at the operating point below); its gate driven by the
   nmos_slvt follower N9 (sink N10). A diode could not be used: at ss_hot vbp is 0.05 V, where no
@@ -40,25 +76,82 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   at ff_cold in a deck with an off copy (docs/failures/bias_ff_op.md). Both pull toward vdd,
   where no path to vss is on: the off current is 3.8 / 90 / 0.67 nA (tt / ss_hot / ff_cold), against
   3.7 / 90 / 0.55 nA before. enb from the inverter N13/N14.
-- Supply current at tt: 127.3 uA (core 10.1, OTA 4.7, vbn 22.9 (N5 18.2, N33 4.8), vbp 25.7 (N7
+- Supply current at tt: 151.2 uA (core 10.1, OTA 4.7, vbn 47 (N5 18.2, N33 28.8), vbp 25.7 (N7
   21.0, N9 4.8), vmid 61.5, start-up N21 2.3). The branch figures are device currents at the DC
   operating point of one copy with benches/unit/bias.sp's X5 loads (200 fins of gate on vbn, 40 on
   vbp), transistors, in a deck made for it and not kept, run on the tree of commit b555894,
-  2026-12-19 (bias.sp itself does not print them); its total, 127.3 uA, is bias.sp's supply current
-  at tt in the table below.
+  2026-12-19 (bias.sp itself does not print them), N33 scaled from 4.8 uA at 2 fins to 12 fins; the
+  total, 151.2 uA, is bias.sp's supply current at tt in the table below (127.3 uA before the filter:
+  +23.9 uA, N33's ten more fins, 17 uW; the filter and its timer draw nothing in steady state).
 - With en low vmid now sits at vdd (at ff_cold it sat 68 mV below vdd, on leakage, before).
 
-## Figures (bench benches/unit/bias.sp, transistors, schematic with wire loads; run at each corner)
-DC operating point (.op, ngspice's own start from zero, no nodeset): X5 is one copy alone with gate
-loads, X6 a copy with a charge pump (both switches off) and a loop filter (hold low) on vbn, vbp,
-vmid, as in the PLL. Unit currents: one nmos_lvt / pmos_lvt of l=40n, nfin=1 on vbn / vbp, drain
-0.15, 0.25, 0.35 V from its rail. Supply sensitivity: a second copy at 1.01 x vdd.
+## Figures (transistors, schematic with wire loads; each bench run at tt, ss_hot and ff_cold with
+`make unit DECK=... CORNER=...`, 2026-12-19, on this cell as committed with the filter and the
+other cells of the tree of commit 237821e; "before" columns: the same benches on the cell without the filter, runs of
+the same day on an earlier tree)
+
+### benches/unit/bias_noise.sp: vbn at the port, with its real users
+One copy, en high, vbn loaded by the real devices that use it (the four ring_stage tails and cascodes,
+the two out_buffers' tails, the pump's three vbn gates; the users on a supply of their own), .op, then
+.noise (Sparse solver), then vdd to vbn (.ac). "before": the same deck on the cell without the filter
+(its netlist from the commit before, the deck's own copy, not kept).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| .op alone: vbn / vbp / vmid (V) | 0.4472 / 0.1757 / 0.3469 | 0.5067 / 0.0494 / 0.3037 | 0.4092 / 0.2649 / 0.3833 |
-| .op with pump and filter: vbn / vbp / vmid (V) | 0.4472 / 0.1757 / 0.3469 | 0.5067 / 0.0494 / 0.3037 | 0.4092 / 0.2649 / 0.3833 |
-| .op with pump and filter: idle vctrl (V) | 0.346 | 0.072 | 0.382 |
+| vbn noise at 1 kHz (nV/sqrt(Hz)) | 1009 | 1500 | 628 |
+| at 100 kHz | 124 | 167 | 88 |
+| at 1 MHz | 26.5 | 26.0 | 27.0 |
+| at 8 MHz | 3.27 | 3.07 | 3.53 |
+| at 30 MHz | 0.86 | 0.80 | 0.94 |
+| at 100 MHz | 0.26 | 0.21 | 0.28 |
+| slope 8 to 30 MHz (dB/decade) | -20.1 | -20.4 | -20.0 |
+| before: at 1 / 8 / 30 MHz | 84.4 / 79.0 / 79.3 | 107 / 97.9 / 97.4 | 63.9 / 61.2 / 61.2 |
+| the core's own output vc at 8 MHz | 77.8 | 96.1 | 60.3 |
+| vbn (V); before | 0.447166; 0.447168 | 0.506673; 0.506665 | 0.409201; 0.409202 |
+| drop across RF (uV) | 2.08 | 11.3 | 0.79 |
+| vbp / vmid (V), same before | 0.175717 / 0.346938 | 0.049434 / 0.303744 | 0.264868 / 0.383283 |
+| vbn's move for vdd +1 % / -1 % (mV) | +0.0296 / -0.0268 | +0.4541 / -0.4722 | +0.0051 / -0.0036 |
+| before | +0.0288 / -0.0276 | +0.4546 / -0.4717 | +0.0048 / -0.0039 |
+| vdd to vbn at 1 MHz / 100 MHz (dB) | -58.4 / -78.0 | -35.9 / -68.6 | -71.9 / -78.6 |
+| before | -47.9 / -29.1 | -23.2 / -15.2 | -64.3 / -34.1 |
+
+The spectrum: the core's flicker below about 300 kHz (1 uV/sqrt(Hz) at 1 kHz at tt, the same as
+before: below the pole the filter passes it, and the loop removes it), RF's and the core's white parts
+under the pole, then one pole's -20 dB a decade from about 320 kHz on, to 1 GHz. vbn's DC level moves
+by the users' gate current through RF only (11 uV at ss_hot in this deck); vbp and vmid do not move.
+vbn's move with vdd is within 1 uV of the cell's before (the drop across RF follows vdd a little: the
+bypass's pmos junctions sit on vdd); vbp's and vmid's are unchanged.
+
+### benches/unit/bias_start.sp: vbn after en rises, with its real users
+Two copies with the same real users as above (a copy on, the final values; a copy whose en falls at
+50 ns and rises again at 400 ns, through 1 kOhm with a 20 ps edge); times from en's rise.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vbn within 2 mV of its final value (ns) | 173 | 232 | 129 |
+| vbn's error 600 ns after en rises (mV) | 0.0019 | 0.0117 | 0.0031 |
+| at 768 ns, when the logic counts (mV) | 0.0013 | 0.0089 | 0.0019 |
+| largest error from 600 to 1000 ns (mV) | 0.0019 | 0.0117 | 0.0031 |
+| bypass opens (sn at vdd/2) (ns) | 326 | 444 | 231 |
+| vbp within 2 mV (ns) | 8.7 | 13.5 | 7.9 |
+| en falls: vbn below 10 mV (ns); vbn 350 ns later (mV) | 134; 0.017 | 213; 0.81 | 84; 0.001 |
+
+The error left at 600 ns is the drop across RF (the copy that started held vc through the bypass,
+the settled copy has the drop) and decays with RF x CF (0.5 us at tt); it is six to eight times
+smaller than the first cut's. After en falls vbn (on 10 pF) is pulled down through the bypass by the
+clamp N17 on vc, 2 fins: 84 to 213 ns, the off state being reached well before en rises again.
+
+### benches/unit/bias.sp: operating point, unit currents, off state, vmid
+DC operating point (.op, ngspice's own start from zero, no nodeset): X5 is one copy alone with gate
+loads, X6 a copy with a charge pump (both switches off) and a loop filter (hold low) on vbn, vbp,
+vmid, as in the PLL. Unit currents: one nmos_lvt / pmos_lvt of l=40n, nfin=1 on vbn / vbp, drain
+0.15, 0.25, 0.35 V from its rail, read at 1400 ns. Supply sensitivity: a second copy at 1.01 x vdd.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| .op alone: vbn / vbp / vmid (V) | 0.44717 / 0.1757 / 0.3469 | 0.50668 / 0.0494 / 0.3037 | 0.40920 / 0.2649 / 0.3833 |
+| .op with pump and filter: vbn / vbp / vmid (V) | 0.44717 / 0.1757 / 0.3469 | 0.50668 / 0.0494 / 0.3037 | 0.40920 / 0.2649 / 0.3833 |
+| .op with pump and filter: idle vctrl (V) | 0.346 | 0.306 | 0.382 |
 | vbn (V) | 0.447 | 0.507 | 0.409 |
 | vbp (V) | 0.176 | 0.049 | 0.265 |
 | vmid (V) / vdd - vmid | 0.347 / 0.353 | 0.304 / 0.361 | 0.383 / 0.352 |
@@ -66,9 +159,9 @@ vmid, as in the PLL. Unit currents: one nmos_lvt / pmos_lvt of l=40n, nfin=1 on 
 | pmos unit current, drain vdd-0.15 / -0.25 / -0.35 V (uA) | 8.00 / 10.21 / 11.33 | 7.17 / 9.87 / 11.44 | 8.52 / 10.11 / 10.84 |
 | nmos / pmos unit current per 1 % of vdd (%) | 0.02 / 0.17 | 0.21 / 0.53 | 0.005 / 0.18 |
 | d vmid / d vdd | 0.977 | 0.951 | 0.984 |
-| supply current (uA) | 127.3 | 143.8 | 119.4 |
-| supply current, en low (nA) | 3.8 | 90 | 0.67 |
-| vbn within 2 % after en rises (ns) | 6.4 | 9.7 | 5.3 |
+| supply current (uA); before | 151.2; 127.3 | 167.8; 143.8 | 141.6; 119.4 |
+| supply current, en low (nA); before | 4.67; 3.79 | 123.0; 90.1 | 0.70; 0.67 |
+| vbn within 2 % after en rises (ns); before | 153; 6.4 | 192; 9.7 | 125; 5.3 |
 | vbp within 5 mV after en rises (ns) | 6.7 | 11.8 | 7.0 |
 | vmid preset of 62 pF from vdd to within 10 mV (ns) | 450 | 472 | 436 |
 
@@ -76,7 +169,13 @@ The .op converges at all three corners in both copies (the log shows only ngspic
 gmin stepping, which completes). The transient figures come from the same run (from zero node
 voltages, uic), the .op rows from its first analysis. The idle vctrl is only the DC level that the
 pump's leakage and the filter's 100 MOhm bleed agree on with the loop open (at ss_hot the pump's
-leakage wins and pulls it low); in the PLL the loop sets vctrl.
+leakage won and pulled it to 0.072 V with the first cut of the filter, 0.306 V now: a node held by
+leakage alone); in the PLL the loop sets vctrl. The off current's "before" at tt is
+this bench on the cell without the filter; at ss_hot an operating point of the cell alone with en low
+(both not kept); at ff_cold the earlier table's. The en-low rise (+0.9 nA at tt, +33 nA at ss_hot): the
+timer's inverters, the bypass's junctions and the follower's 12 fins, off with en low.
+vbn's 2 % time is now the follower's slew into CF (bias_start.sp has the 2 mV figure with the real
+users).
 
 The vbp settling figure was 3.3 / 2.8 / 6.1 ns before: the measurement then took the last crossing
 of (final - 5 mV), which misses a return from above; vbp at ss_hot dips to 0.054 V, rebounds to
@@ -84,8 +183,9 @@ of (final - 5 mV), which misses a return from above; vbp at ss_hot dips to 0.054
 the same for the earlier circuit (11.8 ns at ss_hot, the earlier netlist rerun in the same bench):
 the change is the measurement's, not the circuit's.
 
-Start-up from a supply ramp (0 to vdd in 200 ns, en tied to vdd): vbn is at 98 % of its final value
-before the ramp ends at every corner (the start-up time figure is negative). vbp undershoots to
+Start-up from a supply ramp (0 to vdd in 200 ns, en tied to vdd): vbn reaches 98 % of its final value
+120 / 144 / 107 ns after the ramp's 190 ns (tt / ss_hot / ff_cold; before the filter, before the
+ramp ended), the follower's slew into CF; the bypass opens after the ramp ends. vbp undershoots to
 about 0.05 V at tt for a few ns after en rises (the pmos replica loop's start), then settles.
 
 Saturation (|vds| - vdssat of the model, printed by the bench for each l=40n device): at ss_hot the
@@ -93,7 +193,7 @@ OTA's tail and pair (N25, N26, N27) are at -0.005 to -0.008 V, that is at the ed
 (follower biases, their precision does not matter) are in triode by design; N6 and N8 are the
 replicas, in the same state as the devices they copy; N20, N21, N22 are start-up switches, N24 is
 off. All others keep 0.11 V or more at ss_hot and ff_cold. The model's vdssat is conservative in weak
-inversion.
+inversion. The filter's devices are switches (N37..N43) and are not listed.
 
 ## Not met / open
 - The pmos unit current's supply sensitivity is 0.53 %/% at ss_hot (0.17-0.18 elsewhere): N7's drain
@@ -103,7 +203,19 @@ inversion.
   voltage limiting in this simulator); dynamic gmin stepping then converges. The bench was not run
   with WIRE=2; the .op alone (one copy on, one off; and one with pump and filter) converged with
   WIRE=2 at tt and ff_cold in decks made for it and not kept.
-- vbn and vbp are the low-impedance outputs of replica loops compensated at their inner nodes;
-  they were run with 200 fins of gate on vbn and 40 on vbp. A large decoupling capacitor on them
-  moves the second pole and was not simulated.
-- No mismatch run, no noise run.
+- vbp is the low-impedance output of a replica loop compensated at its inner node, run with 40 fins
+  of gate (bias.sp) and the pump's gates (bias_noise.sp, bias_start.sp). vbn is now the filter's
+  port: above its pole it is held by CF alone, and a DC step at vc reaches it with RF x CF (0.5 us at
+  tt, 0.66 us at ss_hot). Not simulated here: the ring oscillating on it. Its tails' switching pulled
+  the unfiltered vbn down by 1.2 mV at the ring's start (docs/failures/vco-bench-settling.md); on CF
+  the step is smaller, but it settles with RF x CF, and a supply step now reaches vbn's DC level with
+  RF x CF too (0.45 mV for 1 % of vdd at ss_hot): benches that read the ring a few ns after its start
+  or after a supply step see the bias's part of the pushing only partly.
+- The benches were not run with WIRE=2. No mismatch run.
+- Not a limit of this cell, for the record: random jitter with this bias (model, an estimate): the
+  model bench at tt (`signoff sim signoff/avrin.toml model --corner tt`, 2026-12-19, on this cell and
+  the other cells of the tree of commit 237821e; loop: band 11, vctrl 0.384 V, kvco 2.45 GHz/V, icp
+  52 uA, bandwidth 7.58 MHz; kvbn 4.91 GHz/V) gives rj_ps = 3.45: the ring 73.6 % of the variance, the
+  bias 23.5 %, the loop filter 2.2 %, the pump 0.35 %, the divider 0.19 %, the reference 0.07 %;
+  11.50 ps with the unfiltered bias (93 % the bias, the same bench on commit 5227483), 3.29 ps with
+  the first cut's 500 kOhm / 2 pF (the same bench on the retuned loop).

@@ -57,3 +57,30 @@ Fix: the filter is withdrawn (the cell is as before it); random jitter is again 
 vbn noise and stands unmet (signoff/pending). A filter whose DC level holds (the filtered node inside
 the bias's own loop, or a far smaller resistor with a far larger capacitor, and a start-up that
 settles it before the logic counts) is the next attempt.
+
+## Attempt 2: 50 kOhm and 10 pF, the follower at 12 fins
+Built (cells/bias_cgm.md has the sizes and their reasons): RF 50 kOhm and CF 10 pF (318 kHz at tt,
+241 kHz at ss_hot, 441 kHz at ff_cold, 24 times below the loop's 7.6 MHz), the follower N32/N33 at 12
+fins each (28.8 uA, the same current density: CF five times larger wants the follower four times
+stronger to start as fast), the bypass N37/N38 at 8 fins, the timer as before.
+Seen (transistors, 2026-12-19, this run folder, on the tree of commit 237821e with this cell):
+- The DC drop across RF: 2.1 / 11.3 / 0.8 uV at tt / ss_hot / ff_cold in bias_noise.sp (the users
+  held); in a copy of the oscillator bench's deck at ss_hot (band 13, vctrl 0.405 V, rshunt 1e9, 30 ns
+  from its operating point, not kept) 0.098 mV at the operating point and 0.138 mV once the ring runs,
+  against 1.16 mV with 500 kOhm: about 8.5 times smaller.
+- Start (bias_start.sp, the real users): vbn within 2 mV 173 / 232 / 129 ns after en rises, the bypass
+  opens at 326 / 444 / 231 ns, the error at 600 ns 0.002 / 0.012 / 0.003 mV.
+- Port noise at 8 MHz 3.27 / 3.07 / 3.53 nV/sqrt(Hz) (2.30 / 2.18 / 2.54 with 500 kOhm / 2 pF; 79 / 98 /
+  61 without a filter), -20 dB a decade above the pole.
+- `signoff sim signoff/avrin.toml vco --corner ss_hot`: pushing 0.2295 %/% (limit 0.25), fmin 1.450,
+  fmax 5.277 GHz, overlap 39.1 % (cpu_s 1411.7): unchanged.
+- `signoff sim signoff/avrin.toml model --corner tt`: rj_ps 3.45 (an estimate; limit 4), the ring
+  73.6 %, the bias 23.5 %, the filter 2.2 %; bw_mhz 7.62 (cpu_s 958.6).
+- `signoff sim signoff/avrin.toml loop --corner ss_hot` (53 min of wall time, 3195 CPU-s): band 13,
+  vpre 0.406 V, settled from 172 ns, wander 3.32 ps (limit 10; 10.14 with the first cut), static phase
+  30.3 ps (limit 40; 39.2), fout 30.8 ppm (limit 100; 79.5), spur -69.8 dBc, power 1.68 mW; the bench's
+  model_agreement row gave 64.97 % against 20 (the model's, not this cell's).
+Cause: consistent with the first cut's (its DC drop across the filter's resistor): with the drop
+about ten times smaller the ss_hot loop settles within its limits (the cause itself not isolated).
+Fix: kept (this cell). Not run here: the loop bench at tt and ff_cold, the vco bench at tt and
+ff_cold, the model bench at ss_hot and ff_cold, and any bench with WIRE=2.
