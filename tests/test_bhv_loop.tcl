@@ -81,6 +81,21 @@ check one_band_step [expr {[regexp -all {u\(0\.5-abs\(v\(bandv\)-} $deck11] == 2
 check one_band_other [fails { ::avrin::bhv::loop_deck $one {mode step t0 1e-9 tstop 1e-9 band 3 m 8 thold 1e-9 vpre 0.3 record x.dat} } {*band 3 has no measured curve*}]
 check one_band_cold [fails { ::avrin::bhv::loop_deck $one {mode coldstart t0 1e-9 tstop 1e-9 m 8 vvp x.vvp t_rst 1e-8 t_wr 3e-8 record x.dat} } {*2 at least*}]
 
+# vmid_iv.csv (optional): the deck's vmid is then the bias's port as measured, tied to vdd while en is low
+set vi [broken vmid_iv pump_dc.csv {apply {{t} {return $t}}}]
+set fh [open [file join $vi vmid_iv.csv] w]; puts $fh "v,i_out\n0.30,5.0e-05\n0.35,0.0\n0.40,-5.0e-05"; close $fh
+set pvi [::avrin::bhv::read_folder $vi]
+set dvi [::avrin::bhv::loop_deck $pvi {mode step t0 1e-9 tstop 1e-9 band 0 m 8 thold 1e-9 vpre 0.3 record x.dat}]
+check vmid_iv_deck [expr {[string match "*bvmid 0 vmid I = * pwl(v(vmid), 0.3,5e-05,0.35,0,0.4,-5e-05)*" $dvi]
+                          && [string match "*bvmoff vmid vdd I = *" $dvi] && ![string match "*bvmid vmid 0 V =*" $dvi]}]
+check vmid_ideal_without [string match "*bvmid vmid 0 V = *" [::avrin::bhv::loop_deck $p {mode step t0 1e-9 tstop 1e-9 band 0 m 8 thold 1e-9 vpre 0.3 record x.dat}]]
+set fh [open [file join $vi vmid_iv.csv] w]; puts $fh "v,i_out\n0.30,-5.0e-05\n0.35,0.0\n0.40,5.0e-05"; close $fh
+check vmid_iv_rising [fails { ::avrin::bhv::read_folder $vi } {*does not fall*}]
+set fh [open [file join $vi vmid_iv.csv] w]; puts $fh "v,i_out\n0.30,5.0e-05\n0.35,4.0e-05\n0.40,1.0e-05"; close $fh
+check vmid_iv_no_zero [fails { ::avrin::bhv::read_folder $vi } {*cross zero*}]
+set fh [open [file join $vi vmid_iv.csv] w]; puts $fh "v,i\n0.30,5.0e-05\n0.40,-5.0e-05"; close $fh
+check vmid_iv_header [fails { ::avrin::bhv::read_folder $vi }]
+
 # ---- the PFD's timing from the folder: t_pfd_dly 30 ps, t_pfd_rst 41 ps (bridge 1 ps, edge 10 ps) ----
 lassign [::avrin::bhv::pfd_timing [dict get $p blocks]] tcq trst twide
 check pfd_tcq [near $tcq 24e-12 1e-16]

@@ -155,6 +155,17 @@ check "pump_rows: dn 86.33 uA at 0.55 V" [ok { rel [lindex $pr 3 2] 86.335e-6 1e
 check "pump_rows: a sweep short of the range refused" [refused { ::avrin::mblocks::pump_rows $pw 0.05 0.55 } "*does not cover*"]
 dict set pw i(vad) [lreplace [dict get $pw i(vad)] 2 2 1e-6]
 check "pump_rows: a current of the wrong sign refused" [refused { ::avrin::mblocks::pump_rows $pw 0.15 0.55 } "*not positive*"]
+
+# ---- vmid_rows: the bias's vmid port, its current into the node falling through zero at vmid ----
+# 1 kOhm about 0.35 V: +50 uA at 0.30 V, -50 uA at 0.40 V
+set vw [dict create v-sweep {0.30 0.35 0.40} i(vt) {5.0e-5 0.0 -5.0e-5}]
+set vr [::avrin::mblocks::vmid_rows $vw 0.35]
+check "vmid_rows: the source's current is the bias's into the node (+50 uA at 0.30 V)" [ok { rel [lindex $vr 0 1] 5.0e-5 1e-9 }]
+check "vmid_rows: -50 uA at 0.40 V" [ok { rel [lindex $vr 2 1] -5.0e-5 1e-9 }]
+check "vmid_rows: a zero 10 mV from vmid refused" [refused { ::avrin::mblocks::vmid_rows $vw 0.36 } "*crosses zero*"]
+check "vmid_rows: a current rising with v (the sign swapped) refused" [refused { ::avrin::mblocks::vmid_rows [dict create v-sweep {0.30 0.35 0.40} i(vt) {-5.0e-5 0.0 5.0e-5}] 0.35 } "*does not fall*"]
+check "vmid_rows: no current column refused" [refused { ::avrin::mblocks::vmid_rows [dict create v-sweep {0.30 0.40} i(vx) {1e-5 -1e-5}] 0.35 } "*no column*"]
+check "vmid_rows: a garbled current refused" [refused { ::avrin::mblocks::vmid_rows [dict create v-sweep {0.30 0.35 0.40} i(vt) {5.0e-5 x -5.0e-5}] 0.35 }]
 check "pump_rows: a missing column refused" [refused { ::avrin::mblocks::pump_rows [dict remove $pw i(vau)] 0.15 0.55 } "*no column*"]
 check "pump_rows: the columns of another ratio's copies (suffix _5) refused here" [refused { ::avrin::mblocks::pump_rows $pw 0.15 0.55 _5 } "*no column i(vau_5)*"]
 

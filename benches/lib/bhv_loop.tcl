@@ -22,8 +22,10 @@
 #              / 20 mV)) / 2; q_x = q_rst - (i_up - i_dn)(vmid) t_pfd_rst: the part of the reset pulse's
 #              charge that the DC currents do not give (switching charge), put in while both are on
 #   filter     R1 from in to n1, C1 n1 to vdd, C2 in to vdd, R3 in to vctrl, C3 vctrl to vdd (the folder's
-#              r1 c1 c2 r3 c3 as built); hold ties in and vctrl to vmid through r_hold each; vmid = the
-#              folder's vmid while en is high, vdd while low (bias_cgm ties it to vdd when off). The
+#              r1 c1 c2 r3 c3 as built); hold ties in and vctrl to vmid through r_hold each; vmid: the
+#              bias's port as vmid_iv.csv gives it (its current against its voltage) where the folder has
+#              it, else an ideal source at the folder's vmid, while en is high; vdd while en is low
+#              (bias_cgm ties it to vdd when off). The
 #              transistor filter's 100 MOhm bleed (0.04 % of R1's current at 1 mV) is left out.
 #   varactor   Q(vctrl, band) = the band's cvar_f integrated over vctrl from vmid (charge_table), pwl()
 #              against vctrl, on vctrl beside C3 as a charge, I = dQ/dt (bhv_osc_core): its capacitance
@@ -172,7 +174,21 @@ proc ::avrin::bhv::read_folder {pdir} {
             dict set pumps $m [pump_table $vs $ups $dns $blocks "pump_dc_m.csv M = $m"]
         }
     }
-    return [dict create blocks $blocks curves $out pump [dict get $pumps 0] pumps $pumps]
+    set p [dict create blocks $blocks curves $out pump [dict get $pumps 0] pumps $pumps]
+    # vmid_iv.csv (optional): the bias's vmid port, its current into the node against its voltage
+    set file_v [file join $pdir vmid_iv.csv]
+    if {[file exists $file_v]} {
+        set vs {}; set is {}
+        foreach row [read_csv $file_v {v i_out}] { lassign $row v i; lappend vs $v; lappend is $i }
+        if {[llength $vs] < 2} { error "avrin::bhv: vmid_iv.csv has fewer than 2 rows" }
+        check_ascending $vs "vmid_iv.csv v"
+        foreach a [lrange $is 0 end-1] b [lrange $is 1 end] {
+            if {$b >= $a} { error "avrin::bhv: vmid_iv.csv: the port's current does not fall as v rises" }
+        }
+        if {!([lindex $is 0] > 0 && [lindex $is end] < 0)} { error "avrin::bhv: vmid_iv.csv: the port's current does not cross zero" }
+        dict set p vmid_iv [dict create v $vs i $is]
+    }
+    return $p
 }
 
 # One pump table {v iup idn}, its vout ascending and covering v_lo .. v_hi, or an error naming WHAT.
@@ -226,6 +242,17 @@ proc ::avrin::bhv::all_bands {p} {
 }
 
 # ---- the deck ------------------------------------------------------------------------------------
+
+# The deck's vmid: where the folder has vmid_iv.csv, the bias's port as measured (its current into the
+# node against v(vmid), pwl(), flat beyond the sweep), so that the hold switch's current moves vmid as it
+# moves the transistor bias's (the diode's pull-up is strong, the sink's pull-down 62 uA); else an ideal
+# source at vmid. While en is low the node is tied to vdd (bias_cgm ties vmid to vdd when off).
+proc ::avrin::bhv::vmid_lines {p on vmid vdd} {
+    if {![dict exists $p vmid_iv]} { return [list "bvmid vmid 0 V = $on * $vmid + (1 - $on) * $vdd"] }
+    return [list "* vmid: the bias's port as measured (vmid_iv.csv), tied to vdd through 100 Ohm while en is low" \
+        "bvmid 0 vmid I = $on * pwl(v(vmid), [pwl_args [dict get $p vmid_iv v] [dict get $p vmid_iv i] 1])" \
+        "bvmoff vmid vdd I = (1 - $on) * (v(vmid) - v(vdd)) / 100"]
+}
 
 # The varactors' charge against vctrl from a capacitance table VS, CS (F, VS ascending): the trapezoid
 # integral of C from VREF, at each of VS and at two points beyond, VLO below the first and VHI above the
@@ -370,7 +397,7 @@ proc ::avrin::bhv::loop_deck {p opts} {
         "* loop filter as built; hold ties in and vctrl to vmid through r_hold; vmid at vdd with en low" \
         "r1 in n1 [dict get $blk r1]" "c1 n1 vdd [dict get $blk c1]" "c2 in vdd [dict get $blk c2]" \
         "r3 in vctrl [dict get $blk r3]" "c3 vctrl vdd [dict get $blk c3]" \
-        "bvmid vmid 0 V = $on * $vmid + (1 - $on) * $vdd" \
+        {*}[vmid_lines $p $on $vmid $vdd] \
         "bhold_v vctrl vmid I = (v(vctrl) - v(vmid)) / [dict get $blk r_hold] * 0.5*(1+tanh((v(hold)-$hv)/0.02))" \
         "bhold_i in vmid I = (v(in) - v(vmid)) / [dict get $blk r_hold] * 0.5*(1+tanh((v(hold)-$hv)/0.02))"
     # oscillator: band code, f and cvar of the selected band

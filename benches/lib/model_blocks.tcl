@@ -1,6 +1,7 @@
 # The model's block runs: the blocks measured at this corner through the sign-off's header and netlist
 # ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, as ::avrin::ng::env gives them), each run short, and the parameter
-# folder written from them (blocks.txt, osc_curves.csv, pump_dc.csv; the format: write_params below).
+# folder written from them (blocks.txt, osc_curves.csv, pump_dc.csv, vmid_iv.csv; the format: write_params
+# below).
 # Sourced by the model bench (benches/model.tcl):
 #
 #   ::avrin::mblocks::measure_all ROOT CORNER FOLDER  -> runs every block, two ngspice runs at a time,
@@ -575,13 +576,13 @@ namespace eval ::avrin::mblocks {
                    pushing_pct push_band}
 }
 
-# write_params FOLDER BLOCKS CURVES PUMP ?COMMENTS? ?KEYS? -> writes FOLDER/blocks.txt (BLOCKS: a dict with
+# write_params FOLDER BLOCKS CURVES PUMP ?COMMENTS? ?KEYS? ?VMID_IV? -> writes FOLDER/blocks.txt (BLOCKS: a dict with
 # every key of KEYS, or of the list KEYS where given, and any more, written after them), FOLDER/osc_curves.csv (CURVES: a dict band -> rows
 # {vctrl f cvar}), FOLDER/pump_dc.csv (PUMP: a dict M -> rows {vout i_up i_dn}, M = 8 among them; M = 8's
 # rows are written). COMMENTS: lines for the head of blocks.txt. Refused: a missing key, a value that is not a
 # number (corner aside), rows that are not ascending or not finite, a non-positive frequency,
-# capacitance or current, no M = 8.
-proc ::avrin::mblocks::write_params {folder blocks curves pump {comments {}} {keys ""}} {
+# capacitance or current, no M = 8. VMID_IV (rows {v i_out}, vmid_rows), where given: FOLDER/vmid_iv.csv.
+proc ::avrin::mblocks::write_params {folder blocks curves pump {comments {}} {keys ""} {vmid_iv {}}} {
     variable KEYS
     variable M_DIV
     if {$keys eq ""} { set keys $KEYS }
@@ -633,6 +634,12 @@ proc ::avrin::mblocks::write_params {folder blocks curves pump {comments {}} {ke
     puts $fh "vout,i_up,i_dn"
     foreach r [dict get $pump $M_DIV] { puts $fh [format "%.4f,%.6e,%.6e" {*}$r] }
     close $fh
+    if {[llength $vmid_iv]} {
+        set fh [open [file join $folder vmid_iv.csv] w]
+        puts $fh "v,i_out"
+        foreach r $vmid_iv { puts $fh [format "%.4f,%.6e" {*}$r] }
+        close $fh
+    }
 }
 
 # ---- decks ---------------------------------------------------------------------------------------
@@ -664,6 +671,21 @@ proc ::avrin::mblocks::pulses_pwl {rise high vdd} {
 # The pump's DC sweep (as benches/unit/cp_dc.sp): a copy XU with up held and XD with dn held, both outputs
 # on the swept source Vo through 0 V ammeters VAU, VAD; vbn, vbp from one bias_cgm (en high), which only
 # their gates load.
+# The bias's vmid port at DC: bias_cgm alone (en high through 1 kOhm), vmid held by a source swept over
+# the pump's sweep range; writes the source's current.
+proc ::avrin::mblocks::deck_vmid_iv {corner data rshunt} {
+    variable V_SWEEP0
+    variable V_STEP
+    set vdd [dict get $corner vdd]
+    set lines [head $corner "the bias's vmid port at DC, swept" $rshunt]
+    lappend lines "vsup vdd 0 {vdd}" "rten vdd en 1k" "xb en vbn vbp vmid vdd 0 bias_cgm" \
+        "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "vt vmid 0 0.35" \
+        [format ".dc vt %.4f %.4f %.4f" $V_SWEEP0 [expr {$vdd - $V_SWEEP0 + $V_STEP / 2}] $V_STEP] \
+        ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "run" \
+        "wrdata $data i(vt)" ".endc" ".end"
+    return [join $lines \n]
+}
+
 proc ::avrin::mblocks::deck_pump {corner data rshunt} {
     variable V_SWEEP0
     variable V_STEP
@@ -873,7 +895,33 @@ proc ::avrin::mblocks::job_steps {corner code fmid ftop} {
 }
 
 proc ::avrin::mblocks::job_vmid {corner} {
-    return [dict create vmid [::avrin::fixture::bias_vmid $corner]]
+    set vmid [::avrin::fixture::bias_vmid $corner]
+    lassign [simulate $corner m_vmid_iv [list ::avrin::mblocks::deck_vmid_iv $corner]] w
+    return [dict create vmid $vmid iv [vmid_rows $w $vmid]]
+}
+
+# vmid_rows WAVES VMID -> {{v i_out} ...}: the bias's vmid port against its voltage, i_out the current it
+# gives into the node (positive: sourcing), from the sweep's i(vt) (ngspice's source current, positive
+# into the source's + node from the circuit, that is the bias's current into the node). The port must
+# cross zero at VMID within 2 mV and its current must fall as v rises (a source of finite resistance),
+# or it is an error.
+proc ::avrin::mblocks::vmid_rows {waves vmid} {
+    foreach k {v-sweep i(vt)} { if {![dict exists $waves $k]} { error "avrin::mblocks: vmid_rows: no column $k" } }
+    set vs [dict get $waves v-sweep]
+    ascending $vs 2 "the vmid port's sweep"
+    set rows {}
+    foreach v $vs i [dict get $waves i(vt)] { lappend rows [list $v [num $i i(vt)]] }
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        if {[lindex $rows $k 1] >= [lindex $rows $k-1 1]} { error "avrin::mblocks: vmid_rows: the port's current does not fall from [lindex $rows $k-1 0] to [lindex $rows $k 0] V" }
+    }
+    # where the current crosses zero, against vmid
+    set vz ""
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        lassign [lindex $rows $k-1] v0 i0; lassign [lindex $rows $k] v1 i1
+        if {$i0 >= 0 && $i1 < 0} { set vz [expr {$v0 + $i0 * ($v1 - $v0) / ($i0 - $i1)}]; break }
+    }
+    if {$vz eq "" || abs($vz - $vmid) > 2e-3} { error "avrin::mblocks: vmid_rows: the port's current crosses zero at '$vz' V, not at vmid $vmid V" }
+    return $rows
 }
 
 proc ::avrin::mblocks::job_pump {corner} {
@@ -1277,7 +1325,7 @@ proc ::avrin::mblocks::measure_all {root_ corner_ folder} {
         "  up pulse that did not set wide and the shortest that did; filter_ac_error: the AC run against the" \
         "  values; f_push_mid: the push band at mid control, nominal vdd (the steps' mean)" \
         "search counts (code count ...): [dict get $search tried]; candidates k_lo [dict get $search k_lo], k_hi [dict get $search k_hi]"]
-    write_params $folder $blocks $curves [dict get [result m_pump] rows] $comments
+    write_params $folder $blocks $curves [dict get [result m_pump] rows] $comments "" [dict get [result m_vmid] iv]
     # the runs' checks, beside the folder
     set fh [open [file join $folder checks.txt] w]
     puts $fh "# checks of the block runs (not read by the model)"
@@ -1332,7 +1380,8 @@ proc ::avrin::mblocks::loop_params {root_ corner_ folder band} {
     file mkdir $dir
     set cfg [osc_cfg $corner_]
     set vdd [dict get $corner_ vdd]
-    set vmid [dict get [job_vmid $corner_] vmid]
+    set jv [job_vmid $corner_]
+    set vmid [dict get $jv vmid]
     set pr [job_probe $corner_ $band]
     set lo [dict get $pr f_lo]; set hi [dict get $pr f_hi]
     set osc [job_osc $corner_ $band [expr {(1 - $PROBE_MARGIN) * $lo}] [expr {(1 - $PROBE_MARGIN) * $hi}] \
@@ -1355,6 +1404,6 @@ proc ::avrin::mblocks::loop_params {root_ corner_ folder band} {
     set comments [list "Model parameters measured at [dict get $corner_ corner] for the loop bench's model run (benches/lib/model_blocks.tcl," \
         "loop_params; transistors, the schematic with its wire loads): band $band's curve alone; no wide threshold," \
         "no pushing (the step run uses neither). SI units."]
-    write_params $folder $blocks [dict create $band [dict get $osc rows]] [dict get $pump rows] $comments $keys
+    write_params $folder $blocks [dict create $band [dict get $osc rows]] [dict get $pump rows] $comments $keys [dict get $jv iv]
     return $blocks
 }
