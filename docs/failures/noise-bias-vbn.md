@@ -31,3 +31,7 @@ The filter of this fix was built (500 kOhm and 2 pF with a start-up bypass, comm
 estimate with it, a development parameter folder: 1.93 ps) and withdrawn: its DC drop from the vbn
 users' gate leakage moved the ring's bias with temperature and with the load, and the loop bench's
 start at ss_hot with it (docs/failures/bias_vbn_filter.md). The bias's noise sets random jitter again.
+A second filter, 50 kOhm and 10 pF (318 kHz at tt) with the start-up bypass and a follower of 12 fins,
+keeps the DC drop ten times smaller (commit 1b7f8fa; cells/bias_cgm.md). The model bench at tt on that
+tree (`signoff sim signoff/avrin.toml model --corner tt`) gave rj_ps = 3.45 (an estimate): the ring
+73.6 % of the variance, the bias 23.5 %, the loop filter 2.2 %.
