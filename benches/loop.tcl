@@ -328,7 +328,7 @@ close $fh
 # designing, AVRIN_MODEL_PARAMS may name a folder to use instead (never in a sign-off run, which leaves
 # it empty); the bench then says so.
 proc model_params {corner pdir} {
-    global root band
+    global root band preset
     file mkdir $pdir
     if {[info exists ::env(AVRIN_MODEL_PARAMS)] && $::env(AVRIN_MODEL_PARAMS) ne ""} {
         foreach f {blocks.txt osc_curves.csv pump_dc.csv} { file copy -force [file join $::env(AVRIN_MODEL_PARAMS) $f] $pdir }
@@ -340,8 +340,9 @@ proc model_params {corner pdir} {
     # the block runs in a folder of their own beside the bench's runs
     set mcorner [dict replace $corner dir [file join [dict get $corner dir] model_blocks]]
     file mkdir [dict get $mcorner dir]
-    # the loop's subset: the curve of the band in use, the pump, the PFD, the divider, the filter, vmid
-    ::avrin::mblocks::loop_params $root $mcorner $pdir $band
+    # the loop's subset: the curve of the band in use (corrected to the fixture's held runs in it: the
+    # preset's four), the pump, the PFD, the divider, the filter, vmid
+    ::avrin::mblocks::loop_params $root $mcorner $pdir $band [dict get $preset held]
 }
 set model_failed ""
 set cpu_m0 [::avrin::ng::cpu_s]

@@ -156,6 +156,19 @@ check "pump_rows: a sweep short of the range refused" [refused { ::avrin::mblock
 dict set pw i(vad) [lreplace [dict get $pw i(vad)] 2 2 1e-6]
 check "pump_rows: a current of the wrong sign refused" [refused { ::avrin::mblocks::pump_rows $pw 0.15 0.55 } "*not positive*"]
 
+# ---- held_correction: the ramp's curve times held / ramp at the held points, linear between, flat beyond ----
+# ramp f = 1 GHz (1 + v); held +1 % at 0.2 V and 0 % at 0.4 V
+set hr {{0.1 1.1e9 1e-13} {0.2 1.2e9 1e-13} {0.3 1.3e9 2e-13} {0.5 1.5e9 3e-13}}
+set hc [::avrin::mblocks::held_correction $hr {{0.4 1.4e9} {0.2 1.212e9}}]
+check "held_correction: +1 % at the held point 0.2 V" [ok { rel [lindex $hc 1 1] 1.212e9 1e-12 }]
+check "held_correction: half way (+0.5 %) at 0.3 V" [ok { rel [lindex $hc 2 1] [expr {1.3e9 * 1.005}] 1e-12 }]
+check "held_correction: flat beyond the held points (+1 % at 0.1 V, 0 % at 0.5 V)" [ok { expr {[rel [lindex $hc 0 1] [expr {1.1e9 * 1.01}] 1e-12] && [rel [lindex $hc 3 1] 1.5e9 1e-12]} }]
+check "held_correction: cvar kept" [ok { near [lindex $hc 2 2] 2e-13 0 }]
+check "held_correction: one held point scales the whole curve" [ok { rel [lindex [::avrin::mblocks::held_correction $hr {{0.3 1.287e9}}] 3 1] [expr {1.5e9 * 0.99}] 1e-12 }]
+check "held_correction: a held point outside the curve refused" [refused { ::avrin::mblocks::held_correction $hr {{0.6 1.6e9}} } "*outside*"]
+check "held_correction: a garbled held frequency refused" [refused { ::avrin::mblocks::held_correction $hr {{0.3 x}} }]
+check "held_correction: no held point refused" [refused { ::avrin::mblocks::held_correction $hr {} }]
+
 # ---- vmid_rows: the bias's vmid port, its current into the node falling through zero at vmid ----
 # 1 kOhm about 0.35 V: +50 uA at 0.30 V, -50 uA at 0.40 V
 set vw [dict create v-sweep {0.30 0.35 0.40} i(vt) {5.0e-5 0.0 -5.0e-5}]

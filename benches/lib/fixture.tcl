@@ -327,7 +327,8 @@ proc ::avrin::fixture::preset_vctrl {corner band ftarget vm fmid} {
     set v1 [expr {min(max($v1, 0.15), $vdd - 0.15)}]
     set f1 [frequency $corner $band $v1]
     set v [expr {$v1 - ($f1 - $ftarget) / $slope}]
-    return [dict create vctrl [expr {min(max($v, 0.15), $vdd - 0.15)}] f_check $f1 v_check $v1]
+    return [dict create vctrl [expr {min(max($v, 0.15), $vdd - 0.15)}] f_check $f1 v_check $v1 \
+        held [list [list $va $fa] [list $vm $fmid] [list $vb $fb] [list $v1 $f1]]]
 }
 
 # The delay from the reference source's edge to the PFD's ref input through the source resistance and

@@ -1359,14 +1359,55 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
 }
 
 # ---- The loop bench's subset ---------------------------------------------------------------------
-# loop_params ROOT CORNER FOLDER BAND: the blocks that the model needs beside the transistor loop (a
+
+# held_correction ROWS HELD -> ROWS with each frequency times r(vctrl): r is f_held / f_ramp at each held
+# point of HELD ({vctrl f_hz} pairs: runs that hold vctrl still, after the ring has settled), linear
+# between the held points and flat beyond them; f_ramp is ROWS' own curve there (linear between its
+# points). The ramp's up and down passes cancel the ring's lag to first order only: at ff_cold the
+# averaged curve lay 0.57 % under the held point at mid control in band 8 (the oscillator bench's
+# vco_ramp_check.csv), and a model run on it settled 5.4 mV from where the transistors did. ROWS:
+# {vctrl f cvar} ascending; cvar is kept. An error on a held point outside ROWS' span, or a garbled one.
+proc ::avrin::mblocks::held_correction {rows held} {
+    if {[llength $held] < 1} { error "avrin::mblocks: held_correction: no held point" }
+    set vs {}; set fs {}
+    foreach r $rows { lappend vs [num [lindex $r 0] vctrl]; lappend fs [num [lindex $r 1] f] }
+    ascending $vs 2 "the curve's vctrl"
+    set pts {}
+    foreach h [lsort -real -index 0 $held] {
+        lassign $h v f
+        set v [num $v "held vctrl"]; set f [num $f "held f"]
+        if {$v < [lindex $vs 0] || $v > [lindex $vs end]} { error "avrin::mblocks: held_correction: held point at $v V outside the curve's [lindex $vs 0] .. [lindex $vs end] V" }
+        if {!($f > 0)} { error "avrin::mblocks: held_correction: held frequency $f at $v V is not positive" }
+        lappend pts [list $v [expr {$f / [lin $vs $fs $v]}]]
+    }
+    set hv {}; set hr {}
+    foreach pt $pts { lappend hv [lindex $pt 0]; lappend hr [lindex $pt 1] }
+    set out {}
+    foreach r $rows {
+        lassign $r v f c
+        set k [expr {[llength $hv] == 1 ? [lindex $hr 0] : [lin $hv $hr $v]}]
+        lappend out [list $v [expr {$f * $k}] $c]
+    }
+    return $out
+}
+
+# Linear interpolation in ascending XS, flat beyond its ends.
+proc ::avrin::mblocks::lin {xs ys x} {
+    if {$x <= [lindex $xs 0]} { return [lindex $ys 0] }
+    if {$x >= [lindex $xs end]} { return [lindex $ys end] }
+    for {set i 1} {[lindex $xs $i] < $x} {incr i} {}
+    set x0 [lindex $xs $i-1]; set x1 [lindex $xs $i]
+    return [expr {[lindex $ys $i-1] + ([lindex $ys $i] - [lindex $ys $i-1]) * ($x - $x0) / ($x1 - $x0)}]
+}
+# loop_params ROOT CORNER FOLDER BAND ?HELD?: the blocks that the model needs beside the transistor loop (a
 # phase step at N = 16 in BAND, no logic), measured at CORNER one run at a time: the oscillator's curve
 # and capacitance on vctrl in BAND alone (a probe of its ends plans it, as the model bench's streams do),
 # the pump's DC currents, the PFD's delay, reset pulse and charge, the divider's delay, vmid and the
 # filter as built (its AC check and the hold switch). Not measured, as the step run does not use them:
 # the wide flag's threshold (the logic's input) and the pushing (vdd is held). It writes FOLDER with
-# blocks.txt's keys less t_wide, pushing_pct and push_band. Returns the blocks dict.
-proc ::avrin::mblocks::loop_params {root_ corner_ folder band} {
+# blocks.txt's keys less t_wide, pushing_pct and push_band. HELD ({vctrl f_hz} pairs in BAND, the loop
+# bench's fixture runs): the curve is corrected to them (held_correction). Returns the blocks dict.
+proc ::avrin::mblocks::loop_params {root_ corner_ folder band {held {}}} {
     variable root $root_
     variable corner $corner_
     variable dir [dict get $corner_ dir]
@@ -1404,6 +1445,11 @@ proc ::avrin::mblocks::loop_params {root_ corner_ folder band} {
     set comments [list "Model parameters measured at [dict get $corner_ corner] for the loop bench's model run (benches/lib/model_blocks.tcl," \
         "loop_params; transistors, the schematic with its wire loads): band $band's curve alone; no wide threshold," \
         "no pushing (the step run uses neither). SI units."]
-    write_params $folder $blocks [dict create $band [dict get $osc rows]] [dict get $pump rows] $comments $keys [dict get $jv iv]
+    set rows [dict get $osc rows]
+    if {[llength $held]} {
+        set rows [held_correction $rows $held]
+        lappend comments "band $band's f_hz: the ramp's curve times the ratio of held runs to it (held_correction) at [join [lmap h [lsort -real -index 0 $held] {format %.4f [lindex $h 0]}] {, }] V"
+    }
+    write_params $folder $blocks [dict create $band $rows] [dict get $pump rows] $comments $keys [dict get $jv iv]
     return $blocks
 }
