@@ -36,5 +36,6 @@ almost undamped (a factor near -1 a step).
 Fix (benches/loop.tcl, and the reference path deck in benches/lib/fixture.tcl, which must see the same
 source): the reference's wire at the source, CSRC = 20 fF times cscale on ref_a. With the 100 Ohm that is
 a 2 ps time constant, near the step, where trap damps a node's error to about a tenth a step. The
-reference edge at the buffer keeps its 25 ps ramp. The run that checks it is the next ff_cold loop
-bench; its result is in the README's table.
+reference edge at the buffer keeps its 25 ps ramp. The ff_cold loop bench with it (`signoff sim ...
+loop --corner ff_cold`, a run folder of commit 1cd83ca's benches and 1b7f8fa's bias, 2026-12-19) ran its
+main run to its end at 412 ns, settled at 148 ns.

@@ -34,6 +34,10 @@ alone with those widths (a dev deck: out held at 0.405 V, bias_cgm's vbn and vbp
 
 ## Fix
 The fixture counts from T_RING = 7 ns, in a run of T_RING + 8 ns. At 8 cycles that fits bands down to
-1.4 GHz, as before. It costs about 6 ns more a fixture run, about eight runs a loop bench. The loop
-bench's static phase, settling and model agreement at the three corners after the fix are in the
-README's table, from the run it names.
+1.4 GHz, as before. It costs about 6 ns more a fixture run, about eight runs a loop bench. With it, the loop bench at the
+three corners (`signoff sim ... loop --corner C`, run folders of commit 1cd83ca's benches with
+1b7f8fa's bias, 2026-12-19, transistors) preset within 0.1 mV of where the loop settled at ff_cold
+(0.3742 against 0.3743 V). The step response then settled without the tail. static_phase_ps was
+5.58 / 3.67 / 4.73 and wander_ps 3.94 / 2.95 / 2.69 at tt / ss_hot / ff_cold.
+Not what the first reading above said: the DC leak on vctrl is not 13 ps of the static error. Once
+the preset is right, the whole static error is under 6 ps.
