@@ -32,4 +32,4 @@ Those are the loop bench on the tree of commit 1cd83ca with 1b7f8fa's bias (`sig
 - **Cold start:** with the vmid port the cold start (benches/unit/bhv_coldstart.tcl) took 3.307 /
   3.511 / 3.371 us worst, against 3.355 / 3.503 / 3.267 with the ideal source.
 - **Not corrected:** the model bench's own curves (every band) keep the ramp's shape. That is
-  within about 0.6 % in frequency, and about 4 % in the gain where the correction would slope.
+  within about 0.6 % in frequency, and (an estimate from that slope, not a run) about 4 % in the gain.
