@@ -18,9 +18,9 @@ peaking, cold start (the real logic in d_cosim) and jitter from them; the loop b
 beside the transistors on the same step. The logic (rtl/) starts the PLL itself: bias, band search,
 tracking, lock and loss of lock; its self-checking bench and its Icarus reset test pass, and it routes
 with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
-corners. Random jitter is not met (the bias's noise on vbn sets it); the mismatch run, the
-doubled-wire-load report and the datasheet are not built yet: [signoff/pending](signoff/pending)
-lists them with every limit not yet met.
+corners. Every limit that has a bench is met at every corner in the CI run of be10c37, random jitter
+by the model's estimate (3.45 ps). The mismatch run, the doubled-wire-load report and the datasheet
+are not built yet: [signoff/pending](signoff/pending) lists them.
 
 ## Block diagram
 
@@ -83,56 +83,72 @@ The behavioural blocks with the same ports, the model bench's fast behavioural l
 
 ## Results
 
-No whole CI run passed on the present tree. `.ci/run` on a clean clone of commit a47fd8a (2026-12-19,
-empty HOME) ran the tests (519 passed, 0 failed) and the spec group's benches; its model bench failed
-at every corner in its block runs (the loop filter's netlist parse, fixed in commit 5227483:
-docs/failures/model-filter-parse-kit.md), and its loop bench at ff_cold judged the loop's slow tail
-(fixed in commit 1a4d4b9: docs/failures/loop-settle-tail.md); it was stopped before its faults. The
-figures below name the run each comes from. **Transistors**: the schematic netlists with junction
-areas and wire loads, ideal R and C at the corner's spread. **Model**: the model bench's behavioural
-loop and small-signal figures, from block runs on the transistors at the same corner; random jitter is
-an estimate.
+The figures are from `.ci/run` on a clean clone of commit be10c37, run here on 2026-12-20 with an
+empty HOME and CI=true. In that run:
+- the tests passed, 550 of 550;
+- the spec group was OPEN: 26 of 27 items passed, and the one that failed is pending
+  (static_phase_error_mismatch, whose loop_mc bench is not built yet);
+- its faults and whole-run totals are under "Benches and their cost" below.
+
+The same figures are in that run's build/signoff/avrin/spec/table.md.
+- **Transistors**: the schematic netlists with junction areas and wire loads, and ideal R and C at the
+  corner's spread.
+- **Model**: the behavioural loop and the small-signal figures, from block runs on the transistors at
+  the same corner. Random jitter is an estimate.
 
 | row | limit | tt | ss_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.5 GHz | 1.796 | 1.450 | 2.258 | transistors, CI run of a47fd8a | met |
-| band_high | >= 4.5 GHz | 6.623 | 5.277 | 8.456 | transistors, CI run of a47fd8a | met |
-| band_overlap | >= 15 % | 60.17 | 39.15 | 74.65 | transistors, CI run of a47fd8a | met |
-| supply_pushing | <= 0.25 %/% | 0.0540 | 0.2295 | 0.0048 | transistors, CI run of a47fd8a | met |
-| bandwidth_typical | 7.2 to 8.8 MHz | 7.644 | | | model, signoff sim on 5227483 | met |
-| bandwidth_least | >= 4 MHz | 5.934 | 5.966 | 4.690 | model, signoff sim on 5227483 | met |
-| bandwidth_most | <= 20 MHz | 7.740 | 8.218 | 8.332 | model, signoff sim on 5227483 | met |
-| jitter_peaking | <= 1.5 dB | 0.878 | 1.456 | 1.275 | model, signoff sim on 5227483 | met |
-| cold_start | <= 4 us | 3.303 | 3.503 | none: the behavioural run stops (docs/failures/bhv-coldstart-step.md) | model (the logic in d_cosim), signoff sim on 5227483 | pending |
-| random_jitter | <= 4 ps | 11.50 | | | model, an estimate, signoff sim on 5227483 | not met, pending |
-| supply_ripple_jitter (stretch) | <= 8 ps | 2.14 | 10.49 | none (the bench stops at the cold start) | model, signoff sim on 5227483 | stretch |
-| logic_bench, logic_cases, logic_reset | 0, >= 8, 0 | 0 failures, 20 cases, 0 unknowns | | | RTL, CI run of a47fd8a | met |
-| flow rows | slack >= 0, derate >= 5 %, 0 violations | setup 0.457 / 0.728 ns, hold 0.051 / 0.020 ns (slow / fast), derate 5 %, 0 violations, 1131 cells | | | routed layout, CI run of a47fd8a | met |
+| band_low | <= 2.5 GHz | 1.796 | 1.450 | 2.257 | transistors, CI run of be10c37 | met |
+| band_high | >= 4.5 GHz | 6.622 | 5.277 | 8.455 | transistors, CI run of be10c37 | met |
+| band_overlap | >= 15 % | 60.16 | 39.13 | 74.66 | transistors, CI run of be10c37 | met |
+| supply_pushing | <= 0.25 %/% | 0.0556 | 0.2295 | 0.0145 | transistors, CI run of be10c37 | met |
+| lock_tt, lock_corners (wander) | <= 10 ps | 3.94 | 2.95 | 2.69 | transistors, CI run of be10c37 | met |
+| static_phase_error | <= 40 ps | 5.58 | 3.67 | 4.73 | transistors, CI run of be10c37 | met |
+| output_frequency | <= 100 ppm | 34.0 | 21.4 | 33.7 | transistors, CI run of be10c37 | met |
+| reference_spur | <= -35 dBc | -89.5 | -79.9 | -73.5 | transistors, CI run of be10c37 | met |
+| power | <= 20 mW | 1.875 |  |  | transistors, CI run of be10c37 | met |
+| duty_cycle (stretch) | <= 5 % | 0.021 | 0.203 | 0.367 | transistors, CI run of be10c37 | stretch |
+| model_agreement | <= 20 % | 3.99 | 2.68 | 5.53 | model against transistors, CI run of be10c37 | met |
+| bandwidth_typical | 7.2 to 8.8 MHz | 7.616 |  |  | model, CI run of be10c37 | met |
+| bandwidth_least | >= 4 MHz | 5.926 | 5.934 | 4.693 | model, CI run of be10c37 | met |
+| bandwidth_most | <= 20 MHz | 7.710 | 8.185 | 8.294 | model, CI run of be10c37 | met |
+| jitter_peaking | <= 1.5 dB | 0.879 | 1.443 | 1.274 | model, CI run of be10c37 | met |
+| cold_start | <= 4 us | 3.307 | 3.511 | 3.115 | model (the logic in d_cosim), CI run of be10c37 | met |
+| random_jitter | <= 4 ps | 3.45 |  |  | model, an estimate, CI run of be10c37 | met |
+| random_jitter_stretch (stretch) | <= 3 ps | 3.45 |  |  | model, an estimate, CI run of be10c37 | stretch, missed |
+| supply_ripple_jitter (stretch) | <= 8 ps | 2.09 | 10.30 | 0.03 | model, CI run of be10c37 | stretch |
+| logic_bench, logic_cases, logic_reset | 0, >= 8, 0 | 0 failures, 20 cases, 0 unknowns | | | RTL, CI run of be10c37 | met |
+| flow rows | slack >= 0, derate >= 5 %, 0 violations | setup 0.457 / 0.728 ns, hold 0.051 / 0.020 ns (slow / fast), derate 5 %, 0 violations, 1131 cells | | | routed layout, CI run of be10c37 | met |
 
-The loop rows (lock, static phase, output frequency, spur, power, duty, model_agreement) on the
-present tree were **not run to their end** this session. The CI run of a47fd8a (settled on 16
-cycles) gave at ff_cold wander 16.5 ps and fout 124 ppm, both failing (docs/failures/loop-settle-tail.md;
-its tt and ss_hot runs were stopped with the CI run); the bench now settles on 32 cycles, not yet run
-to its end. On the tree of commit 29a3980 (the same loop, with the bias's vbn filter that was then
-withdrawn; transistors, `signoff sim ... loop --corner C`): wander 1.43 / 10.14 / 8.38 ps, static phase
-10.0 / 39.2 / 1.5 ps, fout 4.6 / 79.5 / 56.6 ppm, spur -75.6 / -68.0 / -78.2 dBc, power 1.85 mW at tt
-(tt / ss_hot / ff_cold). model_error_pct has no bench figure on the present tree (its earlier run, 4.18 % at
-tt, was on the first loop's tree). A run of the behavioural loop made apart from the bench, on the
-model bench's ff_cold folder and from the start of the CI run of a47fd8a's ff_cold loop record, fell
-from 302 to 30 ps over 70 cycles where the transistors crossed zero by cycle 16: a largest gap of 30 %
-of the step, against 20 % (signoff/pending; cause not found).
+**The loop bench** (transistors, the same CI run) settled on 32 cycles within 10 ps at 160 / 172 / 148 ns
+(tt / ss_hot / ff_cold). Its main runs were 424 / 433 / 412 ns long, at 6.7 / 6.6 / 7.6 CPU-s a
+simulated ns. The model beside it ran on the same step from the same start, its parameters measured in
+the same bench at that corner. The largest gaps fell at 76 / 68 / 148 ns after the first reference edge.
+The model's curve there is its band's ramp corrected to the bench's held fixture runs, and its vmid is
+the bias's measured port (docs/failures/model-agreement-vmid-ramp.md).
 
-Over every corner, ratio and band that holds N x 250 MHz, the loop gain icp kvco / N spans a ratio of
-1.38 at tt (model bench at tt, commit cc0d10d, before the retune: its worst-case table), and the
-bandwidth spans 4.69 to 8.33 MHz over the three corners (it spanned about 1.2 to 35 MHz in the review's
-numbers on the first varactor, and 9.1 to 16.4 MHz on the new varactor before the retune).
+**The model's worst cases** (the model bench, same run):
+- **Least bandwidth**: N = 10, band 3 at tt; N = 10, band 7 at ss_hot; N = 12, band 5 at ff_cold.
+- **Most bandwidth**: N = 18, band 12 at tt; N = 16, band 14 at ss_hot; N = 18, band 10 at ff_cold.
+- **Most peaking**: N = 10, band 6 at tt; N = 16, band 14 at ss_hot (vctrl 0.170 V); N = 12, band 5 at
+  ff_cold.
+- **Random jitter**, at tt (model, an estimate): 3.45 ps. The ring is 73.6 % of the variance, the bias
+  23.5 %, the loop filter 2.2 %, the pump 0.35 %. The ring's own noise is 12.0 dB above the ring bound
+  7.33 kT/P.
 
-Plots, each from a committed script: the tuning curves at typical (docs/plots/tuning_tt.png, the CI
-run of a47fd8a's vco_bands.csv, scripts/plot_tuning.py); the phase noise by source at typical
-(docs/plots/phase_noise_tt.png, the model bench's noise runs at tt on 5227483, model/noise_budget.py;
-an estimate); the routed logic (docs/plots/logic_layout.png, the CI run of a47fd8a's flow database,
-scripts/plot_layout.tcl); the lock transient at typical (docs/plots/lock_tt.png) is still the CI run of 6086f23's, the first
-loop's: no loop run on the present tree reached its end this session.
+**Gain spread**: icp kvco / N, over every corner, ratio and band that holds N x 250 MHz, spans 1.38
+times at tt (the model bench on commit cc0d10d, before the retune). Over the three corners the
+bandwidth spans 4.69 to 8.29 MHz, where the review's numbers on the first varactor gave about 1.2 to
+35 MHz.
+
+**Plots**, each from a committed script on the CI run of be10c37:
+- the tuning curves at typical: docs/plots/tuning_tt.png, from vco_bands.csv by scripts/plot_tuning.py;
+- the phase noise by source at typical: docs/plots/phase_noise_tt.png, the model bench's noise runs
+  through model/noise_budget.py (an estimate);
+- the lock transient at typical, transistors and model: docs/plots/lock_tt.png, from the loop bench's
+  loop_phase*.csv and loop_vctrl*.csv by scripts/plot_lock.py;
+- the routed logic: docs/plots/logic_layout.png, from the CI run of a47fd8a's flow database by
+  scripts/plot_layout.tcl (the logic and flow are unchanged since).
 
 ![tuning curves at typical](docs/plots/tuning_tt.png)
 ![phase noise by source at typical](docs/plots/phase_noise_tt.png)
@@ -175,23 +191,34 @@ Times measured on this machine (8 cores); every ngspice run has one thread, the 
 
 | bench | what one corner runs | CPU |
 |---|---|---|
-| vco | 16 bands, three ngspice runs a band: control held at the range's ends and ramped up and down, then mid control at vdd -1 % and at +1 %, each from its own operating point (docs/vco-ramp-check.md) | 1844 s at tt, 1637 s at ss_hot, 1861 s at ff_cold (the bench's cpu_s, CI run of a47fd8a): about 2.5 times the first varactor's, for the staggered varactor's devices |
-| loop | the fixture runs (band search, preset), the bias's vmid, the reference path, a short run of the whole PLL, the main run in steps of 16 ns until settled (32 cycles within 10 ps) and 32 cycles more; then the model's block runs at its band (about 130 CPU-s at tt) and the model's run on the same step | main run about 8 CPU-s per simulated ns with the whole machine loaded (cpu_s_per_ns at ff_cold, CI run of a47fd8a: 8.3); the main runs at the present settle criterion were not timed |
-| model | the block runs (the oscillator's curves in every band that can hold a target, about 600 CPU-s; the pump, PFD, divider, filter, vmid, the pushing), the small-signal figures, five cold starts side by side, and at tt the noise runs | 1290 s at tt, 830 s at ss_hot, no figure at ff_cold (the bench stops at the cold start) (signoff sim on 5227483; the cold starts' own CPU added) |
+| vco | 16 bands, three ngspice runs a band: control held at the range's ends and ramped up and down, then mid control at vdd -1 % and at +1 %, each from its own operating point (docs/vco-ramp-check.md) | 1636 s at tt, 1791 s at ss_hot, 2004 s at ff_cold (the bench's cpu_s, CI run of be10c37) |
+| loop | the fixture runs (band search, preset: each counted from 7 ns), the bias's vmid, the reference path, a short run of the whole PLL, the main run in steps of 16 ns until settled (32 cycles within 10 ps) and 32 cycles more; then the model's block runs at its band and the model's run on the same step | main runs of 424 / 433 / 412 ns at 6.7 / 6.6 / 7.6 CPU-s a simulated ns, about 2860 / 2860 / 3140 CPU-s; the model 81 / 98 / 83 CPU-s (tt / ss_hot / ff_cold, CI run of be10c37) |
+| model | the block runs (the oscillator's curves in every band that can hold a target, 490 to 730 CPU-s; the pump, PFD, divider, filter, the vmid port, the pushing), the small-signal figures, five cold starts side by side, and at tt the noise runs | 1333 s at tt, 970 s at ss_hot, 1178 s at ff_cold (the bench's cpu_s, CI run of be10c37) |
 | logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 9 s (no corners) |
-| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 706 CPU-s, 739 s of wall time (no corners) |
+| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 660 CPU-s, 700 s of wall time (no corners; CI run of be10c37) |
 
-The faults rerun their rows' benches: the crossed pump the loop bench at tt (its run ends at the slip),
-the pump's halved diode the model bench at tt, the logic fault the logic bench, the flow fault the flow.
-**No whole `.ci/run` was timed on the present tree.** From the parts above, its CPU total would be
-about 19000 s (5.3 h: the three oscillator benches 5300 s, the three loop benches about 7500 s, the
-model benches about 3000 s, the flow 700 s, the faults about 2500 s; an estimate from these runs, not
-a CI run), against the aims of 30 minutes and 2 CPU-hours (the CI run of commit 6086f23 took 2300 s
-and 9428 CPU-s). On this 8-core machine the spec group runs its twelve bench-corner runs side by side
-(the CI run of a47fd8a had its oscillator and model benches and the loop's main runs done about 50
-minutes after it started); on a 2-core machine the CPU total would take longer than CI's 120 minutes
-(an estimate). The oscillator bench's growth with the varactor and the model bench's own oscillator
-runs are the first to cut.
+The faults rerun their rows' benches. In the CI run of be10c37:
+- the crossed pump reran the loop bench at tt; its divided clock slipped 80 ns after the step and its
+  wander read 4000 ps;
+- the pump's halved diode reran the model bench at tt (the copy's netlists made again); bw_mhz read
+  12.72 MHz;
+- the logic fault reran the logic bench, and the flow fault the flow.
+All four were caught, in 1271 s of wall time.
+
+**`.ci/run` on a clean clone of be10c37** (this machine, 8 cores, 2026-12-20) took 5494 s of wall time
+and 23735 CPU-s (6.6 CPU-hours). The spec group took 4196 s and the faults 1271 s. That is far over the
+aims of 30 minutes and 2 CPU-hours. The CPU-s by bench, from the benches' own figures above:
+- the three oscillator benches 5430;
+- the three loop benches' main runs about 8860, plus their fixture and short runs;
+- the three model benches 3480;
+- the flow 660;
+- the faults' reruns.
+
+On a 2-core machine the CPU total would take about 200 minutes, past CI's 120 (an estimate from the
+CPU total, not run there). The loop benches' main runs are the largest part (each at least 64
+reference cycles after settling, at 5 ps steps), then the oscillator bench's 48 runs, then the model
+bench's own oscillator curves, which repeat the oscillator bench's (benches share no results). These
+are the first to cut.
 
 The loop's main run is the largest single cost: the whole PLL (the BSIM-CMG transistors, and the kit
 cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
@@ -220,28 +247,29 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 
 ## Known issues
 
-- **Random jitter is not met.** The estimate (model: the ring's ISF and .noise on the transistors,
-  combined through the model's closed loop) is set by bias_cgm's noise on vbn, 80 nV/sqrt(Hz) white to
-  100 MHz, which the ring turns into frequency noise at about 5 to 9 GHz/V. A 500 kOhm / 2 pF filter on
-  vbn with a start-up bypass brought the estimate to 3.29 ps at tt, but its DC drop from the gate
-  leakage of vbn's users moved the ring's bias with temperature and with the load, and the loop bench
-  at ss_hot then settled from a preset about 0.1 % off (wander 10.14 ps against 10): it was withdrawn
-  (docs/failures/bias_vbn_filter.md). A filter whose DC level holds is the next attempt.
-- **The model does not agree with the transistors at ff_cold** (a run apart from the bench: 30 % of
-  the step against 20 %), and its cold start stops there (docs/failures/bhv-coldstart-step.md): the
-  model bench has no ff_cold figures, and model_agreement is unmet (signoff/pending).
-- **The loop settles with a slow tail.** The retuned loop's zero is near 0.4 MHz (R1 C1 = 365 ns at
-  tt): a frequency error at the start, or the step itself, leaves a tail that the loop bench's 32
-  judged cycles still see in the static phase figure (model/loop_design.py gives 11.5 ps of it at
-  ss_hot for the 300 ps step alone, small signal). Peaking at ss_hot (1.43 dB in the pre-CI run) is
-  the limit that keeps the zero low.
-- **CI is over its aims** (see the costs above): the oscillator bench's runs grew about 2.5 times with
-  the staggered varactor's devices, and the model bench adds its own oscillator runs, the cold starts,
-  the noise runs and its fault's rerun at tt. On a 2-core machine the CPU total would take longer than
-  CI's 120 minutes (an estimate from the CPU total, not run there).
-- **The cold start's model** presets the filter from an ideal vmid source; the transistor bias's vmid
-  pulls the larger C1 down more slowly (1.0 to 1.7 us to 5 mV scaled from the first cut's runs), so the
-  model's cold start is optimistic by up to the part of that which outlasts BIAS_WAIT (rtl/avrin_params.svh).
+- **Random jitter is met by an estimate only.** rj_ps is the model's estimate (the ring's ISF and
+  .noise on the transistors, combined through the model's closed loop), not a transistor transient.
+  It is met since bias_cgm's vbn leaves through a 50 kOhm / 10 pF filter (318 kHz at tt) with a
+  start-up bypass; the bias draws 23.9 uA more for the filter's follower (cells/bias_cgm.md). The
+  first filter, 500 kOhm / 2 pF, was withdrawn: its DC drop from the users' gate leakage moved the
+  ring's bias (docs/failures/bias_vbn_filter.md). The stretch row (3 ps) is missed.
+- **Only the loop bench's model corrects its curve.** The loop bench corrects its band's ramp curve
+  to the fixture's held runs; the ramp's averaged passes lay up to 0.57 % under held runs at ff_cold.
+  The model bench's curves of every band keep the ramp's shape. Both benches drive vmid from the
+  bias's measured port (docs/failures/model-agreement-vmid-ramp.md).
+- **The loop's zero is low** (R1 C1 = 365 ns at tt), set by the peaking at ss_hot (1.44 dB against
+  1.5). A start off in frequency leaves a tail that the loop works off only over hundreds of ns. The
+  loop bench's fixture, counted before the bias had come back from the ring's start, put the preset
+  0.1 to 0.2 % off, and the static phase error read 40.7 ps at ss_hot on that tail
+  (docs/failures/loop-fixture-unsettled.md). It now counts from 7 ns. The bench still needs 32
+  settled cycles: 16 judged ff_cold's undershoot at 14 ps of wander (the same run's record, settled on
+  16).
+- **CI is over its aims**: 5494 s and 23735 CPU-s in the CI run of be10c37 (see the costs above). On a
+  2-core machine the CPU total would take longer than CI's 120 minutes (an estimate from the CPU
+  total, not run there).
+- **The cold start's model** drives vmid from the bias's measured port (a DC sweep). It leaves out
+  the bias's own start (the model's en is an edge, the bias a DC port), which the logic's BIAS_WAIT
+  (1 us) covers in the transistor runs of bias_start.sp: vbn within 2 mV 129 to 232 ns after en.
 - The operating point of decks holding the divider and the whole PLL needs node shunts (100 MOhm to
   10 GOhm, tried in turn) and a first guess for the reference chain (docs/failures/loop-op.md).
 - The oscillator bench loads the divider's out_buffer with the divider's input stage (div2_tspc) and
@@ -265,7 +293,7 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   and a .control run), and the second pass prints "failed" measures that the runner does not flag;
   nothing checks that no divided edge reaches the PFD before the first reference edge. None of these
   is on the sign-off's path (AVRIN_BHV is empty there).
-- settle_ns is the first cycle of the first 16 in a row within 10 ps peak to peak, found as the run
+- settle_ns is the first cycle of the first 32 in a row within 10 ps peak to peak, found as the run
   goes (the loop bench's run_end), not the loop design's "stays within to the end"; the two are not
   comparable.
 - Not built: loop_mc, the doubled-wire-load report, the datasheet (signoff/pending).
