@@ -668,9 +668,6 @@ proc ::avrin::mblocks::pulses_pwl {rise high vdd} {
     return "PWL([join $out { }])"
 }
 
-# The pump's DC sweep (as benches/unit/cp_dc.sp): a copy XU with up held and XD with dn held, both outputs
-# on the swept source Vo through 0 V ammeters VAU, VAD; vbn, vbp from one bias_cgm (en high), which only
-# their gates load.
 # The bias's vmid port at DC: bias_cgm alone (en high through 1 kOhm), vmid held by a source swept over
 # the pump's sweep range; writes the source's current.
 proc ::avrin::mblocks::deck_vmid_iv {corner data rshunt} {
@@ -686,6 +683,9 @@ proc ::avrin::mblocks::deck_vmid_iv {corner data rshunt} {
     return [join $lines \n]
 }
 
+# The pump's DC sweep (as benches/unit/cp_dc.sp): a copy XU with up held and XD with dn held, both outputs
+# on the swept source Vo through 0 V ammeters VAU, VAD; vbn, vbp from one bias_cgm (en high), which only
+# their gates load.
 proc ::avrin::mblocks::deck_pump {corner data rshunt} {
     variable V_SWEEP0
     variable V_STEP
@@ -1378,27 +1378,21 @@ proc ::avrin::mblocks::held_correction {rows held} {
         set v [num $v "held vctrl"]; set f [num $f "held f"]
         if {$v < [lindex $vs 0] || $v > [lindex $vs end]} { error "avrin::mblocks: held_correction: held point at $v V outside the curve's [lindex $vs 0] .. [lindex $vs end] V" }
         if {!($f > 0)} { error "avrin::mblocks: held_correction: held frequency $f at $v V is not positive" }
-        lappend pts [list $v [expr {$f / [lin $vs $fs $v]}]]
+        lappend pts [list $v [expr {$f / [::avrin::meas::sample_at $vs $fs $v]}]]
     }
     set hv {}; set hr {}
     foreach pt $pts { lappend hv [lindex $pt 0]; lappend hr [lindex $pt 1] }
     set out {}
     foreach r $rows {
         lassign $r v f c
-        set k [expr {[llength $hv] == 1 ? [lindex $hr 0] : [lin $hv $hr $v]}]
+        # flat beyond the held points: the ratio at the nearest one
+        set k [expr {[llength $hv] == 1 ? [lindex $hr 0]
+                     : [::avrin::meas::sample_at $hv $hr [expr {min(max($v, [lindex $hv 0]), [lindex $hv end])}]]}]
         lappend out [list $v [expr {$f * $k}] $c]
     }
     return $out
 }
 
-# Linear interpolation in ascending XS, flat beyond its ends.
-proc ::avrin::mblocks::lin {xs ys x} {
-    if {$x <= [lindex $xs 0]} { return [lindex $ys 0] }
-    if {$x >= [lindex $xs end]} { return [lindex $ys end] }
-    for {set i 1} {[lindex $xs $i] < $x} {incr i} {}
-    set x0 [lindex $xs $i-1]; set x1 [lindex $xs $i]
-    return [expr {[lindex $ys $i-1] + ([lindex $ys $i] - [lindex $ys $i-1]) * ($x - $x0) / ($x1 - $x0)}]
-}
 # loop_params ROOT CORNER FOLDER BAND ?HELD?: the blocks that the model needs beside the transistor loop (a
 # phase step at N = 16 in BAND, no logic), measured at CORNER one run at a time: the oscillator's curve
 # and capacitance on vctrl in BAND alone (a probe of its ends plans it, as the model bench's streams do),
