@@ -106,3 +106,31 @@ flow: setup
 .PHONY: results
 results:
 	python3 scripts/results_table.py build/signoff/avrin
+
+# ---- The datasheet (docs/datasheet.md): its table of limits from sign-off runs ----
+# `make datasheet RUN1="CI run of abc1234"` renews the table from RUN1_DIR (build/signoff/avrin: the 1x run, named
+# by RUN1 or by build/signoff/avrin/datasheet_run.txt), with the 2x column from build/signoff/avrin-wire2x
+# where `make wire2x` has left it, or "not yet run". scripts/datasheet_table.py writes the marked block
+# only; it fails on a missing or garbled input or an unnamed run.
+# `make wire2x` runs the whole sign-off with every wire load doubled (-D wire_scale=2) into its own
+# folder (about 90 minutes of the whole machine on 8 cores), names the run in its datasheet_run.txt
+# (commit, date, signoff's exit code), then writes the 2x column. A row missed at 2x is a result, shown
+# in the table and its list; the target fails only where the run left no values.csv or report.json.
+WIRE2X_OUT := $(BUILD)/signoff/avrin-wire2x
+# the 1x run: the last sign-off run of this tree, unless RUN1_DIR names another folder
+RUN1_DIR ?= $(BUILD)/signoff/avrin
+RUN1 ?=
+DATASHEET_2X = $(if $(wildcard $(WIRE2X_OUT)/spec/values.csv),--run2 $(WIRE2X_OUT))
+.PHONY: datasheet wire2x
+datasheet:
+	python3 scripts/datasheet_table.py --run $(RUN1_DIR) $(if $(RUN1),--label "$(RUN1)") $(DATASHEET_2X) --write docs/datasheet.md
+	python3 scripts/plot_tuning_corners.py $(RUN1_DIR) docs/plots/tuning_corners.png "$(RUN1)"
+
+wire2x: setup all
+	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown); \
+	git diff --quiet HEAD 2>/dev/null || commit="$$commit with uncommitted changes"; \
+	signoff run signoff/avrin.toml -D wire_scale=2 --out $(WIRE2X_OUT); status=$$?; \
+	mkdir -p $(WIRE2X_OUT); \
+	echo "make wire2x on commit $$commit, $$(date -u +%Y-%m-%d), signoff exit $$status" > $(WIRE2X_OUT)/datasheet_run.txt; \
+	echo "signoff run -D wire_scale=2 exited $$status; its verdict is in $(WIRE2X_OUT)/report.json"
+	python3 scripts/datasheet_table.py --run $(RUN1_DIR) $(if $(RUN1),--label "$(RUN1)") --run2 $(WIRE2X_OUT) --write docs/datasheet.md

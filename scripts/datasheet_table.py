@@ -1,0 +1,320 @@
+"""Write the datasheet's table of limits: every row of the locked limits at every corner it names,
+its figure and margin at 1x wire loads and at 2x (-D wire_scale=2), where the figure comes from
+(transistors, model, an estimate) and whether it is met, each column naming its run.
+
+Reads:
+- the limits (signoff/avrin.limits.toml: rows, figures, bounds, corners, stretch);
+- each run's spec/values.csv (columns row, where, value, unit: what `signoff run` leaves in its
+  folder, build/signoff/avrin for 1x, build/signoff/avrin-wire2x for 2x) and its report.json (the
+  verdict);
+- signoff/pending (a row NAME:spec:ROW marks that row pending; keys with no colon are parts not yet
+  built, listed under the table).
+The run's name is --label, or else the first line of RUN/datasheet_run.txt (which `make wire2x`
+writes); a run with neither is an error, so that no column goes out unnamed. Without --run2 the 2x
+column says "not yet run" and names `make wire2x`.
+
+Margin: the signed distance from the figure to its bound in the row's unit, positive inside
+(limit - figure for a max, figure - limit for a min, the smaller of the two for a range), and that
+distance as a share of the bound where the bound is above zero.
+
+Fails (exit 1, nothing written) on a missing or unreadable file, a values.csv without its columns,
+a value that is not a number, a row twice at one corner, a row or unit that the limits do not hold,
+a figure of a bench this script cannot name the source of, and a --write file without exactly one
+pair of markers. A row at a corner that a run did not give is "not measured", never a pass.
+
+Usage:
+  python3 scripts/datasheet_table.py --run DIR [--label TEXT] [--run2 DIR [--label2 TEXT]]
+      [--limits signoff/avrin.limits.toml] [--pending signoff/pending] [--name avrin]
+      [--write docs/datasheet.md]
+Without --write the block is printed; with it, the text between the markers
+"<!-- datasheet_table.py: begin -->" and "<!-- datasheet_table.py: end -->" is replaced.
+"""
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+BEGIN = "<!-- datasheet_table.py: begin -->"
+END = "<!-- datasheet_table.py: end -->"
+STAMP = "datasheet_run.txt"
+
+# Where each bench's figures come from. A figure of a bench not listed here is an error: the datasheet
+# must say of every figure whether it is of the transistors, the model or an estimate.
+SOURCE_OF_FIGURE = {
+    "loop.model_error_pct": "model against transistors (loop bench)",
+    "model.rj_ps": "model, an estimate (.noise and the ring's ISF)",
+    "model.coldstart_us": "model, the logic in d_cosim",
+}
+SOURCE_OF_BENCH = {
+    "vco": "transistors (oscillator bench)",
+    "loop": "transistors (loop bench)",
+    "loop_mc": "transistors, 5 mismatch seeds (loop_mc bench)",
+    "model": "model (block runs on the transistors)",
+    "logic": "RTL (logic bench, Icarus)",
+    "flow": "routed layout (OpenROAD flow, OpenSTA)",
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def source_of(figure):
+    if figure in SOURCE_OF_FIGURE:
+        return SOURCE_OF_FIGURE[figure]
+    bench = figure.split(".", 1)[0]
+    if bench not in SOURCE_OF_BENCH:
+        raise DatasheetError(f"figure {figure}: no source known for bench {bench}")
+    return SOURCE_OF_BENCH[bench]
+
+
+def read_limits(path):
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise DatasheetError(f"{path}: {e}")
+    rows = limits.get("spec")
+    if not rows:
+        raise DatasheetError(f"{path}: no [[spec]] rows")
+    for row in rows:
+        for key in ("name", "figure"):
+            if key not in row:
+                raise DatasheetError(f"{path}: a row without {key}")
+        if "min" not in row and "max" not in row:
+            raise DatasheetError(f"{path}: row {row['name']} has no bound")
+        for corner in row.get("corners", CORNERS):
+            if corner not in CORNERS:
+                raise DatasheetError(f"{path}: row {row['name']}: unknown corner {corner}")
+        source_of(row["figure"])
+    return rows
+
+
+def read_values(run, rows):
+    """(row, corner) -> value, from RUN/spec/values.csv; checks the file against the limits."""
+    path = Path(run) / "spec" / "values.csv"
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise DatasheetError(f"{path}: {e}")
+    reader = csv.DictReader(text.splitlines())
+    need = ("row", "where", "value", "unit")
+    if reader.fieldnames is None or any(k not in reader.fieldnames for k in need):
+        raise DatasheetError(f"{path}: columns {reader.fieldnames}, need {', '.join(need)}")
+    units = {r["name"]: r.get("unit", "") for r in rows}
+    values = {}
+    for n, rec in enumerate(reader, start=2):
+        name, where, value, unit = (rec[k] for k in need)
+        if name not in units:
+            raise DatasheetError(f"{path}:{n}: row {name} is not in the limits")
+        if where not in CORNERS:
+            raise DatasheetError(f"{path}:{n}: unknown corner {where!r}")
+        if unit != units[name]:
+            raise DatasheetError(f"{path}:{n}: row {name} in {unit!r}, the limits say {units[name]!r}")
+        if (name, where) in values:
+            raise DatasheetError(f"{path}:{n}: row {name} at {where} twice")
+        if value is None or value.strip() == "":
+            continue  # the run gave no figure there: not measured
+        try:
+            x = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}:{n}: value {value!r} is not a number")
+        if math.isnan(x):
+            raise DatasheetError(f"{path}:{n}: value is nan")
+        values[(name, where)] = x
+    return values
+
+
+def read_verdict(run):
+    path = Path(run) / "report.json"
+    try:
+        verdict = json.loads(path.read_text())["verdict"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise DatasheetError(f"{path}: no verdict ({e})")
+    return f"SIGNOFF {verdict}"
+
+
+def run_label(run, label):
+    if label:
+        return label
+    stamp = Path(run) / STAMP
+    if stamp.is_file():
+        first = stamp.read_text().strip().splitlines()
+        if first and first[0].strip():
+            return first[0].strip()
+    raise DatasheetError(f"{run}: name the run (--label, or {STAMP} in the folder)")
+
+
+def read_pending(path, name):
+    """(rows pending -> reason, parts not built -> reason) from the pending file."""
+    rows, parts = {}, {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as e:
+        raise DatasheetError(f"{path}: {e}")
+    for line in lines:
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        reason = reason.strip()
+        if ":" in key:
+            parts_of_key = key.split(":")
+            if len(parts_of_key) == 3 and parts_of_key[0] == name and parts_of_key[1] == "spec":
+                rows[parts_of_key[2]] = reason
+        else:
+            parts[key] = reason
+    return rows, parts
+
+
+def margin(row, x):
+    """Signed distance to the bound (positive inside) and its share of the bound's magnitude."""
+    found = []
+    if "max" in row:
+        found.append((row["max"] - x, row["max"]))
+    if "min" in row:
+        found.append((x - row["min"], row["min"]))
+    dist, bound = min(found, key=lambda t: t[0])
+    # a share of a bound at or below zero (0 failures, -35 dBc) would say nothing: the unit's distance alone
+    share = None if bound <= 0 else 100.0 * dist / bound
+    return dist, share
+
+
+def bound_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
+    if "max" in row:
+        return f"<= {row['max']:g} {unit}".strip()
+    return f">= {row['min']:g} {unit}".strip()
+
+
+def num(x):
+    return f"{x:.4g}"
+
+
+def cells(row, corner, values, pending):
+    """figure, margin, status of one row at one corner of one run."""
+    stretch = " (stretch)" if row.get("stretch") else ""
+    extra = ", pending" if row["name"] in pending else ""
+    x = values.get((row["name"], corner))
+    if x is None:
+        return "-", "-", "not measured" + stretch + extra
+    dist, share = margin(row, x)
+    m = num(dist) + ("" if share is None else f" ({share:+.1f} %)")
+    status = ("met" if dist >= 0 else "missed") + stretch + extra
+    return num(x), m, status
+
+
+def table(rows, run1, run2, pending_rows, pending_parts):
+    (label1, verdict1, values1) = run1
+    out = [BEGIN,
+           "<!-- Generated by scripts/datasheet_table.py from each run's spec/values.csv and report.json, the",
+           "     limits (signoff/avrin.limits.toml) and signoff/pending; do not edit by hand: `make datasheet`",
+           "     renews it (RUN1=\"name of the run\"), `make wire2x` fills the 2x column. -->",
+           ""]
+    out.append(f"- **1x wire loads**: {label1}, {verdict1}.")
+    if run2 is None:
+        out.append("- **2x wire loads** (`-D wire_scale=2`): **not yet run**; `make wire2x` runs it and "
+                   "fills the 2x columns.")
+    else:
+        out.append(f"- **2x wire loads** (`-D wire_scale=2`): {run2[0]}, {run2[1]}.")
+    out.append("- Margin: the distance from the figure to its bound in the row's unit, positive inside, "
+               "and as a share of the bound.")
+    out.append("")
+    out.append("| row | corner | limit | figure, 1x | margin, 1x | status, 1x | figure, 2x | margin, 2x "
+               "| status, 2x | from |")
+    out.append("|---|---|---|---|---|---|---|---|---|---|")
+    counts = {"met": 0, "missed": 0, "not measured": 0}
+    unmet = {"1x": [], "2x": []}
+    for row in rows:
+        for corner in CORNERS:
+            if corner not in row.get("corners", CORNERS):
+                continue
+            f1, m1, s1 = cells(row, corner, values1, pending_rows)
+            if not row.get("stretch"):
+                counts[s1.split(",")[0]] += 1
+                if not s1.startswith("met"):
+                    unmet["1x"].append(f"{row['name']} at {corner}: {f1} against {bound_text(row)} ({s1})")
+            if run2 is None:
+                f2, m2, s2 = "not yet run", "", ""
+            else:
+                f2, m2, s2 = cells(row, corner, run2[2], pending_rows)
+                if not row.get("stretch") and not s2.startswith("met"):
+                    unmet["2x"].append(f"{row['name']} at {corner}: {f2} against {bound_text(row)} ({s2})")
+            name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            out.append(f"| {name} | {corner} | {bound_text(row)} | {f1} | {m1} | {s1} | {f2} | {m2} | {s2} "
+                       f"| {source_of(row['figure'])} |")
+    out.append("")
+    out.append(f"Binding rows at their corners, 1x: {counts['met']} met, {counts['missed']} missed, "
+               f"{counts['not measured']} not measured.")
+    for wires in ("1x", "2x"):
+        if wires == "2x" and run2 is None:
+            continue
+        if unmet[wires]:
+            out.append(f"Binding rows not met at {wires} wire loads:")
+            out.extend(f"- {m}" for m in unmet[wires])
+        else:
+            out.append(f"At {wires} wire loads every binding row was met at every corner it names.")
+    out.append("")
+    out.append("signoff/pending when this table was made:")
+    if not pending_rows and not pending_parts:
+        out.append("- nothing")
+    for key, reason in pending_rows.items():
+        out.append(f"- row {key}: {reason}")
+    for key, reason in pending_parts.items():
+        out.append(f"- part {key}: {reason}")
+    out.append(END)
+    return "\n".join(out) + "\n"
+
+
+def write_into(path, block):
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise DatasheetError(f"{path}: {e}")
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise DatasheetError(f"{path}: needs one '{BEGIN}' and one '{END}' after it")
+    head = text[:text.index(BEGIN)]
+    tail = text[text.index(END) + len(END):]
+    if tail.startswith("\n"):
+        tail = tail[1:]
+    Path(path).write_text(head + block + tail)
+
+
+def main(argv):
+    p = argparse.ArgumentParser(description="the datasheet's table of limits, from sign-off runs")
+    p.add_argument("--run", required=True, help="1x run folder (build/signoff/avrin)")
+    p.add_argument("--label", help="the 1x run's name")
+    p.add_argument("--run2", help="2x run folder (build/signoff/avrin-wire2x)")
+    p.add_argument("--label2", help="the 2x run's name")
+    p.add_argument("--limits", default="signoff/avrin.limits.toml")
+    p.add_argument("--pending", default="signoff/pending")
+    p.add_argument("--name", default="avrin", help="the configuration's name in pending keys")
+    p.add_argument("--write", help="the file whose marked block is replaced")
+    a = p.parse_args(argv)
+    try:
+        rows = read_limits(a.limits)
+        pending_rows, pending_parts = read_pending(a.pending, a.name)
+        run1 = (run_label(a.run, a.label), read_verdict(a.run), read_values(a.run, rows))
+        run2 = None
+        if a.run2:
+            run2 = (run_label(a.run2, a.label2), read_verdict(a.run2), read_values(a.run2, rows))
+        block = table(rows, run1, run2, pending_rows, pending_parts)
+        if a.write:
+            write_into(a.write, block)
+            print(f"wrote the table into {a.write}")
+        else:
+            sys.stdout.write(block)
+    except DatasheetError as e:
+        print(f"datasheet_table.py: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

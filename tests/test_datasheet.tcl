@@ -1,0 +1,105 @@
+# Tests of the datasheet's table generator (scripts/datasheet_table.py) on the runs of known content in
+# tests/cases/datasheet/: the figures and margins of a max, a min, a range and a negative (dBc) bound,
+# met and missed in both runs in both orders (a row that passes at 1x and fails at 2x, and one the other
+# way round), a corner a run did not give (not measured), a pending row, a stretch row, the 2x column
+# left "not yet run" without a second run; and inputs that must fail: no value column, a garbled value,
+# a unit the limits do not hold, a row twice, no report, no values file, a bench of no known source, an
+# unnamed run, a file to write without its markers. The marked block alone is replaced.
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here ..]]
+source [file join $here check.tcl]
+set gen [file join $root scripts datasheet_table.py]
+set d [file join $here cases datasheet]
+set lim [list --limits [file join $d limits.toml] --pending [file join $d pending]]
+
+# run ARGS: {status output} of the generator
+proc run {args} {
+    global gen
+    set st [catch {exec python3 $gen {*}$args 2>@1} out]
+    return [list $st $out]
+}
+
+# the table's line for ROW at CORNER, as a list of its cells
+proc line_of {out row corner} {
+    foreach l [split $out \n] {
+        set c [lmap x [split [string trim $l |] |] {string trim $x}]
+        if {[lindex $c 0] eq $row && [lindex $c 1] eq $corner} { return $c }
+    }
+    return {}
+}
+
+# both runs: cells are row corner limit f1 m1 s1 f2 m2 s2 from
+lassign [run --run [file join $d run_good] --label "good run" --run2 [file join $d run_2x] {*}$lim] st out
+check "two runs: exit 0" [expr {$st == 0}]
+if {$st} { puts $out }
+set c [line_of $out push tt]
+check "max row met at 1x: 0.05 against 0.25 gives 0.2 (+80 %)" [expr {[lindex $c 3] eq "0.05" && [lindex $c 4] eq "0.2 (+80.0 %)" && [lindex $c 5] eq "met"}]
+check "the same row missed at 2x: 0.3 gives -0.05 (-20 %)" [expr {[lindex $c 6] eq "0.3" && [lindex $c 7] eq "-0.05 (-20.0 %)" && [lindex $c 8] eq "missed"}]
+set c [line_of $out push ss_hot]
+check "the other order: missed at 1x, met at 2x" [expr {[lindex $c 5] eq "missed" && [lindex $c 8] eq "met"}]
+set c [line_of $out fmax tt]
+check "min row: 5 against 4.5 gives +0.5, 4 gives -0.5 (sign of a min)" [expr {[lindex $c 4] eq "0.5 (+11.1 %)" && [lindex $c 7] eq "-0.5 (-11.1 %)" && [lindex $c 5] eq "met" && [lindex $c 8] eq "missed"}]
+set c [line_of $out fmax ff_cold]
+check "a corner the 1x run did not give is not measured; the 2x run's is met" [expr {[lindex $c 3] eq "-" && [lindex $c 5] eq "not measured" && [lindex $c 6] eq "6" && [lindex $c 8] eq "met"}]
+set c [line_of $out bw tt]
+check "range row: the nearer bound (8.8 - 8.6 = 0.2 at 1x, 7.3 - 7.2 = 0.1 at 2x)" [expr {[lindex $c 4] eq "0.2 (+2.3 %)" && [lindex $c 7] eq "0.1 (+1.4 %)"}]
+check "range row's limit printed as 7.2 to 8.8" [expr {[lindex $c 2] eq "7.2 to 8.8 MHz"}]
+check "a row on one corner only has no other corner" [expr {[llength [line_of $out bw ss_hot]] == 0}]
+set c [line_of $out spur ss_hot]
+check "dBc row: -30 against -35 is missed by 5 dB, no share of a negative bound" [expr {[lindex $c 4] eq "-5" && [lindex $c 5] eq "missed"}]
+set c [line_of $out spur tt]
+check "dBc row: -80 against -35 is met by 45 dB" [expr {[lindex $c 4] eq "45" && [lindex $c 5] eq "met"}]
+set c [line_of $out mc tt]
+check "a pending row with no figure: not measured, pending" [expr {[lindex $c 5] eq "not measured, pending"}]
+check "its source is the mismatch bench's transistors" [string match "transistors, 5 mismatch seeds*" [lindex $c 9]]
+set c [line_of $out "rj_stretch (stretch)" tt]
+check "stretch row: missed (stretch) at 1x, met (stretch) at 2x, an estimate" [expr {[lindex $c 5] eq "missed (stretch)" && [lindex $c 8] eq "met (stretch)" && [string match "model, an estimate*" [lindex $c 9]]}]
+check "binding counts at 1x: 6 met, 3 missed, 2 not measured" [string match "*1x: 6 met, 3 missed, 2 not measured.*" $out]
+check "the 2x misses are listed plainly" [string match "*Binding rows not met at 2x wire loads:*push at tt: 0.3 against <= 0.25 %/% (missed)*" $out]
+check "the stretch row is not listed as a binding miss" [expr {![string match "*rj_stretch at*" $out]}]
+check "the 2x run is named from its datasheet_run.txt, with its verdict" [string match "*make wire2x on commit 0000000 (test case), SIGNOFF FAIL*" $out]
+check "the 1x run is named by its label, with its verdict" [string match "*good run, SIGNOFF OPEN*" $out]
+check "pending parts are listed" [string match "*part loop_mc: not built*" $out]
+
+# one run: the 2x column is not yet run and names the make target
+lassign [run --run [file join $d run_good] --label "good run" {*}$lim] st out
+check "one run: exit 0" [expr {$st == 0}]
+set c [line_of $out push tt]
+check "one run: the 2x column says not yet run" [expr {[lindex $c 6] eq "not yet run"}]
+check "one run: make wire2x is named" [string match "*not yet run*make wire2x*" $out]
+
+# inputs that must fail
+foreach {name dir extra} [list \
+        "no value column" run_nocol {} \
+        "a garbled value" run_garbled {} \
+        "a unit the limits do not hold (MHz for GHz)" run_unit {} \
+        "a row twice at one corner" run_twice {} \
+        "no report.json" run_noreport {} \
+        "no values.csv" run_missing {}] {
+    lassign [run --run [file join $d $dir] --label x {*}$lim] st out
+    check "fails: $name" [expr {$st != 0 && [string match "*datasheet_table.py:*" $out]}]
+}
+lassign [run --run [file join $d run_good] --label x --limits [file join $d limits_unknown_bench.toml] --pending [file join $d pending]] st out
+check "fails: a figure of a bench of no known source" [expr {$st != 0 && [string match "*no source known*" $out]}]
+lassign [run --run [file join $d run_good] {*}$lim] st out
+check "fails: a run with no name" [expr {$st != 0 && [string match "*name the run*" $out]}]
+lassign [run --run [file join $d run_good] --label x --run2 [file join $d run_garbled] --label2 y {*}$lim] st out
+check "fails: a garbled 2x run" [expr {$st != 0}]
+
+# writing: only the marked block changes; a file without markers fails and is left as it was
+set tmp [file join $root build test_datasheet]
+file mkdir $tmp
+file copy -force [file join $d sheet.md] [file join $tmp sheet.md]
+lassign [run --run [file join $d run_good] --label "good run" {*}$lim --write [file join $tmp sheet.md]] st out
+set f [open [file join $tmp sheet.md]]; set text [read $f]; close $f
+check "write: exit 0" [expr {$st == 0}]
+check "write: the text before and after the block is kept" [expr {[string match "# Datasheet (test)\n\nbefore\n<!-- datasheet_table.py: begin -->*" $text] && [string match "*<!-- datasheet_table.py: end -->\nafter\n" $text]}]
+check "write: the old block is gone, the table is in" [expr {![string match "*old table*" $text] && [string match "*| push | tt |*" $text]}]
+file copy -force [file join $d sheet_nomarks.md] [file join $tmp sheet_nomarks.md]
+lassign [run --run [file join $d run_good] --label x {*}$lim --write [file join $tmp sheet_nomarks.md]] st out
+set f [open [file join $tmp sheet_nomarks.md]]; set text [read $f]; close $f
+check "write: a file without markers fails" [expr {$st != 0 && [string match "*needs one*" $out]}]
+check "write: that file is left as it was" [expr {$text eq "# Datasheet (test) without markers\n"}]
+file delete -force $tmp
+
+puts "$passed passed, $failed failed"

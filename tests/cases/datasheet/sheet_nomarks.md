@@ -1,0 +1,1 @@
+# Datasheet (test) without markers
