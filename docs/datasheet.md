@@ -267,8 +267,8 @@ linear and nearly free of voltage and temperature dependence, as the benches' id
 and because the 65 nm form of this design used MIM for the same filter (its section 5.6). A
 thin-oxide MOS capacitor near 10 fF/µm² would take 9,070 µm² for the filter, but its capacitance
 moves with the voltage across it (vdd − vctrl, 0.15 to 0.55 V) and with temperature, which would move
-the zero and the peaking: no bench has simulated that. Either way C1 is the largest part of the IP's
-area; the ring's transistors occupy far less (not estimated here: no analog layout is drawn).
+the zero and the peaking: no bench has simulated that. No analog block is drawn, and the transistors'
+area is not estimated here.
 
 ## 9. Plots
 
