@@ -217,6 +217,12 @@ signoff/pending when this table was made:
 - part datasheet: the datasheet, with what changed from the 65 nm form and why (headroom, reference rate, passives)
 <!-- datasheet_table.py: end -->
 
+Where the model's worst cases fall (the model bench, CI run of be10c37): least bandwidth at N = 10,
+band 3 (tt); N = 10, band 7 (ss_hot); N = 12, band 5 (ff_cold). Most bandwidth at N = 18, band 12 (tt);
+N = 16, band 14 (ss_hot); N = 18, band 10 (ff_cold). Most peaking at N = 10, band 6 (tt); N = 16, band
+14 at vctrl 0.170 V (ss_hot); N = 12, band 5 (ff_cold). The loop bench runs N = 16 (4 GHz) in the band
+its fixture's search chose: band 11 / 13 / 8 (tt / ss_hot / ff_cold).
+
 The loop bench (transistors, CI run of be10c37) settled on 32 cycles within 10 ps at 160 / 172 / 148
 ns after a phase step of 295 / 286 / 303 ps (tt / ss_hot / ff_cold); the model beside it on the same
 step stayed within 4.0 / 2.7 / 5.5 % of the step.
