@@ -65,9 +65,10 @@ C {devices/res.sym} 1500 650 0 0 {name=R4 value="\{100meg*rscale\}" m=1}
 C {devices/lab_pin.sym} 1500 620 0 0 {name=l39 lab=vctrl}
 C {devices/lab_pin.sym} 1500 680 0 0 {name=l40 lab=vmid}
 T {loop_filter: R1 + C1 and C2 from in to vdd, R3 to vctrl, C3 from vctrl to vdd (capacitors return to vdd
-so vctrl moves with vdd). Values (R1 4.0k, C1 62p, C2 1.2p, R3 4.8k, C3 0.2p) from the loop design
-(model/loop_design.py) at the measured oscillator gain, 1.5 GHz/V at 4 GHz in band 11, and Icp 97 uA:
-8 MHz bandwidth at N = 16, damping 1.5, C2 = C1/50, third pole 166 MHz; see loop_filter.md. hold: transmission gates N3/N4 (vctrl) and N5/N6 (in), 8 fins, l=20n,
+so vctrl moves with vdd). Values (R1 4.2k, C1 87p, C2 3.5p, R3 1.0k, C3 0.2p) from the design search
+(model/small_signal.py --design) on the model bench's three corner folders with the pump's 52.5 uA at tt:
+8 MHz bandwidth at N = 16, the third pole (R3 with C3 and the varactor's 0.3 to 0.8 pF on vctrl) at
+170 to 330 MHz; the reasons in loop_filter.md and docs/failures/loop-filter-r3-cvar.md. hold: transmission gates N3/N4 (vctrl) and N5/N6 (in), 8 fins, l=20n,
 to vmid; holdb from the inverter N1/N2. R4 (100M) bleeds vctrl to vmid: the DC path of in, vctrl and n1
 while the pump and the hold switches are off. Their leakage alone (pA at -40 C) left ngspice's operating
 point undefined, and the idle pump's leakage falls as its output rises (a negative conductance of up to
