@@ -34,6 +34,8 @@ help:
 	@echo "make logic      the logic's bench (cases around the loop model, reset test), as signoff runs it"
 	@echo "make flow       the routed logic: the stock OpenROAD asap7 flow, its six rows, docs/plots/logic_layout.png"
 	@echo "make results    the README's results table, from the last signoff run (build/signoff/avrin)"
+	@echo "make datasheet RUN1=\"CI run of X\"   renew docs/datasheet.md's table (and the three-corner tuning plot) from build/signoff/avrin"
+	@echo "make wire2x RUN1=\"CI run of X\"      signoff run with every wire load doubled (-D wire_scale=2, about 90 min), then the datasheet's 2x column"
 
 netlists: $(NETLISTS)
 

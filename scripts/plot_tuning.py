@@ -40,6 +40,22 @@ def read_bands(path):
     return vnom, {b: sorted(points) for b, points in bands.items()}
 
 
+def draw_bands(ax, bands, curves, markersize):
+    """Each band's held points (and its ramp curve where CURVES has it), coloured by band, and the
+    specification's range 2.5 to 4.5 GHz as dashed lines."""
+    cmap = plt.get_cmap("viridis")
+    for b, points in sorted(bands.items()):
+        v, f = zip(*points)
+        if curves is None:
+            ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=markersize, linewidth=1, color=cmap(b / 15), label=str(b))
+        else:
+            cv, cf = zip(*curves[b])
+            ax.plot(cv, [x / 1e9 for x in cf], linewidth=1, color=cmap(b / 15), label=str(b))
+            ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=markersize, linestyle="none", color=cmap(b / 15))
+    for f_edge in (2.5, 4.5):
+        ax.axhline(f_edge, color="grey", linestyle="--", linewidth=0.7)
+
+
 def main():
     if len(sys.argv) < 2:
         sys.exit(__doc__)
@@ -49,17 +65,7 @@ def main():
     ramp_file = os.path.join(os.path.dirname(os.path.abspath(src)), "vco_ramp.csv")
     curves = read_bands(ramp_file)[1] if os.path.exists(ramp_file) else None
     fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=100)
-    cmap = plt.get_cmap("viridis")
-    for b, points in sorted(bands.items()):
-        v, f = zip(*points)
-        if curves is None:
-            ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=2.5, linewidth=1, color=cmap(b / 15), label=str(b))
-        else:
-            cv, cf = zip(*curves[b])
-            ax.plot(cv, [x / 1e9 for x in cf], linewidth=1, color=cmap(b / 15), label=str(b))
-            ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=2.5, linestyle="none", color=cmap(b / 15))
-    for f_edge in (2.5, 4.5):
-        ax.axhline(f_edge, color="grey", linestyle="--", linewidth=0.7)
+    draw_bands(ax, bands, curves, 2.5)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
     ax.set_title(f"Oscillator bands 0-15, vdd {vnom:g} V (transistors)", fontsize=9)

@@ -18,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from plot_tuning import read_bands  # noqa: E402
+from plot_tuning import draw_bands, read_bands  # noqa: E402
 from datasheet_table import DatasheetError, run_label  # noqa: E402
 
 CORNERS = (("tt", "typical, 25 C"), ("ss_hot", "slow, 125 C"), ("ff_cold", "fast, -40 C"))
@@ -42,19 +42,8 @@ def main(argv):
         curves = read_bands(ramp)[1] if os.path.exists(ramp) else None
         data.append((corner, words, vnom, bands, curves))
     fig, axes = plt.subplots(1, 3, figsize=(10.5, 3.6), dpi=100, sharey=True)
-    cmap = plt.get_cmap("viridis")
     for ax, (corner, words, vnom, bands, curves) in zip(axes, data):
-        for b, points in sorted(bands.items()):
-            v, f = zip(*points)
-            if curves is None:
-                ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=2, linewidth=1, color=cmap(b / 15),
-                        label=str(b))
-            else:
-                cv, cf = zip(*curves[b])
-                ax.plot(cv, [x / 1e9 for x in cf], linewidth=1, color=cmap(b / 15), label=str(b))
-                ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=2, linestyle="none", color=cmap(b / 15))
-        for f_edge in (2.5, 4.5):
-            ax.axhline(f_edge, color="grey", linestyle="--", linewidth=0.7)
+        draw_bands(ax, bands, curves, 2)
         ax.set_title(f"{corner} ({words}, vdd {vnom:g} V)", fontsize=8)
         ax.set_xlabel("vctrl (V)")
         ax.grid(True, linewidth=0.3)
