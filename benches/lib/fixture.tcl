@@ -93,12 +93,18 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng:
 # below vdd) and prints f_hz, the frequency at the divider's out_buffer over the 8 cycles from the 3rd
 # rising edge after T_RING (within the run's RUN_AFTER beyond it down to 11 cycles in 8 ns, 1.4 GHz,
 # below every band that the band search visits at any corner; 0.1 ps of crossing error is 5e-5 at
-# 4 GHz). Largest step 5 ps, as the loop bench's.
+# 4 GHz). Largest step: the loop bench's TMAX where it is set, so that the preset is found on the main
+# run's own step (trap's frequency error moves with the step: the fixture's runs at tt read 0.06 to
+# 0.23 % lower at 7 ps than at 5 ps, transistors, docs/failures/ci-time.md), else TMAX_DEFAULT.
 # T_RING: after the ring's start the bias comes back over several ns (the oscillator bench's T_SETTLE,
 # benches/lib/vco_ramp.tcl, 5.5 ns); counted from 1 ns, the fixture read 0.10 % (tt) and 0.21 % (ss_hot)
 # high, and the loop then locked 1.5 and 4 mV above its preset, a start that the slow zero took hundreds
 # of ns to work off (docs/failures/loop-fixture-unsettled.md).
-namespace eval ::avrin::fixture { variable T_RING 7e-9; variable RUN_AFTER 8e-9 }
+namespace eval ::avrin::fixture { variable T_RING 7e-9; variable RUN_AFTER 8e-9; variable TMAX_DEFAULT 5e-12 }
+proc ::avrin::fixture::tmax {} {
+    variable TMAX_DEFAULT
+    return [expr {[info exists ::TMAX] ? $::TMAX : $TMAX_DEFAULT}]
+}
 proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
     variable T_RING
     variable RUN_AFTER
@@ -106,7 +112,11 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
     set lines [list "* Avrin oscillator fixture at [dict get $corner corner], band $band, vctrl $vctrl" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
         {*}[model_includes] \
-        ".options method=trap rshunt=$rshunt" "vsup vdd 0 {vdd}" "vtie vdd_b 0 {vdd}" \
+        ".options method=trap rshunt=$rshunt" \
+        "* the run ends once its measures are done (the 11th rising edge after T_RING, 9.4 to 11.3 ns in" \
+        "* every run of the CI run of be10c37): the same transient up to there, a third less of it" \
+        ".options autostop" \
+        "vsup vdd 0 {vdd}" "vtie vdd_b 0 {vdd}" \
         "* vctrl held to vdd, as the loop filter's capacitors hold it" \
         "vctl vdd vctrl {vdd-$vctrl}" \
         [tie en 1 vdd_b] "xbias en vbn vbp vmid vdd 0 [block bias_cgm]"]
@@ -119,7 +129,7 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
         "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" "cw8 fb 0 {cwire}" "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" \
         ".ic v(outp)={vdd} v(outn)={vdd-0.3}" \
-        ".tran 1p [expr {$T_RING + $RUN_AFTER}] 0 5p" \
+        ".tran 1p [expr {$T_RING + $RUN_AFTER}] 0 [tmax]" \
         ".meas tran t_a when v(divclk)={vdd/2} rise=3 from=$T_RING" \
         ".meas tran t_b when v(divclk)={vdd/2} rise=11 from=$T_RING" \
         ".meas tran f_hz param='8/(t_b-t_a)'"
