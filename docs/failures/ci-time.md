@@ -33,3 +33,110 @@ this machine shared with other runs): the crossed pump's run at tt slipped 36 ns
 ended at 54 ns of simulated time (140 ns before), its bench 881 s of wall time in all; main runs
 under the 8-cycle rule 223 ns (tt), 229 ns (ss_hot), 204 to 208 ns (ff_cold), and under the 16-cycle
 rule, from the records of the 32-cycle runs, 255, 277 and 240 ns (320, 349 and 308 ns before).
+
+## Where the CPU went in the CI run of be10c37
+
+`.ci/run` on a clean clone of be10c37 (this machine, 8 cores, 2026-12-20): 5494 s of wall time, 23735
+CPU-s. Each bench's share, from its run folders (build/signoff/avrin/spec/BENCH/CORNER and
+build/signoff/avrin/faults/FAULT/run/spec/...): the benches' own CPU prints (vco and model `cpu_s`,
+the loop's `cpu_s_per_ns` x `sim_ns` for the main run and `model_cpu_s`, the model bench's note of its
+block runs' CPU seconds); the fixture's batch runs from ngspice's own "Total analysis time" in their
+logs; the rest (the loop's short run, the cold starts, the noise runs, the oscillator bench's split
+between its run kinds) from the run files' times (deck written to log closed), which on the loaded
+machine read up to 1.5 times the CPU (the oscillator bench's runs sum to 2568 s against its cpu_s
+of 1636 at tt), so those are upper bounds, and the oscillator bench's split is given as shares.
+The rows sum to about 24500 CPU-s against CI's printed 23735 for that reason.
+
+| bench | corner | run kind (runs) | CPU-s |
+|---|---|---|---|
+| loop | tt | main run, whole PLL, 424 ns at 6.75 CPU-s/ns (1) | 2862 |
+| loop | tt | oscillator fixture: band search 4, preset 3 (7 runs of 15 ns) | 682 |
+| loop | tt | short run of the whole PLL, 12 ns (1); vmid, reference path (2) | 130 + 7 |
+| loop | tt | the model beside it: block runs (7) and the model's runs (2) | 81 |
+| loop | ss_hot | main run 433 ns at 6.61 / fixture (7) / short / vmid, refpath / model | 2860 / 799 / 122 / 6 / 98 |
+| loop | ff_cold | main run 412 ns at 7.63 / fixture (7) / short / vmid, refpath / model | 3144 / 791 / 138 / 5 / 83 |
+| vco | tt | 16 bands: hold and ramp runs (16) 69 %, supply runs at vdd -1 % and +1 % (32) 31 % | 1636 |
+| vco | ss_hot | the same runs, 71 % / 29 % | 1791 |
+| vco | ff_cold | the same runs, 70 % / 30 % | 2004 |
+| model | tt | block runs 685 (oscillator curves in 12 bands and 3 probes 517, pfd wide 63, supply steps 46, divider 37, pfd 21, pump, vmid, filter 2); cold starts, 5 side by side, 237; noise runs (21, tt only) 355; Python and the rest 56 | 1333 |
+| model | ss_hot | block runs 672 (curves 487, steps 88, wide 50, divider 30, pfd 16); cold starts 203; the rest 95 | 970 |
+| model | ff_cold | block runs 881 (curves 726, steps 52, wide 53, divider 30, pfd 18); cold starts 213; the rest 84 | 1178 |
+| flow | - | the ORFS flow and the two timing runs | 660 |
+| logic | - | the logic's bench | 10 |
+| fault pump_up_dn_crossed | tt | the loop bench again: main run 103 ns to the slip (582), fixture (499), short (93), model (85) | 1266 |
+| fault pump_diode_halved | tt | the model bench again | 1236 |
+| faults flow, logic | - | the flow (644) and the logic bench (10) again | 654 |
+
+By kind over the whole run: the loop benches' main runs 8866 (37 %), the oscillator bench 5431 (23 %),
+the model benches 3481 (15 %), the fixture runs 2771 with the fault's (11 %), the faults' reruns in
+all 3156, the flow 660. The main run and the fixture are the transistor PLL and the transistor ring at
+a 5 ps largest step: their time points are set by that step (203 a ns: 5480 in 27 ns, the step
+control never takes a longer one), and 86 % of their CPU is the devices' evaluation (ngspice's
+"Matrix load time", 222 of 257 s in the first 27 ns of the main run at tt), 9 % the matrix's
+factoring and solution (below).
+
+## The simulator's speed: solver, largest step, the fixture's runs
+
+Runs on decks copied from the CI run of be10c37 (loop/tt/pll_main.sp with its .tran shortened and a
+`rusage all`, loop/tt/osc_*.sp, vco/tt/vco_b08.sp; ngspice 45 batch, one thread, transistors, tt),
+this machine shared with other runs (CPU-s from ngspice's own timers, so a few tens of percent of
+spread between runs of the same deck; the counts of time points and iterations are exact).
+
+**Matrix solver.** KLU (`.options klu`) against the default Sparse on the whole PLL, the main deck's
+first 27 ns: the same 5480 time points and 21658 transient iterations, every ref and fb edge at the
+PFD's inputs within 0.002 ps and the pump's up and dn pulses within 0.003 ps, vctrl the same to 1 uV;
+217 against 252 CPU-s (factoring and solution 9 against 22 s; the devices' evaluation, about 190 s,
+is the same). The oscillator bench's band 8 deck: 48 against 52 CPU-s. Not taken: under KLU the
+operating point prints "singular matrix" warnings (six nodes in the main deck, the divider's and the
+buffer's in the fixture's and the oscillator bench's decks), which every bench counts as a failed
+run; the fixture's run of band 8 at vmid then failed at a 1 GOhm and a 10 GOhm shunt and ran only at
+100 MOhm (3.11999 GHz against Sparse's 3.11994 at 1 GOhm). A gain of 7 to 14 % does not pay for an
+operating point that the benches' own failure check refuses.
+
+**Largest step (TMAX).** The loop bench and its fixture at 5, 7 and 10 ps:
+- 10 ps stops: the main deck with the CI run's preset at "Timestep too small ... trouble with node
+  hold" at 8.2 ns, the fixture's first run at "... node en" at 10.9 ns: the 1 kOhm pins into
+  femtofarads that docs/failures/vco-bench-step.md met in the oscillator bench at 10 to 12 ps.
+- 7 ps runs, but gains less than its step: the main deck over 95 ns took 13834 time points (146 a
+  ns against 203 at 5 ps, -28 %) at 4.6 iterations a point (3.95 at 5 ps), 673 iterations a ns
+  against 802 (-16 %); trap's frequency error grows: the fixture's seven runs at tt read 0.06 to
+  0.23 % lower than at 5 ps (band 8 at vmid -0.062 %, band 11 at 0.447 V -0.232 %, band 12 -0.165 %),
+  so the preset moves (vpre 0.38648 V against 0.38370, the band search the same: band 11, counts
+  8 49 12 68 10 57 11 62).
+- With the 5 ps preset the 7 ps main run's ring runs 0.1 % slow: the first phase error read
+  308.8 ps against 295.4 and the gap grew to 52 ps by 50 ns, so the two steps can only be compared
+  each with its own preset (the loop bench whole at 7 ps, below).
+
+**Other options.** reltol 2e-3 (the default 1e-3) on the main deck's first 27 ns: 21197 transient
+iterations against 21658 (-2 %), the same 5480 time points, edges within 0.02 ps: the four iterations
+a point come from the edges' switching, not from the tolerance, so nothing is gained by loosening
+it. The time points are all at the largest step (5480 in 27 ns = 5 ps each), so trtol and chgtol,
+which act through the truncation error's step control, have nothing to shorten. None was changed.
+
+**The fixture's runs end at their measures** (benches/lib/fixture.tcl, `.options autostop`). A run
+holds the ring 7 ns (T_RING) and measures 8 periods from the 3rd rising edge after it; it ran 15 ns
+so that 11 edges fit at 1.4 GHz, but in every fixture run of the CI run of be10c37 the 11th edge fell
+at 9.4 to 11.3 ns. With autostop ngspice ends the transient once every measure is done; up to there
+it is the same run. The loop bench's band search and preset alone (their procedures from
+benches/lib/fixture.tcl, on the CI run's header and cells), before and after:
+
+| corner | band, counts (code count) | vpre (V) | preset_check_ppm | runs end at | fixture CPU-s (CI run / now) |
+|---|---|---|---|---|---|
+| tt | 11; 8 49 12 68 10 57 11 62 (the same) | 0.3837013454244633 (the same) | 432.5 (the same) | 9.53 to 10.22 ns (mean 9.81) | 682 / 359 |
+| ss_hot | 13; 8 39 12 55 14 67 13 60 (the same) | 0.40878366096270885 (the same) | -20.0 (the same) | 9.44 to 11.29 ns (mean 9.95) | 799 / 432 |
+| ff_cold | 8; 8 64 4 50 6 56 7 59 (the same) | 0.37421993103280765 (the same) | 407.5 (the same) | 9.49 to 10.43 ns (mean 9.85) | 790 / 401 |
+
+Every run's f_hz is the CI run's to the six digits printed. The simulated time falls from 105 to
+about 69 ns a loop bench (-34 %); the CPU fell by more, 47, 46 and 49 %, which is within the spread of
+CPU-s between runs on this loaded machine. Over CI (three loop benches and the crossed pump's) this is
+about 900 to 1200 CPU-s less, and as much again in each bench that runs the fixture.
+
+**The oscillator and model benches.** No cut was made, and none of their figures moved. Of the
+oscillator bench's 548 simulated ns at tt, 264 are the 5.5 ns settles at the start of its 48 runs
+(T_SETTLE, benches/lib/vco_ramp.tcl, whose evidence is there); the supply runs must start from their
+own operating points (docs/failures/vco-push-bias-filter.md); a longer step stopped at 6 to 12 ps
+(docs/failures/vco-bench-step.md; 10 ps stopped here too, in the fixture); the ramps are the tuning
+curves that the plots and the logic's oscillator tables are made from; reading the records costs
+0.24 CPU-s a band. The model bench's largest parts are its own oscillator curves (the same kind of
+run, which the benches may not share), its cold starts, which already stop at lock, and at tt the
+ring's ISF run (36 ns at 200 steps a cycle, the jitter rule).

@@ -26,3 +26,13 @@ Fix: a largest step of 5 ps (50 steps a 4 GHz cycle, the frequency rule of this 
 notes): trap's frequency error there (about -0.15 %, benches/vco.tcl) is a constant that the loop
 takes out with vctrl, and the edges' crossing times are interpolated within steps that the step
 control shortens at each edge. The oscillator fixture uses the same step.
+
+Later (decks of the CI run of be10c37 at tt, ngspice 45 batch, transistors; docs/failures/ci-time.md
+has the runs): the step is still what sets the main run's cost, and 5 ps stays. At 10 ps the main
+deck stopped ("Timestep too small ... trouble with node hold", 8.2 ns) and so did the fixture ("...
+node en", 10.9 ns). At 7 ps it ran with 28 % fewer time points but 16 % more iterations a point
+(4.6 against 3.95), 16 % fewer iterations in all, while trap's frequency error grew by 0.06 to 0.23 %
+of f (which moves the preset 2.8 mV). The matrix solver is not the cost: 86 % of the CPU is the
+devices' evaluation (ngspice's load time, 222 of 257 s over the first 27 ns), and KLU, with the same
+time points and edges to 0.002 ps, saved 14 % but left "singular matrix" warnings at the operating
+point, which the benches count as a failed run.
