@@ -1,0 +1,37 @@
+# Under mismatch the bias's current collapses at two of five seeds, and the ring does not start
+
+## Seen
+The mismatch bench (`signoff sim signoff/avrin.toml loop_mc --corner tt`, transistors, tree of commit
+54deced with benches/loop_mc.tcl, 2026-12-20; every transistor instance offset by its own draw of a
+15 mV sigma Gaussian): at seeds 1 and 4 the pre-run's divided clock gave no edge in its 12 ns (clk_out
+stuck high: the ring did not oscillate), so those seeds failed and the bench with them. Seeds 2, 3
+and 5 started and ran on.
+
+The PLL deck's operating point (the pre-run's deck, `op`):
+
+| | nominal | seed 1 | seed 4 |
+|---|---|---|---|
+| vbn (V) | 0.447 | 0.349 | 0.323 |
+| vbp (V) | 0.176 | 0.346 | 0.422 |
+| vmid (V) | 0.347 | 0.429 | 0.466 |
+| PLL supply current (mA) | 2.71 | 0.92 | 0.66 |
+
+bias_cgm alone with the same offsets, en rising at 2 ns from an operating point with en low (so its
+start-up runs), read at 400 ns: supply current 154 uA nominal, 50 uA at seed 1, 37 uA at seed 4; vbn
+0.447, 0.298 and 0.292 V. So the low state is where the core settles from a proper start, not an
+operating point that the solver fell into.
+
+## Cause
+The constant-gm core (N1, a 4-fin diode, against N2, 16 fins over R1 = 10 kOhm) sets I R to the
+difference of their gate-source voltages, about 50 mV at tt. A threshold difference between the two
+of that size takes most of it away, and every tail of the ring and the pump mirrors the core:
+- seed 1: N1 -34.8 mV, N2 +31.3 mV (66 mV against the core), its pmos mirror N3 -30.3, N4 +17.3 mV;
+- seed 4: N1 -38.7 mV, N2 -8.3 mV (30 mV against it), N3 -11.7, N4 -21.3 mV
+(offsets from the seeds' mismatch_table.txt: dvth, positive for a higher |Vth|). The difference of
+the core's pair alone has a sigma of 21 mV (two instances of 15 mV); two of the five seeds fell so.
+
+## Fix
+Not made here: it is bias_cgm's design. The core needs an I R well above the pair's threshold spread
+(several times 21 mV), and its pair and mirror built from unit instances in parallel (n instances
+average to 15/sqrt(n) mV each). Until then static_phase_error_mismatch stays pending without a figure.
+The bench is right to fail: a seed whose ring does not start has no static phase.
