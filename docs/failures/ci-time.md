@@ -105,7 +105,21 @@ operating point that the benches' own failure check refuses.
   8 49 12 68 10 57 11 62).
 - With the 5 ps preset the 7 ps main run's ring runs 0.1 % slow: the first phase error read
   308.8 ps against 295.4 and the gap grew to 52 ps by 50 ns, so the two steps can only be compared
-  each with its own preset (the loop bench whole at 7 ps, below).
+  each with its own preset: the loop bench whole at 7 ps (its fixture and main run on that step;
+  benches/loop.tcl run with TMAX replaced, outside the sign-off, on the CI run's header and cells;
+  the model beside it did not run there, as the sign-off's variables were not all set), against the
+  CI run at 5 ps:
+
+| tt | settle_ns | sim_ns | wander_ps | static_phase_ps | fout_ppm | spur_dbc | power_mw | duty_error_pct | main run CPU-s/ns |
+|---|---|---|---|---|---|---|---|---|---|
+| 5 ps (CI run of be10c37) | 160.0 | 424.0 | 3.94 | 5.58 | 34.0 | -89.5 | 1.8747 | 0.021 | 6.75 |
+| 7 ps | 180.0 | 444.0 | 2.80 | 6.15 | 12.0 | -84.9 | 1.8751 | 0.026 | 5.69 |
+
+  The phase errors of the two runs, cycle by cycle, lay within 6.4 ps of each other (of the 300 ps
+  step) and within 1.6 ps over the last 16 cycles compared. The main run took 2528 CPU-s against
+  2862 (-12 %): it settled one step of 16 ns later, which ate part of the 16 %. For that the figures
+  move by 1 to 5 ps, 22 ppm and 4.6 dB and the tuning error doubles: 5 ps stays, in the loop bench
+  and its fixture alike.
 
 **Other options.** reltol 2e-3 (the default 1e-3) on the main deck's first 27 ns: 21197 transient
 iterations against 21658 (-2 %), the same 5480 time points, edges within 0.02 ps: the four iterations

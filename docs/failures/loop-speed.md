@@ -32,7 +32,8 @@ has the runs): the step is still what sets the main run's cost, and 5 ps stays. 
 deck stopped ("Timestep too small ... trouble with node hold", 8.2 ns) and so did the fixture ("...
 node en", 10.9 ns). At 7 ps it ran with 28 % fewer time points but 16 % more iterations a point
 (4.6 against 3.95), 16 % fewer iterations in all, while trap's frequency error grew by 0.06 to 0.23 %
-of f (which moves the preset 2.8 mV). The matrix solver is not the cost: 86 % of the CPU is the
+of f (which moves the preset 2.8 mV); the loop bench whole at 7 ps settled 20 ns later, its main run
+12 % cheaper, its figures 1 to 5 ps, 22 ppm and 4.6 dB from the 5 ps run's. The matrix solver is not the cost: 86 % of the CPU is the
 devices' evaluation (ngspice's load time, 222 of 257 s over the first 27 ns), and KLU, with the same
 time points and edges to 0.002 ps, saved 14 % but left "singular matrix" warnings at the operating
 point, which the benches count as a failed run.
