@@ -154,3 +154,9 @@ curves that the plots and the logic's oscillator tables are made from; reading t
 0.24 CPU-s a band. The model bench's largest parts are its own oscillator curves (the same kind of
 run, which the benches may not share), its cold starts, which already stop at lock, and at tt the
 ring's ISF run (36 ns at 200 steps a cycle, the jitter rule).
+
+**The loop bench's short run** (12 ns, for the divided clock's first edges; not changed here): the
+CI run's deck at tt with `.options autostop` and a measure of the first rising fb edge after 3.3 ns
+(HOLD_MIN + PHASE_STEP + HOLD_LEAD, the earliest edge the bench may take) ended at 7.35 ns, that edge
+at 7.34649 ns as the CI run's first_fb_ns, in 101.5 CPU-s against about 130: some 30 CPU-s a loop
+bench.
