@@ -24,3 +24,48 @@ vdd - 0.15 V at every corner (benches/unit/cp_dc.sp and cp_pulse.sp, transistors
 
 Left: Icp itself still falls to 73-90 % of its mid-rail value at vdd - 0.15 V (the source's own
 headroom), which changes the loop gain, not the balance.
+
+## Under threshold mismatch: up and dn currents set by single wide devices
+
+Seen: the specification's mismatch (a threshold offset of 15 mV sigma on each transistor instance)
+gave the pump an up/dn balance spread of 74 % of Icp at tt: each transistor's delvtrand set to 15 mV
+alone, (Iup - Idn)/Icp at mid rail (DC operating points, one per device), N2 43 %, NR1 35 %, N1 35 %,
+NR2 33 %, every amplifier device 0.5 % or less. The operating point at tt gave gm/Id 21.5 /V for N1
+and NR1 and 25.8 /V for N2 and NR2, single instances: 15 mV x sqrt(2 x 21.5^2 + 2 x 25.8^2) = 71 %.
+Both currents are on together for the PFD's reset pulse, 45 ps at tt, so one sigma was about 33 ps
+of static phase error against the limit's 40 ps for the worst of five seeds. benches/unit/cp_mc.tcl
+(PFD and pump driven by the same ref and fb edge, every instance of both its own offset from
+benches/lib/mismatch.tcl, vbn and vbp held at the nominal bias's levels, out at mid rail, tt, seeds
+1..20, on the tree before the fix): static phase sigma 46.1 ps, mean -9.4 ps, worst 117.1 ps (seed 14);
+5 of the 20 seeds beyond 40 ps; Icp 26.8 to 112.6 uA over the seeds (N17 and N18 single too).
+
+Cause: the balance rests on two mirror pairs, N1/NR1 on gp and NR2/N2 on gc (the replica loop makes
+the sink copy the replica, not the source), each side one wide instance near weak inversion, where a
+threshold offset moves the current most: the current goes as exp(gm/Id x dVth), so 55 mV between
+N2 and NR2 (2.6 sigma of a pair) gives the sink exp(25.8 x 0.055) = 4.1 times the replica's current.
+
+Fix: every device of the two pairs and the diode as an array of unit instances (each a device line of
+its own), longer and at a higher current density: source N1 10 units and diode N18 4 units of
+pmos_lvt l=80n 3 fins (gm/Id 12.4 /V), replica NR1 5 units; sink N2 12 units and replica NR2 6 units of
+nmos_lvt l=80n 2 fins (gm/Id 15.2 /V). Estimate: 15 mV x sqrt(12.4^2 (1/10 + 1/5) + 15.2^2 (1/12 + 1/6))
+= 15 %; the one-device-at-a-time DC sensitivities give 16.0 % (7 ps a sigma at 45 ps). The ratio
+10/4 with the diode at a larger |Vds| keeps Icp at tt at 52.1 uA (52.5 before). The units cost 32
+instances (the pump 40 -> 72 transistors); the PFD is unchanged (its reset pulse was not shortened).
+cp_mc after, the same run: sigma 8.97 ps, mean -2.57 ps, worst 23.2 ps (seed 20), none beyond 40 ps
+and one beyond 20 ps; seed 0 (no offsets) -2.79 ps (-3.47 before); Icp 37.7 to 62.6 uA. The rest of
+the pump beyond its mirrors is small (one device at +15 mV in the same deck, seed 0: each device of
+the dmy buffer 0.3-0.4 ps, the switches N3 0.54 and N5 0.24 ps); the rest of the 9 ps above the
+mirrors' 7 ps (about 5 ps in quadrature) was not split between the PFD and the spread of a sample
+sigma of 20 seeds (about 16 % at one standard error). The PFD's devices were not run one at a time.
+The balance over the control range holds as before or better: cp_dc's worst 0.25 / 1.58 / 0.23 % at
+tt / ss_hot / ff_cold (0.61 / 1.74 / 0.36 % before); cp_pulse's static phase error within 3.4 ps at
+every corner and level (5.1 ps before); figures in cells/charge_pump.md. The DC sensitivity decks
+(one operating point per device) are not kept.
+
+Left: with the bias's own offsets in the deck (bias_cgm's constant-gm core, its own note), Icp spreads
+over the seeds (cp_mc with bias_cgm in the deck, every one of its 225 transistors given an
+offset, the same seeds, after the fix: Icp 4.5 to 93.2 uA, static phase sigma 20.3 ps, worst 67.9 ps
+at seed 11, where Icp is 4.5 uA; not run on the tree before the fix), and at a small Icp the pump's fixed charge a cycle (-0.145 fC at seed 0: the
+PFD's up/dn skew and the switches' charge) is many ps: that part of loop_mc's figure is the bias's.
+The units' lower gm/Id costs the source headroom near vdd: the up current at vdd - 0.15 V is 84 / 74 /
+90 % of mid rail at tt / ss_hot / ff_cold (91 / 84 / 92 % before); Icp at ss_hot is 52.6 uA (57.2).
