@@ -118,12 +118,12 @@ C {devices/lab_pin.sym} 1200 1180 0 0 {name=l98 lab=vss}
 C {devices/capa.sym} 1500 1150 0 0 {name=CW9 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1500 1120 0 0 {name=l99 lab=a2}
 C {devices/lab_pin.sym} 1500 1180 0 0 {name=l100 lab=vss}
-C {pfet.sym} 300 1400 0 0 {name=NR3 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 300 1400 0 0 {name=NR3 model=pmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l206 lab=rep}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l207 lab=pr}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l208 lab=vdd}
-C {nfet.sym} 600 1400 0 0 {name=NR5 model=nmos_lvt l=20n nfin=5}
+C {nfet.sym} 600 1400 0 0 {name=NR5 model=nmos_lvt l=20n nfin=10}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 620 1370 0 1 {name=l210 lab=rep}
 C {devices/lab_pin.sym} 620 1430 0 1 {name=l211 lab=nr}
@@ -349,106 +349,162 @@ C {devices/lab_pin.sym} 1180 3900 0 0 {name=la19 lab=gp}
 C {devices/lab_pin.sym} 1220 3930 0 1 {name=lb19 lab=pr}
 C {devices/lab_pin.sym} 1220 3870 0 1 {name=lc19 lab=vdd}
 C {devices/lab_pin.sym} 1220 3900 0 1 {name=ld19 lab=vdd}
+C {pfet.sym} 1500 3900 0 0 {name=NR1_6 model=pmos_lvt l=80n nfin=3}
+C {devices/lab_pin.sym} 1480 3900 0 0 {name=la20 lab=gp}
+C {devices/lab_pin.sym} 1520 3930 0 1 {name=lb20 lab=pr}
+C {devices/lab_pin.sym} 1520 3870 0 1 {name=lc20 lab=vdd}
+C {devices/lab_pin.sym} 1520 3900 0 1 {name=ld20 lab=vdd}
+C {pfet.sym} 1800 3900 0 0 {name=NR1_7 model=pmos_lvt l=80n nfin=3}
+C {devices/lab_pin.sym} 1780 3900 0 0 {name=la21 lab=gp}
+C {devices/lab_pin.sym} 1820 3930 0 1 {name=lb21 lab=pr}
+C {devices/lab_pin.sym} 1820 3870 0 1 {name=lc21 lab=vdd}
+C {devices/lab_pin.sym} 1820 3900 0 1 {name=ld21 lab=vdd}
+C {pfet.sym} 2100 3900 0 0 {name=NR1_8 model=pmos_lvt l=80n nfin=3}
+C {devices/lab_pin.sym} 2080 3900 0 0 {name=la22 lab=gp}
+C {devices/lab_pin.sym} 2120 3930 0 1 {name=lb22 lab=pr}
+C {devices/lab_pin.sym} 2120 3870 0 1 {name=lc22 lab=vdd}
+C {devices/lab_pin.sym} 2120 3900 0 1 {name=ld22 lab=vdd}
+C {pfet.sym} 0 4150 0 0 {name=NR1_9 model=pmos_lvt l=80n nfin=3}
+C {devices/lab_pin.sym} -20 4150 0 0 {name=la23 lab=gp}
+C {devices/lab_pin.sym} 20 4180 0 1 {name=lb23 lab=pr}
+C {devices/lab_pin.sym} 20 4120 0 1 {name=lc23 lab=vdd}
+C {devices/lab_pin.sym} 20 4150 0 1 {name=ld23 lab=vdd}
+C {pfet.sym} 300 4150 0 0 {name=NR1_10 model=pmos_lvt l=80n nfin=3}
+C {devices/lab_pin.sym} 280 4150 0 0 {name=la24 lab=gp}
+C {devices/lab_pin.sym} 320 4180 0 1 {name=lb24 lab=pr}
+C {devices/lab_pin.sym} 320 4120 0 1 {name=lc24 lab=vdd}
+C {devices/lab_pin.sym} 320 4150 0 1 {name=ld24 lab=vdd}
 C {nfet.sym} 0 4400 0 0 {name=N2_1 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} -20 4400 0 0 {name=la20 lab=gc}
-C {devices/lab_pin.sym} 20 4370 0 1 {name=lb20 lab=ns}
-C {devices/lab_pin.sym} 20 4430 0 1 {name=lc20 lab=vss}
-C {devices/lab_pin.sym} 20 4400 0 1 {name=ld20 lab=vss}
+C {devices/lab_pin.sym} -20 4400 0 0 {name=la25 lab=gc}
+C {devices/lab_pin.sym} 20 4370 0 1 {name=lb25 lab=ns}
+C {devices/lab_pin.sym} 20 4430 0 1 {name=lc25 lab=vss}
+C {devices/lab_pin.sym} 20 4400 0 1 {name=ld25 lab=vss}
 C {nfet.sym} 300 4400 0 0 {name=N2_2 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 280 4400 0 0 {name=la21 lab=gc}
-C {devices/lab_pin.sym} 320 4370 0 1 {name=lb21 lab=ns}
-C {devices/lab_pin.sym} 320 4430 0 1 {name=lc21 lab=vss}
-C {devices/lab_pin.sym} 320 4400 0 1 {name=ld21 lab=vss}
+C {devices/lab_pin.sym} 280 4400 0 0 {name=la26 lab=gc}
+C {devices/lab_pin.sym} 320 4370 0 1 {name=lb26 lab=ns}
+C {devices/lab_pin.sym} 320 4430 0 1 {name=lc26 lab=vss}
+C {devices/lab_pin.sym} 320 4400 0 1 {name=ld26 lab=vss}
 C {nfet.sym} 600 4400 0 0 {name=N2_3 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 580 4400 0 0 {name=la22 lab=gc}
-C {devices/lab_pin.sym} 620 4370 0 1 {name=lb22 lab=ns}
-C {devices/lab_pin.sym} 620 4430 0 1 {name=lc22 lab=vss}
-C {devices/lab_pin.sym} 620 4400 0 1 {name=ld22 lab=vss}
+C {devices/lab_pin.sym} 580 4400 0 0 {name=la27 lab=gc}
+C {devices/lab_pin.sym} 620 4370 0 1 {name=lb27 lab=ns}
+C {devices/lab_pin.sym} 620 4430 0 1 {name=lc27 lab=vss}
+C {devices/lab_pin.sym} 620 4400 0 1 {name=ld27 lab=vss}
 C {nfet.sym} 900 4400 0 0 {name=N2_4 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 880 4400 0 0 {name=la23 lab=gc}
-C {devices/lab_pin.sym} 920 4370 0 1 {name=lb23 lab=ns}
-C {devices/lab_pin.sym} 920 4430 0 1 {name=lc23 lab=vss}
-C {devices/lab_pin.sym} 920 4400 0 1 {name=ld23 lab=vss}
+C {devices/lab_pin.sym} 880 4400 0 0 {name=la28 lab=gc}
+C {devices/lab_pin.sym} 920 4370 0 1 {name=lb28 lab=ns}
+C {devices/lab_pin.sym} 920 4430 0 1 {name=lc28 lab=vss}
+C {devices/lab_pin.sym} 920 4400 0 1 {name=ld28 lab=vss}
 C {nfet.sym} 1200 4400 0 0 {name=N2_5 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 1180 4400 0 0 {name=la24 lab=gc}
-C {devices/lab_pin.sym} 1220 4370 0 1 {name=lb24 lab=ns}
-C {devices/lab_pin.sym} 1220 4430 0 1 {name=lc24 lab=vss}
-C {devices/lab_pin.sym} 1220 4400 0 1 {name=ld24 lab=vss}
+C {devices/lab_pin.sym} 1180 4400 0 0 {name=la29 lab=gc}
+C {devices/lab_pin.sym} 1220 4370 0 1 {name=lb29 lab=ns}
+C {devices/lab_pin.sym} 1220 4430 0 1 {name=lc29 lab=vss}
+C {devices/lab_pin.sym} 1220 4400 0 1 {name=ld29 lab=vss}
 C {nfet.sym} 1500 4400 0 0 {name=N2_6 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 1480 4400 0 0 {name=la25 lab=gc}
-C {devices/lab_pin.sym} 1520 4370 0 1 {name=lb25 lab=ns}
-C {devices/lab_pin.sym} 1520 4430 0 1 {name=lc25 lab=vss}
-C {devices/lab_pin.sym} 1520 4400 0 1 {name=ld25 lab=vss}
+C {devices/lab_pin.sym} 1480 4400 0 0 {name=la30 lab=gc}
+C {devices/lab_pin.sym} 1520 4370 0 1 {name=lb30 lab=ns}
+C {devices/lab_pin.sym} 1520 4430 0 1 {name=lc30 lab=vss}
+C {devices/lab_pin.sym} 1520 4400 0 1 {name=ld30 lab=vss}
 C {nfet.sym} 1800 4400 0 0 {name=N2_7 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 1780 4400 0 0 {name=la26 lab=gc}
-C {devices/lab_pin.sym} 1820 4370 0 1 {name=lb26 lab=ns}
-C {devices/lab_pin.sym} 1820 4430 0 1 {name=lc26 lab=vss}
-C {devices/lab_pin.sym} 1820 4400 0 1 {name=ld26 lab=vss}
+C {devices/lab_pin.sym} 1780 4400 0 0 {name=la31 lab=gc}
+C {devices/lab_pin.sym} 1820 4370 0 1 {name=lb31 lab=ns}
+C {devices/lab_pin.sym} 1820 4430 0 1 {name=lc31 lab=vss}
+C {devices/lab_pin.sym} 1820 4400 0 1 {name=ld31 lab=vss}
 C {nfet.sym} 2100 4400 0 0 {name=N2_8 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 2080 4400 0 0 {name=la27 lab=gc}
-C {devices/lab_pin.sym} 2120 4370 0 1 {name=lb27 lab=ns}
-C {devices/lab_pin.sym} 2120 4430 0 1 {name=lc27 lab=vss}
-C {devices/lab_pin.sym} 2120 4400 0 1 {name=ld27 lab=vss}
+C {devices/lab_pin.sym} 2080 4400 0 0 {name=la32 lab=gc}
+C {devices/lab_pin.sym} 2120 4370 0 1 {name=lb32 lab=ns}
+C {devices/lab_pin.sym} 2120 4430 0 1 {name=lc32 lab=vss}
+C {devices/lab_pin.sym} 2120 4400 0 1 {name=ld32 lab=vss}
 C {nfet.sym} 0 4650 0 0 {name=N2_9 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} -20 4650 0 0 {name=la28 lab=gc}
-C {devices/lab_pin.sym} 20 4620 0 1 {name=lb28 lab=ns}
-C {devices/lab_pin.sym} 20 4680 0 1 {name=lc28 lab=vss}
-C {devices/lab_pin.sym} 20 4650 0 1 {name=ld28 lab=vss}
+C {devices/lab_pin.sym} -20 4650 0 0 {name=la33 lab=gc}
+C {devices/lab_pin.sym} 20 4620 0 1 {name=lb33 lab=ns}
+C {devices/lab_pin.sym} 20 4680 0 1 {name=lc33 lab=vss}
+C {devices/lab_pin.sym} 20 4650 0 1 {name=ld33 lab=vss}
 C {nfet.sym} 300 4650 0 0 {name=N2_10 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 280 4650 0 0 {name=la29 lab=gc}
-C {devices/lab_pin.sym} 320 4620 0 1 {name=lb29 lab=ns}
-C {devices/lab_pin.sym} 320 4680 0 1 {name=lc29 lab=vss}
-C {devices/lab_pin.sym} 320 4650 0 1 {name=ld29 lab=vss}
+C {devices/lab_pin.sym} 280 4650 0 0 {name=la34 lab=gc}
+C {devices/lab_pin.sym} 320 4620 0 1 {name=lb34 lab=ns}
+C {devices/lab_pin.sym} 320 4680 0 1 {name=lc34 lab=vss}
+C {devices/lab_pin.sym} 320 4650 0 1 {name=ld34 lab=vss}
 C {nfet.sym} 600 4650 0 0 {name=N2_11 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 580 4650 0 0 {name=la30 lab=gc}
-C {devices/lab_pin.sym} 620 4620 0 1 {name=lb30 lab=ns}
-C {devices/lab_pin.sym} 620 4680 0 1 {name=lc30 lab=vss}
-C {devices/lab_pin.sym} 620 4650 0 1 {name=ld30 lab=vss}
+C {devices/lab_pin.sym} 580 4650 0 0 {name=la35 lab=gc}
+C {devices/lab_pin.sym} 620 4620 0 1 {name=lb35 lab=ns}
+C {devices/lab_pin.sym} 620 4680 0 1 {name=lc35 lab=vss}
+C {devices/lab_pin.sym} 620 4650 0 1 {name=ld35 lab=vss}
 C {nfet.sym} 900 4650 0 0 {name=N2_12 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 880 4650 0 0 {name=la31 lab=gc}
-C {devices/lab_pin.sym} 920 4620 0 1 {name=lb31 lab=ns}
-C {devices/lab_pin.sym} 920 4680 0 1 {name=lc31 lab=vss}
-C {devices/lab_pin.sym} 920 4650 0 1 {name=ld31 lab=vss}
+C {devices/lab_pin.sym} 880 4650 0 0 {name=la36 lab=gc}
+C {devices/lab_pin.sym} 920 4620 0 1 {name=lb36 lab=ns}
+C {devices/lab_pin.sym} 920 4680 0 1 {name=lc36 lab=vss}
+C {devices/lab_pin.sym} 920 4650 0 1 {name=ld36 lab=vss}
 C {nfet.sym} 0 4900 0 0 {name=NR2_1 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} -20 4900 0 0 {name=la32 lab=gc}
-C {devices/lab_pin.sym} 20 4870 0 1 {name=lb32 lab=nr}
-C {devices/lab_pin.sym} 20 4930 0 1 {name=lc32 lab=vss}
-C {devices/lab_pin.sym} 20 4900 0 1 {name=ld32 lab=vss}
+C {devices/lab_pin.sym} -20 4900 0 0 {name=la37 lab=gc}
+C {devices/lab_pin.sym} 20 4870 0 1 {name=lb37 lab=nr}
+C {devices/lab_pin.sym} 20 4930 0 1 {name=lc37 lab=vss}
+C {devices/lab_pin.sym} 20 4900 0 1 {name=ld37 lab=vss}
 C {nfet.sym} 300 4900 0 0 {name=NR2_2 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 280 4900 0 0 {name=la33 lab=gc}
-C {devices/lab_pin.sym} 320 4870 0 1 {name=lb33 lab=nr}
-C {devices/lab_pin.sym} 320 4930 0 1 {name=lc33 lab=vss}
-C {devices/lab_pin.sym} 320 4900 0 1 {name=ld33 lab=vss}
+C {devices/lab_pin.sym} 280 4900 0 0 {name=la38 lab=gc}
+C {devices/lab_pin.sym} 320 4870 0 1 {name=lb38 lab=nr}
+C {devices/lab_pin.sym} 320 4930 0 1 {name=lc38 lab=vss}
+C {devices/lab_pin.sym} 320 4900 0 1 {name=ld38 lab=vss}
 C {nfet.sym} 600 4900 0 0 {name=NR2_3 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 580 4900 0 0 {name=la34 lab=gc}
-C {devices/lab_pin.sym} 620 4870 0 1 {name=lb34 lab=nr}
-C {devices/lab_pin.sym} 620 4930 0 1 {name=lc34 lab=vss}
-C {devices/lab_pin.sym} 620 4900 0 1 {name=ld34 lab=vss}
+C {devices/lab_pin.sym} 580 4900 0 0 {name=la39 lab=gc}
+C {devices/lab_pin.sym} 620 4870 0 1 {name=lb39 lab=nr}
+C {devices/lab_pin.sym} 620 4930 0 1 {name=lc39 lab=vss}
+C {devices/lab_pin.sym} 620 4900 0 1 {name=ld39 lab=vss}
 C {nfet.sym} 900 4900 0 0 {name=NR2_4 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 880 4900 0 0 {name=la35 lab=gc}
-C {devices/lab_pin.sym} 920 4870 0 1 {name=lb35 lab=nr}
-C {devices/lab_pin.sym} 920 4930 0 1 {name=lc35 lab=vss}
-C {devices/lab_pin.sym} 920 4900 0 1 {name=ld35 lab=vss}
+C {devices/lab_pin.sym} 880 4900 0 0 {name=la40 lab=gc}
+C {devices/lab_pin.sym} 920 4870 0 1 {name=lb40 lab=nr}
+C {devices/lab_pin.sym} 920 4930 0 1 {name=lc40 lab=vss}
+C {devices/lab_pin.sym} 920 4900 0 1 {name=ld40 lab=vss}
 C {nfet.sym} 1200 4900 0 0 {name=NR2_5 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 1180 4900 0 0 {name=la36 lab=gc}
-C {devices/lab_pin.sym} 1220 4870 0 1 {name=lb36 lab=nr}
-C {devices/lab_pin.sym} 1220 4930 0 1 {name=lc36 lab=vss}
-C {devices/lab_pin.sym} 1220 4900 0 1 {name=ld36 lab=vss}
+C {devices/lab_pin.sym} 1180 4900 0 0 {name=la41 lab=gc}
+C {devices/lab_pin.sym} 1220 4870 0 1 {name=lb41 lab=nr}
+C {devices/lab_pin.sym} 1220 4930 0 1 {name=lc41 lab=vss}
+C {devices/lab_pin.sym} 1220 4900 0 1 {name=ld41 lab=vss}
 C {nfet.sym} 1500 4900 0 0 {name=NR2_6 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 1480 4900 0 0 {name=la37 lab=gc}
-C {devices/lab_pin.sym} 1520 4870 0 1 {name=lb37 lab=nr}
-C {devices/lab_pin.sym} 1520 4930 0 1 {name=lc37 lab=vss}
-C {devices/lab_pin.sym} 1520 4900 0 1 {name=ld37 lab=vss}
+C {devices/lab_pin.sym} 1480 4900 0 0 {name=la42 lab=gc}
+C {devices/lab_pin.sym} 1520 4870 0 1 {name=lb42 lab=nr}
+C {devices/lab_pin.sym} 1520 4930 0 1 {name=lc42 lab=vss}
+C {devices/lab_pin.sym} 1520 4900 0 1 {name=ld42 lab=vss}
+C {nfet.sym} 1800 4900 0 0 {name=NR2_7 model=nmos_lvt l=80n nfin=2}
+C {devices/lab_pin.sym} 1780 4900 0 0 {name=la43 lab=gc}
+C {devices/lab_pin.sym} 1820 4870 0 1 {name=lb43 lab=nr}
+C {devices/lab_pin.sym} 1820 4930 0 1 {name=lc43 lab=vss}
+C {devices/lab_pin.sym} 1820 4900 0 1 {name=ld43 lab=vss}
+C {nfet.sym} 2100 4900 0 0 {name=NR2_8 model=nmos_lvt l=80n nfin=2}
+C {devices/lab_pin.sym} 2080 4900 0 0 {name=la44 lab=gc}
+C {devices/lab_pin.sym} 2120 4870 0 1 {name=lb44 lab=nr}
+C {devices/lab_pin.sym} 2120 4930 0 1 {name=lc44 lab=vss}
+C {devices/lab_pin.sym} 2120 4900 0 1 {name=ld44 lab=vss}
+C {nfet.sym} 0 5150 0 0 {name=NR2_9 model=nmos_lvt l=80n nfin=2}
+C {devices/lab_pin.sym} -20 5150 0 0 {name=la45 lab=gc}
+C {devices/lab_pin.sym} 20 5120 0 1 {name=lb45 lab=nr}
+C {devices/lab_pin.sym} 20 5180 0 1 {name=lc45 lab=vss}
+C {devices/lab_pin.sym} 20 5150 0 1 {name=ld45 lab=vss}
+C {nfet.sym} 300 5150 0 0 {name=NR2_10 model=nmos_lvt l=80n nfin=2}
+C {devices/lab_pin.sym} 280 5150 0 0 {name=la46 lab=gc}
+C {devices/lab_pin.sym} 320 5120 0 1 {name=lb46 lab=nr}
+C {devices/lab_pin.sym} 320 5180 0 1 {name=lc46 lab=vss}
+C {devices/lab_pin.sym} 320 5150 0 1 {name=ld46 lab=vss}
+C {nfet.sym} 600 5150 0 0 {name=NR2_11 model=nmos_lvt l=80n nfin=2}
+C {devices/lab_pin.sym} 580 5150 0 0 {name=la47 lab=gc}
+C {devices/lab_pin.sym} 620 5120 0 1 {name=lb47 lab=nr}
+C {devices/lab_pin.sym} 620 5180 0 1 {name=lc47 lab=vss}
+C {devices/lab_pin.sym} 620 5150 0 1 {name=ld47 lab=vss}
+C {nfet.sym} 900 5150 0 0 {name=NR2_12 model=nmos_lvt l=80n nfin=2}
+C {devices/lab_pin.sym} 880 5150 0 0 {name=la48 lab=gc}
+C {devices/lab_pin.sym} 920 5120 0 1 {name=lb48 lab=nr}
+C {devices/lab_pin.sym} 920 5180 0 1 {name=lc48 lab=vss}
+C {devices/lab_pin.sym} 920 5150 0 1 {name=ld48 lab=vss}
 T {charge_pump: current steering with a sink-matching (replica) loop. See charge_pump.md.
 Mirrors as arrays of unit instances, for matching: each instance has its own threshold offset, so n units
 in parallel average theirs to 1/sqrt(n); a longer unit at a higher current density lowers gm/Id.
-Source N1_1..N1_10 (10 units, pmos_lvt l=80n 3 fins, gm/Id 12-13 /V at tt) from the mirror N17 (2 fins on
+Source N1_1..N1_10 (10 units, pmos_lvt l=80n 3 fins, gm/Id 12.4 /V at tt) from the mirror N17 (2 fins on
 vbn, 22 uA) into the diode N18_1..N18_4 (4 units): Icp = 22 uA x 10/4 = 55 uA by the ratio, 52.1 uA
 measured at tt (the diode sits at a larger |Vds| than the source), the loop design's 50 uA.
-Replica NR1_1..NR1_5 (5 units on gp), NR3, NR5 (switches held on), NR2_1..NR2_6 (6 units): the main
-path at half scale. Sink N2_1..N2_12 (12 units, nmos_lvt l=80n 2 fins, gm/Id about 15 /V), gate gc.
-Balance spread (one unit's 15 mV, linear, out at mid rail, tt): 16 % of Icp, against 74 % with the
-single wide devices of gm/Id 21.5 and 25.8 /V (N1 76 fins, NR1 38, N2 64, NR2 32, l=40n).
+Sink N2_1..N2_12 (12 units, nmos_lvt l=80n 2 fins, gm/Id 15.2 /V), gate gc.
+Replica at full scale, so that each mirror's two sides have as many units: NR1_1..NR1_10 on gp,
+NR3 (16 fins) and NR5 (10 fins) held on, NR2_1..NR2_12 on gc.
+Balance spread (one unit's 15 mV, linear, out at mid rail, tt): 13 % of Icp, against 74 % with the
+single wide devices of gm/Id 21.5 and 25.8 /V (N1 76 fins, NR1 38, N2 64, NR2 32, l=40n, half-scale replica).
 N3/N4 (16 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (10 fins) steer the sink.
 The amplifier NA1..NA18 (nmos_slvt and pmos_slvt pairs in parallel, each with current-mirror outputs,
 so that gc swings nearly rail to rail at any input level from 0.15 V to vdd - 0.15 V) drives the gate

@@ -45,27 +45,41 @@ threshold offset moves the current most: the current goes as exp(gm/Id x dVth), 
 N2 and NR2 (2.6 sigma of a pair) gives the sink exp(25.8 x 0.055) = 4.1 times the replica's current.
 
 Fix: every device of the two pairs and the diode as an array of unit instances (each a device line of
-its own), longer and at a higher current density: source N1 10 units and diode N18 4 units of
-pmos_lvt l=80n 3 fins (gm/Id 12.4 /V), replica NR1 5 units; sink N2 12 units and replica NR2 6 units of
-nmos_lvt l=80n 2 fins (gm/Id 15.2 /V). Estimate: 15 mV x sqrt(12.4^2 (1/10 + 1/5) + 15.2^2 (1/12 + 1/6))
-= 15 %; the one-device-at-a-time DC sensitivities give 16.0 % (7 ps a sigma at 45 ps). The ratio
-10/4 with the diode at a larger |Vds| keeps Icp at tt at 52.1 uA (52.5 before). The units cost 32
-instances (the pump 40 -> 72 transistors); the PFD is unchanged (its reset pulse was not shortened).
-cp_mc after, the same run: sigma 8.97 ps, mean -2.57 ps, worst 23.2 ps (seed 20), none beyond 40 ps
-and one beyond 20 ps; seed 0 (no offsets) -2.79 ps (-3.47 before); Icp 37.7 to 62.6 uA. The rest of
-the pump beyond its mirrors is small (one device at +15 mV in the same deck, seed 0: each device of
-the dmy buffer 0.3-0.4 ps, the switches N3 0.54 and N5 0.24 ps); the rest of the 9 ps above the
-mirrors' 7 ps (about 5 ps in quadrature) was not split between the PFD and the spread of a sample
-sigma of 20 seeds (about 16 % at one standard error). The PFD's devices were not run one at a time.
+its own), longer and at a higher current density, and the replica at full scale, so that each
+mirror's two sides have as many units: source N1 10 units and diode N18 4 units of pmos_lvt l=80n
+3 fins (gm/Id 12.4 /V), replica NR1 10 units; sink N2 12 units and replica NR2 12 units of nmos_lvt
+l=80n 2 fins (gm/Id 15.2 /V); the replica's switches NR3 and NR5 at the main ones' 16 and 10 fins.
+Estimate: 15 mV x sqrt(12.4^2 x 2/10 + 15.2^2 x 2/12) = 12.5 %; the one-device-at-a-time DC
+sensitivities give 13.1 % (about 6 ps a sigma at 45 ps). The ratio 10/4 with the diode at a larger
+|Vds| keeps Icp at tt at 52.1 uA (52.5 before). The units cost 43 instances (the pump 40 -> 83
+transistors) and the full-scale replica 26 uA more supply current at tt; the PFD is unchanged (its
+reset pulse was not shortened). cp_mc, the same run: sigma 6.63 ps, mean -3.16 ps, worst 16.0 ps
+(seed 8), none beyond 20 ps, 4 of 20 beyond 10 ps; seed 0 (no offsets) -2.79 ps (-3.47 before); Icp
+37.7 to 62.6 uA.
+A first step kept the half-scale replica (NR1 5 units, NR2 6 units, NR3 8 fins, NR5 5 fins: 32
+instances more): DC sensitivities 16.0 % (NR2 9.7, NR1 8.6, N2 7.0, N1 6.1 %), cp_mc sigma 8.97 ps,
+mean -2.57 ps, worst 23.2 ps (seed 20), one seed beyond 20 ps; its cp_dc figures equal the full-scale
+replica's to the digits given, cp_pulse within 3.4 ps (committed as 6e630a8).
+The rest of the pump beyond its mirrors is small (one device at +15 mV in the same deck, seed 0, half-
+scale replica: each device of the dmy buffer 0.3-0.4 ps, the switches N3 0.54 and N5 0.24 ps). What
+the sigma holds above the mirrors' share was not split between the PFD and the spread of a sample
+sigma of 20 seeds (about 16 % at one standard error); the PFD's devices were not run one at a time.
 The balance over the control range holds as before or better: cp_dc's worst 0.25 / 1.58 / 0.23 % at
-tt / ss_hot / ff_cold (0.61 / 1.74 / 0.36 % before); cp_pulse's static phase error within 3.4 ps at
-every corner and level (5.1 ps before); figures in cells/charge_pump.md. The DC sensitivity decks
-(one operating point per device) are not kept.
+tt / ss_hot / ff_cold (0.61 / 1.74 / 0.36 % before); cp_pulse's static phase error within 3.3 ps at
+every corner and level (5.1 ps before);
+figures in cells/charge_pump.md. The DC sensitivity decks (one operating point per device) are not
+kept.
 
 Left: with the bias's own offsets in the deck (bias_cgm's constant-gm core, its own note), Icp spreads
 over the seeds (cp_mc with bias_cgm in the deck, every one of its 225 transistors given an
-offset, the same seeds, after the fix: Icp 4.5 to 93.2 uA, static phase sigma 20.3 ps, worst 67.9 ps
+offset, the same seeds, with the half-scale replica: Icp 4.5 to 93.2 uA, static phase sigma 20.3 ps, worst 67.9 ps
 at seed 11, where Icp is 4.5 uA; not run on the tree before the fix), and at a small Icp the pump's fixed charge a cycle (-0.145 fC at seed 0: the
 PFD's up/dn skew and the switches' charge) is many ps: that part of loop_mc's figure is the bias's.
 The units' lower gm/Id costs the source headroom near vdd: the up current at vdd - 0.15 V is 84 / 74 /
 90 % of mid rail at tt / ss_hot / ff_cold (91 / 84 / 92 % before); Icp at ss_hot is 52.6 uA (57.2).
+The model's loop figures with this pump (an estimate: model/small_signal.py on the CI run of
+be10c37's parameter folders with only their pump DC table, pump_dc.csv, remade from this pump by the
+model bench's own pump deck; not a model bench run): bandwidth at tt 7.55 MHz (7.62), least
+bandwidth 5.57 / 4.84 / 4.74 MHz at tt / ss_hot / ff_cold (5.93 / 5.93 / 4.69; limit 4), peaking
+0.90 / 1.27 / 1.27 dB (0.88 / 1.44 / 1.27; limit 1.5). The least bandwidth at ss_hot falls with the
+pump's current near vdd - 0.15 V.
