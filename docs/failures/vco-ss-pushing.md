@@ -82,7 +82,13 @@ control, vdd -1 % and +1 % each from its own operating point, as the bench does,
 kept): 4.8931 and 4.9258 GHz, pushing 0.332 %/% (this cell in the bench: 0.229 %/%, band 15 0.229);
 vbn 0.5637 and 0.5683 V: it rose 4.6 mV with vdd where it should have fallen, and the ring's current
 rose 2.14 to 2.20 mA, 1.5 %/% of vdd, more than with the constant-gm bias. Its level was also 8 % high
-(R_ref was set by hand for tt and not run there). Cause: not found in this session (the loop's sign
-checks by hand: r up, vc up, more tail current, r down). Not run: tt, ff_cold, start-up, the loop's
-stability, noise. Fix: none yet; the cell keeps its constant-gm vbn. Next: an operating-point sweep of
-the prototype alone over vdd (the replica's r, q and the amplifier's output) to find which term follows vdd.
+(R_ref was set by hand for tt and not run there). Cause, from operating points of the prototype alone at
+ss_hot (one copy, bias.sp's X5 loads, vdd and 1.01 vdd, decks not kept): the reference drop vdd - q was
+0.279 V (the 8 sink units on na carry 12.3 uA at q's 0.39 V of drain, not 10), more than the replica
+could drop with vc at the amplifier's top (0.566 V, r 52 mV above q): the loop was railed and vbn
+followed the amplifier's rail, that is vdd. With R_ref 15k the amplifier leaves the rail (vc 0.467 V)
+but r stays 29 mV above q and the replica's current still moves 0.95 % for 1 % of vdd: the amplifier's
+gain is far below the 30 assumed (not found why: the pair's and loads' drain voltages are 0.12 to 0.28
+V). Not run: tt, ff_cold, start-up, stability, noise. Fix: none yet; the cell keeps its constant-gm vbn.
+Next: the amplifier's gain measured alone (its DC transfer from r - q to vc), then a reference drop set
+from the replica's own current range at each corner.
