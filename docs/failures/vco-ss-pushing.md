@@ -88,7 +88,8 @@ ss_hot (one copy, bias.sp's X5 loads, vdd and 1.01 vdd, decks not kept): the ref
 could drop with vc at the amplifier's top (0.566 V, r 52 mV above q): the loop was railed and vbn
 followed the amplifier's rail, that is vdd. With R_ref 15k the amplifier leaves the rail (vc 0.467 V)
 but r stays 29 mV above q and the replica's current still moves 0.95 % for 1 % of vdd: the amplifier's
-gain is far below the 30 assumed (not found why: the pair's and loads' drain voltages are 0.12 to 0.28
-V). Not run: tt, ff_cold, start-up, stability, noise. Fix: none yet; the cell keeps its constant-gm vbn.
+gain is far below the 30 assumed. Likely (not tested): the diode side's input device has only 0.117 V
+of drain-source voltage (dd 0.302 V under the pmos_lvt diode's 0.363 V, the pair's source at 0.186 V),
+below 4 kT/q (0.14 V at 125 C), so it sits near triode; slvt loads or a pmos-input pair would give it room. Not run: tt, ff_cold, start-up, stability, noise. Fix: none yet; the cell keeps its constant-gm vbn.
 Next: the amplifier's gain measured alone (its DC transfer from r - q to vc), then a reference drop set
 from the replica's own current range at each corner.
