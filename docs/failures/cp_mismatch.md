@@ -71,9 +71,10 @@ figures in cells/charge_pump.md. The DC sensitivity decks (one operating point p
 kept.
 
 Left: with the bias's own offsets in the deck (bias_cgm's constant-gm core, its own note), Icp spreads
-over the seeds (cp_mc with bias_cgm in the deck, every one of its 225 transistors given an
-offset, the same seeds, with the half-scale replica: Icp 4.5 to 93.2 uA, static phase sigma 20.3 ps, worst 67.9 ps
-at seed 11, where Icp is 4.5 uA; not run on the tree before the fix), and at a small Icp the pump's fixed charge a cycle (-0.145 fC at seed 0: the
+over the seeds (cp_mc -bias cell, bias_cgm in the deck and every one of its transistors given an
+offset, the same seeds: Icp 4.5 to 93.2 uA; static phase sigma 12.8 ps, worst 46.3 ps at seed 11,
+where Icp is 4.5 uA, every other seed within 20 ps, 236 transistors, 931 CPU-s; with the half-scale
+replica sigma 20.3 ps, worst 67.9 ps at the same seed; not run on the tree before the fix), and at a small Icp the pump's fixed charge a cycle (-0.145 fC at seed 0: the
 PFD's up/dn skew and the switches' charge) is many ps: that part of loop_mc's figure is the bias's.
 The units' lower gm/Id costs the source headroom near vdd: the up current at vdd - 0.15 V is 84 / 74 /
 90 % of mid rail at tt / ss_hot / ff_cold (91 / 84 / 92 % before); Icp at ss_hot is 52.6 uA (57.2).
