@@ -100,8 +100,10 @@ proc pre_run {name vstart {deck pll_deck}} {
     ::avrin::fixture::run_shunted $dir $name [list {*}$deck $corner $band $vstart {} {} 12e-9 $data]
     set wave [::avrin::meas::read_wrdata $data]
     set time [dict get $wave time]
-    set fb_edges [::avrin::meas::edges $time [dict get $wave v(fb)] [expr {$vdd / 2}] rise]
-    if {[llength $fb_edges] == 0} { error "$name: the divided clock gave no edge in the first 12 ns: the ring or the divider did not start" }
+    # (edges refuses a record with no crossing: that is the case named here)
+    if {[catch {::avrin::meas::edges $time [dict get $wave v(fb)] [expr {$vdd / 2}] rise} fb_edges] || [llength $fb_edges] == 0} {
+        error "$name: the divided clock gave no edge in the first 12 ns: the ring or the divider did not start"
+    }
     set first ""
     foreach t $fb_edges {
         if {$t - $PHASE_STEP - $HOLD_LEAD >= $HOLD_MIN && $t - $PHASE_STEP - $path > 4 * $EDGE} { set first $t; break }

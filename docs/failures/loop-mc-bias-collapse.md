@@ -35,3 +35,16 @@ Not made here: it is bias_cgm's design. The core needs an I R well above the pai
 (several times 21 mV), and its pair and mirror built from unit instances in parallel (n instances
 average to 15/sqrt(n) mV each). Until then static_phase_error_mismatch stays pending without a figure.
 The bench is right to fail: a seed whose ring does not start has no static phase.
+
+## Also seen in the same run: the other seeds pull in from a preset several % off
+Seeds 2, 3 and 5 started, from the nominal fixture's preset (band 11, vpre 0.3837 V), with the divided
+clock fast by 0.5, 3.4 and 4.6 % (its first cycles gained about 20, 140 and 190 ps a cycle on the
+reference). Their phase error peaked at -222, -1303 and -1823 ps (the divided clock leading; no slip)
+near 70 ns; the means of their last 4 cycles were -104, -616 and -947 ps at about 270 ns and -60, -433
+and -671 ps at about 390 to 400 ns, still shrinking with time constants of a few hundred ns
+(exponential fits to these means moved by hundreds of ps from one time to the next: where they would
+settle is not known from this run). So under mismatch the preset made on the nominal fixture is a
+frequency step as well, and what the 400 ns limit judges is the tail of that pull-in more than the
+static phase. The run was stopped at about 400 ns, before its limit (the session's time): cpu_s 9087
+for the bench. A preset from each seed's own fixture (its mismatch netlist in the oscillator deck)
+would start each seed near its own lock point.
