@@ -30,6 +30,7 @@ help:
 	@echo "make setup      install what the scripts use (the main job and the tests do it themselves)"
 	@echo "make loop       the main job: the transistor loop at typical, its plot and the rows unmet"
 	@echo "make vco        the oscillator bench at typical, and the tuning-curve plot"
+	@echo "make loop_mc    the mismatch run (5 fixed seeds of the transistor loop at tt), not in CI yet"
 	@echo "make test       set-up and build, the measurement tests, then signoff run on each configuration"
 	@echo "make logic      the logic's bench (cases around the loop model, reset test), as signoff runs it"
 	@echo "make flow       the routed logic: the stock OpenROAD asap7 flow, its six rows, docs/plots/logic_layout.png"
@@ -90,6 +91,13 @@ loop: setup all
 vco: setup netlists
 	signoff sim signoff/avrin.toml vco --corner tt
 	python3 scripts/plot_tuning.py build/signoff/avrin.sim.vco/spec/vco/tt/vco_bands.csv docs/plots/tuning_tt.png
+
+# ---- The mismatch run: the loop_mc bench alone at tt (not in CI: benches/loop_mc.toml says why) ----
+# Its entry is appended to a copy of the configuration; the results land in build/signoff/avrin_mc.sim.loop_mc/.
+.PHONY: loop_mc
+loop_mc: setup all
+	cat signoff/avrin.toml benches/loop_mc.toml > $(BUILD)/avrin_mc.toml
+	signoff sim $(BUILD)/avrin_mc.toml loop_mc --corner tt
 
 # ---- The logic's bench: its cases around the real-number loop model and the Icarus reset test ----
 .PHONY: logic
