@@ -48,3 +48,41 @@ frequency step as well, and what the 400 ns limit judges is the tail of that pul
 static phase. The run was stopped at about 400 ns, before its limit (the session's time): cpu_s 9087
 for the bench. A preset from each seed's own fixture (its mismatch netlist in the oscillator deck)
 would start each seed near its own lock point.
+
+## Fix of the pull-in: each seed's own preset (built; not yet run in full)
+The seeds now start from their own lock points, found as the chip's logic would find them on that
+chip. A seed is one chip: every deck run for it carries the same offset on the same device.
+- benches/lib/mismatch.tcl: each offset is keyed by the seed and the transistor's path below the IP
+  (a 32-bit FNV-1a hash of "SEED:PATH", spread by splitmix64 into one Box-Muller draw), no longer the
+  n-th draw of one sequence. xpll.xvco.xs1.n1 of the PLL deck (IP xpll) and xvco.xs1.n1 of the
+  oscillator fixture get one value; the bench's kit cells outside the IP are keyed by their own paths.
+  The offsets of a seed are therefore not those of the run above: seeds 1 and 4 there name other draws
+  than seeds 1 and 4 now.
+- benches/lib/fixture.tcl: the fixture's instances are named as the PLL's (xbias, xvco, xbuf_out,
+  xbuf_div, xdiv; xbo and xbd before). The same oscillator deck (tt, band 8, vctrl 0.346 V), written
+  as before and renamed, gave the same f_hz, 3.13016e9 Hz, and the same t_a and t_b to the six digits
+  that ngspice's measures print (signoff sim at tt on this tree, transistors). The corner's optional
+  transform puts every fixture deck (vmid, oscillator, reference path) through the seed's mismatch writer.
+- benches/loop_mc.tcl: in each seed's own process, its band search, preset and reference path delay
+  on its own fixture, then the pre-run and the main run from that preset; the loop bench's settle rule.
+
+One seed checked (`tclsh benches/loop_mc.tcl --seed 1 --stop pre` under signoff sim at tt, the pump
+and bias of 622a277, transistors): the seed's fixture and its PLL deck share 600 keys, and all 600
+offsets are equal in the two tables. Against the nominal preset of the CI run of 622a277 (loop, tt):
+
+| | nominal | seed 1 |
+|---|---|---|
+| vmid (V) | 0.3463 | 0.2971 |
+| band counts over 64 (codes 8 12 10 11) | 50 69 58 62 | 51 71 59 64 |
+| band | 11 | 11 |
+| vpre (V) | 0.3737 | 0.2721 |
+| preset_check_ppm | 410 | 605 |
+| reference path (ps) | 45.64 | 44.94 |
+
+From the nominal vpre, seed 1's ring would run about 5.4 % fast (a line between its fixture's runs
+at 0.297 and 0.397 V in band 11, 4.044 and 4.269 GHz: an estimate). Its preset took 378 CPU-s. Its
+PLL pre-run started (divided clock rising at 7.24 and 11.21 ns; clk_out at 4.03 GHz with hold high),
+after its operating point failed at nine tries (docs/failures/loop-mc-seed-op.md); the pre-run cost
+558 CPU-s with those tries. The main run and the four other seeds were not run, so whether the seeds
+now settle inside 400 ns, and the bench's cost, are not known.
+
