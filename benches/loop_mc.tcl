@@ -3,48 +3,32 @@
 # seeds of threshold mismatch, each transistor instance offset by its own draw of a 15 mV sigma
 # Gaussian (benches/lib/mismatch.tcl), the static phase error judged at each.
 #
-# It runs under the sign-off at tt (signoff sim signoff/avrin.toml loop_mc --corner tt). A seed is one
-# chip: every deck run for it carries the same offset on the same device. The offsets are keyed by the
-# seed and each transistor's path below the IP's top (mismatch.tcl), and the oscillator fixture's
-# instances are named as the PLL's (fixture.tcl), so xvco.xs1.n1 of the fixture and xpll.xvco.xs1.n1
-# of the PLL deck are one device with one offset. The steps:
-#   1. Each seed in a process of its own (this script with --seed), side by side, one ngspice run at a
-#      time each, in SIGNOFF_DIR/seed_K.
-#   2. In it, the seed's band and preset control voltage as the chip's logic and the loop bench find
-#      them (benches/loop.tcl steps 1 and 2: the band search by the logic's rule at the bias's vmid,
-#      the parabola through three fixture runs and a Newton step), on the seed's own fixture: every
-#      fixture deck (vmid, oscillator, reference path) through the seed's mismatch writer, its
-#      netlist and table beside it (NAME.mm.spice, NAME.mm.txt). So the seed starts at its own lock
-#      point, not as a frequency step from the nominal chip's preset (which left seeds 0.5 to 4.6 %
-#      off and still pulling in at 400 ns: docs/failures/loop-mc-bias-collapse.md).
-#   3. Then the PLL deck with the seed's mismatch netlist (mismatch_net.spice; a comment line after
-#      the deck's title states the seed and sigma; mismatch_table.txt lists every instance's offset
-#      and key), the pre-run
-#      (benches/lib/pll_run.tcl's pre_run: the divided clock's first edges, hold high), and the main
-#      run from the seed's preset with NO phase step: the reference's first edge is placed on a
-#      divided edge at the PFD's inputs (the seed's own reference path delay), so what the loop
-#      settles to is the offset that mismatch leaves. The run goes in steps until settled
-#      (SETTLE_RUN cycles in a row within SETTLE_TOL) and then WINDOW judged cycles, or a cycle slip
-#      (the run ends there), or SETTLE_NS and WINDOW cycles at most (the loop bench's rule and
-#      numbers, pll_run.tcl).
-#   4. The seeds gathered: each seed's figures, and the worst.
+# It runs under the sign-off at tt (signoff sim signoff/avrin.toml loop_mc --corner tt). The steps:
+#   1. Band and preset control voltage as the loop bench finds them (benches/loop.tcl steps 1 and 2),
+#      once, on the nominal oscillator fixture (no mismatch), and the reference path's delay: the
+#      logic's calibration and the preset are the same for every seed, as on a wafer the preset is one
+#      code and the loop absorbs each die's offsets.
+#   2. Each seed in a process of its own (this script with --seed), side by side, one ngspice run each,
+#      in SIGNOFF_DIR/seed_K: the mismatch netlist of that seed (the deck's own .include of it; its
+#      second line states the seed and sigma; mismatch_table.txt lists every instance's offset), the
+#      pre-run (benches/lib/pll_run.tcl's pre_run: the divided clock's first edges, hold high), and the
+#      main run from the preset with NO phase step: the reference's first edge is placed on a divided
+#      edge at the PFD's inputs, so what the loop settles to is the offset that mismatch leaves. The
+#      run goes in steps until settled (SETTLE_RUN cycles in a row within SETTLE_TOL) and then WINDOW
+#      judged cycles, or a cycle slip (the run ends there), or SETTLE_NS and WINDOW cycles at most (the
+#      loop bench's rule and numbers, pll_run.tcl).
+#   3. The seeds gathered: each seed's figures, and the worst.
 # Figures: static_phase_ps (the worst over the seeds of |mean phase error| at the PFD's inputs over the
-# judged cycles), and for each seed K: band_sK, vpre_sK (V) and preset_check_ppm_sK (the fixture's
-# frequency at the parabola's root against the target, before the last Newton step), vmid_sK,
-# path_ps_sK (reference path delay), preset_cpu_s_sK; static_phase_ps_sK, wander_ps_sK (peak to peak
-# over the judged cycles), spur_dbc_sK (reference spur from clk_out's phase modulation), fout_ppm_sK,
-# run_end_sK (1 settled, 2 lost, 0 neither by SETTLE_NS), settle_ns_sK or lost_ns_sK,
-# vctrl_shift_mv_sK (vctrl at the judged window's end against the seed's preset), first_error_ps_sK,
-# transistors_sK (PLL deck instances given an offset), sim_ns_sK and cpu_s_sK; seeds (their count), and
-# cpu_s (the bench's CPU time, its seed processes and their ngspice runs included). A seed that fails
-# to simulate (its band search or preset included) fails the bench (exit 1) after the others are
-# printed; no worst is printed then.
+# judged cycles), and for each seed K: static_phase_ps_sK, wander_ps_sK (peak to peak over the judged
+# cycles), spur_dbc_sK (reference spur from clk_out's phase modulation), fout_ppm_sK, run_end_sK
+# (1 settled, 2 lost, 0 neither by SETTLE_NS), settle_ns_sK or lost_ns_sK, vctrl_shift_mv_sK (vctrl at
+# the judged window's end against the preset: where mismatch moved the lock point), first_error_ps_sK,
+# transistors_sK (instances given an offset), sim_ns_sK and cpu_s_sK; seeds (their count), and cpu_s
+# (the bench's CPU time, its seed processes and their ngspice runs included). A seed that fails to
+# simulate fails the bench (exit 1) after the others are printed; no worst is printed then.
 #
 # While designing, AVRIN_MC_SEEDS may name fewer seeds (never in a sign-off run, which leaves it
 # empty; the bench then says so), and AVRIN_SETTLE_NS a shorter longest run, as for the loop bench.
-# One seed's process alone: tclsh benches/loop_mc.tcl --seed K ?--stop preset|pre? under the
-# sign-off's variables; --stop ends it after the preset or after the pre-run (a design check; the
-# bench itself never passes it).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib measure.tcl]
@@ -64,54 +48,25 @@ set ftarget [expr {2 * $M * $FREF}]
 set tref [expr {1.0 / $FREF}]
 
 # ---- one seed: its own process ----
-# The deck of pll_deck with seed SEED's mismatch, keyed below the IP's instance xpll: the netlist in
-# the seed's folder.
+# The deck of pll_deck with seed SEED's mismatch: the netlist (the same for a seed whichever deck asks)
+# in the seed's folder.
 proc mc_deck {seed args} {
     global dir SIGMA
     set r [::avrin::mismatch::apply [pll_deck {*}$args] $seed $SIGMA \
-               [file join $dir mismatch_net.spice] [file join $dir mismatch_table.txt] xpll]
+               [file join $dir mismatch_net.spice] [file join $dir mismatch_table.txt]]
     set ::transistors [dict get $r count]
     return [dict get $r deck]
 }
-# The fixture's transform for seed SEED (fixture.tcl): deck TEXT named NAME with the seed's offsets, its
-# blocks at the top (xbias, xvco, ...: their paths are the keys below the PLL's xpll).
-proc mc_fixture {seed text name} {
-    global dir SIGMA
-    set r [::avrin::mismatch::apply $text $seed $SIGMA [file join $dir $name.mm.spice] [file join $dir $name.mm.txt]]
-    return [dict get $r deck]
-}
 
-# The seed's band, preset and reference path on its own fixture; sets the globals band, vpre and path.
-proc seed_preset {seed} {
-    global corner ftarget band vpre path
-    set cpu0 [::avrin::ng::cpu_s]
-    set fixture [dict replace $corner transform [list mc_fixture $seed]]
-    set search [::avrin::fixture::band_search $fixture $ftarget]
-    set band [dict get $search band]
-    set preset [::avrin::fixture::preset_vctrl $fixture $band $ftarget [dict get $search vmid] [dict get $search f_hz]]
-    set vpre [dict get $preset vctrl]
-    set path [::avrin::fixture::reference_path_delay $fixture]
-    puts "band = $band"
-    puts "vpre = $vpre"
-    puts "preset_check_ppm = [expr {([dict get $preset f_check] / $ftarget - 1) * 1e6}]"
-    puts "vmid = [dict get $search vmid]"
-    puts "path_ps = [expr {$path * 1e12}]"
-    puts "note: band counts [dict get $search tried] of [dict get $search window]; preset runs (V Hz) [dict get $preset held]"
-    puts "preset_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu0}]"
-}
-
-proc run_seed {seed stop} {
+proc run_seed {seed} {
     global dir vdd tref vpre path PHASE_STEP WINDOW SETTLE_NS SETTLE_TOL SETTLE_RUN FREF ftarget
     set cpu0 [::avrin::ng::cpu_s]
-    seed_preset $seed
-    if {$stop eq "preset"} { puts "cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu0}]"; return }
     set pre [pre_run pll_pre $vpre [list mc_deck $seed]]
     set t0 [dict get $pre t0]
     set thold [dict get $pre thold]
     puts "transistors = $::transistors"
     puts "hold_ns = [expr {$thold * 1e9}]"
     puts "first_fb_ns = [expr {[dict get $pre first] * 1e9}]"
-    if {$stop eq "pre"} { puts "cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu0}]"; return }
     set run [main_run $vpre $t0 $thold [list mc_deck $seed]]
     set verdict [dict get $run verdict]
     puts "run_end = [dict get {settling 0 settled 1 lost 2} [dict get $verdict state]]"
@@ -148,34 +103,45 @@ proc run_seed {seed stop} {
 }
 
 if {[lindex $argv 0] eq "--seed"} {
-    if {[llength $argv] ni {2 4} || ([llength $argv] == 4 && ([lindex $argv 2] ne "--stop" || [lindex $argv 3] ni {preset pre}))} {
-        error "usage: loop_mc.tcl --seed K ?--stop preset|pre?"
-    }
-    set seed [lindex $argv 1]
-    run_seed $seed [lindex $argv 3]
+    if {[llength $argv] != 8} { error "usage: loop_mc.tcl --seed K --band B --vpre V --path S" }
+    set opts [dict create {*}[lrange $argv 0 end]]
+    set seed [dict get $opts --seed]
+    set band [dict get $opts --band]
+    set vpre [dict get $opts --vpre]
+    set path [dict get $opts --path]
+    run_seed $seed
     exit 0
 }
 
-# ---- 1: the seeds named ----
+# ---- 1: band, preset and the reference path, nominal ----
 set cpu_start [::avrin::ng::cpu_s]
 set seeds $SEEDS
 if {[info exists ::env(AVRIN_MC_SEEDS)] && $::env(AVRIN_MC_SEEDS) ne ""} {
     set seeds $::env(AVRIN_MC_SEEDS)
     puts "note: the seeds are the ones AVRIN_MC_SEEDS names ($seeds), not the bench's $SEEDS"
 }
+set search [::avrin::fixture::band_search $corner $ftarget]
+set band [dict get $search band]
+set preset [::avrin::fixture::preset_vctrl $corner $band $ftarget [dict get $search vmid] [dict get $search f_hz]]
+set vpre [dict get $preset vctrl]
+set path [::avrin::fixture::reference_path_delay $corner]
+puts "band = $band"
+puts "vpre = $vpre"
+puts "preset_check_ppm = [expr {([dict get $preset f_check] / $ftarget - 1) * 1e6}]"
+puts "preset_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_start}]"
 
-# ---- 2, 3: the seeds side by side, one process (and one ngspice run at a time) each ----
+# ---- 2: the seeds side by side, one process (and one ngspice run) each ----
 set chans {}
 foreach seed $seeds {
     set sdir [file join $dir seed_$seed]
     file mkdir $sdir
     set ::env(SIGNOFF_DIR) $sdir
     # its output through a pipe (a few kB, well inside the pipe's buffer while it waits to be read)
-    dict set chans $seed [open "|[list [info nameofexecutable] [file normalize [info script]] --seed $seed] 2>@1" r]
+    dict set chans $seed [open "|[list [info nameofexecutable] [file normalize [info script]] --seed $seed --band $band --vpre $vpre --path $path] 2>@1" r]
 }
 set ::env(SIGNOFF_DIR) $dir
 
-# ---- 4: gathered ----
+# ---- 3: gathered ----
 set failed {}
 set static [dict create]
 dict for {seed ch} $chans {
@@ -191,7 +157,7 @@ dict for {seed ch} $chans {
             puts "note: seed $seed: $note"
         }
     }
-    foreach name {band vpre preset_check_ppm vmid path_ps preset_cpu_s static_phase_ps wander_ps spur_dbc fout_ppm run_end settle_ns lost_ns vctrl_shift_mv first_error_ps transistors sim_ns cpu_s} {
+    foreach name {static_phase_ps wander_ps spur_dbc fout_ppm run_end settle_ns lost_ns vctrl_shift_mv first_error_ps transistors sim_ns cpu_s} {
         if {[dict exists $figs $name]} { puts "${name}_s$seed = [dict get $figs $name]" }
     }
     if {$seed in $failed} {

@@ -10,52 +10,24 @@ file mkdir $work
 proc slurp {file} { set fh [open $file]; set t [read $fh]; close $fh; return $t }
 
 # ---- the draws ----
-# FNV-1a's published values: "" is the offset basis; "a" and "foobar" its test vectors
-check "fnv1a32: the empty string is 0x811c9dc5" [expr {[::avrin::mismatch::fnv1a32 ""] == 0x811c9dc5}]
-check "fnv1a32: 'a' is 0xe40c292c" [expr {[::avrin::mismatch::fnv1a32 a] == 0xe40c292c}]
-check "fnv1a32: 'foobar' is 0xbf9cf968" [expr {[::avrin::mismatch::fnv1a32 foobar] == 0xbf9cf968}]
-set a [::avrin::mismatch::draw 3 xvco.xs1.n1 0.015]
-check "same seed and key, the same value" [expr {$a == [::avrin::mismatch::draw 3 xvco.xs1.n1 0.015]}]
-check "other seed, same key: another value" [expr {$a != [::avrin::mismatch::draw 4 xvco.xs1.n1 0.015]}]
-check "same seed, other key: another value" [expr {$a != [::avrin::mismatch::draw 3 xvco.xs2.n1 0.015]}]
-check "the value scales with sigma (30 mV: twice)" [near [::avrin::mismatch::draw 3 xvco.xs1.n1 0.030] [expr {2 * $a}] 1e-15]
-# 2000 keys at one seed, and one key at 2000 seeds: each a Gaussian of 15 mV
-proc moments {d} {
-    set n [llength $d]
-    set sum 0.0; foreach x $d { set sum [expr {$sum + $x}] }
-    set mean [expr {$sum / $n}]
-    set ss 0.0; set in1 0
-    foreach x $d { set ss [expr {$ss + ($x - $mean) ** 2}]; if {abs($x) <= 0.015} { incr in1 } }
-    return [list $mean [expr {sqrt($ss / ($n - 1))}] [expr {double($in1) / $n}]]
-}
-set keys {}
-for {set i 0} {$i < 2000} {incr i} { lappend keys "xpll.xcp.n1_$i" }
-set d [lmap k $keys { ::avrin::mismatch::draw 11 $k 0.015 }]
-lassign [moments $d] mean sd in1
+set a [::avrin::mismatch::gaussians 3 50 0.015]
+check "same seed, same values" [expr {$a eq [::avrin::mismatch::gaussians 3 50 0.015]}]
+check "other seed, other values" [expr {$a ne [::avrin::mismatch::gaussians 4 50 0.015]}]
+check "the count asked for (50; 7, odd)" [expr {[llength $a] == 50 && [llength [::avrin::mismatch::gaussians 3 7 0.015]] == 7}]
+check "a shorter list is the longer one's start (fixed order)" [expr {[::avrin::mismatch::gaussians 3 7 0.015] eq [lrange $a 0 6]}]
+set d [::avrin::mismatch::gaussians 11 2000 0.015]
+set sum 0.0; foreach x $d { set sum [expr {$sum + $x}] }
+set mean [expr {$sum / 2000}]
+set ss 0.0; set in1 0
+foreach x $d { set ss [expr {$ss + ($x - $mean) ** 2}]; if {abs($x) <= 0.015} { incr in1 } }
+set sd [expr {sqrt($ss / 1999)}]
 # 2000 draws: the mean's standard error is 0.34 mV, the sigma's 1.6 %; 2 or 1000 times sigma fails
-check "2000 keys: mean within 1.5 mV of 0" [near $mean 0.0 0.0015]
-check "2000 keys: sigma 15 mV within 10 % (not 7.5 or 30 mV, not 15 V)" [near $sd 0.015 0.0015]
-check "2000 keys: 68 % within one sigma (a Gaussian, not uniform: 58 %)" [near $in1 0.683 0.03]
-set e {}
-for {set s 1} {$s <= 2000} {incr s} { lappend e [::avrin::mismatch::draw $s xvco.xs1.n1 0.015] }
-lassign [moments $e] mean sd in1
-check "one key at seeds 1-2000: mean within 1.5 mV of 0" [near $mean 0.0 0.0015]
-check "one key at seeds 1-2000: sigma 15 mV within 10 %" [near $sd 0.015 0.0015]
-check "one key at seeds 1-2000: 68 % within one sigma" [near $in1 0.683 0.03]
-# neighbouring seeds and neighbouring keys are not correlated (a weak hash would tie them): |r| < 0.1
-# over 2000 pairs (the standard error of r is 0.022)
-proc corr {x y} {
-    lassign [moments $x] mx sx; lassign [moments $y] my sy
-    set s 0.0; foreach a $x b $y { set s [expr {$s + ($a - $mx) * ($b - $my)}] }
-    return [expr {$s / ([llength $x] - 1) / $sx / $sy}]
-}
-set d12 [lmap k $keys { ::avrin::mismatch::draw 12 $k 0.015 }]
-check "seeds 11 and 12 over 2000 keys: uncorrelated (|r| < 0.1)" [expr {abs([corr $d $d12]) < 0.1}]
-check "keys i and i+1 at one seed: uncorrelated (|r| < 0.1)" [expr {abs([corr [lrange $d 0 end-1] [lrange $d 1 end]]) < 0.1}]
-check "sigma given in mV (15) is refused" [catch {::avrin::mismatch::draw 1 xa.n1 15}]
-check "a seed of 0 is refused" [catch {::avrin::mismatch::draw 0 xa.n1 0.015}]
-check "a garbled seed is refused" [catch {::avrin::mismatch::draw 1x xa.n1 0.015}]
-check "an empty key is refused" [catch {::avrin::mismatch::draw 1 "" 0.015}]
+check "2000 draws: mean within 1.5 mV of 0" [near $mean 0.0 0.0015]
+check "2000 draws: sigma 15 mV within 10 % (not 7.5 or 30 mV, not 15 V)" [near $sd 0.015 0.0015]
+check "2000 draws: 68 % within one sigma (a Gaussian, not uniform: 58 %)" [near [expr {$in1 / 2000.0}] 0.683 0.03]
+check "sigma given in mV (15) is refused" [catch {::avrin::mismatch::gaussians 1 10 15}]
+check "a seed of 0 is refused" [catch {::avrin::mismatch::gaussians 0 10 0.015}]
+check "a garbled seed is refused" [catch {::avrin::mismatch::gaussians 1x 10 0.015}]
 check "a threshold offset of +15 mV is written as delvtrand -15 mV (the kit's sign)" [expr {[::avrin::mismatch::delvtrand_of 0.015] == -0.015}]
 
 # ---- the flattened netlist ----
@@ -87,16 +59,15 @@ set tv [dict create]
 foreach row $table { dict set tv [lindex $row 0] [list [lindex $row 2] [lindex $row 3]] }
 check "the table names each instance path (xt.xa.x1.np1, xi.n1, n0)" [expr {[dict exists $tv xt.xa.x1.np1] && [dict exists $tv xi.n1] && [dict exists $tv n0]}]
 check "two instances of pair get different values (xt.xa.n1, xt.xb.n1)" [expr {[lindex [dict get $tv xt.xa.n1] 0] != [lindex [dict get $tv xt.xb.n1] 0]}]
-set same 1; set signs 1; set keyed 1
+set draws [::avrin::mismatch::gaussians 5 12 0.015]
+set same 1; set signs 1; set i 0
 foreach row $table {
-    set x [::avrin::mismatch::draw 5 [lindex $row 0] 0.015]
-    if {abs([lindex $row 2] - 1e3 * $x) > 1e-3} { set same 0 }
-    if {abs([lindex $row 3] + $x) > 1e-7} { set signs 0 }
-    if {[lindex $row 4] ne [lindex $row 0]} { set keyed 0 }
+    if {abs([lindex $row 2] - 1e3 * [lindex $draws $i]) > 1e-3} { set same 0 }
+    if {abs([lindex $row 3] + [lindex $draws $i]) > 1e-7} { set signs 0 }
+    incr i
 }
-check "the table's offsets are each instance's draw at the seed, keyed by its path (mV)" $same
+check "the table's offsets are the seed's draws in the deck's order (mV)" $same
 check "each delvtrand is minus its offset (V)" $signs
-check "with no IP named, each key is the instance's whole path" $keyed
 check "the line of xt.xa.n1 carries the table's value" [regexp "(?n)^N1 mid in vss vss nmos_rvt l=20n nfin=3 delvtrand=[format %.6e [lindex [dict get $tv xt.xa.n1] 1]]\$" $net]
 check "per-instance copies named SUBCKT__PATH (pair__xt_xa, inv__xt_xb_x1)" [expr {[regexp -nocase {(?n)^\.subckt pair__xt_xa } $net] && [regexp -nocase {(?n)^\.subckt inv__xt_xb_x1 } $net]}]
 check "a subcircuit with no transistor stays shared, once (rc)" [expr {[llength [regexp -all -inline -nocase {(?n)^\.subckt rc } $net]] == 1 && [regexp {(?n)^XR n out rc$} $net]}]
@@ -110,47 +81,6 @@ apply_case mismatch_good.spice 5 b
 check "same seed, the same netlist" [expr {[slurp [file join $work net_b.spice]] eq $net}]
 apply_case mismatch_good.spice 6 c
 check "other seed, another netlist" [expr {[slurp [file join $work net_c.spice]] ne $net}]
-# ---- the same device in two decks: its path below the IP decides its value ----
-proc ip_text {} {
-    global work
-    return [string map [list CASES $work] [slurp [file join $work mismatch_ipdeck.sp]]]
-}
-proc table_of {file} {
-    set t [dict create]
-    foreach line [split [string trim [slurp $file]] \n] { if {![string match #* $line]} { dict set t [lindex $line 0] $line } }
-    return $t
-}
-set ri [ok {::avrin::mismatch::apply [ip_text] 5 0.015 [file join $work net_ip.spice] [file join $work table_ip.txt] XC}]
-set ti [table_of [file join $work table_ip.txt]]
-check "IP deck: 14 transistor instances (the 12 of the plain deck below XC, and XK's 2)" [expr {$ri ne 0 && [dict get $ri count] == 14 && [dict size $ti] == 14}]
-set eq 1
-foreach p {xt.xa.n1 xt.xb.x1.np1 xt.n9 xi.n1 n0} {
-    set plain [dict get $tv $p]
-    set inip [dict get $ti xc.$p]
-    if {[lindex $inip 4] ne $p || [lindex $inip 2] != [lindex $plain 0] || [lindex $inip 3] != [lindex $plain 1]} { set eq 0; puts "  $p: $plain against $inip" }
-}
-check "a device's offset is the same in both decks (xc.xt.xa.n1 of the IP deck, xt.xa.n1 of the plain one; five devices)" $eq
-set nip [slurp [file join $work net_ip.spice]]
-check "the IP deck's device line carries that value (xc.xt.xa.n1)" [regexp "(?n)^N1 mid in vss vss nmos_rvt l=20n nfin=3 delvtrand=[format %.6e [lindex [dict get $tv xt.xa.n1] 1]]\$" $nip]
-check "a bench cell outside the IP is keyed by its own path (xk.n1), and differs from the IP's inv (xi.n1)" \
-    [expr {[lindex [dict get $ti xk.n1] 4] eq "xk.n1" && [lindex [dict get $ti xk.n1] 2] != [lindex [dict get $ti xc.xi.n1] 2]}]
-check "xk.n1 is draw 5 xk.n1" [near [lindex [dict get $ti xk.n1] 2] [expr {1e3 * [::avrin::mismatch::draw 5 xk.n1 0.015]}] 1e-3]
-::avrin::mismatch::apply [ip_text] 5 0.015 [file join $work net_ipn.spice] [file join $work table_ipn.txt]
-set tn [table_of [file join $work table_ipn.txt]]
-check "the IP deck without the IP named: keys are whole paths, so values differ from the plain deck's (xc.xt.xa.n1)" \
-    [expr {[lindex [dict get $tn xc.xt.xa.n1] 4] eq "xc.xt.xa.n1" && [lindex [dict get $tn xc.xt.xa.n1] 2] != [lindex [dict get $tv xt.xa.n1] 0]}]
-check "the IP named in capitals (XC) is the same IP" [expr {[lindex [dict get $ti xc.xi.n1] 4] eq "xi.n1"}]
-check "an IP the deck does not instantiate is refused" [catch {
-    ::avrin::mismatch::apply [ip_text] 5 0.015 [file join $work net_x.spice] [file join $work table_x.txt] xnone
-}]
-check "a bench instance at a path that is also one below the IP (two keys xt.*) is refused" [catch {
-    ::avrin::mismatch::apply [string map {{XK o2 o3 vdd 0 inv} {XT in o3 vdd 0 top}} [ip_text]] 5 0.015 \
-        [file join $work net_x.spice] [file join $work table_x.txt] xc
-}]
-check "apply refuses a sigma given in mV (15)" [catch {
-    ::avrin::mismatch::apply [ip_text] 5 15 [file join $work net_x.spice] [file join $work table_x.txt] xc
-}]
-
 foreach {name file} {
     "an unclosed .subckt is refused" mismatch_unclosed.spice
     "an unknown subcircuit is refused" mismatch_unknown.spice

@@ -2,16 +2,6 @@
 # its control voltage held by a source referenced to vdd (the loop filter's rail), band and ratio pins
 # driven from the rails through resistors. It serves the loop bench's band search and preset, as the logic's band search
 # serves the PLL.
-#
-# The fixture's instances are named as the PLL's (spice/pll.spice: xbias, xvco, xbuf_out, xbuf_div,
-# xdiv), so that a device's path below the fixture's top is its path below the PLL's (xvco.xs1.n1 here,
-# xpll.xvco.xs1.n1 in the PLL deck): a deck writer that keys something by that path, as the mismatch
-# bench's offsets are keyed (benches/lib/mismatch.tcl), gives the fixture the PLL's own devices.
-#
-# The corner dict (::avrin::ng::env's) may hold a key transform: a command prefix called with a deck's
-# text and its name (osc_b08_0p346, vmid, refpath) that returns the text to run, e.g. the mismatch
-# bench's writer of one seed's offsets. Every deck of the band search, the preset and the reference
-# path goes through it; without the key the decks are run as written.
 namespace eval ::avrin::fixture {
     # Blocks that stand as their behavioural models (model/bhv_NAME.sp) in place of the transistors: the
     # swap of the design flow (AVRIN_BHV="pfd charge_pump ..."), never in a sign-off run, which leaves it empty.
@@ -78,44 +68,25 @@ proc ::avrin::fixture::tie {name bit supply} {
 # latched nodes have no DC path but off transistors' leakage while the clock stands still, and the
 # operating point of decks that hold it failed without a shunt; no one value served every corner or deck
 # (docs/failures/vco-bench-op.md, docs/failures/loop-op.md). At 1 GOhm a node carries 0.7 nA at most.
-# Then the same shunts again with OP_AIDS's next line in the deck: `.options noopiter` sends ngspice
-# straight to gmin and source stepping, without the plain Newton iteration from zero first. The PLL
-# deck's operating point needs source stepping at every corner (the CI run of 622a277, tt, ss_hot,
-# ff_cold), and at one mismatch seed (the mismatch bench, seed 1, tt, transistors) the plain start
-# left every node at nan and every homotopy after it failed, at all five shunts; with noopiter the
-# same deck's source stepping completed, at the bias levels of the same deck solved without the ring's
-# .ic. A deck that passes as written is run as before: the aid is only tried after every shunt failed.
-namespace eval ::avrin::fixture { variable rshunts {1e9 1e10 1e8 3e9 3e8}; variable op_aids {{} {.options noopiter}} }
+namespace eval ::avrin::fixture { variable rshunts {1e9 1e10 1e8 3e9 3e8} }
 
 # Run the deck that the command prefix MAKE writes (MAKE is called with one more argument, the shunt in
 # Ohm, and returns the deck's text) as DIR/NAME.sp; a run whose operating point fails is run again with
-# the next shunt, and once every shunt failed, with each in turn again and the next of OP_AIDS (its line
-# put after the deck's title). RUN, a command prefix called with the deck, its log and MAYFAIL, does the
-# run: by default ::avrin::ng::run, which judges a batch run whole and returns its figures; what RUN
-# returns is returned. The log of each failed try is kept as NAME.rSHUNT.log (NAME.AID.rSHUNT.log with
-# an aid: NAME.noopiter.r1e9.log).
+# the next shunt. RUN, a command prefix called with the deck, its log and MAYFAIL, does the run: by
+# default ::avrin::ng::run, which judges a batch run whole and returns its figures; what RUN returns is
+# returned. The log of each failed try is kept as NAME.rSHUNT.log.
 proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng::run}} {
     variable rshunts
-    variable op_aids
     set deck [file join $dir $name.sp]
     set log  [file join $dir $name.log]
-    foreach aid $op_aids {
-        set tag [expr {$aid eq "" ? "" : "[lindex $aid end]."}]
-        foreach rshunt $rshunts {
-            set text [{*}$make $rshunt]
-            if {$aid ne ""} {
-                set at [string first \n $text]
-                if {$at < 0} { error "$name: a deck of one line" }
-                set text "[string range $text 0 $at]$aid\n[string range $text [expr {$at + 1}] end]"
-            }
-            set fh [open $deck w]; puts $fh $text; close $fh
-            if {![catch {{*}$run $deck $log $mayfail} figures]} { return $figures }
-            catch {file copy -force $log [file join $dir $name.${tag}r$rshunt.log]}
-            if {![regexp {singular matrix|op failed|operating point|initial timepoint} $figures]} { error $figures }
-            puts stderr "$name: [expr {$aid eq "" ? "" : "$aid, "}]rshunt $rshunt: $figures"
-        }
+    foreach rshunt $rshunts {
+        set fh [open $deck w]; puts $fh [{*}$make $rshunt]; close $fh
+        if {![catch {{*}$run $deck $log $mayfail} figures]} { return $figures }
+        catch {file copy -force $log [file join $dir $name.r$rshunt.log]}
+        if {![regexp {singular matrix|op failed|operating point|initial timepoint} $figures]} { error $figures }
+        puts stderr "$name: rshunt $rshunt: $figures"
     }
-    error "$name: the operating point failed with every shunt of $rshunts, as written and with [join [lrange $op_aids 1 end] {, }]: $figures"
+    error "$name: the operating point failed with every shunt of $rshunts: $figures"
 }
 
 # A deck that runs the oscillator in BAND at control VCTRL (absolute, at nominal vdd; held vdd - VCTRL
@@ -152,7 +123,7 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
     foreach name {b0 b1 b2 b3} bit [code_bits $band 4] { lappend lines [tie $name $bit vdd_b] }
     foreach name {m0 m1 m2 m3} bit [code_bits 8 4] { lappend lines [tie $name $bit vdd_b] }
     lappend lines "xvco vctrl b0 b1 b2 b3 vbn outp outn vdd 0 [block vco]" \
-        "xbuf_out outp outn clk_out vbn vdd 0 [block out_buffer]" "xbuf_div outp outn divclk vbn vdd 0 [block out_buffer]" \
+        "xbo outp outn clk_out vbn vdd 0 [block out_buffer]" "xbd outp outn divclk vbn vdd 0 [block out_buffer]" \
         "xdiv divclk m0 m1 m2 m3 fb vdd 0 [block divider]" \
         "xroot 0 vdd_b clk_out root BUFx12f_ASAP7_75t_R" "croot root 0 {20f*cscale}" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
@@ -167,17 +138,9 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
     return [join $lines \n]
 }
 
-# The text of deck NAME that the command prefix MAKE writes for shunt RSHUNT, through the corner's
-# transform where it has one (above); MAKE's text itself where not.
-proc ::avrin::fixture::through {corner name make rshunt} {
-    set text [{*}$make $rshunt]
-    if {[dict exists $corner transform]} { set text [{*}[dict get $corner transform] $text $name] }
-    return $text
-}
-
 proc ::avrin::fixture::frequency {corner band vctrl} {
     set name [format "osc_b%02d_%s" $band [string map {. p - m} [format %.3f $vctrl]]]
-    set figures [run_shunted [dict get $corner dir] $name [list ::avrin::fixture::through $corner $name [list ::avrin::fixture::oscillator_deck $corner $band $vctrl]]]
+    set figures [run_shunted [dict get $corner dir] $name [list ::avrin::fixture::oscillator_deck $corner $band $vctrl]]
     if {![dict exists $figures f_hz]} { error "the fixture printed no f_hz for band $band" }
     return [dict get $figures f_hz]
 }
@@ -293,7 +256,7 @@ proc ::avrin::fixture::vmid_deck {corner rshunt} {
     return [join $lines \n]
 }
 proc ::avrin::fixture::bias_vmid {corner} {
-    set figures [run_shunted [dict get $corner dir] vmid [list ::avrin::fixture::through $corner vmid [list ::avrin::fixture::vmid_deck $corner]]]
+    set figures [run_shunted [dict get $corner dir] vmid [list ::avrin::fixture::vmid_deck $corner]]
     if {![dict exists $figures vmid_v]} { error "the vmid deck printed no vmid_v" }
     return [dict get $figures vmid_v]
 }
@@ -401,7 +364,7 @@ proc ::avrin::fixture::reference_path_deck {corner rshunt} {
     return [join $lines \n]
 }
 proc ::avrin::fixture::reference_path_delay {corner} {
-    set figures [run_shunted [dict get $corner dir] refpath [list ::avrin::fixture::through $corner refpath [list ::avrin::fixture::reference_path_deck $corner]]]
+    set figures [run_shunted [dict get $corner dir] refpath [list ::avrin::fixture::reference_path_deck $corner]]
     if {![dict exists $figures path_s]} { error "the reference path deck printed no path_s" }
     return [dict get $figures path_s]
 }

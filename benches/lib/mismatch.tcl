@@ -5,15 +5,6 @@
 # not). ASAP7 has no mismatch models, so the offsets are drawn here, from a seeded Gaussian, and set
 # on each device line as BSIM-CMG's instance parameter delvtrand.
 #
-# Each offset is keyed by the seed and the instance's path below the IP's top: a 32-bit FNV-1a hash
-# of "SEED:KEY" (KEY the path in lower case, the IP's own instance dropped from its front) is spread
-# by splitmix64 into two uniforms, and one Box-Muller draw of them is the offset. So a transistor has
-# the same offset in every deck that holds it at the same path below the IP (xpll.xvco.xs1.n1 of the
-# PLL deck, whose IP is xpll, and xvco.xs1.n1 of the oscillator fixture), whatever else the deck
-# holds and in whatever order: a seed is one chip, and the fixture that finds its band and preset
-# sees that chip's devices. The bench's own cells outside the IP (kit buffers) are keyed by their own
-# paths (xroot.*), so a bench cell at the same path in two decks gets the same offset too.
-#
 # Sign: in the kit's BSIM-CMG (bsimcmg.osdi) a positive delvtrand LOWERS |Vth|: an nmos_lvt or
 # pmos_lvt of 2 fins at |Vgs| 0.2 V and |Vds| 0.7 V carries 1.65 times the current with delvtrand =
 # +15 mV (a 69 mV/decade slope: -15 mV of threshold), 1.19 times at |Vgs| 0.35 V (one-device deck, tt,
@@ -26,49 +17,33 @@
 # a probe such as v(xpll.xlf.n1) or an .ic names the same node. Subcircuits with no transistor below
 # them (the kit cells' parasitic networks) stay shared, under their own names.
 #
-#   ::avrin::mismatch::fnv1a32 TEXT                -> the 32-bit FNV-1a hash of TEXT's UTF-8 bytes
-#   ::avrin::mismatch::draw SEED KEY SIGMA         -> the offset of the instance KEY at SEED, V
-#   ::avrin::mismatch::apply TEXT SEED SIGMA NETFILE TABLEFILE ?IP?
+#   ::avrin::mismatch::gaussians SEED N SIGMA      -> N draws, mean 0, SIGMA (Box-Muller on srand/rand)
+#   ::avrin::mismatch::apply TEXT SEED SIGMA NETFILE TABLEFILE
 #                                                  -> {deck TEXT count N}: the deck with its netlists
-#                                                     replaced by the flattened netlist NETFILE; IP the
-#                                                     deck's instance of the IP ("": none)
+#                                                     replaced by the flattened netlist NETFILE
 #   ::avrin::mismatch::worst FIGURES               -> the largest of a dict seed -> figure
 namespace eval ::avrin::mismatch {
     # The BSIM-CMG transistors of ASAP7 (the kit's model cards): every N line must name one of them.
     variable models {^(nmos|pmos)_(lvt|rvt|slvt|sram)$}
 }
 
-# The 32-bit FNV-1a hash of TEXT (its UTF-8 bytes): offset basis 2166136261, prime 16777619.
-proc ::avrin::mismatch::fnv1a32 {text} {
-    set h 2166136261
-    binary scan [encoding convertto utf-8 $text] cu* bytes
-    foreach b $bytes { set h [expr {(($h ^ $b) * 16777619) & 0xFFFFFFFF}] }
-    return $h
-}
-
-# splitmix64's output for state X (a 64-bit integer): its finaliser, which spreads every input bit over
-# the output (FNV-1a alone leaves its low bits weakly mixed by the last characters).
-proc ::avrin::mismatch::splitmix64 {x} {
-    set m 0xFFFFFFFFFFFFFFFF
-    set z [expr {($x + 0x9E3779B97F4A7C15) & $m}]
-    set z [expr {(($z ^ ($z >> 30)) * 0xBF58476D1CE4E5B9) & $m}]
-    set z [expr {(($z ^ ($z >> 27)) * 0x94D049BB133111EB) & $m}]
-    return [expr {$z ^ ($z >> 31)}]
-}
-
-# The threshold offset of the instance KEY (its path below the IP's top, as apply gives it) at SEED (a
-# positive integer), from a Gaussian of mean 0 and SIGMA (V): h = FNV-1a of "SEED:KEY", two uniforms
-# in (0, 1) from splitmix64 of h and of h + 1 (their top 53 bits, offset by half a step: never 0 or
-# 1), and one Box-Muller draw, sigma sqrt(-2 ln u1) cos(2 pi u2). The value depends on SEED and KEY
-# alone.
-proc ::avrin::mismatch::draw {seed key sigma} {
+# N values from a Gaussian of mean 0 and SIGMA, in a fixed order for a given SEED (a positive
+# integer): Tcl's srand(SEED), then pairs of rand() by Box-Muller, both of each pair used.
+proc ::avrin::mismatch::gaussians {seed n sigma} {
     if {![string is integer -strict $seed] || $seed < 1} { error "mismatch: the seed must be a positive integer: '$seed'" }
+    if {![string is integer -strict $n] || $n < 0} { error "mismatch: the count must be an integer >= 0: '$n'" }
     if {![string is double -strict $sigma] || !($sigma > 0 && $sigma < 1)} { error "mismatch: sigma must be in (0, 1) V: '$sigma'" }
-    if {$key eq ""} { error "mismatch: an empty instance key" }
-    set h [fnv1a32 "$seed:$key"]
-    set u1 [expr {(([splitmix64 $h] >> 11) + 0.5) / 9007199254740992.0}]
-    set u2 [expr {(([splitmix64 [expr {$h + 1}]] >> 11) + 0.5) / 9007199254740992.0}]
-    return [expr {$sigma * sqrt(-2.0 * log($u1)) * cos(2 * acos(-1) * $u2)}]
+    expr {srand($seed)}
+    set out {}
+    set twopi [expr {2 * acos(-1)}]
+    while {[llength $out] < $n} {
+        # rand() lies in (0, 1): log(u1) is finite
+        set u1 [expr {rand()}]
+        set u2 [expr {rand()}]
+        set r [expr {sqrt(-2.0 * log($u1))}]
+        lappend out [expr {$sigma * $r * cos($twopi * $u2)}] [expr {$sigma * $r * sin($twopi * $u2)}]
+    }
+    return [lrange $out 0 [expr {$n - 1}]]
 }
 
 # delvtrand for a threshold offset DVTH (V): the kit's BSIM-CMG lowers |Vth| by delvtrand (above).
@@ -189,19 +164,11 @@ proc ::avrin::mismatch::copy_name {name path} {
     return [string tolower "${name}__[string map {. _} $path]"]
 }
 
-# The key of instance PATH (a.b.c, lower case) when the deck's instance of the IP is IP: PATH with
-# "IP." dropped from its front; PATH itself outside the IP or where IP is "".
-proc ::avrin::mismatch::key_of {path ip} {
-    if {$ip ne "" && [string first "$ip." $path] == 0} { return [string range $path [string length "$ip."] end] }
-    return $path
-}
-
 # The lines of one flattened level: BODY's x lines renamed to their copies (recursing into them, which
-# appends their definitions to OUT), N lines given delvtrand from their draw (CTX: a dict of seed,
-# sigma and ip; two instances with one key are an error). PREFIX: the instance path of this level ("" at
-# the top).
-proc ::avrin::mismatch::flatten {body prefix where subsvar holdsvar outvar ctx tablevar seenvar} {
-    upvar 1 $subsvar subs $holdsvar h $outvar out $tablevar table $seenvar seen
+# appends their definitions to OUT), N lines given delvtrand from the next draw. PREFIX: the instance
+# path of this level ("" at the top).
+proc ::avrin::mismatch::flatten {body prefix where subsvar holdsvar outvar drawsvar tablevar seenvar} {
+    upvar 1 $subsvar subs $holdsvar h $outvar out $drawsvar draws $tablevar table $seenvar seen
     set lines {}
     foreach line $body {
         set e [element $line $where]
@@ -219,18 +186,17 @@ proc ::avrin::mismatch::flatten {body prefix where subsvar holdsvar outvar ctx t
                 if {[info exists seen(copy,$copy)]} { error "mismatch: two instance paths give the copy name $copy" }
                 set seen(copy,$copy) 1
                 lassign $subs($sub) header sbody
-                set inner [flatten $sbody $path "subcircuit $sub" subs h out $ctx table seen]
+                set inner [flatten $sbody $path "subcircuit $sub" subs h out draws table seen]
                 set hfields [regexp -all -inline {\S+} $header]
                 lappend out [join [lreplace $hfields 1 1 $copy] " "] {*}$inner ".ends $copy"
                 lappend lines [rename_x $line $copy]
             }
             n {
-                set key [key_of $path [dict get $ctx ip]]
-                if {[info exists seen(key,$key)]} { error "mismatch: instances $seen(key,$key) and $path have the same key $key (below the IP [dict get $ctx ip])" }
-                set seen(key,$key) $path
-                set dvth [draw [dict get $ctx seed] $key [dict get $ctx sigma]]
+                if {[llength $draws] == 0} { error "mismatch: more transistors than draws" }
+                set dvth [lindex $draws 0]
+                set draws [lrange $draws 1 end]
                 set dv [delvtrand_of $dvth]
-                lappend table [list $path [lindex $e 1] $dvth $dv $key]
+                lappend table [list $path [lindex $e 1] $dvth $dv]
                 lappend lines "$line delvtrand=[format %.6e $dv]"
             }
             default { lappend lines $line }
@@ -266,18 +232,15 @@ proc ::avrin::mismatch::defines_subckt {file {depth 0}} {
 
 # The deck TEXT with mismatch: each .include of a file that defines subcircuits (the cells' netlist,
 # the hand-written levels) and each .subckt written in the deck itself are read, flattened into per-
-# instance copies with a delvtrand on every transistor (its threshold offset draw SEED KEY SIGMA, KEY
-# its instance path with the IP's instance IP dropped from the front), and written to NETFILE; the deck
+# instance copies with a delvtrand on every transistor (threshold offsets from gaussians SEED SIGMA, in
+# the order the deck's instances and the subcircuits' lines come), and written to NETFILE; the deck
 # includes NETFILE in their place, its instances renamed to their copies, and its second line states
 # the seed and the sigma. Other includes (the corner's header, the models) stay, and must define no
-# subcircuit. TABLEFILE gets one line a transistor: its instance path, model, dvth (mV), delvtrand (V)
-# and key. The .control section is left as it is. Returns {deck TEXT count N}.
+# subcircuit. TABLEFILE gets one line a transistor: its instance path, model, dvth (mV) and delvtrand
+# (V). The .control section is left as it is. Returns {deck TEXT count N}.
 # Refused: an unknown subcircuit, an unclosed or nested .subckt, an M device, an N device of another
-# model, a line that already sets delvtrand, an include that can't be read, a .lib line, an IP that the
-# deck does not instantiate, two transistors with one key (a bench instance at a path that is also
-# one below the IP).
-proc ::avrin::mismatch::apply {text seed sigma netfile tablefile {ip ""}} {
-    set ip [string tolower $ip]
+# model, a line that already sets delvtrand, an include that can't be read, a .lib line.
+proc ::avrin::mismatch::apply {text seed sigma netfile tablefile} {
     set rows [split $text \n]
     set title [lindex $rows 0]
     # the netlist part and the .control part (kept verbatim)
@@ -309,26 +272,18 @@ proc ::avrin::mismatch::apply {text seed sigma netfile tablefile {ip ""}} {
         lappend kept $line
     }
     set top [parse $kept deck subs]
-    # the transistor instances counted, to check that flatten gave each its draw
+    # the draws: one a transistor instance, in the order flatten meets them
     set ntop 0
     foreach line $top {
         set e [element $line deck]
         if {[lindex $e 0] eq "n"} { incr ntop }
         if {[lindex $e 0] eq "x"} { holds [lindex $e 1] subs h; incr ntop [count_below [lindex $e 1] subs] }
     }
-    if {$ip ne ""} {
-        set found 0
-        foreach line $top {
-            if {[lindex [element $line deck] 0] eq "x" && [string tolower [lindex [regexp -all -inline {\S+} $line] 0]] eq $ip} { set found 1 }
-        }
-        if {!$found} { error "mismatch: the deck has no instance $ip (the IP named for the keys)" }
-    }
-    # (draw refuses a bad seed or sigma; asked once here, before any file is written)
-    draw $seed check $sigma
+    set draws [gaussians $seed $ntop $sigma]
     set out {}; set table {}
     array set seen {}
-    set toplines [flatten $top "" deck subs h out [dict create seed $seed sigma $sigma ip $ip] table seen]
-    if {[llength $table] != $ntop} { error "mismatch: [llength $table] transistors given delvtrand, $ntop counted" }
+    set toplines [flatten $top "" deck subs h out draws table seen]
+    if {[llength $draws] != 0 || [llength $table] != $ntop} { error "mismatch: [llength $table] transistors given delvtrand, $ntop counted" }
     # shared (transistor-free) subcircuits, once each, and what they instantiate
     set shared {}
     set todo [lsort [lmap k [array names seen shared,*] { string range $k 7 end }]]
@@ -344,18 +299,17 @@ proc ::avrin::mismatch::apply {text seed sigma netfile tablefile {ip ""}} {
     set sig_mv [format %g [expr {$sigma * 1e3}]]
     set head [list "* Avrin mismatch netlist: seed $seed, threshold offsets of $sig_mv mV sigma, one for each of $ntop" \
         "* transistor instances (delvtrand = -dvth: the kit's BSIM-CMG lowers |Vth| by delvtrand), the hierarchy" \
-        "* flattened into a copy of each subcircuit per instance path, each offset drawn from the seed and the" \
-        "* instance's path below the IP[expr {$ip eq "" ? "" : " ($ip)"}]; generated by benches/lib/mismatch.tcl"]
+        "* flattened into a copy of each subcircuit per instance path; generated by benches/lib/mismatch.tcl"]
     foreach name $shared {
         lassign $subs($name) header body
         lappend out $header {*}$body ".ends $name"
     }
     set fh [open $netfile w]; puts $fh [join [concat $head $out] \n]; close $fh
     set fh [open $tablefile w]
-    puts $fh "# seed $seed, sigma $sig_mv mV[expr {$ip eq "" ? "" : ", IP $ip"}]: instance path, model, dvth (mV), delvtrand (V), key (the draw's)"
+    puts $fh "# seed $seed, sigma $sig_mv mV: instance path, model, dvth (mV), delvtrand (V)"
     foreach row $table {
-        lassign $row path model dvth dv key
-        puts $fh [format "%s %s %.4f %.6e %s" $path $model [expr {$dvth * 1e3}] $dv $key]
+        lassign $row path model dvth dv
+        puts $fh [format "%s %s %.4f %.6e" $path $model [expr {$dvth * 1e3}] $dv]
     }
     close $fh
     if {$first_inc eq ""} { error "mismatch: the deck includes no netlist that defines subcircuits" }
