@@ -10,9 +10,29 @@ C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=vmid}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {devices/res.sym} 600 400 0 0 {name=R1 value="\{7k*rscale\}" m=1}
+C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_lvt l=40n nfin=4}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=na}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=na}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
+C {nfet.sym} 300 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=16}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l5 lab=na}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l6 lab=nb}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l7 lab=rs}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l8 lab=vss}
+C {devices/res.sym} 600 400 0 0 {name=R1 value="\{10k*rscale\}" m=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l9 lab=rs}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l10 lab=vss}
+C {pfet.sym} 900 400 0 0 {name=N3 model=pmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l11 lab=pb}
+C {devices/lab_pin.sym} 920 430 0 1 {name=l12 lab=na}
+C {devices/lab_pin.sym} 920 370 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 920 400 0 1 {name=l14 lab=vdd}
+C {pfet.sym} 1200 400 0 0 {name=N4 model=pmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l15 lab=pb}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l16 lab=nb}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l18 lab=vdd}
 C {pfet.sym} 1500 400 0 0 {name=N25 model=pmos_lvt l=40n nfin=2}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l19 lab=pb}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l20 lab=tl}
@@ -46,22 +66,62 @@ C {devices/lab_pin.sym} 620 650 0 1 {name=l42 lab=vss}
 C {devices/capa.sym} 900 650 0 0 {name=C2 value="\{200f*cscale\}" m=1}
 C {devices/lab_pin.sym} 900 620 0 0 {name=l43 lab=pb}
 C {devices/lab_pin.sym} 900 680 0 0 {name=l44 lab=vdd}
+C {pfet.sym} 1200 650 0 0 {name=N5 model=pmos_lvt l=40n nfin=7}
+C {devices/lab_pin.sym} 1180 650 0 0 {name=l45 lab=pb}
+C {devices/lab_pin.sym} 1220 680 0 1 {name=l46 lab=y}
+C {devices/lab_pin.sym} 1220 620 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 1220 650 0 1 {name=l48 lab=vdd}
+C {nfet.sym} 1500 650 0 0 {name=N6 model=nmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 1480 650 0 0 {name=l49 lab=vc}
+C {devices/lab_pin.sym} 1520 620 0 1 {name=l50 lab=y}
+C {devices/lab_pin.sym} 1520 680 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 1520 650 0 1 {name=l52 lab=vss}
 C {pfet.sym} 1800 650 0 0 {name=N32 model=pmos_slvt l=40n nfin=12}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l53 lab=y}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1820 620 0 1 {name=l55 lab=vc}
 C {devices/lab_pin.sym} 1820 650 0 1 {name=l56 lab=vdd}
+C {pfet.sym} 2100 650 0 0 {name=N33 model=pmos_lvt l=40n nfin=12}
+C {devices/lab_pin.sym} 2080 650 0 0 {name=l57 lab=pb}
+C {devices/lab_pin.sym} 2120 680 0 1 {name=l58 lab=vc}
+C {devices/lab_pin.sym} 2120 620 0 1 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 2120 650 0 1 {name=l60 lab=vdd}
 C {devices/capa.sym} 0 900 0 0 {name=C3 value="\{100f*cscale\}" m=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l61 lab=y}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l62 lab=vss}
+C {nfet.sym} 300 900 0 0 {name=N7 model=nmos_lvt l=40n nfin=16}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l63 lab=na}
+C {devices/lab_pin.sym} 320 870 0 1 {name=l64 lab=x}
+C {devices/lab_pin.sym} 320 930 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 320 900 0 1 {name=l66 lab=vss}
+C {pfet.sym} 600 900 0 0 {name=N8 model=pmos_lvt l=40n nfin=2}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l67 lab=vbp}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l68 lab=x}
+C {devices/lab_pin.sym} 620 870 0 1 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 620 900 0 1 {name=l70 lab=vdd}
 C {nfet.sym} 900 900 0 0 {name=N9 model=nmos_slvt l=40n nfin=2}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l71 lab=x}
 C {devices/lab_pin.sym} 920 870 0 1 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 920 930 0 1 {name=l73 lab=vbp}
 C {devices/lab_pin.sym} 920 900 0 1 {name=l74 lab=vss}
+C {nfet.sym} 1200 900 0 0 {name=N10 model=nmos_lvt l=40n nfin=4}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l75 lab=na}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l76 lab=vbp}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=l78 lab=vss}
 C {devices/capa.sym} 1500 900 0 0 {name=C1 value="\{100f*cscale\}" m=1}
 C {devices/lab_pin.sym} 1500 870 0 0 {name=l79 lab=x}
 C {devices/lab_pin.sym} 1500 930 0 0 {name=l80 lab=vss}
+C {pfet.sym} 1800 900 0 0 {name=N11 model=pmos_lvt l=40n nfin=24}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l81 lab=vmid}
+C {devices/lab_pin.sym} 1820 930 0 1 {name=l82 lab=vmid}
+C {devices/lab_pin.sym} 1820 870 0 1 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} 1820 900 0 1 {name=l84 lab=vdd}
+C {nfet.sym} 2100 900 0 0 {name=N12 model=nmos_lvt l=40n nfin=48}
+C {devices/lab_pin.sym} 2080 900 0 0 {name=l85 lab=na}
+C {devices/lab_pin.sym} 2120 870 0 1 {name=l86 lab=vmid}
+C {devices/lab_pin.sym} 2120 930 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 2120 900 0 1 {name=l88 lab=vss}
 C {pfet.sym} 0 1150 0 0 {name=N13 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -20 1150 0 0 {name=l89 lab=en}
 C {devices/lab_pin.sym} 20 1180 0 1 {name=l90 lab=enb}
@@ -238,18 +298,12 @@ C {devices/capa.sym} 2100 2400 0 0 {name=CW16 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 2100 2370 0 0 {name=l219 lab=sp}
 C {devices/lab_pin.sym} 2100 2430 0 0 {name=l220 lab=vss}
 T {bias_cgm: constant-gm (beta-multiplier) bias with start-up. See bias_cgm.md for figures (bench bias).
-Core N1 (8 unit instances of 1 fin) / N2 (8 units of 8 fins, K = 8) with R1 7k in N2's source, ~10 uA a
-branch at tt (moderate inversion at N1's 1.2 uA a fin): the current tracks the mobility and temperature of the
-mirrored devices. Matching: 15 mV of threshold error per instance, so every matched device is an array of
-unit instances N<k>_1..N<k>_n (n units average it by sqrt(n)); K = 8 (was 4) and twice the core current
-(the pmos N3/N4 keep their 2.5 uA a fin, where the OTA keeps its headroom) raise the drop across R1 from
-50 to about 70 mV. Arrays: N1, N2 8; N3, N4 4; N5 7; N7 16; N12 8; N11 6; N33 4; N6, N8 2 (the replicas keep
-the users' density). Seeded check benches/unit/bias_mc.sp (every instance, 15 mV, 30 samples): sigma of the
-vbn unit current 55 -> 19 % at tt, 35 -> 11 % at ss_hot, 77 -> 27 % at ff_cold (bias_cgm.md).
+Core N1 (4 fins) / N2 (16 fins, K = 4) with R1 in N2's source, weak inversion, ~5 uA a branch at tt:
+the current is n*kT/q*ln(K)/R, which tracks the mobility and temperature of the mirrored devices.
 OTA N25..N29 (pmos_slvt pair, low input common mode) drives the pmos gates pb so that nb = na:
 N3/N4 and N1/N2 keep equal drain voltages whatever vdd does (supply sensitivity 0.5 -> 0.15 %/% at tt).
-vbn: replica N6 (nmos_lvt l=40n, 2 units of 1 fin) fed 18 uA by N5 (7 units of 1 fin), its gate vc driven by
-the pmos follower N32 (12 fins, biased 28.8 uA by N33, 4 units of 3 fins on pb; 12 so that
+vbn: replica N6 (nmos_lvt l=40n, 2 fins) fed 20 uA by N5, its gate vc driven by the pmos follower N32
+(12 fins, biased 28.8 uA by N33, 12 fins: the same density as 2 and 2, so y and vc stay put; 12 so that
 it slews CF's 10 pF in about 160 ns), so N5 keeps its headroom at ss_hot. vc leaves through a filter:
 RF 50k from vc to the port vbn, CF 10 pF from vbn to vss, a pole at 318 kHz (tt), 24 times below the
 loop's 7.6 MHz; RF small so that the users' gate current (about 2 nA at most with the ring running)
@@ -258,362 +312,12 @@ Start-up bypass: transmission gate N37/N38 (slvt, 8 fins) across RF, closed whil
 (vbn then follows the clamp N17 to vss) and until sn falls, 326 ns after en rises at tt (231 to 444 ns
 over the corners), timed by RT 1.5M and CT 330 fF from en through the inverters N40..N43 (N39
 resets CT while en is low); vbn is within 2 mV from 129 to 232 ns. Open, the gate has no voltage across it.
-vbp: replica N8 (pmos_lvt l=40n, 2 units of 1 fin) fed 20 uA by N7 (16 units of 1 fin),
+vbp: replica N8 (pmos_lvt l=40n, 2 fins) fed 20 uA by N7,
 its gate driven by the nmos follower N9. C1, C3 compensate the two replica loops.
-vmid: pmos_lvt diode N11 (6 units of 4 fins) at ~2.6 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
-pulled down by N12 (8 units of 6 fins, ~60 uA): that sink sets the pull-down slew of the filter preset.
+vmid: pmos_lvt diode N11 (24 fins) at ~2.3 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
+pulled down by N12 (48 fins, ~55 uA): that sink sets the pull-down slew of the filter preset.
 Start-up: N21/N20 (rvt, weak; N21 on vdd, N20 the enable switch below it) raise st while na is low;
 N24 then pulls pb down and na up; N22 drops st.
 en low: N15, N16, N17, N18, N19, N31, N34 clamp the nodes, N30 opens the OTA's load, N35 ties vmid and
 N36 the OTA's load source sl to vdd: with en low no node is left on leakage alone (at -40 C that left
 ngspice's operating point undefined; see docs/failures/bias_ff_op.md).} -400 -540 0 0 0.25 0.25 {}
-C {nfet.sym} -400 2700 0 0 {name=N1_1 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} -420 2700 0 0 {name=l1_N1_1 lab=na}
-C {devices/lab_pin.sym} -380 2670 0 1 {name=l2_N1_1 lab=na}
-C {devices/lab_pin.sym} -380 2730 0 1 {name=l3_N1_1 lab=vss}
-C {devices/lab_pin.sym} -380 2700 0 1 {name=l4_N1_1 lab=vss}
-C {nfet.sym} -100 2700 0 0 {name=N1_2 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} -120 2700 0 0 {name=l1_N1_2 lab=na}
-C {devices/lab_pin.sym} -80 2670 0 1 {name=l2_N1_2 lab=na}
-C {devices/lab_pin.sym} -80 2730 0 1 {name=l3_N1_2 lab=vss}
-C {devices/lab_pin.sym} -80 2700 0 1 {name=l4_N1_2 lab=vss}
-C {nfet.sym} 200 2700 0 0 {name=N1_3 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 180 2700 0 0 {name=l1_N1_3 lab=na}
-C {devices/lab_pin.sym} 220 2670 0 1 {name=l2_N1_3 lab=na}
-C {devices/lab_pin.sym} 220 2730 0 1 {name=l3_N1_3 lab=vss}
-C {devices/lab_pin.sym} 220 2700 0 1 {name=l4_N1_3 lab=vss}
-C {nfet.sym} 500 2700 0 0 {name=N1_4 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 480 2700 0 0 {name=l1_N1_4 lab=na}
-C {devices/lab_pin.sym} 520 2670 0 1 {name=l2_N1_4 lab=na}
-C {devices/lab_pin.sym} 520 2730 0 1 {name=l3_N1_4 lab=vss}
-C {devices/lab_pin.sym} 520 2700 0 1 {name=l4_N1_4 lab=vss}
-C {nfet.sym} 800 2700 0 0 {name=N1_5 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 780 2700 0 0 {name=l1_N1_5 lab=na}
-C {devices/lab_pin.sym} 820 2670 0 1 {name=l2_N1_5 lab=na}
-C {devices/lab_pin.sym} 820 2730 0 1 {name=l3_N1_5 lab=vss}
-C {devices/lab_pin.sym} 820 2700 0 1 {name=l4_N1_5 lab=vss}
-C {nfet.sym} 1100 2700 0 0 {name=N1_6 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1080 2700 0 0 {name=l1_N1_6 lab=na}
-C {devices/lab_pin.sym} 1120 2670 0 1 {name=l2_N1_6 lab=na}
-C {devices/lab_pin.sym} 1120 2730 0 1 {name=l3_N1_6 lab=vss}
-C {devices/lab_pin.sym} 1120 2700 0 1 {name=l4_N1_6 lab=vss}
-C {nfet.sym} 1400 2700 0 0 {name=N1_7 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1380 2700 0 0 {name=l1_N1_7 lab=na}
-C {devices/lab_pin.sym} 1420 2670 0 1 {name=l2_N1_7 lab=na}
-C {devices/lab_pin.sym} 1420 2730 0 1 {name=l3_N1_7 lab=vss}
-C {devices/lab_pin.sym} 1420 2700 0 1 {name=l4_N1_7 lab=vss}
-C {nfet.sym} 1700 2700 0 0 {name=N1_8 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1680 2700 0 0 {name=l1_N1_8 lab=na}
-C {devices/lab_pin.sym} 1720 2670 0 1 {name=l2_N1_8 lab=na}
-C {devices/lab_pin.sym} 1720 2730 0 1 {name=l3_N1_8 lab=vss}
-C {devices/lab_pin.sym} 1720 2700 0 1 {name=l4_N1_8 lab=vss}
-C {nfet.sym} -400 2950 0 0 {name=N2_1 model=nmos_lvt l=40n nfin=8}
-C {devices/lab_pin.sym} -420 2950 0 0 {name=l5_N2_1 lab=na}
-C {devices/lab_pin.sym} -380 2920 0 1 {name=l6_N2_1 lab=nb}
-C {devices/lab_pin.sym} -380 2980 0 1 {name=l7_N2_1 lab=rs}
-C {devices/lab_pin.sym} -380 2950 0 1 {name=l8_N2_1 lab=vss}
-C {nfet.sym} -100 2950 0 0 {name=N2_2 model=nmos_lvt l=40n nfin=8}
-C {devices/lab_pin.sym} -120 2950 0 0 {name=l5_N2_2 lab=na}
-C {devices/lab_pin.sym} -80 2920 0 1 {name=l6_N2_2 lab=nb}
-C {devices/lab_pin.sym} -80 2980 0 1 {name=l7_N2_2 lab=rs}
-C {devices/lab_pin.sym} -80 2950 0 1 {name=l8_N2_2 lab=vss}
-C {nfet.sym} 200 2950 0 0 {name=N2_3 model=nmos_lvt l=40n nfin=8}
-C {devices/lab_pin.sym} 180 2950 0 0 {name=l5_N2_3 lab=na}
-C {devices/lab_pin.sym} 220 2920 0 1 {name=l6_N2_3 lab=nb}
-C {devices/lab_pin.sym} 220 2980 0 1 {name=l7_N2_3 lab=rs}
-C {devices/lab_pin.sym} 220 2950 0 1 {name=l8_N2_3 lab=vss}
-C {nfet.sym} 500 2950 0 0 {name=N2_4 model=nmos_lvt l=40n nfin=8}
-C {devices/lab_pin.sym} 480 2950 0 0 {name=l5_N2_4 lab=na}
-C {devices/lab_pin.sym} 520 2920 0 1 {name=l6_N2_4 lab=nb}
-C {devices/lab_pin.sym} 520 2980 0 1 {name=l7_N2_4 lab=rs}
-C {devices/lab_pin.sym} 520 2950 0 1 {name=l8_N2_4 lab=vss}
-C {nfet.sym} 800 2950 0 0 {name=N2_5 model=nmos_lvt l=40n nfin=8}
-C {devices/lab_pin.sym} 780 2950 0 0 {name=l5_N2_5 lab=na}
-C {devices/lab_pin.sym} 820 2920 0 1 {name=l6_N2_5 lab=nb}
-C {devices/lab_pin.sym} 820 2980 0 1 {name=l7_N2_5 lab=rs}
-C {devices/lab_pin.sym} 820 2950 0 1 {name=l8_N2_5 lab=vss}
-C {nfet.sym} 1100 2950 0 0 {name=N2_6 model=nmos_lvt l=40n nfin=8}
-C {devices/lab_pin.sym} 1080 2950 0 0 {name=l5_N2_6 lab=na}
-C {devices/lab_pin.sym} 1120 2920 0 1 {name=l6_N2_6 lab=nb}
-C {devices/lab_pin.sym} 1120 2980 0 1 {name=l7_N2_6 lab=rs}
-C {devices/lab_pin.sym} 1120 2950 0 1 {name=l8_N2_6 lab=vss}
-C {nfet.sym} 1400 2950 0 0 {name=N2_7 model=nmos_lvt l=40n nfin=8}
-C {devices/lab_pin.sym} 1380 2950 0 0 {name=l5_N2_7 lab=na}
-C {devices/lab_pin.sym} 1420 2920 0 1 {name=l6_N2_7 lab=nb}
-C {devices/lab_pin.sym} 1420 2980 0 1 {name=l7_N2_7 lab=rs}
-C {devices/lab_pin.sym} 1420 2950 0 1 {name=l8_N2_7 lab=vss}
-C {nfet.sym} 1700 2950 0 0 {name=N2_8 model=nmos_lvt l=40n nfin=8}
-C {devices/lab_pin.sym} 1680 2950 0 0 {name=l5_N2_8 lab=na}
-C {devices/lab_pin.sym} 1720 2920 0 1 {name=l6_N2_8 lab=nb}
-C {devices/lab_pin.sym} 1720 2980 0 1 {name=l7_N2_8 lab=rs}
-C {devices/lab_pin.sym} 1720 2950 0 1 {name=l8_N2_8 lab=vss}
-C {pfet.sym} -400 3200 0 0 {name=N3_1 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} -420 3200 0 0 {name=l11_N3_1 lab=pb}
-C {devices/lab_pin.sym} -380 3230 0 1 {name=l12_N3_1 lab=na}
-C {devices/lab_pin.sym} -380 3170 0 1 {name=l13_N3_1 lab=vdd}
-C {devices/lab_pin.sym} -380 3200 0 1 {name=l14_N3_1 lab=vdd}
-C {pfet.sym} -100 3200 0 0 {name=N3_2 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} -120 3200 0 0 {name=l11_N3_2 lab=pb}
-C {devices/lab_pin.sym} -80 3230 0 1 {name=l12_N3_2 lab=na}
-C {devices/lab_pin.sym} -80 3170 0 1 {name=l13_N3_2 lab=vdd}
-C {devices/lab_pin.sym} -80 3200 0 1 {name=l14_N3_2 lab=vdd}
-C {pfet.sym} 200 3200 0 0 {name=N3_3 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 180 3200 0 0 {name=l11_N3_3 lab=pb}
-C {devices/lab_pin.sym} 220 3230 0 1 {name=l12_N3_3 lab=na}
-C {devices/lab_pin.sym} 220 3170 0 1 {name=l13_N3_3 lab=vdd}
-C {devices/lab_pin.sym} 220 3200 0 1 {name=l14_N3_3 lab=vdd}
-C {pfet.sym} 500 3200 0 0 {name=N3_4 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 480 3200 0 0 {name=l11_N3_4 lab=pb}
-C {devices/lab_pin.sym} 520 3230 0 1 {name=l12_N3_4 lab=na}
-C {devices/lab_pin.sym} 520 3170 0 1 {name=l13_N3_4 lab=vdd}
-C {devices/lab_pin.sym} 520 3200 0 1 {name=l14_N3_4 lab=vdd}
-C {pfet.sym} 800 3200 0 0 {name=N4_1 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 780 3200 0 0 {name=l15_N4_1 lab=pb}
-C {devices/lab_pin.sym} 820 3230 0 1 {name=l16_N4_1 lab=nb}
-C {devices/lab_pin.sym} 820 3170 0 1 {name=l17_N4_1 lab=vdd}
-C {devices/lab_pin.sym} 820 3200 0 1 {name=l18_N4_1 lab=vdd}
-C {pfet.sym} 1100 3200 0 0 {name=N4_2 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1080 3200 0 0 {name=l15_N4_2 lab=pb}
-C {devices/lab_pin.sym} 1120 3230 0 1 {name=l16_N4_2 lab=nb}
-C {devices/lab_pin.sym} 1120 3170 0 1 {name=l17_N4_2 lab=vdd}
-C {devices/lab_pin.sym} 1120 3200 0 1 {name=l18_N4_2 lab=vdd}
-C {pfet.sym} 1400 3200 0 0 {name=N4_3 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1380 3200 0 0 {name=l15_N4_3 lab=pb}
-C {devices/lab_pin.sym} 1420 3230 0 1 {name=l16_N4_3 lab=nb}
-C {devices/lab_pin.sym} 1420 3170 0 1 {name=l17_N4_3 lab=vdd}
-C {devices/lab_pin.sym} 1420 3200 0 1 {name=l18_N4_3 lab=vdd}
-C {pfet.sym} 1700 3200 0 0 {name=N4_4 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1680 3200 0 0 {name=l15_N4_4 lab=pb}
-C {devices/lab_pin.sym} 1720 3230 0 1 {name=l16_N4_4 lab=nb}
-C {devices/lab_pin.sym} 1720 3170 0 1 {name=l17_N4_4 lab=vdd}
-C {devices/lab_pin.sym} 1720 3200 0 1 {name=l18_N4_4 lab=vdd}
-C {pfet.sym} -400 3450 0 0 {name=N5_1 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} -420 3450 0 0 {name=l45_N5_1 lab=pb}
-C {devices/lab_pin.sym} -380 3480 0 1 {name=l46_N5_1 lab=y}
-C {devices/lab_pin.sym} -380 3420 0 1 {name=l47_N5_1 lab=vdd}
-C {devices/lab_pin.sym} -380 3450 0 1 {name=l48_N5_1 lab=vdd}
-C {pfet.sym} -100 3450 0 0 {name=N5_2 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} -120 3450 0 0 {name=l45_N5_2 lab=pb}
-C {devices/lab_pin.sym} -80 3480 0 1 {name=l46_N5_2 lab=y}
-C {devices/lab_pin.sym} -80 3420 0 1 {name=l47_N5_2 lab=vdd}
-C {devices/lab_pin.sym} -80 3450 0 1 {name=l48_N5_2 lab=vdd}
-C {pfet.sym} 200 3450 0 0 {name=N5_3 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 180 3450 0 0 {name=l45_N5_3 lab=pb}
-C {devices/lab_pin.sym} 220 3480 0 1 {name=l46_N5_3 lab=y}
-C {devices/lab_pin.sym} 220 3420 0 1 {name=l47_N5_3 lab=vdd}
-C {devices/lab_pin.sym} 220 3450 0 1 {name=l48_N5_3 lab=vdd}
-C {pfet.sym} 500 3450 0 0 {name=N5_4 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 480 3450 0 0 {name=l45_N5_4 lab=pb}
-C {devices/lab_pin.sym} 520 3480 0 1 {name=l46_N5_4 lab=y}
-C {devices/lab_pin.sym} 520 3420 0 1 {name=l47_N5_4 lab=vdd}
-C {devices/lab_pin.sym} 520 3450 0 1 {name=l48_N5_4 lab=vdd}
-C {pfet.sym} 800 3450 0 0 {name=N5_5 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 780 3450 0 0 {name=l45_N5_5 lab=pb}
-C {devices/lab_pin.sym} 820 3480 0 1 {name=l46_N5_5 lab=y}
-C {devices/lab_pin.sym} 820 3420 0 1 {name=l47_N5_5 lab=vdd}
-C {devices/lab_pin.sym} 820 3450 0 1 {name=l48_N5_5 lab=vdd}
-C {pfet.sym} 1100 3450 0 0 {name=N5_6 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1080 3450 0 0 {name=l45_N5_6 lab=pb}
-C {devices/lab_pin.sym} 1120 3480 0 1 {name=l46_N5_6 lab=y}
-C {devices/lab_pin.sym} 1120 3420 0 1 {name=l47_N5_6 lab=vdd}
-C {devices/lab_pin.sym} 1120 3450 0 1 {name=l48_N5_6 lab=vdd}
-C {pfet.sym} 1400 3450 0 0 {name=N5_7 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1380 3450 0 0 {name=l45_N5_7 lab=pb}
-C {devices/lab_pin.sym} 1420 3480 0 1 {name=l46_N5_7 lab=y}
-C {devices/lab_pin.sym} 1420 3420 0 1 {name=l47_N5_7 lab=vdd}
-C {devices/lab_pin.sym} 1420 3450 0 1 {name=l48_N5_7 lab=vdd}
-C {nfet.sym} 1700 3450 0 0 {name=N6_1 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1680 3450 0 0 {name=l49_N6_1 lab=vc}
-C {devices/lab_pin.sym} 1720 3420 0 1 {name=l50_N6_1 lab=y}
-C {devices/lab_pin.sym} 1720 3480 0 1 {name=l51_N6_1 lab=vss}
-C {devices/lab_pin.sym} 1720 3450 0 1 {name=l52_N6_1 lab=vss}
-C {nfet.sym} -400 3700 0 0 {name=N6_2 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} -420 3700 0 0 {name=l49_N6_2 lab=vc}
-C {devices/lab_pin.sym} -380 3670 0 1 {name=l50_N6_2 lab=y}
-C {devices/lab_pin.sym} -380 3730 0 1 {name=l51_N6_2 lab=vss}
-C {devices/lab_pin.sym} -380 3700 0 1 {name=l52_N6_2 lab=vss}
-C {pfet.sym} -100 3700 0 0 {name=N33_1 model=pmos_lvt l=40n nfin=3}
-C {devices/lab_pin.sym} -120 3700 0 0 {name=l57_N33_1 lab=pb}
-C {devices/lab_pin.sym} -80 3730 0 1 {name=l58_N33_1 lab=vc}
-C {devices/lab_pin.sym} -80 3670 0 1 {name=l59_N33_1 lab=vdd}
-C {devices/lab_pin.sym} -80 3700 0 1 {name=l60_N33_1 lab=vdd}
-C {pfet.sym} 200 3700 0 0 {name=N33_2 model=pmos_lvt l=40n nfin=3}
-C {devices/lab_pin.sym} 180 3700 0 0 {name=l57_N33_2 lab=pb}
-C {devices/lab_pin.sym} 220 3730 0 1 {name=l58_N33_2 lab=vc}
-C {devices/lab_pin.sym} 220 3670 0 1 {name=l59_N33_2 lab=vdd}
-C {devices/lab_pin.sym} 220 3700 0 1 {name=l60_N33_2 lab=vdd}
-C {pfet.sym} 500 3700 0 0 {name=N33_3 model=pmos_lvt l=40n nfin=3}
-C {devices/lab_pin.sym} 480 3700 0 0 {name=l57_N33_3 lab=pb}
-C {devices/lab_pin.sym} 520 3730 0 1 {name=l58_N33_3 lab=vc}
-C {devices/lab_pin.sym} 520 3670 0 1 {name=l59_N33_3 lab=vdd}
-C {devices/lab_pin.sym} 520 3700 0 1 {name=l60_N33_3 lab=vdd}
-C {pfet.sym} 800 3700 0 0 {name=N33_4 model=pmos_lvt l=40n nfin=3}
-C {devices/lab_pin.sym} 780 3700 0 0 {name=l57_N33_4 lab=pb}
-C {devices/lab_pin.sym} 820 3730 0 1 {name=l58_N33_4 lab=vc}
-C {devices/lab_pin.sym} 820 3670 0 1 {name=l59_N33_4 lab=vdd}
-C {devices/lab_pin.sym} 820 3700 0 1 {name=l60_N33_4 lab=vdd}
-C {nfet.sym} 1100 3700 0 0 {name=N7_1 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1080 3700 0 0 {name=l63_N7_1 lab=na}
-C {devices/lab_pin.sym} 1120 3670 0 1 {name=l64_N7_1 lab=x}
-C {devices/lab_pin.sym} 1120 3730 0 1 {name=l65_N7_1 lab=vss}
-C {devices/lab_pin.sym} 1120 3700 0 1 {name=l66_N7_1 lab=vss}
-C {nfet.sym} 1400 3700 0 0 {name=N7_2 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1380 3700 0 0 {name=l63_N7_2 lab=na}
-C {devices/lab_pin.sym} 1420 3670 0 1 {name=l64_N7_2 lab=x}
-C {devices/lab_pin.sym} 1420 3730 0 1 {name=l65_N7_2 lab=vss}
-C {devices/lab_pin.sym} 1420 3700 0 1 {name=l66_N7_2 lab=vss}
-C {nfet.sym} 1700 3700 0 0 {name=N7_3 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1680 3700 0 0 {name=l63_N7_3 lab=na}
-C {devices/lab_pin.sym} 1720 3670 0 1 {name=l64_N7_3 lab=x}
-C {devices/lab_pin.sym} 1720 3730 0 1 {name=l65_N7_3 lab=vss}
-C {devices/lab_pin.sym} 1720 3700 0 1 {name=l66_N7_3 lab=vss}
-C {nfet.sym} -400 3950 0 0 {name=N7_4 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} -420 3950 0 0 {name=l63_N7_4 lab=na}
-C {devices/lab_pin.sym} -380 3920 0 1 {name=l64_N7_4 lab=x}
-C {devices/lab_pin.sym} -380 3980 0 1 {name=l65_N7_4 lab=vss}
-C {devices/lab_pin.sym} -380 3950 0 1 {name=l66_N7_4 lab=vss}
-C {nfet.sym} -100 3950 0 0 {name=N7_5 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} -120 3950 0 0 {name=l63_N7_5 lab=na}
-C {devices/lab_pin.sym} -80 3920 0 1 {name=l64_N7_5 lab=x}
-C {devices/lab_pin.sym} -80 3980 0 1 {name=l65_N7_5 lab=vss}
-C {devices/lab_pin.sym} -80 3950 0 1 {name=l66_N7_5 lab=vss}
-C {nfet.sym} 200 3950 0 0 {name=N7_6 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 180 3950 0 0 {name=l63_N7_6 lab=na}
-C {devices/lab_pin.sym} 220 3920 0 1 {name=l64_N7_6 lab=x}
-C {devices/lab_pin.sym} 220 3980 0 1 {name=l65_N7_6 lab=vss}
-C {devices/lab_pin.sym} 220 3950 0 1 {name=l66_N7_6 lab=vss}
-C {nfet.sym} 500 3950 0 0 {name=N7_7 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 480 3950 0 0 {name=l63_N7_7 lab=na}
-C {devices/lab_pin.sym} 520 3920 0 1 {name=l64_N7_7 lab=x}
-C {devices/lab_pin.sym} 520 3980 0 1 {name=l65_N7_7 lab=vss}
-C {devices/lab_pin.sym} 520 3950 0 1 {name=l66_N7_7 lab=vss}
-C {nfet.sym} 800 3950 0 0 {name=N7_8 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 780 3950 0 0 {name=l63_N7_8 lab=na}
-C {devices/lab_pin.sym} 820 3920 0 1 {name=l64_N7_8 lab=x}
-C {devices/lab_pin.sym} 820 3980 0 1 {name=l65_N7_8 lab=vss}
-C {devices/lab_pin.sym} 820 3950 0 1 {name=l66_N7_8 lab=vss}
-C {nfet.sym} 1100 3950 0 0 {name=N7_9 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1080 3950 0 0 {name=l63_N7_9 lab=na}
-C {devices/lab_pin.sym} 1120 3920 0 1 {name=l64_N7_9 lab=x}
-C {devices/lab_pin.sym} 1120 3980 0 1 {name=l65_N7_9 lab=vss}
-C {devices/lab_pin.sym} 1120 3950 0 1 {name=l66_N7_9 lab=vss}
-C {nfet.sym} 1400 3950 0 0 {name=N7_10 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1380 3950 0 0 {name=l63_N7_10 lab=na}
-C {devices/lab_pin.sym} 1420 3920 0 1 {name=l64_N7_10 lab=x}
-C {devices/lab_pin.sym} 1420 3980 0 1 {name=l65_N7_10 lab=vss}
-C {devices/lab_pin.sym} 1420 3950 0 1 {name=l66_N7_10 lab=vss}
-C {nfet.sym} 1700 3950 0 0 {name=N7_11 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1680 3950 0 0 {name=l63_N7_11 lab=na}
-C {devices/lab_pin.sym} 1720 3920 0 1 {name=l64_N7_11 lab=x}
-C {devices/lab_pin.sym} 1720 3980 0 1 {name=l65_N7_11 lab=vss}
-C {devices/lab_pin.sym} 1720 3950 0 1 {name=l66_N7_11 lab=vss}
-C {nfet.sym} -400 4200 0 0 {name=N7_12 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} -420 4200 0 0 {name=l63_N7_12 lab=na}
-C {devices/lab_pin.sym} -380 4170 0 1 {name=l64_N7_12 lab=x}
-C {devices/lab_pin.sym} -380 4230 0 1 {name=l65_N7_12 lab=vss}
-C {devices/lab_pin.sym} -380 4200 0 1 {name=l66_N7_12 lab=vss}
-C {nfet.sym} -100 4200 0 0 {name=N7_13 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} -120 4200 0 0 {name=l63_N7_13 lab=na}
-C {devices/lab_pin.sym} -80 4170 0 1 {name=l64_N7_13 lab=x}
-C {devices/lab_pin.sym} -80 4230 0 1 {name=l65_N7_13 lab=vss}
-C {devices/lab_pin.sym} -80 4200 0 1 {name=l66_N7_13 lab=vss}
-C {nfet.sym} 200 4200 0 0 {name=N7_14 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 180 4200 0 0 {name=l63_N7_14 lab=na}
-C {devices/lab_pin.sym} 220 4170 0 1 {name=l64_N7_14 lab=x}
-C {devices/lab_pin.sym} 220 4230 0 1 {name=l65_N7_14 lab=vss}
-C {devices/lab_pin.sym} 220 4200 0 1 {name=l66_N7_14 lab=vss}
-C {nfet.sym} 500 4200 0 0 {name=N7_15 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 480 4200 0 0 {name=l63_N7_15 lab=na}
-C {devices/lab_pin.sym} 520 4170 0 1 {name=l64_N7_15 lab=x}
-C {devices/lab_pin.sym} 520 4230 0 1 {name=l65_N7_15 lab=vss}
-C {devices/lab_pin.sym} 520 4200 0 1 {name=l66_N7_15 lab=vss}
-C {nfet.sym} 800 4200 0 0 {name=N7_16 model=nmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 780 4200 0 0 {name=l63_N7_16 lab=na}
-C {devices/lab_pin.sym} 820 4170 0 1 {name=l64_N7_16 lab=x}
-C {devices/lab_pin.sym} 820 4230 0 1 {name=l65_N7_16 lab=vss}
-C {devices/lab_pin.sym} 820 4200 0 1 {name=l66_N7_16 lab=vss}
-C {pfet.sym} 1100 4200 0 0 {name=N8_1 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1080 4200 0 0 {name=l67_N8_1 lab=vbp}
-C {devices/lab_pin.sym} 1120 4230 0 1 {name=l68_N8_1 lab=x}
-C {devices/lab_pin.sym} 1120 4170 0 1 {name=l69_N8_1 lab=vdd}
-C {devices/lab_pin.sym} 1120 4200 0 1 {name=l70_N8_1 lab=vdd}
-C {pfet.sym} 1400 4200 0 0 {name=N8_2 model=pmos_lvt l=40n nfin=1}
-C {devices/lab_pin.sym} 1380 4200 0 0 {name=l67_N8_2 lab=vbp}
-C {devices/lab_pin.sym} 1420 4230 0 1 {name=l68_N8_2 lab=x}
-C {devices/lab_pin.sym} 1420 4170 0 1 {name=l69_N8_2 lab=vdd}
-C {devices/lab_pin.sym} 1420 4200 0 1 {name=l70_N8_2 lab=vdd}
-C {nfet.sym} 1700 4200 0 0 {name=N10_1 model=nmos_lvt l=40n nfin=4}
-C {devices/lab_pin.sym} 1680 4200 0 0 {name=l75_N10_1 lab=na}
-C {devices/lab_pin.sym} 1720 4170 0 1 {name=l76_N10_1 lab=vbp}
-C {devices/lab_pin.sym} 1720 4230 0 1 {name=l77_N10_1 lab=vss}
-C {devices/lab_pin.sym} 1720 4200 0 1 {name=l78_N10_1 lab=vss}
-C {pfet.sym} -400 4450 0 0 {name=N11_1 model=pmos_lvt l=40n nfin=4}
-C {devices/lab_pin.sym} -420 4450 0 0 {name=l81_N11_1 lab=vmid}
-C {devices/lab_pin.sym} -380 4480 0 1 {name=l82_N11_1 lab=vmid}
-C {devices/lab_pin.sym} -380 4420 0 1 {name=l83_N11_1 lab=vdd}
-C {devices/lab_pin.sym} -380 4450 0 1 {name=l84_N11_1 lab=vdd}
-C {pfet.sym} -100 4450 0 0 {name=N11_2 model=pmos_lvt l=40n nfin=4}
-C {devices/lab_pin.sym} -120 4450 0 0 {name=l81_N11_2 lab=vmid}
-C {devices/lab_pin.sym} -80 4480 0 1 {name=l82_N11_2 lab=vmid}
-C {devices/lab_pin.sym} -80 4420 0 1 {name=l83_N11_2 lab=vdd}
-C {devices/lab_pin.sym} -80 4450 0 1 {name=l84_N11_2 lab=vdd}
-C {pfet.sym} 200 4450 0 0 {name=N11_3 model=pmos_lvt l=40n nfin=4}
-C {devices/lab_pin.sym} 180 4450 0 0 {name=l81_N11_3 lab=vmid}
-C {devices/lab_pin.sym} 220 4480 0 1 {name=l82_N11_3 lab=vmid}
-C {devices/lab_pin.sym} 220 4420 0 1 {name=l83_N11_3 lab=vdd}
-C {devices/lab_pin.sym} 220 4450 0 1 {name=l84_N11_3 lab=vdd}
-C {pfet.sym} 500 4450 0 0 {name=N11_4 model=pmos_lvt l=40n nfin=4}
-C {devices/lab_pin.sym} 480 4450 0 0 {name=l81_N11_4 lab=vmid}
-C {devices/lab_pin.sym} 520 4480 0 1 {name=l82_N11_4 lab=vmid}
-C {devices/lab_pin.sym} 520 4420 0 1 {name=l83_N11_4 lab=vdd}
-C {devices/lab_pin.sym} 520 4450 0 1 {name=l84_N11_4 lab=vdd}
-C {pfet.sym} 800 4450 0 0 {name=N11_5 model=pmos_lvt l=40n nfin=4}
-C {devices/lab_pin.sym} 780 4450 0 0 {name=l81_N11_5 lab=vmid}
-C {devices/lab_pin.sym} 820 4480 0 1 {name=l82_N11_5 lab=vmid}
-C {devices/lab_pin.sym} 820 4420 0 1 {name=l83_N11_5 lab=vdd}
-C {devices/lab_pin.sym} 820 4450 0 1 {name=l84_N11_5 lab=vdd}
-C {pfet.sym} 1100 4450 0 0 {name=N11_6 model=pmos_lvt l=40n nfin=4}
-C {devices/lab_pin.sym} 1080 4450 0 0 {name=l81_N11_6 lab=vmid}
-C {devices/lab_pin.sym} 1120 4480 0 1 {name=l82_N11_6 lab=vmid}
-C {devices/lab_pin.sym} 1120 4420 0 1 {name=l83_N11_6 lab=vdd}
-C {devices/lab_pin.sym} 1120 4450 0 1 {name=l84_N11_6 lab=vdd}
-C {nfet.sym} 1400 4450 0 0 {name=N12_1 model=nmos_lvt l=40n nfin=6}
-C {devices/lab_pin.sym} 1380 4450 0 0 {name=l85_N12_1 lab=na}
-C {devices/lab_pin.sym} 1420 4420 0 1 {name=l86_N12_1 lab=vmid}
-C {devices/lab_pin.sym} 1420 4480 0 1 {name=l87_N12_1 lab=vss}
-C {devices/lab_pin.sym} 1420 4450 0 1 {name=l88_N12_1 lab=vss}
-C {nfet.sym} 1700 4450 0 0 {name=N12_2 model=nmos_lvt l=40n nfin=6}
-C {devices/lab_pin.sym} 1680 4450 0 0 {name=l85_N12_2 lab=na}
-C {devices/lab_pin.sym} 1720 4420 0 1 {name=l86_N12_2 lab=vmid}
-C {devices/lab_pin.sym} 1720 4480 0 1 {name=l87_N12_2 lab=vss}
-C {devices/lab_pin.sym} 1720 4450 0 1 {name=l88_N12_2 lab=vss}
-C {nfet.sym} -400 4700 0 0 {name=N12_3 model=nmos_lvt l=40n nfin=6}
-C {devices/lab_pin.sym} -420 4700 0 0 {name=l85_N12_3 lab=na}
-C {devices/lab_pin.sym} -380 4670 0 1 {name=l86_N12_3 lab=vmid}
-C {devices/lab_pin.sym} -380 4730 0 1 {name=l87_N12_3 lab=vss}
-C {devices/lab_pin.sym} -380 4700 0 1 {name=l88_N12_3 lab=vss}
-C {nfet.sym} -100 4700 0 0 {name=N12_4 model=nmos_lvt l=40n nfin=6}
-C {devices/lab_pin.sym} -120 4700 0 0 {name=l85_N12_4 lab=na}
-C {devices/lab_pin.sym} -80 4670 0 1 {name=l86_N12_4 lab=vmid}
-C {devices/lab_pin.sym} -80 4730 0 1 {name=l87_N12_4 lab=vss}
-C {devices/lab_pin.sym} -80 4700 0 1 {name=l88_N12_4 lab=vss}
-C {nfet.sym} 200 4700 0 0 {name=N12_5 model=nmos_lvt l=40n nfin=6}
-C {devices/lab_pin.sym} 180 4700 0 0 {name=l85_N12_5 lab=na}
-C {devices/lab_pin.sym} 220 4670 0 1 {name=l86_N12_5 lab=vmid}
-C {devices/lab_pin.sym} 220 4730 0 1 {name=l87_N12_5 lab=vss}
-C {devices/lab_pin.sym} 220 4700 0 1 {name=l88_N12_5 lab=vss}
-C {nfet.sym} 500 4700 0 0 {name=N12_6 model=nmos_lvt l=40n nfin=6}
-C {devices/lab_pin.sym} 480 4700 0 0 {name=l85_N12_6 lab=na}
-C {devices/lab_pin.sym} 520 4670 0 1 {name=l86_N12_6 lab=vmid}
-C {devices/lab_pin.sym} 520 4730 0 1 {name=l87_N12_6 lab=vss}
-C {devices/lab_pin.sym} 520 4700 0 1 {name=l88_N12_6 lab=vss}
-C {nfet.sym} 800 4700 0 0 {name=N12_7 model=nmos_lvt l=40n nfin=6}
-C {devices/lab_pin.sym} 780 4700 0 0 {name=l85_N12_7 lab=na}
-C {devices/lab_pin.sym} 820 4670 0 1 {name=l86_N12_7 lab=vmid}
-C {devices/lab_pin.sym} 820 4730 0 1 {name=l87_N12_7 lab=vss}
-C {devices/lab_pin.sym} 820 4700 0 1 {name=l88_N12_7 lab=vss}
-C {nfet.sym} 1100 4700 0 0 {name=N12_8 model=nmos_lvt l=40n nfin=6}
-C {devices/lab_pin.sym} 1080 4700 0 0 {name=l85_N12_8 lab=na}
-C {devices/lab_pin.sym} 1120 4670 0 1 {name=l86_N12_8 lab=vmid}
-C {devices/lab_pin.sym} 1120 4730 0 1 {name=l87_N12_8 lab=vss}
-C {devices/lab_pin.sym} 1120 4700 0 1 {name=l88_N12_8 lab=vss}

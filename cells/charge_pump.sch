@@ -18,6 +18,21 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=vbn}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=gp}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
+C {pfet.sym} 300 400 0 0 {name=N18 model=pmos_lvt l=40n nfin=32}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l5 lab=gp}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l6 lab=gp}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l8 lab=vdd}
+C {pfet.sym} 1200 400 0 0 {name=N1 model=pmos_lvt l=40n nfin=76}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l17 lab=gp}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l18 lab=ps}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l20 lab=vdd}
+C {nfet.sym} 1500 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=64}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l21 lab=gc}
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l22 lab=ns}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1520 400 0 1 {name=l24 lab=vss}
 C {pfet.sym} 1800 400 0 0 {name=N3 model=pmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l25 lab=upb}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l26 lab=out}
@@ -118,16 +133,26 @@ C {devices/lab_pin.sym} 1200 1180 0 0 {name=l98 lab=vss}
 C {devices/capa.sym} 1500 1150 0 0 {name=CW9 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1500 1120 0 0 {name=l99 lab=a2}
 C {devices/lab_pin.sym} 1500 1180 0 0 {name=l100 lab=vss}
-C {pfet.sym} 300 1400 0 0 {name=NR3 model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 0 1400 0 0 {name=NR1 model=pmos_lvt l=40n nfin=38}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l201 lab=gp}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l202 lab=pr}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l204 lab=vdd}
+C {pfet.sym} 300 1400 0 0 {name=NR3 model=pmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l206 lab=rep}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l207 lab=pr}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l208 lab=vdd}
-C {nfet.sym} 600 1400 0 0 {name=NR5 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 600 1400 0 0 {name=NR5 model=nmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 620 1370 0 1 {name=l210 lab=rep}
 C {devices/lab_pin.sym} 620 1430 0 1 {name=l211 lab=nr}
 C {devices/lab_pin.sym} 620 1400 0 1 {name=l212 lab=vss}
+C {nfet.sym} 900 1400 0 0 {name=NR2 model=nmos_lvt l=40n nfin=32}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=l213 lab=gc}
+C {devices/lab_pin.sym} 920 1370 0 1 {name=l214 lab=nr}
+C {devices/lab_pin.sym} 920 1430 0 1 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 920 1400 0 1 {name=l216 lab=vss}
 C {nfet.sym} 1200 1400 0 0 {name=NA1 model=nmos_lvt l=40n nfin=2}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l217 lab=vbn}
 C {devices/lab_pin.sym} 1220 1370 0 1 {name=l218 lab=ta}
@@ -254,258 +279,14 @@ C {devices/lab_pin.sym} 300 2680 0 0 {name=l310 lab=vss}
 C {devices/capa.sym} 600 2650 0 0 {name=CW20 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 600 2620 0 0 {name=l311 lab=mf}
 C {devices/lab_pin.sym} 600 2680 0 0 {name=l312 lab=vss}
-C {pfet.sym} 0 2900 0 0 {name=N18_1 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} -20 2900 0 0 {name=la1 lab=gp}
-C {devices/lab_pin.sym} 20 2930 0 1 {name=lb1 lab=gp}
-C {devices/lab_pin.sym} 20 2870 0 1 {name=lc1 lab=vdd}
-C {devices/lab_pin.sym} 20 2900 0 1 {name=ld1 lab=vdd}
-C {pfet.sym} 300 2900 0 0 {name=N18_2 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 280 2900 0 0 {name=la2 lab=gp}
-C {devices/lab_pin.sym} 320 2930 0 1 {name=lb2 lab=gp}
-C {devices/lab_pin.sym} 320 2870 0 1 {name=lc2 lab=vdd}
-C {devices/lab_pin.sym} 320 2900 0 1 {name=ld2 lab=vdd}
-C {pfet.sym} 600 2900 0 0 {name=N18_3 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 580 2900 0 0 {name=la3 lab=gp}
-C {devices/lab_pin.sym} 620 2930 0 1 {name=lb3 lab=gp}
-C {devices/lab_pin.sym} 620 2870 0 1 {name=lc3 lab=vdd}
-C {devices/lab_pin.sym} 620 2900 0 1 {name=ld3 lab=vdd}
-C {pfet.sym} 900 2900 0 0 {name=N18_4 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 880 2900 0 0 {name=la4 lab=gp}
-C {devices/lab_pin.sym} 920 2930 0 1 {name=lb4 lab=gp}
-C {devices/lab_pin.sym} 920 2870 0 1 {name=lc4 lab=vdd}
-C {devices/lab_pin.sym} 920 2900 0 1 {name=ld4 lab=vdd}
-C {pfet.sym} 0 3400 0 0 {name=N1_1 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} -20 3400 0 0 {name=la5 lab=gp}
-C {devices/lab_pin.sym} 20 3430 0 1 {name=lb5 lab=ps}
-C {devices/lab_pin.sym} 20 3370 0 1 {name=lc5 lab=vdd}
-C {devices/lab_pin.sym} 20 3400 0 1 {name=ld5 lab=vdd}
-C {pfet.sym} 300 3400 0 0 {name=N1_2 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 280 3400 0 0 {name=la6 lab=gp}
-C {devices/lab_pin.sym} 320 3430 0 1 {name=lb6 lab=ps}
-C {devices/lab_pin.sym} 320 3370 0 1 {name=lc6 lab=vdd}
-C {devices/lab_pin.sym} 320 3400 0 1 {name=ld6 lab=vdd}
-C {pfet.sym} 600 3400 0 0 {name=N1_3 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 580 3400 0 0 {name=la7 lab=gp}
-C {devices/lab_pin.sym} 620 3430 0 1 {name=lb7 lab=ps}
-C {devices/lab_pin.sym} 620 3370 0 1 {name=lc7 lab=vdd}
-C {devices/lab_pin.sym} 620 3400 0 1 {name=ld7 lab=vdd}
-C {pfet.sym} 900 3400 0 0 {name=N1_4 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 880 3400 0 0 {name=la8 lab=gp}
-C {devices/lab_pin.sym} 920 3430 0 1 {name=lb8 lab=ps}
-C {devices/lab_pin.sym} 920 3370 0 1 {name=lc8 lab=vdd}
-C {devices/lab_pin.sym} 920 3400 0 1 {name=ld8 lab=vdd}
-C {pfet.sym} 1200 3400 0 0 {name=N1_5 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 1180 3400 0 0 {name=la9 lab=gp}
-C {devices/lab_pin.sym} 1220 3430 0 1 {name=lb9 lab=ps}
-C {devices/lab_pin.sym} 1220 3370 0 1 {name=lc9 lab=vdd}
-C {devices/lab_pin.sym} 1220 3400 0 1 {name=ld9 lab=vdd}
-C {pfet.sym} 1500 3400 0 0 {name=N1_6 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 1480 3400 0 0 {name=la10 lab=gp}
-C {devices/lab_pin.sym} 1520 3430 0 1 {name=lb10 lab=ps}
-C {devices/lab_pin.sym} 1520 3370 0 1 {name=lc10 lab=vdd}
-C {devices/lab_pin.sym} 1520 3400 0 1 {name=ld10 lab=vdd}
-C {pfet.sym} 1800 3400 0 0 {name=N1_7 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 1780 3400 0 0 {name=la11 lab=gp}
-C {devices/lab_pin.sym} 1820 3430 0 1 {name=lb11 lab=ps}
-C {devices/lab_pin.sym} 1820 3370 0 1 {name=lc11 lab=vdd}
-C {devices/lab_pin.sym} 1820 3400 0 1 {name=ld11 lab=vdd}
-C {pfet.sym} 2100 3400 0 0 {name=N1_8 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 2080 3400 0 0 {name=la12 lab=gp}
-C {devices/lab_pin.sym} 2120 3430 0 1 {name=lb12 lab=ps}
-C {devices/lab_pin.sym} 2120 3370 0 1 {name=lc12 lab=vdd}
-C {devices/lab_pin.sym} 2120 3400 0 1 {name=ld12 lab=vdd}
-C {pfet.sym} 0 3650 0 0 {name=N1_9 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} -20 3650 0 0 {name=la13 lab=gp}
-C {devices/lab_pin.sym} 20 3680 0 1 {name=lb13 lab=ps}
-C {devices/lab_pin.sym} 20 3620 0 1 {name=lc13 lab=vdd}
-C {devices/lab_pin.sym} 20 3650 0 1 {name=ld13 lab=vdd}
-C {pfet.sym} 300 3650 0 0 {name=N1_10 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 280 3650 0 0 {name=la14 lab=gp}
-C {devices/lab_pin.sym} 320 3680 0 1 {name=lb14 lab=ps}
-C {devices/lab_pin.sym} 320 3620 0 1 {name=lc14 lab=vdd}
-C {devices/lab_pin.sym} 320 3650 0 1 {name=ld14 lab=vdd}
-C {pfet.sym} 0 3900 0 0 {name=NR1_1 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} -20 3900 0 0 {name=la15 lab=gp}
-C {devices/lab_pin.sym} 20 3930 0 1 {name=lb15 lab=pr}
-C {devices/lab_pin.sym} 20 3870 0 1 {name=lc15 lab=vdd}
-C {devices/lab_pin.sym} 20 3900 0 1 {name=ld15 lab=vdd}
-C {pfet.sym} 300 3900 0 0 {name=NR1_2 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 280 3900 0 0 {name=la16 lab=gp}
-C {devices/lab_pin.sym} 320 3930 0 1 {name=lb16 lab=pr}
-C {devices/lab_pin.sym} 320 3870 0 1 {name=lc16 lab=vdd}
-C {devices/lab_pin.sym} 320 3900 0 1 {name=ld16 lab=vdd}
-C {pfet.sym} 600 3900 0 0 {name=NR1_3 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 580 3900 0 0 {name=la17 lab=gp}
-C {devices/lab_pin.sym} 620 3930 0 1 {name=lb17 lab=pr}
-C {devices/lab_pin.sym} 620 3870 0 1 {name=lc17 lab=vdd}
-C {devices/lab_pin.sym} 620 3900 0 1 {name=ld17 lab=vdd}
-C {pfet.sym} 900 3900 0 0 {name=NR1_4 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 880 3900 0 0 {name=la18 lab=gp}
-C {devices/lab_pin.sym} 920 3930 0 1 {name=lb18 lab=pr}
-C {devices/lab_pin.sym} 920 3870 0 1 {name=lc18 lab=vdd}
-C {devices/lab_pin.sym} 920 3900 0 1 {name=ld18 lab=vdd}
-C {pfet.sym} 1200 3900 0 0 {name=NR1_5 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 1180 3900 0 0 {name=la19 lab=gp}
-C {devices/lab_pin.sym} 1220 3930 0 1 {name=lb19 lab=pr}
-C {devices/lab_pin.sym} 1220 3870 0 1 {name=lc19 lab=vdd}
-C {devices/lab_pin.sym} 1220 3900 0 1 {name=ld19 lab=vdd}
-C {pfet.sym} 1500 3900 0 0 {name=NR1_6 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 1480 3900 0 0 {name=la20 lab=gp}
-C {devices/lab_pin.sym} 1520 3930 0 1 {name=lb20 lab=pr}
-C {devices/lab_pin.sym} 1520 3870 0 1 {name=lc20 lab=vdd}
-C {devices/lab_pin.sym} 1520 3900 0 1 {name=ld20 lab=vdd}
-C {pfet.sym} 1800 3900 0 0 {name=NR1_7 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 1780 3900 0 0 {name=la21 lab=gp}
-C {devices/lab_pin.sym} 1820 3930 0 1 {name=lb21 lab=pr}
-C {devices/lab_pin.sym} 1820 3870 0 1 {name=lc21 lab=vdd}
-C {devices/lab_pin.sym} 1820 3900 0 1 {name=ld21 lab=vdd}
-C {pfet.sym} 2100 3900 0 0 {name=NR1_8 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 2080 3900 0 0 {name=la22 lab=gp}
-C {devices/lab_pin.sym} 2120 3930 0 1 {name=lb22 lab=pr}
-C {devices/lab_pin.sym} 2120 3870 0 1 {name=lc22 lab=vdd}
-C {devices/lab_pin.sym} 2120 3900 0 1 {name=ld22 lab=vdd}
-C {pfet.sym} 0 4150 0 0 {name=NR1_9 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} -20 4150 0 0 {name=la23 lab=gp}
-C {devices/lab_pin.sym} 20 4180 0 1 {name=lb23 lab=pr}
-C {devices/lab_pin.sym} 20 4120 0 1 {name=lc23 lab=vdd}
-C {devices/lab_pin.sym} 20 4150 0 1 {name=ld23 lab=vdd}
-C {pfet.sym} 300 4150 0 0 {name=NR1_10 model=pmos_lvt l=80n nfin=3}
-C {devices/lab_pin.sym} 280 4150 0 0 {name=la24 lab=gp}
-C {devices/lab_pin.sym} 320 4180 0 1 {name=lb24 lab=pr}
-C {devices/lab_pin.sym} 320 4120 0 1 {name=lc24 lab=vdd}
-C {devices/lab_pin.sym} 320 4150 0 1 {name=ld24 lab=vdd}
-C {nfet.sym} 0 4400 0 0 {name=N2_1 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} -20 4400 0 0 {name=la25 lab=gc}
-C {devices/lab_pin.sym} 20 4370 0 1 {name=lb25 lab=ns}
-C {devices/lab_pin.sym} 20 4430 0 1 {name=lc25 lab=vss}
-C {devices/lab_pin.sym} 20 4400 0 1 {name=ld25 lab=vss}
-C {nfet.sym} 300 4400 0 0 {name=N2_2 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 280 4400 0 0 {name=la26 lab=gc}
-C {devices/lab_pin.sym} 320 4370 0 1 {name=lb26 lab=ns}
-C {devices/lab_pin.sym} 320 4430 0 1 {name=lc26 lab=vss}
-C {devices/lab_pin.sym} 320 4400 0 1 {name=ld26 lab=vss}
-C {nfet.sym} 600 4400 0 0 {name=N2_3 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 580 4400 0 0 {name=la27 lab=gc}
-C {devices/lab_pin.sym} 620 4370 0 1 {name=lb27 lab=ns}
-C {devices/lab_pin.sym} 620 4430 0 1 {name=lc27 lab=vss}
-C {devices/lab_pin.sym} 620 4400 0 1 {name=ld27 lab=vss}
-C {nfet.sym} 900 4400 0 0 {name=N2_4 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 880 4400 0 0 {name=la28 lab=gc}
-C {devices/lab_pin.sym} 920 4370 0 1 {name=lb28 lab=ns}
-C {devices/lab_pin.sym} 920 4430 0 1 {name=lc28 lab=vss}
-C {devices/lab_pin.sym} 920 4400 0 1 {name=ld28 lab=vss}
-C {nfet.sym} 1200 4400 0 0 {name=N2_5 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 1180 4400 0 0 {name=la29 lab=gc}
-C {devices/lab_pin.sym} 1220 4370 0 1 {name=lb29 lab=ns}
-C {devices/lab_pin.sym} 1220 4430 0 1 {name=lc29 lab=vss}
-C {devices/lab_pin.sym} 1220 4400 0 1 {name=ld29 lab=vss}
-C {nfet.sym} 1500 4400 0 0 {name=N2_6 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 1480 4400 0 0 {name=la30 lab=gc}
-C {devices/lab_pin.sym} 1520 4370 0 1 {name=lb30 lab=ns}
-C {devices/lab_pin.sym} 1520 4430 0 1 {name=lc30 lab=vss}
-C {devices/lab_pin.sym} 1520 4400 0 1 {name=ld30 lab=vss}
-C {nfet.sym} 1800 4400 0 0 {name=N2_7 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 1780 4400 0 0 {name=la31 lab=gc}
-C {devices/lab_pin.sym} 1820 4370 0 1 {name=lb31 lab=ns}
-C {devices/lab_pin.sym} 1820 4430 0 1 {name=lc31 lab=vss}
-C {devices/lab_pin.sym} 1820 4400 0 1 {name=ld31 lab=vss}
-C {nfet.sym} 2100 4400 0 0 {name=N2_8 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 2080 4400 0 0 {name=la32 lab=gc}
-C {devices/lab_pin.sym} 2120 4370 0 1 {name=lb32 lab=ns}
-C {devices/lab_pin.sym} 2120 4430 0 1 {name=lc32 lab=vss}
-C {devices/lab_pin.sym} 2120 4400 0 1 {name=ld32 lab=vss}
-C {nfet.sym} 0 4650 0 0 {name=N2_9 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} -20 4650 0 0 {name=la33 lab=gc}
-C {devices/lab_pin.sym} 20 4620 0 1 {name=lb33 lab=ns}
-C {devices/lab_pin.sym} 20 4680 0 1 {name=lc33 lab=vss}
-C {devices/lab_pin.sym} 20 4650 0 1 {name=ld33 lab=vss}
-C {nfet.sym} 300 4650 0 0 {name=N2_10 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 280 4650 0 0 {name=la34 lab=gc}
-C {devices/lab_pin.sym} 320 4620 0 1 {name=lb34 lab=ns}
-C {devices/lab_pin.sym} 320 4680 0 1 {name=lc34 lab=vss}
-C {devices/lab_pin.sym} 320 4650 0 1 {name=ld34 lab=vss}
-C {nfet.sym} 600 4650 0 0 {name=N2_11 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 580 4650 0 0 {name=la35 lab=gc}
-C {devices/lab_pin.sym} 620 4620 0 1 {name=lb35 lab=ns}
-C {devices/lab_pin.sym} 620 4680 0 1 {name=lc35 lab=vss}
-C {devices/lab_pin.sym} 620 4650 0 1 {name=ld35 lab=vss}
-C {nfet.sym} 900 4650 0 0 {name=N2_12 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 880 4650 0 0 {name=la36 lab=gc}
-C {devices/lab_pin.sym} 920 4620 0 1 {name=lb36 lab=ns}
-C {devices/lab_pin.sym} 920 4680 0 1 {name=lc36 lab=vss}
-C {devices/lab_pin.sym} 920 4650 0 1 {name=ld36 lab=vss}
-C {nfet.sym} 0 4900 0 0 {name=NR2_1 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} -20 4900 0 0 {name=la37 lab=gc}
-C {devices/lab_pin.sym} 20 4870 0 1 {name=lb37 lab=nr}
-C {devices/lab_pin.sym} 20 4930 0 1 {name=lc37 lab=vss}
-C {devices/lab_pin.sym} 20 4900 0 1 {name=ld37 lab=vss}
-C {nfet.sym} 300 4900 0 0 {name=NR2_2 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 280 4900 0 0 {name=la38 lab=gc}
-C {devices/lab_pin.sym} 320 4870 0 1 {name=lb38 lab=nr}
-C {devices/lab_pin.sym} 320 4930 0 1 {name=lc38 lab=vss}
-C {devices/lab_pin.sym} 320 4900 0 1 {name=ld38 lab=vss}
-C {nfet.sym} 600 4900 0 0 {name=NR2_3 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 580 4900 0 0 {name=la39 lab=gc}
-C {devices/lab_pin.sym} 620 4870 0 1 {name=lb39 lab=nr}
-C {devices/lab_pin.sym} 620 4930 0 1 {name=lc39 lab=vss}
-C {devices/lab_pin.sym} 620 4900 0 1 {name=ld39 lab=vss}
-C {nfet.sym} 900 4900 0 0 {name=NR2_4 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 880 4900 0 0 {name=la40 lab=gc}
-C {devices/lab_pin.sym} 920 4870 0 1 {name=lb40 lab=nr}
-C {devices/lab_pin.sym} 920 4930 0 1 {name=lc40 lab=vss}
-C {devices/lab_pin.sym} 920 4900 0 1 {name=ld40 lab=vss}
-C {nfet.sym} 1200 4900 0 0 {name=NR2_5 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 1180 4900 0 0 {name=la41 lab=gc}
-C {devices/lab_pin.sym} 1220 4870 0 1 {name=lb41 lab=nr}
-C {devices/lab_pin.sym} 1220 4930 0 1 {name=lc41 lab=vss}
-C {devices/lab_pin.sym} 1220 4900 0 1 {name=ld41 lab=vss}
-C {nfet.sym} 1500 4900 0 0 {name=NR2_6 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 1480 4900 0 0 {name=la42 lab=gc}
-C {devices/lab_pin.sym} 1520 4870 0 1 {name=lb42 lab=nr}
-C {devices/lab_pin.sym} 1520 4930 0 1 {name=lc42 lab=vss}
-C {devices/lab_pin.sym} 1520 4900 0 1 {name=ld42 lab=vss}
-C {nfet.sym} 1800 4900 0 0 {name=NR2_7 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 1780 4900 0 0 {name=la43 lab=gc}
-C {devices/lab_pin.sym} 1820 4870 0 1 {name=lb43 lab=nr}
-C {devices/lab_pin.sym} 1820 4930 0 1 {name=lc43 lab=vss}
-C {devices/lab_pin.sym} 1820 4900 0 1 {name=ld43 lab=vss}
-C {nfet.sym} 2100 4900 0 0 {name=NR2_8 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 2080 4900 0 0 {name=la44 lab=gc}
-C {devices/lab_pin.sym} 2120 4870 0 1 {name=lb44 lab=nr}
-C {devices/lab_pin.sym} 2120 4930 0 1 {name=lc44 lab=vss}
-C {devices/lab_pin.sym} 2120 4900 0 1 {name=ld44 lab=vss}
-C {nfet.sym} 0 5150 0 0 {name=NR2_9 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} -20 5150 0 0 {name=la45 lab=gc}
-C {devices/lab_pin.sym} 20 5120 0 1 {name=lb45 lab=nr}
-C {devices/lab_pin.sym} 20 5180 0 1 {name=lc45 lab=vss}
-C {devices/lab_pin.sym} 20 5150 0 1 {name=ld45 lab=vss}
-C {nfet.sym} 300 5150 0 0 {name=NR2_10 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 280 5150 0 0 {name=la46 lab=gc}
-C {devices/lab_pin.sym} 320 5120 0 1 {name=lb46 lab=nr}
-C {devices/lab_pin.sym} 320 5180 0 1 {name=lc46 lab=vss}
-C {devices/lab_pin.sym} 320 5150 0 1 {name=ld46 lab=vss}
-C {nfet.sym} 600 5150 0 0 {name=NR2_11 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 580 5150 0 0 {name=la47 lab=gc}
-C {devices/lab_pin.sym} 620 5120 0 1 {name=lb47 lab=nr}
-C {devices/lab_pin.sym} 620 5180 0 1 {name=lc47 lab=vss}
-C {devices/lab_pin.sym} 620 5150 0 1 {name=ld47 lab=vss}
-C {nfet.sym} 900 5150 0 0 {name=NR2_12 model=nmos_lvt l=80n nfin=2}
-C {devices/lab_pin.sym} 880 5150 0 0 {name=la48 lab=gc}
-C {devices/lab_pin.sym} 920 5120 0 1 {name=lb48 lab=nr}
-C {devices/lab_pin.sym} 920 5180 0 1 {name=lc48 lab=vss}
-C {devices/lab_pin.sym} 920 5150 0 1 {name=ld48 lab=vss}
 T {charge_pump: current steering with a sink-matching (replica) loop. See charge_pump.md.
-Mirrors as arrays of unit instances, for matching: each instance has its own threshold offset, so n units
-in parallel average theirs to 1/sqrt(n); a longer unit at a higher current density lowers gm/Id.
-Source N1_1..N1_10 (10 units, pmos_lvt l=80n 3 fins, gm/Id 12.4 /V at tt) from the mirror N17 (2 fins on
-vbn, 22 uA) into the diode N18_1..N18_4 (4 units): Icp = 22 uA x 10/4 = 55 uA by the ratio, 52.1 uA
-measured at tt (the diode sits at a larger |Vds| than the source), the loop design's 50 uA.
-Sink N2_1..N2_12 (12 units, nmos_lvt l=80n 2 fins, gm/Id 15.2 /V), gate gc.
-Replica at full scale, so that each mirror's two sides have as many units: NR1_1..NR1_10 on gp,
-NR3 (16 fins) and NR5 (10 fins) held on, NR2_1..NR2_12 on gc.
-Balance spread (one unit's 15 mV, linear, out at mid rail, tt): 13 % of Icp, against 74 % with the
-single wide devices of gm/Id 21.5 and 25.8 /V (N1 76 fins, NR1 38, N2 64, NR2 32, l=40n, half-scale replica).
-N3/N4 (16 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (10 fins) steer the sink.
+Source N1 (pmos_lvt l=40n, 76 fins, ~0.65 uA a fin) from the mirror N17/N18 (20 uA from vbn into a
+32-fin diode): Icp = 20 uA x 76/32 = 48 uA by the ratio, set by the loop design (model/small_signal.py
+--design on the model bench's folders: 50 uA lets C1 be 80 pF). The low density keeps the source in
+saturation closer to vdd; N1 and NR1 change together (NR1 = N1/2).
+N3/N4 (16 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (10 fins) steer the sink N2
+(nmos_lvt l=40n, 64 fins).
+Replica: NR1 (38 fins on gp), NR3, NR5 (switches held on), NR2 (32 fins): the main path at half scale.
 The amplifier NA1..NA18 (nmos_slvt and pmos_slvt pairs in parallel, each with current-mirror outputs,
 so that gc swings nearly rail to rail at any input level from 0.15 V to vdd - 0.15 V) drives the gate
 gc of NR2 and N2 until rep = out: the sink then equals the source at the present output voltage.

@@ -171,13 +171,13 @@ echo "start_en_ns = $&t2"
 echo "vmid_settle_en_ns = $&t3"
 echo "vbp_settle_en_ns = $&t4"
 let last = length(time) - 1
-let sat_n1 = abs(v(x1.na)[last]-0) - @n.x1.n1_1[vdssat]
+let sat_n1 = abs(v(x1.na)[last]-0) - @n.x1.n1[vdssat]
 echo "sat_margin_n1_v = $&sat_n1"
-let sat_n2 = abs(v(x1.nb)[last]-v(x1.rs)[last]) - @n.x1.n2_1[vdssat]
+let sat_n2 = abs(v(x1.nb)[last]-v(x1.rs)[last]) - @n.x1.n2[vdssat]
 echo "sat_margin_n2_v = $&sat_n2"
-let sat_n3 = abs(v(x1.na)[last]-v(vdd1)[last]) - @n.x1.n3_1[vdssat]
+let sat_n3 = abs(v(x1.na)[last]-v(vdd1)[last]) - @n.x1.n3[vdssat]
 echo "sat_margin_n3_v = $&sat_n3"
-let sat_n4 = abs(v(x1.nb)[last]-v(vdd1)[last]) - @n.x1.n4_1[vdssat]
+let sat_n4 = abs(v(x1.nb)[last]-v(vdd1)[last]) - @n.x1.n4[vdssat]
 echo "sat_margin_n4_v = $&sat_n4"
 let sat_n25 = abs(v(x1.tl)[last]-v(vdd1)[last]) - @n.x1.n25[vdssat]
 echo "sat_margin_n25_v = $&sat_n25"
@@ -189,25 +189,25 @@ let sat_n28 = abs(v(x1.da)[last]-v(x1.sl)[last]) - @n.x1.n28[vdssat]
 echo "sat_margin_n28_v = $&sat_n28"
 let sat_n29 = abs(v(x1.pb)[last]-v(x1.sl)[last]) - @n.x1.n29[vdssat]
 echo "sat_margin_n29_v = $&sat_n29"
-let sat_n5 = abs(v(x1.y)[last]-v(vdd1)[last]) - @n.x1.n5_1[vdssat]
+let sat_n5 = abs(v(x1.y)[last]-v(vdd1)[last]) - @n.x1.n5[vdssat]
 echo "sat_margin_n5_v = $&sat_n5"
-let sat_n6 = abs(v(x1.y)[last]-0) - @n.x1.n6_1[vdssat]
+let sat_n6 = abs(v(x1.y)[last]-0) - @n.x1.n6[vdssat]
 echo "sat_margin_n6_v = $&sat_n6"
 let sat_n32 = abs(0-v(x1.vc)[last]) - @n.x1.n32[vdssat]
 echo "sat_margin_n32_v = $&sat_n32"
-let sat_n33 = abs(v(x1.vc)[last]-v(vdd1)[last]) - @n.x1.n33_1[vdssat]
+let sat_n33 = abs(v(x1.vc)[last]-v(vdd1)[last]) - @n.x1.n33[vdssat]
 echo "sat_margin_n33_v = $&sat_n33"
-let sat_n7 = abs(v(x1.x)[last]-0) - @n.x1.n7_1[vdssat]
+let sat_n7 = abs(v(x1.x)[last]-0) - @n.x1.n7[vdssat]
 echo "sat_margin_n7_v = $&sat_n7"
-let sat_n8 = abs(v(x1.x)[last]-v(vdd1)[last]) - @n.x1.n8_1[vdssat]
+let sat_n8 = abs(v(x1.x)[last]-v(vdd1)[last]) - @n.x1.n8[vdssat]
 echo "sat_margin_n8_v = $&sat_n8"
 let sat_n9 = abs(v(vdd1)[last]-v(vbp1)[last]) - @n.x1.n9[vdssat]
 echo "sat_margin_n9_v = $&sat_n9"
-let sat_n10 = abs(v(vbp1)[last]-0) - @n.x1.n10_1[vdssat]
+let sat_n10 = abs(v(vbp1)[last]-0) - @n.x1.n10[vdssat]
 echo "sat_margin_n10_v = $&sat_n10"
-let sat_n11 = abs(v(vmid1)[last]-v(vdd1)[last]) - @n.x1.n11_1[vdssat]
+let sat_n11 = abs(v(vmid1)[last]-v(vdd1)[last]) - @n.x1.n11[vdssat]
 echo "sat_margin_n11_v = $&sat_n11"
-let sat_n12 = abs(v(vmid1)[last]-0) - @n.x1.n12_1[vdssat]
+let sat_n12 = abs(v(vmid1)[last]-0) - @n.x1.n12[vdssat]
 echo "sat_margin_n12_v = $&sat_n12"
 let sat_n20 = abs(v(x1.sm)[last]-v(vdd1)[last]) - @n.x1.n20[vdssat]
 echo "sat_margin_n20_v = $&sat_n20"

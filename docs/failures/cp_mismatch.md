@@ -84,3 +84,24 @@ model bench's own pump deck; not a model bench run): bandwidth at tt 7.55 MHz (7
 bandwidth 5.57 / 4.84 / 4.74 MHz at tt / ss_hot / ff_cold (5.93 / 5.93 / 4.69; limit 4), peaking
 0.90 / 1.27 / 1.27 dB (0.88 / 1.44 / 1.27; limit 1.5). The least bandwidth at ss_hot falls with the
 pump's current near vdd - 0.15 V.
+
+## Held back from the product for now: the arrays' simulation cost
+
+Seen: the unit arrays above (the pump's 43 instances more) and the bias core's (58 more,
+docs/failures/vco-ss-pushing.md, attempt 2) raised the whole transistor PLL from about 700 to about
+830 BSIM-CMG instances, and every loop run's CPU with it (86 % of a main run's CPU is the devices'
+evaluation: docs/failures/ci-time.md). In `.ci/run` on a clean clone of commit 622a277 (this machine,
+8 cores, 2026-12-20, stopped at 56 min) the oscillator bench at ff_cold ran past its 45-minute time-out
+at band 13 while the three loop benches' main runs were still going (their main runs had reached 295,
+292 and 279 ns at 50 min, a pace at which the spec group would end near 90 minutes and the whole run
+near 116, past CI's 120-minute limit on a slower machine).
+
+Cause: each unit instance is a device of its own to ngspice, although in the nominal runs all n of an
+array are the same device n times; only the mismatch run needs them apart.
+
+Fix, not made yet: draw each array as one instance with a multiplicity of n (the layout's n units),
+which the nominal runs evaluate once, and let the mismatch netlist writer (benches/lib/mismatch.tcl)
+expand an instance of multiplicity n into n unit instances, each with its own offset. Until then the
+pump and the bias are back at their single-device forms of commit 317354f, and the arrays, with their
+unit decks and figures above, wait on the line of work that holds them (commits 6e630a8, 8ca49f1,
+405aa9c).

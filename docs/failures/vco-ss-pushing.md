@@ -93,3 +93,8 @@ of drain-source voltage (dd 0.302 V under the pmos_lvt diode's 0.363 V, the pair
 below 4 kT/q (0.14 V at 125 C), so it sits near triode; slvt loads or a pmos-input pair would give it room. Not run: tt, ff_cold, start-up, stability, noise. Fix: none yet; the cell keeps its constant-gm vbn.
 Next: the amplifier's gain measured alone (its DC transfer from r - q to vc), then a reference drop set
 from the replica's own current range at each corner.
+
+Attempt 2's bias core (K = 8, unit arrays) is held back from the product for now with the pump's
+unit arrays: their 101 extra instances made CI's benches run past their time-outs (docs/failures/
+cp_mismatch.md, last section). Pushing is unchanged either way (attempt 2's figures above); the cell
+is bias_cgm of commit 317354f.
