@@ -160,3 +160,18 @@ CI run's deck at tt with `.options autostop` and a measure of the first rising f
 (HOLD_MIN + PHASE_STEP + HOLD_LEAD, the earliest edge the bench may take) ended at 7.35 ns, that edge
 at 7.34649 ns as the CI run's first_fb_ns, in 101.5 CPU-s against about 130: some 30 CPU-s a loop
 bench.
+
+## The run of 622a277: a time-out and a whole run heading past 120 minutes
+
+Seen: `.ci/run` on a clean clone of 622a277 (this machine, 8 cores, 2026-12-20), stopped by hand at 56
+minutes: the oscillator bench at ff_cold had passed its 45-minute time-out at band 13 (a failed run),
+and the three loop benches' main runs stood at 295, 292 and 279 ns, a pace that would have ended the
+spec group near 90 minutes and the whole run near 116.
+
+Cause: that tree's pump and bias had unit arrays for matching, 101 BSIM-CMG instances more (about
+700 to 830 in the whole PLL, and about 30 % more in the oscillator bench's deck, where the bias is a
+large part), and a run's CPU goes with the instances' evaluation (above).
+
+Fix: the arrays are held back until an array can be one instance of multiplicity n in the nominal runs
+(docs/failures/cp_mismatch.md, last section); the time-outs have more room (vco 60, model 55
+minutes). The run of 97305e9 followed.
