@@ -102,6 +102,20 @@ set neg {}
 foreach q $ccurve { lappend neg [list [lindex $q 0] [expr {-[lindex $q 1]}] 0] }
 check "osc_rows: a negative capacitance (the current's sign) refused" [refused { ::avrin::mblocks::osc_rows [dict create v_lo 0.15 v_hi 0.55 f_lo 2.9e9 f_hi 3.1e9] $fcurve $neg } "*not positive*"]
 check "osc_rows: curves of other controls refused" [refused { ::avrin::mblocks::osc_rows [dict create v_lo 0.15 v_hi 0.55 f_lo 2.9e9 f_hi 3.1e9] $fcurve [lrange $ccurve 1 end] }]
+set close [list {0.30 3.0e9 4e-13} {0.4595200 3.20e9 3e-13} {0.4595208 3.30e9 5e-13} {0.50 3.4e9 2e-13}]
+set merged [::avrin::mblocks::merge_close $close]
+check "merge_close: two controls 0.8 uV apart become one row, their mean" [ok {
+    expr {[llength $merged] == 3 && abs([lindex $merged 1 0] - 0.4595204) < 1e-9 && abs([lindex $merged 1 1] - 3.25e9) < 1
+          && abs([lindex $merged 1 2] - 4e-13) < 1e-20 && [lindex $merged 0 1] == 3.0e9 && [lindex $merged 2 1] == 3.4e9}
+}]
+check "merge_close: controls 1 mV apart stay apart" [ok {
+    expr {[llength [::avrin::mblocks::merge_close {{0.300 3.0e9 4e-13} {0.301 3.1e9 4e-13} {0.302 3.2e9 4e-13}}]] == 3}
+}]
+set frows [::avrin::mblocks::osc_rows [dict create v_lo 0.15 v_hi 0.55 f_lo 2.9e9 f_hi 3.1e9] \
+    {{0.30 3.0e9 0} {0.4595200 3.2e9 0} {0.4595208 3.3e9 0}} {{0.30 4e-13 0} {0.4595200 3e-13 0} {0.4595208 5e-13 0}}]
+set printed {}
+foreach r $frows { lappend printed [format %.5f [lindex $r 0]] }
+check "osc_rows: no control printed twice (%.5f) after the merge" [expr {[llength [lsort -unique $printed]] == [llength $printed] && [llength $frows] == 4}]
 check "osc_rows: a band without f_hi refused" [refused { ::avrin::mblocks::osc_rows [dict create v_lo 0.15 v_hi 0.55 f_lo 2.9e9] $fcurve $ccurve }]
 
 # ---- which bands: the targets and the streams' ends ----

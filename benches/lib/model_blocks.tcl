@@ -222,9 +222,41 @@ proc ::avrin::mblocks::osc_rows {band fcurve ccurve} {
         if {$c > $v_lo && $c < $v_hi} { lappend inner [list $c $f $cap] }
     }
     if {[llength $inner] == 0} { error "avrin::mblocks: osc_rows: no point of the ramp lies inside $v_lo .. $v_hi V" }
-    set inner [lsort -real -index 0 $inner]
+    set inner [merge_close [lsort -real -index 0 $inner]]
     return [list [list $v_lo [dict get $band f_lo] [lindex $inner 0 2]] {*}$inner \
                 [list $v_hi [dict get $band f_hi] [lindex $inner end 2]]]
+}
+
+# merge_close ROWS -> ROWS: rows {c f cap} in ascending c, each run of rows whose controls lie within
+# OSC_MERGE_V of the run's first merged into one, the mean of their fields. The curve holds the up pass's
+# points and the down pass's (vcoramp::both_ways), and an up and a down point can fall within a
+# microvolt of each other: osc_curves.csv prints the control to 10 uV (%.5f), so two such points printed
+# as one control twice, which model/small_signal.py refuses as a curve that does not rise (the model
+# bench at ss_hot, band 14, in the CI run of 8e51046). Twice the print's step keeps printed controls apart.
+namespace eval ::avrin::mblocks { variable OSC_MERGE_V 2e-5 }
+proc ::avrin::mblocks::merge_close {rows} {
+    variable OSC_MERGE_V
+    set out {}
+    set group {}
+    foreach r $rows {
+        if {[llength $group] && [lindex $r 0] - [lindex $group 0 0] >= $OSC_MERGE_V} {
+            lappend out [row_mean $group]
+            set group {}
+        }
+        lappend group $r
+    }
+    if {[llength $group]} { lappend out [row_mean $group] }
+    return $out
+}
+proc ::avrin::mblocks::row_mean {group} {
+    set n [llength $group]
+    set sum [lrepeat [llength [lindex $group 0]] 0.0]
+    foreach r $group {
+        set s {}
+        foreach a $sum x $r { lappend s [expr {$a + $x}] }
+        set sum $s
+    }
+    return [lmap a $sum {expr {$a / $n}}]
 }
 
 # osc_measure CFG P W EDGES -> {fcurve ccurve}: the averaged ramp of frequency and of capacitance from a
