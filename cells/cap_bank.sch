@@ -15,16 +15,15 @@ C {devices/iopin.sym} -600 80 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -600 120 0 0 {name=p9 lab=vss}
 T {cap_bank: 4-bit binary-weighted switched capacitors with varactor slices switched with the bits (see cap_bank.md).} -600 -900 0 0 0.35 0.35 {}
 T {Bit k, weight w = 2^k: Cp outp-xp and Cn outn-xn, w x 6.0 fF each; switch Nsw xp-xn (6w fins) with pull-downs (2w fins) to vss,} -600 -870 0 0 0.25 0.25 {}
-T {all gated by gk = NOT bk from the bit inverter. bk low: the caps load the outputs (slowest); bk high: off, xp xn held at hk = NOT gk} -600 -840 0 0 0.25 0.25 {}
-T {(= vdd, a second inverter) by Rbp Rbn (200k/w), so the frequency rises with the code; on, hk = 0 and the resistors carry no current.} -600 -810 0 0 0.25 0.25 {}
+T {all gated by gk = NOT bk from the bit inverter. bk low: the caps load the outputs (slowest); bk high: off, xp xn held at vss by} -600 -840 0 0 0.25 0.25 {}
+T {Rbp Rbn (200k/w), so the frequency rises with the code.} -600 -810 0 0 0.25 0.25 {}
 T {Varactor slices of bit k, each side: nmos_slvt l=60n 7w fins and nmos_sram l=60n 8w fins, drain and source on vctrl through 10 ohm} -600 -780 0 0 0.25 0.25 {}
 T {straps of their own, gate coupled to the output by 0.15 fF a fin and biased from gk through 1.1 Mohm / nfin. Bit on (gk = vdd): the} -600 -750 0 0 0.25 0.25 {}
 T {slices tune as the varactor cell's vdd-biased ones (steps at vdd - vctrl = 0.21 and 0.39 V, tt); bit off (gk = 0): gate at vss,} -600 -720 0 0 0.25 0.25 {}
 T {Vgs = -vctrl, parked at their least capacitance. The tuning capacitance follows the bank's, so that Kvco/f holds over the bands.} -600 -690 0 0 0.25 0.25 {}
 T {Unit 6.0 fF (7.2 before the slices): the slices add load; the top band keeps fmax above 4.7 GHz at ss_hot.} -600 -660 0 0 0.25 0.25 {}
-T {Wire load on every local net gk hk xpk xnk, slice gates and straps. Off nodes at vdd: their swing (96 % of the output's) stays above the off} -600 -630 0 0 0.25 0.25 {}
-T {switches' gates (vss); held at vss they dipped 0.13 V below it each cycle and half turned the switches on (docs/failures/capbank-off-bias.md).} -600 -600 0 0 0.25 0.25 {}
-T {bit 0, weight 1: 6f a side, switch 6 fins, pull-downs 2 fins; varactor slices slvt 7 fins, sram 8 fins, gates biased from g0; hk = NOT gk (2 + 2 fins) biases xp xn off} 0 -420 0 0 0.25 0.25 {}
+T {Wire load on every local net gk xpk xnk, slice gates and straps.} -600 -630 0 0 0.25 0.25 {}
+T {bit 0, weight 1: 6f a side, switch 6 fins, pull-downs 2 fins; varactor slices slvt 7 fins, sram 8 fins, gates biased from g0} 0 -420 0 0 0.25 0.25 {}
 C {pfet.sym} 0 -300 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=g0}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l2 lab=vdd}
@@ -58,10 +57,10 @@ C {devices/lab_pin.sym} 580 200 0 0 {name=l23 lab=g0}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l24 lab=vss}
 C {devices/res.sym} 300 330 0 0 {name=RBP0 value="\{200k*rscale\}" m=1}
 C {devices/lab_pin.sym} 300 300 0 0 {name=l25 lab=xp0}
-C {devices/lab_pin.sym} 300 360 0 0 {name=l26 lab=h0}
+C {devices/lab_pin.sym} 300 360 0 0 {name=l26 lab=vss}
 C {devices/res.sym} 600 330 0 0 {name=RBN0 value="\{200k*rscale\}" m=1}
 C {devices/lab_pin.sym} 600 300 0 0 {name=l27 lab=xn0}
-C {devices/lab_pin.sym} 600 360 0 0 {name=l28 lab=h0}
+C {devices/lab_pin.sym} 600 360 0 0 {name=l28 lab=vss}
 C {devices/capa.sym} 900 0 0 0 {name=C3 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l29 lab=g0}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l30 lab=vss}
@@ -175,7 +174,7 @@ C {devices/lab_pin.sym} 2100 830 0 0 {name=l104 lab=g0}
 C {devices/capa.sym} 2200 800 0 0 {name=C21 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 2200 770 0 0 {name=l105 lab=vn0_1}
 C {devices/lab_pin.sym} 2200 830 0 0 {name=l106 lab=vss}
-T {bit 1, weight 2: 12f a side, switch 12 fins, pull-downs 4 fins; varactor slices slvt 14 fins, sram 16 fins, gates biased from g1; hk = NOT gk (2 + 2 fins) biases xp xn off} 3200 -420 0 0 0.25 0.25 {}
+T {bit 1, weight 2: 12f a side, switch 12 fins, pull-downs 4 fins; varactor slices slvt 14 fins, sram 16 fins, gates biased from g1} 3200 -420 0 0 0.25 0.25 {}
 C {pfet.sym} 3200 -300 0 0 {name=N10 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 3220 -330 0 1 {name=l107 lab=g1}
 C {devices/lab_pin.sym} 3220 -270 0 1 {name=l108 lab=vdd}
@@ -209,10 +208,10 @@ C {devices/lab_pin.sym} 3780 200 0 0 {name=l129 lab=g1}
 C {devices/lab_pin.sym} 3820 200 0 1 {name=l130 lab=vss}
 C {devices/res.sym} 3500 330 0 0 {name=RBP1 value="\{100k*rscale\}" m=1}
 C {devices/lab_pin.sym} 3500 300 0 0 {name=l131 lab=xp1}
-C {devices/lab_pin.sym} 3500 360 0 0 {name=l132 lab=h1}
+C {devices/lab_pin.sym} 3500 360 0 0 {name=l132 lab=vss}
 C {devices/res.sym} 3800 330 0 0 {name=RBN1 value="\{100k*rscale\}" m=1}
 C {devices/lab_pin.sym} 3800 300 0 0 {name=l133 lab=xn1}
-C {devices/lab_pin.sym} 3800 360 0 0 {name=l134 lab=h1}
+C {devices/lab_pin.sym} 3800 360 0 0 {name=l134 lab=vss}
 C {devices/capa.sym} 4100 0 0 0 {name=C24 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 4100 -30 0 0 {name=l135 lab=g1}
 C {devices/lab_pin.sym} 4100 30 0 0 {name=l136 lab=vss}
@@ -326,7 +325,7 @@ C {devices/lab_pin.sym} 5300 830 0 0 {name=l210 lab=g1}
 C {devices/capa.sym} 5400 800 0 0 {name=C42 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 5400 770 0 0 {name=l211 lab=vn1_1}
 C {devices/lab_pin.sym} 5400 830 0 0 {name=l212 lab=vss}
-T {bit 2, weight 4: 24f a side, switch 24 fins, pull-downs 8 fins; varactor slices slvt 28 fins, sram 32 fins, gates biased from g2; hk = NOT gk (2 + 2 fins) biases xp xn off} 6400 -420 0 0 0.25 0.25 {}
+T {bit 2, weight 4: 24f a side, switch 24 fins, pull-downs 8 fins; varactor slices slvt 28 fins, sram 32 fins, gates biased from g2} 6400 -420 0 0 0.25 0.25 {}
 C {pfet.sym} 6400 -300 0 0 {name=N19 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 6420 -330 0 1 {name=l213 lab=g2}
 C {devices/lab_pin.sym} 6420 -270 0 1 {name=l214 lab=vdd}
@@ -360,10 +359,10 @@ C {devices/lab_pin.sym} 6980 200 0 0 {name=l235 lab=g2}
 C {devices/lab_pin.sym} 7020 200 0 1 {name=l236 lab=vss}
 C {devices/res.sym} 6700 330 0 0 {name=RBP2 value="\{50k*rscale\}" m=1}
 C {devices/lab_pin.sym} 6700 300 0 0 {name=l237 lab=xp2}
-C {devices/lab_pin.sym} 6700 360 0 0 {name=l238 lab=h2}
+C {devices/lab_pin.sym} 6700 360 0 0 {name=l238 lab=vss}
 C {devices/res.sym} 7000 330 0 0 {name=RBN2 value="\{50k*rscale\}" m=1}
 C {devices/lab_pin.sym} 7000 300 0 0 {name=l239 lab=xn2}
-C {devices/lab_pin.sym} 7000 360 0 0 {name=l240 lab=h2}
+C {devices/lab_pin.sym} 7000 360 0 0 {name=l240 lab=vss}
 C {devices/capa.sym} 7300 0 0 0 {name=C45 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 7300 -30 0 0 {name=l241 lab=g2}
 C {devices/lab_pin.sym} 7300 30 0 0 {name=l242 lab=vss}
@@ -477,7 +476,7 @@ C {devices/lab_pin.sym} 8500 830 0 0 {name=l316 lab=g2}
 C {devices/capa.sym} 8600 800 0 0 {name=C63 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 8600 770 0 0 {name=l317 lab=vn2_1}
 C {devices/lab_pin.sym} 8600 830 0 0 {name=l318 lab=vss}
-T {bit 3, weight 8: 48f a side, switch 48 fins, pull-downs 16 fins; varactor slices slvt 56 fins, sram 64 fins, gates biased from g3; hk = NOT gk (2 + 2 fins) biases xp xn off} 9600 -420 0 0 0.25 0.25 {}
+T {bit 3, weight 8: 48f a side, switch 48 fins, pull-downs 16 fins; varactor slices slvt 56 fins, sram 64 fins, gates biased from g3} 9600 -420 0 0 0.25 0.25 {}
 C {pfet.sym} 9600 -300 0 0 {name=N28 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 9620 -330 0 1 {name=l319 lab=g3}
 C {devices/lab_pin.sym} 9620 -270 0 1 {name=l320 lab=vdd}
@@ -511,10 +510,10 @@ C {devices/lab_pin.sym} 10180 200 0 0 {name=l341 lab=g3}
 C {devices/lab_pin.sym} 10220 200 0 1 {name=l342 lab=vss}
 C {devices/res.sym} 9900 330 0 0 {name=RBP3 value="\{25k*rscale\}" m=1}
 C {devices/lab_pin.sym} 9900 300 0 0 {name=l343 lab=xp3}
-C {devices/lab_pin.sym} 9900 360 0 0 {name=l344 lab=h3}
+C {devices/lab_pin.sym} 9900 360 0 0 {name=l344 lab=vss}
 C {devices/res.sym} 10200 330 0 0 {name=RBN3 value="\{25k*rscale\}" m=1}
 C {devices/lab_pin.sym} 10200 300 0 0 {name=l345 lab=xn3}
-C {devices/lab_pin.sym} 10200 360 0 0 {name=l346 lab=h3}
+C {devices/lab_pin.sym} 10200 360 0 0 {name=l346 lab=vss}
 C {devices/capa.sym} 10500 0 0 0 {name=C66 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 10500 -30 0 0 {name=l347 lab=g3}
 C {devices/lab_pin.sym} 10500 30 0 0 {name=l348 lab=vss}
@@ -628,55 +627,3 @@ C {devices/lab_pin.sym} 11700 830 0 0 {name=l422 lab=g3}
 C {devices/capa.sym} 11800 800 0 0 {name=C84 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 11800 770 0 0 {name=l423 lab=vn3_1}
 C {devices/lab_pin.sym} 11800 830 0 0 {name=l424 lab=vss}
-C {pfet.sym} 0 -650 0 0 {name=N37 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 -680 0 1 {name=l425 lab=h0}
-C {devices/lab_pin.sym} 20 -620 0 1 {name=l426 lab=vdd}
-C {devices/lab_pin.sym} -20 -650 0 0 {name=l427 lab=g0}
-C {devices/lab_pin.sym} 20 -650 0 1 {name=l428 lab=vdd}
-C {nfet.sym} 0 -520 0 0 {name=N38 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 -550 0 1 {name=l429 lab=h0}
-C {devices/lab_pin.sym} 20 -490 0 1 {name=l430 lab=vss}
-C {devices/lab_pin.sym} -20 -520 0 0 {name=l431 lab=g0}
-C {devices/lab_pin.sym} 20 -520 0 1 {name=l432 lab=vss}
-C {devices/capa.sym} 1500 0 0 0 {name=C85 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l433 lab=h0}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l434 lab=vss}
-C {pfet.sym} 3200 -650 0 0 {name=N39 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3220 -680 0 1 {name=l435 lab=h1}
-C {devices/lab_pin.sym} 3220 -620 0 1 {name=l436 lab=vdd}
-C {devices/lab_pin.sym} 3180 -650 0 0 {name=l437 lab=g1}
-C {devices/lab_pin.sym} 3220 -650 0 1 {name=l438 lab=vdd}
-C {nfet.sym} 3200 -520 0 0 {name=N40 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 3220 -550 0 1 {name=l439 lab=h1}
-C {devices/lab_pin.sym} 3220 -490 0 1 {name=l440 lab=vss}
-C {devices/lab_pin.sym} 3180 -520 0 0 {name=l441 lab=g1}
-C {devices/lab_pin.sym} 3220 -520 0 1 {name=l442 lab=vss}
-C {devices/capa.sym} 4700 0 0 0 {name=C86 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 4700 -30 0 0 {name=l443 lab=h1}
-C {devices/lab_pin.sym} 4700 30 0 0 {name=l444 lab=vss}
-C {pfet.sym} 6400 -650 0 0 {name=N41 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 6420 -680 0 1 {name=l445 lab=h2}
-C {devices/lab_pin.sym} 6420 -620 0 1 {name=l446 lab=vdd}
-C {devices/lab_pin.sym} 6380 -650 0 0 {name=l447 lab=g2}
-C {devices/lab_pin.sym} 6420 -650 0 1 {name=l448 lab=vdd}
-C {nfet.sym} 6400 -520 0 0 {name=N42 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 6420 -550 0 1 {name=l449 lab=h2}
-C {devices/lab_pin.sym} 6420 -490 0 1 {name=l450 lab=vss}
-C {devices/lab_pin.sym} 6380 -520 0 0 {name=l451 lab=g2}
-C {devices/lab_pin.sym} 6420 -520 0 1 {name=l452 lab=vss}
-C {devices/capa.sym} 7900 0 0 0 {name=C87 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 7900 -30 0 0 {name=l453 lab=h2}
-C {devices/lab_pin.sym} 7900 30 0 0 {name=l454 lab=vss}
-C {pfet.sym} 9600 -650 0 0 {name=N43 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 9620 -680 0 1 {name=l455 lab=h3}
-C {devices/lab_pin.sym} 9620 -620 0 1 {name=l456 lab=vdd}
-C {devices/lab_pin.sym} 9580 -650 0 0 {name=l457 lab=g3}
-C {devices/lab_pin.sym} 9620 -650 0 1 {name=l458 lab=vdd}
-C {nfet.sym} 9600 -520 0 0 {name=N44 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 9620 -550 0 1 {name=l459 lab=h3}
-C {devices/lab_pin.sym} 9620 -490 0 1 {name=l460 lab=vss}
-C {devices/lab_pin.sym} 9580 -520 0 0 {name=l461 lab=g3}
-C {devices/lab_pin.sym} 9620 -520 0 1 {name=l462 lab=vss}
-C {devices/capa.sym} 11100 0 0 0 {name=C88 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 11100 -30 0 0 {name=l463 lab=h3}
-C {devices/lab_pin.sym} 11100 30 0 0 {name=l464 lab=vss}

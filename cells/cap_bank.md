@@ -13,8 +13,7 @@ stages' outputs (`spice/vco.spice`); the four banks take the same band code b3..
                               |                          |
                              vss                        vss
  bk --[ inverter: pmos_lvt 2 fins, nmos_lvt 2 fins ]-- gk = NOT bk
- xp --[ Rbp 200k/w ]-- hk         xn --[ Rbn 200k/w ]-- hk
- gk --[ inverter: pmos_lvt 2 fins, nmos_lvt 2 fins ]-- hk = NOT gk
+ xp --[ Rbp 200k/w ]-- vss        xn --[ Rbn 200k/w ]-- vss
  varactor slices of bit k, each side (outp shown):
  outp --| 0.15 fF x nfin |-- v --[ 1.1 Mohm / nfin ]-- gk     v: gate of nmos_slvt l=60n 7w fins
  outp --| 0.15 fF x nfin |-- v --[ 1.1 Mohm / nfin ]-- gk     v: gate of nmos_sram l=60n 8w fins
@@ -33,9 +32,8 @@ of the CI run of commit 6086f23). The gate bias gk is the bit inverter's output:
 bk low: gk high, the series switch Nsw and the pull-downs are on, both capacitors load the outputs
 (to the differential pair's virtual ground through Nsw, to vss through the pull-downs). bk high: all
 three are off, and only the switches' off-state drain capacitance is left in series with the
-capacitors; xp and xn are then held at vdd (hk = NOT gk) by Rbp and Rbn alone (200 kΩ/w each), so that
-their swing stays above the off switches' gates; on, hk = 0 and the switches tie them low, the
-resistors carrying no current (docs/failures/capbank-off-bias.md). So code 0 is the slowest band and code 15 the fastest (the frequency rises with
+capacitors; xp and xn are then held at vss by Rbp and Rbn alone (200 kΩ/w each), which the on state
+shorts. So code 0 is the slowest band and code 15 the fastest (the frequency rises with
 the code), as the contract asks; the inverter per bit does that with the nmos switches.
 
 The series switch between the two capacitors serves both sides: for the same resistance a side it
@@ -54,8 +52,7 @@ carry the common mode.
 | Nsw | nmos_lvt l=20n, 6w fins | 5.3 kΩ a fin at Vgs = 0.7 V (tt): 880 Ω for a unit, 440 Ω a side; with the pull-downs 380 Ω a side, Q about 12 at 6 GHz for 6.0 fF (4.4 kΩ of reactance; calculated), the same Q for every bit (binary-scaled). |
 | Npp, Npn | nmos_lvt l=20n, 2w fins | DC hold of xp, xn at vss; they add 15 % to the switch's conductance. |
 | off state | about 0.32w fF a side (8w fins of drain at 0.04 fF a fin) | 5.3 % of the bit's capacitance (6.0w fF) stays when off; the sum over the bank, about 5 fF a side, is part of the top band's load. |
-| Rbp, Rbn | 200 kΩ/w ·rscale to hk | the DC of an off bit's xp and xn (to vss until the off nodes' swing was found to dip about 0.1 V below vss each cycle and half turn the off switches on; now to hk, at vdd while the bit is off: docs/failures/capbank-off-bias.md). Without them these nodes floated, set only by the off devices' leakage and the ring's swing through the junctions, and crept over tens of ns after the start: at ss_hot, band 13, from 0.034 to 0.064 V in 60 ns while the ring slowed by 0.9 %; with them the node sat within 5 mV of vss (transistors: the oscillator fixture's deck run for 40 to 80 ns under `signoff sim` at ss_hot and tt, 2026-12-19, a scratch script not kept; docs/failures/loop-ss-hot-drift.md). Calculated, not simulated: they settle the node in about 1.5 ns (200 kΩ/w against about 7.5w fF), and as a load through Cp they are about 217 kΩ/w on each output at 4 GHz: 15 kΩ with every bit off, 5 % of the stage's load conductance (its 750 Ω load resistors). The bank with them is in the vco and loop benches' runs that the README names. |
-| hk inverter | pmos_lvt 2 fins, nmos_lvt 2 fins, driven by gk | hk = NOT gk: vdd for an off bit, so its xp and xn swing about vdd, 0.56 V or more above the off switches' gates at ss_hot (the off pull-down's peak current 0.039 against 0.37 uA; transistors, benches/unit/capbank_off.sp, docs/failures/capbank-off-bias.md); 0 for an on bit, so the resistors carry no current. Static: no current in any band. |
+| Rbp, Rbn | 200 kΩ/w ·rscale to vss | the DC of an off bit's xp and xn. Without them these nodes floated, set only by the off devices' leakage and the ring's swing through the junctions, and crept over tens of ns after the start: at ss_hot, band 13, from 0.034 to 0.064 V in 60 ns while the ring slowed by 0.9 %; with them the node sat within 5 mV of vss (transistors: the oscillator fixture's deck run for 40 to 80 ns under `signoff sim` at ss_hot and tt, 2026-12-19, a scratch script not kept; docs/failures/loop-ss-hot-drift.md). Calculated, not simulated: they settle the node in about 1.5 ns (200 kΩ/w against about 7.5w fF), and as a load through Cp they are about 217 kΩ/w on each output at 4 GHz: 15 kΩ with every bit off, 5 % of the stage's load conductance (its 750 Ω load resistors). The bank with them is in the vco and loop benches' runs that the README names. |
 | inverters | 2 fins each | static (the code changes only in band search); drives 10w fins of gate and, through the slices' bias resistors, their gates (no DC current). |
 | wire loads | cwire on gk, xpk, xnk, the slices' gates and straps | every local net. |
 

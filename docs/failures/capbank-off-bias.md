@@ -89,3 +89,20 @@ less), and at ss_hot they are slower by up to 0.25 % in the middle bands and 0.2
 band 15. The worst pushing is band 0's at every corner (unchanged); with bits off it moved by
 less than 0.01 %/% (ss_hot: down in every band, by 0.006 at most; tt: band 15 from 0.049 to 0.055,
 figures from vco_bands.csv's supply holds).
+
+## Held back: the loop's peaking at ss_hot went over its limit
+
+Seen: with this bank, the model bench at ss_hot (`signoff sim signoff/avrin.toml model --corner ss_hot`
+on be7293b, transistor block runs, 2026-12-20) gave jitter_peaking 1.5225 dB against the limit of 1.5
+(1.443 dB on the bank before, in the CI run of be10c37); bandwidth least / most 5.974 / 8.381 MHz, cold
+start 3.491 us, all met. The bands with bits off run up to 1.3 % faster at tt and ff_cold and move
+-0.25 to +0.26 % at ss_hot (above), and the worst peaking falls at ss_hot, N = 16, band 14, where the
+loop's damping had only 3.8 % of margin.
+
+Cause (not separated yet): the change moves Kvco/f and the capacitance on vctrl of the high bands
+(the off switches' capacitance no longer swings through their thresholds), which the loop filter was
+designed on; a margin of 0.06 dB was all the peaking had there.
+
+Fix, not made yet: the bank's change comes back with a filter search on its curves at the three
+corners (model/small_signal.py --design), or with more damping margin. Until then cells/cap_bank.sch is
+the bank of commit 317354f (the off nodes to vss); this bank waits on the line of work that holds it.
