@@ -19,8 +19,9 @@ beside the transistors on the same step. The logic (rtl/) starts the PLL itself:
 tracking, lock and loss of lock; its self-checking bench and its Icarus reset test pass, and it routes
 with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
 corners. Every limit that has a bench is met at every corner in the CI run of be10c37, random jitter
-by the model's estimate (3.45 ps). The mismatch run, the doubled-wire-load report and the datasheet
-are not built yet: [signoff/pending](signoff/pending) lists them.
+by the model's estimate (3.45 ps). [The datasheet](docs/datasheet.md) gives every row at every corner
+with its margin. The mismatch bench (loop_mc) is built but gives no figure yet and is not in CI, and
+the doubled-wire-load report is not made: [signoff/pending](signoff/pending) lists what is open.
 
 ## Block diagram
 
@@ -172,7 +173,11 @@ The tests: the measurement code's own tests, then `signoff run` whole on each co
 
     make test
 
-`make vco` runs the oscillator bench at typical and draws docs/plots/tuning_tt.png; `make logic` runs
+`make vco` runs the oscillator bench at typical and draws docs/plots/tuning_tt.png; `make loop_mc` runs
+the mismatch bench alone at typical (five fixed seeds of the transistor loop; not in CI yet, see Known
+issues); `make datasheet RUN1="CI run of X"` renews [the datasheet](docs/datasheet.md)'s table from the
+last signoff run; `make wire2x RUN1="CI run of X"` runs the whole sign-off with every wire load doubled
+(`-D wire_scale=2`, about 90 minutes of the whole machine) and fills the datasheet's 2x column; `make logic` runs
 the logic's bench (its cases around the loop model and the reset test); `make flow` routes the logic
 with the kit's stock OpenROAD flow and draws docs/plots/logic_layout.png; `make unit
 DECK=benches/unit/NAME.sp CORNER=tt` runs one block's unit bench. `.ci/run` does set-up, build, prints
@@ -192,7 +197,7 @@ Times measured on this machine (8 cores); every ngspice run has one thread, the 
 | bench | what one corner runs | CPU |
 |---|---|---|
 | vco | 16 bands, three ngspice runs a band: control held at the range's ends and ramped up and down, then mid control at vdd -1 % and at +1 %, each from its own operating point (docs/vco-ramp-check.md) | 1636 s at tt, 1791 s at ss_hot, 2004 s at ff_cold (the bench's cpu_s, CI run of be10c37) |
-| loop | the fixture runs (band search, preset: each counted from 7 ns), the bias's vmid, the reference path, a short run of the whole PLL, the main run in steps of 16 ns until settled (32 cycles within 10 ps) and 32 cycles more; then the model's block runs at its band and the model's run on the same step | main runs of 424 / 433 / 412 ns at 6.7 / 6.6 / 7.6 CPU-s a simulated ns, about 2860 / 2860 / 3140 CPU-s; the model 81 / 98 / 83 CPU-s (tt / ss_hot / ff_cold, CI run of be10c37) |
+| loop | the fixture runs (band search, preset: each counted from 7 ns and ended at its measures, about 10 ns, since 0183504: 359 / 432 / 401 CPU-s against 682 / 799 / 790 in the CI run of be10c37, the same bands and presets), the bias's vmid, the reference path, a short run of the whole PLL, the main run in steps of 16 ns until settled (32 cycles within 10 ps) and 32 cycles more; then the model's block runs at its band and the model's run on the same step | main runs of 424 / 433 / 412 ns at 6.7 / 6.6 / 7.6 CPU-s a simulated ns, about 2860 / 2860 / 3140 CPU-s; the model 81 / 98 / 83 CPU-s (tt / ss_hot / ff_cold, CI run of be10c37) |
 | model | the block runs (the oscillator's curves in every band that can hold a target, 490 to 730 CPU-s; the pump, PFD, divider, filter, the vmid port, the pushing), the small-signal figures, five cold starts side by side, and at tt the noise runs | 1333 s at tt, 970 s at ss_hot, 1178 s at ff_cold (the bench's cpu_s, CI run of be10c37) |
 | logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 9 s (no corners) |
 | flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 660 CPU-s, 700 s of wall time (no corners; CI run of be10c37) |
@@ -285,9 +290,9 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 - The flow's route figure is the detailed router's own marker count; the kit's DRC deck and LVS were
   not run on the logic's GDS (flow/README.md). Hold at the fast corner is met by about the flow's
   20 ps hold margin.
-- The pump's pulse bench (cp_pulse.sp) and the filter's unit bench were not rerun at the retuned
-  values (cells/charge_pump.md, cells/loop_filter.md); the loop bench's and the model bench's runs
-  are of the present cells.
+- The filter's unit bench was not rerun at the retuned values (cells/loop_filter.md); the pump's DC and
+  pulse benches were rerun on its unit-array form at the three corners (cells/charge_pump.md); the loop
+  bench's and the model bench's runs are of the present cells.
 - The design flow's swap runs (docs/swap.md) found, in the benches, and left open: with the
   behavioural vco the fixture and reference-path decks run their transient twice (their .meas lines
   and a .control run), and the second pass prints "failed" measures that the runner does not flag;
@@ -296,4 +301,26 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 - settle_ns is the first cycle of the first 32 in a row within 10 ps peak to peak, found as the run
   goes (the loop bench's run_end), not the loop design's "stays within to the end"; the two are not
   comparable.
-- Not built: loop_mc, the doubled-wire-load report, the datasheet (signoff/pending).
+- **The mismatch run gives no figure yet, and is not in CI.** benches/loop_mc.tcl (`make loop_mc`) runs
+  the transistor loop at five fixed seeds, every transistor instance with its own threshold offset
+  (15 mV sigma, benches/lib/mismatch.tcl). Its one run (on the pump and bias before their matching
+  changes of this tree) lost two seeds to a bias core that fell to a quarter of its current, and the
+  other three, started from the one nominal preset 0.5 to 4.6 % off frequency, were still pulling in
+  at 400 ns (docs/failures/loop-mc-bias-collapse.md). Each seed then costs about 4500 CPU-s, so its
+  [[bench]] entry lives in benches/loop_mc.toml until each seed gets its own preset, and the row
+  static_phase_error_mismatch stands in signoff/pending. The pump and the bias core were drawn as
+  arrays of unit instances for matching (the pump's seeded check, benches/unit/cp_mc.tcl at tt over 20
+  seeds, went from 46.1 to 6.6 ps sigma with the bias held ideal; the bias core's unit current from 55
+  to 19 % sigma), but their 101 extra instances took CI past its time-outs, so they are held back until
+  an array can be one instance of multiplicity n outside the mismatch run (docs/failures/
+  cp_mismatch.md, last section); the product's pump and bias are the single-device ones.
+- **The cap bank's off bits sit at vss, and swing about 0.1 V below the off switches' gates** each cycle
+  at ss_hot, so the off switches conduct a little (benches/unit/capbank_off.sp). Biasing them at vdd
+  stops that, but moved the high bands enough that the loop's peaking at ss_hot read 1.5225 dB against
+  1.5 (the model bench on that bank), so that bank waits for a filter retuned on its curves
+  (docs/failures/capbank-off-bias.md).
+- **Supply pushing at ss_hot is met with 8 % margin** (0.229 %/% against 0.25), short of the 0.1 %/% that
+  the supply-ripple stretch row would need; a replica bias that regulates the swing was tried once and
+  made it worse (0.332 %/%: docs/failures/vco-ss-pushing.md, attempt 3).
+- Not built: the doubled-wire-load report (`make wire2x`, not run yet); the datasheet (docs/datasheet.md)
+  is written on the CI run of be10c37 and waits for that report's column (signoff/pending).
