@@ -16,4 +16,6 @@ Fix (benches/lib/model_blocks.tcl, osc_rows): points within 20 uV (twice the pri
 into one, the mean of their fields, so no two printed controls coincide; tests in
 tests/test_model_blocks.tcl (two points 0.8 uV apart merged to their mean, 1 mV apart kept, no control
 printed twice). The model bench at ss_hot was run again on the fix (`signoff sim signoff/avrin.toml
-model --corner ss_hot`, a run folder of be7293b): see the closing lines below.
+model --corner ss_hot`, a run folder of be7293b, 857 CPU-s): it ran through, bandwidth least / most
+5.974 / 8.381 MHz, cold start 3.491 us; its peaking, 1.5225 dB against 1.5, is that tree's cap bank's
+(docs/failures/capbank-off-bias.md, last section).
