@@ -210,6 +210,10 @@ The faults rerun their rows' benches. In the CI run of be10c37:
 - the logic fault reran the logic bench, and the flow fault the flow.
 All four were caught, in 1271 s of wall time.
 
+**`.ci/run` on a clean clone of 8e51046** (this machine, 8 cores, 2026-12-20; its cap bank since held
+back, and its model bench at ss_hot stopped on a curve fixed in be7293b, so it printed SIGNOFF FAIL)
+took 5665 s of wall time and 23647 CPU-s, the fixture's runs cut by about 1300 CPU-s and the cap bank's
+32 more instances taking some of that back (docs/failures/ci-time.md).
 **`.ci/run` on a clean clone of be10c37** (this machine, 8 cores, 2026-12-20) took 5494 s of wall time
 and 23735 CPU-s (6.6 CPU-hours). The spec group took 4196 s and the faults 1271 s. That is far over the
 aims of 30 minutes and 2 CPU-hours. The CPU-s by bench, from the benches' own figures above:
