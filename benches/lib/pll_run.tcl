@@ -100,9 +100,10 @@ proc pre_run {name vstart {deck pll_deck}} {
     ::avrin::fixture::run_shunted $dir $name [list {*}$deck $corner $band $vstart {} {} 12e-9 $data]
     set wave [::avrin::meas::read_wrdata $data]
     set time [dict get $wave time]
-    # (edges refuses a record with no crossing: that is the case named here)
+    # (edges refuses a record with no crossing: that is the case named here; its own message is kept, so
+    # that a record refused for another reason says so)
     if {[catch {::avrin::meas::edges $time [dict get $wave v(fb)] [expr {$vdd / 2}] rise} fb_edges] || [llength $fb_edges] == 0} {
-        error "$name: the divided clock gave no edge in the first 12 ns: the ring or the divider did not start"
+        error "$name: the divided clock gave no edge in the first 12 ns: the ring or the divider did not start ([expr {[llength $fb_edges] ? $fb_edges : {no edge}}])"
     }
     set first ""
     foreach t $fb_edges {
