@@ -70,6 +70,13 @@ proc ::avrin::fixture::tie {name bit supply} {
 # (docs/failures/vco-bench-op.md, docs/failures/loop-op.md). At 1 GOhm a node carries 0.7 nA at most.
 namespace eval ::avrin::fixture { variable rshunts {1e9 1e10 1e8 3e9 3e8} }
 
+# The options line of a transient deck for one of run_shunted's tries: SETTING is the try's node shunt
+# in Ohm (rshunt: a resistor from every node to ground, in the operating point and the whole run).
+proc ::avrin::fixture::op_options {setting} {
+    if {![string is double -strict $setting] || !($setting > 0)} { error "op_options: '$setting' is not a shunt in Ohm" }
+    return ".options method=trap rshunt=$setting"
+}
+
 # Run the deck that the command prefix MAKE writes (MAKE is called with one more argument, the shunt in
 # Ohm, and returns the deck's text) as DIR/NAME.sp; a run whose operating point fails is run again with
 # the next shunt. RUN, a command prefix called with the deck, its log and MAYFAIL, does the run: by
@@ -112,7 +119,7 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
     set lines [list "* Avrin oscillator fixture at [dict get $corner corner], band $band, vctrl $vctrl" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
         {*}[model_includes] \
-        ".options method=trap rshunt=$rshunt" \
+        [op_options $rshunt] \
         "* the run ends once its measures are done (the 11th rising edge after T_RING, 9.4 to 11.3 ns in" \
         "* every run of the CI run of be10c37): the same transient up to there, a third less of it" \
         ".options autostop" \
@@ -247,7 +254,7 @@ proc ::avrin::fixture::band_choice {count params} {
 proc ::avrin::fixture::vmid_deck {corner rshunt} {
     set lines [list "* Avrin bias vmid at [dict get $corner corner]" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" {*}[model_includes] \
-        ".options method=trap rshunt=$rshunt" "vsup vdd 0 {vdd}" [tie en 1 vdd] \
+        [op_options $rshunt] "vsup vdd 0 {vdd}" [tie en 1 vdd] \
         "xbias en vbn vbp vmid vdd 0 [block bias_cgm]" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" \
         ".tran 10p 5n" ".meas tran vmid_v find v(vmid) at=5n"]
@@ -347,7 +354,7 @@ proc ::avrin::fixture::reference_path_deck {corner rshunt} {
     global RSRC CSRC EDGE TMAX
     set lines [list "* Avrin reference path delay at [dict get $corner corner]" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
-        ".options method=trap rshunt=$rshunt" \
+        [op_options $rshunt] \
         "vsup vdd 0 {vdd}" \
         "vref ref_src 0 PWL(0 0 [expr {1e-9 - $EDGE / 1.6}] 0 [expr {1e-9 + $EDGE / 1.6}] {vdd})" \
         "rref ref_src ref_a $RSRC" "csrc ref_a 0 {$CSRC*cscale}" \

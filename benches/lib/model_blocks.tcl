@@ -682,7 +682,7 @@ proc ::avrin::mblocks::write_params {folder blocks curves pump {comments {}} {ke
 proc ::avrin::mblocks::head {corner title rshunt {more {}}} {
     return [list "* Avrin model bench, [dict get $corner corner]: $title" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" {*}$more \
-        ".options method=trap rshunt=$rshunt"]
+        [::avrin::fixture::op_options $rshunt]]
 }
 
 # A PWL of 0-to-vdd pulses: each rising edge at a time of RISE (its middle), falling HIGH later; edges

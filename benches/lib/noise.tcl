@@ -134,7 +134,7 @@ proc ::avrin::noise::isf_deck {corner band vctrl vbn p data rshunt} {
     set lines [list "* Avrin noise: the ring's ISF at [dict get $corner corner], band $band, vctrl $vctrl" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
         [vco_probe_text] \
-        ".options method=trap rshunt=$rshunt" "vsup vdd 0 {vdd}" \
+        [::avrin::fixture::op_options $rshunt] "vsup vdd 0 {vdd}" \
         "* vctrl held to vdd, as the loop filter's capacitors hold it" \
         [format "vctl vdd vctrl %.6f" [expr {$vdd - $vctrl}]] \
         {*}[pin_lines $band] \

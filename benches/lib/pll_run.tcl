@@ -47,7 +47,7 @@ proc pll_deck {corner band vpre thold rising tstop record rshunt} {
     set mbits [::avrin::fixture::code_bits $M 4]
     set lines [list "* Avrin loop bench: the whole PLL at [dict get $corner corner], band $band, M = $M" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
-        {*}[::avrin::fixture::model_includes] [::avrin::fixture::pll_text] ".options method=trap rshunt=$rshunt" \
+        {*}[::avrin::fixture::model_includes] [::avrin::fixture::pll_text] [::avrin::fixture::op_options $rshunt] \
         "* the PLL's own supply, measured for power; bench drivers and loads on another" \
         "vpll vdd_pll 0 {vdd}" "vbench vdd_b 0 {vdd}" \
         "* reference: an edge source, its source resistance and wire, two kit buffers" \

@@ -156,7 +156,7 @@ proc ::avrin::vcoramp::deck {cfg code p data rshunt {title ""} {extra {}}} {
         ".include $root/spice/vco.spice" \
         "* rshunt: $rshunt Ohm from every node to ground, so that the divider stage's dynamic nodes have" \
         "* an operating point (docs/failures/vco-bench-op.md); nA at most a node." \
-        ".options method=trap rshunt=$rshunt" \
+        [::avrin::fixture::op_options $rshunt] \
         "vsup vdd 0 [dict get $pwl vsup]" \
         "* vctrl held to vdd, as the loop filter's capacitors hold it" \
         "vctl vdd vctrl [dict get $pwl vctl]" \
