@@ -319,9 +319,11 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   an array can be one instance of multiplicity n outside the mismatch run (docs/failures/
   cp_mismatch.md, last section); the product's pump and bias are the single-device ones.
 - **The cap bank's off bits sit at vss, and swing about 0.1 V below the off switches' gates** each cycle
-  at ss_hot, so the off switches conduct a little (benches/unit/capbank_off.sp). Biasing them at vdd
-  stops that, but moved the high bands enough that the loop's peaking at ss_hot read 1.5225 dB against
-  1.5 (the model bench on that bank), so that bank waits for a filter retuned on its curves
+  at ss_hot, so the off switches conduct a little: 1.3 uA at the peak against the ring's 492 uA tail,
+  with no drift or noise measurable from it (benches/unit/capbank_off.sp). Biasing them at vdd (commit
+  dc02563, reverted in c4abe12) stops that, but puts 0.83 V across the off devices at ff_cold, 13 %
+  over the highest supply, and moved the high bands enough that the loop's peaking at ss_hot read
+  1.5225 dB against 1.5 (the model bench on that bank); so the bank stays at vss
   (docs/failures/capbank-off-bias.md).
 - **Supply pushing at ss_hot is met with 8 % margin** (0.229 %/% against 0.25), short of the 0.1 %/% that
   the supply-ripple stretch row would need; a replica bias that regulates the swing was tried once and

@@ -103,6 +103,10 @@ Cause (not separated yet): the change moves Kvco/f and the capacitance on vctrl 
 (the off switches' capacitance no longer swings through their thresholds), which the loop filter was
 designed on; a margin of 0.06 dB was all the peaking had there.
 
-Fix, not made yet: the bank's change comes back with a filter search on its curves at the three
-corners (model/small_signal.py --design), or with more damping margin. Until then cells/cap_bank.sch is
-the bank of commit 317354f (the off nodes to vss); this bank waits on the line of work that holds it.
+Decision: the off bits stay at vss (cells/cap_bank.sch is the bank of commit 317354f; the vdd form is
+commit dc02563, reverted in c4abe12). What the vss form costs was weighed against what the vdd form
+costs: at vss the off switches conduct 1.3 uA at the peak of each cycle at ss_hot against a tail of
+492 uA, which moves no figure measurably (no drift or noise seen in the runs above), while the vdd
+form puts 0.83 V across the off devices at ff_cold, 13 % over the highest supply (0.735 V), a stress
+beyond the kit's rated supply. The vdd form would also need the loop filter searched again on its
+curves (model/small_signal.py --design) to keep the peaking at ss_hot under 1.5 dB.
