@@ -7,34 +7,47 @@
 # header (models, temperature, vdd, rscale, cscale, cwire) and the cells' netlists. Three ngspice runs a
 # band code 0..15, one at a time, in this order (the runs, their decks and their measurement in
 # benches/lib/vco_ramp.tcl, the times in its settings with their reasons):
-#   hold   vctrl at V_END, nominal vdd: the ring starts (kicked by .ic) and the bias settles
-#          (T_SETTLE); f_lo over N_HOLD periods
-#   ramp   vctrl up to vdd - V_END (N_RAMP periods, T_RAMP at least), held there for T_TURN, f_hi over
-#          N_HOLD periods, then down to V_END as fast: one point a period on the way up and down
+#   step   vctrl at V_END, nominal vdd: the ring starts (kicked by .ic) and the bias settles
+#          (T_SETTLE); f_lo over N_HOLD periods; then vctrl stepped to vdd - V_END in T_EDGE (50 ps),
+#          T_WAIT (3 ns) there, f_hi over N_HOLD periods (plan_step). The bias's vmid is read in the
+#          f_lo hold (the level that the logic's hold ties vctrl to).
 #   supply two runs of their own, vctrl at mid control and vdd at -1 % and at +1 % from the start, each
 #          from its own operating point, where every slow node of the bias is settled at that supply (a
 #          step inside a run reaches a slow node only later, and the pushing would read low by its share:
-#          docs/failures/vco-push-bias-filter.md); after T_SETTLE, f_mid_vlo or f_mid_vhi over N_PUSH periods
-# vctrl is set by a source from vdd, as the loop filter holds it, so it sits at mid control below each
+#          docs/failures/vco-push-bias-filter.md); after T_SETTLE, f_mid_vlo or f_mid_vhi over N_PUSH
+#          periods. Both runs of the pair use one node shunt (run_push).
+# Then, at each ratio N = 10, 12, 14, 16, 18, the loop's lock point: the band that the logic's band
+# search picks on these curves (rtl/avrin_params.svh's rule and numbers, ::avrin::fixture::band_choice;
+# a code's count C = floor(W f / (N x 250 MHz)) with f its curve at the bias's vmid as these runs read
+# it) and the control where that band's curve reaches N x 250 MHz (lock_point: a band's curve is the
+# parabola through its f_lo, f_mid, f_hi), and there the two supply runs again (run_push at that
+# control). A ratio whose band can't hold its target (calibration failed, or a control outside the
+# range) is an error of the bench.
+# vctrl is set by a source from vdd, as the loop filter holds it, so it sits at its control below each
 # supply.
 # Band and enable pins are driven from vdd or 0 through R_PIN. The frequency is read from the ring's own
-# outputs (rising zero crossings of outp - outn; the reason is below the constants). Every hold must
-# have settled: its first and second halves of periods may differ by at most HOLD_TOL
+# outputs (rising zero crossings of outp - outn; the reason is in vco_ramp.tcl's settings). Every hold
+# must have settled: its first and second halves of periods may differ by at most HOLD_TOL
 # (::avrin::meas::hold_hz), or the bench fails.
-# The tuning curve: each period of the ramp gives f at the vctrl of its middle; the up and down passes
-# are averaged at equal vctrl (::avrin::meas::pass_average), which cancels the ring's lag behind the
-# moving control to first order. f_lo and f_hi are the held ends of that curve; f_mid is the mean of the
-# two supply holds (mid control at nominal vdd to second order), and the curve's own value at mid
-# control is checked against it.
-# Figures (from benches/lib/measure.tcl, ::avrin::meas::vco_figures): fmin_ghz, fmax_ghz, overlap_pct,
-# pushing, kvco_b0 .. kvco_b15 (GHz/V); also ring_ma (the vco's own supply current at band 8, mid
-# control, the mean of the vdd -1 % and +1 % holds, mA) and cpu_s (the bench's CPU time with its ngspice
-# runs). Files in $SIGNOFF_DIR:
-#   vco_bands.csv  (band, vctrl, vdd, f_hz) five rows a band: f_lo, f_hi, f_mid, f_mid_vlo, f_mid_vhi
-#   vco_ramp.csv   (band, vctrl, vdd, f_hz) the tuning curve a band: f_lo, the averaged ramp, f_hi
-#   vco_ramp_check.csv  a band a row: the ramp's curve at mid control against f_mid, the largest half
-#                  difference of the passes (the lag that the average took out, of f), the curve's
-#                  count of points, and each hold's drift between its halves (of f)
+# The control is not ramped between the ends (the ramp fed no figure: f_lo and f_hi are held either
+# way, and a 50 ps step with 3 ns after it read f_hi within 1.6e-5 of the ramp and its 1 ns turn at
+# tt, ss_hot and ff_cold); f_mid is the mean of the two supply holds (mid control at nominal vdd to
+# second order). The parabola through a band's three points lay within 7 mV (0.54 % of f) of the
+# ramp's dense curve at the lock points of the curves of commit 1b7f8fa's cells (tb/osc_*.svh); each
+# lock point's own supply pair gives f there (their mean), printed against the target, and a point
+# further than LOCK_TOL from it is an error.
+# Figures (from benches/lib/measure.tcl: ::avrin::meas::vco_figures and lock_pushing): fmin_ghz,
+# fmax_ghz, overlap_pct, pushing, pushing_lock (worst of the five lock points), kvco_b0 .. kvco_b15
+# (GHz/V, the chord f_lo to f_hi); also ring_ma (the vco's own supply current at band 8, mid control,
+# the mean of the vdd -1 % and +1 % holds, mA) and cpu_s (the bench's CPU time with its ngspice runs).
+# A note line a lock point: N, band, control, f there, pushing, shunt. Files in $SIGNOFF_DIR:
+#   vco_bands.csv      (band, vctrl, vdd, f_hz) five rows a band: f_lo, f_hi, f_mid, f_mid_vlo, f_mid_vhi
+#                      (vctrl as it sits in the run: at -1 % and +1 % it is held vdd - v_mid below vdd)
+#   vco_checks.csv     a band a row: each hold's drift between its halves (of f), the bias's vmid read in
+#                      the f_lo hold, and the node shunt of the step run and of the supply pair
+#   vco_lock_push.csv  a lock point a row: N, target, band, its count at vmid, vmid, control, f_vlo,
+#                      f_vhi, f (their mean), f's error against the target, pushing, the pair's shunt
+# (vco_ramp.csv, the ramp's dense curve, is no longer written: there is no ramp.)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib measure.tcl]
@@ -46,6 +59,13 @@ source [file join $root benches lib vco_ramp.tcl]
 set F_FIRST  1.2e9     ;# frequency band 0's holds are planned for (its f_lo is 1.36 GHz at ss_hot, the lowest), Hz
 set F_TOP0   4.0e9     ;# band 0's step is planned for this top (its top is 2.6 GHz at most): T_CAP
 set F_UP     1.2       ;# a band's top is planned as the band below's f_hi times this (at most 1.17 seen)
+# The lock points: the ratios the loop runs at, its reference, and how near the target f must be at
+# the control the parabola gives (the pushing moves by about 0.005 %/% in 10 mV of control at ss_hot,
+# where it changes most: 0.21 at 0.41 V to 0.30 at 0.17 to 0.19 V; 1 % of f is 10 to 20 mV)
+set RATIOS   {10 12 14 16 18}
+set F_REF    250e6
+set LOCK_TOL 1e-2
+set F_LOCK   0.95      ;# a lock point's holds are planned for this share of its target (at or below f)
 
 set corner [::avrin::ng::env]
 set dir    [dict get $corner dir]
@@ -55,67 +75,59 @@ file mkdir $dir
 # The run plan, the deck and the measurement of one band: benches/lib/vco_ramp.tcl, with its settings.
 set cfg [::avrin::vcoramp::settings $root $dir $corner]
 set PUSH [dict get $cfg PUSH]
-# The plan: FLO, FHI for the hold and ramp run, FMID for the supply runs, FTOP for the time step.
-proc plan {flo fhi fmid ftop} { return [dict create ramp [::avrin::vcoramp::plan $::cfg $flo $fhi $fmid $ftop 0] fmid $fmid ftop $ftop] }
-# One band: a dict of the band dict of vco_figures (band v_lo v_hi f_lo f_hi f_mid f_mid_vlo
-# f_mid_vhi), curve (the averaged ramp, {c f d} a point), ivco (A), and the checks (each hold's drift,
-# the ramp's lag and points, and f_mid_ramp: the curve's own value at mid control, the check of f_mid).
-proc run_band {code p} {
+# One band: the step run (f_lo, f_hi, the bias's vmid in the f_lo hold) and the supply pair at mid
+# control. FLO, FHI plan the step run's holds, FMID the supply runs', FTOP the time step of all three.
+# Returns a dict: band (vco_figures' band dict: band v_lo v_hi f_lo f_hi f_mid f_mid_vlo f_mid_vhi),
+# ivco (A), vmid (V), checks (each hold's drift) and the shunts (rshunt_step, rshunt_push).
+proc run_band {code flo fhi fmid ftop} {
     set name [format "vco_b%02d" $code]
-    set r [::avrin::vcoramp::run_band $::cfg $code [dict get $p ramp] $name "vctrl ramped up and down"]
-    set s [::avrin::vcoramp::run_push $::cfg $code [dict get $p fmid] [dict get $p ftop] $name]
+    set p [::avrin::vcoramp::plan_step $::cfg $flo $fhi $ftop]
+    set r [::avrin::vcoramp::run_band $::cfg $code $p $name "vctrl held at the low end, stepped to the top" {v(vmid)}]
+    set s [::avrin::vcoramp::run_push $::cfg $code $fmid $ftop $name]
     set b [dict get $r band]
     foreach k {f_mid_vlo f_mid_vhi f_mid} { dict set b $k [dict get $s $k] }
-    dict set r band $b
-    dict set r ivco [dict get $s ivco]
-    set c [dict merge [dict get $r checks] [dict get $s checks]]
-    dict set c f_mid_ramp [::avrin::meas::curve_hz [dict get $r curve] [expr {$::vdd / 2.0}]]
-    dict set r checks $c
-    return $r
+    set w [dict get $r waves]
+    # the mean of v(vmid) over the f_lo hold (mean_power with VOLTS 1 is the mean of |v|, times 1e3)
+    set vmid [expr {[::avrin::meas::mean_power [dict get $w time] [dict get $w v(vmid)] 1.0 [dict get $p lo0] [dict get $p lo1]] / 1e3}]
+    return [dict create band $b ivco [dict get $s ivco] vmid $vmid checks [dict merge [dict get $r checks] [dict get $s checks]] \
+        rshunt_step [dict get $r setting] rshunt_push [dict get $s setting]]
 }
 
 set csv   [open [file join $dir vco_bands.csv] w]
-set rcsv  [open [file join $dir vco_ramp.csv] w]
-set ccsv  [open [file join $dir vco_ramp_check.csv] w]
+set ccsv  [open [file join $dir vco_checks.csv] w]
 puts $csv  "band,vctrl,vdd,f_hz"
-puts $rcsv "band,vctrl,vdd,f_hz"
-puts $ccsv "band,f_mid_ramp_hz,f_mid_static_hz,ramp_vs_static,lag_max,points,drift_f_lo,drift_f_hi,drift_f_mid_vlo,drift_f_mid_vhi"
+puts $ccsv "band,drift_f_lo,drift_f_hi,drift_f_mid_vlo,drift_f_mid_vhi,vmid_v,rshunt_step,rshunt_push"
 set bands {}
+set vmids {}
 set ring_ma {}
 set prev {}
 for {set code 0} {$code < 16} {incr code} {
     # Plan: the holds from the band below's frequencies (each band lies above the one below it),
     # band 0 from F_FIRST; the step from the band below's f_hi times F_UP (band 0: F_TOP0).
     if {$code == 0} {
-        set p [plan $F_FIRST $F_FIRST $F_FIRST $F_TOP0]
+        set plan [list $F_FIRST $F_FIRST $F_FIRST $F_TOP0]
     } else {
-        set p [plan [dict get $prev f_lo] [dict get $prev f_hi] [dict get $prev f_mid] [expr {$F_UP * [dict get $prev f_hi]}]]
+        set plan [list [dict get $prev f_lo] [dict get $prev f_hi] [dict get $prev f_mid] [expr {$F_UP * [dict get $prev f_hi]}]]
     }
-    set r [run_band $code $p]
+    set ftop($code) [lindex $plan 3]
+    set r [run_band $code {*}$plan]
     set b [dict get $r band]
     if {$code == 8} { set ring_ma [expr {1e3 * [dict get $r ivco]}] }
+    lappend vmids [dict get $r vmid]
     set v_lo [dict get $b v_lo]; set v_hi [dict get $b v_hi]; set v_mid [expr {($v_lo + $v_hi) / 2}]
     foreach {key vc scale} [list f_lo $v_lo 1 f_hi $v_hi 1 f_mid $v_mid 1 \
                                 f_mid_vlo $v_mid [expr {1 - $PUSH}] f_mid_vhi $v_mid [expr {1 + $PUSH}]] {
         # vctrl as it sits in the run: vdd - vc below the (scaled) supply
         puts $csv [format "%d,%.4f,%.4f,%.6e" $code [expr {$vdd * $scale - ($vdd - $vc)}] [expr {$vdd * $scale}] [dict get $b $key]]
     }
-    puts $rcsv [format "%d,%.4f,%.4f,%.6e" $code $v_lo $vdd [dict get $b f_lo]]
-    foreach q [dict get $r curve] {
-        lassign $q c f
-        # the holds are the curve's ends; a ramp point at a held control would repeat it
-        if {$c > $v_lo && $c < $v_hi} { puts $rcsv [format "%d,%.4f,%.4f,%.6e" $code $c $vdd $f] }
-    }
-    puts $rcsv [format "%d,%.4f,%.4f,%.6e" $code $v_hi $vdd [dict get $b f_hi]]
     set c [dict get $r checks]
-    puts $ccsv [format "%d,%.6e,%.6e,%.2e,%.2e,%d,%.2e,%.2e,%.2e,%.2e" $code [dict get $c f_mid_ramp] [dict get $b f_mid] \
-        [expr {[dict get $c f_mid_ramp] / [dict get $b f_mid] - 1}] [dict get $c lag] [dict get $c points] \
-        [dict get $c drift_f_lo] [dict get $c drift_f_hi] [dict get $c drift_f_mid_vlo] [dict get $c drift_f_mid_vhi]]
-    foreach ch [list $csv $rcsv $ccsv] { flush $ch }
+    puts $ccsv [format "%d,%.2e,%.2e,%.2e,%.2e,%.6f,%s,%s" $code [dict get $c drift_f_lo] [dict get $c drift_f_hi] \
+        [dict get $c drift_f_mid_vlo] [dict get $c drift_f_mid_vhi] [dict get $r vmid] [dict get $r rshunt_step] [dict get $r rshunt_push]]
+    foreach ch [list $csv $ccsv] { flush $ch }
     lappend bands $b
     set prev $b
 }
-foreach ch [list $csv $rcsv $ccsv] { close $ch }
+foreach ch [list $csv $ccsv] { close $ch }
 
 set fig [::avrin::meas::vco_figures $bands]
 foreach key {fmin_ghz fmax_ghz overlap_pct pushing} { puts [format "%s = %.4f" $key [dict get $fig $key]] }
@@ -123,6 +135,42 @@ set i 0
 foreach k [dict get $fig kvco] { puts [format "kvco_b%d = %.4f" $i $k]; incr i }
 # The vco's own supply current (four stages and their banks' inverters) at band 8, mid control.
 puts [format "ring_ma = %.4f" $ring_ma]
+flush stdout
+
+# ---- The lock points: at each ratio, the logic's band on these curves, the control for N x F_REF on
+# it, and the supply pair there ----
+# vmid: the mean of the 16 step runs' reads (the bias is the same circuit in each; their spread is noted)
+set vmid [expr {[tcl::mathop::+ {*}$vmids] / [llength $vmids]}]
+puts [format "note: vmid %.4f V, the bias's level that hold ties vctrl to, read in the 16 step runs' f_lo holds (spread %.2g mV)" \
+    $vmid [expr {1e3 * ([tcl::mathfunc::max {*}$vmids] - [tcl::mathfunc::min {*}$vmids])}]]
+set params [::avrin::fixture::read_params [file join $root rtl avrin_params.svh]]
+set cpu_l0 [::avrin::ng::cpu_s]
+set points {}
+set lcsv [open [file join $dir vco_lock_push.csv] w]
+puts $lcsv "n,f_target_hz,band,count,window,vmid_v,vctrl_v,f_vlo_hz,f_vhi_hz,f_hz,f_err,pushing_pct_per_pct,rshunt"
+foreach n $RATIOS {
+    set ft [expr {$n * $F_REF}]
+    if {[catch {::avrin::vcoramp::lock_point $bands $vmid $ft $params} lp]} { error "lock point N = $n ([format %.4g $ft] Hz): $lp" }
+    set band [dict get $lp band]
+    set vc [dict get $lp vctrl]
+    set s [::avrin::vcoramp::run_push $cfg $band [expr {$F_LOCK * $ft}] $ftop($band) [format "vco_lock_n%02d" $n] \
+        [format "lock point N = %d, vctrl %.4f V" $n $vc] $vc]
+    set f [dict get $s f_mid]
+    set err [expr {$f / $ft - 1}]
+    set pt [dict create n $n f_vlo [dict get $s f_mid_vlo] f_vhi [dict get $s f_mid_vhi]]
+    set push [dict get [::avrin::meas::lock_pushing [list $pt]] pushing_lock]
+    puts $lcsv [format "%d,%.6e,%d,%d,%d,%.6f,%.6f,%.6e,%.6e,%.6e,%.2e,%.4f,%s" $n $ft $band [dict get $lp count] \
+        [dict get $params SEARCH_WINDOW] $vmid $vc [dict get $s f_mid_vlo] [dict get $s f_mid_vhi] $f $err $push [dict get $s setting]]
+    flush $lcsv
+    puts [format "note: lock point N %d: band %d (count %d of %d at vmid), vctrl %.4f V (the parabola's), f there %.5f GHz (%+.1e of the target), pushing %.4f %%/%%, rshunt %s Ohm" \
+        $n $band [dict get $lp count] [dict get $params SEARCH_WINDOW] $vc [expr {$f / 1e9}] $err $push [dict get $s setting]]
+    if {abs($err) > $LOCK_TOL} { error [format "lock point N = %d: band %d at %.4f V runs at %.6g Hz, %+.2e of the target (at most %g)" $n $band $vc $f $err $LOCK_TOL] }
+    lappend points $pt
+}
+close $lcsv
+set lock [::avrin::meas::lock_pushing $points]
+puts [format "pushing_lock = %.4f" [dict get $lock pushing_lock]]
+puts [format "note: pushing_lock is that of N %d; the lock points' runs took %.0f CPU-s" [dict get $lock n_worst] [expr {[::avrin::ng::cpu_s] - $cpu_l0}]]
 
 # CPU time: this process and the ngspice runs it waited for.
 puts [format "cpu_s = %.1f" [::avrin::ng::cpu_s]]

@@ -12,6 +12,7 @@
 #   loop.power_mw          = [mean_power TIME I(VDD) VDD T0 T1]
 #   loop.duty_error_pct    = [duty_error_pct OUT_RISE OUT_FALL T0 T1]
 #   vco.*                  = [vco_figures BANDS]
+#   vco.pushing_lock       = [dict get [lock_pushing POINTS] pushing_lock]  (the lock points: benches/vco.tcl)
 
 namespace eval ::avrin::meas {
     namespace export read_wrdata edges phase_errors phase_errors_nearest wander static_phase fout_ppm spur_dbc \
@@ -486,6 +487,50 @@ proc ::avrin::meas::vco_figures {bands} {
     }
     return [dict create fmin_ghz [expr {$fmin / 1e9}] fmax_ghz [expr {$fmax / 1e9}] \
                 overlap_pct $over pushing $push kvco $kvco]
+}
+
+# parabola_hz V F X -> Hz: the parabola through the three points (V, F: lists of three, V rising; a
+# band's f_lo, f_mid, f_hi at v_lo, v_mid, v_hi) at control X, within the points' span (V's first to
+# last). Refused: not three points each, V not rising, X outside the span, anything not a number.
+proc ::avrin::meas::parabola_hz {v f x} {
+    if {[catch {llength $v} nv] || [catch {llength $f} nf] || $nv != 3 || $nf != 3} { error "avrin::meas: parabola_hz needs three controls and three frequencies" }
+    lassign $v v0 v1 v2
+    lassign $f f0 f1 f2
+    foreach name {v0 v1 v2 f0 f1 f2} { num [set $name] "parabola_hz's $name" }
+    set x [num $x "parabola_hz's X"]
+    if {!($v0 < $v1 && $v1 < $v2)} { error "avrin::meas: parabola_hz: the controls must rise ($v)" }
+    if {$x < $v0 || $x > $v2} { error "avrin::meas: parabola_hz: $x V lies outside the points ($v0 .. $v2 V)" }
+    # Newton's divided differences: f(x) = f0 + d01 (x - v0) + d2 (x - v0)(x - v1)
+    set d01 [expr {($f1 - $f0) / ($v1 - $v0)}]
+    set d2  [expr {(($f2 - $f1) / ($v2 - $v1) - $d01) / ($v2 - $v0)}]
+    return [expr {$f0 + $d01 * ($x - $v0) + $d2 * ($x - $v0) * ($x - $v1)}]
+}
+
+# lock_pushing POINTS -> dict: the supply pushing at the loop's lock points. POINTS: one dict a ratio
+# with keys n (the ratio, an integer), f_vlo and f_vhi (Hz at the point's control, vdd -1 % and +1 %,
+# each run from its own operating point). A point's pushing is |f_vhi - f_vlo| / f / 0.02 (%/%, df/f
+# per dV/V), f the mean of the two (the point's frequency at nominal vdd, to second order). Returns
+#   pushing_lock  the worst (largest) of the points, %/%
+#   n_worst       the ratio where it is
+#   pushing       {n pushing ...} in the order given
+# Refused: no point, a point that is not a dict or lacks a key, a ratio given twice or not a positive
+# integer, a frequency that is not a positive number.
+proc ::avrin::meas::lock_pushing {points} {
+    if {[catch {llength $points} n] || $n == 0} { error "avrin::meas: lock_pushing needs at least one point" }
+    set worst -Inf; set n_worst ""; set out {}
+    foreach pt $points {
+        if {[catch {dict size $pt}]} { error "avrin::meas: lock_pushing: a point is not a dict: '$pt'" }
+        foreach k {n f_vlo f_vhi} { if {![dict exists $pt $k]} { error "avrin::meas: lock_pushing: point '$pt' has no key $k" } }
+        set r [dict get $pt n]
+        if {![string is integer -strict $r] || $r <= 0} { error "avrin::meas: lock_pushing: ratio '$r' is not a positive integer" }
+        if {[dict exists $out $r]} { error "avrin::meas: lock_pushing: ratio $r is given twice" }
+        set lo [num [dict get $pt f_vlo] f_vlo]; set hi [num [dict get $pt f_vhi] f_vhi]
+        if {!($lo > 0 && $hi > 0)} { error "avrin::meas: lock_pushing: ratio $r: a frequency is not positive ($lo, $hi)" }
+        set p [expr {abs($hi - $lo) / (($hi + $lo) / 2.0) / 0.02}]
+        dict set out $r $p
+        if {$p > $worst} { set worst $p; set n_worst $r }
+    }
+    return [dict create pushing_lock $worst n_worst $n_worst pushing $out]
 }
 
 # ---- oscillator bench in one run a band: a control ramp, holds and supply steps ----------------

@@ -11,15 +11,20 @@
 #   ramp   vctrl up to v_hi, held there T_TURN, f_hi over N_HOLD periods, then down to v_lo as fast:
 #          one point a period on the way up and down                               (up1 hi0 hi1 dn1)
 #          (`plan`: hold and ramp in one run)
-#   supply vctrl at mid control and vdd at -1 % (or +1 %) from the start, in a run of its own from its
-#          own operating point; after T_SETTLE, f_mid_vlo (f_mid_vhi) over N_PUSH periods (`plan_level`;
+#   step   in place of the ramp: vctrl stepped to v_hi in T_EDGE, T_WAIT there, f_hi over N_HOLD
+#          periods; no curve between the ends                                       (st1 hi0 hi1)
+#          (`plan_step`: hold and step in one run)
+#   supply vctrl at mid control (or a control given) and vdd at -1 % (or +1 %) from the start, in a run
+#          of its own from its own operating point; after T_SETTLE, f_mid_vlo (f_mid_vhi) over N_PUSH periods (`plan_level`;
 #          `run_push` makes both runs). Not a step inside a run: a run's operating point has every slow
 #          node of the bias settled at its supply, where a step reaches a slow node only later and the
 #          pushing would read low by its share (docs/failures/vco-push-bias-filter.md). (vlo0 vlo1, or vhi0 vhi1)
-# The oscillator bench runs all three a band; the model bench runs hold and ramp in every band and the
-# supply runs in the band used at 4 GHz.
+# The oscillator bench runs hold and step and the two supply runs a band, and the supply runs again at
+# each ratio's lock point (`lock_point` finds it on the bands' held points); the model bench runs hold
+# and ramp in every band and the supply runs in the band used at 4 GHz. Both runs of a supply pair use
+# one node shunt (run_push).
 # CFG is the dict of the settings below (`settings`), which a caller may change: root dir corner vdd
-# V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_EDGE STEPS T_CAP C_CNT.
+# V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_WAIT T_EDGE STEPS T_CAP C_CNT.
 # ---- The settings: every number of the stimulus and the run plan (none in the decks) ----
 namespace eval ::avrin::vcoramp {
     variable V_END    0.15      ;# control range: V_END .. vdd - V_END (what the charge pump holds), V
@@ -53,6 +58,9 @@ namespace eval ::avrin::vcoramp {
     variable T_TURN   1.0e-9    ;# at vdd - V_END before f_hi: the lag relaxes (the ring 0.1 ns; the staggered
                                 ;# varactor's AC-coupled gates up to 0.33 ns: at 0.5 ns f_hi's halves drifted
                                 ;# 2.95e-4 at ss_hot against HOLD_TOL, docs/failures/vco-varactor-lag.md)
+    variable T_WAIT   3.0e-9    ;# at vdd - V_END after the step plan's step, before f_hi: the bias's coupling
+                                ;# to the control's step and the varactor's gates settle (a step and 3 ns read
+                                ;# f_hi within 1.6e-5 of the ramp and T_TURN at tt, ss_hot and ff_cold)
     variable T_EDGE   50e-12    ;# edge of the control and supply steps (the +1 % step, twice as large, 2 x)
     variable STEPS    50        ;# time steps a cycle at least at the band's top (trap: about -0.15 % at 50)
     variable T_CAP    5e-12     ;# largest time step at any frequency (docs/failures/vco-bench-step.md)
@@ -70,7 +78,7 @@ namespace eval ::avrin::vcoramp {
 # DIR and the CORNER (::avrin::ng::env's dict).
 proc ::avrin::vcoramp::settings {root dir corner} {
     set cfg [dict create root $root dir $dir corner $corner vdd [dict get $corner vdd]]
-    foreach k {V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_EDGE STEPS T_CAP C_CNT} {
+    foreach k {V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_WAIT T_EDGE STEPS T_CAP C_CNT} {
         variable $k
         dict set cfg $k [set $k]
     }
@@ -97,15 +105,35 @@ proc ::avrin::vcoramp::plan {cfg flo fhi fmid ftop {steps 0}} {
     return $p
 }
 
-# The plan of a run at one supply level alone: vctrl at mid control and vdd at -1 % (LEVEL lo) or +1 %
-# (hi) from the start, so that the operating point has every slow node of the bias settled at that
-# supply (a step of vdd inside a run reaches a slow node only later: docs/failures/vco-push-bias-filter.md);
-# after T_SETTLE (the ring's start), f_mid_vlo or f_mid_vhi
-# over N_PUSH periods. FMID at or below the band's frequency at mid control, FTOP at or above it.
-proc ::avrin::vcoramp::plan_level {cfg fmid ftop level} {
+# The plan of one band's hold and step run: f_lo held at v_lo as in `plan`, then vctrl stepped to v_hi
+# in T_EDGE, T_WAIT there, and f_hi over N_HOLD periods; the run ends there. FLO, FHI, FTOP as for plan.
+# The ramp's points between the ends are not made (no figure reads them; the ends are held either way).
+proc ::avrin::vcoramp::plan_step {cfg flo fhi ftop} {
+    dict with cfg {}
+    set p [dict create tmax [expr {min($T_CAP, 1.0 / ($STEPS * $ftop))}]]
+    dict set p lo0  $T_SETTLE
+    dict set p lo1  [expr {$T_SETTLE + ($N_HOLD + 1.5) / $flo}]
+    dict set p st1  [expr {[dict get $p lo1] + $T_EDGE}]
+    dict set p hi0  [expr {[dict get $p st1] + $T_WAIT}]
+    dict set p hi1  [expr {[dict get $p hi0] + ($N_HOLD + 1.5) / $fhi}]
+    dict set p end  [dict get $p hi1]
+    return $p
+}
+
+# The plan of a run at one supply level alone: vctrl at mid control (or at VC, V at nominal vdd: held
+# vdd - VC below the supply) and vdd at -1 % (LEVEL lo) or +1 % (hi) from the start, so that the
+# operating point has every slow node of the bias settled at that supply (a step of vdd inside a run
+# reaches a slow node only later: docs/failures/vco-push-bias-filter.md); after T_SETTLE (the ring's
+# start), f_mid_vlo or f_mid_vhi over N_PUSH periods. FMID at or below the band's frequency at that
+# control, FTOP at or above it.
+proc ::avrin::vcoramp::plan_level {cfg fmid ftop level {vc ""}} {
     dict with cfg {}
     if {$level ni {lo hi}} { error "plan_level: level '$level' is not lo or hi" }
     set p [dict create tmax [expr {min($T_CAP, 1.0 / ($STEPS * $ftop))}] level $level]
+    if {$vc ne ""} {
+        if {![string is double -strict $vc] || $vc < $V_END || $vc > $vdd - $V_END} { error "plan_level: control '$vc' is not within $V_END .. [expr {$vdd - $V_END}] V" }
+        dict set p vc $vc
+    }
     dict set p v${level}0 $T_SETTLE
     dict set p v${level}1 [expr {$T_SETTLE + ($N_PUSH + 1.5) / $fmid}]
     dict set p end [dict get $p v${level}1]
@@ -118,18 +146,23 @@ proc ::avrin::vcoramp::sources {cfg p} {
     set v_lo $V_END
     set v_hi [expr {$vdd - $V_END}]
     set v_mid [expr {($v_lo + $v_hi) / 2}]
-    if {[dict exists $p lo1]} {
+    if {[dict exists $p dn1]} {
         foreach k {lo1 up1 hi1 dn1} { set $k [dict get $p $k] }
         set vctl [list 0 [expr {$vdd - $v_lo}] $lo1 [expr {$vdd - $v_lo}] $up1 [expr {$vdd - $v_hi}] \
             $hi1 [expr {$vdd - $v_hi}] $dn1 [expr {$vdd - $v_lo}]]
         set vsup [list 0 $vdd $dn1 $vdd]
+    } elseif {[dict exists $p st1]} {
+        foreach k {lo1 st1 end} { set $k [dict get $p $k] }
+        set vctl [list 0 [expr {$vdd - $v_lo}] $lo1 [expr {$vdd - $v_lo}] $st1 [expr {$vdd - $v_hi}] $end [expr {$vdd - $v_hi}]]
+        set vsup [list 0 $vdd $end $vdd]
     } elseif {[dict exists $p level]} {
-        # one supply level alone, from the start
+        # one supply level alone, from the start, at mid control or at the plan's control
+        if {[dict exists $p vc]} { set v_mid [dict get $p vc] }
         set vctl [list 0 [expr {$vdd - $v_mid}] [dict get $p end] [expr {$vdd - $v_mid}]]
         set k [expr {[dict get $p level] eq "lo" ? (1 - $PUSH) : (1 + $PUSH)}]
         set vsup [list 0 [expr {$vdd * $k}] [dict get $p end] [expr {$vdd * $k}]]
     } else {
-        error "sources: a plan with neither the ramp nor a supply level"
+        error "sources: a plan with neither the ramp, the step nor a supply level"
     }
     return [list $vctl $vsup]
 }
@@ -187,17 +220,27 @@ proc ::avrin::vcoramp::deck {cfg code p data rshunt {title ""} {extra {}}} {
 }
 
 # Run the deck of band CODE on plan P as DIR/NAME.sp (run_shunted retries a failed operating point with
-# the fixture's next shunt); returns the waveforms (read_wrdata, rows of rising time), checked for the
-# columns of the deck and EXTRA and for a run that reached the plan's end.
-proc ::avrin::vcoramp::simulate {cfg code p name {title ""} {extra {}}} {
+# the fixture's next shunt; with SETTING, the run is made at that shunt alone, run_at); returns the
+# waveforms (read_wrdata, rows of rising time), checked for the columns of the deck and EXTRA and for a
+# run that reached the plan's end. The shunt the run was made with is left in `used`.
+namespace eval ::avrin::vcoramp { variable used "" }
+proc ::avrin::vcoramp::simulate {cfg code p name {title ""} {extra {}} {setting ""}} {
     variable title0
+    variable used
     if {$title eq ""} { set title $title0 }
     set dir [dict get $cfg dir]
     set data [file join $dir $name.txt]
     file delete -force $data
-    set make [list apply {{cfg code p data title extra rshunt} { ::avrin::vcoramp::deck $cfg $code $p $data $rshunt $title $extra }} \
-        $cfg $code $p $data $title $extra]
-    ::avrin::fixture::run_shunted $dir $name $make
+    set used ""
+    set make [list apply {{cfg code p data title extra rshunt} {
+        set ::avrin::vcoramp::used $rshunt
+        ::avrin::vcoramp::deck $cfg $code $p $data $rshunt $title $extra
+    }} $cfg $code $p $data $title $extra]
+    if {$setting eq ""} {
+        ::avrin::fixture::run_shunted $dir $name $make
+    } else {
+        run_at $dir $name $make $setting
+    }
     if {![file readable $data]} { error "$name wrote no waveforms ($data)" }
     set w [::avrin::meas::rising_rows [::avrin::meas::read_wrdata $data]]
     foreach key [concat {time v(outp) v(outn) v(vctrl) v(vdd) i(vring)} $extra] {
@@ -206,6 +249,20 @@ proc ::avrin::vcoramp::simulate {cfg code p name {title ""} {extra {}}} {
     set t [dict get $w time]
     if {[lindex $t end] < 0.999 * [dict get $p end]} { error "$name: the run stopped at [lindex $t end] s, before [dict get $p end] s" }
     return $w
+}
+
+# Run the deck that MAKE writes (a command prefix called with the shunt, as run_shunted's) as DIR/NAME.sp
+# at the one shunt SETTING, with no retry: a run that must share the shunt of another (run_push). A
+# failure is an error "NAME: at rshunt SETTING: ..." (its log kept as NAME.rSETTING.log).
+proc ::avrin::vcoramp::run_at {dir name make setting} {
+    set deck [file join $dir $name.sp]
+    set log  [file join $dir $name.log]
+    set fh [open $deck w]; puts $fh [{*}$make $setting]; close $fh
+    if {[catch {::avrin::ng::run $deck $log} figures]} {
+        catch {file copy -force $log [file join $dir $name.r$setting.log]}
+        error "$name: at rshunt $setting: $figures"
+    }
+    return $figures
 }
 
 # The rising zero crossings of outp - outn in the waveforms W.
@@ -238,12 +295,15 @@ proc ::avrin::vcoramp::both_ways {up down} {
 }
 
 # One run of band CODE on plan P, measured. Returns a dict: band (band v_lo v_hi, and f_lo f_hi where the
-# plan has the ramp, f_mid_vlo or f_mid_vhi where it is a supply level), curve (the averaged ramp, {c f d}
-# a point), checks (each hold's drift; with the ramp, its lag and points), waves and edges. NAME names
-# the run's files; TITLE and EXTRA as for deck (EXTRA's columns are in `waves`, for the caller's figures).
-proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}}} {
+# plan has the ramp or the step, f_mid_vlo or f_mid_vhi where it is a supply level), curve (the averaged
+# ramp, {c f d} a point; only where the plan has the ramp), checks (each hold's drift; with the ramp,
+# its lag and points), setting (the node shunt the run was made with), waves and edges. NAME names the
+# run's files; TITLE and EXTRA as for deck (EXTRA's columns are in `waves`, for the caller's figures);
+# SETTING as for simulate.
+proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}} {setting ""}} {
     dict with cfg {}
-    set w [simulate $cfg $code $p $name $title $extra]
+    set w [simulate $cfg $code $p $name $title $extra $setting]
+    set used $::avrin::vcoramp::used
     set t [dict get $w time]
     set edges [ring_edges $w]
     set b [dict create band $code v_lo $V_END v_hi [expr {$vdd - $V_END}]]
@@ -258,8 +318,8 @@ proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}}} {
         dict set b $key $f
         dict set checks drift_$key [::avrin::meas::hold_drift $edges $t0 $t1]
     }
-    set r [dict create waves $w edges $edges]
-    if {[dict exists $p lo1]} {
+    set r [dict create waves $w edges $edges setting $used]
+    if {[dict exists $p dn1]} {
         set pts [::avrin::meas::period_points $edges $t [dict get $w v(vctrl)]]
         dict set r curve [both_ways {*}[passes $p $edges $pts]]
     }
@@ -276,18 +336,40 @@ proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}}} {
     return $r
 }
 
-# The supply holds of band CODE, each in a run of its own at its own level (plan_level): f_mid_vlo,
-# f_mid_vhi, f_mid (their mean: mid control at nominal vdd to second order), ivco (the vco's own supply
-# current, the mean of the two holds', A) and checks (each hold's drift). NAME names the runs' files
-# (NAME_vlo, NAME_vhi); TITLE is added to their first lines.
-proc ::avrin::vcoramp::run_push {cfg code fmid ftop name {title "mid control"}} {
-    set out [dict create checks {}]
+# The supply holds of band CODE at mid control, or at VC (V at nominal vdd; held vdd - VC below the
+# supply, as the loop filter holds it), each in a run of its own at its own level (plan_level):
+# f_mid_vlo, f_mid_vhi, f_mid (their mean: the control's frequency at nominal vdd to second order), ivco
+# (the vco's own supply current, the mean of the two holds', A), checks (each hold's drift) and setting
+# (the node shunt of both runs). NAME names the runs' files (NAME_vlo, NAME_vhi); TITLE is added to
+# their first lines.
+# One shunt for both runs: the pushing is their difference, and a shunt's current that differs between
+# them is read as pushing. The -1 % run takes the first shunt that serves (run_shunted's order); the
+# +1 % run is made at that one (run_at); where its operating point fails there, it takes its own first
+# that serves, and the -1 % run is made again at that one (an error where it fails there).
+proc ::avrin::vcoramp::run_push {cfg code fmid ftop name {title "mid control"} {vc ""}} {
+    set one [list apply {{cfg code fmid ftop name title vc level setting} {
+        set p [::avrin::vcoramp::plan_level $cfg $fmid $ftop $level $vc]
+        set pct [expr {$level eq "lo" ? "-1" : "+1"}]
+        set r [::avrin::vcoramp::run_band $cfg $code $p ${name}_v$level "$title, vdd $pct % from the start" {} $setting]
+        dict set r plan $p
+        return $r
+    }} $cfg $code $fmid $ftop $name $title $vc]
+    set runs(lo) [{*}$one lo ""]
+    set setting [dict get $runs(lo) setting]
+    if {[catch {{*}$one hi $setting} runs(hi)]} {
+        # the failures that run_shunted takes for a failed operating point
+        if {![regexp {singular matrix|op failed|operating point|initial timepoint} $runs(hi)]} { error $runs(hi) }
+        puts stderr "${name}_vhi: $runs(hi); the pair takes the +1 % run's first shunt that serves"
+        set runs(hi) [{*}$one hi ""]
+        set setting [dict get $runs(hi) setting]
+        set runs(lo) [{*}$one lo $setting]
+    }
+    set out [dict create checks {} setting $setting]
     set amps {}
-    foreach level {lo hi} pct {-1 +1} {
-        set p [plan_level $cfg $fmid $ftop $level]
-        set r [run_band $cfg $code $p ${name}_v$level "$title, vdd $pct % from the start"]
-        set b [dict get $r band]
-        dict set out f_mid_v$level [dict get $b f_mid_v$level]
+    foreach level {lo hi} {
+        set r $runs($level)
+        set p [dict get $r plan]
+        dict set out f_mid_v$level [dict get $r band f_mid_v$level]
         dict set out checks drift_f_mid_v$level [dict get $r checks drift_f_mid_v$level]
         set w [dict get $r waves]
         set t [dict get $w time]
@@ -297,4 +379,42 @@ proc ::avrin::vcoramp::run_push {cfg code fmid ftop name {title "mid control"}} 
     dict set out f_mid [expr {([dict get $out f_mid_vlo] + [dict get $out f_mid_vhi]) / 2}]
     dict set out ivco [expr {([lindex $amps 0] + [lindex $amps 1]) / 2e3}]
     return $out
+}
+
+# ---- The loop's lock points on the bands' held points ----
+# The band and control of a ratio's lock point at this corner, by the logic's rule (benches/lib/
+# fixture.tcl, band_choice, with the numbers of rtl/avrin_params.svh): BANDS as vco_figures takes them
+# (band v_lo v_hi f_lo f_mid f_hi, f_mid at (v_lo + v_hi) / 2, nominal vdd), each band's curve the
+# parabola through its three points (::avrin::meas::parabola_hz). A code's count is the logic's,
+# C = floor(W f / FTARGET) (search_count), f that code's curve at VMID (the bias's vmid, where hold ties
+# vctrl); PARAMS as read_params gives. The control is where the chosen band's parabola reaches FTARGET
+# (parabola_root, on its rising part). Returns band_choice's dict with vctrl (V at nominal vdd), slope
+# (the parabola's df/dvctrl there, Hz/V) and f_vmid (the chosen band's curve at vmid, Hz). An error:
+# calibration failed (band_choice), a control outside the band's range v_lo .. v_hi (the loop can't
+# hold the target there), a band missing, given twice or garbled, a vmid outside the control range.
+proc ::avrin::vcoramp::lock_point {bands vmid ftarget params} {
+    set curves [dict create]
+    foreach b $bands {
+        if {[catch {dict size $b}]} { error "lock_point: a band is not a dict: '$b'" }
+        foreach k {band v_lo v_hi f_lo f_mid f_hi} { if {![dict exists $b $k]} { error "lock_point: band '$b' has no key $k" } }
+        set c [dict get $b band]
+        if {![string is integer -strict $c] || $c < 0 || $c > 15 || [dict exists $curves $c]} { error "lock_point: band code '$c' is not one of 0..15 once each" }
+        set v_lo [dict get $b v_lo]; set v_hi [dict get $b v_hi]
+        foreach x [list $v_lo $v_hi] { if {![string is double -strict $x]} { error "lock_point: band $c: control '$x' is not a number" } }
+        dict set curves $c [list [list $v_lo [expr {($v_lo + $v_hi) / 2.0}] $v_hi] [list [dict get $b f_lo] [dict get $b f_mid] [dict get $b f_hi]]]
+    }
+    for {set c 0} {$c < 16} {incr c} { if {![dict exists $curves $c]} { error "lock_point: no band $c" } }
+    set w [dict get $params SEARCH_WINDOW]
+    set count [list apply {{curves vmid ftarget w code} {
+        lassign [dict get $curves $code] v f
+        return [::avrin::fixture::search_count [::avrin::meas::parabola_hz $v $f $vmid] $ftarget $w]
+    }} $curves $vmid $ftarget $w]
+    set choice [::avrin::fixture::band_choice $count $params]
+    set band [dict get $choice band]
+    lassign [dict get $curves $band] v f
+    lassign [::avrin::fixture::parabola_root $v $f $ftarget] vc slope
+    if {$vc < [lindex $v 0] || $vc > [lindex $v 2]} {
+        error [format "lock_point: band %d reaches %.6g Hz only at %.4f V, outside its control range %g .. %g V" $band $ftarget $vc [lindex $v 0] [lindex $v 2]]
+    }
+    return [dict merge $choice [dict create vctrl $vc slope $slope f_vmid [::avrin::meas::parabola_hz $v $f $vmid]]]
 }
