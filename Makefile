@@ -28,8 +28,9 @@ help:
 	@echo "make model      compile the model's Verilog-A with OpenVAF into build/model/"
 	@echo "make unit DECK=benches/unit/NAME.sp [CORNER=tt] [WIRE=2]   one unit bench at one corner"
 	@echo "make setup      install what the scripts use (the main job and the tests do it themselves)"
-	@echo "make loop       the main job: the transistor loop at typical, its plot and the rows unmet"
-	@echo "make vco        the oscillator bench at typical, and the tuning-curve plot"
+	@echo "make loop       the main job: the transistor loop at typical (its log as it runs), build/plots/lock_tt.png, the rows unmet"
+	@echo "make vco        the oscillator bench at typical, and the tuning-curve plot build/plots/tuning_tt.png"
+	@echo "make plots      renew docs/plots/lock_tt.png and tuning_tt.png from the last loop and vco runs' plots in build/plots/"
 	@echo "make loop_mc    the mismatch run (5 fixed seeds of the transistor loop at tt), not in CI yet"
 	@echo "make test       set-up and build, the measurement tests, then signoff run on each configuration"
 	@echo "make logic      the logic's bench (cases around the loop model, reset test), as signoff runs it"
@@ -82,15 +83,37 @@ signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # ---- The main job: the loop at typical, with its plot and what is unmet ----
-# scripts/main_job.tcl runs `signoff sim ... loop --corner tt`, draws docs/plots/lock_tt.png and lists
-# the bench's rows not met; it fails only where the bench could not run to its figures.
-.PHONY: loop vco plots
+# scripts/main_job.tcl runs `signoff sim ... loop --corner tt`, prints the bench's log as it grows (each
+# line prefixed "loop: ", and a still-running line after each silent minute), draws build/plots/lock_tt.png
+# (the run's name in build/plots/lock_tt.txt) and lists the bench's rows not met; it fails only where the
+# bench could not run to its figures. `make vco` draws build/plots/tuning_tt.png likewise. Neither writes
+# docs/plots: `make plots` copies the last runs' plots there, and says from which run each one is.
+.PHONY: loop vco plots docs-plots
 loop: setup all
 	tclsh scripts/main_job.tcl
 
+VCO_RUN := $(BUILD)/signoff/avrin.sim.vco/spec/vco/tt
 vco: setup netlists
-	signoff sim signoff/avrin.toml vco --corner tt
-	python3 scripts/plot_tuning.py build/signoff/avrin.sim.vco/spec/vco/tt/vco_bands.csv docs/plots/tuning_tt.png
+	@mkdir -p $(BUILD)/plots; rm -f $(BUILD)/plots/tuning_tt.png $(BUILD)/plots/tuning_tt.txt; \
+	commit=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown); \
+	git diff --quiet HEAD 2>/dev/null || commit="$$commit with uncommitted changes"; \
+	echo "signoff sim signoff/avrin.toml vco --corner tt"; \
+	signoff sim signoff/avrin.toml vco --corner tt || exit 1; \
+	python3 scripts/plot_tuning.py $(VCO_RUN)/vco_bands.csv $(BUILD)/plots/tuning_tt.png || exit 1; \
+	echo "drawn from $(VCO_RUN) (signoff sim at tt on commit $$commit, $$(date -u '+%Y-%m-%d %H:%M UTC'); transistors)" > $(BUILD)/plots/tuning_tt.txt; \
+	echo "make vco: tuning plot drawn, $(BUILD)/plots/tuning_tt.png (\`make plots\` copies it to docs/plots/)"
+
+# docs/plots/NAME.png from $(BUILD)/plots/NAME.png, where the last run drew it (its run line beside it).
+DOC_PLOTS := lock_tt:loop tuning_tt:vco
+plots docs-plots:
+	@renewed=0; for entry in $(DOC_PLOTS); do name=$${entry%%:*}; target=$${entry#*:}; \
+	  if [ -f $(BUILD)/plots/$$name.png ] && [ -f $(BUILD)/plots/$$name.txt ]; then \
+	    cp $(BUILD)/plots/$$name.png docs/plots/$$name.png || exit 1; renewed=$$((renewed + 1)); \
+	    echo "make plots: renews docs/plots/$$name.png from $(BUILD)/plots/$$name.png, $$(cat $(BUILD)/plots/$$name.txt)"; \
+	  else echo "make plots: docs/plots/$$name.png kept: no plot of a finished run in $(BUILD)/plots/ (make $$target draws it)"; fi; \
+	done; \
+	test $$renewed -gt 0 || { echo "make plots: nothing renewed"; exit 1; }; \
+	echo "make plots: $$renewed renewed; where the README lists the plots, name the run each is from"
 
 # ---- The mismatch run: the loop_mc bench alone at tt (not in CI: benches/loop_mc.toml says why) ----
 # Its entry is appended to a copy of the configuration; the results land in build/signoff/avrin_mc.sim.loop_mc/.

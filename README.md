@@ -164,16 +164,24 @@ does its own set-up first (`make setup`: scripts/setup.sh installs what the scri
 make, patch, rsync, python3; pip: matplotlib; and checks the tools), then builds what it needs
 (`make all`: every schematic netlisted with xschem, the model's Verilog-A compiled with OpenVAF).
 
-The main job, the whole transistor loop at typical, its plot (docs/plots/lock_tt.png) and a list of
+The main job, the whole transistor loop at typical (about an hour of one core), its plot and a list of
 the loop bench's rows not met at typical; it fails only where the bench could not run to its figures:
 
     make loop
+
+While the bench runs it prints the bench's log (signoff's command.log in
+build/signoff/avrin.sim.loop/spec/loop/tt/) as it grows, each line prefixed `loop: `: what the bench
+writes on stderr (its progress) as it comes, its stdout in blocks as Tcl's buffer fills, and after each
+minute without a new line one saying that the bench is still running, for how long, and which
+file of the run folder changed last. It draws build/plots/lock_tt.png (the run it is from in
+build/plots/lock_tt.txt) and leaves the tree as it was; `make plots` copies the last loop and vco runs'
+plots into docs/plots/, with a line for each naming the run folder and commit it is from.
 
 The tests: the measurement code's own tests, then `signoff run` whole on each configuration in signoff/:
 
     make test
 
-`make vco` runs the oscillator bench at typical and draws docs/plots/tuning_tt.png; `make loop_mc` runs
+`make vco` runs the oscillator bench at typical and draws build/plots/tuning_tt.png; `make loop_mc` runs
 the mismatch bench alone at typical (five fixed seeds of the transistor loop; not in CI yet, see Known
 issues); `make datasheet RUN1="CI run of X"` renews [the datasheet](docs/datasheet.md)'s table from the
 last signoff run; `make wire2x RUN1="CI run of X"` runs the whole sign-off with every wire load doubled
