@@ -343,9 +343,10 @@ proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}} {setting 
 # (the node shunt of both runs). NAME names the runs' files (NAME_vlo, NAME_vhi); TITLE is added to
 # their first lines.
 # One shunt for both runs: the pushing is their difference, and a shunt's current that differs between
-# them is read as pushing. The -1 % run takes the first shunt that serves (run_shunted's order); the
-# +1 % run is made at that one (run_at); where its operating point fails there, it takes its own first
-# that serves, and the -1 % run is made again at that one (an error where it fails there).
+# them is read as pushing. Each shunt of the fixture's (::avrin::fixture::rshunts, in its order) is given
+# to both runs in turn (run_at); a run whose operating point fails there sends the pair on to the next
+# (at ss_hot, band 1's -1 % run served at 1e10 Ohm alone of 1e9 and 1e10, its +1 % run at 1e9 alone);
+# none that serves both is an error.
 proc ::avrin::vcoramp::run_push {cfg code fmid ftop name {title "mid control"} {vc ""}} {
     set one [list apply {{cfg code fmid ftop name title vc level setting} {
         set p [::avrin::vcoramp::plan_level $cfg $fmid $ftop $level $vc]
@@ -354,16 +355,23 @@ proc ::avrin::vcoramp::run_push {cfg code fmid ftop name {title "mid control"} {
         dict set r plan $p
         return $r
     }} $cfg $code $fmid $ftop $name $title $vc]
-    set runs(lo) [{*}$one lo ""]
-    set setting [dict get $runs(lo) setting]
-    if {[catch {{*}$one hi $setting} runs(hi)]} {
-        # the failures that run_shunted takes for a failed operating point
-        if {![regexp {singular matrix|op failed|operating point|initial timepoint} $runs(hi)]} { error $runs(hi) }
-        puts stderr "${name}_vhi: $runs(hi); the pair takes the +1 % run's first shunt that serves"
-        set runs(hi) [{*}$one hi ""]
-        set setting [dict get $runs(hi) setting]
-        set runs(lo) [{*}$one lo $setting]
+    set setting ""
+    set last ""
+    foreach try $::avrin::fixture::rshunts {
+        set ok 1
+        foreach level {lo hi} {
+            if {[catch {{*}$one $level $try} r]} {
+                # the failures that run_shunted takes for a failed operating point; any other is raised
+                if {![regexp {singular matrix|op failed|operating point|initial timepoint|source stepping failed|gmin stepping failed} $r]} { error $r }
+                puts stderr "$r; the pair goes on to the next shunt"
+                set ok 0; set last $r
+                break
+            }
+            set runs($level) $r
+        }
+        if {$ok} { set setting $try; break }
     }
+    if {$setting eq ""} { error "${name}: no one shunt of $::avrin::fixture::rshunts served both runs of the pair: $last" }
     set out [dict create checks {} setting $setting]
     set amps {}
     foreach level {lo hi} {
@@ -399,8 +407,11 @@ proc ::avrin::vcoramp::lock_point {bands vmid ftarget params} {
         foreach k {band v_lo v_hi f_lo f_mid f_hi} { if {![dict exists $b $k]} { error "lock_point: band '$b' has no key $k" } }
         set c [dict get $b band]
         if {![string is integer -strict $c] || $c < 0 || $c > 15 || [dict exists $curves $c]} { error "lock_point: band code '$c' is not one of 0..15 once each" }
+        foreach k {v_lo v_hi f_lo f_mid f_hi} {
+            set x [::avrin::meas::num [dict get $b $k] "lock_point: band $c's $k"]
+            if {[string match f_* $k] && !($x > 0)} { error "lock_point: band $c: $k = $x is not positive" }
+        }
         set v_lo [dict get $b v_lo]; set v_hi [dict get $b v_hi]
-        foreach x [list $v_lo $v_hi] { if {![string is double -strict $x]} { error "lock_point: band $c: control '$x' is not a number" } }
         dict set curves $c [list [list $v_lo [expr {($v_lo + $v_hi) / 2.0}] $v_hi] [list [dict get $b f_lo] [dict get $b f_mid] [dict get $b f_hi]]]
     }
     for {set c 0} {$c < 16} {incr c} { if {![dict exists $curves $c]} { error "lock_point: no band $c" } }
