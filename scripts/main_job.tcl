@@ -234,7 +234,11 @@ proc ::mainjob::main {} {
         file delete [file join $plots lock_tt.png] [file join $plots lock_tt.txt]
         say "main job: [lrange $command 0 end-1] (about an hour of one core); the bench's output, $log, follows as it comes, each line prefixed \"loop: \""
         set since [clock seconds]
-        lassign [follow $command $log] status message lines
+        if {[catch {follow $command $log} result]} {
+            say "main job: signoff sim could not be run: $result"
+            exit 1
+        }
+        lassign $result status message lines
     }
     set run [file join $out spec]
     set values [file join $run values.csv]

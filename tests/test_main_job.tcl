@@ -7,7 +7,8 @@
 #   removes the old log, writes lines, keeps 2.5 s of silence, prints two lines of its own): every log line
 #   prefixed, in order, none of the earlier run's, a still-running line in the silence, the command's own
 #   lines unprefixed after the log's, its exit code kept.
-# - The script in its test mode (AVRIN_MAIN_JOB_RUN) on prepared run folders: rows missed, not measured,
+# - The script in its test mode (AVRIN_MAIN_JOB_RUN, with AVRIN_MAIN_JOB_PLOTS naming a folder of this
+#   test's own for the plots) on prepared run folders: rows missed, not measured,
 #   met and measured (no limit), with and without "on the schematic", listed in signoff's order; every row
 #   met; and what must fail: no lock row, no values file, no row line, no phase file (no plot), no folder.
 set here [file dirname [file normalize [info script]]]
@@ -108,6 +109,7 @@ set said {}
 file delete $flog
 lassign [::mainjob::follow [list sh -c true 2>@1] $flog] st message out
 check "a command that writes no log: no line, no error" [expr {$st == 0 && $said eq {}}]
+check "a command that cannot start: an error, not a pass" [expr {[catch {::mainjob::follow [list /nonexistent/signoff 2>@1] $flog}] == 1}]
 
 # ---- the unmet rows, directly ----
 check "unmet: missed and not measured listed; met and measured (no limit) not" \
