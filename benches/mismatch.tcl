@@ -1,0 +1,373 @@
+#!/usr/bin/env tclsh
+# The mismatch bench: the short mismatch run at tt. 20 fixed seeds (1 to 20); at each, every transistor
+# instance of each deck gets its own threshold offset, a draw of a Gaussian of 15 mV sigma (SIGMA, the
+# specification's mismatch per instance whatever its size), set as BSIM-CMG's delvtrand by
+# benches/lib/mismatch.tcl (::avrin::mismatch::apply: the hierarchy flattened into per-instance copies;
+# each deck's second line states its seed and the sigma, and KIND_table.txt beside it lists every
+# instance's offset). Seed 0 is the same decks with no offsets: the nominal, against which the pump's
+# currents are judged and at which the balance is checked against the nominal circuit's own.
+#
+# It runs under the sign-off (signoff sim signoff/avrin.toml mismatch --corner tt). The steps:
+#   1. The lock point of N = 16, found on the nominal circuit as the loop bench finds it (benches share no
+#      results): the logic's band search on the oscillator fixture at the bias's vmid, then the preset
+#      control where that band reaches 4 GHz (::avrin::fixture::band_search, ::avrin::fixture::preset_vctrl:
+#      7 serial fixture runs). BAND and VLOCK are the same for every seed: the logic's calibration is
+#      one code and the loop's control absorbs each die's offsets, so each seed's circuits are judged at
+#      the band and control where the loop will be.
+#   2. Seeds 0 to 20, each in a process of its own (this script with --seed), JOBS = 4 at once, each
+#      process running its three decks one after another (one ngspice run, one thread, at a time), in
+#      SIGNOFF_DIR/seed_S. JOBS: the CI run has this bench beside the other benches on 8 cores; 4 seed
+#      processes take half of them, and 21 seeds of about 3.5 CPU-minutes each then take about 20
+#      minutes of wall after the lock point's 7 runs (one ngspice run is one thread: a fifth process
+#      would only queue behind the others' cores).
+#   3. The seeds gathered, each seed's figures printed (seed_S_NAME lines), then the bench's.
+#
+# The decks (benches/lib/mismatch_bench.tcl writes them; in each the bias is the first instance and the
+# pump the second, so that they take the same draws in every deck of a seed: the same die):
+#   icp     bias_cgm (en high through 1 kOhm), the charge pump with its output pin held at VLOCK by a
+#           source from vdd (vout) through a 0 V source (vmeas) whose current is the measurement; up, upb,
+#           dn, dnb from sources. Four operating points: both switches off (the pin's leakage), up held on,
+#           dn held on, and both off again with the node shunt ten times larger (when the options line of
+#           ::avrin::fixture::op_options sets one): the shunts on the pin and on the device nodes tied to it
+#           draw from the held pin, and their share, (I(R) - I(10 R)) x 10/9, is taken out of every current
+#           the bench reads at that pin (shunt_na: what it was).
+#   static  bias, pump (held at VLOCK through vmeas, as above), the PFD with clr low, the loop bench's
+#           reference path (benches/lib/pll_run.tcl: edge source with EDGE ramps, RSRC, CSRC, BUFx2 and
+#           BUFx4 on the bench's supply) into the PFD's ref, and the divider (div2_tspc and div_counter,
+#           M = 8) from an ideal 4 GHz clock (CLK_EDGE ramps) into the PFD's fb, so that fb reaches the
+#           PFD with the divider's own edge; fb and wide carry the PLL's loads (an INVx1 to the logic and
+#           cwire). One run in pipe mode, on the loop bench's largest step (TMAX, so that the balance is
+#           the one its main run sees): with the reference source low it is stopped every LOOK after
+#           FIRST_LOOK until the divided clock has a rising edge; the reference's PWL is then altered to
+#           give edges on the divided edges that follow (the reference path's delay taken as PATH_GUESS,
+#           the nominal's 45 ps: the offsets are measured, not assumed). Stage 1: a warm-up cycle at 0,
+#           then offsets -STAGE1 and +STAGE1; stopped after them, the line through the two measured
+#           {offset, charge} points gives a first guess of the zero. Stages 2 to STAGES: the run altered
+#           again for two cycles at the guess -STAGE2 and +STAGE2 (the path's delay now from stage 1's
+#           measured offsets); when their charges bracket zero, static_phase_ps is the zero of the line
+#           through them, else their line's zero is the next guess; no bracket by STAGES is an error.
+#           Offsets are t_fb - t_ref at the PFD's inputs (vdd/2, rising; positive: fb lags), the charge
+#           of a cycle is the integral of i(vmeas) over the reference period centred on the divided edge:
+#           the pump's pulses and a whole cycle of its leakage, into the held output.
+#           Why so: the charge is not one line through zero offset. Its slope is the up current on one
+#           side and the down current on the other (seed 1: 58 uA where fb leads, against 94 uA of up
+#           current), and it bends at large offsets (the nominal: 51 uA over +-60 ps, 56 uA over +-8 ps),
+#           so a wide pair only guesses, and the figure comes from two cycles 16 ps apart on the zero's
+#           own side. The warm-up cycle follows the start, where dn was high from the first divided edge
+#           to the first reference edge: in the nominal run a cycle there lay 0.84 ps off the line of the
+#           last two points, while a cycle that followed one 44 ps away lay 0.09 ps off it (so the later
+#           stages have no warm-up).
+#   ring    the fixture's oscillator deck (::avrin::fixture::oscillator_deck: vco, bias_cgm, both
+#           out_buffers, the divider, the clock root's kit buffer) in BAND with vctrl held at VLOCK, the
+#           ring kicked by its .ic, run to T_RING + RING_AFTER (13 ns: 24 periods of 4 GHz after T_RING,
+#           where the verdict needs 17, so that a ring up to 29 % slow is still judged by its periods)
+#           without the fixture's measures and autostop. The ring stops (ring_stops counts it) unless, after T_RING (the fixture's
+#           start and the bias's return are over), the divider's clock has 2 RING_N + 1 rising edges, the
+#           last RING_N periods' mean is within RING_F of the RING_N before (the frequency holds), the
+#           ring's differential peak to peak in each of the last RING_N periods is at least RING_AMP of the
+#           mean over the RING_N before (the amplitude holds: a ring whose loop gain is below one decays
+#           from its kick and is counted although it still has edges), and the divider's clock comes
+#           within (1 - RING_SWING) vdd of both rails in each of them (the buffer still drives the divider).
+#           A ring that stops is the figure; a simulator failure is an error of the bench.
+#
+# Figures: static_phase_ps (the largest |zero offset| of the 20 seeds, ps), ring_stops (seeds of the 20
+# whose ring stops), icp_dev_pct (the largest |I / I_nominal - 1| of the pump's up and down currents over
+# the 20 seeds, %); per seed S: seed_S_static_phase_ps (signed), seed_S_static_slope_ua (the pump's
+# current as the balance line's slope reads it), seed_S_static_stages, seed_S_icp_up_ua, seed_S_icp_dn_ua, seed_S_icp_dev_pct,
+# seed_S_ring_stops, seed_S_ring_f_mhz, seed_S_ring_amp_ratio, seed_S_shunt_na, seed_S_cpu_s; and band,
+# vlock, preset_check_ppm, static_phase_nominal_ps (seed 0), icp_up_nominal_ua, icp_dn_nominal_ua,
+# seeds, sigma_mv, jobs, preset_cpu_s, cpu_s (this process and every child's) and wall_s. A seed that
+# fails to simulate fails the bench (exit 1) after the others are printed; no worst is printed then.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib ngspice.tcl]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib fixture.tcl]
+source [file join $root benches lib pll_run.tcl]
+source [file join $root benches lib mismatch.tcl]
+source [file join $root benches lib mismatch_bench.tcl]
+
+set corner [::avrin::ng::env]
+set dir    [dict get $corner dir]
+set vdd    [dict get $corner vdd]
+set ftarget [expr {2 * $M * $FREF}]
+set tref [expr {1.0 / $FREF}]
+
+# ---- one seed's decks ----
+# The deck of KIND (static, icp, ring) for SEED: the nominal text, with SEED's offsets where SEED > 0
+# (the netlist and its table in the seed's folder). The options line of the last try is kept in
+# ::options(KIND), for the shunt's share.
+proc mm_deck {kind seed rshunt} {
+    global corner vlock band dir
+    set sigma_mv [expr {$::avrin::mmb::SIGMA * 1e3}]
+    set what [expr {$seed > 0 ? "seed $seed, threshold offsets of $sigma_mv mV sigma on every transistor instance" : "seed 0, the nominal circuit: no offsets"}]
+    set title "* Avrin mismatch bench, $kind deck at [dict get $corner corner]: $what (the bench's seeds: [join $::avrin::mmb::SEEDS { }])"
+    switch -- $kind {
+        static { set text [::avrin::mmb::static_deck $corner $vlock $title $rshunt] }
+        icp    { set text [::avrin::mmb::icp_deck $corner $vlock $title $rshunt] }
+        ring   { set text [::avrin::mmb::ring_deck $corner $band $vlock $title $rshunt] }
+        default { error "mm_deck: no deck $kind" }
+    }
+    set opts [::avrin::fixture::op_options $rshunt]
+    set ::options($kind) $opts
+    if {$seed == 0} { set ::transistors($kind) 0; return $text }
+    # the options lines stand aside while the offsets are applied: they may include a file that the
+    # operating-point search writes only after this deck (its .ic), which the writer would read
+    set at [string first $opts $text]
+    if {$at < 0} { error "mm_deck: the $kind deck lacks its options line" }
+    set mark ".options avrin_options_line"
+    set text [string replace $text $at [expr {$at + [string length $opts] - 1}] $mark]
+    set r [::avrin::mismatch::apply $text $seed $::avrin::mmb::SIGMA [file join $dir ${kind}_net.spice] [file join $dir ${kind}_table.txt]]
+    set ::transistors($kind) [dict get $r count]
+    set deck [dict get $r deck]
+    set at [string first $mark $deck]
+    if {$at < 0} { error "mm_deck: the $kind deck's options line was lost in the offsets' writer" }
+    return [string replace $deck $at [expr {$at + [string length $mark] - 1}] $opts]
+}
+
+# The rshunt of an options line, or "" when it sets none.
+proc rshunt_of {options} {
+    return [expr {[regexp {rshunt=(\S+)} $options -> r] ? $r : ""}]
+}
+
+# The balance run (the static deck in pipe mode, as the header says); SHUNT the shunts' share of the
+# pin's current at R_ICP (the icp deck's shunt). Returns {zero S slope A points P shunt_s S}.
+proc static_run {seed shunt r_icp} {
+    global dir vdd tref EDGE
+    set data [file join $dir static.dat]
+    set h [::avrin::fixture::run_shunted $dir static [list mm_deck static $seed] {} [list first_step $::avrin::mmb::FIRST_LOOK]]
+    if {[catch {
+        foreach c {"set wr_singlescale" "set wr_vecnames" "option numdgt=12"} { ::avrin::ng::command $h $c }
+        # the shunts' share at this deck's shunt
+        set r_static [rshunt_of $::options(static)]
+        if {$r_static eq ""} {
+            set share 0.0
+        } elseif {$r_icp eq ""} {
+            error "the balance deck has a node shunt and the pump's deck none: the shunt's share can't be taken out"
+        } else {
+            set share [expr {$shunt * $r_icp / $r_static}]
+        }
+        # the divided clock's first rising edge
+        set t $::avrin::mmb::FIRST_LOOK
+        while {1} {
+            ::avrin::ng::command $h "wrdata $data v(fb)"
+            set wave [::avrin::meas::read_wrdata $data]
+            if {![catch {::avrin::meas::edges [dict get $wave time] [dict get $wave v(fb)] [expr {$vdd / 2.0}] rise} e]} break
+            if {$t > 12e-9} { error "the divided clock has no rising edge in the first [expr {$t * 1e9}] ns" }
+            set t [expr {$t + $::avrin::mmb::LOOK}]
+            ::avrin::ng::advance $h $t
+        }
+        set te [lindex $e end]
+        set tnow [lindex [dict get $wave time] end]
+        # the cycles: the first whose reference edge (at most 0.2 ns early, less the path) starts after now
+        set k 1
+        while {$te + $k * $tref - 0.2e-9 - $::avrin::mmb::PATH_GUESS - $EDGE < $tnow + 0.1e-9} { incr k }
+        set tfb [list]
+        for {set i 0} {$i < 3 + 2 * $::avrin::mmb::STAGES} {incr i} { lappend tfb [expr {$te + ($k + $i) * $tref}] }
+        # stage 1: warm-up at 0, then -STAGE1 and +STAGE1
+        set set1 [list 0.0 [expr {-$::avrin::mmb::STAGE1}] $::avrin::mmb::STAGE1]
+        set src {}
+        foreach tf [lrange $tfb 0 2] off $set1 { lappend src [expr {$tf - $off - $::avrin::mmb::PATH_GUESS}] }
+        ::avrin::ng::command $h "alter @vref\[pwl\] = \[ [::avrin::mmb::ref_pwl $src $vdd] \]"
+        ::avrin::ng::advance $h [expr {[lindex $tfb 2] + $tref / 2.0 + 0.3e-9}]
+        ::avrin::ng::command $h "wrdata $data v(ref) v(fb) i(vmeas)"
+        set p1 [::avrin::mmb::cycle_points [::avrin::meas::read_wrdata $data] $vdd $tref [lrange $tfb 1 2]]
+        set p1 [lmap p $p1 { list [lindex $p 0] [expr {[lindex $p 1] - $share * $tref}] }]
+        set z1 [dict get [::avrin::mmb::zero_offset $p1 1] zero]
+        # the path's delay as measured: measured offset = set offset + (PATH_GUESS - path)
+        set shift [expr {(([lindex $p1 0 0] - [lindex $set1 1]) + ([lindex $p1 1 0] - [lindex $set1 2])) / 2.0}]
+        # stages 2 ..: the last guess -+ STAGE2 (no warm-up: a cycle after one 44 ps away lay within
+        # 0.09 ps of the line), until the two points bracket zero charge; the next guess is their line's zero
+        set all $p1
+        set guess $z1
+        set z ""
+        for {set stage 2} {$stage <= $::avrin::mmb::STAGES} {incr stage} {
+            set i0 [expr {3 + 2 * ($stage - 2)}]
+            set cyc [lrange $tfb $i0 [expr {$i0 + 1}]]
+            set sets [list [expr {$guess - $shift - $::avrin::mmb::STAGE2}] [expr {$guess - $shift + $::avrin::mmb::STAGE2}]]
+            foreach tf $cyc off $sets { lappend src [expr {$tf - $off - $::avrin::mmb::PATH_GUESS}] }
+            ::avrin::ng::command $h "alter @vref\[pwl\] = \[ [::avrin::mmb::ref_pwl $src $vdd] \]"
+            ::avrin::ng::advance $h [expr {[lindex $cyc 1] + $tref / 2.0 + 0.3e-9}]
+            ::avrin::ng::command $h "wrdata $data v(ref) v(fb) i(vmeas)"
+            set p [::avrin::mmb::cycle_points [::avrin::meas::read_wrdata $data] $vdd $tref $cyc]
+            set p [lmap q $p { list [lindex $q 0] [expr {[lindex $q 1] - $share * $tref}] }]
+            lappend all {*}$p
+            set zz [::avrin::mmb::zero_offset $p 1]
+            if {[dict get $zz bracketed]} { set z $zz; break }
+            puts "note: seed $seed: stage $stage's cycles at [format %.2f [expr {[lindex $p 0 0] * 1e12}]] and [format %.2f [expr {[lindex $p 1 0] * 1e12}]] ps do not bracket zero charge; the next guess [format %.2f [expr {[dict get $zz zero] * 1e12}]] ps"
+            set guess [dict get $zz zero]
+            if {abs($guess) > $tref / 8.0} { error "the guess of the zero, [expr {$guess * 1e12}] ps, is beyond an eighth of a period" }
+        }
+        if {$z eq ""} { error "no two cycles of $::avrin::mmb::STAGES stages bracket zero charge (points: $all)" }
+        set stages $stage
+    } message]} {
+        catch {::avrin::ng::finish $h}
+        error "seed $seed, balance run: $message"
+    }
+    ::avrin::ng::finish $h
+    # the shunts' share moved every charge by share x tref, and so the zero by that over the slope
+    return [dict create zero [dict get $z zero] slope [dict get $z slope] points $all stages $stages \
+        shunt_s [expr {$share * $tref / [dict get $z slope]}] z1 $z1]
+}
+
+proc run_seed {seed} {
+    global dir vdd tref
+    set cpu0 [::avrin::ng::cpu_s]
+    # the pump's currents, and the shunts' share of the held pin's current
+    set f [::avrin::fixture::run_shunted $dir icp [list mm_deck icp $seed]]
+    foreach name {icp_off_a icp_up_a icp_dn_a} { if {![dict exists $f $name]} { error "seed $seed: the pump's deck printed no $name" } }
+    set r_icp [rshunt_of $::options(icp)]
+    if {$r_icp ne "" && ![dict exists $f icp_off10_a]} { error "seed $seed: the pump's deck printed no icp_off10_a" }
+    set shunt [::avrin::mmb::shunt_current $::options(icp) [dict get $f icp_off_a] [expr {$r_icp eq "" ? 0 : [dict get $f icp_off10_a]}]]
+    set up [expr {[dict get $f icp_up_a] - $shunt}]
+    set dn [expr {[dict get $f icp_dn_a] + $shunt}]
+    puts "icp_up_ua = [expr {$up * 1e6}]"
+    puts "icp_dn_ua = [expr {$dn * 1e6}]"
+    puts "icp_leak_na = [expr {([dict get $f icp_off_a] - $shunt) * 1e9}]"
+    puts "shunt_na = [expr {$shunt * 1e9}]"
+    puts "transistors_icp = $::transistors(icp)"
+    # the balance
+    set s [static_run $seed $shunt $r_icp]
+    puts "static_phase_ps = [expr {[dict get $s zero] * 1e12}]"
+    puts "static_slope_ua = [expr {[dict get $s slope] * 1e6}]"
+    puts "static_first_ps = [expr {[dict get $s z1] * 1e12}]"
+    puts "static_stages = [dict get $s stages]"
+    puts "static_shunt_ps = [expr {[dict get $s shunt_s] * 1e12}]"
+    puts "note: seed $seed: balance points (offset ps, charge fC): [join [lmap p [dict get $s points] { format {%.3f %.4f} [expr {[lindex $p 0] * 1e12}] [expr {[lindex $p 1] * 1e15}] }] {; }]"
+    puts "transistors_static = $::transistors(static)"
+    # the ring
+    ::avrin::fixture::run_shunted $dir ring [list mm_deck ring $seed]
+    set w [::avrin::meas::read_wrdata [file join $dir ring.dat]]
+    foreach key {time v(outp) v(outn) v(divclk)} { if {![dict exists $w $key]} { error "seed $seed: the ring's record has no $key" } }
+    set vd [lmap p [dict get $w v(outp)] n [dict get $w v(outn)] { expr {$p - $n} }]
+    set r [::avrin::mmb::ring_verdict [dict get $w time] $vd [dict get $w v(divclk)] $vdd $::avrin::fixture::T_RING $::avrin::mmb::RING_N]
+    puts "ring_stops = [dict get $r stops]"
+    if {[dict get $r f_hz] ne ""} { puts "ring_f_mhz = [expr {[dict get $r f_hz] / 1e6}]" }
+    if {[dict get $r amp_ratio] ne ""} { puts "ring_amp_ratio = [dict get $r amp_ratio]" }
+    if {[dict get $r period_ratio] ne ""} { puts "ring_period_ratio = [dict get $r period_ratio]" }
+    puts "note: seed $seed: ring: [dict get $r why]"
+    puts "transistors_ring = $::transistors(ring)"
+    puts "cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu0}]"
+}
+
+if {[lindex $argv 0] eq "--seed"} {
+    if {[llength $argv] != 6} { error "usage: mismatch.tcl --seed S --band B --vlock V" }
+    set opts [dict create {*}$argv]
+    set band [dict get $opts --band]
+    set vlock [dict get $opts --vlock]
+    if {[catch {run_seed [dict get $opts --seed]} message]} {
+        puts "error: $message"
+        exit 1
+    }
+    exit 0
+}
+
+# ---- 1: the lock point of N = 16, nominal ----
+set t_start [clock milliseconds]
+set cpu_start [::avrin::ng::cpu_s]
+if {[catch {
+    set search [::avrin::fixture::band_search $corner $ftarget]
+    set band [dict get $search band]
+    set preset [::avrin::fixture::preset_vctrl $corner $band $ftarget [dict get $search vmid] [dict get $search f_hz]]
+    set vlock [dict get $preset vctrl]
+} message]} {
+    puts stderr "mismatch: the lock point: $message"
+    exit 1
+}
+puts "band = $band"
+puts "vlock = $vlock"
+puts "preset_check_ppm = [expr {([dict get $preset f_check] / $ftarget - 1) * 1e6}]"
+puts "preset_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_start}]"
+
+# ---- 2: the seeds, JOBS processes at once ----
+set all [concat 0 $::avrin::mmb::SEEDS]
+set queue $all
+set running 0
+proc start_next {} {
+    global queue running dir band vlock out
+    while {$running < $::avrin::mmb::JOBS && [llength $queue]} {
+        set seed [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        set sdir [file join $dir seed_$seed]
+        file mkdir $sdir
+        set ::env(SIGNOFF_DIR) $sdir
+        set ch [open "|[list [info nameofexecutable] [file normalize [info script]] --seed $seed --band $band --vlock $vlock] 2>@1" r]
+        set ::env(SIGNOFF_DIR) $dir
+        fconfigure $ch -blocking 0
+        set out($seed) ""
+        fileevent $ch readable [list seed_read $seed $ch]
+        incr running
+    }
+}
+proc seed_read {seed ch} {
+    global out status running finished
+    append out($seed) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set status($seed) [catch {close $ch} msg]
+    incr running -1
+    incr finished
+    start_next
+}
+set finished 0
+start_next
+while {$finished < [llength $all]} { vwait finished }
+
+# ---- 3: gathered ----
+set required {static_phase_ps static_slope_ua icp_up_ua icp_dn_ua shunt_na ring_stops cpu_s}
+set failed {}
+set figs [dict create]
+foreach seed $all {
+    set fh [open [file join $dir seed_$seed seed.log] w]; puts -nonewline $fh $out($seed); close $fh
+    foreach line [split $out($seed) \n] {
+        if {[string match "note: seed *" $line]} { puts $line } elseif {[string match "note: *" $line]} { puts "note: seed $seed: [string range $line 6 end]" }
+    }
+    if {$status($seed) || [catch {::avrin::mmb::parse_figures $out($seed) $required} f]} {
+        if {![regexp -line {^error: (.*)$} $out($seed) -> why]} { set why [expr {[info exists f] && !$status($seed) ? $f : [lindex [split [string trim $out($seed)] \n] end]}] }
+        puts "note: seed $seed failed: $why (see [file join seed_$seed seed.log])"
+        lappend failed $seed
+        unset -nocomplain f
+        continue
+    }
+    dict set figs $seed $f
+    unset f
+}
+if {[dict exists $figs 0]} {
+    set nom [dict get $figs 0]
+    set nominal [dict create up [expr {[dict get $nom icp_up_ua] * 1e-6}] dn [expr {[dict get $nom icp_dn_ua] * 1e-6}]]
+}
+set static [dict create]
+set stops 0
+set icp [dict create]
+dict for {seed f} $figs {
+    foreach name {static_phase_ps static_slope_ua static_stages icp_up_ua icp_dn_ua icp_leak_na shunt_na static_shunt_ps ring_stops ring_f_mhz ring_amp_ratio cpu_s} {
+        if {[dict exists $f $name]} { puts "seed_${seed}_$name = [dict get $f $name]" }
+    }
+    if {[info exists nominal]} {
+        set d [::avrin::mmb::icp_dev $nominal [dict create $seed [dict create up [expr {[dict get $f icp_up_ua] * 1e-6}] dn [expr {[dict get $f icp_dn_ua] * 1e-6}]]]]
+        puts "seed_${seed}_icp_dev_pct = [dict get $d pct]"
+    }
+    if {$seed == 0} continue
+    dict set static $seed [expr {[dict get $f static_phase_ps]}]
+    incr stops [expr {int([dict get $f ring_stops])}]
+    dict set icp $seed [dict create up [expr {[dict get $f icp_up_ua] * 1e-6}] dn [expr {[dict get $f icp_dn_ua] * 1e-6}]]
+}
+puts "seeds = [llength $::avrin::mmb::SEEDS]"
+puts "sigma_mv = [expr {$::avrin::mmb::SIGMA * 1e3}]"
+puts "jobs = $::avrin::mmb::JOBS"
+puts "note: seeds [join $::avrin::mmb::SEEDS { }], threshold offsets of [expr {$::avrin::mmb::SIGMA * 1e3}] mV sigma on every transistor instance; seed 0 the nominal; band $band, vlock [format %.4f $vlock] V (N = 16's lock point on the nominal fixture)"
+puts "cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_start}]"
+puts "wall_s = [expr {([clock milliseconds] - $t_start) / 1000.0}]"
+if {[llength $failed]} {
+    puts "note: seed(s) [join $failed { }] did not simulate: the bench fails, and prints no worst"
+    exit 1
+}
+puts "static_phase_nominal_ps = [dict get $nom static_phase_ps]"
+puts "icp_up_nominal_ua = [dict get $nom icp_up_ua]"
+puts "icp_dn_nominal_ua = [dict get $nom icp_dn_ua]"
+lassign [::avrin::mmb::worst_abs $static] worst at
+puts "static_phase_ps = $worst"
+puts "note: the worst static phase is seed $at's ([dict get $static $at] ps)"
+puts "ring_stops = $stops"
+set d [::avrin::mmb::icp_dev $nominal $icp]
+puts "icp_dev_pct = [dict get $d pct]"
+puts "note: the worst pump current is seed [dict get $d seed]'s [dict get $d dir] current"

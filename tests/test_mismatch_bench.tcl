@@ -1,0 +1,229 @@
+# Tests of the mismatch bench's measurements and decks (benches/lib/mismatch_bench.tcl): the charge of a
+# cycle, the offsets and charges of measured cycles, the zero-charge offset, the ring's verdict, the
+# worst picks, the pump's deviation, the shunts' share, a seed's figures; signals of known answer,
+# unequal values in both orders, garbled and missing inputs. (The offsets themselves are
+# benches/lib/mismatch.tcl's, tested in test_mismatch.tcl.)
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here ..]]
+source [file join $root benches lib ngspice.tcl]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib fixture.tcl]
+source [file join $root benches lib pll_run.tcl]
+source [file join $root benches lib mismatch_bench.tcl]
+source [file join $here check.tcl]
+set tref [expr {1.0 / $FREF}]
+proc slurp {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
+proc errs {script pattern} {
+    if {![catch {uplevel #0 $script} m]} { return 0 }
+    if {[string match $pattern $m]} { return 1 }
+    puts "  error '$m' does not match '$pattern'"
+    return 0
+}
+
+# ---- charge: the trapezoidal integral over a window ----
+check "charge: 1 uA for 4 ns is 4 fC" [near [ok {::avrin::mmb::charge {0 1e-9 2e-9 4e-9} {1e-6 1e-6 1e-6 1e-6} 0 4e-9}] 4e-15 1e-24]
+# a triangle 0 -> 10 uA -> 0 over 0..20 ps: 0.1 fC; the window's ends interpolated
+check "charge: a 20 ps triangle of 10 uA is 0.1 fC" [near [ok {::avrin::mmb::charge {0 10e-12 20e-12 30e-12} {0 10e-6 0 0} 0 30e-12}] 1e-16 1e-26]
+check "charge: half the triangle (0 .. 10 ps) is 0.05 fC" [near [ok {::avrin::mmb::charge {0 10e-12 20e-12 30e-12} {0 10e-6 0 0} 0 10e-12}] 5e-17 1e-26]
+check "charge: a window end inside a segment (5 .. 10 ps) is 0.0375 fC" [near [ok {::avrin::mmb::charge {0 10e-12 20e-12} {0 10e-6 0} 5e-12 10e-12}] 3.75e-17 1e-26]
+check "charge: a negative current gives a negative charge" [near [ok {::avrin::mmb::charge {0 1e-9} {-2e-6 -2e-6} 0 1e-9}] -2e-15 1e-24]
+check "charge: a window outside the record is an error" [errs {::avrin::mmb::charge {0 1e-9} {1 1} 0 2e-9} "*outside the record*"]
+check "charge: an empty window is an error" [errs {::avrin::mmb::charge {0 1e-9} {1 1} 5e-10 5e-10} "*empty*"]
+check "charge: lists of unequal length are an error" [errs {::avrin::mmb::charge {0 1e-9 2e-9} {1 1} 0 1e-9} "*equal length*"]
+check "charge: a garbled current is an error" [errs {::avrin::mmb::charge {0 1e-9 2e-9} {1 nan 1} 0 1e-9} "*not a finite number*"]
+check "charge: time that does not rise is an error" [errs {::avrin::mmb::charge {0 1e-9 1e-9} {1 1 1} 0 1e-9} "*does not rise*"]
+
+# ---- cycle_points: a record of known edges and charges ----
+# ref rises (vdd/2 crossing) at 10 ns and 14 ns; fb 12 ps after the first and 30 ps before the second;
+# the pin delivers +50 uA for 40 ps after each ref edge and -50 uA for 28 ps after each fb edge:
+# charges +0.6 fC and +0.6 fC... made unequal: the second cycle's sink lasts 52 ps (-0.6 fC net: 2 - 2.6)
+proc ramp_edges {edges t} {
+    # 0 V before, 0.7 V after each rising edge (a 2 ps ramp), low again 2 ns later
+    foreach e $edges {
+        if {$t >= $e - 1e-12 && $t <= $e + 2e-9} {
+            if {$t <= $e + 1e-12} { return [expr {0.35 + 0.35 * ($t - $e) / 1e-12}] }
+            if {$t >= $e + 2e-9 - 1e-12} { return [expr {0.35 - 0.35 * ($t - $e - 2e-9) / 1e-12}] }
+            return 0.7
+        }
+    }
+    return 0.0
+}
+proc make_record {ref fb pulses} {
+    # pulses: {start length current} ...; the times: 1 ps apart near edges, coarse elsewhere
+    set ts {}
+    for {set t 6e-9} {$t < 18e-9} {set t [expr {$t + 100e-12}]} { lappend ts $t }
+    foreach e [concat $ref $fb] { for {set d -5} {$d <= 80} {incr d} { lappend ts [expr {$e + $d * 1e-12}] } }
+    foreach e [concat $ref $fb] { for {set d -5} {$d <= 5} {incr d} { lappend ts [expr {$e + 2e-9 + $d * 1e-12}] } }
+    foreach p $pulses { lassign $p s l i; lappend ts [expr {$s + 0.001e-12}] [expr {$s + $l - 0.001e-12}] }
+    set ts [lsort -real -unique $ts]
+    set vr {}; set vf {}; set ii {}
+    foreach t $ts {
+        lappend vr [ramp_edges $ref $t]
+        lappend vf [ramp_edges $fb $t]
+        set i 0.0
+        foreach p $pulses { lassign $p s l c; if {$t > $s && $t < $s + $l} { set i [expr {$i + $c}] } }
+        lappend ii $i
+    }
+    return [dict create time $ts v(ref) $vr v(fb) $vf i(vmeas) $ii]
+}
+set refs {10e-9 14e-9}
+set fbs [list 10.012e-9 13.970e-9]
+set pulses [list [list 10e-9 40e-12 50e-6] [list 10.012e-9 28e-12 -50e-6] [list 14e-9 40e-12 50e-6] [list 13.970e-9 52e-12 -50e-6]]
+set rec [make_record $refs $fbs $pulses]
+set pts [ok {::avrin::mmb::cycle_points $rec 0.7 $tref $fbs}]
+check "cycle_points: two cycles" [expr {[llength $pts] == 2}]
+check "cycle_points: fb 12 ps late is +12 ps" [near [lindex $pts 0 0] 12e-12 0.05e-12]
+check "cycle_points: fb 30 ps early is -30 ps" [near [lindex $pts 1 0] -30e-12 0.05e-12]
+# 50 uA x (40 - 28) ps = 0.6 fC; 50 uA x (40 - 52) ps = -0.6 fC (each pulse's ends within 0.001 ps)
+check "cycle_points: the first cycle's charge +0.6 fC" [near [lindex $pts 0 1] 0.6e-15 0.002e-15]
+check "cycle_points: the second cycle's charge -0.6 fC" [near [lindex $pts 1 1] -0.6e-15 0.002e-15]
+# the planned times are near, not exact (the run's own edges decide)
+set pts2 [ok {::avrin::mmb::cycle_points $rec 0.7 $tref {10.1e-9 13.9e-9}}]
+check "cycle_points: planned times 0.1 ns off give the same points" [expr {$pts2 eq $pts}]
+# swapped ref and fb: the offsets change sign
+set recs [dict create time [dict get $rec time] v(ref) [dict get $rec v(fb)] v(fb) [dict get $rec v(ref)] i(vmeas) [dict get $rec i(vmeas)]]
+set pts3 [ok {::avrin::mmb::cycle_points $recs 0.7 $tref $fbs}]
+check "cycle_points: ref and fb swapped, the first offset is -12 ps" [near [lindex $pts3 0 0] -12e-12 0.05e-12]
+check "cycle_points: a planned cycle with no edge is an error" [errs {::avrin::mmb::cycle_points $rec 0.7 $tref {12e-9}} "*0 divided edges*"]
+check "cycle_points: a record without i(vmeas) is an error" [errs {::avrin::mmb::cycle_points [dict remove $rec i(vmeas)] 0.7 $tref $fbs} "*no i(vmeas)*"]
+check "cycle_points: a window past the record's end is an error" [errs {::avrin::mmb::cycle_points $rec 0.7 $tref {17.5e-9}} "*edges*"]
+
+# ---- zero_offset: the deliberately unbalanced pump of the case file, zero at 23.7 ps ----
+set table {}
+foreach line [split [slurp [file join $here cases mismatch_bench_balance_table.txt]] \n] {
+    if {[regexp {^\s*(#|$)} $line]} continue
+    lappend table [list [lindex $line 0] [lindex $line 1]]
+}
+set z [ok {::avrin::mmb::zero_offset $table}]
+check "zero_offset: the case's zero is 23.7 ps" [expr {$z ne "" && [near [dict get $z zero] 23.7e-12 1e-18]}]
+check "zero_offset: the case's slope is 50 uA" [expr {$z ne "" && [near [dict get $z slope] 50e-6 1e-12]}]
+check "zero_offset: bracketed" [expr {$z ne "" && [dict get $z bracketed] == 1}]
+set zr [ok {::avrin::mmb::zero_offset [lreverse $table]}]
+check "zero_offset: the points in the other order, the same zero" [expr {$zr ne "" && [near [dict get $zr zero] 23.7e-12 1e-18]}]
+# a factor of 2 in the current halves the offset of a given charge: Q = 100 uA x (offset - 23.7 ps)
+set t2 [lmap p $table { list [lindex $p 0] [expr {100e-6 * ([lindex $p 0] - 23.7e-12)}] }]
+check "zero_offset: the slope doubled is read as 100 uA" [near [dict get [::avrin::mmb::zero_offset $t2] slope] 100e-6 1e-12]
+# the nominal case: a balanced pump, zero at 0 exactly
+check "zero_offset: a balanced table gives 0" [near [dict get [::avrin::mmb::zero_offset {{-8e-12 -0.4e-15} {8e-12 0.4e-15}}] zero] 0.0 1e-20]
+check "zero_offset: a point at zero charge is the zero" [near [dict get [::avrin::mmb::zero_offset {{-8e-12 -0.4e-15} {5e-12 0.0} {9e-12 0.2e-15}}] zero] 5e-12 1e-20]
+# no bracket: an error, or with extrapolation the line through the two of least |charge|
+check "zero_offset: no bracket is an error" [errs {::avrin::mmb::zero_offset {{-60e-12 -4e-15} {60e-12 -1e-15}}} "*bracket*"]
+set ze [ok {::avrin::mmb::zero_offset {{-60e-12 -4e-15} {0 -2.5e-15} {60e-12 -1e-15}} 1}]
+check "zero_offset: extrapolated to +100 ps" [expr {$ze ne "" && [near [dict get $ze zero] 100e-12 1e-18] && [dict get $ze bracketed] == 0}]
+check "zero_offset: a charge falling with the offset is an error (a swapped sign)" [errs {::avrin::mmb::zero_offset {{-10e-12 1e-15} {10e-12 -1e-15}}} "*does not rise*"]
+check "zero_offset: one point is an error" [errs {::avrin::mmb::zero_offset {{-10e-12 1e-15}}} "*two*"]
+check "zero_offset: a garbled charge is an error" [errs {::avrin::mmb::zero_offset {{-10e-12 -1e-15} {10e-12 x}}} "*not a finite number*"]
+check "zero_offset: an offset given twice is an error" [errs {::avrin::mmb::zero_offset {{-10e-12 -1e-15} {-10e-12 1e-15}}} "*twice*"]
+check "zero_offset: a point that is not a pair is an error" [errs {::avrin::mmb::zero_offset {{-10e-12 -1e-15} {10e-12}}} "*pair*"]
+
+# ---- ring_verdict: synthetic rings at 4 GHz ----
+# vdiff a sine of amplitude A(t); divclk a square following its sign (rail to rail; its crossings fall
+# between 2 ps samples, so the frequency reads within 0.25 %)
+proc ring_record {f amp_of {swing 0.7} {t1 13e-9} {fend ""}} {
+    set ts {}; set vd {}; set dc {}
+    set ph 0.0
+    set dt 2e-12
+    for {set t 0.0} {$t <= $t1} {set t [expr {$t + $dt}]} {
+        set ff [expr {$fend eq "" ? $f : $f + ($fend - $f) * $t / $t1}]
+        set ph [expr {$ph + 2 * acos(-1) * $ff * $dt}]
+        set a [{*}$amp_of $t]
+        lappend ts $t
+        lappend vd [expr {$a * sin($ph)}]
+        lappend dc [expr {$a > 0 ? ((sin($ph) > 0) ? $swing : 0.7 - $swing) : 0.35 * 0}]
+    }
+    return [list $ts $vd $dc]
+}
+proc steady {t} { return 0.28 }
+proc decaying {t} { return [expr {0.28 * exp(-$t / 20e-9)}] }
+proc dead {t} { return 0.0 }
+lassign [ring_record 4e9 steady] ts vd dc
+set v [ok {::avrin::mmb::ring_verdict $ts $vd $dc 0.7 7e-9 8}]
+check "ring_verdict: a steady ring holds" [expr {$v ne "" && [dict get $v stops] == 0}]
+check "ring_verdict: its frequency 4 GHz" [expr {$v ne "" && [near [dict get $v f_hz] 4e9 1e7]}]
+check "ring_verdict: its amplitude ratio 1" [expr {$v ne "" && [near [dict get $v amp_ratio] 1.0 0.01]}]
+# a ring whose amplitude decays with a 20 ns time constant (loses 10 % over 2 ns): it stops
+lassign [ring_record 4e9 decaying] ts vd dc
+set v [ok {::avrin::mmb::ring_verdict $ts $vd $dc 0.7 7e-9 8}]
+check "ring_verdict: a decaying ring (edges still there) stops" [expr {$v ne "" && [dict get $v stops] == 1 && [string match "*amplitude*" [dict get $v why]]}]
+# no oscillation: no edges
+lassign [ring_record 4e9 dead] ts vd dc
+set v [ok {::avrin::mmb::ring_verdict $ts $vd $dc 0.7 7e-9 8}]
+check "ring_verdict: a dead ring stops (no edges)" [expr {$v ne "" && [dict get $v stops] == 1 && [string match "*rising edges*" [dict get $v why]]}]
+# a frequency that does not hold: 4 GHz falling to 3 GHz over the run
+lassign [ring_record 4e9 steady 0.7 13e-9 3e9] ts vd dc
+set v [ok {::avrin::mmb::ring_verdict $ts $vd $dc 0.7 7e-9 8}]
+check "ring_verdict: a ring whose frequency drifts 2 % in 2 ns stops" [expr {$v ne "" && [dict get $v stops] == 1 && [string match "*frequency*" [dict get $v why]]}]
+# the divider's clock at half swing (0.175 .. 0.525 V): the buffer does not drive the divider
+lassign [ring_record 4e9 steady 0.525] ts vd dc
+set v [ok {::avrin::mmb::ring_verdict $ts $vd $dc 0.7 7e-9 8}]
+check "ring_verdict: a divider clock short of the rails stops" [expr {$v ne "" && [dict get $v stops] == 1 && [string match "*rail*" [dict get $v why]]}]
+# too few edges for the periods asked: 16 periods of 4 GHz after 9 ns in a 13 ns record
+lassign [ring_record 4e9 steady] ts vd dc
+set v [ok {::avrin::mmb::ring_verdict $ts $vd $dc 0.7 9e-9 8}]
+check "ring_verdict: 16 edges where 17 are needed stops" [expr {$v ne "" && [dict get $v stops] == 1}]
+check "ring_verdict: a garbled record is an error" [errs {::avrin::mmb::ring_verdict {0 1e-9 x} {0 1 0} {0 1 0} 0.7 0 1} "*not a finite number*"]
+check "ring_verdict: lists of unequal length are an error" [errs {::avrin::mmb::ring_verdict {0 1e-9} {0 1 0} {0 1} 0.7 0 1} "*equal length*"]
+
+# ---- worst picks, both orders ----
+check "worst_abs: the negative worst" [expr {[ok {::avrin::mmb::worst_abs {1 12.0 2 -30.5 3 29.0}}] eq {30.5 2}}]
+check "worst_abs: the other order" [expr {[ok {::avrin::mmb::worst_abs {3 29.0 2 -30.5 1 12.0}}] eq {30.5 2}}]
+check "worst_abs: a positive worst" [expr {[ok {::avrin::mmb::worst_abs {1 -12.0 2 40.25}}] eq {40.25 2}}]
+check "worst_abs: the positive worst first" [expr {[ok {::avrin::mmb::worst_abs {2 40.25 1 -12.0}}] eq {40.25 2}}]
+check "worst_abs: a garbled figure is an error" [errs {::avrin::mmb::worst_abs {1 12.0 2 abc}} "*not a number*"]
+check "worst_abs: no figures is an error" [errs {::avrin::mmb::worst_abs {}} "*no figures*"]
+set nom {up 50e-6 dn 52e-6}
+set d [ok {::avrin::mmb::icp_dev $nom {1 {up 55e-6 dn 52e-6} 2 {up 50e-6 dn 39e-6}}}]
+check "icp_dev: seed 2's dn current 25 % low is the worst" [expr {$d ne "" && [near [dict get $d pct] 25.0 1e-9] && [dict get $d seed] == 2 && [dict get $d dir] eq "dn"}]
+set d [ok {::avrin::mmb::icp_dev $nom {2 {up 50e-6 dn 39e-6} 1 {up 65e-6 dn 52e-6}}}]
+check "icp_dev: the other order, seed 1's up 30 % high" [expr {$d ne "" && [near [dict get $d pct] 30.0 1e-9] && [dict get $d seed] == 1 && [dict get $d dir] eq "up"}]
+check "icp_dev: against the dn nominal, not the up one" [near [dict get [::avrin::mmb::icp_dev $nom {1 {up 50e-6 dn 52e-6}}] pct] 0.0 1e-9]
+check "icp_dev: a missing current is an error" [errs {::avrin::mmb::icp_dev $nom {1 {up 50e-6}}} "*no dn*"]
+check "icp_dev: a current that is not positive is an error" [errs {::avrin::mmb::icp_dev $nom {1 {up 50e-6 dn -5e-6}}} "*not positive*"]
+check "icp_dev: a garbled nominal is an error" [errs {::avrin::mmb::icp_dev {up x dn 52e-6} {1 {up 50e-6 dn 52e-6}}} "*nominal*"]
+
+# ---- the shunts' share of the held pin's current ----
+# I(R) = I0 + G/R with I0 = -3 pA, G/R = -1.1 nA at R = 1 GOhm
+set i_r [expr {-3e-12 - 1.1e-9}]
+set i_r10 [expr {-3e-12 - 1.1e-10}]
+check "shunt_current: -1.1 nA at the deck's shunt" [near [ok {::avrin::mmb::shunt_current ".options method=trap rshunt=1e9" $i_r $i_r10}] -1.1e-9 1e-18]
+check "shunt_current: no rshunt, no share" [expr {[ok {::avrin::mmb::shunt_current ".options method=trap" $i_r x}] == 0.0}]
+check "shunt_current: a garbled current is an error" [errs {::avrin::mmb::shunt_current ".options rshunt=1e9" $i_r x} "*not a number*"]
+
+# ---- a seed's figures ----
+set req {static_phase_ps static_slope_ua icp_up_ua icp_dn_ua shunt_na ring_stops cpu_s}
+set f [ok {::avrin::mmb::parse_figures [slurp [file join $here cases mismatch_bench_seed_good.txt]] $req}]
+check "parse_figures: the good case's static phase" [expr {$f ne "" && [dict get $f static_phase_ps] == -12.5}]
+check "parse_figures: notes are not figures" [expr {$f ne "" && ![dict exists $f note]}]
+check "parse_figures: a garbled number is an error" [errs {::avrin::mmb::parse_figures [slurp [file join $here cases mismatch_bench_seed_garbled.txt]] $req} "*static_phase_ps*not a number*"]
+check "parse_figures: a missing figure is an error" [errs {::avrin::mmb::parse_figures [slurp [file join $here cases mismatch_bench_seed_missing.txt]] $req} "*no 'ring_stops'*"]
+check "parse_figures: a figure printed twice is an error" [errs {::avrin::mmb::parse_figures "ring_stops = 0\nring_stops = 1" {ring_stops}} "*twice*"]
+check "parse_figures: an empty output is an error" [errs {::avrin::mmb::parse_figures "" $req} "*no 'static_phase_ps'*"]
+
+# ---- the reference's PWL and the decks ----
+set pwl [ok {::avrin::mmb::ref_pwl {10e-9 14e-9} 0.7}]
+check "ref_pwl: 2 points and 4 a edge" [expr {[llength $pwl] == 2 + 2 * 8}]
+check "ref_pwl: the first edge's ramp centred on 10 ns" [expr {[near [expr {([lindex $pwl 2] + [lindex $pwl 4]) / 2}] 10e-9 1e-18] && [lindex $pwl 5] == 0.7}]
+check "ref_pwl: high for half a period" [near [expr {[lindex $pwl 6] - [lindex $pwl 2]}] 2e-9 1e-18]
+check "ref_pwl: edges out of order are an error" [errs {::avrin::mmb::ref_pwl {14e-9 10e-9} 0.7} "*does not follow*"]
+set corner [dict create corner tt header /h/header.spice netlist /h/cells.spice dir /h/run vdd 0.7]
+set sd [ok {::avrin::mmb::static_deck $corner 0.3837 "* title" 1e9}]
+set lines [split $sd \n]
+set xs [lsearch -all -inline -regexp $lines {^x}]
+check "static_deck: the bias first, the pump second (the same draws as the other decks)" [expr {[string match "xbias *" [lindex $xs 0]] && [string match "xcp *" [lindex $xs 1]]}]
+check "static_deck: the pin held at the lock control through vmeas" [expr {[lsearch -exact $lines "vmeas icp icp_h 0"] >= 0 && [lsearch -exact $lines "vout vdd icp_h {vdd-0.3837}"] >= 0}]
+check "static_deck: the reference through BUFx2 and BUFx4" [expr {[lsearch -exact $lines "xrefb1 0 vdd_b ref_a ref_b BUFx2_ASAP7_75t_R"] >= 0 && [lsearch -exact $lines "xrefb2 0 vdd_b ref_b ref BUFx4_ASAP7_75t_R"] >= 0}]
+check "static_deck: fb from the divider, clocked at 4 GHz" [expr {[lsearch -exact $lines "xdiv divclk m0 m1 m2 m3 fb vdd 0 divider"] >= 0 && [string match "*2.5e-10)" [lsearch -inline -glob $lines "vclk *"]]}]
+check "static_deck: M = 8 on the ratio pins" [expr {[lsearch -exact $lines "rtie_m3 vdd_b m3 1k"] >= 0 && [lsearch -exact $lines "rtie_m0 m0 0 1k"] >= 0}]
+check "static_deck: the options line of the try" [expr {[lsearch -exact $lines ".options method=trap rshunt=1e9"] >= 0}]
+set id [ok {::avrin::mmb::icp_deck $corner 0.3837 "* title" 1e9}]
+check "icp_deck: the shunt ten times larger for the share" [string match "*option rshunt=1e+10*icp_off10_a*" $id]
+check "icp_deck: up held on, then dn" [string match "*alter vup dc = 0.7*icp_up_a*alter vdn dc = 0.7*icp_dn_a = -i(vmeas)*" $id]
+set id2 [ok {::avrin::mmb::icp_deck $corner 0.3837 "* title" none}]
+check "icp_deck: no shunt, no second shunt" [expr {$id2 ne "" && ![string match "*option rshunt*" $id2]}]
+set rd [ok {::avrin::mmb::ring_deck $corner 11 0.3837 "* title" 1e9}]
+check "ring_deck: no measures, no autostop" [expr {$rd ne "" && ![regexp -nocase -line {^\.meas|autostop} $rd]}]
+check "ring_deck: run to T_RING + RING_AFTER (13 ns)" [regexp -line {^\.tran 1p 1.3e-08 0 } $rd]
+check "ring_deck: the fixture's oscillator in band 11 at the lock control" [expr {[string match "*vctl vdd vctrl {vdd-0.3837}*" $rd] && [string match "*rtie_b0 vdd_b b0 1k*rtie_b1 vdd_b b1 1k*rtie_b2 b2 0 1k*rtie_b3 vdd_b b3 1k*" $rd]}]
+check "ring_deck: one .end, at the end" [expr {[llength [regexp -all -inline -line {^\.end$} $rd]] == 1 && [string match "*.endc\n.end" $rd]}]
+
+puts "$passed passed, $failed failed"
