@@ -218,8 +218,13 @@ check "static_deck: the options line of the try" [expr {[lsearch -exact $lines "
 set id [ok {::avrin::mmb::icp_deck $corner 0.3837 "* title" 1e9}]
 check "icp_deck: the shunt ten times larger for the share" [string match "*option rshunt=1e+10*icp_off10_a*" $id]
 check "icp_deck: up held on, then dn" [string match "*alter vup dc = 0.7*icp_up_a*alter vdn dc = 0.7*icp_dn_a = -i(vmeas)*" $id]
-set id2 [ok {::avrin::mmb::icp_deck $corner 0.3837 "* title" none}]
-check "icp_deck: no shunt, no second shunt" [expr {$id2 ne "" && ![string match "*option rshunt*" $id2]}]
+# an options line without a shunt (a stand-in for op_options, for this case only)
+rename ::avrin::fixture::op_options ::real_op_options
+proc ::avrin::fixture::op_options {setting} { return ".options method=trap" }
+set id2 [ok {::avrin::mmb::icp_deck $corner 0.3837 "* title" any}]
+rename ::avrin::fixture::op_options {}
+rename ::real_op_options ::avrin::fixture::op_options
+check "icp_deck: no shunt, no second shunt" [expr {$id2 ne "" && ![string match "*option rshunt*" $id2] && [string match "*icp_dn_a*" $id2]}]
 set rd [ok {::avrin::mmb::ring_deck $corner 11 0.3837 "* title" 1e9}]
 check "ring_deck: no measures, no autostop" [expr {$rd ne "" && ![regexp -nocase -line {^\.meas|autostop} $rd]}]
 check "ring_deck: run to T_RING + RING_AFTER (13 ns)" [regexp -line {^\.tran 1p 1.3e-08 0 } $rd]
