@@ -299,7 +299,8 @@ proc ::avrin::bhv::pfd_timing {blocks} {
 #   tstop      the run's end (s)
 #   coldstart: m (the ratio written, N = 2 m), vvp (the compiled logic), t_rst (rst_n rising), t_wr
 #              (reg_wr high from t_wr for a reference period)
-#   step:      band, m, thold, vpre (the filter's nodes at the start), phi0 (the divided phase at 0)
+#   step:      band, m, thold, vpre (the filter's nodes at the start), vc1 (C1's start where it is given,
+#              else vpre: the loop bench's start that cancels its step's slow mode), phi0 (the divided phase at 0)
 #   record     the file that wrdata writes (step), or the 1 ns record (coldstart)
 proc ::avrin::bhv::loop_deck {p opts} {
     variable root
@@ -418,7 +419,8 @@ proc ::avrin::bhv::loop_deck {p opts} {
         ".options method=trap"
     if {$mode eq "step"} {
         set v [dict get $opts vpre]
-        lappend L ".ic v(vctrl)=$v v(in)=$v v(n1)=$v"
+        set v1 [expr {[dict exists $opts vc1] ? [dict get $opts vc1] : $v}]
+        lappend L ".ic v(vctrl)=$v v(in)=$v v(n1)=$v1"
     }
     if {[dict exists $opts tmax]} { set tmax [dict get $opts tmax] }
     lappend L ".tran 1n [dict get $opts tstop] 0 $tmax" ".control" "pre_osdi $root/build/model/bhv_osc.osdi"
@@ -700,7 +702,7 @@ proc ::avrin::bhv::response_gap {trans model step tref} {
 }
 
 # The loop without the logic on a phase step, from the transistor run's start: band BAND, ratio M, the
-# filter's nodes at VPRE, hold falling at THOLD, the reference's first edge at T_REF0 and the divided
+# filter's nodes at VPRE (C1 at VC1 where OPTS gives it), hold falling at THOLD, the reference's first edge at T_REF0 and the divided
 # clock's first compared edge at T_REF0 + E0 (the transistor run's first cycle), to TSTOP. phi0 is found
 # by short runs to the first compared edge (a Newton step on the divided clock's local period) until
 # that edge lies within 0.1 ps of its place. Returns dict: pairs ({t_ref error} of every cycle), phi0,
@@ -716,6 +718,7 @@ proc ::avrin::bhv::step_run {p rundir opts} {
     set target [expr {$t_ref0 + [dict get $opts e0]}]
     set base [dict create mode step t0 $t_ref0 band [dict get $opts band] m [dict get $opts m] \
         thold [dict get $opts thold] vpre [dict get $opts vpre]]
+    if {[dict exists $opts vc1]} { dict set base vc1 [dict get $opts vc1] }
     set phi0 0.0
     set cpu0 [::avrin::ng::cpu_s]
     set runs 0

@@ -331,8 +331,10 @@ proc ::avrin::fixture::parabola_root {v f ftarget} {
 
 # The control voltage for FTARGET in BAND: the parabola through fixture runs at VM (the band search's
 # control, vmid, where it ran FMID) and 0.1 V either side, then one more run there and a Newton step
-# with the parabola's slope, held within the control range. Returns {vctrl V f_check F}: F is the run
-# at the parabola's root (the step from it is the last correction).
+# with the parabola's slope, held within the control range. Returns {vctrl V f_check F v_check V1 dfdv
+# K held {{v f} ...}}: F is the run at the parabola's root V1 (the step from it is the last
+# correction), K the parabola's slope there (Hz/V: the oscillator's gain at the lock point, which the
+# loop bench's start uses), held the four runs.
 proc ::avrin::fixture::preset_vctrl {corner band ftarget vm fmid} {
     set vdd [dict get $corner vdd]
     set va [expr {$vm - 0.1}]
@@ -344,7 +346,7 @@ proc ::avrin::fixture::preset_vctrl {corner band ftarget vm fmid} {
     set v1 [expr {min(max($v1, 0.15), $vdd - 0.15)}]
     set f1 [frequency $corner $band $v1]
     set v [expr {$v1 - ($f1 - $ftarget) / $slope}]
-    return [dict create vctrl [expr {min(max($v, 0.15), $vdd - 0.15)}] f_check $f1 v_check $v1 \
+    return [dict create vctrl [expr {min(max($v, 0.15), $vdd - 0.15)}] f_check $f1 v_check $v1 dfdv $slope \
         held [list [list $va $fa] [list $vm $fmid] [list $vb $fb] [list $v1 $f1]]]
 }
 
@@ -377,12 +379,184 @@ proc ::avrin::fixture::reference_path_delay {corner} {
 }
 
 # Initial conditions that put the loop filter's capacitors at the control voltage V, as the logic's hold
-# leaves them: C1 (node n1 behind R1), C2 (the pump's output, icp) and C3 (vctrl). PATH is the filter's
+# leaves them: C1 (node n1 behind R1), C2 (the pump's output, icp) and C3 (vctrl); C1 at V1 instead where
+# V1 is given (the loop bench's start that cancels its step's slow mode). PATH is the filter's
 # instance, e.g. xpll.xlf, whose level above names the pump's output icp.
-proc ::avrin::fixture::loop_filter_ic {path v} {
+proc ::avrin::fixture::loop_filter_ic {path v {v1 ""}} {
     set above [join [lrange [split $path .] 0 end-1] .]
     set nodes [list "$above.vctrl" "$above.icp" "$path.n1"]
     set parts {}
-    foreach node $nodes { lappend parts "v($node)=$v" }
+    foreach node $nodes value [list $v $v [expr {$v1 eq "" ? $v : $v1}]] { lappend parts "v($node)=$value" }
     return ".ic [join $parts { }]"
+}
+
+# ---- Runs side by side: the loop bench's fixture runs in up to SLOTS ngspice processes at once ----
+# side_by_side SCRIPTS -> the list of their results, in order. Each script runs in a child tclsh that
+# sources ngspice.tcl, measure.tcl and this file (with the project's root and the loop bench's
+# stimulus globals TMAX, RSRC, CSRC and EDGE where they are set), so a run is the one that the script
+# would make in the bench's own process (the same decks, the same tries of run_shunted). What a child
+# prints on stdout (run_shunted's notes) is passed on to the bench's stdout, its stderr to the bench's;
+# its CPU time, with its ngspice runs', counts in the bench's children's time (::avrin::ng::cpu_s). A
+# script that fails: the others running are waited for, then an error naming each failure.
+# REPORT: a command prefix, called with a line to show what the runs do (the loop bench's progress).
+# While designing, AVRIN_FIXTURE_SLOTS may set SLOTS lower (1: one run at a time) where cores are short.
+namespace eval ::avrin::fixture {
+    variable SLOTS [expr {[info exists ::env(AVRIN_FIXTURE_SLOTS)] && $::env(AVRIN_FIXTURE_SLOTS) ne "" ? $::env(AVRIN_FIXTURE_SLOTS) : 3}]
+    if {![string is integer -strict $SLOTS] || $SLOTS < 1} { error "AVRIN_FIXTURE_SLOTS is not a count of at least 1: '$SLOTS'" }
+    variable report {}
+    variable sbs
+}
+proc ::avrin::fixture::say {text} {
+    variable report
+    if {$report ne ""} { {*}$report $text }
+}
+proc ::avrin::fixture::side_by_side {scripts} {
+    variable SLOTS
+    variable sbs
+    global root
+    set prelude [list set root $root]
+    foreach g {TMAX RSRC CSRC EDGE} { if {[info exists ::$g]} { append prelude "\n" [list set ::$g [set ::$g]] } }
+    append prelude "\nforeach lib {ngspice measure fixture} { source \[file join \$root benches lib \$lib.tcl\] }"
+    set n [llength $scripts]
+    array unset sbs
+    set sbs(wake) 0
+    set results [lrepeat $n {}]
+    set failures {}
+    set next 0
+    set running 0
+    while {$next < $n || $running > 0} {
+        while {$next < $n && $running < $SLOTS && [llength $failures] == 0} {
+            set chan [open |[list tclsh 2>@stderr] r+]
+            fconfigure $chan -buffering full -translation lf
+            puts $chan $prelude
+            puts $chan [list set ::script [lindex $scripts $next]]
+            puts $chan {if {[catch $::script r]} {puts "@@error [string map {\n { }} $r]"; exit 1}}
+            puts $chan {puts "@@result $r"; exit 0}
+            flush $chan
+            close $chan write
+            fconfigure $chan -blocking 0
+            set sbs($next,out) ""
+            fileevent $chan readable [list ::avrin::fixture::side_read $chan $next]
+            incr next; incr running
+        }
+        if {$running == 0} break
+        vwait ::avrin::fixture::sbs(wake)
+        foreach key [array names sbs *,done] {
+            set i [lindex [split $key ,] 0]
+            unset sbs($key)
+            incr running -1
+            set result ""; set error ""
+            foreach line [split $sbs($i,out) \n] {
+                if {[string match "@@result *" $line]} { set result [string range $line 9 end]; set ok 1; continue }
+                if {[string match "@@error *" $line]} { set error [string range $line 8 end]; continue }
+                if {$line ne ""} { puts $line }
+            }
+            if {$sbs($i,status) ne "" || ![info exists ok]} {
+                lappend failures "run [expr {$i + 1}] of [llength $scripts]: [expr {$error ne "" ? $error : $sbs($i,status)}]"
+            } else {
+                lset results $i $result
+            }
+            unset -nocomplain ok
+        }
+    }
+    if {[llength $failures]} { error "runs side by side failed: [join $failures {; }]" }
+    return $results
+}
+proc ::avrin::fixture::side_read {chan i} {
+    variable sbs
+    append sbs($i,out) [read $chan]
+    if {![eof $chan]} return
+    fconfigure $chan -blocking 1
+    set sbs($i,status) ""
+    if {[catch {close $chan} message]} { set sbs($i,status) [expr {$message ne "" ? $message : "exited non-zero"}] }
+    set sbs($i,done) 1
+    set sbs(wake) 1
+}
+
+# frequencies CORNER RUNS -> f_hz of each run of RUNS ({band vctrl} pairs), side by side (frequency's
+# runs, the same decks).
+proc ::avrin::fixture::frequencies {corner runs} {
+    set scripts {}
+    foreach r $runs {
+        lassign $r band v
+        say [format "fixture: band %d at vctrl %.4f V" $band $v]
+        lappend scripts [list ::avrin::fixture::frequency $corner $band $v]
+    }
+    return [side_by_side $scripts]
+}
+
+# The loop bench's band search, as band_search, its runs side by side: each round runs the code that the
+# search needs next with the two codes that may follow it (SLOTS at most), so that the four or five
+# counts of the successive approximation take two or three rounds; the search and its choice are
+# band_choice's, on the same counts. Returns band_search's dict, with runs (the fixture runs made).
+proc ::avrin::fixture::band_search_side {corner ftarget {params_file ""}} {
+    global root
+    variable search_f
+    if {$params_file eq ""} { set params_file [file join $root rtl avrin_params.svh] }
+    set params [read_params $params_file]
+    say "fixture: the bias's vmid (bias alone, 5 ns)"
+    set vmid [bias_vmid $corner]
+    set w [dict get $params SEARCH_WINDOW]
+    array unset search_f
+    set counts [dict create]
+    set want {8 4 12}
+    set runs 0
+    for {set round 0} {$round < 16} {incr round} {
+        set todo {}
+        foreach c $want { if {$c >= 0 && $c <= 15 && ![dict exists $counts $c] && $c ni $todo} { lappend todo $c } }
+        if {[llength $todo]} {
+            say "fixture: band search at vmid [format %.4f $vmid] V, codes [join $todo {, }] side by side"
+            set fs [frequencies $corner [lmap c $todo {list $c $vmid}]]
+            incr runs [llength $todo]
+            foreach c $todo f $fs {
+                set search_f($c) $f
+                dict set counts $c [search_count $f $ftarget $w]
+            }
+        }
+        set count [list apply {{counts code} {
+            if {![dict exists $counts $code]} { error "@@need $code" }
+            return [dict get $counts $code]
+        }} $counts]
+        if {![catch {band_choice $count $params} result]} {
+            dict set result vmid $vmid
+            dict set result window $w
+            dict set result f_hz $search_f([dict get $result band])
+            dict set result runs $runs
+            return $result
+        }
+        if {![regexp {^@@need (\d+)$} $result -> c]} { error $result }
+        # the code needed, and the trials that may follow it: a trial at bit b (its lowest set bit) is
+        # followed by the trial at bit b - 1 with bit b kept (slow) or cleared (fast); after the last
+        # bit, the search's k_hi, one above
+        set want [list $c]
+        set b 0
+        while {$b < 4 && !(($c >> $b) & 1)} { incr b }
+        if {$b >= 1 && $b < 4} {
+            lappend want [expr {$c | (1 << ($b - 1))}] [expr {($c & ~(1 << $b)) | (1 << ($b - 1))}]
+        } else {
+            lappend want [expr {$c + 1}]
+        }
+    }
+    error "band_search_side: the search did not end in 16 rounds"
+}
+
+# preset_vctrl, its first two runs side by side (with EXTRA, scripts run beside them: their results are
+# returned as extra), then the run at the parabola's root beside LAST (scripts, results as last).
+proc ::avrin::fixture::preset_vctrl_side {corner band ftarget vm fmid {extra {}} {last {}}} {
+    set vdd [dict get $corner vdd]
+    set va [expr {$vm - 0.1}]
+    set vb [expr {$vm + 0.1}]
+    say [format "fixture: preset, band %d at vctrl %.4f and %.4f V side by side%s" $band $va $vb [expr {[llength $extra] ? " with [llength $extra] more" : ""}]]
+    set r [side_by_side [list [list ::avrin::fixture::frequency $corner $band $va] [list ::avrin::fixture::frequency $corner $band $vb] {*}$extra]]
+    lassign $r fa fb
+    if {!($fa < $fmid && $fmid < $fb)} { error "band $band: the frequency does not rise with vctrl ($fa, $fmid, $fb Hz at $va, $vm, $vb V)" }
+    lassign [parabola_root [list $va $vm $vb] [list $fa $fmid $fb] $ftarget] v1 slope
+    set v1 [expr {min(max($v1, 0.15), $vdd - 0.15)}]
+    say [format "fixture: preset, band %d at the parabola's root %.4f V%s" $band $v1 [expr {[llength $last] ? " with [llength $last] more" : ""}]]
+    set r2 [side_by_side [list [list ::avrin::fixture::frequency $corner $band $v1] {*}$last]]
+    set f1 [lindex $r2 0]
+    set v [expr {$v1 - ($f1 - $ftarget) / $slope}]
+    return [dict create vctrl [expr {min(max($v, 0.15), $vdd - 0.15)}] f_check $f1 v_check $v1 dfdv $slope \
+        held [list [list $va $fa] [list $vm $fmid] [list $vb $fb] [list $v1 $f1]] \
+        extra [lrange $r 2 end] last [lrange $r2 1 end]]
 }

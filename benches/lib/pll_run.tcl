@@ -1,9 +1,27 @@
 # The whole transistor PLL's run, shared by the loop bench (benches/loop.tcl) and the mismatch bench
-# (benches/loop_mc.tcl): the stimulus, the PLL deck, the short run that finds the divided clock's first
-# edges, the main run in steps with its verdict (settled, lost or neither), and the cycles it judges.
-# Sourced by a bench after ngspice.tcl, measure.tcl and fixture.tcl; the procedures read the bench's
-# globals: root, corner, dir, vdd, band, tref, PHASE_STEP, path (the reference path's delay) and the
-# stimulus below.
+# (benches/loop_mc.tcl): the stimulus, the PLL deck, the main run in steps with its verdict (settled,
+# lost or neither), the cycles it judges, and the loop's own arithmetic (the start that cancels the slow
+# mode, C1's drift, the charge-balance static phase). Sourced by a bench after ngspice.tcl, measure.tcl
+# and fixture.tcl; the run's procedures read the bench's globals: root, corner, dir, vdd, band, tref,
+# PHASE_STEP, path (the reference path's delay) and the stimulus below.
+#
+# The loop bench's runs (main_run_found): a pre-run in pipe mode, the main run's own deck with the
+# reference low and hold falling early (HOLD_MIN), halted every FIND_STEP until the divided clock's first
+# rising edge after hold's fall; then the main run, the same deck from the same start with the
+# reference's first edge reaching the PFD PHASE_STEP before that divided edge. The mismatch bench keeps
+# its short pre-run of 12 ns with hold high (pre_run) and main_run.
+#
+# Progress, on stderr (for `make loop` and the CI log; nothing else of the bench on stderr starts with
+# "[loop] "): one line after each step of the main run, in this format exactly,
+#   [loop] main run: <ns> ns simulated; phase error over the last 4 cycles <e> <e> <e> <e> ps; C1 drift <d> mV/us over the last <n> cycles; <state>
+# <ns> with one decimal; each <e> signed with one decimal (fewer when fewer cycles exist, "none" before
+# the first); <d> signed with three decimals ("n/a" before 2 cycles), over <n> cycles (SETTLE_RUN, fewer
+# at first); <state>: "settling", "settled at <ns> ns, judging to <ns> ns", "lost lock at <ns> ns" or
+# "at its longest". Before it, lines "[loop] fixture: ..." (benches/lib/fixture.tcl: the band search's
+# and the preset's runs), "[loop] pre-run: <ns> ns simulated; finding the divided clock's first edge
+# (...)" after each halt of the pre-run and "[loop] pre-run: the divided clock's first edge ... at <ns>
+# ns: ..." at its end; after it "[loop] model: ..." (benches/loop.tcl). For example:
+#   [loop] main run: 23.1 ns simulated; phase error over the last 4 cycles +100.8 +100.7 +97.4 +92.9 ps; C1 drift +4.174 mV/us over the last 4 cycles; settling
 
 # ---- Stimulus (every number here or in the bench, none in the decks); the bench sets PHASE_STEP ----
 set FREF       250e6          ;# reference, Hz
@@ -16,33 +34,46 @@ set CSRC       20e-15         ;# the reference's wire at the source, F (times cs
                               ;# ff_cold's main run stopped there at 231 ns, docs/failures/loop-ff-cold-step.md)
 set SETTLE_NS  [expr {[info exists ::env(AVRIN_SETTLE_NS)] ? $::env(AVRIN_SETTLE_NS) : 400}] ;# the longest settling allowed, ns
 set WINDOW     32             ;# reference cycles judged at the end
-set SETTLE_RUN 32             ;# settled: this many cycles in a row within SETTLE_TOL; WINDOW more are judged
-                              ;# (8 judged ff_cold's slow tail, docs/failures/loop-settle-short.md; 16 judged
-                              ;# the retuned loop's tail at ff_cold, wander 16.5 ps: docs/failures/loop-settle-tail.md)
+set SETTLE_RUN 16             ;# settled: this many cycles in a row within SETTLE_TOL, over which C1 drifts by
+                              ;# DRIFT_TOL at most; WINDOW more are judged. Flatness alone judged tails: 8
+                              ;# (docs/failures/loop-settle-short.md), then 16 at ff_cold (the flat bottom of a
+                              ;# tail, wander 16.5 ps: docs/failures/loop-settle-tail.md), and 32 still left
+                              ;# about -10 ps of the 300 ps step's tail in the window at every corner
+                              ;# (docs/failures/loop-step-tail.md): C1's drift is the arrival test
 set SETTLE_TOL 10e-12         ;# settled: SETTLE_RUN cycles in a row within this, peak to peak, s
-set HOLD_LEAD  2e-9           ;# hold falls this long before the first reference edge reaches the PFD, s
-                              ;# (about half a reference period, as the logic drops hold after a reference
-                              ;# edge; at 1 ns ff_cold stopped at a time step too small, docs/failures/loop-ff-cold-step.md)
-set HOLD_MIN   1e-9           ;# hold stays high this long at least: the operating point and the ring's start, s
+set DRIFT_TOL  0.3            ;# settled: C1's drift over those cycles at most this, mV/us (|drift| C1 tref /
+                              ;# Icp is the tail's phase still in them: 2.0 ps at 52 uA, 87 pF, 4 ns)
+set HOLD_LEAD  2e-9           ;# hold falls at least this long before the first reference edge reaches the PFD, s
+                              ;# (at 1 ns ff_cold stopped at a time step too small, docs/failures/loop-ff-cold-step.md)
+set HOLD_MIN   0.3e-9         ;# hold falls this early at the soonest (it is high through the operating point, which
+                              ;# it starts with the PFD clear), s: it ties vctrl and the pump's node to vmid while C1
+                              ;# keeps its preset, so the sooner it falls the less it kicks vctrl (start_vctrl_mv)
+set HOLD_MIN_PRE 1e-9         ;# the mismatch bench's pre-run (pre_run): hold high this long at least, s
+set FIND_STEP  0.25e-9        ;# the pre-run halts this often while it looks for the divided clock's first edge, s
+set FIND_MAX   12e-9          ;# ... and gives up after this (the ring or the divider did not start), s
+set HOLD_AFTER 0.1e-9         ;# where the first divided edge comes too soon after hold's fall: hold falls this
+                              ;# long after it in the pre-run made again, s
 set STEP_CYCLES 4             ;# the main run's steps, reference cycles (16 ns)
 set TMAX       5e-12          ;# largest time step: 50 steps per 4 GHz cycle (see docs/failures/loop-speed.md)
 set CLOCK_ROOT_F 20e-15       ;# the tile's clock root after the kit clock buffer, F
+# The vectors that the bench reads, the only ones a run keeps (.save): a 424 ns main run kept 1.6 GB with
+# every vector, 27 MB with these
+set SAVED {v(ref) v(fb) v(clk_out) i(vpll) v(xpll.vctrl) v(xpll.icp) v(xpll.xlf.n1) v(xpll.up) v(xpll.dn)}
 
-# ---- the PLL deck, with the reference's edges given as a list of rising-edge times ----
-proc pll_deck {corner band vpre thold rising tstop record rshunt} {
-    # RECORD: the file that a batch run writes its waveforms to; "steps" for the main run, which the
-    # bench runs in steps and whose .control section then runs nothing itself. THOLD: the time hold
-    # falls (the middle of its edge); empty: hold high throughout.
-    global root M EDGE RSRC CSRC TMAX CLOCK_ROOT_F tref
+# ---- the PLL deck ----
+# pll_deck CORNER BAND VSTART THOLD T0 TSTOP RECORD RSHUNT -> the deck's text.
+# VSTART: the loop filter's start, {V} (C1, C2, C3 at V) or {V V1} (C1 at V1, C2 and C3 at V).
+# THOLD: the time hold falls (the middle of its edge); empty: hold high throughout. T0: the reference
+# source's first rising edge (the middle of its ramp), one every reference period from there; empty: the
+# reference held low. RECORD: the file that a
+# batch run writes its waveforms to; "steps" for a run in steps, whose .control section then runs
+# nothing itself. Either way the run keeps only SAVED.
+proc pll_deck {corner band vstart thold t0 tstop record rshunt} {
+    global root M EDGE RSRC CSRC TMAX CLOCK_ROOT_F tref SAVED
     set vdd [dict get $corner vdd]
-    # Reference edges: a PWL of 25 ps ramps between 0 and vdd at each listed rising edge, falling half a
-    # period later.
-    set pwl [list 0 0]
-    foreach t $rising {
-        set tf [expr {$t + $tref / 2.0}]
-        lappend pwl [expr {$t - $EDGE / 1.6}] 0 [expr {$t + $EDGE / 1.6}] $vdd
-        lappend pwl [expr {$tf - $EDGE / 1.6}] $vdd [expr {$tf + $EDGE / 1.6}] 0
-    }
+    if {[llength $vstart] ni {1 2}} { error "pll_deck: the filter's start is {V} or {V V1}: '$vstart'" }
+    lassign $vstart vpre vc1
+    if {$vc1 eq ""} { set vc1 $vpre }
     set bits [::avrin::fixture::code_bits $band 4]
     set mbits [::avrin::fixture::code_bits $M 4]
     set lines [list "* Avrin loop bench: the whole PLL at [dict get $corner corner], band $band, M = $M" \
@@ -50,14 +81,14 @@ proc pll_deck {corner band vpre thold rising tstop record rshunt} {
         {*}[::avrin::fixture::model_includes] [::avrin::fixture::pll_text] [::avrin::fixture::op_options $rshunt] \
         "* the PLL's own supply, measured for power; bench drivers and loads on another" \
         "vpll vdd_pll 0 {vdd}" "vbench vdd_b 0 {vdd}" \
-        "* reference: an edge source, its source resistance and wire, two kit buffers" \
-        "vref ref_src 0 PWL([join $pwl { }])" "rref ref_src ref_a $RSRC" "csrc ref_a 0 {$CSRC*cscale}" \
+        "* reference: an edge source (25 ps ramps between 0 and vdd, a rising edge every reference period" \
+        "* from its first, falling half a period later), its source resistance and wire, two kit buffers" \
+        "vref ref_src 0 [ref_pulse $vdd $t0]" "rref ref_src ref_a $RSRC" "csrc ref_a 0 {$CSRC*cscale}" \
         "xrefb1 0 vdd_b ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd_b ref_b ref BUFx4_ASAP7_75t_R" \
         "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
         "* hold from the logic through 1 kOhm: high from the start (band search: vctrl tied to vmid, the PFD" \
         "* held clear), falling with a 25 ps edge" \
-        [expr {$thold eq "" ? "vhold hold_src 0 $vdd"
-               : "vhold hold_src 0 PWL(0 $vdd [expr {$thold - $EDGE / 1.6}] $vdd [expr {$thold + $EDGE / 1.6}] 0)"}] \
+        "vhold hold_src 0 [hold_pwl $vdd $thold]" \
         "rtie_hold hold_src hold 1k" "cw_hold hold 0 {cwire}" \
         "* static inputs held at a rail through 1 kOhm, as the logic would hold them: en high, band, M" \
         [::avrin::fixture::tie en 1 vdd_b]]
@@ -69,33 +100,51 @@ proc pll_deck {corner band vpre thold rising tstop record rshunt} {
         "xfbl 0 vdd_b fb fb_logic INVx1_ASAP7_75t_R" "xwidel 0 vdd_b wide wide_logic INVx1_ASAP7_75t_R" \
         "cw_clk_out clk_out 0 {cwire}" "cw_fb fb 0 {cwire}" "cw_wide wide 0 {cwire}" "cw_root root 0 {cwire}" \
         "cw_fbl fb_logic 0 {cwire}" "cw_widel wide_logic 0 {cwire}" \
-        "* start: the loop filter's nodes at the preset, the ring given a push so that it starts at once;" \
-        "* no .ic on the PFD: hold, its clr, holds both flip-flops clear from the operating point on" \
-        [::avrin::fixture::loop_filter_ic xpll.xlf $vpre] \
+        "* start: the loop filter's C2 and C3 at the preset, C1 where the bench puts it (the start that cancels" \
+        "* the step's slow mode: benches/lib/pll_run.tcl, slow_mode_start); the ring given a push so that it" \
+        "* starts at once; no .ic on the PFD: hold, its clr, holds both flip-flops clear from the operating point on" \
+        [::avrin::fixture::loop_filter_ic xpll.xlf $vpre $vc1] \
         ".ic v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.3}" \
         "* the reference chain starts low (the source's first value): a first guess for the operating" \
         "* point, without which it failed at ss_hot (docs/failures/loop-op.md)" \
         ".nodeset v(ref_a)=0 v(ref_b)=0 v(ref)=0" \
+        "* only the vectors that the bench reads are kept" \
+        ".save [join $SAVED { }]" \
         ".tran 1p $tstop 0 $TMAX" \
         ".control" {*}[::avrin::fixture::model_control]
     if {$record ne "steps"} {
         lappend lines "run"
-        lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
-            "wrdata $record v(ref) v(fb) v(clk_out) i(vpll) v(xpll.vctrl) v(xpll.xlf.n1) v(xpll.up) v(xpll.dn)"
+        lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "wrdata $record [join $SAVED { }]"
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
 }
 
-# ---- where the divided clock's first edge falls with no reference edge yet ----
+# The reference source's PULSE(...): 0 to VDD, 25 ps ramps (EDGE, 10-90 %: a ramp of EDGE / 0.8 whose
+# middle is the edge's time), the first rising edge's middle at T0 (empty: 1 s away, the reference held
+# low), falling half a period after each rise, one period TREF.
+proc ref_pulse {vdd t0} {
+    global EDGE tref
+    set ramp [expr {$EDGE / 0.8}]
+    set td [expr {$t0 eq "" ? 1.0 : $t0 - $ramp / 2}]
+    return "PULSE([join [list 0 $vdd $td $ramp $ramp [expr {$tref / 2 - $ramp}] $tref] { }])"
+}
+# Hold's PWL(...): VDD from the start, falling with a 25 ps edge centred at THOLD (empty: high throughout).
+proc hold_pwl {vdd thold} {
+    global EDGE
+    if {$thold eq ""} { return "PWL(0 $vdd 1 $vdd)" }
+    return "PWL([join [list 0 $vdd [expr {$thold - $EDGE / 1.6}] $vdd [expr {$thold + $EDGE / 1.6}] 0] { }])"
+}
+
+# ---- the mismatch bench's pre-run: where the divided clock's first edge falls with no reference edge yet ----
 # A short run of the whole PLL with the reference held low and hold high throughout gives the divided
 # clock's first edges. The reference's first edge is placed PHASE_STEP ahead of the first of them that
-# leaves room for hold: high HOLD_MIN at least, falling HOLD_LEAD before that reference edge reaches the
+# leaves room for hold: high HOLD_MIN_PRE at least, falling HOLD_LEAD before that reference edge reaches the
 # PFD. Until hold falls the main run is this run, and HOLD_LEAD is under a divided period less the step,
 # so the divided edge before it falls within hold and is not compared. DECK: the command prefix that
 # writes the deck's text, called with pll_deck's arguments (pll_deck itself, or a wrapper of it).
 proc pre_run {name vstart {deck pll_deck}} {
-    global dir corner band vdd PHASE_STEP EDGE HOLD_LEAD HOLD_MIN path
+    global dir corner band vdd PHASE_STEP EDGE HOLD_LEAD HOLD_MIN_PRE path
     set data [file join $dir $name.dat]
     ::avrin::fixture::run_shunted $dir $name [list {*}$deck $corner $band $vstart {} {} 12e-9 $data]
     set wave [::avrin::meas::read_wrdata $data]
@@ -107,7 +156,7 @@ proc pre_run {name vstart {deck pll_deck}} {
     }
     set first ""
     foreach t $fb_edges {
-        if {$t - $PHASE_STEP - $HOLD_LEAD >= $HOLD_MIN && $t - $PHASE_STEP - $path > 4 * $EDGE} { set first $t; break }
+        if {$t - $PHASE_STEP - $HOLD_LEAD >= $HOLD_MIN_PRE && $t - $PHASE_STEP - $path > 4 * $EDGE} { set first $t; break }
     }
     if {$first eq ""} { error "$name: no divided-clock edge in the first 12 ns leaves room for hold and the reference's first edge" }
     return [dict create first $first t0 [expr {$first - $PHASE_STEP - $path}] thold [expr {$first - $PHASE_STEP - $HOLD_LEAD}]]
@@ -115,18 +164,32 @@ proc pre_run {name vstart {deck pll_deck}} {
 
 # ---- the main run, in steps ----
 # The deck holds the longest run: SETTLE_NS and WINDOW + 1 reference cycles more. ngspice runs it in
-# steps of STEP_CYCLES reference cycles; after each, the bench reads the reference and divided edges so
-# far and ::avrin::meas::run_end decides where the run may end:
-#   settled: SETTLE_RUN cycles in a row within SETTLE_TOL peak to peak; the run goes on WINDOW cycles
-#            more, and those last WINDOW cycles are judged;
+# steps of STEP_CYCLES reference cycles; after each, the bench reads the reference and divided edges and
+# C1 so far, and decides where the run may end (run_verdict):
+#   settled: SETTLE_RUN cycles in a row within SETTLE_TOL peak to peak, C1 drifting by DRIFT_TOL at most
+#            over them; the run goes on WINDOW cycles more, and those last WINDOW cycles are judged;
 #   lost:    a cycle slip; the run ends there, and the cycles up to the slip (the last WINDOW of them,
-#            or all if fewer), which hold it, are judged (from a preset a fraction of a percent off and
-#            a 300 ps step, a loop that slips has not held lock: its wander is about a period);
+#            or all if fewer), which hold it, are judged (a loop that slips has not held lock: its
+#            wander is about a period);
 #   neither by SETTLE_NS: the longest run, whose last WINDOW cycles are judged.
-# Stopping is all the steps change: ngspice resumes each step from the state it halted in.
+# Stopping is all the steps change: ngspice resumes each step from the state it halted in. The run ends
+# at the end of the last cycle it needs (a quarter period past it), not at the step's end.
+
+# The first halt of a run in steps. Not ::avrin::ng::advance: that clears every breakpoint and save
+# (`delete all`) before the run starts, and the deck's .save would then be lost; from the second halt
+# on, a save deleted no longer changes what the running analysis keeps.
 proc first_step {t deck log mayfail} {
     set h [::avrin::ng::start $deck $log]
-    if {[catch {::avrin::ng::advance $h $t} message]} {
+    if {[catch {
+        ::avrin::ng::command $h "stop when time > $t"
+        set out [::avrin::ng::command $h "run"]
+        set ::avrin::ng::steps($h,started) 1
+        if {![regexp {condition met: stop} $out]} {
+            # the deck's end before T: the run ended (as advance returns 0)
+            if {![regexp {(?m)^\s*No\. of Data Rows\s*:\s*[1-9]} $out]} { error "the run neither halted at $t s nor reached its end" }
+            set ::avrin::ng::steps($h,ended) 1
+        }
+    } message]} {
         catch {::avrin::ng::finish $h}
         error $message
     }
@@ -143,54 +206,175 @@ proc loop_pairs {time ref fb} {
     }
     return [::avrin::meas::phase_errors_nearest $ref_edges [::avrin::meas::edges $time $fb [expr {$vdd / 2}] rise]]
 }
-# The main run from VPRE with the reference's first edge at T0 (at its source) and hold falling at
-# THOLD; DECK as for pre_run. It writes pll_main.sp, its log, and the record pll_main.dat (v(ref) v(fb)
-# v(clk_out) i(vpll) v(xpll.vctrl) v(xpll.xlf.n1) v(xpll.up) v(xpll.dn)) in the bench's folder. Returns
-# {verdict V cpu_s S data FILE}: V as ::avrin::meas::run_end gives it (state settling where the run
-# reached its end neither settled nor lost), S the CPU time of the run.
-proc main_run {vpre t0 thold {deck pll_deck}} {
-    global dir corner band tref SETTLE_NS WINDOW SETTLE_RUN SETTLE_TOL STEP_CYCLES
-    set ncycles [expr {int(ceil($SETTLE_NS * 1e-9 / $tref)) + $WINDOW + 1}]
-    set rising {}
-    for {set k 0} {$k < $ncycles} {incr k} { lappend rising [expr {$t0 + $k * $tref}] }
-    set tstop [expr {$t0 + $ncycles * $tref}]
-    set data [file join $dir pll_main.dat]
+
+# The verdict so far, from the record's pairs and C1 sampled at their reference edges (C1S, V, one a
+# pair): ::avrin::meas::run_end's (a slip first; settled where SETTLE_RUN cycles lie within SETTLE_TOL),
+# and a settled K taken only where C1's drift over cycles K .. K + SETTLE_RUN - 1 is within DRIFT_TOL
+# (the first such K at or after run_end's). Returns run_end's dict.
+proc run_verdict {pairs c1s tlast} {
+    global WINDOW SETTLE_TOL SETTLE_RUN DRIFT_TOL
+    set v [::avrin::meas::run_end $pairs $tlast $WINDOW $SETTLE_TOL $SETTLE_RUN]
+    if {[dict get $v state] ne "settled"} { return $v }
+    set errs {}
+    foreach p $pairs { lappend errs [lindex $p 1] }
+    # the pairs that run_end kept: those more than half a period before TLAST
+    set n [llength $pairs]
+    for {set k [dict get $v index]} {$k + $SETTLE_RUN <= $n} {incr k} {
+        set last [expr {$k + $SETTLE_RUN - 1}]
+        if {[lindex $pairs $last 0] > $tlast - [period_of $pairs] / 2} break
+        set w [lrange $errs $k $last]
+        if {[tcl::mathfunc::max {*}$w] - [tcl::mathfunc::min {*}$w] > $SETTLE_TOL} continue
+        set ts {}; foreach p [lrange $pairs $k $last] { lappend ts [lindex $p 0] }
+        set d [::avrin::loopm::drift $ts [lrange $c1s $k $last]]
+        if {abs($d) * 1e-3 <= $DRIFT_TOL} {
+            return [dict create state settled index $k need [expr {$k + $SETTLE_RUN + $WINDOW - 1}]]
+        }
+    }
+    return [dict create state settling index {} need {}]
+}
+proc period_of {pairs} {
+    set d {}
+    foreach a [lrange $pairs 0 end-1] b [lrange $pairs 1 end] { lappend d [expr {[lindex $b 0] - [lindex $a 0]}] }
+    return [lindex [lsort -real $d] [expr {[llength $d] / 2}]]
+}
+
+# One progress line on stderr (the format: this file's head).
+proc progress {tlast pairs c1s state} {
+    global SETTLE_RUN
+    set last [lrange $pairs end-3 end]
+    set es [expr {[llength $last] ? [join [lmap p $last {format %+.1f [expr {[lindex $p 1] * 1e12}]}] { }] : "none"}]
+    set n [expr {min($SETTLE_RUN, [llength $pairs])}]
+    set d n/a
+    if {$n >= 2} {
+        set ts {}; foreach p [lrange $pairs end-[expr {$n - 1}] end] { lappend ts [lindex $p 0] }
+        if {![catch {::avrin::loopm::drift $ts [lrange $c1s end-[expr {$n - 1}] end]} dv]} { set d [format %+.3f [expr {$dv * 1e-3}]] }
+    }
+    puts stderr [format {[loop] main run: %.1f ns simulated; phase error over the last 4 cycles %s ps; C1 drift %s mV/us over the last %d cycles; %s} \
+        [expr {$tlast * 1e9}] $es $d $n $state]
+}
+proc progress_state {v t0} {
+    global tref
+    switch [dict get $v state] {
+        settled { return [format "settled at %.1f ns, judging to %.1f ns" [expr {($t0 + [dict get $v index] * $tref) * 1e9}] \
+                              [expr {($t0 + ([dict get $v need] + 1) * $tref) * 1e9}]] }
+        lost    { return [format "lost lock at %.1f ns" [expr {($t0 + [dict get $v index] * $tref) * 1e9}]] }
+        default { return settling }
+    }
+}
+
+# The steps from the first reference edge on (shared by main_run and main_run_found): H a run halted
+# at or after T0's first step; returns the verdict.
+proc run_steps {h t0 tstop} {
+    global dir tref STEP_CYCLES
     set edges_file [file join $dir pll_main_edges.dat]
-    set cpu0 [::avrin::ng::cpu_s]
-    set t_next [expr {$t0 + $STEP_CYCLES * $tref}]
-    set h [::avrin::fixture::run_shunted $dir pll_main [list {*}$deck $corner $band $vpre $thold $rising $tstop steps] {} \
-               [list first_step $t_next]]
-    ::avrin::ng::command $h "set wr_singlescale"
-    ::avrin::ng::command $h "set wr_vecnames"
-    ::avrin::ng::command $h "option numdgt=12"
     set verdict [dict create state settling index {} need {}]
     set t_end ""
     while {1} {
-        ::avrin::ng::command $h "wrdata $edges_file v(ref) v(fb)"
+        ::avrin::ng::command $h "wrdata $edges_file v(ref) v(fb) v(xpll.xlf.n1)"
         set wave [::avrin::meas::read_wrdata $edges_file]
         set time [dict get $wave time]
         set tlast [lindex $time end]
-        if {$t_end ne "" && $tlast >= $t_end} break
-        if {$t_end eq "" && ![catch {loop_pairs $time [dict get $wave v(ref)] [dict get $wave v(fb)]} pairs]
-            && ![catch {::avrin::meas::run_end $pairs $tlast $WINDOW $SETTLE_TOL $SETTLE_RUN} v]} {
+        set pairs {}; set c1s {}
+        if {![catch {loop_pairs $time [dict get $wave v(ref)] [dict get $wave v(fb)]} pairs]} {
+            set c1s [::avrin::loopm::samples $time [dict get $wave v(xpll.xlf.n1)] [lmap p $pairs {lindex $p 0}]]
+        } else { set pairs {} }
+        if {$t_end ne "" && $tlast >= $t_end} { progress $tlast $pairs $c1s [progress_state $verdict $t0]; break }
+        if {$t_end eq "" && [llength $pairs] >= 2 && ![catch {run_verdict $pairs $c1s $tlast} v]} {
             if {[dict get $v state] ne "settling"} {
                 set verdict $v
                 # a quarter period past the last needed cycle's end: that cycle's divided edge is in
                 set t_end [expr {$t0 + ([dict get $v need] + 1.25) * $tref}]
-                if {$tlast >= $t_end} break
             }
         }
+        progress $tlast $pairs $c1s [expr {$tlast >= $tstop - 1e-15 ? "at its longest" : [progress_state $verdict $t0]}]
+        if {$t_end ne "" && $tlast >= $t_end} break
         if {$tlast >= $tstop - 1e-15} break
-        set t_next [expr {$t_end ne "" ? $t_end : min($tlast + $STEP_CYCLES * $tref, $tstop)}]
-        if {![::avrin::ng::advance $h $t_next]} {
-            # the deck's end reached: the longest run
-            ::avrin::ng::command $h "wrdata $edges_file v(ref) v(fb)"
-            break
-        }
+        set t_next [expr {$t_end ne "" ? min($t_end, $tlast + $STEP_CYCLES * $tref) : min($tlast + $STEP_CYCLES * $tref, $tstop)}]
+        if {![::avrin::ng::advance $h $t_next]} break
     }
-    ::avrin::ng::command $h "wrdata $data v(ref) v(fb) v(clk_out) i(vpll) v(xpll.vctrl) v(xpll.xlf.n1) v(xpll.up) v(xpll.dn)"
+    return $verdict
+}
+
+# The main run from VSTART (pll_deck's) with the reference's first edge at T0 (at its source) and hold
+# falling at THOLD, as the mismatch bench runs it after its pre-run; DECK as for pre_run. It writes
+# pll_main.sp, its log, and the record pll_main.dat (SAVED) in the bench's folder. Returns {verdict V
+# cpu_s S data FILE}: V as run_verdict gives it (state settling where the run reached its end neither
+# settled nor lost), S the CPU time of the run.
+proc main_run {vstart t0 thold {deck pll_deck}} {
+    global dir corner band tref SETTLE_NS WINDOW STEP_CYCLES SAVED
+    set ncycles [expr {int(ceil($SETTLE_NS * 1e-9 / $tref)) + $WINDOW + 1}]
+    set tstop [expr {$t0 + $ncycles * $tref}]
+    set data [file join $dir pll_main.dat]
+    set cpu0 [::avrin::ng::cpu_s]
+    set h [::avrin::fixture::run_shunted $dir pll_main [list {*}$deck $corner $band $vstart $thold $t0 $tstop steps] {} \
+               [list first_step [expr {$t0 + $STEP_CYCLES * $tref}]]]
+    ::avrin::ng::command $h "set wr_singlescale"
+    ::avrin::ng::command $h "set wr_vecnames"
+    ::avrin::ng::command $h "option numdgt=12"
+    set verdict [run_steps $h $t0 $tstop]
+    ::avrin::ng::command $h "wrdata $data [join $SAVED { }]"
     ::avrin::ng::finish $h
     return [dict create verdict $verdict cpu_s [expr {[::avrin::ng::cpu_s] - $cpu0}] data $data]
+}
+
+# The loop bench's pre-run and main run. The pre-run (pipe mode, halting every FIND_STEP) runs the main
+# run's own deck with the reference low and hold falling at THOLD (HOLD_MIN at first) until the divided
+# clock's first rising edge after hold's fall, E; the main run then starts from the same operating point
+# with the same hold and its reference's first edge reaching the PFD at E - PHASE_STEP (at its source
+# T0 = that less the path). Up to T0 the two runs are one, so E is the divided edge that the main run
+# compares first, from a clear PFD: none comes between hold's fall and that reference edge. Hold falls
+# early (HOLD_MIN) because while it is high it ties vctrl and the pump's node to vmid, tens of mV from the
+# preset, while C1 keeps its preset: held until the first divided edge (7.3 ns at tt) it kicked vctrl by
+# -15 / -13 / +4 mV at tt / ss_hot / ff_cold. Where E comes too soon after hold's fall (E - PHASE_STEP -
+# path - THOLD under HOLD_LEAD), the pre-run is made again with hold falling HOLD_AFTER after E, and the
+# next divided edge found. Returns main_run's dict with t0, thold, first (E), pre_cpu_s, pre_ns (the
+# pre-runs' CPU and simulated time).
+proc main_run_found {vstart {deck pll_deck}} {
+    global PHASE_STEP HOLD_LEAD HOLD_MIN HOLD_AFTER path
+    set thold $HOLD_MIN
+    set cpu0 [::avrin::ng::cpu_s]
+    set pre_ns 0.0
+    for {set try 1} {1} {incr try} {
+        lassign [find_first_edge $vstart $thold $deck] e tlast
+        set pre_ns [expr {$pre_ns + $tlast}]
+        if {$e - $PHASE_STEP - $path - $thold >= $HOLD_LEAD} break
+        if {$try >= 3} { error "pll_pre: the divided clock's edge after hold's fall came within [expr {$HOLD_LEAD * 1e9}] ns of it in 3 pre-runs" }
+        set thold [expr {$e + $HOLD_AFTER}]
+    }
+    set pre_cpu [expr {[::avrin::ng::cpu_s] - $cpu0}]
+    set t0 [expr {$e - $PHASE_STEP - $path}]
+    puts stderr [format {[loop] pre-run: the divided clock's first edge after hold's fall (%.3f ns) at %.3f ns: the reference's first edge reaches the PFD at %.3f ns} \
+        [expr {$thold * 1e9}] [expr {$e * 1e9}] [expr {($t0 + $path) * 1e9}]]
+    set run [main_run $vstart $t0 $thold $deck]
+    return [dict merge $run [dict create t0 $t0 thold $thold first $e pre_cpu_s $pre_cpu pre_ns $pre_ns]]
+}
+# The pre-run with hold falling at THOLD: {E TLAST}, E the divided clock's first rising edge after
+# THOLD, TLAST where the run halted (E and FIND_STEP at most later); an error when none comes by FIND_MAX.
+proc find_first_edge {vstart thold deck} {
+    global dir corner band vdd FIND_STEP FIND_MAX
+    set fb_file [file join $dir pll_pre_fb.dat]
+    set h [::avrin::fixture::run_shunted $dir pll_pre [list {*}$deck $corner $band $vstart $thold {} $FIND_MAX steps] {} \
+               [list first_step [expr {$thold + $FIND_STEP}]]]
+    ::avrin::ng::command $h "set wr_singlescale"
+    ::avrin::ng::command $h "set wr_vecnames"
+    ::avrin::ng::command $h "option numdgt=12"
+    set e ""
+    while {1} {
+        ::avrin::ng::command $h "wrdata $fb_file v(fb)"
+        set w [::avrin::meas::read_wrdata $fb_file]
+        set ts [lindex [dict get $w time] end]
+        if {![catch {::avrin::meas::edges [dict get $w time] [dict get $w v(fb)] [expr {$vdd / 2}] rise} rises]} {
+            foreach t $rises { if {$t > $thold} { set e $t; break } }
+        }
+        if {$e ne ""} break
+        puts stderr [format {[loop] pre-run: %.2f ns simulated; finding the divided clock's first edge (reference low, hold fell at %.2f ns)} [expr {$ts * 1e9}] [expr {$thold * 1e9}]]
+        if {$ts >= $FIND_MAX - 1e-15 || ![::avrin::ng::advance $h [expr {min($ts + $FIND_STEP, $FIND_MAX)}]]} {
+            catch {::avrin::ng::finish $h}
+            error "pll_pre: the divided clock gave no rising edge from [expr {$thold * 1e9}] to [expr {$FIND_MAX * 1e9}] ns: the ring or the divider did not start"
+        }
+    }
+    ::avrin::ng::finish $h
+    return [list $e $ts]
 }
 
 # The cycles judged, from the main run's record WAVE (read_wrdata of its data) and VERDICT: each
@@ -212,4 +396,146 @@ proc judged_cycles {wave verdict} {
     set tw1 [expr {$tw0 + $judged * $tref}]
     if {$tw1 > [lindex $time end]} { set tw1 [lindex $time end] }
     return [dict create pairs $pairs errors $errors judged $judged tw0 $tw0 tw1 $tw1]
+}
+
+# ---- the loop's arithmetic (tests/test_pll_run.tcl) ----
+namespace eval ::avrin::loopm {}
+
+# samples TIMES VALUES TS -> the waveform's value at each time of TS (ascending), linear between the
+# samples either side, in one walk. Refused: TS not ascending, a time outside the samples, lists of
+# unequal length or fewer than 2, anything not a number.
+proc ::avrin::loopm::samples {times values ts} {
+    ::avrin::meas::ascending $times 2 TIMES
+    if {[llength $values] != [llength $times]} { error "avrin::loopm: TIMES and VALUES differ in length" }
+    if {[llength $ts] == 0} { return {} }
+    ::avrin::meas::ascending $ts 1 TS
+    set n [llength $times]
+    if {[lindex $ts 0] < [lindex $times 0] || [lindex $ts end] > [lindex $times end]} { error "avrin::loopm: a time of TS lies outside the samples" }
+    set out {}
+    set i 1
+    foreach t $ts {
+        while {$i < $n - 1 && [lindex $times $i] < $t} { incr i }
+        set t0 [lindex $times [expr {$i - 1}]]; set t1 [lindex $times $i]
+        set v0 [::avrin::meas::num [lindex $values [expr {$i - 1}]] VALUES]; set v1 [::avrin::meas::num [lindex $values $i] VALUES]
+        lappend out [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    return $out
+}
+
+# drift TS VS -> V/s: the least-squares slope of VS against TS (C1 sampled once a reference cycle, at
+# the same point of each cycle, so that the cycle's own ripple drops out). At least 2 points, TS
+# ascending; refused otherwise or on anything not a number.
+proc ::avrin::loopm::drift {ts vs} {
+    ::avrin::meas::ascending $ts 2 TS
+    if {[llength $vs] != [llength $ts]} { error "avrin::loopm: drift: TS and VS differ in length" }
+    set n [llength $ts]
+    set st 0.0; set sv 0.0
+    foreach t $ts v $vs { set st [expr {$st + $t}]; set sv [expr {$sv + [::avrin::meas::num $v VS]}] }
+    set tm [expr {$st / $n}]; set vm [expr {$sv / $n}]
+    set num 0.0; set den 0.0
+    foreach t $ts v $vs { set num [expr {$num + ($t - $tm) * ($v - $vm)}]; set den [expr {$den + ($t - $tm) ** 2}] }
+    return [expr {$num / $den}]
+}
+
+# balance_phase ERRORS TS C1S INS VCTRLS FILTER ICP TREF -> dict: the charge-balance static phase over
+# one window of cycles. ERRORS: the phase error of each cycle (s); TS their reference edges; C1S, INS,
+# VCTRLS: C1 (n1), the pump's node (C2) and vctrl (C3) sampled at those edges (V); FILTER: a dict with
+# c1 c2 c3 (F); ICP: the pump's current (A). The filter's charge grows by Q' = C1 v1' + C2 vin' + C3
+# vctrl' (each slope by drift): beyond what the leaks draw, that is the pump's net charge, Q' TREF a
+# cycle. In lock the pump's net charge a cycle is ICP times the phase error less its balance point (the
+# error at which the pump delivers just the leaks' charge), so the window's mean error e holds
+# Q' TREF / ICP of the loop still moving; the settled static phase is e - Q' TREF / ICP. Returns mean_s
+# (e), balance_s (the settled static phase, signed), charge_per_cycle_c (Q' TREF), c1_drift (v1', V/s).
+proc ::avrin::loopm::balance_phase {errors ts c1s ins vctrls filter icp tref} {
+    set icp [::avrin::meas::num $icp ICP]
+    set tref [::avrin::meas::num $tref TREF]
+    if {!($icp > 0)} { error "avrin::loopm: the pump's current '$icp' is not positive" }
+    if {!($tref > 0)} { error "avrin::loopm: the reference period '$tref' is not positive" }
+    foreach k {c1 c2 c3} {
+        if {[catch {dict get $filter $k} c]} { error "avrin::loopm: the filter has no $k" }
+        if {!([::avrin::meas::num $c $k] > 0)} { error "avrin::loopm: the filter's $k is not positive" }
+    }
+    if {[llength $errors] != [llength $ts]} { error "avrin::loopm: ERRORS and TS differ in length" }
+    set n [llength $errors]
+    if {$n < 2} { error "avrin::loopm: fewer than 2 cycles" }
+    set sum 0.0
+    foreach e $errors { set sum [expr {$sum + [::avrin::meas::num $e error]}] }
+    set mean [expr {$sum / $n}]
+    set d1 [drift $ts $c1s]
+    set qdot [expr {[dict get $filter c1] * $d1 + [dict get $filter c2] * [drift $ts $ins] + [dict get $filter c3] * [drift $ts $vctrls]}]
+    set q [expr {$qdot * $tref}]
+    return [dict create mean_s $mean balance_s [expr {$mean - $q / $icp}] charge_per_cycle_c $q c1_drift $d1]
+}
+
+# slow_mode_start FILTER ICP KVCO FTARGET TREF STEP -> dict: where C1 starts, against the lock point, so
+# that a reference phase step STEP (s; the reference ahead of the divided clock) leaves no slow mode.
+# FILTER: r1 c1 c2 r3 c3 (Ohm, F; c3 with what else loads vctrl); ICP the pump's current (A), KVCO the
+# oscillator's gain at the lock point (Hz/V), FTARGET its frequency there (N x FREF), TREF the reference
+# period.
+#
+# The loop, averaged over a reference cycle (e the phase error in s, the divided clock late when
+# positive; v1, vin, vc: C1, the pump's node and vctrl against the lock point; g = ICP / TREF, the
+# pump's current per s of error; k = KVCO / FTARGET):
+#   e'  = -k vc                                   (the divided clock catches up as the ring runs fast)
+#   C2 vin' = g e - (vin - v1) / R1 - (vin - vc) / R3
+#   C1 v1'  = (vin - v1) / R1,   C3 vc' = (vin - vc) / R3
+# The step starts it at e = STEP with the filter at the lock point. The divided clock must gain STEP
+# back, so the integral of k vc is STEP, and the pump delivers the charge for it: most of vc's excess is
+# the proportional part R1 times the pump's current, so the charge is about Q = STEP / (k R1). At the end
+# every capacitor is back at the lock point; C2 and C3 start and end there, so the whole of Q ends in
+# C1, which it raises by about Q / C1 = STEP / (k R1 C1). Started at the lock point, C1 must give that
+# back through R1 at the slow rate (the real pole near 1 / (R1 C1)): the step's tail. Started Q / C1
+# below the lock point, the pump's charge brings it there, and the tail is gone.
+#
+# Exactly: the response is a sum of the four modes of the matrix above; the start x0 = (STEP, v1_0, 0, 0)
+# leaves none of the slow one (eigenvalue s, the real root nearest zero) where its left eigenvector w
+# (w A = s w) has w . x0 = 0. With w_in = 1, the rows of A give w_e = g / (C2 s) and w_1 = 1 / (R1 C2 (s +
+# 1/(R1 C1))), so v1_0 = -w_e STEP / w_1 = -g R1 STEP (1 + 1 / (R1 C1 s)), and s is the root of the
+# characteristic equation (w's third row):
+#   a1 / (R1 C2 (s + a1)) - (1/R1 + 1/R3) / C2 + a3 (s / (R3 C2) - k g / C2) / (s (s + a3)) = s,
+# a1 = 1 / (R1 C1), a3 = 1 / (R3 C3), cleared of its denominators (a quartic), bracketed beyond -a1 and
+# halved to 1e-12. The first-order form above, -STEP / (k R1 C1), is what this gives as C2, C3 -> 0 and
+# the loop's bandwidth grows beside 1 / (R1 C1).
+# Returns v1 (V, to add to the lock point: negative for a positive step), s_slow (1/s), tau_slow (s),
+# q_c (the charge that ends in C1, C), first_order (V).
+proc ::avrin::loopm::slow_mode_start {filter icp kvco ftarget tref step} {
+    foreach k {r1 c1 c2 r3 c3} {
+        if {[catch {dict get $filter $k} x]} { error "avrin::loopm: the filter has no $k" }
+        if {!([::avrin::meas::num $x $k] > 0)} { error "avrin::loopm: the filter's $k is not positive" }
+        set $k [expr {double($x)}]
+    }
+    foreach {name x} [list ICP $icp KVCO $kvco FTARGET $ftarget TREF $tref] {
+        if {!([::avrin::meas::num $x $name] > 0)} { error "avrin::loopm: $name '$x' is not positive" }
+    }
+    set step [::avrin::meas::num $step STEP]
+    set g [expr {double($icp) / $tref}]
+    set k [expr {double($kvco) / $ftarget}]
+    set a1 [expr {1.0 / ($r1 * $c1)}]
+    set a3 [expr {1.0 / ($r3 * $c3)}]
+    set g2 [expr {(1.0 / $r1 + 1.0 / $r3) / $c2}]
+    set p [list apply {{s a1 a3 g2 r1 r3 c2 k g} {
+        expr {$a1 / ($r1 * $c2) * $s * ($s + $a3) - ($g2 + $s) * $s * ($s + $a1) * ($s + $a3)
+              + $a3 * ($s / ($r3 * $c2) - $k * $g / $c2) * ($s + $a1)}
+    }}]
+    set args [list $a1 $a3 $g2 $r1 $r3 $c2 $k $g]
+    # the slow root: the first sign change beyond -a1 on a grid of ratios 1 .. 1e4
+    set lo [expr {-$a1 * (1 + 1e-9)}]
+    set plo [{*}$p $lo {*}$args]
+    set hi ""
+    for {set i 1} {$i <= 4000} {incr i} {
+        set s [expr {-$a1 * 10 ** ($i / 1000.0)}]
+        set ps [{*}$p $s {*}$args]
+        if {($ps < 0) != ($plo < 0)} { set hi $s; break }
+        set lo $s; set plo $ps
+    }
+    if {$hi eq ""} { error "avrin::loopm: no real mode within 1e4 times 1 / (R1 C1): the loop is not overdamped enough for a slow real mode" }
+    for {set i 0} {$i < 200 && abs($hi - $lo) > 1e-12 * abs($lo)} {incr i} {
+        set mid [expr {($lo + $hi) / 2}]
+        set pm [{*}$p $mid {*}$args]
+        if {($pm < 0) == ($plo < 0)} { set lo $mid; set plo $pm } else { set hi $mid }
+    }
+    set s [expr {($lo + $hi) / 2}]
+    set v1 [expr {-$g * $r1 * $step * (1 + $a1 / $s)}]
+    return [dict create v1 $v1 s_slow $s tau_slow [expr {-1.0 / $s}] q_c [expr {-$v1 * $c1}] \
+        first_order [expr {-$step / ($k * $r1 * $c1)}]]
 }
