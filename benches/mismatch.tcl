@@ -14,23 +14,30 @@
 #      7 serial fixture runs). BAND and VLOCK are the same for every seed: the logic's calibration is
 #      one code and the loop's control absorbs each die's offsets, so each seed's circuits are judged at
 #      the band and control where the loop will be.
-#   2. Seeds 0 to 20, each in a process of its own (this script with --seed), JOBS = 4 at once, each
-#      process running its three decks one after another (one ngspice run, one thread, at a time), in
+#   2. The nominal's operating points: the balance and ring decks without offsets, cut to their
+#      operating point (::avrin::mmb::op_only), at the fixture's node shunts in turn until one serves;
+#      their node voltages are written as .nodeset lines (nominal_KIND.nodeset), which every seed's deck
+#      of that kind includes. A .nodeset only starts Newton's search there: each seed's operating point is
+#      its own. Without it, seed 7's balance deck failed every try of ::avrin::fixture::run_shunted
+#      (docs/failures/mismatch-bench-seed-op.md).
+#   3. Seeds 0 to 20, each in a process of its own (this script with --seed), JOBS = 4 at once,
+#      each process running its three decks one after another (one ngspice run, one thread, at a time), in
 #      SIGNOFF_DIR/seed_S. JOBS: the CI run has this bench beside the other benches on 8 cores; 4 seed
 #      processes take half of them, and 21 seeds of about 3.5 CPU-minutes each then take about 20
 #      minutes of wall after the lock point's 7 runs (one ngspice run is one thread: a fifth process
 #      would only queue behind the others' cores).
-#   3. The seeds gathered, each seed's figures printed (seed_S_NAME lines), then the bench's.
+#   4. The seeds gathered, each seed's figures printed (seed_S_NAME lines), then the bench's.
 #
 # The decks (benches/lib/mismatch_bench.tcl writes them; in each the bias is the first instance and the
 # pump the second, so that they take the same draws in every deck of a seed: the same die):
 #   icp     bias_cgm (en high through 1 kOhm), the charge pump with its output pin held at VLOCK by a
 #           source from vdd (vout) through a 0 V source (vmeas) whose current is the measurement; up, upb,
-#           dn, dnb from sources. Four operating points: both switches off (the pin's leakage), up held on,
-#           dn held on, and both off again with the node shunt ten times larger (when the options line of
-#           ::avrin::fixture::op_options sets one): the shunts on the pin and on the device nodes tied to it
-#           draw from the held pin, and their share, (I(R) - I(10 R)) x 10/9, is taken out of every current
-#           the bench reads at that pin (shunt_na: what it was).
+#           dn, dnb from sources. Five operating points: both switches off (the pin's leakage), up held on,
+#           dn held on (at the deck's own setting of ::avrin::fixture::op_options), then both off at node
+#           shunts of 1 and 10 GOhm (SHUNT_REF): a shunt R on every node, the pin's and those of the device
+#           nodes tied to it, draws G/R from the held pin, and G, from the two, gives the share G/R that
+#           is taken out of every current the bench reads at that pin at whatever shunt its deck ran with
+#           (shunt_icp_na in the pump's deck, shunt_na in the balance deck; 0 where a deck ran without one).
 #   static  bias, pump (held at VLOCK through vmeas, as above), the PFD with clr low, the loop bench's
 #           reference path (benches/lib/pll_run.tcl: edge source with EDGE ramps, RSRC, CSRC, BUFx2 and
 #           BUFx4 on the bench's supply) into the PFD's ref, and the divider (div2_tspc and div_counter,
@@ -107,6 +114,12 @@ proc mm_deck {kind seed rshunt} {
         ring   { set text [::avrin::mmb::ring_deck $corner $band $vlock $title $rshunt] }
         default { error "mm_deck: no deck $kind" }
     }
+    # a seed's balance and ring decks start their operating point's search from the nominal's
+    if {[info exists ::nodesets] && $kind in {static ring}} {
+        set file [file join $::nodesets nominal_$kind.nodeset]
+        if {![file readable $file]} { error "mm_deck: the nominal's node voltages $file can't be read" }
+        if {![regsub -line {^(\.tran\s)} $text ".include $file\n\\1" text]} { error "mm_deck: the $kind deck has no .tran line" }
+    }
     set opts [::avrin::fixture::op_options $rshunt]
     set ::options($kind) $opts
     if {$seed == 0} { set ::transistors($kind) 0; return $text }
@@ -124,28 +137,16 @@ proc mm_deck {kind seed rshunt} {
     return [string replace $deck $at [expr {$at + [string length $mark] - 1}] $opts]
 }
 
-# The rshunt of an options line, or "" when it sets none.
-proc rshunt_of {options} {
-    return [expr {[regexp {rshunt=(\S+)} $options -> r] ? $r : ""}]
-}
-
 # The balance run (the static deck in pipe mode, as the header says); SHUNT the shunts' share of the
 # pin's current at R_ICP (the icp deck's shunt). Returns {zero S slope A points P shunt_s S}.
-proc static_run {seed shunt r_icp} {
+proc static_run {seed g} {
     global dir vdd tref EDGE
     set data [file join $dir static.dat]
     set h [::avrin::fixture::run_shunted $dir static [list mm_deck static $seed] {} [list first_step $::avrin::mmb::FIRST_LOOK]]
     if {[catch {
         foreach c {"set wr_singlescale" "set wr_vecnames" "option numdgt=12"} { ::avrin::ng::command $h $c }
-        # the shunts' share at this deck's shunt
-        set r_static [rshunt_of $::options(static)]
-        if {$r_static eq ""} {
-            set share 0.0
-        } elseif {$r_icp eq ""} {
-            error "the balance deck has a node shunt and the pump's deck none: the shunt's share can't be taken out"
-        } else {
-            set share [expr {$shunt * $r_icp / $r_static}]
-        }
+        # the shunts' share of the pin's current at this deck's setting
+        set share [::avrin::mmb::shunt_share $g $::options(static)]
         # the divided clock's first rising edge
         set t $::avrin::mmb::FIRST_LOOK
         while {1} {
@@ -206,27 +207,28 @@ proc static_run {seed shunt r_icp} {
     ::avrin::ng::finish $h
     # the shunts' share moved every charge by share x tref, and so the zero by that over the slope
     return [dict create zero [dict get $z zero] slope [dict get $z slope] points $all stages $stages \
-        shunt_s [expr {$share * $tref / [dict get $z slope]}] z1 $z1]
+        shunt_s [expr {$share * $tref / [dict get $z slope]}] z1 $z1 share $share]
 }
 
 proc run_seed {seed} {
     global dir vdd tref
     set cpu0 [::avrin::ng::cpu_s]
-    # the pump's currents, and the shunts' share of the held pin's current
+    # the pump's currents, and the conductance that node shunts put on the held pin
     set f [::avrin::fixture::run_shunted $dir icp [list mm_deck icp $seed]]
-    foreach name {icp_off_a icp_up_a icp_dn_a} { if {![dict exists $f $name]} { error "seed $seed: the pump's deck printed no $name" } }
-    set r_icp [rshunt_of $::options(icp)]
-    if {$r_icp ne "" && ![dict exists $f icp_off10_a]} { error "seed $seed: the pump's deck printed no icp_off10_a" }
-    set shunt [::avrin::mmb::shunt_current $::options(icp) [dict get $f icp_off_a] [expr {$r_icp eq "" ? 0 : [dict get $f icp_off10_a]}]]
-    set up [expr {[dict get $f icp_up_a] - $shunt}]
-    set dn [expr {[dict get $f icp_dn_a] + $shunt}]
+    foreach name {icp_off_a icp_up_a icp_dn_a icp_off_r1_a icp_off_r2_a} { if {![dict exists $f $name]} { error "seed $seed: the pump's deck printed no $name" } }
+    set g [::avrin::mmb::shunt_conductance [dict get $f icp_off_r1_a] [dict get $f icp_off_r2_a] {*}$::avrin::mmb::SHUNT_REF]
+    set share [::avrin::mmb::shunt_share $g $::options(icp)]
+    set up [expr {[dict get $f icp_up_a] - $share}]
+    set dn [expr {[dict get $f icp_dn_a] + $share}]
     puts "icp_up_ua = [expr {$up * 1e6}]"
     puts "icp_dn_ua = [expr {$dn * 1e6}]"
-    puts "icp_leak_na = [expr {([dict get $f icp_off_a] - $shunt) * 1e9}]"
-    puts "shunt_na = [expr {$shunt * 1e9}]"
+    puts "icp_leak_na = [expr {([dict get $f icp_off_a] - $share) * 1e9}]"
+    puts "shunt_icp_na = [expr {$share * 1e9}]"
+    puts "shunt_na_at_1g = [expr {$g / 1e9 * 1e9}]"
     puts "transistors_icp = $::transistors(icp)"
     # the balance
-    set s [static_run $seed $shunt $r_icp]
+    set s [static_run $seed $g]
+    puts "shunt_na = [expr {[dict get $s share] * 1e9}]"
     puts "static_phase_ps = [expr {[dict get $s zero] * 1e12}]"
     puts "static_slope_ua = [expr {[dict get $s slope] * 1e6}]"
     puts "static_first_ps = [expr {[dict get $s z1] * 1e12}]"
@@ -250,10 +252,11 @@ proc run_seed {seed} {
 }
 
 if {[lindex $argv 0] eq "--seed"} {
-    if {[llength $argv] != 6} { error "usage: mismatch.tcl --seed S --band B --vlock V" }
+    if {[llength $argv] != 8} { error "usage: mismatch.tcl --seed S --band B --vlock V --nodesets DIR" }
     set opts [dict create {*}$argv]
     set band [dict get $opts --band]
     set vlock [dict get $opts --vlock]
+    set nodesets [dict get $opts --nodesets]
     if {[catch {run_seed [dict get $opts --seed]} message]} {
         puts "error: $message"
         exit 1
@@ -278,7 +281,34 @@ puts "vlock = $vlock"
 puts "preset_check_ppm = [expr {([dict get $preset f_check] / $ftarget - 1) * 1e6}]"
 puts "preset_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_start}]"
 
-# ---- 2: the seeds, JOBS processes at once ----
+# ---- 2: the nominal's operating points, the start of every seed's search ----
+# The balance and ring decks without offsets, cut to their operating point, at the fixture's shunts in
+# turn; their node voltages (less the nodes that a deck's own .ic sets) as .nodeset lines in
+# nominal_KIND.nodeset, which every seed's deck of that kind includes.
+foreach kind {static ring} {
+    set done 0
+    foreach r $::avrin::fixture::rshunts {
+        set text [::avrin::mmb::op_only [mm_deck $kind 0 $r]]
+        set skip {}
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*\.ic\s} $line]} { foreach {- n} [regexp -all -inline -nocase {v\(\s*([^)\s]+)\s*\)} $line] { lappend skip [string tolower $n] } }
+        }
+        set deck [file join $dir nominal_$kind.sp]
+        set log [file join $dir nominal_$kind.log]
+        set fh [open $deck w]; puts $fh $text; close $fh
+        if {[catch {::avrin::ng::run $deck $log} message]} { puts stderr "nominal $kind: rshunt $r: $message"; continue }
+        set fh [open $log]; set ltext [read $fh]; close $fh
+        set fh [open [file join $dir nominal_$kind.nodeset] w]
+        puts $fh "* the nominal $kind deck's node voltages at its operating point (rshunt $r Ohm), as .nodeset of every seed's $kind deck"
+        puts $fh [::avrin::mmb::nodeset_lines $ltext $skip]
+        close $fh
+        set done 1
+        break
+    }
+    if {!$done} { puts stderr "mismatch: the nominal $kind deck's operating point failed with every shunt"; exit 1 }
+}
+
+# ---- 3: the seeds, JOBS processes at once ----
 set all [concat 0 $::avrin::mmb::SEEDS]
 set queue $all
 set running 0
@@ -290,7 +320,7 @@ proc start_next {} {
         set sdir [file join $dir seed_$seed]
         file mkdir $sdir
         set ::env(SIGNOFF_DIR) $sdir
-        set ch [open "|[list [info nameofexecutable] [file normalize [info script]] --seed $seed --band $band --vlock $vlock] 2>@1" r]
+        set ch [open "|[list [info nameofexecutable] [file normalize [info script]] --seed $seed --band $band --vlock $vlock --nodesets $dir] 2>@1" r]
         set ::env(SIGNOFF_DIR) $dir
         fconfigure $ch -blocking 0
         set out($seed) ""
@@ -312,8 +342,8 @@ set finished 0
 start_next
 while {$finished < [llength $all]} { vwait finished }
 
-# ---- 3: gathered ----
-set required {static_phase_ps static_slope_ua icp_up_ua icp_dn_ua shunt_na ring_stops cpu_s}
+# ---- 4: gathered ----
+set required $::avrin::mmb::REQUIRED
 set failed {}
 set figs [dict create]
 foreach seed $all {
@@ -339,7 +369,7 @@ set static [dict create]
 set stops 0
 set icp [dict create]
 dict for {seed f} $figs {
-    foreach name {static_phase_ps static_slope_ua static_stages icp_up_ua icp_dn_ua icp_leak_na shunt_na static_shunt_ps ring_stops ring_f_mhz ring_amp_ratio cpu_s} {
+    foreach name {static_phase_ps static_slope_ua static_stages icp_up_ua icp_dn_ua icp_leak_na shunt_na shunt_icp_na static_shunt_ps ring_stops ring_f_mhz ring_amp_ratio cpu_s} {
         if {[dict exists $f $name]} { puts "seed_${seed}_$name = [dict get $f $name]" }
     }
     if {[info exists nominal]} {

@@ -181,16 +181,36 @@ check "icp_dev: a missing current is an error" [errs {::avrin::mmb::icp_dev $nom
 check "icp_dev: a current that is not positive is an error" [errs {::avrin::mmb::icp_dev $nom {1 {up 50e-6 dn -5e-6}}} "*not positive*"]
 check "icp_dev: a garbled nominal is an error" [errs {::avrin::mmb::icp_dev {up x dn 52e-6} {1 {up 50e-6 dn 52e-6}}} "*nominal*"]
 
-# ---- the shunts' share of the held pin's current ----
-# I(R) = I0 + G/R with I0 = -3 pA, G/R = -1.1 nA at R = 1 GOhm
-set i_r [expr {-3e-12 - 1.1e-9}]
-set i_r10 [expr {-3e-12 - 1.1e-10}]
-check "shunt_current: -1.1 nA at the deck's shunt" [near [ok {::avrin::mmb::shunt_current ".options method=trap rshunt=1e9" $i_r $i_r10}] -1.1e-9 1e-18]
-check "shunt_current: no rshunt, no share" [expr {[ok {::avrin::mmb::shunt_current ".options method=trap" $i_r x}] == 0.0}]
-check "shunt_current: a garbled current is an error" [errs {::avrin::mmb::shunt_current ".options rshunt=1e9" $i_r x} "*not a number*"]
+# ---- the node shunts' conductance on the held pin, and its share at a deck's setting ----
+# I(R) = I0 + G/R with I0 = -3 pA, G = -1.1 A x Ohm (-1.1 nA at 1 GOhm)
+set i_r1 [expr {-3e-12 - 1.1 / 1e9}]
+set i_r2 [expr {-3e-12 - 1.1 / 1e10}]
+set g [ok {::avrin::mmb::shunt_conductance $i_r1 $i_r2 1e9 1e10}]
+check "shunt_conductance: G = -1.1 A Ohm" [near $g -1.1 1e-9]
+check "shunt_conductance: the shunts in the other order, the same G" [near [ok {::avrin::mmb::shunt_conductance $i_r2 $i_r1 1e10 1e9}] -1.1 1e-9]
+check "shunt_share: -1.1 nA at 1 GOhm" [near [ok {::avrin::mmb::shunt_share $g ".options method=trap rshunt=1e9"}] -1.1e-9 1e-18]
+check "shunt_share: -0.11 nA at 10 GOhm" [near [ok {::avrin::mmb::shunt_share $g ".options method=trap noopiter gminsteps=0 rshunt=1e10"}] -1.1e-10 1e-19]
+check "shunt_share: no rshunt, no share" [expr {[ok {::avrin::mmb::shunt_share $g ".options method=trap\n.include /x/a.ic"}] == 0.0}]
+check "shunt_conductance: a garbled current is an error" [errs {::avrin::mmb::shunt_conductance $i_r1 x 1e9 1e10} "*not a number*"]
+check "shunt_conductance: one shunt twice is an error" [errs {::avrin::mmb::shunt_conductance $i_r1 $i_r2 1e9 1e9} "*two positive*"]
+check "shunt_share: a garbled rshunt is an error" [errs {::avrin::mmb::shunt_share $g ".options rshunt=abc"} "*not a resistance*"]
+
+# ---- the nominal's operating point as .nodeset lines ----
+set listing "Initial Transient Solution\n--------------------------\n\nNode                                   Voltage\n----                                   -------\nvdd                                        0.7\nxbias.na                              0.290133\noutp                                      0.7\nxcp.n3#dint                          0.38\nvout#branch                      -1.2e-05\nicp                                   0.3815\n\nNo. of Data Rows : 2\n"
+set ns [ok {::avrin::mmb::nodeset_lines $listing {outp}}]
+check "nodeset_lines: the nodes, less internal, branch and skipped ones" [expr {$ns eq ".nodeset v(vdd)=0.7 v(xbias.na)=0.290133 v(icp)=0.3815"}]
+set many "Initial Transient Solution\n\nNode Voltage\n"
+for {set i 0} {$i < 10} {incr i} { append many "n$i $i.5\n" }
+check "nodeset_lines: eight nodes a line" [expr {[llength [split [ok {::avrin::mmb::nodeset_lines $many {}}] \n]] == 2}]
+check "nodeset_lines: a log without the listing is an error" [errs {::avrin::mmb::nodeset_lines "No. of Data Rows : 2" {}} "*no initial transient solution*"]
+check "nodeset_lines: a garbled row is an error" [errs {::avrin::mmb::nodeset_lines "Initial Transient Solution\n\nvdd 0.7\nxbias.na nan?\n" {}} "*not a node and a voltage*"]
+check "nodeset_lines: an empty listing is an error" [errs {::avrin::mmb::nodeset_lines "Initial Transient Solution\n\nvout#branch 1e-5\n\n" {}} "*no node*"]
+set oo [ok {::avrin::mmb::op_only "* t\nv1 a 0 1\n.meas tran x find v(a) at=1n\n.tran 1p 15n 0 5e-12\n.control\nrun\nwrdata f v(a)\n.endc\n.end"}]
+check "op_only: two steps, no measures, its own .control" [expr {$oo eq "* t\nv1 a 0 1\n.tran 1p 2p 0 1p\n.control\nrun\n.endc\n.end"}]
+check "op_only: a deck without .tran is an error" [errs {::avrin::mmb::op_only "* t\nv1 a 0 1\n.end"} "*0 .tran*"]
 
 # ---- a seed's figures ----
-set req {static_phase_ps static_slope_ua icp_up_ua icp_dn_ua shunt_na ring_stops cpu_s}
+set req $::avrin::mmb::REQUIRED
 set f [ok {::avrin::mmb::parse_figures [slurp [file join $here cases mismatch_bench_seed_good.txt]] $req}]
 check "parse_figures: the good case's static phase" [expr {$f ne "" && [dict get $f static_phase_ps] == -12.5}]
 check "parse_figures: notes are not figures" [expr {$f ne "" && ![dict exists $f note]}]
@@ -216,7 +236,7 @@ check "static_deck: fb from the divider, clocked at 4 GHz" [expr {[lsearch -exac
 check "static_deck: M = 8 on the ratio pins" [expr {[lsearch -exact $lines "rtie_m3 vdd_b m3 1k"] >= 0 && [lsearch -exact $lines "rtie_m0 m0 0 1k"] >= 0}]
 check "static_deck: the options line of the try" [expr {[lsearch -exact $lines ".options method=trap rshunt=1e9"] >= 0}]
 set id [ok {::avrin::mmb::icp_deck $corner 0.3837 "* title" 1e9}]
-check "icp_deck: the shunt ten times larger for the share" [string match "*option rshunt=1e+10*icp_off10_a*" $id]
+check "icp_deck: both off at 1 and 10 GOhm for the shunts' share" [string match "*option rshunt=1e9\nop\nlet icp_off_r1_a = i(vmeas)*option rshunt=1e10\nop\nlet icp_off_r2_a = i(vmeas)*" $id]
 check "icp_deck: up held on, then dn" [string match "*alter vup dc = 0.7*icp_up_a*alter vdn dc = 0.7*icp_dn_a = -i(vmeas)*" $id]
 # an options line without a shunt (a stand-in for op_options, for this case only)
 rename ::avrin::fixture::op_options ::real_op_options
@@ -224,7 +244,7 @@ proc ::avrin::fixture::op_options {setting} { return ".options method=trap" }
 set id2 [ok {::avrin::mmb::icp_deck $corner 0.3837 "* title" any}]
 rename ::avrin::fixture::op_options {}
 rename ::real_op_options ::avrin::fixture::op_options
-check "icp_deck: no shunt, no second shunt" [expr {$id2 ne "" && ![string match "*option rshunt*" $id2] && [string match "*icp_dn_a*" $id2]}]
+check "icp_deck: with no shunt of its own, the same two shunted points" [expr {$id2 ne "" && [string match "*.options method=trap\n*" $id2] && [string match "*icp_dn_a*option rshunt=1e9*option rshunt=1e10*" $id2]}]
 set rd [ok {::avrin::mmb::ring_deck $corner 11 0.3837 "* title" 1e9}]
 check "ring_deck: no measures, no autostop" [expr {$rd ne "" && ![regexp -nocase -line {^\.meas|autostop} $rd]}]
 check "ring_deck: run to T_RING + RING_AFTER (13 ns)" [regexp -line {^\.tran 1p 1.3e-08 0 } $rd]

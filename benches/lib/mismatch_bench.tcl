@@ -14,7 +14,10 @@
 #   ::avrin::mmb::worst_abs FIGURES                       -> {value seed}: the largest |figure| of a dict
 #   ::avrin::mmb::icp_dev NOMINAL SEEDS                   -> {pct seed dir}: the worst pump deviation
 #   ::avrin::mmb::parse_figures TEXT REQUIRED             -> dict of a seed's "name = number" lines
-#   ::avrin::mmb::shunt_current OPTIONS I_AT I_AT10       -> the shunts' current at the held pin, A
+#   ::avrin::mmb::shunt_conductance I_R1 I_R2 R1 R2      -> G: the node shunts' conductance on the held pin
+#   ::avrin::mmb::shunt_share G OPTIONS                   -> G/R at a deck's options line (0 with no shunt)
+#   ::avrin::mmb::nodeset_lines LOG SKIP                  -> .nodeset lines of a log's initial solution
+#   ::avrin::mmb::op_only TEXT                            -> the deck cut to its operating point
 namespace eval ::avrin::mmb {
     # ---- every number of the bench's decks and decisions (the reasons: benches/mismatch.tcl) ----
     variable SIGMA      0.015        ;# threshold offset, one draw a transistor instance, V
@@ -24,6 +27,9 @@ namespace eval ::avrin::mmb {
     variable STAGE1     60e-12       ;# the first two measured cycles: offsets -STAGE1 and +STAGE1, s
     variable STAGE2     8e-12        ;# then pairs: the last estimate -STAGE2 and +STAGE2, s
     variable STAGES     4            ;# stages at most (the first, then pairs until two bracket zero)
+    variable SHUNT_REF  {1e9 1e10}   ;# the two node shunts of the pump deck's shunt measure, Ohm
+    # the figures every seed's process must print
+    variable REQUIRED   {static_phase_ps static_slope_ua icp_up_ua icp_dn_ua shunt_na shunt_icp_na ring_stops cpu_s}
     variable PATH_GUESS 45e-12       ;# the reference path's delay assumed in placing the edges, s
     variable FIRST_LOOK 3e-9         ;# the first look for the divided clock's edge, s; then every LOOK
     variable LOOK       2e-9
@@ -102,10 +108,11 @@ proc ::avrin::mmb::static_deck {corner vlock title rshunt} {
 }
 
 # The pump's DC currents: bias and pump, the pin held at VLOCK, up, upb, dn, dnb from sources. The
-# .control section runs four operating points: both off, up held on, dn held on, and both off again
-# with the node shunt (if the options line sets one) ten times larger, for the shunts' share of the
-# pin's current (shunt_current).
+# .control section runs five operating points: both switches off (the pin's leakage), up held on, dn
+# held on (these three at the deck's own setting), then both off with node shunts of SHUNT_REF's two
+# values, for the conductance that the shunts put on the held pin (shunt_conductance).
 proc ::avrin::mmb::icp_deck {corner vlock title rshunt} {
+    variable SHUNT_REF
     set vdd [dict get $corner vdd]
     set lines [head $corner $title $rshunt {}]
     lappend lines {*}[pump_lines $vlock] \
@@ -117,9 +124,8 @@ proc ::avrin::mmb::icp_deck {corner vlock title rshunt} {
         "alter vup dc = 0" "alter vupb dc = $vdd" "alter vdn dc = $vdd" "alter vdnb dc = 0" \
         "op" "let icp_dn_a = -i(vmeas)" "print icp_dn_a" \
         "alter vdn dc = 0" "alter vdnb dc = $vdd"
-    set opts [::avrin::fixture::op_options $rshunt]
-    if {[regexp {rshunt=(\S+)} $opts -> r]} {
-        lappend lines "option rshunt=[format %g [expr {10.0 * $r}]]" "op" "let icp_off10_a = i(vmeas)" "print icp_off10_a"
+    foreach r $SHUNT_REF k {1 2} {
+        lappend lines "option rshunt=$r" "op" "let icp_off_r${k}_a = i(vmeas)" "print icp_off_r${k}_a"
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
@@ -354,14 +360,64 @@ proc ::avrin::mmb::icp_dev {nominal seeds} {
     return [dict create pct $best seed $at dir $which]
 }
 
-# The shunts' share of the held pin's current, from the options line OPTIONS and the pin's current with
-# both switches off at the deck's shunt (I_AT) and at ten times it (I_AT10): with a shunt R on every
-# node, the current is I0 + G/R, so the share at R is (I_AT - I_AT10) x 10/9 (negative: the shunts
-# draw from the pin). No rshunt in OPTIONS: 0 (and I_AT10 is not read).
-proc ::avrin::mmb::shunt_current {options i_at i_at10} {
-    if {![regexp {rshunt=(\S+)} $options]} { return 0.0 }
-    foreach x [list $i_at $i_at10] { if {![string is double -strict $x]} { error "mmb: shunt_current: '$x' is not a number" } }
-    return [expr {($i_at - $i_at10) * 10.0 / 9.0}]
+# The conductance G (A x Ohm) that node shunts put on the held pin: with a shunt R on every node the
+# pin's current with both switches off is I0 + G/R, so G = (I_R1 - I_R2) / (1/R1 - 1/R2) from the
+# currents at the two shunts R1, R2 (SHUNT_REF). Its share of the pin's current at a deck's options line
+# is shunt_share: G/R where the line sets rshunt=R, else 0 (negative: the shunts draw from the pin).
+proc ::avrin::mmb::shunt_conductance {i_r1 i_r2 r1 r2} {
+    foreach x [list $i_r1 $i_r2 $r1 $r2] { if {![string is double -strict $x] || !($x > -Inf && $x < Inf)} { error "mmb: shunt_conductance: '$x' is not a number" } }
+    if {!($r1 > 0 && $r2 > 0) || $r1 == $r2} { error "mmb: shunt_conductance: the shunts $r1 and $r2 must be two positive values" }
+    return [expr {($i_r1 - $i_r2) / (1.0 / $r1 - 1.0 / $r2)}]
+}
+proc ::avrin::mmb::shunt_share {g options} {
+    if {![string is double -strict $g]} { error "mmb: shunt_share: '$g' is not a number" }
+    if {![regexp {rshunt=(\S+)} $options -> r]} { return 0.0 }
+    if {![string is double -strict $r] || !($r > 0)} { error "mmb: shunt_share: rshunt '$r' is not a resistance" }
+    return [expr {$g / $r}]
+}
+
+# The node voltages of the initial transient solution that ngspice lists in log TEXT, as .nodeset lines
+# (eight nodes a line), leaving out sources' branches and devices' internal nodes (names with #) and the
+# nodes in SKIP. A log with no listing, or a listing with no node, is an error.
+proc ::avrin::mmb::nodeset_lines {text skip} {
+    set lines [split $text \n]
+    set start [lsearch -regexp $lines {^\s*Initial Transient Solution\s*$}]
+    if {$start < 0} { error "mmb: the log lists no initial transient solution" }
+    set parts {}
+    set rows 0
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        set t [string trim $line]
+        if {$t eq ""} { if {$rows} break; continue }
+        if {[regexp {^-+$} $t] || [regexp {^Node\s+Voltage$} $t] || [regexp {^-+\s+-+$} $t]} continue
+        if {[llength $t] != 2 || ![string is double -strict [lindex $t 1]]} { error "mmb: a listing row that is not a node and a voltage: '$t'" }
+        incr rows
+        lassign $t node v
+        if {[string first # $node] >= 0 || [string tolower $node] in $skip} continue
+        lappend parts "v($node)=$v"
+    }
+    if {![llength $parts]} { error "mmb: the listing holds no node" }
+    set out {}
+    for {set i 0} {$i < [llength $parts]} {incr i 8} { lappend out ".nodeset [join [lrange $parts $i [expr {$i + 7}]] { }]" }
+    return [join $out \n]
+}
+
+# The deck TEXT cut to its operating point: its .control section and .meas lines dropped, its .tran one
+# two steps long (2 ps), and a .control section that runs it (ngspice then lists the initial solution).
+proc ::avrin::mmb::op_only {text} {
+    set out {}
+    set inctl 0
+    set ntran 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.control\M} $line]} { set inctl 1; continue }
+        if {$inctl} { if {[regexp -nocase {^\s*\.endc\M} $line]} { set inctl 0 }; continue }
+        if {[regexp -nocase {^\s*\.meas} $line]} continue
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
+        if {[regexp -nocase {^\s*\.tran\s} $line]} { set line ".tran 1p 2p 0 1p"; incr ntran }
+        lappend out $line
+    }
+    if {$ntran != 1} { error "mmb: op_only: the deck has $ntran .tran lines, not one" }
+    lappend out ".control" "run" ".endc" ".end"
+    return [join $out \n]
 }
 
 # A seed's figures from its output TEXT: every line "name = value" (value a finite number), each name

@@ -1,0 +1,22 @@
+# The mismatch bench: a seed's balance deck finds no operating point from zero
+
+## Seen
+The mismatch bench's first run (signoff sim signoff/avrin.toml mismatch --corner tt --out
+build/w_h4/r1, commit 6d5b88c with the pump's and bias's unit arrays then in the working tree,
+transistors): seed 7's balance deck (bias, pump, PFD, reference buffers, divider: 392 transistor
+instances with offsets) failed every try of the operating point: the five finding runs (straight to
+source stepping, 1 to 0.3 GOhm) and the five shunted runs (gmin stepping, then source stepping, then
+"Transient op failed, timestep too small", every node at nan). The bench would have failed on it (a
+seed that does not simulate is an error); the run was stopped with seeds 0 to 6 done.
+
+## Cause
+As for the PLL deck at a mismatch seed (its own failure note): Newton's first iterations from zero go
+to nan, and the homotopies start from there. The seed's circuit has an operating point: the same deck
+with the nominal's node voltages as .nodeset converged at 1 GOhm by plain Newton (ngspice 45, this
+machine).
+
+## Fix
+benches/mismatch.tcl: before the seeds, the nominal balance and ring decks are cut to their operating
+point and run at the fixture's shunts in turn; their node voltages become .nodeset lines that every
+seed's deck of that kind includes (a .nodeset starts the search there and is then released, so each
+seed's point is its own).
