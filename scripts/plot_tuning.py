@@ -2,10 +2,11 @@
 
 Reads the vco_bands.csv that benches/vco.tcl writes into its run folder (columns band, vctrl, vdd, f_hz;
 transistor runs of the oscillator: vco, bias_cgm, out_buffer, the divider's input stage) and writes
-docs/plots/tuning_tt.png, a small PNG. Only the points at the nominal supply of the file are drawn (the
-vdd -1 % and +1 % holds are the pushing's), as markers. When the same folder holds vco_ramp.csv (the
-bench's tuning curve a band: the held ends and the averaged control ramp, same columns), each band's
-curve is drawn from it as a line. The file's corner is the caller's to name (typical for tuning_tt.png).
+docs/plots/tuning_tt.png, a small PNG. What the bench measures is drawn: each band's three points at the
+file's nominal supply, f_lo, f_mid and f_hi (held at the control range's low end, mid control and its
+top; f_mid the mean of the vdd -1 % and +1 % runs, whose own rows are the pushing's and are not drawn),
+as markers joined by straight lines; the caption says so. The bench has no ramp, and no curve between
+the points is drawn. The file's corner is the caller's to name (typical for tuning_tt.png).
 Usage: python3 scripts/plot_tuning.py PATH/vco_bands.csv [OUT.png]
 """
 import csv
@@ -40,18 +41,16 @@ def read_bands(path):
     return vnom, {b: sorted(points) for b, points in bands.items()}
 
 
-def draw_bands(ax, bands, curves, markersize):
-    """Each band's held points (and its ramp curve where CURVES has it), coloured by band, and the
-    specification's range 2.5 to 4.5 GHz as dashed lines."""
+CAPTION = "points: each band's f_lo, f_mid, f_hi as the bench measures them (transistors); straight lines join them"
+
+
+def draw_bands(ax, bands, markersize):
+    """Each band's held points (f_lo, f_mid, f_hi) as markers joined by straight lines, coloured by
+    band, and the specification's range 2.5 to 4.5 GHz as dashed lines."""
     cmap = plt.get_cmap("viridis")
     for b, points in sorted(bands.items()):
         v, f = zip(*points)
-        if curves is None:
-            ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=markersize, linewidth=1, color=cmap(b / 15), label=str(b))
-        else:
-            cv, cf = zip(*curves[b])
-            ax.plot(cv, [x / 1e9 for x in cf], linewidth=1, color=cmap(b / 15), label=str(b))
-            ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=markersize, linestyle="none", color=cmap(b / 15))
+        ax.plot(v, [x / 1e9 for x in f], marker="o", markersize=markersize, linewidth=1, color=cmap(b / 15), label=str(b))
     for f_edge in (2.5, 4.5):
         ax.axhline(f_edge, color="grey", linestyle="--", linewidth=0.7)
 
@@ -62,13 +61,11 @@ def main():
     src = sys.argv[1]
     out = sys.argv[2] if len(sys.argv) > 2 else os.path.join(os.path.dirname(__file__), "..", "docs", "plots", "tuning_tt.png")
     vnom, bands = read_bands(src)
-    ramp_file = os.path.join(os.path.dirname(os.path.abspath(src)), "vco_ramp.csv")
-    curves = read_bands(ramp_file)[1] if os.path.exists(ramp_file) else None
     fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=100)
-    draw_bands(ax, bands, curves, 2.5)
+    draw_bands(ax, bands, 2.5)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title(f"Oscillator bands 0-15, vdd {vnom:g} V (transistors)", fontsize=9)
+    ax.set_title(f"Oscillator bands 0-15, vdd {vnom:g} V\n{CAPTION}", fontsize=8)
     ax.grid(True, linewidth=0.3)
     ax.legend(title="band", fontsize=5, title_fontsize=6, ncol=2, loc="upper left")
     fig.tight_layout()
