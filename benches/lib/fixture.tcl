@@ -64,36 +64,316 @@ proc ::avrin::fixture::tie {name bit supply} {
     return [expr {$bit ? "rtie_$name $supply $name 1k" : "rtie_$name $name 0 1k"}]
 }
 
-# Node shunts tried in turn for a deck's operating point, Ohm. The divider's dynamic (TSPC) and
-# latched nodes have no DC path but off transistors' leakage while the clock stands still, and the
-# operating point of decks that hold it failed without a shunt; no one value served every corner or deck
-# (docs/failures/vco-bench-op.md, docs/failures/loop-op.md). At 1 GOhm a node carries 0.7 nA at most.
-namespace eval ::avrin::fixture { variable rshunts {1e9 1e10 1e8 3e9 3e8} }
-
-# The options line of a transient deck for one of run_shunted's tries: SETTING is the try's node shunt
-# in Ohm (rshunt: a resistor from every node to ground, in the operating point and the whole run).
-proc ::avrin::fixture::op_options {setting} {
-    if {![string is double -strict $setting] || !($setting > 0)} { error "op_options: '$setting' is not a shunt in Ohm" }
-    return ".options method=trap rshunt=$setting"
+# How a deck's operating point is found, and what stays in the run (docs/failures/node-shunt-current.md).
+# The divider's dynamic (TSPC) and latched nodes have no DC path but off transistors' leakage while the
+# clock stands still, and a whole PLL's operating point failed without a node shunt (rshunt: a resistor
+# from every node to ground), at any value from 1e10 to 1e12 Ohm and with none (docs/failures/vco-bench-op.md,
+# docs/failures/loop-op.md). A shunt left in the run also loads every node for the whole transient: at
+# 1 GOhm the ~450 nodes at vctrl's potential drew about 170 nA that the pump supplied in lock, 12 ps of
+# static phase at tt. So a transient deck's operating point is found with a shunt and the run is made
+# without one:
+#   free   the finding run: the deck cut to one time step (op_find_deck), with a node shunt of each of
+#          RSHUNTS in turn until its operating point converges (`noopiter gminsteps=0`: straight to source
+#          stepping, which converged the whole PLL where gmin stepping took longer or failed). Its node
+#          voltages at t = 0 (its listing, op_listing) start the deck's own run, which has no shunt
+#          (ic_lines, beside the deck's own .ic and .nodeset, which stay): the divider's, the PFD's and
+#          the kit cells' nodes held (.ic: held_prefixes), the analog blocks' nodes and the top-level nets
+#          solved afresh from there (.nodeset), so that their operating point is the circuit's own; if that
+#          fails, every node held, with a note (a node that is slow to move, such as vbn behind its
+#          filter, then keeps the shunt's offset: -104 ppm of vbn on the vco and bias at tt, for a while).
+#          From t = 0 on no node carries a shunt's current. A deck with no transient (.dc, .ac, .op)
+#          has no t = 0 to carry over: its free try is ngspice's own operating point, without a shunt.
+#   R      a number: the deck run with a node shunt of R Ohm throughout, as before; a fallback, which
+#          prints "note: NAME: operating point with a node shunt of R Ohm" on stdout.
+# TRIES is the default sequence; RSHUNTS are the finding runs' shunts and the fallbacks'. SERVED holds the
+# try that served run_shunted's last call (free or R).
+namespace eval ::avrin::fixture {
+    variable rshunts {1e9 1e10 1e8 3e9 3e8}
+    variable tries [list free {*}$rshunts]
+    variable served {}
+    # the batch run of a finding deck (a command prefix called with deck and log)
+    variable find_run ::avrin::ng::run
 }
 
-# Run the deck that the command prefix MAKE writes (MAKE is called with one more argument, the shunt in
-# Ohm, and returns the deck's text) as DIR/NAME.sp; a run whose operating point fails is run again with
-# the next shunt. RUN, a command prefix called with the deck, its log and MAYFAIL, does the run: by
-# default ::avrin::ng::run, which judges a batch run whole and returns its figures; what RUN returns is
-# returned. The log of each failed try is kept as NAME.rSHUNT.log.
-proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng::run}} {
+# The options line of a deck for one of run_shunted's tries (SETTING, what run_shunted passes to a
+# writer): a number R, a node shunt of R Ohm in the operating point and the whole run;
+# "find R", the finding run's shunt of R Ohm with the operating point straight to source stepping;
+# "ic FILE", no shunt, and FILE (the .ic and .nodeset of every node from a finding run) included, the
+# operating point from there by Newton alone (no gmin or source stepping); "none", no shunt.
+proc ::avrin::fixture::op_options {setting} {
+    if {[string is double -strict $setting]} {
+        if {!($setting > 0)} { error "op_options: '$setting' is not a shunt in Ohm" }
+        return ".options method=trap rshunt=$setting"
+    }
+    if {[catch {lindex $setting 0} kind] || [catch {llength $setting} n]} { error "op_options: '$setting' is not a setting" }
+    if {$kind eq "none" && $n == 1} { return ".options method=trap" }
+    if {$kind eq "find" && $n == 2 && [string is double -strict [lindex $setting 1]] && [lindex $setting 1] > 0} {
+        return ".options method=trap noopiter gminsteps=0 rshunt=[lindex $setting 1]"
+    }
+    if {$kind eq "ic" && $n == 2 && [lindex $setting 1] ne ""} {
+        return ".options method=trap gminsteps=0 srcsteps=0\n.include [lindex $setting 1]"
+    }
+    error "op_options: '$setting' is not a setting (a shunt in Ohm, find R, ic FILE or none)"
+}
+
+# Whether deck TEXT has a transient (a .tran line): only a transient's t = 0 can be carried over.
+proc ::avrin::fixture::has_tran {text} {
+    return [regexp -nocase -line {^\s*\.tran\s} $text]
+}
+
+# The finding deck made of deck TEXT: its .tran cut to one time step (1 ps of 2 ps), its .meas lines and
+# its .control section's commands dropped (the compiled models it loads kept), and a .control section
+# that runs the transient: ngspice lists the initial transient solution in the log.
+proc ::avrin::fixture::op_find_deck {text} {
+    set out {}
+    set ntran 0
+    set in_control 0
+    set keep {}
+    set ended 0
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {$in_control} {
+            if {[regexp -nocase {^\.endc\M} $t]} { set in_control 0; continue }
+            if {[regexp -nocase {^(pre_osdi|osdi)\s} $t]} { lappend keep $t }
+            continue
+        }
+        if {[regexp -nocase {^\.control\M} $t]} { set in_control 1; continue }
+        if {[regexp -nocase {^\.tran\s} $t]} { incr ntran; lappend out ".tran 1p 2p"; continue }
+        if {[regexp -nocase {^\.meas} $t]} { continue }
+        if {[regexp -nocase {^\.end$} $t]} { set ended 1; break }
+        lappend out $line
+    }
+    if {$in_control} { error "op_find_deck: a .control section with no .endc" }
+    if {$ntran != 1} { error "op_find_deck: the deck has $ntran .tran lines, not one" }
+    if {!$ended} { error "op_find_deck: the deck has no .end line" }
+    # (optran 0 0 1 0 ...: straight to source stepping, as the options line asks, and no transient
+    # operating point after it: at ss_hot a failed try took 39 CPU-s with it, 25 without)
+    lappend out "* the operating point alone: one time step, whose initial solution ngspice lists" \
+        ".control" {*}$keep "optran 0 0 1 0 10u 0" "run" ".endc" ".end"
+    return [join $out \n]
+}
+
+# The node voltages of the initial transient solution that ngspice lists in log TEXT, as a dict (node
+# name as listed -> V); the sources' branch currents (NAME#branch) and devices' internal quantities
+# (any name with #) are left out. A log with no listing, an empty one or a row that is not a name and a
+# number is refused.
+proc ::avrin::fixture::op_listing {text} {
+    set lines [split $text \n]
+    set start [lsearch -regexp $lines {^\s*Initial Transient Solution\s*$}]
+    if {$start < 0} { error "op_listing: the log lists no initial transient solution" }
+    set nodes [dict create]
+    set rows 0
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        set t [string trim $line]
+        if {$t eq ""} { if {$rows} break; continue }
+        if {[regexp {^-+$} $t] || [regexp {^Node\s+Voltage$} $t] || [regexp {^-+\s+-+$} $t]} { continue }
+        if {[llength $t] != 2 || ![string is double -strict [lindex $t 1]]} {
+            error "op_listing: a row that is not a node and a voltage: '$t'"
+        }
+        incr rows
+        lassign $t node v
+        if {[string first # $node] >= 0} { continue }
+        if {[dict exists $nodes $node]} { error "op_listing: node $node listed twice" }
+        dict set nodes $node $v
+    }
+    if {[dict size $nodes] == 0} { error "op_listing: the listing holds no node" }
+    return $nodes
+}
+
+# The blocks whose nodes a run from a finding run holds at the finding run's voltages: the divider and
+# the PFD (dynamic and latched nodes with no DC path but leakage while the clock stands still) and the
+# kit's cells; the analog blocks' nodes are solved afresh without the shunt.
+namespace eval ::avrin::fixture { variable held_blocks {divider div2_tspc div_counter pfd bhv_divider bhv_pfd} }
+proc ::avrin::fixture::held_block {subckt} {
+    variable held_blocks
+    return [expr {[string tolower $subckt] in $held_blocks || [string match -nocase *_asap7_* $subckt]}]
+}
+
+# The instance paths (lower case, each ending in ".") of deck TEXT whose nodes are held (held_block): its
+# top-level instances of such blocks, and such instances in the subcircuits that the deck defines itself
+# (the pll: xpll.xdiv., xpll.xpfd.). Its other instances' nodes, and its top-level nets, are solved.
+proc ::avrin::fixture::held_prefixes {text} {
+    set body {}
+    set top {}
+    set in ""
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> s]} { set in [string tolower $s]; dict set body $in {}; continue }
+        if {[regexp -nocase {^\.ends\M} $t]} { set in ""; continue }
+        if {![regexp -nocase {^x\S*\s} $t]} continue
+        set words [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $t] *=*]
+        if {[llength $words] < 2} continue
+        set inst [list [string tolower [lindex $words 0]] [lindex $words end]]
+        if {$in eq ""} { lappend top $inst } else { dict lappend body $in $inst }
+    }
+    set prefixes {}
+    foreach inst $top {
+        lassign $inst i s
+        if {[held_block $s]} { lappend prefixes "$i."; continue }
+        if {![dict exists $body [string tolower $s]]} continue
+        foreach sub [dict get $body [string tolower $s]] {
+            lassign $sub j t
+            if {[held_block $t]} { lappend prefixes "$i.$j." }
+        }
+    }
+    return $prefixes
+}
+
+# The lines that start deck TEXT from the finding run's node voltages NODES (a dict node -> V), eight
+# nodes a line: .ic (held in the operating point) for the nodes under PREFIXES (held_prefixes; "all":
+# every node), .nodeset (a first guess, then solved) for the others; the nodes that the deck gives an
+# .ic or .nodeset itself keep the deck's.
+proc ::avrin::fixture::ic_lines {nodes text {prefixes all}} {
+    set own {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.(ic|nodeset)\s} $line]} {
+            foreach {- n} [regexp -all -inline -nocase {v\(\s*([^)\s]+)\s*\)} $line] { lappend own [string tolower $n] }
+        }
+    }
+    set held {}
+    set guess {}
+    dict for {n v} $nodes {
+        set ln [string tolower $n]
+        if {$ln in $own} continue
+        set h [expr {$prefixes eq "all"}]
+        if {!$h} { foreach p $prefixes { if {[string first $p $ln] == 0} { set h 1; break } } }
+        lappend [expr {$h ? "held" : "guess"}] "v($n)=$v"
+    }
+    set lines {}
+    foreach {card parts} [list .ic $held .nodeset $guess] {
+        for {set i 0} {$i < [llength $parts]} {incr i 8} { lappend lines "$card [join [lrange $parts $i [expr {$i + 7}]] { }]" }
+    }
+    return [join $lines \n]
+}
+
+# Whether a run's error MESSAGE is its operating point's failure.
+proc ::avrin::fixture::op_failed {message} {
+    return [regexp {singular matrix|op failed|operating point|initial timepoint|source stepping failed|gmin stepping failed} $message]
+}
+
+# Run the deck that the command prefix MAKE writes as DIR/NAME.sp and return what RUN returns. MAKE is
+# called with one more argument, the setting (which the writer passes to op_options), and returns the
+# deck's text. RUN, a command prefix called with the deck, its log and MAYFAIL, does the run: by default
+# ::avrin::ng::run, which judges a batch run whole and returns its figures (pll_run.tcl's main run gives
+# first_step T, which starts an ngspice -p run and returns its handle). TRIES (default: the variable
+# tries, "free" then the shunts) are tried in turn until one serves; a try fails on its operating point
+# only (any other error is raised at once):
+#   free  the finding runs DIR/NAME.op.sp (log NAME.op.log, each failed one kept as NAME.op.rR.log) and
+#         then DIR/NAME.sp without a shunt, its start in DIR/NAME.ic (renamed NAME.ic.used once the run
+#         has read it): the held blocks' nodes held, then (log NAME.ic.held.log kept if that fails)
+#         every node held, noted; a deck with no .tran runs with "none";
+#   R     DIR/NAME.sp with a node shunt of R Ohm; the note line says so; a failed try's log is kept as
+#         NAME.rR.log.
+# A writer that does not take its options from op_options (its text lacks op_options' line) is run with
+# the numeric tries alone, as before. The try that served is left in ::avrin::fixture::served.
+# One setting for a group of runs (the two runs of a pushing pair): run_group, or
+#     set a [run_shunted $dir lo $make_lo]
+#     set b [run_shunted $dir hi $make_hi {} ::avrin::ng::run [list $::avrin::fixture::served]]
+# which fails (error code AVRIN OP) rather than take another setting; run_group reruns the whole group.
+proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng::run} {tries ""}} {
     variable rshunts
+    variable served
+    variable find_run
+    if {$tries eq ""} { set tries $::avrin::fixture::tries }
+    set served {}
     set deck [file join $dir $name.sp]
     set log  [file join $dir $name.log]
-    foreach rshunt $rshunts {
-        set fh [open $deck w]; puts $fh [{*}$make $rshunt]; close $fh
-        if {![catch {{*}$run $deck $log $mayfail} figures]} { return $figures }
-        catch {file copy -force $log [file join $dir $name.r$rshunt.log]}
-        if {![regexp {singular matrix|op failed|operating point|initial timepoint} $figures]} { error $figures }
-        puts stderr "$name: rshunt $rshunt: $figures"
+    # a writer of its own options line takes a shunt only
+    set probe [{*}$make [list find [lindex $rshunts 0]]]
+    if {[string first [op_options [list find [lindex $rshunts 0]]] $probe] < 0} {
+        set tries [lsearch -all -inline -not -exact $tries free]
+        if {![llength $tries]} { error "$name: the deck writes its own options line, and only the shunt-free try was asked" }
     }
-    error "$name: the operating point failed with every shunt of $rshunts: $figures"
+    set figures "no try"
+    foreach try $tries {
+        if {$try eq "free"} {
+            if {![has_tran $probe]} {
+                set fh [open $deck w]; puts $fh [{*}$make none]; close $fh
+                if {![catch {{*}$run $deck $log $mayfail} figures]} { set served free; return $figures }
+                if {![op_failed $figures]} { error $figures }
+                catch {file copy -force $log [file join $dir $name.none.log]}
+                puts stderr "$name: no shunt: $figures"
+                continue
+            }
+            set fdeck [file join $dir $name.op.sp]
+            set flog  [file join $dir $name.op.log]
+            set found 0
+            foreach r $rshunts {
+                set text [{*}$make [list find $r]]
+                set fh [open $fdeck w]; puts $fh [op_find_deck $text]; close $fh
+                if {![catch {{*}$find_run $fdeck $flog} figures]} { set found 1; break }
+                catch {file copy -force $flog [file join $dir $name.op.r$r.log]}
+                if {![op_failed $figures]} { error $figures }
+                puts stderr "$name: finding run at rshunt $r: $figures"
+            }
+            if {!$found} { continue }
+            set fh [open $flog]; set ltext [read $fh]; close $fh
+            set nodes [op_listing $ltext]
+            set icfile [file normalize [file join $dir $name.ic]]
+            set text [{*}$make [list ic $icfile]]
+            set fh [open $deck w]; puts $fh $text; close $fh
+            # first the analog blocks' nodes solved (a first guess each) and the held blocks' nodes held;
+            # then, if that operating point fails, every node held
+            foreach held [list [held_prefixes $text] all] what {"the held blocks' nodes" "every node"} {
+                set fh [open $icfile w]
+                puts $fh "* $name.sp's start from the finding run $name.op.sp (rshunt $r Ohm): $what held (.ic), the others guessed (.nodeset)"
+                puts $fh [ic_lines $nodes $text $held]
+                close $fh
+                set status [catch {{*}$run $deck $log $mayfail} figures]
+                # the voltages serve this deck alone: kept, renamed, so that a setting "ic FILE" passed on
+                # to another deck fails (no such file) rather than start it from this one's voltages
+                file rename -force $icfile $icfile.used
+                if {!$status} {
+                    set served free
+                    if {$held eq "all"} { puts "note: $name: every node held at t = 0 at a run's with a node shunt of $r Ohm (no shunt in the run)" }
+                    return $figures
+                }
+                if {![op_failed $figures]} { error $figures }
+                catch {file copy -force $log [file join $dir $name.ic.[expr {$held eq "all" ? "all" : "held"}].log]}
+                puts stderr "$name: the run from the finding run's voltages, $what held: $figures"
+            }
+            continue
+        }
+        if {![string is double -strict $try]} { error "run_shunted: a try '$try' that is neither free nor a shunt in Ohm" }
+        set fh [open $deck w]; puts $fh [{*}$make $try]; close $fh
+        if {![catch {{*}$run $deck $log $mayfail} figures]} {
+            set served $try
+            puts "note: $name: operating point with a node shunt of $try Ohm"
+            return $figures
+        }
+        catch {file copy -force $log [file join $dir $name.r$try.log]}
+        if {![op_failed $figures]} { error $figures }
+        puts stderr "$name: rshunt $try: $figures"
+    }
+    return -code error -errorcode {AVRIN OP} "$name: the operating point failed with every try of $tries: $figures"
+}
+
+# A group of runs that must share one setting (the two runs of a pushing pair): RUNS is a list of
+# {name make ?mayfail? ?run?}, each as run_shunted takes them, all in DIR. Each try of TRIES (default:
+# the variable tries) is given to every run in turn; a run whose operating point fails under it sends
+# the whole group on to the next try. Returns the runs' results in order; the try that served all is
+# left in ::avrin::fixture::served.
+proc ::avrin::fixture::run_group {dir runs {tries ""}} {
+    variable served
+    if {$tries eq ""} { set tries $::avrin::fixture::tries }
+    set message "no try"
+    foreach try $tries {
+        set results {}
+        set ok 1
+        foreach r $runs {
+            lassign $r name make mayfail run
+            if {$run eq ""} { set run ::avrin::ng::run }
+            if {[catch {run_shunted $dir $name $make $mayfail $run [list $try]} result opts]} {
+                if {[dict get $opts -errorcode] ne {AVRIN OP}} { return -options $opts $result }
+                set ok 0; set message $result
+                break
+            }
+            lappend results $result
+        }
+        if {$ok} { set served $try; return $results }
+    }
+    set served {}
+    return -code error -errorcode {AVRIN OP} "the group [lmap r $runs {lindex $r 0}] found no one try of $tries that served every run: $message"
 }
 
 # A deck that runs the oscillator in BAND at control VCTRL (absolute, at nominal vdd; held vdd - VCTRL
@@ -486,8 +766,9 @@ proc ::avrin::fixture::frequencies {corner runs} {
 }
 
 # The loop bench's band search, as band_search, its runs side by side: each round runs the code that the
-# search needs next with the two codes that may follow it (SLOTS at most), so that the four or five
-# counts of the successive approximation take two or three rounds; the search and its choice are
+# search needs next with the two codes that may follow it (SLOTS at most; with one slot, the serial
+# search's runs alone), so that the four or five counts of the successive approximation take two or
+# three rounds; the search and its choice are
 # band_choice's, on the same counts. Returns band_search's dict, with runs (the fixture runs made).
 proc ::avrin::fixture::band_search_side {corner ftarget {params_file ""}} {
     global root
@@ -504,6 +785,9 @@ proc ::avrin::fixture::band_search_side {corner ftarget {params_file ""}} {
     for {set round 0} {$round < 16} {incr round} {
         set todo {}
         foreach c $want { if {$c >= 0 && $c <= 15 && ![dict exists $counts $c] && $c ni $todo} { lappend todo $c } }
+        # the code needed first, and of those that may follow as many as there are slots beside it
+        variable SLOTS
+        set todo [lrange $todo 0 [expr {$SLOTS - 1}]]
         if {[llength $todo]} {
             say "fixture: band search at vmid [format %.4f $vmid] V, codes [join $todo {, }] side by side"
             set fs [frequencies $corner [lmap c $todo {list $c $vmid}]]

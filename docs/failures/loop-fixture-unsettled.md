@@ -27,9 +27,10 @@ A start that far off in frequency leaves C1 short of its final charge. Only the 
 (R1 C1, about 480 ns at ss_hot) makes that up, and until it does the phase error carries a tail. The
 last 32 cycles' mean still held it.
 
-Beside it, a DC leak that the pump makes up: the oscillator's vctrl input draws about 0.18 uA (the
-fixture's vctrl source: 0.177 uA at tt, 0.189 uA at ss_hot), about 13 ps of the steady static phase
-error at 52 to 57 uA. At ss_hot the pump's up pulse was 104 ps against dn's 63 ps, and the charge pump
+Beside it, a DC current that the pump makes up: the fixture's vctrl source supplied about 0.18 uA
+(0.177 uA at tt, 0.189 uA at ss_hot), about 13 ps of the steady static phase error at 52 to 57 uA.
+That current was the benches' node shunt (1 GOhm from each node to ground, on the ~450 nodes at
+vctrl's potential), not the oscillator, which draws about 2 nA (docs/failures/node-shunt-current.md). At ss_hot the pump's up pulse was 104 ps against dn's 63 ps, and the charge pump
 alone with those widths (a dev deck: out held at 0.405 V, bias_cgm's vbn and vbp) gave 2.2 fC a cycle.
 
 ## Fix
@@ -39,5 +40,9 @@ three corners (`signoff sim ... loop --corner C`, run folders of commit 1cd83ca'
 1b7f8fa's bias, 2026-12-19, transistors) preset within 0.1 mV of where the loop settled at ff_cold
 (0.3742 against 0.3743 V). The step response then settled without the tail. static_phase_ps was
 5.58 / 3.67 / 4.73 and wander_ps 3.94 / 2.95 / 2.69 at tt / ss_hot / ff_cold.
-Not what the first reading above said: the DC leak on vctrl is not 13 ps of the static error. Once
-the preset is right, the whole static error is under 6 ps.
+The figures of these runs carry the node shunt's current on vctrl. A line here once said that this
+current is not 13 ps of the static error. That was wrong: on the loop bench's decks at the lock point
+it was 173 nA at tt and 185 nA at ss_hot with the shunt, and 1.7 and 2.5 nA without, so about +12 ps
+of static phase at tt came from the bench alone. The static error under 6 ps above is the net of
+that and the loop's own error. Since then, a transient deck's operating point has been found with a
+shunt and its run made without one (docs/failures/node-shunt-current.md).
