@@ -10,25 +10,25 @@ C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=vmid}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_lvt l=40n nfin=1 m=8}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=na}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=na}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
-C {nfet.sym} 300 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=16}
+C {nfet.sym} 300 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=8 m=8}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l5 lab=na}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l6 lab=nb}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l7 lab=rs}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l8 lab=vss}
-C {devices/res.sym} 600 400 0 0 {name=R1 value="\{10k*rscale\}" m=1}
+C {devices/res.sym} 600 400 0 0 {name=R1 value="\{7k*rscale\}" m=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l9 lab=rs}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l10 lab=vss}
-C {pfet.sym} 900 400 0 0 {name=N3 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 900 400 0 0 {name=N3 model=pmos_lvt l=40n nfin=1 m=4}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l11 lab=pb}
 C {devices/lab_pin.sym} 920 430 0 1 {name=l12 lab=na}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l14 lab=vdd}
-C {pfet.sym} 1200 400 0 0 {name=N4 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 1200 400 0 0 {name=N4 model=pmos_lvt l=40n nfin=1 m=4}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l15 lab=pb}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l16 lab=nb}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l17 lab=vdd}
@@ -66,12 +66,12 @@ C {devices/lab_pin.sym} 620 650 0 1 {name=l42 lab=vss}
 C {devices/capa.sym} 900 650 0 0 {name=C2 value="\{200f*cscale\}" m=1}
 C {devices/lab_pin.sym} 900 620 0 0 {name=l43 lab=pb}
 C {devices/lab_pin.sym} 900 680 0 0 {name=l44 lab=vdd}
-C {pfet.sym} 1200 650 0 0 {name=N5 model=pmos_lvt l=40n nfin=7}
+C {pfet.sym} 1200 650 0 0 {name=N5 model=pmos_lvt l=40n nfin=1 m=7}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l45 lab=pb}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l46 lab=y}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l48 lab=vdd}
-C {nfet.sym} 1500 650 0 0 {name=N6 model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 1500 650 0 0 {name=N6 model=nmos_lvt l=40n nfin=1 m=2}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l49 lab=vc}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l50 lab=y}
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l51 lab=vss}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1780 650 0 0 {name=l53 lab=y}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1820 620 0 1 {name=l55 lab=vc}
 C {devices/lab_pin.sym} 1820 650 0 1 {name=l56 lab=vdd}
-C {pfet.sym} 2100 650 0 0 {name=N33 model=pmos_lvt l=40n nfin=12}
+C {pfet.sym} 2100 650 0 0 {name=N33 model=pmos_lvt l=40n nfin=3 m=4}
 C {devices/lab_pin.sym} 2080 650 0 0 {name=l57 lab=pb}
 C {devices/lab_pin.sym} 2120 680 0 1 {name=l58 lab=vc}
 C {devices/lab_pin.sym} 2120 620 0 1 {name=l59 lab=vdd}
@@ -89,12 +89,12 @@ C {devices/lab_pin.sym} 2120 650 0 1 {name=l60 lab=vdd}
 C {devices/capa.sym} 0 900 0 0 {name=C3 value="\{100f*cscale\}" m=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l61 lab=y}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l62 lab=vss}
-C {nfet.sym} 300 900 0 0 {name=N7 model=nmos_lvt l=40n nfin=16}
+C {nfet.sym} 300 900 0 0 {name=N7 model=nmos_lvt l=40n nfin=1 m=16}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l63 lab=na}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l64 lab=x}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l66 lab=vss}
-C {pfet.sym} 600 900 0 0 {name=N8 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 600 900 0 0 {name=N8 model=pmos_lvt l=40n nfin=1 m=2}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l67 lab=vbp}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l68 lab=x}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l69 lab=vdd}
@@ -112,12 +112,12 @@ C {devices/lab_pin.sym} 1220 900 0 1 {name=l78 lab=vss}
 C {devices/capa.sym} 1500 900 0 0 {name=C1 value="\{100f*cscale\}" m=1}
 C {devices/lab_pin.sym} 1500 870 0 0 {name=l79 lab=x}
 C {devices/lab_pin.sym} 1500 930 0 0 {name=l80 lab=vss}
-C {pfet.sym} 1800 900 0 0 {name=N11 model=pmos_lvt l=40n nfin=24}
+C {pfet.sym} 1800 900 0 0 {name=N11 model=pmos_lvt l=40n nfin=4 m=6}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l81 lab=vmid}
 C {devices/lab_pin.sym} 1820 930 0 1 {name=l82 lab=vmid}
 C {devices/lab_pin.sym} 1820 870 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l84 lab=vdd}
-C {nfet.sym} 2100 900 0 0 {name=N12 model=nmos_lvt l=40n nfin=48}
+C {nfet.sym} 2100 900 0 0 {name=N12 model=nmos_lvt l=40n nfin=6 m=8}
 C {devices/lab_pin.sym} 2080 900 0 0 {name=l85 lab=na}
 C {devices/lab_pin.sym} 2120 870 0 1 {name=l86 lab=vmid}
 C {devices/lab_pin.sym} 2120 930 0 1 {name=l87 lab=vss}
@@ -298,12 +298,19 @@ C {devices/capa.sym} 2100 2400 0 0 {name=CW16 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 2100 2370 0 0 {name=l219 lab=sp}
 C {devices/lab_pin.sym} 2100 2430 0 0 {name=l220 lab=vss}
 T {bias_cgm: constant-gm (beta-multiplier) bias with start-up. See bias_cgm.md for figures (bench bias).
-Core N1 (4 fins) / N2 (16 fins, K = 4) with R1 in N2's source, weak inversion, ~5 uA a branch at tt:
-the current is n*kT/q*ln(K)/R, which tracks the mobility and temperature of the mirrored devices.
+Core N1 (8 unit devices of 1 fin) / N2 (8 units of 8 fins, K = 8) with R1 7k in N2's source, ~10 uA a
+branch at tt (moderate inversion at N1's 1.2 uA a fin): the current tracks the mobility and temperature of the
+mirrored devices. Matching: 15 mV of threshold error per unit device, so every matched device is an array of
+units (n units average it by sqrt(n)), drawn as one instance of multiplicity m = n, which the mismatch netlist
+writer expands into n units, each with its own offset; K = 8 (was 4) and twice the core current
+(the pmos N3/N4 keep their 2.5 uA a fin, where the OTA keeps its headroom) raise the drop across R1 from
+50 to about 70 mV. Arrays (m): N1, N2 8; N3, N4 4; N5 7; N7 16; N12 8; N11 6; N33 4; N6, N8 2 (the replicas keep
+the users' density). Seeded check benches/unit/bias_mc.sp (every unit, 15 mV, 30 samples): sigma of the
+vbn unit current 55 -> 19 % at tt, 35 -> 11 % at ss_hot, 77 -> 27 % at ff_cold (bias_cgm.md).
 OTA N25..N29 (pmos_slvt pair, low input common mode) drives the pmos gates pb so that nb = na:
 N3/N4 and N1/N2 keep equal drain voltages whatever vdd does (supply sensitivity 0.5 -> 0.15 %/% at tt).
-vbn: replica N6 (nmos_lvt l=40n, 2 fins) fed 20 uA by N5, its gate vc driven by the pmos follower N32
-(12 fins, biased 28.8 uA by N33, 12 fins: the same density as 2 and 2, so y and vc stay put; 12 so that
+vbn: replica N6 (nmos_lvt l=40n, 2 units of 1 fin) fed 18 uA by N5 (7 units of 1 fin), its gate vc driven by
+the pmos follower N32 (12 fins, biased 28.8 uA by N33, 4 units of 3 fins on pb; 12 so that
 it slews CF's 10 pF in about 160 ns), so N5 keeps its headroom at ss_hot. vc leaves through a filter:
 RF 50k from vc to the port vbn, CF 10 pF from vbn to vss, a pole at 318 kHz (tt), 24 times below the
 loop's 7.6 MHz; RF small so that the users' gate current (about 2 nA at most with the ring running)
@@ -312,10 +319,10 @@ Start-up bypass: transmission gate N37/N38 (slvt, 8 fins) across RF, closed whil
 (vbn then follows the clamp N17 to vss) and until sn falls, 326 ns after en rises at tt (231 to 444 ns
 over the corners), timed by RT 1.5M and CT 330 fF from en through the inverters N40..N43 (N39
 resets CT while en is low); vbn is within 2 mV from 129 to 232 ns. Open, the gate has no voltage across it.
-vbp: replica N8 (pmos_lvt l=40n, 2 fins) fed 20 uA by N7,
+vbp: replica N8 (pmos_lvt l=40n, 2 units of 1 fin) fed 20 uA by N7 (16 units of 1 fin),
 its gate driven by the nmos follower N9. C1, C3 compensate the two replica loops.
-vmid: pmos_lvt diode N11 (24 fins) at ~2.3 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
-pulled down by N12 (48 fins, ~55 uA): that sink sets the pull-down slew of the filter preset.
+vmid: pmos_lvt diode N11 (6 units of 4 fins) at ~2.6 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
+pulled down by N12 (8 units of 6 fins, ~60 uA): that sink sets the pull-down slew of the filter preset.
 Start-up: N21/N20 (rvt, weak; N21 on vdd, N20 the enable switch below it) raise st while na is low;
 N24 then pulls pb down and na up; N22 drops st.
 en low: N15, N16, N17, N18, N19, N31, N34 clamp the nodes, N30 opens the OTA's load, N35 ties vmid and

@@ -18,17 +18,17 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=vbn}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=gp}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
-C {pfet.sym} 300 400 0 0 {name=N18 model=pmos_lvt l=40n nfin=32}
+C {pfet.sym} 300 400 0 0 {name=N18 model=pmos_lvt l=80n nfin=3 m=4}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l5 lab=gp}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l6 lab=gp}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l8 lab=vdd}
-C {pfet.sym} 1200 400 0 0 {name=N1 model=pmos_lvt l=40n nfin=76}
+C {pfet.sym} 1200 400 0 0 {name=N1 model=pmos_lvt l=80n nfin=3 m=10}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l18 lab=ps}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l20 lab=vdd}
-C {nfet.sym} 1500 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=64}
+C {nfet.sym} 1500 400 0 0 {name=N2 model=nmos_lvt l=80n nfin=2 m=12}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l21 lab=gc}
 C {devices/lab_pin.sym} 1520 370 0 1 {name=l22 lab=ns}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l23 lab=vss}
@@ -133,22 +133,22 @@ C {devices/lab_pin.sym} 1200 1180 0 0 {name=l98 lab=vss}
 C {devices/capa.sym} 1500 1150 0 0 {name=CW9 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1500 1120 0 0 {name=l99 lab=a2}
 C {devices/lab_pin.sym} 1500 1180 0 0 {name=l100 lab=vss}
-C {pfet.sym} 0 1400 0 0 {name=NR1 model=pmos_lvt l=40n nfin=38}
+C {pfet.sym} 0 1400 0 0 {name=NR1 model=pmos_lvt l=80n nfin=3 m=10}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l201 lab=gp}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l202 lab=pr}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l203 lab=vdd}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l204 lab=vdd}
-C {pfet.sym} 300 1400 0 0 {name=NR3 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 300 1400 0 0 {name=NR3 model=pmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l206 lab=rep}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l207 lab=pr}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l208 lab=vdd}
-C {nfet.sym} 600 1400 0 0 {name=NR5 model=nmos_lvt l=20n nfin=5}
+C {nfet.sym} 600 1400 0 0 {name=NR5 model=nmos_lvt l=20n nfin=10}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 620 1370 0 1 {name=l210 lab=rep}
 C {devices/lab_pin.sym} 620 1430 0 1 {name=l211 lab=nr}
 C {devices/lab_pin.sym} 620 1400 0 1 {name=l212 lab=vss}
-C {nfet.sym} 900 1400 0 0 {name=NR2 model=nmos_lvt l=40n nfin=32}
+C {nfet.sym} 900 1400 0 0 {name=NR2 model=nmos_lvt l=80n nfin=2 m=12}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l213 lab=gc}
 C {devices/lab_pin.sym} 920 1370 0 1 {name=l214 lab=nr}
 C {devices/lab_pin.sym} 920 1430 0 1 {name=l215 lab=vss}
@@ -280,13 +280,19 @@ C {devices/capa.sym} 600 2650 0 0 {name=CW20 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 600 2620 0 0 {name=l311 lab=mf}
 C {devices/lab_pin.sym} 600 2680 0 0 {name=l312 lab=vss}
 T {charge_pump: current steering with a sink-matching (replica) loop. See charge_pump.md.
-Source N1 (pmos_lvt l=40n, 76 fins, ~0.65 uA a fin) from the mirror N17/N18 (20 uA from vbn into a
-32-fin diode): Icp = 20 uA x 76/32 = 48 uA by the ratio, set by the loop design (model/small_signal.py
---design on the model bench's folders: 50 uA lets C1 be 80 pF). The low density keeps the source in
-saturation closer to vdd; N1 and NR1 change together (NR1 = N1/2).
-N3/N4 (16 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (10 fins) steer the sink N2
-(nmos_lvt l=40n, 64 fins).
-Replica: NR1 (38 fins on gp), NR3, NR5 (switches held on), NR2 (32 fins): the main path at half scale.
+Mirrors as arrays of unit devices, for matching: each unit has its own threshold offset, so n units
+in parallel average theirs to 1/sqrt(n); a longer unit at a higher current density lowers gm/Id.
+Each array is one instance of multiplicity m = n (the n units of the layout); the simulator evaluates
+it once, and the mismatch netlist writer expands it into n units, each with its own offset.
+Source N1 (m = 10 units, pmos_lvt l=80n 3 fins, gm/Id 12.4 /V at tt) from the mirror N17 (2 fins on
+vbn, 22 uA) into the diode N18 (m = 4 units): Icp = 22 uA x 10/4 = 55 uA by the ratio, 52.1 uA
+measured at tt (the diode sits at a larger |Vds| than the source), the loop design's 50 uA.
+Sink N2 (m = 12 units, nmos_lvt l=80n 2 fins, gm/Id 15.2 /V), gate gc.
+Replica at full scale, so that each mirror's two sides have as many units: NR1 (m = 10) on gp,
+NR3 (16 fins) and NR5 (10 fins) held on, NR2 (m = 12) on gc.
+Balance spread (one unit's 15 mV, linear, out at mid rail, tt): 13 % of Icp, against 74 % with the
+single wide devices of gm/Id 21.5 and 25.8 /V (N1 76 fins, NR1 38, N2 64, NR2 32, l=40n, half-scale replica).
+N3/N4 (16 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (10 fins) steer the sink.
 The amplifier NA1..NA18 (nmos_slvt and pmos_slvt pairs in parallel, each with current-mirror outputs,
 so that gc swings nearly rail to rail at any input level from 0.15 V to vdd - 0.15 V) drives the gate
 gc of NR2 and N2 until rep = out: the sink then equals the source at the present output voltage.

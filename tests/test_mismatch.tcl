@@ -95,6 +95,64 @@ check "a deck that instantiates an undefined subcircuit is refused" [catch {
         [file join $work net_u.spice] [file join $work table_u.txt]
 }]
 
+# ---- an instance of multiplicity m written as its m units (tests/cases/mismatch_mult*.spice) ----
+set r [apply_case mismatch_mult.spice 5 m]
+set net [slurp [file join $work net_m.spice]]
+set deck [dict get $r deck]
+set mtable {}
+foreach line [split [string trim [slurp [file join $work table_m.txt]]] \n] { if {![string match #* $line]} { lappend mtable $line } }
+set mv [dict create]
+set mdv [dict create]
+foreach row $mtable { dict set mv [lindex $row 0] [lindex $row 2]; dict set mdv [lindex $row 0] [lindex $row 3] }
+check "multiplicity: 18 units counted (inv's m=3 as 3: 2 x 6 + 1 below top, 1 + 4 in the deck)" [expr {[dict get $r count] == 18}]
+check "multiplicity: the table has one row a unit (18)" [expr {[llength $mtable] == 18}]
+set u [lmap k {1 2 3} { expr {[dict exists $mv xi.n1_$k] ? [dict get $mv xi.n1_$k] : ""} }]
+check "multiplicity: m=3 gives units xi.n1_1 .. xi.n1_3 in the table, and no xi.n1 nor xi.n1_4" \
+    [expr {"" ni $u && ![dict exists $mv xi.n1] && ![dict exists $mv xi.n1_4]}]
+check "multiplicity: the 3 units have 3 different offsets" [expr {"" ni $u && [llength [lsort -unique -real $u]] == 3}]
+check "multiplicity: the units of each inv copy (xt.xa.x1.n1_1 .. _3, xt.xb.x1.n1_3)" \
+    [expr {[dict exists $mv xt.xa.x1.n1_1] && [dict exists $mv xt.xa.x1.n1_3] && [dict exists $mv xt.xb.x1.n1_3]}]
+set ulines [regexp -all -inline -line {^N1_[0-9]+ y a vss vss nmos_lvt l=20n nfin=2 asej='2 \*9\.18e-16' m=1 delvtrand=\S+$} $net]
+check "multiplicity: each unit line has the instance's nodes and sizes, m=1 and one delvtrand (3 units x 3 inv copies)" [expr {[llength $ulines] == 9}]
+check "multiplicity: no line keeps m=3" [expr {![regexp -nocase {m=3} $net$deck]}]
+set same 1
+foreach k {1 2 3} {
+    if {![regexp -line "^N1_$k y a vss vss \[^\\n\]* delvtrand=[dict get $mdv xi.n1_$k]\$" $net]} { set same 0 }
+}
+check "multiplicity: each unit's line carries its own row's value" $same
+check "multiplicity: m=1 unchanged (NP1 one line, its m=1 kept, no NP1_1)" \
+    [expr {[regexp -line {^NP1 y a vdd vdd pmos_lvt l=20n nfin=2 m=1 delvtrand=\S+$} $net] && ![regexp -nocase {NP1_} $net] && [dict exists $mv xi.np1]}]
+check "multiplicity: m absent unchanged (pair's N2 one line, as xt.xa.n2)" \
+    [expr {[regexp -line {^N2 out mid vss vss nmos_slvt l=20n nfin=1 delvtrand=\S+$} $net] && [dict exists $mv xt.xa.n2] && ![dict exists $mv xt.xa.n2_1]}]
+set draws [::avrin::mismatch::gaussians 5 18 0.015]
+set same 1; set i 0
+foreach row $mtable { if {abs([lindex $row 2] - 1e3 * [lindex $draws $i]) > 1e-3} { set same 0 }; incr i }
+check "multiplicity: the table's offsets are the seed's 18 draws in the order the units are met" $same
+apply_case mismatch_mult.spice 5 m2
+check "multiplicity: same seed, the same netlist" [expr {[slurp [file join $work net_m2.spice]] eq $net}]
+check "multiplicity: without any m the netlist is as before (good case: 12, no unit names)" \
+    [expr {[dict get [apply_case mismatch_good.spice 5 g] count] == 12 && ![regexp {_[0-9]+ } [slurp [file join $work net_g.spice]]]}]
+check "multiplicity: m=0 is refused" [catch {apply_case mismatch_mult_zero.spice 1 bad}]
+check "multiplicity: m=2.5 is refused" [catch {apply_case mismatch_mult_frac.spice 1 bad}]
+foreach {name line} {
+    "m=-2 is refused" "N1 d g s b nmos_lvt l=20n nfin=2 m=-2"
+    "m given as an expression is refused" "N1 d g s b nmos_lvt l=20n nfin=2 m={n}"
+    "m given as a parameter name is refused" "N1 d g s b nmos_lvt l=20n nfin=2 m=n"
+    "m given twice is refused" "N1 d g s b nmos_lvt l=20n nfin=2 m=2 m=2"
+    "an empty m is refused" "N1 d g s b nmos_lvt l=20n nfin=2 m="
+} {
+    check "multiplicity: $name" [catch {::avrin::mismatch::multiplicity $line test}]
+}
+check "multiplicity: M=4 (upper case) is read as 4" [expr {[lindex [::avrin::mismatch::multiplicity "N1 d g s b nmos_lvt nfin=2 M=4" test] 0] == 4}]
+check "multiplicity: an m inside a quoted value is not read (1), one outside is (2)" [expr {
+    [lindex [::avrin::mismatch::multiplicity "N1 d g s b nmos_lvt asej='2 m=9' nfin=2" test] 0] == 1 &&
+    [lindex [::avrin::mismatch::multiplicity "N1 d g s b nmos_lvt asej='2 m=9' m=2" test] 0] == 2}]
+check "multiplicity: a unit's name that another line has is refused (N1 m=2 beside N1_2)" [catch {
+    set t [string map [list "NP1 y a vdd vdd pmos_lvt l=20n nfin=2 m=1" "N1_2 y a vdd vdd pmos_lvt l=20n nfin=2"] [slurp [file join $work mismatch_mult.spice]]]
+    set fh [open [file join $work mismatch_mult_clash.spice] w]; puts $fh $t; close $fh
+    apply_case mismatch_mult_clash.spice 1 bad
+}]
+
 # ---- the worst of the seeds ----
 check "worst: unequal values, the larger second" [expr {[::avrin::mismatch::worst {1 5.0 2 7.5}] eq {7.5 2}}]
 check "worst: unequal values, the larger first" [expr {[::avrin::mismatch::worst {1 7.5 2 5.0}] eq {7.5 1}}]

@@ -11,6 +11,11 @@
 # ngspice 45, this machine). So the offset drawn, dvth (positive: a higher |Vth|, less current), is
 # written as delvtrand = -dvth; tests/test_mismatch.tcl keeps that sign test.
 #
+# A matched array is drawn as one instance of multiplicity n (m=n on its N line: the simulator evaluates
+# it once); here, and only here, it is written as its n units, N<name>_1 .. N<name>_n, on the same nodes
+# with m=1, each with its own offset (the specification's offset is per unit: n units average theirs
+# to 15/sqrt(n) mV). m must be a positive integer; absent or 1, the line stays as it is.
+#
 # A subcircuit shared by many instances can't hold a value per instance, so the hierarchy is
 # flattened into one copy of each subcircuit per instance path that holds a transistor anywhere
 # below it, named SUBCKT__PATH (ring_stage__xpll_xvco_xs1 for xpll.xvco.xs1). Instance names stay, so
@@ -164,12 +169,49 @@ proc ::avrin::mismatch::copy_name {name path} {
     return [string tolower "${name}__[string map {. _} $path]"]
 }
 
+# The multiplicity of N line LINE: the integer of its m=VALUE (1 if it has none). Values in quotes or
+# braces (asej='3 *9.18e-16', {expr}) are not read as fields. Refused: a value that is not a positive
+# integer (0, 2.5, -1, {n}, a parameter name), m given twice. Returns {N START END}: N and, when m is
+# given, the character range of the m=VALUE field in LINE ({} otherwise).
+proc ::avrin::mismatch::multiplicity {line where} {
+    set bare $line
+    foreach r [regexp -all -inline -indices {'[^']*'|\{[^\}]*\}|"[^"]*"} $line] {
+        lassign $r a b
+        set bare [string replace $bare $a $b [string repeat Q [expr {$b - $a + 1}]]]
+    }
+    set hits [regexp -all -inline -indices -nocase {(?:^|\s)(m\s*=\s*(\S*))} $bare]
+    set name [lindex [regexp -all -inline {\S+} $line] 0]
+    if {[llength $hits] == 0} { return {1} }
+    if {[llength $hits] > 3} { error "mismatch: $where: '$name' gives m more than once" }
+    lassign [lindex $hits 1] a b
+    lassign [lindex $hits 2] va vb
+    set v [string range $bare $va $vb]
+    if {![regexp {^[0-9]+$} $v] || [scan $v %d n] != 1 || $n < 1} {
+        error "mismatch: $where: '$name' has m=[string range $line $va $vb]; the multiplicity of a transistor must be a positive integer"
+    }
+    return [list $n $a $b]
+}
+
+# The unit lines of N line LINE of multiplicity MULT ({N START END} from multiplicity): LINE itself when
+# it gives no m or m=1, else N lines named NAME_1 .. NAME_N, m=1 in place of m=N, all else as LINE.
+proc ::avrin::mismatch::units {line mult} {
+    lassign $mult n a b
+    if {$n == 1} { return [list $line] }
+    regexp {^(\S+)(.*)$} [string replace $line $a $b "m=1"] -> name rest
+    set out {}
+    for {set k 1} {$k <= $n} {incr k} { lappend out "${name}_$k$rest" }
+    return $out
+}
+
 # The lines of one flattened level: BODY's x lines renamed to their copies (recursing into them, which
-# appends their definitions to OUT), N lines given delvtrand from the next draw. PREFIX: the instance
-# path of this level ("" at the top).
+# appends their definitions to OUT), N lines given delvtrand from the next draw (an N line of
+# multiplicity n written as its n units, a draw each). PREFIX: the instance path of this level ("" at
+# the top). A unit's name that another line of the level already has is refused.
 proc ::avrin::mismatch::flatten {body prefix where subsvar holdsvar outvar drawsvar tablevar seenvar} {
     upvar 1 $subsvar subs $holdsvar h $outvar out $drawsvar draws $tablevar table $seenvar seen
     set lines {}
+    set names {}
+    foreach line $body { dict set names [string tolower [lindex [regexp -all -inline {\S+} $line] 0]] 1 }
     foreach line $body {
         set e [element $line $where]
         set inst [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
@@ -192,12 +234,21 @@ proc ::avrin::mismatch::flatten {body prefix where subsvar holdsvar outvar draws
                 lappend lines [rename_x $line $copy]
             }
             n {
-                if {[llength $draws] == 0} { error "mismatch: more transistors than draws" }
-                set dvth [lindex $draws 0]
-                set draws [lrange $draws 1 end]
-                set dv [delvtrand_of $dvth]
-                lappend table [list $path [lindex $e 1] $dvth $dv]
-                lappend lines "$line delvtrand=[format %.6e $dv]"
+                set mult [multiplicity $line $where]
+                set ulines [units $line $mult]
+                foreach uline $ulines {
+                    set uinst [string tolower [lindex [regexp -all -inline {\S+} $uline] 0]]
+                    if {[llength $ulines] > 1 && [dict exists $names $uinst]} {
+                        error "mismatch: $where: unit $uinst of '[lindex [regexp -all -inline {\S+} $line] 0]' (m=[lindex $mult 0]) has the name of another line"
+                    }
+                    set upath [expr {$prefix eq "" ? $uinst : "$prefix.$uinst"}]
+                    if {[llength $draws] == 0} { error "mismatch: more transistors than draws" }
+                    set dvth [lindex $draws 0]
+                    set draws [lrange $draws 1 end]
+                    set dv [delvtrand_of $dvth]
+                    lappend table [list $upath [lindex $e 1] $dvth $dv]
+                    lappend lines "$uline delvtrand=[format %.6e $dv]"
+                }
             }
             default { lappend lines $line }
         }
@@ -205,13 +256,14 @@ proc ::avrin::mismatch::flatten {body prefix where subsvar holdsvar outvar draws
     return $lines
 }
 
-# The number of transistor instances below subcircuit NAME (each instance path counted).
+# The number of transistor units below subcircuit NAME (each instance path counted, an instance of
+# multiplicity m as m units).
 proc ::avrin::mismatch::count_below {name subsvar} {
     upvar 1 $subsvar subs
     set n 0
     foreach line [lindex $subs($name) 1] {
         set e [element $line "subcircuit $name"]
-        if {[lindex $e 0] eq "n"} { incr n }
+        if {[lindex $e 0] eq "n"} { incr n [lindex [multiplicity $line "subcircuit $name"] 0] }
         if {[lindex $e 0] eq "x"} { incr n [count_below [lindex $e 1] subs] }
     }
     return $n
@@ -276,7 +328,7 @@ proc ::avrin::mismatch::apply {text seed sigma netfile tablefile} {
     set ntop 0
     foreach line $top {
         set e [element $line deck]
-        if {[lindex $e 0] eq "n"} { incr ntop }
+        if {[lindex $e 0] eq "n"} { incr ntop [lindex [multiplicity $line deck] 0] }
         if {[lindex $e 0] eq "x"} { holds [lindex $e 1] subs h; incr ntop [count_below [lindex $e 1] subs] }
     }
     set draws [gaussians $seed $ntop $sigma]
