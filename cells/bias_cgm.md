@@ -3,19 +3,38 @@
 Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, no current.
 
 ## Topology and sizes
-- Core: beta multiplier in weak inversion. N1 (nmos_lvt l=40n, 4 fins, diode) and N2 (16 fins, K = 4)
-  with R1 = {10k*rscale} in N2's source; pmos mirror N3/N4 (pmos_lvt, 2 fins each). About 5 uA a
-  branch at tt. In weak inversion the branch current is n*kT/q*ln(K)/R: it rises with temperature
-  and falls with R, which keeps the mirrored 10 uA a fin within a few % over the three corners.
+- Core: beta multiplier. N1 (nmos_lvt l=40n, diode, m=8 units of 1 fin) and N2 (m=8 units of
+  8 fins, K = 8) with R1 = {7k*rscale} in N2's source; pmos mirror N3/N4 (pmos_lvt l=40n, m=4 units of
+  1 fin each). About 10 uA a branch at tt: N1 at 1.25 uA a fin (its density before, moderate
+  inversion, gm/Id about 23 /V), N3/N4 at 2.5 uA a fin (theirs before). The branch current falls with R
+  and rises with temperature, which keeps the mirrored unit currents within 1 % over the three corners
+  (bias_mc.sp's nominal figures, below: 9.456 / 9.453 / 9.447 uA at tt / ss_hot / ff_cold, against
+  9.388 / 9.428 / 9.350 uA with the cell before).
+  Matching: the specification's 15 mV of threshold error is per transistor instance, whatever its
+  size, so each matched device is an array of units, and n units average to 15/sqrt(n) mV. Each array
+  is drawn as one instance of multiplicity m = n, which the nominal benches evaluate once; the mismatch
+  netlist writer (benches/lib/mismatch.tcl) alone writes it out as its units N<k>_1 .. N<k>_n, each
+  with its own offset (as charge_pump.md says for the pump's arrays). A threshold difference d between N1 and N2 moves the current by
+  about d / (I R1 - I (1/gm1 - 1/gm2)); with K = 4 and single instances that denominator was about
+  41 mV at tt, and one instance's 15 mV moved the output current 31 to 37 %; an error e in the pmos
+  mirror's ratio moves it by about e (1 + 1/ln K). Hence: K = 8 (a larger ln K in both terms),
+  twice the core current with R1 from 10k to 7k (the drop across R1 rises; the current was retuned
+  to within 1 % of the cell before at tt), and arrays. Why not further (measured in decks of this
+  cell, not kept, 2026-12-20): the pmos mirror at 8 units of 1 fin and the core's 5 uA (0.63 uA a
+  fin) left the OTA's input pair with no drain-source voltage at ss_hot (pb rose to 0.42 V, nb sat
+  58 mV above na, the unit current's supply sensitivity rose to 0.32 %/%): the pmos keep their 2.5
+  uA a fin, and more pmos units need more core current. Source resistors on the pb mirror (80 kOhm a
+  1-fin unit, 50 mV) halved the pmos terms but 3 of 30 seeded operating points failed to converge;
+  l=80n pmos gained 15 % only. Not done: a larger core current with 8 or more pmos units.
 - OTA N25..N29: pmos_slvt input pair (8 fins each, low input common mode, ~0.29 V) with an nmos
   mirror load; it drives the pmos gates pb so that nb = na. N3/N4 then see equal drain voltages
   whatever vdd does: this cut the current's supply sensitivity from about 0.5 %/% to 0.15-0.2 %/%
   at tt. C2 (200 fF, pb to vdd) is its dominant pole.
-- vbn: replica N6 (nmos_lvt l=40n, 2 fins) fed by N5 (7 fins on pb): 7/2 of the core's 5.04 uA
-  branch is 17.6 uA, and the DC operating point (under supply current, below) gives 18.2 uA: N5 has
+- vbn: replica N6 (nmos_lvt l=40n, m=2 units of 1 fin) fed by N5 (m=7 units of 1 fin on pb): 7/4 of the
+  core's branch, about 17.6 uA, and the DC operating point (under supply current, below) gives 18.2 uA: N5 has
   more drain-source voltage than N3 and N4 (y at 0.164 V, their drains near 0.29 V), so it carries a
   little more. That is 9.1 uA a fin in N6. Its gate, the core's output vc, is driven by the pmos_slvt
-  follower N32 (12 fins, biased by N33, 12 fins, 28.8 uA), so N6's drain (y) sits at about vc - 0.28 V
+  follower N32 (12 fins, biased by N33, m=4 units of 3 fins, 28.8 uA), so N6's drain (y) sits at about vc - 0.28 V
   at tt, the drain range of the blocks that use vbn, and N5 keeps its headroom at ss_hot. C3 (100 fF) on
   y compensates that loop. N32 and N33 were 2 fins each (4.8 uA); both grew together (to 3, then to 12)
   so that the follower slews the filter's capacitor faster at the same current density, hence the same
@@ -54,13 +73,13 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   and the bypass add 0.9 nA (tt) to 33 nA (ss_hot) of leakage with the 12-fin follower and the 8-fin
   bypass (0.4 to 11 nA with 3 and 2 fins); sram inverters cut the inverters' part, but the operating point of bias.sp's deck then failed at ff_cold and that of bias_start.sp
   at tt (docs/failures/bias_vbn_filter.md).
-- vbp: replica N8 (pmos_lvt l=40n, 2 fins) fed by N7 (16 fins on na: 16/4 of the branch, 20.2 uA;
-  21.0 uA at the operating point below); its gate driven by the
+- vbp: replica N8 (pmos_lvt l=40n, m=2 units of 1 fin) fed by N7 (m=16 units of 1 fin on na: 16/8 of the
+  branch, about 20 uA); its gate driven by the
   nmos_slvt follower N9 (sink N10). A diode could not be used: at ss_hot vbp is 0.05 V, where no
   nmos sink would stay in saturation. C1 (100 fF) on x compensates that loop.
-- vmid: pmos_lvt diode N11 (24 fins) from vdd at about 2.6 uA a fin, where its |Vgs| is close to
-  0.35 V at all three corners (a near zero-temperature-coefficient point), sunk by N12 (48 fins:
-  48/4 of the branch, 60.5 uA; 61.5 uA at the operating point below). vmid follows vdd (0.95-0.98
+- vmid: pmos_lvt diode N11 (m=6 units of 4 fins) from vdd at about 2.6 uA a fin, where its |Vgs| is close to
+  0.35 V at all three corners (a near zero-temperature-coefficient point), sunk by N12 (m=8 units of 6 fins:
+  48/8 of the branch, about 60 uA). vmid follows vdd (0.95-0.98
   V/V). Its drive: pull-up is the diode (output resistance about 1 kOhm, strong), pull-down is the
   62 uA sink: a 62 pF load preset from vdd comes within
   10 mV of vmid in about 450 ns (bench figure below; ideal 62 pF, no hold switch).
@@ -76,7 +95,8 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   at ff_cold in a deck with an off copy (docs/failures/bias_ff_op.md). Both pull toward vdd,
   where no path to vss is on: the off current is 3.8 / 90 / 0.67 nA (tt / ss_hot / ff_cold), against
   3.7 / 90 / 0.55 nA before. enb from the inverter N13/N14.
-- Supply current at tt: 151.2 uA (core 10.1, OTA 4.7, vbn 47 (N5 18.2, N33 28.8), vbp 25.7 (N7
+- Supply current at tt: 162.5 uA with this cell (bias_mc.sp's operating point, vbn's loads at 0.18 V;
+  +10 uA, the core's second 5 uA a branch). The split below is the cell before's: 151.2 uA (core 10.1, OTA 4.7, vbn 47 (N5 18.2, N33 28.8), vbp 25.7 (N7
   21.0, N9 4.8), vmid 61.5, start-up N21 2.3). The branch figures are device currents at the DC
   operating point of one copy with benches/unit/bias.sp's X5 loads (200 fins of gate on vbn, 40 on
   vbp), transistors, in a deck made for it and not kept, run on the tree of commit b555894,
@@ -85,7 +105,72 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   +23.9 uA, N33's ten more fins, 17 uW; the filter and its timer draw nothing in steady state).
 - With en low vmid now sits at vdd (at ff_cold it sat 68 mV below vdd, on leakage, before).
 
-## Figures (transistors, schematic with wire loads; each bench run at tt, ss_hot and ff_cold with
+## Mismatch: benches/unit/bias_mc.sp
+One copy with bias.sp's X5 gate loads; the users' unit devices (nmos_lvt l=40n, 1 fin, on vbn at a
+drain of 0.18 V; pmos_lvt on vbp at vdd - 0.25 V) read what a user gets. Every transistor unit of
+the cell (101) gets its own delvtrand from a Gaussian of 15 mV (ngspice's sgauss after setseed 1: the
+same 30 samples each run), one DC operating point a sample. The units exist only in the mismatch
+writer's unit form of the netlist, so the deck runs there: `tclsh benches/unit/unit_form.tcl
+benches/unit/bias_mc.sp CORNER` (benches/unit/unit_form.tcl: the writer's units at nil offsets, 1e-12 V,
+then the deck's alters). Transistors, 2026-12-20, on the tree of commit e576a33 (the arrays as instances
+of multiplicity m): every figure of the table below to its last digit, at all three corners, the same
+as the same deck's on the arrays drawn as separate unit instances (commit 405aa9c, `make unit`).
+"before": the same deck with the cell before's 43 instances (its
+netlist from the previous commit, the deck's device list made from it; a copy of the deck, not kept); at
+tt one of its 30 operating points failed to converge, which fails the deck, so its tt figures are of the
+29 others (the same draws, in a scratch deck of the same form).
+
+| figure (30 samples, sigma +-13 %) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| nominal vbn unit current (uA); before | 9.456; 9.388 | 9.453; 9.428 | 9.447; 9.350 |
+| nominal vbp unit current (uA); before | 10.274; 10.206 | 9.887; 9.867 | 10.212; 10.112 |
+| vbn unit current sigma (%); before | 18.6; 55.0 | 10.7; 34.9 | 27.2; 77.3 |
+| worst of 30 (%); before | 38.3; 122.6 | 22.7; 79.0 | 60.4; 208.6 |
+| vbp unit current sigma (%); before | 25.9; 61.1 | 10.9; 30.3 | 40.9; 102.6 |
+| vmid sigma (mV); before | 23.4; 75.0 | 23.5; 81.6 | 23.0; 70.2 |
+
+Where the rest comes from (tt, one instance at a time at +15 mV, summed as squares; same deck form, not
+kept): the vbn unit current's 24 % (linear) is N4 16.5 %, N2 9.8 %, N1 9.1 %, N3 7.2 %, N5 6.0 %, N6
+5.0 %, N32 2.6 %, the OTA's four devices about 0.8 % each; vbp's adds N7 (7.1 %) and N8 (4.1 %). The
+cold corner is worst: at -40 C the devices' gm/Id is highest. Not met: a figure near 5 % needs the pmos
+mirror's share cut (more units at a higher core current, or degeneration that converges).
+
+## benches/unit/bias.sp on this cell
+`make unit DECK=benches/unit/bias.sp CORNER=...`, transistors, 2026-12-20, on the tree of commit e576a33
+(the arrays as instances of multiplicity m); in brackets the cell before the unit arrays (the bias.sp
+table below):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| .op alone: vbn / vbp / vmid (V) | 0.44824 / 0.1744 / 0.3463 | 0.50730 / 0.0487 / 0.3034 | 0.41023 / 0.2637 / 0.3827 |
+| .op with pump and filter: idle vctrl (V) | 0.346 (0.346) | 0.305 (0.306) | 0.381 (0.382) |
+| nmos unit current, drain 0.15 / 0.25 / 0.35 V (uA) | 8.82 / 10.30 / 10.84 | 8.55 / 10.81 / 11.72 | 9.01 / 10.01 / 10.42 |
+| pmos unit current, drain vdd-0.15 / -0.25 / -0.35 V (uA) | 8.04 / 10.27 / 11.41 | 7.18 / 9.89 / 11.46 | 8.59 / 10.21 / 10.95 |
+| nmos / pmos unit current per 1 % of vdd (%) | 0.015 / 0.17 (0.02 / 0.17) | 0.20 / 0.53 (0.21 / 0.53) | 0.002 / 0.17 (0.005 / 0.18) |
+| d vmid / d vdd | 0.978 (0.977) | 0.954 (0.951) | 0.985 (0.984) |
+| supply current (uA) | 162.5 (151.2) | 180.3 (167.8) | 152.4 (141.6) |
+| supply current, en low (nA) | 4.88 (4.67) | 132.9 (123.0) | 0.70 (0.70) |
+| vbn within 2 % after en rises / after the supply ramp (ns) | 151.8 / 119.1 (153 / 120) | 191.6 / 143.3 (192 / 144) | 124.3 / 106.5 (125 / 107) |
+| vbp settled after en rises (ns) | 8.8 | 11.4 | 9.3 |
+| vmid preset of 62 pF from vdd to within 10 mV (ns) | 447 (450) | 471 (472) | 433 (436) |
+
+Supply current: +11 to 12 uA, the core's second 5 uA a branch (twice the core current) and the pmos
+arrays' share. Saturation at ss_hot, as for the cell before (its bias.sp paragraph below): the OTA's N25..N27 at -0.007 V (the edge, as before),
+N33 and N10 in triode by design, N6 and N8 the replicas, N22 and N24 the start-up's; all others 0.08 V
+or more (the start-up switch N20 0.082 V, N2 0.090 V, the least of the matched devices; the cell
+before kept 0.11 V or more). At ff_cold every device but N6 and N22 keeps 0.015 V or more (N27 0.047 V).
+
+## Figures of the cell before the unit arrays
+The tables below (bias_noise.sp, bias_start.sp, bias.sp) were run on the cell before the unit arrays (K = 4,
+single instances, R1 10k); bias_noise.sp and bias_start.sp were not rerun on this cell, bias.sp is above. Start-up on this cell (bias.sp's X1 and X2 alone, the same
+sources and gate loads, 800 ns, a deck not kept, 2026-12-20): vbn within 2 % 151.8 / 191.6 / 124.3 ns
+after en rises (153 / 192 / 125 in the table below) and 119.1 / 143.3 / 106.5 ns after the supply ramp's
+190 ns (120 / 144 / 107), at tt / ss_hot / ff_cold. The core's drop across R1 at the operating point:
+71 / 96 / 55 mV (50 / 68 / 39 before). The
+unit currents moved by 0.7 / 0.3 / 1.0 % (vbn) and 0.7 / 0.2 / 1.0 % (vbp) at tt / ss_hot / ff_cold
+(bias_mc.sp's nominal figures above), vmid by -0.6 / -0.4 / -0.6 mV.
+
+### Figures (transistors, schematic with wire loads; each bench run at tt, ss_hot and ff_cold with
 `make unit DECK=... CORNER=...`, 2026-12-19, on this cell as committed with the filter and the
 other cells of the tree of commit 237821e; "before" columns: the same benches on the cell without the filter, runs of
 the same day on an earlier tree)
@@ -211,7 +296,18 @@ inversion. The filter's devices are switches (N37..N43) and are not listed.
   the step is smaller, but it settles with RF x CF, and a supply step now reaches vbn's DC level with
   RF x CF too (0.45 mV for 1 % of vdd at ss_hot): benches that read the ring a few ns after its start
   or after a supply step see the bias's part of the pushing only partly.
-- The benches were not run with WIRE=2. No mismatch run.
+- The oscillator bench on this cell as separate unit instances (commit 405aa9c, transistors,
+  2026-12-20): every row met at tt / ss_hot / ff_cold, pushing 0.0566 / 0.229 / 0.0044 %/%
+  (docs/failures/vco-ss-pushing.md has the table). The oscillator bench on the m-form: not yet run.
+- The model bench on this cell and the pump's arrays (`signoff sim signoff/avrin.toml model --corner
+  C`, on a clean clone of commit e8f9b6a with this change, 2026-12-20; model, block runs on the
+  transistors): tt bw 7.59 MHz, least 5.62 MHz, peaking 0.894 dB, cold start 3.239 us, random jitter
+  3.19 ps (an estimate; the bias 10.7 % of its variance), deterministic jitter 2.21 ps; ss_hot least
+  bandwidth 4.84 MHz, peaking 1.277 dB, cold start 3.563 us, deterministic jitter 10.41 ps (the
+  stretch row's 8 ps missed, as before: 10.30), the block runs' pushing 0.217 %/% in band 13.
+  Not run on this cell: the loop and loop_mc benches, bias_noise.sp, bias_start.sp.
+- The benches were not run with WIRE=2. Mismatch: above (bias_mc.sp); the unit currents' sigma stays
+  11 to 27 % (vbn) and 11 to 41 % (vbp) over the corners.
 - Not a limit of this cell, for the record: random jitter with this bias (model, an estimate): the
   model bench at tt (`signoff sim signoff/avrin.toml model --corner tt`, 2026-12-19, on this cell and
   the other cells of the tree of commit 237821e; loop: band 11, vctrl 0.384 V, kvco 2.45 GHz/V, icp

@@ -3,22 +3,38 @@
 Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn high sinks it.
 
 ## Topology and sizes
-- Source N1 (pmos_lvt l=40n, 76 fins) at about 0.7 uA a fin from the cell's own mirror: N17 (2 fins
-  on vbn, 20 uA) into the pmos diode N18 (32 fins). Icp = 20 uA x 76/32 = 48 uA by the ratio; the
-  bench gives 52.5 uA at tt (N1 and its diode do not sit at the same drain voltage). The current is
-  the loop design's: the model bench's --design search (model/small_signal.py on the three corners'
-  block runs, with the oscillator's staggered varactor) needs about 50 uA for a C1 of 87 pF; at the
-  first cut's 101 uA (N18 16 fins) the same bandwidth and peaking needed about 180 pF. The low density
-  (a fourteenth of the bias's 10 uA a fin) lets the source stay in saturation closer to vdd.
-- Sink N2 (nmos_lvt l=40n, 64 fins), its gate gc set by the matching loop below, not by a mirror.
+- Mirrors as arrays of unit devices, sized for matching. The specification's mismatch is a
+  threshold offset of 15 mV sigma on each transistor instance, whatever its size: n units in
+  parallel average theirs to 15/sqrt(n) mV, as a common-centroid array does; one wide device does
+  not. A unit's offset moves its current by gm/Id x dVth, so the units are longer (l=80n) and fewer
+  fins than the single devices before, at a higher current density: a lower gm/Id.
+- Each array is drawn as one instance of multiplicity m = n (N1 with m=10, the layout's 10 units):
+  the nominal runs evaluate it once, as one device (BSIM-CMG's instance multiplicity m in ngspice 45:
+  an nmos_lvt and a pmos_lvt of l=80n with m=4 carry the current and the gate charge of four separate
+  units to every printed digit, one-device decks at tt), and only the mismatch netlist writer
+  (benches/lib/mismatch.tcl) writes it out as its n units N1_1 .. N1_10 on the same nodes, each with
+  its own offset. An array costs the nominal benches one instance, not n (docs/failures/
+  cp_mismatch.md, last section). The symbols (cells/devices/nfet.sym, pfet.sym) write m only when it
+  is not 1.
+- Source N1 (m=10: 10 units of pmos_lvt l=80n, 3 fins; gm/Id 12-13 /V at tt) from the cell's own
+  mirror: N17 (2 fins on vbn, 22 uA at tt) into the pmos diode N18 (m=4: 4 units of the same).
+  Icp = 22 uA x 10/4 = 55 uA by the ratio; the bench gives 52.5 uA at tt (the diode sits at
+  |Vds| = |Vgs|, about 0.1 V more than the source). The current is the loop design's: the model
+  bench's --design search (model/small_signal.py on the three corners' block runs, with the
+  oscillator's staggered varactor) needs about 50 uA for a C1 of 87 pF; the single-device pump before
+  (N1 76 fins, N18 32 fins, l=40n) gave 52.5 uA at tt.
+- Sink N2 (m=12: 12 units of nmos_lvt l=80n, 2 fins; gm/Id about 15 /V), its gate gc set by the
+  matching loop below, not by a mirror.
 - Steering switches (l=20n): N3 (pmos, 16 fins, gate upb) source to out; N4 (pmos, 16 fins, gate up)
   source to dmy; N5 (nmos, 10 fins, gate dn) out to sink; N6 (nmos, 10 fins, gate dnb) dmy to sink.
   Source and sink never turn off, so their drains move only by the switch's drop when they change path.
-- Matching loop (replica bias): NR1 (38 fins on gp), NR3 (pmos 8 fins, gate at vss: on), NR5 (nmos 5
-  fins, gate at vdd: on) and NR2 (32 fins, gate gc) copy the path source - switch - out - switch - sink
-  at half scale, with its middle node rep. The amplifier NA1..NA18 compares rep with out and drives gc
+- Matching loop (replica bias): NR1 (m=10 units on gp), NR3 (pmos 16 fins, gate at vss: on),
+  NR5 (nmos 10 fins, gate at vdd: on) and NR2 (m=12 units, gate gc) copy the path source -
+  switch - out - switch - sink at full scale, with its middle node rep: each mirror's two sides have
+  as many units, the least offset for the units spent (a half-scale replica gave 16 % of balance
+  spread against 13 %, below). The amplifier NA1..NA18 compares rep with out and drives gc
   (the gate of NR2 and N2) until rep = out. The replica's sink then carries the replica source's
-  current at out's own voltage, and N2, at twice the size and the same gate, drain and source
+  current at out's own voltage, and N2, with NR2's units and the same gate, drain and source
   voltages, carries N1's. Whatever the channel-length modulation or the loss of saturation of either
   device near a rail, the sink follows the source; Icp itself is the source's.
 - The amplifier: an nmos_slvt pair (NA2/NA3, 4 fins, tail NA1 2 fins on vbn, 20 uA) and a pmos_slvt
@@ -42,38 +58,96 @@ Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn h
   205 uA at tt, calculated from those parts, not simulated); the loop bench's power_mw is measured.
 
 ## Figures (transistors, schematic with wire loads; vbn, vbp from bias_cgm at the same corner)
-benches/unit/cp_dc.sp (up or dn held, out swept), `make unit DECK=benches/unit/cp_dc.sp CORNER=C` on
-the tree of commit 29a3980 (N18 32 fins), one run at each corner, 2026-12-19:
+benches/unit/cp_dc.sp (up or dn held, out swept) and cp_pulse.sp (40 ps up and dn pulses together,
+250 MHz, ideal sources through 200 Ohm, out on 100 pF), `make unit DECK=... CORNER=C`, one run at each
+corner, 2026-12-20, on the tree of commit e576a33 (this file's design: the arrays as instances of
+multiplicity m, with bias_cgm's K = 8 core of its own notes); in brackets the single-device pump before
+the arrays (commit 29a3980's sizes, with the K = 4 bias core, runs of the same day):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Icp at mid rail, mean of up and dn (uA) | 52.5 | 57.2 | 50.6 |
-| up current at 0.15 V / at vdd - 0.15 V (uA) | 53.5 / 47.6 | 58.8 / 48.1 | 51.6 / 46.5 |
-| dn current at 0.15 V / at vdd - 0.15 V (uA) | 53.8 / 47.7 | 59.8 / 48.7 | 51.7 / 46.5 |
-| mismatch (up - dn)/mean at 0.15 V / mid / vdd - 0.15 V (%) | -0.61 / -0.09 / -0.28 | -1.74 / -0.18 / -1.20 | -0.36 / -0.09 / -0.10 |
-| worst mismatch over 0.15 .. vdd - 0.15 V (%) | 0.61 | 1.74 | 0.36 |
-| output leakage, both off, mid rail (nA) | 0.00 | -0.04 | 0.005 |
+| Icp at mid rail, mean of up and dn (uA) | 52.5 (52.5) | 52.7 (57.2) | 51.9 (50.6) |
+| up current at 0.15 V / at vdd - 0.15 V (uA) | 53.6 / 44.1 (53.5 / 47.6) | 55.3 / 38.8 (58.8 / 48.1) | 52.6 / 46.7 (51.6 / 46.5) |
+| dn current at 0.15 V / at vdd - 0.15 V (uA) | 53.7 / 43.9 (53.8 / 47.7) | 54.4 / 38.7 (59.8 / 48.7) | 52.7 / 46.6 (51.7 / 46.5) |
+| mismatch (up - dn)/mean at 0.15 V / mid / vdd - 0.15 V (%) | -0.02 / 0.01 / 0.25 | 1.61 / 0.10 / 0.33 | -0.23 / -0.01 / 0.12 |
+| worst mismatch over 0.15 .. vdd - 0.15 V (%) | 0.25 (0.61) | 1.61 (1.74) | 0.23 (0.36) |
+| output leakage, both off, mid rail (nA) | 0.00 | -0.03 | 0.005 |
+| cp_pulse: static phase error at 0.15 V / mid / vdd - 0.15 V (ps) | 0.89 / -0.10 / -2.72 (0.84 / -0.19 / -4.67) | 2.08 / -0.09 / -3.22 (0.60 / -0.26 / -5.09) | 0.33 / -0.05 / -2.09 (0.39 / -0.10 / -3.87) |
 
-The up current at vdd - 0.15 V is 91 % of its mid-rail value at tt, 84 % at ss_hot, 92 % at ff_cold
-(86 %, 73 % and 90 % with the 16-fin diode at twice the current).
+The same arrays as separate unit instances with the K = 4 bias core (commits 6e630a8 and 8ca49f1, the
+same benches) gave Icp 52.1 / 52.6 / 51.4 uA: the K = 8 core's unit current is 0.7 / 0.3 / 1.0 %
+higher (bias_cgm.md), and Icp follows it.
 
-The first cut with N18 at 16 fins (Icp 101.2 / 104.3 / 98.8 uA; worst mismatch 0.76 / 1.22 / 0.46 %)
-and its pulse bench (cp_pulse.sp: net charge a cycle within 0.2 fC, static phase error within 3 ps
-over the control range at every corner) are in this file's history (git log). cp_pulse.sp has not
-been rerun at the 32-fin diode: its static phase error, the charge over the local Icp, would be about
-twice those figures (within 6 ps; the specification allows 40 ps). The loop bench's static_phase_ps is
-the transistor loop's own figure.
+The up current at vdd - 0.15 V is 84 % of its mid-rail value at tt, 74 % at ss_hot, 90 % at ff_cold
+(91 %, 84 % and 92 % before): the units' lower gm/Id costs the source headroom there. In lock vctrl
+sits near 0.37-0.41 V (the loop bench's presets at the three corners, CI run of be10c37), where Icp
+is at its mid-rail value.
+
+Operating point at tt, out at mid rail (up held), with the K = 4 bias core (commit 6e630a8, not
+rerun): gm/Id of a source unit 12.4 /V, of the diode's 12.5 /V (|Vgs| 0.37 V; the source's |Vds|
+0.29 V), of a sink unit 15.2 /V, of the reference N17 7.6 /V; before: 21.5 /V for N1 and NR1, 25.8 /V
+for N2 and NR2.
+
+### The two forms: one instance of multiplicity m against its m units
+benches/unit/cp_mform.tcl (`tclsh benches/unit/cp_mform.tcl -corner tt`, tree of commit e576a33): one
+bias_cgm and two pumps (up held; dn held), out at 0.15 V, mid rail and vdd - 0.15 V, DC, once on the
+product's netlists (m-form) and once on the mismatch writer's unit form at nil offsets (seed 1, sigma
+1e-12 V: 269 units). Every figure within 2e-4 % (the limit of the check is 0.1 %): up 53.6491 /
+52.5290 / 44.0534 uA and dn 53.6618 / 52.5221 / 43.9419 uA at the three levels, the bias's unit
+currents 9.45643 uA (nmos on vbn, drain 0.18 V) and 10.2744 uA (pmos on vbp), vbn 0.448237 V, vbp
+0.174391 V, vmid 0.346348 V, in both forms; the largest difference is iup at 0.15 V, 53.6491 against
+53.6492 uA (1.9e-4 %).
+
+### Matching (threshold offsets of 15 mV sigma on each transistor instance)
+- Balance spread, linear, with the K = 4 bias core (commit 8ca49f1, not rerun): each transistor's
+  delvtrand set to 15 mV alone, (Iup - Idn)/Icp at mid rail, tt (a DC operating point per device; the
+  deck is not kept): square root of the sum of squares
+  13.1 % of Icp (N2 units 7.0 %, NR2 6.9 %, N1 6.1 %, NR1 6.1 %, each amplifier device 0.6 % or less);
+  16.0 % with a half-scale replica (NR1 5, NR2 6 units); 74 % with the single devices before (N2 43 %,
+  NR1 35 %, N1 35 %, NR2 33 %). Both are on together for the PFD's reset pulse, 45 ps at tt, so a
+  sigma of balance is about 6 ps of static phase now, 33 ps before.
+- benches/unit/cp_mc.tcl (PFD and pump from one ref and fb edge, every unit its own offset from
+  benches/lib/mismatch.tcl, seeds 1..20 and the nominal seed 0, tt, out at mid rail), `tclsh
+  benches/unit/cp_mc.tcl -corner tt -seeds 0-20 -bias ideal` (vbn and vbp held at the nominal bias's
+  levels: offsets on the PFD's and the pump's 193 transistor units), on a clean clone of commit e8f9b6a
+  with the change of e576a33, 2026-12-20: static phase sigma 7.84 ps, mean -6.29 ps, worst 20.3 ps
+  (seed 11), no other seed beyond 18 ps, 9 of 20 beyond 10 ps; seed 0 -2.79 ps; Icp 37.7 to 63.9 uA;
+  672 CPU-s. The same arrays as unit lines of their own (commit 8ca49f1, the same bench): sigma
+  6.63 ps, mean -3.16 ps, worst 16.0 ps (seed 8); seed 0 -2.79 ps, the same. The circuit and the
+  seeds are the same; the writer now meets the units in the schematic's order of the m-form, so a
+  seed's draws land on other units, and the two runs are two samples of 20 (a sample sigma of 20 is
+  within about 16 % at one standard error; the mean's standard error is about 1.7 ps). The half-scale
+  replica (6e630a8): sigma 8.97 ps, worst 23.2 ps. The single-device pump: sigma 46.1 ps, worst
+  117.1 ps, 5 of 20 seeds beyond 40 ps, seed 0 -3.47 ps.
+- With bias_cgm in the deck and its offsets too (`-bias cell`), with the bias's K = 4 core as single
+  instances (commit 8ca49f1, 236 transistors): sigma 12.8 ps, worst 46.3 ps at seed 11, where the
+  bias's spread leaves Icp at 4.5 uA (4.5 to 93.2 uA over the seeds) and the pump's fixed charge a
+  cycle (-0.145 fC at seed 0) is large against it; every other seed within 20 ps; 931 CPU-s
+  (half-scale replica: sigma 20.3 ps, worst 67.9 ps at the same seed). The bias's spread of Icp is
+  bias_cgm's (its constant-gm core).
+  With this bias_cgm (K = 8, its arrays as instances of multiplicity m): not yet run.
+- Supply: the full-scale replica draws 26 uA more than the half-scale one (the replica's current is
+  the source's).
 
 ## Not met / open
-- Icp itself still falls toward vdd - 0.15 V: to 85 % (tt), 73 % (ss_hot), 90 % (ff_cold) of its
+- Icp itself still falls toward vdd - 0.15 V: to 84 % (tt), 74 % (ss_hot), 90 % (ff_cold) of its
   mid-rail value, where the source leaves saturation; the matching loop makes the sink follow, so
   the loop gain (not the balance) changes with vctrl. Icp at 0.15 V is 101-105 % of mid rail.
+- Icp at ss_hot is now 52.7 uA against 57.2 before. The model bench with this pump and bias_cgm's
+  K = 8 core (`signoff sim signoff/avrin.toml model --corner C`, on a clean clone of commit e8f9b6a with
+  this change, 2026-12-20; model, block runs on the transistors; in brackets the CI run of be10c37):
+  tt: bandwidth at N = 16 7.59 MHz (7.616; the row's 7.2 to 8.8 met), least 5.62 MHz (5.926),
+  peaking 0.894 dB (0.879), cold start 3.239 us (3.307), random jitter 3.19 ps (an estimate; 3.45);
+  ss_hot: least bandwidth 4.84 MHz (5.934; limit 4), peaking 1.277 dB (1.443; limit 1.5), cold start
+  3.563 us (3.511; limit 4). The block runs' Icp at mid control: 52.72 uA at ss_hot. Every row met in
+  be10c37's run at these two corners is met; supply_ripple_jitter at ss_hot (a stretch row, 8 ps)
+  stays missed, 10.41 ps (10.30). ff_cold was not run (the estimate of commit 8ca49f1 on be10c37's
+  folders: least bandwidth 4.74 MHz, peaking 1.27 dB).
 - The buffer holding dmy can source or sink about 40-80 uA, less than Icp: with only up (or only dn)
   held for long, dmy leaves out (in the DC bench it goes to within 0.05 V of a rail). In lock both
   switches move together and dmy is barely disturbed; after long acquisition pulses the sink's or
   source's drain starts from dmy's level. Its effect on acquisition was not measured.
 - With the bias off (en low: vbn at vss, vbp at vdd) the amplifier is off and gc is held by leakage
   only; the pump's off state was not run in a DC operating point at ff_cold.
-- Inputs come from ideal pulse sources through 200 Ohm, not from the PFD. No mismatch (delvtrand)
-  run: a threshold offset of the amplifier's pairs moves rep from out and the sink with it. WIRE=2
-  was not run.
+- cp_dc and cp_pulse drive the pump from ideal pulse sources through 200 Ohm; cp_mc drives it from
+  the PFD, at tt only. WIRE=2 was not run.

@@ -85,7 +85,7 @@ bandwidth 5.57 / 4.84 / 4.74 MHz at tt / ss_hot / ff_cold (5.93 / 5.93 / 4.69; l
 0.90 / 1.27 / 1.27 dB (0.88 / 1.44 / 1.27; limit 1.5). The least bandwidth at ss_hot falls with the
 pump's current near vdd - 0.15 V.
 
-## Held back from the product for now: the arrays' simulation cost
+## The arrays' simulation cost: one instance of multiplicity n
 
 Seen: the unit arrays above (the pump's 43 instances more) and the bias core's (58 more,
 docs/failures/vco-ss-pushing.md, attempt 2) raised the whole transistor PLL from about 700 to about
@@ -94,14 +94,35 @@ evaluation: docs/failures/ci-time.md). In `.ci/run` on a clean clone of commit 6
 8 cores, 2026-12-20, stopped at 56 min) the oscillator bench at ff_cold ran past its 45-minute time-out
 at band 13 while the three loop benches' main runs were still going (their main runs had reached 295,
 292 and 279 ns at 50 min, a pace at which the spec group would end near 90 minutes and the whole run
-near 116, past CI's 120-minute limit on a slower machine).
+near 116, past CI's 120-minute limit on a slower machine). The arrays were taken back out (commit
+97305e9) until this was fixed.
 
 Cause: each unit instance is a device of its own to ngspice, although in the nominal runs all n of an
 array are the same device n times; only the mismatch run needs them apart.
 
-Fix, not made yet: draw each array as one instance with a multiplicity of n (the layout's n units),
-which the nominal runs evaluate once, and let the mismatch netlist writer (benches/lib/mismatch.tcl)
-expand an instance of multiplicity n into n unit instances, each with its own offset. Until then the
-pump and the bias are back at their single-device forms of commit 317354f, and the arrays, with their
-unit decks and figures above, wait on the line of work that holds them (commits 6e630a8, 8ca49f1,
-405aa9c).
+Fix (commit e576a33): each array is drawn as one instance of multiplicity m = n (the layout's n units),
+which the nominal runs evaluate once. The kit's BSIM-CMG (the OSDI model) takes the instance
+parameter m in ngspice 45: an nmos_lvt (2 fins) and a pmos_lvt (3 fins) of l=80n with m=4 carry the
+drain current and the gate charge of four separate units to every printed digit (one-device decks at
+tt, a DC operating point and a gate ramp; not kept). The device symbols (cells/devices/nfet.sym,
+pfet.sym) write m=N on the device line only when m is not 1, so the netlists of every cell without an
+array are unchanged to the byte (`make netlists`, compared), and the sign-off's copies of the netlists
+keep it (build/.../netlists/*.schematic.spice of a signoff sim). The pump is back at 40 instances (83
+units: N1 and NR1 m=10, N18 m=4, N2 and NR2 m=12; NR3 16 and NR5 10 fins), the bias at 43 (101
+units: N1, N2, N12 m=8; N3, N4, N33 m=4; N5 m=7; N7 m=16; N11 m=6; N6, N8 m=2; K = 8, R1 7k), the
+same instance counts as their single-device forms; expanded, their netlists hold the very device
+lines of commits 8ca49f1 and 405aa9c (compared device by device, nodes and sizes). The mismatch
+netlist writer (benches/lib/mismatch.tcl) alone writes an instance of multiplicity n as n unit lines
+(NAME_1 .. NAME_n, the same nodes, m=1), each with its own offset and its own row in the table; an m
+that is not a positive integer is refused.
+Both forms give the same currents: benches/unit/cp_mform.tcl (tt, the pump's up and dn currents at
+0.15 V, mid rail and vdd - 0.15 V and the bias's unit currents and levels, once on the m-form and once
+on the writer's unit form at nil offsets) agree within 2e-4 %, against its limit of 0.1 %
+(charge_pump.md has the figures).
+The pump's seeded check on this form (`tclsh benches/unit/cp_mc.tcl -corner tt -seeds 0-20`, the
+offsets now on the writer's units; a seed's draws land on other units than in the runs above, where
+the units were lines of their own in another order, so seed by seed the figures differ, not in
+kind): with vbn and vbp held at the nominal bias's levels (`-bias ideal`, 193
+units), static phase sigma 7.84 ps, mean -6.29 ps, worst 20.3 ps (seed 11), seed 0 -2.79 ps (the
+same as the unit lines' -2.79 ps), Icp 37.7 to 63.9 uA (a clean clone of commit e8f9b6a with this
+change, 672 CPU-s). With the bias's own offsets (`-bias cell`): not yet run on this form.
