@@ -14,7 +14,8 @@
 *   i_op_na      the operating point without a shunt: the ring at its balanced DC point (every stage's
 *                outputs at the common mode): the devices' leakage there, with no transient
 *   i_run_na     the running ring without a shunt, the mean over 40 whole periods from 10 ns (rising
-*                crossings of outp = outn), from the operating point with the ring kicked by .ic
+*                crossings of outp = outn; the run lasts 24 ns, room for band 11 at ss_hot's 3.2 GHz),
+*                from the operating point with the ring kicked by .ic
 *   i_op_sh_na, i_run_sh_na   the same with rshunt = 1 GOhm (a resistor from every node to ground, what
 *                the benches' transients had): the difference is the shunts' current on the nodes
 *                that sit at vctrl's potential, about VC / 1 GOhm = 0.37 nA each
@@ -56,7 +57,7 @@ set wr_singlescale
 op
 let i_op_na = i(vctl) * 1e9
 echo i_op_na = $&i_op_na
-tran 1p 22n 0 5p
+tran 1p 24n 0 5p
 meas tran ta when v(outp)=v(outn) rise=1 from=10n
 meas tran tb when v(outp)=v(outn) rise=41 from=10n
 * the charge that vctl delivers between the two crossings (interpolated there), over the time
@@ -74,7 +75,7 @@ option rshunt=1e9
 op
 let i_op_sh_na = i(vctl) * 1e9
 echo i_op_sh_na = $&i_op_sh_na
-tran 1p 22n 0 5p
+tran 1p 24n 0 5p
 meas tran tc when v(outp)=v(outn) rise=1 from=10n
 meas tran td when v(outp)=v(outn) rise=41 from=10n
 * the charge that vctl delivers between the two crossings (interpolated there), over the time

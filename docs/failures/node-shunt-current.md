@@ -15,7 +15,8 @@ DECK=benches/unit/vctrl_draw.sp CORNER=tt`, transistors) gave:
 
 The difference, 168.2 nA, is 450 nodes at vctrl's potential times 0.374 V / 1 GOhm: the varactors'
 and the cap banks' source and drain straps and the devices' own nodes. With the shunt the ring ran
-51 ppm slower. The loop bench's own decks at the lock point, on commit b1a8d1b, gave the same
+51 ppm slower. The same deck at ss_hot, at the same control (3.25 GHz there, not its lock point),
+gave 1.59 and 2.22 nA without the shunt and 169.5 and 170.3 nA with it. The loop bench's own decks at the lock point, on commit b1a8d1b, gave the same
 picture: 173 nA at tt and 185 nA at ss_hot with the shunt, 1.7 and 2.5 nA without. In lock the pump
 supplies that current: 171 nA x 4 ns / 52 uA = +12.4 ps of static phase at tt, from the bench alone.
 The behavioural model has no such current, and the transistors-minus-model gap in those runs was a
