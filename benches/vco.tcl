@@ -15,7 +15,8 @@
 #          from its own operating point, where every slow node of the bias is settled at that supply (a
 #          step inside a run reaches a slow node only later, and the pushing would read low by its share:
 #          docs/failures/vco-push-bias-filter.md); after T_SETTLE, f_mid_vlo or f_mid_vhi over N_PUSH
-#          periods. Both runs of the pair use one node shunt (run_push).
+#          periods. Both runs of the pair use one setting of the operating point (run_push: no node
+#          shunt in the run, or where that fails for either, one fallback shunt for both).
 # Then, at each ratio N = 10, 12, 14, 16, 18, the loop's lock point: the band that the logic's band
 # search picks on these curves (rtl/avrin_params.svh's rule and numbers, ::avrin::fixture::band_choice;
 # a code's count C = floor(W f / (N x 250 MHz)) with f its curve at the bias's vmid as these runs read
@@ -30,23 +31,26 @@
 # must have settled: its first and second halves of periods may differ by at most HOLD_TOL
 # (::avrin::meas::hold_hz), or the bench fails.
 # The control is not ramped between the ends (the ramp fed no figure: f_lo and f_hi are held either
-# way, and a 50 ps step with 3 ns after it read f_hi within 1.6e-5 of the ramp and its 1 ns turn at
-# tt, ss_hot and ff_cold); f_mid is the mean of the two supply holds (mid control at nominal vdd to
-# second order). The parabola through a band's three points lay within 7 mV (0.54 % of f) of the
-# ramp's dense curve at the lock points of the curves of commit 1b7f8fa's cells (tb/osc_*.svh); each
-# lock point's own supply pair gives f there (their mean), printed against the target, and a point
-# further than LOCK_TOL from it is an error.
+# way; fmin and fmax, the held ends, read 1.7956 / 6.6217 GHz at tt and 1.4499 / 5.2770 at ss_hot in
+# signoff sim on commit 4ba21e0, against 1.796 / 6.622 and 1.450 / 5.277 with the ramps in the CI run of
+# be10c37); f_mid is the mean of the two supply holds (mid control at nominal vdd to second order).
+# The parabola through a band's three points lay within 7 mV (0.54 % of f) of the ramp's dense curve
+# at the lock points of the curves of commit 1b7f8fa's cells (tb/osc_*.svh); each lock point's own
+# supply pair gives f there (their mean), printed against the target: within 3.2e-3 of it at tt and
+# 3.0e-3 at ss_hot (4ba21e0); a point further than LOCK_TOL from it is an error.
 # Figures (from benches/lib/measure.tcl: ::avrin::meas::vco_figures and lock_pushing): fmin_ghz,
 # fmax_ghz, overlap_pct, pushing, pushing_lock (worst of the five lock points), kvco_b0 .. kvco_b15
 # (GHz/V, the chord f_lo to f_hi); also ring_ma (the vco's own supply current at band 8, mid control,
 # the mean of the vdd -1 % and +1 % holds, mA) and cpu_s (the bench's CPU time with its ngspice runs).
-# A note line a lock point: N, band, control, f there, pushing, shunt. Files in $SIGNOFF_DIR:
+# A note line a lock point: N, band, control, f there, pushing, the operating point's setting. Files in
+# $SIGNOFF_DIR:
 #   vco_bands.csv      (band, vctrl, vdd, f_hz) five rows a band: f_lo, f_hi, f_mid, f_mid_vlo, f_mid_vhi
 #                      (vctrl as it sits in the run: at -1 % and +1 % it is held vdd - v_mid below vdd)
 #   vco_checks.csv     a band a row: each hold's drift between its halves (of f), the bias's vmid read in
-#                      the f_lo hold, and the node shunt of the step run and of the supply pair
+#                      the f_lo hold, and the operating point's setting of the step run and of the supply
+#                      pair (free: no shunt in the run; else the node shunt in Ohm)
 #   vco_lock_push.csv  a lock point a row: N, target, band, its count at vmid, vmid, control, f_vlo,
-#                      f_vhi, f (their mean), f's error against the target, pushing, the pair's shunt
+#                      f_vhi, f (their mean), f's error against the target, pushing, the pair's setting
 # (vco_ramp.csv, the ramp's dense curve, is no longer written: there is no ramp.)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib ngspice.tcl]
@@ -78,7 +82,7 @@ set PUSH [dict get $cfg PUSH]
 # One band: the step run (f_lo, f_hi, the bias's vmid in the f_lo hold) and the supply pair at mid
 # control. FLO, FHI plan the step run's holds, FMID the supply runs', FTOP the time step of all three.
 # Returns a dict: band (vco_figures' band dict: band v_lo v_hi f_lo f_hi f_mid f_mid_vlo f_mid_vhi),
-# ivco (A), vmid (V), checks (each hold's drift) and the shunts (rshunt_step, rshunt_push).
+# ivco (A), vmid (V), checks (each hold's drift) and the operating points' settings (op_step, op_push).
 proc run_band {code flo fhi fmid ftop} {
     set name [format "vco_b%02d" $code]
     set p [::avrin::vcoramp::plan_step $::cfg $flo $fhi $ftop]
@@ -90,13 +94,13 @@ proc run_band {code flo fhi fmid ftop} {
     # the mean of v(vmid) over the f_lo hold (mean_power with VOLTS 1 is the mean of |v|, times 1e3)
     set vmid [expr {[::avrin::meas::mean_power [dict get $w time] [dict get $w v(vmid)] 1.0 [dict get $p lo0] [dict get $p lo1]] / 1e3}]
     return [dict create band $b ivco [dict get $s ivco] vmid $vmid checks [dict merge [dict get $r checks] [dict get $s checks]] \
-        rshunt_step [dict get $r setting] rshunt_push [dict get $s setting]]
+        op_step [dict get $r setting] op_push [dict get $s setting]]
 }
 
 set csv   [open [file join $dir vco_bands.csv] w]
 set ccsv  [open [file join $dir vco_checks.csv] w]
 puts $csv  "band,vctrl,vdd,f_hz"
-puts $ccsv "band,drift_f_lo,drift_f_hi,drift_f_mid_vlo,drift_f_mid_vhi,vmid_v,rshunt_step,rshunt_push"
+puts $ccsv "band,drift_f_lo,drift_f_hi,drift_f_mid_vlo,drift_f_mid_vhi,vmid_v,op_step,op_push"
 set bands {}
 set vmids {}
 set ring_ma {}
@@ -122,7 +126,7 @@ for {set code 0} {$code < 16} {incr code} {
     }
     set c [dict get $r checks]
     puts $ccsv [format "%d,%.2e,%.2e,%.2e,%.2e,%.6f,%s,%s" $code [dict get $c drift_f_lo] [dict get $c drift_f_hi] \
-        [dict get $c drift_f_mid_vlo] [dict get $c drift_f_mid_vhi] [dict get $r vmid] [dict get $r rshunt_step] [dict get $r rshunt_push]]
+        [dict get $c drift_f_mid_vlo] [dict get $c drift_f_mid_vhi] [dict get $r vmid] [dict get $r op_step] [dict get $r op_push]]
     foreach ch [list $csv $ccsv] { flush $ch }
     lappend bands $b
     set prev $b
@@ -147,7 +151,7 @@ set params [::avrin::fixture::read_params [file join $root rtl avrin_params.svh]
 set cpu_l0 [::avrin::ng::cpu_s]
 set points {}
 set lcsv [open [file join $dir vco_lock_push.csv] w]
-puts $lcsv "n,f_target_hz,band,count,window,vmid_v,vctrl_v,f_vlo_hz,f_vhi_hz,f_hz,f_err,pushing_pct_per_pct,rshunt"
+puts $lcsv "n,f_target_hz,band,count,window,vmid_v,vctrl_v,f_vlo_hz,f_vhi_hz,f_hz,f_err,pushing_pct_per_pct,op"
 foreach n $RATIOS {
     set ft [expr {$n * $F_REF}]
     if {[catch {::avrin::vcoramp::lock_point $bands $vmid $ft $params} lp]} { error "lock point N = $n ([format %.4g $ft] Hz): $lp" }
@@ -162,8 +166,9 @@ foreach n $RATIOS {
     puts $lcsv [format "%d,%.6e,%d,%d,%d,%.6f,%.6f,%.6e,%.6e,%.6e,%.2e,%.4f,%s" $n $ft $band [dict get $lp count] \
         [dict get $params SEARCH_WINDOW] $vmid $vc [dict get $s f_mid_vlo] [dict get $s f_mid_vhi] $f $err $push [dict get $s setting]]
     flush $lcsv
-    puts [format "note: lock point N %d: band %d (count %d of %d at vmid), vctrl %.4f V (the parabola's), f there %.5f GHz (%+.1e of the target), pushing %.4f %%/%%, rshunt %s Ohm" \
-        $n $band [dict get $lp count] [dict get $params SEARCH_WINDOW] $vc [expr {$f / 1e9}] $err $push [dict get $s setting]]
+    puts [format "note: lock point N %d: band %d (count %d of %d at vmid), vctrl %.4f V (the parabola's), f there %.5f GHz (%+.1e of the target), pushing %.4f %%/%%, %s" \
+        $n $band [dict get $lp count] [dict get $params SEARCH_WINDOW] $vc [expr {$f / 1e9}] $err $push \
+        [expr {[dict get $s setting] eq "free" ? "no node shunt in the runs" : "a node shunt of [dict get $s setting] Ohm in both runs"}]]
     if {abs($err) > $LOCK_TOL} { error [format "lock point N = %d: band %d at %.4f V runs at %.6g Hz, %+.2e of the target (at most %g)" $n $band $vc $f $err $LOCK_TOL] }
     lappend points $pt
 }

@@ -130,15 +130,16 @@ check "lock_point: a band without f_hi refused" [refused { ::avrin::vcoramp::loc
 check "lock_point: vmid outside the control range refused" [refused { ::avrin::vcoramp::lock_point $bands 0.6 4e9 $params }]
 
 # ---- run_push: one shunt for both runs of a pair ----
-# run_band stands in for the runs: SERVES says which shunts each level's operating point takes; a run
-# fails on its operating point unless it serves at its setting. Each run that served is logged as
-# {level setting}. The shunts are tried in the fixture's order (1e9, 1e10, 1e8, ...).
+# run_band stands in for the runs: SERVES says which tries each level's operating point takes; a run
+# fails on its operating point (error code AVRIN OP, as run_shunted with one try) unless it serves at
+# its setting. Each run that served is logged as {level setting}. The tries are the fixture's, in its
+# order: free (no shunt in the run), then 1e9, 1e10, 1e8, ...
 set cfg [::avrin::vcoramp::settings $root /tmp [dict create dir /tmp vdd 0.7 corner tt header H netlist N]]
 proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}} {setting ""}} {
     global serves calls
     set level [dict get $p level]
     if {$setting eq "" || $setting ni [dict get $serves $level]} {
-        error "$name: at rshunt $setting: ngspice failed on $name.sp: Warning: singular matrix:  check node n.x"
+        return -code error -errorcode {AVRIN OP} "$name: the operating point failed with every try of $setting"
     }
     lappend calls [list $level $setting]
     set f [expr {$level eq "lo" ? 3.99e9 : 4.01e9}]
@@ -146,14 +147,20 @@ proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}} {setting 
         waves [dict create time {0 1} i(vring) {-1e-3 -1e-3}] edges {}]
 }
 proc pair {args} { ::avrin::vcoramp::run_push $::cfg 8 3.8e9 4.8e9 pair {*}$args }
-set serves [dict create lo {1e9 1e10} hi {1e9 1e10}]; set calls {}
+check "run_push: the fixture's tries begin free, 1e9, 1e10, 1e8" [ok { expr {[lrange $::avrin::fixture::tries 0 3] eq {free 1e9 1e10 1e8}} }]
+set serves [dict create lo {free 1e9} hi {free 1e9}]; set calls {}
 set s [pair]
-check "run_push: both at 1e9, two runs, f_mid their mean" [ok {
-    expr {[dict get $s setting] eq "1e9" && $calls eq {{lo 1e9} {hi 1e9}} && [near [dict get $s f_mid] 4e9 1e-3]}
+check "run_push: both free, two runs, f_mid their mean" [ok {
+    expr {[dict get $s setting] eq "free" && $calls eq {{lo free} {hi free}} && [near [dict get $s f_mid] 4e9 1e-3]}
+}]
+set serves [dict create lo {free 1e9 1e10} hi {1e9 1e10}]; set calls {}
+set s [pair]
+check "run_push: +1 % not free: both at 1e9, the -1 % run made again" [ok {
+    expr {[dict get $s setting] eq "1e9" && $calls eq {{lo free} {lo 1e9} {hi 1e9}}}
 }]
 set serves [dict create lo {1e9 1e10} hi {1e10}]; set calls {}
 set s [pair]
-check "run_push: +1 % fails at 1e9: both at 1e10, the -1 % run made again" [ok {
+check "run_push: +1 % fails free and at 1e9: both at 1e10" [ok {
     expr {[dict get $s setting] eq "1e10" && $calls eq {{lo 1e9} {lo 1e10} {hi 1e10}}}
 }]
 # -1 % only at 1e10 and 1e8, +1 % only at 1e9 and 1e8: neither run's first is the other's; 1e8 serves both
@@ -163,7 +170,7 @@ check "run_push: the first shunt that serves both (1e8), not either run's own fi
     expr {[dict get $s setting] eq "1e8" && $calls eq {{lo 1e10} {lo 1e8} {hi 1e8}}}
 }]
 set serves [dict create lo {1e9} hi {1e10}]; set calls {}
-check "run_push: no shunt serves both: an error" [refused { pair } "*no one shunt*served both*"]
+check "run_push: no try serves both: an error" [refused { pair } "*no one try*served both*"]
 set serves [dict create lo {1e9 1e10} hi {1e9}]; set calls {}
 rename ::avrin::vcoramp::run_band ::avrin::vcoramp::run_band_ok
 proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}} {setting ""}} {

@@ -22,7 +22,7 @@
 # The oscillator bench runs hold and step and the two supply runs a band, and the supply runs again at
 # each ratio's lock point (`lock_point` finds it on the bands' held points); the model bench runs hold
 # and ramp in every band and the supply runs in the band used at 4 GHz. Both runs of a supply pair use
-# one node shunt (run_push).
+# one setting of the operating point (run_push).
 # CFG is the dict of the settings below (`settings`), which a caller may change: root dir corner vdd
 # V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_WAIT T_EDGE STEPS T_CAP C_CNT.
 # ---- The settings: every number of the stimulus and the run plan (none in the decks) ----
@@ -59,8 +59,10 @@ namespace eval ::avrin::vcoramp {
                                 ;# varactor's AC-coupled gates up to 0.33 ns: at 0.5 ns f_hi's halves drifted
                                 ;# 2.95e-4 at ss_hot against HOLD_TOL, docs/failures/vco-varactor-lag.md)
     variable T_WAIT   3.0e-9    ;# at vdd - V_END after the step plan's step, before f_hi: the bias's coupling
-                                ;# to the control's step and the varactor's gates settle (a step and 3 ns read
-                                ;# f_hi within 1.6e-5 of the ramp and T_TURN at tt, ss_hot and ff_cold)
+                                ;# to the control's step and the varactor's gates settle (with it f_hi's halves
+                                ;# drifted 8.1e-5 / 6.2e-5 at most at tt / ss_hot, against HOLD_TOL, and band
+                                ;# 15's f_hi read 6.6217 / 5.2770 GHz, signoff sim on commit 4ba21e0, against
+                                ;# 6.622 / 5.277 with the ramp and T_TURN, CI run of be10c37)
     variable T_EDGE   50e-12    ;# edge of the control and supply steps (the +1 % step, twice as large, 2 x)
     variable STEPS    50        ;# time steps a cycle at least at the band's top (trap: about -0.15 % at 50)
     variable T_CAP    5e-12     ;# largest time step at any frequency (docs/failures/vco-bench-step.md)
@@ -167,7 +169,8 @@ proc ::avrin::vcoramp::sources {cfg p} {
     return [list $vctl $vsup]
 }
 
-# The deck of band CODE on plan P, with node shunts of RSHUNT Ohm (run_shunted's argument); it writes
+# The deck of band CODE on plan P, with the operating-point setting RSHUNT (run_shunted's argument,
+# passed to op_options: no shunt in the run, or a node shunt in Ohm); it writes
 # its waveforms to DATA: the ring's outputs, vctrl, vdd and the vco's own supply current, and the
 # vectors of EXTRA after them (the model bench adds i(vctl), the control source's current). TITLE is
 # the deck's first line after "* Avrin oscillator bench, CORNER: band CODE, " (default: the oscillator
@@ -187,8 +190,8 @@ proc ::avrin::vcoramp::deck {cfg code p data rshunt {title ""} {extra {}}} {
     set lines [list "* Avrin oscillator bench, [dict get $corner corner]: band $code, $title" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
         ".include $root/spice/vco.spice" \
-        "* rshunt: $rshunt Ohm from every node to ground, so that the divider stage's dynamic nodes have" \
-        "* an operating point (docs/failures/vco-bench-op.md); nA at most a node." \
+        "* operating point: $rshunt (::avrin::fixture::op_options; the divider stage's dynamic nodes need a" \
+        "* shunt to find one: docs/failures/vco-bench-op.md, docs/failures/node-shunt-current.md)" \
         [::avrin::fixture::op_options $rshunt] \
         "vsup vdd 0 [dict get $pwl vsup]" \
         "* vctrl held to vdd, as the loop filter's capacitors hold it" \
@@ -219,10 +222,11 @@ proc ::avrin::vcoramp::deck {cfg code p data rshunt {title ""} {extra {}}} {
     return [join $lines \n]
 }
 
-# Run the deck of band CODE on plan P as DIR/NAME.sp (run_shunted retries a failed operating point with
-# the fixture's next shunt; with SETTING, the run is made at that shunt alone, run_at); returns the
-# waveforms (read_wrdata, rows of rising time), checked for the columns of the deck and EXTRA and for a
-# run that reached the plan's end. The shunt the run was made with is left in `used`.
+# Run the deck of band CODE on plan P as DIR/NAME.sp (run_shunted: the operating point without a node
+# shunt in the run, then its fallbacks; with SETTING, that one try of run_shunted's alone, which fails
+# with error code AVRIN OP where its operating point fails); returns the waveforms (read_wrdata, rows of
+# rising time), checked for the columns of the deck and EXTRA and for a run that reached the plan's end.
+# The try that served (free, or a node shunt in Ohm: ::avrin::fixture::served) is left in `used`.
 namespace eval ::avrin::vcoramp { variable used "" }
 proc ::avrin::vcoramp::simulate {cfg code p name {title ""} {extra {}} {setting ""}} {
     variable title0
@@ -232,15 +236,14 @@ proc ::avrin::vcoramp::simulate {cfg code p name {title ""} {extra {}} {setting 
     set data [file join $dir $name.txt]
     file delete -force $data
     set used ""
-    set make [list apply {{cfg code p data title extra rshunt} {
-        set ::avrin::vcoramp::used $rshunt
-        ::avrin::vcoramp::deck $cfg $code $p $data $rshunt $title $extra
-    }} $cfg $code $p $data $title $extra]
+    set make [list apply {{cfg code p data title extra rshunt} { ::avrin::vcoramp::deck $cfg $code $p $data $rshunt $title $extra }} \
+        $cfg $code $p $data $title $extra]
     if {$setting eq ""} {
         ::avrin::fixture::run_shunted $dir $name $make
     } else {
-        run_at $dir $name $make $setting
+        ::avrin::fixture::run_shunted $dir $name $make {} ::avrin::ng::run [list $setting]
     }
+    set used $::avrin::fixture::served
     if {![file readable $data]} { error "$name wrote no waveforms ($data)" }
     set w [::avrin::meas::rising_rows [::avrin::meas::read_wrdata $data]]
     foreach key [concat {time v(outp) v(outn) v(vctrl) v(vdd) i(vring)} $extra] {
@@ -249,20 +252,6 @@ proc ::avrin::vcoramp::simulate {cfg code p name {title ""} {extra {}} {setting 
     set t [dict get $w time]
     if {[lindex $t end] < 0.999 * [dict get $p end]} { error "$name: the run stopped at [lindex $t end] s, before [dict get $p end] s" }
     return $w
-}
-
-# Run the deck that MAKE writes (a command prefix called with the shunt, as run_shunted's) as DIR/NAME.sp
-# at the one shunt SETTING, with no retry: a run that must share the shunt of another (run_push). A
-# failure is an error "NAME: at rshunt SETTING: ..." (its log kept as NAME.rSETTING.log).
-proc ::avrin::vcoramp::run_at {dir name make setting} {
-    set deck [file join $dir $name.sp]
-    set log  [file join $dir $name.log]
-    set fh [open $deck w]; puts $fh [{*}$make $setting]; close $fh
-    if {[catch {::avrin::ng::run $deck $log} figures]} {
-        catch {file copy -force $log [file join $dir $name.r$setting.log]}
-        error "$name: at rshunt $setting: $figures"
-    }
-    return $figures
 }
 
 # The rising zero crossings of outp - outn in the waveforms W.
@@ -297,7 +286,7 @@ proc ::avrin::vcoramp::both_ways {up down} {
 # One run of band CODE on plan P, measured. Returns a dict: band (band v_lo v_hi, and f_lo f_hi where the
 # plan has the ramp or the step, f_mid_vlo or f_mid_vhi where it is a supply level), curve (the averaged
 # ramp, {c f d} a point; only where the plan has the ramp), checks (each hold's drift; with the ramp,
-# its lag and points), setting (the node shunt the run was made with), waves and edges. NAME names the
+# its lag and points), setting (the try that served: free, or a node shunt in Ohm), waves and edges. NAME names the
 # run's files; TITLE and EXTRA as for deck (EXTRA's columns are in `waves`, for the caller's figures);
 # SETTING as for simulate.
 proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}} {setting ""}} {
@@ -340,13 +329,15 @@ proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}} {setting 
 # supply, as the loop filter holds it), each in a run of its own at its own level (plan_level):
 # f_mid_vlo, f_mid_vhi, f_mid (their mean: the control's frequency at nominal vdd to second order), ivco
 # (the vco's own supply current, the mean of the two holds', A), checks (each hold's drift) and setting
-# (the node shunt of both runs). NAME names the runs' files (NAME_vlo, NAME_vhi); TITLE is added to
+# (the try that served both runs: free, or a node shunt in Ohm). NAME names the runs' files (NAME_vlo, NAME_vhi); TITLE is added to
 # their first lines.
-# One shunt for both runs: the pushing is their difference, and a shunt's current that differs between
-# them is read as pushing. Each shunt of the fixture's (::avrin::fixture::rshunts, in its order) is given
-# to both runs in turn (run_at); a run whose operating point fails there sends the pair on to the next
-# (at ss_hot, band 1's -1 % run served at 1e10 Ohm alone of 1e9 and 1e10, its +1 % run at 1e9 alone);
-# none that serves both is an error.
+# One setting for both runs: the pushing is their difference, and a shunt's current that differs between
+# them is read as pushing. Each try of the fixture's (::avrin::fixture::tries in its order: free, no
+# shunt in the run, then the node shunts) is given to both runs in turn (run_shunted with that try
+# alone); a run whose operating point fails there (error code AVRIN OP) sends the pair on to the next
+# (at ss_hot, with shunts in the runs, band 1's -1 % run served at 1e10 Ohm alone of 1e9 and 1e10, its
+# +1 % run at 1e9 alone: docs/failures/vco-pair-shunt.md); none that serves both is an error. This is
+# ::avrin::fixture::run_group's rule, made here on the runs' own measurement.
 proc ::avrin::vcoramp::run_push {cfg code fmid ftop name {title "mid control"} {vc ""}} {
     set one [list apply {{cfg code fmid ftop name title vc level setting} {
         set p [::avrin::vcoramp::plan_level $cfg $fmid $ftop $level $vc]
@@ -357,13 +348,13 @@ proc ::avrin::vcoramp::run_push {cfg code fmid ftop name {title "mid control"} {
     }} $cfg $code $fmid $ftop $name $title $vc]
     set setting ""
     set last ""
-    foreach try $::avrin::fixture::rshunts {
+    foreach try $::avrin::fixture::tries {
         set ok 1
         foreach level {lo hi} {
-            if {[catch {{*}$one $level $try} r]} {
-                # the failures that run_shunted takes for a failed operating point; any other is raised
-                if {![regexp {singular matrix|op failed|operating point|initial timepoint|source stepping failed|gmin stepping failed} $r]} { error $r }
-                puts stderr "$r; the pair goes on to the next shunt"
+            if {[catch {{*}$one $level $try} r opts]} {
+                # a failed operating point under this try; any other failure is raised
+                if {[dict get $opts -errorcode] ne {AVRIN OP}} { return -options $opts $r }
+                puts stderr "$r; the pair goes on to the next try"
                 set ok 0; set last $r
                 break
             }
@@ -371,7 +362,7 @@ proc ::avrin::vcoramp::run_push {cfg code fmid ftop name {title "mid control"} {
         }
         if {$ok} { set setting $try; break }
     }
-    if {$setting eq ""} { error "${name}: no one shunt of $::avrin::fixture::rshunts served both runs of the pair: $last" }
+    if {$setting eq ""} { error "${name}: no one try of $::avrin::fixture::tries served both runs of the pair: $last" }
     set out [dict create checks {} setting $setting]
     set amps {}
     foreach level {lo hi} {
