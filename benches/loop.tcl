@@ -254,7 +254,12 @@ if {[dict get $verdict state] eq "lost"} {
     set mp [::avrin::bhv::read_folder $pdir]
     set mb [dict get $mp blocks]
     puts "note: model parameters ([dict get $mb corner]): [join [lmap k {vmid t_pfd_dly t_pfd_rst q_rst t_div r1 c1 c2 r3 c3 r_hold} {string cat $k " " [dict get $mb $k]}] {, }]; tuning curves of bands [lsort -integer [dict keys [dict get $mp curves]]]; pump up [format %.4g [::avrin::bhv::interp [dict get $mp pump v] [dict get $mp pump iup] $vpre]] A at vpre"
+    # the model's PFD held clear until half a period before the first reference edge: its divided clock
+    # runs from t = 0 and has an edge a period before the compared one, where the transistor divider,
+    # starting from its operating point, has none after hold's fall (bhv_loop.tcl's tclr); hold itself
+    # falls as the transistors' does
     set mrun [::avrin::bhv::step_run $mp [file join $dir model] [dict create band $band m $M vpre $vpre vc1 $vc1 thold $thold \
+        tclr [expr {[lindex $pairs 0 0] - $tref / 2}] \
         t_ref0 [lindex $pairs 0 0] e0 [lindex $pairs 0 1] tstop [expr {[lindex $time end] + $tref}]]]
     set gap [::avrin::bhv::response_gap $pairs [dict get $mrun pairs] $PHASE_STEP $tref]
     set fh [open [file join $dir loop_phase_model.csv] w]

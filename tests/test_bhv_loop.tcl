@@ -89,6 +89,10 @@ set dvi [::avrin::bhv::loop_deck $pvi {mode step t0 1e-9 tstop 1e-9 band 0 m 8 t
 check vmid_iv_deck [expr {[string match "*bvmid 0 vmid I = * pwl(v(vmid), 0.3,5e-05,0.35,0,0.4,-5e-05)*" $dvi]
                           && [string match "*bvmoff vmid vdd I = *" $dvi] && ![string match "*bvmid vmid 0 V =*" $dvi]}]
 check vmid_ideal_without [string match "*bvmid vmid 0 V = *" [::avrin::bhv::loop_deck $p {mode step t0 1e-9 tstop 1e-9 band 0 m 8 thold 1e-9 vpre 0.3 record x.dat}]]
+set dclr [::avrin::bhv::loop_deck $p {mode step t0 1e-9 tstop 1e-9 band 0 m 8 thold 0.3e-9 tclr 5e-9 vpre 0.3 vc1 0.2995 record x.dat}]
+check step_tclr_apart [expr {[string match "*\nvclr clr 0 pwl(0 0.7 4.984375e-9 0.7 5.01562*e-9 0)*" $dclr] && [string match "*\nxpfd ref fb clr up *" $dclr]}]
+check step_tclr_before_hold [string match "*\nxpfd ref fb hold up *" [::avrin::bhv::loop_deck $p {mode step t0 1e-9 tstop 1e-9 band 0 m 8 thold 6e-9 tclr 5e-9 vpre 0.3 record x.dat}]]
+check step_vc1 [string match "*.ic v(vctrl)=0.3 v(in)=0.3 v(n1)=0.2995*" $dclr]
 set fh [open [file join $vi vmid_iv.csv] w]; puts $fh "v,i_out\n0.30,-5.0e-05\n0.35,0.0\n0.40,5.0e-05"; close $fh
 check vmid_iv_rising [fails { ::avrin::bhv::read_folder $vi } {*does not fall*}]
 set fh [open [file join $vi vmid_iv.csv] w]; puts $fh "v,i_out\n0.30,5.0e-05\n0.35,4.0e-05\n0.40,1.0e-05"; close $fh

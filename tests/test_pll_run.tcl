@@ -169,5 +169,11 @@ check "band_search_side: the serial search's band (10)" [expr {[dict get $r band
 check "band_search_side: its counts are the serial search's" [expr {[dict get $r count] == [dict get $serial count]}]
 check "band_search_side: in 3 rounds or fewer" [expr {$::avrin::fixture::rounds <= 3}]
 check "band_search_side: the band's frequency at vmid" [near [dict get $r f_hz] 4.0e9 1]
+check "band_search_side: three slots run 6 runs (the serial search's 4 and 2 that might have followed)" [expr {[dict get $r runs] == 6}]
+set ::avrin::fixture::SLOTS 1
+set ::avrin::fixture::rounds 0
+set r1 [ok {::avrin::fixture::band_search_side {} 4e9 [file join $here cases params_good.svh]}]
+check "band_search_side: one slot runs the serial search's codes alone, in its order (8 12 10 9)" [expr {[dict get $r1 band] == 10 && [dict get $r1 runs] == [dict size [dict get $serial tried]] && [dict keys [dict get $r1 tried]] eq [dict keys [dict get $serial tried]]}]
+set ::avrin::fixture::SLOTS 3
 
 puts "$passed passed, $failed failed"

@@ -300,7 +300,8 @@ proc ::avrin::bhv::pfd_timing {blocks} {
 #   coldstart: m (the ratio written, N = 2 m), vvp (the compiled logic), t_rst (rst_n rising), t_wr
 #              (reg_wr high from t_wr for a reference period)
 #   step:      band, m, thold, vpre (the filter's nodes at the start), vc1 (C1's start where it is given,
-#              else vpre: the loop bench's start that cancels its step's slow mode), phi0 (the divided phase at 0)
+#              else vpre: the loop bench's start that cancels its step's slow mode), tclr (where given and
+#              after thold: the PFD held clear until then, apart from hold), phi0 (the divided phase at 0)
 #   record     the file that wrdata writes (step), or the 1 ns record (coldstart)
 proc ::avrin::bhv::loop_deck {p opts} {
     variable root
@@ -313,6 +314,8 @@ proc ::avrin::bhv::loop_deck {p opts} {
     set hv [expr {$vdd / 2}]
     variable cold_points
     set mode [dict get $opts mode]
+    # the PFD's clear input: hold, unless the step run holds it apart (tclr, below)
+    set clr hold
     lassign [pfd_timing $blk] tcq trst twide
     if {$twide eq ""} {
         # the wide flag is read by the logic only: the loop without it runs with any threshold
@@ -377,6 +380,16 @@ proc ::avrin::bhv::loop_deck {p opts} {
         lappend L "* no logic: en high, band and M tied, hold high from the start, falling at thold" \
             "ven en 0 $vdd" \
             "vhold hold 0 pwl(0 $vdd [expr {$thold - $e / 1.6}] $vdd [expr {$thold + $e / 1.6}] 0)"
+        # the PFD's clear: hold, or held apart until tclr where the step run gives it (the model's divided
+        # clock runs from t = 0, with an edge a period before the first compared one that the transistor
+        # divider, starting from its operating point, does not give; a PFD armed by hold's early fall would
+        # take it for a comparison)
+        if {[dict exists $opts tclr] && [dict get $opts tclr] > $thold} {
+            set tclr [dict get $opts tclr]
+            lappend L "* the PFD held clear until tclr, apart from hold" \
+                "vclr clr 0 pwl(0 $vdd [expr {$tclr - $e / 1.6}] $vdd [expr {$tclr + $e / 1.6}] 0)"
+            set clr clr
+        }
         set band [dict get $opts band]
         set m [dict get $opts m]
         foreach i {0 1 2 3} {
@@ -389,8 +402,8 @@ proc ::avrin::bhv::loop_deck {p opts} {
     set sup "0.5*(1+tanh((v(up)-$hv)/0.02))"
     set sdn "0.5*(1+tanh((v(dn)-$hv)/0.02))"
     lappend L "* PFD: clk-to-up [format %.4g $tcq] s (t_pfd_dly less the input bridge and half the output edge), reset" \
-        "* gate [format %.4g $trst] s (t_pfd_rst less that and a gate), wide after t_wide; clr = hold" \
-        "xpfd ref fb hold up upb dn dnb wide vdd 0 bhv_pfd trst=$trst tcq=$tcq twide=$twide tedge=$tedge" \
+        "* gate [format %.4g $trst] s (t_pfd_rst less that and a gate), wide after t_wide; clr = $clr" \
+        "xpfd ref fb $clr up upb dn dnb wide vdd 0 bhv_pfd trst=$trst tcq=$tcq twide=$twide tedge=$tedge" \
         "* pump: pump_dc.csv's currents against out, the reset pulse's switching charge q_x = [format %.4g $qx] C" \
         "bup vdd in I = $on * $sup * pwl(v(in), [pwl_args $uv $uu 1])" \
         "bdn in 0 I = $on * $sdn * pwl(v(in), [pwl_args $dv $dd 1])" \
@@ -718,7 +731,7 @@ proc ::avrin::bhv::step_run {p rundir opts} {
     set target [expr {$t_ref0 + [dict get $opts e0]}]
     set base [dict create mode step t0 $t_ref0 band [dict get $opts band] m [dict get $opts m] \
         thold [dict get $opts thold] vpre [dict get $opts vpre]]
-    if {[dict exists $opts vc1]} { dict set base vc1 [dict get $opts vc1] }
+    foreach k {vc1 tclr} { if {[dict exists $opts $k]} { dict set base $k [dict get $opts $k] } }
     set phi0 0.0
     set cpu0 [::avrin::ng::cpu_s]
     set runs 0

@@ -175,3 +175,20 @@ large part), and a run's CPU goes with the instances' evaluation (above).
 Fix: the arrays are held back until an array can be one instance of multiplicity n in the nominal runs
 (docs/failures/cp_mismatch.md, last section); the time-outs have more room (vco 60, model 55
 minutes). The run of 97305e9 followed.
+
+## The loop bench's cuts (2e41d50 and after)
+
+`signoff sim signoff/avrin.toml loop --corner tt` (build/w_h3/tt1: transistors, this machine at a load of
+10 to 13 on 8 cores, the tree of 2e41d50 with f7814a0's shunt-free operating points; CPU-s from the
+bench's own prints) against the CI run of be10c37 at tt (above):
+
+| part | CI run of be10c37 | tt1 | the cut |
+|---|---|---|---|
+| fixture: vmid, band search, preset, reference path (and the pump's DC run, new) | 682 CPU-s, 7 runs one at a time (359 with autostop) | 520 CPU-s, 9 runs and the pump in 4 rounds of up to 3 side by side: 5.1 min of wall | at ss_hot one at a time (AVRIN_FIXTURE_SLOTS=1, build/w_h3/ss1): 13.8 min of wall for the same kind of runs |
+| pre-run | 12 ns, 130 CPU-s | 7.3 ns (it ends at the first divided edge), 67 CPU-s, 67 s of wall | half |
+| main run | 424 ns, 2862 CPU-s (6.75 a ns), record 1.6 GB | 272 ns, 1885 CPU-s (6.93 a ns), record 11.1 MB (.save) | the 100 ps step from the start that leaves no tail, and the 16-cycle flatness run with C1's drift: -36 % of the length; the CPU a ns did not fall with .save on this loaded machine |
+| model beside it | 81 CPU-s | 115 CPU-s | none (no model run after a slip) |
+| whole bench | 3762 CPU-s (the rows above), about 60 min of wall | 2591 CPU-s, 49 min of wall | |
+
+The pre-run was not folded into the main run: folded, hold must stay high until the divided clock's
+first edge has been seen (7.3 ns at tt), and held that long it kicks vctrl (docs/failures/loop-hold-kick.md).
