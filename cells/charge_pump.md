@@ -125,7 +125,12 @@ currents 9.45643 uA (nmos on vbn, drain 0.18 V) and 10.2744 uA (pmos on vbp), vb
   cycle (-0.145 fC at seed 0) is large against it; every other seed within 20 ps; 931 CPU-s
   (half-scale replica: sigma 20.3 ps, worst 67.9 ps at the same seed). The bias's spread of Icp is
   bias_cgm's (its constant-gm core).
-  With this bias_cgm (K = 8, its arrays as instances of multiplicity m): not yet run.
+  With this bias_cgm (K = 8, its arrays as instances of multiplicity m; 294 transistor units, the
+  same clone and day as the -bias ideal run above, `tclsh benches/unit/cp_mc.tcl -corner tt -seeds
+  0-20`): sigma 8.59 ps, mean -3.04 ps, worst 29.3 ps at seed 18 (Icp 34.0 uA), then 12.2 ps at seed 3
+  (Icp 14.2 uA, the least), 11.9 and 11.5 ps; Icp 14.2 to 76.3 uA over the seeds; seed 0 -2.79 ps;
+  1104 CPU-s. The bias's spread of Icp is a third smaller than with its K = 4 core (bias_cgm.md: its
+  unit current's sigma 19 % against 55 % at tt).
 - Supply: the full-scale replica draws 26 uA more than the half-scale one (the replica's current is
   the source's).
 

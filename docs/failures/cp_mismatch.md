@@ -125,4 +125,7 @@ the units were lines of their own in another order, so seed by seed the figures 
 kind): with vbn and vbp held at the nominal bias's levels (`-bias ideal`, 193
 units), static phase sigma 7.84 ps, mean -6.29 ps, worst 20.3 ps (seed 11), seed 0 -2.79 ps (the
 same as the unit lines' -2.79 ps), Icp 37.7 to 63.9 uA (a clean clone of commit e8f9b6a with this
-change, 672 CPU-s). With the bias's own offsets (`-bias cell`): not yet run on this form.
+change, 672 CPU-s). With the bias's own offsets too (`-bias cell`, bias_cgm's K = 8 core as m-arrays, 294 units,
+the same clone, 1104 CPU-s): sigma 8.59 ps, mean -3.04 ps, worst 29.3 ps at seed 18 (Icp 34.0 uA),
+the next 12.2 ps at seed 3 (Icp 14.2 uA); Icp 14.2 to 76.3 uA over the seeds, against sigma 12.8 ps,
+worst 46.3 ps at seed 11 (Icp 4.5 uA) and Icp 4.5 to 93.2 uA with the K = 4 core as single devices.
