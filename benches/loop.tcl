@@ -131,9 +131,7 @@ puts "note: the start: C1 [format %+.4f [expr {[dict get $smode v1] * 1e3}]] mV 
 set cpu_fixture [expr {[::avrin::ng::cpu_s] - $cpu_bench0}]
 puts "fixture_cpu_s = $cpu_fixture"
 
-# ---- 4: the pre-run and the main run, in steps ----
-# settled needs the whole filter's charge at rest too (pll_run.tcl's run_verdict)
-set BALANCE [dict create filter $filt icp $icp]
+# ---- 4: the main run, finding the divided clock's first edge itself, then in steps ----
 set run [main_run_found [list $vpre $vc1]]
 set verdict [dict get $run verdict]
 set data [dict get $run data]

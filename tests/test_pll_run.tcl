@@ -126,26 +126,16 @@ for {set i 0} {$i < 60} {incr i} {
     lappend c1b [expr {0.38 - 0.25e3 * $t}]
 }
 set tlast [expr {[lindex $pairs end 0] + 3e-9}]
-set v1 [ok {run_verdict $pairs [dict create c1 $c1a] $tlast}]
+set v1 [ok {run_verdict $pairs $c1a $tlast}]
 check "verdict: flat but C1 drifting at 0.35 mV/us is still settling" [expr {[dict get $v1 state] eq "settling"}]
-set v2 [ok {run_verdict $pairs [dict create c1 $c1b] $tlast}]
+set v2 [ok {run_verdict $pairs $c1b $tlast}]
 check "verdict: flat and C1 drifting at -0.25 mV/us: settled at 16, needs 16 + 16 + 32 - 1" [expr {[dict get $v2 state] eq "settled" && [dict get $v2 index] == 16 && [dict get $v2 need] == 63}]
 set c1c [lmap t [lmap p $pairs {lindex $p 0}] {expr {$t < 150e-9 ? 0.38 + 1e3 * ($t - 150e-9) : 0.38}}]
-set v3 [ok {run_verdict $pairs [dict create c1 $c1c] $tlast}]
+set v3 [ok {run_verdict $pairs $c1c $tlast}]
 check "verdict: C1 at 1 mV/us up to cycle 35, still after: settled once the drift over 16 cycles is in" [expr {[dict get $v3 state] eq "settled" && [dict get $v3 index] > 16 && [dict get $v3 index] <= 35}]
 set c1s $c1b
-# with BALANCE set: the same flat cycles with C1 still (drift 0) but the pump's node and vctrl falling at
-# 20 mV/us (C2, C3: 3.7 pF, 74 nA, 5.7 ps at 52 uA from rest) are settling; with them still, settled
-set flat [lmap p $pairs {expr {0.38}}]
-set fallv [lmap p $pairs {expr {0.38 - 20e3 * [lindex $p 0]}}]
-set BALANCE [dict create filter {c1 87e-12 c2 3.5e-12 c3 0.2e-12} icp 52e-6]
-set v4 [ok {run_verdict $pairs [dict create c1 $flat vin $fallv vc $fallv] $tlast}]
-check "verdict: C1 still but C2 and C3 moving (5.7 ps from rest) is settling" [expr {[dict get $v4 state] eq "settling"}]
-set v5 [ok {run_verdict $pairs [dict create c1 $flat vin $flat vc $flat] $tlast}]
-check "verdict: the whole filter still: settled at 16" [expr {[dict get $v5 state] eq "settled" && [dict get $v5 index] == 16}]
-unset BALANCE
 set slip [lreplace $pairs 40 40 [list [lindex $pairs 40 0] 2.5e-9]]
-check "verdict: a slip is lost whatever C1 does" [expr {[dict get [ok {run_verdict $slip [dict create c1 $c1s] $tlast}] state] eq "lost"}]
+check "verdict: a slip is lost whatever C1 does" [expr {[dict get [ok {run_verdict $slip $c1s $tlast}] state] eq "lost"}]
 
 # ---- the deck's sources ----
 set EDGE 25e-12

@@ -43,8 +43,6 @@ set SETTLE_RUN 16             ;# settled: this many cycles in a row within SETTL
 set SETTLE_TOL 10e-12         ;# settled: SETTLE_RUN cycles in a row within this, peak to peak, s
 set DRIFT_TOL  0.3            ;# settled: C1's drift over those cycles at most this, mV/us (|drift| C1 tref /
                               ;# Icp is the tail's phase still in them: 2.0 ps at 52 uA, 87 pF, 4 ns)
-set TAIL_TOL   1e-12          ;# settled, where the bench sets BALANCE: those cycles' mean error within this of
-                              ;# their charge-balance static phase, s (docs/failures/loop-step-tail.md, Left)
 set HOLD_LEAD  2e-9           ;# hold falls at least this long before the first reference edge reaches the PFD, s
                               ;# (at 1 ns ff_cold stopped at a time step too small, docs/failures/loop-ff-cold-step.md)
 set HOLD_MIN   0.3e-9         ;# hold falls this early at the soonest (it is high through the operating point, which
@@ -209,21 +207,16 @@ proc loop_pairs {time ref fb} {
     return [::avrin::meas::phase_errors_nearest $ref_edges [::avrin::meas::edges $time $fb [expr {$vdd / 2}] rise]]
 }
 
-# The verdict so far, from the record's pairs and the filter sampled at their reference edges (S: a dict
-# of lists, one value a pair: c1 (C1), and where BALANCE is set, vin (the pump's node) and vc (vctrl)):
-# ::avrin::meas::run_end's (a slip first; settled where SETTLE_RUN cycles lie within SETTLE_TOL), and a
-# settled K taken only where C1's drift over cycles K .. K + SETTLE_RUN - 1 is within DRIFT_TOL and,
-# where the bench sets BALANCE (a dict: filter, c1 c2 c3 in F; icp, the pump's current in A), the
-# cycles' mean error within TAIL_TOL of their charge-balance static phase (balance_phase: the whole
-# filter's charge, not C1's alone, whose drift crosses zero on the way back from an undershoot). The
-# first such K at or after run_end's. Returns run_end's dict.
-proc run_verdict {pairs s tlast} {
-    global WINDOW SETTLE_TOL SETTLE_RUN DRIFT_TOL TAIL_TOL tref
+# The verdict so far, from the record's pairs and C1 sampled at their reference edges (C1S, V, one a
+# pair): ::avrin::meas::run_end's (a slip first; settled where SETTLE_RUN cycles lie within SETTLE_TOL),
+# and a settled K taken only where C1's drift over cycles K .. K + SETTLE_RUN - 1 is within DRIFT_TOL
+# (the first such K at or after run_end's). Returns run_end's dict.
+proc run_verdict {pairs c1s tlast} {
+    global WINDOW SETTLE_TOL SETTLE_RUN DRIFT_TOL
     set v [::avrin::meas::run_end $pairs $tlast $WINDOW $SETTLE_TOL $SETTLE_RUN]
     if {[dict get $v state] ne "settled"} { return $v }
     set errs {}
     foreach p $pairs { lappend errs [lindex $p 1] }
-    set c1s [dict get $s c1]
     # the pairs that run_end kept: those more than half a period before TLAST
     set n [llength $pairs]
     for {set k [dict get $v index]} {$k + $SETTLE_RUN <= $n} {incr k} {
@@ -233,13 +226,9 @@ proc run_verdict {pairs s tlast} {
         if {[tcl::mathfunc::max {*}$w] - [tcl::mathfunc::min {*}$w] > $SETTLE_TOL} continue
         set ts {}; foreach p [lrange $pairs $k $last] { lappend ts [lindex $p 0] }
         set d [::avrin::loopm::drift $ts [lrange $c1s $k $last]]
-        if {abs($d) * 1e-3 > $DRIFT_TOL} continue
-        if {[info exists ::BALANCE]} {
-            set b [::avrin::loopm::balance_phase $w $ts [lrange $c1s $k $last] [lrange [dict get $s vin] $k $last] \
-                       [lrange [dict get $s vc] $k $last] [dict get $::BALANCE filter] [dict get $::BALANCE icp] [period_of $pairs]]
-            if {abs([dict get $b mean_s] - [dict get $b balance_s]) > $TAIL_TOL} continue
+        if {abs($d) * 1e-3 <= $DRIFT_TOL} {
+            return [dict create state settled index $k need [expr {$k + $SETTLE_RUN + $WINDOW - 1}]]
         }
-        return [dict create state settled index $k need [expr {$k + $SETTLE_RUN + $WINDOW - 1}]]
     }
     return [dict create state settling index {} need {}]
 }
@@ -281,19 +270,16 @@ proc run_steps {h t0 tstop} {
     set verdict [dict create state settling index {} need {}]
     set t_end ""
     while {1} {
-        ::avrin::ng::command $h "wrdata $edges_file v(ref) v(fb) v(xpll.xlf.n1) v(xpll.icp) v(xpll.vctrl)"
+        ::avrin::ng::command $h "wrdata $edges_file v(ref) v(fb) v(xpll.xlf.n1)"
         set wave [::avrin::meas::read_wrdata $edges_file]
         set time [dict get $wave time]
         set tlast [lindex $time end]
         set pairs {}; set c1s {}
         if {![catch {loop_pairs $time [dict get $wave v(ref)] [dict get $wave v(fb)]} pairs]} {
-            set tp [lmap p $pairs {lindex $p 0}]
-            set c1s [::avrin::loopm::samples $time [dict get $wave v(xpll.xlf.n1)] $tp]
-            set fs [dict create c1 $c1s vin [::avrin::loopm::samples $time [dict get $wave v(xpll.icp)] $tp] \
-                        vc [::avrin::loopm::samples $time [dict get $wave v(xpll.vctrl)] $tp]]
+            set c1s [::avrin::loopm::samples $time [dict get $wave v(xpll.xlf.n1)] [lmap p $pairs {lindex $p 0}]]
         } else { set pairs {} }
         if {$t_end ne "" && $tlast >= $t_end} { progress $tlast $pairs $c1s [progress_state $verdict $t0]; break }
-        if {$t_end eq "" && [llength $pairs] >= 2 && ![catch {run_verdict $pairs $fs $tlast} v]} {
+        if {$t_end eq "" && [llength $pairs] >= 2 && ![catch {run_verdict $pairs $c1s $tlast} v]} {
             if {[dict get $v state] ne "settling"} {
                 set verdict $v
                 # a quarter period past the last needed cycle's end: that cycle's divided edge is in
