@@ -65,7 +65,8 @@ C1 alone, said it was still 5.9 ps from rest. The judged window then held the la
 (tail_ps -0.80; over 16-cycle windows of the record the mean lay 6.3 ps from the balance in the window
 ending at 143 ns, 1.0 ps in the one ending at 207 ns, 0.5 to 0.8 ps after). A test on the whole
 filter's charge (|mean - balance| over the 16 cycles within 1 ps) would have settled this record at
-the 16 cycles from 147 ns and made the run about 68 ns longer (340 ns); not made in this change (no
-whole run of it yet). ss_hot and ff_cold were not run whole on this change (their
+the 16 cycles from 147 ns and made the run about 68 ns longer (340 ns): commit 22d70dc, held back
+(reverted in b6af6c8) until a whole run of it at the three corners; its run_verdict on this record
+gives index 35 against 18. ss_hot and ff_cold were not run whole on this change (their
 fixtures and starts, ss_hot: band 13, vpre from kvco 2.083 GHz/V and icp 49.5 uA, c1_start_mv -0.426,
 slow mode 449 ns; first cycles 100.5 to 103.2 ps; the runs were stopped for the machine's load).
