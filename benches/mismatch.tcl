@@ -17,9 +17,11 @@
 #   2. The nominal's operating points: the balance and ring decks without offsets, cut to their
 #      operating point (::avrin::mmb::op_only), at the fixture's node shunts in turn until one serves;
 #      their node voltages are written as .nodeset lines (nominal_KIND.nodeset), which every seed's deck
-#      of that kind includes. A .nodeset only starts Newton's search there: each seed's operating point is
-#      its own. Without it, seed 7's balance deck failed every try of ::avrin::fixture::run_shunted
-#      (docs/failures/mismatch-bench-seed-op.md).
+#      of that kind includes (the pump's deck: the bias's and the pump's nodes of the balance deck's
+#      listing). A .nodeset only starts Newton's search there: each seed's operating point is its own.
+#      Without it, seed 7's balance deck failed every try of ::avrin::fixture::run_shunted, and seeds 12
+#      and 13's pump decks were refused at every try for the "singular matrix" warning of a first
+#      iteration that gmin stepping then recovered (docs/failures/mismatch-bench-seed-op.md).
 #   3. Seeds 0 to 20, each in a process of its own (this script with --seed), JOBS = 4 at once,
 #      each process running its three decks one after another (one ngspice run, one thread, at a time), in
 #      SIGNOFF_DIR/seed_S. JOBS: the CI run has this bench beside the other benches on 8 cores; 4 seed
@@ -114,11 +116,11 @@ proc mm_deck {kind seed rshunt} {
         ring   { set text [::avrin::mmb::ring_deck $corner $band $vlock $title $rshunt] }
         default { error "mm_deck: no deck $kind" }
     }
-    # a seed's balance and ring decks start their operating point's search from the nominal's
-    if {[info exists ::nodesets] && $kind in {static ring}} {
+    # a seed's decks start their operating point's search from the nominal's
+    if {[info exists ::nodesets]} {
         set file [file join $::nodesets nominal_$kind.nodeset]
         if {![file readable $file]} { error "mm_deck: the nominal's node voltages $file can't be read" }
-        if {![regsub -line {^(\.tran\s)} $text ".include $file\n\\1" text]} { error "mm_deck: the $kind deck has no .tran line" }
+        if {![regsub -line {^(\.tran\s|\.control\M)} $text ".include $file\n\\1" text]} { error "mm_deck: the $kind deck has no .tran or .control line" }
     }
     set opts [::avrin::fixture::op_options $rshunt]
     set ::options($kind) $opts
@@ -302,6 +304,13 @@ foreach kind {static ring} {
         puts $fh "* the nominal $kind deck's node voltages at its operating point (rshunt $r Ohm), as .nodeset of every seed's $kind deck"
         puts $fh [::avrin::mmb::nodeset_lines $ltext $skip]
         close $fh
+        if {$kind eq "static"} {
+            # the pump's deck: the bias's and the pump's nodes of the same listing (its instances and nets)
+            set fh [open [file join $dir nominal_icp.nodeset] w]
+            puts $fh "* the nominal static deck's node voltages of the bias and the pump (rshunt $r Ohm), as .nodeset of every seed's icp deck"
+            puts $fh [::avrin::mmb::nodeset_lines $ltext $skip {^(xbias\.|xcp\.)|^(en|vbn|vbp|vmid|icp|icp_h)$}]
+            close $fh
+        }
         set done 1
         break
     }

@@ -199,6 +199,7 @@ check "shunt_share: a garbled rshunt is an error" [errs {::avrin::mmb::shunt_sha
 set listing "Initial Transient Solution\n--------------------------\n\nNode                                   Voltage\n----                                   -------\nvdd                                        0.7\nxbias.na                              0.290133\noutp                                      0.7\nxcp.n3#dint                          0.38\nvout#branch                      -1.2e-05\nicp                                   0.3815\n\nNo. of Data Rows : 2\n"
 set ns [ok {::avrin::mmb::nodeset_lines $listing {outp}}]
 check "nodeset_lines: the nodes, less internal, branch and skipped ones" [expr {$ns eq ".nodeset v(vdd)=0.7 v(xbias.na)=0.290133 v(icp)=0.3815"}]
+check "nodeset_lines: only the nodes KEEP matches" [expr {[ok {::avrin::mmb::nodeset_lines $listing {} {^(xbias\.|icp$)}}] eq ".nodeset v(xbias.na)=0.290133 v(icp)=0.3815"}]
 set many "Initial Transient Solution\n\nNode Voltage\n"
 for {set i 0} {$i < 10} {incr i} { append many "n$i $i.5\n" }
 check "nodeset_lines: eight nodes a line" [expr {[llength [split [ok {::avrin::mmb::nodeset_lines $many {}}] \n]] == 2}]

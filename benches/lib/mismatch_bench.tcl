@@ -377,9 +377,10 @@ proc ::avrin::mmb::shunt_share {g options} {
 }
 
 # The node voltages of the initial transient solution that ngspice lists in log TEXT, as .nodeset lines
-# (eight nodes a line), leaving out sources' branches and devices' internal nodes (names with #) and the
-# nodes in SKIP. A log with no listing, or a listing with no node, is an error.
-proc ::avrin::mmb::nodeset_lines {text skip} {
+# (eight nodes a line), leaving out sources' branches and devices' internal nodes (names with #), the
+# nodes in SKIP and, where KEEP (a regular expression) is given, the nodes it does not match. A log with
+# no listing, or a listing with no node left, is an error.
+proc ::avrin::mmb::nodeset_lines {text skip {keep ""}} {
     set lines [split $text \n]
     set start [lsearch -regexp $lines {^\s*Initial Transient Solution\s*$}]
     if {$start < 0} { error "mmb: the log lists no initial transient solution" }
@@ -393,6 +394,7 @@ proc ::avrin::mmb::nodeset_lines {text skip} {
         incr rows
         lassign $t node v
         if {[string first # $node] >= 0 || [string tolower $node] in $skip} continue
+        if {$keep ne "" && ![regexp -nocase $keep $node]} continue
         lappend parts "v($node)=$v"
     }
     if {![llength $parts]} { error "mmb: the listing holds no node" }

@@ -15,8 +15,16 @@ to nan, and the homotopies start from there. The seed's circuit has an operating
 with the nominal's node voltages as .nodeset converged at 1 GOhm by plain Newton (ngspice 45, this
 machine).
 
+The second run (the same command with --out build/w_h4/r2, commit 2773d31, the nominal's .nodeset in
+the balance and ring decks): seeds 12 and 13's pump decks (bias and pump, 184 transistor instances)
+were refused at all six tries, although each try's operating points had converged: ngspice printed
+"Warning: singular matrix" for its first iteration and then converged by gmin stepping, and the
+batch run's judge (benches/lib/ngspice.tcl) counts that line as a failure.
+
 ## Fix
 benches/mismatch.tcl: before the seeds, the nominal balance and ring decks are cut to their operating
 point and run at the fixture's shunts in turn; their node voltages become .nodeset lines that every
 seed's deck of that kind includes (a .nodeset starts the search there and is then released, so each
-seed's point is its own).
+seed's point is its own); the pump's deck takes the bias's and the pump's nodes of the balance deck's
+listing. Seeds 12 and 13's pump decks then served at their first try, with no shunt (73.69 and
+66.07 uA up, 72.09 and 64.07 uA down, against 52.03 and 52.02 without offsets).
