@@ -298,7 +298,13 @@ inversion. The filter's devices are switches (N37..N43) and are not listed.
   or after a supply step see the bias's part of the pushing only partly.
 - The oscillator bench on this cell as separate unit instances (commit 405aa9c, transistors,
   2026-12-20): every row met at tt / ss_hot / ff_cold, pushing 0.0566 / 0.229 / 0.0044 %/%
-  (docs/failures/vco-ss-pushing.md has the table). The oscillator bench on the m-form: not yet run.
+  (docs/failures/vco-ss-pushing.md has the table). The oscillator bench on the m-form at ss_hot
+  (`signoff sim signoff/avrin.toml vco --corner ss_hot`, the bench of commit 31dd582, a clean clone of
+  commit e8f9b6a with e576a33, transistors, 2026-12-20; in brackets the CI run of be10c37 on the cell
+  before): band_low 1.4505 GHz (1.450), band_high 5.278 GHz (5.277), overlap 39.08 % (39.13), supply
+  pushing 0.2288 %/% (0.2295; limit 0.25, met), pushing_lock 0.2685 %/% (limit 0.25, missed: N = 12,
+  band 11 at vctrl 0.199 V; the other ratios 0.206 to 0.218), 1807 CPU-s. tt and ff_cold not run on
+  the m-form.
 - The model bench on this cell and the pump's arrays (`signoff sim signoff/avrin.toml model --corner
   C`, on a clean clone of commit e8f9b6a with this change, 2026-12-20; model, block runs on the
   transistors): tt bw 7.59 MHz, least 5.62 MHz, peaking 0.894 dB, cold start 3.239 us, random jitter
