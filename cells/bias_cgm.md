@@ -162,7 +162,15 @@ before kept 0.11 V or more). At ff_cold every device but N6 and N22 keeps 0.015 
 
 ## Figures of the cell before the unit arrays
 The tables below (bias_noise.sp, bias_start.sp, bias.sp) were run on the cell before the unit arrays (K = 4,
-single instances, R1 10k); bias_noise.sp and bias_start.sp were not rerun on this cell, bias.sp is above. Start-up on this cell (bias.sp's X1 and X2 alone, the same
+single instances, R1 10k); bias.sp is above, and bias_noise.sp and bias_start.sp were rerun on this cell at
+tt only (`make unit`, 2026-12-20, the tree of commit fd001b8): vbn noise at 1 kHz / 100 kHz / 1 MHz / 8 MHz
+/ 30 MHz / 100 MHz 635 / 78.3 / 16.8 / 2.07 / 0.55 / 0.16 nV/sqrt(Hz) (1009 / 124 / 26.5 / 3.27 / 0.86 /
+0.26 in the table below: the core's current doubled), the core's vc at 8 MHz 44.1 (77.8), slope 8 to 30
+MHz -20.1 dB/decade, vbn's move for vdd +1 % / -1 % +0.0211 / -0.0195 mV, vdd to vbn at 1 / 100 MHz
+-61.3 / -80.6 dB (-58.4 / -78.0), drop across RF 2.08 uV; start: vbn within 2 mV 172.5 ns after en
+rises (173), its error at 600 / 768 ns 0.0039 / 0.0028 mV (0.0019 / 0.0013), bypass opens at 325.8 ns
+(326), vbp within 2 mV 10.2 ns (8.7), en falls: vbn below 10 mV in 133.7 ns (134), 0.017 mV 350 ns
+later. Start-up on this cell (bias.sp's X1 and X2 alone, the same
 sources and gate loads, 800 ns, a deck not kept, 2026-12-20): vbn within 2 % 151.8 / 191.6 / 124.3 ns
 after en rises (153 / 192 / 125 in the table below) and 119.1 / 143.3 / 106.5 ns after the supply ramp's
 190 ns (120 / 144 / 107), at tt / ss_hot / ff_cold. The core's drop across R1 at the operating point:
@@ -311,7 +319,8 @@ inversion. The filter's devices are switches (N37..N43) and are not listed.
   3.19 ps (an estimate; the bias 10.7 % of its variance), deterministic jitter 2.21 ps; ss_hot least
   bandwidth 4.84 MHz, peaking 1.277 dB, cold start 3.563 us, deterministic jitter 10.41 ps (the
   stretch row's 8 ps missed, as before: 10.30), the block runs' pushing 0.217 %/% in band 13.
-  Not run on this cell: the loop and loop_mc benches, bias_noise.sp, bias_start.sp.
+  Not run on this cell: the loop and loop_mc benches; bias_noise.sp and bias_start.sp at ss_hot and
+  ff_cold.
 - The benches were not run with WIRE=2. Mismatch: above (bias_mc.sp); the unit currents' sigma stays
   11 to 27 % (vbn) and 11 to 41 % (vbp) over the corners.
 - Not a limit of this cell, for the record: random jitter with this bias (model, an estimate): the

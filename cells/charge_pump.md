@@ -156,3 +156,7 @@ currents 9.45643 uA (nmos on vbn, drain 0.18 V) and 10.2744 uA (pmos on vbp), vb
   only; the pump's off state was not run in a DC operating point at ff_cold.
 - cp_dc and cp_pulse drive the pump from ideal pulse sources through 200 Ohm; cp_mc drives it from
   the PFD, at tt only. WIRE=2 was not run.
+- The planted fault pump_diode_halved (tests/faults, a deliberate test bug) takes N18 from m=4 to m=2:
+  Icp 96.4 uA at tt in cp_dc, and the model bench at tt on a copy with the patch applied (2026-12-20,
+  model, block runs on the transistors) gives bandwidth_typical 12.2 MHz (7.2 to 8.8: caught) and
+  peaking 1.95 dB. The fault's run under `signoff run` was not made.
