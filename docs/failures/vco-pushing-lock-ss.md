@@ -1,4 +1,4 @@
-# Supply pushing at the lock points, ss_hot: 0.268 %/% at N = 12 against 0.25 (open)
+# Supply pushing at the lock points, ss_hot: 0.27 %/% at N = 12 against 0.25 (open)
 
 ## Seen
 The oscillator bench's lock points (`signoff sim signoff/avrin.toml vco --corner ss_hot` on commit
@@ -14,7 +14,10 @@ N x 250 MHz, and there vdd -1 % and +1 %, each from its own operating point:
 | 16 | 13 | 0.4101 | +2.4e-3 | 0.2062 |
 | 18 | 14 | 0.4271 | +3.0e-3 | 0.2086 |
 
-pushing_lock (the worst) is 0.2677 %/% against supply_pushing_lock's 0.25. The same run's pushing at mid
+pushing_lock (the worst) is 0.2677 %/% against supply_pushing_lock's 0.25. On commit 7852a06 (the
+operating points without a node shunt in the run, and the pump's and bias's arrays as instances of
+multiplicity m) the same bench read 0.2176 / 0.2687 / 0.2155 / 0.2060 / 0.2075 at the same bands,
+N = 12 at 0.1988 V: pushing_lock 0.2687, the miss is not the shunt's. The same run's pushing at mid
 control (0.3325 V) is 0.2295 at worst (band 0) and 0.2150 in band 11: the lock point N = 12 sits 0.13 V
 below mid control in the flat low end of band 11, where the pushing is 0.053 %/% higher than at mid
 control in the same band. The N = 12 pair ran with a node shunt of 1e8 Ohm (1e9 and 1e10 each failed
