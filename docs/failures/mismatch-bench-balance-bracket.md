@@ -1,7 +1,8 @@
 # The mismatch bench's balance: the second pair of cycles did not bracket zero charge
 
 ## Seen
-The mismatch bench's seed 1 (balance deck, tt, transistors, one seed's process run alone): the first
+The mismatch bench's seed 1 (balance deck, tt, transistors, the pump and bias as single devices as
+before e576a33, one seed's process run alone): the first
 pair of cycles, at -59.9 and +59.9 ps, carried -2.047 and +7.471 fC, whose line crosses zero at
 -34.2 ps; the second pair, set 8 ps either side of that, read -41.6 ps (-0.952 fC) and -26.0 ps
 (-0.049 fC): both negative. The bench then took the zero from the bracketing pair among all four

@@ -1,8 +1,8 @@
 # The mismatch bench's offsets read an operating point's file before it was written
 
 ## Seen
-The mismatch bench's seed 1 (its balance deck, tt, transistors, one seed's process run alone with
-the sign-off's header and cells): the seed stopped with "mismatch: the deck includes
+The mismatch bench's seed 1 (its balance deck, tt, transistors, the pump and bias as single devices
+as before e576a33, one seed's process run alone with the sign-off's header and cells): the seed stopped with "mismatch: the deck includes
 SEED_DIR/static.ic, which can't be read", after the operating point's finding runs at 1 and 10 GOhm
 had failed and the one at 0.1 GOhm had served. Seed 0 (no offsets, so no offsets' writer) ran through.
 

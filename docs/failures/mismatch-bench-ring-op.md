@@ -2,7 +2,8 @@
 
 ## Seen
 The mismatch bench's seed 1, its ring deck (the fixture's oscillator deck with the seed's offsets,
-band 11, vctrl 0.3837 V, tt, transistors, one seed's process run alone): the operating point's five
+band 11, vctrl 0.3837 V, tt, transistors, the pump and bias as single devices as before e576a33, one
+seed's process run alone): the operating point's five
 finding runs (straight to source stepping, at 1, 10, 0.1, 3 and 0.3 GOhm) failed, and so did the
 shunted run at 1 GOhm ("singular matrix", at the divider's xdiv.x2.n101); the shunted run at 10 GOhm
 served, about 60 s of failed tries later. The same seed's balance deck needed its third finding run
