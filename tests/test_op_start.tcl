@@ -268,4 +268,28 @@ check "group: no one try serving both: AVRIN OP" \
     [expr {[catch { capture { ::avrin::fixture::run_group $dir [list [list glo {writer tran} {} fake_run] [list ghi writer_hi {} fake_run]] } } m opts] && [dict get $opts -errorcode] eq {AVRIN OP} && $::avrin::fixture::served eq ""}]
 set fail_run {}
 
+# ---- a transient that stops from the finding run's start: ngspice's own operating point next ----
+proc fake_run_stop {deck log mayfail} {
+    set text [slurp $deck]
+    set r none
+    regexp {rshunt=(\S+)} $text -> r
+    lappend ::runs_seen [list [file tail $deck] $r [regexp {\.include \S+\.ic} $text]]
+    set fh [open $log w]; puts $fh "log"; close $fh
+    if {[regexp {\.include \S+\.ic} $text] || ($r eq "none" && $::stop_none)} {
+        error "ngspice failed on [file tail $deck]: doAnalyses: TRAN:  Timestep too small; time = 6.99e-09, timestep = 1.25e-17: trouble with node \"xpfd.n3\""
+    }
+    return [list f 2.5]
+}
+set runs_seen {}; set find_seen {}; set fail_find {}; set stop_none 0
+lassign [ok { capture { ::avrin::fixture::run_shunted $dir d12 {writer tran} {} fake_run_stop } }] r out
+check "stopped start: the held start once, then ngspice's own operating point without a shunt" \
+    [expr {[llength $runs_seen] == 2 && [lindex $runs_seen 0 2] == 1 && [lindex $runs_seen 1 1] eq "none" && [lindex $runs_seen 1 2] == 0}]
+check "stopped start: its result, served free" [expr {$r eq {f 2.5} && $::avrin::fixture::served eq "free"}]
+check "stopped start: the note says so" [string match "note: d12: operating point by ngspice's own search, without a shunt*" $out]
+set runs_seen {}; set stop_none 1
+lassign [ok { capture { ::avrin::fixture::run_shunted $dir d13 {writer tran} {} fake_run_stop } }] r out
+check "stopped start and stopped own op: on to the shunt 1e9, noted" \
+    [expr {[lindex $runs_seen end 1] eq "1e9" && $::avrin::fixture::served eq "1e9" && [string match "*node shunt of 1e9 Ohm*" $out]}]
+set stop_none 0
+
 puts "$passed passed, $failed failed"

@@ -314,6 +314,7 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng:
             set fh [open $deck w]; puts $fh $text; close $fh
             # first the analog blocks' nodes solved (a first guess each) and the held blocks' nodes held;
             # then, if that operating point fails, every node held
+            set stopped 0
             foreach held [list [held_prefixes $text] all] what {"the held blocks' nodes" "every node"} {
                 set fh [open $icfile w]
                 puts $fh "* $name.sp's start from the finding run $name.op.sp (rshunt $r Ohm): $what held (.ic), the others guessed (.nodeset)"
@@ -328,10 +329,29 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng:
                     if {$held eq "all"} { puts "note: $name: every node held at t = 0 at a run's with a node shunt of $r Ohm (no shunt in the run)" }
                     return $figures
                 }
-                if {![op_failed $figures]} { error $figures }
                 catch {file copy -force $log [file join $dir $name.ic.[expr {$held eq "all" ? "all" : "held"}].log]}
+                if {[regexp {Timestep too small} $figures]} {
+                    # the transient from this start stopped (the model bench's PFD and pump deck at
+                    # ss_hot on the unit-array pump and bias: a falling reference edge at 6.99 ns), where
+                    # the same deck from ngspice's own operating point runs: that is tried next
+                    puts stderr "$name: the run from the finding run's voltages, $what held: $figures"
+                    set stopped 1
+                    break
+                }
+                if {![op_failed $figures]} { error $figures }
                 puts stderr "$name: the run from the finding run's voltages, $what held: $figures"
             }
+            if {!$stopped} { continue }
+            # a transient that stopped from that start: ngspice's own operating point, without a shunt
+            set fh [open $deck w]; puts $fh [{*}$make none]; close $fh
+            if {![catch {{*}$run $deck $log $mayfail} figures]} {
+                set served free
+                puts "note: $name: operating point by ngspice's own search, without a shunt (the start from the finding run did not serve)"
+                return $figures
+            }
+            catch {file copy -force $log [file join $dir $name.none.log]}
+            if {![op_failed $figures] && ![regexp {Timestep too small} $figures]} { error $figures }
+            puts stderr "$name: no shunt: $figures"
             continue
         }
         if {![string is double -strict $try]} { error "run_shunted: a try '$try' that is neither free nor a shunt in Ohm" }
