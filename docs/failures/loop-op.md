@@ -16,8 +16,11 @@ oscillator bench met the same, docs/failures/vco-bench-op.md).
 Fix (benches/lib/fixture.tcl, run_shunted): no .ic on the counter (the counter starts by itself
 from any state, cells/div_counter.md), and a node shunt from every node to ground, tried in turn
 at 1 GOhm, 100 MOhm and 10 GOhm. With 1 GOhm and 100 MOhm the tt deck's operating point converged
-(by source stepping). At 1 GOhm a node carries 0.7 nA at most: 0.7 % of the smallest bias branch,
-and 0.03 ps of static phase error against the pump's 100 uA if all of it reached the filter.
+(by source stepping). At 1 GOhm a node carries 0.7 nA at most: 0.7 % of the smallest bias branch.
+What this note once added, 0.03 ps of static phase from the shunt, holds for one node only: the
+~450 nodes at vctrl's potential drew about 170 nA together, which the pump supplied in lock, about
+12 ps of static phase at tt (docs/failures/node-shunt-current.md). The benches' runs now carry no
+shunt; a shunt serves only the finding run of each operating point (benches/lib/fixture.tcl).
 
 Seen later, at ss_hot: the loop bench's first short run of the whole PLL failed its operating point
 with each of the three shunts ("Timestep too small; initial timepoint: trouble with node
