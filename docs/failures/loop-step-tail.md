@@ -57,6 +57,13 @@ over the first-order value, and the static phase of +1.5 ps, which makes the ste
 99 ps, not 100). The model beside it (its run fixed afterwards: docs/failures/loop-model-early-hold.md)
 gave model_error_pct 4.66 on these records.
 
+The same bench on a72a865 (build/w_h3/tt2, transistors, 2026-12-20, the model's fix in): every row met
+at tt: wander_ps 2.20, static_phase_ps 1.52, static_phase_balance_ps 1.22 (tail_ps +0.29,
+c1_drift_mv_per_us -0.009), fout_ppm 15.7, spur_dbc -74.4, power_mw 1.911, model_error_pct 3.09 (at 64
+ns); first_error_ps 100.09, start_vctrl_mv -1.01, c1_start_mv -0.495, settle_ns 72, sim_ns 272; main
+run 2037 CPU-s, fixture 498 CPU-s in 5.1 min of wall, pre-run 62 CPU-s, the whole bench 2715 CPU-s and
+45.5 min of wall (this machine at a load of about 10).
+
 ## Left
 C1's drift alone passed its test too soon: over the 16 cycles from 79 ns the mean error was -3.5 ps and
 C1's drift crossed zero (-0.05 mV/us) on the way back from the undershoot, while the pump's node and
