@@ -25,7 +25,7 @@
 #   3. Seeds 0 to 20, each in a process of its own (this script with --seed), JOBS = 4 at once,
 #      each process running its three decks one after another (one ngspice run, one thread, at a time), in
 #      SIGNOFF_DIR/seed_S. JOBS: the CI run has this bench beside the other benches on 8 cores; 4 seed
-#      processes take half of them, and 21 seeds of about 3.5 CPU-minutes each then take about 20
+#      processes take half of them, and 21 seeds of about 2.5 CPU-minutes each then take about 13
 #      minutes of wall after the lock point's 7 runs (one ngspice run is one thread: a fifth process
 #      would only queue behind the others' cores).
 #   4. The seeds gathered, each seed's figures printed (seed_S_NAME lines), then the bench's.
@@ -46,15 +46,20 @@
 #           M = 8) from an ideal 4 GHz clock (CLK_EDGE ramps) into the PFD's fb, so that fb reaches the
 #           PFD with the divider's own edge; fb and wide carry the PLL's loads (an INVx1 to the logic and
 #           cwire). One run in pipe mode, on the loop bench's largest step (TMAX, so that the balance is
-#           the one its main run sees): with the reference source low it is stopped every LOOK after
-#           FIRST_LOOK until the divided clock has a rising edge; the reference's PWL is then altered to
-#           give edges on the divided edges that follow (the reference path's delay taken as PATH_GUESS,
-#           the nominal's 45 ps: the offsets are measured, not assumed). Stage 1: a warm-up cycle at 0,
-#           then offsets -STAGE1 and +STAGE1; stopped after them, the line through the two measured
-#           {offset, charge} points gives a first guess of the zero. Stages 2 to STAGES: the run altered
-#           again for two cycles at the guess -STAGE2 and +STAGE2 (the path's delay now from stage 1's
-#           measured offsets); when their charges bracket zero, static_phase_ps is the zero of the line
-#           through them, else their line's zero is the next guess; no bracket by STAGES is an error.
+#           the one its main run sees). The divider starts by .ic (::avrin::mmb::div_start_ic: q2 high,
+#           the counter in its terminal state DIV_START with its retiming flip-flop low), so that fb's
+#           first rising edge comes on q2's first, at FB_FIRST (0.32 ns); the reference source's first
+#           edge is set on it (less PATH_GUESS), so that the PFD's first cycle is an ordinary one. The
+#           run is stopped at FIRST_LOOK (then every LOOK until the divided clock has a rising edge);
+#           fb's first rising edge not within FB_TOL of FB_FIRST (the start did not hold) is an error.
+#           The reference's PWL is then altered to give edges on the divided edges that follow (the
+#           reference path's delay taken as PATH_GUESS, the nominal's 45 ps: the offsets are measured,
+#           not assumed). Stage 1: offsets -STAGE1 and +STAGE1; stopped after them, the line through
+#           the two measured {offset, charge} points gives a first guess of the zero. Stages 2 to
+#           STAGES: the run altered again for two cycles at the guess -STAGE2 and +STAGE2 (the path's
+#           delay now from stage 1's measured offsets); when their charges bracket zero,
+#           static_phase_ps is the zero of the line through them, else their line's zero is the next
+#           guess; no bracket by STAGES is an error.
 #           Offsets are t_fb - t_ref at the PFD's inputs (vdd/2, rising; positive: fb lags), the charge
 #           of a cycle is the integral of i(vmeas) over the reference period centred on the divided edge:
 #           the pump's pulses and a whole cycle of its leakage, into the held output.
@@ -62,15 +67,22 @@
 #           side and the down current on the other (seed 1: 58 uA where fb leads, against 94 uA of up
 #           current), and it bends at large offsets (the nominal: 51 uA over +-60 ps, 56 uA over +-8 ps),
 #           so a wide pair only guesses, and the figure comes from two cycles 16 ps apart on the zero's
-#           own side. The warm-up cycle follows the start, where dn was high from the first divided edge
-#           to the first reference edge: in the nominal run a cycle there lay 0.84 ps off the line of the
-#           last two points, while a cycle that followed one 44 ps away lay 0.09 ps off it (so the later
-#           stages have no warm-up).
+#           own side. Where the pair sits matters to the pair's own resolution (about 0.1 ps; 0.4 ps at
+#           seed 8 for a pair 4 ps elsewhere), so the guess that places it is kept as it was. The start:
+#           from its operating point's own state 0 the counter counts 15 states down before its first
+#           output, and fb's first edge came at 7.82 ns with the PFD's dn high from it to the first
+#           reference edge; the runs of e9fe52f and before therefore waited for it and measured a
+#           warm-up cycle first (one after that start lay 0.84 ps off the line of the last two points,
+#           while a cycle that followed one 44 ps away lay 0.09 ps off it): 30.1 ns of run (nominal),
+#           where the divider's start and the ordinary first cycle take 18.6 ns
+#           (docs/failures/mismatch-bench-cost.md).
 #   ring    the fixture's oscillator deck (::avrin::fixture::oscillator_deck: vco, bias_cgm, both
 #           out_buffers, the divider, the clock root's kit buffer) in BAND with vctrl held at VLOCK, the
-#           ring kicked by its .ic, run to T_RING + RING_AFTER (13 ns: 24 periods of 4 GHz after T_RING,
-#           where the verdict needs 17, so that a ring up to 29 % slow is still judged by its periods)
-#           without the fixture's measures and autostop. The ring stops (ring_stops counts it) unless, after T_RING (the fixture's
+#           ring kicked by its .ic, run until the divider's clock has 2 RING_N + 2 rising edges after
+#           T_RING (the verdict's 2 RING_N + 1 and a period more: autostop on the measure ring_enough,
+#           11.1 to 11.8 ns at 3.66 to 4.17 GHz), at most to T_RING + RING_AFTER (13 ns: 24 periods of
+#           4 GHz, so that a ring up to 29 % slow is still judged by its periods; a ring that stops runs
+#           whole), without the fixture's frequency measures. The ring stops (ring_stops counts it) unless, after T_RING (the fixture's
 #           start and the bias's return are over), the divider's clock has 2 RING_N + 1 rising edges, the
 #           last RING_N periods' mean is within RING_F of the RING_N before (the frequency holds), the
 #           ring's differential peak to peak in each of the last RING_N periods is at least RING_AMP of the
@@ -82,7 +94,7 @@
 # Figures: static_phase_ps (the largest |zero offset| of the 20 seeds, ps), ring_stops (seeds of the 20
 # whose ring stops), icp_dev_pct (the largest |I / I_nominal - 1| of the pump's up and down currents over
 # the 20 seeds, %); per seed S: seed_S_static_phase_ps (signed), seed_S_static_slope_ua (the pump's
-# current as the balance line's slope reads it), seed_S_static_stages, seed_S_icp_up_ua, seed_S_icp_dn_ua, seed_S_icp_dev_pct,
+# current as the balance line's slope reads it), seed_S_static_stages, seed_S_static_fb_first_ns, seed_S_icp_up_ua, seed_S_icp_dn_ua, seed_S_icp_dev_pct,
 # seed_S_ring_stops, seed_S_ring_f_mhz, seed_S_ring_amp_ratio, seed_S_shunt_na, seed_S_cpu_s; and band,
 # vlock, preset_check_ppm, static_phase_nominal_ps (seed 0), icp_up_nominal_ua, icp_dn_nominal_ua,
 # seeds, sigma_mv, jobs, preset_cpu_s, cpu_s (this process and every child's) and wall_s. A seed that
@@ -159,32 +171,36 @@ proc static_run {seed g} {
             set t [expr {$t + $::avrin::mmb::LOOK}]
             ::avrin::ng::advance $h $t
         }
+        # its first edge where the divider's start puts it, on the reference's start edge
+        if {abs([lindex $e 0] - $::avrin::mmb::FB_FIRST) > $::avrin::mmb::FB_TOL} {
+            error "the divided clock's first rising edge at [format %.4f [expr {[lindex $e 0] * 1e9}]] ns, not within [expr {$::avrin::mmb::FB_TOL * 1e9}] ns of [expr {$::avrin::mmb::FB_FIRST * 1e9}] ns: the divider's start (.ic) did not hold"
+        }
         set te [lindex $e end]
         set tnow [lindex [dict get $wave time] end]
         # the cycles: the first whose reference edge (at most 0.2 ns early, less the path) starts after now
         set k 1
         while {$te + $k * $tref - 0.2e-9 - $::avrin::mmb::PATH_GUESS - $EDGE < $tnow + 0.1e-9} { incr k }
         set tfb [list]
-        for {set i 0} {$i < 3 + 2 * $::avrin::mmb::STAGES} {incr i} { lappend tfb [expr {$te + ($k + $i) * $tref}] }
-        # stage 1: warm-up at 0, then -STAGE1 and +STAGE1
-        set set1 [list 0.0 [expr {-$::avrin::mmb::STAGE1}] $::avrin::mmb::STAGE1]
-        set src {}
-        foreach tf [lrange $tfb 0 2] off $set1 { lappend src [expr {$tf - $off - $::avrin::mmb::PATH_GUESS}] }
+        for {set i 0} {$i < 2 * $::avrin::mmb::STAGES} {incr i} { lappend tfb [expr {$te + ($k + $i) * $tref}] }
+        # stage 1: offsets -STAGE1 and +STAGE1 (no warm-up: the PFD's first cycle was an ordinary one)
+        set set1 [list [expr {-$::avrin::mmb::STAGE1}] $::avrin::mmb::STAGE1]
+        set src [list [::avrin::mmb::start_edge]]
+        foreach tf [lrange $tfb 0 1] off $set1 { lappend src [expr {$tf - $off - $::avrin::mmb::PATH_GUESS}] }
         ::avrin::ng::command $h "alter @vref\[pwl\] = \[ [::avrin::mmb::ref_pwl $src $vdd] \]"
-        ::avrin::ng::advance $h [expr {[lindex $tfb 2] + $tref / 2.0 + 0.3e-9}]
+        ::avrin::ng::advance $h [expr {[lindex $tfb 1] + $tref / 2.0 + 0.3e-9}]
         ::avrin::ng::command $h "wrdata $data v(ref) v(fb) i(vmeas)"
-        set p1 [::avrin::mmb::cycle_points [::avrin::meas::read_wrdata $data] $vdd $tref [lrange $tfb 1 2]]
+        set p1 [::avrin::mmb::cycle_points [::avrin::meas::read_wrdata $data] $vdd $tref [lrange $tfb 0 1]]
         set p1 [lmap p $p1 { list [lindex $p 0] [expr {[lindex $p 1] - $share * $tref}] }]
         set z1 [dict get [::avrin::mmb::zero_offset $p1 1] zero]
         # the path's delay as measured: measured offset = set offset + (PATH_GUESS - path)
-        set shift [expr {(([lindex $p1 0 0] - [lindex $set1 1]) + ([lindex $p1 1 0] - [lindex $set1 2])) / 2.0}]
+        set shift [expr {(([lindex $p1 0 0] - [lindex $set1 0]) + ([lindex $p1 1 0] - [lindex $set1 1])) / 2.0}]
         # stages 2 ..: the last guess -+ STAGE2 (no warm-up: a cycle after one 44 ps away lay within
         # 0.09 ps of the line), until the two points bracket zero charge; the next guess is their line's zero
         set all $p1
         set guess $z1
         set z ""
         for {set stage 2} {$stage <= $::avrin::mmb::STAGES} {incr stage} {
-            set i0 [expr {3 + 2 * ($stage - 2)}]
+            set i0 [expr {2 + 2 * ($stage - 2)}]
             set cyc [lrange $tfb $i0 [expr {$i0 + 1}]]
             set sets [list [expr {$guess - $shift - $::avrin::mmb::STAGE2}] [expr {$guess - $shift + $::avrin::mmb::STAGE2}]]
             foreach tf $cyc off $sets { lappend src [expr {$tf - $off - $::avrin::mmb::PATH_GUESS}] }
@@ -209,7 +225,7 @@ proc static_run {seed g} {
     ::avrin::ng::finish $h
     # the shunts' share moved every charge by share x tref, and so the zero by that over the slope
     return [dict create zero [dict get $z zero] slope [dict get $z slope] points $all stages $stages \
-        shunt_s [expr {$share * $tref / [dict get $z slope]}] z1 $z1 share $share]
+        shunt_s [expr {$share * $tref / [dict get $z slope]}] z1 $z1 share $share fb_first [lindex $e 0]]
 }
 
 proc run_seed {seed} {
@@ -235,11 +251,12 @@ proc run_seed {seed} {
     puts "static_slope_ua = [expr {[dict get $s slope] * 1e6}]"
     puts "static_first_ps = [expr {[dict get $s z1] * 1e12}]"
     puts "static_stages = [dict get $s stages]"
+    puts "static_fb_first_ns = [expr {[dict get $s fb_first] * 1e9}]"
     puts "static_shunt_ps = [expr {[dict get $s shunt_s] * 1e12}]"
     puts "note: seed $seed: balance points (offset ps, charge fC): [join [lmap p [dict get $s points] { format {%.3f %.4f} [expr {[lindex $p 0] * 1e12}] [expr {[lindex $p 1] * 1e15}] }] {; }]"
     puts "transistors_static = $::transistors(static)"
     # the ring
-    ::avrin::fixture::run_shunted $dir ring [list mm_deck ring $seed]
+    ::avrin::fixture::run_shunted $dir ring [list mm_deck ring $seed] ring_enough
     set w [::avrin::meas::read_wrdata [file join $dir ring.dat]]
     foreach key {time v(outp) v(outn) v(divclk)} { if {![dict exists $w $key]} { error "seed $seed: the ring's record has no $key" } }
     set vd [lmap p [dict get $w v(outp)] n [dict get $w v(outn)] { expr {$p - $n} }]
@@ -378,7 +395,7 @@ set static [dict create]
 set stops 0
 set icp [dict create]
 dict for {seed f} $figs {
-    foreach name {static_phase_ps static_slope_ua static_stages icp_up_ua icp_dn_ua icp_leak_na shunt_na shunt_icp_na static_shunt_ps ring_stops ring_f_mhz ring_amp_ratio cpu_s} {
+    foreach name {static_phase_ps static_slope_ua static_stages static_fb_first_ns icp_up_ua icp_dn_ua icp_leak_na shunt_na shunt_icp_na static_shunt_ps ring_stops ring_f_mhz ring_amp_ratio cpu_s} {
         if {[dict exists $f $name]} { puts "seed_${seed}_$name = [dict get $f $name]" }
     }
     if {[info exists nominal]} {

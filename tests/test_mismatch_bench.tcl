@@ -236,6 +236,25 @@ check "static_deck: the reference through BUFx2 and BUFx4" [expr {[lsearch -exac
 check "static_deck: fb from the divider, clocked at 4 GHz" [expr {[lsearch -exact $lines "xdiv divclk m0 m1 m2 m3 fb vdd 0 divider"] >= 0 && [string match "*2.5e-10)" [lsearch -inline -glob $lines "vclk *"]]}]
 check "static_deck: M = 8 on the ratio pins" [expr {[lsearch -exact $lines "rtie_m3 vdd_b m3 1k"] >= 0 && [lsearch -exact $lines "rtie_m0 m0 0 1k"] >= 0}]
 check "static_deck: the options line of the try" [expr {[lsearch -exact $lines ".options method=trap rshunt=1e9"] >= 0}]
+set want [list {.ic v(xdiv.x1.s3)=0 v(xdiv.x1.a)={vdd} v(xdiv.q2)={vdd} v(xdiv.q2b)=0} {.ic v(xdiv.x2.c0)={1*vdd} v(xdiv.x2.c0b)={0*vdd} v(xdiv.x2.f0_sa)={0*vdd}} {.ic v(xdiv.x2.c1)={0*vdd} v(xdiv.x2.c1b)={1*vdd} v(xdiv.x2.f1_sa)={1*vdd}} {.ic v(xdiv.x2.r)={0*vdd} v(xdiv.x2.rb)={1*vdd} v(xdiv.x2.f4_sa)={1*vdd}}]
+check "static_deck: the divider started by .ic (q2 high, the counter in its terminal state 1, r low)" [expr {[llength [lmap w $want { expr {[lsearch -exact $lines $w] >= 0 ? 1 : [continue]} }]] == 4}]
+check "start_edge: fb's first edge (0.32 ns) less the path's 45 ps" [near [ok {::avrin::mmb::start_edge}] 0.275e-9 1e-18]
+set vref [lsearch -inline -glob $lines "vref *"]
+check "static_deck: the reference source with one edge on fb's first, then low" [expr {[regexp {^vref ref_src 0 PWL\((.*)\)$} $vref -> pts] && [llength $pts] == 10 && [near [expr {([lindex $pts 2] + [lindex $pts 4]) / 2}] 0.275e-9 1e-18] && [lindex $pts 5] == 0.7 && [lindex $pts end] == 0}]
+check "static_deck: the .ic lines before the .tran" [expr {[lsearch -regexp $lines {^\.ic }] >= 0 && [lsearch -regexp $lines {^\.ic }] < [lsearch -regexp $lines {^\.tran }]}]
+# div_start_ic: the state's bits on c0..c3 (lowest first), each master at its flip-flop's value
+set ic [ok {::avrin::mmb::div_start_ic xd 6}]
+set want6 [list {.ic v(xd.x2.c0)={0*vdd} v(xd.x2.c0b)={1*vdd} v(xd.x2.f0_sa)={1*vdd}} {.ic v(xd.x2.f0_ma)={0*vdd} v(xd.x2.f0_mb)={1*vdd} v(xd.x2.f0_mf)={0*vdd}} \
+    {.ic v(xd.x2.c1)={1*vdd} v(xd.x2.c1b)={0*vdd} v(xd.x2.f1_sa)={0*vdd}} {.ic v(xd.x2.f1_ma)={1*vdd} v(xd.x2.f1_mb)={0*vdd} v(xd.x2.f1_mf)={1*vdd}} \
+    {.ic v(xd.x2.c2)={1*vdd} v(xd.x2.c2b)={0*vdd} v(xd.x2.f2_sa)={0*vdd}} {.ic v(xd.x2.f2_ma)={1*vdd} v(xd.x2.f2_mb)={0*vdd} v(xd.x2.f2_mf)={1*vdd}} \
+    {.ic v(xd.x2.c3)={0*vdd} v(xd.x2.c3b)={1*vdd} v(xd.x2.f3_sa)={1*vdd}} {.ic v(xd.x2.f3_ma)={0*vdd} v(xd.x2.f3_mb)={1*vdd} v(xd.x2.f3_mf)={0*vdd}} \
+    {.ic v(xd.x2.r)={0*vdd} v(xd.x2.rb)={1*vdd} v(xd.x2.f4_sa)={1*vdd}} {.ic v(xd.x2.f4_ma)={0*vdd} v(xd.x2.f4_mb)={1*vdd} v(xd.x2.f4_mf)={0*vdd}}]
+check "div_start_ic: 11 lines (q2, then two a flip-flop)" [expr {[llength $ic] == 11}]
+check "div_start_ic: state 6 is c0 low, c1 and c2 high, c3 low, each master at its flip-flop's value, r low" [expr {[lrange $ic 1 end] eq $want6}]
+check "div_start_ic: state 9 the other way round (c0 and c3 high), r low whatever the state" [string match "*c0)=\{1\*vdd\}*c1)=\{0\*vdd\}*c2)=\{0\*vdd\}*c3)=\{1\*vdd\}*x2.r)=\{0\*vdd\}*f4_ma)=\{0\*vdd\}*" [join [ok {::avrin::mmb::div_start_ic xd 9}] \n]]
+check "div_start_ic: a state of 16 is an error" [errs {::avrin::mmb::div_start_ic xd 16} "*not an integer 0 to 15*"]
+check "div_start_ic: a garbled state is an error" [errs {::avrin::mmb::div_start_ic xd 1x} "*not an integer 0 to 15*"]
+check "div_start_ic: a negative state is an error" [errs {::avrin::mmb::div_start_ic xd -1} "*not an integer 0 to 15*"]
 set id [ok {::avrin::mmb::icp_deck $corner 0.3837 "* title" 1e9}]
 check "icp_deck: both off at 1 and 10 GOhm for the shunts' share" [string match "*option rshunt=1e9\nop\nlet icp_off_r1_a = i(vmeas)*option rshunt=1e10\nop\nlet icp_off_r2_a = i(vmeas)*" $id]
 check "icp_deck: up held on, then dn" [string match "*alter vup dc = 0.7*icp_up_a*alter vdn dc = 0.7*icp_dn_a = -i(vmeas)*" $id]
@@ -247,7 +266,9 @@ rename ::avrin::fixture::op_options {}
 rename ::real_op_options ::avrin::fixture::op_options
 check "icp_deck: with no shunt of its own, the same two shunted points" [expr {$id2 ne "" && [string match "*.options method=trap\n*" $id2] && [string match "*icp_dn_a*option rshunt=1e9*option rshunt=1e10*" $id2]}]
 set rd [ok {::avrin::mmb::ring_deck $corner 11 0.3837 "* title" 1e9}]
-check "ring_deck: no measures, no autostop" [expr {$rd ne "" && ![regexp -nocase -line {^\.meas|autostop} $rd]}]
+check "ring_deck: none of the fixture's frequency measures" [expr {$rd ne "" && ![regexp -nocase -line {^\.meas\w*\s+tran\s+(t_a|t_b|f_hz)\M} $rd]}]
+set want_meas {.meas tran ring_enough when v(divclk)={vdd/2} rise=18 from=7e-09}
+check "ring_deck: one measure, the 18th rising edge of divclk after T_RING (7 ns), and autostop" [expr {[llength [regexp -all -inline -line -nocase {^\.meas.*$} $rd]] == 1 && [lsearch -exact [split $rd \n] $want_meas] >= 0 && [llength [regexp -all -inline -line {^\.options autostop$} $rd]] == 1}]
 check "ring_deck: run to T_RING + RING_AFTER (13 ns)" [regexp -line {^\.tran 1p 1.3e-08 0 } $rd]
 check "ring_deck: the fixture's oscillator in band 11 at the lock control" [expr {[string match "*vctl vdd vctrl {vdd-0.3837}*" $rd] && [string match "*rtie_b0 vdd_b b0 1k*rtie_b1 vdd_b b1 1k*rtie_b2 b2 0 1k*rtie_b3 vdd_b b3 1k*" $rd]}]
 check "ring_deck: one .end, at the end" [expr {[llength [regexp -all -inline -line {^\.end$} $rd]] == 1 && [string match "*.endc\n.end" $rd]}]

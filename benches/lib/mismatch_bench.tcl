@@ -31,6 +31,9 @@ namespace eval ::avrin::mmb {
     # the figures every seed's process must print
     variable REQUIRED   {static_phase_ps static_slope_ua icp_up_ua icp_dn_ua shunt_na shunt_icp_na ring_stops cpu_s}
     variable PATH_GUESS 45e-12       ;# the reference path's delay assumed in placing the edges, s
+    variable DIV_START  1            ;# balance deck: the counter's state at t = 0 (.ic; 1 is its terminal state)
+    variable FB_FIRST   0.32e-9      ;# balance deck: fb's first rising edge from the divider's start, s
+    variable FB_TOL     0.1e-9       ;# ... where it must be found, within this, s
     variable FIRST_LOOK 3e-9         ;# the first look for the divided clock's edge, s; then every LOOK
     variable LOOK       2e-9
     variable RING_N     8            ;# ring: the last RING_N divided-clock periods against the RING_N before
@@ -81,10 +84,13 @@ proc ::avrin::mmb::pump_lines {vlock} {
 # The balance deck: bias, pump (held at VLOCK), the PFD with clr low, the loop bench's reference path
 # (edge source, RSRC, CSRC, BUFx2, BUFx4, on the bench's supply) into ref, and the divider at M = 8 from
 # an ideal 4 GHz clock into fb, with the PLL's loads on fb and wide (INVx1 to the logic, cwire). The
-# reference source is held low; the bench alters its PWL once it has seen the divided clock's edges.
+# divider starts by .ic (div_start_ic: fb's first rising edge at FB_FIRST), the reference source with
+# one edge on it (start_edge: an ordinary first PFD cycle), then low; the bench alters its PWL once it
+# has seen the divided clock's edge.
 proc ::avrin::mmb::static_deck {corner vlock title rshunt} {
     global root RSRC CSRC TMAX FREF M
     variable CLK_EDGE
+    variable DIV_START
     set vdd [dict get $corner vdd]
     set fclk [expr {2 * $M * $FREF}]
     set lines [head $corner $title $rshunt [list ".include $root/spice/divider.spice"]]
@@ -92,7 +98,7 @@ proc ::avrin::mmb::static_deck {corner vlock title rshunt} {
         "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd" [::avrin::fixture::tie clr 0 vdd_b] \
         "cw_up up 0 {cwire}" "cw_upb upb 0 {cwire}" "cw_dn dn 0 {cwire}" "cw_dnb dnb 0 {cwire}" \
         "* reference: an edge source, its source resistance and wire, two kit buffers (the loop bench's)" \
-        "vref ref_src 0 PWL(0 0 1 0)" "rref ref_src ref_a $RSRC" "csrc ref_a 0 {$CSRC*cscale}" \
+        "vref ref_src 0 PWL([join [ref_pwl [list [start_edge]] $vdd] { }])" "rref ref_src ref_a $RSRC" "csrc ref_a 0 {$CSRC*cscale}" \
         "xrefb1 0 vdd_b ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd_b ref_b ref BUFx4_ASAP7_75t_R" \
         "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
         "* the divider from an ideal clock at N x 250 MHz: fb is the divider's own edge" \
@@ -103,8 +109,45 @@ proc ::avrin::mmb::static_deck {corner vlock title rshunt} {
         "cw_divclk divclk 0 {cwire}" "cw_fb fb 0 {cwire}" "cw_wide wide 0 {cwire}" \
         "cw_fbl fb_logic 0 {cwire}" "cw_widel wide_logic 0 {cwire}" \
         ".nodeset v(ref_a)=0 v(ref_b)=0 v(ref)=0" \
+        {*}[div_start_ic xdiv $DIV_START] \
         ".tran 1p 100n 0 $TMAX" ".end"
     return [join $lines \n]
+}
+
+# The reference source's first edge in the balance deck (s, at the source): on fb's first edge
+# (FB_FIRST) less the path's delay (PATH_GUESS), so that the PFD's first cycle is an ordinary one.
+proc ::avrin::mmb::start_edge {} {
+    variable FB_FIRST
+    variable PATH_GUESS
+    return [expr {$FB_FIRST - $PATH_GUESS}]
+}
+
+# The .ic lines that start the divider (the instance PATH of spice/divider.spice) at a known state:
+# its div2_tspc (PATH.x1) with q2 high (s3 low, a high: the state that its clock's low level holds),
+# and its div_counter (PATH.x2) in STATE (0 to 15) with its retiming flip-flop r low (out low): the
+# four state flip-flops' nodes c0..c3, their complements and the slaves' input nodes (as the counter's
+# own bench sets them, cells/div_counter.md, start-up), r, rb and f4_sa alike, and each master's three
+# nodes at its flip-flop's value (with q2 high the slaves are open and the masters hold). Why so: from
+# its operating point's own state 0 the counter counts 15 states down before its first terminal state,
+# and fb's first rising edge came at 7.82 ns of the balance run (nominal, 2773d31, build/w_h4/r2), two
+# reference periods of waiting; from state 1, its terminal state, with r low, it comes on q2's first
+# rising edge (0.32 ns). Each part was needed: with the slaves alone set, the masters fought them
+# (seed 8's finding run: source stepping failed); with the state flip-flops alone set, r came out high
+# (the nominal: fb's first rising edge a divided period later); with q2 left to its operating point,
+# which leakage decides where the clock is low, seed 3's q2 came out low, the masters took the next
+# state at once and fb gave a 0.5 V runt at 0.07 ns. Refused: a state that is not an integer 0 to 15.
+proc ::avrin::mmb::div_start_ic {path state} {
+    if {![string is integer -strict $state] || $state < 0 || $state > 15} { error "mmb: div_start_ic: state '$state' is not an integer 0 to 15" }
+    set lines [list ".ic v($path.x1.s3)=0 v($path.x1.a)={vdd} v($path.q2)={vdd} v($path.q2b)=0"]
+    foreach i {0 1 2 3 4} {
+        # flip-flop i: its output q (c_i, or r), its complement, the slave's input, the master's nodes
+        if {$i < 4} { set b [expr {($state >> $i) & 1}]; set q c$i; set qb c${i}b } else { set b 0; set q r; set qb rb }
+        set nb [expr {1 - $b}]
+        set c $path.x2
+        lappend lines ".ic v($c.$q)={$b*vdd} v($c.$qb)={$nb*vdd} v($c.f${i}_sa)={$nb*vdd}" \
+            ".ic v($c.f${i}_ma)={$b*vdd} v($c.f${i}_mb)={$nb*vdd} v($c.f${i}_mf)={$b*vdd}"
+    }
+    return $lines
 }
 
 # The pump's DC currents: bias and pump, the pin held at VLOCK, up, upb, dn, dnb from sources. The
@@ -133,17 +176,24 @@ proc ::avrin::mmb::icp_deck {corner vlock title rshunt} {
 
 # The oscillator deck of the fixture (::avrin::fixture::oscillator_deck: vco, bias, both out_buffers,
 # the divider, the clock root; vctrl held at VLOCK from vdd; band BAND; the ring kicked by its .ic), run
-# whole to its end (T_RING + RUN_AFTER) without its frequency measures and autostop, writing
-# v(outp), v(outn) and v(divclk) to ring.dat in the run's folder.
+# without its frequency measures until the divider's clock has 2 RING_N + 2 rising edges after T_RING
+# (autostop on the measure ring_enough, which a ring that stops fails: that run goes whole, to T_RING +
+# RING_AFTER), writing v(outp), v(outn) and v(divclk) to ring.dat in the run's folder.
 proc ::avrin::mmb::ring_deck {corner band vlock title rshunt} {
     variable RING_AFTER
+    variable RING_N
     set text [::avrin::fixture::oscillator_deck $corner $band $vlock $rshunt]
     set lines [list $title]
+    set t_ring [format %.6g $::avrin::fixture::T_RING]
     foreach line [lrange [split $text \n] 1 end] {
         if {[regexp -nocase {^\s*\.(meas|end\s*$)} $line] || [regexp -nocase {^\s*\.options\s+autostop\s*$} $line]} continue
         if {[regexp -nocase {^\*.*(autostop|its measures are done|a third less)} $line]} continue
         if {[regexp -nocase {^\s*\.tran\s+(\S+)\s+(\S+)\s+(.*)$} $line -> step stop rest]} {
             set line ".tran $step [format %.6g [expr {$::avrin::fixture::T_RING + $RING_AFTER}]] $rest"
+            lappend lines "* the run ends once the divider's clock has [expr {2 * $RING_N + 2}] rising edges after T_RING (the verdict's" \
+                "* [expr {2 * $RING_N + 1}] and one period more), else at its end; a ring that stops runs whole" \
+                ".options autostop" \
+                ".meas tran ring_enough when v(divclk)={vdd/2} rise=[expr {2 * $RING_N + 2}] from=$t_ring"
         }
         lappend lines $line
     }
