@@ -272,5 +272,6 @@ check "ring_deck: one measure, the 18th rising edge of divclk after T_RING (7 ns
 check "ring_deck: run to T_RING + RING_AFTER (13 ns)" [regexp -line {^\.tran 1p 1.3e-08 0 } $rd]
 check "ring_deck: the fixture's oscillator in band 11 at the lock control" [expr {[string match "*vctl vdd vctrl {vdd-0.3837}*" $rd] && [string match "*rtie_b0 vdd_b b0 1k*rtie_b1 vdd_b b1 1k*rtie_b2 b2 0 1k*rtie_b3 vdd_b b3 1k*" $rd]}]
 check "ring_deck: one .end, at the end" [expr {[llength [regexp -all -inline -line {^\.end$} $rd]] == 1 && [string match "*.endc\n.end" $rd]}]
+check "ring_deck: the .control section ends with quit (no second run of the analysis in batch mode)" [string match "*\nrun\n*wrdata *\nquit\n.endc\n.end" $rd]
 
 puts "$passed passed, $failed failed"

@@ -178,7 +178,9 @@ proc ::avrin::mmb::icp_deck {corner vlock title rshunt} {
 # the divider, the clock root; vctrl held at VLOCK from vdd; band BAND; the ring kicked by its .ic), run
 # without its frequency measures until the divider's clock has 2 RING_N + 2 rising edges after T_RING
 # (autostop on the measure ring_enough, which a ring that stops fails: that run goes whole, to T_RING +
-# RING_AFTER), writing v(outp), v(outn) and v(divclk) to ring.dat in the run's folder.
+# RING_AFTER), writing v(outp), v(outn) and v(divclk) to ring.dat in the run's folder. The .control
+# section ends with quit: a batch run with a measure runs the analysis again after the .control section
+# (ngspice 45: the nominal's ring run went twice, 115.6 s of analysis for one record).
 proc ::avrin::mmb::ring_deck {corner band vlock title rshunt} {
     variable RING_AFTER
     variable RING_N
@@ -199,7 +201,7 @@ proc ::avrin::mmb::ring_deck {corner band vlock title rshunt} {
     }
     set data [file join [dict get $corner dir] ring.dat]
     lappend lines ".control" "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
-        "wrdata $data v(outp) v(outn) v(divclk)" ".endc" ".end"
+        "wrdata $data v(outp) v(outn) v(divclk)" "quit" ".endc" ".end"
     return [join $lines \n]
 }
 
