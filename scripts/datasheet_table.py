@@ -54,6 +54,7 @@ SOURCE_OF_BENCH = {
     "vco": "transistors (oscillator bench)",
     "loop": "transistors (loop bench)",
     "loop_mc": "transistors, 5 mismatch seeds (loop_mc bench)",
+    "mismatch": "transistors, 20 mismatch seeds at tt (mismatch bench)",
     "model": "model (block runs on the transistors)",
     "logic": "RTL (logic bench, Icarus)",
     "flow": "routed layout (OpenROAD flow, OpenSTA)",
