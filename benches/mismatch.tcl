@@ -25,9 +25,9 @@
 #   3. Seeds 0 to 20, each in a process of its own (this script with --seed), JOBS = 4 at once,
 #      each process running its three decks one after another (one ngspice run, one thread, at a time), in
 #      SIGNOFF_DIR/seed_S. JOBS: the CI run has this bench beside the other benches on 8 cores; 4 seed
-#      processes take half of them, and 21 seeds of about 2.5 CPU-minutes each then take about 13
-#      minutes of wall after the lock point's 7 runs (one ngspice run is one thread: a fifth process
-#      would only queue behind the others' cores).
+#      processes take half of them, and 21 seeds of about 3 CPU-minutes each (142 to 239 CPU-s in the
+#      run of f6b7d66, a loaded machine) then take about 20 minutes of wall after the lock point's 7
+#      runs (one ngspice run is one thread: a fifth process would only queue behind the others' cores).
 #   4. The seeds gathered, each seed's figures printed (seed_S_NAME lines), then the bench's.
 #
 # The decks (benches/lib/mismatch_bench.tcl writes them; in each the bias is the first instance and the

@@ -36,7 +36,10 @@ of e9fe52f's bench took 174 CPU-s: balance run 91 s (already with the divider's 
 - The ring deck stops by autostop at the 18th rising edge after T_RING (measure ring_enough, a
   failed measure allowed: a ring that stops runs whole). Re-read on the records of the run of
   2773d31 cut there, every seed's verdict is the same, ring_f within 0.03 % and amp_ratio within
-  0.0013 of the whole record's; the nominal's ring run ended at 11.48 ns (74 s against 82).
+  0.0013 of the whole record's; the nominal's ring run ended at 11.48 ns. Its .control section ends
+  with quit: with a measure in the deck, a batch run of ngspice 45 ran the analysis a second time
+  after the .control section (the nominal's ring.log: two runs of 2306 rows, 115.6 s of analysis, in
+  the first form of this change, 0071e1b); with quit, one run, 54.7 s of wall against 82.
 
 ## What was tried and not kept
 A guess from one cycle at offset 0 (moved along the pump deck's current on the zero's side) in place
@@ -46,3 +49,17 @@ zero moves with the pair's place: the nominal 1.9335 ps (pair at -5.43 and +10.9
 The same two set offsets measured again two and four cycles later read 1.9300 and 1.9300 (tt, the
 nominal, a copy of the bench with the repeats added): the run had settled by the first pair; what
 moves is the pair's place, by 0.1 to 0.4 ps, and the figure's meaning was to stay.
+
+## The whole run
+signoff sim signoff/avrin.toml mismatch --corner tt on f6b7d66 (a clean clone, build/mmfinal;
+transistors), beside other work (load 13 to 17 on 8 cores): cpu_s 4,285 (the lock point 353, the
+seeds 142 to 239 CPU-s each, the nominal 142.5), wall 25.1 min; the run of 2773d31 had taken about
+6,100 CPU-s (198 to 351 a seed, load 10 to 12), so about a third less, not half: what remains is the
+two transients themselves, each on TMAX throughout (the balance run's 18.6 ns, the ring's 11.5 ns),
+and the lock point's 7 serial runs. On this machine at load 7 to 8, the nominal seed of e9fe52f
+took 183.0 CPU-s (balance run 106 s of wall). Figures against the run of 2773d31: the nominal
+1.812 ps (1.800), 52.03 / 52.02 uA, 3999.93 MHz; seed 8 14.410 ps (14.351), 32.30 / 38.44 uA,
+3720.39 MHz; seed 3 -2.628 ps (-2.632), 29.69 / 25.65 uA, its ring stops. Every verdict as before:
+static_phase_ps 14.41 ps (seed 8, met against 40), ring_stops 1 (seed 3), icp_dev_pct 61.04 %
+(seed 11's down current; 10 of 20 seeds beyond 25 %). Every seed's fb first edge lay at 0.3174 to
+0.3210 ns and every balance took 2 stages.
