@@ -274,21 +274,32 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   to the fixture's held runs; the ramp's averaged passes lay up to 0.57 % under held runs at ff_cold.
   The model bench's curves of every band keep the ramp's shape. Both benches drive vmid from the
   bias's measured port (docs/failures/model-agreement-vmid-ramp.md).
-- **The loop's zero is low** (R1 C1 = 365 ns at tt), set by the peaking at ss_hot (1.44 dB against
-  1.5). A start off in frequency leaves a tail that the loop works off only over hundreds of ns. The
-  loop bench's fixture, counted before the bias had come back from the ring's start, put the preset
-  0.1 to 0.2 % off, and the static phase error read 40.7 ps at ss_hot on that tail
-  (docs/failures/loop-fixture-unsettled.md). It now counts from 7 ns. The bench still needs 32
-  settled cycles: 16 judged ff_cold's undershoot at 14 ps of wander (the same run's record, settled on
-  16).
+- **The loop's zero is low** (R1 C1 = 365 ns at tt), set by the peaking at ss_hot. A start off in
+  frequency, or a phase step, leaves a slow tail that the loop works off only over hundreds of ns:
+  with a 300 ps step, the judged window held about -10 ps of tail at every corner and C1 still fell
+  1.3 to 1.7 mV/us there. The loop bench now starts C1 where the loop will end (the slow mode's
+  offset, -0.50 / -0.43 / -0.61 mV for the 100 ps step at tt / ss_hot / ff_cold, from the bench's own
+  pump current, oscillator gain and filter: benches/lib/pll_run.tcl, slow_mode_start), steps the
+  reference by 100 ps, and calls the loop settled after 16 cycles within 10 ps with C1 drifting at most
+  0.3 mV/us over them; it prints the charge-balance static phase beside the measured one
+  (docs/failures/loop-step-tail.md). The test can still fire while C1's drift crosses zero on the way
+  back from the undershoot: the judged window of the loop bench's own runs held -0.8 ps (tt) and
+  +1.6 ps (ff_cold) of tail against the charge balance. A test on the whole filter's charge balance
+  (commit 22d70dc, reverted in b6af6c8) settles later (about 340 ns of run at tt against 272) and has
+  not run whole.
 - **CI is over its aims**: 5494 s and 23735 CPU-s in the CI run of be10c37 (see the costs above). On a
   2-core machine the CPU total would take longer than CI's 120 minutes (an estimate from the CPU
   total, not run there).
 - **The cold start's model** drives vmid from the bias's measured port (a DC sweep). It leaves out
   the bias's own start (the model's en is an edge, the bias a DC port), which the logic's BIAS_WAIT
   (1 us) covers in the transistor runs of bias_start.sp: vbn within 2 mV 129 to 232 ns after en.
-- The operating point of decks holding the divider and the whole PLL needs node shunts (100 MOhm to
-  10 GOhm, tried in turn) and a first guess for the reference chain (docs/failures/loop-op.md).
+- The operating point of decks holding the divider and the whole PLL is found with a node shunt, in
+  a one-step finding run; the run itself then carries no shunt, the divider's, PFD's and kit cells'
+  nodes started from the finding run (.ic) and the analog nodes solved afresh (.nodeset). A shunt left
+  in the runs had drawn about 170 nA from vctrl's nodes in lock (2.2 nA without one: benches/unit/
+  vctrl_draw.sp), about 12 ps of static phase at tt from the bench alone
+  (docs/failures/node-shunt-current.md). Where that start does not serve, the fallbacks (every node
+  held, ngspice's own operating point, then a shunt in the run) each print a note.
 - The oscillator bench loads the divider's out_buffer with the divider's input stage (div2_tspc) and
   a capacitor for the counter's clock input, not the whole divider (docs/vco-ramp-check.md).
 - The logic's bench closes its loops around a real-number model whose filter and pump numbers are
@@ -310,22 +321,36 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   and a .control run), and the second pass prints "failed" measures that the runner does not flag;
   nothing checks that no divided edge reaches the PFD before the first reference edge. None of these
   is on the sign-off's path (AVRIN_BHV is empty there).
-- settle_ns is the first cycle of the first 32 in a row within 10 ps peak to peak, found as the run
-  goes (the loop bench's run_end), not the loop design's "stays within to the end"; the two are not
-  comparable.
-- **The mismatch run gives no figure yet, and is not in CI.** benches/loop_mc.tcl (`make loop_mc`) runs
-  the transistor loop at five fixed seeds, every transistor instance with its own threshold offset
-  (15 mV sigma, benches/lib/mismatch.tcl). Its one run (on the pump and bias before their matching
-  changes of this tree) lost two seeds to a bias core that fell to a quarter of its current, and the
-  other three, started from the one nominal preset 0.5 to 4.6 % off frequency, were still pulling in
-  at 400 ns (docs/failures/loop-mc-bias-collapse.md). Each seed then costs about 4500 CPU-s, so its
-  [[bench]] entry lives in benches/loop_mc.toml until each seed gets its own preset, and the row
-  static_phase_error_mismatch stands in signoff/pending. The pump and the bias core were drawn as
-  arrays of unit instances for matching (the pump's seeded check, benches/unit/cp_mc.tcl at tt over 20
-  seeds, went from 46.1 to 6.6 ps sigma with the bias held ideal; the bias core's unit current from 55
-  to 19 % sigma), but their 101 extra instances took CI past its time-outs, so they are held back until
-  an array can be one instance of multiplicity n outside the mismatch run (docs/failures/
-  cp_mismatch.md, last section); the product's pump and bias are the single-device ones.
+- settle_ns is the first cycle of the first 16 in a row within 10 ps peak to peak with C1 drifting at
+  most 0.3 mV/us over them, found as the run goes (benches/lib/pll_run.tcl), not the loop design's
+  "stays within to the end"; the two are not comparable.
+- The loop bench's pre-run (the whole PLL with the reference low, until the divided clock's first
+  edge, about 7.3 ns) is a run of its own, not folded into the main run: folding it would keep hold
+  high until that edge, and hold's switch then drags vctrl toward vmid (-37 mV from the preset at tt
+  when hold fell late) before the first comparison (docs/failures/loop-hold-kick.md).
+- The reference spur reads about -74.5 dBc at tt on the loop bench's present start (-89.5 in the CI run
+  of be10c37 on the old start and a 300 ps step), far inside -35; the cause of the move was not looked
+  into.
+- **The short mismatch run misses two rows.** Bench `mismatch` (benches/mismatch.tcl, at tt, 20 fixed
+  seeds, 15 mV sigma on every transistor instance, the pump's and bias's arrays as their units) meets
+  the static phase error under mismatch (14.41 ps worst, seed 8, against 40) but finds one seed of 20
+  whose ring does not start at N = 16's lock point (seed 3) and a pump current up to 61 % off its
+  value without offsets (seed 11; 10 of 20 seeds beyond 25 %). Both come from the bias core's spread:
+  its I R (about 70 mV at tt with K = 8 and R1 7k) against 15 mV of offset on its pair sets the pump's
+  and the ring's tail currents. Both rows stand in signoff/pending with their figures
+  (docs/failures/cp_mismatch.md).
+- The pump's and the bias core's matched devices are arrays of unit devices drawn as one instance of
+  multiplicity m (cells/charge_pump.md, cells/bias_cgm.md); only the mismatch writer
+  (benches/lib/mismatch.tcl) expands an instance of m = n into n units, each with its own offset, so
+  the nominal benches simulate 40 and 43 instances where the units are 83 and 101 (both forms give the
+  same currents within 2e-4 %: benches/unit/cp_mform.tcl at tt).
+- **The whole loop under mismatch (`make loop_mc`) was not run on this tree.** benches/loop_mc.tcl runs
+  the transistor loop at five fixed seeds, at about 2,500 CPU-s a seed even from its own preset, so it
+  is a recorded sweep, not CI. Its one run (on the single-device pump and bias) lost two seeds to a
+  bias core that fell to a quarter of its current, and the other three, started from the one nominal
+  preset 0.5 to 4.6 % off frequency, were still pulling in at 400 ns
+  (docs/failures/loop-mc-bias-collapse.md). Each seed's own band and preset (commit 77bd7eb, reverted
+  in 9ea4519) is not on main, and the bench has not run on the loop bench's present start.
 - **The cap bank's off bits sit at vss, and swing about 0.1 V below the off switches' gates** each cycle
   at ss_hot, so the off switches conduct a little: 1.3 uA at the peak against the ring's 492 uA tail,
   with no drift or noise measurable from it (benches/unit/capbank_off.sp). Biasing them at vdd (commit
@@ -333,8 +358,12 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   over the highest supply, and moved the high bands enough that the loop's peaking at ss_hot read
   1.5225 dB against 1.5 (the model bench on that bank); so the bank stays at vss
   (docs/failures/capbank-off-bias.md).
-- **Supply pushing at ss_hot is met with 8 % margin** (0.229 %/% against 0.25), short of the 0.1 %/% that
-  the supply-ripple stretch row would need; a replica bias that regulates the swing was tried once and
-  made it worse (0.332 %/%: docs/failures/vco-ss-pushing.md, attempt 3).
+- **Supply pushing where the loop locks is missed at ss_hot.** At mid control it is met with 8 % margin
+  (0.229 %/% against 0.25), but at the ratios' lock points (the oscillator bench's pushing_lock: the
+  band that the logic's rule picks and the control where f = N x 250 MHz) it reads 0.2687 %/% at
+  N = 12 (band 11, vctrl 0.199 V), low in the band's control range; the other ratios read 0.206 to
+  0.218 (docs/failures/vco-pushing-lock-ss.md). supply_pushing_lock stands in signoff/pending. A
+  replica bias that regulates the swing was tried once and made the mid-control figure worse
+  (0.332 %/%: docs/failures/vco-ss-pushing.md, attempt 3).
 - Not built: the doubled-wire-load report (`make wire2x`, not run yet); the datasheet (docs/datasheet.md)
   is written on the CI run of be10c37 and waits for that report's column (signoff/pending).

@@ -94,7 +94,9 @@ below 4 kT/q (0.14 V at 125 C), so it sits near triode; slvt loads or a pmos-inp
 Next: the amplifier's gain measured alone (its DC transfer from r - q to vc), then a reference drop set
 from the replica's own current range at each corner.
 
-Attempt 2's bias core (K = 8, unit arrays) is held back from the product for now with the pump's
-unit arrays: their 101 extra instances made CI's benches run past their time-outs (docs/failures/
-cp_mismatch.md, last section). Pushing is unchanged either way (attempt 2's figures above); the cell
-is bias_cgm of commit 317354f.
+Attempt 2's bias core (K = 8, unit arrays) is in the product since e576a33, its arrays drawn as
+instances of multiplicity m that only the mismatch writer expands into units (the separate units'
+101 extra instances had made CI's benches run past their time-outs: docs/failures/cp_mismatch.md).
+The oscillator bench at ss_hot on it (signoff sim on 7852a06, transistors) read supply_pushing
+0.2289 %/% at mid control, met, and 0.2687 %/% at N = 12's lock point (band 11, 0.199 V), missed:
+docs/failures/vco-pushing-lock-ss.md.
