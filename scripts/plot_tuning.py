@@ -41,7 +41,8 @@ def read_bands(path):
     return vnom, {b: sorted(points) for b, points in bands.items()}
 
 
-CAPTION = "points: each band's f_lo, f_mid, f_hi as the bench measures them (transistors); straight lines join them"
+CAPTION = ("points: each band's f_lo, f_mid, f_hi as the bench measures them (transistors);\n"
+           "straight lines join them")
 
 
 def draw_bands(ax, bands, markersize):
