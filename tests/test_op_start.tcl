@@ -112,6 +112,17 @@ check "held: the pll's divider and PFD, the kit cell, the TSPC stage, a behaviou
     [expr {[lsort $pre] eq [lsort {xpll.xpfd. xpll.xdiv. xrefb1. xd2. xq.}]}]
 check "held: not the analog blocks, nor a subcircuit the deck does not use" \
     [expr {[lsearch -glob $pre *xbias*] < 0 && [lsearch -glob $pre *xvco*] < 0 && [lsearch -glob $pre xbo*] < 0 && [lsearch -glob $pre *xinner*] < 0}]
+set pfd_alone [join {
+    "* a PFD and pump deck"
+    "xb vdd vbn vbp vmid vdd 0 bias_cgm"
+    "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd"
+    "xcp up upb dn dnb vbn vbp out vdd 0 charge_pump"
+    ".tran 1p 1n"
+    ".end"} \n]
+check "held: a PFD alone (no divider, no kit cell) is not held" [expr {[ok { ::avrin::fixture::held_prefixes $pfd_alone }] eq {}}]
+set pfd_kit "$pfd_alone\nxrefb1 0 vdd ref_a ref BUFx2_ASAP7_75t_R"
+check "held: a PFD with a kit cell beside it is held, and the kit cell" \
+    [expr {[lsort [ok { ::avrin::fixture::held_prefixes $pfd_kit }]] eq [lsort {xpfd. xrefb1.}]}]
 set pnodes [dict create xpll.xdiv.a 0.1 xpll.xvco.b 0.2 xrefb1.n1 0.3 ref 0.0 vbn 0.45 xpll.xvco.cm 0.49 xpll.xdivx.q 0.6]
 set pl [split [ok { ::avrin::fixture::ic_lines $pnodes $pdeck $pre }] \n]
 check "held: the held blocks' nodes as .ic" [expr {[lindex $pl 0] eq ".ic v(xpll.xdiv.a)=0.1 v(xrefb1.n1)=0.3"}]

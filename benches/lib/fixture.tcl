@@ -192,6 +192,12 @@ proc ::avrin::fixture::held_block {subckt} {
 # The instance paths (lower case, each ending in ".") of deck TEXT whose nodes are held (held_block): its
 # top-level instances of such blocks, and such instances in the subcircuits that the deck defines itself
 # (the pll: xpll.xdiv., xpll.xpfd.). Its other instances' nodes, and its top-level nets, are solved.
+# A PFD with no divider and no kit cell beside it (the model bench's PFD-and-pump decks) is not held:
+# none. Held, that deck from the loop bench's model part at ss_hot (vout at vpre, 0.3034 V) stopped at
+# 6.99 ns, a falling reference edge, with the time step at 2.5e-24 s at vout's branch (.ci/run on a
+# clean clone of 5a5886f); with the PFD's nodes solved from the finding run's guess, that deck and the
+# model bench's eleven other PFD decks of that run (m_pfd, m_wide_coarse, m_wide_fine at tt, ss_hot,
+# ff_cold) ran whole, the pump's charge in their second reference cycle within 1e-5 of the held start's.
 proc ::avrin::fixture::held_prefixes {text} {
     set body {}
     set top {}
@@ -207,16 +213,22 @@ proc ::avrin::fixture::held_prefixes {text} {
         if {$in eq ""} { lappend top $inst } else { dict lappend body $in $inst }
     }
     set prefixes {}
+    set others 0
     foreach inst $top {
         lassign $inst i s
-        if {[held_block $s]} { lappend prefixes "$i."; continue }
+        if {[held_block $s]} { lappend prefixes "$i."; incr others [expr {![pfd_block $s]}]; continue }
         if {![dict exists $body [string tolower $s]]} continue
         foreach sub [dict get $body [string tolower $s]] {
             lassign $sub j t
-            if {[held_block $t]} { lappend prefixes "$i.$j." }
+            if {[held_block $t]} { lappend prefixes "$i.$j."; incr others [expr {![pfd_block $t]}] }
         }
     }
+    # a PFD alone is not held (above)
+    if {!$others} { return {} }
     return $prefixes
+}
+proc ::avrin::fixture::pfd_block {subckt} {
+    return [expr {[string tolower $subckt] in {pfd bhv_pfd}}]
 }
 
 # The lines that start deck TEXT from the finding run's node voltages NODES (a dict node -> V), eight
