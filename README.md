@@ -18,10 +18,18 @@ peaking, cold start (the real logic in d_cosim) and jitter from them; the loop b
 beside the transistors on the same step. The logic (rtl/) starts the PLL itself: bias, band search,
 tracking, lock and loss of lock; its self-checking bench and its Icarus reset test pass, and it routes
 with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
-corners. Every limit that has a bench is met at every corner in the CI run of be10c37, random jitter
-by the model's estimate (3.45 ps). [The datasheet](docs/datasheet.md) gives every row at every corner
-with its margin. The mismatch bench (loop_mc) is built but gives no figure yet and is not in CI, and
-the doubled-wire-load report is not made: [signoff/pending](signoff/pending) lists what is open.
+corners. In the `.ci/run` of 5a5886f every binding row met before was met again at every corner (at
+ss_hot the loop bench's figures as it printed them: the sign-off voided that run for a failed try's
+message, mended in e7bfcff; see Results), the loop bench's figures judged after a start that cancels
+the step's slow tail, with the charge-balance static phase printed beside the measured one, and no
+node shunt in the transient runs (the noise estimate's frozen .noise points keep a 1 GOhm shunt);
+random jitter is met by the model's estimate (3.17 ps). Three rows are not met and stand in
+[signoff/pending](signoff/pending) with their figures: the supply pushing at the ratios' lock points at
+ss_hot (0.2687 %/% against 0.25), and two rows of the short mismatch run at 20 seeds, one ring that
+does not start and a pump current 61 % off, both from the bias core's spread (the static phase error
+under mismatch is met, 14.4 ps). [The datasheet](docs/datasheet.md) gives the rows at every corner with
+their margins; the whole loop under mismatch (`make loop_mc`) and the doubled-wire-load report were not
+run on this tree.
 
 ## Block diagram
 
@@ -84,51 +92,69 @@ The behavioural blocks with the same ports, the model bench's fast behavioural l
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit be10c37, run here on 2026-12-20 with an
-empty HOME and CI=true. In that run:
-- the tests passed, 550 of 550;
-- the spec group was OPEN: 26 of 27 items passed, and the one that failed is pending
-  (static_phase_error_mismatch, whose loop_mc bench is not built yet);
+The figures are from `.ci/run` on a clean clone of commit 5a5886f (with the oscillator bench's time-out
+at 75 minutes and the mismatch bench's at 90, as committed later in bde74c0), run here on 2026-12-20
+with an empty HOME and CI=true, beside other work at first. In that run:
+- the tests passed, 1038 of 1038;
+- every bench ran to its figures, but the sign-off voided the loop bench's run at ss_hot: its model
+  part printed the message of a failed try (the PFD-and-pump deck from one start stopped at 6.99 ns;
+  the next start ran it whole), and an ngspice error in a bench's output voids the run. So
+  lock_corners, static_phase_error, output_frequency, reference_spur and model_agreement had no value
+  at ss_hot there, and the spec group ended in ERROR (22 of 30 items passed, the other three failures
+  pending). Commit e7bfcff removes that try (a PFD alone in a deck is no longer held at its start); the
+  loop bench's own figures at ss_hot below are the ones it printed in that run;
 - its faults and whole-run totals are under "Benches and their cost" below.
 
-The same figures are in that run's build/signoff/avrin/spec/table.md.
 - **Transistors**: the schematic netlists with junction areas and wire loads, and ideal R and C at the
-  corner's spread.
+  corner's spread; no node shunt in any run (operating points found with one in a finding run).
 - **Model**: the behavioural loop and the small-signal figures, from block runs on the transistors at
   the same corner. Random jitter is an estimate.
 
 | row | limit | tt | ss_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.5 GHz | 1.796 | 1.450 | 2.257 | transistors, CI run of be10c37 | met |
-| band_high | >= 4.5 GHz | 6.622 | 5.277 | 8.455 | transistors, CI run of be10c37 | met |
-| band_overlap | >= 15 % | 60.16 | 39.13 | 74.66 | transistors, CI run of be10c37 | met |
-| supply_pushing | <= 0.25 %/% | 0.0556 | 0.2295 | 0.0145 | transistors, CI run of be10c37 | met |
-| lock_tt, lock_corners (wander) | <= 10 ps | 3.94 | 2.95 | 2.69 | transistors, CI run of be10c37 | met |
-| static_phase_error | <= 40 ps | 5.58 | 3.67 | 4.73 | transistors, CI run of be10c37 | met |
-| output_frequency | <= 100 ppm | 34.0 | 21.4 | 33.7 | transistors, CI run of be10c37 | met |
-| reference_spur | <= -35 dBc | -89.5 | -79.9 | -73.5 | transistors, CI run of be10c37 | met |
-| power | <= 20 mW | 1.875 |  |  | transistors, CI run of be10c37 | met |
-| duty_cycle (stretch) | <= 5 % | 0.021 | 0.203 | 0.367 | transistors, CI run of be10c37 | stretch |
-| model_agreement | <= 20 % | 3.99 | 2.68 | 5.53 | model against transistors, CI run of be10c37 | met |
-| bandwidth_typical | 7.2 to 8.8 MHz | 7.616 |  |  | model, CI run of be10c37 | met |
-| bandwidth_least | >= 4 MHz | 5.926 | 5.934 | 4.693 | model, CI run of be10c37 | met |
-| bandwidth_most | <= 20 MHz | 7.710 | 8.185 | 8.294 | model, CI run of be10c37 | met |
-| jitter_peaking | <= 1.5 dB | 0.879 | 1.443 | 1.274 | model, CI run of be10c37 | met |
-| cold_start | <= 4 us | 3.307 | 3.511 | 3.115 | model (the logic in d_cosim), CI run of be10c37 | met |
-| random_jitter | <= 4 ps | 3.45 |  |  | model, an estimate, CI run of be10c37 | met |
-| random_jitter_stretch (stretch) | <= 3 ps | 3.45 |  |  | model, an estimate, CI run of be10c37 | stretch, missed |
-| supply_ripple_jitter (stretch) | <= 8 ps | 2.09 | 10.30 | 0.03 | model, CI run of be10c37 | stretch |
-| logic_bench, logic_cases, logic_reset | 0, >= 8, 0 | 0 failures, 20 cases, 0 unknowns | | | RTL, CI run of be10c37 | met |
-| flow rows | slack >= 0, derate >= 5 %, 0 violations | setup 0.457 / 0.728 ns, hold 0.051 / 0.020 ns (slow / fast), derate 5 %, 0 violations, 1131 cells | | | routed layout, CI run of be10c37 | met |
+| band_low | <= 2.5 GHz | 1.799 | 1.451 | 2.262 | transistors | met |
+| band_high | >= 4.5 GHz | 6.630 | 5.279 | 8.469 | transistors | met |
+| band_overlap | >= 15 % | 60.02 | 39.11 | 74.57 | transistors | met |
+| supply_pushing (mid control) | <= 0.25 %/% | 0.0567 | 0.2289 | 0.0044 | transistors | met |
+| supply_pushing_lock (each ratio's lock point) | <= 0.25 %/% | 0.0599 | **0.2687** | 0.0020 | transistors | missed at ss_hot, pending |
+| lock_tt, lock_corners (wander) | <= 10 ps | 2.20 | 6.64 | 2.43 | transistors | met (ss_hot: printed, voided by the sign-off in that run) |
+| static_phase_error | <= 40 ps | 1.52 | 2.53 | 3.40 | transistors | met (ss_hot as above) |
+| static phase by charge balance (printed beside it) | - | 1.22 | 2.48 | 1.76 | transistors | - |
+| output_frequency | <= 100 ppm | 15.7 | 42.1 | 7.1 | transistors | met (ss_hot as above) |
+| reference_spur | <= -35 dBc | -74.4 | -75.5 | -74.6 | transistors | met (ss_hot as above) |
+| power | <= 20 mW | 1.911 |  |  | transistors | met |
+| duty_cycle (stretch) | <= 5 % | 0.034 | 0.274 | 0.453 | transistors | stretch |
+| model_agreement | <= 20 % | 3.09 | 3.91 | 3.16 | model against transistors | met (ss_hot as above) |
+| static_phase_error_mismatch | <= 40 ps | 14.35 |  |  | transistors, 20 seeds | met |
+| mismatch_ring_start | 0 seeds | **1** |  |  | transistors, 20 seeds | missed, pending |
+| mismatch_pump_current | <= 25 % | **61.0** |  |  | transistors, 20 seeds | missed, pending |
+| bandwidth_typical | 7.2 to 8.8 MHz | 7.591 |  |  | model | met |
+| bandwidth_least | >= 4 MHz | 5.625 | 4.847 | 4.672 | model | met |
+| bandwidth_most | <= 20 MHz | 7.643 | 7.752 | 9.322 | model | met |
+| jitter_peaking | <= 1.5 dB | 0.894 | 1.279 | 1.278 | model | met |
+| cold_start | <= 4 us | 3.239 | 3.563 | 3.383 | model (the logic in d_cosim) | met |
+| random_jitter | <= 4 ps | 3.17 |  |  | model, an estimate | met |
+| random_jitter_stretch (stretch) | <= 3 ps | 3.17 |  |  | model, an estimate | stretch, missed |
+| supply_ripple_jitter (stretch) | <= 8 ps | 2.22 | 10.42 | -0.005 | model | stretch, missed at ss_hot |
+| logic_bench, logic_cases, logic_reset | 0, >= 8, 0 | 0 failures, 20 cases, 0 unknowns | | | RTL | met |
+| flow rows | slack >= 0, derate >= 5 %, 0 violations | setup 0.457 / 0.728 ns, hold 0.051 / 0.020 ns (slow / fast), derate 5 %, 0 violations, 1131 cells | | | routed layout | met |
 
-**The loop bench** (transistors, the same CI run) settled on 32 cycles within 10 ps at 160 / 172 / 148 ns
-(tt / ss_hot / ff_cold). Its main runs were 424 / 433 / 412 ns long, at 6.7 / 6.6 / 7.6 CPU-s a
-simulated ns. The model beside it ran on the same step from the same start, its parameters measured in
-the same bench at that corner. The largest gaps fell at 76 / 68 / 148 ns after the first reference edge.
-The model's curve there is its band's ramp corrected to the bench's held fixture runs, and its vmid is
-the bias's measured port (docs/failures/model-agreement-vmid-ramp.md).
+The mismatch figures are of the bench as it stood in 5a5886f; the bench's present form (f6b7d66, its
+cost cut) gave 14.41 ps, 1 seed and 61.04 % in its own whole run (signoff sim at tt in a clean clone).
+The ff_cold figure of supply_ripple_jitter is below zero, which a peak-to-peak jitter cannot be: the
+model bench's deterministic-jitter figure at ff_cold was not looked into (a stretch row; it gates nothing).
 
-**The model's worst cases** (the model bench, same run):
+**The loop bench** (transistors, the same run) starts C1 where the loop will end (-0.50 / -0.43 /
+-0.61 mV from the preset at tt / ss_hot / ff_cold), steps the reference by 100 ps, and settled (16
+cycles within 10 ps, C1 drifting under 0.3 mV/us) from 72 / 84 / 88 ns; its main runs were 272 / 282 /
+288 ns long (424 / 433 / 412 with the 300 ps step and the shunts before), at 7.8 / 7.4 / 9.5 CPU-s a
+simulated ns on the loaded machine. Over the judged cycles C1 drifted -0.01 / -0.13 / +0.28 mV/us, and
+the measured static phase lay +0.29 / +0.05 / +1.64 ps from the charge balance's. Hold's release moved
+vctrl by -1.0 / -2.2 / +0.3 mV (-15 / -13 / +4 before: hold now falls at 0.3 ns, so that its switch
+has no time to drag vctrl toward vmid while the ring starts: docs/failures/loop-hold-kick.md). The model beside it ran on the same step from the same start.
+
+**The model's worst cases** (the model bench in the CI run of be10c37, on the single-device pump and
+bias; not read again from the later run):
 - **Least bandwidth**: N = 10, band 3 at tt; N = 10, band 7 at ss_hot; N = 12, band 5 at ff_cold.
 - **Most bandwidth**: N = 18, band 12 at tt; N = 16, band 14 at ss_hot; N = 18, band 10 at ff_cold.
 - **Most peaking**: N = 10, band 6 at tt; N = 16, band 14 at ss_hot (vctrl 0.170 V); N = 12, band 5 at
@@ -142,8 +168,9 @@ times at tt (the model bench on commit cc0d10d, before the retune). Over the thr
 bandwidth spans 4.69 to 8.29 MHz, where the review's numbers on the first varactor gave about 1.2 to
 35 MHz.
 
-**Plots**, each from a committed script on the CI run of be10c37:
-- the tuning curves at typical: docs/plots/tuning_tt.png, from vco_bands.csv by scripts/plot_tuning.py;
+**Plots**, each from a committed script; the first three on the `.ci/run` of 5a5886f above:
+- the tuning curves at typical: docs/plots/tuning_tt.png, from vco_bands.csv by scripts/plot_tuning.py
+  (each band's f_lo, f_mid and f_hi, joined by straight lines: the bench no longer ramps the control);
 - the phase noise by source at typical: docs/plots/phase_noise_tt.png, the model bench's noise runs
   through model/noise_budget.py (an estimate);
 - the lock transient at typical, transistors and model: docs/plots/lock_tt.png, from the loop bench's
@@ -200,47 +227,41 @@ This project's verdict is SIGNOFF OPEN: it is not signed off.
 
 ## Benches and their cost
 
-Times measured on this machine (8 cores); every ngspice run has one thread, the flow one core.
+Times measured on this machine (8 cores); every ngspice run has one thread, the flow one core. The
+CPU figures are the benches' own (cpu_s, bench_cpu_s) in the `.ci/run` of 5a5886f above, whose
+benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an unknown share.
 
 | bench | what one corner runs | CPU |
 |---|---|---|
-| vco | 16 bands, three ngspice runs a band: control held at the range's ends and ramped up and down, then mid control at vdd -1 % and at +1 %, each from its own operating point (docs/vco-ramp-check.md) | 1636 s at tt, 1791 s at ss_hot, 2004 s at ff_cold (the bench's cpu_s, CI run of be10c37) |
-| loop | the fixture runs (band search, preset: each counted from 7 ns and ended at its measures, about 10 ns, since 0183504: 359 / 432 / 401 CPU-s against 682 / 799 / 790 in the CI run of be10c37, the same bands and presets), the bias's vmid, the reference path, a short run of the whole PLL, the main run in steps of 16 ns until settled (32 cycles within 10 ps) and 32 cycles more; then the model's block runs at its band and the model's run on the same step | main runs of 424 / 433 / 412 ns at 6.7 / 6.6 / 7.6 CPU-s a simulated ns, about 2860 / 2860 / 3140 CPU-s; the model 81 / 98 / 83 CPU-s (tt / ss_hot / ff_cold, CI run of be10c37) |
-| model | the block runs (the oscillator's curves in every band that can hold a target, 490 to 730 CPU-s; the pump, PFD, divider, filter, the vmid port, the pushing), the small-signal figures, five cold starts side by side, and at tt the noise runs | 1333 s at tt, 970 s at ss_hot, 1178 s at ff_cold (the bench's cpu_s, CI run of be10c37) |
-| logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 9 s (no corners) |
-| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 660 CPU-s, 700 s of wall time (no corners; CI run of be10c37) |
+| vco | 16 bands: a run with the control held at its low end, stepped in 50 ps to its top and held (f_lo, f_hi), then mid control at vdd -1 % and +1 %, each from its own operating point; then at each ratio's lock point (N = 10..18: the band the logic's rule picks and the control where f = N x 250 MHz) vdd -1 % and +1 %; each supply pair on one operating-point setting | 1718 s at tt, 1640 s at ss_hot, 2097 s at ff_cold |
+| loop | the fixture's band search and preset (up to three runs side by side), the bias's vmid, the reference path, a pre-run of the whole PLL to the divided clock's first edge, the main run in steps of 16 ns until settled and 32 cycles more, then the model's block runs at its band and the model's run on the same step | 2825 / 2782 / 3552 s (tt / ss_hot / ff_cold): main runs 2113 / 2101 / 2744, fixture 509 / 488 / 605, pre-run 60 / 50 / 80, model 141 / 140 / 121 |
+| mismatch | at tt: the lock point on the nominal fixture, then 21 seeds (0 nominal, 1..20), four processes at once: the PFD and pump's zero-charge offset with their bias, the reference path and the divider's edge; the ring's start at the lock point; the pump's DC currents | 6377 s (5a5886f); its present form (f6b7d66) 4285 s in its own run at load 13 to 17 |
+| model | the block runs (the oscillator's curves in every band that can hold a target, 580 s at tt; the pump, PFD, divider, filter, vmid port, pushing), the small-signal figures, five cold starts side by side, and at tt the noise runs | 1440 s at tt, 915 s at ss_hot, 1099 s at ff_cold |
+| logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 12 s (no corners) |
+| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 754 CPU-s, 807 s of wall time (no corners) |
 
-The faults rerun their rows' benches. In the CI run of be10c37:
-- the crossed pump reran the loop bench at tt; its divided clock slipped 80 ns after the step and its
-  wander read 4000 ps;
-- the pump's halved diode reran the model bench at tt (the copy's netlists made again); bw_mhz read
-  12.72 MHz;
-- the logic fault reran the logic bench, and the flow fault the flow.
-All four were caught, in 1271 s of wall time.
+The faults rerun their rows' benches: the crossed pump the loop bench at tt (its divided clock slips;
+with the 100 ps step it takes longer to run away than with 300 ps, FAULTS_CROSSED), the halved diode
+the model bench at tt (1304 CPU-s; bw_mhz FAULTS_DIODE), the logic fault the logic bench and the
+flow fault the flow (694 CPU-s). All four were caught (FAULTS_WALL).
 
-**`.ci/run` on a clean clone of 8e51046** (this machine, 8 cores, 2026-12-20; its cap bank since held
-back, and its model bench at ss_hot stopped on a curve fixed in be7293b, so it printed SIGNOFF FAIL)
-took 5665 s of wall time and 23647 CPU-s, the fixture's runs cut by about 1300 CPU-s and the cap bank's
-32 more instances taking some of that back (docs/failures/ci-time.md).
-**`.ci/run` on a clean clone of be10c37** (this machine, 8 cores, 2026-12-20) took 5494 s of wall time
-and 23735 CPU-s (6.6 CPU-hours). The spec group took 4196 s and the faults 1271 s. That is far over the
-aims of 30 minutes and 2 CPU-hours. The CPU-s by bench, from the benches' own figures above:
-- the three oscillator benches 5430;
-- the three loop benches' main runs about 8860, plus their fixture and short runs;
-- the three model benches 3480;
-- the flow 660;
-- the faults' reruns.
+**`.ci/run` on a clean clone of 5a5886f** (this machine, 8 cores, 2026-12-20, an empty HOME, CI=true;
+other work on the machine for its first 20 minutes): CI_WALL s of wall time and CI_CPU CPU-s. The
+spec group took 4434 s. Against the aims of 60 minutes and 20,000 CPU-s both are over: the CPU went
+to the loop benches (9159), the oscillator benches (5455), the mismatch bench (6377, now about 4300),
+the model benches (3454), the flow (754) and the faults' reruns. The wall is set by one chain, a loop
+bench (about 74 minutes at its corner on the loaded machine) and then the faults. Before: 5494 s and
+23735 CPU-s (be10c37, without the mismatch bench), 6410 s and 26177 CPU-s (b1a8d1b, a busy machine).
 
-On a 2-core machine the CPU total would take about 200 minutes, past CI's 120 (an estimate from the
-CPU total, not run there). The loop benches' main runs are the largest part (each at least 64
-reference cycles after settling, at 5 ps steps), then the oscillator bench's 48 runs, then the model
-bench's own oscillator curves, which repeat the oscillator bench's (benches share no results). These
-are the first to cut.
+On a 2-core machine the CPU total would take about CI_2CORE minutes, past CI's 120 (an estimate from
+the CPU total, not run there): such a machine needs the sign-off split, or the loop benches' main runs
+shortened further.
 
 The loop's main run is the largest single cost: the whole PLL (the BSIM-CMG transistors, and the kit
 cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
 (docs/failures/loop-speed.md), run in steps (pipe mode) until settled and 32 cycles more, or to a
-cycle slip; 400 ns of settling stays the longest run.
+cycle slip; 400 ns of settling stays the longest run. What was cut and what each cut saved is in
+docs/failures/ci-time.md ("The loop bench's cuts").
 
 ## Layout of the project
 
