@@ -28,7 +28,7 @@ random jitter is met by the model's estimate (3.17 ps). Three rows are not met a
 ss_hot (0.2687 %/% against 0.25), and two rows of the short mismatch run at 20 seeds, one ring that
 does not start and a pump current 61 % off, both from the bias core's spread (the static phase error
 under mismatch is met, 14.4 ps). [The datasheet](docs/datasheet.md) gives the rows at every corner with
-their margins; the whole loop under mismatch (`make loop_mc`) and the doubled-wire-load report were not
+their margins, still on the CI run of be10c37 (signoff/pending says why); the whole loop under mismatch (`make loop_mc`) and the doubled-wire-load report were not
 run on this tree.
 
 ## Block diagram
@@ -241,19 +241,22 @@ benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an 
 | flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 754 CPU-s, 807 s of wall time (no corners) |
 
 The faults rerun their rows' benches: the crossed pump the loop bench at tt (its divided clock slips;
-with the 100 ps step it takes longer to run away than with 300 ps, FAULTS_CROSSED), the halved diode
-the model bench at tt (1304 CPU-s; bw_mhz FAULTS_DIODE), the logic fault the logic bench and the
-flow fault the flow (694 CPU-s). All four were caught (FAULTS_WALL).
+with the 100 ps step it takes longer to run away than with 300 ps: it slipped 132 ns after the step, wander 4000 ps, 1751 CPU-s, no model run beside a lost loop), the halved diode
+the model bench at tt (1304 CPU-s; bw_mhz 12.22 against 7.2 to 8.8), the logic fault the logic bench and the
+flow fault the flow (694 CPU-s). All four were caught, in 1543 s of wall time.
 
 **`.ci/run` on a clean clone of 5a5886f** (this machine, 8 cores, 2026-12-20, an empty HOME, CI=true;
-other work on the machine for its first 20 minutes): CI_WALL s of wall time and CI_CPU CPU-s. The
-spec group took 4434 s. Against the aims of 60 minutes and 20,000 CPU-s both are over: the CPU went
+other work on the machine for its first 20 minutes): 6025 s of wall time and 28490 CPU-s (the script's own count of its children). The
+spec group took 4434 s and the faults 1543 s. Its verdict was SIGNOFF FAIL, the spec group in ERROR for
+the voided loop run at ss_hot (Results; mended in e7bfcff, whose loop bench at ss_hot and model bench
+at tt and ss_hot were run again alone: below). Against the aims of 60 minutes and 20,000 CPU-s both are
+over: the CPU went
 to the loop benches (9159), the oscillator benches (5455), the mismatch bench (6377, now about 4300),
 the model benches (3454), the flow (754) and the faults' reruns. The wall is set by one chain, a loop
 bench (about 74 minutes at its corner on the loaded machine) and then the faults. Before: 5494 s and
 23735 CPU-s (be10c37, without the mismatch bench), 6410 s and 26177 CPU-s (b1a8d1b, a busy machine).
 
-On a 2-core machine the CPU total would take about CI_2CORE minutes, past CI's 120 (an estimate from
+On a 2-core machine the CPU total would take about 240 minutes, past CI's 120 (an estimate from
 the CPU total, not run there): such a machine needs the sign-off split, or the loop benches' main runs
 shortened further.
 
