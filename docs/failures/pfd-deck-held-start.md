@@ -23,5 +23,8 @@ loop bench's model part and the model bench, m_pfd, m_wide_coarse and m_wide_fin
 ff_cold) all ran whole that way, the pump's charge in their second reference cycle within 1e-5 of the
 held start's (the first cycle, still in the bias's start, within 1 %). Decks with a divider or a kit
 cell (the PLL, the fixture, the reference path, the mismatch bench's balance deck) start as before.
-Not run whole on e7bfcff within the stop that made it: the loop bench and the model bench at every
-corner (the sign-off's next run does).
+Run again on e7bfcff in a clean clone (signoff sim, transistors): the model bench at tt and ss_hot gave
+the figures of the .ci/run above to the digits printed (bw_mhz 7.5913 at tt, bandwidth 4.8473 to
+7.7521 MHz, peaking 1.2790 dB and cold start 3.563 us at ss_hot); the loop bench at ss_hot was started
+(build/lv of that clone). The model bench at ff_cold and the loop bench at tt and ff_cold were not run
+on e7bfcff.
