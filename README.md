@@ -249,7 +249,8 @@ flow fault the flow (694 CPU-s). All four were caught, in 1543 s of wall time.
 other work on the machine for its first 20 minutes): 6025 s of wall time and 28490 CPU-s (the script's own count of its children). The
 spec group took 4434 s and the faults 1543 s. Its verdict was SIGNOFF FAIL, the spec group in ERROR for
 the voided loop run at ss_hot (Results; mended in e7bfcff, whose loop bench at ss_hot and model bench
-at tt and ss_hot were run again alone: below). Against the aims of 60 minutes and 20,000 CPU-s both are
+at tt and ss_hot were run again alone, in a clean clone: the model bench gave the same figures to the
+digits printed; docs/failures/pfd-deck-held-start.md has the loop bench's). Against the aims of 60 minutes and 20,000 CPU-s both are
 over: the CPU went
 to the loop benches (9159), the oscillator benches (5455), the mismatch bench (6377, now about 4300),
 the model benches (3454), the flow (754) and the faults' reruns. The wall is set by one chain, a loop
