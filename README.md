@@ -250,7 +250,8 @@ other work on the machine for its first 20 minutes): 6025 s of wall time and 284
 spec group took 4434 s and the faults 1543 s. Its verdict was SIGNOFF FAIL, the spec group in ERROR for
 the voided loop run at ss_hot (Results; mended in e7bfcff, whose loop bench at ss_hot and model bench
 at tt and ss_hot were run again alone, in a clean clone: the model bench gave the same figures to the
-digits printed; docs/failures/pfd-deck-held-start.md has the loop bench's). Against the aims of 60 minutes and 20,000 CPU-s both are
+digits printed, and the loop bench at ss_hot every row met with a value, the same figures:
+docs/failures/pfd-deck-held-start.md). Against the aims of 60 minutes and 20,000 CPU-s both are
 over: the CPU went
 to the loop benches (9159), the oscillator benches (5455), the mismatch bench (6377, now about 4300),
 the model benches (3454), the flow (754) and the faults' reruns. The wall is set by one chain, a loop

@@ -25,6 +25,7 @@ held start's (the first cycle, still in the bias's start, within 1 %). Decks wit
 cell (the PLL, the fixture, the reference path, the mismatch bench's balance deck) start as before.
 Run again on e7bfcff in a clean clone (signoff sim, transistors): the model bench at tt and ss_hot gave
 the figures of the .ci/run above to the digits printed (bw_mhz 7.5913 at tt, bandwidth 4.8473 to
-7.7521 MHz, peaking 1.2790 dB and cold start 3.563 us at ss_hot); the loop bench at ss_hot was started
-(build/lv of that clone). The model bench at ff_cold and the loop bench at tt and ff_cold were not run
-on e7bfcff.
+7.7521 MHz, peaking 1.2790 dB and cold start 3.563 us at ss_hot); the loop bench at ss_hot gave every
+row a value, met, the same figures (wander 6.644 ps, static phase 2.533 ps, fout 42.09 ppm, spur
+-75.53 dBc, model_error_pct 3.914), with no failed try in its output. The model bench at ff_cold and
+the loop bench at tt and ff_cold were not run on e7bfcff.
