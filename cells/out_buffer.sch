@@ -10,17 +10,17 @@ C {devices/opin.sym} -400 80 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=20n nfin=1 m=3}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=a1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ta}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {nfet.sym} 240 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 240 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=1 m=3}
 C {devices/lab_pin.sym} 260 -30 0 1 {name=l5 lab=x}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l7 lab=ta}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l8 lab=vss}
-C {nfet.sym} 480 0 0 0 {name=N3 model=nmos_lvt l=40n nfin=5}
+C {nfet.sym} 480 0 0 0 {name=N3 model=nmos_lvt l=40n nfin=5 m=2}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l9 lab=ta}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l11 lab=vss}
@@ -35,17 +35,17 @@ C {devices/lab_pin.sym} 980 30 0 1 {name=l17 lab=x}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l18 lab=a1}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l20 lab=vdd}
-C {nfet.sym} 1200 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 1200 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=1 m=3}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l21 lab=b1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 lab=inn}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l23 lab=tb}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l24 lab=vss}
-C {nfet.sym} 1440 0 0 0 {name=N7 model=nmos_lvt l=20n nfin=3}
+C {nfet.sym} 1440 0 0 0 {name=N7 model=nmos_lvt l=20n nfin=1 m=3}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l25 lab=y}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l26 lab=inp}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l27 lab=tb}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l28 lab=vss}
-C {nfet.sym} 1680 0 0 0 {name=N8 model=nmos_lvt l=40n nfin=5}
+C {nfet.sym} 1680 0 0 0 {name=N8 model=nmos_lvt l=40n nfin=5 m=2}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l29 lab=tb}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l30 lab=vbn}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l31 lab=vss}
@@ -166,3 +166,4 @@ T {first inverters (trip raised: p stronger)} -400 1160 0 0 0.3 0.3 {}
 T {cross-coupled weak inverters x1<->y1} -400 1190 0 0 0.3 0.3 {}
 T {second inverters} -400 1220 0 0 0.3 0.3 {}
 T {final inverter: out follows inp} -400 1250 0 0 0.3 0.3 {}
+T {pairs N1 N2 N6 N7: 3 units of 1 fin each (matching: the duty cycle); tails N3 N8: 2 units of 5 fins on vbn, 50 uA (vbn at about 5 uA a fin)} -400 1280 0 0 0.3 0.3 {}

@@ -11,9 +11,10 @@
 * with vctrl), so the four delays are equal and the ring stays symmetric; outp/outn, the fourth stage's
 * outputs, also feed the out_buffers above this level. Both take vctrl: the bank's slices tune only while
 * their bit's capacitor is on, so the tuning capacitance follows the band's (cells/cap_bank.md).
-* Bias: every tail (56 fins of nmos_lvt l=40n) mirrors vbn (bias_cgm's replica, 9.1 uA a fin at tt):
-* about 527 uA a stage at tt, 9.4 uA a fin at its 0.18 V of drain (transistors: 526.8 uA in each of the
-* four tails at band 11, vctrl 0.359 V, with bias_cgm; cells/ring_stage.md names the run).
+* Bias: every tail (8 units of 14 fins of nmos_lvt l=40n, 112 fins) mirrors vbn (bias_cgm's replica N6,
+* 5 units of 1 fin fed about 18 uA): about 520 uA a stage at tt, 4.7 uA a fin at the tail's 0.15 V of
+* drain, half the density of the first cut's 56 fins, so that the tail and its cascode fit under the
+* pair's source at ss_hot and the ring's current follows vdd less (cells/ring_stage.md has the runs).
 * Outputs: CML, common mode vdd - 0.20 V, swing about 0.28 V peak to peak a side at tt with bias_cgm
 * (vdd - 0.18 V and 0.26 V with the stand-in bias of benches/unit/vco_band.sp; cells/ring_stage.md).
 * The varactor slices' gates are coupled to the outputs and biased from vdd or from the outputs' common
