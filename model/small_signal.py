@@ -50,6 +50,7 @@ BLOCK_KEYS = ("vdd", "v_lo", "v_hi", "r1", "c1", "c2", "r3", "c3", "search_band"
 # Limits the design search aims at (the specification's, signoff/avrin.limits.toml)
 BW_TYP = (7.2e6, 8.8e6)        # bandwidth_typical, tt, N = 16 in the searched band
 BW_LEAST, BW_MOST, PEAK_MAX = 4e6, 20e6, 1.5
+TYP_HOLD = 0.2e6               # --design: the typical bandwidth held within this of 8 MHz
 
 
 class ParamError(ValueError):
@@ -136,18 +137,129 @@ def read_folder(folder):
             raise ParamError(f"{folder}/osc_curves.csv: band {int(band)}: a frequency not positive or a capacitance negative")
         curves[int(band)] = (v, f, c)
     pump8 = check_pump(read_csv(os.path.join(folder, "pump_dc.csv"), ("vout", "i_up", "i_dn")), blocks, f"{folder}/pump_dc.csv")
+    lag = read_lag(folder)
+    steps = read_steps(folder)
     pump = {}
     mfile = os.path.join(folder, "pump_dc_m.csv")
     if not os.path.exists(mfile):
         # the pump has no ratio input: the same table at every ratio
         return {"folder": folder, "blocks": blocks, "curves": curves, "pump": {m: pump8 for m in range(5, 10)},
-                "pump8": pump8}
+                "pump8": pump8, "lag": lag, "steps": steps}
     pm = read_csv(mfile, ("m", "vout", "i_up", "i_dn"))
     for m in np.unique(pm[:, 0]):
         if m != int(m) or not 5 <= m <= 9:
             raise ParamError(f"{folder}/pump_dc_m.csv: ratio {m} is not one of 5..9")
         pump[int(m)] = check_pump(pm[pm[:, 0] == m][:, 1:], blocks, f"{folder}/pump_dc_m.csv, M = {int(m)}")
-    return {"folder": folder, "blocks": blocks, "curves": curves, "pump": pump, "pump8": pump8}
+    return {"folder": folder, "blocks": blocks, "curves": curves, "pump": pump, "pump8": pump8, "lag": lag, "steps": steps}
+
+
+STEP_VTOL = 2e-3       # V: a held pair's control within this of the case's own lock point
+
+
+def read_steps(folder):
+    """kvco_steps.csv (n, band, vctrl, v_a, v_b, f_a, f_b, kvco: the gain at each lock point by held steps,
+    benches/lib/model_blocks.tcl's job_kvsteps) as {(n, band): row dict}; None where the folder has none
+    (the curve's local slope is then the gain, and the report says so). The gain is checked against its
+    pair: kvco = (f_b - f_a) / (v_b - v_a) within 1e-4."""
+    path = os.path.join(folder, "kvco_steps.csv")
+    if not os.path.exists(path):
+        return None
+    rows = read_csv(path, ("n", "band", "vctrl", "v_a", "v_b", "f_a", "f_b", "kvco"))
+    out = {}
+    for r in rows:
+        n, band, vc, va, vb, fa, fb, kv = r
+        key = (int(n), int(band))
+        if key in out or n != int(n) or band != int(band):
+            raise ParamError(f"{path}: N {n}, band {band}: not a case once")
+        if not (vb > va and fb > fa and kv > 0 and va - 1e-9 <= vc <= vb + 1e-9):
+            raise ParamError(f"{path}: N {int(n)}, band {int(band)}: not a rising pair around its control")
+        if abs((fb - fa) / (vb - va) / kv - 1) > 1e-4:
+            raise ParamError(f"{path}: N {int(n)}, band {int(band)}: kvco {kv:.6g} is not its pair's chord")
+        out[key] = {"vctrl": vc, "v_a": va, "v_b": vb, "f_a": fa, "f_b": fb, "kvco": kv}
+    return out
+
+
+def read_lag(folder):
+    """kvco_ac.csv (band, vctrl, w_cm, f_hz, d_re, d_im: the control path's transfer D(f) = Kvco(f) / Kvco(0)
+    on a vctrl grid, benches/lib/model_blocks.tcl's job_kac) as {band: (v, w_cm, f, D[v, f])}; None where
+    the folder has no such file (the lag is then left out, and the report says so). Every band's grid the
+    same frequencies, vctrl ascending, D near 1 at the lowest frequency."""
+    path = os.path.join(folder, "kvco_ac.csv")
+    if not os.path.exists(path):
+        return None
+    rows = read_csv(path, ("band", "vctrl", "w_cm", "f_hz", "d_re", "d_im"))
+    out = {}
+    for band in np.unique(rows[:, 0]):
+        if band != int(band) or not 0 <= band <= 15:
+            raise ParamError(f"{path}: band {band} is not a code 0..15")
+        r = rows[rows[:, 0] == band]
+        vs = np.unique(r[:, 1])
+        fs = None
+        d = []
+        w = []
+        for v in vs:
+            q = r[r[:, 1] == v]
+            if fs is None:
+                fs = q[:, 3]
+            if len(q) != len(fs) or np.any(q[:, 3] != fs) or np.any(np.diff(fs) <= 0) or np.any(fs <= 0):
+                raise ParamError(f"{path}: band {int(band)}, {v} V: the frequencies are not the grid's, ascending")
+            if np.any(q[:, 2] != q[0, 2]) or not 0 <= q[0, 2] <= 1:
+                raise ParamError(f"{path}: band {int(band)}, {v} V: w_cm not one value within 0..1")
+            dd = q[:, 4] + 1j * q[:, 5]
+            if abs(dd[0] - 1) > 0.01:
+                raise ParamError(f"{path}: band {int(band)}, {v} V: D at {fs[0]:.3g} Hz is {dd[0]:.4f}, not near 1")
+            d.append(dd)
+            w.append(q[0, 2])
+        if len(vs) < 2:
+            raise ParamError(f"{path}: band {int(band)}: fewer than 2 vctrl points")
+        out[int(band)] = (vs, np.array(w), fs, np.array(d))
+    return out
+
+
+def lag_at(lag, band, vc):
+    """(w_cm, f, D) of band BAND at vctrl VC: linear between the grid's points (flat beyond them)."""
+    if band not in lag:
+        raise ParamError(f"kvco_ac.csv has no band {band}")
+    vs, w, fs, d = lag[band]
+    x = min(max(vc, vs[0]), vs[-1])
+    j = int(np.clip(np.searchsorted(vs, x) - 1, 0, len(vs) - 2))
+    t = (x - vs[j]) / (vs[j + 1] - vs[j])
+    return float(w[j] + t * (w[j + 1] - w[j])), fs, d[j] + t * (d[j + 1] - d[j])
+
+
+def lag_on(lag_f, lag_d, f):
+    """D on the frequencies F: linear in log f between the measured points, 1 below them (DC), the last
+    point's beyond them."""
+    x = np.log(f)
+    xf = np.log(lag_f)
+    re = np.interp(x, xf, lag_d.real, left=1.0, right=lag_d.real[-1])
+    im = np.interp(x, xf, lag_d.imag, left=0.0, right=lag_d.imag[-1])
+    return re + 1j * im
+
+
+def loop_figures(icp, kv, n, r1, c1, c2, r3, c3, lag=None):
+    """loop_design.figures (bw, peaking, phase margin, crossover) with the open loop times D(f) (LAG: (f, D)
+    arrays, or None for none): Kvco(s) = kvco D(s)."""
+    if lag is None:
+        return ld.figures(icp, kv, n, r1, c1, c2, r3, c3)
+    num, den = ld.polys(icp, kv, n, r1, c1, c2, r3, c3)
+    f = np.logspace(4, 10, 6001)
+    s = 2j * np.pi * f
+    g = num(s) / den(s) * lag_on(lag[0], lag[1], f)
+    hdb = 20 * np.log10(np.abs(g / (1 + g)))
+    ipk = int(hdb.argmax())
+    below = np.nonzero(hdb[ipk:] < -3.0103)[0]
+    if len(below) == 0:
+        raise ValueError("no -3 dB point below 10 GHz")
+    i = ipk + int(below[0])
+    x0, x1, y0, y1 = math.log(f[i - 1]), math.log(f[i]), hdb[i - 1], hdb[i]
+    bw = math.exp(x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0))
+    mag = np.abs(g)
+    j = int(np.nonzero(mag < 1)[0][0])
+    x0, x1, y0, y1 = math.log(f[j - 1]), math.log(f[j]), math.log(mag[j - 1]), math.log(mag[j])
+    fc = math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
+    pm = 180 + math.degrees(np.angle(np.interp(math.log(fc), np.log(f), g.real) + 1j * np.interp(math.log(fc), np.log(f), g.imag)))
+    return bw, float(hdb.max()), pm, fc
 
 
 def check_pump(rows, blocks, what):
@@ -194,18 +306,32 @@ def case(p, n, band, values=None):
     vc = lock_vctrl(v, f, ft)
     if vc is None:
         return None
-    kv = local_slope(v, f, vc)
+    kv_curve = local_slope(v, f, vc)
+    kv = kv_curve
+    if p.get("steps") is not None:
+        st = p["steps"].get((n, band))
+        if st is None:
+            raise ParamError(f"kvco_steps.csv has no held pair for N {n}, band {band}")
+        if abs(st["vctrl"] - vc) > STEP_VTOL:
+            raise ParamError(f"kvco_steps.csv: N {n}, band {band}: the pair's control {st['vctrl']:.4f} V is not the "
+                             f"lock point {vc:.4f} V")
+        kv = st["kvco"]
     if not kv > 0:
-        raise ParamError(f"band {band}, N {n}: the curve's slope at {vc:.4f} V is {kv:.3g} Hz/V, not positive")
+        raise ParamError(f"band {band}, N {n}: the gain at {vc:.4f} V is {kv:.3g} Hz/V, not positive")
     if n % 2 or n // 2 not in p["pump"]:
         raise ParamError(f"N {n}: the pump has no table at M = {n / 2:g} (pump_dc_m.csv)")
     pv, iu, idn = p["pump"][n // 2]
     icp = 0.5 * (float(np.interp(vc, pv, iu)) + float(np.interp(vc, pv, idn)))
     cvar = float(np.interp(vc, v, c))
+    lag, w_cm = None, None
+    if p.get("lag") is not None:
+        w_cm, lf, ldd = lag_at(p["lag"], band, vc)
+        lag = (lf, ldd)
     vals = values if values is not None else {k: b[k] for k in ("r1", "c1", "c2", "r3", "c3")}
-    bw, pk, pm, fc = ld.figures(icp, kv, n, vals["r1"], vals["c1"], vals["c2"], vals["r3"], vals["c3"] + cvar)
+    bw, pk, pm, fc = loop_figures(icp, kv, n, vals["r1"], vals["c1"], vals["c2"], vals["r3"], vals["c3"] + cvar, lag)
     return {"n": n, "band": band, "vctrl": vc, "kvco": kv, "icp": icp, "cvar": cvar,
-            "bw": bw, "peak": pk, "pm": pm, "fc": fc, "gain": icp * kv / n}
+            "bw": bw, "peak": pk, "pm": pm, "fc": fc, "gain": icp * kv / n, "lag": lag, "w_cm": w_cm,
+            "kvco_curve": kv_curve}
 
 
 def all_cases(p, values=None):
@@ -244,8 +370,14 @@ def figures(p, values=None):
 
 
 def describe(cs):
-    return (f"N {cs['n']}, band {cs['band']}, vctrl {cs['vctrl']:.4f} V, kvco {cs['kvco'] / 1e9:.3f} GHz/V, "
-            f"icp {cs['icp'] * 1e6:.2f} uA, cvar {cs['cvar'] * 1e15:.1f} fF")
+    out = (f"N {cs['n']}, band {cs['band']}, vctrl {cs['vctrl']:.4f} V, kvco {cs['kvco'] / 1e9:.3f} GHz/V, "
+           f"icp {cs['icp'] * 1e6:.2f} uA, cvar {cs['cvar'] * 1e15:.1f} fF")
+    if abs(cs.get("kvco_curve", cs["kvco"]) / cs["kvco"] - 1) > 1e-9:
+        out += f" (held steps; the curve's local slope {cs['kvco_curve'] / 1e9:.3f})"
+    if cs.get("lag") is not None:
+        d = lag_on(cs["lag"][0], cs["lag"][1], np.array([10e6]))[0]
+        out += f", gates' lag w_cm {cs['w_cm']:.3f}, D(10 MHz) {abs(d):.4f} at {math.degrees(np.angle(d)):+.2f} deg"
+    return out
 
 
 def report(p):
@@ -260,6 +392,16 @@ def report(p):
     print(f"model bw_min_mhz at {corner}: {describe(fig['least'])}")
     print(f"model bw_max_mhz at {corner}: {describe(fig['most'])}")
     print(f"model peaking_db at {corner}: {describe(fig['peaking'])}")
+    if p.get("steps") is None:
+        print(f"model at {corner}: the folder has no kvco_steps.csv: each case's gain is its curve's local slope")
+    else:
+        print(f"model at {corner}: each case's gain from held steps at its lock point (kvco_steps.csv: the oscillator held "
+              f"at two controls either side, transistors)")
+    if p.get("lag") is None:
+        print(f"model at {corner}: the folder has no kvco_ac.csv: the gates' lag (Kvco(s)) is left out of these figures")
+    else:
+        print(f"model at {corner}: Kvco(s) = kvco D(s), D the control path's transfer at each lock point (kvco_ac.csv: .ac of "
+              f"the varactor and cap_bank cells, transistors), in the open loop of every case")
     gains = [cs["gain"] for cs in fig["cases"]]
     print(f"model loop gain icp kvco / N over the {len(gains)} cases: {min(gains):.4g} to {max(gains):.4g} A Hz/V, "
           f"a ratio of {max(gains) / min(gains):.2f}")
@@ -286,11 +428,13 @@ def report(p):
 
 # ---- the filter design search (--design) -----------------------------------------------------------
 
-def bw_peak_fast(icp, kv, n, r1, c1, c2, r3, c3, f=np.logspace(4.5, 9.5, 1001)):
-    """Bandwidth and peaking as loop_design.figures defines them, on a coarser grid (the search only)."""
+def bw_peak_fast(icp, kv, n, r1, c1, c2, r3, c3, lag=None, f=np.logspace(4.5, 9.5, 1001)):
+    """Bandwidth and peaking as loop_figures defines them, on a coarser grid (the search only)."""
     num, den = ld.polys(icp, kv, n, r1, c1, c2, r3, c3)
     s = 2j * np.pi * f
     g = num(s) / den(s)
+    if lag is not None:
+        g = g * lag_on(lag[0], lag[1], f)
     hdb = 20 * np.log10(np.abs(g / (1 + g)))
     ipk = int(hdb.argmax())
     below = np.nonzero(hdb[ipk:] < -3.0103)[0]
@@ -327,12 +471,12 @@ def margins(dcs, r1, c1, c2, r3, c3):
     for d in dcs:
         vals = (r1 * d["rs"], c1 * d["cs"], c2 * d["cs"], r3 * d["rs"], c3 * d["cs"])
         for cs in d["cases"]:
-            bw, pk = bw_peak_fast(cs["icp"], cs["kvco"], cs["n"], *vals[:4], vals[4] + cs["cvar"])
+            bw, pk = bw_peak_fast(cs["icp"], cs["kvco"], cs["n"], *vals[:4], vals[4] + cs["cvar"], cs.get("lag"))
             bws.append(bw)
             pks.append(pk)
         if d["corner"] == "tt":
             t = d["typ"]
-            typ = bw_peak_fast(t["icp"], t["kvco"], t["n"], *vals[:4], vals[4] + t["cvar"])[0]
+            typ = bw_peak_fast(t["icp"], t["kvco"], t["n"], *vals[:4], vals[4] + t["cvar"], t.get("lag"))[0]
     mid, half = 0.5 * (BW_TYP[0] + BW_TYP[1]), 0.5 * (BW_TYP[1] - BW_TYP[0])
     m = {"typical": 1 - abs(typ - mid) / half, "least": 1 - BW_LEAST / min(bws),
          "most": 1 - max(bws) / BW_MOST, "peaking": 1 - max(pks) / PEAK_MAX}
@@ -341,7 +485,11 @@ def margins(dcs, r1, c1, c2, r3, c3):
 
 def design(dcs, r3c3="fixed"):
     """Search nominal R1, C1, C2 (R3, C3 fixed at the folders' nominal, or scaled: R3 with R1 and C3 with
-    C2) for the largest least margin: a log grid, then a coordinate search around its best."""
+    C2): the typical bandwidth held within TYP_HOLD of 8 MHz (a quarter of its window; beyond it the
+    score falls by what its margin lacks), then the largest least margin of the other three rows (least,
+    most, peaking). A least of all four shares put the typical bandwidth at the edge of its window
+    wherever the least bandwidth bound (8.6 MHz on the folders of 5a5886f), where the ring's gain moving
+    by a few % would take it out. A log grid, then a coordinate search from its five best."""
     nom = dcs[0]["nominal"]
     for d in dcs[1:]:
         for k, v in d["nominal"].items():
@@ -352,29 +500,38 @@ def design(dcs, r3c3="fixed"):
         r1, c1, c2 = np.exp(x)
         r3 = nom["r3"] * (r1 / nom["r1"] if r3c3 == "scaled" else 1)
         c3 = nom["c3"] * (c2 / nom["c2"] if r3c3 == "scaled" else 1)
-        return margins(dcs, r1, c1, c2, r3, c3)[0], (r1, c1, c2, r3, c3)
+        m = margins(dcs, r1, c1, c2, r3, c3)[1]
+        hold = 1 - TYP_HOLD / (0.5 * (BW_TYP[1] - BW_TYP[0]))
+        return min(m["least"], m["most"], m["peaking"]) - max(0.0, hold - m["typical"]), (r1, c1, c2, r3, c3)
 
-    best = (-np.inf, None, None)
-    for r1 in np.geomspace(1e3, 16e3, 9):
-        for c1 in np.geomspace(15e-12, 240e-12, 9):
-            for ratio in (20.0, 35.0, 50.0, 80.0):
+    # a log grid (the score, a least of four margins, has ridges: a search from one start can stop on one)
+    grid = []
+    for r1 in np.geomspace(1.5e3, 12e3, 13):
+        for c1 in np.geomspace(20e-12, 200e-12, 13):
+            for ratio in (20.0, 35.0, 50.0, 80.0, 120.0, 180.0):
                 x = np.log([r1, c1, c1 / ratio])
                 s, v = score(x)
-                if s > best[0]:
-                    best = (s, x, v)
-    step = 0.2
-    x = best[1]
-    while step > 0.005:
-        moved = False
-        for i in range(3):
-            for sgn in (1, -1):
-                y = x.copy()
-                y[i] += sgn * step
-                s, v = score(y)
-                if s > best[0]:
-                    best, x, moved = (s, y, v), y, True
-        if not moved:
-            step /= 2
+                grid.append((s, x, v))
+    grid.sort(key=lambda g: -g[0])
+    # then a coordinate search from each of the five best grid points; the best end
+    best = (-np.inf, None, None)
+    for start in grid[:5]:
+        cur = start
+        x = start[1]
+        step = 0.2
+        while step > 0.005:
+            moved = False
+            for i in range(3):
+                for sgn in (1, -1):
+                    y = x.copy()
+                    y[i] += sgn * step
+                    s, v = score(y)
+                    if s > cur[0]:
+                        cur, x, moved = (s, y, v), y, True
+            if not moved:
+                step /= 2
+        if cur[0] > best[0]:
+            best = cur
     return best[2]
 
 
@@ -398,7 +555,7 @@ def design_report(folders, r3c3):
         v = [a * b for a, b in zip(vals, s)]
         cases = []
         for cs in d["cases"]:
-            bw, pk, pm, fc = ld.figures(cs["icp"], cs["kvco"], cs["n"], *v[:4], v[4] + cs["cvar"])
+            bw, pk, pm, fc = loop_figures(cs["icp"], cs["kvco"], cs["n"], *v[:4], v[4] + cs["cvar"], cs.get("lag"))
             cases.append((bw, pk, cs))
         lo = min(cases, key=lambda t: t[0])
         hi = max(cases, key=lambda t: t[0])
@@ -488,6 +645,74 @@ def selftest(root):
         check("a searched band without 4 GHz fails", False)
     except ParamError:
         check("a searched band without 4 GHz fails", True)
+    # Kvco(s): a flat D of 0.5 is half the gain (the loop of kvco / 2); D = 1 changes nothing; a lag
+    # (D = 1 / (1 + s / 2 pi 20 MHz) . (1 + s / 2 pi 25 MHz): a doublet below 1 at 25 MHz) lowers the phase
+    # margin and raises the peaking
+    fl = np.logspace(5, 9, 41)
+    vg = np.array([0.15, 0.35, 0.55])
+
+    def with_lag(d, w=0.5):
+        q = synthetic({11: (4e9, kv, 0.0)}, 4e3, 62e-12, 1.2e-12, 1e3, 0.2e-12, cvar=300e-15)
+        q["lag"] = {11: (vg, np.full(3, w), fl, np.tile(d, (3, 1)))}
+        return q
+    base = figures(synthetic({11: (4e9, kv, 0.0)}, 4e3, 62e-12, 1.2e-12, 1e3, 0.2e-12, cvar=300e-15))["typ"]
+    half = figures(synthetic({11: (4e9, kv / 2, 0.0)}, 4e3, 62e-12, 1.2e-12, 1e3, 0.2e-12, cvar=300e-15))["typ"]
+    one = figures(with_lag(np.ones(len(fl), complex)))["typ"]
+    flat = figures(with_lag(np.full(len(fl), 0.5 + 0j)))["typ"]
+    sl = 2j * np.pi * fl
+    dbl = figures(with_lag((1 + sl / (2 * np.pi * 25e6)) / (1 + sl / (2 * np.pi * 20e6))))["typ"]
+    check(f"lag D = 1: bw {one['bw'] / 1e6:.4f} MHz and peaking as without it ({base['bw'] / 1e6:.4f})",
+          abs(one["bw"] / base["bw"] - 1) < 1e-3 and abs(one["peak"] - base["peak"]) < 1e-3)
+    check(f"lag D = 0.5 flat: bw {flat['bw'] / 1e6:.4f} MHz as half the kvco's {half['bw'] / 1e6:.4f}",
+          abs(flat["bw"] / half["bw"] - 1) < 2e-3)
+    check(f"a doublet lowers the phase margin ({dbl['pm']:.2f} < {base['pm']:.2f} deg) and raises the peaking "
+          f"({dbl['peak']:.3f} > {base['peak']:.3f} dB)", dbl["pm"] < base["pm"] - 0.5 and dbl["peak"] > base["peak"])
+    check("lag: w_cm read at the lock point (0.5)", abs(dbl["w_cm"] - 0.5) < 1e-12)
+    try:
+        qm = with_lag(np.ones(len(fl), complex))
+        qm["lag"] = {12: qm["lag"][11]}
+        figures(qm)
+        check("lag: a band missing from kvco_ac.csv fails", False)
+    except ParamError:
+        check("lag: a band missing from kvco_ac.csv fails", True)
+    # held steps: the pair's gain, not the curve's slope, is the case's; a pair elsewhere or none fails
+    qs = synthetic({11: (4e9, kv, 0.0)}, r1, c1)
+    qs["steps"] = {}
+    for nn in (14, 16, 18):
+        vl = 0.35 + (nn * FREF - 4e9) / kv
+        qs["steps"][(nn, 11)] = {"vctrl": vl, "v_a": vl - 0.01, "v_b": vl + 0.01, "f_a": nn * FREF - 2 * kv * 0.01,
+                                 "f_b": nn * FREF + 2 * kv * 0.01, "kvco": 2 * kv}
+    ts = figures(qs)["typ"]
+    check(f"held steps: kvco {ts['kvco'] / 1e9:.3f} GHz/V is the pair's 6 (the curve's slope 3 kept as kvco_curve)",
+          abs(ts["kvco"] / (2 * kv) - 1) < 1e-12 and abs(ts["kvco_curve"] / kv - 1) < 1e-9)
+    check("held steps: twice the gain widens the loop as twice the slope does",
+          abs(ts["bw"] / figures(p3)["typ"]["bw"] - 1) < 1e-9)
+    for what, st in (("a pair 5 mV from the lock point", {**qs["steps"], (16, 11): dict(qs["steps"][(16, 11)], vctrl=0.355)}),
+                     ("no pair for a case", {k: v for k, v in qs["steps"].items() if k != (14, 11)})):
+        qb = dict(qs, steps=st)
+        try:
+            figures(qb)
+            check(f"held steps: {what} fails", False)
+        except ParamError:
+            check(f"held steps: {what} fails", True)
+    with tempfile.TemporaryDirectory() as tmp:
+        for what, row in (("a garbled kvco (not the pair's chord)", "16,6,0.35,0.34,0.36,3.95e9,4.05e9,6e9"),
+                          ("a falling pair", "16,6,0.35,0.34,0.36,4.05e9,3.95e9,5e9")):
+            with open(os.path.join(tmp, "kvco_steps.csv"), "w") as fh:
+                fh.write("n,band,vctrl,v_a,v_b,f_a,f_b,kvco\n" + row + "\n")
+            try:
+                read_steps(tmp)
+                check(f"kvco_steps.csv: {what} fails", False)
+            except ParamError:
+                check(f"kvco_steps.csv: {what} fails", True)
+        with open(os.path.join(tmp, "kvco_ac.csv"), "w") as fh:
+            fh.write("band,vctrl,w_cm,f_hz,d_re,d_im\n6,0.3,0.5,1e5,0.7,0\n6,0.3,0.5,1e6,0.7,0\n"
+                     "6,0.4,0.5,1e5,1,0\n6,0.4,0.5,1e6,1,0\n")
+        try:
+            read_lag(tmp)
+            check("kvco_ac.csv: D far from 1 at its lowest frequency fails", False)
+        except ParamError:
+            check("kvco_ac.csv: D far from 1 at its lowest frequency fails", True)
     # the folders in tests/cases: a good one gives known figures; missing and garbled ones fail
     cases = os.path.join(root, "tests", "cases")
     good = os.path.join(cases, "model_params_good")
@@ -550,8 +775,8 @@ def selftest(root):
     dcs = design_cases(folders)
     best = design(dcs)
     least, m, figs = margins(dcs, *best)
-    check(f"design: every margin met (least {least:.3f}), bw at tt {figs['bw_typ'] / 1e6:.3f} MHz within 0.4 of 8",
-          least > 0 and abs(figs["bw_typ"] - 8e6) < 0.4e6)
+    check(f"design: every margin met (least {least:.3f}), bw at tt {figs['bw_typ'] / 1e6:.3f} MHz within 0.2 of 8",
+          least > 0 and abs(figs["bw_typ"] - 8e6) < 0.2e6 * 1.01)
     try:
         design_cases(folders[1:] + [folders[1]])
         check("design: three folders without tt fail", False)

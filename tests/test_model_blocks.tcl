@@ -304,6 +304,60 @@ check "write_params: pump_dc.csv holds M = 8's rows" [ok {
 check "write_params: a capacitance of 0 refused" [refused { ::avrin::mblocks::write_params $tmp $blocks [dict replace $curves 5 {{0.15 3e9 0} {0.55 4e9 1e-13}}] $pump } "*not positive*"]
 file delete -force $tmp
 
+# ---- the lock points: the lowest control where a band's curve rises through N x 250 MHz ----
+# band 5: 3.0 GHz at 0.15 V rising 2.5 GHz/V (3.5 GHz at 0.35 V, N = 14); band 6 falls then rises: 4.0 GHz
+# at 0.15 V down to 3.8 at 0.25 and up 4 GHz/V after it (N = 16 where it rises through 4.0 GHz, at 0.30 V)
+set lc [dict create 5 {{0.15 3.0e9 1e-13} {0.25 3.25e9 1e-13} {0.35 3.5e9 1e-13} {0.45 3.75e9 1e-13}} \
+    6 {{0.15 4.0e9 1e-13} {0.25 3.8e9 1e-13} {0.35 4.2e9 1e-13} {0.45 4.6e9 1e-13}}]
+set lps [::avrin::mblocks::lock_points $lc {12 14 16 18} 250e6]
+check "lock_points: N 12 in band 5 at 0.15 V, N 14 in band 5 at 0.35 V, N 16 in band 6 at 0.30 V (rising), N 18 in band 6 at 0.425 V; in N's order" [ok {
+    expr {[llength $lps] == 4 && [lindex $lps 0 0] == 12 && [near [lindex $lps 0 2] 0.15 1e-12]
+          && [lindex $lps 1 0] == 14 && [lindex $lps 1 1] == 5 && [near [lindex $lps 1 2] 0.35 1e-12]
+          && [lindex $lps 2 1] == 6 && [near [lindex $lps 2 2] 0.30 1e-12] && [near [lindex $lps 3 2] 0.425 1e-12]}
+}]
+check "lock_points: a band that never reaches the target gives no case" [ok { expr {[llength [::avrin::mblocks::lock_points $lc {20} 250e6]] == 0} }]
+# ---- the held pair's levels ----
+check "kvs_levels: 0.30 V +- 10 mV" [ok { lassign [::avrin::mblocks::kvs_levels 0.30 0.15 0.55 0.01] a b; expr {[near $a 0.29 1e-12] && [near $b 0.31 1e-12]} }]
+check "kvs_levels: 0.155 V moved up to 0.15 .. 0.17" [ok { lassign [::avrin::mblocks::kvs_levels 0.155 0.15 0.55 0.01] a b; expr {[near $a 0.15 1e-12] && [near $b 0.17 1e-12]} }]
+check "kvs_levels: 0.548 V moved down to 0.53 .. 0.55" [ok { lassign [::avrin::mblocks::kvs_levels 0.548 0.15 0.55 0.01] a b; expr {[near $a 0.53 1e-12] && [near $b 0.55 1e-12]} }]
+check "kvs_levels: a control outside the range refused" [refused { ::avrin::mblocks::kvs_levels 0.60 0.15 0.55 0.01 } "*outside*"]
+check "kvs_levels: a garbled step refused" [refused { ::avrin::mblocks::kvs_levels 0.30 0.15 0.55 x }]
+# ---- the control path's grid and D(f) ----
+check "kac_grid: 0.15 .. 0.55 in 25 mV is 17 points, both ends" [ok { set g [::avrin::mblocks::kac_grid 0.15 0.55]; expr {[llength $g] == 17 && [near [lindex $g end] 0.55 1e-9] && [near [lindex $g 1] 0.175 1e-9]} }]
+check "kac_grid: 0.15 .. 0.515 ends at 0.515" [ok { set g [::avrin::mblocks::kac_grid 0.15 0.515]; expr {[near [lindex $g end] 0.515 1e-9] && [near [lindex $g end-1] 0.5 1e-9]} }]
+check "kac_grid: v_hi below v_lo refused" [refused { ::avrin::mblocks::kac_grid 0.5 0.2 }]
+# one point's waveform: fast gates 1 at every frequency, cm gates 1 at DC, 0.8 - 0.1j at the second row
+set kw [dict create frequency {1e5 1e8}]
+foreach g {gp1 gp2 gp3 gp4} { dict set kw ${g}_re {1.0 1.0}; dict set kw ${g}_im {0.0 0.0} }
+foreach g {gp5 gp6} { dict set kw ${g}_re {1.0 0.8}; dict set kw ${g}_im {0.0 -0.1} }
+# admittances: vctrl down moves 4e-6 (all), the outputs up 3e-6 (cm): w_cm 0.75
+lassign [::avrin::mblocks::kac_compose $kw -4e-4 -4.03e-4 -4.04e-4] kw_cm krows
+check "kac_compose: w_cm = 3 / 4 of the change (both signs as the cells give them)" [ok { near $kw_cm 0.75 1e-9 }]
+check "kac_compose: D = 1 at DC, 0.25 + 0.75 (0.8 - 0.1j) = 0.85 - 0.075j at 100 MHz" [ok {
+    expr {[near [lindex $krows 0 1] 1.0 1e-12] && [near [lindex $krows 1 1] 0.85 1e-12] && [near [lindex $krows 1 2] -0.075 1e-12]}
+}]
+check "kac_compose: the cm slices' share swapped (1 / 4) gives 0.95 - 0.025j" [ok {
+    lassign [::avrin::mblocks::kac_compose $kw -4e-4 -4.01e-4 -4.04e-4] w r
+    expr {[near $w 0.25 1e-9] && [near [lindex $r 1 1] 0.95 1e-12] && [near [lindex $r 1 2] -0.025 1e-12]}
+}]
+check "kac_compose: a share above 1 refused" [refused { ::avrin::mblocks::kac_compose $kw -4e-4 -4.08e-4 -4.04e-4 } "*not within*"]
+check "kac_compose: no change of capacitance refused" [refused { ::avrin::mblocks::kac_compose $kw -4e-4 -4.03e-4 -4e-4 } "*no capacitance*"]
+check "kac_compose: a missing gate column refused" [refused { ::avrin::mblocks::kac_compose [dict remove $kw gp5_im] -4e-4 -4.03e-4 -4.04e-4 } "*gp5_im*"]
+check "kac_compose: a garbled admittance refused" [refused { ::avrin::mblocks::kac_compose $kw -4e-4 x -4.04e-4 }]
+# ---- the two files, written and refused ----
+set tmp2 [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] avrin_test_kvs_[pid]]
+set kr [dict create n 16 band 6 vctrl 0.30 v_a 0.29 v_b 0.31 f_a 3.96e9 f_b 4.04e9 kvco 4e9]
+check "write_kvsteps: a pair written as a row" [ok {
+    ::avrin::mblocks::write_kvsteps $tmp2 [list $kr]
+    set fh [open [file join $tmp2 kvco_steps.csv]]; set t [read $fh]; close $fh
+    regexp {^n,band,vctrl,v_a,v_b,f_a,f_b,kvco\n16,6,0.30000,0.29000,0.31000,3.9600000e\+09,4.0400000e\+09,4.000000e\+09} $t
+}]
+check "write_kvsteps: a falling pair refused" [refused { ::avrin::mblocks::write_kvsteps $tmp2 [list [dict replace $kr f_b 3.9e9]] } "*rising*"]
+check "write_kvsteps: a pair not around its control refused" [refused { ::avrin::mblocks::write_kvsteps $tmp2 [list [dict replace $kr vctrl 0.35]] } "*not around*"]
+check "write_kvsteps: none refused" [refused { ::avrin::mblocks::write_kvsteps $tmp2 {} }]
+check "write_kac: a row of 5 fields refused" [refused { ::avrin::mblocks::write_kac $tmp2 {{6 0.3 0.5 1e5 1.0}} } "*not 6*"]
+file delete -force $tmp2
+
 # ---- the small-signal model's own selftest ----
 set st [catch {exec python3 [file join $root model small_signal.py] --selftest} out]
 check "model/small_signal.py --selftest passes" [expr {$st == 0 && [regexp {selftest_failures = 0} $out]}]

@@ -608,6 +608,38 @@ namespace eval ::avrin::mblocks {
                    pushing_pct push_band}
 }
 
+# write_kvsteps FOLDER RESULTS -> FOLDER/kvco_steps.csv (`n,band,vctrl,v_a,v_b,f_a,f_b,kvco`), one row a
+# job_kvsteps result; refused: none, a gain not positive, a pair not around its control.
+proc ::avrin::mblocks::write_kvsteps {folder results} {
+    if {![llength $results]} { error "avrin::mblocks: write_kvsteps: no held steps" }
+    set lines [list "n,band,vctrl,v_a,v_b,f_a,f_b,kvco"]
+    foreach r $results {
+        foreach k {n band vctrl v_a v_b f_a f_b kvco} {
+            if {![dict exists $r $k]} { error "avrin::mblocks: write_kvsteps: a result has no $k" }
+            num [dict get $r $k] $k
+        }
+        dict with r {}
+        if {!($kvco > 0) || !($v_b > $v_a) || !($f_b > $f_a)} { error "avrin::mblocks: write_kvsteps: N $n, band $band: not a rising pair" }
+        if {$vctrl < $v_a - 1e-9 || $vctrl > $v_b + 1e-9} { error "avrin::mblocks: write_kvsteps: N $n, band $band: the pair $v_a .. $v_b V is not around $vctrl V" }
+        lappend lines [format "%d,%d,%.5f,%.5f,%.5f,%.7e,%.7e,%.6e" $n $band $vctrl $v_a $v_b $f_a $f_b $kvco]
+    }
+    file mkdir $folder
+    set fh [open [file join $folder kvco_steps.csv] w]; puts $fh [join $lines \n]; close $fh
+}
+
+# write_kac FOLDER ROWS -> FOLDER/kvco_ac.csv (`band,vctrl,w_cm,f_hz,d_re,d_im`), job_kac's rows.
+proc ::avrin::mblocks::write_kac {folder rows} {
+    if {![llength $rows]} { error "avrin::mblocks: write_kac: no rows" }
+    set lines [list "band,vctrl,w_cm,f_hz,d_re,d_im"]
+    foreach r $rows {
+        if {[llength $r] != 6} { error "avrin::mblocks: write_kac: a row of [llength $r] fields, not 6" }
+        foreach x $r { num $x "a kvco_ac value" }
+        lappend lines [format "%d,%.5f,%.5f,%.6e,%.7f,%.7f" {*}$r]
+    }
+    file mkdir $folder
+    set fh [open [file join $folder kvco_ac.csv] w]; puts $fh [join $lines \n]; close $fh
+}
+
 # write_params FOLDER BLOCKS CURVES PUMP ?COMMENTS? ?KEYS? ?VMID_IV? -> writes FOLDER/blocks.txt (BLOCKS: a dict with
 # every key of KEYS, or of the list KEYS where given, and any more, written after them), FOLDER/osc_curves.csv (CURVES: a dict band -> rows
 # {vctrl f cvar}), FOLDER/pump_dc.csv (PUMP: a dict M -> rows {vout i_up i_dn}, M = 8 among them; M = 8's
@@ -918,9 +950,10 @@ proc ::avrin::mblocks::job_osc {corner code flo fhi ftop} {
 # point (vco_ramp.tcl's run_push: a step inside a run reaches the bias's slow nodes only later):
 # f_mid_vlo, f_mid_vhi (vdd -1 %, +1 %), f_mid (their mean) and pushing_pct, (f_mid_vhi -
 # f_mid_vlo) / f_mid / (2 PUSH): df/f over dvdd/vdd.
-proc ::avrin::mblocks::job_steps {corner code fmid ftop} {
+proc ::avrin::mblocks::job_steps {corner code fmid ftop {vc ""}} {
     set cfg [osc_cfg $corner]
-    set b [::avrin::vcoramp::run_push $cfg $code $fmid $ftop [format "m_steps_b%02d" $code]]
+    set b [::avrin::vcoramp::run_push $cfg $code $fmid $ftop [format "m_steps_b%02d" $code] \
+        [expr {$vc eq "" ? "mid control" : [format "the lock point of N = 16, vctrl %.4f V" $vc]}] $vc]
     return [dict create f_mid_vlo [dict get $b f_mid_vlo] f_mid_vhi [dict get $b f_mid_vhi] f_mid [dict get $b f_mid] \
         pushing_pct [expr {([dict get $b f_mid_vhi] - [dict get $b f_mid_vlo]) / [dict get $b f_mid] / (2 * [dict get $cfg PUSH])}] \
         checks [dict get $b checks]]
@@ -1044,6 +1077,244 @@ proc ::avrin::mblocks::job_filter {corner vmid rscale cscale} {
     set i [expr {[dict get $fig i_hold_a] - $V_HOLD / [dict get $vals r4]}]
     if {!($i > 0)} { error "the hold switch carries no current from vctrl to vmid ($i A)" }
     return [dict create values $vals ac_error $err r_hold [expr {$V_HOLD / $i}]]
+}
+
+# ---- Kvco at each lock point by held steps ---------------------------------------------------------
+# The curves' local slope (a parabola through the ramp's rows within 30 mV) depends on the window where
+# a lock point sits near an end of the range or where the curve bends (ss_hot, N = 16, band 14, 20 mV
+# above v_lo: a chord of +-15 mV gave 2.210 GHz/V, of +-30 mV 2.038). So at each case (N, band: the
+# lowest control where the band's curve rises through N x 250 MHz, model/small_signal.py's rule) the
+# oscillator is held at vctrl - KVS_DV and vctrl + KVS_DV (moved inside v_lo .. v_hi where one falls
+# outside), nominal vdd, each in a run of its own from its own operating point (vco_ramp.tcl's
+# plan_level with no supply step: every slow node of the bias settled, T_SETTLE, then N_PUSH periods),
+# one try of the operating point serving both (run_push's rule): kvco = (f_b - f_a) / (v_b - v_a).
+namespace eval ::avrin::mblocks {
+    variable KVS_DV 0.01           ;# V each way: the chord's curvature error (f'' dv^2 / 6) under 0.5 % of
+                                   ;# kvco on the curves seen (f'' up to about 40 GHz/V^2)
+}
+
+# lock_points CURVES RATIOS FREF -> list of {n band vctrl}: for each N of RATIOS and each band of CURVES
+# (band -> rows {vctrl f cvar}, vctrl ascending) whose curve rises through N x FREF, the lowest control
+# where it does (linear between rows); in order of N, then band.
+proc ::avrin::mblocks::lock_points {curves ratios fref} {
+    set out {}
+    foreach n $ratios {
+        set ft [expr {$n * $fref}]
+        foreach band [lsort -integer [dict keys $curves]] {
+            set rows [dict get $curves $band]
+            for {set i 0} {$i < [llength $rows] - 1} {incr i} {
+                lassign [lindex $rows $i] v0 f0
+                lassign [lindex $rows [expr {$i + 1}]] v1 f1
+                if {$f0 <= $ft && $ft <= $f1 && $f1 > $f0} {
+                    lappend out [list $n $band [expr {$v0 + ($ft - $f0) * ($v1 - $v0) / ($f1 - $f0)}]]
+                    break
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# kvs_levels VC VLO VHI DV -> {v_a v_b}: VC - DV and VC + DV, moved as a pair inside VLO .. VHI.
+proc ::avrin::mblocks::kvs_levels {vc vlo vhi dv} {
+    foreach x {vc vlo vhi dv} { num [set $x] $x }
+    if {!($dv > 0) || 2 * $dv > $vhi - $vlo} { error "avrin::mblocks: kvs_levels: a step of $dv V does not fit in $vlo .. $vhi V" }
+    if {$vc < $vlo || $vc > $vhi} { error "avrin::mblocks: kvs_levels: control $vc V outside $vlo .. $vhi V" }
+    set a [expr {$vc - $dv}]; set b [expr {$vc + $dv}]
+    if {$a < $vlo} { set a $vlo; set b [expr {$vlo + 2 * $dv}] }
+    if {$b > $vhi} { set b $vhi; set a [expr {$vhi - 2 * $dv}] }
+    return [list $a $b]
+}
+
+# job_kvsteps CORNER N CODE VC FMIN FTOP -> dict n band vctrl v_a v_b f_a f_b kvco checks setting: the held
+# pair at the case's lock point VC in band CODE. FMIN at or below the band's frequency at v_a (the holds'
+# length), FTOP at or above it at v_b (the time step).
+proc ::avrin::mblocks::job_kvsteps {corner n code vc fmin ftop} {
+    variable KVS_DV
+    set cfg [dict replace [osc_cfg $corner] PUSH 0.0]
+    set vdd [dict get $cfg vdd]
+    lassign [kvs_levels $vc [dict get $cfg V_END] [expr {$vdd - [dict get $cfg V_END]}] $KVS_DV] va vb
+    set name [format "m_kvs_n%02d_b%02d" $n $code]
+    set last ""
+    foreach try $::avrin::fixture::tries {
+        set ok 1
+        foreach lv {a b} v [list $va $vb] {
+            set p [::avrin::vcoramp::plan_level $cfg $fmin $ftop lo $v]
+            if {[catch {::avrin::vcoramp::run_band $cfg $code $p ${name}_$lv [format "N %d's lock point, vctrl held at %.4f V" $n $v] {} $try} r opts]} {
+                if {[dict get $opts -errorcode] ne {AVRIN OP}} { return -options $opts $r }
+                set ok 0; set last $r
+                break
+            }
+            set f($lv) [dict get $r band f_mid_vlo]
+            set drift($lv) [dict get $r checks drift_f_mid_vlo]
+        }
+        if {$ok} { set setting $try; break }
+    }
+    if {![info exists setting]} { error "$name: no one try of $::avrin::fixture::tries served both runs: $last" }
+    set kv [expr {($f(b) - $f(a)) / ($vb - $va)}]
+    if {!($kv > 0)} { error [format "%s: the held pair gives a gain of %.4g Hz/V, not positive (f %.6g at %.4f V, %.6g at %.4f V)" $name $kv $f(a) $va $f(b) $vb] }
+    return [dict create n $n band $code vctrl $vc v_a $va v_b $vb f_a $f(a) f_b $f(b) kvco $kv setting $setting \
+        checks [dict create drift_a $drift(a) drift_b $drift(b)]]
+}
+
+# ---- the control path's lag: Kvco(s) / Kvco(0) from .ac of the varactor and cap_bank cells ---------
+# The varactor's cm-biased slices take their gates' DC from the node cm, 2 x 200 kOhm from the stage's
+# outputs: vctrl reaches cm through the channels' capacitance, so those gates' Vgs follows a fast change
+# of vctrl only in part (a doublet near 10 to 30 MHz, inside the loop's range); the vdd-biased and the
+# bank's slices lag only near 0.3 to 1 GHz. One stage's varactor and cap_bank on ideal sources at the
+# outputs' DC (a ring_stage's balanced level with bias_cgm, vdd - I R / 2, which the ring's outputs
+# average to), the band's bits set, at each vctrl of a grid over the control range:
+#   T_fast(f), T_cm(f)  the gates' Vgs over vctrl's (an AC source of 1 on vctrl; Vgs = v(g) - 1), over
+#                       its DC value -1: the mean of the vdd-biased gates (gp1..gp4) and of the cm ones (gp5, gp6)
+#   w_cm                the cm slices' share of the capacitance's change: the outputs' differential
+#                       admittance at KAC_FOSC with the outputs' DC raised by KAC_SHIFT (the cm slices' Vgs
+#                       alone moves: the others' gates hold their DC through their resistors) over that
+#                       with vctrl lowered by KAC_SHIFT (every slice's Vgs moves)
+#   D(f) = (1 - w_cm) T_fast(f) + w_cm T_cm(f): the gain's transfer, 1 at DC; the model multiplies the
+#   loop gain by it (model/small_signal.py). Small-signal at the operating point, not averaged over the
+#   ring's swing (an estimate of the weight; the transfers are the cells').
+namespace eval ::avrin::mblocks {
+    variable KAC_DV    0.025       ;# the vctrl grid's step, V (the cm slices' C-V steps are about 0.1 V wide)
+    variable KAC_F0    1e5         ;# the transfer from here (1.0000 of DC at every gate)
+    variable KAC_F1    1e9         ;# to here (past the loop's third pole) D is kept; the sweep goes on to KAC_FOSC
+    variable KAC_PTS   10          ;# points a decade
+    variable KAC_FOSC  4e9         ;# the weight's test frequency: the oscillator's
+    variable KAC_SHIFT 5e-3        ;# V
+    variable KAC_FAST  {gp1 gp2 gp3 gp4}
+    variable KAC_CM    {gp5 gp6}
+}
+
+# kac_grid VLO VHI -> the vctrl grid: VLO, then every KAC_DV, and VHI.
+proc ::avrin::mblocks::kac_grid {vlo vhi} {
+    variable KAC_DV
+    set vlo [num $vlo v_lo]; set vhi [num $vhi v_hi]
+    if {!($vhi > $vlo)} { error "avrin::mblocks: kac_grid: v_hi $vhi is not above v_lo $vlo" }
+    set out {}
+    set n [expr {int(ceil(($vhi - $vlo) / $KAC_DV - 1e-9))}]
+    for {set k 0} {$k < $n} {incr k} { lappend out [format %.5f [expr {$vlo + $k * $KAC_DV}]] }
+    lappend out [format %.5f $vhi]
+    return $out
+}
+
+# The outputs' DC: a ring_stage with its inputs on its own outputs (each side a diode), bias_cgm's vbn.
+proc ::avrin::mblocks::deck_kac_vo {corner rshunt} {
+    set lines [head $corner "control path: the ring's outputs' balanced DC level" $rshunt]
+    lappend lines "vsup vdd 0 {vdd}" "ren vdd en {1k*rscale}" "xbias en vbn vbp vmid vdd 0 bias_cgm" \
+        "xs sa sb sb sa vbn vdd 0 ring_stage" "cwa sa 0 {cwire}" "cwb sb 0 {cwire}" \
+        ".control" "op" "let vo = v(sa)" "let vo2 = v(sb)" "echo \"kac_vo = \$&vo\"" "echo \"kac_vo2 = \$&vo2\"" ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc ::avrin::mblocks::deck_kac {corner vo points datastem rshunt} {
+    variable KAC_F0
+    variable KAC_F1
+    variable KAC_PTS
+    variable KAC_FOSC
+    variable KAC_SHIFT
+    variable KAC_FAST
+    variable KAC_CM
+    set vdd [dict get $corner vdd]
+    set vo [num $vo "the outputs' DC"]
+    set vs [expr {$vo + $KAC_SHIFT}]
+    set lines [head $corner "control path: the varactor's and cap_bank's gates over vctrl (AC)" $rshunt]
+    # each point's operating point straight by gmin stepping: ngspice's first Newton try failed at every
+    # point and met a singular matrix at a bank switch's node at some (tt, on 5a5886f's cells); without it
+    # the same results to 3e-13, three times faster
+    lappend lines ".options noopiter" "vsup vdd 0 {vdd}" \
+        "* A: the gates' transfer, vctrl AC 1" \
+        "vca vca 0 dc 0.3 ac 1" "vopa opa 0 dc $vo" "vona ona 0 dc $vo" \
+        "xva opa ona vca vdd 0 varactor" "xba opa ona b0 b1 b2 b3 vca vdd 0 cap_bank" \
+        "* B, C, D: the outputs' differential admittance; C with the outputs' DC up, D with vctrl down" \
+        "vcb vcb 0 dc 0.3" "vopb opb 0 dc $vo ac 0.5" "vonb onb 0 dc $vo ac 0.5 180" \
+        "xvb opb onb vcb vdd 0 varactor" "xbb opb onb b0 b1 b2 b3 vcb vdd 0 cap_bank" \
+        "vcc vcc 0 dc 0.3" "vopc opc 0 dc $vs ac 0.5" "vonc onc 0 dc $vs ac 0.5 180" \
+        "xvc opc onc vcc vdd 0 varactor" "xbc opc onc b0 b1 b2 b3 vcc vdd 0 cap_bank" \
+        "vcd vcd 0 dc 0.3" "vopd opd 0 dc $vo ac 0.5" "vond ond 0 dc $vo ac 0.5 180" \
+        "xvd opd ond vcd vdd 0 varactor" "xbd opd ond b0 b1 b2 b3 vcd vdd 0 cap_bank" \
+        "vb0 b0 0 0" "vb1 b1 0 0" "vb2 b2 0 0" "vb3 b3 0 0" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
+    set k 0
+    foreach pt $points {
+        lassign $pt band v
+        for {set i 0} {$i < 4} {incr i} { lappend lines [format "alter vb%d dc = %.6g" $i [expr {($band >> $i) & 1 ? $vdd : 0.0}]] }
+        foreach s {a b c} { lappend lines [format "alter vc%s dc = %.6g" $s $v] }
+        # one AC run: copy A's gates (vctrl excited) and copies B, C, D's admittances (outputs excited) at
+        # once, the circuits apart; the admittances read at the sweep's last point, near KAC_FOSC
+        lappend lines [format "alter vcd dc = %.6g" [expr {$v - $KAC_SHIFT}]] \
+            [format "ac dec %d %g %g" $KAC_PTS $KAC_F0 $KAC_FOSC] \
+            "let yb = imag(i(vopb))" "let yc = imag(i(vopc))" "let yd = imag(i(vopd))"
+        set vecs {yb yc yd}
+        foreach g [concat $KAC_FAST $KAC_CM] { lappend vecs "${g}_re ${g}_im" ; lappend lines "let ${g}_re = real(1 - v(xva.$g))" "let ${g}_im = imag(-v(xva.$g))" }
+        lappend lines "wrdata ${datastem}_$k.txt [join $vecs { }]"
+        incr k
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# kac_compose WAVE YB YC YD -> {w_cm rows}: rows {f d_re d_im} of D(f) = (1 - w_cm) T_fast + w_cm T_cm from
+# one point's wrdata (frequency and each gate's T as _re, _im columns) and its three admittances (the
+# imaginary parts at KAC_FOSC: B as it is, C with the outputs' DC up, D with vctrl down). An error on a
+# missing column, a weight outside 0..1 (beyond 0.02 either side) or no change of capacitance.
+proc ::avrin::mblocks::kac_compose {w yb yc yd} {
+    variable KAC_FAST
+    variable KAC_CM
+    foreach y {yb yc yd} { num [set $y] $y }
+    set dall [expr {$yd - $yb}]
+    if {$dall == 0.0} { error "avrin::mblocks: kac_compose: vctrl's shift moved no capacitance" }
+    set wcm [expr {($yc - $yb) / $dall}]
+    if {$wcm < -0.02 || $wcm > 1.02} { error [format "avrin::mblocks: kac_compose: the cm slices' share %.4f is not within 0..1" $wcm] }
+    set wcm [expr {min(1.0, max(0.0, $wcm))}]
+    if {![dict exists $w frequency]} { error "avrin::mblocks: kac_compose: no frequency column" }
+    foreach g [concat $KAC_FAST $KAC_CM] {
+        foreach part {re im} { if {![dict exists $w ${g}_$part]} { error "avrin::mblocks: kac_compose: no column ${g}_$part" } }
+    }
+    set rows {}
+    set n [llength [dict get $w frequency]]
+    for {set i 0} {$i < $n} {incr i} {
+        set f [lindex [dict get $w frequency] $i]
+        foreach grp {fast cm} names [list $KAC_FAST $KAC_CM] {
+            set re 0.0; set im 0.0
+            foreach g $names { set re [expr {$re + [lindex [dict get $w ${g}_re] $i]}]; set im [expr {$im + [lindex [dict get $w ${g}_im] $i]}] }
+            set t${grp}_re [expr {$re / [llength $names]}]; set t${grp}_im [expr {$im / [llength $names]}]
+        }
+        lappend rows [list $f [expr {(1 - $wcm) * $tfast_re + $wcm * $tcm_re}] [expr {(1 - $wcm) * $tfast_im + $wcm * $tcm_im}]]
+    }
+    return [list $wcm $rows]
+}
+
+# job_kac CORNER BANDS -> dict: rows {band vctrl w_cm f d_re d_im} over every band of BANDS and the grid
+# v_lo .. v_hi (kac_grid), one ngspice run; vo, the outputs' DC.
+proc ::avrin::mblocks::job_kac {corner bands} {
+    set cfg [osc_cfg $corner]
+    set vdd [dict get $corner vdd]
+    set grid [kac_grid [dict get $cfg V_END] [expr {$vdd - [dict get $cfg V_END]}]]
+    set points {}
+    foreach b $bands { foreach v $grid { lappend points [list $b $v] } }
+    set dir [dict get $corner dir]
+    set stem [file join $dir m_kac_pt]
+    foreach f [glob -nocomplain ${stem}_*.txt] { file delete $f }
+    set fv [::avrin::fixture::run_shunted $dir m_kac_vo [list ::avrin::mblocks::deck_kac_vo $corner]]
+    if {![dict exists $fv kac_vo] || ![dict exists $fv kac_vo2] || abs([dict get $fv kac_vo] - [dict get $fv kac_vo2]) > 1e-3} {
+        error "the control path's output level run gave no balanced level (kac_vo, kac_vo2)"
+    }
+    set vo [dict get $fv kac_vo]
+    set fig [::avrin::fixture::run_shunted $dir m_kac [list apply {{corner vo points stem rshunt} {
+        ::avrin::mblocks::deck_kac $corner $vo $points $stem $rshunt }} $corner $vo $points $stem]]
+    variable KAC_F1
+    set rows {}
+    set k 0
+    foreach pt $points {
+        lassign $pt band v
+        set w [::avrin::meas::read_wrdata ${stem}_$k.txt]
+        foreach y {yb yc yd} { if {![dict exists $w $y]} { error "the control path's run wrote no $y at point $k" } }
+        set fs [dict get $w frequency]
+        if {[lindex $fs end] < 0.9 * $::avrin::mblocks::KAC_FOSC} { error "the control path's sweep ends at [lindex $fs end] Hz, below the weight's frequency" }
+        lassign [kac_compose $w [lindex [dict get $w yb] end] [lindex [dict get $w yc] end] [lindex [dict get $w yd] end]] wcm drows
+        foreach r $drows { if {[lindex $r 0] <= $KAC_F1 * 1.0001} { lappend rows [list $band $v $wcm {*}$r] } }
+        incr k
+    }
+    return [dict create rows $rows vo $vo]
 }
 
 # ---- the pool: jobs in child tclsh processes, SLOTS at a time --------------------------------------
@@ -1262,8 +1533,26 @@ proc ::avrin::mblocks::next_job {} {
         for {set o $lo} {$o <= $hi + 1e-15} {set o [expr {$o + $WIDE_FINE}]} { lappend fine $o }
         lappend jobs m_wide_fine [list ::avrin::mblocks::job_wide $corner $vm m_wide_fine $fine]
     }
+    # the control path's AC runs (every band: they need no curve)
+    lappend jobs m_kac [list ::avrin::mblocks::job_kac $corner {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
     foreach {name script} $jobs {
         if {$name ni $started} { lappend started $name; return [list $name $script] }
+    }
+    # the held steps at every lock point, once every band is measured
+    if {[dict get $streams down code] eq "" && [dict get $streams up code] eq ""
+            && [dict get $streams down busy] eq "" && [dict get $streams up busy] eq ""} {
+        set cv [curves]
+        variable RATIOS
+        foreach lp [lock_points $cv $RATIOS $FREF] {
+            lassign $lp n band vc
+            set name [format "m_kvs_n%02d_b%02d" $n $band]
+            if {$name in $started} continue
+            set fs {}
+            foreach r [dict get $cv $band] { lappend fs [lindex $r 1] }
+            lappend started $name
+            return [list $name [list ::avrin::mblocks::job_kvsteps $corner $n $band $vc \
+                [expr {0.97 * $n * $FREF}] [expr {1.05 * $n * $FREF}]]]
+        }
     }
     # the supply steps: in the band that the search picks at N = 16, once every band is measured
     if {"m_steps" ni $started && $vm ne "" && [dict get $streams down code] eq "" && [dict get $streams up code] eq ""
@@ -1273,11 +1562,14 @@ proc ::avrin::mblocks::next_job {} {
         set rows [dict get [curves] $band]
         set fs {}
         foreach r $rows { lappend fs [lindex $r 1] }
-        set vdd [dict get $corner vdd]
-        set fmid [curve_f $rows [expr {$vdd / 2.0}]]
+        # at the lock point of N = 16 in that band (where the loop holds 4 GHz), not at mid control
+        set lp [lock_points [dict create $band $rows] {16} $FREF]
+        if {[llength $lp] != 1} { error "the searched band $band's curve does not hold 16 x 250 MHz: no lock point for the pushing" }
+        set vc [lindex $lp 0 2]
         lappend started m_steps
         variable search $pick
-        return [list m_steps [list ::avrin::mblocks::job_steps $corner $band [expr {0.97 * $fmid}] [expr {1.05 * [tcl::mathfunc::max {*}$fs]}]]]
+        variable push_vctrl $vc
+        return [list m_steps [list ::avrin::mblocks::job_steps $corner $band [expr {0.97 * 16 * $FREF}] [expr {1.05 * 16 * $FREF}] $vc]]
     }
     return ""
 }
@@ -1349,20 +1641,40 @@ proc ::avrin::mblocks::measure_all {root_ corner_ folder} {
     dict set blocks t_wide_above [lindex $wide 2]
     dict set blocks filter_ac_error [dict get $filt ac_error]
     dict set blocks f_push_mid [dict get $steps f_mid]
+    variable push_vctrl
+    dict set blocks push_vctrl $push_vctrl
     set comments [list "Model parameters measured at [dict get $corner corner] by the model bench's block runs (benches/lib/model_blocks.tcl;" \
         "transistors, the schematic with its wire loads). SI units. Keys after push_band are extra:" \
         "  search_band: the band that the logic's search picks at N = 16, vctrl at vmid (fixture.tcl's band_choice" \
         "  on osc_curves.csv, counts over search_window reference cycles); search_count its count" \
         "  r4: the filter's bleed, vctrl to vmid; t_pfd_rst_dn: dn's width; t_wide_below/above: the longest" \
         "  up pulse that did not set wide and the shortest that did; filter_ac_error: the AC run against the" \
-        "  values; f_push_mid: the push band at mid control, nominal vdd (the steps' mean)" \
+        "  values; f_push_mid: the push band's frequency at push_vctrl, the lock point of N = 16 where the" \
+        "  supply steps are made, nominal vdd (the steps' mean)" \
+        "kvco_steps.csv: the gain at every lock point by held steps (job_kvsteps); kvco_ac.csv: the control" \
+        "  path's transfer D(f) = Kvco(f) / Kvco(0) on a vctrl grid (job_kac)" \
         "search counts (code count ...): [dict get $search tried]; candidates k_lo [dict get $search k_lo], k_hi [dict get $search k_hi]"]
     write_params $folder $blocks $curves [dict get [result m_pump] rows] $comments "" [dict get [result m_vmid] iv]
+    # the held steps at every lock point, and the control path's transfer
+    variable RATIOS
+    variable FREF
+    set kvs {}
+    foreach lp [lock_points $curves $RATIOS $FREF] {
+        lassign $lp n band vc
+        set name [format "m_kvs_n%02d_b%02d" $n $band]
+        if {![have $name]} { error "the held steps $name were not made" }
+        lappend kvs [result $name]
+    }
+    write_kvsteps $folder $kvs
+    if {![have m_kac]} { error "the block run m_kac was not made" }
+    write_kac $folder [dict get [result m_kac] rows]
     # the runs' checks, beside the folder
     set fh [open [file join $folder checks.txt] w]
     puts $fh "# checks of the block runs (not read by the model)"
     foreach name [lsort [dict keys $results m_osc_b*]] { puts $fh "$name [dict get [result $name] checks]" }
     puts $fh "m_steps [dict get $steps checks]"
+    foreach r $kvs { puts $fh [format "m_kvs_n%02d_b%02d %s setting %s" [dict get $r n] [dict get $r band] [dict get $r checks] [dict get $r setting]] }
+    puts $fh "m_kac vo [dict get [result m_kac] vo]"
     puts $fh "m_div t_div_spread [dict get [result m_div] t_div_spread]"
     foreach name [lsort [dict keys $results m_probe_b*]] { puts $fh "$name [result $name]" }
     close $fh

@@ -5,21 +5,32 @@ Ports: in vctrl hold vmid vdd vss.
 ## Topology and values
 R1 in series with C1 from in to vdd, C2 from in to vdd, R3 from in to vctrl, C3 from vctrl to vdd.
 The capacitors return to vdd, so vctrl moves with vdd and the varactor (its gates biased from vdd)
-keeps its bias. The values come from the model bench's design search (model/small_signal.py --design,
-small signal, continuous time) over the three corners' parameter folders: the block runs of the
-model bench (`signoff sim signoff/avrin.toml model --corner C` on the tree of commit cc0d10d, the
-staggered, band-switched varactor and the first cut's 101 uA pump), every ratio N = 10..18 and every
-band that holds N x 250 MHz, each case at its own gain, with the oscillator's capacitance on vctrl
-(340 to 760 fF) beside C3, and the pump's currents scaled to the 32-fin diode's (52.5 / 57.2 / 50.6
-uA at tt / ss_hot / ff_cold, cp_dc.sp): the search's least margin over bandwidth_typical (7.2 to 8.8
-MHz), bandwidth_least (4 MHz), bandwidth_most (20 MHz) and jitter_peaking (1.5 dB) was 0.149 (bandwidth
-at tt 7.66 MHz, least 4.70 MHz, most 8.36 MHz, peaking 1.28 dB: model, a calculation on those runs with
-the pump scaled, not a run of this filter). The model bench's own figures on this filter are the
-README's.
-- R1 = {4.2k*rscale}: with icp and the gain, the loop bandwidth (8 MHz at tt, N = 16).
-- C1 = {87p*cscale}: with R1, the stabilising zero near 0.44 MHz; the damping that keeps the peaking
-  under 1.5 dB where the gain is least (the top of a band's range, ss_hot).
-- C2 = {3.5p*cscale}: C1/25, the pole 1/(2 pi R1 C2 C1/(C1+C2)) near 11 MHz.
+keeps its bias. R1, C1 and C2 were chosen on the model's loop figures (model/small_signal.py: small
+signal, continuous time, every ratio N = 10..18 and every band that holds N x 250 MHz, each case at its
+own gain and pump current, the oscillator's capacitance on vctrl beside C3, and the gain's transfer
+Kvco(s) of the control path, the cm-biased varactor slices' lag near 10 to 30 MHz) over the parameter
+folders of the model bench's block runs at tt, ss_hot and ff_cold on commit 5a5886f (a clean clone's CI
+run), with kvco_ac.csv measured on those corners' cells (job_kac, benches/lib/model_blocks.tcl):
+
+| filter (R1, C1, C2) | bw at tt | least | most | peaking (worst case) | peaking at 0.8 / 1.2 x the gain |
+|---|---|---|---|---|---|
+| 4.2k, 87p, 3.5p (before) | 7.61 MHz | 4.76 | 9.61 | 1.436 dB (ss_hot, N 16, band 14) | 1.50 / 1.95 dB |
+| 4.46k, 83.5p, 2.72p (`--design`) | 8.16 | 5.02 | 10.31 | 1.191 (ss_hot and ff_cold) | 1.38 / 1.67 |
+| **4.6k, 79p, 0.8p (built)** | 8.02 | 4.83 | 10.60 | 1.059 (ff_cold, N 12, band 5) | 1.25 / 0.93 |
+
+(model: calculations on those folders' curves, the curve's local slope as the gain, not runs of these
+filters; without the lag the built filter gives 7.98 / 4.72 / 9.89 MHz and 1.041 dB.) The worst peaking
+of the filter before was set by C2's pole near 11 MHz, not by the zero: at that case C2 x 0.5 gave 0.49
+dB, C1 x 1.5 gave 1.31 and 20 % more gain 1.94. With C2's pole near 44 MHz more gain lowers the
+peaking, so a ring whose gain moves keeps the margin; the search's best (its typical bandwidth at the
+edge of the 0.2 MHz it is held to, the least margin of the other rows 0.203) keeps its pole at 14 MHz and
+rises to 1.67 dB with 20 % more gain. The model bench's own figures on the built filter are in
+docs/failures/loop-filter-retune.md.
+- R1 = {4.6k*rscale}: with icp and the gain, the loop bandwidth (8 MHz at tt, N = 16).
+- C1 = {79p*cscale}: with R1, the stabilising zero near 0.44 MHz (as before).
+- C2 = {0.8p*cscale}: the pole 1/(2 pi R1 C2 C1/(C1+C2)) near 44 MHz, five times the bandwidth; with R3,
+  C3 the ripple's filter at 250 MHz (about 10 dB less than with 3.5 pF: the reference spur estimated
+  near -64 dBc from the -74.4 of the loop bench at tt on a72a865, against -35).
 - R3 = {1.0k*rscale}, C3 = {0.2p*cscale}: with the oscillator's own capacitance on vctrl (0.34 to
   0.76 pF, the varactor slices' channels; the model bench measures it) the third pole is near 170 to
   330 MHz. At 4.8 kOhm (the first cut) that capacitance put the pole near 40 to 90 MHz, whose phase

@@ -10,7 +10,7 @@ Every figure below is from the **model**, at tt, from the runs named; none is fr
 |---|---|---|---|
 | `bhv_pfd` (bhv_pfd.sp) | ref fb clr up upb dn dnb wide vdd vss | ref rising sets up, fb rising sets dn; clr high holds both clear; up and dn cleared trst + tcq after both are high; wide set when up or dn has been high twide, cleared by the next ref rising edge. XSPICE logic | trst 30p, tcq 10p, twide 150p, tedge 10p (reset pulse about 41 ps) |
 | `bhv_charge_pump` (bhv_charge_pump.sp) | up upb dn dnb vbn vbp out vdd vss | i(out) = on [icp(1+mis/2) s(up-upb) tanh((vdd-out)/vhr) - icp(1-mis/2) s(dn-dnb) tanh(out/vhr)] - ileak | icp 52.5u (the transistor pump at tt, mid rail, charge_pump.md), mis 0, ileak 0, vhr 40m, vsteer 30m |
-| `bhv_loop_filter` (bhv_loop_filter.sp) | in vctrl hold vmid vdd vss | R1-C1 parallel C2 to vdd, R3 to vctrl, C3 to vdd, R4 vctrl to vmid; ideal {R*rscale}, {C*cscale}; hold pulls vctrl and in to vmid through ron each | the transistor filter's (cells/loop_filter.sch): r1 4.2k, c1 87p, c2 3.5p, r3 1.0k, c3 0.2p, r4 100meg; ron 500 |
+| `bhv_loop_filter` (bhv_loop_filter.sp) | in vctrl hold vmid vdd vss | R1-C1 parallel C2 to vdd, R3 to vctrl, C3 to vdd, R4 vctrl to vmid; ideal {R*rscale}, {C*cscale}; hold pulls vctrl and in to vmid through ron each | the transistor filter's (cells/loop_filter.sch): r1 4.6k, c1 79p, c2 0.8p, r3 1.0k, c3 0.2p, r4 100meg; ron 500 |
 | `bhv_vco` (bhv_vco.sp, core bhv_vco.va) | vctrl b0 b1 b2 b3 vbn outp outn vdd vss | f = (f0[band] + kv[band] xlim (tanh((x-xc)/xlim) - tanh(-xc/xlim))) (1 + kpush (vdd/vdd_nom - 1)), x = vctrl - (vdd - 0.35); dphi/dt = f; outp,n = vdd - vcm_drop +- vswing/2 tanh(2 sin 2 pi phi)/tanh 2, each through rout | fitted to the transistor vco at tt (oscillator bench; bhv_vco.sp says where each number comes from): f0 at x = 0 from 1.830 GHz (band 0) to 5.56 GHz (band 14), band 11 3.90 GHz; kv the gain at x = xc (band 11: 3.45 GHz/V, 1.57 GHz/V at vctrl 0.42 V); xc -72m, xlim 0.15, kpush 0.045, vcm_drop 0.18, vswing 0.266, outputs through rout 750 (the ring's load resistors); band 15 extrapolated. These defaults predate the cap-bank fix: they give 3.924 GHz at vctrl 0.359 V in band 11, 2 % below the transistor vco there (model/bhv_vco.sp's comments) |
 | `bhv_out_buffer` (bhv_out_buffer.sp) | inp inn out vbn vdd vss | out = vdd (1 + tanh((inp-inn)/vsharp))/2 | vsharp 60m (about 9 ps edges at 4 GHz) |
 | `bhv_divider` (bhv_divider.sp) | clk m0 m1 m2 m3 out vdd vss | div2, then a down-counter reloading M = m3..m0 at c <= 1; out = that terminal count retimed, one edge each N = 2M clk. XSPICE logic | tcq 15p, tg 1p, tedge 20p |
@@ -120,22 +120,32 @@ bench measures at its own corner on the transistors (benches share no results):
 1. Block runs (benches/lib/model_blocks.tcl, two ngspice runs at a time): the oscillator (vco, bias_cgm,
    the divider's out_buffer loaded as in the oscillator bench) in one ramp run a band, in every band
    that can hold N x 250 MHz, its frequency and the capacitance it presents on vctrl (the control
-   source's charge a period over its change of vctrl); the pushing of the band that the logic's search
-   picks at 4 GHz (a run at each supply level, from its own operating point, where the bias's slow nodes
-   are settled at that supply); the pump's DC currents over the control range;
+   source's charge a period over its change of vctrl); the gain at every lock point (N = 10..18, each
+   band whose curve holds N x 250 MHz) by held steps: the oscillator held at the lock point -10 mV and
+   +10 mV, each in a run of its own from its own operating point, kvco their chord (kvco_steps.csv); the
+   control path's transfer D(f) = Kvco(f) / Kvco(0) on a 25 mV grid of vctrl in every band (kvco_ac.csv:
+   .ac of one stage's varactor and cap_bank cells on the ring's balanced output level, the vdd-biased and
+   cm-biased slices' Vgs over vctrl's, weighted by the cm slices' share of the capacitance's change at
+   4 GHz); the pushing of the band that the logic's search picks at 4 GHz, at the lock point of N = 16 in
+   it (a run at each supply level, from its own operating point, where the bias's slow nodes are settled
+   at that supply); the pump's DC currents over the control range;
    the PFD's delay, reset pulse and reset charge with ref and fb aligned, and its wide threshold; the
    divider's delay at 4 GHz; vmid; the loop filter as built (its netlist's values times rscale and
    cscale, checked by an AC run of the cell within 1 %) and the hold switch's resistance. They write
    the folder: blocks.txt (`key = value`), osc_curves.csv (`band,vctrl,f_hz,cvar_f`), pump_dc.csv
    (`vout,i_up,i_dn`; pump_dc_m.csv, `m,vout,i_up,i_dn`, is read where a pump follows the ratio).
-2. model/small_signal.py: by loop_design.py's G = icp kvco Z / (2 pi N s), Z the filter as built with
-   the oscillator's capacitance on vctrl beside C3: bw_mhz at N = 16 in the band that the logic's rule
+2. model/small_signal.py: by loop_design.py's G = icp kvco D(s) Z / (2 pi N s), Z the filter as built
+   with the oscillator's capacitance on vctrl beside C3, D the control path's transfer at the lock point
+   (the cm-biased varactor slices' gates lag vctrl near 10 to 30 MHz: D at 10 MHz 0.98 at -2.7 degrees
+   where they carry 74 % of the gain, ss_hot, 0.17 V): bw_mhz at N = 16 in the band that the logic's rule
    (benches/lib/fixture.tcl's band_choice, rtl/avrin_params.svh's numbers) picks on the measured curves
    at vmid; bw_min_mhz, bw_max_mhz and peaking_db over N = 10..18 and every band whose curve holds
-   N x 250 MHz inside 0.15 .. vdd - 0.15 V, each at the gain (the curve's local slope) and the pump's
-   current where that band holds it. It prints the worst cases (N, band, vctrl, kvco, icp, cvar) and a
-   table of every case. `--design FOLDERS` searches R1, C1, C2 for the largest least margin over the
-   four rows at all corners (the filter of cells/loop_filter.sch came from it). `--selftest`.
+   N x 250 MHz inside 0.15 .. vdd - 0.15 V, each at the gain (the held steps' chord; the curve's local
+   slope where a folder has no kvco_steps.csv) and the pump's current where that band holds it. It
+   prints the worst cases (N, band, vctrl, kvco, icp, cvar, the lag's weight and D at 10 MHz) and a
+   table of every case. `--design FOLDERS` searches R1, C1, C2: the typical bandwidth held within
+   0.2 MHz of 8 MHz, then the largest least margin of bandwidth_least, bandwidth_most and jitter_peaking
+   at all corners (cells/loop_filter.md says how the filter was chosen). `--selftest`.
 3. Cold start (benches/lib/bhv_loop.tcl): the fast behavioural loop below, with avrin_ctrl in d_cosim,
    from reset to the lock flag at N = 10, 12, 14, 16, 18, five ngspice runs side by side; coldstart_us
    is the worst.
