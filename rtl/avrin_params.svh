@@ -18,22 +18,31 @@
 // that one. The choice holds the target iff e_hi x 100 < BAND_DOWN_PCT (k_hi) or
 // e_lo x 100 < BAND_UP_PCT (k_lo); otherwise calibration has failed.
 //
-// Where the numbers come from: the oscillator bench's ramp curves (signoff sim signoff/avrin.toml vco
-// at tt, ss_hot and ff_cold on the staggered, band-switched varactor of commit 7c70b63, 2026-12-19;
-// transistors), f against vctrl over 0.15 V .. vdd - 0.15 V a band, read at vmid = vdd - 0.35 V. There
-// the reach below vmid is 6.1 to 7.4 % of f at ss_hot and 9 to 15 % at tt and ff_cold, and above it
-// 9 to 16 %: the flatter curve gives reach on both sides, so the reach limits are 6 % below (ss_hot's
-// least, rounded down) and 9 % above. With them, and each count taken as floor(W f / target), the band
-// chosen for N = 10, 12, 14, 16, 18 holds the target inside the control range with at least 4.5 % of
-// the target to spare at every corner (ss_hot, N = 18, band 14, 4.5 % below its top); the numbers of
-// the curve before (9 and 3) left 1.2 % (ss_hot, N = 16, band 14, above its bottom), and 6 and 6 or 7
-// and 7 left 2.0 % (ss_hot, N = 12, band 11). Calculated from those curves (the bench's vco_ramp.csv),
-// not simulated in a loop. One count is 1/W of the target: 1.6 % at W = 64, against the least margin
-// of 4.5 % (2.8 counts). The reach limits refuse no choice at the five targets at any corner; they
-// refuse a band only when the table is far off (calibration impossible).
+// Where the numbers come from: the oscillator bench's curves (signoff sim signoff/avrin.toml vco at tt,
+// ss_hot and ff_cold on the ring of commit cb525b7, its tail stack at half the current density,
+// 2026-12-20; transistors; vco_bands.csv, each band's parabola through f at 0.15 V, mid control and
+// vdd - 0.15 V), read at the bias's measured vmid (0.3034 / 0.3463 / 0.3827 V at ss_hot / tt / ff_cold,
+// not vdd - 0.35 V). Calculated with the bench's own choice (::avrin::vcoramp::lock_point) on those
+// curves, not simulated in a loop. The reach below vmid is 4.7 to 5.7 % of f at ss_hot, 8.7 to 10.8 % at
+// tt, 12.9 to 16.2 % at ff_cold; above it 8.1 to 10.4, 10.9 to 13.3 and 14.1 to 16.1 %. With 6 below and
+// 9 above (the numbers of the curves before), ff_cold's N = 10 fails calibration: band 0, the only band
+// that holds 2.5 GHz there, counts 68 of 64 at vmid (6.25 % fast, its reach 12.9 %). With 7 below and 9
+// above every choice holds its target; the band chosen and its margin to the band's edge (below / above
+// the target, % of the target):
+//   N:        10            12            14            16            18
+//   ss_hot    7  4.4/10.0   9  7.7/6.4    11 7.5/7.2    13 2.7/13.3   14 4.2/11.8
+//   tt        4  8.0/12.9   7  8.8/12.8   9  10.0/11.8  11 8.6/14.3   12 11.2/11.3
+//   ff_cold   0  6.5/22.4   2  14.7/12.4  5  14.8/13.3  7  16.6/11.8  9  15.4/14.0
+// 4.5 % is kept everywhere but at ss_hot N = 16 (2.7 %, band 13, 0.227 V) and N = 18 (4.2 %) and 10
+// (4.4 %): there the bands' spacing leaves no better choice (N = 16: band 12 would keep 3.1 % above, band
+// 13 keeps 2.7 % below; N = 18: band 13 0.7 %; N = 10: band 6 3.1 %), at any numbers of the rule (4 to 8
+// below, 7 to 12 above give the same choices at ss_hot and tt). At ss_hot, where the reach below vmid
+// is only 4.7 %, no choice counts more than one above W (1.6 %); 7 below would accept a band up to 7 %
+// fast there, which the pump could not pull in: the limits refuse a band only when the table is far off.
+// One count is 1/W of the target: 1.6 % at W = 64.
 localparam int SEARCH_WINDOW = 64;   // reference cycles counted a code: one count is 1/64 = 1.6 % of the target
 localparam int SEARCH_SETTLE = 8;    // reference cycles after each code change before the count starts
-localparam int BAND_DOWN_PCT = 6;    // reach assumed below vmid, % of the target (see above)
+localparam int BAND_DOWN_PCT = 7;    // reach assumed below vmid, % of the target (see above)
 localparam int BAND_UP_PCT   = 9;    // reach assumed above vmid, % of the target (see above)
 //
 // The logic's other counts (avrin_ctrl and its modules). Times from the transistor runs named.
