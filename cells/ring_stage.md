@@ -12,12 +12,12 @@ Ports: `inp inn outp outn vbn vdd vss` (blocks.md's order). Four of them make th
          |            |
  outn ---+            +--- outp
          |            |
-   inp -| N1        N2 |- inn        pair: nmos_slvt l=20n, 60 fins each
+   inp -| N1        N2 |- inn        pair: nmos_slvt l=20n, 120 fins each
          +-----t------+
                |
-        vbn -| N3                    cascode: nmos_slvt l=20n, 160 fins, gate on vbn
+        vbn -| N3                    cascode: nmos_slvt l=20n, 320 fins, gate on vbn
                | m
-        vbn -| N4                    tail: nmos_lvt l=40n, 56 fins (mirror of vbn)
+        vbn -| N4                    tail: nmos_lvt l=40n, 8 units of 14 fins (mirror of vbn)
                |
               vss
 ```
@@ -30,40 +30,65 @@ The stage is non-inverting (outp follows inp); the ring's odd inversion is a cro
 
 ## Sizes and why
 
+The tail stack (N3 over N4) must fit under the pair's source t, which sits at vdd − I·R/2 − Vgs(pair):
+0.19 to 0.20 V at ss_hot (0.665 V, 125 °C, R 15 % up). With the first cut's densities (pair 60 fins,
+cascode 160, tail 56 fins at about 9.3 µA a fin) the cascode had 41 mV across it at ss_hot against its
+175 mV of vdssat and the tail 158 mV against 265: the tail current moved 1.1 % for 1 % of vdd there, and
+that made 89 % of the ring's supply pushing at ss_hot (docs/failures/vco-pushing-lock-ss.md). The sizes
+below halve the stack's current density (the pair's too), which lowers every Vgs and vdssat in it: at
+the same current, t is higher and the tail needs less drain.
+
 | device | size | reason |
 |---|---|---|
-| N4 tail | nmos_lvt, l=40n, 56 fins | vbn is set by a replica nmos_lvt l=40n at about 10 µA a fin (the stand-in bias: a diode fed 10 µA a fin; bias_cgm: 9.1 µA a fin at its replica's 0.16 V of drain, tt): 56 fins give 482 µA with the stand-in bias and 527 µA with bias_cgm at tt (9.4 µA a fin at the tail's 0.18 V of drain; runs below). Twice the minimum length against flicker noise. |
-| N3 cascode | nmos_slvt, l=20n, 160 fins, gate on vbn | Without it the tail's drain sat on the pair's common source, which follows vdd: channel-length modulation moved the current 0.47 %/% with vdd and the supply pushing of band 15 was 0.24 %/%. The cascode's low Vgs (slvt, 3 µA a fin) leaves N4 about 0.18 V of drain (tt, with bias_cgm) and holds it there: pushing 0.03 %/% with the stand-in bias (see docs/failures/vco-tail-clm.md). |
-| N1, N2 pair | nmos_slvt, l=20n, 60 fins | 4 µA a fin: a low Vgs puts the pair's source t at about 0.28 V (tt, stand-in bias; 0.26 V with bias_cgm's larger current), headroom for the cascode; with lvt and 40 fins t was 0.22 V and the swing 0.23 V. The pair does not switch fully: the swing is set by I·R and the pair's gm. |
-| R1, R2 | 750 Ω ·rscale | swing 0.26 V peak to peak a side at tt with the stand-in bias, 0.28 V with bias_cgm (0.25 to 0.3 V is the aim); common mode vdd − 0.18 V and vdd − 0.20 V (runs below). |
-| C1, C2 | 24 fF ·cscale | fixed part of the load: puts the fastest band (code 15, vctrl high) at about 7 GHz at tt, so that 4.5 GHz holds at ss_hot (R and C 15 % up, slow devices) with margin; a large linear share of the load also keeps the delay free of bias-dependent parasitics. |
+| N4 tail | nmos_lvt, l=40n, 8 units of 14 fins (m=8, 112 fins) | vbn is set by bias_cgm's replica N6 (nmos_lvt l=40n, 5 units of 1 fin, fed about 18 µA): 22.4 fins of tail a replica fin. At DC (benches/unit/ring_tail.sp, a stage held balanced, bias_cgm and four stages on vbn; transistors, 2026-12-20, tree of commit cb525b7) 521.5 / 558.7 / 494.3 µA a stage at tt / ss_hot / ff_cold (the first cut: 522.5 / 485.0 / 514.0), 4.7 µA a fin at tt at the tail's 0.154 V of drain. The replica's own drain (y, bias_cgm's follower: 0.086 / 0.118 / 0.066 V) sits lower than the tail's (0.154 / 0.154 / 0.135 V), and at ss_hot, where 4kT/q is 0.14 V, that difference gives the tail 15 % more current than at tt, where the first cut gave 7 % less: the corner spread of the current is the replica's (a replica with the tail's cascode would remove it; not done, bias_cgm's core is not this cell's). Units: the specification's 15 mV of threshold sigma is per instance whatever its size, so 8 units average to 5.3 mV a tail (one 56-fin instance against a 2-fin replica added about 10 % of current sigma a tail); the nominal benches evaluate one instance of multiplicity 8, the mismatch writer expands it. Twice the minimum length against flicker noise, as before. |
+| N3 cascode | nmos_slvt, l=20n, 320 fins, gate on vbn, one instance | the tail's drain m = vbn − Vgs(N3): twice the fins (1.6 µA a fin at tt) lower its Vgs and hold m at 0.154 V at ss_hot although vbn fell from 0.507 to 0.405 V there. With 160 fins on the same tail the stage's current moved 0.52 against 0.43 %/% with 320 at ss_hot (vbn held, 513 µA, a deck not kept); 480 fins gave 0.31 at 489 µA against 0.33 with 320 (the capacitance on t grows for little). Its threshold offset moves m, which moves the current only through the tail's output conductance: one instance. Without a cascode the ring's pushing at tt was 0.24 %/% (docs/failures/vco-tail-clm.md). |
+| N1, N2 pair | nmos_slvt, l=20n, 120 fins | about 2.2 µA a fin: a lower Vgs puts t at 0.200 V at ss_hot (0.192 with 60 fins at its 485 µA), 0.276 at tt, 0.348 at ff_cold (benches/unit/ring_tail.sp). 150 fins gave 0.668 against 0.736 %/% of current at ss_hot (bias_cgm on vbn, a deck not kept) for 25 % more gate capacitance on every ring node: not taken. |
+| R1, R2 | 750 Ω ·rscale | swing about 0.28 V peak to peak a side at tt with bias_cgm (0.25 to 0.3 V is the aim); the outputs' common mode vdd − I·R/2, 0.504 V at tt at DC (balanced stage). |
+| C1, C2 | 24 fF ·cscale | fixed part of the load: puts the fastest band (code 15, vctrl high) near 7 GHz at tt, so that 4.5 GHz holds at ss_hot with margin; a large linear share of the load also keeps the delay free of bias-dependent parasitics. |
 | Cw1, Cw2 | cwire | wire load of the local nets t and m. |
 
-## Bias points at tt (transistors)
+The stage's DC current against vdd (benches/unit/ring_tail.sp, transistors, 2026-12-20, the tree of commit
+cb525b7; "before": the same deck on the cells of commit f070b5d):
 
-With the stand-in bias (`make unit DECK=benches/unit/vco_band.sp CORNER=tt`, tree of commit b555894,
-2026-12-19; band 8, mid control):
-- ring supply current 1.93 mA (the bench's i_vco_ma, 1.968 mA, holds the stand-in's own 40 µA as well):
-  four stages of 482 µA each, 1.35 mW.
-- outputs: common mode 519 mV (vdd − 181 mV), swing 259 mV peak to peak a side, at any band (the swing
-  is set by the pair's DC transfer, not by the load).
-- pair source t: 284 mV.
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| stage current (µA); before | 521.5; 522.5 | 558.7; 485.0 | 494.3; 514.0 |
+| current per 1 % of vdd (%/%); before | 0.069; 0.484 | 0.736; 1.129 | 0.024; 0.048 |
+| vbn (V); before | 0.3736; 0.4482 | 0.4052; 0.5072 | 0.3543; 0.4102 |
+| vbn's move for 1 % of vdd (mV); before | 0.003; 0.020 | 0.125; 0.436 | 0.000; 0.000 |
+| t / m (V); before | 0.276 / 0.154; 0.237 / 0.173 | 0.200 / 0.154; 0.192 / 0.153 | 0.348 / 0.135; 0.311 / 0.160 |
 
-With bias_cgm, as in the PLL (the oscillator bench's deck form: vco, bias_cgm, the divider's
-out_buffer and the divider at M = 8, vctrl held 0.359 V above vss by a source from vdd; band 11,
-vctrl 0.359 V, where the loop locks at tt; a deck made for it and not kept, tree of commit b555894,
-2026-12-19; 4.002 GHz):
-- the tail's drain current, averaged over 8 cycles: 526.8 µA in each of the four stages (526.8 to
-  526.9); the vco's supply current 2.108 mA, 1.48 mW.
-- outputs: common mode 502 mV (vdd − 198 mV), swing 277 mV peak to peak a side (outp, over the same
-  8 cycles).
-- vbn 0.447 V; pair source t: 262 mV; tail drain m: 180 mV (drain ≥ 0.15 V, as vbn's promise needs).
+At ss_hot with vbn held by a source (513 µA a stage, one balanced stage, a deck not kept) the same
+sizes move 0.43 %/%: the bias's share at the higher current bias_cgm gives there is the rest.
+
+## Bias points (transistors)
+
+This cell in the oscillator bench (`signoff sim signoff/avrin.toml vco --corner C --out build/w_ring/C`,
+a clean clone of commit cb525b7, 2026-12-20; vco, bias_cgm, the divider's out_buffer and div2_tspc;
+band 8 at mid control, the mean of the vdd −1 % and +1 % holds; outp read from 5.5 ns to the run's end;
+in brackets the same reads of the .ci run on a clean clone of commit 5a5886f, the cell before):
+
+| figure | tt | ss_hot |
+|---|---|---|
+| the vco's supply current (mA), four stages | 2.0916 (2.1142) | 2.2760 (1.9723) |
+| outp: mean (V) | 0.503 (0.495, vdd −1 % run) | 0.419 (0.448) |
+| outp: swing peak to peak (V), vdd −1 % run | 0.237 (0.239) | 0.268 (0.212) |
+
+ff_cold: 1.9786 mA (2.0590). The ring's power at tt, band 8: 1.46 mW (1.48). At DC (a stage held
+balanced, benches/unit/ring_tail.sp): t 0.276 / 0.200 / 0.348 V, m 0.154 / 0.154 / 0.135 V, vbn 0.374 /
+0.405 / 0.354 V at tt / ss_hot / ff_cold (the table above, under Sizes).
+
+The first cut (pair 60, cascode 160, tail 56 fins) with bias_cgm at tt, band 11, vctrl 0.359 V (a deck
+of the oscillator bench's form, tree of commit b555894, 2026-12-19, not kept): 526.8 µA in each tail,
+outputs' common mode 502 mV, swing 277 mV peak to peak a side, vbn 0.447 V, t 262 mV, m 180 mV.
 
 ## Must meet, and what was simulated
 
 - Bands 2.5 to 4.5 GHz at every corner with 15 % overlap, pushing ≤ 0.25 %/%: judged by benches/vco.tcl
   (the whole oscillator). Results are in the vco notes of the report, not here.
-- Simulated: the ring of four with cap banks and varactors, with the stand-in bias at tt, ss_hot and
-  ff_cold (band tables), and in benches/vco.tcl with bias_cgm, out_buffer and a divider.
-- Not simulated: mismatch (the loop_mc bench does that for the PLL), noise (.noise and ISF are the
-  model's), doubled wire loads.
+- Simulated: the ring of four with cap banks and varactors in benches/vco.tcl with bias_cgm, out_buffer
+  and a divider (this cell: the runs above and docs/failures/vco-pushing-lock-ss.md); one stage at DC in
+  benches/unit/ring_tail.sp. benches/unit/vco_band.sp's stand-in bias (a diode at 10 µA a fin) is of the
+  first cut's tail density: it puts about twice the current in these tails, and was not rerun.
+- Not simulated on this cell: mismatch (the mismatch bench's ring start, the loop_mc bench), noise
+  (.noise and ISF are the model's), the loop and model benches, doubled wire loads.
