@@ -10,25 +10,25 @@ C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=vmid}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_lvt l=40n nfin=1 m=8}
+C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_lvt l=40n nfin=1 m=64}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=na}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=na}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
-C {nfet.sym} 300 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=8 m=8}
+C {nfet.sym} 300 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=8 m=64}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l5 lab=na}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l6 lab=nb}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l7 lab=rs}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l8 lab=vss}
-C {devices/res.sym} 600 400 0 0 {name=R1 value="\{7k*rscale\}" m=1}
+C {devices/res.sym} 600 400 0 0 {name=R1 value="\{875*rscale\}" m=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l9 lab=rs}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l10 lab=vss}
-C {pfet.sym} 900 400 0 0 {name=N3 model=pmos_lvt l=40n nfin=1 m=4}
+C {pfet.sym} 900 400 0 0 {name=N3 model=pmos_lvt l=40n nfin=1 m=32}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l11 lab=pb}
 C {devices/lab_pin.sym} 920 430 0 1 {name=l12 lab=na}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l14 lab=vdd}
-C {pfet.sym} 1200 400 0 0 {name=N4 model=pmos_lvt l=40n nfin=1 m=4}
+C {pfet.sym} 1200 400 0 0 {name=N4 model=pmos_lvt l=40n nfin=1 m=32}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l15 lab=pb}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l16 lab=nb}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l17 lab=vdd}
@@ -76,12 +76,12 @@ C {devices/lab_pin.sym} 1480 650 0 0 {name=l49 lab=vc}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l50 lab=y}
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1520 650 0 1 {name=l52 lab=vss}
-C {pfet.sym} 1800 650 0 0 {name=N32 model=pmos_slvt l=40n nfin=12}
+C {pfet.sym} 1800 650 0 0 {name=N32 model=pmos_slvt l=40n nfin=3 m=4}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l53 lab=y}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1820 620 0 1 {name=l55 lab=vc}
 C {devices/lab_pin.sym} 1820 650 0 1 {name=l56 lab=vdd}
-C {pfet.sym} 2100 650 0 0 {name=N33 model=pmos_lvt l=40n nfin=3 m=4}
+C {pfet.sym} 2100 650 0 0 {name=N33 model=pmos_lvt l=40n nfin=1 m=12}
 C {devices/lab_pin.sym} 2080 650 0 0 {name=l57 lab=pb}
 C {devices/lab_pin.sym} 2120 680 0 1 {name=l58 lab=vc}
 C {devices/lab_pin.sym} 2120 620 0 1 {name=l59 lab=vdd}

@@ -2,7 +2,7 @@
 * One copy of bias_cgm (en high) with the gate loads of benches/unit/bias.sp's X5 (200 fins on vbn, 40 on
 * vbp) and two unit devices that read what the cell's users get: an nmos_lvt l=40n nfin=1 on vbn with its
 * drain at 0.18 V (the ring tails' drain) and a pmos_lvt l=40n nfin=1 on vbp at vdd - 0.25 V.
-* Mismatch: every transistor unit of the cell (101, the whole list below) gets its own delvtrand
+* Mismatch: every transistor unit of the cell (283, the whole list below) gets its own delvtrand
 * (the BSIM-CMG instance parameter, V) from a Gaussian of sigma 15 mV (the specification's figure per
 * unit, whatever its size), drawn by ngspice's sgauss after `setseed 1`: a fixed seed, so a run always
 * draws the same 30 samples in the same order. Each sample is one DC operating point. An instance named
@@ -11,13 +11,19 @@
 * Prints: the nominal unit currents and vmid, then the samples' mean and sigma of each unit current (% of
 * nominal) and of vmid (mV), their worst samples, and the count. 30 samples give sigma within about
 * +-13 % (1 sigma) of its true value.
-* The cell draws each matched array as one instance of multiplicity m = n, so the units (N1_1 .. N1_8,
+* The cell draws each matched array as one instance of multiplicity m = n, so the units (N1_1 .. N1_64,
 * ...) exist only in the unit form of its netlist, which benches/lib/mismatch.tcl writes: run this deck
 * with `tclsh benches/unit/unit_form.tcl benches/unit/bias_mc.sp CORNER` (the writer's units at nil
 * offsets, then these alters). Under `make unit` (the m-form) the first alter of a unit fails the run.
 .include corner.spice
 .include $ROOT/build/netlists/bias_cgm.spice
 .options reltol=1e-6
+* A start for each operating point: the core's three nodes near where the cell sits at every corner (na
+* and nb about 0.29 V, pb 0.30 to 0.39 V). Without it ngspice's start from zero failed (gmin and source
+* stepping, "trouble with node x5.na") at 1 to 2 of the 30 samples at tt or ff_cold on the cell of
+* commit cb525b7 and on this one; the samples that converged without it give the same figures with it
+* (ss_hot to every digit printed). The start-up circuit is what takes the real cell out of its zero state.
+.nodeset v(x5.na)=0.29 v(x5.nb)=0.29 v(x5.pb)=0.35
 V5 vdd5 0 {vdd}
 X5 vdd5 vbn5 vbp5 vmid5 vdd5 0 bias_cgm
 NL9 ld vbn5 0 0 nmos_lvt l=40n nfin=200
@@ -64,7 +70,13 @@ alter @n.x5.n29[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n30[delvtrand] = $&g
 let g = 0.015*sgauss(0)
-alter @n.x5.n32[delvtrand] = $&g
+alter @n.x5.n32_1[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n32_2[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n32_3[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n32_4[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n9[delvtrand] = $&g
 let g = 0.015*sgauss(0)
@@ -130,6 +142,118 @@ alter @n.x5.n1_7[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n1_8[delvtrand] = $&g
 let g = 0.015*sgauss(0)
+alter @n.x5.n1_9[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_10[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_11[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_12[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_13[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_14[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_15[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_16[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_17[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_18[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_19[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_20[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_21[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_22[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_23[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_24[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_25[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_26[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_27[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_28[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_29[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_30[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_31[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_32[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_33[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_34[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_35[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_36[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_37[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_38[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_39[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_40[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_41[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_42[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_43[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_44[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_45[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_46[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_47[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_48[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_49[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_50[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_51[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_52[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_53[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_54[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_55[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_56[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_57[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_58[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_59[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_60[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_61[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_62[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_63[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n1_64[delvtrand] = $&g
+let g = 0.015*sgauss(0)
 alter @n.x5.n2_1[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n2_2[delvtrand] = $&g
@@ -146,6 +270,118 @@ alter @n.x5.n2_7[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n2_8[delvtrand] = $&g
 let g = 0.015*sgauss(0)
+alter @n.x5.n2_9[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_10[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_11[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_12[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_13[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_14[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_15[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_16[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_17[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_18[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_19[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_20[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_21[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_22[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_23[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_24[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_25[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_26[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_27[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_28[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_29[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_30[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_31[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_32[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_33[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_34[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_35[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_36[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_37[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_38[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_39[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_40[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_41[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_42[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_43[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_44[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_45[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_46[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_47[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_48[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_49[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_50[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_51[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_52[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_53[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_54[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_55[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_56[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_57[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_58[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_59[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_60[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_61[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_62[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_63[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n2_64[delvtrand] = $&g
+let g = 0.015*sgauss(0)
 alter @n.x5.n3_1[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n3_2[delvtrand] = $&g
@@ -154,6 +390,62 @@ alter @n.x5.n3_3[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n3_4[delvtrand] = $&g
 let g = 0.015*sgauss(0)
+alter @n.x5.n3_5[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_6[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_7[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_8[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_9[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_10[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_11[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_12[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_13[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_14[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_15[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_16[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_17[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_18[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_19[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_20[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_21[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_22[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_23[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_24[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_25[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_26[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_27[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_28[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_29[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_30[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_31[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n3_32[delvtrand] = $&g
+let g = 0.015*sgauss(0)
 alter @n.x5.n4_1[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n4_2[delvtrand] = $&g
@@ -161,6 +453,62 @@ let g = 0.015*sgauss(0)
 alter @n.x5.n4_3[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n4_4[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_5[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_6[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_7[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_8[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_9[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_10[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_11[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_12[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_13[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_14[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_15[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_16[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_17[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_18[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_19[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_20[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_21[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_22[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_23[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_24[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_25[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_26[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_27[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_28[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_29[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_30[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_31[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n4_32[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n5_1[delvtrand] = $&g
 let g = 0.015*sgauss(0)
@@ -180,6 +528,12 @@ alter @n.x5.n6_1[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n6_2[delvtrand] = $&g
 let g = 0.015*sgauss(0)
+alter @n.x5.n6_3[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n6_4[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n6_5[delvtrand] = $&g
+let g = 0.015*sgauss(0)
 alter @n.x5.n33_1[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n33_2[delvtrand] = $&g
@@ -187,6 +541,22 @@ let g = 0.015*sgauss(0)
 alter @n.x5.n33_3[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n33_4[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n33_5[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n33_6[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n33_7[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n33_8[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n33_9[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n33_10[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n33_11[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n33_12[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n7_1[delvtrand] = $&g
 let g = 0.015*sgauss(0)
