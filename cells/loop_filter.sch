@@ -10,7 +10,7 @@ C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=hold}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=vmid}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {devices/res.sym} 0 400 0 0 {name=R1 value="\{4.6k*rscale\}" m=1}
+C {devices/res.sym} 0 400 0 0 {name=R1 value="\{5.1k*rscale\}" m=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l2 lab=n1}
 C {devices/capa.sym} 300 400 0 0 {name=C1 value="\{79p*cscale\}" m=1}
@@ -65,9 +65,9 @@ C {devices/res.sym} 1500 650 0 0 {name=R4 value="\{100meg*rscale\}" m=1}
 C {devices/lab_pin.sym} 1500 620 0 0 {name=l39 lab=vctrl}
 C {devices/lab_pin.sym} 1500 680 0 0 {name=l40 lab=vmid}
 T {loop_filter: R1 + C1 and C2 from in to vdd, R3 to vctrl, C3 from vctrl to vdd (capacitors return to vdd
-so vctrl moves with vdd). Values (R1 4.6k, C1 79p, C2 0.8p, R3 1.0k, C3 0.2p) from the model's loop figures
+so vctrl moves with vdd). Values (R1 5.1k, C1 79p, C2 0.8p, R3 1.0k, C3 0.2p) from the model's loop figures
 (model/small_signal.py, with the gates' lag Kvco(s)) on the model bench's three corner folders: 8 MHz bandwidth
-at N = 16, the zero near 0.44 MHz, C2's pole near 44 MHz (at 11 MHz, C2 3.5p, it set the worst peaking),
+at N = 16, the zero near 0.4 MHz, C2's pole near 39 MHz (at 11 MHz, C2 3.5p, it set the worst peaking),
 the third pole (R3 with C3 and the varactor's 0.3 to 0.8 pF on vctrl) at 170 to 330 MHz; the reasons in loop_filter.md and docs/failures/loop-filter-r3-cvar.md. hold: transmission gates N3/N4 (vctrl) and N5/N6 (in), 8 fins, l=20n,
 to vmid; holdb from the inverter N1/N2. R4 (100M) bleeds vctrl to vmid: the DC path of in, vctrl and n1
 while the pump and the hold switches are off. Their leakage alone (pA at -40 C) left ngspice's operating

@@ -7,11 +7,11 @@
 *
 * The capacitors return to vdd, so vctrl moves with vdd as the varactor's bias does. R and C are ideal
 * and spread with the corner (rscale, cscale). Defaults: the transistor loop_filter's values
-* (cells/loop_filter.sch, loop_filter.md): R1 4.6k, C1 79p, C2 0.8p, R3 1.0k, C3 0.2p, R4 100 MOhm,
+* (cells/loop_filter.sch, loop_filter.md): R1 5.1k, C1 79p, C2 0.8p, R3 1.0k, C3 0.2p, R4 100 MOhm,
 * from the model's loop figures (model/small_signal.py) over the three corners' block runs at Icp about
 * 50 uA, the oscillator's capacitance on vctrl beside C3 and the gates' lag in the gain (model).
 * ron 500 Ohm stands for its 8-fin hold transmission gates (not measured).
-.subckt bhv_loop_filter in vctrl hold vmid vdd vss r1=4.6k c1=79p c2=0.8p r3=1.0k c3=0.2p r4=100meg
+.subckt bhv_loop_filter in vctrl hold vmid vdd vss r1=5.1k c1=79p c2=0.8p r3=1.0k c3=0.2p r4=100meg
 + ron=500
 R1 in n1 {r1*rscale}
 C1 n1 vdd {c1*cscale}

@@ -16,19 +16,27 @@ run), with kvco_ac.csv measured on those corners' cells (job_kac, benches/lib/mo
 |---|---|---|---|---|---|
 | 4.2k, 87p, 3.5p (before) | 7.61 MHz | 4.76 | 9.61 | 1.436 dB (ss_hot, N 16, band 14) | 1.50 / 1.95 dB |
 | 4.46k, 83.5p, 2.72p (`--design`) | 8.16 | 5.02 | 10.31 | 1.191 (ss_hot and ff_cold) | 1.38 / 1.67 |
-| **4.6k, 79p, 0.8p (built)** | 8.02 | 4.83 | 10.60 | 1.059 (ff_cold, N 12, band 5) | 1.25 / 0.93 |
+| 4.6k, 79p, 0.8p | 8.02 | 4.83 | 10.60 | 1.059 (ff_cold, N 12, band 5) | 1.25 / 0.93 |
 
 (model: calculations on those folders' curves, the curve's local slope as the gain, not runs of these
-filters; without the lag the built filter gives 7.98 / 4.72 / 9.89 MHz and 1.041 dB.) The worst peaking
+filters; without the lag the 4.6k filter gives 7.98 / 4.72 / 9.89 MHz and 1.041 dB.) The worst peaking
 of the filter before was set by C2's pole near 11 MHz, not by the zero: at that case C2 x 0.5 gave 0.49
 dB, C1 x 1.5 gave 1.31 and 20 % more gain 1.94. With C2's pole near 44 MHz more gain lowers the
 peaking, so a ring whose gain moves keeps the margin; the search's best (its typical bandwidth at the
 edge of the 0.2 MHz it is held to, the least margin of the other rows 0.203) keeps its pole at 14 MHz and
-rises to 1.67 dB with 20 % more gain. The model bench's own figures on the built filter are in
+rises to 1.67 dB with 20 % more gain.
+
+The ring's tail stack at half the current density (cb525b7) lowered the gain: the model bench on
+9944378 (R1 4.6k; clean clone, transistor block runs, held-step gains and the lag) gave bw_mhz 7.071
+MHz at tt, under 7.2 (least 5.149, most 8.056, peaking 0.721 dB; build/w_model/m2), and at ss_hot least
+4.494, most 7.034, peaking 0.642 (build/w_model/m1). R1 = 5.1k centres it again; on those two folders
+(calculated, model): tt 8.047 MHz, least 5.810, most 9.149, peaking 0.614 dB; ss_hot least 5.092, most
+8.005, peaking 0.546; on the ff_cold folder of 5a5886f (the ring before, with the lag) least 5.399, most
+11.908, peaking 0.907 (N 12, band 5). The model bench's and loop bench's runs on the built filter are in
 docs/failures/loop-filter-retune.md.
-- R1 = {4.6k*rscale}: with icp and the gain, the loop bandwidth (8 MHz at tt, N = 16).
-- C1 = {79p*cscale}: with R1, the stabilising zero near 0.44 MHz (as before).
-- C2 = {0.8p*cscale}: the pole 1/(2 pi R1 C2 C1/(C1+C2)) near 44 MHz, five times the bandwidth; with R3,
+- R1 = {5.1k*rscale}: with icp and the gain, the loop bandwidth (8 MHz at tt, N = 16).
+- C1 = {79p*cscale}: with R1, the stabilising zero near 0.4 MHz.
+- C2 = {0.8p*cscale}: the pole 1/(2 pi R1 C2 C1/(C1+C2)) near 39 MHz, five times the bandwidth; with R3,
   C3 the ripple's filter at 250 MHz (about 10 dB less than with 3.5 pF: the reference spur estimated
   near -64 dBc from the -74.4 of the loop bench at tt on a72a865, against -35).
 - R3 = {1.0k*rscale}, C3 = {0.2p*cscale}: with the oscillator's own capacitance on vctrl (0.34 to
@@ -78,14 +86,14 @@ The leakage rows hold vmid at vdd - 0.35 V, so R4 alone carries -2000 / +2000 pA
 before R4 was added (-2.4 / 23 pA at tt, -183 / 477 pA at ss_hot; from the earlier runs, not
 separated in these). The ff_cold AC run became possible with R4 and the bias's off-state clamps.
 
-Leakage effect: 2.8 nA worst (ff_cold, vctrl at 0.15 V, almost all of it R4) into the 87 pF filter
-is 32 mV/us of drift with the loop open; in lock the pump restores it every cycle: 2.8 nA x 4 ns =
+Leakage effect: 2.8 nA worst (ff_cold, vctrl at 0.15 V, almost all of it R4) into the 80 pF filter
+is 35 mV/us of drift with the loop open; in lock the pump restores it every cycle: 2.8 nA x 4 ns =
 11 aC a cycle, against the pump's 50 uA, 0.22 ps of static phase error. During the band search
 hold is high and R4 is shorted by the hold switches.
 
-The preset time is set by R1 C1 (248 ns for the first cut, 365 ns now) and by the bias's vmid
-pull-down (about 62 uA): 0.7 to 1.2 us from a filter charged to vdd for the first cut's 62 pF
-(table); scaled to 87 pF, 1.0 to 1.7 us (calculated, not simulated). The logic waits 1.024 us
+The preset time is set by R1 C1 (248 ns for the first cut, 365 ns with R1 4.2k and C1 87p, 363 ns now)
+and by the bias's vmid pull-down (about 62 uA): 0.7 to 1.2 us from a filter charged to vdd for the first
+cut's 62 pF (table); scaled to 80 pF, 0.9 to 1.5 us (calculated, not simulated). The logic waits 1.024 us
 (BIAS_WAIT) before the search; the rest of the preset runs into the first search windows, whose
 decision (the top bit) is the coarsest (rtl/README.md).
 
