@@ -394,7 +394,9 @@ def dj_s(blocks, lp, icp, f0):
     (df/f over dvdd/vdd) is a frequency modulation of amplitude dfm; the loop passes 1 - H of the phase it
     makes (dfm / RIPPLE_F rad), read at F_OUT."""
     hr = closed_loop(blocks, lp, icp, np.array([RIPPLE_F]))[0]
-    dfm = blocks["pushing_pct"] * f0 * RIPPLE_V / blocks["vdd"]
+    # peak to peak: the pushing's sign (at tt on the ring of cb525b7, -0.011 %/% at the lock point) only
+    # turns the modulation's phase
+    dfm = abs(blocks["pushing_pct"]) * f0 * RIPPLE_V / blocks["vdd"]
     theta = dfm / RIPPLE_F * abs(1 - hr)
     return 2 * theta / (2 * np.pi * F_OUT)
 
@@ -556,6 +558,8 @@ def selftest():
     check(f"dj of a known ripple through a narrow loop is 5.002 ps ({d1*1e12:.4f})", abs(d1 * 1e12 - 5.002) < 0.005)
     blk2 = dict(blk, pushing_pct=0.22)
     check("twice the pushing gives twice the dj", abs(dj_s(blk2, lpx, 1e-6, F_OUT) / d1 - 2) < 1e-9)
+    blk3 = dict(blk, pushing_pct=-0.11)
+    check("a negative pushing gives the same dj, positive", abs(dj_s(blk3, lpx, 1e-6, F_OUT) / d1 - 1) < 1e-12)
     # the ISF reader on a synthetic ring: a sine at f0 whose phase steps by g(x) dq / (2 pi) at each kick
     t0 = 250e-12
     gfun = lambda x: 1e13 * np.sin(2 * np.pi * x) + 2e12         # rad/C
