@@ -349,11 +349,37 @@ def isf(wave, kicks_file, ndir, seg, settle, npoints, tv, dvbn, vbn_cycles, vdd)
 
 # ---------------------------------------------------------------- the budget
 def closed_loop(blocks, lp, icp, f):
+    """H = G / (1 + G), G with the gain's transfer D(f) where LP carries one (measured_gain)."""
     num, den = loop_design.polys(icp, lp["kvco"], N_DIV, blocks["r1"], blocks["c1"], blocks["c2"],
                                  blocks["r3"], blocks["c3"] + lp["cvar"])
     s = 2j * np.pi * f
     g = num(s) / den(s)
+    if lp.get("lag") is not None:
+        g = g * small_signal.lag_on(lp["lag"][0], lp["lag"][1], np.asarray(f, dtype=float))
     return g / (1 + g)
+
+
+def measured_gain(pdir, lp):
+    """LP with the folder's held-step gain at its lock point (kvco_steps.csv's pair for N = 16 in LP's band)
+    and the control path's transfer D there (kvco_ac.csv), where the folder has them (model/small_signal.py's
+    readers; the model bench writes both); LP's own chord of the curve otherwise. A pair that is not at the
+    lock point is an error."""
+    try:
+        steps = small_signal.read_steps(pdir)
+        lag = small_signal.read_lag(pdir)
+        out = dict(lp, lag=None, gain_from="the curve's chord")
+        if steps is not None:
+            st = steps.get((N_DIV, int(lp["band"])))
+            if st is None or abs(st["vctrl"] - lp["vctrl"]) > small_signal.STEP_VTOL:
+                raise BudgetError(f"kvco_steps.csv has no held pair for N {N_DIV}, band {lp['band']} at {lp['vctrl']:.4f} V")
+            out["kvco"] = st["kvco"]
+            out["gain_from"] = "held steps"
+        if lag is not None:
+            out["lag"] = small_signal.lag_at(lag, int(lp["band"]), lp["vctrl"])[1:]
+            out["gain_from"] += " and the gates' lag"
+        return out
+    except small_signal.ParamError as e:
+        raise BudgetError(str(e)) from None
 
 
 def filter_transfers(blocks, lp, f):
@@ -404,12 +430,12 @@ def dj_s(blocks, lp, icp, f0):
 def dj_only(pdir):
     """dj_ps from a parameter folder alone (every corner; the random-jitter runs are tt's only)."""
     blocks, osc, pump = read_params(pdir)
-    lp = lock_point(blocks, osc)
+    lp = measured_gain(pdir, lock_point(blocks, osc))
     icp = icp_at(pump, lp["vctrl"])
     dj = dj_s(blocks, lp, icp, F_OUT)
     print(f"note: deterministic jitter (model): {RIPPLE_V*1e3:g} mV of {RIPPLE_F/1e6:g} MHz on vdd through the "
           f"pushing {blocks['pushing_pct']} %/% (band {int(blocks['push_band'])}) and 1 - H of the loop at band "
-          f"{lp['band']}, vctrl {lp['vctrl']:.4f} V, kvco {lp['kvco']/1e9:.3f} GHz/V, icp {icp*1e6:.2f} uA")
+          f"{lp['band']}, vctrl {lp['vctrl']:.4f} V, kvco {lp['kvco']/1e9:.3f} GHz/V ({lp['gain_from']}), icp {icp*1e6:.2f} uA")
     print(f"dj_ps = {dj*1e12:.4f}")
     return dj
 
@@ -419,7 +445,7 @@ def budget(pdir, ndir, plot=None, note=""):
     meta = read_keyvals(os.path.join(ndir, "meta.txt"),
                         ["temp_c", "f0_hz", "band", "vctrl", "p_ring_w", "kvbn_hz_per_v", "ref_edge_s", "div_edge_s",
                          "c_node_f", "v_swing"])
-    lp = lock_point(blocks, osc)
+    lp = measured_gain(pdir, lock_point(blocks, osc))
     icp = icp_at(pump, lp["vctrl"])
     kT = K_B * (meta["temp_c"] + 273.15)
     f0 = meta["f0_hz"]
@@ -465,13 +491,13 @@ def budget(pdir, ndir, plot=None, note=""):
     vt = sum(var.values())
     rj = math.sqrt(vt) / (2 * np.pi * F_OUT)
     dj = dj_s(blocks, lp, icp, f0)
-    bw = loop_design.figures(icp, lp["kvco"], N_DIV, blocks["r1"], blocks["c1"], blocks["c2"], blocks["r3"],
-                             blocks["c3"] + lp["cvar"])[0]
+    bw = small_signal.loop_figures(icp, lp["kvco"], N_DIV, blocks["r1"], blocks["c1"], blocks["c2"], blocks["r3"],
+                                   blocks["c3"] + lp["cvar"], lp.get("lag"))[0]
     qmax = meta["c_node_f"] * meta["v_swing"]
     print("note: random jitter is an ESTIMATE (model): the ring's ISF from charge kicks and .noise at its bias "
           "points, the other blocks' .noise at their operating points, through the closed loop")
     print(f"note: model parameters: corner {blocks['corner']}, band {lp['band']}, vctrl {lp['vctrl']:.4f} V, "
-          f"kvco {lp['kvco']/1e9:.3f} GHz/V, icp {icp*1e6:.2f} uA, N {N_DIV}, R1 {blocks['r1']:.4g}, "
+          f"kvco {lp['kvco']/1e9:.3f} GHz/V ({lp['gain_from']}), icp {icp*1e6:.2f} uA, N {N_DIV}, R1 {blocks['r1']:.4g}, "
           f"C1 {blocks['c1']:.4g}, C2 {blocks['c2']:.4g}, R3 {blocks['r3']:.4g}, C3 {blocks['c3']:.4g} + "
           f"cvar {lp['cvar']:.4g} F, bandwidth {bw/1e6:.2f} MHz; ring f0 {f0/1e9:.4f} GHz, P {meta['p_ring_w']*1e3:.3f} mW, "
           f"q_max {qmax*1e15:.2f} fC, kvbn {meta['kvbn_hz_per_v']/1e9:.3f} GHz/V, pushing {blocks['pushing_pct']} %/%")
@@ -558,6 +584,12 @@ def selftest():
     check(f"dj of a known ripple through a narrow loop is 5.002 ps ({d1*1e12:.4f})", abs(d1 * 1e12 - 5.002) < 0.005)
     blk2 = dict(blk, pushing_pct=0.22)
     check("twice the pushing gives twice the dj", abs(dj_s(blk2, lpx, 1e-6, F_OUT) / d1 - 2) < 1e-9)
+    # the gain's transfer in the closed loop: D = 0.5 flat is the loop of half the gain
+    fx = np.logspace(5, 9, 41)
+    lph = {"kvco": 2e9, "cvar": 1e-13, "lag": (fx, np.full(len(fx), 0.5 + 0j))}
+    h_lag = closed_loop(blk, lph, 50e-6, np.array([3e6, 30e6]))
+    h_half = closed_loop(blk, {"kvco": 1e9, "cvar": 1e-13}, 50e-6, np.array([3e6, 30e6]))
+    check("closed loop: a flat D of 0.5 is the loop of half the gain", np.max(np.abs(h_lag - h_half)) < 1e-12)
     blk3 = dict(blk, pushing_pct=-0.11)
     check("a negative pushing gives the same dj, positive", abs(dj_s(blk3, lpx, 1e-6, F_OUT) / d1 - 1) < 1e-12)
     # the ISF reader on a synthetic ring: a sine at f0 whose phase steps by g(x) dq / (2 pi) at each kick
