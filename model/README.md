@@ -199,11 +199,13 @@ device noise, never the jitter of a noiseless run:
   divider's edges bounded by one kit inverter's .noise at its switching point over its slew, times the
   stages counted;
 - model/noise_budget.py combines them through the closed loop (loop_design.py's G at N = 16 with the
-  folder's icp, kvco, filter and cvar), integrates 10 kHz to 125 MHz, prints rj_ps and each source's
+  folder's icp, kvco, filter and cvar; the held steps' kvco and the gates' lag D(f) where the folder has
+  them), integrates 10 kHz to 125 MHz, prints rj_ps and each source's
   share, draws docs/plots/phase_noise_tt.png, and fails where the ring's white phase noise is below
   the ring bound 7.33 kT / P (an estimate below it is wrong). The ring's flicker part is an upper bound
   (.noise gives each device's noise without its sign over the cycle).
-- dj_ps: 10 mV of 100 MHz on vdd through the measured pushing (a frequency modulation) and 1 - H of
-  the loop at 100 MHz, peak to peak at 4 GHz.
+- dj_ps: 10 mV of 100 MHz on vdd through the measured pushing (a frequency modulation; the supply runs
+  at the lock point of N = 16 in the searched band, its magnitude) and 1 - H of the loop at 100 MHz,
+  peak to peak at 4 GHz.
 `noise_budget.py PDIR NDIR [--plot PNG --note TEXT]`, `--dj PDIR`, `--lockpoint PDIR`, `--isf ...`
 (the kick transient's reader), `--selftest`.
