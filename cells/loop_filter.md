@@ -62,19 +62,23 @@ holdb from the inverter N1/N2 inside the cell. Presetting both in and vctrl avoi
 through R3.
 
 ## Figures (benches/unit/loop_filter.sp; transistors for the switches, ideal R and C)
-Run: `make unit DECK=benches/unit/loop_filter.sp CORNER=C` at each corner on the tree of commit
-b555894 (the first cut's values, R1 4.0k, C1 62p, C2 1.2p, R3 4.8k, C3 0.2p, R4 100M), 2026-12-19.
-**Not rerun at the present values**: the transimpedance and preset rows are the first cut's; the
-leakage rows depend on the switches, R4 and the bias only. The model bench checks the present
-values by an AC run of the cell at every corner (filter_ac_error in its parameter folder).
+Run: `make unit DECK=benches/unit/loop_filter.sp CORNER=C` at each corner in a clean clone of commit
+f4019e0 (R1 5.1k, C1 79p, C2 0.8p, R3 1.0k, C3 0.2p, R4 100M; bias_cgm of cb525b7), 2026-12-20. The
+first cut's figures (b555894: R1 4.0k, C1 62p, C2 1.2p, R3 4.8k) in brackets; the filter of 29a3980
+(R1 4.2k, C1 87p) was never run in this deck.
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| transimpedance in -> vctrl at 1 / 10 / 100 MHz (Ohm) | 4644 / 3690 / 949 | 4994 / 4069 / 781 | 4445 / 3231 / 1136 |
-| phase at 10 MHz (deg) | -26.1 | -31.7 | -21.5 |
-| preset from vdd to within 5 mV of vmid, vmid from bias_cgm (ns) | 933 | 1194 | 717 |
-| vctrl after the preset / vmid (V) | 0.3471 / 0.3471 | 0.3049 / 0.3047 | 0.3833 / 0.3833 |
-| hold low: current through R4 and both switches, vctrl at 0.15 V (pA) | -2002 | -1618 | -2765 |
-| hold low: the same, vctrl at vdd - 0.15 V (pA) | 2023 | 2216 | 2388 |
+| transimpedance in -> vctrl at 1 / 10 / 100 MHz (Ohm) | 5412 / 4801 / 1497 (4644 / 3690 / 949) | 6039 / 5337 / 1323 (4994 / 4069 / 781) | 4877 / 4177 / 1697 (4445 / 3231 / 1136) |
+| phase at 10 MHz (deg) | -20.5 (-26.1) | -25.4 (-31.7) | -16.5 (-21.5) |
+| preset from vdd to within 5 mV of vmid, vmid from bias_cgm (ns) | 1577 (933) | 2061 (1194) | 1183 (717) |
+| vctrl after the preset / vmid (V) | 0.3481 / 0.3477 | 0.3093 / 0.3078 | 0.3830 / 0.3829 |
+| hold low: current through R4 and both switches, vctrl at 0.15 V (pA) | -2002 (-2002) | -1618 (-1618) | -2765 (-2765) |
+| hold low: the same, vctrl at vdd - 0.15 V (pA) | 2023 (2023) | 2216 (2216) | 2388 (2388) |
+
+The preset from a filter charged to vdd takes 1.2 to 2.1 us, longer than the logic's BIAS_WAIT of
+1.024 us (rtl/avrin_params.svh, not this cell's): its rest runs into the first search windows, as
+before (0.7 to 1.2 us against the first cut's 62 pF). The model's cold start holds vmid ideal and
+does not see it (model/README.md); a transistor cold start has not been run.
 
 The table before these runs was from the first-cut values (R1 2.7k, C1 60p, C2 2p, R3 2k, C3 0.25p):
 its transimpedance, phase and preset rows were the old filter's (3645 / 2450 / 651 Ohm, -27.6
@@ -91,9 +95,9 @@ is 35 mV/us of drift with the loop open; in lock the pump restores it every cycl
 11 aC a cycle, against the pump's 50 uA, 0.22 ps of static phase error. During the band search
 hold is high and R4 is shorted by the hold switches.
 
-The preset time is set by R1 C1 (248 ns for the first cut, 365 ns with R1 4.2k and C1 87p, 363 ns now)
+The preset time is set by R1 C1 (248 ns for the first cut, 365 ns with R1 4.2k and C1 87p, 403 ns now)
 and by the bias's vmid pull-down (about 62 uA): 0.7 to 1.2 us from a filter charged to vdd for the first
-cut's 62 pF (table); scaled to 80 pF, 0.9 to 1.5 us (calculated, not simulated). The logic waits 1.024 us
+cut's 62 pF, 1.2 to 2.1 us now (table). The logic waits 1.024 us
 (BIAS_WAIT) before the search; the rest of the preset runs into the first search windows, whose
 decision (the top bit) is the coarsest (rtl/README.md).
 
