@@ -32,9 +32,29 @@ gates' lag adds more at the low-control cases where it sits.
    peaking 0.614 dB; ss_hot least 5.092, most 8.005, peaking 0.546; on the ff_cold folder of 5a5886f (the
    ring before) least 5.399, most 11.908, peaking 0.907.
 
+The built filter (R1 5.1k, C1 79p, C2 0.8p):
+- model (calculated on the folders of build/w_model/m1 and m2, R1 changed; the held-step gains and the
+  lag): tt bw 8.047 MHz, least 5.810, most 9.149, peaking 0.614 dB; ss_hot least 5.092, most 8.005,
+  peaking 0.546; cold start (benches/lib/bhv_loop.tcl's coldstart_all on those folders, one N at a time,
+  model with the logic in d_cosim) 2.987 us at tt (N 18), 3.343 us at ss_hot (N 16); random jitter
+  (noise_budget.py on m2's folder and its noise runs, an estimate) 2.976 ps at tt; dj_ps 0.518 at tt,
+  7.246 at ss_hot (the pushing at the lock point, 0.150 %/%).
+- transistors: the loop bench at tt (`signoff sim signoff/avrin.toml loop --corner tt` on f4019e0 in a
+  clean clone, build/w_model/l1; 41 minutes, bench_cpu_s 2619): every row met; settled at 63.1 ns
+  (settle_ns 56.0) against 79.1 ns (72.0) on a72a865 with the filter before, judged to 255.1 ns (271.1);
+  the 100 ps step's least phase error -0.49 ps (-4.63 before); wander 0.717 ps (2.198), static phase
+  0.088 ps (balance +1.067, tail -1.154; 1.518 before), fout 4.57 ppm (15.65), reference spur -89.1 dBc
+  (-74.4: the estimate of -64 dBc from C2 alone was pessimistic), power 1.990 mW (1.911), duty 0.077 %,
+  model_error_pct 4.45 at 192 ns (3.09); main run 256.1 ns simulated, 1830 CPU-s (7.14 CPU-s a ns). The
+  C1 preset (pll_run.tcl's slow_mode_start) read the filter as built: C1 -0.484 mV from vpre, the slow
+  mode's time constant 373 ns. Its model part's divider run (m_div) failed from the held start
+  (timestep too small) and ran with a node shunt of 1e9 Ohm.
+
 Against the model bench figures of 5a5886f (R1 4.2k, C1 87p, C2 3.5p, the ring before, no lag, curve
 slopes): tt bw 7.59 / least 5.62 / peaking 0.894, cold start 3.239 us, rj 3.19 ps; ss_hot least 4.84,
 most 7.75, peaking 1.279, cold start 3.563 us, dj 10.42 ps (the pushing at mid control).
 
 Not run: the model bench at ff_cold on any of these trees (the ff_cold figures above are the folder of
-5a5886f, the ring before); the model bench on the built filter (R1 5.1k) at any corner.
+5a5886f, the ring before); the model bench itself on the built filter (R1 5.1k) at any corner (its
+figures above are the same calculations on the folders of the 4.6k runs, whose block runs do not depend
+on R1); the loop bench at ss_hot and ff_cold.
