@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1180 650 0 0 {name=l45 lab=pb}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l46 lab=y}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l48 lab=vdd}
-C {nfet.sym} 1500 650 0 0 {name=N6 model=nmos_lvt l=40n nfin=1 m=5}
+C {nfet.sym} 1500 650 0 0 {name=N6 model=nmos_lvt l=40n nfin=1 m=6}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l49 lab=vc}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l50 lab=y}
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l51 lab=vss}

@@ -41,15 +41,18 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   gate-source voltage, the same y and the same vbn (N33 alone at 3 fins moved vbn by 10 mV: see
   docs/failures/bias_vbn_filter.md). 12 fins: CF is 10 pF, and 10 pF x 0.45 V / 28.8 uA = 156 ns at tt,
   the start that the 2 pF filter had with 3 fins.
-  N6 is 5 units of 1 fin since commit cb525b7 (the figures above are of 2 units): the ring's tails run at
-  half their former density (8 units of 14 fins a tail, cells/ring_stage.md), and the replica with them,
-  about 3.6 uA a fin, vbn 0.374 / 0.405 / 0.354 V at tt / ss_hot / ff_cold (0.448 / 0.507 / 0.410 with 2
-  units). 4 units gave 572 / 573 / 556 uA a ring stage, 5 give 521.5 / 558.7 / 494.3 (522.5 / 485.0 / 514.0
-  with 2 units and the 56-fin tails; benches/unit/ring_tail.sp, transistors, 2026-12-20). At that density
-  y sits at 0.086 / 0.118 / 0.066 V, below the tails' drain (0.15 V), so a user's current per fin, relative
-  to N6's, rises at ss_hot: vbn's users doubled their fins to keep their currents (the pump's N17, the
-  out_buffers' tails); the pump's amplifier tails (NA1, N7 on vbn) now carry about half their former
-  current. vbn's move for 1 % of vdd at ss_hot is 0.125 mV with the ring's tails (0.436 before).
+  N6 is 6 units of 1 fin (the figures above are of 2 units): the ring's tails run at under half their
+  former density (8 units of 14 fins a tail, cells/ring_stage.md), and the replica with them, about 3 uA a
+  fin, vbn 0.363 / 0.391 / 0.346 V at tt / ss_hot / ff_cold (0.448 / 0.507 / 0.410 with 2 units). A ring
+  stage draws 458.6 / 512.6 / 432.9 uA with 6 units, 521.5 / 558.7 / 494.3 with 5 (commit cb525b7), 572 / 573 /
+  556 with 4 and a 160-fin cascode (522.5 / 485.0 / 514.0 with 2 units and the 56-fin tails;
+  benches/unit/ring_tail.sp, transistors, 2026-12-20): 6 units, because at ss_hot the ring's supply
+  pushing fell from 0.144 to 0.058 %/% for those 9 % of current (docs/failures/vco-pushing-lock-ss.md). At
+  that density y sits at 0.075 / 0.102 / 0.058 V, below the tails' drain (0.15 V), so a user's current per
+  fin, relative to N6's, rises at ss_hot: vbn's users grew to keep their currents (the pump's N17 2 fins ->
+  5 units of 1, the out_buffers' tails 5 -> 2 units of 6 fins); the pump's amplifier tails (NA1, N7 on vbn)
+  carry about 43 % of their former current. vbn's move for 1 % of vdd at ss_hot is 0.112 mV with the ring's
+  tails (0.436 before).
 - vbn filter: vc reaches the port vbn through RF = {50k*rscale}, with CF = {10p*cscale} from the port
   to vss: one pole at 318 kHz at tt (241 kHz at ss_hot, 441 kHz at ff_cold, with rscale and cscale),
   24 times below the loop's 7.6 MHz: the core's white 78 nV/sqrt(Hz) at vc becomes 3.3 nV/sqrt(Hz) at

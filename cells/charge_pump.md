@@ -17,10 +17,13 @@ Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn h
   cp_mismatch.md, last section). The symbols (cells/devices/nfet.sym, pfet.sym) write m only when it
   is not 1.
 - Source N1 (m=10: 10 units of pmos_lvt l=80n, 3 fins; gm/Id 12-13 /V at tt) from the cell's own
-  mirror: N17 (on vbn, 22 uA at tt; m=4 units of 1 fin since vbn was set for 4.7 uA a fin, half the density it
-  had with 2 fins: about 20.3 uA at tt at 0.25 V of drain against 20.6 before, 22.9 / 19.3 at ss_hot / ff_cold
-  against 21.6 / 20.0, an operating point of bias_cgm with its N6 at 5 units and the ring's tails on vbn,
-  2026-12-20, a deck not kept) into the pmos diode N18 (m=4: 4 units of the same).
+  mirror: N17 (on vbn; m=5 units of 1 fin since bias_cgm's N6 is 6 units, vbn set for the ring's tails at
+  about 4.5 uA a fin: 22.3 / 25.4 / 21.1 uA at tt / ss_hot / ff_cold at 0.25 V of drain, against 20.6 / 21.6 /
+  20.0 with 2 fins before, an operating point of bias_cgm with the ring's tails on vbn, 2026-12-20, a deck
+  not kept; benches/unit/cp_dc.sp on that tree: icp_mid 55.80 / 59.11 / 54.32 uA against 52.53 / 52.74 /
+  51.94, mismatch_worst 0.34 / 2.67 / 0.22 % against 0.25 / 1.61 / 0.23) into the pmos diode N18 (m=4: 4
+  units of the same). The amplifiers' tails NA1 and N7 on vbn kept their fins: they carry about 43 % of
+  their former 20 and 40 uA.
   Icp = 22 uA x 10/4 = 55 uA by the ratio; the bench gives 52.5 uA at tt (the diode sits at
   |Vds| = |Vgs|, about 0.1 V more than the source). The current is the loop design's: the model
   bench's --design search (model/small_signal.py on the three corners' block runs, with the

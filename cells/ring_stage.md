@@ -35,48 +35,49 @@ The tail stack (N3 over N4) must fit under the pair's source t, which sits at vd
 cascode 160, tail 56 fins at about 9.3 µA a fin) the cascode had 41 mV across it at ss_hot against its
 175 mV of vdssat and the tail 158 mV against 265: the tail current moved 1.1 % for 1 % of vdd there, and
 that made 89 % of the ring's supply pushing at ss_hot (docs/failures/vco-pushing-lock-ss.md). The sizes
-below halve the stack's current density (the pair's too), which lowers every Vgs and vdssat in it: at
+below take the stack's current density to under half (the pair's too), which lowers every Vgs and vdssat in it: at
 the same current, t is higher and the tail needs less drain.
 
 | device | size | reason |
 |---|---|---|
-| N4 tail | nmos_lvt, l=40n, 8 units of 14 fins (m=8, 112 fins) | vbn is set by bias_cgm's replica N6 (nmos_lvt l=40n, 5 units of 1 fin, fed about 18 µA): 22.4 fins of tail a replica fin. At DC (benches/unit/ring_tail.sp, a stage held balanced, bias_cgm and four stages on vbn; transistors, 2026-12-20, tree of commit cb525b7) 521.5 / 558.7 / 494.3 µA a stage at tt / ss_hot / ff_cold (the first cut: 522.5 / 485.0 / 514.0), 4.7 µA a fin at tt at the tail's 0.154 V of drain. The replica's own drain (y, bias_cgm's follower: 0.086 / 0.118 / 0.066 V) sits lower than the tail's (0.154 / 0.154 / 0.135 V), and at ss_hot, where 4kT/q is 0.14 V, that difference gives the tail 15 % more current than at tt, where the first cut gave 7 % less: the corner spread of the current is the replica's (a replica with the tail's cascode would remove it; not done, bias_cgm's core is not this cell's). Units: the specification's 15 mV of threshold sigma is per instance whatever its size, so 8 units average to 5.3 mV a tail (one 56-fin instance against a 2-fin replica added about 10 % of current sigma a tail); the nominal benches evaluate one instance of multiplicity 8, the mismatch writer expands it. Twice the minimum length against flicker noise, as before. |
-| N3 cascode | nmos_slvt, l=20n, 320 fins, gate on vbn, one instance | the tail's drain m = vbn − Vgs(N3): twice the fins (1.6 µA a fin at tt) lower its Vgs and hold m at 0.154 V at ss_hot although vbn fell from 0.507 to 0.405 V there. With 160 fins on the same tail the stage's current moved 0.52 against 0.43 %/% with 320 at ss_hot (vbn held, 513 µA, a deck not kept); 480 fins gave 0.31 at 489 µA against 0.33 with 320 (the capacitance on t grows for little). Its threshold offset moves m, which moves the current only through the tail's output conductance: one instance. Without a cascode the ring's pushing at tt was 0.24 %/% (docs/failures/vco-tail-clm.md). |
-| N1, N2 pair | nmos_slvt, l=20n, 120 fins | about 2.2 µA a fin: a lower Vgs puts t at 0.200 V at ss_hot (0.192 with 60 fins at its 485 µA), 0.276 at tt, 0.348 at ff_cold (benches/unit/ring_tail.sp). 150 fins gave 0.668 against 0.736 %/% of current at ss_hot (bias_cgm on vbn, a deck not kept) for 25 % more gate capacitance on every ring node: not taken. |
-| R1, R2 | 750 Ω ·rscale | swing about 0.28 V peak to peak a side at tt with bias_cgm (0.25 to 0.3 V is the aim); the outputs' common mode vdd − I·R/2, 0.504 V at tt at DC (balanced stage). |
+| N4 tail | nmos_lvt, l=40n, 8 units of 14 fins (m=8, 112 fins) | vbn is set by bias_cgm's replica N6 (nmos_lvt l=40n, 6 units of 1 fin, fed about 18 µA): 18.7 fins of tail a replica fin. At DC (benches/unit/ring_tail.sp, a stage held balanced, bias_cgm and four stages on vbn; transistors, 2026-12-20, a clean clone of commit 1ed66ed with N6 at 6 units) 458.6 / 512.6 / 432.9 µA a stage at tt / ss_hot / ff_cold (the first cut: 522.5 / 485.0 / 514.0), 4.1 µA a fin at tt at the tail's 0.151 V of drain. The replica's own drain (y, bias_cgm's follower: 0.075 / 0.102 / 0.058 V) sits below the tail's (0.151 / 0.164 / 0.132 V), and at ss_hot, where 4kT/q is 0.14 V, that difference gives the tail 12 % more current than at tt, where the first cut gave 7 % less: the corner spread of the current is the replica's (a replica with the tail's cascode over it would remove it; bias_cgm's core is not this cell's). The ratio: with 5 units (commit cb525b7) the stage drew 521.5 / 558.7 / 494.3 µA, tt's current as before, and the ring's pushing at ss_hot was 0.144 at mid control and 0.149 at the lock points; with 6 units 0.058 and 0.066 (docs/failures/vco-pushing-lock-ss.md): at ss_hot the stack is at the edge of its headroom, and 9 % less current there halves what vdd does to it. The cost: 12 % less current at tt (the ring 1.84 against 2.11 mA), 16 % less at ff_cold, a slower ring (band 0's low end 1.82 GHz at tt against 1.80 before, 2.28 at ff_cold against 2.26). Units: the specification's 15 mV of threshold sigma is per instance whatever its size, so 8 units average to 5.3 mV a tail (one 56-fin instance against a 2-fin replica added about 10 % of current sigma a tail); the nominal benches evaluate one instance of multiplicity 8, the mismatch writer expands it. Twice the minimum length against flicker noise, as before. |
+| N3 cascode | nmos_slvt, l=20n, 320 fins, gate on vbn, one instance | the tail's drain m = vbn − Vgs(N3): twice the fins (1.4 µA a fin at tt) lower its Vgs and hold m at 0.164 V at ss_hot although vbn fell from 0.507 to 0.391 V there. With 160 fins on the same tail the stage's current moved 0.52 against 0.43 %/% with 320 at ss_hot (vbn held, 513 µA, a deck not kept); 480 fins gave 0.31 at 489 µA against 0.33 with 320 (the capacitance on t grows for little). Its threshold offset moves m, which moves the current only through the tail's output conductance: one instance. Without a cascode the ring's pushing at tt was 0.24 %/% (docs/failures/vco-tail-clm.md). |
+| N1, N2 pair | nmos_slvt, l=20n, 120 fins | about 2 µA a fin: a lower Vgs puts t at 0.225 V at ss_hot (0.192 with 60 fins at their 485 µA), 0.305 at tt, 0.373 at ff_cold (benches/unit/ring_tail.sp). 150 fins gave 0.668 against 0.736 %/% of current at ss_hot (with N6 at 5 units, bias_cgm on vbn, a deck not kept) for 25 % more gate capacitance on every ring node: not taken. |
+| R1, R2 | 750 Ω ·rscale | swing about 0.28 V peak to peak a side at tt with bias_cgm (0.25 to 0.3 V is the aim); the outputs' common mode vdd − I·R/2, 0.528 V at tt at DC (balanced stage). |
 | C1, C2 | 24 fF ·cscale | fixed part of the load: puts the fastest band (code 15, vctrl high) near 7 GHz at tt, so that 4.5 GHz holds at ss_hot with margin; a large linear share of the load also keeps the delay free of bias-dependent parasitics. |
 | Cw1, Cw2 | cwire | wire load of the local nets t and m. |
 
-The stage's DC current against vdd (benches/unit/ring_tail.sp, transistors, 2026-12-20, the tree of commit
-cb525b7; "before": the same deck on the cells of commit f070b5d):
+The stage's DC current against vdd (benches/unit/ring_tail.sp, transistors, 2026-12-20; this cell with N6
+at 6 units on a clean clone of commit 1ed66ed; "5 units": the tree of commit cb525b7; "before": the
+cells of commit f070b5d):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| stage current (µA); before | 521.5; 522.5 | 558.7; 485.0 | 494.3; 514.0 |
-| current per 1 % of vdd (%/%); before | 0.069; 0.484 | 0.736; 1.129 | 0.024; 0.048 |
-| vbn (V); before | 0.3736; 0.4482 | 0.4052; 0.5072 | 0.3543; 0.4102 |
-| vbn's move for 1 % of vdd (mV); before | 0.003; 0.020 | 0.125; 0.436 | 0.000; 0.000 |
-| t / m (V); before | 0.276 / 0.154; 0.237 / 0.173 | 0.200 / 0.154; 0.192 / 0.153 | 0.348 / 0.135; 0.311 / 0.160 |
+| stage current (µA); 5 units; before | 458.6; 521.5; 522.5 | 512.6; 558.7; 485.0 | 432.9; 494.3; 514.0 |
+| current per 1 % of vdd (%/%); 5 units; before | 0.043; 0.069; 0.484 | 0.512; 0.736; 1.129 | 0.022; 0.024; 0.048 |
+| vbn (V); 5 units; before | 0.3633; 0.3736; 0.4482 | 0.3912; 0.4052; 0.5072 | 0.3465; 0.3543; 0.4102 |
+| vbn's move for 1 % of vdd (mV); before | 0.003; 0.020 | 0.112; 0.436 | 0.000; 0.000 |
+| t / m (V); before | 0.305 / 0.151; 0.237 / 0.173 | 0.225 / 0.164; 0.192 / 0.153 | 0.373 / 0.132; 0.311 / 0.160 |
 
-At ss_hot with vbn held by a source (513 µA a stage, one balanced stage, a deck not kept) the same
-sizes move 0.43 %/%: the bias's share at the higher current bias_cgm gives there is the rest.
+At ss_hot with vbn held by a source at 513 µA a stage (one balanced stage, a deck not kept) the same
+sizes move 0.43 %/%; with bias_cgm at the same current 0.51: the rest is vbn's own move.
 
 ## Bias points (transistors)
 
-This cell in the oscillator bench (`signoff sim signoff/avrin.toml vco --corner C --out build/w_ring/C`,
-a clean clone of commit cb525b7, 2026-12-20; vco, bias_cgm, the divider's out_buffer and div2_tspc;
-band 8 at mid control, the mean of the vdd −1 % and +1 % holds; outp read from 5.5 ns to the run's end;
-in brackets the same reads of the .ci run on a clean clone of commit 5a5886f, the cell before):
+This cell in the oscillator bench (`signoff sim signoff/avrin.toml vco --corner C --out
+build/w_ring/k6_C`, a clean clone of commit 1ed66ed with N6 at 6 units, 2026-12-20; vco, bias_cgm, the
+divider's out_buffer and div2_tspc; band 8 at mid control; outp read from 5.5 ns to the run's end; "5
+units": the same on a clean clone of commit cb525b7; in brackets the .ci run on a clean clone of commit
+5a5886f, the cell before):
 
 | figure | tt | ss_hot |
 |---|---|---|
-| the vco's supply current (mA), four stages | 2.0916 (2.1142) | 2.2760 (1.9723) |
-| outp: mean (V) | 0.503 (0.495, vdd −1 % run) | 0.419 (0.448) |
-| outp: swing peak to peak (V), vdd −1 % run | 0.237 (0.239) | 0.268 (0.212) |
+| the vco's supply current (mA), four stages, mean of the vdd −1 % and +1 % holds; 5 units | 1.8375; 2.0916 (2.1142) | 2.0732; 2.2760 (1.9723) |
+| outp: mean (V), vdd −1 % run; 5 units | 0.522; 0.496 (0.495) | 0.436; 0.414 (0.448) |
+| outp: swing peak to peak (V), vdd −1 % run; 5 units | 0.209; 0.237 (0.239) | 0.245; 0.268 (0.212) |
 
-ff_cold: 1.9786 mA (2.0590). The ring's power at tt, band 8: 1.46 mW (1.48). At DC (a stage held
-balanced, benches/unit/ring_tail.sp): t 0.276 / 0.200 / 0.348 V, m 0.154 / 0.154 / 0.135 V, vbn 0.374 /
-0.405 / 0.354 V at tt / ss_hot / ff_cold (the table above, under Sizes).
+ff_cold: 1.7324 mA (2.0590); outp's swing 0.174 V peak to peak a side about 0.588 V (0.209 about 0.563). The ring's power at tt, band 8: 1.29 mW (1.48). At DC (a stage held
+balanced, benches/unit/ring_tail.sp): the table above, under Sizes.
 
 The first cut (pair 60, cascode 160, tail 56 fins) with bias_cgm at tt, band 11, vctrl 0.359 V (a deck
 of the oscillator bench's form, tree of commit b555894, 2026-12-19, not kept): 526.8 µA in each tail,

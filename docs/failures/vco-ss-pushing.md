@@ -1,4 +1,4 @@
-# Supply pushing at ss_hot: the tail's cascode runs out of headroom (met against 0.25 %/%; the aim of 0.1 %/% open)
+# Supply pushing at ss_hot: the tail's cascode runs out of headroom (met against 0.25 %/%: 0.058 with the tail stack at under half its density; the aim of 0.1 %/% met at ss_hot)
 
 ## Attempt 1 (the first cut of the ring)
 Seen: benches/vco.tcl at ss_hot (SS, 0.665 V, 125 C, R and C x1.15) gave a supply pushing of 0.27 %/%
@@ -100,3 +100,28 @@ instances of multiplicity m that only the mismatch writer expands into units (th
 The oscillator bench at ss_hot on it (signoff sim on 7852a06, transistors) read supply_pushing
 0.2289 %/% at mid control, met, and 0.2687 %/% at N = 12's lock point (band 11, 0.199 V), missed:
 docs/failures/vco-pushing-lock-ss.md.
+
+## Attempt 4: the tail stack at half the current density, bias_cgm's N6 at 5 units (commit cb525b7)
+Changed: the ring's pair 60 -> 120 fins, cascode 160 -> 320, tail 56 fins -> 8 units of 14, bias_cgm's
+replica N6 2 -> 5 units of 1 fin; vbn's other users doubled (cells/ring_stage.md; the lock-point row's
+note, docs/failures/vco-pushing-lock-ss.md, has the analysis that led there). Lower densities lower
+every Vgs and vdssat in the stack: at ss_hot the pair's source t rose from 0.192 to 0.200 V at a 15 %
+larger current, the tail's drain stayed at 0.154 V, and one stage's current moves 0.736 %/% of vdd
+(1.129 before; benches/unit/ring_tail.sp, transistors). The oscillator bench (`signoff sim
+signoff/avrin.toml vco --corner C`, a clean clone of cb525b7, transistors, 2026-12-20): supply_pushing
+0.0133 / 0.1439 / 0.0060 %/% at tt / ss_hot / ff_cold (0.0567 / 0.2289 / 0.0044 in the .ci run on a
+clean clone of 5a5886f); at ss_hot 0.111 in band 0 to 0.144 in band 15. Still above the aim of 0.1 at
+ss_hot: the tails' current at ss_hot is 15 % above tt's, because bias_cgm's replica drain (y, 0.118 V)
+sits below the tails' (0.154 V); with vbn held at 513 uA a stage the same stage moves 0.43 %/%. The
+way on: a replica in bias_cgm with the tail's cascode over it (a device on vc beside N6), so that its
+drain is the tails'.
+
+## Attempt 5: N6 at 6 units
+The same ring with bias_cgm's N6 at 6 units (the tails 12 % below tt's old current, 9 % below attempt
+4's at ss_hot; vbn's users grown to keep theirs). One stage at DC at ss_hot: 512.6 uA, 0.512 %/% of vdd.
+The oscillator bench (`signoff sim signoff/avrin.toml vco --corner C --out build/w_ring/k6_C`, a clean
+clone of commit 1ed66ed with this change, transistors, 2026-12-20): supply_pushing 0.0071 / 0.0580 /
+0.0079 %/% at tt / ss_hot / ff_cold (ff_cold: the bench's band figures, printed before it stopped at its
+N = 10 lock point, docs/failures/vco-pushing-lock-ss.md), at ss_hot 0.043 to 0.058 over the bands (band 15 the worst).
+docs/failures/vco-pushing-lock-ss.md has the table and the costs. The ripple row (stretch, the model
+bench) was not rerun; by the estimate above it needs about 0.17 %/%.
