@@ -76,6 +76,10 @@ offset, the same seeds: Icp 4.5 to 93.2 uA; static phase sigma 12.8 ps, worst 46
 where Icp is 4.5 uA, every other seed within 20 ps, 236 transistors, 931 CPU-s; with the half-scale
 replica sigma 20.3 ps, worst 67.9 ps at the same seed; not run on the tree before the fix), and at a small Icp the pump's fixed charge a cycle (-0.145 fC at seed 0: the
 PFD's up/dn skew and the switches' charge) is many ps: that part of loop_mc's figure is the bias's.
+Since (commit 1ed66ed, bias_cgm's core at 8 times its units): the short mismatch bench at tt gives a
+worst pump current of 39.8 % (seed 12, up and down together) and a static phase of 23.5 ps at seed 10,
+whose up and down currents differ by 35 % (51.4 / 69.2 uA): that seed's is the pump's own
+(docs/failures/mismatch-bias-core.md).
 The units' lower gm/Id costs the source headroom near vdd: the up current at vdd - 0.15 V is 84 / 74 /
 90 % of mid rail at tt / ss_hot / ff_cold (91 / 84 / 92 % before); Icp at ss_hot is 52.6 uA (57.2).
 The model's loop figures with this pump (an estimate: model/small_signal.py on the CI run of

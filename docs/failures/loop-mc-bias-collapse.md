@@ -35,6 +35,9 @@ Not made here: it is bias_cgm's design. The core needs an I R well above the pai
 (several times 21 mV), and its pair and mirror built from unit instances in parallel (n instances
 average to 15/sqrt(n) mV each). Until then static_phase_error_mismatch stays pending without a figure.
 The bench is right to fail: a seed whose ring does not start has no static phase.
+Since: the core's arrays grew to 64 / 64 / 32 / 32 units at the same densities (commit 1ed66ed), and
+the short mismatch bench at tt on it started the ring at every one of its 20 seeds
+(docs/failures/mismatch-bias-core.md).
 
 ## Also seen in the same run: the other seeds pull in from a preset several % off
 Seeds 2, 3 and 5 started, from the nominal fixture's preset (band 11, vpre 0.3837 V), with the divided
