@@ -3,9 +3,15 @@
 Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, no current.
 
 ## Topology and sizes
-- Core: beta multiplier. N1 (nmos_lvt l=40n, diode, m=8 units of 1 fin) and N2 (m=8 units of
-  8 fins, K = 8) with R1 = {7k*rscale} in N2's source; pmos mirror N3/N4 (pmos_lvt l=40n, m=4 units of
-  1 fin each). About 10 uA a branch at tt: N1 at 1.25 uA a fin (its density before, moderate
+- Core: beta multiplier. N1 (nmos_lvt l=40n, diode, m=64 units of 1 fin) and N2 (m=64 units of
+  8 fins, K = 8) with R1 = {875*rscale} in N2's source; pmos mirror N3/N4 (pmos_lvt l=40n, m=32 units of
+  1 fin each). About 80 uA a branch at tt, at the current densities of the cell of commit e576a33 (8, 8
+  and 4 units, R1 7k, 10 uA a branch): the core is that cell's scaled by 8 (units x 8, R1 / 8), so that
+  every node sits where it sat (na 0.290 V, pb 0.349 V, the drop across R1 71 / 96 / 55 mV at tt / ss_hot /
+  ff_cold), the mirrored unit currents and vbn, vbp, vmid within 0.001 % and 0.01 mV of the cell before
+  (bias_mc.sp's nominal figures), and each of the four arrays averages 8 times the units: the core's share of the unit
+  current's spread falls by sqrt(8) (docs/failures/mismatch-bias-core.md has the attempts). The
+  paragraph below is the cell of e576a33's, 10 uA a branch: N1 at 1.25 uA a fin (its density before, moderate
   inversion, gm/Id about 23 /V), N3/N4 at 2.5 uA a fin (theirs before). The branch current falls with R
   and rises with temperature, which keeps the mirrored unit currents within 1 % over the three corners
   (bias_mc.sp's nominal figures, below: 9.456 / 9.453 / 9.447 uA at tt / ss_hot / ff_cold, against
@@ -25,7 +31,11 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   58 mV above na, the unit current's supply sensitivity rose to 0.32 %/%): the pmos keep their 2.5
   uA a fin, and more pmos units need more core current. Source resistors on the pb mirror (80 kOhm a
   1-fin unit, 50 mV) halved the pmos terms but 3 of 30 seeded operating points failed to converge;
-  l=80n pmos gained 15 % only. Not done: a larger core current with 8 or more pmos units.
+  l=80n pmos gained 15 % only. Done since: eight times the core current with 32 pmos units (above).
+  What the core's scaling cost: 140 uA more supply current at tt (bias.sp, below), 96 instances more in
+  the mismatch netlist (the bias 283 units), and nothing in the nominal benches (one instance each).
+  K = 16 (N2 of 16 fins, R1 retuned, the drop 90 / 122 / 70 mV) with 4 times the units gave a linear
+  spread at tt 1.1 points below K = 8's but bias.sp's .op at ff_cold failed at every R1 tried; K = 8 kept.
 - OTA N25..N29: pmos_slvt input pair (8 fins each, low input common mode, ~0.29 V) with an nmos
   mirror load; it drives the pmos gates pb so that nb = na. N3/N4 then see equal drain voltages
   whatever vdd does: this cut the current's supply sensitivity from about 0.5 %/% to 0.15-0.2 %/%
@@ -34,7 +44,8 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   core's branch, about 17.6 uA, and the DC operating point (under supply current, below) gives 18.2 uA: N5 has
   more drain-source voltage than N3 and N4 (y at 0.164 V, their drains near 0.29 V), so it carries a
   little more. That is 9.1 uA a fin in N6. Its gate, the core's output vc, is driven by the pmos_slvt
-  follower N32 (12 fins, biased by N33, m=4 units of 3 fins, 28.8 uA), so N6's drain (y) sits at about vc - 0.28 V
+  follower N32 (12 fins, m=4 units of 3 fins, biased by N33, m=12 units of 1 fin, 28.8 uA;
+  arrays since commit 1ed66ed, 1 and 4 instances before, the same fins and densities), so N6's drain (y) sits at about vc - 0.28 V
   at tt, the drain range of the blocks that use vbn, and N5 keeps its headroom at ss_hot. C3 (100 fF) on
   y compensates that loop. N32 and N33 were 2 fins each (4.8 uA); both grew together (to 3, then to 12)
   so that the follower slews the filter's capacitor faster at the same current density, hence the same
@@ -118,6 +129,39 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
 - With en low vmid now sits at vdd (at ff_cold it sat 68 mV below vdd, on leakage, before).
 
 ## Mismatch: benches/unit/bias_mc.sp
+### On this cell (the core scaled by 8, N32 and N33 as arrays; N6 m=5 of commit cb525b7)
+`tclsh benches/unit/unit_form.tcl benches/unit/bias_mc.sp CORNER`, transistors, 2026-12-20, on the tree
+of commit 1ed66ed (283 units of the cell; the deck now starts each operating point from a .nodeset of
+na, nb and pb, see the deck). Before: the same deck on the cell of cb525b7 (the e576a33 core, N6 m=5),
+the linear budget only (its 30 samples failed to converge at tt without the start, and were not rerun
+with it).
+
+| figure (30 samples, sigma +-13 %) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| nominal vbn unit current (uA), drain 0.18 V | 4.822 | 5.274 | 4.635 |
+| nominal vbp unit current (uA) | 10.274 | 9.887 | 10.212 |
+| vbn unit current sigma (%) | 12.0 | 8.4 | 16.7 |
+| worst of 30 (%) | 25.7 | 18.0 | 39.9 |
+| vbp unit current sigma (%) | 14.0 | 6.3 | 22.1 |
+| vmid sigma (mV) | 15.0 | 15.6 | 14.7 |
+
+With N6 m=6 (commit e91ab65; the deck's list with n6_6, 284 units; so every draw after N6's units lands
+on another unit than above), the same day: nominal vbn unit current 4.249 / 4.712 / 4.065 uA, its sigma
+15.4 / 9.9 / 21.5 % (worst of 30: 35.0 / 21.2 / 49.9 %), vbp 10.8 / 5.3 / 17.0 %, vmid 11.7 / 12.1 /
+11.3 mV; the linear budget was not rerun on it.
+
+Linear budget of the vbn unit current at tt (each array's units all at +15/sqrt(n) mV, one array at a
+time, DC; scratch deck of the same form, not kept): N4 6.64 %, N5 5.57, N6 4.49, N1 3.51, N2 3.46,
+N32 3.27, N3 2.96, N33 2.00, the OTA's four devices 0.9 to 1.1 each: 12.1 % as a root sum of squares.
+On cb525b7's cell: N4 18.4, N1 9.9, N2 9.7, N3 8.3, N32 6.2, N5 5.6, N6 4.5, N33 3.5: 26.6 % (N32's
+operating point failed in that deck, with the start too; 6.2 % is N32's figure on the core scaled by 4,
+the same replica: the follower's share does not depend on the core's size). At
+ff_cold on that cell N4 25.1, N1 12.8, N2 12.7, N3 11.5, N5 8.1, N32 8.1, N6 6.1, N33 5.0. Now the
+pmos mirror's N4 (the core's share and its mirror to N5) leads, then N5 and N6 (the replica's mirror,
+7 and 5 units): the three are 9.8 of the 12.1 %. vbp (tt): N1 6.0, N7 6.4, N3 5.1, N4 5.1, N8 4.0,
+N2 2.6, N10 2.2, N9 1.6.
+
+### On the cell of commit e576a33 (K = 8, 10 uA a branch, N6 m=2)
 One copy with bias.sp's X5 gate loads; the users' unit devices (nmos_lvt l=40n, 1 fin, on vbn at a
 drain of 0.18 V; pmos_lvt on vbp at vdd - 0.25 V) read what a user gets. Every transistor unit of
 the cell (101) gets its own delvtrand from a Gaussian of 15 mV (ngspice's sgauss after setseed 1: the
@@ -148,6 +192,44 @@ cold corner is worst: at -40 C the devices' gm/Id is highest. Not met: a figure 
 mirror's share cut (more units at a higher core current, or degeneration that converges).
 
 ## benches/unit/bias.sp on this cell
+The deck of `make unit DECK=benches/unit/bias.sp CORNER=...` run in a folder of its own on the
+netlists of the tree of commit 1ed66ed (the core scaled by 8, N6 m=5), transistors, 2026-12-20:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| .op alone: vbn / vbp / vmid (V) | 0.37365 / 0.1744 / 0.3463 | 0.40524 / 0.0487 / 0.3034 | failed |
+| vbn at 1400 ns (V) | 0.37365 | 0.40524 | 0.35438 |
+| nmos unit current, drain 0.15 / 0.25 / 0.35 V (uA) | 4.63 / 5.08 / 5.27 | 4.94 / 5.72 / 6.01 | 4.50 / 4.82 / 4.99 |
+| pmos unit current, drain vdd-0.15 / -0.25 / -0.35 V (uA) | 8.04 / 10.27 / 11.41 | 7.18 / 9.89 / 11.46 | 8.59 / 10.21 / 10.95 |
+| nmos / pmos unit current per 1 % of vdd (%) | 0.005 / 0.17 | 0.10 / 0.53 | 0.001 / 0.17 |
+| d vmid / d vdd | 0.978 | 0.954 | 0.985 |
+| supply current (uA) | 306.0 | 352.9 | 282.9 |
+| supply current, en low (nA) | 7.9 | 270.8 | 0.82 |
+| vbn within 2 % after en rises / after the supply ramp (ns) | 132.8 / 100.3 | 162.5 / 114.5 | 108.6 / 91.5 |
+| vbp settled after en rises (ns) | 8.4 | 11.3 | 8.8 |
+| vmid preset of 62 pF from vdd to within 10 mV (ns) | 447 | 471 | 432 |
+
+The deck's .op at ff_cold failed (dynamic gmin, true gmin and source stepping, "trouble with node
+x1.na"); its transient, from uic, ran, and the ff_cold column is from it. The same .op cut from the deck
+(its netlist part with an op alone) failed on the cell of cb525b7 too, and converged with either the
+unpowered copy X1 or the en-low copy X3 taken out: a start from zero of several copies, not this cell's
+operating point (bias_mc.sp's 30 at ff_cold converge with the start). Supply current: +140 uA at tt,
+the core's 8 x 20 uA against 20 (the cell of cb525b7 not rerun here; 162.5 uA on e576a33's). The off
+current is 7.9 nA at tt and 271 nA at ss_hot (4.9 and 133 on e576a33's cell; cb525b7's not run in this
+deck, so the rise is not split between its N6 and the core's fins). vbn's start is shorter than on
+e576a33's cell (152 ns at tt): vbn is 0.374 V against 0.448, less for the follower to slew into CF (not
+split by a run either). Saturation margins
+(|vds| - vdssat) of the core at ss_hot: N1 0.156, N2 0.090, N3 and N4 0.134 V, as on e576a33's cell;
+N33's units 0.019 V at ss_hot (in triode by design before); N6 -0.06 to -0.08 V (the replica, y low
+with N6 m=5).
+
+benches/unit/bias_start.sp on the same netlists (1ed66ed, N6 m=5), tt / ss_hot / ff_cold: vbn within
+2 mV 154.7 / 200.9 / 121.9 ns after en rises (172.5 at tt on e576a33's cell; 173 / 232 / 129 on the cell
+before the arrays), its error at 600 / 768 ns 0.0030 / 0.0021, 0.0078 / 0.0059, 0.0012 / 0.0007 mV, the
+bypass opens at 325.8 / 444.1 / 231.3 ns, vbp within 2 mV 9.7 / 13.0 / 10.7 ns, en falls: vbn below 10
+mV in 127.8 / 201.9 / 81.2 ns. bias_noise.sp was not run on this cell.
+
+### On the cell of commit e576a33
 `make unit DECK=benches/unit/bias.sp CORNER=...`, transistors, 2026-12-20, on the tree of commit e576a33
 (the arrays as instances of multiplicity m); in brackets the cell before the unit arrays (the bias.sp
 table below):
@@ -333,8 +415,12 @@ inversion. The filter's devices are switches (N37..N43) and are not listed.
   stretch row's 8 ps missed, as before: 10.30), the block runs' pushing 0.217 %/% in band 13.
   Not run on this cell: the loop and loop_mc benches; bias_noise.sp and bias_start.sp at ss_hot and
   ff_cold.
-- The benches were not run with WIRE=2. Mismatch: above (bias_mc.sp); the unit currents' sigma stays
-  11 to 27 % (vbn) and 11 to 41 % (vbp) over the corners.
+- The benches were not run with WIRE=2. Mismatch: above (bias_mc.sp); with the core scaled by 8 the unit
+  currents' sigma is 8.4 to 16.7 % (vbn) and 6.3 to 22.1 % (vbp) over the corners (ff_cold the worst),
+  against a sigma near 6 % that a worst of 20 seeds of about 15 % would want. What is left is no longer
+  the core's alone: N5 and N6 (the replica's mirror, 7 and 5 units) are 7.2 of the 12.1 % at tt, and
+  the pmos mirror's N4 6.6 (its mirror to N5 is half of it). More units there need more current at the
+  same densities (N5 and N6 carry the replica's 18 uA), or a longer channel on the mirror pairs.
 - Not a limit of this cell, for the record: random jitter with this bias (model, an estimate): the
   model bench at tt (`signoff sim signoff/avrin.toml model --corner tt`, 2026-12-19, on this cell and
   the other cells of the tree of commit 237821e; loop: band 11, vctrl 0.384 V, kvco 2.45 GHz/V, icp
