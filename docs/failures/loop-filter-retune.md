@@ -39,6 +39,10 @@ The built filter (R1 5.1k, C1 79p, C2 0.8p):
   model with the logic in d_cosim) 2.987 us at tt (N 18), 3.343 us at ss_hot (N 16); random jitter
   (noise_budget.py on m2's folder and its noise runs, an estimate) 2.976 ps at tt; dj_ps 0.518 at tt,
   7.246 at ss_hot (the pushing at the lock point, 0.150 %/%).
+- the model bench at tt on 5b7e926 (`signoff sim signoff/avrin.toml model --corner tt` in a clean clone,
+  build/w_model/m3; transistor block runs, model): every row met: bw_mhz 8.047, bw_min_mhz 5.810,
+  bw_max_mhz 9.149, peaking_db 0.614, coldstart_us 2.987, rj_ps 2.793 (an estimate; the stretch's 3 ps
+  met), dj_ps 0.516.
 - transistors: the loop bench at tt (`signoff sim signoff/avrin.toml loop --corner tt` on f4019e0 in a
   clean clone, build/w_model/l1; 41 minutes, bench_cpu_s 2619): every row met; settled at 63.1 ns
   (settle_ns 56.0) against 79.1 ns (72.0) on a72a865 with the filter before, judged to 255.1 ns (271.1);
@@ -55,6 +59,8 @@ slopes): tt bw 7.59 / least 5.62 / peaking 0.894, cold start 3.239 us, rj 3.19 p
 most 7.75, peaking 1.279, cold start 3.563 us, dj 10.42 ps (the pushing at mid control).
 
 Not run: the model bench at ff_cold on any of these trees (the ff_cold figures above are the folder of
-5a5886f, the ring before); the model bench itself on the built filter (R1 5.1k) at any corner (its
-figures above are the same calculations on the folders of the 4.6k runs, whose block runs do not depend
-on R1); the loop bench at ss_hot and ff_cold.
+5a5886f, the ring before); the model bench at ss_hot on the built filter (its figures above are
+calculations on the folder of the 4.6k run, whose block runs do not depend on R1; at tt the bench's own
+run agreed with such a calculation to 4 digits); the loop bench at ss_hot and ff_cold. The model bench
+costs more with the held steps and the AC run: cpu_s 2017.7 at tt (1440.0 on 5a5886f), 1320.7 at
+ss_hot (914.5).
