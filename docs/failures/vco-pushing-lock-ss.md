@@ -101,7 +101,14 @@ bench's LOCK_TOL of 1 % (an error of the bench; pushing there 0.0001 %/%). Band 
 bends below its parabola at its low end: the cell before put N = 10 at 0.330 V with -0.51 %. So the
 ff_cold rows give no value on this ring until the lock point is found closer than the parabola finds it
 (a second run at the control corrected by the first run's f and the parabola's slope, in the bench) or
-N = 10 sits nearer band 0's mid control; neither was done here. The pump on this bias (benches/unit/cp_dc.sp, a clean clone of
+N = 10 sits nearer band 0's mid control; neither was done here. In place of the bench's lock points (not
+the row: a script of this run's folder calling the bench's own run_push on k6_ff_cold's cells and header,
+2026-12-20, not kept), the supply pairs at the bands the rule picks, N = 10 at 0.326 V (the control
+corrected by the first pair's f and the parabola's slope) and the others at the parabola's controls:
+N = 10 band 0 2.5105 GHz -0.0016 %/%, N = 12 band 3 at 0.370 V 3.0020 GHz -0.0025, N = 14 band 6 at
+0.350 V 3.4924 GHz -0.0019, N = 16 band 8 at 0.356 V 3.9944 GHz -0.0015, N = 18 band 9 at 0.433 V 4.5144
+GHz -0.0027 %/% (f falls with vdd at ff_cold): every pair without a node shunt, within 0.3 % of its
+target. The pump on this bias (benches/unit/cp_dc.sp, a clean clone of
 1ed66ed with this change): 55.80 / 59.11 / 54.32 uA at tt / ss_hot / ff_cold against 52.53 / 52.74 / 51.94
 before. Costs against attempt 1: 12 % less ring current at tt (1.84 against 2.11 mA before either
 attempt: the ring's power at tt 1.29 mW against 1.48), the swing at tt 0.209 V peak to peak a side in band
