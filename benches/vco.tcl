@@ -37,7 +37,10 @@
 # The parabola through a band's three points lay within 7 mV (0.54 % of f) of the ramp's dense curve
 # at the lock points of the curves of commit 1b7f8fa's cells (tb/osc_*.svh); each lock point's own
 # supply pair gives f there (their mean), printed against the target: within 3.2e-3 of it at tt and
-# 3.0e-3 at ss_hot (4ba21e0); a point further than LOCK_TOL from it is an error.
+# 3.0e-3 at ss_hot (4ba21e0). A point further than LOCK_TOL from it gets one correction (lock_correct:
+# a Newton step with the parabola's slope from the measured f) and its pair again there; still further
+# is an error (on the ring of e91ab65 ff_cold's N = 10, band 0, ran 1.18 % slow at the parabola's
+# 0.3059 V, the curve's root near 0.326 V: the parabola misses the curve near the range's end).
 # Figures (from benches/lib/measure.tcl: ::avrin::meas::vco_figures and lock_pushing): fmin_ghz,
 # fmax_ghz, overlap_pct, pushing, pushing_lock (worst of the five lock points), kvco_b0 .. kvco_b15
 # (GHz/V, the chord f_lo to f_hi); also ring_ma (the vco's own supply current at band 8, mid control,
@@ -161,13 +164,26 @@ foreach n $RATIOS {
         [format "lock point N = %d, vctrl %.4f V" $n $vc] $vc]
     set f [dict get $s f_mid]
     set err [expr {$f / $ft - 1}]
+    set how "the parabola's"
+    if {abs($err) > $LOCK_TOL} {
+        # One Newton step on the measured curve (lock_correct), then the pair again at its control.
+        foreach b $bands { if {[dict get $b band] == $band} { set brange [list [dict get $b v_lo] [dict get $b v_hi]] } }
+        puts [format "note: lock point N %d: band %d at %.4f V (the parabola's) runs at %.5f GHz, %+.2e of the target: the pair again one correction on" \
+            $n $band $vc [expr {$f / 1e9}] $err]
+        set vc [::avrin::vcoramp::lock_correct $vc $f $ft [dict get $lp slope] {*}$brange]
+        set s [::avrin::vcoramp::run_push $cfg $band [expr {$F_LOCK * $ft}] $ftop($band) [format "vco_lock_n%02d_c" $n] \
+            [format "lock point N = %d, vctrl %.4f V (corrected)" $n $vc] $vc]
+        set f [dict get $s f_mid]
+        set err [expr {$f / $ft - 1}]
+        set how "corrected once from the parabola's"
+    }
     set pt [dict create n $n f_vlo [dict get $s f_mid_vlo] f_vhi [dict get $s f_mid_vhi]]
     set push [dict get [::avrin::meas::lock_pushing [list $pt]] pushing_lock]
     puts $lcsv [format "%d,%.6e,%d,%d,%d,%.6f,%.6f,%.6e,%.6e,%.6e,%.2e,%.4f,%s" $n $ft $band [dict get $lp count] \
         [dict get $params SEARCH_WINDOW] $vmid $vc [dict get $s f_mid_vlo] [dict get $s f_mid_vhi] $f $err $push [dict get $s setting]]
     flush $lcsv
-    puts [format "note: lock point N %d: band %d (count %d of %d at vmid), vctrl %.4f V (the parabola's), f there %.5f GHz (%+.1e of the target), pushing %.4f %%/%%, %s" \
-        $n $band [dict get $lp count] [dict get $params SEARCH_WINDOW] $vc [expr {$f / 1e9}] $err $push \
+    puts [format "note: lock point N %d: band %d (count %d of %d at vmid), vctrl %.4f V (%s), f there %.5f GHz (%+.1e of the target), pushing %.4f %%/%%, %s" \
+        $n $band [dict get $lp count] [dict get $params SEARCH_WINDOW] $vc $how [expr {$f / 1e9}] $err $push \
         [expr {[dict get $s setting] eq "free" ? "no node shunt in the runs" : "a node shunt of [dict get $s setting] Ohm in both runs"}]]
     if {abs($err) > $LOCK_TOL} { error [format "lock point N = %d: band %d at %.4f V runs at %.6g Hz, %+.2e of the target (at most %g)" $n $band $vc $f $err $LOCK_TOL] }
     lappend points $pt

@@ -181,6 +181,22 @@ check "run_push: a failure other than the operating point is not retried" [refus
 check "run_push: ... and the -1 % run was made once" [ok { expr {$calls eq {{lo 1e9}}} }]
 check "run_push: a control outside the range refused (plan_level)" [refused { pair "lock" 0.6 } "*not within*"]
 
+# ---- lock_correct: one Newton step on the measured f with the parabola's slope ----
+# 1.18 % slow of 2.5 GHz at 0.306 V with a slope of 1.5 GHz/V: 0.306 + 29.5 MHz / 1.5 GHz/V = 0.325667 V.
+check "lock_correct: a slow point moves the control up by (target - f) / slope" [ok {
+    near [::avrin::vcoramp::lock_correct 0.306 2.4705e9 2.5e9 1.5e9 0.15 0.55] 0.3256667 1e-6 }]
+check "lock_correct: a fast point moves it down by as much (the sign)" [ok {
+    near [::avrin::vcoramp::lock_correct 0.306 2.5295e9 2.5e9 1.5e9 0.15 0.55] 0.2863333 1e-6 }]
+check "lock_correct: twice the slope, half the step" [ok {
+    near [::avrin::vcoramp::lock_correct 0.306 2.4705e9 2.5e9 3.0e9 0.15 0.55] 0.3158333 1e-6 }]
+check "lock_correct: at the target, no step" [ok { near [::avrin::vcoramp::lock_correct 0.306 2.5e9 2.5e9 1.5e9 0.15 0.55] 0.306 1e-12 }]
+check "lock_correct: a corrected control past the band's top refused" [refused { ::avrin::vcoramp::lock_correct 0.54 2.4e9 2.5e9 1.5e9 0.15 0.55 } "*outside the band's range*"]
+check "lock_correct: a corrected control under the band's bottom refused" [refused { ::avrin::vcoramp::lock_correct 0.16 2.6e9 2.5e9 1.5e9 0.15 0.55 } "*outside the band's range*"]
+check "lock_correct: a slope that is not positive refused" [refused { ::avrin::vcoramp::lock_correct 0.306 2.47e9 2.5e9 -1.5e9 0.15 0.55 } "*not positive*"]
+check "lock_correct: a zero slope refused" [refused { ::avrin::vcoramp::lock_correct 0.306 2.47e9 2.5e9 0 0.15 0.55 } "*not positive*"]
+check "lock_correct: a garbled frequency refused" [refused { ::avrin::vcoramp::lock_correct 0.306 nan 2.5e9 1.5e9 0.15 0.55 } "*not a finite number*"]
+check "lock_correct: a missing frequency refused" [refused { ::avrin::vcoramp::lock_correct 0.306 "" 2.5e9 1.5e9 0.15 0.55 } "*not a finite number*"]
+
 } err]} {
     puts "FAIL tests stopped by an error outside a check: $err"
     incr failed

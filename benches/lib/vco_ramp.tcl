@@ -380,6 +380,27 @@ proc ::avrin::vcoramp::run_push {cfg code fmid ftop name {title "mid control"} {
     return $out
 }
 
+# One correction of a lock point's control from the run made there: VC the control run, F the frequency
+# measured there (the supply pair's mean, Hz), FTARGET the target, SLOPE the band's df/dvctrl at VC
+# (lock_point's parabola slope, Hz/V, positive), V_LO .. V_HI the band's control range. Returns the
+# control VC - (F - FTARGET) / SLOPE, the Newton step on the measured curve with the parabola's slope
+# (the parabola through a band's three points can miss the curve by some mV near the range's end:
+# ff_cold's N = 10 in band 0 ran 1.18 % below the target at the parabola's 0.306 V, the curve's own
+# root near 0.326 V). An error: a slope that is not positive, a garbled number, a control outside the
+# band's range.
+proc ::avrin::vcoramp::lock_correct {vc f ftarget slope v_lo v_hi} {
+    foreach {x what} [list $vc control $f frequency $ftarget target $slope slope $v_lo v_lo $v_hi v_hi] {
+        ::avrin::meas::num $x "lock_correct: $what"
+    }
+    if {!($slope > 0)} { error "lock_correct: slope $slope Hz/V is not positive" }
+    if {!($f > 0) || !($ftarget > 0)} { error "lock_correct: frequency $f or target $ftarget is not positive" }
+    set v2 [expr {$vc - ($f - $ftarget) / double($slope)}]
+    if {$v2 < $v_lo || $v2 > $v_hi} {
+        error [format "lock_correct: the corrected control %.4f V is outside the band's range %g .. %g V" $v2 $v_lo $v_hi]
+    }
+    return $v2
+}
+
 # ---- The loop's lock points on the bands' held points ----
 # The band and control of a ratio's lock point at this corner, by the logic's rule (benches/lib/
 # fixture.tcl, band_choice, with the numbers of rtl/avrin_params.svh): BANDS as vco_figures takes them
