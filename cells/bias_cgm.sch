@@ -298,19 +298,21 @@ C {devices/capa.sym} 2100 2400 0 0 {name=CW16 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 2100 2370 0 0 {name=l219 lab=sp}
 C {devices/lab_pin.sym} 2100 2430 0 0 {name=l220 lab=vss}
 T {bias_cgm: constant-gm (beta-multiplier) bias with start-up. See bias_cgm.md for figures (bench bias).
-Core N1 (8 unit devices of 1 fin) / N2 (8 units of 8 fins, K = 8) with R1 7k in N2's source, ~10 uA a
-branch at tt (moderate inversion at N1's 1.2 uA a fin): the current tracks the mobility and temperature of the
+Core N1 (64 unit devices of 1 fin) / N2 (64 units of 8 fins, K = 8) with R1 875 in N2's source, ~80 uA a
+branch at tt (moderate inversion at N1's 1.25 uA a fin): the current tracks the mobility and temperature of the
 mirrored devices. Matching: 15 mV of threshold error per unit device, so every matched device is an array of
 units (n units average it by sqrt(n)), drawn as one instance of multiplicity m = n, which the mismatch netlist
-writer expands into n units, each with its own offset; K = 8 (was 4) and twice the core current
-(the pmos N3/N4 keep their 2.5 uA a fin, where the OTA keeps its headroom) raise the drop across R1 from
-50 to about 70 mV. Arrays (m): N1, N2 8; N3, N4 4; N5 7; N7 16; N12 8; N11 6; N33 4; N6, N8 2 (the replicas keep
-the users' density). Seeded check benches/unit/bias_mc.sp (every unit, 15 mV, 30 samples): sigma of the
-vbn unit current 55 -> 19 % at tt, 35 -> 11 % at ss_hot, 77 -> 27 % at ff_cold (bias_cgm.md).
+writer expands into n units, each with its own offset; K = 8 (was 4) gives a drop across R1
+of about 70 mV at tt; the core at 80 uA a branch (the pmos N3/N4 keep their 2.5 uA a fin, where the OTA keeps
+its headroom) holds 8 times the units of the same cell at 10 uA, whose offsets average by sqrt(8) more. Arrays (m): N1, N2 64;
+N3, N4 32; N5 7; N7 16; N12 8; N11 6; N32 4 (3 fins); N33 12; N6 6 (the ring's tails at half the density);
+N8 2. Seeded check benches/unit/bias_mc.sp (every unit, 15 mV, 30 samples): sigma of the vbn unit current
+12.0 % at tt, 8.4 % at ss_hot, 16.7 % at ff_cold with N6 at 5 units (bias_cgm.md has the runs).
 OTA N25..N29 (pmos_slvt pair, low input common mode) drives the pmos gates pb so that nb = na:
 N3/N4 and N1/N2 keep equal drain voltages whatever vdd does (supply sensitivity 0.5 -> 0.15 %/% at tt).
-vbn: replica N6 (nmos_lvt l=40n, 2 units of 1 fin) fed 18 uA by N5 (7 units of 1 fin), its gate vc driven by
-the pmos follower N32 (12 fins, biased 28.8 uA by N33, 4 units of 3 fins on pb; 12 so that
+vbn: replica N6 (nmos_lvt l=40n, 6 units of 1 fin: the ring's tails at about 4.5 uA a fin) fed 18 uA by N5
+(7 units of 1 fin), its gate vc driven by the pmos follower N32 (4 units of 3 fins, biased 28.8 uA by N33,
+12 units of 1 fin on pb; 12 so that
 it slews CF's 10 pF in about 160 ns), so N5 keeps its headroom at ss_hot. vc leaves through a filter:
 RF 50k from vc to the port vbn, CF 10 pF from vbn to vss, a pole at 318 kHz (tt), 24 times below the
 loop's 7.6 MHz; RF small so that the users' gate current (about 2 nA at most with the ring running)

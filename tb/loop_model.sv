@@ -55,9 +55,9 @@ module loop_model (
   localparam int  OSC_MAXP  = 512;       // control points a band (scripts/gen_osc_tables.tcl's bound)
   localparam real ICP       = 52.5e-6;   // A: model/bhv_charge_pump.sp's icp (the transistor pump at tt, mid rail, charge_pump.md)
   localparam real VHR       = 0.04;      // V: the pump's headroom width, model/bhv_charge_pump.sp
-  localparam real R1        = 4.2e3;     // Ohm: cells/loop_filter.sch
-  localparam real C1        = 87e-12;    // F:   cells/loop_filter.sch
-  localparam real C2        = 3.5e-12;   // F:   cells/loop_filter.sch
+  localparam real R1        = 5.1e3;     // Ohm: cells/loop_filter.sch
+  localparam real C1        = 79e-12;    // F:   cells/loop_filter.sch
+  localparam real C2        = 0.8e-12;   // F:   cells/loop_filter.sch
   localparam real R3        = 1.0e3;     // Ohm: cells/loop_filter.sch
   localparam real C3        = 0.2e-12;   // F:   cells/loop_filter.sch
   localparam real R4        = 100e6;     // Ohm: cells/loop_filter.sch (the bleed from vctrl to vmid)
