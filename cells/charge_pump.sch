@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 280 650 0 0 {name=l37 lab=dnb}
 C {devices/lab_pin.sym} 320 620 0 1 {name=l38 lab=dmy}
 C {devices/lab_pin.sym} 320 680 0 1 {name=l39 lab=ns}
 C {devices/lab_pin.sym} 320 650 0 1 {name=l40 lab=vss}
-C {nfet.sym} 600 650 0 0 {name=N7 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 600 650 0 0 {name=N7 model=nmos_lvt l=40n nfin=9}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l41 lab=vbn}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l42 lab=tn}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l43 lab=vss}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 880 1400 0 0 {name=l213 lab=gc}
 C {devices/lab_pin.sym} 920 1370 0 1 {name=l214 lab=nr}
 C {devices/lab_pin.sym} 920 1430 0 1 {name=l215 lab=vss}
 C {devices/lab_pin.sym} 920 1400 0 1 {name=l216 lab=vss}
-C {nfet.sym} 1200 1400 0 0 {name=NA1 model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 1200 1400 0 0 {name=NA1 model=nmos_lvt l=40n nfin=5}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l217 lab=vbn}
 C {devices/lab_pin.sym} 1220 1370 0 1 {name=l218 lab=ta}
 C {devices/lab_pin.sym} 1220 1430 0 1 {name=l219 lab=vss}

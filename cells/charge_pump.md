@@ -22,8 +22,9 @@ Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn h
   20.0 with 2 fins before, an operating point of bias_cgm with the ring's tails on vbn, 2026-12-20, a deck
   not kept; benches/unit/cp_dc.sp on that tree: icp_mid 55.80 / 59.11 / 54.32 uA against 52.53 / 52.74 /
   51.94, mismatch_worst 0.34 / 2.67 / 0.22 % against 0.25 / 1.61 / 0.23) into the pmos diode N18 (m=4: 4
-  units of the same). The amplifiers' tails NA1 and N7 on vbn kept their fins: they carry about 43 % of
-  their former 20 and 40 uA.
+  units of the same). The amplifiers' tails on vbn at the same density: NA1 5 fins (was 2) and N7 9
+  fins (was 4), about 22 and 40 uA as the 20 and 40 uA that their 2 and 4 fins carried at the former
+  10 uA a fin (with the former fins they carried about 43 % of that).
   Icp = 22 uA x 10/4 = 55 uA by the ratio; the bench gives 52.5 uA at tt (the diode sits at
   |Vds| = |Vgs|, about 0.1 V more than the source). The current is the loop design's: the model
   bench's --design search (model/small_signal.py on the three corners' block runs, with the
@@ -43,7 +44,7 @@ Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn h
   current at out's own voltage, and N2, with NR2's units and the same gate, drain and source
   voltages, carries N1's. Whatever the channel-length modulation or the loss of saturation of either
   device near a rail, the sink follows the source; Icp itself is the source's.
-- The amplifier: an nmos_slvt pair (NA2/NA3, 4 fins, tail NA1 2 fins on vbn, 20 uA) and a pmos_slvt
+- The amplifier: an nmos_slvt pair (NA2/NA3, 4 fins, tail NA1 5 fins on vbn, about 22 uA) and a pmos_slvt
   pair (NA7/NA8, tail NA6 2 fins on vbp, 20 uA) in parallel, so that one of them works at any input
   level from 0.15 V to vdd - 0.15 V. Each pair's drain currents go through diodes (6 fins) and
   mirrors (6 fins) to the output gc, so that gc can swing from about 0.1 V to vdd - 0.1 V at any input
@@ -54,7 +55,7 @@ Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn h
   C2 = 500 fF on gc is the loop's dominant pole; from zero node voltages the loop settles in about
   10 ns (a transient from uic at tt), from its operating point it is settled at once.
 - Unity-gain buffer holding dmy at out: two single-stage transconductors in parallel on dmy, an
-  nmos_slvt pair N8/N9 (8 fins, tail N7 4 fins on vbn, 40 uA, pmos mirror N10/N11) and a pmos_slvt
+  nmos_slvt pair N8/N9 (8 fins, tail N7 9 fins on vbn, about 40 uA, pmos mirror N10/N11) and a pmos_slvt
   pair N13/N14 (tail N12 4 fins on vbp, nmos mirror N15/N16). C1 = 200 fF on dmy holds it through
   the pulses.
 - Supply current at mid rail, both switches off, with the first cut's 16-fin diode (a DC operating
