@@ -54,6 +54,12 @@ set FIND_MAX   12e-9          ;# ... and gives up after this (the ring or the di
 set HOLD_AFTER 0.1e-9         ;# where the first divided edge comes too soon after hold's fall: hold falls this
                               ;# long after it in the pre-run made again, s
 set STEP_CYCLES 4             ;# the main run's steps, reference cycles (16 ns)
+set HALT_PHASE 0.25           ;# the main run halts this far (of a reference period) past a reference edge at its
+                              ;# source: a quarter period, where the source has no breakpoint (its edges start at
+                              ;# t0 + k tref, its falls half a period later) and the divided edges are 0.9 ns away.
+                              ;# Halts at the edges themselves (t0 + k 16 ns) stopped ff_cold's main run at the
+                              ;# resume at 39.13 ns, "Timestep too small" on xrefb1.n_m0_s, where the same deck in
+                              ;# one batch run went through (docs/failures/loop-halt-at-edge.md)
 set TMAX       5e-12          ;# largest time step: 50 steps per 4 GHz cycle (see docs/failures/loop-speed.md)
 set CLOCK_ROOT_F 20e-15       ;# the tile's clock root after the kit clock buffer, F
 # The vectors that the bench reads, the only ones a run keeps (.save): a 424 ns main run kept 1.6 GB with
@@ -301,13 +307,13 @@ proc run_steps {h t0 tstop} {
 # cpu_s S data FILE}: V as run_verdict gives it (state settling where the run reached its end neither
 # settled nor lost), S the CPU time of the run.
 proc main_run {vstart t0 thold {deck pll_deck}} {
-    global dir corner band tref SETTLE_NS WINDOW STEP_CYCLES SAVED
+    global dir corner band tref SETTLE_NS WINDOW STEP_CYCLES HALT_PHASE SAVED
     set ncycles [expr {int(ceil($SETTLE_NS * 1e-9 / $tref)) + $WINDOW + 1}]
     set tstop [expr {$t0 + $ncycles * $tref}]
     set data [file join $dir pll_main.dat]
     set cpu0 [::avrin::ng::cpu_s]
     set h [::avrin::fixture::run_shunted $dir pll_main [list {*}$deck $corner $band $vstart $thold $t0 $tstop steps] {} \
-               [list first_step [expr {$t0 + $STEP_CYCLES * $tref}]]]
+               [list first_step [expr {$t0 + ($STEP_CYCLES + $HALT_PHASE) * $tref}]]]
     ::avrin::ng::command $h "set wr_singlescale"
     ::avrin::ng::command $h "set wr_vecnames"
     ::avrin::ng::command $h "option numdgt=12"
