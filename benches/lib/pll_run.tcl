@@ -57,9 +57,10 @@ set STEP_CYCLES 4             ;# the main run's steps, reference cycles (16 ns)
 set HALT_PHASE 0.25           ;# the main run halts this far (of a reference period) past a reference edge at its
                               ;# source: a quarter period, where the source has no breakpoint (its edges start at
                               ;# t0 + k tref, its falls half a period later) and the divided edges are 0.9 ns away.
-                              ;# Halts at the edges themselves (t0 + k 16 ns) stopped ff_cold's main run at the
-                              ;# resume at 39.13 ns, "Timestep too small" on xrefb1.n_m0_s, where the same deck in
-                              ;# one batch run went through (docs/failures/loop-halt-at-edge.md)
+                              ;# With halts at the edges themselves (t0 + k 16 ns) ff_cold's main run stopped at the
+                              ;# resume after its halt at 39.13 ns ("Timestep too small" on xrefb1.n_m0_s); the same
+                              ;# deck went through in one batch run and with halts at those edges in a script of its
+                              ;# own, so the halt's place is not shown to be the cause (docs/failures/loop-halt-at-edge.md)
 set TMAX       5e-12          ;# largest time step: 50 steps per 4 GHz cycle (see docs/failures/loop-speed.md)
 set CLOCK_ROOT_F 20e-15       ;# the tile's clock root after the kit clock buffer, F
 # The vectors that the bench reads, the only ones a run keeps (.save): a 424 ns main run kept 1.6 GB with
