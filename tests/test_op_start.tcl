@@ -123,6 +123,11 @@ check "held: a PFD alone (no divider, no kit cell) is not held" [expr {[ok { ::a
 set pfd_kit "$pfd_alone\nxrefb1 0 vdd ref_a ref BUFx2_ASAP7_75t_R"
 check "held: a PFD with a kit cell beside it is held, and the kit cell" \
     [expr {[lsort [ok { ::avrin::fixture::held_prefixes $pfd_kit }]] eq [lsort {xpfd. xrefb1.}]}]
+check "pfd_alone: a PFD and pump deck" [expr {[ok { ::avrin::fixture::pfd_alone $pfd_alone }] == 1}]
+check "pfd_alone: not with a kit cell beside it" [expr {[ok { ::avrin::fixture::pfd_alone $pfd_kit }] == 0}]
+check "pfd_alone: not the pll with its divider" [expr {[ok { ::avrin::fixture::pfd_alone $pdeck }] == 0}]
+check "pfd_alone: not a deck with no held block" [expr {[ok { ::avrin::fixture::pfd_alone "xb vdd vbn vbp vmid vdd 0 bias_cgm\n.tran 1p 1n\n.end" }] == 0}]
+check "pfd_alone: a PFD inside the deck's own subcircuit, alone" [expr {[ok { ::avrin::fixture::pfd_alone ".subckt top a b\nxp a b pfd\n.ends\nxt a b top\n.tran 1p 1n" }] == 1}]
 set pnodes [dict create xpll.xdiv.a 0.1 xpll.xvco.b 0.2 xrefb1.n1 0.3 ref 0.0 vbn 0.45 xpll.xvco.cm 0.49 xpll.xdivx.q 0.6]
 set pl [split [ok { ::avrin::fixture::ic_lines $pnodes $pdeck $pre }] \n]
 check "held: the held blocks' nodes as .ic" [expr {[lindex $pl 0] eq ".ic v(xpll.xdiv.a)=0.1 v(xrefb1.n1)=0.3"}]
@@ -234,6 +239,26 @@ set ::avrin::fixture::find_run crash_find
 check "free: a finding run's other failure is raised" [refused { capture { ::avrin::fixture::run_shunted $dir d6 {writer tran} {} fake_run } } "*Unable to open*"]
 set ::avrin::fixture::find_run fake_find; set fail_find {}
 
+# a PFD alone: ngspice's own operating point first, no finding run; its op failure goes on to the finding run
+proc pwriter {setting} { return "[::avrin::fixture::op_options $setting]\n$::pfd_alone" }
+set runs_seen {}; set find_seen {}
+lassign [ok { capture { ::avrin::fixture::run_shunted $dir d8 pwriter {} fake_run } }] r out
+check "PFD alone: served free from ngspice's own point, no finding run, no note" \
+    [expr {$r eq {f 1.5} && $::avrin::fixture::served eq "free" && $find_seen eq {} && $out eq ""}]
+check "PFD alone: the one run has no shunt and no .ic file" \
+    [expr {[llength $runs_seen] == 1 && [lindex $runs_seen 0 1] eq "none" && [lindex $runs_seen 0 2] eq ""}]
+set runs_seen {}; set find_seen {}; set fail_run [list "*charge_pump\n.tran*"]
+proc fake_run3 {deck log mayfail} {
+    set text [slurp $deck]
+    lappend ::runs_seen [expr {[regexp {\.include \S+\.ic} $text] ? "ic" : "own"}]
+    set fh [open $log w]; puts $fh "log"; close $fh
+    if {![regexp {\.include \S+\.ic} $text]} { error "ngspice failed on [file tail $deck]: Error: Transient op failed, timestep too small" }
+    return ok
+}
+lassign [ok { capture { ::avrin::fixture::run_shunted $dir d9 pwriter {} fake_run3 } }] r out
+check "PFD alone: its own point failing, the finding run's start serves next" \
+    [expr {$r eq "ok" && $runs_seen eq {own ic} && $find_seen eq {1e9} && $::avrin::fixture::served eq "free"}]
+set fail_run {}
 set runs_seen {}
 lassign [ok { capture { ::avrin::fixture::run_shunted $dir d7 {writer own} {} fake_run } }] r out
 check "own options line: run with the shunts only, first 1e9" [expr {[llength $runs_seen] == 1 && [lindex $runs_seen 0 1] eq "1e9"}]

@@ -227,6 +227,33 @@ proc ::avrin::fixture::held_prefixes {text} {
     if {!$others} { return {} }
     return $prefixes
 }
+# 1 when deck TEXT's held blocks (held_block, as held_prefixes finds them) are PFDs alone: no divider
+# and no kit cell beside them; else 0 (also for a deck with no held block at all).
+proc ::avrin::fixture::pfd_alone {text} {
+    set pfds 0
+    set others 0
+    set body {}
+    set top {}
+    set in ""
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> s]} { set in [string tolower $s]; dict set body $in {}; continue }
+        if {[regexp -nocase {^\.ends\M} $t]} { set in ""; continue }
+        if {![regexp -nocase {^x\S*\s} $t]} continue
+        set words [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $t] *=*]
+        if {[llength $words] < 2} continue
+        if {$in eq ""} { lappend top [lindex $words end] } else { dict lappend body $in [lindex $words end] }
+    }
+    foreach s $top {
+        set subs [list $s]
+        if {![held_block $s] && [dict exists $body [string tolower $s]]} { set subs [dict get $body [string tolower $s]] }
+        foreach t $subs {
+            if {![held_block $t]} continue
+            if {[pfd_block $t]} { incr pfds } else { incr others }
+        }
+    }
+    return [expr {$pfds > 0 && $others == 0}]
+}
 proc ::avrin::fixture::pfd_block {subckt} {
     return [expr {[string tolower $subckt] in {pfd bhv_pfd}}]
 }
@@ -306,6 +333,20 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng:
                 catch {file copy -force $log [file join $dir $name.none.log]}
                 puts stderr "$name: no shunt: $figures"
                 continue
+            }
+            # a PFD alone in its deck (the model's PFD-and-pump decks): first ngspice's own operating
+            # point, without a shunt. From the finding run's guess the loop bench's m_pfd at ss_hot
+            # stopped at a falling reference edge at 6.99 ns in the .ci/run of d69e777 (as in that of
+            # 5a5886f, held), and ran from ngspice's own operating point; its message voided the run.
+            # The model bench's decks at tt, ss_hot, ff_cold and the loop bench's at tt of that run,
+            # from ngspice's own point (copies, transistors): the pump's charge from the second
+            # reference cycle on within 1e-4 of the guessed start's (the first cycle differs at ff_cold).
+            if {[pfd_alone $probe]} {
+                set fh [open $deck w]; puts $fh [{*}$make none]; close $fh
+                if {![catch {{*}$run $deck $log $mayfail} figures]} { set served free; return $figures }
+                if {![op_failed $figures]} { error $figures }
+                catch {file copy -force $log [file join $dir $name.none.log]}
+                puts stderr "$name: ngspice's own operating point, no shunt: $figures"
             }
             set fdeck [file join $dir $name.op.sp]
             set flog  [file join $dir $name.op.log]
