@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1180 650 0 0 {name=l45 lab=pb}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l46 lab=y}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l48 lab=vdd}
-C {nfet.sym} 1500 650 0 0 {name=N6 model=nmos_lvt l=40n nfin=1 m=6}
+C {nfet.sym} 1500 650 0 0 {name=N6 model=nmos_lvt l=40n nfin=1 m=5}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l49 lab=vc}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l50 lab=y}
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l51 lab=vss}
@@ -305,12 +305,12 @@ units (n units average it by sqrt(n)), drawn as one instance of multiplicity m =
 writer expands into n units, each with its own offset; K = 8 (was 4) gives a drop across R1
 of about 70 mV at tt; the core at 80 uA a branch (the pmos N3/N4 keep their 2.5 uA a fin, where the OTA keeps
 its headroom) holds 8 times the units of the same cell at 10 uA, whose offsets average by sqrt(8) more. Arrays (m): N1, N2 64;
-N3, N4 32; N5 7; N7 16; N12 8; N11 6; N32 4 (3 fins); N33 12; N6 6 (the ring's tails at half the density);
+N3, N4 32; N5 7; N7 16; N12 8; N11 6; N32 4 (3 fins); N33 12; N6 5 (the ring's tails at half the density);
 N8 2. Seeded check benches/unit/bias_mc.sp (every unit, 15 mV, 30 samples): sigma of the vbn unit current
 12.0 % at tt, 8.4 % at ss_hot, 16.7 % at ff_cold with N6 at 5 units (bias_cgm.md has the runs).
 OTA N25..N29 (pmos_slvt pair, low input common mode) drives the pmos gates pb so that nb = na:
 N3/N4 and N1/N2 keep equal drain voltages whatever vdd does (supply sensitivity 0.5 -> 0.15 %/% at tt).
-vbn: replica N6 (nmos_lvt l=40n, 6 units of 1 fin: the ring's tails at about 4.5 uA a fin) fed 18 uA by N5
+vbn: replica N6 (nmos_lvt l=40n, 5 units of 1 fin: the ring's tails at about 4.7 uA a fin) fed 18 uA by N5
 (7 units of 1 fin), its gate vc driven by the pmos follower N32 (4 units of 3 fins, biased 28.8 uA by N33,
 12 units of 1 fin on pb; 12 so that
 it slews CF's 10 pF in about 160 ns), so N5 keeps its headroom at ss_hot. vc leaves through a filter:

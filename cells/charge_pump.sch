@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=vbp}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=out}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vss}
-C {nfet.sym} 0 400 0 0 {name=N17 model=nmos_lvt l=40n nfin=1 m=5}
+C {nfet.sym} 0 400 0 0 {name=N17 model=nmos_lvt l=40n nfin=1 m=4}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=vbn}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=gp}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 260 -30 0 1 {name=l5 lab=x}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l7 lab=ta}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l8 lab=vss}
-C {nfet.sym} 480 0 0 0 {name=N3 model=nmos_lvt l=40n nfin=6 m=2}
+C {nfet.sym} 480 0 0 0 {name=N3 model=nmos_lvt l=40n nfin=5 m=2}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l9 lab=ta}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l11 lab=vss}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 1460 -30 0 1 {name=l25 lab=y}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l26 lab=inp}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l27 lab=tb}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l28 lab=vss}
-C {nfet.sym} 1680 0 0 0 {name=N8 model=nmos_lvt l=40n nfin=6 m=2}
+C {nfet.sym} 1680 0 0 0 {name=N8 model=nmos_lvt l=40n nfin=5 m=2}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l29 lab=tb}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l30 lab=vbn}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l31 lab=vss}
@@ -166,4 +166,4 @@ T {first inverters (trip raised: p stronger)} -400 1160 0 0 0.3 0.3 {}
 T {cross-coupled weak inverters x1<->y1} -400 1190 0 0 0.3 0.3 {}
 T {second inverters} -400 1220 0 0 0.3 0.3 {}
 T {final inverter: out follows inp} -400 1250 0 0 0.3 0.3 {}
-T {pairs N1 N2 N6 N7: 3 units of 1 fin each (matching: the duty cycle); tails N3 N8: 2 units of 6 fins on vbn, about 53 uA at tt (vbn at about 4.5 uA a fin)} -400 1280 0 0 0.3 0.3 {}
+T {pairs N1 N2 N6 N7: 3 units of 1 fin each (matching: the duty cycle); tails N3 N8: 2 units of 5 fins on vbn, 50 uA (vbn at about 5 uA a fin)} -400 1280 0 0 0.3 0.3 {}

@@ -15,7 +15,7 @@ T {ring_stage: one differential stage of the Avrin ring oscillator (see ring_sta
 T {Pair N1/N2 steers the constant tail current into fixed resistor loads R1/R2; C1/C2 is the fixed part} -600 -660 0 0 0.25 0.25 {}
 T {of the stage load. Non-inverting: outp follows inp. Outputs: CML, common mode vdd - I R/2.} -600 -630 0 0 0.25 0.25 {}
 T {Tail: N4 (nmos_lvt, l=40n, as the bias replica; 8 units) mirrors vbn; N3 (nmos_slvt) is a cascode on the same} -600 -600 0 0 0.25 0.25 {}
-T {vbn. Both run at under half the current density of the first cut (4.1 uA a fin at tt), so that at ss_hot the} -600 -570 0 0 0.25 0.25 {}
+T {vbn. Both run at half the current density of the first cut (about 4.7 uA a fin), so that at ss_hot the} -600 -570 0 0 0.25 0.25 {}
 T {stack fits under the pair's source t: the tail current moves less with vdd (ring_stage.md, sizes).} -600 -540 0 0 0.25 0.25 {}
 C {devices/res.sym} 0 -300 0 0 {name=R1 value="\{750*rscale\}" m=1}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
@@ -34,19 +34,19 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l9 lab=outp}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l10 lab=t}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l11 lab=inn}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l12 lab=vss}
-T {N1 N2 slvt 120 fins: about 2 uA a fin, low Vgs: the pair's source t 0.225 V at ss_hot (0.192 with 60), headroom for the stack.} 60 60 0 0 0.20 0.20 {}
+T {N1 N2 slvt 120 fins: about 2 uA a fin, low Vgs: the pair's source t 0.20 V at ss_hot (0.19 with 60), headroom for the stack.} 60 60 0 0 0.20 0.20 {}
 C {nfet.sym} 0 250 0 0 {name=N3 model=nmos_slvt l=20n nfin=320}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l13 lab=t}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l14 lab=m}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l15 lab=vbn}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l16 lab=vss}
-T {N3 cascode slvt 320 fins, gate on vbn: its low Vgs at 1.4 uA a fin leaves N4 0.13 to 0.16 V of drain over the corners.} 60 310 0 0 0.20 0.20 {}
+T {N3 cascode slvt 320 fins, gate on vbn: its low Vgs at 1.6 uA a fin leaves N4 about 0.15 V of drain at every corner.} 60 310 0 0 0.20 0.20 {}
 C {nfet.sym} 0 500 0 0 {name=N4 model=nmos_lvt l=40n nfin=14 m=8}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l17 lab=m}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l19 lab=vbn}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l20 lab=vss}
-T {N4 tail lvt l=40n, 8 units of 14 fins (112): about 460 uA at tt, 510 at ss_hot, from bias_cgm's replica N6 (6 units of 1 fin); units: matching (twice the minimum length: flicker).} 60 560 0 0 0.20 0.20 {}
+T {N4 tail lvt l=40n, 8 units of 14 fins (112): about 520 uA at tt from bias_cgm's replica N6 (5 units of 1 fin); units: matching (twice the minimum length: flicker).} 60 560 0 0 0.20 0.20 {}
 C {devices/capa.sym} 600 0 0 0 {name=C1 value="\{24f*cscale\}" m=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l21 lab=outp}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l22 lab=vss}

@@ -19,34 +19,31 @@
 // e_lo x 100 < BAND_UP_PCT (k_lo); otherwise calibration has failed.
 //
 // Where the numbers come from: the oscillator bench's curves (signoff sim signoff/avrin.toml vco at tt,
-// ss_hot and ff_cold on the ring whose tail stack runs at under half its first density, bias_cgm's N6 at
-// 6 units: a clean clone of commit 1ed66ed with that change, run folders build/w_ring/k6_CORNER,
+// ss_hot and ff_cold on the ring of commit cb525b7, its tail stack at half the current density,
 // 2026-12-20; transistors; vco_bands.csv, each band's parabola through f at 0.15 V, mid control and
 // vdd - 0.15 V), read at the bias's measured vmid (0.3034 / 0.3463 / 0.3827 V at ss_hot / tt / ff_cold,
 // not vdd - 0.35 V). Calculated with the bench's own choice (::avrin::vcoramp::lock_point) on those
-// curves, not simulated in a loop. The reach below vmid is 5.0 to 6.3 % of f at ss_hot, 9.1 to 11.8 % at
-// tt, 13.0 to 16.7 % at ff_cold; above it 8.2 to 10.6, 10.8 to 13.5 and 13.9 to 16.2 %. The band chosen and its
-// margin to the band's edge (below / above the target, % of the target), with 7 below and 15 above:
+// curves, not simulated in a loop. The reach below vmid is 4.7 to 5.7 % of f at ss_hot, 8.7 to 10.8 % at
+// tt, 12.9 to 16.2 % at ff_cold; above it 8.1 to 10.4, 10.9 to 13.3 and 14.1 to 16.1 %. With 6 below and
+// 9 above (the numbers of the curves before), ff_cold's N = 10 fails calibration: band 0, the only band
+// that holds 2.5 GHz there, counts 68 of 64 at vmid (6.25 % fast, its reach 12.9 %). With 7 below and 9
+// above every choice holds its target; the band chosen and its margin to the band's edge (below / above
+// the target, % of the target):
 //   N:        10            12            14            16            18
-//   ss_hot    7  7.5/6.9    10 3.6/12.2   11 10.6/4.3   13 6.0/10.3   14 7.4/8.9
-//   tt        4  10.8/9.9   7  11.7/9.9   9  13.0/8.9   11 11.8/11.4  12 14.3/8.5
-//   ff_cold   0  8.8/19.4   3  12.9/15.3   6  12.3/17.3   8  13.1/17.0   9  17.8/11.1
-// 4.5 % is kept everywhere but at ss_hot N = 12 (3.6 %, band 10 at 0.246 V; band 9 would keep 3.5 %) and
-// N = 14 (4.3 %, band 11 at 0.422 V; band 12 would keep 1.8 %): the bands' spacing leaves no better
-// choice there. Why 7 and 15: ff_cold's N = 10 can be held by band 0 alone, which counts 67 of 64 at vmid
-// (4.7 % fast; 68 on the ring of commit cb525b7): below 5 the rule fails calibration there, and 7 leaves
-// that count room. ss_hot's N = 14 has band 11 (4 counts slow) and band 12 (2 fast): the rule takes the
-// slow one only where 2 x UP > 4 x DOWN, so 15 above (with 9 above, the numbers of the curves before,
-// band 12 at 0.198 V, 1.8 %). 15 is more than ss_hot's reach above vmid (8.2 %) and 7 more than its reach
-// below (5.0 %): at ss_hot no choice counts more than 4 below or 1 above W (6.3 % and 1.6 %, within its
-// reach); the limits refuse a band only when the table is far off. Pairs tried on these curves: 3 to 9
-// below with 6 to 18 above; 5 / 11 to 18, 6 / 13 to 18, 7 / 15 to 18 and 8 / 17 to 18 keep the least
-// margin at 3.6 %, every other pair 1.8 % or less or a failed calibration, every pair with fewer than 5 below fails ff_cold's
-// N = 10; 7 keeps two counts' room there. One count is 1/W of the target: 1.6 % at W = 64.
+//   ss_hot    7  4.4/10.0   9  7.7/6.4    11 7.5/7.2    13 2.7/13.3   14 4.2/11.8
+//   tt        4  8.0/12.9   7  8.8/12.8   9  10.0/11.8  11 8.6/14.3   12 11.2/11.3
+//   ff_cold   0  6.5/22.4   2  14.7/12.4  5  14.8/13.3  7  16.6/11.8  9  15.4/14.0
+// 4.5 % is kept everywhere but at ss_hot N = 16 (2.7 %, band 13, 0.227 V) and N = 18 (4.2 %) and 10
+// (4.4 %): there the bands' spacing leaves no better choice (N = 16: band 12 would keep 3.1 % above, band
+// 13 keeps 2.7 % below; N = 18: band 13 0.7 %; N = 10: band 6 3.1 %), at any numbers of the rule (4 to 8
+// below, 7 to 12 above give the same choices at ss_hot and tt). At ss_hot, where the reach below vmid
+// is only 4.7 %, no choice counts more than one above W (1.6 %); 7 below would accept a band up to 7 %
+// fast there, which the pump could not pull in: the limits refuse a band only when the table is far off.
+// One count is 1/W of the target: 1.6 % at W = 64.
 localparam int SEARCH_WINDOW = 64;   // reference cycles counted a code: one count is 1/64 = 1.6 % of the target
 localparam int SEARCH_SETTLE = 8;    // reference cycles after each code change before the count starts
 localparam int BAND_DOWN_PCT = 7;    // reach assumed below vmid, % of the target (see above)
-localparam int BAND_UP_PCT   = 15;   // reach assumed above vmid, % of the target (see above)
+localparam int BAND_UP_PCT   = 9;    // reach assumed above vmid, % of the target (see above)
 //
 // The logic's other counts (avrin_ctrl and its modules). Times from the transistor runs named.
 localparam int BIAS_WAIT     = 256;  // reference cycles in BIAS (1.024 us) before the search, from en rising.

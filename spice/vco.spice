@@ -12,10 +12,9 @@
 * outputs, also feed the out_buffers above this level. Both take vctrl: the bank's slices tune only while
 * their bit's capacitor is on, so the tuning capacitance follows the band's (cells/cap_bank.md).
 * Bias: every tail (8 units of 14 fins of nmos_lvt l=40n, 112 fins) mirrors vbn (bias_cgm's replica N6,
-* 6 units of 1 fin fed about 18 uA): about 460 uA a stage at tt and 510 at ss_hot, 4.1 uA a fin at tt at
-* the tail's 0.15 V of drain, under half the density of the first cut's 56 fins, so that the tail and its
-* cascode fit under the pair's source at ss_hot and the ring's current follows vdd less there
-* (cells/ring_stage.md has the runs).
+* 5 units of 1 fin fed about 18 uA): about 520 uA a stage at tt, 4.7 uA a fin at the tail's 0.15 V of
+* drain, half the density of the first cut's 56 fins, so that the tail and its cascode fit under the
+* pair's source at ss_hot and the ring's current follows vdd less (cells/ring_stage.md has the runs).
 * Outputs: CML, common mode vdd - 0.20 V, swing about 0.28 V peak to peak a side at tt with bias_cgm
 * (vdd - 0.18 V and 0.26 V with the stand-in bias of benches/unit/vco_band.sp; cells/ring_stage.md).
 * The varactor slices' gates are coupled to the outputs and biased from vdd or from the outputs' common

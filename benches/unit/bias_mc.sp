@@ -2,7 +2,7 @@
 * One copy of bias_cgm (en high) with the gate loads of benches/unit/bias.sp's X5 (200 fins on vbn, 40 on
 * vbp) and two unit devices that read what the cell's users get: an nmos_lvt l=40n nfin=1 on vbn with its
 * drain at 0.18 V (the ring tails' drain) and a pmos_lvt l=40n nfin=1 on vbp at vdd - 0.25 V.
-* Mismatch: every transistor unit of the cell (284, the whole list below) gets its own delvtrand
+* Mismatch: every transistor unit of the cell (283, the whole list below) gets its own delvtrand
 * (the BSIM-CMG instance parameter, V) from a Gaussian of sigma 15 mV (the specification's figure per
 * unit, whatever its size), drawn by ngspice's sgauss after `setseed 1`: a fixed seed, so a run always
 * draws the same 30 samples in the same order. Each sample is one DC operating point. An instance named
@@ -533,8 +533,6 @@ let g = 0.015*sgauss(0)
 alter @n.x5.n6_4[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n6_5[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n6_6[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n33_1[delvtrand] = $&g
 let g = 0.015*sgauss(0)
