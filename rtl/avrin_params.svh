@@ -40,9 +40,15 @@
 // is only 4.7 %, no choice counts more than one above W (1.6 %); 7 below would accept a band up to 7 %
 // fast there, which the pump could not pull in: the limits refuse a band only when the table is far off.
 // One count is 1/W of the target: 1.6 % at W = 64.
+// 8 below, not 7: the model bench's cold start at ff_cold (the behavioural loop with this logic in
+// d_cosim, on the model's curves of the block runs on commit 1797781's transistors, 2026-12-20) failed
+// calibration at N = 10 with 7 (band 0, fast at vmid by 6.25 % when settled, counted while vctrl still
+// fell toward vmid) and locked with 8 at 3.46 us (a copy of that run's deck with the logic compiled at
+// 8, and at 9: the same); on the oscillator bench's curves above 8 makes the same choices as 7 at all
+// three corners (calculated with lock_point).
 localparam int SEARCH_WINDOW = 64;   // reference cycles counted a code: one count is 1/64 = 1.6 % of the target
 localparam int SEARCH_SETTLE = 8;    // reference cycles after each code change before the count starts
-localparam int BAND_DOWN_PCT = 7;    // reach assumed below vmid, % of the target (see above)
+localparam int BAND_DOWN_PCT = 8;    // reach assumed below vmid, % of the target (see above)
 localparam int BAND_UP_PCT   = 9;    // reach assumed above vmid, % of the target (see above)
 //
 // The logic's other counts (avrin_ctrl and its modules). Times from the transistor runs named.
