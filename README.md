@@ -92,59 +92,75 @@ The behavioural blocks with the same ports, the model bench's fast behavioural l
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 5a5886f (with the oscillator bench's time-out
-at 75 minutes and the mismatch bench's at 90, as committed later in bde74c0), run here on 2026-12-20
-with an empty HOME and CI=true, beside other work at first. In that run:
-- the tests passed, 1038 of 1038;
-- every bench ran to its figures, but the sign-off voided the loop bench's run at ss_hot: its model
-  part printed the message of a failed try (the PFD-and-pump deck from one start stopped at 6.99 ns;
-  the next start ran it whole), and an ngspice error in a bench's output voids the run. So
-  lock_corners, static_phase_error, output_frequency, reference_spur and model_agreement had no value
-  at ss_hot there, and the spec group ended in ERROR (22 of 30 items passed, the other three failures
-  pending). Commit e7bfcff removes that try (a PFD alone in a deck is no longer held at its start); the
-  loop bench's own figures at ss_hot below are the ones it printed in that run;
-- its faults and whole-run totals are under "Benches and their cost" below.
+The figures are from `.ci/run` on a clean clone of commit d69e777, run here on 2026-12-20 with an
+empty HOME and CI=true (8 cores, other runs beside it for part of the time). It ended **SIGNOFF
+FAIL**: the tests passed (1084 of 1084); the spec group passed 23 of 30 items; the faults 3 of 4.
+Three things failed, and the tree since carries a change for each (each run again alone, below):
+- **bandwidth_typical 9.864 MHz at tt** against 7.2 to 8.8 (model). That tree's ring ran its tails from
+  bias_cgm's replica N6 at 6 units; with 5 units (the filter's design point) the model bench at tt had
+  given 8.047 MHz. The filter search on the run's three folders found no filter that meets typical,
+  least and peaking together at 6 units, so the tree went back to 5 units (1797781;
+  docs/failures/bandwidth-typical-ring-bias.md). The pump_diode_halved fault could not be judged
+  (its row failed without the fault too).
+- **The loop bench at ff_cold** stopped in its main run ("Timestep too small" on a node of the
+  reference's first kit buffer, at the resume after a halt on a reference edge): its rows had no value
+  at ff_cold. Since 7a3b409 the main run halts a quarter period past the edges
+  (docs/failures/loop-halt-at-edge.md).
+- **The loop bench at ss_hot** ran whole and printed every figure, but the model part's PFD-and-pump
+  deck had first stopped from the finding run's guess (then ran from ngspice's own operating point),
+  and the printed message voided the run. Since d130688 such a deck starts from ngspice's own point.
 
 - **Transistors**: the schematic netlists with junction areas and wire loads, and ideal R and C at the
-  corner's spread; no node shunt in any run (operating points found with one in a finding run).
+  corner's spread; no node shunt in the loop's and oscillator's runs (operating points found with one
+  in a finding run; the mismatch seeds and the model's divider block where noted).
 - **Model**: the behavioural loop and the small-signal figures, from block runs on the transistors at
   the same corner. Random jitter is an estimate.
 
+Columns tt / ss_hot / ff_cold; "6u" marks a figure of that run's ring (N6 at 6 units), "5u" one of the
+present ring (N6 at 5 units), with its run:
+
 | row | limit | tt | ss_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.5 GHz | 1.799 | 1.451 | 2.262 | transistors | met |
-| band_high | >= 4.5 GHz | 6.630 | 5.279 | 8.469 | transistors | met |
-| band_overlap | >= 15 % | 60.02 | 39.11 | 74.57 | transistors | met |
-| supply_pushing (mid control) | <= 0.25 %/% | 0.0567 | 0.2289 | 0.0044 | transistors | met |
-| supply_pushing_lock (each ratio's lock point) | <= 0.25 %/% | 0.0599 | **0.2687** | 0.0020 | transistors | missed at ss_hot, pending |
-| lock_tt, lock_corners (wander) | <= 10 ps | 2.20 | 6.64 | 2.43 | transistors | met (ss_hot: printed, voided by the sign-off in that run) |
-| static_phase_error | <= 40 ps | 1.52 | 2.53 | 3.40 | transistors | met (ss_hot as above) |
-| static phase by charge balance (printed beside it) | - | 1.22 | 2.48 | 1.76 | transistors | - |
-| output_frequency | <= 100 ppm | 15.7 | 42.1 | 7.1 | transistors | met (ss_hot as above) |
-| reference_spur | <= -35 dBc | -74.4 | -75.5 | -74.6 | transistors | met (ss_hot as above) |
-| power | <= 20 mW | 1.911 |  |  | transistors | met |
-| duty_cycle (stretch) | <= 5 % | 0.034 | 0.274 | 0.453 | transistors | stretch |
-| model_agreement | <= 20 % | 3.09 | 3.91 | 3.16 | model against transistors | met (ss_hot as above) |
-| static_phase_error_mismatch | <= 40 ps | 14.35 |  |  | transistors, 20 seeds | met |
-| mismatch_ring_start | 0 seeds | **1** |  |  | transistors, 20 seeds | missed, pending |
-| mismatch_pump_current | <= 25 % | **61.0** |  |  | transistors, 20 seeds | missed, pending |
-| bandwidth_typical | 7.2 to 8.8 MHz | 7.591 |  |  | model | met |
-| bandwidth_least | >= 4 MHz | 5.625 | 4.847 | 4.672 | model | met |
-| bandwidth_most | <= 20 MHz | 7.643 | 7.752 | 9.322 | model | met |
-| jitter_peaking | <= 1.5 dB | 0.894 | 1.279 | 1.278 | model | met |
-| cold_start | <= 4 us | 3.239 | 3.563 | 3.383 | model (the logic in d_cosim) | met |
-| random_jitter | <= 4 ps | 3.17 |  |  | model, an estimate | met |
-| random_jitter_stretch (stretch) | <= 3 ps | 3.17 |  |  | model, an estimate | stretch, missed |
-| supply_ripple_jitter (stretch) | <= 8 ps | 2.22 | 10.42 | -0.005 | model | stretch, missed at ss_hot |
+| band_low | <= 2.5 GHz | 1.824 (6u); 1.880 (5u) | 1.563 (6u); 1.616 (5u) | 2.280 (6u); 2.337 (5u) | transistors | met |
+| band_high | >= 4.5 GHz | 6.550; 6.720 | 5.458; 5.602 | 8.289; 8.507 | transistors | met |
+| band_overlap | >= 15 % | 63.19; 60.93 | 37.61; 33.72 | 75.76; 75.07 | transistors | met |
+| supply_pushing (mid control) | <= 0.25 %/% | 0.0071; 0.0133 | 0.0580; 0.1439 | 0.0079; 0.0060 | transistors | met |
+| supply_pushing_lock | <= 0.25 %/% | 0.0074; 0.0139 | 0.0526; 0.1487 | 0.0027; 0.0052 | transistors | met |
+| lock_tt, lock_corners (wander) | <= 10 ps | 0.359 (6u); 0.717 (5u) | 0.460 (6u, voided); 0.494 | 0.059 (6u, ff1) | transistors | see above |
+| static_phase_error | <= 40 ps | 0.886; 0.088 | 1.316 (voided); 1.109 | 0.235 (6u, ff1) | transistors | met where run |
+| static phase by charge balance | - | 1.504 (6u) | 1.797 (6u); 1.307 (5u) | 1.784 (6u, ff1) | transistors | - |
+| output_frequency | <= 100 ppm | 0.57; 4.57 | 0.43 (voided); 3.17 | 1.86 (6u, ff1) | transistors | met where run |
+| reference_spur | <= -35 dBc | -85.0; -89.1 | -87.6 (voided); -80.1 | -79.6 (6u, ff1) | transistors | met where run |
+| power | <= 20 mW | 1.854 (6u); 1.990 (5u) | | | transistors | met |
+| model_agreement | <= 20 % | 1.70; 4.45 | 6.06 (voided); 13.06 | 17.09 (6u, ff1) | model against transistors | met where run |
+| static_phase_error_mismatch | <= 40 ps | 18.98 (6u); 23.47 (5u) | | | transistors, 20 seeds | met |
+| mismatch_ring_start | 0 seeds | 0 (6u); 0 (5u) | | | transistors, 20 seeds | met |
+| mismatch_pump_current | <= 25 % | **41.06** (6u); **39.81** (5u) | | | transistors, 20 seeds | missed, pending |
+| bandwidth_typical | 7.2 to 8.8 MHz | **9.864** (6u); 8.047 (5u) | | | model | 5u met |
+| bandwidth_least | >= 4 MHz | 6.921; 5.810 | 4.799; 5.09 (calculated) | 4.247; 5.043 | model | met where run |
+| bandwidth_most | <= 20 MHz | 10.49; 9.149 | 8.982; 8.01 (calculated) | 11.32; 9.589 | model | met where run |
+| jitter_peaking | <= 1.5 dB | 0.573; 0.614 | 0.570; 0.546 (calculated) | 1.116; 0.982 | model | met where run |
+| cold_start | <= 4 us | 3.211; 2.987 | 3.551; 3.343 (calculated) | 3.239; 3.459 | model (the logic in d_cosim) | met where run |
+| random_jitter | <= 4 ps | 2.843; 2.793 | | | model, an estimate | met |
+| random_jitter_stretch (stretch) | <= 3 ps | 2.843; 2.793 | | | model, an estimate | stretch, met |
+| supply_ripple_jitter (stretch) | <= 8 ps | 0.372 (6u); 0.516 (5u) | 2.421 (6u); 7.25 (5u, R1 4.6k) | 0.117 (6u) | model | stretch, met |
 | logic_bench, logic_cases, logic_reset | 0, >= 8, 0 | 0 failures, 20 cases, 0 unknowns | | | RTL | met |
-| flow rows | slack >= 0, derate >= 5 %, 0 violations | setup 0.457 / 0.728 ns, hold 0.051 / 0.020 ns (slow / fast), derate 5 %, 0 violations, 1131 cells | | | routed layout | met |
+| flow rows | slack >= 0, derate >= 5 %, 0 violations | setup 0.458 / 0.728 ns, hold 0.056 / 0.021 ns (slow / fast), derate 5 %, 0 violations | | | routed layout | met |
 
-The mismatch figures are of the bench as it stood in 5a5886f; the bench's present form (f6b7d66, its
-cost cut) gave 14.41 ps, 1 seed and 61.04 % in its own whole run (signoff sim at tt in a clean clone).
-The ff_cold figure of supply_ripple_jitter is below zero, which a peak-to-peak jitter cannot be: the
-model bench's deterministic-jitter figure at ff_cold was not looked into (a stretch row; it gates nothing).
+Where the 5u figures come from (transistors unless marked; signoff sim in clean clones, 2026-12-20):
+- the oscillator bench at tt and ss_hot on cb525b7, and at ff_cold on 1797781 (build/v_vco_ff: every
+  row met, the N = 10 lock point corrected once);
+- the loop bench at tt on f4019e0 (the present filter, the pump before the amplifier tails of
+  7b0dcab) and at ss_hot on 1797781 (build/v_loop_ss: every row met with a value, the PFD deck from
+  ngspice's own operating point);
+- the mismatch bench on 1ed66ed;
+- the model bench at tt on 5b7e926; at ss_hot calculated by model/small_signal.py on the folder of
+  9944378 with the present filter (model); at ff_cold and again at tt on 4b48288 (build/m_ff and build/m_tt: every row met; at tt bandwidth 8.046 MHz, least 5.812, peaking 0.614 dB, cold start 2.987 us, random jitter 2.79 ps, an estimate; at ff_cold least 5.043 MHz, most 9.589, peaking 0.982 dB, cold start 3.459 us, N = 10 in band 0).
+- The loop bench at ff_cold with the halts a quarter period past the edges ran on the 6u tree
+  (7a3b409, build/ff1: every row met with a value, model_agreement 17.09 %); on the present ring it
+  was not run. No whole `.ci/run` has been made on the present tree.
 
-**The loop bench** (transistors, the same run) starts C1 where the loop will end (-0.50 / -0.43 /
+**The loop bench** (transistors; these figures are of the `.ci/run` of 5a5886f, the ring, bias and filter before this tree's) starts C1 where the loop will end (-0.50 / -0.43 /
 -0.61 mV from the preset at tt / ss_hot / ff_cold), steps the reference by 100 ps, and settled (16
 cycles within 10 ps, C1 drifting under 0.3 mV/us) from 72 / 84 / 88 ns; its main runs were 272 / 282 /
 288 ns long (424 / 433 / 412 with the 300 ps step and the shunts before), at 7.8 / 7.4 / 9.5 CPU-s a
@@ -168,7 +184,8 @@ times at tt (the model bench on commit cc0d10d, before the retune). Over the thr
 bandwidth spans 4.69 to 8.29 MHz, where the review's numbers on the first varactor gave about 1.2 to
 35 MHz.
 
-**Plots**, each from a committed script; the first three on the `.ci/run` of 5a5886f above:
+**Plots**, each from a committed script; the first three on the `.ci/run` of 5a5886f (the ring, bias and
+filter before this tree's; not renewed):
 - the tuning curves at typical: docs/plots/tuning_tt.png, from vco_bands.csv by scripts/plot_tuning.py
   (each band's f_lo, f_mid and f_hi, joined by straight lines: the bench no longer ramps the control);
 - the phase noise by source at typical: docs/plots/phase_noise_tt.png, the model bench's noise runs
@@ -223,13 +240,14 @@ HOME.
 what the project builds against the locked limits (signoff/avrin.limits.toml, a copy of the locked
 file; signoff/avrin.toml adds the cells, benches and faults). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
-This project's verdict is SIGNOFF OPEN: it is not signed off.
+The last whole run's verdict (the `.ci/run` of d69e777) was SIGNOFF FAIL: this project is not signed off.
 
 ## Benches and their cost
 
 Times measured on this machine (8 cores); every ngspice run has one thread, the flow one core. The
-CPU figures are the benches' own (cpu_s, bench_cpu_s) in the `.ci/run` of 5a5886f above, whose
-benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an unknown share.
+CPU figures in the table are the benches' own (cpu_s, bench_cpu_s) in the `.ci/run` of 5a5886f, whose
+benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an unknown share; the
+`.ci/run` of d69e777 below has this tree's.
 
 | bench | what one corner runs | CPU |
 |---|---|---|
@@ -245,18 +263,18 @@ with the 100 ps step it takes longer to run away than with 300 ps: it slipped 13
 the model bench at tt (1304 CPU-s; bw_mhz 12.22 against 7.2 to 8.8), the logic fault the logic bench and the
 flow fault the flow (694 CPU-s). All four were caught, in 1543 s of wall time.
 
-**`.ci/run` on a clean clone of 5a5886f** (this machine, 8 cores, 2026-12-20, an empty HOME, CI=true;
-other work on the machine for its first 20 minutes): 6025 s of wall time and 28490 CPU-s (the script's own count of its children). The
-spec group took 4434 s and the faults 1543 s. Its verdict was SIGNOFF FAIL, the spec group in ERROR for
-the voided loop run at ss_hot (Results; mended in e7bfcff, whose loop bench at ss_hot and model bench
-at tt and ss_hot were run again alone, in a clean clone: the model bench gave the same figures to the
-digits printed, and the loop bench at ss_hot every row met with a value, the same figures:
-docs/failures/pfd-deck-held-start.md). Against the aims of 60 minutes and 20,000 CPU-s both are
-over: the CPU went
-to the loop benches (9159), the oscillator benches (5455), the mismatch bench (6377, now about 4300),
-the model benches (3454), the flow (754) and the faults' reruns. The wall is set by one chain, a loop
-bench (about 74 minutes at its corner on the loaded machine) and then the faults. Before: 5494 s and
-23735 CPU-s (be10c37, without the mismatch bench), 6410 s and 26177 CPU-s (b1a8d1b, a busy machine).
+**`.ci/run` on a clean clone of d69e777** (this machine, 8 cores, 2026-12-20, an empty HOME, CI=true;
+copies of stopped decks run beside it for some minutes): **5186 s of wall time and 28997 CPU-s** (the
+script's own count of its children), SIGNOFF FAIL (Results). The spec group took 4009 s and the faults
+1091 s. The benches' own CPU in that run: vco 1554 / 1380 / 1929 s (tt / ss_hot / ff_cold), loop 2438 /
+2307 s (ff_cold stopped in its main run), mismatch 9115 s (4008 s of wall: 166 to 1090 s a seed, the
+costliest seeds those whose ring deck's operating point failed at every shunt of its finding runs
+first), model 2044 / 1178 / 2058 s (the held steps at each lock point and the control path's .ac runs
+added about 40 %), flow 653 s; the crossed pump's fault slipped 92 ns after the step, the halved
+diode's model bench read 18.20 MHz. Against the aims of 60 minutes and 20,000 CPU-s both are over; the
+wall is under the 6025 s of the run before and the CPU about 500 s over its 28490. The mismatch bench
+grew from 4285 to 9115 CPU-s with the bias core's 8 times the units and the ring's tails as units.
+Before: 6025 s and 28490 CPU-s (5a5886f), 5494 s and 23735 CPU-s (be10c37, without the mismatch bench).
 
 On a 2-core machine the CPU total would take about 240 minutes, past CI's 120 (an estimate from
 the CPU total, not run there): such a machine needs the sign-off split, or the loop benches' main runs
@@ -300,7 +318,7 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   to the fixture's held runs; the ramp's averaged passes lay up to 0.57 % under held runs at ff_cold.
   The model bench's curves of every band keep the ramp's shape. Both benches drive vmid from the
   bias's measured port (docs/failures/model-agreement-vmid-ramp.md).
-- **The loop's zero is low** (R1 C1 = 365 ns at tt), set by the peaking at ss_hot. A start off in
+- **The loop's zero is low** (R1 C1 = 403 ns at tt with R1 5.1k, C1 79p). A start off in
   frequency, or a phase step, leaves a slow tail that the loop works off only over hundreds of ns:
   with a 300 ps step, the judged window held about -10 ps of tail at every corner and C1 still fell
   1.3 to 1.7 mV/us there. The loop bench now starts C1 where the loop will end (the slow mode's
@@ -313,7 +331,7 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   +1.6 ps (ff_cold) of tail against the charge balance. A test on the whole filter's charge balance
   (commit 22d70dc, reverted in b6af6c8) settles later (about 340 ns of run at tt against 272) and has
   not run whole.
-- **CI is over its aims**: 5494 s and 23735 CPU-s in the CI run of be10c37 (see the costs above). On a
+- **CI is over its aims**: 5186 s and 28997 CPU-s in the `.ci/run` of d69e777 (see the costs above). On a
   2-core machine the CPU total would take longer than CI's 120 minutes (an estimate from the CPU
   total, not run there).
 - **The cold start's model** drives vmid from the bias's measured port (a DC sweep). It leaves out
@@ -357,14 +375,15 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 - The reference spur reads about -74.5 dBc at tt on the loop bench's present start (-89.5 in the CI run
   of be10c37 on the old start and a 300 ps step), far inside -35; the cause of the move was not looked
   into.
-- **The short mismatch run misses two rows.** Bench `mismatch` (benches/mismatch.tcl, at tt, 20 fixed
-  seeds, 15 mV sigma on every transistor instance, the pump's and bias's arrays as their units) meets
-  the static phase error under mismatch (14.41 ps worst, seed 8, against 40) but finds one seed of 20
-  whose ring does not start at N = 16's lock point (seed 3) and a pump current up to 61 % off its
-  value without offsets (seed 11; 10 of 20 seeds beyond 25 %). Both come from the bias core's spread:
-  its I R (about 70 mV at tt with K = 8 and R1 7k) against 15 mV of offset on its pair sets the pump's
-  and the ring's tail currents. Both rows stand in signoff/pending with their figures
-  (docs/failures/cp_mismatch.md).
+- **The short mismatch run misses one row.** Bench `mismatch` (benches/mismatch.tcl, at tt, 20 fixed
+  seeds, 15 mV sigma on every transistor instance, the arrays as their units) meets the static phase
+  error under mismatch (23.47 ps worst on 1ed66ed, 18.98 ps in the `.ci/run` of d69e777, against 40)
+  and the ring's start (0 of 20 seeds, both runs), since the bias core holds 8 times the units
+  (1ed66ed) and the ring's tails are units at half the density (cb525b7). The pump's current is off
+  its value without offsets by up to 39.81 % (1ed66ed; 41.06 % in the `.ci/run`, 6 of 20 seeds beyond
+  25 %), against 25 %: seeds 5, 12 and 17 move up and down together (the bias's or the pump's
+  reference mirror, not split), seed 10 is the pump's own up/down imbalance. The row stands in
+  signoff/pending with its three attempts (docs/failures/mismatch-bias-core.md).
 - The pump's and the bias core's matched devices are arrays of unit devices drawn as one instance of
   multiplicity m (cells/charge_pump.md, cells/bias_cgm.md); only the mismatch writer
   (benches/lib/mismatch.tcl) expands an instance of m = n into n units, each with its own offset, so
@@ -384,12 +403,16 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   over the highest supply, and moved the high bands enough that the loop's peaking at ss_hot read
   1.5225 dB against 1.5 (the model bench on that bank); so the bank stays at vss
   (docs/failures/capbank-off-bias.md).
-- **Supply pushing where the loop locks is missed at ss_hot.** At mid control it is met with 8 % margin
-  (0.229 %/% against 0.25), but at the ratios' lock points (the oscillator bench's pushing_lock: the
-  band that the logic's rule picks and the control where f = N x 250 MHz) it reads 0.2687 %/% at
-  N = 12 (band 11, vctrl 0.199 V), low in the band's control range; the other ratios read 0.206 to
-  0.218 (docs/failures/vco-pushing-lock-ss.md). supply_pushing_lock stands in signoff/pending. A
-  replica bias that regulates the swing was tried once and made the mid-control figure worse
-  (0.332 %/%: docs/failures/vco-ss-pushing.md, attempt 3).
+- **Supply pushing where the loop locks** is met at every corner since the ring's tail stack runs at
+  half the current density (cb525b7): 0.1487 %/% at ss_hot at the lock points (0.2687 before), 0.0139
+  at tt. With the replica at 6 units it read 0.0526 at ss_hot, but the loop's typical bandwidth then
+  left its window (docs/failures/bandwidth-typical-ring-bias.md), so the ring runs at 5 units
+  (docs/failures/vco-pushing-lock-ss.md has the attempts).
+- **The model's agreement with the transistors has less margin**: 13.06 % at ss_hot on 1797781 (6.06 %
+  on the 6u ring of the `.ci/run` of d69e777) and 17.09 % at ff_cold on the 6u ring (7a3b409), against
+  20 %; 1.70 to 4.45 % at tt, and 3.1 to 3.9 % on the ring and filter before. Not looked into: the
+  filter's C2 pole near 39 MHz and the held-step gains are the changes the model's loop took with it.
+- **The model's divider block in the loop bench ran with a node shunt** of 1 GOhm at tt on f4019e0 (its
+  start from the finding run did not serve with the new out_buffer); not looked into.
 - Not built: the doubled-wire-load report (`make wire2x`, not run yet); the datasheet (docs/datasheet.md)
   is written on the CI run of be10c37 and waits for that report's column (signoff/pending).
