@@ -48,6 +48,6 @@ and -671 ps at about 390 to 400 ns, still shrinking with time constants of a few
 (exponential fits to these means moved by hundreds of ps from one time to the next: where they would
 settle is not known from this run). So under mismatch the preset made on the nominal fixture is a
 frequency step as well, and what the 400 ns limit judges is the tail of that pull-in more than the
-static phase. The run was stopped at about 400 ns, before its limit (the session's time): cpu_s 9087
+static phase. The run was stopped at about 400 ns, before its limit (the time left for the run): cpu_s 9087
 for the bench. A preset from each seed's own fixture (its mismatch netlist in the oscillator deck)
 would start each seed near its own lock point.
