@@ -137,13 +137,13 @@ present ring (N6 at 5 units), with its run:
 | mismatch_ring_start | 0 seeds | 0 (6u); 0 (5u) | | | transistors, 20 seeds | met |
 | mismatch_pump_current | <= 25 % | **41.06** (6u); **39.81** (5u) | | | transistors, 20 seeds | missed, pending |
 | bandwidth_typical | 7.2 to 8.8 MHz | **9.864** (6u); 8.047 (5u) | | | model | 5u met |
-| bandwidth_least | >= 4 MHz | 6.921; 5.810 | 4.799; 5.09 (calculated) | 4.247; 5.043 | model | met where run |
-| bandwidth_most | <= 20 MHz | 10.49; 9.149 | 8.982; 8.01 (calculated) | 11.32; 9.589 | model | met where run |
-| jitter_peaking | <= 1.5 dB | 0.573; 0.614 | 0.570; 0.546 (calculated) | 1.116; 0.982 | model | met where run |
-| cold_start | <= 4 us | 3.211; 2.987 | 3.551; 3.343 (calculated) | 3.239; 3.459 | model (the logic in d_cosim) | met where run |
+| bandwidth_least | >= 4 MHz | 6.921; 5.810 | 4.799; 5.095 | 4.247; 5.043 | model | met where run |
+| bandwidth_most | <= 20 MHz | 10.49; 9.149 | 8.982; 8.004 | 11.32; 9.589 | model | met where run |
+| jitter_peaking | <= 1.5 dB | 0.573; 0.614 | 0.570; 0.545 | 1.116; 0.982 | model | met where run |
+| cold_start | <= 4 us | 3.211; 2.987 | 3.551; 3.343 | 3.239; 3.459 | model (the logic in d_cosim) | met where run |
 | random_jitter | <= 4 ps | 2.843; 2.793 | | | model, an estimate | met |
 | random_jitter_stretch (stretch) | <= 3 ps | 2.843; 2.793 | | | model, an estimate | stretch, met |
-| supply_ripple_jitter (stretch) | <= 8 ps | 0.372 (6u); 0.516 (5u) | 2.421 (6u); 7.25 (5u, R1 4.6k) | 0.117 (6u) | model | stretch, met |
+| supply_ripple_jitter (stretch) | <= 8 ps | 0.372 (6u); 0.516 (5u) | 2.421 (6u); 7.233 (5u) | 0.117 (6u) | model | stretch, met |
 | logic_bench, logic_cases, logic_reset | 0, >= 8, 0 | 0 failures, 20 cases, 0 unknowns | | | RTL | met |
 | flow rows | slack >= 0, derate >= 5 %, 0 violations | setup 0.458 / 0.728 ns, hold 0.056 / 0.021 ns (slow / fast), derate 5 %, 0 violations | | | routed layout | met |
 
@@ -154,8 +154,8 @@ Where the 5u figures come from (transistors unless marked; signoff sim in clean 
   7b0dcab) and at ss_hot on 1797781 (build/v_loop_ss: every row met with a value, the PFD deck from
   ngspice's own operating point);
 - the mismatch bench on 1ed66ed;
-- the model bench at tt on 5b7e926; at ss_hot calculated by model/small_signal.py on the folder of
-  9944378 with the present filter (model); at ff_cold and again at tt on 4b48288 (build/m_ff and build/m_tt: every row met; at tt bandwidth 8.046 MHz, least 5.812, peaking 0.614 dB, cold start 2.987 us, random jitter 2.79 ps, an estimate; at ff_cold least 5.043 MHz, most 9.589, peaking 0.982 dB, cold start 3.459 us, N = 10 in band 0).
+- the model bench at tt on 5b7e926; at ss_hot on b398059 (build/m_ss: every row met, least 5.095
+  MHz, peaking 0.545 dB, cold start 3.343 us, ripple jitter 7.23 ps); at ff_cold and again at tt on 4b48288 (build/m_ff and build/m_tt: every row met; at tt bandwidth 8.046 MHz, least 5.812, peaking 0.614 dB, cold start 2.987 us, random jitter 2.79 ps, an estimate; at ff_cold least 5.043 MHz, most 9.589, peaking 0.982 dB, cold start 3.459 us, N = 10 in band 0).
 - The loop bench at ff_cold with the halts a quarter period past the edges ran on the 6u tree
   (7a3b409, build/ff1: every row met with a value, model_agreement 17.09 %); on the present ring it
   was not run. No whole `.ci/run` has been made on the present tree.
