@@ -199,6 +199,30 @@ proc ::avrin::fixture::held_block {subckt} {
 # model bench's eleven other PFD decks of that run (m_pfd, m_wide_coarse, m_wide_fine at tt, ss_hot,
 # ff_cold) ran whole, the pump's charge in their second reference cycle within 1e-5 of the held start's.
 proc ::avrin::fixture::held_prefixes {text} {
+    set prefixes {}
+    set others 0
+    foreach h [held_instances $text] {
+        lassign $h prefix s
+        lappend prefixes $prefix
+        incr others [expr {![pfd_block $s]}]
+    }
+    # a PFD alone is not held (above)
+    if {!$others} { return {} }
+    return $prefixes
+}
+# 1 when deck TEXT's held blocks (held_instances) are PFDs alone: no divider and no kit cell beside
+# them; else 0 (also for a deck with no held block at all).
+proc ::avrin::fixture::pfd_alone {text} {
+    set pfds 0
+    set others 0
+    foreach h [held_instances $text] {
+        if {[pfd_block [lindex $h 1]]} { incr pfds } else { incr others }
+    }
+    return [expr {$pfds > 0 && $others == 0}]
+}
+# Deck TEXT's instances of held blocks (held_block), each {PREFIX SUBCKT}: its top-level instances of
+# such blocks ("x1."), and such instances in the subcircuits that the deck defines itself ("x1.x2.").
+proc ::avrin::fixture::held_instances {text} {
     set body {}
     set top {}
     set in ""
@@ -212,47 +236,17 @@ proc ::avrin::fixture::held_prefixes {text} {
         set inst [list [string tolower [lindex $words 0]] [lindex $words end]]
         if {$in eq ""} { lappend top $inst } else { dict lappend body $in $inst }
     }
-    set prefixes {}
-    set others 0
+    set held {}
     foreach inst $top {
         lassign $inst i s
-        if {[held_block $s]} { lappend prefixes "$i."; incr others [expr {![pfd_block $s]}]; continue }
+        if {[held_block $s]} { lappend held [list "$i." $s]; continue }
         if {![dict exists $body [string tolower $s]]} continue
         foreach sub [dict get $body [string tolower $s]] {
             lassign $sub j t
-            if {[held_block $t]} { lappend prefixes "$i.$j."; incr others [expr {![pfd_block $t]}] }
+            if {[held_block $t]} { lappend held [list "$i.$j." $t] }
         }
     }
-    # a PFD alone is not held (above)
-    if {!$others} { return {} }
-    return $prefixes
-}
-# 1 when deck TEXT's held blocks (held_block, as held_prefixes finds them) are PFDs alone: no divider
-# and no kit cell beside them; else 0 (also for a deck with no held block at all).
-proc ::avrin::fixture::pfd_alone {text} {
-    set pfds 0
-    set others 0
-    set body {}
-    set top {}
-    set in ""
-    foreach line [split $text \n] {
-        set t [string trim $line]
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> s]} { set in [string tolower $s]; dict set body $in {}; continue }
-        if {[regexp -nocase {^\.ends\M} $t]} { set in ""; continue }
-        if {![regexp -nocase {^x\S*\s} $t]} continue
-        set words [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $t] *=*]
-        if {[llength $words] < 2} continue
-        if {$in eq ""} { lappend top [lindex $words end] } else { dict lappend body $in [lindex $words end] }
-    }
-    foreach s $top {
-        set subs [list $s]
-        if {![held_block $s] && [dict exists $body [string tolower $s]]} { set subs [dict get $body [string tolower $s]] }
-        foreach t $subs {
-            if {![held_block $t]} continue
-            if {[pfd_block $t]} { incr pfds } else { incr others }
-        }
-    }
-    return [expr {$pfds > 0 && $others == 0}]
+    return $held
 }
 proc ::avrin::fixture::pfd_block {subckt} {
     return [expr {[string tolower $subckt] in {pfd bhv_pfd}}]
