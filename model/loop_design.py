@@ -48,14 +48,10 @@ def polys(icp, kvco, n, r1, c1, c2, r3, c3):
     return a * k, np.poly1d([1.0, 0.0, 0.0]) * q
 
 
-def figures(icp, kvco, n, r1, c1, c2, r3, c3):
-    """bw_hz, peaking_db, pm_deg, crossover_hz of the loop."""
-    num, den = polys(icp, kvco, n, r1, c1, c2, r3, c3)
-    f = np.logspace(4, 10, 6001)
-    s = 2j * np.pi * f
-    g = num(s) / den(s)
-    h = g / (1 + g)
-    hdb = 20 * np.log10(np.abs(h))
+def sweep_figures(f, g):
+    """bw_hz, peaking_db, crossover_hz from the open loop G sampled at F (Hz, rising, log-spaced): the
+    -3 dB frequency of G / (1 + G) above its peak and |G| = 1, each interpolated in log f."""
+    hdb = 20 * np.log10(np.abs(g / (1 + g)))
     peak = float(hdb.max())
     ipk = int(hdb.argmax())
     below = np.nonzero(hdb[ipk:] < -3.0103)[0]
@@ -69,6 +65,15 @@ def figures(icp, kvco, n, r1, c1, c2, r3, c3):
     j = int(np.nonzero(mag < 1)[0][0])
     x0, x1, y0, y1 = math.log(f[j - 1]), math.log(f[j]), math.log(mag[j - 1]), math.log(mag[j])
     fc = math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
+    return bw, peak, fc
+
+
+def figures(icp, kvco, n, r1, c1, c2, r3, c3):
+    """bw_hz, peaking_db, pm_deg, crossover_hz of the loop."""
+    num, den = polys(icp, kvco, n, r1, c1, c2, r3, c3)
+    f = np.logspace(4, 10, 6001)
+    s = 2j * np.pi * f
+    bw, peak, fc = sweep_figures(f, num(s) / den(s))
     gc = num(2j * np.pi * fc) / den(2j * np.pi * fc)
     pm = 180 + math.degrees(np.angle(gc))
     return bw, peak, pm, fc

@@ -246,20 +246,9 @@ def loop_figures(icp, kv, n, r1, c1, c2, r3, c3, lag=None):
     f = np.logspace(4, 10, 6001)
     s = 2j * np.pi * f
     g = num(s) / den(s) * lag_on(lag[0], lag[1], f)
-    hdb = 20 * np.log10(np.abs(g / (1 + g)))
-    ipk = int(hdb.argmax())
-    below = np.nonzero(hdb[ipk:] < -3.0103)[0]
-    if len(below) == 0:
-        raise ValueError("no -3 dB point below 10 GHz")
-    i = ipk + int(below[0])
-    x0, x1, y0, y1 = math.log(f[i - 1]), math.log(f[i]), hdb[i - 1], hdb[i]
-    bw = math.exp(x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0))
-    mag = np.abs(g)
-    j = int(np.nonzero(mag < 1)[0][0])
-    x0, x1, y0, y1 = math.log(f[j - 1]), math.log(f[j]), math.log(mag[j - 1]), math.log(mag[j])
-    fc = math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
+    bw, peak, fc = ld.sweep_figures(f, g)
     pm = 180 + math.degrees(np.angle(np.interp(math.log(fc), np.log(f), g.real) + 1j * np.interp(math.log(fc), np.log(f), g.imag)))
-    return bw, float(hdb.max()), pm, fc
+    return bw, peak, pm, fc
 
 
 def check_pump(rows, blocks, what):
