@@ -1,5 +1,7 @@
 # bias_cgm: constant-gm bias with start-up
 
+**As drawn since commit 1797781**: bias_cgm's replica N6 is 5 units of 1 fin, the pump's N17 4 units of 1 fin, the out_buffers' tails 2 units of 5 fins (the sizes of commit cb525b7; the 6-unit sizes of commit e91ab65 put bandwidth_typical at 9.86 MHz: docs/failures/bandwidth-typical-ring-bias.md). Paragraphs below that give 6 units, m=5 on N17 or 2 units of 6 fins describe e91ab65's circuit and its runs, and say so by their commit; the 5-unit figures are those marked cb525b7 or 5 units.
+
 Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, no current.
 
 ## Topology and sizes
@@ -52,7 +54,7 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   gate-source voltage, the same y and the same vbn (N33 alone at 3 fins moved vbn by 10 mV: see
   docs/failures/bias_vbn_filter.md). 12 fins: CF is 10 pF, and 10 pF x 0.45 V / 28.8 uA = 156 ns at tt,
   the start that the 2 pF filter had with 3 fins.
-  N6 is 6 units of 1 fin (the figures above are of 2 units): the ring's tails run at under half their
+  N6 is 5 units of 1 fin since 1797781 (6 in e91ab65, whose figures follow; the figures above are of 2 units): the ring's tails run at under half their
   former density (8 units of 14 fins a tail, cells/ring_stage.md), and the replica with them, about 3 uA a
   fin, vbn 0.363 / 0.391 / 0.346 V at tt / ss_hot / ff_cold (0.448 / 0.507 / 0.410 with 2 units). A ring
   stage draws 458.6 / 512.6 / 432.9 uA with 6 units, 521.5 / 558.7 / 494.3 with 5 (commit cb525b7), 572 / 573 /

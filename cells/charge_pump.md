@@ -1,5 +1,7 @@
 # charge_pump: current-steering charge pump with a sink-matching loop
 
+**As drawn since commit 1797781**: bias_cgm's replica N6 is 5 units of 1 fin, the pump's N17 4 units of 1 fin, the out_buffers' tails 2 units of 5 fins (the sizes of commit cb525b7; the 6-unit sizes of commit e91ab65 put bandwidth_typical at 9.86 MHz: docs/failures/bandwidth-typical-ring-bias.md). Paragraphs below that give 6 units, m=5 on N17 or 2 units of 6 fins describe e91ab65's circuit and its runs, and say so by their commit; the 5-unit figures are those marked cb525b7 or 5 units.
+
 Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn high sinks it.
 
 ## Topology and sizes
@@ -17,7 +19,7 @@ Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn h
   cp_mismatch.md, last section). The symbols (cells/devices/nfet.sym, pfet.sym) write m only when it
   is not 1.
 - Source N1 (m=10: 10 units of pmos_lvt l=80n, 3 fins; gm/Id 12-13 /V at tt) from the cell's own
-  mirror: N17 (on vbn; m=5 units of 1 fin since bias_cgm's N6 is 6 units, vbn set for the ring's tails at
+  mirror: N17 (on vbn; m=4 units of 1 fin with bias_cgm's N6 at 5 units since 1797781; the figures that follow are of m=5 with N6 at 6 units, e91ab65: vbn set for the ring's tails at
   about 4.5 uA a fin: 22.3 / 25.4 / 21.1 uA at tt / ss_hot / ff_cold at 0.25 V of drain, against 20.6 / 21.6 /
   20.0 with 2 fins before, an operating point of bias_cgm with the ring's tails on vbn, 2026-12-20, a deck
   not kept; benches/unit/cp_dc.sp on that tree: icp_mid 55.80 / 59.11 / 54.32 uA against 52.53 / 52.74 /

@@ -1,5 +1,7 @@
 # out_buffer: differential CML to full-swing CMOS clock
 
+**As drawn since commit 1797781**: bias_cgm's replica N6 is 5 units of 1 fin, the pump's N17 4 units of 1 fin, the out_buffers' tails 2 units of 5 fins (the sizes of commit cb525b7; the 6-unit sizes of commit e91ab65 put bandwidth_typical at 9.86 MHz: docs/failures/bandwidth-typical-ring-bias.md). Paragraphs below that give 6 units, m=5 on N17 or 2 units of 6 fins describe e91ab65's circuit and its runs, and say so by their commit; the 5-unit figures are those marked cb525b7 or 5 units.
+
 Ports: `inp inn out vbn vdd vss`. `out` is high while inp > inn.
 
 ## Topology
@@ -7,7 +9,7 @@ Ports: `inp inn out vbn vdd vss`. `out` is high while inp > inn.
   and the other `y` follows inn (a pseudo-differential pair of single-ended amplifiers). Amplifier A:
   N1 (gate inp) on the diode N4, N2 (gate inn) on the mirror N5, output x: x rises with inp.
   Amplifier B: N6 (gate inn) on the diode N9, N7 (gate inp) on the mirror N10, output y: y rises with
-  inn. Each pair: nmos_lvt l=20n, 3 units of 1 fin a side (m=3), tail nmos_lvt l=40n, 2 units of 6 fins (m=2)
+  inn. Each pair: nmos_lvt l=20n, 3 units of 1 fin a side (m=3), tail nmos_lvt l=40n, 2 units of 5 fins (m=2; 6 fins in e91ab65)
   from vbn (about 53 uA at tt), pmos_lvt nfin=4 diode and mirror. (Transistors, a DC operating point of this cell at tt in a deck made for it and not
   kept, vbn from a 2-fin diode fed 20 uA: with inp at vdd − 0.05 V and inn at vdd − 0.25 V, x 0.678 V,
   y 0.144 V, out at vdd; with the inputs swapped, x 0.144 V, y 0.678 V, out at 0 V. The schematic's

@@ -1,5 +1,7 @@
 # ring_stage: one differential stage of the ring oscillator
 
+**As drawn since commit 1797781**: bias_cgm's replica N6 is 5 units of 1 fin, the pump's N17 4 units of 1 fin, the out_buffers' tails 2 units of 5 fins (the sizes of commit cb525b7; the 6-unit sizes of commit e91ab65 put bandwidth_typical at 9.86 MHz: docs/failures/bandwidth-typical-ring-bias.md). Paragraphs below that give 6 units, m=5 on N17 or 2 units of 6 fins describe e91ab65's circuit and its runs, and say so by their commit; the 5-unit figures are those marked cb525b7 or 5 units.
+
 Ports: `inp inn outp outn vbn vdd vss` (blocks.md's order). Four of them make the ring in
 `spice/vco.spice`; every stage's outputs also carry one `cap_bank` and one `varactor`.
 
@@ -40,7 +42,7 @@ the same current, t is higher and the tail needs less drain.
 
 | device | size | reason |
 |---|---|---|
-| N4 tail | nmos_lvt, l=40n, 8 units of 14 fins (m=8, 112 fins) | vbn is set by bias_cgm's replica N6 (nmos_lvt l=40n, 6 units of 1 fin, fed about 18 µA): 18.7 fins of tail a replica fin. At DC (benches/unit/ring_tail.sp, a stage held balanced, bias_cgm and four stages on vbn; transistors, 2026-12-20, a clean clone of commit 1ed66ed with N6 at 6 units) 458.6 / 512.6 / 432.9 µA a stage at tt / ss_hot / ff_cold (the first cut: 522.5 / 485.0 / 514.0), 4.1 µA a fin at tt at the tail's 0.151 V of drain. The replica's own drain (y, bias_cgm's follower: 0.075 / 0.102 / 0.058 V) sits below the tail's (0.151 / 0.164 / 0.132 V), and at ss_hot, where 4kT/q is 0.14 V, that difference gives the tail 12 % more current than at tt, where the first cut gave 7 % less: the corner spread of the current is the replica's (a replica with the tail's cascode over it would remove it; bias_cgm's core is not this cell's). The ratio: with 5 units (commit cb525b7) the stage drew 521.5 / 558.7 / 494.3 µA, tt's current as before, and the ring's pushing at ss_hot was 0.144 at mid control and 0.149 at the lock points; with 6 units 0.058 and 0.066 (docs/failures/vco-pushing-lock-ss.md): at ss_hot the stack is at the edge of its headroom, and 9 % less current there halves what vdd does to it. The cost: 12 % less current at tt (the ring 1.84 against 2.11 mA), 16 % less at ff_cold, a slower ring (band 0's low end 1.82 GHz at tt against 1.80 before, 2.28 at ff_cold against 2.26). Units: the specification's 15 mV of threshold sigma is per instance whatever its size, so 8 units average to 5.3 mV a tail (one 56-fin instance against a 2-fin replica added about 10 % of current sigma a tail); the nominal benches evaluate one instance of multiplicity 8, the mismatch writer expands it. Twice the minimum length against flicker noise, as before. |
+| N4 tail | nmos_lvt, l=40n, 8 units of 14 fins (m=8, 112 fins) | vbn is set by bias_cgm's replica N6 (nmos_lvt l=40n, 5 units of 1 fin since 1797781, 6 in e91ab65, fed about 18 µA): 18.7 fins of tail a replica fin. At DC (benches/unit/ring_tail.sp, a stage held balanced, bias_cgm and four stages on vbn; transistors, 2026-12-20, a clean clone of commit 1ed66ed with N6 at 6 units) 458.6 / 512.6 / 432.9 µA a stage at tt / ss_hot / ff_cold (the first cut: 522.5 / 485.0 / 514.0), 4.1 µA a fin at tt at the tail's 0.151 V of drain. The replica's own drain (y, bias_cgm's follower: 0.075 / 0.102 / 0.058 V) sits below the tail's (0.151 / 0.164 / 0.132 V), and at ss_hot, where 4kT/q is 0.14 V, that difference gives the tail 12 % more current than at tt, where the first cut gave 7 % less: the corner spread of the current is the replica's (a replica with the tail's cascode over it would remove it; bias_cgm's core is not this cell's). The ratio: with 5 units (commit cb525b7) the stage drew 521.5 / 558.7 / 494.3 µA, tt's current as before, and the ring's pushing at ss_hot was 0.144 at mid control and 0.149 at the lock points; with 6 units 0.058 and 0.066 (docs/failures/vco-pushing-lock-ss.md): at ss_hot the stack is at the edge of its headroom, and 9 % less current there halves what vdd does to it. The cost: 12 % less current at tt (the ring 1.84 against 2.11 mA), 16 % less at ff_cold, a slower ring (band 0's low end 1.82 GHz at tt against 1.80 before, 2.28 at ff_cold against 2.26). Units: the specification's 15 mV of threshold sigma is per instance whatever its size, so 8 units average to 5.3 mV a tail (one 56-fin instance against a 2-fin replica added about 10 % of current sigma a tail); the nominal benches evaluate one instance of multiplicity 8, the mismatch writer expands it. Twice the minimum length against flicker noise, as before. |
 | N3 cascode | nmos_slvt, l=20n, 320 fins, gate on vbn, one instance | the tail's drain m = vbn − Vgs(N3): twice the fins (1.4 µA a fin at tt) lower its Vgs and hold m at 0.164 V at ss_hot although vbn fell from 0.507 to 0.391 V there. With 160 fins on the same tail the stage's current moved 0.52 against 0.43 %/% with 320 at ss_hot (vbn held, 513 µA, a deck not kept); 480 fins gave 0.31 at 489 µA against 0.33 with 320 (the capacitance on t grows for little). Its threshold offset moves m, which moves the current only through the tail's output conductance: one instance. Without a cascode the ring's pushing at tt was 0.24 %/% (docs/failures/vco-tail-clm.md). |
 | N1, N2 pair | nmos_slvt, l=20n, 120 fins | about 2 µA a fin: a lower Vgs puts t at 0.225 V at ss_hot (0.192 with 60 fins at their 485 µA), 0.305 at tt, 0.373 at ff_cold (benches/unit/ring_tail.sp). 150 fins gave 0.668 against 0.736 %/% of current at ss_hot (with N6 at 5 units, bias_cgm on vbn, a deck not kept) for 25 % more gate capacitance on every ring node: not taken. |
 | R1, R2 | 750 Ω ·rscale | swing about 0.28 V peak to peak a side at tt with bias_cgm (0.25 to 0.3 V is the aim); the outputs' common mode vdd − I·R/2, 0.528 V at tt at DC (balanced stage). |
