@@ -20,5 +20,14 @@ check "the loop bench's TMAX (4 ps here) where it is set" [regexp {(?m)^\.tran 1
 unset TMAX
 check "5 ps again once TMAX is unset" [regexp {(?m)^\.tran 1p \S+ 0 5e-12$} [::avrin::fixture::oscillator_deck $corner 11 0.35 1e9]]
 check "a garbled band is refused" [catch {::avrin::fixture::oscillator_deck $corner 16 0.35 1e9}]
+# through: a corner's transform is given the deck's text and name; without one the text is the writer's
+set make [list ::avrin::fixture::oscillator_deck $corner 11 0.35]
+check "through: no transform, the writer's text itself" [expr {[::avrin::fixture::through $corner osc $make 1e9] eq $deck}]
+proc mark {tag text name} { return "$tag $name\n$text" }
+set tc [dict replace $corner transform [list mark T1]]
+set td [::avrin::fixture::through $tc osc_b11 $make 1e9]
+check "through: the transform's text, given the writer's text and the deck's name" [expr {$td eq "T1 osc_b11\n$deck"}]
+check "through: the setting reaches the writer (1e10 gives its own options line)" \
+    [expr {[::avrin::fixture::through $tc osc $make 1e10] ne [::avrin::fixture::through $tc osc $make 1e9]}]
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

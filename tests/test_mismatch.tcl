@@ -154,6 +154,36 @@ check "multiplicity: a unit's name that another line has is refused (N1 m=2 besi
 }]
 
 # ---- the worst of the seeds ----
+# ---- another bench's deck on a flattened deck's devices (onto) ----
+set fix [string map [list CASES $work] [slurp [file join $cases mismatch_onto.sp]]]
+set netf [file join $work net_a.spice]
+set paths {xp1 xt.xa xp2 xt.xb xv xi}
+set o [::avrin::mismatch::onto $fix $netf $paths]
+proc xsub {text inst} {
+    foreach line [split $text \n] { if {[string tolower [lindex $line 0]] eq $inst} { return [string tolower [lindex $line end]] } }
+    return ""
+}
+check "onto: each instance on its path's copy (xp1 pair__xt_xa, xp2 pair__xt_xb, xv inv__xi)" \
+    [expr {[xsub $o xp1] eq "pair__xt_xa" && [xsub $o xp2] eq "pair__xt_xb" && [xsub $o xv] eq "inv__xi"}]
+set o2 [::avrin::mismatch::onto $fix $netf {xp1 xt.xb xp2 xt.xa xv xi}]
+check "onto: the paths swapped, the copies swapped (xp1 pair__xt_xb, xp2 pair__xt_xa)" \
+    [expr {[xsub $o2 xp1] eq "pair__xt_xb" && [xsub $o2 xp2] eq "pair__xt_xa"}]
+check "onto: a transistor-free subcircuit stays shared (XR2 rc)" [expr {[xsub $o xr2] eq "rc"}]
+check "onto: the instances' nodes kept (XP1 in m vdd 0)" [regexp -nocase {(?m)^XP1 in m vdd 0 pair__xt_xa$} $o]
+set incs [regexp -all -inline -line {^\.include \S+$} $o]
+check "onto: the header's include kept, the netlist's replaced by one include of the flattened netlist" \
+    [expr {[llength $incs] == 2 && [string match *mismatch_header.spice [lindex $incs 0]] && [lindex $incs 1] eq ".include $netf"}]
+check "onto: the rest of the deck as it was (R9, .tran, the .control section)" \
+    [expr {[regexp {(?m)^R9 p 0 1k$} $o] && [regexp {(?m)^\.tran 1p 10p$} $o] && [regexp {(?m)^\.control\nrun\n\.endc$} $o]}]
+check "onto: every copy it names is defined in the flattened netlist" [expr {
+    [regexp -nocase -line {^\.subckt pair__xt_xa } [slurp $netf]] && [regexp -nocase -line {^\.subckt inv__xi } [slurp $netf]]}]
+check "onto: an instance with no path is refused" [catch {::avrin::mismatch::onto $fix $netf {xp1 xt.xa xv xi}}]
+check "onto: a path whose copy the netlist does not define is refused (xt.xz)" [catch {::avrin::mismatch::onto $fix $netf {xp1 xt.xz xp2 xt.xb xv xi}}]
+check "onto: a transistor of the deck's own is refused" [catch {::avrin::mismatch::onto "$fix\nN7 a b 0 0 nmos_lvt l=20n nfin=1" $netf $paths}]
+check "onto: a subcircuit defined in the deck is refused" [catch {::avrin::mismatch::onto ".subckt q a\nR1 a 0 1k\n.ends\n$fix" $netf $paths}]
+check "onto: a deck that includes no netlist is refused" [catch {::avrin::mismatch::onto [string map [list ".include $work/mismatch_good.spice" ""] $fix] $netf $paths}]
+check "onto: a missing flattened netlist is refused" [catch {::avrin::mismatch::onto $fix [file join $work no_such.spice] $paths}]
+
 check "worst: unequal values, the larger second" [expr {[::avrin::mismatch::worst {1 5.0 2 7.5}] eq {7.5 2}}]
 check "worst: unequal values, the larger first" [expr {[::avrin::mismatch::worst {1 7.5 2 5.0}] eq {7.5 1}}]
 check "worst: of five, the middle one" [expr {[lindex [::avrin::mismatch::worst {1 3 2 4 3 41 4 2 5 39}] 0] == 41}]

@@ -492,9 +492,21 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
     return [join $lines \n]
 }
 
+# The text of deck NAME that the command prefix MAKE writes for SETTING (run_shunted's), through the
+# corner's transform where the corner dict holds one (key transform: a command prefix called with the
+# text and NAME, returning the text to run: the loop_mc bench's seed, whose fixture decks run on that
+# seed's PLL devices, ::avrin::mismatch::onto); MAKE's text itself where it holds none, as for every
+# sign-off bench but loop_mc. frequency, bias_vmid and reference_path_delay write through it, so the
+# band search, the preset and the reference path do.
+proc ::avrin::fixture::through {corner name make setting} {
+    set text [{*}$make $setting]
+    if {[dict exists $corner transform]} { set text [{*}[dict get $corner transform] $text $name] }
+    return $text
+}
+
 proc ::avrin::fixture::frequency {corner band vctrl} {
     set name [format "osc_b%02d_%s" $band [string map {. p - m} [format %.3f $vctrl]]]
-    set figures [run_shunted [dict get $corner dir] $name [list ::avrin::fixture::oscillator_deck $corner $band $vctrl]]
+    set figures [run_shunted [dict get $corner dir] $name [list ::avrin::fixture::through $corner $name [list ::avrin::fixture::oscillator_deck $corner $band $vctrl]]]
     if {![dict exists $figures f_hz]} { error "the fixture printed no f_hz for band $band" }
     return [dict get $figures f_hz]
 }
@@ -610,7 +622,7 @@ proc ::avrin::fixture::vmid_deck {corner rshunt} {
     return [join $lines \n]
 }
 proc ::avrin::fixture::bias_vmid {corner} {
-    set figures [run_shunted [dict get $corner dir] vmid [list ::avrin::fixture::vmid_deck $corner]]
+    set figures [run_shunted [dict get $corner dir] vmid [list ::avrin::fixture::through $corner vmid [list ::avrin::fixture::vmid_deck $corner]]]
     if {![dict exists $figures vmid_v]} { error "the vmid deck printed no vmid_v" }
     return [dict get $figures vmid_v]
 }
@@ -720,7 +732,7 @@ proc ::avrin::fixture::reference_path_deck {corner rshunt} {
     return [join $lines \n]
 }
 proc ::avrin::fixture::reference_path_delay {corner} {
-    set figures [run_shunted [dict get $corner dir] refpath [list ::avrin::fixture::reference_path_deck $corner]]
+    set figures [run_shunted [dict get $corner dir] refpath [list ::avrin::fixture::through $corner refpath [list ::avrin::fixture::reference_path_deck $corner]]]
     if {![dict exists $figures path_s]} { error "the reference path deck printed no path_s" }
     return [dict get $figures path_s]
 }

@@ -26,6 +26,7 @@
 #   ::avrin::mismatch::apply TEXT SEED SIGMA NETFILE TABLEFILE
 #                                                  -> {deck TEXT count N}: the deck with its netlists
 #                                                     replaced by the flattened netlist NETFILE
+#   ::avrin::mismatch::onto TEXT NETFILE PATHS      -> deck TEXT of another bench on NETFILE's copies
 #   ::avrin::mismatch::worst FIGURES               -> the largest of a dict seed -> figure
 namespace eval ::avrin::mismatch {
     # The BSIM-CMG transistors of ASAP7 (the kit's model cards): every N line must name one of them.
@@ -370,6 +371,55 @@ proc ::avrin::mismatch::apply {text seed sigma netfile tablefile} {
         if {$line eq "@@netlist@@"} { lappend deck ".include $netfile" } else { lappend deck $line }
     }
     return [dict create deck [join [concat $deck $control $end] \n] count $ntop]
+}
+
+# Deck TEXT of another bench (an oscillator fixture deck, say) run on the devices of a deck that apply
+# flattened, so that it holds that deck's offsets device by device (the same die): TEXT's includes of
+# files that define subcircuits are replaced by one .include of NETFILE (apply's netlist), and each of
+# its top-level instances of a subcircuit that NETFILE does not define as it stands (a subcircuit with
+# transistors: only its copies are there) is renamed to the copy of that subcircuit at the instance's
+# path in the flattened deck. PATHS, a dict, gives that path for each instance name (lower case), e.g.
+# xbias -> xpll.xbias: the fixture's bias is then bias_cgm__xpll_xbias, the PLL deck's own. An instance
+# of a shared (transistor-free) subcircuit stays as it is. Returns the text.
+# Refused: NETFILE unreadable; TEXT with no include of a file that defines subcircuits, with a .subckt
+# of its own or a transistor (N line) at its top; an instance of a subcircuit with transistors that
+# PATHS gives no path for, or whose copy at that path NETFILE does not define.
+proc ::avrin::mismatch::onto {text netfile paths} {
+    if {![file readable $netfile]} { error "mismatch: the flattened netlist $netfile can't be read" }
+    set fh [open $netfile]; set net [read $fh]; close $fh
+    set defined {}
+    foreach {- name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $net] { dict set defined [string tolower $name] 1 }
+    set out {}
+    set included 0
+    set inctl 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.control\M} $line]} { set inctl 1 }
+        if {$inctl} {
+            if {[regexp -nocase {^\s*\.endc\M} $line]} { set inctl 0 }
+            lappend out $line
+            continue
+        }
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$} $line -> file] && [defines_subckt $file]} {
+            if {!$included} { lappend out ".include $netfile"; set included 1 }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.subckt\M} $line]} { error "mismatch: onto: the deck defines a subcircuit of its own ([string trim $line])" }
+        set e [element $line deck]
+        if {[lindex $e 0] eq "n"} { error "mismatch: onto: the deck has a transistor of its own ([lindex [regexp -all -inline {\S+} $line] 0]), with no offset from the flattened deck" }
+        if {[lindex $e 0] eq "x"} {
+            set sub [lindex $e 1]
+            if {![dict exists $defined $sub]} {
+                set inst [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+                if {![dict exists $paths $inst]} { error "mismatch: onto: instance $inst of $sub has no path in the flattened deck" }
+                set copy [copy_name $sub [dict get $paths $inst]]
+                if {![dict exists $defined $copy]} { error "mismatch: onto: $netfile defines no $copy (instance $inst of $sub at [dict get $paths $inst])" }
+                set line [rename_x $line $copy]
+            }
+        }
+        lappend out $line
+    }
+    if {!$included} { error "mismatch: onto: the deck includes no netlist that defines subcircuits" }
+    return [join $out \n]
 }
 
 # The largest of FIGURES, a dict seed -> figure (the worst static phase of the seeds); a figure that

@@ -8,8 +8,8 @@
 # The loop bench's runs (main_run_found): a pre-run in pipe mode, the main run's own deck with the
 # reference low and hold falling early (HOLD_MIN), halted every FIND_STEP until the divided clock's first
 # rising edge after hold's fall; then the main run, the same deck from the same start with the
-# reference's first edge reaching the PFD PHASE_STEP before that divided edge. The mismatch bench keeps
-# its short pre-run of 12 ns with hold high (pre_run) and main_run.
+# reference's first edge reaching the PFD PHASE_STEP before that divided edge. The mismatch bench
+# (loop_mc) runs each seed so too, with no phase step.
 #
 # Progress, on stderr (for `make loop` and the CI log; nothing else of the bench on stderr starts with
 # "[loop] "): one line after each step of the main run, in this format exactly,
@@ -48,7 +48,6 @@ set HOLD_LEAD  2e-9           ;# hold falls at least this long before the first 
 set HOLD_MIN   0.3e-9         ;# hold falls this early at the soonest (it is high through the operating point, which
                               ;# it starts with the PFD clear), s: it ties vctrl and the pump's node to vmid while C1
                               ;# keeps its preset, so the sooner it falls the less it kicks vctrl (start_vctrl_mv)
-set HOLD_MIN_PRE 1e-9         ;# the mismatch bench's pre-run (pre_run): hold high this long at least, s
 set FIND_STEP  0.25e-9        ;# the pre-run halts this often while it looks for the divided clock's first edge, s
 set FIND_MAX   12e-9          ;# ... and gives up after this (the ring or the divider did not start), s
 set HOLD_AFTER 0.1e-9         ;# where the first divided edge comes too soon after hold's fall: hold falls this
@@ -141,32 +140,6 @@ proc hold_pwl {vdd thold} {
     global EDGE
     if {$thold eq ""} { return "PWL(0 $vdd 1 $vdd)" }
     return "PWL([join [list 0 $vdd [expr {$thold - $EDGE / 1.6}] $vdd [expr {$thold + $EDGE / 1.6}] 0] { }])"
-}
-
-# ---- the mismatch bench's pre-run: where the divided clock's first edge falls with no reference edge yet ----
-# A short run of the whole PLL with the reference held low and hold high throughout gives the divided
-# clock's first edges. The reference's first edge is placed PHASE_STEP ahead of the first of them that
-# leaves room for hold: high HOLD_MIN_PRE at least, falling HOLD_LEAD before that reference edge reaches the
-# PFD. Until hold falls the main run is this run, and HOLD_LEAD is under a divided period less the step,
-# so the divided edge before it falls within hold and is not compared. DECK: the command prefix that
-# writes the deck's text, called with pll_deck's arguments (pll_deck itself, or a wrapper of it).
-proc pre_run {name vstart {deck pll_deck}} {
-    global dir corner band vdd PHASE_STEP EDGE HOLD_LEAD HOLD_MIN_PRE path
-    set data [file join $dir $name.dat]
-    ::avrin::fixture::run_shunted $dir $name [list {*}$deck $corner $band $vstart {} {} 12e-9 $data]
-    set wave [::avrin::meas::read_wrdata $data]
-    set time [dict get $wave time]
-    # (edges refuses a record with no crossing: that is the case named here; its own message is kept, so
-    # that a record refused for another reason says so)
-    if {[catch {::avrin::meas::edges $time [dict get $wave v(fb)] [expr {$vdd / 2}] rise} fb_edges] || [llength $fb_edges] == 0} {
-        error "$name: the divided clock gave no edge in the first 12 ns: the ring or the divider did not start ([expr {[llength $fb_edges] ? $fb_edges : {no edge}}])"
-    }
-    set first ""
-    foreach t $fb_edges {
-        if {$t - $PHASE_STEP - $HOLD_LEAD >= $HOLD_MIN_PRE && $t - $PHASE_STEP - $path > 4 * $EDGE} { set first $t; break }
-    }
-    if {$first eq ""} { error "$name: no divided-clock edge in the first 12 ns leaves room for hold and the reference's first edge" }
-    return [dict create first $first t0 [expr {$first - $PHASE_STEP - $path}] thold [expr {$first - $PHASE_STEP - $HOLD_LEAD}]]
 }
 
 # ---- the main run, in steps ----
@@ -303,7 +276,8 @@ proc run_steps {h t0 tstop} {
 }
 
 # The main run from VSTART (pll_deck's) with the reference's first edge at T0 (at its source) and hold
-# falling at THOLD, as the mismatch bench runs it after its pre-run; DECK as for pre_run. It writes
+# falling at THOLD, after main_run_found's pre-run; DECK: the command prefix that writes the deck's text,
+# called with pll_deck's arguments (pll_deck itself, or a wrapper of it, as loop_mc's). It writes
 # pll_main.sp, its log, and the record pll_main.dat (SAVED) in the bench's folder. Returns {verdict V
 # cpu_s S data FILE}: V as run_verdict gives it (state settling where the run reached its end neither
 # settled nor lost), S the CPU time of the run.
