@@ -182,6 +182,8 @@ check "onto: a path whose copy the netlist does not define is refused (xt.xz)" [
 check "onto: a transistor of the deck's own is refused" [catch {::avrin::mismatch::onto "$fix\nN7 a b 0 0 nmos_lvt l=20n nfin=1" $netf $paths}]
 check "onto: a subcircuit defined in the deck is refused" [catch {::avrin::mismatch::onto ".subckt q a\nR1 a 0 1k\n.ends\n$fix" $netf $paths}]
 check "onto: a deck that includes no netlist is refused" [catch {::avrin::mismatch::onto [string map [list ".include $work/mismatch_good.spice" ""] $fix] $netf $paths}]
+check "onto: an include not written yet (a run's start) stays as it is" \
+    [regexp -line "^\\.include [file join $work later.ic]\$" [::avrin::mismatch::onto "$fix\n.include [file join $work later.ic]" $netf $paths]]
 check "onto: a missing flattened netlist is refused" [catch {::avrin::mismatch::onto $fix [file join $work no_such.spice] $paths}]
 
 check "worst: unequal values, the larger second" [expr {[::avrin::mismatch::worst {1 5.0 2 7.5}] eq {7.5 2}}]

@@ -380,7 +380,8 @@ proc ::avrin::mismatch::apply {text seed sigma netfile tablefile} {
 # transistors: only its copies are there) is renamed to the copy of that subcircuit at the instance's
 # path in the flattened deck. PATHS, a dict, gives that path for each instance name (lower case), e.g.
 # xbias -> xpll.xbias: the fixture's bias is then bias_cgm__xpll_xbias, the PLL deck's own. An instance
-# of a shared (transistor-free) subcircuit stays as it is. Returns the text.
+# of a shared (transistor-free) subcircuit stays as it is, and so does an include that can't be read
+# yet (a run's start, NAME.ic, is written after its deck: ::avrin::fixture::run_shunted). Returns the text.
 # Refused: NETFILE unreadable; TEXT with no include of a file that defines subcircuits, with a .subckt
 # of its own or a transistor (N line) at its top; an instance of a subcircuit with transistors that
 # PATHS gives no path for, or whose copy at that path NETFILE does not define.
@@ -399,7 +400,7 @@ proc ::avrin::mismatch::onto {text netfile paths} {
             lappend out $line
             continue
         }
-        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$} $line -> file] && [defines_subckt $file]} {
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$} $line -> file] && [file readable $file] && [defines_subckt $file]} {
             if {!$included} { lappend out ".include $netfile"; set included 1 }
             continue
         }
