@@ -133,9 +133,16 @@ set pl [split [ok { ::avrin::fixture::ic_lines $pnodes $pdeck $pre }] \n]
 check "held: the held blocks' nodes as .ic" [expr {[lindex $pl 0] eq ".ic v(xpll.xdiv.a)=0.1 v(xrefb1.n1)=0.3"}]
 check "held: the others as .nodeset (a name that only starts like a held one, xdivx, among them)" \
     [expr {[lindex $pl 1] eq ".nodeset v(xpll.xvco.b)=0.2 v(vbn)=0.45 v(xpll.xdivx.q)=0.6" && [llength $pl] == 2}]
-check "held: the deck's own .ic (any case) and .nodeset kept" [expr {[string first cm) $pl] < 0 && [string first v(ref)= $pl] < 0}]
+check "held: the deck's own .ic (any case) and, for a solved node, its .nodeset kept" [expr {[string first cm) $pl] < 0 && [string first v(ref)= $pl] < 0}]
 set pall [split [::avrin::fixture::ic_lines $pnodes $pdeck all] \n]
-check "held all: every node as .ic" [expr {[llength $pall] == 1 && [string match ".ic *" [lindex $pall 0]] && [llength [lindex $pall 0]] == 6}]
+check "held all: every node as .ic, the deck's guessed ref too; the deck's own .ic (cm) kept" \
+    [expr {[llength $pall] == 1 && [string match ".ic *" [lindex $pall 0]] && [llength [lindex $pall 0]] == 7 && [string first v(ref)=0.0 [lindex $pall 0]] > 0 && [string first cm) [lindex $pall 0]] < 0}]
+set gdeck "$pdeck\n.nodeset v(xpll.xdiv.a)=0.7 v(vbn)=0.4"
+set gl [split [ok { ::avrin::fixture::ic_lines $pnodes $gdeck $pre }] \n]
+check "held: a held node that the deck guesses is held at the finding run's value (xdiv.a 0.1, not its 0.7)" \
+    [expr {[lindex $gl 0] eq ".ic v(xpll.xdiv.a)=0.1 v(xrefb1.n1)=0.3"}]
+check "held: a solved node that the deck guesses keeps the deck's guess (vbn left out)" \
+    [expr {[lindex $gl 1] eq ".nodeset v(xpll.xvco.b)=0.2 v(xpll.xdivx.q)=0.6"}]
 check "held none: every node as .nodeset" [expr {[string match ".nodeset *" [::avrin::fixture::ic_lines $pnodes $pdeck {}]]}]
 
 # ---- run_shunted with fake runs ----

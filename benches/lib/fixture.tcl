@@ -254,22 +254,32 @@ proc ::avrin::fixture::pfd_block {subckt} {
 
 # The lines that start deck TEXT from the finding run's node voltages NODES (a dict node -> V), eight
 # nodes a line: .ic (held in the operating point) for the nodes under PREFIXES (held_prefixes; "all":
-# every node), .nodeset (a first guess, then solved) for the others; the nodes that the deck gives an
-# .ic or .nodeset itself keep the deck's.
+# every node), .nodeset (a first guess, then solved) for the others. A node that the deck gives an .ic
+# itself keeps the deck's. A node that the deck guesses (.nodeset) keeps the deck's guess where it is
+# solved, and where it is held is held at the finding run's value, which started from that guess: the
+# loop bench's divider deck (m_div, benches/lib/model_blocks.tcl) guesses its counter's state, and with
+# the divider's other nodes held and those left to the guess its start failed ("trouble with node
+# xdiv.x2.c0"), then every node held failed, and the run fell back to a 1 GOhm shunt (the .ci/run of
+# d69e777, tt); from that run's finding listing with the counter held too it ran without a shunt, its
+# delay 57.26 ps against the shunted run's 57.25.
 proc ::avrin::fixture::ic_lines {nodes text {prefixes all}} {
-    set own {}
+    set own_ic {}
+    set own_guess {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.(ic|nodeset)\s} $line]} {
-            foreach {- n} [regexp -all -inline -nocase {v\(\s*([^)\s]+)\s*\)} $line] { lappend own [string tolower $n] }
+        if {[regexp -nocase {^\s*\.(ic|nodeset)\s} $line -> card]} {
+            foreach {- n} [regexp -all -inline -nocase {v\(\s*([^)\s]+)\s*\)} $line] {
+                lappend [expr {[string tolower $card] eq "ic" ? "own_ic" : "own_guess"}] [string tolower $n]
+            }
         }
     }
     set held {}
     set guess {}
     dict for {n v} $nodes {
         set ln [string tolower $n]
-        if {$ln in $own} continue
+        if {$ln in $own_ic} continue
         set h [expr {$prefixes eq "all"}]
         if {!$h} { foreach p $prefixes { if {[string first $p $ln] == 0} { set h 1; break } } }
+        if {!$h && $ln in $own_guess} continue
         lappend [expr {$h ? "held" : "guess"}] "v($n)=$v"
     }
     set lines {}
