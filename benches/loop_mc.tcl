@@ -72,9 +72,11 @@ set FIXTURE_PATHS {
 
 # The deck of pll_deck with seed SEED's mismatch: the netlist (the same for a seed whichever deck asks)
 # in the seed's folder.
+# pll_deck's last argument is run_shunted's setting, whose options lines stand aside while the offsets
+# are applied (a run's start, NAME.ic, is written after its deck).
 proc mc_deck {seed args} {
     global dir SIGMA
-    set r [::avrin::mismatch::apply [pll_deck {*}$args] $seed $SIGMA \
+    set r [::avrin::mismatch::apply_aside [pll_deck {*}$args] [::avrin::fixture::op_options [lindex $args end]] $seed $SIGMA \
                [file join $dir mismatch_net.spice] [file join $dir mismatch_table.txt]]
     set ::transistors [dict get $r count]
     return [dict get $r deck]

@@ -139,16 +139,9 @@ proc mm_deck {kind seed rshunt} {
     if {$seed == 0} { set ::transistors($kind) 0; return $text }
     # the options lines stand aside while the offsets are applied: they may include a file that the
     # operating-point search writes only after this deck (its .ic), which the writer would read
-    set at [string first $opts $text]
-    if {$at < 0} { error "mm_deck: the $kind deck lacks its options line" }
-    set mark ".options avrin_options_line"
-    set text [string replace $text $at [expr {$at + [string length $opts] - 1}] $mark]
-    set r [::avrin::mismatch::apply $text $seed $::avrin::mmb::SIGMA [file join $dir ${kind}_net.spice] [file join $dir ${kind}_table.txt]]
+    set r [::avrin::mismatch::apply_aside $text $opts $seed $::avrin::mmb::SIGMA [file join $dir ${kind}_net.spice] [file join $dir ${kind}_table.txt]]
     set ::transistors($kind) [dict get $r count]
-    set deck [dict get $r deck]
-    set at [string first $mark $deck]
-    if {$at < 0} { error "mm_deck: the $kind deck's options line was lost in the offsets' writer" }
-    return [string replace $deck $at [expr {$at + [string length $mark] - 1}] $opts]
+    return [dict get $r deck]
 }
 
 # The balance run (the static deck in pipe mode, as the header says); SHUNT the shunts' share of the

@@ -154,6 +154,20 @@ check "multiplicity: a unit's name that another line has is refused (N1 m=2 besi
 }]
 
 # ---- the worst of the seeds ----
+# ---- apply with the options lines stood aside (apply_aside) ----
+set later [file join $work later_start.ic]
+set opts ".options method=trap gminsteps=0 srcsteps=0\n.include $later"
+set dtext [deck_text mismatch_good.spice]
+set at [string first "\nvdd vdd 0" $dtext]
+set dtext [string replace $dtext $at $at "\n$opts\n"]
+check "apply_aside: apply alone refuses the include not written yet" [catch {::avrin::mismatch::apply $dtext 5 0.015 [file join $work net_s.spice] [file join $work table_s.txt]}]
+set rs [ok { ::avrin::mismatch::apply_aside $dtext $opts 5 0.015 [file join $work net_s.spice] [file join $work table_s.txt] }]
+set sdeck [expr {$rs eq "0" ? "" : [dict get $rs deck]}]
+check "apply_aside: the options lines back, once, just before vdd's line" [expr {[llength [regexp -all -inline -line {^\.include \S+later_start\.ic$} $sdeck]] == 1 && [string first "$opts\nvdd vdd 0" $sdeck] >= 0}]
+check "apply_aside: the same offsets as apply's (12 transistors, the same netlist as seed 5's)" \
+    [expr {$rs ne "0" && [dict get $rs count] == 12 && [slurp [file join $work net_s.spice]] eq [slurp [file join $work net_a.spice]]}]
+check "apply_aside: lines that the deck lacks are refused" [catch {::avrin::mismatch::apply_aside $dtext ".options nothing" 5 0.015 [file join $work net_s.spice] [file join $work table_s.txt]}]
+
 # ---- another bench's deck on a flattened deck's devices (onto) ----
 set fix [string map [list CASES $work] [slurp [file join $cases mismatch_onto.sp]]]
 set netf [file join $work net_a.spice]

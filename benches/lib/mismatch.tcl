@@ -26,6 +26,8 @@
 #   ::avrin::mismatch::apply TEXT SEED SIGMA NETFILE TABLEFILE
 #                                                  -> {deck TEXT count N}: the deck with its netlists
 #                                                     replaced by the flattened netlist NETFILE
+#   ::avrin::mismatch::apply_aside TEXT ASIDE SEED SIGMA NETFILE TABLEFILE
+#                                                  -> apply's, with ASIDE (the options lines) stood aside
 #   ::avrin::mismatch::onto TEXT NETFILE PATHS      -> deck TEXT of another bench on NETFILE's copies
 #   ::avrin::mismatch::worst FIGURES               -> the largest of a dict seed -> figure
 namespace eval ::avrin::mismatch {
@@ -371,6 +373,22 @@ proc ::avrin::mismatch::apply {text seed sigma netfile tablefile} {
         if {$line eq "@@netlist@@"} { lappend deck ".include $netfile" } else { lappend deck $line }
     }
     return [dict create deck [join [concat $deck $control $end] \n] count $ntop]
+}
+
+# apply, with the text ASIDE of deck TEXT (its options lines: op_options' "ic FILE" includes a file that
+# the operating-point search writes only after the deck, which apply would read) stood aside while the
+# offsets are applied, and put back where it was. Returns apply's dict. Refused: TEXT without ASIDE.
+proc ::avrin::mismatch::apply_aside {text aside seed sigma netfile tablefile} {
+    set at [string first $aside $text]
+    if {$aside eq "" || $at < 0} { error "mismatch: the deck lacks the lines to stand aside ($aside)" }
+    set mark ".options avrin_options_line"
+    set text [string replace $text $at [expr {$at + [string length $aside] - 1}] $mark]
+    set r [apply $text $seed $sigma $netfile $tablefile]
+    set deck [dict get $r deck]
+    set at [string first $mark $deck]
+    if {$at < 0} { error "mismatch: the lines stood aside were lost in the offsets' writer" }
+    dict set r deck [string replace $deck $at [expr {$at + [string length $mark] - 1}] $aside]
+    return $r
 }
 
 # Deck TEXT of another bench (an oscillator fixture deck, say) run on the devices of a deck that apply
