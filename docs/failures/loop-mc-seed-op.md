@@ -30,3 +30,21 @@ with `.options noopiter` after the deck's title. A deck that passes as written r
 1's pre-run then started (noopiter at 0.3 GOhm, its tenth try; tests/test_fixture_deck.tcl tests the
 order of the tries on a stand-in run). That it succeeds at only one shunt of five says the deck's
 operating point stays fragile under mismatch: a seed that fails all ten tries fails the bench.
+
+## Met again on the present circuits (make loop_mc on a1ab20f, 2026-12-21)
+Seed 3 (band 10, preset 0.3626 V): the finding runs of its fixture decks and of its PLL pre-run and main
+run failed at all five shunts (source stepping stalled with the supply at 0.30 V; `.options noopiter`
+is now the finding runs' own, with source stepping alone), so they ran with a node shunt in the run, and
+the loop's figures at that seed carry its current. The same PLL finding deck at band 11 and 0.327 V (the
+same die) converged; at band 10 with 0.327 V, or band 11 with 0.3626 V, it did not; gmin stepping, fixed
+source steps (40), itl1 and itl6 at 400, a transient operating point (optran 100 ns) and a .nodeset from
+the converged neighbour all failed. With the offsets of one block at a time set to 0 (copies of that
+finding deck, transistors, not kept) it converged only without those of the divider's out_buffer
+(xpll.xbuf_div; the clock's out_buffer, the bias, PFD, pump, vco, divider and kit cells: no). The
+out_buffer holds two weak cross-coupled inverters (cells/out_buffer.md), a latch, whose offsets bend
+the homotopy's path at low supply: a solver's trouble, not the circuit's at its supply.
+
+Change (benches/loop_mc.tcl, after that run): a seed's finding run that fails at every shunt is made on
+the nominal circuit (the same deck without offsets: node names are instance paths, the same in both),
+and its voltages start the seed's own run, with no shunt, as any finding run's do (held blocks held and
+the rest solved, else every node held). It prints a note where it serves.
