@@ -74,44 +74,21 @@ set FIXTURE_PATHS {
 # in the seed's folder.
 # pll_deck's last argument is run_shunted's setting, whose options lines stand aside while the offsets
 # are applied (a run's start, NAME.ic, is written after its deck).
-# (Each writer leaves the deck's nominal text, without offsets, in ::nominal_text: seed_find_run's.)
 proc mc_deck {seed args} {
     global dir SIGMA
-    set ::nominal_text [pll_deck {*}$args]
-    set r [::avrin::mismatch::apply_aside $::nominal_text [::avrin::fixture::op_options [lindex $args end]] $seed $SIGMA \
+    set r [::avrin::mismatch::apply_aside [pll_deck {*}$args] [::avrin::fixture::op_options [lindex $args end]] $seed $SIGMA \
                [file join $dir mismatch_net.spice] [file join $dir mismatch_table.txt]]
     set ::transistors [dict get $r count]
     return [dict get $r deck]
 }
 # A fixture deck TEXT (named NAME) on the seed's devices of NET.
 proc seed_fixture {net text name} {
-    set ::nominal_text $text
     return [::avrin::mismatch::onto $text $net $::FIXTURE_PATHS]
-}
-# The finding run of a seed's deck (::avrin::fixture::find_run in a seed's process): the seed's own,
-# as every bench's; where it fails at the last of the shunts (every shunt has failed), the same finding
-# deck of the nominal circuit, the deck's own text without offsets (node names are instance paths, the
-# same in both), whose node voltages then start the seed's run as any finding run's do: the held blocks'
-# nodes held and the rest solved from there, else every node held (::avrin::fixture::run_shunted). The
-# run itself is the seed's, with no shunt. Seen: seed 3's PLL decks, whose source stepping stalled at
-# 0.30 V of supply with the offsets of the divider's out_buffer (its cross-coupled inverters) and
-# converged without them (docs/failures/loop-mc-seed-op.md).
-proc seed_find_run {deck log} {
-    if {![catch {::avrin::ng::run $deck $log} figures]} { return $figures }
-    if {![::avrin::fixture::op_failed $figures]} { error $figures }
-    set fh [open $deck]; set text [read $fh]; close $fh
-    if {![regexp {rshunt=(\S+)} $text -> r] || $r ne [lindex $::avrin::fixture::rshunts end]} { error $figures }
-    set ndeck "[file rootname $deck].nominal.sp"
-    set fh [open $ndeck w]; puts $fh [::avrin::fixture::op_find_deck $::nominal_text]; close $fh
-    if {[catch {::avrin::ng::run $ndeck $log} nfigures]} { error "$figures; the nominal circuit's too: $nfigures" }
-    puts "note: [file rootname [file tail $deck]]: the seed's operating point not found at any shunt; its run starts from the nominal circuit's (rshunt $r Ohm), with no shunt in the run"
-    return $nfigures
 }
 
 proc run_seed {seed} {
     global corner dir vdd tref band vpre path WINDOW SETTLE_NS SETTLE_TOL SETTLE_RUN DRIFT_TOL FREF ftarget
     set cpu0 [::avrin::ng::cpu_s]
-    set ::avrin::fixture::find_run seed_find_run
     # a: the seed's netlist (a PLL deck of the seed writes it; nothing is run)
     mc_deck $seed $corner 0 0.35 {} {} 1e-9 steps none
     puts "transistors = $::transistors"

@@ -44,7 +44,15 @@ finding deck, transistors, not kept) it converged only without those of the divi
 out_buffer holds two weak cross-coupled inverters (cells/out_buffer.md), a latch, whose offsets bend
 the homotopy's path at low supply: a solver's trouble, not the circuit's at its supply.
 
-Change (benches/loop_mc.tcl, after that run): a seed's finding run that fails at every shunt is made on
-the nominal circuit (the same deck without offsets: node names are instance paths, the same in both),
-and its voltages start the seed's own run, with no shunt, as any finding run's do (held blocks held and
-the rest solved, else every node held). It prints a note where it serves.
+Tried and not kept (commit 5fe656e, reverted in the commit after it): a seed's finding run that failed at
+every shunt was made on the nominal circuit (the same deck without offsets: node names are instance
+paths, the same in both), and its voltages started the seed's own run without a shunt (the held blocks
+held and the rest solved, which failed, then every node held). A run of seed 3 alone on it (AVRIN_MC_SEEDS=3,
+a design run, stopped at 152 ns) started every fixture deck and the PLL's so, found band 11 (band 10
+in the recorded run, whose fixture ran with a shunt) and a preset of 0.3106 V, but its loop did not
+lock: the phase error grew by about 5 ps a cycle, to -205 ps at 152 ns, and C1 ran down at -33 mV/us
+and faster. A start with every node at the nominal's voltages holds nodes that move slowly (vbn behind
+its filter, the varactors' common-mode nodes behind 2 x 200 kOhm) away from the seed's own, and the
+fixture's frequency and the loop's start are then not the seed's. So in the recorded run seed 3's loop
+ran with a node shunt of 0.3 GOhm in the run, and its figures carry that shunt's current; the seed's
+own operating point is still to be found.
