@@ -31,7 +31,7 @@ help:
 	@echo "make loop       the main job: the transistor loop at typical (its log as it runs), build/plots/lock_tt.png, the rows unmet"
 	@echo "make vco        the oscillator bench at typical, and the tuning-curve plot build/plots/tuning_tt.png"
 	@echo "make plots      renew docs/plots/lock_tt.png and tuning_tt.png from the last loop and vco runs' plots in build/plots/"
-	@echo "make loop_mc    the mismatch run (5 fixed seeds of the transistor loop at tt), not in CI yet"
+	@echo "make loop_mc    the whole loop under mismatch (5 fixed seeds of the transistor loop at tt, each from its own band and preset), a recorded sweep, not CI"
 	@echo "make test       set-up and build, the measurement tests, then signoff run on each configuration"
 	@echo "make logic      the logic's bench (cases around the loop model, reset test), as signoff runs it"
 	@echo "make flow       the routed logic: the stock OpenROAD asap7 flow, its six rows, docs/plots/logic_layout.png"
@@ -115,7 +115,7 @@ plots docs-plots:
 	test $$renewed -gt 0 || { echo "make plots: nothing renewed"; exit 1; }; \
 	echo "make plots: $$renewed renewed; where the README lists the plots, name the run each is from"
 
-# ---- The mismatch run: the loop_mc bench alone at tt (not in CI: benches/loop_mc.toml says why) ----
+# ---- The whole loop under mismatch: the loop_mc bench alone at tt (a recorded sweep, not CI: benches/loop_mc.toml says why) ----
 # Its entry is appended to a copy of the configuration; the results land in build/signoff/avrin_mc.sim.loop_mc/.
 .PHONY: loop_mc
 loop_mc: setup all

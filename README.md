@@ -226,8 +226,8 @@ The tests: the measurement code's own tests, then `signoff run` whole on each co
     make test
 
 `make vco` runs the oscillator bench at typical and draws build/plots/tuning_tt.png; `make loop_mc` runs
-the mismatch bench alone at typical (five fixed seeds of the transistor loop; not in CI yet, see Known
-issues); `make datasheet RUN1="CI run of X"` renews [the datasheet](docs/datasheet.md)'s table from the
+the whole loop under mismatch alone at typical (five fixed seeds of the transistor loop, each from its
+own band and preset; a recorded sweep of about 25,000 CPU-s, not CI: see Known issues); `make datasheet RUN1="CI run of X"` renews [the datasheet](docs/datasheet.md)'s table from the
 last signoff run; `make wire2x RUN1="CI run of X"` runs the whole sign-off with every wire load doubled
 (`-D wire_scale=2`, about 90 minutes of the whole machine) and fills the datasheet's 2x column; `make logic` runs
 the logic's bench (its cases around the loop model and the reset test); `make flow` routes the logic
@@ -389,13 +389,32 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   (benches/lib/mismatch.tcl) expands an instance of m = n into n units, each with its own offset, so
   the nominal benches simulate 40 and 43 instances where the units are 83 and 101 (both forms give the
   same currents within 2e-4 %: benches/unit/cp_mform.tcl at tt).
-- **The whole loop under mismatch (`make loop_mc`) was not run on this tree.** benches/loop_mc.tcl runs
-  the transistor loop at five fixed seeds, at about 2,500 CPU-s a seed even from its own preset, so it
-  is a recorded sweep, not CI. Its one run (on the single-device pump and bias) lost two seeds to a
-  bias core that fell to a quarter of its current, and the other three, started from the one nominal
-  preset 0.5 to 4.6 % off frequency, were still pulling in at 400 ns
-  (docs/failures/loop-mc-bias-collapse.md). Each seed's own band and preset (commit 77bd7eb, reverted
-  in 9ea4519) is not on main, and the bench has not run on the loop bench's present start.
+- **The whole loop under mismatch (`make loop_mc`) ran once on this tree, and one seed of five ran
+  with a node shunt.** `make loop_mc` on a clean clone of a1ab20f (2026-12-21, tt, transistors, 15 mV
+  sigma on every transistor unit, 1020 units a seed; benches/loop_mc.tcl): each seed found its own band
+  and preset on fixture decks run on its own devices, then ran the whole loop from there with no phase
+  step, as the loop bench settles it. The nominal: band 11, preset 0.3211 V.
+
+  | seed | band | preset (V) | from nominal (mV) | static phase (ps) | wander (ps) | spur (dBc) | fout (ppm) | end |
+  |---|---|---|---|---|---|---|---|---|
+  | 1 | 11 | 0.3706 | +49.5 | 1.41 | 2.08 | -67.4 | 11.5 | not settled by 400 ns (C1 -1.33 mV/us) |
+  | 2 | 11 | 0.3270 | +5.9 | 15.69 | 0.03 | -74.5 | 2.0 | settled at 52 ns |
+  | 3 | 10 | 0.3626 | +41.5 | **38.81** | 1.40 | -52.4 | 14.3 | not settled; a 0.3 GOhm node shunt in the run |
+  | 4 | 11 | 0.3563 | +35.3 | 8.47 | 2.00 | -75.9 | 13.0 | settled at 4 ns |
+  | 5 | 11 | 0.2768 | -44.3 | 10.34 | 0.22 | -69.4 | 1.6 | not settled (C1 -0.31 mV/us) |
+
+  The worst, 38.81 ps at seed 3, is not that seed's own figure: no operating point of its decks was
+  found without a shunt (its source stepping stalls at 0.30 V of supply with the divider's out_buffer's
+  offsets; docs/failures/loop-mc-seed-op.md), so its loop ran with 0.3 GOhm on every node, and that
+  shunt's current on the control nodes is of the order of the figure itself: 1 GOhm drew 171 nA there
+  at tt, +12.4 ps of static phase (docs/failures/node-shunt-current.md), so 0.3 GOhm would give about
+  +41 ps (an estimate, scaled, not run). Its fixture runs too had a shunt, and picked band 10 where a
+  shunt-free start of the same die picked 11. Seeds 1 and 5 had not settled by the 400 ns limit; their
+  figures are their last 32 cycles. The seeds' draws are not the short mismatch bench's seeds of the
+  same numbers (each deck draws in its own order), so the two runs are not compared seed by seed. Cost:
+  24,828 CPU-s (seeds 2,950 to 6,872; their fixture runs 602 to 959), about 116 minutes of wall with five
+  seed processes and the nominal's. The row static_phase_error_mismatch is judged in CI on the short
+  mismatch bench.
 - **The cap bank's off bits sit at vss, and swing about 0.1 V below the off switches' gates** each cycle
   at ss_hot, so the off switches conduct a little: 1.3 uA at the peak against the ring's 492 uA tail,
   with no drift or noise measurable from it (benches/unit/capbank_off.sp). Biasing them at vdd (commit

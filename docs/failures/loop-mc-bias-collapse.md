@@ -51,3 +51,12 @@ frequency step as well, and what the 400 ns limit judges is the tail of that pul
 static phase. The run was stopped at about 400 ns, before its limit (the time left for the run): cpu_s 9087
 for the bench. A preset from each seed's own fixture (its mismatch netlist in the oscillator deck)
 would start each seed near its own lock point.
+
+## Since: each seed from its own preset (make loop_mc on a1ab20f, 2026-12-21)
+Each seed's band, preset and reference path are now found on fixture decks run on that seed's own
+devices (benches/loop_mc.tcl). On the present circuits (the bias core of 8 times the units, the ring's
+tails at half the density) every seed's ring started, and the presets lay -44 to +50 mV from the
+nominal's 0.3211 V (the frequency checks within -360 to +622 ppm of 4 GHz). From there two seeds settled
+at 4 and 52 ns; two had not settled by 400 ns, with their phase within 2 ps of its end for the last
+hundreds of ns but C1 still drifting by 1.33 and 0.31 mV/us; the fifth ran with a node shunt (docs/
+failures/loop-mc-seed-op.md). The figures are in the README's known issues.
