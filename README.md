@@ -18,18 +18,17 @@ peaking, cold start (the real logic in d_cosim) and jitter from them; the loop b
 beside the transistors on the same step. The logic (rtl/) starts the PLL itself: bias, band search,
 tracking, lock and loss of lock; its self-checking bench and its Icarus reset test pass, and it routes
 with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
-corners. In the `.ci/run` of 5a5886f every binding row met before was met again at every corner (at
-ss_hot the loop bench's figures as it printed them: the sign-off voided that run for a failed try's
-message, mended in e7bfcff; see Results), the loop bench's figures judged after a start that cancels
-the step's slow tail, with the charge-balance static phase printed beside the measured one, and no
-node shunt in the transient runs (the noise estimate's frozen .noise points keep a 1 GOhm shunt);
-random jitter is met by the model's estimate (3.17 ps). Three rows are not met and stand in
-[signoff/pending](signoff/pending) with their figures: the supply pushing at the ratios' lock points at
-ss_hot (0.2687 %/% against 0.25), and two rows of the short mismatch run at 20 seeds, one ring that
-does not start and a pump current 61 % off, both from the bias core's spread (the static phase error
-under mismatch is met, 14.4 ps). [The datasheet](docs/datasheet.md) gives the rows at every corner with
-their margins, still on the CI run of be10c37 (signoff/pending says why); the whole loop under mismatch (`make loop_mc`) and the doubled-wire-load report were not
-run on this tree.
+corners. In the `.ci/run` of 96bf676 (a clean clone, 2026-12-21, an empty HOME, CI=true) every
+binding row was met at every corner but one, and the verdict was **SIGNOFF OPEN**: everything that
+failed stands in [signoff/pending](signoff/pending), with its figure. That row is the pump's current
+under mismatch, up to 39.66 % off its value without offsets at 20 seeds against 25 %; the bias and the
+pump's reference mirror share the error about equally, and three attempts are recorded
+(docs/failures/mismatch-bias-core.md). The loop bench's figures are judged after a start that cancels
+the step's slow tail, with the charge-balance static phase printed beside the measured one, and with no
+node shunt in the transient runs (the noise estimate's frozen .noise points keep a 1 GOhm shunt).
+Random jitter is met by the model's estimate (2.79 ps). The whole loop under mismatch (`make loop_mc`)
+ran once, on a1ab20f (Known issues). [The datasheet](docs/datasheet.md) is still written on the CI run
+of be10c37, and the doubled-wire-load report has not been run.
 
 ## Block diagram
 
@@ -92,82 +91,59 @@ The behavioural blocks with the same ports, the model bench's fast behavioural l
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit d69e777, run here on 2026-12-20 with an
-empty HOME and CI=true (8 cores, other runs beside it for part of the time). It ended **SIGNOFF
-FAIL**: the tests passed (1084 of 1084); the spec group passed 23 of 30 items; the faults 3 of 4.
-Three things failed, and the tree since carries a change for each (each run again alone, below):
-- **bandwidth_typical 9.864 MHz at tt** against 7.2 to 8.8 (model). That tree's ring ran its tails from
-  bias_cgm's replica N6 at 6 units; with 5 units (the filter's design point) the model bench at tt had
-  given 8.047 MHz. The filter search on the run's three folders found no filter that meets typical,
-  least and peaking together at 6 units, so the tree went back to 5 units (1797781;
-  docs/failures/bandwidth-typical-ring-bias.md). The pump_diode_halved fault could not be judged
-  (its row failed without the fault too).
-- **The loop bench at ff_cold** stopped in its main run ("Timestep too small" on a node of the
-  reference's first kit buffer, at the resume after a halt on a reference edge): its rows had no value
-  at ff_cold. Since 7a3b409 the main run halts a quarter period past the edges
-  (docs/failures/loop-halt-at-edge.md).
-- **The loop bench at ss_hot** ran whole and printed every figure, but the model part's PFD-and-pump
-  deck had first stopped from the finding run's guess (then ran from ngspice's own operating point),
-  and the printed message voided the run. Since d130688 such a deck starts from ngspice's own point.
+The figures are from `.ci/run` on a clean clone of commit 96bf676, run here on 2026-12-21 with an
+empty HOME and CI=true (8 cores, nothing else running). It ended **SIGNOFF OPEN** (exit 0): the tests
+passed (1115 of 1115), the spec group passed 29 of 30 items, and the faults 4 of 4. The one item that
+failed, mismatch_pump_current, is on the pending list.
 
 - **Transistors**: the schematic netlists with junction areas and wire loads, and ideal R and C at the
-  corner's spread; no node shunt in the loop's and oscillator's runs (operating points found with one
-  in a finding run; the mismatch seeds and the model's divider block where noted).
+  corner's spread. There is no node shunt in the loop's and the oscillator's runs: their operating
+  points are found with one in a finding run. The mismatch seeds are the exception where noted.
 - **Model**: the behavioural loop and the small-signal figures, from block runs on the transistors at
   the same corner. Random jitter is an estimate.
 
-Columns tt / ss_hot / ff_cold; "6u" marks a figure of that run's ring (N6 at 6 units), "5u" one of the
-present ring (N6 at 5 units), with its run:
+Columns tt / ss_hot / ff_cold:
 
 | row | limit | tt | ss_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.5 GHz | 1.824 (6u); 1.880 (5u) | 1.563 (6u); 1.616 (5u) | 2.280 (6u); 2.337 (5u) | transistors | met |
-| band_high | >= 4.5 GHz | 6.550; 6.720 | 5.458; 5.602 | 8.289; 8.507 | transistors | met |
-| band_overlap | >= 15 % | 63.19; 60.93 | 37.61; 33.72 | 75.76; 75.07 | transistors | met |
-| supply_pushing (mid control) | <= 0.25 %/% | 0.0071; 0.0133 | 0.0580; 0.1439 | 0.0079; 0.0060 | transistors | met |
-| supply_pushing_lock | <= 0.25 %/% | 0.0074; 0.0139 | 0.0526; 0.1487 | 0.0027; 0.0052 | transistors | met |
-| lock_tt, lock_corners (wander) | <= 10 ps | 0.359 (6u); 0.717 (5u) | 0.460 (6u, voided); 0.494 | 0.059 (6u, ff1) | transistors | see above |
-| static_phase_error | <= 40 ps | 0.886; 0.088 | 1.316 (voided); 1.109 | 0.235 (6u, ff1) | transistors | met where run |
-| static phase by charge balance | - | 1.504 (6u) | 1.797 (6u); 1.307 (5u) | 1.784 (6u, ff1) | transistors | - |
-| output_frequency | <= 100 ppm | 0.57; 4.57 | 0.43 (voided); 3.17 | 1.86 (6u, ff1) | transistors | met where run |
-| reference_spur | <= -35 dBc | -85.0; -89.1 | -87.6 (voided); -80.1 | -79.6 (6u, ff1) | transistors | met where run |
-| power | <= 20 mW | 1.854 (6u); 1.990 (5u) | | | transistors | met |
-| model_agreement | <= 20 % | 1.70; 4.45 | 6.06 (voided); 13.06 | 17.09 (6u, ff1) | model against transistors | met where run |
-| static_phase_error_mismatch | <= 40 ps | 18.98 (6u); 23.47 (5u) | | | transistors, 20 seeds | met |
-| mismatch_ring_start | 0 seeds | 0 (6u); 0 (5u) | | | transistors, 20 seeds | met |
-| mismatch_pump_current | <= 25 % | **41.06** (6u); **39.81** (5u) | | | transistors, 20 seeds | missed, pending |
-| bandwidth_typical | 7.2 to 8.8 MHz | **9.864** (6u); 8.047 (5u) | | | model | 5u met |
-| bandwidth_least | >= 4 MHz | 6.921; 5.810 | 4.799; 5.095 | 4.247; 5.043 | model | met where run |
-| bandwidth_most | <= 20 MHz | 10.49; 9.149 | 8.982; 8.004 | 11.32; 9.589 | model | met where run |
-| jitter_peaking | <= 1.5 dB | 0.573; 0.614 | 0.570; 0.545 | 1.116; 0.982 | model | met where run |
-| cold_start | <= 4 us | 3.211; 2.987 | 3.551; 3.343 | 3.239; 3.459 | model (the logic in d_cosim) | met where run |
-| random_jitter | <= 4 ps | 2.843; 2.793 | | | model, an estimate | met |
-| random_jitter_stretch (stretch) | <= 3 ps | 2.843; 2.793 | | | model, an estimate | stretch, met |
-| supply_ripple_jitter (stretch) | <= 8 ps | 0.372 (6u); 0.516 (5u) | 2.421 (6u); 7.233 (5u) | 0.117 (6u) | model | stretch, met |
+| band_low | <= 2.5 GHz | 1.880 | 1.616 | 2.337 | transistors | met |
+| band_high | >= 4.5 GHz | 6.720 | 5.602 | 8.507 | transistors | met |
+| band_overlap | >= 15 % | 60.93 | 33.72 | 75.07 | transistors | met |
+| supply_pushing (mid control) | <= 0.25 %/% | 0.0133 | 0.1438 | 0.0059 | transistors | met |
+| supply_pushing_lock | <= 0.25 %/% | 0.0138 | 0.1489 | 0.0052 | transistors | met |
+| lock_tt, lock_corners (wander) | <= 10 ps | 0.362 | 0.494 | 1.144 | transistors | met |
+| static_phase_error | <= 40 ps | 0.054 | 1.109 | 4.024 | transistors | met |
+| static phase by charge balance | - | 1.081 | 1.307 | 0.250 | transistors | - |
+| output_frequency | <= 100 ppm | 4.91 | 3.17 | 4.49 | transistors | met |
+| reference_spur | <= -35 dBc | -82.2 | -80.1 | -71.0 | transistors | met |
+| power | <= 20 mW | 2.012 | | | transistors | met |
+| model_agreement | <= 20 % | 4.33 | 13.06 | 3.09 | model against transistors | met |
+| static_phase_error_mismatch | <= 40 ps | 23.81 | | | transistors, 20 seeds | met |
+| mismatch_ring_start | 0 seeds | 0 | | | transistors, 20 seeds | met |
+| mismatch_pump_current | <= 25 % | **39.66** | | | transistors, 20 seeds | missed, pending |
+| bandwidth_typical | 7.2 to 8.8 MHz | 8.046 | | | model | met |
+| bandwidth_least | >= 4 MHz | 5.812 | 5.095 | 5.043 | model | met |
+| bandwidth_most | <= 20 MHz | 9.148 | 8.004 | 9.589 | model | met |
+| jitter_peaking | <= 1.5 dB | 0.614 | 0.545 | 0.982 | model | met |
+| cold_start | <= 4 us | 2.987 | 3.343 | 3.459 | model (the logic in d_cosim) | met |
+| random_jitter | <= 4 ps | 2.793 | | | model, an estimate | met |
+| random_jitter_stretch (stretch) | <= 3 ps | 2.793 | | | model, an estimate | stretch, met |
+| supply_ripple_jitter (stretch) | <= 8 ps | 0.516 | 7.233 | 0.093 | model | stretch, met |
+| duty_cycle (stretch) | <= 5 % | 0.080 | 0.443 | 0.377 | transistors | stretch, met |
 | logic_bench, logic_cases, logic_reset | 0, >= 8, 0 | 0 failures, 20 cases, 0 unknowns | | | RTL | met |
-| flow rows | slack >= 0, derate >= 5 %, 0 violations | setup 0.458 / 0.728 ns, hold 0.056 / 0.021 ns (slow / fast), derate 5 %, 0 violations | | | routed layout | met |
+| flow rows | slack >= 0, derate >= 5 %, 0 violations | setup 0.455 / 0.727 ns, hold 0.051 / 0.019 ns (slow / fast), derate 5 %, 0 violations | | | routed layout | met |
 
-Where the 5u figures come from (transistors unless marked; signoff sim in clean clones, 2026-12-20):
-- the oscillator bench at tt and ss_hot on cb525b7, and at ff_cold on 1797781 (build/v_vco_ff: every
-  row met, the N = 10 lock point corrected once);
-- the loop bench at tt on f4019e0 (the present filter, the pump before the amplifier tails of
-  7b0dcab) and at ss_hot on 1797781 (build/v_loop_ss: every row met with a value, the PFD deck from
-  ngspice's own operating point);
-- the mismatch bench on 1ed66ed;
-- the model bench at tt on 5b7e926; at ss_hot on b398059 (build/m_ss: every row met, least 5.095
-  MHz, peaking 0.545 dB, cold start 3.343 us, ripple jitter 7.23 ps); at ff_cold and again at tt on 4b48288 (build/m_ff and build/m_tt: every row met; at tt bandwidth 8.046 MHz, least 5.812, peaking 0.614 dB, cold start 2.987 us, random jitter 2.79 ps, an estimate; at ff_cold least 5.043 MHz, most 9.589, peaking 0.982 dB, cold start 3.459 us, N = 10 in band 0).
-- The loop bench at ff_cold with the halts a quarter period past the edges ran on the 6u tree
-  (7a3b409, build/ff1: every row met with a value, model_agreement 17.09 %); on the present ring it
-  was not run. No whole `.ci/run` has been made on the present tree.
+The table was typed from the run's build/signoff/avrin/spec/values.csv. `make results`
+(scripts/results_table.py) printed the same rows but gave "-" for the model bench's four
+bandwidth and peaking rows, whose figures are in values.csv; that is not looked into.
 
-**The loop bench** (transistors; these figures are of the `.ci/run` of 5a5886f, the ring, bias and filter before this tree's) starts C1 where the loop will end (-0.50 / -0.43 /
--0.61 mV from the preset at tt / ss_hot / ff_cold), steps the reference by 100 ps, and settled (16
-cycles within 10 ps, C1 drifting under 0.3 mV/us) from 72 / 84 / 88 ns; its main runs were 272 / 282 /
-288 ns long (424 / 433 / 412 with the 300 ps step and the shunts before), at 7.8 / 7.4 / 9.5 CPU-s a
-simulated ns on the loaded machine. Over the judged cycles C1 drifted -0.01 / -0.13 / +0.28 mV/us, and
-the measured static phase lay +0.29 / +0.05 / +1.64 ps from the charge balance's. Hold's release moved
-vctrl by -1.0 / -2.2 / +0.3 mV (-15 / -13 / +4 before: hold now falls at 0.3 ns, so that its switch
-has no time to drag vctrl toward vmid while the ring starts: docs/failures/loop-hold-kick.md). The model beside it ran on the same step from the same start.
+**The loop bench** (transistors, the `.ci/run` of 96bf676) starts C1 where the loop will end, steps
+the reference by 100 ps, and settled (16 cycles within 10 ps, C1 drifting under 0.3 mV/us) from 56 / 64 /
+60 ns at tt / ss_hot / ff_cold. Its main runs were 256 / 261 / 260 ns long, at 1899 / 1855 / 2241 CPU-s.
+Over the judged cycles C1 drifted -0.18 / -0.37 / -0.77 mV/us. The measured static phase lay -1.03 /
+-0.20 / +3.77 ps from the charge balance's. Hold's release moved vctrl by +1.2 / +4.5 / -2.2 mV. The
+model beside it ran on the same step from the same start. The divider's block run for the model (m_div)
+started without a shunt at every corner (b3455d3).
 
 **The model's worst cases** (the model bench in the CI run of be10c37, on the single-device pump and
 bias; not read again from the later run):
@@ -240,7 +216,7 @@ HOME.
 what the project builds against the locked limits (signoff/avrin.limits.toml, a copy of the locked
 file; signoff/avrin.toml adds the cells, benches and faults). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
-The last whole run's verdict (the `.ci/run` of d69e777) was SIGNOFF FAIL: this project is not signed off.
+The last whole run's verdict (the `.ci/run` of 96bf676) was SIGNOFF OPEN: everything that failed is pending, and this project is not signed off.
 
 ## Benches and their cost
 
@@ -261,22 +237,29 @@ benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an 
 The faults rerun their rows' benches: the crossed pump the loop bench at tt (its divided clock slips;
 with the 100 ps step it takes longer to run away than with 300 ps: it slipped 132 ns after the step, wander 4000 ps, 1751 CPU-s, no model run beside a lost loop), the halved diode
 the model bench at tt (1304 CPU-s; bw_mhz 12.22 against 7.2 to 8.8), the logic fault the logic bench and the
-flow fault the flow (694 CPU-s). All four were caught, in 1543 s of wall time.
+flow fault the flow (694 CPU-s). All four were caught, in 1543 s of wall time (the `.ci/run` of 5a5886f).
 
-**`.ci/run` on a clean clone of d69e777** (this machine, 8 cores, 2026-12-20, an empty HOME, CI=true;
-copies of stopped decks run beside it for some minutes): **5186 s of wall time and 28997 CPU-s** (the
-script's own count of its children), SIGNOFF FAIL (Results). The spec group took 4009 s and the faults
-1091 s. The benches' own CPU in that run: vco 1554 / 1380 / 1929 s (tt / ss_hot / ff_cold), loop 2438 /
-2307 s (ff_cold stopped in its main run), mismatch 9115 s (4008 s of wall: 166 to 1090 s a seed, the
-costliest seeds those whose ring deck's operating point failed at every shunt of its finding runs
-first), model 2044 / 1178 / 2058 s (the held steps at each lock point and the control path's .ac runs
-added about 40 %), flow 653 s; the crossed pump's fault slipped 92 ns after the step, the halved
-diode's model bench read 18.20 MHz. Against the aims of 60 minutes and 20,000 CPU-s both are over; the
-wall is under the 6025 s of the run before and the CPU about 500 s over its 28490. The mismatch bench
-grew from 4285 to 9115 CPU-s with the bias core's 8 times the units and the ring's tails as units.
-Before: 6025 s and 28490 CPU-s (5a5886f), 5494 s and 23735 CPU-s (be10c37, without the mismatch bench).
+**`.ci/run` on a clean clone of 96bf676** (this machine, 8 cores, 2026-12-21, an empty HOME, CI=true,
+nothing else running): **5584 s of wall time and 34099 CPU-s** (the script's own count of its
+children), SIGNOFF OPEN (Results). The spec group took 4321 s, and the faults, all four caught, 1171 s. The benches' own
+CPU in that run:
+- vco 1699 / 1514 / 2073 s (tt / ss_hot / ff_cold);
+- loop 2600 / 2567 / 3050 s (main runs 1899 / 1855 / 2241);
+- mismatch 10791 s;
+- model 2108 / 1231 / 2093 s;
+- flow 634 s.
 
-On a 2-core machine the CPU total would take about 240 minutes, past CI's 120 (an estimate from
+Against the aims of 60 minutes and 20,000 CPU-s, both are over. Against the `.ci/run` of 5a5886f
+(6025 s and 28490 CPU-s) the wall is under and the CPU 5609 s over. Against the `.ci/run` of
+d69e777 (5186 s, 28997 CPU-s) there are two differences:
+- that run's loop bench at ff_cold stopped early, where this one ran whole (3050 s);
+- its halved-diode fault could not be judged, where this one's four faults all ran.
+
+The mismatch bench's seeds cost about twice the nominal's: their decks hold every array as its units, 799
+in the ring deck against the nominal's multiplicity-m instances. A seed's ring deck ran 95 CPU-s against
+the nominal's 50 (seed 5 and seed 0 of the run of d69e777, rerun alone).
+
+On a 2-core machine the CPU total would take about 285 minutes, past CI's 120 (an estimate from
 the CPU total, not run there): such a machine needs the sign-off split, or the loop benches' main runs
 shortened further.
 
@@ -427,11 +410,14 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   at tt. With the replica at 6 units it read 0.0526 at ss_hot, but the loop's typical bandwidth then
   left its window (docs/failures/bandwidth-typical-ring-bias.md), so the ring runs at 5 units
   (docs/failures/vco-pushing-lock-ss.md has the attempts).
-- **The model's agreement with the transistors has less margin**: 13.06 % at ss_hot on 1797781 (6.06 %
-  on the 6u ring of the `.ci/run` of d69e777) and 17.09 % at ff_cold on the 6u ring (7a3b409), against
-  20 %; 1.70 to 4.45 % at tt, and 3.1 to 3.9 % on the ring and filter before. Not looked into: the
-  filter's C2 pole near 39 MHz and the held-step gains are the changes the model's loop took with it.
-- **The model's divider block in the loop bench ran with a node shunt** of 1 GOhm at tt on f4019e0 (its
-  start from the finding run did not serve with the new out_buffer); not looked into.
+- **The model's agreement with the transistors has less margin at ss_hot**: 13.06 % there in the
+  `.ci/run` of 96bf676, against 20 %; 4.33 % at tt and 3.09 % at ff_cold (17.09 % at ff_cold on the 6u
+  ring of 7a3b409, whose replica ran the ring at 6 units). Not looked into: the filter's C2 pole near 39
+  MHz and the held-step gains are the changes that the model's loop took with it.
+- **The model's divider block in the loop bench ran with a node shunt** of 1 GOhm at tt in the
+  `.ci/run` of d69e777: the deck guessed its counter's state while the rest of the divider was held.
+  Since b3455d3 a held node that the deck guesses is held at the finding run's value, and the block
+  started without a shunt at every corner in the `.ci/run` of 96bf676
+  (docs/failures/model-divider-start.md).
 - Not built: the doubled-wire-load report (`make wire2x`, not run yet); the datasheet (docs/datasheet.md)
   is written on the CI run of be10c37 and waits for that report's column (signoff/pending).
