@@ -415,8 +415,10 @@ inversion. The filter's devices are switches (N37..N43) and are not listed.
   3.19 ps (an estimate; the bias 10.7 % of its variance), deterministic jitter 2.21 ps; ss_hot least
   bandwidth 4.84 MHz, peaking 1.277 dB, cold start 3.563 us, deterministic jitter 10.41 ps (the
   stretch row's 8 ps missed, as before: 10.30), the block runs' pushing 0.217 %/% in band 13.
-  Not run on this cell: the loop and loop_mc benches; bias_noise.sp and bias_start.sp at ss_hot and
-  ff_cold.
+  Not run on this cell then: the loop and loop_mc benches; bias_noise.sp and bias_start.sp at ss_hot and
+  ff_cold. The loop bench has since run on the present cell in the `.ci/run` of 96bf676 (every loop row
+  met at the three corners), and loop_mc once on a1ab20f (README, known issues); bias_noise.sp and
+  bias_start.sp at ss_hot and ff_cold still not.
 - The benches were not run with WIRE=2. Mismatch: above (bias_mc.sp); with the core scaled by 8 the unit
   currents' sigma is 8.4 to 16.7 % (vbn) and 6.3 to 22.1 % (vbp) over the corners (ff_cold the worst),
   against a sigma near 6 % that a worst of 20 seeds of about 15 % would want. What is left is no longer
