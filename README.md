@@ -383,7 +383,7 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   | 1 | 11 | 0.3706 | +49.5 | 1.41 | 2.08 | -67.4 | 11.5 | not settled by 400 ns (C1 -1.33 mV/us) |
   | 2 | 11 | 0.3270 | +5.9 | 15.69 | 0.03 | -74.5 | 2.0 | settled at 52 ns |
   | 3 | 10 | 0.3626 | +41.5 | **38.81** | 1.40 | -52.4 | 14.3 | not settled; a 0.3 GOhm node shunt in the run |
-  | 4 | 11 | 0.3563 | +35.3 | 8.47 | 2.00 | -75.9 | 13.0 | settled at 4 ns |
+  | 4 | 11 | 0.3563 | +35.3 | 8.47 | 2.00 | -75.9 | 13.0 | "settled at 4 ns", but still falling (below) |
   | 5 | 11 | 0.2768 | -44.3 | 10.34 | 0.22 | -69.4 | 1.6 | not settled (C1 -0.31 mV/us) |
 
   The worst, 38.81 ps at seed 3, is not that seed's own figure: no operating point of its decks was
@@ -393,7 +393,14 @@ scripts/    setup, the corner header for unit benches, the plot scripts
   at tt, +12.4 ps of static phase (docs/failures/node-shunt-current.md), so 0.3 GOhm would give about
   +41 ps (an estimate, scaled, not run). Its fixture runs too had a shunt, and picked band 10 where a
   shunt-free start of the same die picked 11. Seeds 1 and 5 had not settled by the 400 ns limit; their
-  figures are their last 32 cycles. The seeds' draws are not the short mismatch bench's seeds of the
+  figures are their last 32 cycles. The phase error read every 8 cycles (loop_phase.csv):
+  - seed 2 is flat at 15.7 ps from 64 ns on;
+  - seed 5 is within 0.5 ps of -10.5 ps from 100 ns on;
+  - seed 1 rises by about 0.5 ps every 32 ns to the end (-4.6 ps at 32 ns, +2.5 ps at 533 ns);
+  - seed 4 peaks at 10.0 ps and falls by about 0.5 ps every 32 ns to 7.5 ps at its end. Its settling
+    test fired at 4 ns because its whole swing stays within the test's 10 ps: for a run with no phase
+    step, whose offset to settle to is under 10 ps, that test does not tell a settled loop from a
+    moving one. So seed 4's 8.47 ps, like seed 1's, is not where the loop ends. The seeds' draws are not the short mismatch bench's seeds of the
   same numbers (each deck draws in its own order), so the two runs are not compared seed by seed. Cost:
   24,828 CPU-s (seeds 2,950 to 6,872; their fixture runs 602 to 959), about 116 minutes of wall with five
   seed processes and the nominal's. The row static_phase_error_mismatch is judged in CI on the short
