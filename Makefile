@@ -37,7 +37,7 @@ help:
 	@echo "make flow       the routed logic: the stock OpenROAD asap7 flow, its six rows, docs/plots/logic_layout.png"
 	@echo "make results    the README's results table, from the last signoff run (build/signoff/avrin)"
 	@echo "make datasheet RUN1=\"CI run of X\"   renew docs/datasheet.md's table (and the three-corner tuning plot) from build/signoff/avrin"
-	@echo "make wire2x RUN1=\"CI run of X\"      signoff run with every wire load doubled (-D wire_scale=2, about 90 min), then the datasheet's 2x column"
+	@echo "make wire2x RUN1=\"CI run of X\"      the spec group with every wire load doubled (-D wire_scale=2, --only spec), then the datasheet's 2x column"
 
 netlists: $(NETLISTS)
 
@@ -145,9 +145,10 @@ results:
 # by RUN1 or by build/signoff/avrin/datasheet_run.txt), with the 2x column from build/signoff/avrin-wire2x
 # where `make wire2x` has left it, or "not yet run". scripts/datasheet_table.py writes the marked block
 # only; it fails on a missing or garbled input or an unnamed run.
-# `make wire2x` runs the whole sign-off with every wire load doubled (-D wire_scale=2) into its own
-# folder (about 90 minutes of the whole machine on 8 cores), names the run in its datasheet_run.txt
-# (commit, date, signoff's exit code), then writes the 2x column. A row missed at 2x is a result, shown
+# `make wire2x` runs the sign-off's spec group with every wire load doubled (-D wire_scale=2) into its
+# own folder (the faults test the benches, not the margins, so they stay out: --only spec), names the
+# run in its datasheet_run.txt (commit, start, signoff's exit code, wall and CPU of the whole run by
+# /usr/bin/time), then writes the 2x column. A row missed at 2x is a result, shown
 # in the table and its list; the target fails only where the run left no values.csv or report.json.
 WIRE2X_OUT := $(BUILD)/signoff/avrin-wire2x
 # the 1x run: the last sign-off run of this tree, unless RUN1_DIR names another folder
@@ -162,8 +163,13 @@ datasheet:
 wire2x: setup all
 	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown); \
 	git diff --quiet HEAD 2>/dev/null || commit="$$commit with uncommitted changes"; \
-	signoff run signoff/avrin.toml -D wire_scale=2 --out $(WIRE2X_OUT); status=$$?; \
+	started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+	/usr/bin/time -f '%e %U %S' -o $(BUILD)/wire2x.time \
+	  signoff run signoff/avrin.toml --only spec -D wire_scale=2 --out $(WIRE2X_OUT); status=$$?; \
 	mkdir -p $(WIRE2X_OUT); \
-	echo "make wire2x on commit $$commit, $$(date -u +%Y-%m-%d), signoff exit $$status" > $(WIRE2X_OUT)/datasheet_run.txt; \
-	echo "signoff run -D wire_scale=2 exited $$status; its verdict is in $(WIRE2X_OUT)/report.json"
+	read wall user sys < $(BUILD)/wire2x.time || { echo "make wire2x: no time record"; exit 1; }; \
+	cpu=$$(awk -v u=$$user -v s=$$sys 'BEGIN { printf "%.0f", u + s }'); \
+	echo "make wire2x on commit $$commit, started $$started, signoff exit $$status, wall $${wall%.*} s, CPU $$cpu s" > $(WIRE2X_OUT)/datasheet_run.txt; \
+	cat $(WIRE2X_OUT)/datasheet_run.txt; \
+	echo "signoff run --only spec -D wire_scale=2 exited $$status; its verdict is in $(WIRE2X_OUT)/report.json"
 	python3 scripts/datasheet_table.py --run $(RUN1_DIR) $(if $(RUN1),--label "$(RUN1)") --run2 $(WIRE2X_OUT) --write docs/datasheet.md
