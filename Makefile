@@ -73,13 +73,17 @@ unit:
 
 # ---- Tests: the project's own measurement tests, then sign-off whole on each configuration ----
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-.PHONY: test test-unit signoff
+.PHONY: test test-unit signoff signoff-configs
 test: setup all test-unit signoff
 
 test-unit:
 	tclsh tests/run_all.tcl
 
-signoff: netlists
+# A sign-off of nothing is no pass: with no configuration in signoff/ the target fails, before the build.
+signoff-configs:
+	@test -n "$(strip $(CONFIGS))" || { echo "make signoff: signoff/ holds no configuration (a signoff/NAME.toml other than NAME.limits.toml): there is nothing to sign off"; exit 1; }
+
+signoff: signoff-configs netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # ---- The main job: the loop at typical, with its plot and what is unmet ----
