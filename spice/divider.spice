@@ -5,8 +5,9 @@
 * The counter's output edge carries the jitter of q2's edge only (one flip-flop after q2); q2
 * itself is one TSPC stage after clk. qb of the div2_tspc stage is unused here (it carries only its wire).
 * Each net between the instances carries one {cwire} to vss; nets inside the leaves carry their own.
-* Speed: the ring reaches 9.309 GHz in band 15 at ff_cold (band_high, vco bench, CI run of commit
-* 2211996), 7.29 GHz at tt, 5.83 GHz at ss_hot, and the band search runs the divider in every band.
+* Speed: the ring reaches 8.507 GHz in band 15 at ff_cold, 6.720 GHz at tt, 5.602 GHz at ss_hot (band_high,
+* the vco bench in the .ci/run of commit 96bf676, transistors; 9.309 GHz at ff_cold on the ring before,
+* the CI run of commit 2211996), and the band search runs the divider in every band.
 * benches/unit/divider.sp (out_buffer then this divider; transistors; tree of commit b555894 with the
 * cases added, 2026-12-19) at ff_cold, ss_hot and tt: ratio 2M to six digits for every M = 5..9 at
 * 9.3 GHz and at 10 GHz in, as at 2.5 to 5.5 GHz; the divider's supply current at 9.3 GHz 51 to 54 uA

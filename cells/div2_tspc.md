@@ -25,13 +25,15 @@ Divide ratio 2.000 at 1.8, 4, 6, 8, 9, 10 and 12 GHz at tt, ss_hot and ff_cold. 
 51 % (1.8 GHz) to 55 % (10 GHz) at tt, up to 59 % at 12 GHz ss_hot. Supply current at 8 GHz:
 16 uA (tt). qb lags q's edge by 6.8 ps (tt), 10.6 (ss_hot), 4.4 (ff_cold).
 
-At the ring's top frequency: the vco bench gives 9.309 GHz in band 15 at ff_cold (band_high, CI run
-of commit 2211996), the highest of any corner. The bench now also runs fring_top = 9.3 GHz; at
+At the ring's top frequency: the vco bench gives 8.507 GHz in band 15 at ff_cold, the highest of any
+corner, 6.720 GHz at tt and 5.602 GHz at ss_hot (band_high, the `.ci/run` of commit 96bf676,
+transistors); the ring before the present tail stack reached 9.309 GHz at ff_cold (CI run of commit
+2211996), and the bench's fring_top = 9.3 GHz case was set for it, above today's top. At
 ff_cold (`make unit DECK=benches/unit/div2.sp CORNER=ff_cold`, tree of commit b555894 with that
 case added, 2026-12-19; transistors) it divides by 2.000 at 9.3 GHz, and again at 9, 10 and 12 GHz
 (2.000 at every clock of the list); at 9.3 GHz q's duty cycle is 53.1 %, qb lags q by 4.4 ps and
 the supply current is 18.5 uA (19.9 uA at 10 GHz, 23.9 uA at 12 GHz). This bench's 9.3 GHz case was
-not run at tt or ss_hot, where the ring tops at 7.29 and 5.83 GHz (same CI run); the whole divider
+not run at tt or ss_hot, where the ring tops at 6.720 and 5.602 GHz (96bf676's run); the whole divider
 (benches/unit/divider.sp) divides correctly at 9.3 and 10 GHz at all three corners
 (spice/divider.spice gives the run).
 Not simulated: mismatch, doubled wire loads, supply ripple.
