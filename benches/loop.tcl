@@ -225,14 +225,15 @@ close $fh
 
 # ---- 5: the model beside the transistors, on the same step from the same start ----
 # The parameter folder: the blocks measured at this corner by benches/lib/model_blocks.tcl. While
-# designing, AVRIN_MODEL_PARAMS may name a folder to use instead (never in a sign-off run, which leaves
-# it empty); the bench then says so.
+# designing, AVRIN_MODEL_PARAMS may name a folder to use instead, under `signoff sim` alone (read through
+# benches/lib/overrides.tcl, which stops the bench at its start anywhere else); the bench then says so.
 proc model_params {corner pdir} {
     global root band preset
     file mkdir $pdir
-    if {[info exists ::env(AVRIN_MODEL_PARAMS)] && $::env(AVRIN_MODEL_PARAMS) ne ""} {
-        foreach f {blocks.txt osc_curves.csv pump_dc.csv} { file copy -force [file join $::env(AVRIN_MODEL_PARAMS) $f] $pdir }
-        puts "note: the model's parameters are the folder AVRIN_MODEL_PARAMS names ($::env(AVRIN_MODEL_PARAMS)), not measured at this corner"
+    set borrowed [::avrin::overrides::value AVRIN_MODEL_PARAMS ""]
+    if {$borrowed ne ""} {
+        foreach f {blocks.txt osc_curves.csv pump_dc.csv} { file copy -force [file join $borrowed $f] $pdir }
+        puts "note: the model's parameters are the folder AVRIN_MODEL_PARAMS names ($borrowed), not measured at this corner"
         return
     }
     # the block runs in a folder of their own beside the bench's runs

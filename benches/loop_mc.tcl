@@ -154,9 +154,10 @@ if {[lindex $argv 0] eq "--seed"} {
 
 # ---- 1: the seeds side by side, one process (and one ngspice run at a time) each ----
 set cpu_start [::avrin::ng::cpu_s]
-set seeds $SEEDS
-if {[info exists ::env(AVRIN_MC_SEEDS)] && $::env(AVRIN_MC_SEEDS) ne ""} {
-    set seeds $::env(AVRIN_MC_SEEDS)
+# AVRIN_MC_SEEDS may name other seeds under `signoff sim` alone (benches/lib/overrides.tcl: elsewhere
+# the bench stops at its start)
+set seeds [::avrin::overrides::value AVRIN_MC_SEEDS $SEEDS]
+if {$seeds ne $SEEDS} {
     puts "note: the seeds are the ones AVRIN_MC_SEEDS names ($seeds), not the bench's $SEEDS"
 }
 set chans {}

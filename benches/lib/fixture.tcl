@@ -2,11 +2,13 @@
 # its control voltage held by a source referenced to vdd (the loop filter's rail), band and ratio pins
 # driven from the rails through resistors. It serves the loop bench's band search and preset, as the logic's band search
 # serves the PLL.
+source [file join [file dirname [file normalize [info script]]] overrides.tcl]
 namespace eval ::avrin::fixture {
     # Blocks that stand as their behavioural models (model/bhv_NAME.sp) in place of the transistors: the
-    # swap of the design flow (AVRIN_BHV="pfd charge_pump ..."), never in a sign-off run, which leaves it empty.
-    variable bhv {}
-    if {[info exists ::env(AVRIN_BHV)]} { set bhv $::env(AVRIN_BHV) }
+    # swap of the design flow (AVRIN_BHV="pfd charge_pump ..."), read through benches/lib/overrides.tcl:
+    # under `signoff sim` the bench says so in a note and runs; anywhere else (`signoff run`) the bench
+    # stops here, at its start, as it does for every other figure-changing override set.
+    variable bhv [::avrin::overrides::value AVRIN_BHV {}]
     variable blocks {pfd charge_pump loop_filter vco out_buffer divider bias_cgm}
     foreach name $bhv {
         if {$name ni $blocks} { error "AVRIN_BHV names $name; the blocks are: $blocks" }
@@ -768,9 +770,10 @@ proc ::avrin::fixture::loop_filter_ic {path v {v1 ""}} {
 # its CPU time, with its ngspice runs', counts in the bench's children's time (::avrin::ng::cpu_s). A
 # script that fails: the others running are waited for, then an error naming each failure.
 # REPORT: a command prefix, called with a line to show what the runs do (the loop bench's progress).
-# While designing, AVRIN_FIXTURE_SLOTS may set SLOTS lower (1: one run at a time) where cores are short.
+# While designing, AVRIN_FIXTURE_SLOTS may set SLOTS lower (1: one run at a time) where cores are short;
+# it changes no figure (the same decks, in the same order), so overrides.tcl lets it into a sign-off too.
 namespace eval ::avrin::fixture {
-    variable SLOTS [expr {[info exists ::env(AVRIN_FIXTURE_SLOTS)] && $::env(AVRIN_FIXTURE_SLOTS) ne "" ? $::env(AVRIN_FIXTURE_SLOTS) : 3}]
+    variable SLOTS [::avrin::overrides::value AVRIN_FIXTURE_SLOTS 3]
     if {![string is integer -strict $SLOTS] || $SLOTS < 1} { error "AVRIN_FIXTURE_SLOTS is not a count of at least 1: '$SLOTS'" }
     variable report {}
     variable sbs

@@ -32,7 +32,10 @@ set CSRC       20e-15         ;# the reference's wire at the source, F (times cs
                               ;# constant, near the largest step, which damps the trapezoidal rule's ringing
                               ;# on that node (behind 100 Ohm it had a few attofarads of the kit buffer's input:
                               ;# ff_cold's main run stopped there at 231 ns, docs/failures/loop-ff-cold-step.md)
-set SETTLE_NS  [expr {[info exists ::env(AVRIN_SETTLE_NS)] ? $::env(AVRIN_SETTLE_NS) : 400}] ;# the longest settling allowed, ns
+# the longest settling allowed, ns; AVRIN_SETTLE_NS may set another in a design run under `signoff sim`
+# alone (benches/lib/overrides.tcl: elsewhere the bench stops)
+source [file join [file dirname [file normalize [info script]]] overrides.tcl]
+set SETTLE_NS  [::avrin::overrides::value AVRIN_SETTLE_NS 400]
 set WINDOW     32             ;# reference cycles judged at the end
 set SETTLE_RUN 16             ;# settled: this many cycles in a row within SETTLE_TOL, over which C1 drifts by
                               ;# DRIFT_TOL at most; WINDOW more are judged. Flatness alone judged tails: 8
