@@ -181,7 +181,9 @@ filter before this tree's; not renewed):
 From the project's root, with the ASAP7 kit under `PDK_ROOT` (default /opt/pdk) and the kit's
 OpenROAD flow under `FLOW_HOME` (/opt/orfs/flow on this kind of machine). Each of the two commands
 does its own set-up first (`make setup`: scripts/setup.sh installs what the scripts use, apt: tcl,
-make, patch, rsync, python3; pip: matplotlib; and checks the tools), then builds what it needs
+make, patch, rsync, python3, iverilog; numpy and matplotlib for the python3 on PATH, by apt for the
+system's Python and pip otherwise; it stops if that python3 is older than 3.11 or still lacks either;
+and checks the tools), then builds what it needs
 (`make all`: every schematic netlisted with xschem, the model's Verilog-A compiled with OpenVAF).
 
 The main job, the whole transistor loop at typical (about an hour of one core), its plot and a list of
@@ -197,7 +199,8 @@ file of the run folder changed last. It draws build/plots/lock_tt.png (the run i
 build/plots/lock_tt.txt) and leaves the tree as it was; `make plots` copies the last loop and vco runs'
 plots into docs/plots/, with a line for each naming the run folder and commit it is from.
 
-The tests: the measurement code's own tests, then `signoff run` whole on each configuration in signoff/:
+The tests: the measurement code's own tests, then `signoff run` whole on each configuration in signoff/
+(with none there it fails, saying so):
 
     make test
 
@@ -208,9 +211,17 @@ last signoff run; `make wire2x RUN1="CI run of X"` runs the whole sign-off with 
 (`-D wire_scale=2`, about 90 minutes of the whole machine) and fills the datasheet's 2x column; `make logic` runs
 the logic's bench (its cases around the loop model and the reset test); `make flow` routes the logic
 with the kit's stock OpenROAD flow and draws docs/plots/logic_layout.png; `make unit
-DECK=benches/unit/NAME.sp CORNER=tt` runs one block's unit bench. `.ci/run` does set-up, build, prints
+DECK=benches/unit/NAME.sp CORNER=tt` runs one block's unit bench. `make results` prints the results
+table from the last signoff run (build/signoff/avrin): every row of the limits with its figures from
+spec/values.csv, where each is from, and its status from report.json. `.ci/run` does set-up, build, prints
 signoff/pending, runs `make test` and prints its wall and CPU time, from a clean clone with an empty
 HOME.
+
+**Overrides while designing.** AVRIN_BHV (behavioural blocks in place of the transistors),
+AVRIN_SETTLE_NS, AVRIN_MODEL_PARAMS and AVRIN_MC_SEEDS change the benches' figures: a bench takes them
+under `signoff sim` alone, saying so in a note, and stops with an error under `signoff run` or wherever
+it finds no `signoff sim` among its parent processes (benches/lib/overrides.tcl). AVRIN_FIXTURE_SLOTS
+(how many fixture runs go side by side) changes no figure and is taken anywhere.
 
 **Sign-off.** The project needs `signoff` (on PATH on this kind of machine; `signoff help`). It judges
 what the project builds against the locked limits (signoff/avrin.limits.toml, a copy of the locked
