@@ -18,8 +18,8 @@ fi
 # Python: the scripts and the model read their settings with tomllib (Python 3.11 or later) and
 # compute with numpy (model/small_signal.py, loop_design.py, noise_budget.py: the model bench's
 # figures); matplotlib draws the plots, the model bench's phase-noise plot at tt among them
-# (model/noise_budget.py --plot), so the sign-off needs it too. Every other import is the standard
-# library's. The python3 on PATH is the one that the benches, tests and make targets call: its version
+# (model/noise_budget.py --plot), so the sign-off needs it too; Pillow with it (below). Every other
+# import is the standard library's. The python3 on PATH is the one that the benches, tests and make targets call: its version
 # is checked, and a module it lacks is installed for it (apt where it is the system's Python, which
 # pip may not change; pip otherwise), then imported again: a module still missing stops the set-up.
 python_version=$(python3 -c 'import sys; print("%d.%d" % sys.version_info[:2])') \
@@ -29,19 +29,22 @@ if ! [[ "$major" =~ ^[0-9]+$ && "$minor" =~ ^[0-9]+$ ]] || (( major < 3 || (majo
   echo "setup: python3 on PATH ($(command -v python3)) is Python '$python_version'; the scripts need 3.11 or later (tomllib)"
   exit 1
 fi
-python_module() {  # python_module MODULE APT_PACKAGE
+python_module() {  # python_module MODULE APT_PACKAGE [PIP_PACKAGE, default MODULE]
+  local pip_name="${3:-$1}"
   python3 -c "import $1" 2>/dev/null && return 0
   if python3 -c 'import os, sys, sysconfig; sys.exit(not os.path.exists(os.path.join(sysconfig.get_path("stdlib"), "EXTERNALLY-MANAGED")))'; then
     echo "setup: python3 ($python_version, the system's) lacks $1: apt-get install $2"
     apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q "$2" || true
   else
-    echo "setup: python3 ($(command -v python3), $python_version) lacks $1: pip install $1"
-    python3 -m pip install -q "$1" || true
+    echo "setup: python3 ($(command -v python3), $python_version) lacks $1: pip install $pip_name"
+    python3 -m pip install -q "$pip_name" || true
   fi
   python3 -c "import $1" || { echo "setup: python3 ($(command -v python3), $python_version) still can't import $1; install it for that Python"; exit 1; }
 }
 python_module numpy python3-numpy
 python_module matplotlib python3-matplotlib
+# Pillow (PIL): matplotlib's own need, and imported by the scripts that read or rewrite a PNG
+python_module PIL python3-pil pillow
 for tool in xschem ngspice signoff tclsh python3 make patch iverilog vvp yosys openroad openvaf; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is missing"; exit 1; }
 done

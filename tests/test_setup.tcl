@@ -1,8 +1,9 @@
 # Tests of the set-up's Python checks (scripts/setup.sh) and of the Makefile's refusal to sign off
 # nothing. setup.sh meets a stand-in python3 and apt-get (tests/cases/setup/, first on PATH, installing
 # nothing): a Python under 3.11 and a garbled version stop it, naming 3.11; a module missing from a
-# Python of its own is asked of pip, from the system's of apt (python3-numpy), and one still missing
-# after that stops it; with numpy and matplotlib there it goes on to the tools' check. The Makefile's
+# Python of its own is asked of pip (Pillow by its pip name), from the system's of apt (python3-numpy,
+# python3-pil), and one still missing after that stops it; with numpy, matplotlib and PIL there it goes
+# on to the tools' check. The Makefile's
 # signoff target fails, saying so, in a copy of the tree with no configuration in signoff/ (empty, or
 # a limits file alone), and passes its check with one.
 set here [file dirname [file normalize [info script]]]
@@ -25,7 +26,7 @@ proc setup {version has managed} {
     return [list $st $out $calls]
 }
 
-lassign [setup 3.10 {numpy matplotlib} 0] st out calls
+lassign [setup 3.10 {numpy matplotlib PIL} 0] st out calls
 check "Python 3.10 stops the set-up, naming 3.11" [expr {$st != 0 && [string match "*Python '3.10'*3.11 or later*" $out]}]
 check "nothing is installed for it" [expr {![string match "*pip*" $calls] && ![string match "*apt-get*" $calls]}]
 lassign [setup 2.7 {numpy matplotlib} 0] st out calls
@@ -45,8 +46,12 @@ check "pip is not asked to change the system's Python" [expr {![string match "*p
 check "and, still missing, it stops the set-up" [expr {$st != 0 && [string match "*still can't import numpy*" $out]}]
 lassign [setup 3.12 {numpy} 0] st out calls
 check "matplotlib missing: pip install matplotlib, then it stops" [expr {[string match "*pip install -q matplotlib*" $calls] && $st != 0 && [string match "*still can't import matplotlib*" $out]}]
-lassign [setup 3.11 {numpy matplotlib} 0] st out calls
-check "Python 3.11 with numpy and matplotlib: nothing installed" [expr {![string match "*pip*" $calls] && ![string match "*apt-get*" $calls]}]
+lassign [setup 3.12 {numpy matplotlib} 0] st out calls
+check "PIL missing: pip install pillow (its pip name), then it stops" [expr {[string match "*pip install -q pillow*" $calls] && $st != 0 && [string match "*still can't import PIL*" $out]}]
+lassign [setup 3.13 {numpy matplotlib} 1] st out calls
+check "PIL missing from the system's Python: apt-get install python3-pil" [string match "*apt-get install -y -q python3-pil*" $calls]
+lassign [setup 3.11 {numpy matplotlib PIL} 0] st out calls
+check "Python 3.11 with numpy, matplotlib and PIL: nothing installed" [expr {![string match "*pip*" $calls] && ![string match "*apt-get*" $calls]}]
 check "and the set-up goes on past Python (its tools' check: done, or a tool named as missing)" [expr {[string match "*setup: done*" $out] || [string match "*setup: * is missing*" $out]}]
 
 # the signoff target in a copy of the Makefile: no configuration is a failure that says so
