@@ -5,7 +5,7 @@
 # the 1x wire loads, run 2 the 2x (make wire2x). A run is named by its label or else by the first line
 # of DIR/datasheet_run.txt; an unnamed run, or a folder without values.csv and report.json, stops the
 # script before anything is written.
-# The parts, each from run 1 (the 1x figures), each drawn into build/datasheet/ first and moved into
+# The parts, each from run 1 (the 1x figures), each drawn into build/datasheet.PID/ first and moved into
 # place only when its script succeeded:
 #   tuning_corners.png  scripts/plot_tuning_corners.py (the oscillator bench's vco_bands.csv, 3 corners)
 #   lock_tt.png         scripts/plot_lock.py (the loop bench's tt folder: transistors and, where the bench
@@ -70,7 +70,8 @@ proc step {part cmd} {
     puts $out
     return 1
 }
-set tmp [file join $root build datasheet]
+# drawn first into a folder of this process's own (two runs of this script, a test's among them, may overlap)
+set tmp [file join $root build datasheet.[pid]]
 file mkdir $tmp ${--plots}
 set when [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
@@ -125,6 +126,7 @@ if {[step quantities [list python3 [file join $root scripts datasheet_quantities
         --limits [file join $root signoff avrin.limits.toml] --plots ${--plots} --write ${--sheet}]]} {
     result quantities renewed "<!-- datasheet_quantities.py --> block of ${--sheet}"
 }
+file delete -force $tmp
 puts "datasheet: 1x: $label1 (${--run1})"
 puts "datasheet: 2x: [expr {${--run2} eq "" ? "none given: the 2x columns say not yet run" : "$label2 (${--run2})"}]"
 foreach line $results { puts "datasheet: $line" }

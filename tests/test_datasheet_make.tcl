@@ -11,7 +11,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here check.tcl]
 set script [file join $root scripts datasheet.tcl]
-set tmp [file join $root build test_datasheet_make]
+set tmp [file join $root build test_datasheet_make.[pid]]
 file delete -force $tmp
 file mkdir $tmp
 

@@ -103,7 +103,7 @@ set c [row $out "**The loop bench**" spur_dbc tt]
 check "one run: the 2x column is not yet run" [expr {[lindex $c 4] eq "not yet run"}]
 
 # the plots' lines
-set tmp [file join $root build test_datasheet_quantities]
+set tmp [file join $root build test_datasheet_quantities.[pid]]
 file delete -force $tmp
 file mkdir [file join $tmp plots]
 foreach name {tuning_corners lock_tt phase_noise_tt logic_layout} {
