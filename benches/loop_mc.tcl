@@ -41,8 +41,10 @@
 # ngspice runs included). A seed that fails to simulate fails the bench (exit 1) after the others are
 # printed; no worst is printed then.
 #
-# While designing, AVRIN_MC_SEEDS may name fewer seeds (never in a recorded run, which leaves it empty;
-# the bench then says so), and AVRIN_SETTLE_NS a shorter longest run, as for the loop bench.
+# While designing, AVRIN_MC_SEEDS may name fewer seeds and AVRIN_SETTLE_NS a shorter longest run, as
+# for the loop bench: under `signoff sim` alone (make loop_mc is one), the bench then saying so in its
+# notes; under `signoff run` the bench stops at its start (benches/lib/overrides.tcl). A recorded run
+# leaves both empty, which its notes show.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib measure.tcl]
