@@ -36,7 +36,7 @@ help:
 	@echo "make logic      the logic's bench (cases around the loop model, reset test), as signoff runs it"
 	@echo "make flow       the routed logic: the stock OpenROAD asap7 flow, its six rows, docs/plots/logic_layout.png"
 	@echo "make results    the README's results table, from the last signoff run (build/signoff/avrin)"
-	@echo "make datasheet RUN1=\"CI run of X\"   renew docs/datasheet.md's table (and the three-corner tuning plot) from build/signoff/avrin"
+	@echo "make datasheet RUN1_DIR=DIR RUN1=\"CI run of X\" [RUN2_DIR=DIR RUN2=...]   renew docs/datasheet.md's table, quantities and four plots from the run folders"
 	@echo "make wire2x RUN1=\"CI run of X\"      the spec group with every wire load doubled (-D wire_scale=2, --only spec), then the datasheet's 2x column"
 
 netlists: $(NETLISTS)
@@ -138,31 +138,44 @@ FLOW_ODB := build/signoff/avrin.sim.flow/spec/flow/tt/orfs/results/asap7/avrin_c
 flow: setup
 	signoff sim signoff/avrin.toml flow --corner tt -j 1
 	AVRIN_ODB=$(FLOW_ODB) AVRIN_PNG=docs/plots/logic_layout.png openroad -no_init -exit scripts/plot_layout.tcl
+	python3 scripts/png_palette.py docs/plots/logic_layout.png
 
 # ---- The README's results table, from the last sign-off run ----
 .PHONY: results
 results:
 	python3 scripts/results_table.py build/signoff/avrin
 
-# ---- The datasheet (docs/datasheet.md): its table of limits from sign-off runs ----
-# `make datasheet RUN1="CI run of abc1234"` renews the table from RUN1_DIR (build/signoff/avrin: the 1x run, named
-# by RUN1 or by build/signoff/avrin/datasheet_run.txt), with the 2x column from build/signoff/avrin-wire2x
-# where `make wire2x` has left it, or "not yet run". scripts/datasheet_table.py writes the marked block
-# only; it fails on a missing or garbled input or an unnamed run.
+# ---- The datasheet (docs/datasheet.md): its generated parts from sign-off runs ----
+# `make datasheet RUN1_DIR=DIR RUN1="CI run of abc1234" [RUN2_DIR=DIR RUN2="..."]` renews, from the 1x run
+# RUN1_DIR (build/signoff/avrin unless named; RUN1 names it, or else its datasheet_run.txt), the four
+# plots (docs/plots/tuning_corners.png, lock_tt.png, phase_noise_tt.png, logic_layout.png, each with
+# its NAME.txt line naming the run), then the table (scripts/datasheet_table.py) and the quantities
+# behind it (scripts/datasheet_quantities.py), each in its marked block of docs/datasheet.md, with the
+# 2x columns from RUN2_DIR: build/signoff/avrin-wire2x where `make wire2x` has left a run there, or
+# "not yet run". scripts/datasheet.tcl does it: a part that fails keeps its old plot or block, every
+# part is still tried, and the target fails (exit 1) naming each failed part; an unnamed run or a folder
+# with no run stops it before anything is written.
+# `make datasheet-text` writes the two blocks alone (the plots as they are).
 # `make wire2x` runs the sign-off's spec group with every wire load doubled (-D wire_scale=2) into its
 # own folder (the faults test the benches, not the margins, so they stay out: --only spec), names the
 # run in its datasheet_run.txt (commit, start, signoff's exit code, wall and CPU of the whole run by
-# /usr/bin/time), then writes the 2x column. A row missed at 2x is a result, shown
-# in the table and its list; the target fails only where the run left no values.csv or report.json.
+# /usr/bin/time), then writes the 2x columns of both blocks where the 1x run is there (else it says
+# what to run). A row missed at 2x is a result, shown in the table and its list; the target fails only
+# where the run left no values.csv or report.json.
 WIRE2X_OUT := $(BUILD)/signoff/avrin-wire2x
 # the 1x run: the last sign-off run of this tree, unless RUN1_DIR names another folder
 RUN1_DIR ?= $(BUILD)/signoff/avrin
 RUN1 ?=
-DATASHEET_2X = $(if $(wildcard $(WIRE2X_OUT)/spec/values.csv),--run2 $(WIRE2X_OUT))
-.PHONY: datasheet wire2x
+# the 2x run: make wire2x's folder where it holds a run, unless RUN2_DIR names another
+RUN2_DIR ?= $(if $(wildcard $(WIRE2X_OUT)/spec/values.csv),$(WIRE2X_OUT))
+RUN2 ?=
+DATASHEET_ARGS = --run1 $(RUN1_DIR) $(if $(RUN1),--label1 "$(RUN1)") $(if $(RUN2_DIR),--run2 $(RUN2_DIR) $(if $(RUN2),--label2 "$(RUN2)"))
+.PHONY: datasheet datasheet-text wire2x
 datasheet:
-	python3 scripts/datasheet_table.py --run $(RUN1_DIR) $(if $(RUN1),--label "$(RUN1)") $(DATASHEET_2X) --write docs/datasheet.md
-	python3 scripts/plot_tuning_corners.py $(RUN1_DIR) docs/plots/tuning_corners.png "$(RUN1)"
+	tclsh scripts/datasheet.tcl $(DATASHEET_ARGS)
+
+datasheet-text:
+	tclsh scripts/datasheet.tcl $(DATASHEET_ARGS) --text-only
 
 wire2x: setup all
 	@commit=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown); \
@@ -176,4 +189,6 @@ wire2x: setup all
 	echo "make wire2x on commit $$commit, started $$started, signoff exit $$status, wall $${wall%.*} s, CPU $$cpu s" > $(WIRE2X_OUT)/datasheet_run.txt; \
 	cat $(WIRE2X_OUT)/datasheet_run.txt; \
 	echo "signoff run --only spec -D wire_scale=2 exited $$status; its verdict is in $(WIRE2X_OUT)/report.json"
-	python3 scripts/datasheet_table.py --run $(RUN1_DIR) $(if $(RUN1),--label "$(RUN1)") --run2 $(WIRE2X_OUT) --write docs/datasheet.md
+	@if [ -f $(RUN1_DIR)/spec/values.csv ]; then \
+	  tclsh scripts/datasheet.tcl --run1 $(RUN1_DIR) $(if $(RUN1),--label1 "$(RUN1)") --run2 $(WIRE2X_OUT) --text-only; \
+	else echo "make wire2x: no 1x run in $(RUN1_DIR): the 2x columns wait for it (make datasheet RUN1_DIR=... RUN1=\"...\" RUN2_DIR=$(WIRE2X_OUT))"; fi

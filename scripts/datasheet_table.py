@@ -15,7 +15,8 @@ column says "not yet run" and names `make wire2x`.
 
 Margin: the signed distance from the figure to its bound in the row's unit, positive inside
 (limit - figure for a max, figure - limit for a min, the smaller of the two for a range), and that
-distance as a share of the bound where the bound is above zero.
+distance as a share of the bound where the bound is above zero. With two runs, how the margin moved:
+the 2x margin less the 1x margin, in the row's unit ("-" where either run has no figure).
 
 Fails (exit 1, nothing written) on a missing or unreadable file, a values.csv without its columns,
 a value that is not a number, a row twice at one corner, a row or unit that the limits do not hold,
@@ -211,6 +212,14 @@ def cells(row, corner, values, pending):
     return num(x), m, status
 
 
+def moved(row, corner, values1, values2):
+    """How the margin moved from 1x to 2x, in the row's unit (negative: less margin at 2x)."""
+    x1, x2 = values1.get((row["name"], corner)), values2.get((row["name"], corner))
+    if x1 is None or x2 is None:
+        return "-"
+    return f"{margin(row, x2)[0] - margin(row, x1)[0]:+.4g}"
+
+
 def table(rows, run1, run2, pending_rows, pending_parts):
     (label1, verdict1, values1) = run1
     out = [BEGIN,
@@ -225,11 +234,12 @@ def table(rows, run1, run2, pending_rows, pending_parts):
     else:
         out.append(f"- **2x wire loads** (`-D wire_scale=2`): {run2[0]}, {run2[1]}.")
     out.append("- Margin: the distance from the figure to its bound in the row's unit, positive inside, "
-               "and as a share of the bound.")
+               "and as a share of the bound; moved: the 2x margin less the 1x margin, in the row's unit "
+               "(negative: less margin at 2x).")
     out.append("")
     out.append("| row | corner | limit | figure, 1x | margin, 1x | status, 1x | figure, 2x | margin, 2x "
-               "| status, 2x | from |")
-    out.append("|---|---|---|---|---|---|---|---|---|---|")
+               "| status, 2x | margin moved | from |")
+    out.append("|---|---|---|---|---|---|---|---|---|---|---|")
     counts = {"met": 0, "missed": 0, "not measured": 0}
     unmet = {"1x": [], "2x": []}
     for row in rows:
@@ -242,14 +252,15 @@ def table(rows, run1, run2, pending_rows, pending_parts):
                 if not s1.startswith("met"):
                     unmet["1x"].append(f"{row['name']} at {corner}: {f1} against {bound_text(row)} ({s1})")
             if run2 is None:
-                f2, m2, s2 = "not yet run", "", ""
+                f2, m2, s2, mv = "not yet run", "", "", ""
             else:
                 f2, m2, s2 = cells(row, corner, run2[2], pending_rows)
+                mv = moved(row, corner, values1, run2[2])
                 if not row.get("stretch") and not s2.startswith("met"):
                     unmet["2x"].append(f"{row['name']} at {corner}: {f2} against {bound_text(row)} ({s2})")
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
             out.append(f"| {name} | {corner} | {bound_text(row)} | {f1} | {m1} | {s1} | {f2} | {m2} | {s2} "
-                       f"| {source_of(row['figure'])} |")
+                       f"| {mv} | {source_of(row['figure'])} |")
     out.append("")
     out.append(f"Binding rows at their corners, 1x: {counts['met']} met, {counts['missed']} missed, "
                f"{counts['not measured']} not measured.")

@@ -1,0 +1,134 @@
+# Renew every generated part of the datasheet from sign-off run folders: `make datasheet` runs it.
+#   tclsh scripts/datasheet.tcl --run1 DIR [--label1 TEXT] [--run2 DIR [--label2 TEXT]]
+#       [--sheet docs/datasheet.md] [--plots docs/plots] [--text-only]
+# DIR is a folder that `signoff run` left (spec/values.csv, report.json, spec/BENCH/CORNER/); run 1 is
+# the 1x wire loads, run 2 the 2x (make wire2x). A run is named by its label or else by the first line
+# of DIR/datasheet_run.txt; an unnamed run, or a folder without values.csv and report.json, stops the
+# script before anything is written.
+# The parts, each from run 1 (the 1x figures), each drawn into build/datasheet.PID/ first and moved into
+# place only when its script succeeded:
+#   tuning_corners.png  scripts/plot_tuning_corners.py (the oscillator bench's vco_bands.csv, 3 corners)
+#   lock_tt.png         scripts/plot_lock.py (the loop bench's tt folder: transistors and, where the bench
+#                       ran it, the model on the same step)
+#   phase_noise_tt.png  scripts/plot_phase_noise.py (model/noise_budget.py on the model bench's tt folders)
+#   logic_layout.png    scripts/plot_layout.tcl on the flow bench's 6_final.odb, stored with a palette
+#                       (scripts/png_palette.py); where the run holds no database the old picture is kept
+#                       and this says so
+# Each PNG gets PLOTS/NAME.txt, one line naming the run it was drawn from. Then the text: the table
+# (scripts/datasheet_table.py) and the quantities (scripts/datasheet_quantities.py, which lists the
+# plots' lines), each in its marked block of the sheet. --text-only leaves the plots as they are.
+# A part that fails keeps its old PNG, line or block; every part is still tried, and the script ends
+# with a line for each part and exits 1 if any failed. A PNG over SIZE_KB is named in that list too.
+set root [file normalize [file join [file dirname [info script]] ..]]
+set SIZE_KB 150
+set FLOW_DB {spec flow tt orfs results asap7 avrin_ctrl base 6_final.odb}
+
+proc stop {message} { puts stderr "datasheet: $message"; exit 1 }
+
+set opts [dict create --run1 "" --label1 "" --run2 "" --label2 "" --sheet [file join $root docs datasheet.md] \
+    --plots [file join $root docs plots] --text-only 0]
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set k [lindex $argv $i]
+    if {$k eq "--text-only"} { dict set opts $k 1; continue }
+    if {![dict exists $opts $k] || $i + 1 >= [llength $argv]} { stop "usage: see the head of scripts/datasheet.tcl ($k)" }
+    dict set opts $k [lindex $argv [incr i]]
+}
+dict with opts {}
+if {${--run1} eq ""} { stop "give --run1 DIR (RUN1_DIR=...)" }
+
+# label DIR TEXT -> the run's name: TEXT, or DIR/datasheet_run.txt's first line
+proc label {dir text which} {
+    foreach f {spec/values.csv report.json} {
+        if {![file isfile [file join $dir $f]]} { stop "$which run $dir holds no $f: no sign-off run there" }
+    }
+    if {$text ne ""} { return $text }
+    set stamp [file join $dir datasheet_run.txt]
+    if {[file readable $stamp]} {
+        set f [open $stamp]; set line [string trim [lindex [split [read $f] \n] 0]]; close $f
+        if {$line ne ""} { return $line }
+    }
+    stop "name the $which run: RUN1=\"CI run of COMMIT\" (or RUN2=...), or a datasheet_run.txt in $dir"
+}
+set label1 [label ${--run1} ${--label1} 1x]
+if {${--run2} ne ""} { set label2 [label ${--run2} ${--label2} 2x] }
+
+set results {}
+set failed 0
+proc result {part state text} {
+    global results failed
+    lappend results [format "%-22s %s: %s" $part $state $text]
+    if {$state eq "FAILED"} { incr failed }
+}
+# step PART SCRIPT: run SCRIPT (a list: a command and its arguments) and return 1, or record PART's failure
+proc step {part cmd} {
+    if {[catch {exec {*}$cmd 2>@1} out]} {
+        set out [string trim [regsub {\n?child process exited abnormally$} $out ""]]
+        puts "datasheet: $part: [join $cmd { }]\n$out"
+        result $part FAILED "[lindex [split [string trim $out] \n] end] (the old one kept)"
+        return 0
+    }
+    puts $out
+    return 1
+}
+# drawn first into a folder of this process's own (two runs of this script, a test's among them, may overlap)
+set tmp [file join $root build datasheet.[pid]]
+file mkdir $tmp ${--plots}
+set when [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+
+# place NAME LINE: the drawn PNG into the plots folder with its line
+proc place {name line} {
+    global tmp SIZE_KB when
+    set png [file join $tmp $name.png]
+    if {![file isfile $png] || [file size $png] == 0} { result $name.png FAILED "no PNG drawn (the old one kept)"; return }
+    file rename -force $png [file join ${::--plots} $name.png]
+    set f [open [file join ${::--plots} $name.txt] w]; puts $f "$line; drawn $when"; close $f
+    set kb [expr {[file size [file join ${::--plots} $name.png]] / 1024}]
+    result $name.png [expr {$kb > $SIZE_KB ? "renewed, $kb kB: over $SIZE_KB kB" : "renewed"}] $line
+}
+
+if {!${--text-only}} {
+    set run ${--run1}
+    foreach name {tuning_corners lock_tt phase_noise_tt logic_layout} { file delete -force [file join $tmp $name.png] }
+    if {[step tuning_corners.png [list python3 [file join $root scripts plot_tuning_corners.py] $run [file join $tmp tuning_corners.png] $label1]]} {
+        place tuning_corners "scripts/plot_tuning_corners.py from $run/spec/vco/{tt,ss_hot,ff_cold}/vco_bands.csv ($label1; transistors, the oscillator bench)"
+    }
+    set loop [file join $run spec loop tt]
+    set model [file exists [file join $loop loop_phase_model.csv]]
+    set what [expr {$model ? "transistors and the model on the same step" : "transistors only: the bench left no model response"}]
+    if {![file isdirectory $loop]} {
+        result lock_tt.png FAILED "$loop: no such folder (the old one kept)"
+    } elseif {[step lock_tt.png [list python3 [file join $root scripts plot_lock.py] $loop [file join $tmp lock_tt.png] \
+            "Lock transient at tt, $what\n($label1)"]]} {
+        place lock_tt "scripts/plot_lock.py from $loop ($label1; the loop bench, $what)"
+    }
+    if {[step phase_noise_tt.png [list python3 [file join $root scripts plot_phase_noise.py] $run [file join $tmp phase_noise_tt.png] $label1]]} {
+        place phase_noise_tt "scripts/plot_phase_noise.py (model/noise_budget.py) from $run/spec/model/tt/params and noise/noise ($label1; model, an estimate, on the model bench's noise runs of the transistors)"
+    }
+    set odb [file join $run {*}$FLOW_DB]
+    if {![file isfile $odb]} {
+        set old [file join ${--plots} logic_layout.txt]
+        set was [expr {[file readable $old] ? [string trim [exec cat $old]] : "no line"}]
+        result logic_layout.png kept "the run holds no $odb; the picture stays: $was"
+    } elseif {[step logic_layout.png [list env AVRIN_ODB=$odb AVRIN_PNG=[file join $tmp logic_layout.png] \
+                openroad -no_init -exit [file join $root scripts plot_layout.tcl]]]
+              && [step logic_layout.png [list python3 [file join $root scripts png_palette.py] [file join $tmp logic_layout.png]]]} {
+        place logic_layout "scripts/plot_layout.tcl from $odb ($label1; the routed logic, the stock OpenROAD flow)"
+    }
+}
+
+set both [list --run ${--run1} --label $label1]
+if {${--run2} ne ""} { lappend both --run2 ${--run2} --label2 $label2 }
+if {[step table [list python3 [file join $root scripts datasheet_table.py] {*}$both \
+        --limits [file join $root signoff avrin.limits.toml] --pending [file join $root signoff pending] --write ${--sheet}]]} {
+    result table renewed "<!-- datasheet_table.py --> block of ${--sheet}"
+}
+if {[step quantities [list python3 [file join $root scripts datasheet_quantities.py] {*}$both \
+        --limits [file join $root signoff avrin.limits.toml] --plots ${--plots} --write ${--sheet}]]} {
+    result quantities renewed "<!-- datasheet_quantities.py --> block of ${--sheet}"
+}
+file delete -force $tmp
+puts "datasheet: 1x: $label1 (${--run1})"
+puts "datasheet: 2x: [expr {${--run2} eq "" ? "none given: the 2x columns say not yet run" : "$label2 (${--run2})"}]"
+foreach line $results { puts "datasheet: $line" }
+if {$failed} { puts "datasheet: $failed part(s) FAILED; their old plots or blocks are kept"; exit 1 }
+puts "datasheet: every part renewed or kept as listed"

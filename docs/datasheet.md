@@ -217,6 +217,9 @@ signoff/pending when this table was made:
 - part datasheet: the datasheet, with what changed from the 65 nm form and why (headroom, reference rate, passives)
 <!-- datasheet_table.py: end -->
 
+<!-- datasheet_quantities.py: begin -->
+<!-- datasheet_quantities.py: end -->
+
 Where the model's worst cases fall (the model bench, CI run of be10c37): least bandwidth at N = 10,
 band 3 (tt); N = 10, band 7 (ss_hot); N = 12, band 5 (ff_cold). Most bandwidth at N = 18, band 12 (tt);
 N = 16, band 14 (ss_hot); N = 18, band 10 (ff_cold). Most peaking at N = 10, band 6 (tt); N = 16, band
