@@ -107,12 +107,14 @@ vco: setup netlists
 	echo "drawn from $(VCO_RUN) (signoff sim at tt on commit $$commit, $$(date -u '+%Y-%m-%d %H:%M UTC'); transistors)" > $(BUILD)/plots/tuning_tt.txt; \
 	echo "make vco: tuning plot drawn, $(BUILD)/plots/tuning_tt.png (\`make plots\` copies it to docs/plots/)"
 
-# docs/plots/NAME.png from $(BUILD)/plots/NAME.png, where the last run drew it (its run line beside it).
+# docs/plots/NAME.png from $(BUILD)/plots/NAME.png, where the last run drew it, with its run line (NAME.txt)
+# beside it, which the datasheet's quantities list.
 DOC_PLOTS := lock_tt:loop tuning_tt:vco
 plots docs-plots:
 	@renewed=0; for entry in $(DOC_PLOTS); do name=$${entry%%:*}; target=$${entry#*:}; \
 	  if [ -f $(BUILD)/plots/$$name.png ] && [ -f $(BUILD)/plots/$$name.txt ]; then \
-	    cp $(BUILD)/plots/$$name.png docs/plots/$$name.png || exit 1; renewed=$$((renewed + 1)); \
+	    cp $(BUILD)/plots/$$name.png docs/plots/$$name.png || exit 1; cp $(BUILD)/plots/$$name.txt docs/plots/$$name.txt || exit 1; \
+	    renewed=$$((renewed + 1)); \
 	    echo "make plots: renews docs/plots/$$name.png from $(BUILD)/plots/$$name.png, $$(cat $(BUILD)/plots/$$name.txt)"; \
 	  else echo "make plots: docs/plots/$$name.png kept: no plot of a finished run in $(BUILD)/plots/ (make $$target draws it)"; fi; \
 	done; \
