@@ -108,9 +108,10 @@ proc ::avrin::overrides::set_now {} {
 # printing its note once; with none set returns an empty dict; otherwise an error that names each.
 proc ::avrin::overrides::guard {{chain ""}} {
     variable changing
-    if {$chain eq ""} { set chain [ancestry] }
     set found [set_now]
     if {[dict size $found] == 0} { return $found }
+    # the command lines are read only when an override is set (a sign-off run with none reads nothing)
+    if {$chain eq ""} { set chain [ancestry] }
     set which [mode $chain]
     set lines {}
     dict for {name value} $found { lappend lines "$name is set ('$value'): [dict get $changing $name]" }
