@@ -104,7 +104,13 @@ if {!${--text-only}} {
     if {[step phase_noise_tt.png [list python3 [file join $root scripts plot_phase_noise.py] $run [file join $tmp phase_noise_tt.png] $label1]]} {
         place phase_noise_tt "scripts/plot_phase_noise.py (model/noise_budget.py) from $run/spec/model/tt/params and noise/noise ($label1; model, an estimate, on the model bench's noise runs of the transistors)"
     }
+    # the flow bench's database where the flow leaves it for this design, or wherever else under the
+    # bench's folder the flow put it (one only)
     set odb [file join $run {*}$FLOW_DB]
+    if {![file isfile $odb]} {
+        set found [glob -nocomplain -types f [file join $run spec flow * orfs results * * * 6_final.odb]]
+        if {[llength $found] == 1} { set odb [lindex $found 0] }
+    }
     if {![file isfile $odb]} {
         set old [file join ${--plots} logic_layout.txt]
         set was [expr {[file readable $old] ? [string trim [exec cat $old]] : "no line"}]

@@ -52,7 +52,8 @@ from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from datasheet_table import DatasheetError, read_limits, read_values, read_verdict, run_label  # noqa: E402
+from datasheet_table import (DatasheetError, read_limits, read_values, read_verdict, run_label,  # noqa: E402
+                             write_into)
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 RATIOS = (10, 12, 14, 16, 18)
@@ -556,17 +557,6 @@ def block(sheet, plots):
     return "\n".join(out) + "\n"
 
 
-def write_into(path, text):
-    try:
-        old = Path(path).read_text()
-    except OSError as e:
-        raise QuantityError(f"{path}: {e}")
-    if old.count(BEGIN) != 1 or old.count(END) != 1 or old.index(BEGIN) > old.index(END):
-        raise QuantityError(f"{path}: needs one '{BEGIN}' and one '{END}' after it")
-    tail = old[old.index(END) + len(END):]
-    Path(path).write_text(old[:old.index(BEGIN)] + text + (tail[1:] if tail.startswith("\n") else tail))
-
-
 def main(argv):
     p = argparse.ArgumentParser(description="the datasheet's quantities behind its rows, from sign-off runs")
     p.add_argument("--run", required=True)
@@ -584,7 +574,7 @@ def main(argv):
             runs.append(Run(a.run2, a.label2, rows))
         text = block(Sheet(runs, rows), a.plots)
         if a.write:
-            write_into(a.write, text)
+            write_into(a.write, text, BEGIN, END)
             print(f"wrote the quantities into {a.write}")
         else:
             sys.stdout.write(text)

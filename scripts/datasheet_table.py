@@ -284,15 +284,16 @@ def table(rows, run1, run2, pending_rows, pending_parts):
     return "\n".join(out) + "\n"
 
 
-def write_into(path, block):
+def write_into(path, block, begin=BEGIN, end=END):
+    """Replace the text from BEGIN to END (both included) in the file at PATH with BLOCK."""
     try:
         text = Path(path).read_text()
     except OSError as e:
         raise DatasheetError(f"{path}: {e}")
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise DatasheetError(f"{path}: needs one '{BEGIN}' and one '{END}' after it")
-    head = text[:text.index(BEGIN)]
-    tail = text[text.index(END) + len(END):]
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise DatasheetError(f"{path}: needs one '{begin}' and one '{end}' after it")
+    head = text[:text.index(begin)]
+    tail = text[text.index(end) + len(end):]
     if tail.startswith("\n"):
         tail = tail[1:]
     Path(path).write_text(head + block + tail)
