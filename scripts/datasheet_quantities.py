@@ -450,10 +450,12 @@ def block(sheet, plots):
                 a, b = col(lk, key, scale)
                 cells += [num(a), s.cell2(b), s.change(a, b, f"{name} at N {n}, {corner}", expect)]
             a, b = col(st, "kvco", 1e-9)
-            cells += [num(a), s.cell2(b), s.change(a, b, f"held-step Kvco at N {n}, {corner}")]
+            # the model bench finds its lock points on its own curves: its band and control beside the gain
+            held = [num(x) if p is None else f"{num(x)} ({int(p['band'])}, {p['vctrl']:.3f} V)" for x, p in zip((a, b), st)]
+            cells += [held[0], held[1] if len(s.runs) > 1 else "not yet run", s.change(a, b, f"held-step Kvco at N {n}, {corner}")]
             rows.append(cells)
     s.table(["N", "corner", "band, vctrl 1x", "band, vctrl 2x", "pushing 1x", "pushing 2x", "change",
-             "Kvco 1x", "Kvco 2x", "change", "held Kvco 1x", "held Kvco 2x", "change"], rows)
+             "Kvco 1x", "Kvco 2x", "change", "held Kvco (band, vctrl) 1x", "held Kvco 2x", "change"], rows)
 
     out.append("**Bandwidth and peaking** (model, its parameters from block runs on the transistors at the "
                "same corner): bw at N = 16 in the searched band; the least and most bandwidth and the most "
