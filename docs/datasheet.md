@@ -1,10 +1,18 @@
 # Avrin datasheet: a local clock generator for a network-on-chip tile, ASAP7
 
-**State: pre-layout, transistor schematics, not signed off.** Sign-off's verdict on the CI run of
-commit be10c37 is SIGNOFF OPEN: every binding row that has a bench is met at every corner it names,
-and one row (static phase error under mismatch) has no bench yet. The figures below name the run
-that made each one and say whether it is of the transistors, the model, or an estimate. Nothing in
-this sheet is from silicon or from a drawn analog layout.
+**State: pre-layout, transistor schematics, not signed off.** The last whole sign-off run is the
+`.ci/run` of commit 96bf676 (a clean clone, 2026-12-21, an empty HOME): its verdict was **SIGNOFF
+OPEN**. Of the spec group's 30 items 29 passed and one row failed, the pump's current under mismatch
+(mismatch_pump_current), which stands in signoff/pending with its figure; the four planted faults
+were all caught. Every figure in this sheet names the run that made it, and says whether it comes
+from the transistors (the schematic netlists with junction areas and wire loads, ideal R and C), from
+the model (the behavioural loop and the small-signal figures, its parameters measured on the
+transistors at the same corner), or is an estimate. Nothing here is from silicon or from a drawn
+analog layout: no analog block is drawn.
+
+The figures of the rows and the quantities behind them stand in two generated blocks (section 6),
+which a whole run renews; the text around them is written by hand on the circuits of this tree
+(cells/*.sch, spice/*.spice, rtl/*.sv) and keeps its own figures few, each with its run.
 
 ## 1. What it is
 
@@ -12,22 +20,20 @@ Avrin is an integer-N charge-pump PLL that gives one tile of a network-on-chip i
 4.5 GHz in 500 MHz steps (N = 10, 12, 14, 16, 18) from the tile's 250 MHz reference, running on the
 tile's own noisy 0.7 V digital supply (±5 %), −40 to 125 °C, on the ASAP7 predictive kit. Its
 oscillator is a four-stage differential ring with fixed resistor loads and a constant tail current,
-tuned in 16 bands by a switched capacitor bank and finely by a MOS varactor, so that the supply
-pushes its frequency little. The loop filter is passive (R1-C1 parallel C2, then R3-C3); there is no
-digital loop filter or modulator. A small logic block (SystemVerilog, clocked by the reference)
-starts the PLL by itself: bias, band search, tracking, lock and loss of lock, and four registers.
+tuned in 16 bands by a switched capacitor bank and finely by MOS varactors, so that the supply pushes
+its frequency little. The loop filter is passive (R1-C1 parallel C2, then R3-C3); there is no digital
+loop filter or modulator. A small logic block (SystemVerilog, clocked by the reference) starts the
+PLL by itself: bias, band search, tracking, lock and loss of lock, and four registers.
 
-| key figure | value | condition | from |
-|---|---|---|---|
-| output frequency | 2.5, 3.0, 3.5, 4.0, 4.5 GHz | N = 2M, M = 5..9, 250 MHz reference | specification; bands cover 1.45 to 5.28 GHz at ss_hot (transistors, CI run of be10c37) |
-| power | 1.875 mW | tt, 4 GHz, in lock | transistors, loop bench, CI run of be10c37 |
-| loop bandwidth | 7.62 MHz at tt (N = 16, mid-band); 4.69 to 8.29 MHz over corners, ratios and bands | | model, CI run of be10c37 |
-| jitter peaking | 1.443 dB worst (ss_hot, N = 16, band 14) | | model, CI run of be10c37 |
-| random jitter | 3.45 ps rms, 10 kHz to 125 MHz | tt, 4 GHz | model, an estimate, CI run of be10c37 |
-| supply pushing | 0.2295 %/% worst (ss_hot) | vdd ±1 %, worst of 16 bands | transistors, CI run of be10c37 |
-| reference spur | −73.5 dBc worst (ff_cold) | 4 GHz, N = 16 | transistors, CI run of be10c37 |
-| static phase error | 5.58 ps worst (tt), untrimmed, no mismatch | 4 GHz, N = 16 | transistors, CI run of be10c37 |
-| cold start to lock | 3.511 us worst (ss_hot), band search included | N = 10..18 | model with the logic in d_cosim, CI run of be10c37 |
+| | |
+|---|---|
+| output | 2.5, 3.0, 3.5, 4.0, 4.5 GHz (N = 2M, M = 5..9, from 250 MHz); CMOS, to the tile's clock root |
+| supply, temperature | 0.7 V ±5 % (the tile's digital supply), −40 to 125 °C |
+| loop | third-order type-II charge-pump loop; the specification's bandwidth 8 MHz at tt, N = 16, mid-band, within 4 to 20 MHz over corners, ratios and bands, with jitter peaking at most 1.5 dB |
+| oscillator | four resistor-loaded differential stages, constant tail current, 4-bit cap bank (16 bands), AC-coupled MOS varactor slices |
+| calibration | an on-chip band search by the logic (its fb count against the reference), then tracking and a lock detector of seven clean reference cycles |
+| power | 2.012 mW at tt, 4 GHz, in lock (transistors, the loop bench, the `.ci/run` of 96bf676); by block: section 7 |
+| every row at every corner | section 6 (generated from the run it names) |
 
 ## 2. Block diagram
 
@@ -45,16 +51,22 @@ starts the PLL by itself: bias, band search, tracking, lock and loss of lock, an
       └───────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
+The blocks as drawn in this tree (the sizes are the schematics'; each cell's note, cells/NAME.md, gives
+the reason for each size and what was simulated):
+
 | block | cell | what it is |
 |---|---|---|
-| pfd | cells/pfd.sch | tri-state PFD of two static resettable flip-flops, AND reset with a delay (44 ps pulses at tt); `wide` flags up or dn longer than about 150 ps; `clr` (from hold) holds it clear |
-| charge_pump | cells/charge_pump.sch | current steering, 52.5 µA at tt (50.6 to 57.2 µA over the corners), a replica loop matching sink to source, its dummy node held by a buffer |
-| loop_filter | cells/loop_filter.sch | R1 4.2 kΩ in series with C1 87 pF, C2 3.5 pF, then R3 1.0 kΩ and C3 0.2 pF; capacitors return to vdd; `hold` presets in and vctrl to vmid |
-| vco | spice/vco.spice: 4 × ring_stage, cap_bank, varactor | resistor-loaded differential stages (750 Ω, 527 µA tail each at tt), a 4-bit binary cap bank, and on every stage a varactor of AC-coupled slices of four threshold flavours staggered over the control range, with slices switched with the bank, so that Kvco/f holds within about ±33 % of 61 %/V |
-| out_buffer | cells/out_buffer.sch | differential to CMOS; one drives clk_out, one the divider |
-| divider | spice/divider.spice: div2_tspc, div_counter | TSPC divide-by-2, then a self-starting counter by M = 5..9, output retimed |
-| bias_cgm | cells/bias_cgm.sch | constant-gm bias with start-up and enable: 10 µA a fin on vbn (through a 50 kΩ / 10 pF filter), vbp, vmid = vdd − 0.35 V |
-| avrin_ctrl | rtl/*.sv | the logic: sequencer, band search, lock detector, loss of lock, registers; routed by the kit's stock OpenROAD flow (flow/) |
+| pfd | cells/pfd.sch (110 transistors) | tri-state PFD of two static resettable flip-flops (two complex gates each), an AND reset (two NANDs) whose loop delay sets the lock pulses, about 45 ps at tt (no dead zone); complementary outputs matched by pass gates; `wide` flags up or dn longer than a six-inverter delay (about 150 ps) until the next reference edge; `clr` (from hold) holds both flip-flops clear |
+| charge_pump | cells/charge_pump.sch (40 instances, arrays of unit devices) | current steering: source of 10 units (pmos_lvt l=80n, 3 fins) mirrored from vbn through N17/N18 (4 units each), sink of 12 units (nmos_lvt l=80n, 2 fins) whose gate a replica loop sets so that the sink follows the source at the output's voltage; the dummy node held at the output by a unity-gain buffer; about 52 µA at tt |
+| loop_filter | cells/loop_filter.sch | R1 5.1 kΩ in series with C1 79 pF, C2 0.8 pF, then R3 1.0 kΩ and C3 0.2 pF; every capacitor returns to vdd; R4 100 MΩ from vctrl to vmid (a DC path, section 8); `hold` ties in and vctrl to vmid through two transmission gates of 8 fins |
+| ring_stage × 4 | cells/ring_stage.sch, level spice/vco.spice | pair nmos_slvt 120 fins, cascode nmos_slvt 320 fins on vbn, tail nmos_lvt l=40n 8 units of 14 fins mirrored from vbn, loads 750 Ω and 24 fF; about 523 µA a stage at tt (section 7) |
+| cap_bank × 4 | cells/cap_bank.sch | 4-bit binary bank on each stage's outputs (6, 12, 24, 48 fF a side, a series switch and pull-downs per bit), with varactor slices switched with the bits so that the tuning capacitance follows the band's |
+| varactor × 4 | cells/varactor.sch | six AC-coupled inversion-mode slices a side (nmos slvt 56, lvt 32, rvt 64, sram 24 fins biased from vdd; rvt 68, sram 58 from the outputs' common mode), l=60n, their C-V steps staggered over the control range; channels on vctrl |
+| out_buffer × 2 | cells/out_buffer.sch | CML to CMOS: two mirror-loaded nmos pairs (tails of 2 units of 5 fins on vbn), cross-coupled inverters for the duty cycle, a final inverter of 8/10 fins; one drives clk_out, one the divider |
+| div2_tspc | cells/div2_tspc.sch (13 transistors) | nine-transistor TSPC divide-by-2 and two output inverters |
+| div_counter | cells/div_counter.sch (166 transistors) | four static master-slave flip-flops counting down from M = m3..m0 (5..9), self-starting from any state, a fifth flip-flop retiming the terminal count to its own clock |
+| bias_cgm | cells/bias_cgm.sch (43 instances, arrays of unit devices) | constant-gm (beta-multiplier) core, K = 8 (64 units of 1 fin against 64 of 8 fins, R1 875 Ω), an OTA holding its pmos mirror's drains equal; vbn from a replica (5 units) through a follower and a 50 kΩ / 10 pF filter, with a start-up bypass timed by RT 1.5 MΩ and CT 330 fF; vbp from a replica; vmid = vdd − 0.35 V from a pmos diode; start-up circuit; `en` low clamps it off |
+| avrin_ctrl | rtl/*.sv, the rules' numbers rtl/avrin_params.svh | the logic: sequencer, band search, lock detector, loss of lock, registers ([rtl/README.md](../rtl/README.md)); routed by the kit's stock OpenROAD flow (flow/) |
 
 ## 3. Pins
 
@@ -64,13 +76,13 @@ The analog macro, `pll` (spice/pll.spice):
 |---|---|---|
 | vdd, vss | supply | the tile's 0.7 V digital supply (±5 %) and ground |
 | ref | in | 250 MHz reference, CMOS |
-| en | in | high: bias on; low: the PLL is off (bias supply current 4.7 nA at tt, 123 nA at ss_hot: cells/bias_cgm.md, unit bench) |
-| hold | in | high: vctrl and the filter held at vmid (the band search's preset), and the PFD held clear |
-| b3..b0 | in | band code, frequency rising with the code |
+| en | in | high: bias on; low: the PLL is off (bias_cgm clamps its outputs; cells/bias_cgm.md gives the off-state current) |
+| hold | in | high: vctrl and the filter's node in held at vmid (the band search's preset), and the PFD held clear (up and dn low) |
+| b3..b0 | in | band code, the frequency rising with the code |
 | m3..m0 | in | counter ratio M = 5..9, N = 2M = 10..18 |
 | clk_out | out | the output clock, CMOS, to the tile's clock root |
 | fb | out | the divided clock (250 MHz in lock), to the logic |
-| wide | out | high once up or dn has lasted longer than the lock window (about 150 ps), to the logic |
+| wide | out | high once up or dn has lasted longer than the lock window (about 150 ps), until the next reference edge; to the logic |
 
 The logic, `avrin_ctrl` (rtl/avrin_ctrl.sv):
 
@@ -78,10 +90,10 @@ The logic, `avrin_ctrl` (rtl/avrin_ctrl.sv):
 |---|---|---|
 | ref_clk | in | the 250 MHz reference: the logic's clock |
 | rst_n | in | reset, low active: asserts at once, releases on ref_clk (two flops) |
-| fb_clk | in | the pll's fb, counted against ref_clk in the band search (8-bit Gray count, two flops a bit) |
-| pfd_wide | in | the pll's wide, sampled on ref_clk's rising edge (two flops) |
+| fb_clk | in | the pll's fb, counted against ref_clk in the band search (an 8-bit Gray count, two flops a bit into ref_clk) |
+| pfd_wide | in | the pll's wide, sampled on ref_clk's rising edge (two flops): a clean cycle is one with it low |
 | reg_wr, reg_addr[1:0], reg_wdata[7:0] | in | register write, on ref_clk |
-| en, hold, band[3:0], m[3:0] | out | to the pll's en, hold, b3..b0, m3..m0 (flops: no decoding glitch reaches the analog) |
+| en, hold, band[3:0], m[3:0] | out | to the pll's en, hold, b3..b0, m3..m0 (en, hold and band are flops: no decoding glitch reaches the analog) |
 | lock, lol | out | lock (seven clean cycles in a row, counted from 64 cycles after hold falls); sticky loss of lock |
 | reg_rdata[7:0] | out | the register at reg_addr, read combinationally |
 
@@ -91,10 +103,11 @@ The logic, `avrin_ctrl` (rtl/avrin_ctrl.sv):
 |---|---|---|---|---|
 | 0 | CTRL | [0] enable, [1] restart, [2] manual | 1, 0, 0 | enable 0: off. restart: write 1 to search again (reads 0). manual 1: the band is BAND's written code, no search |
 | 1 | RATIO | [3:0] M | 8 (N = 16, 4 GHz) | M = 5..9; any other byte is refused (M kept, STATUS.bad_ratio set); a valid write, even of the same value, retunes |
-| 2 | BAND | [3:0] | 0 | write: the manual code; read: the band in use |
-| 3 | STATUS | [0] lock, [1] lol, [2] cal_failed, [3] bad_ratio, [4] searching | 0 | lol and bad_ratio sticky, cleared by writing 1 |
+| 2 | BAND | [3:0] | 0 | write: the manual code (applied at once while manual is 1); read: the band in use |
+| 3 | STATUS | [0] lock, [1] lol, [2] cal_failed, [3] bad_ratio, [4] searching | 0 | lol and bad_ratio sticky, cleared by writing 1; the others read the present state |
 
-A write in the first two reference edges after reset is lost (the reset synchroniser).
+A write in the first two reference edges after reset is lost (the reset synchroniser holds the
+registers that long).
 
 | RATIO (M) | N | clk_out |
 |---|---|---|
@@ -104,22 +117,27 @@ A write in the first two reference edges after reset is lost (the reset synchron
 | 8 | 16 | 4.0 GHz |
 | 9 | 18 | 4.5 GHz |
 
-Modes (the sequencer, rtl/README.md):
+Modes (the sequencer; rtl/README.md gives the rules in full, rtl/avrin_params.svh their numbers):
 
 | state | en | hold | lock | leaves |
 |---|---|---|---|---|
-| OFF | 0 | 1 | 0 | to BIAS when CTRL.enable is 1 (its reset value) |
-| BIAS | 1 | 1 | 0 | after 256 cycles (1.024 us): to SEARCH, or with manual to TRACK on BAND's code |
-| SEARCH | 1 | 1 | 0 | successive approximation over the four bits, the fb count against 64 reference cycles at vctrl = vmid, then the nearer of two neighbours (1.192 us, 1.488 us where code 0 is measured); to TRACK, or CALFAIL if no band holds the target |
-| TRACK | 1 | 0 | 0 | to LOCKED after 7 clean cycles in a row (counted from 64 cycles after hold falls); after 512 cycles without lock to SEARCH again |
-| LOCKED | 1 | 0 | 1 | on a wide cycle: lock 0, lol set, back to TRACK |
+| OFF | 0 | 1 | 0 | to BIAS once CTRL.enable is 1 (its reset value) |
+| BIAS | 1 | 1 | 0 | after 256 cycles (1.024 µs): to SEARCH, or with manual to TRACK on BAND's code |
+| SEARCH | 1 | 1 | 0 | successive approximation over the four bits, the fb count against 64 reference cycles at vctrl = vmid, then the nearer of two neighbouring codes by the rule of BAND_DOWN_PCT and BAND_UP_PCT; 1.192 µs (1.488 µs where code 0 is measured); to TRACK, or to CALFAIL if no band holds N × 250 MHz |
+| TRACK | 1 | 0 | 0 | to LOCKED after 7 clean cycles in a row, counted from 64 cycles after hold falls; after 512 cycles without lock, to SEARCH again |
+| LOCKED | 1 | 0 | 1 | a wide cycle: lock 0, STATUS.lol set, back to TRACK |
 | CALFAIL | 1 | 1 | 0 | STATUS.cal_failed; stays until a retune or enable 0 |
+
+CTRL.enable 0 sends every state to OFF at once. hold drives the PFD's clear as well as the filter's
+switch, so the PFD is clear in every state but TRACK and LOCKED.
 
 ## 5. Conditions and corners
 
 Resistors and capacitors are ideal (ASAP7 has none), spread ±15 % over the corners; every local net
-carries 0.15 fF of wire load, spread like the capacitors; 2x wire loads double it. Mismatch is a
-threshold offset of 15 mV sigma per transistor (the loop_mc bench, not built yet).
+carries 0.15 fF of wire load, spread like the capacitors; the 2x column doubles it. Mismatch is a
+threshold offset (delvtrand) of 15 mV sigma on every transistor instance, an array's every unit its
+own: the short mismatch bench at 20 fixed seeds (CI), and the whole loop at 5 seeds (make loop_mc, a
+recorded sweep, section 6).
 
 | corner | process | vdd | temperature | R, C | wire load a net |
 |---|---|---|---|---|---|
@@ -130,9 +148,15 @@ threshold offset of 15 mV sigma per transistor (the loop_mc bench, not built yet
 ## 6. Every limit at every corner, at 1x and 2x wire loads
 
 Transistors: the schematic netlists with junction areas and wire loads, ideal R and C at the corner's
-spread. Model: the behavioural loop and the small-signal figures, its parameters from block runs on
-the transistors at the same corner. Random jitter is an estimate (.noise on the transistors and the
-ring's impulse sensitivity, through the model's closed loop).
+spread, no node shunt in the loop's and the oscillator's transient runs (their operating points are
+found with one in a finding run of one time step). Model: the behavioural loop and the small-signal
+figures, its parameters from block runs on the transistors at the same corner. Random jitter is an
+estimate (.noise on the transistors and the ring's impulse sensitivity, through the model's closed
+loop). The table below gives each row at each corner it names, with its limit, margin and the 2x
+column; the block after it gives the quantities behind the rows: the bands, pushing at every lock
+point (vco_lock_push.csv), the cases where bandwidth and peaking fall, the loop bench's lock point,
+the noise sources' shares, and the mismatch rows over their 20 seeds (nominal, mean, sigma, least,
+most, the worst seed, the seeds beyond the limit). Both name the run they were made from.
 
 <!-- datasheet_table.py: begin -->
 <!-- Generated by scripts/datasheet_table.py from each run's spec/values.csv and report.json, the
@@ -220,192 +244,290 @@ signoff/pending when this table was made:
 <!-- datasheet_quantities.py: begin -->
 <!-- datasheet_quantities.py: end -->
 
-Where the model's worst cases fall (the model bench, CI run of be10c37): least bandwidth at N = 10,
-band 3 (tt); N = 10, band 7 (ss_hot); N = 12, band 5 (ff_cold). Most bandwidth at N = 18, band 12 (tt);
-N = 16, band 14 (ss_hot); N = 18, band 10 (ff_cold). Most peaking at N = 10, band 6 (tt); N = 16, band
-14 at vctrl 0.170 V (ss_hot); N = 12, band 5 (ff_cold). The loop bench runs N = 16 (4 GHz) in the band
-its fixture's search chose: band 11 / 13 / 8 (tt / ss_hot / ff_cold).
+### The whole loop under mismatch: make loop_mc, as recorded on a1ab20f (not rerun)
 
-The loop bench (transistors, CI run of be10c37) settled on 32 cycles within 10 ps at 160 / 172 / 148
-ns after a phase step of 295 / 286 / 303 ps (tt / ss_hot / ff_cold); the model beside it on the same
-step stayed within 4.0 / 2.7 / 5.5 % of the step.
+The row static_phase_error_mismatch is judged in CI on the short mismatch bench (its 20 seeds: the
+table and the quantities block above). The whole transistor loop under mismatch is a recorded sweep,
+not CI: `make loop_mc` ran once on this tree's circuits, on a clean clone of a1ab20f (2026-12-21, tt,
+transistors, 15 mV sigma on every one of a seed's 1020 transistor units; benches/loop_mc.tcl). Each
+seed found its own band and preset on fixture decks run on its own devices, then ran the whole loop
+from there with no phase step, settled as the loop bench settles it. It was not rerun for this sheet.
+The nominal, on the same fixture: band 11, preset 0.3211 V. The figures are as that run recorded them,
+and **four of the five are not a settled seed's own figure**, as the last column says:
+
+| seed | band | preset (V) | from nominal (mV) | static phase (ps) | wander (ps) | spur (dBc) | fout (ppm) | what the figure is |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 11 | 0.3706 | +49.5 | 1.41 | 2.08 | −67.4 | 11.5 | **not settled** by the 400 ns limit (C1 −1.33 mV/µs): its last 32 cycles; its phase still rose about 0.5 ps every 32 ns to the end |
+| 2 | 11 | 0.3270 | +5.9 | 15.69 | 0.03 | −74.5 | 2.0 | settled at 52 ns; flat at 15.7 ps from 64 ns on: the one settled figure of the five |
+| 3 | 10 | 0.3626 | +41.5 | **38.81** | 1.40 | −52.4 | 14.3 | **ran with a 0.3 GOhm node shunt** on every node: no operating point of its decks was found without one; not settled |
+| 4 | 11 | 0.3563 | +35.3 | 8.47 | 2.00 | −75.9 | 13.0 | "settled at 4 ns" by the test, but **still falling** about 0.5 ps every 32 ns (a peak of 10.0 ps, 7.5 ps at its end): not where the loop ends |
+| 5 | 11 | 0.2768 | −44.3 | 10.34 | 0.22 | −69.4 | 1.6 | **not settled** (C1 −0.31 mV/µs), though within 0.5 ps of −10.5 ps from 100 ns on |
+
+- Seed 3's 38.81 ps, the worst, is not that die's own figure: its shunt's current on the control
+  nodes is of the order of the figure itself (1 GOhm drew 171 nA there at tt, +12.4 ps of static phase:
+  docs/failures/node-shunt-current.md; 0.3 GOhm would give about +41 ps, an estimate scaled from that,
+  not run). Its fixture runs had a shunt too, and picked band 10 where a shunt-free start of the same
+  die picked 11. Its source stepping stalls at 0.30 V of supply with the divider's out_buffer's
+  offsets (docs/failures/loop-mc-seed-op.md).
+- Seeds 1 and 5 had not settled by 400 ns; their figures are their last 32 cycles.
+- Seed 4's settling test fired at 4 ns because its whole swing stays within the test's 10 ps window:
+  for a run with no phase step, whose offset to settle to is under 10 ps, that test does not tell a
+  settled loop from a moving one.
+- The seeds' draws are not the short mismatch bench's seeds of the same numbers (each deck draws in its
+  own order), so the two runs are not compared seed by seed.
+- Cost: 24,828 CPU-s (seeds 2,950 to 6,872; their fixture runs 602 to 959), about 116 minutes of wall.
 
 ## 7. Power by block
 
-The total is the loop bench's measured supply power of the whole PLL in lock at 4 GHz: **1.875 mW at
-tt** (transistors, CI run of be10c37; the bench's drivers and loads on a supply of their own). No run
-measured every block's supply current inside that run; the split below is from each block's own runs,
-each named, and is not a measurement of the same operating point.
+**The whole PLL: 2.012 mW at tt, 4 GHz, in lock** (transistors, the loop bench's power_mw in the
+`.ci/run` of 96bf676: the PLL's own supply over the judged cycles; the bench's drivers and loads on a
+supply of their own).
 
-| block | supply current at tt | power at 0.7 V | run | from |
-|---|---|---|---|---|
-| vco (4 ring stages, bank, varactor) | 2.108 mA (526.8 µA a tail) | 1.476 mW | oscillator bench's deck form at band 11, 4.002 GHz, tree of commit b555894 (cells/ring_stage.md) | transistors |
-| bias_cgm | 151.2 µA | 0.106 mW | benches/unit/bias.sp at tt (cells/bias_cgm.md) | transistors |
-| out_buffer × 2 | 129 µA each at 4 GHz into 5 fF | 0.181 mW | benches/unit/out_buffer.sp at tt (cells/out_buffer.md) | transistors |
-| div2_tspc | 16 µA at 8 GHz (at 4 GHz, less; not measured there) | ≤ 0.011 mW | benches/unit/div2.sp at tt (cells/div2_tspc.md) | transistors |
-| charge_pump (with its replica loop) | about 205 µA | about 0.14 mW | calculated from the first cut's measured parts scaled to the present 32-fin diode (cells/charge_pump.md) | estimate |
-| pfd, div_counter | not measured | not measured | | |
-| loop_filter | no static current but leakage (about 2 nA) | ~0 | benches/unit/loop_filter.sp (cells/loop_filter.md) | transistors |
-| avrin_ctrl (logic) | not measured | not measured | | |
+**By block** (transistors, benches/unit/power_blocks.sp by `tclsh benches/unit/power_blocks.tcl tt`
+on a clean clone of commit 07aafc0, 2026-12-21, one ngspice process, one thread, 7 minutes of CPU). The
+deck instantiates the PLL's blocks as spice/pll.spice and spice/divider.spice connect them, each on
+its own supply through a 0 V source, and closes the loop at the lock point of N = 16 in band 11 with
+no phase step: the filter at the preset 0.3211 V (loop_mc's nominal on a1ab20f), hold falling at
+0.3 ns, the reference's first edge at the divided clock's first edge (7.28 ns, found by a pre-run from
+the same start). Its operating point is found as the loop bench's (a finding run with a node shunt,
+then the run from its voltages with none), so no figure carries a shunt's current. The figures are
+each source's mean current over 8 whole reference periods, 8 ns to 40 ns after the first
+comparison. Over that window clk_out ran at 3.99948 GHz (−130 ppm: the start's small error still
+being worked off), the phase at the PFD went from −4.16 to +0.03 ps and C1 drifted −0.84 mV/µs:
+the loop at its lock point, not yet settled to the loop bench's test.
 
-The listed blocks add up to 2.74 mA, 1.92 mW, 2 % above the whole PLL's 1.875 mW (2.68 mA): the blocks'
-runs are of other decks and trees, and the pump's figure is a calculation. The ring is about 77 % of
-that sum.
+| block | supply current (µA) | power (µW) | share |
+|---|---|---|---|
+| ring: vco (4 ring_stage, their cap banks and varactors) | 2091.5 (523 a stage) | 1464.1 | 72.8 % |
+| bias_cgm | 306.0 | 214.2 | 10.6 % |
+| charge_pump (with its replica loop and buffer) | 242.6 | 169.8 | 8.4 % |
+| out_buffer to clk_out (into the kit BUFx12f's input, 2.34 fF, and its wire) | 105.8 | 74.1 | 3.7 % |
+| out_buffer to the divider | 100.1 | 70.1 | 3.5 % |
+| div_counter | 15.6 | 10.9 | 0.5 % |
+| pfd | 6.5 | 4.6 | 0.2 % |
+| div2_tspc | 6.3 | 4.4 | 0.2 % |
+| loop_filter (hold's inverter and switches; its capacitors' displacement current) | 0.08 | 0.06 | 0.0 % |
+| **sum** | **2874.5** | **2012.1** | |
+
+The sum, 2.01212 mW, is the loop bench's 2.012 mW of the `.ci/run` of 96bf676 to its four digits. The
+filter's figure is not a static draw: its capacitors return to its vdd pin, so their charge moves
+through it while C1 drifts (79 pF × 0.84 mV/µs is 66 nA); in a settled loop it is the hold switches'
+and R4's leakage, about 2 nA (cells/loop_filter.md). The pump's current steers between the output and
+its dummy branch, so its supply draw hardly depends on the phase. The ring's current is its constant
+tails' (523 µA a stage against 521.5 µA at DC in benches/unit/ring_tail.sp on cb525b7, cells/ring_stage.md).
+Not in these figures: the logic (avrin_ctrl; no power figure is made for it) and the tile's clock
+root after clk_out.
 
 ## 8. Loop filter and passives
 
 Values (cells/loop_filter.sch, nominal; × rscale and cscale at the corners):
 
-| part | value | what it sets |
+| part | value | what it sets (calculated at nominal values) |
 |---|---|---|
-| R1 | 4.2 kΩ | with icp and the oscillator's gain, the bandwidth (7.62 MHz at tt, N = 16, model) |
-| C1 | 87 pF | the stabilising zero, 1/(2π R1 C1) = 436 kHz (R1 C1 = 365 ns): the damping that keeps the peaking under 1.5 dB where the gain is least |
-| C2 | 3.5 pF | C1/25: the pole at 11.3 MHz (b = 1 + C1/C2 = 25.9) |
-| R3, C3 | 1.0 kΩ, 0.2 pF | the third pole, with the oscillator's 0.34 to 0.76 pF on vctrl: about 170 to 300 MHz (a calculation at nominal values), against the 250 MHz reference |
-| R4 | 100 MΩ, vctrl to vmid | the DC path that ngspice's operating point needs while the pump and the hold switches are off |
+| R1 | 5.1 kΩ | with Icp and the oscillator's gain, the bandwidth: 8 MHz at tt, N = 16 (the model's figure is the row bandwidth_typical) |
+| C1 | 79 pF | the stabilising zero, 1/(2π R1 C1) = 395 kHz (R1 C1 = 403 ns): the damping that keeps the peaking under 1.5 dB over every ratio, band and corner |
+| C2 | 0.8 pF | its pole, 1/(2π R1 C1 C2 / (C1 + C2)) = 39.4 MHz, five times the bandwidth (b = 1 + C1/C2 = 99.8); with R3, C3 the ripple's filter at 250 MHz |
+| R3, C3 | 1.0 kΩ, 0.2 pF | the third pole, with the oscillator's own 0.34 to 0.76 pF on vctrl (cells/varactor.md, tt): 1/(2π R3 (C3 + Cvco)) = 166 to 295 MHz |
+| R4 | 100 MΩ, vctrl to vmid | a DC path for in, vctrl and C1's node while the pump and the hold switches are off, which ngspice's operating point of decks holding the filter needs (docs/failures/bias_ff_op.md); it costs about 2 nA, 0.08 ps of static phase (cells/loop_filter.md), and its pole with the filter's 80 pF is near 20 Hz |
 
-The loop filter's capacitance is **90.7 pF** (C1 + C2 + C3), 96 % of it C1. The other capacitors of
-the IP (every one ideal, nominal): bias_cgm 10.73 pF (its vbn filter's 10 pF), the charge pump 0.70
-pF, the cap bank 0.99 pF, the varactors' coupling capacitors 0.36 pF, the ring stages 0.19 pF, the
-PFD 0.01 pF: 103.7 pF in all.
+**The loop filter's capacitance is 80.0 pF** (C1 + C2 + C3), 98.8 % of it C1. The other capacitors of
+the IP (every one ideal, nominal, wire loads aside, from the schematics): bias_cgm 10.73 pF (its vbn
+filter's CF 10 pF), the charge pump 0.70 pF, the four cap banks 0.99 pF, the four varactors' coupling
+capacitors 0.36 pF, the four ring stages' fixed loads 0.19 pF, the PFD 0.012 pF: **93.0 pF in all**.
 
 **Area, at a stated density (an assumption, not a kit figure: ASAP7 has no capacitor).** At a
-metal-insulator-metal capacitor of **2 fF/µm²**, the loop filter takes **45,350 µm² (0.045 mm², a
-square of 213 µm)**, and all the IP's capacitors 51,840 µm². MIM is the density chosen because it is
-linear and nearly free of voltage and temperature dependence, as the benches' ideal capacitors are,
-and because the 65 nm form of this design used MIM for the same filter (its section 5.6). A
-thin-oxide MOS capacitor near 10 fF/µm² would take 9,070 µm² for the filter, but its capacitance
-moves with the voltage across it (vdd − vctrl, 0.15 to 0.55 V) and with temperature, which would move
-the zero and the peaking: no bench has simulated that. No analog block is drawn, and the transistors'
-area is not estimated here.
+metal-insulator-metal capacitor of **2 fF/µm²** (assumed), the loop filter takes **40,000 µm²
+(0.040 mm², a square of 200 µm)**, and all the IP's capacitors 46,500 µm². MIM is the density
+assumed because it is linear and nearly free of voltage and temperature dependence, as the benches'
+ideal capacitors are, and because the 65 nm form used MIM for this filter (its section 5.6). A
+thin-oxide MOS capacitor at an assumed 10 fF/µm² would take 8,000 µm² for the filter, but its
+capacitance moves with the voltage across it (vdd − vctrl, 0.15 to 0.55 V) and with temperature,
+which would move the zero and the peaking: no bench has simulated that. No analog block is drawn, and
+the transistors' area is not estimated here.
+
+**Resistors.** Every resistor is ideal, {R*rscale} with the specification's ±15 % spread: ASAP7 has
+none. The values range from the varactor straps' 10 Ω to R4's 100 MΩ: the ring's 750 Ω loads, the
+bias core's R1 875 Ω, R3 1.0 kΩ, R1 5.1 kΩ, the bias's vbn filter RF 50 kΩ, the varactor slices' bias
+resistors (1.1 MΩ divided by a slice's fins: 16.2 to 157 kΩ), the cap bank's off-state holds
+(200 kΩ divided by a bit's weight) and the varactor's common-mode taps (200 kΩ), then **RT 1.5 MΩ**
+(bias_cgm's start-up timer) and **R4 100 MΩ** (the loop filter's DC path). Those last two are not
+buildable as resistors (section 11).
 
 ## 9. Plots
 
-Each PNG is drawn by a committed script from the files a run left.
+Each PNG is drawn by a committed script from the files a run left, and `make datasheet` renews all four
+from the run it renews the table from (scripts/datasheet.tcl); beside each, docs/plots/NAME.txt names the
+run it was drawn from, and the quantities block of section 6 lists those lines. As this text was
+written the four PNGs were still of earlier runs, on circuits before this tree's (the ring, bias and
+filter before): tuning_corners.png of the CI run of be10c37, lock_tt.png and phase_noise_tt.png of the
+`.ci/run` of 5a5886f, logic_layout.png of the CI run of a47fd8a's flow database (their NAME.txt lines
+say so). They wait for the next whole run (section 12).
 
-**Tuning curves at the three corners** (transistors, the oscillator bench, CI run of be10c37):
-docs/plots/tuning_corners.png, by scripts/plot_tuning_corners.py from each corner's
-spec/vco/CORNER/vco_bands.csv and vco_ramp.csv (`make datasheet` redraws it). The typical corner
-alone, larger: docs/plots/tuning_tt.png (scripts/plot_tuning.py, `make vco`).
+**Tuning curves at the three corners** (transistors, the oscillator bench): docs/plots/tuning_corners.png,
+by scripts/plot_tuning_corners.py from each corner's spec/vco/CORNER/vco_bands.csv.
 
 ![tuning curves at tt, ss_hot and ff_cold](plots/tuning_corners.png)
 
-**Lock transient at tt, transistors and model** (the loop bench, CI run of be10c37): vctrl and the
-phase error at the PFD after a 295 ps step from the preset, the model on the same step;
-docs/plots/lock_tt.png, by scripts/plot_lock.py from the bench's loop_phase*.csv and loop_vctrl*.csv.
+**Lock transient at tt, transistors and model** (the loop bench): vctrl and the phase error at the PFD
+after the reference's step from the preset, the model's run on the same step beside it;
+docs/plots/lock_tt.png, by scripts/plot_lock.py from the bench's tt folder (loop_phase*.csv,
+loop_vctrl*.csv).
 
 ![lock transient at tt](plots/lock_tt.png)
 
-**Phase noise by source at tt** (model, an estimate; the model bench's noise runs, CI run of
-be10c37): docs/plots/phase_noise_tt.png, drawn by model/noise_budget.py. Of the 3.45 ps rms, the ring
-is 73.6 % of the variance, the bias 23.5 %, the loop filter 2.2 %, the pump 0.35 %; the ring's own
-noise is 12.0 dB above the ring bound 7.33 kT/P.
+**Phase noise by source at tt** (model, an estimate: .noise on the transistors at the cycle's bias
+points and the ring's impulse sensitivity, through the model's closed loop): docs/plots/phase_noise_tt.png,
+by scripts/plot_phase_noise.py (model/noise_budget.py on the model bench's tt folders, its jitter
+checked against the run's). Each source's share of the variance is in the quantities block.
 
 ![phase noise by source at tt](plots/phase_noise_tt.png)
 
-**The routed logic** (the kit's stock OpenROAD flow on avrin_ctrl, 1131 cells, 0 route violations;
-setup slack 0.457 / 0.728 ns and hold slack 0.051 / 0.020 ns at the slow / fast corner with a 5 %
-derate, CI run of be10c37): docs/plots/logic_layout.png, by scripts/plot_layout.tcl from the flow
-database of the CI run of a47fd8a (the logic and the flow are unchanged since).
+**The routed logic** (the kit's stock OpenROAD flow on avrin_ctrl; its slack and violation rows are in
+the table): docs/plots/logic_layout.png, by scripts/plot_layout.tcl from the flow bench's database;
+where a run holds none, the picture is kept and its line says from which run it is. Since a47fd8a the
+logic has changed in one of the band rule's numbers alone (BAND_DOWN_PCT, 6 then 8,
+rtl/avrin_params.svh).
 
 ![the routed logic](plots/logic_layout.png)
 
 ## 10. What changed from the 65 nm form, and why
 
 The starting point is the improved differential ring PLL of *Design of a Distributed Clock Generator
-for Multiple Power Domain System-on-Chip Integrated Circuits* (master thesis, 65 nm LP-CMOS, 1.2 V):
-its sections 4.2.2 and 5.2.3 (the ring with fixed resistor loads, a constant tail current and a
-switched capacitor tank with varactors), 4.3 and 5.4 to 5.7 (divider, PFD, pump, filter, lock
-detector), 5.1 (the loop's equations, b = 9), 6.1 and Appendix 6A (results, noise budget). Its
-figures below are as that document gives them; Avrin's name their runs.
+for Multiple Power Domain System-on-Chip Integrated Circuits* (master thesis, NXP Semiconductors and
+TU Delft, October 2008; 65 nm LP-CMOS): its sections 4.2.2 and 5.2.3 (the ring with fixed resistor
+loads, a constant tail current and a switched capacitor tank with varactors), 4.3 and 5.3 to 5.7
+(divider, PFD, pump, filter, lock detector), 5.1 (the loop's equations), 6.1 (results) and Appendix 5B
+(calibration). Its figures below are as that document gives them; Avrin's are of this tree's
+circuits, each with its run.
 
-| | 65 nm form (thesis) | Avrin |
+| | 65 nm form (the thesis) | Avrin |
 |---|---|---|
-| supply | 1.2 V ±10 % (section 5) | 0.7 V ±5 %, the tile's digital supply |
+| supply | 1.2 V ±10 % (chapter 5's introduction) | 0.7 V ±5 %, the tile's digital supply |
 | reference | 26 MHz crystal (section 5.1) | 250 MHz, the tile's reference |
-| oscillator / output | ring at 624 to 1092 MHz, output divided by 2, 48.75 to 546 MHz (sections 5.1, 5.2.3) | ring at 2.5 to 4.5 GHz, output at the ring's frequency |
-| N | 12 to 21, with a post-divider M (Table 5.1) | 10 to 18, even (N = 2M) |
-| bandwidth | fref/10 = 2.6 MHz, b = 9, 53° (section 5.1, equations 5.2 to 5.4) | 8 MHz target at tt, N = 16 (7.62 MHz, model); 4.69 to 8.29 MHz over corners, ratios, bands; peaking ≤ 1.5 dB |
-| loop filter, improved ring PLL | R1 10 kΩ, C1 1 pF, C2 125 fF, Icp 15 µA (Table 5.6), MIM (section 5.6) | R1 4.2 kΩ, C1 87 pF, C2 3.5 pF, R3 1 kΩ, C3 0.2 pF, Icp 52.5 µA |
-| ring stage tail | 100 µA, ring 550 µA (section 5.2.3.1) | 527 µA a stage, ring 2.11 mA (transistors, cells/ring_stage.md) |
-| power | 1.2 V × 735 µA = 0.88 mW at 546 MHz (Table 6.3) | 1.875 mW at 4 GHz (transistors, CI run of be10c37) |
-| jitter | 10 ps at 546 MHz (Table 6.3, period jitter) | 3.45 ps rms integrated 10 kHz to 125 MHz at 4 GHz (model, an estimate) |
-| calibration | an initial calibration procedure (Appendix 5B) | an on-chip band search in the logic, 1.19 to 1.49 us |
+| oscillator, output | ring at 624 to 1092 MHz, divided by 2 in the VCO part (312 to 546 MHz), then by a post-divider M = 1..8: 48.75 to 546 MHz (section 5.2.1, Table 5.1) | ring at 2.5 to 4.5 GHz, its own frequency at the output, no post-divider |
+| N | 12 to 21 (Table 5.1) | 10 to 18, even (N = 2M: a TSPC divide-by-2, then a counter by 5 to 9) |
+| bandwidth | fref/10 = 2.6 MHz, third pole b = 9, normalized bandwidth K' = 3, 53° (section 5.1, equations 5.2 to 5.4) | 8 MHz at tt, N = 16, mid-band: fref/31; 4 to 20 MHz over corners, ratios and bands; peaking at most 1.5 dB (the model's figures: section 6) |
+| loop filter | R1 10 kΩ, C1 1 pF, C2 125 fF, Icp 15 µA (Table 5.6): 1.125 pF, MIM (section 5.6) | R1 5.1 kΩ, C1 79 pF, C2 0.8 pF, R3 1.0 kΩ, C3 0.2 pF (a third pole): 80.0 pF; Icp about 52 µA |
+| ring's current | 100 µA a delay cell, about 550 µA the VCO (section 5.2.3.1) | 523 µA a stage, 2.09 mA the ring (transistors, section 7's run) |
+| power | 1.2 V × 735 µA = 0.88 mW at 546 MHz (Table 6.3) | 2.012 mW at 4 GHz, tt (transistors, the loop bench, `.ci/run` of 96bf676) |
+| jitter | 10 ps at 546 MHz (Table 6.3; the specification's measure there is RMS period jitter, Table 2.1) | integrated random jitter, 10 kHz to 125 MHz at 4 GHz, against 4 ps: the row random_jitter (model, an estimate); the two measures are not the same |
+| area | the whole PLL 90 µm × 60 µm (section 5.8.2, Table 6.3), against a budget of 0.1 mm² (Table 2.1) | not drawn; the loop filter alone 40,000 µm² at an assumed 2 fF/µm² (section 8) |
+| calibration | an initial calibration procedure (Appendix 5B) | an on-chip band search in the logic, 1.192 to 1.488 µs (rtl/README.md) |
 
-**Headroom: 0.7 V against 1.2 V.** At 1.2 V the 65 nm stage had room for its resistor loads, the
-pair and a tail in strong inversion (section 5.2.3). At 0.7 V (0.665 V at ss_hot) the stack must fit
-the load's drop (I R/2 ≈ 0.2 V: common mode vdd − 198 mV, 277 mV peak to peak a side at tt), the pair
-(nmos_slvt at 4 µA a fin, its source at 0.26 V), a cascode (nmos_slvt, gate on vbn) and the tail (0.18
-V on its drain). The cascode is there because without it the tail's drain followed the pair's common
-source, and the ring's current followed vdd (0.47 %/% by channel-length modulation). The least room is
-at ss_hot, and that is where supply pushing is tightest: 0.2295 %/% against 0.25 (transistors, CI run
-of be10c37; docs/failures/vco-ss-pushing.md records the earlier misses there and their cause). The same lack of room sets other choices: vctrl works from 0.15 V
-to vdd − 0.15 V, vmid sits at vdd − 0.35 V, the loop filter's capacitors return to vdd so that
-vctrl moves with vdd and the varactor's bias stays still, and the pump runs at a low current density
-so that its source stays in saturation near vdd.
+**Headroom: 0.7 V against 1.2 V.** At 1.2 V the 65 nm stage had room for its resistor loads, the pair
+and a tail in strong inversion, which the fixed loads made possible (section 5.2.3: "it increases the
+voltage head room for the tail current source"). At 0.7 V, 0.665 V at ss_hot, the stack must fit the
+load's drop (I R/2, about 0.2 V: the outputs' common mode sits near vdd − 0.2 V), the pair's
+gate-source voltage, and under the pair's common source both a cascode (nmos_slvt, its gate on vbn)
+and the tail. The cascode is there because without it the tail's drain followed the pair's common
+source, and the ring's current followed vdd by channel-length modulation (docs/failures/vco-tail-clm.md);
+the pair (120 fins), the cascode (320 fins) and the tail (112 fins) run at under half their first
+current density, which lowers every gate-source and saturation voltage in the stack, so that it fits
+at ss_hot (cells/ring_stage.md; docs/failures/vco-pushing-lock-ss.md). The least room is at ss_hot,
+and that is where supply pushing is largest (the rows supply_pushing and supply_pushing_lock in
+section 6; the operating points at the three corners in [docs/operating-points.md](operating-points.md)).
+The same lack of room sets the rest: vctrl works from 0.15 V to vdd − 0.15 V; vmid sits at
+vdd − 0.35 V; the filter's capacitors return to vdd, so that vctrl moves with vdd and the varactors'
+bias (from vdd, or from the outputs' common mode, which follows vdd) stays still; the pump's source and
+sink are arrays at a low current density so that they stay in saturation near the rails, with a
+replica loop making the sink follow the source where one of them leaves saturation.
 
-**Reference rate: 250 MHz against 26 MHz.** A reference ten times faster gives a small N (10 to 18,
-against 12 to 21 there for an output eight times slower), so the divider and the reference
-contribute little noise, and it allows a wide loop: 8 MHz is fref/31 here, where the 65 nm loop sat
-at fref/10. The wide loop suppresses the ring's own noise over a wider band, which is what meets
-4 ps at 4 GHz (the ring is still 74 % of the variance). The reference spur falls at 250 MHz, beyond
-the third pole (about 170 to 300 MHz) and far from the loop, and the PFD's reset pulse (44 ps)
-is 1 % of the period (the 65 nm PFD's pulse was about 1 ns of 38 ns, section 5.4.1): the spur is
-−73.5 dBc worst. The bandwidth is tied to the passives through the zero: the 1.5 dB peaking limit
-over every ratio, band and corner needs strong damping, so the
-zero sits at 436 kHz, fc/17, where the 65 nm design put it near fc/3 (b = 9, K' = 3); a low zero
-means a large R1 C1 (365 ns).
+**Reference rate: 250 MHz against 26 MHz.** A reference ten times faster gives a small N: 10 to 18
+for 2.5 to 4.5 GHz, where the thesis's 12 to 21 served a VCO part of 312 to 546 MHz. A small N
+multiplies the reference path's and the divider's noise by less. It also allows a wider loop: 8 MHz is
+about three times the thesis's 2.6 MHz, which suppresses the ring's own noise over a wider band, and
+the ring is the largest source of the random-jitter estimate (the quantities block gives the shares).
+But against the reference the loop is narrower: 8 MHz is fref/31, where the 65 nm loop sat at fref/10.
+The specification fixes 8 MHz; the room above it is what holds the C2 pole (39.4 MHz) and the third
+pole (166 to 295 MHz) between the loop and the reference, so that the ripple at 250 MHz is filtered
+while those poles add little phase at 8 MHz. At 26 MHz the reference and its spur would have fallen
+near such poles; at 250 MHz the spur lies beyond the third pole (the row reference_spur), and the PFD's
+reset pulse, about 45 ps at tt (cells/pfd.md), is about 1 % of the period, where the 65 nm PFD's was
+about 1 ns of 38 ns (section 5.4.1).
 
-**Passives: the loop filter's values and area.** C1 = R1 C1 / R1 = 365 ns / 4.2 kΩ = 87 pF. R1 is
-small because the loop gain per ohm is high: Icp 52.5 µA and Kvco about 2.4 GHz/V (61 %/V at 4 GHz)
-against 15 µA in the 65 nm form. Lowering Icp would raise R1 and shrink C1 (the first cut's 101 µA
-needed about 180 pF for the same bandwidth and peaking, cells/charge_pump.md), at the cost of a pump
-more sensitive to its leakage and mismatch in static phase, and of R1's noise (2.2 % of the jitter
-variance now). The 65 nm improved ring PLL's filter was 1 pF and 125 fF (Table 5.6), where Avrin's
-is 90.7 pF: about 0.045 mm² at an assumed 2 fF/µm² MIM, half the 65 nm design's whole 0.1 mm²
-area budget (its Table 2.1). The resistors are ideal here (R1, R3, the 750 Ω loads, the bias's 10 kΩ
-and 50 kΩ), with the ±15 % spread of the specification.
+What the reference rate does to the passives goes through the loop's equations (the thesis's 5.2 and
+5.6): the bandwidth is about Icp Kvco R1 / (2π N), so R1 = 2π N fc / (Icp Kvco); and the zero's time
+constant R1 C1 sets the damping. Avrin's loop gain per ohm is high: Icp about 52 µA and Kvco about
+2.5 GHz/V at 4 GHz (Kvco/f near 61 %/V, cells/varactor.md), at N = 16, which gives R1 near 6 kΩ for
+8 MHz (a calculation; the model's design, with the varactor's lag and the C2 pole, gave 5.1 kΩ:
+cells/loop_filter.md). The peaking limit of 1.5 dB at every corner, ratio (N alone spans 1.8 times) and
+band needs strong damping: the zero sits at 395 kHz, fc/20 (2π fc R1 C1 = 20), where the thesis's
+rule K' = 3 puts it at fc/3. A low zero is a long R1 C1, 403 ns, and with R1 at 5.1 kΩ that is C1 =
+79 pF. The thesis's improved ring PLL has 1 pF and 125 fF (Table 5.6), 1.125 pF against Avrin's
+80.0 pF. Lowering Icp would raise R1 and shrink C1 in proportion (at half the current, R1 near
+10 kΩ and C1 near 40 pF for the same bandwidth and zero: a calculation on those equations, not a
+design run), at the cost of a pump whose static phase is more sensitive to its leakage and mismatch (the mismatch rows in section 6) and
+of more of R1's noise in the jitter. The capacitance is the filter's area: 0.040 mm² at an assumed
+2 fF/µm² MIM (section 8), seven times the whole 65 nm PLL's 5,400 µm² and 40 % of that design's
+0.1 mm² budget. The resistors are ideal here (R1, R3, the 750 Ω loads, the bias's 875 Ω and 50 kΩ),
+with the ±15 % spread of the specification.
 
 ## 11. Known limits
 
-- **Not signed off.** SIGNOFF OPEN in the CI run of be10c37. The static phase error under mismatch
-  (5 seeds, 15 mV sigma) has no bench and no figure yet; the doubled-wire-load column is not run.
-- **Random jitter is met by an estimate only** (3.45 ps, model), not by a transistor transient; the
-  3 ps stretch row is missed.
-- **Supply-ripple jitter** (stretch): 10.30 ps at ss_hot against 8 ps (model), met at tt (2.09 ps)
-  and ff_cold (0.03 ps).
-- **Tightest margins**: jitter peaking at ss_hot 1.443 dB against 1.5 (3.8 %, model), bandwidth at
-  tt 7.616 MHz against 7.2 to 8.8 (5.8 %, model), supply pushing at ss_hot (8.2 %, transistors),
-  band_low at ff_cold (9.7 %, transistors), flow hold slack at the fast corner 0.020 ns.
-- **Pre-layout.** No analog block is drawn; the wire loads are the specification's estimate, and
-  every R and C is ideal. R4 (100 MΩ, the filter's DC path) is a simulator's need; on silicon it
-  would be a leaker device, not a resistor of that size.
-- **The loop's zero is low** (R1 C1 = 365 ns): a start off in frequency leaves a tail that the loop
-  works off over hundreds of ns.
-- **The cold start's model** leaves out the bias's own start, which the logic's 1 us BIAS_WAIT
-  covers (the bias settles 129 to 232 ns after en, transistors).
-- **Block runs not repeated on the present values**: the pump's pulse bench and the filter's unit
-  bench (cells/charge_pump.md, cells/loop_filter.md); the loop and model benches ran the present cells.
-- **CI cost**: 5494 s of wall time and 23735 CPU-s for the CI run of be10c37, over the aims.
+- **Not signed off.** SIGNOFF OPEN in the `.ci/run` of 96bf676. The pump's current under mismatch
+  (mismatch_pump_current) is missed at 20 seeds: seeds that move up and down together, a common
+  error of the bias and of the pump's reference mirror N17 into N18 in about equal parts; three
+  attempts are recorded (docs/failures/mismatch-bias-core.md). Its figure is in the table.
+- **The whole loop under mismatch** is a recorded sweep of five seeds on a1ab20f with four of its five
+  figures not a settled seed's own (section 6), and not a CI row.
+- **The 2x column** (every wire load doubled) is filled by `make wire2x`; until it has run, the column
+  says so.
+- **Random jitter is met by an estimate only** (model: .noise and the ring's impulse sensitivity), not
+  by a transistor transient: ngspice has no periodic noise analysis and its devices are silent in a
+  transient.
+- **The operating points at the three corners**: every analog device's voltages and saturation
+  margins at the loop's lock points, with what they leave at ss_hot, are in
+  [docs/operating-points.md](operating-points.md).
+- **R4 and RT are not buildable as resistors.** R4 (100 MΩ, cells/loop_filter.sch, from vctrl to vmid)
+  is there for ngspice's operating point, a DC path while the pump and the hold switches are off; RT
+  (1.5 MΩ, cells/bias_cgm.sch, with CT 330 fF) times the bias's start-up bypass, 326 ns at tt
+  (cells/bias_cgm.md). At an assumed high-resistance poly of 1 kΩ a square (an assumption: ASAP7 has
+  no resistor), R4 would be 100,000 squares and RT 1,500, far beyond the rest of the IP (the largest
+  other resistor is 200 kΩ). On silicon R4 would be a leaker device or nothing (its 2 nA is 0.08 ps of
+  static phase), and RT a different timer (a current-starved delay, or a count of the reference by the
+  logic); neither has been designed or simulated.
+- **Pre-layout.** No analog block is drawn: the wire loads are the specification's estimate, every R
+  and C is ideal, and no area is given but the capacitors' at an assumed density.
+- **The loop's zero is low** (R1 C1 = 403 ns): a start off in frequency or a phase step leaves a slow
+  tail that the loop works off over hundreds of ns; the loop bench starts C1 where the loop will end
+  (docs/failures/loop-step-tail.md), and its settling test can still fire while C1's drift crosses zero.
+- **The model's agreement with the transistors** has its least margin at ss_hot (the row
+  model_agreement); not looked into.
+- **The cold start's model** drives vmid from the bias's measured port and leaves out the bias's own
+  start, which the logic's 1.024 µs BIAS_WAIT covers (vbn within 2 mV 129 to 232 ns after en,
+  transistors, benches/unit/bias_start.sp); the filter's preset from vdd takes 1.2 to 2.1 µs
+  (cells/loop_filter.md), longer than BIAS_WAIT: its rest runs into the first search windows.
+- **The cap bank's off bits** sit at vss and swing about 0.1 V below the off switches' gates at
+  ss_hot: 1.3 µA at the peak against a 492 µA tail, with no drift or noise measurable from it
+  (benches/unit/capbank_off.sp).
+- **The register block**: a write in the first two reference edges after reset is lost.
+- **CI cost**: 5584 s of wall time and 34099 CPU-s for the `.ci/run` of 96bf676, over the aims of
+  60 minutes and 20,000 CPU-s.
 
 ## 12. Pending
 
-signoff/pending lists what is not met or not built; the table above prints it as it stood when the
-table was made. In words, with figures:
-- **static_phase_error_mismatch** (row; the loop_mc bench): no figure yet. The untrimmed static phase
-  error without mismatch is 5.58 / 3.67 / 4.73 ps (tt / ss_hot / ff_cold, transistors).
-- **wire_load_report** (part): the 2x column above; `make wire2x` runs it (the whole sign-off at
-  `-D wire_scale=2`, about 90 minutes of an 8-core machine) and fills it. Not run yet.
+signoff/pending lists what is not met or not built; the table of section 6 prints it as it stood when
+the table was made. As this text was written (2026-12-21), with figures:
+- **mismatch_pump_current** (row): 39.66 % against 25 % in the `.ci/run` of 96bf676, seed 12's down
+  current 72.0 µA against 51.6 µA without offsets; 6 of 20 seeds beyond 25 % (transistors, the mismatch
+  bench at tt).
+- **loop_mc** (part): run once, on a1ab20f, with the caveats of section 6 (seed 3 with a node shunt,
+  38.81 ps; seeds 1 and 5 not settled; seed 4's settling test not telling).
+- **wire_load_report** (part): the 2x column; `make wire2x` runs the spec group at `-D wire_scale=2`
+  and fills it.
+- **datasheet** (part): this text is written on this tree's circuits; its two generated blocks, the
+  plots and the 2x column wait for the next whole run and `make wire2x`.
 
 ## 13. Renewing this sheet
 
-- `make datasheet RUN1="CI run of COMMIT"` rewrites the table of section 6 from build/signoff/avrin
-  (its spec/values.csv and report.json) and the limits, with the 2x column from
-  build/signoff/avrin-wire2x where that folder holds a run, and redraws docs/plots/tuning_corners.png
-  from the same run. scripts/datasheet_table.py writes only the marked block, and fails on a missing or
-  garbled input or an unnamed run (tests/test_datasheet.tcl).
-- `make wire2x` runs `signoff run signoff/avrin.toml -D wire_scale=2 --out build/signoff/avrin-wire2x`,
-  names the run (commit, date, exit code) in that folder's datasheet_run.txt, and writes the 2x
-  column; a row missed at 2x is written in the table and listed under it.
-- The prose figures (sections 1, 7 to 12) name their runs and are written by hand: renew them with
-  the table.
+- `make datasheet RUN1_DIR=DIR RUN1="CI run of COMMIT"` (scripts/datasheet.tcl) renews from that 1x run
+  the four plots, each with its NAME.txt line, then the table (scripts/datasheet_table.py) and the
+  quantities (scripts/datasheet_quantities.py), each in its marked block, with the 2x columns from
+  build/signoff/avrin-wire2x where `make wire2x` has left a run there. A part that fails keeps its old
+  plot or block and fails the target, naming it; `make datasheet-text` writes the two blocks alone.
+- `make wire2x` runs the spec group with `-D wire_scale=2` into build/signoff/avrin-wire2x, names the run
+  (commit, start, exit code, wall and CPU) in that folder's datasheet_run.txt, and writes the 2x columns;
+  a row missed at 2x is written in the table and listed under it.
+- The power by block (section 7) is `tclsh benches/unit/power_blocks.tcl tt` after `make all`.
+- The text outside the two blocks is written by hand, and its figures name their runs: renew it with
+  the blocks.
