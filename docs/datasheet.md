@@ -284,7 +284,8 @@ and **four of the five are not a settled seed's own figure**, as the last column
 supply of their own).
 
 **By block** (transistors, benches/unit/power_blocks.sp by `tclsh benches/unit/power_blocks.tcl tt`
-on a clean clone of commit 07aafc0, 2026-12-21, one ngspice process, one thread, 7 minutes of CPU). The
+on a clean clone of commit 07aafc0, 2026-12-21: a finding run, then the run, one ngspice process at a
+time, one thread, 7 minutes of CPU). The
 deck instantiates the PLL's blocks as spice/pll.spice and spice/divider.spice connect them, each on
 its own supply through a 0 V source, and closes the loop at the lock point of N = 16 in band 11 with
 no phase step: the filter at the preset 0.3211 V (loop_mc's nominal on a1ab20f), hold falling at
@@ -428,9 +429,10 @@ and that is where supply pushing is largest (the rows supply_pushing and supply_
 section 6; the operating points at the three corners in [docs/operating-points.md](operating-points.md)).
 The same lack of room sets the rest: vctrl works from 0.15 V to vdd − 0.15 V; vmid sits at
 vdd − 0.35 V; the filter's capacitors return to vdd, so that vctrl moves with vdd and the varactors'
-bias (from vdd, or from the outputs' common mode, which follows vdd) stays still; the pump's source and
-sink are arrays at a low current density so that they stay in saturation near the rails, with a
-replica loop making the sink follow the source where one of them leaves saturation.
+bias (from vdd, or from the outputs' common mode, which follows vdd) stays still; and the pump's up
+current falls toward vdd − 0.15 V, where its source leaves saturation, so a replica loop makes its sink
+follow the source at the output's voltage (cells/charge_pump.md) and the balance holds where the gain
+does not.
 
 **Reference rate: 250 MHz against 26 MHz.** A reference ten times faster gives a small N: 10 to 18
 for 2.5 to 4.5 GHz, where the thesis's 12 to 21 served a VCO part of 312 to 546 MHz. A small N
@@ -440,9 +442,8 @@ the ring is the largest source of the random-jitter estimate (the quantities blo
 But against the reference the loop is narrower: 8 MHz is fref/31, where the 65 nm loop sat at fref/10.
 The specification fixes 8 MHz; the room above it is what holds the C2 pole (39.4 MHz) and the third
 pole (166 to 295 MHz) between the loop and the reference, so that the ripple at 250 MHz is filtered
-while those poles add little phase at 8 MHz. At 26 MHz the reference and its spur would have fallen
-near such poles; at 250 MHz the spur lies beyond the third pole (the row reference_spur), and the PFD's
-reset pulse, about 45 ps at tt (cells/pfd.md), is about 1 % of the period, where the 65 nm PFD's was
+while those poles add little phase at 8 MHz: the spur at 250 MHz lies beyond the third pole (the row
+reference_spur), and the PFD's reset pulse, about 45 ps at tt (cells/pfd.md), is about 1 % of the period, where the 65 nm PFD's was
 about 1 ns of 38 ns (section 5.4.1).
 
 What the reference rate does to the passives goes through the loop's equations (the thesis's 5.2 and
@@ -456,8 +457,8 @@ rule K' = 3 puts it at fc/3. A low zero is a long R1 C1, 403 ns, and with R1 at 
 79 pF. The thesis's improved ring PLL has 1 pF and 125 fF (Table 5.6), 1.125 pF against Avrin's
 80.0 pF. Lowering Icp would raise R1 and shrink C1 in proportion (at half the current, R1 near
 10 kΩ and C1 near 40 pF for the same bandwidth and zero: a calculation on those equations, not a
-design run), at the cost of a pump whose static phase is more sensitive to its leakage and mismatch (the mismatch rows in section 6) and
-of more of R1's noise in the jitter. The capacitance is the filter's area: 0.040 mm² at an assumed
+design run), at the cost of a pump whose static phase is more sensitive to its leakage and mismatch
+(the mismatch rows in section 6) and of more of R1's noise in the jitter. The capacitance is the filter's area: 0.040 mm² at an assumed
 2 fF/µm² MIM (section 8), seven times the whole 65 nm PLL's 5,400 µm² and 40 % of that design's
 0.1 mm² budget. The resistors are ideal here (R1, R3, the 750 Ω loads, the bias's 875 Ω and 50 kΩ),
 with the ±15 % spread of the specification.
