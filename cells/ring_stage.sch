@@ -15,8 +15,8 @@ T {ring_stage: one differential stage of the Avrin ring oscillator (see ring_sta
 T {Pair N1/N2 steers the constant tail current into fixed resistor loads R1/R2; C1/C2 is the fixed part} -600 -660 0 0 0.25 0.25 {}
 T {of the stage load. Non-inverting: outp follows inp. Outputs: CML, common mode vdd - I R/2.} -600 -630 0 0 0.25 0.25 {}
 T {Tail: N4 (nmos_lvt, l=40n, as the bias replica; 8 units) mirrors vbn; N3 (nmos_slvt) is a cascode on the same} -600 -600 0 0 0.25 0.25 {}
-T {vbn. Both run at half the current density of the first cut (about 4.7 uA a fin), so that at ss_hot the} -600 -570 0 0 0.25 0.25 {}
-T {stack fits under the pair's source t: the tail current moves less with vdd (ring_stage.md, sizes).} -600 -540 0 0 0.25 0.25 {}
+T {vbn. Both run at half the current density of the first cut (about 4.7 uA a fin), for more room under the} -600 -570 0 0 0.25 0.25 {}
+T {pair's source t; at ss_hot the stack still does not fit (N3 in triode: ring_stage.md, operating points).} -600 -540 0 0 0.25 0.25 {}
 C {devices/res.sym} 0 -300 0 0 {name=R1 value="\{750*rscale\}" m=1}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=outn}

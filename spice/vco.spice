@@ -13,8 +13,9 @@
 * their bit's capacitor is on, so the tuning capacitance follows the band's (cells/cap_bank.md).
 * Bias: every tail (8 units of 14 fins of nmos_lvt l=40n, 112 fins) mirrors vbn (bias_cgm's replica N6,
 * 5 units of 1 fin fed about 18 uA): about 520 uA a stage at tt, 4.7 uA a fin at the tail's 0.15 V of
-* drain, half the density of the first cut's 56 fins, so that the tail and its cascode fit under the
-* pair's source at ss_hot and the ring's current follows vdd less (cells/ring_stage.md has the runs).
+* drain, half the density of the first cut's 56 fins, for more room under the pair's source, so that the
+* ring's current follows vdd less; at ss_hot the tail and its cascode still do not fit there (0.200 V
+* against the 0.323 V of their vdssat: cells/ring_stage.md, operating points, has the runs).
 * Outputs: CML, common mode vdd - 0.20 V, swing about 0.28 V peak to peak a side at tt with bias_cgm
 * (vdd - 0.18 V and 0.26 V with the stand-in bias of benches/unit/vco_band.sp; cells/ring_stage.md).
 * The varactor slices' gates are coupled to the outputs and biased from vdd or from the outputs' common

@@ -8,27 +8,24 @@ bands by a switched capacitor bank and finely by a MOS varactor, which keeps the
 The loop filter is passive (R1-C1 parallel C2, then R3-C3): **this loop has no digital filter or
 modulator**.
 
-State: pre-layout, transistors. Every analog block is a transistor schematic and the whole
-transistor loop locks at the typical, slow-hot and fast-cold corners in ngspice, its PFD cleared by
-hold. The oscillator's fine tuning holds its gain: AC-coupled varactor slices staggered over the
-control range and slices switched with the bank keep Kvco/f within about +-33 % of 61 %/V wherever a
-band holds a target, at every corner (it spanned 2.4 to 161 %/V before), and the loop filter and pump
-are retuned to it. The model bench measures the blocks at each corner and gives the loop's bandwidth,
-peaking, cold start (the real logic in d_cosim) and jitter from them; the loop bench runs the model
-beside the transistors on the same step. The logic (rtl/) starts the PLL itself: bias, band search,
-tracking, lock and loss of lock; its self-checking bench and its Icarus reset test pass, and it routes
+State: pre-layout, transistors. Every analog block is a transistor schematic, and the whole
+transistor loop locks at the typical, slow-hot and fast-cold corners in ngspice. A switched capacitor
+bank and AC-coupled varactor slices staggered over the control range keep Kvco/f within about +-33 %
+of 61 %/V wherever a band holds a target (cells/varactor.md). The model bench measures the blocks on
+the transistors at each corner and gives the loop's bandwidth, peaking, cold start (the real logic in
+d_cosim) and jitter from them; the loop bench runs the model beside the transistors on the same step.
+The logic (rtl/) starts the PLL itself: bias, band search, tracking, lock and loss of lock; it routes
 with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
-corners. In the `.ci/run` of 96bf676 (a clean clone, 2026-12-21, an empty HOME, CI=true) every
-binding row was met at every corner but one, and the verdict was **SIGNOFF OPEN**: everything that
-failed stands in [signoff/pending](signoff/pending), with its figure. That row is the pump's current
-under mismatch, up to 39.66 % off its value without offsets at 20 seeds against 25 %; the bias and the
-pump's reference mirror share the error about equally, and three attempts are recorded
-(docs/failures/mismatch-bias-core.md). The loop bench's figures are judged after a start that cancels
-the step's slow tail, with the charge-balance static phase printed beside the measured one, and with no
-node shunt in the transient runs (the noise estimate's frozen .noise points keep a 1 GOhm shunt).
-Random jitter is met by the model's estimate (2.79 ps). The whole loop under mismatch (`make loop_mc`)
-ran once, on a1ab20f (Known issues). [The datasheet](docs/datasheet.md) is still written on the CI run
-of be10c37, and the doubled-wire-load report has not been run.
+corners.
+
+**Sign-off's verdict** (the `.ci/run` of 96bf676, a clean clone, 2026-12-21, an empty HOME, CI=true):
+**SIGNOFF OPEN**. Every binding row was met at every corner but one, the pump's current under
+mismatch (up to 39.66 % off its value without offsets at 20 seeds, against 25 %), which stands in
+[signoff/pending](signoff/pending) with its figure; this IP is not signed off. Random jitter is met by
+the model's estimate (2.79 ps). [The datasheet](docs/datasheet.md) is still written on the CI run of
+be10c37, and the doubled-wire-load report has not been run. What was tried before, and older runs'
+figures and costs, are in [docs/history.md](docs/history.md); the operating points' known limits in
+[docs/operating-points.md](docs/operating-points.md).
 
 ## Block diagram
 
@@ -49,12 +46,12 @@ of be10c37, and the doubled-wire-load report has not been run.
 | block | file | what it is |
 |---|---|---|
 | pfd | cells/pfd.sch | tri-state PFD of two static resettable flip-flops, AND reset with delay (44 ps pulses at tt); `wide` flags pulses longer than about 150 ps |
-| charge_pump | cells/charge_pump.sch | current steering, about 52 µA at tt (50.6 to 57.2 µA over the corners), a replica loop matching sink to source, dummy node held by a buffer |
-| loop_filter | cells/loop_filter.sch | R1 4.2k, C1 87p, C2 3.5p, R3 1.0k, C3 0.2p (from the model bench's design search over the three corners), capacitors to vdd; `hold` presets to vmid |
-| ring_stage, cap_bank, varactor | cells/*.sch, level spice/vco.spice | four resistor-loaded stages (750 Ω, about 527 µA each at tt, transistors: cells/ring_stage.md), 4-bit binary cap bank, on every stage a varactor of AC-coupled slices of four threshold flavours whose C-V steps are staggered over the control range, and slices switched with the bank's bits, so that Kvco/f holds over the control range and from band to band (cells/varactor.md) |
+| charge_pump | cells/charge_pump.sch | current steering, 10 source units from a 4-unit reference on vbn: 51.2 / 54.4 / 49.8 µA at mid rail at tt / ss_hot / ff_cold (benches/unit/cp_dc.sp on 8a2a11c, transistors); a replica loop matching sink to source, the dummy node held by a buffer |
+| loop_filter | cells/loop_filter.sch | R1 5.1k in series with C1 79p, C2 0.8p, then R3 1.0k and C3 0.2p, capacitors to vdd (R1 set for 8 MHz at tt, N = 16, on the model bench's block runs: cells/loop_filter.md); R4 100M from vctrl to vmid (the DC path for the operating point); `hold` presets to vmid |
+| ring_stage, cap_bank, varactor | cells/*.sch, level spice/vco.spice | four resistor-loaded stages (750 Ω, 521.5 µA a stage at DC at tt, benches/unit/ring_bias_op.sp on 8a2a11c, transistors, cells/ring_stage.md), 4-bit binary cap bank, on every stage a varactor of AC-coupled slices of four threshold flavours whose C-V steps are staggered over the control range, and slices switched with the bank's bits, so that Kvco/f holds over the control range and from band to band (cells/varactor.md) |
 | out_buffer | cells/out_buffer.sch | CML to CMOS; one drives clk_out, one the divider |
 | div2_tspc, div_counter | cells/*.sch, level spice/divider.spice | TSPC divide-by-2, then a self-starting counter by M = 5..9, output retimed |
-| bias_cgm | cells/bias_cgm.sch | constant-gm bias with start-up and enable; 10 µA a fin on vbn; vmid = vdd − 0.35 V; its vbn noise sets the random-jitter estimate (a filter on vbn was tried and withdrawn: docs/failures/bias_vbn_filter.md) |
+| bias_cgm | cells/bias_cgm.sch | constant-gm bias with start-up and enable; vbn from a replica of 5 units of 1 fin (the ring's tails at 4.66 µA a fin at tt, ring_bias_op.sp), leaving through a 50 kΩ / 10 pF filter with a start-up bypass; vbp; vmid about vdd − 0.35 V; its vbn noise is part of the random-jitter estimate |
 | pll | spice/pll.spice | the whole PLL: ports vdd vss ref en hold b0..b3 m0..m3 clk_out fb wide; the PFD's clr from hold |
 | avrin_ctrl | rtl/*.sv, rules' numbers rtl/avrin_params.svh | the logic: start-up sequencer, band search, lock and loss of lock, registers ([rtl/README.md](rtl/README.md)); its bench in tb/ ([tb/README.md](tb/README.md)), its routed layout by the kit's stock OpenROAD flow in flow/ ([flow/README.md](flow/README.md)) |
 
@@ -145,20 +142,9 @@ Over the judged cycles C1 drifted -0.18 / -0.37 / -0.77 mV/us. The measured stat
 model beside it ran on the same step from the same start. The divider's block run for the model (m_div)
 started without a shunt at every corner (b3455d3).
 
-**The model's worst cases** (the model bench in the CI run of be10c37, on the single-device pump and
-bias; not read again from the later run):
-- **Least bandwidth**: N = 10, band 3 at tt; N = 10, band 7 at ss_hot; N = 12, band 5 at ff_cold.
-- **Most bandwidth**: N = 18, band 12 at tt; N = 16, band 14 at ss_hot; N = 18, band 10 at ff_cold.
-- **Most peaking**: N = 10, band 6 at tt; N = 16, band 14 at ss_hot (vctrl 0.170 V); N = 12, band 5 at
-  ff_cold.
-- **Random jitter**, at tt (model, an estimate): 3.45 ps. The ring is 73.6 % of the variance, the bias
-  23.5 %, the loop filter 2.2 %, the pump 0.35 %. The ring's own noise is 12.0 dB above the ring bound
-  7.33 kT/P.
-
-**Gain spread**: icp kvco / N, over every corner, ratio and band that holds N x 250 MHz, spans 1.38
-times at tt (the model bench on commit cc0d10d, before the retune). Over the three corners the
-bandwidth spans 4.69 to 8.29 MHz, where the review's numbers on the first varactor gave about 1.2 to
-35 MHz.
+The model bench's worst cases (least and most bandwidth, most peaking) of the present circuits are in
+that run's folders and were not typed here; the ones of the CI run of be10c37 (older pump and bias) are
+in docs/history.md.
 
 **Plots**, each from a committed script; the first three on the `.ci/run` of 5a5886f (the ring, bias and
 filter before this tree's; not renewed):
@@ -234,7 +220,7 @@ The last whole run's verdict (the `.ci/run` of 96bf676) was SIGNOFF OPEN: everyt
 Times measured on this machine (8 cores); every ngspice run has one thread, the flow one core. The
 CPU figures in the table are the benches' own (cpu_s, bench_cpu_s) in the `.ci/run` of 5a5886f, whose
 benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an unknown share; the
-`.ci/run` of d69e777 below has this tree's.
+`.ci/run` of 96bf676 below has this tree's.
 
 | bench | what one corner runs | CPU |
 |---|---|---|
@@ -260,15 +246,7 @@ CPU in that run:
 - model 2108 / 1231 / 2093 s;
 - flow 634 s.
 
-Against the aims of 60 minutes and 20,000 CPU-s, both are over. Against the `.ci/run` of 5a5886f
-(6025 s and 28490 CPU-s) the wall is under and the CPU 5609 s over. Against the `.ci/run` of
-d69e777 (5186 s, 28997 CPU-s) there are two differences:
-- that run's loop bench at ff_cold stopped early, where this one ran whole (3050 s);
-- its halved-diode fault could not be judged, where this one's four faults all ran.
-
-The mismatch bench's seeds cost about twice the nominal's: their decks hold every array as its units, 799
-in the ring deck against the nominal's multiplicity-m instances. A seed's ring deck ran 95 CPU-s against
-the nominal's 50 (seed 5 and seed 0 of the run of d69e777, rerun alone).
+Against the aims of 60 minutes and 20,000 CPU-s, both are over (earlier runs' costs: docs/history.md).
 
 On a 2-core machine the CPU total would take about 285 minutes, past CI's 120 (an estimate from
 the CPU total, not run there): such a machine needs the sign-off split, or the loop benches' main runs
@@ -302,140 +280,72 @@ scripts/    setup, the corner header for unit benches, the plot scripts
 
 ## Known issues
 
-- **Random jitter is met by an estimate only.** rj_ps is the model's estimate (the ring's ISF and
-  .noise on the transistors, combined through the model's closed loop), not a transistor transient.
-  It is met since bias_cgm's vbn leaves through a 50 kOhm / 10 pF filter (318 kHz at tt) with a
-  start-up bypass; the bias draws 23.9 uA more for the filter's follower (cells/bias_cgm.md). The
-  first filter, 500 kOhm / 2 pF, was withdrawn: its DC drop from the users' gate leakage moved the
-  ring's bias (docs/failures/bias_vbn_filter.md). The stretch row (3 ps) is missed.
-- **Only the loop bench's model corrects its curve.** The loop bench corrects its band's ramp curve
-  to the fixture's held runs; the ramp's averaged passes lay up to 0.57 % under held runs at ff_cold.
-  The model bench's curves of every band keep the ramp's shape. Both benches drive vmid from the
-  bias's measured port (docs/failures/model-agreement-vmid-ramp.md).
-- **The loop's zero is low** (R1 C1 = 403 ns at tt with R1 5.1k, C1 79p). A start off in
-  frequency, or a phase step, leaves a slow tail that the loop works off only over hundreds of ns:
-  with a 300 ps step, the judged window held about -10 ps of tail at every corner and C1 still fell
-  1.3 to 1.7 mV/us there. The loop bench now starts C1 where the loop will end (the slow mode's
-  offset, -0.50 / -0.43 / -0.61 mV for the 100 ps step at tt / ss_hot / ff_cold, from the bench's own
-  pump current, oscillator gain and filter: benches/lib/pll_run.tcl, slow_mode_start), steps the
-  reference by 100 ps, and calls the loop settled after 16 cycles within 10 ps with C1 drifting at most
-  0.3 mV/us over them; it prints the charge-balance static phase beside the measured one
-  (docs/failures/loop-step-tail.md). The test can still fire while C1's drift crosses zero on the way
-  back from the undershoot: the judged window of the loop bench's own runs held -0.8 ps (tt) and
-  +1.6 ps (ff_cold) of tail against the charge balance. A test on the whole filter's charge balance
-  (commit 22d70dc, reverted in b6af6c8) settles later (about 340 ns of run at tt against 272) and has
-  not run whole.
-- **CI is over its aims**: 5186 s and 28997 CPU-s in the `.ci/run` of d69e777 (see the costs above). On a
-  2-core machine the CPU total would take longer than CI's 120 minutes (an estimate from the CPU
-  total, not run there).
-- **The cold start's model** drives vmid from the bias's measured port (a DC sweep). It leaves out
-  the bias's own start (the model's en is an edge, the bias a DC port), which the logic's BIAS_WAIT
-  (1 us) covers in the transistor runs of bias_start.sp: vbn within 2 mV 129 to 232 ns after en.
-- The operating point of decks holding the divider and the whole PLL is found with a node shunt, in
-  a one-step finding run; the run itself then carries no shunt, the divider's, PFD's and kit cells'
-  nodes started from the finding run (.ic) and the analog nodes solved afresh (.nodeset). A shunt left
-  in the runs had drawn about 170 nA from vctrl's nodes in lock (2.2 nA without one: benches/unit/
-  vctrl_draw.sp), about 12 ps of static phase at tt from the bench alone
-  (docs/failures/node-shunt-current.md). Where that start does not serve, the fallbacks (every node
-  held, ngspice's own operating point, then a shunt in the run) each print a note.
-- The oscillator bench loads the divider's out_buffer with the divider's input stage (div2_tspc) and
-  a capacitor for the counter's clock input, not the whole divider (docs/vco-ramp-check.md).
-- The logic's bench closes its loops around a real-number model whose filter and pump numbers are
-  written in tb/loop_model.sv; tb/run_logic.tcl stops when they differ from cells/loop_filter.sch and
-  model/bhv_charge_pump.sp, so a change of the filter or the pump must update them in the same commit.
-  Its model keeps the PFD's tt times at every corner, and vmid at vdd - 0.35 V (tb/README.md).
-- The logic's lock detector counts its seven clean cycles from 64 cycles after hold falls
-  (PULL_IN_WAIT): without that wait the logic's bench saw a false lock during the pull-in at ss_hot
-  (docs/failures/logic-false-lock.md). A register write in the first two reference edges after reset
-  is lost (rtl/README.md).
+Short here; the history of each (attempts, reverted commits, earlier runs) is in docs/history.md.
+
+- **Random jitter is met by an estimate only**: rj_ps (2.793 ps in the `.ci/run` of 96bf676, the
+  stretch row's 3 ps met too) is the model's estimate (the ring's ISF and .noise on the transistors
+  through the model's closed loop), not a transistor transient. It rests on bias_cgm's 50 kOhm / 10 pF
+  vbn filter (cells/bias_cgm.md).
+- **Operating points with little or no margin** (transistors, the unit decks named there): at ss_hot the
+  ring's tail stack does not fit under the pair's source (its cascode in triode), bias_cgm's replica
+  runs in triode at every corner, the pump's source is at the edge of saturation at the ss_hot lock
+  point, and the pump's amplifier tails are in triode; the varactor's cm-biased slices take their bias
+  from the ring's outputs; R4 (100 MOhm) and RT (1.5 MOhm) are not buildable as resistors. Figures:
+  docs/operating-points.md.
+- **Only the loop bench's model corrects its curve** to the fixture's held runs (the ramp's averaged
+  passes lay up to 0.57 % under held runs at ff_cold); the model bench's curves keep the ramp's shape
+  (docs/failures/model-agreement-vmid-ramp.md).
+- **The loop's zero is low** (R1 C1 = 403 ns at tt). A start off in frequency or a phase step leaves a
+  slow tail; the loop bench starts C1 where the loop will end, steps the reference by 100 ps and calls
+  the loop settled after 16 cycles within 10 ps with C1 drifting at most 0.3 mV/us
+  (docs/failures/loop-step-tail.md). settle_ns is that test's first cycle, not the loop design's "stays
+  within to the end". For a run with no phase step whose offset is under 10 ps the test does not tell
+  a settled loop from a moving one (loop_mc's seed 4, below).
+- **CI is over its aims**: 5584 s and 34099 CPU-s in the `.ci/run` of 96bf676, against 60 minutes and
+  20,000 CPU-s. On a 2-core machine the CPU total would take longer than CI's 120 minutes (an estimate
+  from the CPU total, not run there).
+- **The cold start's model** drives vmid from the bias's measured port and leaves out the bias's own
+  start, which the logic's BIAS_WAIT (1 us) covers (bias_start.sp on the present cell, 1ed66ed: vbn within
+  2 mV 122 to 201 ns after en).
+- The operating point of decks holding the divider and the whole PLL is found with a node shunt in a
+  one-step finding run; the runs themselves carry no shunt (docs/failures/node-shunt-current.md).
+- The oscillator bench loads the divider's out_buffer with div2_tspc and a capacitor for the counter's
+  clock input, not the whole divider (docs/vco-ramp-check.md).
+- The logic's bench closes its loops around a real-number model whose filter and pump numbers are in
+  tb/loop_model.sv; tb/run_logic.tcl stops when they differ from cells/loop_filter.sch and
+  model/bhv_charge_pump.sp. It keeps the PFD's tt times at every corner, and vmid at vdd - 0.35 V.
+- The logic's lock detector counts from 64 cycles after hold falls (docs/failures/logic-false-lock.md);
+  a register write in the first two reference edges after reset is lost (rtl/README.md).
 - The flow's route figure is the detailed router's own marker count; the kit's DRC deck and LVS were
-  not run on the logic's GDS (flow/README.md). Hold at the fast corner is met by about the flow's
-  20 ps hold margin.
-- The filter's unit bench was not rerun at the retuned values (cells/loop_filter.md); the pump's DC and
-  pulse benches were rerun on its unit-array form at the three corners (cells/charge_pump.md); the loop
-  bench's and the model bench's runs are of the present cells.
-- The design flow's swap runs (docs/swap.md) found, in the benches, and left open: with the
-  behavioural vco the fixture and reference-path decks run their transient twice (their .meas lines
-  and a .control run), and the second pass prints "failed" measures that the runner does not flag;
-  nothing checks that no divided edge reaches the PFD before the first reference edge. None of these
-  is on the sign-off's path (AVRIN_BHV is empty there).
-- settle_ns is the first cycle of the first 16 in a row within 10 ps peak to peak with C1 drifting at
-  most 0.3 mV/us over them, found as the run goes (benches/lib/pll_run.tcl), not the loop design's
-  "stays within to the end"; the two are not comparable.
-- The loop bench's pre-run (the whole PLL with the reference low, until the divided clock's first
-  edge, about 7.3 ns) is a run of its own, not folded into the main run: folding it would keep hold
-  high until that edge, and hold's switch then drags vctrl toward vmid (-37 mV from the preset at tt
-  when hold fell late) before the first comparison (docs/failures/loop-hold-kick.md).
-- The reference spur reads about -74.5 dBc at tt on the loop bench's present start (-89.5 in the CI run
-  of be10c37 on the old start and a 300 ps step), far inside -35; the cause of the move was not looked
-  into.
-- **The short mismatch run misses one row.** Bench `mismatch` (benches/mismatch.tcl, at tt, 20 fixed
-  seeds, 15 mV sigma on every transistor instance, the arrays as their units) meets the static phase
-  error under mismatch (23.47 ps worst on 1ed66ed, 18.98 ps in the `.ci/run` of d69e777, against 40)
-  and the ring's start (0 of 20 seeds, both runs), since the bias core holds 8 times the units
-  (1ed66ed) and the ring's tails are units at half the density (cb525b7). The pump's current is off
-  its value without offsets by up to 39.81 % (1ed66ed; 41.06 % in the `.ci/run`, 6 of 20 seeds beyond
-  25 %), against 25 %: seeds 5, 12 and 17 move up and down together (the bias's or the pump's
-  reference mirror, not split), seed 10 is the pump's own up/down imbalance. The row stands in
-  signoff/pending with its three attempts (docs/failures/mismatch-bias-core.md).
-- The pump's and the bias core's matched devices are arrays of unit devices drawn as one instance of
-  multiplicity m (cells/charge_pump.md, cells/bias_cgm.md); only the mismatch writer
-  (benches/lib/mismatch.tcl) expands an instance of m = n into n units, each with its own offset, so
-  the nominal benches simulate 40 and 43 instances where the units are 83 and 101 (both forms give the
-  same currents within 2e-4 %: benches/unit/cp_mform.tcl at tt).
-- **The whole loop under mismatch (`make loop_mc`) ran once on this tree, and one seed of five ran
-  with a node shunt.** `make loop_mc` on a clean clone of a1ab20f (2026-12-21, tt, transistors, 15 mV
-  sigma on every transistor unit, 1020 units a seed; benches/loop_mc.tcl): each seed found its own band
-  and preset on fixture decks run on its own devices, then ran the whole loop from there with no phase
-  step, as the loop bench settles it. The nominal: band 11, preset 0.3211 V.
-
-  | seed | band | preset (V) | from nominal (mV) | static phase (ps) | wander (ps) | spur (dBc) | fout (ppm) | end |
-  |---|---|---|---|---|---|---|---|---|
-  | 1 | 11 | 0.3706 | +49.5 | 1.41 | 2.08 | -67.4 | 11.5 | not settled by 400 ns (C1 -1.33 mV/us) |
-  | 2 | 11 | 0.3270 | +5.9 | 15.69 | 0.03 | -74.5 | 2.0 | settled at 52 ns |
-  | 3 | 10 | 0.3626 | +41.5 | **38.81** | 1.40 | -52.4 | 14.3 | not settled; a 0.3 GOhm node shunt in the run |
-  | 4 | 11 | 0.3563 | +35.3 | 8.47 | 2.00 | -75.9 | 13.0 | "settled at 4 ns", but still falling (below) |
-  | 5 | 11 | 0.2768 | -44.3 | 10.34 | 0.22 | -69.4 | 1.6 | not settled (C1 -0.31 mV/us) |
-
-  The worst, 38.81 ps at seed 3, is not that seed's own figure: no operating point of its decks was
-  found without a shunt (its source stepping stalls at 0.30 V of supply with the divider's out_buffer's
-  offsets; docs/failures/loop-mc-seed-op.md), so its loop ran with 0.3 GOhm on every node, and that
-  shunt's current on the control nodes is of the order of the figure itself: 1 GOhm drew 171 nA there
-  at tt, +12.4 ps of static phase (docs/failures/node-shunt-current.md), so 0.3 GOhm would give about
-  +41 ps (an estimate, scaled, not run). Its fixture runs too had a shunt, and picked band 10 where a
-  shunt-free start of the same die picked 11. Seeds 1 and 5 had not settled by the 400 ns limit; their
-  figures are their last 32 cycles. The phase error read every 8 cycles (loop_phase.csv):
-  - seed 2 is flat at 15.7 ps from 64 ns on;
-  - seed 5 is within 0.5 ps of -10.5 ps from 100 ns on;
-  - seed 1 rises by about 0.5 ps every 32 ns to the end (-4.6 ps at 32 ns, +2.5 ps at 533 ns);
-  - seed 4 peaks at 10.0 ps and falls by about 0.5 ps every 32 ns to 7.5 ps at its end. Its settling
-    test fired at 4 ns because its whole swing stays within the test's 10 ps: for a run with no phase
-    step, whose offset to settle to is under 10 ps, that test does not tell a settled loop from a
-    moving one. So seed 4's 8.47 ps, like seed 1's, is not where the loop ends. The seeds' draws are not the short mismatch bench's seeds of the
-  same numbers (each deck draws in its own order), so the two runs are not compared seed by seed. Cost:
-  24,828 CPU-s (seeds 2,950 to 6,872; their fixture runs 602 to 959), about 116 minutes of wall with five
-  seed processes and the nominal's. The row static_phase_error_mismatch is judged in CI on the short
-  mismatch bench.
-- **The cap bank's off bits sit at vss, and swing about 0.1 V below the off switches' gates** each cycle
-  at ss_hot, so the off switches conduct a little: 1.3 uA at the peak against the ring's 492 uA tail,
-  with no drift or noise measurable from it (benches/unit/capbank_off.sp). Biasing them at vdd (commit
-  dc02563, reverted in c4abe12) stops that, but puts 0.83 V across the off devices at ff_cold, 13 %
-  over the highest supply, and moved the high bands enough that the loop's peaking at ss_hot read
-  1.5225 dB against 1.5 (the model bench on that bank); so the bank stays at vss
-  (docs/failures/capbank-off-bias.md).
-- **Supply pushing where the loop locks** is met at every corner since the ring's tail stack runs at
-  half the current density (cb525b7): 0.1487 %/% at ss_hot at the lock points (0.2687 before), 0.0139
-  at tt. With the replica at 6 units it read 0.0526 at ss_hot, but the loop's typical bandwidth then
-  left its window (docs/failures/bandwidth-typical-ring-bias.md), so the ring runs at 5 units
-  (docs/failures/vco-pushing-lock-ss.md has the attempts).
-- **The model's agreement with the transistors has less margin at ss_hot**: 13.06 % there in the
-  `.ci/run` of 96bf676, against 20 %; 4.33 % at tt and 3.09 % at ff_cold (17.09 % at ff_cold on the 6u
-  ring of 7a3b409, whose replica ran the ring at 6 units). Not looked into: the filter's C2 pole near 39
-  MHz and the held-step gains are the changes that the model's loop took with it.
-- **The model's divider block in the loop bench ran with a node shunt** of 1 GOhm at tt in the
-  `.ci/run` of d69e777: the deck guessed its counter's state while the rest of the divider was held.
-  Since b3455d3 a held node that the deck guesses is held at the finding run's value, and the block
-  started without a shunt at every corner in the `.ci/run` of 96bf676
-  (docs/failures/model-divider-start.md).
+  not run on the logic's GDS (flow/README.md). Hold at the fast corner is met by about the flow's 20 ps
+  hold margin.
+- The filter's unit bench was not rerun at the present values (cells/loop_filter.md).
+- The swap runs (docs/swap.md) left open, off the sign-off's path: with the behavioural vco the fixture
+  and reference-path decks run their transient twice and the second pass's "failed" measures are not
+  flagged; nothing checks that no divided edge reaches the PFD before the first reference edge.
+- **The short mismatch run misses one row**: in the `.ci/run` of 96bf676 (bench `mismatch`, tt, 20 fixed
+  seeds, 15 mV sigma on every transistor unit) the pump's current is off its value without offsets by
+  up to 39.66 % against 25 % (signoff/pending, docs/failures/mismatch-bias-core.md); the static phase
+  error under mismatch (23.81 ps against 40) and the ring's start (0 of 20 seeds) are met.
+- The pump's and the bias core's matched devices are arrays of units drawn as one instance of
+  multiplicity m; the nominal benches simulate 40 and 43 instances where the units are 86 (pump) and
+  283 (bias), and only the mismatch writer (benches/lib/mismatch.tcl) expands them (both forms gave the
+  same currents within 2e-4 %: benches/unit/cp_mform.tcl at tt on e576a33).
+- **The whole loop under mismatch (`make loop_mc`) ran once**, on a clean clone of a1ab20f (tt, five
+  seeds, transistors; 24,828 CPU-s): static phase 1.41 / 15.69 / 38.81 / 8.47 / 10.34 ps. Seed 3 ran with
+  a 0.3 GOhm node shunt, whose current is of the order of its figure; seeds 1 and 5 had not settled by
+  400 ns, and seed 4's settling test fired while its phase still fell. The row is judged in CI on the
+  short mismatch bench. The table and each seed's reading: docs/history.md.
+- **The cap bank's off bits sit at vss** and swing about 0.1 V below the off switches' gates at ss_hot
+  (1.3 uA at the peak against the ring's tail; benches/unit/capbank_off.sp); biasing them at vdd put
+  0.83 V across the off devices at ff_cold (docs/failures/capbank-off-bias.md).
+- **Supply pushing at the lock points** is met with least margin at ss_hot: 0.1489 %/% against 0.25
+  (the `.ci/run` of 96bf676; docs/failures/vco-pushing-lock-ss.md).
+- **The model's agreement with the transistors has less margin at ss_hot**: 13.06 % against 20 % in the
+  `.ci/run` of 96bf676 (4.33 % at tt, 3.09 % at ff_cold); not looked into.
+- The reference spur reads -82.2 / -80.1 / -71.0 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of 96bf676,
+  far inside -35.
+- The plots' first three (tuning, phase noise, lock transient at tt) are of the `.ci/run` of 5a5886f,
+  whose ring, bias and filter were before the present ones: not renewed.
 - Not built: the doubled-wire-load report (`make wire2x`, not run yet); the datasheet (docs/datasheet.md)
   is written on the CI run of be10c37 and waits for that report's column (signoff/pending).

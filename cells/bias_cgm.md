@@ -1,6 +1,12 @@
 # bias_cgm: constant-gm bias with start-up
 
-**As drawn since commit 1797781**: bias_cgm's replica N6 is 5 units of 1 fin, the pump's N17 4 units of 1 fin, the out_buffers' tails 2 units of 5 fins (the sizes of commit cb525b7; the 6-unit sizes of commit e91ab65 put bandwidth_typical at 9.86 MHz: docs/failures/bandwidth-typical-ring-bias.md). Paragraphs below that give 6 units, m=5 on N17 or 2 units of 6 fins describe e91ab65's circuit and its runs, and say so by their commit; the 5-unit figures are those marked cb525b7 or 5 units.
+**As drawn** (cells/bias_cgm.sch; its circuit unchanged since commit 1ed66ed): the core K = 8 (N1, N2 64
+units each, N3, N4 32, R1 875), the replica N6 5 units of 1 fin, the vbn filter 50 kOhm / 10 pF with its
+start-up bypass and timer (RT 1.5 MOhm, CT 330 fF); 43 instances, 283 units. vbn's users: the ring's
+tails (8 units of 14 fins a stage), the pump's N17 (4 units of 1 fin), NA1 (5 fins) and N7 (9 fins),
+the out_buffers' tails (2 units of 5 fins). Paragraphs below that give N6 at 2 or 6 units, or other
+users' sizes, describe earlier trees and name them. The present cell's operating points: "Operating
+points" below.
 
 Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, no current.
 
@@ -42,10 +48,12 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   mirror load; it drives the pmos gates pb so that nb = na. N3/N4 then see equal drain voltages
   whatever vdd does: this cut the current's supply sensitivity from about 0.5 %/% to 0.15-0.2 %/%
   at tt. C2 (200 fF, pb to vdd) is its dominant pole.
-- vbn: replica N6 (nmos_lvt l=40n, m=2 units of 1 fin) fed by N5 (m=7 units of 1 fin on pb): 7/4 of the
-  core's branch, about 17.6 uA, and the DC operating point (under supply current, below) gives 18.2 uA: N5 has
-  more drain-source voltage than N3 and N4 (y at 0.164 V, their drains near 0.29 V), so it carries a
-  little more. That is 9.1 uA a fin in N6. Its gate, the core's output vc, is driven by the pmos_slvt
+- vbn: replica N6 (nmos_lvt l=40n, m=5 units of 1 fin) fed by N5 (m=7 units of 1 fin on pb): 7/4 of a
+  pmos unit pair's share of the core (N3, N4 32 units each). At DC on the present cell (ring_bias_op.sp,
+  tree of 8a2a11c; Operating points, below) N6 carries 3.71 / 4.40 / 3.40 uA a unit at tt / ss_hot /
+  ff_cold (18.6 uA in all at tt), in triode at every corner: y 0.086 / 0.118 / 0.066 V against vdssat
+  0.150 / 0.198 / 0.117 V. (With 2 units, the cell before cb525b7, N6 took 18.2 uA at y 0.164 V: 9.1 uA a
+  fin.) Its gate, the core's output vc, is driven by the pmos_slvt
   follower N32 (12 fins, m=4 units of 3 fins, biased by N33, m=12 units of 1 fin, 28.8 uA;
   arrays since commit 1ed66ed, 1 and 4 instances before, the same fins and densities), so N6's drain (y) sits at about vc - 0.28 V
   at tt, the drain range of the blocks that use vbn, and N5 keeps its headroom at ss_hot. C3 (100 fF) on
@@ -129,6 +137,32 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   total, 151.2 uA, is bias.sp's supply current at tt in the table below (127.3 uA before the filter:
   +23.9 uA, N33's ten more fins, 17 uW; the filter and its timer draw nothing in steady state).
 - With en low vmid now sits at vdd (at ff_cold it sat 68 mV below vdd, on leakage, before).
+
+## Operating points (transistors)
+benches/unit/ring_bias_op.sp (`make unit DECK=benches/unit/ring_bias_op.sp CORNER=C`, the tree of commit
+8a2a11c, whose cells are those of the `.ci/run` of 96bf676, 2026-12-21): this cell with four ring stages
+and two out_buffers on vbn, DC; vdssat, gm, gds are BSIM-CMG's operating-point values.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| I R1, the core's drop (mV) | 71.1 | 96.1 | 55.2 |
+| core unit current, N1 / N2 (uA); N2's Vds / vdssat (V) | 1.271 / 1.270; 0.221 / 0.080 | 1.492 / 1.492; 0.194 / 0.104 | 1.160 / 1.160; 0.237 / 0.064 |
+| replica N6: current a unit (uA) | 3.715 | 4.399 | 3.403 |
+| replica N6: Vds (y) / vdssat (V); gm/gds | 0.086 / 0.150; 1.55 | 0.118 / 0.198; 1.47 | 0.066 / 0.117; 1.57 |
+| vbn / vc (V) | 0.3736 / 0.3737 | 0.4052 / 0.4052 | 0.3543 / 0.3544 |
+| vmid (V) | 0.3463 | 0.3034 | 0.3827 |
+| a ring tail's current a fin at its 0.154 / 0.154 / 0.135 V of drain (uA) | 4.66 | 4.99 | 4.41 |
+
+- The replica runs in triode at every corner (64 / 80 / 51 mV under its vdssat), the tails it sets in
+  saturation or at its edge at a higher drain: their current a fin is 1.25 / 1.13 / 1.30 times the
+  replica's, so the ratio moves with the corner, and the ring's current rises 7.1 % from tt to ss_hot
+  (ring_stage.md, operating points).
+- I R1 is 71 / 96 / 55 mV: the core's threshold offsets act on that drop (Mismatch, below).
+- The out_buffers' tails at the ring's balanced output: 44.3 / 31.7 / 47.3 uA (two units of 5 fins) at
+  0.129 / 0.072 / 0.211 V of drain against 0.150 / 0.198 / 0.117 V of vdssat: in triode at tt and ss_hot
+  (out_buffer.md).
+docs/operating-points.md has these with the other cells' limits, and that RT (1.5 MOhm) is not
+buildable as a resistor.
 
 ## Mismatch: benches/unit/bias_mc.sp
 ### On this cell (the core scaled by 8, N32 and N33 as arrays; N6 m=5 of commit cb525b7)

@@ -1,6 +1,11 @@
 # charge_pump: current-steering charge pump with a sink-matching loop
 
-**As drawn since commit 1797781**: bias_cgm's replica N6 is 5 units of 1 fin, the pump's N17 4 units of 1 fin, the out_buffers' tails 2 units of 5 fins (the sizes of commit cb525b7; the 6-unit sizes of commit e91ab65 put bandwidth_typical at 9.86 MHz: docs/failures/bandwidth-typical-ring-bias.md). Paragraphs below that give 6 units, m=5 on N17 or 2 units of 6 fins describe e91ab65's circuit and its runs, and say so by their commit; the 5-unit figures are those marked cb525b7 or 5 units.
+**As drawn** (cells/charge_pump.sch): 40 instances, 86 units; source N1 10 units of 3 fins (l=80n) from
+the reference N17 (4 units of 1 fin on vbn, since 1797781) into the diode N18 (4 units), sink N2 12
+units of 2 fins, the replica NR1 / NR2 at full scale, amplifier tails NA1 5 fins (vbn) and NA6 2 fins
+(vbp), buffer tails N7 9 fins (vbn) and N12 4 fins (vbp). Paragraphs below that give m=5 on N17 or
+N6 at 6 units describe e91ab65's circuit and name it; the tables of e576a33 are of the cells before
+cb525b7. The present cells' figures: "Figures of the present cells" and "Operating points" below.
 
 Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn high sinks it.
 
@@ -24,14 +29,15 @@ Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn h
   20.0 with 2 fins before, an operating point of bias_cgm with the ring's tails on vbn, 2026-12-20, a deck
   not kept; benches/unit/cp_dc.sp on that tree: icp_mid 55.80 / 59.11 / 54.32 uA against 52.53 / 52.74 /
   51.94, mismatch_worst 0.34 / 2.67 / 0.22 % against 0.25 / 1.61 / 0.23) into the pmos diode N18 (m=4: 4
-  units of the same). The amplifiers' tails on vbn at the same density: NA1 5 fins (was 2) and N7 9
-  fins (was 4), about 22 and 40 uA as the 20 and 40 uA that their 2 and 4 fins carried at the former
-  10 uA a fin (with the former fins they carried about 43 % of that).
-  Icp = 22 uA x 10/4 = 55 uA by the ratio; the bench gives 52.5 uA at tt (the diode sits at
-  |Vds| = |Vgs|, about 0.1 V more than the source). The current is the loop design's: the model
-  bench's --design search (model/small_signal.py on the three corners' block runs, with the
-  oscillator's staggered varactor) needs about 50 uA for a C1 of 87 pF; the single-device pump before
-  (N1 76 fins, N18 32 fins, l=40n) gave 52.5 uA at tt.
+  units of the same). The amplifiers' tails on vbn: NA1 5 fins (was 2) and N7 9 fins (was 4); their
+  currents follow vctrl and they run in triode over much of the range (Operating points, below).
+  Icp by the ratio is 4 N17 units x 10/4: on the present cells N17's units carry 5.24 / 5.85 / 5.02 uA
+  at tt / ss_hot / ff_cold at the lock point (cp_lock_op.sp), so 52.4 / 58.5 / 50.2 uA, against the
+  source's 51.6 / 56.5 / 49.3 uA there (the diode N18 sits at |Vds| = |Vgs|, more than the source's
+  |Vds|); benches/unit/cp_dc.sp gives 51.2 / 54.4 / 49.8 uA at mid rail (the table below). The loop
+  filter (R1 5.1k, C1 79p, C2 0.8p) is set for this current on the model bench's block runs
+  (cells/loop_filter.md); the single-device pump before the arrays (N1 76 fins, N18 32 fins, l=40n) gave
+  52.5 uA at tt.
 - Sink N2 (m=12: 12 units of nmos_lvt l=80n, 2 fins; gm/Id about 15 /V), its gate gc set by the
   matching loop below, not by a mirror.
 - Steering switches (l=20n): N3 (pmos, 16 fins, gate upb) source to out; N4 (pmos, 16 fins, gate up)
@@ -46,8 +52,9 @@ Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn h
   current at out's own voltage, and N2, with NR2's units and the same gate, drain and source
   voltages, carries N1's. Whatever the channel-length modulation or the loss of saturation of either
   device near a rail, the sink follows the source; Icp itself is the source's.
-- The amplifier: an nmos_slvt pair (NA2/NA3, 4 fins, tail NA1 5 fins on vbn, about 22 uA) and a pmos_slvt
-  pair (NA7/NA8, tail NA6 2 fins on vbp, 20 uA) in parallel, so that one of them works at any input
+- The amplifier: an nmos_slvt pair (NA2/NA3, 4 fins, tail NA1 5 fins on vbn) and a pmos_slvt
+  pair (NA7/NA8, tail NA6 2 fins on vbp) in parallel (their tails' currents and regions: Operating
+  points, below), so that one of them works at any input
   level from 0.15 V to vdd - 0.15 V. Each pair's drain currents go through diodes (6 fins) and
   mirrors (6 fins) to the output gc, so that gc can swing from about 0.1 V to vdd - 0.1 V at any input
   level. A first version with the output at the pairs' own drains (simple five-transistor stages)
@@ -57,7 +64,7 @@ Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn h
   C2 = 500 fF on gc is the loop's dominant pole; from zero node voltages the loop settles in about
   10 ns (a transient from uic at tt), from its operating point it is settled at once.
 - Unity-gain buffer holding dmy at out: two single-stage transconductors in parallel on dmy, an
-  nmos_slvt pair N8/N9 (8 fins, tail N7 9 fins on vbn, about 40 uA, pmos mirror N10/N11) and a pmos_slvt
+  nmos_slvt pair N8/N9 (8 fins, tail N7 9 fins on vbn, pmos mirror N10/N11) and a pmos_slvt
   pair N13/N14 (tail N12 4 fins on vbp, nmos mirror N15/N16). C1 = 200 fF on dmy holds it through
   the pulses.
 - Supply current at mid rail, both switches off, with the first cut's 16-fin diode (a DC operating
@@ -65,6 +72,49 @@ Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn h
   at ff_cold, of which about 100 uA was the pump's, 50 uA the replica's and 20 uA the reference's; the
   rest is the two amplifiers. With the 32-fin diode the pump's and the replica's parts halve (about
   205 uA at tt, calculated from those parts, not simulated); the loop bench's power_mw is measured.
+
+## Figures of the present cells (transistors)
+benches/unit/cp_dc.sp, `make unit DECK=benches/unit/cp_dc.sp CORNER=C`, on the tree of commit 8a2a11c
+(its cells those of the `.ci/run` of 96bf676), 2026-12-21; schematic with wire loads, vbn and vbp from
+bias_cgm at the same corner. cp_pulse.sp was not rerun on these cells (its figures below are of e576a33).
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Icp at mid rail, mean of up and dn (uA) | 51.23 | 54.45 | 49.82 |
+| up current at 0.15 V / at vdd - 0.15 V (uA) | 52.31 / 43.13 | 57.17 / 39.79 | 50.44 / 44.90 |
+| dn current at 0.15 V / at vdd - 0.15 V (uA) | 52.33 / 43.06 | 56.12 / 39.75 | 50.56 / 44.86 |
+| mismatch (up - dn)/mean at 0.15 V / mid / vdd - 0.15 V (%) | -0.04 / 0.01 / 0.17 | 1.86 / 0.13 / 0.11 | -0.23 / -0.01 / 0.09 |
+| worst mismatch over 0.15 .. vdd - 0.15 V (%) | 0.17 | 1.86 | 0.23 |
+| output leakage, both off, mid rail (nA) | -0.0001 | -0.035 | 0.005 |
+
+## Operating points (transistors)
+benches/unit/cp_lock_op.sp (`make unit DECK=benches/unit/cp_lock_op.sp CORNER=C`, the same tree and day):
+bias_cgm and the pump, out held at the vctrl where N = 16 locks at the corner (0.3213 / 0.2272 / 0.4239 V
+at tt / ss_hot / ff_cold: benches/unit/vco_lock_op.sp, the logic's band rule at vmid, bands 11 / 13 / 7,
+then 4 GHz in that band), both switches off (both on: the same within 8 mV); vdssat is BSIM-CMG's.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| source N1: abs(Vds) / vdssat (V) | 0.312 / 0.181 | 0.300 / 0.270 | 0.285 / 0.128 |
+| sink N2: Vds / vdssat (V) | 0.272 / 0.152 | 0.176 / 0.207 | 0.368 / 0.117 |
+| source current, 10 units (uA) | 51.6 | 56.5 | 49.3 |
+| reference N17: a unit's current (uA), Vds / vdssat (V) | 5.24, 0.332 / 0.150 | 5.85, 0.287 / 0.198 | 5.02, 0.370 / 0.117 |
+| amplifier tail NA1 (vbn, 5 fins): current (uA), Vds / vdssat (V) | 16.6, 0.071 / 0.150 | 7.5, 0.030 / 0.198 | 22.8, 0.160 / 0.117 |
+| buffer tail N7 (vbn, 9 fins): current (uA), Vds / vdssat (V) | 30.6, 0.074 / 0.150 | 14.8, 0.033 / 0.198 | 41.1, 0.163 / 0.117 |
+| amplifier tail NA6 (vbp, 2 fins): current (uA), abs(Vds) / vdssat (V) | 13.5, 0.115 / 0.294 | 15.9, 0.173 / 0.438 | 9.0, 0.056 / 0.204 |
+| buffer tail N12 (vbp, 4 fins): current (uA), abs(Vds) / vdssat (V) | 27.0, 0.114 / 0.294 | 30.9, 0.167 / 0.438 | 18.1, 0.056 / 0.204 |
+
+- At the ss_hot lock point the source is saturated by 30 mV and the sink is in triode (31 mV under);
+  stepping out (the same deck): the source's margin is +49 / +22 / 0 / -56 / -106 mV at 0.15 / 0.25 /
+  0.30 / 0.40 / 0.50 V at ss_hot, so above 0.30 V of vctrl it leaves saturation and Icp falls (to 39.8
+  uA at vdd - 0.15 V); the sink is saturated from about 0.27 V up. At tt the source keeps saturation up
+  to about 0.52 V and the sink from about 0.18 V; at ff_cold both over the whole range.
+- The nmos tails (NA1, N7) are in triode at tt and ss_hot, their pairs' common source tens of mV above
+  vss at these input levels; the pmos tails (NA6, N12) at every corner, with vbp low (0.174 / 0.049 /
+  0.264 V) and large vdssat. Their currents follow vctrl: NA1 carries 1.0 uA at
+  0.15 V and 24.9 uA at 0.50 V at tt, 2.3 and 27.2 uA at ss_hot. The "about 22 and 40 uA" of NA1 and N7
+  in earlier text was a scaling of fins at a density, not a run.
+- docs/operating-points.md has these with the other cells' limits.
 
 ## Figures (transistors, schematic with wire loads; vbn, vbp from bias_cgm at the same corner)
 benches/unit/cp_dc.sp (up or dn held, out swept) and cp_pulse.sp (40 ps up and dn pulses together,
@@ -88,9 +138,10 @@ same benches) gave Icp 52.1 / 52.6 / 51.4 uA: the K = 8 core's unit current is 0
 higher (bias_cgm.md), and Icp follows it.
 
 The up current at vdd - 0.15 V is 84 % of its mid-rail value at tt, 74 % at ss_hot, 90 % at ff_cold
-(91 %, 84 % and 92 % before): the units' lower gm/Id costs the source headroom there. In lock vctrl
-sits near 0.37-0.41 V (the loop bench's presets at the three corners, CI run of be10c37), where Icp
-is at its mid-rail value.
+(91 %, 84 % and 92 % before): the units' lower gm/Id costs the source headroom there. These are
+e576a33's runs; on the present cells 84 / 73 / 90 % (the table of the present cells, below). Where N = 16
+locks on the present cells (benches/unit/vco_lock_op.sp) vctrl is 0.321 / 0.227 / 0.424 V at tt /
+ss_hot / ff_cold (Operating points, below).
 
 Operating point at tt, out at mid rail (up held), with the K = 4 bias core (commit 6e630a8, not
 rerun): gm/Id of a source unit 12.4 /V, of the diode's 12.5 /V (|Vgs| 0.37 V; the source's |Vds|
@@ -144,10 +195,11 @@ currents 9.45643 uA (nmos on vbn, drain 0.18 V) and 10.2744 uA (pmos on vbp), vb
   the source's).
 
 ## Not met / open
-- Icp itself still falls toward vdd - 0.15 V: to 84 % (tt), 74 % (ss_hot), 90 % (ff_cold) of its
-  mid-rail value, where the source leaves saturation; the matching loop makes the sink follow, so
-  the loop gain (not the balance) changes with vctrl. Icp at 0.15 V is 101-105 % of mid rail.
-- Icp at ss_hot is now 52.7 uA against 57.2 before. The model bench with this pump and bias_cgm's
+- Icp itself still falls toward vdd - 0.15 V: to 84 % (tt), 73 % (ss_hot), 90 % (ff_cold) of its
+  mid-rail value on the present cells (cp_dc.sp, 8a2a11c), where the source leaves saturation (above
+  0.30 V at ss_hot: Operating points); the matching loop makes the sink follow, so the loop gain (not
+  the balance) changes with vctrl. Icp at 0.15 V is 101-105 % of mid rail.
+- (e576a33's runs:) Icp at ss_hot was 52.7 uA against 57.2 before; on the present cells 54.4 uA. The model bench with this pump and bias_cgm's
   K = 8 core (`signoff sim signoff/avrin.toml model --corner C`, on a clean clone of commit e8f9b6a with
   this change, 2026-12-20; model, block runs on the transistors; in brackets the CI run of be10c37):
   tt: bandwidth at N = 16 7.59 MHz (7.616; the row's 7.2 to 8.8 met), least 5.62 MHz (5.926),

@@ -1,6 +1,8 @@
 # out_buffer: differential CML to full-swing CMOS clock
 
-**As drawn since commit 1797781**: bias_cgm's replica N6 is 5 units of 1 fin, the pump's N17 4 units of 1 fin, the out_buffers' tails 2 units of 5 fins (the sizes of commit cb525b7; the 6-unit sizes of commit e91ab65 put bandwidth_typical at 9.86 MHz: docs/failures/bandwidth-typical-ring-bias.md). Paragraphs below that give 6 units, m=5 on N17 or 2 units of 6 fins describe e91ab65's circuit and its runs, and say so by their commit; the 5-unit figures are those marked cb525b7 or 5 units.
+**As drawn** (cells/out_buffer.sch): pairs of 3 units of 1 fin a side, tails N3 and N8 of 2 units of 5
+fins on vbn (since cb525b7; 2 units of 6 fins in e91ab65, whose runs some paragraphs below quote and
+name).
 
 Ports: `inp inn out vbn vdd vss`. `out` is high while inp > inn.
 
@@ -10,10 +12,10 @@ Ports: `inp inn out vbn vdd vss`. `out` is high while inp > inn.
   N1 (gate inp) on the diode N4, N2 (gate inn) on the mirror N5, output x: x rises with inp.
   Amplifier B: N6 (gate inn) on the diode N9, N7 (gate inp) on the mirror N10, output y: y rises with
   inn. Each pair: nmos_lvt l=20n, 3 units of 1 fin a side (m=3), tail nmos_lvt l=40n, 2 units of 5 fins (m=2; 6 fins in e91ab65)
-  from vbn (about 53 uA at tt), pmos_lvt nfin=4 diode and mirror. (Transistors, a DC operating point of this cell at tt in a deck made for it and not
+  from vbn (44.3 uA at tt with the inputs at the ring's balanced output: below), pmos_lvt nfin=4 diode and mirror. (Transistors, a DC operating point of this cell at tt in a deck made for it and not
   kept, vbn from a 2-fin diode fed 20 uA: with inp at vdd − 0.05 V and inn at vdd − 0.25 V, x 0.678 V,
   y 0.144 V, out at vdd; with the inputs swapped, x 0.144 V, y 0.678 V, out at 0 V. The schematic's
-  own text labels, "amp A: x follows inn" and "amp B: y follows inp", have it the other way round.)
+  text labels, "amp A: x follows inp" and "amp B: y follows inn", say the same.)
 - First inverters on x and y (n 1 fin, p 2 fins: trip point raised toward the middle of the
   amplifiers' swing, about 0.3 V to vdd), then two weak cross-coupled inverters (1/1 fin) between
   their outputs x1 and y1: each mirror amplifier is slower on one edge than the other, and the
@@ -29,8 +31,16 @@ Ports: `inp inn out vbn vdd vss`. `out` is high while inp > inn.
   each side's offset to 8.7 mV (about 1.3 %, scaled, not simulated). The nominal circuit is the same (the
   nominal benches evaluate one instance of multiplicity 3; the mismatch writer expands it). Input capacitance 0.37 fF a side at tt (0.32 ss_hot, 0.44 ff_cold; small-signal,
   at balance, 4 GHz), under the 1 fF the ring can carry. Each input drives two gates (one per pair).
-- Tail 12 fins as 2 units of 6 (about 53 uA each pair): vbn is set for the ring's tails at about 4.5 uA a
-  fin since N6 is 6 units (it was 10 uA a fin with 5 fins here); a 12-fin user at 0.25 V of drain carries
+- Tail 10 fins as 2 units of 5 (m=2, since cb525b7). On the present cells (benches/unit/ring_bias_op.sp,
+  the tree of commit 8a2a11c, the cells of the `.ci/run` of 96bf676; DC, both inputs at a balanced ring
+  stage's output, bias_cgm with the ring's tails on vbn) a buffer's tail carries 44.3 / 31.7 / 47.3 uA
+  at tt / ss_hot / ff_cold, its drain (the pair's source) at 0.129 / 0.072 / 0.211 V against 0.150 /
+  0.198 / 0.117 V of vdssat: in triode at tt and ss_hot, where the input common mode (vdd - I R/2 of the
+  ring) leaves the pair's source low (DC at the balance point; in the ring's swing the pair's source
+  follows the higher input, not simulated here).
+  The figures that follow are of e91ab65's tails, 2 units of 6 fins with N6 at 6 units: vbn is set for
+  the ring's tails at about 4.5 uA a fin since N6 is 6 units (it was 10 uA a fin with 5 fins here); a
+  12-fin user at 0.25 V of drain carries
   53.5 / 60.9 / 50.6 uA at tt / ss_hot / ff_cold against 51.5 / 54.0 / 50.0 with 5 fins on the bias before
   (10 fins: 44.5 / 50.7 / 42.2; an operating point of bias_cgm with N6 at 6 units and the ring's tails on
   vbn, 2026-12-20, a deck not kept). It slews the amplifier node

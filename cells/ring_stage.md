@@ -1,6 +1,9 @@
 # ring_stage: one differential stage of the ring oscillator
 
-**As drawn since commit 1797781**: bias_cgm's replica N6 is 5 units of 1 fin, the pump's N17 4 units of 1 fin, the out_buffers' tails 2 units of 5 fins (the sizes of commit cb525b7; the 6-unit sizes of commit e91ab65 put bandwidth_typical at 9.86 MHz: docs/failures/bandwidth-typical-ring-bias.md). Paragraphs below that give 6 units, m=5 on N17 or 2 units of 6 fins describe e91ab65's circuit and its runs, and say so by their commit; the 5-unit figures are those marked cb525b7 or 5 units.
+**As drawn** (cells/ring_stage.sch, unchanged since commit cb525b7): pair 120 fins, cascode 320 fins, tail 8
+units of 14 fins; bias_cgm's replica N6 is 5 units of 1 fin (since 1797781; 6 units in e91ab65, whose
+runs some paragraphs below quote and name). The present cell's operating points: "Operating points"
+below.
 
 Ports: `inp inn outp outn vbn vdd vss` (blocks.md's order). Four of them make the ring in
 `spice/vco.spice`; every stage's outputs also carry one `cap_bank` and one `varactor`.
@@ -38,13 +41,15 @@ cascode 160, tail 56 fins at about 9.3 µA a fin) the cascode had 41 mV across i
 175 mV of vdssat and the tail 158 mV against 265: the tail current moved 1.1 % for 1 % of vdd there, and
 that made 89 % of the ring's supply pushing at ss_hot (docs/failures/vco-pushing-lock-ss.md). The sizes
 below take the stack's current density to under half (the pair's too), which lowers every Vgs and vdssat in it: at
-the same current, t is higher and the tail needs less drain.
+the same current, t is higher and the tail needs less drain. At ss_hot the stack still does not fit:
+t is 0.200 V against the 0.323 V of N3's and N4's vdssat, the cascode in triode (Operating points,
+below). The size paragraphs below give figures of several trees, each named by its commit.
 
 | device | size | reason |
 |---|---|---|
-| N4 tail | nmos_lvt, l=40n, 8 units of 14 fins (m=8, 112 fins) | vbn is set by bias_cgm's replica N6 (nmos_lvt l=40n, 5 units of 1 fin since 1797781, 6 in e91ab65, fed about 18 µA): 18.7 fins of tail a replica fin. At DC (benches/unit/ring_tail.sp, a stage held balanced, bias_cgm and four stages on vbn; transistors, 2026-12-20, a clean clone of commit 1ed66ed with N6 at 6 units) 458.6 / 512.6 / 432.9 µA a stage at tt / ss_hot / ff_cold (the first cut: 522.5 / 485.0 / 514.0), 4.1 µA a fin at tt at the tail's 0.151 V of drain. The replica's own drain (y, bias_cgm's follower: 0.075 / 0.102 / 0.058 V) sits below the tail's (0.151 / 0.164 / 0.132 V), and at ss_hot, where 4kT/q is 0.14 V, that difference gives the tail 12 % more current than at tt, where the first cut gave 7 % less: the corner spread of the current is the replica's (a replica with the tail's cascode over it would remove it; bias_cgm's core is not this cell's). The ratio: with 5 units (commit cb525b7) the stage drew 521.5 / 558.7 / 494.3 µA, tt's current as before, and the ring's pushing at ss_hot was 0.144 at mid control and 0.149 at the lock points; with 6 units 0.058 and 0.066 (docs/failures/vco-pushing-lock-ss.md): at ss_hot the stack is at the edge of its headroom, and 9 % less current there halves what vdd does to it. The cost: 12 % less current at tt (the ring 1.84 against 2.11 mA), 16 % less at ff_cold, a slower ring (band 0's low end 1.82 GHz at tt against 1.80 before, 2.28 at ff_cold against 2.26). Units: the specification's 15 mV of threshold sigma is per instance whatever its size, so 8 units average to 5.3 mV a tail (one 56-fin instance against a 2-fin replica added about 10 % of current sigma a tail); the nominal benches evaluate one instance of multiplicity 8, the mismatch writer expands it. Twice the minimum length against flicker noise, as before. |
-| N3 cascode | nmos_slvt, l=20n, 320 fins, gate on vbn, one instance | the tail's drain m = vbn − Vgs(N3): twice the fins (1.4 µA a fin at tt) lower its Vgs and hold m at 0.164 V at ss_hot although vbn fell from 0.507 to 0.391 V there. With 160 fins on the same tail the stage's current moved 0.52 against 0.43 %/% with 320 at ss_hot (vbn held, 513 µA, a deck not kept); 480 fins gave 0.31 at 489 µA against 0.33 with 320 (the capacitance on t grows for little). Its threshold offset moves m, which moves the current only through the tail's output conductance: one instance. Without a cascode the ring's pushing at tt was 0.24 %/% (docs/failures/vco-tail-clm.md). |
-| N1, N2 pair | nmos_slvt, l=20n, 120 fins | about 2 µA a fin: a lower Vgs puts t at 0.225 V at ss_hot (0.192 with 60 fins at their 485 µA), 0.305 at tt, 0.373 at ff_cold (benches/unit/ring_tail.sp). 150 fins gave 0.668 against 0.736 %/% of current at ss_hot (with N6 at 5 units, bias_cgm on vbn, a deck not kept) for 25 % more gate capacitance on every ring node: not taken. |
+| N4 tail | nmos_lvt, l=40n, 8 units of 14 fins (m=8, 112 fins) | vbn is set by bias_cgm's replica N6 (nmos_lvt l=40n, 5 units of 1 fin since 1797781, 6 in e91ab65, fed about 18 µA): 22.4 fins of tail a replica fin (112 / 5; 18.7 was e91ab65's 112 / 6). At DC (benches/unit/ring_tail.sp, a stage held balanced, bias_cgm and four stages on vbn; transistors, 2026-12-20, a clean clone of commit 1ed66ed with N6 at 6 units) 458.6 / 512.6 / 432.9 µA a stage at tt / ss_hot / ff_cold (the first cut: 522.5 / 485.0 / 514.0), 4.1 µA a fin at tt at the tail's 0.151 V of drain. The replica's own drain (y, bias_cgm's follower: 0.075 / 0.102 / 0.058 V) sits below the tail's (0.151 / 0.164 / 0.132 V), and at ss_hot, where 4kT/q is 0.14 V, that difference gives the tail 12 % more current than at tt, where the first cut gave 7 % less: the corner spread of the current is the replica's (a replica with the tail's cascode over it would remove it; bias_cgm's core is not this cell's). The ratio: with 5 units (commit cb525b7) the stage drew 521.5 / 558.7 / 494.3 µA, tt's current as before, and the ring's pushing at ss_hot was 0.144 at mid control and 0.149 at the lock points; with 6 units 0.058 and 0.066 (docs/failures/vco-pushing-lock-ss.md): at ss_hot the stack is at the edge of its headroom, and 9 % less current there halves what vdd does to it. The cost: 12 % less current at tt (the ring 1.84 against 2.11 mA), 16 % less at ff_cold, a slower ring (band 0's low end 1.82 GHz at tt against 1.80 before, 2.28 at ff_cold against 2.26). Units: the specification's 15 mV of threshold sigma is per instance whatever its size, so 8 units average to 5.3 mV a tail (one 56-fin instance against a 2-fin replica added about 10 % of current sigma a tail); the nominal benches evaluate one instance of multiplicity 8, the mismatch writer expands it. Twice the minimum length against flicker noise, as before. |
+| N3 cascode | nmos_slvt, l=20n, 320 fins, gate on vbn, one instance | the tail's drain m = vbn − Vgs(N3): twice the fins (1.4 µA a fin at tt) lower its Vgs and hold m at 0.164 V at ss_hot although vbn fell from 0.507 to 0.391 V there (N6 at 6 units, 1ed66ed; on the present cell m is 0.154 V at ss_hot with vbn 0.405 V, and N3 is in triode there: Operating points). With 160 fins on the same tail the stage's current moved 0.52 against 0.43 %/% with 320 at ss_hot (vbn held, 513 µA, a deck not kept); 480 fins gave 0.31 at 489 µA against 0.33 with 320 (the capacitance on t grows for little). Its threshold offset moves m, which moves the current only through the tail's output conductance: one instance. Without a cascode the ring's pushing at tt was 0.24 %/% (docs/failures/vco-tail-clm.md). |
+| N1, N2 pair | nmos_slvt, l=20n, 120 fins | about 2 µA a fin: a lower Vgs puts t at 0.225 V at ss_hot (0.192 with 60 fins at their 485 µA), 0.305 at tt, 0.373 at ff_cold (benches/unit/ring_tail.sp, N6 at 6 units, 1ed66ed; on the present cell 0.200 / 0.276 / 0.348 V at ss_hot / tt / ff_cold: Operating points). 150 fins gave 0.668 against 0.736 %/% of current at ss_hot (with N6 at 5 units, bias_cgm on vbn, a deck not kept) for 25 % more gate capacitance on every ring node: not taken. |
 | R1, R2 | 750 Ω ·rscale | swing about 0.28 V peak to peak a side at tt with bias_cgm (0.25 to 0.3 V is the aim); the outputs' common mode vdd − I·R/2, 0.528 V at tt at DC (balanced stage). |
 | C1, C2 | 24 fF ·cscale | fixed part of the load: puts the fastest band (code 15, vctrl high) near 7 GHz at tt, so that 4.5 GHz holds at ss_hot with margin; a large linear share of the load also keeps the delay free of bias-dependent parasitics. |
 | Cw1, Cw2 | cwire | wire load of the local nets t and m. |
@@ -63,6 +68,31 @@ cells of commit f070b5d):
 
 At ss_hot with vbn held by a source at 513 µA a stage (one balanced stage, a deck not kept) the same
 sizes move 0.43 %/%; with bias_cgm at the same current 0.51: the rest is vbn's own move.
+
+## Operating points of the present cell (transistors)
+
+benches/unit/ring_bias_op.sp (`make unit DECK=benches/unit/ring_bias_op.sp CORNER=C`, the tree of commit
+8a2a11c, whose cells are those of the `.ci/run` of 96bf676, 2026-12-21): bias_cgm with four stages on
+vbn, one held balanced, DC; the devices' vdssat, gm and gds are BSIM-CMG's operating-point values.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| stage current (µA); from tt | 521.5 | 558.7; +7.1 % | 494.2; −5.2 % |
+| t, the pair's source (V) | 0.276 | 0.200 | 0.348 |
+| N3 cascode: Vds / vdssat (mV); gm/gds | 122 / 86; 14.9 | 46 / 125; 0.62 | 213 / 69; 42.8 |
+| N4 tail: Vds / vdssat (mV); gm/gds | 154 / 150; 7.1 | 154 / 198; 2.9 | 135 / 117; 10.3 |
+| N3's and N4's vdssat together (V); headroom, t minus that | 0.236; +0.040 | 0.323; −0.123 | 0.186; +0.163 |
+| tail current a fin (µA) | 4.66 | 4.99 | 4.41 |
+
+At ss_hot the stack does not fit under t: the cascode has 46 mV across it against its 125 mV of vdssat
+(gm/gds 0.62: it no longer shields the tail), the tail 154 mV against 198. At tt the tail is 4 mV over
+its vdssat. The stage current rises 7.1 % from tt to ss_hot: the replica that sets vbn runs in triode at
+a lower drain than the tails (bias_cgm.md, operating points), and that difference grows at ss_hot. The
+same figures on the tree of cb525b7 (the "5 units" column of the table under Sizes: 521.5 / 558.7 /
+494.3 µA) are this cell's. In oscillation at the lock point of N = 16 (benches/unit/vco_lock_op.sp,
+stage 4, means from 7 to 12 ns, same tree): t 0.307 V and m 0.155 V at tt (band 11, vctrl 0.321 V), 0.216
+and 0.162 V at ss_hot (band 13, 0.227 V), 0.381 and 0.136 V at ff_cold (band 7, 0.424 V). docs/operating-points.md has these with the other
+cells' limits.
 
 ## Bias points (transistors)
 

@@ -50,7 +50,9 @@ ramp of the CI run of commit 6086f23).
 
 Kvco/f (%/V) over the control range, each of 8 equal slices from 0.15 V up, from the oscillator
 bench's tuning curves (vco_ramp.csv of `signoff sim signoff/avrin.toml vco --corner tt`, `ss_hot`,
-`ff_cold`, run folder of this design, 2026-12-19; transistors, schematic with wire loads):
+`ff_cold`, run folder of this design, 2026-12-19, the tree of commit 7c70b63: the ring before the tail
+stack of cb525b7 and the bias of 1ed66ed, so its frequencies are not the present ring's; not rerun here;
+transistors, schematic with wire loads):
 
 | corner | band | f (GHz), vctrl 0.15 V to vdd − 0.15 V | Kvco/f (%/V), 8 slices from 0.15 V up |
 |---|---|---|---|
@@ -70,8 +72,10 @@ bench's tuning curves (vco_ramp.csv of `signoff sim signoff/avrin.toml vco --cor
 At the points where a band holds N × 250 MHz (N = 10, 12, ..., 18; 45 points over the three corners),
 Kvco/f is 40.6 to 80.6 %/V: within ±33 % of 60.6 %/V (the slope over ±25 mV of the curve). With the
 single DC-coupled pair it was 2.4 to 161 %/V at those points (the CI run of commit 6086f23's curves), the
-top quarter of every band dead. At tt the logic's search (rtl/avrin_band_search.sv's rule) picks band 11
-for 4 GHz, which holds it at vctrl 0.382 V with Kvco/f 62 %/V, 2.49 GHz/V (3.16 GHz/V at 0.360 V before).
+top quarter of every band dead. At tt the logic's search (rtl/avrin_band_search.sv's rule) picked band 11
+for 4 GHz, which held it at vctrl 0.382 V with Kvco/f 62 %/V, 2.49 GHz/V (3.16 GHz/V at 0.360 V before),
+on that ring. On the present cells N = 16 locks in band 11 at 0.321 V at tt, band 13 at 0.227 V at
+ss_hot and band 7 at 0.424 V at ff_cold (benches/unit/vco_lock_op.sp, below).
 The ramp's curve lies below the held points by up to 7.3e-3 of f at mid control at ff_cold (1.6e-3 tt,
 9.6e-4 ss_hot; vco_ramp_check.csv): the gates' lag behind the fast ramp, left over by the averaging of
 the up and down passes.
@@ -80,6 +84,30 @@ The capacitance on vctrl (the channels' to the gates, held by their bias resisto
 340 to 755 fF at tt (small-signal at 10 MHz, balanced operating point, bands 0, 8 and 15, vctrl 0.15 to
 0.55 V, a scratch deck of the oscillator bench's circuit; the single pair's gave 93 to 229 fF). It sits on
 vctrl beside the loop filter's C3.
+
+## Operating points and limits (transistors)
+benches/unit/vco_lock_op.sp (`make unit DECK=benches/unit/vco_lock_op.sp CORNER=C`, the tree of commit
+8a2a11c, whose cells are those of the `.ci/run` of 96bf676, 2026-12-21): bias_cgm, the vco, both
+out_buffers (the divider's one on div2_tspc); the band by the logic's rule at vmid, vctrl where the ring
+runs at 4 GHz; then 12 ns transients from the ring's start, figures from 7 ns on, stage 4's varactor.
+
+- The cm-biased slices (N5, N6, N11, N12) take their bias from the ring's own outputs: cm is the
+  midpoint of the two 200 kOhm resistors from outp and outn, so it is the outputs' common mode, which
+  follows the tail current and carries their even harmonics. cm's mean at the lock point: 0.505 / 0.422
+  / 0.577 V at tt / ss_hot / ff_cold.
+- The vdd-biased slices' gates (N1..N4, N7..N10; the bank's switched slices are vdd-biased while their
+  bit is low) sit at vdd through R and are coupled to the outputs through Cc, so they swing above vdd.
+  Their peak against the body (vss):
+
+| case | tt (vdd 0.70 V) | ss_hot (0.665 V) | ff_cold (0.735 V) |
+|---|---|---|---|
+| lock point (band 11 / 13 / 7): N1 slvt / N2 lvt / N3 rvt / N4 sram (V) | 0.760 / 0.762 / 0.767 / 0.777 | 0.744 / 0.745 / 0.748 / 0.752 | 0.777 / 0.782 / 0.793 / 0.805 |
+| band 0 at vctrl 0.15 V: N1 / N4; the bank's slices' largest (V) | 0.760 / 0.764; 0.764 | 0.746 / 0.751; 0.752 | 0.775 / 0.777; 0.778 |
+| band 15 at vctrl vdd - 0.15 V: N1 / N4 (V) | 0.780 / 0.792 | 0.760 / 0.773 | 0.800 / 0.809 |
+
+  At ff_cold the gates reach 0.809 V against their body, 10 % over the highest supply (0.735 V) and 16 %
+  over the nominal 0.7 V. outn's side (N7, N10) read the same within 0.1 mV. The gate to channel is less
+  (the channel sits at vctrl). docs/operating-points.md has these with the other cells' limits.
 
 ## What was simulated
 

@@ -1,0 +1,193 @@
+# Avrin: history of the README's records
+
+What the README said of earlier runs, attempts and costs, moved here from README.md as it stood at
+commit f349d4f so that the README keeps to what a user needs first. Each paragraph is as the README
+gave it: its figures name the run that made them (commit, bench, corner; transistors or model), and
+many of them are of circuits before the present ones (the commit named says which). The present
+figures are in the README (the `.ci/run` of 96bf676) and in the cell notes (cells/*.md).
+
+## State, as the README's opening gave it
+
+- The oscillator's fine tuning: Kvco/f within about +-33 % of 61 %/V wherever a band holds a target, at
+  every corner; it spanned 2.4 to 161 %/V with the first varactor (one DC-coupled pair), and the loop
+  filter and pump were retuned to it (cells/varactor.md).
+- The pump's current under mismatch (the one row missed in the `.ci/run` of 96bf676): the bias and the
+  pump's reference mirror share the error about equally, and three attempts are recorded
+  (docs/failures/mismatch-bias-core.md).
+- A 1 GOhm node shunt stays in the noise estimate's frozen .noise points; the loop's and the oscillator's
+  transient runs carry none.
+
+## The model's worst cases and the gain spread (older runs)
+
+**The model's worst cases** (the model bench in the CI run of be10c37, on the single-device pump and
+bias; not read again from the later run):
+- **Least bandwidth**: N = 10, band 3 at tt; N = 10, band 7 at ss_hot; N = 12, band 5 at ff_cold.
+- **Most bandwidth**: N = 18, band 12 at tt; N = 16, band 14 at ss_hot; N = 18, band 10 at ff_cold.
+- **Most peaking**: N = 10, band 6 at tt; N = 16, band 14 at ss_hot (vctrl 0.170 V); N = 12, band 5 at
+  ff_cold.
+- **Random jitter**, at tt (model, an estimate): 3.45 ps. The ring is 73.6 % of the variance, the bias
+  23.5 %, the loop filter 2.2 %, the pump 0.35 %. The ring's own noise is 12.0 dB above the ring bound
+  7.33 kT/P.
+
+**Gain spread**: icp kvco / N, over every corner, ratio and band that holds N x 250 MHz, spans 1.38
+times at tt (the model bench on commit cc0d10d, before the retune). Over the three corners the
+bandwidth spans 4.69 to 8.29 MHz, where the review's numbers on the first varactor gave about 1.2 to
+35 MHz.
+
+## Costs of earlier runs
+
+The `.ci/run` of 96bf676 (5584 s, 34099 CPU-s) against earlier ones: against the `.ci/run` of 5a5886f
+(6025 s and 28490 CPU-s) the wall is under and the CPU 5609 s over. Against the `.ci/run` of
+d69e777 (5186 s, 28997 CPU-s) there are two differences:
+- that run's loop bench at ff_cold stopped early, where 96bf676's ran whole (3050 s);
+- its halved-diode fault could not be judged, where 96bf676's four faults all ran.
+
+The mismatch bench's seeds cost about twice the nominal's: their decks hold every array as its units, 799
+in the ring deck against the nominal's multiplicity-m instances. A seed's ring deck ran 95 CPU-s against
+the nominal's 50 (seed 5 and seed 0 of the run of d69e777, rerun alone).
+
+## Known issues as the README gave them at f349d4f
+
+The items below are the README's Known issues before the split, in full, with the history that each
+carried (attempts, reverted commits, earlier runs). Some figures in them were stale at f349d4f: the
+stretch row of random jitter was met (2.793 ps, the `.ci/run` of 96bf676), the CI cost quoted was that of
+d69e777 (96bf676's: 5584 s, 34099 CPU-s), the reference spur at tt read -82.2 dBc in 96bf676's run, and
+the pump's and bias's units are 86 and 283 (their netlists), not 83 and 101. The README now says so.
+
+- **Random jitter is met by an estimate only.** rj_ps is the model's estimate (the ring's ISF and
+  .noise on the transistors, combined through the model's closed loop), not a transistor transient.
+  It is met since bias_cgm's vbn leaves through a 50 kOhm / 10 pF filter (318 kHz at tt) with a
+  start-up bypass; the bias draws 23.9 uA more for the filter's follower (cells/bias_cgm.md). The
+  first filter, 500 kOhm / 2 pF, was withdrawn: its DC drop from the users' gate leakage moved the
+  ring's bias (docs/failures/bias_vbn_filter.md). The stretch row (3 ps) is missed.
+- **Only the loop bench's model corrects its curve.** The loop bench corrects its band's ramp curve
+  to the fixture's held runs; the ramp's averaged passes lay up to 0.57 % under held runs at ff_cold.
+  The model bench's curves of every band keep the ramp's shape. Both benches drive vmid from the
+  bias's measured port (docs/failures/model-agreement-vmid-ramp.md).
+- **The loop's zero is low** (R1 C1 = 403 ns at tt with R1 5.1k, C1 79p). A start off in
+  frequency, or a phase step, leaves a slow tail that the loop works off only over hundreds of ns:
+  with a 300 ps step, the judged window held about -10 ps of tail at every corner and C1 still fell
+  1.3 to 1.7 mV/us there. The loop bench now starts C1 where the loop will end (the slow mode's
+  offset, -0.50 / -0.43 / -0.61 mV for the 100 ps step at tt / ss_hot / ff_cold, from the bench's own
+  pump current, oscillator gain and filter: benches/lib/pll_run.tcl, slow_mode_start), steps the
+  reference by 100 ps, and calls the loop settled after 16 cycles within 10 ps with C1 drifting at most
+  0.3 mV/us over them; it prints the charge-balance static phase beside the measured one
+  (docs/failures/loop-step-tail.md). The test can still fire while C1's drift crosses zero on the way
+  back from the undershoot: the judged window of the loop bench's own runs held -0.8 ps (tt) and
+  +1.6 ps (ff_cold) of tail against the charge balance. A test on the whole filter's charge balance
+  (commit 22d70dc, reverted in b6af6c8) settles later (about 340 ns of run at tt against 272) and has
+  not run whole.
+- **CI is over its aims**: 5186 s and 28997 CPU-s in the `.ci/run` of d69e777 (see the costs above). On a
+  2-core machine the CPU total would take longer than CI's 120 minutes (an estimate from the CPU
+  total, not run there).
+- **The cold start's model** drives vmid from the bias's measured port (a DC sweep). It leaves out
+  the bias's own start (the model's en is an edge, the bias a DC port), which the logic's BIAS_WAIT
+  (1 us) covers in the transistor runs of bias_start.sp: vbn within 2 mV 129 to 232 ns after en.
+- The operating point of decks holding the divider and the whole PLL is found with a node shunt, in
+  a one-step finding run; the run itself then carries no shunt, the divider's, PFD's and kit cells'
+  nodes started from the finding run (.ic) and the analog nodes solved afresh (.nodeset). A shunt left
+  in the runs had drawn about 170 nA from vctrl's nodes in lock (2.2 nA without one: benches/unit/
+  vctrl_draw.sp), about 12 ps of static phase at tt from the bench alone
+  (docs/failures/node-shunt-current.md). Where that start does not serve, the fallbacks (every node
+  held, ngspice's own operating point, then a shunt in the run) each print a note.
+- The oscillator bench loads the divider's out_buffer with the divider's input stage (div2_tspc) and
+  a capacitor for the counter's clock input, not the whole divider (docs/vco-ramp-check.md).
+- The logic's bench closes its loops around a real-number model whose filter and pump numbers are
+  written in tb/loop_model.sv; tb/run_logic.tcl stops when they differ from cells/loop_filter.sch and
+  model/bhv_charge_pump.sp, so a change of the filter or the pump must update them in the same commit.
+  Its model keeps the PFD's tt times at every corner, and vmid at vdd - 0.35 V (tb/README.md).
+- The logic's lock detector counts its seven clean cycles from 64 cycles after hold falls
+  (PULL_IN_WAIT): without that wait the logic's bench saw a false lock during the pull-in at ss_hot
+  (docs/failures/logic-false-lock.md). A register write in the first two reference edges after reset
+  is lost (rtl/README.md).
+- The flow's route figure is the detailed router's own marker count; the kit's DRC deck and LVS were
+  not run on the logic's GDS (flow/README.md). Hold at the fast corner is met by about the flow's
+  20 ps hold margin.
+- The filter's unit bench was not rerun at the retuned values (cells/loop_filter.md); the pump's DC and
+  pulse benches were rerun on its unit-array form at the three corners (cells/charge_pump.md); the loop
+  bench's and the model bench's runs are of the present cells.
+- The design flow's swap runs (docs/swap.md) found, in the benches, and left open: with the
+  behavioural vco the fixture and reference-path decks run their transient twice (their .meas lines
+  and a .control run), and the second pass prints "failed" measures that the runner does not flag;
+  nothing checks that no divided edge reaches the PFD before the first reference edge. None of these
+  is on the sign-off's path (AVRIN_BHV is empty there).
+- settle_ns is the first cycle of the first 16 in a row within 10 ps peak to peak with C1 drifting at
+  most 0.3 mV/us over them, found as the run goes (benches/lib/pll_run.tcl), not the loop design's
+  "stays within to the end"; the two are not comparable.
+- The loop bench's pre-run (the whole PLL with the reference low, until the divided clock's first
+  edge, about 7.3 ns) is a run of its own, not folded into the main run: folding it would keep hold
+  high until that edge, and hold's switch then drags vctrl toward vmid (-37 mV from the preset at tt
+  when hold fell late) before the first comparison (docs/failures/loop-hold-kick.md).
+- The reference spur reads about -74.5 dBc at tt on the loop bench's present start (-89.5 in the CI run
+  of be10c37 on the old start and a 300 ps step), far inside -35; the cause of the move was not looked
+  into.
+- **The short mismatch run misses one row.** Bench `mismatch` (benches/mismatch.tcl, at tt, 20 fixed
+  seeds, 15 mV sigma on every transistor instance, the arrays as their units) meets the static phase
+  error under mismatch (23.47 ps worst on 1ed66ed, 18.98 ps in the `.ci/run` of d69e777, against 40)
+  and the ring's start (0 of 20 seeds, both runs), since the bias core holds 8 times the units
+  (1ed66ed) and the ring's tails are units at half the density (cb525b7). The pump's current is off
+  its value without offsets by up to 39.81 % (1ed66ed; 41.06 % in the `.ci/run`, 6 of 20 seeds beyond
+  25 %), against 25 %: seeds 5, 12 and 17 move up and down together (the bias's or the pump's
+  reference mirror, not split), seed 10 is the pump's own up/down imbalance. The row stands in
+  signoff/pending with its three attempts (docs/failures/mismatch-bias-core.md).
+- The pump's and the bias core's matched devices are arrays of unit devices drawn as one instance of
+  multiplicity m (cells/charge_pump.md, cells/bias_cgm.md); only the mismatch writer
+  (benches/lib/mismatch.tcl) expands an instance of m = n into n units, each with its own offset, so
+  the nominal benches simulate 40 and 43 instances where the units are 83 and 101 (both forms give the
+  same currents within 2e-4 %: benches/unit/cp_mform.tcl at tt).
+- **The whole loop under mismatch (`make loop_mc`) ran once on this tree, and one seed of five ran
+  with a node shunt.** `make loop_mc` on a clean clone of a1ab20f (2026-12-21, tt, transistors, 15 mV
+  sigma on every transistor unit, 1020 units a seed; benches/loop_mc.tcl): each seed found its own band
+  and preset on fixture decks run on its own devices, then ran the whole loop from there with no phase
+  step, as the loop bench settles it. The nominal: band 11, preset 0.3211 V.
+
+  | seed | band | preset (V) | from nominal (mV) | static phase (ps) | wander (ps) | spur (dBc) | fout (ppm) | end |
+  |---|---|---|---|---|---|---|---|---|
+  | 1 | 11 | 0.3706 | +49.5 | 1.41 | 2.08 | -67.4 | 11.5 | not settled by 400 ns (C1 -1.33 mV/us) |
+  | 2 | 11 | 0.3270 | +5.9 | 15.69 | 0.03 | -74.5 | 2.0 | settled at 52 ns |
+  | 3 | 10 | 0.3626 | +41.5 | **38.81** | 1.40 | -52.4 | 14.3 | not settled; a 0.3 GOhm node shunt in the run |
+  | 4 | 11 | 0.3563 | +35.3 | 8.47 | 2.00 | -75.9 | 13.0 | "settled at 4 ns", but still falling (below) |
+  | 5 | 11 | 0.2768 | -44.3 | 10.34 | 0.22 | -69.4 | 1.6 | not settled (C1 -0.31 mV/us) |
+
+  The worst, 38.81 ps at seed 3, is not that seed's own figure: no operating point of its decks was
+  found without a shunt (its source stepping stalls at 0.30 V of supply with the divider's out_buffer's
+  offsets; docs/failures/loop-mc-seed-op.md), so its loop ran with 0.3 GOhm on every node, and that
+  shunt's current on the control nodes is of the order of the figure itself: 1 GOhm drew 171 nA there
+  at tt, +12.4 ps of static phase (docs/failures/node-shunt-current.md), so 0.3 GOhm would give about
+  +41 ps (an estimate, scaled, not run). Its fixture runs too had a shunt, and picked band 10 where a
+  shunt-free start of the same die picked 11. Seeds 1 and 5 had not settled by the 400 ns limit; their
+  figures are their last 32 cycles. The phase error read every 8 cycles (loop_phase.csv):
+  - seed 2 is flat at 15.7 ps from 64 ns on;
+  - seed 5 is within 0.5 ps of -10.5 ps from 100 ns on;
+  - seed 1 rises by about 0.5 ps every 32 ns to the end (-4.6 ps at 32 ns, +2.5 ps at 533 ns);
+  - seed 4 peaks at 10.0 ps and falls by about 0.5 ps every 32 ns to 7.5 ps at its end. Its settling
+    test fired at 4 ns because its whole swing stays within the test's 10 ps: for a run with no phase
+    step, whose offset to settle to is under 10 ps, that test does not tell a settled loop from a
+    moving one. So seed 4's 8.47 ps, like seed 1's, is not where the loop ends. The seeds' draws are not the short mismatch bench's seeds of the
+  same numbers (each deck draws in its own order), so the two runs are not compared seed by seed. Cost:
+  24,828 CPU-s (seeds 2,950 to 6,872; their fixture runs 602 to 959), about 116 minutes of wall with five
+  seed processes and the nominal's. The row static_phase_error_mismatch is judged in CI on the short
+  mismatch bench.
+- **The cap bank's off bits sit at vss, and swing about 0.1 V below the off switches' gates** each cycle
+  at ss_hot, so the off switches conduct a little: 1.3 uA at the peak against the ring's 492 uA tail,
+  with no drift or noise measurable from it (benches/unit/capbank_off.sp). Biasing them at vdd (commit
+  dc02563, reverted in c4abe12) stops that, but puts 0.83 V across the off devices at ff_cold, 13 %
+  over the highest supply, and moved the high bands enough that the loop's peaking at ss_hot read
+  1.5225 dB against 1.5 (the model bench on that bank); so the bank stays at vss
+  (docs/failures/capbank-off-bias.md).
+- **Supply pushing where the loop locks** is met at every corner since the ring's tail stack runs at
+  half the current density (cb525b7): 0.1487 %/% at ss_hot at the lock points (0.2687 before), 0.0139
+  at tt. With the replica at 6 units it read 0.0526 at ss_hot, but the loop's typical bandwidth then
+  left its window (docs/failures/bandwidth-typical-ring-bias.md), so the ring runs at 5 units
+  (docs/failures/vco-pushing-lock-ss.md has the attempts).
+- **The model's agreement with the transistors has less margin at ss_hot**: 13.06 % there in the
+  `.ci/run` of 96bf676, against 20 %; 4.33 % at tt and 3.09 % at ff_cold (17.09 % at ff_cold on the 6u
+  ring of 7a3b409, whose replica ran the ring at 6 units). Not looked into: the filter's C2 pole near 39
+  MHz and the held-step gains are the changes that the model's loop took with it.
+- **The model's divider block in the loop bench ran with a node shunt** of 1 GOhm at tt in the
+  `.ci/run` of d69e777: the deck guessed its counter's state while the rest of the divider was held.
+  Since b3455d3 a held node that the deck guesses is held at the finding run's value, and the block
+  started without a shunt at every corner in the `.ci/run` of 96bf676
+  (docs/failures/model-divider-start.md).
+- Not built: the doubled-wire-load report (`make wire2x`, not run yet); the datasheet (docs/datasheet.md)
+  is written on the CI run of be10c37 and waits for that report's column (signoff/pending).
