@@ -274,7 +274,8 @@ model/      behavioural blocks, the fast loop's Verilog-A oscillator, the loop d
             figures and the noise budget (Python), the logic's d_cosim wrapper
 signoff/    avrin.toml, avrin.limits.toml (locked copy), pending
 tests/      tests of the measurement code and runner; cases/ (own inputs), faults/ (planted bugs)
-docs/       plots/ (PNG, each from a committed script), failures/ (one note per design failure), swap.md
+docs/       plots/ (PNG, each from a committed script), failures/ (one note per design failure), swap.md,
+            operating-points.md (the operating points' known limits), history.md (earlier runs and attempts)
 scripts/    setup, the corner header for unit benches, the plot scripts
 ```
 

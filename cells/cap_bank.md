@@ -63,5 +63,9 @@ carry the common mode.
   divider (the CI run of commit 6086f23).
 - With the slices: the unit ramp bench (benches/unit/vco_ramp.sp) at the three corners and the
   oscillator bench at the three corners; figures in cells/varactor.md and the runs named in tb/osc_*.svh.
+- The slices' gates while their bit is low (biased at vdd, coupled to the outputs) swing above vdd: in
+  band 0 at vctrl 0.15 V (every bit low) the largest of stage 4's peaks 0.764 / 0.752 / 0.778 V against
+  the body at tt / ss_hot / ff_cold (benches/unit/vco_lock_op.sp, `make unit` on the tree of commit
+  8a2a11c, transistors, a transient from the ring's start, 7 to 12 ns; docs/operating-points.md).
 - Not simulated alone: the bank's Q was computed from the switch's on-resistance (a DC figure at
   Vds = 10 mV, tt), not measured at 6 GHz; the slices' Q is calculated (cells/varactor.md).

@@ -55,8 +55,11 @@ docs/failures/loop-filter-retune.md.
   1 GOhm the operating point of bias, pump and filter then failed at tt; 100 MOhm converges at all
   three corners. (At ss_hot the pump's negative conductance is still the larger one; the operating
   point converges there all the same, but the idle DC level of vctrl is the pump's, not vmid.)
-  Cost: 2 nA at 0.2 V from vmid, which the pump restores every cycle: 2n/100u x 4 ns = 0.08 ps of
-  static phase error; its pole with C1 is near 27 Hz, far below the loop's bandwidth.
+  Cost: 2 nA at 0.2 V from vmid, which the pump restores every cycle: 2n/51u x 4 ns = 0.16 ps of
+  static phase error at the pump's 51 uA at tt (cp_dc.sp on 8a2a11c; 0.08 ps was the first cut's 100 uA);
+  its pole with C1 is near 27 Hz, far below the loop's bandwidth.
+  R4 is an ideal resistor (ASAP7 has none) of a value that no on-chip resistor of practical area
+  gives: a circuit must take its place before layout (docs/operating-points.md).
 hold: transmission gates N3/N4 (vctrl to vmid) and N5/N6 (in to vmid), 8 fins each at l=20n;
 holdb from the inverter N1/N2 inside the cell. Presetting both in and vctrl avoids a slow settle
 through R3.
