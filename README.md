@@ -10,8 +10,9 @@ modulator**.
 
 State: pre-layout, transistors. Every analog block is a transistor schematic, and the whole
 transistor loop locks at the typical, slow-hot and fast-cold corners in ngspice. A switched capacitor
-bank and AC-coupled varactor slices staggered over the control range keep Kvco/f within about +-33 %
-of 61 %/V wherever a band holds a target (cells/varactor.md). The model bench measures the blocks on
+bank and AC-coupled varactor slices staggered over the control range kept Kvco/f within about +-33 %
+of 61 %/V wherever a band holds a target in the oscillator bench's runs on the ring of 7c70b63
+(cells/varactor.md; not read again on the present ring). The model bench measures the blocks on
 the transistors at each corner and gives the loop's bandwidth, peaking, cold start (the real logic in
 d_cosim) and jitter from them; the loop bench runs the model beside the transistors on the same step.
 The logic (rtl/) starts the PLL itself: bias, band search, tracking, lock and loss of lock; it routes
@@ -289,8 +290,9 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   vbn filter (cells/bias_cgm.md).
 - **Operating points with little or no margin** (transistors, the unit decks named there): at ss_hot the
   ring's tail stack does not fit under the pair's source (its cascode in triode), bias_cgm's replica
-  runs in triode at every corner, the pump's source is at the edge of saturation at the ss_hot lock
-  point, and the pump's amplifier tails are in triode; the varactor's cm-biased slices take their bias
+  runs in triode at every corner, the pump's source keeps 30 mV of saturation at the ss_hot lock point
+  (0.227 V) and loses it above 0.30 V while its sink is in triode there, and the pump's amplifier
+  tails are in triode; the vdd-biased varactor gates reach 0.809 V against their body at ff_cold; the varactor's cm-biased slices take their bias
   from the ring's outputs; R4 (100 MOhm) and RT (1.5 MOhm) are not buildable as resistors. Figures:
   docs/operating-points.md.
 - **Only the loop bench's model corrects its curve** to the fixture's held runs (the ramp's averaged
