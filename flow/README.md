@@ -93,10 +93,22 @@ it. Two earlier runs with the same config and SDC (commit 1d74992 under `signoff
 `tclsh flow/run_flow.tcl` alone on the working tree of 12:57 that day) gave the same slacks, areas
 and cell count, in 661 and 692 s.
 
-The fault `flow_early_derate_left_out` (tests/faults/flow_early_derate_left_out.patch: the SDC's
-early derate left out) was run the same way in a patched copy of that tree, and of commit 1d74992
-before: derate_pct = 0, row flow_derate missed (0 %, at least 5), the other five rows met (setup
-0.456 and 0.727 ns, hold 0.053 and 0.021 ns, 0 violations), in 581 s.
+## The layout's fault
+
+`flow_hold_margin_sign` (tests/faults/flow_hold_margin_sign.patch) plants a slip in the flow's set-up:
+flow/config.mk's hold margin written as `HOLD_SLACK_MARGIN = -20`. The stock flow takes a negative
+margin as leave for its hold repair to stop that far short of zero: in the post-tree repair it
+inserted 3 hold buffers and stopped at -12.5 ps, and the routed block missed hold at both corners. Run: `signoff sim signoff/avrin.toml flow
+--corner tt -j 1` in a clone of commit f349d4f with the value changed (the comment lines as committed),
+one core, beside a full sign-off run: hold slack -0.0118 ns slow and -0.0127 ns fast (rows
+flow_hold_slow and flow_hold_fast missed), setup 0.454 and 0.7261 ns, derate 5 %, 0 route
+violations, 1004 cells, 782 s. The fault's row is flow_hold_fast.
+
+It replaces `flow_early_derate_left_out` (the SDC's early derate left out), which moved only the
+derate's read-back (derate_pct 0) and left every layout row met. Three other slips were tried the same
+way on f349d4f and moved no row (docs/failures/): the margin line left out (hold 0.0214 / 0.0054 ns),
+the corner list left out so that the flow repairs at the slow corner alone (0.0216 / 0.0056 ns), and
+PLACE_DENSITY = 0.95 (setup 0.3859 / 0.6975 ns, hold 0.0545 / 0.0196 ns, 0 route violations).
 
 ## Not checked here
 
