@@ -106,9 +106,9 @@ class Run:
         self.path = Path(path)
         self.label = run_label(path, label)
         self.verdict = read_verdict(path)
-        values = read_values(path, rows)
+        self.values = read_values(path, rows)
         bench_of = {r["name"]: r["figure"].split(".", 1)[0] for r in rows}
-        self.finished = {(bench_of[name], corner) for (name, corner) in values}
+        self.finished = {(bench_of[name], corner) for (name, corner) in self.values}
         self.logs = {}
 
     def has(self, bench, corner):
@@ -167,6 +167,19 @@ def read_bands(path):
     return out
 
 
+def mid_pushing(path):
+    """band -> the supply pushing at mid control (%/%): the two rows off the nominal supply, as the bench
+    computes it (|f at +1 % - f at -1 %| / f_mid / 2 %)."""
+    rows = read_csv(path, ("band", "vctrl", "vdd", "f_hz"))
+    vnom = Counter(round(r["vdd"], 4) for r in rows).most_common(1)[0][0]
+    bands = read_bands(path)
+    out = {}
+    for b in bands:
+        off = sorted((r["vdd"], r["f_hz"]) for r in rows if int(r["band"]) == b and round(r["vdd"], 4) != vnom)
+        out[b] = abs(off[1][1] - off[0][1]) / bands[b][3] / 0.02
+    return out
+
+
 def overlaps(bands):
     """[(pct, lower band, upper band)] of each neighbouring pair: shared span over the narrower band."""
     out = []
@@ -221,7 +234,7 @@ def vco_at(run, corner):
     if abs(worst - run.fig("vco", corner, "pushing_lock")) > 1e-4 + 1e-3 * worst:
         raise QuantityError(f"{lpath}: worst pushing {worst}, the bench printed pushing_lock = "
                             f"{run.fig('vco', corner, 'pushing_lock')}")
-    return {"bands": bands, "least": least, "locks": locks}
+    return {"bands": bands, "least": least, "locks": locks, "push": mid_pushing(path)}
 
 
 def read_keys(path):
@@ -392,6 +405,80 @@ class Sheet:
         return rows
 
 
+def where(s, i, row, corner):
+    """Where a row's figure falls in run i at corner, from the quantities above; "" where none is read here."""
+    def vco(r):
+        b = r["bands"]
+        if row == "band_low":
+            k = min(b, key=lambda k: min(b[k][1], b[k][3]))
+            return f"band {k}'s low end, {min(b[k][1], b[k][3]) / 1e9:.4g} GHz"
+        if row == "band_high":
+            k = max(b, key=lambda k: max(b[k][5], b[k][3]))
+            return f"band {k}'s high end, {max(b[k][5], b[k][3]) / 1e9:.4g} GHz"
+        if row == "band_overlap":
+            return f"bands {r['least'][1]} and {r['least'][2]}"
+        if row == "supply_pushing":
+            k = max(r["push"], key=r["push"].get)
+            return f"band {k} at mid control, {r['push'][k]:.4g} %/%"
+        if row == "supply_pushing_lock":
+            n = max(r["locks"], key=lambda n: r["locks"][n]["pushing_pct_per_pct"])
+            lk = r["locks"][n]
+            return f"N {n}, band {int(lk['band'])} at {lk['vctrl_v']:.3f} V"
+        return ""
+
+    def model(r):
+        key = {"bandwidth_typical": "bw_mhz", "bandwidth_least": "bw_min_mhz", "bandwidth_most": "bw_max_mhz",
+               "jitter_peaking": "peaking_db"}.get(row)
+        return f"the case {r['cases'][key]}" if key else ""
+
+    def loop(r):
+        if row == "static_phase_error":
+            return (f"charge balance {r['static_phase_balance_ps']:.4g} ps, tail {r['tail_ps']:+.4g} ps, "
+                    f"C1 drifting {r['c1_drift_mv_per_us']:+.3g} mV/us")
+        if row in ("lock_tt", "lock_corners"):
+            return {1: f"settled at {r['settle_ns']} ns", 2: "lost lock (a cycle slip)"}.get(r["run_end"], "not settled")
+        return ""
+
+    def mismatch(r):
+        name = {"static_phase_error_mismatch": "static_phase_ps", "mismatch_pump_current": "icp_dev_pct",
+                "mismatch_ring_start": "ring_stops"}.get(row)
+        if not name:
+            return ""
+        q = r[name]
+        return f"seeds {', '.join(map(str, q['worst'][0]))}; {q['beyond']} of 20 beyond the limit"
+
+    bench = s.limits[row]["figure"].split(".", 1)[0]
+    reader = {"vco": (vco_at, vco), "model": (model_at, model), "loop": (loop_at, loop)}.get(bench)
+    if bench == "mismatch":
+        r = s.get(i, "mismatch", "tt", lambda run, c: mismatch_at(run, s.limits))
+        return "" if r is None else mismatch(r)
+    if reader is None:
+        return ""
+    r = s.get(i, bench, corner, reader[0])
+    return "" if r is None else reader[1](r)
+
+
+def misses(s):
+    """Lines: each binding row missed in each run, its figure against its limit and where it falls."""
+    out = []
+    for i, run in enumerate(s.runs):
+        for name, row in s.limits.items():
+            if row.get("stretch"):
+                continue
+            for corner in row.get("corners", CORNERS):
+                x = run.values.get((name, corner))
+                if x is None:
+                    continue
+                low, high = row.get("min", -math.inf), row.get("max", math.inf)
+                if low <= x <= high:
+                    continue
+                limit = " and ".join(t for t in (f">= {low:g}" if "min" in row else "", f"<= {high:g}" if "max" in row else "") if t)
+                at = where(s, i, name, corner)
+                out.append(f"- {('1x', '2x')[i]}: **{name} at {corner}: {x:.4g} {row.get('unit', '')}** against "
+                           f"{limit}" + (f"; where it falls: {at}" if at else ""))
+    return out
+
+
 def block(sheet, plots):
     s = sheet
     out = s.lines
@@ -542,6 +629,11 @@ def block(sheet, plots):
             out.append(f"- docs/plots/{name}.png: {line}")
         out.append("")
 
+    missed = misses(s)
+    out.append("Binding rows missed, each with its figure and where it falls (the cause is the prose's to give):"
+               if missed else "No binding row was missed in the runs named.")
+    out.extend(missed)
+    out.append("")
     if s.unmeasured:
         out.append("Not measured (the run's values.csv holds no figure of that bench at that corner):")
         for i, bench, corner in sorted(s.unmeasured):

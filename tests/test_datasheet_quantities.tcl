@@ -94,6 +94,11 @@ set c [row $out "**Mismatch" "pump current deviation (%)" worst]
 check "worst pump deviation: 22 % (seed 13) at 1x, 27 at 2x" [expr {[lindex $c 2] eq "22 (seed 13: 22)" && [lindex $c 3] eq "27 (seed 13: 27)"}]
 set c [row $out "**Mismatch" "ring stops (seeds)" worst]
 check "ring stops: none at 1x, seed 4 at 2x" [expr {[lindex $c 2] eq "0 in all (seeds none)" && [lindex $c 3] eq "1 in all (seeds 4)"}]
+check "a row missed in both runs, each with its figure and its own worst case" \
+    [string match "*- 1x: **bandwidth_least at ss_hot: 3.5 MHz** against >= 4; where it falls: the case N 10, band 3*- 2x: **bandwidth_least at ss_hot: 3.3 MHz** against >= 4; where it falls: the case N 12, band 5*" $out]
+check "a row missed at 2x alone, with its worst seed and the count beyond the limit" \
+    [string match "*- 2x: **mismatch_pump_current at tt: 27 %** against <= 25; where it falls: seeds 13; 2 of 20 beyond the limit*" $out]
+check "a row met is not listed as missed" [expr {[string first "supply_pushing_lock at" $out] < 0 && [string first "- 1x: **mismatch_pump_current" $out] < 0}]
 check "both runs are named with their verdicts" [expr {[string match "*1x wire loads**: test 1x, SIGNOFF OPEN*" $out] && [string match "*make wire2x on commit 0000000 (test case), SIGNOFF FAIL*" $out]}]
 
 # one run: the 2x columns say so

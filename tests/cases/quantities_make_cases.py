@@ -15,6 +15,8 @@ The answers the test holds them to:
 - model: the reset pulse t_pfd_rst 44 / 50 / 40 ps (tt / ss_hot / ff_cold) at 1x, 48 / 47 / 44 at 2x (ss_hot's
   falls: against the load); the held-step Kvco 2.5 GHz/V at 1x, 2.4 at 2x; the worst cases named.
 - loop: the 2x run has no loop bench at ss_hot (not measured); at ff_cold it lost lock (run_end 2).
+- rows missed: bandwidth_least at ss_hot in both runs (3.5 and 3.3 MHz against 4), mismatch_pump_current
+  at 2x (27 % against 25).
 - mismatch: static phase 3 (s - 8) ps at 1x (worst 36, seed 20), -3.5 (s - 8) at 2x (worst 42, seed 20,
   one seed beyond 40); the pump's deviation (7 s mod 23) % at 1x (worst 22, seed 13), that plus 5 at 2x
   (worst 27, seeds 13 and 10 beyond 25 ... see the test).
@@ -157,14 +159,20 @@ def mismatch(top, wire2):
 def run(top, wire2):
     values = ["row,where,value,unit,netlist"]
     for corner in CORNERS:
+        scale = CORNERS[corner][0]
         vco(top, corner, wire2)
         model(top, corner, wire2)
-        values += [f"band_low,{corner},1.0,GHz,schematic", f"bandwidth_least,{corner},5.0,MHz,schematic"]
+        # the rows' figures as the benches printed them (bandwidth_least below 4 MHz at ss_hot in both runs)
+        bw = {"tt": 7.6, "ss_hot": 6.0, "ff_cold": 8.0}[corner] - (0.2 if wire2 else 0)
+        values += [f"band_low,{corner},{scale * (0.99 if wire2 else 1):.4f},GHz,schematic",
+                   f"supply_pushing_lock,{corner},{0.10 if wire2 else 0.09:.4f},%/%,schematic",
+                   f"bandwidth_least,{corner},{bw - 2.5:.4f},MHz,schematic"]
         if not (wire2 and corner == "ss_hot"):
             loop(top, corner, wire2)
-            values.append(f"lock_corners,{corner},3.9,ps,schematic")
+            values += [f"lock_corners,{corner},3.9,ps,schematic",
+                       f"static_phase_error,{corner},{5.5 + (1 if wire2 else 0)},ps,schematic"]
     mismatch(top, wire2)
-    values.append("mismatch_pump_current,tt,22,%,schematic")
+    values.append(f"mismatch_pump_current,tt,{27 if wire2 else 22},%,schematic")
     write(os.path.join(top, "spec", "values.csv"), "\n".join(values) + "\n")
     write(os.path.join(top, "report.json"), json.dumps({"verdict": "FAIL" if wire2 else "OPEN", "name": "avrin"}) + "\n")
     if wire2:
