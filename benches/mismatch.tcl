@@ -10,10 +10,12 @@
 # It runs under the sign-off (signoff sim signoff/avrin.toml mismatch --corner tt). The steps:
 #   1. The lock point of N = 16, found on the nominal circuit as the loop bench finds it (benches share no
 #      results): the logic's band search on the oscillator fixture at the bias's vmid, then the preset
-#      control where that band reaches 4 GHz (::avrin::fixture::band_search, ::avrin::fixture::preset_vctrl:
-#      7 serial fixture runs). BAND and VLOCK are the same for every seed: the logic's calibration is
-#      one code and the loop's control absorbs each die's offsets, so each seed's circuits are judged at
-#      the band and control where the loop will be.
+#      control where that band reaches 4 GHz, its runs side by side as the loop bench makes them
+#      (::avrin::fixture::band_search_side, ::avrin::fixture::preset_vctrl_side: up to SLOTS, 3, ngspice
+#      runs at once, AVRIN_FIXTURE_SLOTS; the same decks and counts as the serial search and preset,
+#      which made 7 runs one after another, so the same band and control). BAND and VLOCK are the same
+#      for every seed: the logic's calibration is one code and the loop's control absorbs each die's
+#      offsets, so each seed's circuits are judged at the band and control where the loop will be.
 #   2. The nominal's operating points: the balance and ring decks without offsets, cut to their
 #      operating point (::avrin::mmb::op_only), at the fixture's node shunts in turn until one serves;
 #      their node voltages are written as .nodeset lines (nominal_KIND.nodeset), which every seed's deck
@@ -22,12 +24,15 @@
 #      Without it, seed 7's balance deck failed every try of ::avrin::fixture::run_shunted, and seeds 12
 #      and 13's pump decks were refused at every try for the "singular matrix" warning of a first
 #      iteration that gmin stepping then recovered (docs/failures/mismatch-bench-seed-op.md).
-#   3. Seeds 0 to 20, each in a process of its own (this script with --seed), JOBS = 4 at once,
-#      each process running its three decks one after another (one ngspice run, one thread, at a time), in
-#      SIGNOFF_DIR/seed_S. JOBS: the CI run has this bench beside the other benches on 8 cores; 4 seed
-#      processes take half of them, and 21 seeds of about 3 CPU-minutes each (142 to 239 CPU-s in the
-#      run of f6b7d66, a loaded machine) then take about 20 minutes of wall after the lock point's 7
-#      runs (one ngspice run is one thread: a fifth process would only queue behind the others' cores).
+#   3. Seeds 0 to 20, each in a process of its own (this script with --seed), JOBS at once, each
+#      process running its three decks one after another (one ngspice run, one thread, at a time), in
+#      SIGNOFF_DIR/seed_S. JOBS is decided once, at the bench's start, from the machine
+#      (::avrin::mmb::jobs): its free cores, nproc less the load of the last minute (/proc/loadavg,
+#      rounded), but never fewer than JOBS_MIN = 4 (the fixed count of the runs before, which kept this
+#      bench's wall; fewer where the machine has fewer cores) and never more than the 21 runs.
+#      AVRIN_MISMATCH_JOBS sets it outright while designing beside other runs. The count changes no
+#      figure (the seeds are fixed, each seed's decks are the same whichever process runs them), only
+#      the wall.
 #   4. The seeds gathered, each seed's figures printed (seed_S_NAME lines), then the bench's.
 #
 # The decks (benches/lib/mismatch_bench.tcl writes them; in each the bias is the first instance and the
@@ -77,7 +82,10 @@
 #           where the divider's start and the ordinary first cycle take 18.6 ns
 #           (docs/failures/mismatch-bench-cost.md).
 #   ring    the fixture's oscillator deck (::avrin::fixture::oscillator_deck: vco, bias_cgm, both
-#           out_buffers, the divider, the clock root's kit buffer) in BAND with vctrl held at VLOCK, the
+#           out_buffers, the divider, the clock root's kit buffer), its divider cut to the input stage that
+#           the oscillator bench loads its buffer with (::avrin::vcoramp::divider_stage: div2_tspc, the
+#           counter's clock load C_CNT on its q2; the counter was 166 of 798 transistor instances, and
+#           the verdict reads the ring and divclk, the buffer's output), in BAND with vctrl held at VLOCK, the
 #           ring kicked by its .ic, run until the divider's clock has 2 RING_N + 2 rising edges after
 #           T_RING (the verdict's 2 RING_N + 1 and a period more: autostop on the measure ring_enough,
 #           11.1 to 11.8 ns at 3.66 to 4.17 GHz), at most to T_RING + RING_AFTER (13 ns: 24 periods of
@@ -95,15 +103,24 @@
 # whose ring stops), icp_dev_pct (the largest |I / I_nominal - 1| of the pump's up and down currents over
 # the 20 seeds, %); per seed S: seed_S_static_phase_ps (signed), seed_S_static_slope_ua (the pump's
 # current as the balance line's slope reads it), seed_S_static_stages, seed_S_static_fb_first_ns, seed_S_icp_up_ua, seed_S_icp_dn_ua, seed_S_icp_dev_pct,
-# seed_S_ring_stops, seed_S_ring_f_mhz, seed_S_ring_amp_ratio, seed_S_shunt_na, seed_S_cpu_s; and band,
-# vlock, preset_check_ppm, static_phase_nominal_ps (seed 0), icp_up_nominal_ua, icp_dn_nominal_ua,
-# seeds, sigma_mv, jobs, preset_cpu_s, cpu_s (this process and every child's) and wall_s. A seed that
-# fails to simulate fails the bench (exit 1) after the others are printed; no worst is printed then.
+# seed_S_ring_stops, seed_S_ring_f_mhz, seed_S_ring_amp_ratio, seed_S_shunt_na, seed_S_KIND_shunt_ohm
+# (KIND icp, static, ring: the node shunt that deck's run carried throughout, 0 where none did: a
+# fallback of ::avrin::fixture::run_shunted runs its whole deck, operating point and transient, with
+# it on every node, and a note says so), seed_S_cpu_KIND_s (the CPU of that deck's ngspice runs, every
+# try of its operating point with them: the seed process's waited children's CPU, read from
+# /proc/self/stat before and after the deck, which a pipe-mode run has too where it prints no
+# statistics), seed_S_cpu_own_s (the seed process's own Tcl) and seed_S_cpu_s (the seed's whole); and
+# band, vlock, preset_check_ppm, preset_cpu_s, preset_wall_s, nominal_op_cpu_s, static_phase_nominal_ps
+# (seed 0), icp_up_nominal_ua, icp_dn_nominal_ua, seeds_cpu_s and seeds_cpu_KIND_s, seeds_cpu_own_s
+# (the 21 seeds' sums), seeds, sigma_mv, jobs, cpu_s (this process and every child's) and wall_s. A
+# seed that fails to simulate fails the bench (exit 1) after the others are printed; no worst is
+# printed then.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib fixture.tcl]
 source [file join $root benches lib pll_run.tcl]
+source [file join $root benches lib vco_ramp.tcl]
 source [file join $root benches lib mismatch.tcl]
 source [file join $root benches lib mismatch_bench.tcl]
 
@@ -221,11 +238,29 @@ proc static_run {seed g} {
         shunt_s [expr {$share * $tref / [dict get $z slope]}] z1 $z1 share $share fb_first [lindex $e 0]]
 }
 
+# A deck's CPU: the ngspice runs that its step started (every try of its operating point with them),
+# which this process has waited for when the step returns (children's CPU, measured from outside).
+proc deck_cpu {kind} {
+    set now [lindex [::avrin::ng::cpu_parts] 1]
+    puts "cpu_${kind}_s = [format %.2f [expr {$now - $::cpu_mark}]]"
+    set ::cpu_mark $now
+}
+# The node shunt that deck KIND ran with: the try that served it (0: none in the run; R: on every node
+# for the whole run), printed as KIND_shunt_ohm and, where there was one, said in a note.
+proc deck_shunt {seed kind what} {
+    set r [::avrin::mmb::shunt_ohm $::avrin::fixture::served]
+    puts "${kind}_shunt_ohm = $r"
+    if {$r > 0} { puts "note: seed $seed: $what ran whole with a node shunt of $r Ohm on every node, its operating point and all of its run (the shunt-free start failed)" }
+}
+
 proc run_seed {seed} {
     global dir vdd tref
-    set cpu0 [::avrin::ng::cpu_s]
+    lassign [::avrin::ng::cpu_parts] own0 ::cpu_mark
+    set cpu0 [expr {$own0 + $::cpu_mark}]
     # the pump's currents, and the conductance that node shunts put on the held pin
     set f [::avrin::fixture::run_shunted $dir icp [list mm_deck icp $seed]]
+    deck_shunt $seed icp "the pump's deck"
+    deck_cpu icp
     foreach name {icp_off_a icp_up_a icp_dn_a icp_off_r1_a icp_off_r2_a} { if {![dict exists $f $name]} { error "seed $seed: the pump's deck printed no $name" } }
     set g [::avrin::mmb::shunt_conductance [dict get $f icp_off_r1_a] [dict get $f icp_off_r2_a] {*}$::avrin::mmb::SHUNT_REF]
     set share [::avrin::mmb::shunt_share $g $::options(icp)]
@@ -239,6 +274,8 @@ proc run_seed {seed} {
     puts "transistors_icp = $::transistors(icp)"
     # the balance
     set s [static_run $seed $g]
+    deck_shunt $seed static "the balance run"
+    deck_cpu static
     puts "shunt_na = [expr {[dict get $s share] * 1e9}]"
     puts "static_phase_ps = [expr {[dict get $s zero] * 1e12}]"
     puts "static_slope_ua = [expr {[dict get $s slope] * 1e6}]"
@@ -250,6 +287,8 @@ proc run_seed {seed} {
     puts "transistors_static = $::transistors(static)"
     # the ring
     ::avrin::fixture::run_shunted $dir ring [list mm_deck ring $seed] ring_enough
+    deck_shunt $seed ring "the ring's transient"
+    deck_cpu ring
     set w [::avrin::meas::read_wrdata [file join $dir ring.dat]]
     foreach key {time v(outp) v(outn) v(divclk)} { if {![dict exists $w $key]} { error "seed $seed: the ring's record has no $key" } }
     set vd [lmap p [dict get $w v(outp)] n [dict get $w v(outn)] { expr {$p - $n} }]
@@ -260,7 +299,9 @@ proc run_seed {seed} {
     if {[dict get $r period_ratio] ne ""} { puts "ring_period_ratio = [dict get $r period_ratio]" }
     puts "note: seed $seed: ring: [dict get $r why]"
     puts "transistors_ring = $::transistors(ring)"
-    puts "cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu0}]"
+    lassign [::avrin::ng::cpu_parts] own1 kids1
+    puts "cpu_own_s = [format %.2f [expr {$own1 - $own0}]]"
+    puts "cpu_s = [format %.2f [expr {$own1 + $kids1 - $cpu0}]]"
 }
 
 if {[lindex $argv 0] eq "--seed"} {
@@ -279,10 +320,16 @@ if {[lindex $argv 0] eq "--seed"} {
 # ---- 1: the lock point of N = 16, nominal ----
 set t_start [clock milliseconds]
 set cpu_start [::avrin::ng::cpu_s]
+# the seed processes at once, from the machine's free cores now (the rule: ::avrin::mmb::jobs)
+set fh [open /proc/loadavg]; set loadavg [read $fh]; close $fh
+set nproc [exec nproc]
+set jobs [::avrin::mmb::jobs $nproc $loadavg [expr {[llength $::avrin::mmb::SEEDS] + 1}] \
+    [expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] ? $::env(AVRIN_MISMATCH_JOBS) : ""}]]
+puts "note: $jobs seed processes at once: $nproc cores, a load of [lindex $loadavg 0] over the last minute at the bench's start[expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] && $::env(AVRIN_MISMATCH_JOBS) ne "" ? " (AVRIN_MISMATCH_JOBS)" : ""}]"
 if {[catch {
-    set search [::avrin::fixture::band_search $corner $ftarget]
+    set search [::avrin::fixture::band_search_side $corner $ftarget]
     set band [dict get $search band]
-    set preset [::avrin::fixture::preset_vctrl $corner $band $ftarget [dict get $search vmid] [dict get $search f_hz]]
+    set preset [::avrin::fixture::preset_vctrl_side $corner $band $ftarget [dict get $search vmid] [dict get $search f_hz]]
     set vlock [dict get $preset vctrl]
 } message]} {
     puts stderr "mismatch: the lock point: $message"
@@ -292,6 +339,9 @@ puts "band = $band"
 puts "vlock = $vlock"
 puts "preset_check_ppm = [expr {([dict get $preset f_check] / $ftarget - 1) * 1e6}]"
 puts "preset_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_start}]"
+puts "preset_wall_s = [expr {([clock milliseconds] - $t_start) / 1000.0}]"
+puts "note: the lock point: [expr {[dict get $search runs] + 4}] fixture runs (the bias's vmid, [dict get $search runs] of the band search and 3 of the preset), up to $::avrin::fixture::SLOTS side by side"
+set cpu_op0 [::avrin::ng::cpu_s]
 
 # ---- 2: the nominal's operating points, the start of every seed's search ----
 # The balance and ring decks without offsets, cut to their operating point, at the fixture's shunts in
@@ -327,13 +377,15 @@ foreach kind {static ring} {
     if {!$done} { puts stderr "mismatch: the nominal $kind deck's operating point failed with every shunt"; exit 1 }
 }
 
+puts "nominal_op_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_op0}]"
+
 # ---- 3: the seeds, JOBS processes at once ----
 set all [concat 0 $::avrin::mmb::SEEDS]
 set queue $all
 set running 0
 proc start_next {} {
     global queue running dir band vlock out
-    while {$running < $::avrin::mmb::JOBS && [llength $queue]} {
+    while {$running < $::jobs && [llength $queue]} {
         set seed [lindex $queue 0]
         set queue [lrange $queue 1 end]
         set sdir [file join $dir seed_$seed]
@@ -388,9 +440,11 @@ set static [dict create]
 set stops 0
 set icp [dict create]
 dict for {seed f} $figs {
-    foreach name {static_phase_ps static_slope_ua static_stages static_fb_first_ns icp_up_ua icp_dn_ua icp_leak_na shunt_na shunt_icp_na static_shunt_ps ring_stops ring_f_mhz ring_amp_ratio cpu_s} {
+    foreach name {static_phase_ps static_slope_ua static_stages static_fb_first_ns icp_up_ua icp_dn_ua icp_leak_na shunt_na shunt_icp_na static_shunt_ps ring_stops ring_f_mhz ring_amp_ratio
+                  icp_shunt_ohm static_shunt_ohm ring_shunt_ohm cpu_icp_s cpu_static_s cpu_ring_s cpu_own_s cpu_s} {
         if {[dict exists $f $name]} { puts "seed_${seed}_$name = [dict get $f $name]" }
     }
+    puts "note: seed $seed: CPU [format %.1f [dict get $f cpu_s]] s: pump deck [dict get $f cpu_icp_s], balance [dict get $f cpu_static_s], ring [dict get $f cpu_ring_s] (ngspice, every try), the seed's own Tcl [dict get $f cpu_own_s]; node shunts in the runs (Ohm, 0 none): pump [dict get $f icp_shunt_ohm], balance [dict get $f static_shunt_ohm], ring [dict get $f ring_shunt_ohm]"
     if {[info exists nominal]} {
         set d [::avrin::mmb::icp_dev $nominal [dict create $seed [dict create up [expr {[dict get $f icp_up_ua] * 1e-6}] dn [expr {[dict get $f icp_dn_ua] * 1e-6}]]]]
         puts "seed_${seed}_icp_dev_pct = [dict get $d pct]"
@@ -400,9 +454,15 @@ dict for {seed f} $figs {
     incr stops [expr {int([dict get $f ring_stops])}]
     dict set icp $seed [dict create up [expr {[dict get $f icp_up_ua] * 1e-6}] dn [expr {[dict get $f icp_dn_ua] * 1e-6}]]
 }
+# the seeds' CPU, the nominal's with them, in all and deck by deck
+foreach name {cpu_s cpu_icp_s cpu_static_s cpu_ring_s cpu_own_s} {
+    set sum 0.0
+    dict for {seed f} $figs { set sum [expr {$sum + [dict get $f $name]}] }
+    puts "seeds_$name = [format %.1f $sum]"
+}
 puts "seeds = [llength $::avrin::mmb::SEEDS]"
 puts "sigma_mv = [expr {$::avrin::mmb::SIGMA * 1e3}]"
-puts "jobs = $::avrin::mmb::JOBS"
+puts "jobs = $jobs"
 puts "note: seeds [join $::avrin::mmb::SEEDS { }], threshold offsets of [expr {$::avrin::mmb::SIGMA * 1e3}] mV sigma on every transistor instance; seed 0 the nominal; band $band, vlock [format %.4f $vlock] V (N = 16's lock point on the nominal fixture)"
 puts "cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_start}]"
 puts "wall_s = [expr {([clock milliseconds] - $t_start) / 1000.0}]"

@@ -9,6 +9,7 @@ source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib fixture.tcl]
 source [file join $root benches lib pll_run.tcl]
+source [file join $root benches lib vco_ramp.tcl]
 source [file join $root benches lib mismatch_bench.tcl]
 source [file join $here check.tcl]
 set tref [expr {1.0 / $FREF}]
@@ -273,5 +274,47 @@ check "ring_deck: run to T_RING + RING_AFTER (13 ns)" [regexp -line {^\.tran 1p 
 check "ring_deck: the fixture's oscillator in band 11 at the lock control" [expr {[string match "*vctl vdd vctrl {vdd-0.3837}*" $rd] && [string match "*rtie_b0 vdd_b b0 1k*rtie_b1 vdd_b b1 1k*rtie_b2 b2 0 1k*rtie_b3 vdd_b b3 1k*" $rd]}]
 check "ring_deck: one .end, at the end" [expr {[llength [regexp -all -inline -line {^\.end$} $rd]] == 1 && [string match "*.endc\n.end" $rd]}]
 check "ring_deck: the .control section ends with quit (no second run of the analysis in batch mode)" [string match "*\nrun\n*wrdata *\nquit\n.endc\n.end" $rd]
+set rl [split $rd \n]
+check "ring_deck: the divider cut to the oscillator bench's input stage (div2_tspc, the counter's clock load on q2)" [expr {[lsearch -exact $rl "xd2 divclk q2 q2b vdd 0 div2_tspc"] >= 0 && [lsearch -exact $rl "ccnt q2 0 {0.4f*cscale}"] >= 0 && [lsearch -exact $rl "cw_q2 q2 0 {cwire}"] >= 0 && [lsearch -exact $rl "cw_q2b q2b 0 {cwire}"] >= 0}]
+check "ring_deck: no counter, no ratio pins, no fb" [expr {![regexp -nocase -line {^(xdiv|rtie_m\d)\M} $rd] && ![regexp -nocase -line {^\S+\s+fb\s} $rd]}]
+check "ring_deck: the input stage where the divider was (after both buffers, before the clock root: the same draws)" [expr {[lsearch -glob $rl "xbd *"] < [lsearch -glob $rl "xd2 *"] && [lsearch -glob $rl "xd2 *"] < [lsearch -glob $rl "xroot *"]}]
+check "divider_stage: the oscillator bench's lines" [expr {[ok {::avrin::vcoramp::divider_stage divclk 0.4f}] eq [list "xd2 divclk q2 q2b vdd 0 div2_tspc" "ccnt q2 0 {0.4f*cscale}"]}]
+# the fixture's deck without its divider line: refused
+rename ::avrin::fixture::oscillator_deck ::avrin::fixture::real_osc_deck
+proc ::avrin::fixture::oscillator_deck {args} { return [string map {"xdiv divclk" "xdivx divclk"} [::avrin::fixture::real_osc_deck {*}$args]] }
+check "ring_deck: a fixture deck without its divider instance is an error" [errs {::avrin::mmb::ring_deck $corner 11 0.3837 "* title" 1e9} "*0 divider instances*"]
+rename ::avrin::fixture::oscillator_deck {}
+rename ::avrin::fixture::real_osc_deck ::avrin::fixture::oscillator_deck
+
+# ---- the seed processes at once: the machine's free cores at the start, at least JOBS_MIN ----
+check "jobs: 8 cores at a load of 1.2: 7 free" [expr {[ok {::avrin::mmb::jobs 8 "1.20 0.80 0.50 2/300 999" 21}] == 7}]
+check "jobs: 8 cores idle: 8" [expr {[ok {::avrin::mmb::jobs 8 "0.00 0.00 0.00 1/100 5" 21}] == 8}]
+check "jobs: 8 cores at a load of 13.7: the fixed 4 at least" [expr {[ok {::avrin::mmb::jobs 8 "13.72 6.08 2.35 18/277 11447" 21}] == 4}]
+check "jobs: 2 cores at a load of 3: 2 (no more than its cores at the least)" [expr {[ok {::avrin::mmb::jobs 2 "3.0 2 1 3/90 7" 21}] == 2}]
+check "jobs: 64 idle cores: the 21 runs at most" [expr {[ok {::avrin::mmb::jobs 64 "0.4 0 0 1/9 1" 21}] == 21}]
+check "jobs: a load of 2.6 rounds to 3 (8 cores: 5)" [expr {[ok {::avrin::mmb::jobs 8 "2.6 0 0 1/9 1" 21}] == 5}]
+check "jobs: the override is the count" [expr {[ok {::avrin::mmb::jobs 8 "0.0 0 0 1/9 1" 21 3}] == 3}]
+check "jobs: a garbled load is an error" [errs {::avrin::mmb::jobs 8 "x 0 0" 21} "*can't be read*"]
+check "jobs: no load is an error" [errs {::avrin::mmb::jobs 8 "" 21} "*can't be read*"]
+check "jobs: a garbled core count is an error" [errs {::avrin::mmb::jobs 8x "1.0 0 0" 21} "*not a count of cores*"]
+check "jobs: a garbled override is an error" [errs {::avrin::mmb::jobs 8 "1.0 0 0" 21 0} "*not a count of at least 1*"]
+
+# ---- the node shunt a run carried ----
+check "shunt_ohm: free is 0 (none in the run)" [expr {[ok {::avrin::mmb::shunt_ohm free}] == 0}]
+check "shunt_ohm: a fallback's 1e9" [expr {[ok {::avrin::mmb::shunt_ohm 1e9}] == 1e9}]
+check "shunt_ohm: no try served is an error" [errs {::avrin::mmb::shunt_ohm ""} "*not a try that served*"]
+check "shunt_ohm: a garbled try is an error" [errs {::avrin::mmb::shunt_ohm "find 1e9"} "*not a try that served*"]
+check "parse_figures: the good case's ring shunt 1e9 and deck CPU" [expr {$f ne "" && [dict get $f ring_shunt_ohm] == 1e9 && [dict get $f static_shunt_ohm] == 0 && [dict get $f cpu_static_s] == 131.70 && [dict get $f cpu_ring_s] == 118.06}]
+
+# ---- a process's CPU, its own and its waited children's, from a /proc stat line ----
+# utime 250 stime 50 cutime 9000 cstime 1000 at 100 ticks a second: own 3 s, children 100 s
+set stat "4242 (tclsh mm) S 1 4242 4242 0 -1 4194304 900 0 0 0 250 50 9000 1000 20 0 1 0 500 1000 200"
+check "cpu_parts: own 3 s, children 100 s" [expr {[ok {::avrin::ng::cpu_parts $stat 100}] eq {3.0 100.0}}]
+check "cpu_parts: own and children not swapped (a stat with the children's ticks low)" [expr {[ok {::avrin::ng::cpu_parts "1 (a) S 1 1 1 0 -1 0 0 0 0 0 900 100 20 30 20 0 1 0 5 6 7" 100}] eq {10.0 0.5}}]
+check "cpu_parts: a name with spaces and parentheses" [expr {[ok {::avrin::ng::cpu_parts "7 (a (b) c) R 1 1 1 0 -1 0 0 0 0 0 1 1 2 2 20 0 1 0 5 6 7" 1}] eq {2.0 4.0}}]
+check "cpu_parts: this process's own line reads" [expr {[llength [ok {::avrin::ng::cpu_parts}]] == 2}]
+check "cpu_parts: a truncated line is an error" [errs {::avrin::ng::cpu_parts "4242 (tclsh) S 1 4242 4242 0 -1 4194304 900 0 0 0 250" 100} "*not a /proc stat line*"]
+check "cpu_parts: a garbled tick count is an error" [errs {::avrin::ng::cpu_parts "1 (a) S 1 1 1 0 -1 0 0 0 0 0 9x0 100 20 30 20 0 1 0 5 6 7" 100} "*not a count of ticks*"]
+check "cpu_parts: no line is an error" [errs {::avrin::ng::cpu_parts "garbage" 100} "*not a /proc stat line*"]
 
 puts "$passed passed, $failed failed"

@@ -5,7 +5,8 @@
 #   ::avrin::mmb::static_deck CORNER VLOCK TITLE RSHUNT   -> the balance deck (PFD, pump, bias, reference
 #                                                         path, divider), the reference held low
 #   ::avrin::mmb::icp_deck CORNER VLOCK TITLE RSHUNT      -> the pump's DC currents deck
-#   ::avrin::mmb::ring_deck CORNER BAND VLOCK TITLE RSHUNT -> the fixture's oscillator deck, run whole
+#   ::avrin::mmb::ring_deck CORNER BAND VLOCK TITLE RSHUNT -> the fixture's oscillator deck, its divider
+#                                                         cut to the oscillator bench's input stage
 #   ::avrin::mmb::ref_pwl EDGES VDD                       -> the reference source's PWL points
 #   ::avrin::mmb::charge TIMES CURRENTS T0 T1            -> the integral of CURRENTS over T0..T1, C
 #   ::avrin::mmb::cycle_points WAVE VDD TREF PLANNED     -> {offset charge} of each planned cycle
@@ -18,18 +19,22 @@
 #   ::avrin::mmb::shunt_share G OPTIONS                   -> G/R at a deck's options line (0 with no shunt)
 #   ::avrin::mmb::nodeset_lines LOG SKIP                  -> .nodeset lines of a log's initial solution
 #   ::avrin::mmb::op_only TEXT                            -> the deck cut to its operating point
+#   ::avrin::mmb::jobs NPROC LOADAVG NRUNS ?OVERRIDE?     -> the seed processes to run at once
+#   ::avrin::mmb::shunt_ohm SETTING                       -> a run's node shunt in Ohm (0: none in the run)
 namespace eval ::avrin::mmb {
     # ---- every number of the bench's decks and decisions (the reasons: benches/mismatch.tcl) ----
     variable SIGMA      0.015        ;# threshold offset, one draw a transistor instance, V
     variable SEEDS      {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
-    variable JOBS       4            ;# seed processes at once (one ngspice run each at a time)
+    variable JOBS_MIN   4            ;# seed processes at once at least (where the machine has as many
+                                     ;# cores), more where more cores are free at the bench's start (jobs)
     variable CLK_EDGE   20e-12       ;# the divider's clock source: 0 to vdd in this, s
     variable STAGE1     60e-12       ;# the first two measured cycles: offsets -STAGE1 and +STAGE1, s
     variable STAGE2     8e-12        ;# then pairs: the last estimate -STAGE2 and +STAGE2, s
     variable STAGES     4            ;# stages at most (the first, then pairs until two bracket zero)
     variable SHUNT_REF  {1e9 1e10}   ;# the two node shunts of the pump deck's shunt measure, Ohm
     # the figures every seed's process must print
-    variable REQUIRED   {static_phase_ps static_slope_ua icp_up_ua icp_dn_ua shunt_na shunt_icp_na ring_stops cpu_s}
+    variable REQUIRED   {static_phase_ps static_slope_ua icp_up_ua icp_dn_ua shunt_na shunt_icp_na ring_stops
+                         icp_shunt_ohm static_shunt_ohm ring_shunt_ohm cpu_icp_s cpu_static_s cpu_ring_s cpu_own_s cpu_s}
     variable PATH_GUESS 45e-12       ;# the reference path's delay assumed in placing the edges, s
     variable DIV_START  1            ;# balance deck: the counter's state at t = 0 (.ic; 1 is its terminal state)
     variable FB_FIRST   0.32e-9      ;# balance deck: fb's first rising edge from the divider's start, s
@@ -175,7 +180,12 @@ proc ::avrin::mmb::icp_deck {corner vlock title rshunt} {
 }
 
 # The oscillator deck of the fixture (::avrin::fixture::oscillator_deck: vco, bias, both out_buffers,
-# the divider, the clock root; vctrl held at VLOCK from vdd; band BAND; the ring kicked by its .ic), run
+# the divider, the clock root; vctrl held at VLOCK from vdd; band BAND; the ring kicked by its .ic), with
+# its divider cut to the oscillator bench's load on the buffer (::avrin::vcoramp::divider_stage: the
+# div2_tspc with the counter's clock load on its q2, and the wire loads that the divider puts on q2 and
+# q2b): the counter, two stages behind the buffer, was 166 of the deck's 798 transistor instances and
+# its ratio pins and fb have nothing to do here (the verdict reads the ring and the buffer's output,
+# divclk; the oscillator bench's check of that cut: benches/lib/vco_ramp.tcl, C_CNT). The deck is run
 # without its frequency measures until the divider's clock has 2 RING_N + 2 rising edges after T_RING
 # (autostop on the measure ring_enough, which a ring that stops fails: that run goes whole, to T_RING +
 # RING_AFTER), writing v(outp), v(outn) and v(divclk) to ring.dat in the run's folder. The .control
@@ -187,8 +197,17 @@ proc ::avrin::mmb::ring_deck {corner band vlock title rshunt} {
     set text [::avrin::fixture::oscillator_deck $corner $band $vlock $rshunt]
     set lines [list $title]
     set t_ring [format %.6g $::avrin::fixture::T_RING]
+    set cut 0
     foreach line [lrange [split $text \n] 1 end] {
         if {[regexp -nocase {^\s*\.(meas|end\s*$)} $line] || [regexp -nocase {^\s*\.options\s+autostop\s*$} $line]} continue
+        # the divider: its instance becomes the input stage, its ratio pins' ties and fb's wire go
+        if {[regexp -nocase {^xdiv\s+divclk\s+m0\s+m1\s+m2\s+m3\s+fb\s+vdd\s+0\s+divider\s*$} $line]} {
+            lappend lines "* the divider's input stage alone, as the oscillator bench loads its buffer" \
+                {*}[::avrin::vcoramp::divider_stage divclk $::avrin::vcoramp::C_CNT] "cw_q2 q2 0 {cwire}" "cw_q2b q2b 0 {cwire}"
+            incr cut
+            continue
+        }
+        if {[regexp -nocase {^rtie_m[0-3]\s} $line] || [regexp -nocase {^cw\d+\s+fb\s+0\s} $line]} continue
         if {[regexp -nocase {^\*.*(autostop|its measures are done|a third less)} $line]} continue
         if {[regexp -nocase {^\s*\.tran\s+(\S+)\s+(\S+)\s+(.*)$} $line -> step stop rest]} {
             set line ".tran $step [format %.6g [expr {$::avrin::fixture::T_RING + $RING_AFTER}]] $rest"
@@ -199,6 +218,7 @@ proc ::avrin::mmb::ring_deck {corner band vlock title rshunt} {
         }
         lappend lines $line
     }
+    if {$cut != 1} { error "mmb: ring_deck: the fixture's deck has $cut divider instances (xdiv divclk m0 m1 m2 m3 fb vdd 0 divider), not one" }
     set data [file join [dict get $corner dir] ring.dat]
     lappend lines ".control" "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
         "wrdata $data v(outp) v(outn) v(divclk)" "quit" ".endc" ".end"
@@ -490,4 +510,35 @@ proc ::avrin::mmb::parse_figures {text required} {
         if {![dict exists $got $name]} { error "mmb: no '$name' in the output" }
     }
     return $got
+}
+
+# The seed processes to run at once: the machine's free cores at the bench's start, NPROC (its cores,
+# nproc) less its load (LOADAVG: /proc/loadavg's text, whose first field is the load over the last
+# minute, rounded to the nearest whole process), at least JOBS_MIN (or NPROC where it has fewer cores:
+# never fewer processes than the bench's fixed count before, whose wall it kept) and at most NRUNS (the
+# seeds, with the nominal). OVERRIDE, where not empty, is the count itself (AVRIN_MISMATCH_JOBS, while
+# designing beside other runs). A count of processes changes no figure (each seed's decks are the same,
+# one ngspice thread each, the seeds fixed), only the wall. Refused: a garbled NPROC, LOADAVG or OVERRIDE.
+proc ::avrin::mmb::jobs {nproc loadavg nruns {override ""}} {
+    variable JOBS_MIN
+    if {![string is integer -strict $nruns] || $nruns < 1} { error "mmb: jobs: '$nruns' is not a count of runs" }
+    if {$override ne ""} {
+        if {![string is integer -strict $override] || $override < 1} { error "mmb: jobs: AVRIN_MISMATCH_JOBS '$override' is not a count of at least 1" }
+        return [expr {min($override, $nruns)}]
+    }
+    if {![string is integer -strict $nproc] || $nproc < 1} { error "mmb: jobs: '$nproc' is not a count of cores" }
+    set load [lindex [string trim $loadavg] 0]
+    if {![string is double -strict $load] || !($load >= 0 && $load < Inf)} { error "mmb: jobs: the load '$loadavg' can't be read" }
+    set free [expr {$nproc - int(round($load))}]
+    return [expr {min($nruns, max($free, min($JOBS_MIN, $nproc)))}]
+}
+
+# The node shunt that a run carried throughout, in Ohm, from the try that served run_shunted (SETTING:
+# ::avrin::fixture::served): 0 for "free" (the shunt in its finding run alone, none in the run), R for a
+# fallback R (the whole run, its operating point and its transient, with R on every node). Refused:
+# anything else (no try served).
+proc ::avrin::mmb::shunt_ohm {setting} {
+    if {$setting eq "free"} { return 0 }
+    if {[string is double -strict $setting] && $setting > 0} { return $setting }
+    error "mmb: shunt_ohm: '$setting' is not a try that served (free or a shunt in Ohm)"
 }

@@ -63,11 +63,30 @@ proc ::avrin::ng::run {deck log {mayfail {}}} {
 # CPU seconds of this process and of the children it has waited for (ngspice runs), from Linux's
 # /proc/self/stat (utime, stime, cutime, cstime in clock ticks).
 proc ::avrin::ng::cpu_s {} {
-    set fh [open /proc/self/stat]; set stat [read $fh]; close $fh
-    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
-    set ticks 0
-    foreach i {11 12 13 14} { incr ticks [lindex $fields $i] }
-    return [expr {double($ticks) / [exec getconf CLK_TCK]}]
+    return [tcl::mathop::+ {*}[cpu_parts]]
+}
+
+# {OWN CHILDREN}: CPU seconds of this process (utime + stime) and of the children it has waited for
+# (cutime + cstime: each ngspice run, batch or pipe mode, once it has ended), from TEXT, a
+# /proc/PID/stat line (this process's own when empty), at TCK clock ticks a second (getconf CLK_TCK's,
+# read once, when empty). A child's CPU is measured from outside it: the kernel's count, which a pipe-mode
+# ngspice run, printing no statistics, has too. Refused: a line that is not a stat line.
+namespace eval ::avrin::ng { variable clk_tck "" }
+proc ::avrin::ng::cpu_parts {{text ""} {tck ""}} {
+    variable clk_tck
+    if {$text eq ""} { set fh [open /proc/self/stat]; set text [read $fh]; close $fh }
+    if {$tck eq ""} {
+        if {$clk_tck eq ""} { set clk_tck [exec getconf CLK_TCK] }
+        set tck $clk_tck
+    }
+    if {![string is integer -strict $tck] || $tck < 1} { error "ng: cpu_parts: '$tck' is not a count of clock ticks a second" }
+    set at [string last ")" $text]
+    set fields [expr {$at < 0 ? {} : [regexp -all -inline {\S+} [string range $text [expr {$at + 1}] end]]}]
+    if {[llength $fields] < 15} { error "ng: cpu_parts: '[string range $text 0 60]' is not a /proc stat line" }
+    foreach i {11 12 13 14} {
+        if {![string is integer -strict [lindex $fields $i]] || [lindex $fields $i] < 0} { error "ng: cpu_parts: field [expr {$i + 3}] '[lindex $fields $i]' of the stat line is not a count of ticks" }
+    }
+    return [list [expr {double([lindex $fields 11] + [lindex $fields 12]) / $tck}] [expr {double([lindex $fields 13] + [lindex $fields 14]) / $tck}]]
 }
 
 # ---- a transient run in steps: the bench stops it, reads its waveforms and resumes it ----

@@ -76,6 +76,14 @@ namespace eval ::avrin::vcoramp {
     # 1e-3 (ff_cold) where the ring's own wander by 3e-5; the mean frequency is the same at either node.
 }
 
+# The divider's input stage as this bench loads the out_buffer with it: div2_tspc (xd2) clocked by CLK,
+# its outputs q2 and q2b, and on q2 the counter's clock load C_CNT (F, times cscale) in place of the
+# counter. The lines of a deck; the deck gives q2 and q2b their wire loads. The mismatch bench's ring
+# deck loads its buffer with these same lines (::avrin::mmb::ring_deck).
+proc ::avrin::vcoramp::divider_stage {clk c_cnt} {
+    return [list "xd2 $clk q2 q2b vdd 0 div2_tspc" "ccnt q2 0 {$c_cnt*cscale}"]
+}
+
 # The settings as the dict CFG that the procedures below take, with the project's ROOT, the run folder
 # DIR and the CORNER (::avrin::ng::env's dict).
 proc ::avrin::vcoramp::settings {root dir corner} {
@@ -208,8 +216,7 @@ proc ::avrin::vcoramp::deck {cfg code p data rshunt {title ""} {extra {}}} {
         "xvco vctrl b0 b1 b2 b3 vbn outp outn vring 0 vco" \
         "* the divider's buffer and the divider's input stage; its output carries the counter's clock load" \
         "xbd outp outn divclk vbn vdd 0 out_buffer" \
-        "xd2 divclk q2 q2b vdd 0 div2_tspc" \
-        "ccnt q2 0 {$C_CNT*cscale}" \
+        {*}[divider_stage divclk $C_CNT] \
         "* wire loads of the nets local to this bench" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
         "cw6 divclk 0 {cwire}" "cw7 q2 0 {cwire}" "cw8 q2b 0 {cwire}" "cw9 vctrl 0 {cwire}" \
