@@ -85,7 +85,11 @@
 #           out_buffers, the divider, the clock root's kit buffer), its divider cut to the input stage that
 #           the oscillator bench loads its buffer with (::avrin::vcoramp::divider_stage: div2_tspc, the
 #           counter's clock load C_CNT on its q2; the counter was 166 of 798 transistor instances, and
-#           the verdict reads the ring and divclk, the buffer's output), in BAND with vctrl held at VLOCK, the
+#           the verdict reads the ring and divclk, the buffer's output; on caf9a63 at tt, seeds 0, 8, 10,
+#           12, 17 and 20 run alone: every verdict as on f349d4f's whole deck, ring_f within 0.011 %, 51
+#           CPU-s at the nominal and 93 to 104 a seed, and seeds 8 and 20, which ran whole with a 1 GOhm
+#           shunt there, found their operating point without one: docs/failures/mismatch-bench-cpu.md),
+#           in BAND with vctrl held at VLOCK, the
 #           ring kicked by its .ic, run until the divider's clock has 2 RING_N + 2 rising edges after
 #           T_RING (the verdict's 2 RING_N + 1 and a period more: autostop on the measure ring_enough,
 #           11.1 to 11.8 ns at 3.66 to 4.17 GHz), at most to T_RING + RING_AFTER (13 ns: 24 periods of

@@ -1,0 +1,84 @@
+# The mismatch bench: the spec group's longest bench, its seeds' cost unread, a shunted ring unsaid
+
+## Seen
+In the review's run the mismatch bench set the spec group's wall: 71.8 minutes against its time-out of
+90. Its lock point took 11.2 minutes (7 fixture runs one after another), then 21 seeds four at a time
+60.5 minutes; a seed cost 241 to 866 CPU-s (the nominal 135). The balance run is in pipe mode and
+prints no simulator statistics, so about 4.8 k CPU-s of the seeds could not be put on a deck. Seeds 8
+and 20 ran their whole ring transient with a 1 GOhm shunt on every node, where the bench's output said
+only "operating point with a node shunt of 1e9 Ohm" (run_shunted's note for a fallback).
+
+## Cause
+- The ring deck was the fixture's oscillator deck whole: with it the divider's counter (166 of the
+  deck's 798 transistor instances a seed), which the ring's verdict never reads (it reads the ring and
+  divclk, the buffer's output, in front of the divider's input stage).
+- The lock point ran the band search and the preset serially; the seeds ran four processes at once
+  whatever the machine had free.
+- The seed's CPU was printed whole; the balance run's ngspice prints nothing of its own.
+- A fallback of run_shunted runs its whole deck with the shunt; the note names only the operating
+  point.
+
+## Fix (caf9a63)
+- Ring deck: the divider's instance replaced by the oscillator bench's input stage,
+  ::avrin::vcoramp::divider_stage (div2_tspc, the counter's clock load C_CNT on q2, the divider's wire
+  loads on q2 and q2b; one procedure, which the oscillator bench's deck now calls: its text is the same
+  byte for byte). 632 transistor instances a seed. The draws: div2_tspc takes the draws it took as the
+  divider's first instance; the clock root's BUFx12f, after it, takes other draws than before (the
+  counter's 166 no longer come before it).
+- The lock point: ::avrin::fixture::band_search_side and preset_vctrl_side, the loop bench's, up to
+  SLOTS (3) runs at once.
+- Seed processes: ::avrin::mmb::jobs, the machine's free cores at the bench's start (nproc less the
+  last minute's load, rounded), at least 4 (or the cores where fewer), at most 21; AVRIN_MISMATCH_JOBS
+  sets it while designing. No figure depends on the count.
+- Each seed prints cpu_icp_s, cpu_static_s, cpu_ring_s (its waited ngspice children's CPU over that
+  deck, every try of its operating point with it: ::avrin::ng::cpu_parts reads /proc/self/stat's
+  cutime and cstime, the kernel's count, which a pipe-mode run has too), cpu_own_s and cpu_s; the bench
+  sums them over the seeds (seeds_cpu_*). Each seed prints icp_shunt_ohm, static_shunt_ohm and
+  ring_shunt_ohm (0: no shunt in the run), and a note where a deck ran whole with a shunt.
+
+## Checked (signoff's header and netlist of f349d4f at tt, transistors; band 11 and vlock from the
+## lock point; the old bench from f349d4f against caf9a63's, seeds run alone, at most 3 ngspice at once
+## beside the doubled-wire sign-off run, load 13 to 19 on 8 cores)
+- Lock point: the serial search and preset (f349d4f) and the side-by-side ones (two slots) gave band
+  11, vlock 0.32107434939170737 V, preset_check_ppm -30.0 alike. Serial: 7 runs, 390 CPU-s, about 460 s
+  of wall; side by side: 10 runs (two codes of the search run ahead of need, 4 and 14), 532 CPU-s, 426 s
+  of wall. On a machine this loaded two processes side by side gain little wall: each got about half a
+  core. With three slots the search takes two rounds.
+- Ring verdicts and frequencies, old deck against new (every one held in both):
+  seed 0 3999.9998 / 4000.0007 MHz, amplitude ratio 1.000011 / 1.000010;
+  seed 10 4008.9684 / 4008.9680 MHz, 0.999353 / 0.999354;
+  seed 12 4175.2509 / 4174.8261 MHz, 0.999418 / 0.998655;
+  seed 17 4082.7813 / 4082.7840 MHz, 1.000138 / 1.000139;
+  seed 8 3995.9326 / 3995.8232 MHz, 0.999801 / 0.999843;
+  seed 20 4004.8460 / 4004.6868 MHz, 0.999379 / 0.999323.
+  Seeds 8 and 20 on the old deck: their finding runs failed at all five shunts and the ring ran whole
+  with a 1 GOhm shunt on every node (173.7 and 177.4 CPU-s with the failed tries), as in the review's
+  run; on the new deck both found their operating point and ran without a shunt (every node held at
+  t = 0 at the finding run's voltages): the counter's operating point was what failed. The largest
+  frequency change is seed 12's, -0.0102 %.
+  The new ring deck's CPU: 50.9 CPU-s (nominal), 92.8 to 103.7 a seed (seeds 8, 10, 12, 17, 20).
+- The pump's deck is unchanged (its text the same); seeds 0 and 10 read the same up and down currents
+  to 1e-5 uA (51.5746 / 51.5683 uA; 51.3764 / 69.8889 uA).
+- The balance deck is unchanged (see below), so its figures are: nominal 1.6003 ps, seed 10 23.8111,
+  seed 12 2.6258, seed 17 0.2387 ps (the old bench's, f349d4f).
+
+## Tried and not kept: the balance deck's fb from an edge source
+fb from an edge source through the reference path's form (RSRC, CSRC, BUFx2, BUFx4), the divider and
+its 4 GHz clock left out (515 transistor instances a seed against 678). Its balance run cost 88.7 CPU-s
+at seed 10, where the divider's deck's whole seed took 446.8 (its ring about 115 of it, an estimate from
+the new ring's instances): the cut would have taken about 60 % of a seed's cost. But:
+- The figure moved: the nominal 1.901 ps against 1.600, seed 10 24.609 against 23.811 (+0.80 ps), both
+  beyond the 0.2 ps allowed. fb's 10-90 % rise at the PFD (nominal, first edge, 1 ps step): the
+  divider's output inverter (lvt, 2 / 3 fins, from the retiming flip-flop) 13.5 ps; BUFx2 then BUFx4
+  11.0 ps; BUFx2 alone 11.2 ps; BUFx2 then an inverting INVx1_ASAP7_75t_R 15.4 ps. The PFD's balance
+  follows fb's edge: a kit buffer's edge is not the divider's.
+- Its operating point was fragile: the nominal's (op_only, the bench's step 2) failed gmin stepping at
+  every shunt and served only straight to source stepping; the finding runs of seeds 0 and 12 failed at
+  all five shunts (with the nominal's .nodeset and without it), so those two ran whole with a 1 GOhm
+  shunt (the nominal's 1.901 ps is that run's, the pin's share taken out); seeds 10 and 17 found theirs.
+  The divider's deck, with its .ic, found them for these seeds.
+So the balance deck stays the divider's (f349d4f's). What is left to try: a driver whose rising edge is
+the divider's (its pull-up is a 3-fin pmos_lvt; the kit's INVx1_ASAP7_75t_L has the same pmos: one
+test deck of that form failed its operating point, so its edge was not read) and an operating point
+that holds for every seed (the PFD cleared by clr at t = 0 is one candidate: one try served, one did
+not), then the check above again: the nominal and seeds 10, 12 and 17 within 0.2 ps.
