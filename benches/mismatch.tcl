@@ -326,7 +326,7 @@ set t_start [clock milliseconds]
 set cpu_start [::avrin::ng::cpu_s]
 # the seed processes at once, from the machine's free cores now (the rule: ::avrin::mmb::jobs)
 set fh [open /proc/loadavg]; set loadavg [read $fh]; close $fh
-set nproc [exec nproc]
+set nproc [::avrin::mmb::cores]
 set jobs [::avrin::mmb::jobs $nproc $loadavg [expr {[llength $::avrin::mmb::SEEDS] + 1}] \
     [expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] ? $::env(AVRIN_MISMATCH_JOBS) : ""}]]
 puts "note: $jobs seed processes at once: $nproc cores, a load of [lindex $loadavg 0] over the last minute at the bench's start[expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] && $::env(AVRIN_MISMATCH_JOBS) ne "" ? " (AVRIN_MISMATCH_JOBS)" : ""}]"

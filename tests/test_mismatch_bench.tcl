@@ -299,6 +299,11 @@ check "jobs: no load is an error" [errs {::avrin::mmb::jobs 8 "" 21} "*can't be 
 check "jobs: a garbled core count is an error" [errs {::avrin::mmb::jobs 8x "1.0 0 0" 21} "*not a count of cores*"]
 check "jobs: a garbled override is an error" [errs {::avrin::mmb::jobs 8 "1.0 0 0" 21 0} "*not a count of at least 1*"]
 
+set omp [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+set ::env(OMP_NUM_THREADS) 1
+check "cores: OMP_NUM_THREADS=1 (as the sign-off sets it) does not make it 1 core" [expr {[ok {::avrin::mmb::cores}] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc] && [exec nproc] == 1}]
+if {$omp eq ""} { unset ::env(OMP_NUM_THREADS) } else { set ::env(OMP_NUM_THREADS) $omp }
+
 # ---- the node shunt a run carried ----
 check "shunt_ohm: free is 0 (none in the run)" [expr {[ok {::avrin::mmb::shunt_ohm free}] == 0}]
 check "shunt_ohm: a fallback's 1e9" [expr {[ok {::avrin::mmb::shunt_ohm 1e9}] == 1e9}]

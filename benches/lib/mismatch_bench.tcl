@@ -20,6 +20,7 @@
 #   ::avrin::mmb::nodeset_lines LOG SKIP                  -> .nodeset lines of a log's initial solution
 #   ::avrin::mmb::op_only TEXT                            -> the deck cut to its operating point
 #   ::avrin::mmb::jobs NPROC LOADAVG NRUNS ?OVERRIDE?     -> the seed processes to run at once
+#   ::avrin::mmb::cores                                   -> the cores this process may run on
 #   ::avrin::mmb::shunt_ohm SETTING                       -> a run's node shunt in Ohm (0: none in the run)
 namespace eval ::avrin::mmb {
     # ---- every number of the bench's decks and decisions (the reasons: benches/mismatch.tcl) ----
@@ -531,6 +532,16 @@ proc ::avrin::mmb::jobs {nproc loadavg nruns {override ""}} {
     if {![string is double -strict $load] || !($load >= 0 && $load < Inf)} { error "mmb: jobs: the load '$loadavg' can't be read" }
     set free [expr {$nproc - int(round($load))}]
     return [expr {min($nruns, max($free, min($JOBS_MIN, $nproc)))}]
+}
+
+# The cores this process may run on: nproc (which counts the CPU affinity), with OMP_NUM_THREADS and
+# OMP_THREAD_LIMIT left out of its environment: nproc takes those as its answer, and the sign-off sets
+# OMP_NUM_THREADS=1 for the benches (in the run of d3d7197 nproc read 1 core of 8 so). Refused: an
+# answer that is not a count.
+proc ::avrin::mmb::cores {} {
+    set n [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    if {![string is integer -strict $n] || $n < 1} { error "mmb: cores: nproc gave '$n'" }
+    return $n
 }
 
 # The node shunt that a run carried throughout, in Ohm, from the try that served run_shunted (SETTING:

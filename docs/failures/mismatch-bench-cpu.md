@@ -82,3 +82,12 @@ the divider's (its pull-up is a 3-fin pmos_lvt; the kit's INVx1_ASAP7_75t_L has 
 test deck of that form failed its operating point, so its edge was not read) and an operating point
 that holds for every seed (the PFD cleared by clr at t = 0 is one candidate: one try served, one did
 not), then the check above again: the nominal and seeds 10, 12 and 17 within 0.2 ps.
+
+## Met on the way: nproc read one core under the sign-off
+The whole run of d3d7197 (signoff sim at tt, build/h_mm/full) printed "1 cores" at its start: the
+sign-off sets OMP_NUM_THREADS=1 in the benches' environment, and nproc takes that variable as its
+answer (this machine has 8 cores, the process's affinity all of them). That run's count was set by
+AVRIN_MISMATCH_JOBS=3, so only its note was wrong; without it the rule would have given
+max(1 - load, min(4, 1)) = 1 process. Fix: ::avrin::mmb::cores runs nproc with OMP_NUM_THREADS and
+OMP_THREAD_LIMIT left out of its environment (it still counts the affinity); a test sets
+OMP_NUM_THREADS=1 and checks that the count is the machine's.
