@@ -8,8 +8,9 @@ From each run folder (what `signoff run` leaves: spec/values.csv, report.json, s
   and kvco_bN that the bench printed (command.log);
 - lock points (oscillator bench): N, band, control, pushing at each (vco_lock_push.csv); Kvco there,
   the slope of the parabola through the band's f_lo, f_mid, f_hi at that control (the curve the bench
-  finds the lock point on), beside the model bench's held steps at its own lock points
-  (model/CORNER/params/kvco_steps.csv; transistors, the model bench's block runs);
+  finds the lock point on), beside the model bench's held steps in that band at the control it finds
+  on its own curves (model/CORNER/params/kvco_steps.csv, a row for each ratio in each band that holds
+  it; transistors, the model bench's block runs);
 - bandwidth and peaking (model): bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db and the case (N, band,
   control) where each falls, from the model bench's command.log;
 - the PFD's reset pulse (up and dn), its delay and the divider's delay (model/CORNER/params/blocks.txt:
@@ -277,12 +278,19 @@ def model_at(run, corner):
         out[k] = number(keys[k], f"{bpath}: {k}")
         if out[k] <= 0:
             raise QuantityError(f"{bpath}: {k} = {out[k]} is not positive")
+    # one row a lock point the model bench found: each ratio in every band that holds it
     spath = run.file("model", corner, "params", "kvco_steps.csv")
-    steps = by_ratio(spath, read_csv(spath, ("n", "band", "vctrl", "v_a", "v_b", "f_a", "f_b", "kvco")))
-    for n, r in steps.items():
+    steps = {}
+    for r in read_csv(spath, ("n", "band", "vctrl", "v_a", "v_b", "f_a", "f_b", "kvco")):
+        key = (int(r["n"]), int(r["band"]))
+        if r["n"] != key[0] or r["band"] != key[1] or key[0] not in RATIOS or not 0 <= key[1] <= 15 or key in steps:
+            raise QuantityError(f"{spath}: N {r['n']:g}, band {r['band']:g}: not a ratio and band once")
         chord = (r["f_b"] - r["f_a"]) / (r["v_b"] - r["v_a"])
         if not r["kvco"] > 0 or abs(chord / r["kvco"] - 1) > 5e-3:
-            raise QuantityError(f"{spath}: N {n}: kvco {r['kvco']:.4g} against its pair's {chord:.4g} Hz/V")
+            raise QuantityError(f"{spath}: N {key[0]}, band {key[1]}: kvco {r['kvco']:.4g} against its pair's {chord:.4g} Hz/V")
+        steps[key] = r
+    if sorted({n for n, _ in steps}) != list(RATIOS):
+        raise QuantityError(f"{spath}: ratios {sorted({n for n, _ in steps})}, not {list(RATIOS)}")
     out["steps"] = steps
     out["dj_ps"] = run.fig("model", corner, "dj_ps")
     if corner == "tt":
@@ -521,13 +529,19 @@ def block(sheet, plots):
                "that the logic's search picks on the curves, the control where it holds N x 250 MHz, the "
                "supply pushing there (vdd +-1 %, %/%, limit 0.25), and Kvco there: the slope of the "
                "parabola through the band's f_lo, f_mid, f_hi (GHz/V). Beside it the model bench's held "
-               "steps at its own lock point (kvco_steps.csv: two held runs either side, transistors).")
+               "steps in the same band at the control it finds on its own curves (kvco_steps.csv: two held "
+               "runs 10 mV either side, transistors); not measured where the model bench has no pair in that band.")
     out.append("")
     rows = []
     for corner in CORNERS:
         for n in RATIOS:
             lk = s.pair("vco", corner, vco_at, lambda r: r["locks"][n])
-            st = s.pair("model", corner, model_at, lambda r: r["steps"][n])
+            # the model bench's held pair in the band of the oscillator bench's lock point of the same run
+            st = []
+            for i, p in enumerate(lk + [None] * (len(s.runs) - len(lk))):
+                m = s.get(i, "model", corner, model_at) if i < len(s.runs) else None
+                st.append(None if m is None or p is None else m["steps"].get((n, int(p["band"]))))
+            st += [None] * (2 - len(st))
 
             def col(pair, key, scale=1.0):
                 return [None if p is None else p[key] * scale for p in pair]
@@ -538,11 +552,11 @@ def block(sheet, plots):
                 cells += [num(a), s.cell2(b), s.change(a, b, f"{name} at N {n}, {corner}", expect)]
             a, b = col(st, "kvco", 1e-9)
             # the model bench finds its lock points on its own curves: its band and control beside the gain
-            held = [num(x) if p is None else f"{num(x)} ({int(p['band'])}, {p['vctrl']:.3f} V)" for x, p in zip((a, b), st)]
+            held = [num(x) if p is None else f"{num(x)} (at {p['vctrl']:.3f} V)" for x, p in zip((a, b), st)]
             cells += [held[0], held[1] if len(s.runs) > 1 else "not yet run", s.change(a, b, f"held-step Kvco at N {n}, {corner}")]
             rows.append(cells)
     s.table(["N", "corner", "band, vctrl 1x", "band, vctrl 2x", "pushing 1x", "pushing 2x", "change",
-             "Kvco 1x", "Kvco 2x", "change", "held Kvco (band, vctrl) 1x", "held Kvco 2x", "change"], rows)
+             "Kvco 1x", "Kvco 2x", "change", "held Kvco 1x", "held Kvco 2x", "change"], rows)
 
     out.append("**Bandwidth and peaking** (model, its parameters from block runs on the transistors at the "
                "same corner): bw at N = 16 in the searched band; the least and most bandwidth and the most "

@@ -53,7 +53,7 @@ set c [row $out "**Lock points**" 16 tt]
 check "N 16 at tt: band 11 at 0.250 V" [expr {[lindex $c 2] eq "11, 0.250 V"}]
 check "N 16 at tt: pushing 0.08 at 1x, 0.09 at 2x" [expr {[lindex $c 4] eq "0.08" && [lindex $c 5] eq "0.09"}]
 check "N 16 at tt: Kvco the parabola's slope at the control, 2.75 GHz/V (the chord is 2.5)" [expr {[lindex $c 7] eq "2.75"}]
-check "N 16 at tt: held-step Kvco 2.5 at 1x, 2.4 at 2x, with the model bench's band and control" [expr {[lindex $c 10] eq "2.5 (11, 0.300 V)" && [lindex $c 11] eq "2.4 (11, 0.300 V)"}]
+check "N 16 at tt: held-step Kvco in the lock point's band (of three): 2.5 at 1x, 2.4 at 2x, with its control" [expr {[lindex $c 10] eq "2.5 (at 0.300 V)" && [lindex $c 11] eq "2.4 (at 0.300 V)"}]
 set c [row $out "**Lock points**" 10 ss_hot]
 check "N 10 at ss_hot: Kvco 0.8 x 1.1 / 0.365 = 2.411 GHz/V" [expr {[lindex $c 7] eq "2.411"}]
 set c [row $out "**Bandwidth" bw_min_mhz tt]
@@ -152,6 +152,8 @@ bad "a seed missing" spec/mismatch/tt/command.log {^seed_7_icp_dev_pct = .*\n} "
 bad "the seeds' worst against the bench's" spec/mismatch/tt/command.log {^icp_dev_pct = .*} "icp_dev_pct = 30" "the bench printed"
 bad "a finished bench's folder gone" spec/model/ss_hot DELETE {} "no such file"
 bad "a held-step Kvco doubled" spec/model/tt/params/kvco_steps.csv {^(16,11,[^\n]*,)2\.500000e\+09$} {\15.000000e+09} "kvco"
+bad "a held pair twice" spec/model/tt/params/kvco_steps.csv {^(16,11,[^\n]*)$} "\\1\n\\1" "not a ratio and band once"
+bad "a ratio with no held pair" spec/model/ss_hot/params/kvco_steps.csv {^14,.*\n} "" "ratios"
 bad "the sources' shares not adding to 100" spec/model/tt/command.log {^share_ring_pct = .*} "share_ring_pct = 60.00" "not 100"
 bad "no values.csv" spec/values.csv DELETE {} "values.csv"
 bad "no report" report.json DELETE {} "report.json"

@@ -13,7 +13,8 @@ The answers the test holds them to:
 - lock points: N's band is N - 5 at u = 0.25 (Kvco there 1.1 W / (v_hi - v_lo): 2.75 GHz/V at tt); the
   pushing 0.05 + 0.005 (N - 10) at 1x, 0.06 + 0.005 (N - 10) at 2x.
 - model: the reset pulse t_pfd_rst 44 / 50 / 40 ps (tt / ss_hot / ff_cold) at 1x, 48 / 47 / 44 at 2x (ss_hot's
-  falls: against the load); the held-step Kvco 2.5 GHz/V at 1x, 2.4 at 2x; the worst cases named.
+  falls: against the load); the held-step Kvco in the lock point's band (N - 5, at 0.300 V) 2.5 GHz/V at
+  1x, 2.4 at 2x, in the bands either side 1.9 and 3.1; the worst cases named.
 - loop: the 2x run has no loop bench at ss_hot (not measured); at ff_cold it lost lock (run_end 2).
 - rows missed: bandwidth_least at ss_hot in both runs (3.5 and 3.3 MHz against 4), mismatch_pump_current
   at 2x (27 % against 25).
@@ -117,11 +118,13 @@ def model(top, corner, wire2):
               f"t_pfd_rst = {rst:.10g}", f"t_wide = 1.5e-10", f"t_div = {5.7e-11 * (1.05 if wire2 else 1):.10g}",
               f"t_pfd_rst_dn = {rst + 1e-12:.10g}"]
     write(os.path.join(d, "params", "blocks.txt"), "\n".join(blocks) + "\n")
+    # a row for each ratio in three bands, as the model bench finds them: the oscillator bench's band
+    # (N - 5) in the middle, the others with other gains
     steps = ["n,band,vctrl,v_a,v_b,f_a,f_b,kvco"]
-    kv = 2.4e9 if wire2 else 2.5e9
     for n in RATIOS:
         f = n * 250e6
-        steps.append(f"{n},{n - 5},0.30000,0.29000,0.31000,{f - kv * 0.01:.7e},{f + kv * 0.01:.7e},{kv:.6e}")
+        for band, vc, kv in ((n - 6, 0.45, 1.9e9), (n - 5, 0.30, 2.4e9 if wire2 else 2.5e9), (n - 4, 0.20, 3.1e9)):
+            steps.append(f"{n},{band},{vc:.5f},{vc - 0.01:.5f},{vc + 0.01:.5f},{f - kv * 0.01:.7e},{f + kv * 0.01:.7e},{kv:.6e}")
     write(os.path.join(d, "params", "kvco_steps.csv"), "\n".join(steps) + "\n")
 
 
