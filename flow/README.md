@@ -105,10 +105,11 @@ flow_hold_slow and flow_hold_fast missed), setup 0.454 and 0.7261 ns, derate 5 %
 violations, 1004 cells, 782 s. The fault's row is flow_hold_fast.
 
 It replaces `flow_early_derate_left_out` (the SDC's early derate left out), which moved only the
-derate's read-back (derate_pct 0) and left every layout row met. Three other slips were tried the same
-way on f349d4f and moved no row (docs/failures/): the margin line left out (hold 0.0214 / 0.0054 ns),
+derate's read-back (derate_pct 0) and left every layout row met. Four other slips were tried the same
+way and moved no row (docs/failures/): on f349d4f the margin line left out (hold 0.0214 / 0.0054 ns),
 the corner list left out so that the flow repairs at the slow corner alone (0.0216 / 0.0056 ns), and
-PLACE_DENSITY = 0.95 (setup 0.3859 / 0.6975 ns, hold 0.0545 / 0.0196 ns, 0 route violations).
+PLACE_DENSITY = 0.95 (setup 0.3859 / 0.6975 ns, hold 0.0545 / 0.0196 ns, 0 route violations); on
+9e7a4ac MIN_ROUTING_LAYER = M1 (0 route violations, every row met).
 
 ## Not checked here
 
