@@ -98,18 +98,19 @@ and cell count, in 661 and 692 s.
 `flow_hold_margin_sign` (tests/faults/flow_hold_margin_sign.patch) plants a slip in the flow's set-up:
 flow/config.mk's hold margin written as `HOLD_SLACK_MARGIN = -20`. The stock flow takes a negative
 margin as leave for its hold repair to stop that far short of zero: in the post-tree repair it
-inserted 3 hold buffers and stopped at -12.5 ps, and the routed block missed hold at both corners. Run: `signoff sim signoff/avrin.toml flow
---corner tt -j 1` in a clone of commit f349d4f with the value changed (the comment lines as committed),
-one core, beside a full sign-off run: hold slack -0.0118 ns slow and -0.0127 ns fast (rows
+inserted 3 hold buffers and stopped at -12.5 ps, and the routed block missed hold at both corners.
+Run: `signoff sim signoff/avrin.toml flow --corner tt -j 1` in a clone of commit 6a11707 with the
+value changed (the comment lines as committed), one core, beside a full sign-off run: hold slack -0.0118 ns slow and -0.0127 ns fast (rows
 flow_hold_slow and flow_hold_fast missed), setup 0.454 and 0.7261 ns, derate 5 %, 0 route
 violations, 1004 cells, 782 s. The fault's row is flow_hold_fast.
 
 It replaces `flow_early_derate_left_out` (the SDC's early derate left out), which moved only the
 derate's read-back (derate_pct 0) and left every layout row met. Four other slips were tried the same
-way and moved no row (docs/failures/): on f349d4f the margin line left out (hold 0.0214 / 0.0054 ns),
-the corner list left out so that the flow repairs at the slow corner alone (0.0216 / 0.0056 ns), and
-PLACE_DENSITY = 0.95 (setup 0.3859 / 0.6975 ns, hold 0.0545 / 0.0196 ns, 0 route violations); on
-9e7a4ac MIN_ROUTING_LAYER = M1 (0 route violations, every row met).
+way and moved no row (docs/failures/): on f349d4f the margin line left out (hold 0.0214 / 0.0054 ns)
+and the corner list left out so that the flow repairs at the slow corner alone (0.0216 / 0.0056 ns);
+on 6a11707 PLACE_DENSITY = 0.95 (setup 0.3859 / 0.6975 ns, hold 0.0545 / 0.0196 ns, 0 route
+violations); on e91ce67 MIN_ROUTING_LAYER = M1 (0 route violations, every row met). rtl/, flow/ and
+the flow bench are the same at these three commits.
 
 ## Not checked here
 

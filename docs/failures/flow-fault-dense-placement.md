@@ -2,7 +2,7 @@
 
 **Seen.** A planted slip for the layout's fault: flow/config.mk with `PLACE_DENSITY = 0.95` in place of
 0.55 (the core still at 40 % utilisation), to leave detailed-route markers. Tried in a clone of commit
-f349d4f by `signoff sim signoff/avrin.toml flow --corner tt -j 1`, one core, beside the wire2x sign-off
+6a11707 (rtl/ and flow/ as at f349d4f) by `signoff sim signoff/avrin.toml flow --corner tt -j 1`, one core, beside the wire2x sign-off
 run. Global placement met 0.95 (timing-driven target 0.951) with no routing overflow; the post-tree
 repair found 23 hold endpoints under its 20 ps margin and inserted 31 hold buffers. The detailed router
 read 209 violations after its first pass, then 5, 5 and 0 (176, 2 and 0 in the margin-left-out try at

@@ -2,7 +2,7 @@
 
 **Seen.** A planted slip for the layout's fault: flow/config.mk with `MIN_ROUTING_LAYER = M1` added (the
 platform's default is M2; M1 carries the cells' pins and rails), to leave detailed-route markers.
-Tried in a clone of commit 9e7a4ac by `signoff sim signoff/avrin.toml flow --corner tt -j 1`, one
+Tried in a clone of commit e91ce67 by `signoff sim signoff/avrin.toml flow --corner tt -j 1`, one
 core, beside the wire2x sign-off run and one other flow run. Global routing took M1 as its lowest layer
 (its log: "Min routing layer: M1"), and the detailed router read 166 violations after its first pass,
 then 10, 9 and 0. The routed layout read setup 0.4533 ns slow and 0.7261 ns fast, hold 0.0502 ns and
