@@ -104,6 +104,13 @@ value changed (the comment lines as committed), one core, beside a full sign-off
 flow_hold_slow and flow_hold_fast missed), setup 0.454 and 0.7261 ns, derate 5 %, 0 route
 violations, 1004 cells, 782 s. The fault's row is flow_hold_fast.
 
+Sign-off's faults check judged it on commit 9e7a4ac, in a clone whose signoff/avrin.toml was cut down
+to the flow bench and this one fault (`signoff run signoff/avrin.toml --only faults -j 2`: the check
+takes no fault by name, and its clean run is the whole spec group, every bench at every corner):
+"caught by spec:flow_hold_fast: -0.0127 ns (at least 0) at tt", faults 1 of 1, 1379 s. Its clean
+flow run read setup 0.4553 / 0.7268 ns, hold 0.0513 / 0.0191 ns, derate 5 %, 0 violations, 1039
+cells. The whole faults check, with the other three, was not run here.
+
 It replaces `flow_early_derate_left_out` (the SDC's early derate left out), which moved only the
 derate's read-back (derate_pct 0) and left every layout row met. Four other slips were tried the same
 way and moved no row (docs/failures/): on f349d4f the margin line left out (hold 0.0214 / 0.0054 ns)

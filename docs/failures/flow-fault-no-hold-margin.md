@@ -8,7 +8,8 @@ check of the ref_clk domain's reset synchroniser, u_rst_ref.meta_n, from rst_n),
 buffers and ended at +5.7 ps; the global-route repair found none. The routed layout then read setup
 0.454 ns slow and 0.7261 ns fast, hold 0.0214 ns slow and 0.0054 ns fast (the same removal check,
 rst_n through three hold buffers), derate 5 %, 0 route violations, 1011 cells: every flow row met
-(889 s wall, 667.5 s CPU).
+(889 s wall, 667.5 s CPU). The clean flow (the faults check's clean run on 9e7a4ac, the same rtl/
+and flow/) read hold 0.0513 ns slow and 0.0191 ns fast, 1039 cells.
 
 **Cause.** The repair inserts whole buffers, each about 11 to 14 ps at the fast corner, so with no
 margin it still ends a few ps above zero (5.7 ps here), and the routed layout's own timing is within

@@ -8,7 +8,8 @@ sign-off run. The post-tree repair at the slow corner found 10 hold endpoints un
 (worst -43.9 ps, the removal check of u_rst_ref.meta_n from rst_n), inserted 10 hold buffers and
 ended at +21.7 ps. The routed layout read setup 0.454 ns slow and 0.7261 ns fast, hold 0.0216 ns slow
 and 0.0056 ns fast (the same removal check), derate 5 %, 0 route violations, 1011 cells: every flow
-row met (824 s wall, 601.1 s CPU).
+row met (824 s wall, 601.1 s CPU). The clean flow (the faults check's clean run on 9e7a4ac, the same rtl/
+and flow/) read hold 0.0513 ns slow and 0.0191 ns fast, 1039 cells.
 
 **Cause.** On this block the paths that need hold buffers are the same at both corners (rst_n into
 the reset synchronisers' removal checks, and the two-flop synchronisers), and the slow corner needs
