@@ -45,6 +45,7 @@ and "<!-- datasheet_quantities.py: end -->" is replaced (exactly one pair must b
 """
 import argparse
 import csv
+import json
 import math
 import re
 import statistics
@@ -108,6 +109,13 @@ class Run:
         self.label = run_label(path, label)
         self.verdict = read_verdict(path)
         self.values = read_values(path, rows)
+        # the report's word on each row (name -> status and text), where it gives one: what a bench that
+        # left no figure died of
+        try:
+            items = json.loads((self.path / "report.json").read_text())["checks"]["spec"]["items"]
+            self.items = {i["name"]: f"{i['status']}: {i.get('text', '')}".strip() for i in items}
+        except (KeyError, TypeError, ValueError):
+            self.items = {}
         bench_of = {r["name"]: r["figure"].split(".", 1)[0] for r in rows}
         self.finished = {(bench_of[name], corner) for (name, corner) in self.values}
         self.logs = {}
@@ -651,7 +659,10 @@ def block(sheet, plots):
     if s.unmeasured:
         out.append("Not measured (the run's values.csv holds no figure of that bench at that corner):")
         for i, bench, corner in sorted(s.unmeasured):
-            out.append(f"- {('1x', '2x')[i]}: the {bench} bench at {corner}")
+            said = sorted({s.runs[i].items[r] for r, row in s.limits.items() if r in s.runs[i].items
+                           and row["figure"].split(".", 1)[0] == bench and not s.runs[i].items[r].startswith("pass")})
+            out.append(f"- {('1x', '2x')[i]}: the {bench} bench at {corner}"
+                       + (f" (the run's report on its rows: {'; '.join(said)})" if said else ""))
     else:
         out.append("Every quantity above was measured in each run named.")
     out.append("")

@@ -177,7 +177,13 @@ def run(top, wire2):
     mismatch(top, wire2)
     values.append(f"mismatch_pump_current,tt,{27 if wire2 else 22},%,schematic")
     write(os.path.join(top, "spec", "values.csv"), "\n".join(values) + "\n")
-    write(os.path.join(top, "report.json"), json.dumps({"verdict": "FAIL" if wire2 else "OPEN", "name": "avrin"}) + "\n")
+    report = {"verdict": "FAIL" if wire2 else "OPEN", "name": "avrin"}
+    if wire2:
+        # the report's word on the rows of the loop bench, which left no figure at ss_hot
+        report["checks"] = {"spec": {"status": "fail", "items": [
+            {"name": "lock_corners", "status": "fail", "text": "loop at ss_hot: timed out after 90 minutes (test case)"},
+            {"name": "band_low", "status": "pass", "text": "test case"}]}}
+    write(os.path.join(top, "report.json"), json.dumps(report) + "\n")
     if wire2:
         write(os.path.join(top, "datasheet_run.txt"), "make wire2x on commit 0000000 (test case)\n")
 
