@@ -36,7 +36,7 @@ help:
 	@echo "make logic      the logic's bench (cases around the loop model, reset test), as signoff runs it"
 	@echo "make flow       the routed logic: the stock OpenROAD asap7 flow, its six rows, docs/plots/logic_layout.png"
 	@echo "make results    the README's results table, from the last signoff run (build/signoff/avrin)"
-	@echo "make datasheet RUN1_DIR=DIR RUN1=\"CI run of X\" [RUN2_DIR=DIR RUN2=...]   renew docs/datasheet.md's table, quantities and four plots from the run folders"
+	@echo "make datasheet RUN1_DIR=DIR RUN1=\"CI run of X\" [RUN2_DIR=\"DIR ...\" RUN2=...]   renew docs/datasheet.md's table, quantities and four plots from the run folders"
 	@echo "make wire2x RUN1=\"CI run of X\"      the spec group with every wire load doubled (-D wire_scale=2, --only spec), then the datasheet's 2x column"
 
 netlists: $(NETLISTS)
@@ -154,9 +154,13 @@ results:
 # its NAME.txt line naming the run), then the table (scripts/datasheet_table.py) and the quantities
 # behind it (scripts/datasheet_quantities.py), each in its marked block of docs/datasheet.md, with the
 # 2x columns from RUN2_DIR: build/signoff/avrin-wire2x where `make wire2x` has left a run there, or
-# "not yet run". scripts/datasheet.tcl does it: a part that fails keeps its old plot or block, every
-# part is still tried, and the target fails (exit 1) naming each failed part; an unnamed run or a folder
-# with no run stops it before anything is written.
+# "not yet run". A 2x run that came in parts: RUN2_DIR="DIR_A DIR_B DIR_C" (space-separated), each
+# bench's 2x figures from the first of them that holds its figures (scripts/datasheet_table.py's head
+# gives the rule), each folder named by its datasheet_run.txt (RUN2 names a lone 2x folder only; for
+# several unnamed ones call scripts/datasheet.tcl with a --label2 after each --run2); a folder that
+# `signoff sim` left (values.csv, no report.json) serves. scripts/datasheet.tcl does it: a part that
+# fails keeps its old plot or block, every part is still tried, and the target fails (exit 1) naming
+# each failed part; an unnamed run or a folder with no run stops it before anything is written.
 # `make datasheet-text` writes the two blocks alone (the plots as they are).
 # `make wire2x` runs the sign-off's spec group with every wire load doubled (-D wire_scale=2) into its
 # own folder (the faults test the benches, not the margins, so they stay out: --only spec), names the
@@ -171,7 +175,8 @@ RUN1 ?=
 # the 2x run: make wire2x's folder where it holds a run, unless RUN2_DIR names another
 RUN2_DIR ?= $(if $(wildcard $(WIRE2X_OUT)/spec/values.csv),$(WIRE2X_OUT))
 RUN2 ?=
-DATASHEET_ARGS = --run1 $(RUN1_DIR) $(if $(RUN1),--label1 "$(RUN1)") $(if $(RUN2_DIR),--run2 $(RUN2_DIR) $(if $(RUN2),--label2 "$(RUN2)"))
+DATASHEET_ARGS = --run1 $(RUN1_DIR) $(if $(RUN1),--label1 "$(RUN1)") $(foreach d,$(RUN2_DIR),--run2 $(d)) \
+  $(if $(RUN2),$(if $(word 2,$(RUN2_DIR)),$(error RUN2 names one 2x folder, RUN2_DIR holds several: name each in its datasheet_run.txt),--label2 "$(RUN2)"))
 .PHONY: datasheet datasheet-text wire2x
 datasheet:
 	tclsh scripts/datasheet.tcl $(DATASHEET_ARGS)
@@ -186,11 +191,12 @@ wire2x: setup all
 	/usr/bin/time -f '%e %U %S' -o $(BUILD)/wire2x.time \
 	  signoff run signoff/avrin.toml --only spec -D wire_scale=2 --out $(WIRE2X_OUT); status=$$?; \
 	mkdir -p $(WIRE2X_OUT); \
-	read wall user sys < $(BUILD)/wire2x.time || { echo "make wire2x: no time record"; exit 1; }; \
+	read wall user sys < <(tail -n 1 $(BUILD)/wire2x.time) || { echo "make wire2x: no time record"; exit 1; }; \
 	cpu=$$(awk -v u=$$user -v s=$$sys 'BEGIN { printf "%.0f", u + s }'); \
 	echo "make wire2x on commit $$commit, started $$started, signoff exit $$status, wall $${wall%.*} s, CPU $$cpu s" > $(WIRE2X_OUT)/datasheet_run.txt; \
 	cat $(WIRE2X_OUT)/datasheet_run.txt; \
 	echo "signoff run --only spec -D wire_scale=2 exited $$status; its verdict is in $(WIRE2X_OUT)/report.json"
+	@test -f $(WIRE2X_OUT)/report.json || { echo "make wire2x: the run left no $(WIRE2X_OUT)/report.json"; exit 1; }
 	@if [ -f $(RUN1_DIR)/spec/values.csv ]; then \
 	  tclsh scripts/datasheet.tcl --run1 $(RUN1_DIR) $(if $(RUN1),--label1 "$(RUN1)") --run2 $(WIRE2X_OUT) --text-only; \
 	else echo "make wire2x: no 1x run in $(RUN1_DIR): the 2x columns wait for it (make datasheet RUN1_DIR=... RUN1=\"...\" RUN2_DIR=$(WIRE2X_OUT))"; fi

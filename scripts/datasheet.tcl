@@ -1,10 +1,14 @@
 # Renew every generated part of the datasheet from sign-off run folders: `make datasheet` runs it.
-#   tclsh scripts/datasheet.tcl --run1 DIR [--label1 TEXT] [--run2 DIR [--label2 TEXT]]
+#   tclsh scripts/datasheet.tcl --run1 DIR [--label1 TEXT] [--run2 DIR [--label2 TEXT]]...
 #       [--sheet docs/datasheet.md] [--plots docs/plots] [--text-only]
 # DIR is a folder that `signoff run` left (spec/values.csv, report.json, spec/BENCH/CORNER/); run 1 is
 # the 1x wire loads, run 2 the 2x (make wire2x). A run is named by its label or else by the first line
-# of DIR/datasheet_run.txt; an unnamed run, or a folder without values.csv and report.json, stops the
-# script before anything is written.
+# of DIR/datasheet_run.txt; an unnamed run, a 1x folder without values.csv and report.json, or a 2x
+# folder without values.csv, stops the script before anything is written.
+# A 2x run that came in parts: --run2 once for each folder, each --label2 naming the --run2 just before
+# it; a 2x folder may be one that `signoff sim` left (values.csv, no report.json). Each bench's 2x
+# figures come from the first folder given that holds a figure of it (scripts/datasheet_table.py's
+# head gives the rule; both text scripts use it).
 # The parts, each from run 1 (the 1x figures), each drawn into build/datasheet.PID/ first and moved into
 # place only when its script succeeded:
 #   tuning_corners.png  scripts/plot_tuning_corners.py (the oscillator bench's vco_bands.csv, 3 corners)
@@ -25,11 +29,20 @@ set FLOW_DB {spec flow tt orfs results asap7 avrin_ctrl base 6_final.odb}
 
 proc stop {message} { puts stderr "datasheet: $message"; exit 1 }
 
-set opts [dict create --run1 "" --label1 "" --run2 "" --label2 "" --sheet [file join $root docs datasheet.md] \
+set opts [dict create --run1 "" --label1 "" --sheet [file join $root docs datasheet.md] \
     --plots [file join $root docs plots] --text-only 0]
+# the 2x folders in the order given, each {DIR LABEL} (LABEL "" until a --label2 names it)
+set runs2 {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     if {$k eq "--text-only"} { dict set opts $k 1; continue }
+    if {$k in {--run2 --label2} && $i + 1 < [llength $argv]} {
+        set v [lindex $argv [incr i]]
+        if {$k eq "--run2"} { lappend runs2 [list $v ""]; continue }
+        if {![llength $runs2] || [lindex $runs2 end 1] ne ""} { stop "--label2 names the --run2 folder just before it: one label a --run2" }
+        lset runs2 end 1 $v
+        continue
+    }
     if {![dict exists $opts $k] || $i + 1 >= [llength $argv]} { stop "usage: see the head of scripts/datasheet.tcl ($k)" }
     dict set opts $k [lindex $argv [incr i]]
 }
@@ -38,7 +51,8 @@ if {${--run1} eq ""} { stop "give --run1 DIR (RUN1_DIR=...)" }
 
 # label DIR TEXT -> the run's name: TEXT, or DIR/datasheet_run.txt's first line
 proc label {dir text which} {
-    foreach f {spec/values.csv report.json} {
+    # a 2x folder may be a `signoff sim` folder: values.csv, no report.json
+    foreach f [expr {$which eq "1x" ? {spec/values.csv report.json} : {spec/values.csv}}] {
         if {![file isfile [file join $dir $f]]} { stop "$which run $dir holds no $f: no sign-off run there" }
     }
     if {$text ne ""} { return $text }
@@ -50,7 +64,7 @@ proc label {dir text which} {
     stop "name the $which run: RUN1=\"CI run of COMMIT\" (or RUN2=...), or a datasheet_run.txt in $dir"
 }
 set label1 [label ${--run1} ${--label1} 1x]
-if {${--run2} ne ""} { set label2 [label ${--run2} ${--label2} 2x] }
+set labels2 [lmap r $runs2 { label [lindex $r 0] [lindex $r 1] 2x }]
 
 set results {}
 set failed 0
@@ -123,7 +137,7 @@ if {!${--text-only}} {
 }
 
 set both [list --run ${--run1} --label $label1]
-if {${--run2} ne ""} { lappend both --run2 ${--run2} --label2 $label2 }
+foreach r $runs2 l $labels2 { lappend both --run2 [lindex $r 0] --label2 $l }
 if {[step table [list python3 [file join $root scripts datasheet_table.py] {*}$both \
         --limits [file join $root signoff avrin.limits.toml] --pending [file join $root signoff pending] --write ${--sheet}]]} {
     result table renewed "<!-- datasheet_table.py --> block of ${--sheet}"
@@ -134,7 +148,8 @@ if {[step quantities [list python3 [file join $root scripts datasheet_quantities
 }
 file delete -force $tmp
 puts "datasheet: 1x: $label1 (${--run1})"
-puts "datasheet: 2x: [expr {${--run2} eq "" ? "none given: the 2x columns say not yet run" : "$label2 (${--run2})"}]"
+if {![llength $runs2]} { puts "datasheet: 2x: none given: the 2x columns say not yet run" }
+foreach r $runs2 l $labels2 { puts "datasheet: 2x: $l ([lindex $r 0])" }
 foreach line $results { puts "datasheet: $line" }
 if {$failed} { puts "datasheet: $failed part(s) FAILED; their old plots or blocks are kept"; exit 1 }
 puts "datasheet: every part renewed or kept as listed"

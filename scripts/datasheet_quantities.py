@@ -1,5 +1,6 @@
 """Write the datasheet's quantities behind its rows, from one sign-off run (1x wire loads) and optionally
-a second (2x, -D wire_scale=2), side by side with the change from 1x to 2x.
+a second (2x, -D wire_scale=2: one folder, or several where that run came in parts), side by side with
+the change from 1x to 2x.
 
 From each run folder (what `signoff run` leaves: spec/values.csv, report.json, spec/BENCH/CORNER/):
 - bands (oscillator bench, transistors): each band's f_lo and f_hi at each corner (vco_bands.csv, the
@@ -30,15 +31,27 @@ A bench at a corner is "finished" when the run's values.csv holds a figure of a 
 there (the limits name each row's bench). A finished bench's files must be there and read cleanly:
 a missing file, a missing or garbled column, a value that is not a finite number, a band or ratio
 missing or twice, a figure printed twice with two values, or a file that disagrees with the figure the
-bench printed fails the script (exit 1, nothing written). A bench not finished at a corner gives "not
+bench printed fails the script (exit 1, nothing written); so does a missing report.json of the 1x run
+(a 2x folder's may be missing). A bench not finished at a corner gives "not
 measured" there, and the block lists why; a quantity is never left blank.
+
+The 2x run from several folders (a run that came in parts: `signoff run`, then `signoff sim BENCH`
+into other folders): --run2 once for each, each --label2 naming the --run2 just before it. Each bench's
+files and figures, at every corner, come from one folder: the first in the order given whose values.csv
+holds a figure of that bench (datasheet_table.choose: the table's own rule, so both blocks take each
+bench from the same folder). A later folder's figures of a bench already taken are set aside and listed
+under the block's head; a bench no folder holds is "not measured". The folders are lettered A, B, C in
+the order given and named (label or datasheet_run.txt; an unnamed folder fails) with their verdict, or
+"no report.json" where the folder has none (`signoff sim` leaves none); each table's 2x heads give the
+letter of the folder of its bench, and each 2x miss and bench not measured names its folder. With one
+2x folder the block is as before.
 
 Movement against the extra wire capacitance (a band edge or lock point's Kvco that rises at 2x, a PFD
 or divider delay or reset pulse that falls) by more than AGAINST_TOL of its value is marked in the
 change column and listed under the block.
 
 Usage:
-  python3 scripts/datasheet_quantities.py --run DIR [--label TEXT] [--run2 DIR [--label2 TEXT]]
+  python3 scripts/datasheet_quantities.py --run DIR [--label TEXT] [--run2 DIR [--label2 TEXT]]...
       [--limits signoff/avrin.limits.toml] [--plots docs/plots] [--write docs/datasheet.md]
 Without --write the block is printed; with it, the text between "<!-- datasheet_quantities.py: begin -->"
 and "<!-- datasheet_quantities.py: end -->" is replaced (exactly one pair must be there).
@@ -54,8 +67,8 @@ from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from datasheet_table import (DatasheetError, read_limits, read_values, read_verdict, run_label,  # noqa: E402
-                             write_into)
+from datasheet_table import (LETTERS, DatasheetError, Label2, Run2, bench_of, choose, parts_text,  # noqa: E402
+                             read_limits, read_values, read_verdict, run_label, write_into)
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 RATIOS = (10, 12, 14, 16, 18)
@@ -104,24 +117,27 @@ def read_csv(path, need):
 class Run:
     """One sign-off run folder: its label, verdict, the benches finished at each corner, their files."""
 
-    def __init__(self, path, label, rows):
+    def __init__(self, path, label, rows, need_report=True):
         self.path = Path(path)
-        self.label = run_label(path, label)
-        self.verdict = read_verdict(path)
         self.values = read_values(path, rows)
+        self.label = run_label(path, label)
+        self.verdict = read_verdict(path, required=need_report)
         # the report's word on each row (name -> status and text), where it gives one: what a bench that
         # left no figure died of
         try:
             items = json.loads((self.path / "report.json").read_text())["checks"]["spec"]["items"]
             self.items = {i["name"]: f"{i['status']}: {i.get('text', '')}".strip() for i in items}
-        except (KeyError, TypeError, ValueError):
-            self.items = {}
+        except (OSError, KeyError, TypeError, ValueError):
+            self.items = {}  # no report (a 2x folder that `signoff sim` left: read_verdict allowed it), or none of rows
         bench_of = {r["name"]: r["figure"].split(".", 1)[0] for r in rows}
         self.finished = {(bench_of[name], corner) for (name, corner) in self.values}
         self.logs = {}
 
     def has(self, bench, corner):
         return (bench, corner) in self.finished
+
+    def dir(self, bench):
+        return self.path
 
     def file(self, bench, corner, *parts):
         p = self.path.joinpath("spec", bench, corner, *parts)
@@ -149,6 +165,66 @@ class Run:
         if len(values) > 1:
             raise QuantityError(f"{where}: printed {len(printed)} times with values {sorted(values)}")
         return values.pop()
+
+
+class Runs2:
+    """The 2x run from one folder or several (a run that came in parts), each bench from one folder: the
+    first in the order given whose values.csv holds a figure of that bench (datasheet_table.choose, the
+    table's own rule). It answers as a Run does, each bench's files and figures from its folder."""
+
+    def __init__(self, runs, rows):
+        self.parts = runs
+        self.taken, self.values, self.aside = choose([r.values for r in runs], rows)
+        self.benches = {bench_of(r) for r in rows}
+        self.finished = {(b, c) for (b, c) in set().union(*[r.finished for r in runs]) if self.taken.get(b) is not None
+                         and runs[self.taken[b]].has(b, c)}
+        self.label = runs[0].label if len(runs) == 1 else "; ".join(f"{LETTERS[i]}: {r.label}" for i, r in enumerate(runs))
+        self.verdict = runs[0].verdict if len(runs) == 1 else None
+        # the report's word on each row that did not pass, from each folder whose report gives one (with
+        # several folders, each word after its folder's letter)
+        self.items = dict(runs[0].items) if len(runs) == 1 else {}
+        for r in rows if len(runs) > 1 else ():
+            said = [f"{LETTERS[i]}: {run.items[r['name']]}" for i, run in enumerate(runs)
+                    if r["name"] in run.items and not run.items[r["name"]].startswith("pass")]
+            if said:
+                self.items[r["name"]] = "; ".join(said)
+
+    def several(self):
+        return len(self.parts) > 1
+
+    def letter(self, bench):
+        k = self.taken.get(bench)
+        return "-" if k is None else LETTERS[k]
+
+    def part(self, bench):
+        k = self.taken.get(bench)
+        if k is None:
+            raise QuantityError(f"no 2x folder holds a figure of the {bench} bench")
+        return self.parts[k]
+
+    def has(self, bench, corner):
+        return (bench, corner) in self.finished
+
+    def dir(self, bench):
+        return self.part(bench).path
+
+    def file(self, bench, corner, *parts):
+        return self.part(bench).file(bench, corner, *parts)
+
+    def log(self, bench, corner):
+        return self.part(bench).log(bench, corner)
+
+    def fig(self, bench, corner, name):
+        return self.part(bench).fig(bench, corner, name)
+
+    def header(self):
+        if not self.several():
+            return [f"- **2x wire loads** (`-D wire_scale=2`): {self.label}, "
+                    f"{self.verdict or 'no report.json (each row judged here against its limit)'}."]
+        return ([f"- **2x wire loads** (`-D wire_scale=2`), from {len(self.parts)} folders, each bench's figures "
+                 "from one (the first given that holds them; each table's 2x column names its folder's letter):"]
+                + parts_text([r.label for r in self.parts], [r.verdict for r in self.parts], self.taken, self.aside,
+                             self.benches))
 
 
 # ---- what each bench wrote ----------------------------------------------------------------------
@@ -272,11 +348,11 @@ def model_at(run, corner):
         m = CASE.match(line.strip())
         if m:
             if m.group(1) in cases:
-                raise QuantityError(f"{run.path}/spec/model/{corner}/command.log: the case of {m.group(1)} twice")
+                raise QuantityError(f"{run.dir('model')}/spec/model/{corner}/command.log: the case of {m.group(1)} twice")
             cases[m.group(1)] = f"N {m.group(2)}, band {m.group(3)}, vctrl {float(m.group(4)):.3f} V"
     for name in out:
         if name not in cases:
-            raise QuantityError(f"{run.path}/spec/model/{corner}/command.log: no case line for {name}")
+            raise QuantityError(f"{run.dir('model')}/spec/model/{corner}/command.log: no case line for {name}")
     out["cases"] = cases
     bpath = run.file("model", corner, "params", "blocks.txt")
     keys = read_keys(bpath)
@@ -306,7 +382,7 @@ def model_at(run, corner):
         out["shares"] = {m.group(1): number(v[0], f"share_{m.group(1)}_pct")
                          for k, v in run.log("model", corner).items() if (m := re.match(r"share_(\w+)_pct$", k))}
         if not out["shares"] or abs(sum(out["shares"].values()) - 100) > 0.1:
-            raise QuantityError(f"{run.path}/spec/model/tt/command.log: the sources' shares add up to "
+            raise QuantityError(f"{run.dir('model')}/spec/model/tt/command.log: the sources' shares add up to "
                                 f"{sum(out['shares'].values()):.2f} %, not 100")
     return out
 
@@ -333,7 +409,7 @@ def mismatch_at(run, limits):
     """figure -> dict nominal, mean, sigma, least, most, worst (seed, value), beyond (seeds past the limit)."""
     seeds = run.fig("mismatch", "tt", "seeds")
     if seeds != len(SEEDS):
-        raise QuantityError(f"{run.path}/spec/mismatch/tt/command.log: seeds = {seeds:g}, not {len(SEEDS)}")
+        raise QuantityError(f"{run.dir('mismatch')}/spec/mismatch/tt/command.log: seeds = {seeds:g}, not {len(SEEDS)}")
     out = {}
     for name, _, row, how in MISMATCH_FIGS:
         v = {s: run.fig("mismatch", "tt", f"seed_{s}_{name}") for s in SEEDS}
@@ -346,7 +422,7 @@ def mismatch_at(run, limits):
             q["worst"] = ([k for k in SEEDS if v[k]] if how == "sum" else [s], mine, v[s])
             bench_worst = run.fig("mismatch", "tt", name)
             if abs(mine - bench_worst) > 1e-3 * abs(bench_worst) + 1e-6:
-                raise QuantityError(f"{run.path}/spec/mismatch/tt/command.log: the seeds give {name} {mine:.6g}, "
+                raise QuantityError(f"{run.dir('mismatch')}/spec/mismatch/tt/command.log: the seeds give {name} {mine:.6g}, "
                                     f"the bench printed {bench_worst}")
             lim = limits[row]["max"]
             q["beyond"] = sum(1 for x in v.values() if (abs(x) if how == "abs" else x) > lim)
@@ -406,7 +482,12 @@ class Sheet:
     def cell2(self, b):
         return "not yet run" if len(self.runs) < 2 else num(b)
 
-    def table(self, head, rows):
+    def table(self, head, rows, bench=None, held=None):
+        """A table; with several 2x folders each 2x column's head names the folder of BENCH (HELD: the
+        held-step column's bench) by its letter."""
+        if len(self.runs) > 1 and self.runs[1].several() and bench:
+            head = [h + f" (run {self.runs[1].letter(held if held and h.startswith('held') else bench)})"
+                    if h.endswith("2x") else h for h in head]
         self.lines.append("| " + " | ".join(head) + " |")
         self.lines.append("|" + "---|" * len(head))
         self.lines.extend("| " + " | ".join(r) + " |" for r in rows)
@@ -490,7 +571,8 @@ def misses(s):
                     continue
                 limit = " and ".join(t for t in (f">= {low:g}" if "min" in row else "", f"<= {high:g}" if "max" in row else "") if t)
                 at = where(s, i, name, corner)
-                out.append(f"- {('1x', '2x')[i]}: **{name} at {corner}: {x:.4g} {row.get('unit', '')}** against "
+                tag = f" (run {run.letter(bench_of(row))})" if i and run.several() else ""
+                out.append(f"- {('1x', '2x')[i]}{tag}: **{name} at {corner}: {x:.4g} {row.get('unit', '')}** against "
                            f"{limit}" + (f"; where it falls: {at}" if at else ""))
     return out
 
@@ -503,7 +585,7 @@ def block(sheet, plots):
             "     files in spec/BENCH/CORNER/); do not edit by hand: `make datasheet` renews it. -->", ""]
     out.append(f"- **1x wire loads**: {s.runs[0].label}, {s.runs[0].verdict}.")
     if len(s.runs) > 1:
-        out.append(f"- **2x wire loads** (`-D wire_scale=2`): {s.runs[1].label}, {s.runs[1].verdict}.")
+        out.extend(s.runs[1].header())
     else:
         out.append("- **2x wire loads**: not yet run (`make wire2x`).")
     out.append("- Change: 2x less 1x, and as a share of the 1x figure; **against the load** marks a figure "
@@ -521,7 +603,7 @@ def block(sheet, plots):
                 a, b = s.pair("vco", corner, vco_at, lambda r: r["bands"][band][k] / 1e9)
                 cells += [num(a), s.cell2(b), s.change(a, b, f"band {band} {name} at {corner}", "down")]
             rows.append(cells)
-    s.table(["band", "corner", "f_lo 1x", "f_lo 2x", "change", "f_hi 1x", "f_hi 2x", "change"], rows)
+    s.table(["band", "corner", "f_lo 1x", "f_lo 2x", "change", "f_hi 1x", "f_hi 2x", "change"], rows, "vco")
     rows = []
     for corner in CORNERS:
         a, b = s.pair("vco", corner, vco_at, lambda r: r["least"])
@@ -531,7 +613,7 @@ def block(sheet, plots):
     out.append("**Least overlap of two neighbouring bands** (the shared span over the narrower band; oscillator "
                "bench, transistors):")
     out.append("")
-    s.table(["corner", "1x", "2x", "change"], rows)
+    s.table(["corner", "1x", "2x", "change"], rows, "vco")
 
     out.append("**Lock points** (oscillator bench, transistors; vco_lock_push.csv): at each ratio the band "
                "that the logic's search picks on the curves, the control where it holds N x 250 MHz, the "
@@ -564,7 +646,7 @@ def block(sheet, plots):
             cells += [held[0], held[1] if len(s.runs) > 1 else "not yet run", s.change(a, b, f"held-step Kvco at N {n}, {corner}")]
             rows.append(cells)
     s.table(["N", "corner", "band, vctrl 1x", "band, vctrl 2x", "pushing 1x", "pushing 2x", "change",
-             "Kvco 1x", "Kvco 2x", "change", "held Kvco 1x", "held Kvco 2x", "change"], rows)
+             "Kvco 1x", "Kvco 2x", "change", "held Kvco 1x", "held Kvco 2x", "change"], rows, "vco", held="model")
 
     out.append("**Bandwidth and peaking** (model, its parameters from block runs on the transistors at the "
                "same corner): bw at N = 16 in the searched band; the least and most bandwidth and the most "
@@ -577,7 +659,7 @@ def block(sheet, plots):
             ca, cb = s.pair("model", corner, model_at, lambda r: r["cases"][name])
             rows.append([name, corner, unit, num(a), ca or "not measured", s.cell2(b),
                          (cb or "not measured") if len(s.runs) > 1 else "not yet run", s.change(a, b, f"{name} at {corner}")])
-    s.table(["quantity", "corner", "unit", "1x", "case, 1x", "2x", "case, 2x", "change"], rows)
+    s.table(["quantity", "corner", "unit", "1x", "case, 1x", "2x", "case, 2x", "change"], rows, "model")
 
     out.append("**PFD and divider** (the model bench's block runs, transistors: params/blocks.txt), ps:")
     out.append("")
@@ -586,7 +668,7 @@ def block(sheet, plots):
         for key, name in (("t_pfd_rst", "PFD reset pulse, up"), ("t_pfd_rst_dn", "PFD reset pulse, dn"),
                           ("t_pfd_dly", "PFD delay, ref to up"), ("t_div", "divider delay")):
             specs.append((name, corner, "model", model_at, lambda r, k=key: r[k] * 1e12, "ps", BLOCKS, "up"))
-    s.table(["quantity", "corner", "unit", "1x", "2x", "change", "from"], s.quantity_rows(specs))
+    s.table(["quantity", "corner", "unit", "1x", "2x", "change", "from"], s.quantity_rows(specs), "model")
     out.append("**The divider's top frequency at ff_cold: not measured.** No bench of the sign-off measures "
                "it: the model bench's divider run is at a 4 GHz clock, and the oscillator bench loads the "
                "ring with the divider's first stage without judging its division.")
@@ -601,7 +683,7 @@ def block(sheet, plots):
              "c1_drift_mv_per_us": "mV/us", "power_mw": "mW", "settle_ns": "ns",
              "run_end": "1 settled, 2 lost, 0 neither"}
     specs = [(k, c, "loop", loop_at, lambda r, k=k: r[k], units[k], LOOP, None) for c in CORNERS for k in LOOP_FIGS]
-    s.table(["quantity", "corner", "unit", "1x", "2x", "change", "from"], s.quantity_rows(specs))
+    s.table(["quantity", "corner", "unit", "1x", "2x", "change", "from"], s.quantity_rows(specs), "loop")
 
     out.append("**Jitter** (model; random jitter is an estimate: the ring's ISF and .noise on the transistors "
                "through the model's closed loop, tt only), ps and each source's share of the variance, %:")
@@ -612,7 +694,7 @@ def block(sheet, plots):
     specs += [(f"share_{k}", "tt", "model", model_at, lambda r, k=k: r["shares"].get(k), "%", "model, an estimate", None)
               for k in names]
     specs += [("dj_ps", c, "model", model_at, lambda r: r["dj_ps"], "ps", "model", None) for c in CORNERS]
-    s.table(["quantity", "corner", "unit", "1x", "2x", "change", "from"], s.quantity_rows(specs))
+    s.table(["quantity", "corner", "unit", "1x", "2x", "change", "from"], s.quantity_rows(specs), "model")
 
     out.append("**Mismatch rows at tt** (mismatch bench, transistors: 20 fixed seeds of 15 mV sigma on every "
                "transistor, seed 0 the nominal): the spread over seeds 1 to 20.")
@@ -638,7 +720,7 @@ def block(sheet, plots):
             pick = (lambda x: None if x is None else (x[stat][1] if stat == "worst" else x[stat]))
             rows.append([words, stat, show(q[0]), "not yet run" if len(s.runs) < 2 else show(q[1]),
                          s.change(pick(q[0]), pick(q[1]), f"{name} {stat}")])
-    s.table(["quantity", "over the seeds", "1x", "2x", "change"], rows)
+    s.table(["quantity", "over the seeds", "1x", "2x", "change"], rows, "mismatch")
 
     if plots is not None:
         out.append("**Plots** (each drawn by a committed script by `make datasheet`; the run each is from):")
@@ -661,7 +743,11 @@ def block(sheet, plots):
         for i, bench, corner in sorted(s.unmeasured):
             said = sorted({s.runs[i].items[r] for r, row in s.limits.items() if r in s.runs[i].items
                            and row["figure"].split(".", 1)[0] == bench and not s.runs[i].items[r].startswith("pass")})
-            out.append(f"- {('1x', '2x')[i]}: the {bench} bench at {corner}"
+            tag = ""
+            if i and s.runs[i].several():
+                tag = (f" (run {s.runs[i].letter(bench)})" if bench in s.runs[i].taken
+                       else " (no 2x folder holds a figure of it)")
+            out.append(f"- {('1x', '2x')[i]}{tag}: the {bench} bench at {corner}"
                        + (f" (the run's report on its rows: {'; '.join(said)})" if said else ""))
     else:
         out.append("Every quantity above was measured in each run named.")
@@ -680,8 +766,8 @@ def main(argv):
     p = argparse.ArgumentParser(description="the datasheet's quantities behind its rows, from sign-off runs")
     p.add_argument("--run", required=True)
     p.add_argument("--label")
-    p.add_argument("--run2")
-    p.add_argument("--label2")
+    p.add_argument("--run2", action=Run2, default=[], metavar="DIR", help="a 2x run folder; again for each further one")
+    p.add_argument("--label2", action=Label2, dest="run2", metavar="TEXT", help="the name of the --run2 just before it")
     p.add_argument("--limits", default="signoff/avrin.limits.toml")
     p.add_argument("--plots", help="the folder of the plots' NAME.txt lines (docs/plots)")
     p.add_argument("--write")
@@ -690,7 +776,7 @@ def main(argv):
         rows = read_limits(a.limits)
         runs = [Run(a.run, a.label, rows)]
         if a.run2:
-            runs.append(Run(a.run2, a.label2, rows))
+            runs.append(Runs2([Run(d, lab, rows, need_report=False) for d, lab in a.run2], rows))
         text = block(Sheet(runs, rows), a.plots)
         if a.write:
             write_into(a.write, text, BEGIN, END)

@@ -13,18 +13,33 @@ The run's name is --label, or else the first line of RUN/datasheet_run.txt (whic
 writes); a run with neither is an error, so that no column goes out unnamed. Without --run2 the 2x
 column says "not yet run" and names `make wire2x`.
 
+The 2x column from several folders: --run2 may be given more than once (each --label2 names the
+--run2 just before it), for a 2x run that came in parts (`signoff run` and later `signoff sim BENCH`
+into other folders). Each bench's rows, at every corner, come from exactly one folder: the first folder
+in the order given whose values.csv holds a figure of a row of that bench (the limits name each row's
+bench). The order decides, so a bench with figures in two folders is no error: the later folder's
+figures of it are set aside, and the table lists each such bench and folder under it. A bench no folder
+holds a figure of gives "not measured" on its rows. Each folder is named (its label, as above: an
+unnamed folder is an error) and lettered A, B, C in the order given; the table's last column, "2x run",
+gives the letter of the folder each row's 2x figure is from ("-": none). A 2x folder needs
+spec/values.csv; its report.json is read where it is there (`signoff sim` leaves none): its verdict is
+then named, else the header says there is none. Either way a 2x row's status is judged here, from its
+figure against its bound, by the same code as the 1x column's (a negative margin is missed). With one
+2x folder the table is as before, without the "2x run" column.
+
 Margin: the signed distance from the figure to its bound in the row's unit, positive inside
 (limit - figure for a max, figure - limit for a min, the smaller of the two for a range), and that
 distance as a share of the bound where the bound is above zero. With two runs, how the margin moved:
 the 2x margin less the 1x margin, in the row's unit ("-" where either run has no figure).
 
-Fails (exit 1, nothing written) on a missing or unreadable file, a values.csv without its columns,
+Fails (exit 1, nothing written) on a missing or unreadable file (a 2x folder's report.json aside), a
+values.csv without its columns,
 a value that is not a number, a row twice at one corner, a row or unit that the limits do not hold,
 a figure of a bench this script cannot name the source of, and a --write file without exactly one
 pair of markers. A row at a corner that a run did not give is "not measured", never a pass.
 
 Usage:
-  python3 scripts/datasheet_table.py --run DIR [--label TEXT] [--run2 DIR [--label2 TEXT]]
+  python3 scripts/datasheet_table.py --run DIR [--label TEXT] [--run2 DIR [--label2 TEXT]]...
       [--limits signoff/avrin.limits.toml] [--pending signoff/pending] [--name avrin]
       [--write docs/datasheet.md]
 Without --write the block is printed; with it, the text between the markers
@@ -131,8 +146,11 @@ def read_values(run, rows):
     return values
 
 
-def read_verdict(run):
+def read_verdict(run, required=True):
+    """"SIGNOFF VERDICT" from RUN/report.json; None where the file is not there and not required."""
     path = Path(run) / "report.json"
+    if not required and not path.exists():
+        return None
     try:
         verdict = json.loads(path.read_text())["verdict"]
     except (OSError, ValueError, KeyError, TypeError) as e:
@@ -149,6 +167,62 @@ def run_label(run, label):
         if first and first[0].strip():
             return first[0].strip()
     raise DatasheetError(f"{run}: name the run (--label, or {STAMP} in the folder)")
+
+
+def bench_of(row):
+    return row["figure"].split(".", 1)[0]
+
+
+LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
+
+
+def choose(values_of, rows):
+    """The 2x run from its folders, each bench's rows from one: values_of is [(row, corner) -> value] of
+    each folder in the order given. Returns (bench -> index of the folder its rows come from, the merged
+    (row, corner) -> value, [(index, bench, index taken)] of each bench with figures in a later folder
+    too, set aside). The first folder holding a figure of a row of a bench gives all of that bench's rows."""
+    if len(values_of) > len(LETTERS):
+        raise DatasheetError(f"{len(values_of)} 2x folders: at most {len(LETTERS)}")
+    benches = {r["name"]: bench_of(r) for r in rows}
+    taken, aside = {}, []
+    for i, values in enumerate(values_of):
+        for bench in sorted({benches[name] for (name, _) in values}):
+            if bench not in taken:
+                taken[bench] = i
+            else:
+                aside.append((i, bench, taken[bench]))
+    merged = {(name, corner): x for i, values in enumerate(values_of) for (name, corner), x in values.items()
+              if taken[benches[name]] == i}
+    return taken, merged, aside
+
+
+def parts_text(labels, verdicts, taken, aside, all_benches):
+    """Lines naming each 2x folder (letter, label, verdict), the benches taken from it, the benches set
+    aside and the benches no folder measured."""
+    out = []
+    for i, (label, verdict) in enumerate(zip(labels, verdicts)):
+        mine = sorted(b for b, k in taken.items() if k == i)
+        said = verdict or "no report.json (each row judged here against its limit)"
+        out.append(f"  - {LETTERS[i]}: {label}, {said}; "
+                   + (f"the rows of the {', '.join(mine)} bench{'es' if len(mine) > 1 else ''}" if mine
+                      else "no bench's rows taken from it"))
+    for i, bench, k in aside:
+        out.append(f"  - set aside: the {bench} bench's figures in {LETTERS[i]} (its rows are taken from "
+                   f"{LETTERS[k]}, the first folder given that holds them)")
+    none = sorted(set(all_benches) - set(taken))
+    if none:
+        out.append(f"  - no folder holds a figure of the {', '.join(none)} bench{'es' if len(none) > 1 else ''}: "
+                   "not measured")
+    return out
+
+
+def read_runs2(pairs, rows):
+    """The 2x run from [(folder, label)]: a dict of labels, verdicts, taken, values, aside."""
+    values_of = [read_values(d, rows) for d, _ in pairs]
+    labels = [run_label(d, lab) for d, lab in pairs]
+    verdicts = [read_verdict(d, required=False) for d, _ in pairs]
+    taken, values, aside = choose(values_of, rows)
+    return {"labels": labels, "verdicts": verdicts, "taken": taken, "values": values, "aside": aside}
 
 
 def read_pending(path, name):
@@ -228,18 +302,25 @@ def table(rows, run1, run2, pending_rows, pending_parts):
            "     renews it (RUN1=\"name of the run\"), `make wire2x` fills the 2x column. -->",
            ""]
     out.append(f"- **1x wire loads**: {label1}, {verdict1}.")
+    several = run2 is not None and len(run2["labels"]) > 1
     if run2 is None:
         out.append("- **2x wire loads** (`-D wire_scale=2`): **not yet run**; `make wire2x` runs it and "
                    "fills the 2x columns.")
+    elif not several:
+        said = run2["verdicts"][0] or "no report.json (each row judged here against its limit)"
+        out.append(f"- **2x wire loads** (`-D wire_scale=2`): {run2['labels'][0]}, {said}.")
     else:
-        out.append(f"- **2x wire loads** (`-D wire_scale=2`): {run2[0]}, {run2[1]}.")
+        out.append(f"- **2x wire loads** (`-D wire_scale=2`), from {len(run2['labels'])} folders, each bench's "
+                   "rows from one (the first given that holds its figures; column \"2x run\"):")
+        out.extend(parts_text(run2["labels"], run2["verdicts"], run2["taken"], run2["aside"],
+                              {bench_of(r) for r in rows}))
     out.append("- Margin: the distance from the figure to its bound in the row's unit, positive inside, "
                "and as a share of the bound; moved: the 2x margin less the 1x margin, in the row's unit "
                "(negative: less margin at 2x).")
     out.append("")
     out.append("| row | corner | limit | figure, 1x | margin, 1x | status, 1x | figure, 2x | margin, 2x "
-               "| status, 2x | margin moved | from |")
-    out.append("|---|---|---|---|---|---|---|---|---|---|---|")
+               "| status, 2x | margin moved | from |" + (" 2x run |" if several else ""))
+    out.append("|---|---|---|---|---|---|---|---|---|---|---|" + ("---|" if several else ""))
     counts = {"met": 0, "missed": 0, "not measured": 0}
     unmet = {"1x": [], "2x": []}
     for row in rows:
@@ -254,13 +335,16 @@ def table(rows, run1, run2, pending_rows, pending_parts):
             if run2 is None:
                 f2, m2, s2, mv = "not yet run", "", "", ""
             else:
-                f2, m2, s2 = cells(row, corner, run2[2], pending_rows)
-                mv = moved(row, corner, values1, run2[2])
+                f2, m2, s2 = cells(row, corner, run2["values"], pending_rows)
+                mv = moved(row, corner, values1, run2["values"])
                 if not row.get("stretch") and not s2.startswith("met"):
-                    unmet["2x"].append(f"{row['name']} at {corner}: {f2} against {bound_text(row)} ({s2})")
+                    k = run2["taken"].get(bench_of(row))
+                    tag = (", no 2x folder holds its bench" if k is None else f", run {LETTERS[k]}") if several else ""
+                    unmet["2x"].append(f"{row['name']} at {corner}: {f2} against {bound_text(row)} ({s2}{tag})")
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            k = run2["taken"].get(bench_of(row)) if several else None
             out.append(f"| {name} | {corner} | {bound_text(row)} | {f1} | {m1} | {s1} | {f2} | {m2} | {s2} "
-                       f"| {mv} | {source_of(row['figure'])} |")
+                       f"| {mv} | {source_of(row['figure'])} |" + (f" {'-' if k is None else LETTERS[k]} |" if several else ""))
     out.append("")
     out.append(f"Binding rows at their corners, 1x: {counts['met']} met, {counts['missed']} missed, "
                f"{counts['not measured']} not measured.")
@@ -299,12 +383,29 @@ def write_into(path, block, begin=BEGIN, end=END):
     Path(path).write_text(head + block + tail)
 
 
+class Run2(argparse.Action):
+    """--run2 DIR, once for each 2x folder: a list of [DIR, label or None] in the order given."""
+    def __call__(self, parser, ns, value, option=None):
+        setattr(ns, self.dest, list(getattr(ns, self.dest) or []) + [[value, None]])
+
+
+class Label2(argparse.Action):
+    """--label2 TEXT names the --run2 folder given just before it (once)."""
+    def __call__(self, parser, ns, value, option=None):
+        pairs = getattr(ns, self.dest) or []
+        if not pairs or pairs[-1][1] is not None:
+            parser.error("--label2 names the --run2 folder just before it: give --run2 DIR first, one label each")
+        pairs[-1][1] = value
+
+
 def main(argv):
     p = argparse.ArgumentParser(description="the datasheet's table of limits, from sign-off runs")
     p.add_argument("--run", required=True, help="1x run folder (build/signoff/avrin)")
     p.add_argument("--label", help="the 1x run's name")
-    p.add_argument("--run2", help="2x run folder (build/signoff/avrin-wire2x)")
-    p.add_argument("--label2", help="the 2x run's name")
+    p.add_argument("--run2", action=Run2, default=[], metavar="DIR",
+                   help="a 2x run folder (build/signoff/avrin-wire2x); again for each further folder")
+    p.add_argument("--label2", action=Label2, dest="run2", metavar="TEXT",
+                   help="the name of the --run2 folder just before it")
     p.add_argument("--limits", default="signoff/avrin.limits.toml")
     p.add_argument("--pending", default="signoff/pending")
     p.add_argument("--name", default="avrin", help="the configuration's name in pending keys")
@@ -314,9 +415,7 @@ def main(argv):
         rows = read_limits(a.limits)
         pending_rows, pending_parts = read_pending(a.pending, a.name)
         run1 = (run_label(a.run, a.label), read_verdict(a.run), read_values(a.run, rows))
-        run2 = None
-        if a.run2:
-            run2 = (run_label(a.run2, a.label2), read_verdict(a.run2), read_values(a.run2, rows))
+        run2 = read_runs2(a.run2, rows) if a.run2 else None
         block = table(rows, run1, run2, pending_rows, pending_parts)
         if a.write:
             write_into(a.write, block)

@@ -89,6 +89,75 @@ check "fails: a run with no name" [expr {$st != 0 && [string match "*name the ru
 lassign [run --run [file join $d run_good] --label x --run2 [file join $d run_garbled] --label2 y {*}$lim] st out
 check "fails: a garbled 2x run" [expr {$st != 0}]
 
+# a 2x run in parts (tests/cases/datasheet/parts/README.md): each bench's rows from the first folder given
+# that holds a figure of it, each row naming its folder by letter, a folder with no report.json judged
+# here row by row, a bench no folder holds not measured
+set parts [file join $d parts]
+proc parts {args} {
+    global d parts lim
+    set a [list --run [file join $d run_good] --label "good run"]
+    # each FOLDER of parts/ as a --run2; an option (--label2 TEXT) passed on as it is
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set p [lindex $args $i]
+        if {[string match --* $p]} { lappend a $p [lindex $args [incr i]] } else { lappend a --run2 [file join $parts $p] }
+    }
+    return [run {*}$a {*}$lim]
+}
+lassign [parts a b] st out
+check "parts a, b: exit 0" [expr {$st == 0}]
+if {$st} { puts $out }
+set c [line_of $out push tt]
+check "parts a, b: a's vco rows have no figure, so push comes from b: 0.3, missed, run B" [expr {[lindex $c 6] eq "0.3" && [lindex $c 8] eq "missed" && [lindex $c 11] eq "B"}]
+set c [line_of $out push ss_hot]
+check "parts a, b: push at ss_hot 0.05 from b, met (judged here: b has no report.json)" [expr {[lindex $c 6] eq "0.05" && [lindex $c 8] eq "met" && [lindex $c 9] eq "+0.25"}]
+set c [line_of $out bw tt]
+check "parts a, b: bw from a, 7.3, met, run A" [expr {[lindex $c 6] eq "7.3" && [lindex $c 8] eq "met" && [lindex $c 11] eq "A"}]
+set c [line_of $out spur ss_hot]
+check "parts a, b: spur at ss_hot from b, -30 against -35: missed by 5" [expr {[lindex $c 6] eq "-30" && [lindex $c 7] eq "-5" && [lindex $c 8] eq "missed" && [lindex $c 11] eq "B"}]
+set c [line_of $out mc tt]
+check "parts a, b: a bench no folder holds is not measured, run -" [expr {[lindex $c 6] eq "-" && [lindex $c 8] eq "not measured, pending" && [lindex $c 11] eq "-"}]
+check "parts a, b: each folder named with its verdict or none, and the benches taken from it" \
+    [string match "*- A: make wire2x on commit 0000000, part a (test case), SIGNOFF FAIL; the rows of the model bench\n*- B: signoff sim vco loop on commit 0000000, part b (test case), no report.json*; the rows of the loop, vco benches\n*no folder holds a figure of the loop_mc bench*" $out]
+check "parts a, b: nothing set aside" [expr {![string match "*set aside*" $out]}]
+check "parts a, b: the 2x misses name their run" [string match "*Binding rows not met at 2x wire loads:\n- push at tt: 0.3 against <= 0.25 %/% (missed, run B)*mc at tt: - against <= 40 ps (not measured, pending, no 2x folder holds its bench)*" $out]
+check "parts a, b: the column 2x run in the head" [string match "*| from | 2x run |*" $out]
+lassign [parts b a] st out2
+set c [line_of $out2 bw tt]
+check "parts b, a: the same figures, the letters swapped" [expr {$st == 0 && [lindex $c 6] eq "7.3" && [lindex $c 11] eq "B" && [lindex [line_of $out2 push tt] 11] eq "A"}]
+
+# a bench in two folders with unequal figures, both orders: the first given decides, at every corner
+lassign [parts b c] st out
+set c [line_of $out push tt]
+check "parts b, c: push at tt from b, 0.3, missed" [expr {$st == 0 && [lindex $c 6] eq "0.3" && [lindex $c 8] eq "missed" && [lindex $c 11] eq "A"}]
+check "parts b, c: c's vco figures set aside and said so" [string match "*set aside: the vco bench's figures in B (its rows are taken from A*" $out]
+lassign [parts c b] st out
+set c [line_of $out push tt]
+check "parts c, b: push at tt from c, 0.1, met" [expr {$st == 0 && [lindex $c 6] eq "0.1" && [lindex $c 8] eq "met" && [lindex $c 11] eq "A"}]
+set c [line_of $out push ss_hot]
+check "parts c, b: push at ss_hot from c, 0.4, missed" [expr {[lindex $c 6] eq "0.4" && [lindex $c 8] eq "missed"}]
+set c [line_of $out push ff_cold]
+check "parts c, b: push at ff_cold, which c lacks, not measured: not b's 0.2" [expr {[lindex $c 6] eq "-" && [lindex $c 8] eq "not measured" && [lindex $c 11] eq "A"}]
+check "parts c, b: the loop bench still from b" [expr {[lindex [line_of $out spur tt] 11] eq "B"}]
+check "parts c, b: b's vco figures set aside" [string match "*set aside: the vco bench's figures in B (its rows are taken from A*" $out]
+
+# one 2x folder with no report.json: as before, said plainly, no 2x run column
+lassign [parts b] st out
+check "one 2x folder with no report.json: exit 0, said so, no letter column" [expr {$st == 0 && [string match "*2x wire loads** (`-D wire_scale=2`): signoff sim vco loop on commit 0000000, part b (test case), no report.json*" $out] && ![string match "*2x run*" $out]}]
+
+# what must fail
+lassign [parts b nolabel] st out
+check "fails: a folder with no name" [expr {$st != 0 && [string match "*nolabel: name the run*" $out]}]
+lassign [parts b nolabel --label2 "named here"] st out
+check "a folder with no datasheet_run.txt named by the --label2 after it" [expr {$st == 0 && [string match "*- B: named here, no report.json*" $out]}]
+lassign [parts b missing] st out
+check "fails: a missing folder" [expr {$st != 0 && [string match "*missing/spec/values.csv*" $out]}]
+lassign [run --run [file join $d run_good] --label x --label2 y --run2 [file join $parts b] {*}$lim] st out
+check "fails: a --label2 before any --run2" [expr {$st != 0 && [string match "*--label2 names the --run2 folder just before it*" $out]}]
+lassign [parts b --label2 one --label2 two] st out
+check "fails: two labels for one folder" [expr {$st != 0 && [string match "*--label2 names the --run2*" $out]}]
+lassign [run --run [file join $d run_good] --label x --run2 [file join $parts b] --run2 [file join $d run_garbled] --label2 y {*}$lim] st out
+check "fails: a garbled folder among the parts" [expr {$st != 0 && [string match "*is not a number*" $out]}]
+
 # writing: only the marked block changes; a file without markers fails and is left as it was
 set tmp [file join $root build test_datasheet]
 file mkdir $tmp

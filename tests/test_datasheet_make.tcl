@@ -6,7 +6,8 @@
 # picture kept (no flow database in the run) and said so, both blocks written, exit 0. Then the parts
 # that must fail and keep what was there, the others still renewed: the budget's jitter against the
 # one the run printed (the plot not drawn, the old one kept), no loop folder; and what stops the script
-# before it writes anything: an unnamed run, a folder with no run.
+# before it writes anything: an unnamed run, a folder with no run. A 2x run in parts: each folder named,
+# in order; an unnamed or missing one, a misplaced label stop it; the Makefile's RUN2_DIR list.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here check.tcl]
@@ -100,6 +101,37 @@ lassign [sheet --run1 [file join $tmp nothing] --label1 x] st out
 check "a folder with no run stops it" [expr {$st == 1 && [string match "*holds no spec/values.csv*" $out]}]
 lassign [sheet --run1 $run --label1 x --run2 [file join $tmp nothing]] st out
 check "a 2x folder with no run stops it, nothing written" [expr {$st == 1 && [string match "*2x run*holds no*" $out] && [slurp [file join $tmp plots lock_tt.png]] eq "OLD"}]
+
+# a 2x run in parts (--run2 once a folder, each --label2 naming the one before it): the text alone, each
+# folder named in the output and in the blocks; a folder with no report.json serves at 2x
+foreach p {X Y} {
+    file copy [file join $tmp run] [file join $tmp part$p]
+    file delete [file join $tmp part$p report.json]
+}
+spit [file join $tmp partX datasheet_run.txt] "signoff sim, part X (test case)\n"
+fresh
+lassign [sheet --run1 $run --label1 "case run" --run2 [file join $tmp partX] --run2 [file join $tmp partY] --label2 "part Y, named here" --text-only] st out
+check "2x in parts: exit 0" [expr {$st == 0}]
+if {$st} { puts $out }
+check "2x in parts: each folder named in the output, in the order given" \
+    [string match "*datasheet: 2x: signoff sim, part X (test case) (*partX)\ndatasheet: 2x: part Y, named here (*partY)*" $out]
+set text [slurp [file join $tmp sheet.md]]
+check "2x in parts: both blocks name both folders" \
+    [expr {[regexp -all {\- A: signoff sim, part X \(test case\), no report.json} $text] == 2 && [regexp -all {\- B: part Y, named here, no report.json} $text] == 2}]
+set before [slurp [file join $tmp sheet.md]]
+lassign [sheet --run1 $run --label1 x --run2 [file join $tmp partX] --run2 [file join $tmp partY] --text-only] st out
+check "2x in parts: an unnamed folder stops it, nothing written" [expr {$st == 1 && [string match "*name the 2x run*partY*" $out] && [slurp [file join $tmp sheet.md]] eq $before}]
+lassign [sheet --run1 $run --label1 x --label2 y --run2 [file join $tmp partX] --text-only] st out
+check "2x in parts: a --label2 before its --run2 stops it" [expr {$st == 1 && [string match "*--label2 names the --run2 folder just before it*" $out]}]
+lassign [sheet --run1 $run --label1 x --run2 [file join $tmp partX] --run2 [file join $tmp nothing] --text-only] st out
+check "2x in parts: a missing folder stops it" [expr {$st == 1 && [string match "*2x run*nothing holds no spec/values.csv*" $out]}]
+# the Makefile's RUN2_DIR: one --run2 a folder; RUN2 for a lone folder only
+set st [catch {exec make -s -n -C $root datasheet RUN1_DIR=one RUN2_DIR=a/x\ b/y\ c/z 2>@1} out]
+check "make datasheet RUN2_DIR=\"A B C\": a --run2 for each, in order" [expr {$st == 0 && [string match "*--run1 one*--run2 a/x --run2 b/y --run2 c/z*" $out]}]
+set st [catch {exec make -s -n -C $root datasheet RUN1_DIR=one RUN2_DIR=a/x RUN2=lone 2>@1} out]
+check "make datasheet RUN2=...: the label of a lone folder" [expr {$st == 0 && [string match "*--run2 a/x --label2 \"lone\"*" $out]}]
+set st [catch {exec make -s -n -C $root datasheet RUN1_DIR=one RUN2_DIR=a/x\ b/y RUN2=lone 2>@1} out]
+check "make datasheet RUN2=... with several folders fails" [expr {$st != 0 && [string match "*RUN2 names one 2x folder*" $out]}]
 
 file delete -force $tmp
 puts "$passed passed, $failed failed"

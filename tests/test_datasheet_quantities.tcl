@@ -8,7 +8,10 @@
 # value, a file against the figure the bench printed (overlap, a band's Kvco doubled, the worst pushing,
 # the mismatch's worst), a ratio missing, a case line missing, a key missing, a figure printed twice,
 # a nan, a seed missing, a finished bench's folder gone, a held-step Kvco doubled, shares not adding
-# to 100, no values.csv, no report; a plot's line missing; a file to write without markers.
+# to 100, no values.csv, no report; a plot's line missing; a file to write without markers. A 2x run in
+# parts, folders cut here from the cases' runs: the tables as from the whole run, each bench from the first
+# folder given that holds it (a bench in two folders with unequal figures, both orders), a bench in no
+# folder; an unnamed folder, a missing one, a file gone from a bench's folder, which must fail.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here check.tcl]
@@ -119,6 +122,68 @@ check "plots: each PNG with its run's line" [expr {$st == 0 && [string match "*d
 file delete [file join $tmp plots phase_noise_tt.txt]
 lassign [run --run [file join $d run_1x] --label x --plots [file join $tmp plots]] st out
 check "fails: a plot without its run's line" [expr {$st != 0 && [string match "*phase_noise_tt*" $out]}]
+
+# a 2x run in parts: folders made here from the cases' runs, each keeping the values.csv rows of some
+# benches (the limits name each row's bench): X the vco and loop benches of run_2x with no report.json (a
+# `signoff sim` folder), Y its model and mismatch benches with its report.json, Z the vco bench of run_1x
+# (other figures), with no report.json
+proc part {name from benches label report} {
+    global d tmp
+    set dir [file join $tmp $name]
+    file delete -force $dir
+    file copy [file join $d $from] $dir
+    set f [open [file join $dir spec values.csv]]; set lines [split [string trim [read $f]] \n]; close $f
+    set bench {band_low vco supply_pushing_lock vco bandwidth_least model lock_corners loop static_phase_error loop mismatch_pump_current mismatch}
+    set keep [lindex $lines 0]
+    foreach l [lrange $lines 1 end] { if {[dict get $bench [lindex [split $l ,] 0]] in $benches} { lappend keep $l } }
+    set f [open [file join $dir spec values.csv] w]; puts $f [join $keep \n]; close $f
+    set f [open [file join $dir datasheet_run.txt] w]; puts $f $label; close $f
+    if {!$report} { file delete [file join $dir report.json] }
+    return $dir
+}
+set X [part X run_2x {vco loop} "signoff sim vco loop, part X (test case)" 0]
+set Y [part Y run_2x {model mismatch} "signoff run, part Y (test case)" 1]
+set Z [part Z run_1x {vco} "signoff sim vco, part Z (test case)" 0]
+# the table lines of a block, each folder's letter taken out of the heads
+proc tables {out} {
+    return [lmap l [lsearch -all -inline [split $out \n] |*] { regsub -all { \(run [A-Z-]\)} $l "" }]
+}
+lassign [run --run [file join $d run_1x] --label "test 1x" --run2 [file join $d run_2x]] st whole
+lassign [run --run [file join $d run_1x] --label "test 1x" --run2 $X --run2 $Y] st out
+check "parts X, Y: exit 0" [expr {$st == 0}]
+if {$st} { puts $out }
+check "parts X, Y: every table as from run_2x whole" [expr {[tables $out] eq [tables $whole] && [llength [tables $out]] > 100}]
+check "parts X, Y: the heads name each bench's folder" [expr {[string match "*| f_lo 1x | f_lo 2x (run A) |*" $out] && [string match "*| held Kvco 1x | held Kvco 2x (run B) |*" $out] && [string match "*| 1x | case, 1x | 2x (run B) | case, 2x (run B) |*" $out]}]
+check "parts X, Y: each folder named, with its verdict or none" [string match "*- A: signoff sim vco loop, part X (test case), no report.json*the rows of the loop, vco benches\n  - B: signoff run, part Y (test case), SIGNOFF FAIL; the rows of the mismatch, model benches\n*" $out]
+check "parts X, Y: a miss names its folder" [string match "*- 2x (run B): **mismatch_pump_current at tt: 27 %***" $out]
+check "parts X, Y: the loop bench at ss_hot not measured, with Y's report on it" [string match "*- 2x (run A): the loop bench at ss_hot (the run's report on its rows: B: fail: loop at ss_hot: timed out*" $out]
+# a bench in two folders with unequal figures, both orders
+lassign [run --run [file join $d run_1x] --label "test 1x" --run2 $Z --run2 $X --run2 $Y] st out
+set c [row $out "**Bands**" 0 tt]
+check "parts Z, X, Y: the vco bench from Z: band 0's f_lo 1 at 2x, change 0" [expr {$st == 0 && [lrange $c 2 4] eq {1 1 {+0 (+0.00 %)}}}]
+check "parts Z, X, Y: X's vco figures set aside and said so" [string match "*set aside: the vco bench's figures in B (its rows are taken from A*" $out]
+set c [row $out "**The loop bench**" spur_dbc tt]
+check "parts Z, X, Y: the loop bench still from X: spur -77 at 2x" [expr {[lindex $c 4] eq "-77"}]
+lassign [run --run [file join $d run_1x] --label "test 1x" --run2 $X --run2 $Z --run2 $Y] st out
+set c [row $out "**Bands**" 0 tt]
+check "parts X, Z, Y: the vco bench from X: 0.99 at 2x" [expr {$st == 0 && [lrange $c 2 4] eq {1 0.99 {-0.01 (-1.00 %)}}}]
+check "parts X, Z, Y: Z's vco figures set aside" [string match "*set aside: the vco bench's figures in B (its rows are taken from A*" $out]
+# benches no folder holds
+lassign [run --run [file join $d run_1x] --label "test 1x" --run2 $X --run2 $Z] st out
+set c [row $out "**Bandwidth" bw_min_mhz tt]
+check "parts X, Z: the model bench in neither: not measured" [expr {$st == 0 && [lindex $c 5] eq "not measured" && [string match "*no folder holds a figure of the *mismatch, model benches: not measured*" $out]}]
+check "parts X, Z: listed as not measured, no folder holding it" [string match "*- 2x (no 2x folder holds a figure of it): the model bench at tt*" $out]
+# what must fail
+file delete [file join $Z datasheet_run.txt]
+lassign [run --run [file join $d run_1x] --label x --run2 $X --run2 $Z] st out
+check "fails: a folder with no name" [expr {$st != 0 && [string match "*Z: name the run*" $out]}]
+lassign [run --run [file join $d run_1x] --label x --run2 $X --run2 $Z --label2 "part Z, named here"] st out
+check "a folder named by the --label2 after it" [expr {$st == 0 && [string match "*- B: part Z, named here, no report.json*" $out]}]
+lassign [run --run [file join $d run_1x] --label x --run2 $X --run2 [file join $tmp missing]] st out
+check "fails: a missing folder" [expr {$st != 0 && [string match "*missing/spec/values.csv*" $out]}]
+file delete -force [file join $X spec vco tt vco_bands.csv]
+lassign [run --run [file join $d run_1x] --label x --run2 $X --run2 $Y] st out
+check "fails: a file gone from the folder a bench is taken from" [expr {$st != 0 && [string match "*X/spec/vco/tt/vco_bands.csv: no such file*" $out]}]
 
 # inputs that must fail: a copy of the 1x run with one change (FILE under the run, a regsub of the text)
 proc bad {name file pattern replacement message} {
