@@ -91,3 +91,16 @@ AVRIN_MISMATCH_JOBS=3, so only its note was wrong; without it the rule would hav
 max(1 - load, min(4, 1)) = 1 process. Fix: ::avrin::mmb::cores runs nproc with OMP_NUM_THREADS and
 OMP_THREAD_LIMIT left out of its environment (it still counts the affinity); a test sets
 OMP_NUM_THREADS=1 and checks that the count is the machine's.
+
+## The whole run (d3d7197; its seeds' code as 2110cab's)
+signoff sim signoff/avrin.toml mismatch --corner tt --out build/h_mm/full, transistors, with
+AVRIN_FIXTURE_SLOTS=3 and AVRIN_MISMATCH_JOBS=3 beside the doubled-wire sign-off run (load 14 to 19 on
+8 cores): static_phase_ps 23.811 (seed 10), ring_stops 0, icp_dev_pct 39.660 (seed 12's down
+current), the nominal's zero 1.6003 ps: the figures of the run of 96bf676 (23.81, 0, 39.66 %). CPU
+10,918 s (the bench's count; /usr/bin/time 10,929), wall 70.8 minutes with three seed processes. The
+lock point 499 CPU-s in 250 s of wall; the nominal's operating points 32; the 21 seeds 10,386: the
+balance runs 8,475 (86 to 897 a seed), the rings 1,868 (42 to 122), the pump decks 7.5, the seed
+processes' own Tcl 35. Seed 16's balance run went whole with a 1 GOhm shunt (its note says so); every
+ring ran without one. So the balance run is four fifths of the bench, and the ring cut saved about a
+fifth of the rest: the bench's CPU is about the run of 96bf676's (10,791 CPU-s in its CI run), not less.
+What would cut it is the balance deck's (above); its spread (86 to 897 CPU-s) is still to be read.
