@@ -193,9 +193,13 @@ The tests: the measurement code's own tests, then `signoff run` whole on each co
 
 `make vco` runs the oscillator bench at typical and draws build/plots/tuning_tt.png; `make loop_mc` runs
 the whole loop under mismatch alone at typical (five fixed seeds of the transistor loop, each from its
-own band and preset; a recorded sweep of about 25,000 CPU-s, not CI: see Known issues); `make datasheet RUN1="CI run of X"` renews [the datasheet](docs/datasheet.md)'s table from the
-last signoff run; `make wire2x RUN1="CI run of X"` runs the whole sign-off with every wire load doubled
-(`-D wire_scale=2`, about 90 minutes of the whole machine) and fills the datasheet's 2x column; `make logic` runs
+own band and preset; a recorded sweep of about 25,000 CPU-s, not CI: see Known issues); `make datasheet RUN1_DIR=DIR RUN1="CI run of X" RUN2_DIR="DIR ..."` renews [the datasheet](docs/datasheet.md)'s
+generated parts (the rows at 1x and 2x with their margins, the quantities behind them, and the four plots,
+each plot's run named in docs/plots/NAME.txt) from a 1x sign-off run folder and the 2x folders, each
+bench's 2x figures from the first folder that holds them (scripts/datasheet.tcl); `make wire2x` runs
+the spec group with every wire load doubled (`signoff run --only spec -D wire_scale=2` into
+build/signoff/avrin-wire2x, its commit, start, wall and CPU in that folder's datasheet_run.txt) and
+fills the 2x column; `make logic` runs
 the logic's bench (its cases around the loop model and the reset test); `make flow` routes the logic
 with the kit's stock OpenROAD flow and draws docs/plots/logic_layout.png; `make unit
 DECK=benches/unit/NAME.sp CORNER=tt` runs one block's unit bench. `make results` prints the results
@@ -227,15 +231,19 @@ benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an 
 |---|---|---|
 | vco | 16 bands: a run with the control held at its low end, stepped in 50 ps to its top and held (f_lo, f_hi), then mid control at vdd -1 % and +1 %, each from its own operating point; then at each ratio's lock point (N = 10..18: the band the logic's rule picks and the control where f = N x 250 MHz) vdd -1 % and +1 %; each supply pair on one operating-point setting | 1718 s at tt, 1640 s at ss_hot, 2097 s at ff_cold |
 | loop | the fixture's band search and preset (up to three runs side by side), the bias's vmid, the reference path, a pre-run of the whole PLL to the divided clock's first edge, the main run in steps of 16 ns until settled and 32 cycles more, then the model's block runs at its band and the model's run on the same step | 2825 / 2782 / 3552 s (tt / ss_hot / ff_cold): main runs 2113 / 2101 / 2744, fixture 509 / 488 / 605, pre-run 60 / 50 / 80, model 141 / 140 / 121 |
-| mismatch | at tt: the lock point on the nominal fixture, then 21 seeds (0 nominal, 1..20), four processes at once: the PFD and pump's zero-charge offset with their bias, the reference path and the divider's edge; the ring's start at the lock point; the pump's DC currents | 6377 s (5a5886f); its present form (f6b7d66) 4285 s in its own run at load 13 to 17 |
+| mismatch | at tt: the lock point on the nominal fixture (its ten fixture runs up to three side by side), then 21 seeds (0 nominal, 1..20), as many seed processes as the machine has free cores at the bench's start (nproc less the last minute's load, at least 4): the PFD and pump's zero-charge offset with their bias, the reference path and the divider's edge; the ring's start at the lock point, its buffer loaded by div2_tspc and the counter's clock load (632 instances a seed); the pump's DC currents; each seed prints its decks' CPU and the shunt each ran with | 10,918 s in a run of its own on d3d7197 (signoff sim at tt, 3 seed processes beside other work, 70.8 minutes): balance runs 8,475 (86 to 897 a seed), rings 1,868, lock point 499; figures as in the `.ci/run` of 96bf676 (10,791 s there) |
 | model | the block runs (the oscillator's curves in every band that can hold a target, 580 s at tt; the pump, PFD, divider, filter, vmid port, pushing), the small-signal figures, five cold starts side by side, and at tt the noise runs | 1440 s at tt, 915 s at ss_hot, 1099 s at ff_cold |
 | logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 12 s (no corners) |
 | flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 754 CPU-s, 807 s of wall time (no corners) |
 
 The faults rerun their rows' benches: the crossed pump the loop bench at tt (its divided clock slips;
-with the 100 ps step it takes longer to run away than with 300 ps: it slipped 132 ns after the step, wander 4000 ps, 1751 CPU-s, no model run beside a lost loop), the halved diode
-the model bench at tt (1304 CPU-s; bw_mhz 12.22 against 7.2 to 8.8), the logic fault the logic bench and the
-flow fault the flow (694 CPU-s). All four were caught, in 1543 s of wall time (the `.ci/run` of 5a5886f).
+with the 100 ps step it slipped 132 ns after the step, wander 4000 ps, 1751 CPU-s in the `.ci/run` of
+5a5886f, no model run beside a lost loop), the halved diode the model bench at tt (bw_mhz 12.22 against
+7.2 to 8.8 in that run), the logic fault the logic bench, and the layout fault (flow/config.mk's hold
+margin written -20 ps, `flow_hold_margin_sign`) the flow: in a configuration cut to the flow bench and
+that fault (a clone of 9e7a4ac, not committed) it was caught by flow_hold_fast at -0.0127 ns, against
+0.0191 ns clean (flow/README.md). It replaced a fault that left the SDC's early derate out, which moved
+only the derate's read-back and no layout row.
 
 **`.ci/run` on a clean clone of 96bf676** (this machine, 8 cores, 2026-12-21, an empty HOME, CI=true,
 nothing else running): **5584 s of wall time and 34099 CPU-s** (the script's own count of its
