@@ -155,9 +155,10 @@ results:
 # behind it (scripts/datasheet_quantities.py), each in its marked block of docs/datasheet.md, with the
 # 2x columns from RUN2_DIR: build/signoff/avrin-wire2x where `make wire2x` has left a run there, or
 # "not yet run". A 2x run that came in parts: RUN2_DIR="DIR_A DIR_B DIR_C" (space-separated), each
-# bench's 2x figures from the first of them that holds its figures (scripts/datasheet_table.py's head
-# gives the rule), each folder named by its datasheet_run.txt (RUN2 names a lone 2x folder only; for
-# several unnamed ones call scripts/datasheet.tcl with a --label2 after each --run2); a folder that
+# bench's 2x figures at each corner from the first of them that holds its figures at that corner
+# (scripts/datasheet_table.py's head gives the rule), each folder named by its datasheet_run.txt (RUN2
+# names a lone 2x folder only; for several unnamed ones call scripts/datasheet.tcl with a --label2
+# after each --run2); a folder that
 # `signoff sim` left (values.csv, no report.json) serves. scripts/datasheet.tcl does it: a part that
 # fails keeps its old plot or block, every part is still tried, and the target fails (exit 1) naming
 # each failed part; an unnamed run or a folder with no run stops it before anything is written.

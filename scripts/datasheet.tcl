@@ -7,8 +7,9 @@
 # folder without values.csv, stops the script before anything is written.
 # A 2x run that came in parts: --run2 once for each folder, each --label2 naming the --run2 just before
 # it; a 2x folder may be one that `signoff sim` left (values.csv, no report.json). Each bench's 2x
-# figures come from the first folder given that holds a figure of it (scripts/datasheet_table.py's
-# head gives the rule; both text scripts use it).
+# figures at each corner come from the first folder given that holds a figure of that bench at that
+# corner, and its files there (spec/BENCH/CORNER/) from the same folder (scripts/datasheet_table.py's
+# head gives the rule; both text scripts use its choose()).
 # The parts, each from run 1 (the 1x figures), each drawn into build/datasheet.PID/ first and moved into
 # place only when its script succeeded:
 #   tuning_corners.png  scripts/plot_tuning_corners.py (the oscillator bench's vco_bands.csv, 3 corners)

@@ -36,15 +36,18 @@ bench printed fails the script (exit 1, nothing written); so does a missing repo
 measured" there, and the block lists why; a quantity is never left blank.
 
 The 2x run from several folders (a run that came in parts: `signoff run`, then `signoff sim BENCH`
-into other folders): --run2 once for each, each --label2 naming the --run2 just before it. Each bench's
-files and figures, at every corner, come from one folder: the first in the order given whose values.csv
-holds a figure of that bench (datasheet_table.choose: the table's own rule, so both blocks take each
-bench from the same folder). A later folder's figures of a bench already taken are set aside and listed
-under the block's head; a bench no folder holds is "not measured". The folders are lettered A, B, C in
-the order given and named (label or datasheet_run.txt; an unnamed folder fails) with their verdict, or
-"no report.json" where the folder has none (`signoff sim` leaves none); each table's 2x heads give the
-letter of the folder of its bench, and each 2x miss and bench not measured names its folder. With one
-2x folder the block is as before.
+or `signoff sim BENCH --corner CORNER` into other folders): --run2 once for each, each --label2 naming
+the --run2 just before it. Each bench's files and figures at each corner (spec/BENCH/CORNER/) come from
+one folder: the first in the order given whose values.csv holds a figure of that bench at that corner
+(datasheet_table.choose: the table's own rule, so both blocks take each bench at each corner from the
+same folder; a bench may come from one folder at tt and ss_hot and another at ff_cold). A later
+folder's figures of a bench at a corner already taken are set aside and listed under the block's head;
+a bench at a corner no folder holds is "not measured". The folders are lettered A, B, C in the order
+given and named (label or datasheet_run.txt; an unnamed folder fails) with their verdict, or "no
+report.json" where the folder has none (`signoff sim` leaves none); each table's 2x heads give the
+letter of the folder of its bench (where the table's corners come from two folders, each folder's
+letter with its corners: "run A: tt, ss_hot; B: ff_cold"), and each 2x miss and bench not measured
+names its folder. With one 2x folder the block is as before.
 
 Movement against the extra wire capacitance (a band edge or lock point's Kvco that rises at 2x, a PFD
 or divider delay or reset pulse that falls) by more than AGAINST_TOL of its value is marked in the
@@ -67,8 +70,8 @@ from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from datasheet_table import (LETTERS, DatasheetError, Label2, Run2, bench_of, choose, parts_text,  # noqa: E402
-                             read_limits, read_values, read_verdict, run_label, write_into)
+from datasheet_table import (LETTERS, DatasheetError, Label2, Run2, bench_of, choose, corners_text,  # noqa: E402
+                             parts_text, read_limits, read_values, read_verdict, run_label, write_into)
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 RATIOS = (10, 12, 14, 16, 18)
@@ -136,7 +139,7 @@ class Run:
     def has(self, bench, corner):
         return (bench, corner) in self.finished
 
-    def dir(self, bench):
+    def dir(self, bench, corner):
         return self.path
 
     def file(self, bench, corner, *parts):
@@ -168,16 +171,18 @@ class Run:
 
 
 class Runs2:
-    """The 2x run from one folder or several (a run that came in parts), each bench from one folder: the
-    first in the order given whose values.csv holds a figure of that bench (datasheet_table.choose, the
-    table's own rule). It answers as a Run does, each bench's files and figures from its folder."""
+    """The 2x run from one folder or several (a run that came in parts), each bench at each corner from one
+    folder: the first in the order given whose values.csv holds a figure of that bench at that corner
+    (datasheet_table.choose, the table's own rule). It answers as a Run does, each bench's files and
+    figures at a corner from the folder chosen for it there."""
 
     def __init__(self, runs, rows):
         self.parts = runs
         self.taken, self.values, self.aside = choose([r.values for r in runs], rows)
         self.benches = {bench_of(r) for r in rows}
-        self.finished = {(b, c) for (b, c) in set().union(*[r.finished for r in runs]) if self.taken.get(b) is not None
-                         and runs[self.taken[b]].has(b, c)}
+        # a bench finished at a corner in the folder chosen for it there (choose() takes only what a
+        # folder holds, so this is every (bench, corner) taken)
+        self.finished = {(b, c) for (b, c), k in self.taken.items() if runs[k].has(b, c)}
         self.label = runs[0].label if len(runs) == 1 else "; ".join(f"{LETTERS[i]}: {r.label}" for i, r in enumerate(runs))
         self.verdict = runs[0].verdict if len(runs) == 1 else None
         # the report's word on each row that did not pass, from each folder whose report gives one (with
@@ -192,37 +197,56 @@ class Runs2:
     def several(self):
         return len(self.parts) > 1
 
-    def letter(self, bench):
-        k = self.taken.get(bench)
+    def letter(self, bench, corner):
+        k = self.taken.get((bench, corner))
         return "-" if k is None else LETTERS[k]
 
-    def part(self, bench):
-        k = self.taken.get(bench)
+    def letters(self, bench, corners=CORNERS):
+        """The folders of BENCH over CORNERS: one letter where every corner some folder holds comes from
+        one folder ("-" where none holds any), else each letter with its corners ("A: tt, ss_hot; B: ff_cold")."""
+        by = {}
+        for c in corners:
+            k = self.taken.get((bench, c))
+            if k is not None:
+                by.setdefault(k, []).append(c)
+        if not by:
+            return "-"
+        if len(by) == 1:
+            return LETTERS[next(iter(by))]
+        return "; ".join(f"{LETTERS[k]}: {corners_text(cs)}" for k, cs in sorted(by.items()))
+
+    def holds(self, bench):
+        """Whether some folder is chosen for BENCH at some corner."""
+        return any(b == bench for b, _ in self.taken)
+
+    def part(self, bench, corner):
+        k = self.taken.get((bench, corner))
         if k is None:
-            raise QuantityError(f"no 2x folder holds a figure of the {bench} bench")
+            raise QuantityError(f"no 2x folder holds a figure of the {bench} bench at {corner}")
         return self.parts[k]
 
     def has(self, bench, corner):
         return (bench, corner) in self.finished
 
-    def dir(self, bench):
-        return self.part(bench).path
+    def dir(self, bench, corner):
+        return self.part(bench, corner).path
 
     def file(self, bench, corner, *parts):
-        return self.part(bench).file(bench, corner, *parts)
+        return self.part(bench, corner).file(bench, corner, *parts)
 
     def log(self, bench, corner):
-        return self.part(bench).log(bench, corner)
+        return self.part(bench, corner).log(bench, corner)
 
     def fig(self, bench, corner, name):
-        return self.part(bench).fig(bench, corner, name)
+        return self.part(bench, corner).fig(bench, corner, name)
 
     def header(self):
         if not self.several():
             return [f"- **2x wire loads** (`-D wire_scale=2`): {self.label}, "
                     f"{self.verdict or 'no report.json (each row judged here against its limit)'}."]
         return ([f"- **2x wire loads** (`-D wire_scale=2`), from {len(self.parts)} folders, each bench's figures "
-                 "from one (the first given that holds them; each table's 2x column names its folder's letter):"]
+                 "at each corner from one (the first given that holds them there; each table's 2x column names "
+                 "its folder's letter):"]
                 + parts_text([r.label for r in self.parts], [r.verdict for r in self.parts], self.taken, self.aside,
                              self.benches))
 
@@ -348,11 +372,11 @@ def model_at(run, corner):
         m = CASE.match(line.strip())
         if m:
             if m.group(1) in cases:
-                raise QuantityError(f"{run.dir('model')}/spec/model/{corner}/command.log: the case of {m.group(1)} twice")
+                raise QuantityError(f"{run.dir('model', corner)}/spec/model/{corner}/command.log: the case of {m.group(1)} twice")
             cases[m.group(1)] = f"N {m.group(2)}, band {m.group(3)}, vctrl {float(m.group(4)):.3f} V"
     for name in out:
         if name not in cases:
-            raise QuantityError(f"{run.dir('model')}/spec/model/{corner}/command.log: no case line for {name}")
+            raise QuantityError(f"{run.dir('model', corner)}/spec/model/{corner}/command.log: no case line for {name}")
     out["cases"] = cases
     bpath = run.file("model", corner, "params", "blocks.txt")
     keys = read_keys(bpath)
@@ -382,7 +406,7 @@ def model_at(run, corner):
         out["shares"] = {m.group(1): number(v[0], f"share_{m.group(1)}_pct")
                          for k, v in run.log("model", corner).items() if (m := re.match(r"share_(\w+)_pct$", k))}
         if not out["shares"] or abs(sum(out["shares"].values()) - 100) > 0.1:
-            raise QuantityError(f"{run.dir('model')}/spec/model/tt/command.log: the sources' shares add up to "
+            raise QuantityError(f"{run.dir('model', 'tt')}/spec/model/tt/command.log: the sources' shares add up to "
                                 f"{sum(out['shares'].values()):.2f} %, not 100")
     return out
 
@@ -409,7 +433,7 @@ def mismatch_at(run, limits):
     """figure -> dict nominal, mean, sigma, least, most, worst (seed, value), beyond (seeds past the limit)."""
     seeds = run.fig("mismatch", "tt", "seeds")
     if seeds != len(SEEDS):
-        raise QuantityError(f"{run.dir('mismatch')}/spec/mismatch/tt/command.log: seeds = {seeds:g}, not {len(SEEDS)}")
+        raise QuantityError(f"{run.dir('mismatch', 'tt')}/spec/mismatch/tt/command.log: seeds = {seeds:g}, not {len(SEEDS)}")
     out = {}
     for name, _, row, how in MISMATCH_FIGS:
         v = {s: run.fig("mismatch", "tt", f"seed_{s}_{name}") for s in SEEDS}
@@ -422,7 +446,7 @@ def mismatch_at(run, limits):
             q["worst"] = ([k for k in SEEDS if v[k]] if how == "sum" else [s], mine, v[s])
             bench_worst = run.fig("mismatch", "tt", name)
             if abs(mine - bench_worst) > 1e-3 * abs(bench_worst) + 1e-6:
-                raise QuantityError(f"{run.dir('mismatch')}/spec/mismatch/tt/command.log: the seeds give {name} {mine:.6g}, "
+                raise QuantityError(f"{run.dir('mismatch', 'tt')}/spec/mismatch/tt/command.log: the seeds give {name} {mine:.6g}, "
                                     f"the bench printed {bench_worst}")
             lim = limits[row]["max"]
             q["beyond"] = sum(1 for x in v.values() if (abs(x) if how == "abs" else x) > lim)
@@ -486,7 +510,7 @@ class Sheet:
         """A table; with several 2x folders each 2x column's head names the folder of BENCH (HELD: the
         held-step column's bench) by its letter."""
         if len(self.runs) > 1 and self.runs[1].several() and bench:
-            head = [h + f" (run {self.runs[1].letter(held if held and h.startswith('held') else bench)})"
+            head = [h + f" (run {self.runs[1].letters(held if held and h.startswith('held') else bench)})"
                     if h.endswith("2x") else h for h in head]
         self.lines.append("| " + " | ".join(head) + " |")
         self.lines.append("|" + "---|" * len(head))
@@ -571,7 +595,7 @@ def misses(s):
                     continue
                 limit = " and ".join(t for t in (f">= {low:g}" if "min" in row else "", f"<= {high:g}" if "max" in row else "") if t)
                 at = where(s, i, name, corner)
-                tag = f" (run {run.letter(bench_of(row))})" if i and run.several() else ""
+                tag = f" (run {run.letter(bench_of(row), corner)})" if i and run.several() else ""
                 out.append(f"- {('1x', '2x')[i]}{tag}: **{name} at {corner}: {x:.4g} {row.get('unit', '')}** against "
                            f"{limit}" + (f"; where it falls: {at}" if at else ""))
     return out
@@ -745,7 +769,8 @@ def block(sheet, plots):
                            and row["figure"].split(".", 1)[0] == bench and not s.runs[i].items[r].startswith("pass")})
             tag = ""
             if i and s.runs[i].several():
-                tag = (f" (run {s.runs[i].letter(bench)})" if bench in s.runs[i].taken
+                tag = (f" (run {s.runs[i].letter(bench, corner)})" if (bench, corner) in s.runs[i].taken
+                       else " (no 2x folder holds a figure of it there)" if s.runs[i].holds(bench)
                        else " (no 2x folder holds a figure of it)")
             out.append(f"- {('1x', '2x')[i]}{tag}: the {bench} bench at {corner}"
                        + (f" (the run's report on its rows: {'; '.join(said)})" if said else ""))

@@ -15,17 +15,19 @@ column says "not yet run" and names `make wire2x`.
 
 The 2x column from several folders: --run2 may be given more than once (each --label2 names the
 --run2 just before it), for a 2x run that came in parts (`signoff run` and later `signoff sim BENCH`
-into other folders). Each bench's rows, at every corner, come from exactly one folder: the first folder
-in the order given whose values.csv holds a figure of a row of that bench (the limits name each row's
-bench). The order decides, so a bench with figures in two folders is no error: the later folder's
-figures of it are set aside, and the table lists each such bench and folder under it. A bench no folder
-holds a figure of gives "not measured" on its rows. Each folder is named (its label, as above: an
-unnamed folder is an error) and lettered A, B, C in the order given; the table's last column, "2x run",
-gives the letter of the folder each row's 2x figure is from ("-": none). A 2x folder needs
-spec/values.csv; its report.json is read where it is there (`signoff sim` leaves none): its verdict is
-then named, else the header says there is none. Either way a 2x row's status is judged here, from its
-figure against its bound, by the same code as the 1x column's (a negative margin is missed). With one
-2x folder the table is as before, without the "2x run" column.
+or `signoff sim BENCH --corner CORNER` into other folders). Each bench's rows at each corner come from
+exactly one folder: the first folder in the order given whose values.csv holds a figure of a row of that
+bench at that corner (the limits name each row's bench). So one bench may come from two folders, at
+different corners (its tt and ss_hot from one, its ff_cold from a later one). The order decides, so a
+bench with figures at one corner in two folders is no error: the later folder's figures of it there are
+set aside, and the table lists each such bench, folder and corner under it. A bench at a corner that no
+folder holds a figure of gives "not measured" on its rows there. Each folder is named (its label, as
+above: an unnamed folder is an error) and lettered A, B, C in the order given; the table's last column,
+"2x run", gives the letter of the folder each row's 2x figure at that corner is from ("-": none). A 2x
+folder needs spec/values.csv; its report.json is read where it is there (`signoff sim` leaves none): its
+verdict is then named, else the header says there is none. Either way a 2x row's status is judged here,
+from its figure against its bound, by the same code as the 1x column's (a negative margin is missed).
+With one 2x folder the table is as before, without the "2x run" column.
 
 Margin: the signed distance from the figure to its bound in the row's unit, positive inside
 (limit - figure for a max, figure - limit for a min, the smaller of the two for a range), and that
@@ -177,39 +179,55 @@ LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
 
 
 def choose(values_of, rows):
-    """The 2x run from its folders, each bench's rows from one: values_of is [(row, corner) -> value] of
-    each folder in the order given. Returns (bench -> index of the folder its rows come from, the merged
-    (row, corner) -> value, [(index, bench, index taken)] of each bench with figures in a later folder
-    too, set aside). The first folder holding a figure of a row of a bench gives all of that bench's rows."""
+    """The 2x run from its folders, each bench at each corner from one: values_of is [(row, corner) ->
+    value] of each folder in the order given. Returns ((bench, corner) -> index of the folder its rows
+    there come from, the merged (row, corner) -> value, [(index, bench, corner, index taken)] of each bench
+    at a corner with figures in a later folder too, set aside). The first folder holding a figure of a row
+    of a bench at a corner gives all of that bench's rows at that corner."""
     if len(values_of) > len(LETTERS):
         raise DatasheetError(f"{len(values_of)} 2x folders: at most {len(LETTERS)}")
     benches = {r["name"]: bench_of(r) for r in rows}
     taken, aside = {}, []
     for i, values in enumerate(values_of):
-        for bench in sorted({benches[name] for (name, _) in values}):
-            if bench not in taken:
-                taken[bench] = i
+        for key in sorted({(benches[name], corner) for (name, corner) in values},
+                          key=lambda t: (t[0], CORNERS.index(t[1]))):
+            if key not in taken:
+                taken[key] = i
             else:
-                aside.append((i, bench, taken[bench]))
+                aside.append((i, *key, taken[key]))
     merged = {(name, corner): x for i, values in enumerate(values_of) for (name, corner), x in values.items()
-              if taken[benches[name]] == i}
+              if taken[(benches[name], corner)] == i}
     return taken, merged, aside
 
 
+def corners_text(corners):
+    return ", ".join(c for c in CORNERS if c in corners)
+
+
 def parts_text(labels, verdicts, taken, aside, all_benches):
-    """Lines naming each 2x folder (letter, label, verdict), the benches taken from it, the benches set
-    aside and the benches no folder measured."""
+    """Lines naming each 2x folder (letter, label, verdict), the benches taken from it (with the corners
+    where a bench's other corners come from another folder), the benches set aside and the benches no
+    folder measured. taken: (bench, corner) -> folder index, as choose() gives it."""
     out = []
+    held = {}  # bench -> {corner: folder index}
+    for (bench, corner), k in taken.items():
+        held.setdefault(bench, {})[corner] = k
     for i, (label, verdict) in enumerate(zip(labels, verdicts)):
-        mine = sorted(b for b, k in taken.items() if k == i)
+        whole = sorted(b for b, at in held.items() if set(at.values()) == {i})
+        some = sorted(b for b, at in held.items() if i in at.values() and len(set(at.values())) > 1)
         said = verdict or "no report.json (each row judged here against its limit)"
-        out.append(f"  - {LETTERS[i]}: {label}, {said}; "
-                   + (f"the rows of the {', '.join(mine)} bench{'es' if len(mine) > 1 else ''}" if mine
-                      else "no bench's rows taken from it"))
-    for i, bench, k in aside:
-        out.append(f"  - set aside: the {bench} bench's figures in {LETTERS[i]} (its rows are taken from "
-                   f"{LETTERS[k]}, the first folder given that holds them)")
-    none = sorted(set(all_benches) - set(taken))
+        what = []
+        if whole:
+            what.append(f"the rows of the {', '.join(whole)} bench{'es' if len(whole) > 1 else ''}")
+        what += [f"the {b} bench's rows at {corners_text([c for c, k in held[b].items() if k == i])}" for b in some]
+        out.append(f"  - {LETTERS[i]}: {label}, {said}; " + ("; ".join(what) if what else "no bench's rows taken from it"))
+    by = {}
+    for i, bench, corner, k in aside:
+        by.setdefault((i, bench, k), []).append(corner)
+    for (i, bench, k), corners in by.items():
+        out.append(f"  - set aside: the {bench} bench's figures in {LETTERS[i]} at {corners_text(corners)} (its rows "
+                   f"there are taken from {LETTERS[k]}, the first folder given that holds them)")
+    none = sorted(set(all_benches) - set(held))
     if none:
         out.append(f"  - no folder holds a figure of the {', '.join(none)} bench{'es' if len(none) > 1 else ''}: "
                    "not measured")
@@ -311,7 +329,7 @@ def table(rows, run1, run2, pending_rows, pending_parts):
         out.append(f"- **2x wire loads** (`-D wire_scale=2`): {run2['labels'][0]}, {said}.")
     else:
         out.append(f"- **2x wire loads** (`-D wire_scale=2`), from {len(run2['labels'])} folders, each bench's "
-                   "rows from one (the first given that holds its figures; column \"2x run\"):")
+                   "rows at each corner from one (the first given that holds its figures there; column \"2x run\"):")
         out.extend(parts_text(run2["labels"], run2["verdicts"], run2["taken"], run2["aside"],
                               {bench_of(r) for r in rows}))
     out.append("- Margin: the distance from the figure to its bound in the row's unit, positive inside, "
@@ -338,11 +356,13 @@ def table(rows, run1, run2, pending_rows, pending_parts):
                 f2, m2, s2 = cells(row, corner, run2["values"], pending_rows)
                 mv = moved(row, corner, values1, run2["values"])
                 if not row.get("stretch") and not s2.startswith("met"):
-                    k = run2["taken"].get(bench_of(row))
-                    tag = (", no 2x folder holds its bench" if k is None else f", run {LETTERS[k]}") if several else ""
+                    k = run2["taken"].get((bench_of(row), corner))
+                    anywhere = any(b == bench_of(row) for b, _ in run2["taken"])
+                    tag = ((f", run {LETTERS[k]}" if k is not None else f", no 2x folder holds its bench at {corner}"
+                            if anywhere else ", no 2x folder holds its bench") if several else "")
                     unmet["2x"].append(f"{row['name']} at {corner}: {f2} against {bound_text(row)} ({s2}{tag})")
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            k = run2["taken"].get(bench_of(row)) if several else None
+            k = run2["taken"].get((bench_of(row), corner)) if several else None
             out.append(f"| {name} | {corner} | {bound_text(row)} | {f1} | {m1} | {s1} | {f2} | {m2} | {s2} "
                        f"| {mv} | {source_of(row['figure'])} |" + (f" {'-' if k is None else LETTERS[k]} |" if several else ""))
     out.append("")

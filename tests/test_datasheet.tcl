@@ -89,8 +89,8 @@ check "fails: a run with no name" [expr {$st != 0 && [string match "*name the ru
 lassign [run --run [file join $d run_good] --label x --run2 [file join $d run_garbled] --label2 y {*}$lim] st out
 check "fails: a garbled 2x run" [expr {$st != 0}]
 
-# a 2x run in parts (tests/cases/datasheet/parts/README.md): each bench's rows from the first folder given
-# that holds a figure of it, each row naming its folder by letter, a folder with no report.json judged
+# a 2x run in parts (tests/cases/datasheet/parts/README.md): each bench's rows at each corner from the
+# first folder given that holds a figure of it there, each row naming its folder by letter, a folder with no report.json judged
 # here row by row, a bench no folder holds not measured
 set parts [file join $d parts]
 proc parts {args} {
@@ -125,20 +125,52 @@ lassign [parts b a] st out2
 set c [line_of $out2 bw tt]
 check "parts b, a: the same figures, the letters swapped" [expr {$st == 0 && [lindex $c 6] eq "7.3" && [lindex $c 11] eq "B" && [lindex [line_of $out2 push tt] 11] eq "A"}]
 
-# a bench in two folders with unequal figures, both orders: the first given decides, at every corner
+# a bench in two folders with unequal figures, both orders: the first given decides at each corner both
+# hold; a corner only the later one holds comes from it
 lassign [parts b c] st out
 set c [line_of $out push tt]
 check "parts b, c: push at tt from b, 0.3, missed" [expr {$st == 0 && [lindex $c 6] eq "0.3" && [lindex $c 8] eq "missed" && [lindex $c 11] eq "A"}]
-check "parts b, c: c's vco figures set aside and said so" [string match "*set aside: the vco bench's figures in B (its rows are taken from A*" $out]
+check "parts b, c: c's vco figures set aside at its two corners and said so" [string match "*set aside: the vco bench's figures in B at tt, ss_hot (its rows there are taken from A*" $out]
 lassign [parts c b] st out
 set c [line_of $out push tt]
 check "parts c, b: push at tt from c, 0.1, met" [expr {$st == 0 && [lindex $c 6] eq "0.1" && [lindex $c 8] eq "met" && [lindex $c 11] eq "A"}]
 set c [line_of $out push ss_hot]
 check "parts c, b: push at ss_hot from c, 0.4, missed" [expr {[lindex $c 6] eq "0.4" && [lindex $c 8] eq "missed"}]
 set c [line_of $out push ff_cold]
-check "parts c, b: push at ff_cold, which c lacks, not measured: not b's 0.2" [expr {[lindex $c 6] eq "-" && [lindex $c 8] eq "not measured" && [lindex $c 11] eq "A"}]
+check "parts c, b: push at ff_cold, which c lacks, from b: 0.2, met, run B" [expr {[lindex $c 6] eq "0.2" && [lindex $c 8] eq "met" && [lindex $c 11] eq "B"}]
 check "parts c, b: the loop bench still from b" [expr {[lindex [line_of $out spur tt] 11] eq "B"}]
-check "parts c, b: b's vco figures set aside" [string match "*set aside: the vco bench's figures in B (its rows are taken from A*" $out]
+check "parts c, b: b's vco figures set aside at tt and ss_hot only" [string match "*set aside: the vco bench's figures in B at tt, ss_hot (its rows there are taken from A*" $out]
+check "parts c, b: each folder's share of the vco bench named by corner" [string match "*- A: signoff sim vco on*; the vco bench's rows at tt, ss_hot\n*- B: signoff sim vco loop on*; the rows of the loop bench; the vco bench's rows at ff_cold\n*" $out]
+
+# one bench at tt and ss_hot in d (its ff_cold left no figure), at ff_cold alone in e, unequal figures,
+# both orders: each corner from the folder that holds it, whichever is given first, nothing set aside
+lassign [parts d e] st out
+check "parts d, e: exit 0" [expr {$st == 0}]
+if {$st} { puts $out }
+set c [line_of $out spur tt]
+check "parts d, e: spur at tt from d, -70, run A" [expr {[lindex $c 6] eq "-70" && [lindex $c 8] eq "met" && [lindex $c 11] eq "A"}]
+set c [line_of $out spur ss_hot]
+check "parts d, e: spur at ss_hot from d, -40, run A" [expr {[lindex $c 6] eq "-40" && [lindex $c 8] eq "met" && [lindex $c 11] eq "A"}]
+set c [line_of $out spur ff_cold]
+check "parts d, e: spur at ff_cold from e, -60, run B" [expr {[lindex $c 6] eq "-60" && [lindex $c 7] eq "25" && [lindex $c 11] eq "B"}]
+check "parts d, e: nothing set aside" [expr {![string match "*set aside*" $out]}]
+check "parts d, e: each folder's corners of the loop bench named" [string match "*- A: signoff sim loop on*; the loop bench's rows at tt, ss_hot\n*- B: signoff sim loop --corner ff_cold on*; the loop bench's rows at ff_cold\n*" $out]
+lassign [parts e d] st out
+check "parts e, d: exit 0" [expr {$st == 0}]
+set c [line_of $out spur ff_cold]
+check "parts e, d: spur at ff_cold from e, -60, run A" [expr {[lindex $c 6] eq "-60" && [lindex $c 11] eq "A"}]
+set c [line_of $out spur tt]
+check "parts e, d: spur at tt from d, -70, run B" [expr {[lindex $c 6] eq "-70" && [lindex $c 11] eq "B"}]
+set c [line_of $out spur ss_hot]
+check "parts e, d: spur at ss_hot from d, -40, run B" [expr {[lindex $c 6] eq "-40" && [lindex $c 11] eq "B"}]
+check "parts e, d: nothing set aside" [expr {![string match "*set aside*" $out]}]
+# a corner no folder holds of a bench held elsewhere: not measured, run -, its miss naming the corner
+lassign [parts d] st out
+check "d alone: one folder, the ff_cold left without a figure not measured" [expr {$st == 0 && [lindex [line_of $out spur ff_cold] 8] eq "not measured"}]
+lassign [parts d a] st out
+set c [line_of $out spur ff_cold]
+check "parts d, a: spur at ff_cold in neither: not measured, run -" [expr {$st == 0 && [lindex $c 6] eq "-" && [lindex $c 8] eq "not measured" && [lindex $c 11] eq "-"}]
+check "parts d, a: its miss says no folder holds its bench at ff_cold" [string match "*- spur at ff_cold: - against <= -35 dBc (not measured, no 2x folder holds its bench at ff_cold)*" $out]
 
 # one 2x folder with no report.json: as before, said plainly, no 2x run column
 lassign [parts b] st out

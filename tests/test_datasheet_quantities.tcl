@@ -9,9 +9,9 @@
 # the mismatch's worst), a ratio missing, a case line missing, a key missing, a figure printed twice,
 # a nan, a seed missing, a finished bench's folder gone, a held-step Kvco doubled, shares not adding
 # to 100, no values.csv, no report; a plot's line missing; a file to write without markers. A 2x run in
-# parts, folders cut here from the cases' runs: the tables as from the whole run, each bench from the first
-# folder given that holds it (a bench in two folders with unequal figures, both orders), a bench in no
-# folder; an unnamed folder, a missing one, a file gone from a bench's folder, which must fail.
+# parts, folders cut here from the cases' runs: the tables as from the whole run, each bench at each
+# corner from the first folder given that holds it there (a bench in two folders with unequal figures,
+# both orders; one bench's corners split over two folders, both orders), a bench in no folder; an unnamed folder, a missing one, a file gone from a bench's folder, which must fail.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here check.tcl]
@@ -126,8 +126,8 @@ check "fails: a plot without its run's line" [expr {$st != 0 && [string match "*
 # a 2x run in parts: folders made here from the cases' runs, each keeping the values.csv rows of some
 # benches (the limits name each row's bench): X the vco and loop benches of run_2x with no report.json (a
 # `signoff sim` folder), Y its model and mismatch benches with its report.json, Z the vco bench of run_1x
-# (other figures), with no report.json
-proc part {name from benches label report} {
+# (other figures), with no report.json; CORNERS, where given, keeps only those corners' rows
+proc part {name from benches label report {corners {tt ss_hot ff_cold}}} {
     global d tmp
     set dir [file join $tmp $name]
     file delete -force $dir
@@ -135,7 +135,10 @@ proc part {name from benches label report} {
     set f [open [file join $dir spec values.csv]]; set lines [split [string trim [read $f]] \n]; close $f
     set bench {band_low vco supply_pushing_lock vco bandwidth_least model lock_corners loop static_phase_error loop mismatch_pump_current mismatch}
     set keep [lindex $lines 0]
-    foreach l [lrange $lines 1 end] { if {[dict get $bench [lindex [split $l ,] 0]] in $benches} { lappend keep $l } }
+    foreach l [lrange $lines 1 end] {
+        lassign [split $l ,] row where
+        if {[dict get $bench $row] in $benches && $where in $corners} { lappend keep $l }
+    }
     set f [open [file join $dir spec values.csv] w]; puts $f [join $keep \n]; close $f
     set f [open [file join $dir datasheet_run.txt] w]; puts $f $label; close $f
     if {!$report} { file delete [file join $dir report.json] }
@@ -156,18 +159,39 @@ check "parts X, Y: every table as from run_2x whole" [expr {[tables $out] eq [ta
 check "parts X, Y: the heads name each bench's folder" [expr {[string match "*| f_lo 1x | f_lo 2x (run A) |*" $out] && [string match "*| held Kvco 1x | held Kvco 2x (run B) |*" $out] && [string match "*| 1x | case, 1x | 2x (run B) | case, 2x (run B) |*" $out]}]
 check "parts X, Y: each folder named, with its verdict or none" [string match "*- A: signoff sim vco loop, part X (test case), no report.json*the rows of the loop, vco benches\n  - B: signoff run, part Y (test case), SIGNOFF FAIL; the rows of the mismatch, model benches\n*" $out]
 check "parts X, Y: a miss names its folder" [string match "*- 2x (run B): **mismatch_pump_current at tt: 27 %***" $out]
-check "parts X, Y: the loop bench at ss_hot not measured, with Y's report on it" [string match "*- 2x (run A): the loop bench at ss_hot (the run's report on its rows: B: fail: loop at ss_hot: timed out*" $out]
+check "parts X, Y: the loop bench at ss_hot, in no folder, not measured, with Y's report on it" [string match "*- 2x (no 2x folder holds a figure of it there): the loop bench at ss_hot (the run's report on its rows: B: fail: loop at ss_hot: timed out*" $out]
 # a bench in two folders with unequal figures, both orders
 lassign [run --run [file join $d run_1x] --label "test 1x" --run2 $Z --run2 $X --run2 $Y] st out
 set c [row $out "**Bands**" 0 tt]
 check "parts Z, X, Y: the vco bench from Z: band 0's f_lo 1 at 2x, change 0" [expr {$st == 0 && [lrange $c 2 4] eq {1 1 {+0 (+0.00 %)}}}]
-check "parts Z, X, Y: X's vco figures set aside and said so" [string match "*set aside: the vco bench's figures in B (its rows are taken from A*" $out]
+check "parts Z, X, Y: X's vco figures set aside at every corner and said so" [string match "*set aside: the vco bench's figures in B at tt, ss_hot, ff_cold (its rows there are taken from A*" $out]
 set c [row $out "**The loop bench**" spur_dbc tt]
 check "parts Z, X, Y: the loop bench still from X: spur -77 at 2x" [expr {[lindex $c 4] eq "-77"}]
 lassign [run --run [file join $d run_1x] --label "test 1x" --run2 $X --run2 $Z --run2 $Y] st out
 set c [row $out "**Bands**" 0 tt]
 check "parts X, Z, Y: the vco bench from X: 0.99 at 2x" [expr {$st == 0 && [lrange $c 2 4] eq {1 0.99 {-0.01 (-1.00 %)}}}]
-check "parts X, Z, Y: Z's vco figures set aside" [string match "*set aside: the vco bench's figures in B (its rows are taken from A*" $out]
+check "parts X, Z, Y: Z's vco figures set aside" [string match "*set aside: the vco bench's figures in B at tt, ss_hot, ff_cold (its rows there are taken from A*" $out]
+# one bench's corners in two folders, unequal figures, both orders: P the loop bench of run_1x at tt and
+# ss_hot (spur -80), Q the loop bench of run_2x at ff_cold (spur -77); each folder holds the other
+# corners' files too (copies of the whole runs), so a file read from the wrong folder shows
+set P [part P run_1x {loop} "signoff sim loop, part P (test case)" 0 {tt ss_hot}]
+set Q [part Q run_2x {loop} "signoff sim loop --corner ff_cold, part Q (test case)" 0 {ff_cold}]
+lassign [run --run [file join $d run_1x] --label "test 1x" --run2 $P --run2 $Q] st out
+check "parts P, Q: exit 0" [expr {$st == 0}]
+if {$st} { puts $out }
+check "parts P, Q: spur at tt from P's files, -80" [expr {[lindex [row $out "**The loop bench**" spur_dbc tt] 4] eq "-80"}]
+check "parts P, Q: spur at ss_hot from P's files, -80" [expr {[lindex [row $out "**The loop bench**" spur_dbc ss_hot] 4] eq "-80"}]
+check "parts P, Q: spur at ff_cold from Q's files, -77, change +3" [expr {[lrange [row $out "**The loop bench**" spur_dbc ff_cold] 4 5] eq {-77 {+3 (+3.75 %)}}}]
+check "parts P, Q: the loop table's head gives each corner's letter" [string match "*| quantity | corner | unit | 1x | 2x (run A: tt, ss_hot; B: ff_cold) | change | from |\n|---|---|---|---|---|---|---|\n| band | tt |*" $out]
+check "parts P, Q: each folder's corners named, nothing set aside" [expr {[string match "*- A: signoff sim loop, part P*; the loop bench's rows at tt, ss_hot\n  - B: signoff sim loop --corner ff_cold, part Q*; the loop bench's rows at ff_cold\n*" $out] && ![string match "*set aside*" $out]}]
+lassign [run --run [file join $d run_1x] --label "test 1x" --run2 $Q --run2 $P] st out
+check "parts Q, P: exit 0" [expr {$st == 0}]
+check "parts Q, P: spur at ff_cold from Q's files, -77" [expr {[lindex [row $out "**The loop bench**" spur_dbc ff_cold] 4] eq "-77"}]
+check "parts Q, P: spur at tt from P's files, -80" [expr {[lindex [row $out "**The loop bench**" spur_dbc tt] 4] eq "-80"}]
+check "parts Q, P: the head's letters swapped" [string match "*| 1x | 2x (run A: ff_cold; B: tt, ss_hot) | change | from |\n|---|---|---|---|---|---|---|\n| band | tt |*" $out]
+file delete -force [file join $Q spec loop ff_cold command.log]
+lassign [run --run [file join $d run_1x] --label x --run2 $P --run2 $Q] st out
+check "fails: a file gone from the folder chosen at that corner" [expr {$st != 0 && [string match "*Q/spec/loop/ff_cold/command.log: no such file*" $out]}]
 # benches no folder holds
 lassign [run --run [file join $d run_1x] --label "test 1x" --run2 $X --run2 $Z] st out
 set c [row $out "**Bandwidth" bw_min_mhz tt]

@@ -526,13 +526,16 @@ the table was made. As this text was written (2026-12-21), with figures:
   quantities (scripts/datasheet_quantities.py), each in its marked block, with the 2x columns from
   build/signoff/avrin-wire2x where `make wire2x` has left a run there. A part that fails keeps its old
   plot or block and fails the target, naming it; `make datasheet-text` writes the two blocks alone.
-- A 2x run that came in parts (`signoff run`, then `signoff sim BENCH ... -D wire_scale=2` into other
-  folders): `RUN2_DIR="DIR_A DIR_B DIR_C"`. Each bench's 2x figures come from the first folder in that
-  list whose values.csv holds a figure of it (a later folder's figures of that bench are set aside, and
-  the blocks say so); a bench no folder holds is not measured. Each folder is named by its
-  datasheet_run.txt (an unnamed or missing folder stops the target) and lettered A, B, C in the blocks,
-  which give each 2x figure's letter; a folder with no report.json (what `signoff sim` leaves) has each
-  2x row judged against its limit, as the 1x column is.
+- A 2x run that came in parts (`signoff run`, then `signoff sim BENCH ... -D wire_scale=2`, with or
+  without `--corner CORNER`, into other folders): `RUN2_DIR="DIR_A DIR_B DIR_C"`. Each bench's 2x
+  figures at each corner come from the first folder in that list whose values.csv holds a figure of that
+  bench at that corner, so a bench may come from one folder at tt and ss_hot and from another at ff_cold
+  (a later folder's figures of a bench at a corner already taken are set aside, and the blocks say so); a
+  bench at a corner no folder holds is not measured. Each folder is named by its datasheet_run.txt (an
+  unnamed or missing folder stops the target) and lettered A, B, C in the blocks, which give each 2x
+  figure's letter (a table head whose corners come from two folders gives each corner's letter); a
+  folder with no report.json (what `signoff sim` leaves) has each 2x row judged against its limit, as
+  the 1x column is.
 - `make wire2x` runs the spec group with `-D wire_scale=2` into build/signoff/avrin-wire2x, names the run
   (commit, start, exit code, wall and CPU) in that folder's datasheet_run.txt, and writes the 2x columns;
   a row missed at 2x is written in the table and listed under it.
