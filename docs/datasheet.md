@@ -244,6 +244,85 @@ signoff/pending when this table was made:
 <!-- datasheet_quantities.py: begin -->
 <!-- datasheet_quantities.py: end -->
 
+### How the margins move with doubled wire loads
+
+The 2x column is of one design, this tree's circuits (no cell or level above the cells has changed
+since 96bf676; only notes and comments), with every wire load doubled (`-D wire_scale=2`). It came in
+four parts, because the first whole run's benches ran past their time-outs on a loaded machine; the
+generated blocks above letter each part and take each bench at each corner from the first part that
+holds it:
+- **A**, `make wire2x` on f349d4f (`signoff run --only spec -D wire_scale=2`, 2026-12-21 09:14 UTC,
+  5970 s of wall, 15,166 CPU-s, SIGNOFF FAIL): the model, logic and flow benches. Its vco and loop
+  benches ran past their time-outs (75 and 90 minutes) at a load of 15 to 23 on 8 cores, and its
+  mismatch bench was stopped at 10:29 with 10 of its 21 seeds begun, 16 minutes before its time-out.
+- **B**, `signoff sim signoff/avrin.toml vco loop -D wire_scale=2` on f349d4f (10:48 UTC, 5402 s,
+  11,432 CPU-s): the vco bench at every corner, and the loop bench at tt and ss_hot. Its loop bench at
+  ff_cold ran past its 90 minutes unsettled, and with one corner missing `signoff sim` left no value
+  for the loop's three-corner rows at tt and ss_hot either (only lock_tt and power): those figures are
+  the bench's own lines in B's command logs, typed below.
+- **C**, a `signoff sim` of the loop bench at ff_cold alone with every time-out 2.5 times longer (a
+  copy of the configuration with patience = 2.5, not committed), started at 12:16 UTC and stopped at
+  40 ns of its main run, to leave the machine to the final CI run: it left no figure.
+- **D**, `signoff sim signoff/avrin.toml mismatch -D wire_scale=2 --corner tt` on ba397a8 (the mismatch
+  bench's present form: figures at 1x as on 96bf676 within 0.001 ps and 0.001 %; 11:09 UTC, 5093 s,
+  13,373 CPU-s with 4 seed processes beside other work).
+
+**The loop bench at 2x** (transistors, B's command logs, each corner's own lines; the 1x figures of the
+`.ci/run` of 96bf676 beside them, same circuits):
+
+| figure | tt, 1x | tt, 2x | ss_hot, 1x | ss_hot, 2x |
+|---|---|---|---|---|
+| lock point (band, preset) | 11 | 11, 0.3671 V | 13 | 13, 0.3176 V |
+| static phase, measured (ps) | 0.054 | 2.446 | 1.109 | 1.908 |
+| static phase by charge balance (ps) | 1.081 | 2.202 | 1.307 | 1.873 |
+| wander (ps) | 0.362 | 0.505 | 0.494 | 0.160 |
+| output frequency (ppm) | 4.91 | 6.45 | 3.17 | 0.55 |
+| reference spur (dBc) | −82.2 | −75.2 | −80.1 | −76.9 |
+| power (mW) | 2.012 | 2.021 | - | 2.034 |
+| model agreement (%) | 4.33 | 4.28 | 13.06 | 5.91 |
+| settled from (ns) | 56 | 64 | 64 | 76 |
+| Kvco at the preset (GHz/V), pump (µA) | | 2.225, 50.98 | | 1.575, 54.88 |
+
+Every one of these rows keeps a wide margin at 2x (static phase 2.45 ps against 40, spur −75 dBc
+against −35, wander 0.5 ps against 10). **At ff_cold the loop did not settle at 2x**: in B its main run
+reached 440 ns with the phase error at −1.0 ps but C1 still drifting −0.64 mV/µs (the settling test's
+bound is 0.3 mV/µs over 16 cycles), and ran past the bench's 90 minutes; so the loop's ff_cold rows at
+2x (lock_corners, output_frequency, reference_spur, static_phase_error, model_agreement, duty_cycle)
+are **not measured**. At 1x the same corner settled from 60 ns, with C1 drifting −0.77 mV/µs over its
+judged cycles in the `.ci/run` of 96bf676: the slow drift at ff_cold is there at 1x too, and at 2x it
+keeps the test from firing. Its cause is not looked into here.
+
+**What moved, and why** (1x: the `.ci/run` of 96bf676; 2x: the parts above; each from the transistors,
+or the model where the row is the model's):
+- **Frequency falls, as the extra capacitance should make it.** Every band edge is lower at 2x: the top
+  band's high end 6.720 → 6.414 GHz at tt (−4.6 %), 5.602 → 5.330 at ss_hot (−4.9 %), 8.507 → 8.163 at
+  ff_cold (−4.0 %); the lowest band's low end 1.880 → 1.868, 1.616 → 1.603, 2.337 → 2.329 GHz. The
+  overlaps shrink a little (60.9 → 59.4, 33.7 → 31.4, 75.1 → 74.2 %): coverage and the 15 % overlap keep
+  their margins at every corner.
+- **The PFD's reset pulse lengthens, as it should**: 45.1 → 53.2 ps (up) and 45.9 → 54.1 ps (dn), its
+  delay 43.4 → 51.6 ps (the model bench's PFD deck at tt from A, run once more at 1x: transistors on
+  f349d4f). The static phase by charge balance doubles with it (1.08 → 2.20 ps at tt): the pump's
+  residual up/dn mismatch is integrated over a longer overlap.
+- **The loop's bandwidth rises at tt** (bandwidth_typical 8.046 → 8.237 MHz, model; its margin to 8.8 MHz
+  falls from 0.75 to 0.56 MHz). This is not the capacitance slowing the loop: with the ring slower,
+  band 11 reaches 4 GHz at a higher control (the preset 0.3671 V at 2x against about 0.321 V at 1x),
+  where the varactor's slices give more Kvco, and bandwidth follows Icp Kvco / N. Random jitter falls
+  with it (2.793 → 2.743 ps, an estimate), the ring's noise being filtered by a wider loop.
+- **The least bandwidth falls at ss_hot**, 5.095 → 4.547 MHz (model; its margin to 4 MHz 0.55 MHz,
+  13.7 %): the case where it falls is in the quantities block.
+- **Pushing at the lock points rises at ss_hot**, 0.1489 → 0.1579 %/% (its margin 0.092 %/% of 0.25),
+  the lock control moving with the bands; at mid control it is unchanged (0.1438 → 0.1425).
+- **The static phase under mismatch rises**, 23.81 → 29.04 ps (D, 20 seeds; margin 10.96 ps of 40):
+  the same charge-balance term as above, grown with the reset pulse on each seed's own mismatch. The
+  pump's current under mismatch is missed at 2x as at 1x (39.48 % against 25 %), and the ring starts at
+  every seed.
+- Cold start (model) 2.987 / 3.343 / 3.459 → 3.207 / 3.487 / 3.451 µs; peaking 0.614 / 0.545 / 0.982 →
+  0.591 / 0.596 / 0.908 dB; ripple jitter at ss_hot 7.23 → 6.36 ps (stretch). The logic and its routed
+  layout bear no wire load of the analog cells: their rows are the same in both runs.
+
+**Rows that fail at 2x**: mismatch_pump_current (39.48 %, as at 1x). No other binding row fails at 2x
+where it was measured; the loop's rows at ff_cold were not measured (above).
+
 ### The whole loop under mismatch: make loop_mc, as recorded on a1ab20f (not rerun)
 
 The row static_phase_error_mismatch is judged in CI on the short mismatch bench (its 20 seeds: the
@@ -471,8 +550,9 @@ with the ±15 % spread of the specification.
   attempts are recorded (docs/failures/mismatch-bias-core.md). Its figure is in the table.
 - **The whole loop under mismatch** is a recorded sweep of five seeds on a1ab20f with four of its five
   figures not a settled seed's own (section 6), and not a CI row.
-- **The 2x column** (every wire load doubled) is filled by `make wire2x`; until it has run, the column
-  says so.
+- **At 2x wire loads the loop does not settle at ff_cold** within the bench's 400 ns (C1 still drifting
+  −0.64 mV/µs at 440 ns), and the 2x column came in four parts, with the loop's ff_cold rows not
+  measured (section 6, "How the margins move with doubled wire loads").
 - **Random jitter is met by an estimate only** (model: .noise and the ring's impulse sensitivity), not
   by a transistor transient: ngspice has no periodic noise analysis and its devices are silent in a
   transient.
