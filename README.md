@@ -358,5 +358,19 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   far inside -35.
 - The plots' first three (tuning, phase noise, lock transient at tt) are of the `.ci/run` of 5a5886f,
   whose ring, bias and filter were before the present ones: not renewed.
-- Not built: the doubled-wire-load report (`make wire2x`, not run yet); the datasheet (docs/datasheet.md)
-  is written on the CI run of be10c37 and waits for that report's column (signoff/pending).
+- **Doubled wire loads** (`-D wire_scale=2`): the datasheet's 2x column (docs/datasheet.md, section 6,
+  "How the margins move with doubled wire loads") came in four parts on this tree's circuits (make
+  wire2x on f349d4f for the model, logic and flow benches; signoff sim of the vco and loop benches on
+  f349d4f; signoff sim of the mismatch bench on ba397a8). Every binding row measured at 2x is met but
+  the pump's current under mismatch (39.48 %, as at 1x). **The loop at ff_cold did not settle at 2x**
+  within the bench's 400 ns (C1 still drifting -0.64 mV/us at 440 ns) and ran past its 90 minutes, so the
+  loop's ff_cold rows at 2x are not measured. The first whole 2x run's vco and loop benches ran past
+  their time-outs at a load of 15 to 23 on 8 cores: a whole `make wire2x` needs the machine to itself.
+- **The mismatch bench is not cheaper.** Its ring deck now loads the buffer as the oscillator bench does
+  (632 instances a seed, not 798), its lock point's fixture runs go side by side, its seed processes
+  follow the machine's free cores, and each seed prints its decks' CPU and shunts; but its balance
+  runs (the PFD and pump with the divider clocked throughout) are four fifths of its CPU, and the cut
+  that would have driven fb from an edge source moved seed 10 by +0.80 ps and the nominal by +0.30 ps
+  against a 0.2 ps tolerance, so it was not kept (docs/failures/mismatch-bench-cpu.md). A whole run on
+  d3d7197 cost 10,918 CPU-s against 10,791 in the `.ci/run` of 96bf676, and it stays the spec group's
+  longest bench.
