@@ -121,12 +121,8 @@ proc ::cp_mform::main {argv} {
     source [file join $root benches lib mismatch.tcl]
     set corner [dict get $opt -corner]
     set dir [file join $root build unit cp_mform-$corner]
-    file mkdir $dir
-    set fh [open [file join $dir corner.spice] w]; puts $fh [exec python3 [file join $root scripts corner_header.py] $corner 1]; close $fh
-    set pdk [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set fh [open [file join $dir .spiceinit] w]
-    puts $fh "set num_threads=1\nset ng_nomodcheck\nosdi $pdk/asap7/models/osdi/bsimcmg.osdi"
-    close $fh
+    source [file join $root benches lib unit_folder.tcl]
+    ::avrin::unit::folder $root $dir $corner 1
     set text [deck $root]
     set fh [open [file join $dir mform.sp] w]; puts -nonewline $fh $text; close $fh
     # the unit form: the writer's expansion, seed 1, offsets of 1e-12 V sigma (nil)

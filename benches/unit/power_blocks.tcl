@@ -59,12 +59,8 @@ proc ::power_blocks::main {argv} {
     set root [file normalize [file join [file dirname [info script]] .. ..]]
     foreach lib {ngspice measure fixture} { source [file join $root benches lib $lib.tcl] }
     set dir [file join $root build unit power_blocks-$corner]
-    file mkdir $dir
-    set fh [open [file join $dir corner.spice] w]; puts $fh [exec python3 [file join $root scripts corner_header.py] $corner $wire]; close $fh
-    set pdk [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set fh [open [file join $dir .spiceinit] w]
-    puts $fh "set num_threads=1\nset ng_nomodcheck\nosdi $pdk/asap7/models/osdi/bsimcmg.osdi"
-    close $fh
+    source [file join $root benches lib unit_folder.tcl]
+    ::avrin::unit::folder $root $dir $corner $wire
     set fh [open [file join $root benches unit power_blocks.sp]]; set text [read $fh]; close $fh
     set template [template $text $root $dir]
     # ngspice reads .spiceinit from the folder it runs in

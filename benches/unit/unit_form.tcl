@@ -19,12 +19,8 @@ proc ::unit_form_main {argv} {
     source [file join $root benches lib mismatch.tcl]
     set name [file rootname [file tail $deckfile]]
     set dir [file join $root build unit $name-units-$corner]
-    file mkdir $dir
-    set fh [open [file join $dir corner.spice] w]; puts $fh [exec python3 [file join $root scripts corner_header.py] $corner $wire]; close $fh
-    set pdk [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set fh [open [file join $dir .spiceinit] w]
-    puts $fh "set num_threads=1\nset ng_nomodcheck\nosdi $pdk/asap7/models/osdi/bsimcmg.osdi"
-    close $fh
+    source [file join $root benches lib unit_folder.tcl]
+    ::avrin::unit::folder $root $dir $corner $wire
     set fh [open $deckfile]; set text [string map [list {$ROOT} $root] [read $fh]]; close $fh
     set here [pwd]
     cd $dir
