@@ -104,3 +104,10 @@ processes' own Tcl 35. Seed 16's balance run went whole with a 1 GOhm shunt (its
 ring ran without one. So the balance run is four fifths of the bench, and the ring cut saved about a
 fifth of the rest: the bench's CPU is about the run of 96bf676's (10,791 CPU-s in its CI run), not less.
 What would cut it is the balance deck's (above); its spread (86 to 897 CPU-s) is still to be read.
+
+## The balance runs' spread, read from the seeds' logs (build/h_mm/full of d3d7197)
+Every seed's balance search ran the same two stages and four balance points (static_stages = 2 and its
+"balance points" note in each seed's seed.log: seeds 0, 1, 4, 8, 11 and 16 read), and none of those
+logs holds a time-step failure. So the tenfold spread (seed 0 86 CPU-s, seed 11 896) is in the
+simulator's own steps over the same simulated time, not in the search; which node sets the small steps
+was not read (pipe mode prints no step count). Not mended.
