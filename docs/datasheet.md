@@ -268,20 +268,20 @@ holds it:
   13,373 CPU-s with 4 seed processes beside other work).
 
 **The loop bench at 2x** (transistors, B's command logs, each corner's own lines; the 1x figures of the
-`.ci/run` of 96bf676 beside them, same circuits):
+`.ci/run` of be78774 beside them, the bench's own lines too; the same as in the `.ci/run` of 96bf676):
 
 | figure | tt, 1x | tt, 2x | ss_hot, 1x | ss_hot, 2x |
 |---|---|---|---|---|
-| lock point (band, preset) | 11 | 11, 0.3671 V | 13 | 13, 0.3176 V |
+| lock point (band, preset) | 11, 0.3211 V | 11, 0.3671 V | 13, 0.2268 V | 13, 0.3176 V |
 | static phase, measured (ps) | 0.054 | 2.446 | 1.109 | 1.908 |
 | static phase by charge balance (ps) | 1.081 | 2.202 | 1.307 | 1.873 |
 | wander (ps) | 0.362 | 0.505 | 0.494 | 0.160 |
 | output frequency (ppm) | 4.91 | 6.45 | 3.17 | 0.55 |
 | reference spur (dBc) | −82.2 | −75.2 | −80.1 | −76.9 |
-| power (mW) | 2.012 | 2.021 | - | 2.034 |
+| power (mW) | 2.012 | 2.021 | 2.017 | 2.034 |
 | model agreement (%) | 4.33 | 4.28 | 13.06 | 5.91 |
 | settled from (ns) | 56 | 64 | 64 | 76 |
-| Kvco at the preset (GHz/V), pump (µA) | | 2.225, 50.98 | | 1.575, 54.88 |
+| Kvco at the preset (GHz/V), pump (µA) | 2.209, 51.57 | 2.225, 50.98 | 1.346, 56.51 | 1.575, 54.88 |
 
 Every one of these rows keeps a wide margin at 2x (static phase 2.45 ps against 40, spur −75 dBc
 against −35, wander 0.5 ps against 10). **At ff_cold the loop did not settle at 2x**: in B its main run
@@ -292,7 +292,7 @@ are **not measured**. At 1x the same corner settled from 60 ns, with C1 drifting
 judged cycles in the `.ci/run` of 96bf676: the slow drift at ff_cold is there at 1x too, and at 2x it
 keeps the test from firing. Its cause is not looked into here.
 
-**What moved, and why** (1x: the `.ci/run` of 96bf676; 2x: the parts above; each from the transistors,
+**What moved, and why** (1x: the `.ci/run` of be78774, whose figures are those of 96bf676's; 2x: the parts above; each from the transistors,
 or the model where the row is the model's):
 - **Frequency falls, as the extra capacitance should make it.** Every band edge is lower at 2x: the top
   band's high end 6.720 → 6.414 GHz at tt (−4.6 %), 5.602 → 5.330 at ss_hot (−4.9 %), 8.507 → 8.163 at
@@ -305,8 +305,10 @@ or the model where the row is the model's):
   residual up/dn mismatch is integrated over a longer overlap.
 - **The loop's bandwidth rises at tt** (bandwidth_typical 8.046 → 8.237 MHz, model; its margin to 8.8 MHz
   falls from 0.75 to 0.56 MHz). This is not the capacitance slowing the loop: with the ring slower,
-  band 11 reaches 4 GHz at a higher control (the preset 0.3671 V at 2x against about 0.321 V at 1x),
-  where the varactor's slices give more Kvco, and bandwidth follows Icp Kvco / N. Random jitter falls
+  band 11 reaches 4 GHz at a higher control (0.3670 V at 2x against 0.3215 V at 1x in the model
+  bench's case), where the varactor's slices give more gain: its held-step Kvco 2.284 against 2.211
+  GHz/V (+3.3 %), the pump 50.99 against 51.57 µA (−1.1 %), and bandwidth follows Icp Kvco / N
+  (+2.4 %). Random jitter falls
   with it (2.793 → 2.743 ps, an estimate), the ring's noise being filtered by a wider loop.
 - **The least bandwidth falls at ss_hot**, 5.095 → 4.547 MHz (model; its margin to 4 MHz 0.55 MHz,
   13.7 %): the case where it falls is in the quantities block.
