@@ -19,13 +19,14 @@ The logic (rtl/) starts the PLL itself: bias, band search, tracking, lock and lo
 with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
 corners.
 
-**Sign-off's verdict** (the `.ci/run` of 96bf676, a clean clone, 2026-12-21, an empty HOME, CI=true):
+**Sign-off's verdict** (the `.ci/run` of be78774, a clean clone, 2026-12-21, an empty HOME, CI=true):
 **SIGNOFF OPEN**. Every binding row was met at every corner but one, the pump's current under
 mismatch (up to 39.66 % off its value without offsets at 20 seeds, against 25 %), which stands in
 [signoff/pending](signoff/pending) with its figure; this IP is not signed off. Random jitter is met by
-the model's estimate (2.79 ps). [The datasheet](docs/datasheet.md) is still written on the CI run of
-be10c37, and the doubled-wire-load report has not been run. What was tried before, and older runs'
-figures and costs, are in [docs/history.md](docs/history.md); the operating points' known limits in
+the model's estimate (2.79 ps). [The datasheet](docs/datasheet.md) is written on this tree's circuits,
+with every row at 1x and at 2x wire loads (its 2x column from a run in four parts, the loop at ff_cold
+not measured at 2x: Known issues). What was tried before, and older runs' figures and costs, are in
+[docs/history.md](docs/history.md); the operating points' known limits in
 [docs/operating-points.md](docs/operating-points.md).
 
 ## Block diagram
@@ -89,10 +90,11 @@ The behavioural blocks with the same ports, the model bench's fast behavioural l
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 96bf676, run here on 2026-12-21 with an
-empty HOME and CI=true (8 cores, nothing else running). It ended **SIGNOFF OPEN** (exit 0): the tests
-passed (1115 of 1115), the spec group passed 29 of 30 items, and the faults 4 of 4. The one item that
-failed, mismatch_pump_current, is on the pending list.
+The figures are from `.ci/run` on a clean clone of commit be78774, run here on 2026-12-21 with an
+empty HOME and CI=true (8 cores; for its first 35 minutes other runs shared the machine). It ended
+**SIGNOFF OPEN** (exit 0): the tests passed (1407 of 1407), the spec group passed 29 of 30 items, and the
+faults 4 of 4. The one item that failed, mismatch_pump_current, is on the pending list. Its figures are
+those of the `.ci/run` of 96bf676, whose circuits are the same.
 
 - **Transistors**: the schematic netlists with junction areas and wire loads, and ideal R and C at the
   corner's spread. There is no node shunt in the loop's and the oscillator's runs: their operating
@@ -100,65 +102,67 @@ failed, mismatch_pump_current, is on the pending list.
 - **Model**: the behavioural loop and the small-signal figures, from block runs on the transistors at
   the same corner. Random jitter is an estimate.
 
-Columns tt / ss_hot / ff_cold:
+Columns tt / ss_hot / ff_cold; made by `make results` (scripts/results_table.py) from the run's
+build/signoff/avrin/spec/values.csv and report.json:
 
 | row | limit | tt | ss_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.5 GHz | 1.880 | 1.616 | 2.337 | transistors | met |
-| band_high | >= 4.5 GHz | 6.720 | 5.602 | 8.507 | transistors | met |
-| band_overlap | >= 15 % | 60.93 | 33.72 | 75.07 | transistors | met |
-| supply_pushing (mid control) | <= 0.25 %/% | 0.0133 | 0.1438 | 0.0059 | transistors | met |
-| supply_pushing_lock | <= 0.25 %/% | 0.0138 | 0.1489 | 0.0052 | transistors | met |
-| lock_tt, lock_corners (wander) | <= 10 ps | 0.362 | 0.494 | 1.144 | transistors | met |
-| static_phase_error | <= 40 ps | 0.054 | 1.109 | 4.024 | transistors | met |
-| static phase by charge balance | - | 1.081 | 1.307 | 0.250 | transistors | - |
-| output_frequency | <= 100 ppm | 4.91 | 3.17 | 4.49 | transistors | met |
-| reference_spur | <= -35 dBc | -82.2 | -80.1 | -71.0 | transistors | met |
-| power | <= 20 mW | 2.012 | | | transistors | met |
-| model_agreement | <= 20 % | 4.33 | 13.06 | 3.09 | model against transistors | met |
-| static_phase_error_mismatch | <= 40 ps | 23.81 | | | transistors, 20 seeds | met |
-| mismatch_ring_start | 0 seeds | 0 | | | transistors, 20 seeds | met |
-| mismatch_pump_current | <= 25 % | **39.66** | | | transistors, 20 seeds | missed, pending |
-| bandwidth_typical | 7.2 to 8.8 MHz | 8.046 | | | model | met |
-| bandwidth_least | >= 4 MHz | 5.812 | 5.095 | 5.043 | model | met |
-| bandwidth_most | <= 20 MHz | 9.148 | 8.004 | 9.589 | model | met |
-| jitter_peaking | <= 1.5 dB | 0.614 | 0.545 | 0.982 | model | met |
-| cold_start | <= 4 us | 2.987 | 3.343 | 3.459 | model (the logic in d_cosim) | met |
-| random_jitter | <= 4 ps | 2.793 | | | model, an estimate | met |
-| random_jitter_stretch (stretch) | <= 3 ps | 2.793 | | | model, an estimate | stretch, met |
-| supply_ripple_jitter (stretch) | <= 8 ps | 0.516 | 7.233 | 0.093 | model | stretch, met |
-| duty_cycle (stretch) | <= 5 % | 0.080 | 0.443 | 0.377 | transistors | stretch, met |
-| logic_bench, logic_cases, logic_reset | 0, >= 8, 0 | 0 failures, 20 cases, 0 unknowns | | | RTL | met |
-| flow rows | slack >= 0, derate >= 5 %, 0 violations | setup 0.455 / 0.727 ns, hold 0.051 / 0.019 ns (slow / fast), derate 5 %, 0 violations | | | routed layout | met |
+| band_low | <= 2.5 GHz | 1.88 | 1.616 | 2.337 | transistors (oscillator bench) | met |
+| band_high | >= 4.5 GHz | 6.72 | 5.602 | 8.507 | transistors (oscillator bench) | met |
+| band_overlap | >= 15 % | 60.93 | 33.72 | 75.07 | transistors (oscillator bench) | met |
+| supply_pushing | <= 0.25 %/% | 0.0133 | 0.1438 | 0.0059 | transistors (oscillator bench) | met |
+| supply_pushing_lock | <= 0.25 %/% | 0.0138 | 0.1489 | 0.0052 | transistors (oscillator bench) | met |
+| lock_tt | <= 10 ps | 0.3617 |  |  | transistors (loop bench) | met |
+| lock_corners | <= 10 ps | 0.3617 | 0.4943 | 1.144 | transistors (loop bench) | met |
+| output_frequency | <= 100 ppm | 4.908 | 3.17 | 4.492 | transistors (loop bench) | met |
+| reference_spur | <= -35 dBc | -82.24 | -80.07 | -71.02 | transistors (loop bench) | met |
+| static_phase_error | <= 40 ps | 0.05389 | 1.109 | 4.024 | transistors (loop bench) | met |
+| static_phase_error_mismatch | <= 40 ps | 23.81 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
+| mismatch_ring_start | <= 0 seeds | 0 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
+| mismatch_pump_current | <= 25 % | 39.66 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | missed, pending |
+| power | <= 20 mW | 2.012 |  |  | transistors (loop bench) | met |
+| model_agreement | <= 20 % | 4.33 | 13.06 | 3.092 | model against transistors (loop bench) | met |
+| bandwidth_typical | 7.2 to 8.8 MHz | 8.046 |  |  | model (block runs on the transistors) | met |
+| bandwidth_least | >= 4 MHz | 5.812 | 5.095 | 5.043 | model (block runs on the transistors) | met |
+| bandwidth_most | <= 20 MHz | 9.148 | 8.004 | 9.589 | model (block runs on the transistors) | met |
+| jitter_peaking | <= 1.5 dB | 0.6136 | 0.5454 | 0.9819 | model (block runs on the transistors) | met |
+| random_jitter | <= 4 ps | 2.792 |  |  | model, an estimate (.noise and the ring's ISF) | met |
+| cold_start | <= 4 us | 2.987 | 3.343 | 3.459 | model, the logic in d_cosim | met |
+| logic_bench | <= 0 checks | 0 |  |  | RTL (logic bench, Icarus) | met |
+| logic_cases | >= 8 cases | 20 |  |  | RTL (logic bench, Icarus) | met |
+| logic_reset | <= 0 outputs | 0 |  |  | RTL (logic bench, Icarus) | met |
+| flow_setup_slow | >= 0 ns | 0.4553 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
+| flow_hold_slow | >= 0 ns | 0.0513 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
+| flow_setup_fast | >= 0 ns | 0.7268 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
+| flow_hold_fast | >= 0 ns | 0.0191 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
+| flow_derate | >= 5 % | 5 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
+| flow_violations | <= 0 markers | 0 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
+| random_jitter_stretch (stretch) | <= 3 ps | 2.792 |  |  | model, an estimate (.noise and the ring's ISF) | stretch, met on the schematic |
+| supply_ripple_jitter (stretch) | <= 8 ps | 0.5157 | 7.233 | 0.0933 | model (block runs on the transistors) | stretch, met on the schematic |
+| duty_cycle (stretch) | <= 5 % | 0.07993 | 0.4426 | 0.3771 | transistors (loop bench) | stretch, met on the schematic |
 
-The table was typed from the run's build/signoff/avrin/spec/values.csv. `make results`
-(scripts/results_table.py) printed the same rows but gave "-" for the model bench's four
-bandwidth and peaking rows, whose figures are in values.csv; that is not looked into.
-
-**The loop bench** (transistors, the `.ci/run` of 96bf676) starts C1 where the loop will end, steps
+**The loop bench** (transistors, the `.ci/run` of be78774, as in that of 96bf676) starts C1 where the loop will end, steps
 the reference by 100 ps, and settled (16 cycles within 10 ps, C1 drifting under 0.3 mV/us) from 56 / 64 /
-60 ns at tt / ss_hot / ff_cold. Its main runs were 256 / 261 / 260 ns long, at 1899 / 1855 / 2241 CPU-s.
+60 ns at tt / ss_hot / ff_cold. Its main runs were 256 / 261 / 260 ns long, at 1995 / 2002 / 2619 CPU-s.
 Over the judged cycles C1 drifted -0.18 / -0.37 / -0.77 mV/us. The measured static phase lay -1.03 /
 -0.20 / +3.77 ps from the charge balance's. Hold's release moved vctrl by +1.2 / +4.5 / -2.2 mV. The
 model beside it ran on the same step from the same start. The divider's block run for the model (m_div)
 started without a shunt at every corner (b3455d3).
 
-The model bench's worst cases (least and most bandwidth, most peaking) of the present circuits are in
-that run's folders and were not typed here; the ones of the CI run of be10c37 (older pump and bias) are
-in docs/history.md.
+The model bench's worst cases (least and most bandwidth, most peaking) at 1x and 2x are in the
+datasheet's quantities block (docs/datasheet.md, section 6).
 
-**Plots**, each from a committed script; the first three on the `.ci/run` of 5a5886f (the ring, bias and
-filter before this tree's; not renewed):
-- the tuning curves at typical: docs/plots/tuning_tt.png, from vco_bands.csv by scripts/plot_tuning.py
-  (each band's f_lo, f_mid and f_hi, joined by straight lines: the bench no longer ramps the control);
-- the phase noise by source at typical: docs/plots/phase_noise_tt.png, the model bench's noise runs
-  through model/noise_budget.py (an estimate);
-- the lock transient at typical, transistors and model: docs/plots/lock_tt.png, from the loop bench's
-  loop_phase*.csv and loop_vctrl*.csv by scripts/plot_lock.py;
-- the routed logic: docs/plots/logic_layout.png, from the CI run of a47fd8a's flow database by
-  scripts/plot_layout.tcl (the logic and flow are unchanged since).
+**Plots**, each from a committed script, renewed by `make datasheet` from the `.ci/run` of be78774
+(each plot's run line in docs/plots/NAME.txt):
+- the tuning curves at the three corners: docs/plots/tuning_corners.png (scripts/plot_tuning_corners.py,
+  the oscillator bench's vco_bands.csv);
+- the phase noise by source at typical: docs/plots/phase_noise_tt.png (scripts/plot_phase_noise.py,
+  model/noise_budget.py on the model bench's noise runs; an estimate);
+- the lock transient at typical, transistors and model: docs/plots/lock_tt.png (scripts/plot_lock.py,
+  the loop bench's loop_phase*.csv and loop_vctrl*.csv);
+- the routed logic: docs/plots/logic_layout.png (scripts/plot_layout.tcl on the flow bench's database).
 
-![tuning curves at typical](docs/plots/tuning_tt.png)
+![tuning curves at the three corners](docs/plots/tuning_corners.png)
 ![phase noise by source at typical](docs/plots/phase_noise_tt.png)
 ![lock transient at typical](docs/plots/lock_tt.png)
 ![the routed logic](docs/plots/logic_layout.png)
@@ -218,14 +222,14 @@ it finds no `signoff sim` among its parent processes (benches/lib/overrides.tcl)
 what the project builds against the locked limits (signoff/avrin.limits.toml, a copy of the locked
 file; signoff/avrin.toml adds the cells, benches and faults). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
-The last whole run's verdict (the `.ci/run` of 96bf676) was SIGNOFF OPEN: everything that failed is pending, and this project is not signed off.
+The last whole run's verdict (the `.ci/run` of be78774) was SIGNOFF OPEN: everything that failed is pending, and this project is not signed off.
 
 ## Benches and their cost
 
 Times measured on this machine (8 cores); every ngspice run has one thread, the flow one core. The
 CPU figures in the table are the benches' own (cpu_s, bench_cpu_s) in the `.ci/run` of 5a5886f, whose
 benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an unknown share; the
-`.ci/run` of 96bf676 below has this tree's.
+`.ci/run` of be78774 below has this tree's.
 
 | bench | what one corner runs | CPU |
 |---|---|---|
@@ -245,15 +249,14 @@ that fault (a clone of 9e7a4ac, not committed) it was caught by flow_hold_fast a
 0.0191 ns clean (flow/README.md). It replaced a fault that left the SDC's early derate out, which moved
 only the derate's read-back and no layout row.
 
-**`.ci/run` on a clean clone of 96bf676** (this machine, 8 cores, 2026-12-21, an empty HOME, CI=true,
-nothing else running): **5584 s of wall time and 34099 CPU-s** (the script's own count of its
-children), SIGNOFF OPEN (Results). The spec group took 4321 s, and the faults, all four caught, 1171 s. The benches' own
-CPU in that run:
-- vco 1699 / 1514 / 2073 s (tt / ss_hot / ff_cold);
-- loop 2600 / 2567 / 3050 s (main runs 1899 / 1855 / 2241);
-- mismatch 10791 s;
-- model 2108 / 1231 / 2093 s;
-- flow 634 s.
+**`.ci/run` on a clean clone of be78774** (this machine, 8 cores, 2026-12-21, an empty HOME, CI=true;
+for its first 35 minutes the doubled-wire-load runs and a test run shared the machine): **6470 s of wall
+time and 36620 CPU-s** (the script's own count of its children), SIGNOFF OPEN (Results). The spec group took 5268 s, and the faults, all four caught, 1026 s. The benches' own CPU in that run:
+- vco 1877 / 1686 / 2300 s (tt / ss_hot / ff_cold);
+- loop 2755 / 2751 / 3502 s (main runs 1995 / 2002 / 2619);
+- mismatch 11502 s, in 88 of its 90 minutes (4 seed processes);
+- model 2294 / 1446 / 2381 s;
+- flow 700 s.
 
 Against the aims of 60 minutes and 20,000 CPU-s, both are over (earlier runs' costs: docs/history.md).
 
@@ -312,7 +315,7 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   (docs/failures/loop-step-tail.md). settle_ns is that test's first cycle, not the loop design's "stays
   within to the end". For a run with no phase step whose offset is under 10 ps the test does not tell
   a settled loop from a moving one (loop_mc's seed 4, below).
-- **CI is over its aims**: 5584 s and 34099 CPU-s in the `.ci/run` of 96bf676, against 60 minutes and
+- **CI is over its aims, and near CI's 120 minutes**: 6470 s (108 minutes) and 36620 CPU-s in the `.ci/run` of be78774, whose first 35 minutes shared the machine with other runs (5584 s and 34099 CPU-s in that of 96bf676, alone), against 60 minutes and
   20,000 CPU-s. On a 2-core machine the CPU total would take longer than CI's 120 minutes (an estimate
   from the CPU total, not run there).
 - **The cold start's model** drives vmid from the bias's measured port and leaves out the bias's own
@@ -334,7 +337,7 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - The swap runs (docs/swap.md) left open, off the sign-off's path: with the behavioural vco the fixture
   and reference-path decks run their transient twice and the second pass's "failed" measures are not
   flagged; nothing checks that no divided edge reaches the PFD before the first reference edge.
-- **The short mismatch run misses one row**: in the `.ci/run` of 96bf676 (bench `mismatch`, tt, 20 fixed
+- **The short mismatch run misses one row**: in the `.ci/run` of be78774 (as in that of 96bf676) (bench `mismatch`, tt, 20 fixed
   seeds, 15 mV sigma on every transistor unit) the pump's current is off its value without offsets by
   up to 39.66 % against 25 % (signoff/pending, docs/failures/mismatch-bias-core.md); the static phase
   error under mismatch (23.81 ps against 40) and the ring's start (0 of 20 seeds) are met.
@@ -356,8 +359,9 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   `.ci/run` of 96bf676 (4.33 % at tt, 3.09 % at ff_cold); not looked into.
 - The reference spur reads -82.2 / -80.1 / -71.0 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of 96bf676,
   far inside -35.
-- The plots' first three (tuning, phase noise, lock transient at tt) are of the `.ci/run` of 5a5886f,
-  whose ring, bias and filter were before the present ones: not renewed.
+- **The mismatch bench ran 88 of its 90 minutes** in the `.ci/run` of be78774, with other runs beside it
+  for its first 35 minutes (about 72 minutes in the review's run of 77b2f78, nothing beside it): it is
+  the spec group's longest bench, and a loaded machine can take it past its time-out.
 - **Doubled wire loads** (`-D wire_scale=2`): the datasheet's 2x column (docs/datasheet.md, section 6,
   "How the margins move with doubled wire loads") came in four parts on this tree's circuits (make
   wire2x on f349d4f for the model, logic and flow benches; signoff sim of the vco and loop benches on
