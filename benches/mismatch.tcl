@@ -26,10 +26,13 @@
 #      iteration that gmin stepping then recovered (docs/failures/mismatch-bench-seed-op.md).
 #   3. Seeds 0 to 20, each in a process of its own (this script with --seed), JOBS at once, each
 #      process running its three decks one after another (one ngspice run, one thread, at a time), in
-#      SIGNOFF_DIR/seed_S. JOBS is decided once, at the bench's start, from the machine
+#      SIGNOFF_DIR/seed_S. JOBS is decided at the bench's start from the machine
 #      (::avrin::mmb::jobs): its free cores, nproc less the load of the last minute (/proc/loadavg,
 #      rounded), but never fewer than JOBS_MIN = 4 (the fixed count of the runs before, which kept this
-#      bench's wall; fewer where the machine has fewer cores) and never more than the 21 runs.
+#      bench's wall; fewer where the machine has fewer cores) and never more than the 21 runs. Each time
+#      a seed's process ends, the count may grow to the running processes plus the cores free then
+#      (::avrin::mmb::jobs_now; at most nproc): in the sign-off the other benches end first, and their
+#      cores go to the last seeds (jobs_most prints the largest count reached).
 #      AVRIN_MISMATCH_JOBS sets it outright while designing beside other runs. The count changes no
 #      figure (the seeds are fixed, each seed's decks are the same whichever process runs them), only
 #      the wall.
@@ -389,7 +392,16 @@ set queue $all
 set running 0
 proc start_next {} {
     global queue running dir band vlock out
-    while {$running < $::jobs && [llength $queue]} {
+    # the count may grow as the machine frees cores (::avrin::mmb::jobs_now), never below the start's
+    if {[llength $queue] && $running > 0} {
+        set fh [open /proc/loadavg]; set loadavg [read $fh]; close $fh
+        set now [::avrin::mmb::jobs_now $::nproc $loadavg $running [llength $queue] $::jobs \
+            [expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] ? $::env(AVRIN_MISMATCH_JOBS) : ""}]]
+        if {$now > $::jobs_most} { set ::jobs_most $now }
+    } else {
+        set now $::jobs
+    }
+    while {$running < $now && [llength $queue]} {
         set seed [lindex $queue 0]
         set queue [lrange $queue 1 end]
         set sdir [file join $dir seed_$seed]
@@ -414,6 +426,7 @@ proc seed_read {seed ch} {
     start_next
 }
 set finished 0
+set jobs_most $jobs
 start_next
 while {$finished < [llength $all]} { vwait finished }
 
@@ -467,6 +480,7 @@ foreach name {cpu_s cpu_icp_s cpu_static_s cpu_ring_s cpu_own_s} {
 puts "seeds = [llength $::avrin::mmb::SEEDS]"
 puts "sigma_mv = [expr {$::avrin::mmb::SIGMA * 1e3}]"
 puts "jobs = $jobs"
+puts "jobs_most = $jobs_most"
 puts "note: seeds [join $::avrin::mmb::SEEDS { }], threshold offsets of [expr {$::avrin::mmb::SIGMA * 1e3}] mV sigma on every transistor instance; seed 0 the nominal; band $band, vlock [format %.4f $vlock] V (N = 16's lock point on the nominal fixture)"
 puts "cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_start}]"
 puts "wall_s = [expr {([clock milliseconds] - $t_start) / 1000.0}]"

@@ -298,6 +298,17 @@ check "jobs: a garbled load is an error" [errs {::avrin::mmb::jobs 8 "x 0 0" 21}
 check "jobs: no load is an error" [errs {::avrin::mmb::jobs 8 "" 21} "*can't be read*"]
 check "jobs: a garbled core count is an error" [errs {::avrin::mmb::jobs 8x "1.0 0 0" 21} "*not a count of cores*"]
 check "jobs: a garbled override is an error" [errs {::avrin::mmb::jobs 8 "1.0 0 0" 21 0} "*not a count of at least 1*"]
+# ---- the count as seeds end: the running ones plus the cores free now, never below the start's ----
+check "jobs_now: 4 running at a load of 4.2 on 8 cores, 10 left: 8" [expr {[ok {::avrin::mmb::jobs_now 8 "4.20 9.1 9.0 5/300 9" 4 10 4}] == 8}]
+check "jobs_now: 4 running at a load of 11 on 8 cores: the start's 4 (not fewer)" [expr {[ok {::avrin::mmb::jobs_now 8 "11.0 12 12 9/300 9" 4 10 4}] == 4}]
+check "jobs_now: 5 running at a load of 6.6 (7) on 8 cores: 6" [expr {[ok {::avrin::mmb::jobs_now 8 "6.6 7 7 6/300 9" 5 10 4}] == 6}]
+check "jobs_now: no more than the seeds left with the running ones (4 running, 2 left: 6)" [expr {[ok {::avrin::mmb::jobs_now 8 "4.0 4 4 5/300 9" 4 2 4}] == 6}]
+check "jobs_now: never past nproc (2 running on 8 idle cores: 8, not 10)" [expr {[ok {::avrin::mmb::jobs_now 8 "0.0 0 0 1/9 1" 2 20 4}] == 8}]
+check "jobs_now: the override holds the count" [expr {[ok {::avrin::mmb::jobs_now 8 "0.0 0 0 1/9 1" 1 20 4 3}] == 3}]
+check "jobs_now: a garbled load is an error" [errs {::avrin::mmb::jobs_now 8 "load" 4 10 4} "*can't be read*"]
+check "jobs_now: a missing load is an error" [errs {::avrin::mmb::jobs_now 8 "" 4 10 4} "*can't be read*"]
+check "jobs_now: a garbled running count is an error" [errs {::avrin::mmb::jobs_now 8 "1.0 0 0" x 10 4} "*not a count*"]
+check "jobs_now: a garbled core count is an error" [errs {::avrin::mmb::jobs_now 0 "1.0 0 0" 4 10 4} "*not a count of cores*"]
 
 set omp [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
 set ::env(OMP_NUM_THREADS) 1

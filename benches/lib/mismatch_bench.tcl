@@ -534,6 +534,29 @@ proc ::avrin::mmb::jobs {nproc loadavg nruns {override ""}} {
     return [expr {min($nruns, max($free, min($JOBS_MIN, $nproc)))}]
 }
 
+# The seed processes that may run now, asked each time a seed's process ends: RUNNING of the bench's
+# processes still run, NLEFT seeds wait, BASE is the count decided at the start (::avrin::mmb::jobs).
+# The machine's free cores now are NPROC less its load (LOADAVG as for ::avrin::mmb::jobs: the last
+# minute's, rounded; the bench's own running processes are in it), so the bench may grow to RUNNING plus
+# those, never below BASE, never above NPROC, nor past the seeds left. On a shared machine (the sign-off
+# runs every bench at once) the other benches end before this one: their cores go to its last seeds.
+# OVERRIDE, where not empty, holds the count (AVRIN_MISMATCH_JOBS). A count changes no figure, only the
+# wall. Refused: a garbled NPROC, LOADAVG, RUNNING, NLEFT, BASE or OVERRIDE.
+proc ::avrin::mmb::jobs_now {nproc loadavg running nleft base {override ""}} {
+    foreach {what v} [list running $running "seeds left" $nleft base $base] {
+        if {![string is integer -strict $v] || $v < 0} { error "mmb: jobs_now: $what '$v' is not a count" }
+    }
+    if {$override ne ""} {
+        if {![string is integer -strict $override] || $override < 1} { error "mmb: jobs_now: AVRIN_MISMATCH_JOBS '$override' is not a count of at least 1" }
+        return $override
+    }
+    if {![string is integer -strict $nproc] || $nproc < 1} { error "mmb: jobs_now: '$nproc' is not a count of cores" }
+    set load [lindex [string trim $loadavg] 0]
+    if {![string is double -strict $load] || !($load >= 0 && $load < Inf)} { error "mmb: jobs_now: the load '$loadavg' can't be read" }
+    set free [expr {max(0, $nproc - int(round($load)))}]
+    return [expr {min($running + $nleft, max($base, min($nproc, $running + $free)))}]
+}
+
 # The cores this process may run on: nproc (which counts the CPU affinity), with OMP_NUM_THREADS and
 # OMP_THREAD_LIMIT left out of its environment: nproc takes those as its answer, and the sign-off sets
 # OMP_NUM_THREADS=1 for the benches (in the run of d3d7197 nproc read 1 core of 8 so). Refused: an
