@@ -111,3 +111,30 @@ Every seed's balance search ran the same two stages and four balance points (sta
 logs holds a time-step failure. So the tenfold spread (seed 0 86 CPU-s, seed 11 896) is in the
 simulator's own steps over the same simulated time, not in the search; which node sets the small steps
 was not read (pipe mode prints no step count). Not mended.
+
+## The balance runs' spread: the simulator's Newton iterations (read on d3d7197's decks)
+What was run: copies of seeds 0 and 11's balance decks from build/h_mm/full (the bench's own static.sp,
+static_net.spice and static.ic.used, its header and .spiceinit), in batch mode with `rusage all`, the
+first 10.6 ns (the bench's first stage, with only the first reference pulse: the bench's later PWL edits
+were not replayed), transistors, tt, one ngspice thread each, beside the helpers' runs (load 6 to 9);
+scratch in a folder outside the repository, not kept.
+- Seed 0: 8,747 Newton iterations, 2,649 accepted time points, 0 rejected, 50 s of analysis (97 s
+  beside more runs): 3.3 iterations a point, the 5 ps step cap nearly everywhere.
+- Seed 11: 125,362 iterations, 5,414 accepted points, 1,059 rejected, 1,102 s: 23 iterations a point,
+  a median step of 1 ps. The dense points begin from the start (0 to 1.5 ns: 7,750 iterations against
+  1,321) and grow from about 2.5 ns on. No node swings or oscillates: the pump's nodes, vbn, vbp, pb
+  and na move as seed 0's (the same pulses, within a few mV); only the iteration count differs.
+- Seed 11 with gear integration in place of trapezoidal: 74,756 iterations, 803 s: the cost is Newton's
+  convergence, not the trapezoidal rule's ringing. Gear moved seed 0's charge in one 2 ns window by
+  0.05 fC (-84.491 against -84.439 fC), more than the 0.014 fC that is 0.2 ps at the seeds' 70 uA
+  slope: not an option for this bench.
+- Seed 11's offsets set to zero by block, 5 ns each: the PFD's (110 instances) 37,013 iterations
+  (2,036 points), the divider's, the buffers' and the inverters' (199) 13,882 (1,474), the pump's and
+  the bias's (369) 8,117 (1,330); seed 0 takes about 4,100 in 5 ns. So the pump and bias's offsets
+  and the divider's together make seed 11's Newton work, not one alone; which device pair was not found.
+Not mended here: the pump is being redesigned (the next note on its mismatch), which changes the
+deck this was read on; its balance runs' cost is to be read again on the new pump (each seed prints
+its decks' CPU).
+What the bench now does about its wall: its seed processes may grow as the machine frees cores
+(::avrin::mmb::jobs_now, 24a2e16): in the sign-off the other benches end before it, and their cores
+go to its last seeds.
