@@ -89,29 +89,12 @@ C {devices/lab_pin.sym} 2120 650 0 1 {name=l60 lab=vdd}
 C {devices/capa.sym} 0 900 0 0 {name=C3 value="\{100f*cscale\}" m=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l61 lab=y}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l62 lab=vss}
-C {nfet.sym} 300 900 0 0 {name=N7 model=nmos_lvt l=40n nfin=1 m=16}
-C {devices/lab_pin.sym} 280 900 0 0 {name=l63 lab=na}
-C {devices/lab_pin.sym} 320 870 0 1 {name=l64 lab=x}
-C {devices/lab_pin.sym} 320 930 0 1 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 320 900 0 1 {name=l66 lab=vss}
-C {pfet.sym} 600 900 0 0 {name=N8 model=pmos_lvt l=40n nfin=1 m=2}
-C {devices/lab_pin.sym} 580 900 0 0 {name=l67 lab=vbp}
-C {devices/lab_pin.sym} 620 930 0 1 {name=l68 lab=x}
-C {devices/lab_pin.sym} 620 870 0 1 {name=l69 lab=vdd}
-C {devices/lab_pin.sym} 620 900 0 1 {name=l70 lab=vdd}
-C {nfet.sym} 900 900 0 0 {name=N9 model=nmos_slvt l=40n nfin=2}
-C {devices/lab_pin.sym} 880 900 0 0 {name=l71 lab=x}
-C {devices/lab_pin.sym} 920 870 0 1 {name=l72 lab=vdd}
-C {devices/lab_pin.sym} 920 930 0 1 {name=l73 lab=vbp}
-C {devices/lab_pin.sym} 920 900 0 1 {name=l74 lab=vss}
-C {nfet.sym} 1200 900 0 0 {name=N10 model=nmos_lvt l=40n nfin=4}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l75 lab=na}
-C {devices/lab_pin.sym} 1220 870 0 1 {name=l76 lab=vbp}
-C {devices/lab_pin.sym} 1220 930 0 1 {name=l77 lab=vss}
-C {devices/lab_pin.sym} 1220 900 0 1 {name=l78 lab=vss}
-C {devices/capa.sym} 1500 900 0 0 {name=C1 value="\{100f*cscale\}" m=1}
-C {devices/lab_pin.sym} 1500 870 0 0 {name=l79 lab=x}
-C {devices/lab_pin.sym} 1500 930 0 0 {name=l80 lab=vss}
+C {devices/res.sym} 300 900 0 0 {name=RB value="\{1k*rscale\}" m=1}
+C {devices/lab_pin.sym} 300 870 0 0 {name=l63 lab=pb}
+C {devices/lab_pin.sym} 300 930 0 0 {name=l64 lab=vbp}
+C {devices/capa.sym} 600 900 0 0 {name=C1 value="\{100f*cscale\}" m=1}
+C {devices/lab_pin.sym} 600 870 0 0 {name=l67 lab=vbp}
+C {devices/lab_pin.sym} 600 930 0 0 {name=l68 lab=vdd}
 C {pfet.sym} 1800 900 0 0 {name=N11 model=pmos_lvt l=40n nfin=4 m=6}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l81 lab=vmid}
 C {devices/lab_pin.sym} 1820 930 0 1 {name=l82 lab=vmid}
@@ -152,11 +135,6 @@ C {devices/lab_pin.sym} 1480 1150 0 0 {name=l109 lab=en}
 C {devices/lab_pin.sym} 1520 1180 0 1 {name=l110 lab=vbp}
 C {devices/lab_pin.sym} 1520 1120 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 1520 1150 0 1 {name=l112 lab=vdd}
-C {nfet.sym} 1800 1150 0 0 {name=N19 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1780 1150 0 0 {name=l113 lab=enb}
-C {devices/lab_pin.sym} 1820 1120 0 1 {name=l114 lab=x}
-C {devices/lab_pin.sym} 1820 1180 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 1820 1150 0 1 {name=l116 lab=vss}
 C {nfet.sym} 2100 1150 0 0 {name=N31 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2080 1150 0 0 {name=l117 lab=enb}
 C {devices/lab_pin.sym} 2120 1120 0 1 {name=l118 lab=nb}
@@ -204,9 +182,6 @@ C {devices/lab_pin.sym} 0 1680 0 0 {name=l150 lab=vss}
 C {devices/capa.sym} 300 1650 0 0 {name=CW4 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 300 1620 0 0 {name=l151 lab=rs}
 C {devices/lab_pin.sym} 300 1680 0 0 {name=l152 lab=vss}
-C {devices/capa.sym} 600 1650 0 0 {name=CW5 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 600 1620 0 0 {name=l153 lab=x}
-C {devices/lab_pin.sym} 600 1680 0 0 {name=l154 lab=vss}
 C {devices/capa.sym} 900 1650 0 0 {name=CW6 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 900 1620 0 0 {name=l155 lab=enb}
 C {devices/lab_pin.sym} 900 1680 0 0 {name=l156 lab=vss}

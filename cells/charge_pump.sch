@@ -13,57 +13,47 @@ C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=vbp}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=out}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vss}
-C {nfet.sym} 0 400 0 0 {name=N17 model=nmos_lvt l=40n nfin=1 m=4}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=vbn}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=gp}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
-C {pfet.sym} 300 400 0 0 {name=N18 model=pmos_lvt l=80n nfin=3 m=4}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l5 lab=gp}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l6 lab=gp}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l8 lab=vdd}
-C {pfet.sym} 1200 400 0 0 {name=N1 model=pmos_lvt l=80n nfin=3 m=10}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l17 lab=gp}
+C {pfet.sym} 1200 400 0 0 {name=N1 model=pmos_lvt l=80n nfin=1 m=37}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l17 lab=vbp}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l18 lab=ps}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l20 lab=vdd}
-C {nfet.sym} 1500 400 0 0 {name=N2 model=nmos_lvt l=80n nfin=2 m=12}
+C {nfet.sym} 1500 400 0 0 {name=N2 model=nmos_lvt l=160n nfin=1 m=36}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l21 lab=gc}
 C {devices/lab_pin.sym} 1520 370 0 1 {name=l22 lab=ns}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l24 lab=vss}
-C {pfet.sym} 1800 400 0 0 {name=N3 model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 1800 400 0 0 {name=N3 model=pmos_lvt l=20n nfin=32}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l25 lab=upb}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l26 lab=out}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l27 lab=ps}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l28 lab=vdd}
-C {pfet.sym} 2100 400 0 0 {name=N4 model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 2100 400 0 0 {name=N4 model=pmos_lvt l=20n nfin=32}
 C {devices/lab_pin.sym} 2080 400 0 0 {name=l29 lab=up}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l30 lab=dmy}
 C {devices/lab_pin.sym} 2120 370 0 1 {name=l31 lab=ps}
 C {devices/lab_pin.sym} 2120 400 0 1 {name=l32 lab=vdd}
-C {nfet.sym} 0 650 0 0 {name=N5 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 0 650 0 0 {name=N5 model=nmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l33 lab=dn}
 C {devices/lab_pin.sym} 20 620 0 1 {name=l34 lab=out}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l35 lab=ns}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l36 lab=vss}
-C {nfet.sym} 300 650 0 0 {name=N6 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 300 650 0 0 {name=N6 model=nmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 280 650 0 0 {name=l37 lab=dnb}
 C {devices/lab_pin.sym} 320 620 0 1 {name=l38 lab=dmy}
 C {devices/lab_pin.sym} 320 680 0 1 {name=l39 lab=ns}
 C {devices/lab_pin.sym} 320 650 0 1 {name=l40 lab=vss}
-C {nfet.sym} 600 650 0 0 {name=N7 model=nmos_lvt l=40n nfin=9}
-C {devices/lab_pin.sym} 580 650 0 0 {name=l41 lab=vbn}
+C {nfet.sym} 600 650 0 0 {name=N7 model=nmos_lvt l=40n nfin=64}
+C {devices/lab_pin.sym} 580 650 0 0 {name=l41 lab=vbt}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l42 lab=tn}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l44 lab=vss}
-C {nfet.sym} 900 650 0 0 {name=N8 model=nmos_slvt l=40n nfin=8}
+C {nfet.sym} 900 650 0 0 {name=N8 model=nmos_slvt l=40n nfin=32}
 C {devices/lab_pin.sym} 880 650 0 0 {name=l45 lab=out}
 C {devices/lab_pin.sym} 920 620 0 1 {name=l46 lab=a1}
 C {devices/lab_pin.sym} 920 680 0 1 {name=l47 lab=tn}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l48 lab=vss}
-C {nfet.sym} 1200 650 0 0 {name=N9 model=nmos_slvt l=40n nfin=8}
+C {nfet.sym} 1200 650 0 0 {name=N9 model=nmos_slvt l=40n nfin=32}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l49 lab=dmy}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l50 lab=dmy}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l51 lab=tn}
@@ -78,7 +68,7 @@ C {devices/lab_pin.sym} 1780 650 0 0 {name=l57 lab=a1}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l58 lab=dmy}
 C {devices/lab_pin.sym} 1820 620 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1820 650 0 1 {name=l60 lab=vdd}
-C {pfet.sym} 2100 650 0 0 {name=N12 model=pmos_lvt l=40n nfin=4}
+C {pfet.sym} 2100 650 0 0 {name=N12 model=pmos_lvt l=40n nfin=10}
 C {devices/lab_pin.sym} 2080 650 0 0 {name=l61 lab=vbp}
 C {devices/lab_pin.sym} 2120 680 0 1 {name=l62 lab=tp}
 C {devices/lab_pin.sym} 2120 620 0 1 {name=l63 lab=vdd}
@@ -106,9 +96,6 @@ C {devices/lab_pin.sym} 920 900 0 1 {name=l80 lab=vss}
 C {devices/capa.sym} 1200 900 0 0 {name=C1 value="\{200f*cscale\}" m=1}
 C {devices/lab_pin.sym} 1200 870 0 0 {name=l81 lab=dmy}
 C {devices/lab_pin.sym} 1200 930 0 0 {name=l82 lab=vss}
-C {devices/capa.sym} 1500 900 0 0 {name=CW1 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 1500 870 0 0 {name=l83 lab=gp}
-C {devices/lab_pin.sym} 1500 930 0 0 {name=l84 lab=vss}
 C {devices/capa.sym} 1800 900 0 0 {name=CW2 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1800 870 0 0 {name=l85 lab=gc}
 C {devices/lab_pin.sym} 1800 930 0 0 {name=l86 lab=vss}
@@ -133,37 +120,37 @@ C {devices/lab_pin.sym} 1200 1180 0 0 {name=l98 lab=vss}
 C {devices/capa.sym} 1500 1150 0 0 {name=CW9 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1500 1120 0 0 {name=l99 lab=a2}
 C {devices/lab_pin.sym} 1500 1180 0 0 {name=l100 lab=vss}
-C {pfet.sym} 0 1400 0 0 {name=NR1 model=pmos_lvt l=80n nfin=3 m=10}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l201 lab=gp}
+C {pfet.sym} 0 1400 0 0 {name=NR1 model=pmos_lvt l=80n nfin=1 m=74}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l201 lab=vbp}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l202 lab=pr}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l203 lab=vdd}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l204 lab=vdd}
-C {pfet.sym} 300 1400 0 0 {name=NR3 model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 300 1400 0 0 {name=NR3 model=pmos_lvt l=20n nfin=64}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l206 lab=rep}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l207 lab=pr}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l208 lab=vdd}
-C {nfet.sym} 600 1400 0 0 {name=NR5 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 600 1400 0 0 {name=NR5 model=nmos_lvt l=20n nfin=32}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 620 1370 0 1 {name=l210 lab=rep}
 C {devices/lab_pin.sym} 620 1430 0 1 {name=l211 lab=nr}
 C {devices/lab_pin.sym} 620 1400 0 1 {name=l212 lab=vss}
-C {nfet.sym} 900 1400 0 0 {name=NR2 model=nmos_lvt l=80n nfin=2 m=12}
+C {nfet.sym} 900 1400 0 0 {name=NR2 model=nmos_lvt l=160n nfin=1 m=72}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l213 lab=gc}
 C {devices/lab_pin.sym} 920 1370 0 1 {name=l214 lab=nr}
 C {devices/lab_pin.sym} 920 1430 0 1 {name=l215 lab=vss}
 C {devices/lab_pin.sym} 920 1400 0 1 {name=l216 lab=vss}
-C {nfet.sym} 1200 1400 0 0 {name=NA1 model=nmos_lvt l=40n nfin=5}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l217 lab=vbn}
+C {nfet.sym} 1200 1400 0 0 {name=NA1 model=nmos_lvt l=40n nfin=32}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l217 lab=vbt}
 C {devices/lab_pin.sym} 1220 1370 0 1 {name=l218 lab=ta}
 C {devices/lab_pin.sym} 1220 1430 0 1 {name=l219 lab=vss}
 C {devices/lab_pin.sym} 1220 1400 0 1 {name=l220 lab=vss}
-C {nfet.sym} 1500 1400 0 0 {name=NA2 model=nmos_slvt l=40n nfin=4}
+C {nfet.sym} 1500 1400 0 0 {name=NA2 model=nmos_slvt l=40n nfin=16}
 C {devices/lab_pin.sym} 1480 1400 0 0 {name=l221 lab=out}
 C {devices/lab_pin.sym} 1520 1370 0 1 {name=l222 lab=mc}
 C {devices/lab_pin.sym} 1520 1430 0 1 {name=l223 lab=ta}
 C {devices/lab_pin.sym} 1520 1400 0 1 {name=l224 lab=vss}
-C {nfet.sym} 1800 1400 0 0 {name=NA3 model=nmos_slvt l=40n nfin=4}
+C {nfet.sym} 1800 1400 0 0 {name=NA3 model=nmos_slvt l=40n nfin=16}
 C {devices/lab_pin.sym} 1780 1400 0 0 {name=l225 lab=rep}
 C {devices/lab_pin.sym} 1820 1370 0 1 {name=l226 lab=ma}
 C {devices/lab_pin.sym} 1820 1430 0 1 {name=l227 lab=ta}
@@ -198,7 +185,7 @@ C {devices/lab_pin.sym} 1180 1650 0 0 {name=l249 lab=md}
 C {devices/lab_pin.sym} 1220 1620 0 1 {name=l250 lab=gc}
 C {devices/lab_pin.sym} 1220 1680 0 1 {name=l251 lab=vss}
 C {devices/lab_pin.sym} 1220 1650 0 1 {name=l252 lab=vss}
-C {pfet.sym} 1500 1650 0 0 {name=NA6 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 1500 1650 0 0 {name=NA6 model=pmos_lvt l=40n nfin=5}
 C {devices/lab_pin.sym} 1480 1650 0 0 {name=l253 lab=vbp}
 C {devices/lab_pin.sym} 1520 1680 0 1 {name=l254 lab=tb}
 C {devices/lab_pin.sym} 1520 1620 0 1 {name=l255 lab=vdd}
@@ -279,6 +266,19 @@ C {devices/lab_pin.sym} 300 2680 0 0 {name=l310 lab=vss}
 C {devices/capa.sym} 600 2650 0 0 {name=CW20 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 600 2620 0 0 {name=l311 lab=mf}
 C {devices/lab_pin.sym} 600 2680 0 0 {name=l312 lab=vss}
+C {pfet.sym} 600 2650 0 0 {name=NT1 model=pmos_lvt l=40n nfin=4}
+C {devices/lab_pin.sym} 580 2650 0 0 {name=l313 lab=vbp}
+C {devices/lab_pin.sym} 620 2680 0 1 {name=l314 lab=vbt}
+C {devices/lab_pin.sym} 620 2620 0 1 {name=l315 lab=vdd}
+C {devices/lab_pin.sym} 620 2650 0 1 {name=l316 lab=vdd}
+C {nfet.sym} 900 2650 0 0 {name=NT2 model=nmos_lvt l=40n nfin=16}
+C {devices/lab_pin.sym} 880 2650 0 0 {name=l317 lab=vbt}
+C {devices/lab_pin.sym} 920 2620 0 1 {name=l318 lab=vbt}
+C {devices/lab_pin.sym} 920 2680 0 1 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 920 2650 0 1 {name=l320 lab=vss}
+C {devices/capa.sym} 1200 2650 0 0 {name=CW21 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1200 2620 0 0 {name=l321 lab=vbt}
+C {devices/lab_pin.sym} 1200 2680 0 0 {name=l322 lab=vss}
 T {charge_pump: current steering with a sink-matching (replica) loop. See charge_pump.md.
 Mirrors as arrays of unit devices, for matching: each unit has its own threshold offset, so n units
 in parallel average theirs to 1/sqrt(n); a longer unit at a higher current density lowers gm/Id.

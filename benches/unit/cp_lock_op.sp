@@ -41,14 +41,14 @@ let o_n1_vds_v = v(vdd) - v(xo.ps)
 let o_n1_vdssat_v = abs(@n.xo.n1[vdssat])
 let o_n2_vds_v = v(xo.ns)
 let o_n2_vdssat_v = @n.xo.n2[vdssat]
-let o_i_src_ua = 10e6 * abs(@n.xo.n1[ids])
-let o_i_snk_ua = 12e6 * @n.xo.n2[ids]
+let o_i_src_ua = 37e6 * abs(@n.xo.n1[ids])
+let o_i_snk_ua = 36e6 * @n.xo.n2[ids]
 let b_n1_vds_v = v(vdd) - v(xb.ps)
 let b_n1_vdssat_v = abs(@n.xb.n1[vdssat])
 let b_n2_vds_v = v(xb.ns)
 let b_n2_vdssat_v = @n.xb.n2[vdssat]
-let b_i_src_ua = 10e6 * abs(@n.xb.n1[ids])
-let b_i_snk_ua = 12e6 * @n.xb.n2[ids]
+let b_i_src_ua = 37e6 * abs(@n.xb.n1[ids])
+let b_i_snk_ua = 36e6 * @n.xb.n2[ids]
 let na1_ua = 1e6 * @n.xo.na1[ids]
 let na1_vds_v = v(xo.ta)
 let na1_vdssat_v = @n.xo.na1[vdssat]
@@ -61,9 +61,10 @@ let na6_vdssat_v = abs(@n.xo.na6[vdssat])
 let n12_ua = 1e6 * abs(@n.xo.n12[ids])
 let n12_vds_v = v(vdd) - v(xo.tp)
 let n12_vdssat_v = abs(@n.xo.n12[vdssat])
-let n17_ua_unit = 1e6 * @n.xo.n17[ids]
-let n17_vds_v = v(xo.gp)
-let n17_vdssat_v = @n.xo.n17[vdssat]
+let o_sw_src_v = v(xo.ps) - v(xo.dmy)
+let o_sw_snk_v = v(xo.dmy) - v(xo.ns)
+let b_sw_src_v = v(xb.ps) - v(o)
+let b_sw_snk_v = v(o) - v(xb.ns)
 echo "vlock_v = $&vlock_v"
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
@@ -91,9 +92,10 @@ echo "na6_vdssat_v = $&na6_vdssat_v"
 echo "n12_ua = $&n12_ua"
 echo "n12_vds_v = $&n12_vds_v"
 echo "n12_vdssat_v = $&n12_vdssat_v"
-echo "n17_ua_unit = $&n17_ua_unit"
-echo "n17_vds_v = $&n17_vds_v"
-echo "n17_vdssat_v = $&n17_vdssat_v"
+echo "o_sw_src_v = $&o_sw_src_v"
+echo "o_sw_snk_v = $&o_sw_snk_v"
+echo "b_sw_src_v = $&b_sw_src_v"
+echo "b_sw_snk_v = $&b_sw_snk_v"
 * the source's and the sink's saturation margins (|Vds| - vdssat, XO) over the control range, out
 * stepped from 0.15 V (a row at each level up to vdd - 0.15 V)
 let vtop = v(vdd) - 0.15 + 1e-6
