@@ -280,8 +280,8 @@ units (n units average it by sqrt(n)), drawn as one instance of multiplicity m =
 writer expands into n units, each with its own offset; K = 8 (was 4) gives a drop across R1
 of about 70 mV at tt; the core at 80 uA a branch (the pmos N3/N4 keep their 2.5 uA a fin, where the OTA keeps
 its headroom) holds 8 times the units of the same cell at 10 uA, whose offsets average by sqrt(8) more. Arrays (m): N1, N2 64;
-N3, N4 32; N5 7; N7 16; N12 8; N11 6; N32 4 (3 fins); N33 12; N6 5 (the ring's tails at half the density);
-N8 2. Seeded check benches/unit/bias_mc.sp (every unit, 15 mV, 30 samples): sigma of the vbn unit current
+N3, N4 32; N5 7; N12 8; N11 6; N32 4 (3 fins); N33 12; N6 5 (the ring's tails at half the density).
+Seeded check benches/unit/bias_mc.sp (every unit, 15 mV, 30 samples): sigma of the vbn unit current
 12.0 % at tt, 8.4 % at ss_hot, 16.7 % at ff_cold with N6 at 5 units (bias_cgm.md has the runs).
 OTA N25..N29 (pmos_slvt pair, low input common mode) drives the pmos gates pb so that nb = na:
 N3/N4 and N1/N2 keep equal drain voltages whatever vdd does (supply sensitivity 0.5 -> 0.15 %/% at tt).
@@ -296,12 +296,12 @@ Start-up bypass: transmission gate N37/N38 (slvt, 8 fins) across RF, closed whil
 (vbn then follows the clamp N17 to vss) and until sn falls, 326 ns after en rises at tt (231 to 444 ns
 over the corners), timed by RT 1.5M and CT 330 fF from en through the inverters N40..N43 (N39
 resets CT while en is low); vbn is within 2 mV from 129 to 232 ns. Open, the gate has no voltage across it.
-vbp: replica N8 (pmos_lvt l=40n, 2 units of 1 fin) fed 20 uA by N7 (16 units of 1 fin),
-its gate driven by the nmos follower N9. C1, C3 compensate the two replica loops.
+vbp: the core's pmos gate pb through RB (1k, a wire: no DC current), C1 100 fF to vdd; the charge pump's
+source and replica mirror it (one mirror from the core). C3 compensates the vbn replica loop.
 vmid: pmos_lvt diode N11 (6 units of 4 fins) at ~2.6 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
 pulled down by N12 (8 units of 6 fins, ~60 uA): that sink sets the pull-down slew of the filter preset.
 Start-up: N21/N20 (rvt, weak; N21 on vdd, N20 the enable switch below it) raise st while na is low;
 N24 then pulls pb down and na up; N22 drops st.
-en low: N15, N16, N17, N18, N19, N31, N34 clamp the nodes, N30 opens the OTA's load, N35 ties vmid and
+en low: N15, N16, N17, N18, N31, N34 clamp the nodes, N30 opens the OTA's load, N35 ties vmid and
 N36 the OTA's load source sl to vdd: with en low no node is left on leakage alone (at -40 C that left
 ngspice's operating point undefined; see docs/failures/bias_ff_op.md).} -400 -540 0 0 0.25 0.25 {}

@@ -10,10 +10,11 @@
 * The devices' own figures are BSIM-CMG's operating-point values (ngspice 45, the kit's OSDI model): ids
 * (an instance's current without its multiplicity m), vdssat, gm, gds.
 * Prints, for XO (o_) and XB (b_): n1_vds_v and n1_vdssat_v (the source N1: |Vds| and its vdssat's
-* magnitude), n2_vds_v and n2_vdssat_v (the sink N2), i_src_ua (N1, all 10 units), i_snk_ua (N2, 12);
-* for XO: the amplifier tails NA1 (ta, on vbn, 5 fins), N7 (tn, on vbn, 9 fins), NA6 (tb, on vbp, 2 fins),
-* N12 (tp, on vbp, 4 fins): each its current (uA), |Vds| and vdssat's magnitude (V); the reference N17
-* (a unit's current, its Vds against vdssat); vlock_v, vbn_v, vbp_v; then, out stepped from 0.15 V to
+* magnitude), n2_vds_v and n2_vdssat_v (the sink N2), i_src_ua (N1, all 37 units), i_snk_ua (N2, 36),
+* sw_src_v and sw_snk_v (the drops across the switches that carry the source's and the sink's current:
+* N4 and N6 for XO, N3 and N5 for XB); for XO: the amplifier tails NA1 (ta, on the pump's own vbt, 32
+* fins), N7 (tn, on vbt, 64 fins), NA6 (tb, on vbp, 5 fins), N12 (tp, on vbp, 10 fins): each its current
+* (uA), |Vds| and vdssat's magnitude (V); vlock_v, vbn_v, vbp_v; then, out stepped from 0.15 V to
 * vdd - 0.15 V by 50 mV, a line each: the source's and sink's margins |Vds| - vdssat (XO) and the nmos
 * amplifier tails' currents.
 .include corner.spice

@@ -106,10 +106,19 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   and the bypass add 0.9 nA (tt) to 33 nA (ss_hot) of leakage with the 12-fin follower and the 8-fin
   bypass (0.4 to 11 nA with 3 and 2 fins); sram inverters cut the inverters' part, but the operating point of bias.sp's deck then failed at ff_cold and that of bias_start.sp
   at tt (docs/failures/bias_vbn_filter.md).
-- vbp: replica N8 (pmos_lvt l=40n, m=2 units of 1 fin) fed by N7 (m=16 units of 1 fin on na: 16/8 of the
-  branch, about 20 uA); its gate driven by the
-  nmos_slvt follower N9 (sink N10). A diode could not be used: at ss_hot vbp is 0.05 V, where no
-  nmos sink would stay in saturation. C1 (100 fF) on x compensates that loop.
+- vbp (since ef6be5b): the core's pmos gate pb itself, through RB = {1k*rscale} (a wire: the gates on vbp
+  draw no DC current, so vbp = pb at DC), with C1 = {100f*cscale} from vbp to vdd. vbp's only user is the
+  charge pump (its source N1 and replica NR1, units of pmos_lvt l=80n; its pmos tails and its vbt feeder,
+  l=40n): one mirror from the core, whose pmos units run at 2.5 uA a fin (gm/Id about 13 /V, the core's tap
+  of least gm/Id). The branch before, a replica N8 (2 units of pmos_lvt l=40n) fed by N7 (16 units on na)
+  with its gate driven by the follower N9 (sink N10, C1 on its node x, clamp N19), put two more mirrors
+  between the core and the pump, the first at na's 1.27 uA a unit and 22.5 /V; as many units as made its
+  share small cost four times the current for each halving (docs/failures/mismatch-pump-reference.md, try 1:
+  N7 and N8 at 64 units each still gave 4.0 and 2.5 % of the pump current's spread, and the core through na
+  11.3 %, against 8.9 % through pb). With en low N16 (pb) and N18 (vbp) both hold vbp at vdd. vbp's level
+  is pb's: 0.349 / 0.305 / 0.385 V at tt / ss_hot / ff_cold (cp_lock_op.sp, ef6be5b; 0.176 / 0.049 /
+  0.264 V before). benches/unit/bias.sp and bias_mc.sp still name N7, N8, N9, N10, N19 and node x, and fail
+  on this cell until those lines go.
 - vmid: pmos_lvt diode N11 (m=6 units of 4 fins) from vdd at about 2.6 uA a fin, where its |Vgs| is close to
   0.35 V at all three corners (a near zero-temperature-coefficient point), sunk by N12 (m=8 units of 6 fins:
   48/8 of the branch, about 60 uA). vmid follows vdd (0.95-0.98
@@ -120,7 +129,7 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   below it raise st while na is low; N24 then pulls pb down and na up; once the core runs N22
   (nmos_slvt, 4 fins on na) holds st at ~10 mV and N24 is off. N21 sits on vdd (not below N20) so
   that with en low it holds their middle node sm at vdd instead of leaving it between two off devices.
-- en low: N15, N16 (na, pb), N17 (vbn), N18 (vbp), N19 (x), N31 (nb), N34 (y) clamp the nodes and
+- en low: N15, N16 (na, pb), N17 (vbn), N18 (vbp), N31 (nb), N34 (y) clamp the nodes and
   N30 opens the OTA's load so that the OTA cannot hold itself on through leakage (see
   docs/failures/bias_off_leak.md). N35 (pmos_lvt, 2 fins, gate en) ties vmid to vdd and N36
   (pmos_lvt, 1 fin, gate en) ties the OTA load's source sl to vdd: without them those nodes (and

@@ -1,15 +1,134 @@
 # charge_pump: current-steering charge pump with a sink-matching loop
 
-**As drawn** (cells/charge_pump.sch): 40 instances, 86 units; source N1 10 units of 3 fins (l=80n) from
-the reference N17 (4 units of 1 fin on vbn, since 1797781) into the diode N18 (4 units), sink N2 12
-units of 2 fins, the replica NR1 / NR2 at full scale, amplifier tails NA1 5 fins (vbn) and NA6 2 fins
-(vbp), buffer tails N7 9 fins (vbn) and N12 4 fins (vbp). Paragraphs below that give m=5 on N17 or
-N6 at 6 units describe e91ab65's circuit and name it; the tables of e576a33 are of the cells before
-cb525b7. The present cells' figures: "Figures of the present cells" and "Operating points" below.
+**As drawn** (cells/charge_pump.sch, since ef6be5b): 41 instances, 255 transistor units. The source N1
+(37 units of pmos_lvt l=80n, 1 fin) and its replica NR1 (74 units) take their gate from bias_cgm's vbp,
+which bias_cgm now ties to its core's pmos gate pb (cells/bias_cgm.md, vbp); the sink N2 (36 units of
+nmos_lvt l=160n, 1 fin) and its replica NR2 (72 units) on the matching loop's gc; the replica at twice the
+main path's scale. The reference mirror N17 into the diode N18 (on vbn) is gone, and vbn now reaches the
+pump nowhere. Sections below "The cell before ef6be5b" describe the earlier circuit and name their trees.
+The mismatch attempt that made this cell: docs/failures/mismatch-pump-reference.md.
 
-Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn high sinks it.
+Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn high sinks it. vbn is
+still a port (the pll's and the benches' instance lines are unchanged) but no device of the pump uses it.
 
 ## Topology and sizes
+- Mirrors as arrays of unit devices, sized for matching. The specification's mismatch is a threshold
+  offset of 15 mV sigma on each transistor instance, whatever its size: n units in parallel average
+  theirs to 15/sqrt(n) mV; a unit's offset moves its current by gm/Id x dVth. So each matched device is
+  n units of one fin (the same fins as fewer wider units give the same nodes and currents, and average
+  more offsets), long enough that gm/Id is low where the headroom allows. Each array is one instance of
+  multiplicity m = n in the schematic (the nominal benches evaluate it once); only the mismatch writer
+  (benches/lib/mismatch.tcl) writes its n units, each with its own offset (benches/unit/cp_mform.tcl
+  checks that both forms give the same currents).
+- Source N1: 37 units of pmos_lvt l=80n, 1 fin, on vbp (= the core's pb, whose units are pmos_lvt l=40n,
+  1 fin at 2.5 uA). 37 sets Icp at tt: 51.18 uA at the lock point (cp_lock_op.sp), 1.38 uA a unit, within
+  1 % of the 51.6 uA that the loop filter was designed for. l=80n: at pb's gate voltage the unit's gm/Id is
+  about 13.5 /V at tt, about the l=40n unit's at 2.5 uA, but it takes 37 units for the current that 21
+  l=40n units would carry (their share of the spread falls by sqrt(37/21)), with less channel-length
+  modulation; its vdssat at ss_hot, 0.255 V, leaves 95 mV of saturation at the ss_hot lock point (the
+  l=160n unit's 0.32 V would not). The cost: the ratio of an l=80n unit to pb's l=40n units moves a little
+  with the corner, on top of the core's own law (Icp 51.18 / 61.14 / 45.90 uA at tt / ss_hot / ff_cold).
+  The reference is one mirror from the core: the two stages before (vbn's replica, then N17 into N18)
+  and vbn's own spread were the larger part of the pump current's spread under mismatch.
+- Sink N2: 36 units of nmos_lvt l=160n, 1 fin (1.42 uA a unit, gm/Id about 14.5 /V at tt), its gate gc
+  set by the matching loop, not by a mirror. l=160n halves N2's share against l=80n at the same units
+  (3.6 against 4.6 % at 24 units); 36 units rather than 24 because at ss_hot and 0.15 V the sink is deep in
+  triode and the loop's balance there was 4.97 % with 24 units, 1.73 % with 36 (1.86 % with the cell
+  before); l=320n gave 22.5 % there.
+- Steering switches (l=20n): N3 (pmos, 32 fins, gate upb) source to out; N4 (pmos, 32 fins, gate up)
+  source to dmy; N5 (nmos, 16 fins, gate dn) out to sink; N6 (nmos, 16 fins, gate dnb) dmy to sink.
+  Source and sink never turn off, so their drains move only by the switch's drop when they change path.
+  32 and 16 fins (16 and 10 before) for headroom: at the ss_hot lock point the pmos switch has only ps,
+  0.32 V, of gate drive, and dropped 131 mV with 16 fins at this current; it drops 82 mV now (36 mV at tt),
+  the nmos 42 mV (31 mV at tt).
+- Matching loop (replica bias): NR1 (74 units on vbp), NR3 (pmos 64 fins, gate at vss: on), NR5 (nmos 32
+  fins, gate at vdd: on) and NR2 (72 units, gate gc) copy the path source - switch - out - switch - sink
+  at twice its scale (every array and switch twice the main one's), with its middle node rep. The
+  amplifier NA1..NA18 compares rep with out and drives gc (the gate of NR2 and N2) until rep = out. The
+  replica's sink then carries the replica source's current at out's own voltage, and N2, at the same
+  gate, drain and source voltages as NR2's units, carries half of it: N1's. Whatever the channel-length
+  modulation or the loss of saturation of either device near a rail, the sink follows the source; Icp is
+  the source's. The down current's spread holds NR1 and NR2 with N2: at twice the scale their shares fall
+  by sqrt(2) (the pump's down share 6.42 -> 5.28 %) for 51 uA more supply current and 73 units.
+- The amplifier: an nmos_slvt pair (NA2/NA3, 16 fins, tail NA1 32 fins on vbt) and a pmos_slvt pair
+  (NA7/NA8, 4 fins, tail NA6 5 fins of l=40n on vbp) in parallel, so that one of them works at any input
+  level from 0.15 V to vdd - 0.15 V. Each pair's drain currents go through diodes (6 fins) and mirrors (6
+  fins) to the output gc, so that gc can swing from about 0.1 V to vdd - 0.1 V at any input level. C2 =
+  500 fF on gc is the loop's dominant pole. The nmos pair at 16 fins (4 before) runs at a quarter of its
+  former density, so its gate-source voltage is lower and its tail's drain (ta) higher: 0.124 V at the tt
+  lock point (0.071 V before). The nmos tails sit on vbt, the pump's own bias: NT1 (pmos_lvt l=40n, 4
+  fins on vbp, about 10 uA) into the nmos_lvt diode NT2 (l=40n, 16 fins: 0.6 uA a fin), so that the tails
+  (NA1 32 fins, N7 64 fins, 19 and 38 uA at tt) run at about 0.6 uA a fin with a vdssat of 0.091 V at tt
+  (0.150 V on vbn before): saturated at tt and ff_cold (Operating points). NT1 at 2 fins and NT2 at 8
+  (the same density) left cp_lock_op.sp's operating point at 0.25 V unfound at tt (gmin and source
+  stepping failed); 4 and 16 fins converge at every level and corner run. The pmos tails on vbp (the
+  core's density, 2.5 uA a fin of l=40n): NA6 5 fins (10.5 uA at tt), N12 10 fins.
+- Unity-gain buffer holding dmy at out: an nmos_slvt pair N8/N9 (32 fins, 8 before; tail N7 64 fins on
+  vbt, pmos mirror N10/N11) and a pmos_slvt pair N13/N14 (tail N12 10 fins on vbp, nmos mirror N15/N16)
+  in parallel on dmy. C1 = 200 fF on dmy holds it through the pulses.
+- en low: bias_cgm holds vbp (= pb) at vdd, so N1, NR1, NT1 and the pmos tails are off, vbt falls to vss
+  through NT2 and the nmos tails are off.
+
+## Figures of the present cell (transistors)
+All on the tree of ef6be5b with its bias_cgm (vbp tied to pb), 2026-12-21, `make unit DECK=... CORNER=C`
+unless named; schematic with wire loads, vbn and vbp from bias_cgm at the same corner.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cp_lock_op.sp: source current at the lock point (uA), both off / both on | 51.18 / 51.18 | 61.14 / 61.20 | 45.90 / 45.88 |
+| cp_pulse.sp: Icp at mid rail (uA) | 50.87 | 59.28 | 46.37 |
+| cp_pulse.sp: static phase error at 0.15 V / mid / vdd - 0.15 V (ps) | 0.92 / -0.29 / -6.51 | 2.31 / -0.72 / -7.63 | 0.37 / -0.16 / -5.27 |
+| cp_pulse.sp: Icp at 0.15 V / vdd - 0.15 V (uA) | 51.89 / 44.58 | 61.74 / 46.18 | 46.98 / 42.68 |
+
+cp_pulse.sp's static phase at vdd - 0.15 V is about twice the cell before's (-2.72 / -3.22 / -2.09 ps on
+e576a33): the switches' larger charge; at the lock points (0.32 / 0.23 / 0.42 V) it lies between the
+0.15 V and mid-rail figures. Its runs took 183 / 167 / 186 CPU-s.
+
+## Operating points (transistors)
+benches/unit/cp_lock_op.sp on the tree of ef6be5b (the same day): bias_cgm and the pump, out held at the
+vctrl where N = 16 locks at the corner (0.3213 / 0.2272 / 0.4239 V), both switches off; vdssat is
+BSIM-CMG's.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vbp (= pb) (V) | 0.349 | 0.305 | 0.385 |
+| source N1: abs(Vds) / vdssat (V) | 0.343 / 0.168 | 0.350 / 0.255 | 0.300 / 0.117 |
+| sink N2: Vds / vdssat (V) | 0.289 / 0.182 | 0.191 / 0.258 | 0.388 / 0.134 |
+| switch drops, source side / sink side (V) | 0.036 / 0.031 | 0.082 / 0.042 | 0.014 / 0.034 |
+| amplifier tail NA1 (vbt, 32 fins): current (uA), Vds / vdssat (V) | 18.8, 0.124 / 0.091 | 16.6, 0.057 / 0.119 | 18.3, 0.217 / 0.072 |
+| buffer tail N7 (vbt, 64 fins): current (uA), Vds / vdssat (V) | 37.6, 0.122 / 0.091 | 33.1, 0.057 / 0.119 | 36.5, 0.215 / 0.072 |
+| amplifier tail NA6 (vbp, 5 fins): current (uA), abs(Vds) / vdssat (V) | 10.5, 0.130 / 0.159 | 12.9, 0.192 / 0.241 | 7.8, 0.062 / 0.111 |
+| buffer tail N12 (vbp, 10 fins): current (uA), abs(Vds) / vdssat (V) | 20.9, 0.130 / 0.159 | 25.5, 0.188 / 0.241 | 15.6, 0.062 / 0.111 |
+
+- The source keeps 95 mV of saturation at the ss_hot lock point (30 mV before) and stays saturated up to
+  about 0.40 V of vctrl there (0.30 V before): margins +119 / +84 / +56 / +25 / -3 mV at 0.15 / 0.25 / 0.30
+  / 0.35 / 0.40 V. At tt it is saturated over the whole range (+27 mV at vdd - 0.15 V), at ff_cold too.
+- The sink is in triode at the ss_hot lock point (67 mV under; 31 mV before: the longer units), saturated
+  from about 0.31 V up there; at tt from about 0.20 V; at ff_cold over the whole range. The matching loop
+  holds the balance in triode (cp_pulse.sp above).
+- The nmos tails on vbt are saturated at tt (+33 mV) and ff_cold (+145 mV); at the ss_hot lock point
+  (0.227 V of input) they are in triode (62 mV under): an nmos pair's common source there is 0.06 V, and
+  the pmos pair carries the amplifier. The pmos tails are in triode at every corner by 29 to 49 mV (the
+  pmos pair's common source sits 0.13 to 0.19 V under vdd).
+
+## Not met / open (the present cell)
+- Under mismatch the down current's sigma is 9.9 % at tt (cp_icp_mc, 80 seeds), of which the pump's own
+  share is 5.3 % and bias_cgm's core's 8.9 % (linear): docs/failures/mismatch-pump-reference.md.
+- Icp follows the bias core's law: 51.18 / 61.14 / 45.90 uA at tt / ss_hot / ff_cold (51.6 / 56.5 / 49.3
+  before). The model and loop benches were not rerun at ss_hot and ff_cold on this cell.
+- The pmos tails and, at ss_hot, the nmos tails stay in triode (Operating points); the sink is in triode at
+  the ss_hot lock point.
+- cp_dc.sp was run on this cell at tt and ss_hot in an intermediate step only (the sink at 24 units, the
+  switches at 16 and 10 fins): not at the three corners on the cell as drawn.
+
+## The cell before ef6be5b
+
+The sections below are the cell of e576a33 to ae78a09 (source N1 10 units of 3 fins from the reference
+N17, 4 units of 1 fin on vbn, into the diode N18, 4 units; sink N2 12 units of 2 fins; the replica at full
+scale; switches 16 and 10 fins; the amplifier tails on vbn and on bias_cgm's former vbp). Their figures are
+of those trees and name them.
+
+### Topology and sizes
 - Mirrors as arrays of unit devices, sized for matching. The specification's mismatch is a
   threshold offset of 15 mV sigma on each transistor instance, whatever its size: n units in
   parallel average theirs to 15/sqrt(n) mV, as a common-centroid array does; one wide device does
@@ -73,7 +192,7 @@ Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn h
   rest is the two amplifiers. With the 32-fin diode the pump's and the replica's parts halve (about
   205 uA at tt, calculated from those parts, not simulated); the loop bench's power_mw is measured.
 
-## Figures of the present cells (transistors)
+### Figures of the cells of 8a2a11c (transistors)
 benches/unit/cp_dc.sp, `make unit DECK=benches/unit/cp_dc.sp CORNER=C`, on the tree of commit 8a2a11c
 (its cells those of the `.ci/run` of 96bf676), 2026-12-21; schematic with wire loads, vbn and vbp from
 bias_cgm at the same corner. cp_pulse.sp was not rerun on these cells (its figures below are of e576a33).
@@ -87,7 +206,7 @@ bias_cgm at the same corner. cp_pulse.sp was not rerun on these cells (its figur
 | worst mismatch over 0.15 .. vdd - 0.15 V (%) | 0.17 | 1.86 | 0.23 |
 | output leakage, both off, mid rail (nA) | -0.0001 | -0.035 | 0.005 |
 
-## Operating points (transistors)
+### Operating points (transistors)
 benches/unit/cp_lock_op.sp (`make unit DECK=benches/unit/cp_lock_op.sp CORNER=C`, the same tree and day):
 bias_cgm and the pump, out held at the vctrl where N = 16 locks at the corner (0.3213 / 0.2272 / 0.4239 V
 at tt / ss_hot / ff_cold: benches/unit/vco_lock_op.sp, the logic's band rule at vmid, bands 11 / 13 / 7,
@@ -116,7 +235,7 @@ then 4 GHz in that band), both switches off (both on: the same within 8 mV); vds
   in earlier text was a scaling of fins at a density, not a run.
 - docs/operating-points.md has these with the other cells' limits.
 
-## Figures (transistors, schematic with wire loads; vbn, vbp from bias_cgm at the same corner)
+### Figures (transistors, schematic with wire loads; vbn, vbp from bias_cgm at the same corner)
 benches/unit/cp_dc.sp (up or dn held, out swept) and cp_pulse.sp (40 ps up and dn pulses together,
 250 MHz, ideal sources through 200 Ohm, out on 100 pF), `make unit DECK=... CORNER=C`, one run at each
 corner, 2026-12-20, on the tree of commit e576a33 (this file's design: the arrays as instances of
@@ -148,7 +267,7 @@ rerun): gm/Id of a source unit 12.4 /V, of the diode's 12.5 /V (|Vgs| 0.37 V; th
 0.29 V), of a sink unit 15.2 /V, of the reference N17 7.6 /V; before: 21.5 /V for N1 and NR1, 25.8 /V
 for N2 and NR2.
 
-### The two forms: one instance of multiplicity m against its m units
+#### The two forms: one instance of multiplicity m against its m units
 benches/unit/cp_mform.tcl (`tclsh benches/unit/cp_mform.tcl -corner tt`, tree of commit e576a33): one
 bias_cgm and two pumps (up held; dn held), out at 0.15 V, mid rail and vdd - 0.15 V, DC, once on the
 product's netlists (m-form) and once on the mismatch writer's unit form at nil offsets (seed 1, sigma
@@ -158,7 +277,7 @@ currents 9.45643 uA (nmos on vbn, drain 0.18 V) and 10.2744 uA (pmos on vbp), vb
 0.174391 V, vmid 0.346348 V, in both forms; the largest difference is iup at 0.15 V, 53.6491 against
 53.6492 uA (1.9e-4 %).
 
-### Matching (threshold offsets of 15 mV sigma on each transistor instance)
+#### Matching (threshold offsets of 15 mV sigma on each transistor instance)
 - Balance spread, linear, with the K = 4 bias core (commit 8ca49f1, not rerun): each transistor's
   delvtrand set to 15 mV alone, (Iup - Idn)/Icp at mid rail, tt (a DC operating point per device; the
   deck is not kept): square root of the sum of squares
@@ -194,7 +313,7 @@ currents 9.45643 uA (nmos on vbn, drain 0.18 V) and 10.2744 uA (pmos on vbp), vb
 - Supply: the full-scale replica draws 26 uA more than the half-scale one (the replica's current is
   the source's).
 
-## Not met / open
+### Not met / open
 - Icp itself still falls toward vdd - 0.15 V: to 84 % (tt), 73 % (ss_hot), 90 % (ff_cold) of its
   mid-rail value on the present cells (cp_dc.sp, 8a2a11c), where the source leaves saturation (above
   0.30 V at ss_hot: Operating points); the matching loop makes the sink follow, so the loop gain (not
