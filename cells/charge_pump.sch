@@ -281,21 +281,22 @@ C {devices/lab_pin.sym} 1200 2620 0 0 {name=l321 lab=vbt}
 C {devices/lab_pin.sym} 1200 2680 0 0 {name=l322 lab=vss}
 T {charge_pump: current steering with a sink-matching (replica) loop. See charge_pump.md.
 Mirrors as arrays of unit devices, for matching: each unit has its own threshold offset, so n units
-in parallel average theirs to 1/sqrt(n); a longer unit at a higher current density lowers gm/Id.
+in parallel average theirs to 1/sqrt(n); a longer unit lowers gm/Id where the headroom allows.
 Each array is one instance of multiplicity m = n (the n units of the layout); the simulator evaluates
 it once, and the mismatch netlist writer expands it into n units, each with its own offset.
-Source N1 (m = 10 units, pmos_lvt l=80n 3 fins, gm/Id 12.4 /V at tt) from the mirror N17 (2 fins on
-vbn, 22 uA) into the diode N18 (m = 4 units): Icp = 22 uA x 10/4 = 55 uA by the ratio, 52.1 uA
-measured at tt (the diode sits at a larger |Vds| than the source), the loop design's 50 uA.
-Sink N2 (m = 12 units, nmos_lvt l=80n 2 fins, gm/Id 15.2 /V), gate gc.
-Replica at full scale, so that each mirror's two sides have as many units: NR1 (m = 10) on gp,
-NR3 (16 fins) and NR5 (10 fins) held on, NR2 (m = 12) on gc.
-Balance spread (one unit's 15 mV, linear, out at mid rail, tt): 13 % of Icp, against 74 % with the
-single wide devices of gm/Id 21.5 and 25.8 /V (N1 76 fins, NR1 38, N2 64, NR2 32, l=40n, half-scale replica).
-N3/N4 (16 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (10 fins) steer the sink.
-The amplifier NA1..NA18 (nmos_slvt and pmos_slvt pairs in parallel, each with current-mirror outputs,
-so that gc swings nearly rail to rail at any input level from 0.15 V to vdd - 0.15 V) drives the gate
-gc of NR2 and N2 until rep = out: the sink then equals the source at the present output voltage.
+Source N1 (m = 37 units, pmos_lvt l=80n 1 fin) on vbp, which bias_cgm ties to its core's pmos gate pb:
+one mirror from the core; 37 units give 51.2 uA at the tt lock point (1.38 uA a unit).
+Sink N2 (m = 36 units, nmos_lvt l=160n 1 fin), gate gc: l=160n halves its share of the spread against
+l=80n; 36 units (not 24) keep the balance at ss_hot and 0.15 V within 1.7 %.
+Replica at twice the scale, so that its arrays average twice the units: NR1 (m = 74) on vbp,
+NR3 (64 fins) and NR5 (32 fins) held on, NR2 (m = 72) on gc; N2 carries half of NR2's current.
+N3/N4 (32 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (16 fins) steer the sink:
+wide, so that the source keeps its saturation at the ss_hot lock point (the pmos switch's drop 82 mV).
+The amplifier NA1..NA18 (nmos_slvt pair NA2/NA3 16 fins, pmos_slvt pair NA7/NA8, each with current-mirror
+outputs, so that gc swings nearly rail to rail at any input level from 0.15 V to vdd - 0.15 V) drives the
+gate gc of NR2 and N2 until rep = out: the sink then equals the source at the present output voltage.
 C2 (500 fF) on gc is the loop's dominant pole.
-The buffer holding dmy at out is two single-stage transconductors in parallel (nmos_slvt pair N8/N9,
-pmos_slvt pair N13/N14); C1 on dmy holds it during pulses.} -400 -560 0 0 0.25 0.25 {}
+The nmos tails NA1 (32 fins) and N7 (64 fins) sit on vbt, the pump's own bias: NT1 (4 fins on vbp) into
+the diode NT2 (16 fins), 0.6 uA a fin, so that their vdssat is low (0.09 V at tt); pmos tails NA6, N12 on vbp.
+The buffer holding dmy at out is two single-stage transconductors in parallel (nmos_slvt pair N8/N9 32
+fins, pmos_slvt pair N13/N14); C1 on dmy holds it during pulses. vbn is a port that no device uses.} -400 -560 0 0 0.25 0.25 {}
