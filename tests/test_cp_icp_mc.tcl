@@ -4,6 +4,7 @@
 # test_mismatch_bench.tcl).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches unit cp_icp_mc.tcl]
+source [file join $here .. benches unit cp_mc.tcl]
 source [file join $here check.tcl]
 proc slurp {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
 
@@ -68,6 +69,10 @@ set n [ok {::cp_icp_mc::nodeset_lines $listing}]
 check "nodeset_lines: the two node voltages, no device node or branch" \
     [expr {$n eq ".nodeset v(xbias.na)=2.901340e-01\n.nodeset v(icp)=3.2107e-01"}]
 check "nodeset_lines: a listing with no node is an error" [catch {::cp_icp_mc::nodeset_lines "vmeas#branch = 1e-3"}]
+
+# the runner shared with cp_mc.tcl: a count of jobs under 1 is refused before anything runs
+check "run_chains: 0 jobs is an error" [catch {::cp_mc::run_chains /nonexistent {1 2} 0 icp tag}]
+check "run_chains: a job count that is not a number is an error" [catch {::cp_mc::run_chains /nonexistent {1 2} two icp tag}]
 
 puts "test_cp_icp_mc: $passed passed, $failed failed"
 puts "$passed passed, $failed failed"

@@ -180,20 +180,7 @@ proc ::cp_icp_mc::main {argv} {
         set fh [open [file join $dir icp_$s.sp] w]; puts -nonewline $fh $text; close $fh
     }
     cd $here
-    set jobs [dict get $opt -jobs]
-    set chains {}
-    for {set j 0} {$j < $jobs} {incr j} { lappend chains {} }
-    set i 0
-    foreach s $seeds { set k [expr {$i % $jobs}]; lset chains $k [concat [lindex $chains $k] $s]; incr i }
-    set runs {}
-    foreach chain $chains {
-        if {[llength $chain] == 0} continue
-        set cmd "cd '$dir'"
-        foreach s $chain { append cmd " && { /usr/bin/time -f 'cp_icp_cpu %U %S' ngspice -b icp_$s.sp > icp_$s.log 2>&1 || true; }" }
-        lappend runs [open "|sh -c {$cmd}" r]
-    }
-    foreach ch $runs { catch {close $ch} }
-    set failed {}
+    set failed [::cp_mc::run_chains $dir $seeds [dict get $opt -jobs] icp cp_icp_cpu]
     set cpu 0.0
     set got [dict create]
     foreach s $seeds {

@@ -83,6 +83,27 @@ proc ::cp_mc::seed_list {spec} {
     return $out
 }
 
+# Run the decks PREFIX_SEED.sp of SEEDS in DIR, JOBS at once: the seeds dealt to the jobs in turn, each
+# job one shell running its seeds' ngspice one after another (one thread each), each log PREFIX_SEED.log
+# ending with the line "TAG USER SYSTEM" (its CPU seconds). Returns the shells' errors (empty when none).
+proc ::cp_mc::run_chains {dir seeds jobs prefix tag} {
+    if {![string is integer -strict $jobs] || $jobs < 1} { error "cp_mc: -jobs '$jobs' is not a count of at least 1" }
+    set chains {}
+    for {set j 0} {$j < $jobs} {incr j} { lappend chains {} }
+    set i 0
+    foreach s $seeds { set k [expr {$i % $jobs}]; lset chains $k [concat [lindex $chains $k] $s]; incr i }
+    set runs {}
+    foreach chain $chains {
+        if {[llength $chain] == 0} continue
+        set cmd "cd '$dir'"
+        foreach s $chain { append cmd " && { /usr/bin/time -f '$tag %U %S' ngspice -b ${prefix}_$s.sp > ${prefix}_$s.log 2>&1 || true; }" }
+        lappend runs [open "|sh -c {$cmd}" r]
+    }
+    set failed {}
+    foreach ch $runs { if {[catch {close $ch} msg]} { lappend failed $msg } }
+    return $failed
+}
+
 # The control lines that run one seed and print its figures: the net charge into out (the source
 # Vout) over reference cycles 2 and 3 (3 ns to 11 ns, edges at 5 and 9 ns), a cycle's share of it, the
 # up current alone (13.6 to 14.4 ns), and their ratio in ps.
@@ -188,21 +209,8 @@ proc ::cp_mc::main {argv} {
         set fh [open [file join $dir mc_$s.sp] w]; puts -nonewline $fh $text; close $fh
     }
     cd $here
-    # seeds dealt to the jobs in turn; each job one shell running its seeds' ngspice one after another
-    set chains {}
-    for {set j 0} {$j < $jobs} {incr j} { lappend chains {} }
-    set i 0
-    foreach s $seeds { set k [expr {$i % $jobs}]; lset chains $k [concat [lindex $chains $k] $s]; incr i }
     set t0 [clock milliseconds]
-    set runs {}
-    foreach chain $chains {
-        if {[llength $chain] == 0} continue
-        set cmd "cd '$dir'"
-        foreach s $chain { append cmd " && { /usr/bin/time -f 'cp_mc_cpu %U %S' ngspice -b mc_$s.sp > mc_$s.log 2>&1 || true; }" }
-        lappend runs [open "|sh -c {$cmd}" r]
-    }
-    set failed {}
-    foreach ch $runs { if {[catch {close $ch} msg]} { lappend failed $msg } }
+    set failed [run_chains $dir $seeds $jobs mc cp_mc_cpu]
     set text ""
     set cpu 0.0
     foreach s $seeds {
