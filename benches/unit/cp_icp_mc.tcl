@@ -7,7 +7,7 @@
 # Seed 0 is the nominal (no offsets), against which each seed's up and down currents are judged.
 #
 # -only PATTERNS keeps the offsets of the units whose instance path matches one of the glob patterns
-# (xbias.*, xcp.n17_*, ...; case-insensitive) and sets every other unit's to 0: a seed's draws split
+# (xbias.*, xcp.n1_*, ...; case-insensitive) and sets every other unit's to 0: a seed's draws split
 # by parts of the circuit, with the same draws on the parts kept.
 #
 # Usage (from the repository root, after `make netlists`):

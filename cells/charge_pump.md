@@ -81,7 +81,8 @@ unless named; schematic with wire loads, vbn and vbp from bias_cgm at the same c
 | cp_pulse.sp: Icp at 0.15 V / vdd - 0.15 V (uA) | 51.89 / 44.58 | 61.74 / 46.18 | 46.98 / 42.68 |
 
 cp_pulse.sp's static phase at vdd - 0.15 V is about twice the cell before's (-2.72 / -3.22 / -2.09 ps on
-e576a33): the switches' larger charge; at the lock points (0.32 / 0.23 / 0.42 V) it lies between the
+e576a33); not split (the switches' doubled gate charge and the longer sink are the changes there; neither
+was run apart); at the lock points (0.32 / 0.23 / 0.42 V) it lies between the
 0.15 V and mid-rail figures. Its runs took 183 / 167 / 186 CPU-s.
 
 ## Operating points (transistors)
