@@ -80,6 +80,13 @@ unless named; schematic with wire loads, vbn and vbp from bias_cgm at the same c
 | cp_pulse.sp: static phase error at 0.15 V / mid / vdd - 0.15 V (ps) | 0.92 / -0.29 / -6.51 | 2.31 / -0.72 / -7.63 | 0.37 / -0.16 / -5.27 |
 | cp_pulse.sp: Icp at 0.15 V / vdd - 0.15 V (uA) | 51.89 / 44.58 | 61.74 / 46.18 | 46.98 / 42.68 |
 
+benches/unit/cp_mc.tcl (`tclsh benches/unit/cp_mc.tcl -corner tt -seeds 0-20 -jobs 2`: bias_cgm, the PFD and
+the pump from one ref and fb edge, every unit its own offset, 627 units, out at mid rail, tt, on ef6be5b):
+static phase sigma 3.57 ps, mean -3.11 ps, worst 10.13 ps (seed 16), seed 0 -2.38 ps; Icp 39.6 to 60.5 uA
+over the seeds; 2807 CPU-s (beside other runs). The cell before on e8f9b6a: sigma 8.59 ps, worst 29.3 ps
+(seed 18); the mismatch bench's static_phase_error_mismatch on the cell before, 23.81 ps, was seed 10's up
+and down currents 35 % apart, the pump's own mirrors.
+
 cp_pulse.sp's static phase at vdd - 0.15 V is about twice the cell before's (-2.72 / -3.22 / -2.09 ps on
 e576a33); not split (the switches' doubled gate charge and the longer sink are the changes there; neither
 was run apart); at the lock points (0.32 / 0.23 / 0.42 V) it lies between the

@@ -79,6 +79,9 @@ array at a time, the up and the down current each a DC operating point; not kept
   a little more spread by the l=80n units against the core's l=40n. cp_dc.sp at mid rail: 50.85 / 59.14 /
   not run at ff_cold on the last circuit.
 - cp_mform.tcl at tt: the two forms agree within 1.97e-4 % (774 units in the unit form).
+- The balance under mismatch (benches/unit/cp_mc.tcl, tt, seeds 0-20, the PFD, pump and bias with
+  offsets, 627 units): static phase sigma 3.57 ps, worst 10.13 ps (seed 16), seed 0 -2.38 ps; 8.59 ps and
+  29.3 ps on the cell before (e8f9b6a). Its seeds' draws are not the mismatch bench's (another deck).
 
 ## Left
 - sigma 9.9 % of the down current against the 6.5 % that a worst of 20 within 20 % wants: the core's
