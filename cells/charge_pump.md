@@ -76,6 +76,12 @@ unless named; schematic with wire loads, vbn and vbp from bias_cgm at the same c
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | cp_lock_op.sp: source current at the lock point (uA), both off / both on | 51.18 / 51.18 | 61.14 / 61.20 | 45.90 / 45.88 |
+| cp_dc.sp: Icp at mid rail, mean of up and dn (uA) | 50.86 | 59.23 | 46.37 |
+| cp_dc.sp: up current at 0.15 V / at vdd - 0.15 V (uA) | 51.89 / 44.58 | 61.74 / 46.18 | 46.98 / 42.68 |
+| cp_dc.sp: dn current at 0.15 V / at vdd - 0.15 V (uA) | 51.87 / 44.44 | 60.73 / 45.60 | 47.03 / 42.63 |
+| cp_dc.sp: mismatch (up - dn)/mean at 0.15 V / mid / vdd - 0.15 V (%) | 0.05 / 0.02 / 0.32 | 1.65 / 0.17 / 1.27 | -0.12 / 0.00 / 0.11 |
+| cp_dc.sp: worst mismatch over 0.15 .. vdd - 0.15 V (%) | 0.32 | 1.65 | 0.12 |
+| cp_dc.sp: output leakage, both off, mid rail (nA) | 0.003 | -0.016 | 0.010 |
 | cp_pulse.sp: Icp at mid rail (uA) | 50.87 | 59.28 | 46.37 |
 | cp_pulse.sp: static phase error at 0.15 V / mid / vdd - 0.15 V (ps) | 0.92 / -0.29 / -6.51 | 2.31 / -0.72 / -7.63 | 0.37 / -0.16 / -5.27 |
 | cp_pulse.sp: Icp at 0.15 V / vdd - 0.15 V (uA) | 51.89 / 44.58 | 61.74 / 46.18 | 46.98 / 42.68 |
@@ -126,8 +132,8 @@ BSIM-CMG's.
   before). The model and loop benches were not rerun at ss_hot and ff_cold on this cell.
 - The pmos tails and, at ss_hot, the nmos tails stay in triode (Operating points); the sink is in triode at
   the ss_hot lock point.
-- cp_dc.sp was run on this cell at tt and ss_hot in an intermediate step only (the sink at 24 units, the
-  switches at 16 and 10 fins): not at the three corners on the cell as drawn.
+- The up current at vdd - 0.15 V is 88 / 78 / 92 % of its mid-rail value at tt / ss_hot / ff_cold (84 /
+  73 / 90 % before): the loop gain still falls toward vdd, less than before.
 
 ## The cell before ef6be5b
 

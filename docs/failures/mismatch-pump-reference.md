@@ -70,14 +70,18 @@ array at a time, the up and the down current each a DC operating point; not kept
   these circuits would read 18.60 % at its seeds 1-20 (this deck is its pump deck with its draws; its
   shunt's share aside), within 25 %; the other blocks say that a sample of 20 can give up to about 34 %:
   the sigma, not the lucky block, is the figure to judge.
+- The same 80 seeds' draws split (`-only xbias.*`, `-only xcp.*`): the bias's offsets alone sigma 9.11 %
+  (up and down alike), mean +0.83 %, worst 26.6 % (seed 77); the pump's alone 3.24 % up, 4.99 % down,
+  means +1.29 / +2.21 %, worst 16.9 % (seed 56, down).
 - Linear at tt (up / down): the bias 8.9 / 8.9 % (N4 6.6, N1 3.4, N2 3.4, N3 2.9, the OTA 1.9), the pump
   3.4 / 5.3 %: 9.5 / 10.3 %. The pump's share fell from 12.3 (reference) and 10.9 (sink) % to 5.3 %; the
   bias's from 11.9 to 8.9 % (the replica feed N5, N6, N32, N33 and vbn's own error are out of the pump's
   path). What is left is the core's.
 - Icp at the lock points (cp_lock_op.sp): 51.18 / 61.14 / 45.90 uA at tt / ss_hot / ff_cold (51.6 / 56.5
   / 49.3 with N17/N18, which followed vbn): the core's law (its unit current 1.27 / 1.49 / 1.16 uA),
-  a little more spread by the l=80n units against the core's l=40n. cp_dc.sp at mid rail: 50.85 / 59.14 /
-  not run at ff_cold on the last circuit.
+  a little more spread by the l=80n units against the core's l=40n. cp_dc.sp at mid rail: 50.86 / 59.23 /
+  46.37 uA, its worst balance over 0.15 V .. vdd - 0.15 V 0.32 / 1.65 / 0.12 % (0.17 / 1.86 / 0.23 % on
+  8a2a11c).
 - cp_mform.tcl at tt: the two forms agree within 1.97e-4 % (774 units in the unit form).
 - The balance under mismatch (benches/unit/cp_mc.tcl, tt, seeds 0-20, the PFD, pump and bias with
   offsets, 627 units): static phase sigma 3.57 ps, worst 10.13 ps (seed 16), seed 0 -2.38 ps; 8.59 ps and
