@@ -119,6 +119,16 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   is pb's: 0.349 / 0.305 / 0.385 V at tt / ss_hot / ff_cold (cp_lock_op.sp, ef6be5b; 0.176 / 0.049 /
   0.264 V before). benches/unit/bias.sp and bias_mc.sp still name N7, N8, N9, N10, N19 and node x, and fail
   on this cell until those lines go.
+  bias_start.sp on ef6be5b (`make unit DECK=benches/unit/bias_start.sp CORNER=C`, transistors,
+  2026-12-21), tt / ss_hot / ff_cold: vbp within 2 mV 11.0 / 14.7 / 11.3 ns after en rises (8.7 / 13.5 /
+  7.9 ns in the table below, the cell before the unit arrays); vbn within 2 mV 156.8 / 203.6 / 123.7 ns,
+  its error at 600 ns 0.0030 / 0.0075 / 0.0012 mV, at 768 ns 0.0021 / 0.0057 / 0.0007 mV, the bypass open
+  at 325.8 / 444.1 / 231.3 ns; en falls: vbn under 10 mV in 127.8 / 201.9 / 81.2 ns. At ff_cold the deck's
+  first .op (its final_* lines) found no operating point (gmin and source stepping and the transient op
+  failed, a singular matrix at the pump's NA8); an op-only copy of the deck on the tree of ae78a09 failed
+  the same way, so it is not this change's; the transient's own operating point then converged by
+  dynamic gmin stepping, and the figures above are from that run. This deck had not been run at ss_hot
+  or ff_cold on the cell of 1ed66ed.
 - vmid: pmos_lvt diode N11 (m=6 units of 4 fins) from vdd at about 2.6 uA a fin, where its |Vgs| is close to
   0.35 V at all three corners (a near zero-temperature-coefficient point), sunk by N12 (m=8 units of 6 fins:
   48/8 of the branch, about 60 uA). vmid follows vdd (0.95-0.98
