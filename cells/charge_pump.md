@@ -26,8 +26,9 @@ still a port (the pll's and the benches' instance lines are unchanged) but no de
   about 13.5 /V at tt, about the l=40n unit's at 2.5 uA, but it takes 37 units for the current that 21
   l=40n units would carry (their share of the spread falls by sqrt(37/21)), with less channel-length
   modulation; its vdssat at ss_hot, 0.255 V, leaves 95 mV of saturation at the ss_hot lock point (the
-  l=160n unit's 0.32 V would not). The cost: the ratio of an l=80n unit to pb's l=40n units moves a little
-  with the corner, on top of the core's own law (Icp 51.18 / 61.14 / 45.90 uA at tt / ss_hot / ff_cold).
+  l=160n unit's 0.32 V would not). Icp follows the core's law: 51.18 / 61.14 / 45.90 uA at tt / ss_hot /
+  ff_cold; 21 units of l=40n (pb's own unit) gave 52.34 / 61.93 / 46.86 uA in the same deck (a scratch
+  netlist), the same ratios to tt within 0.5 point, so the unit's length costs no corner spread.
   The reference is one mirror from the core: the two stages before (vbn's replica, then N17 into N18)
   and vbn's own spread were the larger part of the pump current's spread under mismatch.
 - Sink N2: 36 units of nmos_lvt l=160n, 1 fin (1.42 uA a unit, gm/Id about 14.5 /V at tt), its gate gc

@@ -79,7 +79,8 @@ array at a time, the up and the down current each a DC operating point; not kept
   path). What is left is the core's.
 - Icp at the lock points (cp_lock_op.sp): 51.18 / 61.14 / 45.90 uA at tt / ss_hot / ff_cold (51.6 / 56.5
   / 49.3 with N17/N18, which followed vbn): the core's law (its unit current 1.27 / 1.49 / 1.16 uA),
-  a little more spread by the l=80n units against the core's l=40n. cp_dc.sp at mid rail: 50.86 / 59.23 /
+  not the units' length (21 units of l=40n, pb's own unit, gave 52.34 / 61.93 / 46.86 uA in a scratch
+  netlist: the same ratios within 0.5 point). cp_dc.sp at mid rail: 50.86 / 59.23 /
   46.37 uA, its worst balance over 0.15 V .. vdd - 0.15 V 0.32 / 1.65 / 0.12 % (0.17 / 1.86 / 0.23 % on
   8a2a11c).
 - cp_mform.tcl at tt: the two forms agree within 1.97e-4 % (774 units in the unit form).
