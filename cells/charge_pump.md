@@ -99,7 +99,7 @@ e576a33); not split (the switches' doubled gate charge and the longer sink are t
 was run apart); at the lock points (0.32 / 0.23 / 0.42 V) it lies between the
 0.15 V and mid-rail figures. Its runs took 183 / 167 / 186 CPU-s.
 
-The loop bench at tt on a clone at 0d9598b (`signoff sim signoff/avrin.toml loop --corner tt`, transistors,
+The loop bench at tt in a clone at ef6be5b (`signoff sim signoff/avrin.toml loop --corner tt`, transistors,
 2026-12-21): Icp 51.175 uA at the lock point (band 11, 0.32107 V), static phase 0.982 ps, lock 0.516 ps,
 spur -82.24 dBc, power 2.021 mW; every loop row met (docs/failures/mismatch-pump-reference.md). ss_hot and
 ff_cold not run.

@@ -88,8 +88,8 @@ array at a time, the up and the down current each a DC operating point; not kept
   offsets, 627 units): static phase sigma 3.57 ps, worst 10.13 ps (seed 16), seed 0 -2.38 ps; 8.59 ps and
   29.3 ps on the cell before (e8f9b6a). Its seeds' draws are not the mismatch bench's (another deck).
 
-- The loop bench at tt (`signoff sim signoff/avrin.toml loop --corner tt --out build/h_pump/loop_tt` on a
-  clone at 0d9598b, the fixture's runs one at a time, AVRIN_FIXTURE_SLOTS=1, beside other runs; transistors):
+- The loop bench at tt (`signoff sim signoff/avrin.toml loop --corner tt --out build/h_pump/loop_tt` in this
+  clone at ef6be5b (its circuits; started 16:04), the fixture's runs one at a time, AVRIN_FIXTURE_SLOTS=1, beside other runs; transistors):
   band 11, vpre 0.32107 V, the pump's 51.175 uA there (51.57 before), Kvco 2.209 GHz/V; settled at 56.0 ns;
   lock_tt 0.516 ps, static_phase_error 0.982 ps (0.054 ps in the `.ci/run` of be78774), its charge balance's
   0.258 ps, output_frequency 3.79 ppm, reference_spur -82.24 dBc, power 2.021 mW (2.012), model_agreement
