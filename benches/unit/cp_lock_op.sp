@@ -10,10 +10,11 @@
 * The devices' own figures are BSIM-CMG's operating-point values (ngspice 45, the kit's OSDI model): ids
 * (an instance's current without its multiplicity m), vdssat, gm, gds.
 * Prints, for XO (o_) and XB (b_): n1_vds_v and n1_vdssat_v (the source N1: |Vds| and its vdssat's
-* magnitude), n2_vds_v and n2_vdssat_v (the sink N2), i_src_ua (N1, all 10 units), i_snk_ua (N2, 12);
-* for XO: the amplifier tails NA1 (ta, on vbn, 5 fins), N7 (tn, on vbn, 9 fins), NA6 (tb, on vbp, 2 fins),
-* N12 (tp, on vbp, 4 fins): each its current (uA), |Vds| and vdssat's magnitude (V); the reference N17
-* (a unit's current, its Vds against vdssat); vlock_v, vbn_v, vbp_v; then, out stepped from 0.15 V to
+* magnitude), n2_vds_v and n2_vdssat_v (the sink N2), i_src_ua (N1, all 37 units), i_snk_ua (N2, 36),
+* sw_src_v and sw_snk_v (the drops across the switches that carry the source's and the sink's current:
+* N4 and N6 for XO, N3 and N5 for XB); for XO: the amplifier tails NA1 (ta, on the pump's own vbt, 32
+* fins), N7 (tn, on vbt, 64 fins), NA6 (tb, on vbp, 5 fins), N12 (tp, on vbp, 10 fins): each its current
+* (uA), |Vds| and vdssat's magnitude (V); vlock_v, vbn_v, vbp_v; then, out stepped from 0.15 V to
 * vdd - 0.15 V by 50 mV, a line each: the source's and sink's margins |Vds| - vdssat (XO) and the nmos
 * amplifier tails' currents.
 .include corner.spice
@@ -41,14 +42,14 @@ let o_n1_vds_v = v(vdd) - v(xo.ps)
 let o_n1_vdssat_v = abs(@n.xo.n1[vdssat])
 let o_n2_vds_v = v(xo.ns)
 let o_n2_vdssat_v = @n.xo.n2[vdssat]
-let o_i_src_ua = 10e6 * abs(@n.xo.n1[ids])
-let o_i_snk_ua = 12e6 * @n.xo.n2[ids]
+let o_i_src_ua = 37e6 * abs(@n.xo.n1[ids])
+let o_i_snk_ua = 36e6 * @n.xo.n2[ids]
 let b_n1_vds_v = v(vdd) - v(xb.ps)
 let b_n1_vdssat_v = abs(@n.xb.n1[vdssat])
 let b_n2_vds_v = v(xb.ns)
 let b_n2_vdssat_v = @n.xb.n2[vdssat]
-let b_i_src_ua = 10e6 * abs(@n.xb.n1[ids])
-let b_i_snk_ua = 12e6 * @n.xb.n2[ids]
+let b_i_src_ua = 37e6 * abs(@n.xb.n1[ids])
+let b_i_snk_ua = 36e6 * @n.xb.n2[ids]
 let na1_ua = 1e6 * @n.xo.na1[ids]
 let na1_vds_v = v(xo.ta)
 let na1_vdssat_v = @n.xo.na1[vdssat]
@@ -61,9 +62,10 @@ let na6_vdssat_v = abs(@n.xo.na6[vdssat])
 let n12_ua = 1e6 * abs(@n.xo.n12[ids])
 let n12_vds_v = v(vdd) - v(xo.tp)
 let n12_vdssat_v = abs(@n.xo.n12[vdssat])
-let n17_ua_unit = 1e6 * @n.xo.n17[ids]
-let n17_vds_v = v(xo.gp)
-let n17_vdssat_v = @n.xo.n17[vdssat]
+let o_sw_src_v = v(xo.ps) - v(xo.dmy)
+let o_sw_snk_v = v(xo.dmy) - v(xo.ns)
+let b_sw_src_v = v(xb.ps) - v(o)
+let b_sw_snk_v = v(o) - v(xb.ns)
 echo "vlock_v = $&vlock_v"
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
@@ -91,9 +93,10 @@ echo "na6_vdssat_v = $&na6_vdssat_v"
 echo "n12_ua = $&n12_ua"
 echo "n12_vds_v = $&n12_vds_v"
 echo "n12_vdssat_v = $&n12_vdssat_v"
-echo "n17_ua_unit = $&n17_ua_unit"
-echo "n17_vds_v = $&n17_vds_v"
-echo "n17_vdssat_v = $&n17_vdssat_v"
+echo "o_sw_src_v = $&o_sw_src_v"
+echo "o_sw_snk_v = $&o_sw_snk_v"
+echo "b_sw_src_v = $&b_sw_src_v"
+echo "b_sw_snk_v = $&b_sw_snk_v"
 * the source's and the sink's saturation margins (|Vds| - vdssat, XO) over the control range, out
 * stepped from 0.15 V (a row at each level up to vdd - 0.15 V)
 let vtop = v(vdd) - 0.15 + 1e-6
