@@ -140,6 +140,10 @@ BSIM-CMG's.
   the ss_hot lock point.
 - The up current at vdd - 0.15 V is 88 / 78 / 92 % of its mid-rail value at tt / ss_hot / ff_cold (84 /
   73 / 90 % before): the loop gain still falls toward vdd, less than before.
+- The planted fault pump_mirror_doubled (tests/faults, a deliberate test bug) takes N1 from m=37 to 74 and
+  NR1 from 74 to 148, so that both currents double (the fault pump_diode_halved stood for it on the cell
+  before, whose diode N18 is gone). Its run under `signoff run` is the CI run's faults group; no unit run
+  of it was made.
 
 ## The cell before ef6be5b
 
