@@ -8,6 +8,7 @@ C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=en}
 C {devices/opin.sym} -400 40 0 0 {name=p2 lab=vbn}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=vmid}
+C {devices/opin.sym} -400 140 0 0 {name=p7 lab=vcm}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
 C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_lvt l=40n nfin=1 m=64}
@@ -323,6 +324,12 @@ over the corners), timed by RT 1.5M and CT 330 fF from en through the inverters 
 resets CT while en is low); vbn is within 2 mV from 129 to 232 ns. Open, the gate has no voltage across it.
 vbp: replica N8 (pmos_lvt l=40n, 2 units of 1 fin) fed 20 uA by N7 (16 units of 1 fin),
 its gate driven by the nmos follower N9. C1, C3 compensate the two replica loops.
+vcm (the varactor's cm-biased slices' gate level): a replica of the ring's outputs' common mode, vdd - I R/2: tail N44
+(nmos_lvt l=40n, 8 units of 1 fin on vbn, 1/14 of a stage's tail) under the cascode N45 (nmos_slvt l=20n, 24 fins, gate vbn,
+the stage's 320/112 a tail fin) and RV 5.19k (750/2 x 14, set so that vcm is the balanced stage's cm at tt) from vdd, CV 10 pF
+across RV: vcm follows vdd at high frequency as vctrl does, and the replica's noise is filtered above 3 MHz. The cascode has
+the headroom the ring's lacks at ss_hot (vcm 0.40 V), so vcm moves 0.36 mV against vdd for 1 % of vdd at ss_hot, against
+the ring's outputs' 1.77 mV (ring_tail.sp). en low: N44 off, vcm at vdd.
 vmid: pmos_lvt diode N11 (6 units of 4 fins) at ~2.6 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
 pulled down by N12 (8 units of 6 fins, ~60 uA): that sink sets the pull-down slew of the filter preset.
 Start-up: N21/N20 (rvt, weak; N21 on vdd, N20 the enable switch below it) raise st while na is low;
@@ -330,3 +337,22 @@ N24 then pulls pb down and na up; N22 drops st.
 en low: N15, N16, N17, N18, N19, N31, N34 clamp the nodes, N30 opens the OTA's load, N35 ties vmid and
 N36 the OTA's load source sl to vdd: with en low no node is left on leakage alone (at -40 C that left
 ngspice's operating point undefined; see docs/failures/bias_ff_op.md).} -400 -540 0 0 0.25 0.25 {}
+C {nfet.sym} 0 2650 0 0 {name=N44 model=nmos_lvt l=40n nfin=1 m=8}
+C {devices/lab_pin.sym} -20 2650 0 0 {name=l221 lab=vbn}
+C {devices/lab_pin.sym} 20 2620 0 1 {name=l222 lab=rc}
+C {devices/lab_pin.sym} 20 2680 0 1 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 20 2650 0 1 {name=l224 lab=vss}
+C {nfet.sym} 300 2650 0 0 {name=N45 model=nmos_slvt l=20n nfin=24}
+C {devices/lab_pin.sym} 280 2650 0 0 {name=l225 lab=vbn}
+C {devices/lab_pin.sym} 320 2620 0 1 {name=l226 lab=vcm}
+C {devices/lab_pin.sym} 320 2680 0 1 {name=l227 lab=rc}
+C {devices/lab_pin.sym} 320 2650 0 1 {name=l228 lab=vss}
+C {devices/res.sym} 600 2650 0 0 {name=RV value="\{5.19k*rscale\}" m=1}
+C {devices/lab_pin.sym} 600 2620 0 0 {name=l229 lab=vdd}
+C {devices/lab_pin.sym} 600 2680 0 0 {name=l230 lab=vcm}
+C {devices/capa.sym} 900 2650 0 0 {name=CV value="\{10p*cscale\}" m=1}
+C {devices/lab_pin.sym} 900 2620 0 0 {name=l231 lab=vdd}
+C {devices/lab_pin.sym} 900 2680 0 0 {name=l232 lab=vcm}
+C {devices/capa.sym} 1200 2650 0 0 {name=CW17 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1200 2620 0 0 {name=l233 lab=rc}
+C {devices/lab_pin.sym} 1200 2680 0 0 {name=l234 lab=vss}

@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} -600 -200 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -600 -160 0 0 {name=p2 lab=outn}
 C {devices/ipin.sym} -600 -120 0 0 {name=p3 lab=vctrl}
+C {devices/ipin.sym} -600 -100 0 0 {name=p6 lab=vcm}
 C {devices/iopin.sym} -600 -80 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -600 -40 0 0 {name=p5 lab=vss}
 T {varactor: the fixed part of the fine tuning, AC-coupled MOS varactor slices staggered over the control range (see varactor.md).} -600 -900 0 0 0.35 0.35 {}
@@ -14,13 +15,13 @@ T {Six slices a side (outp: N1..N6, outn: N7..N12), each an nmos l=60n whose dra
 T {(R d/s, one pair a device: with shared drain and source nets the operating point met singular matrices) and whose gate is coupled to the} -600 -840 0 0 0.25 0.25 {}
 T {output by Cc = 0.15 fF a fin (x cscale, the device's largest gate capacitance at tt) and biased through R = 1.1 Mohm / nfin (x rscale).} -600 -810 0 0 0.25 0.25 {}
 T {Bias from vdd (N1..N4, N7..N10): Vgs = vdd - vctrl, so each step sits at its threshold: slvt 56 fins, lvt 32, rvt 64, sram 24 fins} -600 -780 0 0 0.25 0.25 {}
-T {put steps at vdd - vctrl = 0.21, 0.25, 0.31, 0.39 V (tt), the upper part of the control range. Bias from the outputs' common mode cm} -600 -750 0 0 0.25 0.25 {}
-T {(Rcm 200 kohm from outp and from outn; N5, N6, N11, N12): Vgs = vdd - I R/2 - vctrl, steps 0.2 V later: rvt 68 fins and sram 58 fins} -600 -720 0 0 0.25 0.25 {}
-T {at 0.51 and 0.59 V, the lower part. Both biases follow vdd as vctrl does (the loop filter holds it to vdd), so Vgs does not move with vdd.} -600 -690 0 0 0.25 0.25 {}
+T {put steps at vdd - vctrl = 0.21, 0.25, 0.31, 0.39 V (tt), the upper part of the control range. Bias from the port vcm, bias_cgm's} -600 -750 0 0 0.25 0.25 {}
+T {replica of the outputs' common mode (vdd - I R/2 of a cascoded replica tail, held to vdd by 10 pF; N5, N6, N11, N12): Vgs = vdd - I R/2 - vctrl,} -600 -720 0 0 0.25 0.25 {}
+T {steps 0.2 V later: rvt 68 fins and sram 58 fins at 0.51 and 0.59 V, the lower part. Both biases follow vdd as vctrl does (the loop filter holds it to vdd).} -600 -690 0 0 0.25 0.25 {}
 T {Cc about equal to the device's capacitance compresses its process spread (the series pair saturates at Cc, an ideal capacitor).} -600 -660 0 0 0.25 0.25 {}
 T {R: the gate's time constant R (Cc + Cgate) is 0.33 ns at most: the gates follow vctrl within the oscillator bench's 0.5 ns holds} -600 -630 0 0 0.25 0.25 {}
 T {(docs/failures/vco-varactor-lag.md); R Cgate keeps the slice's Q about 3 at 1.7 GHz and 8 at 5 GHz.} -600 -600 0 0 0.25 0.25 {}
-T {Wire load: cwire on every gate, strap and the cm net.} -600 -570 0 0 0.25 0.25 {}
+T {Wire load: cwire on every gate and strap (vcm's at the level where it is local).} -600 -570 0 0 0.25 0.25 {}
 C {devices/res.sym} 150 -400 0 0 {name=R1 value="\{10*rscale\}" m=1}
 C {devices/lab_pin.sym} 150 -430 0 0 {name=l1 lab=d1}
 C {devices/lab_pin.sym} 150 -370 0 0 {name=l2 lab=vctrl}
@@ -147,7 +148,7 @@ C {devices/lab_pin.sym} 1200 -230 0 0 {name=l85 lab=outp}
 C {devices/lab_pin.sym} 1200 -170 0 0 {name=l86 lab=gp5}
 C {devices/res.sym} 1200 200 0 0 {name=R15 value="\{16.2k*rscale\}" m=1}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l87 lab=gp5}
-C {devices/lab_pin.sym} 1200 230 0 0 {name=l88 lab=cm}
+C {devices/lab_pin.sym} 1200 230 0 0 {name=l88 lab=vcm}
 C {devices/capa.sym} 1300 200 0 0 {name=C20 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1300 170 0 0 {name=l89 lab=gp5}
 C {devices/lab_pin.sym} 1300 230 0 0 {name=l90 lab=vss}
@@ -173,7 +174,7 @@ C {devices/lab_pin.sym} 1500 -230 0 0 {name=l103 lab=outp}
 C {devices/lab_pin.sym} 1500 -170 0 0 {name=l104 lab=gp6}
 C {devices/res.sym} 1500 200 0 0 {name=R18 value="\{19k*rscale\}" m=1}
 C {devices/lab_pin.sym} 1500 170 0 0 {name=l105 lab=gp6}
-C {devices/lab_pin.sym} 1500 230 0 0 {name=l106 lab=cm}
+C {devices/lab_pin.sym} 1500 230 0 0 {name=l106 lab=vcm}
 C {devices/capa.sym} 1600 200 0 0 {name=C24 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1600 170 0 0 {name=l107 lab=gp6}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l108 lab=vss}
@@ -303,7 +304,7 @@ C {devices/lab_pin.sym} 3000 -230 0 0 {name=l193 lab=outn}
 C {devices/lab_pin.sym} 3000 -170 0 0 {name=l194 lab=gn11}
 C {devices/res.sym} 3000 200 0 0 {name=R33 value="\{16.2k*rscale\}" m=1}
 C {devices/lab_pin.sym} 3000 170 0 0 {name=l195 lab=gn11}
-C {devices/lab_pin.sym} 3000 230 0 0 {name=l196 lab=cm}
+C {devices/lab_pin.sym} 3000 230 0 0 {name=l196 lab=vcm}
 C {devices/capa.sym} 3100 200 0 0 {name=C44 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 3100 170 0 0 {name=l197 lab=gn11}
 C {devices/lab_pin.sym} 3100 230 0 0 {name=l198 lab=vss}
@@ -329,16 +330,7 @@ C {devices/lab_pin.sym} 3300 -230 0 0 {name=l211 lab=outn}
 C {devices/lab_pin.sym} 3300 -170 0 0 {name=l212 lab=gn12}
 C {devices/res.sym} 3300 200 0 0 {name=R36 value="\{19k*rscale\}" m=1}
 C {devices/lab_pin.sym} 3300 170 0 0 {name=l213 lab=gn12}
-C {devices/lab_pin.sym} 3300 230 0 0 {name=l214 lab=cm}
+C {devices/lab_pin.sym} 3300 230 0 0 {name=l214 lab=vcm}
 C {devices/capa.sym} 3400 200 0 0 {name=C48 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 3400 170 0 0 {name=l215 lab=gn12}
 C {devices/lab_pin.sym} 3400 230 0 0 {name=l216 lab=vss}
-C {devices/res.sym} 3900 -200 0 0 {name=R37 value="\{200k*rscale\}" m=1}
-C {devices/lab_pin.sym} 3900 -230 0 0 {name=l217 lab=outp}
-C {devices/lab_pin.sym} 3900 -170 0 0 {name=l218 lab=cm}
-C {devices/res.sym} 3900 0 0 0 {name=R38 value="\{200k*rscale\}" m=1}
-C {devices/lab_pin.sym} 3900 -30 0 0 {name=l219 lab=outn}
-C {devices/lab_pin.sym} 3900 30 0 0 {name=l220 lab=cm}
-C {devices/capa.sym} 4200 200 0 0 {name=C49 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 4200 170 0 0 {name=l221 lab=cm}
-C {devices/lab_pin.sym} 4200 230 0 0 {name=l222 lab=vss}

@@ -42,7 +42,9 @@
 *   With ideal outputs the operating point of a deck with the transistor out_buffers on them failed
 *   at every node shunt (docs/failures/swap-vco-outputs.md).
 * Needs the compiled core: pre_osdi build/model/bhv_vco.osdi (make model).
-.subckt bhv_vco vctrl b0 b1 b2 b3 vbn outp outn vdd vss
+* vcm: the transistor vco's port for the varactor's cm-biased slices' gate level (bias_cgm's vcm); the model
+* takes it and does not use it (its gain law is fitted with that level in place).
+.subckt bhv_vco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd vss
 + f0_0=1.8296e9  f0_1=1.9224e9  f0_2=2.0268e9  f0_3=2.1394e9  f0_4=2.2749e9  f0_5=2.4378e9
 + f0_6=2.6124e9  f0_7=2.7995e9  f0_8=3.0000e9  f0_9=3.2634e9  f0_10=3.5500e9 f0_11=3.9000e9
 + f0_12=4.3600e9 f0_13=4.9236e9 f0_14=5.5600e9 f0_15=6.2787e9

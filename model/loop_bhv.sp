@@ -54,11 +54,11 @@ Bref ref 0 V = V(refa) * (1 - u(time - tstep)) + V(refb) * u(time - tstep)
 * first-cut symmetric tuning curve, the divider starting at count 0, whose first fb edge tref0 meets),
 * written out here so that it keeps the figures in model/README.md;
 * the blocks' defaults are now the transistor blocks' figures (used by the loop bench's swap runs).
-Xbias en vbn vbp vmid vdd vss bhv_bias_cgm vbn_level=0.3 vbp_level=0.3 vmid_drop=0.35
+Xbias en vbn vbp vmid vcm vdd vss bhv_bias_cgm vbn_level=0.3 vbp_level=0.3 vmid_drop=0.35
 Xpfd ref fb 0 up upb dn dnb wide vdd vss bhv_pfd
 Xcp up upb dn dnb vbn vbp cpout vdd vss bhv_charge_pump icp=70u
 Xlf cpout vctrl hold vmid vdd vss bhv_loop_filter r1=2.8k c1=90p c2=1.8p r3=3.3k c3=0.3p r4=1e15
-Xvco vctrl b0 b1 b2 b3 vbn outp outn vdd vss bhv_vco f0_12={fpre} kv_12=3.0019e9 xc=0 xlim=0.25
+Xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd vss bhv_vco f0_12={fpre} kv_12=3.0019e9 xc=0 xlim=0.25
 + kpush=0 vcm_drop=0.15 vswing=0.275 phi0=0.25
 Xbuf outp outn clkdiv vbn vdd vss bhv_out_buffer
 Xdiv clkdiv m0 m1 m2 m3 fb vdd vss bhv_divider c3_start=0

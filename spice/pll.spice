@@ -7,8 +7,9 @@
 *
 * Integer-N charge-pump loop, N = 2M: the divider is a TSPC divide-by-2 and a counter by M = m3..m0.
 * The loop filter is passive (R1-C1 parallel C2, then R3-C3): this loop has no digital filter or modulator.
-* Its capacitors return to vdd, as do the varactors' references in effect (the ring's outputs sit at
-* vdd - I*R/2), so a step of vdd moves vctrl and the outputs together and leaves the varactors' bias still.
+* Its capacitors return to vdd, as do the varactors' references in effect (vdd, and bias_cgm's vcm, a
+* replica level vdd - I*R/2 held to vdd by its capacitor), so a step of vdd moves vctrl and the varactors'
+* gate levels together and leaves the varactors' bias still.
 * Two out_buffers sit on the ring: one drives clk_out (the tile's clock root), one the divider, so the
 * clock root's load does not move the divider's edges.
 * hold also clears the PFD (its clr): while the logic holds vctrl at vmid (band search) both of the
@@ -17,11 +18,11 @@
 * Each net between the instances carries {cwire} once, here, where it is local; the ports' nets are
 * loaded by the level above.
 .subckt pll vdd vss ref en hold b0 b1 b2 b3 m0 m1 m2 m3 clk_out fb wide
-xbias en vbn vbp vmid vdd vss bias_cgm
+xbias en vbn vbp vmid vcm vdd vss bias_cgm
 xpfd ref fb hold up upb dn dnb wide vdd vss pfd
 xcp up upb dn dnb vbn vbp icp vdd vss charge_pump
 xlf icp vctrl hold vmid vdd vss loop_filter
-xvco vctrl b0 b1 b2 b3 vbn outp outn vdd vss vco
+xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd vss vco
 xbuf_out outp outn clk_out vbn vdd vss out_buffer
 xbuf_div outp outn divclk vbn vdd vss out_buffer
 xdiv divclk m0 m1 m2 m3 fb vdd vss divider
@@ -29,6 +30,7 @@ xdiv divclk m0 m1 m2 m3 fb vdd vss divider
 cw_vbn vbn vss {cwire}
 cw_vbp vbp vss {cwire}
 cw_vmid vmid vss {cwire}
+cw_vcm vcm vss {cwire}
 cw_up up vss {cwire}
 cw_upb upb vss {cwire}
 cw_dn dn vss {cwire}

@@ -18,12 +18,13 @@
 * against the 0.323 V of their vdssat: cells/ring_stage.md, operating points, has the runs).
 * Outputs: CML, common mode vdd - 0.20 V, swing about 0.28 V peak to peak a side at tt with bias_cgm
 * (vdd - 0.18 V and 0.26 V with the stand-in bias of benches/unit/vco_band.sp; cells/ring_stage.md).
-* The varactor slices' gates are coupled to the outputs and biased from vdd or from the outputs' common
-* mode (vdd - I R/2), their source and drain on vctrl: with vctrl held to vdd by the loop filter their
-* bias does not move with vdd, which keeps the supply pushing low (cells/varactor.md).
+* The varactor slices' gates are coupled to the outputs and biased from vdd or from vcm (bias_cgm's
+* replica of the outputs' common mode, vdd - I R/2, from a cascoded replica tail on vbn), their source and
+* drain on vctrl: with vctrl held to vdd by the loop filter their bias does not move with vdd, which keeps
+* the supply pushing low (cells/varactor.md). vcm is a port: its wire load is at the level above.
 * Wire load: one {cwire} on each of the six ring nets local to this level (r1p .. r3n); outp and outn are
 * this level's ports and carry theirs at the level above (pll, or the oscillator bench).
-.subckt vco vctrl b0 b1 b2 b3 vbn outp outn vdd vss
+.subckt vco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd vss
 * the ring (stage 1 crossed: the odd inversion)
 XS1 outn outp r1p r1n vbn vdd vss ring_stage
 XS2 r1p r1n r2p r2n vbn vdd vss ring_stage
@@ -35,10 +36,10 @@ XB2 r2p r2n b0 b1 b2 b3 vctrl vdd vss cap_bank
 XB3 r3p r3n b0 b1 b2 b3 vctrl vdd vss cap_bank
 XB4 outp outn b0 b1 b2 b3 vctrl vdd vss cap_bank
 * fine tuning: the fixed varactor slices on each stage's outputs
-XV1 r1p r1n vctrl vdd vss varactor
-XV2 r2p r2n vctrl vdd vss varactor
-XV3 r3p r3n vctrl vdd vss varactor
-XV4 outp outn vctrl vdd vss varactor
+XV1 r1p r1n vctrl vcm vdd vss varactor
+XV2 r2p r2n vctrl vcm vdd vss varactor
+XV3 r3p r3n vctrl vcm vdd vss varactor
+XV4 outp outn vctrl vcm vdd vss varactor
 * wire load of the ring's local nets
 CW1 r1p vss {cwire}
 CW2 r1n vss {cwire}

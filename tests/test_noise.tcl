@@ -39,7 +39,7 @@ set corner [dict create corner tt header h.sp netlist n.sp vdd 0.7]
 set volts [dict create]; set weights [dict create]
 set w 1.0
 foreach nd $::avrin::noise::NODES { dict set volts $nd 0.5; dict set weights $nd $w; set w [expr {$w * 2}] }
-set deck [::avrin::noise::frozen_deck $corner 11 0.36 0.447 4e9 $volts $weights out.txt]
+set deck [::avrin::noise::frozen_deck $corner 11 0.36 0.447 0.504 4e9 $volts $weights out.txt]
 set holds [regexp -all -line {^vh_\S+ \S+ 0 dc} $deck]
 set chain [regexp -all -line {^hw\d+ w\d+ \S+ vh_\S+ \S+$} $deck]
 check "the frozen deck holds the eight nodes ($holds)" [expr {$holds == 8}]

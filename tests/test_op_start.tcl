@@ -90,10 +90,10 @@ check "ic_lines: nine nodes on two lines" [expr {[llength [split $ics9 \n]] == 2
 set pdeck [join {
     "* a deck"
     ".subckt pll vdd vss ref fb"
-    "xbias en vbn vbp vmid vdd vss bias_cgm"
+    "xbias en vbn vbp vmid vcm vdd vss bias_cgm"
     "xpfd ref fb hold up upb dn dnb wide vdd vss pfd"
     "XDiv divclk m0 m1 m2 m3 fb vdd vss divider"
-    "xvco vctrl b0 b1 b2 b3 vbn outp outn vdd vss vco"
+    "xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd vss vco"
     ".ends pll"
     ".subckt other a b"
     "xinner a b divider"
@@ -114,7 +114,7 @@ check "held: not the analog blocks, nor a subcircuit the deck does not use" \
     [expr {[lsearch -glob $pre *xbias*] < 0 && [lsearch -glob $pre *xvco*] < 0 && [lsearch -glob $pre xbo*] < 0 && [lsearch -glob $pre *xinner*] < 0}]
 set pfd_alone [join {
     "* a PFD and pump deck"
-    "xb vdd vbn vbp vmid vdd 0 bias_cgm"
+    "xb vdd vbn vbp vmid vcm vdd 0 bias_cgm"
     "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd"
     "xcp up upb dn dnb vbn vbp out vdd 0 charge_pump"
     ".tran 1p 1n"
@@ -126,7 +126,7 @@ check "held: a PFD with a kit cell beside it is held, and the kit cell" \
 check "pfd_alone: a PFD and pump deck" [expr {[ok { ::avrin::fixture::pfd_alone $pfd_alone }] == 1}]
 check "pfd_alone: not with a kit cell beside it" [expr {[ok { ::avrin::fixture::pfd_alone $pfd_kit }] == 0}]
 check "pfd_alone: not the pll with its divider" [expr {[ok { ::avrin::fixture::pfd_alone $pdeck }] == 0}]
-check "pfd_alone: not a deck with no held block" [expr {[ok { ::avrin::fixture::pfd_alone "xb vdd vbn vbp vmid vdd 0 bias_cgm\n.tran 1p 1n\n.end" }] == 0}]
+check "pfd_alone: not a deck with no held block" [expr {[ok { ::avrin::fixture::pfd_alone "xb vdd vbn vbp vmid vcm vdd 0 bias_cgm\n.tran 1p 1n\n.end" }] == 0}]
 check "pfd_alone: a PFD inside the deck's own subcircuit, alone" [expr {[ok { ::avrin::fixture::pfd_alone ".subckt top a b\nxp a b pfd\n.ends\nxt a b top\n.tran 1p 1n" }] == 1}]
 set pnodes [dict create xpll.xdiv.a 0.1 xpll.xvco.b 0.2 xrefb1.n1 0.3 ref 0.0 vbn 0.45 xpll.xvco.cm 0.49 xpll.xdivx.q 0.6]
 set pl [split [ok { ::avrin::fixture::ic_lines $pnodes $pdeck $pre }] \n]

@@ -485,15 +485,15 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
         "vsup vdd 0 {vdd}" "vtie vdd_b 0 {vdd}" \
         "* vctrl held to vdd, as the loop filter's capacitors hold it" \
         "vctl vdd vctrl {vdd-$vctrl}" \
-        [tie en 1 vdd_b] "xbias en vbn vbp vmid vdd 0 [block bias_cgm]"]
+        [tie en 1 vdd_b] "xbias en vbn vbp vmid vcm vdd 0 [block bias_cgm]"]
     foreach name {b0 b1 b2 b3} bit [code_bits $band 4] { lappend lines [tie $name $bit vdd_b] }
     foreach name {m0 m1 m2 m3} bit [code_bits 8 4] { lappend lines [tie $name $bit vdd_b] }
-    lappend lines "xvco vctrl b0 b1 b2 b3 vbn outp outn vdd 0 [block vco]" \
+    lappend lines "xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 [block vco]" \
         "xbo outp outn clk_out vbn vdd 0 [block out_buffer]" "xbd outp outn divclk vbn vdd 0 [block out_buffer]" \
         "xdiv divclk m0 m1 m2 m3 fb vdd 0 [block divider]" \
         "xroot 0 vdd_b clk_out root BUFx12f_ASAP7_75t_R" "croot root 0 {20f*cscale}" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
-        "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" "cw8 fb 0 {cwire}" "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" \
+        "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" "cw8 fb 0 {cwire}" "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" "cw11 vcm 0 {cwire}" \
         ".ic v(outp)={vdd} v(outn)={vdd-0.3}" \
         ".tran 1p [expr {$T_RING + $RUN_AFTER}] 0 [tmax]" \
         ".meas tran t_a when v(divclk)={vdd/2} rise=3 from=$T_RING" \
@@ -626,7 +626,7 @@ proc ::avrin::fixture::vmid_deck {corner rshunt} {
     set lines [list "* Avrin bias vmid at [dict get $corner corner]" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" {*}[model_includes] \
         [op_options $rshunt] "vsup vdd 0 {vdd}" [tie en 1 vdd] \
-        "xbias en vbn vbp vmid vdd 0 [block bias_cgm]" \
+        "xbias en vbn vbp vmid vcm vdd 0 [block bias_cgm]" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" \
         ".tran 10p 5n" ".meas tran vmid_v find v(vmid) at=5n"]
     if {[model_control] ne ""} { lappend lines ".control" {*}[model_control] "run" ".endc" }

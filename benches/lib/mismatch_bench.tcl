@@ -74,7 +74,7 @@ proc ::avrin::mmb::head {corner title rshunt includes} {
     set lines [list $title ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
         {*}$includes [::avrin::fixture::op_options $rshunt] \
         "vpll vdd 0 {vdd}" "vbench vdd_b 0 {vdd}" \
-        [::avrin::fixture::tie en 1 vdd_b] "xbias en vbn vbp vmid vdd 0 bias_cgm" \
+        [::avrin::fixture::tie en 1 vdd_b] "xbias en vbn vbp vmid vcm vdd 0 bias_cgm" \
         "cw_vbn vbn 0 {cwire}" "cw_vbp vbp 0 {cwire}" "cw_vmid vmid 0 {cwire}"]
     return $lines
 }

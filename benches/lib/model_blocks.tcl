@@ -739,7 +739,7 @@ proc ::avrin::mblocks::deck_vmid_iv {corner data rshunt} {
     variable V_STEP
     set vdd [dict get $corner vdd]
     set lines [head $corner "the bias's vmid port at DC, swept" $rshunt]
-    lappend lines "vsup vdd 0 {vdd}" "rten vdd en 1k" "xb en vbn vbp vmid vdd 0 bias_cgm" \
+    lappend lines "vsup vdd 0 {vdd}" "rten vdd en 1k" "xb en vbn vbp vmid vcm vdd 0 bias_cgm" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "vt vmid 0 0.35" \
         [format ".dc vt %.4f %.4f %.4f" $V_SWEEP0 [expr {$vdd - $V_SWEEP0 + $V_STEP / 2}] $V_STEP] \
         ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "run" \
@@ -755,7 +755,7 @@ proc ::avrin::mblocks::deck_pump {corner data rshunt} {
     variable V_STEP
     set vdd [dict get $corner vdd]
     set lines [head $corner "charge pump DC: up or dn held, out swept" $rshunt]
-    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vdd 0 bias_cgm" \
+    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vcm vdd 0 bias_cgm" \
         "vhi hi 0 {vdd}" "vlo lo 0 0" "vo o 0 0.35" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" \
         "* up held: up=1 upb=0 dn=0 dnb=1; dn held: up=0 upb=1 dn=1 dnb=0" \
@@ -785,7 +785,7 @@ proc ::avrin::mblocks::deck_pfd {corner ref fb high vout tstop tmax data rshunt}
     variable C_WIDE
     set vdd [dict get $corner vdd]
     set lines [head $corner "PFD and pump, out held at [format %.4f $vout] V" $rshunt]
-    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vdd 0 bias_cgm" \
+    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vcm vdd 0 bias_cgm" \
         "* ref and fb: edge sources through a gate's output resistance" \
         "vref refs 0 [pulses_pwl $ref $high $vdd]" "rref refs ref {$R_SRC*rscale}" \
         "vfb fbs 0 [pulses_pwl $fb $high $vdd]" "rfb fbs fb {$R_SRC*rscale}" \
@@ -822,7 +822,7 @@ proc ::avrin::mblocks::deck_div {corner data rshunt} {
     set tmax [expr {1.0 / ($DIV_STEPS * $F_DIV)}]
     set lines [head $corner "out_buffer and divider, M = $M_DIV, [expr {$F_DIV / 1e9}] GHz" $rshunt \
         [list ".include $root/spice/divider.spice"]]
-    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vdd 0 bias_cgm" \
+    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vcm vdd 0 bias_cgm" \
         [format "vsp sp 0 sin(%.6g %.6g %.6g 0 0 90)" $vcm $DIV_AMP $F_DIV] \
         [format "vsn sn 0 sin(%.6g %.6g %.6g 0 0 270)" $vcm $DIV_AMP $F_DIV] \
         "rp sp inp {$R_RING*rscale}" "rn sn inn {$R_RING*rscale}" \
@@ -1158,10 +1158,10 @@ proc ::avrin::mblocks::job_kvsteps {corner n code vc fmin ftop} {
 }
 
 # ---- the control path's lag: Kvco(s) / Kvco(0) from .ac of the varactor and cap_bank cells ---------
-# The varactor's cm-biased slices take their gates' DC from the node cm, 2 x 200 kOhm from the stage's
-# outputs: vctrl reaches cm through the channels' capacitance, so those gates' Vgs follows a fast change
-# of vctrl only in part (a doublet near 10 to 30 MHz, inside the loop's range); the vdd-biased and the
-# bank's slices lag only near 0.3 to 1 GHz. One stage's varactor and cap_bank on ideal sources at the
+# The varactor's cm-biased slices take their gates' DC from bias_cgm's vcm (a replica level held to vdd
+# by 10 pF: cells/varactor.md); before, from a node cm 2 x 200 kOhm from the stage's outputs, which vctrl
+# reached through the channels' capacitance (a doublet near 10 to 30 MHz, inside the loop's range). Now
+# every slice's gate lags only near 0.3 to 1 GHz; the measurement below still tells the two groups apart. One stage's varactor and cap_bank on ideal sources at the
 # outputs' DC (a ring_stage's balanced level with bias_cgm, vdd - I R / 2, which the ring's outputs
 # average to), the band's bits set, at each vctrl of a grid over the control range:
 #   T_fast(f), T_cm(f)  the gates' Vgs over vctrl's (an AC source of 1 on vctrl; Vgs = v(g) - 1), over
@@ -1199,7 +1199,7 @@ proc ::avrin::mblocks::kac_grid {vlo vhi} {
 # The outputs' DC: a ring_stage with its inputs on its own outputs (each side a diode), bias_cgm's vbn.
 proc ::avrin::mblocks::deck_kac_vo {corner rshunt} {
     set lines [head $corner "control path: the ring's outputs' balanced DC level" $rshunt]
-    lappend lines "vsup vdd 0 {vdd}" "ren vdd en {1k*rscale}" "xbias en vbn vbp vmid vdd 0 bias_cgm" \
+    lappend lines "vsup vdd 0 {vdd}" "ren vdd en {1k*rscale}" "xbias en vbn vbp vmid vcm vdd 0 bias_cgm" \
         "xs sa sb sb sa vbn vdd 0 ring_stage" "cwa sa 0 {cwire}" "cwb sb 0 {cwire}" \
         ".control" "op" "let vo = v(sa)" "let vo2 = v(sb)" "echo \"kac_vo = \$&vo\"" "echo \"kac_vo2 = \$&vo2\"" ".endc" ".end"
     return [join $lines \n]
@@ -1221,16 +1221,18 @@ proc ::avrin::mblocks::deck_kac {corner vo points datastem rshunt} {
     # point and met a singular matrix at a bank switch's node at some (tt, on 5a5886f's cells); without it
     # the same results to 3e-13, three times faster
     lappend lines ".options noopiter" "vsup vdd 0 {vdd}" \
+        "* the cm-biased slices' gate level vcm from bias_cgm, as in the vco" \
+        "ren vdd en {1k*rscale}" "xbias en vbn vbp vmid vcm vdd 0 bias_cgm" \
         "* A: the gates' transfer, vctrl AC 1" \
         "vca vca 0 dc 0.3 ac 1" "vopa opa 0 dc $vo" "vona ona 0 dc $vo" \
-        "xva opa ona vca vdd 0 varactor" "xba opa ona b0 b1 b2 b3 vca vdd 0 cap_bank" \
+        "xva opa ona vca vcm vdd 0 varactor" "xba opa ona b0 b1 b2 b3 vca vdd 0 cap_bank" \
         "* B, C, D: the outputs' differential admittance; C with the outputs' DC up, D with vctrl down" \
         "vcb vcb 0 dc 0.3" "vopb opb 0 dc $vo ac 0.5" "vonb onb 0 dc $vo ac 0.5 180" \
-        "xvb opb onb vcb vdd 0 varactor" "xbb opb onb b0 b1 b2 b3 vcb vdd 0 cap_bank" \
+        "xvb opb onb vcb vcm vdd 0 varactor" "xbb opb onb b0 b1 b2 b3 vcb vdd 0 cap_bank" \
         "vcc vcc 0 dc 0.3" "vopc opc 0 dc $vs ac 0.5" "vonc onc 0 dc $vs ac 0.5 180" \
-        "xvc opc onc vcc vdd 0 varactor" "xbc opc onc b0 b1 b2 b3 vcc vdd 0 cap_bank" \
+        "xvc opc onc vcc vcm vdd 0 varactor" "xbc opc onc b0 b1 b2 b3 vcc vdd 0 cap_bank" \
         "vcd vcd 0 dc 0.3" "vopd opd 0 dc $vo ac 0.5" "vond ond 0 dc $vo ac 0.5 180" \
-        "xvd opd ond vcd vdd 0 varactor" "xbd opd ond b0 b1 b2 b3 vcd vdd 0 cap_bank" \
+        "xvd opd ond vcd vcm vdd 0 varactor" "xbd opd ond b0 b1 b2 b3 vcd vdd 0 cap_bank" \
         "vb0 b0 0 0" "vb1 b1 0 0" "vb2 b2 0 0" "vb3 b3 0 0" \
         ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
     set k 0

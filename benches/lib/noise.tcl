@@ -75,7 +75,7 @@ proc ::avrin::noise::write_file {path text} {
 proc ::avrin::noise::vco_probe_text {} {
     variable root
     set fh [open [file join $root spice vco.spice]]; set text [read $fh]; close $fh
-    set head {.subckt vco vctrl b0 b1 b2 b3 vbn outp outn vdd vss}
+    set head {.subckt vco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd vss}
     if {[string first $head $text] < 0 || [string first ".ends vco" $text] < 0} {
         error "spice/vco.spice: its .subckt line is not '$head'; the probe copy can't be made"
     }
@@ -102,19 +102,19 @@ proc ::avrin::noise::bias_deck {corner data} {
     return [join [list "* Avrin noise: bias_cgm's operating point and vbn's noise at [dict get $corner corner]" \
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
         ".options sparse rshunt=1e9" "vsup vdd 0 {vdd} ac 1" "ren vdd en 1k" \
-        "xbias en vbn vbp vmid vdd 0 bias_cgm" \
+        "xbias en vbn vbp vmid vcm vdd 0 bias_cgm" \
         "* the gates on vbn in the PLL: four tails and cascodes, two buffers' tails, the pump's mirrors" \
-        "cgbn vbn 0 200f" "cgbp vbp 0 40f" "cw3 vmid 0 {cwire}" \
+        "cgbn vbn 0 200f" "cgbp vbp 0 40f" "cw3 vmid 0 {cwire}" "cw4 vcm 0 {cwire}" \
         ".control" "op" "print v(vbn) v(vbp) v(vmid)" \
-        "let vbn_v = v(vbn)" "let vbp_v = v(vbp)" "let vmid_v = v(vmid)" "echo vbn_v = \$&vbn_v" "echo vbp_v = \$&vbp_v" "echo vmid_v = \$&vmid_v" \
+        "let vbn_v = v(vbn)" "let vbp_v = v(vbp)" "let vmid_v = v(vmid)" "let vcm_v = v(vcm)" "echo vbn_v = \$&vbn_v" "echo vbp_v = \$&vbp_v" "echo vmid_v = \$&vmid_v" "echo vcm_v = \$&vcm_v" \
         "noise v(vbn) vsup dec $nd $f1 $f2" "setplot noise1" \
         "set wr_singlescale" "set wr_vecnames" "set numdgt=10" "wrdata $data onoise_spectrum" \
         ".endc" ".end"] \n]
 }
 
 # The ISF transient: plan P (dict: tmax tstop kicks {t i ...} tv), the ring in BAND at VCTRL with vbn held
-# at VBN (stepped by DVBN at tv). Waveforms to DATA.
-proc ::avrin::noise::isf_deck {corner band vctrl vbn p data rshunt} {
+# at VBN (stepped by DVBN at tv) and vcm at VCM (bias_cgm's level for the varactor's cm-biased slices). Waveforms to DATA.
+proc ::avrin::noise::isf_deck {corner band vctrl vbn vcm p data rshunt} {
     variable C_ROOT
     variable C_DIV
     variable DVBN
@@ -141,9 +141,11 @@ proc ::avrin::noise::isf_deck {corner band vctrl vbn p data rshunt} {
         "* vbn held at bias_cgm's operating point (its own run at this corner), stepped by $DVBN V at the end:" \
         "* the bias's slow settling would drift the period under the kicks; its noise is counted apart" \
         "vbnh vbn 0 $vbnpwl" \
+        "* the varactor's cm-biased slices' level held at bias_cgm's vcm (its noise is not counted)" \
+        [format "vcmh vcm 0 %.6f" $vcm] \
         "* the vco on a supply of its own (the same voltage), so that its current can be read" \
         "vring vdd vring 0" \
-        "xvco vctrl b0 b1 b2 b3 vbn outp outn vring 0 r1p r1n r2p r2n r3p r3n vco_probe" \
+        "xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vring 0 r1p r1n r2p r2n r3p r3n vco_probe" \
         "* both out_buffers as in the PLL: clk_out into the kit clock buffer's input, divclk into div2_tspc's" \
         "xbo outp outn clk_out vbn vdd 0 out_buffer" "cro clk_out 0 {$C_ROOT*cscale}" \
         "xbd outp outn divclk vbn vdd 0 out_buffer" "cdv divclk 0 {$C_DIV*cscale}" \
@@ -157,12 +159,12 @@ proc ::avrin::noise::isf_deck {corner band vctrl vbn p data rshunt} {
     return [join $lines \n]
 }
 
-# The ring frozen at one bias point: the eight nodes held by sources at VOLTS (a dict node -> V), vbn and
+# The ring frozen at one bias point: the eight nodes held by sources at VOLTS (a dict node -> V), vbn, vcm and
 # vctrl held, the out_buffers on outp and outn; the output is the sum of the held sources' currents, each
 # weighted by WEIGHTS (dict node -> rad/C, the ISF of that node at this phase over q): a chain of current-
 # controlled voltage sources, 1 V per (rad/s). Its .noise is the phase-rate noise that the devices give.
 # An AC run of 1 V on the kicked node's source gives that node's capacitance (q_max = C V_swing).
-proc ::avrin::noise::frozen_deck {corner band vctrl vbn f0 volts weights data {rshunt 1e9}} {
+proc ::avrin::noise::frozen_deck {corner band vctrl vbn vcm f0 volts weights data {rshunt 1e9}} {
     variable C_ROOT
     variable C_DIV
     variable NODES
@@ -174,8 +176,8 @@ proc ::avrin::noise::frozen_deck {corner band vctrl vbn f0 volts weights data {r
         ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
         [vco_probe_text] ".options sparse rshunt=$rshunt" "vsup vdd 0 {vdd}" \
         [format "vctl vdd vctrl %.6f" [expr {$vdd - $vctrl}]] {*}[pin_lines $band] \
-        [format "vbnh vbn 0 %.6f" $vbn] \
-        "xvco vctrl b0 b1 b2 b3 vbn outp outn vdd 0 r1p r1n r2p r2n r3p r3n vco_probe" \
+        [format "vbnh vbn 0 %.6f" $vbn] [format "vcmh vcm 0 %.6f" $vcm] \
+        "xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 r1p r1n r2p r2n r3p r3n vco_probe" \
         "xbo outp outn clk_out vbn vdd 0 out_buffer" "cro clk_out 0 {$C_ROOT*cscale}" \
         "xbd outp outn divclk vbn vdd 0 out_buffer" "cdv divclk 0 {$C_DIV*cscale}"]
     set prev 0
@@ -338,12 +340,13 @@ proc ::avrin::noise::rj {corner pdir rundir} {
     set b [::avrin::ng::run $deck [file join $rundir noise_bias.log]]
     set vbn [need $b vbn_v "the bias run"]
     set vbp [need $b vbp_v "the bias run"]
+    set vcm [need $b vcm_v "the bias run"]
     # 1b. the ISF transient
     lassign [plan [expr {1.0 / $f_exp}]] p ptext
     write_file [file join $ndir kicks.txt] $ptext
     set wave [file join $rundir noise_isf.txt]
     file delete -force $wave
-    ::avrin::fixture::run_shunted $rundir noise_isf [list ::avrin::noise::isf_deck $corner $band $vctrl $vbn $p $wave]
+    ::avrin::fixture::run_shunted $rundir noise_isf [list ::avrin::noise::isf_deck $corner $band $vctrl $vbn $vcm $p $wave]
     if {![file readable $wave]} { error "the ISF run wrote no waveforms ($wave)" }
     # its reading: the ISF, the bias points, f0, the ring's power, the vbn sensitivity
     lassign $VBN_CYC cs ca
@@ -363,7 +366,7 @@ proc ::avrin::noise::rj {corner pdir rundir} {
         set volts [dict create]; set weights [dict create]
         foreach n $NODES { dict set volts $n [dict get $r v_$n]; dict set weights $n [dict get $r w_$n] }
         set name [format "noise_pt%02d" $m]
-        set fr [::avrin::fixture::run_shunted $rundir $name [list ::avrin::noise::frozen_deck $corner $band $vctrl $vbn $f0 \
+        set fr [::avrin::fixture::run_shunted $rundir $name [list ::avrin::noise::frozen_deck $corner $band $vctrl $vbn $vcm $f0 \
             $volts $weights [file join $ndir ring_pt[format %02d $m].txt]]]
         lappend cnodes [expr {abs([need $fr cnode_f "the frozen run $name"])}]
     }

@@ -210,16 +210,16 @@ proc ::avrin::vcoramp::deck {cfg code p data rshunt {title ""} {extra {}}} {
         lappend lines [expr {$bit ? "rb$i vdd b$i {$R_PIN*rscale}" : "rb$i b$i 0 {$R_PIN*rscale}"}] "cwb$i b$i 0 {cwire}"
     }
     lappend lines \
-        "xbias en vbn vbp vmid vdd 0 bias_cgm" \
+        "xbias en vbn vbp vmid vcm vdd 0 bias_cgm" \
         "* the vco on a supply of its own (the same voltage), so that its current can be read" \
         "vring vdd vring 0" \
-        "xvco vctrl b0 b1 b2 b3 vbn outp outn vring 0 vco" \
+        "xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vring 0 vco" \
         "* the divider's buffer and the divider's input stage; its output carries the counter's clock load" \
         "xbd outp outn divclk vbn vdd 0 out_buffer" \
         {*}[divider_stage divclk $C_CNT] \
         "* wire loads of the nets local to this bench" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
-        "cw6 divclk 0 {cwire}" "cw7 q2 0 {cwire}" "cw8 q2b 0 {cwire}" "cw9 vctrl 0 {cwire}" \
+        "cw6 divclk 0 {cwire}" "cw7 q2 0 {cwire}" "cw8 q2b 0 {cwire}" "cw9 vctrl 0 {cwire}" "cw10 vcm 0 {cwire}" \
         "* the ring's outputs held apart during the operating point, released at the start: the kick" \
         "* that starts the ring (its balanced operating point, a high-gain one, also made the op fail)" \
         [format ".ic v(outp)=%g v(outn)=%g" $vdd [expr {$vdd - 0.3}]] \

@@ -19,20 +19,20 @@
 
 * X1: supply ramp
 V1 vdd1 0 pwl(0 0 200n {vdd})
-X1 vdd1 vbn1 vbp1 vmid1 vdd1 0 bias_cgm
+X1 vdd1 vbn1 vbp1 vmid1 vcm1 vdd1 0 bias_cgm
 * X2: enable rises at 100 ns
 V2 vdd2 0 {vdd}
 Ven en2s 0 pwl(0 0 100n 0 100.02n {vdd})
 Ren en2s en2 1k
-X2 en2 vbn2 vbp2 vmid2 vdd2 0 bias_cgm
+X2 en2 vbn2 vbp2 vmid2 vcm2 vdd2 0 bias_cgm
 Cmid2 vmid2 vdd2 62p
 * X3: off
 V3 vdd3 0 {vdd}
-X3 0 vbn3 vbp3 vmid3 vdd3 0 bias_cgm
+X3 0 vbn3 vbp3 vmid3 vcm3 vdd3 0 bias_cgm
 
 * X4: like X1 but its supply 1 % higher, for the supply sensitivity of the unit currents and vmid
 V4 vdd4 0 pwl(0 0 200n {1.01*vdd})
-X4 vdd4 vbn4 vbp4 vmid4 vdd4 0 bias_cgm
+X4 vdd4 vbn4 vbp4 vmid4 vcm4 vdd4 0 bias_cgm
 NL7 ld vbn4 0 0 nmos_lvt l=40n nfin=200
 Vs4 sp4 0 {1.01*vdd}
 NL8 lp4 vbp4 sp4 sp4 pmos_lvt l=40n nfin=40
@@ -44,11 +44,11 @@ NU7 dp25b vbp4 sp4 sp4 pmos_lvt l=40n nfin=1
 
 * X5, X6: steady supply, en high, for the operating point
 V5 vdd5 0 {vdd}
-X5 vdd5 vbn5 vbp5 vmid5 vdd5 0 bias_cgm
+X5 vdd5 vbn5 vbp5 vmid5 vcm5 vdd5 0 bias_cgm
 NL9 ld vbn5 0 0 nmos_lvt l=40n nfin=200
 NL10 lp vbp5 sp sp pmos_lvt l=40n nfin=40
 V6 vdd6 0 {vdd}
-X6 vdd6 vbn6 vbp6 vmid6 vdd6 0 bias_cgm
+X6 vdd6 vbn6 vbp6 vmid6 vcm6 vdd6 0 bias_cgm
 XCP6 0 vdd6 0 vdd6 vbn6 vbp6 icp6 vdd6 0 charge_pump
 XLF6 icp6 vctrl6 0 vmid6 vdd6 0 loop_filter
 NL11 ld vbn6 0 0 nmos_lvt l=40n nfin=200

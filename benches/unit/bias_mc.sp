@@ -25,7 +25,7 @@
 * (ss_hot to every digit printed). The start-up circuit is what takes the real cell out of its zero state.
 .nodeset v(x5.na)=0.29 v(x5.nb)=0.29 v(x5.pb)=0.35
 V5 vdd5 0 {vdd}
-X5 vdd5 vbn5 vbp5 vmid5 vdd5 0 bias_cgm
+X5 vdd5 vbn5 vbp5 vmid5 vcm5 vdd5 0 bias_cgm
 NL9 ld vbn5 0 0 nmos_lvt l=40n nfin=200
 NL10 lp vbp5 sp sp pmos_lvt l=40n nfin=40
 Vld ld 0 0.18

@@ -24,7 +24,7 @@
 vsup vdd 0 {vdd} ac 1
 ren vdd en {1k*rscale}
 cwen en 0 {cwire}
-xbias en vbn vbp vmid vdd 0 bias_cgm
+xbias en vbn vbp vmid vcm vdd 0 bias_cgm
 * the users, on their own supply
 vu vddu 0 {vdd}
 vcp cp 0 {vdd-0.1}

@@ -50,14 +50,14 @@ cw3 vmid 0 {cwire}
 
 VA vdda 0 {vdd}
 VAu vddau 0 {vdd}
-XA vdda vbna vbpa vmida vdda 0 bias_cgm
+XA vdda vbna vbpa vmida vcma vdda 0 bias_cgm
 XUA vbna vbpa vmida vddau vdda users
 VB vddb 0 {vdd}
 VBu vddbu 0 {vdd}
 Ven enbs 0 pwl(0 {vdd} 50n {vdd} 50.02n 0 400n 0 400.02n {vdd})
 Ren enbs enb {1k*rscale}
 Cwen enb 0 {cwire}
-XB enb vbnb vbpb vmidb vddb 0 bias_cgm
+XB enb vbnb vbpb vmidb vcmb vddb 0 bias_cgm
 XUB vbnb vbpb vmidb vddbu vddb users
 
 .tran 20p 1400n 0 50p

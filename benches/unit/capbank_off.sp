@@ -34,7 +34,7 @@ vsup vdd 0 {vdd}
 vtie vdd_b 0 {vdd}
 vctl vdd vctrl {vdd-vc}
 ren vdd_b en {rpin*rscale}
-xbias en vbn vbp vmid vdd 0 bias_cgm
+xbias en vbn vbp vmid vcm vdd 0 bias_cgm
 vb0 b0s 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 b1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 b2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -43,7 +43,7 @@ rb0 b0s b0 {rpin*rscale}
 rb1 b1s b1 {rpin*rscale}
 rb2 b2s b2 {rpin*rscale}
 rb3 b3s b3 {rpin*rscale}
-xvco vctrl b0 b1 b2 b3 vbn outp outn vdd 0 vco
+xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 vco
 cw1 outp 0 {cwire}
 cw2 outn 0 {cwire}
 cw3 vbn 0 {cwire}

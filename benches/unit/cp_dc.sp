@@ -9,7 +9,7 @@
 .include $ROOT/build/netlists/charge_pump.spice
 .options method=trap reltol=1e-5
 Vdd vdd 0 {vdd}
-XB vdd vbn vbp vmid vdd 0 bias_cgm
+XB vdd vbn vbp vmid vcm vdd 0 bias_cgm
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 * up held: up=1 upb=0 dn=0 dnb=1

@@ -22,7 +22,7 @@
 .param vlock={vdd < 0.68 ? 0.2272 : (vdd > 0.72 ? 0.4239 : 0.3213)}
 .options method=trap reltol=1e-5
 Vdd vdd 0 {vdd}
-XB0 vdd vbn vbp vmid vdd 0 bias_cgm
+XB0 vdd vbn vbp vmid vcm vdd 0 bias_cgm
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 * both off: up=0 upb=1 dn=0 dnb=1

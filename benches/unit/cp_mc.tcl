@@ -119,7 +119,7 @@ proc ::cp_mc::deck {root seed vdd vout {bias {}}} {
         ".include $root/build/netlists/charge_pump.spice" \
         ".options method=trap reltol=1e-4" \
         "Vdd vdd 0 {vdd}" \
-        {*}[expr {$bias eq {} ? [list "XB vdd vbn vbp vmid vdd 0 bias_cgm"] : [list "Vbn vbn 0 [lindex $bias 0]" "Vbp vbp 0 [lindex $bias 1]"]}] \
+        {*}[expr {$bias eq {} ? [list "XB vdd vbn vbp vmid vcm vdd 0 bias_cgm"] : [list "Vbn vbn 0 [lindex $bias 0]" "Vbp vbp 0 [lindex $bias 1]"]}] \
         "Vref refs 0 pwl([join $ref { }])" \
         "Vfb fbs 0 pwl([join $fb { }])" \
         "Rref refs ref 500" \
@@ -163,7 +163,7 @@ proc ::cp_mc::main {argv} {
         ideal {
             set fh [open [file join $dir bias_op.sp] w]
             puts $fh "* cp_mc: the nominal bias's levels\n.include corner.spice\n.include $root/build/netlists/bias_cgm.spice\n.include $root/build/netlists/charge_pump.spice"
-            puts $fh "Vdd vdd 0 {vdd}\nXB vdd vbn vbp vmid vdd 0 bias_cgm\nXP 0 vdd 0 vdd vbn vbp o vdd 0 charge_pump\nVo o 0 $vout"
+            puts $fh "Vdd vdd 0 {vdd}\nXB vdd vbn vbp vmid vcm vdd 0 bias_cgm\nXP 0 vdd 0 vdd vbn vbp o vdd 0 charge_pump\nVo o 0 $vout"
             puts $fh ".control\nop\necho \"cp_mc bias \$&v(vbn) \$&v(vbp)\"\n.endc\n.end"
             close $fh
             catch {exec sh -c "cd '$dir' && ngspice -b bias_op.sp 2>&1"} out

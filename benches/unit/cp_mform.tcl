@@ -27,7 +27,7 @@ proc ::cp_mform::deck {root} {
         ".include $root/build/netlists/charge_pump.spice" \
         ".options method=trap reltol=1e-6" \
         "Vdd vdd 0 {vdd}" \
-        "XB vdd vbn vbp vmid vdd 0 bias_cgm" \
+        "XB vdd vbn vbp vmid vcm vdd 0 bias_cgm" \
         "Vhi hi 0 {vdd}" \
         "Vlo lo 0 0" \
         "XU hi lo lo hi vbn vbp ou vdd 0 charge_pump" \

@@ -13,7 +13,7 @@
 .options method=trap reltol=1e-4
 .param tp=4n tw=40p tr=10p
 Vdd vdd 0 {vdd}
-XB vdd vbn vbp vmid vdd 0 bias_cgm
+XB vdd vbn vbp vmid vcm vdd 0 bias_cgm
 Vup ups 0 pulse(0 {vdd} 2n {tr} {tr} {tw} {tp})
 Vupb upbs 0 pulse({vdd} 0 2n {tr} {tr} {tw} {tp})
 Vdn dns 0 pulse(0 {vdd} 2n {tr} {tr} {tw} {tp})

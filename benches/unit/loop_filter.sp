@@ -14,7 +14,7 @@ XA ia va z vm0 vdd 0 loop_filter
 Vm0 vm0 0 {vdd-0.35}
 Ia vdd ia dc 0 ac 1
 Rdc ia vm0 1e12
-XB vdd vbn vbp vmid vdd 0 bias_cgm
+XB vdd vbn vbp vmid vcm vdd 0 bias_cgm
 Vh h 0 pwl(0 0 10n 0 10.02n {vdd})
 Rh h hh 1k
 XP ip vp hh vmid vdd 0 loop_filter

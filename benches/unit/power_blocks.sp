@@ -72,11 +72,11 @@ vfilter vdd vdd_filter 0
 vbench vdd_b 0 {vdd}
 
 * ---- the PLL's blocks, as spice/pll.spice and spice/divider.spice connect them ----
-xbias en vbn vbp vmid vdd_bias 0 bias_cgm
+xbias en vbn vbp vmid vcm vdd_bias 0 bias_cgm
 xpfd ref fb hold up upb dn dnb wide vdd_pfd 0 pfd
 xcp up upb dn dnb vbn vbp icp vdd_pump 0 charge_pump
 xlf icp vctrl hold vmid vdd_filter 0 loop_filter
-xvco vctrl b0 b1 b2 b3 vbn outp outn vdd_ring 0 vco
+xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd_ring 0 vco
 xbuf_out outp outn clk_out vbn vdd_bufo 0 out_buffer
 xbuf_div outp outn divclk vbn vdd_bufd 0 out_buffer
 * the divider (spice/divider.spice): div2_tspc, then div_counter, with its two local wires

@@ -25,7 +25,7 @@
 .include $ROOT/build/netlists/out_buffer.spice
 vs0 vdd0 0 {vdd}
 ren0 vdd0 en0 {1k*rscale}
-xb en0 vbn vbp vmid vdd0 0 bias_cgm
+xb en0 vbn vbp vmid vcm vdd0 0 bias_cgm
 xa o0a o0a o0a o0b vbn vdd0 0 ring_stage
 xc o0c o0c o0c o0d vbn vdd0 0 ring_stage
 xd o0e o0e o0e o0f vbn vdd0 0 ring_stage

@@ -35,7 +35,9 @@ rb1 b1s b1 {rpin*rscale}
 rb2 b2s b2 {rpin*rscale}
 rb3 b3s b3 {rpin*rscale}
 * ---- device under test ----
-xvco vctrl b0 b1 b2 b3 vbn outp outn vdd 0 vco
+* the varactor's cm-biased slices' level: the ring's outputs' common mode at this stand-in's current, held to vdd
+vcms vdd vcm 0.18
+xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 vco
 * wire loads of this deck's nets
 cw1 outp 0 {cwire}
 cw2 outn 0 {cwire}

@@ -35,7 +35,7 @@
 .param code=0 vsel=1 vfix=0.35 rpin=1k
 vsup vdd 0 {vdd}
 ren vdd en {1k*rscale}
-xbias en vbn vbp vmid vdd 0 bias_cgm
+xbias en vbn vbp vmid vcm vdd 0 bias_cgm
 * vctrl: at vmid when vsel = 1 (a unity VCVS on vmid, no current drawn), else at vfix (a B source with
 * {param} terms read 0.95 V for 0.3 V in ngspice 45: not used)
 evc vctrl xvc vmid 0 {vsel}
@@ -48,7 +48,7 @@ rb0 b0s b0 {rpin*rscale}
 rb1 b1s b1 {rpin*rscale}
 rb2 b2s b2 {rpin*rscale}
 rb3 b3s b3 {rpin*rscale}
-xvco vctrl b0 b1 b2 b3 vbn outp outn vdd 0 vco
+xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 vco
 xbo outp outn clk_out vbn vdd 0 out_buffer
 xbd outp outn divclk vbn vdd 0 out_buffer
 xd2 divclk q2 q2b vdd 0 div2_tspc

@@ -38,8 +38,8 @@ rb0 b0s b0 {1k*rscale}
 rb1 b1s b1 {1k*rscale}
 rb2 b2s b2 {1k*rscale}
 rb3 b3s b3 {1k*rscale}
-xbias en vbn vbp vmid vdd 0 bias_cgm
-xvco vctrl b0 b1 b2 b3 vbn outp outn vdd 0 vco
+xbias en vbn vbp vmid vcm vdd 0 bias_cgm
+xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 vco
 xbd outp outn divclk vbn vdd 0 out_buffer
 * wire loads of this deck's nets
 cw1 outp 0 {cwire}
