@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 620 650 0 1 {name=l42 lab=vss}
 C {devices/capa.sym} 900 650 0 0 {name=C2 value="\{200f*cscale\}" m=1}
 C {devices/lab_pin.sym} 900 620 0 0 {name=l43 lab=pb}
 C {devices/lab_pin.sym} 900 680 0 0 {name=l44 lab=vdd}
-C {pfet.sym} 1200 650 0 0 {name=N5 model=pmos_lvt l=40n nfin=1 m=7}
+C {pfet.sym} 1200 650 0 0 {name=N5 model=pmos_lvt l=40n nfin=1 m=4}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l45 lab=pb}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l46 lab=y}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l47 lab=vdd}
@@ -306,13 +306,15 @@ units (n units average it by sqrt(n)), drawn as one instance of multiplicity m =
 writer expands into n units, each with its own offset; K = 8 (was 4) gives a drop across R1
 of about 70 mV at tt; the core at 80 uA a branch (the pmos N3/N4 keep their 2.5 uA a fin, where the OTA keeps
 its headroom) holds 8 times the units of the same cell at 10 uA, whose offsets average by sqrt(8) more. Arrays (m): N1, N2 64;
-N3, N4 32; N5 7; N7 16; N12 8; N11 6; N32 4 (3 fins); N33 12; N6 5 (the ring's tails at half the density);
+N3, N4 32; N5 7; N7 16; N12 8; N11 6; N32 4 (3 fins); N33 12; N6 5 (the ring's tails at half the density); N5 4; N44 8;
 N8 2. Seeded check benches/unit/bias_mc.sp (every unit, 15 mV, 30 samples): sigma of the vbn unit current
 12.0 % at tt, 8.4 % at ss_hot, 16.7 % at ff_cold with N6 at 5 units (bias_cgm.md has the runs).
 OTA N25..N29 (pmos_slvt pair, low input common mode) drives the pmos gates pb so that nb = na:
 N3/N4 and N1/N2 keep equal drain voltages whatever vdd does (supply sensitivity 0.5 -> 0.15 %/% at tt).
-vbn: replica N6 (nmos_lvt l=40n, 5 units of 1 fin: the ring's tails at about 4.7 uA a fin) fed 18 uA by N5
-(7 units of 1 fin), its gate vc driven by the pmos follower N32 (4 units of 3 fins, biased 28.8 uA by N33,
+vbn: replica N6 (nmos_lvt l=40n, 5 units of 1 fin: the ring's tails at about 4.4 uA a fin) fed 21 uA at tt by N5
+(4 units of 1 fin on pb, the core's current, ~T/R: +18 % at ss_hot) and by RX 24k from vc to y (the follower's
+|Vgs|, 0.26 V at every corner, over R: ~1/R, -13 % at ss_hot), mixed about half and half so that a stage draws
+521 uA at tt and at ss_hot (benches/unit/ring_bias_op.sp); its gate vc driven by the pmos follower N32 (4 units of 3 fins, biased 28.8 uA by N33,
 12 units of 1 fin on pb; 12 so that
 it slews CF's 10 pF in about 160 ns), so N5 keeps its headroom at ss_hot. vc leaves through a filter:
 RF 50k from vc to the port vbn, CF 10 pF from vbn to vss, a pole at 318 kHz (tt), 24 times below the
@@ -356,3 +358,6 @@ C {devices/lab_pin.sym} 900 2680 0 0 {name=l232 lab=vcm}
 C {devices/capa.sym} 1200 2650 0 0 {name=CW17 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1200 2620 0 0 {name=l233 lab=rc}
 C {devices/lab_pin.sym} 1200 2680 0 0 {name=l234 lab=vss}
+C {devices/res.sym} 1800 2650 0 0 {name=RX value="\{24k*rscale\}" m=1}
+C {devices/lab_pin.sym} 1800 2620 0 0 {name=l235 lab=vc}
+C {devices/lab_pin.sym} 1800 2680 0 0 {name=l236 lab=y}
