@@ -1,14 +1,19 @@
 # bias_cgm: constant-gm bias with start-up
 
-**As drawn** (cells/bias_cgm.sch; its circuit unchanged since commit 1ed66ed): the core K = 8 (N1, N2 64
-units each, N3, N4 32, R1 875), the replica N6 5 units of 1 fin, the vbn filter 50 kOhm / 10 pF with its
-start-up bypass and timer (RT 1.5 MOhm, CT 330 fF); 43 instances, 283 units. vbn's users: the ring's
+**As drawn** (cells/bias_cgm.sch; its core, vbp and vmid unchanged since commit 1ed66ed): the core K = 8
+(N1, N2 64 units each, N3, N4 32, R1 875), the replica N6 5 units of 1 fin fed by N5 (4 units on pb) and RX
+24k from vc (since 6342bd6; N5 7 units and no RX before), the vbn filter 50 kOhm / 10 pF with its start-up
+bypass and timer (RT 1.5 MOhm, CT 330 fF), the varactor's level vcm (N44, N45, RV 5.19k, CV 10 pF, since
+b5d350a); 45 instances, 288 units (43 and 283 before vcm; the figures below that name earlier trees are
+theirs). vbn's users: the ring's
 tails (8 units of 14 fins a stage), the pump's N17 (4 units of 1 fin), NA1 (5 fins) and N7 (9 fins),
 the out_buffers' tails (2 units of 5 fins). Paragraphs below that give N6 at 2 or 6 units, or other
 users' sizes, describe earlier trees and name them. The present cell's operating points: "Operating
 points" below.
 
-Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, no current.
+Ports: en vbn vbp vmid vcm vdd vss (blocks.md's order, with vcm before vdd: the output that blocks.md lets
+this cell add for the varactor's bias; the varactor and the vco take it as a port). en high = on; en low =
+vbn at vss, vbp at vdd, vcm at vdd, no current.
 
 ## Topology and sizes
 - Core: beta multiplier. N1 (nmos_lvt l=40n, diode, m=64 units of 1 fin) and N2 (m=64 units of
@@ -48,9 +53,25 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   mirror load; it drives the pmos gates pb so that nb = na. N3/N4 then see equal drain voltages
   whatever vdd does: this cut the current's supply sensitivity from about 0.5 %/% to 0.15-0.2 %/%
   at tt. C2 (200 fF, pb to vdd) is its dominant pole.
-- vbn: replica N6 (nmos_lvt l=40n, m=5 units of 1 fin) fed by N5 (m=7 units of 1 fin on pb): 7/4 of a
-  pmos unit pair's share of the core (N3, N4 32 units each). At DC on the present cell (ring_bias_op.sp,
-  tree of 8a2a11c; Operating points, below) N6 carries 3.71 / 4.40 / 3.40 uA a unit at tt / ss_hot /
+- vbn's feed since 6342bd6: N5 4 units of 1 fin on pb (the core's current, which rises with T/R: +18 % from
+  tt to ss_hot) beside RX = {24k*rscale} from vc to y. vc - y is the follower N32's |Vgs| at its current
+  (N33's less RX's), 0.258 / 0.257 / 0.259 V at tt / ss_hot / ff_cold, so RX carries that over R: 10.8 uA
+  at tt, falling with R (-13 % at ss_hot, +18 % at ff_cold); it draws no current with en low (vc and y
+  both clamped to vss). About half of each: N6 takes 4.26 / 4.36 / 4.47 uA a unit at tt / ss_hot /
+  ff_cold, and a ring stage 521.4 / 521.4 / 544.0 uA (521.5 / 558.7 / 494.2 with N5 at 7 units alone),
+  benches/unit/ring_bias_op.sp on this cell (transistors). The ring's tails sit at the replica's current
+  or near it at every corner, not 7 % above it at ss_hot, and at ss_hot the stage's current moves 0.570 %
+  for 1 % of vdd (0.735 before: less current in the same stack). N5 at 5 units with RX 54k gave +5.9 %
+  from tt to ss_hot at 488 uA, 4 with 30k +2.6 % at 491 uA, 4 with 26k +1.0 % at 510 uA (the same deck,
+  netlists edited in a scratch folder): RX's share moves y up toward the tails' drain (0.116 / 0.137 /
+  0.101 V with 24k), which lowers the tail-to-replica ratio, so the share that holds the current flat is
+  a little over the 26 % that the two laws alone would give. The cost: N5's 4 units average fewer
+  offsets than 7 (bias_mc.sp not rerun), and the vbn users' currents follow the new law (the pump's
+  current at ss_hot falls with the ring's, not rerun: cp_dc.sp). The paragraph that follows is the cell
+  before 6342bd6.
+- vbn (before 6342bd6): replica N6 (nmos_lvt l=40n, m=5 units of 1 fin) fed by N5 (m=7 units of 1 fin on pb): 7/4 of a
+  pmos unit pair's share of the core (N3, N4 32 units each). At DC on the tree of 8a2a11c
+  (ring_bias_op.sp; Operating points, below) N6 carries 3.71 / 4.40 / 3.40 uA a unit at tt / ss_hot /
   ff_cold (18.6 uA in all at tt), in triode at every corner: y 0.086 / 0.118 / 0.066 V against vdssat
   0.150 / 0.198 / 0.117 V. (With 2 units, the cell before cb525b7, N6 took 18.2 uA at y 0.164 V: 9.1 uA a
   fin.) Its gate, the core's output vc, is driven by the pmos_slvt
@@ -74,6 +95,21 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   5 units of 1, the out_buffers' tails 5 -> 2 units of 6 fins); the pump's amplifier tails (NA1, N7 on vbn)
   carry about 43 % of their former current. vbn's move for 1 % of vdd at ss_hot is 0.112 mV with the ring's
   tails (0.436 before).
+- vcm, the varactor's cm-biased slices' gate level (since b5d350a): a replica of the ring's outputs' common
+  mode, vdd - I R/2. A tail N44 (nmos_lvt l=40n, m=8 units of 1 fin, gate on the port vbn, after the
+  filter) under a cascode N45 (nmos_slvt l=20n, 24 fins, gate vbn) draws 1/14 of a stage's current
+  through RV = {5.19k*rscale} from vdd (750/2 x 14 = 5.25k, trimmed so that vcm is the balanced stage's cm
+  at tt); CV = {10p*cscale} across RV. Units: 8, as a ring tail, so that their offsets average to 5.3 mV.
+  The cascode at the ring's 320/112 of a tail fin: with vcm at 0.40 V at ss_hot it has the headroom that
+  the ring's lacks under the pair's source (0.20 V), so the replica's current holds with vdd, and vcm
+  moves 0.36 mV against vdd for 1 % of vdd at ss_hot where the outputs' common mode moves 1.77 mV
+  (benches/unit/ring_tail.sp, transistors; the rest is vbn's own move). CV holds vcm to vdd above RV CV's
+  pole (3.1 MHz at tt), as the loop filter holds vctrl, so that a fast supply step moves neither the cm
+  slices' Vgs; its noise (the replica's current through RV) is filtered above that pole. vcm at the
+  balanced stage: 0.504 / 0.404 / 0.576 V at tt / ss_hot / ff_cold (cm 0.504 / 0.424 / 0.577): 20 mV low at
+  ss_hot, where the ring's own stack loses current in triode and the replica does not. 37 uA at tt
+  (26 uW). en low: N44 and N45 off (vbn at vss), vcm at vdd through RV. Not simulated on it: bias_start.sp,
+  bias_noise.sp (vcm's noise is not in the random-jitter estimate: the noise bench holds vcm at its DC).
 - vbn filter: vc reaches the port vbn through RF = {50k*rscale}, with CF = {10p*cscale} from the port
   to vss: one pole at 318 kHz at tt (241 kHz at ss_hot, 441 kHz at ff_cold, with rscale and cscale),
   24 times below the loop's 7.6 MHz: the core's white 78 nV/sqrt(Hz) at vc becomes 3.3 nV/sqrt(Hz) at
@@ -137,6 +173,29 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   total, 151.2 uA, is bias.sp's supply current at tt in the table below (127.3 uA before the filter:
   +23.9 uA, N33's ten more fins, 17 uW; the filter and its timer draw nothing in steady state).
 - With en low vmid now sits at vdd (at ff_cold it sat 68 mV below vdd, on leakage, before).
+
+## Operating points on the tree of 6342bd6 (transistors)
+benches/unit/ring_bias_op.sp and ring_tail.sp (`make unit DECK=... CORNER=C`, 2026-12-21): this cell with
+four ring stages and two out_buffers on vbn, DC. In brackets the tree of 8a2a11c (the next section).
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| replica N6: current a unit (uA) | 4.261 (3.715) | 4.361 (4.399) | 4.472 (3.403) |
+| replica N6: Vds (y) / vdssat (V); gm/gds | 0.116 / 0.150; 3.25 | 0.137 / 0.191; 2.45 | 0.101 / 0.121; 4.11 |
+| vc - y, N32's abs(Vgs), RX's voltage (V) | 0.258 | 0.257 | 0.259 |
+| vbn (V) | 0.3736 (0.3736) | 0.3937 (0.4052) | 0.3604 (0.3543) |
+| vbn's move for 1 % of vdd (mV) | 0.016 | 0.140 | 0.005 |
+| a ring stage (uA) | 521.4 (521.5) | 521.4 (558.7) | 544.0 (494.2) |
+| vcm (V); its move against vdd for 1 % of vdd (mV) | 0.5043; -0.075 | 0.4314; -0.357 | 0.5620; -0.043 |
+| the out_buffers' tails, both units (uA) | 44.3 | 32.9 | 51.3 |
+
+The replica is still in triode (34 / 54 / 20 mV under its vdssat), nearer the tails' drain than before
+(y 0.116 against m 0.154 V at tt), so the tails take 1.09 / 1.07 / 1.09 times its current a fin.
+benches/unit/cp_dc.sp on this tree: the pump's current at mid rail 51.22 / 50.20 / 54.70 uA (51.2 / 54.4 /
+49.8 before). benches/unit/bias_start.sp at tt on this tree: vbn within 2 mV 145.9 ns after en rises
+(154.7 before), its error 0.0030 mV at 600 ns and 0.0021 at 768 ns, the bypass opens at 325.8 ns; not
+run at ss_hot and ff_cold. Not rerun: bias_mc.sp (N5 at 4 units averages fewer offsets than 7), bias.sp,
+bias_noise.sp.
 
 ## Operating points (transistors)
 benches/unit/ring_bias_op.sp (`make unit DECK=benches/unit/ring_bias_op.sp CORNER=C`, the tree of commit

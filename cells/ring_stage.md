@@ -2,8 +2,31 @@
 
 **As drawn** (cells/ring_stage.sch, unchanged since commit cb525b7): pair 120 fins, cascode 320 fins, tail 8
 units of 14 fins; bias_cgm's replica N6 is 5 units of 1 fin (since 1797781; 6 units in e91ab65, whose
-runs some paragraphs below quote and name). The present cell's operating points: "Operating points"
-below.
+runs some paragraphs below quote and name), fed since 6342bd6 by a current that mixes T/R with 1/R, so
+that the stage draws the same at tt and ss_hot ("On the bias of 6342bd6", next). The operating points of
+the bias before: "Operating points" below.
+
+## On the bias of 6342bd6 (transistors)
+
+benches/unit/ring_bias_op.sp and ring_tail.sp (`make unit DECK=... CORNER=C` on the tree of 6342bd6,
+2026-12-21): bias_cgm's feed of its replica is N5 (4 units on pb, ~T/R) beside RX 24k (~1/R)
+(cells/bias_cgm.md; the tries: docs/failures/vco-tail-corner-rise.md). In brackets the tree of 8a2a11c
+(the table under "Operating points").
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| stage current (uA); from tt | 521.4 (521.5) | 521.4; 0.0 % (558.7; +7.1 %) | 544.0; +4.3 % (494.2; -5.2 %) |
+| its move for 1 % of vdd (%/%) | 0.085 (0.069) | 0.570 (0.735) | 0.034 (0.024) |
+| t, the pair's source (V) | 0.276 (0.276) | 0.220 (0.200) | 0.329 (0.348) |
+| N3 cascode: Vds / vdssat (mV); gm/gds | 122 / 86; 14.9 | 58 / 117; 1.15 (46 / 125; 0.62) | 192 / 70; 38.9 |
+| N4 tail: Vds / vdssat (mV); gm/gds | 154 / 150; 7.1 | 163 / 191; 3.9 (154 / 198; 2.9) | 137 / 121; 9.5 |
+| headroom, t minus N3's and N4's vdssat (V) | +0.040 | -0.087 (-0.123) | +0.138 (+0.163) |
+| the outputs' common mode cm / bias_cgm's vcm (V) | 0.5045 / 0.5043 | 0.4402 / 0.4314 | 0.5616 / 0.5620 |
+
+At ss_hot the stack still does not fit under t (the cascode 58 mV against 117 of vdssat), but 6.7 % less
+current there gives it 36 mV more and halves the ring's supply pushing in the oscillator bench (0.069 %/%
+at the lock points against 0.136 with the varactor's vcm alone: docs/failures/vco-tail-corner-rise.md).
+At ff_cold the stage draws 10 % more than before (the 1/R share rises as R falls).
 
 Ports: `inp inn outp outn vbn vdd vss` (blocks.md's order). Four of them make the ring in
 `spice/vco.spice`; every stage's outputs also carry one `cap_bank` and one `varactor`.

@@ -1,19 +1,20 @@
 # varactor: the fixed part of the fine tuning, AC-coupled MOS varactor slices
 
-Ports: `outp outn vctrl vdd vss` (blocks.md's order). One cell sits on each of the four ring stages'
+Ports: `outp outn vctrl vcm vdd vss`: blocks.md's order, with vcm before vdd, bias_cgm's replica level for
+the cm-biased slices' gates (blocks.md lets bias_cgm add that output, its user taking it as a port). One cell sits on each of the four ring stages'
 outputs (`spice/vco.spice`). The other part of the fine tuning, the slices switched with the band bits,
 is in `cap_bank` (cells/cap_bank.md); the two are sized together.
 
 ## Topology (one side; outn's side is the same with N7..N12)
 
 ```
- outp --| Cc = 0.15 fF x nfin |-- g --[ R = 1.1 Mohm / nfin ]-- bias (vdd, or cm)
+ outp --| Cc = 0.15 fF x nfin |-- g --[ R = 1.1 Mohm / nfin ]-- bias (vdd, or vcm)
                                   |
                           gate of Nk (nmos l=60n), drain dk -- 10 ohm -- vctrl, source sk -- 10 ohm -- vctrl, body vss
  slices:  N1 slvt 56 fins, N2 lvt 32, N3 rvt 64, N4 sram 24     bias vdd
-          N5 rvt 68 fins,  N6 sram 58                           bias cm
- cm: Rcm 200 kohm from outp and from outn (the outputs' common mode, vdd - I R/2)
- cwire on every gate, every strap net and cm
+          N5 rvt 68 fins,  N6 sram 58                           bias vcm
+ vcm: port, bias_cgm's replica of the outputs' common mode (vdd - I R/2), held to vdd by 10 pF
+ cwire on every gate and every strap net (vcm's at the level where it is local)
 ```
 
 An inversion-mode MOS capacitor whose channel (drain and source) is on vctrl and whose gate is coupled
@@ -24,10 +25,18 @@ range, so that their sum rises evenly from 0.15 V to vdd − 0.15 V:
 
 - bias vdd, Vgs = vdd − vctrl: steps (small-signal C-V at tt, l=60n, half the capacitance step) at
   vdd − vctrl = 0.21 V (slvt), 0.25 (lvt), 0.31 (rvt), 0.39 V (sram), the upper part of the range;
-- bias cm, Vgs = vdd − I·R/2 − vctrl, 0.2 V later: 0.51 V (rvt) and 0.59 V (sram), the lower part.
+- bias vcm, Vgs = vdd − I·R/2 − vctrl, 0.2 V later: 0.51 V (rvt) and 0.59 V (sram), the lower part.
 
-Neither bias moves against vctrl when vdd moves: vctrl is held to vdd by the loop filter, the bias vdd is
-vdd, and cm is vdd − I·R/2 with a constant tail current and fixed loads. The supply pushing is the ring's.
+Neither bias moves much against vctrl when vdd moves: vctrl is held to vdd by the loop filter, the bias
+vdd is vdd, and vcm is vdd − I·R/2 of bias_cgm's replica (a cascoded tail on vbn through RV from vdd,
+cells/bias_cgm.md), whose current holds with vdd because its cascode has the headroom that the ring's
+lacks at ss_hot. Until commit b5d350a the cm slices took their bias from the ring's own outputs (cm, the
+midpoint of 200 kΩ from outp and from outn): at ss_hot, where the ring's current moves 0.74 % for 1 % of
+vdd, cm fell 1.77 mV against vdd for 1 % of vdd, which lowered those slices' Vgs and added to the
+pushing at low control; vcm moves 0.36 mV there (benches/unit/ring_tail.sp, transistors; the figures and
+the oscillator bench's runs: docs/failures/vco-varactor-cm-bias.md). cm was also a slow node in the
+control path (vctrl reached it through the channels' capacitance: a doublet near 10 to 30 MHz); vcm is
+held to vdd by 10 pF, so every slice's gate now lags only by its own R·(Cc + Cgate).
 
 A gate coupled through Cc cannot take its DC from the output, which sits 0.2 V below vdd at every
 threshold flavour's reach: with DC-coupled gates (the first design, one slvt pair of 160 fins) every
@@ -42,9 +51,9 @@ ramp of the CI run of commit 6086f23).
 | flavours and fins | table above | chosen with a fitted model of the ring (the ramp tables of the CI run of commit 6086f23 give each band's fixed capacitance and delay constant; the slices' small-signal C-V at each corner, averaged over the gate's swing) for the least spread of Kvco/f at the points where the bands hold N × 250 MHz at tt, ss_hot and ff_cold, with 25 % band overlap and the coverage kept; then simulated (below). |
 | Cc | 0.15 fF ·cscale a fin | about the slice's largest capacitance at tt. The series pair's capacitance saturates at Cc, an ideal capacitor that follows cscale like the ring's other loads, while the gate capacitance spreads much more over the corners (1.10 fF at ss_hot, 1.96 fF at ff_cold, against 1.43 fF at tt for 10 fins inverted): a Cc near the device's capacitance halves the corners' effect on Kvco/f (model: ss_hot to ff_cold 2.4 times with Cc large, 1.35 with Cc equal). |
 | R | 1.1 MΩ / nfin ·rscale | the gate's time constant R·(Cc + Cgate) is 0.33 ns at most, so the gates follow a moving vctrl within the oscillator bench's 0.5 ns holds (with 3.3 MΩ / nfin, 1 ns, the bench's f_hi hold drifted 6e-4: docs/failures/vco-varactor-lag.md). R·Cgate sets the slice's Q, about 3 at 1.7 GHz and 8 at 5 GHz (calculated). For the loop the gates' lag is a pole-zero pair near 0.5 to 1 GHz. R's noise reaches the frequency through the slices' gain (not simulated; the model's budget should carry it). |
-| Rcm | 200 kΩ ·rscale from each output | the cm bias carries no DC current (gates only); its load on each output is 0.4 % of the stage's 750 Ω load conductance. |
+| vcm | a port (bias_cgm's replica level) | the cm slices' gates draw no DC current; the level is made once for the four varactors in bias_cgm (RV 5.19k ·rscale, CV 10 pF across it): vcm 0.504 / 0.404 / 0.576 V at tt / ss_hot / ff_cold against the balanced stage's cm 0.504 / 0.424 / 0.577 (ring_tail.sp). The 200 kΩ pair from the outputs that it replaces loaded each output by 0.4 % of the stage's load conductance; that load is gone. |
 | straps | 10 Ω ·rscale, a drain and a source strap a device | with all devices on one drain and one source net, the bench's operating point met singular matrices in 7 of 16 bands at tt; a strap pair a device gave none (docs/failures/vco-varactor-op-singular.md). 5 Ω a device against kilohms of reactance. |
-| wire loads | cwire on every gate, strap net and cm | the local nets. |
+| wire loads | cwire on every gate and strap net | the local nets; vcm, a port, carries its cwire where it is local (pll.spice, the benches). |
 
 ## Gain
 
@@ -91,10 +100,11 @@ benches/unit/vco_lock_op.sp (`make unit DECK=benches/unit/vco_lock_op.sp CORNER=
 out_buffers (the divider's one on div2_tspc); the band by the logic's rule at vmid, vctrl where the ring
 runs at 4 GHz; then 12 ns transients from the ring's start, figures from 7 ns on, stage 4's varactor.
 
-- The cm-biased slices (N5, N6, N11, N12) take their bias from the ring's own outputs: cm is the
-  midpoint of the two 200 kOhm resistors from outp and outn, so it is the outputs' common mode, which
-  follows the tail current and carries their even harmonics. cm's mean at the lock point: 0.505 / 0.422
-  / 0.577 V at tt / ss_hot / ff_cold.
+- The cm-biased slices (N5, N6, N11, N12) took their bias from the ring's own outputs on that tree
+  (cm, the midpoint of the two 200 kOhm resistors from outp and outn: the outputs' common mode, which
+  follows the tail current and carries their even harmonics). cm's mean at the lock point: 0.505 / 0.422
+  / 0.577 V at tt / ss_hot / ff_cold. Since b5d350a they take bias_cgm's vcm (above); this deck was not
+  rerun on it.
 - The vdd-biased slices' gates (N1..N4, N7..N10; the bank's switched slices are vdd-biased while their
   bit is low) sit at vdd through R and are coupled to the outputs through Cc, so they swing above vdd.
   Their peak against the body (vss):
@@ -113,5 +123,7 @@ runs at 4 GHz; then 12 ns transients from the ring's start, figures from 7 ns on
 
 - Small-signal C-V of single devices (slvt, lvt, rvt, sram; l = 60n; gate at vdd) at tt, ss_hot, ff_cold.
 - The ring with these slices and the bank's: the unit ramp bench above at the three corners, and the
-  oscillator bench (benches/vco.tcl) at the three corners.
+  oscillator bench (benches/vco.tcl) at the three corners; with the cm slices on bias_cgm's vcm, the
+  oscillator bench at ss_hot on b5d350a and at the three corners on 6342bd6
+  (docs/failures/vco-varactor-cm-bias.md, docs/failures/vco-tail-corner-rise.md).
 - Not simulated: the slices' noise and Q alone (Q calculated), mismatch.

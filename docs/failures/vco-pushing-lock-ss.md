@@ -1,4 +1,4 @@
-# Supply pushing at the lock points, ss_hot: 0.27 %/% at N = 12 against 0.25 (met since commit cb525b7: 0.149 %/%; 0.066 with bias_cgm's N6 at 6 units)
+# Supply pushing at the lock points, ss_hot: 0.27 %/% at N = 12 against 0.25 (met since commit cb525b7: 0.149 %/%; 0.066 with bias_cgm's N6 at 6 units; 0.069 on 6342bd6)
 
 ## Seen
 The oscillator bench's lock points (`signoff sim signoff/avrin.toml vco --corner ss_hot` on commit
@@ -121,3 +121,12 @@ The tail stack at under half its first current density, bias_cgm's N6 at 6 units
 left: the ring's current at ss_hot is still 12 % above tt's, because bias_cgm's replica drain (y, 0.102 V
 at ss_hot) sits below the tails' (0.164 V); a replica with the tail's cascode over it would remove that
 spread and give back the current at tt.
+
+## Attempts 3 and 4 (on the ring of cb525b7, N6 at 5 units): the varactor's cm slices on a replica level, and a feed that does not rise at ss_hot
+Attempt 3 (commit b5d350a): the varactor's cm-biased slices take bias_cgm's new output vcm, a cascoded
+replica of the outputs' common mode, in place of the outputs themselves: pushing_lock at ss_hot 0.1364
+%/% (N = 18), each lock point at its band's mid-control figure (docs/failures/vco-varactor-cm-bias.md).
+Attempt 4 (commit 6342bd6): bias_cgm's replica fed by a mix of the core's current (~T/R) and RX's (~1/R),
+so that a stage draws 521.4 uA at tt and at ss_hot: pushing_lock 0.0692 / 0.0056 %/% at ss_hot / ff_cold
+(docs/failures/vco-tail-corner-rise.md has the three corners), tt's current and bandwidth kept.
+
