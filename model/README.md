@@ -11,10 +11,10 @@ Every figure below is from the **model**, at tt, from the runs named; none is fr
 | `bhv_pfd` (bhv_pfd.sp) | ref fb clr up upb dn dnb wide vdd vss | ref rising sets up, fb rising sets dn; clr high holds both clear; up and dn cleared trst + tcq after both are high; wide set when up or dn has been high twide, cleared by the next ref rising edge. XSPICE logic | trst 30p, tcq 10p, twide 150p, tedge 10p (reset pulse about 41 ps) |
 | `bhv_charge_pump` (bhv_charge_pump.sp) | up upb dn dnb vbn vbp out vdd vss | i(out) = on [icp(1+mis/2) s(up-upb) tanh((vdd-out)/vhr) - icp(1-mis/2) s(dn-dnb) tanh(out/vhr)] - ileak | icp 52.5u (the transistor pump at tt, mid rail, charge_pump.md), mis 0, ileak 0, vhr 40m, vsteer 30m |
 | `bhv_loop_filter` (bhv_loop_filter.sp) | in vctrl hold vmid vdd vss | R1-C1 parallel C2 to vdd, R3 to vctrl, C3 to vdd, R4 vctrl to vmid; ideal {R*rscale}, {C*cscale}; hold pulls vctrl and in to vmid through ron each | the transistor filter's (cells/loop_filter.sch): r1 5.1k, c1 79p, c2 0.8p, r3 1.0k, c3 0.2p, r4 100meg; ron 500 |
-| `bhv_vco` (bhv_vco.sp, core bhv_vco.va) | vctrl b0 b1 b2 b3 vbn outp outn vdd vss | f = (f0[band] + kv[band] xlim (tanh((x-xc)/xlim) - tanh(-xc/xlim))) (1 + kpush (vdd/vdd_nom - 1)), x = vctrl - (vdd - 0.35); dphi/dt = f; outp,n = vdd - vcm_drop +- vswing/2 tanh(2 sin 2 pi phi)/tanh 2, each through rout | fitted to the transistor vco at tt (oscillator bench; bhv_vco.sp says where each number comes from): f0 at x = 0 from 1.830 GHz (band 0) to 5.56 GHz (band 14), band 11 3.90 GHz; kv the gain at x = xc (band 11: 3.45 GHz/V, 1.57 GHz/V at vctrl 0.42 V); xc -72m, xlim 0.15, kpush 0.045, vcm_drop 0.18, vswing 0.266, outputs through rout 750 (the ring's load resistors); band 15 extrapolated. These defaults predate the cap-bank fix: they give 3.924 GHz at vctrl 0.359 V in band 11, 2 % below the transistor vco there (model/bhv_vco.sp's comments) |
+| `bhv_vco` (bhv_vco.sp, core bhv_vco.va) | vctrl b0 b1 b2 b3 vbn vcm outp outn vdd vss (vcm taken, not used) | f = (f0[band] + kv[band] xlim (tanh((x-xc)/xlim) - tanh(-xc/xlim))) (1 + kpush (vdd/vdd_nom - 1)), x = vctrl - (vdd - 0.35); dphi/dt = f; outp,n = vdd - vcm_drop +- vswing/2 tanh(2 sin 2 pi phi)/tanh 2, each through rout | fitted to the transistor vco at tt (oscillator bench; bhv_vco.sp says where each number comes from): f0 at x = 0 from 1.830 GHz (band 0) to 5.56 GHz (band 14), band 11 3.90 GHz; kv the gain at x = xc (band 11: 3.45 GHz/V, 1.57 GHz/V at vctrl 0.42 V); xc -72m, xlim 0.15, kpush 0.045, vcm_drop 0.18, vswing 0.266, outputs through rout 750 (the ring's load resistors); band 15 extrapolated. These defaults predate the cap-bank fix: they give 3.924 GHz at vctrl 0.359 V in band 11, 2 % below the transistor vco there (model/bhv_vco.sp's comments) |
 | `bhv_out_buffer` (bhv_out_buffer.sp) | inp inn out vbn vdd vss | out = vdd (1 + tanh((inp-inn)/vsharp))/2 | vsharp 60m (about 9 ps edges at 4 GHz) |
 | `bhv_divider` (bhv_divider.sp) | clk m0 m1 m2 m3 out vdd vss | div2, then a down-counter reloading M = m3..m0 at c <= 1; out = that terminal count retimed, one edge each N = 2M clk. XSPICE logic | tcq 15p, tg 1p, tedge 20p |
-| `bhv_bias_cgm` (bhv_bias_cgm.sp) | en vbn vbp vmid vdd vss | en high: vbn = vbn_level, vbp = vdd - vbp_level, vmid = vdd - vmid_drop; en low: vss, vdd, vss | the transistor bias at tt (bias_cgm.md): vbn_level 0.447 (vbn 0.447 V), vbp_level 0.524 (vbp 0.176 V), vmid_drop 0.353 |
+| `bhv_bias_cgm` (bhv_bias_cgm.sp) | en vbn vbp vmid vcm vdd vss | en high: vbn = vbn_level, vbp = vdd - vbp_level, vmid = vdd - vmid_drop, vcm = vdd - vcm_drop; en low: vss, vdd, vss, vdd | the transistor bias at tt (bias_cgm.md): vbn_level 0.447 (vbn 0.447 V), vbp_level 0.524 (vbp 0.176 V), vmid_drop 0.353, vcm_drop 0.196 (the transistor vcm at tt, benches/unit/ring_tail.sp) |
 
 The defaults of icp, the filter, the band table with its gain and pushing, and the bias levels are
 the transistor blocks' figures at tt (from their benches, as each file's comments say), so that a
@@ -136,8 +136,10 @@ bench measures at its own corner on the transistors (benches share no results):
    (`vout,i_up,i_dn`; pump_dc_m.csv, `m,vout,i_up,i_dn`, is read where a pump follows the ratio).
 2. model/small_signal.py: by loop_design.py's G = icp kvco D(s) Z / (2 pi N s), Z the filter as built
    with the oscillator's capacitance on vctrl beside C3, D the control path's transfer at the lock point
-   (the cm-biased varactor slices' gates lag vctrl near 10 to 30 MHz: D at 10 MHz 0.98 at -2.7 degrees
-   where they carry 74 % of the gain, ss_hot, 0.17 V): bw_mhz at N = 16 in the band that the logic's rule
+   (on the cells before b5d350a the cm-biased varactor slices' gates lagged vctrl near 10 to 30 MHz: D at
+   10 MHz 0.98 at -2.7 degrees where they carried 74 % of the gain, ss_hot, 0.17 V; since b5d350a they take
+   bias_cgm's vcm, and D at 10 MHz read 0.99987 at -0.41 degrees at tt, band 0, 0.30 V, in a scratch run of
+   the same decks: docs/failures/vco-varactor-cm-bias.md): bw_mhz at N = 16 in the band that the logic's rule
    (benches/lib/fixture.tcl's band_choice, rtl/avrin_params.svh's numbers) picks on the measured curves
    at vmid; bw_min_mhz, bw_max_mhz and peaking_db over N = 10..18 and every band whose curve holds
    N x 250 MHz inside 0.15 .. vdd - 0.15 V, each at the gain (the held steps' chord; the curve's local

@@ -128,5 +128,5 @@ replica of the outputs' common mode, in place of the outputs themselves: pushing
 %/% (N = 18), each lock point at its band's mid-control figure (docs/failures/vco-varactor-cm-bias.md).
 Attempt 4 (commit 6342bd6): bias_cgm's replica fed by a mix of the core's current (~T/R) and RX's (~1/R),
 so that a stage draws 521.4 uA at tt and at ss_hot: pushing_lock 0.0692 / 0.0056 %/% at ss_hot / ff_cold
-(docs/failures/vco-tail-corner-rise.md has the three corners), tt's current and bandwidth kept.
+(docs/failures/vco-tail-corner-rise.md has the three corners), tt's current kept (the loop and model benches not rerun).
 

@@ -44,15 +44,17 @@ Before: the `.ci/run` of be78774; in brackets b5d350a alone (build/h_push/vco_ss
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| supply_pushing_lock (%/%); before | see below; 0.0138 | **0.0692** (N = 18, band 14 at 0.326 V); 0.1489 (0.1364) | 0.0056; 0.0052 |
-| supply_pushing, mid control, worst band (%/%); before | see below; 0.0133 | 0.0737 (band 15; 0.059 to 0.074); 0.1438 (0.1421) | 0.0057; 0.0059 |
-| band_low (GHz); before | see below; 1.880 | 1.5708; 1.616 (1.6156) | **2.3717**; 2.337 |
-| band_high (GHz); before | see below; 6.720 | 5.4762; 5.602 (5.5925) | 8.639; 8.507 |
-| band_overlap (%); before | see below; 60.93 | 35.65; 33.72 (31.38) | 74.37; 75.07 |
-| ring_ma, band 8 mid control (mA) | see below | 2.1114 (2.2758) | 2.1789 |
-| bench cpu_s | see below | 1701.2 | 2373.6 |
+| supply_pushing_lock (%/%); before | 0.0103 (N = 14); 0.0138 | **0.0692** (N = 18, band 14 at 0.326 V); 0.1489 (0.1364) | 0.0056; 0.0052 |
+| supply_pushing, mid control, worst band (%/%); before | 0.0103; 0.0133 | 0.0737 (band 15; 0.059 to 0.074); 0.1438 (0.1421) | 0.0057; 0.0059 |
+| band_low (GHz); before | 1.8746; 1.880 | 1.5708; 1.616 (1.6156) | **2.3717**; 2.337 |
+| band_high (GHz); before | 6.7069; 6.720 | 5.4762; 5.602 (5.5925) | 8.639; 8.507 |
+| band_overlap (%); before | 60.95; 60.93 | 35.65; 33.72 (31.38) | 74.37; 75.07 |
+| ring_ma, band 8 mid control (mA); before | 2.0912; 2.0916 | 2.1114; 2.2760 (2.2758) | 2.1789; 1.9786 |
+| bench cpu_s | 1810.8 | 1701.2 | 2373.6 |
 
-The lock points (vco_lock_push.csv): ss_hot N = 10 band 7 at 0.3480 V 0.0587, N = 12 band 10 at 0.2340 V
+The lock points (vco_lock_push.csv): tt N = 10 band 4 at 0.3253 V 0.0060, N = 12 band 7 at 0.3348 V 0.0073,
+N = 14 band 9 at 0.3555 V 0.0103, N = 16 band 11 at 0.3209 V 0.0100, N = 18 band 12 at 0.3694 V 0.0093 %/% (the
+same bands as before; N = 16 at 0.3213 V on 8a2a11c by vco_lock_op.sp); ss_hot N = 10 band 7 at 0.3480 V 0.0587, N = 12 band 10 at 0.2340 V
 0.0612, N = 14 band 11 at 0.4149 V 0.0590, N = 16 band 13 at 0.2917 V 0.0645, N = 18 band 14 at 0.3257 V
 0.0692 %/% (the worst); ff_cold N = 10 band 0 at 0.2452 V 0.0021 (2.4791 GHz, -0.84 %
 of the target: the parabola's point, within the bench's 1 %), N = 12 band 2 0.0042, N = 14 band 5 0.0041,

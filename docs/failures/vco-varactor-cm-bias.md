@@ -41,6 +41,12 @@ benches/unit/ring_tail.sp (transistors, b5d350a's circuit with RV 5.25k, before 
 vcm sits 20 mV below cm at ss_hot: the ring's own stack loses current in triode there, and the replica
 does not. So the cm slices' steps sit about 20 mV later in the control range at ss_hot than before.
 
+The model bench's control-path decks (benches/lib/model_blocks.tcl's deck_kac_vo and deck_kac, written by a
+scratch script at tt on the cells of 6342bd6 (this fix and the next), two grid points, band 0 at 0.30 V and band 8 at 0.50 V, run by
+ngspice alone, 2026-12-21): the cm slices' weight w_cm 0.0000 at both (their gates no longer move with
+the outputs' level), D at 10 MHz 0.99987 at -0.41 degrees and 0.99997 at -0.14 degrees (0.98 at -2.7
+degrees with cm from the outputs, model/README.md). The model bench itself was not run.
+
 ## The oscillator bench on it (ss_hot)
 `signoff sim signoff/avrin.toml vco --corner ss_hot --out build/h_push/vco_ss` on commit b5d350a
 (transistors, 2026-12-21, 1714 CPU-s; every supply pair without a node shunt); before: the run on a clean
