@@ -14,16 +14,16 @@ C {devices/ipin.sym} -600 40 0 0 {name=p7 lab=vctrl}
 C {devices/iopin.sym} -600 80 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -600 120 0 0 {name=p9 lab=vss}
 T {cap_bank: 4-bit binary-weighted switched capacitors with varactor slices switched with the bits (see cap_bank.md).} -600 -900 0 0 0.35 0.35 {}
-T {Bit k, weight w = 2^k: Cp outp-xp and Cn outn-xn, w x 6.2 fF each; switch Nsw xp-xn (6w fins) with pull-downs (2w fins) to vss,} -600 -870 0 0 0.25 0.25 {}
+T {Bit k, weight w = 2^k: Cp outp-xp and Cn outn-xn, w x 6.0 fF each; switch Nsw xp-xn (6w fins) with pull-downs (2w fins) to vss,} -600 -870 0 0 0.25 0.25 {}
 T {all gated by gk = NOT bk from the bit inverter. bk low: the caps load the outputs (slowest); bk high: off, xp xn held at vss by} -600 -840 0 0 0.25 0.25 {}
 T {Rbp Rbn (200k/w), so the frequency rises with the code.} -600 -810 0 0 0.25 0.25 {}
 T {Varactor slices of bit k, each side: nmos_slvt l=60n 7w fins and nmos_sram l=60n 8w fins, drain and source on vctrl through 10 ohm} -600 -780 0 0 0.25 0.25 {}
 T {straps of their own, gate coupled to the output by 0.15 fF a fin and biased from gk through 1.1 Mohm / nfin. Bit on (gk = vdd): the} -600 -750 0 0 0.25 0.25 {}
 T {slices tune as the varactor cell's vdd-biased ones (steps at vdd - vctrl = 0.21 and 0.39 V, tt); bit off (gk = 0): gate at vss,} -600 -720 0 0 0.25 0.25 {}
 T {Vgs = -vctrl, parked at their least capacitance. The tuning capacitance follows the bank's, so that Kvco/f holds over the bands.} -600 -690 0 0 0.25 0.25 {}
-T {Unit 6.2 fF (6.0 until the bias of 6342bd6 raised the ring's current at ff_cold; 7.2 before the slices): band 0 at ff_cold near vmid, fmax above 4.7 GHz at ss_hot.} -600 -660 0 0 0.25 0.25 {}
+T {Unit 6.0 fF (7.2 before the slices): the slices add load; the top band keeps fmax above 4.7 GHz at ss_hot.} -600 -660 0 0 0.25 0.25 {}
 T {Wire load on every local net gk xpk xnk, slice gates and straps.} -600 -630 0 0 0.25 0.25 {}
-T {bit 0, weight 1: 6.2f a side, switch 6 fins, pull-downs 2 fins; varactor slices slvt 7 fins, sram 8 fins, gates biased from g0} 0 -420 0 0 0.25 0.25 {}
+T {bit 0, weight 1: 6f a side, switch 6 fins, pull-downs 2 fins; varactor slices slvt 7 fins, sram 8 fins, gates biased from g0} 0 -420 0 0 0.25 0.25 {}
 C {pfet.sym} 0 -300 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=g0}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l2 lab=vdd}
@@ -34,10 +34,10 @@ C {devices/lab_pin.sym} 20 -180 0 1 {name=l5 lab=g0}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l7 lab=b0}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l8 lab=vss}
-C {devices/capa.sym} 300 -250 0 0 {name=C1 value="\{6.2f*cscale\}" m=1}
+C {devices/capa.sym} 300 -250 0 0 {name=C1 value="\{6f*cscale\}" m=1}
 C {devices/lab_pin.sym} 300 -280 0 0 {name=l9 lab=outp}
 C {devices/lab_pin.sym} 300 -220 0 0 {name=l10 lab=xp0}
-C {devices/capa.sym} 500 -250 0 0 {name=C2 value="\{6.2f*cscale\}" m=1}
+C {devices/capa.sym} 500 -250 0 0 {name=C2 value="\{6f*cscale\}" m=1}
 C {devices/lab_pin.sym} 500 -280 0 0 {name=l11 lab=outn}
 C {devices/lab_pin.sym} 500 -220 0 0 {name=l12 lab=xn0}
 C {nfet.sym} 300 0 0 0 {name=N3 model=nmos_lvt l=20n nfin=6}
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 2100 830 0 0 {name=l104 lab=g0}
 C {devices/capa.sym} 2200 800 0 0 {name=C21 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 2200 770 0 0 {name=l105 lab=vn0_1}
 C {devices/lab_pin.sym} 2200 830 0 0 {name=l106 lab=vss}
-T {bit 1, weight 2: 12.4f a side, switch 12 fins, pull-downs 4 fins; varactor slices slvt 14 fins, sram 16 fins, gates biased from g1} 3200 -420 0 0 0.25 0.25 {}
+T {bit 1, weight 2: 12f a side, switch 12 fins, pull-downs 4 fins; varactor slices slvt 14 fins, sram 16 fins, gates biased from g1} 3200 -420 0 0 0.25 0.25 {}
 C {pfet.sym} 3200 -300 0 0 {name=N10 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 3220 -330 0 1 {name=l107 lab=g1}
 C {devices/lab_pin.sym} 3220 -270 0 1 {name=l108 lab=vdd}
@@ -185,10 +185,10 @@ C {devices/lab_pin.sym} 3220 -180 0 1 {name=l111 lab=g1}
 C {devices/lab_pin.sym} 3220 -120 0 1 {name=l112 lab=vss}
 C {devices/lab_pin.sym} 3180 -150 0 0 {name=l113 lab=b1}
 C {devices/lab_pin.sym} 3220 -150 0 1 {name=l114 lab=vss}
-C {devices/capa.sym} 3500 -250 0 0 {name=C22 value="\{12.4f*cscale\}" m=1}
+C {devices/capa.sym} 3500 -250 0 0 {name=C22 value="\{12f*cscale\}" m=1}
 C {devices/lab_pin.sym} 3500 -280 0 0 {name=l115 lab=outp}
 C {devices/lab_pin.sym} 3500 -220 0 0 {name=l116 lab=xp1}
-C {devices/capa.sym} 3700 -250 0 0 {name=C23 value="\{12.4f*cscale\}" m=1}
+C {devices/capa.sym} 3700 -250 0 0 {name=C23 value="\{12f*cscale\}" m=1}
 C {devices/lab_pin.sym} 3700 -280 0 0 {name=l117 lab=outn}
 C {devices/lab_pin.sym} 3700 -220 0 0 {name=l118 lab=xn1}
 C {nfet.sym} 3500 0 0 0 {name=N12 model=nmos_lvt l=20n nfin=12}
@@ -325,7 +325,7 @@ C {devices/lab_pin.sym} 5300 830 0 0 {name=l210 lab=g1}
 C {devices/capa.sym} 5400 800 0 0 {name=C42 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 5400 770 0 0 {name=l211 lab=vn1_1}
 C {devices/lab_pin.sym} 5400 830 0 0 {name=l212 lab=vss}
-T {bit 2, weight 4: 24.8f a side, switch 24 fins, pull-downs 8 fins; varactor slices slvt 28 fins, sram 32 fins, gates biased from g2} 6400 -420 0 0 0.25 0.25 {}
+T {bit 2, weight 4: 24f a side, switch 24 fins, pull-downs 8 fins; varactor slices slvt 28 fins, sram 32 fins, gates biased from g2} 6400 -420 0 0 0.25 0.25 {}
 C {pfet.sym} 6400 -300 0 0 {name=N19 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 6420 -330 0 1 {name=l213 lab=g2}
 C {devices/lab_pin.sym} 6420 -270 0 1 {name=l214 lab=vdd}
@@ -336,10 +336,10 @@ C {devices/lab_pin.sym} 6420 -180 0 1 {name=l217 lab=g2}
 C {devices/lab_pin.sym} 6420 -120 0 1 {name=l218 lab=vss}
 C {devices/lab_pin.sym} 6380 -150 0 0 {name=l219 lab=b2}
 C {devices/lab_pin.sym} 6420 -150 0 1 {name=l220 lab=vss}
-C {devices/capa.sym} 6700 -250 0 0 {name=C43 value="\{24.8f*cscale\}" m=1}
+C {devices/capa.sym} 6700 -250 0 0 {name=C43 value="\{24f*cscale\}" m=1}
 C {devices/lab_pin.sym} 6700 -280 0 0 {name=l221 lab=outp}
 C {devices/lab_pin.sym} 6700 -220 0 0 {name=l222 lab=xp2}
-C {devices/capa.sym} 6900 -250 0 0 {name=C44 value="\{24.8f*cscale\}" m=1}
+C {devices/capa.sym} 6900 -250 0 0 {name=C44 value="\{24f*cscale\}" m=1}
 C {devices/lab_pin.sym} 6900 -280 0 0 {name=l223 lab=outn}
 C {devices/lab_pin.sym} 6900 -220 0 0 {name=l224 lab=xn2}
 C {nfet.sym} 6700 0 0 0 {name=N21 model=nmos_lvt l=20n nfin=24}
@@ -476,7 +476,7 @@ C {devices/lab_pin.sym} 8500 830 0 0 {name=l316 lab=g2}
 C {devices/capa.sym} 8600 800 0 0 {name=C63 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 8600 770 0 0 {name=l317 lab=vn2_1}
 C {devices/lab_pin.sym} 8600 830 0 0 {name=l318 lab=vss}
-T {bit 3, weight 8: 49.6f a side, switch 48 fins, pull-downs 16 fins; varactor slices slvt 56 fins, sram 64 fins, gates biased from g3} 9600 -420 0 0 0.25 0.25 {}
+T {bit 3, weight 8: 48f a side, switch 48 fins, pull-downs 16 fins; varactor slices slvt 56 fins, sram 64 fins, gates biased from g3} 9600 -420 0 0 0.25 0.25 {}
 C {pfet.sym} 9600 -300 0 0 {name=N28 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 9620 -330 0 1 {name=l319 lab=g3}
 C {devices/lab_pin.sym} 9620 -270 0 1 {name=l320 lab=vdd}
@@ -487,10 +487,10 @@ C {devices/lab_pin.sym} 9620 -180 0 1 {name=l323 lab=g3}
 C {devices/lab_pin.sym} 9620 -120 0 1 {name=l324 lab=vss}
 C {devices/lab_pin.sym} 9580 -150 0 0 {name=l325 lab=b3}
 C {devices/lab_pin.sym} 9620 -150 0 1 {name=l326 lab=vss}
-C {devices/capa.sym} 9900 -250 0 0 {name=C64 value="\{49.6f*cscale\}" m=1}
+C {devices/capa.sym} 9900 -250 0 0 {name=C64 value="\{48f*cscale\}" m=1}
 C {devices/lab_pin.sym} 9900 -280 0 0 {name=l327 lab=outp}
 C {devices/lab_pin.sym} 9900 -220 0 0 {name=l328 lab=xp3}
-C {devices/capa.sym} 10100 -250 0 0 {name=C65 value="\{49.6f*cscale\}" m=1}
+C {devices/capa.sym} 10100 -250 0 0 {name=C65 value="\{48f*cscale\}" m=1}
 C {devices/lab_pin.sym} 10100 -280 0 0 {name=l329 lab=outn}
 C {devices/lab_pin.sym} 10100 -220 0 0 {name=l330 lab=xn3}
 C {nfet.sym} 9900 0 0 0 {name=N30 model=nmos_lvt l=20n nfin=48}
