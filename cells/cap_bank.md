@@ -45,7 +45,7 @@ carry the common mode.
 
 | item | size | reason |
 |---|---|---|
-| unit capacitor | 6.0 fF ·cscale a side | the 15 units must span the ring's load so that 2.5 GHz holds at ff_cold (R, C 15 % down) and 4.5 GHz at ss_hot (slow devices, R and C 15 % up). 7.2 fF before the switched slices, which add their own capacitance to each bit's; 6.0 fF keeps the coverage (fmin, fmax in the runs below) with the larger varactor load. |
+| unit capacitor | 6.0 fF ·cscale a side | the 15 units must span the ring's load so that 2.5 GHz holds at ff_cold (R, C 15 % down) and 4.5 GHz at ss_hot (slow devices, R and C 15 % up). 7.2 fF before the switched slices, which add their own capacitance to each bit's; 6.0 fF keeps the coverage (fmin, fmax in the runs below) with the larger varactor load. 6.2 fF (commit 98d0001, reverted by 0e3badc) put ff_cold's band 0 back to 68 counts at vmid after the bias of 6342bd6, but left ss_hot's N = 10 1.0 % from band 8's end: docs/failures/capbank-unit-ff-band0.md. |
 | slices | slvt 7w and sram 8w fins a side, l=60n | with the varactor cell's fixed slices, fitted for the least spread of Kvco/f where the bands hold N × 250 MHz (cells/varactor.md); two flavours whose steps sit in the upper and the middle part of the range. |
 | slice Cc, R | 0.15 fF ·cscale and 1.1 MΩ ·rscale over nfin | as in the varactor cell: Cc about the device's largest capacitance, the gate's time constant 0.33 ns at most. |
 | slice straps | 10 Ω ·rscale, a drain and a source strap a device | as in the varactor cell (docs/failures/vco-varactor-op-singular.md). |

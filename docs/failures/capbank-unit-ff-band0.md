@@ -20,4 +20,29 @@ leaves the top band (band_high at ss_hot) nearly where it was. About 136 fF load
 ss_hot (its frequency against band 15's, 1.571 against 4.659 GHz, with the bank's 90 fF on, calculated),
 so 3 fF more is about 2 % of band 0's load, for about 1.5 to 2 % of its frequency (an estimate).
 
-Figures: see "Runs" below.
+Figures (`signoff sim signoff/avrin.toml vco --corner C --out build/h_push/vco3_C` on commit 98d0001,
+transistors, 2026-12-21; in brackets 6342bd6 with 6.0 fF, the runs of docs/failures/vco-tail-corner-rise.md):
+
+| figure | ss_hot | ff_cold |
+|---|---|---|
+| band_low / band_high (GHz) | 1.5386 / 5.4760 (1.5708 / 5.4762) | band 0 2.3294 at 0.15 V (2.3717) |
+| band_overlap (%) | 33.62 (35.65) | FFCOLD_OVL |
+| band 0 at vmid: count of 64 | not the choice | 68, 2.66 GHz (69, 2.72 GHz) |
+| supply_pushing / pushing_lock (%/%) | 0.0750 / 0.0689 (0.0737 / 0.0692) | FFCOLD_PUSH |
+| the least margin of a chosen band to its end, by the rule (% of the target) | **1.0** at N = 10 (band 8 at 0.179 V) and 1.9 at N = 14 (band 12 at 0.204 V) (3.0 at N = 12, band 10) | FFCOLD_MARGIN |
+| bench cpu_s | 1526.7 | FFCOLD_CPU |
+
+The ss_hot lock points: N = 10 band 8 at 0.1793 V 0.0632, N = 12 band 10 at 0.2644 V 0.0599, N = 14 band 12
+at 0.2038 V 0.0642, N = 16 band 13 at 0.3051 V 0.0644, N = 18 band 14 at 0.3326 V 0.0689 %/%.
+(The margins: scratch Tcl on each run's vco_bands.csv calling the bench's own lock_point with
+rtl/avrin_params.svh's numbers, not kept; f_lo and f_hi of the chosen band against N x 250 MHz.)
+
+## Withdrawn (commit 0e3badc reverts it)
+It bought ff_cold's count back (68) at ss_hot's expense: at ss_hot the bands moved under the targets so
+that N = 10 now takes band 8 29 mV above the control range's low end (1.0 % of the target from band
+8's end) and N = 14 band 12 (1.9 %), against a least margin of 3.0 % with 6.0 fF. The bank stays at
+6.0 fF. What is left open on 6342bd6: ff_cold's N = 10, band 0 at 69 of 64 (7.8 % by the count against
+BAND_DOWN_PCT 8). On the curves of 6342bd6 at the three corners, the rule's numbers 10 below and 12
+above (rtl/avrin_params.svh, not changed here) make the same choice at every ratio and corner as 8 and
+9 (the same scratch script) and would accept band 0 at ff_cold up to 9.4 % by the count (70); the
+model bench's cold start at ff_cold was not run on 6342bd6.
