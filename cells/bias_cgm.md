@@ -102,12 +102,14 @@ vbn at vss, vbp at vdd, vcm at vdd, no current.
   at tt); CV = {10p*cscale} across RV. Units: 8, as a ring tail, so that their offsets average to 5.3 mV.
   The cascode at the ring's 320/112 of a tail fin: with vcm at 0.40 V at ss_hot it has the headroom that
   the ring's lacks under the pair's source (0.20 V), so the replica's current holds with vdd, and vcm
-  moves 0.36 mV against vdd for 1 % of vdd at ss_hot where the outputs' common mode moves 1.77 mV
-  (benches/unit/ring_tail.sp, transistors; the rest is vbn's own move). CV holds vcm to vdd above RV CV's
-  pole (3.1 MHz at tt), as the loop filter holds vctrl, so that a fast supply step moves neither the cm
+  moves 0.36 mV against vdd for 1 % of vdd at ss_hot where the outputs' common mode moved 1.77 mV
+  (benches/unit/ring_tail.sp, transistors, b5d350a; the rest is vbn's own move). CV holds vcm to vdd above RV CV's
+  pole (3.1 MHz at tt), as the loop filter holds vctrl, so that a fast supply step does not move the cm
   slices' Vgs; its noise (the replica's current through RV) is filtered above that pole. vcm at the
-  balanced stage: 0.504 / 0.404 / 0.576 V at tt / ss_hot / ff_cold (cm 0.504 / 0.424 / 0.577): 20 mV low at
-  ss_hot, where the ring's own stack loses current in triode and the replica does not. 37 uA at tt
+  balanced stage on b5d350a's feed: 0.502 / 0.404 / 0.576 V at tt / ss_hot / ff_cold with RV 5.25k, before its
+  trim (cm 0.504 / 0.424 / 0.577): 20 mV low at ss_hot, where the ring's own stack loses current in triode
+  and the replica does not; on 6342bd6's feed 0.5043 / 0.4314 / 0.5620 V (cm 0.5045 / 0.4402 / 0.5616), its
+  move against vdd for 1 % of vdd -0.075 / -0.357 / -0.043 mV. 37 uA at tt
   (26 uW). en low: N44 and N45 off (vbn at vss), vcm at vdd through RV. Not simulated on it: bias_start.sp,
   bias_noise.sp (vcm's noise is not in the random-jitter estimate: the noise bench holds vcm at its DC).
 - vbn filter: vc reaches the port vbn through RF = {50k*rscale}, with CF = {10p*cscale} from the port
@@ -192,9 +194,9 @@ four ring stages and two out_buffers on vbn, DC. In brackets the tree of 8a2a11c
 The replica is still in triode (34 / 54 / 20 mV under its vdssat), nearer the tails' drain than before
 (y 0.116 against m 0.154 V at tt), so the tails take 1.09 / 1.07 / 1.09 times its current a fin.
 benches/unit/cp_dc.sp on this tree: the pump's current at mid rail 51.22 / 50.20 / 54.70 uA (51.2 / 54.4 /
-49.8 before). benches/unit/bias_start.sp at tt on this tree: vbn within 2 mV 145.9 ns after en rises
-(154.7 before), its error 0.0030 mV at 600 ns and 0.0021 at 768 ns, the bypass opens at 325.8 ns; not
-run at ss_hot and ff_cold. Not rerun: bias_mc.sp (N5 at 4 units averages fewer offsets than 7), bias.sp,
+49.8 before). benches/unit/bias_start.sp on this tree (tt / ss_hot / ff_cold): vbn within 2 mV 145.9 / 193.1 / 115.4 ns
+after en rises (154.7 / 200.9 / 121.9 before), its error at 600 / 768 ns 0.0030 / 0.0021, 0.0068 / 0.0052,
+0.0013 / 0.0008 mV, the bypass opens at 325.8 / 444.1 / 231.3 ns. Not rerun: bias_mc.sp (N5 at 4 units averages fewer offsets than 7), bias.sp,
 bias_noise.sp.
 
 ## Operating points (transistors)

@@ -51,7 +51,7 @@ ramp of the CI run of commit 6086f23).
 | flavours and fins | table above | chosen with a fitted model of the ring (the ramp tables of the CI run of commit 6086f23 give each band's fixed capacitance and delay constant; the slices' small-signal C-V at each corner, averaged over the gate's swing) for the least spread of Kvco/f at the points where the bands hold N × 250 MHz at tt, ss_hot and ff_cold, with 25 % band overlap and the coverage kept; then simulated (below). |
 | Cc | 0.15 fF ·cscale a fin | about the slice's largest capacitance at tt. The series pair's capacitance saturates at Cc, an ideal capacitor that follows cscale like the ring's other loads, while the gate capacitance spreads much more over the corners (1.10 fF at ss_hot, 1.96 fF at ff_cold, against 1.43 fF at tt for 10 fins inverted): a Cc near the device's capacitance halves the corners' effect on Kvco/f (model: ss_hot to ff_cold 2.4 times with Cc large, 1.35 with Cc equal). |
 | R | 1.1 MΩ / nfin ·rscale | the gate's time constant R·(Cc + Cgate) is 0.33 ns at most, so the gates follow a moving vctrl within the oscillator bench's 0.5 ns holds (with 3.3 MΩ / nfin, 1 ns, the bench's f_hi hold drifted 6e-4: docs/failures/vco-varactor-lag.md). R·Cgate sets the slice's Q, about 3 at 1.7 GHz and 8 at 5 GHz (calculated). For the loop the gates' lag is a pole-zero pair near 0.5 to 1 GHz. R's noise reaches the frequency through the slices' gain (not simulated; the model's budget should carry it). |
-| vcm | a port (bias_cgm's replica level) | the cm slices' gates draw no DC current; the level is made once for the four varactors in bias_cgm (RV 5.19k ·rscale, CV 10 pF across it): vcm 0.504 / 0.404 / 0.576 V at tt / ss_hot / ff_cold against the balanced stage's cm 0.504 / 0.424 / 0.577 (ring_tail.sp). The 200 kΩ pair from the outputs that it replaces loaded each output by 0.4 % of the stage's load conductance; that load is gone. |
+| vcm | a port (bias_cgm's replica level) | the cm slices' gates draw no DC current; the level is made once for the four varactors in bias_cgm (RV 5.19k ·rscale, CV 10 pF across it): vcm 0.5043 / 0.4314 / 0.5620 V at tt / ss_hot / ff_cold against the balanced stage's cm 0.5045 / 0.4402 / 0.5616 (ring_tail.sp on 6342bd6; 20 mV under cm at ss_hot on b5d350a's feed). The 200 kΩ pair from the outputs that it replaces loaded each output by 0.4 % of the stage's load conductance; that load is gone. |
 | straps | 10 Ω ·rscale, a drain and a source strap a device | with all devices on one drain and one source net, the bench's operating point met singular matrices in 7 of 16 bands at tt; a strap pair a device gave none (docs/failures/vco-varactor-op-singular.md). 5 Ω a device against kilohms of reactance. |
 | wire loads | cwire on every gate and strap net | the local nets; vcm, a port, carries its cwire where it is local (pll.spice, the benches). |
 
