@@ -5,7 +5,7 @@ benches/unit/ring_bias_op.sp (the tree of ae78a09, transistors): a stage draws 5
 tt / ss_hot / ff_cold, +7.1 % at ss_hot, where its tail stack has no headroom (the cascode N3 46 mV across
 it against 125 mV of vdssat, the tail N4 154 mV against 198; cells/ring_stage.md). The more current there,
 the less room, and the more the current follows vdd: 0.735 % for 1 % of vdd at ss_hot. With bias_cgm's N6
-at 6 units (9 % less current everywhere) the lock points' pushing at ss_hot fell from 0.149 to 0.053 %/%,
+at 6 units (12 % less current at tt, 8 % at ss_hot) the lock points' pushing at ss_hot fell from 0.149 to 0.053 %/%,
 but the current at tt fell as much, and with it bandwidth_typical (docs/failures/vco-pushing-lock-ss.md).
 
 ## Cause
@@ -49,7 +49,7 @@ Before: the `.ci/run` of be78774; in brackets b5d350a alone (build/h_push/vco_ss
 | band_low (GHz); before | 1.8746; 1.880 | 1.5708; 1.616 (1.6156) | **2.3717**; 2.337 |
 | band_high (GHz); before | 6.7069; 6.720 | 5.4762; 5.602 (5.5925) | 8.639; 8.507 |
 | band_overlap (%); before | 60.95; 60.93 | 35.65; 33.72 (31.38) | 74.37; 75.07 |
-| ring_ma, band 8 mid control (mA); before | 2.0912; 2.0916 | 2.1114; 2.2760 (2.2758) | 2.1789; 1.9786 |
+| ring_ma, band 8 mid control (mA); before (the run on cb525b7, whose cells are ae78a09's) | 2.0912; 2.0916 | 2.1114; 2.2760 (2.2758) | 2.1789; 1.9786 |
 | bench cpu_s | 1810.8 | 1701.2 | 2373.6 |
 
 The lock points (vco_lock_push.csv): tt N = 10 band 4 at 0.3253 V 0.0060, N = 12 band 7 at 0.3348 V 0.0073,
@@ -66,5 +66,7 @@ about 10 % at ff_cold (the model and loop benches were not run on it); the ring 
 ff_cold; and at ff_cold band 0, the only band that holds N = 10, now counts 69 of 64 at vmid (8.8 % fast,
 7.8 % by the count, against the rule's BAND_DOWN_PCT of 8): one count from a failed calibration. The
 model bench's cold start at ff_cold once counted one more than the settled count while vctrl still fell
-toward vmid (rtl/avrin_params.svh's note), so the cold start there would likely fail on this tree. The
-next try lowers band 0 (docs/failures/capbank-unit-ff-band0.md).
+toward vmid (rtl/avrin_params.svh's note), so the cold start there may fail on this tree (the model
+bench was not run on it). The next try lowered band 0 by the bank's unit capacitor and was withdrawn
+(docs/failures/capbank-unit-ff-band0.md); the rule's numbers 10 below and 12 above would keep every
+choice of these curves at the three corners and accept band 0 up to 70 counts (calculated there).
