@@ -86,6 +86,7 @@ cw_q2 q2 0 {cwire}
 cw_q2b q2b 0 {cwire}
 * wire loads of the nets local to the pll level (spice/pll.spice)
 cw_vbn vbn 0 {cwire}
+cw_vcm vcm 0 {cwire}
 cw_vbp vbp 0 {cwire}
 cw_vmid vmid 0 {cwire}
 cw_up up 0 {cwire}

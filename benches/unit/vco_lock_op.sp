@@ -19,7 +19,7 @@
 * Prints: vmid_v, f_vmid_bK (GHz, each band tried at vmid), band, vlock_v, f_lock_ghz (the last run's f),
 * then at the lock point (lock_*), stage 4's varactor: the peak gate voltage against the body (vss) of
 * the vdd-biased slices N1..N4 (gpK, outp's side) and N7, N10 (outn's side), N1's least, the cm-biased
-* slices N5, N6 (bias from the outputs' common mode cm, through 2 x 200 kOhm), outp's peak and least, cm's
+* slices N5, N6 (bias from bias_cgm's vcm, the outputs' common mode's replica), outp's peak and least, vcm's
 * mean, stage 4's pair source t and tail drain m (means); then band 0 at vctrl 0.15 V (b0_*: every
 * switched slice of the bank is then vdd-biased, its bit low; three of stage 4's) and band 15 at
 * vdd - 0.15 V (b15_*). Each run: 12 ns, the figures from 7 ns on.
@@ -55,6 +55,7 @@ xd2 divclk q2 q2b vdd 0 div2_tspc
 cq2 q2 0 {1f*cscale}
 croot clk_out 0 {20f*cscale}
 cw1 vbn 0 {cwire}
+cwvcm vcm 0 {cwire}
 cw2 vbp 0 {cwire}
 cw3 vmid 0 {cwire}
 cw4 outp 0 {cwire}
@@ -174,7 +175,7 @@ meas tran lock_gp5_max_v max v(xvco.xv4.gp5) from=7n
 meas tran lock_gp6_max_v max v(xvco.xv4.gp6) from=7n
 meas tran lock_outp_max_v max v(outp) from=7n
 meas tran lock_outp_min_v min v(outp) from=7n
-meas tran lock_cm_mean_v avg v(xvco.xv4.cm) from=7n
+meas tran lock_cm_mean_v avg v(vcm) from=7n
 meas tran lock_t_mean_v avg v(xvco.xs4.t) from=7n
 meas tran lock_m_mean_v avg v(xvco.xs4.m) from=7n
 let vdd_v = v(vdd)[0]

@@ -45,6 +45,7 @@ xbd outp outn divclk vbn vdd 0 out_buffer
 cw1 outp 0 {cwire}
 cw2 outn 0 {cwire}
 cw3 vbn 0 {cwire}
+cwvcm vcm 0 {cwire}
 cw4 vctrl 0 {cwire}
 cw5 b0 0 {cwire}
 cw6 b1 0 {cwire}

@@ -47,6 +47,7 @@ xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 vco
 cw1 outp 0 {cwire}
 cw2 outn 0 {cwire}
 cw3 vbn 0 {cwire}
+cwvcm vcm 0 {cwire}
 cw4 vbp 0 {cwire}
 cw5 vmid 0 {cwire}
 cw6 vctrl 0 {cwire}
