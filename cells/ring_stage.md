@@ -26,7 +26,10 @@ benches/unit/ring_bias_op.sp and ring_tail.sp (`make unit DECK=... CORNER=C` on 
 At ss_hot the stack still does not fit under t (the cascode 58 mV against 117 of vdssat), but 6.7 % less
 current there gives it 36 mV more and halves the ring's supply pushing in the oscillator bench (0.069 %/%
 at the lock points against 0.136 with the varactor's vcm alone: docs/failures/vco-tail-corner-rise.md).
-At ff_cold the stage draws 10 % more than before (the 1/R share rises as R falls).
+At ff_cold the stage draws 10 % more than before (the 1/R share rises as R falls). In oscillation at N = 16's lock point at ss_hot
+(benches/unit/vco_lock_op.sp on the tree of 0e3badc, whose cells are 6342bd6's, stage 4, means from 7 to
+12 ns): band 13 at 0.2960 V, t 0.238 V and m 0.169 V (0.216 and 0.162 V at 0.227 V on 8a2a11c); tt and
+ff_cold not rerun.
 
 Ports: `inp inn outp outn vbn vdd vss` (blocks.md's order). Four of them make the ring in
 `spice/vco.spice`; every stage's outputs also carry one `cap_bank` and one `varactor`.

@@ -28,15 +28,15 @@ transistors, 2026-12-21; in brackets 6342bd6 with 6.0 fF, the runs of docs/failu
 | band_low / band_high (GHz) | 1.5386 / 5.4760 (1.5708 / 5.4762) | 2.3294 / 8.6380 (2.3717 / 8.6390) |
 | band_overlap (%) | 33.62 (35.65) | 73.62 (74.37) |
 | band 0 at vmid: count of 64 | not the choice | 68, 2.66 GHz (69, 2.72 GHz) |
-| supply_pushing / pushing_lock (%/%) | 0.0750 / 0.0689 (0.0737 / 0.0692) | 0.0047 / N = 10 0.0033, band 0 at 0.2782 V (0.0057 / 0.0056) |
+| supply_pushing / pushing_lock (%/%) | 0.0750 / 0.0689 (0.0737 / 0.0692) | 0.0047 / 0.0052 (N = 16, band 7 at 0.4266 V) (0.0057 / 0.0056) |
 | the least margin of a chosen band to its end, by the rule (% of the target) | **1.0** at N = 10 (band 8 at 0.179 V) and 1.9 at N = 14 (band 12 at 0.204 V) (3.0 at N = 12, band 10) | 6.8 at N = 10, band 0 (5.1) |
-| bench cpu_s | 1526.7 | not finished |
+| bench cpu_s | 1526.7 | 2070.4 |
 
 The ss_hot lock points: N = 10 band 8 at 0.1793 V 0.0632, N = 12 band 10 at 0.2644 V 0.0599, N = 14 band 12
 at 0.2038 V 0.0642, N = 16 band 13 at 0.3051 V 0.0644, N = 18 band 14 at 0.3326 V 0.0689 %/%.
-At ff_cold the bench had run its 16 bands and N = 10's lock point when this note was written (N = 12
-to 18 still running); its band figures here are the bench's own ::avrin::meas::vco_figures on that
-run's vco_bands.csv (a scratch script, not kept, which gives 6342bd6's ff_cold figures exactly).
+The ff_cold lock points: N = 10 band 0 at 0.2782 V 0.0033, N = 12 band 3 at 0.3408 V 0.0041, N = 14 band 5
+at 0.4066 V 0.0047, N = 16 band 7 at 0.4266 V 0.0052, N = 18 band 9 at 0.3942 V 0.0026 %/%; least margin
+6.8 % (N = 10).
 (The margins: scratch Tcl on each run's vco_bands.csv calling the bench's own lock_point with
 rtl/avrin_params.svh's numbers, not kept; f_lo and f_hi of the chosen band against N x 250 MHz.)
 
