@@ -8,6 +8,7 @@ C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=en}
 C {devices/opin.sym} -400 40 0 0 {name=p2 lab=vbn}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=vmid}
+C {devices/opin.sym} -400 140 0 0 {name=p7 lab=vcm}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
 C {nfet.sym} 0 400 0 0 {name=N1 model=nmos_lvt l=40n nfin=1 m=64}
@@ -66,7 +67,7 @@ C {devices/lab_pin.sym} 620 650 0 1 {name=l42 lab=vss}
 C {devices/capa.sym} 900 650 0 0 {name=C2 value="\{200f*cscale\}" m=1}
 C {devices/lab_pin.sym} 900 620 0 0 {name=l43 lab=pb}
 C {devices/lab_pin.sym} 900 680 0 0 {name=l44 lab=vdd}
-C {pfet.sym} 1200 650 0 0 {name=N5 model=pmos_lvt l=40n nfin=1 m=7}
+C {pfet.sym} 1200 650 0 0 {name=N5 model=pmos_lvt l=40n nfin=1 m=4}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l45 lab=pb}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l46 lab=y}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l47 lab=vdd}
@@ -280,13 +281,15 @@ units (n units average it by sqrt(n)), drawn as one instance of multiplicity m =
 writer expands into n units, each with its own offset; K = 8 (was 4) gives a drop across R1
 of about 70 mV at tt; the core at 80 uA a branch (the pmos N3/N4 keep their 2.5 uA a fin, where the OTA keeps
 its headroom) holds 8 times the units of the same cell at 10 uA, whose offsets average by sqrt(8) more. Arrays (m): N1, N2 64;
-N3, N4 32; N5 7; N12 8; N11 6; N32 4 (3 fins); N33 12; N6 5 (the ring's tails at half the density).
+N3, N4 32; N5 4; N12 8; N11 6; N32 4 (3 fins); N33 12; N6 5 (the ring's tails at half the density); N44 8.
 Seeded check benches/unit/bias_mc.sp (every unit, 15 mV, 30 samples): sigma of the vbn unit current
 12.0 % at tt, 8.4 % at ss_hot, 16.7 % at ff_cold with N6 at 5 units (bias_cgm.md has the runs).
 OTA N25..N29 (pmos_slvt pair, low input common mode) drives the pmos gates pb so that nb = na:
 N3/N4 and N1/N2 keep equal drain voltages whatever vdd does (supply sensitivity 0.5 -> 0.15 %/% at tt).
-vbn: replica N6 (nmos_lvt l=40n, 5 units of 1 fin: the ring's tails at about 4.7 uA a fin) fed 18 uA by N5
-(7 units of 1 fin), its gate vc driven by the pmos follower N32 (4 units of 3 fins, biased 28.8 uA by N33,
+vbn: replica N6 (nmos_lvt l=40n, 5 units of 1 fin: the ring's tails at about 4.4 uA a fin) fed 21 uA at tt by N5
+(4 units of 1 fin on pb, the core's current, ~T/R: +18 % at ss_hot) and by RX 24k from vc to y (the follower's
+|Vgs|, 0.26 V at every corner, over R: ~1/R, -13 % at ss_hot), mixed about half and half so that a stage draws
+521 uA at tt and at ss_hot (benches/unit/ring_bias_op.sp); its gate vc driven by the pmos follower N32 (4 units of 3 fins, biased 28.8 uA by N33,
 12 units of 1 fin on pb; 12 so that
 it slews CF's 10 pF in about 160 ns), so N5 keeps its headroom at ss_hot. vc leaves through a filter:
 RF 50k from vc to the port vbn, CF 10 pF from vbn to vss, a pole at 318 kHz (tt), 24 times below the
@@ -298,6 +301,12 @@ over the corners), timed by RT 1.5M and CT 330 fF from en through the inverters 
 resets CT while en is low); vbn is within 2 mV from 129 to 232 ns. Open, the gate has no voltage across it.
 vbp: the core's pmos gate pb through RB (1k, a wire: no DC current), C1 100 fF to vdd; the charge pump's
 source and replica mirror it (one mirror from the core). C3 compensates the vbn replica loop.
+vcm (the varactor's cm-biased slices' gate level): a replica of the ring's outputs' common mode, vdd - I R/2: tail N44
+(nmos_lvt l=40n, 8 units of 1 fin on vbn, 1/14 of a stage's tail) under the cascode N45 (nmos_slvt l=20n, 24 fins, gate vbn,
+the stage's 320/112 a tail fin) and RV 5.19k (750/2 x 14, set so that vcm is the balanced stage's cm at tt) from vdd, CV 10 pF
+across RV: vcm follows vdd at high frequency as vctrl does, and the replica's noise is filtered above 3 MHz. The cascode has
+the headroom the ring's lacks at ss_hot (vcm 0.40 V), so vcm moves 0.36 mV against vdd for 1 % of vdd at ss_hot, against
+the ring's outputs' 1.77 mV (ring_tail.sp). en low: N44 off, vcm at vdd.
 vmid: pmos_lvt diode N11 (6 units of 4 fins) at ~2.6 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
 pulled down by N12 (8 units of 6 fins, ~60 uA): that sink sets the pull-down slew of the filter preset.
 Start-up: N21/N20 (rvt, weak; N21 on vdd, N20 the enable switch below it) raise st while na is low;
@@ -305,3 +314,25 @@ N24 then pulls pb down and na up; N22 drops st.
 en low: N15, N16, N17, N18, N31, N34 clamp the nodes, N30 opens the OTA's load, N35 ties vmid and
 N36 the OTA's load source sl to vdd: with en low no node is left on leakage alone (at -40 C that left
 ngspice's operating point undefined; see docs/failures/bias_ff_op.md).} -400 -540 0 0 0.25 0.25 {}
+C {nfet.sym} 0 2650 0 0 {name=N44 model=nmos_lvt l=40n nfin=1 m=8}
+C {devices/lab_pin.sym} -20 2650 0 0 {name=l221 lab=vbn}
+C {devices/lab_pin.sym} 20 2620 0 1 {name=l222 lab=rc}
+C {devices/lab_pin.sym} 20 2680 0 1 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 20 2650 0 1 {name=l224 lab=vss}
+C {nfet.sym} 300 2650 0 0 {name=N45 model=nmos_slvt l=20n nfin=24}
+C {devices/lab_pin.sym} 280 2650 0 0 {name=l225 lab=vbn}
+C {devices/lab_pin.sym} 320 2620 0 1 {name=l226 lab=vcm}
+C {devices/lab_pin.sym} 320 2680 0 1 {name=l227 lab=rc}
+C {devices/lab_pin.sym} 320 2650 0 1 {name=l228 lab=vss}
+C {devices/res.sym} 600 2650 0 0 {name=RV value="\{5.19k*rscale\}" m=1}
+C {devices/lab_pin.sym} 600 2620 0 0 {name=l229 lab=vdd}
+C {devices/lab_pin.sym} 600 2680 0 0 {name=l230 lab=vcm}
+C {devices/capa.sym} 900 2650 0 0 {name=CV value="\{10p*cscale\}" m=1}
+C {devices/lab_pin.sym} 900 2620 0 0 {name=l231 lab=vdd}
+C {devices/lab_pin.sym} 900 2680 0 0 {name=l232 lab=vcm}
+C {devices/capa.sym} 1200 2650 0 0 {name=CW17 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1200 2620 0 0 {name=l233 lab=rc}
+C {devices/lab_pin.sym} 1200 2680 0 0 {name=l234 lab=vss}
+C {devices/res.sym} 1800 2650 0 0 {name=RX value="\{24k*rscale\}" m=1}
+C {devices/lab_pin.sym} 1800 2620 0 0 {name=l235 lab=vc}
+C {devices/lab_pin.sym} 1800 2680 0 0 {name=l236 lab=y}

@@ -38,13 +38,14 @@ rb0 b0s b0 {1k*rscale}
 rb1 b1s b1 {1k*rscale}
 rb2 b2s b2 {1k*rscale}
 rb3 b3s b3 {1k*rscale}
-xbias en vbn vbp vmid vdd 0 bias_cgm
-xvco vctrl b0 b1 b2 b3 vbn outp outn vdd 0 vco
+xbias en vbn vbp vmid vcm vdd 0 bias_cgm
+xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 vco
 xbd outp outn divclk vbn vdd 0 out_buffer
 * wire loads of this deck's nets
 cw1 outp 0 {cwire}
 cw2 outn 0 {cwire}
 cw3 vbn 0 {cwire}
+cwvcm vcm 0 {cwire}
 cw4 vctrl 0 {cwire}
 cw5 b0 0 {cwire}
 cw6 b1 0 {cwire}
