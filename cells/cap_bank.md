@@ -67,5 +67,19 @@ carry the common mode.
   band 0 at vctrl 0.15 V (every bit low) the largest of stage 4's peaks 0.764 / 0.752 / 0.778 V against
   the body at tt / ss_hot / ff_cold (benches/unit/vco_lock_op.sp, `make unit` on the tree of commit
   8a2a11c, transistors, a transient from the ring's start, 7 to 12 ns; docs/operating-points.md).
+- Every stage's bank, both sides, benches/unit/varactor_peak.sp (`make unit`, transistors, bias_cgm, the
+  vco, both out_buffers, div2_tspc; bands 15, 8, 7 and 0 at vctrl 0.15 V and vdd - 0.15 V, 7 to 12 ns
+  of a transient from the ring's start; on the varactor of docs/failures/vco-varactor-gate-peak.md,
+  whose change moved these figures by under 1 mV; the bank unchanged): the slices of a bit that is on
+  (gk = vdd) reach 0.791 / 0.774 / 0.808 V against the body at tt / ss_hot / ff_cold (band 8 or 7 at
+  the top of the control range, stage 3's sram slice), over the supply's highest 0.735 V at every
+  corner, as the varactor's vdd-biased slices were before their bias was lowered to 0.87 vdd. Not
+  repaired here: the same split of each slice's bias resistor (R / 0.87 to gk, R / 0.13 to vss) would
+  keep them within the supply and put their steps back in line with the varactor's (they now sit
+  0.09 V above them in the control range). The slices of a bit that is off (gate at vss) swing to
+  -0.075 / -0.110 V (ff_cold / ss_hot, band 15) and reach 0.661 V against their channel at ff_cold
+  (vctrl 0.585 V): within. The switches and pull-downs of a bit that is on: the gate at vdd against
+  xp or xn, which the on-switch lets swing a few mV below vss, 0.709 / 0.677 / 0.742 V at tt / ss_hot /
+  ff_cold (band 8 at the top, stage 3's bit 2): 7 mV over 0.735 V at ff_cold, not repaired.
 - Not simulated alone: the bank's Q was computed from the switch's on-resistance (a DC figure at
   Vds = 10 mV, tt), not measured at 6 GHz; the slices' Q is calculated (cells/varactor.md).
