@@ -142,4 +142,6 @@ the body, vss) of the 32 vdd-biased slices, with the bias at vdd (before, the ce
 - Small-signal C-V of single devices (slvt, lvt, rvt, sram; l = 60n; gate at vdd) at tt, ss_hot, ff_cold.
 - The ring with these slices and the bank's: the unit ramp bench above at the three corners, and the
   oscillator bench (benches/vco.tcl) at the three corners.
+- The gates' peaks against the supply, every slice of every stage's varactor and bank: the unit bench
+  benches/unit/varactor_peak.sp at the three corners, with the bias at vdd and at 0.87 vdd (above).
 - Not simulated: the slices' noise and Q alone (Q calculated), mismatch.
