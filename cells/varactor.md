@@ -62,6 +62,11 @@ bench's tuning curves (vco_ramp.csv of `signoff sim signoff/avrin.toml vco --cor
 stack of cb525b7 and the bias of 1ed66ed, so its frequencies are not the present ring's; not rerun here;
 transistors, schematic with wire loads):
 
+This table is of the slices biased at vdd. With the bias at 0.87 vdd their steps sit 0.09 V lower in
+the control range: band 8's chord over the lower half of the range rose by 27 to 31 % and over the
+upper half fell by 16 to 25 % at the three corners (benches/unit/varactor_peak.sp, transistors;
+docs/failures/vco-varactor-gate-peak.md); Kvco/f over the range was not measured again.
+
 | corner | band | f (GHz), vctrl 0.15 V to vdd − 0.15 V | Kvco/f (%/V), 8 slices from 0.15 V up |
 |---|---|---|---|
 | tt | 0 | 1.796 to 2.163 | 39 38 47 53 52 48 49 47 |

@@ -30,7 +30,7 @@ coupling Cc / (Cc + Cgate + cwire) is largest where the slice is depleted (vctrl
 gate rose 0.075 V over vdd at ff_cold (the output's swing 0.487 to 0.672 V there) and 0.04 V at vctrl
 0.15 V, where the inverted slice's capacitance divides the swing down.
 
-## Try 1 (kept): the vdd-biased slices biased from 0.87 vdd
+## Try 1 (kept in the cell; the loop rows it moves not yet run): the vdd-biased slices biased from 0.87 vdd
 
 Each bias resistor R (R3, R6, R9, R12 and R21, R24, R27, R30) is split into R/0.87 to vdd and R/0.13
 to vss (RB1..RB4, RB7..RB10): the gate's DC is 0.87 vdd (0.609 / 0.579 / 0.639 V at tt / ss_hot /
@@ -76,6 +76,16 @@ What it moves:
   at ss_hot, 79.7 and 78.4 % at ff_cold (this deck's two ends; the oscillator bench's figure is the
   least over the 15 pairs). The lowest frequency, band 0 at 0.15 V, rises 0.8 % at ff_cold, the corner
   nearest the specification's 2.5 GHz (2.337 GHz in the oscillator bench before).
+- The gain moves down the control range with the steps. Band 8's chords over the lower and the upper
+  half of the control range (0.15 V to vdd/2 and vdd/2 to vdd - 0.15 V, GHz/V; f at vdd/2 the mean of
+  the supply pair), before / after: tt 1.596 / 2.050 (+28 %) and 1.899 / 1.485 (-22 %); ss_hot 0.935 /
+  1.184 (+27 %) and 1.186 / 1.002 (-16 %); ff_cold 2.540 / 3.324 (+31 %) and 3.050 / 2.282 (-25 %). The
+  loop's lock points sat at 0.317 V at tt (band 11) and 0.227 V at ss_hot (band 13), in the lower
+  half, and at 0.424 V at ff_cold (band 7), in the upper half (the datasheet's lock points), so Kvco
+  there, and the loop's bandwidth with it, may rise by about a quarter at tt and ss_hot and fall at
+  ff_cold: against bandwidth_typical's 7.2 to 8.8 MHz (8.046 at tt before) and bandwidth_least's 4 MHz
+  (5.043 at ff_cold before) that is more than their margins. Not measured: the model bench was not run
+  on this tree; the lock points' Kvco at ff_cold is in the oscillator bench's run below.
 - Supply pushing: 0.87 vdd moves 0.13 of a vdd step less than vctrl, which the loop filter holds to
   vdd, so Vgs falls by 0.13 ΔVdd: 0.9 mV for 1 % of vdd at tt, the frequency rising with vdd. Band 8
   at mid control (this deck's supply pair, signed, %/%): ff_cold -0.0044 before, +0.0470 after;
