@@ -13,16 +13,14 @@ T {varactor: the fixed part of the fine tuning, AC-coupled MOS varactor slices s
 T {Six slices a side (outp: N1..N6, outn: N7..N12), each an nmos l=60n whose drain and source sit on vctrl through 10 ohm straps of its own} -600 -870 0 0 0.25 0.25 {}
 T {(R d/s, one pair a device: with shared drain and source nets the operating point met singular matrices) and whose gate is coupled to the} -600 -840 0 0 0.25 0.25 {}
 T {output by Cc = 0.15 fF a fin (x cscale, the device's largest gate capacitance at tt) and biased through R = 1.1 Mohm / nfin (x rscale).} -600 -810 0 0 0.25 0.25 {}
-T {Bias from 0.87 vdd (N1..N4, N7..N10; R/0.87 to vdd, R/0.13 to vss, R as above): Vgs = 0.87 vdd - vctrl: slvt 56 fins, lvt 32, rvt 64, sram 24} -600 -780 0 0 0.25 0.25 {}
-T {put steps at Vgs = 0.21, 0.25, 0.31, 0.39 V, vdd - vctrl = 0.30, 0.34, 0.40, 0.48 V (tt), the upper part of the range. Bias from the outputs' common mode cm} -600 -750 0 0 0.25 0.25 {}
+T {Bias from vdd (N1..N4, N7..N10): Vgs = vdd - vctrl, so each step sits at its threshold: slvt 56 fins, lvt 32, rvt 64, sram 24 fins} -600 -780 0 0 0.25 0.25 {}
+T {put steps at vdd - vctrl = 0.21, 0.25, 0.31, 0.39 V (tt), the upper part of the control range. Bias from the outputs' common mode cm} -600 -750 0 0 0.25 0.25 {}
 T {(Rcm 200 kohm from outp and from outn; N5, N6, N11, N12): Vgs = vdd - I R/2 - vctrl, steps 0.2 V later: rvt 68 fins and sram 58 fins} -600 -720 0 0 0.25 0.25 {}
-T {at 0.51 and 0.59 V, the lower part. cm follows vdd as vctrl does (the loop filter holds it to vdd); 0.87 vdd moves 0.13 of vdd's step less.} -600 -690 0 0 0.25 0.25 {}
+T {at 0.51 and 0.59 V, the lower part. Both biases follow vdd as vctrl does (the loop filter holds it to vdd), so Vgs does not move with vdd.} -600 -690 0 0 0.25 0.25 {}
 T {Cc about equal to the device's capacitance compresses its process spread (the series pair saturates at Cc, an ideal capacitor).} -600 -660 0 0 0.25 0.25 {}
 T {R: the gate's time constant R (Cc + Cgate) is 0.33 ns at most: the gates follow vctrl within the oscillator bench's 0.5 ns holds} -600 -630 0 0 0.25 0.25 {}
 T {(docs/failures/vco-varactor-lag.md); R Cgate keeps the slice's Q about 3 at 1.7 GHz and 8 at 5 GHz.} -600 -600 0 0 0.25 0.25 {}
 T {Wire load: cwire on every gate, strap and the cm net.} -600 -570 0 0 0.25 0.25 {}
-T {The 0.87 vdd bias keeps these gates' peak (vdd less 0.096 V, plus the ring's swing through Cc) within 0.735 V at ff_cold (varactor.md).} -600 -540 0 0 0.25 0.25 {}
-T {Its steps sit 0.09 V lower in vctrl than with the bias at vdd; Vgs moves by -0.13 of a vdd step (the supply pushing's share: varactor.md).} -600 -510 0 0 0.25 0.25 {}
 C {devices/res.sym} 150 -400 0 0 {name=R1 value="\{10*rscale\}" m=1}
 C {devices/lab_pin.sym} 150 -430 0 0 {name=l1 lab=d1}
 C {devices/lab_pin.sym} 150 -370 0 0 {name=l2 lab=vctrl}
@@ -43,12 +41,9 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
 C {devices/capa.sym} 0 -200 0 0 {name=C3 value="\{8.4f*cscale\}" m=1}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l14 lab=gp1}
-C {devices/res.sym} 0 200 0 0 {name=R3 value="\{19.6k/0.87*rscale\}" m=1}
+C {devices/res.sym} 0 200 0 0 {name=R3 value="\{19.6k*rscale\}" m=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l15 lab=gp1}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l16 lab=vdd}
-C {devices/res.sym} 0 300 0 0 {name=RB1 value="\{19.6k/0.13*rscale\}" m=1}
-C {devices/lab_pin.sym} 0 270 0 0 {name=lb1 lab=gp1}
-C {devices/lab_pin.sym} 0 330 0 0 {name=lb2 lab=vss}
 C {devices/capa.sym} 100 200 0 0 {name=C4 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 100 170 0 0 {name=l17 lab=gp1}
 C {devices/lab_pin.sym} 100 230 0 0 {name=l18 lab=vss}
@@ -72,12 +67,9 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=l30 lab=vss}
 C {devices/capa.sym} 300 -200 0 0 {name=C7 value="\{4.8f*cscale\}" m=1}
 C {devices/lab_pin.sym} 300 -230 0 0 {name=l31 lab=outp}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l32 lab=gp2}
-C {devices/res.sym} 300 200 0 0 {name=R6 value="\{34.4k/0.87*rscale\}" m=1}
+C {devices/res.sym} 300 200 0 0 {name=R6 value="\{34.4k*rscale\}" m=1}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l33 lab=gp2}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l34 lab=vdd}
-C {devices/res.sym} 300 300 0 0 {name=RB2 value="\{34.4k/0.13*rscale\}" m=1}
-C {devices/lab_pin.sym} 300 270 0 0 {name=lb3 lab=gp2}
-C {devices/lab_pin.sym} 300 330 0 0 {name=lb4 lab=vss}
 C {devices/capa.sym} 400 200 0 0 {name=C8 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l35 lab=gp2}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l36 lab=vss}
@@ -101,12 +93,9 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l48 lab=vss}
 C {devices/capa.sym} 600 -200 0 0 {name=C11 value="\{9.6f*cscale\}" m=1}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l49 lab=outp}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l50 lab=gp3}
-C {devices/res.sym} 600 200 0 0 {name=R9 value="\{17.2k/0.87*rscale\}" m=1}
+C {devices/res.sym} 600 200 0 0 {name=R9 value="\{17.2k*rscale\}" m=1}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l51 lab=gp3}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l52 lab=vdd}
-C {devices/res.sym} 600 300 0 0 {name=RB3 value="\{17.2k/0.13*rscale\}" m=1}
-C {devices/lab_pin.sym} 600 270 0 0 {name=lb5 lab=gp3}
-C {devices/lab_pin.sym} 600 330 0 0 {name=lb6 lab=vss}
 C {devices/capa.sym} 700 200 0 0 {name=C12 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 700 170 0 0 {name=l53 lab=gp3}
 C {devices/lab_pin.sym} 700 230 0 0 {name=l54 lab=vss}
@@ -130,12 +119,9 @@ C {devices/lab_pin.sym} 920 0 0 1 {name=l66 lab=vss}
 C {devices/capa.sym} 900 -200 0 0 {name=C15 value="\{3.6f*cscale\}" m=1}
 C {devices/lab_pin.sym} 900 -230 0 0 {name=l67 lab=outp}
 C {devices/lab_pin.sym} 900 -170 0 0 {name=l68 lab=gp4}
-C {devices/res.sym} 900 200 0 0 {name=R12 value="\{45.8k/0.87*rscale\}" m=1}
+C {devices/res.sym} 900 200 0 0 {name=R12 value="\{45.8k*rscale\}" m=1}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l69 lab=gp4}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l70 lab=vdd}
-C {devices/res.sym} 900 300 0 0 {name=RB4 value="\{45.8k/0.13*rscale\}" m=1}
-C {devices/lab_pin.sym} 900 270 0 0 {name=lb7 lab=gp4}
-C {devices/lab_pin.sym} 900 330 0 0 {name=lb8 lab=vss}
 C {devices/capa.sym} 1000 200 0 0 {name=C16 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l71 lab=gp4}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l72 lab=vss}
@@ -211,12 +197,9 @@ C {devices/lab_pin.sym} 1820 0 0 1 {name=l120 lab=vss}
 C {devices/capa.sym} 1800 -200 0 0 {name=C27 value="\{8.4f*cscale\}" m=1}
 C {devices/lab_pin.sym} 1800 -230 0 0 {name=l121 lab=outn}
 C {devices/lab_pin.sym} 1800 -170 0 0 {name=l122 lab=gn7}
-C {devices/res.sym} 1800 200 0 0 {name=R21 value="\{19.6k/0.87*rscale\}" m=1}
+C {devices/res.sym} 1800 200 0 0 {name=R21 value="\{19.6k*rscale\}" m=1}
 C {devices/lab_pin.sym} 1800 170 0 0 {name=l123 lab=gn7}
 C {devices/lab_pin.sym} 1800 230 0 0 {name=l124 lab=vdd}
-C {devices/res.sym} 1800 300 0 0 {name=RB7 value="\{19.6k/0.13*rscale\}" m=1}
-C {devices/lab_pin.sym} 1800 270 0 0 {name=lb9 lab=gn7}
-C {devices/lab_pin.sym} 1800 330 0 0 {name=lb10 lab=vss}
 C {devices/capa.sym} 1900 200 0 0 {name=C28 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1900 170 0 0 {name=l125 lab=gn7}
 C {devices/lab_pin.sym} 1900 230 0 0 {name=l126 lab=vss}
@@ -240,12 +223,9 @@ C {devices/lab_pin.sym} 2120 0 0 1 {name=l138 lab=vss}
 C {devices/capa.sym} 2100 -200 0 0 {name=C31 value="\{4.8f*cscale\}" m=1}
 C {devices/lab_pin.sym} 2100 -230 0 0 {name=l139 lab=outn}
 C {devices/lab_pin.sym} 2100 -170 0 0 {name=l140 lab=gn8}
-C {devices/res.sym} 2100 200 0 0 {name=R24 value="\{34.4k/0.87*rscale\}" m=1}
+C {devices/res.sym} 2100 200 0 0 {name=R24 value="\{34.4k*rscale\}" m=1}
 C {devices/lab_pin.sym} 2100 170 0 0 {name=l141 lab=gn8}
 C {devices/lab_pin.sym} 2100 230 0 0 {name=l142 lab=vdd}
-C {devices/res.sym} 2100 300 0 0 {name=RB8 value="\{34.4k/0.13*rscale\}" m=1}
-C {devices/lab_pin.sym} 2100 270 0 0 {name=lb11 lab=gn8}
-C {devices/lab_pin.sym} 2100 330 0 0 {name=lb12 lab=vss}
 C {devices/capa.sym} 2200 200 0 0 {name=C32 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 2200 170 0 0 {name=l143 lab=gn8}
 C {devices/lab_pin.sym} 2200 230 0 0 {name=l144 lab=vss}
@@ -269,12 +249,9 @@ C {devices/lab_pin.sym} 2420 0 0 1 {name=l156 lab=vss}
 C {devices/capa.sym} 2400 -200 0 0 {name=C35 value="\{9.6f*cscale\}" m=1}
 C {devices/lab_pin.sym} 2400 -230 0 0 {name=l157 lab=outn}
 C {devices/lab_pin.sym} 2400 -170 0 0 {name=l158 lab=gn9}
-C {devices/res.sym} 2400 200 0 0 {name=R27 value="\{17.2k/0.87*rscale\}" m=1}
+C {devices/res.sym} 2400 200 0 0 {name=R27 value="\{17.2k*rscale\}" m=1}
 C {devices/lab_pin.sym} 2400 170 0 0 {name=l159 lab=gn9}
 C {devices/lab_pin.sym} 2400 230 0 0 {name=l160 lab=vdd}
-C {devices/res.sym} 2400 300 0 0 {name=RB9 value="\{17.2k/0.13*rscale\}" m=1}
-C {devices/lab_pin.sym} 2400 270 0 0 {name=lb13 lab=gn9}
-C {devices/lab_pin.sym} 2400 330 0 0 {name=lb14 lab=vss}
 C {devices/capa.sym} 2500 200 0 0 {name=C36 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 2500 170 0 0 {name=l161 lab=gn9}
 C {devices/lab_pin.sym} 2500 230 0 0 {name=l162 lab=vss}
@@ -298,12 +275,9 @@ C {devices/lab_pin.sym} 2720 0 0 1 {name=l174 lab=vss}
 C {devices/capa.sym} 2700 -200 0 0 {name=C39 value="\{3.6f*cscale\}" m=1}
 C {devices/lab_pin.sym} 2700 -230 0 0 {name=l175 lab=outn}
 C {devices/lab_pin.sym} 2700 -170 0 0 {name=l176 lab=gn10}
-C {devices/res.sym} 2700 200 0 0 {name=R30 value="\{45.8k/0.87*rscale\}" m=1}
+C {devices/res.sym} 2700 200 0 0 {name=R30 value="\{45.8k*rscale\}" m=1}
 C {devices/lab_pin.sym} 2700 170 0 0 {name=l177 lab=gn10}
 C {devices/lab_pin.sym} 2700 230 0 0 {name=l178 lab=vdd}
-C {devices/res.sym} 2700 300 0 0 {name=RB10 value="\{45.8k/0.13*rscale\}" m=1}
-C {devices/lab_pin.sym} 2700 270 0 0 {name=lb15 lab=gn10}
-C {devices/lab_pin.sym} 2700 330 0 0 {name=lb16 lab=vss}
 C {devices/capa.sym} 2800 200 0 0 {name=C40 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 2800 170 0 0 {name=l179 lab=gn10}
 C {devices/lab_pin.sym} 2800 230 0 0 {name=l180 lab=vss}

@@ -69,14 +69,14 @@ carry the common mode.
   8a2a11c, transistors, a transient from the ring's start, 7 to 12 ns; docs/operating-points.md).
 - Every stage's bank, both sides, benches/unit/varactor_peak.sp (`make unit`, transistors, bias_cgm, the
   vco, both out_buffers, div2_tspc; bands 15, 8, 7 and 0 at vctrl 0.15 V and vdd - 0.15 V, 7 to 12 ns
-  of a transient from the ring's start; on the varactor of docs/failures/vco-varactor-gate-peak.md,
-  whose change moved these figures by under 1 mV; the bank unchanged): the slices of a bit that is on
+  of a transient from the ring's start; the same within 1 mV with the varactor's withdrawn try of
+  docs/failures/vco-varactor-gate-peak.md): the slices of a bit that is on
   (gk = vdd) reach 0.791 / 0.774 / 0.808 V against the body at tt / ss_hot / ff_cold (band 8 or 7 at
   the top of the control range, stage 3's sram slice), over the supply's highest 0.735 V at every
-  corner, as the varactor's vdd-biased slices were before their bias was lowered to 0.87 vdd. Not
-  repaired here: the same split of each slice's bias resistor (R / 0.87 to gk, R / 0.13 to vss) would
-  keep them within the supply and put their steps back in line with the varactor's (they now sit
-  0.09 V above them in the control range). The slices of a bit that is off (gate at vss) swing to
+  corner, as the varactor's vdd-biased slices (cells/varactor.md). Not repaired: a split of each slice's
+  bias resistor (R / 0.87 to gk, R / 0.13 to vss) would keep them within the supply but moves their
+  steps down the range, which in the varactor broke the band search at ff_cold
+  (docs/failures/vco-varactor-gate-peak.md). The slices of a bit that is off (gate at vss) swing to
   -0.075 / -0.110 V (ff_cold / ss_hot, band 15) and reach 0.661 V against their channel at ff_cold
   (vctrl 0.585 V): within. The switches and pull-downs of a bit that is on: the gate at vdd against
   xp or xn, which the on-switch lets swing a few mV below vss, 0.709 / 0.677 / 0.742 V at tt / ss_hot /

@@ -7,11 +7,10 @@ is in `cap_bank` (cells/cap_bank.md); the two are sized together.
 ## Topology (one side; outn's side is the same with N7..N12)
 
 ```
- outp --| Cc = 0.15 fF x nfin |-- g --[ R = 1.1 Mohm / nfin ]-- bias (cm)
-                                  g --[ R / 0.87 ]-- vdd, g --[ R / 0.13 ]-- vss   (bias 0.87 vdd, R = 1.1 Mohm / nfin)
+ outp --| Cc = 0.15 fF x nfin |-- g --[ R = 1.1 Mohm / nfin ]-- bias (vdd, or cm)
                                   |
                           gate of Nk (nmos l=60n), drain dk -- 10 ohm -- vctrl, source sk -- 10 ohm -- vctrl, body vss
- slices:  N1 slvt 56 fins, N2 lvt 32, N3 rvt 64, N4 sram 24     bias 0.87 vdd
+ slices:  N1 slvt 56 fins, N2 lvt 32, N3 rvt 64, N4 sram 24     bias vdd
           N5 rvt 68 fins,  N6 sram 58                           bias cm
  cm: Rcm 200 kohm from outp and from outn (the outputs' common mode, vdd - I R/2)
  cwire on every gate, every strap net and cm
@@ -23,18 +22,12 @@ capacitance, slow), high vctrl depletes it (small, fast): the gain is positive. 
 a tanh about 0.1 V wide at its threshold; the slices put their steps at different points of the control
 range, so that their sum rises evenly from 0.15 V to vdd − 0.15 V:
 
-- bias 0.87 vdd, Vgs = 0.87 vdd − vctrl: steps (small-signal C-V at tt, l=60n, half the capacitance
-  step) at Vgs = 0.21 V (slvt), 0.25 (lvt), 0.31 (rvt), 0.39 V (sram), that is vdd − vctrl = 0.30, 0.34,
-  0.40, 0.48 V at tt, the upper part of the range (with the bias at vdd, as first designed, vdd − vctrl
-  = 0.21 to 0.39 V: the bias was lowered so that the gates stay within the supply, below);
+- bias vdd, Vgs = vdd − vctrl: steps (small-signal C-V at tt, l=60n, half the capacitance step) at
+  vdd − vctrl = 0.21 V (slvt), 0.25 (lvt), 0.31 (rvt), 0.39 V (sram), the upper part of the range;
 - bias cm, Vgs = vdd − I·R/2 − vctrl, 0.2 V later: 0.51 V (rvt) and 0.59 V (sram), the lower part.
 
-cm does not move against vctrl when vdd moves: vctrl is held to vdd by the loop filter, and cm is
-vdd − I·R/2 with a constant tail current and fixed loads. The 0.87 vdd bias moves 0.13 of a vdd step
-less than vctrl, so those slices' Vgs falls by 0.13 ΔVdd (0.9 mV for 1 % of vdd at tt) and the
-frequency rises with vdd by their share of the gain: band 8 at mid control (benches/unit/varactor_peak.sp,
-signed) +0.047 %/% at ff_cold against -0.004 with the bias at vdd, +0.149 against +0.121 at ss_hot
-(docs/failures/vco-varactor-gate-peak.md). Supply ripple reaches those gates the same way, 0.13 of it.
+Neither bias moves against vctrl when vdd moves: vctrl is held to vdd by the loop filter, the bias vdd is
+vdd, and cm is vdd − I·R/2 with a constant tail current and fixed loads. The supply pushing is the ring's.
 
 A gate coupled through Cc cannot take its DC from the output, which sits 0.2 V below vdd at every
 threshold flavour's reach: with DC-coupled gates (the first design, one slvt pair of 160 fins) every
@@ -48,8 +41,7 @@ ramp of the CI run of commit 6086f23).
 | l | 60n | three times the minimum: the channel's capacitance outweighs the fixed overlap (ratio about 6.5 at tt, 0.23 to 1.5 fF for 10 fins). |
 | flavours and fins | table above | chosen with a fitted model of the ring (the ramp tables of the CI run of commit 6086f23 give each band's fixed capacitance and delay constant; the slices' small-signal C-V at each corner, averaged over the gate's swing) for the least spread of Kvco/f at the points where the bands hold N × 250 MHz at tt, ss_hot and ff_cold, with 25 % band overlap and the coverage kept; then simulated (below). |
 | Cc | 0.15 fF ·cscale a fin | about the slice's largest capacitance at tt. The series pair's capacitance saturates at Cc, an ideal capacitor that follows cscale like the ring's other loads, while the gate capacitance spreads much more over the corners (1.10 fF at ss_hot, 1.96 fF at ff_cold, against 1.43 fF at tt for 10 fins inverted): a Cc near the device's capacitance halves the corners' effect on Kvco/f (model: ss_hot to ff_cold 2.4 times with Cc large, 1.35 with Cc equal). |
-| R | 1.1 MΩ / nfin ·rscale (the vdd-biased slices: its Thevenin form, below) | the gate's time constant R·(Cc + Cgate) is 0.33 ns at most, so the gates follow a moving vctrl within the oscillator bench's 0.5 ns holds (with 3.3 MΩ / nfin, 1 ns, the bench's f_hi hold drifted 6e-4: docs/failures/vco-varactor-lag.md). R·Cgate sets the slice's Q, about 3 at 1.7 GHz and 8 at 5 GHz (calculated). For the loop the gates' lag is a pole-zero pair near 0.5 to 1 GHz. R's noise reaches the frequency through the slices' gain (not simulated; the model's budget should carry it). |
-| vdd-biased slices' bias | R / 0.87 to vdd and R / 0.13 to vss a slice (·rscale; R3, R6, R9, R12, R21, R24, R27, R30 and RB1..RB4, RB7..RB10) | the gate's DC at 0.87 vdd through a source resistance of R, so its time constant and its resistor noise are R's. 0.87: the highest gate, the swing through Cc (0.075 V over its DC at ff_cold, band 15 at the top of the control range) on 0.87 × 0.735 V, is 0.715 V, 20 mV under the supply's 0.735 V (benches/unit/varactor_peak.sp). A divider a slice, not one node for all: a shared node's capacitor would take the gates' charge at a control step and give it back over its own time constant, tens of ns (docs/failures/vco-varactor-gate-peak.md). 25 µA a cell from vdd at tt, about 71 µW for the four. |
+| R | 1.1 MΩ / nfin ·rscale | the gate's time constant R·(Cc + Cgate) is 0.33 ns at most, so the gates follow a moving vctrl within the oscillator bench's 0.5 ns holds (with 3.3 MΩ / nfin, 1 ns, the bench's f_hi hold drifted 6e-4: docs/failures/vco-varactor-lag.md). R·Cgate sets the slice's Q, about 3 at 1.7 GHz and 8 at 5 GHz (calculated). For the loop the gates' lag is a pole-zero pair near 0.5 to 1 GHz. R's noise reaches the frequency through the slices' gain (not simulated; the model's budget should carry it). |
 | Rcm | 200 kΩ ·rscale from each output | the cm bias carries no DC current (gates only); its load on each output is 0.4 % of the stage's 750 Ω load conductance. |
 | straps | 10 Ω ·rscale, a drain and a source strap a device | with all devices on one drain and one source net, the bench's operating point met singular matrices in 7 of 16 bands at tt; a strap pair a device gave none (docs/failures/vco-varactor-op-singular.md). 5 Ω a device against kilohms of reactance. |
 | wire loads | cwire on every gate, strap net and cm | the local nets. |
@@ -61,11 +53,6 @@ bench's tuning curves (vco_ramp.csv of `signoff sim signoff/avrin.toml vco --cor
 `ff_cold`, run folder of this design, 2026-12-19, the tree of commit 7c70b63: the ring before the tail
 stack of cb525b7 and the bias of 1ed66ed, so its frequencies are not the present ring's; not rerun here;
 transistors, schematic with wire loads):
-
-This table is of the slices biased at vdd. With the bias at 0.87 vdd their steps sit 0.09 V lower in
-the control range: band 8's chord over the lower half of the range rose by 27 to 31 % and over the
-upper half fell by 16 to 25 % at the three corners (benches/unit/varactor_peak.sp, transistors;
-docs/failures/vco-varactor-gate-peak.md); Kvco/f over the range was not measured again.
 
 | corner | band | f (GHz), vctrl 0.15 V to vdd − 0.15 V | Kvco/f (%/V), 8 slices from 0.15 V up |
 |---|---|---|---|
@@ -108,39 +95,42 @@ runs at 4 GHz; then 12 ns transients from the ring's start, figures from 7 ns on
   midpoint of the two 200 kOhm resistors from outp and outn, so it is the outputs' common mode, which
   follows the tail current and carries their even harmonics. cm's mean at the lock point: 0.505 / 0.422
   / 0.577 V at tt / ss_hot / ff_cold.
-- The vdd-biased slices' gates (N1..N4, N7..N10) sit at their bias through R and are coupled to the
-  outputs through Cc, so they swing above it. With the bias at vdd (the cells of ae78a09) they swung
-  above the supply; the table is that design's, at the lock point (vco_lock_op.sp, stage 4):
+- The vdd-biased slices' gates (N1..N4, N7..N10; the bank's switched slices are vdd-biased while their
+  bit is low) sit at vdd through R and are coupled to the outputs through Cc, so they swing above vdd.
+  Their peak against the body (vss):
 
-| case, bias at vdd | tt (vdd 0.70 V) | ss_hot (0.665 V) | ff_cold (0.735 V) |
+| case | tt (vdd 0.70 V) | ss_hot (0.665 V) | ff_cold (0.735 V) |
 |---|---|---|---|
 | lock point (band 11 / 13 / 7): N1 slvt / N2 lvt / N3 rvt / N4 sram (V) | 0.760 / 0.762 / 0.767 / 0.777 | 0.744 / 0.745 / 0.748 / 0.752 | 0.777 / 0.782 / 0.793 / 0.805 |
 | band 0 at vctrl 0.15 V: N1 / N4; the bank's slices' largest (V) | 0.760 / 0.764; 0.764 | 0.746 / 0.751; 0.752 | 0.775 / 0.777; 0.778 |
 | band 15 at vctrl vdd - 0.15 V: N1 / N4 (V) | 0.780 / 0.792 | 0.760 / 0.773 | 0.800 / 0.809 |
 
+  At ff_cold the gates reach 0.809 V against their body, 10 % over the highest supply (0.735 V) and 16 %
+  over the nominal 0.7 V. outn's side (N7, N10) read the same within 0.1 mV. The gate to channel is less
+  (the channel sits at vctrl). docs/operating-points.md has these with the other cells' limits.
+
 ### The gates' peaks against the supply (benches/unit/varactor_peak.sp)
 
-`make unit DECK=benches/unit/varactor_peak.sp CORNER=C`, transistors: bias_cgm, the vco, both
-out_buffers, div2_tspc; every stage's varactor and bank, both sides; bands 15, 8, 7 and 0 at vctrl
-0.15 V and vdd - 0.15 V, 7 to 12 ns of a transient from the ring's start. The largest Vgb (gate against
-the body, vss) of the 32 vdd-biased slices, with the bias at vdd (before, the cells of ae78a09) and at
-0.87 vdd (this cell):
+`make unit DECK=benches/unit/varactor_peak.sp CORNER=C`, transistors, the cells of ae78a09 (this
+cell): bias_cgm, the vco, both out_buffers, div2_tspc; every stage's varactor and bank, both sides;
+bands 15, 8, 7 and 0 at vctrl 0.15 V and vdd - 0.15 V, 7 to 12 ns of a transient from the ring's start.
+The largest Vgb (gate against the body, vss) of the 32 vdd-biased slices:
 
-| case | tt before / after (V) | ss_hot before / after | ff_cold before / after |
+| case | tt (vdd 0.70 V) | ss_hot (0.665 V) | ff_cold (0.735 V) |
 |---|---|---|---|
-| band 15, vdd - 0.15 V | 0.793 / 0.703 | 0.774 / 0.689 | 0.810 / 0.715 |
-| band 8, vdd - 0.15 V | 0.790 / 0.700 | 0.772 / 0.686 | 0.808 / 0.712 |
-| band 0, vdd - 0.15 V | 0.788 / 0.697 | 0.771 / 0.686 | 0.805 / 0.709 |
-| band 0, 0.15 V | 0.764 / 0.678 | 0.751 / 0.669 | 0.778 / 0.686 |
+| band 15, vdd - 0.15 V | 0.793 | 0.774 | 0.810 |
+| band 8, vdd - 0.15 V | 0.790 | 0.772 | 0.808 |
+| band 0, vdd - 0.15 V | 0.788 | 0.771 | 0.805 |
+| band 0, 0.15 V | 0.764 | 0.751 | 0.778 |
 
-  At 0.87 vdd the highest gate is 0.715 V at ff_cold (band 15 at the top, stage 3's rvt slice; 0.075 V
-  over its DC of 0.639 V), 20 mV under the supply's highest, 0.735 V; no vdd-biased slice is over it in
-  any case at the nominal supply. The flavours at ff_cold, band 15 at the top: N1 0.714, N2 0.714,
-  N3 0.715, N4 0.714 V (before 0.800, 0.808, 0.810, 0.810). Their |Vgs| and |Vgd| (against the
-  channel's straps, at vctrl) are at most 0.535 V (vctrl 0.15 V, ff_cold). The cm-biased slices reach
-  0.653 V before and 0.658 V after (ff_cold). The cap bank's slices of a bit that is on still reach
-  0.808 V at ff_cold and its switches' gate to xp or xn 0.742 V (cells/cap_bank.md): not this cell's.
-  The runs and the tuning and pushing they moved: docs/failures/vco-varactor-gate-peak.md.
+  Every vdd-biased slice is over the supply's highest, 0.735 V, in every case at every corner; at
+  ff_cold, band 15 at the top: N1 slvt 0.800, N2 lvt 0.808, N3 rvt 0.810, N4 sram 0.810 V. Their |Vgs|
+  and |Vgd| (against the channel's straps, at vctrl) are at most 0.628 V (vctrl 0.15 V, ff_cold); the
+  cm-biased slices reach 0.653 V. A bias of 0.87 vdd (each R split into R/0.87 to vdd and R/0.13 to
+  vss) kept every gate within 0.735 V (0.715 V at most, ff_cold) but moved the steps 0.09 V down the
+  range, and the oscillator bench at ff_cold then failed the band search for N = 10: it was withdrawn
+  (docs/failures/vco-varactor-gate-peak.md). The cap bank's slices of a bit that is on reach 0.808 V at
+  ff_cold and its switches' gate to xp or xn 0.742 V (cells/cap_bank.md).
 
 ## What was simulated
 
@@ -148,5 +138,5 @@ the body, vss) of the 32 vdd-biased slices, with the bias at vdd (before, the ce
 - The ring with these slices and the bank's: the unit ramp bench above at the three corners, and the
   oscillator bench (benches/vco.tcl) at the three corners.
 - The gates' peaks against the supply, every slice of every stage's varactor and bank: the unit bench
-  benches/unit/varactor_peak.sp at the three corners, with the bias at vdd and at 0.87 vdd (above).
+  benches/unit/varactor_peak.sp at the three corners (above).
 - Not simulated: the slices' noise and Q alone (Q calculated), mismatch.

@@ -23,14 +23,14 @@ N4 sram 0.810 V; their |Vgs| and |Vgd| (the gate against its own channel straps,
 tt's bands 15, 8 (low control) and 0 (low control) were made with the first cut of the deck (the same
 peak code; the frequency over 8 periods, the operating point at the case's own control, which failed
 at tt in band 8 and band 0 at the top); band 7 and tt's missing cases with the committed deck on the
-same netlist (the cells of ae78a09 kept in build/h_var/before/).
+same netlist (ae78a09's varactor netlisted apart).
 
 Cause: the gate's DC is its bias, vdd, through R, and the ring's swing reaches it through Cc: the
 coupling Cc / (Cc + Cgate + cwire) is largest where the slice is depleted (vctrl near its top), so the
 gate rose 0.075 V over vdd at ff_cold (the output's swing 0.487 to 0.672 V there) and 0.04 V at vctrl
 0.15 V, where the inverted slice's capacitance divides the swing down.
 
-## Try 1 (kept in the cell; the loop rows it moves not yet run): the vdd-biased slices biased from 0.87 vdd
+## Try 1 (withdrawn): the vdd-biased slices biased from 0.87 vdd
 
 Each bias resistor R (R3, R6, R9, R12 and R21, R24, R27, R30) is split into R/0.87 to vdd and R/0.13
 to vss (RB1..RB4, RB7..RB10): the gate's DC is 0.87 vdd (0.609 / 0.579 / 0.639 V at tt / ss_hot /
@@ -43,7 +43,7 @@ step (tens of ns against the oscillator bench's 3 ns waits), or a source resista
 about 300 uA for the four cells. The eight dividers of a cell draw 25 uA from vdd at tt (0.7 V × 0.87
 × 0.13 × the sum of 1/R), about 0.1 mA and 71 uW for the four cells, 3.5 % of the loop bench's 2.012 mW.
 
-After (varactor_peak.sp, the same cases, this tree):
+After (varactor_peak.sp, the same cases, the cell of this try):
 
 | case (band, vctrl) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -85,7 +85,7 @@ What it moves:
   there, and the loop's bandwidth with it, may rise by about a quarter at tt and ss_hot and fall at
   ff_cold: against bandwidth_typical's 7.2 to 8.8 MHz (8.046 at tt before) and bandwidth_least's 4 MHz
   (5.043 at ff_cold before) that is more than their margins. Not measured: the model bench was not run
-  on this tree; the lock points' Kvco at ff_cold is in the oscillator bench's run below.
+  on this try, and the oscillator bench at ff_cold stopped before its lock points (below).
 - Supply pushing: 0.87 vdd moves 0.13 of a vdd step less than vctrl, which the loop filter holds to
   vdd, so Vgs falls by 0.13 ΔVdd: 0.9 mV for 1 % of vdd at tt, the frequency rising with vdd. Band 8
   at mid control (this deck's supply pair, signed, %/%): ff_cold -0.0044 before, +0.0470 after;
@@ -97,7 +97,23 @@ What it moves:
 - The bank's slices (cap_bank, biased from their bit's gk = vdd) keep their steps at the old place, 0.09
   V above the varactor's vdd-biased ones.
 
-The oscillator bench at ff_cold on this tree: SIGNOFF_FF.
+The oscillator bench at ff_cold on this try (`signoff sim signoff/avrin.toml vco --corner ff_cold`,
+transistors, 2026-12-21, run folder build/h_var/vco_ff): the 16 bands ran, fmin 2.3483 GHz (2.337
+before), fmax 8.6335 (8.507), least overlap 75.23 % (75.07), pushing 0.0854 %/% over the bands (0.0059
+before, the mid-control pair): coverage and overlap kept, pushing 14 times higher but within 0.25. Then
+the lock points: N = 10 (2.5 GHz) failed the logic's band search, "calibration failed: band 0 counts 71
+of 64 at vmid, beyond the pump's reach (fast; BAND_DOWN_PCT 8 %)": band 0 at the bias's vmid (0.3827 V)
+counted 71 of 64, 11 % fast (2.752 GHz at 0.3675 V), because the gain that moved down the range raised the curve at vmid (before,
+N = 10 locked in band 0 at 0.287 V, the datasheet's lock points). The bench stops there, so no row of
+it was recorded at ff_cold, and N = 10 would fail to calibrate in the loop at ff_cold.
 
-Left: the cap bank's vdd-biased slices (their bit on) still reach 0.808 V at ff_cold and the bank's
-switches' gate to xp or xn 0.742 V (cells/cap_bank.md); that cell is not changed here.
+Withdrawn: the cell is back to the bias at vdd (the cells of ae78a09), and its gates' peaks stand as
+measured above. A bias below vdd must come with the steps put back where the tuning needs them: the
+slices' flavours and fins re-fitted against the lower bias (the top of the range then has no flavour
+with a threshold low enough: slvt's step moves from vdd - vctrl = 0.21 V to 0.30 V), or a bias whose
+drop is smaller at the bottom of the control range, where the gates are inverted and reach only 0.778
+V at ff_cold; or the gates' swing cut at the top of the range. None was tried here.
+
+Left: the varactor's vdd-biased slices at 0.810 V at ff_cold (above), the cap bank's vdd-biased slices
+(their bit on) at 0.808 V and the bank's switches' gate to xp or xn at 0.742 V (cells/cap_bank.md); that
+cell was not changed.
