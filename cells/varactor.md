@@ -119,6 +119,29 @@ runs at 4 GHz; then 12 ns transients from the ring's start, figures from 7 ns on
   over the nominal 0.7 V. outn's side (N7, N10) read the same within 0.1 mV. The gate to channel is less
   (the channel sits at vctrl). docs/operating-points.md has these with the other cells' limits.
 
+### The gates' peaks against the supply (benches/unit/varactor_peak.sp)
+
+`make unit DECK=benches/unit/varactor_peak.sp CORNER=C`, transistors, the cells of ae78a09 (this
+cell): bias_cgm, the vco, both out_buffers, div2_tspc; every stage's varactor and bank, both sides;
+bands 15, 8, 7 and 0 at vctrl 0.15 V and vdd - 0.15 V, 7 to 12 ns of a transient from the ring's start.
+The largest Vgb (gate against the body, vss) of the 32 vdd-biased slices:
+
+| case | tt (vdd 0.70 V) | ss_hot (0.665 V) | ff_cold (0.735 V) |
+|---|---|---|---|
+| band 15, vdd - 0.15 V | 0.793 | 0.774 | 0.810 |
+| band 8, vdd - 0.15 V | 0.790 | 0.772 | 0.808 |
+| band 0, vdd - 0.15 V | 0.788 | 0.771 | 0.805 |
+| band 0, 0.15 V | 0.764 | 0.751 | 0.778 |
+
+  Every vdd-biased slice is over the supply's highest, 0.735 V, in every case at every corner; at
+  ff_cold, band 15 at the top: N1 slvt 0.800, N2 lvt 0.808, N3 rvt 0.810, N4 sram 0.810 V. Their |Vgs|
+  and |Vgd| (against the channel's straps, at vctrl) are at most 0.628 V (vctrl 0.15 V, ff_cold); the
+  cm-biased slices reach 0.653 V. A bias of 0.87 vdd (each R split into R/0.87 to vdd and R/0.13 to
+  vss) kept every gate within 0.735 V (0.715 V at most, ff_cold) but moved the steps 0.09 V down the
+  range, and the oscillator bench at ff_cold then failed the band search for N = 10: it was withdrawn
+  (docs/failures/vco-varactor-gate-peak.md). The cap bank's slices of a bit that is on reach 0.808 V at
+  ff_cold and its switches' gate to xp or xn 0.742 V (cells/cap_bank.md).
+
 ## What was simulated
 
 - Small-signal C-V of single devices (slvt, lvt, rvt, sram; l = 60n; gate at vdd) at tt, ss_hot, ff_cold.
@@ -126,4 +149,6 @@ runs at 4 GHz; then 12 ns transients from the ring's start, figures from 7 ns on
   oscillator bench (benches/vco.tcl) at the three corners; with the cm slices on bias_cgm's vcm, the
   oscillator bench at ss_hot on b5d350a and at the three corners on 6342bd6
   (docs/failures/vco-varactor-cm-bias.md, docs/failures/vco-tail-corner-rise.md).
+- The gates' peaks against the supply, every slice of every stage's varactor and bank: the unit bench
+  benches/unit/varactor_peak.sp at the three corners (above).
 - Not simulated: the slices' noise and Q alone (Q calculated), mismatch.
