@@ -15,12 +15,12 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l1 lab=na}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l2 lab=na}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
-C {nfet.sym} 300 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=8 m=64}
+C {nfet.sym} 300 400 0 0 {name=N2 model=nmos_lvt l=40n nfin=64 m=64}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l5 lab=na}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l6 lab=nb}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l7 lab=rs}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l8 lab=vss}
-C {devices/res.sym} 600 400 0 0 {name=R1 value="\{875*rscale\}" m=1}
+C {devices/res.sym} 600 400 0 0 {name=R1 value="\{1570*rscale\}" m=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l9 lab=rs}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l10 lab=vss}
 C {pfet.sym} 900 400 0 0 {name=N3 model=pmos_lvt l=40n nfin=1 m=32}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 1480 400 0 0 {name=l19 lab=pb}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l20 lab=tl}
 C {devices/lab_pin.sym} 1520 370 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l22 lab=vdd}
-C {pfet.sym} 1800 400 0 0 {name=N26 model=pmos_slvt l=40n nfin=8}
+C {pfet.sym} 1800 400 0 0 {name=N26 model=pmos_slvt l=40n nfin=12}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l23 lab=nb}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l24 lab=da}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l25 lab=tl}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 580 650 0 0 {name=l39 lab=en}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l40 lab=sl}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l42 lab=vss}
-C {devices/capa.sym} 900 650 0 0 {name=C2 value="\{200f*cscale\}" m=1}
+C {devices/capa.sym} 900 650 0 0 {name=C2 value="\{2p*cscale\}" m=1}
 C {devices/lab_pin.sym} 900 620 0 0 {name=l43 lab=pb}
 C {devices/lab_pin.sym} 900 680 0 0 {name=l44 lab=vdd}
 C {pfet.sym} 1200 650 0 0 {name=N5 model=pmos_lvt l=40n nfin=1 m=7}
@@ -298,18 +298,22 @@ C {devices/capa.sym} 2100 2400 0 0 {name=CW16 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 2100 2370 0 0 {name=l219 lab=sp}
 C {devices/lab_pin.sym} 2100 2430 0 0 {name=l220 lab=vss}
 T {bias_cgm: constant-gm (beta-multiplier) bias with start-up. See bias_cgm.md for figures (bench bias).
-Core N1 (64 unit devices of 1 fin) / N2 (64 units of 8 fins, K = 8) with R1 875 in N2's source, ~80 uA a
+Core N1 (64 unit devices of 1 fin) / N2 (64 units of 64 fins, K = 64) with R1 1570 in N2's source, ~80 uA a
 branch at tt (moderate inversion at N1's 1.25 uA a fin): the current tracks the mobility and temperature of the
 mirrored devices. Matching: 15 mV of threshold error per unit device, so every matched device is an array of
 units (n units average it by sqrt(n)), drawn as one instance of multiplicity m = n, which the mismatch netlist
-writer expands into n units, each with its own offset; K = 8 (was 4) gives a drop across R1
-of about 70 mV at tt; the core at 80 uA a branch (the pmos N3/N4 keep their 2.5 uA a fin, where the OTA keeps
+writer expands into n units, each with its own offset; K = 64 (was 8) gives a drop across R1
+of 127 / 171 / 99 mV at tt / ss_hot / ff_cold (71 / 96 / 55 with K = 8), so that R1 and not the devices' slope and
+offsets sets the law; the core at 80 uA a branch (the pmos N3/N4 keep their 2.5 uA a fin, where the OTA keeps
 its headroom) holds 8 times the units of the same cell at 10 uA, whose offsets average by sqrt(8) more. Arrays (m): N1, N2 64;
 N3, N4 32; N5 7; N7 16; N12 8; N11 6; N32 4 (3 fins); N33 12; N6 5 (the ring's tails at half the density);
 N8 2. Seeded check benches/unit/bias_mc.sp (every unit, 15 mV, 30 samples): sigma of the vbn unit current
-12.0 % at tt, 8.4 % at ss_hot, 16.7 % at ff_cold with N6 at 5 units (bias_cgm.md has the runs).
-OTA N25..N29 (pmos_slvt pair, low input common mode) drives the pmos gates pb so that nb = na:
-N3/N4 and N1/N2 keep equal drain voltages whatever vdd does (supply sensitivity 0.5 -> 0.15 %/% at tt).
+9.8 % at tt, 7.0 % at ss_hot, 13.8 % at ff_cold with K = 64 (12.0 / 8.4 / 16.7 with K = 8; bias_cgm.md has the runs).
+OTA N25..N29 (pmos_slvt pair, low input common mode) drives the pmos gates pb so that nb follows na:
+N3/N4 and N1/N2 keep drain voltages that move together whatever vdd does (supply sensitivity 0.5 -> 0.15 %/% at tt).
+The pair is unequal, N26 (nb) 12 fins against N27 (na) 8: it balances with nb about n Vt ln 1.5 above na (16 mV
+at tt), which gives N2 (Vds = its Vgs) the drain that K = 64 takes from it at ss_hot, and the law stays K = 8's
+within 0.2 %. C2 2 pF (was 200 fF): N2's 4096 fins load na and nb, and at 200 fF the core oscillated.
 vbn: replica N6 (nmos_lvt l=40n, 5 units of 1 fin: the ring's tails at about 4.7 uA a fin) fed 18 uA by N5
 (7 units of 1 fin), its gate vc driven by the pmos follower N32 (4 units of 3 fins, biased 28.8 uA by N33,
 12 units of 1 fin on pb; 12 so that

@@ -1,7 +1,9 @@
 # bias_cgm: constant-gm bias with start-up
 
-**As drawn** (cells/bias_cgm.sch; its circuit unchanged since commit 1ed66ed): the core K = 8 (N1, N2 64
-units each, N3, N4 32, R1 875), the replica N6 5 units of 1 fin, the vbn filter 50 kOhm / 10 pF with its
+**As drawn** (cells/bias_cgm.sch): the core K = 64 (N1 64 units of 1 fin, N2 64 units of 64 fins, N3, N4
+32 units of 1 fin, R1 1570), the OTA's nb input N26 12 fins against N27's 8, C2 2 pF (since the core of
+docs/failures/bias-core-headroom.md; K = 8, R1 875, N26 8 fins and C2 200 fF from commit 1ed66ed to
+8a2a11c), the replica N6 5 units of 1 fin, the vbn filter 50 kOhm / 10 pF with its
 start-up bypass and timer (RT 1.5 MOhm, CT 330 fF); 43 instances, 283 units. vbn's users: the ring's
 tails (8 units of 14 fins a stage), the pump's N17 (4 units of 1 fin), NA1 (5 fins) and N7 (9 fins),
 the out_buffers' tails (2 units of 5 fins). Paragraphs below that give N6 at 2 or 6 units, or other
@@ -11,7 +13,19 @@ points" below.
 Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, no current.
 
 ## Topology and sizes
-- Core: beta multiplier. N1 (nmos_lvt l=40n, diode, m=64 units of 1 fin) and N2 (m=64 units of
+- Core, as drawn: N2 is 64 units of 64 fins (K = 64) and R1 {1570*rscale}; N1, N3, N4 as below, at the
+  same densities, so na, pb and the mirrored unit currents sit where they sat with K = 8. The drop across
+  R1 is 127.1 / 170.6 / 99.0 mV at tt / ss_hot / ff_cold against 71.1 / 96.1 / 55.2 (ring_bias_op.sp,
+  Operating points below): at K = 8 the drop at ff_cold was about n Vt ln K of weak inversion, under four
+  sigma of one unit's threshold; each doubling of K adds about n Vt ln 2 (15 to 18 mV at ff_cold), and
+  about 100 mV at ff_cold needs K = 64. R1 is set for N1's unit current at tt (1.2706 uA against
+  1.2710); at ss_hot and ff_cold it is -0.12 and +0.20 % off K = 8's. That holds because of the OTA's
+  offset (next item): with nb = na, N2's drain (its Vds equals its Vgs, na - I R1) fell to 0.120 V at
+  ss_hot, 3.5 Vt at 125 C, and the law moved -1.19 % there (attempts in
+  docs/failures/bias-core-headroom.md). Mismatch: the drop rises by 1.79 times, and the core's share of
+  the unit current's spread falls (bias_mc.sp: sigma 9.8 / 7.0 / 13.8 % at tt / ss_hot / ff_cold against
+  12.0 / 8.4 / 16.7 %, Mismatch below). The paragraphs below describe K = 8 and earlier cells.
+- Core (K = 8, the cell from 1ed66ed to 8a2a11c): beta multiplier. N1 (nmos_lvt l=40n, diode, m=64 units of 1 fin) and N2 (m=64 units of
   8 fins, K = 8) with R1 = {875*rscale} in N2's source; pmos mirror N3/N4 (pmos_lvt l=40n, m=32 units of
   1 fin each). About 80 uA a branch at tt, at the current densities of the cell of commit e576a33 (8, 8
   and 4 units, R1 7k, 10 uA a branch): the core is that cell's scaled by 8 (units x 8, R1 / 8), so that
@@ -44,10 +58,19 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   the mismatch netlist (the bias 283 units), and nothing in the nominal benches (one instance each).
   K = 16 (N2 of 16 fins, R1 retuned, the drop 90 / 122 / 70 mV) with 4 times the units gave a linear
   spread at tt 1.1 points below K = 8's but bias.sp's .op at ff_cold failed at every R1 tried; K = 8 kept.
-- OTA N25..N29: pmos_slvt input pair (8 fins each, low input common mode, ~0.29 V) with an nmos
-  mirror load; it drives the pmos gates pb so that nb = na. N3/N4 then see equal drain voltages
-  whatever vdd does: this cut the current's supply sensitivity from about 0.5 %/% to 0.15-0.2 %/%
-  at tt. C2 (200 fF, pb to vdd) is its dominant pole.
+- OTA N25..N29: pmos_slvt input pair (low input common mode, ~0.29 V) with an nmos
+  mirror load; it drives the pmos gates pb so that nb follows na. N3/N4 then see drain voltages that move
+  together whatever vdd does: this cut the current's supply sensitivity from about 0.5 %/% to 0.15-0.2 %/%
+  at tt. The pair is unequal: N26 (input nb) 12 fins, N27 (input na) 8 fins, so that it balances with nb
+  about n Vt ln 1.5 above na (16.4 mV at tt, 18.6 at ss_hot, 14.5 at ff_cold: nb - na in ring_bias_op.sp's
+  runs), a drain that grows with temperature for N2 (0.140 V at ss_hot against 0.120 with equal pairs),
+  and the core's law stays that of K = 8 within 0.2 %. N4's drain is that much lower than N3's, and N2's
+  unit carries 0.4 % less than N1's (1.2651 against 1.2706 uA at tt). C2 (2 pF, pb to vdd) is its
+  dominant pole: with K = 64 the 4096 fins of N2 put eight times the gate capacitance on na and eight
+  times the drain junction on nb, and at 200 fF the core oscillated (5.8 ns period, pb 34 mV peak to
+  peak at tt); the limit lies between 300 and 600 fF at ff_cold (a lone copy started from en, a scratch
+  deck: docs/failures/bias-core-headroom.md), and 2 pF keeps a factor of 3 or more. (K = 8: N26 and N27
+  8 fins each, C2 200 fF, stable at 50 fF.)
 - vbn: replica N6 (nmos_lvt l=40n, m=5 units of 1 fin) fed by N5 (m=7 units of 1 fin on pb): 7/4 of a
   pmos unit pair's share of the core (N3, N4 32 units each). At DC on the present cell (ring_bias_op.sp,
   tree of 8a2a11c; Operating points, below) N6 carries 3.71 / 4.40 / 3.40 uA a unit at tt / ss_hot /
@@ -139,25 +162,29 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
 - With en low vmid now sits at vdd (at ff_cold it sat 68 mV below vdd, on leakage, before).
 
 ## Operating points (transistors)
-benches/unit/ring_bias_op.sp (`make unit DECK=benches/unit/ring_bias_op.sp CORNER=C`, the tree of commit
-8a2a11c, whose cells are those of the `.ci/run` of 96bf676, 2026-12-21): this cell with four ring stages
-and two out_buffers on vbn, DC; vdssat, gm, gds are BSIM-CMG's operating-point values.
+benches/unit/ring_bias_op.sp (`make unit DECK=benches/unit/ring_bias_op.sp CORNER=C`): this cell with four
+ring stages and two out_buffers on vbn, DC; vdssat, gm, gds are BSIM-CMG's operating-point values. The
+cell as drawn (K = 64, R1 1570, N26 12 fins; C2 is not in a DC figure), 2026-12-21, in brackets the cell
+of K = 8 on the tree of commit 8a2a11c, whose cells are those of the `.ci/run` of 96bf676:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| I R1, the core's drop (mV) | 71.1 | 96.1 | 55.2 |
-| core unit current, N1 / N2 (uA); N2's Vds / vdssat (V) | 1.271 / 1.270; 0.221 / 0.080 | 1.492 / 1.492; 0.194 / 0.104 | 1.160 / 1.160; 0.237 / 0.064 |
-| replica N6: current a unit (uA) | 3.715 | 4.399 | 3.403 |
-| replica N6: Vds (y) / vdssat (V); gm/gds | 0.086 / 0.150; 1.55 | 0.118 / 0.198; 1.47 | 0.066 / 0.117; 1.57 |
-| vbn / vc (V) | 0.3736 / 0.3737 | 0.4052 / 0.4052 | 0.3543 / 0.3544 |
-| vmid (V) | 0.3463 | 0.3034 | 0.3827 |
-| a ring tail's current a fin at its 0.154 / 0.154 / 0.135 V of drain (uA) | 4.66 | 4.99 | 4.41 |
+| I R1, the core's drop (mV) | 127.1 (71.1) | 170.6 (96.1) | 99.0 (55.2) |
+| core unit current, N1 / N2 (uA) | 1.2706 / 1.2651 (1.271 / 1.270) | 1.4899 / 1.4767 (1.492 / 1.492) | 1.1628 / 1.1592 (1.160 / 1.160) |
+| N2's Vds / vdssat (V) | 0.179 / 0.076 (0.221 / 0.080) | 0.140 / 0.098 (0.194 / 0.104) | 0.204 / 0.061 (0.237 / 0.064) |
+| replica N6: current a unit (uA) | 3.714 (3.715) | 4.393 (4.399) | 3.410 (3.403) |
+| replica N6: Vds (y) / vdssat (V); gm/gds | 0.086 / 0.150; 1.55 | 0.118 / 0.198; 1.48 | 0.066 / 0.117; 1.57 |
+| vbn / vc (V) | 0.3736 / 0.3736 (0.3736 / 0.3737) | 0.4050 / 0.4051 (0.4052 / 0.4052) | 0.3545 / 0.3545 (0.3543 / 0.3544) |
+| vmid (V) | 0.3464 (0.3463) | 0.3035 (0.3034) | 0.3826 (0.3827) |
+| a ring stage's current (uA) | 521.3 (521.5) | 558.2 (558.7) | 495.3 (494.2) |
+| a ring tail's current a fin at its 0.154 / 0.154 / 0.135 V of drain (uA) | 4.65 (4.66) | 4.98 (4.99) | 4.42 (4.41) |
 
 - The replica runs in triode at every corner (64 / 80 / 51 mV under its vdssat), the tails it sets in
   saturation or at its edge at a higher drain: their current a fin is 1.25 / 1.13 / 1.30 times the
   replica's, so the ratio moves with the corner, and the ring's current rises 7.1 % from tt to ss_hot
   (ring_stage.md, operating points).
-- I R1 is 71 / 96 / 55 mV: the core's threshold offsets act on that drop (Mismatch, below).
+- I R1 is 127 / 171 / 99 mV (71 / 96 / 55 with K = 8): the core's threshold offsets act on that drop
+  (Mismatch, below).
 - The out_buffers' tails at the ring's balanced output: 44.3 / 31.7 / 47.3 uA (two units of 5 fins) at
   0.129 / 0.072 / 0.211 V of drain against 0.150 / 0.198 / 0.117 V of vdssat: in triode at tt and ss_hot
   (out_buffer.md).
@@ -165,7 +192,27 @@ docs/operating-points.md has these with the other cells' limits, and that RT (1.
 buildable as a resistor.
 
 ## Mismatch: benches/unit/bias_mc.sp
-### On this cell (the core scaled by 8, N32 and N33 as arrays; N6 m=5 of commit cb525b7)
+### On the cell as drawn (K = 64, R1 1570, N26 12 fins)
+`tclsh benches/unit/unit_form.tcl benches/unit/bias_mc.sp CORNER`, transistors, 2026-12-21, the cell as drawn
+but C2 at 200 fF (C2 is not in a DC operating point); in brackets the same deck on the cell of 8a2a11c
+(K = 8), the same day. 287 units in the unit form, the same draws (the units and their order did not
+change). Every one of the 30 operating points converged at each corner (the deck's .nodeset of na, nb, pb).
+
+| figure (30 samples, sigma +-13 %) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| nominal vbn unit current (uA), drain 0.18 V | 4.8206 (4.8220) | 5.2681 (5.2744) | 4.6453 (4.6354) |
+| nominal vbp unit current (uA) | 10.2721 (10.2744) | 9.8806 (9.8873) | 10.2299 (10.2116) |
+| vbn unit current sigma (%) | 9.84 (12.02) | 7.04 (8.40) | 13.75 (16.72) |
+| worst of 30 (%) | 23.4 (25.7) | 14.5 (18.0) | 35.8 (39.9) |
+| vbp unit current sigma (%) | 12.24 (14.02) | 5.52 (6.29) | 19.29 (22.05) |
+| vmid sigma (mV) | 13.8 (15.0) | 14.5 (15.6) | 13.5 (14.7) |
+
+The nominal unit currents move -0.03 / -0.12 / +0.21 % (vbn's) and -0.02 / -0.07 / +0.18 % (vbp's). The
+core's share fell (the drop across R1 1.79 times larger); what is left is led by the pmos mirror's N4 and
+by the replica's mirror N5 / N6 and the follower (the K = 8 budget below), which this change does not
+touch. The linear budget was not rerun on this cell.
+
+### On the cell of K = 8 (the core scaled by 8, N32 and N33 as arrays; N6 m=5 of commit cb525b7)
 `tclsh benches/unit/unit_form.tcl benches/unit/bias_mc.sp CORNER`, transistors, 2026-12-20, on the tree
 of commit 1ed66ed (283 units of the cell; the deck now starts each operating point from a .nodeset of
 na, nb and pb, see the deck). Before: the same deck on the cell of cb525b7 (the e576a33 core, N6 m=5),
