@@ -62,7 +62,7 @@ Ports: en vbn vbp vmid vdd vss. en high = on; en low = vbn at vss, vbp at vdd, n
   mirror load; it drives the pmos gates pb so that nb follows na. N3/N4 then see drain voltages that move
   together whatever vdd does: this cut the current's supply sensitivity from about 0.5 %/% to 0.15-0.2 %/%
   at tt. The pair is unequal: N26 (input nb) 12 fins, N27 (input na) 8 fins, so that it balances with nb
-  about n Vt ln 1.5 above na (16.4 mV at tt, 18.6 at ss_hot, 14.5 at ff_cold: nb - na in ring_bias_op.sp's
+  about n Vt ln 1.5 above na (16.4 mV at tt, 20.8 at ss_hot, 13.2 at ff_cold: nb - na in bias_core_op.sp's
   runs), a drain that grows with temperature for N2 (0.140 V at ss_hot against 0.120 with equal pairs),
   and the core's law stays that of K = 8 within 0.2 %. N4's drain is that much lower than N3's, and N2's
   unit carries 0.4 % less than N1's (1.2651 against 1.2706 uA at tt). C2 (2 pF, pb to vdd) is its

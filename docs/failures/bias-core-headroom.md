@@ -32,7 +32,7 @@ bench's finding runs make it).
    final value from 600 ns to the end, vbp never within 2 mV (t_vbp_2mv_ns 998, the run's end): the
    core oscillated (next attempt).
 4. K = 64, R1 1570, the OTA's nb input N26 at 12 fins against N27's 8: the pair balances with nb about
-   n Vt ln 1.5 above na (16 mV at tt, 19 at ss_hot), which gives N2 the drain that K = 64 took from it
+   n Vt ln 1.5 above na (16.4 mV at tt, 20.8 at ss_hot, 13.2 at ff_cold), which gives N2 the drain that K = 64 took from it
    (0.140 V at ss_hot). Unit currents -0.03 / -0.12 / +0.20 %, I R1 127.1 / 170.6 / 99.0 mV (the table in
    cells/bias_cgm.md). But bias_start.sp at tt oscillated: vbp 0.140 to 0.207 V, vc 0.36 to 0.39 V, vbn
    0.59 mV off at 600 ns; a lone copy from en (a scratch deck, gate loads as bias.sp's X5, read from 2 to
@@ -45,9 +45,22 @@ bench's finding runs make it).
    at ff_cold (200 and 300 fF at tt), so 2 pF keeps a factor of 3 to 7, as the cell before kept 4 or more
    (it was stable at 50 fF).
 
-## The kept cell's convergence
-- ring_bias_op.sp and ring_tail.sp (source stepping with a 1 GOhm shunt): converged at tt, ss_hot and
-  ff_cold.
+## The kept cell's convergence and start
+Transistors, the cell as drawn (bias_core_op.sp, ring_bias_op.sp, ring_tail.sp and bias_mc.sp with C2
+at 200 fF, which no DC operating point holds), `make unit` or the same steps in a folder of their own,
+2026-12-21:
+- ring_bias_op.sp, bias_core_op.sp and ring_tail.sp (source stepping with a 1 GOhm shunt, as the
+  oscillator, loop and model benches' finding runs): converged at tt, ss_hot and ff_cold.
+- ngspice's own start, no shunt (gmin stepping): cp_dc.sp, cp_lock_op.sp, bias_noise.sp (.op and .noise),
+  loop_filter.sp (its .nodeset), vctrl_draw.sp (the vco on the bias) converged at ff_cold and tt (ss_hot:
+  below); capbank_off.sp's operating point (a 1 GOhm shunt) converged at ff_cold and tt, its 40 ns
+  transients (about 11 minutes) were stopped after that and give no figure here.
+- bias_start.sp (a copy on, a copy whose en falls and rises; from the solver's own start), tt / ss_hot /
+  ff_cold: vbn within 2 mV 186.3 / 243.1 / 149.1 ns after en rises (154.7 / 200.9 / 121.9 on the cell of
+  1ed66ed, the same circuit as 8a2a11c's), its error at 600 ns 0.0026 / 0.0061 / 0.0009 mV, the bypass
+  opens at 325.8 / 444.1 / 231.3 ns, vbp within 2 mV 90.3 / 90.5 / 99.0 ns (9.7 / 13.0 / 10.7: C2 ten
+  times larger), en falls: vbn below 10 mV in 127.9 / 203.1 / 81.2 ns. No oscillation: vbn's error falls
+  from 600 to 1000 ns at every corner (attempt 4's rose).
 - bias.sp's .op, cut from the deck (X1..X6): at ff_cold it fails as it does on the cell of 8a2a11c
   (dynamic gmin, true gmin and source stepping, "trouble with node x1.na", X1 being the copy whose supply
   is at 0 V at the operating point); a .nodeset of the on copies' na, nb and pb (and of X1's, X4's at 0)
