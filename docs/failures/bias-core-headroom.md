@@ -61,6 +61,11 @@ at 200 fF, which no DC operating point holds), `make unit` or the same steps in 
   opens at 325.8 / 444.1 / 231.3 ns, vbp within 2 mV 90.3 / 90.5 / 99.0 ns (9.7 / 13.0 / 10.7: C2 ten
   times larger), en falls: vbn below 10 mV in 127.9 / 203.1 / 81.2 ns. No oscillation: vbn's error falls
   from 600 to 1000 ns at every corner (attempt 4's rose).
+- bias_noise.sp (.op, no shunt, and .noise), tt / ss_hot / ff_cold, in brackets the cell of 8a2a11c in
+  the same deck the same day: vbn's noise at 8 MHz 1.195 / 1.125 / 1.344 nV/sqrt(Hz) (1.229 / 1.161 /
+  1.380), at 1 kHz 181 / 276 / 118 (202 / 308 / 130), the core's vc at 8 MHz 11.5 / 14.8 / 9.2 (13.6 /
+  17.7 / 10.9); vbn's move for vdd +1 % -0.011 / +0.058 / -0.006 mV (+0.004 / +0.125 / +0.0005), vbp's
+  6.69 / 4.93 / 7.15 mV (6.67 / 4.82 / 7.14).
 - bias.sp's .op, cut from the deck (X1..X6): at ff_cold it fails as it does on the cell of 8a2a11c
   (dynamic gmin, true gmin and source stepping, "trouble with node x1.na", X1 being the copy whose supply
   is at 0 V at the operating point); a .nodeset of the on copies' na, nb and pb (and of X1's, X4's at 0)
