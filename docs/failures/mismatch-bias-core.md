@@ -56,7 +56,9 @@ machine (load 4.5 to 5.7 at its start): lock point band 11 at 0.3211 V; nominal 
   not split. The bench's time-out in signoff/avrin.toml is 90 minutes.
 
 ## Left
-What is left is not the core's alone: N5 and N6 (the replica's mirror, 7 and 5 units) are 7.2 of the
+Since: the core at K = 64 (N2 64 units of 64 fins, R1 1570, the OTA's N26 12 fins, C2 2 pF), with I R1 of
+127 / 171 / 99 mV and the vbn unit current's sigma 9.8 / 7.0 / 13.8 % at tt / ss_hot / ff_cold
+(docs/failures/bias-core-headroom.md). What is left is not the core's alone: N5 and N6 (the replica's mirror, 7 and 5 units) are 7.2 of the
 12.1 % at tt, and N4's mirror to N5 about half of N4's 6.6. A sigma near 6 % needs those too: more units
 at the same densities (more of the replica's current), or a longer channel on the mirror pairs. The
 pump's own mirrors add to the pump current's spread (cells/charge_pump.md: Icp 37.7 to 63.9 uA over 20
