@@ -274,7 +274,18 @@ kept): the vbn unit current's 24 % (linear) is N4 16.5 %, N2 9.8 %, N1 9.1 %, N3
 cold corner is worst: at -40 C the devices' gm/Id is highest. Not met: a figure near 5 % needs the pmos
 mirror's share cut (more units at a higher core current, or degeneration that converges).
 
-## benches/unit/bias.sp on this cell
+## benches/unit/bias.sp on the cell as drawn (K = 64)
+`make unit DECK=benches/unit/bias.sp CORNER=ss_hot`, transistors, 2026-12-21, the cell as drawn; in
+brackets the K = 8 cell's figures of the table below (1ed66ed). ss_hot: the deck's .op converged (X1..X6);
+nmos unit current at drain 0.15 / 0.25 / 0.35 V 4.93 / 5.71 / 6.00 uA (4.94 / 5.72 / 6.01), pmos 7.17 /
+9.88 / 11.45 (7.18 / 9.89 / 11.46); per 1 % of vdd nmos 0.048 %/% (0.10), pmos 0.49 (0.53); d vmid / d vdd
+0.962 (0.954); supply current 351.6 uA (352.9), en low 270.8 nA (270.8); vbn within 2 % 204.4 ns after en
+rises and 176.2 after the supply ramp (162.5 / 114.5), vbp settled 88.3 ns (11.3: C2 ten times larger),
+the vmid preset within 10 mV 511 ns (471); saturation margins at ss_hot N1 0.156, N2 0.042 (0.090), N3
+0.134, N4 0.113 V. At tt and ff_cold the deck had not finished when this was written; bias.sp's .op cut from
+the deck failed at ff_cold as on 8a2a11c's cell (docs/failures/bias-core-headroom.md).
+
+## benches/unit/bias.sp on the cell of K = 8 (1ed66ed)
 The deck of `make unit DECK=benches/unit/bias.sp CORNER=...` run in a folder of its own on the
 netlists of the tree of commit 1ed66ed (the core scaled by 8, N6 m=5), transistors, 2026-12-20:
 
