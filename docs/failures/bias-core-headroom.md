@@ -72,4 +72,10 @@ at 200 fF, which no DC operating point holds), `make unit` or the same steps in 
   did not mend it on either cell. With X5 and X6 alone (the copies the deck's op_ figures read), ngspice's
   own start converged at all three corners on both cells, no nodeset.
 - bias_mc.sp: 30 of 30 at each corner (with its .nodeset of na, nb, pb, as before).
+- The oscillator bench at ff_cold (`signoff sim signoff/avrin.toml vco --corner ff_cold`, transistors, in a
+  clone of this tree, started 16:45): the step run and the supply pair of each of the 16 bands took the
+  shunt-free operating point (vco_checks.csv: free / free at every band, vmid 0.382619 V). Its lock points
+  had not finished when this was written, so no figure of that run is given here.
+- Not run on this cell: the loop, mismatch and model benches, bias.sp at tt and ff_cold to its end,
+  the linear mismatch budget.
 See cells/bias_cgm.md for what else was run on the kept cell and what was not.
