@@ -282,7 +282,8 @@ nmos unit current at drain 0.15 / 0.25 / 0.35 V 4.93 / 5.71 / 6.00 uA (4.94 / 5.
 0.962 (0.954); supply current 351.6 uA (352.9), en low 270.8 nA (270.8); vbn within 2 % 204.4 ns after en
 rises and 176.2 after the supply ramp (162.5 / 114.5), vbp settled 88.3 ns (11.3: C2 ten times larger),
 the vmid preset within 10 mV 511 ns (471); saturation margins at ss_hot N1 0.156, N2 0.042 (0.090), N3
-0.134, N4 0.113 V. At tt and ff_cold the deck had not finished when this was written; bias.sp's .op cut from
+0.134, N4 0.113 V. At tt the deck's .op converged (X1..X6: vbn / vbp / vmid 0.37363 / 0.17444 / 0.34637 V, 305.6 uA), its
+transient had not finished when this was written; ff_cold was not run; bias.sp's .op cut from
 the deck failed at ff_cold as on 8a2a11c's cell (docs/failures/bias-core-headroom.md).
 
 ## benches/unit/bias.sp on the cell of K = 8 (1ed66ed)
