@@ -197,14 +197,6 @@ let sat_n32 = abs(0-v(x1.vc)[last]) - @n.x1.n32[vdssat]
 echo "sat_margin_n32_v = $&sat_n32"
 let sat_n33 = abs(v(x1.vc)[last]-v(vdd1)[last]) - @n.x1.n33[vdssat]
 echo "sat_margin_n33_v = $&sat_n33"
-let sat_n7 = abs(v(x1.x)[last]-0) - @n.x1.n7[vdssat]
-echo "sat_margin_n7_v = $&sat_n7"
-let sat_n8 = abs(v(x1.x)[last]-v(vdd1)[last]) - @n.x1.n8[vdssat]
-echo "sat_margin_n8_v = $&sat_n8"
-let sat_n9 = abs(v(vdd1)[last]-v(vbp1)[last]) - @n.x1.n9[vdssat]
-echo "sat_margin_n9_v = $&sat_n9"
-let sat_n10 = abs(v(vbp1)[last]-0) - @n.x1.n10[vdssat]
-echo "sat_margin_n10_v = $&sat_n10"
 let sat_n11 = abs(v(vmid1)[last]-v(vdd1)[last]) - @n.x1.n11[vdssat]
 echo "sat_margin_n11_v = $&sat_n11"
 let sat_n12 = abs(v(vmid1)[last]-0) - @n.x1.n12[vdssat]

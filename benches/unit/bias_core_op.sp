@@ -8,7 +8,7 @@
 * Prints: ir1_v (the drop across R1, node rs), na_v, nb_minus_na_mv (the OTA's balance point), pb_v,
 *   n1_ua_unit (a unit of the diode N1: the na mirror's unit current), n3_ua_unit (a unit of N3: the pb
 *   mirror's unit current), n2_ua_unit, n2_vds_v, n2_vdssat_v, n2_gds_id (N2's gds/Id, 1/V),
-*   n5_ua_unit (the replica's feed, on pb), n7_ua_unit (vbp's feed, on na), vbn_v, vc_v, vbp_v, vmid_v,
+*   n5_ua_unit (the replica's feed, on pb), vbn_v, vc_v, vbp_v, vmid_v,
 *   i_stage_ua (the fourth stage's supply current).
 .include corner.spice
 .include $ROOT/build/netlists/bias_cgm.spice
@@ -16,7 +16,7 @@
 .include $ROOT/build/netlists/out_buffer.spice
 vs0 vdd0 0 {vdd}
 ren0 vdd0 en0 {1k*rscale}
-xb en0 vbn vbp vmid vdd0 0 bias_cgm
+xb en0 vbn vbp vmid vcm vdd0 0 bias_cgm
 xa o0a o0a o0a o0b vbn vdd0 0 ring_stage
 xc o0c o0c o0c o0d vbn vdd0 0 ring_stage
 xd o0e o0e o0e o0f vbn vdd0 0 ring_stage
@@ -38,7 +38,6 @@ let n2_vds_v = v(xb.nb) - v(xb.rs)
 let n2_vdssat_v = @n.xb.n2[vdssat]
 let n2_gds_id = @n.xb.n2[gds] / @n.xb.n2[ids]
 let n5_ua_unit = -1e6 * @n.xb.n5[ids]
-let n7_ua_unit = 1e6 * @n.xb.n7[ids]
 let vbn_v = v(vbn)
 let vc_v = v(xb.vc)
 let vbp_v = v(vbp)
@@ -55,7 +54,6 @@ echo "n2_vds_v = $&n2_vds_v"
 echo "n2_vdssat_v = $&n2_vdssat_v"
 echo "n2_gds_id = $&n2_gds_id"
 echo "n5_ua_unit = $&n5_ua_unit"
-echo "n7_ua_unit = $&n7_ua_unit"
 echo "vbn_v = $&vbn_v"
 echo "vc_v = $&vc_v"
 echo "vbp_v = $&vbp_v"

@@ -2,7 +2,7 @@
 * One copy of bias_cgm (en high) with the gate loads of benches/unit/bias.sp's X5 (200 fins on vbn, 40 on
 * vbp) and two unit devices that read what the cell's users get: an nmos_lvt l=40n nfin=1 on vbn with its
 * drain at 0.18 V (the ring tails' drain) and a pmos_lvt l=40n nfin=1 on vbp at vdd - 0.25 V.
-* Mismatch: every transistor unit of the cell (283, the whole list below) gets its own delvtrand
+* Mismatch: every transistor unit of the cell (268, the whole list below) gets its own delvtrand
 * (the BSIM-CMG instance parameter, V) from a Gaussian of sigma 15 mV (the specification's figure per
 * unit, whatever its size), drawn by ngspice's sgauss after `setseed 1`: a fixed seed, so a run always
 * draws the same 30 samples in the same order. Each sample is one DC operating point. An instance named
@@ -78,8 +78,6 @@ alter @n.x5.n32_3[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n32_4[delvtrand] = $&g
 let g = 0.015*sgauss(0)
-alter @n.x5.n9[delvtrand] = $&g
-let g = 0.015*sgauss(0)
 alter @n.x5.n13[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n14[delvtrand] = $&g
@@ -91,8 +89,6 @@ let g = 0.015*sgauss(0)
 alter @n.x5.n17[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n18[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n19[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n31[delvtrand] = $&g
 let g = 0.015*sgauss(0)
@@ -125,6 +121,24 @@ let g = 0.015*sgauss(0)
 alter @n.x5.n42[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n43[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n44_1[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n44_2[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n44_3[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n44_4[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n44_5[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n44_6[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n44_7[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n44_8[delvtrand] = $&g
+let g = 0.015*sgauss(0)
+alter @n.x5.n45[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n1_1[delvtrand] = $&g
 let g = 0.015*sgauss(0)
@@ -518,12 +532,6 @@ alter @n.x5.n5_3[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n5_4[delvtrand] = $&g
 let g = 0.015*sgauss(0)
-alter @n.x5.n5_5[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n5_6[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n5_7[delvtrand] = $&g
-let g = 0.015*sgauss(0)
 alter @n.x5.n6_1[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n6_2[delvtrand] = $&g
@@ -557,44 +565,6 @@ let g = 0.015*sgauss(0)
 alter @n.x5.n33_11[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n33_12[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_1[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_2[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_3[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_4[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_5[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_6[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_7[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_8[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_9[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_10[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_11[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_12[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_13[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_14[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_15[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n7_16[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n8_1[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n8_2[delvtrand] = $&g
-let g = 0.015*sgauss(0)
-alter @n.x5.n10[delvtrand] = $&g
 let g = 0.015*sgauss(0)
 alter @n.x5.n11_1[delvtrand] = $&g
 let g = 0.015*sgauss(0)

@@ -28,7 +28,7 @@ XL2 il2 vl2 z vm1 vdd 0 loop_filter
 Vl2 vl2x 0 {vdd-0.15}
 Va2 vl2x vl2 0
 Vi2 il2 0 {vdd-0.15}
-.nodeset v(xb.na)=0.29 v(xb.nb)=0.29 v(xb.pb)=0.42 v(vbn)=0.41 v(vbp)=0.26 v(xb.x)=0.52 v(xb.y)=0.2 v(vmid)={vdd-0.35}
+.nodeset v(xb.na)=0.29 v(xb.nb)=0.29 v(xb.pb)=0.42 v(vbn)=0.41 v(vbp)=0.42 v(xb.y)=0.2 v(vmid)={vdd-0.35}
 .ic v(ip)={vdd} v(vp)={vdd} v(xp.n1)={vdd}
 .control
 ac dec 20 1k 10g
