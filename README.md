@@ -48,12 +48,12 @@ not measured at 2x: Known issues). What was tried before, and older runs' figure
 | block | file | what it is |
 |---|---|---|
 | pfd | cells/pfd.sch | tri-state PFD of two static resettable flip-flops, AND reset with delay (44 ps pulses at tt); `wide` flags pulses longer than about 150 ps |
-| charge_pump | cells/charge_pump.sch | current steering, 10 source units from a 4-unit reference on vbn: 51.2 / 54.4 / 49.8 µA at mid rail at tt / ss_hot / ff_cold (benches/unit/cp_dc.sp on 8a2a11c, transistors); a replica loop matching sink to source, the dummy node held by a buffer |
+| charge_pump | cells/charge_pump.sch | current steering: the source N1 (37 units of 1 fin, l=80n) mirrors bias_cgm's pmos core gate through vbp, with no reference mirror of its own; the sink N2 (36 units, l=160n) is matched to the source by a replica at twice the scale (NR1 74, NR2 72 units) and an amplifier loop; the dummy node held by a buffer; 255 units. Icp at the lock points 51.18 / 61.14 / 45.90 µA at tt / ss_hot / ff_cold (benches/unit/cp_lock_op.sp on ef6be5b, transistors: the bias core's law); under mismatch its down current's sigma 9.9 % at tt, 80 seeds (benches/unit/cp_icp_mc.tcl, cells/charge_pump.md) |
 | loop_filter | cells/loop_filter.sch | R1 5.1k in series with C1 79p, C2 0.8p, then R3 1.0k and C3 0.2p, capacitors to vdd (R1 set for 8 MHz at tt, N = 16, on the model bench's block runs: cells/loop_filter.md); R4 100M from vctrl to vmid (the DC path for the operating point); `hold` presets to vmid |
-| ring_stage, cap_bank, varactor | cells/*.sch, level spice/vco.spice | four resistor-loaded stages (750 Ω, 521.5 µA a stage at DC at tt, benches/unit/ring_bias_op.sp on 8a2a11c, transistors, cells/ring_stage.md), 4-bit binary cap bank, on every stage a varactor of AC-coupled slices of four threshold flavours whose C-V steps are staggered over the control range, and slices switched with the bank's bits, so that Kvco/f holds over the control range and from band to band (cells/varactor.md) |
+| ring_stage, cap_bank, varactor | cells/*.sch, level spice/vco.spice | four resistor-loaded stages (750 Ω; 521.4 / 521.4 / 544.0 µA a stage at DC at tt / ss_hot / ff_cold, benches/unit/ring_bias_op.sp on 6342bd6, transistors, cells/ring_stage.md), 4-bit binary cap bank, on every stage a varactor of AC-coupled slices of four threshold flavours whose C-V steps are staggered over the control range (the vdd-biased slices biased from vdd, the cm-biased ones from bias_cgm's vcm), and slices switched with the bank's bits, so that Kvco/f holds over the control range and from band to band (cells/varactor.md) |
 | out_buffer | cells/out_buffer.sch | CML to CMOS; one drives clk_out, one the divider |
 | div2_tspc, div_counter | cells/*.sch, level spice/divider.spice | TSPC divide-by-2, then a self-starting counter by M = 5..9, output retimed |
-| bias_cgm | cells/bias_cgm.sch | constant-gm bias with start-up and enable; vbn from a replica of 5 units of 1 fin (the ring's tails at 4.66 µA a fin at tt, ring_bias_op.sp), leaving through a 50 kΩ / 10 pF filter with a start-up bypass; vbp; vmid about vdd − 0.35 V; its vbn noise is part of the random-jitter estimate |
+| bias_cgm | cells/bias_cgm.sch | constant-gm bias (K = 64, R1 1570 Ω: I R1 127 / 171 / 99 mV at tt / ss_hot / ff_cold, benches/unit/bias_core_op.sp) with start-up and enable; vbn from a replica of 5 units of 1 fin fed half by the core's current (~T/R) and half by RX 24k (~1/R), so that a ring stage draws the same at tt and ss_hot, leaving through a 50 kΩ / 10 pF filter with a start-up bypass; vbp the core's pmos gate (through 1 kΩ), which the pump mirrors; vmid about vdd − 0.35 V; vcm, a cascoded replica of the ring's output common mode for the varactor's cm-biased slices (an added output, before vdd: ports en vbn vbp vmid vcm vdd vss); 40 transistor instances, 268 units; its vbn noise is part of the random-jitter estimate |
 | pll | spice/pll.spice | the whole PLL: ports vdd vss ref en hold b0..b3 m0..m3 clk_out fb wide; the PFD's clr from hold |
 | avrin_ctrl | rtl/*.sv, rules' numbers rtl/avrin_params.svh | the logic: start-up sequencer, band search, lock and loss of lock, registers ([rtl/README.md](rtl/README.md)); its bench in tb/ ([tb/README.md](tb/README.md)), its routed layout by the kit's stock OpenROAD flow in flow/ ([flow/README.md](flow/README.md)) |
 
