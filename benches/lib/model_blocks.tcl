@@ -1196,16 +1196,18 @@ proc ::avrin::mblocks::kac_grid {vlo vhi} {
     return $out
 }
 
-# The outputs' DC: a ring_stage with its inputs on its own outputs (each side a diode), bias_cgm's vbn.
+# The outputs' DC: a ring_stage with its inputs on its own outputs (each side a diode), bias_cgm's vbn;
+# and bias_cgm's vcm there (the cm-biased slices' gate level), which the control path's deck holds.
 proc ::avrin::mblocks::deck_kac_vo {corner rshunt} {
     set lines [head $corner "control path: the ring's outputs' balanced DC level" $rshunt]
     lappend lines "vsup vdd 0 {vdd}" "ren vdd en {1k*rscale}" "xbias en vbn vbp vmid vcm vdd 0 bias_cgm" \
         "xs sa sb sb sa vbn vdd 0 ring_stage" "cwa sa 0 {cwire}" "cwb sb 0 {cwire}" \
-        ".control" "op" "let vo = v(sa)" "let vo2 = v(sb)" "echo \"kac_vo = \$&vo\"" "echo \"kac_vo2 = \$&vo2\"" ".endc" ".end"
+        ".control" "op" "let vo = v(sa)" "let vo2 = v(sb)" "let vcmo = v(vcm)" "echo \"kac_vo = \$&vo\"" "echo \"kac_vo2 = \$&vo2\"" \
+        "echo \"kac_vcm = \$&vcmo\"" ".endc" ".end"
     return [join $lines \n]
 }
 
-proc ::avrin::mblocks::deck_kac {corner vo points datastem rshunt} {
+proc ::avrin::mblocks::deck_kac {corner vo vcm points datastem rshunt} {
     variable KAC_F0
     variable KAC_F1
     variable KAC_PTS
@@ -1215,14 +1217,17 @@ proc ::avrin::mblocks::deck_kac {corner vo points datastem rshunt} {
     variable KAC_CM
     set vdd [dict get $corner vdd]
     set vo [num $vo "the outputs' DC"]
+    set vcm [num $vcm "bias_cgm's vcm"]
     set vs [expr {$vo + $KAC_SHIFT}]
     set lines [head $corner "control path: the varactor's and cap_bank's gates over vctrl (AC)" $rshunt]
     # each point's operating point straight by gmin stepping: ngspice's first Newton try failed at every
     # point and met a singular matrix at a bank switch's node at some (tt, on 5a5886f's cells); without it
     # the same results to 3e-13, three times faster
     lappend lines ".options noopiter" "vsup vdd 0 {vdd}" \
-        "* the cm-biased slices' gate level vcm from bias_cgm, as in the vco" \
-        "ren vdd en {1k*rscale}" "xbias en vbn vbp vmid vcm vdd 0 bias_cgm" \
+        "* the cm-biased slices' gate level vcm, held at bias_cgm's DC level at this corner (the level run's):" \
+        "* at AC a source, as the cell's CV (10 pF across RV) holds it to vdd; the bias itself in this deck" \
+        "* made every point's operating point a long gmin stepping at ff_cold (the model bench of 8a63c92)" \
+        "vvcm vcm 0 dc $vcm" \
         "* A: the gates' transfer, vctrl AC 1" \
         "vca vca 0 dc 0.3 ac 1" "vopa opa 0 dc $vo" "vona ona 0 dc $vo" \
         "xva opa ona vca vcm vdd 0 varactor" "xba opa ona b0 b1 b2 b3 vca vdd 0 cap_bank" \
@@ -1301,8 +1306,10 @@ proc ::avrin::mblocks::job_kac {corner bands} {
         error "the control path's output level run gave no balanced level (kac_vo, kac_vo2)"
     }
     set vo [dict get $fv kac_vo]
-    set fig [::avrin::fixture::run_shunted $dir m_kac [list apply {{corner vo points stem rshunt} {
-        ::avrin::mblocks::deck_kac $corner $vo $points $stem $rshunt }} $corner $vo $points $stem]]
+    if {![dict exists $fv kac_vcm]} { error "the control path's output level run gave no vcm (kac_vcm)" }
+    set vcm [dict get $fv kac_vcm]
+    set fig [::avrin::fixture::run_shunted $dir m_kac [list apply {{corner vo vcm points stem rshunt} {
+        ::avrin::mblocks::deck_kac $corner $vo $vcm $points $stem $rshunt }} $corner $vo $vcm $points $stem]]
     variable KAC_F1
     set rows {}
     set k 0
