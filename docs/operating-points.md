@@ -9,6 +9,35 @@ cells are those of 96bf676 and 77b2f78 (no circuit changed since). These limits 
 circuits are not changed here. Corners: tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C), ff_cold (0.735 V,
 -40 C).
 
+## What moved since 8a2a11c (the tables below are that tree's unless a row says otherwise)
+
+Four circuit changes came after the tables below were run; their own operating points were run by the
+decks named, transistors, on the commit named (each change on its own tree, before they were merged):
+- **Charge pump** (ef6be5b; cp_lock_op.sp): the source mirrors the bias core's pmos gate through vbp (no
+  reference mirror N17/N18), N1 37 units of l=80n, the sink N2 36 units of l=160n, switches 32 / 16 fins,
+  the nmos amplifier tails on a local bias vbt. At the lock points (tt / ss_hot / ff_cold): the source
+  abs(Vds) / vdssat 0.343 / 0.168, 0.350 / 0.255, 0.300 / 0.117 V (0.095 V of margin at ss_hot against
+  0.030); the source-side switch drops 36 / 82 / 14 mV; the nmos tail NA1 Vds / vdssat 0.124 / 0.091,
+  0.057 / 0.119, 0.217 / 0.072 V (saturated at tt and ff_cold; in triode at ss_hot, where the pmos pair
+  works); the pmos tails stay in triode by 29 to 49 mV, and the sink at the ss_hot lock point by 67 mV.
+  Icp 51.18 / 61.14 / 45.90 uA (the core's law). Details: cells/charge_pump.md.
+- **The vbn feed** (6342bd6; ring_bias_op.sp): N5 4 units beside RX 24k, so that a stage draws 521.4 /
+  521.4 / 544.0 uA (521.5 / 558.7 / 494.2 in the table below); at ss_hot the stage current moves 0.570 %
+  for 1 % of vdd (0.735). The tail stack under the pair's source at ss_hot is still short of the sum of
+  vdssat (cells/ring_stage.md gives 6342bd6's figures).
+- **vcm** (b5d350a; ring_tail.sp): the varactor's cm-biased slices on bias_cgm's vcm, 0.5043 / 0.4314 /
+  0.5620 V, against the outputs' common mode 0.5045 / 0.4402 / 0.5616 V; vcm moves 0.36 mV for 1 % of vdd
+  at ss_hot (the outputs' cm 1.77 mV). The varactor table below reads the old cm network.
+- **bias_cgm's core at K = 64** (f1cc00a; bias_core_op.sp, ring_bias_op.sp): I R1 127.1 / 170.6 / 99.0 mV
+  (the first row of the bias table below: 71.1 / 96.1 / 55.2); the core's unit currents within -0.12 to
+  +0.20 % of the table's, vbn within 0.16 mV.
+- **The varactor's vdd-biased gates** (benches/unit/varactor_peak.sp on ae78a09's cells, the running vco):
+  0.793 / 0.774 / 0.810 V against vss at band 15, vctrl vdd - 0.15 V (the last row of the varactor table
+  below is the lock-point deck's 0.809 V), their |Vgs| and |Vgd| at most 0.628 V; the cap bank's on-bit
+  slices 0.808 V and its switches' gate to xp or xn 0.742 V at ff_cold. A bias from 0.87 vdd kept every
+  gate within 0.735 V but failed the band search at ff_cold and was withdrawn
+  (docs/failures/vco-varactor-gate-peak.md).
+
 ## The lock points these figures use
 
 The vctrl where N = 16 (4 GHz) locks, from vco_lock_op.sp: the logic's band rule at the bias's vmid
