@@ -791,8 +791,12 @@ proc ::avrin::mblocks::deck_pfd {corner ref fb high vout tstop tmax data rshunt}
         "vfb fbs 0 [pulses_pwl $fb $high $vdd]" "rfb fbs fb {$R_SRC*rscale}" \
         "rclr clr 0 {1k*rscale}" \
         "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd"
+    # the pin held through 1 Ohm (a wire's; under 0.1 mV at the pump's current): held by the source alone,
+    # ngspice stopped at ss_hot on the pump of ef6be5b at the inputs' last falling edge, "Timestep too
+    # small ... vout#branch" (the model bench in the .ci/run of 25961a6); the charge at tt and ff_cold
+    # moved by 0.05 and 0.19 % with the resistor (docs/failures/model-pfd-held-pin.md)
     lappend lines "xcp up upb dn dnb vbn vbp out vdd 0 charge_pump" \
-        [format "vout out 0 %.6g" $vout] \
+        [format "vout outs 0 %.6g" $vout] "rout out outs 1" \
         "cwide wide 0 {$C_WIDE*cscale}" \
         "cw1 ref 0 {cwire}" "cw2 fb 0 {cwire}" "cw3 clr 0 {cwire}" "cw4 up 0 {cwire}" "cw5 upb 0 {cwire}" \
         "cw6 dn 0 {cwire}" "cw7 dnb 0 {cwire}" "cw8 wide 0 {cwire}" "cw9 vbn 0 {cwire}" "cw10 vbp 0 {cwire}" \
