@@ -1,0 +1,22 @@
+# The oscillator bench at ff_cold: band 1's first run stopped on the enable's node, and the run was void
+
+## Seen
+In the `.ci/run` of 25961a6 (clean clone, transistors) the oscillator bench at ff_cold printed every
+figure (fmin 2.3723 GHz, fmax 8.6412, overlap 74.36 %, pushing 0.0067, pushing_lock 0.0063 %/%, the lock
+points N = 10 to 18 without a node shunt), but the sign-off took no value from it: its first line was
+band 1's step run, started from the finding run's voltages with the held blocks' nodes held, stopping
+with "doAnalyses: TRAN: Timestep too small; time = 1.00253e-08 ... trouble with node en". The bench then
+ran the same band from ngspice's own operating point search, without a shunt, which served (vco_b01.log
+of that run ends its transient). The sign-off voids a run that prints an ngspice error, so every
+oscillator row lost its ff_cold value (signoff/pending).
+
+## Cause
+Not found. The node en is bias_cgm's enable, tied to vdd through 1 kOhm in the bench's deck; 10.03 ns is
+where that run's step sequence (the control stepped to its top) sits. The same band ran at ff_cold in the
+helper runs of 6342bd6 (vcm and the mixed feed, the K = 8 core) without that stop; the CI tree adds the K =
+64 core (C2 2 pF, N2's 4096 fins) and the pump on vbp, so the start the finding run gives the bias at
+ff_cold may be the difference. Not simulated again here.
+
+## Not mended here
+A start that does not need a retry at ff_cold (the bias's core nodes started where its own operating
+point puts them, as bias_mc.sp's .nodeset does), then the oscillator bench at ff_cold rerun.
