@@ -12,10 +12,11 @@ oscillator row lost its ff_cold value (signoff/pending).
 
 ## Cause
 Not found. The node en is bias_cgm's enable, tied to vdd through 1 kOhm in the bench's deck; 10.03 ns is
-where that run's step sequence (the control stepped to its top) sits. The same band ran at ff_cold in the
-helper runs of 6342bd6 (vcm and the mixed feed, the K = 8 core) without that stop; the CI tree adds the K =
-64 core (C2 2 pF, N2's 4096 fins) and the pump on vbp, so the start the finding run gives the bias at
-ff_cold may be the difference. Not simulated again here.
+where that run's step sequence (the control stepped to its top) sits. The oscillator bench at ff_cold ran without any
+"Timestep too small" in signoff sim on 6342bd6 (vcm and the mixed feed, the K = 8 core) and on f1cc00a
+(the K = 64 core alone, before vcm and the mixed feed), each in its own clone (their command logs read);
+the CI tree is the first to hold both, with the pump on vbp. Which of them sets the stop was not found;
+the run was not repeated here.
 
 ## Not mended here
 A start that does not need a retry at ff_cold (the bias's core nodes started where its own operating
