@@ -300,12 +300,15 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   through the model's closed loop), not a transistor transient. It rests on bias_cgm's 50 kOhm / 10 pF
   vbn filter (cells/bias_cgm.md).
 - **Operating points with little or no margin** (transistors, the unit decks named there): at ss_hot the
-  ring's tail stack does not fit under the pair's source (its cascode in triode), bias_cgm's replica
-  runs in triode at every corner, the pump's source keeps 30 mV of saturation at the ss_hot lock point
-  (0.227 V) and loses it above 0.30 V while its sink is in triode there, and the pump's amplifier
-  tails are in triode; the vdd-biased varactor gates reach 0.809 V against their body at ff_cold; the varactor's cm-biased slices take their bias
-  from the ring's outputs; R4 (100 MOhm) and RT (1.5 MOhm) are not buildable as resistors. Figures:
-  docs/operating-points.md.
+  ring's tail stack does not fit under the pair's source (its cascode in triode; the stage now draws
+  521 uA there, as at tt), bias_cgm's replica runs in triode at every corner; the pump's source keeps
+  95 mV of saturation at the ss_hot lock point (ef6be5b), its sink is in triode there, its pmos
+  amplifier tails are in triode by 29 to 49 mV and its nmos tails at ss_hot; the vdd-biased varactor
+  gates reach 0.810 V against their body at ff_cold (benches/unit/varactor_peak.sp; their |Vgs| and
+  |Vgd| 0.628 V at most), the cap bank's on-bit slices 0.808 V and its switches' gate to xp or xn
+  0.742 V (a bias from 0.87 vdd was tried and withdrawn: it failed the band search at ff_cold); R4
+  (100 MOhm) and RT (1.5 MOhm) are not buildable as resistors. bias_cgm's I R1 is 127 / 171 / 99 mV
+  (K = 64). Figures: docs/operating-points.md.
 - **Only the loop bench's model corrects its curve** to the fixture's held runs (the ramp's averaged
   passes lay up to 0.57 % under held runs at ff_cold); the model bench's curves keep the ramp's shape
   (docs/failures/model-agreement-vmid-ramp.md).
@@ -337,13 +340,16 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - The swap runs (docs/swap.md) left open, off the sign-off's path: with the behavioural vco the fixture
   and reference-path decks run their transient twice and the second pass's "failed" measures are not
   flagged; nothing checks that no divided edge reaches the PFD before the first reference edge.
-- **The short mismatch run misses one row**: in the `.ci/run` of be78774 (as in that of 96bf676) (bench `mismatch`, tt, 20 fixed
+- **The short mismatch run meets its rows**: in the `.ci/run` of 25961a6 (bench `mismatch`, tt, 20 fixed
   seeds, 15 mV sigma on every transistor unit) the pump's current is off its value without offsets by
-  up to 39.66 % against 25 % (signoff/pending, docs/failures/mismatch-bias-core.md); the static phase
-  error under mismatch (23.81 ps against 40) and the ring's start (0 of 20 seeds) are met.
+  up to 16.94 % (seed 5, down) against 25 % (39.66 % in that of be78774, before the pump mirrored the
+  bias core's pmos gate: docs/failures/mismatch-pump-reference.md), the static phase error under
+  mismatch 8.62 ps against 40 (23.81 before), the ring's start 0 of 20 seeds. The 20 seeds are one
+  sample: the pump's own DC form (benches/unit/cp_icp_mc.tcl, 80 seeds, on ef6be5b with the K = 8
+  core) gave a sigma of 9.9 % and worsts of 18.6 to 34.1 % in four blocks of 20.
 - The pump's and the bias core's matched devices are arrays of units drawn as one instance of
-  multiplicity m; the nominal benches simulate 40 and 43 instances where the units are 86 (pump) and
-  283 (bias), and only the mismatch writer (benches/lib/mismatch.tcl) expands them (both forms gave the
+  multiplicity m; the nominal benches simulate 40 and 40 instances where the units are 255 (pump) and
+  268 (bias), and only the mismatch writer (benches/lib/mismatch.tcl) expands them (both forms gave the
   same currents within 2e-4 %: benches/unit/cp_mform.tcl at tt on e576a33).
 - **The whole loop under mismatch (`make loop_mc`) ran once**, on a clean clone of a1ab20f (tt, five
   seeds, transistors; 24,828 CPU-s): static phase 1.41 / 15.69 / 38.81 / 8.47 / 10.34 ps. Seed 3 ran with
@@ -353,15 +359,20 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - **The cap bank's off bits sit at vss** and swing about 0.1 V below the off switches' gates at ss_hot
   (1.3 uA at the peak against the ring's tail; benches/unit/capbank_off.sp); biasing them at vdd put
   0.83 V across the off devices at ff_cold (docs/failures/capbank-off-bias.md).
-- **Supply pushing at the lock points** is met with least margin at ss_hot: 0.1489 %/% against 0.25
-  (the `.ci/run` of 96bf676; docs/failures/vco-pushing-lock-ss.md).
+- **Supply pushing at the lock points** at ss_hot: 0.0554 %/% against 0.25 and the aim of 0.1 (the
+  oscillator bench in the `.ci/run` of 25961a6; 0.1489 in that of be78774), after the varactor's cm
+  slices took bias_cgm's vcm and the vbn feed took its mixed law (docs/failures/vco-varactor-cm-bias.md,
+  vco-tail-corner-rise.md). The band plan's least margin to a band's end on the new curves was not
+  recomputed at the three corners; at ff_cold N = 10's band 0 counts 69 of 64 at vmid, one count from the
+  rule's 8 % (the bench's lock point note).
 - **The model's agreement with the transistors has less margin at ss_hot**: 13.06 % against 20 % in the
   `.ci/run` of 96bf676 (4.33 % at tt, 3.09 % at ff_cold); not looked into.
 - The reference spur reads -82.2 / -80.1 / -71.0 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of 96bf676,
   far inside -35.
-- **The mismatch bench ran 88 of its 90 minutes** in the `.ci/run` of be78774, with other runs beside it
-  for its first 35 minutes (about 72 minutes in the review's run of 77b2f78, nothing beside it): it is
-  the spec group's longest bench, and a loaded machine can take it past its time-out.
+- **The mismatch bench starts too many seed processes in the sign-off**: in the `.ci/run` of 25961a6 it
+  read a load of 0.92 at its start (the other benches had not yet risen) and ran 7 seed processes at once
+  beside every other bench (load 14 to 15 on 8 cores for an hour): its own 54 minutes and 9,909 CPU-s were
+  fine, but the loop at ff_cold ran past its 90 minutes (docs/failures/loop-ff-cold-vbn-creep.md).
 - **Doubled wire loads** (`-D wire_scale=2`): the datasheet's 2x column (docs/datasheet.md, section 6,
   "How the margins move with doubled wire loads") came in four parts on this tree's circuits (make
   wire2x on f349d4f for the model, logic and flow benches; signoff sim of the vco and loop benches on
@@ -376,5 +387,7 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   runs (the PFD and pump with the divider clocked throughout) are four fifths of its CPU, and the cut
   that would have driven fb from an edge source moved seed 10 by +0.80 ps and the nominal by +0.30 ps
   against a 0.2 ps tolerance, so it was not kept (docs/failures/mismatch-bench-cpu.md). A whole run on
-  d3d7197 cost 10,918 CPU-s against 10,791 in the `.ci/run` of 96bf676, and it stays the spec group's
-  longest bench.
+  d3d7197 cost 10,918 CPU-s against 10,791 in the `.ci/run` of 96bf676. On the new pump and bias (more
+  units in its decks) it cost 9,909 CPU-s in the `.ci/run` of 25961a6 (balance runs 7,389, rings 1,896);
+  a balance run's cost goes with its Newton iterations, which one seed's offsets in the pump, bias and
+  divider together can raise sevenfold (docs/failures/mismatch-bench-cpu.md).
