@@ -1,5 +1,11 @@
 # Avrin datasheet: a local clock generator for a network-on-chip tile, ASAP7
 
+**Not renewed for the present circuits.** This sheet describes the circuits of be78774. Since then the
+pump mirrors the bias core's pmos gate (ef6be5b), the varactor's cm slices take bias_cgm's vcm
+(b5d350a), the vbn feed has a mixed law (6342bd6) and the bias core is K = 64 (f1cc00a); the `.ci/run`
+of 25961a6 on those circuits did not pass (README, Known issues; signoff/pending). The sheet is to be
+made again from a run that passes.
+
 **State: pre-layout, transistor schematics, not signed off.** The last whole sign-off run is the
 `.ci/run` of commit be78774 (a clean clone, 2026-12-21, an empty HOME): its verdict was **SIGNOFF
 OPEN**, its figures those of the `.ci/run` of 96bf676 (the same circuits). Of the spec group's 30 items 29 passed and one row failed, the pump's current under mismatch
