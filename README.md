@@ -90,6 +90,19 @@ The behavioural blocks with the same ports, the model bench's fast behavioural l
 
 ## Results
 
+**The last `.ci/run` did not pass.** On a clean clone of 25961a6 (2026-12-21, empty HOME, CI=true, 8 cores,
+the machine otherwise idle but for one single-thread check) it ended **SIGNOFF FAIL** (exit 2) in 6618 s
+of wall and 30,419 CPU-s: the tests passed, the faults 4 of 4 (1078 s), and the spec group 16 of 30 items
+(5401 s). Its rows met: mismatch_pump_current 16.94 %, static_phase_error_mismatch 8.62 ps,
+mismatch_ring_start 0, lock_tt 0.524 ps, power 2.041 mW, bandwidth_typical 7.995 MHz, random_jitter
+2.753 ps (estimate), the logic and flow rows. The rows that lost one corner's value (the oscillator's at
+ff_cold, the loop's at ss_hot and ff_cold, the model's at ss_hot) are in signoff/pending with their cause
+and their figures at the other corners; the model's cause at ss_hot is mended in 00192a4 (its bench at
+ss_hot then met every row, signoff sim), the other two are not. CPU by bench in that run: vco 1760 /
+1608 / 2178 (tt / ss_hot / ff_cold), loop 2650 / 2528 / past its time-out, model 2175 / failed / 2156,
+mismatch 9909 (54 minutes, 7 seed processes), flow 627. The figures below are those of the `.ci/run` of
+be78774, on the circuits before the pump, vcm, the vbn feed and the bias core changed.
+
 The figures are from `.ci/run` on a clean clone of commit be78774, run here on 2026-12-21 with an
 empty HOME and CI=true (8 cores; for its first 35 minutes other runs shared the machine). It ended
 **SIGNOFF OPEN** (exit 0): the tests passed (1407 of 1407), the spec group passed 29 of 30 items, and the
@@ -318,7 +331,7 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   (docs/failures/loop-step-tail.md). settle_ns is that test's first cycle, not the loop design's "stays
   within to the end". For a run with no phase step whose offset is under 10 ps the test does not tell
   a settled loop from a moving one (loop_mc's seed 4, below).
-- **CI is over its aims, and near CI's 120 minutes**: 6470 s (108 minutes) and 36620 CPU-s in the `.ci/run` of be78774, whose first 35 minutes shared the machine with other runs (5584 s and 34099 CPU-s in that of 96bf676, alone), against 60 minutes and
+- **CI is over its aims, and near CI's 120 minutes**: 6618 s (110 minutes) and 30,419 CPU-s in the `.ci/run` of 25961a6 (which failed, the loop at ff_cold past its time-out), 6470 s and 36620 CPU-s in that of be78774, whose first 35 minutes shared the machine with other runs (5584 s and 34099 CPU-s in that of 96bf676, alone), against 60 minutes and
   20,000 CPU-s. On a 2-core machine the CPU total would take longer than CI's 120 minutes (an estimate
   from the CPU total, not run there).
 - **The cold start's model** drives vmid from the bias's measured port and leaves out the bias's own
