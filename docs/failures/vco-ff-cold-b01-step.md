@@ -16,7 +16,10 @@ where that run's step sequence (the control stepped to its top) sits. The oscill
 "Timestep too small" in signoff sim on 6342bd6 (vcm and the mixed feed, the K = 8 core) and on f1cc00a
 (the K = 64 core alone, before vcm and the mixed feed), each in its own clone (their command logs read);
 the CI tree is the first to hold both, with the pump on vbp. Which of them sets the stop was not found;
-the run was not repeated here.
+on a clean clone of 00192a4 (the CI tree and the model's
+PFD-deck fix, which this bench does not use), signoff sim of the oscillator bench at ff_cold stopped the
+same way at the same place (band 1, 1.00253e-08 s, node en): the stop is deterministic. That rerun was
+stopped there, after the stop was seen.
 
 ## Not mended here
 A start that does not need a retry at ff_cold (the bias's core nodes started where its own operating
