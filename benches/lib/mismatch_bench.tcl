@@ -513,6 +513,15 @@ proc ::avrin::mmb::parse_figures {text required} {
     return $got
 }
 
+# NPROC less LOADAVG's first field (the last minute's load, rounded to whole processes), for the count
+# rules below (WHO names the caller in an error). Refused: a garbled NPROC or LOADAVG.
+proc ::avrin::mmb::free_cores {who nproc loadavg} {
+    if {![string is integer -strict $nproc] || $nproc < 1} { error "mmb: $who: '$nproc' is not a count of cores" }
+    set load [lindex [string trim $loadavg] 0]
+    if {![string is double -strict $load] || !($load >= 0 && $load < Inf)} { error "mmb: $who: the load '$loadavg' can't be read" }
+    return [expr {$nproc - int(round($load))}]
+}
+
 # The seed processes to run at once: the machine's free cores at the bench's start, NPROC (its cores,
 # nproc) less its load (LOADAVG: /proc/loadavg's text, whose first field is the load over the last
 # minute, rounded to the nearest whole process), at least JOBS_MIN (or NPROC where it has fewer cores:
@@ -527,10 +536,7 @@ proc ::avrin::mmb::jobs {nproc loadavg nruns {override ""}} {
         if {![string is integer -strict $override] || $override < 1} { error "mmb: jobs: AVRIN_MISMATCH_JOBS '$override' is not a count of at least 1" }
         return [expr {min($override, $nruns)}]
     }
-    if {![string is integer -strict $nproc] || $nproc < 1} { error "mmb: jobs: '$nproc' is not a count of cores" }
-    set load [lindex [string trim $loadavg] 0]
-    if {![string is double -strict $load] || !($load >= 0 && $load < Inf)} { error "mmb: jobs: the load '$loadavg' can't be read" }
-    set free [expr {$nproc - int(round($load))}]
+    set free [free_cores jobs $nproc $loadavg]
     return [expr {min($nruns, max($free, min($JOBS_MIN, $nproc)))}]
 }
 
@@ -550,10 +556,7 @@ proc ::avrin::mmb::jobs_now {nproc loadavg running nleft base {override ""}} {
         if {![string is integer -strict $override] || $override < 1} { error "mmb: jobs_now: AVRIN_MISMATCH_JOBS '$override' is not a count of at least 1" }
         return $override
     }
-    if {![string is integer -strict $nproc] || $nproc < 1} { error "mmb: jobs_now: '$nproc' is not a count of cores" }
-    set load [lindex [string trim $loadavg] 0]
-    if {![string is double -strict $load] || !($load >= 0 && $load < Inf)} { error "mmb: jobs_now: the load '$loadavg' can't be read" }
-    set free [expr {max(0, $nproc - int(round($load)))}]
+    set free [expr {max(0, [free_cores jobs_now $nproc $loadavg])}]
     return [expr {min($running + $nleft, max($base, min($nproc, $running + $free)))}]
 }
 
