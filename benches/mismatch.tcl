@@ -26,7 +26,7 @@
 #      iteration that gmin stepping then recovered (docs/failures/mismatch-bench-seed-op.md).
 #   3. Seeds 0 to 20, each in a process of its own (this script with --seed), JOBS at once, each
 #      process running its three decks one after another (one ngspice run, one thread, at a time), in
-#      SIGNOFF_DIR/seed_S. JOBS is decided at the bench's start from the machine
+#      SIGNOFF_DIR/seed_S. JOBS is decided as the seeds start (after steps 1 and 2) from the machine
 #      (::avrin::mmb::jobs): its free cores, nproc less the load of the last minute (/proc/loadavg,
 #      rounded), but never fewer than JOBS_MIN = 4 (the fixed count of the runs before, which kept this
 #      bench's wall; fewer where the machine has fewer cores) and never more than the 21 runs. Each time
@@ -327,12 +327,6 @@ if {[lindex $argv 0] eq "--seed"} {
 # ---- 1: the lock point of N = 16, nominal ----
 set t_start [clock milliseconds]
 set cpu_start [::avrin::ng::cpu_s]
-# the seed processes at once, from the machine's free cores now (the rule: ::avrin::mmb::jobs)
-set fh [open /proc/loadavg]; set loadavg [read $fh]; close $fh
-set nproc [::avrin::mmb::cores]
-set jobs [::avrin::mmb::jobs $nproc $loadavg [expr {[llength $::avrin::mmb::SEEDS] + 1}] \
-    [expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] ? $::env(AVRIN_MISMATCH_JOBS) : ""}]]
-puts "note: $jobs seed processes at once: $nproc cores, a load of [lindex $loadavg 0] over the last minute at the bench's start[expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] && $::env(AVRIN_MISMATCH_JOBS) ne "" ? " (AVRIN_MISMATCH_JOBS)" : ""}]"
 if {[catch {
     set search [::avrin::fixture::band_search_side $corner $ftarget]
     set band [dict get $search band]
@@ -387,6 +381,16 @@ foreach kind {static ring} {
 puts "nominal_op_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_op0}]"
 
 # ---- 3: the seeds, JOBS processes at once ----
+# the seed processes at once, from the machine's free cores now, as the seeds start (the rule:
+# ::avrin::mmb::jobs). Not at the bench's start: in the sign-off every bench starts in the same second,
+# and the last minute's load read then is the machine's before them (0.92 on 8 cores in the .ci/run of
+# 25961a6, which started 7 seed processes beside the other benches' runs); by the time the lock point
+# and the nominal's operating points are made (7.8 minutes of wall in that run) it is theirs.
+set fh [open /proc/loadavg]; set loadavg [read $fh]; close $fh
+set nproc [::avrin::mmb::cores]
+set jobs [::avrin::mmb::jobs $nproc $loadavg [expr {[llength $::avrin::mmb::SEEDS] + 1}] \
+    [expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] ? $::env(AVRIN_MISMATCH_JOBS) : ""}]]
+puts "note: $jobs seed processes at once: $nproc cores, a load of [lindex $loadavg 0] over the last minute as the seeds start[expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] && $::env(AVRIN_MISMATCH_JOBS) ne "" ? " (AVRIN_MISMATCH_JOBS)" : ""}]"
 set all [concat 0 $::avrin::mmb::SEEDS]
 set queue $all
 set running 0

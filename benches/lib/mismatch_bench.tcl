@@ -27,7 +27,7 @@ namespace eval ::avrin::mmb {
     variable SIGMA      0.015        ;# threshold offset, one draw a transistor instance, V
     variable SEEDS      {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
     variable JOBS_MIN   4            ;# seed processes at once at least (where the machine has as many
-                                     ;# cores), more where more cores are free at the bench's start (jobs)
+                                     ;# cores), more where more cores are free as the seeds start (jobs)
     variable CLK_EDGE   20e-12       ;# the divider's clock source: 0 to vdd in this, s
     variable STAGE1     60e-12       ;# the first two measured cycles: offsets -STAGE1 and +STAGE1, s
     variable STAGE2     8e-12        ;# then pairs: the last estimate -STAGE2 and +STAGE2, s
@@ -522,7 +522,7 @@ proc ::avrin::mmb::free_cores {who nproc loadavg} {
     return [expr {$nproc - int(round($load))}]
 }
 
-# The seed processes to run at once: the machine's free cores at the bench's start, NPROC (its cores,
+# The seed processes to run at once: the machine's free cores as the seeds start, NPROC (its cores,
 # nproc) less its load (LOADAVG: /proc/loadavg's text, whose first field is the load over the last
 # minute, rounded to the nearest whole process), at least JOBS_MIN (or NPROC where it has fewer cores:
 # never fewer processes than the bench's fixed count before, whose wall it kept) and at most NRUNS (the
