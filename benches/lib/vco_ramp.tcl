@@ -201,6 +201,12 @@ proc ::avrin::vcoramp::deck {cfg code p data rshunt {title ""} {extra {}}} {
         "* operating point: $rshunt (::avrin::fixture::op_options; the divider stage's dynamic nodes need a" \
         "* shunt to find one: docs/failures/vco-bench-op.md, docs/failures/node-shunt-current.md)" \
         [::avrin::fixture::op_options $rshunt] \
+        "* Newton's and the time step's relative tolerance a tenth of ngspice's default: at 1e-3, band 1's" \
+        "* step run at ff_cold stopped at a falling edge of the divider's clock (10.0253 ns, the time step" \
+        "* cut to 6e-24 s, the node named en or b0: the pins tied to vdd through R_PIN) from the held start" \
+        "* (docs/failures/vco-ff-cold-b01-step.md); at 1e-4 that run ends, at the same frequency as at 1e-3" \
+        "* with en tied straight to vdd (3.25246 against 3.25248 GHz over its last 10 periods)" \
+        ".options reltol=1e-4" \
         "vsup vdd 0 [dict get $pwl vsup]" \
         "* vctrl held to vdd, as the loop filter's capacitors hold it" \
         "vctl vdd vctrl [dict get $pwl vctl]" \
