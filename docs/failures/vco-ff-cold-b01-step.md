@@ -21,6 +21,48 @@ PFD-deck fix, which this bench does not use), signoff sim of the oscillator benc
 same way at the same place (band 1, 1.00253e-08 s, node en): the stop is deterministic. That rerun was
 stopped there, after the stop was seen.
 
-## Not mended here
-A start that does not need a retry at ff_cold (the bias's core nodes started where its own operating
-point puts them, as bias_mc.sp's .nodeset does), then the oscillator bench at ff_cold rerun.
+## Cause (read in a copy of the deck)
+The held try's deck rebuilt in a scratch folder beside the CI run (that run's vco_b01.sp with its
+vco_b01.ic.used start and the options line of the held try, `gminsteps=0 srcsteps=0`; transistors, one
+ngspice thread) stops the same way: 10.0253 ns, time step 6.25e-24 s, node en. The same deck with
+ngspice's own operating point (the retry) ends. Saving every vector, the last accepted points are a
+falling edge of the divider's clock (divclk at 0.34 V falling 150 V/ns, the TSPC stage's n1 and n2
+switching, n2 42 mV below vss): the stop is Newton failing at one divider edge at any step, not a slow
+node. en itself is still (0.735 V plus 20.7 uV: 20.7 nA of gate current out of the pin through R_PIN);
+the node named is not where the trouble is: with 1, 5 or 20 fF more on en the run stops at the same
+time (with 5 fF naming b0, the other pin tied to vdd through R_PIN). Single changes to the deck, each
+tried alone:
+
+| change | ends | f over the last 10 periods (GHz) | CPU-s |
+|---|---|---|---|
+| none (the held try) | stops at 10.0253 ns | | 22.7 to 10.03 ns |
+| en tied to vdd through 1 mOhm | yes | 3.252478 | 32.9 |
+| method=gear | yes | 3.237859 (-0.45 %) | 32.8 |
+| reltol=1e-4 | yes | 3.252462 | 35.1 |
+| chgtol=1e-16 | yes | 3.253311 | 36.0 |
+| xmu=0.49 | yes | 3.255657 | 22.1 |
+| abstol=1e-13, trtol=1, 1/5/20 fF on en | stops at 10.0253 ns | | |
+
+## Fix
+Every deck of the oscillator bench at `reltol=1e-4` (benches/lib/vco_ramp.tcl), a tenth of ngspice's
+default: the tighter tolerance, not a looser one, and the only change of the table that ends the run at
+the frequency of the run that has no R_PIN on en (gear's numerical damping moves it 0.45 %, xmu 0.1 %).
+On this change (d6927da; signoff sim of the oscillator bench at each
+corner in a clean clone, transistors, the three side by side beside other work, load 4 to 8 on 8 cores):
+
+| corner | band_low GHz | band_high GHz | overlap % | pushing %/% | pushing_lock %/% | CPU-s |
+|---|---|---|---|---|---|---|
+| tt | 1.8745 | 6.7066 | 60.957 | 0.0132 | 0.0134 | 1637 |
+| ss_hot | 1.5702 | 5.4746 | 35.692 | 0.0620 | 0.0554 | 1516 |
+| ff_cold | 2.3723 | 8.6412 | 74.362 | 0.0067 | 0.0038 | 1841 |
+
+No run stopped with "Timestep too small", and signoff took a value of every row at every corner. Against
+the .ci/run of 25961a6 (reltol 1e-3) every figure is the same to the digits printed but tt's pushing
+(0.0131 there) and ff_cold's pushing_lock (0.0063 printed there): the lock points' supply pairs differ by
+a few tens of ppm of frequency, which is that figure's size at ff_cold. Finding runs (the operating point
+at a node shunt, before the run) failed at a shunt more often at 1e-4: 1 / 16 / 6 failed tries (tt /
+ss_hot / ff_cold, in 1 / 16 / 3 decks; "singular matrix" at the varactors' cm gates, or no operating
+point) against 0 / 0 / 3 at 1e-3, each deck's finding run serving at a later shunt; every run of the
+bench (step runs, supply pairs, lock points) ran its transient without a shunt (op_step, op_push and the
+lock points' op all "free").
+
