@@ -375,9 +375,12 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - **Supply pushing at the lock points** at ss_hot: 0.0554 %/% against 0.25 and the aim of 0.1 (the
   oscillator bench in the `.ci/run` of 25961a6; 0.1489 in that of be78774), after the varactor's cm
   slices took bias_cgm's vcm and the vbn feed took its mixed law (docs/failures/vco-varactor-cm-bias.md,
-  vco-tail-corner-rise.md). The band plan's least margin to a band's end on the new curves was not
-  recomputed at the three corners; at ff_cold N = 10's band 0 counts 69 of 64 at vmid, one count from the
-  rule's 8 % (the bench's lock point note).
+  vco-tail-corner-rise.md). The band plan on these curves (the oscillator bench at the three corners on d6927da,
+  signoff sim, transistors; the logic's band at each ratio N = 10..18, its target against the band's held
+  ends at vctrl 0.15 V and vdd - 0.15 V): the least margin to a band's end is 3.1 % (ss_hot, N = 12, band
+  10, 3.1 % above its low end), then 4.4 % (ss_hot, N = 14, below band 11's top); 8.9 % at tt and 5.4 % at
+  ff_cold (N = 10, band 0, above its low end). At ff_cold N = 10's band 0 counts 69 of 64 at vmid, one
+  count from the rule's 8 % (the bench's lock point note).
 - **The model's agreement with the transistors has less margin at ss_hot**: 13.06 % against 20 % in the
   `.ci/run` of 96bf676 (4.33 % at tt, 3.09 % at ff_cold); not looked into.
 - The reference spur reads -82.2 / -80.1 / -71.0 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of 96bf676,
