@@ -12,8 +12,13 @@
 #      Calibration failed is an error: the bench can't run.
 #   2. Preset control voltage: fixture runs in that band at vmid and 0.1 V either side (those two side by
 #      side, with the reference path's run), the parabola through them solved for 4 GHz, one more run
-#      there (beside the pump's DC run) and a Newton step (vpre). The parabola's slope there is the
-#      oscillator's gain at the lock point (kvco_ghz_per_v).
+#      there (beside the pump's DC run) and a Newton step with the parabola's slope, a run there and a
+#      second step with the secant's slope through those two (vpre): the last two read the frequency
+#      over PRESET_CYCLES cycles from four edges, not 8 from one. The secant's slope is the oscillator's
+#      gain at the lock point (kvco_ghz_per_v). Every run of the preset measures the creep of the bias's
+#      slow outputs vbn and vcm after the ring's start (fixture.tcl's key slow), and the last two start
+#      them where the runs before them show the running ring holds them (pll_run.tcl's slow_start_at);
+#      so does the main run, from the last one's (vbn_start, vcm_start: docs/failures/loop-ff-cold-vbn-creep.md).
 #   3. The start that leaves no slow tail: C2 and C3 at vpre, C1 at vpre + c1_start_mv, the offset that
 #      cancels the step's slow mode (R1 C1 and the pump), from the pump's current at vpre (its DC run,
 #      icp_ua: the mean of up and dn), the oscillator's gain and the loop filter as built (its values
@@ -79,6 +84,13 @@ source [file join $root benches lib pll_run.tcl]
 # (the largest model-to-transistor gap as a share of the step) still resolves at it: the gaps met were
 # 12 to 17 ps of the 300 ps step, a few percent of this one's limit of 20 %
 set PHASE_STEP 100e-12        ;# the reference leads the divided clock by this at the first edge, s
+# The preset's last two runs read the ring's frequency over this many cycles from four edges (fixture.tcl's
+# key long): over the fixture's 8 the reading at ff_cold spread 767 ppm peak to peak with where its window
+# fell on the divided edges' sawtooth against the time steps, over 48 from four edges 23 ppm (one 120 ns
+# fixture run at ff_cold, band 7, read from 26 window starts: docs/failures/loop-ff-cold-vbn-creep.md);
+# the loop's start wants the preset within about 0.07 mV (C1 then drifts under 0.3 mV/us at the slow
+# mode's 259 ns), 56 ppm at ff_cold's 3.2 GHz/V
+set PRESET_CYCLES 48
 
 set corner [::avrin::ng::env]
 set dir    [dict get $corner dir]
@@ -102,6 +114,10 @@ puts "note: band search at vmid [format %.4f [dict get $search vmid]] V, counts 
 # beside the preset's runs: the reference path (with its first two), the pump's DC currents (with its last)
 set pcorner [dict replace $corner dir [file join $dir pump]]
 file mkdir [dict get $pcorner dir]
+# the bias's slow outputs (vbn, vcm): the preset's runs measure their creep; the run at the root starts
+# them where the first two runs show the running ring holds them, and the main run where the root's shows
+# it (pll_run.tcl's slow_start)
+set taus [::avrin::loopm::slow_taus [dict get $corner netlist] $rscale $cscale]
 set preset [::avrin::fixture::preset_vctrl_side $corner $band $ftarget [dict get $search vmid] [dict get $search f_hz] \
     [list [list ::avrin::fixture::reference_path_delay $corner]] \
     [list [list apply {{pcorner} {
@@ -109,14 +125,27 @@ set preset [::avrin::fixture::preset_vctrl_side $corner $band $ftarget [dict get
         source [file join $::root benches lib model_blocks.tcl]
         set ::avrin::mblocks::root $::root
         return [::avrin::mblocks::job_pump $pcorner]
-    }} $pcorner]]]
+    }} $pcorner]] \
+    [list [dict keys $taus] [list ::avrin::loopm::slow_start_at $taus] $PRESET_CYCLES]]
 set vpre [dict get $preset vctrl]
 set path [lindex [dict get $preset extra] 0]
 set pump_rows [dict get [lindex [dict get $preset last] 0] rows $M]
 puts "vpre = $vpre"
 puts "preset_check_ppm = [expr {([dict get $preset f_check] / $ftarget - 1) * 1e6}]"
+puts "preset_check2_ppm = [expr {([dict get $preset f_check2] / $ftarget - 1) * 1e6}]"
 set kvco [dict get $preset dfdv]
 puts "kvco_ghz_per_v = [expr {$kvco / 1e9}]"
+puts "note: the preset: the parabola's root [format %.5f [dict get $preset v_check]] V read [format %+.1f [expr {([dict get $preset f_check] / $ftarget - 1) * 1e6}]] ppm over $PRESET_CYCLES cycles, the Newton step with its slope [format %.4f [expr {[dict get $preset dfdv_parabola] / 1e9}]] GHz/V to [format %.5f [dict get $preset v_check2]] V read [format %+.1f [expr {([dict get $preset f_check2] / $ftarget - 1) * 1e6}]] ppm; the step from there with the slope [format %.4f [expr {$kvco / 1e9}]] GHz/V (the secant's where the two lie 0.5 mV apart or more) gives vpre"
+# the main run's start of the slow outputs, from the preset's last run (which started at the root's)
+lassign [lindex [dict get $preset figures] end] v_last last_figures
+set slow [dict create]
+foreach node [dict keys $taus] {
+    set st [::avrin::loopm::slow_start $last_figures $node [dict get $taus $node] $::avrin::fixture::SLOW_A $::avrin::fixture::SLOW_L]
+    dict set slow $node [dict get $st start]
+    puts "${node}_start = [dict get $st start]"
+    puts "${node}_gap_uv = [expr {[dict get $st gap] * 1e6}]"
+    puts "note: $node: started at [format %.7f [dict get $st x0]] V in the preset's last run ([format %.5f $v_last] V), it sat [format %+.2f [expr {[dict get $st gap] * 1e6}]] uV from where the running ring holds it ([format %.7f [dict get $st eq]] V) just after the ring's start (its creep over [expr {$::avrin::fixture::SLOW_A * 1e9}] to [expr {($::avrin::fixture::SLOW_A + 2 * $::avrin::fixture::SLOW_L) * 1e9}] ns at its time constant [format %.1f [expr {[dict get $taus $node] * 1e9}]] ns); the main run starts it at [format %.7f [dict get $st start]] V"
+}
 
 # ---- 3: the start that leaves no slow tail (pll_run.tcl's slow_mode_start) ----
 set pv {}; set pu {}; set pd {}
@@ -132,7 +161,7 @@ set cpu_fixture [expr {[::avrin::ng::cpu_s] - $cpu_bench0}]
 puts "fixture_cpu_s = $cpu_fixture"
 
 # ---- 4: the main run, finding the divided clock's first edge itself, then in steps ----
-set run [main_run_found [list $vpre $vc1]]
+set run [main_run_found [list $vpre $vc1 $slow]]
 set verdict [dict get $run verdict]
 set data [dict get $run data]
 set cpu_s [dict get $run cpu_s]

@@ -466,7 +466,24 @@ proc ::avrin::fixture::run_group {dir runs {tries ""}} {
 # benches/lib/vco_ramp.tcl, 5.5 ns); counted from 1 ns, the fixture read 0.10 % (tt) and 0.21 % (ss_hot)
 # high, and the loop then locked 1.5 and 4 mV above its preset, a start that the slow zero took hundreds
 # of ns to work off (docs/failures/loop-fixture-unsettled.md).
-namespace eval ::avrin::fixture { variable T_RING 7e-9; variable RUN_AFTER 8e-9; variable TMAX_DEFAULT 5e-12 }
+# The corner dict may hold two keys more, which only the loop bench's preset sets (every other run's deck
+# is as without them):
+#   ic    a dict NODE -> V: those nodes of the fixture (vbn, vcm) started at V (.ic), not where the
+#         operating point puts them: the bias's slow outputs started where the running ring holds them
+#         (benches/lib/pll_run.tcl, slow_start; docs/failures/loop-ff-cold-vbn-creep.md);
+#   slow  a list of nodes whose creep the run measures: NODE_0, the node at t = 0 (the start), and NODE_a,
+#         NODE_b, its means over the windows of SLOW_L from SLOW_A and from SLOW_A + SLOW_L, with NODE_d,
+#         their difference (a param, so that it keeps every digit: the means print 7). An avg measure
+#         turns autostop off, so such a run goes to T_RING + RUN_AFTER (15 ns, not about 10).
+#   long  {N F_LOW}: f_hz over N cycles, not 8, from each of LONG_STARTS (the 3rd, 12th, 21st and 30th
+#         rising edges after T_RING) and averaged: t_a the mean of those four edges, t_b the mean of the
+#         four N cycles later, f_hz = N / (t_b - t_a); the run long enough for a ring at F_LOW (Hz) at
+#         least. On the loop bench's largest step the divided edges wander about the ring's own phase
+#         in a sawtooth of about 1.2 ps peak to peak and about 37 cycles (the fixture at ff_cold, band 7,
+#         0.4037 V, 120 ns: docs/failures/loop-ff-cold-vbn-creep.md): over 8 cycles that is up to a few
+#         hundred ppm of the frequency, which the preset then carries to the loop's start.
+namespace eval ::avrin::fixture { variable T_RING 7e-9; variable RUN_AFTER 8e-9; variable TMAX_DEFAULT 5e-12
+    variable SLOW_A 7e-9; variable SLOW_L 3.5e-9; variable LONG_STARTS {3 12 21 30} }
 proc ::avrin::fixture::tmax {} {
     variable TMAX_DEFAULT
     return [expr {[info exists ::TMAX] ? $::TMAX : $TMAX_DEFAULT}]
@@ -494,11 +511,51 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
         "xroot 0 vdd_b clk_out root BUFx12f_ASAP7_75t_R" "croot root 0 {20f*cscale}" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
         "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" "cw8 fb 0 {cwire}" "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" "cw11 vcm 0 {cwire}" \
-        ".ic v(outp)={vdd} v(outn)={vdd-0.3}" \
-        ".tran 1p [expr {$T_RING + $RUN_AFTER}] 0 [tmax]" \
-        ".meas tran t_a when v(divclk)={vdd/2} rise=3 from=$T_RING" \
-        ".meas tran t_b when v(divclk)={vdd/2} rise=11 from=$T_RING" \
-        ".meas tran f_hz param='8/(t_b-t_a)'"
+        ".ic v(outp)={vdd} v(outn)={vdd-0.3}"
+    if {![dict exists $corner long]} {
+        lappend lines ".tran 1p [expr {$T_RING + $RUN_AFTER}] 0 [tmax]" \
+            ".meas tran t_a when v(divclk)={vdd/2} rise=3 from=$T_RING" \
+            ".meas tran t_b when v(divclk)={vdd/2} rise=11 from=$T_RING" \
+            ".meas tran f_hz param='8/(t_b-t_a)'"
+    } else {
+        variable LONG_STARTS
+        if {[llength [dict get $corner long]] != 2} { error "oscillator_deck: long is {N F_LOW}: '[dict get $corner long]'" }
+        lassign [dict get $corner long] n flow
+        if {![string is integer -strict $n] || $n < 8} { error "oscillator_deck: long's N '$n' is not a count of at least 8" }
+        set flow [::avrin::meas::num $flow F_LOW]
+        if {!($flow > 0)} { error "oscillator_deck: long's F_LOW '$flow' is not positive" }
+        set last [expr {[lindex $LONG_STARTS end] + $n + 2}]
+        lappend lines "* the frequency over $n cycles from each of the rising edges [join $LONG_STARTS {, }] after T_RING, averaged" \
+            ".tran 1p [format %.6g [expr {max($T_RING + $RUN_AFTER, $T_RING + $last / $flow)}]] 0 [tmax]"
+        set ta {}; set tb {}
+        foreach k $LONG_STARTS j {0 1 2 3} {
+            lappend lines ".meas tran t_a$j when v(divclk)={vdd/2} rise=$k from=$T_RING" \
+                ".meas tran t_b$j when v(divclk)={vdd/2} rise=[expr {$k + $n}] from=$T_RING"
+            lappend ta t_a$j; lappend tb t_b$j
+        }
+        lappend lines ".meas tran t_a param='([join $ta +])/[llength $ta]'" ".meas tran t_b param='([join $tb +])/[llength $tb]'" \
+            ".meas tran f_hz param='$n/(t_b-t_a)'"
+    }
+    if {[dict exists $corner ic] && [dict size [dict get $corner ic]]} {
+        set parts {}
+        dict for {node v} [dict get $corner ic] {
+            if {![regexp {^[a-z][a-z0-9_]*$} $node]} { error "oscillator_deck: the start's node '$node' is not a fixture node" }
+            lappend parts "v($node)=[::avrin::meas::num $v "the start of $node"]"
+        }
+        lappend lines "* the bias's slow outputs started so that after the ring's start they sit where the running ring holds them" ".ic [join $parts { }]"
+    }
+    if {[dict exists $corner slow]} {
+        variable SLOW_A
+        variable SLOW_L
+        set a $SLOW_A; set b [expr {$SLOW_A + $SLOW_L}]; set c [expr {$SLOW_A + 2 * $SLOW_L}]
+        if {$c > $T_RING + $RUN_AFTER} { error "oscillator_deck: the creep's windows end after the run" }
+        foreach node [dict get $corner slow] {
+            if {![regexp {^[a-z][a-z0-9_]*$} $node]} { error "oscillator_deck: '$node' is not a fixture node" }
+            lappend lines ".meas tran ${node}_0 find v($node) at=0" \
+                ".meas tran ${node}_a avg v($node) from=$a to=$b" ".meas tran ${node}_b avg v($node) from=$b to=$c" \
+                ".meas tran ${node}_d param='${node}_b-${node}_a'"
+        }
+    }
     if {[model_control] ne ""} { lappend lines ".control" {*}[model_control] "run" ".endc" }
     lappend lines ".end"
     return [join $lines \n]
@@ -516,11 +573,16 @@ proc ::avrin::fixture::through {corner name make setting} {
     return $text
 }
 
-proc ::avrin::fixture::frequency {corner band vctrl} {
+# oscillator_run CORNER BAND VCTRL -> the fixture run's figures (f_hz, and the creep's measures where the
+# corner asks for them); frequency: its f_hz alone.
+proc ::avrin::fixture::oscillator_run {corner band vctrl} {
     set name [format "osc_b%02d_%s" $band [string map {. p - m} [format %.3f $vctrl]]]
     set figures [run_shunted [dict get $corner dir] $name [list ::avrin::fixture::through $corner $name [list ::avrin::fixture::oscillator_deck $corner $band $vctrl]]]
     if {![dict exists $figures f_hz]} { error "the fixture printed no f_hz for band $band" }
-    return [dict get $figures f_hz]
+    return $figures
+}
+proc ::avrin::fixture::frequency {corner band vctrl} {
+    return [dict get [oscillator_run $corner $band $vctrl] f_hz]
 }
 
 # ---- The band search, by the logic's rule ----
@@ -918,21 +980,72 @@ proc ::avrin::fixture::band_search_side {corner ftarget {params_file ""}} {
 
 # preset_vctrl, its first two runs side by side (with EXTRA, scripts run beside them: their results are
 # returned as extra), then the run at the parabola's root beside LAST (scripts, results as last).
-proc ::avrin::fixture::preset_vctrl_side {corner band ftarget vm fmid {extra {}} {last {}}} {
+# SLOW (the loop bench's; empty: as before): {NODES START N}. Every run of the preset measures the creep
+# of NODES (the corner's key slow); START, a command prefix called with runs ({{v figures} ...}) and a
+# control voltage, returns the start there (the corner's key ic: a dict node -> V): the root's from the
+# first two runs, the next one's from the root's. The root's run and one more read the frequency over N
+# cycles (the corner's key long), and the preset is a second step from the second: the root at V1 reads
+# F1, the Newton step with the parabola's slope gives V2, a run there F2, and the preset is V2 less
+# (F2 - FTARGET) over the secant's slope (F2 - F1) / (V2 - V1) (the parabola's where V2 is within 0.5 mV
+# of V1). Returns, beside preset_vctrl's keys, figures (each run's {v figures}, the root's third), start
+# (the last run's start, {} without SLOW); with SLOW also f_check2 and v_check2 (the second run),
+# dfdv_parabola (the parabola's slope at V1), dfdv then being the secant's where it served.
+proc ::avrin::fixture::preset_vctrl_side {corner band ftarget vm fmid {extra {}} {last {}} {slow {}}} {
     set vdd [dict get $corner vdd]
     set va [expr {$vm - 0.1}]
     set vb [expr {$vm + 0.1}]
+    set rc $corner
+    if {[llength $slow]} {
+        if {[llength $slow] != 3} { error "preset_vctrl_side: SLOW is {NODES START N}: '$slow'" }
+        lassign $slow nodes startcmd nlong
+        dict set rc slow $nodes
+    }
     say [format "fixture: preset, band %d at vctrl %.4f and %.4f V side by side%s" $band $va $vb [expr {[llength $extra] ? " with [llength $extra] more" : ""}]]
-    set r [side_by_side [list [list ::avrin::fixture::frequency $corner $band $va] [list ::avrin::fixture::frequency $corner $band $vb] {*}$extra]]
-    lassign $r fa fb
+    set r [side_by_side [list [list ::avrin::fixture::oscillator_run $rc $band $va] [list ::avrin::fixture::oscillator_run $rc $band $vb] {*}$extra]]
+    lassign $r ga gb
+    set fa [dict get $ga f_hz]; set fb [dict get $gb f_hz]
     if {!($fa < $fmid && $fmid < $fb)} { error "band $band: the frequency does not rise with vctrl ($fa, $fmid, $fb Hz at $va, $vm, $vb V)" }
     lassign [parabola_root [list $va $vm $vb] [list $fa $fmid $fb] $ftarget] v1 slope
     set v1 [expr {min(max($v1, 0.15), $vdd - 0.15)}]
-    say [format "fixture: preset, band %d at the parabola's root %.4f V%s" $band $v1 [expr {[llength $last] ? " with [llength $last] more" : ""}]]
-    set r2 [side_by_side [list [list ::avrin::fixture::frequency $corner $band $v1] {*}$last]]
-    set f1 [lindex $r2 0]
-    set v [expr {$v1 - ($f1 - $ftarget) / $slope}]
-    return [dict create vctrl [expr {min(max($v, 0.15), $vdd - 0.15)}] f_check $f1 v_check $v1 dfdv $slope \
+    set start {}
+    if {[llength $slow]} {
+        set start [{*}$startcmd [list [list $va $ga] [list $vb $gb]] $v1]
+        dict set rc ic $start
+        # the long runs lie within about 0.2 % of the target (the parabola's root, the Newton step): long
+        # enough for a ring at 0.9 times it (a slower one fails its measures, and the bench with them)
+        dict set rc long [list $nlong [expr {0.9 * $ftarget}]]
+    }
+    say [format "fixture: preset, band %d at the parabola's root %.4f V%s%s" $band $v1 \
+        [expr {[dict size $start] ? " ([join [lmap {n x} $start {format "%s %.7f V" $n $x}] {, }] at its start)" : ""}] \
+        [expr {[llength $last] ? " with [llength $last] more" : ""}]]
+    set r2 [side_by_side [list [list ::avrin::fixture::oscillator_run $rc $band $v1] {*}$last]]
+    set g1 [lindex $r2 0]
+    set f1 [dict get $g1 f_hz]
+    set v [expr {min(max($v1 - ($f1 - $ftarget) / $slope, 0.15), $vdd - 0.15)}]
+    set out [dict create f_check $f1 v_check $v1 dfdv $slope \
         held [list [list $va $fa] [list $vm $fmid] [list $vb $fb] [list $v1 $f1]] \
-        extra [lrange $r 2 end] last [lrange $r2 1 end]]
+        extra [lrange $r 2 end] last [lrange $r2 1 end] \
+        figures [list [list $va $ga] [list $vb $gb] [list $v1 $g1]] start $start]
+    if {[llength $slow]} {
+        set v2 $v
+        set start [{*}$startcmd [list [list $v1 $g1]] $v2]
+        dict set rc ic $start
+        say [format "fixture: preset, band %d at the Newton step's %.4f V (%s at its start)" $band $v2 [join [lmap {n x} $start {format "%s %.7f V" $n $x}] {, }]]
+        set g2 [lindex [side_by_side [list [list ::avrin::fixture::oscillator_run $rc $band $v2]]] 0]
+        set f2 [dict get $g2 f_hz]
+        set k $slope
+        if {abs($v2 - $v1) >= 0.5e-3} {
+            set k [expr {($f2 - $f1) / ($v2 - $v1)}]
+            if {!($k > 0)} { error "band $band: the frequency does not rise with vctrl between the preset's last two runs ($f1 Hz at $v1 V, $f2 Hz at $v2 V)" }
+        }
+        set v [expr {min(max($v2 - ($f2 - $ftarget) / $k, 0.15), $vdd - 0.15)}]
+        dict set out f_check2 $f2
+        dict set out v_check2 $v2
+        dict set out dfdv_parabola $slope
+        dict set out dfdv $k
+        dict lappend out figures [list $v2 $g2]
+        dict set out start $start
+    }
+    dict set out vctrl $v
+    return $out
 }

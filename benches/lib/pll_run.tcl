@@ -71,7 +71,9 @@ set SAVED {v(ref) v(fb) v(clk_out) i(vpll) v(xpll.vctrl) v(xpll.icp) v(xpll.xlf.
 
 # ---- the PLL deck ----
 # pll_deck CORNER BAND VSTART THOLD T0 TSTOP RECORD RSHUNT -> the deck's text.
-# VSTART: the loop filter's start, {V} (C1, C2, C3 at V) or {V V1} (C1 at V1, C2 and C3 at V).
+# VSTART: the loop filter's start, {V} (C1, C2, C3 at V) or {V V1} (C1 at V1, C2 and C3 at V), or
+# {V V1 SLOW}: and the PLL's nodes of the dict SLOW (NODE -> V: vbn, vcm, the bias's slow outputs) started
+# at V (slow_start: where the running ring holds them), not where the operating point puts them.
 # THOLD: the time hold falls (the middle of its edge); empty: hold high throughout. T0: the reference
 # source's first rising edge (the middle of its ramp), one every reference period from there; empty: the
 # reference held low. RECORD: the file that a
@@ -80,9 +82,21 @@ set SAVED {v(ref) v(fb) v(clk_out) i(vpll) v(xpll.vctrl) v(xpll.icp) v(xpll.xlf.
 proc pll_deck {corner band vstart thold t0 tstop record rshunt} {
     global root M EDGE RSRC CSRC TMAX CLOCK_ROOT_F tref SAVED
     set vdd [dict get $corner vdd]
-    if {[llength $vstart] ni {1 2}} { error "pll_deck: the filter's start is {V} or {V V1}: '$vstart'" }
-    lassign $vstart vpre vc1
+    set form "pll_deck: the filter's start is {V} or {V V1}, or {V V1 SLOW} with SLOW a dict of the PLL's nodes and their voltages"
+    if {[llength $vstart] ni {1 2 3}} { error "$form: '$vstart'" }
+    lassign $vstart vpre vc1 slow
     if {$vc1 eq ""} { set vc1 $vpre }
+    set slow_ic {}
+    if {[llength $vstart] == 3} {
+        if {[catch {dict size $slow} n] || $n == 0} { error "$form: '$vstart'" }
+        set parts {}
+        dict for {node v} $slow {
+            if {![regexp {^[a-z][a-z0-9_]*$} $node]} { error "pll_deck: '$node' is not a node of the PLL" }
+            lappend parts "v(xpll.$node)=[::avrin::meas::num $v "the start of $node"]"
+        }
+        set slow_ic [list "* the bias's slow outputs started so that after the ring's start they sit where the running ring" \
+            "* holds them (the preset's last run measured their creep: benches/lib/pll_run.tcl, slow_start)" ".ic [join $parts { }]"]
+    }
     set bits [::avrin::fixture::code_bits $band 4]
     set mbits [::avrin::fixture::code_bits $M 4]
     set lines [list "* Avrin loop bench: the whole PLL at [dict get $corner corner], band $band, M = $M" \
@@ -113,7 +127,7 @@ proc pll_deck {corner band vstart thold t0 tstop record rshunt} {
         "* the step's slow mode: benches/lib/pll_run.tcl, slow_mode_start); the ring given a push so that it" \
         "* starts at once; no .ic on the PFD: hold, its clr, holds both flip-flops clear from the operating point on" \
         [::avrin::fixture::loop_filter_ic xpll.xlf $vpre $vc1] \
-        ".ic v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.3}" \
+        ".ic v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.3}" {*}$slow_ic \
         "* the reference chain starts low (the source's first value): a first guess for the operating" \
         "* point, without which it failed at ss_hot (docs/failures/loop-op.md)" \
         ".nodeset v(ref_a)=0 v(ref_b)=0 v(ref)=0" \
@@ -522,4 +536,110 @@ proc ::avrin::loopm::slow_mode_start {filter icp kvco ftarget tref step} {
     set v1 [expr {-$g * $r1 * $step * (1 + $a1 / $s)}]
     return [dict create v1 $v1 s_slow $s tau_slow [expr {-1.0 / $s}] q_c [expr {-$v1 * $c1}] \
         first_order [expr {-$step / ($k * $r1 * $c1)}]]
+}
+
+# ---- the bias's slow outputs, started where the running ring holds them ----
+# bias_cgm's outputs vbn and vcm each sit behind an RC of their own: vbn behind RF (from the follower's vc)
+# with CF to vss, vcm across RV and CV from vdd (the replica's output resistance beside RV), 361 and 37 ns
+# at ff_cold, far slower than the loop. The operating point puts them where the circuit standing still
+# holds them, and the running ring holds them within a few uV of there (vbn 0.4 uV and vcm 2.5 uV from
+# it, the fixture at ff_cold, band 7); but the ring's start (its .ic push) kicks them within a few
+# hundred ps (vbn 42 uV down, vcm 85 uV down), and each creeps back at its own time constant (vcm also
+# follows vbn through the replica's tail, about -2 mV/mV), moving the ring's frequency, which the loop
+# then tracks for hundreds of ns (docs/failures/loop-ff-cold-vbn-creep.md). Measured on a fixture run
+# (its creep over two windows after the ring has started: fixture.tcl's corner key slow), each is
+# started so far above where the run started it (NODE_0) that after the kick it sits where the running
+# ring holds it: the kick is a charge, the same from either start (the fixture from the start so found:
+# vbn within 0.1 uV of its held level from 0.5 to 40 ns).
+
+# slow_taus NETLIST RSCALE CSCALE -> dict vbn TAU vcm TAU (s): the subcircuit bias_cgm in NETLIST, on each
+# of its ports vbn and vcm the one resistor and the one capacitor that end there (wire loads, {cwire},
+# left out), TAU their product; values written {VALUE*rscale} / {VALUE*cscale}, multiplied out.
+# Refused: a missing file or subcircuit, no or two elements of a kind on a port, a value of another form.
+proc ::avrin::loopm::slow_taus {netlist rscale cscale} {
+    if {![file readable $netlist]} { error "avrin::loopm: the netlist $netlist can't be read" }
+    set rscale [::avrin::meas::num $rscale RSCALE]; set cscale [::avrin::meas::num $cscale CSCALE]
+    set fh [open $netlist]; set text [read $fh]; close $fh
+    set ports {}; set body {}; set inside 0
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase {^\.subckt\s+bias_cgm\s+(.*)$} $t -> ports]} { set inside 1 }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $t]} { set inside 2; break }
+        lappend body $t
+    }
+    if {$inside != 2} { error "avrin::loopm: $netlist has no subcircuit bias_cgm (to its .ends)" }
+    set ports [string tolower $ports]
+    if {[llength $ports] != 7} { error "avrin::loopm: bias_cgm's ports are not en vbn vbp vmid vcm vdd vss: $ports" }
+    lassign $ports - p_vbn - - p_vcm - -
+    set out [dict create]
+    foreach port [list $p_vbn $p_vcm] key {vbn vcm} {
+        set tau 1.0
+        foreach kind {r c} unit {rscale cscale} {
+            set hit {}
+            foreach line $body {
+                if {$line eq "" || [string index $line 0] eq "*"} continue
+                if {[string tolower [string index $line 0]] ne $kind} continue
+                set f [regexp -all -inline {\S+} $line]
+                if {[llength $f] < 4} { error "avrin::loopm: bias_cgm: an element that does not parse: $line" }
+                lassign $f name a b value
+                if {$port ni [list [string tolower $a] [string tolower $b]]} continue
+                if {[string match -nocase {*cwire*} $value]} continue
+                if {![regexp -nocase "^\\{\\s*(\[^*\\s\]+)\\s*\\*\\s*$unit\\s*\\}\$" $value -> v]} {
+                    error "avrin::loopm: bias_cgm: $name is not written {VALUE*$unit}: $value"
+                }
+                lappend hit [expr {[::avrin::mblocks::spice_number $v] * ($kind eq "r" ? $rscale : $cscale)}]
+            }
+            if {[llength $hit] != 1} { error "avrin::loopm: bias_cgm: [llength $hit] [expr {$kind eq "r" ? "resistors" : "capacitors"}] on $key, one expected" }
+            set tau [expr {$tau * [lindex $hit 0]}]
+        }
+        dict set out $key $tau
+    }
+    return $out
+}
+
+# slow_start FIGURES NODE TAU A L -> dict: where NODE starts so that after the ring's kick it sits where the
+# running ring holds it, from one fixture run's creep measures (FIGURES: NODE_0, NODE_a, NODE_b, NODE_d,
+# fixture.tcl's oscillator_deck; its windows of L from A and A + L, s). The node relaxes at TAU (s)
+# from just after the kick: v(t) = eq - g exp(-t / TAU), g the gap just after the kick (t = 0+). Over the
+# windows the means are m_a = eq - g (TAU / L) e^(-A/TAU) (1 - q) and m_b = m_a + NODE_d, q = e^(-L/TAU),
+# NODE_d = g (TAU / L) e^(-A/TAU) (1 - q)^2, so
+#   eq = m_a + NODE_d / (1 - q),   g = NODE_d L e^(A/TAU) / (TAU (1 - q)^2),
+# and the start NODE_0 + g leaves no gap (the kick, a charge, is the same from either start). Returns
+# eq (V), gap (g, V), start (V), x0 (NODE_0). Refused: a measure missing or not a number, TAU, L not
+# positive, A negative.
+proc ::avrin::loopm::slow_start {figures node tau a l} {
+    set tau [::avrin::meas::num $tau TAU]; set a [::avrin::meas::num $a A]; set l [::avrin::meas::num $l L]
+    if {!($tau > 0) || !($l > 0) || $a < 0} { error "avrin::loopm: slow_start: TAU and L must be positive, A not negative ($tau, $l, $a)" }
+    foreach k {0 a d} {
+        if {![dict exists $figures ${node}_$k]} { error "avrin::loopm: slow_start: the run has no ${node}_$k" }
+        set m($k) [::avrin::meas::num [dict get $figures ${node}_$k] ${node}_$k]
+    }
+    set q [expr {exp(-$l / $tau)}]
+    set eq [expr {$m(a) + $m(d) / (1 - $q)}]
+    set g [expr {$m(d) * $l * exp($a / $tau) / ($tau * (1 - $q) ** 2)}]
+    return [dict create eq $eq gap $g start [expr {$m(0) + $g}] x0 $m(0)]
+}
+
+# slow_start_at TAUS RUNS V -> dict NODE -> V: the start of each node of TAUS (slow_taus) for a fixture
+# run at control V, from earlier runs (RUNS: {{v figures} ...}, each one's slow_start start, fixture.tcl's
+# windows): one run's start itself; two runs' linear in vctrl between them (beyond them, the same line):
+# the preset's root run from its first two, its last run from the root's.
+proc ::avrin::loopm::slow_start_at {taus runs v} {
+    if {[llength $runs] ni {1 2}} { error "avrin::loopm: slow_start_at: one or two runs, not [llength $runs]" }
+    set v [::avrin::meas::num $v V]
+    set vs {}
+    foreach run $runs { lappend vs [::avrin::meas::num [lindex $run 0] vctrl] }
+    if {[llength $runs] == 2 && [lindex $vs 0] == [lindex $vs 1]} { error "avrin::loopm: slow_start_at: the two runs are at one vctrl" }
+    set out [dict create]
+    dict for {node tau} $taus {
+        set st {}
+        foreach run $runs { lappend st [dict get [slow_start [lindex $run 1] $node $tau $::avrin::fixture::SLOW_A $::avrin::fixture::SLOW_L] start] }
+        if {[llength $runs] == 1} { dict set out $node [lindex $st 0]; continue }
+        lassign $vs va vb; lassign $st sa sb
+        dict set out $node [expr {$sa + ($sb - $sa) * ($v - $va) / ($vb - $va)}]
+    }
+    return $out
 }
