@@ -542,10 +542,10 @@ proc ::avrin::loopm::slow_mode_start {filter icp kvco ftarget tref step} {
 # bias_cgm's outputs vbn and vcm each sit behind an RC of their own: vbn behind RF (from the follower's vc)
 # with CF to vss, vcm across RV and CV from vdd (the replica's output resistance beside RV), 361 and 37 ns
 # at ff_cold, far slower than the loop. The operating point puts them where the circuit standing still
-# holds them, and the running ring holds them within a few uV of there (vbn 0.4 uV and vcm 2.5 uV from
+# holds them, and the running ring holds them within a few uV of there (vbn 0.1 uV and vcm 0.3 uV from
 # it, the fixture at ff_cold, band 7); but the ring's start (its .ic push) kicks them within a few
 # hundred ps (vbn 42 uV down, vcm 85 uV down), and each creeps back at its own time constant (vcm also
-# follows vbn through the replica's tail, about -2 mV/mV), moving the ring's frequency, which the loop
+# follows vbn through the replica's tail), moving the ring's frequency, which the loop
 # then tracks for hundreds of ns (docs/failures/loop-ff-cold-vbn-creep.md). Measured on a fixture run
 # (its creep over two windows after the ring has started: fixture.tcl's corner key slow), each is
 # started so far above where the run started it (NODE_0) that after the kick it sits where the running
