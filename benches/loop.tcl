@@ -89,7 +89,7 @@ set PHASE_STEP 100e-12        ;# the reference leads the divided clock by this a
 # fell on the divided edges' sawtooth against the time steps, over 48 from four edges 23 ppm (one 120 ns
 # fixture run at ff_cold, band 7, read from 26 window starts: docs/failures/loop-ff-cold-vbn-creep.md);
 # the loop's start wants the preset within about 0.07 mV (C1 then drifts under 0.3 mV/us at the slow
-# mode's 259 ns), 56 ppm at ff_cold's 3.2 GHz/V
+# mode's 260 ns), 50 ppm at ff_cold's 2.87 GHz/V
 set PRESET_CYCLES 48
 
 set corner [::avrin::ng::env]
