@@ -131,3 +131,8 @@ Not done: the whole `.ci/run`; ff_cold at 2x wire loads; the mismatch benches. b
 (preset_vctrl_side without SLOW) and benches/loop_mc.tcl (preset_vctrl, frequency) make the runs they
 made before, with the 8-cycle reading and the bias from the operating point: they were not given this
 start, and were not run here.
+
+The time-out's other share, the machine's load: in that `.ci/run` the mismatch bench read the load at its
+own start (0.92, before the other benches had risen) and started 7 seed processes beside them. Since
+390a9a9 it reads the load as its seeds start, after its lock point and the nominal's operating points
+(7.8 minutes of wall in that run), by when it is the sign-off's own.
