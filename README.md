@@ -246,8 +246,8 @@ benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an 
 
 | bench | what one corner runs | CPU |
 |---|---|---|
-| vco | 16 bands: a run with the control held at its low end, stepped in 50 ps to its top and held (f_lo, f_hi), then mid control at vdd -1 % and +1 %, each from its own operating point; then at each ratio's lock point (N = 10..18: the band the logic's rule picks and the control where f = N x 250 MHz) vdd -1 % and +1 %; each supply pair on one operating-point setting | 1718 s at tt, 1640 s at ss_hot, 2097 s at ff_cold |
-| loop | the fixture's band search and preset (up to three runs side by side), the bias's vmid, the reference path, a pre-run of the whole PLL to the divided clock's first edge, the main run in steps of 16 ns until settled and 32 cycles more, then the model's block runs at its band and the model's run on the same step | 2825 / 2782 / 3552 s (tt / ss_hot / ff_cold): main runs 2113 / 2101 / 2744, fixture 509 / 488 / 605, pre-run 60 / 50 / 80, model 141 / 140 / 121 |
+| vco | 16 bands (every deck at reltol 1e-4: docs/failures/vco-ff-cold-b01-step.md): a run with the control held at its low end, stepped in 50 ps to its top and held (f_lo, f_hi), then mid control at vdd -1 % and +1 %, each from its own operating point; then at each ratio's lock point (N = 10..18: the band the logic's rule picks and the control where f = N x 250 MHz) vdd -1 % and +1 %; each supply pair on one operating-point setting | 1718 s at tt, 1640 s at ss_hot, 2097 s at ff_cold |
+| loop | the fixture's band search and preset (up to three runs side by side; the preset's last two runs read the frequency over 48 cycles from four edges and end in a second, secant step; vbn and vcm started where the running ring holds them, from the creep that the preset's runs measure: docs/failures/loop-ff-cold-vbn-creep.md), the bias's vmid, the reference path, a pre-run of the whole PLL to the divided clock's first edge, the main run in steps of 16 ns until settled and 32 cycles more, then the model's block runs at its band and the model's run on the same step | 2825 / 2782 / 3552 s (tt / ss_hot / ff_cold): main runs 2113 / 2101 / 2744, fixture 509 / 488 / 605, pre-run 60 / 50 / 80, model 141 / 140 / 121 |
 | mismatch | at tt: the lock point on the nominal fixture (its ten fixture runs up to three side by side), then 21 seeds (0 nominal, 1..20), as many seed processes as the machine has free cores as the seeds start (nproc less the last minute's load, at least 4): the PFD and pump's zero-charge offset with their bias, the reference path and the divider's edge; the ring's start at the lock point, its buffer loaded by div2_tspc and the counter's clock load (632 instances a seed); the pump's DC currents; each seed prints its decks' CPU and the shunt each ran with | 10,918 s in a run of its own on d3d7197 (signoff sim at tt, 3 seed processes beside other work, 70.8 minutes): balance runs 8,475 (86 to 897 a seed), rings 1,868, lock point 499; figures as in the `.ci/run` of 96bf676 (10,791 s there) |
 | model | the block runs (the oscillator's curves in every band that can hold a target, 580 s at tt; the pump, PFD, divider, filter, vmid port, pushing), the small-signal figures, five cold starts side by side, and at tt the noise runs | 1440 s at tt, 915 s at ss_hot, 1099 s at ff_cold |
 | logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 12 s (no corners) |
