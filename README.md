@@ -19,15 +19,15 @@ The logic (rtl/) starts the PLL itself: bias, band search, tracking, lock and lo
 with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
 corners.
 
-**Sign-off's verdict** (the `.ci/run` of be78774, a clean clone, 2026-12-21, an empty HOME, CI=true):
-**SIGNOFF OPEN**. Every binding row was met at every corner but one, the pump's current under
-mismatch (up to 39.66 % off its value without offsets at 20 seeds, against 25 %), which stands in
-[signoff/pending](signoff/pending) with its figure; this IP is not signed off. Random jitter is met by
-the model's estimate (2.79 ps). [The datasheet](docs/datasheet.md) is written on this tree's circuits,
-with every row at 1x and at 2x wire loads (its 2x column from a run in four parts, the loop at ff_cold
-not measured at 2x: Known issues). What was tried before, and older runs' figures and costs, are in
-[docs/history.md](docs/history.md); the operating points' known limits in
-[docs/operating-points.md](docs/operating-points.md).
+**Sign-off's verdict** (the `.ci/run` of 4859de0, a clean clone, 2026-12-22, an empty HOME, CI=true):
+**SIGNOFF PASS** (exit 0). Every binding row was met at every corner it names; the one open item is
+the whole loop under mismatch (loop_mc, a recorded sweep, not a CI row), which stands in
+[signoff/pending](signoff/pending). The sign-off's pass is on the schematic netlists: no analog block
+is drawn (pre-layout). Random jitter is met by the model's
+estimate (2.75 ps). [The datasheet](docs/datasheet.md)'s table, quantities and plots are renewed from
+that run; its 2x wire-load columns were not run on the present circuits. What was tried before, and
+older runs' figures and costs, are in [docs/history.md](docs/history.md); the operating points' known
+limits in [docs/operating-points.md](docs/operating-points.md).
 
 ## Block diagram
 
@@ -90,24 +90,12 @@ The behavioural blocks with the same ports, the model bench's fast behavioural l
 
 ## Results
 
-**The last `.ci/run` did not pass.** On a clean clone of 25961a6 (2026-12-21, empty HOME, CI=true, 8 cores,
-the machine otherwise idle but for one single-thread check) it ended **SIGNOFF FAIL** (exit 2) in 6618 s
-of wall and 30,419 CPU-s: the tests passed, the faults 4 of 4 (1078 s), and the spec group 16 of 30 items
-(5401 s). Its rows met: mismatch_pump_current 16.94 %, static_phase_error_mismatch 8.62 ps,
-mismatch_ring_start 0, lock_tt 0.524 ps, power 2.041 mW, bandwidth_typical 7.995 MHz, random_jitter
-2.753 ps (estimate), the logic and flow rows. The rows that lost one corner's value (the oscillator's at
-ff_cold, the loop's at ss_hot and ff_cold, the model's at ss_hot) are in signoff/pending with their cause
-and their figures at the other corners; the model's cause at ss_hot is mended in 00192a4 (its bench at
-ss_hot then met every row, signoff sim), the other two are not. CPU by bench in that run: vco 1760 /
-1608 / 2178 (tt / ss_hot / ff_cold), loop 2650 / 2528 / past its time-out, model 2175 / failed / 2156,
-mismatch 9909 (54 minutes, 7 seed processes), flow 627. The figures below are those of the `.ci/run` of
-be78774, on the circuits before the pump, vcm, the vbn feed and the bias core changed.
-
-The figures are from `.ci/run` on a clean clone of commit be78774, run here on 2026-12-21 with an
-empty HOME and CI=true (8 cores; for its first 35 minutes other runs shared the machine). It ended
-**SIGNOFF OPEN** (exit 0): the tests passed (1407 of 1407), the spec group passed 29 of 30 items, and the
-faults 4 of 4. The one item that failed, mismatch_pump_current, is on the pending list. Its figures are
-those of the `.ci/run` of 96bf676, whose circuits are the same.
+The figures are from `.ci/run` on a clean clone of commit 4859de0, run here on 2026-12-22 with an
+empty HOME and CI=true (8 cores; its first 40 minutes beside the faults group of the run of c3fefe6
+below). It ended **SIGNOFF PASS** (exit 0): the tests passed (1534 of 1534), the spec group met every row, and
+the faults 4 of 4 were caught. The run of c3fefe6 before it (a clean clone, the same code but
+signoff/pending) met every row too, with the same figures, but ended SIGNOFF FAIL (exit 2) because the
+fourteen pending rows left from the run of 25961a6 had nothing failing under them; 4859de0 removed them.
 
 - **Transistors**: the schematic netlists with junction areas and wire loads, and ideal R and C at the
   corner's spread. There is no node shunt in the loop's and the oscillator's runs: their operating
@@ -120,27 +108,27 @@ build/signoff/avrin/spec/values.csv and report.json:
 
 | row | limit | tt | ss_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.5 GHz | 1.88 | 1.616 | 2.337 | transistors (oscillator bench) | met |
-| band_high | >= 4.5 GHz | 6.72 | 5.602 | 8.507 | transistors (oscillator bench) | met |
-| band_overlap | >= 15 % | 60.93 | 33.72 | 75.07 | transistors (oscillator bench) | met |
-| supply_pushing | <= 0.25 %/% | 0.0133 | 0.1438 | 0.0059 | transistors (oscillator bench) | met |
-| supply_pushing_lock | <= 0.25 %/% | 0.0138 | 0.1489 | 0.0052 | transistors (oscillator bench) | met |
-| lock_tt | <= 10 ps | 0.3617 |  |  | transistors (loop bench) | met |
-| lock_corners | <= 10 ps | 0.3617 | 0.4943 | 1.144 | transistors (loop bench) | met |
-| output_frequency | <= 100 ppm | 4.908 | 3.17 | 4.492 | transistors (loop bench) | met |
-| reference_spur | <= -35 dBc | -82.24 | -80.07 | -71.02 | transistors (loop bench) | met |
-| static_phase_error | <= 40 ps | 0.05389 | 1.109 | 4.024 | transistors (loop bench) | met |
-| static_phase_error_mismatch | <= 40 ps | 23.81 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
+| band_low | <= 2.5 GHz | 1.875 | 1.57 | 2.372 | transistors (oscillator bench) | met |
+| band_high | >= 4.5 GHz | 6.707 | 5.475 | 8.641 | transistors (oscillator bench) | met |
+| band_overlap | >= 15 % | 60.96 | 35.69 | 74.36 | transistors (oscillator bench) | met |
+| supply_pushing | <= 0.25 %/% | 0.0132 | 0.062 | 0.0067 | transistors (oscillator bench) | met |
+| supply_pushing_lock | <= 0.25 %/% | 0.0134 | 0.0554 | 0.0038 | transistors (oscillator bench) | met |
+| lock_tt | <= 10 ps | 0.4239 |  |  | transistors (loop bench) | met |
+| lock_corners | <= 10 ps | 0.4239 | 0.5259 | 0.4752 | transistors (loop bench) | met |
+| output_frequency | <= 100 ppm | 3.793 | 0.9315 | 1.521 | transistors (loop bench) | met |
+| reference_spur | <= -35 dBc | -93.15 | -86.89 | -74.93 | transistors (loop bench) | met |
+| static_phase_error | <= 40 ps | 0.4871 | 0.9803 | 1.516 | transistors (loop bench) | met |
+| static_phase_error_mismatch | <= 40 ps | 8.618 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
 | mismatch_ring_start | <= 0 seeds | 0 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
-| mismatch_pump_current | <= 25 % | 39.66 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | missed, pending |
-| power | <= 20 mW | 2.012 |  |  | transistors (loop bench) | met |
-| model_agreement | <= 20 % | 4.33 | 13.06 | 3.092 | model against transistors (loop bench) | met |
-| bandwidth_typical | 7.2 to 8.8 MHz | 8.046 |  |  | model (block runs on the transistors) | met |
-| bandwidth_least | >= 4 MHz | 5.812 | 5.095 | 5.043 | model (block runs on the transistors) | met |
-| bandwidth_most | <= 20 MHz | 9.148 | 8.004 | 9.589 | model (block runs on the transistors) | met |
-| jitter_peaking | <= 1.5 dB | 0.6136 | 0.5454 | 0.9819 | model (block runs on the transistors) | met |
-| random_jitter | <= 4 ps | 2.792 |  |  | model, an estimate (.noise and the ring's ISF) | met |
-| cold_start | <= 4 us | 2.987 | 3.343 | 3.459 | model, the logic in d_cosim | met |
+| mismatch_pump_current | <= 25 % | 16.94 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
+| power | <= 20 mW | 2.041 |  |  | transistors (loop bench) | met |
+| model_agreement | <= 20 % | 4.305 | 5.33 | 5.996 | model against transistors (loop bench) | met |
+| bandwidth_typical | 7.2 to 8.8 MHz | 7.992 |  |  | model (block runs on the transistors) | met |
+| bandwidth_least | >= 4 MHz | 5.681 | 5.458 | 4.608 | model (block runs on the transistors) | met |
+| bandwidth_most | <= 20 MHz | 8.809 | 8.743 | 8.081 | model (block runs on the transistors) | met |
+| jitter_peaking | <= 1.5 dB | 0.6238 | 0.5218 | 1.001 | model (block runs on the transistors) | met |
+| random_jitter | <= 4 ps | 2.748 |  |  | model, an estimate (.noise and the ring's ISF) | met |
+| cold_start | <= 4 us | 2.963 | 3.459 | 3.579 | model, the logic in d_cosim | met |
 | logic_bench | <= 0 checks | 0 |  |  | RTL (logic bench, Icarus) | met |
 | logic_cases | >= 8 cases | 20 |  |  | RTL (logic bench, Icarus) | met |
 | logic_reset | <= 0 outputs | 0 |  |  | RTL (logic bench, Icarus) | met |
@@ -150,22 +138,26 @@ build/signoff/avrin/spec/values.csv and report.json:
 | flow_hold_fast | >= 0 ns | 0.0191 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
 | flow_derate | >= 5 % | 5 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
 | flow_violations | <= 0 markers | 0 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
-| random_jitter_stretch (stretch) | <= 3 ps | 2.792 |  |  | model, an estimate (.noise and the ring's ISF) | stretch, met on the schematic |
-| supply_ripple_jitter (stretch) | <= 8 ps | 0.5157 | 7.233 | 0.0933 | model (block runs on the transistors) | stretch, met on the schematic |
-| duty_cycle (stretch) | <= 5 % | 0.07993 | 0.4426 | 0.3771 | transistors (loop bench) | stretch, met on the schematic |
+| random_jitter_stretch (stretch) | <= 3 ps | 2.748 |  |  | model, an estimate (.noise and the ring's ISF) | stretch, met on the schematic |
+| supply_ripple_jitter (stretch) | <= 8 ps | 0.4926 | 2.439 | 0.3025 | model (block runs on the transistors) | stretch, met on the schematic |
+| duty_cycle (stretch) | <= 5 % | 0.09585 | 0.3483 | 0.2724 | transistors (loop bench) | stretch, met on the schematic |
 
-**The loop bench** (transistors, the `.ci/run` of be78774, as in that of 96bf676) starts C1 where the loop will end, steps
-the reference by 100 ps, and settled (16 cycles within 10 ps, C1 drifting under 0.3 mV/us) from 56 / 64 /
-60 ns at tt / ss_hot / ff_cold. Its main runs were 256 / 261 / 260 ns long, at 1995 / 2002 / 2619 CPU-s.
-Over the judged cycles C1 drifted -0.18 / -0.37 / -0.77 mV/us. The measured static phase lay -1.03 /
--0.20 / +3.77 ps from the charge balance's. Hold's release moved vctrl by +1.2 / +4.5 / -2.2 mV. The
-model beside it ran on the same step from the same start. The divider's block run for the model (m_div)
-started without a shunt at every corner (b3455d3).
+From /work/avrin-ci2/build/signoff/avrin/spec/values.csv and its report.json: SIGNOFF PASS.
+
+**The loop bench** (transistors, the `.ci/run` of 4859de0) presets the control from the fixture's
+runs in the band (the last two reading 48 cycles from four edges, then a second, secant step), starts
+vbn and vcm where the running ring holds them and C1 where the loop will end, steps the reference by
+100 ps, and settled (16 cycles within 10 ps, C1 drifting under 0.3 mV/us) from 60 / 56 / 84 ns at tt /
+ss_hot / ff_cold (343 ns at ff_cold in the run of 25961a6, before the preset and the start changed:
+docs/failures/loop-ff-cold-vbn-creep.md). Its main runs were 260 / 256 / 284 ns long, at 1692 / 1577 /
+2205 CPU-s. Over the judged cycles C1 drifted -0.12 / -0.10 / +0.09 mV/us. The measured static phase
+lay -0.76 / -0.61 / +0.53 ps from the charge balance's. Hold's release moved vctrl by +1.0 / +0.3 /
+-1.3 mV. The model beside it ran on the same step from the same start.
 
 The model bench's worst cases (least and most bandwidth, most peaking) at 1x and 2x are in the
 datasheet's quantities block (docs/datasheet.md, section 6).
 
-**Plots**, each from a committed script, renewed by `make datasheet` from the `.ci/run` of be78774
+**Plots**, each from a committed script, renewed by `make datasheet` from the `.ci/run` of 4859de0
 (each plot's run line in docs/plots/NAME.txt):
 - the tuning curves at the three corners: docs/plots/tuning_corners.png (scripts/plot_tuning_corners.py,
   the oscillator bench's vco_bands.csv);
@@ -235,14 +227,14 @@ it finds no `signoff sim` among its parent processes (benches/lib/overrides.tcl)
 what the project builds against the locked limits (signoff/avrin.limits.toml, a copy of the locked
 file; signoff/avrin.toml adds the cells, benches and faults). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
-The last whole run's verdict (the `.ci/run` of be78774) was SIGNOFF OPEN: everything that failed is pending, and this project is not signed off.
+The last whole run's verdict (the `.ci/run` of 4859de0) was SIGNOFF PASS, on the schematic netlists (pre-layout).
 
 ## Benches and their cost
 
 Times measured on this machine (8 cores); every ngspice run has one thread, the flow one core. The
 CPU figures in the table are the benches' own (cpu_s, bench_cpu_s) in the `.ci/run` of 5a5886f, whose
 benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an unknown share; the
-`.ci/run` of be78774 below has this tree's.
+`.ci/run` of 4859de0 below has this tree's.
 
 | bench | what one corner runs | CPU |
 |---|---|---|
@@ -262,14 +254,18 @@ that fault (a clone of 9e7a4ac, not committed) it was caught by flow_hold_fast a
 0.0191 ns clean (flow/README.md). It replaced a fault that left the SDC's early derate out, which moved
 only the derate's read-back and no layout row.
 
-**`.ci/run` on a clean clone of be78774** (this machine, 8 cores, 2026-12-21, an empty HOME, CI=true;
-for its first 35 minutes the doubled-wire-load runs and a test run shared the machine): **6470 s of wall
-time and 36620 CPU-s** (the script's own count of its children), SIGNOFF OPEN (Results). The spec group took 5268 s, and the faults, all four caught, 1026 s. The benches' own CPU in that run:
-- vco 1877 / 1686 / 2300 s (tt / ss_hot / ff_cold);
-- loop 2755 / 2751 / 3502 s (main runs 1995 / 2002 / 2619);
-- mismatch 11502 s, in 88 of its 90 minutes (4 seed processes);
-- model 2294 / 1446 / 2381 s;
-- flow 700 s.
+**`.ci/run` on a clean clone of 4859de0** (this machine, 8 cores, 2026-12-22, an empty HOME, CI=true;
+for its first 40 minutes the faults group of the run of c3fefe6 shared the machine): **5181 s of wall
+time and 27,688 CPU-s** (/usr/bin/time's user and system time of .ci/run and its children), SIGNOFF PASS
+(Results). The spec group took 3958 s, and the faults, all four caught, 1095 s. The benches' own CPU
+in that run (and minutes of wall, side by side):
+- vco 1352 / 1263 / 1632 s (tt / ss_hot / ff_cold; 38 / 37 / 45 minutes);
+- loop 2328 / 2222 / 3039 s (54 / 53 / 66 minutes; the loop at ff_cold is the spec group's longest);
+- mismatch 7578 s, in 56 minutes (4 seed processes: the count now read as the seeds start);
+- model 1490 / 1066 / 1976 s;
+- flow 573 s.
+The run of c3fefe6 (clean clone, alone on the machine until its faults group): 5814 s of wall and 29,222
+CPU-s, spec group 3776 s, faults 1912 s (beside this run's spec group).
 
 Against the aims of 60 minutes and 20,000 CPU-s, both are over (earlier runs' costs: docs/history.md).
 
@@ -331,9 +327,9 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   (docs/failures/loop-step-tail.md). settle_ns is that test's first cycle, not the loop design's "stays
   within to the end". For a run with no phase step whose offset is under 10 ps the test does not tell
   a settled loop from a moving one (loop_mc's seed 4, below).
-- **CI is over its aims, and near CI's 120 minutes**: 6618 s (110 minutes) and 30,419 CPU-s in the `.ci/run` of 25961a6 (which failed, the loop at ff_cold past its time-out), 6470 s and 36620 CPU-s in that of be78774, whose first 35 minutes shared the machine with other runs (5584 s and 34099 CPU-s in that of 96bf676, alone), against 60 minutes and
-  20,000 CPU-s. On a 2-core machine the CPU total would take longer than CI's 120 minutes (an estimate
-  from the CPU total, not run there).
+- **CI is over its aims**: 5181 s and 27,688 CPU-s in the `.ci/run` of 4859de0 (5814 s and 29,222
+  CPU-s in that of c3fefe6), against 60 minutes and 20,000 CPU-s. On a 2-core machine the CPU total
+  would take longer than CI's 120 minutes (an estimate from the CPU total, not run there).
 - **The cold start's model** drives vmid from the bias's measured port and leaves out the bias's own
   start, which the logic's BIAS_WAIT (1 us) covers (bias_start.sp on the present cell, 1ed66ed: vbn within
   2 mV 122 to 201 ns after en).
@@ -353,7 +349,7 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - The swap runs (docs/swap.md) left open, off the sign-off's path: with the behavioural vco the fixture
   and reference-path decks run their transient twice and the second pass's "failed" measures are not
   flagged; nothing checks that no divided edge reaches the PFD before the first reference edge.
-- **The short mismatch run meets its rows**: in the `.ci/run` of 25961a6 (bench `mismatch`, tt, 20 fixed
+- **The short mismatch run meets its rows**: in the `.ci/run` of 4859de0, as in that of 25961a6 (bench `mismatch`, tt, 20 fixed
   seeds, 15 mV sigma on every transistor unit) the pump's current is off its value without offsets by
   up to 16.94 % (seed 5, down) against 25 % (39.66 % in that of be78774, before the pump mirrored the
   bias core's pmos gate: docs/failures/mismatch-pump-reference.md), the static phase error under
@@ -373,7 +369,7 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   (1.3 uA at the peak against the ring's tail; benches/unit/capbank_off.sp); biasing them at vdd put
   0.83 V across the off devices at ff_cold (docs/failures/capbank-off-bias.md).
 - **Supply pushing at the lock points** at ss_hot: 0.0554 %/% against 0.25 and the aim of 0.1 (the
-  oscillator bench in the `.ci/run` of 25961a6; 0.1489 in that of be78774), after the varactor's cm
+  oscillator bench in the `.ci/run` of 4859de0; 0.1489 in that of be78774), after the varactor's cm
   slices took bias_cgm's vcm and the vbn feed took its mixed law (docs/failures/vco-varactor-cm-bias.md,
   vco-tail-corner-rise.md). The band plan on these curves (the oscillator bench at the three corners on d6927da,
   signoff sim, transistors; the logic's band at each ratio N = 10..18, its target against the band's held
@@ -381,16 +377,16 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   10, 3.1 % above its low end), then 4.4 % (ss_hot, N = 14, below band 11's top); 8.9 % at tt and 5.4 % at
   ff_cold (N = 10, band 0, above its low end). At ff_cold N = 10's band 0 counts 69 of 64 at vmid, one
   count from the rule's 8 % (the bench's lock point note).
-- **The model's agreement with the transistors has less margin at ss_hot**: 13.06 % against 20 % in the
-  `.ci/run` of 96bf676 (4.33 % at tt, 3.09 % at ff_cold); not looked into.
-- The reference spur reads -82.2 / -80.1 / -71.0 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of 96bf676,
+- **The model's agreement with the transistors** is 4.30 / 5.33 / 6.00 % (tt / ss_hot / ff_cold) against
+  20 % in the `.ci/run` of 4859de0; above 5 % at ss_hot and ff_cold, not looked into here.
+- The reference spur reads -93.2 / -86.9 / -74.9 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of 4859de0,
   far inside -35.
-- **The mismatch bench starts too many seed processes in the sign-off**: in the `.ci/run` of 25961a6 it
-  read a load of 0.92 at its start (the other benches had not yet risen) and ran 7 seed processes at once
-  beside every other bench (load 14 to 15 on 8 cores for an hour): its own 54 minutes and 9,909 CPU-s were
-  fine, but the loop at ff_cold ran past its 90 minutes (docs/failures/loop-ff-cold-vbn-creep.md).
-- **Doubled wire loads** (`-D wire_scale=2`): the datasheet's 2x column (docs/datasheet.md, section 6,
-  "How the margins move with doubled wire loads") came in four parts on this tree's circuits (make
+- **The mismatch bench's seed processes**: in the `.ci/run` of 25961a6 it read a load of 0.92 at its
+  start (the other benches had not yet risen) and ran 7 seed processes beside every other bench, and
+  the loop at ff_cold ran past its 90 minutes. Since 390a9a9 the count is read as the seeds start: 4 in
+  the runs of c3fefe6 and 4859de0 (a load of 10.5 and 14.8 then).
+- **Doubled wire loads** (`-D wire_scale=2`): not run on the present circuits. The datasheet's earlier
+  2x column came in four parts on the circuits of be78774 (make
   wire2x on f349d4f for the model, logic and flow benches; signoff sim of the vco and loop benches on
   f349d4f; signoff sim of the mismatch bench on ba397a8). Every binding row measured at 2x is met but
   the pump's current under mismatch (39.48 %, as at 1x). **The loop at ff_cold did not settle at 2x**

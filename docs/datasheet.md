@@ -1,16 +1,17 @@
 # Avrin datasheet: a local clock generator for a network-on-chip tile, ASAP7
 
-**Not renewed for the present circuits.** This sheet describes the circuits of be78774. Since then the
-pump mirrors the bias core's pmos gate (ef6be5b), the varactor's cm slices take bias_cgm's vcm
-(b5d350a), the vbn feed has a mixed law (6342bd6) and the bias core is K = 64 (f1cc00a); the `.ci/run`
-of 25961a6 on those circuits did not pass (README, Known issues; signoff/pending). The sheet is to be
-made again from a run that passes.
+**State: pre-layout, transistor schematics; the sign-off passed on them.** The last whole sign-off run is the
+`.ci/run` of commit 4859de0 (a clean clone, 2026-12-22, an empty HOME, CI=true, 8 cores): its verdict
+was **SIGNOFF PASS**, 5181 s of wall and 27,688 CPU-s; every binding row of the spec group was met at every
+corner it names (spec group 3958 s), and the four planted faults were all caught (1095 s). The one
+open item is the whole loop under mismatch (loop_mc), a recorded sweep that is not a CI row (section 12).
+The circuits are those of the present tree: the pump's source mirroring the bias core's pmos gate, the
+varactor's cm slices on bias_cgm's vcm, the vbn feed's mixed law and the K = 64 bias core. The table,
+the quantities and the plots (sections 6 and 9) are renewed from that run; the 2x wire-load columns were
+not run on these circuits ("not yet run"). The hand-written sections keep figures of earlier runs where
+they say so (the power by block, section 7; the loop filter, section 8): each names its run.
 
-**State: pre-layout, transistor schematics, not signed off.** The last whole sign-off run is the
-`.ci/run` of commit be78774 (a clean clone, 2026-12-21, an empty HOME): its verdict was **SIGNOFF
-OPEN**, its figures those of the `.ci/run` of 96bf676 (the same circuits). Of the spec group's 30 items 29 passed and one row failed, the pump's current under mismatch
-(mismatch_pump_current), which stands in signoff/pending with its figure; the four planted faults
-were all caught. Every figure in this sheet names the run that made it, and says whether it comes
+Every figure in this sheet names the run that made it, and says whether it comes
 from the transistors (the schematic netlists with junction areas and wire loads, ideal R and C), from
 the model (the behavioural loop and the small-signal figures, its parameters measured on the
 transistors at the same corner), or is an estimate. Nothing here is from silicon or from a drawn
@@ -169,344 +170,312 @@ most, the worst seed, the seeds beyond the limit). Both name the run they were m
      limits (signoff/avrin.limits.toml) and signoff/pending; do not edit by hand: `make datasheet`
      renews it (RUN1="name of the run"), `make wire2x` fills the 2x column. -->
 
-- **1x wire loads**: CI run of be78774, SIGNOFF OPEN.
-- **2x wire loads** (`-D wire_scale=2`), from 3 folders, each bench's rows at each corner from one (the first given that holds its figures there; column "2x run"):
-  - A: make wire2x on commit f349d4f, started 2026-12-21 09:14 UTC, signoff exit 1, wall 5970 s, CPU 15166 s (its vco and loop benches timed out at a load of 15 to 23 and its mismatch bench was stopped at 10:29; their rows come from other folders), SIGNOFF FAIL; the rows of the flow, logic, model benches
-  - B: signoff sim vco loop -D wire_scale=2 on commit f349d4f, started 2026-12-21 10:48 UTC, exit 1, wall 5402 s, CPU 11432 s (the loop bench at ff_cold timed out at 90 minutes unsettled: C1 drifting -0.64 mV/us at 440 ns; its rows come from another folder), no report.json (each row judged here against its limit); the rows of the loop, vco benches
-  - C: signoff sim mismatch -D wire_scale=2 --corner tt on commit ba397a8, started 2026-12-21 11:09 UTC, exit 1, wall 5093 s, CPU 13373 s, no report.json (each row judged here against its limit); the rows of the mismatch bench
+- **1x wire loads**: the .ci/run of 4859de0, SIGNOFF PASS.
+- **2x wire loads** (`-D wire_scale=2`): **not yet run**; `make wire2x` runs it and fills the 2x columns.
 - Margin: the distance from the figure to its bound in the row's unit, positive inside, and as a share of the bound; moved: the 2x margin less the 1x margin, in the row's unit (negative: less margin at 2x).
 
-| row | corner | limit | figure, 1x | margin, 1x | status, 1x | figure, 2x | margin, 2x | status, 2x | margin moved | from | 2x run |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| band_low | tt | <= 2.5 GHz | 1.88 | 0.6203 (+24.8 %) | met | 1.868 | 0.6317 (+25.3 %) | met | +0.0114 | transistors (oscillator bench) | B |
-| band_low | ss_hot | <= 2.5 GHz | 1.616 | 0.8836 (+35.3 %) | met | 1.603 | 0.8971 (+35.9 %) | met | +0.0135 | transistors (oscillator bench) | B |
-| band_low | ff_cold | <= 2.5 GHz | 2.337 | 0.1633 (+6.5 %) | met | 2.329 | 0.1715 (+6.9 %) | met | +0.0082 | transistors (oscillator bench) | B |
-| band_high | tt | >= 4.5 GHz | 6.72 | 2.22 (+49.3 %) | met | 6.414 | 1.914 (+42.5 %) | met | -0.3058 | transistors (oscillator bench) | B |
-| band_high | ss_hot | >= 4.5 GHz | 5.602 | 1.102 (+24.5 %) | met | 5.33 | 0.8299 (+18.4 %) | met | -0.2723 | transistors (oscillator bench) | B |
-| band_high | ff_cold | >= 4.5 GHz | 8.507 | 4.007 (+89.0 %) | met | 8.163 | 3.663 (+81.4 %) | met | -0.3436 | transistors (oscillator bench) | B |
-| band_overlap | tt | >= 15 % | 60.93 | 45.93 (+306.2 %) | met | 59.41 | 44.41 (+296.1 %) | met | -1.526 | transistors (oscillator bench) | B |
-| band_overlap | ss_hot | >= 15 % | 33.72 | 18.72 (+124.8 %) | met | 31.35 | 16.35 (+109.0 %) | met | -2.365 | transistors (oscillator bench) | B |
-| band_overlap | ff_cold | >= 15 % | 75.07 | 60.07 (+400.4 %) | met | 74.16 | 59.16 (+394.4 %) | met | -0.9102 | transistors (oscillator bench) | B |
-| supply_pushing | tt | <= 0.25 %/% | 0.0133 | 0.2367 (+94.7 %) | met | 0.013 | 0.237 (+94.8 %) | met | +0.0003 | transistors (oscillator bench) | B |
-| supply_pushing | ss_hot | <= 0.25 %/% | 0.1438 | 0.1062 (+42.5 %) | met | 0.1425 | 0.1075 (+43.0 %) | met | +0.0013 | transistors (oscillator bench) | B |
-| supply_pushing | ff_cold | <= 0.25 %/% | 0.0059 | 0.2441 (+97.6 %) | met | 0.0044 | 0.2456 (+98.2 %) | met | +0.0015 | transistors (oscillator bench) | B |
-| supply_pushing_lock | tt | <= 0.25 %/% | 0.0138 | 0.2362 (+94.5 %) | met | 0.012 | 0.238 (+95.2 %) | met | +0.0018 | transistors (oscillator bench) | B |
-| supply_pushing_lock | ss_hot | <= 0.25 %/% | 0.1489 | 0.1011 (+40.4 %) | met | 0.1579 | 0.0921 (+36.8 %) | met | -0.009 | transistors (oscillator bench) | B |
-| supply_pushing_lock | ff_cold | <= 0.25 %/% | 0.0052 | 0.2448 (+97.9 %) | met | 0.004 | 0.246 (+98.4 %) | met | +0.0012 | transistors (oscillator bench) | B |
-| lock_tt | tt | <= 10 ps | 0.3617 | 9.638 (+96.4 %) | met | 0.5052 | 9.495 (+94.9 %) | met | -0.1435 | transistors (loop bench) | B |
-| lock_corners | tt | <= 10 ps | 0.3617 | 9.638 (+96.4 %) | met | - | - | not measured | - | transistors (loop bench) | B |
-| lock_corners | ss_hot | <= 10 ps | 0.4943 | 9.506 (+95.1 %) | met | - | - | not measured | - | transistors (loop bench) | - |
-| lock_corners | ff_cold | <= 10 ps | 1.144 | 8.856 (+88.6 %) | met | - | - | not measured | - | transistors (loop bench) | - |
-| output_frequency | tt | <= 100 ppm | 4.908 | 95.09 (+95.1 %) | met | - | - | not measured | - | transistors (loop bench) | B |
-| output_frequency | ss_hot | <= 100 ppm | 3.17 | 96.83 (+96.8 %) | met | - | - | not measured | - | transistors (loop bench) | - |
-| output_frequency | ff_cold | <= 100 ppm | 4.492 | 95.51 (+95.5 %) | met | - | - | not measured | - | transistors (loop bench) | - |
-| reference_spur | tt | <= -35 dBc | -82.24 | 47.24 | met | - | - | not measured | - | transistors (loop bench) | B |
-| reference_spur | ss_hot | <= -35 dBc | -80.07 | 45.07 | met | - | - | not measured | - | transistors (loop bench) | - |
-| reference_spur | ff_cold | <= -35 dBc | -71.02 | 36.02 | met | - | - | not measured | - | transistors (loop bench) | - |
-| static_phase_error | tt | <= 40 ps | 0.05389 | 39.95 (+99.9 %) | met | - | - | not measured | - | transistors (loop bench) | B |
-| static_phase_error | ss_hot | <= 40 ps | 1.109 | 38.89 (+97.2 %) | met | - | - | not measured | - | transistors (loop bench) | - |
-| static_phase_error | ff_cold | <= 40 ps | 4.024 | 35.98 (+89.9 %) | met | - | - | not measured | - | transistors (loop bench) | - |
-| static_phase_error_mismatch | tt | <= 40 ps | 23.81 | 16.19 (+40.5 %) | met | 29.04 | 10.96 (+27.4 %) | met | -5.225 | transistors, 20 mismatch seeds at tt (mismatch bench) | C |
-| mismatch_ring_start | tt | <= 0 seeds | 0 | 0 | met | 0 | 0 | met | +0 | transistors, 20 mismatch seeds at tt (mismatch bench) | C |
-| mismatch_pump_current | tt | <= 25 % | 39.66 | -14.66 (-58.6 %) | missed, pending | 39.48 | -14.48 (-57.9 %) | missed, pending | +0.1827 | transistors, 20 mismatch seeds at tt (mismatch bench) | C |
-| power | tt | <= 20 mW | 2.012 | 17.99 (+89.9 %) | met | 2.021 | 17.98 (+89.9 %) | met | -0.009023 | transistors (loop bench) | B |
-| model_agreement | tt | <= 20 % | 4.33 | 15.67 (+78.3 %) | met | - | - | not measured | - | model against transistors (loop bench) | B |
-| model_agreement | ss_hot | <= 20 % | 13.06 | 6.943 (+34.7 %) | met | - | - | not measured | - | model against transistors (loop bench) | - |
-| model_agreement | ff_cold | <= 20 % | 3.092 | 16.91 (+84.5 %) | met | - | - | not measured | - | model against transistors (loop bench) | - |
-| bandwidth_typical | tt | 7.2 to 8.8 MHz | 8.046 | 0.7537 (+8.6 %) | met | 8.237 | 0.563 (+6.4 %) | met | -0.1907 | model (block runs on the transistors) | A |
-| bandwidth_least | tt | >= 4 MHz | 5.812 | 1.812 (+45.3 %) | met | 6.186 | 2.186 (+54.7 %) | met | +0.3742 | model (block runs on the transistors) | A |
-| bandwidth_least | ss_hot | >= 4 MHz | 5.095 | 1.095 (+27.4 %) | met | 4.547 | 0.5466 (+13.7 %) | met | -0.5479 | model (block runs on the transistors) | A |
-| bandwidth_least | ff_cold | >= 4 MHz | 5.043 | 1.043 (+26.1 %) | met | 5.48 | 1.48 (+37.0 %) | met | +0.4371 | model (block runs on the transistors) | A |
-| bandwidth_most | tt | <= 20 MHz | 9.148 | 10.85 (+54.3 %) | met | 8.609 | 11.39 (+57.0 %) | met | +0.5392 | model (block runs on the transistors) | A |
-| bandwidth_most | ss_hot | <= 20 MHz | 8.004 | 12 (+60.0 %) | met | 7.76 | 12.24 (+61.2 %) | met | +0.2432 | model (block runs on the transistors) | A |
-| bandwidth_most | ff_cold | <= 20 MHz | 9.589 | 10.41 (+52.1 %) | met | 8.998 | 11 (+55.0 %) | met | +0.5907 | model (block runs on the transistors) | A |
-| jitter_peaking | tt | <= 1.5 dB | 0.6136 | 0.8864 (+59.1 %) | met | 0.5905 | 0.9095 (+60.6 %) | met | +0.0231 | model (block runs on the transistors) | A |
-| jitter_peaking | ss_hot | <= 1.5 dB | 0.5454 | 0.9546 (+63.6 %) | met | 0.596 | 0.904 (+60.3 %) | met | -0.0506 | model (block runs on the transistors) | A |
-| jitter_peaking | ff_cold | <= 1.5 dB | 0.9819 | 0.5181 (+34.5 %) | met | 0.9079 | 0.5921 (+39.5 %) | met | +0.074 | model (block runs on the transistors) | A |
-| random_jitter | tt | <= 4 ps | 2.792 | 1.208 (+30.2 %) | met | 2.743 | 1.257 (+31.4 %) | met | +0.0496 | model, an estimate (.noise and the ring's ISF) | A |
-| cold_start | tt | <= 4 us | 2.987 | 1.013 (+25.3 %) | met | 3.207 | 0.793 (+19.8 %) | met | -0.22 | model, the logic in d_cosim | A |
-| cold_start | ss_hot | <= 4 us | 3.343 | 0.657 (+16.4 %) | met | 3.487 | 0.513 (+12.8 %) | met | -0.144 | model, the logic in d_cosim | A |
-| cold_start | ff_cold | <= 4 us | 3.459 | 0.541 (+13.5 %) | met | 3.451 | 0.549 (+13.7 %) | met | +0.008 | model, the logic in d_cosim | A |
-| logic_bench | tt | <= 0 checks | 0 | 0 | met | 0 | 0 | met | +0 | RTL (logic bench, Icarus) | A |
-| logic_cases | tt | >= 8 cases | 20 | 12 (+150.0 %) | met | 20 | 12 (+150.0 %) | met | +0 | RTL (logic bench, Icarus) | A |
-| logic_reset | tt | <= 0 outputs | 0 | 0 | met | 0 | 0 | met | +0 | RTL (logic bench, Icarus) | A |
-| flow_setup_slow | tt | >= 0 ns | 0.4553 | 0.4553 | met | 0.4553 | 0.4553 | met | +0 | routed layout (OpenROAD flow, OpenSTA) | A |
-| flow_hold_slow | tt | >= 0 ns | 0.0513 | 0.0513 | met | 0.0513 | 0.0513 | met | +0 | routed layout (OpenROAD flow, OpenSTA) | A |
-| flow_setup_fast | tt | >= 0 ns | 0.7268 | 0.7268 | met | 0.7268 | 0.7268 | met | +0 | routed layout (OpenROAD flow, OpenSTA) | A |
-| flow_hold_fast | tt | >= 0 ns | 0.0191 | 0.0191 | met | 0.0191 | 0.0191 | met | +0 | routed layout (OpenROAD flow, OpenSTA) | A |
-| flow_derate | tt | >= 5 % | 5 | 0 (+0.0 %) | met | 5 | 0 (+0.0 %) | met | +0 | routed layout (OpenROAD flow, OpenSTA) | A |
-| flow_violations | tt | <= 0 markers | 0 | 0 | met | 0 | 0 | met | +0 | routed layout (OpenROAD flow, OpenSTA) | A |
-| random_jitter_stretch (stretch) | tt | <= 3 ps | 2.792 | 0.2075 (+6.9 %) | met (stretch) | 2.743 | 0.2571 (+8.6 %) | met (stretch) | +0.0496 | model, an estimate (.noise and the ring's ISF) | A |
-| supply_ripple_jitter (stretch) | tt | <= 8 ps | 0.5157 | 7.484 (+93.6 %) | met (stretch) | 0.4652 | 7.535 (+94.2 %) | met (stretch) | +0.0505 | model (block runs on the transistors) | A |
-| supply_ripple_jitter (stretch) | ss_hot | <= 8 ps | 7.233 | 0.7667 (+9.6 %) | met (stretch) | 6.358 | 1.642 (+20.5 %) | met (stretch) | +0.8754 | model (block runs on the transistors) | A |
-| supply_ripple_jitter (stretch) | ff_cold | <= 8 ps | 0.0933 | 7.907 (+98.8 %) | met (stretch) | 0.1118 | 7.888 (+98.6 %) | met (stretch) | -0.0185 | model (block runs on the transistors) | A |
-| duty_cycle (stretch) | tt | <= 5 % | 0.07993 | 4.92 (+98.4 %) | met (stretch) | - | - | not measured (stretch) | - | transistors (loop bench) | B |
-| duty_cycle (stretch) | ss_hot | <= 5 % | 0.4426 | 4.557 (+91.1 %) | met (stretch) | - | - | not measured (stretch) | - | transistors (loop bench) | - |
-| duty_cycle (stretch) | ff_cold | <= 5 % | 0.3771 | 4.623 (+92.5 %) | met (stretch) | - | - | not measured (stretch) | - | transistors (loop bench) | - |
+| row | corner | limit | figure, 1x | margin, 1x | status, 1x | figure, 2x | margin, 2x | status, 2x | margin moved | from |
+|---|---|---|---|---|---|---|---|---|---|---|
+| band_low | tt | <= 2.5 GHz | 1.875 | 0.6255 (+25.0 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_low | ss_hot | <= 2.5 GHz | 1.57 | 0.9298 (+37.2 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_low | ff_cold | <= 2.5 GHz | 2.372 | 0.1277 (+5.1 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_high | tt | >= 4.5 GHz | 6.707 | 2.207 (+49.0 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_high | ss_hot | >= 4.5 GHz | 5.475 | 0.9746 (+21.7 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_high | ff_cold | >= 4.5 GHz | 8.641 | 4.141 (+92.0 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_overlap | tt | >= 15 % | 60.96 | 45.96 (+306.4 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_overlap | ss_hot | >= 15 % | 35.69 | 20.69 (+137.9 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_overlap | ff_cold | >= 15 % | 74.36 | 59.36 (+395.7 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing | tt | <= 0.25 %/% | 0.0132 | 0.2368 (+94.7 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing | ss_hot | <= 0.25 %/% | 0.062 | 0.188 (+75.2 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing | ff_cold | <= 0.25 %/% | 0.0067 | 0.2433 (+97.3 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing_lock | tt | <= 0.25 %/% | 0.0134 | 0.2366 (+94.6 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing_lock | ss_hot | <= 0.25 %/% | 0.0554 | 0.1946 (+77.8 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing_lock | ff_cold | <= 0.25 %/% | 0.0038 | 0.2462 (+98.5 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| lock_tt | tt | <= 10 ps | 0.4239 | 9.576 (+95.8 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | tt | <= 10 ps | 0.4239 | 9.576 (+95.8 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | ss_hot | <= 10 ps | 0.5259 | 9.474 (+94.7 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | ff_cold | <= 10 ps | 0.4752 | 9.525 (+95.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | tt | <= 100 ppm | 3.793 | 96.21 (+96.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | ss_hot | <= 100 ppm | 0.9315 | 99.07 (+99.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | ff_cold | <= 100 ppm | 1.521 | 98.48 (+98.5 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | tt | <= -35 dBc | -93.15 | 58.15 | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | ss_hot | <= -35 dBc | -86.89 | 51.89 | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | ff_cold | <= -35 dBc | -74.93 | 39.93 | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | tt | <= 40 ps | 0.4871 | 39.51 (+98.8 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | ss_hot | <= 40 ps | 0.9803 | 39.02 (+97.5 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | ff_cold | <= 40 ps | 1.516 | 38.48 (+96.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error_mismatch | tt | <= 40 ps | 8.618 | 31.38 (+78.5 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
+| mismatch_ring_start | tt | <= 0 seeds | 0 | 0 | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
+| mismatch_pump_current | tt | <= 25 % | 16.94 | 8.06 (+32.2 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
+| power | tt | <= 20 mW | 2.041 | 17.96 (+89.8 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| model_agreement | tt | <= 20 % | 4.305 | 15.7 (+78.5 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| model_agreement | ss_hot | <= 20 % | 5.33 | 14.67 (+73.4 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| model_agreement | ff_cold | <= 20 % | 5.996 | 14 (+70.0 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| bandwidth_typical | tt | 7.2 to 8.8 MHz | 7.992 | 0.7923 (+11.0 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_least | tt | >= 4 MHz | 5.681 | 1.681 (+42.0 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_least | ss_hot | >= 4 MHz | 5.458 | 1.458 (+36.4 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_least | ff_cold | >= 4 MHz | 4.608 | 0.6078 (+15.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_most | tt | <= 20 MHz | 8.809 | 11.19 (+56.0 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_most | ss_hot | <= 20 MHz | 8.743 | 11.26 (+56.3 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_most | ff_cold | <= 20 MHz | 8.081 | 11.92 (+59.6 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| jitter_peaking | tt | <= 1.5 dB | 0.6238 | 0.8762 (+58.4 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| jitter_peaking | ss_hot | <= 1.5 dB | 0.5218 | 0.9782 (+65.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| jitter_peaking | ff_cold | <= 1.5 dB | 1.001 | 0.4994 (+33.3 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| random_jitter | tt | <= 4 ps | 2.748 | 1.252 (+31.3 %) | met | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
+| cold_start | tt | <= 4 us | 2.963 | 1.037 (+25.9 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
+| cold_start | ss_hot | <= 4 us | 3.459 | 0.541 (+13.5 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
+| cold_start | ff_cold | <= 4 us | 3.579 | 0.421 (+10.5 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
+| logic_bench | tt | <= 0 checks | 0 | 0 | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
+| logic_cases | tt | >= 8 cases | 20 | 12 (+150.0 %) | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
+| logic_reset | tt | <= 0 outputs | 0 | 0 | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
+| flow_setup_slow | tt | >= 0 ns | 0.4553 | 0.4553 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
+| flow_hold_slow | tt | >= 0 ns | 0.0513 | 0.0513 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
+| flow_setup_fast | tt | >= 0 ns | 0.7268 | 0.7268 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
+| flow_hold_fast | tt | >= 0 ns | 0.0191 | 0.0191 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
+| flow_derate | tt | >= 5 % | 5 | 0 (+0.0 %) | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
+| flow_violations | tt | <= 0 markers | 0 | 0 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
+| random_jitter_stretch (stretch) | tt | <= 3 ps | 2.748 | 0.252 (+8.4 %) | met (stretch) | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
+| supply_ripple_jitter (stretch) | tt | <= 8 ps | 0.4926 | 7.507 (+93.8 %) | met (stretch) | not yet run |  |  |  | model (block runs on the transistors) |
+| supply_ripple_jitter (stretch) | ss_hot | <= 8 ps | 2.439 | 5.561 (+69.5 %) | met (stretch) | not yet run |  |  |  | model (block runs on the transistors) |
+| supply_ripple_jitter (stretch) | ff_cold | <= 8 ps | 0.3025 | 7.697 (+96.2 %) | met (stretch) | not yet run |  |  |  | model (block runs on the transistors) |
+| duty_cycle (stretch) | tt | <= 5 % | 0.09585 | 4.904 (+98.1 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
+| duty_cycle (stretch) | ss_hot | <= 5 % | 0.3483 | 4.652 (+93.0 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
+| duty_cycle (stretch) | ff_cold | <= 5 % | 0.2724 | 4.728 (+94.6 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
 
-Binding rows at their corners, 1x: 57 met, 1 missed, 0 not measured.
-Binding rows not met at 1x wire loads:
-- mismatch_pump_current at tt: 39.66 against <= 25 % (missed, pending)
-Binding rows not met at 2x wire loads:
-- lock_corners at tt: - against <= 10 ps (not measured, run B)
-- lock_corners at ss_hot: - against <= 10 ps (not measured, no 2x folder holds its bench at ss_hot)
-- lock_corners at ff_cold: - against <= 10 ps (not measured, no 2x folder holds its bench at ff_cold)
-- output_frequency at tt: - against <= 100 ppm (not measured, run B)
-- output_frequency at ss_hot: - against <= 100 ppm (not measured, no 2x folder holds its bench at ss_hot)
-- output_frequency at ff_cold: - against <= 100 ppm (not measured, no 2x folder holds its bench at ff_cold)
-- reference_spur at tt: - against <= -35 dBc (not measured, run B)
-- reference_spur at ss_hot: - against <= -35 dBc (not measured, no 2x folder holds its bench at ss_hot)
-- reference_spur at ff_cold: - against <= -35 dBc (not measured, no 2x folder holds its bench at ff_cold)
-- static_phase_error at tt: - against <= 40 ps (not measured, run B)
-- static_phase_error at ss_hot: - against <= 40 ps (not measured, no 2x folder holds its bench at ss_hot)
-- static_phase_error at ff_cold: - against <= 40 ps (not measured, no 2x folder holds its bench at ff_cold)
-- mismatch_pump_current at tt: 39.48 against <= 25 % (missed, pending, run C)
-- model_agreement at tt: - against <= 20 % (not measured, run B)
-- model_agreement at ss_hot: - against <= 20 % (not measured, no 2x folder holds its bench at ss_hot)
-- model_agreement at ff_cold: - against <= 20 % (not measured, no 2x folder holds its bench at ff_cold)
+Binding rows at their corners, 1x: 58 met, 0 missed, 0 not measured.
+At 1x wire loads every binding row was met at every corner it names.
 
 signoff/pending when this table was made:
-- row mismatch_pump_current: 39.66 % against 25 % in the .ci/run of 96bf676 (39.81 % on 1ed66ed): seed 12's down current, 72.0 uA against 51.6 without offsets (its up current 69.7: seeds 5, 12 and 17 move up and down together, a common error that is the bias's and the pump's reference mirror's, N17 into N18, in about equal parts, +11.6 to +19.0 % and +13.1 to +19.0 % alone: the split in docs/failures/mismatch-bias-core.md; the mirror's 4-unit arrays give about 13 % of sigma, as much as the bias); 6 of 20 seeds beyond 25 %; 61.04 % before the bias core's 8 times the units (1ed66ed); bench mismatch at tt, transistors (41.06 % in the .ci/run of d69e777, the ring's replica at 6 units); three attempts in docs/failures/mismatch-bias-core.md
 - part loop_mc: run once (make loop_mc on a1ab20f, each seed from its own band and preset; the README's known issues give the five seeds): seed 3's decks found no operating point without a node shunt, so its loop ran with 0.3 GOhm on every node and its static phase, 38.81 ps, carries that shunt's current (about 41 ps at that shunt, an estimate); seeds 1 and 5 had not settled by 400 ns, and seed 4's settling test fired at 4 ns while its phase still fell 0.5 ps every 32 ns (the test's 10 ps window holds its whole swing: with no phase step it does not tell settled from moving); the seeds' draws are not the short mismatch bench's, so the two are not compared seed by seed; a recorded sweep, not CI
-- part wire_load_report: the report on how every margin moves with doubled wire loads (-D wire_scale=2)
-- part datasheet: docs/datasheet.md is still written on the CI run of be10c37 (the single-device pump and bias, node shunts in the runs, a 300 ps step): the .ci/run of 5a5886f left the loop rows without values in the sign-off's table (its run at ss_hot voided), so it was not renewed from that run; make datasheet renews it from the next whole run; its 2x column waits for wire_load_report (make wire2x)
 <!-- datasheet_table.py: end -->
 
 <!-- datasheet_quantities.py: begin -->
 <!-- Generated by scripts/datasheet_quantities.py from the run folders named below (each bench's
      files in spec/BENCH/CORNER/); do not edit by hand: `make datasheet` renews it. -->
 
-- **1x wire loads**: CI run of be78774, SIGNOFF OPEN.
-- **2x wire loads** (`-D wire_scale=2`), from 3 folders, each bench's figures at each corner from one (the first given that holds them there; each table's 2x column names its folder's letter):
-  - A: make wire2x on commit f349d4f, started 2026-12-21 09:14 UTC, signoff exit 1, wall 5970 s, CPU 15166 s (its vco and loop benches timed out at a load of 15 to 23 and its mismatch bench was stopped at 10:29; their rows come from other folders), SIGNOFF FAIL; the rows of the flow, logic, model benches
-  - B: signoff sim vco loop -D wire_scale=2 on commit f349d4f, started 2026-12-21 10:48 UTC, exit 1, wall 5402 s, CPU 11432 s (the loop bench at ff_cold timed out at 90 minutes unsettled: C1 drifting -0.64 mV/us at 440 ns; its rows come from another folder), no report.json (each row judged here against its limit); the rows of the loop, vco benches
-  - C: signoff sim mismatch -D wire_scale=2 --corner tt on commit ba397a8, started 2026-12-21 11:09 UTC, exit 1, wall 5093 s, CPU 13373 s, no report.json (each row judged here against its limit); the rows of the mismatch bench
+- **1x wire loads**: the .ci/run of 4859de0, SIGNOFF PASS.
+- **2x wire loads**: not yet run (`make wire2x`).
 - Change: 2x less 1x, and as a share of the 1x figure; **against the load** marks a figure that moved the other way from what more capacitance on every net should do.
 
 **Bands** (oscillator bench, transistors): each band's frequency with vctrl held at the low and at the high end of the control range, nominal vdd (vco_bands.csv), GHz.
 
-| band | corner | f_lo 1x | f_lo 2x (run B) | change | f_hi 1x | f_hi 2x (run B) | change |
+| band | corner | f_lo 1x | f_lo 2x | change | f_hi 1x | f_hi 2x | change |
 |---|---|---|---|---|---|---|---|
-| 0 | tt | 1.88 | 1.868 | -0.01138 (-0.61 %) | 2.283 | 2.25 | -0.03261 (-1.43 %) |
-| 1 | tt | 1.967 | 1.951 | -0.01595 (-0.81 %) | 2.396 | 2.357 | -0.03885 (-1.62 %) |
-| 2 | tt | 2.068 | 2.05 | -0.01797 (-0.87 %) | 2.525 | 2.481 | -0.0431 (-1.71 %) |
-| 3 | tt | 2.173 | 2.149 | -0.02403 (-1.11 %) | 2.66 | 2.609 | -0.05118 (-1.92 %) |
-| 4 | tt | 2.301 | 2.279 | -0.02235 (-0.97 %) | 2.822 | 2.769 | -0.05313 (-1.88 %) |
-| 5 | tt | 2.429 | 2.399 | -0.02999 (-1.23 %) | 2.988 | 2.924 | -0.06349 (-2.12 %) |
-| 6 | tt | 2.579 | 2.544 | -0.03422 (-1.33 %) | 3.179 | 3.108 | -0.07139 (-2.25 %) |
-| 7 | tt | 2.737 | 2.692 | -0.04477 (-1.64 %) | 3.385 | 3.3 | -0.08564 (-2.53 %) |
-| 8 | tt | 2.946 | 2.911 | -0.03561 (-1.21 %) | 3.647 | 3.562 | -0.08479 (-2.32 %) |
-| 9 | tt | 3.15 | 3.101 | -0.04875 (-1.55 %) | 3.912 | 3.809 | -0.1034 (-2.64 %) |
-| 10 | tt | 3.393 | 3.336 | -0.05703 (-1.68 %) | 4.227 | 4.108 | -0.1192 (-2.82 %) |
-| 11 | tt | 3.657 | 3.58 | -0.07645 (-2.09 %) | 4.574 | 4.427 | -0.1467 (-3.21 %) |
-| 12 | tt | 3.997 | 3.919 | -0.07747 (-1.94 %) | 5.011 | 4.849 | -0.1612 (-3.22 %) |
-| 13 | tt | 4.353 | 4.248 | -0.1052 (-2.42 %) | 5.482 | 5.281 | -0.2015 (-3.67 %) |
-| 14 | tt | 4.794 | 4.667 | -0.127 (-2.65 %) | 6.061 | 5.82 | -0.241 (-3.98 %) |
-| 15 | tt | 5.288 | 5.117 | -0.1717 (-3.25 %) | 6.72 | 6.414 | -0.3058 (-4.55 %) |
-| 0 | ss_hot | 1.616 | 1.603 | -0.01345 (-0.83 %) | 1.834 | 1.808 | -0.02632 (-1.44 %) |
-| 1 | ss_hot | 1.695 | 1.677 | -0.01772 (-1.05 %) | 1.927 | 1.895 | -0.03161 (-1.64 %) |
-| 2 | ss_hot | 1.785 | 1.765 | -0.01993 (-1.12 %) | 2.033 | 1.998 | -0.03522 (-1.73 %) |
-| 3 | ss_hot | 1.879 | 1.854 | -0.02562 (-1.36 %) | 2.145 | 2.103 | -0.04214 (-1.96 %) |
-| 4 | ss_hot | 1.995 | 1.97 | -0.02493 (-1.25 %) | 2.279 | 2.236 | -0.04378 (-1.92 %) |
-| 5 | ss_hot | 2.11 | 2.078 | -0.03218 (-1.52 %) | 2.417 | 2.364 | -0.05276 (-2.18 %) |
-| 6 | ss_hot | 2.246 | 2.209 | -0.03671 (-1.63 %) | 2.577 | 2.517 | -0.05968 (-2.32 %) |
-| 7 | ss_hot | 2.391 | 2.344 | -0.04683 (-1.96 %) | 2.749 | 2.677 | -0.07203 (-2.62 %) |
-| 8 | ss_hot | 2.581 | 2.541 | -0.04049 (-1.57 %) | 2.969 | 2.898 | -0.07129 (-2.40 %) |
-| 9 | ss_hot | 2.768 | 2.715 | -0.05337 (-1.93 %) | 3.192 | 3.104 | -0.08756 (-2.74 %) |
-| 10 | ss_hot | 2.992 | 2.93 | -0.06252 (-2.09 %) | 3.457 | 3.356 | -0.1017 (-2.94 %) |
-| 11 | ss_hot | 3.238 | 3.156 | -0.08194 (-2.53 %) | 3.752 | 3.625 | -0.1263 (-3.37 %) |
-| 12 | ss_hot | 3.556 | 3.469 | -0.08636 (-2.43 %) | 4.125 | 3.985 | -0.1398 (-3.39 %) |
-| 13 | ss_hot | 3.893 | 3.778 | -0.1148 (-2.95 %) | 4.53 | 4.354 | -0.1765 (-3.90 %) |
-| 14 | ss_hot | 4.312 | 4.173 | -0.1394 (-3.23 %) | 5.03 | 4.817 | -0.2126 (-4.23 %) |
-| 15 | ss_hot | 4.788 | 4.602 | -0.1862 (-3.89 %) | 5.602 | 5.33 | -0.2723 (-4.86 %) |
-| 0 | ff_cold | 2.337 | 2.328 | -0.008219 (-0.35 %) | 3.06 | 3.019 | -0.04107 (-1.34 %) |
-| 1 | ff_cold | 2.44 | 2.427 | -0.01329 (-0.54 %) | 3.207 | 3.158 | -0.04878 (-1.52 %) |
-| 2 | ff_cold | 2.559 | 2.544 | -0.01509 (-0.59 %) | 3.372 | 3.319 | -0.05371 (-1.59 %) |
-| 3 | ff_cold | 2.681 | 2.659 | -0.02179 (-0.81 %) | 3.547 | 3.483 | -0.06386 (-1.80 %) |
-| 4 | ff_cold | 2.832 | 2.813 | -0.01876 (-0.66 %) | 3.754 | 3.688 | -0.06597 (-1.76 %) |
-| 5 | ff_cold | 2.981 | 2.954 | -0.0271 (-0.91 %) | 3.966 | 3.888 | -0.07838 (-1.98 %) |
-| 6 | ff_cold | 3.154 | 3.123 | -0.03091 (-0.98 %) | 4.21 | 4.122 | -0.08776 (-2.08 %) |
-| 7 | ff_cold | 3.336 | 3.294 | -0.04232 (-1.27 %) | 4.471 | 4.366 | -0.1048 (-2.35 %) |
-| 8 | ff_cold | 3.578 | 3.548 | -0.02931 (-0.82 %) | 4.801 | 4.698 | -0.1025 (-2.14 %) |
-| 9 | ff_cold | 3.808 | 3.765 | -0.04292 (-1.13 %) | 5.131 | 5.007 | -0.1241 (-2.42 %) |
-| 10 | ff_cold | 4.082 | 4.032 | -0.05019 (-1.23 %) | 5.521 | 5.379 | -0.1421 (-2.57 %) |
-| 11 | ff_cold | 4.375 | 4.305 | -0.06996 (-1.60 %) | 5.947 | 5.774 | -0.173 (-2.91 %) |
-| 12 | ff_cold | 4.752 | 4.685 | -0.06725 (-1.42 %) | 6.478 | 6.29 | -0.1885 (-2.91 %) |
-| 13 | ff_cold | 5.139 | 5.045 | -0.09445 (-1.84 %) | 7.045 | 6.812 | -0.2329 (-3.31 %) |
-| 14 | ff_cold | 5.615 | 5.502 | -0.1129 (-2.01 %) | 7.733 | 7.458 | -0.2745 (-3.55 %) |
-| 15 | ff_cold | 6.139 | 5.983 | -0.1553 (-2.53 %) | 8.507 | 8.163 | -0.3436 (-4.04 %) |
+| 0 | tt | 1.874 | not yet run | not yet run | 2.277 | not yet run | not yet run |
+| 1 | tt | 1.962 | not yet run | not yet run | 2.39 | not yet run | not yet run |
+| 2 | tt | 2.062 | not yet run | not yet run | 2.518 | not yet run | not yet run |
+| 3 | tt | 2.167 | not yet run | not yet run | 2.653 | not yet run | not yet run |
+| 4 | tt | 2.295 | not yet run | not yet run | 2.815 | not yet run | not yet run |
+| 5 | tt | 2.423 | not yet run | not yet run | 2.98 | not yet run | not yet run |
+| 6 | tt | 2.572 | not yet run | not yet run | 3.172 | not yet run | not yet run |
+| 7 | tt | 2.73 | not yet run | not yet run | 3.377 | not yet run | not yet run |
+| 8 | tt | 2.939 | not yet run | not yet run | 3.639 | not yet run | not yet run |
+| 9 | tt | 3.142 | not yet run | not yet run | 3.903 | not yet run | not yet run |
+| 10 | tt | 3.385 | not yet run | not yet run | 4.217 | not yet run | not yet run |
+| 11 | tt | 3.648 | not yet run | not yet run | 4.564 | not yet run | not yet run |
+| 12 | tt | 3.988 | not yet run | not yet run | 5 | not yet run | not yet run |
+| 13 | tt | 4.343 | not yet run | not yet run | 5.471 | not yet run | not yet run |
+| 14 | tt | 4.783 | not yet run | not yet run | 6.048 | not yet run | not yet run |
+| 15 | tt | 5.277 | not yet run | not yet run | 6.707 | not yet run | not yet run |
+| 0 | ss_hot | 1.57 | not yet run | not yet run | 1.786 | not yet run | not yet run |
+| 1 | ss_hot | 1.647 | not yet run | not yet run | 1.877 | not yet run | not yet run |
+| 2 | ss_hot | 1.734 | not yet run | not yet run | 1.981 | not yet run | not yet run |
+| 3 | ss_hot | 1.826 | not yet run | not yet run | 2.091 | not yet run | not yet run |
+| 4 | ss_hot | 1.938 | not yet run | not yet run | 2.222 | not yet run | not yet run |
+| 5 | ss_hot | 2.051 | not yet run | not yet run | 2.357 | not yet run | not yet run |
+| 6 | ss_hot | 2.183 | not yet run | not yet run | 2.513 | not yet run | not yet run |
+| 7 | ss_hot | 2.324 | not yet run | not yet run | 2.682 | not yet run | not yet run |
+| 8 | ss_hot | 2.51 | not yet run | not yet run | 2.897 | not yet run | not yet run |
+| 9 | ss_hot | 2.691 | not yet run | not yet run | 3.115 | not yet run | not yet run |
+| 10 | ss_hot | 2.91 | not yet run | not yet run | 3.375 | not yet run | not yet run |
+| 11 | ss_hot | 3.149 | not yet run | not yet run | 3.663 | not yet run | not yet run |
+| 12 | ss_hot | 3.458 | not yet run | not yet run | 4.028 | not yet run | not yet run |
+| 13 | ss_hot | 3.786 | not yet run | not yet run | 4.425 | not yet run | not yet run |
+| 14 | ss_hot | 4.194 | not yet run | not yet run | 4.914 | not yet run | not yet run |
+| 15 | ss_hot | 4.657 | not yet run | not yet run | 5.475 | not yet run | not yet run |
+| 0 | ff_cold | 2.372 | not yet run | not yet run | 3.104 | not yet run | not yet run |
+| 1 | ff_cold | 2.478 | not yet run | not yet run | 3.253 | not yet run | not yet run |
+| 2 | ff_cold | 2.599 | not yet run | not yet run | 3.421 | not yet run | not yet run |
+| 3 | ff_cold | 2.725 | not yet run | not yet run | 3.598 | not yet run | not yet run |
+| 4 | ff_cold | 2.879 | not yet run | not yet run | 3.809 | not yet run | not yet run |
+| 5 | ff_cold | 3.032 | not yet run | not yet run | 4.025 | not yet run | not yet run |
+| 6 | ff_cold | 3.21 | not yet run | not yet run | 4.273 | not yet run | not yet run |
+| 7 | ff_cold | 3.396 | not yet run | not yet run | 4.538 | not yet run | not yet run |
+| 8 | ff_cold | 3.644 | not yet run | not yet run | 4.874 | not yet run | not yet run |
+| 9 | ff_cold | 3.88 | not yet run | not yet run | 5.21 | not yet run | not yet run |
+| 10 | ff_cold | 4.162 | not yet run | not yet run | 5.606 | not yet run | not yet run |
+| 11 | ff_cold | 4.463 | not yet run | not yet run | 6.039 | not yet run | not yet run |
+| 12 | ff_cold | 4.851 | not yet run | not yet run | 6.58 | not yet run | not yet run |
+| 13 | ff_cold | 5.249 | not yet run | not yet run | 7.157 | not yet run | not yet run |
+| 14 | ff_cold | 5.738 | not yet run | not yet run | 7.856 | not yet run | not yet run |
+| 15 | ff_cold | 6.277 | not yet run | not yet run | 8.641 | not yet run | not yet run |
 
 **Least overlap of two neighbouring bands** (the shared span over the narrower band; oscillator bench, transistors):
 
-| corner | 1x | 2x (run B) | change |
+| corner | 1x | 2x | change |
 |---|---|---|---|
-| tt | 60.93 % (bands 13 and 14) | 59.41 % (bands 13 and 14) | -1.526 (-2.50 %) |
-| ss_hot | 33.72 % (bands 14 and 15) | 31.35 % (bands 13 and 14) | -2.365 (-7.01 %) |
-| ff_cold | 75.07 % (bands 13 and 14) | 74.16 % (bands 13 and 14) | -0.9102 (-1.21 %) |
+| tt | 60.96 % (bands 13 and 14) | not yet run | not yet run |
+| ss_hot | 35.69 % (bands 14 and 15) | not yet run | not yet run |
+| ff_cold | 74.36 % (bands 13 and 14) | not yet run | not yet run |
 
 **Lock points** (oscillator bench, transistors; vco_lock_push.csv): at each ratio the band that the logic's search picks on the curves, the control where it holds N x 250 MHz, the supply pushing there (vdd +-1 %, %/%, limit 0.25), and Kvco there: the slope of the parabola through the band's f_lo, f_mid, f_hi (GHz/V). Beside it the model bench's held steps in the same band at the control it finds on its own curves (kvco_steps.csv: two held runs 10 mV either side, transistors); not measured where the model bench has no pair in that band.
 
-| N | corner | band, vctrl 1x | band, vctrl 2x (run B) | pushing 1x | pushing 2x (run B) | change | Kvco 1x | Kvco 2x (run B) | change | held Kvco 1x | held Kvco 2x (run A) | change |
+| N | corner | band, vctrl 1x | band, vctrl 2x | pushing 1x | pushing 2x | change | Kvco 1x | Kvco 2x | change | held Kvco 1x | held Kvco 2x | change |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 10 | tt | 4, 0.320 V | 4, 0.347 V | 0.0083 | 0.0092 | +0.0009 (+10.84 %) | 1.268 | 1.223 | -0.04508 (-3.56 %) | 1.422 (at 0.326 V) | 1.369 (at 0.350 V) | -0.05301 (-3.73 %) |
-| 12 | tt | 7, 0.330 V | 7, 0.370 V | 0.0095 | 0.0113 | +0.0018 (+18.95 %) | 1.593 | 1.544 | -0.04823 (-3.03 %) | 1.739 (at 0.335 V) | 1.685 (at 0.371 V) | -0.05387 (-3.10 %) |
-| 14 | tt | 9, 0.351 V | 9, 0.391 V | 0.0138 | 0.012 | -0.0018 (-13.04 %) | 1.909 | 1.828 | -0.08102 (-4.24 %) | 2.05 (at 0.354 V) | 1.961 (at 0.391 V) | -0.08861 (-4.32 %) |
-| 16 | tt | 11, 0.317 V | 11, 0.364 V | 0.0112 | 0.012 | +0.0008 (+7.14 %) | 2.227 | 2.142 | -0.08449 (-3.79 %) | 2.211 (at 0.321 V) | 2.284 (at 0.367 V) | +0.07311 (+3.31 %) |
-| 18 | tt | 12, 0.366 V | 12, 0.414 V | 0.0113 | 0.0099 | -0.0014 (-12.39 %) | 2.568 | 2.438 | -0.1298 (-5.05 %) | 2.717 (at 0.368 V) | 2.654 (at 0.413 V) | -0.06296 (-2.32 %) |
-| 10 | ss_hot | 7, 0.281 V | 7, 0.342 V | 0.1226 | 0.1185 | -0.0041 (-3.34 %) | 0.9175 | 0.9235 | +0.006073 (+0.66 %) | 0.95 (at 0.285 V) | 1.015 (at 0.342 V) | +0.06505 (+6.85 %) |
-| 12 | ss_hot | 9, 0.371 V | 10, 0.224 V | 0.1223 | 0.1353 | +0.013 (+10.63 %) | 1.219 | 1.005 | -0.2142 (-17.57 %) | 1.327 (at 0.369 V) | 0.9486 (at 0.222 V) | -0.3788 (-28.54 %) |
-| 14 | ss_hot | 11, 0.358 V | 12, 0.178 V | 0.1273 | 0.1579 | +0.0306 (+24.04 %) | 1.457 | 1.125 | -0.3325 (-22.82 %) | 1.583 (at 0.358 V) | 1.239 (at 0.173 V) | -0.3443 (-21.75 %) |
-| 16 | ss_hot | 13, 0.227 V | 13, 0.313 V | 0.1489 | 0.1342 | -0.0147 (-9.87 %) | 1.485 | 1.536 | +0.05061 (+3.41 %) | 1.397 (at 0.222 V) | 1.552 (at 0.315 V) | +0.1552 (+11.11 %) |
-| 18 | ss_hot | 14, 0.266 V | 14, 0.358 V | 0.1454 | 0.1352 | -0.0102 (-7.02 %) | 1.778 | 1.827 | +0.04894 (+2.75 %) | 1.612 (at 0.265 V) | 1.976 (at 0.358 V) | +0.3642 (+22.60 %) |
-| 10 | ff_cold | 0, 0.287 V | 0, 0.295 V | 0.0013 | 0.0013 | +0 (+0.00 %) | 1.523 | 1.478 | -0.04572 (-3.00 %) | 1.684 (at 0.292 V) | 1.692 (at 0.300 V) | +0.007718 (+0.46 %) |
-| 12 | ff_cold | 2, 0.409 V | 3, 0.352 V | 0.0038 | 0.0034 | -0.0004 (-10.53 %) | 1.949 | 1.865 | -0.08349 (-4.28 %) | 1.992 (at 0.410 V) | 2.246 (at 0.363 V) | +0.2539 (+12.75 %) |
-| 14 | ff_cold | 5, 0.401 V | 5, 0.424 V | 0.0042 | 0.004 | -0.0002 (-4.76 %) | 2.337 | 2.254 | -0.08384 (-3.59 %) | 2.455 (at 0.404 V) | 2.245 (at 0.425 V) | -0.2099 (-8.55 %) |
-| 16 | ff_cold | 7, 0.424 V | 8, 0.338 V | 0.0049 | 0.0021 | -0.0028 (-57.14 %) | 2.743 | 2.585 | -0.158 (-5.76 %) | 2.767 (at 0.427 V) | 2.891 (at 0.353 V) | +0.1244 (+4.49 %) |
-| 18 | ff_cold | 9, 0.397 V | 9, 0.424 V | 0.0052 | 0.004 | -0.0012 (-23.08 %) | 3.118 | 2.977 | -0.1409 (-4.52 %) | 3.317 (at 0.402 V) | 3.085 (at 0.427 V) | -0.2327 (-7.01 %) |
+| 10 | tt | 4, 0.325 V | not yet run | 0.0086 | not yet run | not yet run | 1.271 | not yet run | not yet run | 1.428 (at 0.329 V) | not yet run | not yet run |
+| 12 | tt | 7, 0.335 V | not yet run | 0.0099 | not yet run | not yet run | 1.597 | not yet run | not yet run | 1.742 (at 0.338 V) | not yet run | not yet run |
+| 14 | tt | 9, 0.356 V | not yet run | 0.0134 | not yet run | not yet run | 1.913 | not yet run | not yet run | 2.059 (at 0.357 V) | not yet run | not yet run |
+| 16 | tt | 11, 0.321 V | not yet run | 0.0124 | not yet run | not yet run | 2.232 | not yet run | not yet run | 2.217 (at 0.323 V) | not yet run | not yet run |
+| 18 | tt | 12, 0.369 V | not yet run | 0.0115 | not yet run | not yet run | 2.573 | not yet run | not yet run | 2.735 (at 0.371 V) | not yet run | not yet run |
+| 10 | ss_hot | 7, 0.349 V | not yet run | 0.046 | not yet run | not yet run | 0.9977 | not yet run | not yet run | 1.091 (at 0.349 V) | not yet run | not yet run |
+| 12 | ss_hot | 10, 0.235 V | not yet run | 0.0484 | not yet run | not yet run | 1.124 | not yet run | not yet run | 1.058 (at 0.234 V) | not yet run | not yet run |
+| 14 | ss_hot | 11, 0.416 V | not yet run | 0.0467 | not yet run | not yet run | 1.551 | not yet run | not yet run | 1.641 (at 0.412 V) | not yet run | not yet run |
+| 16 | ss_hot | 13, 0.292 V | not yet run | 0.0519 | not yet run | not yet run | 1.66 | not yet run | not yet run | 1.582 (at 0.292 V) | not yet run | not yet run |
+| 18 | ss_hot | 14, 0.326 V | not yet run | 0.0554 | not yet run | not yet run | 1.956 | not yet run | not yet run | 1.977 (at 0.328 V) | not yet run | not yet run |
+| 10 | ff_cold | 0, 0.245 V | not yet run | 0.0021 | not yet run | not yet run | 1.44 | not yet run | not yet run | 1.406 (at 0.260 V) | not yet run | not yet run |
+| 12 | ff_cold | 2, 0.389 V | not yet run | 0.0033 | not yet run | not yet run | 1.935 | not yet run | not yet run | 2.152 (at 0.390 V) | not yet run | not yet run |
+| 14 | ff_cold | 5, 0.381 V | not yet run | 0.0038 | not yet run | not yet run | 2.315 | not yet run | not yet run | 2.583 (at 0.383 V) | not yet run | not yet run |
+| 16 | ff_cold | 7, 0.404 V | not yet run | 0.0034 | not yet run | not yet run | 2.725 | not yet run | not yet run | 2.899 (at 0.406 V) | not yet run | not yet run |
+| 18 | ff_cold | 9, 0.376 V | not yet run | 0.0036 | not yet run | not yet run | 3.082 | not yet run | not yet run | 3.308 (at 0.379 V) | not yet run | not yet run |
 
 **Bandwidth and peaking** (model, its parameters from block runs on the transistors at the same corner): bw at N = 16 in the searched band; the least and most bandwidth and the most peaking over N = 10..18 and every band that holds N x 250 MHz, with the case where each falls.
 
-| quantity | corner | unit | 1x | case, 1x | 2x (run A) | case, 2x (run A) | change |
+| quantity | corner | unit | 1x | case, 1x | 2x | case, 2x | change |
 |---|---|---|---|---|---|---|---|
-| bw_mhz | tt | MHz | 8.046 | N 16, band 11, vctrl 0.322 V | 8.237 | N 16, band 11, vctrl 0.367 V | +0.1907 (+2.37 %) |
-| bw_min_mhz | tt | MHz | 5.812 | N 10, band 2, vctrl 0.531 V | 6.186 | N 14, band 8, vctrl 0.515 V | +0.3742 (+6.44 %) |
-| bw_max_mhz | tt | MHz | 9.148 | N 18, band 13, vctrl 0.203 V | 8.609 | N 16, band 12, vctrl 0.182 V | -0.5392 (-5.89 %) |
-| peaking_db | tt | dB | 0.6136 | N 10, band 2, vctrl 0.531 V | 0.5905 | N 10, band 5, vctrl 0.245 V | -0.0231 (-3.76 %) |
-| bw_mhz | ss_hot | MHz | 6.416 | N 16, band 13, vctrl 0.222 V | 6.971 | N 16, band 13, vctrl 0.315 V | +0.555 (+8.65 %) |
-| bw_min_mhz | ss_hot | MHz | 5.095 | N 18, band 13, vctrl 0.500 V | 4.547 | N 10, band 6, vctrl 0.496 V | -0.5479 (-10.75 %) |
-| bw_max_mhz | ss_hot | MHz | 8.004 | N 14, band 11, vctrl 0.358 V | 7.76 | N 18, band 14, vctrl 0.358 V | -0.2432 (-3.04 %) |
-| peaking_db | ss_hot | dB | 0.5454 | N 18, band 13, vctrl 0.500 V | 0.596 | N 10, band 6, vctrl 0.496 V | +0.0506 (+9.28 %) |
-| bw_mhz | ff_cold | MHz | 9.2 | N 16, band 8, vctrl 0.337 V | 8.601 | N 16, band 8, vctrl 0.353 V | -0.5993 (-6.51 %) |
-| bw_min_mhz | ff_cold | MHz | 5.043 | N 12, band 5, vctrl 0.161 V | 5.48 | N 12, band 0, vctrl 0.575 V | +0.4371 (+8.67 %) |
-| bw_max_mhz | ff_cold | MHz | 9.589 | N 12, band 3, vctrl 0.348 V | 8.998 | N 14, band 6, vctrl 0.349 V | -0.5907 (-6.16 %) |
-| peaking_db | ff_cold | dB | 0.9819 | N 12, band 5, vctrl 0.161 V | 0.9079 | N 12, band 5, vctrl 0.178 V | -0.074 (-7.54 %) |
+| bw_mhz | tt | MHz | 7.992 | N 16, band 11, vctrl 0.323 V | not yet run | not yet run | not yet run |
+| bw_min_mhz | tt | MHz | 5.681 | N 10, band 2, vctrl 0.536 V | not yet run | not yet run | not yet run |
+| bw_max_mhz | tt | MHz | 8.809 | N 18, band 13, vctrl 0.208 V | not yet run | not yet run | not yet run |
+| peaking_db | tt | dB | 0.6238 | N 10, band 2, vctrl 0.536 V | not yet run | not yet run | not yet run |
+| bw_mhz | ss_hot | MHz | 7.857 | N 16, band 13, vctrl 0.292 V | not yet run | not yet run | not yet run |
+| bw_min_mhz | ss_hot | MHz | 5.458 | N 10, band 6, vctrl 0.502 V | not yet run | not yet run | not yet run |
+| bw_max_mhz | ss_hot | MHz | 8.743 | N 14, band 11, vctrl 0.412 V | not yet run | not yet run | not yet run |
+| peaking_db | ss_hot | dB | 0.5218 | N 10, band 6, vctrl 0.502 V | not yet run | not yet run | not yet run |
+| bw_mhz | ff_cold | MHz | 7.801 | N 16, band 7, vctrl 0.406 V | not yet run | not yet run | not yet run |
+| bw_min_mhz | ff_cold | MHz | 4.608 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
+| bw_max_mhz | ff_cold | MHz | 8.081 | N 12, band 3, vctrl 0.322 V | not yet run | not yet run | not yet run |
+| peaking_db | ff_cold | dB | 1.001 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
 
 **PFD and divider** (the model bench's block runs, transistors: params/blocks.txt), ps:
 
-| quantity | corner | unit | 1x | 2x (run A) | change | from |
+| quantity | corner | unit | 1x | 2x | change | from |
 |---|---|---|---|---|---|---|
-| PFD reset pulse, up | tt | ps | 45.07 | 53.24 | +8.177 (+18.14 %) | transistors (model bench's block runs) |
-| PFD reset pulse, dn | tt | ps | 45.92 | 54.06 | +8.142 (+17.73 %) | transistors (model bench's block runs) |
-| PFD delay, ref to up | tt | ps | 43.42 | 51.56 | +8.137 (+18.74 %) | transistors (model bench's block runs) |
-| divider delay | tt | ps | 57.17 | 65.44 | +8.267 (+14.46 %) | transistors (model bench's block runs) |
-| PFD reset pulse, up | ss_hot | ps | 63.42 | 77.03 | +13.61 (+21.46 %) | transistors (model bench's block runs) |
-| PFD reset pulse, dn | ss_hot | ps | 64.55 | 78.08 | +13.53 (+20.96 %) | transistors (model bench's block runs) |
-| PFD delay, ref to up | ss_hot | ps | 60.39 | 73.91 | +13.53 (+22.40 %) | transistors (model bench's block runs) |
-| divider delay | ss_hot | ps | 78.21 | 92.39 | +14.17 (+18.12 %) | transistors (model bench's block runs) |
-| PFD reset pulse, up | ff_cold | ps | 33.22 | 38.08 | +4.857 (+14.62 %) | transistors (model bench's block runs) |
-| PFD reset pulse, dn | ff_cold | ps | 33.98 | 38.72 | +4.74 (+13.95 %) | transistors (model bench's block runs) |
-| PFD delay, ref to up | ff_cold | ps | 32.22 | 36.97 | +4.756 (+14.76 %) | transistors (model bench's block runs) |
-| divider delay | ff_cold | ps | 43.13 | 48.56 | +5.429 (+12.59 %) | transistors (model bench's block runs) |
+| PFD reset pulse, up | tt | ps | 44.61 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD reset pulse, dn | tt | ps | 46.05 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD delay, ref to up | tt | ps | 45.14 | not yet run | not yet run | transistors (model bench's block runs) |
+| divider delay | tt | ps | 57.17 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD reset pulse, up | ss_hot | ps | 62.58 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD reset pulse, dn | ss_hot | ps | 64.69 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD delay, ref to up | ss_hot | ps | 62.84 | not yet run | not yet run | transistors (model bench's block runs) |
+| divider delay | ss_hot | ps | 78.26 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD reset pulse, up | ff_cold | ps | 32.84 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD reset pulse, dn | ff_cold | ps | 34.1 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD delay, ref to up | ff_cold | ps | 33.52 | not yet run | not yet run | transistors (model bench's block runs) |
+| divider delay | ff_cold | ps | 43.27 | not yet run | not yet run | transistors (model bench's block runs) |
 
 **The divider's top frequency at ff_cold: not measured.** No bench of the sign-off measures it: the model bench's divider run is at a 4 GHz clock, and the oscillator bench loads the ring with the divider's first stage without judging its division.
 
 **The loop bench** (transistors, the whole PLL at N = 16 after a phase step, over its last 32 reference cycles): static phase measured and from the charge balance (what the mean would be with the loop at rest), the tail between them, C1's drift.
 
-| quantity | corner | unit | 1x | 2x (run B) | change | from |
+| quantity | corner | unit | 1x | 2x | change | from |
 |---|---|---|---|---|---|---|
-| band | tt | code | 11 | 11 | +0 (+0.00 %) | transistors (loop bench) |
-| vpre | tt | V | 0.3211 | 0.3671 | +0.04599 (+14.32 %) | transistors (loop bench) |
-| kvco_ghz_per_v | tt | GHz/V | 2.209 | 2.225 | +0.0153 (+0.69 %) | transistors (loop bench) |
-| icp_ua | tt | uA | 51.57 | 50.98 | -0.5865 (-1.14 %) | transistors (loop bench) |
-| spur_dbc | tt | dBc | -82.24 | -75.18 | +7.057 (+8.58 %) | transistors (loop bench) |
-| static_phase_ps | tt | ps | 0.05389 | 2.446 | +2.392 (+4438.85 %) | transistors (loop bench) |
-| static_phase_balance_ps | tt | ps | 1.081 | 2.202 | +1.121 (+103.66 %) | transistors (loop bench) |
-| tail_ps | tt | ps | -1.135 | 0.244 | +1.379 (+121.49 %) | transistors (loop bench) |
-| c1_drift_mv_per_us | tt | mV/us | -0.1811 | 0.04045 | +0.2215 (+122.34 %) | transistors (loop bench) |
-| power_mw | tt | mW | 2.012 | 2.021 | +0.009023 (+0.45 %) | transistors (loop bench) |
-| run_end | tt | 1 settled, 2 lost, 0 neither | 1 | 1 | +0 (+0.00 %) | transistors (loop bench) |
-| settle_ns | tt | ns | 56.05 | 64.05 | +8.001 (+14.28 %) | transistors (loop bench) |
-| band | ss_hot | code | 13 | not measured | - | transistors (loop bench) |
-| vpre | ss_hot | V | 0.2268 | not measured | - | transistors (loop bench) |
-| kvco_ghz_per_v | ss_hot | GHz/V | 1.346 | not measured | - | transistors (loop bench) |
-| icp_ua | ss_hot | uA | 56.51 | not measured | - | transistors (loop bench) |
-| spur_dbc | ss_hot | dBc | -80.07 | not measured | - | transistors (loop bench) |
-| static_phase_ps | ss_hot | ps | 1.109 | not measured | - | transistors (loop bench) |
-| static_phase_balance_ps | ss_hot | ps | 1.307 | not measured | - | transistors (loop bench) |
-| tail_ps | ss_hot | ps | -2.416 | not measured | - | transistors (loop bench) |
-| c1_drift_mv_per_us | ss_hot | mV/us | -0.3749 | not measured | - | transistors (loop bench) |
-| power_mw | ss_hot | mW | 2.017 | not measured | - | transistors (loop bench) |
-| run_end | ss_hot | 1 settled, 2 lost, 0 neither | 1 | not measured | - | transistors (loop bench) |
-| settle_ns | ss_hot | ns | 64.06 | not measured | - | transistors (loop bench) |
-| band | ff_cold | code | 7 | not measured | - | transistors (loop bench) |
-| vpre | ff_cold | V | 0.4241 | not measured | - | transistors (loop bench) |
-| kvco_ghz_per_v | ff_cold | GHz/V | 2.764 | not measured | - | transistors (loop bench) |
-| icp_ua | ff_cold | uA | 49.25 | not measured | - | transistors (loop bench) |
-| spur_dbc | ff_cold | dBc | -71.02 | not measured | - | transistors (loop bench) |
-| static_phase_ps | ff_cold | ps | 4.024 | not measured | - | transistors (loop bench) |
-| static_phase_balance_ps | ff_cold | ps | 0.2503 | not measured | - | transistors (loop bench) |
-| tail_ps | ff_cold | ps | -4.274 | not measured | - | transistors (loop bench) |
-| c1_drift_mv_per_us | ff_cold | mV/us | -0.7733 | not measured | - | transistors (loop bench) |
-| power_mw | ff_cold | mW | 2.038 | not measured | - | transistors (loop bench) |
-| run_end | ff_cold | 1 settled, 2 lost, 0 neither | 1 | not measured | - | transistors (loop bench) |
-| settle_ns | ff_cold | ns | 60.04 | not measured | - | transistors (loop bench) |
+| band | tt | code | 11 | not yet run | not yet run | transistors (loop bench) |
+| vpre | tt | V | 0.3252 | not yet run | not yet run | transistors (loop bench) |
+| kvco_ghz_per_v | tt | GHz/V | 2.228 | not yet run | not yet run | transistors (loop bench) |
+| icp_ua | tt | uA | 51.12 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | tt | dBc | -93.15 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | tt | ps | 0.4871 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | tt | ps | 0.2705 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | tt | ps | -0.7576 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | tt | mV/us | -0.1193 | not yet run | not yet run | transistors (loop bench) |
+| power_mw | tt | mW | 2.041 | not yet run | not yet run | transistors (loop bench) |
+| run_end | tt | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
+| settle_ns | tt | ns | 60.05 | not yet run | not yet run | transistors (loop bench) |
+| band | ss_hot | code | 13 | not yet run | not yet run | transistors (loop bench) |
+| vpre | ss_hot | V | 0.2964 | not yet run | not yet run | transistors (loop bench) |
+| kvco_ghz_per_v | ss_hot | GHz/V | 1.657 | not yet run | not yet run | transistors (loop bench) |
+| icp_ua | ss_hot | uA | 60.01 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | ss_hot | dBc | -86.89 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | ss_hot | ps | 0.9803 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | ss_hot | ps | 1.59 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | ss_hot | ps | -0.6093 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | ss_hot | mV/us | -0.1036 | not yet run | not yet run | transistors (loop bench) |
+| power_mw | ss_hot | mW | 1.974 | not yet run | not yet run | transistors (loop bench) |
+| run_end | ss_hot | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
+| settle_ns | ss_hot | ns | 56.06 | not yet run | not yet run | transistors (loop bench) |
+| band | ff_cold | code | 7 | not yet run | not yet run | transistors (loop bench) |
+| vpre | ff_cold | V | 0.404 | not yet run | not yet run | transistors (loop bench) |
+| kvco_ghz_per_v | ff_cold | GHz/V | 2.869 | not yet run | not yet run | transistors (loop bench) |
+| icp_ua | ff_cold | uA | 46.16 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | ff_cold | dBc | -74.93 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | ff_cold | ps | 1.516 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | ff_cold | ps | 0.9887 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | ff_cold | ps | 0.527 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | ff_cold | mV/us | 0.08983 | not yet run | not yet run | transistors (loop bench) |
+| power_mw | ff_cold | mW | 2.213 | not yet run | not yet run | transistors (loop bench) |
+| run_end | ff_cold | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
+| settle_ns | ff_cold | ns | 84.04 | not yet run | not yet run | transistors (loop bench) |
 
 **Jitter** (model; random jitter is an estimate: the ring's ISF and .noise on the transistors through the model's closed loop, tt only), ps and each source's share of the variance, %:
 
-| quantity | corner | unit | 1x | 2x (run A) | change | from |
+| quantity | corner | unit | 1x | 2x | change | from |
 |---|---|---|---|---|---|---|
-| rj_ps | tt | ps | 2.792 | 2.743 | -0.0496 (-1.78 %) | model, an estimate |
-| share_bias | tt | % | 15.37 | 14.25 | -1.12 (-7.29 %) | model, an estimate |
-| share_divider | tt | % | 0.31 | 0.33 | +0.02 (+6.45 %) | model, an estimate |
-| share_filter | tt | % | 2.8 | 3.03 | +0.23 (+8.21 %) | model, an estimate |
-| share_pump | tt | % | 0.26 | 0.33 | +0.07 (+26.92 %) | model, an estimate |
-| share_reference | tt | % | 0.11 | 0.12 | +0.01 (+9.09 %) | model, an estimate |
-| share_ring | tt | % | 81.16 | 81.95 | +0.79 (+0.97 %) | model, an estimate |
-| dj_ps | tt | ps | 0.5157 | 0.4652 | -0.0505 (-9.79 %) | model |
-| dj_ps | ss_hot | ps | 7.233 | 6.358 | -0.8754 (-12.10 %) | model |
-| dj_ps | ff_cold | ps | 0.0933 | 0.1118 | +0.0185 (+19.83 %) | model |
+| rj_ps | tt | ps | 2.748 | not yet run | not yet run | model, an estimate |
+| share_bias | tt | % | 13.33 | not yet run | not yet run | model, an estimate |
+| share_divider | tt | % | 0.32 | not yet run | not yet run | model, an estimate |
+| share_filter | tt | % | 2.92 | not yet run | not yet run | model, an estimate |
+| share_pump | tt | % | 0.2 | not yet run | not yet run | model, an estimate |
+| share_reference | tt | % | 0.12 | not yet run | not yet run | model, an estimate |
+| share_ring | tt | % | 83.12 | not yet run | not yet run | model, an estimate |
+| dj_ps | tt | ps | 0.4926 | not yet run | not yet run | model |
+| dj_ps | ss_hot | ps | 2.439 | not yet run | not yet run | model |
+| dj_ps | ff_cold | ps | 0.3025 | not yet run | not yet run | model |
 
 **Mismatch rows at tt** (mismatch bench, transistors: 20 fixed seeds of 15 mV sigma on every transistor, seed 0 the nominal): the spread over seeds 1 to 20.
 
-| quantity | over the seeds | 1x | 2x (run C) | change |
+| quantity | over the seeds | 1x | 2x | change |
 |---|---|---|---|---|
-| static phase (ps) | nominal | 1.6 | 1.8 | +0.1996 (+12.47 %) |
-| static phase (ps) | mean | 2.525 | 3.141 | +0.6157 (+24.38 %) |
-| static phase (ps) | sigma | 7.59 | 9.076 | +1.486 (+19.58 %) |
-| static phase (ps) | least | -7.095 | -8.167 | -1.072 (-15.11 %) |
-| static phase (ps) | most | 23.81 | 29.04 | +5.225 (+21.94 %) |
-| static phase (ps) | worst | 23.81 (seed 10: 23.81) | 29.04 (seed 10: 29.04) | +5.225 (+21.94 %) |
-| static phase (ps) | beyond | 0 of 20 (limit 40) | 0 of 20 (limit 40) | +0 |
-| pump current deviation (%) | nominal | 0 | 0 | +0 |
-| pump current deviation (%) | mean | 18.47 | 18.4 | -0.06339 (-0.34 %) |
-| pump current deviation (%) | sigma | 11.47 | 11.43 | -0.03991 (-0.35 %) |
-| pump current deviation (%) | least | 2.787 | 3.036 | +0.2484 (+8.91 %) |
-| pump current deviation (%) | most | 39.66 | 39.48 | -0.1827 (-0.46 %) |
-| pump current deviation (%) | worst | 39.66 (seed 12: 39.66) | 39.48 (seed 12: 39.48) | -0.1827 (-0.46 %) |
-| pump current deviation (%) | beyond | 6 of 20 (limit 25) | 5 of 20 (limit 25) | -1 (-16.67 %) |
-| ring stops (seeds) | nominal | 0 | 0 | +0 |
-| ring stops (seeds) | mean | 0 | 0 | +0 |
-| ring stops (seeds) | sigma | 0 | 0 | +0 |
-| ring stops (seeds) | least | 0 | 0 | +0 |
-| ring stops (seeds) | most | 0 | 0 | +0 |
-| ring stops (seeds) | worst | 0 in all (seeds none) | 0 in all (seeds none) | +0 |
-| ring stops (seeds) | beyond | 0 of 20 (limit 0) | 0 of 20 (limit 0) | +0 |
-| pump up current (uA) | nominal | 51.57 | 50.99 | -0.586 (-1.14 %) |
-| pump up current (uA) | mean | 54.39 | 53.74 | -0.6568 (-1.21 %) |
-| pump up current (uA) | sigma | 9.089 | 8.903 | -0.186 (-2.05 %) |
-| pump up current (uA) | least | 41.28 | 40.86 | -0.4276 (-1.04 %) |
-| pump up current (uA) | most | 70.04 | 69.05 | -0.9826 (-1.40 %) |
-| pump down current (uA) | nominal | 51.57 | 50.98 | -0.5853 (-1.14 %) |
-| pump down current (uA) | mean | 55.11 | 54.46 | -0.6538 (-1.19 %) |
-| pump down current (uA) | sigma | 9.362 | 9.23 | -0.131 (-1.40 %) |
-| pump down current (uA) | least | 38.6 | 38.25 | -0.3587 (-0.93 %) |
-| pump down current (uA) | most | 72.02 | 71.11 | -0.9106 (-1.26 %) |
+| static phase (ps) | nominal | 0.5748 | not yet run | not yet run |
+| static phase (ps) | mean | 1.264 | not yet run | not yet run |
+| static phase (ps) | sigma | 3.941 | not yet run | not yet run |
+| static phase (ps) | least | -6.729 | not yet run | not yet run |
+| static phase (ps) | most | 8.618 | not yet run | not yet run |
+| static phase (ps) | worst | 8.618 (seed 20: 8.618) | not yet run | not yet run |
+| static phase (ps) | beyond | 0 of 20 (limit 40) | not yet run | not yet run |
+| pump current deviation (%) | nominal | 0 | not yet run | not yet run |
+| pump current deviation (%) | mean | 8.365 | not yet run | not yet run |
+| pump current deviation (%) | sigma | 4.607 | not yet run | not yet run |
+| pump current deviation (%) | least | 1.097 | not yet run | not yet run |
+| pump current deviation (%) | most | 16.94 | not yet run | not yet run |
+| pump current deviation (%) | worst | 16.94 (seed 5: 16.94) | not yet run | not yet run |
+| pump current deviation (%) | beyond | 0 of 20 (limit 25) | not yet run | not yet run |
+| ring stops (seeds) | nominal | 0 | not yet run | not yet run |
+| ring stops (seeds) | mean | 0 | not yet run | not yet run |
+| ring stops (seeds) | sigma | 0 | not yet run | not yet run |
+| ring stops (seeds) | least | 0 | not yet run | not yet run |
+| ring stops (seeds) | most | 0 | not yet run | not yet run |
+| ring stops (seeds) | worst | 0 in all (seeds none) | not yet run | not yet run |
+| ring stops (seeds) | beyond | 0 of 20 (limit 0) | not yet run | not yet run |
+| pump up current (uA) | nominal | 51.13 | not yet run | not yet run |
+| pump up current (uA) | mean | 52.04 | not yet run | not yet run |
+| pump up current (uA) | sigma | 2.969 | not yet run | not yet run |
+| pump up current (uA) | least | 46.23 | not yet run | not yet run |
+| pump up current (uA) | most | 56.82 | not yet run | not yet run |
+| pump down current (uA) | nominal | 51.11 | not yet run | not yet run |
+| pump down current (uA) | mean | 52.38 | not yet run | not yet run |
+| pump down current (uA) | sigma | 4.635 | not yet run | not yet run |
+| pump down current (uA) | least | 42.93 | not yet run | not yet run |
+| pump down current (uA) | most | 59.77 | not yet run | not yet run |
 
 **Plots** (each drawn by a committed script by `make datasheet`; the run each is from):
-- docs/plots/tuning_corners.png: scripts/plot_tuning_corners.py from /work/avrin-ci/build/signoff/avrin/spec/vco/{tt,ss_hot,ff_cold}/vco_bands.csv (CI run of be78774; transistors, the oscillator bench); drawn 2026-12-21 13:47 UTC
-- docs/plots/lock_tt.png: scripts/plot_lock.py from /work/avrin-ci/build/signoff/avrin/spec/loop/tt (CI run of be78774; the loop bench, transistors and the model on the same step); drawn 2026-12-21 13:47 UTC
-- docs/plots/phase_noise_tt.png: scripts/plot_phase_noise.py (model/noise_budget.py) from /work/avrin-ci/build/signoff/avrin/spec/model/tt/params and noise/noise (CI run of be78774; model, an estimate, on the model bench's noise runs of the transistors); drawn 2026-12-21 13:47 UTC
-- docs/plots/logic_layout.png: scripts/plot_layout.tcl from /work/avrin-ci/build/signoff/avrin/spec/flow/tt/orfs/results/asap7/avrin_ctrl/base/6_final.odb (CI run of be78774; the routed logic, the stock OpenROAD flow); drawn 2026-12-21 13:47 UTC
+- docs/plots/tuning_corners.png: scripts/plot_tuning_corners.py from /work/avrin-ci2/build/signoff/avrin/spec/vco/{tt,ss_hot,ff_cold}/vco_bands.csv (the .ci/run of 4859de0; transistors, the oscillator bench); drawn 2026-12-22 01:56 UTC
+- docs/plots/lock_tt.png: scripts/plot_lock.py from /work/avrin-ci2/build/signoff/avrin/spec/loop/tt (the .ci/run of 4859de0; the loop bench, transistors and the model on the same step); drawn 2026-12-22 01:56 UTC
+- docs/plots/phase_noise_tt.png: scripts/plot_phase_noise.py (model/noise_budget.py) from /work/avrin-ci2/build/signoff/avrin/spec/model/tt/params and noise/noise (the .ci/run of 4859de0; model, an estimate, on the model bench's noise runs of the transistors); drawn 2026-12-22 01:56 UTC
+- docs/plots/logic_layout.png: scripts/plot_layout.tcl from /work/avrin-ci2/build/signoff/avrin/spec/flow/tt/orfs/results/asap7/avrin_ctrl/base/6_final.odb (the .ci/run of 4859de0; the routed logic, the stock OpenROAD flow); drawn 2026-12-22 01:56 UTC
 
-Binding rows missed, each with its figure and where it falls (the cause is the prose's to give):
-- 1x: **mismatch_pump_current at tt: 39.66 %** against <= 25; where it falls: seeds 12; 6 of 20 beyond the limit
-- 2x (run C): **mismatch_pump_current at tt: 39.48 %** against <= 25; where it falls: seeds 12; 5 of 20 beyond the limit
+No binding row was missed in the runs named.
 
-Not measured (the run's values.csv holds no figure of that bench at that corner):
-- 2x (no 2x folder holds a figure of it there): the loop bench at ff_cold (the run's report on its rows: A: error: 1 of 1 runs gave no value: at tt, the command of bench loop had not finished after 90 minutes (patience = 3 triples every time-out); see build/signoff/avrin-wire2x/spec/loop/tt/command.log; A: error: 3 of 3 runs gave no value: at tt, the command of bench loop had not finished after 90 minutes (patience = 3 triples every time-out); see build/signoff/avrin-wire2x/spec/loop/tt/command.log)
-- 2x (no 2x folder holds a figure of it there): the loop bench at ss_hot (the run's report on its rows: A: error: 1 of 1 runs gave no value: at tt, the command of bench loop had not finished after 90 minutes (patience = 3 triples every time-out); see build/signoff/avrin-wire2x/spec/loop/tt/command.log; A: error: 3 of 3 runs gave no value: at tt, the command of bench loop had not finished after 90 minutes (patience = 3 triples every time-out); see build/signoff/avrin-wire2x/spec/loop/tt/command.log)
+Every quantity above was measured in each run named.
 
-No band edge, PFD or divider delay or reset pulse moved against the extra capacitance at 2x.
 <!-- datasheet_quantities.py: end -->
 
 ### How the margins move with doubled wire loads
@@ -811,13 +780,14 @@ with the ±15 % spread of the specification.
 
 ## 11. Known limits
 
-- **Not signed off.** SIGNOFF OPEN in the `.ci/run` of 96bf676. The pump's current under mismatch
-  (mismatch_pump_current) is missed at 20 seeds: seeds that move up and down together, a common
-  error of the bias and of the pump's reference mirror N17 into N18 in about equal parts; three
-  attempts are recorded (docs/failures/mismatch-bias-core.md). Its figure is in the table.
+- **Signed off on the schematic only.** SIGNOFF PASS in the `.ci/run` of 4859de0: every binding row met,
+  on the schematic netlists (no analog layout); the whole loop under mismatch (loop_mc, the project's
+  own recorded sweep) stays pending (section 12). The pump's current under mismatch is met since the
+  pump's source mirrors the bias core's pmos gate (16.94 % against 25 % at 20 seeds; 39.66 % before,
+  docs/failures/mismatch-pump-reference.md).
 - **The whole loop under mismatch** is a recorded sweep of five seeds on a1ab20f with four of its five
   figures not a settled seed's own (section 6), and not a CI row.
-- **At 2x wire loads the loop does not settle at ff_cold** within the bench's 400 ns (C1 still drifting
+- **At 2x wire loads** (runs on the circuits of be78774, not rerun on these) **the loop did not settle at ff_cold** within the bench's 400 ns (C1 still drifting
   −0.64 mV/µs at 440 ns), and the 2x column came in four parts, with the loop's ff_cold rows not
   measured (section 6, "How the margins move with doubled wire loads").
 - **Random jitter is met by an estimate only** (model: .noise and the ring's impulse sensitivity), not
@@ -839,8 +809,8 @@ with the ±15 % spread of the specification.
 - **The loop's zero is low** (R1 C1 = 403 ns): a start off in frequency or a phase step leaves a slow
   tail that the loop works off over hundreds of ns; the loop bench starts C1 where the loop will end
   (docs/failures/loop-step-tail.md), and its settling test can still fire while C1's drift crosses zero.
-- **The model's agreement with the transistors** has its least margin at ss_hot (the row
-  model_agreement); not looked into.
+- **The model's agreement with the transistors** is 4.3 to 6.0 % against 20 % (the row
+  model_agreement, section 6); its remaining gap at ss_hot and ff_cold (over 5 %) is not looked into.
 - **The cold start's model** drives vmid from the bias's measured port and leaves out the bias's own
   start, which the logic's 1.024 µs BIAS_WAIT covers (vbn within 2 mV 129 to 232 ns after en,
   transistors, benches/unit/bias_start.sp); the filter's preset from vdd takes 1.2 to 2.1 µs
@@ -849,21 +819,17 @@ with the ±15 % spread of the specification.
   ss_hot: 1.3 µA at the peak against a 492 µA tail, with no drift or noise measurable from it
   (benches/unit/capbank_off.sp).
 - **The register block**: a write in the first two reference edges after reset is lost.
-- **CI cost**: 6470 s of wall time and 36620 CPU-s for the `.ci/run` of be78774 (other runs beside it
-  for its first 35 minutes; 5584 s and 34099 CPU-s for that of 96bf676), over the aims of 60 minutes
-  and 20,000 CPU-s.
+- **CI cost**: 5181 s of wall time and 27,688 CPU-s for the `.ci/run` of 4859de0 (its first 40 minutes
+  beside the faults group of another `.ci/run`), over the aims of 60 minutes and 20,000 CPU-s.
 
 ## 12. Pending
 
 signoff/pending lists what is not met or not built; the table of section 6 prints it as it stood when
-the table was made. As this text was written (2026-12-21), with figures:
-- **mismatch_pump_current** (row): 39.66 % against 25 % in the `.ci/run` of 96bf676, seed 12's down
-  current 72.0 µA against 51.6 µA without offsets; 6 of 20 seeds beyond 25 % (transistors, the mismatch
-  bench at tt).
-- **loop_mc** (part): run once, on a1ab20f, with the caveats of section 6 (seed 3 with a node shunt,
-  38.81 ps; seeds 1 and 5 not settled; seed 4's settling test not telling).
-- The doubled-wire-load report and this datasheet are built (section 6); the loop's rows at ff_cold
-  are not measured at 2x (the loop did not settle there at 2x).
+the table was made. As this text was written (2026-12-22):
+- **No row is pending**: every binding row was met at every corner in the `.ci/run` of 4859de0.
+- **loop_mc** (part): run once, on a1ab20f (older circuits), with the caveats of section 6 (seed 3 with
+  a node shunt, 38.81 ps; seeds 1 and 5 not settled; seed 4's settling test not telling).
+- The 2x wire-load columns were not run on the present circuits.
 
 ## 13. Renewing this sheet
 
