@@ -136,3 +136,8 @@ The time-out's other share, the machine's load: in that `.ci/run` the mismatch b
 own start (0.92, before the other benches had risen) and started 7 seed processes beside them. Since
 390a9a9 it reads the load as its seeds start, after its lock point and the nominal's operating points
 (7.8 minutes of wall in that run), by when it is the sign-off's own.
+
+In the `.ci/run` of 4859de0 (clean clone, empty HOME, CI=true; SIGNOFF PASS) the loop at ff_cold settled
+at 84 ns and was judged to 284 ns, every loop row met at every corner, the figures as in the runs above
+but model_agreement at ff_cold, 6.00 % (6.07 in the helper clone's run); the bench took 3039 CPU-s and
+66 minutes of wall beside the other benches, the spec group's longest.

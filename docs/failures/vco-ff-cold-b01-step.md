@@ -66,3 +66,7 @@ point) against 0 / 0 / 3 at 1e-3, each deck's finding run serving at a later shu
 bench (step runs, supply pairs, lock points) ran its transient without a shunt (op_step, op_push and the
 lock points' op all "free").
 
+
+In the `.ci/run` of 4859de0 (clean clone, empty HOME, CI=true; SIGNOFF PASS) the oscillator bench ran
+at the three corners with no "Timestep too small" and every row valued, the figures as above; 1352 /
+1263 / 1632 CPU-s (tt / ss_hot / ff_cold).
