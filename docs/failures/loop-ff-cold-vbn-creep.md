@@ -139,5 +139,5 @@ own start (0.92, before the other benches had risen) and started 7 seed processe
 
 In the `.ci/run` of 4859de0 (clean clone, empty HOME, CI=true; SIGNOFF PASS) the loop at ff_cold settled
 at 84 ns and was judged to 284 ns, every loop row met at every corner, the figures as in the runs above
-but model_agreement at ff_cold, 6.00 % (6.07 in the helper clone's run); the bench took 3039 CPU-s and
+but model_agreement at ff_cold, 6.00 % (6.07 in the signoff sim of 928beab); the bench took 3039 CPU-s and
 66 minutes of wall beside the other benches, the spec group's longest.
