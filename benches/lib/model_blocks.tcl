@@ -464,51 +464,62 @@ proc ::avrin::mblocks::spice_number {text} {
     return [expr {double($x) * $scale}]
 }
 
-# filter_values NETLIST RSCALE CSCALE -> dict r1 c1 c2 r3 c3 r4 (Ohm, F), the loop filter as built: the
-# subcircuit loop_filter in the file NETLIST, its elements found by their nodes (names may be changed):
-# R1 from in to n, C1 from n to vdd (n a node of its own); C2 from in to vdd; R3 from in to vctrl; C3
-# from vctrl to vdd; R4 from vctrl to vmid; wire loads ({cwire}) left out. Every value is written
-# {VALUE*rscale} or {VALUE*cscale}, which is multiplied out. Refused: a missing file or subcircuit, an
-# element missing or found twice, a value of another form.
-proc ::avrin::mblocks::filter_values {netlist rscale cscale} {
-    if {![file readable $netlist]} { error "avrin::mblocks: the netlist $netlist can't be read" }
+# subckt_rc NETLIST NAME RSCALE CSCALE WHO -> dict ports (the subcircuit NAME's ports, lower case) and rc
+# (its resistors and capacitors, each {element kind {node node} value}: kind r or c, the nodes in lower
+# case and sorted, the value in Ohm or F), read from the lines after `.subckt NAME` up to the first
+# `.ends` (a regexp would be greedy as a whole, in Tcl, and reach the last `.ends` of the netlist: a kit
+# cell's capacitors after it); wire loads ({cwire}) left out; every value written {VALUE*rscale} or
+# {VALUE*cscale}, which is multiplied out. WHO begins each error. Refused: a missing file or subcircuit,
+# no .ends, an element that does not parse, a value of another form, a garbled RSCALE or CSCALE.
+proc ::avrin::mblocks::subckt_rc {netlist name rscale cscale who} {
+    if {![file readable $netlist]} { error "$who: the netlist $netlist can't be read" }
     set rscale [num $rscale RSCALE]; set cscale [num $cscale CSCALE]
     set fh [open $netlist]; set text [read $fh]; close $fh
-    if {![regexp -nocase -line {^\s*\.subckt\s+loop_filter\s+(.*)$} $text -> ports]} { error "avrin::mblocks: $netlist has no subcircuit loop_filter" }
-    set ports [string tolower [string trim $ports]]
-    if {[llength $ports] != 6} { error "avrin::mblocks: loop_filter's ports are not in vctrl hold vmid vdd vss: $ports" }
-    lassign $ports p_in p_vctrl p_hold p_vmid p_vdd p_vss
-    # the body: the lines after `.subckt loop_filter` up to the first `.ends` (a regexp here would be greedy
-    # as a whole, in Tcl, and reach the last `.ends` of the netlist: a kit cell's capacitors after it)
-    set body {}
-    set inside 0
+    set ports {}; set body {}; set inside 0
     foreach line [split $text \n] {
         set t [string trim $line]
         if {!$inside} {
-            if {[regexp -nocase {^\.subckt\s+loop_filter\s} $t]} { set inside 1 }
+            if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)\$" $t -> ports]} { set inside 1 }
             continue
         }
         if {[regexp -nocase {^\.ends} $t]} { set inside 2; break }
         lappend body $t
     }
-    if {$inside != 2} { error "avrin::mblocks: $netlist: loop_filter's subcircuit has no .ends" }
-    set rs {}; set cs {}
+    if {$inside == 0} { error "$who: $netlist has no subcircuit $name" }
+    if {$inside != 2} { error "$who: $netlist: $name's subcircuit has no .ends" }
+    set rc {}
     foreach line $body {
-        set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} continue
         set kind [string tolower [string index $line 0]]
         if {$kind ni {r c}} continue
         set f [regexp -all -inline {\S+} $line]
-        if {[llength $f] < 4} { error "avrin::mblocks: loop_filter: an element that does not parse: $line" }
-        lassign $f name a b value
-        set a [string tolower $a]; set b [string tolower $b]
+        if {[llength $f] < 4} { error "$who: $name: an element that does not parse: $line" }
+        lassign $f el a b value
         if {[string match -nocase {*cwire*} $value]} continue
         set unit [expr {$kind eq "r" ? "rscale" : "cscale"}]
         if {![regexp -nocase "^\\{\\s*(\[^*\\s\]+)\\s*\\*\\s*$unit\\s*\\}\$" $value -> v]} {
-            error "avrin::mblocks: loop_filter: $name is not written {VALUE*$unit}: $value"
+            error "$who: $name: $el is not written {VALUE*$unit}: $value"
         }
         set v [expr {[spice_number $v] * ($kind eq "r" ? $rscale : $cscale)}]
-        lappend [expr {$kind eq "r" ? "rs" : "cs"}] [list $name [lsort [list $a $b]] $v]
+        lappend rc [list $el $kind [lsort [list [string tolower $a] [string tolower $b]]] $v]
+    }
+    return [dict create ports [string tolower [string trim $ports]] rc $rc]
+}
+
+# filter_values NETLIST RSCALE CSCALE -> dict r1 c1 c2 r3 c3 r4 (Ohm, F), the loop filter as built: the
+# subcircuit loop_filter in the file NETLIST (subckt_rc), its elements found by their nodes (names may be
+# changed): R1 from in to n, C1 from n to vdd (n a node of its own); C2 from in to vdd; R3 from in to
+# vctrl; C3 from vctrl to vdd; R4 from vctrl to vmid. Refused: as subckt_rc, and an element missing or
+# found twice.
+proc ::avrin::mblocks::filter_values {netlist rscale cscale} {
+    set sub [subckt_rc $netlist loop_filter $rscale $cscale "avrin::mblocks"]
+    set ports [dict get $sub ports]
+    if {[llength $ports] != 6} { error "avrin::mblocks: loop_filter's ports are not in vctrl hold vmid vdd vss: $ports" }
+    lassign $ports p_in p_vctrl p_hold p_vmid p_vdd p_vss
+    set rs {}; set cs {}
+    foreach e [dict get $sub rc] {
+        lassign $e el kind nodes v
+        lappend [expr {$kind eq "r" ? "rs" : "cs"}] [list $el $nodes $v]
     }
     set found [dict create]
     set pick [list apply {{list nodes what found} {

@@ -557,40 +557,18 @@ proc ::avrin::loopm::slow_mode_start {filter icp kvco ftarget tref step} {
 # left out), TAU their product; values written {VALUE*rscale} / {VALUE*cscale}, multiplied out.
 # Refused: a missing file or subcircuit, no or two elements of a kind on a port, a value of another form.
 proc ::avrin::loopm::slow_taus {netlist rscale cscale} {
-    if {![file readable $netlist]} { error "avrin::loopm: the netlist $netlist can't be read" }
-    set rscale [::avrin::meas::num $rscale RSCALE]; set cscale [::avrin::meas::num $cscale CSCALE]
-    set fh [open $netlist]; set text [read $fh]; close $fh
-    set ports {}; set body {}; set inside 0
-    foreach line [split $text \n] {
-        set t [string trim $line]
-        if {!$inside} {
-            if {[regexp -nocase {^\.subckt\s+bias_cgm\s+(.*)$} $t -> ports]} { set inside 1 }
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $t]} { set inside 2; break }
-        lappend body $t
-    }
-    if {$inside != 2} { error "avrin::loopm: $netlist has no subcircuit bias_cgm (to its .ends)" }
-    set ports [string tolower $ports]
+    set sub [::avrin::mblocks::subckt_rc $netlist bias_cgm $rscale $cscale "avrin::loopm"]
+    set ports [dict get $sub ports]
     if {[llength $ports] != 7} { error "avrin::loopm: bias_cgm's ports are not en vbn vbp vmid vcm vdd vss: $ports" }
     lassign $ports - p_vbn - - p_vcm - -
     set out [dict create]
     foreach port [list $p_vbn $p_vcm] key {vbn vcm} {
         set tau 1.0
-        foreach kind {r c} unit {rscale cscale} {
+        foreach kind {r c} {
             set hit {}
-            foreach line $body {
-                if {$line eq "" || [string index $line 0] eq "*"} continue
-                if {[string tolower [string index $line 0]] ne $kind} continue
-                set f [regexp -all -inline {\S+} $line]
-                if {[llength $f] < 4} { error "avrin::loopm: bias_cgm: an element that does not parse: $line" }
-                lassign $f name a b value
-                if {$port ni [list [string tolower $a] [string tolower $b]]} continue
-                if {[string match -nocase {*cwire*} $value]} continue
-                if {![regexp -nocase "^\\{\\s*(\[^*\\s\]+)\\s*\\*\\s*$unit\\s*\\}\$" $value -> v]} {
-                    error "avrin::loopm: bias_cgm: $name is not written {VALUE*$unit}: $value"
-                }
-                lappend hit [expr {[::avrin::mblocks::spice_number $v] * ($kind eq "r" ? $rscale : $cscale)}]
+            foreach e [dict get $sub rc] {
+                lassign $e - k nodes v
+                if {$k eq $kind && $port in $nodes} { lappend hit $v }
             }
             if {[llength $hit] != 1} { error "avrin::loopm: bias_cgm: [llength $hit] [expr {$kind eq "r" ? "resistors" : "capacitors"}] on $key, one expected" }
             set tau [expr {$tau * [lindex $hit 0]}]
