@@ -107,6 +107,57 @@ check pfd_trst [near $trst 16e-12 1e-16]
 check pfd_twide [near $twide 150e-12 1e-16]
 check pfd_too_short [fails { ::avrin::bhv::pfd_timing [dict merge [dict get $p blocks] {t_pfd_rst 20e-12}] }]
 
+# ---- the pump's switches and its reset charge in the deck ----
+# the switches linear in up and dn over their edges (a pulse's charge its width at vdd/2 times the
+# current, at any time step), the switching charge while both are on: min of the two
+set dsw [::avrin::bhv::loop_deck $p {mode step t0 1e-9 tstop 1e-9 band 0 m 8 thold 1e-9 vpre 0.3 record x.dat}]
+check pump_switch_linear [expr {[string match "*\nbup vdd in I = * * min(max(v(up)/0.7, 0), 1) * pwl(v(in), *" $dsw]
+                               && [string match "*\nbdn in 0 I = * * min(max(v(dn)/0.7, 0), 1) * pwl(v(in), *" $dsw]}]
+check pump_overlap_min [string match "*\nbqx vdd in I = * * min(min(max(v(up)/0.7, 0), 1), min(max(v(dn)/0.7, 0), 1)) * *" $dsw]
+# q_x = q_rst - (i_up - i_dn)(v_q) t_pfd_rst: v_q vmid (0.347 V: i_up - i_dn = -0.1 uA) without q_rst_v,
+# q_rst_v where given (0.15 V: -0.8 uA); q_rst 0.02 fC, t_pfd_rst 41 ps: 0.0241 fC or 0.0528 fC, that
+# over 41 ps while both are on
+proc bqx_amps {deck} {
+    if {![regexp {\nbqx vdd in I = [^\n]* \* (\S+)\n} $deck -> a]} { return "none" }
+    return $a
+}
+check pump_qx_at_vmid [near [bqx_amps $dsw] [expr {(2e-17 + 1e-7 * 41e-12) / 41e-12}] 1e-12]
+set pqv $p
+dict set pqv blocks q_rst_v 0.15
+check pump_qx_at_q_rst_v [near [bqx_amps [::avrin::bhv::loop_deck $pqv {mode step t0 1e-9 tstop 1e-9 band 0 m 8 thold 1e-9 vpre 0.3 record x.dat}]] \
+    [expr {(2e-17 + 8e-7 * 41e-12) / 41e-12}] 1e-12]
+
+# ---- the model's settled phase error is its own charge balance, at the loop bench's 5 ps step ----
+# Band 11 at its lock point (4 GHz on the folder's curve, 0.35980 V), q_rst -0.4 fC measured there
+# (q_rst_v): a cycle's net charge i_up e + q_rst is zero at e* = 0.4 fC / i_up(0.3598 V) = +3.969 ps. The
+# run starts at that balance (C1, C2, C3 at the lock point, the first divided edge e* after the first
+# reference edge) and must stay there: its mean error over 60 .. 120 ns within 0.3 ps of e*. With the
+# pump's switches as tanh(20 mV) steps (7c4bcf3's deck) this case settled at +4.48 ps, 0.51 ps off, at
+# this step; a reset charge of the wrong sign or twice the size puts it 4 ps or more away.
+set c11 [dict get $p curves 11]
+set vl ""
+foreach v0 [lrange [dict get $c11 v] 0 end-1] v1 [lrange [dict get $c11 v] 1 end] f0 [lrange [dict get $c11 f] 0 end-1] f1 [lrange [dict get $c11 f] 1 end] {
+    if {$vl eq "" && $f0 <= 4e9 && $f1 > 4e9} { set vl [expr {$v0 + (4e9 - $f0) * ($v1 - $v0) / ($f1 - $f0)}] }
+}
+check balance_lock_point [near $vl 0.35980 1e-4]
+set pb $p
+dict set pb blocks q_rst -4e-16
+dict set pb blocks q_rst_v $vl
+# vmid there too, so that hold (high to 0.3 ns) pulls nothing off the filter's start
+dict set pb blocks vmid $vl
+set estar [expr {4e-16 / [::avrin::bhv::interp [dict get $p pump v] [dict get $p pump iup] $vl]}]
+check balance_known [near $estar 3.969e-12 0.002e-12]
+set bal ""
+if {[catch {
+    set r [::avrin::bhv::step_run $pb [file join $tmp balance] [dict create band 11 m 8 vpre $vl thold 0.3e-9 \
+        tclr 5.18e-9 t_ref0 7.18e-9 e0 $estar tstop 124e-9]]
+    set es {}
+    foreach pr [dict get $r pairs] { if {[lindex $pr 0] > 60e-9} { lappend es [lindex $pr 1] } }
+    set bal [expr {[tcl::mathop::+ {*}$es] / [llength $es]}]
+    puts "balance: the model's mean error over [llength $es] cycles [format %+.3f [expr {$bal * 1e12}]] ps, its balance [format %+.3f [expr {$estar * 1e12}]] ps"
+} msg]} { puts "balance: $msg" }
+check balance_settled [expr {$bal ne "" && [near $bal $estar 0.3e-12]}]
+
 # ---- reset to lock ----
 # rst_n rises at 10 ns (crossing 0.35 V half way through 9.5 .. 10.5 ns), lock at 2.0 us
 set t {0 9.5e-9 10.5e-9 1.0e-6 1.9995e-6 2.0005e-6 2.1e-6}

@@ -15,12 +15,14 @@
 #   PFD        bhv_pfd (model/bhv_pfd.sp, XSPICE): clk-to-up tcq = t_pfd_dly - 1 ps (its input bridge)
 #              - tedge / 2 (its output edge to vdd/2); reset tcq + 1 ps + trst = t_pfd_rst; wide after
 #              t_wide of up or dn; clr from hold
-#   pump       i(out) = on(en) [ s(up) i_up(out) - s(dn) i_dn(out) + s(up) s(dn) q_x / t_pfd_rst ],
+#   pump       i(out) = on(en) [ s(up) i_up(out) - s(dn) i_dn(out) + min(s(up), s(dn)) q_x / t_pfd_rst ],
 #              i_up, i_dn: pwl() of pump_dc.csv against out (of pump_dc_m.csv at the run's M where the
 #              folder has that file: a pump whose current follows the ratio), falling to 0 at the rail beyond the table
-#              (i_up at vdd, i_dn at 0) where the table stops short of it; s(x) = (1 + tanh((x - vdd/2)
-#              / 20 mV)) / 2; q_x = q_rst - (i_up - i_dn)(vmid) t_pfd_rst: the part of the reset pulse's
-#              charge that the DC currents do not give (switching charge), put in while both are on
+#              (i_up at vdd, i_dn at 0) where the table stops short of it; s(x) = x / vdd, within 0 .. 1
+#              (the pulse's charge its width at vdd/2 times the current at any time step); q_x = q_rst -
+#              (i_up - i_dn)(v_q) t_pfd_rst, v_q the pin's level where q_rst was measured (q_rst_v, else
+#              vmid): the part of the reset pulse's charge that the DC currents do not give (switching
+#              charge and the two paths' unequal delays), put in while both are on
 #   filter     R1 from in to n1, C1 n1 to vdd, C2 in to vdd, R3 in to vctrl, C3 vctrl to vdd (the folder's
 #              r1 c1 c2 r3 c3 as built); hold ties in and vctrl to vmid through r_hold each; vmid: the
 #              bias's port as vmid_iv.csv gives it (its current against its voltage) where the folder has
@@ -325,7 +327,10 @@ proc ::avrin::bhv::loop_deck {p opts} {
     set pump [pump_at $p [dict get $opts m]]
     set pv [dict get $pump v]; set pu [dict get $pump iup]; set pd [dict get $pump idn]
     set vmid [dict get $blk vmid]
-    set qx [expr {[dict get $blk q_rst] - ([interp $pv $pu $vmid] - [interp $pv $pd $vmid]) * [dict get $blk t_pfd_rst]}]
+    # the pump's DC currents where q_rst was measured: q_rst_v (the loop bench's PFD run, at the lock
+    # control), else vmid (the model bench's)
+    set vq [expr {[dict exists $blk q_rst_v] ? [dict get $blk q_rst_v] : $vmid}]
+    set qx [expr {[dict get $blk q_rst] - ([interp $pv $pu $vq] - [interp $pv $pd $vq]) * [dict get $blk t_pfd_rst]}]
     # the pump's currents fall to 0 at the rail beyond the table
     set uv $pv; set uu $pu; set dv $pv; set dd $pd
     if {[lindex $uv end] < $vdd} { lappend uv $vdd; lappend uu 0 }
@@ -399,15 +404,22 @@ proc ::avrin::bhv::loop_deck {p opts} {
     }
     # PFD, pump, filter
     set on "0.5*(1+tanh((v(en)-$hv)/0.02))"
-    set sup "0.5*(1+tanh((v(up)-$hv)/0.02))"
-    set sdn "0.5*(1+tanh((v(dn)-$hv)/0.02))"
+    # the pump's switches follow up and dn linearly over their edges (0 at vss, 1 at vdd): a pulse's
+    # charge is then its width at vdd/2 times the current, at any time step; a switch of tanh(20 mV), a
+    # step within 0.6 ps of vdd/2, was sampled by the 5 ps step's points and put the model's settled
+    # phase error 1.5 ps from its own charge balance (the loop bench's model step run again on the tt
+    # folder of its run on 7c4bcf3, q_rst set to -0.0102 fC, a balance at +0.20 ps: settled at +1.74 ps
+    # at a 5 ps step, +0.45 ps at 1 ps; linear, +0.14 and +0.10 ps). The
+    # switching charge goes in while both are on, min(s(up), s(dn)): exactly the overlap at vdd/2 too
+    set sup "min(max(v(up)/$vdd, 0), 1)"
+    set sdn "min(max(v(dn)/$vdd, 0), 1)"
     lappend L "* PFD: clk-to-up [format %.4g $tcq] s (t_pfd_dly less the input bridge and half the output edge), reset" \
         "* gate [format %.4g $trst] s (t_pfd_rst less that and a gate), wide after t_wide; clr = $clr" \
         "xpfd ref fb $clr up upb dn dnb wide vdd 0 bhv_pfd trst=$trst tcq=$tcq twide=$twide tedge=$tedge" \
         "* pump: pump_dc.csv's currents against out, the reset pulse's switching charge q_x = [format %.4g $qx] C" \
         "bup vdd in I = $on * $sup * pwl(v(in), [pwl_args $uv $uu 1])" \
         "bdn in 0 I = $on * $sdn * pwl(v(in), [pwl_args $dv $dd 1])" \
-        "bqx vdd in I = $on * $sup * $sdn * [expr {$qx / [dict get $blk t_pfd_rst]}]" \
+        "bqx vdd in I = $on * min($sup, $sdn) * [expr {$qx / [dict get $blk t_pfd_rst]}]" \
         "* loop filter as built; hold ties in and vctrl to vmid through r_hold; vmid at vdd with en low" \
         "r1 in n1 [dict get $blk r1]" "c1 n1 vdd [dict get $blk c1]" "c2 in vdd [dict get $blk c2]" \
         "r3 in vctrl [dict get $blk r3]" "c3 vctrl vdd [dict get $blk c3]" \
