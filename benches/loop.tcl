@@ -268,9 +268,12 @@ proc model_params {corner pdir} {
     # the block runs in a folder of their own beside the bench's runs
     set mcorner [dict replace $corner dir [file join [dict get $corner dir] model_blocks]]
     file mkdir [dict get $mcorner dir]
-    # the loop's subset: the curve of the band in use (corrected to the fixture's held runs in it: the
-    # preset's four), the pump, the PFD, the divider, the filter, vmid
-    ::avrin::mblocks::loop_params $root $mcorner $pdir $band [dict get $preset held]
+    # the loop's subset: the curve of the band in use (corrected to the fixture's held runs in it, and
+    # through them: the preset's four and its Newton step's run, the nearest to vpre), the pump, the PFD,
+    # the divider, the filter, vmid
+    set held [dict get $preset held]
+    if {[dict exists $preset v_check2]} { lappend held [list [dict get $preset v_check2] [dict get $preset f_check2]] }
+    ::avrin::mblocks::loop_params $root $mcorner $pdir $band $held
 }
 set model_failed ""
 set cpu_m0 [::avrin::ng::cpu_s]

@@ -183,6 +183,22 @@ check "held_correction: a held point outside the curve refused" [refused { ::avr
 check "held_correction: a garbled held frequency refused" [refused { ::avrin::mblocks::held_correction $hr {{0.3 x}} }]
 check "held_correction: no held point refused" [refused { ::avrin::mblocks::held_correction $hr {} }]
 
+# ---- held_insert: the curve through every held point, the rows near one giving way, close ones merged ----
+set hi [::avrin::mblocks::held_insert $hr {{0.25 1.26e9}}]
+check "held_insert: a row put in at the held point 0.25 V" [ok { expr {[llength $hi] == 5 && [near [lindex $hi 2 0] 0.25 1e-12]} }]
+check "held_insert: its frequency the held one (1.26 GHz)" [ok { rel [lindex $hi 2 1] 1.26e9 1e-12 }]
+check "held_insert: its capacitance the rows' there (150 fF)" [ok { near [lindex $hi 2 2] 1.5e-13 1e-20 }]
+check "held_insert: the other rows kept" [ok { expr {[rel [lindex $hi 1 1] 1.2e9 1e-12] && [rel [lindex $hi 3 1] 1.3e9 1e-12]} }]
+set hi [::avrin::mblocks::held_insert $hr {{0.3004 1.31e9}}]
+check "held_insert: a row within 1 mV of a held point gives way to it" [ok { expr {[llength $hi] == 4 && [near [lindex $hi 2 0] 0.3004 1e-12] && [rel [lindex $hi 2 1] 1.31e9 1e-12]} }]
+set hi [::avrin::mblocks::held_insert $hr {{0.25 1.26e9} {0.2503 1.262e9}}]
+check "held_insert: held points within 0.5 mV are one, their means" [ok { expr {[llength $hi] == 5 && [near [lindex $hi 2 0] 0.25015 1e-12] && [rel [lindex $hi 2 1] 1.261e9 1e-12]} }]
+check "held_insert: the held points in either order" [ok { expr {[::avrin::mblocks::held_insert $hr {{0.45 1.46e9} {0.25 1.26e9}}] eq [::avrin::mblocks::held_insert $hr {{0.25 1.26e9} {0.45 1.46e9}}]} }]
+check "held_insert: a held point outside the curve refused" [refused { ::avrin::mblocks::held_insert $hr {{0.6 1.6e9}} } "*outside*"]
+check "held_insert: a held frequency not positive refused" [refused { ::avrin::mblocks::held_insert $hr {{0.3 -1e9}} } "*not positive*"]
+check "held_insert: a garbled held point refused" [refused { ::avrin::mblocks::held_insert $hr {{0.3 x}} }]
+check "held_insert: no held point refused" [refused { ::avrin::mblocks::held_insert $hr {} }]
+
 # ---- vmid_rows: the bias's vmid port, its current into the node falling through zero at vmid ----
 # 1 kOhm about 0.35 V: +50 uA at 0.30 V, -50 uA at 0.40 V
 set vw [dict create v-sweep {0.30 0.35 0.40} i(vt) {5.0e-5 0.0 -5.0e-5}]

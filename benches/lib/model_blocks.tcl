@@ -1761,6 +1761,61 @@ proc ::avrin::mblocks::held_correction {rows held} {
     return $out
 }
 
+# held_insert ROWS HELD -> ROWS (held_correction's, {vctrl f cvar} ascending) with every held point of
+# HELD ({vctrl f_hz} pairs) put in as a row of its own, its frequency the held one and its capacitance
+# ROWS' there (linear between rows), and the rows within HELD_NEAR of a held point left out: the curve
+# then passes through every held run, and between two held points near the lock point its slope is
+# their secant, the oscillator's gain there. held_correction alone leaves the curve's level right at the
+# held points only up to ROWS' own shape between its points, which are 10 to 25 mV apart: at ff_cold
+# (the loop bench on 7c4bcf3, band 7) the corrected curve lay 180 ppm under the preset's last held run
+# at 0.40397 V, 0.25 mV of vctrl, and the model's slow mode took that charge through R1 C1.
+# Held points closer than HELD_MERGE to one another are one point (their means: two reads of the same
+# control, which a secant over a few uV would turn into noise). An error on a held point outside ROWS'
+# span, a garbled one, or none.
+namespace eval ::avrin::mblocks {
+    variable HELD_MERGE 0.5e-3     ;# V: the preset's own rule (its secant only over 0.5 mV or more)
+    variable HELD_NEAR  1e-3       ;# V: a ramp row this near a held point gives way to it
+}
+proc ::avrin::mblocks::held_insert {rows held} {
+    variable HELD_MERGE
+    variable HELD_NEAR
+    if {[catch {llength $held} nh] || $nh < 1} { error "avrin::mblocks: held_insert: no held point" }
+    set vs {}; set fs {}; set cs {}
+    foreach r $rows {
+        if {[llength $r] != 3} { error "avrin::mblocks: held_insert: a row is not {vctrl f cvar}: '$r'" }
+        lappend vs [num [lindex $r 0] vctrl]; lappend fs [num [lindex $r 1] f]; lappend cs [num [lindex $r 2] cvar]
+    }
+    ascending $vs 2 "the curve's vctrl"
+    # the held points, ascending, the close ones merged
+    set pts {}
+    foreach h [lsort -real -index 0 [lmap h $held { list [num [lindex $h 0] "held vctrl"] [num [lindex $h 1] "held f"] }]] {
+        lassign $h v f
+        if {!($f > 0)} { error "avrin::mblocks: held_insert: held frequency $f at $v V is not positive" }
+        if {$v < [lindex $vs 0] || $v > [lindex $vs end]} { error "avrin::mblocks: held_insert: held point at $v V outside the curve's [lindex $vs 0] .. [lindex $vs end] V" }
+        if {[llength $pts] && $v - [lindex $pts end 0 end] < $HELD_MERGE} {
+            lset pts end 0 [concat [lindex $pts end 0] $v]; lset pts end 1 [concat [lindex $pts end 1] $f]
+        } else {
+            lappend pts [list [list $v] [list $f]]
+        }
+    }
+    set merged {}
+    foreach p $pts {
+        lassign $p pv pf
+        lappend merged [list [expr {[tcl::mathop::+ {*}$pv] / [llength $pv]}] [expr {[tcl::mathop::+ {*}$pf] / [llength $pf]}]]
+    }
+    set out {}
+    foreach v $vs f $fs c $cs {
+        set near 0
+        foreach m $merged { if {abs($v - [lindex $m 0]) < $HELD_NEAR} { set near 1; break } }
+        if {!$near} { lappend out [list $v $f $c] }
+    }
+    foreach m $merged {
+        lassign $m v f
+        lappend out [list $v $f [::avrin::meas::sample_at $vs $cs $v]]
+    }
+    return [lsort -real -index 0 $out]
+}
+
 # loop_params ROOT CORNER FOLDER BAND ?HELD?: the blocks that the model needs beside the transistor loop (a
 # phase step at N = 16 in BAND, no logic), measured at CORNER one run at a time: the oscillator's curve
 # and capacitance on vctrl in BAND alone (a probe of its ends plans it, as the model bench's streams do),
@@ -1768,7 +1823,8 @@ proc ::avrin::mblocks::held_correction {rows held} {
 # filter as built (its AC check and the hold switch). Not measured, as the step run does not use them:
 # the wide flag's threshold (the logic's input) and the pushing (vdd is held). It writes FOLDER with
 # blocks.txt's keys less t_wide, pushing_pct and push_band. HELD ({vctrl f_hz} pairs in BAND, the loop
-# bench's fixture runs): the curve is corrected to them (held_correction). Returns the blocks dict.
+# bench's fixture runs): the curve is corrected to them (held_correction) and passes through them
+# (held_insert). Returns the blocks dict.
 proc ::avrin::mblocks::loop_params {root_ corner_ folder band {held {}}} {
     variable root $root_
     variable corner $corner_
@@ -1809,8 +1865,8 @@ proc ::avrin::mblocks::loop_params {root_ corner_ folder band {held {}}} {
         "no pushing (the step run uses neither). SI units."]
     set rows [dict get $osc rows]
     if {[llength $held]} {
-        set rows [held_correction $rows $held]
-        lappend comments "band $band's f_hz: the ramp's curve times the ratio of held runs to it (held_correction) at [join [lmap h [lsort -real -index 0 $held] {format %.4f [lindex $h 0]}] {, }] V"
+        set rows [held_insert [held_correction $rows $held] $held]
+        lappend comments "band $band's f_hz: the ramp's curve times the ratio of held runs to it (held_correction), through the held runs themselves (held_insert) at [join [lmap h [lsort -real -index 0 $held] {format %.5f [lindex $h 0]}] {, }] V"
     }
     write_params $folder $blocks [dict create $band $rows] [dict get $pump rows] $comments $keys [dict get $jv iv]
     return $blocks
