@@ -257,7 +257,7 @@ close $fh
 # designing, AVRIN_MODEL_PARAMS may name a folder to use instead, under `signoff sim` alone (read through
 # benches/lib/overrides.tcl, which stops the bench at its start anywhere else); the bench then says so.
 proc model_params {corner pdir} {
-    global root band preset
+    global root band preset vpre
     file mkdir $pdir
     set borrowed [::avrin::overrides::value AVRIN_MODEL_PARAMS ""]
     if {$borrowed ne ""} {
@@ -269,11 +269,11 @@ proc model_params {corner pdir} {
     set mcorner [dict replace $corner dir [file join [dict get $corner dir] model_blocks]]
     file mkdir [dict get $mcorner dir]
     # the loop's subset: the curve of the band in use (corrected to the fixture's held runs in it, and
-    # through them: the preset's four and its Newton step's run, the nearest to vpre), the pump, the PFD,
-    # the divider, the filter, vmid
+    # through them: the preset's four and its Newton step's run, the nearest to vpre), the pump, the PFD
+    # and pump as the loop drives them with the pin at vpre, the divider, the filter, vmid
     set held [dict get $preset held]
     if {[dict exists $preset v_check2]} { lappend held [list [dict get $preset v_check2] [dict get $preset f_check2]] }
-    ::avrin::mblocks::loop_params $root $mcorner $pdir $band $held
+    ::avrin::mblocks::loop_params $root $mcorner $pdir $band $held $vpre
 }
 set model_failed ""
 set cpu_m0 [::avrin::ng::cpu_s]

@@ -199,6 +199,68 @@ check "held_insert: a held frequency not positive refused" [refused { ::avrin::m
 check "held_insert: a garbled held point refused" [refused { ::avrin::mblocks::held_insert $hr {{0.3 x}} }]
 check "held_insert: no held point refused" [refused { ::avrin::mblocks::held_insert $hr {} }]
 
+# ---- pfd_cycles: each cycle's phase error, the two paths' delays, the pulses and the net charge ----
+# Reference edges every 4 ns; fb +5, -3 and +10 ps from them in the judged cycles (the first clears the
+# start). Up rises 44 ps after ref, dn 42 ps after fb, both fall 45 ps after the later rise; the pump
+# gives +50 uA while up is on and -40 uA while dn is on.
+proc pfd_synth {es} {
+    set ref {}; set fb {}; set ur {}; set uf {}; set dr {}; set df {}; set pts {}
+    set k 0
+    foreach e $es {
+        set r [expr {1e-9 + $k * 4e-9}]; set f [expr {$r + $e}]
+        set u0 [expr {$r + 44e-12}]; set d0 [expr {$f + 42e-12}]; set z [expr {max($u0, $d0) + 45e-12}]
+        lappend ref $r; lappend fb $f; lappend ur $u0; lappend uf $z; lappend dr $d0; lappend df $z
+        lappend pts [list $u0 50e-6] [list $d0 -40e-6] [list $z [expr {-50e-6 + 40e-6}]]
+        incr k
+    }
+    # the current: steps 1 fs wide at each edge, 0 between the pulses
+    set t {0.0}; set i {0.0}; set level 0.0
+    foreach pt [lsort -real -index 0 $pts] {
+        lassign $pt tp di
+        lappend t [expr {$tp - 1e-15}] [expr {$tp + 1e-15}]
+        lappend i $level [set level [expr {$level + $di}]]
+    }
+    lappend t [expr {$k * 4e-9 + 1e-9}]; lappend i $level
+    return [list $ref $fb $ur $uf $dr $df $t $i]
+}
+set syn [pfd_synth {0 5e-12 -3e-12 10e-12}]
+set pc [::avrin::mblocks::pfd_cycles {*}$syn 4e-9]
+check "pfd_cycles: the judged cycles, the first left out" [ok { expr {[llength $pc] == 3} }]
+check "pfd_cycles: e +5, -3, +10 ps (fb lagging positive)" [ok { expr {[near [lindex $pc 0 0] 5e-12 1e-18] && [near [lindex $pc 1 0] -3e-12 1e-18] && [near [lindex $pc 2 0] 10e-12 1e-18]} }]
+check "pfd_cycles: ref to up 44 ps, fb to dn 42 ps" [ok { expr {[near [lindex $pc 1 1] 44e-12 1e-18] && [near [lindex $pc 1 2] 42e-12 1e-18]} }]
+check "pfd_cycles: +5 ps: up 48 ps, dn 45 ps" [ok { expr {[near [lindex $pc 0 3] 48e-12 1e-17] && [near [lindex $pc 0 4] 45e-12 1e-17]} }]
+check "pfd_cycles: +5 ps: q = 50 uA 48 ps - 40 uA 45 ps = +0.6 fC" [ok { near [lindex $pc 0 5] [expr {50e-6 * 48e-12 - 40e-6 * 45e-12}] 1e-20 }]
+check "pfd_cycles: -3 ps: q = 50 uA 45 ps - 40 uA 50 ps = +0.25 fC" [ok { near [lindex $pc 1 5] [expr {50e-6 * 45e-12 - 40e-6 * 50e-12}] 1e-20 }]
+lassign $syn sref sfb sur suf sdr sdf st si
+check "pfd_cycles: a reference edge with no divided edge near it refused" [refused { ::avrin::mblocks::pfd_cycles $sref [lrange $sfb 0 2] $sur $suf $sdr $sdf $st $si 4e-9 } "*no divided edge*"]
+check "pfd_cycles: a garbled current refused" [refused { ::avrin::mblocks::pfd_cycles $sref $sfb $sur $suf $sdr $sdf $st [lreplace $si 5 5 x] 4e-9 }]
+check "pfd_cycles: one reference edge refused" [refused { ::avrin::mblocks::pfd_cycles [lrange $sref 0 0] $sfb $sur $suf $sdr $sdf $st $si 4e-9 }]
+
+# ---- pfd_balance: the charge against e, a kink where the pulses rise together, q_rst at e = 0 ----
+# q = -0.01 fC + 51 uA max(e - 1.6 ps, 0) + 55 uA min(e - 1.6 ps, 0) (d_up - d_dn = 1.6 ps), so q_rst =
+# -0.01 fC - 55 uA 1.6 ps = -0.098 fC; the later pulse 45 ps (dn's where up leads, up's where dn does)
+proc pfd_cyc {e} {
+    set ek 1.6e-12
+    set q [expr {-0.01e-15 + 51e-6 * max($e - $ek, 0) + 55e-6 * min($e - $ek, 0)}]
+    set wl 45e-12
+    set wu [expr {$e >= $ek ? $wl + $e - $ek : $wl}]; set wd [expr {$e >= $ek ? $wl : $wl + $ek - $e}]
+    return [list $e 44e-12 42.4e-12 $wu $wd $q]
+}
+set pcs [lmap e {-8e-12 -4e-12 -2e-12 2e-12 4e-12 8e-12} { pfd_cyc $e }]
+set pb [::avrin::mblocks::pfd_balance $pcs]
+check "pfd_balance: q_rst -0.098 fC at e = 0" [ok { near [dict get $pb q_rst] -0.098e-15 1e-21 }]
+check "pfd_balance: the slopes 51 uA (up longer) and 55 uA (dn longer)" [ok { expr {[rel [dict get $pb i_up_eff] 51e-6 1e-9] && [rel [dict get $pb i_dn_eff] 55e-6 1e-9]} }]
+check "pfd_balance: the kink at d_up - d_dn = +1.6 ps" [ok { near [dict get $pb e_kink] 1.6e-12 1e-18 }]
+check "pfd_balance: delays 44 and 42.4 ps, the reset pulse 45 ps, no scatter" [ok { expr {[near [dict get $pb t_pfd_dly] 44e-12 1e-18] && [near [dict get $pb t_pfd_dly_dn] 42.4e-12 1e-18] && [near [dict get $pb t_pfd_rst] 45e-12 1e-18] && [dict get $pb fit_rms] < 1e-22} }]
+check "pfd_balance: the cycles in another order, the same q_rst" [ok { near [dict get [::avrin::mblocks::pfd_balance [lreverse $pcs]] q_rst] -0.098e-15 1e-21 }]
+set pcm [lmap c $pcs { lset c 5 [expr {-[lindex $c 5]}] }]
+check "pfd_balance: the charge's sign swapped refused (its slopes negative)" [refused { ::avrin::mblocks::pfd_balance $pcm } "*not positive*"]
+check "pfd_balance: one cycle on the dn side refused" [refused { ::avrin::mblocks::pfd_balance [lrange $pcs 2 end] } "*2 of each*"]
+check "pfd_balance: a garbled cycle refused" [refused { ::avrin::mblocks::pfd_balance [lreplace $pcs 1 1 {x 1 2 3 4 5}] }]
+check "pfd_balance: a short cycle refused" [refused { ::avrin::mblocks::pfd_balance [lreplace $pcs 1 1 {1 2 3}] }]
+check "solve3: a known system" [ok { expr {[::avrin::mblocks::solve3 {{2 0 0} {0 0 4} {0 3 0}} {2 8 6}] eq {1.0 2.0 2.0}} }]
+check "solve3: a singular system refused" [refused { ::avrin::mblocks::solve3 {{1 2 3} {2 4 6} {0 0 1}} {1 2 3} } "*singular*"]
+
 # ---- vmid_rows: the bias's vmid port, its current into the node falling through zero at vmid ----
 # 1 kOhm about 0.35 V: +50 uA at 0.30 V, -50 uA at 0.40 V
 set vw [dict create v-sweep {0.30 0.35 0.40} i(vt) {5.0e-5 0.0 -5.0e-5}]

@@ -21,6 +21,10 @@
 #   pump_dc  the charge pump with bias_cgm, up held in one copy, dn in another, out swept (DC).
 #   pfd      PFD and pump with bias_cgm, ref and fb aligned at 250 MHz, out held at vmid: the PFD's
 #            delay, its reset pulse and the net charge of one reset pulse.
+#   pfd_loop the loop bench's subset only (loop_params): the PFD and pump as the loop drives them (ref
+#            through the loop bench's reference chain, fb from the divider, the pin at the lock control,
+#            the loop bench's largest step), cycles either side of e = 0: the same three figures where
+#            the loop runs (job_pfd_loop).
 #   wide     PFD and pump, ref leading fb by offsets growing cycle by cycle (a coarse run, then a fine
 #            one over the coarse step where wide first sets): the wide flag's threshold.
 #   divider  out_buffer and divider (M = 8) on a 4 GHz pair of sines: its delay.
@@ -1816,16 +1820,254 @@ proc ::avrin::mblocks::held_insert {rows held} {
     return [lsort -real -index 0 $out]
 }
 
-# loop_params ROOT CORNER FOLDER BAND ?HELD?: the blocks that the model needs beside the transistor loop (a
-# phase step at N = 16 in BAND, no logic), measured at CORNER one run at a time: the oscillator's curve
-# and capacitance on vctrl in BAND alone (a probe of its ends plans it, as the model bench's streams do),
-# the pump's DC currents, the PFD's delay, reset pulse and charge, the divider's delay, vmid and the
-# filter as built (its AC check and the hold switch). Not measured, as the step run does not use them:
-# the wide flag's threshold (the logic's input) and the pushing (vdd is held). It writes FOLDER with
-# blocks.txt's keys less t_wide, pushing_pct and push_band. HELD ({vctrl f_hz} pairs in BAND, the loop
-# bench's fixture runs): the curve is corrected to them (held_correction) and passes through them
-# (held_insert). Returns the blocks dict.
-proc ::avrin::mblocks::loop_params {root_ corner_ folder band {held {}}} {
+# ---- the PFD and pump as the loop drives them ------------------------------------------------------
+# The model bench's PFD deck (deck_pfd) drives ref and fb alike (edge sources through 500 Ohm), holds the
+# pump's pin at vmid and runs at a 2 ps step. In the loop, ref comes through the loop bench's chain (its
+# edge source, RSRC, CSRC and two kit buffers), fb from the divider itself with the logic's inverter on
+# it, the pump's node sits at the lock control, and the run's largest step is the loop bench's TMAX
+# (5 ps). At tt (7c4bcf3's cells, band 11, 0.3252 V) deck_pfd's reset charge put the balance (the phase
+# error at which a cycle's net charge is zero) at +1.89 ps; the deck below, with the loop's drivers, at
+# +0.88 ps at a 2 ps step and +0.20 ps at 5 ps, and the transistor loop's own charge balance over its
+# judged cycles (the loop bench on 7c4bcf3) at +0.27 ps; its delays (ref to up 44.15 ps, fb to dn
+# 42.41 ps at 5 ps) were the loop's in lock (44.15, 42.35 ps). So the loop bench's model takes its PFD
+# figures from this deck:
+#   find   the deck with one reference edge (PFDL_TP): the path from the reference source to the PFD's
+#          ref pin, and the divided edges after PFDL_T0 (the divider on two antiphase sines at F_DIV,
+#          M_DIV, as deck_div; one divided period 2 M_DIV / F_DIV, a reference period);
+#   cycles the same deck with a reference edge a divided period apart, each reaching the PFD PFDL_OFFS
+#          (one a cycle; the first, 0, clears the PFD's start and is not judged) ahead of its divided
+#          edge; each cycle's phase error e (fb's edge less ref's at vdd/2, as the loop bench reads it),
+#          the two paths' delays, the pulses' widths and the net charge into the pump's pin
+#          (pfd_cycles); the charge against e fitted (pfd_balance): q_rst is the fit at e = 0.
+namespace eval ::avrin::mblocks {
+    variable PFDL_TP   2e-9        ;# the find run's reference edge (at its source), before the divider's first edge
+    variable PFDL_T0   5e-9        ;# divided edges after this are used (the counter starts within 15 q2 periods)
+    variable PFDL_FIND 17e-9       ;# the find run's length: PFDL_T0, 15 q2 periods at 4 GHz and two divided periods
+    variable PFDL_OFFS {0 -8e-12 -4e-12 -2e-12 2e-12 4e-12 8e-12}
+                                   ;# s, ref ahead of fb; the cycles' charges scatter by about 0.03 fC (0.6 ps
+                                   ;# of the pump's current) at a 5 ps step, so six cycles are fitted
+}
+
+# The PFD and pump driven as in the loop (above): ref edges at REFS (the source's edge middles, each high
+# half a reference period), fb from the divider on sines, the pump's pin held at VOUT through 1 Ohm; the
+# loop bench's RSRC, CSRC, EDGE (its reference chain) and TMAX (its largest step), which are globals of
+# the loop bench (an error where they are not set).
+proc ::avrin::mblocks::deck_pfd_loop {corner vout refs tstop data rshunt} {
+    variable root
+    variable F_DIV
+    variable M_DIV
+    variable R_RING
+    variable DIV_DROP
+    variable DIV_AMP
+    variable FREF
+    foreach g {RSRC CSRC EDGE TMAX} {
+        if {![info exists ::$g]} { error "avrin::mblocks: deck_pfd_loop: the loop bench's $g is not set" }
+    }
+    set vdd [dict get $corner vdd]
+    set vcm [expr {$vdd - $DIV_DROP}]
+    set lines [head $corner [format "PFD and pump as the loop drives them, out held at %.4f V" $vout] $rshunt \
+        [list ".include $root/spice/divider.spice"]]
+    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vcm vdd 0 bias_cgm" \
+        "* fb: the divider behind its out_buffer on the ring's two antiphase outputs at [expr {$F_DIV / 1e9}] GHz, M = $M_DIV;" \
+        "* its pin loaded as in the loop bench (the PFD, the logic's INVx1, wire)" \
+        [format "vsp sp 0 sin(%.6g %.6g %.6g 0 0 90)" $vcm $DIV_AMP $F_DIV] \
+        [format "vsn sn 0 sin(%.6g %.6g %.6g 0 0 270)" $vcm $DIV_AMP $F_DIV] \
+        "rp sp inp {$R_RING*rscale}" "rn sn inn {$R_RING*rscale}" "xbd inp inn clk vbn vdd 0 out_buffer"
+    foreach name {m0 m1 m2 m3} bit [::avrin::fixture::code_bits $M_DIV 4] { lappend lines [::avrin::fixture::tie $name $bit vdd] }
+    set ic {}
+    foreach i {0 1 2 3} bit [::avrin::fixture::code_bits $M_DIV 4] {
+        lappend ic "v(xdiv.x2.c$i)=[expr {$bit ? {{vdd}} : 0}]" "v(xdiv.x2.c${i}b)=[expr {$bit ? 0 : {{vdd}}}]"
+    }
+    lappend lines "xdiv clk m0 m1 m2 m3 fb vdd 0 divider" "xfbl 0 vdd fb fb_logic INVx1_ASAP7_75t_R" \
+        "cw_fb fb 0 {cwire}" "cw_fbl fb_logic 0 {cwire}" "cw_clk clk 0 {cwire}" "cw_inp inp 0 {cwire}" "cw_inn inn 0 {cwire}"
+    # the reference: the loop bench's edge source (EDGE 10-90 %), RSRC, CSRC and two kit buffers
+    set h [expr {$::EDGE / 1.6}]
+    set half [expr {0.5 / $FREF}]
+    set pts [list "0 0"]
+    foreach t $refs {
+        foreach {tt v} [list [expr {$t - $h}] 0 [expr {$t + $h}] $vdd [expr {$t + $half - $h}] $vdd [expr {$t + $half + $h}] 0] {
+            lappend pts [format "%.6g %.6g" $tt $v]
+        }
+    }
+    lappend lines "* ref: the loop bench's reference chain" \
+        "vref ref_src 0 PWL([join $pts { }])" "rref ref_src ref_a $::RSRC" "csrc ref_a 0 {$::CSRC*cscale}" \
+        "xrefb1 0 vdd ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd ref_b ref BUFx4_ASAP7_75t_R" \
+        "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
+        "* the PFD (clr low, as hold leaves it) and the pump, its pin held at the lock control through 1 Ohm" \
+        "rclr clr 0 1k" "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd" \
+        "xcp up upb dn dnb vbn vbp out vdd 0 charge_pump" [format "vout outs 0 %.6g" $vout] "rout out outs 1" \
+        "cw1 up 0 {cwire}" "cw2 upb 0 {cwire}" "cw3 dn 0 {cwire}" "cw4 dnb 0 {cwire}" "cw5 vbn 0 {cwire}" \
+        "cw6 vbp 0 {cwire}" "cw7 vmid 0 {cwire}" "cw8 out 0 {cwire}" "cw9 wide 0 {cwire}" "cw10 clr 0 {cwire}" \
+        "* a start state for the counter's flip-flops and the reference chain, hints to the operating point" \
+        ".nodeset [join $ic { }] v(ref_a)=0 v(ref_b)=0 v(ref)=0" \
+        [format ".tran 1p %g 0 %g" $tstop $::TMAX] \
+        ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "run" \
+        "wrdata $data v(ref_src) v(ref) v(fb) v(up) v(dn) i(vout)" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# pfd_cycles REF FB UP_RISE UP_FALL DN_RISE DN_FALL TIMES IOUT TREF -> one {e d_up d_dn w_up w_dn q} a
+# reference edge of REF (rising edges at vdd/2) but the first (which clears the start): e the nearest
+# divided edge of FB less the reference edge (positive: fb lags, up the longer pulse); d_up up's rise
+# less the reference edge, d_dn dn's rise less the divided edge; w_up, w_dn the pulses' widths (each
+# pulse the first rise from TREF/8 before the cycle's earlier edge, and the fall after it); q the
+# integral of IOUT (the pump's current into its pin, sampled at TIMES) from TREF/8 before the earlier
+# edge over one period TREF. Refused: fewer than 2 reference edges, a divided edge missing within TREF/4
+# of one, a pulse that does not rise within half a period, a garbled waveform.
+proc ::avrin::mblocks::pfd_cycles {ref fb up_rise up_fall dn_rise dn_fall times iout tref} {
+    set tref [num $tref TREF]
+    foreach {name e} [list REF $ref FB $fb] { ascending $e 2 $name }
+    foreach {name e} [list UP_RISE $up_rise UP_FALL $up_fall DN_RISE $dn_rise DN_FALL $dn_fall] { ascending $e 1 $name }
+    waveform $times $iout IOUT
+    set cum [cumulative $times $iout]
+    # the windows' starts and ends each rise from cycle to cycle (a walk each)
+    set j0 0; set j1 0
+    set out {}
+    foreach r [lrange $ref 1 end] {
+        set f [lindex $fb 0]
+        foreach x $fb { if {abs($x - $r) < abs($f - $r)} { set f $x } }
+        if {abs($f - $r) > $tref / 4} { error "avrin::mblocks: pfd_cycles: no divided edge within a quarter period of the reference edge at $r s" }
+        set t0 [expr {min($r, $f) - $tref / 8}]
+        foreach p {up dn} {
+            set rise [first_after [set ${p}_rise] $t0]
+            if {$rise > $t0 + $tref / 2} { error "avrin::mblocks: pfd_cycles: $p does not rise within half a period of $t0 s" }
+            set w($p) [expr {[first_after [set ${p}_fall] $rise] - $rise}]
+            set d($p) $rise
+        }
+        set q [expr {[cum_at $times $iout $cum [expr {$t0 + $tref}] j1] - [cum_at $times $iout $cum $t0 j0]}]
+        lappend out [list [expr {$f - $r}] [expr {$d(up) - $r}] [expr {$d(dn) - $f}] $w(up) $w(dn) $q]
+    }
+    return $out
+}
+
+# pfd_balance CYCLES -> dict: q_rst (the net charge a cycle at e = 0), i_up_eff and i_dn_eff (the charge's
+# slopes against e where up is the longer pulse and where dn is: the pump's current as its pulses give
+# it), e_kink (where the two pulses rise together: the mean of d_up - d_dn), fit_rms (the cycles' scatter
+# about the fit), t_pfd_dly (ref to up, the cycles' mean), t_pfd_dly_dn (fb to dn), t_pfd_rst (the
+# later input's pulse: its width, the reset delay; the cycles' mean), cycles: the least-squares fit
+# q = q_k + i_up_eff max(e - e_kink, 0) + i_dn_eff min(e - e_kink, 0) over CYCLES (pfd_cycles's
+# {e d_up d_dn w_up w_dn q}), and q_rst that fit at e = 0. The PFD's two paths differ (fb to dn 1.6 ps
+# faster than ref to up at tt, 7c4bcf3's cells), so the pulses rise together at e = e_kink, not at 0.
+# Refused: fewer than 2 cycles either side of e_kink, a slope that is not positive, a garbled cycle.
+proc ::avrin::mblocks::pfd_balance {cycles} {
+    set rows {}
+    set dk 0.0
+    foreach c $cycles {
+        if {[llength $c] != 6} { error "avrin::mblocks: pfd_balance: a cycle is not {e d_up d_dn w_up w_dn q}: '$c'" }
+        set c [lmap x $c { num $x "a cycle's figure" }]
+        lappend rows $c
+        set dk [expr {$dk + [lindex $c 1] - [lindex $c 2]}]
+    }
+    if {![llength $rows]} { error "avrin::mblocks: pfd_balance: no cycle" }
+    set ek [expr {$dk / [llength $rows]}]
+    set np 0; set nn 0
+    foreach c $rows { if {[lindex $c 0] > $ek} { incr np } elseif {[lindex $c 0] < $ek} { incr nn } }
+    if {$np < 2 || $nn < 2} { error "avrin::mblocks: pfd_balance: $np cycles with up the longer pulse and $nn with dn; 2 of each at least" }
+    # normal equations of q = a + b max(e - ek, 0) + c min(e - ek, 0), in ps and fC (a system of like scale)
+    foreach k {00 01 02 11 12 22 0 1 2} { set s($k) 0.0 }
+    foreach c $rows {
+        lassign $c e - - - - q
+        set q [expr {$q * 1e15}]
+        set x [list 1.0 [expr {max($e - $ek, 0.0) * 1e12}] [expr {min($e - $ek, 0.0) * 1e12}]]
+        foreach i {0 1 2} {
+            set s($i) [expr {$s($i) + [lindex $x $i] * $q}]
+            foreach k {0 1 2} { if {$k >= $i} { set s($i$k) [expr {$s($i$k) + [lindex $x $i] * [lindex $x $k]}] } }
+        }
+    }
+    set A [list [list $s(00) $s(01) $s(02)] [list $s(01) $s(11) $s(12)] [list $s(02) $s(12) $s(22)]]
+    lassign [solve3 $A [list $s(0) $s(1) $s(2)]] qk iu id
+    # back to C and A (fC / ps = 1e-3 A)
+    set qk [expr {$qk * 1e-15}]; set iu [expr {$iu * 1e-3}]; set id [expr {$id * 1e-3}]
+    if {!($iu > 0) || !($id > 0)} { error [format "avrin::mblocks: pfd_balance: the charge's slope is not positive on both sides (%.4g, %.4g A)" $iu $id] }
+    set ss 0.0; set dup 0.0; set ddn 0.0; set wr 0.0
+    foreach c $rows {
+        lassign $c e du dd wu wd q
+        set ss [expr {$ss + pow($q - $qk - $iu * max($e - $ek, 0.0) - $id * min($e - $ek, 0.0), 2)}]
+        set dup [expr {$dup + $du}]; set ddn [expr {$ddn + $dd}]
+        set wr [expr {$wr + ($e >= $ek ? $wd : $wu)}]
+    }
+    set n [llength $rows]
+    set q0 [expr {$qk + $iu * max(-$ek, 0.0) + $id * min(-$ek, 0.0)}]
+    return [dict create q_rst $q0 i_up_eff $iu i_dn_eff $id e_kink $ek fit_rms [expr {sqrt($ss / $n)}] \
+        t_pfd_dly [expr {$dup / $n}] t_pfd_dly_dn [expr {$ddn / $n}] t_pfd_rst [expr {$wr / $n}] cycles $n]
+}
+
+# solve3 A B -> x with A x = B (A 3 x 3, rows as lists; Gaussian elimination with partial pivoting); an
+# error on a singular A.
+proc ::avrin::mblocks::solve3 {a b} {
+    set m {}
+    set big 0.0
+    foreach row $a v $b {
+        if {[llength $row] != 3} { error "avrin::mblocks: solve3: a row of [llength $row] numbers, not 3" }
+        set r [lmap x [concat $row $v] { expr {double([num $x "solve3's number"])} }]
+        foreach x [lrange $r 0 2] { set big [expr {max($big, abs($x))}] }
+        lappend m $r
+    }
+    if {[llength $m] != 3} { error "avrin::mblocks: solve3: [llength $m] rows, not 3" }
+    for {set i 0} {$i < 3} {incr i} {
+        set p $i
+        for {set k [expr {$i + 1}]} {$k < 3} {incr k} { if {abs([lindex $m $k $i]) > abs([lindex $m $p $i])} { set p $k } }
+        if {abs([lindex $m $p $i]) <= 1e-12 * $big} { error "avrin::mblocks: solve3: a singular system" }
+        set tmp [lindex $m $i]; lset m $i [lindex $m $p]; lset m $p $tmp
+        for {set k 0} {$k < 3} {incr k} {
+            if {$k == $i} continue
+            set f [expr {[lindex $m $k $i] / [lindex $m $i $i]}]
+            for {set c $i} {$c < 4} {incr c} { lset m $k $c [expr {[lindex $m $k $c] - $f * [lindex $m $i $c]}] }
+        }
+    }
+    return [list [expr {[lindex $m 0 3] / [lindex $m 0 0]}] [expr {[lindex $m 1 3] / [lindex $m 1 1]}] [expr {[lindex $m 2 3] / [lindex $m 2 2]}]]
+}
+
+# job_pfd_loop CORNER VOUT -> pfd_balance's dict for the PFD and pump as the loop drives them, the pump's
+# pin at VOUT (the lock control), and path_s (the reference source to the PFD's ref pin), q_rst_v (VOUT),
+# e (the cycles' phase errors).
+proc ::avrin::mblocks::job_pfd_loop {corner vout} {
+    variable PFDL_TP
+    variable PFDL_T0
+    variable PFDL_FIND
+    variable PFDL_OFFS
+    variable FREF
+    variable F_DIV
+    variable M_DIV
+    set vdd [dict get $corner vdd]
+    set h [expr {$vdd / 2}]
+    set tref [expr {1.0 / $FREF}]
+    lassign [simulate $corner m_pfdl_find [list ::avrin::mblocks::deck_pfd_loop $corner $vout [list $PFDL_TP] $PFDL_FIND]] w
+    set t [dict get $w time]
+    set path [expr {[lindex [::avrin::meas::edges $t [dict get $w v(ref)] $h rise] 0] - [lindex [::avrin::meas::edges $t [dict get $w v(ref_src)] $h rise] 0]}]
+    set fbe {}
+    foreach x [::avrin::meas::edges $t [dict get $w v(fb)] $h rise] { if {$x > $PFDL_T0} { lappend fbe $x } }
+    if {[llength $fbe] < 1} { error "m_pfdl_find: no divided edge after [expr {$PFDL_T0 * 1e9}] ns" }
+    set tdiv [expr {2.0 * $M_DIV / $F_DIV}]
+    set refs {}
+    set k 0
+    foreach off $PFDL_OFFS { lappend refs [expr {[lindex $fbe 0] + $k * $tdiv - $off - $path}]; incr k }
+    set tstop [expr {[lindex $fbe 0] + ($k - 1) * $tdiv + $tref}]
+    lassign [simulate $corner m_pfdl [list ::avrin::mblocks::deck_pfd_loop $corner $vout $refs $tstop]] w
+    set t [dict get $w time]
+    set cyc [pfd_cycles [::avrin::meas::edges $t [dict get $w v(ref)] $h rise] [::avrin::meas::edges $t [dict get $w v(fb)] $h rise] \
+        [::avrin::meas::edges $t [dict get $w v(up)] $h rise] [::avrin::meas::edges $t [dict get $w v(up)] $h fall] \
+        [::avrin::meas::edges $t [dict get $w v(dn)] $h rise] [::avrin::meas::edges $t [dict get $w v(dn)] $h fall] \
+        $t [dict get $w i(vout)] $tref]
+    set out [pfd_balance $cyc]
+    dict set out path_s $path
+    dict set out q_rst_v $vout
+    dict set out e [lmap c $cyc { lindex $c 0 }]
+    return $out
+}
+
+# loop_params ROOT CORNER FOLDER BAND ?HELD? ?VLOCK?: the blocks that the model needs beside the transistor
+# loop (a phase step at N = 16 in BAND, no logic), measured at CORNER one run at a time: the oscillator's
+# curve and capacitance on vctrl in BAND alone (a probe of its ends plans it, as the model bench's streams
+# do), the pump's DC currents, the PFD's delay, reset pulse and charge as the loop drives them with the
+# pump's pin at VLOCK (the lock control; vmid where it is not given: job_pfd_loop), the divider's delay,
+# vmid and the filter as built (its AC check and the hold switch). Not measured, as the step run does not
+# use them: the wide flag's threshold (the logic's input) and the pushing (vdd is held). It writes FOLDER
+# with blocks.txt's keys less t_wide, pushing_pct and push_band, and q_rst_v (the pin's level in the
+# PFD's run), t_pfd_dly_dn, i_up_eff, i_dn_eff, pfd_fit_rms (pfd_balance). HELD ({vctrl f_hz} pairs in
+# BAND, the loop bench's fixture runs): the curve is corrected to them (held_correction) and passes
+# through them (held_insert). Returns the blocks dict.
+proc ::avrin::mblocks::loop_params {root_ corner_ folder band {held {}} {vlock ""}} {
     variable root $root_
     variable corner $corner_
     variable dir [dict get $corner_ dir]
@@ -1846,13 +2088,16 @@ proc ::avrin::mblocks::loop_params {root_ corner_ folder band {held {}}} {
     set osc [job_osc $corner_ $band [expr {(1 - $PROBE_MARGIN) * $lo}] [expr {(1 - $PROBE_MARGIN) * $hi}] \
         [expr {(1 + $PROBE_MARGIN) * max($lo, $hi)}]]
     set pump [job_pump $corner_]
-    set pfd [job_pfd $corner_ $vmid]
+    if {$vlock eq ""} { set vlock $vmid }
+    set pfd [job_pfd_loop $corner_ [num $vlock "the lock control"]]
     set div [job_div $corner_]
     set filt [job_filter $corner_ $vmid $rscale $cscale]
     set blocks [dict create corner [dict get $corner_ corner] vdd $vdd vmid $vmid \
         v_lo [dict get $cfg V_END] v_hi [expr {$vdd - [dict get $cfg V_END]}] \
         t_pfd_dly [dict get $pfd t_pfd_dly] t_pfd_rst [dict get $pfd t_pfd_rst] \
         q_rst [dict get $pfd q_rst] t_div [dict get $div t_div]]
+    foreach k {q_rst_v t_pfd_dly_dn i_up_eff i_dn_eff} { dict set blocks $k [dict get $pfd $k] }
+    dict set blocks pfd_fit_rms [dict get $pfd fit_rms]
     dict for {k v} [dict get $filt values] { if {$k ne "r4"} { dict set blocks $k $v } }
     dict set blocks r_hold [dict get $filt r_hold]
     dict set blocks rscale $rscale
@@ -1863,6 +2108,8 @@ proc ::avrin::mblocks::loop_params {root_ corner_ folder band {held {}}} {
     set comments [list "Model parameters measured at [dict get $corner_ corner] for the loop bench's model run (benches/lib/model_blocks.tcl," \
         "loop_params; transistors, the schematic with its wire loads): band $band's curve alone; no wide threshold," \
         "no pushing (the step run uses neither). SI units."]
+    lappend comments [format "the PFD and pump as the loop drives them (job_pfd_loop), the pump's pin at %.5f V: phase errors %s ps fitted" $vlock \
+        [join [lmap e [dict get $pfd e] {format %+.2f [expr {$e * 1e12}]}] {, }]]
     set rows [dict get $osc rows]
     if {[llength $held]} {
         set rows [held_insert [held_correction $rows $held] $held]
