@@ -1849,10 +1849,11 @@ namespace eval ::avrin::mblocks {
 }
 
 # The PFD and pump driven as in the loop (above): ref edges at REFS (the source's edge middles, each high
-# half a reference period), fb from the divider on sines, the pump's pin held at VOUT through 1 Ohm; the
-# loop bench's RSRC, CSRC, EDGE (its reference chain) and TMAX (its largest step), which are globals of
-# the loop bench (an error where they are not set).
-proc ::avrin::mblocks::deck_pfd_loop {corner vout refs tstop data rshunt} {
+# half a reference period), fb from the divider on sines, the pump's pin held at VOUT through 1 Ohm, the
+# PFD held clear (clr high, as hold holds it in the loop) until TCLR (its fall's middle; empty: never
+# held); the loop bench's RSRC, CSRC, EDGE (its reference chain) and TMAX (its largest step), which are
+# globals of the loop bench (an error where they are not set).
+proc ::avrin::mblocks::deck_pfd_loop {corner vout refs tclr tstop data rshunt} {
     variable root
     variable F_DIV
     variable M_DIV
@@ -1893,8 +1894,10 @@ proc ::avrin::mblocks::deck_pfd_loop {corner vout refs tstop data rshunt} {
         "vref ref_src 0 PWL([join $pts { }])" "rref ref_src ref_a $::RSRC" "csrc ref_a 0 {$::CSRC*cscale}" \
         "xrefb1 0 vdd ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd ref_b ref BUFx4_ASAP7_75t_R" \
         "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
-        "* the PFD (clr low, as hold leaves it) and the pump, its pin held at the lock control through 1 Ohm" \
-        "rclr clr 0 1k" "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd" \
+        "* the PFD, held clear until tclr as hold holds it (through 1 kOhm, as the logic drives it), and the pump," \
+        "* its pin held at the lock control through 1 Ohm" \
+        [expr {$tclr eq "" ? "vclr clrs 0 0" : [format "vclr clrs 0 PWL(0 %.6g %.6g %.6g %.6g 0)" $vdd [expr {$tclr - $h}] $vdd [expr {$tclr + $h}]]}] \
+        "rclr clrs clr 1k" "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd" \
         "xcp up upb dn dnb vbn vbp out vdd 0 charge_pump" [format "vout outs 0 %.6g" $vout] "rout out outs 1" \
         "cw1 up 0 {cwire}" "cw2 upb 0 {cwire}" "cw3 dn 0 {cwire}" "cw4 dnb 0 {cwire}" "cw5 vbn 0 {cwire}" \
         "cw6 vbp 0 {cwire}" "cw7 vmid 0 {cwire}" "cw8 out 0 {cwire}" "cw9 wide 0 {cwire}" "cw10 clr 0 {cwire}" \
@@ -2032,7 +2035,8 @@ proc ::avrin::mblocks::job_pfd_loop {corner vout} {
     set vdd [dict get $corner vdd]
     set h [expr {$vdd / 2}]
     set tref [expr {1.0 / $FREF}]
-    lassign [simulate $corner m_pfdl_find [list ::avrin::mblocks::deck_pfd_loop $corner $vout [list $PFDL_TP] $PFDL_FIND]] w
+    # the find run with the PFD held clear throughout (its pulses play no part)
+    lassign [simulate $corner m_pfdl_find [list ::avrin::mblocks::deck_pfd_loop $corner $vout [list $PFDL_TP] $PFDL_FIND $PFDL_FIND]] w
     set t [dict get $w time]
     set path [expr {[lindex [::avrin::meas::edges $t [dict get $w v(ref)] $h rise] 0] - [lindex [::avrin::meas::edges $t [dict get $w v(ref_src)] $h rise] 0]}]
     set fbe {}
@@ -2043,7 +2047,10 @@ proc ::avrin::mblocks::job_pfd_loop {corner vout} {
     set k 0
     foreach off $PFDL_OFFS { lappend refs [expr {[lindex $fbe 0] + $k * $tdiv - $off - $path}]; incr k }
     set tstop [expr {[lindex $fbe 0] + ($k - 1) * $tdiv + $tref}]
-    lassign [simulate $corner m_pfdl [list ::avrin::mblocks::deck_pfd_loop $corner $vout $refs $tstop]] w
+    # the PFD held clear until half a period before the first (clearing) cycle's divided edge, as hold
+    # holds it until the loop's first comparison: from the operating point alone it held up (tt, ff_cold)
+    # or dn (ss_hot, a divided edge at 4 ns) for 4 to 7 ns before that cycle
+    lassign [simulate $corner m_pfdl [list ::avrin::mblocks::deck_pfd_loop $corner $vout $refs [expr {[lindex $fbe 0] - $tref / 2}] $tstop]] w
     set t [dict get $w time]
     set cyc [pfd_cycles [::avrin::meas::edges $t [dict get $w v(ref)] $h rise] [::avrin::meas::edges $t [dict get $w v(fb)] $h rise] \
         [::avrin::meas::edges $t [dict get $w v(up)] $h rise] [::avrin::meas::edges $t [dict get $w v(up)] $h fall] \
