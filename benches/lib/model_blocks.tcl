@@ -822,36 +822,45 @@ proc ::avrin::mblocks::deck_pfd {corner ref fb high vout tstop tmax data rshunt}
     return [join $lines \n]
 }
 
+# div_drive CORNER -> {LINES NODESET}: the divider's clock, an out_buffer (its output clk, vbn from the
+# deck's bias) on two antiphase sines at F_DIV through R_RING (the ring's outputs), and the ratio pins
+# m3..m0 tied for M_DIV; NODESET, the counter's state M_DIV (xdiv.x2's flip-flops) as .nodeset terms.
+proc ::avrin::mblocks::div_drive {corner} {
+    variable F_DIV
+    variable M_DIV
+    variable R_RING
+    variable DIV_DROP
+    variable DIV_AMP
+    set vcm [expr {[dict get $corner vdd] - $DIV_DROP}]
+    set lines [list [format "vsp sp 0 sin(%.6g %.6g %.6g 0 0 90)" $vcm $DIV_AMP $F_DIV] \
+        [format "vsn sn 0 sin(%.6g %.6g %.6g 0 0 270)" $vcm $DIV_AMP $F_DIV] \
+        "rp sp inp {$R_RING*rscale}" "rn sn inn {$R_RING*rscale}" \
+        "xbd inp inn clk vbn vdd 0 out_buffer"]
+    set bits [::avrin::fixture::code_bits $M_DIV 4]
+    foreach name {m0 m1 m2 m3} bit $bits { lappend lines [::avrin::fixture::tie $name $bit vdd] }
+    set ic {}
+    foreach i {0 1 2 3} bit $bits {
+        lappend ic "v(xdiv.x2.c$i)=[expr {$bit ? {{vdd}} : 0}]" "v(xdiv.x2.c${i}b)=[expr {$bit ? 0 : {{vdd}}}]"
+    }
+    return [list $lines $ic]
+}
+
 # The divider behind its out_buffer, M = M_DIV, on two antiphase sines at F_DIV (the ring's outputs),
 # vbn from a bias_cgm; state M_DIV as the counter's hint (.nodeset).
 proc ::avrin::mblocks::deck_div {corner data rshunt} {
     variable root
     variable F_DIV
     variable M_DIV
-    variable R_RING
-    variable DIV_DROP
-    variable DIV_AMP
     variable C_FB
     variable DIV_T0
     variable DIV_SPAN
     variable DIV_STEPS
-    set vdd [dict get $corner vdd]
-    set vcm [expr {$vdd - $DIV_DROP}]
     set tstop [expr {$DIV_T0 + ($DIV_SPAN + $M_DIV) * 2 / $F_DIV}]
     set tmax [expr {1.0 / ($DIV_STEPS * $F_DIV)}]
     set lines [head $corner "out_buffer and divider, M = $M_DIV, [expr {$F_DIV / 1e9}] GHz" $rshunt \
         [list ".include $root/spice/divider.spice"]]
-    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vcm vdd 0 bias_cgm" \
-        [format "vsp sp 0 sin(%.6g %.6g %.6g 0 0 90)" $vcm $DIV_AMP $F_DIV] \
-        [format "vsn sn 0 sin(%.6g %.6g %.6g 0 0 270)" $vcm $DIV_AMP $F_DIV] \
-        "rp sp inp {$R_RING*rscale}" "rn sn inn {$R_RING*rscale}" \
-        "xbd inp inn clk vbn vdd 0 out_buffer"
-    foreach name {m0 m1 m2 m3} bit [::avrin::fixture::code_bits $M_DIV 4] { lappend lines [::avrin::fixture::tie $name $bit vdd] }
-    set c [::avrin::fixture::code_bits $M_DIV 4]
-    set ic {}
-    foreach i {0 1 2 3} bit $c {
-        lappend ic "v(xdiv.x2.c$i)=[expr {$bit ? {{vdd}} : 0}]" "v(xdiv.x2.c${i}b)=[expr {$bit ? 0 : {{vdd}}}]"
-    }
+    lassign [div_drive $corner] drive ic
+    lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vcm vdd 0 bias_cgm" {*}$drive
     lappend lines "xdiv clk m0 m1 m2 m3 out vdd 0 divider" "cfb out 0 {$C_FB*cscale}" \
         "cw1 inp 0 {cwire}" "cw2 inn 0 {cwire}" "cw3 clk 0 {cwire}" "cw4 out 0 {cwire}" "cw5 vbn 0 {cwire}" \
         "cw6 vbp 0 {cwire}" "cw7 vmid 0 {cwire}" \
@@ -1857,28 +1866,17 @@ proc ::avrin::mblocks::deck_pfd_loop {corner vout refs tclr tstop data rshunt} {
     variable root
     variable F_DIV
     variable M_DIV
-    variable R_RING
-    variable DIV_DROP
-    variable DIV_AMP
     variable FREF
     foreach g {RSRC CSRC EDGE TMAX} {
         if {![info exists ::$g]} { error "avrin::mblocks: deck_pfd_loop: the loop bench's $g is not set" }
     }
     set vdd [dict get $corner vdd]
-    set vcm [expr {$vdd - $DIV_DROP}]
     set lines [head $corner [format "PFD and pump as the loop drives them, out held at %.4f V" $vout] $rshunt \
         [list ".include $root/spice/divider.spice"]]
+    lassign [div_drive $corner] drive ic
     lappend lines "vsup vdd 0 {vdd}" "xb vdd vbn vbp vmid vcm vdd 0 bias_cgm" \
         "* fb: the divider behind its out_buffer on the ring's two antiphase outputs at [expr {$F_DIV / 1e9}] GHz, M = $M_DIV;" \
-        "* its pin loaded as in the loop bench (the PFD, the logic's INVx1, wire)" \
-        [format "vsp sp 0 sin(%.6g %.6g %.6g 0 0 90)" $vcm $DIV_AMP $F_DIV] \
-        [format "vsn sn 0 sin(%.6g %.6g %.6g 0 0 270)" $vcm $DIV_AMP $F_DIV] \
-        "rp sp inp {$R_RING*rscale}" "rn sn inn {$R_RING*rscale}" "xbd inp inn clk vbn vdd 0 out_buffer"
-    foreach name {m0 m1 m2 m3} bit [::avrin::fixture::code_bits $M_DIV 4] { lappend lines [::avrin::fixture::tie $name $bit vdd] }
-    set ic {}
-    foreach i {0 1 2 3} bit [::avrin::fixture::code_bits $M_DIV 4] {
-        lappend ic "v(xdiv.x2.c$i)=[expr {$bit ? {{vdd}} : 0}]" "v(xdiv.x2.c${i}b)=[expr {$bit ? 0 : {{vdd}}}]"
-    }
+        "* its pin loaded as in the loop bench (the PFD, the logic's INVx1, wire)" {*}$drive
     lappend lines "xdiv clk m0 m1 m2 m3 fb vdd 0 divider" "xfbl 0 vdd fb fb_logic INVx1_ASAP7_75t_R" \
         "cw_fb fb 0 {cwire}" "cw_fbl fb_logic 0 {cwire}" "cw_clk clk 0 {cwire}" "cw_inp inp 0 {cwire}" "cw_inn inn 0 {cwire}"
     # the reference: the loop bench's edge source (EDGE 10-90 %), RSRC, CSRC and two kit buffers
