@@ -160,8 +160,12 @@ Every number comes from a parameter folder. `::avrin::bhv::loop_deck` writes the
 - reference: `bhv_clk_core` (model/bhv_osc.va), rising through vdd/2 at t0 + k / 250 MHz exactly.
 - PFD: `bhv_pfd` (XSPICE) with tcq = t_pfd_dly - 1 ps - tedge/2, trst = t_pfd_rst - 1 ps - tcq, twide =
   t_wide, clr = hold; every bridge and gate has its delay (1 ps; 10 ps output edges).
-- pump: i = on(en) [s(up) i_up(out) - s(dn) i_dn(out) + s(up) s(dn) q_x / t_pfd_rst], i_up and i_dn the
-  pwl() of pump_dc.csv, q_x = q_rst - (i_up - i_dn)(vmid) t_pfd_rst.
+- pump: i = on(en) [s(up) i_up(out) - s(dn) i_dn(out) + min(s(up), s(dn)) q_x / t_pfd_rst], i_up and
+  i_dn the pwl() of pump_dc.csv, s(x) = x / vdd within 0 .. 1 (linear over the PFD's 10 ps edges, so a
+  pulse's charge is its width at vdd/2 times the current at any time step: a tanh switch of 20 mV was
+  sampled by the 5 ps step and put the settled phase error 1.5 ps from the model's own balance,
+  docs/failures/model-agreement-pfd-drive.md), q_x = q_rst - (i_up - i_dn)(v_q) t_pfd_rst, v_q the
+  pump's pin where q_rst was measured (the folder's q_rst_v; vmid without it).
 - filter: r1 c1 c2 r3 c3 as built, capacitors to vdd; hold ties in and vctrl to vmid through r_hold;
   vmid is the folder's while en is high and vdd while low, an ideal source (the transistor bias's vmid
   is slower to pull the filter down: rtl/avrin_params.svh's BIAS_WAIT); the 100 MOhm bleed is left out.
@@ -184,8 +188,18 @@ Beside the transistors (benches/loop.tcl, step 5): `::avrin::bhv::step_run` runs
 logic from the transistor run's start (band, M, vpre on the filter's nodes, hold's fall, the reference's
 first edge at the PFD, the first divided edge's offset to within 0.1 ps), and `response_gap` gives
 model_error_pct, the largest |e_transistors - e_model| over every reference cycle of the transistor
-record as a share of the 300 ps step. The loop bench measures its own folder (the band in use, the
-pump, the PFD, the divider, the filter, vmid: ::avrin::mblocks::loop_params).
+record as a share of the step (100 ps). The loop bench measures its own folder where the loop runs
+(::avrin::mblocks::loop_params): the band in use, its curve corrected to the fixture's held runs in that
+band and passing through them (held_correction, held_insert: the preset's four and its Newton step's run,
+the nearest to vpre, so that the curve's level at vpre and its slope there are the held runs'), the
+pump's DC currents, the PFD and pump as the loop drives them with the pump's pin at vpre (job_pfd_loop:
+ref through the loop bench's reference chain, fb from the divider with the logic's inverter, the loop
+bench's 5 ps step, six cycles at -8 .. +8 ps fitted for q_rst, t_pfd_dly and t_pfd_rst; q_rst_v = vpre),
+the divider, the filter and vmid. On the three loop runs of 7c4bcf3 (their transistor records; the model
+and its folder run again on copies, scratch runs) that put model_error_pct at 1.75 / 1.61 / 1.92 % at
+tt / ss_hot / ff_cold, against 4.30 / 5.33 / 6.00 % with the model bench's PFD figures at vmid, the
+tanh switches and the four held runs (docs/failures/model-agreement-pfd-drive.md, which gives what is
+left).
 
 ## Random jitter: an estimate (benches/lib/noise.tcl, model/noise_budget.py)
 
