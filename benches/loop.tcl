@@ -57,8 +57,10 @@
 # pre_cpu_s and pre_ns (the pre-run's CPU and simulated time), sim_ns, cpu_s_per_ns (CPU time of the main run per simulated ns), main_cpu_s, fixture_cpu_s (band
 # search, preset, reference path, pump: the runs before the pre-run) and bench_cpu_s (the whole bench,
 # printed last).
-#   5. The model beside the transistors: the blocks measured at this corner into a parameter folder
-#      (benches/lib/model_blocks.tcl), then the behavioural loop without the logic (benches/lib/bhv_loop.tcl)
+#   5. The model beside the transistors: the blocks measured at this corner, where the loop runs, into a
+#      parameter folder (benches/lib/model_blocks.tcl loop_params: the band's curve through the preset's
+#      held runs, the PFD and pump as the loop drives them with the pump's pin at vpre, at this bench's
+#      TMAX), then the behavioural loop without the logic (benches/lib/bhv_loop.tcl)
 #      on the same step from the same start: the same band and ratio, C2 and C3 at the same vpre and C1 at
 #      the same offset, hold falling at the same time, the reference's first edge at the PFD at the same
 #      time and the divided clock's first compared edge at the same offset from it (first_error_ps). It
