@@ -1836,10 +1836,10 @@ proc ::avrin::mblocks::held_insert {rows held} {
 # it, the pump's node sits at the lock control, and the run's largest step is the loop bench's TMAX
 # (5 ps). At tt (7c4bcf3's cells, band 11, 0.3252 V) deck_pfd's reset charge put the balance (the phase
 # error at which a cycle's net charge is zero) at +1.89 ps; the deck below, with the loop's drivers, at
-# +0.88 ps at a 2 ps step and +0.20 ps at 5 ps, and the transistor loop's own charge balance over its
-# judged cycles (the loop bench on 7c4bcf3) at +0.27 ps; its delays (ref to up 44.15 ps, fb to dn
-# 42.41 ps at 5 ps) were the loop's in lock (44.15, 42.35 ps). So the loop bench's model takes its PFD
-# figures from this deck:
+# +0.75 ps (+0.88 ps at a 2 ps step in a first scratch deck of it), and the transistor loop's own charge
+# balance over its judged cycles (the loop bench on 7c4bcf3) at +0.27 ps; its delays at 5 ps (ref to up
+# 44.15 ps, fb to dn 42.59 ps) were the loop's in lock (44.15, 42.35 ps; at 2 ps ref to up is 43.18 ps).
+# So the loop bench's model takes its PFD figures from this deck:
 #   find   the deck with one reference edge (PFDL_TP): the path from the reference source to the PFD's
 #          ref pin, and the divided edges after PFDL_T0 (the divider on two antiphase sines at F_DIV,
 #          M_DIV, as deck_div; one divided period 2 M_DIV / F_DIV, a reference period);
@@ -1853,8 +1853,9 @@ namespace eval ::avrin::mblocks {
     variable PFDL_T0   5e-9        ;# divided edges after this are used (the counter starts within 15 q2 periods)
     variable PFDL_FIND 17e-9       ;# the find run's length: PFDL_T0, 15 q2 periods at 4 GHz and two divided periods
     variable PFDL_OFFS {0 -8e-12 -4e-12 -2e-12 2e-12 4e-12 8e-12}
-                                   ;# s, ref ahead of fb; the cycles' charges scatter by about 0.03 fC (0.6 ps
-                                   ;# of the pump's current) at a 5 ps step, so six cycles are fitted
+                                   ;# s, ref ahead of fb; at a 5 ps step the cycles' charges scatter about the
+                                   ;# fit by 0.005 to 0.016 fC (0.1 to 0.35 ps of the pump's current: 7c4bcf3's
+                                   ;# netlists at the three corners), so six cycles are fitted
 }
 
 # The PFD and pump driven as in the loop (above): ref edges at REFS (the source's edge middles, each high
@@ -1909,7 +1910,7 @@ proc ::avrin::mblocks::deck_pfd_loop {corner vout refs tclr tstop data rshunt} {
 
 # pfd_cycles REF FB UP_RISE UP_FALL DN_RISE DN_FALL TIMES IOUT TREF -> one {e d_up d_dn w_up w_dn q} a
 # reference edge of REF (rising edges at vdd/2) but the first (which clears the start): e the nearest
-# divided edge of FB less the reference edge (positive: fb lags, up the longer pulse); d_up up's rise
+# divided edge of FB less the reference edge (positive: fb lags); d_up up's rise
 # less the reference edge, d_dn dn's rise less the divided edge; w_up, w_dn the pulses' widths (each
 # pulse the first rise from TREF/8 before the cycle's earlier edge, and the fall after it); q the
 # integral of IOUT (the pump's current into its pin, sampled at TIMES) from TREF/8 before the earlier
