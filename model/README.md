@@ -195,11 +195,11 @@ the nearest to vpre, so that the curve's level at vpre and its slope there are t
 pump's DC currents, the PFD and pump as the loop drives them with the pump's pin at vpre (job_pfd_loop:
 ref through the loop bench's reference chain, fb from the divider with the logic's inverter, the loop
 bench's 5 ps step, six cycles at -8 .. +8 ps fitted for q_rst, t_pfd_dly and t_pfd_rst; q_rst_v = vpre),
-the divider, the filter and vmid. On the three loop runs of 7c4bcf3 (their transistor records; the model
-and its folder run again on copies, scratch runs) that put model_error_pct at 1.75 / 1.61 / 1.92 % at
-tt / ss_hot / ff_cold, against 4.30 / 5.33 / 6.00 % with the model bench's PFD figures at vmid, the
-tanh switches and the four held runs (docs/failures/model-agreement-pfd-drive.md, which gives what is
-left).
+the divider, the filter and vmid. In the loop bench at tt / ss_hot / ff_cold (signoff sim on 1e0833f,
+61f3d8d and a09d157, the same code; transistors beside the model) model_error_pct was 1.776 / 1.610 /
+1.864 %, against 4.30 / 5.33 / 6.00 % on 7c4bcf3 with the model bench's PFD figures at vmid, the tanh
+switches and the four held runs, the transistor figures the same to the digit
+(docs/failures/model-agreement-pfd-drive.md, which gives what is left).
 
 ## Random jitter: an estimate (benches/lib/noise.tcl, model/noise_budget.py)
 

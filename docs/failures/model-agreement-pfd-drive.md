@@ -62,24 +62,33 @@ block runs of the transistor PFD and pump on copies of the runs' netlists:
   +0.27 / +1.59 / +0.99 ps), the cycles' scatter about the fit 0.005 / 0.008 / 0.016 fC.
 
 ## Result
-The model's step run again on the three runs of 7c4bcf3 (their transistor records and starts), its
-folder measured again by the new loop_params on copies of the runs' netlists (scratch runs, 2026-12-22):
-model_error_pct **1.75 / 1.61 / 1.92 %** at tt / ss_hot / ff_cold, the largest gap at 36 / 72 / 36 ns,
-against 4.30 / 5.33 / 6.00 %.
+The loop bench (`signoff sim signoff/avrin.toml loop --corner C`, 2026-12-22, clones of this tree at
+1e0833f (tt), 61f3d8d (ss_hot) and a09d157 (ff_cold), whose code is the same but for 61f3d8d's
+refactor, which leaves the decks' text as it was): model_error_pct **1.776 / 1.610 / 1.864 %** at tt /
+ss_hot / ff_cold, the largest gap 1.78 / 1.61 / 1.86 ps at 36 / 72 / 36 ns after the first reference
+edge at the PFD, against 4.30 / 5.33 / 6.00 % on 7c4bcf3. Every other figure that the bench prints (band,
+vpre, settle_ns, wander, static phase, fout, spur, power, duty, the charge balance, the starts) is the
+7c4bcf3 run's to the digit at every corner; only CPU times differ. The model's block runs took 123 /
+114 / 137 CPU-s (50 / 41 / 53 before: job_pfd_loop's two runs), the bench 1185 / 1123 / 1647 CPU-s
+(1184 / 1120 / 1535; its fixture and main runs vary from run to run with the machine's load).
+Before those runs, the model's step run again on the three runs of 7c4bcf3 (their transistor records
+and starts) with its folder measured again by the new loop_params on copies of the runs' netlists
+(scratch runs) gave 1.75 / 1.61 / 1.92 %.
 
-## What is left (the same scratch runs)
-- **Static:** over 200 ns on the model sits at +0.66 / +1.84 / +0.90 ps, the transistors at -0.52 / +1.05
+## What is left (the loop bench's runs above)
+- **Static:** over 200 ns on the model sits at +0.66 / +1.86 / +0.93 ps, the transistors at -0.53 / +1.05
   / +1.45 ps. Of that, the loop-drive deck's balance lies +0.48 / -0.09 / -0.71 ps from the transistor
   loop's own: within what the 5 ps step leaves uncertain (a first scratch deck of the same PFD at tt,
   its cycles in another order after a 7 ns first pulse, read 0.031 fC, 0.6 ps of the pump's current,
   off the fit at e = -0.27 ps, its other cycles within 0.007 fC); the rest is the transistors' own tail, their mean
   less their charge balance, -0.76 / -0.61 / +0.53 ps, C1 drifting -0.12 / -0.10 / +0.09 mV/us, which the
   model, started the same way, does not follow.
-- **The pulses' gain near lock:** the charge's slope against e over -8 .. +8 ps is 54.0 / 64.1 / 45.5 uA
+- **The pulses' gain near lock** (the loop-drive deck, scratch runs): the charge's slope against e over -8 .. +8 ps is 54.0 / 64.1 / 45.5 uA
   (up the longer pulse) where the pump's DC current, which the model uses, is 51.1 / 60.0 / 46.2 uA; over
   0 .. 100 ps at tt it is 51.0 uA (5.09 fC at e = +100 ps). The transistors' loop closes faster than the
   model's in the last part of the step at tt and ss_hot (the gap -0.7 to -1.4 ps from 32 to 96 ns) and
   more slowly at ff_cold. Not modelled: the model's pump has no charge that grows with a pulse's width
   other than its DC current.
 - **The transistors' own scatter:** about a smooth response (a quadratic over 7 cycles) their phase error
-  departs by up to 0.28 / 0.18 / 1.12 ps from cycle to cycle; at ff_cold that is most of the largest gap.
+  departs by up to 0.28 / 0.18 / 1.12 ps from cycle to cycle (7c4bcf3's records, the same to the digit in
+  the runs above); at ff_cold that is most of the largest gap.
