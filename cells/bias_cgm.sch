@@ -96,12 +96,12 @@ C {devices/lab_pin.sym} 300 930 0 0 {name=l64 lab=vbp}
 C {devices/capa.sym} 600 900 0 0 {name=C1 value="\{100f*cscale\}" m=1}
 C {devices/lab_pin.sym} 600 870 0 0 {name=l67 lab=vbp}
 C {devices/lab_pin.sym} 600 930 0 0 {name=l68 lab=vdd}
-C {pfet.sym} 1800 900 0 0 {name=N11 model=pmos_lvt l=40n nfin=4 m=6}
+C {pfet.sym} 1800 900 0 0 {name=N11 model=pmos_lvt l=40n nfin=8 m=6}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l81 lab=vmid}
 C {devices/lab_pin.sym} 1820 930 0 1 {name=l82 lab=vmid}
 C {devices/lab_pin.sym} 1820 870 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l84 lab=vdd}
-C {nfet.sym} 2100 900 0 0 {name=N12 model=nmos_lvt l=40n nfin=6 m=8}
+C {nfet.sym} 2100 900 0 0 {name=N12 model=nmos_lvt l=40n nfin=12 m=8}
 C {devices/lab_pin.sym} 2080 900 0 0 {name=l85 lab=na}
 C {devices/lab_pin.sym} 2120 870 0 1 {name=l86 lab=vmid}
 C {devices/lab_pin.sym} 2120 930 0 1 {name=l87 lab=vss}
@@ -282,7 +282,7 @@ writer expands into n units, each with its own offset; K = 64 (was 8) gives a dr
 of 127 / 171 / 99 mV at tt / ss_hot / ff_cold (71 / 96 / 55 with K = 8), so that R1 and not the devices' slope and
 offsets sets the law; the core at 80 uA a branch (the pmos N3/N4 keep their 2.5 uA a fin, where the OTA keeps
 its headroom) holds 8 times the units of the same cell at 10 uA, whose offsets average by sqrt(8) more. Arrays (m): N1, N2 64;
-N3, N4 32; N5 4; N12 8; N11 6; N32 4 (3 fins); N33 12; N6 5 (the ring's tails at half the density); N44 8.
+N3, N4 32; N5 4; N12 8 (12 fins); N11 6 (8 fins); N32 4 (3 fins); N33 12; N6 5 (the ring's tails at half the density); N44 8.
 Seeded check benches/unit/bias_mc.sp (every unit, 15 mV, 30 samples): sigma of the vbn unit current
 9.8 % at tt, 7.0 % at ss_hot, 13.8 % at ff_cold with K = 64 (12.0 / 8.4 / 16.7 with K = 8; bias_cgm.md has the runs;
 both on the vbn feed of N5 7 units, before N5 4 units and RX).
@@ -312,8 +312,11 @@ the stage's 320/112 a tail fin) and RV 5.19k (750/2 x 14, set so that vcm is the
 across RV: vcm follows vdd at high frequency as vctrl does, and the replica's noise is filtered above 3 MHz. The cascode has
 the headroom the ring's lacks at ss_hot (vcm 0.40 V), so vcm moves 0.36 mV against vdd for 1 % of vdd at ss_hot, against
 the ring's outputs' 1.77 mV (ring_tail.sp). en low: N44 off, vcm at vdd.
-vmid: pmos_lvt diode N11 (6 units of 4 fins) at ~2.6 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
-pulled down by N12 (8 units of 6 fins, ~60 uA): that sink sets the pull-down slew of the filter preset.
+vmid: pmos_lvt diode N11 (6 units of 8 fins) at ~2.6 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
+pulled down by N12 (8 units of 12 fins, ~124 uA): the sink sets the slew, and the diode's gm the tail, of the filter's
+preset of C1 (79 pF, tied to vmid by hold) from vdd: both were half (4 and 6 fins a unit) until the preset had to end
+inside the logic's BIAS_WAIT at ss_hot (cells/loop_filter.md); twice the fins a unit, the same units and density, so
+vmid's level (within 7 uV), tempco and mismatch stay, and the mismatch netlist's instance count.
 Start-up: N21/N20 (rvt, weak; N21 on vdd, N20 the enable switch below it) raise st while na is low;
 N24 then pulls pb down and na up; N22 drops st.
 en low: N15, N16, N17, N18, N31, N34 clamp the nodes, N30 opens the OTA's load, N35 ties vmid and

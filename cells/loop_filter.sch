@@ -64,12 +64,26 @@ C {devices/lab_pin.sym} 1200 680 0 0 {name=l38 lab=vss}
 C {devices/res.sym} 1500 650 0 0 {name=R4 value="\{100meg*rscale\}" m=1}
 C {devices/lab_pin.sym} 1500 620 0 0 {name=l39 lab=vctrl}
 C {devices/lab_pin.sym} 1500 680 0 0 {name=l40 lab=vmid}
+C {nfet.sym} 1800 650 0 0 {name=N7 model=nmos_lvt l=20n nfin=24}
+C {devices/lab_pin.sym} 1780 650 0 0 {name=l41 lab=hold}
+C {devices/lab_pin.sym} 1820 620 0 1 {name=l42 lab=n1}
+C {devices/lab_pin.sym} 1820 680 0 1 {name=l43 lab=vmid}
+C {devices/lab_pin.sym} 1820 650 0 1 {name=l44 lab=vss}
+C {pfet.sym} 2100 650 0 0 {name=N8 model=pmos_lvt l=20n nfin=24}
+C {devices/lab_pin.sym} 2080 650 0 0 {name=l45 lab=holdb}
+C {devices/lab_pin.sym} 2120 680 0 1 {name=l46 lab=n1}
+C {devices/lab_pin.sym} 2120 620 0 1 {name=l47 lab=vmid}
+C {devices/lab_pin.sym} 2120 650 0 1 {name=l48 lab=vdd}
 T {loop_filter: R1 + C1 and C2 from in to vdd, R3 to vctrl, C3 from vctrl to vdd (capacitors return to vdd
 so vctrl moves with vdd). Values (R1 5.1k, C1 79p, C2 0.8p, R3 1.0k, C3 0.2p) from the model's loop figures
 (model/small_signal.py, with the gates' lag Kvco(s)) on the model bench's three corner folders: 8 MHz bandwidth
 at N = 16, the zero near 0.4 MHz, C2's pole near 39 MHz (at 11 MHz, C2 3.5p, it set the worst peaking),
 the third pole (R3 with C3 and the varactor's 0.3 to 0.8 pF on vctrl) at 170 to 330 MHz; the reasons in loop_filter.md and docs/failures/loop-filter-r3-cvar.md. hold: transmission gates N3/N4 (vctrl) and N5/N6 (in), 8 fins, l=20n,
-to vmid; holdb from the inverter N1/N2. R4 (100M) bleeds vctrl to vmid: the DC path of in, vctrl and n1
+to vmid, and N7/N8 (C1's node n1), 24 fins: the preset of C1 from vdd (en low holds vmid at vdd) then goes
+straight to vmid, not through R1 (R1 C1 403 ns): vctrl within 1 mV 520 / 710 / 386 ns after en at tt / ss_hot /
+ff_cold against 2440 / 3408 / 1692 (filter_preset.sp), inside the logic's 1.024 us; 24 fins for its on resistance
+(about 330 Ohm at tt; 8 fins left C1 2.5 times vmid's error behind it), its leakage off 0.02 to 1430 pA over the
+corners and the lock range (loop_filter.sp; C1's node, which the pump restores every cycle). holdb from the inverter N1/N2. R4 (100M) bleeds vctrl to vmid: the DC path of in, vctrl and n1
 while the pump and the hold switches are off. Their leakage alone (pA at -40 C) left ngspice's operating
 point undefined, and the idle pump's leakage falls as its output rises (a negative conductance of up to
 2e-8 S at ss_hot, 2e-9 S at tt), which a weaker bleed let fold. 2 nA at 0.2 V from vmid: 0.08 ps of
