@@ -18,9 +18,11 @@
 #      and .noise at its bias points on the transistors, the other blocks' .noise, combined through the
 #      model's closed loop by model/noise_budget.py); at every corner the deterministic jitter from the
 #      measured pushing and the loop's transfer.
-# Figures: bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db, coldstart_us, dj_ps (model), rj_ps (tt; model,
-# an estimate), cpu_s (this bench's CPU time with its ngspice runs, the cold starts' and the Python). A
-# failed run or calculation ends the bench with a non-zero exit.
+# Figures: bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db, coldstart_us, preset_search_vctrl_mv and
+# preset_search_n1_mv (the farthest, over N, of vctrl and C1's node from the settled vmid when the band
+# search starts: figures, no row), dj_ps (model), rj_ps (tt; model, an estimate), cpu_s (this bench's
+# CPU time with its ngspice runs, the cold starts' and the Python). A failed run or calculation ends the
+# bench with a non-zero exit.
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach lib {ngspice measure fixture vco_ramp model_blocks bhv_loop noise} { source [file join $root benches lib $lib.tcl] }
 
@@ -66,6 +68,18 @@ foreach n {10 12 14 16 18} {
     if {[string is double -strict [dict get $r cpu_s]]} { set extra_cpu [expr {$extra_cpu + [dict get $r cpu_s]}] }
 }
 puts "note: cold start (model: the behavioural loop on this folder with the logic in d_cosim), reset to lock: [join $parts {; }]; worst N [dict get $cs worst_n]"
+# The filter's preset when the search starts (en rising + BIAS_WAIT): vctrl and C1's node n1 against the
+# model's settled vmid, each N's and the farthest from it (figures, not rows)
+set parts {}
+foreach n {10 12 14 16 18} {
+    set pr [dict get $cs runs $n preset]
+    lappend parts [format "N %d: vctrl %+.4f mV, n1 %+.4f mV at %.3f us" $n [dict get $pr vctrl_mv] [dict get $pr n1_mv] [expr {[dict get $pr t_search] * 1e6}]]
+}
+foreach key {vctrl_mv n1_mv} name {preset_search_vctrl_mv preset_search_n1_mv} {
+    lassign [::avrin::bhv::preset_worst [dict get $cs runs] $key] v vn
+    puts [format "%s = %.5f" $name $v]
+}
+puts "note: the filter's preset when the band search starts (en rising + BIAS_WAIT, [format %.3f [expr {[dict get $cs bias_wait_s] * 1e6}]] us), against the model's settled vmid [format %.5f [dict get $cs vmid_set]] V: [join $parts {; }]"
 set search_band [expr {int([dict get [::avrin::bhv::read_folder $folder] blocks search_band])}]
 set cold_band [dict get $cs runs 16 band]
 puts "note: at N = 16 the logic in the cold start locked in band $cold_band; bw_mhz is taken in band $search_band, the band the logic's rule picks on the measured curves at vmid (benches/lib/fixture.tcl)[expr {$cold_band == $search_band ? {: the same} : {: NOT the same}}]"

@@ -240,6 +240,44 @@ check curves_values $ok
 # the bands differ (a swapped bit order would give another band's numbers)
 check curves_bands_differ [expr {abs([lindex $want 0] - [lindex $want 6]) > 0.5e9}]
 
+# ---- the n1 hold switch in the deck, and the folder's r_hold_n1 ----
+check deck_n1_switch [string match "*\nbhold_n n1 vmid I = (v(n1) - v(vmid)) / 300.0 * 0.5*(1+tanh((v(hold)-*" [::avrin::bhv::loop_deck $p {mode step t0 1e-9 tstop 1e-9 band 0 m 8 thold 1e-9 vpre 0.3 record x.dat}]]
+check folder_no_r_hold_n1 [fails { ::avrin::bhv::read_folder [broken non1 blocks.txt {apply {{t} {regsub -line {^r_hold_n1.*$} $t {}}}}]} {*has no r_hold_n1*}]
+check folder_r_hold_n1_zero [fails { ::avrin::bhv::read_folder [broken n1zero blocks.txt {string map {"r_hold_n1 = 300" "r_hold_n1 = 0"}}]} {*r_hold_n1 must be positive*}]
+
+# ---- the preset when the search starts: preset_at_search, preset_worst, vmid_settled ----
+# en rises through 0.35 V at 100 ns (a 0 to 0.7 V ramp from 90 to 110 ns); vctrl falls linearly from
+# 0.7 V at 0 to 0.3 V at 2 us, n1 from 0.7 V to 0.3 V at 1 us and stays; the search 1.024 us after en
+# (1.124 us): vctrl at 0.7 - 0.4 x 1.124 / 2 = 0.4752 V, 125.2 mV above a settled 0.35 V; n1 at 0.3 V,
+# -50 mV (vctrl and n1 swapped, or the wait not added to en's edge, would give other numbers)
+set pt {0 90e-9 110e-9 1e-6 2e-6}
+set pen {0 0 0.7 0.7 0.7}
+set pvc {0.7 0.682 0.678 0.5 0.3}
+set pn1 {0.7 0.664 0.656 0.3 0.3}
+set pr [::avrin::bhv::preset_at_search $pt $pen $pvc $pn1 0.35 0.35 1.024e-6]
+check preset_t_en [near [dict get $pr t_en] 100e-9 1e-15]
+check preset_t_search [near [dict get $pr t_search] 1.124e-6 1e-15]
+check preset_vctrl [near [dict get $pr vctrl_mv] 125.2 1e-6]
+check preset_n1 [near [dict get $pr n1_mv] -50 1e-6]
+check preset_no_en [fails { ::avrin::bhv::preset_at_search $pt {0 0 0 0 0} $pvc $pn1 0.35 0.35 1.024e-6 }]
+check preset_past_end [fails { ::avrin::bhv::preset_at_search $pt $pen $pvc $pn1 0.35 0.35 2e-6 } {*past the record's end*}]
+check preset_wait_zero [fails { ::avrin::bhv::preset_at_search $pt $pen $pvc $pn1 0.35 0.35 0 } {*not positive*}]
+check preset_garbled [fails { ::avrin::bhv::preset_at_search $pt $pen {0.7 0.682 0.678 x 0.3} $pn1 0.35 0.35 1.024e-6 }]
+# the farthest from 0, signed, in either order of the runs
+set ra [dict create 10 [dict create preset [dict create vctrl_mv 0.5 n1_mv 0.1]] 12 [dict create preset [dict create vctrl_mv -0.8 n1_mv 0.05]]]
+set rb [dict create 12 [dict get $ra 12] 10 [dict get $ra 10]]
+check preset_worst_ab [expr {[::avrin::bhv::preset_worst $ra vctrl_mv] eq {-0.8 12}}]
+check preset_worst_ba [expr {[::avrin::bhv::preset_worst $rb vctrl_mv] eq {-0.8 12}}]
+check preset_worst_n1 [expr {[::avrin::bhv::preset_worst $rb n1_mv] eq {0.1 10}}]
+check preset_worst_missing [fails { ::avrin::bhv::preset_worst [dict create 10 [dict create band 3]] vctrl_mv } {*no preset*}]
+check preset_worst_empty [fails { ::avrin::bhv::preset_worst {} vctrl_mv }]
+check preset_worst_garbled [fails { ::avrin::bhv::preset_worst [dict create 10 [dict create preset [dict create vctrl_mv 0.5x]]] vctrl_mv }]
+# the settled vmid: the port's zero current, 10 uA at 0.34 V to -30 uA at 0.36 V: 0.345 V; the folder's
+# vmid where it has no port
+check vmid_settled_port [near [::avrin::bhv::vmid_settled [dict create vmid_iv [dict create v {0.3 0.34 0.36 0.4} i {50e-6 10e-6 -30e-6 -70e-6}]]] 0.345 1e-12]
+check vmid_settled_ideal [near [::avrin::bhv::vmid_settled $p] 0.347 1e-12]
+check bias_wait [near [::avrin::bhv::bias_wait_s] [expr {[dict get [::avrin::fixture::read_params [file join $root rtl avrin_params.svh]] BIAS_WAIT] * 4e-9}] 1e-15]
+
 # ---- the cold start's limit by count: a run that reaches it fails, saying so ----
 # (N = 16 on the test folder with the limit at 3000 time points, about 60 ns of the 3 us to lock)
 set keep_points $::avrin::bhv::cold_points

@@ -261,12 +261,19 @@ lassign [::avrin::mblocks::filter_z $lf 10e6] a b
 check "ac_error: the values' own transimpedance gives 0" [ok { near [::avrin::mblocks::ac_error $lf [list [list 10e6 $a $b]]] 0 1e-12 }]
 check "ac_error: 2 % off gives 0.02" [ok { near [::avrin::mblocks::ac_error $lf [list [list 10e6 [expr {1.02 * $a}] [expr {1.02 * $b}]]]] 0.02 1e-9 }]
 check "ac_error: no rows refused" [refused { ::avrin::mblocks::ac_error $lf {} }]
+# n1_switch_r: in 1 mV above vmid, R1 5.1k and a 300 Ohm switch from n1 to vmid put n1 1 mV x 300 / 5400
+# above vmid: 300 Ohm back (R1 and the switch swapped would give 86.7 kOhm)
+check "n1_switch_r: 300 Ohm from n1 at 1 mV x 300 / 5400" [ok { near [::avrin::mblocks::n1_switch_r 5100 1e-3 [expr {1e-3 * 300 / 5400.0}]] 300 1e-6 }]
+check "n1_switch_r: 5.1 kOhm with n1 half way" [ok { near [::avrin::mblocks::n1_switch_r 5100 1e-3 0.5e-3] 5100 1e-6 }]
+check "n1_switch_r: n1 at in's level (no switch) refused" [refused { ::avrin::mblocks::n1_switch_r 5100 1e-3 1e-3 } "*no hold switch on n1*"]
+check "n1_switch_r: n1 below vmid refused" [refused { ::avrin::mblocks::n1_switch_r 5100 1e-3 -1e-6 } "*no hold switch on n1*"]
+check "n1_switch_r: a garbled voltage refused" [refused { ::avrin::mblocks::n1_switch_r 5100 1e-3 5.6e-5V }]
 
 # ---- the folder: written, then read by the small-signal model ----
 set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] avrin_test_model_blocks_[pid]]
 file delete -force $tmp
 set blocks [dict create corner tt vdd 0.7 vmid 0.347 v_lo 0.15 v_hi 0.55 t_pfd_dly 43e-12 t_pfd_rst 45e-12 t_wide 145e-12 \
-    q_rst -2.8e-16 t_div 57e-12 r1 4000 c1 62e-12 c2 1.2e-12 r3 4800 c3 0.2e-12 r_hold 985 pushing_pct 0.11 push_band 6 \
+    q_rst -2.8e-16 t_div 57e-12 r1 4000 c1 62e-12 c2 1.2e-12 r3 4800 c3 0.2e-12 r_hold 985 r_hold_n1 330 pushing_pct 0.11 push_band 6 \
     search_band 6 rscale 1.0 cscale 1.0]
 set curves [dict create]
 foreach {b f0 k} {5 3.5e9 2.0e9 6 4.0e9 2.5e9 7 4.5e9 3.0e9} {

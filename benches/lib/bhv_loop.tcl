@@ -8,7 +8,8 @@
 #   ::avrin::bhv::loop_deck P OPTS            -> the deck's text (OPTS below)
 #   ::avrin::bhv::coldstart_all PDIR NS RUNDIR -> dict: coldstart_us, worst_n, per-N results
 #   ::avrin::bhv::step_run P RUNDIR OPTS      -> the loop without the logic on a phase step (the loop bench)
-#   measurements: phase_record, response_gap, reset_to_lock (tested in tests/test_bhv_loop.tcl)
+#   measurements: phase_record, response_gap, reset_to_lock, preset_at_search, preset_worst (tested in
+#   tests/test_bhv_loop.tcl)
 #
 # The loop, block by block (each from the folder; SI units):
 #   reference  bhv_clk_core (model/bhv_osc.va): rising through vdd/2 at t0 + k / 250 MHz, exact
@@ -22,7 +23,8 @@
 #              / 20 mV)) / 2; q_x = q_rst - (i_up - i_dn)(vmid) t_pfd_rst: the part of the reset pulse's
 #              charge that the DC currents do not give (switching charge), put in while both are on
 #   filter     R1 from in to n1, C1 n1 to vdd, C2 in to vdd, R3 in to vctrl, C3 vctrl to vdd (the folder's
-#              r1 c1 c2 r3 c3 as built); hold ties in and vctrl to vmid through r_hold each; vmid: the
+#              r1 c1 c2 r3 c3 as built); hold ties in and vctrl to vmid through r_hold each, and C1's node
+#              n1 through r_hold_n1 (the cell's three hold switches, each measured); vmid: the
 #              bias's port as vmid_iv.csv gives it (its current against its voltage) where the folder has
 #              it, else an ideal source at the folder's vmid, while en is high; vdd while en is low
 #              (bias_cgm ties it to vdd when off). The
@@ -39,7 +41,7 @@
 namespace eval ::avrin::bhv {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     # blocks.txt keys the loop needs (t_wide too where the logic reads the wide flag: the cold start)
-    variable need {corner vdd vmid v_lo v_hi t_pfd_dly t_pfd_rst q_rst t_div r1 c1 c2 r3 c3 r_hold}
+    variable need {corner vdd vmid v_lo v_hi t_pfd_dly t_pfd_rst q_rst t_div r1 c1 c2 r3 c3 r_hold r_hold_n1}
     variable fref 250e6
     # XSPICE: input bridges 1 ps, output edges 10 ps (bhv_pfd's tedge), gates 1 ps
     variable tedge 10e-12
@@ -91,7 +93,7 @@ proc ::avrin::bhv::read_blocks {file} {
     foreach key $need {
         if {![dict exists $out $key]} { error "avrin::bhv: $file has no $key" }
     }
-    foreach key {vdd t_pfd_dly t_pfd_rst t_wide r1 c1 c2 r3 c3 r_hold} {
+    foreach key {vdd t_pfd_dly t_pfd_rst t_wide r1 c1 c2 r3 c3 r_hold r_hold_n1} {
         if {[dict exists $out $key] && [dict get $out $key] <= 0} { error "avrin::bhv: $file: $key must be positive" }
     }
     return $out
@@ -408,12 +410,13 @@ proc ::avrin::bhv::loop_deck {p opts} {
         "bup vdd in I = $on * $sup * pwl(v(in), [pwl_args $uv $uu 1])" \
         "bdn in 0 I = $on * $sdn * pwl(v(in), [pwl_args $dv $dd 1])" \
         "bqx vdd in I = $on * $sup * $sdn * [expr {$qx / [dict get $blk t_pfd_rst]}]" \
-        "* loop filter as built; hold ties in and vctrl to vmid through r_hold; vmid at vdd with en low" \
+        "* loop filter as built; hold ties in and vctrl to vmid through r_hold, n1 through r_hold_n1; vmid at vdd with en low" \
         "r1 in n1 [dict get $blk r1]" "c1 n1 vdd [dict get $blk c1]" "c2 in vdd [dict get $blk c2]" \
         "r3 in vctrl [dict get $blk r3]" "c3 vctrl vdd [dict get $blk c3]" \
         {*}[vmid_lines $p $on $vmid $vdd] \
         "bhold_v vctrl vmid I = (v(vctrl) - v(vmid)) / [dict get $blk r_hold] * 0.5*(1+tanh((v(hold)-$hv)/0.02))" \
-        "bhold_i in vmid I = (v(in) - v(vmid)) / [dict get $blk r_hold] * 0.5*(1+tanh((v(hold)-$hv)/0.02))"
+        "bhold_i in vmid I = (v(in) - v(vmid)) / [dict get $blk r_hold] * 0.5*(1+tanh((v(hold)-$hv)/0.02))" \
+        "bhold_n n1 vmid I = (v(n1) - v(vmid)) / [dict get $blk r_hold_n1] * 0.5*(1+tanh((v(hold)-$hv)/0.02))"
     # oscillator: band code, f and cvar of the selected band
     set fterms {}; set cterms {}
     dict for {b c} $bands {
@@ -446,9 +449,9 @@ proc ::avrin::bhv::loop_deck {p opts} {
             "let nhalt = length(time)" "echo halt_points = \$&nhalt" \
             "let tcont = tflag + 20e-9" "delete all" "stop when time > \$&tcont" "resume" \
             "let tend = time\[length(time) - 1\]" "echo sim_end_s = \$&tend" \
-            "linearize v(rsta) v(lock) v(calf) v(hold) v(en) v(b3) v(b2) v(b1) v(b0) v(vctrl)" \
+            "linearize v(rsta) v(lock) v(calf) v(hold) v(en) v(b3) v(b2) v(b1) v(b0) v(vctrl) v(n1)" \
             "set wr_singlescale" "set wr_vecnames" "option numdgt=9" \
-            "wrdata [dict get $opts record] v(rsta) v(lock) v(calf) v(hold) v(en) v(b3) v(b2) v(b1) v(b0) v(vctrl)"
+            "wrdata [dict get $opts record] v(rsta) v(lock) v(calf) v(hold) v(en) v(b3) v(b2) v(b1) v(b0) v(vctrl) v(n1)"
     } else {
         lappend L "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" \
             "wrdata [dict get $opts record] v(ref) v(fb) v(vctrl) v(hold)"
@@ -554,16 +557,74 @@ proc ::avrin::bhv::cold_cpu {dir default} {
     return $default
 }
 
+# The logic's wait from en rising to the band search, BIAS_WAIT reference cycles (rtl/avrin_params.svh,
+# read by fixture.tcl's read_params, as the loop bench's search reads the search's numbers), in seconds.
+proc ::avrin::bhv::bias_wait_s {} {
+    variable root
+    variable fref
+    if {[info commands ::avrin::fixture::read_params] eq ""} { uplevel #0 [list source [file join $root benches lib fixture.tcl]] }
+    set params [::avrin::fixture::read_params [file join $root rtl avrin_params.svh]]
+    if {![dict exists $params BIAS_WAIT] || [dict get $params BIAS_WAIT] <= 0} { error "avrin::bhv: rtl/avrin_params.svh has no positive BIAS_WAIT" }
+    return [expr {[dict get $params BIAS_WAIT] / $fref}]
+}
+
+# The model's settled vmid: where the bias's port (vmid_iv.csv, as the deck's pwl() gives it) gives no
+# current, or the folder's vmid where the deck's vmid is an ideal source.
+proc ::avrin::bhv::vmid_settled {p} {
+    if {![dict exists $p vmid_iv]} { return [dict get $p blocks vmid] }
+    set vs [dict get $p vmid_iv v]; set is [dict get $p vmid_iv i]
+    for {set k 1} {$k < [llength $vs]} {incr k} {
+        set i0 [lindex $is $k-1]; set i1 [lindex $is $k]
+        if {$i0 >= 0 && $i1 < 0} {
+            set v0 [lindex $vs $k-1]; set v1 [lindex $vs $k]
+            return [expr {$v0 + $i0 * ($v1 - $v0) / ($i0 - $i1)}]
+        }
+    }
+    error "avrin::bhv: vmid_iv.csv: the port's current does not cross zero"
+}
+
+# preset_at_search TIMES EN VCTRL N1 VSET THRESHOLD TWAIT -> dict: t_en (en's first rising crossing of
+# THRESHOLD), t_search (t_en + TWAIT: the band search's start, the logic's BIAS_WAIT), vctrl_mv and n1_mv
+# (VCTRL and N1 there less VSET, the settled preset, in mV, signed). An error on a record with no en
+# rise, a search start past the record's end, a TWAIT not positive, or a garbled sample.
+proc ::avrin::bhv::preset_at_search {times en vctrl n1 vset threshold twait} {
+    set twait [num $twait TWAIT]; set vset [num $vset VSET]
+    if {!($twait > 0)} { error "avrin::bhv: preset_at_search: TWAIT $twait is not positive" }
+    set te [lindex [::avrin::meas::edges $times $en $threshold rise] 0]
+    set ts [expr {$te + $twait}]
+    if {$ts > [num [lindex $times end] "the record's last time"]} { error "avrin::bhv: preset_at_search: the search's start [format %.4g $ts] s lies past the record's end" }
+    return [dict create t_en $te t_search $ts \
+        vctrl_mv [expr {([::avrin::meas::sample_at $times $vctrl $ts] - $vset) * 1e3}] \
+        n1_mv [expr {([::avrin::meas::sample_at $times $n1 $ts] - $vset) * 1e3}]]
+}
+
+# preset_worst RUNS KEY -> {value n}: of RUNS (N -> dict holding preset, preset_at_search's dict), the
+# value of KEY (vctrl_mv or n1_mv) farthest from 0, signed, and its N. An error when a run has no
+# preset or KEY, or RUNS is empty.
+proc ::avrin::bhv::preset_worst {runs key} {
+    if {[dict size $runs] == 0} { error "avrin::bhv: preset_worst: no runs" }
+    set worst ""; set worst_n ""
+    dict for {n r} $runs {
+        if {![dict exists $r preset $key]} { error "avrin::bhv: preset_worst: N = $n has no preset $key" }
+        set v [num [dict get $r preset $key] "N = $n's $key"]
+        if {$worst eq "" || abs($v) > abs($worst)} { set worst $v; set worst_n $n }
+    }
+    return [list $worst $worst_n]
+}
+
 # Cold starts at each N of NS (even, 10..18), side by side (one ngspice process each), in RUNDIR.
-# Returns a dict: coldstart_us (the worst reset-to-lock time), worst_n, and per N a dict with band,
-# us, state, cpu_s. An error (after all have run) when any run fails, does not reach lock, or ends in
-# calibration failed; its message lists every N's result.
+# Returns a dict: coldstart_us (the worst reset-to-lock time), worst_n, vmid_set (the model's settled
+# vmid, vmid_settled), and per N a dict with band, us, state, cpu_s and preset (preset_at_search: vctrl
+# and n1 against the settled vmid when the search starts). An error (after all have run) when any run
+# fails, does not reach lock, or ends in calibration failed; its message lists every N's result.
 proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
     variable cold
     variable tmax_cold
     variable cold_points
     set p [read_folder $pdir]
     set vdd [dict get $p blocks vdd]
+    set vset [vmid_settled $p]
+    set twait [bias_wait_s]
     file mkdir $rundir
     set vvp [compile_logic $rundir]
     set jobs {}
@@ -590,6 +651,8 @@ proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
             set w [until [::avrin::meas::read_wrdata [file join $dir cold.dat]] [num $tend sim_end_s]]
             set r [reset_to_lock [dict get $w time] [dict get $w v(rsta)] [dict get $w v(lock)] [dict get $w v(calf)] [expr {$vdd / 2}]]
             dict set r band [band_at $w [lindex [dict get $w time] end] [expr {$vdd / 2}]]
+            dict set r preset [preset_at_search [dict get $w time] [dict get $w v(en)] [dict get $w v(vctrl)] [dict get $w v(n1)] \
+                $vset [expr {$vdd / 2}] $twait]
             set r
         } r]} {
             set r [dict create state error message $r]
@@ -599,7 +662,7 @@ proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
         dict set out $n $r
     }
     lassign [worst_lock $out] worst worst_n
-    return [dict create coldstart_us $worst worst_n $worst_n runs $out]
+    return [dict create coldstart_us $worst worst_n $worst_n vmid_set $vset bias_wait_s $twait runs $out]
 }
 
 # worst_lock RUNS -> {us n}: the longest reset-to-lock time of RUNS (N -> dict with state and us) and its

@@ -603,7 +603,8 @@ proc ::avrin::mblocks::ac_error {vals rows} {
 #                   pump's output over one aligned cycle, out held at vmid; positive into the filter);
 #                   t_div (the divider's clock edge at its out_buffer's output to the divided rising edge);
 #                   r1 c1 c2 r3 c3 (the filter as built: the netlist's values times rscale, cscale);
-#                   r_hold (the hold switch's on resistance); pushing_pct (the push band's df/f over
+#                   r_hold (the hold switch's on resistance, vctrl's and in's each); r_hold_n1 (C1's node
+#                   n1's hold switch to vmid, its on resistance); pushing_pct (the push band's df/f over
 #                   dvdd/vdd at mid control, %/%); push_band. More keys may follow (readers fail on a key
 #                   they need that is missing and ignore others); the model bench adds search_band, the
 #                   band that the logic's search picks at N = 16.
@@ -616,7 +617,7 @@ proc ::avrin::mblocks::ac_error {vals rows} {
 namespace eval ::avrin::mblocks {
     # The keys of blocks.txt that every reader needs, in the order written (corner is a name).
     variable KEYS {corner vdd vmid v_lo v_hi t_pfd_dly t_pfd_rst t_wide q_rst t_div r1 c1 c2 r3 c3 r_hold
-                   pushing_pct push_band}
+                   r_hold_n1 pushing_pct push_band}
 }
 
 # write_kvsteps FOLDER RESULTS -> FOLDER/kvco_steps.csv (`n,band,vctrl,v_a,v_b,f_a,f_b,kvco`), one row a
@@ -861,7 +862,9 @@ proc ::avrin::mblocks::deck_div {corner data rshunt} {
 
 # The loop filter: copy XA with hold low and a 1 A AC current into in (its transimpedance is v(va));
 # copy XH with hold high, vmid at VMID and both in and vctrl held V_HOLD above it by sources (the current
-# of vctrl's source, less R4's, through the switch).
+# of vctrl's source, less R4's, through the switch; C1's node n1, tied to vmid by a switch of its own
+# and to in through R1, sits between them: n1_hold_v and in_hold_v, the two above vmid, give that
+# switch's resistance, n1_switch_r).
 proc ::avrin::mblocks::deck_filter {corner vmid data rshunt} {
     variable AC_F0
     variable AC_F1
@@ -873,6 +876,7 @@ proc ::avrin::mblocks::deck_filter {corner vmid data rshunt} {
         [format "vhv vh 0 %.6g" [expr {$vmid + $V_HOLD}]] [format "vhi ih 0 %.6g" [expr {$vmid + $V_HOLD}]] \
         ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "op" \
         "let i_hold = -i(vhv)" "echo \"i_hold_a = \$&i_hold\"" \
+        "let dn1 = v(xh.n1) - v(vm)" "echo \"n1_hold_v = \$&dn1\"" "let din = v(ih) - v(vm)" "echo \"in_hold_v = \$&din\"" \
         [format "ac dec 10 %g %g" $AC_F0 $AC_F1] \
         "let zr = real(v(va))" "let zi = imag(v(va))" "wrdata $data zr zi" ".endc" ".end"
     return [join $lines \n]
@@ -1073,14 +1077,26 @@ proc ::avrin::mblocks::job_div {corner} {
     return [dict create t_div $d t_div_spread $spread]
 }
 
+# n1_switch_r R1 V DN1 -> the resistance of the hold switch from C1's node n1 to vmid, from the filter
+# run's copy XH: in held V above vmid, n1 DN1 above it, between R1 (from in) and the switch (to vmid),
+# which carry the same current: R1 DN1 / (V - DN1). Refused: a value not a number, R1 or V not positive,
+# DN1 not within (0, V) (n1 not between in and vmid: no switch, or not the circuit described).
+proc ::avrin::mblocks::n1_switch_r {r1 v dn1} {
+    set r1 [num $r1 R1]; set v [num $v in_hold_v]; set dn1 [num $dn1 n1_hold_v]
+    if {!($r1 > 0) || !($v > 0)} { error "avrin::mblocks: n1_switch_r: R1 and V must be positive ($r1, $v)" }
+    if {!($dn1 > 0 && $dn1 < $v)} { error "avrin::mblocks: n1_switch_r: n1 sits $dn1 V above vmid, not between vmid and in ($v V above it): no hold switch on n1" }
+    return [expr {$r1 * $dn1 / ($v - $dn1)}]
+}
+
 # The filter as built (the netlist's values) and its check: the AC run's transimpedance within AC_TOL of
-# the values', or an error; r_hold from the operating point with hold high.
+# the values', or an error; r_hold (vctrl's hold switch, as in's) and r_hold_n1 (n1's) from the
+# operating point with hold high.
 proc ::avrin::mblocks::job_filter {corner vmid rscale cscale} {
     variable AC_TOL
     variable V_HOLD
     set vals [filter_values [dict get $corner netlist] $rscale $cscale]
     lassign [simulate $corner m_filter [list ::avrin::mblocks::deck_filter $corner $vmid]] w fig
-    if {![dict exists $fig i_hold_a]} { error "the filter run printed no i_hold_a" }
+    foreach k {i_hold_a n1_hold_v in_hold_v} { if {![dict exists $fig $k]} { error "the filter run printed no $k" } }
     foreach k {frequency zr zi} { if {![dict exists $w $k]} { error "the filter run wrote no column $k" } }
     set rows {}
     foreach f [dict get $w frequency] a [dict get $w zr] b [dict get $w zi] { lappend rows [list $f $a $b] }
@@ -1091,7 +1107,8 @@ proc ::avrin::mblocks::job_filter {corner vmid rscale cscale} {
     # the current through the switch: the source's, less R4's (vctrl to vmid, in parallel with it)
     set i [expr {[dict get $fig i_hold_a] - $V_HOLD / [dict get $vals r4]}]
     if {!($i > 0)} { error "the hold switch carries no current from vctrl to vmid ($i A)" }
-    return [dict create values $vals ac_error $err r_hold [expr {$V_HOLD / $i}]]
+    return [dict create values $vals ac_error $err r_hold [expr {$V_HOLD / $i}] \
+        r_hold_n1 [n1_switch_r [dict get $vals r1] [dict get $fig in_hold_v] [dict get $fig n1_hold_v]]]
 }
 
 # ---- Kvco at each lock point by held steps ---------------------------------------------------------
@@ -1651,6 +1668,7 @@ proc ::avrin::mblocks::measure_all {root_ corner_ folder} {
         q_rst [dict get $pfd q_rst] t_div [dict get [result m_div] t_div]]
     dict for {k v} [dict get $filt values] { if {$k ne "r4"} { dict set blocks $k $v } }
     dict set blocks r_hold [dict get $filt r_hold]
+    dict set blocks r_hold_n1 [dict get $filt r_hold_n1]
     dict set blocks pushing_pct [dict get $steps pushing_pct]
     dict set blocks push_band [dict get $search band]
     # more keys (readers ignore those they do not need)
@@ -1799,6 +1817,7 @@ proc ::avrin::mblocks::loop_params {root_ corner_ folder band {held {}}} {
         q_rst [dict get $pfd q_rst] t_div [dict get $div t_div]]
     dict for {k v} [dict get $filt values] { if {$k ne "r4"} { dict set blocks $k $v } }
     dict set blocks r_hold [dict get $filt r_hold]
+    dict set blocks r_hold_n1 [dict get $filt r_hold_n1]
     dict set blocks rscale $rscale
     dict set blocks cscale $cscale
     dict set blocks r4 [dict get $filt values r4]

@@ -10,7 +10,7 @@ Every figure below is from the **model**, at tt, from the runs named; none is fr
 |---|---|---|---|
 | `bhv_pfd` (bhv_pfd.sp) | ref fb clr up upb dn dnb wide vdd vss | ref rising sets up, fb rising sets dn; clr high holds both clear; up and dn cleared trst + tcq after both are high; wide set when up or dn has been high twide, cleared by the next ref rising edge. XSPICE logic | trst 30p, tcq 10p, twide 150p, tedge 10p (reset pulse about 41 ps) |
 | `bhv_charge_pump` (bhv_charge_pump.sp) | up upb dn dnb vbn vbp out vdd vss | i(out) = on [icp(1+mis/2) s(up-upb) tanh((vdd-out)/vhr) - icp(1-mis/2) s(dn-dnb) tanh(out/vhr)] - ileak | icp 52.5u (the transistor pump at tt, mid rail, charge_pump.md), mis 0, ileak 0, vhr 40m, vsteer 30m |
-| `bhv_loop_filter` (bhv_loop_filter.sp) | in vctrl hold vmid vdd vss | R1-C1 parallel C2 to vdd, R3 to vctrl, C3 to vdd, R4 vctrl to vmid; ideal {R*rscale}, {C*cscale}; hold pulls vctrl and in to vmid through ron each | the transistor filter's (cells/loop_filter.sch): r1 5.1k, c1 79p, c2 0.8p, r3 1.0k, c3 0.2p, r4 100meg; ron 500 |
+| `bhv_loop_filter` (bhv_loop_filter.sp) | in vctrl hold vmid vdd vss | R1-C1 parallel C2 to vdd, R3 to vctrl, C3 to vdd, R4 vctrl to vmid; ideal {R*rscale}, {C*cscale}; hold pulls vctrl and in to vmid through ron each, C1's node n1 through ron1 | the transistor filter's (cells/loop_filter.sch): r1 5.1k, c1 79p, c2 0.8p, r3 1.0k, c3 0.2p, r4 100meg; ron 500 (not measured), ron1 330 (n1's switch at tt) |
 | `bhv_vco` (bhv_vco.sp, core bhv_vco.va) | vctrl b0 b1 b2 b3 vbn vcm outp outn vdd vss (vcm taken, not used) | f = (f0[band] + kv[band] xlim (tanh((x-xc)/xlim) - tanh(-xc/xlim))) (1 + kpush (vdd/vdd_nom - 1)), x = vctrl - (vdd - 0.35); dphi/dt = f; outp,n = vdd - vcm_drop +- vswing/2 tanh(2 sin 2 pi phi)/tanh 2, each through rout | fitted to the transistor vco at tt (oscillator bench; bhv_vco.sp says where each number comes from): f0 at x = 0 from 1.830 GHz (band 0) to 5.56 GHz (band 14), band 11 3.90 GHz; kv the gain at x = xc (band 11: 3.45 GHz/V, 1.57 GHz/V at vctrl 0.42 V); xc -72m, xlim 0.15, kpush 0.045, vcm_drop 0.18, vswing 0.266, outputs through rout 750 (the ring's load resistors); band 15 extrapolated. These defaults predate the cap-bank fix: they give 3.924 GHz at vctrl 0.359 V in band 11, 2 % below the transistor vco there (model/bhv_vco.sp's comments) |
 | `bhv_out_buffer` (bhv_out_buffer.sp) | inp inn out vbn vdd vss | out = vdd (1 + tanh((inp-inn)/vsharp))/2 | vsharp 60m (about 9 ps edges at 4 GHz) |
 | `bhv_divider` (bhv_divider.sp) | clk m0 m1 m2 m3 out vdd vss | div2, then a down-counter reloading M = m3..m0 at c <= 1; out = that terminal count retimed, one edge each N = 2M clk. XSPICE logic | tcq 15p, tg 1p, tedge 20p |
@@ -131,7 +131,8 @@ bench measures at its own corner on the transistors (benches share no results):
    at that supply); the pump's DC currents over the control range;
    the PFD's delay, reset pulse and reset charge with ref and fb aligned, and its wide threshold; the
    divider's delay at 4 GHz; vmid; the loop filter as built (its netlist's values times rscale and
-   cscale, checked by an AC run of the cell within 1 %) and the hold switch's resistance. They write
+   cscale, checked by an AC run of the cell within 1 %) and the hold switches' resistances (r_hold, vctrl's
+   and in's; r_hold_n1, C1's node n1's, from n1's voltage between in and vmid). They write
    the folder: blocks.txt (`key = value`), osc_curves.csv (`band,vctrl,f_hz,cvar_f`), pump_dc.csv
    (`vout,i_up,i_dn`; pump_dc_m.csv, `m,vout,i_up,i_dn`, is read where a pump follows the ratio).
 2. model/small_signal.py: by loop_design.py's G = icp kvco D(s) Z / (2 pi N s), Z the filter as built
@@ -162,9 +163,13 @@ Every number comes from a parameter folder. `::avrin::bhv::loop_deck` writes the
   t_wide, clr = hold; every bridge and gate has its delay (1 ps; 10 ps output edges).
 - pump: i = on(en) [s(up) i_up(out) - s(dn) i_dn(out) + s(up) s(dn) q_x / t_pfd_rst], i_up and i_dn the
   pwl() of pump_dc.csv, q_x = q_rst - (i_up - i_dn)(vmid) t_pfd_rst.
-- filter: r1 c1 c2 r3 c3 as built, capacitors to vdd; hold ties in and vctrl to vmid through r_hold;
-  vmid is the folder's while en is high and vdd while low, an ideal source (the transistor bias's vmid
-  is slower to pull the filter down: rtl/avrin_params.svh's BIAS_WAIT); the 100 MOhm bleed is left out.
+- filter: r1 c1 c2 r3 c3 as built, capacitors to vdd; hold ties in and vctrl to vmid through r_hold and
+  C1's node n1 through r_hold_n1, as the cell's three switches do; vmid, while en is high, is the bias's
+  port as the folder's vmid_iv.csv gives it (the current it gives into the node against its voltage,
+  measured on the transistor bias at the corner: the diode's pull-up and the sink's pull-down, so that
+  the filter's preset from vdd pulls it as the transistors' does), an ideal source at the folder's vmid
+  only where the folder has no vmid_iv.csv; vdd while en is low (bias_cgm ties vmid to vdd when off);
+  the 100 MOhm bleed is left out.
 - varactors: C(vctrl, band), the pwl() of cvar_f, on vctrl beside C3, as I = C(v) dv/dt.
 - oscillator and divider: `bhv_osc_core` integrates f(vctrl, band) / N (f the band's pwl() of f_hz,
   chosen by the band pins; N = 2M from the m pins) into the divided clock's phase, unwrapped, and gives
@@ -180,6 +185,10 @@ Cold start: `::avrin::bhv::coldstart_all PDIR NS RUNDIR` compiles avrin_ctrl wit
 at 10.5 ns, RATIO written with N/2 at the reference edge at 33 ns; the logic drives en, hold (the
 filter's preset and the PFD's clr), band and m; fb and pfd_wide go back. Each run halts at lock or at
 calibration failed; a run that fails, does not lock by 8 us or ends in calibration failed is an error.
+The bench prints, beside coldstart_us, how far vctrl and C1's node n1 are from the model's settled vmid
+(the port's zero current) when the band search starts, en rising + BIAS_WAIT (rtl/avrin_params.svh):
+each N's in a note and the farthest as preset_search_vctrl_mv and preset_search_n1_mv (figures, no row;
+preset_at_search, preset_worst).
 Beside the transistors (benches/loop.tcl, step 5): `::avrin::bhv::step_run` runs the loop without the
 logic from the transistor run's start (band, M, vpre on the filter's nodes, hold's fall, the reference's
 first edge at the PFD, the first divided edge's offset to within 0.1 ps), and `response_gap` gives
