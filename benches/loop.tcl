@@ -30,10 +30,12 @@
 #      edge source (25 ps edges) through a source resistance and two kit buffers, clk_out into a kit clock
 #      buffer and a clock-root load, on supplies of their own. Both start with hold high, as the logic
 #      holds it through the band search: the operating point with the PFD held clear (its clr) and the
-#      filter's switch tying vctrl and the pump's node to vmid. Hold falls at 0.3 ns (HOLD_MIN), as soon
-#      as the operating point is made: while high it drags vctrl and the pump's node toward vmid, tens of
-#      mV from the preset, while C1 keeps its own start. The pre-run (the reference low, pipe mode,
-#      halted every 0.25 ns) ends at the divided clock's first rising edge after hold's fall; the main
+#      filter's switches tying vctrl, the pump's node and C1's node n1 to vmid. Hold falls at 0.3 ns
+#      (HOLD_MIN), as soon as the operating point is made: while high it drags vctrl and the pump's node
+#      toward vmid, tens of mV from the preset, and C1 by a few tenths of a mV. The pre-run (the reference
+#      low, pipe mode, halted every 0.25 ns) ends at the divided clock's first rising edge after hold's
+#      fall, and measures C1's move up to the first reference edge at the PFD; the main run starts C1 that
+#      far the other way (c1_pre_move_mv, c1_main_start_mv), so that C1 is at its start there; the main
 #      run, the same deck from the same start, has its reference's first edge reach the PFD PHASE_STEP
 #      ahead of that divided edge, so the loop's first comparison is of that pair from a clear PFD (no
 #      .ic on the PFD; no divided edge between hold's fall and it). The main run goes in steps until
@@ -60,8 +62,9 @@
 #   5. The model beside the transistors: the blocks measured at this corner into a parameter folder
 #      (benches/lib/model_blocks.tcl), then the behavioural loop without the logic (benches/lib/bhv_loop.tcl)
 #      on the same step from the same start: the same band and ratio, C2 and C3 at the same vpre and C1 at
-#      the same offset, hold falling at the same time, the reference's first edge at the PFD at the same
-#      time and the divided clock's first compared edge at the same offset from it (first_error_ps). It
+#      the main run's start (its hold switch on n1 then moves it as the transistors' does), hold falling
+#      at the same time, the reference's first edge at the PFD at the same time and the divided clock's
+#      first compared edge at the same offset from it (first_error_ps). It
 #      prints model_error_pct: the largest gap, over every reference cycle of the transistor run's record,
 #      between the two phase-error responses, as a share of PHASE_STEP (%), with the cycle where it falls
 #      (model_error_at_ns, from the first reference edge at the PFD) and the model's own first error and
@@ -173,6 +176,11 @@ puts "hold_ns = [expr {$thold * 1e9}]"
 puts "first_fb_ns = [expr {[dict get $run first] * 1e9}]"
 puts "pre_cpu_s = [dict get $run pre_cpu_s]"
 puts "pre_ns = [dict get $run pre_ns]"
+# C1's move from its start to the first reference edge at the PFD in the pre-run (hold's switch on n1
+# for HOLD_MIN, then C2's charge shared back through R1), and where the main run started C1 against it
+puts "c1_pre_move_mv = [expr {[dict get $run c1_move] * 1e3}]"
+puts "c1_main_start_mv = [expr {([dict get $run vc1_main] - $vc1) * 1e3}]"
+set vc1_main [dict get $run vc1_main]
 puts "run_end = [dict get {settling 0 settled 1 lost 2} [dict get $verdict state]]"
 
 # ---- figures ----
@@ -288,7 +296,7 @@ if {[dict get $verdict state] eq "lost"} {
     # runs from t = 0 and has an edge a period before the compared one, where the transistor divider,
     # starting from its operating point, has none after hold's fall (bhv_loop.tcl's tclr); hold itself
     # falls as the transistors' does
-    set mrun [::avrin::bhv::step_run $mp [file join $dir model] [dict create band $band m $M vpre $vpre vc1 $vc1 thold $thold \
+    set mrun [::avrin::bhv::step_run $mp [file join $dir model] [dict create band $band m $M vpre $vpre vc1 $vc1_main thold $thold \
         tclr [expr {[lindex $pairs 0 0] - $tref / 2}] \
         t_ref0 [lindex $pairs 0 0] e0 [lindex $pairs 0 1] tstop [expr {[lindex $time end] + $tref}]]]
     set gap [::avrin::bhv::response_gap $pairs [dict get $mrun pairs] $PHASE_STEP $tref]

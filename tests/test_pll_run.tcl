@@ -16,6 +16,18 @@ proc fails {script pattern} {
     return 1
 }
 
+# ---- c1_compensated: the main run's start of C1 against the pre-run's move ----
+# C1 starts at 0.3 V and falls 0.3 mV in the first ns, 0.1 mV in the next: at 1.5 ns it sits at 0.29965 V,
+# a move of -0.35 mV, so the main run starts it 0.35 mV above (a sign swap would start it 0.35 mV below)
+set cc [ok {::avrin::loopm::c1_compensated 0.3 {0 1e-9 2e-9} {0.3 0.2997 0.2996} 1.5e-9}]
+check "c1_compensated: the move at 1.5 ns is -0.35 mV" [near [dict get $cc move] -0.35e-3 1e-12]
+check "c1_compensated: the main run's start 0.35 mV above" [near [dict get $cc start] 0.30035 1e-12]
+set cc [ok {::avrin::loopm::c1_compensated 0.3 {0 1e-9 2e-9} {0.3 0.3004 0.3004} 0.5e-9}]
+check "c1_compensated: a rise of 0.2 mV at 0.5 ns starts C1 0.2 mV below" [near [dict get $cc start] 0.2998 1e-12]
+check "c1_compensated: a time outside the record refused" [fails {::avrin::loopm::c1_compensated 0.3 {0 1e-9 2e-9} {0.3 0.2997 0.2996} 3e-9} "*no sample*"]
+check "c1_compensated: a garbled sample refused" [fails {::avrin::loopm::c1_compensated 0.3 {0 1e-9 2e-9} {0.3 x 0.2996} 1.5e-9} "*"]
+check "c1_compensated: a garbled start refused" [fails {::avrin::loopm::c1_compensated 0.3V {0 1e-9 2e-9} {0.3 0.2997 0.2996} 1.5e-9} "*"]
+
 # ---- slow_mode_start ----
 # The averaged linear loop of slow_mode_start's comment, integrated by RK4 (0.05 ns) from (e, v1, 0, 0):
 # the phase error at each time of AT (s).

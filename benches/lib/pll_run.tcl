@@ -322,18 +322,26 @@ proc main_run {vstart t0 thold {deck pll_deck}} {
 # T0 = that less the path). Up to T0 the two runs are one, so E is the divided edge that the main run
 # compares first, from a clear PFD: none comes between hold's fall and that reference edge. Hold falls
 # early (HOLD_MIN) because while it is high it ties vctrl and the pump's node to vmid, tens of mV from the
-# preset, while C1 keeps its preset: held until the first divided edge (7.3 ns at tt) it kicked vctrl by
-# -15 / -13 / +4 mV at tt / ss_hot / ff_cold. Where E comes too soon after hold's fall (E - PHASE_STEP -
-# path - THOLD under HOLD_LEAD), the pre-run is made again with hold falling HOLD_AFTER after E, and the
-# next divided edge found. Returns main_run's dict with t0, thold, first (E), pre_cpu_s, pre_ns (the
-# pre-runs' CPU and simulated time).
+# preset: held until the first divided edge (7.3 ns at tt) it kicked vctrl by -15 / -13 / +4 mV at tt /
+# ss_hot / ff_cold. Its third switch ties C1's node n1 to vmid too, and in its HOLD_MIN drags C1 by
+# (vmid - vc1) HOLD_MIN / (R_on C1), a few tenths of a mV, which the step's start (C1 within about 0.07
+# mV, slow_mode_start) can't take: the pre-run, the same deck from the same start up to the first
+# reference edge at the PFD (E - PHASE_STEP), measures C1's move there (hold's drag, and C2's charge
+# shared back through R1 after it), and the main run starts C1 that far the other way (c1_compensated),
+# so that C1 is at its start when the first reference edge reaches the PFD (the bench's start_charge_mv).
+# Where E comes too soon after hold's fall (E - PHASE_STEP - path - THOLD under HOLD_LEAD), the pre-run
+# is made again with hold falling HOLD_AFTER after E, and the next divided edge found. Returns main_run's
+# dict with t0, thold, first (E), pre_cpu_s, pre_ns (the pre-runs' CPU and simulated time), c1_move (C1's
+# move in the last pre-run, V) and vc1_main (the main run's start of C1, V).
 proc main_run_found {vstart {deck pll_deck}} {
     global PHASE_STEP HOLD_LEAD HOLD_MIN HOLD_AFTER path
     set thold $HOLD_MIN
     set cpu0 [::avrin::ng::cpu_s]
     set pre_ns 0.0
+    lassign $vstart vpre vc1 slow
+    if {$vc1 eq ""} { set vc1 $vpre }
     for {set try 1} {1} {incr try} {
-        lassign [find_first_edge $vstart $thold $deck] e tlast
+        lassign [find_first_edge $vstart $thold $deck] e tlast c1wave
         set pre_ns [expr {$pre_ns + $tlast}]
         if {$e - $PHASE_STEP - $path - $thold >= $HOLD_LEAD} break
         if {$try >= 3} { error "pll_pre: the divided clock's edge after hold's fall came within [expr {$HOLD_LEAD * 1e9}] ns of it in 3 pre-runs" }
@@ -341,13 +349,17 @@ proc main_run_found {vstart {deck pll_deck}} {
     }
     set pre_cpu [expr {[::avrin::ng::cpu_s] - $cpu0}]
     set t0 [expr {$e - $PHASE_STEP - $path}]
-    puts stderr [format {[loop] pre-run: the divided clock's first edge after hold's fall (%.3f ns) at %.3f ns: the reference's first edge reaches the PFD at %.3f ns} \
-        [expr {$thold * 1e9}] [expr {$e * 1e9}] [expr {($t0 + $path) * 1e9}]]
-    set run [main_run $vstart $t0 $thold $deck]
-    return [dict merge $run [dict create t0 $t0 thold $thold first $e pre_cpu_s $pre_cpu pre_ns $pre_ns]]
+    set comp [::avrin::loopm::c1_compensated $vc1 [dict get $c1wave time] [dict get $c1wave v(xpll.xlf.n1)] [expr {$t0 + $path}]]
+    set vmain [lreplace [list $vpre $vc1 {*}[expr {[llength $vstart] == 3 ? [list $slow] : {}}]] 1 1 [dict get $comp start]]
+    puts stderr [format {[loop] pre-run: the divided clock's first edge after hold's fall (%.3f ns) at %.3f ns: the reference's first edge reaches the PFD at %.3f ns; C1 moved %+.4f mV by then, the main run starts it at %+.4f mV from its start} \
+        [expr {$thold * 1e9}] [expr {$e * 1e9}] [expr {($t0 + $path) * 1e9}] [expr {[dict get $comp move] * 1e3}] [expr {([dict get $comp start] - $vc1) * 1e3}]]
+    set run [main_run $vmain $t0 $thold $deck]
+    return [dict merge $run [dict create t0 $t0 thold $thold first $e pre_cpu_s $pre_cpu pre_ns $pre_ns \
+        c1_move [dict get $comp move] vc1_main [dict get $comp start]]]
 }
-# The pre-run with hold falling at THOLD: {E TLAST}, E the divided clock's first rising edge after
-# THOLD, TLAST where the run halted (E and FIND_STEP at most later); an error when none comes by FIND_MAX.
+# The pre-run with hold falling at THOLD: {E TLAST C1}, E the divided clock's first rising edge after
+# THOLD, TLAST where the run halted (E and FIND_STEP at most later), C1 the record of C1's node
+# (read_wrdata's dict: time, v(xpll.xlf.n1)) up to there; an error when no edge comes by FIND_MAX.
 proc find_first_edge {vstart thold deck} {
     global dir corner band vdd FIND_STEP FIND_MAX
     set fb_file [file join $dir pll_pre_fb.dat]
@@ -371,8 +383,10 @@ proc find_first_edge {vstart thold deck} {
             error "pll_pre: the divided clock gave no rising edge from [expr {$thold * 1e9}] to [expr {$FIND_MAX * 1e9}] ns: the ring or the divider did not start"
         }
     }
+    set c1_file [file join $dir pll_pre_c1.dat]
+    ::avrin::ng::command $h "wrdata $c1_file v(xpll.xlf.n1)"
     ::avrin::ng::finish $h
-    return [list $e $ts]
+    return [list $e $ts [::avrin::meas::read_wrdata $c1_file]]
 }
 
 # The cycles judged, from the main run's record WAVE (read_wrdata of its data) and VERDICT: each
@@ -398,6 +412,15 @@ proc judged_cycles {wave verdict} {
 
 # ---- the loop's arithmetic (tests/test_pll_run.tcl) ----
 namespace eval ::avrin::loopm {}
+
+# c1_compensated VC1 TIMES N1 T -> dict move (V: C1's node N1 at T, sampled from the pre-run's record
+# TIMES, N1, less its start VC1) and start (VC1 - move: where the main run starts C1, so that the same
+# move brings it to VC1 at T). Refused: a garbled VC1 or sample, T outside the record.
+proc ::avrin::loopm::c1_compensated {vc1 times n1 t} {
+    set vc1 [::avrin::meas::num $vc1 VC1]
+    set move [expr {[::avrin::meas::sample_at $times $n1 $t] - $vc1}]
+    return [dict create move $move start [expr {$vc1 - $move}]]
+}
 
 # samples TIMES VALUES TS -> the waveform's value at each time of TS (ascending), linear between the
 # samples either side, in one walk. Refused: TS not ascending, a time outside the samples, lists of
