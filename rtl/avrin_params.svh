@@ -53,16 +53,21 @@ localparam int BAND_UP_PCT   = 9;    // reach assumed above vmid, % of the targe
 //
 // The logic's other counts (avrin_ctrl and its modules). Times from the transistor runs named.
 localparam int BIAS_WAIT     = 256;  // reference cycles in BIAS (1.024 us) before the search, from en rising.
-                                     // The bias's currents settle in 9.7 ns at ss_hot (vbn within 2 %,
-                                     // cells/bias_cgm.md, transistors); the kicked ring's first divided
-                                     // edge comes 0.45 ns after its start (benches/vco.tcl); the longest part is
-                                     // vmid pulling the filter's C1 down from vdd (en low holds vmid at vdd):
-                                     // 472 ns to within 10 mV for a bare 62 pF at ss_hot (cells/bias_cgm.md,
-                                     // transistors), 762 ns scaled to ss_hot's C1 of 87 pF x 1.15; the whole
-                                     // first-cut filter took 0.7 to 1.2 us to within 5 mV (cells/loop_filter.md),
-                                     // 1.0 to 1.7 us scaled to 87 pF (both calculated from those runs, not
-                                     // simulated). 1.024 us covers the first; the tail runs into the first
-                                     // windows, whose decision (the top bit) is the coarsest.
+                                     // The longest part is the loop filter's preset (en low holds vmid, and so
+                                     // every filter node, at vdd): with hold's switch on C1's node and vmid's
+                                     // sink at 122 uA, vctrl is within 1 mV of its settled level 520 / 710 / 386
+                                     // ns after en at tt / ss_hot / ff_cold and C1's node 548 / 753 / 402 ns
+                                     // (benches/unit/filter_preset.sp, transistors, commit 2c67a29's cells);
+                                     // 1 mV is about 1/20 of a search count (1/64 of the target) at the
+                                     // oscillator's 61 %/V. 1.024 us leaves 271 ns (26 %) after C1's 1 mV at
+                                     // ss_hot, the slowest; the search then starts with vctrl 0.05 mV and C1
+                                     // 0.08 mV from it there (0.001 mV or less at tt and ff_cold). Before the
+                                     // switch on C1's node (R1 C1 = 403 ns) vctrl took 2.4 / 3.4 / 1.7 us and
+                                     // the search counted on a falling vctrl. The cold start (model, the logic
+                                     // in d_cosim) was 2.963 / 3.459 / 3.579 us at this wait against 4 us: a
+                                     // longer wait adds to it one for one. vbn is within 2 mV 178 / 236 / 143
+                                     // ns after en (filter_preset.sp); the kicked ring's first divided edge comes
+                                     // 0.45 ns after its start (benches/vco.tcl).
 localparam int CNT_SYNC_LAT  = 2;    // reference cycles (8 ns) by which the synchronised fb count lags the
                                      // fb clock: the two flops per bit; the search waits SEARCH_SETTLE plus
                                      // this after a code change, so the counted window starts SEARCH_SETTLE
