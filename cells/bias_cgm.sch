@@ -313,7 +313,7 @@ across RV: vcm follows vdd at high frequency as vctrl does, and the replica's no
 the headroom the ring's lacks at ss_hot (vcm 0.40 V), so vcm moves 0.36 mV against vdd for 1 % of vdd at ss_hot, against
 the ring's outputs' 1.77 mV (ring_tail.sp). en low: N44 off, vcm at vdd.
 vmid: pmos_lvt diode N11 (6 units of 8 fins) at ~2.6 uA a fin, where its |Vgs| is ~0.35 V at all three corners,
-pulled down by N12 (8 units of 12 fins, ~124 uA): the sink sets the slew, and the diode's gm the tail, of the filter's
+pulled down by N12 (8 units of 12 fins, ~122 uA): the sink sets the slew, and the diode's gm the tail, of the filter's
 preset of C1 (79 pF, tied to vmid by hold) from vdd: both were half (4 and 6 fins a unit) until the preset had to end
 inside the logic's BIAS_WAIT at ss_hot (cells/loop_filter.md); twice the fins a unit, the same units and density, so
 vmid's level (within 7 uV), tempco and mismatch stay, and the mismatch netlist's instance count.

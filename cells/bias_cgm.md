@@ -191,12 +191,16 @@ vbn at vss, vbp at vdd, vcm at vdd, no current.
   the same way, so it is not this change's; the transient's own operating point then converged by
   dynamic gmin stepping, and the figures above are from that run. This deck had not been run at ss_hot
   or ff_cold on the cell of 1ed66ed.
-- vmid: pmos_lvt diode N11 (m=6 units of 4 fins) from vdd at about 2.6 uA a fin, where its |Vgs| is close to
-  0.35 V at all three corners (a near zero-temperature-coefficient point), sunk by N12 (m=8 units of 6 fins:
-  48/8 of the branch, about 60 uA). vmid follows vdd (0.95-0.98
-  V/V). Its drive: pull-up is the diode (output resistance about 1 kOhm, strong), pull-down is the
-  62 uA sink: a 62 pF load preset from vdd comes within
-  10 mV of vmid in about 450 ns (bench figure below; ideal 62 pF, no hold switch).
+- vmid: pmos_lvt diode N11 (m=6 units of 8 fins) from vdd at about 2.6 uA a fin, where its |Vgs| is close to
+  0.35 V at all three corners (a near zero-temperature-coefficient point), sunk by N12 (m=8 units of 12
+  fins: 96 fins against N1's 64, about 122 uA at tt). vmid follows vdd (0.95-0.98 V/V). Its drive: pull-up is
+  the diode, pull-down the sink; the filter's preset from vdd (C1 79 pF, tied to vmid by hold's switch on
+  its node) is slewed by the sink and ends on the diode's 1/gm with C1. Until commit 2c67a29 both were
+  half (4 and 6 fins a unit, about 62 uA): the preset then ended 1.5 to 3.4 us after en, past the logic's
+  BIAS_WAIT (docs/failures/filter-preset-into-search.md); twice the fins a unit, the same units, keep the
+  density (vmid's level, its tempco and its supply slope) and the mismatch netlist's instance count
+  (under the specification's 15 mV an instance, vmid's spread is the units', unchanged). Cost: the sink's
+  62 uA more from vdd (below).
 - Start-up: N21 (pmos_rvt, weak, gate na) from vdd and the enable switch N20 (pmos_rvt, gate enb)
   below it raise st while na is low; N24 then pulls pb down and na up; once the core runs N22
   (nmos_slvt, 4 fins on na) holds st at ~10 mV and N24 is off. N21 sits on vdd (not below N20) so
@@ -354,6 +358,27 @@ kept): the vbn unit current's 24 % (linear) is N4 16.5 %, N2 9.8 %, N1 9.1 %, N3
 5.0 %, N32 2.6 %, the OTA's four devices about 0.8 % each; vbp's adds N7 (7.1 %) and N8 (4.1 %). The
 cold corner is worst: at -40 C the devices' gm/Id is highest. Not met: a figure near 5 % needs the pmos
 mirror's share cut (more units at a higher core current, or degeneration that converges).
+
+## benches/unit/bias.sp with vmid's diode and sink at twice the fins a unit (commit 2c67a29)
+`make unit DECK=benches/unit/bias.sp CORNER=C`, transistors, 2026-12-22, the cell of commit 2c67a29 (N11 6
+units of 8 fins, N12 8 units of 12) against the cell of 7c4bcf3 (4 and 6 fins) in brackets, the same deck
+on the same day:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vmid (V) | 0.346368 (0.346368) | 0.303495 (0.303502) | 0.382619 (0.382619) |
+| d vmid / d vdd | 0.9797 (0.9798) | 0.9619 (0.9619) | 0.9852 (0.9852) |
+| supply current (uA) | 371.4 (309.4) | 426.2 (354.4) | 348.1 (290.7) |
+| supply current, en low (nA) | 10.1 (7.8) | 303.3 (260.9) | 1.47 (0.94) |
+| vmid preset of 62 pF from vdd to within 10 mV (ns) | 258 (480) | 280 (514) | 245 (460) |
+| saturation margin N11 / N12 (V) | 0.192 / 0.244 (0.192 / 0.244) | 0.119 / 0.170 (0.119 / 0.170) | 0.238 / 0.302 (0.238 / 0.302) |
+
+The sink's current doubles (+62 / +72 / +57 uA from the supply); vmid's level moves by 7 uV at most
+and its supply slope by 0.0001. With en low the larger N12 and N11 leak 2 to 42 nA more. The filter's
+preset with this bias: cells/loop_filter.md (benches/unit/filter_preset.sp). Not rerun on this cell:
+bias_mc.sp (the same units: vmid's spread is set by the units' count, not their fins, under the
+specification's 15 mV an instance), bias_noise.sp, bias_start.sp (vbn's start: filter_preset.sp gives vbn
+within 2 mV 178 / 236 / 143 ns after en, as before).
 
 ## benches/unit/bias.sp on the cell as drawn (K = 64)
 `make unit DECK=benches/unit/bias.sp CORNER=ss_hot`, transistors, 2026-12-21, the cell as drawn; in

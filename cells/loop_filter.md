@@ -60,49 +60,89 @@ docs/failures/loop-filter-retune.md.
   its pole with C1 is near 27 Hz, far below the loop's bandwidth.
   R4 is an ideal resistor (ASAP7 has none) of a value that no on-chip resistor of practical area
   gives: a circuit must take its place before layout (docs/operating-points.md).
-hold: transmission gates N3/N4 (vctrl to vmid) and N5/N6 (in to vmid), 8 fins each at l=20n;
-holdb from the inverter N1/N2 inside the cell. Presetting both in and vctrl avoids a slow settle
-through R3.
+hold: transmission gates N3/N4 (vctrl to vmid) and N5/N6 (in to vmid), 8 fins each at l=20n, and
+N7/N8 (C1's node n1 to vmid), 24 fins at l=20n; holdb from the inverter N1/N2 inside the cell.
+Presetting both in and vctrl avoids a slow settle through R3; the switch on n1 takes C1 to vmid
+directly, not through R1 (below: the preset). 24 fins on n1 for its on resistance: at 8 fins (the
+other switches' size; 16 and 24 tried in the same deck, transistors, the bias at its present size)
+n1 lagged vmid by 1.5 times vmid's own error in the preset's tail at ss_hot and reached 1 mV at 1118
+ns; 16 fins 850 ns, 24 fins 753 ns, 32 fins 703 ns. Its leakage off grows with its fins (below);
+its charge at hold's fall goes into C1's 79 pF (a few uV), not into vctrl's C3.
 
-## Figures (benches/unit/loop_filter.sp; transistors for the switches, ideal R and C)
-Run: `make unit DECK=benches/unit/loop_filter.sp CORNER=C` at each corner in a clean clone of commit
-f4019e0 (R1 5.1k, C1 79p, C2 0.8p, R3 1.0k, C3 0.2p, R4 100M; bias_cgm of cb525b7), 2026-12-20. The
-first cut's figures (b555894: R1 4.0k, C1 62p, C2 1.2p, R3 4.8k) in brackets; the filter of 29a3980
-(R1 4.2k, C1 87p) was never run in this deck.
+## The preset (benches/unit/filter_preset.sp; transistors, bias_cgm with the filter as in the PLL)
+The logic holds en low and hold high in OFF, then raises en and keeps hold high through BIAS_WAIT
+(1.024 us) and the band search. With en low bias_cgm ties vmid to vdd, so every node of the filter
+starts at vdd; after en rises vmid's sink pulls the filter down to vmid through the hold switches.
+The deck starts from that operating point (en low, hold high), raises en at 20 ns, and compares each
+node with a copy on from the start. Runs: `make unit DECK=benches/unit/filter_preset.sp CORNER=C`,
+2026-12-22, on the cells of commit 7c4bcf3 (before: no switch on n1, vmid's sink 62 uA) and of commit
+2c67a29 (after: the switch on n1, vmid's diode and sink at twice the fins a unit, about 122 uA; the
+bench of 21db432). Times from en's rise, ns; errors against the settled copy when the search starts
+(en + 1.024 us), mV. Before / after:
+
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| transimpedance in -> vctrl at 1 / 10 / 100 MHz (Ohm) | 5412 / 4801 / 1497 (4644 / 3690 / 949) | 6039 / 5337 / 1323 (4994 / 4069 / 781) | 4877 / 4177 / 1697 (4445 / 3231 / 1136) |
-| phase at 10 MHz (deg) | -20.5 (-26.1) | -25.4 (-31.7) | -16.5 (-21.5) |
-| preset from vdd to within 5 mV of vmid, vmid from bias_cgm (ns) | 1577 (933) | 2061 (1194) | 1183 (717) |
-| vctrl after the preset / vmid (V) | 0.3481 / 0.3477 | 0.3093 / 0.3078 | 0.3830 / 0.3829 |
-| hold low: current through R4 and both switches, vctrl at 0.15 V (pA) | -2002 (-2002) | -1618 (-1618) | -2765 (-2765) |
+| vctrl within 1 mV | 2440 / 520 | 3408 / 710 | 1692 / 386 |
+| vctrl within 5 mV | 1563 / 406 | 2208 / 539 | 1079 / 312 |
+| n1 (C1) within 1 mV | 3279 / 548 | 4480 / 753 | 2317 / 402 |
+| n1 within 5 mV | 2399 / 433 | 3277 / 582 | 1699 / 329 |
+| in within 1 mV | 2550 / 522 | 3548 / 714 | 1773 / 387 |
+| vmid within 1 mV | 2305 / 518 | 3201 / 706 | 1614 / 384 |
+| vctrl's error at the search's start | +13.60 / +0.0008 | +24.89 / +0.052 | +5.78 / +0.0000 |
+| n1's error at the search's start | +61.2 / +0.0012 | +100.8 / +0.078 | +28.9 / -0.0000 |
+| vmid's error at the search's start | +10.64 / +0.0005 | +18.82 / +0.050 | +4.72 / -0.0001 |
+| settled vmid (V) | 0.346368 / 0.346368 | 0.303502 / 0.303495 | 0.382619 / 0.382619 |
+
+Criterion: vctrl and C1 within 1 mV of the settled preset before the search's first window. One count
+of the search is 1/64 of the target (1.6 %); at the oscillator's gain over f of about 61 %/V, 1 mV is
+0.06 % of f, about 1/26 of a count: the preset then moves no count, while the 14 to 25 mV left before
+(0.8 to 1.5 % of f) was most of a count. C1 counts as much as vctrl: through R1 and in's switch it pulls
+in and vctrl off vmid during the search (before: vctrl 13.6 mV off with C1 61 mV off at tt), and after
+the search hold falls with C1 where it is, the loop's start. After the change C1's node is within 1 mV
+753 ns after en at ss_hot, the slowest: 271 ns (26 % of BIAS_WAIT) before the search starts, where it
+is 0.08 mV off; at tt and ff_cold 0.001 mV or less.
+
+Why it was slow: R1 C1 (403 ns) lay in the path of C1's charge, and vmid's output resistance behind
+it: vmid is a pmos diode (N11) on a fixed sink (N12). The sink slews the filter (79 pF from vdd) and
+then the diode's 1/gm sets the tail with C1 (at 62 uA, through an 8-fin switch on n1, a time
+constant of about 240 ns at ss_hot, read from the run's tail); through R1 the tail was (R1 + Ron + 1/gm) C1 and C1's current held vmid itself 10 to 19 mV
+high at the search's start. The switch on n1 alone (8 fins, the sink as it was) brought vctrl's 1 mV to
+1067 / 1478 / 776 ns, still past 1.024 us at tt and ss_hot; with the sink and the diode at twice the
+fins a unit (bias_cgm.md) and 8 fins on n1: 678 / 980 / 470 ns, n1 769 / 1118 / 525; with 24 fins on
+n1 the table's figures (the same deck, transistors, decks of those variants not kept).
+
+## Figures (benches/unit/loop_filter.sp; transistors for the switches, ideal R and C)
+Run: `make unit DECK=benches/unit/loop_filter.sp CORNER=C` at each corner, 2026-12-22, the cells of
+commit 2c67a29 and the bench of 21db432 (the leakage read at the operating point; before 21db432 at
+the end of a 3 us transient, whose vctrl rows this gives again). The AC rows are those of the run of
+f4019e0 (R1 5.1k, C1 79p, C2 0.8p, R3 1.0k, C3 0.2p, R4 100M) to the ohm and 0.1 degree. Leakage:
+positive into the filter's node; before the switch on n1 in brackets (the cells of 7c4bcf3, the same
+bench).
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| transimpedance in -> vctrl at 1 / 10 / 100 MHz (Ohm) | 5412 / 4801 / 1497 | 6039 / 5337 / 1323 | 4877 / 4177 / 1697 |
+| phase at 10 MHz (deg) | -20.5 | -25.4 | -16.5 |
+| hold low: vctrl's source, through R4 and vctrl's switch, vctrl at 0.15 V (pA) | -2002 (-2002) | -1618 (-1618) | -2765 (-2765) |
 | hold low: the same, vctrl at vdd - 0.15 V (pA) | 2023 (2023) | 2216 (2216) | 2388 (2388) |
+| hold low: in's source, in's switch and n1's through R1, in at 0.15 V (pA) | -9.5 (-2.3) | -731 (-183) | +0.03 (-0.00) |
+| hold low: the same, in at vdd - 0.15 V (pA) | 92 (23) | 1907 (477) | 141 (35) |
+| hold low: n1's switch alone (R1's current), n1 at 0.15 V (pA) | -7.1 | -549 | +0.02 |
+| hold low: the same, n1 at vdd - 0.15 V (pA) | 70 | 1430 | 106 |
 
-The preset from a filter charged to vdd takes 1.2 to 2.1 us, longer than the logic's BIAS_WAIT of
-1.024 us (rtl/avrin_params.svh, not this cell's): its rest runs into the first search windows, as
-before (0.7 to 1.2 us against the first cut's 62 pF). The model's cold start holds vmid ideal and
-does not see it (model/README.md); a transistor cold start has not been run.
+The leakage rows hold vmid at vdd - 0.35 V, so R4 alone carries -2000 / +2000 pA of vctrl's rows at tt
+(-1435 / +1739 pA at ss_hot, -2765 / +2353 pA at ff_cold); vctrl's switch is the rest. The switch on n1
+leaks three times in's 8-fin switch (24 fins): at most 1.43 nA (ss_hot, C1 at vdd - 0.15 V), under R4's
+2 nA on vctrl.
 
-The table before these runs was from the first-cut values (R1 2.7k, C1 60p, C2 2p, R3 2k, C3 0.25p):
-its transimpedance, phase and preset rows were the old filter's (3645 / 2450 / 651 Ohm, -27.6
-degrees, 1048 ns at tt); its leakage rows, which depend on the switches, R4 and the bias, are what
-these runs give again, and its preset levels within 1 mV.
+Leakage effect: in lock the pump restores the filter's leakage every cycle. R4's 2.8 nA worst
+(ff_cold, vctrl at 0.15 V) is 2.8 nA x 4 ns = 11 aC a cycle, against the pump's 50 uA 0.22 ps of
+static phase error; n1's switch adds at most 1.43 nA x 4 ns / 61 uA = 0.09 ps at ss_hot (the pump's 61
+uA there) and 0.01 ps or less at tt and ff_cold. During the band search hold is high and R4 is
+shorted by the hold switches.
 
-The leakage rows hold vmid at vdd - 0.35 V, so R4 alone carries -2000 / +2000 pA of them at tt
-(-1435 / +1739 pA at ss_hot, -2765 / +2353 pA at ff_cold); the switches' own part is the rest, as
-before R4 was added (-2.4 / 23 pA at tt, -183 / 477 pA at ss_hot; from the earlier runs, not
-separated in these). The ff_cold AC run became possible with R4 and the bias's off-state clamps.
-
-Leakage effect: 2.8 nA worst (ff_cold, vctrl at 0.15 V, almost all of it R4) into the 80 pF filter
-is 35 mV/us of drift with the loop open; in lock the pump restores it every cycle: 2.8 nA x 4 ns =
-11 aC a cycle, against the pump's 50 uA, 0.22 ps of static phase error. During the band search
-hold is high and R4 is shorted by the hold switches.
-
-The preset time is set by R1 C1 (248 ns for the first cut, 365 ns with R1 4.2k and C1 87p, 403 ns now)
-and by the bias's vmid pull-down (about 62 uA): 0.7 to 1.2 us from a filter charged to vdd for the first
-cut's 62 pF, 1.2 to 2.1 us now (table). The logic waits 1.024 us
-(BIAS_WAIT) before the search; the rest of the preset runs into the first search windows, whose
-decision (the top bit) is the coarsest (rtl/README.md).
+The earlier tables (the first cut's values, R1 2.7k, C1 60p, C2 2p, R3 2k, C3 0.25p; R1 4.0k, C1 62p)
+gave the preset from vdd in 0.7 to 1.2 us to within 5 mV, from a transient started with the filter
+uncharged and the bias from zero (uic), not from the logic's start.
 
 ## Not run / open
 - The AC run covers the filter alone (ideal R and C, switches off); the loop's own response is the
