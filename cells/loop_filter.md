@@ -144,6 +144,20 @@ The earlier tables (the first cut's values, R1 2.7k, C1 60p, C2 2p, R3 2k, C3 0.
 gave the preset from vdd in 0.7 to 1.2 us to within 5 mV, from a transient started with the filter
 uncharged and the bias from zero (uic), not from the logic's start.
 
+## The loop bench on this cell (transistors)
+`signoff sim signoff/avrin.toml loop --corner tt` in the clone of commit ec01d29 (this cell, the bias of
+2c67a29, the loop bench's start measuring C1's move in its pre-run), 2026-12-22: every loop row met.
+The pre-run's C1 moved +0.104 mV from its start by the first reference edge at the PFD (hold's 0.3 ns
+on n1's switch, vmid 21.7 mV above C1's start, and C2's charge back through R1); the main run started
+C1 0.104 mV below, and start_charge_mv was +0.0016 mV (C1 against its start there); start_vctrl_mv
++0.72 mV. Settled at 60.0 ns (60 in the `.ci/run` of 4859de0), C1 drifting -0.043 mV/us over the judged
+cycles; wander 0.413 ps, static phase 0.085 ps (balance 0.362 ps), 6.0 ppm, spur -77.3 dBc (-93.15 in
+that run), power 2.085 mW (2.041: the bias's sink), model_error_pct 4.16 % (the model with its own n1
+switch started where the main run started C1); main run 775 CPU-s, the bench 1146.
+
 ## Not run / open
 - The AC run covers the filter alone (ideal R and C, switches off); the loop's own response is the
-  loop bench's. WIRE=2 was not run for this cell.
+  loop bench's. WIRE=2 was not run for this cell (nor filter_preset.sp).
+- The loop bench with the switch on n1 was run at tt only; ss_hot and ff_cold not.
+- The logic's bench's loop model (tb/loop_model.sv) still ties only in and vctrl to vmid, and slews vmid at
+  55 uA: not brought to this cell.

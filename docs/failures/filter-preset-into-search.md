@@ -38,3 +38,10 @@ lagged vmid by 1.5 times vmid's own error in the tail at ss_hot (the switch's re
 - The model: the behavioural loop's filter has the same switch (r_hold_n1, measured by the model bench's
   filter run), and the model bench prints vctrl's and n1's distance from the settled vmid when the search
   starts (preset_search_vctrl_mv, preset_search_n1_mv).
+
+## The loop bench after it
+`signoff sim signoff/avrin.toml loop --corner tt` on commit ec01d29 (transistors, 2026-12-22): every
+loop row met. The pre-run measured C1's move +0.104 mV, the main run started C1 that far below, and C1
+sat +0.0016 mV from its start when the first reference edge reached the PFD; settled at 60.0 ns, C1
+drifting -0.043 mV/us, wander 0.413 ps, static phase 0.085 ps, model_error_pct 4.16 %. Not run: the
+loop bench at ss_hot and ff_cold on these cells.
