@@ -64,10 +64,14 @@ localparam int BIAS_WAIT     = 256;  // reference cycles in BIAS (1.024 us) befo
                                      // 0.08 mV from it there (0.001 mV or less at tt and ff_cold). Before the
                                      // switch on C1's node (R1 C1 = 403 ns) vctrl took 2.4 / 3.4 / 1.7 us and
                                      // the search counted on a falling vctrl. The cold start (model, the logic
-                                     // in d_cosim) was 2.963 / 3.459 / 3.579 us at this wait against 4 us: a
-                                     // longer wait adds to it one for one. vbn is within 2 mV 178 / 236 / 143
-                                     // ns after en (filter_preset.sp); the kicked ring's first divided edge comes
-                                     // 0.45 ns after its start (benches/vco.tcl).
+                                     // in d_cosim; signoff sim model at ss_hot on commit 542d013, at ff_cold on
+                                     // 621b47f: the filter's model with the switch on C1's node) is 3.543 /
+                                     // 3.591 us at ss_hot / ff_cold against 4 us (3.459 / 3.579 before; tt not
+                                     // rerun: 2.963 before), the search starting with vctrl 0.030 / 0.001 mV
+                                     // and C1 0.045 / 0.000 mV from the model's settled vmid; a longer wait
+                                     // adds to it one for one. vbn is within 2 mV 178 / 236 / 143 ns after en
+                                     // (filter_preset.sp); the kicked ring's first divided edge comes 0.45 ns
+                                     // after its start (benches/vco.tcl).
 localparam int CNT_SYNC_LAT  = 2;    // reference cycles (8 ns) by which the synchronised fb count lags the
                                      // fb clock: the two flops per bit; the search waits SEARCH_SETTLE plus
                                      // this after a code change, so the counted window starts SEARCH_SETTLE

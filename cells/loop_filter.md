@@ -155,6 +155,17 @@ cycles; wander 0.413 ps, static phase 0.085 ps (balance 0.362 ps), 6.0 ppm, spur
 that run), power 2.085 mW (2.041: the bias's sink), model_error_pct 4.16 % (the model with its own n1
 switch started where the main run started C1); main run 775 CPU-s, the bench 1146.
 
+## The model bench on this cell (model, block runs on the transistors)
+`signoff sim signoff/avrin.toml model --corner C` at ss_hot (commit 542d013) and ff_cold (621b47f),
+2026-12-22, the model's filter with the switch on n1 (r_hold_n1 448 / 225 Ohm from the block runs, r_hold
+1346 / 676): every model row met; cold_start 3.543 / 3.591 us (3.459 / 3.579 in the `.ci/run` of 4859de0;
+worst N 14 at ss_hot, N 10 at ff_cold); when the search starts (en + BIAS_WAIT) vctrl is +0.030 / +0.0008
+mV and n1 +0.045 / +0.0000 mV from the model's settled vmid, against the transistor deck's 0.052 / 0.0000
+and 0.078 / 0.0000 mV (filter_preset.sp); bw_mhz 7.857 / 7.802, least 5.458 / 4.609, most 8.743 / 8.078,
+peaking 0.522 / 1.000 dB, dj_ps 2.44 / 0.30, as in that run. `signoff sim` exited 1 at both: random
+jitter is printed at tt only, and its rows at these corners have no value (as before this change).
+The model bench at tt was not rerun.
+
 ## Not run / open
 - The AC run covers the filter alone (ideal R and C, switches off); the loop's own response is the
   loop bench's. WIRE=2 was not run for this cell (nor filter_preset.sp).

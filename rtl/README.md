@@ -164,7 +164,7 @@ Each count is a `localparam int` of avrin_params.svh, with its reason beside it 
 
 | count | cycles | time | what it covers, and where the time comes from |
 |---|---|---|---|
-| BIAS_WAIT | 256 | 1.024 us | from en rising to the search: the longest part is the loop filter's preset from vdd (en low holds vmid at vdd): with hold's switch on C1's node and vmid's sink at 122 uA, vctrl is within 1 mV of its settled level 520 / 710 / 386 ns after en at tt / ss_hot / ff_cold and C1's node 548 / 753 / 402 ns (benches/unit/filter_preset.sp on the cells of commit 2c67a29, transistors); 1 mV is about 1/20 of a search count; the wait leaves 271 ns (26 %) after C1's 1 mV at ss_hot, the slowest. vbn is within 2 mV 143 to 236 ns after en; the kicked ring's first divided edge comes 0.45 ns after its start (benches/vco.tcl). Before the switch on C1's node (R1 C1 = 403 ns) vctrl took 1.7 to 3.4 us and the search counted on a falling vctrl; a longer wait would add to the cold start (2.963 / 3.459 / 3.579 us at this wait, model, against 4) one for one |
+| BIAS_WAIT | 256 | 1.024 us | from en rising to the search: the longest part is the loop filter's preset from vdd (en low holds vmid at vdd): with hold's switch on C1's node and vmid's sink at 122 uA, vctrl is within 1 mV of its settled level 520 / 710 / 386 ns after en at tt / ss_hot / ff_cold and C1's node 548 / 753 / 402 ns (benches/unit/filter_preset.sp on the cells of commit 2c67a29, transistors); 1 mV is about 1/20 of a search count; the wait leaves 271 ns (26 %) after C1's 1 mV at ss_hot, the slowest. vbn is within 2 mV 143 to 236 ns after en; the kicked ring's first divided edge comes 0.45 ns after its start (benches/vco.tcl). Before the switch on C1's node (R1 C1 = 403 ns) vctrl took 1.7 to 3.4 us and the search counted on a falling vctrl; the cold start at this wait (model; signoff sim model at ss_hot on 542d013, at ff_cold on 621b47f) is 3.543 / 3.591 us at ss_hot / ff_cold against 4 (3.459 / 3.579 before; tt not rerun), and a longer wait would add to it one for one |
 | SEARCH_WINDOW | 64 | 256 ns | the counted window; one count 1.6 % of the target (set with the rule) |
 | SEARCH_SETTLE | 8 | 32 ns | band change to window: the cap bank's switch nodes (about 1.5 ns, cells/cap_bank.md, calculated) and the divider's next edge (one divided cycle, 4 ns) |
 | CNT_SYNC_LAT | 2 | 8 ns | the count's two synchronising flops: added to SEARCH_SETTLE so the window starts SEARCH_SETTLE after the band moved |

@@ -45,3 +45,9 @@ loop row met. The pre-run measured C1's move +0.104 mV, the main run started C1 
 sat +0.0016 mV from its start when the first reference edge reached the PFD; settled at 60.0 ns, C1
 drifting -0.043 mV/us, wander 0.413 ps, static phase 0.085 ps, model_error_pct 4.16 %. Not run: the
 loop bench at ss_hot and ff_cold on these cells.
+
+## The model bench after it
+`signoff sim signoff/avrin.toml model` at ss_hot (commit 542d013) and ff_cold (621b47f), model on block
+runs on the transistors: every model row met; cold_start 3.543 / 3.591 us (3.459 / 3.579 before); the
+search starts with vctrl +0.030 / +0.0008 mV and C1 +0.045 / +0.0000 mV from the model's settled vmid.
+Not rerun at tt.
