@@ -35,9 +35,10 @@
 //   The charge of a pulse is the current times its width.
 // - Loop filter (cells/loop_filter.sch): node in (the pump's output) with C2 to vdd, R1 in series
 //   with C1 from in to vdd (node n1), R3 from in to vctrl, C3 from vctrl to vdd, R4 from vctrl to
-//   vmid; R x rscale, C x cscale. hold connects in and vctrl to vmid through RON each. With x =
-//   (v_in, v_n1, v_ctrl) and vdd constant: C dx/dt = -G x + u, u = (i + gh vmid, 0, (g4 + gh) vmid),
-//   gh = hold / RON. Between updates the input u is constant and the solution is exact:
+//   vmid; R x rscale, C x cscale. hold connects in and vctrl to vmid through RON each, and n1 through
+//   RON_N1. With x = (v_in, v_n1, v_ctrl) and vdd constant: C dx/dt = -G x + u, u = (i + gh vmid,
+//   gn vmid, (g4 + gh) vmid), gh = hold / RON, gn = hold / RON_N1. Between updates the input u is
+//   constant and the solution is exact:
 //   x(t) = x_eq + B (d .* exp(-lambda t)), x_eq = G^-1 u, with lambda and B = C^-1/2 Q from the
 //   eigenvectors Q of the symmetric C^-1/2 G C^-1/2 (Jacobi rotations, checked at set-up).
 // - vmid (cells/bias_cgm.md): with en low vmid sits at vdd (N35); with en high it falls at the bias's
@@ -61,9 +62,10 @@ module loop_model (
   localparam real R3        = 1.0e3;     // Ohm: cells/loop_filter.sch
   localparam real C3        = 0.2e-12;   // F:   cells/loop_filter.sch
   localparam real R4        = 100e6;     // Ohm: cells/loop_filter.sch (the bleed from vctrl to vmid)
-  localparam real RON       = 500.0;     // Ohm: each hold switch, model/bhv_loop_filter.sp's ron (not measured)
+  localparam real RON       = 500.0;     // Ohm: vctrl's and in's hold switches, model/bhv_loop_filter.sp's ron (not measured)
+  localparam real RON_N1    = 330.0;     // Ohm: n1's hold switch, model/bhv_loop_filter.sp's ron1 (328 Ohm at tt: its comment)
   localparam real VMID_DROP = 0.35;      // V: vmid = vdd - 0.35 (bias_cgm.md: 0.353 / 0.361 / 0.352 at tt / ss_hot / ff_cold)
-  localparam real I_VMID    = 55e-6;     // A: the vmid sink of bias_cgm (bias_cgm.md: about 55 uA)
+  localparam real I_VMID    = 122e-6;    // A: the vmid sink of bias_cgm (bias_cgm.md: about 122 uA at tt since commit 2c67a29)
   localparam real T_RST     = 0.044;     // ns: the pfd's reset pulse at tt (pfd.md: 44 ps tt, 61 ss_hot, 33 ff_cold)
   localparam real T_WIDE    = 0.150;     // ns: the pfd's lock window (pfd.md: about 150 ps at tt, 100..230 ps over corners)
   localparam real T_CLR     = 0.080;     // ns: wide's clear after ref's rising edge (pfd.md: 60 to 100 ps)
@@ -206,13 +208,14 @@ module loop_model (
 
   task automatic setup_modes(input int h);
     real g [0:8], a [0:8], a0 [0:8], q [0:8];
-    real g1, g3, g4, gh, det, res, scl;
+    real g1, g3, g4, gh, gn, det, res, scl;
     int i, j, k;
     g1 = 1.0 / (R1 * rscale); g3 = 1.0 / (R3 * rscale); g4 = 1.0 / (R4 * rscale);
     gh = h ? 1.0 / (RON * rscale) : 0.0;
+    gn = h ? 1.0 / (RON_N1 * rscale) : 0.0;
     // nodes: 0 = in, 1 = n1, 2 = vctrl
-    g[0] = g1 + g3 + gh; g[1] = -g1; g[2] = -g3;
-    g[3] = -g1;          g[4] = g1;  g[5] = 0.0;
+    g[0] = g1 + g3 + gh; g[1] = -g1;      g[2] = -g3;
+    g[3] = -g1;          g[4] = g1 + gn; g[5] = 0.0;
     g[6] = -g3;          g[7] = 0.0; g[8] = g3 + g4 + gh;
     for (i = 0; i < 3; i++) for (j = 0; j < 3; j++) begin
       ja[i*3+j] = g[i*3+j] / $sqrt(cdiag[i] * cdiag[j]);
@@ -295,7 +298,7 @@ module loop_model (
 
   // Take the present inputs (pump, hold, vmid) from now on; call after advance($realtime).
   task set_input();
-    real x0, x1, u0, u2, gh, i, vdd;
+    real x0, x1, u0, u1, u2, gh, gn, i, vdd;
     int h;
     begin
       vdd = osc_vdd;
@@ -312,6 +315,7 @@ module loop_model (
       end
       hq = (hold === 1'b1) ? 1 : 0;
       gh = hq ? 1.0 / (RON * rscale) : 0.0;
+      gn = hq ? 1.0 / (RON_N1 * rscale) : 0.0;
       i = 0.0;
       if (running) begin
         if (up === 1'b1) i = i + icp_scale * ICP * $tanh((vdd - x0) / VHR);
@@ -319,11 +323,12 @@ module loop_model (
         if ((up === 1'b1) != (dn === 1'b1)) refresh_needed = 1;
       end
       u0 = i + i_test + gh * vmid;
+      u1 = gn * vmid;
       u2 = (1.0 / (R4 * rscale) + gh) * vmid;
       h = hq * 9;
-      xq0 = ginv[h+0] * u0 + ginv[h+2] * u2;
-      xq1 = ginv[h+3] * u0 + ginv[h+5] * u2;
-      xq2 = ginv[h+6] * u0 + ginv[h+8] * u2;
+      xq0 = ginv[h+0] * u0 + ginv[h+1] * u1 + ginv[h+2] * u2;
+      xq1 = ginv[h+3] * u0 + ginv[h+4] * u1 + ginv[h+5] * u2;
+      xq2 = ginv[h+6] * u0 + ginv[h+7] * u1 + ginv[h+8] * u2;
       d0 = binv[h+0] * (x0 - xq0) + binv[h+1] * (x1 - xq1) + binv[h+2] * (x2 - xq2);
       d1 = binv[h+3] * (x0 - xq0) + binv[h+4] * (x1 - xq1) + binv[h+5] * (x2 - xq2);
       d2 = binv[h+6] * (x0 - xq0) + binv[h+7] * (x1 - xq1) + binv[h+8] * (x2 - xq2);

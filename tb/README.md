@@ -32,12 +32,13 @@ notes; `loop_model.sv`'s comments give each equation and the source of each numb
   wide set when up or dn outlasts 150 ps, cleared 80 ps after each ref rising edge unless still
   set; clr = hold.
 - Pump: 97 uA (model/bhv_charge_pump.sp) with its tanh headroom; charge = current x pulse width.
-- Filter (cells/loop_filter.sch): R1 4.0k, C1 62p, C2 1.2p, R3 4.8k, C3 0.2p, R4 100M, hold
-  switches of 500 Ohm to vmid; R and C x1.15 at ss_hot and x0.85 at ff_cold. Solved exactly between
+- Filter (cells/loop_filter.sch): R1 5.1k, C1 79p, C2 0.8p, R3 1.0k, C3 0.2p, R4 100M, hold
+  switches to vmid of 500 Ohm on vctrl and in and 330 Ohm on C1's node n1; R and C x1.15 at ss_hot
+  and x0.85 at ff_cold. Solved exactly between
   events from its three modes; the oscillator's phase is integrated exactly on each segment of the
   table, and fb's edges are scheduled from it.
-- vmid (cells/bias_cgm.md): vdd while en is low; with en high it falls at 55 uA into the filter's
-  63.4 pF to vdd - 0.35 V.
+- vmid (cells/bias_cgm.md): vdd while en is low; with en high it falls at 122 uA into the filter's
+  80 pF to vdd - 0.35 V.
 
 Not modelled: the pump's current falling toward vdd - 0.15 V (charge_pump.md: to 85 % at tt), the
 PFD's corner spread (reset 33 to 61 ps, window 100 to 230 ps), bias_cgm's own vmid level at each
