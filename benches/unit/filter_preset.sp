@@ -16,6 +16,14 @@
 *                                       (rtl/avrin_params.svh; written below as tsr by hand: change it
 *                                       with the logic's)
 *   err_NODE_end_mv                     NODE's error at the run's end (a check that the run settled)
+* A search that starts again from lock (a retune, TRACK's time-out) has no BIAS_WAIT: hold rises with the
+* filter at the lock point, and the first window counts from SEARCH_SETTLE + CNT_SYNC_LAT cycles (40 ns)
+* after it, for SEARCH_WINDOW cycles (to 296 ns).
+*   XBRL, XFRL / XBRH, XFRH: a bias on from the start and a filter with in, vctrl and n1 at 0.15 V / vdd -
+*       0.15 V (the ends of the lock range) at the operating point, hold low, rising at 20 ns.
+*   t_re_lo_1mv_ns, t_re_hi_1mv_ns       the last time vctrl is 1 mV from the settled vmid, from hold's rise
+*   err_re_lo_w0_mv, err_re_lo_w1_mv    vctrl's error at the first window's start (40 ns) and end (296 ns)
+*   (and the same for hi); vmid_re_lo_max_mv, vmid_re_hi_max_mv: vmid's largest move from its level
 .include corner.spice
 .include $ROOT/build/netlists/loop_filter.spice
 .include $ROOT/build/netlists/bias_cgm.spice
@@ -32,6 +40,17 @@ Cwh hh 0 {cwire}
 XB en vbn vbp vmid vcm vdd 0 bias_cgm
 XF ip vp hh vmid vdd 0 loop_filter
 Cwm vmid 0 {cwire}
+* the re-search's copies: en high from the start, hold rising at 20 ns, the filter at a lock point
+Vhr hrs 0 pwl(0 0 19.99n 0 20.01n {vdd})
+Rhr hrs hr {1k*rscale}
+Cwhr hr 0 {cwire}
+XBRL vdd vbnrl vbprl vmidrl vcmrl vdd 0 bias_cgm
+XFRL iprl vprl hr vmidrl vdd 0 loop_filter
+Cwrl vmidrl 0 {cwire}
+XBRH vdd vbnrh vbprh vmidrh vcmrh vdd 0 bias_cgm
+XFRH iprh vprh hr vmidrh vdd 0 loop_filter
+Cwrh vmidrh 0 {cwire}
+.ic v(iprl)=0.15 v(vprl)=0.15 v(xfrl.n1)=0.15 v(iprh)={vdd-0.15} v(vprh)={vdd-0.15} v(xfrh.n1)={vdd-0.15}
 * the settled copy: en high from the start
 XBS vdd vbns vbps vmids vcms vdd 0 bias_cgm
 XFS ips vps hh vmids vdd 0 loop_filter
@@ -108,6 +127,39 @@ echo "t_vmid_5mv_ns = $&t5n"
 echo "err_vmid_search_mv = $&esm"
 echo "err_vmid_end_mv = $&eem"
 echo "vmid_set_v = $&sv"
+* the re-search from the lock range's ends
+let tw0 = tenv + 40e-9
+let tw1 = tenv + 296e-9
+let err = abs(v(vprl) - v(vmids))
+meas tran t1 when err=1e-3 cross=last
+let sgn = v(vprl) - v(vmids)
+meas tran e0 find sgn at=$&tw0
+meas tran e1 find sgn at=$&tw1
+let dm = abs(v(vmidrl) - v(vmids))
+meas tran dmx max dm from=$&tenv to=4.99u
+let t1n = (t1 - $&tenv) * 1e9
+let e0m = e0 * 1e3
+let e1m = e1 * 1e3
+let dmm = dmx * 1e3
+echo "t_re_lo_1mv_ns = $&t1n"
+echo "err_re_lo_w0_mv = $&e0m"
+echo "err_re_lo_w1_mv = $&e1m"
+echo "vmid_re_lo_max_mv = $&dmm"
+let err = abs(v(vprh) - v(vmids))
+meas tran t1 when err=1e-3 cross=last
+let sgn = v(vprh) - v(vmids)
+meas tran e0 find sgn at=$&tw0
+meas tran e1 find sgn at=$&tw1
+let dm = abs(v(vmidrh) - v(vmids))
+meas tran dmx max dm from=$&tenv to=4.99u
+let t1n = (t1 - $&tenv) * 1e9
+let e0m = e0 * 1e3
+let e1m = e1 * 1e3
+let dmm = dmx * 1e3
+echo "t_re_hi_1mv_ns = $&t1n"
+echo "err_re_hi_w0_mv = $&e0m"
+echo "err_re_hi_w1_mv = $&e1m"
+echo "vmid_re_hi_max_mv = $&dmm"
 let errb = abs(v(vbn) - v(vbns))
 meas tran tb2 when errb=2e-3 cross=last
 let tb2n = (tb2 - $&tenv) * 1e9
