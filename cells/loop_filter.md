@@ -111,6 +111,28 @@ high at the search's start. The switch on n1 alone (8 fins, the sink as it was) 
 fins a unit (bias_cgm.md) and 8 fins on n1: 678 / 980 / 470 ns, n1 769 / 1118 / 525; with 24 fins on
 n1 the table's figures (the same deck, transistors, decks of those variants not kept).
 
+A search that starts again from lock (a retune, TRACK's time-out) has no BIAS_WAIT: hold rises with the
+filter at the lock point, and the first window counts from 40 ns to 296 ns after it. The same deck's
+copies from the lock range's ends (in, vctrl and n1 at 0.15 V / vdd - 0.15 V, the bias on; bench of
+commit b74bf42, 2026-12-22; before / after, times from hold's rise, errors of vctrl from the
+settled vmid):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| from 0.15 V: vctrl within 1 mV (ns) | 2034 / 324 | 2676 / 470 | 1452 / 210 |
+| from 0.15 V: vctrl's error at the window's start / end (mV) | -36.4 / -23.2 before, -62.8 / -1.48 after | -33.1 / -23.7, -65.0 / -5.21 | -36.7 / -19.5, -48.3 / -0.15 |
+| from vdd - 0.15 V: vctrl within 1 mV (ns) | 2089 / 392 | 2951 / 567 | 1430 / 271 |
+| from vdd - 0.15 V: vctrl's error at the window's start / end (mV) | +45.8 / +27.7 before, +106.2 / +3.88 after | +51.9 / +36.2, +110.7 / +12.6 | +42.0 / +20.2, +106.3 / +0.58 |
+| vmid's largest move, from 0.15 V / from vdd - 0.15 V (mV) | 126 / 161 before, 136 / 171 after | 102 / 148, 109 / 160 | 140 / 176, 153 / 181 |
+
+vmid moves by 0.1 to 0.18 V in both: the filter's charge goes into it, and it is a one-sided source
+(pushed up, the diode turns off and only the sink pulls it back). With the switch on n1 the first
+window of such a search starts further off (C1's charge reaches vmid at once) and ends nearer (1.5 /
+5.2 / 0.15 mV from 0.15 V, 3.9 / 12.6 / 0.6 mV from vdd - 0.15 V, against 20 to 36 mV before); the
+windows after it count on a settled vctrl (within 1 mV by 0.21 to 0.57 us, against 1.4 to 3.0 us
+before). The logic's first window of a search from lock still counts on a moving vctrl: not changed
+here (the logic's SEARCH_SETTLE is the same for every code).
+
 ## Figures (benches/unit/loop_filter.sp; transistors for the switches, ideal R and C)
 Run: `make unit DECK=benches/unit/loop_filter.sp CORNER=C` at each corner, 2026-12-22, the cells of
 commit 2c67a29 and the bench of 21db432 (the leakage read at the operating point; before 21db432 at
