@@ -51,3 +51,10 @@ loop bench at ss_hot and ff_cold on these cells.
 runs on the transistors: every model row met; cold_start 3.543 / 3.591 us (3.459 / 3.579 before); the
 search starts with vctrl +0.030 / +0.0008 mV and C1 +0.045 / +0.0000 mV from the model's settled vmid.
 Not rerun at tt.
+
+## Left
+A search that starts again from lock (a retune, TRACK's time-out) has no BIAS_WAIT: its first window
+(40 to 296 ns after hold rises) still counts on a moving vctrl, which starts 48 to 111 mV and ends 0.15
+to 12.6 mV from vmid from the lock range's ends (filter_preset.sp of b74bf42, transistors; 20 to 36 mV
+at its end before the switch on n1). The windows after it count on a settled vctrl. Not changed: the
+logic's SEARCH_SETTLE is the same for every code.
