@@ -190,7 +190,9 @@ The model bench at tt was not rerun.
 
 ## Not run / open
 - The AC run covers the filter alone (ideal R and C, switches off); the loop's own response is the
-  loop bench's. WIRE=2 was not run for this cell (nor filter_preset.sp).
+  loop bench's. WIRE=2 was not run for loop_filter.sp; filter_preset.sp with WIRE=2 (the same day,
+  commit 019f655's tree) gives the same times within 0.01 ns at the three corners (vctrl within 1 mV
+  520.1 / 710.3 / 385.6 ns, n1 547.8 / 753.1 / 401.9 ns): the wire loads are femtofarads beside C1.
 - The loop bench with the switch on n1 was run at tt only; ss_hot and ff_cold not.
 - The logic's bench's loop model (tb/loop_model.sv) still ties only in and vctrl to vmid, and slews vmid at
   55 uA: not brought to this cell.
