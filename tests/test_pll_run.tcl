@@ -16,6 +16,17 @@ proc fails {script pattern} {
     return 1
 }
 
+# ---- next_halt: the main run's halts on the grid t0 + (k 4 + 0.25) 4 ns ----
+# t0 1 ns: after a halt at 18 ns (the run's last point 0.5 ps past it) the next is 34 ns, not 34.0005;
+# after the first step's 18 ns itself, 34; from 26 ns (between), 34; a TLAST before the grid's first
+# point gives it (2 ns from 1 ns: 18 ns)
+check "next_halt: 34 ns after a halt 0.5 ps past 18 ns" [near [::avrin::loopm::next_halt 1e-9 18.0005e-9 4e-9 4 0.25] 34e-9 1e-18]
+check "next_halt: 34 ns after 18 ns itself" [near [::avrin::loopm::next_halt 1e-9 18e-9 4e-9 4 0.25] 34e-9 1e-18]
+check "next_halt: 34 ns from 26 ns" [near [::avrin::loopm::next_halt 1e-9 26e-9 4e-9 4 0.25] 34e-9 1e-18]
+check "next_halt: 18 ns from 2 ns" [near [::avrin::loopm::next_halt 1e-9 2e-9 4e-9 4 0.25] 18e-9 1e-18]
+check "next_halt: a garbled time refused" [fails {::avrin::loopm::next_halt 1e-9 18ns 4e-9 4 0.25} "*"]
+check "next_halt: a zero period refused" [fails {::avrin::loopm::next_halt 1e-9 18e-9 0 4 0.25} "*positive*"]
+
 # ---- c1_compensated: the main run's start of C1 against the pre-run's move ----
 # C1 starts at 0.3 V and falls 0.3 mV in the first ns, 0.1 mV in the next: at 1.5 ns it sits at 0.29965 V,
 # a move of -0.35 mV, so the main run starts it 0.35 mV above (a sign swap would start it 0.35 mV below)

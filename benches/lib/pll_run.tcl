@@ -262,7 +262,7 @@ proc progress_state {v t0} {
 # The steps from the first reference edge on (shared by main_run and main_run_found): H a run halted
 # at or after T0's first step; returns the verdict.
 proc run_steps {h t0 tstop} {
-    global dir tref STEP_CYCLES
+    global dir tref STEP_CYCLES HALT_PHASE
     set edges_file [file join $dir pll_main_edges.dat]
     set verdict [dict create state settling index {} need {}]
     set t_end ""
@@ -286,7 +286,8 @@ proc run_steps {h t0 tstop} {
         progress $tlast $pairs $c1s [expr {$tlast >= $tstop - 1e-15 ? "at its longest" : [progress_state $verdict $t0]}]
         if {$t_end ne "" && $tlast >= $t_end} break
         if {$tlast >= $tstop - 1e-15} break
-        set t_next [expr {$t_end ne "" ? min($t_end, $tlast + $STEP_CYCLES * $tref) : min($tlast + $STEP_CYCLES * $tref, $tstop)}]
+        set t_grid [::avrin::loopm::next_halt $t0 $tlast $tref $STEP_CYCLES $HALT_PHASE]
+        set t_next [expr {$t_end ne "" ? min($t_end, $t_grid) : min($t_grid, $tstop)}]
         if {![::avrin::ng::advance $h $t_next]} break
     }
     return $verdict
@@ -412,6 +413,19 @@ proc judged_cycles {wave verdict} {
 
 # ---- the loop's arithmetic (tests/test_pll_run.tcl) ----
 namespace eval ::avrin::loopm {}
+
+# next_halt T0 TLAST TREF STEP PHASE -> the main run's next halt: the first time of the grid T0 + (k STEP +
+# PHASE) TREF past TLAST (where the run halted last; its last time point lies a little past the halt
+# asked for). Halts taken TLAST + STEP TREF on drift by that little each step (0.5 ps at ff_cold on
+# 2c67a29), off the quarter period HALT_PHASE keeps them at; with them ff_cold's main run stopped at
+# 63.2 ns (Timestep too small on ref_a), with the grid's it went on (docs/failures/loop-halt-at-edge.md).
+# Refused: a value not a number, TREF or STEP not positive.
+proc ::avrin::loopm::next_halt {t0 tlast tref step phase} {
+    foreach {name x} [list T0 $t0 TLAST $tlast TREF $tref STEP $step PHASE $phase] { ::avrin::meas::num $x $name }
+    if {!($tref > 0) || !($step > 0)} { error "avrin::loopm: next_halt: TREF and STEP must be positive ($tref, $step)" }
+    set k [expr {int(floor((($tlast - $t0) / $tref - $phase) / $step + 1e-6)) + 1}]
+    return [expr {$t0 + ($k * $step + $phase) * $tref}]
+}
 
 # c1_compensated VC1 TIMES N1 T -> dict move (V: C1's node N1 at T, sampled from the pre-run's record
 # TIMES, N1, less its start VC1) and start (VC1 - move: where the main run starts C1, so that the same
