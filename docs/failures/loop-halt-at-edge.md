@@ -28,3 +28,21 @@ benches/lib/pll_run.tcl), where the source has no breakpoint and the divided edg
 run's end was already placed there. This is a change of where the run pauses, which avoided nothing
 that a copy had shown; the loop bench at ff_cold with it was run whole in a clean clone (figures in the
 README's results, and below when it ended).
+
+## Met again, on the cells with the filter's switch on C1's node (2c67a29)
+Seen: `signoff sim signoff/avrin.toml loop --corner ff_cold` on commit 621b47f (transistors, 2026-12-22)
+stopped in its main run at 'resume' after the halt at 56.2 ns: "Timestep too small; time = 6.32054e-08,
+timestep = 6.25e-24: trouble with node "ref_a"", 7 ns after the halt, near a reference edge; run again on
+dd1b4f7 (the same benches), the same stop at the same time. tt ran to its end with the same bench (ec01d29).
+What was run (copies of that main run's deck and start, transistors, not kept):
+- in one batch run to 80 ns, from the bench's start of C1 and from C1 0.11 mV lower (the start before
+  the bench measured C1's move at hold's fall): both went through;
+- in pipe mode with the bench's ngspice procedures, halted at t0 + 17, 33, 49 and 65 ns exactly: went
+  through to 85 ns;
+- the same, each halt 16 ns after the last time point of the halt before, as run_steps took them (24.15306,
+  40.15356, 56.15406 ns: the last point lies 0.5 ps past the halt asked for, and the drift adds up): the
+  stop at 63.2054 ns on ref_a, as in the bench.
+So the stop follows the exact sequence of steps (the reference chain's nodes, as above), and the
+bench's halts had drifted off the quarter period that HALT_PHASE means them to keep.
+Change (commit 940c319): the halts on the grid t0 + (k STEP_CYCLES + HALT_PHASE) tref
+(pll_run.tcl's next_halt). As before, this avoids the stop met, not the ringing that sets it up.
