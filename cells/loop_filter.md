@@ -177,6 +177,13 @@ cycles; wander 0.413 ps, static phase 0.085 ps (balance 0.362 ps), 6.0 ppm, spur
 that run), power 2.085 mW (2.041: the bias's sink), model_error_pct 4.16 % (the model with its own n1
 switch started where the main run started C1); main run 775 CPU-s, the bench 1146.
 
+At ff_cold (`signoff sim ... loop --corner ff_cold` on commit 940c319: the main run's halts on the grid
+of HALT_PHASE; on 621b47f and dd1b4f7 its main run had stopped at 63.2 ns, docs/failures/loop-halt-at-edge.md):
+every loop row met. C1's pre-run move -0.110 mV (vmid below C1's start), start_charge_mv -0.0022 mV,
+start_vctrl_mv -1.13 mV; settled at 76.0 ns (84 in the `.ci/run` of 4859de0), C1 drifting -0.006 mV/us;
+wander 0.223 ps, static phase 0.790 ps (balance 0.822), 1.42 ppm, spur -84.4 dBc, power 2.255 mW,
+model_error_pct 5.31 %; main run 987 CPU-s, the bench 1457.
+
 ## The model bench on this cell (model, block runs on the transistors)
 `signoff sim signoff/avrin.toml model --corner C` at ss_hot (commit 542d013) and ff_cold (621b47f),
 2026-12-22, the model's filter with the switch on n1 (r_hold_n1 448 / 225 Ohm from the block runs, r_hold
@@ -193,6 +200,6 @@ The model bench at tt was not rerun.
   loop bench's. WIRE=2 was not run for loop_filter.sp; filter_preset.sp with WIRE=2 (the same day,
   commit 019f655's tree) gives the same times within 0.01 ns at the three corners (vctrl within 1 mV
   520.1 / 710.3 / 385.6 ns, n1 547.8 / 753.1 / 401.9 ns): the wire loads are femtofarads beside C1.
-- The loop bench with the switch on n1 was run at tt only; ss_hot and ff_cold not.
+- The loop bench with the switch on n1 was run at tt and ff_cold; ss_hot not.
 - The logic's bench's loop model (tb/loop_model.sv) still ties only in and vctrl to vmid, and slews vmid at
   55 uA: not brought to this cell.

@@ -43,8 +43,10 @@ lagged vmid by 1.5 times vmid's own error in the tail at ss_hot (the switch's re
 `signoff sim signoff/avrin.toml loop --corner tt` on commit ec01d29 (transistors, 2026-12-22): every
 loop row met. The pre-run measured C1's move +0.104 mV, the main run started C1 that far below, and C1
 sat +0.0016 mV from its start when the first reference edge reached the PFD; settled at 60.0 ns, C1
-drifting -0.043 mV/us, wander 0.413 ps, static phase 0.085 ps, model_error_pct 4.16 %. Not run: the
-loop bench at ss_hot and ff_cold on these cells.
+drifting -0.043 mV/us, wander 0.413 ps, static phase 0.085 ps, model_error_pct 4.16 %. At ff_cold
+(commit 940c319, after a stop of its main run at 63.2 ns that the halts' grid avoids:
+loop-halt-at-edge.md): every loop row met, C1's move -0.110 mV compensated to -0.0022 mV, settled at
+76.0 ns, wander 0.223 ps, static phase 0.790 ps, model_error_pct 5.31 %. Not run: ss_hot.
 
 ## The model bench after it
 `signoff sim signoff/avrin.toml model` at ss_hot (commit 542d013) and ff_cold (621b47f), model on block
