@@ -177,6 +177,11 @@ cycles; wander 0.413 ps, static phase 0.085 ps (balance 0.362 ps), 6.0 ppm, spur
 that run), power 2.085 mW (2.041: the bias's sink), model_error_pct 4.16 % (the model with its own n1
 switch started where the main run started C1); main run 775 CPU-s, the bench 1146.
 
+Run again at tt on commit 940c319 (the main run's halts on the grid): every loop row met, the same
+start (C1's move +0.104 mV, start_charge_mv +0.0016), settled at 60.0 ns, C1 drift -0.041 mV/us,
+wander 0.399 ps, static phase 0.098 ps, 5.89 ppm, spur -82.8 dBc (-77.3 with the halts before: the
+spur's figure moves with the run's steps), power 2.085 mW, model_error_pct 4.16 %; main run 960 CPU-s.
+
 At ff_cold (`signoff sim ... loop --corner ff_cold` on commit 940c319: the main run's halts on the grid
 of HALT_PHASE; on 621b47f and dd1b4f7 its main run had stopped at 63.2 ns, docs/failures/loop-halt-at-edge.md):
 every loop row met. C1's pre-run move -0.110 mV (vmid below C1's start), start_charge_mv -0.0022 mV,
