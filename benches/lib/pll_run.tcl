@@ -19,8 +19,9 @@
 # at first); <state>: "settling", "settled at <ns> ns, judging to <ns> ns", "lost lock at <ns> ns" or
 # "at its longest". Before it, lines "[loop] fixture: ..." (benches/lib/fixture.tcl: the band search's
 # and the preset's runs), "[loop] pre-run: <ns> ns simulated; finding the divided clock's first edge
-# (...)" after each halt of the pre-run and "[loop] pre-run: the divided clock's first edge ... at <ns>
-# ns: ..." at its end; after it "[loop] model: ..." (benches/loop.tcl). For example:
+# (...)" after each halt of the pre-runs, "[loop] pre-run: the divided clock's first edge ... at <ns>
+# ns: ..." at the first one's end and "[loop] second pre-run: the divided clock's first edge ... at <ns>
+# ns: ..." at the second's; after it "[loop] model: ..." (benches/loop.tcl). For example:
 #   [loop] main run: 23.1 ns simulated; phase error over the last 4 cycles +100.8 +100.7 +97.4 +92.9 ps; C1 drift +4.174 mV/us over the last 4 cycles; settling
 
 # ---- Stimulus (every number here or in the bench, none in the decks); the bench sets PHASE_STEP ----
@@ -328,12 +329,13 @@ proc main_run {vstart t0 thold {deck pll_deck}} {
 # (vmid - vc1) HOLD_MIN / (R_on C1), a few tenths of a mV, which the step's start (C1 within about 0.07
 # mV, slow_mode_start) can't take: the pre-run, the same deck from the same start up to the first
 # reference edge at the PFD (E - PHASE_STEP), measures C1's move there (hold's drag, and C2's charge
-# shared back through R1 after it), and the main run starts C1 that far the other way (c1_compensated),
-# so that C1 is at its start when the first reference edge reaches the PFD (the bench's start_charge_mv).
+# shared back through R1 after it), and a second pre-run and the main run start C1 that far the other
+# way (c1_compensated), so that C1 is at its start when the first reference edge reaches the PFD (the
+# bench's start_charge_mv); E is the second pre-run's, whose deck the main run's is up to T0.
 # Where E comes too soon after hold's fall (E - PHASE_STEP - path - THOLD under HOLD_LEAD), the pre-run
 # is made again with hold falling HOLD_AFTER after E, and the next divided edge found. Returns main_run's
 # dict with t0, thold, first (E), pre_cpu_s, pre_ns (the pre-runs' CPU and simulated time), c1_move (C1's
-# move in the last pre-run, V) and vc1_main (the main run's start of C1, V).
+# move in the first pre-run, V) and vc1_main (the second pre-run's and the main run's start of C1, V).
 proc main_run_found {vstart {deck pll_deck}} {
     global PHASE_STEP HOLD_LEAD HOLD_MIN HOLD_AFTER path
     set thold $HOLD_MIN
@@ -341,20 +343,35 @@ proc main_run_found {vstart {deck pll_deck}} {
     set pre_ns 0.0
     lassign $vstart vpre vc1 slow
     if {$vc1 eq ""} { set vc1 $vpre }
-    for {set try 1} {1} {incr try} {
-        lassign [find_first_edge $vstart $thold $deck] e tlast c1wave
-        set pre_ns [expr {$pre_ns + $tlast}]
-        if {$e - $PHASE_STEP - $path - $thold >= $HOLD_LEAD} break
-        if {$try >= 3} { error "pll_pre: the divided clock's edge after hold's fall came within [expr {$HOLD_LEAD * 1e9}] ns of it in 3 pre-runs" }
-        set thold [expr {$e + $HOLD_AFTER}]
+    # Two passes: the first from VSTART measures C1's move; the second, from the start the main run will
+    # have (C1 that far the other way), finds the divided edge the main run compares first. The main run
+    # must be the second pass's own deck: a start that differs by tens of uV on n1 alone gave the
+    # operating point's finding run another state of the divider's counter (its flip-flops at about vdd
+    # / 2 in one, resolved in the other), and the main run's first divided edge then came 1.9 ns from the
+    # pre-run's (ss_hot, docs/failures/loop-c1-start-divider-state.md).
+    set vrun $vstart
+    foreach pass {1 2} {
+        for {set try 1} {1} {incr try} {
+            lassign [find_first_edge $vrun $thold $deck] e tlast c1wave
+            set pre_ns [expr {$pre_ns + $tlast}]
+            if {$e - $PHASE_STEP - $path - $thold >= $HOLD_LEAD} break
+            if {$try >= 3} { error "pll_pre: the divided clock's edge after hold's fall came within [expr {$HOLD_LEAD * 1e9}] ns of it in 3 pre-runs" }
+            set thold [expr {$e + $HOLD_AFTER}]
+        }
+        set t0 [expr {$e - $PHASE_STEP - $path}]
+        if {$pass == 1} {
+            set comp [::avrin::loopm::c1_compensated $vc1 [dict get $c1wave time] [dict get $c1wave v(xpll.xlf.n1)] [expr {$t0 + $path}]]
+            set vrun [lreplace [list $vpre $vc1 {*}[expr {[llength $vstart] == 3 ? [list $slow] : {}}]] 1 1 [dict get $comp start]]
+            puts stderr [format {[loop] pre-run: the divided clock's first edge after hold's fall (%.3f ns) at %.3f ns: the reference's first edge reaches the PFD at %.3f ns; C1 moved %+.4f mV by then; the second pre-run starts it at %+.4f mV from its start} \
+                [expr {$thold * 1e9}] [expr {$e * 1e9}] [expr {($t0 + $path) * 1e9}] [expr {[dict get $comp move] * 1e3}] [expr {([dict get $comp start] - $vc1) * 1e3}]]
+        } else {
+            set resid [expr {[::avrin::meas::sample_at [dict get $c1wave time] [dict get $c1wave v(xpll.xlf.n1)] [expr {$t0 + $path}]] - $vc1}]
+            puts stderr [format {[loop] second pre-run: the divided clock's first edge after hold's fall (%.3f ns) at %.3f ns: the reference's first edge reaches the PFD at %.3f ns, C1 %+.4f mV from its start there} \
+                [expr {$thold * 1e9}] [expr {$e * 1e9}] [expr {($t0 + $path) * 1e9}] [expr {$resid * 1e3}]]
+        }
     }
     set pre_cpu [expr {[::avrin::ng::cpu_s] - $cpu0}]
-    set t0 [expr {$e - $PHASE_STEP - $path}]
-    set comp [::avrin::loopm::c1_compensated $vc1 [dict get $c1wave time] [dict get $c1wave v(xpll.xlf.n1)] [expr {$t0 + $path}]]
-    set vmain [lreplace [list $vpre $vc1 {*}[expr {[llength $vstart] == 3 ? [list $slow] : {}}]] 1 1 [dict get $comp start]]
-    puts stderr [format {[loop] pre-run: the divided clock's first edge after hold's fall (%.3f ns) at %.3f ns: the reference's first edge reaches the PFD at %.3f ns; C1 moved %+.4f mV by then, the main run starts it at %+.4f mV from its start} \
-        [expr {$thold * 1e9}] [expr {$e * 1e9}] [expr {($t0 + $path) * 1e9}] [expr {[dict get $comp move] * 1e3}] [expr {([dict get $comp start] - $vc1) * 1e3}]]
-    set run [main_run $vmain $t0 $thold $deck]
+    set run [main_run $vrun $t0 $thold $deck]
     return [dict merge $run [dict create t0 $t0 thold $thold first $e pre_cpu_s $pre_cpu pre_ns $pre_ns \
         c1_move [dict get $comp move] vc1_main [dict get $comp start]]]
 }

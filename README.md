@@ -49,11 +49,11 @@ limits in [docs/operating-points.md](docs/operating-points.md).
 |---|---|---|
 | pfd | cells/pfd.sch | tri-state PFD of two static resettable flip-flops, AND reset with delay (44 ps pulses at tt); `wide` flags pulses longer than about 150 ps |
 | charge_pump | cells/charge_pump.sch | current steering: the source N1 (37 units of 1 fin, l=80n) mirrors bias_cgm's pmos core gate through vbp, with no reference mirror of its own; the sink N2 (36 units, l=160n) is matched to the source by a replica at twice the scale (NR1 74, NR2 72 units) and an amplifier loop; the dummy node held by a buffer; 255 units. Icp at the lock points 51.18 / 61.14 / 45.90 µA at tt / ss_hot / ff_cold (benches/unit/cp_lock_op.sp on ef6be5b, transistors: the bias core's law); under mismatch its down current's sigma 9.9 % at tt, 80 seeds (benches/unit/cp_icp_mc.tcl, cells/charge_pump.md) |
-| loop_filter | cells/loop_filter.sch | R1 5.1k in series with C1 79p, C2 0.8p, then R3 1.0k and C3 0.2p, capacitors to vdd (R1 set for 8 MHz at tt, N = 16, on the model bench's block runs: cells/loop_filter.md); R4 100M from vctrl to vmid (the DC path for the operating point); `hold` presets to vmid |
+| loop_filter | cells/loop_filter.sch | R1 5.1k in series with C1 79p, C2 0.8p, then R3 1.0k and C3 0.2p, capacitors to vdd (R1 set for 8 MHz at tt, N = 16, on the model bench's block runs: cells/loop_filter.md); R4 100M from vctrl to vmid (the DC path for the operating point); `hold` presets vctrl, the pump's node and C1's node n1 to vmid by three switches, the third (on n1, 24 fins) so that C1 is preset straight from vmid, not through R1: vctrl within 1 mV 520 / 710 / 386 ns and n1 548 / 753 / 402 ns after en at tt / ss_hot / ff_cold, before the search starts at 1.024 us (benches/unit/filter_preset.sp on 2c67a29, transistors; 2440 / 3408 / 1692 ns for vctrl on the cells before: docs/failures/filter-preset-into-search.md) |
 | ring_stage, cap_bank, varactor | cells/*.sch, level spice/vco.spice | four resistor-loaded stages (750 Ω; 521.4 / 521.4 / 544.0 µA a stage at DC at tt / ss_hot / ff_cold, benches/unit/ring_bias_op.sp on 6342bd6, transistors, cells/ring_stage.md), 4-bit binary cap bank, on every stage a varactor of AC-coupled slices of four threshold flavours whose C-V steps are staggered over the control range (the vdd-biased slices biased from vdd, the cm-biased ones from bias_cgm's vcm), and slices switched with the bank's bits, so that Kvco/f holds over the control range and from band to band (cells/varactor.md) |
 | out_buffer | cells/out_buffer.sch | CML to CMOS; one drives clk_out, one the divider |
 | div2_tspc, div_counter | cells/*.sch, level spice/divider.spice | TSPC divide-by-2, then a self-starting counter by M = 5..9, output retimed |
-| bias_cgm | cells/bias_cgm.sch | constant-gm bias (K = 64, R1 1570 Ω: I R1 127 / 171 / 99 mV at tt / ss_hot / ff_cold, benches/unit/bias_core_op.sp) with start-up and enable; vbn from a replica of 5 units of 1 fin fed half by the core's current (~T/R) and half by RX 24k (~1/R), so that a ring stage draws the same at tt and ss_hot, leaving through a 50 kΩ / 10 pF filter with a start-up bypass; vbp the core's pmos gate (through 1 kΩ), which the pump mirrors; vmid about vdd − 0.35 V; vcm, a cascoded replica of the ring's output common mode for the varactor's cm-biased slices (an added output, before vdd: ports en vbn vbp vmid vcm vdd vss); 40 transistor instances, 268 units; its vbn noise is part of the random-jitter estimate |
+| bias_cgm | cells/bias_cgm.sch | constant-gm bias (K = 64, R1 1570 Ω: I R1 127 / 171 / 99 mV at tt / ss_hot / ff_cold, benches/unit/bias_core_op.sp) with start-up and enable; vbn from a replica of 5 units of 1 fin fed half by the core's current (~T/R) and half by RX 24k (~1/R), so that a ring stage draws the same at tt and ss_hot, leaving through a 50 kΩ / 10 pF filter with a start-up bypass; vbp the core's pmos gate (through 1 kΩ), which the pump mirrors; vmid about vdd − 0.35 V, a pmos diode on a sink of about 122 µA (twice the fins a unit since 2c67a29, the same units and density), whose pull-down slews the filter's preset from vdd; vcm, a cascoded replica of the ring's output common mode for the varactor's cm-biased slices (an added output, before vdd: ports en vbn vbp vmid vcm vdd vss); 40 transistor instances, 268 units; its vbn noise is part of the random-jitter estimate |
 | pll | spice/pll.spice | the whole PLL: ports vdd vss ref en hold b0..b3 m0..m3 clk_out fb wide; the PFD's clr from hold |
 | avrin_ctrl | rtl/*.sv, rules' numbers rtl/avrin_params.svh | the logic: start-up sequencer, band search, lock and loss of lock, registers ([rtl/README.md](rtl/README.md)); its bench in tb/ ([tb/README.md](tb/README.md)), its routed layout by the kit's stock OpenROAD flow in flow/ ([flow/README.md](flow/README.md)) |
 
@@ -330,9 +330,14 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - **CI is over its aims**: 5181 s and 27,688 CPU-s in the `.ci/run` of 4859de0 (5814 s and 29,222
   CPU-s in that of c3fefe6), against 60 minutes and 20,000 CPU-s. On a 2-core machine the CPU total
   would take longer than CI's 120 minutes (an estimate from the CPU total, not run there).
-- **The cold start's model** drives vmid from the bias's measured port and leaves out the bias's own
-  start, which the logic's BIAS_WAIT (1 us) covers (bias_start.sp on the present cell, 1ed66ed: vbn within
-  2 mV 122 to 201 ns after en).
+- **The cold start's model** drives vmid from the bias's measured port (vmid_iv.csv) and presets the
+  filter from vdd through the three hold switches as measured (r_hold, r_hold_n1), as the transistors do;
+  it leaves out the bias's own start, which the logic's BIAS_WAIT (1.024 us) covers (bias_start.sp on
+  1ed66ed: vbn within 2 mV 122 to 201 ns after en). The transistor preset (benches/unit/filter_preset.sp on
+  2c67a29, from en rising with the filter at vdd) is within 1 mV of vmid 710 ns after en at ss_hot, the
+  slowest corner, 271 ns before the search starts. A search started again from lock (a retune or TRACK's
+  time-out, no BIAS_WAIT) still counts its first window on a moving vctrl (0.15 to 12.6 mV from vmid at
+  its end; the windows after it on a settled one: docs/failures/filter-preset-into-search.md).
 - The operating point of decks holding the divider and the whole PLL is found with a node shunt in a
   one-step finding run; the runs themselves carry no shunt (docs/failures/node-shunt-current.md).
 - The oscillator bench loads the divider's out_buffer with div2_tspc and a capacitor for the counter's
@@ -345,7 +350,9 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - The flow's route figure is the detailed router's own marker count; the kit's DRC deck and LVS were
   not run on the logic's GDS (flow/README.md). Hold at the fast corner is met by about the flow's 20 ps
   hold margin.
-- The filter's unit bench was not rerun at the present values (cells/loop_filter.md).
+- The filter's unit bench (benches/unit/loop_filter.sp) and the preset bench (filter_preset.sp) were run
+  at three corners on 2c67a29 (cells/loop_filter.md); C1's hold switch leaks up to 1.43 nA when off at
+  ss_hot (n1 at vdd - 0.15 V), under R4's 2 nA, about 0.09 ps of static phase in lock.
 - The swap runs (docs/swap.md) left open, off the sign-off's path: with the behavioural vco the fixture
   and reference-path decks run their transient twice and the second pass's "failed" measures are not
   flagged; nothing checks that no divided edge reaches the PFD before the first reference edge.

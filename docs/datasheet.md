@@ -84,7 +84,7 @@ The analog macro, `pll` (spice/pll.spice):
 | vdd, vss | supply | the tile's 0.7 V digital supply (±5 %) and ground |
 | ref | in | 250 MHz reference, CMOS |
 | en | in | high: bias on; low: the PLL is off (bias_cgm clamps its outputs; cells/bias_cgm.md gives the off-state current) |
-| hold | in | high: vctrl and the filter's node in held at vmid (the band search's preset), and the PFD held clear (up and dn low) |
+| hold | in | high: vctrl, the filter's node in and C1's node held at vmid (the band search's preset), and the PFD held clear (up and dn low) |
 | b3..b0 | in | band code, the frequency rising with the code |
 | m3..m0 | in | counter ratio M = 5..9, N = 2M = 10..18 |
 | clk_out | out | the output clock, CMOS, to the tile's clock root |

@@ -1,0 +1,30 @@
+# Loop bench at ss_hot: the main run's divider started in another state than the pre-run's
+
+## Seen
+In a `.ci/run` on a clean clone of bcd106a (2026-12-22, stopped by hand once the cause was read), the
+loop bench at ss_hot started its main run 1.9 ns off: the phase error of its first cycles was -1900 to
+-1570 ps, not the 100 ps step; the loop pulled it in through a large swing of C1 (-197 mV/us) and at
+296 ns still sat at +78 ps, C1 drifting +13.5 mV/us. tt and ff_cold ran as designed (settled at 60 and
+76 ns in the helper runs and at tt in that CI run). The pre-run had found the divided clock's first edge
+at 7.557 ns and placed the reference's first edge 100 ps before it at the PFD.
+
+## Cause
+The bench's step rests on the pre-run and the main run being one run up to the reference's first edge.
+Since ec01d29 the main run started C1's node n1 0.0275 mV away from the pre-run's start (the compensation
+of hold's drag on C1 through its switch on n1), and that alone was a different deck for the operating
+point's finding runs. At ss_hot both finding runs failed at a 1 GOhm shunt and served at 10 GOhm, and
+they found two states of the divider's counter (xpll.xdiv.x2): in the pre-run's its flip-flops' nodes
+sat at 0.326 V, about vdd / 2 (c0, c2, f0_ma, f2_mf ...), in the main run's at the rails (0.665 V and
+0 V). Read in the two runs' start files, pll_pre.ic.used and pll_main.ic.used: every node that differs
+by more than 40 mV is in that counter. The divided clock's first edge then came where the pre-run did
+not put it.
+
+## Fix (benches/lib/pll_run.tcl, main_run_found)
+The pre-run is made twice: the first from the bench's start measures C1's move (as before), the second
+starts C1 that far the other way, exactly as the main run does, and finds the divided edge that the main
+run compares first. The main run's deck is then the second pre-run's up to the reference's first edge,
+operating point included. The second pre-run's line prints C1's residual at the PFD's first reference
+edge. Cost: one more pre-run a corner (about 50 to 80 CPU-s).
+
+## After
+The `.ci/run` of the commit with this fix, at the three corners (README, Results).
