@@ -19,7 +19,7 @@ The logic (rtl/) starts the PLL itself: bias, band search, tracking, lock and lo
 with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
 corners.
 
-**Sign-off's verdict** (the `.ci/run` of 4859de0, a clean clone, 2026-12-22, an empty HOME, CI=true):
+**Sign-off's verdict** (the `.ci/run` of 9894128, a clean clone, 2026-12-22, an empty HOME, CI=true):
 **SIGNOFF PASS** (exit 0). Every binding row was met at every corner it names; the one open item is
 the whole loop under mismatch (loop_mc, a recorded sweep, not a CI row), which stands in
 [signoff/pending](signoff/pending). The sign-off's pass is on the schematic netlists: no analog block
@@ -90,12 +90,12 @@ The behavioural blocks with the same ports, the model bench's fast behavioural l
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 4859de0, run here on 2026-12-22 with an
-empty HOME and CI=true (8 cores; its first 40 minutes beside the faults group of the run of c3fefe6
-below). It ended **SIGNOFF PASS** (exit 0): the tests passed (1534 of 1534), the spec group met every row, and
-the faults 4 of 4 were caught. The run of c3fefe6 before it (a clean clone, the same code but
-signoff/pending) met every row too, with the same figures, but ended SIGNOFF FAIL (exit 2) because the
-fourteen pending rows left from the run of 25961a6 had nothing failing under them; 4859de0 removed them.
+The figures are from `.ci/run` on a clean clone of commit 9894128, run here on 2026-12-22 with an
+empty HOME and CI=true (8 cores, nothing else running on the machine). It ended **SIGNOFF PASS** (exit
+0): the tests passed (1609 of 1609), the spec group met every row (30 of 30 items), and the faults 4 of
+4 were caught. A run of bcd106a before it was stopped by hand in its spec group: its loop bench at
+ss_hot started its main run 1.9 ns off the step (docs/failures/loop-c1-start-divider-state.md, mended in
+9894128); its other loop corners and every other bench it had finished met their rows.
 
 - **Transistors**: the schematic netlists with junction areas and wire loads, and ideal R and C at the
   corner's spread. There is no node shunt in the loop's and the oscillator's runs: their operating
@@ -112,23 +112,23 @@ build/signoff/avrin/spec/values.csv and report.json:
 | band_high | >= 4.5 GHz | 6.707 | 5.475 | 8.641 | transistors (oscillator bench) | met |
 | band_overlap | >= 15 % | 60.96 | 35.69 | 74.36 | transistors (oscillator bench) | met |
 | supply_pushing | <= 0.25 %/% | 0.0132 | 0.062 | 0.0067 | transistors (oscillator bench) | met |
-| supply_pushing_lock | <= 0.25 %/% | 0.0134 | 0.0554 | 0.0038 | transistors (oscillator bench) | met |
-| lock_tt | <= 10 ps | 0.4239 |  |  | transistors (loop bench) | met |
-| lock_corners | <= 10 ps | 0.4239 | 0.5259 | 0.4752 | transistors (loop bench) | met |
-| output_frequency | <= 100 ppm | 3.793 | 0.9315 | 1.521 | transistors (loop bench) | met |
-| reference_spur | <= -35 dBc | -93.15 | -86.89 | -74.93 | transistors (loop bench) | met |
-| static_phase_error | <= 40 ps | 0.4871 | 0.9803 | 1.516 | transistors (loop bench) | met |
-| static_phase_error_mismatch | <= 40 ps | 8.618 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
+| supply_pushing_lock | <= 0.25 %/% | 0.0134 | 0.0554 | 0.0059 | transistors (oscillator bench) | met |
+| lock_tt | <= 10 ps | 0.3955 |  |  | transistors (loop bench) | met |
+| lock_corners | <= 10 ps | 0.3955 | 0.3906 | 0.2553 | transistors (loop bench) | met |
+| output_frequency | <= 100 ppm | 5.877 | 0.1033 | 1.286 | transistors (loop bench) | met |
+| reference_spur | <= -35 dBc | -83.34 | -77.94 | -86.19 | transistors (loop bench) | met |
+| static_phase_error | <= 40 ps | 0.1135 | 1.137 | 0.7685 | transistors (loop bench) | met |
+| static_phase_error_mismatch | <= 40 ps | 8.606 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
 | mismatch_ring_start | <= 0 seeds | 0 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
 | mismatch_pump_current | <= 25 % | 16.94 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
-| power | <= 20 mW | 2.041 |  |  | transistors (loop bench) | met |
-| model_agreement | <= 20 % | 4.305 | 5.33 | 5.996 | model against transistors (loop bench) | met |
+| power | <= 20 mW | 2.085 |  |  | transistors (loop bench) | met |
+| model_agreement | <= 20 % | 1.444 | 1.52 | 2.364 | model against transistors (loop bench) | met |
 | bandwidth_typical | 7.2 to 8.8 MHz | 7.992 |  |  | model (block runs on the transistors) | met |
-| bandwidth_least | >= 4 MHz | 5.681 | 5.458 | 4.608 | model (block runs on the transistors) | met |
-| bandwidth_most | <= 20 MHz | 8.809 | 8.743 | 8.081 | model (block runs on the transistors) | met |
-| jitter_peaking | <= 1.5 dB | 0.6238 | 0.5218 | 1.001 | model (block runs on the transistors) | met |
+| bandwidth_least | >= 4 MHz | 5.681 | 5.458 | 4.609 | model (block runs on the transistors) | met |
+| bandwidth_most | <= 20 MHz | 8.809 | 8.743 | 8.078 | model (block runs on the transistors) | met |
+| jitter_peaking | <= 1.5 dB | 0.6238 | 0.5218 | 1 | model (block runs on the transistors) | met |
 | random_jitter | <= 4 ps | 2.748 |  |  | model, an estimate (.noise and the ring's ISF) | met |
-| cold_start | <= 4 us | 2.963 | 3.459 | 3.579 | model, the logic in d_cosim | met |
+| cold_start | <= 4 us | 3.107 | 3.543 | 3.591 | model, the logic in d_cosim | met |
 | logic_bench | <= 0 checks | 0 |  |  | RTL (logic bench, Icarus) | met |
 | logic_cases | >= 8 cases | 20 |  |  | RTL (logic bench, Icarus) | met |
 | logic_reset | <= 0 outputs | 0 |  |  | RTL (logic bench, Icarus) | met |
@@ -140,24 +140,29 @@ build/signoff/avrin/spec/values.csv and report.json:
 | flow_violations | <= 0 markers | 0 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
 | random_jitter_stretch (stretch) | <= 3 ps | 2.748 |  |  | model, an estimate (.noise and the ring's ISF) | stretch, met on the schematic |
 | supply_ripple_jitter (stretch) | <= 8 ps | 0.4926 | 2.439 | 0.3025 | model (block runs on the transistors) | stretch, met on the schematic |
-| duty_cycle (stretch) | <= 5 % | 0.09585 | 0.3483 | 0.2724 | transistors (loop bench) | stretch, met on the schematic |
+| duty_cycle (stretch) | <= 5 % | 0.07141 | 0.3571 | 0.245 | transistors (loop bench) | stretch, met on the schematic |
 
-From /work/avrin-ci2/build/signoff/avrin/spec/values.csv and its report.json: SIGNOFF PASS.
+From the clean clone's build/signoff/avrin/spec/values.csv and its report.json: SIGNOFF PASS.
 
-**The loop bench** (transistors, the `.ci/run` of 4859de0) presets the control from the fixture's
+**The loop bench** (transistors, the `.ci/run` of 9894128) presets the control from the fixture's
 runs in the band (the last two reading 48 cycles from four edges, then a second, secant step), starts
 vbn and vcm where the running ring holds them and C1 where the loop will end, steps the reference by
-100 ps, and settled (16 cycles within 10 ps, C1 drifting under 0.3 mV/us) from 60 / 56 / 84 ns at tt /
-ss_hot / ff_cold (343 ns at ff_cold in the run of 25961a6, before the preset and the start changed:
-docs/failures/loop-ff-cold-vbn-creep.md). Its main runs were 260 / 256 / 284 ns long, at 1692 / 1577 /
-2205 CPU-s. Over the judged cycles C1 drifted -0.12 / -0.10 / +0.09 mV/us. The measured static phase
-lay -0.76 / -0.61 / +0.53 ps from the charge balance's. Hold's release moved vctrl by +1.0 / +0.3 /
--1.3 mV. The model beside it ran on the same step from the same start.
+100 ps, and settled (16 cycles within 10 ps, C1 drifting under 0.3 mV/us) from 60 / 60 / 76 ns at tt /
+ss_hot / ff_cold. Hold's switch on C1's node drags C1 in the 0.3 ns that hold is high at the start: a
+first pre-run measured that move (+0.104 / +0.028 / -0.110 mV), a second pre-run and the main run started
+C1 that far the other way, and C1 sat +0.002 / -0.002 / -0.002 mV from its start when the first
+reference edge reached the PFD (docs/failures/filter-preset-into-search.md,
+loop-c1-start-divider-state.md). Its main runs were 260 / 258 / 276 ns long, at 816 / 809 / 1079 CPU-s.
+Over the judged cycles C1 drifted -0.04 / -0.07 / -0.01 mV/us. The measured static phase lay -0.26 /
+-0.44 / -0.06 ps from the charge balance's. Hold's release moved vctrl by +0.7 / +0.3 / -1.1 mV. The
+model beside it ran on the same step from the same start, its PFD and pump measured as the loop drives
+them and its curve through the preset's held runs (docs/failures/model-agreement-pfd-drive.md): its
+largest gap to the transistors 1.44 / 1.52 / 2.36 % of the step.
 
 The model bench's worst cases (least and most bandwidth, most peaking) at 1x and 2x are in the
 datasheet's quantities block (docs/datasheet.md, section 6).
 
-**Plots**, each from a committed script, renewed by `make datasheet` from the `.ci/run` of 4859de0
+**Plots**, each from a committed script, renewed by `make datasheet` from the `.ci/run` of 9894128
 (each plot's run line in docs/plots/NAME.txt):
 - the tuning curves at the three corners: docs/plots/tuning_corners.png (scripts/plot_tuning_corners.py,
   the oscillator bench's vco_bands.csv);
@@ -227,14 +232,14 @@ it finds no `signoff sim` among its parent processes (benches/lib/overrides.tcl)
 what the project builds against the locked limits (signoff/avrin.limits.toml, a copy of the locked
 file; signoff/avrin.toml adds the cells, benches and faults). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
-The last whole run's verdict (the `.ci/run` of 4859de0) was SIGNOFF PASS, on the schematic netlists (pre-layout).
+The last whole run's verdict (the `.ci/run` of 9894128) was SIGNOFF PASS, on the schematic netlists (pre-layout).
 
 ## Benches and their cost
 
 Times measured on this machine (8 cores); every ngspice run has one thread, the flow one core. The
 CPU figures in the table are the benches' own (cpu_s, bench_cpu_s) in the `.ci/run` of 5a5886f, whose
 benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an unknown share; the
-`.ci/run` of 4859de0 below has this tree's.
+`.ci/run` of 9894128 below has this tree's.
 
 | bench | what one corner runs | CPU |
 |---|---|---|
@@ -254,24 +259,27 @@ that fault (a clone of 9e7a4ac, not committed) it was caught by flow_hold_fast a
 0.0191 ns clean (flow/README.md). It replaced a fault that left the SDC's early derate out, which moved
 only the derate's read-back and no layout row.
 
-**`.ci/run` on a clean clone of 4859de0** (this machine, 8 cores, 2026-12-22, an empty HOME, CI=true;
-for its first 40 minutes the faults group of the run of c3fefe6 shared the machine): **5181 s of wall
-time and 27,688 CPU-s** (/usr/bin/time's user and system time of .ci/run and its children), SIGNOFF PASS
-(Results). The spec group took 3958 s, and the faults, all four caught, 1095 s. The benches' own CPU
-in that run (and minutes of wall, side by side):
-- vco 1352 / 1263 / 1632 s (tt / ss_hot / ff_cold; 38 / 37 / 45 minutes);
-- loop 2328 / 2222 / 3039 s (54 / 53 / 66 minutes; the loop at ff_cold is the spec group's longest);
-- mismatch 7578 s, in 56 minutes (4 seed processes: the count now read as the seeds start);
-- model 1490 / 1066 / 1976 s;
-- flow 573 s.
-The run of c3fefe6 (clean clone, alone on the machine until its faults group): 5814 s of wall and 29,222
-CPU-s, spec group 3776 s, faults 1912 s (beside this run's spec group).
+**`.ci/run` on a clean clone of 9894128** (this machine, 8 cores, 2026-12-22, an empty HOME, CI=true,
+nothing else running on the machine): **2708 s of wall time and 14,524 CPU-s** (/usr/bin/time's user and
+system time of .ci/run and its children; .ci/run's own line gives the same), SIGNOFF PASS (Results). The
+spec group took 1972 s, and the faults, all four caught, 670 s. The benches' own CPU in that run:
+- vco 692 / 629 / 868 s (tt / ss_hot / ff_cold);
+- loop 1343 / 1328 / 1662 s (main runs 816 / 809 / 1079, fixtures 340 / 320 / 388, the two pre-runs 58 /
+  64 / 66, the model beside it 128 / 133 / 128);
+- mismatch 3687 s (4 seed processes, the count read as the seeds start);
+- model 825 / 556 / 974 s;
+- flow 258 s.
+The mismatch bench took the most CPU; the loop at ff_cold was the longest by wall. The runs before it
+(4859de0: 5181 s and 27,688 CPU-s; c3fefe6: 5814 s and 29,222 CPU-s) shared the machine with another
+run's groups for part of their time, and every bench's CPU there was about twice this run's: the same
+decks cost more CPU-s on a loaded machine (docs/history.md).
 
-Against the aims of 60 minutes and 20,000 CPU-s, both are over (earlier runs' costs: docs/history.md).
+Against the aims of 60 minutes and 17,000 CPU-s both are met in this run, on a machine running nothing
+else (earlier runs' costs: docs/history.md).
 
-On a 2-core machine the CPU total would take about 285 minutes, past CI's 120 (an estimate from
-the CPU total, not run there): such a machine needs the sign-off split, or the loop benches' main runs
-shortened further.
+On a 2-core machine this run's CPU total would take about 121 minutes, at CI's 120 (an estimate from
+the CPU total, not run there): such a machine needs the sign-off's cost cut further (the mismatch
+bench's balance runs, the oscillator runs' settles).
 
 The loop's main run is the largest single cost: the whole PLL (the BSIM-CMG transistors, and the kit
 cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
@@ -327,9 +335,10 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   (docs/failures/loop-step-tail.md). settle_ns is that test's first cycle, not the loop design's "stays
   within to the end". For a run with no phase step whose offset is under 10 ps the test does not tell
   a settled loop from a moving one (loop_mc's seed 4, below).
-- **CI is over its aims**: 5181 s and 27,688 CPU-s in the `.ci/run` of 4859de0 (5814 s and 29,222
-  CPU-s in that of c3fefe6), against 60 minutes and 20,000 CPU-s. On a 2-core machine the CPU total
-  would take longer than CI's 120 minutes (an estimate from the CPU total, not run there).
+- **CI's cost**: 2708 s and 14,524 CPU-s in the `.ci/run` of 9894128, alone on the machine, within the
+  aims of 60 minutes and 17,000 CPU-s; the runs of 4859de0 and c3fefe6, which shared the machine with
+  another run's groups, took 5181 and 5814 s, 27,688 and 29,222 CPU-s. On a 2-core machine the CPU total
+  would take about 121 minutes, at CI's 120 (an estimate from the CPU total, not run there).
 - **The cold start's model** drives vmid from the bias's measured port (vmid_iv.csv) and presets the
   filter from vdd through the three hold switches as measured (r_hold, r_hold_n1), as the transistors do;
   it leaves out the bias's own start, which the logic's BIAS_WAIT (1.024 us) covers (bias_start.sp on
@@ -356,11 +365,11 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - The swap runs (docs/swap.md) left open, off the sign-off's path: with the behavioural vco the fixture
   and reference-path decks run their transient twice and the second pass's "failed" measures are not
   flagged; nothing checks that no divided edge reaches the PFD before the first reference edge.
-- **The short mismatch run meets its rows**: in the `.ci/run` of 4859de0, as in that of 25961a6 (bench `mismatch`, tt, 20 fixed
+- **The short mismatch run meets its rows**: in the `.ci/run` of 9894128, as in those of 4859de0 and 25961a6 (bench `mismatch`, tt, 20 fixed
   seeds, 15 mV sigma on every transistor unit) the pump's current is off its value without offsets by
   up to 16.94 % (seed 5, down) against 25 % (39.66 % in that of be78774, before the pump mirrored the
   bias core's pmos gate: docs/failures/mismatch-pump-reference.md), the static phase error under
-  mismatch 8.62 ps against 40 (23.81 before), the ring's start 0 of 20 seeds. The 20 seeds are one
+  mismatch 8.61 ps against 40 (8.62 in that of 4859de0, 23.81 before), the ring's start 0 of 20 seeds. The 20 seeds are one
   sample: the pump's own DC form (benches/unit/cp_icp_mc.tcl, 80 seeds, on ef6be5b with the K = 8
   core) gave a sigma of 9.9 % and worsts of 18.6 to 34.1 % in four blocks of 20.
 - The pump's and the bias core's matched devices are arrays of units drawn as one instance of
@@ -376,7 +385,7 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   (1.3 uA at the peak against the ring's tail; benches/unit/capbank_off.sp); biasing them at vdd put
   0.83 V across the off devices at ff_cold (docs/failures/capbank-off-bias.md).
 - **Supply pushing at the lock points** at ss_hot: 0.0554 %/% against 0.25 and the aim of 0.1 (the
-  oscillator bench in the `.ci/run` of 4859de0; 0.1489 in that of be78774), after the varactor's cm
+  oscillator bench in the `.ci/run` of 9894128, as in that of 4859de0; 0.1489 in that of be78774), after the varactor's cm
   slices took bias_cgm's vcm and the vbn feed took its mixed law (docs/failures/vco-varactor-cm-bias.md,
   vco-tail-corner-rise.md). The band plan on these curves (the oscillator bench at the three corners on d6927da,
   signoff sim, transistors; the logic's band at each ratio N = 10..18, its target against the band's held
@@ -384,9 +393,17 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   10, 3.1 % above its low end), then 4.4 % (ss_hot, N = 14, below band 11's top); 8.9 % at tt and 5.4 % at
   ff_cold (N = 10, band 0, above its low end). At ff_cold N = 10's band 0 counts 69 of 64 at vmid, one
   count from the rule's 8 % (the bench's lock point note).
-- **The model's agreement with the transistors** is 4.30 / 5.33 / 6.00 % (tt / ss_hot / ff_cold) against
-  20 % in the `.ci/run` of 4859de0; above 5 % at ss_hot and ff_cold, not looked into here.
-- The reference spur reads -93.2 / -86.9 / -74.9 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of 4859de0,
+- **The model's agreement with the transistors** is 1.44 / 1.52 / 2.36 % (tt / ss_hot / ff_cold) against
+  20 % in the `.ci/run` of 9894128 (4.30 / 5.33 / 6.00 % in that of 4859de0). The gap was the model's own:
+  its PFD and pump had been measured with ref and fb driven alike at vmid and a 2 ps step (a balance 1.9 ps
+  from the transistor loop's), its pump switches were a tanh that the 5 ps step sampled, and at ff_cold
+  its curve missed the held run nearest the lock point (docs/failures/model-agreement-pfd-drive.md). What
+  is left: the model settles 0.5 to 1 ps from the transistors (its measured balance within about what a
+  5 ps step resolves), and it leaves out the pump's gain near lock (54.0 / 64.1 / 45.5 uA a ps over
+  +-8 ps against the DC 51.1 / 60.0 / 46.2 uA; scaling to it was tried and not kept). Only the loop
+  bench's model is measured so; the model bench's PFD deck (for the cold start and the small-signal
+  figures) still drives ref and fb alike with the pump's pin at vmid.
+- The reference spur reads -83.3 / -77.9 / -86.2 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of 9894128 (-93.2 / -86.9 / -74.9 in that of 4859de0),
   far inside -35.
 - **The mismatch bench's seed processes**: in the `.ci/run` of 25961a6 it read a load of 0.92 at its
   start (the other benches had not yet risen) and ran 7 seed processes beside every other bench, and

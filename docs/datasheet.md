@@ -1,12 +1,14 @@
 # Avrin datasheet: a local clock generator for a network-on-chip tile, ASAP7
 
 **State: pre-layout, transistor schematics; the sign-off passed on them.** The last whole sign-off run is the
-`.ci/run` of commit 4859de0 (a clean clone, 2026-12-22, an empty HOME, CI=true, 8 cores): its verdict
-was **SIGNOFF PASS**, 5181 s of wall and 27,688 CPU-s; every binding row of the spec group was met at every
-corner it names (spec group 3958 s), and the four planted faults were all caught (1095 s). The one
+`.ci/run` of commit 9894128 (a clean clone, 2026-12-22, an empty HOME, CI=true, 8 cores, nothing else
+running): its verdict was **SIGNOFF PASS**, 2708 s of wall and 14,524 CPU-s; every binding row of the spec
+group was met at every corner it names (spec group 1972 s), and the four planted faults were all caught
+(670 s). The one
 open item is the whole loop under mismatch (loop_mc), a recorded sweep that is not a CI row (section 12).
 The circuits are those of the present tree: the pump's source mirroring the bias core's pmos gate, the
-varactor's cm slices on bias_cgm's vcm, the vbn feed's mixed law and the K = 64 bias core. The table,
+varactor's cm slices on bias_cgm's vcm, the vbn feed's mixed law, the K = 64 bias core, and since
+2c67a29 the loop filter's third hold switch (C1's node to vmid) with bias_cgm's vmid sink at about 122 uA. The table,
 the quantities and the plots (sections 6 and 9) are renewed from that run; the 2x wire-load columns were
 not run on these circuits ("not yet run"). The hand-written sections keep figures of earlier runs where
 they say so (the power by block, section 7; the loop filter, section 8): each names its run.
@@ -170,7 +172,7 @@ most, the worst seed, the seeds beyond the limit). Both name the run they were m
      limits (signoff/avrin.limits.toml) and signoff/pending; do not edit by hand: `make datasheet`
      renews it (RUN1="name of the run"), `make wire2x` fills the 2x column. -->
 
-- **1x wire loads**: the .ci/run of 4859de0, SIGNOFF PASS.
+- **1x wire loads**: the .ci/run of 9894128, SIGNOFF PASS.
 - **2x wire loads** (`-D wire_scale=2`): **not yet run**; `make wire2x` runs it and fills the 2x columns.
 - Margin: the distance from the figure to its bound in the row's unit, positive inside, and as a share of the bound; moved: the 2x margin less the 1x margin, in the row's unit (negative: less margin at 2x).
 
@@ -190,41 +192,41 @@ most, the worst seed, the seeds beyond the limit). Both name the run they were m
 | supply_pushing | ff_cold | <= 0.25 %/% | 0.0067 | 0.2433 (+97.3 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
 | supply_pushing_lock | tt | <= 0.25 %/% | 0.0134 | 0.2366 (+94.6 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
 | supply_pushing_lock | ss_hot | <= 0.25 %/% | 0.0554 | 0.1946 (+77.8 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing_lock | ff_cold | <= 0.25 %/% | 0.0038 | 0.2462 (+98.5 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| lock_tt | tt | <= 10 ps | 0.4239 | 9.576 (+95.8 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| lock_corners | tt | <= 10 ps | 0.4239 | 9.576 (+95.8 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| lock_corners | ss_hot | <= 10 ps | 0.5259 | 9.474 (+94.7 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| lock_corners | ff_cold | <= 10 ps | 0.4752 | 9.525 (+95.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| output_frequency | tt | <= 100 ppm | 3.793 | 96.21 (+96.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| output_frequency | ss_hot | <= 100 ppm | 0.9315 | 99.07 (+99.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| output_frequency | ff_cold | <= 100 ppm | 1.521 | 98.48 (+98.5 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| reference_spur | tt | <= -35 dBc | -93.15 | 58.15 | met | not yet run |  |  |  | transistors (loop bench) |
-| reference_spur | ss_hot | <= -35 dBc | -86.89 | 51.89 | met | not yet run |  |  |  | transistors (loop bench) |
-| reference_spur | ff_cold | <= -35 dBc | -74.93 | 39.93 | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error | tt | <= 40 ps | 0.4871 | 39.51 (+98.8 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error | ss_hot | <= 40 ps | 0.9803 | 39.02 (+97.5 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error | ff_cold | <= 40 ps | 1.516 | 38.48 (+96.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error_mismatch | tt | <= 40 ps | 8.618 | 31.38 (+78.5 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
+| supply_pushing_lock | ff_cold | <= 0.25 %/% | 0.0059 | 0.2441 (+97.6 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| lock_tt | tt | <= 10 ps | 0.3955 | 9.605 (+96.0 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | tt | <= 10 ps | 0.3955 | 9.605 (+96.0 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | ss_hot | <= 10 ps | 0.3906 | 9.609 (+96.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | ff_cold | <= 10 ps | 0.2553 | 9.745 (+97.4 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | tt | <= 100 ppm | 5.877 | 94.12 (+94.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | ss_hot | <= 100 ppm | 0.1033 | 99.9 (+99.9 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | ff_cold | <= 100 ppm | 1.286 | 98.71 (+98.7 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | tt | <= -35 dBc | -83.34 | 48.34 | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | ss_hot | <= -35 dBc | -77.94 | 42.94 | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | ff_cold | <= -35 dBc | -86.19 | 51.19 | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | tt | <= 40 ps | 0.1135 | 39.89 (+99.7 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | ss_hot | <= 40 ps | 1.137 | 38.86 (+97.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | ff_cold | <= 40 ps | 0.7685 | 39.23 (+98.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error_mismatch | tt | <= 40 ps | 8.606 | 31.39 (+78.5 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
 | mismatch_ring_start | tt | <= 0 seeds | 0 | 0 | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
 | mismatch_pump_current | tt | <= 25 % | 16.94 | 8.06 (+32.2 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
-| power | tt | <= 20 mW | 2.041 | 17.96 (+89.8 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| model_agreement | tt | <= 20 % | 4.305 | 15.7 (+78.5 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
-| model_agreement | ss_hot | <= 20 % | 5.33 | 14.67 (+73.4 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
-| model_agreement | ff_cold | <= 20 % | 5.996 | 14 (+70.0 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| power | tt | <= 20 mW | 2.085 | 17.92 (+89.6 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| model_agreement | tt | <= 20 % | 1.444 | 18.56 (+92.8 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| model_agreement | ss_hot | <= 20 % | 1.52 | 18.48 (+92.4 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| model_agreement | ff_cold | <= 20 % | 2.364 | 17.64 (+88.2 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
 | bandwidth_typical | tt | 7.2 to 8.8 MHz | 7.992 | 0.7923 (+11.0 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
 | bandwidth_least | tt | >= 4 MHz | 5.681 | 1.681 (+42.0 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
 | bandwidth_least | ss_hot | >= 4 MHz | 5.458 | 1.458 (+36.4 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_least | ff_cold | >= 4 MHz | 4.608 | 0.6078 (+15.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_least | ff_cold | >= 4 MHz | 4.609 | 0.6094 (+15.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
 | bandwidth_most | tt | <= 20 MHz | 8.809 | 11.19 (+56.0 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
 | bandwidth_most | ss_hot | <= 20 MHz | 8.743 | 11.26 (+56.3 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_most | ff_cold | <= 20 MHz | 8.081 | 11.92 (+59.6 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_most | ff_cold | <= 20 MHz | 8.078 | 11.92 (+59.6 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
 | jitter_peaking | tt | <= 1.5 dB | 0.6238 | 0.8762 (+58.4 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
 | jitter_peaking | ss_hot | <= 1.5 dB | 0.5218 | 0.9782 (+65.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| jitter_peaking | ff_cold | <= 1.5 dB | 1.001 | 0.4994 (+33.3 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| jitter_peaking | ff_cold | <= 1.5 dB | 1 | 0.4997 (+33.3 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
 | random_jitter | tt | <= 4 ps | 2.748 | 1.252 (+31.3 %) | met | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
-| cold_start | tt | <= 4 us | 2.963 | 1.037 (+25.9 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
-| cold_start | ss_hot | <= 4 us | 3.459 | 0.541 (+13.5 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
-| cold_start | ff_cold | <= 4 us | 3.579 | 0.421 (+10.5 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
+| cold_start | tt | <= 4 us | 3.107 | 0.893 (+22.3 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
+| cold_start | ss_hot | <= 4 us | 3.543 | 0.457 (+11.4 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
+| cold_start | ff_cold | <= 4 us | 3.591 | 0.409 (+10.2 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
 | logic_bench | tt | <= 0 checks | 0 | 0 | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
 | logic_cases | tt | >= 8 cases | 20 | 12 (+150.0 %) | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
 | logic_reset | tt | <= 0 outputs | 0 | 0 | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
@@ -238,9 +240,9 @@ most, the worst seed, the seeds beyond the limit). Both name the run they were m
 | supply_ripple_jitter (stretch) | tt | <= 8 ps | 0.4926 | 7.507 (+93.8 %) | met (stretch) | not yet run |  |  |  | model (block runs on the transistors) |
 | supply_ripple_jitter (stretch) | ss_hot | <= 8 ps | 2.439 | 5.561 (+69.5 %) | met (stretch) | not yet run |  |  |  | model (block runs on the transistors) |
 | supply_ripple_jitter (stretch) | ff_cold | <= 8 ps | 0.3025 | 7.697 (+96.2 %) | met (stretch) | not yet run |  |  |  | model (block runs on the transistors) |
-| duty_cycle (stretch) | tt | <= 5 % | 0.09585 | 4.904 (+98.1 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
-| duty_cycle (stretch) | ss_hot | <= 5 % | 0.3483 | 4.652 (+93.0 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
-| duty_cycle (stretch) | ff_cold | <= 5 % | 0.2724 | 4.728 (+94.6 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
+| duty_cycle (stretch) | tt | <= 5 % | 0.07141 | 4.929 (+98.6 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
+| duty_cycle (stretch) | ss_hot | <= 5 % | 0.3571 | 4.643 (+92.9 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
+| duty_cycle (stretch) | ff_cold | <= 5 % | 0.245 | 4.755 (+95.1 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
 
 Binding rows at their corners, 1x: 58 met, 0 missed, 0 not measured.
 At 1x wire loads every binding row was met at every corner it names.
@@ -253,7 +255,7 @@ signoff/pending when this table was made:
 <!-- Generated by scripts/datasheet_quantities.py from the run folders named below (each bench's
      files in spec/BENCH/CORNER/); do not edit by hand: `make datasheet` renews it. -->
 
-- **1x wire loads**: the .ci/run of 4859de0, SIGNOFF PASS.
+- **1x wire loads**: the .ci/run of 9894128, SIGNOFF PASS.
 - **2x wire loads**: not yet run (`make wire2x`).
 - Change: 2x less 1x, and as a share of the 1x figure; **against the load** marks a figure that moved the other way from what more capacitance on every net should do.
 
@@ -332,10 +334,10 @@ signoff/pending when this table was made:
 | 14 | ss_hot | 11, 0.416 V | not yet run | 0.0467 | not yet run | not yet run | 1.551 | not yet run | not yet run | 1.641 (at 0.412 V) | not yet run | not yet run |
 | 16 | ss_hot | 13, 0.292 V | not yet run | 0.0519 | not yet run | not yet run | 1.66 | not yet run | not yet run | 1.582 (at 0.292 V) | not yet run | not yet run |
 | 18 | ss_hot | 14, 0.326 V | not yet run | 0.0554 | not yet run | not yet run | 1.956 | not yet run | not yet run | 1.977 (at 0.328 V) | not yet run | not yet run |
-| 10 | ff_cold | 0, 0.245 V | not yet run | 0.0021 | not yet run | not yet run | 1.44 | not yet run | not yet run | 1.406 (at 0.260 V) | not yet run | not yet run |
-| 12 | ff_cold | 2, 0.389 V | not yet run | 0.0033 | not yet run | not yet run | 1.935 | not yet run | not yet run | 2.152 (at 0.390 V) | not yet run | not yet run |
+| 10 | ff_cold | 0, 0.245 V | not yet run | 0.0031 | not yet run | not yet run | 1.44 | not yet run | not yet run | 1.407 (at 0.260 V) | not yet run | not yet run |
+| 12 | ff_cold | 2, 0.389 V | not yet run | 0.0059 | not yet run | not yet run | 1.935 | not yet run | not yet run | 2.152 (at 0.390 V) | not yet run | not yet run |
 | 14 | ff_cold | 5, 0.381 V | not yet run | 0.0038 | not yet run | not yet run | 2.315 | not yet run | not yet run | 2.583 (at 0.383 V) | not yet run | not yet run |
-| 16 | ff_cold | 7, 0.404 V | not yet run | 0.0034 | not yet run | not yet run | 2.725 | not yet run | not yet run | 2.899 (at 0.406 V) | not yet run | not yet run |
+| 16 | ff_cold | 7, 0.404 V | not yet run | 0.0034 | not yet run | not yet run | 2.725 | not yet run | not yet run | 2.9 (at 0.406 V) | not yet run | not yet run |
 | 18 | ff_cold | 9, 0.376 V | not yet run | 0.0036 | not yet run | not yet run | 3.082 | not yet run | not yet run | 3.308 (at 0.379 V) | not yet run | not yet run |
 
 **Bandwidth and peaking** (model, its parameters from block runs on the transistors at the same corner): bw at N = 16 in the searched band; the least and most bandwidth and the most peaking over N = 10..18 and every band that holds N x 250 MHz, with the case where each falls.
@@ -350,10 +352,10 @@ signoff/pending when this table was made:
 | bw_min_mhz | ss_hot | MHz | 5.458 | N 10, band 6, vctrl 0.502 V | not yet run | not yet run | not yet run |
 | bw_max_mhz | ss_hot | MHz | 8.743 | N 14, band 11, vctrl 0.412 V | not yet run | not yet run | not yet run |
 | peaking_db | ss_hot | dB | 0.5218 | N 10, band 6, vctrl 0.502 V | not yet run | not yet run | not yet run |
-| bw_mhz | ff_cold | MHz | 7.801 | N 16, band 7, vctrl 0.406 V | not yet run | not yet run | not yet run |
-| bw_min_mhz | ff_cold | MHz | 4.608 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
-| bw_max_mhz | ff_cold | MHz | 8.081 | N 12, band 3, vctrl 0.322 V | not yet run | not yet run | not yet run |
-| peaking_db | ff_cold | dB | 1.001 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
+| bw_mhz | ff_cold | MHz | 7.802 | N 16, band 7, vctrl 0.406 V | not yet run | not yet run | not yet run |
+| bw_min_mhz | ff_cold | MHz | 4.609 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
+| bw_max_mhz | ff_cold | MHz | 8.078 | N 12, band 3, vctrl 0.322 V | not yet run | not yet run | not yet run |
+| peaking_db | ff_cold | dB | 1 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
 
 **PFD and divider** (the model bench's block runs, transistors: params/blocks.txt), ps:
 
@@ -382,38 +384,38 @@ signoff/pending when this table was made:
 | vpre | tt | V | 0.3252 | not yet run | not yet run | transistors (loop bench) |
 | kvco_ghz_per_v | tt | GHz/V | 2.228 | not yet run | not yet run | transistors (loop bench) |
 | icp_ua | tt | uA | 51.12 | not yet run | not yet run | transistors (loop bench) |
-| spur_dbc | tt | dBc | -93.15 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_ps | tt | ps | 0.4871 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_balance_ps | tt | ps | 0.2705 | not yet run | not yet run | transistors (loop bench) |
-| tail_ps | tt | ps | -0.7576 | not yet run | not yet run | transistors (loop bench) |
-| c1_drift_mv_per_us | tt | mV/us | -0.1193 | not yet run | not yet run | transistors (loop bench) |
-| power_mw | tt | mW | 2.041 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | tt | dBc | -83.34 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | tt | ps | 0.1135 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | tt | ps | 0.3706 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | tt | ps | -0.257 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | tt | mV/us | -0.03962 | not yet run | not yet run | transistors (loop bench) |
+| power_mw | tt | mW | 2.085 | not yet run | not yet run | transistors (loop bench) |
 | run_end | tt | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
 | settle_ns | tt | ns | 60.05 | not yet run | not yet run | transistors (loop bench) |
 | band | ss_hot | code | 13 | not yet run | not yet run | transistors (loop bench) |
 | vpre | ss_hot | V | 0.2964 | not yet run | not yet run | transistors (loop bench) |
 | kvco_ghz_per_v | ss_hot | GHz/V | 1.657 | not yet run | not yet run | transistors (loop bench) |
 | icp_ua | ss_hot | uA | 60.01 | not yet run | not yet run | transistors (loop bench) |
-| spur_dbc | ss_hot | dBc | -86.89 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_ps | ss_hot | ps | 0.9803 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_balance_ps | ss_hot | ps | 1.59 | not yet run | not yet run | transistors (loop bench) |
-| tail_ps | ss_hot | ps | -0.6093 | not yet run | not yet run | transistors (loop bench) |
-| c1_drift_mv_per_us | ss_hot | mV/us | -0.1036 | not yet run | not yet run | transistors (loop bench) |
-| power_mw | ss_hot | mW | 1.974 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | ss_hot | dBc | -77.94 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | ss_hot | ps | 1.137 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | ss_hot | ps | 1.576 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | ss_hot | ps | -0.4391 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | ss_hot | mV/us | -0.07495 | not yet run | not yet run | transistors (loop bench) |
+| power_mw | ss_hot | mW | 2.022 | not yet run | not yet run | transistors (loop bench) |
 | run_end | ss_hot | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
-| settle_ns | ss_hot | ns | 56.06 | not yet run | not yet run | transistors (loop bench) |
+| settle_ns | ss_hot | ns | 60.06 | not yet run | not yet run | transistors (loop bench) |
 | band | ff_cold | code | 7 | not yet run | not yet run | transistors (loop bench) |
 | vpre | ff_cold | V | 0.404 | not yet run | not yet run | transistors (loop bench) |
-| kvco_ghz_per_v | ff_cold | GHz/V | 2.869 | not yet run | not yet run | transistors (loop bench) |
+| kvco_ghz_per_v | ff_cold | GHz/V | 2.858 | not yet run | not yet run | transistors (loop bench) |
 | icp_ua | ff_cold | uA | 46.16 | not yet run | not yet run | transistors (loop bench) |
-| spur_dbc | ff_cold | dBc | -74.93 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_ps | ff_cold | ps | 1.516 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_balance_ps | ff_cold | ps | 0.9887 | not yet run | not yet run | transistors (loop bench) |
-| tail_ps | ff_cold | ps | 0.527 | not yet run | not yet run | transistors (loop bench) |
-| c1_drift_mv_per_us | ff_cold | mV/us | 0.08983 | not yet run | not yet run | transistors (loop bench) |
-| power_mw | ff_cold | mW | 2.213 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | ff_cold | dBc | -86.19 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | ff_cold | ps | 0.7685 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | ff_cold | ps | 0.8272 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | ff_cold | ps | -0.0587 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | ff_cold | mV/us | -0.01029 | not yet run | not yet run | transistors (loop bench) |
+| power_mw | ff_cold | mW | 2.255 | not yet run | not yet run | transistors (loop bench) |
 | run_end | ff_cold | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
-| settle_ns | ff_cold | ns | 84.04 | not yet run | not yet run | transistors (loop bench) |
+| settle_ns | ff_cold | ns | 76.04 | not yet run | not yet run | transistors (loop bench) |
 
 **Jitter** (model; random jitter is an estimate: the ring's ISF and .noise on the transistors through the model's closed loop, tt only), ps and each source's share of the variance, %:
 
@@ -435,11 +437,11 @@ signoff/pending when this table was made:
 | quantity | over the seeds | 1x | 2x | change |
 |---|---|---|---|---|
 | static phase (ps) | nominal | 0.5748 | not yet run | not yet run |
-| static phase (ps) | mean | 1.264 | not yet run | not yet run |
-| static phase (ps) | sigma | 3.941 | not yet run | not yet run |
-| static phase (ps) | least | -6.729 | not yet run | not yet run |
-| static phase (ps) | most | 8.618 | not yet run | not yet run |
-| static phase (ps) | worst | 8.618 (seed 20: 8.618) | not yet run | not yet run |
+| static phase (ps) | mean | 1.248 | not yet run | not yet run |
+| static phase (ps) | sigma | 3.933 | not yet run | not yet run |
+| static phase (ps) | least | -6.74 | not yet run | not yet run |
+| static phase (ps) | most | 8.606 | not yet run | not yet run |
+| static phase (ps) | worst | 8.606 (seed 20: 8.606) | not yet run | not yet run |
 | static phase (ps) | beyond | 0 of 20 (limit 40) | not yet run | not yet run |
 | pump current deviation (%) | nominal | 0 | not yet run | not yet run |
 | pump current deviation (%) | mean | 8.365 | not yet run | not yet run |
@@ -467,10 +469,10 @@ signoff/pending when this table was made:
 | pump down current (uA) | most | 59.77 | not yet run | not yet run |
 
 **Plots** (each drawn by a committed script by `make datasheet`; the run each is from):
-- docs/plots/tuning_corners.png: scripts/plot_tuning_corners.py from /work/avrin-ci2/build/signoff/avrin/spec/vco/{tt,ss_hot,ff_cold}/vco_bands.csv (the .ci/run of 4859de0; transistors, the oscillator bench); drawn 2026-12-22 01:56 UTC
-- docs/plots/lock_tt.png: scripts/plot_lock.py from /work/avrin-ci2/build/signoff/avrin/spec/loop/tt (the .ci/run of 4859de0; the loop bench, transistors and the model on the same step); drawn 2026-12-22 01:56 UTC
-- docs/plots/phase_noise_tt.png: scripts/plot_phase_noise.py (model/noise_budget.py) from /work/avrin-ci2/build/signoff/avrin/spec/model/tt/params and noise/noise (the .ci/run of 4859de0; model, an estimate, on the model bench's noise runs of the transistors); drawn 2026-12-22 01:56 UTC
-- docs/plots/logic_layout.png: scripts/plot_layout.tcl from /work/avrin-ci2/build/signoff/avrin/spec/flow/tt/orfs/results/asap7/avrin_ctrl/base/6_final.odb (the .ci/run of 4859de0; the routed logic, the stock OpenROAD flow); drawn 2026-12-22 01:56 UTC
+- docs/plots/tuning_corners.png: scripts/plot_tuning_corners.py from build/signoff/avrin/spec/vco/{tt,ss_hot,ff_cold}/vco_bands.csv (the .ci/run of 9894128; transistors, the oscillator bench); drawn 2026-12-22 10:33 UTC
+- docs/plots/lock_tt.png: scripts/plot_lock.py from build/signoff/avrin/spec/loop/tt (the .ci/run of 9894128; the loop bench, transistors and the model on the same step); drawn 2026-12-22 10:33 UTC
+- docs/plots/phase_noise_tt.png: scripts/plot_phase_noise.py (model/noise_budget.py) from build/signoff/avrin/spec/model/tt/params and noise/noise (the .ci/run of 9894128; model, an estimate, on the model bench's noise runs of the transistors); drawn 2026-12-22 10:33 UTC
+- docs/plots/logic_layout.png: scripts/plot_layout.tcl from build/signoff/avrin/spec/flow/tt/orfs/results/asap7/avrin_ctrl/base/6_final.odb (the .ci/run of 9894128; the routed logic, the stock OpenROAD flow); drawn 2026-12-22 10:33 UTC
 
 No binding row was missed in the runs named.
 
@@ -780,7 +782,7 @@ with the ±15 % spread of the specification.
 
 ## 11. Known limits
 
-- **Signed off on the schematic only.** SIGNOFF PASS in the `.ci/run` of 4859de0: every binding row met,
+- **Signed off on the schematic only.** SIGNOFF PASS in the `.ci/run` of 9894128: every binding row met,
   on the schematic netlists (no analog layout); the whole loop under mismatch (loop_mc, the project's
   own recorded sweep) stays pending (section 12). The pump's current under mismatch is met since the
   pump's source mirrors the bias core's pmos gate (16.94 % against 25 % at 20 seeds; 39.66 % before,
@@ -809,24 +811,33 @@ with the ±15 % spread of the specification.
 - **The loop's zero is low** (R1 C1 = 403 ns): a start off in frequency or a phase step leaves a slow
   tail that the loop works off over hundreds of ns; the loop bench starts C1 where the loop will end
   (docs/failures/loop-step-tail.md), and its settling test can still fire while C1's drift crosses zero.
-- **The model's agreement with the transistors** is 4.3 to 6.0 % against 20 % (the row
-  model_agreement, section 6); its remaining gap at ss_hot and ff_cold (over 5 %) is not looked into.
-- **The cold start's model** drives vmid from the bias's measured port and leaves out the bias's own
-  start, which the logic's 1.024 µs BIAS_WAIT covers (vbn within 2 mV 129 to 232 ns after en,
-  transistors, benches/unit/bias_start.sp); the filter's preset from vdd takes 1.2 to 2.1 µs
-  (cells/loop_filter.md), longer than BIAS_WAIT: its rest runs into the first search windows.
+- **The model's agreement with the transistors** is 1.44 / 1.52 / 2.36 % at tt / ss_hot / ff_cold
+  against 20 % (the row model_agreement, section 6; 4.3 to 6.0 % in the `.ci/run` of 4859de0): the loop
+  bench's model takes its PFD and pump as the loop drives them at the lock control, and its curve through
+  the preset's held runs (docs/failures/model-agreement-pfd-drive.md). It leaves out the pump's gain near
+  lock (about 6 % above the DC current at tt over +-8 ps); the model bench's own PFD deck still drives ref
+  and fb alike at vmid.
+- **The cold start's model** drives vmid from the bias's measured port and presets the filter through its
+  three hold switches as measured; it leaves out the bias's own start, which the logic's 1.024 µs
+  BIAS_WAIT covers (vbn within 2 mV 129 to 232 ns after en, transistors, benches/unit/bias_start.sp, on
+  the bias before its vmid sink was doubled: not rerun). The filter's preset from vdd (transistors,
+  benches/unit/filter_preset.sp on 2c67a29) is within 1 mV 520 / 710 / 386 ns after en at tt / ss_hot /
+  ff_cold, before the search starts; the model bench's cold start puts vctrl 0.0009 / 0.030 / 0.0009 mV
+  from its settled level at the search's start (the `.ci/run` of 9894128). A search started again from
+  lock (no BIAS_WAIT) still counts its first window on a moving vctrl.
 - **The cap bank's off bits** sit at vss and swing about 0.1 V below the off switches' gates at
   ss_hot: 1.3 µA at the peak against a 492 µA tail, with no drift or noise measurable from it
   (benches/unit/capbank_off.sp).
 - **The register block**: a write in the first two reference edges after reset is lost.
-- **CI cost**: 5181 s of wall time and 27,688 CPU-s for the `.ci/run` of 4859de0 (its first 40 minutes
-  beside the faults group of another `.ci/run`), over the aims of 60 minutes and 20,000 CPU-s.
+- **CI cost**: 2708 s of wall time and 14,524 CPU-s for the `.ci/run` of 9894128, alone on the machine,
+  within the aims of 60 minutes and 17,000 CPU-s (5181 s and 27,688 CPU-s for that of 4859de0, beside
+  another run's groups); on a 2-core machine about 121 minutes (an estimate from the CPU total).
 
 ## 12. Pending
 
 signoff/pending lists what is not met or not built; the table of section 6 prints it as it stood when
 the table was made. As this text was written (2026-12-22):
-- **No row is pending**: every binding row was met at every corner in the `.ci/run` of 4859de0.
+- **No row is pending**: every binding row was met at every corner in the `.ci/run` of 9894128.
 - **loop_mc** (part): run once, on a1ab20f (older circuits), with the caveats of section 6 (seed 3 with
   a node shunt, 38.81 ps; seeds 1 and 5 not settled; seed 4's settling test not telling).
 - The 2x wire-load columns were not run on the present circuits.

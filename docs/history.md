@@ -46,6 +46,16 @@ The mismatch bench's seeds cost about twice the nominal's: their decks hold ever
 in the ring deck against the nominal's multiplicity-m instances. A seed's ring deck ran 95 CPU-s against
 the nominal's 50 (seed 5 and seed 0 of the run of d69e777, rerun alone).
 
+The `.ci/run` on a clean clone of 4859de0 (2026-12-22, an empty HOME, CI=true; its first 40 minutes
+beside the faults group of another run): SIGNOFF PASS, 5181 s of wall and 27,688 CPU-s; spec group 3958 s,
+faults 1095 s. The benches' own CPU: vco 1352 / 1263 / 1632 s (tt / ss_hot / ff_cold), loop 2328 / 2222 /
+3039 s (the loop at ff_cold 66 minutes of wall), mismatch 7578 s (56 minutes, 4 seed processes), model
+1490 / 1066 / 1976 s, flow 573 s. The run of c3fefe6 (the same code but signoff/pending): 5814 s of wall,
+29,222 CPU-s. In that run the model's agreement was 4.30 / 5.33 / 6.00 % and cold_start 2.963 / 3.459 /
+3.579 us, before the model's PFD and pump were measured as the loop drives them
+(docs/failures/model-agreement-pfd-drive.md) and before the filter's third hold switch
+(docs/failures/filter-preset-into-search.md).
+
 ## Known issues as the README gave them at f349d4f
 
 The items below are the README's Known issues before the split, in full, with the history that each

@@ -27,4 +27,8 @@ operating point included. The second pre-run's line prints C1's residual at the 
 edge. Cost: one more pre-run a corner (about 50 to 80 CPU-s).
 
 ## After
-The `.ci/run` of the commit with this fix, at the three corners (README, Results).
+The `.ci/run` on a clean clone of 9894128 (2026-12-22, SIGNOFF PASS): at ss_hot the first pre-run found
+the divided edge at 7.557 ns, the second (from the compensated start) at 5.558 ns, and the main run's
+first cycle read +100.3 ps; C1 sat -0.0022 mV from its start at the PFD's first reference edge; settled at
+60.1 ns, wander 0.391 ps, static phase 1.14 ps. tt and ff_cold: the two pre-runs found the same edge
+(7.283 and 7.288 ns), settled at 60.0 and 76.0 ns.
