@@ -26,16 +26,11 @@
 #      iteration that gmin stepping then recovered (docs/failures/mismatch-bench-seed-op.md).
 #   3. Seeds 0 to 20, each in a process of its own (this script with --seed), JOBS at once, each
 #      process running its three decks one after another (one ngspice run, one thread, at a time), in
-#      SIGNOFF_DIR/seed_S. JOBS is decided as the seeds start (after steps 1 and 2) from the machine
-#      (::avrin::mmb::jobs): its free cores, nproc less the load of the last minute (/proc/loadavg,
-#      rounded), but never fewer than JOBS_MIN = 4 (the fixed count of the runs before, which kept this
-#      bench's wall; fewer where the machine has fewer cores) and never more than the 21 runs. Each time
-#      a seed's process ends, the count may grow to the running processes plus the cores free then
-#      (::avrin::mmb::jobs_now; at most nproc): in the sign-off the other benches end first, and their
-#      cores go to the last seeds (jobs_most prints the largest count reached).
-#      AVRIN_MISMATCH_JOBS sets it outright while designing beside other runs. The count changes no
-#      figure (the seeds are fixed, each seed's decks are the same whichever process runs them), only
-#      the wall.
+#      SIGNOFF_DIR/seed_S. JOBS is the machine's cores, at most the 21 runs (::avrin::ng::workers);
+#      AVRIN_MISMATCH_JOBS may set it lower while designing beside other runs. Every ngspice run holds
+#      one of the machine's slots (::avrin::ng::slotted), so the seeds' runs and the other benches'
+#      never exceed the cores together. The count changes no figure (the seeds are fixed, each seed's
+#      decks are the same whichever process runs them), only the wall.
 #   4. The seeds gathered, each seed's figures printed (seed_S_NAME lines), then the bench's.
 #
 # The decks (benches/lib/mismatch_bench.tcl writes them; in each the bias is the first instance and the
@@ -381,58 +376,35 @@ foreach kind {static ring} {
 puts "nominal_op_cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_op0}]"
 
 # ---- 3: the seeds, JOBS processes at once ----
-# the seed processes at once, from the machine's free cores now, as the seeds start (the rule:
-# ::avrin::mmb::jobs). Not at the bench's start: in the sign-off every bench starts in the same second,
-# and the last minute's load read then is the machine's before them (0.92 on 8 cores in the .ci/run of
-# 25961a6, which started 7 seed processes beside the other benches' runs); by the time the lock point
-# and the nominal's operating points are made (7.8 minutes of wall in that run) it is theirs.
-set fh [open /proc/loadavg]; set loadavg [read $fh]; close $fh
-set nproc [::avrin::mmb::cores]
-set jobs [::avrin::mmb::jobs $nproc $loadavg [expr {[llength $::avrin::mmb::SEEDS] + 1}] \
-    [expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] ? $::env(AVRIN_MISMATCH_JOBS) : ""}]]
-puts "note: $jobs seed processes at once: $nproc cores, a load of [lindex $loadavg 0] over the last minute as the seeds start[expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] && $::env(AVRIN_MISMATCH_JOBS) ne "" ? " (AVRIN_MISMATCH_JOBS)" : ""}]"
-set all [concat 0 $::avrin::mmb::SEEDS]
-set queue $all
-set running 0
-proc start_next {} {
-    global queue running dir band vlock out
-    # the count may grow as the machine frees cores (::avrin::mmb::jobs_now), never below the start's
-    if {[llength $queue] && $running > 0} {
-        set fh [open /proc/loadavg]; set loadavg [read $fh]; close $fh
-        set now [::avrin::mmb::jobs_now $::nproc $loadavg $running [llength $queue] $::jobs \
-            [expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] ? $::env(AVRIN_MISMATCH_JOBS) : ""}]]
-        if {$now > $::jobs_most} { set ::jobs_most $now }
-    } else {
-        set now $::jobs
-    }
-    while {$running < $now && [llength $queue]} {
-        set seed [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set sdir [file join $dir seed_$seed]
-        file mkdir $sdir
-        set ::env(SIGNOFF_DIR) $sdir
-        set ch [open "|[list [info nameofexecutable] [file normalize [info script]] --seed $seed --band $band --vlock $vlock --nodesets $dir] 2>@1" r]
-        set ::env(SIGNOFF_DIR) $dir
-        fconfigure $ch -blocking 0
-        set out($seed) ""
-        fileevent $ch readable [list seed_read $seed $ch]
-        incr running
-    }
+# JOBS: the machine's cores, at most the 21 runs (::avrin::ng::workers); AVRIN_MISMATCH_JOBS may set it
+# lower while designing beside other runs (never above the cores). Every ngspice run of every bench
+# holds one of the machine's slots (::avrin::ng::slotted), so the seeds' runs and the other benches'
+# together never exceed the cores: a seed process that finds them all taken waits.
+set nruns [expr {[llength $::avrin::mmb::SEEDS] + 1}]
+set override [expr {[info exists ::env(AVRIN_MISMATCH_JOBS)] ? $::env(AVRIN_MISMATCH_JOBS) : ""}]
+if {$override ne "" && (![string is integer -strict $override] || $override < 1)} { puts stderr "mismatch: AVRIN_MISMATCH_JOBS '$override' is not a count of at least 1"; exit 1 }
+set nproc [::avrin::ng::cores]
+set jobs [::avrin::ng::workers [expr {$override ne "" ? min($override, $nruns) : $nruns}] $nproc]
+puts "note: $jobs seed processes at once: $nproc cores[expr {$override ne "" ? " (AVRIN_MISMATCH_JOBS)" : ""}]"
+set queue [concat 0 $::avrin::mmb::SEEDS]
+set all $queue
+set self [file normalize [info script]]
+proc seed_next {} {
+    global queue dir band vlock
+    if {![llength $queue]} { return "" }
+    set seed [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    set sdir [file join $dir seed_$seed]
+    file mkdir $sdir
+    return [dict create name $seed cmd [list env SIGNOFF_DIR=$sdir [info nameofexecutable] $::self \
+        --seed $seed --band $band --vlock $vlock --nodesets $dir]]
 }
-proc seed_read {seed ch} {
-    global out status running finished
-    append out($seed) [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set status($seed) [catch {close $ch} msg]
-    incr running -1
-    incr finished
-    start_next
+proc seed_done {seed text how} {
+    global out status
+    set out($seed) $text
+    set status($seed) [expr {$how ne ""}]
 }
-set finished 0
-set jobs_most $jobs
-start_next
-while {$finished < [llength $all]} { vwait finished }
+::avrin::ng::pool seed_next seed_done $jobs
 
 # ---- 4: gathered ----
 set required $::avrin::mmb::REQUIRED
@@ -484,7 +456,6 @@ foreach name {cpu_s cpu_icp_s cpu_static_s cpu_ring_s cpu_own_s} {
 puts "seeds = [llength $::avrin::mmb::SEEDS]"
 puts "sigma_mv = [expr {$::avrin::mmb::SIGMA * 1e3}]"
 puts "jobs = $jobs"
-puts "jobs_most = $jobs_most"
 puts "note: seeds [join $::avrin::mmb::SEEDS { }], threshold offsets of [expr {$::avrin::mmb::SIGMA * 1e3}] mV sigma on every transistor instance; seed 0 the nominal; band $band, vlock [format %.4f $vlock] V (N = 16's lock point on the nominal fixture)"
 puts "cpu_s = [expr {[::avrin::ng::cpu_s] - $cpu_start}]"
 puts "wall_s = [expr {([clock milliseconds] - $t_start) / 1000.0}]"

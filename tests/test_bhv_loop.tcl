@@ -368,5 +368,22 @@ set x [::avrin::bhv::osc_check_edges 0.2 0.2 4e-6 60e-12 0.3]
 check osc_known_first [near [lindex $x 0] [expr {0.7 * 4e-9 + 60e-12}] 1e-18]
 check osc_known_tenth [near [lindex $x 9] [expr {9.7 * 4e-9 + 60e-12}] 1e-17]
 
+# ---- the cold starts' pool: every run ends with its rc and times, a run's own exit is kept in rc ----
+set cjobs {}
+foreach {n code} {10 0 12 3 14 0} {
+    set d [file join $tmp cold_pool_$n]; file mkdir $d
+    lappend cjobs [::avrin::bhv::cold_job $n $d [list sh -c "echo run$n; exit $code"]]
+}
+::avrin::bhv::cold_wait $cjobs
+set rcs {}
+foreach n {10 12 14} {
+    set fh [open [file join $tmp cold_pool_$n rc]]; lappend rcs [string trim [read $fh]]; close $fh
+}
+check cold_pool_every_rc [expr {$rcs eq {0 3 0}}]
+set fh [open [file join $tmp cold_pool_12 cold.log]]; set clog [string trim [read $fh]]; close $fh
+check cold_pool_output_in_log [expr {$clog eq "run12"}]
+check cold_pool_times_read [expr {[::avrin::bhv::cold_cpu [file join $tmp cold_pool_14] none] ne "none"}]
+check cold_pool_bad_folder_fails [catch {::avrin::bhv::cold_wait [list [::avrin::bhv::cold_job 16 [file join $tmp no_such_dir] {true}]]}]
+
 file delete -force $tmp
 puts "$passed passed, $failed failed"

@@ -286,34 +286,7 @@ check "ring_deck: a fixture deck without its divider instance is an error" [errs
 rename ::avrin::fixture::oscillator_deck {}
 rename ::avrin::fixture::real_osc_deck ::avrin::fixture::oscillator_deck
 
-# ---- the seed processes at once: the machine's free cores at the start, at least JOBS_MIN ----
-check "jobs: 8 cores at a load of 1.2: 7 free" [expr {[ok {::avrin::mmb::jobs 8 "1.20 0.80 0.50 2/300 999" 21}] == 7}]
-check "jobs: 8 cores idle: 8" [expr {[ok {::avrin::mmb::jobs 8 "0.00 0.00 0.00 1/100 5" 21}] == 8}]
-check "jobs: 8 cores at a load of 13.7: the fixed 4 at least" [expr {[ok {::avrin::mmb::jobs 8 "13.72 6.08 2.35 18/277 11447" 21}] == 4}]
-check "jobs: 2 cores at a load of 3: 2 (no more than its cores at the least)" [expr {[ok {::avrin::mmb::jobs 2 "3.0 2 1 3/90 7" 21}] == 2}]
-check "jobs: 64 idle cores: the 21 runs at most" [expr {[ok {::avrin::mmb::jobs 64 "0.4 0 0 1/9 1" 21}] == 21}]
-check "jobs: a load of 2.6 rounds to 3 (8 cores: 5)" [expr {[ok {::avrin::mmb::jobs 8 "2.6 0 0 1/9 1" 21}] == 5}]
-check "jobs: the override is the count" [expr {[ok {::avrin::mmb::jobs 8 "0.0 0 0 1/9 1" 21 3}] == 3}]
-check "jobs: a garbled load is an error" [errs {::avrin::mmb::jobs 8 "x 0 0" 21} "*can't be read*"]
-check "jobs: no load is an error" [errs {::avrin::mmb::jobs 8 "" 21} "*can't be read*"]
-check "jobs: a garbled core count is an error" [errs {::avrin::mmb::jobs 8x "1.0 0 0" 21} "*not a count of cores*"]
-check "jobs: a garbled override is an error" [errs {::avrin::mmb::jobs 8 "1.0 0 0" 21 0} "*not a count of at least 1*"]
-# ---- the count as seeds end: the running ones plus the cores free now, never below the start's ----
-check "jobs_now: 4 running at a load of 4.2 on 8 cores, 10 left: 8" [expr {[ok {::avrin::mmb::jobs_now 8 "4.20 9.1 9.0 5/300 9" 4 10 4}] == 8}]
-check "jobs_now: 4 running at a load of 11 on 8 cores: the start's 4 (not fewer)" [expr {[ok {::avrin::mmb::jobs_now 8 "11.0 12 12 9/300 9" 4 10 4}] == 4}]
-check "jobs_now: 5 running at a load of 6.6 (7) on 8 cores: 6" [expr {[ok {::avrin::mmb::jobs_now 8 "6.6 7 7 6/300 9" 5 10 4}] == 6}]
-check "jobs_now: no more than the seeds left with the running ones (4 running, 2 left: 6)" [expr {[ok {::avrin::mmb::jobs_now 8 "4.0 4 4 5/300 9" 4 2 4}] == 6}]
-check "jobs_now: never past nproc (2 running on 8 idle cores: 8, not 10)" [expr {[ok {::avrin::mmb::jobs_now 8 "0.0 0 0 1/9 1" 2 20 4}] == 8}]
-check "jobs_now: the override holds the count" [expr {[ok {::avrin::mmb::jobs_now 8 "0.0 0 0 1/9 1" 1 20 4 3}] == 3}]
-check "jobs_now: a garbled load is an error" [errs {::avrin::mmb::jobs_now 8 "load" 4 10 4} "*can't be read*"]
-check "jobs_now: a missing load is an error" [errs {::avrin::mmb::jobs_now 8 "" 4 10 4} "*can't be read*"]
-check "jobs_now: a garbled running count is an error" [errs {::avrin::mmb::jobs_now 8 "1.0 0 0" x 10 4} "*not a count*"]
-check "jobs_now: a garbled core count is an error" [errs {::avrin::mmb::jobs_now 0 "1.0 0 0" 4 10 4} "*not a count of cores*"]
-
-set omp [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
-set ::env(OMP_NUM_THREADS) 1
-check "cores: OMP_NUM_THREADS=1 (as the sign-off sets it) does not make it 1 core" [expr {[ok {::avrin::mmb::cores}] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc] && [exec nproc] == 1}]
-if {$omp eq ""} { unset ::env(OMP_NUM_THREADS) } else { set ::env(OMP_NUM_THREADS) $omp }
+# (the seed processes at once: ::avrin::ng::workers, tested in tests/test_ngspice.tcl)
 
 # ---- the node shunt a run carried ----
 check "shunt_ohm: free is 0 (none in the run)" [expr {[ok {::avrin::mmb::shunt_ohm free}] == 0}]

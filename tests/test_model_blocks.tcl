@@ -452,6 +452,24 @@ check "write_kvsteps: none refused" [refused { ::avrin::mblocks::write_kvsteps $
 check "write_kac: a row of 5 fields refused" [refused { ::avrin::mblocks::write_kac $tmp2 {{6 0.3 0.5 1e5 1.0}} } "*not 6*"]
 file delete -force $tmp2
 
+# ---- the pool: jobs in child tclsh processes, their results read back, a failure named ----
+set tmp3 [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] avrin-test-mpool-[pid]]
+file mkdir $tmp3
+set ::avrin::mblocks::root $root
+set ::avrin::mblocks::dir $tmp3
+set ::avrin::mblocks::results [dict create]
+set ::pjobs {{j_a {dict create x [expr {6 * 7}]}} {j_b {dict create y ok}} {j_c {dict create z 3}}}
+proc pnext {} { if {![llength $::pjobs]} { return "" }; set j [lindex $::pjobs 0]; set ::pjobs [lrange $::pjobs 1 end]; return $j }
+check "pool: three jobs, each result read back" [ok { ::avrin::mblocks::pool pnext
+    expr {[dict get [::avrin::mblocks::result j_a] x] == 42 && [dict get [::avrin::mblocks::result j_b] y] eq "ok" && [::avrin::mblocks::have j_c]} }]
+check "pool: a job's CPU time is in its result" [ok { dict exists [::avrin::mblocks::result j_a] cpu_s }]
+set ::pjobs {{j_bad {error "no ring here"}} {j_after {dict create w 1}}}
+set ::avrin::mblocks::SLOTS 1
+check "pool: a failing job fails the pool, named with its message" [refused { ::avrin::mblocks::pool pnext } "*j_bad*no ring here*"]
+check "pool: no job starts after a failure" [ok { expr {![::avrin::mblocks::have j_after]} }]
+set ::avrin::mblocks::SLOTS 2
+file delete -force $tmp3
+
 # ---- the small-signal model's own selftest ----
 set st [catch {exec python3 [file join $root model small_signal.py] --selftest} out]
 check "model/small_signal.py --selftest passes" [expr {$st == 0 && [regexp {selftest_failures = 0} $out]}]

@@ -548,18 +548,37 @@ proc ::avrin::bhv::check_log {log rc} {
 # One cold-start run of ratio N in DIR at a largest step TMAX, started in the background (one ngspice,
 # its deck limited by a count of time points, cold_points; its CPU time from the shell's times, its exit
 # code in DIR/rc).
+# cold_launch writes N's deck in DIR and returns the pool's job (::avrin::ng::pool) that runs it: ngspice
+# in DIR holding one of the machine's slots (::avrin::ng::slotted), its CPU in time.txt, its exit code
+# in rc.
 proc ::avrin::bhv::cold_launch {p cold vvp n dir tmax} {
     file delete -force [file join $dir rc] [file join $dir cold.dat]
     set opts [dict merge $cold [dict create mode coldstart m [expr {$n / 2}] vvp $vvp record [file join $dir cold.dat] tmax $tmax]]
     set fh [open [file join $dir cold.sp] w]; puts $fh [loop_deck $p $opts]; close $fh
-    exec bash -c {cd "$1" && { time -p ngspice -b cold.sp > cold.log 2>&1 ; } 2> time.txt; echo $? > rc} bash $dir &
+    return [cold_job $n $dir [::avrin::ng::slotted {ngspice -b cold.sp}]]
 }
-# Wait until every run of JOBS ({n dir ...}) has written its rc.
+# The pool's job named N that runs CMD (a list) in DIR: its output in cold.log, its times in time.txt
+# (time -p), its exit code in rc.
+proc ::avrin::bhv::cold_job {n dir cmd} {
+    return [dict create name $n cmd [list bash -c {cd "$1" || exit 1; shift; { time -p "$@" > cold.log 2>&1 ; } 2> time.txt; echo $? > rc} \
+        bash $dir {*}$cmd]]
+}
+# Run the cold starts' JOBS (the pool's jobs, cold_launch's), as many at once as the machine has cores
+# (::avrin::ng::workers); each run's result is read from its folder afterwards.
 proc ::avrin::bhv::cold_wait {jobs} {
-    foreach {n dir} $jobs {
-        while {![file exists [file join $dir rc]]} { after 200 }
-        after 100
-    }
+    set ::avrin::bhv::cold_queue $jobs
+    ::avrin::ng::pool ::avrin::bhv::cold_next ::avrin::bhv::cold_ended [::avrin::ng::workers [llength $jobs]]
+}
+proc ::avrin::bhv::cold_next {} {
+    variable cold_queue
+    if {![llength $cold_queue]} { return "" }
+    set job [lindex $cold_queue 0]
+    set cold_queue [lrange $cold_queue 1 end]
+    return $job
+}
+# A run's shell that did not end cleanly is the pool's failure; ngspice's own exit is read from rc.
+proc ::avrin::bhv::cold_ended {n out status} {
+    if {$status ne ""} { error "the cold start at N = $n: $status [string trim $out]" }
 }
 # The CPU seconds (user + sys) of DIR's last run, or DEFAULT where its times are missing.
 proc ::avrin::bhv::cold_cpu {dir default} {
@@ -640,17 +659,18 @@ proc ::avrin::bhv::coldstart_all {pdir ns rundir} {
     file mkdir $rundir
     set vvp [compile_logic $rundir]
     set jobs {}
+    set dirs {}
     foreach n $ns {
         if {![string is integer -strict $n] || $n % 2 || $n < 10 || $n > 18} { error "avrin::bhv: N = $n is not one of 10, 12, .., 18" }
         set dir [file join $rundir cold_n$n]
         file mkdir $dir
         set fh [open [file join $dir .spiceinit] w]; puts $fh "set num_threads=1"; close $fh
-        cold_launch $p $cold $vvp $n $dir $tmax_cold
-        lappend jobs $n $dir
+        lappend jobs [cold_launch $p $cold $vvp $n $dir $tmax_cold]
+        lappend dirs $n $dir
     }
     cold_wait $jobs
     set out [dict create]
-    foreach {n dir} $jobs {
+    foreach {n dir} $dirs {
         set fh [open [file join $dir rc]]; set rc [string trim [read $fh]]; close $fh
         set cpu [cold_cpu $dir ""]
         if {[catch {

@@ -834,9 +834,13 @@ proc ::avrin::fixture::loop_filter_ic {path v {v1 ""}} {
 # REPORT: a command prefix, called with a line to show what the runs do (the loop bench's progress).
 # While designing, AVRIN_FIXTURE_SLOTS may set SLOTS lower (1: one run at a time) where cores are short;
 # it changes no figure (the same decks, in the same order), so overrides.tcl lets it into a sign-off too.
+# SLOTS is never more than the machine's cores (::avrin::ng::workers), and each ngspice run holds one of
+# the machine's slots (::avrin::ng::slotted), so a 2-core machine runs two at once.
 namespace eval ::avrin::fixture {
     variable SLOTS [::avrin::overrides::value AVRIN_FIXTURE_SLOTS 3]
     if {![string is integer -strict $SLOTS] || $SLOTS < 1} { error "AVRIN_FIXTURE_SLOTS is not a count of at least 1: '$SLOTS'" }
+    if {[info commands ::avrin::ng::workers] eq ""} { source [file join [file dirname [file normalize [info script]]] ngspice.tcl] }
+    set SLOTS [::avrin::ng::workers $SLOTS]
     variable report {}
     variable sbs
 }
@@ -851,60 +855,41 @@ proc ::avrin::fixture::side_by_side {scripts} {
     set prelude [list set root $root]
     foreach g {TMAX RSRC CSRC EDGE} { if {[info exists ::$g]} { append prelude "\n" [list set ::$g [set ::$g]] } }
     append prelude "\nforeach lib {ngspice measure fixture} { source \[file join \$root benches lib \$lib.tcl\] }"
-    set n [llength $scripts]
     array unset sbs
-    set sbs(wake) 0
-    set results [lrepeat $n {}]
-    set failures {}
-    set next 0
-    set running 0
-    while {$next < $n || $running > 0} {
-        while {$next < $n && $running < $SLOTS && [llength $failures] == 0} {
-            set chan [open |[list tclsh 2>@stderr] r+]
-            fconfigure $chan -buffering full -translation lf
-            puts $chan $prelude
-            puts $chan [list set ::script [lindex $scripts $next]]
-            puts $chan {if {[catch $::script r]} {puts "@@error [string map {\n { }} $r]"; exit 1}}
-            puts $chan {puts "@@result $r"; exit 0}
-            flush $chan
-            close $chan write
-            fconfigure $chan -blocking 0
-            set sbs($next,out) ""
-            fileevent $chan readable [list ::avrin::fixture::side_read $chan $next]
-            incr next; incr running
-        }
-        if {$running == 0} break
-        vwait ::avrin::fixture::sbs(wake)
-        foreach key [array names sbs *,done] {
-            set i [lindex [split $key ,] 0]
-            unset sbs($key)
-            incr running -1
-            set result ""; set error ""
-            foreach line [split $sbs($i,out) \n] {
-                if {[string match "@@result *" $line]} { set result [string range $line 9 end]; set ok 1; continue }
-                if {[string match "@@error *" $line]} { set error [string range $line 8 end]; continue }
-                if {$line ne ""} { puts $line }
-            }
-            if {$sbs($i,status) ne "" || ![info exists ok]} {
-                lappend failures "run [expr {$i + 1}] of [llength $scripts]: [expr {$error ne "" ? $error : $sbs($i,status)}]"
-            } else {
-                lset results $i $result
-            }
-            unset -nocomplain ok
-        }
-    }
-    if {[llength $failures]} { error "runs side by side failed: [join $failures {; }]" }
-    return $results
+    set sbs(scripts) $scripts
+    set sbs(next) 0
+    set sbs(prelude) $prelude
+    set sbs(results) [lrepeat [llength $scripts] {}]
+    set sbs(failures) {}
+    ::avrin::ng::pool ::avrin::fixture::side_next ::avrin::fixture::side_done $SLOTS
+    if {[llength $sbs(failures)]} { error "runs side by side failed: [join $sbs(failures) {; }]" }
+    return $sbs(results)
 }
-proc ::avrin::fixture::side_read {chan i} {
+# The pool's NEXT and DONE for side_by_side: the next script in a child tclsh (its stdout read back,
+# its stderr passed to the bench's), and each child's result put in its place; a failed script is kept
+# as a failure, and no further script starts.
+proc ::avrin::fixture::side_next {} {
     variable sbs
-    append sbs($i,out) [read $chan]
-    if {![eof $chan]} return
-    fconfigure $chan -blocking 1
-    set sbs($i,status) ""
-    if {[catch {close $chan} message]} { set sbs($i,status) [expr {$message ne "" ? $message : "exited non-zero"}] }
-    set sbs($i,done) 1
-    set sbs(wake) 1
+    if {$sbs(next) >= [llength $sbs(scripts)] || [llength $sbs(failures)]} { return "" }
+    set i $sbs(next)
+    incr sbs(next)
+    set input "$sbs(prelude)\n[list set ::script [lindex $sbs(scripts) $i]]\n"
+    append input {if {[catch $::script r]} {puts "@@error [string map {\n { }} $r]"; exit 1}} \n {puts "@@result $r"; exit 0} \n
+    return [dict create name $i cmd [list tclsh] input $input stderr pass]
+}
+proc ::avrin::fixture::side_done {i out status} {
+    variable sbs
+    set result ""; set err ""; set ok 0
+    foreach line [split $out \n] {
+        if {[string match "@@result *" $line]} { set result [string range $line 9 end]; set ok 1; continue }
+        if {[string match "@@error *" $line]} { set err [string range $line 8 end]; continue }
+        if {$line ne ""} { puts $line }
+    }
+    if {$status ne "" || !$ok} {
+        lappend sbs(failures) "run [expr {$i + 1}] of [llength $sbs(scripts)]: [expr {$err ne "" ? $err : $status}]"
+    } else {
+        lset sbs(results) $i $result
+    }
 }
 
 # frequencies CORNER RUNS -> f_hz of each run of RUNS ({band vctrl} pairs), side by side (frequency's

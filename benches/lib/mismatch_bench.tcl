@@ -19,15 +19,11 @@
 #   ::avrin::mmb::shunt_share G OPTIONS                   -> G/R at a deck's options line (0 with no shunt)
 #   ::avrin::mmb::nodeset_lines LOG SKIP                  -> .nodeset lines of a log's initial solution
 #   ::avrin::mmb::op_only TEXT                            -> the deck cut to its operating point
-#   ::avrin::mmb::jobs NPROC LOADAVG NRUNS ?OVERRIDE?     -> the seed processes to run at once
-#   ::avrin::mmb::cores                                   -> the cores this process may run on
 #   ::avrin::mmb::shunt_ohm SETTING                       -> a run's node shunt in Ohm (0: none in the run)
 namespace eval ::avrin::mmb {
     # ---- every number of the bench's decks and decisions (the reasons: benches/mismatch.tcl) ----
     variable SIGMA      0.015        ;# threshold offset, one draw a transistor instance, V
     variable SEEDS      {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
-    variable JOBS_MIN   4            ;# seed processes at once at least (where the machine has as many
-                                     ;# cores), more where more cores are free as the seeds start (jobs)
     variable CLK_EDGE   20e-12       ;# the divider's clock source: 0 to vdd in this, s
     variable STAGE1     60e-12       ;# the first two measured cycles: offsets -STAGE1 and +STAGE1, s
     variable STAGE2     8e-12        ;# then pairs: the last estimate -STAGE2 and +STAGE2, s
@@ -511,63 +507,6 @@ proc ::avrin::mmb::parse_figures {text required} {
         if {![dict exists $got $name]} { error "mmb: no '$name' in the output" }
     }
     return $got
-}
-
-# NPROC less LOADAVG's first field (the last minute's load, rounded to whole processes), for the count
-# rules below (WHO names the caller in an error). Refused: a garbled NPROC or LOADAVG.
-proc ::avrin::mmb::free_cores {who nproc loadavg} {
-    if {![string is integer -strict $nproc] || $nproc < 1} { error "mmb: $who: '$nproc' is not a count of cores" }
-    set load [lindex [string trim $loadavg] 0]
-    if {![string is double -strict $load] || !($load >= 0 && $load < Inf)} { error "mmb: $who: the load '$loadavg' can't be read" }
-    return [expr {$nproc - int(round($load))}]
-}
-
-# The seed processes to run at once: the machine's free cores as the seeds start, NPROC (its cores,
-# nproc) less its load (LOADAVG: /proc/loadavg's text, whose first field is the load over the last
-# minute, rounded to the nearest whole process), at least JOBS_MIN (or NPROC where it has fewer cores:
-# never fewer processes than the bench's fixed count before, whose wall it kept) and at most NRUNS (the
-# seeds, with the nominal). OVERRIDE, where not empty, is the count itself (AVRIN_MISMATCH_JOBS, while
-# designing beside other runs). A count of processes changes no figure (each seed's decks are the same,
-# one ngspice thread each, the seeds fixed), only the wall. Refused: a garbled NPROC, LOADAVG or OVERRIDE.
-proc ::avrin::mmb::jobs {nproc loadavg nruns {override ""}} {
-    variable JOBS_MIN
-    if {![string is integer -strict $nruns] || $nruns < 1} { error "mmb: jobs: '$nruns' is not a count of runs" }
-    if {$override ne ""} {
-        if {![string is integer -strict $override] || $override < 1} { error "mmb: jobs: AVRIN_MISMATCH_JOBS '$override' is not a count of at least 1" }
-        return [expr {min($override, $nruns)}]
-    }
-    set free [free_cores jobs $nproc $loadavg]
-    return [expr {min($nruns, max($free, min($JOBS_MIN, $nproc)))}]
-}
-
-# The seed processes that may run now, asked each time a seed's process ends: RUNNING of the bench's
-# processes still run, NLEFT seeds wait, BASE is the count decided at the start (::avrin::mmb::jobs).
-# The machine's free cores now are NPROC less its load (LOADAVG as for ::avrin::mmb::jobs: the last
-# minute's, rounded; the bench's own running processes are in it), so the bench may grow to RUNNING plus
-# those, never below BASE, never above NPROC, nor past the seeds left. On a shared machine (the sign-off
-# runs every bench at once) the other benches end before this one: their cores go to its last seeds.
-# OVERRIDE, where not empty, holds the count (AVRIN_MISMATCH_JOBS). A count changes no figure, only the
-# wall. Refused: a garbled NPROC, LOADAVG, RUNNING, NLEFT, BASE or OVERRIDE.
-proc ::avrin::mmb::jobs_now {nproc loadavg running nleft base {override ""}} {
-    foreach {what v} [list running $running "seeds left" $nleft base $base] {
-        if {![string is integer -strict $v] || $v < 0} { error "mmb: jobs_now: $what '$v' is not a count" }
-    }
-    if {$override ne ""} {
-        if {![string is integer -strict $override] || $override < 1} { error "mmb: jobs_now: AVRIN_MISMATCH_JOBS '$override' is not a count of at least 1" }
-        return $override
-    }
-    set free [expr {max(0, [free_cores jobs_now $nproc $loadavg])}]
-    return [expr {min($running + $nleft, max($base, min($nproc, $running + $free)))}]
-}
-
-# The cores this process may run on: nproc (which counts the CPU affinity), with OMP_NUM_THREADS and
-# OMP_THREAD_LIMIT left out of its environment: nproc takes those as its answer, and the sign-off sets
-# OMP_NUM_THREADS=1 for the benches (in the run of d3d7197 nproc read 1 core of 8 so). Refused: an
-# answer that is not a count.
-proc ::avrin::mmb::cores {} {
-    set n [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
-    if {![string is integer -strict $n] || $n < 1} { error "mmb: cores: nproc gave '$n'" }
-    return $n
 }
 
 # The node shunt that a run carried throughout, in Ohm, from the try that served run_shunted (SETTING:

@@ -1379,81 +1379,48 @@ proc ::avrin::mblocks::job_kac {corner bands} {
 # the parent's children's time (::avrin::ng::cpu_s).
 namespace eval ::avrin::mblocks {
     variable self [file normalize [info script]]
-    variable running [dict create]
     variable results [dict create]
-    variable failures {}
-    variable wake 0
 }
 
-proc ::avrin::mblocks::start_job {name script} {
+# The pool's job for {NAME SCRIPT}: the child `tclsh model_blocks.tcl job RESULT ROOT SCRIPT`, its
+# output captured with its errors.
+proc ::avrin::mblocks::job_cmd {name script} {
     variable self
     variable root
-    variable running
     variable dir
     set result [file join $dir $name.result]
     file delete -force $result
-    set chan [open |[list tclsh $self job $result $root $script 2>@1] r]
-    fconfigure $chan -blocking 0
-    dict set running $name [dict create chan $chan result $result output ""]
-    fileevent $chan readable [list ::avrin::mblocks::job_event $name]
+    return [dict create name $name cmd [list tclsh $self job $result $root $script]]
 }
 
-proc ::avrin::mblocks::job_event {name} {
-    variable running
-    variable failures
-    variable wake
-    # any error here is the job's failure (an error in an event handler would leave the pool waiting)
-    if {[catch {job_read $name} message]} {
-        catch {close [dict get $running $name chan]}
-        lappend failures "$name: $message"
-        dict unset running $name
-        set wake 1
-    }
-}
-
-proc ::avrin::mblocks::job_read {name} {
-    variable running
+# The pool's DONE: the child's result file read into results; a child that failed or wrote no result
+# is the pool's failure, with what it printed.
+proc ::avrin::mblocks::job_done {name output status} {
     variable results
-    variable failures
-    variable wake
-    set job [dict get $running $name]
-    set chan [dict get $job chan]
-    dict append job output [read $chan]
-    dict set running $name $job
-    if {![eof $chan]} return
-    fconfigure $chan -blocking 1
-    set failed [catch {close $chan} message]
-    set output [string trim [dict get $job output]]
-    set result [dict get $job result]
-    if {!$failed && [file readable $result]} {
+    variable dir
+    set result [file join $dir $name.result]
+    set output [string trim $output]
+    if {$status eq "" && [file readable $result]} {
         set fh [open $result]; dict set results $name [read $fh]; close $fh
-    } else {
-        lappend failures "$name: [expr {$output ne {} ? $output : $message}]"
+        return
     }
-    dict unset running $name
-    set wake 1
+    error [expr {$output ne {} ? $output : $status}]
 }
 
 # Run jobs until NEXT (a command prefix returning {name script} for a job that can start now, or "" for
-# none) has nothing more and none is running. A failed job: the others running are waited for, then an
-# error naming every failure.
+# none) has nothing more and none is running, SLOTS at once (never more than the machine's cores:
+# ::avrin::ng::pool). A failed job: the others running are waited for, then an error naming every
+# failure.
 proc ::avrin::mblocks::pool {next} {
     variable SLOTS
-    variable running
-    variable failures
-    while {1} {
-        while {[llength $failures] == 0 && [dict size $running] < $SLOTS} {
-            if {[catch {{*}$next} job]} {
-                lappend failures "the plan of the runs: $job"
-                break
-            }
-            if {$job eq ""} break
-            start_job {*}$job
-        }
-        if {[dict size $running] == 0} break
-        vwait ::avrin::mblocks::wake
+    if {[catch {::avrin::ng::pool [list ::avrin::mblocks::pool_next $next] ::avrin::mblocks::job_done [::avrin::ng::workers $SLOTS]} message]} {
+        error "model block runs failed:\n$message"
     }
-    if {[llength $failures]} { error "model block runs failed:\n[join $failures \n]" }
+}
+proc ::avrin::mblocks::pool_next {next} {
+    set job [{*}$next]
+    if {$job eq ""} { return "" }
+    return [job_cmd {*}$job]
 }
 
 # ---- the plan of the block runs --------------------------------------------------------------------
@@ -1651,7 +1618,6 @@ proc ::avrin::mblocks::measure_all {root_ corner_ folder} {
     variable streams
     variable started {}
     variable results [dict create]
-    variable failures {}
     variable params [::avrin::fixture::read_params [file join $root_ rtl avrin_params.svh]]
     variable PROBE_BANDS
     variable FREF

@@ -4,6 +4,11 @@
 #   ::avrin::ng::run DECK LOG ?MAYFAIL?  -> dict of the figures that the run printed as "name = number",
 #                                        and analysis_s, ngspice's CPU time of the analysis
 #   ::avrin::ng::env            -> the corner as the sign-off gives it (SIGNOFF_* variables), as a dict
+#
+# Every ngspice run of every bench (batch, in steps, or in the background) holds one of the machine's
+# slots while it runs (::avrin::ng::slotted, below): never more ngspice processes at once than the
+# machine has cores, however many benches the sign-off starts side by side; and every bench's own
+# pool of child processes (::avrin::ng::pool) runs at most that many at once (::avrin::ng::workers).
 namespace eval ::avrin::ng {
     # Lines that make a run's results worthless.
     variable fatal {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|doAnalyses|no such vector|Unable to open|cannot open|is not a valid|Too (few|many) parameters|Undefined parameter|singular matrix}
@@ -27,7 +32,7 @@ proc ::avrin::ng::env {} {
 # number) is an error unless the name is in MAYFAIL.
 proc ::avrin::ng::run {deck log {mayfail {}}} {
     variable fatal
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set status [catch {exec {*}[slotted [list ngspice -b $deck]] >& $log} message]
     if {![file exists $log]} { error "ngspice left no log for $deck: $message" }
     set fh [open $log]; set text [read $fh]; close $fh
     # A failed measure names itself twice: "Error: measure NAME ..." and ".meas tran NAME ... failed!".
@@ -108,7 +113,7 @@ namespace eval ::avrin::ng {
 proc ::avrin::ng::start {deck log} {
     variable steps
     if {![file readable $deck]} { error "can't read $deck" }
-    set chan [open "|ngspice -p [list $deck] 2>@1" r+]
+    set chan [open |[list {*}[slotted [list ngspice -p $deck]] 2>@1] r+]
     fconfigure $chan -buffering line -translation lf
     set logfh [open $log w]
     set steps($chan,log) $logfh
@@ -182,4 +187,142 @@ proc ::avrin::ng::finish {h} {
     set deck $steps($h,deck)
     array unset steps $h,*
     if {[catch {close $h} message]} { error "ngspice did not end cleanly on $deck: $message" }
+}
+
+# ---- the machine's cores: one cap for every bench -------------------------------------------------
+# The sign-off starts its benches side by side, counting a core each, and a bench may run several
+# ngspice processes at once (the fixture's runs, the model's block runs and cold starts, the mismatch
+# bench's seeds). The cap lives here, in two parts:
+#   ::avrin::ng::cores          -> the cores this process may run on (nproc, with OMP_* left out)
+#   ::avrin::ng::workers N ?C?  -> how many of N child processes a bench's pool runs at once: N, at
+#                                  most C (default: cores), at least 1
+#   ::avrin::ng::slotted CMD    -> CMD (a list) as a command line that first takes one of the machine's
+#                                  ngspice slots and holds it for the whole run
+#   ::avrin::ng::pool NEXT DONE ?COUNT? -> child processes, COUNT at once (workers of it)
+# A slot is a file in slot_dir locked with flock(1) by the shell that then becomes ngspice (exec), so the
+# lock is the run's for its whole life and the kernel frees it when the run ends, however it ends. A
+# run that finds every slot taken waits (polling every 0.2 s: a wait, not a limit), so at most
+# slot_count ngspice runs of this project run on the machine at once. A slot folder that can't be made
+# or written, or a missing flock, ends the command with a message (exit 70): the run fails, never runs
+# unslotted. slot_dir is one folder for the whole machine (the benches of one sign-off and any other run
+# on it); slot_count is the machine's cores.
+namespace eval ::avrin::ng {
+    variable slot_dir /tmp/avrin-ngspice-slots
+    variable slot_count ""
+    variable slot_script {
+        dir=$1; n=$2; shift 2
+        command -v flock >/dev/null 2>&1 || { echo "avrin slot: flock is not installed (util-linux)" >&2; exit 70; }
+        mkdir -p "$dir" 2>/dev/null || { echo "avrin slot: can't make the slot folder $dir" >&2; exit 70; }
+        while :; do
+            k=0
+            while [ "$k" -lt "$n" ]; do
+                exec 9>>"$dir/slot$k" || { echo "avrin slot: can't open $dir/slot$k" >&2; exit 70; }
+                flock -n -E 75 9; rc=$?
+                if [ "$rc" -eq 0 ]; then exec "$@"; fi
+                if [ "$rc" -ne 75 ]; then echo "avrin slot: flock failed on $dir/slot$k ($rc)" >&2; exit 70; fi
+                exec 9>&-
+                k=$((k + 1))
+            done
+            sleep 0.2
+        done
+    }
+    variable pools
+    variable pool_id 0
+}
+
+proc ::avrin::ng::cores {} {
+    set n [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    if {![string is integer -strict $n] || $n < 1} { error "ng: cores: nproc gave '$n'" }
+    return $n
+}
+
+# The number of child processes to run at once for N jobs: N, at most CORES (default: this machine's),
+# at least 1. (The sign-off's nproc is read with OMP_NUM_THREADS left out: the sign-off sets it to 1 for
+# the benches, and nproc takes it as its answer.) Refused: a garbled N or CORES.
+proc ::avrin::ng::workers {n {cores ""}} {
+    if {$cores eq ""} { set cores [cores] }
+    if {![string is integer -strict $n] || $n < 1} { error "ng: workers: '$n' is not a count of at least 1" }
+    if {![string is integer -strict $cores] || $cores < 1} { error "ng: workers: '$cores' is not a count of cores" }
+    return [expr {min($n, $cores)}]
+}
+
+proc ::avrin::ng::slotted {cmd} {
+    variable slot_dir
+    variable slot_count
+    variable slot_script
+    set n [expr {$slot_count eq "" ? [cores] : $slot_count}]
+    if {![string is integer -strict $n] || $n < 1} { error "ng: slotted: '$n' is not a count of slots" }
+    if {[llength $cmd] == 0} { error "ng: slotted: no command" }
+    return [list bash -c $slot_script avrin-slot $slot_dir $n {*}$cmd]
+}
+
+# A pool of child processes, COUNT at once (default: the machine's cores; never more: workers). NEXT is a
+# command prefix called whenever a process may start; it returns "" (nothing can start now) or a dict:
+#   name   the job's name (unique in this pool)
+#   cmd    the child's command line, a list
+#   input  (optional) text written to the child's standard input, which is then closed
+#   stderr (optional) "capture" (default: with its output) or "pass" (to the bench's standard error)
+# DONE is a command prefix called with the name, the child's output and its status ("" when it exited 0,
+# else the message of its exit) as each child ends. An error raised by NEXT or DONE is a failure of the
+# pool: no further child starts, those running are waited for, then one error names every failure.
+# A child's non-zero exit is a failure only where DONE makes it one. Returns when NEXT gives "" with
+# nothing running. Each child is waited for, so its CPU (with its ngspice runs') is in this process's
+# children's time (cpu_s).
+proc ::avrin::ng::pool {next done {count ""}} {
+    variable pools
+    variable pool_id
+    set count [expr {$count eq "" ? [cores] : [workers $count]}]
+    set id [incr pool_id]
+    set pools($id,wake) 0
+    set pools($id,running) 0
+    set failures {}
+    set names {}
+    while {1} {
+        while {[llength $failures] == 0 && $pools($id,running) < $count} {
+            if {[catch {{*}$next} job]} { lappend failures "the plan of the runs: $job"; break }
+            if {$job eq ""} break
+            if {[catch {
+                foreach key {name cmd} { if {![dict exists $job $key]} { error "a job without its $key: $job" } }
+                set name [dict get $job name]
+                if {$name in $names} { error "a second job named $name" }
+                set how [expr {[dict exists $job stderr] ? [dict get $job stderr] : "capture"}]
+                if {$how ni {capture pass}} { error "job $name: stderr '$how' is not capture or pass" }
+                set redirect [expr {$how eq "pass" ? "2>@stderr" : "2>@1"}]
+                set chan [open |[list {*}[dict get $job cmd] $redirect] [expr {[dict exists $job input] ? "r+" : "r"}]]
+            } message]} { lappend failures $message; break }
+            lappend names $name
+            if {[dict exists $job input]} {
+                fconfigure $chan -buffering full -translation lf
+                puts -nonewline $chan [dict get $job input]
+                flush $chan
+                close $chan write
+            }
+            fconfigure $chan -blocking 0
+            set pools($id,$name,out) ""
+            fileevent $chan readable [list ::avrin::ng::pool_read $id $name $chan]
+            incr pools($id,running)
+        }
+        if {$pools($id,running) == 0} break
+        vwait ::avrin::ng::pools($id,wake)
+        foreach key [array names pools $id,*,ended] {
+            set name [lindex [split $key ,] 1]
+            unset pools($key)
+            set out $pools($id,$name,out); set status $pools($id,$name,status)
+            unset pools($id,$name,out) pools($id,$name,status)
+            if {[catch {{*}$done $name $out $status} message]} { lappend failures "$name: $message" }
+        }
+    }
+    array unset pools $id,*
+    if {[llength $failures]} { error "runs side by side failed: [join $failures {; }]" }
+}
+proc ::avrin::ng::pool_read {id name chan} {
+    variable pools
+    append pools($id,$name,out) [read $chan]
+    if {![eof $chan]} return
+    fconfigure $chan -blocking 1
+    set pools($id,$name,status) ""
+    if {[catch {close $chan} message]} { set pools($id,$name,status) [expr {$message ne "" ? $message : "exited non-zero"}] }
+    set pools($id,$name,ended) 1
+    incr pools($id,running) -1
+    set pools($id,wake) 1
 }
