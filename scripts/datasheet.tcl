@@ -19,7 +19,9 @@
 #   logic_layout.png    scripts/plot_layout.tcl on the flow bench's 6_final.odb, stored with a palette
 #                       (scripts/png_palette.py); where the run holds no database the old picture is kept
 #                       and this says so
-# Each PNG gets PLOTS/NAME.txt, one line naming the run it was drawn from. Then the text: the table
+# Each PNG gets PLOTS/NAME.txt, one line naming the run it was drawn from and its folder as the project
+# names it (relative to the project, or from the run folder's build/ on: no machine's path; proc shown).
+# Then the text: the table
 # (scripts/datasheet_table.py) and the quantities (scripts/datasheet_quantities.py, which lists the
 # plots' lines), each in its marked block of the sheet. --text-only leaves the plots as they are.
 # A part that fails keeps its old PNG, line or block; every part is still tried, and the script ends
@@ -90,6 +92,23 @@ set tmp [file join $root build datasheet.[pid]]
 file mkdir $tmp ${--plots}
 set when [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
+# shown PATH: PATH as a plot's committed line names it, with no machine's folders in it: relative to the
+# project where it lies inside it; else, inside the 1x run folder, from that folder's build/ on (the
+# folder relative to the project the run was made in: build/signoff/avrin/spec/loop/tt), or from the
+# folder's own name where its path holds no build/; else its own name alone
+proc shown {path} {
+    global root
+    set p [file normalize $path]
+    set r [file normalize $root]
+    if {[string first "$r/" $p] == 0} { return [string range $p [string length "$r/"] end] }
+    set run [file normalize ${::--run1}]
+    set i [string last "/build/" $run]
+    set name [expr {$i >= 0 ? [string range $run [expr {$i + 1}] end] : [file tail $run]}]
+    if {$p eq $run} { return $name }
+    if {[string first "$run/" $p] == 0} { return "$name/[string range $p [string length "$run/"] end]" }
+    return [file tail $p]
+}
+
 # place NAME LINE: the drawn PNG into the plots folder with its line
 proc place {name line} {
     global tmp SIZE_KB when
@@ -105,7 +124,7 @@ if {!${--text-only}} {
     set run ${--run1}
     foreach name {tuning_corners lock_tt phase_noise_tt logic_layout} { file delete -force [file join $tmp $name.png] }
     if {[step tuning_corners.png [list python3 [file join $root scripts plot_tuning_corners.py] $run [file join $tmp tuning_corners.png] $label1]]} {
-        place tuning_corners "scripts/plot_tuning_corners.py from $run/spec/vco/{tt,ss_hot,ff_cold}/vco_bands.csv ($label1; transistors, the oscillator bench)"
+        place tuning_corners "scripts/plot_tuning_corners.py from [shown $run]/spec/vco/{tt,ss_hot,ff_cold}/vco_bands.csv ($label1; transistors, the oscillator bench)"
     }
     set loop [file join $run spec loop tt]
     set model [file exists [file join $loop loop_phase_model.csv]]
@@ -114,10 +133,10 @@ if {!${--text-only}} {
         result lock_tt.png FAILED "$loop: no such folder (the old one kept)"
     } elseif {[step lock_tt.png [list python3 [file join $root scripts plot_lock.py] $loop [file join $tmp lock_tt.png] \
             "Lock transient at tt, $what\n($label1)"]]} {
-        place lock_tt "scripts/plot_lock.py from $loop ($label1; the loop bench, $what)"
+        place lock_tt "scripts/plot_lock.py from [shown $loop] ($label1; the loop bench, $what)"
     }
     if {[step phase_noise_tt.png [list python3 [file join $root scripts plot_phase_noise.py] $run [file join $tmp phase_noise_tt.png] $label1]]} {
-        place phase_noise_tt "scripts/plot_phase_noise.py (model/noise_budget.py) from $run/spec/model/tt/params and noise/noise ($label1; model, an estimate, on the model bench's noise runs of the transistors)"
+        place phase_noise_tt "scripts/plot_phase_noise.py (model/noise_budget.py) from [shown $run]/spec/model/tt/params and noise/noise ($label1; model, an estimate, on the model bench's noise runs of the transistors)"
     }
     # the flow bench's database where the flow leaves it for this design, or wherever else under the
     # bench's folder the flow put it (one only)
@@ -129,11 +148,11 @@ if {!${--text-only}} {
     if {![file isfile $odb]} {
         set old [file join ${--plots} logic_layout.txt]
         set was [expr {[file readable $old] ? [string trim [exec cat $old]] : "no line"}]
-        result logic_layout.png kept "the run holds no $odb; the picture stays: $was"
+        result logic_layout.png kept "the run holds no [shown $odb]; the picture stays: $was"
     } elseif {[step logic_layout.png [list env AVRIN_ODB=$odb AVRIN_PNG=[file join $tmp logic_layout.png] \
                 openroad -no_init -exit [file join $root scripts plot_layout.tcl]]]
               && [step logic_layout.png [list python3 [file join $root scripts png_palette.py] [file join $tmp logic_layout.png]]]} {
-        place logic_layout "scripts/plot_layout.tcl from $odb ($label1; the routed logic, the stock OpenROAD flow)"
+        place logic_layout "scripts/plot_layout.tcl from [shown $odb] ($label1; the routed logic, the stock OpenROAD flow)"
     }
 }
 

@@ -31,9 +31,12 @@ A bench at a corner is "finished" when the run's values.csv holds a figure of a 
 there (the limits name each row's bench). A finished bench's files must be there and read cleanly:
 a missing file, a missing or garbled column, a value that is not a finite number, a band or ratio
 missing or twice, a figure printed twice with two values, or a file that disagrees with the figure the
-bench printed fails the script (exit 1, nothing written); so does a missing report.json of the 1x run
-(a 2x folder's may be missing). A bench not finished at a corner gives "not
-measured" there, and the block lists why; a quantity is never left blank.
+bench printed fails the script (exit 1, nothing written); so does a missing or garbled report.json of
+the 1x run (datasheet_table.read_statuses: a row with no status there fails too), and a 2x folder with
+no report.json whose spec/table.md (what `signoff sim` leaves) is missing or garbled. A bench not
+finished at a corner gives "not measured" there, and the block lists why; a quantity is never left blank.
+The binding rows listed as not passed are those whose status the sign-off gave as other than met (read
+from the run, as the table reads it): this script judges no row against its limit.
 
 The 2x run from several folders (a run that came in parts: `signoff run`, then `signoff sim BENCH`
 or `signoff sim BENCH --corner CORNER` into other folders): --run2 once for each, each --label2 naming
@@ -70,8 +73,9 @@ from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from datasheet_table import (LETTERS, DatasheetError, Label2, Run2, bench_of, choose, corners_text,  # noqa: E402
-                             parts_text, read_limits, read_values, read_verdict, run_label, write_into)
+from datasheet_table import (LETTERS, NO_REPORT, DatasheetError, Label2, Run2, bench_of, choose,  # noqa: E402
+                             corners_text, parts_text, read_limits, read_statuses, read_values, read_verdict,
+                             run_label, status_met, write_into)
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 RATIOS = (10, 12, 14, 16, 18)
@@ -125,6 +129,8 @@ class Run:
         self.values = read_values(path, rows)
         self.label = run_label(path, label)
         self.verdict = read_verdict(path, required=need_report)
+        # the sign-off's status of each row (report.json, or a `signoff sim` folder's spec/table.md)
+        self.statuses = read_statuses(path, rows, self.values, required=need_report)[1]
         # the report's word on each row (name -> status and text), where it gives one: what a bench that
         # left no figure died of
         try:
@@ -185,6 +191,8 @@ class Runs2:
         self.finished = {(b, c) for (b, c), k in self.taken.items() if runs[k].has(b, c)}
         self.label = runs[0].label if len(runs) == 1 else "; ".join(f"{LETTERS[i]}: {r.label}" for i, r in enumerate(runs))
         self.verdict = runs[0].verdict if len(runs) == 1 else None
+        # the sign-off's statuses: one folder's as they are; with several, each corner's from its own folder
+        self.statuses = runs[0].statuses if len(runs) == 1 else {}
         # the report's word on each row that did not pass, from each folder whose report gives one (with
         # several folders, each word after its folder's letter)
         self.items = dict(runs[0].items) if len(runs) == 1 else {}
@@ -243,7 +251,7 @@ class Runs2:
     def header(self):
         if not self.several():
             return [f"- **2x wire loads** (`-D wire_scale=2`): {self.label}, "
-                    f"{self.verdict or 'no report.json (each row judged here against its limit)'}."]
+                    f"{self.verdict or NO_REPORT}."]
         return ([f"- **2x wire loads** (`-D wire_scale=2`), from {len(self.parts)} folders, each bench's figures "
                  "at each corner from one (the first given that holds them there; each table's 2x column names "
                  "its folder's letter):"]
@@ -580,24 +588,37 @@ def where(s, i, row, corner):
 
 
 def misses(s):
-    """Lines: each binding row missed in each run, its figure against its limit and where it falls."""
+    """Lines: each binding row that the sign-off did not pass in each run (its status, read from the run:
+    this script judges no figure), its figure at each corner with where it falls. In a 2x run of several
+    folders, the status is that of the folder each corner's figure comes from."""
     out = []
     for i, run in enumerate(s.runs):
         for name, row in s.limits.items():
             if row.get("stretch"):
                 continue
-            for corner in row.get("corners", CORNERS):
+            corners = row.get("corners", CORNERS)
+            if i == 0 or not run.several():
+                # one folder: a row with no figure at any corner is one line
+                word, text = run.statuses[name]
+                if not status_met(word) and all((name, c) not in run.values for c in corners):
+                    out.append(f"- {('1x', '2x')[i]}: **{name}: no figure**; the sign-off: {word}: {text}")
+                    continue
+            for corner in corners:
+                part = run
+                if i and run.several():
+                    k = run.taken.get((bench_of(row), corner))
+                    if k is None:
+                        continue  # no folder holds the bench there: listed as not measured
+                    part = run.parts[k]
+                word, text = part.statuses[name]
+                if status_met(word):
+                    continue
                 x = run.values.get((name, corner))
-                if x is None:
-                    continue
-                low, high = row.get("min", -math.inf), row.get("max", math.inf)
-                if low <= x <= high:
-                    continue
-                limit = " and ".join(t for t in (f">= {low:g}" if "min" in row else "", f"<= {high:g}" if "max" in row else "") if t)
-                at = where(s, i, name, corner)
+                at = where(s, i, name, corner) if x is not None else ""
                 tag = f" (run {run.letter(bench_of(row), corner)})" if i and run.several() else ""
-                out.append(f"- {('1x', '2x')[i]}{tag}: **{name} at {corner}: {x:.4g} {row.get('unit', '')}** against "
-                           f"{limit}" + (f"; where it falls: {at}" if at else ""))
+                figure = "no figure" if x is None else f"{x:.4g} {row.get('unit', '')}".strip()
+                out.append(f"- {('1x', '2x')[i]}{tag}: **{name} at {corner}: {figure}**; the sign-off: {word}: "
+                           f"{text}" + (f"; where it falls: {at}" if at else ""))
     return out
 
 
@@ -758,8 +779,9 @@ def block(sheet, plots):
         out.append("")
 
     missed = misses(s)
-    out.append("Binding rows missed, each with its figure and where it falls (the cause is the prose's to give):"
-               if missed else "No binding row was missed in the runs named.")
+    out.append("Binding rows the sign-off did not pass (its status, read from each run), each corner's figure "
+               "and where it falls (the cause is the prose's to give):"
+               if missed else "The sign-off's status of every binding row is met in the runs named.")
     out.extend(missed)
     out.append("")
     if s.unmeasured:

@@ -1,17 +1,24 @@
 """Write the datasheet's table of limits: every row of the locked limits at every corner it names,
 its figure and margin at 1x wire loads and at 2x (-D wire_scale=2), where the figure comes from
-(transistors, model, an estimate) and whether it is met, each column naming its run.
+(transistors, model, an estimate) and the sign-off's status of the row, each column naming its run.
 
 Reads:
 - the limits (signoff/avrin.limits.toml: rows, figures, bounds, corners, stretch);
 - each run's spec/values.csv (columns row, where, value, unit: what `signoff run` leaves in its
-  folder, build/signoff/avrin for 1x, build/signoff/avrin-wire2x for 2x) and its report.json (the
-  verdict);
-- signoff/pending (a row NAME:spec:ROW marks that row pending; keys with no colon are parts not yet
-  built, listed under the table).
-The run's name is --label, or else the first line of RUN/datasheet_run.txt (which `make wire2x`
-writes); a run with neither is an error, so that no column goes out unnamed. Without --run2 the 2x
-column says "not yet run" and names `make wire2x`.
+  folder, build/signoff/avrin for 1x, build/signoff/avrin-wire2x for 2x);
+- each run's report.json: its verdict and the sign-off's status of every row, read by
+  scripts/results_table.py's readers (one parser of the report for both tables): a binding row's item
+  in the spec check (pass, fail or error, and "pending" where the run's pending list covered it), a
+  stretch row's note ("stretch row NAME, STATUS: ..."). A 2x folder that `signoff sim` left has no
+  report.json: its statuses are the sign-off's Status column of its spec/table.md (the row named by
+  its `about`, or its name), which `signoff sim` writes;
+- signoff/pending: listed under the table as it stood (a row NAME:spec:ROW, a part not yet built).
+This script judges no figure against its bound: met, missed and the rest are the sign-off's words, read
+from the run. The status is the sign-off's of the row over every corner that run measured, so it is the
+same on each of the row's corner lines; the margins, the figure's distance to its bound at each corner,
+are computed here and judge nothing. The run's name is --label, or else the first line of
+RUN/datasheet_run.txt (which `make wire2x` writes); a run with neither is an error, so that no column
+goes out unnamed. Without --run2 the 2x column says "not yet run" and names `make wire2x`.
 
 The 2x column from several folders: --run2 may be given more than once (each --label2 names the
 --run2 just before it), for a 2x run that came in parts (`signoff run` and later `signoff sim BENCH`
@@ -23,22 +30,23 @@ bench with figures at one corner in two folders is no error: the later folder's 
 set aside, and the table lists each such bench, folder and corner under it. A bench at a corner that no
 folder holds a figure of gives "not measured" on its rows there. Each folder is named (its label, as
 above: an unnamed folder is an error) and lettered A, B, C in the order given; the table's last column,
-"2x run", gives the letter of the folder each row's 2x figure at that corner is from ("-": none). A 2x
-folder needs spec/values.csv; its report.json is read where it is there (`signoff sim` leaves none): its
-verdict is then named, else the header says there is none. Either way a 2x row's status is judged here,
-from its figure against its bound, by the same code as the 1x column's (a negative margin is missed).
-With one 2x folder the table is as before, without the "2x run" column.
+"2x run", gives the letter of the folder each row's 2x figure at that corner is from ("-": none), and
+its status there is that folder's status of the row (over the corners that folder measured). With one
+2x folder the table is as before, without the "2x run" column.
 
 Margin: the signed distance from the figure to its bound in the row's unit, positive inside
 (limit - figure for a max, figure - limit for a min, the smaller of the two for a range), and that
 distance as a share of the bound where the bound is above zero. With two runs, how the margin moved:
 the 2x margin less the 1x margin, in the row's unit ("-" where either run has no figure).
 
-Fails (exit 1, nothing written) on a missing or unreadable file (a 2x folder's report.json aside), a
-values.csv without its columns,
-a value that is not a number, a row twice at one corner, a row or unit that the limits do not hold,
-a figure of a bench this script cannot name the source of, and a --write file without exactly one
-pair of markers. A row at a corner that a run did not give is "not measured", never a pass.
+Fails (exit 1, nothing written) on a missing or unreadable file, a values.csv without its columns, a
+value that is not a number, a row twice at one corner, a row or unit that the limits do not hold, a
+figure of a bench this script cannot name the source of, a missing or garbled report.json of the 1x
+run (no verdict, no spec check, no item for a binding row, no one note for a stretch row, a status
+other than pass, fail or error, a row passed with no figure in values.csv), a 2x folder with neither
+report.json nor spec/table.md, a table.md row garbled, unknown or twice, a row with no status in the
+folder its 2x figure comes from, and a --write file without exactly one pair of markers. A row at a
+corner that a run did not give is "not measured", never a pass.
 
 Usage:
   python3 scripts/datasheet_table.py --run DIR [--label TEXT] [--run2 DIR [--label2 TEXT]]...
@@ -160,6 +168,80 @@ def read_verdict(run, required=True):
     return f"SIGNOFF {verdict}"
 
 
+# signoff sim's spec/table.md: "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+STATUS_WORDS = ("met", "missed", "measured", "not measured")
+TABLE_MD_HEAD = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+NO_REPORT = "no report.json: each row's status from its spec/table.md (what `signoff sim` leaves)"
+
+
+def read_table_md(run, rows):
+    """name -> (status, text): the Status column of RUN/spec/table.md, each row found by its about (or its
+    name) as the sign-off writes it ("|" as "\\|"). A stretch row's status is "stretch, WORD", a binding
+    row's the sign-off's word (met, missed, measured, not measured, each perhaps "on the schematic")."""
+    path = Path(run) / "spec" / "table.md"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as e:
+        raise DatasheetError(f"{path}: {e}")
+    by_title = {(r.get("about") or r["name"]).replace("|", "\\|"): r for r in rows}
+    found = {}
+    cells_of = lambda line: [c.strip() for c in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+    if not lines or cells_of(lines[0]) != TABLE_MD_HEAD:
+        raise DatasheetError(f"{path}: not the sign-off's table (its head is not {' | '.join(TABLE_MD_HEAD)})")
+    for n, line in enumerate(lines[2:], start=3):
+        if not line.strip():
+            continue
+        c = cells_of(line) if line.strip().startswith("|") and line.strip().endswith("|") else []
+        if len(c) != len(TABLE_MD_HEAD):
+            raise DatasheetError(f"{path}:{n}: not a row of {len(TABLE_MD_HEAD)} cells")
+        row = by_title.get(c[0])
+        if row is None:
+            raise DatasheetError(f"{path}:{n}: row {c[0][:60]!r} is not in the limits")
+        if row["name"] in found:
+            raise DatasheetError(f"{path}:{n}: row {row['name']} twice")
+        stretch = c[7].endswith(" (stretch)")
+        word = c[7].removesuffix(" (stretch)")
+        if word.removesuffix(" on the schematic") not in STATUS_WORDS or stretch != bool(row.get("stretch")):
+            raise DatasheetError(f"{path}:{n}: row {row['name']}: status {c[7]!r}")
+        found[row["name"]] = (("stretch, " if stretch else "") + word, f"{c[2]} {c[3]} ({c[1]}) at {c[4]}")
+    return found
+
+
+def read_statuses(run, rows, values, required=True):
+    """(where the statuses are from, name -> (status, text)): the sign-off's status of each row in the
+    run: from RUN/report.json (scripts/results_table.py's read_report and status_of: a binding row's item,
+    a stretch row's note), or, where the folder holds no report.json and one is not required (a 2x folder
+    that `signoff sim` left), from its spec/table.md. VALUES (row, corner) -> figure says which rows have
+    a figure: a row with none is "not measured", and one that the report passed with none is an error."""
+    # results_table.py imports this module: its readers are taken here, when called; what they raise is
+    # the imported module's DatasheetError, which is this one's only where this file is not run as a script
+    import results_table
+    path = Path(run) / "report.json"
+    if not required and not path.exists():
+        return "spec/table.md", read_table_md(run, rows)
+    found = {}
+    try:
+        items, notes = results_table.read_report(run)
+        for row in rows:
+            name = row["name"]
+            measured = any((name, c) in values for c in CORNERS)
+            word = results_table.status_of(row, items, notes, measured, path)
+            if row.get("stretch"):
+                head = f"stretch row {name}, "
+                text = next(n for n in notes if n.startswith(head)).split(":", 1)[-1].strip()
+            else:
+                text = str(items[name].get("text", ""))
+            found[name] = (word, text)
+    except results_table.DatasheetError as e:
+        raise DatasheetError(str(e)) from None
+    return "report.json", found
+
+
+def status_met(word):
+    """Whether the sign-off's word on a row, as read_statuses gives it, is met (a stretch row's too)."""
+    return word.removeprefix("stretch, ").split(",")[0].removesuffix(" on the schematic") in ("met", "measured")
+
+
 def run_label(run, label):
     if label:
         return label
@@ -215,7 +297,7 @@ def parts_text(labels, verdicts, taken, aside, all_benches):
     for i, (label, verdict) in enumerate(zip(labels, verdicts)):
         whole = sorted(b for b, at in held.items() if set(at.values()) == {i})
         some = sorted(b for b, at in held.items() if i in at.values() and len(set(at.values())) > 1)
-        said = verdict or "no report.json (each row judged here against its limit)"
+        said = verdict or NO_REPORT
         what = []
         if whole:
             what.append(f"the rows of the {', '.join(whole)} bench{'es' if len(whole) > 1 else ''}")
@@ -235,12 +317,15 @@ def parts_text(labels, verdicts, taken, aside, all_benches):
 
 
 def read_runs2(pairs, rows):
-    """The 2x run from [(folder, label)]: a dict of labels, verdicts, taken, values, aside."""
+    """The 2x run from [(folder, label)]: a dict of labels, verdicts, taken, values, aside, and the
+    sign-off's statuses of each folder (name -> (status, text), as read_statuses gives them)."""
     values_of = [read_values(d, rows) for d, _ in pairs]
     labels = [run_label(d, lab) for d, lab in pairs]
     verdicts = [read_verdict(d, required=False) for d, _ in pairs]
+    statuses = [read_statuses(d, rows, v, required=False)[1] for (d, _), v in zip(pairs, values_of)]
     taken, values, aside = choose(values_of, rows)
-    return {"labels": labels, "verdicts": verdicts, "taken": taken, "values": values, "aside": aside}
+    return {"labels": labels, "verdicts": verdicts, "taken": taken, "values": values, "aside": aside,
+            "statuses": statuses}
 
 
 def read_pending(path, name):
@@ -291,16 +376,14 @@ def num(x):
     return f"{x:.4g}"
 
 
-def cells(row, corner, values, pending):
-    """figure, margin, status of one row at one corner of one run."""
-    stretch = " (stretch)" if row.get("stretch") else ""
-    extra = ", pending" if row["name"] in pending else ""
+def cells(row, corner, values, status):
+    """figure, margin, status of one row at one corner of one run: STATUS is the sign-off's word on the
+    row in that run (read_statuses), shown as it is; the margin judges nothing."""
     x = values.get((row["name"], corner))
     if x is None:
-        return "-", "-", "not measured" + stretch + extra
+        return "-", "-", status
     dist, share = margin(row, x)
     m = num(dist) + ("" if share is None else f" ({share:+.1f} %)")
-    status = ("met" if dist >= 0 else "missed") + stretch + extra
     return num(x), m, status
 
 
@@ -312,8 +395,21 @@ def moved(row, corner, values1, values2):
     return f"{margin(row, x2)[0] - margin(row, x1)[0]:+.4g}"
 
 
+def status2(row, corner, run2):
+    """(status, folder index or None) of ROW at CORNER in the 2x run: the status that the folder its
+    bench's figures there come from gives the row; "not measured" where no folder holds the bench there."""
+    k = run2["taken"].get((bench_of(row), corner))
+    if k is None:
+        return "not measured", None
+    said = run2["statuses"][k].get(row["name"])
+    if said is None:
+        raise DatasheetError(f"2x folder {LETTERS[k]} ({run2['labels'][k]}): no status of row {row['name']}, "
+                             f"whose figures at {corner} are taken from it")
+    return said[0], k
+
+
 def table(rows, run1, run2, pending_rows, pending_parts):
-    (label1, verdict1, values1) = run1
+    (label1, verdict1, values1, statuses1) = run1
     out = [BEGIN,
            "<!-- Generated by scripts/datasheet_table.py from each run's spec/values.csv and report.json, the",
            "     limits (signoff/avrin.limits.toml) and signoff/pending; do not edit by hand: `make datasheet`",
@@ -325,13 +421,17 @@ def table(rows, run1, run2, pending_rows, pending_parts):
         out.append("- **2x wire loads** (`-D wire_scale=2`): **not yet run**; `make wire2x` runs it and "
                    "fills the 2x columns.")
     elif not several:
-        said = run2["verdicts"][0] or "no report.json (each row judged here against its limit)"
+        said = run2["verdicts"][0] or NO_REPORT
         out.append(f"- **2x wire loads** (`-D wire_scale=2`): {run2['labels'][0]}, {said}.")
     else:
         out.append(f"- **2x wire loads** (`-D wire_scale=2`), from {len(run2['labels'])} folders, each bench's "
                    "rows at each corner from one (the first given that holds its figures there; column \"2x run\"):")
         out.extend(parts_text(run2["labels"], run2["verdicts"], run2["taken"], run2["aside"],
                               {bench_of(r) for r in rows}))
+    out.append("- Status: the sign-off's own word on the row in that run (its report.json: a binding row's "
+               "item, met or missed, \"pending\" where the run's pending list covered it; a stretch row's note), "
+               "over every corner the run measured, so the same on each of the row's corner lines; this table "
+               "judges no figure. \"not measured\": the run gave no figure of the row at all.")
     out.append("- Margin: the distance from the figure to its bound in the row's unit, positive inside, "
                "and as a share of the bound; moved: the 2x margin less the 1x margin, in the row's unit "
                "(negative: less margin at 2x).")
@@ -339,43 +439,53 @@ def table(rows, run1, run2, pending_rows, pending_parts):
     out.append("| row | corner | limit | figure, 1x | margin, 1x | status, 1x | figure, 2x | margin, 2x "
                "| status, 2x | margin moved | from |" + (" 2x run |" if several else ""))
     out.append("|---|---|---|---|---|---|---|---|---|---|---|" + ("---|" if several else ""))
-    counts = {"met": 0, "missed": 0, "not measured": 0}
     unmet = {"1x": [], "2x": []}
     for row in rows:
+        binding = not row.get("stretch")
+        said1 = statuses1[row["name"]]
+        if binding and not status_met(said1[0]):
+            unmet["1x"].append(f"{row['name']}: {said1[0]}: {said1[1]}")
+        held2 = {}  # 2x folder index -> the row's status there, for the rows not met at 2x
         for corner in CORNERS:
             if corner not in row.get("corners", CORNERS):
                 continue
-            f1, m1, s1 = cells(row, corner, values1, pending_rows)
-            if not row.get("stretch"):
-                counts[s1.split(",")[0]] += 1
-                if not s1.startswith("met"):
-                    unmet["1x"].append(f"{row['name']} at {corner}: {f1} against {bound_text(row)} ({s1})")
+            f1, m1, s1 = cells(row, corner, values1, said1[0])
+            k = None
             if run2 is None:
                 f2, m2, s2, mv = "not yet run", "", "", ""
             else:
-                f2, m2, s2 = cells(row, corner, run2["values"], pending_rows)
+                word2, k = status2(row, corner, run2)
+                f2, m2, s2 = cells(row, corner, run2["values"], word2)
                 mv = moved(row, corner, values1, run2["values"])
-                if not row.get("stretch") and not s2.startswith("met"):
-                    k = run2["taken"].get((bench_of(row), corner))
-                    anywhere = any(b == bench_of(row) for b, _ in run2["taken"])
-                    tag = ((f", run {LETTERS[k]}" if k is not None else f", no 2x folder holds its bench at {corner}"
-                            if anywhere else ", no 2x folder holds its bench") if several else "")
-                    unmet["2x"].append(f"{row['name']} at {corner}: {f2} against {bound_text(row)} ({s2}{tag})")
+                if binding and not status_met(word2):
+                    held2.setdefault(k, []).append(corner)
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            k = run2["taken"].get((bench_of(row), corner)) if several else None
             out.append(f"| {name} | {corner} | {bound_text(row)} | {f1} | {m1} | {s1} | {f2} | {m2} | {s2} "
                        f"| {mv} | {source_of(row['figure'])} |" + (f" {'-' if k is None else LETTERS[k]} |" if several else ""))
+        for k, corners in held2.items():
+            if k is None:
+                where = f"at {corners_text(corners)}, no 2x folder holds its bench there" if several else "no figure"
+                unmet["2x"].append(f"{row['name']}: not measured ({where})")
+            else:
+                word, text = run2["statuses"][k][row["name"]]
+                tag = f" (run {LETTERS[k]}, taken at {corners_text(corners)})" if several else ""
+                unmet["2x"].append(f"{row['name']}: {word}: {text}{tag}")
     out.append("")
-    out.append(f"Binding rows at their corners, 1x: {counts['met']} met, {counts['missed']} missed, "
-               f"{counts['not measured']} not measured.")
+    counts = {}
+    for row in rows:
+        if not row.get("stretch"):
+            word = statuses1[row["name"]][0]
+            counts[word] = counts.get(word, 0) + 1
+    out.append(f"Binding rows by the sign-off's status, 1x ({len([r for r in rows if not r.get('stretch')])} rows): "
+               + ", ".join(f"{n} {w}" for w, n in sorted(counts.items())) + ".")
     for wires in ("1x", "2x"):
         if wires == "2x" and run2 is None:
             continue
         if unmet[wires]:
-            out.append(f"Binding rows not met at {wires} wire loads:")
+            out.append(f"Binding rows the sign-off did not pass at {wires} wire loads (its status and its text):")
             out.extend(f"- {m}" for m in unmet[wires])
         else:
-            out.append(f"At {wires} wire loads every binding row was met at every corner it names.")
+            out.append(f"At {wires} wire loads the sign-off's status of every binding row is met.")
     out.append("")
     out.append("signoff/pending when this table was made:")
     if not pending_rows and not pending_parts:
@@ -434,7 +544,8 @@ def main(argv):
     try:
         rows = read_limits(a.limits)
         pending_rows, pending_parts = read_pending(a.pending, a.name)
-        run1 = (run_label(a.run, a.label), read_verdict(a.run), read_values(a.run, rows))
+        values1 = read_values(a.run, rows)
+        run1 = (run_label(a.run, a.label), read_verdict(a.run), values1, read_statuses(a.run, rows, values1)[1])
         run2 = read_runs2(a.run2, rows) if a.run2 else None
         block = table(rows, run1, run2, pending_rows, pending_parts)
         if a.write:

@@ -2,7 +2,8 @@
 # (scripts/plot_phase_noise.py) on a run folder put together from the cases: tests/cases/quantities/run_1x
 # (the benches' figures), the loop bench's tt files of tests/cases/main_job/run_good, and at the model
 # bench's tt folder the noise budget's cases (tests/cases/noise_params, noise_folder) with the held-step
-# gain at their lock point. A whole run: every plot renewed with its line naming the run, the logic's
+# gain at their lock point. A whole run: every plot renewed with its line naming the run and its folder
+# with no machine's path (relative to the project, or from build/ on for a run folder outside it), the logic's
 # picture kept (no flow database in the run) and said so, both blocks written, exit 0. Then the parts
 # that must fail and keep what was there, the others still renewed: the budget's jitter against the
 # one the run printed (the plot not drawn, the old one kept), no loop folder; and what stops the script
@@ -66,6 +67,20 @@ foreach name {tuning_corners lock_tt phase_noise_tt} {
     check "$name.txt names the run" [string match "*case run*" [slurp [file join $tmp plots $name.txt]]]
 }
 check "the lock plot's line says transistors and the model" [string match "*transistors and the model*" [slurp [file join $tmp plots lock_tt.txt]]]
+set rel [string range $run [string length "$root/"] end]
+check "a run inside the project: each line names its folder relative to the project, no machine's path" \
+    [expr {[string match "scripts/plot_lock.py from $rel/spec/loop/tt (*" [slurp [file join $tmp plots lock_tt.txt]]] && [string match "scripts/plot_tuning_corners.py from $rel/spec/vco/*" [slurp [file join $tmp plots tuning_corners.txt]]] && ![string match "*$root*" [slurp [file join $tmp plots phase_noise_tt.txt]]]}]
+# a run folder outside the project (another clone's build/signoff/avrin): its lines name it from its build/ on
+set f [file tempfile outside]; close $f; file delete $outside
+file mkdir [file join $outside clone build signoff]
+file copy $run [file join $outside clone build signoff avrin]
+fresh
+lassign [sheet --run1 [file join $outside clone build signoff avrin] --label1 "case run"] st out
+set lines [join [lmap n {tuning_corners lock_tt phase_noise_tt} { slurp [file join $tmp plots $n.txt] }] ""]
+check "a run outside the project: exit 0, its lines from build/ on, no machine's path" \
+    [expr {$st == 0 && [string match "*scripts/plot_lock.py from build/signoff/avrin/spec/loop/tt (case run;*" $lines] && [string match "*from build/signoff/avrin/spec/model/tt/params and noise/noise*" $lines] && ![string match "*$outside*" $lines]}]
+if {$st} { puts $out }
+file delete -force $outside
 check "the phase noise's line says model, an estimate" [string match "*model, an estimate*" [slurp [file join $tmp plots phase_noise_tt.txt]]]
 check "no flow database: the logic's picture and its line kept, and said so" \
     [expr {[slurp [file join $tmp plots logic_layout.png]] eq "OLD" && [slurp [file join $tmp plots logic_layout.txt]] eq "old line of logic_layout\n" && [string match "*logic_layout.png*kept: the run holds no*" $out]}]

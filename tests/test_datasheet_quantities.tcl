@@ -8,7 +8,8 @@
 # value, a file against the figure the bench printed (overlap, a band's Kvco doubled, the worst pushing,
 # the mismatch's worst), a ratio missing, a case line missing, a key missing, a figure printed twice,
 # a nan, a seed missing, a finished bench's folder gone, a held-step Kvco doubled, shares not adding
-# to 100, no values.csv, no report; a plot's line missing; a file to write without markers. A 2x run in
+# to 100, no values.csv, no report, a garbled report, a row with no status in the report (a binding row's
+# item, a stretch row's note); a plot's line missing; a file to write without markers. A 2x run in
 # parts, folders cut here from the cases' runs: the tables as from the whole run, each bench at each
 # corner from the first folder given that holds it there (a bench in two folders with unequal figures,
 # both orders; one bench's corners split over two folders, both orders), a bench in no folder; an unnamed folder, a missing one, a file gone from a bench's folder, which must fail.
@@ -78,7 +79,7 @@ set c [row $out "**The loop bench**" power_mw tt]
 check "power at tt: 1.875 mW" [expr {[lindex $c 3] eq "1.875"}]
 set c [row $out "**The loop bench**" spur_dbc ss_hot]
 check "a bench the 2x run did not finish at ss_hot: not measured, no change" [expr {[lindex $c 4] eq "not measured" && [lindex $c 5] eq "-"}]
-check "the unmeasured bench is listed, with the report's word on its rows" [string match "*Not measured*- 2x: the loop bench at ss_hot (the run's report on its rows: fail: loop at ss_hot: timed out after 90 minutes (test case))*" $out]
+check "the unmeasured bench is listed, with the report's word on its rows" [string match "*Not measured*- 2x: the loop bench at ss_hot (the run's report on its rows: fail: loop at ss_hot: timed out after 90 minutes (test case)*" $out]
 set c [row $out "**The loop bench**" settle_ns ff_cold]
 set e [row $out "**The loop bench**" run_end ff_cold]
 check "a loop that lost lock at 2x: run_end 2, no settling time" [expr {[lindex $e 4] eq "2" && [lindex $c 4] eq "not measured"}]
@@ -98,9 +99,12 @@ check "worst pump deviation: 22 % (seed 13) at 1x, 27 at 2x" [expr {[lindex $c 2
 set c [row $out "**Mismatch" "ring stops (seeds)" worst]
 check "ring stops: none at 1x, seed 4 at 2x" [expr {[lindex $c 2] eq "0 in all (seeds none)" && [lindex $c 3] eq "1 in all (seeds 4)"}]
 check "a row missed in both runs, each with its figure and its own worst case" \
-    [string match "*- 1x: **bandwidth_least at ss_hot: 3.5 MHz** against >= 4; where it falls: the case N 10, band 3*- 2x: **bandwidth_least at ss_hot: 3.3 MHz** against >= 4; where it falls: the case N 12, band 5*" $out]
+    [string match "*- 1x: **bandwidth_least at ss_hot: 3.5 MHz**; the sign-off: missed: test case; where it falls: the case N 10, band 3*- 2x: **bandwidth_least at ss_hot: 3.3 MHz**; the sign-off: missed: test case; where it falls: the case N 12, band 5*" $out]
 check "a row missed at 2x alone, with its worst seed and the count beyond the limit" \
-    [string match "*- 2x: **mismatch_pump_current at tt: 27 %** against <= 25; where it falls: seeds 13; 2 of 20 beyond the limit*" $out]
+    [string match "*- 2x: **mismatch_pump_current at tt: 27 %**; the sign-off: missed: test case; where it falls: seeds 13; 2 of 20 beyond the limit*" $out]
+check "a row the sign-off did not pass, listed at each corner with its figure (the status is the row's)" \
+    [string match "*- 2x: **lock_corners at tt: 3.9 ps**; the sign-off: missed: loop at ss_hot: timed out*- 2x: **lock_corners at ss_hot: no figure**; the sign-off: missed*" $out]
+check "a row with no figure in a run: one line, the sign-off's not measured" [string match "*- 1x: **band_high: no figure**; the sign-off: not measured: no figure (test case)\n*" $out]
 check "a row met is not listed as missed" [expr {[string first "supply_pushing_lock at" $out] < 0 && [string first "- 1x: **mismatch_pump_current" $out] < 0}]
 check "both runs are named with their verdicts" [expr {[string match "*1x wire loads**: test 1x, SIGNOFF OPEN*" $out] && [string match "*make wire2x on commit 0000000 (test case), SIGNOFF FAIL*" $out]}]
 
@@ -141,7 +145,23 @@ proc part {name from benches label report {corners {tt ss_hot ff_cold}}} {
     }
     set f [open [file join $dir spec values.csv] w]; puts $f [join $keep \n]; close $f
     set f [open [file join $dir datasheet_run.txt] w]; puts $f $label; close $f
-    if {!$report} { file delete [file join $dir report.json] }
+    if {!$report} { file delete [file join $dir report.json] } else {
+        # its report as the sign-off would leave it for that part: a row whose figures were cut fails with
+        # no figure (the sign-off passes no row it has no figure of)
+        exec python3 -c {
+import csv, json, sys
+d = sys.argv[1]
+kept = {r["row"] for r in csv.DictReader(open(d + "/spec/values.csv"))}
+rep = json.load(open(d + "/report.json"))
+spec = rep["checks"]["spec"]
+for item in spec["items"]:
+    if item["name"] not in kept:
+        item.update(status="error", text="not in this part (test case)")
+spec["notes"] = [n if n.split(",")[0].split()[-1] in kept else n.split(",")[0] + ", not measured: not in this part (test case)"
+                 for n in spec["notes"]]
+json.dump(rep, open(d + "/report.json", "w"))
+} $dir
+    }
     return $dir
 }
 set X [part X run_2x {vco loop} "signoff sim vco loop, part X (test case)" 0]
@@ -159,7 +179,7 @@ check "parts X, Y: every table as from run_2x whole" [expr {[tables $out] eq [ta
 check "parts X, Y: the heads name each bench's folder" [expr {[string match "*| f_lo 1x | f_lo 2x (run A) |*" $out] && [string match "*| held Kvco 1x | held Kvco 2x (run B) |*" $out] && [string match "*| 1x | case, 1x | 2x (run B) | case, 2x (run B) |*" $out]}]
 check "parts X, Y: each folder named, with its verdict or none" [string match "*- A: signoff sim vco loop, part X (test case), no report.json*the rows of the loop, vco benches\n  - B: signoff run, part Y (test case), SIGNOFF FAIL; the rows of the mismatch, model benches\n*" $out]
 check "parts X, Y: a miss names its folder" [string match "*- 2x (run B): **mismatch_pump_current at tt: 27 %***" $out]
-check "parts X, Y: the loop bench at ss_hot, in no folder, not measured, with Y's report on it" [string match "*- 2x (no 2x folder holds a figure of it there): the loop bench at ss_hot (the run's report on its rows: B: fail: loop at ss_hot: timed out*" $out]
+check "parts X, Y: the loop bench at ss_hot, in no folder, not measured, with Y's report on it" [string match "*- 2x (no 2x folder holds a figure of it there): the loop bench at ss_hot (the run's report on its rows: *B: error: not in this part (test case)*" $out]
 # a bench in two folders with unequal figures, both orders
 lassign [run --run [file join $d run_1x] --label "test 1x" --run2 $Z --run2 $X --run2 $Y] st out
 set c [row $out "**Bands**" 0 tt]
@@ -246,6 +266,9 @@ bad "a ratio with no held pair" spec/model/ss_hot/params/kvco_steps.csv {^14,.*\
 bad "the sources' shares not adding to 100" spec/model/tt/command.log {^share_ring_pct = .*} "share_ring_pct = 60.00" "not 100"
 bad "no values.csv" spec/values.csv DELETE {} "values.csv"
 bad "no report" report.json DELETE {} "report.json"
+bad "a garbled report" report.json {^\{"verdict"} {\{"verdict" "OPEN",} "report.json"
+bad "a binding row with no status in the report" report.json {\{"name": "power", [^\}]*\}, } "" "no item for row power"
+bad "a stretch row with no note in the report" report.json {"stretch row duty_cycle, [^"]*"} {"a note"} "0 notes for the stretch row duty_cycle"
 bad "a loop figure not printed" spec/loop/ff_cold/command.log {^tail_ps = .*\n} "" "tail_ps: not printed"
 
 # writing: only the marked block changes; a file without markers fails and is left as it was

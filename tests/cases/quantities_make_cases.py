@@ -17,7 +17,9 @@ The answers the test holds them to:
   1x, 2.4 at 2x, in the bands either side 1.9 and 3.1; the worst cases named.
 - loop: the 2x run has no loop bench at ss_hot (not measured); at ff_cold it lost lock (run_end 2).
 - rows missed: bandwidth_least at ss_hot in both runs (3.5 and 3.3 MHz against 4), mismatch_pump_current
-  at 2x (27 % against 25).
+  at 2x (27 % against 25), as each run's report.json and spec/table.md say (the sign-off's words, written
+  here for every row of signoff/avrin.limits.toml: those two missed, lock_corners failed at 2x, a row with
+  no figure not measured, every other met).
 - mismatch: static phase 3 (s - 8) ps at 1x (worst 36, seed 20), -3.5 (s - 8) at 2x (worst 42, seed 20,
   one seed beyond 40); the pump's deviation (7 s mod 23) % at 1x (worst 22, seed 13), that plus 5 at 2x
   (worst 27, seeds 13 and 10 beyond 25 ... see the test).
@@ -25,6 +27,11 @@ The answers the test holds them to:
 import json
 import os
 import sys
+import tomllib
+
+# the project's limits: each run's report.json and table.md hold every row of them
+LIMITS = tomllib.loads(open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "signoff",
+                                         "avrin.limits.toml")).read())
 
 CORNERS = {"tt": (1.0, 0.70), "ss_hot": (0.8, 0.665), "ff_cold": (1.25, 0.735)}
 RATIOS = (10, 12, 14, 16, 18)
@@ -177,13 +184,32 @@ def run(top, wire2):
     mismatch(top, wire2)
     values.append(f"mismatch_pump_current,tt,{27 if wire2 else 22},%,schematic")
     write(os.path.join(top, "spec", "values.csv"), "\n".join(values) + "\n")
-    report = {"verdict": "FAIL" if wire2 else "OPEN", "name": "avrin"}
-    if wire2:
-        # the report's word on the rows of the loop bench, which left no figure at ss_hot
-        report["checks"] = {"spec": {"status": "fail", "items": [
-            {"name": "lock_corners", "status": "fail", "text": "loop at ss_hot: timed out after 90 minutes (test case)"},
-            {"name": "band_low", "status": "pass", "text": "test case"}]}}
+    # the sign-off's words on every row, as `signoff run` leaves them: report.json (a binding row's item, a
+    # stretch row's note) and spec/table.md (its Status column, each row by its about): bandwidth_least
+    # missed in both runs, mismatch_pump_current missed at 2x, lock_corners failed at 2x (the loop bench at
+    # ss_hot left no figure), every other row with a figure met, every row without one not measured
+    measured = {line.split(",")[0] for line in values[1:]}
+    missed = {"bandwidth_least"} | ({"mismatch_pump_current", "lock_corners"} if wire2 else set())
+    items, notes, table = [], [], ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+                                   "|---|---|---|---|---|---|---|---|"]
+    for row in LIMITS["spec"]:
+        name = row["name"]
+        word = "not measured" if name not in measured else "missed on the schematic" if name in missed else \
+            "met on the schematic"
+        text = ("loop at ss_hot: timed out after 90 minutes (test case)" if name == "lock_corners" and wire2
+                else "no figure (test case)" if name not in measured else "test case")
+        if row.get("stretch"):
+            notes.append(f"stretch row {name}, {word}: {text}")
+        else:
+            items.append({"name": name, "status": "fail" if name in missed or name not in measured else "pass",
+                          "text": text})
+        title = (row.get("about") or name).replace("|", "\\|")
+        table.append(f"| {title} | test case | {'-' if name not in measured else 'test case'} | {row.get('unit', '')} "
+                     f"| tt | - | - | {word}{' (stretch)' if row.get('stretch') else ''} |")
+    report = {"verdict": "FAIL" if wire2 else "OPEN", "name": "avrin",
+              "checks": {"spec": {"status": "fail", "items": items, "notes": notes}}}
     write(os.path.join(top, "report.json"), json.dumps(report) + "\n")
+    write(os.path.join(top, "spec", "table.md"), "\n".join(table) + "\n")
     if wire2:
         write(os.path.join(top, "datasheet_run.txt"), "make wire2x on commit 0000000 (test case)\n")
 
