@@ -31,8 +31,8 @@ bias; not read again from the later run):
 
 **Gain spread**: icp kvco / N, over every corner, ratio and band that holds N x 250 MHz, spans 1.38
 times at tt (the model bench on commit cc0d10d, before the retune). Over the three corners the
-bandwidth spans 4.69 to 8.29 MHz, where the review's numbers on the first varactor gave about 1.2 to
-35 MHz.
+bandwidth spans 4.69 to 8.29 MHz, where an earlier estimate on the first varactor (one DC-coupled pair,
+cells/varactor.md; the run it was made from is not recorded) gave about 1.2 to 35 MHz.
 
 ## Costs of earlier runs
 

@@ -18,9 +18,11 @@ Date: 2026-12-19, tt (0.7 V, 25 C), one thread a run, the bench's defaults: N = 
 phase step, AVRIN_SETTLE_NS not set (400 ns, then 32 reference cycles), largest step 5 ps.
 Each run has its own configuration, build/swapK.toml (scratch, not committed: the loop bench of
 signoff/avrin.toml with its cells, `[library]` as there, minutes = 90), and its folder
-build/signoff/swapK.sim.loop/spec/loop/tt/; the figures are those its command.log printed.
+build/signoff/swapK.sim.loop/spec/loop/tt/; the figures are those its command.log printed. Each ran from
+the project's root, in its working tree of 2026-12-19 (the series was committed at 9cb5f57; the
+commit each run's tree stood at is not recorded):
 
-    cd /work/main && AVRIN_BHV="LIST" timeout 5400 signoff sim build/swapK.toml loop --corner tt > build/swapK.out 2>&1
+    AVRIN_BHV="LIST" timeout 5400 signoff sim build/swapK.toml loop --corner tt > build/swapK.out 2>&1
 
 | run | AVRIN_BHV (blocks behavioural) | swapped in at this run |
 |---|---|---|

@@ -1,8 +1,8 @@
 # The mismatch bench: the spec group's longest bench, its seeds' cost unread, a shunted ring unsaid
 
 ## Seen
-In the review's run the mismatch bench set the spec group's wall: 71.8 minutes against its time-out of
-90. Its lock point took 11.2 minutes (7 fixture runs one after another), then 21 seeds four at a time
+In the `.ci/run` of 96bf676 (the benches of f349d4f) the mismatch bench set the spec group's wall: 71.8
+minutes against its time-out of 90. Its lock point took 11.2 minutes (7 fixture runs one after another), then 21 seeds four at a time
 60.5 minutes; a seed cost 241 to 866 CPU-s (the nominal 135). The balance run is in pipe mode and
 prints no simulator statistics, so about 4.8 k CPU-s of the seeds could not be put on a deck. Seeds 8
 and 20 ran their whole ring transient with a 1 GOhm shunt on every node, where the bench's output said
@@ -52,8 +52,8 @@ only "operating point with a node shunt of 1e9 Ohm" (run_shunted's note for a fa
   seed 8 3995.9326 / 3995.8232 MHz, 0.999801 / 0.999843;
   seed 20 4004.8460 / 4004.6868 MHz, 0.999379 / 0.999323.
   Seeds 8 and 20 on the old deck: their finding runs failed at all five shunts and the ring ran whole
-  with a 1 GOhm shunt on every node (173.7 and 177.4 CPU-s with the failed tries), as in the review's
-  run; on the new deck both found their operating point and ran without a shunt (every node held at
+  with a 1 GOhm shunt on every node (173.7 and 177.4 CPU-s with the failed tries), as in the `.ci/run`
+  of 96bf676; on the new deck both found their operating point and ran without a shunt (every node held at
   t = 0 at the finding run's voltages): the counter's operating point was what failed. The largest
   frequency change is seed 12's, -0.0102 %.
   The new ring deck's CPU: 50.9 CPU-s (nominal), 92.8 to 103.7 a seed (seeds 8, 10, 12, 17, 20).
@@ -116,7 +116,7 @@ was not read (pipe mode prints no step count). Not mended.
 What was run: copies of seeds 0 and 11's balance decks from build/h_mm/full (the bench's own static.sp,
 static_net.spice and static.ic.used, its header and .spiceinit), in batch mode with `rusage all`, the
 first 10.6 ns (the bench's first stage, with only the first reference pulse: the bench's later PWL edits
-were not replayed), transistors, tt, one ngspice thread each, beside the helpers' runs (load 6 to 9);
+were not replayed), transistors, tt, one ngspice thread each, beside other runs on the machine (load 6 to 9);
 scratch in a folder outside the repository, not kept.
 - Seed 0: 8,747 Newton iterations, 2,649 accepted time points, 0 rejected, 50 s of analysis (97 s
   beside more runs): 3.3 iterations a point, the 5 ps step cap nearly everywhere.

@@ -23,7 +23,7 @@ array at a time, the up and the down current each a DC operating point; not kept
 2026-12-21, in % of the nominal current; "rss" is the root sum of squares.
 
 ## Tries (2026-12-21, transistors, tt unless named; scratch decks not kept unless named)
-1. **vbp through many units (withdrawn).** The brief's route with no new port: N1 and NR1 on bias_cgm's
+1. **vbp through many units (withdrawn).** The route with no new port: N1 and NR1 on bias_cgm's
    vbp, N17/N18 removed; vbp's branch as a diode: N7 64 units of nmos_lvt l=40n 1 fin on the core's na
    (81 uA), N8 64 units of pmos_lvt l=80n 1 fin as the diode vbp (its follower N9, sink N10, C1 and the
    clamp N19 of its inner node gone); N1 and NR1 41 units of pmos_lvt l=80n 1 fin, N2 and NR2 24 units of
@@ -32,7 +32,8 @@ array at a time, the up and the down current each a DC operating point; not kept
    .nodeset start was added; 19 seeds): sigma 14.6 % up, 13.0 % down. Linear: the bias 12.5 % (the core
    through na: its N1 7.1, N4 6.0, N3 5.9, N2 3.1; N7 4.0, N8 2.5), the pump 3.25 % up, 7.44 % down
    (NR2 4.6, N2 4.5, NR1 3.2): total 12.9 / 14.5 %. Withdrawn: through na the core's share, 11.3 %, is
-   above its share through vbn (8.8 % in the design review's budget), and N7 mirrors na, where a unit
+   above its share through vbn (8.8 % in an earlier budget of the bias through vbn, whose run is not
+   recorded here), and N7 mirrors na, where a unit
    runs at 1.27 uA and a gm/Id of 22.5 /V (a 1-fin table of the kit's devices at 0.3 V of drain, tt):
    each halving of its share costs four times its 81 uA and units.
 2. **The sink at l=160n, 24 units (a step).** The same with N2, NR2 as 24 units of l=160n and N1, NR1 40:
@@ -98,8 +99,8 @@ array at a time, the up and the down current each a DC operating point; not kept
 
 ## Left
 - sigma 9.9 % of the down current against the 6.5 % that a worst of 20 within 20 % wants: the core's
-  8.9 %, of which N4 (the pmos mirror's half that feeds N2) 6.6. The core is not this attempt's (the
-  helpers on bias_cgm's core own N1 to N4, R1 and the OTA); with the core's share at half (four times its
+  8.9 %, of which N4 (the pmos mirror's half that feeds N2) 6.6. The core is not this attempt's (bias_cgm's
+  core, N1 to N4, R1 and the OTA, is the subject of docs/failures/mismatch-bias-core.md); with the core's share at half (four times its
   units) the linear total would be about 7.0 %.
 - The pump's own share, 5.3 % down: N2 (36 units of l=160n, 3.6 %) is the largest; longer units broke
   the balance at ss_hot at 0.15 V (above), more units at the same current raise their gm/Id.

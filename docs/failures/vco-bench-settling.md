@@ -4,8 +4,9 @@ Seen: the oscillator bench of 80 runs (benches/vco.tcl of commit b555894: five r
 its own operating point, its 4 periods of divclk counted from the 2nd rising edge after 0.5 ns, that is
 0.7 to 3 ns after the ring's start) read frequencies up to 1.6 % above those of the same decks held for
 14 ns, more in the higher bands, and at ff_cold a supply pushing six times the held one. Transistors;
-the 80-run bench's runs of 2026-12-19 in /work/run_vco_tt, _ss_hot and _ff_cold, and its own decks run
-again held 14 ns (frequency from the ring's outputs, mean of the last periods; not kept):
+the 80-run bench's runs of 2026-12-19 at tt, ss_hot and ff_cold (that bench, b555894's; each in a run
+folder of its own outside the project, not kept), and its own decks run again held 14 ns (frequency
+from the ring's outputs, mean of the last periods; not kept):
 
 | deck | 80-run bench | held |
 |---|---|---|
