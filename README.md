@@ -20,9 +20,10 @@ with the kit's stock OpenROAD flow with no violation and no negative slack at th
 corners.
 
 **Sign-off's verdict** (the `.ci/run` of 9894128, a clean clone, 2026-12-22, an empty HOME, CI=true):
-**SIGNOFF PASS** (exit 0). Every binding row was met at every corner it names; the one open item is
-the whole loop under mismatch (loop_mc, a recorded sweep, not a CI row), which stands in
-[signoff/pending](signoff/pending). The sign-off's pass is on the schematic netlists: no analog block
+**SIGNOFF PASS** (exit 0). Every binding row was met at every corner it names; the open items, in
+[signoff/pending](signoff/pending), are the whole loop under mismatch (loop_mc, a recorded sweep, not a
+CI row, run on a1ab20f's earlier circuits) and the doubled-wire-load report (wire_load_report: its runs
+were on be78774's circuits, and the loop at ff_cold was never measured at 2x). The sign-off's pass is on the schematic netlists: no analog block
 is drawn (pre-layout). Random jitter is met by the model's
 estimate (2.75 ps). [The datasheet](docs/datasheet.md)'s table, quantities and plots are renewed from
 that run; its 2x wire-load columns were not run on the present circuits. What was tried before, and
@@ -33,8 +34,8 @@ limits in [docs/operating-points.md](docs/operating-points.md).
 
 ```
  ref ──► pfd ──up,dn──► charge_pump ──icp──► loop_filter ──vctrl──► vco ──outp,outn──┬─► out_buffer ──► clk_out
- (250 MHz) ▲  │ wide          ▲ vbn,vbp         ▲ vmid, hold          ▲ band b3..b0    │
-  ▲        │  │ clr ◄ hold  bias_cgm ───────────┴─────── vbn ─────────┘ (and buffers)  └─► out_buffer ──► divider ──┐
+ (250 MHz) ▲  │ wide          ▲ vbp             ▲ vmid, hold          ▲ vbn,vcm b3..b0 │
+  ▲        │  │ clr ◄ hold  bias_cgm ─ vmid ────┴─ vbn, vcm ──────────┘ vbn to buffers └─► out_buffer ──► divider ──┐
   │        │  │              ▲ en                                                         (div2_tspc, div_counter) │
   │        └──┼────────────── fb (250 MHz at N = 2M) ◄───────────────────────────────────────────────┬──────────────┘
   │           ▼                                                                                       │ m3..m0
@@ -44,6 +45,10 @@ limits in [docs/operating-points.md](docs/operating-points.md).
       │ STATUS; drives en, hold, b3..b0, m3..m0                                                │
       └───────────────────────────────────────────────────────────────────────────────────────┘
 ```
+
+bias_cgm's outputs as spice/pll.spice wires them: vbp to the pump's source and its replica (the pump's
+vbn port is wired there but drives nothing inside cells/charge_pump.sch), vmid to the filter, vbn to
+the ring's tails and cascodes and to both out_buffers, vcm to the varactors' cm-biased slices.
 
 | block | file | what it is |
 |---|---|---|
@@ -208,7 +213,8 @@ The tests: the measurement code's own tests, then `signoff run` whole on each co
 `make vco` runs the oscillator bench at typical and draws build/plots/tuning_tt.png; `make loop_mc` runs
 the whole loop under mismatch alone at typical (five fixed seeds of the transistor loop, each from its
 own band and preset; a recorded sweep of about 25,000 CPU-s, not CI: see Known issues); `make datasheet RUN1_DIR=DIR RUN1="CI run of X" RUN2_DIR="DIR ..."` renews [the datasheet](docs/datasheet.md)'s
-generated parts (the rows at 1x and 2x with their margins, the quantities behind them, and the four plots,
+generated parts (the rows at 1x and 2x with their margins and the sign-off's status of each, read from
+the run's report.json, the quantities behind them, and the four plots,
 each plot's run named in docs/plots/NAME.txt) from a 1x sign-off run folder and the 2x folders, each
 bench's 2x figures from the first folder that holds them (scripts/datasheet.tcl); `make wire2x` runs
 the spec group with every wire load doubled (`signoff run --only spec -D wire_scale=2` into
@@ -250,14 +256,19 @@ benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an 
 | logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 12 s (no corners) |
 | flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 754 CPU-s, 807 s of wall time (no corners) |
 
-The faults rerun their rows' benches: the crossed pump the loop bench at tt (its divided clock slips;
-with the 100 ps step it slipped 132 ns after the step, wander 4000 ps, 1751 CPU-s in the `.ci/run` of
-5a5886f, no model run beside a lost loop), the halved diode the model bench at tt (bw_mhz 12.22 against
-7.2 to 8.8 in that run), the logic fault the logic bench, and the layout fault (flow/config.mk's hold
-margin written -20 ps, `flow_hold_margin_sign`) the flow: in a configuration cut to the flow bench and
-that fault (a clone of 9e7a4ac, not committed) it was caught by flow_hold_fast at -0.0127 ns, against
-0.0191 ns clean (flow/README.md). It replaced a fault that left the SDC's early derate out, which moved
-only the derate's read-back and no layout row.
+The faults rerun their rows' benches (the `.ci/run` of 9894128, each bench's own CPU-s; the same catches
+at the same figures in that of 3815e78): the crossed pump (`pump_up_dn_crossed`) the loop bench at tt,
+whose divided clock slipped a cycle 108 ns after the step, caught by lock_tt at 4000 ps of wander (784
+CPU-s; no model run beside a lost loop); the doubled mirror (`pump_mirror_doubled`: the pump's source N1
+and its replica NR1 drawn with twice their units, 74 and 148, on bias_cgm's vbp) the model bench at tt,
+whose pump run gave 101.42 µA against 51.14 clean (N = 16, band 11) and bw_mhz 16.49 MHz against 7.2 to
+8.8, caught by bandwidth_typical (828 CPU-s; it stands where the halved mirror diode stood before the
+pump's source took its gate from vbp); the logic fault (`logic_lock_after_six`) the logic bench, caught
+by logic_bench (1 check failed); and the layout fault (flow/config.mk's hold margin written -20 ps,
+`flow_hold_margin_sign`) the flow, caught by flow_hold_fast at -0.0127 ns against 0.0191 ns clean, as in
+a configuration cut to the flow bench and that fault (a clone of 9e7a4ac, not committed;
+flow/README.md). It replaced a fault that left the SDC's early derate out, which moved only the derate's
+read-back and no layout row.
 
 **`.ci/run` on a clean clone of 9894128** (this machine, 8 cores, 2026-12-22, an empty HOME, CI=true,
 nothing else running on the machine): **2708 s of wall time and 14,524 CPU-s** (/usr/bin/time's user and

@@ -4,8 +4,10 @@
 `.ci/run` of commit 9894128 (a clean clone, 2026-12-22, an empty HOME, CI=true, 8 cores, nothing else
 running): its verdict was **SIGNOFF PASS**, 2708 s of wall and 14,524 CPU-s; every binding row of the spec
 group was met at every corner it names (spec group 1972 s), and the four planted faults were all caught
-(670 s). The one
-open item is the whole loop under mismatch (loop_mc), a recorded sweep that is not a CI row (section 12).
+(670 s). The open
+items are the whole loop under mismatch (loop_mc), a recorded sweep that is not a CI row, run on
+a1ab20f's earlier circuits, and the doubled-wire-load report (wire_load_report), whose runs were on
+be78774's circuits (section 12).
 The circuits are those of the present tree: the pump's source mirroring the bias core's pmos gate, the
 varactor's cm slices on bias_cgm's vcm, the vbn feed's mixed law, the K = 64 bias core, and since
 2c67a29 the loop filter's third hold switch (C1's node to vmid) with bias_cgm's vmid sink at about 122 uA. The table,
@@ -48,8 +50,8 @@ PLL by itself: bias, band search, tracking, lock and loss of lock, and four regi
 
 ```
  ref ──► pfd ──up,dn──► charge_pump ──icp──► loop_filter ──vctrl──► vco ──outp,outn──┬─► out_buffer ──► clk_out
- (250 MHz) ▲  │ wide          ▲ vbn,vbp         ▲ vmid, hold          ▲ band b3..b0    │
-  ▲        │  │ clr ◄ hold  bias_cgm ───────────┴─────── vbn ─────────┘ (and buffers)  └─► out_buffer ──► divider ──┐
+ (250 MHz) ▲  │ wide          ▲ vbp             ▲ vmid, hold          ▲ vbn,vcm b3..b0 │
+  ▲        │  │ clr ◄ hold  bias_cgm ─ vmid ────┴─ vbn, vcm ──────────┘ vbn to buffers └─► out_buffer ──► divider ──┐
   │        │  │              ▲ en                                                         (div2_tspc, div_counter) │
   │        └──┼────────────── fb (250 MHz at N = 2M) ◄───────────────────────────────────────────────┬──────────────┘
   │           ▼                                                                                       │ m3..m0
@@ -60,13 +62,17 @@ PLL by itself: bias, band search, tracking, lock and loss of lock, and four regi
       └───────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
+bias_cgm's outputs as spice/pll.spice wires them: vbp to the pump's source and its replica (the pump's
+vbn port is wired there but drives nothing inside cells/charge_pump.sch), vmid to the filter, vbn to
+the ring's tails and cascodes and to both out_buffers, vcm to the varactors' cm-biased slices.
+
 The blocks as drawn in this tree (the sizes are the schematics'; each cell's note, cells/NAME.md, gives
 the reason for each size and what was simulated):
 
 | block | cell | what it is |
 |---|---|---|
 | pfd | cells/pfd.sch (110 transistors) | tri-state PFD of two static resettable flip-flops (two complex gates each), an AND reset (two NANDs) whose loop delay sets the lock pulses, about 45 ps at tt (no dead zone); complementary outputs matched by pass gates; `wide` flags up or dn longer than a six-inverter delay (about 150 ps) until the next reference edge; `clr` (from hold) holds both flip-flops clear |
-| charge_pump | cells/charge_pump.sch (40 instances, arrays of unit devices) | current steering: source of 10 units (pmos_lvt l=80n, 3 fins) mirrored from vbn through N17/N18 (4 units each), sink of 12 units (nmos_lvt l=80n, 2 fins) whose gate a replica loop sets so that the sink follows the source at the output's voltage; the dummy node held at the output by a unity-gain buffer; about 52 µA at tt |
+| charge_pump | cells/charge_pump.sch (40 instances, arrays of unit devices) | current steering: the source N1 (37 units of pmos_lvt l=80n, 1 fin) mirrors bias_cgm's pmos core gate through vbp, with no reference mirror of its own (its vbn port is not used inside the cell); the sink N2 (36 units of nmos_lvt l=160n, 1 fin) follows the source at the output's voltage through a replica at twice the scale (NR1 74, NR2 72 units) and an amplifier loop; the dummy node held at the output by a unity-gain buffer; Icp at the lock points 51.18 / 61.14 / 45.90 µA at tt / ss_hot / ff_cold (benches/unit/cp_lock_op.sp on ef6be5b, transistors) |
 | loop_filter | cells/loop_filter.sch | R1 5.1 kΩ in series with C1 79 pF, C2 0.8 pF, then R3 1.0 kΩ and C3 0.2 pF; every capacitor returns to vdd; R4 100 MΩ from vctrl to vmid (a DC path, section 8); `hold` ties in and vctrl to vmid through two transmission gates of 8 fins |
 | ring_stage × 4 | cells/ring_stage.sch, level spice/vco.spice | pair nmos_slvt 120 fins, cascode nmos_slvt 320 fins on vbn, tail nmos_lvt l=40n 8 units of 14 fins mirrored from vbn, loads 750 Ω and 24 fF; about 523 µA a stage at tt (section 7) |
 | cap_bank × 4 | cells/cap_bank.sch | 4-bit binary bank on each stage's outputs (6, 12, 24, 48 fF a side, a series switch and pull-downs per bit), with varactor slices switched with the bits so that the tuning capacitance follows the band's |
@@ -74,7 +80,7 @@ the reason for each size and what was simulated):
 | out_buffer × 2 | cells/out_buffer.sch | CML to CMOS: two mirror-loaded nmos pairs (tails of 2 units of 5 fins on vbn), cross-coupled inverters for the duty cycle, a final inverter of 8/10 fins; one drives clk_out, one the divider |
 | div2_tspc | cells/div2_tspc.sch (13 transistors) | nine-transistor TSPC divide-by-2 and two output inverters |
 | div_counter | cells/div_counter.sch (166 transistors) | four static master-slave flip-flops counting down from M = m3..m0 (5..9), self-starting from any state, a fifth flip-flop retiming the terminal count to its own clock |
-| bias_cgm | cells/bias_cgm.sch (43 instances, arrays of unit devices) | constant-gm (beta-multiplier) core, K = 8 (64 units of 1 fin against 64 of 8 fins, R1 875 Ω), an OTA holding its pmos mirror's drains equal; vbn from a replica (5 units) through a follower and a 50 kΩ / 10 pF filter, with a start-up bypass timed by RT 1.5 MΩ and CT 330 fF; vbp from a replica; vmid = vdd − 0.35 V from a pmos diode; start-up circuit; `en` low clamps it off |
+| bias_cgm | cells/bias_cgm.sch (40 transistor instances, arrays of unit devices) | constant-gm (beta-multiplier) core, K = 64, R1 1570 Ω, an OTA holding its pmos mirror's drains equal; vbn from a replica (5 units of 1 fin) fed half by the core's current and half by RX 24 kΩ, through a follower and a 50 kΩ / 10 pF filter, with a start-up bypass timed by RT 1.5 MΩ and CT 330 fF; vbp the core's pmos gate (through 1 kΩ), which the pump mirrors; vmid about vdd − 0.35 V from a pmos diode on a sink of about 122 µA; vcm, a cascoded replica of the ring's output common mode for the varactor's cm-biased slices; start-up circuit; `en` low clamps it off (ports en vbn vbp vmid vcm vdd vss) |
 | avrin_ctrl | rtl/*.sv, the rules' numbers rtl/avrin_params.svh | the logic: sequencer, band search, lock detector, loss of lock, registers ([rtl/README.md](../rtl/README.md)); routed by the kit's stock OpenROAD flow (flow/) |
 
 ## 3. Pins
@@ -161,7 +167,8 @@ spread, no node shunt in the loop's and the oscillator's transient runs (their o
 found with one in a finding run of one time step). Model: the behavioural loop and the small-signal
 figures, its parameters from block runs on the transistors at the same corner. Random jitter is an
 estimate (.noise on the transistors and the ring's impulse sensitivity, through the model's closed
-loop). The table below gives each row at each corner it names, with its limit, margin and the 2x
+loop). The table below gives each row at each corner it names, with its limit, margin, the
+sign-off's status of the row (read from the run's report.json; the table judges no figure) and the 2x
 column; the block after it gives the quantities behind the rows: the bands, pushing at every lock
 point (vco_lock_push.csv), the cases where bandwidth and peaking fall, the loop bench's lock point,
 the noise sources' shares, and the mismatch rows over their 20 seeds (nominal, mean, sigma, least,
@@ -174,6 +181,7 @@ most, the worst seed, the seeds beyond the limit). Both name the run they were m
 
 - **1x wire loads**: the .ci/run of 9894128, SIGNOFF PASS.
 - **2x wire loads** (`-D wire_scale=2`): **not yet run**; `make wire2x` runs it and fills the 2x columns.
+- Status: the sign-off's own word on the row in that run (its report.json: a binding row's item, met or missed, "pending" where the run's pending list covered it; a stretch row's note), over every corner the run measured, so the same on each of the row's corner lines; this table judges no figure. "not measured": the run gave no figure of the row at all.
 - Margin: the distance from the figure to its bound in the row's unit, positive inside, and as a share of the bound; moved: the 2x margin less the 1x margin, in the row's unit (negative: less margin at 2x).
 
 | row | corner | limit | figure, 1x | margin, 1x | status, 1x | figure, 2x | margin, 2x | status, 2x | margin moved | from |
@@ -236,19 +244,20 @@ most, the worst seed, the seeds beyond the limit). Both name the run they were m
 | flow_hold_fast | tt | >= 0 ns | 0.0191 | 0.0191 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
 | flow_derate | tt | >= 5 % | 5 | 0 (+0.0 %) | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
 | flow_violations | tt | <= 0 markers | 0 | 0 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
-| random_jitter_stretch (stretch) | tt | <= 3 ps | 2.748 | 0.252 (+8.4 %) | met (stretch) | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
-| supply_ripple_jitter (stretch) | tt | <= 8 ps | 0.4926 | 7.507 (+93.8 %) | met (stretch) | not yet run |  |  |  | model (block runs on the transistors) |
-| supply_ripple_jitter (stretch) | ss_hot | <= 8 ps | 2.439 | 5.561 (+69.5 %) | met (stretch) | not yet run |  |  |  | model (block runs on the transistors) |
-| supply_ripple_jitter (stretch) | ff_cold | <= 8 ps | 0.3025 | 7.697 (+96.2 %) | met (stretch) | not yet run |  |  |  | model (block runs on the transistors) |
-| duty_cycle (stretch) | tt | <= 5 % | 0.07141 | 4.929 (+98.6 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
-| duty_cycle (stretch) | ss_hot | <= 5 % | 0.3571 | 4.643 (+92.9 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
-| duty_cycle (stretch) | ff_cold | <= 5 % | 0.245 | 4.755 (+95.1 %) | met (stretch) | not yet run |  |  |  | transistors (loop bench) |
+| random_jitter_stretch (stretch) | tt | <= 3 ps | 2.748 | 0.252 (+8.4 %) | stretch, met on the schematic | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
+| supply_ripple_jitter (stretch) | tt | <= 8 ps | 0.4926 | 7.507 (+93.8 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
+| supply_ripple_jitter (stretch) | ss_hot | <= 8 ps | 2.439 | 5.561 (+69.5 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
+| supply_ripple_jitter (stretch) | ff_cold | <= 8 ps | 0.3025 | 7.697 (+96.2 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
+| duty_cycle (stretch) | tt | <= 5 % | 0.07141 | 4.929 (+98.6 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
+| duty_cycle (stretch) | ss_hot | <= 5 % | 0.3571 | 4.643 (+92.9 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
+| duty_cycle (stretch) | ff_cold | <= 5 % | 0.245 | 4.755 (+95.1 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
 
-Binding rows at their corners, 1x: 58 met, 0 missed, 0 not measured.
-At 1x wire loads every binding row was met at every corner it names.
+Binding rows by the sign-off's status, 1x (30 rows): 30 met.
+At 1x wire loads the sign-off's status of every binding row is met.
 
 signoff/pending when this table was made:
-- part loop_mc: run once (make loop_mc on a1ab20f, each seed from its own band and preset; the README's known issues give the five seeds): seed 3's decks found no operating point without a node shunt, so its loop ran with 0.3 GOhm on every node and its static phase, 38.81 ps, carries that shunt's current (about 41 ps at that shunt, an estimate); seeds 1 and 5 had not settled by 400 ns, and seed 4's settling test fired at 4 ns while its phase still fell 0.5 ps every 32 ns (the test's 10 ps window holds its whole swing: with no phase step it does not tell settled from moving); the seeds' draws are not the short mismatch bench's, so the two are not compared seed by seed; a recorded sweep, not CI
+- part loop_mc: run once (make loop_mc on a1ab20f, whose circuits are be78774's, earlier than this tree's: before the pump's source on the bias core's vbp, the varactor's slices on vcm, the vbn feed's mixed law, the K = 64 bias core and the filter's third hold switch; not rerun on this tree's; each seed from its own band and preset; the README's known issues give the five seeds): seed 3's decks found no operating point without a node shunt, so its loop ran with 0.3 GOhm on every node and its static phase, 38.81 ps, carries that shunt's current (about 41 ps at that shunt, an estimate); seeds 1 and 5 had not settled by 400 ns, and seed 4's settling test fired at 4 ns while its phase still fell 0.5 ps every 32 ns (the test's 10 ps window holds its whole swing: with no phase step it does not tell settled from moving); the seeds' draws are not the short mismatch bench's, so the two are not compared seed by seed; a recorded sweep, not CI
+- part wire_load_report: the report on how every margin moves with doubled wire loads (-D wire_scale=2) is not of this tree's circuits: its runs (make wire2x and signoff sim of the vco and loop benches on f349d4f, the mismatch bench on ba397a8: docs/datasheet.md, "How the margins move with doubled wire loads") were on be78774's circuits, before the pump's source on vbp, vcm, the mixed vbn feed, the K = 64 bias core and the filter's third hold switch; and the loop at ff_cold was never measured at 2x (its main run had not settled at 440 ns, C1 still drifting -0.64 mV/us, and ran past the bench's 90 minutes), so its six ff_cold rows at 2x have no figure; make wire2x on this tree renews it
 <!-- datasheet_table.py: end -->
 
 <!-- datasheet_quantities.py: begin -->
@@ -474,7 +483,7 @@ signoff/pending when this table was made:
 - docs/plots/phase_noise_tt.png: scripts/plot_phase_noise.py (model/noise_budget.py) from build/signoff/avrin/spec/model/tt/params and noise/noise (the .ci/run of 9894128; model, an estimate, on the model bench's noise runs of the transistors); drawn 2026-12-22 10:33 UTC
 - docs/plots/logic_layout.png: scripts/plot_layout.tcl from build/signoff/avrin/spec/flow/tt/orfs/results/asap7/avrin_ctrl/base/6_final.odb (the .ci/run of 9894128; the routed logic, the stock OpenROAD flow); drawn 2026-12-22 10:33 UTC
 
-No binding row was missed in the runs named.
+The sign-off's status of every binding row is met in the runs named.
 
 Every quantity above was measured in each run named.
 
@@ -482,11 +491,15 @@ Every quantity above was measured in each run named.
 
 ### How the margins move with doubled wire loads
 
-The 2x column is of one design, this tree's circuits (no cell or level above the cells has changed
-since 96bf676; only notes and comments), with every wire load doubled (`-D wire_scale=2`). It came in
-four parts, because the first whole run's benches ran past their time-outs on a loaded machine; the
-generated blocks above letter each part and take each bench at each corner from the first part that
-holds it:
+**These runs are of be78774's circuits, not this tree's** (f349d4f, ba397a8 and be78774 hold the same
+cells and levels as 96bf676; since then the pump's source mirrors the bias core's vbp, the varactor's
+cm slices sit on vcm, the vbn feed has its mixed law, the bias core is K = 64, and since 2c67a29 the
+filter has its third hold switch), and they were not rerun on this tree: the generated blocks above
+hold no 2x run ("not yet run"), and signoff/pending lists wire_load_report. The figures below are as
+those runs recorded them (this section was written at ee49497 and c02cff2), with every wire load
+doubled (`-D wire_scale=2`). They came in four parts, because the first whole run's benches ran past
+their time-outs on a loaded machine; the blocks of that sheet lettered each part and took each bench
+at each corner from the first part that held it:
 - **A**, `make wire2x` on f349d4f (`signoff run --only spec -D wire_scale=2`, 2026-12-21 09:14 UTC,
   5970 s of wall, 15,166 CPU-s, SIGNOFF FAIL): the model, logic and flow benches. Its vco and loop
   benches ran past their time-outs (75 and 90 minutes) at a load of 15 to 23 on 8 cores, and its
@@ -558,15 +571,18 @@ or the model where the row is the model's):
   0.591 / 0.596 / 0.908 dB; ripple jitter at ss_hot 7.23 → 6.36 ps (stretch). The logic and its routed
   layout bear no wire load of the analog cells: their rows are the same in both runs.
 
-**Rows that fail at 2x**: mismatch_pump_current (39.48 %, as at 1x). No other binding row fails at 2x
-where it was measured; the loop's rows at ff_cold were not measured (above).
+**Rows that failed at 2x** on be78774's circuits: mismatch_pump_current (39.48 %, as at 1x on those
+circuits; it is met at 1x on this tree's, 16.94 %). No other binding row failed at 2x where it was
+measured; the loop's rows at ff_cold were not measured at 2x (above).
 
-### The whole loop under mismatch: make loop_mc, as recorded on a1ab20f (not rerun)
+### The whole loop under mismatch: make loop_mc, as recorded on a1ab20f (be78774's circuits; not rerun)
 
 The row static_phase_error_mismatch is judged in CI on the short mismatch bench (its 20 seeds: the
 table and the quantities block above). The whole transistor loop under mismatch is a recorded sweep,
-not CI: `make loop_mc` ran once on this tree's circuits, on a clean clone of a1ab20f (2026-12-21, tt,
-transistors, 15 mV sigma on every one of a seed's 1020 transistor units; benches/loop_mc.tcl). Each
+not CI: `make loop_mc` ran once, on a clean clone of a1ab20f (2026-12-21, tt, transistors, 15 mV sigma
+on every one of a seed's 1020 transistor units; benches/loop_mc.tcl), whose circuits are be78774's,
+earlier than this tree's (before the pump's source on vbp, vcm, the mixed vbn feed, the K = 64 bias
+core and the filter's third hold switch). Each
 seed found its own band and preset on fixture decks run on its own devices, then ran the whole loop
 from there with no phase step, settled as the loop bench settles it. It was not rerun for this sheet.
 The nominal, on the same fixture: band 11, preset 0.3211 V. The figures are as that run recorded them,
@@ -675,11 +691,9 @@ buildable as resistors (section 11).
 
 Each PNG is drawn by a committed script from the files a run left, and `make datasheet` renews all four
 from the run it renews the table from (scripts/datasheet.tcl); beside each, docs/plots/NAME.txt names the
-run it was drawn from, and the quantities block of section 6 lists those lines. As this text was
-written the four PNGs were still of earlier runs, on circuits before this tree's (the ring, bias and
-filter before): tuning_corners.png of the CI run of be10c37, lock_tt.png and phase_noise_tt.png of the
-`.ci/run` of 5a5886f, logic_layout.png of the CI run of a47fd8a's flow database (their NAME.txt lines
-say so). They wait for the next whole run (section 12).
+run it was drawn from (its folder relative to the project the run was made in), and the quantities
+block of section 6 lists those lines. The four PNGs are of the `.ci/run` of 9894128, on this tree's
+circuits (their NAME.txt lines say so).
 
 **Tuning curves at the three corners** (transistors, the oscillator bench): docs/plots/tuning_corners.png,
 by scripts/plot_tuning_corners.py from each corner's spec/vco/CORNER/vco_bands.csv.
@@ -838,9 +852,11 @@ with the ±15 % spread of the specification.
 signoff/pending lists what is not met or not built; the table of section 6 prints it as it stood when
 the table was made. As this text was written (2026-12-22):
 - **No row is pending**: every binding row was met at every corner in the `.ci/run` of 9894128.
-- **loop_mc** (part): run once, on a1ab20f (older circuits), with the caveats of section 6 (seed 3 with
-  a node shunt, 38.81 ps; seeds 1 and 5 not settled; seed 4's settling test not telling).
-- The 2x wire-load columns were not run on the present circuits.
+- **loop_mc** (part): run once, on a1ab20f (be78774's circuits, earlier than this tree's), with the
+  caveats of section 6 (seed 3 with a node shunt, 38.81 ps; seeds 1 and 5 not settled; seed 4's
+  settling test not telling).
+- **wire_load_report** (part): the 2x wire-load runs were on be78774's circuits, not this tree's, and the
+  loop at ff_cold was never measured at 2x; the 2x columns say "not yet run".
 
 ## 13. Renewing this sheet
 
@@ -856,9 +872,9 @@ the table was made. As this text was written (2026-12-22):
   (a later folder's figures of a bench at a corner already taken are set aside, and the blocks say so); a
   bench at a corner no folder holds is not measured. Each folder is named by its datasheet_run.txt (an
   unnamed or missing folder stops the target) and lettered A, B, C in the blocks, which give each 2x
-  figure's letter (a table head whose corners come from two folders gives each corner's letter); a
-  folder with no report.json (what `signoff sim` leaves) has each 2x row judged against its limit, as
-  the 1x column is.
+  figure's letter (a table head whose corners come from two folders gives each corner's letter). Each
+  row's status is the sign-off's: from the run's report.json, or, in a folder with no report.json (what
+  `signoff sim` leaves), from its spec/table.md's Status column; no row is judged by the generators.
 - `make wire2x` runs the spec group with `-D wire_scale=2` into build/signoff/avrin-wire2x, names the run
   (commit, start, exit code, wall and CPU) in that folder's datasheet_run.txt, and writes the 2x columns;
   a row missed at 2x is written in the table and listed under it.
