@@ -23,8 +23,8 @@ corners.
 **SIGNOFF PASS** (exit 0). Every binding row was met at every corner it names; the open items, in
 [signoff/pending](signoff/pending), are the whole loop under mismatch (loop_mc, a recorded sweep, not a
 CI row, run on a1ab20f's earlier circuits) and the doubled-wire-load report (wire_load_report: its runs
-were on be78774's circuits, and the loop at ff_cold was never measured at 2x). The sign-off's pass is on the schematic netlists: no analog block
-is drawn (pre-layout). Random jitter is met by the model's
+were on be78774's circuits, and the loop at ff_cold was never measured at 2x). The sign-off's pass is
+on the schematic netlists: no analog block is drawn (pre-layout). Random jitter is met by the model's
 estimate (2.75 ps). [The datasheet](docs/datasheet.md)'s table, quantities and plots are renewed from
 that run; its 2x wire-load columns were not run on the present circuits. What was tried before, and
 older runs' figures and costs, are in [docs/history.md](docs/history.md); the operating points' known
@@ -164,8 +164,8 @@ model beside it ran on the same step from the same start, its PFD and pump measu
 them and its curve through the preset's held runs (docs/failures/model-agreement-pfd-drive.md): its
 largest gap to the transistors 1.44 / 1.52 / 2.36 % of the step.
 
-The model bench's worst cases (least and most bandwidth, most peaking) at 1x and 2x are in the
-datasheet's quantities block (docs/datasheet.md, section 6).
+The model bench's worst cases (least and most bandwidth, most peaking) are in the datasheet's quantities
+block (docs/datasheet.md, section 6; its 2x columns not yet run on this tree's circuits).
 
 **Plots**, each from a committed script, renewed by `make datasheet` from the `.ci/run` of 9894128
 (each plot's run line in docs/plots/NAME.txt):
@@ -387,8 +387,8 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   multiplicity m; the nominal benches simulate 40 and 40 instances where the units are 255 (pump) and
   268 (bias), and only the mismatch writer (benches/lib/mismatch.tcl) expands them (both forms gave the
   same currents within 2e-4 %: benches/unit/cp_mform.tcl at tt on e576a33).
-- **The whole loop under mismatch (`make loop_mc`) ran once**, on a clean clone of a1ab20f (tt, five
-  seeds, transistors; 24,828 CPU-s): static phase 1.41 / 15.69 / 38.81 / 8.47 / 10.34 ps. Seed 3 ran with
+- **The whole loop under mismatch (`make loop_mc`) ran once**, on a clean clone of a1ab20f, whose
+  circuits are be78774's, earlier than this tree's (tt, five seeds, transistors; 24,828 CPU-s): static phase 1.41 / 15.69 / 38.81 / 8.47 / 10.34 ps. Seed 3 ran with
   a 0.3 GOhm node shunt, whose current is of the order of its figure; seeds 1 and 5 had not settled by
   400 ns, and seed 4's settling test fired while its phase still fell. The row is judged in CI on the
   short mismatch bench. The table and each seed's reading: docs/history.md.
