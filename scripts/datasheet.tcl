@@ -4,9 +4,10 @@
 # DIR is a folder that `signoff run` left (spec/values.csv, report.json, spec/BENCH/CORNER/); run 1 is
 # the 1x wire loads, run 2 the 2x (make wire2x). A run is named by its label or else by the first line
 # of DIR/datasheet_run.txt; an unnamed run, a 1x folder without values.csv and report.json, or a 2x
-# folder without values.csv, stops the script before anything is written.
+# folder without values.csv or without both report.json and spec/table.md (where the rows' statuses
+# are read: the scripts judge no row), stops the script before anything is written.
 # A 2x run that came in parts: --run2 once for each folder, each --label2 naming the --run2 just before
-# it; a 2x folder may be one that `signoff sim` left (values.csv, no report.json). Each bench's 2x
+# it; a 2x folder may be one that `signoff sim` left (values.csv and spec/table.md, no report.json). Each bench's 2x
 # figures at each corner come from the first folder given that holds a figure of that bench at that
 # corner, and its files there (spec/BENCH/CORNER/) from the same folder (scripts/datasheet_table.py's
 # head gives the rule; both text scripts use its choose()).
@@ -54,9 +55,12 @@ if {${--run1} eq ""} { stop "give --run1 DIR (RUN1_DIR=...)" }
 
 # label DIR TEXT -> the run's name: TEXT, or DIR/datasheet_run.txt's first line
 proc label {dir text which} {
-    # a 2x folder may be a `signoff sim` folder: values.csv, no report.json
+    # a 2x folder may be a `signoff sim` folder: values.csv and the sign-off's spec/table.md, no report.json
     foreach f [expr {$which eq "1x" ? {spec/values.csv report.json} : {spec/values.csv}}] {
         if {![file isfile [file join $dir $f]]} { stop "$which run $dir holds no $f: no sign-off run there" }
+    }
+    if {$which eq "2x" && ![file isfile [file join $dir report.json]] && ![file isfile [file join $dir spec table.md]]} {
+        stop "2x run $dir holds neither report.json nor spec/table.md: no sign-off's status of its rows"
     }
     if {$text ne ""} { return $text }
     set stamp [file join $dir datasheet_run.txt]

@@ -116,6 +116,10 @@ lassign [sheet --run1 [file join $tmp nothing] --label1 x] st out
 check "a folder with no run stops it" [expr {$st == 1 && [string match "*holds no spec/values.csv*" $out]}]
 lassign [sheet --run1 $run --label1 x --run2 [file join $tmp nothing]] st out
 check "a 2x folder with no run stops it, nothing written" [expr {$st == 1 && [string match "*2x run*holds no*" $out] && [slurp [file join $tmp plots lock_tt.png]] eq "OLD"}]
+file mkdir [file join $tmp nostatus spec]
+file copy [file join $run spec values.csv] [file join $tmp nostatus spec values.csv]
+lassign [sheet --run1 $run --label1 x --run2 [file join $tmp nostatus] --label2 y] st out
+check "a 2x folder with neither report.json nor table.md stops it, nothing written" [expr {$st == 1 && [string match "*holds neither report.json nor spec/table.md*" $out] && [slurp [file join $tmp plots lock_tt.png]] eq "OLD"}]
 
 # a 2x run in parts (--run2 once a folder, each --label2 naming the one before it): the text alone, each
 # folder named in the output and in the blocks; a folder with no report.json serves at 2x
