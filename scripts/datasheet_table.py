@@ -222,6 +222,8 @@ def read_statuses(run, rows, values, required=True):
     found = {}
     try:
         items, notes = results_table.read_report(run)
+        if not all(isinstance(n, str) for n in notes):
+            raise DatasheetError(f"{path}: a note of the spec check that is not text")
         for row in rows:
             name = row["name"]
             measured = any((name, c) in values for c in CORNERS)

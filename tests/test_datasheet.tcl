@@ -7,7 +7,8 @@
 # whose words differ from what the figures would give, both ways (run_word), shows the report's words.
 # Inputs that must fail: no value column, a garbled value, a unit the limits do not hold, a row twice, no
 # report, no values file, a garbled report (not JSON, no spec check, a binding row with no item, a
-# stretch row with no note, an unknown status, a row passed with no figure), a 2x folder with neither
+# stretch row with no note, a note that is not text, an unknown status, a row passed with no figure), a
+# 2x folder with neither
 # report.json nor table.md, a garbled table.md (its head, a row's cells, a row the limits do not hold, a
 # row twice, an unknown status), a bench of no known source, an unnamed run, a file to write without its
 # markers. The marked block alone is replaced.
@@ -236,6 +237,7 @@ foreach {name text want} [list \
         "a report with no spec check" "{\"verdict\": \"PARTIAL\", \"checks\": {\"lock\": {\"items\": \[\]}}}" "no spec check" \
         "a binding row with no item" "{\"verdict\": \"FAIL\", \"checks\": {\"spec\": {\"items\": \[[join [lrange [split $items "\}"] 0 3] "\}"]\}\], \"notes\": \[$note\]}}}" "no item for row mc" \
         "a stretch row with no note" "{\"verdict\": \"FAIL\", \"checks\": {\"spec\": {\"items\": \[$items\], \"notes\": \[\]}}}" "0 notes for the stretch row rj_stretch" \
+        "a note that is not text" "{\"verdict\": \"FAIL\", \"checks\": {\"spec\": {\"items\": \[$items\], \"notes\": \[$note, 7\]}}}" "a note of the spec check that is not text" \
         "an unknown status" "{\"verdict\": \"FAIL\", \"checks\": {\"spec\": {\"items\": \[[string map {{"pass"} {"fine"}} $items]\], \"notes\": \[$note\]}}}" "status 'fine'" \
         "a row passed with no figure" "{\"verdict\": \"FAIL\", \"checks\": {\"spec\": {\"items\": \[[string map {{"fail", "text": "t", "pending"} {"pass", "text": "t", "pending"}} $items]\], \"notes\": \[$note\]}}}" "passed, but values.csv holds no figure"] {
     lassign [bad_report [string map {" " _} $name] $text] st out
