@@ -8,10 +8,9 @@
 # Inputs that must fail: no value column, a garbled value, a unit the limits do not hold, a row twice, no
 # report, no values file, a garbled report (not JSON, no spec check, a binding row with no item, a
 # stretch row with no note, a note that is not text, an unknown status, a row passed with no figure), a
-# 2x folder with neither
-# report.json nor table.md, a garbled table.md (its head, a row's cells, a row the limits do not hold, a
-# row twice, an unknown status), a bench of no known source, an unnamed run, a file to write without its
-# markers. The marked block alone is replaced.
+# 2x folder with neither report.json nor table.md, a garbled table.md (its head, a row's cells, a row the
+# limits do not hold, a row twice, an unknown status), a bench of no known source, an unnamed run, a file
+# to write without its markers. The marked block alone is replaced.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $here check.tcl]
