@@ -30,7 +30,7 @@ help:
 	@echo "make setup      install what the scripts use (the main job and the tests do it themselves)"
 	@echo "make loop       the main job: the transistor loop at typical (its log as it runs), build/plots/lock_tt.png, the rows unmet"
 	@echo "make vco        the oscillator bench at typical, and the tuning-curve plot build/plots/tuning_tt.png"
-	@echo "make plots      renew docs/plots/lock_tt.png and tuning_tt.png from the last loop and vco runs' plots in build/plots/"
+	@echo "make plots      renew docs/plots/lock_tt.png from the last loop run's plot in build/plots/"
 	@echo "make loop_mc    the whole loop under mismatch (5 fixed seeds of the transistor loop at tt, each from its own band and preset), a recorded sweep, not CI"
 	@echo "make test       set-up and build, the measurement tests, then signoff run on each configuration"
 	@echo "make logic      the logic's bench (cases around the loop model, reset test), as signoff runs it"
@@ -105,11 +105,11 @@ vco: setup netlists
 	signoff sim signoff/avrin.toml vco --corner tt || exit 1; \
 	python3 scripts/plot_tuning.py $(VCO_RUN)/vco_bands.csv $(BUILD)/plots/tuning_tt.png || exit 1; \
 	echo "drawn from $(VCO_RUN) (signoff sim at tt on commit $$commit, $$(date -u '+%Y-%m-%d %H:%M UTC'); transistors)" > $(BUILD)/plots/tuning_tt.txt; \
-	echo "make vco: tuning plot drawn, $(BUILD)/plots/tuning_tt.png (\`make plots\` copies it to docs/plots/)"
+	echo "make vco: tuning plot drawn, $(BUILD)/plots/tuning_tt.png (build/plots only: docs/plots holds no tuning plot)"
 
 # docs/plots/NAME.png from $(BUILD)/plots/NAME.png, where the last run drew it, with its run line (NAME.txt)
 # beside it, which the datasheet's quantities list.
-DOC_PLOTS := lock_tt:loop tuning_tt:vco
+DOC_PLOTS := lock_tt:loop
 plots docs-plots:
 	@renewed=0; for entry in $(DOC_PLOTS); do name=$${entry%%:*}; target=$${entry#*:}; \
 	  if [ -f $(BUILD)/plots/$$name.png ] && [ -f $(BUILD)/plots/$$name.txt ]; then \

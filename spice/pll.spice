@@ -1,9 +1,10 @@
 * Avrin: the whole PLL, hand-written above the leaf cells and the vco and divider levels.
 *
 *   ref ──► pfd ──up/dn──► charge_pump ──icp──► loop_filter ──vctrl──► vco ──outp/outn──┬─► out_buffer ─► clk_out
-*            ▲                    ▲ vbn,vbp        ▲ vmid, hold                          │
-*            │               bias_cgm ─────────────┴──── vbn ───► vco, out_buffers      └─► out_buffer ─► divider ─► fb
+*            ▲                    ▲ vbp            ▲ vmid, hold          ▲ vbn, vcm        │
+*            │               bias_cgm ─────────────┴──── vbn, vcm ───────┘ (vbn to buffers) └─► out_buffer ─► divider ─► fb
 *            └─────────────────────────────────────────── fb (250 MHz at N = 2M) ◄───────────────────────┘
+*   (the pump's vbn port is wired here but drives nothing inside the cell: its currents are set by vbp)
 *
 * Integer-N charge-pump loop, N = 2M: the divider is a TSPC divide-by-2 and a counter by M = m3..m0.
 * The loop filter is passive (R1-C1 parallel C2, then R3-C3): this loop has no digital filter or modulator.

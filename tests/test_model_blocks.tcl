@@ -413,12 +413,12 @@ check "kac_grid: 0.15 .. 0.515 ends at 0.515" [ok { set g [::avrin::mblocks::kac
 check "kac_grid: v_hi below v_lo refused" [refused { ::avrin::mblocks::kac_grid 0.5 0.2 }]
 # the control path's deck holds vcm at the level run's value by a source, with no bias_cgm in it
 set kcorner [dict create corner ff_cold vdd 0.735 header h.spice netlist n.spice]
-set kdeck [ok { ::avrin::mblocks::deck_kac $kcorner 0.56147 0.561921 {{0 0.15} {3 0.4}} /tmp/kst none }]
+set kdeck [ok { ::avrin::mblocks::deck_kac $kcorner 0.56147 0.561921 {{0 0.15} {3 0.4}} build/kst none }]
 check "deck_kac: vcm held by a source at 0.561921 V" [expr {[string first "vvcm vcm 0 dc 0.561921" $kdeck] >= 0}]
 check "deck_kac: no bias_cgm instance in it" [expr {![regexp -line {^\s*x\S*\s.*\sbias_cgm\s*$} $kdeck]}]
 check "deck_kac: every varactor copy on vcm (4)" [expr {[regexp -all -line {^xv[abcd] \S+ \S+ \S+ vcm vdd 0 varactor$} $kdeck] == 4}]
 check "deck_kac: the outputs' level and vcm not swapped (vopa at 0.56147)" [expr {[string first "vopa opa 0 dc 0.56147\n" "$kdeck\n"] >= 0}]
-check "deck_kac: a garbled vcm refused" [refused { ::avrin::mblocks::deck_kac $kcorner 0.56147 x {{0 0.15}} /tmp/kst none }]
+check "deck_kac: a garbled vcm refused" [refused { ::avrin::mblocks::deck_kac $kcorner 0.56147 x {{0 0.15}} build/kst none }]
 check "deck_kac_vo: prints vcm (kac_vcm)" [expr {[string first "kac_vcm" [ok { ::avrin::mblocks::deck_kac_vo $kcorner none }]] >= 0}]
 # one point's waveform: fast gates 1 at every frequency, cm gates 1 at DC, 0.8 - 0.1j at the second row
 set kw [dict create frequency {1e5 1e8}]

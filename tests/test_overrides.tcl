@@ -44,7 +44,7 @@ foreach name {AVRIN_BHV AVRIN_SETTLE_NS AVRIN_MODEL_PARAMS AVRIN_MC_SEEDS AVRIN_
 }
 check "nothing set: passes under run" [expr {[guard $run] eq {}}]
 check "nothing set: passes where no signoff is found" [expr {[guard $bare] eq {}}]
-foreach {name value} {AVRIN_BHV "pfd charge_pump" AVRIN_SETTLE_NS 200 AVRIN_MODEL_PARAMS /tmp/p AVRIN_MC_SEEDS "1 2"} {
+foreach {name value} {AVRIN_BHV "pfd charge_pump" AVRIN_SETTLE_NS 200 AVRIN_MODEL_PARAMS build/no_such_params AVRIN_MC_SEEDS "1 2"} {
     set ::env($name) $value
     set st [catch {guard $run} msg]
     check "$name under run: refused, named, with what it changes and the run" [expr {$st == 1 && [string match "override refused: $name is set ('$value'): *signoff run*unset $name*" $msg]}]
@@ -89,7 +89,7 @@ lassign [probe run chain {}] st out
 check "real chain under run: its verbs read from /proc, the probe's own line first" [expr {$st == 0 && [string match "*mode: signoff*depth: 2*" $out] && [string match "*verbs: * run*" $out]}]
 lassign [probe sim chain {}] st out
 check "real chain under sim: sim" [expr {$st == 0 && [string match "*mode: sim*" $out]}]
-lassign [probe run guard {AVRIN_MODEL_PARAMS /tmp/p}] st out
+lassign [probe run guard {AVRIN_MODEL_PARAMS build/no_such_params}] st out
 check "real chain, AVRIN_MODEL_PARAMS under run: the child exits non-zero, saying why" [expr {$st != 0 && [string match "*override refused: AVRIN_MODEL_PARAMS*signoff run*" $out]}]
 lassign [probe run fixture {AVRIN_BHV pfd}] st out
 check "fixture.tcl with AVRIN_BHV under run: stops at its start" [expr {$st != 0 && [string match "*override refused: AVRIN_BHV*" $out] && ![string match "*bhv: pfd*" $out]}]
