@@ -1134,46 +1134,23 @@ proc ::avrin::mblocks::job_filter {corner vmid rscale cscale} {
 # (T_SETTLE and KVS_SETTLE), f_a over N_PUSH periods, vctrl stepped by 2 KVS_DV in T_EDGE, KVS_WAIT for
 # the step's own settling, f_b over N_PUSH periods: kvco = (f_b - f_a) / (v_b - v_a). The control
 # source is the oscillator bench's deck (vco_ramp.tcl's, a plan_level run with no supply step) with its
-# held control replaced by the step (deck_kvs).
+# held control replaced by the step (deck_kvs). Both holds are settled, where a pair of runs, each from
+# its own operating point and read 4.5 ns after the ring's start (the bench at 3815e78), leaned on
+# the two starts' drifts being equal: they were not everywhere (docs/failures/model-kvsteps-one-run.md).
 namespace eval ::avrin::mblocks {
     variable KVS_DV 0.01           ;# V each way: the chord's curvature error (f'' dv^2 / 6) under 0.5 % of
                                    ;# kvco on the curves seen (f'' up to about 40 GHz/V^2)
+    # The waits, from 4-period means of single long runs (transistors, the lock points of the .ci/run of
+    # 9894128): after the ring's start the bias's slow node still moved f by 1e-4 at 4.5 ns at ss_hot
+    # (N = 16, band 12), by about a third each ns; f_a 4 ns later than T_SETTLE lay within 6e-6 of f_a 2 ns
+    # later. After the 20 mV step f reached within about 1e-5 of its settled value in 1.5 to 2 ns (tt N = 10
+    # band 4 and N = 14 band 10, ss_hot N = 16 band 12); with 1 ns, f_b still rose through its hold (up to
+    # 1.8e-4 between its halves) and the tt bench's kvco read 0.1 to 1.0 % under the pairs', 0.4 % on
+    # average; with 0.5 ns 0.7 to 0.9 % under at ss_hot. A chord of 20 mV spans 0.8 to 1.3 % of f, so 1e-5
+    # of f is about 0.1 % of kvco.
     variable KVS_SETTLE 2.0e-9     ;# s after T_SETTLE before f_a
-    variable KVS_WAIT   1.0e-9     ;# s after the step before f_b
+    variable KVS_WAIT   2.0e-9     ;# s after the step before f_b
     variable KVS_VTOL   1e-4       ;# V: vctrl within this of its level over each hold (the step applied)
-}
-
-# lock_points CURVES RATIOS FREF -> list of {n band vctrl}: for each N of RATIOS and each band of CURVES
-# (band -> rows {vctrl f cvar}, vctrl ascending) whose curve rises through N x FREF, the lowest control
-# where it does (linear between rows); in order of N, then band.
-proc ::avrin::mblocks::lock_points {curves ratios fref} {
-    set out {}
-    foreach n $ratios {
-        set ft [expr {$n * $fref}]
-        foreach band [lsort -integer [dict keys $curves]] {
-            set rows [dict get $curves $band]
-            for {set i 0} {$i < [llength $rows] - 1} {incr i} {
-                lassign [lindex $rows $i] v0 f0
-                lassign [lindex $rows [expr {$i + 1}]] v1 f1
-                if {$f0 <= $ft && $ft <= $f1 && $f1 > $f0} {
-                    lappend out [list $n $band [expr {$v0 + ($ft - $f0) * ($v1 - $v0) / ($f1 - $f0)}]]
-                    break
-                }
-            }
-        }
-    }
-    return $out
-}
-
-# kvs_levels VC VLO VHI DV -> {v_a v_b}: VC - DV and VC + DV, moved as a pair inside VLO .. VHI.
-proc ::avrin::mblocks::kvs_levels {vc vlo vhi dv} {
-    foreach x {vc vlo vhi dv} { num [set $x] $x }
-    if {!($dv > 0) || 2 * $dv > $vhi - $vlo} { error "avrin::mblocks: kvs_levels: a step of $dv V does not fit in $vlo .. $vhi V" }
-    if {$vc < $vlo || $vc > $vhi} { error "avrin::mblocks: kvs_levels: control $vc V outside $vlo .. $vhi V" }
-    set a [expr {$vc - $dv}]; set b [expr {$vc + $dv}]
-    if {$a < $vlo} { set a $vlo; set b [expr {$vlo + 2 * $dv}] }
-    if {$b > $vhi} { set b $vhi; set a [expr {$vhi - 2 * $dv}] }
-    return [list $a $b]
 }
 
 # kvs_plan CFG FMIN FTOP -> dict tmax a0 a1 st1 b0 b1 end: the held pair's run (s). FMIN at or below the
@@ -1400,6 +1377,18 @@ proc ::avrin::mblocks::kac_compose {w yb yc yd} {
         lappend rows [list $f [expr {(1 - $wcm) * $tfast_re + $wcm * $tcm_re}] [expr {(1 - $wcm) * $tfast_im + $wcm * $tcm_im}]]
     }
     return [list $wcm $rows]
+}
+
+# kac_bands CURVES -> the measured bands (CURVES: band -> rows, as `curves` gives), ascending; an error on
+# none or on a key that is not a band code 0..15.
+proc ::avrin::mblocks::kac_bands {curves} {
+    set out {}
+    foreach b [dict keys $curves] {
+        if {![string is integer -strict $b] || $b < 0 || $b > 15} { error "avrin::mblocks: kac_bands: '$b' is not a band code 0..15" }
+        lappend out $b
+    }
+    if {![llength $out]} { error "avrin::mblocks: kac_bands: no measured band" }
+    return [lsort -integer -unique $out]
 }
 
 # job_kac CORNER BANDS -> dict: rows {band vctrl w_cm f d_re d_im} over every band of BANDS (the bands
@@ -1667,7 +1656,7 @@ proc ::avrin::mblocks::next_job {} {
         set cv [curves]
         if {"m_kac" ni $started} {
             lappend started m_kac
-            return [list m_kac [list ::avrin::mblocks::job_kac $corner [lsort -integer [dict keys $cv]]]]
+            return [list m_kac [list ::avrin::mblocks::job_kac $corner [kac_bands $cv]]]
         }
         variable RATIOS
         foreach lp [lock_points $cv $RATIOS $FREF] {
