@@ -1153,6 +1153,39 @@ namespace eval ::avrin::mblocks {
     variable KVS_VTOL   1e-4       ;# V: vctrl within this of its level over each hold (the step applied)
 }
 
+# lock_points CURVES RATIOS FREF -> list of {n band vctrl}: for each N of RATIOS and each band of CURVES
+# (band -> rows {vctrl f cvar}, vctrl ascending) whose curve rises through N x FREF, the lowest control
+# where it does (linear between rows); in order of N, then band.
+proc ::avrin::mblocks::lock_points {curves ratios fref} {
+    set out {}
+    foreach n $ratios {
+        set ft [expr {$n * $fref}]
+        foreach band [lsort -integer [dict keys $curves]] {
+            set rows [dict get $curves $band]
+            for {set i 0} {$i < [llength $rows] - 1} {incr i} {
+                lassign [lindex $rows $i] v0 f0
+                lassign [lindex $rows [expr {$i + 1}]] v1 f1
+                if {$f0 <= $ft && $ft <= $f1 && $f1 > $f0} {
+                    lappend out [list $n $band [expr {$v0 + ($ft - $f0) * ($v1 - $v0) / ($f1 - $f0)}]]
+                    break
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# kvs_levels VC VLO VHI DV -> {v_a v_b}: VC - DV and VC + DV, moved as a pair inside VLO .. VHI.
+proc ::avrin::mblocks::kvs_levels {vc vlo vhi dv} {
+    foreach x {vc vlo vhi dv} { num [set $x] $x }
+    if {!($dv > 0) || 2 * $dv > $vhi - $vlo} { error "avrin::mblocks: kvs_levels: a step of $dv V does not fit in $vlo .. $vhi V" }
+    if {$vc < $vlo || $vc > $vhi} { error "avrin::mblocks: kvs_levels: control $vc V outside $vlo .. $vhi V" }
+    set a [expr {$vc - $dv}]; set b [expr {$vc + $dv}]
+    if {$a < $vlo} { set a $vlo; set b [expr {$vlo + 2 * $dv}] }
+    if {$b > $vhi} { set b $vhi; set a [expr {$vhi - 2 * $dv}] }
+    return [list $a $b]
+}
+
 # kvs_plan CFG FMIN FTOP -> dict tmax a0 a1 st1 b0 b1 end: the held pair's run (s). FMIN at or below the
 # band's frequency at v_a (each hold N_PUSH whole periods and 1.5 more, as plan_level's), FTOP at or above
 # it at v_b (the largest time step, a STEPS-th of its period, T_CAP at most). The step from a1 to st1.
