@@ -407,37 +407,6 @@ check "kvs_levels: 0.155 V moved up to 0.15 .. 0.17" [ok { lassign [::avrin::mbl
 check "kvs_levels: 0.548 V moved down to 0.53 .. 0.55" [ok { lassign [::avrin::mblocks::kvs_levels 0.548 0.15 0.55 0.01] a b; expr {[near $a 0.53 1e-12] && [near $b 0.55 1e-12]} }]
 check "kvs_levels: a control outside the range refused" [refused { ::avrin::mblocks::kvs_levels 0.60 0.15 0.55 0.01 } "*outside*"]
 check "kvs_levels: a garbled step refused" [refused { ::avrin::mblocks::kvs_levels 0.30 0.15 0.55 x }]
-# ---- the held pair's one run: plan, control source, deck, held levels ----
-set kcfg [dict create T_SETTLE 4.5e-9 N_PUSH 4 STEPS 50 T_CAP 5e-12 T_EDGE 50e-12]
-set kp [ok { ::avrin::mblocks::kvs_plan $kcfg 2e9 5e9 }]
-set ks $::avrin::mblocks::KVS_SETTLE; set kwt $::avrin::mblocks::KVS_WAIT
-check "kvs_plan: f_a from T_SETTLE + KVS_SETTLE, 5.5 periods at 2 GHz (2.75 ns) each hold, the step in T_EDGE, KVS_WAIT before f_b" [ok {
-    expr {[near [dict get $kp a0] [expr {4.5e-9 + $ks}] 1e-18] && [near [dict get $kp a1] [expr {4.5e-9 + $ks + 2.75e-9}] 1e-18]
-          && [near [dict get $kp st1] [expr {[dict get $kp a1] + 50e-12}] 1e-18] && [near [dict get $kp b0] [expr {[dict get $kp st1] + $kwt}] 1e-18]
-          && [near [dict get $kp b1] [expr {[dict get $kp b0] + 2.75e-9}] 1e-18] && [near [dict get $kp end] [dict get $kp b1] 1e-18]}
-}]
-check "kvs_plan: the time step a 50th of 5 GHz's period (4 ps, under T_CAP)" [ok { near [dict get $kp tmax] 4e-12 1e-18 }]
-check "kvs_plan: the time step T_CAP at 2 GHz (5 ps)" [ok { near [dict get [::avrin::mblocks::kvs_plan $kcfg 1e9 2e9] tmax] 5e-12 1e-18 }]
-check "kvs_plan: FTOP below FMIN refused" [refused { ::avrin::mblocks::kvs_plan $kcfg 5e9 2e9 } "*rising*"]
-check "kvs_plan: a missing setting refused" [refused { ::avrin::mblocks::kvs_plan [dict remove $kcfg N_PUSH] 2e9 5e9 } "*N_PUSH*"]
-check "kvs_plan: a garbled frequency refused" [refused { ::avrin::mblocks::kvs_plan $kcfg x 5e9 }]
-set kpw [::avrin::mblocks::kvs_pwl 0.7 0.29 0.31 $kp]
-check "kvs_pwl: vdd - vctrl, 0.41 V to a1, then 0.39 V from st1 to the end (v_a first)" [expr {$kpw eq [format "PWL(0 0.41 %.6g 0.41 %.6g 0.39 %.6g 0.39)" [dict get $kp a1] [dict get $kp st1] [dict get $kp end]]}]
-check "kvs_pwl: a garbled level refused" [refused { ::avrin::mblocks::kvs_pwl 0.7 x 0.31 $kp }]
-set kvcorner [dict create corner tt vdd 0.7 header h.spice netlist n.spice]
-set kvcfg [dict replace [::avrin::vcoramp::settings $root /tmp $kvcorner] PUSH 0.0]
-set kdk [ok { ::avrin::mblocks::deck_kvs $kvcfg 11 0.29 0.31 [::avrin::mblocks::kvs_plan $kvcfg 3.8e9 4.2e9] /tmp/kvs.txt "test" none }]
-set kvp [::avrin::mblocks::kvs_plan $kvcfg 3.8e9 4.2e9]
-check "deck_kvs: one control source, the step's PWL" [expr {[regexp -all -line {^vctl } $kdk] == 1 && [string first "vctl vdd vctrl [::avrin::mblocks::kvs_pwl 0.7 0.29 0.31 $kvp]\n" $kdk] >= 0}]
-check "deck_kvs: the supply flat at vdd (no supply step)" [expr {[string first [format "vsup vdd 0 PWL(0 0.7 %.6g 0.7)" [dict get $kvp end]] $kdk] >= 0}]
-check "deck_kvs: the run to the plan's end" [expr {[regexp -line [format {^\.tran \S+ %s 0 } [format %g [dict get $kvp end]]] $kdk]}]
-check "deck_kvs: band 11's pins (b0 b1 b3 high)" [expr {[regexp -line {^rb0 vdd b0 } $kdk] && [regexp -line {^rb2 b2 0 } $kdk] && [regexp -line {^rb3 vdd b3 } $kdk]}]
-set kt {0 1 2 3 4 5}; set kv {0.29 0.29 0.29005 0.30 0.31 0.31}
-check "kvs_held: v_a held exactly over 0 .. 1" [ok { near [::avrin::mblocks::kvs_held $kt $kv 0 1 0.29] 0.0 1e-15 }]
-check "kvs_held: 50 uV off over 0 .. 2" [ok { near [::avrin::mblocks::kvs_held $kt $kv 0 2 0.29] 5e-5 1e-12 }]
-check "kvs_held: v_b over 4 .. 5" [ok { near [::avrin::mblocks::kvs_held $kt $kv 4 5 0.31] 0.0 1e-15 }]
-check "kvs_held: the levels swapped show 20 mV" [ok { near [::avrin::mblocks::kvs_held $kt $kv 4 5 0.29] 0.02 1e-12 }]
-check "kvs_held: no sample in the window refused" [refused { ::avrin::mblocks::kvs_held $kt $kv 6 7 0.31 } "*no sample*"]
 # ---- the control path's grid and D(f) ----
 check "kac_bands: the measured bands ascending (2 9 10, not as text)" [ok { expr {[::avrin::mblocks::kac_bands [dict create 10 {} 2 {} 9 {}]] eq {2 9 10}} }]
 check "kac_bands: none refused" [refused { ::avrin::mblocks::kac_bands {} } "*no measured band*"]

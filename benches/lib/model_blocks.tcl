@@ -1129,28 +1129,13 @@ proc ::avrin::mblocks::job_filter {corner vmid rscale cscale} {
 # a lock point sits near an end of the range or where the curve bends (ss_hot, N = 16, band 14, 20 mV
 # above v_lo: a chord of +-15 mV gave 2.210 GHz/V, of +-30 mV 2.038). So at each case (N, band: the
 # lowest control where the band's curve rises through N x 250 MHz, model/small_signal.py's rule) the
-# oscillator is held at vctrl - KVS_DV and then at vctrl + KVS_DV (moved inside v_lo .. v_hi where one
-# falls outside), nominal vdd, in one run (kvs_plan): the ring's start and the bias's settling
-# (T_SETTLE and KVS_SETTLE), f_a over N_PUSH periods, vctrl stepped by 2 KVS_DV in T_EDGE, KVS_WAIT for
-# the step's own settling, f_b over N_PUSH periods: kvco = (f_b - f_a) / (v_b - v_a). The control
-# source is the oscillator bench's deck (vco_ramp.tcl's, a plan_level run with no supply step) with its
-# held control replaced by the step (deck_kvs). Both holds are settled, where a pair of runs, each from
-# its own operating point and read 4.5 ns after the ring's start (the bench at 3815e78), leaned on
-# the two starts' drifts being equal: they were not everywhere (docs/failures/model-kvsteps-one-run.md).
+# oscillator is held at vctrl - KVS_DV and vctrl + KVS_DV (moved inside v_lo .. v_hi where one falls
+# outside), nominal vdd, each in a run of its own from its own operating point (vco_ramp.tcl's
+# plan_level with no supply step: every slow node of the bias settled, T_SETTLE, then N_PUSH periods),
+# one try of the operating point serving both (run_push's rule): kvco = (f_b - f_a) / (v_b - v_a).
 namespace eval ::avrin::mblocks {
     variable KVS_DV 0.01           ;# V each way: the chord's curvature error (f'' dv^2 / 6) under 0.5 % of
                                    ;# kvco on the curves seen (f'' up to about 40 GHz/V^2)
-    # The waits, from 4-period means of single long runs (transistors, the lock points of the .ci/run of
-    # 9894128): after the ring's start the bias's slow node still moved f by 1e-4 at 4.5 ns at ss_hot
-    # (N = 16, band 12), by about a third each ns; f_a 4 ns later than T_SETTLE lay within 6e-6 of f_a 2 ns
-    # later. After the 20 mV step f reached within about 1e-5 of its settled value in 1.5 to 2 ns (tt N = 10
-    # band 4 and N = 14 band 10, ss_hot N = 16 band 12); with 1 ns, f_b still rose through its hold (up to
-    # 1.8e-4 between its halves) and the tt bench's kvco read 0.1 to 1.0 % under the pairs', 0.4 % on
-    # average; with 0.5 ns 0.7 to 0.9 % under at ss_hot. A chord of 20 mV spans 0.8 to 1.3 % of f, so 1e-5
-    # of f is about 0.1 % of kvco.
-    variable KVS_SETTLE 2.0e-9     ;# s after T_SETTLE before f_a
-    variable KVS_WAIT   2.0e-9     ;# s after the step before f_b
-    variable KVS_VTOL   1e-4       ;# V: vctrl within this of its level over each hold (the step applied)
 }
 
 # lock_points CURVES RATIOS FREF -> list of {n band vctrl}: for each N of RATIOS and each band of CURVES
@@ -1186,97 +1171,35 @@ proc ::avrin::mblocks::kvs_levels {vc vlo vhi dv} {
     return [list $a $b]
 }
 
-# kvs_plan CFG FMIN FTOP -> dict tmax a0 a1 st1 b0 b1 end: the held pair's run (s). FMIN at or below the
-# band's frequency at v_a (each hold N_PUSH whole periods and 1.5 more, as plan_level's), FTOP at or above
-# it at v_b (the largest time step, a STEPS-th of its period, T_CAP at most). The step from a1 to st1.
-proc ::avrin::mblocks::kvs_plan {cfg fmin ftop} {
-    variable KVS_SETTLE
-    variable KVS_WAIT
-    foreach k {T_SETTLE N_PUSH STEPS T_CAP T_EDGE} {
-        if {![dict exists $cfg $k]} { error "avrin::mblocks: kvs_plan: the settings have no $k" }
-        set $k [num [dict get $cfg $k] $k]
-    }
-    set fmin [num $fmin fmin]; set ftop [num $ftop ftop]
-    if {!($fmin > 0) || $ftop < $fmin} { error "avrin::mblocks: kvs_plan: frequencies $fmin .. $ftop Hz are not a rising pair" }
-    set hold [expr {($N_PUSH + 1.5) / $fmin}]
-    set p [dict create tmax [expr {min($T_CAP, 1.0 / ($STEPS * $ftop))}]]
-    dict set p a0  [expr {$T_SETTLE + $KVS_SETTLE}]
-    dict set p a1  [expr {[dict get $p a0] + $hold}]
-    dict set p st1 [expr {[dict get $p a1] + $T_EDGE}]
-    dict set p b0  [expr {[dict get $p st1] + $KVS_WAIT}]
-    dict set p b1  [expr {[dict get $p b0] + $hold}]
-    dict set p end [dict get $p b1]
-    return $p
-}
-
-# kvs_pwl VDD VA VB P -> the control source's PWL (vdd - vctrl: vctrl at VA until P's a1, at VB from st1).
-proc ::avrin::mblocks::kvs_pwl {vdd va vb p} {
-    set pts {}
-    foreach {t v} [list 0 $va [dict get $p a1] $va [dict get $p st1] $vb [dict get $p end] $vb] {
-        lappend pts [format "%.6g %.6g" [num $t time] [expr {[num $vdd vdd] - [num $v control]}]]
-    }
-    return "PWL([join $pts { }])"
-}
-
-# deck_kvs CFG CODE VA VB P DATA TITLE RSHUNT -> the deck: the oscillator bench's (vco_ramp.tcl's deck on
-# a plan_level plan at VA, PUSH 0 in CFG: vdd nominal throughout) with its control source's PWL replaced
-# by kvs_pwl's. An error when the deck has not exactly one such line.
-proc ::avrin::mblocks::deck_kvs {cfg code va vb p data title rshunt} {
-    set lp [dict create tmax [dict get $p tmax] level lo vc $va vlo0 [dict get $p a0] vlo1 [dict get $p a1] end [dict get $p end]]
-    set text [::avrin::vcoramp::deck $cfg $code $lp $data $rshunt $title]
-    set n [regsub -all -line {^vctl vdd vctrl PWL\([^)]*\)$} $text "vctl vdd vctrl [kvs_pwl [dict get $cfg vdd] $va $vb $p]" text]
-    if {$n != 1} { error "avrin::mblocks: deck_kvs: the oscillator deck has $n control sources 'vctl vdd vctrl PWL(...)', not 1" }
-    return $text
-}
-
-# kvs_held TIMES VCTRL T0 T1 LEVEL -> the largest |vctrl - LEVEL| over the samples in T0 .. T1; an error
-# when none lies there.
-proc ::avrin::mblocks::kvs_held {times vctrl t0 t1 level} {
-    set dev ""
-    foreach t $times v $vctrl {
-        if {$t < $t0 || $t > $t1} continue
-        set d [expr {abs($v - $level)}]
-        if {$dev eq "" || $d > $dev} { set dev $d }
-    }
-    if {$dev eq ""} { error "avrin::mblocks: kvs_held: no sample in $t0 .. $t1 s" }
-    return $dev
-}
-
 # job_kvsteps CORNER N CODE VC FMIN FTOP -> dict n band vctrl v_a v_b f_a f_b kvco checks setting: the held
-# pair at the case's lock point VC in band CODE, one run (kvs_plan). FMIN at or below the band's frequency
-# at v_a (the holds' length), FTOP at or above it at v_b (the time step).
+# pair at the case's lock point VC in band CODE. FMIN at or below the band's frequency at v_a (the holds'
+# length), FTOP at or above it at v_b (the time step).
 proc ::avrin::mblocks::job_kvsteps {corner n code vc fmin ftop} {
     variable KVS_DV
-    variable KVS_VTOL
     set cfg [dict replace [osc_cfg $corner] PUSH 0.0]
     set vdd [dict get $cfg vdd]
     lassign [kvs_levels $vc [dict get $cfg V_END] [expr {$vdd - [dict get $cfg V_END]}] $KVS_DV] va vb
     set name [format "m_kvs_n%02d_b%02d" $n $code]
-    set p [kvs_plan $cfg $fmin $ftop]
-    set dir [dict get $cfg dir]
-    set data [file join $dir $name.txt]
-    file delete -force $data
-    set title [format "N %d's lock point, vctrl held at %.4f V, stepped to %.4f V and held" $n $va $vb]
-    ::avrin::fixture::run_shunted $dir $name [list apply {{cfg code va vb p data title rshunt} {
-        ::avrin::mblocks::deck_kvs $cfg $code $va $vb $p $data $title $rshunt }} $cfg $code $va $vb $p $data $title]
-    set setting $::avrin::fixture::served
-    if {![file readable $data]} { error "$name wrote no waveforms ($data)" }
-    set w [::avrin::meas::rising_rows [::avrin::meas::read_wrdata $data]]
-    foreach key {time v(outp) v(outn) v(vctrl)} { if {![dict exists $w $key]} { error "$name: $data has no column $key" } }
-    set t [dict get $w time]
-    if {[lindex $t end] < 0.999 * [dict get $p end]} { error "$name: the run stopped at [lindex $t end] s, before [dict get $p end] s" }
-    set e [::avrin::vcoramp::ring_edges $w]
-    set checks [dict create]
-    foreach lv {a b} v [list $va $vb] {
-        set t0 [dict get $p ${lv}0]; set t1 [dict get $p ${lv}1]
-        set dev [kvs_held $t [dict get $w v(vctrl)] $t0 $t1 $v]
-        if {$dev > $KVS_VTOL} { error [format "%s: vctrl lay %.3g V from %.4f V in hold %s" $name $dev $v $lv] }
-        if {[catch {::avrin::meas::hold_hz $e $t0 $t1 [dict get $cfg N_PUSH] [dict get $cfg HOLD_TOL]} f($lv)]} { error "$name, f_$lv: $f($lv)" }
-        dict set checks drift_$lv [::avrin::meas::hold_drift $e $t0 $t1]
+    set last ""
+    foreach try $::avrin::fixture::tries {
+        set ok 1
+        foreach lv {a b} v [list $va $vb] {
+            set p [::avrin::vcoramp::plan_level $cfg $fmin $ftop lo $v]
+            if {[catch {::avrin::vcoramp::run_band $cfg $code $p ${name}_$lv [format "N %d's lock point, vctrl held at %.4f V" $n $v] {} $try} r opts]} {
+                if {[dict get $opts -errorcode] ne {AVRIN OP}} { return -options $opts $r }
+                set ok 0; set last $r
+                break
+            }
+            set f($lv) [dict get $r band f_mid_vlo]
+            set drift($lv) [dict get $r checks drift_f_mid_vlo]
+        }
+        if {$ok} { set setting $try; break }
     }
+    if {![info exists setting]} { error "$name: no one try of $::avrin::fixture::tries served both runs: $last" }
     set kv [expr {($f(b) - $f(a)) / ($vb - $va)}]
     if {!($kv > 0)} { error [format "%s: the held pair gives a gain of %.4g Hz/V, not positive (f %.6g at %.4f V, %.6g at %.4f V)" $name $kv $f(a) $va $f(b) $vb] }
-    return [dict create n $n band $code vctrl $vc v_a $va v_b $vb f_a $f(a) f_b $f(b) kvco $kv setting $setting checks $checks]
+    return [dict create n $n band $code vctrl $vc v_a $va v_b $vb f_a $f(a) f_b $f(b) kvco $kv setting $setting \
+        checks [dict create drift_a $drift(a) drift_b $drift(b)]]
 }
 
 # ---- the control path's lag: Kvco(s) / Kvco(0) from .ac of the varactor and cap_bank cells ---------
@@ -1682,8 +1605,8 @@ proc ::avrin::mblocks::next_job {} {
         if {$name ni $started} { lappend started $name; return [list $name $script] }
     }
     # once every band is measured: the control path's AC run over the measured bands (the model reads
-    # its transfer at the lock points, which lie in them; the .ci/run of 9894128 ran all 16, 4 of them
-    # unmeasured at tt), then the held steps at every lock point
+    # its transfer at the lock points, which lie in them; the .ci/run of 9894128 ran all 16, 4 to 7 of
+    # them unmeasured), then the held steps at every lock point
     if {[dict get $streams down code] eq "" && [dict get $streams up code] eq ""
             && [dict get $streams down busy] eq "" && [dict get $streams up busy] eq ""} {
         set cv [curves]
