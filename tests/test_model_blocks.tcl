@@ -408,6 +408,9 @@ check "kvs_levels: 0.548 V moved down to 0.53 .. 0.55" [ok { lassign [::avrin::m
 check "kvs_levels: a control outside the range refused" [refused { ::avrin::mblocks::kvs_levels 0.60 0.15 0.55 0.01 } "*outside*"]
 check "kvs_levels: a garbled step refused" [refused { ::avrin::mblocks::kvs_levels 0.30 0.15 0.55 x }]
 # ---- the control path's grid and D(f) ----
+check "kac_bands: the measured bands ascending (2 9 10, not as text)" [ok { expr {[::avrin::mblocks::kac_bands [dict create 10 {} 2 {} 9 {}]] eq {2 9 10}} }]
+check "kac_bands: none refused" [refused { ::avrin::mblocks::kac_bands {} } "*no measured band*"]
+check "kac_bands: a key that is no band refused" [refused { ::avrin::mblocks::kac_bands [dict create 16 {}] } "*not a band*"]
 check "kac_grid: 0.15 .. 0.55 in 25 mV is 17 points, both ends" [ok { set g [::avrin::mblocks::kac_grid 0.15 0.55]; expr {[llength $g] == 17 && [near [lindex $g end] 0.55 1e-9] && [near [lindex $g 1] 0.175 1e-9]} }]
 check "kac_grid: 0.15 .. 0.515 ends at 0.515" [ok { set g [::avrin::mblocks::kac_grid 0.15 0.515]; expr {[near [lindex $g end] 0.515 1e-9] && [near [lindex $g end-1] 0.5 1e-9]} }]
 check "kac_grid: v_hi below v_lo refused" [refused { ::avrin::mblocks::kac_grid 0.5 0.2 }]

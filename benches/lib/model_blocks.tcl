@@ -1335,12 +1335,26 @@ proc ::avrin::mblocks::kac_compose {w yb yc yd} {
     return [list $wcm $rows]
 }
 
-# job_kac CORNER BANDS -> dict: rows {band vctrl w_cm f d_re d_im} over every band of BANDS and the grid
-# v_lo .. v_hi (kac_grid), one ngspice run; vo, the outputs' DC.
+# kac_bands CURVES -> the measured bands (CURVES: band -> rows, as `curves` gives), ascending; an error on
+# none or on a key that is not a band code 0..15.
+proc ::avrin::mblocks::kac_bands {curves} {
+    set out {}
+    foreach b [dict keys $curves] {
+        if {![string is integer -strict $b] || $b < 0 || $b > 15} { error "avrin::mblocks: kac_bands: '$b' is not a band code 0..15" }
+        lappend out $b
+    }
+    if {![llength $out]} { error "avrin::mblocks: kac_bands: no measured band" }
+    return [lsort -integer -unique $out]
+}
+
+# job_kac CORNER BANDS -> dict: rows {band vctrl w_cm f d_re d_im} over every band of BANDS (the bands
+# whose curves were measured) and the grid v_lo .. v_hi (kac_grid), one ngspice run; vo, the outputs' DC.
+# An error on no band.
 proc ::avrin::mblocks::job_kac {corner bands} {
     set cfg [osc_cfg $corner]
     set vdd [dict get $corner vdd]
     set grid [kac_grid [dict get $cfg V_END] [expr {$vdd - [dict get $cfg V_END]}]]
+    if {![llength $bands]} { error "the control path's run was given no band" }
     set points {}
     foreach b $bands { foreach v $grid { lappend points [list $b $v] } }
     set dir [dict get $corner dir]
@@ -1554,15 +1568,19 @@ proc ::avrin::mblocks::next_job {} {
         for {set o $lo} {$o <= $hi + 1e-15} {set o [expr {$o + $WIDE_FINE}]} { lappend fine $o }
         lappend jobs m_wide_fine [list ::avrin::mblocks::job_wide $corner $vm m_wide_fine $fine]
     }
-    # the control path's AC runs (every band: they need no curve)
-    lappend jobs m_kac [list ::avrin::mblocks::job_kac $corner {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
     foreach {name script} $jobs {
         if {$name ni $started} { lappend started $name; return [list $name $script] }
     }
-    # the held steps at every lock point, once every band is measured
+    # once every band is measured: the control path's AC run over the measured bands (the model reads
+    # its transfer at the lock points, which lie in them; the .ci/run of 9894128 ran all 16, 4 to 7 of
+    # them unmeasured), then the held steps at every lock point
     if {[dict get $streams down code] eq "" && [dict get $streams up code] eq ""
             && [dict get $streams down busy] eq "" && [dict get $streams up busy] eq ""} {
         set cv [curves]
+        if {"m_kac" ni $started} {
+            lappend started m_kac
+            return [list m_kac [list ::avrin::mblocks::job_kac $corner [kac_bands $cv]]]
+        }
         variable RATIOS
         foreach lp [lock_points $cv $RATIOS $FREF] {
             lassign $lp n band vc
