@@ -124,8 +124,7 @@ bench measures at its own corner on the transistors (benches share no results):
    band whose curve holds N x 250 MHz) by held steps: the oscillator held at the lock point -10 mV and
    +10 mV, each in a run of its own from its own operating point, kvco their chord (kvco_steps.csv); the
    control path's transfer D(f) = Kvco(f) / Kvco(0) on a 25 mV grid of vctrl in every band that the curves
-   measured (kvco_ac.csv:
-   .ac of one stage's varactor and cap_bank cells on the ring's balanced output level, the vdd-biased and
+   measured (kvco_ac.csv: .ac of one stage's varactor and cap_bank cells on the ring's balanced output level, the vdd-biased and
    cm-biased slices' Vgs over vctrl's, weighted by the cm slices' share of the capacitance's change at
    4 GHz); the pushing of the band that the logic's search picks at 4 GHz, at the lock point of N = 16 in
    it (a run at each supply level, from its own operating point, where the bias's slow nodes are settled
