@@ -86,11 +86,23 @@ set PUSH [dict get $cfg PUSH]
 # control. FLO, FHI plan the step run's holds, FMID the supply runs', FTOP the time step of all three.
 # Returns a dict: band (vco_figures' band dict: band v_lo v_hi f_lo f_hi f_mid f_mid_vlo f_mid_vhi),
 # ivco (A), vmid (V), checks (each hold's drift) and the operating points' settings (op_step, op_push).
+# The step run starts the band's floating bank nodes (::avrin::vcoramp::bank_nodes) at the starts that
+# an earlier band's step run read for them (WARM, the dict ::warm); where one of them has none (a bit
+# off for the first time: bands 1, 2, 4, 8) its holds start after T_SETTLE_COLD, not T_SETTLE. It reads
+# the nodes' starts in its f_lo hold (bank_starts), which start the band's supply pair, and later its
+# lock points' pairs, and are kept in ::warm for the bands above.
 proc run_band {code flo fhi fmid ftop} {
     set name [format "vco_b%02d" $code]
-    set p [::avrin::vcoramp::plan_step $::cfg $flo $fhi $ftop]
-    set r [::avrin::vcoramp::run_band $::cfg $code $p $name "vctrl held at the low end, stepped to the top" {v(vmid)}]
-    set s [::avrin::vcoramp::run_push $::cfg $code $fmid $ftop $name]
+    set nodes [::avrin::vcoramp::bank_nodes $code]
+    set cfg_s [warm_cfg $code]
+    if {[dict size [dict get $cfg_s WARM]] < [llength $nodes]} { dict set cfg_s T_SETTLE [dict get $::cfg T_SETTLE_COLD] }
+    set p [::avrin::vcoramp::plan_step $cfg_s $flo $fhi $ftop]
+    set outs [lsearch -all -inline -not -regexp [lsort -unique [lmap n $nodes {::avrin::vcoramp::bank_output $n}]] {^out[pn]$}]
+    set r [::avrin::vcoramp::run_band $cfg_s $code $p $name "vctrl held at the low end, stepped to the top" \
+        [concat v(vmid) [lmap n [concat $nodes $outs] {string cat v( $n )}]]]
+    set starts [::avrin::vcoramp::bank_starts [dict get $r waves] [dict get $r edges] [dict get $p lo0] [dict get $p lo1] $nodes]
+    set ::warm [dict merge $::warm $starts]
+    set s [::avrin::vcoramp::run_push [warm_cfg $code] $code $fmid $ftop $name]
     set b [dict get $r band]
     foreach k {f_mid_vlo f_mid_vhi f_mid} { dict set b $k [dict get $s $k] }
     set w [dict get $r waves]
@@ -98,6 +110,14 @@ proc run_band {code flo fhi fmid ftop} {
     set vmid [expr {[::avrin::meas::mean_power [dict get $w time] [dict get $w v(vmid)] 1.0 [dict get $p lo0] [dict get $p lo1]] / 1e3}]
     return [dict create band $b ivco [dict get $s ivco] vmid $vmid checks [dict merge [dict get $r checks] [dict get $s checks]] \
         op_step [dict get $r setting] op_push [dict get $s setting]]
+}
+
+# The settings with WARM: the floating bank nodes of band CODE that ::warm holds, at their means there.
+set warm [dict create]
+proc warm_cfg {code} {
+    set start [dict create]
+    foreach n [::avrin::vcoramp::bank_nodes $code] { if {[dict exists $::warm $n]} { dict set start $n [dict get $::warm $n] } }
+    return [dict merge $::cfg [dict create WARM $start]]
 }
 
 set csv   [open [file join $dir vco_bands.csv] w]
@@ -160,7 +180,7 @@ foreach n $RATIOS {
     if {[catch {::avrin::vcoramp::lock_point $bands $vmid $ft $params} lp]} { error "lock point N = $n ([format %.4g $ft] Hz): $lp" }
     set band [dict get $lp band]
     set vc [dict get $lp vctrl]
-    set s [::avrin::vcoramp::run_push $cfg $band [expr {$F_LOCK * $ft}] $ftop($band) [format "vco_lock_n%02d" $n] \
+    set s [::avrin::vcoramp::run_push [warm_cfg $band] $band [expr {$F_LOCK * $ft}] $ftop($band) [format "vco_lock_n%02d" $n] \
         [format "lock point N = %d, vctrl %.4f V" $n $vc] $vc]
     set f [dict get $s f_mid]
     set err [expr {$f / $ft - 1}]
@@ -171,7 +191,7 @@ foreach n $RATIOS {
         puts [format "note: lock point N %d: band %d at %.4f V (the parabola's) runs at %.5f GHz, %+.2e of the target: the pair again one correction on" \
             $n $band $vc [expr {$f / 1e9}] $err]
         set vc [::avrin::vcoramp::lock_correct $vc $f $ft [dict get $lp slope] {*}$brange]
-        set s [::avrin::vcoramp::run_push $cfg $band [expr {$F_LOCK * $ft}] $ftop($band) [format "vco_lock_n%02d_c" $n] \
+        set s [::avrin::vcoramp::run_push [warm_cfg $band] $band [expr {$F_LOCK * $ft}] $ftop($band) [format "vco_lock_n%02d_c" $n] \
             [format "lock point N = %d, vctrl %.4f V (corrected)" $n $vc] $vc]
         set f [dict get $s f_mid]
         set err [expr {$f / $ft - 1}]

@@ -37,7 +37,8 @@ namespace eval ::avrin::vcoramp {
     # +1 % (tt / ss_hot / ff_cold; transistors; at 4.5 ns ss_hot's were 2.4e-4 / 1e-4 / 1.9e-4). Against
     # this bench with 6.5 ns, all bands, f_lo, f_hi and f_mid moved by 1.1e-4 at most and the pushing by
     # 0.005 / 0.008 / 0.002 %/% at most (docs/vco-ramp-check.md names the runs); each ns costs 3 ns a band.
-    variable T_SETTLE 5.5e-9
+    variable T_SETTLE 2.0e-9
+    variable T_SETTLE_COLD 5.5e-9 ;# in place of T_SETTLE where a run's floating bank nodes start at 0 (bank_nodes)
     variable N_HOLD   4         ;# periods of f_lo and f_hi: a 4-period mean of the ring's own period wanders by
                                 ;# about 3e-5 (the divider's load pattern repeats every 16)
     variable N_PUSH   4         ;# periods of each supply hold: the pushing, a difference of two of them, to 4e-5
@@ -66,6 +67,9 @@ namespace eval ::avrin::vcoramp {
     variable T_EDGE   50e-12    ;# edge of the control and supply steps (the +1 % step, twice as large, 2 x)
     variable STEPS    50        ;# time steps a cycle at least at the band's top (trap: about -0.15 % at 50)
     variable T_CAP    5e-12     ;# largest time step at any frequency (docs/failures/vco-bench-step.md)
+    variable Q_KICK   1e-15     ;# the ring's start: charge into outp from its balanced operating point (warm_start)
+    variable T_KICK   20e-12    ;# ... over this time
+    variable T_CLAMP  1.5e-9    ;# vbn and vcm held at the operating point until then (warm_start)
     variable C_CNT    0.4f      ;# the divider's counter at div2_tspc's output: its clock inverter (3/4 fins,
                                 ;# cells/div_counter.md), times cscale
     # The counter itself is left out: two stages behind the buffer, it moved the ring's period by less than
@@ -74,6 +78,131 @@ namespace eval ::avrin::vcoramp {
     # The frequency is read at the ring's outputs, not at divclk: the buffer's delay follows the divider's
     # state (div2_tspc's clock load differs between its two phases), so divclk's single periods wander by
     # 1e-3 (ff_cold) where the ring's own wander by 3e-5; the mean frequency is the same at either node.
+}
+
+# The ring's start, the lines of a deck (CFG as `settings` gives it): the ring from its own balanced
+# operating point (no .ic on its outputs), started by a charge of Q_KICK into outp over T_KICK from t = 0;
+# the bias's slow outputs vbn (RF CF) and vcm (RV CV) held where the operating point puts them while the
+# ring starts, each by a conductance of 1 S to a 1 nF capacitor charged there in the operating point,
+# the conductance ramped to 0 from T_CLAMP over T_EDGE, after which the bench adds nothing to either
+# node (the source's current is exactly 0). The operating point is where the running ring holds them:
+# the start's own kick (the tails' and the varactor slices' charge moving as the ring's swing grows,
+# +53 uV on vbn and -90 uV on vcm at tt, band 8, v_lo) goes into the capacitors, not into CF and CV,
+# whose time constants (500 ns, 52 ns) would carry it through every hold.
+# A CFG made before these settings existed (a caller's own dict without Q_KICK, T_KICK or T_CLAMP) takes
+# this file's values.
+proc ::avrin::vcoramp::warm_start {cfg} {
+    foreach k {Q_KICK T_KICK T_CLAMP T_EDGE} {
+        if {[dict exists $cfg $k]} { set v [dict get $cfg $k] } else { variable $k; set v [set $k] }
+        if {![string is double -strict $v] || !($v > 0)} { error "warm_start: $k '$v' is not a positive number" }
+        set $k $v
+    }
+    if {$T_KICK >= $T_CLAMP} { error "warm_start: the kick (T_KICK $T_KICK s) does not end before the clamp's release (T_CLAMP $T_CLAMP s)" }
+    set amps [expr {$Q_KICK / $T_KICK}]
+    set lines [list "* the ring's start: its balanced operating point, then a charge of [format %g $Q_KICK] C into outp (Q_KICK)" \
+        [format "ikick 0 outp PULSE(0 %g 0 1e-12 1e-12 %g 1)" $amps [expr {$T_KICK - 1e-12}]] \
+        "* vbn and vcm held at the operating point while the ring starts, released from T_CLAMP over T_EDGE" \
+        [format "vclamp gclamp 0 PWL(0 1 %.6g 1 %.6g 0)" $T_CLAMP [expr {$T_CLAMP + $T_EDGE}]]]
+    foreach node {vbn vcm} {
+        lappend lines "bclamp_$node $node ${node}_hold i=v(gclamp)*(v($node)-v(${node}_hold))" "chold_$node ${node}_hold 0 1n"
+    }
+    # the bank's floating nodes, where the caller gives their running means (cfg key WARM)
+    if {[dict exists $cfg WARM] && [dict size [dict get $cfg WARM]]} {
+        set parts {}
+        dict for {node v} [dict get $cfg WARM] {
+            if {![regexp {^xvco\.xb[1-4]\.x[pn][0-3]$} $node]} { error "warm_start: '$node' is not a node of the vco's cap banks (xvco.xbK.xpJ or xnJ)" }
+            lappend parts [format "v(%s)=%.6g" $node [::avrin::meas::num $v "warm_start: the start of $node"]]
+        }
+        lappend lines "* the cap banks' floating nodes of the bits that are off, started with their capacitors' charge in the running ring (WARM)"
+        for {set i 0} {$i < [llength $parts]} {incr i 8} { lappend lines ".ic [join [lrange $parts $i [expr {$i + 7}]] { }]" }
+    }
+    return $lines
+}
+
+# The cap banks' nodes that float in band CODE: each bank's (xvco.xb1 .. xb4) xpJ and xnJ of every bit J
+# that is off (bit J of CODE high: the switches off, the node held to vss by 200k / 2^J alone, and coupled
+# to its stage's output by the bit's capacitor). In the running ring that capacitor holds less charge
+# than at the balanced operating point: the outputs' mean sits some mV below the operating point's level
+# and the node's mean a few mV above vss (the off switches' and junctions' conduction on the swing's low
+# part), reached through 200k / 2^J at 1.5 to 2 ns. At ss_hot, band 12, mid control, vdd -1 % (a deck of
+# the oscillator bench's run, held 14 ns): xb1.xp3 from 0 to 2.6 mV, r1p's mean 3.6 mV below its
+# operating point, and f 9e-4 high at the start, 2.7e-4 still at 2 ns; tt and ff_cold move far less.
+# The oscillator bench reads each node's start in a band's step run (bank_starts) and starts the band's
+# later runs there (WARM).
+proc ::avrin::vcoramp::bank_nodes {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "bank_nodes: band code '$code' is not 0..15" }
+    set out {}
+    foreach k {1 2 3 4} {
+        foreach j {0 1 2 3} {
+            if {($code >> $j) & 1} { lappend out xvco.xb$k.xp$j xvco.xb$k.xn$j }
+        }
+    }
+    return $out
+}
+
+# The ring's output that bank node NODE (xvco.xbK.xpJ or xnJ) is coupled to: bank K sits on stage K's
+# outputs (spice/vco.spice: xvco.r1p/r1n, r2p/r2n, r3p/r3n, and the fourth stage's outp/outn).
+proc ::avrin::vcoramp::bank_output {node} {
+    if {![regexp {^xvco\.xb([1-4])\.x([pn])[0-3]$} $node -> k side]} { error "bank_output: '$node' is not a node of the vco's cap banks" }
+    return [expr {$k == 4 ? "out$side" : "xvco.r$k$side"}]
+}
+
+# The starts of bank nodes NODES from a run's waveforms W (their columns and their outputs', bank_output)
+# and ring EDGES: each node where its capacitor holds the running ring's charge at the operating point's
+# output level, start = mean(node) + output(t = 0) - mean(output), the means over the whole periods
+# within T0 .. T1 (node_means), output(t = 0) the run's operating point. In the run above the starts of
+# the 16 floating nodes lay within 6.03 to 6.20 mV; started there, the run's f came within 3e-5 of its
+# value at 11 ns by 2 ns. A dict NODE -> V.
+proc ::avrin::vcoramp::bank_starts {w edges t0 t1 nodes} {
+    set outs [lsort -unique [lmap n $nodes {bank_output $n}]]
+    set m [node_means $w $edges $t0 $t1 [concat $nodes $outs]]
+    set start [dict create]
+    foreach n $nodes {
+        set o [bank_output $n]
+        set v0 [::avrin::meas::num [lindex [dict get $w v($o)] 0] "bank_starts: v($o) at t = 0"]
+        dict set start $n [expr {[dict get $m $n] + $v0 - [dict get $m $o]}]
+    }
+    return $start
+}
+
+# The means of the waveforms W's columns v(NODE), for each of NODES, over the whole ring periods between
+# the first and the last of EDGES within T0 .. T1 (trapezoids on the samples): a dict NODE -> V. Errors:
+# fewer than two edges there, a missing column.
+proc ::avrin::vcoramp::node_means {w edges t0 t1 nodes} {
+    set in {}
+    foreach e $edges { if {$e >= $t0 && $e <= $t1} { lappend in $e } }
+    if {[llength $in] < 2} { error "node_means: fewer than two ring edges within $t0 .. $t1 s" }
+    set a [lindex $in 0]; set b [lindex $in end]
+    set t [dict get $w time]
+    set out [dict create]
+    foreach node $nodes {
+        if {![dict exists $w v($node)]} { error "node_means: the waveforms have no column v($node)" }
+        set v [dict get $w v($node)]
+        if {[llength $v] != [llength $t]} { error "node_means: v($node) and time differ in length" }
+        set sum 0.0
+        foreach t1_ [lrange $t 1 end] t0_ [lrange $t 0 end-1] v1 [lrange $v 1 end] v0 [lrange $v 0 end-1] {
+            # the part of the trapezoid [t0_, t1_] within [a, b], the value interpolated at its ends
+            set lo [expr {max($t0_, $a)}]; set hi [expr {min($t1_, $b)}]
+            if {$hi <= $lo} continue
+            set k [expr {($v1 - $v0) / ($t1_ - $t0_)}]
+            set sum [expr {$sum + ($hi - $lo) * ($v0 + $k * (($lo + $hi) / 2.0 - $t0_))}]
+        }
+        dict set out $node [expr {$sum / ($b - $a)}]
+    }
+    return $out
+}
+
+# The plans' check of the start: the first hold (T_SETTLE) begins only once the clamp is released (T_CLAMP
+# + T_EDGE), so that no hold reads the ring while the bench still holds vbn and vcm. WHO names the plan.
+proc ::avrin::vcoramp::check_start {cfg who} {
+    set v {}
+    foreach k {T_SETTLE T_CLAMP T_EDGE} {
+        if {[dict exists $cfg $k]} { set x [dict get $cfg $k] } else { variable $k; set x [set $k] }
+        if {![string is double -strict $x]} { error "$who: $k '$x' is not a number" }
+        lappend v $x
+    }
+    lassign $v ts tc te
+    if {$ts < $tc + $te} { error "$who: the first hold (T_SETTLE $ts s) begins before the clamp on vbn and vcm is released ([expr {$tc + $te}] s)" }
 }
 
 # The divider's input stage as this bench loads the out_buffer with it: div2_tspc (xd2) clocked by CLK,
@@ -88,7 +217,7 @@ proc ::avrin::vcoramp::divider_stage {clk c_cnt} {
 # DIR and the CORNER (::avrin::ng::env's dict).
 proc ::avrin::vcoramp::settings {root dir corner} {
     set cfg [dict create root $root dir $dir corner $corner vdd [dict get $corner vdd]]
-    foreach k {V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_WAIT T_EDGE STEPS T_CAP C_CNT} {
+    foreach k {V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_WAIT T_EDGE STEPS T_CAP Q_KICK T_KICK T_CLAMP T_SETTLE_COLD C_CNT} {
         variable $k
         dict set cfg $k [set $k]
     }
@@ -102,6 +231,7 @@ proc ::avrin::vcoramp::settings {root dir corner} {
 proc ::avrin::vcoramp::plan {cfg flo fhi fmid ftop {steps 0}} {
     dict with cfg {}
     if {$steps} { error "plan: the supply steps are runs of their own now (plan_level, run_push)" }
+    check_start $cfg plan
     # a window of (N + 1.5) periods holds N whole periods between its first and last edge at any phase
     set p [dict create tmax [expr {min($T_CAP, 1.0 / ($STEPS * $ftop))}]]
     set ramp [expr {max($T_RAMP, $N_RAMP / $flo)}]
@@ -120,6 +250,7 @@ proc ::avrin::vcoramp::plan {cfg flo fhi fmid ftop {steps 0}} {
 # The ramp's points between the ends are not made (no figure reads them; the ends are held either way).
 proc ::avrin::vcoramp::plan_step {cfg flo fhi ftop} {
     dict with cfg {}
+    check_start $cfg plan_step
     set p [dict create tmax [expr {min($T_CAP, 1.0 / ($STEPS * $ftop))}]]
     dict set p lo0  $T_SETTLE
     dict set p lo1  [expr {$T_SETTLE + ($N_HOLD + 1.5) / $flo}]
@@ -139,6 +270,7 @@ proc ::avrin::vcoramp::plan_step {cfg flo fhi ftop} {
 proc ::avrin::vcoramp::plan_level {cfg fmid ftop level {vc ""}} {
     dict with cfg {}
     if {$level ni {lo hi}} { error "plan_level: level '$level' is not lo or hi" }
+    check_start $cfg plan_level
     set p [dict create tmax [expr {min($T_CAP, 1.0 / ($STEPS * $ftop))}] level $level]
     if {$vc ne ""} {
         if {![string is double -strict $vc] || $vc < $V_END || $vc > $vdd - $V_END} { error "plan_level: control '$vc' is not within $V_END .. [expr {$vdd - $V_END}] V" }
@@ -226,9 +358,7 @@ proc ::avrin::vcoramp::deck {cfg code p data rshunt {title ""} {extra {}}} {
         "* wire loads of the nets local to this bench" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
         "cw6 divclk 0 {cwire}" "cw7 q2 0 {cwire}" "cw8 q2b 0 {cwire}" "cw9 vctrl 0 {cwire}" "cw10 vcm 0 {cwire}" \
-        "* the ring's outputs held apart during the operating point, released at the start: the kick" \
-        "* that starts the ring (its balanced operating point, a high-gain one, also made the op fail)" \
-        [format ".ic v(outp)=%g v(outn)=%g" $vdd [expr {$vdd - 0.3}]] \
+        {*}[warm_start $cfg] \
         [format ".tran %g %g 0 %g" [dict get $p tmax] [dict get $p end] [dict get $p tmax]] \
         ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=15" "run" \
         "wrdata $data [join [concat {v(outp) v(outn) v(vctrl) v(vdd) i(vring)} $extra] { }]" ".endc" ".end"
