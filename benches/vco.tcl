@@ -7,15 +7,19 @@
 # header (models, temperature, vdd, rscale, cscale, cwire) and the cells' netlists. Three ngspice runs a
 # band code 0..15, one at a time, in this order (the runs, their decks and their measurement in
 # benches/lib/vco_ramp.tcl, the times in its settings with their reasons):
-#   step   vctrl at V_END, nominal vdd: the ring starts (kicked by .ic) and the bias settles
-#          (T_SETTLE); f_lo over N_HOLD periods; then vctrl stepped to vdd - V_END in T_EDGE (50 ps),
+#   step   vctrl at V_END, nominal vdd: the ring starts warm (warm_start: from its balanced operating
+#          point, vbn and vcm held there meanwhile, the cap banks' floating nodes started with their
+#          running charge where an earlier band read it) and settles (T_SETTLE, 2 ns; T_SETTLE_COLD,
+#          5.5 ns, in bands 1, 2, 4, 8, where a bit is off for the first time); f_lo over N_HOLD
+#          periods; then vctrl stepped to vdd - V_END in T_EDGE (50 ps),
 #          T_WAIT (3 ns) there, f_hi over N_HOLD periods (plan_step). The bias's vmid is read in the
 #          f_lo hold (the level that the logic's hold ties vctrl to).
 #   supply two runs of their own, vctrl at mid control and vdd at -1 % and at +1 % from the start, each
 #          from its own operating point, where every slow node of the bias is settled at that supply (a
 #          step inside a run reaches a slow node only later, and the pushing would read low by its share:
 #          docs/failures/vco-push-bias-filter.md); after T_SETTLE, f_mid_vlo or f_mid_vhi over N_PUSH
-#          periods. Both runs of the pair use one setting of the operating point (run_push: no node
+#          periods, the floating bank nodes started where the band's step run read them (bank_starts).
+#          Both runs of the pair use one setting of the operating point (run_push: no node
 #          shunt in the run, or where that fails for either, one fallback shunt for both).
 # Then, at each ratio N = 10, 12, 14, 16, 18, the loop's lock point: the band that the logic's band
 # search picks on these curves (rtl/avrin_params.svh's rule and numbers, ::avrin::fixture::band_choice;

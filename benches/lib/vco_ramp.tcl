@@ -6,8 +6,9 @@
 #
 # A run's plan is a dict of event times (s) and its largest time step, made from the planned
 # frequencies; which parts it has decides the run:
-#   hold   vctrl at v_lo, nominal vdd: the ring starts (kicked by .ic) and the bias settles
-#          (T_SETTLE); f_lo over N_HOLD periods                                     (keys lo0 lo1)
+#   hold   vctrl at v_lo, nominal vdd: the ring starts (warm_start: from its balanced operating point,
+#          the bias's slow outputs held meanwhile) and settles (T_SETTLE); f_lo over N_HOLD periods
+#                                                                                   (keys lo0 lo1)
 #   ramp   vctrl up to v_hi, held there T_TURN, f_hi over N_HOLD periods, then down to v_lo as fast:
 #          one point a period on the way up and down                               (up1 hi0 hi1 dn1)
 #          (`plan`: hold and ramp in one run)
@@ -24,19 +25,29 @@
 # and ramp in every band and the supply runs in the band used at 4 GHz. Both runs of a supply pair use
 # one setting of the operating point (run_push).
 # CFG is the dict of the settings below (`settings`), which a caller may change: root dir corner vdd
-# V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_WAIT T_EDGE STEPS T_CAP C_CNT.
+# V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_WAIT T_EDGE STEPS T_CAP Q_KICK
+# T_KICK T_CLAMP T_SETTLE_COLD C_PIN RELTOL C_CNT, and WARM (optional: a dict bank node -> V, warm_start).
 # ---- The settings: every number of the stimulus and the run plan (none in the decks) ----
 namespace eval ::avrin::vcoramp {
     variable V_END    0.15      ;# control range: V_END .. vdd - V_END (what the charge pump holds), V
     variable PUSH     0.01      ;# supply step for the pushing, each way, share of vdd
     variable R_PIN    1k        ;# source resistance of the band and enable pins (times rscale)
-    # Settling. After the ring's start and after each supply step, the bias (its OTA's dominant pole, C2)
-    # takes several ns to come back (docs/failures/vco-bench-settling.md). In runs of band 8 held 14 ns
-    # after each event, the first 4-period mean from 5.5 ns on lay within 3e-5 / 3e-5 / 4e-5 of the final
-    # value after the start, 2e-5 / 5e-5 / 3e-6 after vdd -1 % and 5e-5 / 1e-4 / 3e-6 after the step to
-    # +1 % (tt / ss_hot / ff_cold; transistors; at 4.5 ns ss_hot's were 2.4e-4 / 1e-4 / 1.9e-4). Against
-    # this bench with 6.5 ns, all bands, f_lo, f_hi and f_mid moved by 1.1e-4 at most and the pushing by
-    # 0.005 / 0.008 / 0.002 %/% at most (docs/vco-ramp-check.md names the runs); each ns costs 3 ns a band.
+    variable C_PIN    1p        ;# each pin's damping to vss: R_PIN C_PIN = 1 ns, 200 times the largest step
+                                ;# (a pin of 1k into its wire's 0.15 fF is a 0.15 fs node under trap's 5 ps steps)
+    variable RELTOL   1e-3      ;# ngspice's relative tolerance in the decks (its default; with C_PIN: every band
+                                ;# at ff_cold ran, f within 3.3e-5 of 1e-4's, docs/failures/vco-ff-cold-b01-step.md)
+    # Settling. Each run starts warm (warm_start): the ring from its balanced operating point with a
+    # charge into outp, vbn and vcm held at their operating point while it starts (the bias's slow
+    # outputs, RF CF 500 ns and RV CV 52 ns: the start's kick, +53 uV and -90 uV at tt, band 8, went into
+    # them and stayed through every hold), and the cap banks' floating nodes started with their
+    # capacitors' running charge (WARM, bank_nodes). So the ring is settled 2 ns after the start: at
+    # ss_hot, band 15, v_lo (the bench's step-run deck on 8370343 held 30 ns, transistors) the 16-period
+    # mean from 2 ns lay within 2.8e-5 of that from 25 ns, vbn and vcm flat to 1 uV; the old start's
+    # deck (the outputs held apart in the operating point, vbn and vcm kicked, the bank's nodes from 0:
+    # the .ci/run of 9894128, held 30 ns) read 2.4e-4 above that at 5.5 ns and 1.3e-4 above, still
+    # falling, at 25 ns (docs/failures/vco-cold-start-kick.md). T_SETTLE_COLD where a run has no start for a floating
+    # bank node (the node's charge then comes in at 1.5 to 2 ns: 2.7e-4 of f still at 2 ns at ss_hot).
+    # The bench's figures at both against the 5.5 ns bench: docs/vco-ramp-check.md.
     variable T_SETTLE 2.0e-9
     variable T_SETTLE_COLD 5.5e-9 ;# in place of T_SETTLE where a run's floating bank nodes start at 0 (bank_nodes)
     variable N_HOLD   4         ;# periods of f_lo and f_hi: a 4-period mean of the ring's own period wanders by
@@ -217,7 +228,7 @@ proc ::avrin::vcoramp::divider_stage {clk c_cnt} {
 # DIR and the CORNER (::avrin::ng::env's dict).
 proc ::avrin::vcoramp::settings {root dir corner} {
     set cfg [dict create root $root dir $dir corner $corner vdd [dict get $corner vdd]]
-    foreach k {V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_WAIT T_EDGE STEPS T_CAP Q_KICK T_KICK T_CLAMP T_SETTLE_COLD C_CNT} {
+    foreach k {V_END PUSH R_PIN T_SETTLE N_HOLD N_PUSH HOLD_TOL N_RAMP T_RAMP T_TURN T_WAIT T_EDGE STEPS T_CAP Q_KICK T_KICK T_CLAMP T_SETTLE_COLD C_PIN RELTOL C_CNT} {
         variable $k
         dict set cfg $k [set $k]
     }
@@ -319,6 +330,8 @@ namespace eval ::avrin::vcoramp { variable title0 "vctrl ramped up and down" }
 proc ::avrin::vcoramp::deck {cfg code p data rshunt {title ""} {extra {}}} {
     variable title0
     if {$title eq ""} { set title $title0 }
+    # a CFG made before RELTOL and C_PIN existed takes this file's values
+    foreach k {RELTOL C_PIN} { if {![dict exists $cfg $k]} { dict set cfg $k [set ::avrin::vcoramp::$k] } }
     dict with cfg {}
     lassign [sources $cfg $p] vctl vsup
     set pwl {}
@@ -333,19 +346,16 @@ proc ::avrin::vcoramp::deck {cfg code p data rshunt {title ""} {extra {}}} {
         "* operating point: $rshunt (::avrin::fixture::op_options; the divider stage's dynamic nodes need a" \
         "* shunt to find one: docs/failures/vco-bench-op.md, docs/failures/node-shunt-current.md)" \
         [::avrin::fixture::op_options $rshunt] \
-        "* Newton's and the time step's relative tolerance a tenth of ngspice's default: at 1e-3, band 1's" \
-        "* step run at ff_cold stopped at a falling edge of the divider's clock (10.0253 ns, the time step" \
-        "* cut to 6e-24 s, the node named en or b0: the pins tied to vdd through R_PIN) from the held start" \
-        "* (docs/failures/vco-ff-cold-b01-step.md); at 1e-4 that run ends, at the same frequency as at 1e-3" \
-        "* with en tied straight to vdd (3.25246 against 3.25248 GHz over its last 10 periods)" \
-        ".options reltol=1e-4" \
+        "* Newton's and the time step's relative tolerance (RELTOL); the band and enable pins each damped by" \
+        "* C_PIN to vss (docs/failures/vco-ff-cold-b01-step.md)" \
+        ".options reltol=$RELTOL" \
         "vsup vdd 0 [dict get $pwl vsup]" \
         "* vctrl held to vdd, as the loop filter's capacitors hold it" \
         "vctl vdd vctrl [dict get $pwl vctl]" \
         "* static pins from vdd or 0 through the source resistance" \
-        "ren vdd en {$R_PIN*rscale}" "cwen en 0 {cwire}"]
+        "ren vdd en {$R_PIN*rscale}" "cwen en 0 {cwire}" "cpen en 0 $C_PIN"]
     foreach i {0 1 2 3} bit [::avrin::fixture::code_bits $code 4] {
-        lappend lines [expr {$bit ? "rb$i vdd b$i {$R_PIN*rscale}" : "rb$i b$i 0 {$R_PIN*rscale}"}] "cwb$i b$i 0 {cwire}"
+        lappend lines [expr {$bit ? "rb$i vdd b$i {$R_PIN*rscale}" : "rb$i b$i 0 {$R_PIN*rscale}"}] "cwb$i b$i 0 {cwire}" "cpb$i b$i 0 $C_PIN"
     }
     lappend lines \
         "xbias en vbn vbp vmid vcm vdd 0 bias_cgm" \

@@ -70,3 +70,16 @@ lock points' op all "free").
 In the `.ci/run` of 4859de0 (clean clone, empty HOME, CI=true; SIGNOFF PASS) the oscillator bench ran
 at the three corners with no "Timestep too small" and every row valued, the figures as above; 1352 /
 1263 / 1632 CPU-s (tt / ss_hot / ff_cold).
+
+## Since: reltol 1e-3 again, the pins damped
+A pin of R_PIN (1 kOhm) into its wire's 0.15 fF is a node of 0.15 fs under trap's steps of up to 5 ps;
+each pin (en, b0..b3) now has C_PIN (1 pF) to vss beside it, R_PIN C_PIN = 1 ns, and the decks run at
+ngspice's default reltol 1e-3 (benches/lib/vco_ramp.tcl, RELTOL, C_PIN), on the warm start of
+docs/failures/vco-cold-start-kick.md (the ring from its balanced operating point; the held start that
+stopped band 1 is gone with it, so which of the two served was not told apart). `signoff sim` of the
+oscillator bench at ff_cold on 8370343 with this change (transistors, beside the same bench at 1e-4):
+every band and lock point ran without a shunt and without "Timestep too small"; every f of the 80 band
+values and the ten lock-point runs within 3.3e-5 of the run at 1e-4 (band 3's f_hi), fmin, fmax,
+overlap, pushing and pushing_lock the same to the digits printed (2.3724 / 8.6421 GHz, 74.364 %, 0.0055 /
+0.0054 %/%); cpu_s 445.0 against 489.2 side by side. One deck (ss_hot, band 12, vdd -1 %, mid control)
+run in turn on a load of about 7: 3.35 and 3.47 CPU-s at 1e-3 against 3.89 and 3.93 at 1e-4.
