@@ -72,3 +72,58 @@ the 80-run bench 808 / 868 / 1133 s; against those the one-run bench's are 0.87 
 
 The ramp's settings are kept: the differences against the 80-run bench are its own settling error,
 shown above, and none is large against a row's margin.
+
+## The warm start (2 ns settles) against the 5.5 ns bench
+
+The decks start warm since 8370343 (docs/failures/vco-cold-start-kick.md: the ring from its balanced
+operating point, vbn and vcm clamped there until 1.5 ns, the cap banks' floating nodes started with
+their running charge; T_SETTLE 2 ns, 5.5 ns left in the step runs of bands 1, 2, 4, 8) and run at
+reltol 1e-3 with the pins damped since 0cd089d (docs/failures/vco-ff-cold-b01-step.md). `signoff sim
+signoff/avrin.toml vco --corner C` on 0cd089d at tt and ss_hot (side by side), and at ff_cold on a copy
+of 8370343 with 0cd089d's code (the same but for comments), transistors, 2026-12-22, the machine shared
+(load 6 to 8 on 8 cores), against the `.ci/run` of 9894128 (alone on the machine):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fmin_ghz | 1.8744 (1.8745) | 1.5701 (1.5702) | 2.3724 (2.3723) |
+| fmax_ghz | 6.7072 (6.7066) | 5.4746 (5.4746) | 8.6421 (8.6412) |
+| overlap_pct | 60.9834 (60.9566) | 35.7765 (35.6923) | 74.3640 (74.3616) |
+| pushing | 0.0127 (0.0132) | 0.0612 (0.0620) | 0.0055 (0.0067) |
+| pushing_lock | 0.0128 (0.0134) | 0.0561 (0.0554) | 0.0054 (0.0059) |
+| ring_ma | 2.0911 (2.0907) | 2.1091 (2.1093) | 2.1834 (2.1821) |
+| the 80 band values: largest f move, and how many beyond 1e-4 | -1.07e-4 (band 15's f_lo), 2 | -1.98e-4 (band 15's f_lo), 8 | +1.26e-4 (band 4's f_hi), 26 |
+| the ten lock-point runs: largest f move | 4.4e-5 | 2.7e-5 | 4.0e-5 |
+| largest drift between a hold's halves | 9.4e-5 (9.3e-5) | 8.4e-5 (8.7e-5) | 8.0e-5 (1.1e-4) |
+| simulated, 58 runs | 324 ns (513) | 348 ns (537) | 300 ns (489) |
+| cpu_s | 396.2 (692.2) | 377.0 (628.7) | 445.0 (867.8) |
+
+(new (old); every run's operating point without a shunt in the run, as before.) Every figure is within
+the sign-off's tolerances of the old (band ends 0.05 %, overlap 0.1 points, pushing 0.002 %/%: the
+largest moves fmax +0.010 % at ff_cold, overlap +0.084 points at ss_hot, pushing -0.0012 %/% at
+ff_cold). The frequencies beyond 1e-4 are the old start's error, read on its own decks held 25 to 30 ns
+(the old run's decks and the new run's, scratch, transistors):
+
+- ss_hot, band 15, f_lo: the old deck's 4 periods from 5.5 ns (the bench's hold) 4.657128 GHz, its 16
+  from 25 ns 4.656600 and still falling, vcm 385 uV below the new deck's at 5.5 ns and 295 uV at 25 ns; the new
+  deck's 16 from 2 ns 4.656135, from 25 ns 4.656006 (vbn and vcm flat to 1 uV). The f_lo of bands 8 to
+  15 at ss_hot moved down by 1.0 to 2.0e-4: the old start's kick of vbn and vcm and the bank's nodes
+  from 0, not yet worked off at 5.5 ns.
+- ff_cold, band 12, vdd -1 %, mid control (+1.25e-4): the old deck's 16 periods from 5.5 ns 5.633144
+  GHz, from 25 ns 5.633200, vbn 43 uV and vcm 86 uV below the new deck's at 5.5 ns (the start's kick;
+  RF CF 500 ns); the new deck 5.633757 to 5.633809 from 2 to 25 ns. About 3e-3 of f a mV of vbn: the old
+  start read ff_cold's runs up to 1.3e-4 slow (the loop bench found the
+  same kick, 112 ppm: docs/failures/loop-ff-cold-vbn-creep.md).
+- tt, band 15, f_lo (-1.07e-4): the old deck 5.276836 GHz over 16 periods from 5.5 ns and 5.276662
+  from 20 ns, vcm 220 uV below the new deck's at 5.5 ns and rising; the new deck (8370343's, before the bank
+  starts, which band 15 does not need at tt) 5.276343 to 5.276354 from 2 to 20 ns.
+
+So the new figures are the truer ones. CPU, one deck in turn on the same load (ss_hot, band 12, vdd
+-1 %, mid control; `/usr/bin/time`, user seconds, load about 7): the old deck 7.31 and 7.50, the warm
+start at reltol 1e-4 3.93 and 3.89, at 1e-3 with the pins damped 3.47 and 3.35: medians 7.41, 3.91,
+3.41 (0.46 of the old). The model bench's ramp runs use these decks (with its own 4.5 ns settle):
+its 12 bands at tt (the `.ci/run`'s plans, job_osc, scratch) held ends within 1.5e-4 of that run's
+osc_curves.csv, the ramp's inner points within 3.6e-4 of f and 0.9 % of cvar, 182.6 CPU-s (228.6 in
+that run, alone); with a 2 ns settle the same within 1.3e-4, 2.9e-4 and 0.6 %, 148.7 CPU-s. Two runs of
+the new decks (4.5 and 2 ns) differ from each other by as much (7.2e-5, 4.1e-4, 1.0 %): the ramp's
+points fall at other controls from run to run. Its probes (ss_hot, bands 7 and 8) read within 0.15 %
+of that run's.
