@@ -80,8 +80,9 @@ operating point, vbn and vcm clamped there until 1.5 ns, the cap banks' floating
 their running charge; T_SETTLE 2 ns, 5.5 ns left in the step runs of bands 1, 2, 4, 8) and run at
 reltol 1e-3 with the pins damped since 0cd089d (docs/failures/vco-ff-cold-b01-step.md). `signoff sim
 signoff/avrin.toml vco --corner C` on 0cd089d at tt and ss_hot (side by side), and at ff_cold on a copy
-of 8370343 with 0cd089d's code (the same but for comments), transistors, 2026-12-22, the machine shared
-(load 6 to 8 on 8 cores), against the `.ci/run` of 9894128 (alone on the machine):
+of 8370343 with 0cd089d's code (the same but for comments; on 78c163f later, every value of its three
+csv files the same to the digit, cpu_s 452.8), transistors, 2026-12-22, the machine shared (load 6 to 8
+on 8 cores), against the `.ci/run` of 9894128 (alone on the machine):
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -126,4 +127,7 @@ osc_curves.csv, the ramp's inner points within 3.6e-4 of f and 0.9 % of cvar, 18
 that run, alone); with a 2 ns settle the same within 1.3e-4, 2.9e-4 and 0.6 %, 148.7 CPU-s. Two runs of
 the new decks (4.5 and 2 ns) differ from each other by as much (7.2e-5, 4.1e-4, 1.0 %): the ramp's
 points fall at other controls from run to run. Its probes (ss_hot, bands 7 and 8) read within 0.15 %
-of that run's.
+of that run's. At ss_hot its 9 bands (4.5 ns) held ends within 2.3e-4 of that run's, inner points within
+2.1e-4 and 0.32 % of cvar, 123.9 CPU-s (160.8 in that run): the f_lo ends moved down 1.2 to 2.3e-4, as the
+oscillator bench's did, band 14's from 4.194789 to 4.193837 GHz against the oscillator bench's settled
+4.193643 (the model's runs have no bank starts: at 4.5 ns the banks' nodes are nearly settled).
