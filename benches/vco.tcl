@@ -7,15 +7,19 @@
 # header (models, temperature, vdd, rscale, cscale, cwire) and the cells' netlists. Three ngspice runs a
 # band code 0..15, one at a time, in this order (the runs, their decks and their measurement in
 # benches/lib/vco_ramp.tcl, the times in its settings with their reasons):
-#   step   vctrl at V_END, nominal vdd: the ring starts (kicked by .ic) and the bias settles
-#          (T_SETTLE); f_lo over N_HOLD periods; then vctrl stepped to vdd - V_END in T_EDGE (50 ps),
+#   step   vctrl at V_END, nominal vdd: the ring starts warm (warm_start: from its balanced operating
+#          point, vbn and vcm held there meanwhile, the cap banks' floating nodes started with their
+#          running charge where an earlier band read it) and settles (T_SETTLE, 2 ns; T_SETTLE_COLD,
+#          5.5 ns, in bands 1, 2, 4, 8, where a bit is off for the first time); f_lo over N_HOLD
+#          periods; then vctrl stepped to vdd - V_END in T_EDGE (50 ps),
 #          T_WAIT (3 ns) there, f_hi over N_HOLD periods (plan_step). The bias's vmid is read in the
 #          f_lo hold (the level that the logic's hold ties vctrl to).
 #   supply two runs of their own, vctrl at mid control and vdd at -1 % and at +1 % from the start, each
 #          from its own operating point, where every slow node of the bias is settled at that supply (a
 #          step inside a run reaches a slow node only later, and the pushing would read low by its share:
 #          docs/failures/vco-push-bias-filter.md); after T_SETTLE, f_mid_vlo or f_mid_vhi over N_PUSH
-#          periods. Both runs of the pair use one setting of the operating point (run_push: no node
+#          periods, the floating bank nodes started where the band's step run read them (bank_starts).
+#          Both runs of the pair use one setting of the operating point (run_push: no node
 #          shunt in the run, or where that fails for either, one fallback shunt for both).
 # Then, at each ratio N = 10, 12, 14, 16, 18, the loop's lock point: the band that the logic's band
 # search picks on these curves (rtl/avrin_params.svh's rule and numbers, ::avrin::fixture::band_choice;
@@ -86,11 +90,23 @@ set PUSH [dict get $cfg PUSH]
 # control. FLO, FHI plan the step run's holds, FMID the supply runs', FTOP the time step of all three.
 # Returns a dict: band (vco_figures' band dict: band v_lo v_hi f_lo f_hi f_mid f_mid_vlo f_mid_vhi),
 # ivco (A), vmid (V), checks (each hold's drift) and the operating points' settings (op_step, op_push).
+# The step run starts the band's floating bank nodes (::avrin::vcoramp::bank_nodes) at the starts that
+# an earlier band's step run read for them (WARM, the dict ::warm); where one of them has none (a bit
+# off for the first time: bands 1, 2, 4, 8) its holds start after T_SETTLE_COLD, not T_SETTLE. It reads
+# the nodes' starts in its f_lo hold (bank_starts), which start the band's supply pair, and later its
+# lock points' pairs, and are kept in ::warm for the bands above.
 proc run_band {code flo fhi fmid ftop} {
     set name [format "vco_b%02d" $code]
-    set p [::avrin::vcoramp::plan_step $::cfg $flo $fhi $ftop]
-    set r [::avrin::vcoramp::run_band $::cfg $code $p $name "vctrl held at the low end, stepped to the top" {v(vmid)}]
-    set s [::avrin::vcoramp::run_push $::cfg $code $fmid $ftop $name]
+    set nodes [::avrin::vcoramp::bank_nodes $code]
+    set cfg_s [warm_cfg $code]
+    if {[dict size [dict get $cfg_s WARM]] < [llength $nodes]} { dict set cfg_s T_SETTLE [dict get $::cfg T_SETTLE_COLD] }
+    set p [::avrin::vcoramp::plan_step $cfg_s $flo $fhi $ftop]
+    set outs [lsearch -all -inline -not -regexp [lsort -unique [lmap n $nodes {::avrin::vcoramp::bank_output $n}]] {^out[pn]$}]
+    set r [::avrin::vcoramp::run_band $cfg_s $code $p $name "vctrl held at the low end, stepped to the top" \
+        [concat v(vmid) [lmap n [concat $nodes $outs] {string cat v( $n )}]]]
+    set starts [::avrin::vcoramp::bank_starts [dict get $r waves] [dict get $r edges] [dict get $p lo0] [dict get $p lo1] $nodes]
+    set ::warm [dict merge $::warm $starts]
+    set s [::avrin::vcoramp::run_push [warm_cfg $code] $code $fmid $ftop $name]
     set b [dict get $r band]
     foreach k {f_mid_vlo f_mid_vhi f_mid} { dict set b $k [dict get $s $k] }
     set w [dict get $r waves]
@@ -98,6 +114,14 @@ proc run_band {code flo fhi fmid ftop} {
     set vmid [expr {[::avrin::meas::mean_power [dict get $w time] [dict get $w v(vmid)] 1.0 [dict get $p lo0] [dict get $p lo1]] / 1e3}]
     return [dict create band $b ivco [dict get $s ivco] vmid $vmid checks [dict merge [dict get $r checks] [dict get $s checks]] \
         op_step [dict get $r setting] op_push [dict get $s setting]]
+}
+
+# The settings with WARM: the floating bank nodes of band CODE that ::warm holds, at their means there.
+set warm [dict create]
+proc warm_cfg {code} {
+    set start [dict create]
+    foreach n [::avrin::vcoramp::bank_nodes $code] { if {[dict exists $::warm $n]} { dict set start $n [dict get $::warm $n] } }
+    return [dict merge $::cfg [dict create WARM $start]]
 }
 
 set csv   [open [file join $dir vco_bands.csv] w]
@@ -160,7 +184,7 @@ foreach n $RATIOS {
     if {[catch {::avrin::vcoramp::lock_point $bands $vmid $ft $params} lp]} { error "lock point N = $n ([format %.4g $ft] Hz): $lp" }
     set band [dict get $lp band]
     set vc [dict get $lp vctrl]
-    set s [::avrin::vcoramp::run_push $cfg $band [expr {$F_LOCK * $ft}] $ftop($band) [format "vco_lock_n%02d" $n] \
+    set s [::avrin::vcoramp::run_push [warm_cfg $band] $band [expr {$F_LOCK * $ft}] $ftop($band) [format "vco_lock_n%02d" $n] \
         [format "lock point N = %d, vctrl %.4f V" $n $vc] $vc]
     set f [dict get $s f_mid]
     set err [expr {$f / $ft - 1}]
@@ -171,7 +195,7 @@ foreach n $RATIOS {
         puts [format "note: lock point N %d: band %d at %.4f V (the parabola's) runs at %.5f GHz, %+.2e of the target: the pair again one correction on" \
             $n $band $vc [expr {$f / 1e9}] $err]
         set vc [::avrin::vcoramp::lock_correct $vc $f $ft [dict get $lp slope] {*}$brange]
-        set s [::avrin::vcoramp::run_push $cfg $band [expr {$F_LOCK * $ft}] $ftop($band) [format "vco_lock_n%02d_c" $n] \
+        set s [::avrin::vcoramp::run_push [warm_cfg $band] $band [expr {$F_LOCK * $ft}] $ftop($band) [format "vco_lock_n%02d_c" $n] \
             [format "lock point N = %d, vctrl %.4f V (corrected)" $n $vc] $vc]
         set f [dict get $s f_mid]
         set err [expr {$f / $ft - 1}]
