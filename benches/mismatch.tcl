@@ -51,11 +51,16 @@
 #   static  bias, pump (held at VLOCK through vmeas, as above), the PFD with clr low, the loop bench's
 #           reference path (benches/lib/pll_run.tcl: edge source with EDGE ramps, RSRC, CSRC, BUFx2 and
 #           BUFx4 on the bench's supply) into the PFD's ref, and the divider (div2_tspc and div_counter,
-#           M = 8) from an ideal 4 GHz clock (CLK_EDGE ramps) into the PFD's fb, so that fb reaches the
-#           PFD with the divider's own edge; fb and wide carry the PLL's loads (an INVx1 to the logic and
-#           cwire). One run in pipe mode, on the loop bench's largest step (TMAX, so that the balance is
-#           the one its main run sees). The divider starts by .ic (::avrin::mmb::div_start_ic: q2 high,
-#           the counter in its terminal state DIV_START with its retiming flip-flop low), so that fb's
+#           M = 8) from a 4 GHz edge source (CLK_EDGE ramps) with the reference's source resistance RSRC
+#           into the PFD's fb, so that fb reaches the PFD with the divider's own edge; fb and wide carry
+#           the PLL's loads (an INVx1 to the logic and cwire). Both edge sources are current sources with
+#           RSRC to ground (Norton's form, ::avrin::mmb::norton_source; the reference's PWL, iref's, is
+#           the voltage over RSRC): as voltage sources their near-zero branch currents held Newton to
+#           abstol (1 pA) between edges, and seed 19's run took 5.5 times the nominal's iterations
+#           (docs/failures/mismatch-balance-newton.md). One run in pipe mode, on the loop bench's largest
+#           step (TMAX, so that the balance is the one its main run sees). The divider starts by .ic
+#           (::avrin::mmb::div_start_ic: q2 high, the counter in its terminal state DIV_START with its
+#           retiming flip-flop low), so that fb's
 #           first rising edge comes on q2's first, at FB_FIRST (0.32 ns); the reference source's first
 #           edge is set on it (less PATH_GUESS), so that the PFD's first cycle is an ordinary one. The
 #           run is stopped at FIRST_LOOK (then every LOOK until the divided clock has a rising edge);
@@ -203,7 +208,7 @@ proc static_run {seed g} {
         set set1 [list [expr {-$::avrin::mmb::STAGE1}] $::avrin::mmb::STAGE1]
         set src [list [::avrin::mmb::start_edge]]
         foreach tf [lrange $tfb 0 1] off $set1 { lappend src [expr {$tf - $off - $::avrin::mmb::PATH_GUESS}] }
-        ::avrin::ng::command $h "alter @vref\[pwl\] = \[ [::avrin::mmb::ref_pwl $src $vdd] \]"
+        ::avrin::ng::command $h "alter @iref\[pwl\] = \[ [::avrin::mmb::ref_pwl $src [expr {$vdd / $::RSRC}]] \]"
         ::avrin::ng::advance $h [expr {[lindex $tfb 1] + $tref / 2.0 + 0.3e-9}]
         ::avrin::ng::command $h "wrdata $data v(ref) v(fb) i(vmeas)"
         set p1 [::avrin::mmb::cycle_points [::avrin::meas::read_wrdata $data] $vdd $tref [lrange $tfb 0 1]]
@@ -221,7 +226,7 @@ proc static_run {seed g} {
             set cyc [lrange $tfb $i0 [expr {$i0 + 1}]]
             set sets [list [expr {$guess - $shift - $::avrin::mmb::STAGE2}] [expr {$guess - $shift + $::avrin::mmb::STAGE2}]]
             foreach tf $cyc off $sets { lappend src [expr {$tf - $off - $::avrin::mmb::PATH_GUESS}] }
-            ::avrin::ng::command $h "alter @vref\[pwl\] = \[ [::avrin::mmb::ref_pwl $src $vdd] \]"
+            ::avrin::ng::command $h "alter @iref\[pwl\] = \[ [::avrin::mmb::ref_pwl $src [expr {$vdd / $::RSRC}]] \]"
             ::avrin::ng::advance $h [expr {[lindex $cyc 1] + $tref / 2.0 + 0.3e-9}]
             ::avrin::ng::command $h "wrdata $data v(ref) v(fb) i(vmeas)"
             set p [::avrin::mmb::cycle_points [::avrin::meas::read_wrdata $data] $vdd $tref $cyc]

@@ -7,7 +7,8 @@
 #   ::avrin::mmb::icp_deck CORNER VLOCK TITLE RSHUNT      -> the pump's DC currents deck
 #   ::avrin::mmb::ring_deck CORNER BAND VLOCK TITLE RSHUNT -> the fixture's oscillator deck, its divider
 #                                                         cut to the oscillator bench's input stage
-#   ::avrin::mmb::ref_pwl EDGES VDD                       -> the reference source's PWL points
+#   ::avrin::mmb::ref_pwl EDGES HIGH                      -> the reference source's PWL points
+#   ::avrin::mmb::norton_source NAME NODE R WAVE          -> an edge source of resistance R, Norton's form
 #   ::avrin::mmb::charge TIMES CURRENTS T0 T1            -> the integral of CURRENTS over T0..T1, C
 #   ::avrin::mmb::cycle_points WAVE VDD TREF PLANNED     -> {offset charge} of each planned cycle
 #   ::avrin::mmb::zero_offset POINTS ?EXTRAPOLATE?        -> {zero slope bracketed}: where the charge is 0
@@ -28,7 +29,7 @@ namespace eval ::avrin::mmb {
     variable SEEDS      {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
     variable JOBS_MIN   4            ;# seed processes at once at least (where the machine has as many
                                      ;# cores), more where more cores are free as the seeds start (jobs)
-    variable CLK_EDGE   20e-12       ;# the divider's clock source: 0 to vdd in this, s
+    variable CLK_EDGE   20e-12       ;# the divider's clock source (RSRC, Norton's form): 0 to vdd in this, s
     variable STAGE1     60e-12       ;# the first two measured cycles: offsets -STAGE1 and +STAGE1, s
     variable STAGE2     8e-12        ;# then pairs: the last estimate -STAGE2 and +STAGE2, s
     variable STAGES     4            ;# stages at most (the first, then pairs until two bracket zero)
@@ -51,9 +52,11 @@ namespace eval ::avrin::mmb {
 
 # ---- decks ----------------------------------------------------------------------------------------
 
-# The reference source's PWL points for rising edges at EDGES (s, at the source), each high for half
-# a reference period (the global tref), with pll_run.tcl's EDGE ramps; low before the first edge.
-proc ::avrin::mmb::ref_pwl {edges vdd} {
+# The reference source's PWL points for rising edges at EDGES (s, at the source), each at HIGH for half
+# a reference period (the global tref), with pll_run.tcl's EDGE ramps; 0 before the first edge. HIGH is
+# vdd for a voltage source, vdd / RSRC for the balance deck's source in Norton's form (iref).
+proc ::avrin::mmb::ref_pwl {edges high} {
+    set vdd $high
     global EDGE tref
     set pwl [list 0 0]
     set last 0.0
@@ -87,12 +90,29 @@ proc ::avrin::mmb::pump_lines {vlock} {
         "vmeas icp icp_h 0" "vout vdd icp_h {vdd-$vlock}" "cw_icp icp 0 {cwire}"]
 }
 
+# An edge source of source resistance R into NODE in Norton's form: the current source NAME (its
+# waveform WAVE, of the source's voltage over R) into NODE and R from NODE to ground: the same circuit
+# as a voltage source behind R. Why so: ngspice tests a voltage source's branch current against abstol
+# (1 pA) plus reltol of that current, and where the current is near zero between edges (the reference
+# behind RSRC into a buffer's gate, an ideal clock into the divider's gates) Newton must settle the node
+# behind R to 1 pA x R (0.1 nV at 100 Ohm), or the gates' charge to 1 pA, far under the node test's
+# 1 uV: in the balance deck it ran out of iterations at 5 ps steps and cut the step by 8, time and
+# again, wherever the reference and fb stood low. A current source has no branch current to test.
+# The runs (seed 19 at tt, 9894128's run, the deck's first 4.3 ns in batch): 20,093 Newton iterations
+# and 147 rejected steps with the voltage sources, 3,574 and none with both in this form (the nominal
+# 3,611 and none); docs/failures/mismatch-balance-newton.md has the others.
+proc ::avrin::mmb::norton_source {name node r wave} {
+    if {![string is double -strict $r] || !($r > 0)} { error "mmb: norton_source: '$r' is not a resistance" }
+    return [list "$name 0 $node $wave" "r[string range $name 1 end] $node 0 $r"]
+}
+
 # The balance deck: bias, pump (held at VLOCK), the PFD with clr low, the loop bench's reference path
 # (edge source, RSRC, CSRC, BUFx2, BUFx4, on the bench's supply) into ref, and the divider at M = 8 from
-# an ideal 4 GHz clock into fb, with the PLL's loads on fb and wide (INVx1 to the logic, cwire). The
-# divider starts by .ic (div_start_ic: fb's first rising edge at FB_FIRST), the reference source with
-# one edge on it (start_edge: an ordinary first PFD cycle), then low; the bench alters its PWL once it
-# has seen the divided clock's edge.
+# a 4 GHz edge source with the reference's source resistance RSRC into fb, with the PLL's loads on fb
+# and wide (INVx1 to the logic, cwire). Both edge sources are in Norton's form (norton_source): iref's
+# PWL is of current, the reference's voltage over RSRC. The divider starts by .ic (div_start_ic: fb's
+# first rising edge at FB_FIRST), the reference source with one edge on it (start_edge: an ordinary
+# first PFD cycle), then low; the bench alters iref's PWL once it has seen the divided clock's edge.
 proc ::avrin::mmb::static_deck {corner vlock title rshunt} {
     global root RSRC CSRC TMAX FREF M
     variable CLK_EDGE
@@ -104,11 +124,11 @@ proc ::avrin::mmb::static_deck {corner vlock title rshunt} {
         "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd" [::avrin::fixture::tie clr 0 vdd_b] \
         "cw_up up 0 {cwire}" "cw_upb upb 0 {cwire}" "cw_dn dn 0 {cwire}" "cw_dnb dnb 0 {cwire}" \
         "* reference: an edge source, its source resistance and wire, two kit buffers (the loop bench's)" \
-        "vref ref_src 0 PWL([join [ref_pwl [list [start_edge]] $vdd] { }])" "rref ref_src ref_a $RSRC" "csrc ref_a 0 {$CSRC*cscale}" \
+        {*}[norton_source iref ref_a $RSRC "PWL([join [ref_pwl [list [start_edge]] [expr {$vdd / $RSRC}]] { }])"] "csrc ref_a 0 {$CSRC*cscale}" \
         "xrefb1 0 vdd_b ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd_b ref_b ref BUFx4_ASAP7_75t_R" \
         "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
-        "* the divider from an ideal clock at N x 250 MHz: fb is the divider's own edge" \
-        "vclk divclk 0 PULSE(0 {vdd} 0 $CLK_EDGE $CLK_EDGE [expr {0.5 / $fclk - $CLK_EDGE}] [expr {1.0 / $fclk}])"
+        "* the divider from a 4 GHz edge source (N x 250 MHz) of the reference's source resistance: fb is the divider's own edge" \
+        {*}[norton_source iclk divclk $RSRC "PULSE(0 {vdd/$RSRC} 0 $CLK_EDGE $CLK_EDGE [expr {0.5 / $fclk - $CLK_EDGE}] [expr {1.0 / $fclk}])"]
     foreach name {m0 m1 m2 m3} bit [::avrin::fixture::code_bits $M 4] { lappend lines [::avrin::fixture::tie $name $bit vdd_b] }
     lappend lines "xdiv divclk m0 m1 m2 m3 fb vdd 0 divider" \
         "xfbl 0 vdd_b fb fb_logic INVx1_ASAP7_75t_R" "xwidel 0 vdd_b wide wide_logic INVx1_ASAP7_75t_R" \
