@@ -48,23 +48,25 @@
 #           nodes tied to it, draws G/R from the held pin, and G, from the two, gives the share G/R that
 #           is taken out of every current the bench reads at that pin at whatever shunt its deck ran with
 #           (shunt_icp_na in the pump's deck, shunt_na in the balance deck; 0 where a deck ran without one).
-#   static  bias, pump (held at VLOCK through vmeas, as above), the PFD with clr low, the loop bench's
-#           reference path (benches/lib/pll_run.tcl: edge source with EDGE ramps, RSRC, CSRC, BUFx2 and
-#           BUFx4 on the bench's supply) into the PFD's ref, and the divider (div2_tspc and div_counter,
-#           M = 8) from a 4 GHz edge source (CLK_EDGE ramps) with the reference's source resistance RSRC
-#           into the PFD's fb, so that fb reaches the PFD with the divider's own edge; fb and wide carry
-#           the PLL's loads (an INVx1 to the logic and cwire). Both edge sources are current sources with
-#           RSRC to ground (Norton's form, ::avrin::mmb::norton_source; the reference's PWL, iref's, is
-#           the voltage over RSRC): as voltage sources their near-zero branch currents held Newton to
-#           abstol (1 pA) between edges, and seed 19's run took 5.5 times the nominal's iterations
-#           (docs/failures/mismatch-balance-newton.md). One run in pipe mode, on the loop bench's largest
-#           step (TMAX, so that the balance is the one its main run sees). The divider starts by .ic
-#           (::avrin::mmb::div_start_ic: q2 high, the counter in its terminal state DIV_START with its
-#           retiming flip-flop low), so that fb's
-#           first rising edge comes on q2's first, at FB_FIRST (0.32 ns); the reference source's first
-#           edge is set on it (less PATH_GUESS), so that the PFD's first cycle is an ordinary one. The
-#           run is stopped at FIRST_LOOK (then every LOOK until the divided clock has a rising edge);
-#           fb's first rising edge not within FB_TOL of FB_FIRST (the start did not hold) is an error.
+#   static  bias, pump (held at VLOCK through vmeas, as above), the PFD with clr low, the loop
+#           bench's reference path (benches/lib/pll_run.tcl: edge source with EDGE ramps, RSRC,
+#           CSRC, BUFx2 and BUFx4; here on vdd, as the ties, with no bench supply) into the PFD's
+#           ref, and the divider (div2_tspc and div_counter, M = 8) from a 4 GHz edge source
+#           (CLK_EDGE ramps) with the reference's source resistance RSRC into the PFD's fb, so that
+#           fb reaches the PFD with the divider's own edge; fb and wide carry the PLL's loads (an
+#           INVx1 to the logic and cwire). Both edge sources are current sources with RSRC to ground
+#           (Norton's form, ::avrin::mmb::norton_source; the reference's PWL, iref's, is the voltage
+#           over RSRC): as voltage sources their near-zero branch currents held Newton to abstol (1
+#           pA) between edges, as the bench supply's did to 0.1 nA, and seed 19's run took 5.5 times
+#           the nominal's iterations (docs/failures/mismatch-balance-newton.md). One run in pipe
+#           mode, on the loop bench's largest step (TMAX, so that the balance is the one its main
+#           run sees). The divider starts by .ic (::avrin::mmb::div_start_ic: q2 high, the counter
+#           in its terminal state DIV_START with its retiming flip-flop low), so that fb's first
+#           rising edge comes on q2's first, at FB_FIRST (0.32 ns); the reference source's first
+#           edge is set on it (less PATH_GUESS), so that the PFD's first cycle is an ordinary one.
+#           The run is stopped at FIRST_LOOK (then every LOOK until the divided clock has a rising
+#           edge); fb's first rising edge not within FB_TOL of FB_FIRST (the start did not hold) is
+#           an error.
 #           The reference's PWL is then altered to give edges on the divided edges that follow (the
 #           reference path's delay taken as PATH_GUESS, the nominal's 45 ps: the offsets are measured,
 #           not assumed). Stage 1: offsets -STAGE1 and +STAGE1; stopped after them, the line through

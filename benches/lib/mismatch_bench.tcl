@@ -73,12 +73,15 @@ proc ::avrin::mmb::ref_pwl {edges high} {
 # The lines that every deck of the bench starts with: title, the corner's header and netlist, the
 # options line of run_shunted's try, the supplies and the bias (first, so that the bias's transistors
 # take the same draws in every deck of a seed: mismatch.tcl draws in the order the instances come).
-proc ::avrin::mmb::head {corner title rshunt includes} {
+# BENCH is the supply of the bench's parts (the ties): vdd_b, the bench's own source vbench, or vdd,
+# the PLL's (no vbench then).
+proc ::avrin::mmb::head {corner title rshunt includes {bench vdd_b}} {
+    if {$bench ni {vdd_b vdd}} { error "mmb: head: the bench's supply '$bench' is not vdd_b or vdd" }
     set lines [list $title ".include [dict get $corner header]" ".include [dict get $corner netlist]" \
-        {*}$includes [::avrin::fixture::op_options $rshunt] \
-        "vpll vdd 0 {vdd}" "vbench vdd_b 0 {vdd}" \
-        [::avrin::fixture::tie en 1 vdd_b] "xbias en vbn vbp vmid vcm vdd 0 bias_cgm" \
-        "cw_vbn vbn 0 {cwire}" "cw_vbp vbp 0 {cwire}" "cw_vmid vmid 0 {cwire}"]
+        {*}$includes [::avrin::fixture::op_options $rshunt] "vpll vdd 0 {vdd}"]
+    if {$bench eq "vdd_b"} { lappend lines "vbench vdd_b 0 {vdd}" }
+    lappend lines [::avrin::fixture::tie en 1 $bench] "xbias en vbn vbp vmid vcm vdd 0 bias_cgm" \
+        "cw_vbn vbn 0 {cwire}" "cw_vbp vbp 0 {cwire}" "cw_vmid vmid 0 {cwire}"
     return $lines
 }
 
@@ -107,10 +110,14 @@ proc ::avrin::mmb::norton_source {name node r wave} {
 }
 
 # The balance deck: bias, pump (held at VLOCK), the PFD with clr low, the loop bench's reference path
-# (edge source, RSRC, CSRC, BUFx2, BUFx4, on the bench's supply) into ref, and the divider at M = 8 from
-# a 4 GHz edge source with the reference's source resistance RSRC into fb, with the PLL's loads on fb
-# and wide (INVx1 to the logic, cwire). Both edge sources are in Norton's form (norton_source): iref's
-# PWL is of current, the reference's voltage over RSRC. The divider starts by .ic (div_start_ic: fb's
+# (edge source, RSRC, CSRC, BUFx2, BUFx4) into ref, and the divider at M = 8 from a 4 GHz edge source
+# with the reference's source resistance RSRC into fb, with the PLL's loads on fb and wide (INVx1 to
+# the logic, cwire). Both edge sources are in Norton's form (norton_source): iref's PWL is of current,
+# the reference's voltage over RSRC. The kit cells and the ties are on vdd, with no bench supply of
+# their own (head's BENCH): nothing here reads a supply's current, and vbench, which carried only
+# their leakage between edges (about 90 nA), held Newton to its branch test's 0.1 nA as the edge
+# sources did (seed 5 of this deck, the first 8.3 ns in batch: 9,942 iterations and 21 rejected steps
+# with vbench, 6,672 and none on vdd; docs/failures/mismatch-balance-newton.md). The divider starts by .ic (div_start_ic: fb's
 # first rising edge at FB_FIRST), the reference source with one edge on it (start_edge: an ordinary
 # first PFD cycle), then low; the bench alters iref's PWL once it has seen the divided clock's edge.
 proc ::avrin::mmb::static_deck {corner vlock title rshunt} {
@@ -119,19 +126,19 @@ proc ::avrin::mmb::static_deck {corner vlock title rshunt} {
     variable DIV_START
     set vdd [dict get $corner vdd]
     set fclk [expr {2 * $M * $FREF}]
-    set lines [head $corner $title $rshunt [list ".include $root/spice/divider.spice"]]
+    set lines [head $corner $title $rshunt [list ".include $root/spice/divider.spice"] vdd]
     lappend lines {*}[pump_lines $vlock] \
-        "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd" [::avrin::fixture::tie clr 0 vdd_b] \
+        "xpfd ref fb clr up upb dn dnb wide vdd 0 pfd" [::avrin::fixture::tie clr 0 vdd] \
         "cw_up up 0 {cwire}" "cw_upb upb 0 {cwire}" "cw_dn dn 0 {cwire}" "cw_dnb dnb 0 {cwire}" \
         "* reference: an edge source, its source resistance and wire, two kit buffers (the loop bench's)" \
         {*}[norton_source iref ref_a $RSRC "PWL([join [ref_pwl [list [start_edge]] [expr {$vdd / $RSRC}]] { }])"] "csrc ref_a 0 {$CSRC*cscale}" \
-        "xrefb1 0 vdd_b ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd_b ref_b ref BUFx4_ASAP7_75t_R" \
+        "xrefb1 0 vdd ref_a ref_b BUFx2_ASAP7_75t_R" "xrefb2 0 vdd ref_b ref BUFx4_ASAP7_75t_R" \
         "cw_ref_a ref_a 0 {cwire}" "cw_ref_b ref_b 0 {cwire}" "cw_ref ref 0 {cwire}" \
         "* the divider from a 4 GHz edge source (N x 250 MHz) of the reference's source resistance: fb is the divider's own edge" \
         {*}[norton_source iclk divclk $RSRC "PULSE(0 {vdd/$RSRC} 0 $CLK_EDGE $CLK_EDGE [expr {0.5 / $fclk - $CLK_EDGE}] [expr {1.0 / $fclk}])"]
-    foreach name {m0 m1 m2 m3} bit [::avrin::fixture::code_bits $M 4] { lappend lines [::avrin::fixture::tie $name $bit vdd_b] }
+    foreach name {m0 m1 m2 m3} bit [::avrin::fixture::code_bits $M 4] { lappend lines [::avrin::fixture::tie $name $bit vdd] }
     lappend lines "xdiv divclk m0 m1 m2 m3 fb vdd 0 divider" \
-        "xfbl 0 vdd_b fb fb_logic INVx1_ASAP7_75t_R" "xwidel 0 vdd_b wide wide_logic INVx1_ASAP7_75t_R" \
+        "xfbl 0 vdd fb fb_logic INVx1_ASAP7_75t_R" "xwidel 0 vdd wide wide_logic INVx1_ASAP7_75t_R" \
         "cw_divclk divclk 0 {cwire}" "cw_fb fb 0 {cwire}" "cw_wide wide 0 {cwire}" \
         "cw_fbl fb_logic 0 {cwire}" "cw_widel wide_logic 0 {cwire}" \
         ".nodeset v(ref_a)=0 v(ref_b)=0 v(ref)=0" \

@@ -56,15 +56,64 @@ the step's iterations depended on the rest of the matrix: a seed's bias offsets 
 nominal's did not, and the same clock behind 100 Ohm made the nominal fail (35,026 iterations).
 Loosening abstol mended it too, but it would loosen the test on vmeas's current, the figure itself.
 
-## Fix
+## Fix (569c810, then the bench supply)
 Both edge sources in Norton's form (::avrin::mmb::norton_source): the reference a current source of
 its voltage over RSRC into ref_a with RSRC to ground (the same circuit, iref's PWL altered by the bench
 as vref's was), the divider's clock a 4 GHz current source of vdd / RSRC with RSRC to ground: the clock
 now has the reference's source resistance, where it had none. A current source has no branch current
-to test. The ties (en, clr, m0 to m3) are the fixture's as before: with the ties held high in Norton's form as
-well, the nominal's operating point (op_only, the bench's step 2) failed at all five shunts
-(singular-matrix warnings in the counter's nodes, which the bench counts as a failure; the ties' form
-alone gave the warnings, the two sources' did not).
+to test. The ties (en, clr, m0 to m3) are the fixture's 1 kOhm: held high in Norton's form too, the
+nominal's operating point (op_only, the bench's step 2) failed at all five shunts (singular-matrix
+warnings in the counter's nodes, which the bench counts as a failure; the ties' form alone gave the
+warnings, the two sources' did not).
 
-## Checked
-(to be filled in with the runs below)
+The whole bench on 569c810 (below) showed what was left: seed 5's balance run took 95 CPU-s where the
+others took 56 to 75, and in batch (its deck and last PWL) 22,272 iterations with 51 rejected steps.
+The bench supply vbench (vdd_b), which fed only the reference's buffers, the logic's two inverters and
+the ties held high, carries their leakage between edges, about 90 nA, and its branch test asks for
+0.1 nA: seed 5's first 8.3 ns took 9,942 iterations and 21 rejected steps with it, 6,672 and none with
+those parts on vdd (and 6,675 and none with abstol 1e-11 instead). Nothing in the balance deck reads a
+supply's current, so its kit cells and ties are now on vdd and the deck has no vbench (head's BENCH
+argument; the pump's deck keeps vdd_b). That also let seed 3 find its operating point without a shunt:
+on 569c810 its finding run had failed at all five shunts and its balance had run whole with a 1 GOhm
+shunt on every node.
+
+## Checked: single seeds (569c810 against 3815e78's bench, whose decks are 9894128's)
+The bench's own balance run (its pump deck, then static_run: the finding run, the pipe-mode run and
+its four balance points), seed by seed, from a driver outside the repository that sources each tree's
+benches/mismatch.tcl; the header, netlist and band 11 / vlock 0.32523 V of 9894128's run at tt,
+transistors; the nominal's .nodeset made by each tree's own step 2. One ngspice a run, two at once
+(the old and the new side by side, or in turn in the same half hour), beside other work (load 5 to
+7 on 8 cores). cpu_static_s is the bench's own count (the children's CPU over the deck, every try).
+
+| seed | static phase, ps, before | after | moved | balance CPU-s, before | after |
+|---|---|---|---|---|---|
+| 0 (nominal) | 0.5748 | 0.5743 | -0.0005 | 27.8 | 26.3 |
+| 10 | 1.1708 | 1.1311 | -0.040 | 60.9 | 58.3 |
+| 12 | 3.6434 | 3.6515 | +0.008 | 63.7 | 57.6 |
+| 17 | 1.4793 | 1.5061 | +0.027 | 67.6 | 60.3 |
+| 19 | -3.5822 | -3.5800 | +0.002 | 305.6 | 59.5 |
+| 13 | -1.2412 | -1.2710 | -0.030 | 249.0 | 60.7 |
+| 6 | 3.5945 | 3.5874 | -0.007 | 160.0 | 63.9 |
+
+Every "before" figure is the one that seed printed in 9894128's run. The moves (0.04 ps at most)
+are within the 0.2 ps allowed and of the order of the balance pair's own resolution (the bench's
+header: about 0.1 ps): the reference's circuit is the same, the clock's edge into the divider is
+slowed by 100 Ohm times its few femtofarads (under 0.1 ps), and the runs now take other Newton paths.
+Seeds 10, 12 and 17 had not stalled (about 60 CPU-s either way); 19, 13 and 6 had. With seed 10's
+last PWL from t = 0 in batch, the new deck takes 15,203 iterations, 4,687 points and none rejected
+(the nominal 15,581 and 4,691): the seeds' cost is now the nominal's steps at 2.2 times the cost an
+iteration, the arrays' units. The ring deck has no such stall: seed 19's 8,905 iterations against
+the nominal's 9,395 (9894128's decks in batch), 24.3 CPU-s against 13.5.
+
+## Tried, not kept: the counter cut to its output stage
+The balance deck with the divider cut to the counter's clock buffer, its retiming flip-flop and its
+output inverter (22 of the divider's 179 transistor instances, the netlist's own devices with their
+draws), q2 and the terminal state t from edge sources of RSRC timed on the nominal's crossings (q2
+0.0366 / 0.2763 ns, t 0.3407 / 3.8485 ns), on top of the fix above; the nominal only (a scratch
+patch, not kept): the balance run 11.9 CPU-s against 26.3, but the figure 0.7469 ps against 0.5743
+(+0.17) and fb's first edge 4.3 ps earlier (0.3142 ns against 0.3185): the buffer's ck and ckb had
+lost the other four flip-flops' gates (16 of 1 fin each on each line). With 0.9 fF on each in their
+place: 0.9289 ps (+0.35), fb's first edge 0.3213 ns, its balance points' charges 0.03 fC off the
+whole divider's line at -8 ps. The balance follows fb's edge at a few tenths of a ps, and a lumped
+load is not the four flip-flops' gates; the whole divider stays. Not tried: the four flip-flops kept
+whole as the clock's load (64 instances more), on seeds 10, 12 and 17.

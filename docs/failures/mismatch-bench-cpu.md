@@ -138,3 +138,12 @@ its decks' CPU).
 What the bench now does about its wall: its seed processes may grow as the machine frees cores
 (::avrin::mmb::jobs_now, 24a2e16): in the sign-off the other benches end before it, and their cores
 go to its last seeds.
+
+## The balance runs' spread: found (569c810)
+On the pump and bias of 9894128 the spread was read again (docs/failures/mismatch-balance-newton.md):
+no node of the seed's deck moves where its steps shrink; Newton ran out of iterations at 5 ps steps on
+the branch currents of the two edge sources, voltage sources whose current is near zero between
+edges (the reference behind RSRC into a buffer's gate, the ideal clock into the divider's gates), which
+ngspice tests against abstol (1 pA). Both are now current sources with RSRC to ground (the clock, which
+had no source resistance, has the reference's): seed 19's balance run 59.5 CPU-s where it took 305.6,
+the figures within 0.04 ps. The offsets set to zero by block above only moved which iterate failed.
