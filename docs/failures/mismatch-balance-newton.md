@@ -66,8 +66,9 @@ nominal's operating point (op_only, the bench's step 2) failed at all five shunt
 warnings in the counter's nodes, which the bench counts as a failure; the ties' form alone gave the
 warnings, the two sources' did not).
 
-The whole bench on 569c810 (below) showed what was left: seed 5's balance run took 95 CPU-s where the
-others took 56 to 75, and in batch (its deck and last PWL) 22,272 iterations with 51 rejected steps.
+The whole bench on 569c810 (signoff sim at tt, build/mm_full, as the run below: static phase 8.6477
+ps, pump 16.94025 %, ring stops 0; 2,275 CPU-s, balance runs 1,393) showed what was left: seed 5's
+balance run took 95 CPU-s where the others took 56 to 75 (seed 3's 102 ran shunted), and in batch (its deck and last PWL) 22,272 iterations with 51 rejected steps.
 The bench supply vbench (vdd_b), which fed only the reference's buffers, the logic's two inverters and
 the ties held high, carries their leakage between edges, about 90 nA, and its branch test asks for
 0.1 nA: seed 5's first 8.3 ns took 9,942 iterations and 21 rejected steps with it, 6,672 and none with
@@ -104,6 +105,34 @@ last PWL from t = 0 in batch, the new deck takes 15,203 iterations, 4,687 points
 (the nominal 15,581 and 4,691): the seeds' cost is now the nominal's steps at 2.2 times the cost an
 iteration, the arrays' units. The ring deck has no such stall: seed 19's 8,905 iterations against
 the nominal's 9,395 (9894128's decks in batch), 24.3 CPU-s against 13.5.
+
+## Checked: the whole bench (a26c9d9; signoff sim signoff/avrin.toml mismatch --corner tt, build/mm_full2)
+Transistors, AVRIN_MISMATCH_JOBS=2 and AVRIN_FIXTURE_SLOTS=2 (two ngspice at once), beside other work
+(a load of 4.6 as the seeds started, 5 to 9 through the run, on 8 cores); against 9894128's `.ci/run`,
+alone on the machine with four seed processes:
+
+| figure | 9894128 | a26c9d9 | moved |
+|---|---|---|---|
+| static_phase_ps (the worst, seed 20) | 8.6064 | 8.6477 | +0.041 ps |
+| icp_dev_pct (seed 5, down) | 16.94026 | 16.94025 | 0.00001 points |
+| ring_stops | 0 | 0 | |
+| nominal's static phase | 0.5748 | 0.5744 | -0.0003 ps |
+| the bench's CPU (cpu_s) | 3,687 | 2,154 | -42 % |
+| balance runs (seeds_cpu_static_s) | 2,675 | 1,309 | -51 % |
+| rings, pump decks, the seeds' Tcl | 763, 12.7, 14.3 | 634, 12.0, 13.8 | |
+| lock point (preset_cpu_s) | 208 | 173 | |
+| wall | 1,593 s | 1,099 s | (2 seed processes against 4) |
+
+A seed's balance run 55 to 83 CPU-s (before 68 to 371), the nominal 26.4 (30.0). Every seed's static
+phase within 0.06 ps of 9894128's but seed 11's (-3.5340 against -3.3908, -0.143): its first stage's
++60 ps cycle was measured at +60.391 ps there and +59.935 here (its -60 ps cycle alike in both,
+-59.864 and -59.878), so its second stage's pair sat 0.8 ps elsewhere (-12.275 / 3.463 against
+-13.104 / 3.336 ps), and a pair's zero moves with its place by about 0.1 ps (the bench's header).
+One seed of the 20 still runs its balance whole with a 1 GOhm shunt on every node, the pin's share
+taken out (its finding run failed at all five shunts): seed 13 here (-1.2192 ps against -1.2412),
+seed 8 in 9894128's run (-0.1651 there, -0.1090 here without one), seed 3 on 569c810. Which seed's
+operating point fails moves with the matrix, as the iterations did; not mended.
+The ring decks are unchanged: every seed's ring frequency equal to 9894128's.
 
 ## Tried, not kept: the counter cut to its output stage
 The balance deck with the divider cut to the counter's clock buffer, its retiming flip-flop and its
