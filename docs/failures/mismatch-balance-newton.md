@@ -68,15 +68,15 @@ warnings, the two sources' did not).
 
 The whole bench on 569c810 (signoff sim at tt, build/mm_full, as the run below: static phase 8.6477
 ps, pump 16.94025 %, ring stops 0; 2,275 CPU-s, balance runs 1,393) showed what was left: seed 5's
-balance run took 95 CPU-s where the others took 56 to 75 (seed 3's 102 ran shunted), and in batch (its deck and last PWL) 22,272 iterations with 51 rejected steps.
-The bench supply vbench (vdd_b), which fed only the reference's buffers, the logic's two inverters and
-the ties held high, carries their leakage between edges, about 90 nA, and its branch test asks for
-0.1 nA: seed 5's first 8.3 ns took 9,942 iterations and 21 rejected steps with it, 6,672 and none with
-those parts on vdd (and 6,675 and none with abstol 1e-11 instead). Nothing in the balance deck reads a
-supply's current, so its kit cells and ties are now on vdd and the deck has no vbench (head's BENCH
-argument; the pump's deck keeps vdd_b). That also let seed 3 find its operating point without a shunt:
-on 569c810 its finding run had failed at all five shunts and its balance had run whole with a 1 GOhm
-shunt on every node.
+balance run took 95 CPU-s where the others took 56 to 75 (seed 3's 102 ran shunted), and in batch (its
+deck and last PWL) 22,272 iterations with 51 rejected steps. The bench supply vbench (vdd_b), which
+fed only the reference's buffers, the logic's two inverters and the ties held high, carries their
+leakage between edges, about 90 nA, and its branch test asks for 0.1 nA: seed 5's first 8.3 ns took
+9,942 iterations and 21 rejected steps with it, 6,672 and none with those parts on vdd (and 6,675 and
+none with abstol 1e-11 instead). Nothing in the balance deck reads a supply's current, so its kit
+cells and ties are now on vdd and the deck has no vbench (head's BENCH argument; the pump's deck keeps
+vdd_b). That also let seed 3 find its operating point without a shunt: on 569c810 its finding run had
+failed at all five shunts and its balance had run whole with a 1 GOhm shunt on every node.
 
 ## Checked: single seeds (569c810 against 3815e78's bench, whose decks are 9894128's)
 The bench's own balance run (its pump deck, then static_run: the finding run, the pipe-mode run and
