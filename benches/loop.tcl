@@ -6,7 +6,8 @@
 # It runs under the sign-off (signoff sim signoff/avrin.toml loop --corner tt), which gives the corner's
 # header (models, temperature, vdd, rscale, cscale, cwire) and the cells' netlists. The steps:
 #   1. Band: the logic's band search (its rule and numbers, rtl/avrin_params.svh; benches/lib/fixture.tcl)
-#      on the oscillator fixture (vco, bias, both out_buffers, the divider) with vctrl held at the bias's
+#      on the oscillator fixture (vco, bias, both out_buffers, the divider's input stage with the counter's
+#      clock load: fixture.tcl's oscillator_deck, key divider) with vctrl held at the bias's
 #      vmid, the logic's counts of divided edges computed from the fixture's frequencies; the runs side by
 #      side, the code the search needs next with the two that may follow it (band_search_side).
 #      Calibration failed is an error: the bench can't run.

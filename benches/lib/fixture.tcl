@@ -1,8 +1,11 @@
-# The oscillator fixture shared by the benches: the vco with its bias, both out_buffers and the divider,
-# its control voltage held by a source referenced to vdd (the loop filter's rail), band and ratio pins
-# driven from the rails through resistors. It serves the loop bench's band search and preset, as the logic's band search
+# The oscillator fixture shared by the benches: the vco with its bias, both out_buffers and the divider
+# (in the fixture's frequency runs its input stage alone: oscillator_deck's key divider), its control
+# voltage held by a source referenced to vdd (the loop filter's rail), band and ratio pins driven from
+# the rails through resistors. It serves the loop bench's band search and preset, as the logic's band search
 # serves the PLL.
 source [file join [file dirname [file normalize [info script]]] overrides.tcl]
+# the divider's input stage of the oscillator bench (divider_lines), where it is not loaded yet
+if {[info commands ::avrin::vcoramp::divider_stage] eq ""} { source [file join [file dirname [file normalize [info script]]] vco_ramp.tcl] }
 namespace eval ::avrin::fixture {
     # Blocks that stand as their behavioural models (model/bhv_NAME.sp) in place of the transistors: the
     # swap of the design flow (AVRIN_BHV="pfd charge_pump ..."), read through benches/lib/overrides.tcl:
@@ -466,8 +469,8 @@ proc ::avrin::fixture::run_group {dir runs {tries ""}} {
 # benches/lib/vco_ramp.tcl, 5.5 ns); counted from 1 ns, the fixture read 0.10 % (tt) and 0.21 % (ss_hot)
 # high, and the loop then locked 1.5 and 4 mV above its preset, a start that the slow zero took hundreds
 # of ns to work off (docs/failures/loop-fixture-unsettled.md).
-# The corner dict may hold two keys more, which only the loop bench's preset sets (every other run's deck
-# is as without them):
+# The corner dict may hold the key divider (whole or stage, below) and three keys more, which only the
+# loop bench's preset sets (every other run's deck is as without them):
 #   ic    a dict NODE -> V: those nodes of the fixture (vbn, vcm) started at V (.ic), not where the
 #         operating point puts them: the bias's slow outputs started where the running ring holds them
 #         (benches/lib/pll_run.tcl, slow_start; docs/failures/loop-ff-cold-vbn-creep.md);
@@ -488,6 +491,50 @@ proc ::avrin::fixture::tmax {} {
     variable TMAX_DEFAULT
     return [expr {[info exists ::TMAX] ? $::TMAX : $TMAX_DEFAULT}]
 }
+# The divider of the oscillator deck, the corner dict's key divider (divider_kind; divider_lines writes it):
+#   whole  the divider as the PLL has it (spice/divider.spice: div2_tspc, then the counter at M = 8 with
+#          its ratio pins tied, and fb with its wire): the default, and the deck that the mismatch
+#          bench's ring deck cuts down itself (benches/lib/mismatch_bench.tcl, ring_deck);
+#   stage  its input stage alone, as the oscillator bench loads its buffer (::avrin::vcoramp::divider_stage:
+#          div2_tspc, on its q2 the counter's clock load C_CNT in place of the counter, and on q2 and q2b
+#          the wires that the divider gives them), where the divider's instance stood.
+# The frequency is read at divclk, the buffer's output, ahead of div2_tspc: the counter, two stages behind
+# the buffer, moved the ring's periods by under 1e-7 in the oscillator bench's check of the same cut
+# (benches/lib/vco_ramp.tcl, C_CNT; docs/vco-ramp-check.md), and it is 166 of the fixture deck's
+# transistor instances; docs/failures/fixture-counter-cut.md has the fixture's own check (f, CPU, and the
+# loop bench's preset at each corner with and without it).
+# Every fixture run (oscillator_run) takes the stage (run_divider), but where its corner dict holds a
+# transform (the loop_mc bench's seeds: the deck mapped onto the PLL deck's devices at their paths, where
+# the stage has no instance of its own) or the divider stands as its behavioural model (AVRIN_BHV: the
+# stage is transistors): there the whole divider stays.
+proc ::avrin::fixture::divider_kind {corner} {
+    if {![dict exists $corner divider]} { return whole }
+    set kind [dict get $corner divider]
+    if {$kind ni {whole stage}} { error "oscillator_deck: the divider is whole or stage, not '$kind'" }
+    return $kind
+}
+proc ::avrin::fixture::run_divider {corner} {
+    variable bhv
+    return [expr {[dict exists $corner transform] || "divider" in $bhv ? "whole" : "stage"}]
+}
+# The divider's lines of the oscillator deck for KIND (whole or stage): {TIES INSTANCE WIRES}, the ratio
+# pins' ties (before the vco), the instance lines (after both buffers) and the wires (among the deck's).
+proc ::avrin::fixture::divider_lines {kind} {
+    switch -- $kind {
+        whole {
+            set ties {}
+            foreach name {m0 m1 m2 m3} bit [code_bits 8 4] { lappend ties [tie $name $bit vdd_b] }
+            return [list $ties [list "xdiv divclk m0 m1 m2 m3 fb vdd 0 [block divider]"] [list "cw8 fb 0 {cwire}"]]
+        }
+        stage {
+            if {"divider" in $::avrin::fixture::bhv} { error "oscillator_deck: the divider's input stage is transistors, and AVRIN_BHV names the divider" }
+            return [list {} [list "* the divider's input stage alone (its counter's clock load on q2), as the oscillator bench loads its buffer" \
+                {*}[::avrin::vcoramp::divider_stage divclk $::avrin::vcoramp::C_CNT]] \
+                [list "cw_q2 q2 0 {cwire}" "cw_q2b q2b 0 {cwire}"]]
+        }
+    }
+    error "oscillator_deck: the divider is whole or stage, not '$kind'"
+}
 proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
     variable T_RING
     variable RUN_AFTER
@@ -504,13 +551,14 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
         "vctl vdd vctrl {vdd-$vctrl}" \
         [tie en 1 vdd_b] "xbias en vbn vbp vmid vcm vdd 0 [block bias_cgm]"]
     foreach name {b0 b1 b2 b3} bit [code_bits $band 4] { lappend lines [tie $name $bit vdd_b] }
-    foreach name {m0 m1 m2 m3} bit [code_bits 8 4] { lappend lines [tie $name $bit vdd_b] }
-    lappend lines "xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 [block vco]" \
+    set divider [divider_kind $corner]
+    lassign [divider_lines $divider] ties div wires
+    lappend lines {*}$ties "xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 [block vco]" \
         "xbo outp outn clk_out vbn vdd 0 [block out_buffer]" "xbd outp outn divclk vbn vdd 0 [block out_buffer]" \
-        "xdiv divclk m0 m1 m2 m3 fb vdd 0 [block divider]" \
+        {*}$div \
         "xroot 0 vdd_b clk_out root BUFx12f_ASAP7_75t_R" "croot root 0 {20f*cscale}" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
-        "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" "cw8 fb 0 {cwire}" "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" "cw11 vcm 0 {cwire}" \
+        "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" {*}$wires "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" "cw11 vcm 0 {cwire}" \
         ".ic v(outp)={vdd} v(outn)={vdd-0.3}"
     if {![dict exists $corner long]} {
         lappend lines ".tran 1p [expr {$T_RING + $RUN_AFTER}] 0 [tmax]" \
@@ -574,8 +622,10 @@ proc ::avrin::fixture::through {corner name make setting} {
 }
 
 # oscillator_run CORNER BAND VCTRL -> the fixture run's figures (f_hz, and the creep's measures where the
-# corner asks for them); frequency: its f_hz alone.
+# corner asks for them); frequency: its f_hz alone. The run's divider is the corner's key divider where
+# it names one, else run_divider's choice.
 proc ::avrin::fixture::oscillator_run {corner band vctrl} {
+    if {![dict exists $corner divider]} { dict set corner divider [run_divider $corner] }
     set name [format "osc_b%02d_%s" $band [string map {. p - m} [format %.3f $vctrl]]]
     set figures [run_shunted [dict get $corner dir] $name [list ::avrin::fixture::through $corner $name [list ::avrin::fixture::oscillator_deck $corner $band $vctrl]]]
     if {![dict exists $figures f_hz]} { error "the fixture printed no f_hz for band $band" }
