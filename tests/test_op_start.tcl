@@ -292,6 +292,55 @@ check "a fixed setting failing: AVRIN OP, not another shunt" \
 set fail_run {}
 check "a try neither free nor a shunt refused" [refused { capture { ::avrin::fixture::run_shunted $dir d11 {writer tran} {} fake_run {ic} } } "*neither free nor a shunt*"]
 
+# ---- "free R": the finding runs' shunts from R on; FOUND the one that served ----
+set runs_seen {}; set find_seen {}; set fail_find {}; set fail_run {}
+lassign [ok { capture { ::avrin::fixture::run_shunted $dir d20 {writer tran} {} fake_run [list {free 1e10} 1e9] } }] r out
+check "free R: the first finding run at R (1e10), served free" [expr {$find_seen eq {1e10} && $::avrin::fixture::served eq "free" && $out eq ""}]
+check "free R: found holds the finding run's shunt (1e10)" [expr {$::avrin::fixture::found eq "1e10"}]
+set find_seen {}; set fail_find {1e10}
+ok { capture { ::avrin::fixture::run_shunted $dir d21 {writer tran} {} fake_run [list {free 1e10}] } }
+check "free R: R failing, the others in RSHUNTS' order (1e9, 1e8 ...)" [expr {$find_seen eq {1e10 1e9} && $::avrin::fixture::found eq "1e9"}]
+set find_seen {}; set fail_find {1e9}
+ok { capture { ::avrin::fixture::run_shunted $dir d22 {writer tran} {} fake_run } }
+check "free: found after a failed 1e9 is 1e10" [expr {$find_seen eq {1e9 1e10} && $::avrin::fixture::found eq "1e10"}]
+set fail_find {}
+ok { capture { ::avrin::fixture::run_shunted $dir d23 {writer tran} {} fake_run 1e9 } }
+check "a numeric try: found empty" [expr {$::avrin::fixture::served eq "1e9" && $::avrin::fixture::found eq ""}]
+check "free R with a garbled R refused" [refused { capture { ::avrin::fixture::run_shunted $dir d24 {writer tran} {} fake_run [list {free x}] } } "*not a shunt in Ohm*"]
+
+# ---- "start FILE": another run's start, no finding run ----
+set fh [open [file join $dir other.ic.used] w]; puts $fh "* other.sp's start\n.ic v(xd.a)=0.5\n.nodeset v(n1)=0.25"; close $fh
+set runs_seen {}; set find_seen {}
+lassign [ok { capture { ::avrin::fixture::run_shunted $dir d25 {writer tran} {} fake_run [list [list start [file join $dir other.ic.used]] free 1e9] } }] r out
+check "start: the run's result, served free, no finding run, no note" [expr {$r eq {f 1.5} && $::avrin::fixture::served eq "free" && $find_seen eq {} && $out eq ""}]
+lassign [lindex $runs_seen end] rdeck rsh rinc rictext
+check "start: the deck run without a shunt from its own NAME.ic" [expr {$rdeck eq "d25.sp" && $rsh eq "none" && $rinc eq [file join $dir d25.ic]}]
+check "start: NAME.ic holds FILE's lines (.ic and .nodeset as they served)" [expr {[string match "*\n.ic v(xd.a)=0.5\n.nodeset v(n1)=0.25*" $rictext] && [string match "* d25.sp's start: other.ic.used*" $rictext]}]
+check "start: NAME.ic renamed once read, FILE kept" [expr {![file exists [file join $dir d25.ic]] && [file exists [file join $dir d25.ic.used]] && [file exists [file join $dir other.ic.used]]}]
+check "start: found empty (no finding run of its own)" [expr {$::avrin::fixture::found eq ""}]
+set runs_seen {}; set find_seen {}; set fail_run [list "*v(xd.a)=0.5*"]
+proc fake_run_ic {deck log mayfail} {
+    set inc ""
+    regexp {\.include (\S+\.ic)} [slurp $deck] -> inc
+    set t [expr {$inc ne "" ? [slurp $inc] : ""}]
+    lappend ::runs_seen $t
+    set fh [open $log w]; puts $fh "log"; close $fh
+    foreach p $::fail_run { if {[string match $p $t]} { error "ngspice failed on [file tail $deck]: Error: Transient op failed, timestep too small" } }
+    return ok
+}
+lassign [ok { capture { ::avrin::fixture::run_shunted $dir d26 {writer tran} {} fake_run_ic [list [list start [file join $dir other.ic.used]] free 1e9] } }] r out
+check "start failing on its operating point: the next try (free, its own finding run) serves" \
+    [expr {$r eq "ok" && $find_seen eq {1e9} && [llength $runs_seen] == 2 && $::avrin::fixture::served eq "free" && $::avrin::fixture::found eq "1e9"}]
+check "start failing: its log kept" [file exists [file join $dir d26.start.log]]
+set fail_run {}
+check "start: a FILE that can't be read is an error" [refused { capture { ::avrin::fixture::run_shunted $dir d27 {writer tran} {} fake_run [list [list start [file join $dir none.ic.used]] free] } } "*can't be read*"]
+set crash_run [list "*.ic\n*"]
+check "start: another failure raised at once" [refused { capture { ::avrin::fixture::run_shunted $dir d28 {writer tran} {} fake_run [list [list start [file join $dir other.ic.used]] free] } } "*no such vector*"]
+set crash_run {}
+set runs_seen {}
+lassign [ok { capture { ::avrin::fixture::run_shunted $dir d29 {writer own} {} fake_run [list [list start [file join $dir other.ic.used]] 1e9] } }] r out
+check "own options line: a start try left out, the shunt alone" [expr {[llength $runs_seen] == 1 && [lindex $runs_seen 0 1] eq "1e9"}]
+
 # ---- run_group: one setting for a pair ----
 proc writer_hi {setting} { return "* hi\n[writer tran $setting]" }
 set runs_seen {}; set fail_run [list "\\* hi\n*.ic\n*"]

@@ -199,4 +199,40 @@ set r1 [ok {::avrin::fixture::band_search_side {} 4e9 [file join $here cases par
 check "band_search_side: one slot runs the serial search's codes alone, in its order (8 12 10 9)" [expr {[dict get $r1 band] == 10 && [dict get $r1 runs] == [dict size [dict get $serial tried]] && [dict keys [dict get $r1 tried]] eq [dict keys [dict get $serial tried]]}]
 set ::avrin::fixture::SLOTS 3
 
+# ---- the pre-runs' and the main run's operating-point tries (pre_tries, main_tries, main_run_found) ----
+set dflt $::avrin::fixture::tries
+check "pre_tries: after a pre-run served free from a 10 GOhm finding run: free 1e10 first, then the shunts" \
+    [expr {[pre_tries free 1e10] eq [list {free 1e10} {*}[lrange $dflt 1 end]]}]
+check "pre_tries: after a shunted pre-run: the default tries" [expr {[pre_tries 1e9 {}] eq ""}]
+check "pre_tries: after a free run with no finding run: the default tries" [expr {[pre_tries free {}] eq ""}]
+check "main_tries: after a free pre-run from a finding run: its start first, then the default tries" \
+    [expr {[main_tries free 1e9 /r/pll_pre.ic.used] eq [list {start /r/pll_pre.ic.used} {*}$dflt]}]
+check "main_tries: after a pre-run with a 1e10 shunt: that shunt first, the rest in order" \
+    [expr {[main_tries 1e10 {} /r/x] eq [list 1e10 free 1e9 1e8 3e9 3e8]}]
+check "main_tries: after a free run with no finding run: the default tries" [expr {[main_tries free {} /r/x] eq ""}]
+# main_run_found with stubbed runs: pass 1 served free at 1e10, pass 2 takes that first; the main run
+# starts from the last pre-run's start
+namespace eval ::stub {}
+rename find_first_edge ::stub::find_first_edge
+rename main_run ::stub::main_run
+set seen_pre {}
+proc find_first_edge {vstart thold deck tries} {
+    lappend ::seen_pre $tries
+    set ::avrin::fixture::served free; set ::avrin::fixture::found 1e10
+    return [list 7.3e-9 7.5e-9 [dict create time {0 7.2e-9 7.5e-9} v(xpll.xlf.n1) {0.3 0.3001 0.3001}]]
+}
+proc main_run {vstart t0 thold deck tries} { set ::seen_main $tries; return [dict create verdict {} cpu_s 1 data x] }
+set keep [lmap g {PHASE_STEP HOLD_LEAD HOLD_MIN HOLD_AFTER path dir} { expr {[info exists ::$g] ? [list $g [set ::$g]] : {}} }]
+set PHASE_STEP 100e-12; set path 45e-12; set dir /r
+if {![info exists HOLD_LEAD]} { set HOLD_LEAD 2e-9; set HOLD_MIN 0.3e-9; set HOLD_AFTER 0.5e-9 }
+set mr [ok {main_run_found [list 0.3 0.3]}]
+check "main_run_found: the first pre-run with the default tries, the second with free 1e10 first" \
+    [expr {[llength $seen_pre] == 2 && [lindex $seen_pre 0] eq "" && [lindex $seen_pre 1] eq [list {free 1e10} {*}[lrange $dflt 1 end]]}]
+check "main_run_found: the main run from the second pre-run's start (pll_pre.ic.used in the bench's folder)" \
+    [expr {[info exists seen_main] && [lindex $seen_main 0] eq [list start [file join /r pll_pre.ic.used]]}]
+rename find_first_edge {}; rename main_run {}
+rename ::stub::find_first_edge find_first_edge
+rename ::stub::main_run main_run
+foreach kv $keep { if {[llength $kv]} { set ::[lindex $kv 0] [lindex $kv 1] } }
+
 puts "$passed passed, $failed failed"

@@ -91,11 +91,13 @@ proc ::avrin::fixture::tie {name bit supply} {
 #   R      a number: the deck run with a node shunt of R Ohm throughout, as before; a fallback, which
 #          prints "note: NAME: operating point with a node shunt of R Ohm" on stdout.
 # TRIES is the default sequence; RSHUNTS are the finding runs' shunts and the fallbacks'. SERVED holds the
-# try that served run_shunted's last call (free or R).
+# try that served run_shunted's last call (free or R); FOUND, where that was free, the finding run's
+# shunt that served it (empty for a start taken from another run, "start FILE", and for a numeric try).
 namespace eval ::avrin::fixture {
     variable rshunts {1e9 1e10 1e8 3e9 3e8}
     variable tries [list free {*}$rshunts]
     variable served {}
+    variable found {}
     # the batch run of a finding deck (a command prefix called with deck and log)
     variable find_run ::avrin::ng::run
 }
@@ -310,10 +312,19 @@ proc ::avrin::fixture::op_failed {message} {
 #         then DIR/NAME.sp without a shunt, its start in DIR/NAME.ic (renamed NAME.ic.used once the run
 #         has read it): the held blocks' nodes held, then (log NAME.ic.held.log kept if that fails)
 #         every node held, noted; a deck with no .tran runs with "none";
+#   free R  as free, the finding runs' shunts in the order R, then RSHUNTS' others: a later run of
+#         the same circuit (the loop bench's second pre-run) first takes the shunt that served the run
+#         before it, whose finding runs at the shunts ahead of it failed;
+#   start FILE  no finding run: FILE, the start of a run that served free (its NAME.ic.used), copied to
+#         DIR/NAME.ic, and DIR/NAME.sp run from it without a shunt, as a free try runs from its own (the
+#         .ic and .nodeset lines that served that run). Only for a deck whose operating point is that
+#         run's (the loop bench's main run and its second pre-run: the same deck up to the reference's
+#         first edge); a FILE that can't be read is an error, not a try that failed;
 #   R     DIR/NAME.sp with a node shunt of R Ohm; the note line says so; a failed try's log is kept as
 #         NAME.rR.log.
 # A writer that does not take its options from op_options (its text lacks op_options' line) is run with
-# the numeric tries alone, as before. The try that served is left in ::avrin::fixture::served.
+# the numeric tries alone, as before. The try that served is left in ::avrin::fixture::served (free for
+# "free R" and "start FILE": no shunt in the run), the finding run's shunt in ::avrin::fixture::found.
 # One setting for a group of runs (the two runs of a pushing pair): run_group, or
 #     set a [run_shunted $dir lo $make_lo]
 #     set b [run_shunted $dir hi $make_hi {} ::avrin::ng::run [list $::avrin::fixture::served]]
@@ -322,18 +333,45 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng:
     variable rshunts
     variable served
     variable find_run
+    variable found
     if {$tries eq ""} { set tries $::avrin::fixture::tries }
     set served {}
+    set found {}
     set deck [file join $dir $name.sp]
     set log  [file join $dir $name.log]
     # a writer of its own options line takes a shunt only
     set probe [{*}$make [list find [lindex $rshunts 0]]]
     if {[string first [op_options [list find [lindex $rshunts 0]]] $probe] < 0} {
-        set tries [lsearch -all -inline -not -exact $tries free]
+        set tries [lsearch -all -inline -not -regexp $tries {^(free|start)\M}]
         if {![llength $tries]} { error "$name: the deck writes its own options line, and only the shunt-free try was asked" }
     }
     set figures "no try"
     foreach try $tries {
+        if {[lindex $try 0] eq "start" && [llength $try] == 2} {
+            set from [lindex $try 1]
+            if {![file readable $from]} { error "$name: the start $from can't be read" }
+            set icfile [file normalize [file join $dir $name.ic]]
+            set fh [open $from]; set st [read $fh]; close $fh
+            set fh [open $icfile w]
+            puts $fh "* $name.sp's start: [file tail $from], the start of a run with the same operating point"
+            puts -nonewline $fh $st
+            close $fh
+            set fh [open $deck w]; puts $fh [{*}$make [list ic $icfile]]; close $fh
+            set status [catch {{*}$run $deck $log $mayfail} figures]
+            file rename -force $icfile $icfile.used
+            if {!$status} { set served free; return $figures }
+            catch {file copy -force $log [file join $dir $name.start.log]}
+            if {![op_failed $figures]} { error $figures }
+            puts stderr "$name: the run from [file tail $from]: $figures"
+            continue
+        }
+        set order $rshunts
+        if {[lindex $try 0] eq "free" && [llength $try] == 2} {
+            set first [lindex $try 1]
+            if {![string is double -strict $first] || !($first > 0)} { error "run_shunted: a try 'free $first' whose first shunt is not a shunt in Ohm" }
+            set order [list $first {*}[lsearch -all -inline -not -exact $rshunts $first]]
+            set try free
+        }
         if {$try eq "free"} {
             if {![has_tran $probe]} {
                 set fh [open $deck w]; puts $fh [{*}$make none]; close $fh
@@ -359,16 +397,16 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng:
             }
             set fdeck [file join $dir $name.op.sp]
             set flog  [file join $dir $name.op.log]
-            set found 0
-            foreach r $rshunts {
+            set ok 0
+            foreach r $order {
                 set text [{*}$make [list find $r]]
                 set fh [open $fdeck w]; puts $fh [op_find_deck $text]; close $fh
-                if {![catch {{*}$find_run $fdeck $flog} figures]} { set found 1; break }
+                if {![catch {{*}$find_run $fdeck $flog} figures]} { set ok 1; break }
                 catch {file copy -force $flog [file join $dir $name.op.r$r.log]}
                 if {![op_failed $figures]} { error $figures }
                 puts stderr "$name: finding run at rshunt $r: $figures"
             }
-            if {!$found} { continue }
+            if {!$ok} { continue }
             set fh [open $flog]; set ltext [read $fh]; close $fh
             set nodes [op_listing $ltext]
             set icfile [file normalize [file join $dir $name.ic]]
@@ -388,6 +426,7 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng:
                 file rename -force $icfile $icfile.used
                 if {!$status} {
                     set served free
+                    set found $r
                     if {$held eq "all"} { puts "note: $name: every node held at t = 0 at a run's with a node shunt of $r Ohm (no shunt in the run)" }
                     return $figures
                 }

@@ -300,14 +300,14 @@ proc run_steps {h t0 tstop} {
 # pll_main.sp, its log, and the record pll_main.dat (SAVED) in the bench's folder. Returns {verdict V
 # cpu_s S data FILE}: V as run_verdict gives it (state settling where the run reached its end neither
 # settled nor lost), S the CPU time of the run.
-proc main_run {vstart t0 thold {deck pll_deck}} {
+proc main_run {vstart t0 thold {deck pll_deck} {tries ""}} {
     global dir corner band tref SETTLE_NS WINDOW STEP_CYCLES HALT_PHASE SAVED
     set ncycles [expr {int(ceil($SETTLE_NS * 1e-9 / $tref)) + $WINDOW + 1}]
     set tstop [expr {$t0 + $ncycles * $tref}]
     set data [file join $dir pll_main.dat]
     set cpu0 [::avrin::ng::cpu_s]
     set h [::avrin::fixture::run_shunted $dir pll_main [list {*}$deck $corner $band $vstart $thold $t0 $tstop steps] {} \
-               [list first_step [expr {$t0 + ($STEP_CYCLES + $HALT_PHASE) * $tref}]]]
+               [list first_step [expr {$t0 + ($STEP_CYCLES + $HALT_PHASE) * $tref}]] $tries]
     ::avrin::ng::command $h "set wr_singlescale"
     ::avrin::ng::command $h "set wr_vecnames"
     ::avrin::ng::command $h "option numdgt=12"
@@ -350,9 +350,11 @@ proc main_run_found {vstart {deck pll_deck}} {
     # / 2 in one, resolved in the other), and the main run's first divided edge then came 1.9 ns from the
     # pre-run's (ss_hot, docs/failures/loop-c1-start-divider-state.md).
     set vrun $vstart
+    set tries ""
     foreach pass {1 2} {
         for {set try 1} {1} {incr try} {
-            lassign [find_first_edge $vrun $thold $deck] e tlast c1wave
+            lassign [find_first_edge $vrun $thold $deck $tries] e tlast c1wave
+            set tries [pre_tries $::avrin::fixture::served $::avrin::fixture::found]
             set pre_ns [expr {$pre_ns + $tlast}]
             if {$e - $PHASE_STEP - $path - $thold >= $HOLD_LEAD} break
             if {$try >= 3} { error "pll_pre: the divided clock's edge after hold's fall came within [expr {$HOLD_LEAD * 1e9}] ns of it in 3 pre-runs" }
@@ -371,18 +373,40 @@ proc main_run_found {vstart {deck pll_deck}} {
         }
     }
     set pre_cpu [expr {[::avrin::ng::cpu_s] - $cpu0}]
-    set run [main_run $vrun $t0 $thold $deck]
+    set run [main_run $vrun $t0 $thold $deck [main_tries $::avrin::fixture::served $::avrin::fixture::found [file join $::dir pll_pre.ic.used]]]
     return [dict merge $run [dict create t0 $t0 thold $thold first $e pre_cpu_s $pre_cpu pre_ns $pre_ns \
         c1_move [dict get $comp move] vc1_main [dict get $comp start]]]
+}
+# The operating point's tries of the pre-runs after the first and of the main run, from the try that
+# served the pre-run before (SERVED, FOUND: ::avrin::fixture::served and found after it). A pre-run
+# after one that served free takes first the finding runs' shunt that served that one (at ss_hot every
+# pre-run's finding run failed at 1 GOhm and served at 10 GOhm: the .ci/run of 9894128): "free R",
+# then the default fallbacks; after one that served otherwise, the default tries. The main run, after a
+# second pre-run that served free from a finding run (FOUND not empty), starts from that pre-run's start
+# (START, its pll_pre.ic.used):
+# up to the reference's first edge the two decks are one (the same operating point: in the .ci/run of
+# 9894128 the two starts were the same at every node at tt, ss_hot and ff_cold), and the main run must
+# be that pre-run's own run (docs/failures/loop-c1-start-divider-state.md); it makes no finding runs
+# of its own, then, and falls back to them where that start fails. After a pre-run that served with a
+# shunt, the main run takes that shunt first.
+proc pre_tries {served found} {
+    set rest [lsearch -all -inline -not -exact $::avrin::fixture::tries free]
+    if {$served eq "free" && $found ne ""} { return [list [list free $found] {*}$rest] }
+    return ""
+}
+proc main_tries {served found start} {
+    if {$served eq "free" && $found ne ""} { return [list [list start $start] {*}$::avrin::fixture::tries] }
+    if {[string is double -strict $served]} { return [list $served {*}[lsearch -all -inline -not -exact $::avrin::fixture::tries $served]] }
+    return ""
 }
 # The pre-run with hold falling at THOLD: {E TLAST C1}, E the divided clock's first rising edge after
 # THOLD, TLAST where the run halted (E and FIND_STEP at most later), C1 the record of C1's node
 # (read_wrdata's dict: time, v(xpll.xlf.n1)) up to there; an error when no edge comes by FIND_MAX.
-proc find_first_edge {vstart thold deck} {
+proc find_first_edge {vstart thold deck {tries ""}} {
     global dir corner band vdd FIND_STEP FIND_MAX
     set fb_file [file join $dir pll_pre_fb.dat]
     set h [::avrin::fixture::run_shunted $dir pll_pre [list {*}$deck $corner $band $vstart $thold {} $FIND_MAX steps] {} \
-               [list first_step [expr {$thold + $FIND_STEP}]]]
+               [list first_step [expr {$thold + $FIND_STEP}]] $tries]
     ::avrin::ng::command $h "set wr_singlescale"
     ::avrin::ng::command $h "set wr_vecnames"
     ::avrin::ng::command $h "option numdgt=12"
