@@ -32,3 +32,30 @@ the divided edge at 7.557 ns, the second (from the compensated start) at 5.558 n
 first cycle read +100.3 ps; C1 sat -0.0022 mV from its start at the PFD's first reference edge; settled at
 60.1 ns, wander 0.391 ps, static phase 1.14 ps. tt and ff_cold: the two pre-runs found the same edge
 (7.283 and 7.288 ns), settled at 60.0 and 76.0 ns.
+
+## The main run's start taken from the second pre-run (commit 356d916)
+The main run found its operating point afresh (its own finding runs, then its start from them), though
+its deck is the second pre-run's up to the reference's first edge. In the `.ci/run` of 9894128 and in
+`signoff sim` of the loop bench on a54b561 (transistors) the two runs' finding decks differed in the
+reference source's delay alone (no effect at t = 0) and their starts (pll_pre.ic.used, pll_main.ic.used)
+were the same at every node at tt, ss_hot and ff_cold. Now the main run starts from the second
+pre-run's start (run_shunted's try "start FILE"), with its own finding runs only as the fallback where
+that start fails, so the two are one run by construction, not by the finding runs agreeing; and a pre-run
+after the first takes first the finding runs' shunt that served the one before ("free R": at ss_hot in
+9894128's run every finding run at 1 GOhm failed and 10 GOhm served). The saving is small: the main
+run's finding run took 2.4 and 2.6 CPU-s at tt (its deck from a54b561's run, run twice alone), and in
+9894128's run at ss_hot each failed finding run about 9 s of wall. On 356d916 the bench at tt and
+ss_hot (signoff sim, transistors) gave every figure of a54b561's runs to every digit (vpre, the first
+divided edge, first_error_ps, settle_ns, wander, static phase, fout, spur, power, model_error_pct).
+
+## Not done: the pre-runs folded into the main run
+A main run that halts at its own first divided edge E and only then places the reference can't compare
+E: the reference's first edge must reach the PFD PHASE_STEP before E, from a clear PFD, and E is known
+only once it has passed; comparing the next divided edge instead leaves an edge at the PFD alone after
+hold's fall (dn on until the reference comes), the start this bench was built to avoid. Placing the
+reference from the first pre-run's E instead, and checking E at the main run's first halt, fails where
+the two starts' finding runs find other states of the counter: in 9894128's run at ss_hot the two
+pre-runs' edges were 7.557 and 5.558 ns (above), and such a main run would have to be thrown away at its
+first halt (t0 + 17 ns: some 24 ns of run, about 70 CPU-s at 3 CPU-s a ns) and made again. The second pre-run costs about
+20 to 26 CPU-s a corner (pre_cpu_s, both pre-runs, 43 to 52 CPU-s in the runs on a54b561 and 356d916),
+so the fold would save about that where the states agree and lose more where they do not.
