@@ -29,6 +29,17 @@ instance of its own at a path of the PLL deck) or with the divider as its behavi
   and the started vbn and vcm (the preset's last run): 55.27 / 61.83 whole, 34.99 / 39.14 stage (0.63).
   f_hz, t_a and t_b the same to the six digits that ngspice prints (10 fs on t_a and t_b: 1e-6 of the
   48 cycles); the creep measures vbn_d and vcm_d moved by 3 nV and 1.5 nV (of 0.37 and 0.50 V).
+  At ff_cold, band 7 at vmid 0.3826187 V, the band search's run, one after the other (A B A B, the
+  header and cells of that run's ff_cold folder): 25.43 / 24.05 CPU-s whole, 14.42 / 13.82 stage (0.57).
+  Here the 8-cycle reading moved: 3.93635 GHz whole (the `.ci/run`'s own reading), 3.93775 stage
+  (+356 ppm; t_a +0.37 ps, t_b -0.34 ps). divclk's single periods follow the divider's state (div2_tspc's
+  clock load differs between its phases, and the counter's states load q2 in a pattern of its own:
+  benches/lib/vco_ramp.tcl, C_CNT's comment, 1e-3 at ff_cold), and an 8-cycle window of the whole
+  divider catches part of the counter's pattern; with the stage the load repeats every two cycles, which
+  an 8-cycle window averages. The 48-cycle reads of the preset agree (band 7 at 0.404 V: 3.99993 GHz in
+  the `.ci/run`, 3.99994 on a54b561), so the stage's 8-cycle reading is the nearer to the ring's own
+  frequency. It moved the band search's count of code 7 from 62 to 63 of 64 (search_count at ff_cold); the
+  band chosen is the same (7, between k_lo 7 and k_hi 8 at 67).
 - The loop bench at tt, ss_hot and ff_cold, `signoff sim signoff/avrin.toml loop --corner C` on
   a54b561 (transistors, the three corners side by side, one fixture slot each), against the `.ci/run`
   of 9894128: the same band at each corner (11, 13, 7); vpre 0.325180 V at tt (the same to every
