@@ -30,7 +30,9 @@ instance of its own at a path of the PLL deck) or with the divider as its behavi
   f_hz, t_a and t_b the same to the six digits that ngspice prints (10 fs on t_a and t_b: 1e-6 of the
   48 cycles); the creep measures vbn_d and vcm_d moved by 3 nV and 1.5 nV (of 0.37 and 0.50 V).
   At ff_cold, band 7 at vmid 0.3826187 V, the band search's run, one after the other (A B A B, the
-  header and cells of that run's ff_cold folder): 25.43 / 24.05 CPU-s whole, 14.42 / 13.82 stage (0.57).
+  header and cells of that run's ff_cold folder): 25.43 / 24.05 CPU-s whole, 14.42 / 13.82 stage (0.57);
+  band 7 at 0.40401 V over 48 cycles with the creep measures and the started vbn and vcm, side by side
+  in pairs as at tt (load 5): 56.85 / 58.76 whole, 37.30 / 38.41 stage (0.66), f_hz the same to six digits.
   Here the 8-cycle reading moved: 3.93635 GHz whole (the `.ci/run`'s own reading), 3.93775 stage
   (+356 ppm; t_a +0.37 ps, t_b -0.34 ps). divclk's single periods follow the divider's state (div2_tspc's
   clock load differs between its phases, and the counter's states load q2 in a pattern of its own:
@@ -55,6 +57,10 @@ instance of its own at a path of the PLL deck) or with the divider as its behavi
 | model_error_pct | 1.444, 1.477 | 1.520, 1.642 | 2.364, 2.403 |
 | settle_ns | 60.05, 60.05 | 60.06, 60.06 | 76.04, 76.04 |
 
+- The crossed pump's fault (tests/faults/pump_up_dn_crossed.patch applied to a clone of 356d916, the
+  loop bench at tt, signoff sim): the divided clock slipped at 108.05 ns (lost_ns 108.0457, the
+  `.ci/run` of 9894128's fault run 108.0457), lock_tt 4000 ps, vpre as above: the fault is caught as
+  before.
 - The mismatch bench's lock point (band_search_side and preset_vctrl_side as benches/mismatch.tcl
   calls them, this tree's code on the header and cells of the mismatch tt folder of that run): band 11,
   vlock 0.3252337173705931 V and preset_check_ppm -47.5, the same to every digit as that run's.

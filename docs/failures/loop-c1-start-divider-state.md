@@ -44,9 +44,11 @@ that start fails, so the two are one run by construction, not by the finding run
 after the first takes first the finding runs' shunt that served the one before ("free R": at ss_hot in
 9894128's run every finding run at 1 GOhm failed and 10 GOhm served). The saving is small: the main
 run's finding run took 2.4 and 2.6 CPU-s at tt (its deck from a54b561's run, run twice alone), and in
-9894128's run at ss_hot each failed finding run about 9 s of wall. On 356d916 the bench at tt and
-ss_hot (signoff sim, transistors) gave every figure of a54b561's runs to every digit (vpre, the first
-divided edge, first_error_ps, settle_ns, wander, static phase, fout, spur, power, model_error_pct).
+9894128's run at ss_hot each failed finding run about 9 s of wall. On 356d916 the bench at tt,
+ss_hot and ff_cold (signoff sim, transistors) gave every figure of a54b561's runs to every digit (vpre,
+the first divided edge, first_error_ps, settle_ns, wander, static phase, fout, spur, power, duty,
+model_error_pct), with no finding run for pll_main; the crossed pump's fault at tt (its patch on a clone
+of 356d916) slipped at 108.05 ns, as in 9894128's fault run.
 
 ## Not done: the pre-runs folded into the main run
 A main run that halts at its own first divided edge E and only then places the reference can't compare
