@@ -5,7 +5,7 @@ In a `.ci/run` on a clean clone of bcd106a (2026-12-22, stopped by hand once the
 loop bench at ss_hot started its main run 1.9 ns off: the phase error of its first cycles was -1900 to
 -1570 ps, not the 100 ps step; the loop pulled it in through a large swing of C1 (-197 mV/us) and at
 296 ns still sat at +78 ps, C1 drifting +13.5 mV/us. tt and ff_cold ran as designed (settled at 60 and
-76 ns in the bench's signoff sim runs before it and at tt in that CI run). The pre-run had found the divided clock's first edge
+76 ns in the loop bench runs made while designing it and at tt in that CI run). The pre-run had found the divided clock's first edge
 at 7.557 ns and placed the reference's first edge 100 ps before it at the PFD.
 
 ## Cause
