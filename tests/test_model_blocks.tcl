@@ -408,17 +408,20 @@ check "kvs_levels: 0.548 V moved down to 0.53 .. 0.55" [ok { lassign [::avrin::m
 check "kvs_levels: a control outside the range refused" [refused { ::avrin::mblocks::kvs_levels 0.60 0.15 0.55 0.01 } "*outside*"]
 check "kvs_levels: a garbled step refused" [refused { ::avrin::mblocks::kvs_levels 0.30 0.15 0.55 x }]
 # ---- the control path's grid and D(f) ----
+check "kac_bands: the measured bands ascending (2 9 10, not as text)" [ok { expr {[::avrin::mblocks::kac_bands [dict create 10 {} 2 {} 9 {}]] eq {2 9 10}} }]
+check "kac_bands: none refused" [refused { ::avrin::mblocks::kac_bands {} } "*no measured band*"]
+check "kac_bands: a key that is no band refused" [refused { ::avrin::mblocks::kac_bands [dict create 16 {}] } "*not a band*"]
 check "kac_grid: 0.15 .. 0.55 in 25 mV is 17 points, both ends" [ok { set g [::avrin::mblocks::kac_grid 0.15 0.55]; expr {[llength $g] == 17 && [near [lindex $g end] 0.55 1e-9] && [near [lindex $g 1] 0.175 1e-9]} }]
 check "kac_grid: 0.15 .. 0.515 ends at 0.515" [ok { set g [::avrin::mblocks::kac_grid 0.15 0.515]; expr {[near [lindex $g end] 0.515 1e-9] && [near [lindex $g end-1] 0.5 1e-9]} }]
 check "kac_grid: v_hi below v_lo refused" [refused { ::avrin::mblocks::kac_grid 0.5 0.2 }]
 # the control path's deck holds vcm at the level run's value by a source, with no bias_cgm in it
 set kcorner [dict create corner ff_cold vdd 0.735 header h.spice netlist n.spice]
-set kdeck [ok { ::avrin::mblocks::deck_kac $kcorner 0.56147 0.561921 {{0 0.15} {3 0.4}} /tmp/kst none }]
+set kdeck [ok { ::avrin::mblocks::deck_kac $kcorner 0.56147 0.561921 {{0 0.15} {3 0.4}} build/kst none }]
 check "deck_kac: vcm held by a source at 0.561921 V" [expr {[string first "vvcm vcm 0 dc 0.561921" $kdeck] >= 0}]
 check "deck_kac: no bias_cgm instance in it" [expr {![regexp -line {^\s*x\S*\s.*\sbias_cgm\s*$} $kdeck]}]
 check "deck_kac: every varactor copy on vcm (4)" [expr {[regexp -all -line {^xv[abcd] \S+ \S+ \S+ vcm vdd 0 varactor$} $kdeck] == 4}]
 check "deck_kac: the outputs' level and vcm not swapped (vopa at 0.56147)" [expr {[string first "vopa opa 0 dc 0.56147\n" "$kdeck\n"] >= 0}]
-check "deck_kac: a garbled vcm refused" [refused { ::avrin::mblocks::deck_kac $kcorner 0.56147 x {{0 0.15}} /tmp/kst none }]
+check "deck_kac: a garbled vcm refused" [refused { ::avrin::mblocks::deck_kac $kcorner 0.56147 x {{0 0.15}} build/kst none }]
 check "deck_kac_vo: prints vcm (kac_vcm)" [expr {[string first "kac_vcm" [ok { ::avrin::mblocks::deck_kac_vo $kcorner none }]] >= 0}]
 # one point's waveform: fast gates 1 at every frequency, cm gates 1 at DC, 0.8 - 0.1j at the second row
 set kw [dict create frequency {1e5 1e8}]
@@ -451,6 +454,24 @@ check "write_kvsteps: a pair not around its control refused" [refused { ::avrin:
 check "write_kvsteps: none refused" [refused { ::avrin::mblocks::write_kvsteps $tmp2 {} }]
 check "write_kac: a row of 5 fields refused" [refused { ::avrin::mblocks::write_kac $tmp2 {{6 0.3 0.5 1e5 1.0}} } "*not 6*"]
 file delete -force $tmp2
+
+# ---- the pool: jobs in child tclsh processes, their results read back, a failure named ----
+set tmp3 [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] avrin-test-mpool-[pid]]
+file mkdir $tmp3
+set ::avrin::mblocks::root $root
+set ::avrin::mblocks::dir $tmp3
+set ::avrin::mblocks::results [dict create]
+set ::pjobs {{j_a {dict create x [expr {6 * 7}]}} {j_b {dict create y ok}} {j_c {dict create z 3}}}
+proc pnext {} { if {![llength $::pjobs]} { return "" }; set j [lindex $::pjobs 0]; set ::pjobs [lrange $::pjobs 1 end]; return $j }
+check "pool: three jobs, each result read back" [ok { ::avrin::mblocks::pool pnext
+    expr {[dict get [::avrin::mblocks::result j_a] x] == 42 && [dict get [::avrin::mblocks::result j_b] y] eq "ok" && [::avrin::mblocks::have j_c]} }]
+check "pool: a job's CPU time is in its result" [ok { dict exists [::avrin::mblocks::result j_a] cpu_s }]
+set ::pjobs {{j_bad {error "no ring here"}} {j_after {dict create w 1}}}
+set ::avrin::mblocks::SLOTS 1
+check "pool: a failing job fails the pool, named with its message" [refused { ::avrin::mblocks::pool pnext } "*j_bad*no ring here*"]
+check "pool: no job starts after a failure" [ok { expr {![::avrin::mblocks::have j_after]} }]
+set ::avrin::mblocks::SLOTS 2
+file delete -force $tmp3
 
 # ---- the small-signal model's own selftest ----
 set st [catch {exec python3 [file join $root model small_signal.py] --selftest} out]
