@@ -1,8 +1,11 @@
-# The oscillator fixture shared by the benches: the vco with its bias, both out_buffers and the divider,
-# its control voltage held by a source referenced to vdd (the loop filter's rail), band and ratio pins
-# driven from the rails through resistors. It serves the loop bench's band search and preset, as the logic's band search
+# The oscillator fixture shared by the benches: the vco with its bias, both out_buffers and the divider
+# (in the fixture's frequency runs its input stage alone: oscillator_deck's key divider), its control
+# voltage held by a source referenced to vdd (the loop filter's rail), band and ratio pins driven from
+# the rails through resistors. It serves the loop bench's band search and preset, as the logic's band search
 # serves the PLL.
 source [file join [file dirname [file normalize [info script]]] overrides.tcl]
+# the divider's input stage of the oscillator bench (divider_lines), where it is not loaded yet
+if {[info commands ::avrin::vcoramp::divider_stage] eq ""} { source [file join [file dirname [file normalize [info script]]] vco_ramp.tcl] }
 namespace eval ::avrin::fixture {
     # Blocks that stand as their behavioural models (model/bhv_NAME.sp) in place of the transistors: the
     # swap of the design flow (AVRIN_BHV="pfd charge_pump ..."), read through benches/lib/overrides.tcl:
@@ -88,11 +91,13 @@ proc ::avrin::fixture::tie {name bit supply} {
 #   R      a number: the deck run with a node shunt of R Ohm throughout, as before; a fallback, which
 #          prints "note: NAME: operating point with a node shunt of R Ohm" on stdout.
 # TRIES is the default sequence; RSHUNTS are the finding runs' shunts and the fallbacks'. SERVED holds the
-# try that served run_shunted's last call (free or R).
+# try that served run_shunted's last call (free or R); FOUND, where that was free, the finding run's
+# shunt that served it (empty for a start taken from another run, "start FILE", and for a numeric try).
 namespace eval ::avrin::fixture {
     variable rshunts {1e9 1e10 1e8 3e9 3e8}
     variable tries [list free {*}$rshunts]
     variable served {}
+    variable found {}
     # the batch run of a finding deck (a command prefix called with deck and log)
     variable find_run ::avrin::ng::run
 }
@@ -307,10 +312,19 @@ proc ::avrin::fixture::op_failed {message} {
 #         then DIR/NAME.sp without a shunt, its start in DIR/NAME.ic (renamed NAME.ic.used once the run
 #         has read it): the held blocks' nodes held, then (log NAME.ic.held.log kept if that fails)
 #         every node held, noted; a deck with no .tran runs with "none";
+#   free R  as free, the finding runs' shunts in the order R, then RSHUNTS' others: a later run of
+#         the same circuit (the loop bench's second pre-run) first takes the shunt that served the run
+#         before it, whose finding runs at the shunts ahead of it failed;
+#   start FILE  no finding run: FILE, the start of a run that served free (its NAME.ic.used), copied to
+#         DIR/NAME.ic, and DIR/NAME.sp run from it without a shunt, as a free try runs from its own (the
+#         .ic and .nodeset lines that served that run). Only for a deck whose operating point is that
+#         run's (the loop bench's main run and its second pre-run: the same deck up to the reference's
+#         first edge); a FILE that can't be read is an error, not a try that failed;
 #   R     DIR/NAME.sp with a node shunt of R Ohm; the note line says so; a failed try's log is kept as
 #         NAME.rR.log.
 # A writer that does not take its options from op_options (its text lacks op_options' line) is run with
-# the numeric tries alone, as before. The try that served is left in ::avrin::fixture::served.
+# the numeric tries alone, as before. The try that served is left in ::avrin::fixture::served (free for
+# "free R" and "start FILE": no shunt in the run), the finding run's shunt in ::avrin::fixture::found.
 # One setting for a group of runs (the two runs of a pushing pair): run_group, or
 #     set a [run_shunted $dir lo $make_lo]
 #     set b [run_shunted $dir hi $make_hi {} ::avrin::ng::run [list $::avrin::fixture::served]]
@@ -319,18 +333,45 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng:
     variable rshunts
     variable served
     variable find_run
+    variable found
     if {$tries eq ""} { set tries $::avrin::fixture::tries }
     set served {}
+    set found {}
     set deck [file join $dir $name.sp]
     set log  [file join $dir $name.log]
     # a writer of its own options line takes a shunt only
     set probe [{*}$make [list find [lindex $rshunts 0]]]
     if {[string first [op_options [list find [lindex $rshunts 0]]] $probe] < 0} {
-        set tries [lsearch -all -inline -not -exact $tries free]
+        set tries [lsearch -all -inline -not -regexp $tries {^(free|start)\M}]
         if {![llength $tries]} { error "$name: the deck writes its own options line, and only the shunt-free try was asked" }
     }
     set figures "no try"
     foreach try $tries {
+        if {[lindex $try 0] eq "start" && [llength $try] == 2} {
+            set from [lindex $try 1]
+            if {![file readable $from]} { error "$name: the start $from can't be read" }
+            set icfile [file normalize [file join $dir $name.ic]]
+            set fh [open $from]; set st [read $fh]; close $fh
+            set fh [open $icfile w]
+            puts $fh "* $name.sp's start: [file tail $from], the start of a run with the same operating point"
+            puts -nonewline $fh $st
+            close $fh
+            set fh [open $deck w]; puts $fh [{*}$make [list ic $icfile]]; close $fh
+            set status [catch {{*}$run $deck $log $mayfail} figures]
+            file rename -force $icfile $icfile.used
+            if {!$status} { set served free; return $figures }
+            catch {file copy -force $log [file join $dir $name.start.log]}
+            if {![op_failed $figures]} { error $figures }
+            puts stderr "$name: the run from [file tail $from]: $figures"
+            continue
+        }
+        set order $rshunts
+        if {[lindex $try 0] eq "free" && [llength $try] == 2} {
+            set first [lindex $try 1]
+            if {![string is double -strict $first] || !($first > 0)} { error "run_shunted: a try 'free $first' whose first shunt is not a shunt in Ohm" }
+            set order [list $first {*}[lsearch -all -inline -not -exact $rshunts $first]]
+            set try free
+        }
         if {$try eq "free"} {
             if {![has_tran $probe]} {
                 set fh [open $deck w]; puts $fh [{*}$make none]; close $fh
@@ -356,16 +397,16 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng:
             }
             set fdeck [file join $dir $name.op.sp]
             set flog  [file join $dir $name.op.log]
-            set found 0
-            foreach r $rshunts {
+            set ok 0
+            foreach r $order {
                 set text [{*}$make [list find $r]]
                 set fh [open $fdeck w]; puts $fh [op_find_deck $text]; close $fh
-                if {![catch {{*}$find_run $fdeck $flog} figures]} { set found 1; break }
+                if {![catch {{*}$find_run $fdeck $flog} figures]} { set ok 1; break }
                 catch {file copy -force $flog [file join $dir $name.op.r$r.log]}
                 if {![op_failed $figures]} { error $figures }
                 puts stderr "$name: finding run at rshunt $r: $figures"
             }
-            if {!$found} { continue }
+            if {!$ok} { continue }
             set fh [open $flog]; set ltext [read $fh]; close $fh
             set nodes [op_listing $ltext]
             set icfile [file normalize [file join $dir $name.ic]]
@@ -385,6 +426,7 @@ proc ::avrin::fixture::run_shunted {dir name make {mayfail {}} {run ::avrin::ng:
                 file rename -force $icfile $icfile.used
                 if {!$status} {
                     set served free
+                    set found $r
                     if {$held eq "all"} { puts "note: $name: every node held at t = 0 at a run's with a node shunt of $r Ohm (no shunt in the run)" }
                     return $figures
                 }
@@ -466,8 +508,8 @@ proc ::avrin::fixture::run_group {dir runs {tries ""}} {
 # benches/lib/vco_ramp.tcl, 5.5 ns); counted from 1 ns, the fixture read 0.10 % (tt) and 0.21 % (ss_hot)
 # high, and the loop then locked 1.5 and 4 mV above its preset, a start that the slow zero took hundreds
 # of ns to work off (docs/failures/loop-fixture-unsettled.md).
-# The corner dict may hold two keys more, which only the loop bench's preset sets (every other run's deck
-# is as without them):
+# The corner dict may hold the key divider (whole or stage, below) and three keys more, which only the
+# loop bench's preset sets (every other run's deck is as without them):
 #   ic    a dict NODE -> V: those nodes of the fixture (vbn, vcm) started at V (.ic), not where the
 #         operating point puts them: the bias's slow outputs started where the running ring holds them
 #         (benches/lib/pll_run.tcl, slow_start; docs/failures/loop-ff-cold-vbn-creep.md);
@@ -488,6 +530,50 @@ proc ::avrin::fixture::tmax {} {
     variable TMAX_DEFAULT
     return [expr {[info exists ::TMAX] ? $::TMAX : $TMAX_DEFAULT}]
 }
+# The divider of the oscillator deck, the corner dict's key divider (divider_kind; divider_lines writes it):
+#   whole  the divider as the PLL has it (spice/divider.spice: div2_tspc, then the counter at M = 8 with
+#          its ratio pins tied, and fb with its wire): the default, and the deck that the mismatch
+#          bench's ring deck cuts down itself (benches/lib/mismatch_bench.tcl, ring_deck);
+#   stage  its input stage alone, as the oscillator bench loads its buffer (::avrin::vcoramp::divider_stage:
+#          div2_tspc, on its q2 the counter's clock load C_CNT in place of the counter, and on q2 and q2b
+#          the wires that the divider gives them), where the divider's instance stood.
+# The frequency is read at divclk, the buffer's output, ahead of div2_tspc: the counter, two stages behind
+# the buffer, moved the ring's periods by under 1e-7 in the oscillator bench's check of the same cut
+# (benches/lib/vco_ramp.tcl, C_CNT; docs/vco-ramp-check.md), and it is 166 of the fixture deck's
+# transistor instances; docs/failures/fixture-counter-cut.md has the fixture's own check (f, CPU, and the
+# loop bench's preset at each corner with and without it).
+# Every fixture run (oscillator_run) takes the stage (run_divider), but where its corner dict holds a
+# transform (the loop_mc bench's seeds: the deck mapped onto the PLL deck's devices at their paths, where
+# the stage has no instance of its own) or the divider stands as its behavioural model (AVRIN_BHV: the
+# stage is transistors): there the whole divider stays.
+proc ::avrin::fixture::divider_kind {corner} {
+    if {![dict exists $corner divider]} { return whole }
+    set kind [dict get $corner divider]
+    if {$kind ni {whole stage}} { error "oscillator_deck: the divider is whole or stage, not '$kind'" }
+    return $kind
+}
+proc ::avrin::fixture::run_divider {corner} {
+    variable bhv
+    return [expr {[dict exists $corner transform] || "divider" in $bhv ? "whole" : "stage"}]
+}
+# The divider's lines of the oscillator deck for KIND (whole or stage): {TIES INSTANCE WIRES}, the ratio
+# pins' ties (before the vco), the instance lines (after both buffers) and the wires (among the deck's).
+proc ::avrin::fixture::divider_lines {kind} {
+    switch -- $kind {
+        whole {
+            set ties {}
+            foreach name {m0 m1 m2 m3} bit [code_bits 8 4] { lappend ties [tie $name $bit vdd_b] }
+            return [list $ties [list "xdiv divclk m0 m1 m2 m3 fb vdd 0 [block divider]"] [list "cw8 fb 0 {cwire}"]]
+        }
+        stage {
+            if {"divider" in $::avrin::fixture::bhv} { error "oscillator_deck: the divider's input stage is transistors, and AVRIN_BHV names the divider" }
+            return [list {} [list "* the divider's input stage alone (its counter's clock load on q2), as the oscillator bench loads its buffer" \
+                {*}[::avrin::vcoramp::divider_stage divclk $::avrin::vcoramp::C_CNT]] \
+                [list "cw_q2 q2 0 {cwire}" "cw_q2b q2b 0 {cwire}"]]
+        }
+    }
+    error "oscillator_deck: the divider is whole or stage, not '$kind'"
+}
 proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
     variable T_RING
     variable RUN_AFTER
@@ -504,13 +590,14 @@ proc ::avrin::fixture::oscillator_deck {corner band vctrl rshunt} {
         "vctl vdd vctrl {vdd-$vctrl}" \
         [tie en 1 vdd_b] "xbias en vbn vbp vmid vcm vdd 0 [block bias_cgm]"]
     foreach name {b0 b1 b2 b3} bit [code_bits $band 4] { lappend lines [tie $name $bit vdd_b] }
-    foreach name {m0 m1 m2 m3} bit [code_bits 8 4] { lappend lines [tie $name $bit vdd_b] }
-    lappend lines "xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 [block vco]" \
+    set divider [divider_kind $corner]
+    lassign [divider_lines $divider] ties div wires
+    lappend lines {*}$ties "xvco vctrl b0 b1 b2 b3 vbn vcm outp outn vdd 0 [block vco]" \
         "xbo outp outn clk_out vbn vdd 0 [block out_buffer]" "xbd outp outn divclk vbn vdd 0 [block out_buffer]" \
-        "xdiv divclk m0 m1 m2 m3 fb vdd 0 [block divider]" \
+        {*}$div \
         "xroot 0 vdd_b clk_out root BUFx12f_ASAP7_75t_R" "croot root 0 {20f*cscale}" \
         "cw1 vbn 0 {cwire}" "cw2 vbp 0 {cwire}" "cw3 vmid 0 {cwire}" "cw4 outp 0 {cwire}" "cw5 outn 0 {cwire}" \
-        "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" "cw8 fb 0 {cwire}" "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" "cw11 vcm 0 {cwire}" \
+        "cw6 clk_out 0 {cwire}" "cw7 divclk 0 {cwire}" {*}$wires "cw9 root 0 {cwire}" "cw10 vctrl 0 {cwire}" "cw11 vcm 0 {cwire}" \
         ".ic v(outp)={vdd} v(outn)={vdd-0.3}"
     if {![dict exists $corner long]} {
         lappend lines ".tran 1p [expr {$T_RING + $RUN_AFTER}] 0 [tmax]" \
@@ -574,8 +661,10 @@ proc ::avrin::fixture::through {corner name make setting} {
 }
 
 # oscillator_run CORNER BAND VCTRL -> the fixture run's figures (f_hz, and the creep's measures where the
-# corner asks for them); frequency: its f_hz alone.
+# corner asks for them); frequency: its f_hz alone. The run's divider is the corner's key divider where
+# it names one, else run_divider's choice.
 proc ::avrin::fixture::oscillator_run {corner band vctrl} {
+    if {![dict exists $corner divider]} { dict set corner divider [run_divider $corner] }
     set name [format "osc_b%02d_%s" $band [string map {. p - m} [format %.3f $vctrl]]]
     set figures [run_shunted [dict get $corner dir] $name [list ::avrin::fixture::through $corner $name [list ::avrin::fixture::oscillator_deck $corner $band $vctrl]]]
     if {![dict exists $figures f_hz]} { error "the fixture printed no f_hz for band $band" }
