@@ -478,6 +478,110 @@ set st [catch {exec python3 [file join $root model small_signal.py] --selftest} 
 check "model/small_signal.py --selftest passes" [expr {$st == 0 && [regexp {selftest_failures = 0} $out]}]
 if {$st} { puts $out }
 
+# ---- hold_even: a hold over an even count of whole periods (the divider stage's alternating periods) ----
+# Periods alternating 250 ps and 250.1 ps from 1 ns: a window holding 5 whole periods gives the mean of
+# 4 (f = 2 / 500.1 ps), where all 5 read 5 / (3 x 250 + 2 x 250.1 ps) or 5 / (2 x 250 + 3 x 250.1 ps)
+# by the phase; either order of the two periods gives the same even mean.
+proc alt_edges {t0 ta tb n} {
+    set out [list $t0]; set t $t0
+    for {set i 0} {$i < $n} {incr i} { set t [expr {$t + ($i % 2 ? $tb : $ta)}]; lappend out $t }
+    return $out
+}
+set ea [alt_edges 1e-9 250e-12 250.1e-12 12]
+set eb [alt_edges 1e-9 250.1e-12 250e-12 12]
+set fe [expr {2 / 500.1e-12}]
+check "hold_even: 5 whole periods in the window, 4 used: 2 / (250 + 250.1 ps)" [ok {
+    lassign [::avrin::mblocks::hold_even $ea 0.99e-9 [expr {1e-9 + 5.5 * 250e-12}] 4 1e-3] f d np
+    expr {$np == 4 && [rel $f $fe 1e-12]}
+}]
+check "hold_even: the other order of the periods, the same f" [ok {
+    lassign [::avrin::mblocks::hold_even $eb 0.99e-9 [expr {1e-9 + 5.5 * 250e-12}] 4 1e-3] f d np
+    expr {$np == 4 && [rel $f $fe 1e-12]}
+}]
+check "hold_even: the odd mean differs from it (5 periods: 5 / 1250.2 ps, by 4e-5)" [ok {
+    lassign [::avrin::meas::hold_halves $ea 0.99e-9 [expr {1e-9 + 5.5 * 250e-12}]] f
+    expr {[rel $f [expr {5 / 1250.2e-12}] 1e-12] && abs($f / $fe - 1) > 3e-5}
+}]
+check "hold_even: 6 whole periods, all used" [ok {
+    lassign [::avrin::mblocks::hold_even $ea 0.99e-9 [expr {1e-9 + 6.5 * 250e-12}] 4 1e-3] f d np
+    expr {$np == 6 && [rel $f [expr {6 / 1500.3e-12}] 1e-12]}
+}]
+check "hold_even: the halves' drift, signed (periods shortening: positive)" [ok {
+    set e [list 0.0]; set t 0.0
+    foreach T {252e-12 252e-12 250e-12 250e-12} { set t [expr {$t + $T}]; lappend e $t }
+    lassign [::avrin::mblocks::hold_even $e 0 1.1e-9 4 1e-2] f d np
+    expr {$np == 4 && [near $d [expr {(2 / 500e-12 - 2 / 504e-12) / (4 / 1004e-12)}] 1e-9] && $d > 0}
+}]
+check "hold_even: a drift beyond TOL refused" [refused {
+    ::avrin::mblocks::hold_even {0.0 252e-12 504e-12 754e-12 1004e-12} 0 1.1e-9 4 1e-3
+} "*not settled*"]
+check "hold_even: fewer even periods than NMIN refused (5 whole: 4 of 6)" [refused {
+    ::avrin::mblocks::hold_even $ea 0.99e-9 [expr {1e-9 + 5.5 * 250e-12}] 6 1e-3
+} "*fewer than 6*"]
+check "hold_even: an odd NMIN refused" [refused { ::avrin::mblocks::hold_even $ea 0 1e-8 3 1e-3 } "*even integer*"]
+check "hold_even: T1 not above T0 refused" [refused { ::avrin::mblocks::hold_even $ea 2e-9 1e-9 4 1e-3 }]
+check "hold_even: edges not ascending refused" [refused { ::avrin::mblocks::hold_even {0 2e-10 1e-10 3e-10 4e-10 5e-10} 0 1e-9 2 1e-3 }]
+check "hold_even: a garbled edge refused" [refused { ::avrin::mblocks::hold_even {0 2e-10 x 6e-10 8e-10} 0 1e-9 2 1e-3 }]
+
+# ---- held_runs, job_kvsteps, job_steps: one try for every run, f over even counts ----
+# run_band stands in for the runs (as test_vco_lock.tcl's run_push tests): SERVES says which tries each
+# tag's operating point takes (the tag from the run's name); the ring's edges at f(vctrl, vdd) =
+# 4 GHz + 2 GHz/V (vctrl - 0.3 V) - 40 MHz (vdd / 0.7 V - 1) / 1 %, i.e. pushing -1 %/%, with periods
+# alternating by +-1e-4 (odd counts would read them).
+set ::avrin::mblocks::root $root
+set kvcorner [dict create dir /tmp vdd 0.7 corner tt header H netlist N]
+rename ::avrin::vcoramp::run_band ::avrin::vcoramp::run_band_real
+proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}} {setting ""}} {
+    global serves calls
+    set tag [lindex [split $name _] end]
+    if {$setting eq "" || $setting ni [dict get $serves $tag]} {
+        return -code error -errorcode {AVRIN OP} "$name: the operating point failed with every try of $setting"
+    }
+    lappend calls [list $tag $setting]
+    set vdd [dict get $cfg vdd]
+    set vc [expr {[dict exists $p vc] ? [dict get $p vc] : 0.35}]
+    set k [expr {[dict get $p level] eq "lo" ? (1 - [dict get $cfg PUSH]) : (1 + [dict get $cfg PUSH])}]
+    set f [expr {4e9 + 2e9 * ($vc - 0.3) - 40e6 * ($k - 1) / 0.01}]
+    set T [expr {1.0 / $f}]
+    set e [alt_edges 0.3e-9 [expr {$T * (1 - 1e-4)}] [expr {$T * (1 + 1e-4)}] [expr {int([dict get $p end] * $f) - 2}]]
+    return [dict create band {} checks {} setting $setting waves {} edges $e]
+}
+set serves [dict create a {free 1e9} b {free 1e9}]; set calls {}
+set kr [::avrin::mblocks::job_kvsteps $kvcorner 16 11 0.32 3.88e9 4.2e9]
+check "job_kvsteps: kvco 2 GHz/V from the held pair (even counts, the alternation cancelled)" [ok {
+    expr {[rel [dict get $kr kvco] 2e9 1e-6] && [near [dict get $kr v_a] 0.31 1e-12] && [near [dict get $kr v_b] 0.33 1e-12]
+        && [rel [dict get $kr f_a] 4.02e9 1e-8] && [dict get $kr setting] eq "free" && $calls eq {{a free} {b free}}
+        && [dict get $kr checks periods_a] % 2 == 0 && [dict get $kr checks periods_b] >= 4}
+}]
+set serves [dict create a {free 1e9} b {1e9}]; set calls {}
+check "job_kvsteps: b not free: both at 1e9, a made again" [ok {
+    set kr [::avrin::mblocks::job_kvsteps $kvcorner 16 11 0.32 3.88e9 4.2e9]
+    expr {[dict get $kr setting] eq "1e9" && $calls eq {{a free} {a 1e9} {b 1e9}}}
+}]
+set serves [dict create a {1e9} b {1e10}]; set calls {}
+check "job_kvsteps: no try serves both: an error" [refused { ::avrin::mblocks::job_kvsteps $kvcorner 16 11 0.32 3.88e9 4.2e9 } "*no one try*"]
+set serves [dict create vlo {free} vhi {free}]; set calls {}
+set st [::avrin::mblocks::job_steps $kvcorner 11 3.88e9 4.2e9 0.3]
+check "job_steps: pushing -1 %/% at 0.3 V, f_mid 4 GHz, both runs free" [ok {
+    expr {[near [dict get $st pushing_pct] -1.0 1e-6] && [rel [dict get $st f_mid] 4e9 1e-8]
+        && [rel [dict get $st f_mid_vlo] 4.04e9 1e-8] && $calls eq {{vlo free} {vhi free}} && [dict get $st setting] eq "free"}
+}]
+set serves [dict create vlo {free 1e9} bad {free 1e9}]; set calls {}
+rename ::avrin::vcoramp::run_band ::avrin::vcoramp::run_band_stub
+proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}} {setting ""}} {
+    if {[string match *_bad $name]} { error "$name, f_mid_vhi: avrin::meas: not settled" }
+    ::avrin::vcoramp::run_band_stub $cfg $code $p $name $title $extra $setting
+}
+set lvl [::avrin::vcoramp::plan_level [::avrin::mblocks::osc_cfg $kvcorner] 3.88e9 4.2e9 lo 0.3]
+check "held_runs: a failure other than the operating point is raised, not retried" [refused {
+    ::avrin::mblocks::held_runs [::avrin::mblocks::osc_cfg $kvcorner] 11 pair [list [list vlo $lvl t] [list bad $lvl t]]
+} "*pair_bad*not settled*"]
+check "held_runs: ... and the first run was made once" [ok { expr {$calls eq {{vlo free}}} }]
+rename ::avrin::vcoramp::run_band {}
+rename ::avrin::vcoramp::run_band_stub ::avrin::vcoramp::run_band
+rename ::avrin::vcoramp::run_band {}
+rename ::avrin::vcoramp::run_band_real ::avrin::vcoramp::run_band
+
 } message]} {
     check "the tests ran to their end: $message" 0
 }

@@ -37,13 +37,15 @@ namespace eval ::avrin::mblocks {
     variable RATIOS {10 12 14 16 18} ;# N = 2M, M = 5..9: the targets N x FREF
     # Osc: the oscillator bench's settings (benches/lib/vco_ramp.tcl), its hold and ramp only, shorter by
     # OSC_SHORT so that every band of a corner fits in 400 CPU-s (ff_cold's 15 bands took 550 s with the
-    # bench's own: signoff sim, 2026-12-19): the bias's settling 4.5 ns (its first 4-period mean then
-    # within 2.4e-4 at ss_hot, the slowest, under HOLD_TOL: vco_ramp.tcl's T_SETTLE); holds of 2 periods
+    # bench's own: signoff sim, 2026-12-19): the ring's settling 2 ns from its warm start (vco_ramp.tcl's
+    # T_SETTLE; the plans refuse less than the clamp's 1.55 ns), which the curves, the supply pair and the
+    # held pairs all take (the held pair's chord and the pushing against held runs of 14 ns:
+    # docs/failures/model-held-odd-periods.md); holds of 2 periods
     # (f_lo and f_hi, the curve's ends, to about 1e-4); passes of 8 periods, 2.4 ns at least (the lag that
     # the two passes' average cancels grows as 1 / periods; about 14 to 20 points a band). A 2-period hold's
     # halves are single periods: their drift check is held to 1e-3 (ff_cold's f_hi holds drifted up to
     # 2.5e-4 between halves, the turn's relaxation; the curve's ends need no more).
-    variable OSC_SHORT {T_SETTLE 4.5e-9 N_HOLD 2 N_RAMP 8 T_RAMP 2.4e-9 HOLD_TOL 1e-3}
+    variable OSC_SHORT {T_SETTLE 2.0e-9 N_HOLD 2 N_RAMP 8 T_RAMP 2.4e-9 HOLD_TOL 1e-3}
     # The two first bands are planned from probes: the hold at v_lo, a fast step to v_hi and a hold there
     # (PROBE_HOLD each, from the ring's start, the bias not yet settled: its error is up to 1.6 % in the
     # first 3 ns, docs/failures/vco-bench-settling.md), so they are planned with PROBE_MARGIN to spare.
@@ -978,17 +980,85 @@ proc ::avrin::mblocks::job_osc {corner code flo fhi ftop} {
     return [dict create band $b rows [osc_rows $b $fcurve $ccurve] checks $checks]
 }
 
-# The supply holds alone in band CODE at mid control, each in a run of its own from its own operating
-# point (vco_ramp.tcl's run_push: a step inside a run reaches the bias's slow nodes only later):
-# f_mid_vlo, f_mid_vhi (vdd -1 %, +1 %), f_mid (their mean) and pushing_pct, (f_mid_vhi -
-# f_mid_vlo) / f_mid / (2 PUSH): df/f over dvdd/vdd.
+# The supply holds alone in band CODE at mid control (or at VC), each in a run of its own from its own
+# operating point (vco_ramp.tcl's plan_level: a step inside a run reaches the bias's slow nodes only
+# later), both on one try of the operating point (held_runs): f_mid_vlo, f_mid_vhi (vdd -1 %, +1 %),
+# f_mid (their mean) and pushing_pct, (f_mid_vhi - f_mid_vlo) / f_mid / (2 PUSH): df/f over dvdd/vdd,
+# each f over an even count of whole periods (hold_even).
 proc ::avrin::mblocks::job_steps {corner code fmid ftop {vc ""}} {
     set cfg [osc_cfg $corner]
-    set b [::avrin::vcoramp::run_push $cfg $code $fmid $ftop [format "m_steps_b%02d" $code] \
-        [expr {$vc eq "" ? "mid control" : [format "the lock point of N = 16, vctrl %.4f V" $vc]}] $vc]
-    return [dict create f_mid_vlo [dict get $b f_mid_vlo] f_mid_vhi [dict get $b f_mid_vhi] f_mid [dict get $b f_mid] \
-        pushing_pct [expr {([dict get $b f_mid_vhi] - [dict get $b f_mid_vlo]) / [dict get $b f_mid] / (2 * [dict get $cfg PUSH])}] \
-        checks [dict get $b checks]]
+    set what [expr {$vc eq "" ? "mid control" : [format "the lock point of N = 16, vctrl %.4f V" $vc]}]
+    set runs {}
+    foreach level {lo hi} pct {-1 +1} {
+        lappend runs [list v$level [::avrin::vcoramp::plan_level $cfg $fmid $ftop $level $vc] "$what, vdd $pct % from the start"]
+    }
+    set h [held_runs $cfg $code [format "m_steps_b%02d" $code] $runs]
+    set lo [dict get $h vlo f]; set hi [dict get $h vhi f]
+    set mid [expr {($lo + $hi) / 2}]
+    return [dict create f_mid_vlo $lo f_mid_vhi $hi f_mid $mid \
+        pushing_pct [expr {($hi - $lo) / $mid / (2 * [dict get $cfg PUSH])}] \
+        checks [dict create drift_f_mid_vlo [dict get $h vlo drift] drift_f_mid_vhi [dict get $h vhi drift] \
+            periods_vlo [dict get $h vlo np] periods_vhi [dict get $h vhi np]] setting [dict get $h setting]]
+}
+
+# ---- held runs: the supply pair and the held pairs of the gain ----------------------------------
+# A hold's frequency over an even count of the ring's periods: the divider's input stage (div2_tspc)
+# loads the buffer differently in its two phases, so the ring's periods alternate (tt, band 11 at the
+# lock point of N = 16, vdd -1 %, from 4.5 ns: 249.876, 249.942, 249.868, 249.949 ps ..., the two
+# differing by 2.6e-4 of the period, the difference swelling and fading over some 30 periods). A hold
+# of 4.5 to 5.5 planned periods holds 4 or 5 whole ones, by the phase of its first edge, and an odd
+# count carries half a difference over 5, up to 3.5e-5 of f: in the .ci/run of 9894128 and on 427bb39
+# that was as large as a pair's whole settling error (the pushing 2.6e-4 of f, a held pair's chord
+# about 1 % of f). An even count cancels the alternation to the difference's change across the hold.
+# hold_even EDGES T0 T1 NMIN TOL -> {f drift np}: the mean frequency over the whole periods within
+# T0 .. T1, the last left out when their count is odd (np, at least NMIN, even), and the drift
+# (f2 - f1) / f between its halves, np / 2 periods each, at most TOL. Refused: fewer periods, a drift
+# beyond TOL, T1 not above T0, edges not ascending.
+proc ::avrin::mblocks::hold_even {edges t0 t1 nmin tol} {
+    set t0 [num $t0 T0]; set t1 [num $t1 T1]; set tol [num $tol TOL]
+    if {!($t1 > $t0)} { error "avrin::mblocks: hold_even: a hold needs T1 > T0" }
+    if {![string is integer -strict $nmin] || $nmin < 2 || $nmin % 2} { error "avrin::mblocks: hold_even: NMIN must be an even integer >= 2: '$nmin'" }
+    ascending $edges 2 EDGES
+    set w [::avrin::meas::window $edges $t0 $t1]
+    if {[llength $w] % 2 == 0} { set w [lrange $w 0 end-1] }
+    set np [expr {[llength $w] - 1}]
+    if {$np < $nmin} { error "avrin::mblocks: hold_even: $np whole periods (an even count) in \[$t0, $t1\], fewer than $nmin" }
+    set h [expr {$np / 2}]
+    set f  [expr {$np / ([lindex $w end] - [lindex $w 0])}]
+    set fa [expr {$h / ([lindex $w $h] - [lindex $w 0])}]
+    set fb [expr {$h / ([lindex $w end] - [lindex $w $h])}]
+    set drift [expr {($fb - $fa) / $f}]
+    if {abs($drift) > $tol} { error [format "avrin::mblocks: hold_even: not settled in \[%g, %g\]: the halves differ by %.2e of the frequency (at most %.2e)" $t0 $t1 $drift $tol] }
+    return [list $f $drift $np]
+}
+
+# held_runs CFG CODE NAME RUNS -> dict: for each TAG of RUNS (a list of {TAG PLAN TITLE}, PLAN one supply
+# level's, vco_ramp.tcl's plan_level) f, drift and np (hold_even over the plan's hold, N_PUSH periods at
+# least, HOLD_TOL), and setting. Each run is band CODE on its plan from its own operating point
+# (run_band; its files NAME_TAG); all on one try of the fixture's (::avrin::fixture::tries in turn: a
+# run whose operating point fails there, error code AVRIN OP, sends all to the next; any other failure
+# is raised; none serving all is an error): the figures are their differences, and a shunt's current
+# that differs between runs would be read in them (vco_ramp.tcl's run_push, the same rule).
+proc ::avrin::mblocks::held_runs {cfg code name runs} {
+    set last ""
+    foreach try $::avrin::fixture::tries {
+        set out [dict create]
+        set ok 1
+        foreach run $runs {
+            lassign $run tag p title
+            if {[catch {::avrin::vcoramp::run_band $cfg $code $p ${name}_$tag $title {} $try} r opts]} {
+                if {[dict get $opts -errorcode] ne {AVRIN OP}} { return -options $opts $r }
+                set ok 0; set last $r
+                break
+            }
+            set lv [dict get $p level]
+            if {[catch {hold_even [dict get $r edges] [dict get $p v${lv}0] [dict get $p v${lv}1] [dict get $cfg N_PUSH] [dict get $cfg HOLD_TOL]} h]} { error "${name}_$tag: $h" }
+            lassign $h f drift np
+            dict set out $tag [dict create f $f drift $drift np $np]
+        }
+        if {$ok} { dict set out setting $try; return $out }
+    }
+    error "$name: no one try of $::avrin::fixture::tries served every run: $last"
 }
 
 proc ::avrin::mblocks::job_vmid {corner} {
@@ -1132,7 +1202,9 @@ proc ::avrin::mblocks::job_filter {corner vmid rscale cscale} {
 # oscillator is held at vctrl - KVS_DV and vctrl + KVS_DV (moved inside v_lo .. v_hi where one falls
 # outside), nominal vdd, each in a run of its own from its own operating point (vco_ramp.tcl's
 # plan_level with no supply step: every slow node of the bias settled, T_SETTLE, then N_PUSH periods),
-# one try of the operating point serving both (run_push's rule): kvco = (f_b - f_a) / (v_b - v_a).
+# one try of the operating point serving both (held_runs), each f over an even count of whole periods
+# (hold_even: the ring's periods alternate with the divider stage's phase, and a chord of 20 mV spans
+# only 0.8 to 1.3 % of f): kvco = (f_b - f_a) / (v_b - v_a).
 namespace eval ::avrin::mblocks {
     variable KVS_DV 0.01           ;# V each way: the chord's curvature error (f'' dv^2 / 6) under 0.5 % of
                                    ;# kvco on the curves seen (f'' up to about 40 GHz/V^2)
@@ -1180,26 +1252,21 @@ proc ::avrin::mblocks::job_kvsteps {corner n code vc fmin ftop} {
     set vdd [dict get $cfg vdd]
     lassign [kvs_levels $vc [dict get $cfg V_END] [expr {$vdd - [dict get $cfg V_END]}] $KVS_DV] va vb
     set name [format "m_kvs_n%02d_b%02d" $n $code]
-    set last ""
-    foreach try $::avrin::fixture::tries {
-        set ok 1
-        foreach lv {a b} v [list $va $vb] {
-            set p [::avrin::vcoramp::plan_level $cfg $fmin $ftop lo $v]
-            if {[catch {::avrin::vcoramp::run_band $cfg $code $p ${name}_$lv [format "N %d's lock point, vctrl held at %.4f V" $n $v] {} $try} r opts]} {
-                if {[dict get $opts -errorcode] ne {AVRIN OP}} { return -options $opts $r }
-                set ok 0; set last $r
-                break
-            }
-            set f($lv) [dict get $r band f_mid_vlo]
-            set drift($lv) [dict get $r checks drift_f_mid_vlo]
-        }
-        if {$ok} { set setting $try; break }
+    set runs {}
+    foreach lv {a b} v [list $va $vb] {
+        lappend runs [list $lv [::avrin::vcoramp::plan_level $cfg $fmin $ftop lo $v] [format "N %d's lock point, vctrl held at %.4f V" $n $v]]
     }
-    if {![info exists setting]} { error "$name: no one try of $::avrin::fixture::tries served both runs: $last" }
+    set h [held_runs $cfg $code $name $runs]
+    set setting [dict get $h setting]
+    foreach lv {a b} {
+        set f($lv) [dict get $h $lv f]
+        set drift($lv) [dict get $h $lv drift]
+        set np($lv) [dict get $h $lv np]
+    }
     set kv [expr {($f(b) - $f(a)) / ($vb - $va)}]
     if {!($kv > 0)} { error [format "%s: the held pair gives a gain of %.4g Hz/V, not positive (f %.6g at %.4f V, %.6g at %.4f V)" $name $kv $f(a) $va $f(b) $vb] }
     return [dict create n $n band $code vctrl $vc v_a $va v_b $vb f_a $f(a) f_b $f(b) kvco $kv setting $setting \
-        checks [dict create drift_a $drift(a) drift_b $drift(b)]]
+        checks [dict create drift_a $drift(a) drift_b $drift(b) periods_a $np(a) periods_b $np(b)]]
 }
 
 # ---- the control path's lag: Kvco(s) / Kvco(0) from .ac of the varactor and cap_bank cells ---------
