@@ -551,7 +551,7 @@ set kr [::avrin::mblocks::job_kvsteps $kvcorner 16 11 0.32 3.88e9 4.2e9]
 check "job_kvsteps: kvco 2 GHz/V from the held pair (even counts, the alternation cancelled)" [ok {
     expr {[rel [dict get $kr kvco] 2e9 1e-6] && [near [dict get $kr v_a] 0.31 1e-12] && [near [dict get $kr v_b] 0.33 1e-12]
         && [rel [dict get $kr f_a] 4.02e9 1e-8] && [dict get $kr setting] eq "free" && $calls eq {{a free} {b free}}
-        && [dict get $kr checks periods_a] % 2 == 0 && [dict get $kr checks periods_b] >= 4}
+        && [dict get $kr checks periods_a] % 2 == 0 && [dict get $kr checks periods_b] >= $::avrin::mblocks::KVS_N && $::avrin::mblocks::KVS_N == 8}
 }]
 set serves [dict create a {free 1e9} b {1e9}]; set calls {}
 check "job_kvsteps: b not free: both at 1e9, a made again" [ok {

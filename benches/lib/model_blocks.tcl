@@ -1201,13 +1201,17 @@ proc ::avrin::mblocks::job_filter {corner vmid rscale cscale} {
 # lowest control where the band's curve rises through N x 250 MHz, model/small_signal.py's rule) the
 # oscillator is held at vctrl - KVS_DV and vctrl + KVS_DV (moved inside v_lo .. v_hi where one falls
 # outside), nominal vdd, each in a run of its own from its own operating point (vco_ramp.tcl's
-# plan_level with no supply step: every slow node of the bias settled, T_SETTLE, then N_PUSH periods),
+# plan_level with no supply step: every slow node of the bias settled, T_SETTLE, then KVS_N periods),
 # one try of the operating point serving both (held_runs), each f over an even count of whole periods
 # (hold_even: the ring's periods alternate with the divider stage's phase, and a chord of 20 mV spans
 # only 0.8 to 1.3 % of f): kvco = (f_b - f_a) / (v_b - v_a).
 namespace eval ::avrin::mblocks {
     variable KVS_DV 0.01           ;# V each way: the chord's curvature error (f'' dv^2 / 6) under 0.5 % of
                                    ;# kvco on the curves seen (f'' up to about 40 GHz/V^2)
+    variable KVS_N  8              ;# periods of each hold (N_PUSH in the pair's plans): in held runs of 14 ns
+                                   ;# (tt, N = 18 band 13 and N = 14 band 10) the means of 4 periods wandered
+                                   ;# about their settled value by 2.2 to 2.5e-5 rms, of 8 by 5 to 6e-6: 0.3
+                                   ;# against 0.07 % of kvco on a chord of 1.2 % of f
 }
 
 # lock_points CURVES RATIOS FREF -> list of {n band vctrl}: for each N of RATIOS and each band of CURVES
@@ -1248,7 +1252,8 @@ proc ::avrin::mblocks::kvs_levels {vc vlo vhi dv} {
 # length), FTOP at or above it at v_b (the time step).
 proc ::avrin::mblocks::job_kvsteps {corner n code vc fmin ftop} {
     variable KVS_DV
-    set cfg [dict replace [osc_cfg $corner] PUSH 0.0]
+    variable KVS_N
+    set cfg [dict replace [osc_cfg $corner] PUSH 0.0 N_PUSH $KVS_N]
     set vdd [dict get $cfg vdd]
     lassign [kvs_levels $vc [dict get $cfg V_END] [expr {$vdd - [dict get $cfg V_END]}] $KVS_DV] va vb
     set name [format "m_kvs_n%02d_b%02d" $n $code]
