@@ -538,6 +538,7 @@ proc ::avrin::vcoramp::run_band {cfg code p name {title ""} {extra {}} {setting 
         return -code error -errorcode {AVRIN OP} "$name: the operating point failed with every try of $setting"
     }
     lappend calls [list $tag $setting]
+    set ::lastplan $p
     set vdd [dict get $cfg vdd]
     set vc [expr {[dict exists $p vc] ? [dict get $p vc] : 0.35}]
     set k [expr {[dict get $p level] eq "lo" ? (1 - [dict get $cfg PUSH]) : (1 + [dict get $cfg PUSH])}]
@@ -564,7 +565,14 @@ set serves [dict create vlo {free} vhi {free}]; set calls {}
 set st [::avrin::mblocks::job_steps $kvcorner 11 3.88e9 4.2e9 0.3]
 check "job_steps: pushing -1 %/% at 0.3 V, f_mid 4 GHz, both runs free" [ok {
     expr {[near [dict get $st pushing_pct] -1.0 1e-6] && [rel [dict get $st f_mid] 4e9 1e-8]
-        && [rel [dict get $st f_mid_vlo] 4.04e9 1e-8] && $calls eq {{vlo free} {vhi free}} && [dict get $st setting] eq "free"}
+        && [rel [dict get $st f_mid_vlo] 4.04e9 1e-8] && $calls eq {{vlo free} {vhi free}} && [dict get $st setting] eq "free"
+        && [dict get $st checks periods_vlo] >= 8 && [dict get $st checks periods_vlo] % 2 == 0}
+}]
+check "job_steps: its holds from STEPS_SETTLE (3 ns), the held pairs' from OSC_SHORT's T_SETTLE (2 ns)" [ok {
+    set a [near [dict get $::lastplan vhi0] 3e-9 1e-15]
+    set ::serves [dict create a {free} b {free}]
+    ::avrin::mblocks::job_kvsteps $kvcorner 16 11 0.32 3.88e9 4.2e9
+    expr {$a && [near [dict get $::lastplan vlo0] 2e-9 1e-15]}
 }]
 set serves [dict create vlo {free 1e9} bad {free 1e9}]; set calls {}
 rename ::avrin::vcoramp::run_band ::avrin::vcoramp::run_band_stub

@@ -982,11 +982,24 @@ proc ::avrin::mblocks::job_osc {corner code flo fhi ftop} {
 
 # The supply holds alone in band CODE at mid control (or at VC), each in a run of its own from its own
 # operating point (vco_ramp.tcl's plan_level: a step inside a run reaches the bias's slow nodes only
-# later), both on one try of the operating point (held_runs): f_mid_vlo, f_mid_vhi (vdd -1 %, +1 %),
+# later), STEPS_N periods from STEPS_SETTLE, both on one try of the operating point (held_runs): f_mid_vlo, f_mid_vhi (vdd -1 %, +1 %),
 # f_mid (their mean) and pushing_pct, (f_mid_vhi - f_mid_vlo) / f_mid / (2 PUSH): df/f over dvdd/vdd,
 # each f over an even count of whole periods (hold_even).
+namespace eval ::avrin::mblocks {
+    # The supply pair's settle and hold: its figure is a difference of 2.4e-4 of f at tt and 1.0e-4 at
+    # ff_cold over the two runs, where the held pairs' chords are 0.8 to 1.3 %. Read on runs of the
+    # pair's decks held 14 ns (427bb39's, tt band 11 and ff_cold band 7, at the lock point of N = 16;
+    # against the means over the whole periods from 6 ns): from 2 ns over 4 periods -3.5 % and +24 %
+    # (ff_cold's vdd +1 % run still 3.6e-5 of f low at 2 ns, the banks' floating nodes charging), from
+    # 3 ns over 8 periods -2.6 % and +4.3 %, from 4.5 ns over 16 -0.6 % and -8.0 % (the held means
+    # themselves wander by about 1e-5 of f: ff_cold's pushing is known to some 10 %).
+    variable STEPS_SETTLE 3e-9
+    variable STEPS_N      8
+}
 proc ::avrin::mblocks::job_steps {corner code fmid ftop {vc ""}} {
-    set cfg [osc_cfg $corner]
+    variable STEPS_SETTLE
+    variable STEPS_N
+    set cfg [dict replace [osc_cfg $corner] T_SETTLE $STEPS_SETTLE N_PUSH $STEPS_N]
     set what [expr {$vc eq "" ? "mid control" : [format "the lock point of N = 16, vctrl %.4f V" $vc]}]
     set runs {}
     foreach level {lo hi} pct {-1 +1} {
