@@ -122,13 +122,15 @@ bench measures at its own corner on the transistors (benches share no results):
    that can hold N x 250 MHz, its frequency and the capacitance it presents on vctrl (the control
    source's charge a period over its change of vctrl); the gain at every lock point (N = 10..18, each
    band whose curve holds N x 250 MHz) by held steps: the oscillator held at the lock point -10 mV and
-   +10 mV, each in a run of its own from its own operating point, kvco their chord (kvco_steps.csv); the
+   +10 mV, each in a run of its own from its own operating point, 8 periods from 2 ns after the ring's
+   warm start, f over an even count of whole periods (the ring's periods alternate with the divider
+   stage's phase: docs/failures/model-held-odd-periods.md), kvco their chord (kvco_steps.csv); the
    control path's transfer D(f) = Kvco(f) / Kvco(0) on a 25 mV grid of vctrl in every band that the curves
    measured (kvco_ac.csv: .ac of one stage's varactor and cap_bank cells on the ring's balanced output level, the vdd-biased and
    cm-biased slices' Vgs over vctrl's, weighted by the cm slices' share of the capacitance's change at
    4 GHz); the pushing of the band that the logic's search picks at 4 GHz, at the lock point of N = 16 in
    it (a run at each supply level, from its own operating point, where the bias's slow nodes are settled
-   at that supply); the pump's DC currents over the control range;
+   at that supply; 8 periods from 3 ns, an even count); the pump's DC currents over the control range;
    the PFD's delay, reset pulse and reset charge with ref and fb aligned, and its wide threshold; the
    divider's delay at 4 GHz; vmid; the loop filter as built (its netlist's values times rscale and
    cscale, checked by an AC run of the cell within 1 %) and the hold switches' resistances (r_hold, vctrl's

@@ -46,3 +46,6 @@ them) would shorten the pair's two starts and leave the one run's wait after its
 The held pair stays two runs a case (job_kvsteps as at 3815e78). The one run's procedures are not kept.
 The control path's AC run (m_kac) now covers only the bands whose curves were measured, and waits for
 them (kac_bands; the transfer is read at the lock points, which lie in those bands).
+
+Later (docs/failures/model-held-odd-periods.md): the pair's holds read an odd count of alternating
+periods as often as an even one; they now hold 8 periods, an even count, from 2 ns after the warm start.
