@@ -121,7 +121,7 @@ ff_cold). The frequencies beyond 1e-4 are the old start's error, read on its own
 So the new figures are the truer ones. CPU, one deck in turn on the same load (ss_hot, band 12, vdd
 -1 %, mid control; `/usr/bin/time`, user seconds, load about 7): the old deck 7.31 and 7.50, the warm
 start at reltol 1e-4 3.93 and 3.89, at 1e-3 with the pins damped 3.47 and 3.35: medians 7.41, 3.91,
-3.41 (0.46 of the old). The model bench's ramp runs use these decks (with its own 4.5 ns settle):
+3.41 (0.46 of the old). The model bench's ramp runs use these decks (with its own settle, 4.5 ns when these checks were made; 2 ns since c1fe29e, docs/failures/model-held-odd-periods.md):
 its 12 bands at tt (the `.ci/run`'s plans, job_osc, scratch) held ends within 1.5e-4 of that run's
 osc_curves.csv, the ramp's inner points within 3.6e-4 of f and 0.9 % of cvar, 182.6 CPU-s (228.6 in
 that run, alone); with a 2 ns settle the same within 1.3e-4, 2.9e-4 and 0.6 %, 148.7 CPU-s. Two runs of
