@@ -18,3 +18,11 @@ proc near {a b tol} {
     puts "  $a, expected $b +- $tol"
     return 0
 }
+
+# refused SCRIPT ?PATTERN?: 1 when SCRIPT (run at top level) raises an error whose message matches
+# PATTERN; else 0, printing what it returned or the wrong error (a test file may define its own).
+proc refused {script {pattern "*"}} {
+    if {![catch {uplevel #0 $script} r]} { puts "  no error, returned '$r'"; return 0 }
+    if {![string match $pattern $r]} { puts "  wrong error: $r"; return 0 }
+    return 1
+}

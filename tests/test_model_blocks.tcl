@@ -11,11 +11,6 @@ foreach lib {ngspice measure fixture vco_ramp model_blocks} { source [file join 
 source [file join $here check.tcl]
 set cases [file join $here cases]
 
-proc refused {script {pattern "*"}} {
-    if {![catch {uplevel #0 $script} r]} { puts "  no error, returned '$r'"; return 0 }
-    if {![string match $pattern $r]} { puts "  wrong error: $r"; return 0 }
-    return 1
-}
 proc rel {a b tol} { return [near [expr {$a / $b}] 1.0 $tol] }
 
 if {[catch {

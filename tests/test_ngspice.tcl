@@ -59,20 +59,21 @@ unset ::env(OMP_NUM_THREADS)
 set ::avrin::ng::slot_dir [file join $work slots]
 set ::avrin::ng::slot_count 1
 set order [file join $work order.txt]
-set a [open |[list {*}[::avrin::ng::slotted [list sh -c "echo a-start >> $order; sleep 0.6; echo a-end >> $order"]]] r]
-while {![file exists $order]} { after 20 }
-exec {*}[::avrin::ng::slotted [list sh -c "echo b-start >> $order"]]
-close $a
-set fh [open $order]; set lines [split [string trim [read $fh]] \n]; close $fh
-check "slots: with one slot the second run waits for the first" [expr {$lines eq {a-start a-end b-start}}]
-file delete $order
-set ::avrin::ng::slot_count 2
-set a [open |[list {*}[::avrin::ng::slotted [list sh -c "echo a-start >> $order; sleep 0.6; echo a-end >> $order"]]] r]
-while {![file exists $order]} { after 20 }
-exec {*}[::avrin::ng::slotted [list sh -c "echo b-start >> $order"]]
-close $a
-set fh [open $order]; set lines [split [string trim [read $fh]] \n]; close $fh
-check "slots: with two slots the second runs beside the first" [expr {$lines eq {a-start b-start a-end}}]
+# slot_order N: the lines of the order file after a held run (a-start, a sleep, a-end) and a second
+# run started while the first holds its slot, with N slots.
+proc slot_order {n} {
+    global order
+    file delete $order
+    set ::avrin::ng::slot_count $n
+    set a [open |[list {*}[::avrin::ng::slotted [list sh -c "echo a-start >> $order; sleep 0.6; echo a-end >> $order"]]] r]
+    while {![file exists $order]} { after 20 }
+    exec {*}[::avrin::ng::slotted [list sh -c "echo b-start >> $order"]]
+    close $a
+    set fh [open $order]; set lines [split [string trim [read $fh]] \n]; close $fh
+    return $lines
+}
+check "slots: with one slot the second run waits for the first" [expr {[slot_order 1] eq {a-start a-end b-start}}]
+check "slots: with two slots the second runs beside the first" [expr {[slot_order 2] eq {a-start b-start a-end}}]
 set ::avrin::ng::slot_count ""
 set ::avrin::ng::slot_dir [file join $work afile slots]
 set fh [open [file join $work afile] w]; close $fh

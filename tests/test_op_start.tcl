@@ -5,11 +5,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches lib fixture.tcl]
 source [file join $here check.tcl]
-proc refused {script {pattern "*"}} {
-    if {![catch {uplevel #0 $script} r]} { puts "  no error, returned '$r'"; return 0 }
-    if {![string match $pattern $r]} { puts "  wrong error: $r"; return 0 }
-    return 1
-}
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 # what SCRIPT prints on stdout, as {result output}
 proc capture {script} {

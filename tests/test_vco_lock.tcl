@@ -9,13 +9,6 @@ set root [file normalize [file join $here ..]]
 foreach lib {ngspice measure fixture vco_ramp} { source [file join $root benches lib $lib.tcl] }
 source [file join $here check.tcl]
 
-# refused SCRIPT ?PATTERN?: 1 when SCRIPT raises an error whose message matches PATTERN.
-proc refused {script {pattern "*"}} {
-    if {![catch {uplevel #0 $script} r]} { puts "  no error, returned '$r'"; return 0 }
-    if {![string match $pattern $r]} { puts "  wrong error: $r"; return 0 }
-    return 1
-}
-
 # The bands of a case file (band,v_lo,v_hi,f_lo,f_mid,f_hi after '#' lines), as vco_figures' band
 # dicts; the fields are passed on as written (the product's procedures judge them).
 proc read_curves {file} {

@@ -10,12 +10,6 @@ set root [file normalize [file join $here ..]]
 foreach lib {ngspice measure fixture vco_ramp} { source [file join $root benches lib $lib.tcl] }
 source [file join $here check.tcl]
 
-proc refused {script {pattern "*"}} {
-    if {![catch {uplevel #0 $script} r]} { puts "  no error, returned '$r'"; return 0 }
-    if {![string match $pattern $r]} { puts "  wrong error: $r"; return 0 }
-    return 1
-}
-
 set corner [dict create dir /tmp vdd 0.7 corner tt header H netlist N]
 set cfg [::avrin::vcoramp::settings $root /tmp $corner]
 
