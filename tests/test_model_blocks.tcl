@@ -198,6 +198,36 @@ check "held_insert: a held point outside the curve refused" [refused { ::avrin::
 check "held_insert: a held frequency not positive refused" [refused { ::avrin::mblocks::held_insert $hr {{0.3 -1e9}} } "*not positive*"]
 check "held_insert: a garbled held point refused" [refused { ::avrin::mblocks::held_insert $hr {{0.3 x}} }]
 check "held_insert: no held point refused" [refused { ::avrin::mblocks::held_insert $hr {} }]
+# two held points within HELD_SWING (10 mV) of each other: the ramp's rows between them and within
+# 10 mV beyond give way to their secant (1.2 GHz/V here; the ramp's own slope is 1 GHz/V, its row at
+# 0.303 V 0.5 MHz off), with a point on it 10 mV beyond each end
+set sr {{0.1 1.1e9 1e-13} {0.2 1.2e9 1e-13} {0.28 1.28e9 1e-13} {0.303 1.3035e9 2e-13} {0.312 1.312e9 2e-13} {0.33 1.33e9 2e-13} {0.5 1.5e9 3e-13}}
+set si [::avrin::mblocks::held_insert $sr {{0.300 1.30e9} {0.306 1.3072e9}}]
+proc vctrls {rows} { return [lmap r $rows { format %.4f [lindex $r 0] }] }
+proc row_at {rows v} { foreach r $rows { if {abs([lindex $r 0] - $v) < 1e-9} { return $r } }; return "" }
+check "held_insert: the rows between two held points 6 mV apart and within 10 mV beyond give way (9 rows)" \
+    [ok { expr {[vctrls $si] eq {0.1000 0.2000 0.2800 0.2900 0.3000 0.3060 0.3160 0.3300 0.5000}} }]
+check "held_insert: the secant's point 10 mV below the pair, 1.288 GHz (1.2 GHz/V from 1.30 GHz at 0.300 V)" \
+    [ok { rel [lindex [row_at $si 0.29] 1] 1.288e9 1e-12 }]
+check "held_insert: the secant's point 10 mV above the pair, 1.3192 GHz" [ok { rel [lindex [row_at $si 0.316] 1] 1.3192e9 1e-12 }]
+check "held_insert: the secant's point's capacitance the rows' there (143.5 fF between 0.28 and 0.303 V)" \
+    [ok { near [lindex [row_at $si 0.29] 2] [expr {1e-13 + 1e-13 * 0.01 / 0.023}] 1e-20 }]
+check "held_insert: the rows outside the swing kept as they were (0.28 and 0.33 V)" \
+    [ok { expr {[rel [lindex [row_at $si 0.28] 1] 1.28e9 1e-12] && [rel [lindex [row_at $si 0.33] 1] 1.33e9 1e-12]} }]
+check "held_insert: the close held points in either order" [ok { expr {[::avrin::mblocks::held_insert $sr {{0.306 1.3072e9} {0.300 1.30e9}}] eq $si} }]
+set si [::avrin::mblocks::held_insert $sr {{0.300 1.30e9} {0.315 1.315e9}}]
+check "held_insert: held points 15 mV apart: the rows between kept, no secant point" \
+    [ok { expr {[vctrls $si] eq {0.1000 0.2000 0.2800 0.3000 0.3030 0.3120 0.3150 0.3300 0.5000}} }]
+set si [::avrin::mblocks::held_insert $sr {{0.300 1.30e9} {0.306 1.3072e9} {0.322 1.3222e9}}]
+check "held_insert: a held point 6 mV past the secant's point: no point, the rows up to that held point give way" \
+    [ok { expr {[vctrls $si] eq {0.1000 0.2000 0.2800 0.2900 0.3000 0.3060 0.3220 0.3300 0.5000}} }]
+check "held_insert: ... in either order" [ok { expr {[::avrin::mblocks::held_insert $sr {{0.322 1.3222e9} {0.300 1.30e9} {0.306 1.3072e9}}] eq $si} }]
+set si [::avrin::mblocks::held_insert $sr {{0.102 1.102e9} {0.106 1.1066e9}}]
+check "held_insert: a close pair near the curve's end: its end row kept, no point past it" \
+    [ok { expr {[rel [lindex $si 0 1] 1.1e9 1e-12] && [vctrls $si] eq {0.1000 0.1020 0.1060 0.1160 0.2000 0.2800 0.3030 0.3120 0.3300 0.5000}} }]
+check "held_insert: a garbled row refused" [refused { ::avrin::mblocks::held_insert [lreplace $sr 3 3 {0.303 abc 2e-13}] {{0.300 1.30e9} {0.306 1.3072e9}} }]
+check "held_insert: a row of two numbers refused" [refused { ::avrin::mblocks::held_insert [lreplace $sr 3 3 {0.303 1.3035e9}] {{0.300 1.30e9}} } "*not {vctrl f cvar}*"]
+check "held_insert: rows not ascending refused" [refused { ::avrin::mblocks::held_insert [lreverse $sr] {{0.300 1.30e9}} }]
 
 # ---- pfd_cycles: each cycle's phase error, the two paths' delays, the pulses and the net charge ----
 # Reference edges every 4 ns; fb +5, -3 and +10 ps from them in the judged cycles (the first clears the

@@ -1779,21 +1779,37 @@ proc ::avrin::mblocks::held_correction {rows held} {
 # held_insert ROWS HELD -> ROWS (held_correction's, {vctrl f cvar} ascending) with every held point of
 # HELD ({vctrl f_hz} pairs) put in as a row of its own, its frequency the held one and its capacitance
 # ROWS' there (linear between rows), and the rows within HELD_NEAR of a held point left out: the curve
-# then passes through every held run, and between two held points near the lock point its slope is
-# their secant, the oscillator's gain there. held_correction alone leaves the curve's level right at the
-# held points only up to ROWS' own shape between its points, which are 10 to 25 mV apart: at ff_cold
-# (the loop bench on 7c4bcf3, band 7) the corrected curve lay 180 ppm under the preset's last held run
-# at 0.40397 V, 0.25 mV of vctrl, and the model's slow mode took that charge through R1 C1.
+# then passes through every held run. held_correction alone leaves the curve's level right at the held
+# points only up to ROWS' own shape between its points, which are 10 to 25 mV apart: at ff_cold (the
+# loop bench on 7c4bcf3, band 7) the corrected curve lay 180 ppm under the preset's last held run at
+# 0.40397 V, 0.25 mV of vctrl, and the model's slow mode took that charge through R1 C1.
 # Held points closer than HELD_MERGE to one another are one point (their means: two reads of the same
-# control, which a secant over a few uV would turn into noise). An error on a held point outside ROWS'
-# span, a garbled one, or none.
+# control, which a secant over a few uV would turn into noise).
+# Near the lock point the curve's slope is the oscillator's gain, and the ramp's rows set it poorly
+# there: they lie within about 40 ppm of the held runs, which over a segment of 3 mV between a row and a
+# held point is a slope 6 % off. On the loop bench at ss_hot (band 13, the ramp of commit ed2abe2) a row
+# at 0.30032 V between the held points at 0.29654 and 0.30349 V gave 1.577 and 1.682 GHz/V either side
+# of it where their secant is 1.624, and the model's step response moved 0.6 % of the step (2.24 % from
+# 1.64 %) with nothing but the rows' places changed. So two held points no more than HELD_SWING apart
+# (the loop's swing on its step) give the curve between them, their secant (ramp rows between them
+# give way), and that secant goes on HELD_SWING beyond each end of such a run of held points (the rows
+# there give way to one point on it at that distance, put in as a held point is), unless the curve's end
+# row or another held point lies within HELD_SWING beyond that point (then the rows up to it give way,
+# and no point is put in). The held runs' frequencies come in steps of 10 kHz, so their secant over 1
+# to 7 mV holds the gain within 0.35 to 0.1 %; the curve's bend (2.0 GHz/V^2 at ss_hot, the preset's
+# three runs 0.1 V apart) moves the true gain from the secant's by 0.25 % a mV from the secant's middle.
+# An error on a held point outside ROWS' span, a garbled one, or none.
 namespace eval ::avrin::mblocks {
     variable HELD_MERGE 0.5e-3     ;# V: the preset's own rule (its secant only over 0.5 mV or more)
     variable HELD_NEAR  1e-3       ;# V: a ramp row this near a held point gives way to it
+    variable HELD_SWING 10e-3      ;# V: the transistor loop's vctrl on its 100 ps step spanned -0.07 .. +5.2,
+                                   ;# -0.12 .. +6.5 and -2.0 .. +4.2 mV about vpre at tt, ss_hot, ff_cold
+                                   ;# (the loop bench on commit ed2abe2, quarter-period samples)
 }
 proc ::avrin::mblocks::held_insert {rows held} {
     variable HELD_MERGE
     variable HELD_NEAR
+    variable HELD_SWING
     if {[catch {llength $held} nh] || $nh < 1} { error "avrin::mblocks: held_insert: no held point" }
     set vs {}; set fs {}; set cs {}
     foreach r $rows {
@@ -1818,13 +1834,42 @@ proc ::avrin::mblocks::held_insert {rows held} {
         lassign $p pv pf
         lappend merged [list [expr {[tcl::mathop::+ {*}$pv] / [llength $pv]}] [expr {[tcl::mathop::+ {*}$pf] / [llength $pf]}]]
     }
+    # the spans where a secant of held points stands (ramp rows strictly inside give way) and the points
+    # put in on a secant beyond a run of close held points
+    set spans {}; set extra {}
+    set n [llength $merged]
+    for {set i 0} {$i + 1 < $n} {incr i} {
+        lassign [lindex $merged $i] va fa
+        lassign [lindex $merged [expr {$i + 1}]] vb fb
+        if {$vb - $va > $HELD_SWING} continue
+        lappend spans [list $va $vb]
+        set k [expr {($fb - $fa) / ($vb - $va)}]
+        # beyond the run's lower end (no close held point below va) and its upper end (none above vb)
+        foreach {end f0 dir j} [list $va $fa -1 [expr {$i - 1}] $vb $fb 1 [expr {$i + 2}]] {
+            if {$j >= 0 && $j < $n && abs([lindex $merged $j 0] - $end) <= $HELD_SWING} continue
+            set x [expr {$end + $dir * $HELD_SWING}]
+            set stop [expr {$dir < 0 ? [lindex $vs 0] : [lindex $vs end]}]
+            if {$j >= 0 && $j < $n} { set stop [expr {$dir < 0 ? max($stop, [lindex $merged $j 0]) : min($stop, [lindex $merged $j 0])}] }
+            # the point only where the curve goes on HELD_SWING at least beyond it: short of that, the
+            # span runs on to the next held point (a secant of two held points under 2 HELD_SWING apart)
+            # or to the curve's end row, and no segment of a few mV is left between the point and it
+            if {$dir * ($stop - $x) >= $HELD_SWING} {
+                lappend extra [list $x [expr {$f0 + $k * ($x - $end)}]]
+                lappend spans [lsort -real [list $end $x]]
+            } else {
+                lappend spans [lsort -real [list $end $stop]]
+            }
+        }
+    }
+    set anchors [concat $merged $extra]
     set out {}
     foreach v $vs f $fs c $cs {
-        set near 0
-        foreach m $merged { if {abs($v - [lindex $m 0]) < $HELD_NEAR} { set near 1; break } }
-        if {!$near} { lappend out [list $v $f $c] }
+        set gone 0
+        foreach m $anchors { if {abs($v - [lindex $m 0]) < $HELD_NEAR} { set gone 1; break } }
+        foreach s $spans { if {$v > [lindex $s 0] && $v < [lindex $s 1]} { set gone 1; break } }
+        if {!$gone} { lappend out [list $v $f $c] }
     }
-    foreach m $merged {
+    foreach m $anchors {
         lassign $m v f
         lappend out [list $v $f [::avrin::meas::sample_at $vs $cs $v]]
     }
