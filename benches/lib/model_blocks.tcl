@@ -1803,7 +1803,7 @@ namespace eval ::avrin::mblocks {
     variable HELD_MERGE 0.5e-3     ;# V: the preset's own rule (its secant only over 0.5 mV or more)
     variable HELD_NEAR  1e-3       ;# V: a ramp row this near a held point gives way to it
     variable HELD_SWING 10e-3      ;# V: the transistor loop's vctrl on its 100 ps step spanned -0.07 .. +5.2,
-                                   ;# -0.12 .. +6.5 and -2.0 .. +4.2 mV about vpre at tt, ss_hot, ff_cold
+                                   ;# -0.12 .. +6.4 and -2.0 .. +4.2 mV about vpre at tt, ss_hot, ff_cold
                                    ;# (the loop bench on commit ed2abe2, quarter-period samples)
 }
 proc ::avrin::mblocks::held_insert {rows held} {

@@ -47,7 +47,7 @@ curve's end row or another held point lies within 10 mV beyond that point, no po
 rows up to it give way, so no segment of a few mV is left between two measured points.
 
 10 mV is the loop's swing on its step. In the transistor loop on ed2abe2, vctrl spanned -0.07 .. +5.2,
--0.12 .. +6.5 and -2.0 .. +4.2 mV about vpre at tt / ss_hot / ff_cold (quarter-period samples).
+-0.12 .. +6.4 and -2.0 .. +4.2 mV about vpre at tt / ss_hot / ff_cold (quarter-period samples).
 
 Where no two held points lie within 10 mV of each other the curve is as before, and that is the case at
 tt: the preset's two runs there are 0.03 mV apart (one point), and the next held run is 21 mV away.
