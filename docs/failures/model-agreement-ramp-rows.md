@@ -77,7 +77,12 @@ With the rule, the two trees' figures lie within 0.05 points of each other, and 
 - **tt:** 1.477 / 1.431 as before. The 0.046 between the trees is still the ramp's rows (356d916's 2.9 mV
   below and 7.0 mV above the held point at the lock, slopes 2.247 / 2.220 GHz/V; ed2abe2's 6.7 and
   14.7 mV, 2.231 / 2.231 GHz/V). The fixture has no second held run within the swing there.
-- The loop bench at ss_hot on this tree (7e75643): see the confirmation below.
+- **The loop bench at ss_hot on this tree** (`signoff sim signoff/avrin.toml loop --corner ss_hot` on
+  7e75643, one fixture run at a time, transistors and model): model_error_pct **1.596 %** (the gap 1.60
+  ps, 72 ns after the first reference edge at the PFD). The offline run on ed2abe2's record gave 1.5957 %.
+  Every other figure the bench prints is ed2abe2's run to the digit (band 13, vpre 0.29641 V, settle
+  60.06 ns, wander 0.403 ps, static phase 1.220 ps, fout 0.325 ppm, spur -78.32 dBc, power 2.0218 mW),
+  and only CPU times differ: bench 995 CPU-s, of which the model's blocks took 116 and its step run 2.7.
 
 ## Tried and not kept (the same offline runs)
 - **The rows between held points up to 25 mV apart give way:** 1.246 % at tt on both trees. The 21 mV
