@@ -68,10 +68,11 @@ rows. tests/test_model_blocks.tcl: 185 passed, 0 failed.
 
 With the rule, the two trees' figures lie within 0.05 points of each other, and every figure is within
 0.3 points of 9894128's.
-- **ss_hot:** +0.12 / +0.08 against 9894128. The rule leaves 356d916's curve as it was there, since no
-  ramp row lay between its close held points. The 0.12 that 356d916 already showed comes with its
-  preset's held runs (0.29644 and 0.29663 V, 4.00018 GHz at their mean, where 9894128 had 0.29647 and
-  0.29662 V, 4.000145 GHz), not with this rule.
+- **ss_hot:** +0.12 / +0.08 against 9894128. On 356d916's curve the rule changes only what lies outside
+  the loop's swing (its row at 0.28904 V gives way to the secant's point at 0.28654 V), and the figure
+  stays at 1.642. The 0.12 that 356d916 already showed comes with its preset's held runs (0.29644 and
+  0.29663 V, 4.00018 GHz at their mean, where 9894128 had 0.29647 and 0.29662 V, 4.000145 GHz), not
+  with this rule.
 - **ff_cold:** -0.13. The gain over the swing is now the preset's two transistor runs at the lock point
   (2.859 GHz/V), where 9894128 and 356d916 had the ramp's 2.878 GHz/V from their row at 0.40985 V.
 - **tt:** 1.477 / 1.431 as before. The 0.046 between the trees is still the ramp's rows (356d916's 2.9 mV
