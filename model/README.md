@@ -202,7 +202,9 @@ model_error_pct, the largest |e_transistors - e_model| over every reference cycl
 record as a share of the step (100 ps). The loop bench measures its own folder where the loop runs
 (::avrin::mblocks::loop_params): the band in use, its curve corrected to the fixture's held runs in that
 band and passing through them (held_correction, held_insert: the preset's four and its Newton step's run,
-the nearest to vpre, so that the curve's level at vpre and its slope there are the held runs'), the
+the nearest to vpre, so that the curve's level at vpre and its slope there are the held runs'; two held
+runs within 10 mV, the loop's swing on its step, give the curve their secant over the swing and 10 mV
+beyond, where the ramp's rows give way: docs/failures/model-agreement-ramp-rows.md), the
 pump's DC currents, the PFD and pump as the loop drives them with the pump's pin at vpre (job_pfd_loop:
 ref through the loop bench's reference chain, fb from the divider with the logic's inverter, the loop
 bench's 5 ps step, six cycles at -8 .. +8 ps fitted for q_rst, t_pfd_dly and t_pfd_rst; q_rst_v = vpre),
