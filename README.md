@@ -19,7 +19,7 @@ The logic (rtl/) starts the PLL itself: bias, band search, tracking, lock and lo
 with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
 corners.
 
-**Sign-off's verdict** (the `.ci/run` of 9894128, a clean clone, 2026-12-22, an empty HOME, CI=true):
+**Sign-off's verdict** (the `.ci/run` of d4e15a0, a clean clone, 2026-12-22, an empty HOME, CI=true):
 **SIGNOFF PASS** (exit 0). Every binding row was met at every corner it names; the open items, in
 [signoff/pending](signoff/pending), are the whole loop under mismatch (loop_mc, a recorded sweep, not a
 CI row, run on a1ab20f's earlier circuits) and the doubled-wire-load report (wire_load_report: its runs
@@ -95,12 +95,12 @@ The behavioural blocks with the same ports, the model bench's fast behavioural l
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 9894128, run here on 2026-12-22 with an
+The figures are from `.ci/run` on a clean clone of commit d4e15a0, run here on 2026-12-22 with an
 empty HOME and CI=true (8 cores, nothing else running on the machine). It ended **SIGNOFF PASS** (exit
-0): the tests passed (1609 of 1609), the spec group met every row (30 of 30 items), and the faults 4 of
-4 were caught. A run of bcd106a before it was stopped by hand in its spec group: its loop bench at
-ss_hot started its main run 1.9 ns off the step (docs/failures/loop-c1-start-divider-state.md, mended in
-9894128); its other loop corners and every other bench it had finished met their rows.
+0): the tests passed (1774 of 1774), the spec group met every row (30 of 30 items), and the faults 4 of
+4 were caught. Its circuits are those of 9894128, whose `.ci/run` (SIGNOFF PASS) is the record before
+the benches' cuts of "Benches and their cost"; every figure that moved beyond the tolerance set for
+those cuts is listed there with its cause.
 
 - **Transistors**: the schematic netlists with junction areas and wire loads, and ideal R and C at the
   corner's spread. There is no node shunt in the loop's and the oscillator's runs: their operating
@@ -113,27 +113,27 @@ build/signoff/avrin/spec/values.csv and report.json:
 
 | row | limit | tt | ss_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.5 GHz | 1.875 | 1.57 | 2.372 | transistors (oscillator bench) | met |
-| band_high | >= 4.5 GHz | 6.707 | 5.475 | 8.641 | transistors (oscillator bench) | met |
-| band_overlap | >= 15 % | 60.96 | 35.69 | 74.36 | transistors (oscillator bench) | met |
-| supply_pushing | <= 0.25 %/% | 0.0132 | 0.062 | 0.0067 | transistors (oscillator bench) | met |
-| supply_pushing_lock | <= 0.25 %/% | 0.0134 | 0.0554 | 0.0059 | transistors (oscillator bench) | met |
-| lock_tt | <= 10 ps | 0.3955 |  |  | transistors (loop bench) | met |
-| lock_corners | <= 10 ps | 0.3955 | 0.3906 | 0.2553 | transistors (loop bench) | met |
-| output_frequency | <= 100 ppm | 5.877 | 0.1033 | 1.286 | transistors (loop bench) | met |
-| reference_spur | <= -35 dBc | -83.34 | -77.94 | -86.19 | transistors (loop bench) | met |
-| static_phase_error | <= 40 ps | 0.1135 | 1.137 | 0.7685 | transistors (loop bench) | met |
-| static_phase_error_mismatch | <= 40 ps | 8.606 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
+| band_low | <= 2.5 GHz | 1.874 | 1.57 | 2.372 | transistors (oscillator bench) | met |
+| band_high | >= 4.5 GHz | 6.707 | 5.475 | 8.642 | transistors (oscillator bench) | met |
+| band_overlap | >= 15 % | 60.98 | 35.78 | 74.36 | transistors (oscillator bench) | met |
+| supply_pushing | <= 0.25 %/% | 0.0127 | 0.0612 | 0.0055 | transistors (oscillator bench) | met |
+| supply_pushing_lock | <= 0.25 %/% | 0.0128 | 0.0561 | 0.0054 | transistors (oscillator bench) | met |
+| lock_tt | <= 10 ps | 0.3929 |  |  | transistors (loop bench) | met |
+| lock_corners | <= 10 ps | 0.3929 | 0.4027 | 0.1054 | transistors (loop bench) | met |
+| output_frequency | <= 100 ppm | 5.791 | 0.3246 | 0.6994 | transistors (loop bench) | met |
+| reference_spur | <= -35 dBc | -82.56 | -78.32 | -93.94 | transistors (loop bench) | met |
+| static_phase_error | <= 40 ps | 0.08994 | 1.22 | 0.7248 | transistors (loop bench) | met |
+| static_phase_error_mismatch | <= 40 ps | 8.648 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
 | mismatch_ring_start | <= 0 seeds | 0 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
 | mismatch_pump_current | <= 25 % | 16.94 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
 | power | <= 20 mW | 2.085 |  |  | transistors (loop bench) | met |
-| model_agreement | <= 20 % | 1.444 | 1.52 | 2.364 | model against transistors (loop bench) | met |
-| bandwidth_typical | 7.2 to 8.8 MHz | 7.992 |  |  | model (block runs on the transistors) | met |
-| bandwidth_least | >= 4 MHz | 5.681 | 5.458 | 4.609 | model (block runs on the transistors) | met |
-| bandwidth_most | <= 20 MHz | 8.809 | 8.743 | 8.078 | model (block runs on the transistors) | met |
-| jitter_peaking | <= 1.5 dB | 0.6238 | 0.5218 | 1 | model (block runs on the transistors) | met |
-| random_jitter | <= 4 ps | 2.748 |  |  | model, an estimate (.noise and the ring's ISF) | met |
-| cold_start | <= 4 us | 3.107 | 3.543 | 3.591 | model, the logic in d_cosim | met |
+| model_agreement | <= 20 % | 1.285 | 1.642 | 2.217 | model against transistors (loop bench) | met |
+| bandwidth_typical | 7.2 to 8.8 MHz | 8.021 |  |  | model (block runs on the transistors) | met |
+| bandwidth_least | >= 4 MHz | 5.67 | 5.46 | 4.58 | model (block runs on the transistors) | met |
+| bandwidth_most | <= 20 MHz | 8.842 | 8.764 | 8.098 | model (block runs on the transistors) | met |
+| jitter_peaking | <= 1.5 dB | 0.6231 | 0.5215 | 1.003 | model (block runs on the transistors) | met |
+| random_jitter | <= 4 ps | 2.752 |  |  | model, an estimate (.noise and the ring's ISF) | met |
+| cold_start | <= 4 us | 3.095 | 3.543 | 3.599 | model, the logic in d_cosim | met |
 | logic_bench | <= 0 checks | 0 |  |  | RTL (logic bench, Icarus) | met |
 | logic_cases | >= 8 cases | 20 |  |  | RTL (logic bench, Icarus) | met |
 | logic_reset | <= 0 outputs | 0 |  |  | RTL (logic bench, Icarus) | met |
@@ -143,31 +143,34 @@ build/signoff/avrin/spec/values.csv and report.json:
 | flow_hold_fast | >= 0 ns | 0.0191 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
 | flow_derate | >= 5 % | 5 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
 | flow_violations | <= 0 markers | 0 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
-| random_jitter_stretch (stretch) | <= 3 ps | 2.748 |  |  | model, an estimate (.noise and the ring's ISF) | stretch, met on the schematic |
-| supply_ripple_jitter (stretch) | <= 8 ps | 0.4926 | 2.439 | 0.3025 | model (block runs on the transistors) | stretch, met on the schematic |
-| duty_cycle (stretch) | <= 5 % | 0.07141 | 0.3571 | 0.245 | transistors (loop bench) | stretch, met on the schematic |
+| random_jitter_stretch (stretch) | <= 3 ps | 2.752 |  |  | model, an estimate (.noise and the ring's ISF) | stretch, met on the schematic |
+| supply_ripple_jitter (stretch) | <= 8 ps | 0.5374 | 2.507 | 0.221 | model (block runs on the transistors) | stretch, met on the schematic |
+| duty_cycle (stretch) | <= 5 % | 0.07217 | 0.3627 | 0.2507 | transistors (loop bench) | stretch, met on the schematic |
+
+From /work/avrin-ci/build/signoff/avrin/spec/values.csv and its report.json: SIGNOFF PASS.
 
 From the clean clone's build/signoff/avrin/spec/values.csv and its report.json: SIGNOFF PASS.
 
-**The loop bench** (transistors, the `.ci/run` of 9894128) presets the control from the fixture's
+**The loop bench** (transistors, the `.ci/run` of d4e15a0) presets the control from the fixture's
 runs in the band (the last two reading 48 cycles from four edges, then a second, secant step), starts
 vbn and vcm where the running ring holds them and C1 where the loop will end, steps the reference by
 100 ps, and settled (16 cycles within 10 ps, C1 drifting under 0.3 mV/us) from 60 / 60 / 76 ns at tt /
 ss_hot / ff_cold. Hold's switch on C1's node drags C1 in the 0.3 ns that hold is high at the start: a
-first pre-run measured that move (+0.104 / +0.028 / -0.110 mV), a second pre-run and the main run started
-C1 that far the other way, and C1 sat +0.002 / -0.002 / -0.002 mV from its start when the first
-reference edge reached the PFD (docs/failures/filter-preset-into-search.md,
-loop-c1-start-divider-state.md). Its main runs were 260 / 258 / 276 ns long, at 816 / 809 / 1079 CPU-s.
-Over the judged cycles C1 drifted -0.04 / -0.07 / -0.01 mV/us. The measured static phase lay -0.26 /
--0.44 / -0.06 ps from the charge balance's. Hold's release moved vctrl by +0.7 / +0.3 / -1.1 mV. The
+first pre-run measured that move (+0.104 / +0.028 / -0.111 mV), a second pre-run and the main run (from
+the second pre-run's own start) started C1 that far the other way, and C1 sat +0.002 / +0.000 / -0.002 mV
+from its start when the first reference edge reached the PFD (docs/failures/filter-preset-into-search.md,
+loop-c1-start-divider-state.md). Its main runs were 260 / 260 / 276 ns long, at 754 / 691 / 979 CPU-s.
+Over the judged cycles C1 drifted -0.04 / -0.06 / -0.02 mV/us. The measured static phase lay -0.27 /
+-0.34 / -0.10 ps from the charge balance's. Hold's release moved vctrl by +0.7 / +0.2 / -1.1 mV. The
 model beside it ran on the same step from the same start, its PFD and pump measured as the loop drives
-them and its curve through the preset's held runs (docs/failures/model-agreement-pfd-drive.md): its
-largest gap to the transistors 1.44 / 1.52 / 2.36 % of the step.
+them and its curve through the preset's held runs, their secant over the loop's swing
+(docs/failures/model-agreement-pfd-drive.md, model-agreement-ramp-rows.md): its largest gap to the
+transistors 1.28 / 1.64 / 2.22 % of the step.
 
 The model bench's worst cases (least and most bandwidth, most peaking) are in the datasheet's quantities
 block (docs/datasheet.md, section 6; its 2x columns not yet run on this tree's circuits).
 
-**Plots**, each from a committed script, renewed by `make datasheet` from the `.ci/run` of 9894128
+**Plots**, each from a committed script, renewed by `make datasheet` from the `.ci/run` of d4e15a0
 (each plot's run line in docs/plots/NAME.txt):
 - the tuning curves at the three corners: docs/plots/tuning_corners.png (scripts/plot_tuning_corners.py,
   the oscillator bench's vco_bands.csv);
@@ -238,59 +241,53 @@ it finds no `signoff sim` among its parent processes (benches/lib/overrides.tcl)
 what the project builds against the locked limits (signoff/avrin.limits.toml, a copy of the locked
 file; signoff/avrin.toml adds the cells, benches and faults). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
-The last whole run's verdict (the `.ci/run` of 9894128) was SIGNOFF PASS, on the schematic netlists (pre-layout).
+The last whole run's verdict (the `.ci/run` of d4e15a0) was SIGNOFF PASS, on the schematic netlists (pre-layout).
 
 ## Benches and their cost
 
-Times measured on this machine (8 cores); every ngspice run has one thread, the flow one core. The
-CPU figures in the table are the benches' own (cpu_s, bench_cpu_s) in the `.ci/run` of 5a5886f, whose
-benches ran side by side at a load of 9 to 16 on 8 cores, so each is high by an unknown share; the
-`.ci/run` of 9894128 below has this tree's.
+Times measured on this machine (8 cores); every ngspice run has one thread, the flow one core. The CPU
+figures in the table are the benches' own (cpu_s, bench_cpu_s) in the `.ci/run` of d4e15a0, with those
+of 9894128 (the same circuits, before the cuts below) in brackets; both ran alone on the machine.
 
-| bench | what one corner runs | CPU |
+| bench | what one corner runs | CPU-s |
 |---|---|---|
-| vco | 16 bands (every deck at reltol 1e-4: docs/failures/vco-ff-cold-b01-step.md): a run with the control held at its low end, stepped in 50 ps to its top and held (f_lo, f_hi), then mid control at vdd -1 % and +1 %, each from its own operating point; then at each ratio's lock point (N = 10..18: the band the logic's rule picks and the control where f = N x 250 MHz) vdd -1 % and +1 %; each supply pair on one operating-point setting | 1718 s at tt, 1640 s at ss_hot, 2097 s at ff_cold |
-| loop | the fixture's band search and preset (up to three runs side by side; the preset's last two runs read the frequency over 48 cycles from four edges and end in a second, secant step; vbn and vcm started where the running ring holds them, from the creep that the preset's runs measure: docs/failures/loop-ff-cold-vbn-creep.md), the bias's vmid, the reference path, a pre-run of the whole PLL to the divided clock's first edge, the main run in steps of 16 ns until settled and 32 cycles more, then the model's block runs at its band and the model's run on the same step | 2825 / 2782 / 3552 s (tt / ss_hot / ff_cold): main runs 2113 / 2101 / 2744, fixture 509 / 488 / 605, pre-run 60 / 50 / 80, model 141 / 140 / 121 |
-| mismatch | at tt: the lock point on the nominal fixture (its ten fixture runs up to three side by side), then 21 seeds (0 nominal, 1..20), as many seed processes as the machine has free cores as the seeds start (nproc less the last minute's load, at least 4): the PFD and pump's zero-charge offset with their bias, the reference path and the divider's edge; the ring's start at the lock point, its buffer loaded by div2_tspc and the counter's clock load (632 instances a seed); the pump's DC currents; each seed prints its decks' CPU and the shunt each ran with | 10,918 s in a run of its own on d3d7197 (signoff sim at tt, 3 seed processes beside other work, 70.8 minutes): balance runs 8,475 (86 to 897 a seed), rings 1,868, lock point 499; figures as in the `.ci/run` of 96bf676 (10,791 s there) |
-| model | the block runs (the oscillator's curves in every band that can hold a target, 580 s at tt; the pump, PFD, divider, filter, vmid port, pushing), the small-signal figures, five cold starts side by side, and at tt the noise runs | 1440 s at tt, 915 s at ss_hot, 1099 s at ff_cold |
-| logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 12 s (no corners) |
-| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 754 CPU-s, 807 s of wall time (no corners) |
+| vco | 16 bands, every deck warm-started (the ring from its balanced operating point kicked by 1 fC, vbn and vcm held at their operating point until 1.5 ns, the cap bank's off-bit nodes where the band's step run found them: docs/failures/vco-cold-start-kick.md, docs/vco-ramp-check.md) at reltol 1e-3 with the band and en pins damped (docs/failures/vco-ff-cold-b01-step.md): a run with the control held at its low end, stepped in 50 ps to its top and held (f_lo, f_hi), then mid control at vdd -1 % and +1 %, each held after a 2 ns settle (5.5 ns where a bank bit is off for the first time); then at each ratio's lock point (N = 10..18: the band the logic's rule picks and the control where f = N x 250 MHz) vdd -1 % and +1 % | 434 / 414 / 496 (692 / 629 / 868) at tt / ss_hot / ff_cold |
+| loop | the fixture's band search and preset (up to three runs side by side; the oscillator with the divider's input stage and the counter's clock load, not the counter: docs/failures/fixture-counter-cut.md; the preset's last two runs read the frequency over 48 cycles from four edges and end in a second, secant step; vbn and vcm started where the running ring holds them: docs/failures/loop-ff-cold-vbn-creep.md), the bias's vmid, the reference path, two pre-runs of the whole PLL to the divided clock's first edge, the main run from the second pre-run's start in steps until settled and 32 cycles more, then the model's block runs at its band and the model's run on the same step | 1121 / 1053 / 1402 (1343 / 1328 / 1662): main runs 754 / 691 / 979 (816 / 809 / 1079), fixture 211 / 196 / 242 (340 / 320 / 388), pre-runs 46 / 54 / 59 (58 / 64 / 66), model 108 / 111 / 121 (128 / 133 / 128) |
+| mismatch | at tt: the lock point on the nominal fixture, then 21 seeds (0 nominal, 1..20), as many seed processes as the machine has cores: the PFD and pump's zero-charge offset with their bias, the reference path and the divider's edge (the reference and the divider's clock as current sources with their source resistance, the kit cells on vdd: docs/failures/mismatch-balance-newton.md); the ring's start at the lock point, its buffer loaded by div2_tspc and the counter's clock load; the pump's DC currents; each seed prints its decks' CPU and the shunt each ran with | 2397 (3687): balance runs 1476 (2675), rings 733 (763), lock point 129 (208) |
+| model | the block runs (the oscillator's curves in every band that can hold a target, 2 ns settles; held pairs read over 8 whole periods, an even count: docs/failures/model-held-odd-periods.md; the pump, PFD, divider, filter, vmid port, pushing; the control path's AC run over the measured bands), the small-signal figures, five cold starts, and at tt the noise runs | 744 / 427 / 721 (825 / 556 / 974) |
+| logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 12 (no corners) |
+| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 250 (258; no corners) |
 
-The faults rerun their rows' benches (the `.ci/run` of 9894128, each bench's own CPU-s; the same catches
-at the same figures in that of 3815e78): the crossed pump (`pump_up_dn_crossed`) the loop bench at tt,
-whose divided clock slipped a cycle 108 ns after the step, caught by lock_tt at 4000 ps of wander (784
-CPU-s; no model run beside a lost loop); the doubled mirror (`pump_mirror_doubled`: the pump's source N1
-and its replica NR1 drawn with twice their units, 74 and 148, on bias_cgm's vbp) the model bench at tt,
-whose pump run gave 101.42 µA against 51.14 clean (N = 16, band 11) and bw_mhz 16.49 MHz against 7.2 to
-8.8, caught by bandwidth_typical (828 CPU-s; it stands where the halved mirror diode stood before the
-pump's source took its gate from vbp); the logic fault (`logic_lock_after_six`) the logic bench, caught
-by logic_bench (1 check failed); and the layout fault (flow/config.mk's hold margin written -20 ps,
-`flow_hold_margin_sign`) the flow, caught by flow_hold_fast at -0.0127 ns against 0.0191 ns clean, as in
-a configuration cut to the flow bench and that fault (a clone of 9e7a4ac, not committed;
-flow/README.md). It replaced a fault that left the SDC's early derate out, which moved only the derate's
-read-back and no layout row.
+The faults rerun their rows' benches (the `.ci/run` of d4e15a0, each bench's own CPU-s; the same catches
+at the same figures as in that of 9894128 but the mirror's bandwidth, 16.49 MHz there): the crossed pump
+(`pump_up_dn_crossed`) the loop bench at tt, whose divided clock slipped a cycle 108 ns after the step,
+caught by lock_tt at 4000 ps of wander (563 CPU-s, 784 in 9894128's; no model run beside a lost loop);
+the doubled mirror (`pump_mirror_doubled`: the pump's source N1 and its replica NR1 drawn with twice
+their units, 74 and 148, on bias_cgm's vbp) the model bench at tt, whose pump run gave 101.43 µA against
+51.14 clean (N = 16, band 11) and bw_mhz 16.535 MHz against 7.2 to 8.8, caught by bandwidth_typical (685
+CPU-s, 828 before; it stands where the halved mirror diode stood before the pump's source took its gate
+from vbp); the logic fault (`logic_lock_after_six`) the logic bench, caught by logic_bench (1 check
+failed); and the layout fault (flow/config.mk's hold margin written -20 ps, `flow_hold_margin_sign`) the
+flow, caught by flow_hold_fast at -0.0127 ns against 0.0191 ns clean (253 CPU-s), as in a configuration
+cut to the flow bench and that fault (a clone of 9e7a4ac, not committed; flow/README.md). It replaced a
+fault that left the SDC's early derate out, which moved only the derate's read-back and no layout row.
 
-**`.ci/run` on a clean clone of 9894128** (this machine, 8 cores, 2026-12-22, an empty HOME, CI=true,
-nothing else running on the machine): **2708 s of wall time and 14,524 CPU-s** (/usr/bin/time's user and
+**`.ci/run` on a clean clone of d4e15a0** (this machine, 8 cores, 2026-12-22, an empty HOME, CI=true,
+nothing else running on the machine): **2045 s of wall time and 10,810 CPU-s** (/usr/bin/time's user and
 system time of .ci/run and its children; .ci/run's own line gives the same), SIGNOFF PASS (Results). The
-spec group took 1972 s, and the faults, all four caught, 670 s. The benches' own CPU in that run:
-- vco 692 / 629 / 868 s (tt / ss_hot / ff_cold);
-- loop 1343 / 1328 / 1662 s (main runs 816 / 809 / 1079, fixtures 340 / 320 / 388, the two pre-runs 58 /
-  64 / 66, the model beside it 128 / 133 / 128);
-- mismatch 3687 s (4 seed processes, the count read as the seeds start);
-- model 825 / 556 / 974 s;
-- flow 258 s.
-The mismatch bench took the most CPU; the loop at ff_cold was the longest by wall. The runs before it
-(4859de0: 5181 s and 27,688 CPU-s; c3fefe6: 5814 s and 29,222 CPU-s) shared the machine with another
-run's groups for part of their time, and every bench's CPU there was about twice this run's: the same
-decks cost more CPU-s on a loaded machine (docs/history.md).
+tests took about 80 s, the spec group 1470 s, and the faults, all four caught, 496 s. The longest bench
+by wall was the loop at ff_cold, 1470 s (the spec group's whole length); the benches' own CPU is in the
+table above: vco 1344, loop 3576, mismatch 2397, model 1892, flow 250, faults 1501 CPU-s. Against the
+`.ci/run` of 9894128 (the same circuits before the cuts, 2708 s and 14,524 CPU-s) that is 75 % of the
+wall and 74 % of the CPU: the cuts reach 26 % of the 40 % that was aimed at (what each cut saved, what
+was tried and not kept: docs/failures/ci-time.md, "The sign-off's cost cut by a quarter"). Both aims,
+60 minutes and 17,000 CPU-s, are met (earlier runs' costs: docs/history.md).
 
-Against the aims of 60 minutes and 17,000 CPU-s both are met in this run, on a machine running nothing
-else (earlier runs' costs: docs/history.md).
-
-On a 2-core machine this run's CPU total would take about 121 minutes, at CI's 120 (an estimate from
-the CPU total, not run there): such a machine needs the sign-off's cost cut further (the mismatch
-bench's balance runs, the oscillator runs' settles).
+On a 2-core machine (an estimate from this run's figures, not run there): its 10,810 CPU-s over two
+cores are about 90 minutes; the critical path is far shorter (the longest bench, the loop at ff_cold,
+1402 CPU-s, is 23 minutes on one core, and the tests' 80 s run on one), so the CPU total sets the wall:
+about 90 to 95 minutes, inside CI's 120, above the aim of 60. Every ngspice run holds one of the
+machine's slots, so such a machine runs two at once, not the benches' own counts.
 
 The loop's main run is the largest single cost: the whole PLL (the BSIM-CMG transistors, and the kit
 cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
@@ -346,10 +343,12 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   (docs/failures/loop-step-tail.md). settle_ns is that test's first cycle, not the loop design's "stays
   within to the end". For a run with no phase step whose offset is under 10 ps the test does not tell
   a settled loop from a moving one (loop_mc's seed 4, below).
-- **CI's cost**: 2708 s and 14,524 CPU-s in the `.ci/run` of 9894128, alone on the machine, within the
+- **CI's cost**: 2045 s and 10,810 CPU-s in the `.ci/run` of d4e15a0 (2708 s and 14,524 CPU-s in that of
+  9894128, before the benches' cuts), alone on the machine, within the
   aims of 60 minutes and 17,000 CPU-s; the runs of 4859de0 and c3fefe6, which shared the machine with
   another run's groups, took 5181 and 5814 s, 27,688 and 29,222 CPU-s. On a 2-core machine the CPU total
-  would take about 121 minutes, at CI's 120 (an estimate from the CPU total, not run there).
+  would take about 90 to 95 minutes, inside CI's 120 but above the aim of 60 (an estimate from the CPU
+  total, not run there; "Benches and their cost").
 - **The cold start's model** drives vmid from the bias's measured port (vmid_iv.csv) and presets the
   filter from vdd through the three hold switches as measured (r_hold, r_hold_n1), as the transistors do;
   it leaves out the bias's own start, which the logic's BIAS_WAIT (1.024 us) covers (bias_start.sp on
@@ -376,11 +375,12 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - The swap runs (docs/swap.md) left open, off the sign-off's path: with the behavioural vco the fixture
   and reference-path decks run their transient twice and the second pass's "failed" measures are not
   flagged; nothing checks that no divided edge reaches the PFD before the first reference edge.
-- **The short mismatch run meets its rows**: in the `.ci/run` of 9894128, as in those of 4859de0 and 25961a6 (bench `mismatch`, tt, 20 fixed
+- **The short mismatch run meets its rows**: in the `.ci/run` of d4e15a0, as in those of 9894128, 4859de0 and 25961a6 (bench `mismatch`, tt, 20 fixed
   seeds, 15 mV sigma on every transistor unit) the pump's current is off its value without offsets by
   up to 16.94 % (seed 5, down) against 25 % (39.66 % in that of be78774, before the pump mirrored the
   bias core's pmos gate: docs/failures/mismatch-pump-reference.md), the static phase error under
-  mismatch 8.61 ps against 40 (8.62 in that of 4859de0, 23.81 before), the ring's start 0 of 20 seeds. The 20 seeds are one
+  mismatch 8.65 ps against 40 (8.61 in that of 9894128, before the balance deck's sources took their
+  Norton form; 23.81 before the pump's reference changed), the ring's start 0 of 20 seeds. The 20 seeds are one
   sample: the pump's own DC form (benches/unit/cp_icp_mc.tcl, 80 seeds, on ef6be5b with the K = 8
   core) gave a sigma of 9.9 % and worsts of 18.6 to 34.1 % in four blocks of 20.
 - The pump's and the bias core's matched devices are arrays of units drawn as one instance of
@@ -395,8 +395,9 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - **The cap bank's off bits sit at vss** and swing about 0.1 V below the off switches' gates at ss_hot
   (1.3 uA at the peak against the ring's tail; benches/unit/capbank_off.sp); biasing them at vdd put
   0.83 V across the off devices at ff_cold (docs/failures/capbank-off-bias.md).
-- **Supply pushing at the lock points** at ss_hot: 0.0554 %/% against 0.25 and the aim of 0.1 (the
-  oscillator bench in the `.ci/run` of 9894128, as in that of 4859de0; 0.1489 in that of be78774), after the varactor's cm
+- **Supply pushing at the lock points** at ss_hot: 0.0561 %/% against 0.25 and the aim of 0.1 (the
+  oscillator bench in the `.ci/run` of d4e15a0; 0.0554 in that of 9894128, before its decks' warm start;
+  0.1489 in that of be78774), after the varactor's cm
   slices took bias_cgm's vcm and the vbn feed took its mixed law (docs/failures/vco-varactor-cm-bias.md,
   vco-tail-corner-rise.md). The band plan on these curves (the oscillator bench at the three corners on d6927da,
   signoff sim, transistors; the logic's band at each ratio N = 10..18, its target against the band's held
@@ -404,8 +405,13 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   10, 3.1 % above its low end), then 4.4 % (ss_hot, N = 14, below band 11's top); 8.9 % at tt and 5.4 % at
   ff_cold (N = 10, band 0, above its low end). At ff_cold N = 10's band 0 counts 69 of 64 at vmid, one
   count from the rule's 8 % (the bench's lock point note).
-- **The model's agreement with the transistors** is 1.44 / 1.52 / 2.36 % (tt / ss_hot / ff_cold) against
-  20 % in the `.ci/run` of 9894128 (4.30 / 5.33 / 6.00 % in that of 4859de0). The gap was the model's own:
+- **The model's agreement with the transistors** is 1.28 / 1.64 / 2.22 % (tt / ss_hot / ff_cold) against
+  20 % in the `.ci/run` of d4e15a0 (1.44 / 1.52 / 2.36 % in that of 9894128, 4.30 / 5.33 / 6.00 % in that
+  of 4859de0). Near the lock point the model's gain is the held runs' secant over the loop's swing where
+  two lie within 10 mV (ss_hot, ff_cold); the ramp's rows there had set it by where they fell, and moved
+  ss_hot's figure by 0.7 points when the decks' start changed (docs/failures/model-agreement-ramp-rows.md);
+  at tt, with no second held run that near, the figure still moves by about 0.05 points with them. Before
+  that, the gap was the model's own:
   its PFD and pump had been measured with ref and fb driven alike at vmid and a 2 ps step (a balance 1.9 ps
   from the transistor loop's), its pump switches were a tanh that the 5 ps step sampled, and at ff_cold
   its curve missed the held run nearest the lock point (docs/failures/model-agreement-pfd-drive.md). What
@@ -414,12 +420,15 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   +-8 ps against the DC 51.1 / 60.0 / 46.2 uA; scaling to it was tried and not kept). Only the loop
   bench's model is measured so; the model bench's PFD deck (for the cold start and the small-signal
   figures) still drives ref and fb alike with the pump's pin at vmid.
-- The reference spur reads -83.3 / -77.9 / -86.2 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of 9894128 (-93.2 / -86.9 / -74.9 in that of 4859de0),
-  far inside -35.
-- **The mismatch bench's seed processes**: in the `.ci/run` of 25961a6 it read a load of 0.92 at its
-  start (the other benches had not yet risen) and ran 7 seed processes beside every other bench, and
-  the loop at ff_cold ran past its 90 minutes. Since 390a9a9 the count is read as the seeds start: 4 in
-  the runs of c3fefe6 and 4859de0 (a load of 10.5 and 14.8 then).
+- The reference spur reads -82.6 / -78.3 / -93.9 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of d4e15a0
+  (-83.3 / -77.9 / -86.2 in that of 9894128, -93.2 / -86.9 / -74.9 in that of 4859de0), far inside -35;
+  at ff_cold it moves by several dB with a tenth of a uV on one node's start (docs/failures/fixture-counter-cut.md).
+- **Never more ngspice runs at once than cores**: every ngspice run of every bench holds one of the
+  machine's nproc slots (benches/lib/ngspice.tcl; a run that finds them all taken waits), and each bench's
+  own pool (the fixture's runs, the model's block runs and cold starts, the mismatch seeds) runs at most
+  nproc children. In the `.ci/run` of d4e15a0, sampled every 10 s (201 samples), 8 ngspice processes ran
+  at most (in 92 samples; the load then 9.0 at the median, 10.7 at most); before, the benches' own counts had put the machine at
+  a load of 11 to 14 (9894128) and once past a time-out (25961a6, 7 seed processes beside every bench).
 - **Doubled wire loads** (`-D wire_scale=2`): not run on the present circuits. The datasheet's earlier
   2x column came in four parts on the circuits of be78774 (make
   wire2x on f349d4f for the model, logic and flow benches; signoff sim of the vco and loop benches on
@@ -428,13 +437,13 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   within the bench's 400 ns (C1 still drifting -0.64 mV/us at 440 ns) and ran past its 90 minutes, so the
   loop's ff_cold rows at 2x are not measured. The first whole 2x run's vco and loop benches ran past
   their time-outs at a load of 15 to 23 on 8 cores: a whole `make wire2x` needs the machine to itself.
-- **The mismatch bench is not cheaper.** Its ring deck now loads the buffer as the oscillator bench does
-  (632 instances a seed, not 798), its lock point's fixture runs go side by side, its seed processes
-  follow the machine's free cores, and each seed prints its decks' CPU and shunts; but its balance
-  runs (the PFD and pump with the divider clocked throughout) are four fifths of its CPU, and the cut
-  that would have driven fb from an edge source moved seed 10 by +0.80 ps and the nominal by +0.30 ps
-  against a 0.2 ps tolerance, so it was not kept (docs/failures/mismatch-bench-cpu.md). A whole run on
-  d3d7197 cost 10,918 CPU-s against 10,791 in the `.ci/run` of 96bf676. On the new pump and bias (more
-  units in its decks) it cost 9,909 CPU-s in the `.ci/run` of 25961a6 (balance runs 7,389, rings 1,896);
-  a balance run's cost goes with its Newton iterations, which one seed's offsets in the pump, bias and
-  divider together can raise sevenfold (docs/failures/mismatch-bench-cpu.md).
+- **The mismatch bench's balance runs**: a seed's had cost 2 to 11 times the nominal's (68 to 371 CPU-s
+  in the `.ci/run` of 9894128): the reference, the divider's clock (a PULSE with no source resistance)
+  and the bench supply of its kit cells were voltage sources carrying next to no current between edges,
+  whose branch tests held Newton to 1 pA. As current sources with the reference's 100 Ohm (the clock now
+  has that source resistance) and the kit cells on vdd, the seeds cost 55 to 83 CPU-s each and the bench
+  2397 CPU-s in the `.ci/run` of d4e15a0 (3687 in that of 9894128), the static phase under mismatch 8.65
+  ps against 8.61 (docs/failures/mismatch-balance-newton.md). A seed still costs about twice the nominal
+  a Newton iteration: its bias and pump arrays are expanded into their 832 units, which the offsets need.
+  Cutting the balance deck's divider to its output stage halved the nominal's run but moved its figure
+  by +0.17 ps, and was not kept (docs/failures/mismatch-balance-newton.md).

@@ -1,10 +1,10 @@
 # Avrin datasheet: a local clock generator for a network-on-chip tile, ASAP7
 
 **State: pre-layout, transistor schematics; the sign-off passed on them.** The last whole sign-off run is the
-`.ci/run` of commit 9894128 (a clean clone, 2026-12-22, an empty HOME, CI=true, 8 cores, nothing else
-running): its verdict was **SIGNOFF PASS**, 2708 s of wall and 14,524 CPU-s; every binding row of the spec
-group was met at every corner it names (spec group 1972 s), and the four planted faults were all caught
-(670 s). The open
+`.ci/run` of commit d4e15a0 (a clean clone, 2026-12-22, an empty HOME, CI=true, 8 cores, nothing else
+running): its verdict was **SIGNOFF PASS**, 2045 s of wall and 10,810 CPU-s; every binding row of the spec
+group was met at every corner it names (spec group 1470 s), and the four planted faults were all caught
+(496 s). The open
 items are the whole loop under mismatch (loop_mc), a recorded sweep that is not a CI row, run on
 a1ab20f's earlier circuits, and the doubled-wire-load report (wire_load_report), whose runs were on
 be78774's circuits (section 12).
@@ -179,62 +179,62 @@ most, the worst seed, the seeds beyond the limit). Both name the run they were m
      limits (signoff/avrin.limits.toml) and signoff/pending; do not edit by hand: `make datasheet`
      renews it (RUN1="name of the run"), `make wire2x` fills the 2x column. -->
 
-- **1x wire loads**: the .ci/run of 9894128, SIGNOFF PASS.
+- **1x wire loads**: the .ci/run of d4e15a0, SIGNOFF PASS.
 - **2x wire loads** (`-D wire_scale=2`): **not yet run**; `make wire2x` runs it and fills the 2x columns.
 - Status: the sign-off's own word on the row in that run (its report.json: a binding row's item, met or missed, "pending" where the run's pending list covered it; a stretch row's note), over every corner the run measured, so the same on each of the row's corner lines; this table judges no figure. "not measured": the run gave no figure of the row at all.
 - Margin: the distance from the figure to its bound in the row's unit, positive inside, and as a share of the bound; moved: the 2x margin less the 1x margin, in the row's unit (negative: less margin at 2x).
 
 | row | corner | limit | figure, 1x | margin, 1x | status, 1x | figure, 2x | margin, 2x | status, 2x | margin moved | from |
 |---|---|---|---|---|---|---|---|---|---|---|
-| band_low | tt | <= 2.5 GHz | 1.875 | 0.6255 (+25.0 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_low | ss_hot | <= 2.5 GHz | 1.57 | 0.9298 (+37.2 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_low | ff_cold | <= 2.5 GHz | 2.372 | 0.1277 (+5.1 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_low | tt | <= 2.5 GHz | 1.874 | 0.6256 (+25.0 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_low | ss_hot | <= 2.5 GHz | 1.57 | 0.9299 (+37.2 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_low | ff_cold | <= 2.5 GHz | 2.372 | 0.1276 (+5.1 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
 | band_high | tt | >= 4.5 GHz | 6.707 | 2.207 (+49.0 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
 | band_high | ss_hot | >= 4.5 GHz | 5.475 | 0.9746 (+21.7 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_high | ff_cold | >= 4.5 GHz | 8.641 | 4.141 (+92.0 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_overlap | tt | >= 15 % | 60.96 | 45.96 (+306.4 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_overlap | ss_hot | >= 15 % | 35.69 | 20.69 (+137.9 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_overlap | ff_cold | >= 15 % | 74.36 | 59.36 (+395.7 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing | tt | <= 0.25 %/% | 0.0132 | 0.2368 (+94.7 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing | ss_hot | <= 0.25 %/% | 0.062 | 0.188 (+75.2 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing | ff_cold | <= 0.25 %/% | 0.0067 | 0.2433 (+97.3 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing_lock | tt | <= 0.25 %/% | 0.0134 | 0.2366 (+94.6 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing_lock | ss_hot | <= 0.25 %/% | 0.0554 | 0.1946 (+77.8 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing_lock | ff_cold | <= 0.25 %/% | 0.0059 | 0.2441 (+97.6 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| lock_tt | tt | <= 10 ps | 0.3955 | 9.605 (+96.0 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| lock_corners | tt | <= 10 ps | 0.3955 | 9.605 (+96.0 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| lock_corners | ss_hot | <= 10 ps | 0.3906 | 9.609 (+96.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| lock_corners | ff_cold | <= 10 ps | 0.2553 | 9.745 (+97.4 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| output_frequency | tt | <= 100 ppm | 5.877 | 94.12 (+94.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| output_frequency | ss_hot | <= 100 ppm | 0.1033 | 99.9 (+99.9 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| output_frequency | ff_cold | <= 100 ppm | 1.286 | 98.71 (+98.7 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| reference_spur | tt | <= -35 dBc | -83.34 | 48.34 | met | not yet run |  |  |  | transistors (loop bench) |
-| reference_spur | ss_hot | <= -35 dBc | -77.94 | 42.94 | met | not yet run |  |  |  | transistors (loop bench) |
-| reference_spur | ff_cold | <= -35 dBc | -86.19 | 51.19 | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error | tt | <= 40 ps | 0.1135 | 39.89 (+99.7 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error | ss_hot | <= 40 ps | 1.137 | 38.86 (+97.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error | ff_cold | <= 40 ps | 0.7685 | 39.23 (+98.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error_mismatch | tt | <= 40 ps | 8.606 | 31.39 (+78.5 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
+| band_high | ff_cold | >= 4.5 GHz | 8.642 | 4.142 (+92.0 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_overlap | tt | >= 15 % | 60.98 | 45.98 (+306.6 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_overlap | ss_hot | >= 15 % | 35.78 | 20.78 (+138.5 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_overlap | ff_cold | >= 15 % | 74.36 | 59.36 (+395.8 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing | tt | <= 0.25 %/% | 0.0127 | 0.2373 (+94.9 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing | ss_hot | <= 0.25 %/% | 0.0612 | 0.1888 (+75.5 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing | ff_cold | <= 0.25 %/% | 0.0055 | 0.2445 (+97.8 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing_lock | tt | <= 0.25 %/% | 0.0128 | 0.2372 (+94.9 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing_lock | ss_hot | <= 0.25 %/% | 0.0561 | 0.1939 (+77.6 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing_lock | ff_cold | <= 0.25 %/% | 0.0054 | 0.2446 (+97.8 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| lock_tt | tt | <= 10 ps | 0.3929 | 9.607 (+96.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | tt | <= 10 ps | 0.3929 | 9.607 (+96.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | ss_hot | <= 10 ps | 0.4027 | 9.597 (+96.0 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | ff_cold | <= 10 ps | 0.1054 | 9.895 (+98.9 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | tt | <= 100 ppm | 5.791 | 94.21 (+94.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | ss_hot | <= 100 ppm | 0.3246 | 99.68 (+99.7 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | ff_cold | <= 100 ppm | 0.6994 | 99.3 (+99.3 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | tt | <= -35 dBc | -82.56 | 47.56 | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | ss_hot | <= -35 dBc | -78.32 | 43.32 | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | ff_cold | <= -35 dBc | -93.94 | 58.94 | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | tt | <= 40 ps | 0.08994 | 39.91 (+99.8 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | ss_hot | <= 40 ps | 1.22 | 38.78 (+97.0 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | ff_cold | <= 40 ps | 0.7248 | 39.28 (+98.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error_mismatch | tt | <= 40 ps | 8.648 | 31.35 (+78.4 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
 | mismatch_ring_start | tt | <= 0 seeds | 0 | 0 | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
 | mismatch_pump_current | tt | <= 25 % | 16.94 | 8.06 (+32.2 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
 | power | tt | <= 20 mW | 2.085 | 17.92 (+89.6 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| model_agreement | tt | <= 20 % | 1.444 | 18.56 (+92.8 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
-| model_agreement | ss_hot | <= 20 % | 1.52 | 18.48 (+92.4 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
-| model_agreement | ff_cold | <= 20 % | 2.364 | 17.64 (+88.2 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
-| bandwidth_typical | tt | 7.2 to 8.8 MHz | 7.992 | 0.7923 (+11.0 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_least | tt | >= 4 MHz | 5.681 | 1.681 (+42.0 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_least | ss_hot | >= 4 MHz | 5.458 | 1.458 (+36.4 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_least | ff_cold | >= 4 MHz | 4.609 | 0.6094 (+15.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_most | tt | <= 20 MHz | 8.809 | 11.19 (+56.0 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_most | ss_hot | <= 20 MHz | 8.743 | 11.26 (+56.3 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_most | ff_cold | <= 20 MHz | 8.078 | 11.92 (+59.6 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| jitter_peaking | tt | <= 1.5 dB | 0.6238 | 0.8762 (+58.4 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| jitter_peaking | ss_hot | <= 1.5 dB | 0.5218 | 0.9782 (+65.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| jitter_peaking | ff_cold | <= 1.5 dB | 1 | 0.4997 (+33.3 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| random_jitter | tt | <= 4 ps | 2.748 | 1.252 (+31.3 %) | met | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
-| cold_start | tt | <= 4 us | 3.107 | 0.893 (+22.3 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
+| model_agreement | tt | <= 20 % | 1.285 | 18.72 (+93.6 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| model_agreement | ss_hot | <= 20 % | 1.642 | 18.36 (+91.8 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| model_agreement | ff_cold | <= 20 % | 2.217 | 17.78 (+88.9 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| bandwidth_typical | tt | 7.2 to 8.8 MHz | 8.021 | 0.7795 (+8.9 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_least | tt | >= 4 MHz | 5.67 | 1.67 (+41.7 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_least | ss_hot | >= 4 MHz | 5.46 | 1.46 (+36.5 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_least | ff_cold | >= 4 MHz | 4.58 | 0.5805 (+14.5 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_most | tt | <= 20 MHz | 8.842 | 11.16 (+55.8 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_most | ss_hot | <= 20 MHz | 8.764 | 11.24 (+56.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_most | ff_cold | <= 20 MHz | 8.098 | 11.9 (+59.5 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| jitter_peaking | tt | <= 1.5 dB | 0.6231 | 0.8769 (+58.5 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| jitter_peaking | ss_hot | <= 1.5 dB | 0.5215 | 0.9785 (+65.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| jitter_peaking | ff_cold | <= 1.5 dB | 1.003 | 0.4966 (+33.1 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| random_jitter | tt | <= 4 ps | 2.752 | 1.248 (+31.2 %) | met | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
+| cold_start | tt | <= 4 us | 3.095 | 0.905 (+22.6 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
 | cold_start | ss_hot | <= 4 us | 3.543 | 0.457 (+11.4 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
-| cold_start | ff_cold | <= 4 us | 3.591 | 0.409 (+10.2 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
+| cold_start | ff_cold | <= 4 us | 3.599 | 0.401 (+10.0 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
 | logic_bench | tt | <= 0 checks | 0 | 0 | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
 | logic_cases | tt | >= 8 cases | 20 | 12 (+150.0 %) | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
 | logic_reset | tt | <= 0 outputs | 0 | 0 | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
@@ -244,13 +244,13 @@ most, the worst seed, the seeds beyond the limit). Both name the run they were m
 | flow_hold_fast | tt | >= 0 ns | 0.0191 | 0.0191 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
 | flow_derate | tt | >= 5 % | 5 | 0 (+0.0 %) | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
 | flow_violations | tt | <= 0 markers | 0 | 0 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
-| random_jitter_stretch (stretch) | tt | <= 3 ps | 2.748 | 0.252 (+8.4 %) | stretch, met on the schematic | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
-| supply_ripple_jitter (stretch) | tt | <= 8 ps | 0.4926 | 7.507 (+93.8 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
-| supply_ripple_jitter (stretch) | ss_hot | <= 8 ps | 2.439 | 5.561 (+69.5 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
-| supply_ripple_jitter (stretch) | ff_cold | <= 8 ps | 0.3025 | 7.697 (+96.2 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
-| duty_cycle (stretch) | tt | <= 5 % | 0.07141 | 4.929 (+98.6 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
-| duty_cycle (stretch) | ss_hot | <= 5 % | 0.3571 | 4.643 (+92.9 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
-| duty_cycle (stretch) | ff_cold | <= 5 % | 0.245 | 4.755 (+95.1 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
+| random_jitter_stretch (stretch) | tt | <= 3 ps | 2.752 | 0.248 (+8.3 %) | stretch, met on the schematic | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
+| supply_ripple_jitter (stretch) | tt | <= 8 ps | 0.5374 | 7.463 (+93.3 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
+| supply_ripple_jitter (stretch) | ss_hot | <= 8 ps | 2.507 | 5.493 (+68.7 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
+| supply_ripple_jitter (stretch) | ff_cold | <= 8 ps | 0.221 | 7.779 (+97.2 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
+| duty_cycle (stretch) | tt | <= 5 % | 0.07217 | 4.928 (+98.6 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
+| duty_cycle (stretch) | ss_hot | <= 5 % | 0.3627 | 4.637 (+92.7 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
+| duty_cycle (stretch) | ff_cold | <= 5 % | 0.2507 | 4.749 (+95.0 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
 
 Binding rows by the sign-off's status, 1x (30 rows): 30 met.
 At 1x wire loads the sign-off's status of every binding row is met.
@@ -264,7 +264,7 @@ signoff/pending when this table was made:
 <!-- Generated by scripts/datasheet_quantities.py from the run folders named below (each bench's
      files in spec/BENCH/CORNER/); do not edit by hand: `make datasheet` renews it. -->
 
-- **1x wire loads**: the .ci/run of 9894128, SIGNOFF PASS.
+- **1x wire loads**: the .ci/run of d4e15a0, SIGNOFF PASS.
 - **2x wire loads**: not yet run (`make wire2x`).
 - Change: 2x less 1x, and as a share of the 1x figure; **against the load** marks a figure that moved the other way from what more capacitance on every net should do.
 
@@ -277,94 +277,94 @@ signoff/pending when this table was made:
 | 2 | tt | 2.062 | not yet run | not yet run | 2.518 | not yet run | not yet run |
 | 3 | tt | 2.167 | not yet run | not yet run | 2.653 | not yet run | not yet run |
 | 4 | tt | 2.295 | not yet run | not yet run | 2.815 | not yet run | not yet run |
-| 5 | tt | 2.423 | not yet run | not yet run | 2.98 | not yet run | not yet run |
+| 5 | tt | 2.422 | not yet run | not yet run | 2.98 | not yet run | not yet run |
 | 6 | tt | 2.572 | not yet run | not yet run | 3.172 | not yet run | not yet run |
 | 7 | tt | 2.73 | not yet run | not yet run | 3.377 | not yet run | not yet run |
 | 8 | tt | 2.939 | not yet run | not yet run | 3.639 | not yet run | not yet run |
-| 9 | tt | 3.142 | not yet run | not yet run | 3.903 | not yet run | not yet run |
-| 10 | tt | 3.385 | not yet run | not yet run | 4.217 | not yet run | not yet run |
+| 9 | tt | 3.142 | not yet run | not yet run | 3.904 | not yet run | not yet run |
+| 10 | tt | 3.385 | not yet run | not yet run | 4.218 | not yet run | not yet run |
 | 11 | tt | 3.648 | not yet run | not yet run | 4.564 | not yet run | not yet run |
-| 12 | tt | 3.988 | not yet run | not yet run | 5 | not yet run | not yet run |
+| 12 | tt | 3.987 | not yet run | not yet run | 5 | not yet run | not yet run |
 | 13 | tt | 4.343 | not yet run | not yet run | 5.471 | not yet run | not yet run |
 | 14 | tt | 4.783 | not yet run | not yet run | 6.048 | not yet run | not yet run |
-| 15 | tt | 5.277 | not yet run | not yet run | 6.707 | not yet run | not yet run |
+| 15 | tt | 5.276 | not yet run | not yet run | 6.707 | not yet run | not yet run |
 | 0 | ss_hot | 1.57 | not yet run | not yet run | 1.786 | not yet run | not yet run |
-| 1 | ss_hot | 1.647 | not yet run | not yet run | 1.877 | not yet run | not yet run |
+| 1 | ss_hot | 1.646 | not yet run | not yet run | 1.877 | not yet run | not yet run |
 | 2 | ss_hot | 1.734 | not yet run | not yet run | 1.981 | not yet run | not yet run |
 | 3 | ss_hot | 1.826 | not yet run | not yet run | 2.091 | not yet run | not yet run |
 | 4 | ss_hot | 1.938 | not yet run | not yet run | 2.222 | not yet run | not yet run |
 | 5 | ss_hot | 2.051 | not yet run | not yet run | 2.357 | not yet run | not yet run |
 | 6 | ss_hot | 2.183 | not yet run | not yet run | 2.513 | not yet run | not yet run |
 | 7 | ss_hot | 2.324 | not yet run | not yet run | 2.682 | not yet run | not yet run |
-| 8 | ss_hot | 2.51 | not yet run | not yet run | 2.897 | not yet run | not yet run |
+| 8 | ss_hot | 2.509 | not yet run | not yet run | 2.897 | not yet run | not yet run |
 | 9 | ss_hot | 2.691 | not yet run | not yet run | 3.115 | not yet run | not yet run |
 | 10 | ss_hot | 2.91 | not yet run | not yet run | 3.375 | not yet run | not yet run |
-| 11 | ss_hot | 3.149 | not yet run | not yet run | 3.663 | not yet run | not yet run |
-| 12 | ss_hot | 3.458 | not yet run | not yet run | 4.028 | not yet run | not yet run |
-| 13 | ss_hot | 3.786 | not yet run | not yet run | 4.425 | not yet run | not yet run |
+| 11 | ss_hot | 3.148 | not yet run | not yet run | 3.663 | not yet run | not yet run |
+| 12 | ss_hot | 3.457 | not yet run | not yet run | 4.028 | not yet run | not yet run |
+| 13 | ss_hot | 3.785 | not yet run | not yet run | 4.424 | not yet run | not yet run |
 | 14 | ss_hot | 4.194 | not yet run | not yet run | 4.914 | not yet run | not yet run |
-| 15 | ss_hot | 4.657 | not yet run | not yet run | 5.475 | not yet run | not yet run |
+| 15 | ss_hot | 4.656 | not yet run | not yet run | 5.475 | not yet run | not yet run |
 | 0 | ff_cold | 2.372 | not yet run | not yet run | 3.104 | not yet run | not yet run |
 | 1 | ff_cold | 2.478 | not yet run | not yet run | 3.253 | not yet run | not yet run |
 | 2 | ff_cold | 2.599 | not yet run | not yet run | 3.421 | not yet run | not yet run |
 | 3 | ff_cold | 2.725 | not yet run | not yet run | 3.598 | not yet run | not yet run |
-| 4 | ff_cold | 2.879 | not yet run | not yet run | 3.809 | not yet run | not yet run |
+| 4 | ff_cold | 2.88 | not yet run | not yet run | 3.81 | not yet run | not yet run |
 | 5 | ff_cold | 3.032 | not yet run | not yet run | 4.025 | not yet run | not yet run |
 | 6 | ff_cold | 3.21 | not yet run | not yet run | 4.273 | not yet run | not yet run |
 | 7 | ff_cold | 3.396 | not yet run | not yet run | 4.538 | not yet run | not yet run |
 | 8 | ff_cold | 3.644 | not yet run | not yet run | 4.874 | not yet run | not yet run |
-| 9 | ff_cold | 3.88 | not yet run | not yet run | 5.21 | not yet run | not yet run |
-| 10 | ff_cold | 4.162 | not yet run | not yet run | 5.606 | not yet run | not yet run |
-| 11 | ff_cold | 4.463 | not yet run | not yet run | 6.039 | not yet run | not yet run |
-| 12 | ff_cold | 4.851 | not yet run | not yet run | 6.58 | not yet run | not yet run |
+| 9 | ff_cold | 3.881 | not yet run | not yet run | 5.21 | not yet run | not yet run |
+| 10 | ff_cold | 4.162 | not yet run | not yet run | 5.607 | not yet run | not yet run |
+| 11 | ff_cold | 4.463 | not yet run | not yet run | 6.04 | not yet run | not yet run |
+| 12 | ff_cold | 4.851 | not yet run | not yet run | 6.581 | not yet run | not yet run |
 | 13 | ff_cold | 5.249 | not yet run | not yet run | 7.157 | not yet run | not yet run |
-| 14 | ff_cold | 5.738 | not yet run | not yet run | 7.856 | not yet run | not yet run |
-| 15 | ff_cold | 6.277 | not yet run | not yet run | 8.641 | not yet run | not yet run |
+| 14 | ff_cold | 5.738 | not yet run | not yet run | 7.857 | not yet run | not yet run |
+| 15 | ff_cold | 6.277 | not yet run | not yet run | 8.642 | not yet run | not yet run |
 
 **Least overlap of two neighbouring bands** (the shared span over the narrower band; oscillator bench, transistors):
 
 | corner | 1x | 2x | change |
 |---|---|---|---|
-| tt | 60.96 % (bands 13 and 14) | not yet run | not yet run |
-| ss_hot | 35.69 % (bands 14 and 15) | not yet run | not yet run |
+| tt | 60.98 % (bands 13 and 14) | not yet run | not yet run |
+| ss_hot | 35.78 % (bands 14 and 15) | not yet run | not yet run |
 | ff_cold | 74.36 % (bands 13 and 14) | not yet run | not yet run |
 
 **Lock points** (oscillator bench, transistors; vco_lock_push.csv): at each ratio the band that the logic's search picks on the curves, the control where it holds N x 250 MHz, the supply pushing there (vdd +-1 %, %/%, limit 0.25), and Kvco there: the slope of the parabola through the band's f_lo, f_mid, f_hi (GHz/V). Beside it the model bench's held steps in the same band at the control it finds on its own curves (kvco_steps.csv: two held runs 10 mV either side, transistors); not measured where the model bench has no pair in that band.
 
 | N | corner | band, vctrl 1x | band, vctrl 2x | pushing 1x | pushing 2x | change | Kvco 1x | Kvco 2x | change | held Kvco 1x | held Kvco 2x | change |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 10 | tt | 4, 0.325 V | not yet run | 0.0086 | not yet run | not yet run | 1.271 | not yet run | not yet run | 1.428 (at 0.329 V) | not yet run | not yet run |
-| 12 | tt | 7, 0.335 V | not yet run | 0.0099 | not yet run | not yet run | 1.597 | not yet run | not yet run | 1.742 (at 0.338 V) | not yet run | not yet run |
-| 14 | tt | 9, 0.356 V | not yet run | 0.0134 | not yet run | not yet run | 1.913 | not yet run | not yet run | 2.059 (at 0.357 V) | not yet run | not yet run |
-| 16 | tt | 11, 0.321 V | not yet run | 0.0124 | not yet run | not yet run | 2.232 | not yet run | not yet run | 2.217 (at 0.323 V) | not yet run | not yet run |
-| 18 | tt | 12, 0.369 V | not yet run | 0.0115 | not yet run | not yet run | 2.573 | not yet run | not yet run | 2.735 (at 0.371 V) | not yet run | not yet run |
-| 10 | ss_hot | 7, 0.349 V | not yet run | 0.046 | not yet run | not yet run | 0.9977 | not yet run | not yet run | 1.091 (at 0.349 V) | not yet run | not yet run |
-| 12 | ss_hot | 10, 0.235 V | not yet run | 0.0484 | not yet run | not yet run | 1.124 | not yet run | not yet run | 1.058 (at 0.234 V) | not yet run | not yet run |
-| 14 | ss_hot | 11, 0.416 V | not yet run | 0.0467 | not yet run | not yet run | 1.551 | not yet run | not yet run | 1.641 (at 0.412 V) | not yet run | not yet run |
-| 16 | ss_hot | 13, 0.292 V | not yet run | 0.0519 | not yet run | not yet run | 1.66 | not yet run | not yet run | 1.582 (at 0.292 V) | not yet run | not yet run |
-| 18 | ss_hot | 14, 0.326 V | not yet run | 0.0554 | not yet run | not yet run | 1.956 | not yet run | not yet run | 1.977 (at 0.328 V) | not yet run | not yet run |
-| 10 | ff_cold | 0, 0.245 V | not yet run | 0.0031 | not yet run | not yet run | 1.44 | not yet run | not yet run | 1.407 (at 0.260 V) | not yet run | not yet run |
-| 12 | ff_cold | 2, 0.389 V | not yet run | 0.0059 | not yet run | not yet run | 1.935 | not yet run | not yet run | 2.152 (at 0.390 V) | not yet run | not yet run |
-| 14 | ff_cold | 5, 0.381 V | not yet run | 0.0038 | not yet run | not yet run | 2.315 | not yet run | not yet run | 2.583 (at 0.383 V) | not yet run | not yet run |
-| 16 | ff_cold | 7, 0.404 V | not yet run | 0.0034 | not yet run | not yet run | 2.725 | not yet run | not yet run | 2.9 (at 0.406 V) | not yet run | not yet run |
-| 18 | ff_cold | 9, 0.376 V | not yet run | 0.0036 | not yet run | not yet run | 3.082 | not yet run | not yet run | 3.308 (at 0.379 V) | not yet run | not yet run |
+| 10 | tt | 4, 0.325 V | not yet run | 0.0092 | not yet run | not yet run | 1.272 | not yet run | not yet run | 1.427 (at 0.329 V) | not yet run | not yet run |
+| 12 | tt | 7, 0.335 V | not yet run | 0.0114 | not yet run | not yet run | 1.597 | not yet run | not yet run | 1.742 (at 0.338 V) | not yet run | not yet run |
+| 14 | tt | 9, 0.356 V | not yet run | 0.0128 | not yet run | not yet run | 1.914 | not yet run | not yet run | 2.061 (at 0.357 V) | not yet run | not yet run |
+| 16 | tt | 11, 0.321 V | not yet run | 0.0125 | not yet run | not yet run | 2.233 | not yet run | not yet run | 2.224 (at 0.323 V) | not yet run | not yet run |
+| 18 | tt | 12, 0.369 V | not yet run | 0.0115 | not yet run | not yet run | 2.574 | not yet run | not yet run | 2.73 (at 0.371 V) | not yet run | not yet run |
+| 10 | ss_hot | 7, 0.349 V | not yet run | 0.0454 | not yet run | not yet run | 0.998 | not yet run | not yet run | 1.09 (at 0.349 V) | not yet run | not yet run |
+| 12 | ss_hot | 10, 0.235 V | not yet run | 0.0471 | not yet run | not yet run | 1.126 | not yet run | not yet run | 1.065 (at 0.234 V) | not yet run | not yet run |
+| 14 | ss_hot | 11, 0.416 V | not yet run | 0.0451 | not yet run | not yet run | 1.552 | not yet run | not yet run | 1.644 (at 0.412 V) | not yet run | not yet run |
+| 16 | ss_hot | 13, 0.293 V | not yet run | 0.0514 | not yet run | not yet run | 1.662 | not yet run | not yet run | 1.586 (at 0.292 V) | not yet run | not yet run |
+| 18 | ss_hot | 14, 0.327 V | not yet run | 0.0561 | not yet run | not yet run | 1.958 | not yet run | not yet run | 1.973 (at 0.327 V) | not yet run | not yet run |
+| 10 | ff_cold | 0, 0.245 V | not yet run | 0.0029 | not yet run | not yet run | 1.441 | not yet run | not yet run | 1.408 (at 0.259 V) | not yet run | not yet run |
+| 12 | ff_cold | 2, 0.389 V | not yet run | 0.0052 | not yet run | not yet run | 1.935 | not yet run | not yet run | 2.153 (at 0.389 V) | not yet run | not yet run |
+| 14 | ff_cold | 5, 0.381 V | not yet run | 0.0048 | not yet run | not yet run | 2.315 | not yet run | not yet run | 2.584 (at 0.383 V) | not yet run | not yet run |
+| 16 | ff_cold | 7, 0.404 V | not yet run | 0.0052 | not yet run | not yet run | 2.725 | not yet run | not yet run | 2.901 (at 0.406 V) | not yet run | not yet run |
+| 18 | ff_cold | 9, 0.376 V | not yet run | 0.0054 | not yet run | not yet run | 3.081 | not yet run | not yet run | 3.308 (at 0.379 V) | not yet run | not yet run |
 
 **Bandwidth and peaking** (model, its parameters from block runs on the transistors at the same corner): bw at N = 16 in the searched band; the least and most bandwidth and the most peaking over N = 10..18 and every band that holds N x 250 MHz, with the case where each falls.
 
 | quantity | corner | unit | 1x | case, 1x | 2x | case, 2x | change |
 |---|---|---|---|---|---|---|---|
-| bw_mhz | tt | MHz | 7.992 | N 16, band 11, vctrl 0.323 V | not yet run | not yet run | not yet run |
-| bw_min_mhz | tt | MHz | 5.681 | N 10, band 2, vctrl 0.536 V | not yet run | not yet run | not yet run |
-| bw_max_mhz | tt | MHz | 8.809 | N 18, band 13, vctrl 0.208 V | not yet run | not yet run | not yet run |
-| peaking_db | tt | dB | 0.6238 | N 10, band 2, vctrl 0.536 V | not yet run | not yet run | not yet run |
-| bw_mhz | ss_hot | MHz | 7.857 | N 16, band 13, vctrl 0.292 V | not yet run | not yet run | not yet run |
-| bw_min_mhz | ss_hot | MHz | 5.458 | N 10, band 6, vctrl 0.502 V | not yet run | not yet run | not yet run |
-| bw_max_mhz | ss_hot | MHz | 8.743 | N 14, band 11, vctrl 0.412 V | not yet run | not yet run | not yet run |
-| peaking_db | ss_hot | dB | 0.5218 | N 10, band 6, vctrl 0.502 V | not yet run | not yet run | not yet run |
-| bw_mhz | ff_cold | MHz | 7.802 | N 16, band 7, vctrl 0.406 V | not yet run | not yet run | not yet run |
-| bw_min_mhz | ff_cold | MHz | 4.609 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
-| bw_max_mhz | ff_cold | MHz | 8.078 | N 12, band 3, vctrl 0.322 V | not yet run | not yet run | not yet run |
-| peaking_db | ff_cold | dB | 1 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
+| bw_mhz | tt | MHz | 8.021 | N 16, band 11, vctrl 0.323 V | not yet run | not yet run | not yet run |
+| bw_min_mhz | tt | MHz | 5.67 | N 10, band 2, vctrl 0.536 V | not yet run | not yet run | not yet run |
+| bw_max_mhz | tt | MHz | 8.842 | N 18, band 13, vctrl 0.208 V | not yet run | not yet run | not yet run |
+| peaking_db | tt | dB | 0.6231 | N 10, band 2, vctrl 0.536 V | not yet run | not yet run | not yet run |
+| bw_mhz | ss_hot | MHz | 7.88 | N 16, band 13, vctrl 0.292 V | not yet run | not yet run | not yet run |
+| bw_min_mhz | ss_hot | MHz | 5.46 | N 10, band 6, vctrl 0.502 V | not yet run | not yet run | not yet run |
+| bw_max_mhz | ss_hot | MHz | 8.764 | N 14, band 11, vctrl 0.412 V | not yet run | not yet run | not yet run |
+| peaking_db | ss_hot | dB | 0.5215 | N 10, band 6, vctrl 0.502 V | not yet run | not yet run | not yet run |
+| bw_mhz | ff_cold | MHz | 7.807 | N 16, band 7, vctrl 0.406 V | not yet run | not yet run | not yet run |
+| bw_min_mhz | ff_cold | MHz | 4.58 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
+| bw_max_mhz | ff_cold | MHz | 8.098 | N 12, band 3, vctrl 0.322 V | not yet run | not yet run | not yet run |
+| peaking_db | ff_cold | dB | 1.003 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
 
 **PFD and divider** (the model bench's block runs, transistors: params/blocks.txt), ps:
 
@@ -393,11 +393,11 @@ signoff/pending when this table was made:
 | vpre | tt | V | 0.3252 | not yet run | not yet run | transistors (loop bench) |
 | kvco_ghz_per_v | tt | GHz/V | 2.228 | not yet run | not yet run | transistors (loop bench) |
 | icp_ua | tt | uA | 51.12 | not yet run | not yet run | transistors (loop bench) |
-| spur_dbc | tt | dBc | -83.34 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_ps | tt | ps | 0.1135 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_balance_ps | tt | ps | 0.3706 | not yet run | not yet run | transistors (loop bench) |
-| tail_ps | tt | ps | -0.257 | not yet run | not yet run | transistors (loop bench) |
-| c1_drift_mv_per_us | tt | mV/us | -0.03962 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | tt | dBc | -82.56 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | tt | ps | 0.08994 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | tt | ps | 0.3636 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | tt | ps | -0.2737 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | tt | mV/us | -0.04226 | not yet run | not yet run | transistors (loop bench) |
 | power_mw | tt | mW | 2.085 | not yet run | not yet run | transistors (loop bench) |
 | run_end | tt | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
 | settle_ns | tt | ns | 60.05 | not yet run | not yet run | transistors (loop bench) |
@@ -405,23 +405,23 @@ signoff/pending when this table was made:
 | vpre | ss_hot | V | 0.2964 | not yet run | not yet run | transistors (loop bench) |
 | kvco_ghz_per_v | ss_hot | GHz/V | 1.657 | not yet run | not yet run | transistors (loop bench) |
 | icp_ua | ss_hot | uA | 60.01 | not yet run | not yet run | transistors (loop bench) |
-| spur_dbc | ss_hot | dBc | -77.94 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_ps | ss_hot | ps | 1.137 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_balance_ps | ss_hot | ps | 1.576 | not yet run | not yet run | transistors (loop bench) |
-| tail_ps | ss_hot | ps | -0.4391 | not yet run | not yet run | transistors (loop bench) |
-| c1_drift_mv_per_us | ss_hot | mV/us | -0.07495 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | ss_hot | dBc | -78.32 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | ss_hot | ps | 1.22 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | ss_hot | ps | 1.564 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | ss_hot | ps | -0.3444 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | ss_hot | mV/us | -0.05972 | not yet run | not yet run | transistors (loop bench) |
 | power_mw | ss_hot | mW | 2.022 | not yet run | not yet run | transistors (loop bench) |
 | run_end | ss_hot | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
 | settle_ns | ss_hot | ns | 60.06 | not yet run | not yet run | transistors (loop bench) |
 | band | ff_cold | code | 7 | not yet run | not yet run | transistors (loop bench) |
 | vpre | ff_cold | V | 0.404 | not yet run | not yet run | transistors (loop bench) |
-| kvco_ghz_per_v | ff_cold | GHz/V | 2.858 | not yet run | not yet run | transistors (loop bench) |
+| kvco_ghz_per_v | ff_cold | GHz/V | 2.857 | not yet run | not yet run | transistors (loop bench) |
 | icp_ua | ff_cold | uA | 46.16 | not yet run | not yet run | transistors (loop bench) |
-| spur_dbc | ff_cold | dBc | -86.19 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_ps | ff_cold | ps | 0.7685 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_balance_ps | ff_cold | ps | 0.8272 | not yet run | not yet run | transistors (loop bench) |
-| tail_ps | ff_cold | ps | -0.0587 | not yet run | not yet run | transistors (loop bench) |
-| c1_drift_mv_per_us | ff_cold | mV/us | -0.01029 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | ff_cold | dBc | -93.94 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | ff_cold | ps | 0.7248 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | ff_cold | ps | 0.822 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | ff_cold | ps | -0.09723 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | ff_cold | mV/us | -0.01649 | not yet run | not yet run | transistors (loop bench) |
 | power_mw | ff_cold | mW | 2.255 | not yet run | not yet run | transistors (loop bench) |
 | run_end | ff_cold | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
 | settle_ns | ff_cold | ns | 76.04 | not yet run | not yet run | transistors (loop bench) |
@@ -430,27 +430,27 @@ signoff/pending when this table was made:
 
 | quantity | corner | unit | 1x | 2x | change | from |
 |---|---|---|---|---|---|---|
-| rj_ps | tt | ps | 2.748 | not yet run | not yet run | model, an estimate |
-| share_bias | tt | % | 13.33 | not yet run | not yet run | model, an estimate |
+| rj_ps | tt | ps | 2.752 | not yet run | not yet run | model, an estimate |
+| share_bias | tt | % | 13.18 | not yet run | not yet run | model, an estimate |
 | share_divider | tt | % | 0.32 | not yet run | not yet run | model, an estimate |
 | share_filter | tt | % | 2.92 | not yet run | not yet run | model, an estimate |
 | share_pump | tt | % | 0.2 | not yet run | not yet run | model, an estimate |
 | share_reference | tt | % | 0.12 | not yet run | not yet run | model, an estimate |
-| share_ring | tt | % | 83.12 | not yet run | not yet run | model, an estimate |
-| dj_ps | tt | ps | 0.4926 | not yet run | not yet run | model |
-| dj_ps | ss_hot | ps | 2.439 | not yet run | not yet run | model |
-| dj_ps | ff_cold | ps | 0.3025 | not yet run | not yet run | model |
+| share_ring | tt | % | 83.27 | not yet run | not yet run | model, an estimate |
+| dj_ps | tt | ps | 0.5374 | not yet run | not yet run | model |
+| dj_ps | ss_hot | ps | 2.507 | not yet run | not yet run | model |
+| dj_ps | ff_cold | ps | 0.221 | not yet run | not yet run | model |
 
 **Mismatch rows at tt** (mismatch bench, transistors: 20 fixed seeds of 15 mV sigma on every transistor, seed 0 the nominal): the spread over seeds 1 to 20.
 
 | quantity | over the seeds | 1x | 2x | change |
 |---|---|---|---|---|
-| static phase (ps) | nominal | 0.5748 | not yet run | not yet run |
-| static phase (ps) | mean | 1.248 | not yet run | not yet run |
-| static phase (ps) | sigma | 3.933 | not yet run | not yet run |
-| static phase (ps) | least | -6.74 | not yet run | not yet run |
-| static phase (ps) | most | 8.606 | not yet run | not yet run |
-| static phase (ps) | worst | 8.606 (seed 20: 8.606) | not yet run | not yet run |
+| static phase (ps) | nominal | 0.5744 | not yet run | not yet run |
+| static phase (ps) | mean | 1.246 | not yet run | not yet run |
+| static phase (ps) | sigma | 3.942 | not yet run | not yet run |
+| static phase (ps) | least | -6.756 | not yet run | not yet run |
+| static phase (ps) | most | 8.648 | not yet run | not yet run |
+| static phase (ps) | worst | 8.648 (seed 20: 8.648) | not yet run | not yet run |
 | static phase (ps) | beyond | 0 of 20 (limit 40) | not yet run | not yet run |
 | pump current deviation (%) | nominal | 0 | not yet run | not yet run |
 | pump current deviation (%) | mean | 8.365 | not yet run | not yet run |
@@ -478,10 +478,10 @@ signoff/pending when this table was made:
 | pump down current (uA) | most | 59.77 | not yet run | not yet run |
 
 **Plots** (each drawn by a committed script by `make datasheet`; the run each is from):
-- docs/plots/tuning_corners.png: scripts/plot_tuning_corners.py from build/signoff/avrin/spec/vco/{tt,ss_hot,ff_cold}/vco_bands.csv (the .ci/run of 9894128; transistors, the oscillator bench); drawn 2026-12-22 10:33 UTC
-- docs/plots/lock_tt.png: scripts/plot_lock.py from build/signoff/avrin/spec/loop/tt (the .ci/run of 9894128; the loop bench, transistors and the model on the same step); drawn 2026-12-22 10:33 UTC
-- docs/plots/phase_noise_tt.png: scripts/plot_phase_noise.py (model/noise_budget.py) from build/signoff/avrin/spec/model/tt/params and noise/noise (the .ci/run of 9894128; model, an estimate, on the model bench's noise runs of the transistors); drawn 2026-12-22 10:33 UTC
-- docs/plots/logic_layout.png: scripts/plot_layout.tcl from build/signoff/avrin/spec/flow/tt/orfs/results/asap7/avrin_ctrl/base/6_final.odb (the .ci/run of 9894128; the routed logic, the stock OpenROAD flow); drawn 2026-12-22 10:33 UTC
+- docs/plots/tuning_corners.png: scripts/plot_tuning_corners.py from build/signoff/avrin/spec/vco/{tt,ss_hot,ff_cold}/vco_bands.csv (the .ci/run of d4e15a0; transistors, the oscillator bench); drawn 2026-12-22 15:20 UTC
+- docs/plots/lock_tt.png: scripts/plot_lock.py from build/signoff/avrin/spec/loop/tt (the .ci/run of d4e15a0; the loop bench, transistors and the model on the same step); drawn 2026-12-22 15:20 UTC
+- docs/plots/phase_noise_tt.png: scripts/plot_phase_noise.py (model/noise_budget.py) from build/signoff/avrin/spec/model/tt/params and noise/noise (the .ci/run of d4e15a0; model, an estimate, on the model bench's noise runs of the transistors); drawn 2026-12-22 15:20 UTC
+- docs/plots/logic_layout.png: scripts/plot_layout.tcl from build/signoff/avrin/spec/flow/tt/orfs/results/asap7/avrin_ctrl/base/6_final.odb (the .ci/run of d4e15a0; the routed logic, the stock OpenROAD flow); drawn 2026-12-22 15:20 UTC
 
 The sign-off's status of every binding row is met in the runs named.
 
@@ -692,7 +692,7 @@ buildable as resistors (section 11).
 Each PNG is drawn by a committed script from the files a run left, and `make datasheet` renews all four
 from the run it renews the table from (scripts/datasheet.tcl); beside each, docs/plots/NAME.txt names the
 run it was drawn from (its folder relative to the project the run was made in), and the quantities
-block of section 6 lists those lines. The four PNGs are of the `.ci/run` of 9894128, on this tree's
+block of section 6 lists those lines. The four PNGs are of the `.ci/run` of d4e15a0, on this tree's
 circuits (their NAME.txt lines say so).
 
 **Tuning curves at the three corners** (transistors, the oscillator bench): docs/plots/tuning_corners.png,
@@ -796,7 +796,7 @@ with the ±15 % spread of the specification.
 
 ## 11. Known limits
 
-- **Signed off on the schematic only.** SIGNOFF PASS in the `.ci/run` of 9894128: every binding row met,
+- **Signed off on the schematic only.** SIGNOFF PASS in the `.ci/run` of d4e15a0: every binding row met,
   on the schematic netlists (no analog layout); the whole loop under mismatch (loop_mc, the project's
   own recorded sweep) stays pending (section 12). The pump's current under mismatch is met since the
   pump's source mirrors the bias core's pmos gate (16.94 % against 25 % at 20 seeds; 39.66 % before,
@@ -825,10 +825,13 @@ with the ±15 % spread of the specification.
 - **The loop's zero is low** (R1 C1 = 403 ns): a start off in frequency or a phase step leaves a slow
   tail that the loop works off over hundreds of ns; the loop bench starts C1 where the loop will end
   (docs/failures/loop-step-tail.md), and its settling test can still fire while C1's drift crosses zero.
-- **The model's agreement with the transistors** is 1.44 / 1.52 / 2.36 % at tt / ss_hot / ff_cold
-  against 20 % (the row model_agreement, section 6; 4.3 to 6.0 % in the `.ci/run` of 4859de0): the loop
-  bench's model takes its PFD and pump as the loop drives them at the lock control, and its curve through
-  the preset's held runs (docs/failures/model-agreement-pfd-drive.md). It leaves out the pump's gain near
+- **The model's agreement with the transistors** is 1.28 / 1.64 / 2.22 % at tt / ss_hot / ff_cold
+  against 20 % (the row model_agreement, section 6, the `.ci/run` of d4e15a0; 1.44 / 1.52 / 2.36 % in that
+  of 9894128, 4.3 to 6.0 % in that of 4859de0): the loop bench's model takes its PFD and pump as the loop
+  drives them at the lock control, and its curve through the preset's held runs, their secant over the
+  loop's swing where two lie within 10 mV (docs/failures/model-agreement-pfd-drive.md,
+  model-agreement-ramp-rows.md); at tt, where the preset has no second held run that near, the figure
+  still follows where the ramp's rows fall by about 0.05 points. It leaves out the pump's gain near
   lock (about 6 % above the DC current at tt over +-8 ps); the model bench's own PFD deck still drives ref
   and fb alike at vmid.
 - **The cold start's model** drives vmid from the bias's measured port and presets the filter through its
@@ -836,22 +839,24 @@ with the ±15 % spread of the specification.
   BIAS_WAIT covers (vbn within 2 mV 129 to 232 ns after en, transistors, benches/unit/bias_start.sp, on
   the bias before its vmid sink was doubled: not rerun). The filter's preset from vdd (transistors,
   benches/unit/filter_preset.sp on 2c67a29) is within 1 mV 520 / 710 / 386 ns after en at tt / ss_hot /
-  ff_cold, before the search starts; the model bench's cold start puts vctrl 0.0009 / 0.030 / 0.0009 mV
-  from its settled level at the search's start (the `.ci/run` of 9894128). A search started again from
+  ff_cold, before the search starts; the model bench's cold start puts vctrl 0.0009 / 0.030 / 0.0006 mV
+  from its settled level at the search's start (the `.ci/run` of d4e15a0). A search started again from
   lock (no BIAS_WAIT) still counts its first window on a moving vctrl.
 - **The cap bank's off bits** sit at vss and swing about 0.1 V below the off switches' gates at
   ss_hot: 1.3 µA at the peak against a 492 µA tail, with no drift or noise measurable from it
   (benches/unit/capbank_off.sp).
 - **The register block**: a write in the first two reference edges after reset is lost.
-- **CI cost**: 2708 s of wall time and 14,524 CPU-s for the `.ci/run` of 9894128, alone on the machine,
-  within the aims of 60 minutes and 17,000 CPU-s (5181 s and 27,688 CPU-s for that of 4859de0, beside
-  another run's groups); on a 2-core machine about 121 minutes (an estimate from the CPU total).
+- **CI cost**: 2045 s of wall time and 10,810 CPU-s for the `.ci/run` of d4e15a0, alone on the machine,
+  within the aims of 60 minutes and 17,000 CPU-s (2708 s and 14,524 CPU-s for that of 9894128, the same
+  circuits before the benches' cuts; 5181 s and 27,688 CPU-s for that of 4859de0, beside another run's
+  groups). Never more than 8 ngspice runs at once (one slot a core). On a 2-core machine about 91 minutes
+  (an estimate from the CPU total, not run there).
 
 ## 12. Pending
 
 signoff/pending lists what is not met or not built; the table of section 6 prints it as it stood when
 the table was made. As this text was written (2026-12-22):
-- **No row is pending**: every binding row was met at every corner in the `.ci/run` of 9894128.
+- **No row is pending**: every binding row was met at every corner in the `.ci/run` of d4e15a0.
 - **loop_mc** (part): run once, on a1ab20f (be78774's circuits, earlier than this tree's), with the
   caveats of section 6 (seed 3 with a node shunt, 38.81 ps; seeds 1 and 5 not settled; seed 4's
   settling test not telling).

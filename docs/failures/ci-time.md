@@ -192,3 +192,67 @@ bench's own prints) against the CI run of be10c37 at tt (above):
 
 The pre-run was not folded into the main run: folded, hold must stay high until the divided clock's
 first edge has been seen (7.3 ns at tt), and held that long it kicks vctrl (docs/failures/loop-hold-kick.md).
+
+## The sign-off's cost cut by a quarter (d4e15a0)
+
+Seen: the `.ci/run` of 9894128 took 2708 s and 14,524 CPU-s alone on the machine, and its benches'
+own counts of ngspice processes (the fixture's 3, the model's 2 and 5, the mismatch seeds' count read
+from the load) put the machine at a load of 11 to 14 on 8 cores; on a 2-core machine its CPU total
+would have taken about 121 minutes, past CI's 120.
+
+The cuts (each measured on one bench at one corner, before and after, on the same tree; each has its
+own note):
+- One cap on the cores (benches/lib/ngspice.tcl): every ngspice run holds one of nproc slots (flock),
+  and every bench's pool of child processes is ::avrin::ng::pool, at most nproc at once. The `.ci/run` of
+  d4e15a0 ran 8 ngspice processes at most (sampled every 10 s), at a load of 9.0 at the median while
+  they did; the loop's main runs (the same circuit and length, their starts within a few uV) cost 754 /
+  691 / 979 CPU-s against 816 / 809 / 1079 at the old load (the load's share is not separated).
+- The mismatch balance deck's sources in Norton's form and its kit cells on vdd
+  (docs/failures/mismatch-balance-newton.md): balance runs 2675 -> 1476 CPU-s.
+- The fixture's oscillator runs with the divider's input stage and the counter's clock load, not the
+  counter (docs/failures/fixture-counter-cut.md): 0.57 to 0.66 of a deck's CPU (A B A B); the loop's
+  fixture 340 / 320 / 388 -> 211 / 196 / 242 CPU-s, the mismatch lock point 208 -> 129.
+- The oscillator decks warm-started at reltol 1e-3 with the band and en pins damped
+  (docs/failures/vco-cold-start-kick.md, docs/vco-ramp-check.md): one deck 0.46 of its CPU (A B A B); the
+  vco bench 692 / 629 / 868 -> 434 / 414 / 496 CPU-s.
+- The model bench's held runs over an even count of periods after 2 ns, its ramps after 2 ns, its AC
+  run over the measured bands (docs/failures/model-held-odd-periods.md): 825 / 556 / 974 -> 744 / 427 /
+  721 CPU-s.
+- The main run from the second pre-run's start, the second pre-run trying first the shunt that served
+  (docs/failures/loop-c1-start-divider-state.md): a few CPU-s, and the two starts the same by construction.
+
+Tried, not kept: both held levels of a kvstep in one run (7 % cheaper, kvco up to -0.66 % off and
+bandwidth at ss_hot -0.74 %: docs/failures/model-kvsteps-one-run.md); the mismatch balance deck's
+divider cut to its output stage (+0.17 ps on the nominal: docs/failures/mismatch-balance-newton.md). Not
+done: the pre-run folded into the main run (the main run can't place its reference before its own first
+divided edge without knowing it; docs/failures/loop-c1-start-divider-state.md).
+
+The figures of the `.ci/run` of d4e15a0 against those of 9894128, with the tolerances set for these
+cuts (band ends 0.05 %, overlaps 0.1 points, pushing 0.002 %/%, wander 0.1 ps, static phase 0.2 ps, fout
+1 ppm, spur 2 dB, power 0.5 %, model_agreement 0.3 points, mismatch static phase 0.3 ps, pump current 0.2
+points, ring stops equal, bandwidth 0.5 %, peaking 0.05 dB, cold start 0.05 us, random jitter 1 %,
+ripple jitter 5 %): every figure within them but these five, each the truer figure or the run's own
+reproducibility:
+- lock_corners (wander) at ff_cold 0.255 -> 0.105 ps and reference_spur at ff_cold -86.2 -> -93.9 dBc:
+  the lock point did not move (vpre +2.2 uV); the fixture's changed time steps moved the main run's
+  starts by tenths of a uV, and a control run of 3815e78 with vbn's start 0.1 uV higher moved the spur
+  by 2.4 dB and the wander by 0.07 ps; 9894128's record holds a 0.17 ps step after a halt with no
+  stimulus, the new one none (docs/failures/fixture-counter-cut.md). Neither record is truer; at ff_cold
+  these two figures are reproducible to a few dB and about 0.1 ps, 49 to 59 dB and 9.9 ps inside their
+  limits.
+- bandwidth_least at ff_cold 4.609 -> 4.581 MHz (-0.63 %): N = 10's held pair (band 1) now reads kvco
+  -0.08 % from its decks held 14 ns, where 9894128's read +0.45 % (an odd count of alternating periods);
+  the new figure is the truer (docs/failures/model-held-odd-periods.md).
+- supply_ripple_jitter at tt 0.493 -> 0.537 ps (+9 %) and at ff_cold 0.303 -> 0.221 ps (-27 %): the
+  pushing that sets it now lies -1.3 % and -4.7 % from the held runs' own figure, where 9894128's lay
+  -9.5 % and +31 % (the same note); the new figures are the truer. At ff_cold the pushing lies at the
+  held means' own wander (about 1e-5 of f), so this figure is known to about 10 %.
+Within the tolerances but worth naming: model_agreement 1.44 / 1.52 / 2.36 -> 1.28 / 1.64 / 2.22 %; the
+model's curve near the lock point now follows the held runs' secant where two lie within the loop's
+swing (docs/failures/model-agreement-ramp-rows.md), which the warm start's new ramp rows had shown
+(ss_hot 2.24 % on the tree between).
+
+Result: the `.ci/run` of d4e15a0, 2045 s and 10,810 CPU-s (75 % and 74 % of 9894128's); SIGNOFF PASS,
+every fault caught. The 40 % cut aimed at is not reached: the loop's main runs (2424 CPU-s in all, a
+5 ps largest step over 260 to 276 ns) and the faults' reruns (1501) are now the largest costs, and
+neither was cut here.
