@@ -56,6 +56,14 @@ faults 1095 s. The benches' own CPU: vco 1352 / 1263 / 1632 s (tt / ss_hot / ff_
 (docs/failures/model-agreement-pfd-drive.md) and before the filter's third hold switch
 (docs/failures/filter-preset-into-search.md).
 
+The `.ci/run` on a clean clone of 9894128 (2026-12-22, an empty HOME, CI=true, alone on the machine, at a
+load of 11 to 14 from the benches' own counts of ngspice processes): SIGNOFF PASS, 2708 s of wall and
+14,524 CPU-s; tests 1609 passed, spec group 1972 s, faults 670 s. The benches' own CPU: vco 692 / 629 /
+868 s, loop 1343 / 1328 / 1662 s (main runs 816 / 809 / 1079, fixtures 340 / 320 / 388), mismatch 3687 s
+(balance runs 2675), model 825 / 556 / 974 s, flow 258 s; the loop at ff_cold 1825 s of wall. The run of
+3815e78 (docs only changed): 2478 s, 13,558 CPU-s, the same values.csv. These are the record before the
+cuts of docs/failures/ci-time.md ("The sign-off's cost cut by a quarter").
+
 ## Known issues as the README gave them at f349d4f
 
 The items below are the README's Known issues before the split, in full, with the history that each
