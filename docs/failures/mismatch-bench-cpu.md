@@ -147,3 +147,11 @@ edges (the reference behind RSRC into a buffer's gate, the ideal clock into the 
 ngspice tests against abstol (1 pA). Both are now current sources with RSRC to ground (the clock, which
 had no source resistance, has the reference's): seed 19's balance run 59.5 CPU-s where it took 305.6,
 the figures within 0.04 ps. The offsets set to zero by block above only moved which iterate failed.
+
+## The seed processes' count: the machine's cores, one cap for every bench (e9d68a5)
+The load-read counts above (::avrin::mmb::jobs, jobs_now, JOBS_MIN) are gone. Every ngspice run of
+every bench now holds one of the machine's nproc slots (benches/lib/ngspice.tcl, ::avrin::ng::slotted),
+and the bench runs as many seed processes as the machine has cores (::avrin::ng::workers; nproc read
+with OMP_NUM_THREADS left out, as ::avrin::mmb::cores did, now ::avrin::ng::cores): a seed process
+that finds every slot taken waits. In the `.ci/run` of d4e15a0 it ran 8 seed processes, 765 s of wall
+and 2397 CPU-s beside the other benches, never more than 8 ngspice runs on the machine.
