@@ -10,8 +10,8 @@ set root [file normalize [file join $here ..]]
 foreach lib {ngspice measure fixture vco_ramp} { source [file join $root benches lib $lib.tcl] }
 source [file join $here check.tcl]
 
-set corner [dict create dir /tmp vdd 0.7 corner tt header H netlist N]
-set cfg [::avrin::vcoramp::settings $root /tmp $corner]
+set corner [dict create dir build/nowhere vdd 0.7 corner tt header H netlist N]
+set cfg [::avrin::vcoramp::settings $root build/nowhere $corner]
 
 # ---- warm_start: the kick, the clamp, WARM ----
 set lines [::avrin::vcoramp::warm_start $cfg]
@@ -58,7 +58,7 @@ check "warm_start: a garbled WARM value refused" [refused { ::avrin::vcoramp::wa
 
 # ---- the deck: the start's lines, the outputs no longer held apart ----
 set p [::avrin::vcoramp::plan_level $cfg 3e9 4e9 lo]
-set text [::avrin::vcoramp::deck $cfg 8 $p /tmp/x.txt 1e9]
+set text [::avrin::vcoramp::deck $cfg 8 $p build/nowhere/x.txt 1e9]
 check "deck: the kick and the clamp in the deck" [ok { expr {[string first "\nikick 0 outp" $text] > 0 && [string first "\nvclamp gclamp 0" $text] > 0} }]
 check "deck: no .ic on the ring's outputs" [ok { expr {![regexp -line {^\.ic .*v\(out[pn]\)} $text]} }]
 
@@ -67,10 +67,10 @@ check "deck: reltol from RELTOL (1e-3), one options line of it" [ok {
     expr {[llength [regexp -all -inline -line {^\.options reltol=\S+$} $text]] == 1 && [regexp -line {^\.options reltol=1e-3$} $text]}
 }]
 check "deck: RELTOL 1e-4 given is written" [ok {
-    regexp -line {^\.options reltol=1e-4$} [::avrin::vcoramp::deck [dict merge $cfg {RELTOL 1e-4}] 8 $p /tmp/x.txt 1e9]
+    regexp -line {^\.options reltol=1e-4$} [::avrin::vcoramp::deck [dict merge $cfg {RELTOL 1e-4}] 8 $p build/nowhere/x.txt 1e9]
 }]
 # band 5 = b0 and b2 high (from vdd), b1 and b3 low: each of the five pins has its R_PIN and its C_PIN
-set t5 [::avrin::vcoramp::deck $cfg 5 $p /tmp/x.txt 1e9]
+set t5 [::avrin::vcoramp::deck $cfg 5 $p build/nowhere/x.txt 1e9]
 check "deck: en and b0..b3 each damped by C_PIN (1 pF) to vss, beside R_PIN from their rail" [ok {
     set ok [expr {[regexp -line {^ren vdd en } $t5] && [regexp -line {^cpen en 0 1p$} $t5]}]
     foreach i {0 1 2 3} hi {1 0 1 0} {
@@ -80,7 +80,7 @@ check "deck: en and b0..b3 each damped by C_PIN (1 pF) to vss, beside R_PIN from
     set ok
 }]
 check "deck: a cfg without RELTOL and C_PIN takes the file's values" [ok {
-    expr {[::avrin::vcoramp::deck [dict remove $cfg RELTOL C_PIN] 5 $p /tmp/x.txt 1e9] eq $t5}
+    expr {[::avrin::vcoramp::deck [dict remove $cfg RELTOL C_PIN] 5 $p build/nowhere/x.txt 1e9] eq $t5}
 }]
 
 # ---- check_start: the first hold after the release ----

@@ -147,7 +147,7 @@ build/signoff/avrin/spec/values.csv and report.json:
 | supply_ripple_jitter (stretch) | <= 8 ps | 0.5374 | 2.507 | 0.221 | model (block runs on the transistors) | stretch, met on the schematic |
 | duty_cycle (stretch) | <= 5 % | 0.07217 | 0.3627 | 0.2507 | transistors (loop bench) | stretch, met on the schematic |
 
-From /work/avrin-ci/build/signoff/avrin/spec/values.csv and its report.json: SIGNOFF PASS.
+From the clean clone's build/signoff/avrin/spec/values.csv and its report.json: SIGNOFF PASS.
 
 From the clean clone's build/signoff/avrin/spec/values.csv and its report.json: SIGNOFF PASS.
 
