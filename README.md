@@ -281,12 +281,16 @@ table above: vco 1344, loop 3576, mismatch 2397, model 1892, flow 250, faults 15
 `.ci/run` of 9894128 (the same circuits before the cuts, 2708 s and 14,524 CPU-s) that is 75 % of the
 wall and 74 % of the CPU: the cuts reach 26 % of the 40 % that was aimed at (what each cut saved, what
 was tried and not kept: docs/failures/ci-time.md, "The sign-off's cost cut by a quarter"). Both aims,
-60 minutes and 17,000 CPU-s, are met (earlier runs' costs: docs/history.md).
+60 minutes and 17,000 CPU-s, are met (earlier runs' costs: docs/history.md). The `.ci/run` of 55f5f63
+(the same benches and circuits; README, docs and comments changed), on a clean clone under the same
+conditions: SIGNOFF PASS, 2221 s and 12,166 CPU-s, every value of its values.csv identical to
+d4e15a0's; every bench's CPU 12 to 17 % above d4e15a0's at the same load (8 ngspice processes at most,
+a median load of 9.2), so this machine's own speed varies by that much between runs.
 
-On a 2-core machine (an estimate from this run's figures, not run there): its 10,810 CPU-s over two
-cores are about 90 minutes; the critical path is far shorter (the longest bench, the loop at ff_cold,
+On a 2-core machine (an estimate from these runs' figures, not run there): their 10,810 and 12,166
+CPU-s over two cores are about 90 and 101 minutes; the critical path is far shorter (the longest bench, the loop at ff_cold,
 1402 CPU-s, is 23 minutes on one core, and the tests' 80 s run on one), so the CPU total sets the wall:
-about 90 to 95 minutes, inside CI's 120, above the aim of 60. Every ngspice run holds one of the
+about 90 to 101 minutes, inside CI's 120, above the aim of 60. Every ngspice run holds one of the
 machine's slots, so such a machine runs two at once, not the benches' own counts.
 
 The loop's main run is the largest single cost: the whole PLL (the BSIM-CMG transistors, and the kit
@@ -347,7 +351,7 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   9894128, before the benches' cuts), alone on the machine, within the
   aims of 60 minutes and 17,000 CPU-s; the runs of 4859de0 and c3fefe6, which shared the machine with
   another run's groups, took 5181 and 5814 s, 27,688 and 29,222 CPU-s. On a 2-core machine the CPU total
-  would take about 90 to 95 minutes, inside CI's 120 but above the aim of 60 (an estimate from the CPU
+  would take about 90 to 101 minutes, inside CI's 120 but above the aim of 60 (an estimate from the CPU
   total, not run there; "Benches and their cost").
 - **The cold start's model** drives vmid from the bias's measured port (vmid_iv.csv) and presets the
   filter from vdd through the three hold switches as measured (r_hold, r_hold_n1), as the transistors do;

@@ -849,8 +849,9 @@ with the ±15 % spread of the specification.
 - **CI cost**: 2045 s of wall time and 10,810 CPU-s for the `.ci/run` of d4e15a0, alone on the machine,
   within the aims of 60 minutes and 17,000 CPU-s (2708 s and 14,524 CPU-s for that of 9894128, the same
   circuits before the benches' cuts; 5181 s and 27,688 CPU-s for that of 4859de0, beside another run's
-  groups). Never more than 8 ngspice runs at once (one slot a core). On a 2-core machine about 91 minutes
-  (an estimate from the CPU total, not run there).
+  groups). Never more than 8 ngspice runs at once (one slot a core). The `.ci/run` of 55f5f63 (docs only changed): 2221 s and 12,166
+  CPU-s, the same values. On a 2-core machine about 90 to 101 minutes (an estimate from the CPU totals,
+  not run there).
 
 ## 12. Pending
 

@@ -253,6 +253,8 @@ swing (docs/failures/model-agreement-ramp-rows.md), which the warm start's new r
 (ss_hot 2.24 % on the tree between).
 
 Result: the `.ci/run` of d4e15a0, 2045 s and 10,810 CPU-s (75 % and 74 % of 9894128's); SIGNOFF PASS,
-every fault caught. The 40 % cut aimed at is not reached: the loop's main runs (2424 CPU-s in all, a
+every fault caught. That of 55f5f63 (docs only changed): 2221 s and 12,166 CPU-s, the same values, every
+bench 12 to 17 % dearer at the same load: the machine's speed varies so between runs, so a cut under
+about 15 % needs A B A B runs to be seen. The 40 % cut aimed at is not reached: the loop's main runs (2424 CPU-s in all, a
 5 ps largest step over 260 to 276 ns) and the faults' reruns (1501) are now the largest costs, and
 neither was cut here.
