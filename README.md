@@ -277,7 +277,8 @@ nothing else running on the machine): **2045 s of wall time and 10,810 CPU-s** (
 system time of .ci/run and its children; .ci/run's own line gives the same), SIGNOFF PASS (Results). The
 tests took about 80 s, the spec group 1470 s, and the faults, all four caught, 496 s. The longest bench
 by wall was the loop at ff_cold, 1470 s (the spec group's whole length); the benches' own CPU is in the
-table above: vco 1344, loop 3576, mismatch 2397, model 1892, flow 250, faults 1501 CPU-s. Against the
+table above: vco 1344, loop 3576, mismatch 2397, model 1892, flow 250, faults 1501 CPU-s (the loop,
+over its three corners, the most; the mismatch bench the most of one bench run). Against the
 `.ci/run` of 9894128 (the same circuits before the cuts, 2708 s and 14,524 CPU-s) that is 75 % of the
 wall and 74 % of the CPU: the cuts reach 26 % of the 40 % that was aimed at (what each cut saved, what
 was tried and not kept: docs/failures/ci-time.md, "The sign-off's cost cut by a quarter"). Both aims,
