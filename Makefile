@@ -32,6 +32,7 @@ help:
 	@echo "make vco        the oscillator bench at typical, and the tuning-curve plot build/plots/tuning_tt.png"
 	@echo "make plots      renew docs/plots/lock_tt.png from the last loop run's plot in build/plots/"
 	@echo "make loop_mc    the whole loop under mismatch (5 fixed seeds of the transistor loop at tt, each from its own band and preset), a recorded sweep, not CI"
+	@echo "make ratios [RATIO_RUNS=\"N:CORNER ...\"]   the transistor loop at N = 10..18 at tt and at two extreme runs, side by side: build/ratios/ratios.csv and .md, docs/datasheet.md's table (a recorded sweep, not CI)"
 	@echo "make test       set-up and build, the measurement tests, then signoff run on each configuration"
 	@echo "make logic      the logic's bench (cases around the loop model, reset test), as signoff runs it"
 	@echo "make flow       the routed logic: the stock OpenROAD asap7 flow, its six rows, docs/plots/logic_layout.png"
@@ -127,6 +128,46 @@ plots docs-plots:
 loop_mc: setup all
 	cat signoff/avrin.toml benches/loop_mc.toml > $(BUILD)/avrin_mc.toml
 	signoff sim $(BUILD)/avrin_mc.toml loop_mc --corner tt
+
+# ---- The loop at every ratio: the loop bench at each N:CORNER of RATIO_RUNS (a recorded sweep, not CI) ----
+# benches/ratios.toml's entries (loop_n10 .. loop_n18: the loop bench with its ratio as its argument) are
+# appended to a copy of the configuration (build/avrin_ratios.toml); every run starts at once, each in
+# its own folder build/ratios/nN_CORNER (signoff sim --out, -j 1), its signoff output in nN_CORNER.log,
+# its exit code in nN_CORNER.status and its wall and CPU (/usr/bin/time) in nN_CORNER.time beside it.
+# Each bench runs its fixture's decks one at a time (AVRIN_FIXTURE_SLOTS=1: the same decks in the same
+# order), so each run holds one ngspice at a time, one thread; the machine's slots
+# (benches/lib/ngspice.tcl) cap the whole at nproc. Then scripts/ratios_table.py collects every run's
+# figures, or that it failed and what its log said, into build/ratios/ratios.csv and ratios.md (with
+# the commit, the start and each run's cost) and writes the table into docs/datasheet.md's marked block
+# (section "The loop at every ratio"); the target fails where a run left nothing to read, after the table
+# (a failed run is a row of it, never left out).
+# RATIO_EXTREMES: the ratio at ss_hot and at ff_cold whose lock point lies nearest its band's end, chosen
+# from the oscillator bench's curves and lock points in the .ci/run of d4e15a0 (spec/vco/CORNER):
+# ss_hot N = 14, where the loop's own search picks band 12 and 3.5 GHz lies 1.2 % above its bottom
+# (the oscillator bench's own count picks band 11, 4.4 % below its top); ff_cold N = 10, band 0, 2.5
+# GHz 5.4 % above its bottom (the next nearest there: N = 16, band 7, 11.9 % below its top). Pick them
+# again when the band plan moves. Cost: seven loop runs of about 1,100 to 1,400 CPU-s each at N = 16
+# (more where a loop settles late), about 8,000 to 10,000 CPU-s, 40 to 60 minutes of wall on 8 cores.
+RATIO_EXTREMES ?= 14:ss_hot 10:ff_cold
+RATIO_RUNS ?= 10:tt 12:tt 14:tt 16:tt 18:tt $(RATIO_EXTREMES)
+RATIOS_OUT := $(BUILD)/ratios
+.PHONY: ratios
+ratios: setup all
+	@mkdir -p $(RATIOS_OUT); cat signoff/avrin.toml benches/ratios.toml > $(BUILD)/avrin_ratios.toml; \
+	commit=$$(git rev-parse --short HEAD 2>/dev/null || echo unknown); \
+	git diff --quiet HEAD 2>/dev/null || commit="$$commit with uncommitted changes"; \
+	started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+	printf 'commit = %s\nstarted = %s\nruns = %s\n' "$$commit" "$$started" "$(strip $(RATIO_RUNS))" > $(RATIOS_OUT)/sweep.txt; \
+	for run in $(RATIO_RUNS); do n=$${run%%:*}; c=$${run#*:}; tag=n$${n}_$$c; \
+	  rm -f $(RATIOS_OUT)/$$tag.status $(RATIOS_OUT)/$$tag.time; \
+	  echo "make ratios: signoff sim $(BUILD)/avrin_ratios.toml loop_n$$n --corner $$c --out $(RATIOS_OUT)/$$tag (log $(RATIOS_OUT)/$$tag.log)"; \
+	  ( AVRIN_FIXTURE_SLOTS=1 /usr/bin/time -f '%e %U %S' -o $(RATIOS_OUT)/$$tag.time \
+	      signoff sim $(BUILD)/avrin_ratios.toml loop_n$$n --corner $$c -j 1 --out $(RATIOS_OUT)/$$tag > $(RATIOS_OUT)/$$tag.log 2>&1; \
+	    echo $$? > $(RATIOS_OUT)/$$tag.status ) & \
+	done; wait; \
+	echo "make ratios: every run ended; collecting"; \
+	python3 scripts/ratios_table.py --dir $(RATIOS_OUT) --runs "$(strip $(RATIO_RUNS))" \
+	  --csv $(RATIOS_OUT)/ratios.csv --md $(RATIOS_OUT)/ratios.md --write docs/datasheet.md
 
 # ---- The logic's bench: its cases around the real-number loop model and the Icarus reset test ----
 .PHONY: logic

@@ -1,7 +1,11 @@
 #!/usr/bin/env tclsh
-# The loop bench: the whole transistor PLL at N = 16 (M = 8), from a preset band, ratio and control
-# voltage, with the reference stepped by a phase error, run until settled and then 32 reference cycles more,
-# or until the divided clock slips a cycle.
+# The loop bench: the whole transistor PLL at the ratio N = 2M (N = 16, M = 8, unless its one argument
+# names another: `tclsh benches/loop.tcl [N]`, N = 10, 12, 14, 16 or 18), from a preset band, ratio and
+# control voltage, with the reference stepped by a phase error, run until settled and then 32 reference
+# cycles more, or until the divided clock slips a cycle. The sign-off's loop bench (signoff/avrin.toml)
+# gives no argument; the sweep over every ratio (make ratios) names each in its own bench entry
+# (benches/ratios.toml). Each ratio finds its own band (the search below, against N x 250 MHz), its own
+# preset and its own start; the phase step is the same 100 ps at every ratio (below, PHASE_STEP).
 #
 # It runs under the sign-off (signoff sim signoff/avrin.toml loop --corner tt), which gives the corner's
 # header (models, temperature, vdd, rscale, cscale, cwire) and the cells' netlists. The steps:
@@ -12,7 +16,7 @@
 #      side, the code the search needs next with the two that may follow it (band_search_side).
 #      Calibration failed is an error: the bench can't run.
 #   2. Preset control voltage: fixture runs in that band at vmid and 0.1 V either side (those two side by
-#      side, with the reference path's run), the parabola through them solved for 4 GHz, one more run
+#      side, with the reference path's run), the parabola through them solved for N x 250 MHz, one more run
 #      there (beside the pump's DC run) and a Newton step with the parabola's slope, a run there and a
 #      second step with the secant's slope through those two (vpre): the last two read the frequency
 #      over PRESET_CYCLES cycles from four edges, not 8 from one. The secant's slope is the oscillator's
@@ -45,14 +49,14 @@
 #      for SETTLE_NS and WINDOW cycles at most. Both keep only the vectors that the bench reads (.save).
 # Figures, over the last 32 reference cycles (after a slip: over the cycles up to it, at most 32, which
 # hold the slip): wander_ps (phase error peak to peak at the PFD's inputs), static_phase_ps (|mean| of
-# that error), fout_ppm (clk_out against 4 GHz), spur_dbc (reference spur from clk_out's phase
+# that error), fout_ppm (clk_out against N x 250 MHz), spur_dbc (reference spur from clk_out's phase
 # modulation), power_mw (the PLL's own supply), duty_error_pct (clk_out); beside them, the same window's
 # charge balance: c1_drift_mv_per_us (C1's least-squares slope, sampled at the reference edges),
 # static_phase_balance_ps (|the settled static phase| from the charge balance: the window's mean error
 # less the filter's net charge a cycle (C1, C2, C3 times their drifts) over icp_ua; what the mean would be
 # with the loop at rest) and tail_ps (the mean error less that balance, signed: the tail still in the
 # window); also run_end (1 settled, 2 lost, 0 neither by SETTLE_NS), settle_ns or lost_ns, judged_cycles,
-# band, vpre, preset_check_ppm (the fixture's run at the parabola's root against 4 GHz), hold_ns (hold's
+# band, vpre, preset_check_ppm (the fixture's run at the parabola's root against N x 250 MHz), hold_ns (hold's
 # fall), pfd_start_state (0: up and dn stayed low from the start until the first reference edge reached
 # the PFD; 1: up rose, 2: dn rose, 3: both), start_charge_mv (C1 against its start) and start_vctrl_mv
 # (vctrl against vpre) when the first reference edge reaches the PFD: what hold did to the preset;
@@ -85,10 +89,28 @@ source [file join $root benches lib model_blocks.tcl]
 # the stimulus, the PLL deck, the main run in steps and its verdict, the loop's arithmetic (shared with loop_mc)
 source [file join $root benches lib pll_run.tcl]
 
+# ---- The ratio: the bench's one parameter (pll_run.tcl's ratio_m: none given, N = 16) ----
+set M [::avrin::loopm::ratio_m $argv]
+# named where it was given (the sweep's runs), so that the sign-off's bench prints what it printed before
+if {[llength $argv]} { puts "ratio_n = [expr {2 * $M}]" }
+# the model's block runs at this ratio (the divider at M, its clock at N x 250 MHz; the pump's rows keyed
+# by M), and the largest time step for it (5 ps at N = 16 and below)
+::avrin::mblocks::set_ratio $M
+set TMAX [::avrin::loopm::tmax_at $M]
+
 # ---- Stimulus: benches/lib/pll_run.tcl's, and the phase step ----
 # 100 ps: the slow mode's share grows with the step, and a smaller step settles sooner; model_agreement
 # (the largest model-to-transistor gap as a share of the step) still resolves at it: the gaps met were
-# 12 to 17 ps of the 300 ps step, a few percent of this one's limit of 20 %
+# 12 to 17 ps of the 300 ps step, a few percent of this one's limit of 20 %.
+# At every ratio the same 100 ps, 1/40 of the reference period: the step is a phase step of the
+# reference, which the loop sees at the PFD in seconds whatever N is. The same step gives the pump the
+# same charge in its first cycles (Icp x 100 ps, 5.1 fC at 51 uA) and the control the same proportional
+# kick (Icp R1 x 100 ps / 4 ns), and so the same distance from the control's ends at every ratio (a lock
+# point near a band's end is what the sweep looks at); the same settling window (SETTLE_TOL, 10 ps, a
+# tenth of it) and the same share for model_agreement (a share of the step) make settle_ns and the
+# model's gap comparable from ratio to ratio. Held at a fixed share of the ring's period instead (0.4
+# of it at 4 GHz), it would be 160 ps at N = 10 and 89 ps at N = 18: the first cycles' charge would
+# change with N and the settling times would compare unlike steps.
 set PHASE_STEP 100e-12        ;# the reference leads the divided clock by this at the first edge, s
 # The preset's last two runs read the ring's frequency over this many cycles from four edges (fixture.tcl's
 # key long): over the fixture's 8 the reading at ff_cold spread 767 ppm peak to peak with where its window
@@ -126,12 +148,13 @@ file mkdir [dict get $pcorner dir]
 set taus [::avrin::loopm::slow_taus [dict get $corner netlist] $rscale $cscale]
 set preset [::avrin::fixture::preset_vctrl_side $corner $band $ftarget [dict get $search vmid] [dict get $search f_hz] \
     [list [list ::avrin::fixture::reference_path_delay $corner]] \
-    [list [list apply {{pcorner} {
+    [list [list apply {{pcorner m} {
         source [file join $::root benches lib vco_ramp.tcl]
         source [file join $::root benches lib model_blocks.tcl]
         set ::avrin::mblocks::root $::root
+        ::avrin::mblocks::set_ratio $m
         return [::avrin::mblocks::job_pump $pcorner]
-    }} $pcorner]] \
+    }} $pcorner $M]] \
     [list [dict keys $taus] [list ::avrin::loopm::slow_start_at $taus] $PRESET_CYCLES]]
 set vpre [dict get $preset vctrl]
 set path [lindex [dict get $preset extra] 0]

@@ -27,7 +27,8 @@
 #            the loop runs (job_pfd_loop).
 #   wide     PFD and pump, ref leading fb by offsets growing cycle by cycle (a coarse run, then a fine
 #            one over the coarse step where wide first sets): the wide flag's threshold.
-#   divider  out_buffer and divider (M = 8) on a 4 GHz pair of sines: its delay.
+#   divider  out_buffer and divider (M = 8) on a 4 GHz pair of sines: its delay (the loop bench at another
+#            ratio: M_DIV at F_DIV = N x 250 MHz, set_ratio).
 #   filter   the loop filter's values parsed from the netlist, times rscale and cscale; one AC run of the
 #            cell (its transimpedance must agree within 1 %) and an operating point with hold high (the
 #            switch's on resistance).
@@ -81,6 +82,8 @@ namespace eval ::avrin::mblocks {
     # Divider (as benches/unit/divider.sp): the ring's outputs as two antiphase sines through R_RING,
     # common mode vdd - DIV_DROP, amplitude DIV_AMP (the ring at tt: vdd - 0.198 V, 277 mV peak to peak a
     # side with bias_cgm, ring_stage.md); t_div is from the buffer's output, which the sines only shape.
+    # F_DIV and M_DIV: the model bench's N = 16 (4 GHz, M = 8); the loop bench at another ratio sets both
+    # by set_ratio (below) for its own model runs and its pump rows
     variable F_DIV    4e9
     variable M_DIV    8
     variable R_RING   750          ;# the ring's load resistors, Ohm, times rscale
@@ -100,6 +103,21 @@ namespace eval ::avrin::mblocks {
     variable AC_TOL 0.01
     variable V_HOLD 1e-3           ;# vctrl and in held this far above vmid with hold high: the switch's resistance
     variable SLOTS  2              ;# ngspice runs side by side
+}
+
+# set_ratio M: the counter ratio of the runs that follow (M_DIV; N = 2M, M = 5..9) and the divider's
+# clock there, F_DIV = 2 M FREF: the ring's frequency in lock at that ratio, so that a divided period is
+# a reference period, as job_pfd_loop's cycles and pfd_cycles's pairing need. The loop bench calls it with
+# its ratio (benches/loop.tcl), in its own process and in the child that runs job_pump (whose rows are
+# keyed by M_DIV); at M = 8 it gives the defaults above (4 GHz). Refused: M not an integer 5..9.
+proc ::avrin::mblocks::set_ratio {m} {
+    variable FREF
+    variable M_DIV
+    variable F_DIV
+    if {![string is integer -strict $m] || $m < 5 || $m > 9} { error "avrin::mblocks: set_ratio: M '$m' is not 5..9" }
+    set M_DIV $m
+    set F_DIV [expr {$m == 8 ? 4e9 : 2.0 * $m * $FREF}]
+    return $F_DIV
 }
 
 # ---- helpers ------------------------------------------------------------------------------------
@@ -1983,7 +2001,8 @@ proc ::avrin::mblocks::held_insert {rows held} {
 namespace eval ::avrin::mblocks {
     variable PFDL_TP   2e-9        ;# the find run's reference edge (at its source), before the divider's first edge
     variable PFDL_T0   5e-9        ;# divided edges after this are used (the counter starts within 15 q2 periods)
-    variable PFDL_FIND 17e-9       ;# the find run's length: PFDL_T0, 15 q2 periods at 4 GHz and two divided periods
+    variable PFDL_FIND 17e-9       ;# the find run's length: PFDL_T0, 15 q2 periods at 4 GHz and two divided periods;
+                                   ;# at another F_DIV longer or shorter by 15 q2 periods' difference (find_length)
     variable PFDL_OFFS {0 -8e-12 -4e-12 -2e-12 2e-12 4e-12 8e-12}
                                    ;# s, ref ahead of fb; at a 5 ps step the cycles' charges scatter about the
                                    ;# fit by 0.005 to 0.016 fC (0.1 to 0.35 ps of the pump's current: 7c4bcf3's
@@ -2167,7 +2186,8 @@ proc ::avrin::mblocks::job_pfd_loop {corner vout} {
     set h [expr {$vdd / 2}]
     set tref [expr {1.0 / $FREF}]
     # the find run with the PFD held clear throughout (its pulses play no part)
-    lassign [simulate $corner m_pfdl_find [list ::avrin::mblocks::deck_pfd_loop $corner $vout [list $PFDL_TP] $PFDL_FIND $PFDL_FIND]] w
+    set tfind [find_length $PFDL_FIND $F_DIV]
+    lassign [simulate $corner m_pfdl_find [list ::avrin::mblocks::deck_pfd_loop $corner $vout [list $PFDL_TP] $tfind $tfind]] w
     set t [dict get $w time]
     set path [expr {[lindex [::avrin::meas::edges $t [dict get $w v(ref)] $h rise] 0] - [lindex [::avrin::meas::edges $t [dict get $w v(ref_src)] $h rise] 0]}]
     set fbe {}
@@ -2194,8 +2214,17 @@ proc ::avrin::mblocks::job_pfd_loop {corner vout} {
     return $out
 }
 
+# find_length T F -> the find run's length for the divider's clock at F (Hz): T (PFDL_FIND, set for 4 GHz)
+# with its 15 q2 periods (2 / F each) taken at F: T itself at 4 GHz, 4.5 ns more at 2.5 GHz, 0.83 ns
+# less at 4.5 GHz. Refused: T or F not positive.
+proc ::avrin::mblocks::find_length {t f} {
+    if {!([num $t T] > 0) || !([num $f F] > 0)} { error "avrin::mblocks: find_length: T and F must be positive ($t, $f)" }
+    if {$f == 4e9} { return $t }
+    return [expr {$t + 15 * (2.0 / $f - 2.0 / 4e9)}]
+}
+
 # loop_params ROOT CORNER FOLDER BAND ?HELD? ?VLOCK?: the blocks that the model needs beside the transistor
-# loop (a phase step at N = 16 in BAND, no logic), measured at CORNER one run at a time: the oscillator's
+# loop (a phase step in BAND at the ratio set_ratio set, N = 16 by default; no logic), measured at CORNER one run at a time: the oscillator's
 # curve and capacitance on vctrl in BAND alone (a probe of its ends plans it, as the model bench's streams
 # do), the pump's DC currents, the PFD's delay, reset pulse and charge as the loop drives them with the
 # pump's pin at VLOCK (the lock control; vmid where it is not given: job_pfd_loop), the divider's delay,

@@ -26,7 +26,8 @@
 
 # ---- Stimulus (every number here or in the bench, none in the decks); the bench sets PHASE_STEP ----
 set FREF       250e6          ;# reference, Hz
-set M          8              ;# counter ratio; N = 2M = 16
+set M          8              ;# counter ratio; N = 2M = 16, the sign-off's loop bench (the loop bench takes
+                              ;# another as its parameter: loop.tcl, ::avrin::loopm::ratio_m; loop_mc keeps 16)
 set EDGE       25e-12         ;# reference source's edges (10-90 %), s
 set RSRC       100            ;# reference source resistance, Ohm
 set CSRC       20e-15         ;# the reference's wire at the source, F (times cscale): with RSRC a 2 ps time
@@ -64,7 +65,8 @@ set HALT_PHASE 0.25           ;# the main run halts this far (of a reference per
                               ;# resume after its halt at 39.13 ns ("Timestep too small" on xrefb1.n_m0_s); the same
                               ;# deck went through in one batch run and with halts at those edges in a script of its
                               ;# own, so the halt's place is not shown to be the cause (docs/failures/loop-halt-at-edge.md)
-set TMAX       5e-12          ;# largest time step: 50 steps per 4 GHz cycle (see docs/failures/loop-speed.md)
+set TMAX       5e-12          ;# largest time step: 50 steps per 4 GHz cycle (see docs/failures/loop-speed.md);
+                              ;# at another ratio ::avrin::loopm::tmax_at's (50 steps a cycle at least)
 set CLOCK_ROOT_F 20e-15       ;# the tile's clock root after the kit clock buffer, F
 # The vectors that the bench reads, the only ones a run keeps (.save): a 424 ns main run kept 1.6 GB with
 # every vector, 27 MB with these
@@ -454,6 +456,29 @@ proc judged_cycles {wave verdict} {
 
 # ---- the loop's arithmetic (tests/test_pll_run.tcl) ----
 namespace eval ::avrin::loopm {}
+
+# ratio_m ARGV -> M: the counter ratio of the loop bench's run, from its command line (`tclsh
+# benches/loop.tcl [N]`): N = 2M, one of the divider's ratios 10, 12, 14, 16, 18 (M = 5..9: the
+# specification's 2.5 to 4.5 GHz from 250 MHz); no argument: 16 (M = 8), the sign-off's loop bench.
+# Refused: more than one argument, N not an even integer in 10..18 (an error naming it).
+proc ::avrin::loopm::ratio_m {argv} {
+    if {[llength $argv] == 0} { return 8 }
+    if {[llength $argv] != 1} { error "loop bench: one argument at most, the ratio N (10, 12, 14, 16 or 18), not '$argv'" }
+    set n [lindex $argv 0]
+    if {![string is integer -strict $n] || $n ni {10 12 14 16 18}} { error "loop bench: the ratio N is 10, 12, 14, 16 or 18 (N = 2M, M = 5..9), not '$n'" }
+    return [expr {$n / 2}]
+}
+
+# tmax_at M -> the main run's and the preset's largest time step at counter ratio M: 5 ps (the N = 16
+# bench's, 50 steps a 4 GHz cycle) at N = 16 and below, where a cycle is as long or longer (80 steps at
+# 2.5 GHz); above, 50 steps a cycle of N x 250 MHz (4.44 ps at 4.5 GHz), so that no ratio's frequency
+# is read on fewer steps a cycle than the N = 16 bench's (trap's frequency error moves with the step:
+# the fixture's runs at tt read 0.06 to 0.23 % lower at 7 ps than at 5 ps, docs/failures/ci-time.md).
+proc ::avrin::loopm::tmax_at {m} {
+    if {![string is integer -strict $m] || $m < 5 || $m > 9} { error "avrin::loopm: tmax_at: M '$m' is not 5..9" }
+    if {$m <= 8} { return 5e-12 }
+    return [expr {1.0 / (50 * 2 * $m * 250e6)}]
+}
 
 # next_halt T0 TLAST TREF STEP PHASE -> the main run's next halt: the first time of the grid T0 + (k STEP +
 # PHASE) TREF past TLAST (where the run halted last; its last time point lies a little past the halt
