@@ -615,6 +615,21 @@ rename ::avrin::vcoramp::run_band_stub ::avrin::vcoramp::run_band
 rename ::avrin::vcoramp::run_band {}
 rename ::avrin::vcoramp::run_band_real ::avrin::vcoramp::run_band
 
+
+    # ---- set_ratio and find_length: the loop bench's model runs at its ratio ----
+    # M = 5: the divider at 2.5 GHz (a divided period of 4 ns, the reference's); M = 9: 4.5 GHz; M = 8 the
+    # defaults (4e9 itself, so that the N = 16 decks are unchanged); the pump's rows keyed by that M
+    check "set_ratio: M = 5 runs the divider at 2.5 GHz" [expr {[near [::avrin::mblocks::set_ratio 5] 2.5e9 1] && $::avrin::mblocks::M_DIV == 5}]
+    check "set_ratio: a divided period is a reference period at M = 5" [near [expr {2.0 * $::avrin::mblocks::M_DIV / $::avrin::mblocks::F_DIV}] 4e-9 1e-18]
+    check "set_ratio: M = 9 runs it at 4.5 GHz" [near [::avrin::mblocks::set_ratio 9] 4.5e9 1]
+    check "set_ratio: M = 4 refused" [refused {::avrin::mblocks::set_ratio 4} "*not 5..9*"]
+    check "set_ratio: a garbled M refused" [refused {::avrin::mblocks::set_ratio 8x} "*not 5..9*"]
+    check "set_ratio: the model bench's defaults back at M = 8" [expr {[::avrin::mblocks::set_ratio 8] eq "4e9" && $::avrin::mblocks::M_DIV == 8}]
+    # the find run: 17 ns at 4 GHz; 15 q2 periods of 0.8 ns, not 0.5, at 2.5 GHz: 21.5 ns; 16.17 ns at 4.5 GHz
+    check "find_length: 17 ns at 4 GHz" [expr {[::avrin::mblocks::find_length 17e-9 4e9] eq "17e-9"}]
+    check "find_length: 21.5 ns at 2.5 GHz" [near [::avrin::mblocks::find_length 17e-9 2.5e9] 21.5e-9 1e-15]
+    check "find_length: 16.17 ns at 4.5 GHz" [near [::avrin::mblocks::find_length 17e-9 4.5e9] 16.1666667e-9 1e-15]
+    check "find_length: a zero frequency refused" [refused {::avrin::mblocks::find_length 17e-9 0} "*positive*"]
 } message]} {
     check "the tests ran to their end: $message" 0
 }

@@ -235,4 +235,23 @@ rename ::stub::find_first_edge find_first_edge
 rename ::stub::main_run main_run
 foreach kv $keep { if {[llength $kv]} { set ::[lindex $kv 0] [lindex $kv 1] } }
 
+# ---- ratio_m and tmax_at: the loop bench's ratio, its parameter ----
+# no argument: M = 8 (the sign-off's N = 16); each of the divider's ratios gives N / 2; anything else refused
+check "ratio_m: none given is M = 8" [expr {[ok {::avrin::loopm::ratio_m {}}] == 8}]
+check "ratio_m: N = 10 is M = 5" [expr {[ok {::avrin::loopm::ratio_m {10}}] == 5}]
+check "ratio_m: N = 18 is M = 9" [expr {[ok {::avrin::loopm::ratio_m {18}}] == 9}]
+check "ratio_m: N = 12 is M = 6, not 12 or 24" [expr {[ok {::avrin::loopm::ratio_m {12}}] == 6}]
+check "ratio_m: an odd N refused" [fails {::avrin::loopm::ratio_m {15}} "*10, 12, 14, 16 or 18*"]
+check "ratio_m: N = 20 refused" [fails {::avrin::loopm::ratio_m {20}} "*not '20'*"]
+check "ratio_m: N = 8 refused" [fails {::avrin::loopm::ratio_m {8}} "*not '8'*"]
+check "ratio_m: a garbled N refused" [fails {::avrin::loopm::ratio_m {1O}} "*not '1O'*"]
+check "ratio_m: two arguments refused" [fails {::avrin::loopm::ratio_m {10 12}} "*one argument at most*"]
+# 5 ps at N = 16 and below (the text of the N = 16 bench's step, so that its decks are unchanged), 50 steps
+# a cycle above: 4.444 ps at 4.5 GHz
+check "tmax_at: N = 16 is 5e-12 itself" [expr {[ok {::avrin::loopm::tmax_at 8}] eq "5e-12"}]
+check "tmax_at: N = 10 is 5 ps" [expr {[ok {::avrin::loopm::tmax_at 5}] eq "5e-12"}]
+check "tmax_at: N = 18 is 50 steps of 4.5 GHz" [near [ok {::avrin::loopm::tmax_at 9}] 4.4444444e-12 1e-18]
+check "tmax_at: M = 10 refused" [fails {::avrin::loopm::tmax_at 10} "*not 5..9*"]
+check "tmax_at: a garbled M refused" [fails {::avrin::loopm::tmax_at 8.0} "*not 5..9*"]
+
 puts "$passed passed, $failed failed"

@@ -1,0 +1,131 @@
+# Tests of scripts/ratios_table.py (make ratios' table of the loop at every ratio): a made-up sweep folder
+# (tests/cases/ratios: N = 10 at tt locked, N = 16 at tt lost lock, N = 14 at ss_hot failed at its band
+# search) gives a known table and CSV; a run that did not lock and a failed run are rows, printed as
+# such, in the order asked; the datasheet's block is written between its markers and nowhere else; a
+# missing or garbled input (sweep.txt, a status, a figure, the ratio, the markers) fails and writes nothing.
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here ..]]
+source [file join $here check.tcl]
+set gen [file join $root scripts ratios_table.py]
+set cases [file join $here cases ratios]
+set work [file join $root build test_ratios]
+set runs "10:tt 16:tt 14:ss_hot"
+
+# a fresh copy of the cases in build/test_ratios/NAME; returns its path
+proc fresh {name} {
+    global cases work
+    set d [file join $work $name]
+    file delete -force $d
+    file mkdir $work
+    file copy $cases $d
+    return $d
+}
+# runs the generator: {status output}
+proc gen {args} {
+    global gen
+    set status [catch {exec python3 $gen {*}$args 2>@1} out]
+    return [list [expr {$status ? 1 : 0}] $out]
+}
+proc readf {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+proc writef {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+proc has {text line} {
+    if {[string first $line $text] >= 0} { return 1 }
+    puts "  missing: $line"
+    return 0
+}
+
+# ---- the known table ----
+set d [fresh good]
+lassign [gen --dir $d --runs $runs --csv $d/out.csv --md $d/out.md] st out
+check "good: exit 0" [expr {$st == 0}]
+set md [readf $d/out.md]
+check "good: the locked run's row" [has $md "| 10 | tt | 2.50 | 4 | 0.3286 | yes | 72.2 | 0.412 | 0.087 | -80.2 | 2.499989 | -4.5 | 1.812 | 2.50 | 1251 | ok |"]
+check "good: the run that lost lock, printed so" [has $md "| 16 | tt | 4.00 | 11 | 0.3251 | **no: lost lock at 212 ns** | – | 3990.500 | 150.250 | -30.5 | 4.001002 | +250.5 | 2.125 | – | 1600 | ok |"]
+check "good: the failed run kept, with its error" [has $md "| 14 | ss_hot | 3.50 | – | – | **not reached (no loop run)** | – | – | – | – | – | – | – | – | – | **failed**: exit 1: calibration failed: band 12 counts 70 of 64 at vmid"]
+check "good: the commit and start named" [has $md "on commit 1234abc, started 2026-12-22 17:00 UTC"]
+check "good: the counts" [has $md "3 runs: 2 ran to their figures, 1 failed; 1 locked, 1 ran but did not lock (N = 16 at tt)."]
+check "good: the cost, from the time files" [has $md "3,111 CPU-s in all"]
+check "good: no machine path in the table" [expr {[string first $root $md] < 0}]
+set rows [lrange [split [string trim [readf $d/out.csv]] \n] 1 end]
+check "good: the CSV has a head and 3 rows" [expr {[llength $rows] == 4}]
+check "good: the CSV's rows carry the commit" [expr {[llength [lsearch -all $rows 1234abc,*]] == 3}]
+check "good: the CSV's failed row" [expr {[lsearch -glob $rows "1234abc,14,ss_hot,3.5,failed,not reached*calibration failed*"] >= 0}]
+check "good: the CSV's wander at N = 10" [expr {[lsearch -glob $rows "1234abc,10,tt,2.5,ok,yes,,4,0.3286125,1,1,32,0.4125,*"] >= 0}]
+
+# ---- the rows in the order asked (both orders) ----
+lassign [gen --dir $d --runs "14:ss_hot 10:tt"] st out
+set i14 [string first "| 14 | ss_hot" $out]; set i10 [string first "| 10 | tt" $out]
+check "order: 14 then 10 as asked" [expr {$st == 0 && $i14 >= 0 && $i10 > $i14}]
+lassign [gen --dir $d --runs "10:tt 14:ss_hot"] st out
+set i14 [string first "| 14 | ss_hot" $out]; set i10 [string first "| 10 | tt" $out]
+check "order: 10 then 14 as asked" [expr {$st == 0 && $i10 >= 0 && $i14 > $i10}]
+
+# ---- the lock word: settled without the strict pairing, and not settled ----
+set d [fresh lockwords]
+set log $d/n10_tt/spec/loop_n10/tt/command.log
+writef $log [string map {"in_lock = 1" "in_lock = 0"} [readf $log]]
+lassign [gen --dir $d --runs 10:tt] st out
+check "lock: settled but not strictly paired is not a lock" [expr {$st == 0 && [string first "**no: settled, but the strict pairing failed over the judged cycles**" $out] >= 0}]
+writef $log [string map {"run_end = 1" "run_end = 0" "settle_ns = 72.25\n" ""} [readf $log]]
+lassign [gen --dir $d --runs 10:tt] st out
+check "lock: not settled by the longest run" [expr {$st == 0 && [string first "**no: not settled by the longest run**" $out] >= 0}]
+
+# ---- the datasheet's block ----
+set d [fresh sheet]
+writef $d/sheet.md "# Sheet\n\nbefore\n<!-- ratios_table.py: begin -->\nold table\n<!-- ratios_table.py: end -->\nafter\n"
+lassign [gen --dir $d --runs $runs --write $d/sheet.md] st out
+set sheet [readf $d/sheet.md]
+check "sheet: exit 0" [expr {$st == 0}]
+check "sheet: the old table gone" [expr {[string first "old table" $sheet] < 0}]
+check "sheet: the new rows between the markers" [regexp {<!-- ratios_table.py: begin -->\n<!-- Generated by scripts/ratios_table.py.*\| 10 \| tt \|.*<!-- ratios_table.py: end -->\nafter\n$} $sheet]
+check "sheet: the text before kept" [string match "# Sheet\n\nbefore\n<!-- ratios_table.py: begin -->*" $sheet]
+writef $d/bare.md "# Sheet\nno block\n"
+lassign [gen --dir $d --runs $runs --write $d/bare.md --md $d/never.md] st out
+check "sheet: no markers fails" [expr {$st == 1 && [string match "*not exactly one*" $out]}]
+check "sheet: no markers leaves the sheet as it was" [expr {[readf $d/bare.md] eq "# Sheet\nno block\n"}]
+check "sheet: no markers writes no table" [expr {![file exists $d/never.md]}]
+writef $d/twice.md "<!-- ratios_table.py: begin -->\n<!-- ratios_table.py: end -->\n<!-- ratios_table.py: begin -->\n<!-- ratios_table.py: end -->\n"
+lassign [gen --dir $d --runs $runs --write $d/twice.md] st out
+check "sheet: two blocks fail" [expr {$st == 1}]
+
+# ---- missing or garbled inputs fail, and write nothing ----
+proc refusal {name spoil pattern {which ""}} {
+    global runs
+    if {$which eq ""} { set which $runs }
+    set d [fresh $name]
+    apply [list {d} $spoil] $d
+    lassign [gen --dir $d --runs $which --md $d/out.md --csv $d/out.csv] st out
+    set ok [expr {$st == 1 && [string match $pattern $out] && ![file exists $d/out.md] && ![file exists $d/out.csv]}]
+    if {!$ok} { puts "  $name: exit $st: $out" }
+    return $ok
+}
+check "refused: no sweep.txt" [refusal nosweep { file delete $d/sweep.txt } "*sweep.txt: no such file*"]
+check "refused: sweep.txt without its commit" [refusal nocommit { writef $d/sweep.txt "started = x\n" } "*sweep.txt: no commit*"]
+check "refused: a run's status missing" [refusal nostatus { file delete $d/n16_tt.status } "*n16_tt.status: no such file*"]
+check "refused: a garbled status" [refusal badstatus { writef $d/n16_tt.status "zero\n" } "*not an exit code*"]
+check "refused: a garbled figure" [refusal badfigure {
+    set log $d/n10_tt/spec/loop_n10/tt/command.log
+    writef $log [string map {"wander_ps = 0.4125" "wander_ps = 0.41x"} [readf $log]]
+} "*wander_ps: '0.41x' is not a number*"]
+check "refused: a figure missing from a run that exited 0" [refusal nofigure {
+    set log $d/n10_tt/spec/loop_n10/tt/command.log
+    writef $log [string map {"power_mw = 1.8125\n" ""} [readf $log]]
+} "*printed no power_mw*"]
+check "refused: a settled run without its settle time" [refusal nosettle {
+    set log $d/n10_tt/spec/loop_n10/tt/command.log
+    writef $log [string map {"settle_ns = 72.25\n" ""} [readf $log]]
+} "*printed no settle_ns*"]
+check "refused: another ratio's run in the folder" [refusal wrongratio {
+    set log $d/n10_tt/spec/loop_n10/tt/command.log
+    writef $log [string map {"ratio_n = 10" "ratio_n = 12"} [readf $log]]
+} "*ratio_n = 12, not 10*"]
+check "refused: a run that exited 0 with no bench log" [refusal nolog { file delete $d/n10_tt/spec/loop_n10/tt/command.log } "*no such file, though run 10:tt exited 0*"]
+check "refused: a failed run with no log at all" [refusal nologs {
+    file delete $d/n14_ss_hot/spec/loop_n14/ss_hot/command.log $d/n14_ss_hot.log
+} "*failed (exit 1) and left no log*"]
+check "refused: a run not N:CORNER" [refusal badruns {} "*'10-tt' is not N:CORNER*" "10-tt"]
+check "refused: a ratio not of the divider" [refusal badratio {} "*N = 11 is not one of*" "11:tt"]
+check "refused: an unknown corner" [refusal badcorner {} "*'slow' is not one of*" "10:slow"]
+
+file delete -force $work
+puts "$passed passed, $failed failed"

@@ -610,6 +610,27 @@ and **four of the five are not a settled seed's own figure**, as the last column
   own order), so the two runs are not compared seed by seed.
 - Cost: 24,828 CPU-s (seeds 2,950 to 6,872; their fixture runs 602 to 959), about 116 minutes of wall.
 
+### The loop at every ratio
+
+The sign-off judges the whole transistor loop at N = 16 only; the model bench's cold start runs every
+ratio on the behavioural loop. `make ratios` runs the transistor loop bench (benches/loop.tcl with the
+ratio as its argument, benches/ratios.toml's entries loop_n10 .. loop_n18) at N = 10, 12, 14, 16 and 18
+at tt, and at ss_hot and ff_cold at the ratio whose lock point lies nearest its band's end (the
+Makefile's RATIO_EXTREMES: ss_hot N = 14, ff_cold N = 10, from the oscillator bench's curves in the
+`.ci/run` of d4e15a0), side by side, each in its own folder build/ratios/nN_CORNER. Each run finds its
+own band (the logic's search on the fixture's held runs at vmid, against N x 250 MHz), its own preset
+and start, and takes the same 100 ps phase step, 1/40 of the reference period (benches/loop.tcl says
+why). It is a recorded sweep, not CI: no row is judged on it. A run that failed or did not lock is a row
+of the table, printed so.
+
+The table below is generated: scripts/ratios_table.py writes it between the markers from the sweep's
+folder (its figures from each run's command.log, its commit and start from sweep.txt; make ratios runs
+it after the runs). `make datasheet` does not touch it (scripts/datasheet.tcl renews its own two blocks
+only). Transistors: the schematics with their wire loads, `signoff sim`, one ngspice thread a run.
+
+<!-- ratios_table.py: begin -->
+<!-- ratios_table.py: end -->
+
 ## 7. Power by block
 
 **The whole PLL: 2.012 mW at tt, 4 GHz, in lock** (transistors, the loop bench's power_mw in the
