@@ -97,6 +97,8 @@ if {[llength $argv]} { puts "ratio_n = [expr {2 * $M}]" }
 # by M), and the largest time step for it (5 ps at N = 16 and below)
 ::avrin::mblocks::set_ratio $M
 set TMAX [::avrin::loopm::tmax_at $M]
+# and the pre-run's longest search for the first divided edge (12 ns at N = 16 and above)
+set FIND_MAX [::avrin::loopm::find_max_at $M]
 
 # ---- Stimulus: benches/lib/pll_run.tcl's, and the phase step ----
 # 100 ps: the slow mode's share grows with the step, and a smaller step settles sooner; model_agreement

@@ -251,6 +251,11 @@ check "ratio_m: two arguments refused" [fails {::avrin::loopm::ratio_m {10 12}} 
 check "tmax_at: N = 16 is 5e-12 itself" [expr {[ok {::avrin::loopm::tmax_at 8}] eq "5e-12"}]
 check "tmax_at: N = 10 is 5 ps" [expr {[ok {::avrin::loopm::tmax_at 5}] eq "5e-12"}]
 check "tmax_at: N = 18 is 50 steps of 4.5 GHz" [near [ok {::avrin::loopm::tmax_at 9}] 4.4444444e-12 1e-18]
+check "find_max_at: 12e-9 itself at N = 16" [expr {[ok {::avrin::loopm::find_max_at 8}] eq "12e-9"}]
+check "find_max_at: 12 ns at N = 18" [expr {[ok {::avrin::loopm::find_max_at 9}] eq "12e-9"}]
+check "find_max_at: 16.5 ns at N = 10" [near [ok {::avrin::loopm::find_max_at 5}] 16.5e-9 1e-15]
+check "find_max_at: 14.5 ns at N = 12" [near [ok {::avrin::loopm::find_max_at 6}] 14.5e-9 1e-15]
+check "find_max_at: M = 4 refused" [fails {::avrin::loopm::find_max_at 4} "*not 5..9*"]
 check "tmax_at: M = 10 refused" [fails {::avrin::loopm::tmax_at 10} "*not 5..9*"]
 check "tmax_at: a garbled M refused" [fails {::avrin::loopm::tmax_at 8.0} "*not 5..9*"]
 

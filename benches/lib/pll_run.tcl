@@ -54,7 +54,8 @@ set HOLD_MIN   0.3e-9         ;# hold falls this early at the soonest (it is hig
                               ;# it starts with the PFD clear), s: it ties vctrl and the pump's node to vmid while C1
                               ;# keeps its preset, so the sooner it falls the less it kicks vctrl (start_vctrl_mv)
 set FIND_STEP  0.25e-9        ;# the pre-run halts this often while it looks for the divided clock's first edge, s
-set FIND_MAX   12e-9          ;# ... and gives up after this (the ring or the divider did not start), s
+set FIND_MAX   12e-9          ;# ... and gives up after this (the ring or the divider did not start), s; at a
+                              ;# ratio below 16 ::avrin::loopm::find_max_at's, longer by the slower q2's periods
 set HOLD_AFTER 0.1e-9         ;# where the first divided edge comes too soon after hold's fall: hold falls this
                               ;# long after it in the pre-run made again, s
 set STEP_CYCLES 4             ;# the main run's steps, reference cycles (16 ns)
@@ -467,6 +468,17 @@ proc ::avrin::loopm::ratio_m {argv} {
     set n [lindex $argv 0]
     if {![string is integer -strict $n] || $n ni {10 12 14 16 18}} { error "loop bench: the ratio N is 10, 12, 14, 16 or 18 (N = 2M, M = 5..9), not '$n'" }
     return [expr {$n / 2}]
+}
+
+# find_max_at M -> the pre-run's longest search for the divided clock's first edge at counter ratio M:
+# FIND_MAX (12 ns, the N = 16 bench's) at N = 16 and above; below, 15 of q2's periods longer each (the
+# counter's first terminal count comes within 15 q2 periods of its start from any state, div_counter.md;
+# a q2 period is two of the ring's, 0.8 ns at 2.5 GHz against 0.5 at 4): 16.5 ns at N = 10. At N = 10, tt,
+# on 92f3142 (before this) the first edge came at 11.6 ns, 0.4 ns inside the 12 ns.
+proc ::avrin::loopm::find_max_at {m} {
+    if {![string is integer -strict $m] || $m < 5 || $m > 9} { error "avrin::loopm: find_max_at: M '$m' is not 5..9" }
+    if {$m >= 8} { return 12e-9 }
+    return [expr {12e-9 + 15 * (2.0 / (2 * $m * 250e6) - 2.0 / 4e9)}]
 }
 
 # tmax_at M -> the main run's and the preset's largest time step at counter ratio M: 5 ps (the N = 16
