@@ -228,7 +228,8 @@ def markdown(rows, sweep, folder):
     cpus = [r["cpu_s_make"] for r in rows if "cpu_s_make" in r]
     failed = [r for r in rows if r["status"] != "ok"]
     unlocked = [r for r in rows if r["status"] == "ok" and r["lock"] != "yes"]
-    w(f"\n{len(rows)} run{"s" if len(rows) != 1 else ""}: {len(rows) - len(failed)} ran to their figures, {len(failed)} failed; "
+    plural = "s" if len(rows) != 1 else ""
+    w(f"\n{len(rows)} run{plural}: {len(rows) - len(failed)} ran to their figures, {len(failed)} failed; "
       f"{sum(1 for r in rows if r['lock'] == 'yes')} locked")
     if unlocked:
         names = ", ".join("N = %d at %s" % (r["n"], r["corner"]) for r in unlocked)
