@@ -140,7 +140,9 @@ loop_mc: setup all
 # figures, or that it failed and what its log said, into build/ratios/ratios.csv and ratios.md (with
 # the commit, the start and each run's cost) and writes the table into docs/datasheet.md's marked block
 # (section "The loop at every ratio"); the target fails where a run left nothing to read, after the table
-# (a failed run is a row of it, never left out).
+# (a failed run is a row of it, never left out). A sweep that came in parts (make ratios RATIO_RUNS=...
+# RATIOS_OUT=DIR, one folder each): `python3 scripts/ratios_table.py --dir DIR_A --dir DIR_B --runs "..."
+# --write docs/datasheet.md`, each run from the first folder that holds it, each row with its commit.
 # RATIO_EXTREMES: the ratio at ss_hot and at ff_cold whose lock point lies nearest its band's end, chosen
 # from the oscillator bench's curves and lock points in the .ci/run of d4e15a0 (spec/vco/CORNER):
 # ss_hot N = 14, where the loop's own search picks band 12 and 3.5 GHz lies 1.2 % above its bottom

@@ -39,10 +39,10 @@ set d [fresh good]
 lassign [gen --dir $d --runs $runs --csv $d/out.csv --md $d/out.md] st out
 check "good: exit 0" [expr {$st == 0}]
 set md [readf $d/out.md]
-check "good: the locked run's row" [has $md "| 10 | tt | 2.50 | 4 | 0.3286 | yes | 72.2 | 0.412 | 0.087 | -80.2 | 2.499989 | -4.5 | 1.812 | 2.50 | 1251 | ok |"]
-check "good: the run that lost lock, printed so" [has $md "| 16 | tt | 4.00 | 11 | 0.3251 | **no: lost lock at 212 ns** | – | 3990.500 | 150.250 | -30.5 | 4.001002 | +250.5 | 2.125 | – | 1600 | ok |"]
-check "good: the failed run kept, with its error" [has $md "| 14 | ss_hot | 3.50 | – | – | **not reached (no loop run)** | – | – | – | – | – | – | – | – | – | **failed**: exit 1: calibration failed: band 12 counts 70 of 64 at vmid"]
-check "good: the commit and start named" [has $md "on commit 1234abc, started 2026-12-22 17:00 UTC"]
+check "good: the locked run's row" [has $md "| 10 | tt | 2.50 | 4 | 0.3286 | yes | 72.2 | 0.412 | 0.087 | -80.2 | 2.499989 | -4.5 | 1.812 | 2.50 | 1251 | 1234abc | ok |"]
+check "good: the run that lost lock, printed so" [has $md "| 16 | tt | 4.00 | 11 | 0.3251 | **no: lost lock at 212 ns** | – | 3990.500 | 150.250 | -30.5 | 4.001002 | +250.5 | 2.125 | – | 1600 | 1234abc | ok |"]
+check "good: the failed run kept, with its error" [has $md "| 14 | ss_hot | 3.50 | – | – | **not reached (no loop run)** | – | – | – | – | – | – | – | – | – | 1234abc | **failed**: exit 1: calibration failed: band 12 counts 70 of 64 at vmid"]
+check "good: the commit and start named" [has $md "good: commit 1234abc, started 2026-12-22 17:00 UTC)"]
 check "good: the counts" [has $md "3 runs: 2 ran to their figures, 1 failed; 1 locked, 1 ran but did not lock (N = 16 at tt)."]
 check "good: the cost, from the time files" [has $md "3,111 CPU-s in all"]
 check "good: no machine path in the table" [expr {[string first $root $md] < 0}]
@@ -59,6 +59,29 @@ check "order: 14 then 10 as asked" [expr {$st == 0 && $i14 >= 0 && $i10 > $i14}]
 lassign [gen --dir $d --runs "10:tt 14:ss_hot"] st out
 set i14 [string first "| 14 | ss_hot" $out]; set i10 [string first "| 10 | tt" $out]
 check "order: 10 then 14 as asked" [expr {$st == 0 && $i10 >= 0 && $i14 > $i10}]
+
+# ---- a sweep in parts: each run from the first folder that holds it, its row with that sweep's commit ----
+set d [fresh parts_a]
+set e [fresh parts_b]
+writef $e/sweep.txt "commit = 5678def\nstarted = 2026-12-22 18:00 UTC\nruns = 16:tt\n"
+file delete $d/n16_tt.status
+set log $e/n16_tt/spec/loop_n16/tt/command.log
+writef $log [string map {"power_mw = 2.125" "power_mw = 2.250"} [readf $log]]
+lassign [gen --dir $d --dir $e --runs $runs --csv $d/out.csv] st out
+check "parts: exit 0" [expr {$st == 0}]
+check "parts: N = 16 from the second folder, with its commit" [has $out "| 2.250 | – | 1600 | 5678def | ok |"]
+check "parts: N = 10 from the first, with its commit" [has $out "| 1251 | 1234abc | ok |"]
+check "parts: both sweeps named" [expr {[has $out "parts_a: commit 1234abc, started 2026-12-22 17:00 UTC; "] && [has $out "parts_b: commit 5678def, started 2026-12-22 18:00 UTC)"]}]
+check "parts: the CSV's row carries its own commit" [expr {[lsearch -glob [split [readf $d/out.csv] \n] "5678def,16,tt,*"] >= 0}]
+# a run in both folders: the first named wins, in either order
+writef $d/n16_tt.status "0\n"
+lassign [gen --dir $d --dir $e --runs 16:tt] st out
+check "parts: a run in both from the first named (a)" [expr {$st == 0 && [string first "| 2.125 | – | 1600 | 1234abc |" $out] >= 0}]
+lassign [gen --dir $e --dir $d --runs 16:tt] st out
+check "parts: a run in both from the first named (b)" [expr {$st == 0 && [string first "| 2.250 | – | 1600 | 5678def |" $out] >= 0}]
+file delete $e/sweep.txt
+lassign [gen --dir $d --dir $e --runs 16:tt] st out
+check "parts: a folder without its sweep.txt refused" [expr {$st == 1 && [string match "*parts_b/sweep.txt: no such file*" $out]}]
 
 # ---- the lock word: settled without the strict pairing, and not settled ----
 set d [fresh lockwords]
