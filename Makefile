@@ -144,12 +144,15 @@ loop_mc: setup all
 # RATIOS_OUT=DIR, one folder each): `python3 scripts/ratios_table.py --dir DIR_A --dir DIR_B --runs "..."
 # --write docs/datasheet.md`, each run from the first folder that holds it, each row with its commit.
 # RATIO_EXTREMES: the ratio at ss_hot and at ff_cold whose lock point lies nearest its band's end, chosen
-# from the oscillator bench's curves and lock points in the .ci/run of d4e15a0 (spec/vco/CORNER):
-# ss_hot N = 14, where the loop's own search picks band 12 and 3.5 GHz lies 1.2 % above its bottom
-# (the oscillator bench's own count picks band 11, 4.4 % below its top); ff_cold N = 10, band 0, 2.5
-# GHz 5.4 % above its bottom (the next nearest there: N = 16, band 7, 11.9 % below its top). Pick them
-# again when the band plan moves. Cost: seven loop runs of about 1,100 to 1,400 CPU-s each at N = 16
-# (more where a loop settles late), about 8,000 to 10,000 CPU-s, 40 to 60 minutes of wall on 8 cores.
+# from the oscillator bench's band ends (its curves at 0.15 V and vdd - 0.15 V) and lock points in the
+# .ci/run of d4e15a0 (spec/vco/CORNER), with the band the loop's own search picks: ss_hot N = 14, band 12
+# (the loop bench's search counts 66 of 64 there, signoff sim of f56c87e; the oscillator bench's own
+# count picks band 11), 3.5 GHz 1.2 % above band 12's bottom, its preset 0.180 V, 30 mV above the
+# control's low end; ff_cold N = 10, band 0 (69 of 64, the loop bench's search on f56c87e), 2.5 GHz 5.4 %
+# above its bottom (the next nearest there: N = 16, band 7, 11.9 % below its top). Pick them again when
+# the band plan moves. Cost: seven loop runs of 1,100 to 1,400 CPU-s each (N = 10 and 18 at tt: 1,135
+# and 1,248 CPU-s, 19 and 21 minutes of wall, side by side on a shared machine, 92f3142), about 9,000
+# CPU-s, 25 to 40 minutes of wall with 8 cores free.
 RATIO_EXTREMES ?= 14:ss_hot 10:ff_cold
 RATIO_RUNS ?= 10:tt 12:tt 14:tt 16:tt 18:tt $(RATIO_EXTREMES)
 RATIOS_OUT := $(BUILD)/ratios
