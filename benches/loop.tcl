@@ -106,8 +106,9 @@ set FIND_MAX [::avrin::loopm::find_max_at $M]
 # 12 to 17 ps of the 300 ps step, a few percent of this one's limit of 20 %.
 # At every ratio the same 100 ps, 1/40 of the reference period: the step is a phase step of the
 # reference, which the loop sees at the PFD in seconds whatever N is. The same step gives the pump the
-# same charge in its first cycles (Icp x 100 ps, 5.1 fC at 51 uA) and the control the same proportional
-# kick (Icp R1 x 100 ps / 4 ns), and so the same distance from the control's ends at every ratio (a lock
+# same charge in its first cycles (Icp x 100 ps: 5.1 fC at the 51.1 uA of tt, N = 16, in the .ci/run of
+# d4e15a0; 51.1 uA at N = 10 and 50.6 at N = 18, make ratios on 92f3142) and the control the same proportional
+# kick (Icp R1 x 100 ps / 4 ns), and so the same excursion toward the control's ends at every ratio (a lock
 # point near a band's end is what the sweep looks at); the same settling window (SETTLE_TOL, 10 ps, a
 # tenth of it) and the same share for model_agreement (a share of the step) make settle_ns and the
 # model's gap comparable from ratio to ratio. Held at a fixed share of the ring's period instead (0.4
