@@ -147,7 +147,7 @@ loop_mc: setup all
 # from the oscillator bench's band ends (its curves at 0.15 V and vdd - 0.15 V) and lock points in the
 # .ci/run of d4e15a0 (spec/vco/CORNER), with the band the loop's own search picks: ss_hot N = 14, band 12
 # (the loop bench's search counts 66 of 64 there, signoff sim of f56c87e; the oscillator bench's own
-# count picks band 11), 3.5 GHz 1.2 % above band 12's bottom, its preset 0.180 V, 30 mV above the
+# count picks band 11), 3.5 GHz 1.2 % above band 12's bottom, its preset 0.1836 V, 34 mV above the
 # control's low end; ff_cold N = 10, band 0 (69 of 64, the loop bench's search on f56c87e), 2.5 GHz 5.4 %
 # above its bottom (the next nearest there: N = 16, band 7, 11.9 % below its top). Pick them again when
 # the band plan moves. Cost: seven loop runs of 1,100 to 1,400 CPU-s each (N = 10 and 18 at tt: 1,135

@@ -16,8 +16,9 @@ Each run is one row, in the order of --runs, whatever became of it:
   frequency, power, band, preset, model gap, CPU); "lock" says yes only where the run settled (run_end
   1) and the strict pairing held over the judged cycles (in_lock 1), else what the run did (lost lock at
   its lost_ns, or not settled by its longest run);
-- the bench exited non-zero: "failed", with the error its log ends with (the bench's, else signoff's),
-  and whatever figures it had printed before it.
+- the bench exited non-zero: "failed", with signoff's reason (its log's first line) and the error the
+  bench's log ends with, and whatever figures it had printed before it (a run may print all its figures
+  and still fail, where an ngspice error printed on the way voided it).
 Refused (exit 1, nothing written): a DIR's sweep.txt missing or without its commit; a run without its
 status file in any DIR, or with a status that is not an integer; a run that exited 0 with no bench log, with a figure
 line whose value is not a number, with a figure missing, or whose ratio_n is not its N; a failed run
@@ -110,9 +111,18 @@ def figures_of(path):
     return figs, lines
 
 
+def signoff_reason(lines):
+    """signoff sim's own word on a failed bench: its log's first line but the closing 'Not a sign-off'."""
+    for line in lines:
+        if line.strip() and not line.startswith("Not a sign-off"):
+            return line.strip()
+    return ""
+
+
 def error_seen(lines):
-    """What a failed log ends with: the message above a Tcl traceback, else the last line that names an
-    error or a failure, else its last line."""
+    """What a failed bench log ends with: the message above a Tcl traceback, else the last line (not a
+    figure, note or progress line) that names an error or a failure, else its last such line; "" where
+    there is none."""
     for i, line in enumerate(lines):
         if line.startswith("    while executing") and i > 0:
             # the message may run over lines: from the first line after the last figure or progress line
@@ -121,12 +131,14 @@ def error_seen(lines):
                 j -= 1
             return " ".join(x.strip() for x in lines[j:i])
     for line in reversed(lines):
+        if FIGURE.match(line) or line.startswith(("note:", "[loop]")):
+            continue
         if re.search(r"error|fail|time-?out|timed out", line, re.I):
             return line.strip()
     for line in reversed(lines):
-        if line.strip():
+        if line.strip() and not (FIGURE.match(line) or line.startswith(("note:", "[loop]"))):
             return line.strip()
-    return "an empty log"
+    return ""
 
 
 def collect(folders, sweeps, runs):
@@ -180,13 +192,20 @@ def collect(folders, sweeps, runs):
             row["message"] = ""
         else:
             row["status"] = "failed"
-            if lines:
-                seen = error_seen(lines)
-            elif os.path.isfile(sim_log):
+            # signoff's reason first (the bench may have printed every figure and still failed: an
+            # ngspice error printed on the way voids its run), then the bench's own error
+            said = ""
+            if os.path.isfile(sim_log):
                 with open(sim_log, errors="replace") as f:
-                    seen = error_seen(f.read().splitlines())
-            else:
-                raise Refused(f"run {n}:{corner} failed (exit {status}) and left no log ({bench_log}, {sim_log})")
+                    said = signoff_reason(f.read().splitlines())
+            own = error_seen(lines) if lines else ""
+            if not said and not own:
+                if not lines:
+                    raise Refused(f"run {n}:{corner} failed (exit {status}) and left no log ({bench_log}, {sim_log})")
+                own = f"no error printed; its log ends: {lines[-1].strip()}"
+            seen = said if said else own
+            if said and own and own not in said:
+                seen += f" (the bench's log ends: {own})"
             row["message"] = f"exit {status}: {seen}"
         row["lock"] = lock_word(row)
         rows.append(row)

@@ -41,7 +41,7 @@ check "good: exit 0" [expr {$st == 0}]
 set md [readf $d/out.md]
 check "good: the locked run's row" [has $md "| 10 | tt | 2.50 | 4 | 0.3286 | yes | 72.2 | 0.412 | 0.087 | -80.2 | 2.499989 | -4.5 | 1.812 | 2.50 | 1251 | 1234abc | ok |"]
 check "good: the run that lost lock, printed so" [has $md "| 16 | tt | 4.00 | 11 | 0.3251 | **no: lost lock at 212 ns** | – | 3990.500 | 150.250 | -30.5 | 4.001002 | +250.5 | 2.125 | – | 1600 | 1234abc | ok |"]
-check "good: the failed run kept, with its error" [has $md "| 14 | ss_hot | 3.50 | – | – | **not reached (no loop run)** | – | – | – | – | – | – | – | – | – | 1234abc | **failed**: exit 1: calibration failed: band 12 counts 70 of 64 at vmid"]
+check "good: the failed run kept, with its error" [has $md "| 14 | ss_hot | 3.50 | – | – | **not reached (no loop run)** | – | – | – | – | – | – | – | – | – | 1234abc | **failed**: exit 1: loop_n14 ss_hot: the command of bench loop_n14 printed: calibration failed: band 12 counts 70 of 64 at vmid"]
 check "good: the commit and start named" [has $md "good: commit 1234abc, started 2026-12-22 17:00 UTC)"]
 check "good: the counts" [has $md "3 runs: 2 ran to their figures, 1 failed; 1 locked, 1 ran but did not lock (N = 16 at tt)."]
 check "good: the cost, from the time files" [has $md "3,111 CPU-s in all"]
@@ -50,6 +50,22 @@ set rows [lrange [split [string trim [readf $d/out.csv]] \n] 1 end]
 check "good: the CSV has a head and 3 rows" [expr {[llength $rows] == 4}]
 check "good: the CSV's rows carry the commit" [expr {[llength [lsearch -all $rows 1234abc,*]] == 3}]
 check "good: the CSV's failed row" [expr {[lsearch -glob $rows "1234abc,14,ss_hot,3.5,failed,not reached*calibration failed*"] >= 0}]
+
+# ---- a run that printed every figure and still failed (signoff voided it): its figures and signoff's
+# reason, not a figure line that holds the word error ----
+set d [fresh voided]
+writef $d/n10_tt.status "1\n"
+writef $d/n10_tt.log "loop_n10 tt: the command of bench loop_n10 printed: m_div: ngspice failed on m_div.sp: Timestep too small; see x\nNot a sign-off.\n"
+set log $d/n10_tt/spec/loop_n10/tt/command.log
+writef $log "[readf $log]model_first_error_ps = 100.5\n"
+lassign [gen --dir $d --runs 10:tt] st out
+check "voided: exit 0, the run a row" [expr {$st == 0}]
+check "voided: its figures kept, lock as it ran" [has $out "| 10 | tt | 2.50 | 4 | 0.3286 | yes | 72.2 | 0.412 |"]
+check "voided: failed with signoff's reason" [has $out "| 1234abc | **failed**: exit 1: loop_n10 tt: the command of bench loop_n10 printed: m_div: ngspice failed on m_div.sp: Timestep too small; see x |"]
+check "voided: not a figure line as the reason" [expr {[string first "model_first_error_ps" $out] < 0}]
+file delete $d/n10_tt.log
+lassign [gen --dir $d --runs 10:tt] st out
+check "voided: no signoff log and no error in the bench's: said so, with the log's end" [expr {$st == 0 && [string first "**failed**: exit 1: no error printed; its log ends: model_first_error_ps = 100.5 |" $out] >= 0}]
 check "good: the CSV's wander at N = 10" [expr {[lsearch -glob $rows "1234abc,10,tt,2.5,ok,yes,,4,0.3286125,1,1,32,0.4125,*"] >= 0}]
 
 # ---- the rows in the order asked (both orders) ----

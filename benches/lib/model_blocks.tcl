@@ -95,7 +95,13 @@ namespace eval ::avrin::mblocks {
     # it starts itself from any state (div_counter.md), its first terminal count within 15 of q2's periods.
     variable DIV_T0   2.5e-9       ;# divided edges after this are measured (each from its own clock edge)
     variable DIV_SPAN 17           ;# the run lasts DIV_T0 and this many q2 periods more than M: two edges in it
-    variable DIV_STEPS 50          ;# time steps in a clock period (as the oscillator's runs)
+    variable DIV_STEPS 50          ;# time steps in a clock period (as the oscillator's runs), and
+    variable DIV_TMAX 5e-12        ;# ... no step longer than this, the loop bench's (50 a 4 GHz period): at 2.5
+                                   ;# GHz (N = 10) 50 steps a period are 8 ps, and at ff_cold the deck's
+                                   ;# transient stopped from the finding run's start (Timestep too small on
+                                   ;# xb.sn), its operating point failed without a shunt and at 1 GOhm, and it
+                                   ;# ran at 10 GOhm; at 5 ps it ran at once, t_div 43.75 ps against 45.54
+                                   ;# (docs/failures/model-divider-step-ratio.md)
     # Filter: the AC run from AC_F0 to AC_F1 (the loop's range: 4 to 20 MHz bandwidth, the third pole
     # near 100 to 170 MHz with the varactors); within AC_TOL of the values' transimpedance.
     variable AC_F0  1e5
@@ -876,8 +882,9 @@ proc ::avrin::mblocks::deck_div {corner data rshunt} {
     variable DIV_T0
     variable DIV_SPAN
     variable DIV_STEPS
+    variable DIV_TMAX
     set tstop [expr {$DIV_T0 + ($DIV_SPAN + $M_DIV) * 2 / $F_DIV}]
-    set tmax [expr {1.0 / ($DIV_STEPS * $F_DIV)}]
+    set tmax [expr {min(1.0 / ($DIV_STEPS * $F_DIV), $DIV_TMAX)}]
     set lines [head $corner "out_buffer and divider, M = $M_DIV, [expr {$F_DIV / 1e9}] GHz" $rshunt \
         [list ".include $root/spice/divider.spice"]]
     lassign [div_drive $corner] drive ic
