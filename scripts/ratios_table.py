@@ -269,7 +269,7 @@ def markdown(rows, sweeps, folders):
         w(f", {len(unlocked)} ran but did not lock ({names})")
     w(".")
     if walls:
-        w(f" Side by side: the longest run {max(walls) / 60:.0f} minutes of wall; {sum(cpus):,.0f} CPU-s in all "
+        w(f" Cost: the longest run {max(walls) / 60:.0f} minutes of wall; {sum(cpus):,.0f} CPU-s in all "
           f"(/usr/bin/time of each signoff sim).")
     w("\n")
     return out.getvalue()

@@ -631,6 +631,24 @@ only). Transistors: the schematics with their wire loads, `signoff sim`, one ngs
 <!-- ratios_table.py: begin -->
 <!-- ratios_table.py: end -->
 
+Not yet run: the whole sweep. The rows above are the four runs made while the ratio became the bench's
+parameter, on the circuits of a1f51ce, each by `make ratios RATIO_RUNS=N:CORNER` in a folder of its own
+(one or two loop runs at a time on a shared machine), collected into one table by the generator: N = 10
+and 18 at tt on 92f3142, N = 14 at ss_hot on f56c87e, N = 10 at ff_cold on 9520d80. Between those
+commits the transistor loop's decks differ only in the pre-run's search limit below N = 16 (12 ns on
+92f3142, 16.5 ns later at N = 10: docs/failures/loop-ratio-first-edge.md), and the model's divider deck
+in its largest step below N = 16 (docs/failures/model-divider-step-ratio.md). A first run of N = 10 at
+ff_cold, on f56c87e, locked with the same band and preset but was failed by `signoff sim`: an ngspice
+error printed by the model's divider deck on its way to a try that served voided it (the second
+note); 9520d80's run is its rerun after the fix. Beside the `.ci/run` of d4e15a0 at N = 16 (tt: band
+11, settled at 60 ns, wander 0.393 ps, static phase 0.090 ps, spur −82.6 dBc, 2.085 mW): every run
+above settled at tt in 60 ns (the settling test's resolution is a reference cycle; the loop's gain
+Kvco / N is 0.145, 0.139 and 0.149 GHz/V at N = 10, 16 and 18, the bench's kvco_ghz_per_v over N);
+N = 18's static phase (1.23 ps) and spur (−68.5 dBc) are the largest of these runs, inside the limits
+(40 ps, −35 dBc) by far; at ss_hot, N = 14 locks in band 12 with its preset 34 mV above the control's
+low end, the pump's current there 61.3 µA against 60.0 at ss_hot's N = 16 lock point, 0.296 V (the
+bench's icp_ua, the .ci/run of d4e15a0).
+
 ## 7. Power by block
 
 **The whole PLL: 2.012 mW at tt, 4 GHz, in lock** (transistors, the loop bench's power_mw in the
