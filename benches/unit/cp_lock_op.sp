@@ -5,8 +5,8 @@
 * the state of the lock's whole cycle but the reset pulse; source and sink run through the dummy branch,
 * dmy held at out by the buffer), copy XB with both on (up = dn = 1: the PFD's reset pulse, source and
 * sink through out). vlock by corner (the deck tells the corners by vdd: 0.665 V ss_hot, 0.735 V ff_cold,
-* else tt) from benches/unit/vco_lock_op.sp's search on the same circuits (the logic's band rule at the
-* bias's vmid, then f = 4 GHz in that band; see cells/charge_pump.md for its run).
+* else tt): the oscillator bench's N = 16 lock points (band 11 / 13 / 7 at tt / ss_hot / ff_cold, the
+* parabola's vctrl for 4 GHz in that band), as its command.log gives them in the .ci/run of d4e15a0.
 * The devices' own figures are BSIM-CMG's operating-point values (ngspice 45, the kit's OSDI model): ids
 * (an instance's current without its multiplicity m), vdssat, gm, gds.
 * Prints, for XO (o_) and XB (b_): n1_vds_v and n1_vdssat_v (the source N1: |Vds| and its vdssat's
@@ -14,13 +14,13 @@
 * sw_src_v and sw_snk_v (the drops across the switches that carry the source's and the sink's current:
 * N4 and N6 for XO, N3 and N5 for XB); for XO: the amplifier tails NA1 (ta, on the pump's own vbt, 32
 * fins), N7 (tn, on vbt, 64 fins), NA6 (tb, on vbp, 5 fins), N12 (tp, on vbp, 10 fins): each its current
-* (uA), |Vds| and vdssat's magnitude (V); vlock_v, vbn_v, vbp_v; then, out stepped from 0.15 V to
-* vdd - 0.15 V by 50 mV, a line each: the source's and sink's margins |Vds| - vdssat (XO) and the nmos
-* amplifier tails' currents.
+* (uA), |Vds| and vdssat's magnitude (V); o_dmy_out_mv (XO's dmy - out, mV); vlock_v, vbn_v, vbp_v; then, out stepped from 0.15 V to
+* vdd - 0.15 V by 50 mV, a line each: the source's and sink's margins |Vds| - vdssat (XO), the nmos
+* amplifier tails' currents and XO's dmy - out (mV).
 .include corner.spice
 .include $ROOT/build/netlists/bias_cgm.spice
 .include $ROOT/build/netlists/charge_pump.spice
-.param vlock={vdd < 0.68 ? 0.2272 : (vdd > 0.72 ? 0.4239 : 0.3213)}
+.param vlock={vdd < 0.68 ? 0.2926 : (vdd > 0.72 ? 0.4041 : 0.3209)}
 .options method=trap reltol=1e-5
 Vdd vdd 0 {vdd}
 XB0 vdd vbn vbp vmid vcm vdd 0 bias_cgm
@@ -66,6 +66,7 @@ let o_sw_src_v = v(xo.ps) - v(xo.dmy)
 let o_sw_snk_v = v(xo.dmy) - v(xo.ns)
 let b_sw_src_v = v(xb.ps) - v(o)
 let b_sw_snk_v = v(o) - v(xb.ns)
+let o_dmy_out_mv = 1e3*(v(xo.dmy) - v(o))
 echo "vlock_v = $&vlock_v"
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
@@ -97,6 +98,7 @@ echo "o_sw_src_v = $&o_sw_src_v"
 echo "o_sw_snk_v = $&o_sw_snk_v"
 echo "b_sw_src_v = $&b_sw_src_v"
 echo "b_sw_snk_v = $&b_sw_snk_v"
+echo "o_dmy_out_mv = $&o_dmy_out_mv"
 * the source's and the sink's saturation margins (|Vds| - vdssat, XO) over the control range, out
 * stepped from 0.15 V (a row at each level up to vdd - 0.15 V)
 let vtop = v(vdd) - 0.15 + 1e-6
@@ -109,7 +111,8 @@ foreach lvl 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60
     let mk = v(xo.ns) - @n.xo.n2[vdssat]
     let na1 = 1e6 * @n.xo.na1[ids]
     let n7 = 1e6 * @n.xo.n7[ids]
-    echo "sweep out $lvl: src_margin_v $&ms snk_margin_v $&mk na1_ua $&na1 n7_ua $&n7"
+    let dmo = 1e3*(v(xo.dmy) - v(o))
+    echo "sweep out $lvl: src_margin_v $&ms snk_margin_v $&mk na1_ua $&na1 n7_ua $&n7 dmy_out_mv $&dmo"
   end
 end
 quit
