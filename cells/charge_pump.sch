@@ -299,4 +299,11 @@ C2 (500 fF) on gc is the loop's dominant pole.
 The nmos tails NA1 (32 fins) and N7 (64 fins) sit on vbt, the pump's own bias: NT1 (4 fins on vbp) into
 the diode NT2 (16 fins), 0.6 uA a fin, so that their vdssat is low (0.09 V at tt); pmos tails NA6, N12 on vbp.
 The buffer holding dmy at out is two single-stage transconductors in parallel (nmos_slvt pair N8/N9 32
-fins, pmos_slvt pair N13/N14); C1 on dmy holds it during pulses. vbn is a port that no device uses.} -400 -560 0 0 0.25 0.25 {}
+fins with the pmos mirror N10/N11, pmos_slvt pair N13/N14 with the nmos mirror N15/N16); C1 on dmy holds
+it during pulses. The mirrors, 64 fins of slvt l=80n (4 fins of lvt l=40n before 7e7a3d2): near either end
+of the range the pair that still works has its mirror's output at 0.15 V of drain; the slvt diode's low
+|Vgs| keeps that output saturated, so dmy - out stays within -2.3 .. +2.9 / -2.3 .. +5.5 / -2.1 .. +2.3 mV
+over 0.15 V .. vdd - 0.15 V at tt / ss_hot / ff_cold (cp_dc.sp, 7e7a3d2; -61 / -77 / -47 mV at the top
+with 4 fins of lvt): 2.1 / -0.5 / 2.7 mV from the 5 mV aim, missed at ss_hot below 0.17 V only; l=80n
+lowers their channel-length modulation (5.5 against 5.7 mV at l=40n, ss_hot, 0.15 V).
+vbn is a port that no device uses.} -400 -560 0 0 0.25 0.25 {}

@@ -19,8 +19,9 @@
 # icp_dev_pct), units, cpu_s. Exit 1 when a run fails or a figure is missing.
 
 namespace eval ::cp_icp_mc {
-    # the lock point of the mismatch bench at tt (band 11), and cp_lock_op.sp's at ss_hot and ff_cold
-    variable vlock {tt 0.32107 ss_hot 0.2272 ff_cold 0.4239}
+    # the lock point of the mismatch bench at tt (band 11, 0.3252 V in the .ci/run of d4e15a0), and
+    # cp_lock_op.sp's at ss_hot and ff_cold (the oscillator bench's N = 16 lock points in that run)
+    variable vlock {tt 0.3252 ss_hot 0.2926 ff_cold 0.4041}
 }
 
 # The figures of one seed's log TEXT: {up A dn A off A}. Each of icp_up_a, icp_dn_a, icp_off_a must be

@@ -1,12 +1,15 @@
 # charge_pump: current-steering charge pump with a sink-matching loop
 
-**As drawn** (cells/charge_pump.sch, since ef6be5b): 41 instances, 255 transistor units. The source N1
-(37 units of pmos_lvt l=80n, 1 fin) and its replica NR1 (74 units) take their gate from bias_cgm's vbp,
-which bias_cgm now ties to its core's pmos gate pb (cells/bias_cgm.md, vbp); the sink N2 (36 units of
-nmos_lvt l=160n, 1 fin) and its replica NR2 (72 units) on the matching loop's gc; the replica at twice the
-main path's scale. The reference mirror N17 into the diode N18 (on vbn) is gone, and vbn now reaches the
-pump nowhere. Sections below "The cell before ef6be5b" describe the earlier circuit and name their trees.
-The mismatch attempt that made this cell: docs/failures/mismatch-pump-reference.md.
+**As drawn** (cells/charge_pump.sch, since 7e7a3d2): 40 transistor instances, 255 transistor units, 990
+fins, and C1, C2 and 20 wire loads (the netlist). The source N1 (37 units of pmos_lvt l=80n, 1 fin) and its
+replica NR1 (74 units) take their gate from bias_cgm's vbp, which bias_cgm ties to its core's pmos gate pb
+(cells/bias_cgm.md, vbp); the sink N2 (36 units of nmos_lvt l=160n, 1 fin) and its replica NR2 (72 units)
+on the matching loop's gc; the replica at twice the main path's scale. 7e7a3d2 changed the dummy node's
+buffer alone: its mirrors N10/N11 and N15/N16 from 4 fins of lvt l=40n to 64 fins of slvt l=80n, so that dmy
+no longer sags below out near the top of the control range (docs/failures/cp-dummy-sag.md). The cell of
+ef6be5b to a1f51ce (the same but for those four devices) is under "The cell of ef6be5b to a1f51ce"; the
+sections after it describe the circuits before and name their trees. The mismatch attempt that made the
+source and sink: docs/failures/mismatch-pump-reference.md.
 
 Ports: up upb dn dnb vbn vbp out vdd vss. up high sources current into out, dn high sinks it. vbn is
 still a port (the pll's and the benches' instance lines are unchanged) but no device of the pump uses it.
@@ -64,13 +67,169 @@ still a port (the pll's and the benches' instance lines are unchanged) but no de
   (the same density) left cp_lock_op.sp's operating point at 0.25 V unfound at tt (gmin and source
   stepping failed); 4 and 16 fins converge at every level and corner run. The pmos tails on vbp (the
   core's density, 2.5 uA a fin of l=40n): NA6 5 fins (10.5 uA at tt), N12 10 fins.
-- Unity-gain buffer holding dmy at out: an nmos_slvt pair N8/N9 (32 fins, 8 before; tail N7 64 fins on
-  vbt, pmos mirror N10/N11) and a pmos_slvt pair N13/N14 (tail N12 10 fins on vbp, nmos mirror N15/N16)
-  in parallel on dmy. C1 = 200 fF on dmy holds it through the pulses.
+- Unity-gain buffer holding dmy at out: an nmos_slvt pair N8/N9 (32 fins; tail N7 64 fins on vbt, pmos
+  mirror N10/N11) and a pmos_slvt pair N13/N14 (8 fins; tail N12 10 fins on vbp, nmos mirror N15/N16) in
+  parallel on dmy. C1 = 200 fF on dmy holds it through the pulses. dmy carries the source and the sink
+  while both switches are off, the whole cycle but the reset pulse; at each switching ps and ns move from
+  dmy's level to out's, so dmy - out is charge into out every cycle.
+- The buffer's mirrors N10/N11 (pmos_slvt) and N15/N16 (nmos_slvt), 64 fins of l=80n each (4 fins of lvt
+  l=40n before 7e7a3d2). Near either end of the range the pair that still works (the nmos pair near vdd -
+  0.15 V, the pmos pair near 0.15 V) has its mirror's output at only 0.15 V of drain (vdd - dmy, or dmy),
+  against the diode's |Vgs|. 4 fins of lvt at about 5 uA a fin left that output in triode, and dmy sagged
+  to -60.6 / -77.3 / -46.9 mV under out at vdd - 0.15 V (tt / ss_hot / ff_cold; +11.2 / +16.3 / +7.1 mV at
+  0.15 V). The slvt diodes' |Vgs| is lower and 64 fins lower the density, so the outputs stay saturated:
+  dmy - out -2.28 .. +2.94 / -2.26 .. +5.52 / -2.08 .. +2.28 mV over 0.15 V .. vdd - 0.15 V (cp_dc.sp on
+  7e7a3d2, below), 2.1 / -0.5 / 2.7 mV from the 5 mV aim; at ss_hot the aim is missed below 0.17 V only,
+  where no lock point lies. What else was run (cp_dc's sweep on scratch netlists of a1f51ce's cell with the
+  mirrors changed, ss_hot, 0.15 V / 0.50 V): 16 fins of lvt +8.9 / -12.8 mV, 32 fins of lvt +7.4 / -5.6, 64
+  fins of lvt +6.6 / -2.7, 32 fins of slvt +6.0 / -2.1, 64 fins of slvt at l=40n +5.7 / -0.1, at l=160n
+  +6.1 / -4.3; wider pairs (N8/N9 64, N13/N14 16 fins) or a larger pmos tail (N12 20 fins) moved the low
+  end up, not down. The last millivolts are the weak pair's: its mirror's diode and output stand at
+  different drains, and the two halves push against each other (at ss_hot and 0.30 V the nmos half
+  sources 2.0 uA and the pmos half sinks 2.0 uA into dmy).
+- The steering switches were kept at 32 (pmos) and 16 (nmos) fins. Doubling the pmos pair N3/N4 to 64
+  fins (NR3 128) raised the up current at ss_hot by 0.36 point at 0.40 V and 1.9 points at vdd - 0.15 V
+  against its N = 16 lock-point value (-5.27 against -5.63 %, -21.4 against -23.3 %; cp_dc's sweep on a
+  scratch netlist of 7e7a3d2's cell): the switch's drop is not what the source lacks there (below), and
+  twice its gate charge on the PFD's outputs was not worth the third of a point. The PFD is unchanged.
 - en low: bias_cgm holds vbp (= pb) at vdd, so N1, NR1, NT1 and the pmos tails are off, vbt falls to vss
   through NT2 and the nmos tails are off.
 
 ## Figures of the present cell (transistors)
+`make unit DECK=benches/unit/NAME.sp CORNER=C` (one ngspice thread, schematic with wire loads, vbn and vbp
+from bias_cgm at the same corner), 2026-12-22: "before" on the cell of a1f51ce (the tree of the `.ci/run`
+of d4e15a0), "after" on 7e7a3d2. The lock points are the oscillator bench's in that run (its
+command.log: N = 16 in band 11 / 13 / 7 at 0.3209 / 0.2926 / 0.4041 V at tt / ss_hot / ff_cold; the
+other ratios below).
+
+### The dummy node and the currents over the control range (cp_dc.sp)
+
+| figure | tt before / after | ss_hot before / after | ff_cold before / after |
+|---|---|---|---|
+| dmy - out (XO, both off) at 0.15 V (mV) | +11.18 / +2.94 | +16.28 / +5.52 | +7.07 / +2.16 |
+| dmy - out at mid rail (mV) | -1.69 / +0.72 | -7.63 / +2.05 | -0.67 / +0.36 |
+| dmy - out at vdd - 0.15 V (mV) | -60.58 / -2.28 | -77.33 / -2.26 | -46.94 / -2.08 |
+| dmy - out, least .. largest over 0.15 V .. vdd - 0.15 V (mV) | -60.58 .. +11.18 / -2.28 .. +2.94 | -77.33 .. +16.28 / -2.26 .. +5.52 | -46.94 .. +7.07 / -2.08 .. +2.28 |
+| up / dn current at the N = 16 lock point (uA) | 51.17 / 51.16 | 60.14 / 60.03 | 46.16 / 46.16 |
+| up current's move from it at 0.15 V / vdd - 0.15 V (%) | +1.38 / -12.90 | +2.53 / -23.28 | +1.98 / -7.36 |
+| dn current's move from it at 0.15 V / vdd - 0.15 V (%) | +1.36 / -13.15 | +1.05 / -24.11 | +2.10 / -7.46 |
+| the currents within 4 % of it from 0.15 V up to (V) | 0.451 | 0.378 | 0.536 |
+| Icp at mid rail, mean of up and dn (uA) | 50.85 | 59.16 | 46.46 |
+| worst balance (up - dn)/mean over the range (%) | 0.32 | 1.64 | 0.11 |
+
+The up and dn currents, the balance and the leakage are the same before and after to the printed digits
+(the buffer carries neither path when a switch is held). The dummy node is held within 5 mV over the
+whole range at tt and ff_cold, and at ss_hot from about 0.17 V up.
+
+The currents at every lock point of the oscillator bench (the same run's N = 10 .. 18), as moves from the
+corner's N = 16 value, up / dn (%), and dmy - out before / after (mV), read from cp_dc's sweep (5 mV steps,
+interpolated):
+
+| N | tt: vctrl, up / dn, dmy - out | ss_hot: vctrl, up / dn, dmy - out | ff_cold: vctrl, up / dn, dmy - out |
+|---|---|---|---|
+| 10 | 0.3254 V, -0.09 / -0.09, -0.7 / +1.1 | 0.3487 V, -2.32 / -2.30, -10.9 / +1.8 | 0.2447 V, +1.86 / +1.86, +2.0 / +2.0 |
+| 12 | 0.3348 V, -0.28 / -0.28, -1.0 / +0.9 | 0.2351 V, +1.49 / +1.37, +4.8 / +3.8 | 0.3887 V, +0.29 / +0.29, -1.2 / +0.1 |
+| 14 | 0.3556 V, -0.74 / -0.74, -1.9 / +0.6 | 0.4156 V, -6.99 / -7.04, -33.2 / +0.6 | 0.3805 V, +0.44 / +0.44, -1.0 / +0.2 |
+| 16 | 0.3209 V, 0 / 0, -0.5 / +1.1 | 0.2926 V, 0 / 0, -1.8 / +2.8 | 0.4041 V, 0 / 0, -1.6 / -0.1 |
+| 18 | 0.3694 V, -1.09 / -1.09, -2.6 / +0.5 | 0.3266 V, -1.28 / -1.26, -6.6 / +2.2 | 0.3757 V, +0.52 / +0.52, -0.9 / +0.3 |
+
+Icp holds within 4 % of its N = 16 value at every lock point but one: ss_hot N = 14 (band 11 at 0.4156 V
+in the oscillator bench's pick), -7.0 %. The loop bench's own search at ss_hot N = 14 picks band 12, whose
+lock point is near 0.18 V (about +2.2 % there); the band plan that is being changed moves these points.
+
+### Static phase (cp_pulse.sp) and the sag's share
+cp_pulse.sp (40 ps up and dn pulses together at 250 MHz, out on 10 pF; 100 pF up to 7e7a3d2, whose steps of
+0.0125 fC a cycle were 0.25 ps: the deck's header), and benches/unit/cp_pulse_dmy.tcl (`tclsh
+benches/unit/cp_pulse_dmy.tcl -corner C`): the same deck on a copy of the cell whose buffer N7..N16 is
+replaced by an ideal follower dmy = out (the same for both cells: the buffer is all that changed).
+Static phase at 0.15 V / mid rail / vdd - 0.15 V (ps):
+
+| run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| before (a1f51ce's cell) | +0.94 / -0.27 / -6.49 | +2.31 / -0.71 / -7.66 | +0.39 / -0.16 / -5.26 |
+| dmy held ideally | +0.25 / +0.03 / -0.01 | +1.44 / +0.09 / +0.42 | -0.05 / +0.02 / +0.02 |
+| after (7e7a3d2) | +0.43 / +0.13 / -0.17 | +1.75 / +0.29 / +0.22 | +0.07 / +0.08 / -0.05 |
+| the sag's share before (before - ideal) | +0.69 / -0.30 / -6.48 | +0.87 / -0.80 / -8.07 | +0.44 / -0.18 / -5.28 |
+
+So the sag was the whole of the static phase at vdd - 0.15 V (6.5 / 8.1 / 5.3 ps of it) and most of it at
+mid rail; the rest (the switches' charge, the source's and sink's drains, the matching loop's balance) is
++0.42 ps or less at vdd - 0.15 V and +1.44 ps at ss_hot's 0.15 V, where the sink is deepest in triode. On
+100 pF the same decks gave before -6.51 / -7.64 / -5.26 ps at vdd - 0.15 V, after (ss_hot) +0.22 ps, ideal
+-0.00 / +0.43 ps (tt / ss_hot): within the 0.25 ps steps. Icp at mid rail 50.86 / 59.21 / 46.46 uA, at 0.15 V
+51.87 / 61.66 / 47.08, at vdd - 0.15 V 44.57 / 46.14 / 42.76 uA, before and after alike.
+
+### Why Icp still falls toward vdd - 0.15 V
+With up held, the source N1's |Vds| is vdd - out less the switch's drop; its vdssat is set by its gate,
+bias_cgm's pb: 0.168 / 0.255 / 0.117 V at tt / ss_hot / ff_cold (cp_lock_op.sp). At ss_hot's vdd - 0.15 V
+the whole headroom is 0.15 V, under the vdssat, and near 3 kT/q at 125 C: even a source in weak inversion
+would lose about 4 % there (a calculation: exp(-0.11 V / 34 mV), with 40 mV of switch drop). Tried on scratch netlists (cp_dc's sweep, up current against its N = 16 value
+at ss_hot, 0.40 / 0.45 / 0.50 V; the cell's -5.63 / -10.84 / -19.61 %):
+- the source and its replica at l=40n (21 and 42 units, the core's own unit): -6.46 / -12.07 / -21.09 %
+  (more channel-length modulation, the same vdssat);
+- at l=160n (37 and 74 units): -4.66 / -9.11 / -17.03 %, half the current;
+- of pmos_rvt l=80n (37 and 74 units): -3.78 / -7.08 / -12.99 %, but 31.9 / 18.7 / 10.8 uA at ss_hot / tt /
+  ff_cold for the same units: a corner spread of 1.7 : 1 : 0.58 against the lvt units' 1.18 : 1 : 0.90,
+  which would take ff_cold's least bandwidth (4.58 MHz against a limit of 4) to about 3 MHz (in
+  proportion to Icp, an estimate); pmos_sram
+  worse still (20.8 / 9.2 / 3.7 uA);
+- the pmos switches doubled: +0.36 to +1.9 points (Topology and sizes).
+What would hold it: a pmos core in bias_cgm at a lower density (a lower |Vgs| at pb, so a lower vdssat for
+the pump's units), or a source whose gate a second loop raises as it leaves saturation; both move the bias
+core's law or the pump's mismatch, and neither was done here. Where the lock points lie within 0.378 V at
+ss_hot (0.451 V at tt, 0.536 V at ff_cold) Icp holds 4 %.
+
+### The loop, mismatch and model benches on 7e7a3d2
+LOOPRESULTS
+
+## Operating points (transistors)
+benches/unit/cp_lock_op.sp on a1f51ce's cell (before) and 7e7a3d2 (after), 2026-12-22: bias_cgm and the
+pump, out held at the N = 16 lock point (0.3209 / 0.2926 / 0.4041 V, the oscillator bench's in the `.ci/run`
+of d4e15a0; the deck held 0.3213 / 0.2272 / 0.4239 V before), both switches off (XO) or both on (XB);
+vdssat is BSIM-CMG's. Only XO's figures that involve dmy moved; both-on (XB) figures are the same.
+
+| figure | tt before / after | ss_hot before / after | ff_cold before / after |
+|---|---|---|---|
+| vbp (= pb) (V) | 0.3488 | 0.3047 | 0.3854 |
+| source N1 (XO): abs(Vds) / vdssat (V) | 0.343 / 0.168; 0.342 | 0.315 / 0.255; 0.312 | 0.317 / 0.117; 0.316 |
+| sink N2 (XO): Vds / vdssat (V) | 0.289 / 0.182; 0.290 | 0.241 / 0.252; 0.245 | 0.374 / 0.135; 0.375 |
+| source / sink current, XO (uA) | 51.17 / 51.15; 51.16 / 51.17 | 60.18 / 59.98; 60.09 / 60.11 | 46.18 / 46.15; 46.16 / 46.16 |
+| source / sink current, XB (uA) | 51.17 / 51.16 | 60.14 / 60.03 | 46.16 / 46.16 |
+| switch drops, XO, source side / sink side (V) | 0.036 / 0.031 | 0.059 / 0.050; 0.057 / 0.051 | 0.015 / 0.029 |
+| dmy - out, XO (mV) | -0.48 / +1.13 | -1.78 / +2.77 | -1.59 / -0.08 |
+| amplifier tail NA1 (vbt, 32 fins): current (uA), Vds / vdssat (V) | 18.8, 0.124 / 0.091 | 21.2, 0.110 / 0.119 | 18.1, 0.198 / 0.072 |
+| buffer tail N7 (vbt, 64 fins): current (uA), Vds / vdssat (V) | 37.6, 0.122; 37.7, 0.124 / 0.091 | 42.0, 0.106; 42.5, 0.110 / 0.119 | 36.3, 0.196; 36.3, 0.198 / 0.072 |
+| amplifier tail NA6 (vbp, 5 fins): current (uA), abs(Vds) / vdssat (V) | 10.5, 0.131 / 0.159 | 11.4, 0.142 / 0.241 | 8.6, 0.077 / 0.111 |
+| buffer tail N12 (vbp, 10 fins): current (uA), abs(Vds) / vdssat (V) | 20.9, 0.130 / 0.159 | 22.7; 22.8, 0.142 / 0.241 | 17.3, 0.077 / 0.111 |
+
+Stepping out (XO, after): the source's margin |Vds| - vdssat at ss_hot +122 / +84 / +52 / +15 / -26 / -68 /
+-111 mV at 0.15 / 0.25 / 0.30 / 0.35 / 0.40 / 0.45 / 0.50 V (before, with dmy sagged under out: +119 / +84 /
++56 / +25 / -3 / -26 / -50 mV, which the deck read at dmy, not at out); at tt +18 mV at 0.50 V and -28 mV at
+0.55 V; at ff_cold saturated over the range. The sink is in triode at ss_hot below about 0.30 V (at the lock
+point 0.2926 V, 7 mV under), at tt below about 0.21 V; the matching loop holds the balance there. The nmos
+tails on vbt are in triode at ss_hot at the lock point (9 mV under; 62 mV under at 0.2272 V before), the pmos
+tails at every corner (the pmos pair's common source 0.08 to 0.14 V under vdd).
+
+## Not met / open (the present cell)
+- Icp within 4 % of its N = 16 value at every lock point: met but at ss_hot N = 14 in the oscillator bench's
+  band (0.4156 V: -7.0 %); the currents hold 4 % up to 0.378 V at ss_hot, 0.451 V at tt, 0.536 V at
+  ff_cold, and fall -23 / -13 / -7 % by vdd - 0.15 V (Why Icp still falls).
+- dmy - out within 5 mV: met at tt and ff_cold over 0.15 V .. vdd - 0.15 V, at ss_hot from 0.17 V up (+5.52 mV
+  at 0.15 V).
+- Under mismatch the down current's sigma was 9.9 % at tt on ef6be5b (cp_icp_mc, 80 seeds; not rerun: no
+  device of either current's path changed), of which the pump's own share 5.3 % and bias_cgm's core's 8.9 %
+  (linear): docs/failures/mismatch-pump-reference.md.
+- The pmos tails and, at ss_hot, the nmos tails stay in triode (Operating points); the sink is in triode at
+  the ss_hot lock point.
+- The planted fault pump_mirror_doubled (tests/faults, a deliberate test bug) takes N1 from m=37 to 74 and
+  NR1 from 74 to 148, so that both currents double; it applies to 7e7a3d2's cell unchanged (its lines did
+  not move). Its run under `signoff run` is the CI run's faults group; no unit run of it was made here.
+
+## The cell of ef6be5b to a1f51ce
+The cell above with the buffer's mirrors N10/N11 (pmos_lvt) and N15/N16 (nmos_lvt) at 4 fins of l=40n. Its
+figures of ef6be5b's tree follow (the bias then had the same vbp; a1f51ce's runs above agree with them
+within 0.02 uA and 0.03 ps).
+
+### Figures of the cell (transistors)
 All on the tree of ef6be5b with its bias_cgm (vbp tied to pb), 2026-12-21, `make unit DECK=... CORNER=C`
 unless named; schematic with wire loads, vbn and vbp from bias_cgm at the same corner.
 
@@ -104,7 +263,7 @@ The loop bench at tt in a clone at ef6be5b (`signoff sim signoff/avrin.toml loop
 spur -82.24 dBc, power 2.021 mW; every loop row met (docs/failures/mismatch-pump-reference.md). ss_hot and
 ff_cold not run.
 
-## Operating points (transistors)
+### Operating points (transistors)
 benches/unit/cp_lock_op.sp on the tree of ef6be5b (the same day): bias_cgm and the pump, out held at the
 vctrl where N = 16 locks at the corner (0.3213 / 0.2272 / 0.4239 V), both switches off; vdssat is
 BSIM-CMG's.
@@ -131,7 +290,7 @@ BSIM-CMG's.
   the pmos pair carries the amplifier. The pmos tails are in triode at every corner by 29 to 49 mV (the
   pmos pair's common source sits 0.13 to 0.19 V under vdd).
 
-## Not met / open (the present cell)
+### Not met / open (that cell)
 - Under mismatch the down current's sigma is 9.9 % at tt (cp_icp_mc, 80 seeds), of which the pump's own
   share is 5.3 % and bias_cgm's core's 8.9 % (linear): docs/failures/mismatch-pump-reference.md.
 - Icp follows the bias core's law: 51.18 / 61.14 / 45.90 uA at tt / ss_hot / ff_cold (51.6 / 56.5 / 49.3
