@@ -179,7 +179,12 @@ vbn at vss, vbp at vdd, vcm at vdd, no current.
   N7 and N8 at 64 units each still gave 4.0 and 2.5 % of the pump current's spread, and the core through na
   11.3 %, against 8.9 % through pb). With en low N16 (pb) and N18 (vbp) both hold vbp at vdd. vbp's level
   is pb's: 0.349 / 0.305 / 0.385 V at tt / ss_hot / ff_cold (cp_lock_op.sp, ef6be5b; 0.176 / 0.049 /
-  0.264 V before). benches/unit/bias.sp and bias_mc.sp still name N7, N8, N9, N10, N19 and node x, and fail
+  0.264 V before), 0.3488 / 0.3047 / 0.3854 V on 7e7a3d2 (cp_lock_op.sp at the lock points of the `.ci/run`
+  of d4e15a0, transistors), and bias_core_op.sp on 7e7a3d2 reads pb 0.3488 / 0.3047 / 0.3854 V with I R1
+  127.1 / 170.6 / 99.0 mV. The pump's source units take their vdssat from this gate: 0.168 / 0.255 / 0.117
+  V at tt / ss_hot / ff_cold, which is what makes the up current fall toward vdd - 0.15 V (-13 / -23 / -7 %
+  against its N = 16 lock-point value, cells/charge_pump.md); a pmos core at a lower density would lower it
+  and move the core's law. The pump's dummy-node buffer fix of 7e7a3d2 changed nothing in this cell. benches/unit/bias.sp and bias_mc.sp still name N7, N8, N9, N10, N19 and node x, and fail
   on this cell until those lines go.
   bias_start.sp on ef6be5b (`make unit DECK=benches/unit/bias_start.sp CORNER=C`, transistors,
   2026-12-21), tt / ss_hot / ff_cold: vbp within 2 mV 11.0 / 14.7 / 11.3 ns after en rises (8.7 / 13.5 /

@@ -72,7 +72,7 @@ the reason for each size and what was simulated):
 | block | cell | what it is |
 |---|---|---|
 | pfd | cells/pfd.sch (110 transistors) | tri-state PFD of two static resettable flip-flops (two complex gates each), an AND reset (two NANDs) whose loop delay sets the lock pulses, about 45 ps at tt (no dead zone); complementary outputs matched by pass gates; `wide` flags up or dn longer than a six-inverter delay (about 150 ps) until the next reference edge; `clr` (from hold) holds both flip-flops clear |
-| charge_pump | cells/charge_pump.sch (40 instances, arrays of unit devices) | current steering: the source N1 (37 units of pmos_lvt l=80n, 1 fin) mirrors bias_cgm's pmos core gate through vbp, with no reference mirror of its own (its vbn port is not used inside the cell); the sink N2 (36 units of nmos_lvt l=160n, 1 fin) follows the source at the output's voltage through a replica at twice the scale (NR1 74, NR2 72 units) and an amplifier loop; the dummy node held at the output by a unity-gain buffer; Icp at the lock points 51.18 / 61.14 / 45.90 µA at tt / ss_hot / ff_cold (benches/unit/cp_lock_op.sp on ef6be5b, transistors) |
+| charge_pump | cells/charge_pump.sch (40 transistor instances, 255 units, arrays of unit devices) | current steering: the source N1 (37 units of pmos_lvt l=80n, 1 fin) mirrors bias_cgm's pmos core gate through vbp, with no reference mirror of its own (its vbn port is not used inside the cell); the sink N2 (36 units of nmos_lvt l=160n, 1 fin) follows the source at the output's voltage through a replica at twice the scale (NR1 74, NR2 72 units) and an amplifier loop; switches 32 (pmos) and 16 (nmos) fins; the dummy node held at the output by a unity-gain buffer whose mirrors are 64 fins of slvt l=80n, within −2.3 .. +5.5 mV of it over 0.15 V .. vdd − 0.15 V at the three corners; Icp (up held) at the N = 16 lock points 51.17 / 60.14 / 46.16 µA at tt / ss_hot / ff_cold, within 4 % of that up to 0.451 / 0.378 / 0.536 V of vctrl (benches/unit/cp_dc.sp on 7e7a3d2, transistors, cells/charge_pump.md) |
 | loop_filter | cells/loop_filter.sch | R1 5.1 kΩ in series with C1 79 pF, C2 0.8 pF, then R3 1.0 kΩ and C3 0.2 pF; every capacitor returns to vdd; R4 100 MΩ from vctrl to vmid (a DC path, section 8); `hold` ties in and vctrl to vmid through two transmission gates of 8 fins |
 | ring_stage × 4 | cells/ring_stage.sch, level spice/vco.spice | pair nmos_slvt 120 fins, cascode nmos_slvt 320 fins on vbn, tail nmos_lvt l=40n 8 units of 14 fins mirrored from vbn, loads 750 Ω and 24 fF; about 523 µA a stage at tt (section 7) |
 | cap_bank × 4 | cells/cap_bank.sch | 4-bit binary bank on each stage's outputs (6, 12, 24, 48 fF a side, a series switch and pull-downs per bit), with varactor slices switched with the bits so that the tuning capacitance follows the band's |
@@ -80,7 +80,7 @@ the reason for each size and what was simulated):
 | out_buffer × 2 | cells/out_buffer.sch | CML to CMOS: two mirror-loaded nmos pairs (tails of 2 units of 5 fins on vbn), cross-coupled inverters for the duty cycle, a final inverter of 8/10 fins; one drives clk_out, one the divider |
 | div2_tspc | cells/div2_tspc.sch (13 transistors) | nine-transistor TSPC divide-by-2 and two output inverters |
 | div_counter | cells/div_counter.sch (166 transistors) | four static master-slave flip-flops counting down from M = m3..m0 (5..9), self-starting from any state, a fifth flip-flop retiming the terminal count to its own clock |
-| bias_cgm | cells/bias_cgm.sch (40 transistor instances, arrays of unit devices) | constant-gm (beta-multiplier) core, K = 64, R1 1570 Ω, an OTA holding its pmos mirror's drains equal; vbn from a replica (5 units of 1 fin) fed half by the core's current and half by RX 24 kΩ, through a follower and a 50 kΩ / 10 pF filter, with a start-up bypass timed by RT 1.5 MΩ and CT 330 fF; vbp the core's pmos gate (through 1 kΩ), which the pump mirrors; vmid about vdd − 0.35 V from a pmos diode on a sink of about 122 µA; vcm, a cascoded replica of the ring's output common mode for the varactor's cm-biased slices; start-up circuit; `en` low clamps it off (ports en vbn vbp vmid vcm vdd vss) |
+| bias_cgm | cells/bias_cgm.sch (40 transistor instances, 268 units, arrays of unit devices) | constant-gm (beta-multiplier) core, K = 64, R1 1570 Ω (I R1 127.1 / 170.6 / 99.0 mV at tt / ss_hot / ff_cold, benches/unit/bias_core_op.sp on 7e7a3d2, transistors), an OTA holding its pmos mirror's drains equal; vbn from a replica (5 units of 1 fin) fed half by the core's current and half by RX 24 kΩ, through a follower and a 50 kΩ / 10 pF filter, with a start-up bypass timed by RT 1.5 MΩ and CT 330 fF; vbp the core's pmos gate (through 1 kΩ, 100 fF to vdd), which the pump mirrors, 0.349 / 0.305 / 0.385 V (benches/unit/cp_lock_op.sp on 7e7a3d2); vmid about vdd − 0.35 V from a pmos diode on a sink of about 122 µA; vcm, a cascoded replica of the ring's output common mode for the varactor's cm-biased slices; start-up circuit; `en` low clamps it off (ports en vbn vbp vmid vcm vdd vss) |
 | avrin_ctrl | rtl/*.sv, the rules' numbers rtl/avrin_params.svh | the logic: sequencer, band search, lock detector, loss of lock, registers ([rtl/README.md](../rtl/README.md)); routed by the kit's stock OpenROAD flow (flow/) |
 
 ## 3. Pins
@@ -665,13 +665,16 @@ Values (cells/loop_filter.sch, nominal; × rscale and cscale at the corners):
 | R4 | 100 MΩ, vctrl to vmid | a DC path for in, vctrl and C1's node while the pump and the hold switches are off, which ngspice's operating point of decks holding the filter needs (docs/failures/bias_ff_op.md); it costs about 2 nA, 0.08 ps of static phase (cells/loop_filter.md), and its pole with the filter's 80 pF is near 20 Hz |
 
 **The loop filter's capacitance is 80.0 pF** (C1 + C2 + C3), 98.8 % of it C1. The other capacitors of
-the IP (every one ideal, nominal, wire loads aside, from the schematics): bias_cgm 10.73 pF (its vbn
-filter's CF 10 pF), the charge pump 0.70 pF, the four cap banks 0.99 pF, the four varactors' coupling
-capacitors 0.36 pF, the four ring stages' fixed loads 0.19 pF, the PFD 0.012 pF: **93.0 pF in all**.
+the IP (every one ideal, nominal, wire loads aside, from the schematics): bias_cgm 22.53 pF (its vbn
+filter's CF 10 pF, vcm's CV 10 pF, the core's C2 2 pF, CT 330 fF, C1 and C3 100 fF each), the charge pump
+0.70 pF (C1 200 fF on the dummy node, C2 500 fF on the matching loop's gate), the four cap banks 0.99 pF, the four varactors' coupling
+capacitors 0.36 pF, the four ring stages' fixed loads 0.19 pF, the PFD 0.012 pF: **104.8 pF in all**
+(the netlists of 7e7a3d2; 93.0 pF was written when bias_cgm's part was 10.73 pF, before its C2 of 2 pF
+and vcm's CV of 10 pF).
 
 **Area, at a stated density (an assumption, not a kit figure: ASAP7 has no capacitor).** At a
 metal-insulator-metal capacitor of **2 fF/µm²** (assumed), the loop filter takes **40,000 µm²
-(0.040 mm², a square of 200 µm)**, and all the IP's capacitors 46,500 µm². MIM is the density
+(0.040 mm², a square of 200 µm)**, and all the IP's capacitors 52,400 µm². MIM is the density
 assumed because it is linear and nearly free of voltage and temperature dependence, as the benches'
 ideal capacitors are, and because the 65 nm form used MIM for this filter (its section 5.6). A
 thin-oxide MOS capacitor at an assumed 10 fF/µm² would take 8,000 µm² for the filter, but its
@@ -681,9 +684,10 @@ the transistors' area is not estimated here.
 
 **Resistors.** Every resistor is ideal, {R*rscale} with the specification's ±15 % spread: ASAP7 has
 none. The values range from the varactor straps' 10 Ω to R4's 100 MΩ: the ring's 750 Ω loads, the
-bias core's R1 875 Ω, R3 1.0 kΩ, R1 5.1 kΩ, the bias's vbn filter RF 50 kΩ, the varactor slices' bias
-resistors (1.1 MΩ divided by a slice's fins: 16.2 to 157 kΩ), the cap bank's off-state holds
-(200 kΩ divided by a bit's weight) and the varactor's common-mode taps (200 kΩ), then **RT 1.5 MΩ**
+bias core's R1 1570 Ω, R3 1.0 kΩ, the bias's RB 1 kΩ (vbp), R1 5.1 kΩ, the bias's RV 5.19 kΩ (vcm's
+replica from vdd), RX 24 kΩ (vbn's feed) and vbn filter RF 50 kΩ, the varactor slices' bias resistors
+(1.1 MΩ divided by a slice's fins: 16.2 to 157 kΩ), the cap bank's off-state holds (200 kΩ divided by a
+bit's weight), then **RT 1.5 MΩ**
 (bias_cgm's start-up timer) and **R4 100 MΩ** (the loop filter's DC path). Those last two are not
 buildable as resistors (section 11).
 
@@ -739,7 +743,7 @@ circuits, each with its run.
 | oscillator, output | ring at 624 to 1092 MHz, divided by 2 in the VCO part (312 to 546 MHz), then by a post-divider M = 1..8: 48.75 to 546 MHz (section 5.2.1, Table 5.1) | ring at 2.5 to 4.5 GHz, its own frequency at the output, no post-divider |
 | N | 12 to 21 (Table 5.1) | 10 to 18, even (N = 2M: a TSPC divide-by-2, then a counter by 5 to 9) |
 | bandwidth | fref/10 = 2.6 MHz, third pole b = 9, normalized bandwidth K' = 3, 53° (section 5.1, equations 5.2 to 5.4) | 8 MHz at tt, N = 16, mid-band: fref/31; 4 to 20 MHz over corners, ratios and bands; peaking at most 1.5 dB (the model's figures: section 6) |
-| loop filter | R1 10 kΩ, C1 1 pF, C2 125 fF, Icp 15 µA (Table 5.6): 1.125 pF, MIM (section 5.6) | R1 5.1 kΩ, C1 79 pF, C2 0.8 pF, R3 1.0 kΩ, C3 0.2 pF (a third pole): 80.0 pF; Icp about 52 µA |
+| loop filter | R1 10 kΩ, C1 1 pF, C2 125 fF, Icp 15 µA (Table 5.6): 1.125 pF, MIM (section 5.6) | R1 5.1 kΩ, C1 79 pF, C2 0.8 pF, R3 1.0 kΩ, C3 0.2 pF (a third pole): 80.0 pF; Icp 51.2 µA at tt, N = 16 (46.2 to 60.1 µA over the corners: benches/unit/cp_dc.sp on 7e7a3d2, transistors) |
 | ring's current | 100 µA a delay cell, about 550 µA the VCO (section 5.2.3.1) | 523 µA a stage, 2.09 mA the ring (transistors, section 7's run) |
 | power | 1.2 V × 735 µA = 0.88 mW at 546 MHz (Table 6.3) | 2.012 mW at 4 GHz, tt (transistors, the loop bench, `.ci/run` of 96bf676) |
 | jitter | 10 ps at 546 MHz (Table 6.3; the specification's measure there is RMS period jitter, Table 2.1) | integrated random jitter, 10 kHz to 125 MHz at 4 GHz, against 4 ps: the row random_jitter (model, an estimate); the two measures are not the same |
@@ -761,9 +765,12 @@ section 6; the operating points at the three corners in [docs/operating-points.m
 The same lack of room sets the rest: vctrl works from 0.15 V to vdd − 0.15 V; vmid sits at
 vdd − 0.35 V; the filter's capacitors return to vdd, so that vctrl moves with vdd and the varactors'
 bias (from vdd, or from the outputs' common mode, which follows vdd) stays still; and the pump's up
-current falls toward vdd − 0.15 V, where its source leaves saturation, so a replica loop makes its sink
-follow the source at the output's voltage (cells/charge_pump.md) and the balance holds where the gain
-does not.
+current falls toward vdd − 0.15 V, where its source leaves saturation (−13 / −23 / −7 % against the N = 16
+lock point at tt / ss_hot / ff_cold; the source's vdssat, 0.255 V at ss_hot, is the bias core's pmos
+overdrive), so a replica loop makes its sink follow the source at the output's voltage
+(cells/charge_pump.md) and the balance holds where the gain does not. The same headroom held the pump's
+dummy node, through a buffer whose mirrors had to be low-threshold (slvt) devices for their outputs to stay
+saturated at 0.15 V of drain (docs/failures/cp-dummy-sag.md).
 
 **Reference rate: 250 MHz against 26 MHz.** A reference ten times faster gives a small N: 10 to 18
 for 2.5 to 4.5 GHz, where the thesis's 12 to 21 served a VCO part of 312 to 546 MHz. A small N
@@ -779,7 +786,7 @@ about 1 ns of 38 ns (section 5.4.1).
 
 What the reference rate does to the passives goes through the loop's equations (the thesis's 5.2 and
 5.6): the bandwidth is about Icp Kvco R1 / (2π N), so R1 = 2π N fc / (Icp Kvco); and the zero's time
-constant R1 C1 sets the damping. Avrin's loop gain per ohm is high: Icp about 52 µA and Kvco about
+constant R1 C1 sets the damping. Avrin's loop gain per ohm is high: Icp about 51 µA (tt) and Kvco about
 2.5 GHz/V at 4 GHz (Kvco/f near 61 %/V, cells/varactor.md), at N = 16, which gives R1 near 6 kΩ for
 8 MHz (a calculation; the model's design, with the varactor's lag and the C2 pole, gave 5.1 kΩ:
 cells/loop_filter.md). The peaking limit of 1.5 dB at every corner, ratio (N alone spans 1.8 times) and
@@ -791,7 +798,7 @@ rule K' = 3 puts it at fc/3. A low zero is a long R1 C1, 403 ns, and with R1 at 
 design run), at the cost of a pump whose static phase is more sensitive to its leakage and mismatch
 (the mismatch rows in section 6) and of more of R1's noise in the jitter. The capacitance is the filter's area: 0.040 mm² at an assumed
 2 fF/µm² MIM (section 8), seven times the whole 65 nm PLL's 5,400 µm² and 40 % of that design's
-0.1 mm² budget. The resistors are ideal here (R1, R3, the 750 Ω loads, the bias's 875 Ω and 50 kΩ),
+0.1 mm² budget. The resistors are ideal here (R1, R3, the 750 Ω loads, the bias's 1570 Ω and 50 kΩ),
 with the ±15 % spread of the specification.
 
 ## 11. Known limits
