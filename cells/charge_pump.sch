@@ -291,7 +291,8 @@ l=80n; 36 units (not 24) keep the balance at ss_hot and 0.15 V within 1.7 %.
 Replica at twice the scale, so that its arrays average twice the units: NR1 (m = 74) on vbp,
 NR3 (64 fins) and NR5 (32 fins) held on, NR2 (m = 72) on gc; N2 carries half of NR2's current.
 N3/N4 (32 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (16 fins) steer the sink:
-wide, so that the source keeps its saturation at the ss_hot lock point (the pmos switch's drop 82 mV).
+wide, so that the source keeps its saturation at the ss_hot lock point (the pmos switch's drop 58 mV at
+0.2926 V, cp_lock_op.sp on 7e7a3d2; 64 fins would give 0.4 to 1.9 points more up current above 0.40 V).
 The amplifier NA1..NA18 (nmos_slvt pair NA2/NA3 16 fins, pmos_slvt pair NA7/NA8, each with current-mirror
 outputs, so that gc swings nearly rail to rail at any input level from 0.15 V to vdd - 0.15 V) drives the
 gate gc of NR2 and N2 until rep = out: the sink then equals the source at the present output voltage.

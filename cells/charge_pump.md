@@ -41,10 +41,11 @@ still a port (the pll's and the benches' instance lines are unchanged) but no de
   before); l=320n gave 22.5 % there.
 - Steering switches (l=20n): N3 (pmos, 32 fins, gate upb) source to out; N4 (pmos, 32 fins, gate up)
   source to dmy; N5 (nmos, 16 fins, gate dn) out to sink; N6 (nmos, 16 fins, gate dnb) dmy to sink.
-  Source and sink never turn off, so their drains move only by the switch's drop when they change path.
-  32 and 16 fins (16 and 10 before) for headroom: at the ss_hot lock point the pmos switch has only ps,
-  0.32 V, of gate drive, and dropped 131 mV with 16 fins at this current; it drops 82 mV now (36 mV at tt),
-  the nmos 42 mV (31 mV at tt).
+  Source and sink never turn off, so their drains move only by the switch's drop and by dmy - out when
+  they change path (docs/failures/cp-dummy-sag.md). 32 and 16 fins (16 and 10 before ef6be5b) for
+  headroom: at ef6be5b's ss_hot lock point (0.2272 V) the pmos switch had only ps, 0.32 V, of gate drive,
+  and dropped 131 mV with 16 fins at this current, 82 mV with 32 (36 mV at tt), the nmos 42 mV (31 mV at
+  tt); at the lock point of d4e15a0's run (0.2926 V) they drop 58 and 50 mV (cp_lock_op.sp on 7e7a3d2).
 - Matching loop (replica bias): NR1 (74 units on vbp), NR3 (pmos 64 fins, gate at vss: on), NR5 (nmos 32
   fins, gate at vdd: on) and NR2 (72 units, gate gc) copy the path source - switch - out - switch - sink
   at twice its scale (every array and switch twice the main one's), with its middle node rep. The
