@@ -180,7 +180,44 @@ core's law or the pump's mismatch, and neither was done here. Where the lock poi
 ss_hot (0.451 V at tt, 0.536 V at ff_cold) Icp holds 4 %.
 
 ### The loop, mismatch and model benches on 7e7a3d2
-LOOPRESULTS
+`signoff sim signoff/avrin.toml loop --corner C` (transistors: the whole PLL; one ngspice thread a run),
+each corner in its own clone of 7e7a3d2's circuits (the runs started on 7e7a3d2 and d11953e: the same
+netlists), 2026-12-22, side by side with other benches (a load of 8 to 10 on 8 cores); before: the `.ci/run`
+of d4e15a0 (spec/values.csv and each bench's command.log). Every row met before is met.
+
+| figure (row) | tt before / after | ss_hot before / after | ff_cold before / after |
+|---|---|---|---|
+| wander, ps (lock_tt, lock_corners; at most 10) | 0.393 / 0.475 | 0.403 / 0.432 | 0.105 / 0.177 |
+| static phase, ps (static_phase_error; at most 40) | 0.090 / 0.193 | 1.220 / 0.931 | 0.725 / 0.576 |
+| the mean phase error's sign and the charge balance's, ps | +0.090, +0.364 / -0.193, +0.101 | +1.220, +1.564 / +0.931, +1.301 | +0.725, +0.822 / +0.576, +0.641 |
+| output frequency, ppm (output_frequency; at most 100) | 5.79 / 5.73 | 0.32 / 0.29 | 0.70 / 1.12 |
+| reference spur, dBc (reference_spur; at most -35) | -82.56 / -78.47 | -78.32 / -77.41 | -93.94 / -87.11 |
+| power, mW (power, at tt; at most 20) | 2.0845 / 2.0856 | 2.0218 / 2.0241 | 2.2553 / 2.2561 |
+| model agreement, % (model_agreement; at most 20) | 1.285 / 1.323 | 1.642 / 1.656 | 2.217 / 2.176 |
+| duty cycle error, % (duty_cycle; at most 5) | 0.072 / 0.083 | 0.363 / 0.345 | 0.251 / 0.241 |
+| Icp at the preset (uA) | 51.119 / 51.119 | 60.006 / 60.006 | 46.162 / 46.162 |
+| the bench's CPU (s) | 1121 / 1255 | 1053 / 1162 | 1402 / 1592 |
+
+Causes of the moves:
+- Icp, the settle time (60.05 / 60.06 / 76.04 ns) and the model's parameters but one are the same: the
+  buffer carries neither current. The model's reset charge q_rst moved -40.3 / -95.8 / -12.9 aC to
+  -30.0 / -78.0 / -2.6 aC (tt / ss_hot / ff_cold): the pump's own charge a cycle at the lock point, which
+  the sag had made more negative.
+- Static phase: the loop sits where its net charge is zero, so it follows the pump's own offset. cp_pulse at
+  mid rail moved -0.27 / -0.71 / -0.16 ps to +0.13 / +0.29 / +0.08 ps (dmy - out at the lock points -0.5 /
+  -1.8 / -1.6 mV before, +1.1 / +2.8 / -0.1 mV after): at tt the loop's mean phase error went from +0.09 to
+  -0.19 ps, at ss_hot and ff_cold it fell by 0.29 and 0.15 ps. The wander (the phase error peak to peak over the judged 32 cycles) grew by
+  0.03 to 0.08 ps, not separated (the last cycles' error ends on the new offset: -0.3 ps at tt, against 0.0).
+- The spur rose 4.1 / 0.9 / 6.8 dB, with 43 / 42 / 52 dB to its limit. It is the 250 MHz part of clk_out's
+  edge times: 9.5 / 10.7 / 3.5 fs of modulation after (5.9 / 9.7 / 1.6 fs before). The pump's ripple
+  did not grow: a scratch deck of the PFD, the pump and the filter at the tt lock point (ref and fb edges together, vmid held at the lock point,
+  transistors) gave 15.5 uV of vctrl at 250 MHz on 7e7a3d2's cell against 17.0 uV on a1f51ce's (its
+  ff_cold run found no operating point). Not separated further.
+- Power: +1 to +2 uW (the same currents; within the runs' settling).
+- CPU: 11 to 14 % more, run beside two other loop benches and other helpers' runs (the instance count is
+  the same).
+
+LOOPMORE
 
 ## Operating points (transistors)
 benches/unit/cp_lock_op.sp on a1f51ce's cell (before) and 7e7a3d2 (after), 2026-12-22: bias_cgm and the
