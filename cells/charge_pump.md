@@ -264,8 +264,9 @@ tails at every corner (the pmos pair's common source 0.08 to 0.14 V under vdd).
 
 ## The cell of ef6be5b to a1f51ce
 The cell above with the buffer's mirrors N10/N11 (pmos_lvt) and N15/N16 (nmos_lvt) at 4 fins of l=40n. Its
-figures of ef6be5b's tree follow (the bias then had the same vbp; a1f51ce's runs above agree with them
-within 0.02 uA and 0.03 ps).
+figures of ef6be5b's tree follow (its bias_cgm had vbp on pb too, before the K = 64 core: a1f51ce's runs
+above agree with them within 0.1 uA in cp_dc's mid-rail Icp and 0.01 ps in cp_pulse on 100 pF; its
+cp_lock_op figures are at the lock points of that tree, 0.3213 / 0.2272 / 0.4239 V).
 
 ### Figures of the cell (transistors)
 All on the tree of ef6be5b with its bias_cgm (vbp tied to pb), 2026-12-21, `make unit DECK=... CORNER=C`
