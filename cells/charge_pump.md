@@ -217,7 +217,23 @@ Causes of the moves:
 - CPU: 11 to 14 % more, run beside two other loop benches and other helpers' runs (the instance count is
   the same).
 
-LOOPMORE
+The mismatch bench (`signoff sim signoff/avrin.toml mismatch --corner tt`, seeds 0..20, every transistor
+instance its own offset of 15 mV sigma, transistors) on 7e7a3d2's circuits (the run on d11953e), 2026-12-22,
+against the `.ci/run` of d4e15a0: static_phase_error_mismatch 8.648 -> 9.364 ps (seed 20 the worst in both;
+at most 40), mismatch_pump_current 16.940 -> 16.940 % (seed 5's dn current; at most 25), mismatch_ring_start
+0 -> 0 seeds; the nominal's static phase 0.574 -> 0.426 ps, its up / dn currents 51.126 / 51.113 uA in both.
+The seeds' static phases moved by -1.09 to +1.15 ps (seed 1 5.62 -> 6.77, seed 2 4.71 -> 3.62, seed 14 -1.87
+-> -0.82 ps): each seed's offsets on the buffer's ten devices give it its own dmy - out, and a millivolt of
+it is about 0.17 ps at tt (cp_pulse at mid rail, above). The new mirrors run in weak inversion, so their
+offsets reach the buffer's input nearly one for one (the lvt mirrors at 5 uA a fin less so): an estimate,
+not separated by a run. The bench's CPU 2861 s (2397 before; run beside the loop benches).
+
+The model bench at tt (`signoff sim signoff/avrin.toml model --corner tt`, model with block runs on the
+transistors) on the same circuits: bandwidth_typical 8.0205 MHz, bandwidth_least 5.6697, bandwidth_most
+8.8416, jitter_peaking 0.6231 dB, random_jitter 2.752 ps (an estimate), supply_ripple_jitter 0.5374 ps, all
+as before to the printed digits (the pump's DC currents, which the model takes, did not move); cold_start
+3.091 us against 3.095 (the model's reset charge above). CPU 889 s (744 before). ss_hot and ff_cold not run
+on the model bench; the loop bench's model_agreement at all three is in the table above.
 
 ## Operating points (transistors)
 benches/unit/cp_lock_op.sp on a1f51ce's cell (before) and 7e7a3d2 (after), 2026-12-22: bias_cgm and the
