@@ -48,22 +48,22 @@ C {devices/lab_pin.sym} 580 650 0 0 {name=l41 lab=vbt}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l42 lab=tn}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l44 lab=vss}
-C {nfet.sym} 900 650 0 0 {name=N8 model=nmos_slvt l=40n nfin=32}
+C {nfet.sym} 900 650 0 0 {name=N8 model=nmos_slvt l=40n nfin=4 m=8}
 C {devices/lab_pin.sym} 880 650 0 0 {name=l45 lab=out}
 C {devices/lab_pin.sym} 920 620 0 1 {name=l46 lab=a1}
 C {devices/lab_pin.sym} 920 680 0 1 {name=l47 lab=tn}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l48 lab=vss}
-C {nfet.sym} 1200 650 0 0 {name=N9 model=nmos_slvt l=40n nfin=32}
+C {nfet.sym} 1200 650 0 0 {name=N9 model=nmos_slvt l=40n nfin=4 m=8}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l49 lab=dmy}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l50 lab=dmy}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l51 lab=tn}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l52 lab=vss}
-C {pfet.sym} 1500 650 0 0 {name=N10 model=pmos_slvt l=80n nfin=64}
+C {pfet.sym} 1500 650 0 0 {name=N10 model=pmos_slvt l=80n nfin=4 m=16}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l53 lab=a1}
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l54 lab=a1}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 1520 650 0 1 {name=l56 lab=vdd}
-C {pfet.sym} 1800 650 0 0 {name=N11 model=pmos_slvt l=80n nfin=64}
+C {pfet.sym} 1800 650 0 0 {name=N11 model=pmos_slvt l=80n nfin=4 m=16}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l57 lab=a1}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l58 lab=dmy}
 C {devices/lab_pin.sym} 1820 620 0 1 {name=l59 lab=vdd}
@@ -73,22 +73,22 @@ C {devices/lab_pin.sym} 2080 650 0 0 {name=l61 lab=vbp}
 C {devices/lab_pin.sym} 2120 680 0 1 {name=l62 lab=tp}
 C {devices/lab_pin.sym} 2120 620 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 2120 650 0 1 {name=l64 lab=vdd}
-C {pfet.sym} 0 900 0 0 {name=N13 model=pmos_slvt l=40n nfin=8}
+C {pfet.sym} 0 900 0 0 {name=N13 model=pmos_slvt l=40n nfin=4 m=2}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l65 lab=out}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l66 lab=a2}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l67 lab=tp}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l68 lab=vdd}
-C {pfet.sym} 300 900 0 0 {name=N14 model=pmos_slvt l=40n nfin=8}
+C {pfet.sym} 300 900 0 0 {name=N14 model=pmos_slvt l=40n nfin=4 m=2}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l69 lab=dmy}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l70 lab=dmy}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l71 lab=tp}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l72 lab=vdd}
-C {nfet.sym} 600 900 0 0 {name=N15 model=nmos_slvt l=80n nfin=64}
+C {nfet.sym} 600 900 0 0 {name=N15 model=nmos_slvt l=80n nfin=4 m=16}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l73 lab=a2}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l74 lab=a2}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l76 lab=vss}
-C {nfet.sym} 900 900 0 0 {name=N16 model=nmos_slvt l=80n nfin=64}
+C {nfet.sym} 900 900 0 0 {name=N16 model=nmos_slvt l=80n nfin=4 m=16}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l77 lab=a2}
 C {devices/lab_pin.sym} 920 870 0 1 {name=l78 lab=dmy}
 C {devices/lab_pin.sym} 920 930 0 1 {name=l79 lab=vss}
