@@ -1,12 +1,14 @@
 # charge_pump: current-steering charge pump with a sink-matching loop
 
-**As drawn** (cells/charge_pump.sch, since 7e7a3d2): 40 transistor instances, 255 transistor units, 990
+**As drawn** (cells/charge_pump.sch, since 765310a): 40 transistor instances, 331 transistor units, 990
 fins, and C1, C2 and 20 wire loads (the netlist). The source N1 (37 units of pmos_lvt l=80n, 1 fin) and its
 replica NR1 (74 units) take their gate from bias_cgm's vbp, which bias_cgm ties to its core's pmos gate pb
 (cells/bias_cgm.md, vbp); the sink N2 (36 units of nmos_lvt l=160n, 1 fin) and its replica NR2 (72 units)
 on the matching loop's gc; the replica at twice the main path's scale. 7e7a3d2 changed the dummy node's
 buffer alone: its mirrors N10/N11 and N15/N16 from 4 fins of lvt l=40n to 64 fins of slvt l=80n, so that dmy
-no longer sags below out near the top of the control range (docs/failures/cp-dummy-sag.md). The cell of
+no longer sags below out near the top of the control range (docs/failures/cp-dummy-sag.md); 765310a drew
+the buffer's pairs and mirrors as arrays of 4-fin units (the same fins), so that under mismatch each unit
+takes its own offset (255 units before). The cell of
 ef6be5b to a1f51ce (the same but for those four devices) is under "The cell of ef6be5b to a1f51ce"; the
 sections after it describe the circuits before and name their trees. The mismatch attempt that made the
 source and sink: docs/failures/mismatch-pump-reference.md.
@@ -68,13 +70,13 @@ still a port (the pll's and the benches' instance lines are unchanged) but no de
   (the same density) left cp_lock_op.sp's operating point at 0.25 V unfound at tt (gmin and source
   stepping failed); 4 and 16 fins converge at every level and corner run. The pmos tails on vbp (the
   core's density, 2.5 uA a fin of l=40n): NA6 5 fins (10.5 uA at tt), N12 10 fins.
-- Unity-gain buffer holding dmy at out: an nmos_slvt pair N8/N9 (32 fins; tail N7 64 fins on vbt, pmos
-  mirror N10/N11) and a pmos_slvt pair N13/N14 (8 fins; tail N12 10 fins on vbp, nmos mirror N15/N16) in
-  parallel on dmy. C1 = 200 fF on dmy holds it through the pulses. dmy carries the source and the sink
+- Unity-gain buffer holding dmy at out: an nmos_slvt pair N8/N9 (32 fins as m=8 units of 4; tail N7 64 fins
+  on vbt, pmos mirror N10/N11) and a pmos_slvt pair N13/N14 (8 fins as m=2 units of 4; tail N12 10 fins on
+  vbp, nmos mirror N15/N16) in parallel on dmy. C1 = 200 fF on dmy holds it through the pulses. dmy carries the source and the sink
   while both switches are off, the whole cycle but the reset pulse; at each switching ps and ns move from
   dmy's level to out's, so dmy - out is charge into out every cycle.
-- The buffer's mirrors N10/N11 (pmos_slvt) and N15/N16 (nmos_slvt), 64 fins of l=80n each (4 fins of lvt
-  l=40n before 7e7a3d2). Near either end of the range the pair that still works (the nmos pair near vdd -
+- The buffer's mirrors N10/N11 (pmos_slvt) and N15/N16 (nmos_slvt), 64 fins of l=80n each as m=16 units of
+  4 fins (4 fins of lvt l=40n, one instance, before 7e7a3d2). Near either end of the range the pair that still works (the nmos pair near vdd -
   0.15 V, the pmos pair near 0.15 V) has its mirror's output at only 0.15 V of drain (vdd - dmy, or dmy),
   against the diode's |Vgs|. 4 fins of lvt at about 5 uA a fin left that output in triode, and dmy sagged
   to -60.6 / -77.3 / -46.9 mV under out at vdd - 0.15 V (tt / ss_hot / ff_cold; +11.2 / +16.3 / +7.1 mV at
@@ -88,6 +90,17 @@ still a port (the pll's and the benches' instance lines are unchanged) but no de
   end up, not down. The last millivolts are the weak pair's: its mirror's diode and output stand at
   different drains, and the two halves push against each other (at ss_hot and 0.30 V the nmos half
   sources 2.0 uA and the pmos half sinks 2.0 uA into dmy).
+- The buffer under mismatch: its input offset is dmy - out, charge into out at every switching (about
+  0.17 ps of static phase a millivolt at tt: cp_pulse at mid rail, below). Each device's threshold offset
+  of 15 mV alone (a DC operating point at the tt lock point, XO, scratch netlists of the cells, the deck
+  not kept) moved dmy - out by N8 +10.3 / N9 -10.3 / N13 -3.7 / N14 +3.7 / N10 -3.5 / N11 +3.9 / N15 +3.3 /
+  N16 -3.9 / N7 -1.3 mV on a1f51ce's cell, the square root of the sum of squares 17.2 mV; by N8 +10.6 / N9
+  -10.5 / N13 -3.7 / N14 +3.6 / N10 -8.5 / N11 +9.4 / N15 +6.0 / N16 -8.4 / N7 +0.4 mV with the slvt mirrors
+  as single instances (7e7a3d2), 22.7 mV: in weak inversion the mirrors' offsets reach the input nearly one
+  for one. As arrays of units each unit takes its own offset (the specification's 15 mV on each instance),
+  so an array of m averages its share to 1/sqrt(m): about 7.7 mV in all for the arrays above (an estimate
+  from those shares; 3.5 mV with 1-fin units, at 328 more units for the mismatch runs to simulate, against
+  76 more for the 4-fin units).
 - The steering switches were kept at 32 (pmos) and 16 (nmos) fins. Doubling the pmos pair N3/N4 to 64
   fins (NR3 128) raised the up current at ss_hot by 0.36 point at 0.40 V and 1.9 points at vdd - 0.15 V
   against its N = 16 lock-point value (-5.27 against -5.63 %, -21.4 against -23.3 %; cp_dc's sweep on a

@@ -72,7 +72,7 @@ the reason for each size and what was simulated):
 | block | cell | what it is |
 |---|---|---|
 | pfd | cells/pfd.sch (110 transistors) | tri-state PFD of two static resettable flip-flops (two complex gates each), an AND reset (two NANDs) whose loop delay sets the lock pulses, about 45 ps at tt (no dead zone); complementary outputs matched by pass gates; `wide` flags up or dn longer than a six-inverter delay (about 150 ps) until the next reference edge; `clr` (from hold) holds both flip-flops clear |
-| charge_pump | cells/charge_pump.sch (40 transistor instances, 255 units, arrays of unit devices) | current steering: the source N1 (37 units of pmos_lvt l=80n, 1 fin) mirrors bias_cgm's pmos core gate through vbp, with no reference mirror of its own (its vbn port is not used inside the cell); the sink N2 (36 units of nmos_lvt l=160n, 1 fin) follows the source at the output's voltage through a replica at twice the scale (NR1 74, NR2 72 units) and an amplifier loop; switches 32 (pmos) and 16 (nmos) fins; the dummy node held at the output by a unity-gain buffer whose mirrors are 64 fins of slvt l=80n, within −2.3 .. +5.5 mV of it over 0.15 V .. vdd − 0.15 V at the three corners; Icp (up held) at the N = 16 lock points 51.17 / 60.14 / 46.16 µA at tt / ss_hot / ff_cold, within 4 % of that up to 0.451 / 0.378 / 0.536 V of vctrl (benches/unit/cp_dc.sp on 7e7a3d2, transistors, cells/charge_pump.md) |
+| charge_pump | cells/charge_pump.sch (40 transistor instances, 331 units, arrays of unit devices) | current steering: the source N1 (37 units of pmos_lvt l=80n, 1 fin) mirrors bias_cgm's pmos core gate through vbp, with no reference mirror of its own (its vbn port is not used inside the cell); the sink N2 (36 units of nmos_lvt l=160n, 1 fin) follows the source at the output's voltage through a replica at twice the scale (NR1 74, NR2 72 units) and an amplifier loop; switches 32 (pmos) and 16 (nmos) fins; the dummy node held at the output by a unity-gain buffer whose mirrors are 64 fins of slvt l=80n (its pairs and mirrors arrays of 4-fin units), within −2.3 .. +5.5 mV of it over 0.15 V .. vdd − 0.15 V at the three corners; Icp (up held) at the N = 16 lock points 51.17 / 60.14 / 46.16 µA at tt / ss_hot / ff_cold, within 4 % of that up to 0.451 / 0.378 / 0.536 V of vctrl (benches/unit/cp_dc.sp on 7e7a3d2, transistors, cells/charge_pump.md) |
 | loop_filter | cells/loop_filter.sch | R1 5.1 kΩ in series with C1 79 pF, C2 0.8 pF, then R3 1.0 kΩ and C3 0.2 pF; every capacitor returns to vdd; R4 100 MΩ from vctrl to vmid (a DC path, section 8); `hold` ties in and vctrl to vmid through two transmission gates of 8 fins |
 | ring_stage × 4 | cells/ring_stage.sch, level spice/vco.spice | pair nmos_slvt 120 fins, cascode nmos_slvt 320 fins on vbn, tail nmos_lvt l=40n 8 units of 14 fins mirrored from vbn, loads 750 Ω and 24 fF; about 523 µA a stage at tt (section 7) |
 | cap_bank × 4 | cells/cap_bank.sch | 4-bit binary bank on each stage's outputs (6, 12, 24, 48 fF a side, a series switch and pull-downs per bit), with varactor slices switched with the bits so that the tuning capacitance follows the band's |

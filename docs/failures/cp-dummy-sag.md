@@ -26,7 +26,14 @@ phase at vdd - 0.15 V -0.17 / +0.22 / -0.05 ps (on 10 pF; -6.49 / -7.66 / -5.26 
 same deck), and with dmy held ideally (benches/unit/cp_pulse_dmy.tcl) -0.01 / +0.42 / +0.02 ps: the sag was
 6.5 / 8.1 / 5.3 ps of it, the whole. At ss_hot
 the 5 mV aim is missed below about 0.17 V (+5.5 mV at 0.15 V), where no lock point lies. No instance was
-added (40 instances, 255 units; 990 fins against 750). The fault patches still apply unchanged.
+added (40 instances; 990 fins against 750). The fault patches still apply unchanged.
+
+Then under mismatch: the slvt mirrors run in weak inversion, where their threshold offsets reach the
+buffer's input nearly one for one. dmy - out's linear spread at the tt lock point (each device's 15 mV
+alone, DC) rose from 17.2 mV (a1f51ce's cell) to 22.7 mV, and the mismatch bench's static phase at tt from
+8.648 to 9.364 ps (seed 20; on 7e7a3d2). 765310a drew the buffer's pairs and mirrors as arrays of 4-fin
+units (the same fins; 331 units against 255), so that each unit takes its own offset; the figures of that
+run are in cells/charge_pump.md.
 
 Not from the sag: the pump's up and down currents still fall toward vdd - 0.15 V (cp_dc.sp, up held: -12.9
 / -23.3 / -7.4 % against their N = 16 lock-point values at tt / ss_hot / ff_cold). The source N1's vdssat
