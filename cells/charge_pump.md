@@ -114,7 +114,11 @@ still a port (the pll's and the benches' instance lines are unchanged) but no de
 from bias_cgm at the same corner), 2026-12-22: "before" on the cell of a1f51ce (the tree of the `.ci/run`
 of d4e15a0), "after" on 7e7a3d2. The lock points are the oscillator bench's in that run (its
 command.log: N = 16 in band 11 / 13 / 7 at 0.3209 / 0.2926 / 0.4041 V at tt / ss_hot / ff_cold; the
-other ratios below).
+other ratios below). 765310a (the buffer as arrays of units, the same fins) gave the same figures in every
+one of these decks at the three corners, to the printed digits but for cp_pulse at ff_cold and vdd - 0.15 V
+(-0.058 against -0.053 ps, within the deck's 0.025 ps steps); benches/unit/cp_mform.tcl at tt on 765310a
+(`tclsh benches/unit/cp_mform.tcl -corner tt`): the m-form and its 932 units (the bias's 268, two pumps of
+331, two users) within 1.93e-4 % (the check's limit 0.1 %).
 
 ### The dummy node and the currents over the control range (cp_dc.sp)
 
