@@ -233,6 +233,9 @@ Causes of the moves:
 - Power: +1 to +2 uW (the same currents; within the runs' settling).
 - CPU: 11 to 14 % more, run beside two other loop benches and other helpers' runs (the instance count is
   the same).
+- On 765310a (the buffer as arrays of units) the loop bench at tt gave the same figures within 0.0014: wander
+  0.4746 ps, static phase 0.1925 ps, 5.734 ppm, -78.47 dBc, 2.0856 mW, model agreement 1.324 %, duty 0.0833
+  %. ss_hot and ff_cold were not rerun on 765310a (its unit decks give 7e7a3d2's figures: Figures, above).
 
 The mismatch bench (`signoff sim signoff/avrin.toml mismatch --corner tt`, seeds 0..20, every transistor
 instance its own offset of 15 mV sigma, transistors) on 7e7a3d2's circuits (the run on d11953e), 2026-12-22,
@@ -244,6 +247,20 @@ The seeds' static phases moved by -1.09 to +1.15 ps (seed 1 5.62 -> 6.77, seed 2
 it is about 0.17 ps at tt (cp_pulse at mid rail, above). The new mirrors run in weak inversion, so their
 offsets reach the buffer's input nearly one for one (the lvt mirrors at 5 uA a fin less so): an estimate,
 not separated by a run. The bench's CPU 2861 s (2397 before; run beside the loop benches).
+
+The same bench on 765310a (the buffer as arrays of 4-fin units; the run on 765310a, 2026-12-22):
+static_phase_error_mismatch 10.202 ps (seed 8, -10.20; at most 40), mismatch_pump_current 14.716 % (seed 5's
+dn current; at most 25), mismatch_ring_start 0 seeds; the nominal's static phase 0.426 ps, its up / dn
+currents 51.126 / 51.113 uA; CPU 2849 s. These seeds are another sample, not the same draws on a changed
+circuit: the bench draws its offsets in the netlist's unit order, and the 76 added units move every later
+instance's draw. The pump current row shows it: it moved 16.940 -> 14.716 % although no buffer device is in
+the path of the current it measures (up or dn held into out). Over seeds 1..20 the static phase's sample
+sigma is 3.94 / 4.07 / 4.95 ps on a1f51ce / 7e7a3d2 / 765310a (means +1.25 / +1.15 / +0.62 ps); a sigma of
+20 seeds is known to about 16 % (one standard error), so the three do not tell the buffer's share apart.
+The buffer's own share, from the DC shares above and cp_pulse's slope (an offset of 15 mV on N8 alone moved
+dmy - out by +10.6 mV and cp_pulse's static phase at mid rail from +0.13 to +1.56 ps at tt: 0.135 ps a
+millivolt), is about 2.3 / 3.1 / 1.0 ps of sigma on the three cells (an estimate). A run of cp_mc.tcl with
+offsets on the buffer alone, which would measure it, was not made.
 
 The model bench at tt (`signoff sim signoff/avrin.toml model --corner tt`, model with block runs on the
 transistors) on the same circuits: bandwidth_typical 8.0205 MHz, bandwidth_least 5.6697, bandwidth_most
@@ -286,6 +303,9 @@ tails at every corner (the pmos pair's common source 0.08 to 0.14 V under vdd).
   ff_cold, and fall -23 / -13 / -7 % by vdd - 0.15 V (Why Icp still falls).
 - dmy - out within 5 mV: met at tt and ff_cold over 0.15 V .. vdd - 0.15 V, at ss_hot from 0.17 V up (+5.52 mV
   at 0.15 V).
+- The mismatch bench's static phase on 765310a is 10.20 ps (8.65 ps in the `.ci/run` of d4e15a0, 9.36 ps on
+  7e7a3d2), met with 29.8 ps to its limit; the samples differ (The loop, mismatch and model benches), and
+  the buffer's share was estimated, not measured apart.
 - Under mismatch the down current's sigma was 9.9 % at tt on ef6be5b (cp_icp_mc, 80 seeds; not rerun: no
   device of either current's path changed), of which the pump's own share 5.3 % and bias_cgm's core's 8.9 %
   (linear): docs/failures/mismatch-pump-reference.md.
