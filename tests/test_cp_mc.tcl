@@ -51,5 +51,28 @@ set d [::cp_mc::deck /r 0 0.7 0.35]
 check "deck: fb's last edge at 14.6 ns, ref's at 13 ns" [expr {[string match "*14.6e-9 0 1.462e-8 0.7)*" $d] && [string match "*13e-9 0 1.302e-8 0.7 *" $d]}]
 check "deck: out held at 0.35 V" [string match "*\nVout out 0 0.35\n*" $d]
 
+# -only: a seed's netlist file with the offsets of the units outside the patterns set to 0
+source [file join $here .. benches unit cp_icp_mc.tcl]
+set onet [join {
+    ".subckt charge_pump__xcp up upb dn dnb vbn vbp out vdd vss"
+    "N1 ps vbp vdd vdd pmos_lvt l=80n nfin=1 delvtrand=3.0e-03"
+    "N8_1 a1 out tn vss nmos_slvt l=40n nfin=4 delvtrand=-4.0e-03"
+    "N8_2 a1 out tn vss nmos_slvt l=40n nfin=4 delvtrand=5.0e-03"
+    "N80 x y z w nmos_lvt l=40n nfin=1 delvtrand=6.0e-03"
+    ".ends charge_pump__xcp"} \n]
+set otable [join {"# seed 1" "xcp.n1 pmos_lvt -3.0 3.0e-03" "xcp.n8_1 nmos_slvt 4.0 -4.0e-03"
+    "xcp.n8_2 nmos_slvt -5.0 5.0e-03" "xcp.n80 nmos_lvt -6.0 6.0e-03"} \n]
+set nf [file join $work only.net]; set tf [file join $work only.table]
+set fh [open $nf w]; puts -nonewline $fh $onet; close $fh
+set fh [open $tf w]; puts -nonewline $fh $otable; close $fh
+set kept [ok {::cp_mc::only_offsets $nf $tf {xcp.n8 xcp.n8_*}}]
+set after [slurp $nf]
+check "only_offsets xcp.n8 xcp.n8_*: the two units of N8 kept (-4e-3, 5e-3), N1 and N80 set to 0" \
+    [expr {$kept == 2 && [string match "*N8_1 a1 out tn vss nmos_slvt l=40n nfin=4 delvtrand=-4.0e-03*" $after]
+           && [string match "*N8_2 * delvtrand=5.0e-03*" $after] && [string match "*N1 ps vbp vdd vdd pmos_lvt l=80n nfin=1 delvtrand=0*" $after]
+           && [string match "*N80 x y z w nmos_lvt l=40n nfin=1 delvtrand=0*" $after]}]
+set fh [open $nf w]; puts -nonewline $fh $onet; close $fh
+check "only_offsets: patterns that keep no unit are an error" [refused {::cp_mc::only_offsets $nf $tf {xcp.n99}} "*keeps no unit*"]
+
 file delete -force $work
 puts "$passed passed, $failed failed"

@@ -15,7 +15,11 @@
 #   spe = Q / Icp   (positive: net up charge, so the loop settles with fb early by spe)
 #
 # Usage (from the repository root, after `make all`):
-#   tclsh benches/unit/cp_mc.tcl ?-corner tt? ?-seeds 0-20? ?-jobs 2? ?-vout V? ?-bias cell|ideal?
+#   tclsh benches/unit/cp_mc.tcl ?-corner tt? ?-seeds 0-20? ?-jobs 2? ?-vout V? ?-bias cell|ideal? ?-only PATTERNS? ?-tag NAME?
+# -only PATTERNS keeps the offsets of the units whose instance path matches one of the glob patterns
+# (cp_icp_mc.tcl's keep_only: xcp.n8, xcp.n8_*, ...; case-insensitive) and sets every other unit's to 0:
+# one part's share of the static phase, with the same draws on it. A list that keeps no unit is an error.
+# -tag NAME adds -NAME to the folder's name.
 # -bias ideal holds vbn and vbp at the nominal bias's levels (sources), so that only the PFD's and the
 # pump's transistors get offsets: the balance alone, without the bias's spread of Icp.
 # Writes build/unit/cp_mc-CORNER[-ideal]/ (decks, tables, logs, cp_mc.csv) and prints, per seed and then:
@@ -154,9 +158,21 @@ proc ::cp_mc::deck {root seed vdd vout {bias {}}} {
     return [join $lines \n]\n
 }
 
+# -only: the seed's netlist file NETFILE rewritten with the offsets of the units that match none of
+# PATTERNS set to 0 (::cp_icp_mc::keep_only, with the seed's table TABLEFILE); returns the units kept.
+# Patterns that keep no unit are an error.
+proc ::cp_mc::only_offsets {netfile tablefile patterns} {
+    set fh [open $netfile]; set net [read $fh]; close $fh
+    set fh [open $tablefile]; set table [read $fh]; close $fh
+    set k [::cp_icp_mc::keep_only $net $table $patterns]
+    if {[dict get $k kept] == 0} { error "cp_mc: -only $patterns keeps no unit" }
+    set fh [open $netfile w]; puts -nonewline $fh [dict get $k text]; close $fh
+    return [dict get $k kept]
+}
+
 proc ::cp_mc::main {argv} {
     variable sigma
-    set opt [dict create -corner tt -seeds 0-20 -jobs 2 -vout mid -bias cell]
+    set opt [dict create -corner tt -seeds 0-20 -jobs 2 -vout mid -bias cell -only "" -tag ""]
     foreach {k v} $argv {
         if {![dict exists $opt $k]} { error "cp_mc: unknown option $k (known: [dict keys $opt])" }
         dict set opt $k $v
@@ -164,7 +180,8 @@ proc ::cp_mc::main {argv} {
     set root [file normalize [file join [file dirname [info script]] .. ..]]
     source [file join $root benches lib mismatch.tcl]
     set corner [dict get $opt -corner]
-    set dir [file join $root build unit cp_mc-$corner[expr {[dict get $opt -bias] eq "ideal" ? "-ideal" : ""}]]
+    set dir [file join $root build unit cp_mc-$corner[expr {[dict get $opt -bias] eq "ideal" ? "-ideal" : ""}][expr {[dict get $opt -tag] ne "" ? "-[dict get $opt -tag]" : ""}]]
+    if {[dict get $opt -only] ne ""} { source [file join $root benches unit cp_icp_mc.tcl] }
     file mkdir $dir
     set hdr [exec python3 [file join $root scripts corner_header.py] $corner 1]
     set fh [open [file join $dir corner.spice] w]; puts $fh $hdr; close $fh
@@ -205,6 +222,9 @@ proc ::cp_mc::main {argv} {
             set r [::avrin::mismatch::apply $text $s $sigma [file join $dir mc_$s.net] [file join $dir mc_$s.table]]
             set text [dict get $r deck]
             set count [dict get $r count]
+            if {[dict get $opt -only] ne ""} {
+                set count [only_offsets [file join $dir mc_$s.net] [file join $dir mc_$s.table] [dict get $opt -only]]
+            }
         }
         set fh [open [file join $dir mc_$s.sp] w]; puts -nonewline $fh $text; close $fh
     }
@@ -242,6 +262,7 @@ proc ::cp_mc::main {argv} {
     set st [stats $spe]
     puts "corner = $corner"
     puts "bias = [dict get $opt -bias] $bias"
+    if {[dict get $opt -only] ne ""} { puts "only = [dict get $opt -only]" }
     puts "transistors_with_offsets = $count"
     puts "vout_v = $vout"
     if {[dict exists $got 0]} { puts "spe_nominal_ps = [lindex [dict get $got 0] 2]" }
