@@ -9,7 +9,7 @@ buffer alone: its mirrors N10/N11 and N15/N16 from 4 fins of lvt l=40n to 64 fin
 no longer sags below out near the top of the control range (docs/failures/cp-dummy-sag.md); 765310a drew
 the buffer's pairs and mirrors as arrays of 4-fin units (the same fins), so that under mismatch each unit
 takes its own offset (255 units before). The cell of
-ef6be5b to a1f51ce (the same but for those four devices) is under "The cell of ef6be5b to a1f51ce"; the
+ef6be5b to a1f51ce (the same but for the buffer's devices N8 to N16) is under "The cell of ef6be5b to a1f51ce"; the
 sections after it describe the circuits before and name their trees. The mismatch attempt that made the
 source and sink: docs/failures/mismatch-pump-reference.md.
 
@@ -91,7 +91,7 @@ still a port (the pll's and the benches' instance lines are unchanged) but no de
   different drains, and the two halves push against each other (at ss_hot and 0.30 V the nmos half
   sources 2.0 uA and the pmos half sinks 2.0 uA into dmy).
 - The buffer under mismatch: its input offset is dmy - out, charge into out at every switching (about
-  0.17 ps of static phase a millivolt at tt: cp_pulse at mid rail, below). Each device's threshold offset
+  0.13 to 0.17 ps of static phase a millivolt at tt: cp_pulse at mid rail, below). Each device's threshold offset
   of 15 mV alone (a DC operating point at the tt lock point, XO, scratch netlists of the cells, the deck
   not kept) moved dmy - out by N8 +10.3 / N9 -10.3 / N13 -3.7 / N14 +3.7 / N10 -3.5 / N11 +3.9 / N15 +3.3 /
   N16 -3.9 / N7 -1.3 mV on a1f51ce's cell, the square root of the sum of squares 17.2 mV; by N8 +10.6 / N9
@@ -316,7 +316,8 @@ tails at every corner (the pmos pair's common source 0.08 to 0.14 V under vdd).
   not move). Its run under `signoff run` is the CI run's faults group; no unit run of it was made here.
 
 ## The cell of ef6be5b to a1f51ce
-The cell above with the buffer's mirrors N10/N11 (pmos_lvt) and N15/N16 (nmos_lvt) at 4 fins of l=40n. Its
+The cell above with the buffer's mirrors N10/N11 (pmos_lvt) and N15/N16 (nmos_lvt) at 4 fins of l=40n, and
+its pairs N8/N9, N13/N14 as single instances of 32 and 8 fins. Its
 figures of ef6be5b's tree follow (its bias_cgm had vbp on pb too, before the K = 64 core: a1f51ce's runs
 above agree with them within 0.1 uA in cp_dc's mid-rail Icp and 0.01 ps in cp_pulse on 100 pF; its
 cp_lock_op figures are at the lock points of that tree, 0.3213 / 0.2272 / 0.4239 V).
