@@ -100,7 +100,9 @@ still a port (the pll's and the benches' instance lines are unchanged) but no de
   for one. As arrays of units each unit takes its own offset (the specification's 15 mV on each instance),
   so an array of m averages its share to 1/sqrt(m): about 7.7 mV in all for the arrays above (an estimate
   from those shares; 3.5 mV with 1-fin units, at 328 more units for the mismatch runs to simulate, against
-  76 more for the 4-fin units).
+  76 more for the 4-fin units). cp_mc.tcl with offsets on the buffer alone (The loop, mismatch and model
+  benches, below) measured its share of the static phase's sigma at tt: 2.24 ps on a1f51ce's cell, 2.96 ps as single
+  slvt instances, 1.11 ps as these arrays.
 - The steering switches were kept at 32 (pmos) and 16 (nmos) fins. Doubling the pmos pair N3/N4 to 64
   fins (NR3 128) raised the up current at ss_hot by 0.36 point at 0.40 V and 1.9 points at vdd - 0.15 V
   against its N = 16 lock-point value (-5.27 against -5.63 %, -21.4 against -23.3 %; cp_dc's sweep on a
@@ -259,8 +261,14 @@ sigma is 3.94 / 4.07 / 4.95 ps on a1f51ce / 7e7a3d2 / 765310a (means +1.25 / +1.
 20 seeds is known to about 16 % (one standard error), so the three do not tell the buffer's share apart.
 The buffer's own share, from the DC shares above and cp_pulse's slope (an offset of 15 mV on N8 alone moved
 dmy - out by +10.6 mV and cp_pulse's static phase at mid rail from +0.13 to +1.56 ps at tt: 0.135 ps a
-millivolt), is about 2.3 / 3.1 / 1.0 ps of sigma on the three cells (an estimate). A run of cp_mc.tcl with
-offsets on the buffer alone, which would measure it, was not made.
+millivolt), is about 2.3 / 3.1 / 1.0 ps of sigma on the three cells (an estimate). Measured: benches/unit/cp_mc.tcl
+with offsets on the buffer's devices alone (`tclsh benches/unit/cp_mc.tcl -corner tt -seeds 0-10 -jobs 1
+-only "xp.n7 xp.n7_* ... xp.n16 xp.n16_*" -tag buf`: bias_cgm, the PFD and the pump, out at mid rail, the
+same seeds; transistors, 2026-12-22): the static phase's sigma over seeds 1..10 2.240 ps on a1f51ce's cell
+(10 devices with offsets; worst 5.59 ps, the nominal -2.38 ps),
+2.957 ps on 7e7a3d2's (10 devices with offsets; worst 6.39 ps off the nominal's -2.10), 1.112 ps on
+765310a's (86 units; worst 4.11 ps); 459, 470 and 528 CPU-s. So the arrays cut the buffer's share to 38 % of
+the single slvt instances' and to half of a1f51ce's buffer's; the rest of the mismatch bench's sigma is the pump's currents, the PFD and the bias.
 
 The model bench at tt (`signoff sim signoff/avrin.toml model --corner tt`, model with block runs on the
 transistors) on the same circuits: bandwidth_typical 8.0205 MHz, bandwidth_least 5.6697, bandwidth_most
@@ -304,8 +312,9 @@ tails at every corner (the pmos pair's common source 0.08 to 0.14 V under vdd).
 - dmy - out within 5 mV: met at tt and ff_cold over 0.15 V .. vdd - 0.15 V, at ss_hot from 0.17 V up (+5.52 mV
   at 0.15 V).
 - The mismatch bench's static phase on 765310a is 10.20 ps (8.65 ps in the `.ci/run` of d4e15a0, 9.36 ps on
-  7e7a3d2), met with 29.8 ps to its limit; the samples differ (The loop, mismatch and model benches), and
-  the buffer's share was estimated, not measured apart.
+  7e7a3d2), met with 29.8 ps to its limit; the samples differ (The loop, mismatch and model benches). The
+  buffer's own share, measured apart (cp_mc.tcl -only, 10 seeds), is 1.11 ps of sigma (2.24 ps on a1f51ce's
+  cell, 2.96 ps on 7e7a3d2's).
 - Under mismatch the down current's sigma was 9.9 % at tt on ef6be5b (cp_icp_mc, 80 seeds; not rerun: no
   device of either current's path changed), of which the pump's own share 5.3 % and bias_cgm's core's 8.9 %
   (linear): docs/failures/mismatch-pump-reference.md.

@@ -34,8 +34,11 @@ alone, DC) rose from 17.2 mV (a1f51ce's cell) to 22.7 mV, and the mismatch bench
 8.648 to 9.364 ps (seed 20; on 7e7a3d2). 765310a drew the buffer's pairs and mirrors as arrays of 4-fin
 units (the same fins; 331 units against 255), so that each unit takes its own offset (about 7.7 mV of
 that spread, an estimate). Its mismatch bench gave 10.20 ps, but on another sample of draws (the added
-units move every later draw: the pump current row, which no buffer device touches, moved 16.94 -> 14.72 %);
-cells/charge_pump.md has the figures.
+units move every later draw: the pump current row, which no buffer device touches, moved 16.94 -> 14.72 %).
+With the same draws on the buffer alone (benches/unit/cp_mc.tcl -only, seeds 1..10, tt) its share of the
+static phase's sigma is 2.24 ps on a1f51ce's cell, 2.96 ps with the slvt mirrors as single instances and
+1.11 ps as the arrays; cells/charge_pump.md has the
+figures.
 
 Not from the sag: the pump's up and down currents still fall toward vdd - 0.15 V (cp_dc.sp, up held: -12.9
 / -23.3 / -7.4 % against their N = 16 lock-point values at tt / ss_hot / ff_cold). The source N1's vdssat
