@@ -309,5 +309,7 @@ with 4 fins of lvt): 2.1 / -0.5 / 2.7 mV from the 5 mV aim, missed at ss_hot bel
 lowers their channel-length modulation (5.5 against 5.7 mV at l=40n, ss_hot, 0.15 V).
 The buffer's pairs and mirrors are arrays of 4-fin units (N8/N9 m=8, N13/N14 m=2, N10/N11, N15/N16 m=16):
 under mismatch each unit takes its own offset, so dmy - out's spread (22.7 mV as single instances, 15 mV
-on each device alone, tt) averages to about 7.7 mV (an estimate from those shares; charge_pump.md).
+on each device alone, tt) averages to about 7.7 mV (an estimate from those shares), and the buffer's
+share of the static phase's sigma under mismatch is 1.11 ps against 2.96 as single instances and 2.24 on
+the cell before 7e7a3d2 (cp_mc.tcl -only, 10 seeds, tt; charge_pump.md).
 vbn is a port that no device uses.} -400 -560 0 0 0.25 0.25 {}
