@@ -48,22 +48,22 @@ C {devices/lab_pin.sym} 580 650 0 0 {name=l41 lab=vbt}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l42 lab=tn}
 C {devices/lab_pin.sym} 620 680 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l44 lab=vss}
-C {nfet.sym} 900 650 0 0 {name=N8 model=nmos_slvt l=40n nfin=32}
+C {nfet.sym} 900 650 0 0 {name=N8 model=nmos_slvt l=40n nfin=4 m=8}
 C {devices/lab_pin.sym} 880 650 0 0 {name=l45 lab=out}
 C {devices/lab_pin.sym} 920 620 0 1 {name=l46 lab=a1}
 C {devices/lab_pin.sym} 920 680 0 1 {name=l47 lab=tn}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l48 lab=vss}
-C {nfet.sym} 1200 650 0 0 {name=N9 model=nmos_slvt l=40n nfin=32}
+C {nfet.sym} 1200 650 0 0 {name=N9 model=nmos_slvt l=40n nfin=4 m=8}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l49 lab=dmy}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l50 lab=dmy}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l51 lab=tn}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l52 lab=vss}
-C {pfet.sym} 1500 650 0 0 {name=N10 model=pmos_lvt l=40n nfin=4}
+C {pfet.sym} 1500 650 0 0 {name=N10 model=pmos_slvt l=80n nfin=4 m=16}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l53 lab=a1}
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l54 lab=a1}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 1520 650 0 1 {name=l56 lab=vdd}
-C {pfet.sym} 1800 650 0 0 {name=N11 model=pmos_lvt l=40n nfin=4}
+C {pfet.sym} 1800 650 0 0 {name=N11 model=pmos_slvt l=80n nfin=4 m=16}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l57 lab=a1}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l58 lab=dmy}
 C {devices/lab_pin.sym} 1820 620 0 1 {name=l59 lab=vdd}
@@ -73,22 +73,22 @@ C {devices/lab_pin.sym} 2080 650 0 0 {name=l61 lab=vbp}
 C {devices/lab_pin.sym} 2120 680 0 1 {name=l62 lab=tp}
 C {devices/lab_pin.sym} 2120 620 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 2120 650 0 1 {name=l64 lab=vdd}
-C {pfet.sym} 0 900 0 0 {name=N13 model=pmos_slvt l=40n nfin=8}
+C {pfet.sym} 0 900 0 0 {name=N13 model=pmos_slvt l=40n nfin=4 m=2}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l65 lab=out}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l66 lab=a2}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l67 lab=tp}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l68 lab=vdd}
-C {pfet.sym} 300 900 0 0 {name=N14 model=pmos_slvt l=40n nfin=8}
+C {pfet.sym} 300 900 0 0 {name=N14 model=pmos_slvt l=40n nfin=4 m=2}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l69 lab=dmy}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l70 lab=dmy}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l71 lab=tp}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l72 lab=vdd}
-C {nfet.sym} 600 900 0 0 {name=N15 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 600 900 0 0 {name=N15 model=nmos_slvt l=80n nfin=4 m=16}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l73 lab=a2}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l74 lab=a2}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l76 lab=vss}
-C {nfet.sym} 900 900 0 0 {name=N16 model=nmos_lvt l=40n nfin=4}
+C {nfet.sym} 900 900 0 0 {name=N16 model=nmos_slvt l=80n nfin=4 m=16}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l77 lab=a2}
 C {devices/lab_pin.sym} 920 870 0 1 {name=l78 lab=dmy}
 C {devices/lab_pin.sym} 920 930 0 1 {name=l79 lab=vss}
@@ -291,7 +291,8 @@ l=80n; 36 units (not 24) keep the balance at ss_hot and 0.15 V within 1.7 %.
 Replica at twice the scale, so that its arrays average twice the units: NR1 (m = 74) on vbp,
 NR3 (64 fins) and NR5 (32 fins) held on, NR2 (m = 72) on gc; N2 carries half of NR2's current.
 N3/N4 (32 fins) steer the source to out (up) or the dummy node dmy; N5/N6 (16 fins) steer the sink:
-wide, so that the source keeps its saturation at the ss_hot lock point (the pmos switch's drop 82 mV).
+wide, so that the source keeps its saturation at the ss_hot lock point (the pmos switch's drop 58 mV at
+0.2926 V, cp_lock_op.sp on 7e7a3d2; 64 fins would give 0.4 to 1.9 points more up current above 0.40 V).
 The amplifier NA1..NA18 (nmos_slvt pair NA2/NA3 16 fins, pmos_slvt pair NA7/NA8, each with current-mirror
 outputs, so that gc swings nearly rail to rail at any input level from 0.15 V to vdd - 0.15 V) drives the
 gate gc of NR2 and N2 until rep = out: the sink then equals the source at the present output voltage.
@@ -299,4 +300,16 @@ C2 (500 fF) on gc is the loop's dominant pole.
 The nmos tails NA1 (32 fins) and N7 (64 fins) sit on vbt, the pump's own bias: NT1 (4 fins on vbp) into
 the diode NT2 (16 fins), 0.6 uA a fin, so that their vdssat is low (0.09 V at tt); pmos tails NA6, N12 on vbp.
 The buffer holding dmy at out is two single-stage transconductors in parallel (nmos_slvt pair N8/N9 32
-fins, pmos_slvt pair N13/N14); C1 on dmy holds it during pulses. vbn is a port that no device uses.} -400 -560 0 0 0.25 0.25 {}
+fins with the pmos mirror N10/N11, pmos_slvt pair N13/N14 with the nmos mirror N15/N16); C1 on dmy holds
+it during pulses. The mirrors, 64 fins of slvt l=80n (4 fins of lvt l=40n before 7e7a3d2): near either end
+of the range the pair that still works has its mirror's output at 0.15 V of drain; the slvt diode's low
+|Vgs| keeps that output saturated, so dmy - out stays within -2.3 .. +2.9 / -2.3 .. +5.5 / -2.1 .. +2.3 mV
+over 0.15 V .. vdd - 0.15 V at tt / ss_hot / ff_cold (cp_dc.sp, 7e7a3d2; -61 / -77 / -47 mV at the top
+with 4 fins of lvt): 2.1 / -0.5 / 2.7 mV from the 5 mV aim, missed at ss_hot below 0.17 V only; l=80n
+lowers their channel-length modulation (5.5 against 5.7 mV at l=40n, ss_hot, 0.15 V).
+The buffer's pairs and mirrors are arrays of 4-fin units (N8/N9 m=8, N13/N14 m=2, N10/N11, N15/N16 m=16):
+under mismatch each unit takes its own offset, so dmy - out's spread (22.7 mV as single instances, 15 mV
+on each device alone, tt) averages to about 7.7 mV (an estimate from those shares), and the buffer's
+share of the static phase's sigma under mismatch is 1.11 ps against 2.96 as single instances and 2.24 on
+the cell before 7e7a3d2 (cp_mc.tcl -only, 10 seeds, tt; charge_pump.md).
+vbn is a port that no device uses.} -400 -560 0 0 0.25 0.25 {}
