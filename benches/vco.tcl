@@ -21,13 +21,17 @@
 #          periods, the floating bank nodes started where the band's step run read them (bank_starts).
 #          Both runs of the pair use one setting of the operating point (run_push: no node
 #          shunt in the run, or where that fails for either, one fallback shunt for both).
-# Then, at each ratio N = 10, 12, 14, 16, 18, the loop's lock point: the band that the logic's band
-# search picks on these curves (rtl/avrin_params.svh's rule and numbers, ::avrin::fixture::band_choice;
-# a code's count C = floor(W f / (N x 250 MHz)) with f its curve at the bias's vmid as these runs read
-# it) and the control where that band's curve reaches N x 250 MHz (lock_point: a band's curve is the
+# Then, at each ratio N = 10, 12, 14, 16, 18, the loop's lock point: the band that the loop's own band
+# search picks (rtl/avrin_params.svh's rule and numbers, ::avrin::fixture::band_choice), counted as the
+# loop bench counts, on the fixture's held runs at the bias's vmid (::avrin::fixture::bias_vmid, then
+# ::avrin::fixture::band_search_targets: a code's count C = floor(W f / (N x 250 MHz)), f its held run
+# at vmid; one run a code serves every ratio, and only the codes that the five searches visit are run),
+# and the control where that band's curve reaches N x 250 MHz (lock_point: a band's curve is the
 # parabola through its f_lo, f_mid, f_hi), and there the two supply runs again (run_push at that
-# control). A ratio whose band can't hold its target (calibration failed, or a control outside the
-# range) is an error of the bench.
+# control). Before, the counts came from the parabolas at vmid, which at ss_hot counted 61 and 67 where
+# the held runs count 60 and 66 (N = 14: band 11 against band 12), so that pushing was judged in a band
+# the loop does not lock in (docs/failures/vco-lock-point-counts.md). A ratio whose band can't hold its
+# target (calibration failed, or a control outside the range) is an error of the bench.
 # vctrl is set by a source from vdd, as the loop filter holds it, so it sits at its control below each
 # supply.
 # Band and enable pins are driven from vdd or 0 through R_PIN. The frequency is read from the ring's own
@@ -57,7 +61,10 @@
 #                      the f_lo hold, and the operating point's setting of the step run and of the supply
 #                      pair (free: no shunt in the run; else the node shunt in Ohm)
 #   vco_lock_push.csv  a lock point a row: N, target, band, its count at vmid, vmid, control, f_vlo,
-#                      f_vhi, f (their mean), f's error against the target, pushing, the pair's setting
+#                      f_vhi, f (their mean), f's error against the target, pushing, the pair's setting,
+#                      the candidates k_lo, C_lo, k_hi, C_hi, and the band's margins to its held ends
+#                      below and above the target (% of the target)
+#   vco_search_held.csv  a held run a row: code, vmid, f at vmid (the fixture's runs osc_bNN_*)
 # (vco_ramp.csv, the ramp's dense curve, is no longer written: there is no ramp.)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib ngspice.tcl]
@@ -176,12 +183,27 @@ puts [format "note: vmid %.4f V, the bias's level that hold ties vctrl to, read 
     $vmid [expr {1e3 * ([tcl::mathfunc::max {*}$vmids] - [tcl::mathfunc::min {*}$vmids])}]]
 set params [::avrin::fixture::read_params [file join $root rtl avrin_params.svh]]
 set cpu_l0 [::avrin::ng::cpu_s]
+# The band at each ratio is the one the loop's own search picks: the loop bench's fixture (the bias's
+# vmid alone, then one held run a code at that vmid, the codes that the five searches visit, side by
+# side; ::avrin::fixture::band_search_targets), counted as the logic counts, C = floor(W f / (N x 250
+# MHz)). The parabolas through this bench's points give the control on that band where f = N x 250 MHz.
+::avrin::fixture::say "the bias's vmid (bias alone, 5 ns) for the lock points' band search"
+set vmid_search [::avrin::fixture::bias_vmid $corner]
+set search [::avrin::fixture::band_search_targets $corner [lmap n $RATIOS {expr {$n * $F_REF}}] $vmid_search $params]
+set cpu_l1 [::avrin::ng::cpu_s]
+puts [format "note: the band search at vmid %.4f V (the fixture's bias alone; this bench's step runs read %.4f V): %d held runs, codes %s, in %d rounds, %.0f CPU-s" \
+    $vmid_search $vmid [dict get $search runs] [join [lsort -integer [dict keys [dict get $search f]]] {, }] [dict get $search rounds] [expr {$cpu_l1 - $cpu_l0}]]
+set hcsv [open [file join $dir vco_search_held.csv] w]
+puts $hcsv "code,vmid_v,f_hz"
+foreach c [lsort -integer [dict keys [dict get $search f]]] { puts $hcsv [format "%d,%.6f,%.6e" $c $vmid_search [dict get $search f $c]] }
+close $hcsv
 set points {}
 set lcsv [open [file join $dir vco_lock_push.csv] w]
-puts $lcsv "n,f_target_hz,band,count,window,vmid_v,vctrl_v,f_vlo_hz,f_vhi_hz,f_hz,f_err,pushing_pct_per_pct,op"
+puts $lcsv "n,f_target_hz,band,count,window,vmid_v,vctrl_v,f_vlo_hz,f_vhi_hz,f_hz,f_err,pushing_pct_per_pct,op,k_lo,c_lo,k_hi,c_hi,below_pct,above_pct"
 foreach n $RATIOS {
     set ft [expr {$n * $F_REF}]
-    if {[catch {::avrin::vcoramp::lock_point $bands $vmid $ft $params} lp]} { error "lock point N = $n ([format %.4g $ft] Hz): $lp" }
+    set choice [dict get $search choices $ft]
+    if {[catch {::avrin::vcoramp::lock_point $bands $vmid $ft $params $choice} lp]} { error "lock point N = $n ([format %.4g $ft] Hz): $lp" }
     set band [dict get $lp band]
     set vc [dict get $lp vctrl]
     set s [::avrin::vcoramp::run_push [warm_cfg $band] $band [expr {$F_LOCK * $ft}] $ftop($band) [format "vco_lock_n%02d" $n] \
@@ -203,11 +225,20 @@ foreach n $RATIOS {
     }
     set pt [dict create n $n f_vlo [dict get $s f_mid_vlo] f_vhi [dict get $s f_mid_vhi]]
     set push [dict get [::avrin::meas::lock_pushing [list $pt]] pushing_lock]
-    puts $lcsv [format "%d,%.6e,%d,%d,%d,%.6f,%.6f,%.6e,%.6e,%.6e,%.2e,%.4f,%s" $n $ft $band [dict get $lp count] \
-        [dict get $params SEARCH_WINDOW] $vmid $vc [dict get $s f_mid_vlo] [dict get $s f_mid_vhi] $f $err $push [dict get $s setting]]
+    # the candidates and the chosen band's margins to its ends (its held f_lo, f_hi), % of the target
+    set cand {}
+    foreach k {k_lo k_hi} {
+        set kc [dict get $lp $k]
+        lappend cand [expr {$kc eq "" ? "" : $kc}] [expr {$kc eq "" ? "" : [dict get $lp tried $kc]}]
+    }
+    foreach b $bands { if {[dict get $b band] == $band} { set fb $b } }
+    set below [expr {100.0 * ($ft - [dict get $fb f_lo]) / $ft}]
+    set above [expr {100.0 * ([dict get $fb f_hi] - $ft) / $ft}]
+    puts $lcsv [format "%d,%.6e,%d,%d,%d,%.6f,%.6f,%.6e,%.6e,%.6e,%.2e,%.4f,%s,%s,%s,%s,%s,%.2f,%.2f" $n $ft $band [dict get $lp count] \
+        [dict get $params SEARCH_WINDOW] $vmid_search $vc [dict get $s f_mid_vlo] [dict get $s f_mid_vhi] $f $err $push [dict get $s setting] {*}$cand $below $above]
     flush $lcsv
-    puts [format "note: lock point N %d: band %d (count %d of %d at vmid), vctrl %.4f V (%s), f there %.5f GHz (%+.1e of the target), pushing %.4f %%/%%, %s" \
-        $n $band [dict get $lp count] [dict get $params SEARCH_WINDOW] $vc $how [expr {$f / 1e9}] $err $push \
+    puts [format "note: lock point N %d: band %d (count %d of %d at vmid; candidates %s), %.1f %% / %.1f %% of the target to the band's ends below / above, vctrl %.4f V (%s), f there %.5f GHz (%+.1e of the target), pushing %.4f %%/%%, %s" \
+        $n $band [dict get $lp count] [dict get $params SEARCH_WINDOW] [join [lmap {k c} $cand {expr {$k eq "" ? "-" : "$k:$c"}}] { }] $below $above $vc $how [expr {$f / 1e9}] $err $push \
         [expr {[dict get $s setting] eq "free" ? "no node shunt in the runs" : "a node shunt of [dict get $s setting] Ohm in both runs"}]]
     if {abs($err) > $LOCK_TOL} { error [format "lock point N = %d: band %d at %.4f V runs at %.6g Hz, %+.2e of the target (at most %g)" $n $band $vc $f $err $LOCK_TOL] }
     lappend points $pt

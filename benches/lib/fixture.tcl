@@ -1123,3 +1123,58 @@ proc ::avrin::fixture::preset_vctrl_side {corner band ftarget vm fmid {extra {}}
     dict set out vctrl $v
     return $out
 }
+
+# The logic's band search at several targets on one corner's held runs (the oscillator bench's lock
+# points): FTARGETS a list of N x 250 MHz, VMID the control that hold ties vctrl to (bias_vmid), PARAMS
+# as read_params gives. The count of a code at vmid depends on the code alone (C = floor(W f / FTARGET),
+# f the code's held run at vmid), so one held run a code serves every target: each round runs, side by
+# side, only the codes that some target's search needs next and that no run has measured yet (none run
+# on speculation), until every target's search has ended. RUN: a command prefix called with a list of
+# codes, returning their frequencies at vmid in order (default: frequencies at VMID on CORNER).
+# Returns {choices {FTARGET band_choice's dict ...} f {code f_hz ...} runs R rounds K}: each choice
+# with f_hz (its band's held frequency at vmid) and vmid; an error where a target's search fails
+# ("calibration failed" from band_choice, naming the target).
+proc ::avrin::fixture::band_search_targets {corner ftargets vmid params {run ""}} {
+    if {![llength $ftargets]} { error "band_search_targets: no target" }
+    foreach ft $ftargets { if {![string is double -strict $ft] || !($ft > 0 && $ft < Inf)} { error "band_search_targets: '$ft' is not a positive frequency" } }
+    if {$run eq ""} {
+        set run [list apply {{corner vmid codes} {
+            ::avrin::fixture::frequencies $corner [lmap c $codes {list $c $vmid}]
+        }} $corner $vmid]
+    }
+    set w [dict get $params SEARCH_WINDOW]
+    set f [dict create]
+    set choices [dict create]
+    set runs 0
+    for {set round 0} {$round < 17} {incr round} {
+        set todo {}
+        foreach ft $ftargets {
+            if {[dict exists $choices $ft]} continue
+            set count [list apply {{f ft w code} {
+                if {![dict exists $f $code]} { error "@@need $code" }
+                return [::avrin::fixture::search_count [dict get $f $code] $ft $w]
+            }} $f $ft $w]
+            if {[catch {band_choice $count $params} result]} {
+                if {![regexp {^@@need (\d+)$} $result -> c]} { error "band_search_targets: target [format %.6g $ft] Hz: $result" }
+                if {$c ni $todo} { lappend todo $c }
+                continue
+            }
+            dict set result f_hz [dict get $f [dict get $result band]]
+            dict set result vmid $vmid
+            dict set choices $ft $result
+        }
+        if {![llength $todo]} {
+            return [dict create choices $choices f $f runs $runs rounds $round]
+        }
+        set todo [lsort -integer $todo]
+        say "fixture: held runs at vmid [format %.4f $vmid] V for the band search, codes [join $todo {, }]"
+        set fs [{*}$run $todo]
+        if {[llength $fs] != [llength $todo]} { error "band_search_targets: [llength $todo] codes run, [llength $fs] frequencies back" }
+        foreach c $todo x $fs {
+            if {![string is double -strict $x] || !($x > 0 && $x < Inf)} { error "band_search_targets: code $c's held run gave '$x', not a frequency" }
+            dict set f $c $x
+        }
+        incr runs [llength $todo]
+    }
+    error "band_search_targets: the searches did not end in 17 rounds"
+}

@@ -565,7 +565,10 @@ proc ::avrin::vcoramp::lock_correct {vc f ftarget slope v_lo v_hi} {
 # (the parabola's df/dvctrl there, Hz/V) and f_vmid (the chosen band's curve at vmid, Hz). An error:
 # calibration failed (band_choice), a control outside the band's range v_lo .. v_hi (the loop can't
 # hold the target there), a band missing, given twice or garbled, a vmid outside the control range.
-proc ::avrin::vcoramp::lock_point {bands vmid ftarget params} {
+# CHOICE (optional): band_choice's dict made already on other counts (the oscillator bench's: the
+# fixture's held runs at vmid, as the loop bench's search counts, ::avrin::fixture::band_search_targets);
+# then its band is the one taken, and the parabolas give only the control.
+proc ::avrin::vcoramp::lock_point {bands vmid ftarget params {choice ""}} {
     set curves [dict create]
     foreach b $bands {
         if {[catch {dict size $b}]} { error "lock_point: a band is not a dict: '$b'" }
@@ -585,7 +588,15 @@ proc ::avrin::vcoramp::lock_point {bands vmid ftarget params} {
         lassign [dict get $curves $code] v f
         return [::avrin::fixture::search_count [::avrin::meas::parabola_hz $v $f $vmid] $ftarget $w]
     }} $curves $vmid $ftarget $w]
-    set choice [::avrin::fixture::band_choice $count $params]
+    if {$choice eq ""} {
+        set choice [::avrin::fixture::band_choice $count $params]
+    } else {
+        if {[catch {dict get $choice band} band] || ![string is integer -strict $band] || $band < 0 || $band > 15} {
+            error "lock_point: the choice given has no band of 0..15: '$choice'"
+        }
+        # vmid must still lie within the curves (the parabola at vmid is f_vmid)
+        {*}$count $band
+    }
     set band [dict get $choice band]
     lassign [dict get $curves $band] v f
     lassign [::avrin::fixture::parabola_root $v $f $ftarget] vc slope
