@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // Band search and the band register. Rule and numbers: avrin_params.svh (SEARCH_WINDOW, SEARCH_SETTLE,
-// BAND_DOWN_PCT, BAND_UP_PCT).
+// BAND_REACH_DOWN_PCT, BAND_REACH_UP_PCT, BAND_DOWN_PCT, BAND_UP_PCT).
 //
 // Each measured code: the band moves, then SEARCH_SETTLE + CNT_SYNC_LAT reference cycles pass (so the
 // counted window starts SEARCH_SETTLE cycles after the band moved, the synchronised count lagging by
@@ -13,9 +13,12 @@
 // refused, code 0 is measured too (the fifth window): slow gives k_lo = 0 and k_hi = 1 (the last
 // refusal), fast leaves k_hi = 0 alone. Where every trial was kept, k_lo = 15 alone. No code is
 // measured twice; at most five windows.
-// Choice: k_hi iff (C_hi - W) x BAND_UP_PCT <= (W - C_lo) x BAND_DOWN_PCT. It holds the target iff
-// (C_hi - W) x 100 < BAND_DOWN_PCT x W (k_hi) or (W - C_lo) x 100 < BAND_UP_PCT x W (k_lo); otherwise
-// failed is raised with done.
+// Choice: the candidate with the larger margin left to its end of the control range, the reach from
+// vmid (BAND_REACH_DOWN_PCT below, BAND_REACH_UP_PCT above, % of the target) less its error, each count
+// taken at the middle of its step (a fast count C_hi stands for C_hi + 1/2, a slow C_lo for C_lo + 1/2):
+// k_hi iff (e_lo - e_hi - 1) x 100 >= (BAND_REACH_UP_PCT - BAND_REACH_DOWN_PCT) x W, with e_hi = C_hi - W
+// and e_lo = W - C_lo. It holds the target iff (C_hi - W) x 100 < BAND_DOWN_PCT x W (k_hi) or
+// (W - C_lo) x 100 < BAND_UP_PCT x W (k_lo); otherwise failed is raised with done.
 //
 // start (a one-cycle pulse) begins a search at once: band = 8 on the same edge. load (a one-cycle
 // pulse) sets the band to load_code (the manual code) and stops any search. abort stops a search and
@@ -71,9 +74,10 @@ module avrin_band_search (
     // e_hi = C_hi - W and e_lo = W - C_lo, in counts: C_hi is a fast code's (>= W) and C_lo a slow
     // code's (< W), so both are 0 .. 255 unsigned; 16 bits hold them times any percentage up to 100.
     logic [7:0]  e_hi, e_lo;
-    logic [15:0] hi_weighted, lo_weighted;
-    localparam logic [15:0] UP   = 16'(BAND_UP_PCT);
-    localparam logic [15:0] DOWN = 16'(BAND_DOWN_PCT);
+    // (e_lo - e_hi - 1) x 100 in 18 signed bits: -256 x 100 .. 254 x 100 fit; PICK_RHS is
+    // (BAND_REACH_UP_PCT - BAND_REACH_DOWN_PCT) x W, a constant of either sign.
+    logic signed [17:0] pick_lhs;
+    localparam int PICK_RHS = (BAND_REACH_UP_PCT - BAND_REACH_DOWN_PCT) * W;
     // e x 100 < P x W holds, for whole e >= 0, exactly when e < ceil(P x W / 100): the limits in counts
     localparam logic [7:0] HI_LIMIT = 8'((BAND_DOWN_PCT * W + 99) / 100);
     localparam logic [7:0] LO_LIMIT = 8'((BAND_UP_PCT * W + 99) / 100);
@@ -96,9 +100,8 @@ module avrin_band_search (
         end
         e_hi = c_hi - 8'(W);
         e_lo = 8'(W) - c_lo;
-        hi_weighted = {8'd0, e_hi} * UP;
-        lo_weighted = {8'd0, e_lo} * DOWN;
-        if (have_hi && have_lo) pick_hi = (hi_weighted <= lo_weighted);
+        pick_lhs = (18'sd0 + $signed({10'd0, e_lo}) - $signed({10'd0, e_hi}) - 18'sd1) * 18'sd100;
+        if (have_hi && have_lo) pick_hi = (pick_lhs >= $signed(18'(PICK_RHS)));
         else                    pick_hi = have_hi;
         if (pick_hi) holds = (e_hi < HI_LIMIT);
         else         holds = (e_lo < LO_LIMIT);

@@ -48,8 +48,10 @@
 // three corners (calculated with lock_point).
 localparam int SEARCH_WINDOW = 64;   // reference cycles counted a code: one count is 1/64 = 1.6 % of the target
 localparam int SEARCH_SETTLE = 8;    // reference cycles after each code change before the count starts
-localparam int BAND_DOWN_PCT = 8;    // reach assumed below vmid, % of the target (see above)
-localparam int BAND_UP_PCT   = 9;    // reach assumed above vmid, % of the target (see above)
+localparam int BAND_DOWN_PCT = 8;    // acceptance: a fast choice within this share of the target (see above)
+localparam int BAND_UP_PCT   = 9;    // acceptance: a slow choice within this share of the target (see above)
+localparam int BAND_REACH_DOWN_PCT = 6;  // the choice: the control range's least reach below vmid, % of the target
+localparam int BAND_REACH_UP_PCT   = 10; // the choice: ... above vmid (ss_hot's, where the margins are least)
 //
 // The logic's other counts (avrin_ctrl and its modules). Times from the transistor runs named.
 localparam int BIAS_WAIT     = 256;  // reference cycles in BIAS (1.024 us) before the search, from en rising.

@@ -78,11 +78,12 @@ check "lock_pushing: a ratio that is not an integer refused" [refused { ::avrin:
 check "lock_pushing: a point that is not a dict refused" [refused { ::avrin::meas::lock_pushing [list {n 10 f_vlo}] } "avrin::meas:*"]
 
 # ---- lock_point: the logic's band on the bands' parabolas at vmid, and the control there ----
-# The case's numbers (tests/cases/params_good.svh): W 32, DOWN 10, UP 4. At 4 GHz with vmid 0.35 V:
-# counts floor(32 f_k(0.35) / 4 GHz): band 11 30 (slow), band 12 32 (fast by 0): k_hi 12 (0 x 4 <= 2 x
-# 10); its control where f_12 = 4 GHz, 0.33998 V. With vmid 0.30 V (g = 0.96875) the counts are lower:
-# band 12 31 (slow), band 13 33 (fast by 1): k_hi 13 (1 x 4 <= 1 x 10), 0.25384 V. With UP and DOWN
-# swapped (UP 10, DOWN 4) the same counts give k_lo 12 (1 x 10 > 1 x 4).
+# The case's numbers (tests/cases/params_good.svh): W 32, DOWN 10, UP 4, reach 10 below and 3 above (k_hi
+# iff (e_lo - e_hi - 1) x 100 >= (3 - 10) x 32). At 4 GHz with vmid 0.35 V: counts floor(32 f_k(0.35) /
+# 4 GHz): band 11 30 (slow), band 12 32 (fast by 0): k_hi 12 (100 >= -224); its control where f_12 =
+# 4 GHz, 0.33998 V. With vmid 0.30 V (g = 0.96875) the counts are lower: band 12 31 (slow), band 13 33
+# (fast by 1): k_hi 13 (-100 >= -224), 0.25384 V. With the reach swapped (4 below, 10 above: +192) the
+# same counts give k_lo 12.
 set params [::avrin::fixture::read_params [file join $here cases params_good.svh]]
 set bands [read_curves [file join $here cases vco_lock_curves.csv]]
 set r [::avrin::vcoramp::lock_point $bands 0.35 4e9 $params]
@@ -93,9 +94,9 @@ check "lock_point: f_vmid is band 12's curve at vmid" [ok { near [dict get $r f_
 set r [::avrin::vcoramp::lock_point $bands 0.30 4e9 $params]
 check "lock_point: vmid 0.30 V moves the choice to band 13 (the count is read at vmid)" [ok { expr {[dict get $r band] == 13 && [dict get $r count] == 33} }]
 check "lock_point: band 13's control 0.25384 V" [ok { near [dict get $r vctrl] [root 13 4e9] 1e-6 }]
-set swapped [dict create SEARCH_WINDOW 32 BAND_DOWN_PCT 4 BAND_UP_PCT 10]
+set swapped [dict create SEARCH_WINDOW 32 BAND_DOWN_PCT 4 BAND_UP_PCT 10 BAND_REACH_DOWN_PCT 4 BAND_REACH_UP_PCT 10]
 set r [::avrin::vcoramp::lock_point $bands 0.30 4e9 $swapped]
-check "lock_point: UP and DOWN swapped: k_lo 12, at 0.33998 V" [ok { expr {[dict get $r band] == 12 && [near [dict get $r vctrl] [root 12 4e9] 1e-6]} }]
+check "lock_point: the reach swapped: k_lo 12, at 0.33998 V" [ok { expr {[dict get $r band] == 12 && [near [dict get $r vctrl] [root 12 4e9] 1e-6]} }]
 check "lock_point: the bands in the other order give the same" [ok {
     expr {[dict get [::avrin::vcoramp::lock_point [lreverse $bands] 0.30 4e9 $params] band] == 13}
 }]
@@ -107,16 +108,27 @@ foreach n {10 12 14 18} want {4 7 10 14} {
     }]
 }
 check "lock_point: a reach of 1 % each way: calibration failed (band 13 fast by 1 of 32)" [refused {
-    ::avrin::vcoramp::lock_point $bands 0.30 4e9 [dict create SEARCH_WINDOW 32 BAND_DOWN_PCT 1 BAND_UP_PCT 1]
+    ::avrin::vcoramp::lock_point $bands 0.30 4e9 [dict create SEARCH_WINDOW 32 BAND_DOWN_PCT 1 BAND_UP_PCT 1 BAND_REACH_DOWN_PCT 1 BAND_REACH_UP_PCT 1]
 } "calibration failed*"]
 # 5.4 GHz: every code slow, band 15 (28 of 32, within a reach of 99 %), but its curve reaches 5.4 GHz
 # only at 0.623 V, above v_hi 0.55 V
 check "lock_point: a control above the band's range refused" [refused {
-    ::avrin::vcoramp::lock_point $bands 0.35 5.4e9 [dict create SEARCH_WINDOW 32 BAND_DOWN_PCT 99 BAND_UP_PCT 99]
+    ::avrin::vcoramp::lock_point $bands 0.35 5.4e9 [dict create SEARCH_WINDOW 32 BAND_DOWN_PCT 99 BAND_UP_PCT 99 BAND_REACH_DOWN_PCT 99 BAND_REACH_UP_PCT 99]
 } "*outside its control range*"]
 check "lock_point: a garbled f_mid (case file; band 7, which the search does not visit) refused" [refused {
     ::avrin::vcoramp::lock_point [read_curves [file join $here cases vco_lock_curves_garbled.csv]] 0.35 4e9 $params
 } "*band 7's f_mid*"]
+# a choice made on other counts (the held runs'): its band is taken, the parabola gives the control
+set r [::avrin::vcoramp::lock_point $bands 0.35 4e9 $params [dict create band 11 count 30 tried {8 25 12 32 10 28 11 30} k_lo 11 k_hi 12]]
+check "lock_point: a choice given (band 11): band 11 at its root, count as given" [ok {
+    expr {[dict get $r band] == 11 && [dict get $r count] == 30 && [near [dict get $r vctrl] [root 11 4e9] 1e-6]}
+}]
+check "lock_point: a choice given in the other order of the bands, the same" [ok {
+    expr {[near [dict get [::avrin::vcoramp::lock_point [lreverse $bands] 0.35 4e9 $params [dict create band 11 count 30 k_lo 11 k_hi 12]] vctrl] [root 11 4e9] 1e-6]}
+}]
+check "lock_point: a choice without a band refused" [refused { ::avrin::vcoramp::lock_point $bands 0.35 4e9 $params [dict create count 30] } "*no band*"]
+check "lock_point: a choice of band 16 refused" [refused { ::avrin::vcoramp::lock_point $bands 0.35 4e9 $params [dict create band 16] } "*no band*"]
+check "lock_point: a choice whose band never reaches the target refused (band 2 at 4 GHz)" [refused { ::avrin::vcoramp::lock_point $bands 0.35 4e9 $params [dict create band 2] }]
 check "lock_point: a band missing refused" [refused { ::avrin::vcoramp::lock_point [lrange $bands 0 14] 0.35 4e9 $params } "*no band 15*"]
 check "lock_point: a band given twice refused" [refused { ::avrin::vcoramp::lock_point [concat [lrange $bands 0 14] [lrange $bands 3 3]] 0.35 4e9 $params } "*once each*"]
 check "lock_point: a band without f_hi refused" [refused { ::avrin::vcoramp::lock_point [lreplace $bands 5 5 [dict remove [lindex $bands 5] f_hi]] 0.35 4e9 $params } "*no key f_hi*"]

@@ -98,12 +98,13 @@ check "plan_step: a cfg without T_CLAMP takes the file's (1.5 ns) and refuses T_
 
 # ---- bank_nodes, bank_output ----
 check "bank_nodes: band 0 has none (every bit's switches on)" [ok { expr {[::avrin::vcoramp::bank_nodes 0] eq {}} }]
-check "bank_nodes: band 12 (bits 2, 3 off): 16 nodes, xp2 xn2 xp3 xn3 of each bank" [ok {
+check "bank_nodes: band 12 (bits 2, 3 off): 24 nodes, xp2 xn2 xp3 xn3 and band 0's xpz xnz of each bank" [ok {
     set n [::avrin::vcoramp::bank_nodes 12]
-    expr {[llength $n] == 16 && "xvco.xb3.xn2" in $n && "xvco.xb4.xp3" in $n && "xvco.xb1.xp0" ni $n && "xvco.xb1.xp1" ni $n}
+    expr {[llength $n] == 24 && "xvco.xb3.xn2" in $n && "xvco.xb4.xp3" in $n && "xvco.xb2.xnz" in $n && "xvco.xb1.xp0" ni $n && "xvco.xb1.xp1" ni $n}
 }]
 check "bank_nodes: band 1 (bit 0 off) and band 8 (bit 3) apart" [ok {
-    expr {[lsort [::avrin::vcoramp::bank_nodes 1]] eq [lsort {xvco.xb1.xp0 xvco.xb1.xn0 xvco.xb2.xp0 xvco.xb2.xn0 xvco.xb3.xp0 xvco.xb3.xn0 xvco.xb4.xp0 xvco.xb4.xn0}]
+    expr {[lsort [::avrin::vcoramp::bank_nodes 1]] eq [lsort {xvco.xb1.xp0 xvco.xb1.xn0 xvco.xb2.xp0 xvco.xb2.xn0 xvco.xb3.xp0 xvco.xb3.xn0 xvco.xb4.xp0 xvco.xb4.xn0
+                                                          xvco.xb1.xpz xvco.xb1.xnz xvco.xb2.xpz xvco.xb2.xnz xvco.xb3.xpz xvco.xb3.xnz xvco.xb4.xpz xvco.xb4.xnz}]
           && "xvco.xb2.xn3" in [::avrin::vcoramp::bank_nodes 8] && "xvco.xb2.xn0" ni [::avrin::vcoramp::bank_nodes 8]}
 }]
 check "bank_nodes: code 16 refused" [refused { ::avrin::vcoramp::bank_nodes 16 }]
@@ -112,7 +113,11 @@ check "bank_output: bank 1's p node on r1p, bank 3's n node on r3n, bank 4's on 
     expr {[::avrin::vcoramp::bank_output xvco.xb1.xp3] eq "xvco.r1p" && [::avrin::vcoramp::bank_output xvco.xb3.xn0] eq "xvco.r3n"
           && [::avrin::vcoramp::bank_output xvco.xb4.xp2] eq "outp" && [::avrin::vcoramp::bank_output xvco.xb4.xn1] eq "outn"}
 }]
+check "bank_output: band 0's own node xpz of bank 2 on r2p, xnz of bank 4 on outn" [ok {
+    expr {[::avrin::vcoramp::bank_output xvco.xb2.xpz] eq "xvco.r2p" && [::avrin::vcoramp::bank_output xvco.xb4.xnz] eq "outn"}
+}]
 check "bank_output: a node of no bank refused" [refused { ::avrin::vcoramp::bank_output xvco.xb5.xp0 }]
+check "bank_output: a node of no bit (xp4) refused" [refused { ::avrin::vcoramp::bank_output xvco.xb1.xp4 }]
 
 # ---- node_means, bank_starts: sines of 2 GHz sampled unevenly ----
 # x = 3 mV + 50 mV sin(w t), its output o = 0.43 V - 4 mV + 0.14 V sin(w t) but 0.43 V at t = 0 (the

@@ -682,14 +682,18 @@ proc ::avrin::fixture::frequency {corner band vctrl} {
 # search over the four bits, most significant first, keeps a trial code when it is slow, giving k_s, the
 # highest slow code. The candidates: k_hi = k_s + 1 (fast or equal at vmid: the loop pulls vctrl down,
 # into the steep part of the tuning curve) and k_lo = k_s (slow: the loop pulls vctrl up, into the flat
-# part). k_hi is chosen iff (C_hi - W) x BAND_UP_PCT <= (W - C_lo) x BAND_DOWN_PCT; where only one
-# exists (every code slow: k_lo = 15; code 0 already fast: k_hi = 0), that one. The choice holds the
+# part). The choice is the candidate with the larger margin left to its end of the control range: the
+# reach from vmid (BAND_REACH_DOWN_PCT below, BAND_REACH_UP_PCT above) less its error, each count taken
+# at the middle of its step (C stands for W f / FTARGET in C .. C + 1): with e_hi = C_hi - W and
+# e_lo = W - C_lo, k_hi iff (e_lo - e_hi - 1) x 100 >= (BAND_REACH_UP_PCT - BAND_REACH_DOWN_PCT) x W;
+# where only one exists (every code slow: k_lo = 15; code 0 already fast: k_hi = 0), that one. The choice holds the
 # target iff (C_hi - W) x 100 < BAND_DOWN_PCT x W (k_hi) or (W - C_lo) x 100 < BAND_UP_PCT x W (k_lo);
 # otherwise calibration has failed, and the loop bench can't run.
 
 # The logic's numbers from FILE: a dict NAME -> integer of its `localparam int NAME = value;` lines.
 # Refused: a missing file, a localparam line that does not parse, a name given twice, and a file without
-# SEARCH_WINDOW, BAND_DOWN_PCT or BAND_UP_PCT or with one of them not positive.
+# SEARCH_WINDOW, BAND_DOWN_PCT, BAND_UP_PCT, BAND_REACH_DOWN_PCT or BAND_REACH_UP_PCT or with one of
+# them not positive.
 proc ::avrin::fixture::read_params {file} {
     if {![file readable $file]} { error "the logic's parameters $file can't be read" }
     set fh [open $file]; set text [read $fh]; close $fh
@@ -704,7 +708,7 @@ proc ::avrin::fixture::read_params {file} {
         if {[dict exists $params $name]} { error "$file: $name is given twice" }
         dict set params $name [scan $value %d]
     }
-    foreach name {SEARCH_WINDOW BAND_DOWN_PCT BAND_UP_PCT} {
+    foreach name {SEARCH_WINDOW BAND_DOWN_PCT BAND_UP_PCT BAND_REACH_DOWN_PCT BAND_REACH_UP_PCT} {
         if {![dict exists $params $name]} { error "$file: no localparam $name" }
         if {[dict get $params $name] <= 0} { error "$file: $name is not positive" }
     }
@@ -727,6 +731,8 @@ proc ::avrin::fixture::band_choice {count params} {
     set w [dict get $params SEARCH_WINDOW]
     set up [dict get $params BAND_UP_PCT]
     set down [dict get $params BAND_DOWN_PCT]
+    set rup [dict get $params BAND_REACH_UP_PCT]
+    set rdown [dict get $params BAND_REACH_DOWN_PCT]
     set tried [dict create]
     set get [list apply {{count tried code} {
         upvar 1 $tried t
@@ -756,8 +762,9 @@ proc ::avrin::fixture::band_choice {count params} {
     } elseif {$k_hi eq ""} {
         set band $k_lo
     } else {
+        # the larger margin left, reach less error, each count at the middle of its step
         set c_hi [dict get $tried $k_hi]; set c_lo [dict get $tried $k_lo]
-        set band [expr {($c_hi - $w) * $up <= ($w - $c_lo) * $down ? $k_hi : $k_lo}]
+        set band [expr {(($w - $c_lo) - ($c_hi - $w) - 1) * 100 >= ($rup - $rdown) * $w ? $k_hi : $k_lo}]
     }
     set c [dict get $tried $band]
     if {$band eq $k_hi} {

@@ -121,7 +121,7 @@ proc ::avrin::vcoramp::warm_start {cfg} {
     if {[dict exists $cfg WARM] && [dict size [dict get $cfg WARM]]} {
         set parts {}
         dict for {node v} [dict get $cfg WARM] {
-            if {![regexp {^xvco\.xb[1-4]\.x[pn][0-3]$} $node]} { error "warm_start: '$node' is not a node of the vco's cap banks (xvco.xbK.xpJ or xnJ)" }
+            if {![regexp {^xvco\.xb[1-4]\.x[pn]([0-3]|z)$} $node]} { error "warm_start: '$node' is not a node of the vco's cap banks (xvco.xbK.xpJ or xnJ, J 0..3 or z)" }
             lappend parts [format "v(%s)=%.6g" $node [::avrin::meas::num $v "warm_start: the start of $node"]]
         }
         lappend lines "* the cap banks' floating nodes of the bits that are off, started with their capacitors' charge in the running ring (WARM)"
@@ -139,7 +139,8 @@ proc ::avrin::vcoramp::warm_start {cfg} {
 # the oscillator bench's run, held 14 ns): xb1.xp3 from 0 to 2.6 mV, r1p's mean 3.6 mV below its
 # operating point, and f 9e-4 high at the start, 2.7e-4 still at 2 ns; tt and ff_cold move far less.
 # The oscillator bench reads each node's start in a band's step run (bank_starts) and starts the band's
-# later runs there (WARM).
+# later runs there (WARM). Band 0's own capacitors (xpz, xnz: on at code 0 alone, cells/cap_bank.md) float
+# in every other band, held to vss by their 200k alone, as an off bit's.
 proc ::avrin::vcoramp::bank_nodes {code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "bank_nodes: band code '$code' is not 0..15" }
     set out {}
@@ -147,14 +148,15 @@ proc ::avrin::vcoramp::bank_nodes {code} {
         foreach j {0 1 2 3} {
             if {($code >> $j) & 1} { lappend out xvco.xb$k.xp$j xvco.xb$k.xn$j }
         }
+        if {$code != 0} { lappend out xvco.xb$k.xpz xvco.xb$k.xnz }
     }
     return $out
 }
 
-# The ring's output that bank node NODE (xvco.xbK.xpJ or xnJ) is coupled to: bank K sits on stage K's
+# The ring's output that bank node NODE (xvco.xbK.xpJ or xnJ, J 0..3 or z) is coupled to: bank K sits on stage K's
 # outputs (spice/vco.spice: xvco.r1p/r1n, r2p/r2n, r3p/r3n, and the fourth stage's outp/outn).
 proc ::avrin::vcoramp::bank_output {node} {
-    if {![regexp {^xvco\.xb([1-4])\.x([pn])[0-3]$} $node -> k side]} { error "bank_output: '$node' is not a node of the vco's cap banks" }
+    if {![regexp {^xvco\.xb([1-4])\.x([pn])([0-3]|z)$} $node -> k side]} { error "bank_output: '$node' is not a node of the vco's cap banks" }
     return [expr {$k == 4 ? "out$side" : "xvco.r$k$side"}]
 }
 

@@ -2,3 +2,5 @@
 localparam int SEARCH_WINDOW = 3x2;
 localparam int BAND_DOWN_PCT = 10;
 localparam int BAND_UP_PCT = 4;
+localparam int BAND_REACH_DOWN_PCT = 10;
+localparam int BAND_REACH_UP_PCT = 3;
