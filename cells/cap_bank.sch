@@ -627,79 +627,53 @@ C {devices/lab_pin.sym} 11700 830 0 0 {name=l422 lab=g3}
 C {devices/capa.sym} 11800 800 0 0 {name=C84 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 11800 770 0 0 {name=l423 lab=vn3_1}
 C {devices/lab_pin.sym} 11800 830 0 0 {name=l424 lab=vss}
-T {band 0 alone: Cz outp-xpz and outn-xnz, 9f a side, switch Nz xpz-xnz (2 fins) gated by z0 = NOR(b0..b3); held at vss by RBPZ RBNZ} 12800 -420 0 0 0.25 0.25 {}
-C {pfet.sym} 12800 -300 0 0 {name=N37 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 12820 -330 0 1 {name=l425 lab=vdd}
-C {devices/lab_pin.sym} 12820 -270 0 1 {name=l426 lab=zn1}
-C {devices/lab_pin.sym} 12780 -300 0 0 {name=l427 lab=b3}
-C {devices/lab_pin.sym} 12820 -300 0 1 {name=l428 lab=vdd}
-C {pfet.sym} 13000 -300 0 0 {name=N38 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 13020 -330 0 1 {name=l429 lab=zn1}
-C {devices/lab_pin.sym} 13020 -270 0 1 {name=l430 lab=zn2}
-C {devices/lab_pin.sym} 12980 -300 0 0 {name=l431 lab=b2}
-C {devices/lab_pin.sym} 13020 -300 0 1 {name=l432 lab=vdd}
-C {pfet.sym} 13200 -300 0 0 {name=N39 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 13220 -330 0 1 {name=l433 lab=zn2}
-C {devices/lab_pin.sym} 13220 -270 0 1 {name=l434 lab=zn3}
-C {devices/lab_pin.sym} 13180 -300 0 0 {name=l435 lab=b1}
-C {devices/lab_pin.sym} 13220 -300 0 1 {name=l436 lab=vdd}
-C {pfet.sym} 13400 -300 0 0 {name=N40 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 13420 -330 0 1 {name=l437 lab=zn3}
-C {devices/lab_pin.sym} 13420 -270 0 1 {name=l438 lab=z0}
-C {devices/lab_pin.sym} 13380 -300 0 0 {name=l439 lab=b0}
-C {devices/lab_pin.sym} 13420 -300 0 1 {name=l440 lab=vdd}
-C {nfet.sym} 12800 -150 0 0 {name=N41 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 12820 -180 0 1 {name=l441 lab=z0}
-C {devices/lab_pin.sym} 12820 -120 0 1 {name=l442 lab=vss}
-C {devices/lab_pin.sym} 12780 -150 0 0 {name=l443 lab=b0}
-C {devices/lab_pin.sym} 12820 -150 0 1 {name=l444 lab=vss}
-C {nfet.sym} 13000 -150 0 0 {name=N42 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 13020 -180 0 1 {name=l445 lab=z0}
-C {devices/lab_pin.sym} 13020 -120 0 1 {name=l446 lab=vss}
-C {devices/lab_pin.sym} 12980 -150 0 0 {name=l447 lab=b1}
-C {devices/lab_pin.sym} 13020 -150 0 1 {name=l448 lab=vss}
-C {nfet.sym} 13200 -150 0 0 {name=N43 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 13220 -180 0 1 {name=l449 lab=z0}
-C {devices/lab_pin.sym} 13220 -120 0 1 {name=l450 lab=vss}
-C {devices/lab_pin.sym} 13180 -150 0 0 {name=l451 lab=b2}
-C {devices/lab_pin.sym} 13220 -150 0 1 {name=l452 lab=vss}
-C {nfet.sym} 13400 -150 0 0 {name=N44 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 13420 -180 0 1 {name=l453 lab=z0}
-C {devices/lab_pin.sym} 13420 -120 0 1 {name=l454 lab=vss}
-C {devices/lab_pin.sym} 13380 -150 0 0 {name=l455 lab=b3}
-C {devices/lab_pin.sym} 13420 -150 0 1 {name=l456 lab=vss}
+T {band 0 alone: Cz outp-xpz and outn-xnz, 9f a side, switch Nz xpz-xnz (2 fins) gated by z0 = NOR(b0..b3) (RZ 1 Mohm from vdd, four nmos to vss); held at vss by RBPZ RBNZ} 12800 -420 0 0 0.25 0.25 {}
+C {devices/res.sym} 12800 -300 0 0 {name=RZ value="\{1Meg*rscale\}" m=1}
+C {devices/lab_pin.sym} 12800 -330 0 0 {name=l425 lab=vdd}
+C {devices/lab_pin.sym} 12800 -270 0 0 {name=l426 lab=z0}
+C {nfet.sym} 12800 -150 0 0 {name=N37 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 12820 -180 0 1 {name=l427 lab=z0}
+C {devices/lab_pin.sym} 12820 -120 0 1 {name=l428 lab=vss}
+C {devices/lab_pin.sym} 12780 -150 0 0 {name=l429 lab=b0}
+C {devices/lab_pin.sym} 12820 -150 0 1 {name=l430 lab=vss}
+C {nfet.sym} 13000 -150 0 0 {name=N38 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 13020 -180 0 1 {name=l431 lab=z0}
+C {devices/lab_pin.sym} 13020 -120 0 1 {name=l432 lab=vss}
+C {devices/lab_pin.sym} 12980 -150 0 0 {name=l433 lab=b1}
+C {devices/lab_pin.sym} 13020 -150 0 1 {name=l434 lab=vss}
+C {nfet.sym} 13200 -150 0 0 {name=N39 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 13220 -180 0 1 {name=l435 lab=z0}
+C {devices/lab_pin.sym} 13220 -120 0 1 {name=l436 lab=vss}
+C {devices/lab_pin.sym} 13180 -150 0 0 {name=l437 lab=b2}
+C {devices/lab_pin.sym} 13220 -150 0 1 {name=l438 lab=vss}
+C {nfet.sym} 13400 -150 0 0 {name=N40 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 13420 -180 0 1 {name=l439 lab=z0}
+C {devices/lab_pin.sym} 13420 -120 0 1 {name=l440 lab=vss}
+C {devices/lab_pin.sym} 13380 -150 0 0 {name=l441 lab=b3}
+C {devices/lab_pin.sym} 13420 -150 0 1 {name=l442 lab=vss}
 C {devices/capa.sym} 13800 -250 0 0 {name=C85 value="\{9f*cscale\}" m=1}
-C {devices/lab_pin.sym} 13800 -280 0 0 {name=l457 lab=outp}
-C {devices/lab_pin.sym} 13800 -220 0 0 {name=l458 lab=xpz}
+C {devices/lab_pin.sym} 13800 -280 0 0 {name=l443 lab=outp}
+C {devices/lab_pin.sym} 13800 -220 0 0 {name=l444 lab=xpz}
 C {devices/capa.sym} 14000 -250 0 0 {name=C86 value="\{9f*cscale\}" m=1}
-C {devices/lab_pin.sym} 14000 -280 0 0 {name=l459 lab=outn}
-C {devices/lab_pin.sym} 14000 -220 0 0 {name=l460 lab=xnz}
-C {nfet.sym} 13800 0 0 0 {name=N45 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 13820 -30 0 1 {name=l461 lab=xpz}
-C {devices/lab_pin.sym} 13820 30 0 1 {name=l462 lab=xnz}
-C {devices/lab_pin.sym} 13780 0 0 0 {name=l463 lab=z0}
-C {devices/lab_pin.sym} 13820 0 0 1 {name=l464 lab=vss}
+C {devices/lab_pin.sym} 14000 -280 0 0 {name=l445 lab=outn}
+C {devices/lab_pin.sym} 14000 -220 0 0 {name=l446 lab=xnz}
+C {nfet.sym} 13800 0 0 0 {name=N41 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 13820 -30 0 1 {name=l447 lab=xpz}
+C {devices/lab_pin.sym} 13820 30 0 1 {name=l448 lab=xnz}
+C {devices/lab_pin.sym} 13780 0 0 0 {name=l449 lab=z0}
+C {devices/lab_pin.sym} 13820 0 0 1 {name=l450 lab=vss}
 C {devices/res.sym} 13800 330 0 0 {name=RBPZ value="\{200k*rscale\}" m=1}
-C {devices/lab_pin.sym} 13800 300 0 0 {name=l465 lab=xpz}
-C {devices/lab_pin.sym} 13800 360 0 0 {name=l466 lab=vss}
+C {devices/lab_pin.sym} 13800 300 0 0 {name=l451 lab=xpz}
+C {devices/lab_pin.sym} 13800 360 0 0 {name=l452 lab=vss}
 C {devices/res.sym} 14000 330 0 0 {name=RBNZ value="\{200k*rscale\}" m=1}
-C {devices/lab_pin.sym} 14000 300 0 0 {name=l467 lab=xnz}
-C {devices/lab_pin.sym} 14000 360 0 0 {name=l468 lab=vss}
+C {devices/lab_pin.sym} 14000 300 0 0 {name=l453 lab=xnz}
+C {devices/lab_pin.sym} 14000 360 0 0 {name=l454 lab=vss}
 C {devices/capa.sym} 14200 0 0 0 {name=C87 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 14200 -30 0 0 {name=l469 lab=z0}
-C {devices/lab_pin.sym} 14200 30 0 0 {name=l470 lab=vss}
+C {devices/lab_pin.sym} 14200 -30 0 0 {name=l455 lab=z0}
+C {devices/lab_pin.sym} 14200 30 0 0 {name=l456 lab=vss}
 C {devices/capa.sym} 14400 0 0 0 {name=C88 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 14400 -30 0 0 {name=l471 lab=zn1}
-C {devices/lab_pin.sym} 14400 30 0 0 {name=l472 lab=vss}
+C {devices/lab_pin.sym} 14400 -30 0 0 {name=l457 lab=xpz}
+C {devices/lab_pin.sym} 14400 30 0 0 {name=l458 lab=vss}
 C {devices/capa.sym} 14600 0 0 0 {name=C89 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 14600 -30 0 0 {name=l473 lab=zn2}
-C {devices/lab_pin.sym} 14600 30 0 0 {name=l474 lab=vss}
-C {devices/capa.sym} 14800 0 0 0 {name=C90 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 14800 -30 0 0 {name=l475 lab=zn3}
-C {devices/lab_pin.sym} 14800 30 0 0 {name=l476 lab=vss}
-C {devices/capa.sym} 15000 0 0 0 {name=C91 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 15000 -30 0 0 {name=l477 lab=xpz}
-C {devices/lab_pin.sym} 15000 30 0 0 {name=l478 lab=vss}
-C {devices/capa.sym} 15200 0 0 0 {name=C92 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 15200 -30 0 0 {name=l479 lab=xnz}
-C {devices/lab_pin.sym} 15200 30 0 0 {name=l480 lab=vss}
+C {devices/lab_pin.sym} 14600 -30 0 0 {name=l459 lab=xnz}
+C {devices/lab_pin.sym} 14600 30 0 0 {name=l460 lab=vss}
