@@ -31,7 +31,10 @@
 # control). Before, the counts came from the parabolas at vmid, which at ss_hot counted 61 and 67 where
 # the held runs count 60 and 66 (N = 14: band 11 against band 12), so that pushing was judged in a band
 # the loop does not lock in (docs/failures/vco-lock-point-counts.md). A ratio whose band can't hold its
-# target (calibration failed, or a control outside the range) is an error of the bench.
+# target (calibration failed, or a control outside the range) is an error of the bench. The held runs'
+# cost: 12 / 11 / 12 runs, 170 / 146 / 207 CPU-s at tt / ss_hot / ff_cold, the bench 719 / 663 / 794
+# CPU-s in all (signoff sim on commit 00db2ad, three corners side by side, load 5 to 10 on 8 cores),
+# against 434 / 414 / 496 CPU-s without them in the .ci/run of d4e15a0.
 # vctrl is set by a source from vdd, as the loop filter holds it, so it sits at its control below each
 # supply.
 # Band and enable pins are driven from vdd or 0 through R_PIN. The frequency is read from the ring's own

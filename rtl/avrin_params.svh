@@ -9,43 +9,45 @@
 // A successive-approximation search over the four bits (most significant first; a trial code is kept
 // when slow) gives k_s, the highest slow code; the candidates are k_hi = k_s + 1 (fast at vmid: the
 // loop will pull vctrl down, into the steep part of the tuning curve) and k_lo = k_s (slow: the loop
-// pulls up, into the flat part). Each candidate's error at vmid, as a share of the target, is
-// e_hi = (C_hi - W) / W and e_lo = (W - C_lo) / W. BAND_DOWN_PCT and BAND_UP_PCT are the reach of the
-// pump's control range from vmid that the rule assumes, below and above, as a share of the target.
-// The choice is the candidate with the larger share of that reach left:
-//   k_hi iff (C_hi - W) x BAND_UP_PCT <= (W - C_lo) x BAND_DOWN_PCT.
-// Where only one candidate exists (every code slow: k_lo = 15; code 0 already fast: k_hi = 0) it is
-// that one. The choice holds the target iff e_hi x 100 < BAND_DOWN_PCT (k_hi) or
-// e_lo x 100 < BAND_UP_PCT (k_lo); otherwise calibration has failed.
+// pulls up, into the flat part). Each candidate's error at vmid, in counts: e_hi = C_hi - W and
+// e_lo = W - C_lo.
+// The choice is the candidate with the larger margin left to its end of the control range: the reach
+// from vmid that the rule assumes (BAND_REACH_DOWN_PCT below, BAND_REACH_UP_PCT above, % of the
+// target) less the candidate's error, each count taken at the middle of its step (C stands for a true
+// ratio between C and C + 1, so k_hi's error is e_hi + 1/2 and k_lo's e_lo - 1/2):
+//   k_hi iff (e_lo - e_hi - 1) x 100 >= (BAND_REACH_UP_PCT - BAND_REACH_DOWN_PCT) x W
+// (at 6 and 10 and W = 64: e_lo - e_hi >= 4). Where only one candidate exists (every code slow:
+// k_lo = 15; code 0 already fast: k_hi = 0) it is that one. The choice holds the target iff
+// e_hi x 100 < BAND_DOWN_PCT x W (k_hi) or e_lo x 100 < BAND_UP_PCT x W (k_lo); otherwise calibration
+// has failed.
 //
-// Where the numbers come from: the oscillator bench's curves (signoff sim signoff/avrin.toml vco at tt,
-// ss_hot and ff_cold on the ring of commit cb525b7, its tail stack at half the current density,
-// 2026-12-20; transistors; vco_bands.csv, each band's parabola through f at 0.15 V, mid control and
-// vdd - 0.15 V), read at the bias's measured vmid (0.3034 / 0.3463 / 0.3827 V at ss_hot / tt / ff_cold,
-// not vdd - 0.35 V). Calculated with the bench's own choice (::avrin::vcoramp::lock_point) on those
-// curves, not simulated in a loop. The reach below vmid is 4.7 to 5.7 % of f at ss_hot, 8.7 to 10.8 % at
-// tt, 12.9 to 16.2 % at ff_cold; above it 8.1 to 10.4, 10.9 to 13.3 and 14.1 to 16.1 %. With 6 below and
-// 9 above (the numbers of the curves before), ff_cold's N = 10 fails calibration: band 0, the only band
-// that holds 2.5 GHz there, counts 68 of 64 at vmid (6.25 % fast, its reach 12.9 %). With 7 below and 9
-// above every choice holds its target; the band chosen and its margin to the band's edge (below / above
-// the target, % of the target):
-//   N:        10            12            14            16            18
-//   ss_hot    7  4.4/10.0   9  7.7/6.4    11 7.5/7.2    13 2.7/13.3   14 4.2/11.8
-//   tt        4  8.0/12.9   7  8.8/12.8   9  10.0/11.8  11 8.6/14.3   12 11.2/11.3
-//   ff_cold   0  6.5/22.4   2  14.7/12.4  5  14.8/13.3  7  16.6/11.8  9  15.4/14.0
-// 4.5 % is kept everywhere but at ss_hot N = 16 (2.7 %, band 13, 0.227 V) and N = 18 (4.2 %) and 10
-// (4.4 %): there the bands' spacing leaves no better choice (N = 16: band 12 would keep 3.1 % above, band
-// 13 keeps 2.7 % below; N = 18: band 13 0.7 %; N = 10: band 6 3.1 %), at any numbers of the rule (4 to 8
-// below, 7 to 12 above give the same choices at ss_hot and tt). At ss_hot, where the reach below vmid
-// is only 4.7 %, no choice counts more than one above W (1.6 %); 7 below would accept a band up to 7 %
-// fast there, which the pump could not pull in: the limits refuse a band only when the table is far off.
+// The reach: the oscillator bench's held ends (f at 0.15 V and vdd - 0.15 V) against the loop
+// fixture's held runs at the bias's vmid (signoff sim signoff/avrin.toml vco at tt, ss_hot, ff_cold on
+// commit 00db2ad, 2026-12-22, transistors; the bands the searches visit): below / above vmid 5.0 to
+// 5.8 / 8.9 to 10.7 % at ss_hot, 8.8 to 10.2 / 11.3 to 13.4 % at tt, 12.2 to 14.4 / 13.5 to 16.0 % at
+// ff_cold. The choice is made with the least (ss_hot's, rounded: 6 and 10), because the margins are
+// least there and the choice decides them there; at tt and ff_cold both candidates mostly keep more
+// than 5 % (rtl/README.md, "Margins", has every candidate at every corner and ratio). The rule before
+// (k_hi iff e_hi x BAND_UP_PCT <= e_lo x BAND_DOWN_PCT, with the acceptance numbers 8 and 9 as the
+// reach) took band 12 at ss_hot N = 14, 1.4 % above its low end, and band 10 at N = 12 (3.1 %); this one
+// takes bands 11 (4.5 %) and 9 (3.7 %), and the same band as before at every other ratio and corner
+// (the loop bench's N = 16 among them). The least margin, 3.7 % at ss_hot N = 12, is the bands' plan,
+// not the rule: 3.0 GHz lies near the middle of bands 9 and 10's overlap there (band 9 3.7 % below its
+// top, band 10 3.1 % above its bottom). The overlap is p R wide (R band 9's range, 14.1 % of the
+// target; p the share of it that band 10 shares, 48.4 %): 6.8 %, so a target at its middle keeps at
+// most 3.4 % in either band, and 3.0 GHz sits 0.3 % from the middle. No rule on these counts reaches
+// 5 % there (nor at N = 14: bands 11 and 12 share 5.8 % of the target, band 11 keeps 4.5 %).
+// The acceptance numbers are apart from the reach: they decide only a code alone at an end of the
+// bank, where the die's own band is the one that must hold. Code 0 alone is fast at N = 10 only on a
+// die like ff_cold, where band 0 reaches 12.2 % below vmid: BAND_DOWN_PCT = 8 admits up to 5 counts
+// (7.8 %), and band 0 counts 65 of 64 there (band 0's own capacitors, cells/cap_bank.md; 69 before,
+// one count from a failed calibration). Code 15 alone (every code slow at N = 18) needs a die slower
+// than ss_hot (band 15 counts 70 of 64 there); its reach above vmid at ss_hot is 10.7 %, and
+// BAND_UP_PCT = 9 admits up to 5 counts (7.8 %). With the counts' one count of phase (the logic reads
+// floor or ceil of W f / (N x 250 MHz)), a true error one count beyond these may be admitted: still
+// inside those reaches. The model bench's cold start at ff_cold (the behavioural loop with this logic
+// in d_cosim) calibrates at N = 10 in band 0; its run on these cells: rtl/README.md.
 // One count is 1/W of the target: 1.6 % at W = 64.
-// 8 below, not 7: the model bench's cold start at ff_cold (the behavioural loop with this logic in
-// d_cosim, on the model's curves of the block runs on commit 1797781's transistors, 2026-12-20) failed
-// calibration at N = 10 with 7 (band 0, fast at vmid by 6.25 % when settled, counted while vctrl still
-// fell toward vmid) and locked with 8 at 3.46 us (a copy of that run's deck with the logic compiled at
-// 8, and at 9: the same); on the oscillator bench's curves above 8 makes the same choices as 7 at all
-// three corners (calculated with lock_point).
 localparam int SEARCH_WINDOW = 64;   // reference cycles counted a code: one count is 1/64 = 1.6 % of the target
 localparam int SEARCH_SETTLE = 8;    // reference cycles after each code change before the count starts
 localparam int BAND_DOWN_PCT = 8;    // acceptance: a fast choice within this share of the target (see above)

@@ -20,6 +20,14 @@ stages' outputs (`spice/vco.spice`); the four banks take the same band code b3..
  each slice's drain and source on vctrl through 10 ohm straps of its own, body vss
 ```
 
+Band 0's own capacitors (on at code 0 alone), each side:
+
+```
+ outp --| Cz = 9.0 fF |-- xpz --[ Nz: 2 fins, gate z0 ]-- xnz --| Cz = 9.0 fF |-- outn
+ xpz --[ RBPZ 200k ]-- vss        xnz --[ RBNZ 200k ]-- vss
+ z0 = NOR(b0, b1, b2, b3): RZ 1 Mohm from vdd, four nmos_lvt of 1 fin (gates b0..b3) to vss
+```
+
 The slices: while bit k's capacitors load the outputs (bk low, gk = vdd), its slices' gates are biased
 at vdd and tune as the vdd-biased slices of the varactor cell (steps at vdd − vctrl = 0.21 V, slvt, and
 0.39 V, sram, tt; cells/varactor.md). While the bit is off (gk = 0) their gates sit at vss, Vgs = −vctrl
@@ -54,7 +62,11 @@ carry the common mode.
 | off state | about 0.32w fF a side (8w fins of drain at 0.04 fF a fin) | 5.3 % of the bit's capacitance (6.0w fF) stays when off; the sum over the bank, about 5 fF a side, is part of the top band's load. |
 | Rbp, Rbn | 200 kΩ/w ·rscale to vss | the DC of an off bit's xp and xn. Without them these nodes floated, set only by the off devices' leakage and the ring's swing through the junctions, and crept over tens of ns after the start: at ss_hot, band 13, from 0.034 to 0.064 V in 60 ns while the ring slowed by 0.9 %; with them the node sat within 5 mV of vss (transistors: the oscillator fixture's deck run for 40 to 80 ns under `signoff sim` at ss_hot and tt, 2026-12-19, a scratch script not kept; docs/failures/loop-ss-hot-drift.md). Calculated, not simulated: they settle the node in about 1.5 ns (200 kΩ/w against about 7.5w fF), and as a load through Cp they are about 217 kΩ/w on each output at 4 GHz: 15 kΩ with every bit off, 5 % of the stage's load conductance (its 750 Ω load resistors). The bank with them is in the vco and loop benches' runs that the README names. |
 | inverters | 2 fins each | static (the code changes only in band search); drives 10w fins of gate and, through the slices' bias resistors, their gates (no DC current). |
-| wire loads | cwire on gk, xpk, xnk, the slices' gates and straps | every local net. |
+| band 0's Cz | 9.0 fF ·cscale a side, on at code 0 alone | slows band 0 alone, so that at ff_cold, the one corner where band 0 is the only band that holds 2.5 GHz, it counts 65 of 64 at vmid at N = 10 (four counts inside the rule's fast limit, which accepts 69), against 69 without it (one count from a failed calibration: docs/failures/capbank-unit-ff-band0.md); bands 1 to 15 keep only its off-state load. 7 fF read 66.55 counts (2.600 GHz) and 9 fF 65.87 (2.573 GHz) against 69.58 (2.718 GHz) without, in the fixture's held run at vmid (scratch runs of the loop fixture's deck at ff_cold on the cells of commit a1f51ce with this cell, transistors): 0.62 % of band 0's frequency a fF. |
+| Nz | nmos_lvt l=20n, 2 fins | the least off-state load on the other bands (its drain and cwire, about 0.23 fF a side in series with Cz: band 15 0.2 % slower at ff_cold in the same runs); on, 2.65 kOhm for 9 fF, Q about 6 at 2.5 GHz (calculated), in band 0 alone. No pull-downs: they would add their drains to the off state. |
+| RBPZ, RBNZ | 200 kOhm ·rscale | the DC of xpz, xnz while Nz is off (every band but 0), as an off bit's Rbp, Rbn; they start warm in the oscillator bench like an off bit's nodes (benches/lib/vco_ramp.tcl, bank_nodes). |
+| z0 decode | RZ 1 MOhm ·rscale from vdd, four nmos_lvt 1 fin to vss | a NOR of the band pins with no stacked devices: a CMOS NOR4's pmos stack left nodes between off devices set by leakage alone, and the fixture's and the oscillator bench's operating points then fell back to every-node-held starts in most bands at ff_cold, which moved f by up to 5e-4 and the supply pairs' pushing by up to 9 times (docs/failures/capbank-band0-decode-op.md). 0.7 uA from vdd a bank in bands 1 to 15 (2.8 uA, about 2 uW, for the four banks; none in band 0); z0 settles in about 0.4 ns (1 MOhm against about 0.4 fF), far inside the search's 32 ns wait. |
+| wire loads | cwire on gk, xpk, xnk, z0, xpz, xnz, the slices' gates and straps | every local net. |
 
 ## What was simulated
 
@@ -81,5 +93,11 @@ carry the common mode.
   (vctrl 0.585 V): within. The switches and pull-downs of a bit that is on: the gate at vdd against
   xp or xn, which the on-switch lets swing a few mV below vss, 0.709 / 0.677 / 0.742 V at tt / ss_hot /
   ff_cold (band 8 at the top, stage 3's bit 2): 7 mV over 0.735 V at ff_cold, not repaired.
+- Band 0's own capacitors: the oscillator bench at the three corners on commit 00db2ad (`signoff sim
+  signoff/avrin.toml vco --corner C`, transistors, 2026-12-22 17:27 UTC; figures before and after in
+  docs/failures/capbank-unit-ff-band0.md); the loop fixture's held runs at vmid at ff_cold for the
+  capacitor's size (scratch runs, the cell swapped into a1f51ce's netlist, not kept); the logic's bench
+  on the tables of those runs. Not run on this cell: the loop bench (its N = 16 bands, 11 / 13 / 7, keep
+  their counts at vmid within 0.2 %: 64 / 64 / 62 of 64), varactor_peak.sp and vco_lock_op.sp.
 - Not simulated alone: the bank's Q was computed from the switch's on-resistance (a DC figure at
   Vds = 10 mV, tt), not measured at 6 GHz; the slices' Q is calculated (cells/varactor.md).

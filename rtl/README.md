@@ -61,15 +61,24 @@ TRACK and LOCKED.
 ## Band search
 
 The rule is the one written in avrin_params.svh; its numbers are read from there (SEARCH_WINDOW,
-SEARCH_SETTLE, BAND_DOWN_PCT, BAND_UP_PCT), not copied here. In words: with hold high (vctrl at vmid),
-count the divided clock's rising edges over SEARCH_WINDOW reference cycles; a code is slow when its
-count C is below SEARCH_WINDOW (W). A successive approximation over the four bits, most significant
-first (trial = kept code | bit, kept when slow), gives k_s, the highest slow code. The candidates are
-k_hi = k_s + 1 (fast at vmid) and k_lo = k_s (slow); k_hi is chosen iff
-(C_hi - W) x BAND_UP_PCT <= (W - C_lo) x BAND_DOWN_PCT. Where every code is slow only k_lo = 15
-exists, where code 0 is already fast only k_hi = 0. The choice holds the target iff
-(C_hi - W) x 100 < BAND_DOWN_PCT x W (k_hi) or (W - C_lo) x 100 < BAND_UP_PCT x W (k_lo); otherwise
-the search ends in CALFAIL (hold high, lock low, the band left on the candidate).
+SEARCH_SETTLE, BAND_REACH_DOWN_PCT, BAND_REACH_UP_PCT, BAND_DOWN_PCT, BAND_UP_PCT), not copied here.
+In words: with hold high (vctrl at vmid), count the divided clock's rising edges over SEARCH_WINDOW
+reference cycles; a code is slow when its count C is below SEARCH_WINDOW (W). A successive
+approximation over the four bits, most significant first (trial = kept code | bit, kept when slow),
+gives k_s, the highest slow code. The candidates are k_hi = k_s + 1 (fast at vmid) and k_lo = k_s
+(slow). The choice is the candidate with the larger margin left to its end of the control range: the
+reach from vmid that the rule assumes (BAND_REACH_DOWN_PCT below, BAND_REACH_UP_PCT above, % of the
+target) less the candidate's error, each count taken at the middle of its step (C stands for a true
+W f / (N x 250 MHz) between C and C + 1): with e_hi = C_hi - W and e_lo = W - C_lo, k_hi is chosen iff
+(e_lo - e_hi - 1) x 100 >= (BAND_REACH_UP_PCT - BAND_REACH_DOWN_PCT) x W. At the present numbers that
+is e_lo - e_hi >= 4. Where every code is slow only k_lo = 15 exists, where code 0 is already fast only
+k_hi = 0. The choice holds the target iff (C_hi - W) x 100 < BAND_DOWN_PCT x W (k_hi) or
+(W - C_lo) x 100 < BAND_UP_PCT x W (k_lo); otherwise the search ends in CALFAIL (hold high, lock low,
+the band left on the candidate). The reach numbers and the acceptance numbers are apart on purpose:
+the reach is that of the corner where the margins are least (ss_hot), where the choice matters; the
+acceptance only ever decides a code alone at an end of the bank (code 0 fast at N = 10 on a fast die,
+code 15 slow at N = 18 on a die slower than ss_hot), where the reach of that die's band is the one
+that counts (below, "Margins").
 
 How the logic does it without measuring a code twice: it keeps two counts, that of the last kept
 trial and that of the last refused trial. At the end the last kept trial is k_s itself, and the last
@@ -92,16 +101,64 @@ where code 0 is measured (372 cycles, 1.488 us).
 Resolution. One count is 1/W of the target (1/64 = 1.6 % at W = 64). The edges of fb_clk in a window
 of W reference periods number floor or ceil of W f / (N x 250 MHz), by the phase of the edges, and a
 sample taken while a fb edge races the reference edge reads the count before or after it (the Gray
-code): so C is within one count of the true ratio. Against the bands' overlap, 39.1 % at ss_hot
-(band_overlap, transistors, the oscillator bench's runs on the varactor of commit 7c70b63; 60.2 % at
-tt, 74.7 % at ff_cold), that is 25 counts of overlap: a count resolves a band's position far finer
-than the bands overlap. The limiting figure is the reach of the control range: at BAND_DOWN_PCT = 6
-and BAND_UP_PCT = 9 the tests admit e_hi up to 3 counts (4.7 %, against 6 %) and e_lo up to 5 counts
-(7.8 %, against 9 %); with C known within one count, a true error up to one count (1.6 %) beyond those
-can be admitted. The choice between the two neighbours is what makes the band hold the target:
-rtl/avrin_params.svh gives the margins calculated from the oscillator bench's curves at the three
-corners (at least 4.5 % of the target at every corner and N, where the numbers of the curve before,
-9 and 3, left 1.2 % at ss_hot, N = 16).
+code): so C is within one count of the true ratio. Against the bands' overlap (band_overlap's pairs
+at ss_hot 36 to 62 % of a band's range, 18 % for the pair 0/1, which no ratio uses; the runs below), a
+count resolves a band's position finer than the bands overlap. The limiting figure is the reach of the
+control range from vmid, which differs by corner (avrin_params.svh: 5.0 to 5.8 % below and 8.9 to
+10.7 % above at ss_hot, twice that at ff_cold): the choice takes the least reach, ss_hot's.
+
+## Margins
+
+Every candidate at every corner and ratio, and each rule's pick: the counts are the loop fixture's held
+runs at the bias's vmid as the loop bench counts them (floor(W f / (N x 250 MHz))), the margins the
+candidate's held ends (f at 0.15 V and at vdd - 0.15 V) against the target, below / above, % of the
+target; from `signoff sim signoff/avrin.toml vco --corner C` on commit 00db2ad (2026-12-22 17:27 UTC,
+transistors; its vco_search_held.csv and vco_bands.csv, the candidates and picks calculated from them
+with each rule). A pick's figure is its least margin.
+
+| corner | N | k_lo (C) below / above | k_hi (C) below / above | before: e_hi x 9 <= e_lo x 8 | reach 8 / 9 | nearest | **reach 6 / 10** | reach 5 / 11 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 3 (60) 13.3 / 6.1 | 4 (64) 8.2 / 12.6 | 4: 8.2 | 4: 8.2 | 4: 8.2 | **4: 8.2** | 3: 6.1 |
+| tt | 12 | 6 (60) 14.3 / 5.7 | 7 (64) 9.0 / 12.5 | 7: 9.0 | 7: 9.0 | 7: 9.0 | **7: 9.0** | 6: 5.7 |
+| tt | 14 | 9 (63) 10.3 / 11.4 | 10 (68) 3.4 / 20.3 | 9: 10.3 | 9: 10.3 | 9: 10.3 | **9: 10.3** | 9: 10.3 |
+| tt | 16 | 10 (59) 15.4 / 5.3 | 11 (64) 8.9 / 13.9 | 11: 8.9 | 11: 8.9 | 11: 8.9 | **11: 8.9** | 11: 8.9 |
+| tt | 18 | 12 (62) 11.5 / 10.9 | 13 (68) 3.6 / 21.3 | 12: 10.9 | 12: 10.9 | 12: 10.9 | **12: 10.9** | 12: 10.9 |
+| ss_hot | 10 | 7 (62) 7.1 / 7.2 | 8 (67) -0.3 / 15.8 | 7: 7.1 | 7: 7.1 | 7: 7.1 | **7: 7.1** | 7: 7.1 |
+| ss_hot | 12 | 9 (60) 10.4 / 3.7 | 10 (65) 3.1 / 12.3 | 10: 3.1 | 10: 3.1 | 10: 3.1 | **9: 3.7** | 9: 3.7 |
+| ss_hot | 14 | 11 (60) 10.1 / 4.5 | 12 (66) 1.4 / 14.8 | 12: 1.4 | 12: 1.4 | 12: 1.4 | **11: 4.5** | 11: 4.5 |
+| ss_hot | 16 | 12 (58) 13.7 / 0.5 | 13 (64) 5.5 / 10.3 | 13: 5.5 | 13: 5.5 | 13: 5.5 | **13: 5.5** | 13: 5.5 |
+| ss_hot | 18 | 14 (63) 7.0 / 8.9 | 15 (70) -3.2 / 21.3 | 14: 7.0 | 14: 7.0 | 14: 7.0 | **14: 7.0** | 14: 7.0 |
+| ff_cold | 10 | - | 0 (65) 9.6 / 16.8 | 0: 9.6 | 0: 9.6 | 0: 9.6 | **0: 9.6** | 0: 9.6 |
+| ff_cold | 12 | 2 (63) 13.3 / 14.0 | 3 (66) 9.1 / 19.9 | 2: 13.3 | 2: 13.3 | 2: 13.3 | **2: 13.3** | 2: 13.3 |
+| ff_cold | 14 | 4 (60) 17.7 / 8.8 | 5 (64) 13.3 / 14.9 | 5: 13.3 | 5: 13.3 | 5: 13.3 | **5: 13.3** | 4: 8.8 |
+| ff_cold | 16 | 7 (62) 15.1 / 13.4 | 8 (67) 8.9 / 21.7 | 7: 13.4 | 7: 13.4 | 7: 13.4 | **7: 13.4** | 7: 13.4 |
+| ff_cold | 18 | 8 (60) 19.0 / 8.2 | 9 (64) 13.8 / 15.6 | 9: 13.8 | 9: 13.8 | 9: 13.8 | **9: 13.8** | 8: 8.2 |
+| least | | | | 1.4 (ss_hot 14) | 1.4 | 1.4 | **3.7 (ss_hot 12)** | 3.7 |
+
+The rules, all with k_hi iff (e_lo - e_hi - 1) x 100 >= (UP - DOWN) x W but the first: before, the
+weighted shares of BAND_DOWN_PCT and BAND_UP_PCT (8 and 9); the margins left with a reach of 8 below and
+9 above (e_lo - e_hi >= 2); nearest, equal reach (e_lo - e_hi >= 1); reach 6 below and 10 above, the one
+taken (e_lo - e_hi >= 4); reach 5 below and 11 above (e_lo - e_hi >= 5). Reach 6 / 10 keeps every choice
+of before but ss_hot's N = 12 and 14, and the loop bench's N = 16 at every corner; reach 5 / 11 gives
+away 2 to 5 % at tt and ff_cold for nothing at ss_hot. With the count's one count of phase the logic may
+choose otherwise where e_lo - e_hi is 4 or 3: at tt N = 10 (band 3, 6.1 %) and N = 12 (band 6, 5.7 %),
+and at ff_cold N = 14 (band 4, 8.8 %): the logic's bench (its loop model holding vctrl at vdd - 0.35 V,
+not the bias's vmid) locked tt N = 10 in band 3 and ff_cold N = 14 in band 4. ss_hot's choices at N = 12
+and 14 hold for any of the four combinations of the two counts' phases.
+
+The least margin is 3.7 % (ss_hot, N = 12, band 9 at 0.432 V, 3.7 % below its top; N = 14, band 11 at
+0.419 V, 4.5 %); everywhere else at least 5.5 %. Its cause is the bands' plan at ss_hot, not the rule:
+3.0 and 3.5 GHz lie near the middle of the overlap of bands 9 and 10 and of 11 and 12, which is 6.8 and
+5.8 % of the target wide (the bands' ranges 14 to 15 % of f times their shared 48 and 40 %), so that
+no band keeps more than half of it plus the target's offset from the middle. 5 % at every ratio there
+would need a wider reach (range) or more overlap at those pairs: a change of the varactor or the bank's
+steps, not of the logic.
+
+Band 0 at ff_cold, N = 10 (code 0 alone): 65 of 64 at vmid (2.5730 GHz in the held run; the rule
+accepts 69, 5 counts fast: four counts to spare, three where the logic counts one more); band 0 holds
+2.5 GHz 9.6 % above its low end (band_low 2.2592 GHz, 9.6 % below the 2.5 GHz limit) and 16.8 % below
+its top, at 0.3345 V. Before band 0's own capacitors (cells/cap_bank.md): 69 of 64, 5.1 % (band_low
+2.3724 GHz, the .ci/run of d4e15a0), at 0.2447 V.
 
 The loop bench's own search (benches/lib/fixture.tcl) counts floor(W f / (N x 250 MHz)); the logic's
 count is that or one more, by the edges' phase.

@@ -48,14 +48,18 @@ corner (0.304 V at ss_hot against vdd - 0.35 = 0.315 V here), supply and tempera
 
 `scripts/gen_osc_tables.tcl` writes `osc_<corner>.svh` from the oscillator bench's `vco_ramp.csv`
 or `vco_bands.csv` (band, vctrl, vdd, f_hz), keeping the rows at the nominal supply (any number of
-control points a band). The committed tables come from the `vco_ramp.csv` of the CI run of commit
-6086f23 (`.ci/run`, `signoff run signoff/avrin.toml`, started 2026-12-19 14:59 UTC; transistors,
-schematic with wire loads; the ramp's curve, its up and down passes averaged, and the held ends: 17 to
-40 points a band). Those files equal, byte for byte, the ones of `signoff sim signoff/avrin.toml vco
---corner C` on the tree of commit 675e1c8 (13:36 and 13:44 UTC), from which the tables were first
-made and the logic's runs above were made. Each file's header says so. To remake one from a later run:
+control points a band). The committed tables come from the `vco_bands.csv` of `signoff sim
+signoff/avrin.toml vco --corner C` at tt, ss_hot and ff_cold on commit 00db2ad (the cap bank with band
+0's own capacitors; started 2026-12-22 17:27 UTC; transistors, schematic with wire loads; three held
+points a band: 0.15 V, mid control, vdd - 0.15 V). Each file's header says so. On those tables the
+logic's bench passed every case (`signoff sim signoff/avrin.toml logic` on the tree of the tables'
+commit: failures 0, cases 20, reset_unknowns 0); its cold starts locked tt N = 10 in band 3 at
+0.434 V, ss_hot N = 14 in band 11 at 0.414 V, ff_cold N = 10 in band 0 at 0.331 V and N = 14 in band
+4 (its loop model holds vctrl at vdd - 0.35 V during the search, not at the bias's vmid, so its counts
+differ from the oscillator bench's by up to one: rtl/README.md, "Margins").
+To remake one from a later run:
 
-    tclsh scripts/gen_osc_tables.tcl --csv RUN/build/signoff/avrin.sim.vco/spec/vco/C/vco_ramp.csv \
+    tclsh scripts/gen_osc_tables.tcl --csv RUN/build/signoff/avrin.sim.vco/spec/vco/C/vco_bands.csv \
         --corner C --out tb/osc_C.svh --run "signoff sim signoff/avrin.toml vco --corner C" \
         --commit HASH --date "YYYY-MM-DD HH:MM UTC"
 

@@ -49,3 +49,26 @@ BAND_DOWN_PCT 8). On the curves of 6342bd6 at the three corners, the rule's numb
 above (rtl/avrin_params.svh, not changed here) make the same choice at every ratio and corner as 8 and
 9 (the same scratch script) and would accept band 0 at ff_cold up to 9.4 % by the count (70); the
 model bench's cold start at ff_cold was not run on 6342bd6.
+
+## Fix: band 0's own capacitors (commit 00db2ad)
+A pair of 9.0 fF capacitors a stage side, switched on at code 0 alone (z0 = NOR of the band pins, a
+2-fin switch between the sides; cells/cap_bank.md), slows band 0 alone. `signoff sim
+signoff/avrin.toml vco --corner C` on 00db2ad (transistors, 2026-12-22 17:27 UTC), against the .ci/run
+of d4e15a0 in brackets:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band_low (GHz) | 1.7794 (1.8744) | 1.4883 (1.5701) | 2.2592 (2.3724) |
+| band_high (GHz) | 6.6848 (6.7072) | 5.4563 (5.4746) | 8.6141 (8.6421) |
+| band_overlap (%) | 49.33 (60.98) | 18.21 (35.78) | 66.66 (74.36) |
+| the pair 0/1's overlap (%), the only pair that moved by more than 0.1 | 49.3 (78.3) | 18.2 (64.6) | 66.7 (85.6) |
+| band 0 at vmid, N = 10: count of 64 (the fixture's held run) | - | - | 65, 2.5730 GHz (69, 2.7181 GHz) |
+| band 0's margin to its low end at 2.5 GHz (%) | - | - | 9.6 (5.1) |
+
+At ff_cold N = 10 the rule accepts up to 69 (5 counts fast): 4 counts to spare, 3 where the logic counts
+one more. The choices of tt's and ss_hot's N = 10 stay (bands 4 and 7), and so every choice at every
+other ratio (bands 1 to 15 moved by 0.05 to 0.2 % at vmid, the off-state load of Cz: rtl/README.md,
+"Margins"). The price is the pair 0/1's overlap, lowest at ss_hot (18.2 % against the limit's 15 %): that
+pair spans 1.49 to 1.69 GHz there, below every ratio's target. 8 fF would keep about 5 points more
+of it (0.62 % of band 0's frequency a fF, 8.3 points of the pair's overlap per % at ss_hot, estimated
+from the runs here) at one count less to spare (66 of 64 at ff_cold, estimated); not run.
