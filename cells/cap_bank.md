@@ -98,6 +98,10 @@ carry the common mode.
   docs/failures/capbank-unit-ff-band0.md); the loop fixture's held runs at vmid at ff_cold for the
   capacitor's size (scratch runs, the cell swapped into a1f51ce's netlist, not kept); the logic's bench
   on the tables of those runs. Not run on this cell: the loop bench (its N = 16 bands, 11 / 13 / 7, keep
-  their counts at vmid within 0.2 %: 64 / 64 / 62 of 64), varactor_peak.sp and vco_lock_op.sp.
+  their counts at vmid within 0.2 %: 64 / 64 / 62 of 64), varactor_peak.sp and vco_lock_op.sp. Run on
+  00db2ad besides: the model bench at ff_cold (rtl/README.md, "What was run") and the mismatch bench at
+  tt (`signoff sim signoff/avrin.toml mismatch --corner tt`: static_phase_error_mismatch 8.624 ps,
+  mismatch_ring_start 0 seeds, mismatch_pump_current 16.937 %, 2591 CPU-s; 8.648 ps, 0, 16.940 % and
+  2397 CPU-s in the .ci/run of d4e15a0).
 - Not simulated alone: the bank's Q was computed from the switch's on-resistance (a DC figure at
   Vds = 10 mV, tt), not measured at 6 GHz; the slices' Q is calculated (cells/varactor.md).

@@ -144,7 +144,14 @@ away 2 to 5 % at tt and ff_cold for nothing at ss_hot. With the count's one coun
 choose otherwise where e_lo - e_hi is 4 or 3: at tt N = 10 (band 3, 6.1 %) and N = 12 (band 6, 5.7 %),
 and at ff_cold N = 14 (band 4, 8.8 %): the logic's bench (its loop model holding vctrl at vdd - 0.35 V,
 not the bias's vmid) locked tt N = 10 in band 3 and ff_cold N = 14 in band 4. ss_hot's choices at N = 12
-and 14 hold for any of the four combinations of the two counts' phases.
+and 14 hold for any of the four combinations of the two counts' phases. The model bench's cold starts
+at ff_cold (`signoff sim signoff/avrin.toml model --corner ff_cold` on commit 00db2ad, the behavioural
+loop on the model's curves of that run's block runs with this logic in d_cosim) locked N = 10 in band 0
+(3.319 us, the row's worst; 3.599 us in the .ci/run of d4e15a0), N = 12 in band 1 (3.255 us; band 2,
+2.791 us before), N = 14 in band 4 (3.259 us; band 5, 2.859 before), N = 16 in band 7 (3.035 us) and
+N = 18 in band 9 (2.699 us): at N = 12 and 14 its counts read e_lo - e_hi = 3, one count of phase
+from the held runs' 4. Band 1 holds 3.0 GHz there 8.4 % below its top (17.3 % above its bottom), band
+4 3.5 GHz 8.8 % below its top.
 
 The least margin is 3.7 % (ss_hot, N = 12, band 9 at 0.432 V, 3.7 % below its top; N = 14, band 11 at
 0.419 V, 4.5 %); everywhere else at least 5.5 %. Its cause is the bands' plan at ss_hot, not the rule:
@@ -277,6 +284,20 @@ After the lock detector's pull-in wait was added (tree of commit 345dc92): `make
 DECK=benches/unit/cosim_ctrl.sp` again gave the ngspice times of the table above (its pfd_wide is
 held high until 2.4 us, after the wait has ended); the reset test gave reset_unknowns = 0 (through
 tb/run_logic.tcl); Yosys: 751 generic cells.
+
+After the choice by the margins left (BAND_REACH_DOWN_PCT, BAND_REACH_UP_PCT; tree of commit 0ed1705
+and its tables, 2026-12-22): `iverilog -g2012 -I rtl` and `verilator --lint-only -Wall
+-Wno-UNUSEDPARAM` on rtl/*.sv: no warning; Yosys: 753 generic cells; the choice's signed comparison
+against (e_lo - e_hi - 1) x 100 >= (BAND_REACH_UP_PCT - BAND_REACH_DOWN_PCT) x W in integers over every
+e_hi, e_lo of 0 to 255 (65536 pairs; a scratch Icarus bench with the same declarations, at 6 / 10 and at
+10 / 3 for a negative right side, not kept): no difference; `signoff sim signoff/avrin.toml logic`:
+failures 0, cases 20, reset_unknowns 0; `signoff sim signoff/avrin.toml flow`: setup slack 0.4565 /
+0.7275 ns and hold slack 0.0527 / 0.0208 ns slow / fast, 0 violations (0.4553 / 0.7268 and 0.0513 /
+0.0191 in the .ci/run of d4e15a0); `signoff sim signoff/avrin.toml model --corner ff_cold` on commit
+00db2ad: cold_start 3.319 us (the cold starts above), bandwidth_least 4.5307 MHz and bandwidth_most
+8.0919 MHz (the least at N = 10 in band 1, the most at N = 10 in band 0), jitter_peaking 1.0113 dB,
+supply_ripple_jitter 0.2499 ps, 863 CPU-s (3.599 us, 4.5805, 8.0981 MHz, 1.0034 dB, 0.221 ps and
+721 CPU-s in the .ci/run of d4e15a0).
 
 Not run here: the self-checking bench around the loop model (tb/, its own runner: tb/README.md); the layout (flow/); a
 reset with fb_clk running at its fastest; gate-level simulation.
