@@ -1,4 +1,4 @@
-# cap_bank: 4-bit binary-weighted switched capacitors on one stage's outputs, with varactor slices switched with the bits
+# cap_bank: 4-bit binary-weighted switched capacitors on one stage's outputs, with varactor slices switched with the bits, and a pair of band 0's own
 
 Ports: `outp outn b0 b1 b2 b3 vctrl vdd vss` (blocks.md's order, with vctrl for the switched varactor
 slices; spice/vco.spice is the one place the cell is used). One bank sits on each of the four ring
