@@ -97,8 +97,13 @@ carry the common mode.
   signoff/avrin.toml vco --corner C`, transistors, 2026-12-22 17:27 UTC; figures before and after in
   docs/failures/capbank-unit-ff-band0.md); the loop fixture's held runs at vmid at ff_cold for the
   capacitor's size (scratch runs, the cell swapped into a1f51ce's netlist, not kept); the logic's bench
-  on the tables of those runs. Not run on this cell: the loop bench (its N = 16 bands, 11 / 13 / 7, keep
-  their counts at vmid within 0.2 %: 64 / 64 / 62 of 64), varactor_peak.sp and vco_lock_op.sp. Run on
+  on the tables of those runs. The loop bench at ss_hot on commit 6ca1091 (`signoff sim
+  signoff/avrin.toml loop --corner ss_hot`, transistors): the search's counts 8 42, 12 58, 14 70, 13 64,
+  band 13 as before, preset 0.3014 V (0.2964), wander 0.513 ps (0.403), static phase 1.271 ps (1.220),
+  spur -78.48 dBc (-78.32), output frequency 1.06 ppm (0.32), model agreement 1.65 % (1.64), duty
+  0.366 % (0.363), 1020 CPU-s (1053), in brackets the .ci/run of d4e15a0. Not run on this cell: the loop
+  bench at tt and ff_cold (their N = 16 bands, 11 and 7, keep their counts at vmid, 64 and 62 of 64),
+  varactor_peak.sp and vco_lock_op.sp. Run on
   00db2ad besides: the model bench at ff_cold (rtl/README.md, "What was run") and the mismatch bench at
   tt (`signoff sim signoff/avrin.toml mismatch --corner tt`: static_phase_error_mismatch 8.624 ps,
   mismatch_ring_start 0 seeds, mismatch_pump_current 16.937 %, 2591 CPU-s; 8.648 ps, 0, 16.940 % and
