@@ -143,17 +143,17 @@ loop_mc: setup all
 # (a failed run is a row of it, never left out). A sweep that came in parts (make ratios RATIO_RUNS=...
 # RATIOS_OUT=DIR, one folder each): `python3 scripts/ratios_table.py --dir DIR_A --dir DIR_B --runs "..."
 # --write docs/datasheet.md`, each run from the first folder that holds it, each row with its commit.
-# RATIO_EXTREMES: the ratio at ss_hot and at ff_cold whose lock point lies nearest its band's end, chosen
-# from the oscillator bench's band ends (its curves at 0.15 V and vdd - 0.15 V) and lock points in the
-# .ci/run of d4e15a0 (spec/vco/CORNER), with the band the loop's own search picks: ss_hot N = 14, band 12
-# (the loop bench's search counts 66 of 64 there, signoff sim of f56c87e; the oscillator bench's own
-# count picks band 11), 3.5 GHz 1.2 % above band 12's bottom, its preset 0.1836 V, 34 mV above the
-# control's low end; ff_cold N = 10, band 0 (69 of 64, the loop bench's search on f56c87e), 2.5 GHz 5.4 %
-# above its bottom (the next nearest there: N = 16, band 7, 11.9 % below its top). Pick them again when
-# the band plan moves. Cost: seven loop runs of 1,100 to 1,400 CPU-s each (N = 10 and 18 at tt: 1,135
-# and 1,248 CPU-s, 19 and 21 minutes of wall, side by side on a shared machine, 92f3142), about 9,000
-# CPU-s, 25 to 40 minutes of wall with 8 cores free.
-RATIO_EXTREMES ?= 14:ss_hot 10:ff_cold
+# RATIO_EXTREMES: the ratio at ss_hot and at ff_cold whose lock point lies nearest its band's end, with
+# the band the loop's own search picks (the fixture's held runs at vmid, the rule of rtl/avrin_params.svh),
+# from the oscillator bench's band ends (its curves at 0.15 V and vdd - 0.15 V) and lock points on
+# 00db2ad (rtl/README.md, "Margins"): ss_hot N = 12, band 9 at 0.432 V, 3.7 % below its top (the least
+# margin of every ratio and corner); ff_cold N = 10, band 0 at 0.335 V, 9.6 % above its bottom (the
+# least at ff_cold; the next, N = 12 and 14, 13.3 %). ss_hot N = 14 (band 11 at 0.419 V, 4.5 % below its
+# top, where the pump's up current is 7 % under its N = 16 value: cells/charge_pump.md) runs as well.
+# Pick them again when the band plan moves. Cost: eight loop runs of 1,100 to 1,400 CPU-s each (N = 10
+# and 18 at tt: 1,135 and 1,248 CPU-s, 19 and 21 minutes of wall, side by side on a shared machine,
+# 92f3142), about 10,000 CPU-s, 25 to 45 minutes of wall with 8 cores free.
+RATIO_EXTREMES ?= 12:ss_hot 14:ss_hot 10:ff_cold
 RATIO_RUNS ?= 10:tt 12:tt 14:tt 16:tt 18:tt $(RATIO_EXTREMES)
 RATIOS_OUT := $(BUILD)/ratios
 .PHONY: ratios

@@ -215,7 +215,7 @@ The tests: the measurement code's own tests, then `signoff run` whole on each co
 
 `make vco` runs the oscillator bench at typical and draws build/plots/tuning_tt.png; `make loop_mc` runs
 the whole loop under mismatch alone at typical (five fixed seeds of the transistor loop, each from its
-own band and preset; a recorded sweep of about 25,000 CPU-s, not CI: see Known issues); `make ratios` runs the transistor loop bench at N = 10, 12, 14, 16 and 18 at tt and at the two extreme runs of RATIO_EXTREMES (ss_hot N = 14, ff_cold N = 10) side by side, and writes their table into the datasheet's section "The loop at every ratio" (a recorded sweep, not CI: seven loop runs of 1,100 to 1,400 CPU-s, about 9,000 CPU-s and 25 to 40 minutes of wall with 8 cores free); `make datasheet RUN1_DIR=DIR RUN1="CI run of X" RUN2_DIR="DIR ..."` renews [the datasheet](docs/datasheet.md)'s
+own band and preset; a recorded sweep of about 25,000 CPU-s, not CI: see Known issues); `make ratios` runs the transistor loop bench at N = 10, 12, 14, 16 and 18 at tt and at the extreme runs of RATIO_EXTREMES (ss_hot N = 12 and 14, ff_cold N = 10) side by side, and writes their table into the datasheet's section "The loop at every ratio" (a recorded sweep, not CI: eight loop runs of 1,100 to 1,400 CPU-s, about 10,000 CPU-s and 25 to 45 minutes of wall with 8 cores free); `make datasheet RUN1_DIR=DIR RUN1="CI run of X" RUN2_DIR="DIR ..."` renews [the datasheet](docs/datasheet.md)'s
 generated parts (the rows at 1x and 2x with their margins and the sign-off's status of each, read from
 the run's report.json, the quantities behind them, and the four plots,
 each plot's run named in docs/plots/NAME.txt) from a 1x sign-off run folder and the 2x folders, each
