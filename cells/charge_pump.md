@@ -154,8 +154,29 @@ interpolated):
 | 18 | 0.3694 V, -1.09 / -1.09, -2.6 / +0.5 | 0.3266 V, -1.28 / -1.26, -6.6 / +2.2 | 0.3757 V, +0.52 / +0.52, -0.9 / +0.3 |
 
 Icp holds within 4 % of its N = 16 value at every lock point but one: ss_hot N = 14 (band 11 at 0.4156 V
-in the oscillator bench's pick), -7.0 %. The loop bench's own search at ss_hot N = 14 picks band 12, whose
-lock point is near 0.18 V (about +2.2 % there); the band plan that is being changed moves these points.
+in the oscillator bench's pick), -7.0 %. The loop bench's own search at ss_hot N = 14 picked band 12 on
+those circuits, whose lock point is near 0.18 V (about +2.2 % there).
+
+On the band plan of 00db2ad (the rule by the margin left and band 0's own pair: rtl/README.md, "Margins";
+the oscillator bench's lock points by the fixture's held runs on 00db2ad, transistors) the loop's own
+search takes ss_hot N = 12 in band 9 at 0.4323 V and N = 14 in band 11 at 0.4191 V, the two with the
+least margin to a band's end (3.7 and 4.5 %). The same cp_dc sweep (7e7a3d2's cell; the currents' path
+is 765310a's too), read at those lock points, as moves from the N = 16 value (0.3232 / 0.2974 / 0.4047 V),
+up / dn (%):
+
+| N | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 10 | 0.3252 V, -0.04 / -0.04 | 0.3499 V, -2.22 / -2.21 | 0.3345 V, +1.15 / +1.15 |
+| 12 | 0.3356 V, -0.25 / -0.25 | 0.4323 V, **-8.54 / -8.64** | 0.3881 V, +0.31 / +0.31 |
+| 14 | 0.3571 V, -0.74 / -0.74 | 0.4191 V, **-7.17 / -7.23** | 0.3806 V, +0.45 / +0.45 |
+| 16 | 0.3232 V, 0 / 0 | 0.2974 V, 0 / 0 | 0.4047 V, 0 / 0 |
+| 18 | 0.3723 V, -1.13 / -1.13 | 0.3323 V, -1.37 / -1.36 | 0.3768 V, +0.51 / +0.51 |
+
+So on the present band plan the aim misses at two lock points, both at ss_hot: N = 12 by 8.5 % and
+N = 14 by 7.2 %. The band rule and the pump pull apart there: the bands that keep the most margin to
+their ends at 3.0 and 3.5 GHz sit above 0.41 V, where the source leaves saturation (Why Icp still
+falls). The loop's gain at those points falls by the same share; the sweep's loop runs at ss_hot N = 12
+and 14 (make ratios, the datasheet's section "The loop at every ratio") show what that costs.
 
 ### Static phase (cp_pulse.sp) and the sag's share
 cp_pulse.sp (40 ps up and dn pulses together at 250 MHz, out on 10 pF; 100 pF up to 7e7a3d2, whose steps of
@@ -306,8 +327,9 @@ tails on vbt are in triode at ss_hot at the lock point (9 mV under; 62 mV under 
 tails at every corner (the pmos pair's common source 0.08 to 0.14 V under vdd).
 
 ## Not met / open (the present cell)
-- Icp within 4 % of its N = 16 value at every lock point: met but at ss_hot N = 14 in the oscillator bench's
-  band (0.4156 V: -7.0 %); the currents hold 4 % up to 0.378 V at ss_hot, 0.451 V at tt, 0.536 V at
+- Icp within 4 % of its N = 16 value at every lock point: met but at ss_hot N = 12 and 14 on the band plan
+  of 00db2ad (0.4323 V: -8.5 %; 0.4191 V: -7.2 %; before that plan, N = 14 at 0.4156 V: -7.0 %); the
+  currents hold 4 % up to 0.378 V at ss_hot, 0.451 V at tt, 0.536 V at
   ff_cold, and fall -23 / -13 / -7 % by vdd - 0.15 V (Why Icp still falls).
 - dmy - out within 5 mV: met at tt and ff_cold over 0.15 V .. vdd - 0.15 V, at ss_hot from 0.17 V up (+5.52 mV
   at 0.15 V).
