@@ -283,6 +283,24 @@ check "pfd_balance: the charge's sign swapped refused (its slopes negative)" [re
 check "pfd_balance: one cycle on the dn side refused" [refused { ::avrin::mblocks::pfd_balance [lrange $pcs 2 end] } "*2 of each*"]
 check "pfd_balance: a garbled cycle refused" [refused { ::avrin::mblocks::pfd_balance [lreplace $pcs 1 1 {x 1 2 3 4 5}] }]
 check "pfd_balance: a short cycle refused" [refused { ::avrin::mblocks::pfd_balance [lreplace $pcs 1 1 {1 2 3}] }]
+# pfd_sides: the kink and the cycles on either side of it; the ss_hot N = 12 case of make ratios on 4a2a107
+# (d_up - d_dn = 3.7 ps, offsets -8 .. +8 ps: one cycle above the kink), and pfd_offsets_about's shift
+check "pfd_sides: the kink +1.6 ps, 3 cycles above it and 3 below" [ok { lassign [::avrin::mblocks::pfd_sides $pcs] ek np nn; expr {[near $ek 1.6e-12 1e-18] && $np == 3 && $nn == 3} }]
+proc pfd_cyc37 {e} { return [list $e 63.7e-12 60.0e-12 60e-12 60e-12 [expr {55e-6 * ($e - 3.7e-12)}]] }
+set pc37 [lmap e {-8.2e-12 -4.27e-12 -2.31e-12 1.28e-12 3.53e-12 7.70e-12} { pfd_cyc37 $e }]
+check "pfd_sides: the kink at +3.7 ps, 1 cycle above it and 5 below (the fit refuses it)" [ok { lassign [::avrin::mblocks::pfd_sides $pc37] ek np nn; expr {[near $ek 3.7e-12 1e-18] && $np == 1 && $nn == 5} }]
+check "pfd_sides: the same cycles in another order" [ok { lassign [::avrin::mblocks::pfd_sides [lreverse $pc37]] ek np nn; expr {[near $ek 3.7e-12 1e-18] && $np == 1 && $nn == 5} }]
+check "pfd_balance: those cycles refused" [refused { ::avrin::mblocks::pfd_balance $pc37 } "*1 cycles with up*5 with dn*"]
+check "pfd_sides: no cycle refused" [refused { ::avrin::mblocks::pfd_sides {} } "*no cycle*"]
+check "pfd_sides: a garbled cycle refused" [refused { ::avrin::mblocks::pfd_sides [lreplace $pcs 1 1 {x 1 2 3 4 5}] }]
+check "pfd_sides: a short cycle refused" [refused { ::avrin::mblocks::pfd_sides [lreplace $pcs 1 1 {1 2 3}] }]
+set shifted [::avrin::mblocks::pfd_offsets_about {0 -8e-12 -4e-12 -2e-12 2e-12 4e-12 8e-12} 3.7e-12]
+check "pfd_offsets_about: every offset +3.7 ps, the clearing cycle's too" [ok { expr {[llength $shifted] == 7 && [near [lindex $shifted 0] 3.7e-12 1e-18] && [near [lindex $shifted 1] -4.3e-12 1e-18] && [near [lindex $shifted 6] 11.7e-12 1e-18]} }]
+check "pfd_offsets_about: a negative kink shifts down" [ok { near [lindex [::avrin::mblocks::pfd_offsets_about {2e-12} -1.5e-12] 0] 0.5e-12 1e-18 }]
+set pcs_about [lmap e [lrange $shifted 1 end] { pfd_cyc37 $e }]
+check "pfd_sides: about the kink, 3 cycles a side" [ok { lassign [::avrin::mblocks::pfd_sides $pcs_about] ek np nn; expr {$np == 3 && $nn == 3} }]
+check "pfd_offsets_about: a garbled kink refused" [refused { ::avrin::mblocks::pfd_offsets_about {0 1e-12} x }]
+check "pfd_offsets_about: a garbled offset refused" [refused { ::avrin::mblocks::pfd_offsets_about {0 y} 1e-12 }]
 check "solve3: a known system" [ok { expr {[::avrin::mblocks::solve3 {{2 0 0} {0 0 4} {0 3 0}} {2 8 6}] eq {1.0 2.0 2.0}} }]
 check "solve3: a singular system refused" [refused { ::avrin::mblocks::solve3 {{1 2 3} {2 4 6} {0 0 1}} {1 2 3} } "*singular*"]
 

@@ -2100,6 +2100,34 @@ proc ::avrin::mblocks::pfd_cycles {ref fb up_rise up_fall dn_rise dn_fall times 
     return $out
 }
 
+# pfd_sides CYCLES -> {e_kink n_up n_dn}: where the two pulses rise together (the mean of d_up - d_dn over
+# CYCLES, pfd_cycles's {e d_up d_dn w_up w_dn q}) and how many cycles lie on either side of it (e above it:
+# up the longer pulse; below: dn). pfd_balance needs 2 a side. Refused: no cycle, a garbled cycle.
+proc ::avrin::mblocks::pfd_sides {cycles} {
+    if {![llength $cycles]} { error "avrin::mblocks: pfd_sides: no cycle" }
+    set dk 0.0
+    set es {}
+    foreach c $cycles {
+        if {[llength $c] != 6} { error "avrin::mblocks: pfd_sides: a cycle is not {e d_up d_dn w_up w_dn q}: '$c'" }
+        set c [lmap x $c { num $x "a cycle's figure" }]
+        lappend es [lindex $c 0]
+        set dk [expr {$dk + [lindex $c 1] - [lindex $c 2]}]
+    }
+    set ek [expr {$dk / [llength $cycles]}]
+    set np 0; set nn 0
+    foreach e $es { if {$e > $ek} { incr np } elseif {$e < $ek} { incr nn } }
+    return [list $ek $np $nn]
+}
+
+# pfd_offsets_about OFFS EK -> OFFS (s, ref ahead of fb, PFDL_OFFS's form) shifted by EK (s), so that the
+# cycles' phase errors, which follow the offsets within a fraction of a ps (7c4bcf3's and this tree's
+# runs), lie about the kink EK instead of about 0: the first (clearing) cycle shifts with the rest.
+# Refused: a garbled offset or EK.
+proc ::avrin::mblocks::pfd_offsets_about {offs ek} {
+    set ek [num $ek EK]
+    return [lmap o $offs { expr {[num $o "an offset"] + $ek} }]
+}
+
 # pfd_balance CYCLES -> dict: q_rst (the net charge a cycle at e = 0), i_up_eff and i_dn_eff (the charge's
 # slopes against e where up is the longer pulse and where dn is: the pump's current as its pulses give
 # it), e_kink (where the two pulses rise together: the mean of d_up - d_dn), fit_rms (the cycles' scatter
@@ -2201,19 +2229,31 @@ proc ::avrin::mblocks::job_pfd_loop {corner vout} {
     foreach x [::avrin::meas::edges $t [dict get $w v(fb)] $h rise] { if {$x > $PFDL_T0} { lappend fbe $x } }
     if {[llength $fbe] < 1} { error "m_pfdl_find: no divided edge after [expr {$PFDL_T0 * 1e9}] ns" }
     set tdiv [expr {2.0 * $M_DIV / $F_DIV}]
-    set refs {}
-    set k 0
-    foreach off $PFDL_OFFS { lappend refs [expr {[lindex $fbe 0] + $k * $tdiv - $off - $path}]; incr k }
-    set tstop [expr {[lindex $fbe 0] + ($k - 1) * $tdiv + $tref}]
-    # the PFD held clear until half a period before the first (clearing) cycle's divided edge, as hold
-    # holds it until the loop's first comparison: from the operating point alone it held up (tt, ff_cold)
-    # or dn (ss_hot, a divided edge at 4 ns) for 4 to 7 ns before that cycle
-    lassign [simulate $corner m_pfdl [list ::avrin::mblocks::deck_pfd_loop $corner $vout $refs [expr {[lindex $fbe 0] - $tref / 2}] $tstop]] w
-    set t [dict get $w time]
-    set cyc [pfd_cycles [::avrin::meas::edges $t [dict get $w v(ref)] $h rise] [::avrin::meas::edges $t [dict get $w v(fb)] $h rise] \
-        [::avrin::meas::edges $t [dict get $w v(up)] $h rise] [::avrin::meas::edges $t [dict get $w v(up)] $h fall] \
-        [::avrin::meas::edges $t [dict get $w v(dn)] $h rise] [::avrin::meas::edges $t [dict get $w v(dn)] $h fall] \
-        $t [dict get $w i(vout)] $tref]
+    # The cycles' offsets lie about e = 0; the kink (where the pulses rise together) lies 1.6 ps (tt) to
+    # 3.7 ps (ss_hot, N = 12: make ratios on 4a2a107, where +4 ps left one cycle above it) away. Where a
+    # side holds fewer than the fit's 2 cycles, the run is made once more with the offsets about the kink
+    # that the first run found (m_pfdl_about); where the first run serves (every corner at N = 16 in the
+    # .ci/run of d4e15a0) it is the only one.
+    set offs $PFDL_OFFS
+    foreach name {m_pfdl m_pfdl_about} {
+        set refs {}
+        set k 0
+        foreach off $offs { lappend refs [expr {[lindex $fbe 0] + $k * $tdiv - $off - $path}]; incr k }
+        set tstop [expr {[lindex $fbe 0] + ($k - 1) * $tdiv + $tref}]
+        # the PFD held clear until half a period before the first (clearing) cycle's divided edge, as hold
+        # holds it until the loop's first comparison: from the operating point alone it held up (tt, ff_cold)
+        # or dn (ss_hot, a divided edge at 4 ns) for 4 to 7 ns before that cycle
+        lassign [simulate $corner $name [list ::avrin::mblocks::deck_pfd_loop $corner $vout $refs [expr {[lindex $fbe 0] - $tref / 2}] $tstop]] w
+        set t [dict get $w time]
+        set cyc [pfd_cycles [::avrin::meas::edges $t [dict get $w v(ref)] $h rise] [::avrin::meas::edges $t [dict get $w v(fb)] $h rise] \
+            [::avrin::meas::edges $t [dict get $w v(up)] $h rise] [::avrin::meas::edges $t [dict get $w v(up)] $h fall] \
+            [::avrin::meas::edges $t [dict get $w v(dn)] $h rise] [::avrin::meas::edges $t [dict get $w v(dn)] $h fall] \
+            $t [dict get $w i(vout)] $tref]
+        lassign [pfd_sides $cyc] ek np nn
+        if {($np >= 2 && $nn >= 2) || $name eq "m_pfdl_about"} break
+        puts [format "note: %s: %d cycles above the kink (%+.2f ps) and %d below; run again with the offsets about it" $name $np [expr {$ek * 1e12}] $nn]
+        set offs [pfd_offsets_about $PFDL_OFFS $ek]
+    }
     set out [pfd_balance $cyc]
     dict set out path_s $path
     dict set out q_rst_v $vout
