@@ -6,7 +6,9 @@
 * dmy held at out by the buffer), copy XB with both on (up = dn = 1: the PFD's reset pulse, source and
 * sink through out). vlock by corner (the deck tells the corners by vdd: 0.665 V ss_hot, 0.735 V ff_cold,
 * else tt): the oscillator bench's N = 16 lock points (band 11 / 13 / 7 at tt / ss_hot / ff_cold, the
-* parabola's vctrl for 4 GHz in that band), as its command.log gives them in the .ci/run of d4e15a0.
+* parabola's vctrl for 4 GHz in that band), 0.3232 / 0.2974 / 0.4047 V, from `signoff sim
+* signoff/avrin.toml vco --corner C` on commit 00db2ad (transistors; the bands by the loop fixture's held
+* runs at vmid). The .ci/run of d4e15a0 gave 0.3209 / 0.2926 / 0.4041 V.
 * The devices' own figures are BSIM-CMG's operating-point values (ngspice 45, the kit's OSDI model): ids
 * (an instance's current without its multiplicity m), vdssat, gm, gds.
 * Prints, for XO (o_) and XB (b_): n1_vds_v and n1_vdssat_v (the source N1: |Vds| and its vdssat's
@@ -20,7 +22,7 @@
 .include corner.spice
 .include $ROOT/build/netlists/bias_cgm.spice
 .include $ROOT/build/netlists/charge_pump.spice
-.param vlock={vdd < 0.68 ? 0.2926 : (vdd > 0.72 ? 0.4041 : 0.3209)}
+.param vlock={vdd < 0.68 ? 0.2974 : (vdd > 0.72 ? 0.4047 : 0.3232)}
 .options method=trap reltol=1e-5
 Vdd vdd 0 {vdd}
 XB0 vdd vbn vbp vmid vcm vdd 0 bias_cgm

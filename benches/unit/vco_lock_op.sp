@@ -11,12 +11,19 @@
 * Frequency: the ring's outputs' differential crossing, 8 cycles from the 3rd rising one after 7 ns (the
 * bias settles after the ring's start, as in the oscillator fixture, benches/lib/fixture.tcl), trap, 5 ps
 * largest step (the fixture's TMAX_DEFAULT).
-* The band: the logic's rule (rtl/avrin_params.svh, SEARCH_WINDOW 64, BAND_DOWN_PCT 8, BAND_UP_PCT 9;
-* benches/lib/fixture.tcl has it in words), with the count C = floor(64 f / 4 GHz) at vmid: successive
-* approximation over the four bits keeps a code that is slow (C < 64), giving k_s; k_hi = k_s + 1 is
-* taken iff (C_hi - 64) x 9 <= (64 - C_lo) x 8. This deck does not handle every code fast or slow (it
-* stops with a message). The lock control: secant steps on f(vctrl) = 4 GHz from vmid, four runs.
-* Prints: vmid_v, f_vmid_bK (GHz, each band tried at vmid), band, vlock_v, f_lock_ghz (the last run's f),
+* The band: the logic's rule (rtl/avrin_params.svh; benches/lib/fixture.tcl, band_choice, has it in
+* words), its numbers read from that file when the deck starts (benches/unit/band_rule.tcl, through
+* ngspice's shell and source; a missing file or number stops the deck), never copied here. The count at
+* vmid is C = floor(W f / 4 GHz), W = SEARCH_WINDOW; successive approximation over the four bits keeps a
+* trial code that is slow (C < W), giving k_s; code 0 is counted when no trial was slow. The candidates
+* k_lo = k_s and k_hi = k_s + 1 (k_hi = 0 alone where code 0 is fast, k_lo = 15 alone where every code
+* is slow), with e_hi = C_hi - W and e_lo = W - C_lo: k_hi iff
+* (e_lo - e_hi - 1) x 100 >= (BAND_REACH_UP_PCT - BAND_REACH_DOWN_PCT) x W. The choice must hold the
+* target, e_hi x 100 < BAND_DOWN_PCT x W (k_hi) or e_lo x 100 < BAND_UP_PCT x W (k_lo), else the deck
+* stops ("calibration failed"). The counts are the deck's own runs (its load, above), not the loop
+* fixture's held runs, so a count at a step's boundary may differ by one from the loop bench's.
+* The lock control: secant steps on f(vctrl) = 4 GHz from vmid, four runs.
+* Prints: vmid_v, f_vmid_bK (GHz, each band tried at vmid), k_lo, c_lo, k_hi, c_hi (-1 where none), band, vlock_v, f_lock_ghz (the last run's f),
 * then at the lock point (lock_*), stage 4's varactor: the peak gate voltage against the body (vss) of
 * the vdd-biased slices N1..N4 (gpK, outp's side) and N7, N10 (outn's side), N1's least, the cm-biased
 * slices N5, N6 (bias from bias_cgm's vcm, the outputs' common mode's replica), outp's peak and least, vcm's
@@ -69,6 +76,12 @@ cw10 q2b 0 {cwire}
 .ic v(outp)={vdd} v(outn)={vdd-0.3}
 .control
 set wr_singlescale
+* the logic's rule numbers (rtl/avrin_params.svh), as let lines in rule.ctl; source makes a circuit of
+* that file, which remcirc removes, leaving this deck's circuit the current one
+shell rm -f rule.ctl
+shell tclsh $ROOT/benches/unit/band_rule.tcl $ROOT rule.ctl
+source rule.ctl
+remcirc
 let ftarget = 4e9
 * ---- the band search at vmid ----
 alterparam vsel = 1
@@ -98,34 +111,85 @@ foreach bit 8 4 2 1
   let vmid_v = $vms
 end
 echo "vmid_v = $&vmid_v"
+let klo = -1
+let khi = -1
+let clo = -1
+let chi = -1
 if code = 0
-  echo "band search: no slow code found (code 0 not tried); stopping"
-  quit 1
+* no trial was slow: code 0 was never counted
+  alterparam code = 0
+  reset
+  tran 1p 12n 0 5p
+  meas tran ta when v(outp)=v(outn) rise=3 from=7n
+  meas tran tb when v(outp)=v(outn) rise=11 from=7n
+  let fv = 8/(tb-ta)
+  let fg = fv/1e9
+  echo "f_vmid_b0 = $&fg"
+  set f0s = "$&fv"
+  setplot const
+  let c0 = floor(search_window*$f0s/ftarget)
+  if c0 >= search_window
+    let khi = 0
+    let chi = c0
+    let fkhi = $f0s
+  else
+    let klo = 0
+    let clo = c0
+    let fks = $f0s
+  end
+else
+  let klo = code
+  let clo = floor(search_window*fks/ftarget)
 end
-if code = 15
-  echo "band search: every code slow; stopping"
-  quit 1
+if klo >= 0
+  if klo < 15
+    let khi = klo + 1
+    alterparam code = $&khi
+    reset
+    tran 1p 12n 0 5p
+    meas tran ta when v(outp)=v(outn) rise=3 from=7n
+    meas tran tb when v(outp)=v(outn) rise=11 from=7n
+    let fv = 8/(tb-ta)
+    let fg = fv/1e9
+    echo "f_vmid_b$&khi = $&fg"
+    set fhs = "$&fv"
+    setplot const
+    let fkhi = $fhs
+    let chi = floor(search_window*fkhi/ftarget)
+  end
 end
-let khi = code + 1
-alterparam code = $&khi
-reset
-tran 1p 12n 0 5p
-meas tran ta when v(outp)=v(outn) rise=3 from=7n
-meas tran tb when v(outp)=v(outn) rise=11 from=7n
-let fv = 8/(tb-ta)
-let fg = fv/1e9
-echo "f_vmid_b$&khi = $&fg"
-set fhs = "$&fv"
-setplot const
-let fkhi = $fhs
-let clo = floor(64*fks/ftarget)
-let chi = floor(64*fkhi/ftarget)
-if (chi - 64)*9 <= (64 - clo)*8
+echo "k_lo = $&klo"
+echo "c_lo = $&clo"
+echo "k_hi = $&khi"
+echo "c_hi = $&chi"
+let elo = search_window - clo
+let ehi = chi - search_window
+let ishi = 0
+if khi < 0
+  let ishi = 0
+else
+  if klo < 0
+    let ishi = 1
+  else
+    if (elo - ehi - 1)*100 >= (band_reach_up_pct - band_reach_down_pct)*search_window
+      let ishi = 1
+    end
+  end
+end
+if ishi = 1
   let band = khi
   let f0 = fkhi
+  if ehi*100 >= band_down_pct*search_window
+    echo "calibration failed: band $&khi counts $&chi of $&search_window at vmid (fast; BAND_DOWN_PCT $&band_down_pct %)"
+    quit 1
+  end
 else
-  let band = code
+  let band = klo
   let f0 = fks
+  if elo*100 >= band_up_pct*search_window
+    echo "calibration failed: band $&klo counts $&clo of $&search_window at vmid (slow; BAND_UP_PCT $&band_up_pct %)"
+    quit 1
+  end
 end
 echo "band = $&band"
 * ---- the lock control: secant on f(vctrl) = 4 GHz, from vmid ----
