@@ -55,7 +55,7 @@ the ring's tails and cascodes and to both out_buffers, vcm to the varactors' cm-
 | pfd | cells/pfd.sch | tri-state PFD of two static resettable flip-flops, AND reset with delay (44 ps pulses at tt); `wide` flags pulses longer than about 150 ps |
 | charge_pump | cells/charge_pump.sch | current steering: the source N1 (37 units of 1 fin, l=80n) mirrors bias_cgm's pmos core gate through vbp, with no reference mirror of its own; the sink N2 (36 units, l=160n) is matched to the source by a replica at twice the scale (NR1 74, NR2 72 units) and an amplifier loop; the dummy node held at the output by a buffer whose mirrors are 64 fins of slvt l=80n, its pairs and mirrors arrays of 4-fin units (since 7e7a3d2 and 765310a: dmy − out within −2.3 .. +2.9 / −2.3 .. +5.5 / −2.1 .. +2.3 mV over 0.15 V .. vdd − 0.15 V at tt / ss_hot / ff_cold, −61 / −77 / −47 mV at the top before); 40 transistor instances, 331 units. Icp (up held) at the N = 16 lock points 51.17 / 60.14 / 46.16 µA at tt / ss_hot / ff_cold, within 4 % of that up to 0.451 / 0.378 / 0.536 V of vctrl and −13 / −23 / −7 % at vdd − 0.15 V (benches/unit/cp_dc.sp on 7e7a3d2, transistors; the lock points of the `.ci/run` of d4e15a0); cp_pulse's static phase −0.17 / +0.22 / −0.05 ps at vdd − 0.15 V (−6.49 / −7.66 / −5.26 before); under mismatch its down current's sigma 9.9 % at tt, 80 seeds (benches/unit/cp_icp_mc.tcl on ef6be5b; cells/charge_pump.md) |
 | loop_filter | cells/loop_filter.sch | R1 5.1k in series with C1 79p, C2 0.8p, then R3 1.0k and C3 0.2p, capacitors to vdd (R1 set for 8 MHz at tt, N = 16, on the model bench's block runs: cells/loop_filter.md); R4 100M from vctrl to vmid (the DC path for the operating point); `hold` presets vctrl, the pump's node and C1's node n1 to vmid by three switches, the third (on n1, 24 fins) so that C1 is preset straight from vmid, not through R1: vctrl within 1 mV 520 / 710 / 386 ns and n1 548 / 753 / 402 ns after en at tt / ss_hot / ff_cold, before the search starts at 1.024 us (benches/unit/filter_preset.sp on 2c67a29, transistors; 2440 / 3408 / 1692 ns for vctrl on the cells before: docs/failures/filter-preset-into-search.md) |
-| ring_stage, cap_bank, varactor | cells/*.sch, level spice/vco.spice | four resistor-loaded stages (750 Ω; 521.4 / 521.4 / 544.0 µA a stage at DC at tt / ss_hot / ff_cold, benches/unit/ring_bias_op.sp on 6342bd6, transistors, cells/ring_stage.md), 4-bit binary cap bank, on every stage a varactor of AC-coupled slices of four threshold flavours whose C-V steps are staggered over the control range (the vdd-biased slices biased from vdd, the cm-biased ones from bias_cgm's vcm), and slices switched with the bank's bits, so that Kvco/f holds over the control range and from band to band (cells/varactor.md) |
+| ring_stage, cap_bank, varactor | cells/*.sch, level spice/vco.spice | four resistor-loaded stages (750 Ω; 521.3 / 520.9 / 544.8 µA a stage at DC at tt / ss_hot / ff_cold, benches/unit/ring_bias_op.sp on 4a2a107, transistors, cells/ring_stage.md), 4-bit binary cap bank (6, 12, 24, 48 fF a side) with band 0's own pair of 9 fF a side, switched on at code 0 alone (a NOR of the band pins), which slows band 0 alone so that it holds 2.5 GHz at ff_cold with 4 counts to spare in the band search (cells/cap_bank.md), on every stage a varactor of AC-coupled slices of four threshold flavours whose C-V steps are staggered over the control range (the vdd-biased slices biased from vdd, the cm-biased ones from bias_cgm's vcm), and slices switched with the bank's bits, so that Kvco/f holds over the control range and from band to band (cells/varactor.md) |
 | out_buffer | cells/out_buffer.sch | CML to CMOS; one drives clk_out, one the divider |
 | div2_tspc, div_counter | cells/*.sch, level spice/divider.spice | TSPC divide-by-2, then a self-starting counter by M = 5..9, output retimed |
 | bias_cgm | cells/bias_cgm.sch | constant-gm bias (K = 64, R1 1570 Ω: I R1 127.1 / 170.6 / 99.0 mV at tt / ss_hot / ff_cold, benches/unit/bias_core_op.sp on 7e7a3d2, transistors) with start-up and enable; vbn from a replica of 5 units of 1 fin fed half by the core's current (~T/R) and half by RX 24k (~1/R), so that a ring stage draws the same at tt and ss_hot, leaving through a 50 kΩ / 10 pF filter with a start-up bypass; vbp the core's pmos gate (through 1 kΩ), which the pump mirrors: 0.349 / 0.305 / 0.385 V (benches/unit/cp_lock_op.sp on 7e7a3d2); vmid about vdd − 0.35 V, a pmos diode on a sink of about 122 µA (twice the fins a unit since 2c67a29, the same units and density), whose pull-down slews the filter's preset from vdd; vcm, a cascoded replica of the ring's output common mode for the varactor's cm-biased slices (an added output, before vdd: ports en vbn vbp vmid vcm vdd vss); 40 transistor instances, 268 units; its vbn noise is part of the random-jitter estimate |
@@ -389,8 +389,9 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   sample: the pump's own DC form (benches/unit/cp_icp_mc.tcl, 80 seeds, on ef6be5b with the K = 8
   core) gave a sigma of 9.9 % and worsts of 18.6 to 34.1 % in four blocks of 20.
 - The pump's and the bias core's matched devices are arrays of units drawn as one instance of
-  multiplicity m; the nominal benches simulate 40 and 40 instances where the units are 255 (pump) and
-  268 (bias), and only the mismatch writer (benches/lib/mismatch.tcl) expands them (both forms gave the
+  multiplicity m; the nominal benches simulate 40 and 40 instances where the units are 331 (pump) and
+  268 (bias; both counted from the netlists xschem writes, build/netlists/charge_pump.spice and
+  bias_cgm.spice, on 4a2a107), and only the mismatch writer (benches/lib/mismatch.tcl) expands them (both forms gave the
   same currents within 2e-4 %: benches/unit/cp_mform.tcl at tt on e576a33).
 - **The whole loop under mismatch (`make loop_mc`) ran once**, on a clean clone of a1ab20f, whose
   circuits are be78774's, earlier than this tree's (tt, five seeds, transistors; 24,828 CPU-s): static phase 1.41 / 15.69 / 38.81 / 8.47 / 10.34 ps. Seed 3 ran with

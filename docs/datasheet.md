@@ -75,7 +75,7 @@ the reason for each size and what was simulated):
 | charge_pump | cells/charge_pump.sch (40 transistor instances, 331 units, arrays of unit devices) | current steering: the source N1 (37 units of pmos_lvt l=80n, 1 fin) mirrors bias_cgm's pmos core gate through vbp, with no reference mirror of its own (its vbn port is not used inside the cell); the sink N2 (36 units of nmos_lvt l=160n, 1 fin) follows the source at the output's voltage through a replica at twice the scale (NR1 74, NR2 72 units) and an amplifier loop; switches 32 (pmos) and 16 (nmos) fins; the dummy node held at the output by a unity-gain buffer whose mirrors are 64 fins of slvt l=80n (its pairs and mirrors arrays of 4-fin units), within −2.3 .. +5.5 mV of it over 0.15 V .. vdd − 0.15 V at the three corners; Icp (up held) at the N = 16 lock points 51.17 / 60.14 / 46.16 µA at tt / ss_hot / ff_cold, within 4 % of that up to 0.451 / 0.378 / 0.536 V of vctrl (benches/unit/cp_dc.sp on 7e7a3d2, transistors, cells/charge_pump.md) |
 | loop_filter | cells/loop_filter.sch | R1 5.1 kΩ in series with C1 79 pF, C2 0.8 pF, then R3 1.0 kΩ and C3 0.2 pF; every capacitor returns to vdd; R4 100 MΩ from vctrl to vmid (a DC path, section 8); `hold` ties in and vctrl to vmid through two transmission gates of 8 fins |
 | ring_stage × 4 | cells/ring_stage.sch, level spice/vco.spice | pair nmos_slvt 120 fins, cascode nmos_slvt 320 fins on vbn, tail nmos_lvt l=40n 8 units of 14 fins mirrored from vbn, loads 750 Ω and 24 fF; about 523 µA a stage at tt (section 7) |
-| cap_bank × 4 | cells/cap_bank.sch | 4-bit binary bank on each stage's outputs (6, 12, 24, 48 fF a side, a series switch and pull-downs per bit), with varactor slices switched with the bits so that the tuning capacitance follows the band's |
+| cap_bank × 4 | cells/cap_bank.sch | 4-bit binary bank on each stage's outputs (6, 12, 24, 48 fF a side, a series switch and pull-downs per bit), with varactor slices switched with the bits so that the tuning capacitance follows the band's; and band 0's own pair, 9 fF a side through a 2-fin switch, on at code 0 alone (z0, a NOR of the band pins: four nmos of 1 fin and 1 MΩ from vdd, 0.7 µA a bank in bands 1 to 15), which slows band 0 alone: at ff_cold, N = 10, band 0 counts 65 of 64 at vmid (69 without the pair, one count from a failed calibration) |
 | varactor × 4 | cells/varactor.sch | six AC-coupled inversion-mode slices a side (nmos slvt 56, lvt 32, rvt 64, sram 24 fins biased from vdd; rvt 68, sram 58 from the outputs' common mode), l=60n, their C-V steps staggered over the control range; channels on vctrl |
 | out_buffer × 2 | cells/out_buffer.sch | CML to CMOS: two mirror-loaded nmos pairs (tails of 2 units of 5 fins on vbn), cross-coupled inverters for the duty cycle, a final inverter of 8/10 fins; one drives clk_out, one the divider |
 | div2_tspc | cells/div2_tspc.sch (13 transistors) | nine-transistor TSPC divide-by-2 and two output inverters |
@@ -138,7 +138,7 @@ Modes (the sequencer; rtl/README.md gives the rules in full, rtl/avrin_params.sv
 |---|---|---|---|---|
 | OFF | 0 | 1 | 0 | to BIAS once CTRL.enable is 1 (its reset value) |
 | BIAS | 1 | 1 | 0 | after 256 cycles (1.024 µs): to SEARCH, or with manual to TRACK on BAND's code |
-| SEARCH | 1 | 1 | 0 | successive approximation over the four bits, the fb count against 64 reference cycles at vctrl = vmid, then the nearer of two neighbouring codes by the rule of BAND_DOWN_PCT and BAND_UP_PCT; 1.192 µs (1.488 µs where code 0 is measured); to TRACK, or to CALFAIL if no band holds N × 250 MHz |
+| SEARCH | 1 | 1 | 0 | successive approximation over the four bits, the fb count against 64 reference cycles at vctrl = vmid, then of the two neighbouring codes (the highest slow one and the next) the one with the larger margin left to its end of the control range, by the reach from vmid that the rule assumes (BAND_REACH_DOWN_PCT 6 below, BAND_REACH_UP_PCT 10 above, % of the target, ss_hot's least reach; counts e_hi fast and e_lo slow of 64: the fast code iff e_lo − e_hi ≥ 4), accepted within BAND_DOWN_PCT 8 (fast) or BAND_UP_PCT 9 (slow) of the target (rtl/avrin_params.svh, rtl/README.md); 1.192 µs (1.488 µs where code 0 is measured); to TRACK, or to CALFAIL if no band holds N × 250 MHz |
 | TRACK | 1 | 0 | 0 | to LOCKED after 7 clean cycles in a row, counted from 64 cycles after hold falls; after 512 cycles without lock, to SEARCH again |
 | LOCKED | 1 | 0 | 1 | a wide cycle: lock 0, STATUS.lol set, back to TRACK |
 | CALFAIL | 1 | 1 | 0 | STATUS.cal_failed; stays until a retune or enable 0 |
@@ -718,9 +718,10 @@ Values (cells/loop_filter.sch, nominal; × rscale and cscale at the corners):
 **The loop filter's capacitance is 80.0 pF** (C1 + C2 + C3), 98.8 % of it C1. The other capacitors of
 the IP (every one ideal, nominal, wire loads aside, from the schematics): bias_cgm 22.53 pF (its vbn
 filter's CF 10 pF, vcm's CV 10 pF, the core's C2 2 pF, CT 330 fF, C1 and C3 100 fF each), the charge pump
-0.70 pF (C1 200 fF on the dummy node, C2 500 fF on the matching loop's gate), the four cap banks 0.99 pF, the four varactors' coupling
-capacitors 0.36 pF, the four ring stages' fixed loads 0.19 pF, the PFD 0.012 pF: **104.8 pF in all**
-(the netlists of 7e7a3d2; 93.0 pF was written when bias_cgm's part was 10.73 pF, before its C2 of 2 pF
+0.70 pF (C1 200 fF on the dummy node, C2 500 fF on the matching loop's gate), the four cap banks 1.06 pF (band 0's own pairs, 2 x 9 fF a bank, 72 fF of it), the four varactors' coupling
+capacitors 0.36 pF, the four ring stages' fixed loads 0.19 pF, the PFD 0.012 pF: **104.9 pF in all**
+(the netlists of 7e7a3d2, and the cap bank's of 4a2a107, 265.5 fF a bank; 104.8 pF with the bank before
+band 0's pair; 93.0 pF was written when bias_cgm's part was 10.73 pF, before its C2 of 2 pF
 and vcm's CV of 10 pF).
 
 **Area, at a stated density (an assumption, not a kit figure: ASAP7 has no capacitor).** At a
@@ -771,9 +772,10 @@ checked against the run's). Each source's share of the variance is in the quanti
 
 **The routed logic** (the kit's stock OpenROAD flow on avrin_ctrl; its slack and violation rows are in
 the table): docs/plots/logic_layout.png, by scripts/plot_layout.tcl from the flow bench's database;
-where a run holds none, the picture is kept and its line says from which run it is. Since a47fd8a the
-logic has changed in one of the band rule's numbers alone (BAND_DOWN_PCT, 6 then 8,
-rtl/avrin_params.svh).
+where a run holds none, the picture is kept and its line says from which run it is. The logic drawn is
+d4e15a0's; since then its band choice has changed (3fdb45a: the choice by the margin left, with two more
+numbers, BAND_REACH_DOWN_PCT and BAND_REACH_UP_PCT, rtl/avrin_params.svh), and the flow has not been
+run on this tree's logic for this text.
 
 ![the routed logic](plots/logic_layout.png)
 
@@ -903,6 +905,23 @@ with the ±15 % spread of the specification.
 - **The cap bank's off bits** sit at vss and swing about 0.1 V below the off switches' gates at
   ss_hot: 1.3 µA at the peak against a 492 µA tail, with no drift or noise measurable from it
   (benches/unit/capbank_off.sp).
+- **The band plan's margins** (`signoff sim signoff/avrin.toml vco --corner C` on 00db2ad, transistors;
+  each ratio's band as the loop bench's search picks it, on the loop fixture's held runs at vmid, its
+  target against the band's held ends at vctrl 0.15 V and vdd − 0.15 V; rtl/README.md, "Margins"): the
+  least margin to a band's end is 3.7 % of the target, at ss_hot N = 12 (band 9 at 0.432 V, 3.7 % below
+  its top), then 4.5 % at ss_hot N = 14 (band 11), and at least 5.5 % everywhere else (8.2 % or more at
+  tt, 9.6 % or more at ff_cold). Its cause is the bands' plan at ss_hot, not the rule: 3.0 and 3.5 GHz
+  lie near the middle of the overlaps of bands 9 and 10 and of 11 and 12, 6.8 and 5.8 % of the target
+  wide, so no band keeps much more than half of that; 5 % there would need a wider control range or more
+  overlap at those pairs (the varactor or the bank's steps), not another rule. The rule before (the
+  weighted shares of BAND_DOWN_PCT and BAND_UP_PCT) took band 12 at ss_hot N = 14, 1.4 % above its low
+  end.
+- **Band 0 at ff_cold** (N = 10, the one corner where band 0 alone holds 2.5 GHz): 65 of 64 at vmid in
+  the loop fixture's held run (2.5730 GHz), where the rule accepts up to 69: 4 counts to spare (3 where
+  the logic counts one more); band_low 2.2592 GHz, so band 0 holds 2.5 GHz 9.6 % above its low end
+  (5.1 % and 69 of 64 before band 0's own pair, the `.ci/run` of d4e15a0). The price is the overlap of
+  bands 0 and 1, the least of all pairs at ss_hot: 18.2 % against the 15 % limit (64.6 % before); that
+  pair spans 1.49 to 1.69 GHz there, below every ratio's target (docs/failures/capbank-unit-ff-band0.md).
 - **The register block**: a write in the first two reference edges after reset is lost.
 - **CI cost**: 2045 s of wall time and 10,810 CPU-s for the `.ci/run` of d4e15a0, alone on the machine,
   within the aims of 60 minutes and 17,000 CPU-s (2708 s and 14,524 CPU-s for that of 9894128, the same
