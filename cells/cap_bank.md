@@ -83,7 +83,8 @@ carry the common mode.
   vco, both out_buffers, div2_tspc; bands 15, 8, 7 and 0 at vctrl 0.15 V and vdd - 0.15 V, 7 to 12 ns
   of a transient from the ring's start; the same within 1 mV with the varactor's withdrawn try of
   docs/failures/vco-varactor-gate-peak.md): the slices of a bit that is on
-  (gk = vdd) reach 0.791 / 0.774 / 0.808 V against the body at tt / ss_hot / ff_cold (band 8 or 7 at
+  (gk = vdd) reach 0.791 / 0.774 / 0.808 V (ae78a09's cells; 0.791 / 0.766 / 0.816 V on 4a2a107,
+  varactor_peak.sp, docs/operating-points.md) against the body at tt / ss_hot / ff_cold (band 8 or 7 at
   the top of the control range, stage 3's sram slice), over the supply's highest 0.735 V at every
   corner, as the varactor's vdd-biased slices (cells/varactor.md). Not repaired: a split of each slice's
   bias resistor (R / 0.87 to gk, R / 0.13 to vss) would keep them within the supply but moves their

@@ -30,8 +30,9 @@ still a port (the pll's and the benches' instance lines are unchanged) but no de
   1 % of the 51.6 uA that the loop filter was designed for. l=80n: at pb's gate voltage the unit's gm/Id is
   about 13.5 /V at tt, about the l=40n unit's at 2.5 uA, but it takes 37 units for the current that 21
   l=40n units would carry (their share of the spread falls by sqrt(37/21)), with less channel-length
-  modulation; its vdssat at ss_hot, 0.255 V, leaves 95 mV of saturation at the ss_hot lock point (the
-  l=160n unit's 0.32 V would not). Icp follows the core's law: 51.18 / 61.14 / 45.90 uA at tt / ss_hot /
+  modulation; its vdssat at ss_hot, 0.255 V, leaves 54 mV of saturation at the ss_hot lock point, 0.2974 V (cp_lock_op.sp
+  on 4a2a107, transistors; 95 mV at ef6be5b's), and none above about 0.37 V there (the l=160n unit's 0.32 V
+  would leave none at the lock point). Icp follows the core's law: 51.18 / 61.14 / 45.90 uA at tt / ss_hot /
   ff_cold; 21 units of l=40n (pb's own unit) gave 52.34 / 61.93 / 46.86 uA in the same deck (a scratch
   netlist), the same ratios to tt within 0.5 point, so the unit's length costs no corner spread.
   The reference is one mirror from the core: the two stages before (vbn's replica, then N17 into N18)
@@ -403,7 +404,8 @@ BSIM-CMG's.
 | amplifier tail NA6 (vbp, 5 fins): current (uA), abs(Vds) / vdssat (V) | 10.5, 0.130 / 0.159 | 12.9, 0.192 / 0.241 | 7.8, 0.062 / 0.111 |
 | buffer tail N12 (vbp, 10 fins): current (uA), abs(Vds) / vdssat (V) | 20.9, 0.130 / 0.159 | 25.5, 0.188 / 0.241 | 15.6, 0.062 / 0.111 |
 
-- The source keeps 95 mV of saturation at the ss_hot lock point (30 mV before) and stays saturated up to
+- (ef6be5b's cell and lock point, 0.2272 V at ss_hot; on 4a2a107 at 0.2974 V the source keeps 54 mV, cp_lock_op.sp,
+  docs/operating-points.md) The source keeps 95 mV of saturation at the ss_hot lock point (30 mV before) and stays saturated up to
   about 0.40 V of vctrl there (0.30 V before): margins +119 / +84 / +56 / +25 / -3 mV at 0.15 / 0.25 / 0.30
   / 0.35 / 0.40 V. At tt it is saturated over the whole range (+27 mV at vdd - 0.15 V), at ff_cold too.
 - The sink is in triode at the ss_hot lock point (67 mV under; 31 mV before: the longer units), saturated
@@ -412,7 +414,8 @@ BSIM-CMG's.
 - The nmos tails on vbt are saturated at tt (+33 mV) and ff_cold (+145 mV); at the ss_hot lock point
   (0.227 V of input) they are in triode (62 mV under): an nmos pair's common source there is 0.06 V, and
   the pmos pair carries the amplifier. The pmos tails are in triode at every corner by 29 to 49 mV (the
-  pmos pair's common source sits 0.13 to 0.19 V under vdd).
+  pmos pair's common source sits 0.13 to 0.19 V under vdd); on 4a2a107 at the present lock points by 30 /
+  103 / 35 mV at tt / ss_hot / ff_cold (cp_lock_op.sp, docs/operating-points.md).
 
 ### Not met / open (that cell)
 - Under mismatch the down current's sigma is 9.9 % at tt (cp_icp_mc, 80 seeds), of which the pump's own

@@ -115,6 +115,8 @@ runs at 4 GHz; then 12 ns transients from the ring's start, figures from 7 ns on
 | band 0 at vctrl 0.15 V: N1 / N4; the bank's slices' largest (V) | 0.760 / 0.764; 0.764 | 0.746 / 0.751; 0.752 | 0.775 / 0.777; 0.778 |
 | band 15 at vctrl vdd - 0.15 V: N1 / N4 (V) | 0.780 / 0.792 | 0.760 / 0.773 | 0.800 / 0.809 |
 
+  (These rows: ae78a09's cells. On 4a2a107, with band 0's own pair in the bank, band 15 at vdd - 0.15 V
+  reads 0.792 / 0.766 / 0.816 V for N4 at tt / ss_hot / ff_cold: vco_lock_op.sp, docs/operating-points.md.)
   At ff_cold the gates reach 0.809 V against their body, 10 % over the highest supply (0.735 V) and 16 %
   over the nominal 0.7 V. outn's side (N7, N10) read the same within 0.1 mV. The gate to channel is less
   (the channel sits at vctrl). docs/operating-points.md has these with the other cells' limits.
@@ -132,6 +134,11 @@ The largest Vgb (gate against the body, vss) of the 32 vdd-biased slices:
 | band 8, vdd - 0.15 V | 0.790 | 0.772 | 0.808 |
 | band 0, vdd - 0.15 V | 0.788 | 0.771 | 0.805 |
 | band 0, 0.15 V | 0.764 | 0.751 | 0.778 |
+
+  (ae78a09's cells. varactor_peak.sp on 4a2a107, the eight cases at nominal vdd: the vdd-biased slices
+  0.793 / 0.766 / 0.818 V at most, the bank's 0.791 / 0.766 / 0.816 V, the switches' gate to xp or xn
+  0.709 / 0.676 / 0.742 V, |Vgs| and |Vgd| 0.631 V at most; docs/operating-points.md, whose note says
+  that the deck's supply-pushing cases did not all run.)
 
   Every vdd-biased slice is over the supply's highest, 0.735 V, in every case at every corner; at
   ff_cold, band 15 at the top: N1 slvt 0.800, N2 lvt 0.808, N3 rvt 0.810, N4 sram 0.810 V. Their |Vgs|
