@@ -652,8 +652,9 @@ gave its figures, but the model beside it did not run (the model's PFD fit had o
 of its kink: docs/failures/model-pfd-kink-offsets.md), and `signoff sim` failed the run (1,116 CPU-s).
 Its row is the rerun after that fix, `make ratios RATIO_RUNS=12:ss_hot` on 5c9572d, alone: its
 transistor figures are the first run's to the printed digit, its model gap 2.14 %. 4a2a107 and
-5c9572d have the same circuits and loop decks as the sign-off's tree (the later commits change the
-model's PFD fit where a side is short, a unit deck, tests and notes).
+5c9572d have the circuits and the transistor loop's decks of the sign-off's tree (5c9572d adds the
+model's second PFD run where a side is short; the commits after it change two unit decks, tests and
+notes).
 
 The extreme runs (the Makefile's RATIO_EXTREMES) are the ratios whose lock point lies nearest its
 band's end on the band plan of 00db2ad (rtl/README.md, "Margins"): ss_hot N = 12 (band 9, 3.7 % below
