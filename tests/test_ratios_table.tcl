@@ -142,22 +142,15 @@ check "refused: no sweep.txt" [refusal nosweep { file delete $d/sweep.txt } "*sw
 check "refused: sweep.txt without its commit" [refusal nocommit { writef $d/sweep.txt "started = x\n" } "*sweep.txt: no commit*"]
 check "refused: a run's status missing" [refusal nostatus { file delete $d/n16_tt.status } "*n16_tt.status: no such file*"]
 check "refused: a garbled status" [refusal badstatus { writef $d/n16_tt.status "zero\n" } "*not an exit code*"]
-check "refused: a garbled figure" [refusal badfigure {
+# the N = 10 run's log with one string of it replaced
+proc n10_edit {d from to} {
     set log $d/n10_tt/spec/loop_n10/tt/command.log
-    writef $log [string map {"wander_ps = 0.4125" "wander_ps = 0.41x"} [readf $log]]
-} "*wander_ps: '0.41x' is not a number*"]
-check "refused: a figure missing from a run that exited 0" [refusal nofigure {
-    set log $d/n10_tt/spec/loop_n10/tt/command.log
-    writef $log [string map {"power_mw = 1.8125\n" ""} [readf $log]]
-} "*printed no power_mw*"]
-check "refused: a settled run without its settle time" [refusal nosettle {
-    set log $d/n10_tt/spec/loop_n10/tt/command.log
-    writef $log [string map {"settle_ns = 72.25\n" ""} [readf $log]]
-} "*printed no settle_ns*"]
-check "refused: another ratio's run in the folder" [refusal wrongratio {
-    set log $d/n10_tt/spec/loop_n10/tt/command.log
-    writef $log [string map {"ratio_n = 10" "ratio_n = 12"} [readf $log]]
-} "*ratio_n = 12, not 10*"]
+    writef $log [string map [list $from $to] [readf $log]]
+}
+check "refused: a garbled figure" [refusal badfigure { n10_edit $d "wander_ps = 0.4125" "wander_ps = 0.41x" } "*wander_ps: '0.41x' is not a number*"]
+check "refused: a figure missing from a run that exited 0" [refusal nofigure { n10_edit $d "power_mw = 1.8125\n" "" } "*printed no power_mw*"]
+check "refused: a settled run without its settle time" [refusal nosettle { n10_edit $d "settle_ns = 72.25\n" "" } "*printed no settle_ns*"]
+check "refused: another ratio's run in the folder" [refusal wrongratio { n10_edit $d "ratio_n = 10" "ratio_n = 12" } "*ratio_n = 12, not 10*"]
 check "refused: a run that exited 0 with no bench log" [refusal nolog { file delete $d/n10_tt/spec/loop_n10/tt/command.log } "*no such file, though run 10:tt exited 0*"]
 check "refused: a failed run with no log at all" [refusal nologs {
     file delete $d/n14_ss_hot/spec/loop_n14/ss_hot/command.log $d/n14_ss_hot.log
