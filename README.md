@@ -19,13 +19,13 @@ The logic (rtl/) starts the PLL itself: bias, band search, tracking, lock and lo
 with the kit's stock OpenROAD flow with no violation and no negative slack at the slow and fast
 corners.
 
-**Sign-off's verdict** (the `.ci/run` of d4e15a0, a clean clone, 2026-12-22, an empty HOME, CI=true):
+**Sign-off's verdict** (the `.ci/run` of dc6e5b3, a clean clone, 2026-12-22, an empty HOME, CI=true):
 **SIGNOFF PASS** (exit 0). Every binding row was met at every corner it names; the open items, in
 [signoff/pending](signoff/pending), are the whole loop under mismatch (loop_mc, a recorded sweep, not a
 CI row, run on a1ab20f's earlier circuits) and the doubled-wire-load report (wire_load_report: its runs
 were on be78774's circuits, and the loop at ff_cold was never measured at 2x). The sign-off's pass is
 on the schematic netlists: no analog block is drawn (pre-layout). Random jitter is met by the model's
-estimate (2.75 ps). [The datasheet](docs/datasheet.md)'s table, quantities and plots are renewed from
+estimate (2.76 ps). [The datasheet](docs/datasheet.md)'s table, quantities and plots are renewed from
 that run; its 2x wire-load columns were not run on the present circuits. What was tried before, and
 older runs' figures and costs, are in [docs/history.md](docs/history.md); the operating points' known
 limits in [docs/operating-points.md](docs/operating-points.md).
@@ -95,12 +95,14 @@ The behavioural blocks with the same ports, the model bench's fast behavioural l
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit d4e15a0, run here on 2026-12-22 with an
-empty HOME and CI=true (8 cores, nothing else running on the machine). It ended **SIGNOFF PASS** (exit
-0): the tests passed (1774 of 1774), the spec group met every row (30 of 30 items), and the faults 4 of
-4 were caught. Its circuits are those of 9894128, whose `.ci/run` (SIGNOFF PASS) is the record before
-the benches' cuts of "Benches and their cost"; every figure that moved beyond the tolerance set for
-those cuts is listed there with its cause.
+The figures are from `.ci/run` on a clean clone of commit dc6e5b3, run here on 2026-12-22 with an
+empty HOME and CI=true (8 cores, nothing else running on the machine but, for the run's first 4
+minutes, the end of one loop run of `make ratios`, one ngspice). It ended **SIGNOFF PASS** (exit 0): the
+tests passed (1926 of 1926), the spec group met every row (30 of 30 items), and the faults 4 of 4 were
+caught. Against the `.ci/run` of d4e15a0, the record before, its circuits differ in the pump buffer's
+mirrors (64 fins, as arrays of units: cells/charge_pump.md), band 0's own pair in the cap bank and the
+band rule by the margin left (rtl/README.md, "Margins"), and the oscillator bench takes its lock points
+by the fixture's held runs; the rows that moved, and why, are in Known issues.
 
 - **Transistors**: the schematic netlists with junction areas and wire loads, and ideal R and C at the
   corner's spread. There is no node shunt in the loop's and the oscillator's runs: their operating
@@ -113,64 +115,62 @@ build/signoff/avrin/spec/values.csv and report.json:
 
 | row | limit | tt | ss_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.5 GHz | 1.874 | 1.57 | 2.372 | transistors (oscillator bench) | met |
-| band_high | >= 4.5 GHz | 6.707 | 5.475 | 8.642 | transistors (oscillator bench) | met |
-| band_overlap | >= 15 % | 60.98 | 35.78 | 74.36 | transistors (oscillator bench) | met |
-| supply_pushing | <= 0.25 %/% | 0.0127 | 0.0612 | 0.0055 | transistors (oscillator bench) | met |
-| supply_pushing_lock | <= 0.25 %/% | 0.0128 | 0.0561 | 0.0054 | transistors (oscillator bench) | met |
-| lock_tt | <= 10 ps | 0.3929 |  |  | transistors (loop bench) | met |
-| lock_corners | <= 10 ps | 0.3929 | 0.4027 | 0.1054 | transistors (loop bench) | met |
-| output_frequency | <= 100 ppm | 5.791 | 0.3246 | 0.6994 | transistors (loop bench) | met |
-| reference_spur | <= -35 dBc | -82.56 | -78.32 | -93.94 | transistors (loop bench) | met |
-| static_phase_error | <= 40 ps | 0.08994 | 1.22 | 0.7248 | transistors (loop bench) | met |
-| static_phase_error_mismatch | <= 40 ps | 8.648 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
+| band_low | <= 2.5 GHz | 1.779 | 1.488 | 2.259 | transistors (oscillator bench) | met |
+| band_high | >= 4.5 GHz | 6.685 | 5.456 | 8.614 | transistors (oscillator bench) | met |
+| band_overlap | >= 15 % | 49.33 | 18.21 | 66.66 | transistors (oscillator bench) | met |
+| supply_pushing | <= 0.25 %/% | 0.0128 | 0.0621 | 0.0073 | transistors (oscillator bench) | met |
+| supply_pushing_lock | <= 0.25 %/% | 0.0118 | 0.0553 | 0.0068 | transistors (oscillator bench) | met |
+| lock_tt | <= 10 ps | 0.4146 |  |  | transistors (loop bench) | met |
+| lock_corners | <= 10 ps | 0.4146 | 0.5423 | 0.1051 | transistors (loop bench) | met |
+| output_frequency | <= 100 ppm | 5.031 | 0.994 | 0.4465 | transistors (loop bench) | met |
+| reference_spur | <= -35 dBc | -78.41 | -77.36 | -86.7 | transistors (loop bench) | met |
+| static_phase_error | <= 40 ps | 0.2183 | 0.9603 | 0.6436 | transistors (loop bench) | met |
+| static_phase_error_mismatch | <= 40 ps | 10.2 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
 | mismatch_ring_start | <= 0 seeds | 0 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
-| mismatch_pump_current | <= 25 % | 16.94 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
-| power | <= 20 mW | 2.085 |  |  | transistors (loop bench) | met |
-| model_agreement | <= 20 % | 1.285 | 1.642 | 2.217 | model against transistors (loop bench) | met |
-| bandwidth_typical | 7.2 to 8.8 MHz | 8.021 |  |  | model (block runs on the transistors) | met |
-| bandwidth_least | >= 4 MHz | 5.67 | 5.46 | 4.58 | model (block runs on the transistors) | met |
-| bandwidth_most | <= 20 MHz | 8.842 | 8.764 | 8.098 | model (block runs on the transistors) | met |
-| jitter_peaking | <= 1.5 dB | 0.6231 | 0.5215 | 1.003 | model (block runs on the transistors) | met |
-| random_jitter | <= 4 ps | 2.752 |  |  | model, an estimate (.noise and the ring's ISF) | met |
-| cold_start | <= 4 us | 3.095 | 3.543 | 3.599 | model, the logic in d_cosim | met |
+| mismatch_pump_current | <= 25 % | 14.72 |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) | met |
+| power | <= 20 mW | 2.088 |  |  | transistors (loop bench) | met |
+| model_agreement | <= 20 % | 1.073 | 1.629 | 2.402 | model against transistors (loop bench) | met |
+| bandwidth_typical | 7.2 to 8.8 MHz | 8.027 |  |  | model (block runs on the transistors) | met |
+| bandwidth_least | >= 4 MHz | 5.662 | 5.387 | 4.531 | model (block runs on the transistors) | met |
+| bandwidth_most | <= 20 MHz | 8.743 | 8.758 | 8.092 | model (block runs on the transistors) | met |
+| jitter_peaking | <= 1.5 dB | 0.6237 | 0.5263 | 1.011 | model (block runs on the transistors) | met |
+| random_jitter | <= 4 ps | 2.757 |  |  | model, an estimate (.noise and the ring's ISF) | met |
+| cold_start | <= 4 us | 3.515 | 3.587 | 3.319 | model, the logic in d_cosim | met |
 | logic_bench | <= 0 checks | 0 |  |  | RTL (logic bench, Icarus) | met |
 | logic_cases | >= 8 cases | 20 |  |  | RTL (logic bench, Icarus) | met |
 | logic_reset | <= 0 outputs | 0 |  |  | RTL (logic bench, Icarus) | met |
-| flow_setup_slow | >= 0 ns | 0.4553 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
-| flow_hold_slow | >= 0 ns | 0.0513 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
-| flow_setup_fast | >= 0 ns | 0.7268 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
-| flow_hold_fast | >= 0 ns | 0.0191 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
+| flow_setup_slow | >= 0 ns | 0.4565 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
+| flow_hold_slow | >= 0 ns | 0.0527 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
+| flow_setup_fast | >= 0 ns | 0.7275 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
+| flow_hold_fast | >= 0 ns | 0.0208 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
 | flow_derate | >= 5 % | 5 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
 | flow_violations | <= 0 markers | 0 |  |  | routed layout (OpenROAD flow, OpenSTA) | met |
-| random_jitter_stretch (stretch) | <= 3 ps | 2.752 |  |  | model, an estimate (.noise and the ring's ISF) | stretch, met on the schematic |
-| supply_ripple_jitter (stretch) | <= 8 ps | 0.5374 | 2.507 | 0.221 | model (block runs on the transistors) | stretch, met on the schematic |
-| duty_cycle (stretch) | <= 5 % | 0.07217 | 0.3627 | 0.2507 | transistors (loop bench) | stretch, met on the schematic |
+| random_jitter_stretch (stretch) | <= 3 ps | 2.757 |  |  | model, an estimate (.noise and the ring's ISF) | stretch, met on the schematic |
+| supply_ripple_jitter (stretch) | <= 8 ps | 0.5314 | 2.545 | 0.2499 | model (block runs on the transistors) | stretch, met on the schematic |
+| duty_cycle (stretch) | <= 5 % | 0.08414 | 0.347 | 0.2537 | transistors (loop bench) | stretch, met on the schematic |
 
 From the clean clone's build/signoff/avrin/spec/values.csv and its report.json: SIGNOFF PASS.
 
-From the clean clone's build/signoff/avrin/spec/values.csv and its report.json: SIGNOFF PASS.
-
-**The loop bench** (transistors, the `.ci/run` of d4e15a0) presets the control from the fixture's
+**The loop bench** (transistors, the `.ci/run` of dc6e5b3) presets the control from the fixture's
 runs in the band (the last two reading 48 cycles from four edges, then a second, secant step), starts
 vbn and vcm where the running ring holds them and C1 where the loop will end, steps the reference by
-100 ps, and settled (16 cycles within 10 ps, C1 drifting under 0.3 mV/us) from 60 / 60 / 76 ns at tt /
+100 ps, and settled (16 cycles within 10 ps, C1 drifting under 0.3 mV/us) from 64 / 56 / 76 ns at tt /
 ss_hot / ff_cold. Hold's switch on C1's node drags C1 in the 0.3 ns that hold is high at the start: a
-first pre-run measured that move (+0.104 / +0.028 / -0.111 mV), a second pre-run and the main run (from
-the second pre-run's own start) started C1 that far the other way, and C1 sat +0.002 / +0.000 / -0.002 mV
-from its start when the first reference edge reached the PFD (docs/failures/filter-preset-into-search.md,
-loop-c1-start-divider-state.md). Its main runs were 260 / 260 / 276 ns long, at 754 / 691 / 979 CPU-s.
-Over the judged cycles C1 drifted -0.04 / -0.06 / -0.02 mV/us. The measured static phase lay -0.27 /
--0.34 / -0.10 ps from the charge balance's. Hold's release moved vctrl by +0.7 / +0.2 / -1.1 mV. The
+first pre-run measured that move (+0.094 / +0.014 / -0.114 mV), a second pre-run and the main run (from
+the second pre-run's own start) started C1 that far the other way, and C1 sat +0.0015 / +0.0002 / -0.0022
+mV from its start when the first reference edge reached the PFD (docs/failures/filter-preset-into-search.md,
+loop-c1-start-divider-state.md). Its main runs were 264 / 256 / 276 ns long, at 838 / 781 / 1057 CPU-s.
+Over the judged cycles C1 drifted -0.05 / -0.07 / +0.003 mV/us. The measured static phase lay +0.13 /
+-0.39 / +0.01 ps from the charge balance's. Hold's release moved vctrl by +0.6 / +0.01 / -1.1 mV. The
 model beside it ran on the same step from the same start, its PFD and pump measured as the loop drives
 them and its curve through the preset's held runs, their secant over the loop's swing
 (docs/failures/model-agreement-pfd-drive.md, model-agreement-ramp-rows.md): its largest gap to the
-transistors 1.28 / 1.64 / 2.22 % of the step.
+transistors 1.07 / 1.63 / 2.40 % of the step.
 
 The model bench's worst cases (least and most bandwidth, most peaking) are in the datasheet's quantities
 block (docs/datasheet.md, section 6; its 2x columns not yet run on this tree's circuits).
 
-**Plots**, each from a committed script, renewed by `make datasheet` from the `.ci/run` of d4e15a0
+**Plots**, each from a committed script, renewed by `make datasheet` from the `.ci/run` of dc6e5b3
 (each plot's run line in docs/plots/NAME.txt):
 - the tuning curves at the three corners: docs/plots/tuning_corners.png (scripts/plot_tuning_corners.py,
   the oscillator bench's vco_bands.csv);
@@ -241,58 +241,53 @@ it finds no `signoff sim` among its parent processes (benches/lib/overrides.tcl)
 what the project builds against the locked limits (signoff/avrin.limits.toml, a copy of the locked
 file; signoff/avrin.toml adds the cells, benches and faults). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
-The last whole run's verdict (the `.ci/run` of d4e15a0) was SIGNOFF PASS, on the schematic netlists (pre-layout).
+The last whole run's verdict (the `.ci/run` of dc6e5b3) was SIGNOFF PASS, on the schematic netlists (pre-layout).
 
 ## Benches and their cost
 
 Times measured on this machine (8 cores); every ngspice run has one thread, the flow one core. The CPU
-figures in the table are the benches' own (cpu_s, bench_cpu_s) in the `.ci/run` of d4e15a0, with those
-of 9894128 (the same circuits, before the cuts below) in brackets; both ran alone on the machine.
+figures in the table are the benches' own (cpu_s, bench_cpu_s) in the `.ci/run` of dc6e5b3, with those
+of d4e15a0 (before the oscillator bench's held runs at the lock points, band 0's decode and the pump
+buffer's units) in brackets; both ran alone on the machine.
 
 | bench | what one corner runs | CPU-s |
 |---|---|---|
-| vco | 16 bands, every deck warm-started (the ring from its balanced operating point kicked by 1 fC, vbn and vcm held at their operating point until 1.5 ns, the cap bank's off-bit nodes where the band's step run found them: docs/failures/vco-cold-start-kick.md, docs/vco-ramp-check.md) at reltol 1e-3 with the band and en pins damped (docs/failures/vco-ff-cold-b01-step.md): a run with the control held at its low end, stepped in 50 ps to its top and held (f_lo, f_hi), then mid control at vdd -1 % and +1 %, each held after a 2 ns settle (5.5 ns where a bank bit is off for the first time); then at each ratio's lock point (N = 10..18: the band the logic's rule picks and the control where f = N x 250 MHz) vdd -1 % and +1 % | 434 / 414 / 496 (692 / 629 / 868) at tt / ss_hot / ff_cold |
-| loop | the fixture's band search and preset (up to three runs side by side; the oscillator with the divider's input stage and the counter's clock load, not the counter: docs/failures/fixture-counter-cut.md; the preset's last two runs read the frequency over 48 cycles from four edges and end in a second, secant step; vbn and vcm started where the running ring holds them: docs/failures/loop-ff-cold-vbn-creep.md), the bias's vmid, the reference path, two pre-runs of the whole PLL to the divided clock's first edge, the main run from the second pre-run's start in steps until settled and 32 cycles more, then the model's block runs at its band and the model's run on the same step | 1121 / 1053 / 1402 (1343 / 1328 / 1662): main runs 754 / 691 / 979 (816 / 809 / 1079), fixture 211 / 196 / 242 (340 / 320 / 388), pre-runs 46 / 54 / 59 (58 / 64 / 66), model 108 / 111 / 121 (128 / 133 / 128) |
-| mismatch | at tt: the lock point on the nominal fixture, then 21 seeds (0 nominal, 1..20), as many seed processes as the machine has cores: the PFD and pump's zero-charge offset with their bias, the reference path and the divider's edge (the reference and the divider's clock as current sources with their source resistance, the kit cells on vdd: docs/failures/mismatch-balance-newton.md); the ring's start at the lock point, its buffer loaded by div2_tspc and the counter's clock load; the pump's DC currents; each seed prints its decks' CPU and the shunt each ran with | 2397 (3687): balance runs 1476 (2675), rings 733 (763), lock point 129 (208) |
-| model | the block runs (the oscillator's curves in every band that can hold a target, 2 ns settles; held pairs read over 8 whole periods, an even count: docs/failures/model-held-odd-periods.md; the pump, PFD, divider, filter, vmid port, pushing; the control path's AC run over the measured bands), the small-signal figures, five cold starts, and at tt the noise runs | 744 / 427 / 721 (825 / 556 / 974) |
+| vco | 16 bands, every deck warm-started (the ring from its balanced operating point kicked by 1 fC, vbn and vcm held at their operating point until 1.5 ns, the cap bank's off-bit nodes where the band's step run found them: docs/failures/vco-cold-start-kick.md, docs/vco-ramp-check.md) at reltol 1e-3 with the band and en pins damped (docs/failures/vco-ff-cold-b01-step.md): a run with the control held at its low end, stepped in 50 ps to its top and held (f_lo, f_hi), then mid control at vdd -1 % and +1 %, each held after a 2 ns settle (5.5 ns where a bank bit is off for the first time); then the lock points' band search on the loop fixture's held runs at vmid (one run a code the five ratios' searches visit, 11 or 12 a corner), and at each ratio's lock point (N = 10..18: that band and the control where f = N x 250 MHz) vdd -1 % and +1 % | 674 / 640 / 788 (434 / 414 / 496) at tt / ss_hot / ff_cold |
+| loop | the fixture's band search and preset (up to three runs side by side; the oscillator with the divider's input stage and the counter's clock load, not the counter: docs/failures/fixture-counter-cut.md; the preset's last two runs read the frequency over 48 cycles from four edges and end in a second, secant step; vbn and vcm started where the running ring holds them: docs/failures/loop-ff-cold-vbn-creep.md), the bias's vmid, the reference path, two pre-runs of the whole PLL to the divided clock's first edge, the main run from the second pre-run's start in steps until settled and 32 cycles more, then the model's block runs at its band and the model's run on the same step | 1261 / 1179 / 1529 (1121 / 1053 / 1402): main runs 838 / 781 / 1057 (754 / 691 / 979), fixture 239 / 223 / 270 (211 / 196 / 242), pre-runs 69 / 66 / 68 (46 / 54 / 59), model 114 / 108 / 132 (108 / 111 / 121) |
+| mismatch | at tt: the lock point on the nominal fixture, then 21 seeds (0 nominal, 1..20), as many seed processes as the machine has cores: the PFD and pump's zero-charge offset with their bias, the reference path and the divider's edge (the reference and the divider's clock as current sources with their source resistance, the kit cells on vdd: docs/failures/mismatch-balance-newton.md); the ring's start at the lock point, its buffer loaded by div2_tspc and the counter's clock load; the pump's DC currents; each seed prints its decks' CPU and the shunt each ran with | 3049 (2397): balance runs 1952 (1476), rings 900 (733), lock point 153 (129); the pump's 76 more units (its buffer as arrays) are expanded in every seed |
+| model | the block runs (the oscillator's curves in every band that can hold a target, 2 ns settles; held pairs read over 8 whole periods, an even count: docs/failures/model-held-odd-periods.md; the pump, PFD, divider, filter, vmid port, pushing; the control path's AC run over the measured bands), the small-signal figures, five cold starts, and at tt the noise runs | 896 / 475 / 761 (744 / 427 / 721) |
 | logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 12 (no corners) |
-| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 250 (258; no corners) |
+| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 447 (250; no corners): the detailed route of the logic with the band rule by the margin left took 324 s, against 126 s before |
 
-The faults rerun their rows' benches (the `.ci/run` of d4e15a0, each bench's own CPU-s; the same catches
-at the same figures as in that of 9894128 but the mirror's bandwidth, 16.49 MHz there): the crossed pump
-(`pump_up_dn_crossed`) the loop bench at tt, whose divided clock slipped a cycle 108 ns after the step,
-caught by lock_tt at 4000 ps of wander (563 CPU-s, 784 in 9894128's; no model run beside a lost loop);
-the doubled mirror (`pump_mirror_doubled`: the pump's source N1 and its replica NR1 drawn with twice
-their units, 74 and 148, on bias_cgm's vbp) the model bench at tt, whose pump run gave 101.43 µA against
-51.14 clean (N = 16, band 11) and bw_mhz 16.535 MHz against 7.2 to 8.8, caught by bandwidth_typical (685
-CPU-s, 828 before; it stands where the halved mirror diode stood before the pump's source took its gate
-from vbp); the logic fault (`logic_lock_after_six`) the logic bench, caught by logic_bench (1 check
+The faults rerun their rows' benches (the `.ci/run` of dc6e5b3, each bench's own CPU-s): the crossed pump
+(`pump_up_dn_crossed`) the loop bench at tt, caught by lock_tt at 4000 ps of wander (592 CPU-s; no model
+run beside a lost loop); the doubled mirror (`pump_mirror_doubled`: the pump's source N1 and its replica
+NR1 drawn with twice their units, 74 and 148, on bias_cgm's vbp) the model bench at tt, whose pump run
+gave 101.39 µA (N = 16, band 11) and bw_mhz 16.550 MHz against 7.2 to 8.8, caught by bandwidth_typical
+(750 CPU-s); the logic fault (`logic_lock_after_six`) the logic bench, caught by logic_bench (1 check
 failed); and the layout fault (flow/config.mk's hold margin written -20 ps, `flow_hold_margin_sign`) the
-flow, caught by flow_hold_fast at -0.0127 ns against 0.0191 ns clean (253 CPU-s), as in a configuration
-cut to the flow bench and that fault (a clone of 9e7a4ac, not committed; flow/README.md). It replaced a
-fault that left the SDC's early derate out, which moved only the derate's read-back and no layout row.
+flow, caught by flow_hold_fast at -0.0178 ns against 0.0208 ns clean (253 CPU-s). In the `.ci/run` of
+d4e15a0 the same four were caught (the mirror at 16.535 MHz, the hold at -0.0127 ns against 0.0191).
 
-**`.ci/run` on a clean clone of d4e15a0** (this machine, 8 cores, 2026-12-22, an empty HOME, CI=true,
-nothing else running on the machine): **2045 s of wall time and 10,810 CPU-s** (/usr/bin/time's user and
-system time of .ci/run and its children; .ci/run's own line gives the same), SIGNOFF PASS (Results). The
-tests took about 80 s, the spec group 1470 s, and the faults, all four caught, 496 s. The longest bench
-by wall was the loop at ff_cold, 1470 s (the spec group's whole length); the benches' own CPU is in the
-table above: vco 1344, loop 3576, mismatch 2397, model 1892, flow 250, faults 1501 CPU-s (the loop,
-over its three corners, the most; the mismatch bench the most of one bench run). Against the
-`.ci/run` of 9894128 (the same circuits before the cuts, 2708 s and 14,524 CPU-s) that is 75 % of the
-wall and 74 % of the CPU: the cuts reach 26 % of the 40 % that was aimed at (what each cut saved, what
-was tried and not kept: docs/failures/ci-time.md, "The sign-off's cost cut by a quarter"). Both aims,
-60 minutes and 17,000 CPU-s, are met (earlier runs' costs: docs/history.md). The `.ci/run` of 55f5f63
-(the same benches and circuits; README, docs and comments changed), on a clean clone under the same
-conditions: SIGNOFF PASS, 2221 s and 12,166 CPU-s, every value of its values.csv identical to
-d4e15a0's; every bench's CPU 12 to 17 % above d4e15a0's at the same load (8 ngspice processes at most,
-a median load of 9.2), so this machine's own speed varies by that much between runs.
+**`.ci/run` on a clean clone of dc6e5b3** (this machine, 8 cores, 2026-12-22, an empty HOME, CI=true;
+for its first 4 minutes one loop run of `make ratios`, one ngspice, was ending beside it): **2225 s of
+wall time and 13,118 CPU-s** (/usr/bin/time's user and system time of .ci/run and its children;
+.ci/run's own line gives the same), SIGNOFF PASS (Results). The spec group took 1624 s and the faults,
+all four caught, 519 s. The longest bench by wall was the loop at ff_cold, 1625 s; the benches' own CPU
+is in the table above: vco 2103, loop 3969, mismatch 3049, model 2132, flow 447, faults about 1607 CPU-s.
+Against the `.ci/run` of d4e15a0 (2045 s and 10,810 CPU-s, before this tree's circuit and bench changes)
+that is 2,308 CPU-s more: the oscillator bench's held runs at the lock points (about 170 CPU-s a corner)
+and its added devices, the mismatch seeds' 76 more pump units, the loop's and model's larger pump and
+bank, and the flow's longer detailed route; this machine's own speed also varies by 12 to 17 % between
+runs (the `.ci/run`s of d4e15a0 and 55f5f63, the same tree). Both aims, 60 minutes and 17,000 CPU-s, are
+met (earlier runs' costs: docs/history.md). ngspice processes, sampled every 10 s (221 samples): 8 at
+most, in 121 samples; the load 8.5 at the median while they ran, 10.3 at most.
 
-On a 2-core machine (an estimate from these runs' figures, not run there): their 10,810 and 12,166
-CPU-s over two cores are about 90 and 101 minutes; the critical path is far shorter (the longest bench, the loop at ff_cold,
-1402 CPU-s, is 23 minutes on one core, and the tests' 80 s run on one), so the CPU total sets the wall:
-about 90 to 101 minutes, inside CI's 120, above the aim of 60. Every ngspice run holds one of the
-machine's slots, so such a machine runs two at once, not the benches' own counts.
+On a 2-core machine (an estimate from this run's figures, not run there): 13,118 CPU-s over two cores
+is about 109 minutes; the critical path is far shorter (the longest bench, the loop at ff_cold, 1529
+CPU-s, is 26 minutes on one core), so the CPU total sets the wall: about 109 minutes, inside CI's 120
+with little room, above the aim of 60. Every ngspice run holds one of the machine's slots, so such a
+machine runs two at once, not the benches' own counts.
 
 The loop's main run is the largest single cost: the whole PLL (the BSIM-CMG transistors, and the kit
 cells with their extracted networks) at a largest step of 5 ps, 50 steps a 4 GHz cycle
@@ -348,12 +343,12 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   (docs/failures/loop-step-tail.md). settle_ns is that test's first cycle, not the loop design's "stays
   within to the end". For a run with no phase step whose offset is under 10 ps the test does not tell
   a settled loop from a moving one (loop_mc's seed 4, below).
-- **CI's cost**: 2045 s and 10,810 CPU-s in the `.ci/run` of d4e15a0 (2708 s and 14,524 CPU-s in that of
-  9894128, before the benches' cuts), alone on the machine, within the
-  aims of 60 minutes and 17,000 CPU-s; the runs of 4859de0 and c3fefe6, which shared the machine with
-  another run's groups, took 5181 and 5814 s, 27,688 and 29,222 CPU-s. On a 2-core machine the CPU total
-  would take about 90 to 101 minutes, inside CI's 120 but above the aim of 60 (an estimate from the CPU
-  total, not run there; "Benches and their cost").
+- **CI's cost**: 2225 s and 13,118 CPU-s in the `.ci/run` of dc6e5b3 (2045 s and 10,810 CPU-s in that of
+  d4e15a0, before the oscillator bench's held runs at the lock points, band 0's decode and the pump
+  buffer's units; 2708 s and 14,524 CPU-s in that of 9894128, before the benches' cuts), within the aims
+  of 60 minutes and 17,000 CPU-s. On a 2-core machine the CPU total would take about 109 minutes, inside
+  CI's 120 with little room and above the aim of 60 (an estimate from the CPU total, not run there;
+  "Benches and their cost").
 - **The cold start's model** drives vmid from the bias's measured port (vmid_iv.csv) and presets the
   filter from vdd through the three hold switches as measured (r_hold, r_hold_n1), as the transistors do;
   it leaves out the bias's own start, which the logic's BIAS_WAIT (1.024 us) covers (bias_start.sp on
@@ -380,11 +375,13 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - The swap runs (docs/swap.md) left open, off the sign-off's path: with the behavioural vco the fixture
   and reference-path decks run their transient twice and the second pass's "failed" measures are not
   flagged; nothing checks that no divided edge reaches the PFD before the first reference edge.
-- **The short mismatch run meets its rows**: in the `.ci/run` of d4e15a0, as in those of 9894128, 4859de0 and 25961a6 (bench `mismatch`, tt, 20 fixed
+- **The short mismatch run meets its rows**: in the `.ci/run` of dc6e5b3, as in those of d4e15a0, 9894128, 4859de0 and 25961a6 (bench `mismatch`, tt, 20 fixed
   seeds, 15 mV sigma on every transistor unit) the pump's current is off its value without offsets by
-  up to 16.94 % (seed 5, down) against 25 % (39.66 % in that of be78774, before the pump mirrored the
+  up to 14.72 % against 25 % (16.94 % in that of d4e15a0: the pump buffer's 76 more units since move
+  every later unit's draw, so the seeds are another sample; cells/charge_pump.md) (39.66 % in that of be78774, before the pump mirrored the
   bias core's pmos gate: docs/failures/mismatch-pump-reference.md), the static phase error under
-  mismatch 8.65 ps against 40 (8.61 in that of 9894128, before the balance deck's sources took their
+  mismatch 10.20 ps against 40 (8.65 in that of d4e15a0, another sample of draws; the buffer's own share,
+  measured apart with cp_mc.tcl -only at 10 seeds, fell from 2.24 to 1.11 ps of sigma; 8.61 in that of 9894128, before the balance deck's sources took their
   Norton form; 23.81 before the pump's reference changed), the ring's start 0 of 20 seeds. The 20 seeds are one
   sample: the pump's own DC form (benches/unit/cp_icp_mc.tcl, 80 seeds, on ef6be5b with the K = 8
   core) gave a sigma of 9.9 % and worsts of 18.6 to 34.1 % in four blocks of 20.
@@ -401,18 +398,39 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
 - **The cap bank's off bits sit at vss** and swing about 0.1 V below the off switches' gates at ss_hot
   (1.3 uA at the peak against the ring's tail; benches/unit/capbank_off.sp); biasing them at vdd put
   0.83 V across the off devices at ff_cold (docs/failures/capbank-off-bias.md).
-- **Supply pushing at the lock points** at ss_hot: 0.0561 %/% against 0.25 and the aim of 0.1 (the
-  oscillator bench in the `.ci/run` of d4e15a0; 0.0554 in that of 9894128, before its decks' warm start;
-  0.1489 in that of be78774), after the varactor's cm
-  slices took bias_cgm's vcm and the vbn feed took its mixed law (docs/failures/vco-varactor-cm-bias.md,
-  vco-tail-corner-rise.md). The band plan on these curves (the oscillator bench at the three corners on d6927da,
-  signoff sim, transistors; the logic's band at each ratio N = 10..18, its target against the band's held
-  ends at vctrl 0.15 V and vdd - 0.15 V): the least margin to a band's end is 3.1 % (ss_hot, N = 12, band
-  10, 3.1 % above its low end), then 4.4 % (ss_hot, N = 14, below band 11's top); 8.9 % at tt and 5.4 % at
-  ff_cold (N = 10, band 0, above its low end). At ff_cold N = 10's band 0 counts 69 of 64 at vmid, one
-  count from the rule's 8 % (the bench's lock point note).
-- **The model's agreement with the transistors** is 1.28 / 1.64 / 2.22 % (tt / ss_hot / ff_cold) against
-  20 % in the `.ci/run` of d4e15a0 (1.44 / 1.52 / 2.36 % in that of 9894128, 4.30 / 5.33 / 6.00 % in that
+- **Supply pushing at the lock points** at ss_hot: 0.0553 %/% against 0.25 and the aim of 0.1 (the
+  oscillator bench in the `.ci/run` of dc6e5b3, now judged at the bands the loop's own search picks, on the
+  fixture's held runs at vmid: docs/failures/vco-lock-point-counts.md; 0.0561 in that of d4e15a0, where
+  ss_hot N = 14 was judged in band 11 while the loop took band 12; 0.1489 in that of be78774), after the
+  varactor's cm slices took bias_cgm's vcm and the vbn feed took its mixed law
+  (docs/failures/vco-varactor-cm-bias.md, vco-tail-corner-rise.md).
+- **The band plan's least margin is 3.7 %** (the oscillator bench at the three corners on 00db2ad,
+  signoff sim, transistors; each ratio's band as the loop's search picks it, its target against the
+  band's held ends at vctrl 0.15 V and vdd - 0.15 V; rtl/README.md, "Margins"): ss_hot N = 12, band 9, 3.7 %
+  below its top, then 4.5 % (ss_hot N = 14, band 11), at least 5.5 % everywhere else. The cause is the
+  bands' plan at ss_hot (3.0 and 3.5 GHz near the middle of overlaps 6.8 and 5.8 % of the target wide),
+  not the rule; 5 % there needs a wider range or more overlap at those pairs. The rule by the margin
+  left (BAND_REACH_DOWN_PCT 6, BAND_REACH_UP_PCT 10) replaced the weighted shares, which took band 12 at
+  ss_hot N = 14 with 1.4 %. Where e_lo - e_hi lies at the rule's threshold of 4 counts, the logic's count
+  (one more than the fixture's, by the edges' phase) can choose the other band: the model bench's cold
+  start at tt N = 16 locked in band 10 (5.3 % to its top) where the fixture picks band 11, and its cold
+  start there took 3.515 us against 4 (2.835 us in band 11 in the `.ci/run` of d4e15a0).
+- **Band 0 at ff_cold** counts 65 of 64 at vmid at N = 10 (the loop fixture's held run on 00db2ad), where
+  the rule accepts 69: 4 counts to spare, 3 where the logic counts one more; band_low 2.259 GHz, 9.6 %
+  under 2.5 GHz (the `.ci/run` of dc6e5b3; 69 of 64 and 2.372 GHz in that of d4e15a0). Band 0's own 9 fF
+  a side, switched in only at code 0 (cells/cap_bank.md), cost the overlap of bands 0 and 1: at ss_hot
+  18.21 % against the 15 % limit (35.78 % for the least pair in that of d4e15a0), a pair below every
+  ratio's target (1.49 to 1.69 GHz there).
+- **The pump's current at the top of the control range**: within 4 % of its N = 16 value at every lock
+  point but ss_hot N = 12 (0.432 V, -8.5 %) and N = 14 (0.419 V, -7.2 %) (cp_dc.sp on 7e7a3d2, read at the
+  lock points of 00db2ad; transistors): the pump's source (vdssat 0.255 V at ss_hot, from the bias core's
+  pmos gate) leaves saturation above about 0.37 V there, and the band plan puts those two ratios above
+  it. The loop at those ratios locked and settled (make ratios, docs/datasheet.md, "The loop at every
+  ratio"). Not mended: it needs a lower-density pmos core in bias_cgm or a source gate of the pump's own.
+  The dummy node's sag is mended (within 5 mV over the range but ss_hot below 0.17 V, +5.5 mV at 0.15 V;
+  docs/failures/cp-dummy-sag.md).
+- **The model's agreement with the transistors** is 1.07 / 1.63 / 2.40 % (tt / ss_hot / ff_cold) against
+  20 % in the `.ci/run` of dc6e5b3 (1.28 / 1.64 / 2.22 % in that of d4e15a0, 1.44 / 1.52 / 2.36 % in that of 9894128, 4.30 / 5.33 / 6.00 % in that
   of 4859de0). Near the lock point the model's gain is the held runs' secant over the loop's swing where
   two lie within 10 mV (ss_hot, ff_cold); the ramp's rows there had set it by where they fell, and moved
   ss_hot's figure by 0.7 points when the decks' start changed (docs/failures/model-agreement-ramp-rows.md);
@@ -426,14 +444,16 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   +-8 ps against the DC 51.1 / 60.0 / 46.2 uA; scaling to it was tried and not kept). Only the loop
   bench's model is measured so; the model bench's PFD deck (for the cold start and the small-signal
   figures) still drives ref and fb alike with the pump's pin at vmid.
-- The reference spur reads -82.6 / -78.3 / -93.9 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of d4e15a0
-  (-83.3 / -77.9 / -86.2 in that of 9894128, -93.2 / -86.9 / -74.9 in that of 4859de0), far inside -35;
+- The reference spur reads -78.4 / -77.4 / -86.7 dBc (tt / ss_hot / ff_cold) in the `.ci/run` of dc6e5b3
+  (-82.6 / -78.3 / -93.9 in that of d4e15a0, before the pump buffer's mirrors: the rise's cause is not
+  found, the pump's 250 MHz ripple on vctrl fell in a scratch deck, cells/charge_pump.md; -83.3 / -77.9 / -86.2 in that of 9894128, -93.2 / -86.9 / -74.9 in that of 4859de0), far inside -35;
   at ff_cold it moves by several dB with a tenth of a uV on one node's start (docs/failures/fixture-counter-cut.md).
 - **Never more ngspice runs at once than cores**: every ngspice run of every bench holds one of the
   machine's nproc slots (benches/lib/ngspice.tcl; a run that finds them all taken waits), and each bench's
   own pool (the fixture's runs, the model's block runs and cold starts, the mismatch seeds) runs at most
-  nproc children. In the `.ci/run` of d4e15a0, sampled every 10 s (201 samples), 8 ngspice processes ran
-  at most (in 92 samples; the load then 9.0 at the median, 10.7 at most); before, the benches' own counts had put the machine at
+  nproc children. In the `.ci/run` of dc6e5b3, sampled every 10 s (221 samples), 8 ngspice processes ran
+  at most (in 121 samples; the load 8.5 at the median while they ran, 10.3 at most; 8 at most in that of
+  d4e15a0 too); before, the benches' own counts had put the machine at
   a load of 11 to 14 (9894128) and once past a time-out (25961a6, 7 seed processes beside every bench).
 - **Doubled wire loads** (`-D wire_scale=2`): not run on the present circuits. The datasheet's earlier
   2x column came in four parts on the circuits of be78774 (make
@@ -448,8 +468,8 @@ Short here; the history of each (attempts, reverted commits, earlier runs) is in
   and the bench supply of its kit cells were voltage sources carrying next to no current between edges,
   whose branch tests held Newton to 1 pA. As current sources with the reference's 100 Ohm (the clock now
   has that source resistance) and the kit cells on vdd, the seeds cost 55 to 83 CPU-s each and the bench
-  2397 CPU-s in the `.ci/run` of d4e15a0 (3687 in that of 9894128), the static phase under mismatch 8.65
-  ps against 8.61 (docs/failures/mismatch-balance-newton.md). A seed still costs about twice the nominal
+  2397 CPU-s in the `.ci/run` of d4e15a0 (3687 in that of 9894128; 3049 in that of dc6e5b3, with the
+  pump buffer's 76 more units), the static phase under mismatch 8.65 ps against 8.61 (docs/failures/mismatch-balance-newton.md). A seed still costs about twice the nominal
   a Newton iteration: its bias and pump arrays are expanded into their 832 units, which the offsets need.
   Cutting the balance deck's divider to its output stage halved the nominal's run but moved its figure
   by +0.17 ps, and was not kept (docs/failures/mismatch-balance-newton.md).

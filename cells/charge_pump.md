@@ -255,7 +255,7 @@ Causes of the moves:
   transistors) gave 15.5 uV of vctrl at 250 MHz on 7e7a3d2's cell against 17.0 uV on a1f51ce's (its
   ff_cold run found no operating point). Not separated further.
 - Power: +1 to +2 uW (the same currents; within the runs' settling).
-- CPU: 11 to 14 % more, run beside two other loop benches and other helpers' runs (the instance count is
+- CPU: 11 to 14 % more, run beside two other loop benches and other benches' runs (the instance count is
   the same).
 - On 765310a (the buffer as arrays of units) the loop bench at tt gave the same figures within 0.0014: wander
   0.4746 ps, static phase 0.1925 ps, 5.734 ppm, -78.47 dBc, 2.0856 mW, model agreement 1.324 %, duty 0.0833

@@ -1,16 +1,18 @@
 # Avrin datasheet: a local clock generator for a network-on-chip tile, ASAP7
 
 **State: pre-layout, transistor schematics; the sign-off passed on them.** The last whole sign-off run is the
-`.ci/run` of commit d4e15a0 (a clean clone, 2026-12-22, an empty HOME, CI=true, 8 cores, nothing else
-running): its verdict was **SIGNOFF PASS**, 2045 s of wall and 10,810 CPU-s; every binding row of the spec
-group was met at every corner it names (spec group 1470 s), and the four planted faults were all caught
-(496 s). The open
+`.ci/run` of commit dc6e5b3 (a clean clone, 2026-12-22, an empty HOME, CI=true, 8 cores, nothing else
+running but, for its first 4 minutes, the end of one loop run of `make ratios`): its verdict was
+**SIGNOFF PASS**, 2225 s of wall and 13,118 CPU-s; every binding row of the spec group was met at every
+corner it names (spec group 1624 s), and the four planted faults were all caught (519 s). The open
 items are the whole loop under mismatch (loop_mc), a recorded sweep that is not a CI row, run on
 a1ab20f's earlier circuits, and the doubled-wire-load report (wire_load_report), whose runs were on
 be78774's circuits (section 12).
 The circuits are those of the present tree: the pump's source mirroring the bias core's pmos gate, the
 varactor's cm slices on bias_cgm's vcm, the vbn feed's mixed law, the K = 64 bias core, and since
-2c67a29 the loop filter's third hold switch (C1's node to vmid) with bias_cgm's vmid sink at about 122 uA. The table,
+2c67a29 the loop filter's third hold switch (C1's node to vmid) with bias_cgm's vmid sink at about 122 uA, and
+since 7e7a3d2, 765310a and 00db2ad the pump buffer's 64-fin mirrors (the dummy node within 5 mV of the
+output), band 0's own pair in the cap bank and the band rule by the margin left. The table,
 the quantities and the plots (sections 6 and 9) are renewed from that run; the 2x wire-load columns were
 not run on these circuits ("not yet run"). The hand-written sections keep figures of earlier runs where
 they say so (the power by block, section 7; the loop filter, section 8): each names its run.
@@ -179,92 +181,92 @@ most, the worst seed, the seeds beyond the limit). Both name the run they were m
      limits (signoff/avrin.limits.toml) and signoff/pending; do not edit by hand: `make datasheet`
      renews it (RUN1="name of the run"), `make wire2x` fills the 2x column. -->
 
-- **1x wire loads**: the .ci/run of d4e15a0, SIGNOFF PASS.
+- **1x wire loads**: the .ci/run of dc6e5b3, SIGNOFF PASS.
 - **2x wire loads** (`-D wire_scale=2`): **not yet run**; `make wire2x` runs it and fills the 2x columns.
 - Status: the sign-off's own word on the row in that run (its report.json: a binding row's item, met or missed, "pending" where the run's pending list covered it; a stretch row's note), over every corner the run measured, so the same on each of the row's corner lines; this table judges no figure. "not measured": the run gave no figure of the row at all.
 - Margin: the distance from the figure to its bound in the row's unit, positive inside, and as a share of the bound; moved: the 2x margin less the 1x margin, in the row's unit (negative: less margin at 2x).
 
 | row | corner | limit | figure, 1x | margin, 1x | status, 1x | figure, 2x | margin, 2x | status, 2x | margin moved | from |
 |---|---|---|---|---|---|---|---|---|---|---|
-| band_low | tt | <= 2.5 GHz | 1.874 | 0.6256 (+25.0 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_low | ss_hot | <= 2.5 GHz | 1.57 | 0.9299 (+37.2 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_low | ff_cold | <= 2.5 GHz | 2.372 | 0.1276 (+5.1 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_high | tt | >= 4.5 GHz | 6.707 | 2.207 (+49.0 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_high | ss_hot | >= 4.5 GHz | 5.475 | 0.9746 (+21.7 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_high | ff_cold | >= 4.5 GHz | 8.642 | 4.142 (+92.0 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_overlap | tt | >= 15 % | 60.98 | 45.98 (+306.6 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_overlap | ss_hot | >= 15 % | 35.78 | 20.78 (+138.5 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| band_overlap | ff_cold | >= 15 % | 74.36 | 59.36 (+395.8 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing | tt | <= 0.25 %/% | 0.0127 | 0.2373 (+94.9 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing | ss_hot | <= 0.25 %/% | 0.0612 | 0.1888 (+75.5 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing | ff_cold | <= 0.25 %/% | 0.0055 | 0.2445 (+97.8 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing_lock | tt | <= 0.25 %/% | 0.0128 | 0.2372 (+94.9 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing_lock | ss_hot | <= 0.25 %/% | 0.0561 | 0.1939 (+77.6 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| supply_pushing_lock | ff_cold | <= 0.25 %/% | 0.0054 | 0.2446 (+97.8 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
-| lock_tt | tt | <= 10 ps | 0.3929 | 9.607 (+96.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| lock_corners | tt | <= 10 ps | 0.3929 | 9.607 (+96.1 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| lock_corners | ss_hot | <= 10 ps | 0.4027 | 9.597 (+96.0 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| lock_corners | ff_cold | <= 10 ps | 0.1054 | 9.895 (+98.9 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| output_frequency | tt | <= 100 ppm | 5.791 | 94.21 (+94.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| output_frequency | ss_hot | <= 100 ppm | 0.3246 | 99.68 (+99.7 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| output_frequency | ff_cold | <= 100 ppm | 0.6994 | 99.3 (+99.3 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| reference_spur | tt | <= -35 dBc | -82.56 | 47.56 | met | not yet run |  |  |  | transistors (loop bench) |
-| reference_spur | ss_hot | <= -35 dBc | -78.32 | 43.32 | met | not yet run |  |  |  | transistors (loop bench) |
-| reference_spur | ff_cold | <= -35 dBc | -93.94 | 58.94 | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error | tt | <= 40 ps | 0.08994 | 39.91 (+99.8 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error | ss_hot | <= 40 ps | 1.22 | 38.78 (+97.0 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error | ff_cold | <= 40 ps | 0.7248 | 39.28 (+98.2 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| static_phase_error_mismatch | tt | <= 40 ps | 8.648 | 31.35 (+78.4 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
+| band_low | tt | <= 2.5 GHz | 1.779 | 0.7206 (+28.8 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_low | ss_hot | <= 2.5 GHz | 1.488 | 1.012 (+40.5 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_low | ff_cold | <= 2.5 GHz | 2.259 | 0.2408 (+9.6 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_high | tt | >= 4.5 GHz | 6.685 | 2.185 (+48.6 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_high | ss_hot | >= 4.5 GHz | 5.456 | 0.9563 (+21.3 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_high | ff_cold | >= 4.5 GHz | 8.614 | 4.114 (+91.4 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_overlap | tt | >= 15 % | 49.33 | 34.33 (+228.8 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_overlap | ss_hot | >= 15 % | 18.21 | 3.213 (+21.4 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| band_overlap | ff_cold | >= 15 % | 66.66 | 51.66 (+344.4 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing | tt | <= 0.25 %/% | 0.0128 | 0.2372 (+94.9 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing | ss_hot | <= 0.25 %/% | 0.0621 | 0.1879 (+75.2 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing | ff_cold | <= 0.25 %/% | 0.0073 | 0.2427 (+97.1 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing_lock | tt | <= 0.25 %/% | 0.0118 | 0.2382 (+95.3 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing_lock | ss_hot | <= 0.25 %/% | 0.0553 | 0.1947 (+77.9 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| supply_pushing_lock | ff_cold | <= 0.25 %/% | 0.0068 | 0.2432 (+97.3 %) | met | not yet run |  |  |  | transistors (oscillator bench) |
+| lock_tt | tt | <= 10 ps | 0.4146 | 9.585 (+95.9 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | tt | <= 10 ps | 0.4146 | 9.585 (+95.9 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | ss_hot | <= 10 ps | 0.5423 | 9.458 (+94.6 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| lock_corners | ff_cold | <= 10 ps | 0.1051 | 9.895 (+98.9 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | tt | <= 100 ppm | 5.031 | 94.97 (+95.0 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | ss_hot | <= 100 ppm | 0.994 | 99.01 (+99.0 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| output_frequency | ff_cold | <= 100 ppm | 0.4465 | 99.55 (+99.6 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | tt | <= -35 dBc | -78.41 | 43.41 | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | ss_hot | <= -35 dBc | -77.36 | 42.36 | met | not yet run |  |  |  | transistors (loop bench) |
+| reference_spur | ff_cold | <= -35 dBc | -86.7 | 51.7 | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | tt | <= 40 ps | 0.2183 | 39.78 (+99.5 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | ss_hot | <= 40 ps | 0.9603 | 39.04 (+97.6 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error | ff_cold | <= 40 ps | 0.6436 | 39.36 (+98.4 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| static_phase_error_mismatch | tt | <= 40 ps | 10.2 | 29.8 (+74.5 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
 | mismatch_ring_start | tt | <= 0 seeds | 0 | 0 | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
-| mismatch_pump_current | tt | <= 25 % | 16.94 | 8.06 (+32.2 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
-| power | tt | <= 20 mW | 2.085 | 17.92 (+89.6 %) | met | not yet run |  |  |  | transistors (loop bench) |
-| model_agreement | tt | <= 20 % | 1.285 | 18.72 (+93.6 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
-| model_agreement | ss_hot | <= 20 % | 1.642 | 18.36 (+91.8 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
-| model_agreement | ff_cold | <= 20 % | 2.217 | 17.78 (+88.9 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
-| bandwidth_typical | tt | 7.2 to 8.8 MHz | 8.021 | 0.7795 (+8.9 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_least | tt | >= 4 MHz | 5.67 | 1.67 (+41.7 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_least | ss_hot | >= 4 MHz | 5.46 | 1.46 (+36.5 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_least | ff_cold | >= 4 MHz | 4.58 | 0.5805 (+14.5 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_most | tt | <= 20 MHz | 8.842 | 11.16 (+55.8 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_most | ss_hot | <= 20 MHz | 8.764 | 11.24 (+56.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| bandwidth_most | ff_cold | <= 20 MHz | 8.098 | 11.9 (+59.5 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| jitter_peaking | tt | <= 1.5 dB | 0.6231 | 0.8769 (+58.5 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| jitter_peaking | ss_hot | <= 1.5 dB | 0.5215 | 0.9785 (+65.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| jitter_peaking | ff_cold | <= 1.5 dB | 1.003 | 0.4966 (+33.1 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
-| random_jitter | tt | <= 4 ps | 2.752 | 1.248 (+31.2 %) | met | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
-| cold_start | tt | <= 4 us | 3.095 | 0.905 (+22.6 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
-| cold_start | ss_hot | <= 4 us | 3.543 | 0.457 (+11.4 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
-| cold_start | ff_cold | <= 4 us | 3.599 | 0.401 (+10.0 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
+| mismatch_pump_current | tt | <= 25 % | 14.72 | 10.28 (+41.1 %) | met | not yet run |  |  |  | transistors, 20 mismatch seeds at tt (mismatch bench) |
+| power | tt | <= 20 mW | 2.088 | 17.91 (+89.6 %) | met | not yet run |  |  |  | transistors (loop bench) |
+| model_agreement | tt | <= 20 % | 1.073 | 18.93 (+94.6 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| model_agreement | ss_hot | <= 20 % | 1.629 | 18.37 (+91.9 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| model_agreement | ff_cold | <= 20 % | 2.402 | 17.6 (+88.0 %) | met | not yet run |  |  |  | model against transistors (loop bench) |
+| bandwidth_typical | tt | 7.2 to 8.8 MHz | 8.027 | 0.773 (+8.8 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_least | tt | >= 4 MHz | 5.662 | 1.662 (+41.5 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_least | ss_hot | >= 4 MHz | 5.387 | 1.387 (+34.7 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_least | ff_cold | >= 4 MHz | 4.531 | 0.5307 (+13.3 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_most | tt | <= 20 MHz | 8.743 | 11.26 (+56.3 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_most | ss_hot | <= 20 MHz | 8.758 | 11.24 (+56.2 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| bandwidth_most | ff_cold | <= 20 MHz | 8.092 | 11.91 (+59.5 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| jitter_peaking | tt | <= 1.5 dB | 0.6237 | 0.8763 (+58.4 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| jitter_peaking | ss_hot | <= 1.5 dB | 0.5263 | 0.9737 (+64.9 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| jitter_peaking | ff_cold | <= 1.5 dB | 1.011 | 0.4887 (+32.6 %) | met | not yet run |  |  |  | model (block runs on the transistors) |
+| random_jitter | tt | <= 4 ps | 2.757 | 1.243 (+31.1 %) | met | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
+| cold_start | tt | <= 4 us | 3.515 | 0.485 (+12.1 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
+| cold_start | ss_hot | <= 4 us | 3.587 | 0.413 (+10.3 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
+| cold_start | ff_cold | <= 4 us | 3.319 | 0.681 (+17.0 %) | met | not yet run |  |  |  | model, the logic in d_cosim |
 | logic_bench | tt | <= 0 checks | 0 | 0 | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
 | logic_cases | tt | >= 8 cases | 20 | 12 (+150.0 %) | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
 | logic_reset | tt | <= 0 outputs | 0 | 0 | met | not yet run |  |  |  | RTL (logic bench, Icarus) |
-| flow_setup_slow | tt | >= 0 ns | 0.4553 | 0.4553 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
-| flow_hold_slow | tt | >= 0 ns | 0.0513 | 0.0513 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
-| flow_setup_fast | tt | >= 0 ns | 0.7268 | 0.7268 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
-| flow_hold_fast | tt | >= 0 ns | 0.0191 | 0.0191 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
+| flow_setup_slow | tt | >= 0 ns | 0.4565 | 0.4565 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
+| flow_hold_slow | tt | >= 0 ns | 0.0527 | 0.0527 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
+| flow_setup_fast | tt | >= 0 ns | 0.7275 | 0.7275 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
+| flow_hold_fast | tt | >= 0 ns | 0.0208 | 0.0208 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
 | flow_derate | tt | >= 5 % | 5 | 0 (+0.0 %) | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
 | flow_violations | tt | <= 0 markers | 0 | 0 | met | not yet run |  |  |  | routed layout (OpenROAD flow, OpenSTA) |
-| random_jitter_stretch (stretch) | tt | <= 3 ps | 2.752 | 0.248 (+8.3 %) | stretch, met on the schematic | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
-| supply_ripple_jitter (stretch) | tt | <= 8 ps | 0.5374 | 7.463 (+93.3 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
-| supply_ripple_jitter (stretch) | ss_hot | <= 8 ps | 2.507 | 5.493 (+68.7 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
-| supply_ripple_jitter (stretch) | ff_cold | <= 8 ps | 0.221 | 7.779 (+97.2 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
-| duty_cycle (stretch) | tt | <= 5 % | 0.07217 | 4.928 (+98.6 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
-| duty_cycle (stretch) | ss_hot | <= 5 % | 0.3627 | 4.637 (+92.7 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
-| duty_cycle (stretch) | ff_cold | <= 5 % | 0.2507 | 4.749 (+95.0 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
+| random_jitter_stretch (stretch) | tt | <= 3 ps | 2.757 | 0.2427 (+8.1 %) | stretch, met on the schematic | not yet run |  |  |  | model, an estimate (.noise and the ring's ISF) |
+| supply_ripple_jitter (stretch) | tt | <= 8 ps | 0.5314 | 7.469 (+93.4 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
+| supply_ripple_jitter (stretch) | ss_hot | <= 8 ps | 2.545 | 5.455 (+68.2 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
+| supply_ripple_jitter (stretch) | ff_cold | <= 8 ps | 0.2499 | 7.75 (+96.9 %) | stretch, met on the schematic | not yet run |  |  |  | model (block runs on the transistors) |
+| duty_cycle (stretch) | tt | <= 5 % | 0.08414 | 4.916 (+98.3 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
+| duty_cycle (stretch) | ss_hot | <= 5 % | 0.347 | 4.653 (+93.1 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
+| duty_cycle (stretch) | ff_cold | <= 5 % | 0.2537 | 4.746 (+94.9 %) | stretch, met on the schematic | not yet run |  |  |  | transistors (loop bench) |
 
 Binding rows by the sign-off's status, 1x (30 rows): 30 met.
 At 1x wire loads the sign-off's status of every binding row is met.
 
 signoff/pending when this table was made:
-- part loop_mc: run once (make loop_mc on a1ab20f, whose circuits are be78774's, earlier than this tree's: before the pump's source on the bias core's vbp, the varactor's slices on vcm, the vbn feed's mixed law, the K = 64 bias core and the filter's third hold switch; not rerun on this tree's; each seed from its own band and preset; the README's known issues give the five seeds): seed 3's decks found no operating point without a node shunt, so its loop ran with 0.3 GOhm on every node and its static phase, 38.81 ps, carries that shunt's current (about 41 ps at that shunt, an estimate); seeds 1 and 5 had not settled by 400 ns, and seed 4's settling test fired at 4 ns while its phase still fell 0.5 ps every 32 ns (the test's 10 ps window holds its whole swing: with no phase step it does not tell settled from moving); the seeds' draws are not the short mismatch bench's, so the two are not compared seed by seed; a recorded sweep, not CI
-- part wire_load_report: the report on how every margin moves with doubled wire loads (-D wire_scale=2) is not of this tree's circuits: its runs (make wire2x and signoff sim of the vco and loop benches on f349d4f, the mismatch bench on ba397a8: docs/datasheet.md, "How the margins move with doubled wire loads") were on be78774's circuits, before the pump's source on vbp, vcm, the mixed vbn feed, the K = 64 bias core and the filter's third hold switch; and the loop at ff_cold was never measured at 2x (its main run had not settled at 440 ns, C1 still drifting -0.64 mV/us, and ran past the bench's 90 minutes), so its six ff_cold rows at 2x have no figure; make wire2x on this tree renews it
+- part loop_mc: run once (make loop_mc on a1ab20f, whose circuits are be78774's, earlier than this tree's: before the pump's source on the bias core's vbp, the varactor's slices on vcm, the vbn feed's mixed law, the K = 64 bias core, the filter's third hold switch, the pump buffer's 64-fin mirrors and band 0's own pair in the bank; not rerun on this tree's; each seed from its own band and preset; the README's known issues give the five seeds): seed 3's decks found no operating point without a node shunt, so its loop ran with 0.3 GOhm on every node and its static phase, 38.81 ps, carries that shunt's current (about 41 ps at that shunt, an estimate); seeds 1 and 5 had not settled by 400 ns, and seed 4's settling test fired at 4 ns while its phase still fell 0.5 ps every 32 ns (the test's 10 ps window holds its whole swing: with no phase step it does not tell settled from moving); the seeds' draws are not the short mismatch bench's, so the two are not compared seed by seed; a recorded sweep, not CI
+- part wire_load_report: the report on how every margin moves with doubled wire loads (-D wire_scale=2) is not of this tree's circuits: its runs (make wire2x and signoff sim of the vco and loop benches on f349d4f, the mismatch bench on ba397a8: docs/datasheet.md, "How the margins move with doubled wire loads") were on be78774's circuits, before the pump's source on vbp, vcm, the mixed vbn feed, the K = 64 bias core, the filter's third hold switch, the pump buffer's 64-fin mirrors and band 0's own pair; and the loop at ff_cold was never measured at 2x (its main run had not settled at 440 ns, C1 still drifting -0.64 mV/us, and ran past the bench's 90 minutes), so its six ff_cold rows at 2x have no figure; make wire2x on this tree renews it
 <!-- datasheet_table.py: end -->
 
 <!-- datasheet_quantities.py: begin -->
 <!-- Generated by scripts/datasheet_quantities.py from the run folders named below (each bench's
      files in spec/BENCH/CORNER/); do not edit by hand: `make datasheet` renews it. -->
 
-- **1x wire loads**: the .ci/run of d4e15a0, SIGNOFF PASS.
+- **1x wire loads**: the .ci/run of dc6e5b3, SIGNOFF PASS.
 - **2x wire loads**: not yet run (`make wire2x`).
 - Change: 2x less 1x, and as a share of the 1x figure; **against the load** marks a figure that moved the other way from what more capacitance on every net should do.
 
@@ -272,115 +274,115 @@ signoff/pending when this table was made:
 
 | band | corner | f_lo 1x | f_lo 2x | change | f_hi 1x | f_hi 2x | change |
 |---|---|---|---|---|---|---|---|
-| 0 | tt | 1.874 | not yet run | not yet run | 2.277 | not yet run | not yet run |
-| 1 | tt | 1.962 | not yet run | not yet run | 2.39 | not yet run | not yet run |
-| 2 | tt | 2.062 | not yet run | not yet run | 2.518 | not yet run | not yet run |
-| 3 | tt | 2.167 | not yet run | not yet run | 2.653 | not yet run | not yet run |
-| 4 | tt | 2.295 | not yet run | not yet run | 2.815 | not yet run | not yet run |
-| 5 | tt | 2.422 | not yet run | not yet run | 2.98 | not yet run | not yet run |
-| 6 | tt | 2.572 | not yet run | not yet run | 3.172 | not yet run | not yet run |
-| 7 | tt | 2.73 | not yet run | not yet run | 3.377 | not yet run | not yet run |
-| 8 | tt | 2.939 | not yet run | not yet run | 3.639 | not yet run | not yet run |
-| 9 | tt | 3.142 | not yet run | not yet run | 3.904 | not yet run | not yet run |
-| 10 | tt | 3.385 | not yet run | not yet run | 4.218 | not yet run | not yet run |
-| 11 | tt | 3.648 | not yet run | not yet run | 4.564 | not yet run | not yet run |
-| 12 | tt | 3.987 | not yet run | not yet run | 5 | not yet run | not yet run |
-| 13 | tt | 4.343 | not yet run | not yet run | 5.471 | not yet run | not yet run |
-| 14 | tt | 4.783 | not yet run | not yet run | 6.048 | not yet run | not yet run |
-| 15 | tt | 5.276 | not yet run | not yet run | 6.707 | not yet run | not yet run |
-| 0 | ss_hot | 1.57 | not yet run | not yet run | 1.786 | not yet run | not yet run |
-| 1 | ss_hot | 1.646 | not yet run | not yet run | 1.877 | not yet run | not yet run |
-| 2 | ss_hot | 1.734 | not yet run | not yet run | 1.981 | not yet run | not yet run |
-| 3 | ss_hot | 1.826 | not yet run | not yet run | 2.091 | not yet run | not yet run |
-| 4 | ss_hot | 1.938 | not yet run | not yet run | 2.222 | not yet run | not yet run |
-| 5 | ss_hot | 2.051 | not yet run | not yet run | 2.357 | not yet run | not yet run |
-| 6 | ss_hot | 2.183 | not yet run | not yet run | 2.513 | not yet run | not yet run |
-| 7 | ss_hot | 2.324 | not yet run | not yet run | 2.682 | not yet run | not yet run |
-| 8 | ss_hot | 2.509 | not yet run | not yet run | 2.897 | not yet run | not yet run |
-| 9 | ss_hot | 2.691 | not yet run | not yet run | 3.115 | not yet run | not yet run |
-| 10 | ss_hot | 2.91 | not yet run | not yet run | 3.375 | not yet run | not yet run |
-| 11 | ss_hot | 3.148 | not yet run | not yet run | 3.663 | not yet run | not yet run |
-| 12 | ss_hot | 3.457 | not yet run | not yet run | 4.028 | not yet run | not yet run |
-| 13 | ss_hot | 3.785 | not yet run | not yet run | 4.424 | not yet run | not yet run |
-| 14 | ss_hot | 4.194 | not yet run | not yet run | 4.914 | not yet run | not yet run |
-| 15 | ss_hot | 4.656 | not yet run | not yet run | 5.475 | not yet run | not yet run |
-| 0 | ff_cold | 2.372 | not yet run | not yet run | 3.104 | not yet run | not yet run |
-| 1 | ff_cold | 2.478 | not yet run | not yet run | 3.253 | not yet run | not yet run |
-| 2 | ff_cold | 2.599 | not yet run | not yet run | 3.421 | not yet run | not yet run |
-| 3 | ff_cold | 2.725 | not yet run | not yet run | 3.598 | not yet run | not yet run |
-| 4 | ff_cold | 2.88 | not yet run | not yet run | 3.81 | not yet run | not yet run |
-| 5 | ff_cold | 3.032 | not yet run | not yet run | 4.025 | not yet run | not yet run |
-| 6 | ff_cold | 3.21 | not yet run | not yet run | 4.273 | not yet run | not yet run |
-| 7 | ff_cold | 3.396 | not yet run | not yet run | 4.538 | not yet run | not yet run |
-| 8 | ff_cold | 3.644 | not yet run | not yet run | 4.874 | not yet run | not yet run |
-| 9 | ff_cold | 3.881 | not yet run | not yet run | 5.21 | not yet run | not yet run |
-| 10 | ff_cold | 4.162 | not yet run | not yet run | 5.607 | not yet run | not yet run |
-| 11 | ff_cold | 4.463 | not yet run | not yet run | 6.04 | not yet run | not yet run |
-| 12 | ff_cold | 4.851 | not yet run | not yet run | 6.581 | not yet run | not yet run |
-| 13 | ff_cold | 5.249 | not yet run | not yet run | 7.157 | not yet run | not yet run |
-| 14 | ff_cold | 5.738 | not yet run | not yet run | 7.857 | not yet run | not yet run |
-| 15 | ff_cold | 6.277 | not yet run | not yet run | 8.642 | not yet run | not yet run |
+| 0 | tt | 1.779 | not yet run | not yet run | 2.142 | not yet run | not yet run |
+| 1 | tt | 1.963 | not yet run | not yet run | 2.39 | not yet run | not yet run |
+| 2 | tt | 2.063 | not yet run | not yet run | 2.518 | not yet run | not yet run |
+| 3 | tt | 2.168 | not yet run | not yet run | 2.653 | not yet run | not yet run |
+| 4 | tt | 2.296 | not yet run | not yet run | 2.814 | not yet run | not yet run |
+| 5 | tt | 2.423 | not yet run | not yet run | 2.979 | not yet run | not yet run |
+| 6 | tt | 2.572 | not yet run | not yet run | 3.17 | not yet run | not yet run |
+| 7 | tt | 2.729 | not yet run | not yet run | 3.375 | not yet run | not yet run |
+| 8 | tt | 2.938 | not yet run | not yet run | 3.635 | not yet run | not yet run |
+| 9 | tt | 3.14 | not yet run | not yet run | 3.899 | not yet run | not yet run |
+| 10 | tt | 3.382 | not yet run | not yet run | 4.212 | not yet run | not yet run |
+| 11 | tt | 3.644 | not yet run | not yet run | 4.556 | not yet run | not yet run |
+| 12 | tt | 3.982 | not yet run | not yet run | 4.99 | not yet run | not yet run |
+| 13 | tt | 4.336 | not yet run | not yet run | 5.458 | not yet run | not yet run |
+| 14 | tt | 4.774 | not yet run | not yet run | 6.031 | not yet run | not yet run |
+| 15 | tt | 5.264 | not yet run | not yet run | 6.685 | not yet run | not yet run |
+| 0 | ss_hot | 1.488 | not yet run | not yet run | 1.683 | not yet run | not yet run |
+| 1 | ss_hot | 1.647 | not yet run | not yet run | 1.878 | not yet run | not yet run |
+| 2 | ss_hot | 1.735 | not yet run | not yet run | 1.981 | not yet run | not yet run |
+| 3 | ss_hot | 1.827 | not yet run | not yet run | 2.091 | not yet run | not yet run |
+| 4 | ss_hot | 1.939 | not yet run | not yet run | 2.221 | not yet run | not yet run |
+| 5 | ss_hot | 2.051 | not yet run | not yet run | 2.356 | not yet run | not yet run |
+| 6 | ss_hot | 2.183 | not yet run | not yet run | 2.512 | not yet run | not yet run |
+| 7 | ss_hot | 2.323 | not yet run | not yet run | 2.68 | not yet run | not yet run |
+| 8 | ss_hot | 2.508 | not yet run | not yet run | 2.894 | not yet run | not yet run |
+| 9 | ss_hot | 2.689 | not yet run | not yet run | 3.111 | not yet run | not yet run |
+| 10 | ss_hot | 2.907 | not yet run | not yet run | 3.37 | not yet run | not yet run |
+| 11 | ss_hot | 3.145 | not yet run | not yet run | 3.656 | not yet run | not yet run |
+| 12 | ss_hot | 3.453 | not yet run | not yet run | 4.019 | not yet run | not yet run |
+| 13 | ss_hot | 3.779 | not yet run | not yet run | 4.414 | not yet run | not yet run |
+| 14 | ss_hot | 4.185 | not yet run | not yet run | 4.9 | not yet run | not yet run |
+| 15 | ss_hot | 4.644 | not yet run | not yet run | 5.456 | not yet run | not yet run |
+| 0 | ff_cold | 2.259 | not yet run | not yet run | 2.921 | not yet run | not yet run |
+| 1 | ff_cold | 2.48 | not yet run | not yet run | 3.253 | not yet run | not yet run |
+| 2 | ff_cold | 2.601 | not yet run | not yet run | 3.421 | not yet run | not yet run |
+| 3 | ff_cold | 2.727 | not yet run | not yet run | 3.598 | not yet run | not yet run |
+| 4 | ff_cold | 2.881 | not yet run | not yet run | 3.808 | not yet run | not yet run |
+| 5 | ff_cold | 3.033 | not yet run | not yet run | 4.023 | not yet run | not yet run |
+| 6 | ff_cold | 3.211 | not yet run | not yet run | 4.271 | not yet run | not yet run |
+| 7 | ff_cold | 3.397 | not yet run | not yet run | 4.534 | not yet run | not yet run |
+| 8 | ff_cold | 3.644 | not yet run | not yet run | 4.869 | not yet run | not yet run |
+| 9 | ff_cold | 3.879 | not yet run | not yet run | 5.204 | not yet run | not yet run |
+| 10 | ff_cold | 4.16 | not yet run | not yet run | 5.598 | not yet run | not yet run |
+| 11 | ff_cold | 4.46 | not yet run | not yet run | 6.029 | not yet run | not yet run |
+| 12 | ff_cold | 4.846 | not yet run | not yet run | 6.567 | not yet run | not yet run |
+| 13 | ff_cold | 5.243 | not yet run | not yet run | 7.14 | not yet run | not yet run |
+| 14 | ff_cold | 5.73 | not yet run | not yet run | 7.834 | not yet run | not yet run |
+| 15 | ff_cold | 6.266 | not yet run | not yet run | 8.614 | not yet run | not yet run |
 
 **Least overlap of two neighbouring bands** (the shared span over the narrower band; oscillator bench, transistors):
 
 | corner | 1x | 2x | change |
 |---|---|---|---|
-| tt | 60.98 % (bands 13 and 14) | not yet run | not yet run |
-| ss_hot | 35.78 % (bands 14 and 15) | not yet run | not yet run |
-| ff_cold | 74.36 % (bands 13 and 14) | not yet run | not yet run |
+| tt | 49.33 % (bands 0 and 1) | not yet run | not yet run |
+| ss_hot | 18.21 % (bands 0 and 1) | not yet run | not yet run |
+| ff_cold | 66.66 % (bands 0 and 1) | not yet run | not yet run |
 
 **Lock points** (oscillator bench, transistors; vco_lock_push.csv): at each ratio the band that the logic's search picks on the curves, the control where it holds N x 250 MHz, the supply pushing there (vdd +-1 %, %/%, limit 0.25), and Kvco there: the slope of the parabola through the band's f_lo, f_mid, f_hi (GHz/V). Beside it the model bench's held steps in the same band at the control it finds on its own curves (kvco_steps.csv: two held runs 10 mV either side, transistors); not measured where the model bench has no pair in that band.
 
 | N | corner | band, vctrl 1x | band, vctrl 2x | pushing 1x | pushing 2x | change | Kvco 1x | Kvco 2x | change | held Kvco 1x | held Kvco 2x | change |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 10 | tt | 4, 0.325 V | not yet run | 0.0092 | not yet run | not yet run | 1.272 | not yet run | not yet run | 1.427 (at 0.329 V) | not yet run | not yet run |
-| 12 | tt | 7, 0.335 V | not yet run | 0.0114 | not yet run | not yet run | 1.597 | not yet run | not yet run | 1.742 (at 0.338 V) | not yet run | not yet run |
-| 14 | tt | 9, 0.356 V | not yet run | 0.0128 | not yet run | not yet run | 1.914 | not yet run | not yet run | 2.061 (at 0.357 V) | not yet run | not yet run |
-| 16 | tt | 11, 0.321 V | not yet run | 0.0125 | not yet run | not yet run | 2.233 | not yet run | not yet run | 2.224 (at 0.323 V) | not yet run | not yet run |
-| 18 | tt | 12, 0.369 V | not yet run | 0.0115 | not yet run | not yet run | 2.574 | not yet run | not yet run | 2.73 (at 0.371 V) | not yet run | not yet run |
-| 10 | ss_hot | 7, 0.349 V | not yet run | 0.0454 | not yet run | not yet run | 0.998 | not yet run | not yet run | 1.09 (at 0.349 V) | not yet run | not yet run |
-| 12 | ss_hot | 10, 0.235 V | not yet run | 0.0471 | not yet run | not yet run | 1.126 | not yet run | not yet run | 1.065 (at 0.234 V) | not yet run | not yet run |
-| 14 | ss_hot | 11, 0.416 V | not yet run | 0.0451 | not yet run | not yet run | 1.552 | not yet run | not yet run | 1.644 (at 0.412 V) | not yet run | not yet run |
-| 16 | ss_hot | 13, 0.293 V | not yet run | 0.0514 | not yet run | not yet run | 1.662 | not yet run | not yet run | 1.586 (at 0.292 V) | not yet run | not yet run |
-| 18 | ss_hot | 14, 0.327 V | not yet run | 0.0561 | not yet run | not yet run | 1.958 | not yet run | not yet run | 1.973 (at 0.327 V) | not yet run | not yet run |
-| 10 | ff_cold | 0, 0.245 V | not yet run | 0.0029 | not yet run | not yet run | 1.441 | not yet run | not yet run | 1.408 (at 0.259 V) | not yet run | not yet run |
-| 12 | ff_cold | 2, 0.389 V | not yet run | 0.0052 | not yet run | not yet run | 1.935 | not yet run | not yet run | 2.153 (at 0.389 V) | not yet run | not yet run |
-| 14 | ff_cold | 5, 0.381 V | not yet run | 0.0048 | not yet run | not yet run | 2.315 | not yet run | not yet run | 2.584 (at 0.383 V) | not yet run | not yet run |
-| 16 | ff_cold | 7, 0.404 V | not yet run | 0.0052 | not yet run | not yet run | 2.725 | not yet run | not yet run | 2.901 (at 0.406 V) | not yet run | not yet run |
-| 18 | ff_cold | 9, 0.376 V | not yet run | 0.0054 | not yet run | not yet run | 3.081 | not yet run | not yet run | 3.308 (at 0.379 V) | not yet run | not yet run |
+| 10 | tt | 4, 0.325 V | not yet run | 0.0088 | not yet run | not yet run | 1.268 | not yet run | not yet run | 1.423 (at 0.329 V) | not yet run | not yet run |
+| 12 | tt | 7, 0.336 V | not yet run | 0.0114 | not yet run | not yet run | 1.593 | not yet run | not yet run | 1.738 (at 0.339 V) | not yet run | not yet run |
+| 14 | tt | 9, 0.357 V | not yet run | 0.0114 | not yet run | not yet run | 1.909 | not yet run | not yet run | 2.057 (at 0.359 V) | not yet run | not yet run |
+| 16 | tt | 11, 0.323 V | not yet run | 0.0114 | not yet run | not yet run | 2.227 | not yet run | not yet run | 2.227 (at 0.325 V) | not yet run | not yet run |
+| 18 | tt | 12, 0.372 V | not yet run | 0.0118 | not yet run | not yet run | 2.566 | not yet run | not yet run | 2.733 (at 0.374 V) | not yet run | not yet run |
+| 10 | ss_hot | 7, 0.350 V | not yet run | 0.0459 | not yet run | not yet run | 0.996 | not yet run | not yet run | 1.088 (at 0.350 V) | not yet run | not yet run |
+| 12 | ss_hot | 9, 0.432 V | not yet run | 0.0466 | not yet run | not yet run | 1.291 | not yet run | not yet run | 1.327 (at 0.428 V) | not yet run | not yet run |
+| 14 | ss_hot | 11, 0.419 V | not yet run | 0.0473 | not yet run | not yet run | 1.549 | not yet run | not yet run | 1.635 (at 0.415 V) | not yet run | not yet run |
+| 16 | ss_hot | 13, 0.297 V | not yet run | 0.0526 | not yet run | not yet run | 1.663 | not yet run | not yet run | 1.6 (at 0.297 V) | not yet run | not yet run |
+| 18 | ss_hot | 14, 0.332 V | not yet run | 0.0553 | not yet run | not yet run | 1.959 | not yet run | not yet run | 1.997 (at 0.333 V) | not yet run | not yet run |
+| 10 | ff_cold | 0, 0.335 V | not yet run | 0.0068 | not yet run | not yet run | 1.465 | not yet run | not yet run | 1.819 (at 0.342 V) | not yet run | not yet run |
+| 12 | ff_cold | 2, 0.388 V | not yet run | 0.0043 | not yet run | not yet run | 1.929 | not yet run | not yet run | 2.149 (at 0.389 V) | not yet run | not yet run |
+| 14 | ff_cold | 5, 0.381 V | not yet run | 0.0051 | not yet run | not yet run | 2.308 | not yet run | not yet run | 2.574 (at 0.383 V) | not yet run | not yet run |
+| 16 | ff_cold | 7, 0.405 V | not yet run | 0.0058 | not yet run | not yet run | 2.717 | not yet run | not yet run | 2.889 (at 0.406 V) | not yet run | not yet run |
+| 18 | ff_cold | 9, 0.377 V | not yet run | 0.0047 | not yet run | not yet run | 3.072 | not yet run | not yet run | 3.299 (at 0.380 V) | not yet run | not yet run |
 
 **Bandwidth and peaking** (model, its parameters from block runs on the transistors at the same corner): bw at N = 16 in the searched band; the least and most bandwidth and the most peaking over N = 10..18 and every band that holds N x 250 MHz, with the case where each falls.
 
 | quantity | corner | unit | 1x | case, 1x | 2x | case, 2x | change |
 |---|---|---|---|---|---|---|---|
-| bw_mhz | tt | MHz | 8.021 | N 16, band 11, vctrl 0.323 V | not yet run | not yet run | not yet run |
-| bw_min_mhz | tt | MHz | 5.67 | N 10, band 2, vctrl 0.536 V | not yet run | not yet run | not yet run |
-| bw_max_mhz | tt | MHz | 8.842 | N 18, band 13, vctrl 0.208 V | not yet run | not yet run | not yet run |
-| peaking_db | tt | dB | 0.6231 | N 10, band 2, vctrl 0.536 V | not yet run | not yet run | not yet run |
-| bw_mhz | ss_hot | MHz | 7.88 | N 16, band 13, vctrl 0.292 V | not yet run | not yet run | not yet run |
-| bw_min_mhz | ss_hot | MHz | 5.46 | N 10, band 6, vctrl 0.502 V | not yet run | not yet run | not yet run |
-| bw_max_mhz | ss_hot | MHz | 8.764 | N 14, band 11, vctrl 0.412 V | not yet run | not yet run | not yet run |
-| peaking_db | ss_hot | dB | 0.5215 | N 10, band 6, vctrl 0.502 V | not yet run | not yet run | not yet run |
-| bw_mhz | ff_cold | MHz | 7.807 | N 16, band 7, vctrl 0.406 V | not yet run | not yet run | not yet run |
-| bw_min_mhz | ff_cold | MHz | 4.58 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
-| bw_max_mhz | ff_cold | MHz | 8.098 | N 12, band 3, vctrl 0.322 V | not yet run | not yet run | not yet run |
-| peaking_db | ff_cold | dB | 1.003 | N 10, band 1, vctrl 0.169 V | not yet run | not yet run | not yet run |
+| bw_mhz | tt | MHz | 8.027 | N 16, band 11, vctrl 0.325 V | not yet run | not yet run | not yet run |
+| bw_min_mhz | tt | MHz | 5.662 | N 10, band 2, vctrl 0.536 V | not yet run | not yet run | not yet run |
+| bw_max_mhz | tt | MHz | 8.743 | N 18, band 13, vctrl 0.211 V | not yet run | not yet run | not yet run |
+| peaking_db | tt | dB | 0.6237 | N 10, band 2, vctrl 0.536 V | not yet run | not yet run | not yet run |
+| bw_mhz | ss_hot | MHz | 7.944 | N 16, band 13, vctrl 0.297 V | not yet run | not yet run | not yet run |
+| bw_min_mhz | ss_hot | MHz | 5.387 | N 10, band 6, vctrl 0.503 V | not yet run | not yet run | not yet run |
+| bw_max_mhz | ss_hot | MHz | 8.758 | N 18, band 14, vctrl 0.333 V | not yet run | not yet run | not yet run |
+| peaking_db | ss_hot | dB | 0.5263 | N 10, band 6, vctrl 0.503 V | not yet run | not yet run | not yet run |
+| bw_mhz | ff_cold | MHz | 7.771 | N 16, band 7, vctrl 0.406 V | not yet run | not yet run | not yet run |
+| bw_min_mhz | ff_cold | MHz | 4.531 | N 10, band 1, vctrl 0.167 V | not yet run | not yet run | not yet run |
+| bw_max_mhz | ff_cold | MHz | 8.092 | N 10, band 0, vctrl 0.342 V | not yet run | not yet run | not yet run |
+| peaking_db | ff_cold | dB | 1.011 | N 10, band 1, vctrl 0.167 V | not yet run | not yet run | not yet run |
 
 **PFD and divider** (the model bench's block runs, transistors: params/blocks.txt), ps:
 
 | quantity | corner | unit | 1x | 2x | change | from |
 |---|---|---|---|---|---|---|
-| PFD reset pulse, up | tt | ps | 44.61 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD reset pulse, up | tt | ps | 44.59 | not yet run | not yet run | transistors (model bench's block runs) |
 | PFD reset pulse, dn | tt | ps | 46.05 | not yet run | not yet run | transistors (model bench's block runs) |
-| PFD delay, ref to up | tt | ps | 45.14 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD delay, ref to up | tt | ps | 45.16 | not yet run | not yet run | transistors (model bench's block runs) |
 | divider delay | tt | ps | 57.17 | not yet run | not yet run | transistors (model bench's block runs) |
-| PFD reset pulse, up | ss_hot | ps | 62.58 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD reset pulse, up | ss_hot | ps | 62.52 | not yet run | not yet run | transistors (model bench's block runs) |
 | PFD reset pulse, dn | ss_hot | ps | 64.69 | not yet run | not yet run | transistors (model bench's block runs) |
-| PFD delay, ref to up | ss_hot | ps | 62.84 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD delay, ref to up | ss_hot | ps | 62.91 | not yet run | not yet run | transistors (model bench's block runs) |
 | divider delay | ss_hot | ps | 78.26 | not yet run | not yet run | transistors (model bench's block runs) |
-| PFD reset pulse, up | ff_cold | ps | 32.84 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD reset pulse, up | ff_cold | ps | 32.83 | not yet run | not yet run | transistors (model bench's block runs) |
 | PFD reset pulse, dn | ff_cold | ps | 34.1 | not yet run | not yet run | transistors (model bench's block runs) |
-| PFD delay, ref to up | ff_cold | ps | 33.52 | not yet run | not yet run | transistors (model bench's block runs) |
+| PFD delay, ref to up | ff_cold | ps | 33.53 | not yet run | not yet run | transistors (model bench's block runs) |
 | divider delay | ff_cold | ps | 43.27 | not yet run | not yet run | transistors (model bench's block runs) |
 
 **The divider's top frequency at ff_cold: not measured.** No bench of the sign-off measures it: the model bench's divider run is at a 4 GHz clock, and the oscillator bench loads the ring with the divider's first stage without judging its division.
@@ -390,39 +392,39 @@ signoff/pending when this table was made:
 | quantity | corner | unit | 1x | 2x | change | from |
 |---|---|---|---|---|---|---|
 | band | tt | code | 11 | not yet run | not yet run | transistors (loop bench) |
-| vpre | tt | V | 0.3252 | not yet run | not yet run | transistors (loop bench) |
-| kvco_ghz_per_v | tt | GHz/V | 2.228 | not yet run | not yet run | transistors (loop bench) |
-| icp_ua | tt | uA | 51.12 | not yet run | not yet run | transistors (loop bench) |
-| spur_dbc | tt | dBc | -82.56 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_ps | tt | ps | 0.08994 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_balance_ps | tt | ps | 0.3636 | not yet run | not yet run | transistors (loop bench) |
-| tail_ps | tt | ps | -0.2737 | not yet run | not yet run | transistors (loop bench) |
-| c1_drift_mv_per_us | tt | mV/us | -0.04226 | not yet run | not yet run | transistors (loop bench) |
-| power_mw | tt | mW | 2.085 | not yet run | not yet run | transistors (loop bench) |
+| vpre | tt | V | 0.3274 | not yet run | not yet run | transistors (loop bench) |
+| kvco_ghz_per_v | tt | GHz/V | 2.223 | not yet run | not yet run | transistors (loop bench) |
+| icp_ua | tt | uA | 51.1 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | tt | dBc | -78.41 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | tt | ps | 0.2183 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | tt | ps | 0.08376 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | tt | ps | -0.3021 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | tt | mV/us | -0.04628 | not yet run | not yet run | transistors (loop bench) |
+| power_mw | tt | mW | 2.088 | not yet run | not yet run | transistors (loop bench) |
 | run_end | tt | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
-| settle_ns | tt | ns | 60.05 | not yet run | not yet run | transistors (loop bench) |
+| settle_ns | tt | ns | 64.05 | not yet run | not yet run | transistors (loop bench) |
 | band | ss_hot | code | 13 | not yet run | not yet run | transistors (loop bench) |
-| vpre | ss_hot | V | 0.2964 | not yet run | not yet run | transistors (loop bench) |
-| kvco_ghz_per_v | ss_hot | GHz/V | 1.657 | not yet run | not yet run | transistors (loop bench) |
-| icp_ua | ss_hot | uA | 60.01 | not yet run | not yet run | transistors (loop bench) |
-| spur_dbc | ss_hot | dBc | -78.32 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_ps | ss_hot | ps | 1.22 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_balance_ps | ss_hot | ps | 1.564 | not yet run | not yet run | transistors (loop bench) |
-| tail_ps | ss_hot | ps | -0.3444 | not yet run | not yet run | transistors (loop bench) |
-| c1_drift_mv_per_us | ss_hot | mV/us | -0.05972 | not yet run | not yet run | transistors (loop bench) |
-| power_mw | ss_hot | mW | 2.022 | not yet run | not yet run | transistors (loop bench) |
+| vpre | ss_hot | V | 0.3014 | not yet run | not yet run | transistors (loop bench) |
+| kvco_ghz_per_v | ss_hot | GHz/V | 1.666 | not yet run | not yet run | transistors (loop bench) |
+| icp_ua | ss_hot | uA | 59.9 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | ss_hot | dBc | -77.36 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | ss_hot | ps | 0.9603 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | ss_hot | ps | 1.349 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | ss_hot | ps | -0.389 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | ss_hot | mV/us | -0.06772 | not yet run | not yet run | transistors (loop bench) |
+| power_mw | ss_hot | mW | 2.026 | not yet run | not yet run | transistors (loop bench) |
 | run_end | ss_hot | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
-| settle_ns | ss_hot | ns | 60.06 | not yet run | not yet run | transistors (loop bench) |
+| settle_ns | ss_hot | ns | 56.06 | not yet run | not yet run | transistors (loop bench) |
 | band | ff_cold | code | 7 | not yet run | not yet run | transistors (loop bench) |
-| vpre | ff_cold | V | 0.404 | not yet run | not yet run | transistors (loop bench) |
-| kvco_ghz_per_v | ff_cold | GHz/V | 2.857 | not yet run | not yet run | transistors (loop bench) |
+| vpre | ff_cold | V | 0.4046 | not yet run | not yet run | transistors (loop bench) |
+| kvco_ghz_per_v | ff_cold | GHz/V | 2.859 | not yet run | not yet run | transistors (loop bench) |
 | icp_ua | ff_cold | uA | 46.16 | not yet run | not yet run | transistors (loop bench) |
-| spur_dbc | ff_cold | dBc | -93.94 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_ps | ff_cold | ps | 0.7248 | not yet run | not yet run | transistors (loop bench) |
-| static_phase_balance_ps | ff_cold | ps | 0.822 | not yet run | not yet run | transistors (loop bench) |
-| tail_ps | ff_cold | ps | -0.09723 | not yet run | not yet run | transistors (loop bench) |
-| c1_drift_mv_per_us | ff_cold | mV/us | -0.01649 | not yet run | not yet run | transistors (loop bench) |
-| power_mw | ff_cold | mW | 2.255 | not yet run | not yet run | transistors (loop bench) |
+| spur_dbc | ff_cold | dBc | -86.7 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_ps | ff_cold | ps | 0.6436 | not yet run | not yet run | transistors (loop bench) |
+| static_phase_balance_ps | ff_cold | ps | 0.6288 | not yet run | not yet run | transistors (loop bench) |
+| tail_ps | ff_cold | ps | 0.01485 | not yet run | not yet run | transistors (loop bench) |
+| c1_drift_mv_per_us | ff_cold | mV/us | 0.002658 | not yet run | not yet run | transistors (loop bench) |
+| power_mw | ff_cold | mW | 2.259 | not yet run | not yet run | transistors (loop bench) |
 | run_end | ff_cold | 1 settled, 2 lost, 0 neither | 1 | not yet run | not yet run | transistors (loop bench) |
 | settle_ns | ff_cold | ns | 76.04 | not yet run | not yet run | transistors (loop bench) |
 
@@ -430,34 +432,34 @@ signoff/pending when this table was made:
 
 | quantity | corner | unit | 1x | 2x | change | from |
 |---|---|---|---|---|---|---|
-| rj_ps | tt | ps | 2.752 | not yet run | not yet run | model, an estimate |
-| share_bias | tt | % | 13.18 | not yet run | not yet run | model, an estimate |
+| rj_ps | tt | ps | 2.757 | not yet run | not yet run | model, an estimate |
+| share_bias | tt | % | 13.11 | not yet run | not yet run | model, an estimate |
 | share_divider | tt | % | 0.32 | not yet run | not yet run | model, an estimate |
-| share_filter | tt | % | 2.92 | not yet run | not yet run | model, an estimate |
+| share_filter | tt | % | 2.91 | not yet run | not yet run | model, an estimate |
 | share_pump | tt | % | 0.2 | not yet run | not yet run | model, an estimate |
-| share_reference | tt | % | 0.12 | not yet run | not yet run | model, an estimate |
-| share_ring | tt | % | 83.27 | not yet run | not yet run | model, an estimate |
-| dj_ps | tt | ps | 0.5374 | not yet run | not yet run | model |
-| dj_ps | ss_hot | ps | 2.507 | not yet run | not yet run | model |
-| dj_ps | ff_cold | ps | 0.221 | not yet run | not yet run | model |
+| share_reference | tt | % | 0.11 | not yet run | not yet run | model, an estimate |
+| share_ring | tt | % | 83.35 | not yet run | not yet run | model, an estimate |
+| dj_ps | tt | ps | 0.5314 | not yet run | not yet run | model |
+| dj_ps | ss_hot | ps | 2.545 | not yet run | not yet run | model |
+| dj_ps | ff_cold | ps | 0.2499 | not yet run | not yet run | model |
 
 **Mismatch rows at tt** (mismatch bench, transistors: 20 fixed seeds of 15 mV sigma on every transistor, seed 0 the nominal): the spread over seeds 1 to 20.
 
 | quantity | over the seeds | 1x | 2x | change |
 |---|---|---|---|---|
-| static phase (ps) | nominal | 0.5744 | not yet run | not yet run |
-| static phase (ps) | mean | 1.246 | not yet run | not yet run |
-| static phase (ps) | sigma | 3.942 | not yet run | not yet run |
-| static phase (ps) | least | -6.756 | not yet run | not yet run |
-| static phase (ps) | most | 8.648 | not yet run | not yet run |
-| static phase (ps) | worst | 8.648 (seed 20: 8.648) | not yet run | not yet run |
+| static phase (ps) | nominal | 0.4514 | not yet run | not yet run |
+| static phase (ps) | mean | 0.6283 | not yet run | not yet run |
+| static phase (ps) | sigma | 4.942 | not yet run | not yet run |
+| static phase (ps) | least | -10.2 | not yet run | not yet run |
+| static phase (ps) | most | 8.133 | not yet run | not yet run |
+| static phase (ps) | worst | 10.2 (seed 8: -10.2) | not yet run | not yet run |
 | static phase (ps) | beyond | 0 of 20 (limit 40) | not yet run | not yet run |
 | pump current deviation (%) | nominal | 0 | not yet run | not yet run |
-| pump current deviation (%) | mean | 8.365 | not yet run | not yet run |
-| pump current deviation (%) | sigma | 4.607 | not yet run | not yet run |
-| pump current deviation (%) | least | 1.097 | not yet run | not yet run |
-| pump current deviation (%) | most | 16.94 | not yet run | not yet run |
-| pump current deviation (%) | worst | 16.94 (seed 5: 16.94) | not yet run | not yet run |
+| pump current deviation (%) | mean | 7.448 | not yet run | not yet run |
+| pump current deviation (%) | sigma | 3.139 | not yet run | not yet run |
+| pump current deviation (%) | least | 3.197 | not yet run | not yet run |
+| pump current deviation (%) | most | 14.72 | not yet run | not yet run |
+| pump current deviation (%) | worst | 14.72 (seed 5: 14.72) | not yet run | not yet run |
 | pump current deviation (%) | beyond | 0 of 20 (limit 25) | not yet run | not yet run |
 | ring stops (seeds) | nominal | 0 | not yet run | not yet run |
 | ring stops (seeds) | mean | 0 | not yet run | not yet run |
@@ -466,22 +468,22 @@ signoff/pending when this table was made:
 | ring stops (seeds) | most | 0 | not yet run | not yet run |
 | ring stops (seeds) | worst | 0 in all (seeds none) | not yet run | not yet run |
 | ring stops (seeds) | beyond | 0 of 20 (limit 0) | not yet run | not yet run |
-| pump up current (uA) | nominal | 51.13 | not yet run | not yet run |
-| pump up current (uA) | mean | 52.04 | not yet run | not yet run |
-| pump up current (uA) | sigma | 2.969 | not yet run | not yet run |
-| pump up current (uA) | least | 46.23 | not yet run | not yet run |
-| pump up current (uA) | most | 56.82 | not yet run | not yet run |
-| pump down current (uA) | nominal | 51.11 | not yet run | not yet run |
-| pump down current (uA) | mean | 52.38 | not yet run | not yet run |
-| pump down current (uA) | sigma | 4.635 | not yet run | not yet run |
-| pump down current (uA) | least | 42.93 | not yet run | not yet run |
-| pump down current (uA) | most | 59.77 | not yet run | not yet run |
+| pump up current (uA) | nominal | 51.1 | not yet run | not yet run |
+| pump up current (uA) | mean | 52.02 | not yet run | not yet run |
+| pump up current (uA) | sigma | 2.967 | not yet run | not yet run |
+| pump up current (uA) | least | 46.21 | not yet run | not yet run |
+| pump up current (uA) | most | 56.79 | not yet run | not yet run |
+| pump down current (uA) | nominal | 51.09 | not yet run | not yet run |
+| pump down current (uA) | mean | 51.79 | not yet run | not yet run |
+| pump down current (uA) | sigma | 3.867 | not yet run | not yet run |
+| pump down current (uA) | least | 46.42 | not yet run | not yet run |
+| pump down current (uA) | most | 58.61 | not yet run | not yet run |
 
 **Plots** (each drawn by a committed script by `make datasheet`; the run each is from):
-- docs/plots/tuning_corners.png: scripts/plot_tuning_corners.py from build/signoff/avrin/spec/vco/{tt,ss_hot,ff_cold}/vco_bands.csv (the .ci/run of d4e15a0; transistors, the oscillator bench); drawn 2026-12-22 15:20 UTC
-- docs/plots/lock_tt.png: scripts/plot_lock.py from build/signoff/avrin/spec/loop/tt (the .ci/run of d4e15a0; the loop bench, transistors and the model on the same step); drawn 2026-12-22 15:20 UTC
-- docs/plots/phase_noise_tt.png: scripts/plot_phase_noise.py (model/noise_budget.py) from build/signoff/avrin/spec/model/tt/params and noise/noise (the .ci/run of d4e15a0; model, an estimate, on the model bench's noise runs of the transistors); drawn 2026-12-22 15:20 UTC
-- docs/plots/logic_layout.png: scripts/plot_layout.tcl from build/signoff/avrin/spec/flow/tt/orfs/results/asap7/avrin_ctrl/base/6_final.odb (the .ci/run of d4e15a0; the routed logic, the stock OpenROAD flow); drawn 2026-12-22 15:20 UTC
+- docs/plots/tuning_corners.png: scripts/plot_tuning_corners.py from build/signoff/avrin/spec/vco/{tt,ss_hot,ff_cold}/vco_bands.csv (the .ci/run of dc6e5b3; transistors, the oscillator bench); drawn 2026-12-22 19:56 UTC
+- docs/plots/lock_tt.png: scripts/plot_lock.py from build/signoff/avrin/spec/loop/tt (the .ci/run of dc6e5b3; the loop bench, transistors and the model on the same step); drawn 2026-12-22 19:56 UTC
+- docs/plots/phase_noise_tt.png: scripts/plot_phase_noise.py (model/noise_budget.py) from build/signoff/avrin/spec/model/tt/params and noise/noise (the .ci/run of dc6e5b3; model, an estimate, on the model bench's noise runs of the transistors); drawn 2026-12-22 19:56 UTC
+- docs/plots/logic_layout.png: scripts/plot_layout.tcl from build/signoff/avrin/spec/flow/tt/orfs/results/asap7/avrin_ctrl/base/6_final.odb (the .ci/run of dc6e5b3; the routed logic, the stock OpenROAD flow); drawn 2026-12-22 19:56 UTC
 
 The sign-off's status of every binding row is met in the runs named.
 
@@ -765,7 +767,7 @@ buildable as resistors (section 11).
 Each PNG is drawn by a committed script from the files a run left, and `make datasheet` renews all four
 from the run it renews the table from (scripts/datasheet.tcl); beside each, docs/plots/NAME.txt names the
 run it was drawn from (its folder relative to the project the run was made in), and the quantities
-block of section 6 lists those lines. The four PNGs are of the `.ci/run` of d4e15a0, on this tree's
+block of section 6 lists those lines. The four PNGs are of the `.ci/run` of dc6e5b3, on this tree's
 circuits (their NAME.txt lines say so).
 
 **Tuning curves at the three corners** (transistors, the oscillator bench): docs/plots/tuning_corners.png,
@@ -790,9 +792,9 @@ checked against the run's). Each source's share of the variance is in the quanti
 **The routed logic** (the kit's stock OpenROAD flow on avrin_ctrl; its slack and violation rows are in
 the table): docs/plots/logic_layout.png, by scripts/plot_layout.tcl from the flow bench's database;
 where a run holds none, the picture is kept and its line says from which run it is. The logic drawn is
-d4e15a0's; since then its band choice has changed (3fdb45a: the choice by the margin left, with two more
-numbers, BAND_REACH_DOWN_PCT and BAND_REACH_UP_PCT, rtl/avrin_params.svh), and the flow has not been
-run on this tree's logic for this text.
+dc6e5b3's, with the band choice by the margin left (BAND_REACH_DOWN_PCT and BAND_REACH_UP_PCT,
+rtl/avrin_params.svh): 1003 cells (1039 before that rule), 0 violations; its detailed route took 324 s
+against 126 s for d4e15a0's logic.
 
 ![the routed logic](plots/logic_layout.png)
 
@@ -873,11 +875,18 @@ with the ±15 % spread of the specification.
 
 ## 11. Known limits
 
-- **Signed off on the schematic only.** SIGNOFF PASS in the `.ci/run` of d4e15a0: every binding row met,
+- **Signed off on the schematic only.** SIGNOFF PASS in the `.ci/run` of dc6e5b3: every binding row met,
   on the schematic netlists (no analog layout); the whole loop under mismatch (loop_mc, the project's
   own recorded sweep) stays pending (section 12). The pump's current under mismatch is met since the
-  pump's source mirrors the bias core's pmos gate (16.94 % against 25 % at 20 seeds; 39.66 % before,
-  docs/failures/mismatch-pump-reference.md).
+  pump's source mirrors the bias core's pmos gate (14.72 % against 25 % at 20 seeds in that run, 16.94 %
+  in the `.ci/run` of d4e15a0, before the pump buffer's units changed the draws' order; 39.66 % before
+  the source took vbp, docs/failures/mismatch-pump-reference.md).
+- **The pump's current at the top of the control range** (cells/charge_pump.md, cp_dc.sp on 7e7a3d2,
+  transistors): within 4 % of its N = 16 value at every lock point but two, both at ss_hot, where the band
+  plan puts N = 12 and 14 above 0.41 V: -8.5 % at 0.432 V and -7.2 % at 0.419 V. The pump's source
+  (vdssat 0.255 V at ss_hot, set by the bias core's pmos gate) leaves saturation above about 0.37 V
+  there. The loop runs at those ratios locked and settled in 64 and 56 ns (section 6, "The loop at every
+  ratio"). Mending it needs a lower-density pmos core in bias_cgm or a source of its own gate: not done.
 - **The whole loop under mismatch** is a recorded sweep of five seeds on a1ab20f with four of its five
   figures not a settled seed's own (section 6), and not a CI row.
 - **At 2x wire loads** (runs on the circuits of be78774, not rerun on these) **the loop did not settle at ff_cold** within the bench's 400 ns (C1 still drifting
@@ -902,9 +911,9 @@ with the ±15 % spread of the specification.
 - **The loop's zero is low** (R1 C1 = 403 ns): a start off in frequency or a phase step leaves a slow
   tail that the loop works off over hundreds of ns; the loop bench starts C1 where the loop will end
   (docs/failures/loop-step-tail.md), and its settling test can still fire while C1's drift crosses zero.
-- **The model's agreement with the transistors** is 1.28 / 1.64 / 2.22 % at tt / ss_hot / ff_cold
-  against 20 % (the row model_agreement, section 6, the `.ci/run` of d4e15a0; 1.44 / 1.52 / 2.36 % in that
-  of 9894128, 4.3 to 6.0 % in that of 4859de0): the loop bench's model takes its PFD and pump as the loop
+- **The model's agreement with the transistors** is 1.07 / 1.63 / 2.40 % at tt / ss_hot / ff_cold
+  against 20 % (the row model_agreement, section 6, the `.ci/run` of dc6e5b3; 1.28 / 1.64 / 2.22 % in that
+  of d4e15a0, 1.44 / 1.52 / 2.36 % in that of 9894128, 4.3 to 6.0 % in that of 4859de0): the loop bench's model takes its PFD and pump as the loop
   drives them at the lock control, and its curve through the preset's held runs, their secant over the
   loop's swing where two lie within 10 mV (docs/failures/model-agreement-pfd-drive.md,
   model-agreement-ramp-rows.md); at tt, where the preset has no second held run that near, the figure
@@ -917,7 +926,11 @@ with the ±15 % spread of the specification.
   the bias before its vmid sink was doubled: not rerun). The filter's preset from vdd (transistors,
   benches/unit/filter_preset.sp on 2c67a29) is within 1 mV 520 / 710 / 386 ns after en at tt / ss_hot /
   ff_cold, before the search starts; the model bench's cold start puts vctrl 0.0009 / 0.030 / 0.0006 mV
-  from its settled level at the search's start (the `.ci/run` of d4e15a0). A search started again from
+  from its settled level at the search's start (the `.ci/run` of d4e15a0). The cold start takes 3.515 /
+  3.587 / 3.319 µs, worst at N = 16 / 12 / 10 (the `.ci/run` of dc6e5b3), against 4: at tt N = 16 the logic
+  locked in band 10, not the fixture's band 11 (its counts lie at the rule's threshold, e_lo - e_hi = 5
+  against 4, and the logic's count may read one more), so the loop pulled vctrl further; 2.835 µs in
+  band 11 in that of d4e15a0. A search started again from
   lock (no BIAS_WAIT) still counts its first window on a moving vctrl.
 - **The cap bank's off bits** sit at vss and swing about 0.1 V below the off switches' gates at
   ss_hot: 1.3 µA at the peak against a 492 µA tail, with no drift or noise measurable from it
@@ -940,18 +953,18 @@ with the ±15 % spread of the specification.
   bands 0 and 1, the least of all pairs at ss_hot: 18.2 % against the 15 % limit (64.6 % before); that
   pair spans 1.49 to 1.69 GHz there, below every ratio's target (docs/failures/capbank-unit-ff-band0.md).
 - **The register block**: a write in the first two reference edges after reset is lost.
-- **CI cost**: 2045 s of wall time and 10,810 CPU-s for the `.ci/run` of d4e15a0, alone on the machine,
-  within the aims of 60 minutes and 17,000 CPU-s (2708 s and 14,524 CPU-s for that of 9894128, the same
-  circuits before the benches' cuts; 5181 s and 27,688 CPU-s for that of 4859de0, beside another run's
-  groups). Never more than 8 ngspice runs at once (one slot a core). The `.ci/run` of 55f5f63 (docs only changed): 2221 s and 12,166
-  CPU-s, the same values. On a 2-core machine about 90 to 101 minutes (an estimate from the CPU totals,
-  not run there).
+- **CI cost**: 2225 s of wall time and 13,118 CPU-s for the `.ci/run` of dc6e5b3, within the aims of 60
+  minutes and 17,000 CPU-s; 2045 s and 10,810 CPU-s for that of d4e15a0, before the oscillator bench's
+  held runs at the lock points, band 0's decode and the pump's buffer units (2708 s and 14,524 CPU-s for
+  that of 9894128, before the benches' cuts). Never more than 8 ngspice runs at once (one slot a core).
+  On a 2-core machine about 109 minutes (an estimate from the CPU total, not run there), inside CI's 120
+  with little room.
 
 ## 12. Pending
 
 signoff/pending lists what is not met or not built; the table of section 6 prints it as it stood when
 the table was made. As this text was written (2026-12-22):
-- **No row is pending**: every binding row was met at every corner in the `.ci/run` of d4e15a0.
+- **No row is pending**: every binding row was met at every corner in the `.ci/run` of dc6e5b3.
 - **loop_mc** (part): run once, on a1ab20f (be78774's circuits, earlier than this tree's), with the
   caveats of section 6 (seed 3 with a node shunt, 38.81 ps; seeds 1 and 5 not settled; seed 4's
   settling test not telling).

@@ -4,7 +4,7 @@ What the README said of earlier runs, attempts and costs, moved here from README
 commit f349d4f so that the README keeps to what a user needs first. Each paragraph is as the README
 gave it: its figures name the run that made them (commit, bench, corner; transistors or model), and
 many of them are of circuits before the present ones (the commit named says which). The present
-figures are in the README (the `.ci/run` of 96bf676) and in the cell notes (cells/*.md).
+figures are in the README (the last `.ci/run` it names) and in the cell notes (cells/*.md).
 
 ## State, as the README's opening gave it
 
@@ -63,6 +63,59 @@ load of 11 to 14 from the benches' own counts of ngspice processes): SIGNOFF PAS
 (balance runs 2675), model 825 / 556 / 974 s, flow 258 s; the loop at ff_cold 1825 s of wall. The run of
 3815e78 (docs only changed): 2478 s, 13,558 CPU-s, the same values.csv. These are the record before the
 cuts of docs/failures/ci-time.md ("The sign-off's cost cut by a quarter").
+
+## The `.ci/run` of d4e15a0 (the record before dc6e5b3's)
+
+As the README gave it before the `.ci/run` of dc6e5b3 (this tree's circuits less the pump buffer's
+64-fin mirrors, band 0's own pair and the band rule by the margin left; the oscillator bench's lock
+points from its ramp's curves). The benches' CPU (9894128's in brackets):
+
+| bench | what one corner runs | CPU-s |
+|---|---|---|
+| vco | 16 bands, every deck warm-started (the ring from its balanced operating point kicked by 1 fC, vbn and vcm held at their operating point until 1.5 ns, the cap bank's off-bit nodes where the band's step run found them: docs/failures/vco-cold-start-kick.md, docs/vco-ramp-check.md) at reltol 1e-3 with the band and en pins damped (docs/failures/vco-ff-cold-b01-step.md): a run with the control held at its low end, stepped in 50 ps to its top and held (f_lo, f_hi), then mid control at vdd -1 % and +1 %, each held after a 2 ns settle (5.5 ns where a bank bit is off for the first time); then at each ratio's lock point (N = 10..18: the band the logic's rule picks and the control where f = N x 250 MHz) vdd -1 % and +1 % | 434 / 414 / 496 (692 / 629 / 868) at tt / ss_hot / ff_cold |
+| loop | the fixture's band search and preset (up to three runs side by side; the oscillator with the divider's input stage and the counter's clock load, not the counter: docs/failures/fixture-counter-cut.md; the preset's last two runs read the frequency over 48 cycles from four edges and end in a second, secant step; vbn and vcm started where the running ring holds them: docs/failures/loop-ff-cold-vbn-creep.md), the bias's vmid, the reference path, two pre-runs of the whole PLL to the divided clock's first edge, the main run from the second pre-run's start in steps until settled and 32 cycles more, then the model's block runs at its band and the model's run on the same step | 1121 / 1053 / 1402 (1343 / 1328 / 1662): main runs 754 / 691 / 979 (816 / 809 / 1079), fixture 211 / 196 / 242 (340 / 320 / 388), pre-runs 46 / 54 / 59 (58 / 64 / 66), model 108 / 111 / 121 (128 / 133 / 128) |
+| mismatch | at tt: the lock point on the nominal fixture, then 21 seeds (0 nominal, 1..20), as many seed processes as the machine has cores: the PFD and pump's zero-charge offset with their bias, the reference path and the divider's edge (the reference and the divider's clock as current sources with their source resistance, the kit cells on vdd: docs/failures/mismatch-balance-newton.md); the ring's start at the lock point, its buffer loaded by div2_tspc and the counter's clock load; the pump's DC currents; each seed prints its decks' CPU and the shunt each ran with | 2397 (3687): balance runs 1476 (2675), rings 733 (763), lock point 129 (208) |
+| model | the block runs (the oscillator's curves in every band that can hold a target, 2 ns settles; held pairs read over 8 whole periods, an even count: docs/failures/model-held-odd-periods.md; the pump, PFD, divider, filter, vmid port, pushing; the control path's AC run over the measured bands), the small-signal figures, five cold starts, and at tt the noise runs | 744 / 427 / 721 (825 / 556 / 974) |
+| logic | the loop model's own test, 20 cases around it, the reset test (Icarus) | 12 (no corners) |
+| flow | the stock ORFS asap7 flow on avrin_ctrl, then OpenSTA at the slow and at the fast corner | 250 (258; no corners) |
+
+
+The faults rerun their rows' benches (the `.ci/run` of d4e15a0, each bench's own CPU-s; the same catches
+at the same figures as in that of 9894128 but the mirror's bandwidth, 16.49 MHz there): the crossed pump
+(`pump_up_dn_crossed`) the loop bench at tt, whose divided clock slipped a cycle 108 ns after the step,
+caught by lock_tt at 4000 ps of wander (563 CPU-s, 784 in 9894128's; no model run beside a lost loop);
+the doubled mirror (`pump_mirror_doubled`: the pump's source N1 and its replica NR1 drawn with twice
+their units, 74 and 148, on bias_cgm's vbp) the model bench at tt, whose pump run gave 101.43 µA against
+51.14 clean (N = 16, band 11) and bw_mhz 16.535 MHz against 7.2 to 8.8, caught by bandwidth_typical (685
+CPU-s, 828 before; it stands where the halved mirror diode stood before the pump's source took its gate
+from vbp); the logic fault (`logic_lock_after_six`) the logic bench, caught by logic_bench (1 check
+failed); and the layout fault (flow/config.mk's hold margin written -20 ps, `flow_hold_margin_sign`) the
+flow, caught by flow_hold_fast at -0.0127 ns against 0.0191 ns clean (253 CPU-s), as in a configuration
+cut to the flow bench and that fault (a clone of 9e7a4ac, not committed; flow/README.md). It replaced a
+fault that left the SDC's early derate out, which moved only the derate's read-back and no layout row.
+
+**`.ci/run` on a clean clone of d4e15a0** (this machine, 8 cores, 2026-12-22, an empty HOME, CI=true,
+nothing else running on the machine): **2045 s of wall time and 10,810 CPU-s** (/usr/bin/time's user and
+system time of .ci/run and its children; .ci/run's own line gives the same), SIGNOFF PASS (Results). The
+tests took about 80 s, the spec group 1470 s, and the faults, all four caught, 496 s. The longest bench
+by wall was the loop at ff_cold, 1470 s (the spec group's whole length); the benches' own CPU is in the
+table above: vco 1344, loop 3576, mismatch 2397, model 1892, flow 250, faults 1501 CPU-s (the loop,
+over its three corners, the most; the mismatch bench the most of one bench run). Against the
+`.ci/run` of 9894128 (the same circuits before the cuts, 2708 s and 14,524 CPU-s) that is 75 % of the
+wall and 74 % of the CPU: the cuts reach 26 % of the 40 % that was aimed at (what each cut saved, what
+was tried and not kept: docs/failures/ci-time.md, "The sign-off's cost cut by a quarter"). Both aims,
+60 minutes and 17,000 CPU-s, are met (earlier runs' costs: docs/history.md). The `.ci/run` of 55f5f63
+(the same benches and circuits; README, docs and comments changed), on a clean clone under the same
+conditions: SIGNOFF PASS, 2221 s and 12,166 CPU-s, every value of its values.csv identical to
+d4e15a0's; every bench's CPU 12 to 17 % above d4e15a0's at the same load (8 ngspice processes at most,
+a median load of 9.2), so this machine's own speed varies by that much between runs.
+
+On a 2-core machine (an estimate from these runs' figures, not run there): their 10,810 and 12,166
+CPU-s over two cores are about 90 and 101 minutes; the critical path is far shorter (the longest bench, the loop at ff_cold,
+1402 CPU-s, is 23 minutes on one core, and the tests' 80 s run on one), so the CPU total sets the wall:
+about 90 to 101 minutes, inside CI's 120, above the aim of 60. Every ngspice run holds one of the
+machine's slots, so such a machine runs two at once, not the benches' own counts.
+
 
 ## Known issues as the README gave them at f349d4f
 
