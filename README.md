@@ -99,7 +99,9 @@ The figures are from `.ci/run` on a clean clone of commit dc6e5b3, run here on 2
 empty HOME and CI=true (8 cores, nothing else running on the machine but, for the run's first 4
 minutes, the end of one loop run of `make ratios`, one ngspice). It ended **SIGNOFF PASS** (exit 0): the
 tests passed (1926 of 1926), the spec group met every row (30 of 30 items), and the faults 4 of 4 were
-caught. Against the `.ci/run` of d4e15a0, the record before, its circuits differ in the pump buffer's
+caught. The `.ci/run` of 864f302 (the same circuits and benches; notes, records and one test file's
+refactor after it) passed too, with every value identical (2407 s, 13,025 CPU-s). Against the
+`.ci/run` of d4e15a0, the record before, its circuits differ in the pump buffer's
 mirrors (64 fins, as arrays of units: cells/charge_pump.md), band 0's own pair in the cap bank and the
 band rule by the margin left (rtl/README.md, "Margins"), and the oscillator bench takes its lock points
 by the fixture's held runs; the rows that moved, and why, are in Known issues.
@@ -281,7 +283,11 @@ and its added devices, the mismatch seeds' 76 more pump units, the loop's and mo
 bank, and the flow's longer detailed route; this machine's own speed also varies by 12 to 17 % between
 runs (the `.ci/run`s of d4e15a0 and 55f5f63, the same tree). Both aims, 60 minutes and 17,000 CPU-s, are
 met (earlier runs' costs: docs/history.md). ngspice processes, sampled every 10 s (221 samples): 8 at
-most, in 121 samples; the load 8.5 at the median while they ran, 10.3 at most.
+most, in 121 samples; the load 8.5 at the median while they ran, 10.3 at most. The `.ci/run` of 864f302
+(dc6e5b3 with notes, records, the datasheet's ratio section, one test file's refactor and comment lines
+in signoff/), on a clean clone under the same conditions, alone: SIGNOFF PASS, tests 1926 passed, spec
+30 of 30 in 1645 s, faults 4 of 4 in 686 s; 2407 s and 13,025 CPU-s, every value of its values.csv
+identical to dc6e5b3's (8 ngspice processes at most, in 113 of 239 samples).
 
 On a 2-core machine (an estimate from this run's figures, not run there): 13,118 CPU-s over two cores
 is about 109 minutes; the critical path is far shorter (the longest bench, the loop at ff_cold, 1529

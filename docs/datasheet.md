@@ -4,7 +4,9 @@
 `.ci/run` of commit dc6e5b3 (a clean clone, 2026-12-22, an empty HOME, CI=true, 8 cores, nothing else
 running but, for its first 4 minutes, the end of one loop run of `make ratios`): its verdict was
 **SIGNOFF PASS**, 2225 s of wall and 13,118 CPU-s; every binding row of the spec group was met at every
-corner it names (spec group 1624 s), and the four planted faults were all caught (519 s). The open
+corner it names (spec group 1624 s), and the four planted faults were all caught (519 s). The `.ci/run`
+of 864f302 (notes, records and a test file's refactor after it) passed with the same values (2407 s,
+13,025 CPU-s). The open
 items are the whole loop under mismatch (loop_mc), a recorded sweep that is not a CI row, run on
 a1ab20f's earlier circuits, and the doubled-wire-load report (wire_load_report), whose runs were on
 be78774's circuits (section 12).
@@ -958,7 +960,7 @@ with the ±15 % spread of the specification.
   held runs at the lock points, band 0's decode and the pump's buffer units (2708 s and 14,524 CPU-s for
   that of 9894128, before the benches' cuts). Never more than 8 ngspice runs at once (one slot a core).
   On a 2-core machine about 109 minutes (an estimate from the CPU total, not run there), inside CI's 120
-  with little room.
+  with little room. The `.ci/run` of 864f302: 2407 s and 13,025 CPU-s, the same values.
 
 ## 12. Pending
 
